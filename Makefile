@@ -1,0 +1,67 @@
+# Loquart: build, benches, tests and tables.
+#
+#   make loop     the main job: the transistor loop at typical, its figures and
+#                 the lock-transient plot docs/plots/lock_tt.png
+#   make test     the tests: Tcl measurement tests, the logic's own bench, then
+#                 signoff run, whole, on every configuration in signoff/, and
+#                 the pending list
+#   make model    the behavioural loop (XSPICE delays and the same logic)
+#   make bare BENCH=line CORNER=tt_0p70V_25C   a deck in bare ngspice with the header
+#   make tables   README and datasheet tables from signoff's spec/table.md
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+ROOT := $(CURDIR)
+export ROOT
+CORNER ?= tt_0p70V_25C
+BENCH ?= line
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all setup loop test tcltest model bare tables clean
+
+all: rtl
+
+# What a fresh machine of this kind lacks for the project: gnuplot (the plot).
+setup:
+	@command -v gnuplot >/dev/null 2>&1 || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; }
+	@command -v signoff >/dev/null 2>&1 || { echo "signoff is not installed on this machine"; exit 1; }
+
+include mk/rtl.mk
+
+# The main job: one bench at one corner through signoff's own header.
+loop: setup rtl
+	mkdir -p build docs/plots
+	signoff sim signoff/loquart.toml loop --corner $(CORNER) | tee build/loop_$(CORNER).txt
+	tclsh scripts/plot_lock.tcl build/signoff/loquart.sim.loop/spec/loop/$(CORNER)/loop_wave.txt \
+	    $$(awk '/^\.param vdd=/{sub(/.*=/,"");print;exit}' build/signoff/loquart.sim.loop/spec/loop/$(CORNER)/run.sp) \
+	    docs/plots/lock_tt.png "loop bench, $(CORNER), make loop"
+
+tcltest:
+	tclsh tests/all.tcl
+
+# The tests, in the order the README gives: they stop at the first failure.
+test: setup tcltest rtl-test rtl
+	@set -e; for c in $(CONFIGS); do signoff run $$c; done
+	@echo "signoff/pending:"; cat signoff/pending
+
+# Behavioural loop: generate the model from its delay table and run it.
+model: rtl
+	mkdir -p build/model
+	tclsh model/gen_beh.tcl model/delays_tt.tcl build/model/dll_beh.sp
+	tclsh scripts/header.tcl tt_0p70V_25C build/model cells=
+	cd build/model && sed 's#@MODEL@#$(ROOT)/build/model/dll_beh.sp#' $(ROOT)/model/loop_beh.sp > deck.sp \
+	    && cat header.sp deck.sp > run.sp && ngspice -b run.sp > run.log 2>&1; \
+	    grep -q '^loop_beh done' run.log || { echo "behavioural loop did not reach its end: see build/model/run.log"; exit 1; }
+	cd build/model && tclsh $(ROOT)/scripts/loop_post.tcl $$(awk '/^\.param vdd=/{sub(/.*=/,"");print;exit}' header.sp)
+
+# A bench deck in bare ngspice: header + deck, in build/bare/BENCH/CORNER.
+bare: rtl
+	tclsh scripts/header.tcl $(CORNER) build/bare/$(BENCH)/$(CORNER)
+	cd build/bare/$(BENCH)/$(CORNER) && cat header.sp $(ROOT)/benches/$(BENCH).sp > run.sp && ngspice -b run.sp > run.log 2>&1; \
+	    tail -n 30 run.log
+
+tables:
+	tclsh scripts/tables.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,48 @@
+* loop: the whole DLL in transistors with the logic through d_cosim, 4 GHz, 60 cycles
+*
+* The run starts from the preset codes of the logic (mk/rtl.mk: one fine
+* step short of an overflow, with a phase error whose tracking crosses the
+* overflow), so that a coarse step of both multiplexers happens inside the
+* run. The figures (rows that name loop.) are computed by scripts/loop_post.tcl
+* from loop_wave.txt, which this deck writes in its run folder.
+
+* parameters
+.param fin=4e9 tper={1/fin} ncyc=60 duty=0.5
+.param tedge=15p rsrc={50*rscale}
+.param trst=300p
+
+* sources
+* supplies: the core and the output driver's own supply, both from {vdd}
+Vdd vdd 0 {vdd}
+Vddo vddo 0 {vdd}
+* forwarded clock: real edges (15 ps 0-100%) behind a 50 ohm source impedance
+Vclk clk_src 0 pulse(0 {vdd} 100p {tedge} {tedge} {duty*tper-tedge} {tper})
+Rsrc clk_src clk_in {rsrc}
+* housekeeping clock, 100 MHz, through its own source impedance
+Vhk hk_src 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
+Rhk hk_src clk_hk {rsrc}
+* reset: released after the line has filled
+Vrst rst_src 0 pwl(0 0 {trst} 0 {trst+20p} {vdd})
+Rrst rst_src rst_n {rsrc}
+
+* device under test
+.include $ROOT/circuits/dll.sp
+Xdut clk_in clk_hk rst_n strobe vdd vddo 0 dll
+
+* loads
+* the strobe's distribution to the lane's samplers
+Cstrobe strobe 0 {10f*cscale}
+
+* analysis
+.options method=trap klu
+.tran 1p {ncyc*tper+100p} 0 1p
+
+* measures
+.control
+run
+let tend_ns = time[length(time)-1]*1e9
+wrdata loop_wave.txt v(clk_in) v(strobe) i(vdd) v(xdut.m1_0) v(xdut.m1_1) v(xdut.m1_2) v(xdut.m1_3) v(xdut.f1_0) v(xdut.f1_1) v(xdut.f1_2) v(xdut.f1_3) v(xdut.q0) v(xdut.q1) v(xdut.q2) v(xdut.q3) v(xdut.q4) v(xdut.q5) v(xdut.q6) v(xdut.q7) v(xdut.q8) v(xdut.q9) v(xdut.q10) v(xdut.q11) v(xdut.q12) v(xdut.q13) v(xdut.q14) v(xdut.q15)
+wrdata loop_codes.txt v(xdut.m2_0) v(xdut.m2_1) v(xdut.m2_2) v(xdut.m2_3) v(xdut.f2_0) v(xdut.f2_1) v(xdut.f2_2) v(xdut.f2_3) v(xdut.early) v(xdut.rule_wait) v(xdut.cs0) v(xdut.cs1) v(xdut.cs2) v(xdut.cs3)
+echo loop_end_ns = $&tend_ns
+.endc
+.end

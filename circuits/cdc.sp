@@ -1,0 +1,76 @@
+* cdc: constant delay cell at the start of the coarse line
+*
+* Ports (subcircuit order):
+*   in    input   clock from the receiver (clk_rx)
+*   out   output  the line's input: drives the first coarse cell
+*   vdd   supply
+*   vss   supply
+*
+* Function: out = in, delayed by the delay of vdc with its half-cell bit at
+* 0, so that the 16 flops that vdc clocks and the line that cdc feeds start
+* from the same receiver edge (All-Digital Delay-Locked Loop/Pulsewidth-
+* Control Loop With Adjustable Duty Cycles, Section II-B: the constant delay
+* cell is the variable one with its control bits fixed).
+*
+* Topology: vdc net for net and size for size, with hb and b0..b2 tied to
+* vss, so that the half-cell load stays cut off and loads h2 exactly as in
+* vdc with hb = 0; and a dummy load on out equal to what vdc drives: the
+* clock pins of the 16 saff of the tdc and of the saff phase detector, nmos
+* 3 + pmos 3 fins each, as MOS capacitors of nmos 51 + pmos 51 fins.  vdc carries in turn a dummy equal to
+* the first coarse cell's input.
+*   nand_a, nand_b   copies of the NANDs of coarse_cell: h1, h2
+*   half-cell load   as in vdc, always off
+*   inv1 3n/3p, inv2 10n/12p: the output stage of vdc
+*
+* Simulated (tt_0p70V_25C): in to out 23.4 ps rising, within 0.1 ps of vdc
+* with hb = 0 (same bench as vdc, with the 16 clock pins of the tdc and a
+* dummy of 48 + 48 fins); 23.3 ps on the line bench.  The dummy has since
+* grown by the phase detector's clock pin, which vdc also drives in the dll.
+*
+* Devices: 26.
+.subckt cdc in out vdd vss
+* nand_a: h1 = nand(in, vdd), a copy of nand1 of coarse_cell
+Nna_in h1 in xa vss nmos_lvt l=20n nfin=3
+Nna_tie xa vdd vss vss nmos_lvt l=20n nfin=3
+Npa_in h1 in vdd vdd pmos_lvt l=20n nfin=2
+Npa_tie h1 vdd vdd vdd pmos_lvt l=20n nfin=2
+* nand_b: h2 = nand(h1, vdd), a copy of nand2 of coarse_cell
+Nnb_in h2 h1 xb vss nmos_lvt l=20n nfin=3
+Nnb_tie xb vdd vss vss nmos_lvt l=20n nfin=3
+Npb_in h2 h1 vdd vdd pmos_lvt l=20n nfin=2
+Npb_tie h2 vdd vdd vdd pmos_lvt l=20n nfin=2
+* half-cell load of vdc, kept here with hb and b0..b2 tied to vss (always off),
+* so that h2 is loaded exactly as in vdc with hb = 0
+Nsw_hb h2 vss p vss nmos_lvt l=20n nfin=8
+Nkp_hb p vss vss vdd pmos_lvt l=20n nfin=1
+Ncap_base vss p vss vss nmos_lvt l=20n nfin=11
+Nsw0 p vss c0 vss nmos_lvt l=20n nfin=2
+Ncap0 vss c0 vss vss nmos_lvt l=20n nfin=3
+Nkp0 c0 vss vss vdd pmos_lvt l=20n nfin=1
+Nsw1 p vss c1 vss nmos_lvt l=20n nfin=4
+Ncap1 vss c1 vss vss nmos_lvt l=20n nfin=10
+Nkp1 c1 vss vss vdd pmos_lvt l=20n nfin=1
+Nsw2 p vss c2 vss nmos_lvt l=20n nfin=8
+Ncap2 vss c2 vss vss nmos_lvt l=20n nfin=25
+Nkp2 c2 vss vss vdd pmos_lvt l=20n nfin=1
+* output stage
+Ni1_n h3 h2 vss vss nmos_lvt l=20n nfin=3
+Ni1_p h3 h2 vdd vdd pmos_lvt l=20n nfin=3
+Ni2_n out h3 vss vss nmos_lvt l=20n nfin=10
+Ni2_p out h3 vdd vdd pmos_lvt l=20n nfin=12
+* dummy load: the clock pins that vdc drives, the 16 saff of the tdc and the
+* saff phase detector (nmos 3 + pmos 3 fins each, 17 flops)
+Ndum_n vss out vss vss nmos_lvt l=20n nfin=51
+Ndum_p vdd out vdd vdd pmos_lvt l=20n nfin=51
+* estimated wire load on every net the cell drives
+Cw_h1 h1 vss {0.15f*wire_scale*cscale}
+Cw_h2 h2 vss {0.15f*wire_scale*cscale}
+Cw_h3 h3 vss {0.15f*wire_scale*cscale}
+Cw_xa xa vss {0.15f*wire_scale*cscale}
+Cw_xb xb vss {0.15f*wire_scale*cscale}
+Cw_p p vss {0.15f*wire_scale*cscale}
+Cw_c0 c0 vss {0.15f*wire_scale*cscale}
+Cw_c1 c1 vss {0.15f*wire_scale*cscale}
+Cw_c2 c2 vss {0.15f*wire_scale*cscale}
+Cw_out out vss {0.15f*wire_scale*cscale}
+.ends cdc

@@ -1,0 +1,112 @@
+* fine_line: 4-bit binary-weighted switched-load fine delay line
+*
+* Ports (subcircuit order):
+*   in    input   clock edge from the tap multiplexer (mux16 out)
+*   out   output  delayed clock, same polarity as in
+*   f0    input   fine code bit 0 (LSB, weight 1), digital level, 1 = load on
+*   f1    input   fine code bit 1 (weight 2)
+*   f2    input   fine code bit 2 (weight 4)
+*   f3    input   fine code bit 3 (MSB, weight 8)
+*   vdd   supply
+*   vss   supply
+*
+* Function: out = in delayed by d0 + code * lsb, code = 8*f3 + 4*f2 + 2*f1 + f0.
+* Topology (All-Digital Delay-Locked Loop/Pulsewidth-Control Loop With
+* Adjustable Duty Cycles, Section II-C): four inverters in > n0 > n1 > n2 > out
+* (even count: non-inverting). The internal nodes n1 and n2 carry switched MOS
+* capacitor loads: for bit i, an nmos switch gated by f_i in series with a pmos
+* capacitor (gate on the load node c<i>_a/b, source/drain/bulk on vdd), weights
+* 1, 2, 4, 8.
+*
+* Simulated (stand-in driver of two inverters behind 100 ohm, 12 ps edges,
+* 4 GHz 50 % duty; load nmos nfin 2 gate plus inverter nfin 2/2), range is
+* delay(15) - delay(0), rising / falling edge:
+*   tt 0.70 V 25 C:   d0 19.4 ps, range 44.4 / 44.7 ps, steps 2.63 .. 3.64 ps
+*   ss 0.665 V 105 C: d0 26.4 ps, range 58.5 / 56.0 ps, steps 3.43 .. 4.22 ps
+*   ff 0.735 V -20 C: d0 14.7 ps, range 37.0 / 38.0 ps, steps 2.06 .. 3.66 ps
+*   rise - fall of one code at most 0.44 ps (tt), 2.40 ps (ss), 1.32 ps (ff).
+*
+* Why the choices:
+* - pmos capacitor behind an nmos switch: the pmos capacitor is in inversion
+*   (large) while c is low, where the nmos switch conducts well, and small near
+*   vdd - vt, where the switch barely conducts, so little charge lags behind an
+*   edge.
+* - Loads on two nodes of opposite polarity (n1, n2): every input edge meets one
+*   rising and one falling loaded node, which cancels most of the rise/fall
+*   difference of the switched loads. Capacitor split about 2:1 (n1:n2): with
+*   equal halves the falling edge was 4 ps slower than the rising one at code
+*   15 (tt 25 C); with 2:1 the difference stays under 0.5 ps (tt 25 C).
+* - Weights are not exact powers of two in nfin: every load node c carries its
+*   own 0.15 fF wire and a park junction, the same for every bit, which made
+*   the low bits too heavy (with exact 1:2:4:8 nfin and nfin 2 drivers the
+*   7 to 8 step was 0.17 ps rising, -0.09 ps falling at tt 25 C). Bit sizes
+*   were trimmed on simulation so that the steps stay within 0.88 .. 1.22 lsb
+*   at tt 25 C.
+* - n1/n2 drivers nfin 4 with capacitors sized for them: at nfin 2 the wire
+*   share of each bit was twice as large, and with every wire load doubled the
+*   7 to 8 step went negative (non-monotonic) at ss 105 C. With nfin 4 and
+*   wire_scale 2 the smallest step is 0.28 lsb at ss 105 C (1.12 of 4.07 ps) and
+*   0.67 lsb at tt 25 C; ranges 64.2 / 61.1 (ss), 47.8 / 48.1 (tt),
+*   38.9 / 40.0 ps (ff).
+* - Input inverter nfin 3/3 to drive the nfin 4/4 n1 driver; its input is the
+*   multiplexer's load (nmos nfin 3 plus pmos nfin 3).
+* - Park pmos (nfin 1, gate f_i) on every load node c: holds c at vdd while its
+*   switch is off, so no node floats. Without it the operating point failed at
+*   ff 0.735 V -20 C (floating capacitor gates).
+* - Output inverter nfin 2/2 drives a saff d pin or a pulse generator input
+*   (nmos nfin 2) plus an inverter (nfin 2/2).
+*
+* Device count: 8 inverter devices, 8 switches, 8 capacitors, 8 park devices = 32.
+
+.subckt fine_line in out f0 f1 f2 f3 vdd vss
+* inverter chain
+Nin_p n0 in vdd vdd pmos_lvt l=20n nfin=3
+Nin_n n0 in vss vss nmos_lvt l=20n nfin=3
+Nd1_p n1 n0 vdd vdd pmos_lvt l=20n nfin=4
+Nd1_n n1 n0 vss vss nmos_lvt l=20n nfin=4
+Nd2_p n2 n1 vdd vdd pmos_lvt l=20n nfin=4
+Nd2_n n2 n1 vss vss nmos_lvt l=20n nfin=4
+Nout_p out n2 vdd vdd pmos_lvt l=20n nfin=2
+Nout_n out n2 vss vss nmos_lvt l=20n nfin=2
+* bit 0 (weight 1)
+Nsw0_a n1 f0 c0_a vss nmos_lvt l=20n nfin=4
+Ncap0_a vdd c0_a vdd vdd pmos_lvt l=20n nfin=5
+Npark0_a c0_a f0 vdd vdd pmos_lvt l=20n nfin=1
+Nsw0_b n2 f0 c0_b vss nmos_lvt l=20n nfin=4
+Ncap0_b vdd c0_b vdd vdd pmos_lvt l=20n nfin=2
+Npark0_b c0_b f0 vdd vdd pmos_lvt l=20n nfin=1
+* bit 1 (weight 2)
+Nsw1_a n1 f1 c1_a vss nmos_lvt l=20n nfin=9
+Ncap1_a vdd c1_a vdd vdd pmos_lvt l=20n nfin=13
+Npark1_a c1_a f1 vdd vdd pmos_lvt l=20n nfin=1
+Nsw1_b n2 f1 c1_b vss nmos_lvt l=20n nfin=9
+Ncap1_b vdd c1_b vdd vdd pmos_lvt l=20n nfin=6
+Npark1_b c1_b f1 vdd vdd pmos_lvt l=20n nfin=1
+* bit 2 (weight 4)
+Nsw2_a n1 f2 c2_a vss nmos_lvt l=20n nfin=21
+Ncap2_a vdd c2_a vdd vdd pmos_lvt l=20n nfin=28
+Npark2_a c2_a f2 vdd vdd pmos_lvt l=20n nfin=1
+Nsw2_b n2 f2 c2_b vss nmos_lvt l=20n nfin=21
+Ncap2_b vdd c2_b vdd vdd pmos_lvt l=20n nfin=14
+Npark2_b c2_b f2 vdd vdd pmos_lvt l=20n nfin=1
+* bit 3 (weight 8)
+Nsw3_a n1 f3 c3_a vss nmos_lvt l=20n nfin=44
+Ncap3_a vdd c3_a vdd vdd pmos_lvt l=20n nfin=58
+Npark3_a c3_a f3 vdd vdd pmos_lvt l=20n nfin=1
+Nsw3_b n2 f3 c3_b vss nmos_lvt l=20n nfin=44
+Ncap3_b vdd c3_b vdd vdd pmos_lvt l=20n nfin=29
+Npark3_b c3_b f3 vdd vdd pmos_lvt l=20n nfin=1
+* estimated wire loads on every driven net
+Cw_n0 n0 vss {0.15f*wire_scale*cscale}
+Cw_n1 n1 vss {0.15f*wire_scale*cscale}
+Cw_n2 n2 vss {0.15f*wire_scale*cscale}
+Cw_out out vss {0.15f*wire_scale*cscale}
+Cw_c0_a c0_a vss {0.15f*wire_scale*cscale}
+Cw_c0_b c0_b vss {0.15f*wire_scale*cscale}
+Cw_c1_a c1_a vss {0.15f*wire_scale*cscale}
+Cw_c1_b c1_b vss {0.15f*wire_scale*cscale}
+Cw_c2_a c2_a vss {0.15f*wire_scale*cscale}
+Cw_c2_b c2_b vss {0.15f*wire_scale*cscale}
+Cw_c3_a c3_a vss {0.15f*wire_scale*cscale}
+Cw_c3_b c3_b vss {0.15f*wire_scale*cscale}
+.ends fine_line

@@ -1,0 +1,95 @@
+* vdc: variable delay cell; clocks the 16 sense-amplifier flops of the
+* time-to-digital converter and adds half a coarse cell when hb = 1
+*
+* Ports (subcircuit order):
+*   in    input   clock from the receiver (clk_rx)
+*   out   output  sampling clock of the 16 saff (clk of the tdc level)
+*   hb    input   half-cell bit: 1 adds half a coarse cell of the selected band
+*   b0    input   band bit 0 (the line's band code)
+*   b1    input   band bit 1
+*   b2    input   band bit 2
+*   vdd   supply
+*   vss   supply
+*
+* Function: out = in, delayed.  With hb = 0 the delay equals that of cdc, so
+* that the line and the flops start from the same receiver edge; hb = 1 adds
+* tau/2 of the band b2 b1 b0, for the half-cell pass of the period encode
+* (All-Digital Delay-Locked Loop/Pulsewidth-Control Loop With Adjustable Duty
+* Cycles, Section II-B, where two paths differ by half a coarse cell; here
+* one path with a switched load does it).  The flops sample on the rising
+* edge of out, so the rising edge is the timed one; the falling edge only
+* starts their precharge.
+*
+* Topology (the same as cdc, net for net):
+*   nand_a, nand_b   copies of the two NANDs of coarse_cell (second input
+*                    tied to vdd): nets h1, h2.  The half-cell load hangs on
+*                    h2, driven by the same gate as a coarse tap, so that it
+*                    tracks tau over process and temperature
+*   half-cell load   nmos switch gated by hb from h2 to node p; on p a base
+*                    MOS capacitor (the half cell of band 0) and three band
+*                    loads (nmos switch gated by b_i, MOS capacitor); pmos
+*                    keepers gated by hb and by b_i hold p and the capacitor
+*                    gates low while they are cut off, so no node floats
+*   inv1, inv2       output stage for the 16 clock pins of the tdc
+*   dummy            MOS capacitors nmos 3 + pmos 2 fins on out: the input of
+*                    the first coarse cell, which loads cdc and not vdc
+*
+* Sizes and their reasons (benches in a chain: receiver stand-in driving cdc,
+* that drives two coarse cells with tap stand-ins, and vdc, that drives 16
+* clock-pin stand-ins of nmos 3 + pmos 3 fins; tt_0p70V_25C):
+*   hb switch nfin=8, base capacitor nfin=11: hb = 1 adds 6.61 ps to the
+*     rising edge in band 0 (tau/2 of band 0 is 6.57 ps on the line bench)
+*   band loads, switch/capacitor nfin 2/3, 4/10, 8/25 for b0, b1, b2
+*     (not a strict 1:2:4, since each load also brings a fixed wire and
+*     keeper load): hb = 1 adds 6.61, 8.34, 9.85, 11.57, 12.99, 14.68,
+*     16.16, 17.82 ps in bands 0..7, against tau/2 of 6.57, 8.12, 9.63,
+*     11.36, 12.77, 14.57, 16.24, 18.08 ps: within 4% (limit 20%)
+*   inv1 3n/3p, inv2 10n/12p: fanout about 4 and 5 into the 96 fins
+*     of clock-pin gate; delay in to out 23.4 ps rising with hb = 0, within
+*     0.1 ps of cdc
+*
+* Devices: 26.
+.subckt vdc in out hb b0 b1 b2 vdd vss
+* nand_a: h1 = nand(in, vdd), a copy of nand1 of coarse_cell
+Nna_in h1 in xa vss nmos_lvt l=20n nfin=3
+Nna_tie xa vdd vss vss nmos_lvt l=20n nfin=3
+Npa_in h1 in vdd vdd pmos_lvt l=20n nfin=2
+Npa_tie h1 vdd vdd vdd pmos_lvt l=20n nfin=2
+* nand_b: h2 = nand(h1, vdd), a copy of nand2 of coarse_cell
+Nnb_in h2 h1 xb vss nmos_lvt l=20n nfin=3
+Nnb_tie xb vdd vss vss nmos_lvt l=20n nfin=3
+Npb_in h2 h1 vdd vdd pmos_lvt l=20n nfin=2
+Npb_tie h2 vdd vdd vdd pmos_lvt l=20n nfin=2
+* half-cell load on h2: hb switch, base capacitor, band loads for b0, b1, b2
+Nsw_hb h2 hb p vss nmos_lvt l=20n nfin=8
+Nkp_hb p hb vss vdd pmos_lvt l=20n nfin=1
+Ncap_base vss p vss vss nmos_lvt l=20n nfin=11
+Nsw0 p b0 c0 vss nmos_lvt l=20n nfin=2
+Ncap0 vss c0 vss vss nmos_lvt l=20n nfin=3
+Nkp0 c0 b0 vss vdd pmos_lvt l=20n nfin=1
+Nsw1 p b1 c1 vss nmos_lvt l=20n nfin=4
+Ncap1 vss c1 vss vss nmos_lvt l=20n nfin=10
+Nkp1 c1 b1 vss vdd pmos_lvt l=20n nfin=1
+Nsw2 p b2 c2 vss nmos_lvt l=20n nfin=8
+Ncap2 vss c2 vss vss nmos_lvt l=20n nfin=25
+Nkp2 c2 b2 vss vdd pmos_lvt l=20n nfin=1
+* output stage
+Ni1_n h3 h2 vss vss nmos_lvt l=20n nfin=3
+Ni1_p h3 h2 vdd vdd pmos_lvt l=20n nfin=3
+Ni2_n out h3 vss vss nmos_lvt l=20n nfin=10
+Ni2_p out h3 vdd vdd pmos_lvt l=20n nfin=12
+* dummy load: the input of the first coarse cell (nmos 3, pmos 2), which cdc drives
+Ndum_n vss out vss vss nmos_lvt l=20n nfin=3
+Ndum_p vdd out vdd vdd pmos_lvt l=20n nfin=2
+* estimated wire load on every net the cell drives
+Cw_h1 h1 vss {0.15f*wire_scale*cscale}
+Cw_h2 h2 vss {0.15f*wire_scale*cscale}
+Cw_h3 h3 vss {0.15f*wire_scale*cscale}
+Cw_xa xa vss {0.15f*wire_scale*cscale}
+Cw_xb xb vss {0.15f*wire_scale*cscale}
+Cw_p p vss {0.15f*wire_scale*cscale}
+Cw_c0 c0 vss {0.15f*wire_scale*cscale}
+Cw_c1 c1 vss {0.15f*wire_scale*cscale}
+Cw_c2 c2 vss {0.15f*wire_scale*cscale}
+Cw_out out vss {0.15f*wire_scale*cscale}
+.ends vdc

@@ -1,0 +1,210 @@
+`timescale 1ps/1ps
+`default_nettype none
+
+// fine_ctrl: bang-bang tracking of the fine code, with coarse steps on fine
+// overflow and underflow under the multiplexer timing rule.
+//
+// Function
+//   One update per clk edge (clk_log: one update every 8 input cycles).
+//   Mux 2 (codes m2, f) carries the period path that the bang-bang phase
+//   detector compares with the next input edge. early = 1: the path's edge
+//   came before the input edge, its delay must grow: f + 1. early = 0: f - 1.
+//   Mux 1 (the strobe's set path) uses the same fine code f and the coarse
+//   code m1 = m2 + DK.
+//   Fine overflow (f = 15, early = 1): coarse step up, m2 + 1 (and m1 + 1),
+//   f = 15 + 1 - CPC, so that the total delay moves by one fine step.
+//   Fine underflow (f = 0, early = 0): m2 - 1 (and m1 - 1), f = CPC - 1.
+//   Coarse codes clamp (m2 and m1 stay inside 0..15, no wrap); at a clamp f
+//   holds at its limit.
+//   Multiplexer timing rule (All-Digital Delay-Locked Loop/Pulsewidth-Control
+//   Loop With Adjustable Duty Cycles, Section II-D): a select change must land
+//   while the old and the new tap stand at the same level. The TDC word q_s
+//   (q_s[k]: level of tap t(k+1) at the input edge near which this logic's
+//   clock edge lies) shows which taps are high at that instant. A coarse step
+//   from m to m' is applied only when q_s[m] == q_s[m'] for both muxes;
+//   otherwise the step waits (f holds at its limit, retried at the next
+//   update) and the sticky flag rule_wait is set.
+//
+// Latency
+//   early passes through EARLY_STAGES flops (0, 1 or 2) on clk before it is
+//   used. With EARLY_STAGES = 0 the update at edge n uses the phase detector
+//   level at edge n, which reflects the codes applied after edge n-1: a loop
+//   delay of one update, the shortest bang-bang limit cycle (one fine step).
+//   With EARLY_STAGES = 1 the update at edge n uses the phase detector level
+//   sampled at edge n-1, which reflects the codes applied after edge n-2: the
+//   loop delay is two updates. Each extra stage adds one update. Updates start
+//   once the early pipeline holds a sample taken after reset; coarse steps
+//   wait (without setting rule_wait) until q_valid.
+//
+// Lock flag
+//   locked = 1 when the last 4 updates had no coarse activity (no applied,
+//   blocked or clamped coarse step) and |f - f four updates earlier| <= 1.
+//   It is recomputed at every update (not sticky).
+//
+// Parameters
+//   M2_PRESET     reset value of m2 (m1 = m2 + DK must lie in 0..15)
+//   F_PRESET      reset value of f (0..15)
+//   DK            m1 - m2, signed, -15..15
+//   CPC           fine codes per coarse cell (1..16)
+//   EARLY_STAGES  flops on early before use (0, 1 or 2)
+//
+// Ports
+//   clk            input   logic clock
+//   rst_n          input   asynchronous active-low reset
+//   early          input   phase detector output (1: path edge early)
+//   q_s[15:0]      input   synchronised TDC word
+//   q_valid        input   q_s holds a sample taken after reset
+//   m1[3:0]        output  coarse code of mux 1 (set path)
+//   m2[3:0]        output  coarse code of mux 2 (period path)
+//   f[3:0]         output  fine code of both fine lines
+//   rule_wait      output  sticky: a coarse step was held back by the rule
+//   locked         output  lock flag (see above)
+//   coarse_steps[3:0] output  applied coarse steps since reset, saturating at 15
+module fine_ctrl #(
+    parameter int M2_PRESET    = 9,
+    parameter int F_PRESET     = 14,
+    parameter int DK           = 2,
+    parameter int CPC          = 12,
+    parameter int EARLY_STAGES = 1
+) (
+    input  wire        clk,
+    input  wire        rst_n,
+    input  wire        early,
+    input  wire [15:0] q_s,
+    input  wire        q_valid,
+    output logic [3:0] m1,
+    output logic [3:0] m2,
+    output logic [3:0] f,
+    output logic       rule_wait,
+    output logic       locked,
+    output logic [3:0] coarse_steps
+);
+
+    // Codes after a coarse step, and the range of m2 that keeps m1 = m2 + DK
+    // inside 0..15.
+    localparam logic [3:0] F_AFTER_UP = 4'(16 - CPC);
+    localparam logic [3:0] F_AFTER_DN = 4'(CPC - 1);
+    localparam logic [3:0] M2_MAX     = (DK >= 0) ? 4'(15 - DK) : 4'd15;
+    localparam logic [3:0] M2_MIN     = (DK >= 0) ? 4'd0 : 4'(-DK);
+    localparam logic [3:0] DK_MOD16   = 4'(DK);
+
+    // early pipeline and warm-up count after reset
+    logic [1:0] early_pipe;
+    logic       early_s;
+    logic [1:0] warm;
+    logic       upd_en;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            early_pipe <= 2'b00;
+            warm       <= 2'd0;
+        end else begin
+            early_pipe <= {early_pipe[0], early};
+            if (warm != 2'd3) warm <= warm + 2'd1;
+        end
+    end
+
+    // EARLY_STAGES = 0: the update flops sample early themselves (a loop delay
+    // of one update); 1 or 2: through that many flops first.
+    assign early_s = (EARLY_STAGES == 0) ? early :
+                     (EARLY_STAGES >= 2) ? early_pipe[1] : early_pipe[0];
+    assign upd_en  = (warm >= 2'(EARLY_STAGES));
+
+    // Neighbours of both coarse codes (mod 16; the range checks keep the
+    // used values inside 0..15). m1 is a register of its own, loaded with
+    // m2 + DK, so that its select lines come straight from flops.
+    logic [3:0] m2_up, m2_dn, m1_up, m1_dn;
+    assign m2_up = m2 + 4'd1;
+    assign m2_dn = m2 - 4'd1;
+    assign m1_up = m1 + 4'd1;
+    assign m1_dn = m1 - 4'd1;
+
+    // The multiplexer timing rule for a step up and a step down.
+    logic rule_ok_up, rule_ok_dn;
+    assign rule_ok_up = (q_s[m2] == q_s[m2_up]) && (q_s[m1] == q_s[m1_up]);
+    assign rule_ok_dn = (q_s[m2] == q_s[m2_dn]) && (q_s[m1] == q_s[m1_dn]);
+
+    // Next-state decision
+    logic [3:0] m2_next, f_next;
+    logic       stepped;     // a coarse step is applied at this update
+    logic       blocked;     // a coarse step is held back by the rule
+    logic       coarse_busy; // any coarse activity: applied, blocked, clamped, not yet valid
+
+    always_comb begin
+        m2_next     = m2;
+        f_next      = f;
+        stepped     = 1'b0;
+        blocked     = 1'b0;
+        coarse_busy = 1'b0;
+        if (early_s) begin
+            if (f != 4'd15) begin
+                f_next = f + 4'd1;
+            end else begin
+                coarse_busy = 1'b1;
+                if (m2 != M2_MAX && q_valid) begin
+                    if (rule_ok_up) begin
+                        m2_next = m2_up;
+                        f_next  = F_AFTER_UP;
+                        stepped = 1'b1;
+                    end else begin
+                        blocked = 1'b1;
+                    end
+                end
+            end
+        end else begin
+            if (f != 4'd0) begin
+                f_next = f - 4'd1;
+            end else begin
+                coarse_busy = 1'b1;
+                if (m2 != M2_MIN && q_valid) begin
+                    if (rule_ok_dn) begin
+                        m2_next = m2_dn;
+                        f_next  = F_AFTER_DN;
+                        stepped = 1'b1;
+                    end else begin
+                        blocked = 1'b1;
+                    end
+                end
+            end
+        end
+    end
+
+    // Lock flag bookkeeping: f after each of the last three updates before
+    // the current one, and the count of updates without coarse activity.
+    logic [3:0] f_hist0, f_hist1, f_hist2;
+    logic [2:0] quiet;
+    logic [2:0] quiet_next;
+    logic [3:0] f_span;
+
+    assign quiet_next = coarse_busy ? 3'd0 : ((quiet == 3'd4) ? 3'd4 : quiet + 3'd1);
+    assign f_span     = (f_next >= f_hist2) ? (f_next - f_hist2) : (f_hist2 - f_next);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            m2           <= 4'(M2_PRESET);
+            m1           <= 4'(M2_PRESET + DK);
+            f            <= 4'(F_PRESET);
+            rule_wait    <= 1'b0;
+            coarse_steps <= 4'd0;
+            f_hist0      <= 4'(F_PRESET);
+            f_hist1      <= 4'(F_PRESET);
+            f_hist2      <= 4'(F_PRESET);
+            quiet        <= 3'd0;
+            locked       <= 1'b0;
+        end else if (upd_en) begin
+            m2      <= m2_next;
+            m1      <= m2_next + DK_MOD16;
+            f       <= f_next;
+            f_hist0 <= f;
+            f_hist1 <= f_hist0;
+            f_hist2 <= f_hist1;
+            quiet   <= quiet_next;
+            locked  <= (quiet_next == 3'd4) && (f_span <= 4'd1);
+            if (blocked) rule_wait <= 1'b1;
+            if (stepped && coarse_steps != 4'd15) coarse_steps <= coarse_steps + 4'd1;
+        end
+    end
+
+endmodule
+
+`default_nettype wire

@@ -1,0 +1,146 @@
+# Loquart: design decisions
+
+Each decision with its reason and the run that gives its figures. Documents
+are cited by title and section: the specification (Loquart specification),
+and the reference paper, All-Digital Delay-Locked Loop/Pulsewidth-Control Loop
+With Adjustable Duty Cycles (here "the reference paper").
+
+This is milestone 1 of the specification: the whole DLL in transistors at
+the typical corner, the logic through d_cosim, set and reset edges from one
+tap. What is not built yet is listed in signoff/pending.
+
+## Architecture in one paragraph
+
+clk_in passes the receiver rx to clk_rx. clk_rx feeds the constant delay
+cell cdc and the 16-cell NAND coarse line (taps t1..t16), and, through the
+variable delay cell vdc (matched to cdc, plus half a cell when hb = 1), the
+16 sense-amplifier flops of the TDC and the phase detector. The TDC samples
+the taps carrying edge n at edge n+1: the taps whose delay lies between T/2
+and T read high, so the highest high tap is the period in cells (the flash
+time-to-digital conversion of the reference paper, Section II and II-E).
+Two pseudo-NMOS 16:1 multiplexers pick taps: mux 1 for the strobe's set path,
+mux 2 for the period path. Each feeds a 4-bit fine line. The strobe is an SR
+latch set by a pulse from fine line 1's rising edge and reset by a pulse from
+its falling edge (milestone 1: the output follows the input duty), driven off
+the IP by out_drv on its own supply. The logic runs at clk_rx / 8 from the
+TSPC divider.
+
+## Bands: count and load sizes
+
+Three band bits give 8 bands of switched MOS capacitor loads on each cell's
+output (and a smaller share on its middle node, which trims rise against
+fall). A band serves 1/(16 tau) to 1/(8 tau). The rows need, at both
+temperature extremes of every process corner, a fastest band with
+tau <= 25 ps at ss 105 C (f_high >= 5 GHz) and a slowest band with
+tau >= 20.8 ps at ff -20 C (f_low <= 3 GHz), and adjacent bands overlapping
+by 10% (tau ratio <= 1.9). The spread from ff -20 C to ss 105 C is about 1.75
+in tau (line bench, real loads), so one band cannot serve the range at every
+corner; 8 bands with steps of 1.1 to 1.25 in tau leave the band search a
+band with 10 to 15 cells per period at every corner and frequency.
+
+Figures: see the line bench in the table of README (bench line, every
+process corner at -20 and 105 C, `signoff run signoff/loquart.toml`). With
+the real tap load (16 saff d inputs, two multiplexer data inputs, the next
+cell) tau is about 1.2 times the figure with the first stand-in load: tt 25 C
+band 0 15.7 ps, band 1 19.3 ps.
+
+At 4 GHz, typical corner, the band search's rule (most cells, at most 16)
+takes band 1: 250 / 19.3 = 13 cells per period.
+
+## Fine line: LSB and coverage
+
+Four binary-weighted switched loads on two inverter nodes that switch in
+opposite directions, so each edge sees one rising and one falling loaded
+node and rise and fall stay within 0.5 ps at tt. Range (code 15 less code 0)
+44.4 ps at tt, LSB 2.97 ps, DNL 0.88 to 1.22 LSB (fine line alone into its
+real load; figures in circuits/fine_line.sp's header). The range must exceed
+one coarse cell in every band, behind its multiplexer, at every corner (row
+fine_covers_cell). In band 1 one cell is 6.5 LSB, so the logic takes CPC = 6
+fine codes for one cell when it steps the coarse code (the step then moves
+the delay by +1.5 LSB instead of +1). The coverage of the slowest band is
+the open item of the fine bench (signoff/pending).
+
+## Which edges the phase detector compares, and why
+
+Only a path whose delay is a whole number of periods can be compared with an
+input edge: any other comparison holds the offset as an unknown. So the
+phase detector compares the rising edge of the period path (mux 2, fine
+line 2, code (m2, f)) launched by input edge n with input edge n+1 as the
+TDC sees it, through vdc:
+
+    t_cdc + line(m2) + t_mux + t_fine(f) + t_pd = T + t_vdc
+
+with t_vdc = t_cdc (+ tau/2 when hb = 1) by the cdc/vdc match, so the loop
+settles where line(m2) + t_mux + t_fine(f) = T (+ tau/2): the same reference
+as the TDC's period code, with no receiver delay in it (rx feeds both sides).
+Rising edges only, so the input duty does not enter.
+
+The set path runs the same fine code on mux 1 at m1 = m2 + DK. The strobe
+then rises at
+
+    t_rx + t_cdc + line(m2) + DK*tau + t_mux + t_fine(f) + t_set + t_drv
+      = T + (t_vdc - t_cdc) + DK*tau + t_rx + t_cdc + t_set + t_drv
+
+after the input pin, and the logic chooses DK so that this is T/4 modulo T:
+DK*tau = T/4 - (t_rx + t_cdc + t_set + t_drv) - (t_vdc - t_cdc), taken
+modulo T. This is the period equation of the reference paper (Section II,
+equation (1)) with the insertion delay subtracted; here DK comes from the
+period code and the block delays at the corner (a preset in this milestone;
+computed by the sequencer in milestone 2).
+
+## Drift without disturbing the strobe
+
+The loop tracks on the period path alone; the strobe's path follows with the
+same fine code, so every correction moves the strobe by one fine step
+(2.97 ps at tt), never by more: no pulse shrinks by more than an LSB. A fine
+overflow steps both coarse codes and puts the fine code back by CPC codes;
+the step is applied only when the multiplexer timing rule allows (reference
+paper, Section II-D: the select change lands while the old and the new tap
+stand at the same level). The logic reads that from the TDC word of the last
+cycle, q[m] == q[m'] for both multiplexers; the select change lands some
+60 ps after the TDC's sampling instant (divider, logic clock-to-output and
+the multiplexer's decoder), about three cells later, which the mux bench is
+to measure (row mux_rule, pending).
+
+The bang-bang loop updates once per logic clock (every 8 input cycles) with
+one update of delay (the phase detector's output is taken at the edge that
+applies the code), so in lock the fine code dithers between two neighbours.
+
+## Milestone 4: the reset edge at 3T/4
+
+In milestone 4 mux 2 and fine line 2 place the reset edge half a period
+after the set edge, from the period code, so the period path no longer has a
+multiplexer of its own. The plan, open for that milestone:
+
+- calibration (fine binary search) runs on mux 2 as the period path while the
+  strobe is parked low, as now; it fixes line(m2, f) = T;
+- the reset code is then the set code plus T/2 from the period code
+  (equations (2) to (6) of the reference paper with DCS for 50%), and mux 2
+  moves to it at a coarse step that keeps the multiplexer timing rule;
+- drift is then tracked on the set path itself: the phase detector's data
+  input moves to fine line 1 and its clock to the tap that the period code
+  puts a whole number of cells after the strobe's target, so that the
+  compared path is again a whole number of periods plus a tap delay that the
+  TDC measures. Its error terms are the tap's quantisation (resolved by the
+  fine code's offset, computed in fine units) and the tap's own load.
+
+The alternative, time-sharing mux 2 between the reset code and the period
+code each cycle, costs two select changes a cycle, each under the timing
+rule; it is kept as the fallback.
+
+## Error budget against the 6 ps placement row (milestone 1, typical)
+
+| term | size at tt | how it is bounded |
+|---|---|---|
+| fine dither in lock | +-1.5 ps (one LSB peak to peak) | bang-bang with one update of delay |
+| coarse quantisation of DK | up to tau/2 = 9.7 ps in band 1 | the preset DK; a fine offset in fine units (milestone 2) brings it to LSB/2 |
+| insertion outside the loop: t_rx + t_cdc + t_set + t_drv | about 78 ps, of which its drift with supply and temperature after calibration | measured once by the sequencer (milestone 2); its drift is not tracked by the loop |
+| phase detector decision offset | +1.8 to +2.8 ps (saff, tt) | part of the preset; mismatch (15 mV) not run yet |
+| cdc against vdc | within 0.1 ps (tt, cell bench) | matched cells with matched loads |
+| mux 1 against mux 2, fine line 1 against 2 | about 1 ps (code-dependent delay, rise/fall) | identical cells; the duty bench with mismatch is pending |
+
+So at the typical corner the preset leaves the placement within the row only
+where DK's quantisation happens to be small; the measured figure of the loop
+bench is in README's table. Meeting 6 ps at every corner needs the fine
+offset of the quarter computed from the period code and the insertion delay
+measured at start-up (milestone 2).
