@@ -52,7 +52,7 @@ model: rtl
 	cd build/model && sed 's#@MODEL@#$(ROOT)/build/model/dll_beh.sp#' $(ROOT)/model/loop_beh.sp > deck.sp \
 	    && cat header.sp deck.sp > run.sp && ngspice -b run.sp > run.log 2>&1; \
 	    grep -q '^loop_beh done' run.log || { echo "behavioural loop did not reach its end: see build/model/run.log"; exit 1; }
-	cd build/model && tclsh $(ROOT)/scripts/loop_post.tcl $$(awk '/^\.param vdd=/{sub(/.*=/,"");print;exit}' header.sp)
+	cd build/model && tclsh $(ROOT)/scripts/loop_post.tcl $$(awk '/^\.param vdd=/{sub(/.*=/,"");print;exit}' header.sp) --model
 
 # A bench deck in bare ngspice: header + deck, in build/bare/BENCH/CORNER.
 bare: rtl

@@ -48,10 +48,10 @@ Nsw0 p vss c0 vss nmos_lvt l=20n nfin=2
 Ncap0 vss c0 vss vss nmos_lvt l=20n nfin=3
 Nkp0 c0 vss vss vdd pmos_lvt l=20n nfin=1
 Nsw1 p vss c1 vss nmos_lvt l=20n nfin=4
-Ncap1 vss c1 vss vss nmos_lvt l=20n nfin=10
+Ncap1 vss c1 vss vss nmos_lvt l=20n nfin=7
 Nkp1 c1 vss vss vdd pmos_lvt l=20n nfin=1
 Nsw2 p vss c2 vss nmos_lvt l=20n nfin=8
-Ncap2 vss c2 vss vss nmos_lvt l=20n nfin=25
+Ncap2 vss c2 vss vss nmos_lvt l=20n nfin=18
 Nkp2 c2 vss vss vdd pmos_lvt l=20n nfin=1
 * output stage
 Ni1_n h3 h2 vss vss nmos_lvt l=20n nfin=3

@@ -70,20 +70,20 @@ Nsw0_m mid b0 c0_m vss nmos_lvt l=20n nfin=1
 Ncap0_m vss c0_m vss vss nmos_lvt l=20n nfin=1
 Nkp0_m c0_m b0 vss vdd pmos_lvt l=20n nfin=1
 Nsw1_m mid b1 c1_m vss nmos_lvt l=20n nfin=2
-Ncap1_m vss c1_m vss vss nmos_lvt l=20n nfin=2
+Ncap1_m vss c1_m vss vss nmos_lvt l=20n nfin=1
 Nkp1_m c1_m b1 vss vdd pmos_lvt l=20n nfin=1
 Nsw2_m mid b2 c2_m vss nmos_lvt l=20n nfin=4
-Ncap2_m vss c2_m vss vss nmos_lvt l=20n nfin=4
+Ncap2_m vss c2_m vss vss nmos_lvt l=20n nfin=1
 Nkp2_m c2_m b2 vss vdd pmos_lvt l=20n nfin=1
 * band loads on out: switch, MOS capacitor, keeper
 Nsw0_o out b0 c0_o vss nmos_lvt l=20n nfin=2
 Ncap0_o vss c0_o vss vss nmos_lvt l=20n nfin=3
 Nkp0_o c0_o b0 vss vdd pmos_lvt l=20n nfin=1
 Nsw1_o out b1 c1_o vss nmos_lvt l=20n nfin=4
-Ncap1_o vss c1_o vss vss nmos_lvt l=20n nfin=14
+Ncap1_o vss c1_o vss vss nmos_lvt l=20n nfin=4
 Nkp1_o c1_o b1 vss vdd pmos_lvt l=20n nfin=1
 Nsw2_o out b2 c2_o vss nmos_lvt l=20n nfin=8
-Ncap2_o vss c2_o vss vss nmos_lvt l=20n nfin=36
+Ncap2_o vss c2_o vss vss nmos_lvt l=20n nfin=16
 Nkp2_o c2_o b2 vss vdd pmos_lvt l=20n nfin=1
 * estimated wire load on every net the cell drives
 Cw_mid mid vss {0.15f*wire_scale*cscale}

@@ -2,7 +2,8 @@
 # Included by the top Makefile, which runs from the project root.
 #
 #   make rtl       compile build/rtl/loquart_ctrl.vvp for d_cosim (Icarus)
-#   make rtl-test  compile and run the self-checking bench tests/cases/ctrl_tb.sv
+#   make rtl-test  compile and run the self-checking benches tests/cases/ctrl_tb.sv
+#                  and tests/cases/ctrl_preset_tb.sv
 #   make lint      verilator --lint-only -Wall on the logic
 #
 # Preset parameters of loquart_ctrl, passed with iverilog -P; override on the
@@ -15,6 +16,8 @@ CPC          ?= 6
 BAND         ?= 1
 HB           ?= 1
 EARLY_STAGES ?= 0
+RULE_SHIFT   ?= 3
+DF           ?= -2
 
 IVERILOG  ?= iverilog
 VVP       ?= vvp
@@ -25,9 +28,11 @@ RTL_BUILD := build/rtl
 RTL_VVP   := $(RTL_BUILD)/loquart_ctrl.vvp
 RTL_TB    := tests/cases/ctrl_tb.sv
 RTL_TBVVP := $(RTL_BUILD)/ctrl_tb.vvp
+RTL_TB2    := tests/cases/ctrl_preset_tb.sv
+RTL_TB2VVP := $(RTL_BUILD)/ctrl_preset_tb.vvp
 
 RTL_PARAMS := M2_PRESET=$(M2_PRESET) F_PRESET=$(F_PRESET) DK=$(DK) CPC=$(CPC) \
-              BAND=$(BAND) HB=$(HB) EARLY_STAGES=$(EARLY_STAGES)
+              BAND=$(BAND) HB=$(HB) EARLY_STAGES=$(EARLY_STAGES) RULE_SHIFT=$(RULE_SHIFT) DF=$(DF)
 RTL_PFLAGS := $(foreach p,$(RTL_PARAMS),-Ploquart_ctrl.$(p))
 
 .PHONY: rtl rtl-test lint
@@ -51,10 +56,16 @@ $(RTL_TBVVP): $(RTL_SRC) $(RTL_TB)
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -s ctrl_tb -o $@ $(RTL_TB) $(RTL_SRC)
 
-# Fails when the bench returns non-zero or its last line reports a failure.
-rtl-test: $(RTL_TBVVP)
+$(RTL_TB2VVP): $(RTL_SRC) $(RTL_TB2)
+	@mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -Wall -s ctrl_preset_tb -o $@ $(RTL_TB2) $(RTL_SRC)
+
+# Fails when a bench returns non-zero or its last line reports a failure.
+rtl-test: $(RTL_TBVVP) $(RTL_TB2VVP)
 	$(VVP) -n $(RTL_TBVVP) > $(RTL_BUILD)/ctrl_tb.log; rc=$$?; cat $(RTL_BUILD)/ctrl_tb.log; exit $$rc
 	@tail -n 1 $(RTL_BUILD)/ctrl_tb.log | grep -Eq '^ctrl_tb: [0-9]+ passed, 0 failed$$'
+	$(VVP) -n $(RTL_TB2VVP) > $(RTL_BUILD)/ctrl_preset_tb.log; rc=$$?; cat $(RTL_BUILD)/ctrl_preset_tb.log; exit $$rc
+	@tail -n 1 $(RTL_BUILD)/ctrl_preset_tb.log | grep -Eq '^ctrl_preset_tb: [0-9]+ passed, 0 failed$$'
 
 lint:
 	$(VERILATOR) --lint-only -Wall --top-module loquart_ctrl $(RTL_SRC)

@@ -13,11 +13,11 @@
 #   clk_rx   = clk_in  delayed t_rx                       (rx)
 #   c0       = clk_rx  delayed t_cdc                      (cdc: line input)
 #   t_k      = t_(k-1) delayed tau,  k = 1..16            (coarse_line, one band)
-#   ck_tdc   = clk_rx  delayed t_cdc + hb*tau/2           (vdc)
+#   ck_tdc   = clk_rx  delayed t_cdc + hb*tau/2           (vdc, hb from the logic)
 #   q_(k-1)  = t_k sampled at the rising edge of ck_tdc   (tdc, 16 saff)
 #   mN       = t_(code+1) delayed t_mux                   (mux16, code 0 picks t1)
 #   fN       = mN delayed t_fine(code)                    (fine_line, per-code table)
-#   early    = fN2 sampled at the rising edge of clk_rx   (saff phase detector)
+#   early    = fN2 sampled at the rising edge of ck_tdc   (saff phase detector)
 #   strobe   = f1 delayed t_set (rise) / t_reset (fall)   (pulse_gen, sr_latch, out_drv)
 #   clk_log  = clk_rx divided by 8                        (tspc_div8)
 #
@@ -92,8 +92,11 @@ set tau [dict get $d tau]
 for {set k 1} {$k <= 16} {incr k} {
     buf cell$k d_t[expr {$k-1}] d_t$k $tau $tau
 }
-# vdc with hb = 0 in this model (the half-cell pass is the sequencer's)
-buf vdc d_clk_rx d_ck_tdc [dict get $d t_cdc] [dict get $d t_cdc]
+# vdc: t_cdc, plus tau/2 when the logic sets hb (a 2:1 pick: [a b sel])
+buf vdc d_clk_rx d_vdc0 [dict get $d t_cdc] [dict get $d t_cdc]
+buf vdch d_vdc0 d_vdc1 [expr {$tau / 2.0}] [expr {$tau / 2.0}]
+emit ".model m_pick2 d_lut table_values=\"01010011\" rise_delay=1e-15 fall_delay=1e-15"
+emit "a_vdc_pick \[ d_vdc0 d_vdc1 d_hb \] d_ck_tdc m_pick2"
 set ttdc [dict get $d t_tdc]
 emit ".model m_saff d_dff clk_delay=1e-15 set_delay=1e-15 reset_delay=1e-15 rise_delay=[ps $ttdc] fall_delay=[ps $ttdc]"
 for {set k 1} {$k <= 16} {incr k} {
@@ -126,10 +129,11 @@ foreach p {1 2} {
     for {set c 0} {$c < 16} {incr c} { lappend ftaps d_fo${p}_$c }
     mux16 fsel$p $ftaps [list d_f${p}_0 d_f${p}_1 d_f${p}_2 d_f${p}_3] d_fl$p 1e-3
 }
-# phase detector: samples the period path at the next input edge (clk_rx)
+# phase detector: samples the period path at the next input edge as the TDC
+# sees it (ck_tdc), as in the dll
 set tpd [dict get $d t_pd]
 emit ".model m_pd d_dff clk_delay=1e-15 set_delay=1e-15 reset_delay=1e-15 rise_delay=[ps $tpd] fall_delay=[ps $tpd]"
-emit "a_pd d_fl2 d_clk_rx NULL NULL d_early NULL m_pd"
+emit "a_pd d_fl2 d_ck_tdc NULL NULL d_early NULL m_pd"
 # edges: set from the rise and reset from the fall of the set path (milestone 1)
 buf edge d_fl1 d_strobe [dict get $d t_set] [dict get $d t_reset]
 # divider by 8: three toggle flops in a ripple, cleared while rst_n = 0

@@ -21,7 +21,9 @@
 //   while the old and the new tap stand at the same level. The TDC word q_s
 //   (q_s[k]: level of tap t(k+1) at the input edge near which this logic's
 //   clock edge lies) shows which taps are high at that instant. A coarse step
-//   from m to m' is applied only when q_s[m] == q_s[m'] for both muxes;
+//   from m to m' is applied only when the two taps stand at the same level
+//   when the select change lands, RULE_SHIFT cells after the sampling
+//   instant (q_s[m - RULE_SHIFT] == q_s[m' - RULE_SHIFT]) for both muxes;
 //   otherwise the step waits (f holds at its limit, retried at the next
 //   update) and the sticky flag rule_wait is set.
 //
@@ -44,9 +46,12 @@
 // Parameters
 //   M2_PRESET     reset value of m2 (m1 = m2 + DK must lie in 0..15)
 //   F_PRESET      reset value of f (0..15)
-//   DK            m1 - m2, signed, -15..15
+//   DK            m1 - m2 (before the fine carry), signed, -15..15
+//   DF            f1 - f before the carry into m1, signed, |DF| <= CPC
 //   CPC           fine codes per coarse cell (1..16)
 //   EARLY_STAGES  flops on early before use (0, 1 or 2)
+//   RULE_SHIFT    cells that the edges travel between the TDC's sampling
+//                 instant and the landing of a select change (0..15)
 //
 // Ports
 //   clk            input   logic clock
@@ -56,7 +61,8 @@
 //   q_valid        input   q_s holds a sample taken after reset
 //   m1[3:0]        output  coarse code of mux 1 (set path)
 //   m2[3:0]        output  coarse code of mux 2 (period path)
-//   f[3:0]         output  fine code of both fine lines
+//   f[3:0]         output  fine code of the period path (fine line 2)
+//   f1[3:0]        output  fine code of the set path (fine line 1)
 //   rule_wait      output  sticky: a coarse step was held back by the rule
 //   locked         output  lock flag (see above)
 //   coarse_steps[3:0] output  applied coarse steps since reset, saturating at 15
@@ -65,7 +71,9 @@ module fine_ctrl #(
     parameter int F_PRESET     = 14,
     parameter int DK           = 2,
     parameter int CPC          = 12,
-    parameter int EARLY_STAGES = 1
+    parameter int EARLY_STAGES = 1,
+    parameter int RULE_SHIFT   = 0,
+    parameter int DF           = 0
 ) (
     input  wire        clk,
     input  wire        rst_n,
@@ -75,6 +83,7 @@ module fine_ctrl #(
     output logic [3:0] m1,
     output logic [3:0] m2,
     output logic [3:0] f,
+    output logic [3:0] f1,
     output logic       rule_wait,
     output logic       locked,
     output logic [3:0] coarse_steps
@@ -86,7 +95,10 @@ module fine_ctrl #(
     localparam logic [3:0] F_AFTER_DN = 4'(CPC - 1);
     localparam logic [3:0] M2_MAX     = (DK >= 0) ? 4'(15 - DK) : 4'd15;
     localparam logic [3:0] M2_MIN     = (DK >= 0) ? 4'd0 : 4'(-DK);
-    localparam logic [3:0] DK_MOD16   = 4'(DK);
+    // reset codes of the set path (set_path below, at the presets)
+    localparam int         P1_RESET   = F_PRESET + DF;
+    localparam logic [3:0] M1_RESET   = 4'(M2_PRESET + DK + ((P1_RESET > 15) ? 1 : ((P1_RESET < 0) ? -1 : 0)));
+    localparam logic [3:0] F1_RESET   = 4'((P1_RESET > 15) ? P1_RESET - CPC : ((P1_RESET < 0) ? P1_RESET + CPC : P1_RESET));
 
     // early pipeline and warm-up count after reset
     logic [1:0] early_pipe;
@@ -110,62 +122,110 @@ module fine_ctrl #(
                      (EARLY_STAGES >= 2) ? early_pipe[1] : early_pipe[0];
     assign upd_en  = (warm >= 2'(EARLY_STAGES));
 
-    // Neighbours of both coarse codes (mod 16; the range checks keep the
-    // used values inside 0..15). m1 is a register of its own, loaded with
-    // m2 + DK, so that its select lines come straight from flops.
-    logic [3:0] m2_up, m2_dn, m1_up, m1_dn;
+    // Neighbours of the period path's coarse code (mod 16; the range checks
+    // keep the used values inside 0..15). m1 and f1 are registers of their
+    // own, loaded from set_path(m2, f), so that the set path's select lines
+    // come straight from flops.
+    logic [3:0] m2_up, m2_dn;
     assign m2_up = m2 + 4'd1;
     assign m2_dn = m2 - 4'd1;
-    assign m1_up = m1 + 4'd1;
-    assign m1_dn = m1 - 4'd1;
 
     // The multiplexer timing rule for a step up and a step down.
-    logic rule_ok_up, rule_ok_dn;
-    assign rule_ok_up = (q_s[m2] == q_s[m2_up]) && (q_s[m1] == q_s[m1_up]);
-    assign rule_ok_dn = (q_s[m2] == q_s[m2_dn]) && (q_s[m1] == q_s[m1_dn]);
+    // The select change lands RULE_SHIFT cells' delay after the TDC's
+    // sampling instant, and by then every edge has moved RULE_SHIFT taps on:
+    // the level of tap t(c+1) at the landing is that of tap t(c+1-RULE_SHIFT)
+    // at the sampling instant, q_s[c - RULE_SHIFT]. For c < RULE_SHIFT that
+    // tap lies before the line, which at the sampling instant has just taken
+    // input edge n+1: high.
+    // (q is an argument, so that the assignments below follow it.)
+    function automatic logic tap_at_landing(input logic [15:0] q, input logic [3:0] c);
+        int idx;
+        idx = int'(c) - RULE_SHIFT;
+        return (idx < 0) ? 1'b1 : q[idx];
+    endfunction
+    // The set path's codes from the period path's: the set path runs DK
+    // cells and DF fine codes from it. With p = f + DF:
+    //   p > 15:  (m2 + DK + 1, p - CPC)
+    //   p < 0:   (m2 + DK - 1, p + CPC)
+    //   else:    (m2 + DK,     p)
+    // (|DF| <= CPC keeps the fine code inside 0..15.)
+    function automatic logic [7:0] set_path(input logic [3:0] m, input logic [3:0] fc);
+        int pp;
+        int mm;
+        pp = int'(fc) + DF;
+        mm = int'(m) + DK;
+        if (pp > 15) begin
+            mm = mm + 1;
+            pp = pp - CPC;
+        end else if (pp < 0) begin
+            mm = mm - 1;
+            pp = pp + CPC;
+        end
+        return {4'(mm), 4'(pp)};
+    endfunction
 
-    // Next-state decision
-    logic [3:0] m2_next, f_next;
+    function automatic logic rule_ok(input logic [15:0] q, input logic [3:0] c_old,
+                                     input logic [3:0] c_new);
+        return (c_old == c_new) || (tap_at_landing(q, c_old) == tap_at_landing(q, c_new));
+    endfunction
+
+    // Next-state decision: the period path's candidate codes, then the set
+    // path's; the update goes through only when every select change that it
+    // makes keeps the multiplexer timing rule.
+    logic [3:0] m2_next, f_next, m1_next, f1_next;
+    logic [3:0] m2_c, f_c, m1_c, f1_c;
+    logic       want_step;
     logic       stepped;     // a coarse step is applied at this update
-    logic       blocked;     // a coarse step is held back by the rule
+    logic       blocked;     // a select change is held back by the rule
     logic       coarse_busy; // any coarse activity: applied, blocked, clamped, not yet valid
 
     always_comb begin
-        m2_next     = m2;
-        f_next      = f;
-        stepped     = 1'b0;
-        blocked     = 1'b0;
+        m2_c        = m2;
+        f_c         = f;
+        want_step   = 1'b0;
         coarse_busy = 1'b0;
         if (early_s) begin
             if (f != 4'd15) begin
-                f_next = f + 4'd1;
+                f_c = f + 4'd1;
             end else begin
                 coarse_busy = 1'b1;
                 if (m2 != M2_MAX && q_valid) begin
-                    if (rule_ok_up) begin
-                        m2_next = m2_up;
-                        f_next  = F_AFTER_UP;
-                        stepped = 1'b1;
-                    end else begin
-                        blocked = 1'b1;
-                    end
+                    m2_c      = m2_up;
+                    f_c       = F_AFTER_UP;
+                    want_step = 1'b1;
                 end
             end
         end else begin
             if (f != 4'd0) begin
-                f_next = f - 4'd1;
+                f_c = f - 4'd1;
             end else begin
                 coarse_busy = 1'b1;
                 if (m2 != M2_MIN && q_valid) begin
-                    if (rule_ok_dn) begin
-                        m2_next = m2_dn;
-                        f_next  = F_AFTER_DN;
-                        stepped = 1'b1;
-                    end else begin
-                        blocked = 1'b1;
-                    end
+                    m2_c      = m2_dn;
+                    f_c       = F_AFTER_DN;
+                    want_step = 1'b1;
                 end
             end
+        end
+        {m1_c, f1_c} = set_path(m2_c, f_c);
+        m2_next = m2;
+        f_next  = f;
+        m1_next = m1;
+        f1_next = f1;
+        stepped = 1'b0;
+        blocked = 1'b0;
+        if (m1_c != m1 && !q_valid) begin
+            // a set-path select change before the TDC word is valid: wait
+            coarse_busy = 1'b1;
+        end else if (rule_ok(q_s, m2, m2_c) && rule_ok(q_s, m1, m1_c)) begin
+            m2_next = m2_c;
+            f_next  = f_c;
+            m1_next = m1_c;
+            f1_next = f1_c;
+            stepped = want_step;
+        end else begin
+            blocked     = 1'b1;
+            coarse_busy = 1'b1;
         end
     end
 
@@ -182,8 +242,9 @@ module fine_ctrl #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             m2           <= 4'(M2_PRESET);
-            m1           <= 4'(M2_PRESET + DK);
+            m1           <= M1_RESET;
             f            <= 4'(F_PRESET);
+            f1           <= F1_RESET;
             rule_wait    <= 1'b0;
             coarse_steps <= 4'd0;
             f_hist0      <= 4'(F_PRESET);
@@ -193,8 +254,9 @@ module fine_ctrl #(
             locked       <= 1'b0;
         end else if (upd_en) begin
             m2      <= m2_next;
-            m1      <= m2_next + DK_MOD16;
+            m1      <= m1_next;
             f       <= f_next;
+            f1      <= f1_next;
             f_hist0 <= f;
             f_hist1 <= f_hist0;
             f_hist2 <= f_hist1;

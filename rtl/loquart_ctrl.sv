@@ -29,7 +29,7 @@
 //   The bit map is tabulated in rtl/README.md.
 //
 // Parameters
-//   M2_PRESET, F_PRESET, DK, CPC, EARLY_STAGES: see fine_ctrl
+//   M2_PRESET, F_PRESET, DK, CPC, EARLY_STAGES, RULE_SHIFT, DF: see fine_ctrl
 //   BAND[2:0]      load band of the coarse line
 //   HB             half-cell bit of the variable delay cell
 //   EN_MASK[15:0]  coarse line cell enables
@@ -41,7 +41,9 @@ module loquart_ctrl #(
     parameter int          BAND         = 3,
     parameter int          HB           = 0,
     parameter logic [15:0] EN_MASK      = 16'hffff,
-    parameter int          EARLY_STAGES = 1
+    parameter int          EARLY_STAGES = 1,
+    parameter int          RULE_SHIFT   = 0,
+    parameter int          DF           = 0
 ) (
     input  wire  [19:0] in_vec,
     input  wire  [12:0] reg_vec,
@@ -96,7 +98,7 @@ module loquart_ctrl #(
     );
 
     // Fine tracking and coarse steps
-    logic [3:0] m1, m2, f;
+    logic [3:0] m1, m2, f, f1;
     logic       rule_wait, locked;
     logic [3:0] coarse_steps;
 
@@ -105,7 +107,9 @@ module loquart_ctrl #(
         .F_PRESET     (F_PRESET),
         .DK           (DK),
         .CPC          (CPC),
-        .EARLY_STAGES (EARLY_STAGES)
+        .EARLY_STAGES (EARLY_STAGES),
+        .RULE_SHIFT   (RULE_SHIFT),
+        .DF           (DF)
     ) u_fine_ctrl (
         .clk          (clk_log),
         .rst_n        (rst_n),
@@ -115,6 +119,7 @@ module loquart_ctrl #(
         .m1           (m1),
         .m2           (m2),
         .f            (f),
+        .f1           (f1),
         .rule_wait    (rule_wait),
         .locked       (locked),
         .coarse_steps (coarse_steps)
@@ -124,8 +129,8 @@ module loquart_ctrl #(
     wire lor      = 1'b0;
     wire cal_fail = 1'b0;
 
-    // Output packing (f1 = f2 = f)
-    assign out_vec  = {b, hb, m1, f, m2, f};
+    // Output packing: the set path (m1, f1) and the period path (m2, f2 = f)
+    assign out_vec  = {b, hb, m1, f1, m2, f};
     assign en_vec   = en;
     assign stat_vec = {strobe_en, locked, lor, cal_fail, rule_wait, period_code, coarse_steps};
 

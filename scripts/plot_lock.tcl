@@ -45,13 +45,13 @@ foreach p [meas::placement_errors $in_r $st_r $T] {
 close $fh
 
 set gp [open "|gnuplot 2>@1" w]
-puts $gp "set terminal png size 640,420 font ',9'"
+puts $gp "set terminal png size 640,420 font ',9' noenhanced"
 puts $gp "set output '$png'"
 puts $gp "set multiplot layout 2,1 title '[string map {' {}} $label]'"
 puts $gp "set grid; set xlabel 'input cycle'; set ylabel 'code'; set key top left"
 puts $gp "plot '$dat' using 1:4 with steps lw 2 title 'fine code f1', '' using 1:3 with steps lw 2 title 'coarse code m1'"
 puts $gp "set ylabel 'placement error (ps)'; set yrange \[-20:20\]"
-puts $gp "plot '$dat' using 1:2 with linespoints pt 7 ps 0.5 title 'strobe - input - T/4, mod T', 6 lt 0 title '6 ps row', -6 lt 0 notitle"
+puts $gp "plot '$dat' using 1:2 with linespoints pt 7 ps 0.5 title 'strobe - input - T/4, mod T', 6 lt 0 lw 2 dt 2 title '6 ps row', -6 lt 0 lw 2 dt 2 notitle"
 puts $gp "unset multiplot"
 if {[catch {close $gp} err]} { fail "gnuplot: $err" }
 if {![file exists $png]} { fail "gnuplot wrote no $png" }

@@ -657,6 +657,13 @@ test loop-2 {vdd given as vdd=0.7 or in the environment} -body {
     list [string equal $a $b] [dict get [figures $a] placement_err_ps]
 } -result {1 5.000}
 
+test loop-2b {--model leaves the power out with a note, never a zero} -body {
+    set r [run_in [file join $work loopA] $loopscript 0.7 --model]
+    set out [dict get $r out]
+    list [dict get $r rc] [string match "*core_power_mw =*" $out] \
+        [string match "*note: core_power_mw not given*" $out] [dict get [figures $out] placement_err_ps]
+} -result {0 0 1 5.000}
+
 test loop-3 {a negative worst phase error and a broken lock} -body {
     # cycle 30 at m1 = 6, f1 = 12: e = -9 ps, |e| above the +5 ps of the
     # others; two more coarse steps (7 -> 6 -> 7)

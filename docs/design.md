@@ -75,18 +75,24 @@ settles where line(m2) + t_mux + t_fine(f) = T (+ tau/2): the same reference
 as the TDC's period code, with no receiver delay in it (rx feeds both sides).
 Rising edges only, so the input duty does not enter.
 
-The set path runs the same fine code on mux 1 at m1 = m2 + DK. The strobe
-then rises at
+The set path runs DK cells and DF fine codes from the period path: mux 1 at
+m1 = m2 + DK and fine line 1 at f + DF, with a carry into m1 when f + DF
+leaves 0..15 (CPC codes for one cell). The strobe then rises at
 
-    t_rx + t_cdc + line(m2) + DK*tau + t_mux + t_fine(f) + t_set + t_drv
-      = T + (t_vdc - t_cdc) + DK*tau + t_rx + t_cdc + t_set + t_drv
+    t_rx + t_cdc + line(m2) + DK*tau + t_mux + t_fine(f + DF) + t_set + t_drv
+      = T + (t_vdc - t_cdc) + DK*tau + DF*lsb + t_rx + t_cdc + t_set + t_drv
 
-after the input pin, and the logic chooses DK so that this is T/4 modulo T:
-DK*tau = T/4 - (t_rx + t_cdc + t_set + t_drv) - (t_vdc - t_cdc), taken
-modulo T. This is the period equation of the reference paper (Section II,
-equation (1)) with the insertion delay subtracted; here DK comes from the
-period code and the block delays at the corner (a preset in this milestone;
-computed by the sequencer in milestone 2).
+after the input pin, and the logic chooses DK and DF so that this is T/4
+modulo T:
+
+    DK*tau + DF*lsb = T/4 - (t_rx + t_cdc + t_set + t_drv) - (t_vdc - t_cdc)   (mod T)
+
+This is the period equation of the reference paper (Section II, equation
+(1)) with the insertion delay subtracted. In this milestone DK = -1 and
+DF = -2 are presets, from the block delays of the loop bench at the typical
+corner (t_rx 10.7 ps, t_cdc 23.4 ps, t_set + t_drv 44.1 ps, hb = 1 so
+t_vdc - t_cdc = 8.3 ps); in milestone 2 the sequencer computes them from the
+period code and the measured insertion delay at each corner.
 
 ## Drift without disturbing the strobe
 
@@ -97,14 +103,29 @@ overflow steps both coarse codes and puts the fine code back by CPC codes;
 the step is applied only when the multiplexer timing rule allows (reference
 paper, Section II-D: the select change lands while the old and the new tap
 stand at the same level). The logic reads that from the TDC word of the last
-cycle, q[m] == q[m'] for both multiplexers; the select change lands some
-60 ps after the TDC's sampling instant (divider, logic clock-to-output and
-the multiplexer's decoder), about three cells later, which the mux bench is
-to measure (row mux_rule, pending).
+cycle: the TDC shows every tap's level at its sampling instant, and the
+select change lands some 60 ps later (divider 55 ps to clk_log, the logic's
+clock-to-output and the multiplexer's decoder, less the 32 ps of vdc), when
+every edge has moved about three cells on. So the rule reads
+q[m - RULE_SHIFT] == q[m' - RULE_SHIFT] with RULE_SHIFT = 3 (band 1 at the
+typical corner, a preset). With RULE_SHIFT = 0 the loop bench's first run
+held its coarse step for good: the pair of taps straddled the falling edge
+at the sampling instant, but not when the change landed (docs/failures).
+The margin itself is the mux bench's figure (row mux_rule, pending).
+
+The fine code of a coarse step lands before the select change: the fine
+line's switches follow the logic's bridge at once, the multiplexer's
+decoder some 25 ps later. An edge that passes in between takes the new fine
+code with the old tap, 14 ps early in band 1: the loop bench's coarse step
+shortened one strobe pulse to 46.4% of the period (limit 45%, typical
+corner). Landing the fine code with the select (a matched delay on the fine
+code's path, or the fine change one update later) is open for the mux bench.
 
 The bang-bang loop updates once per logic clock (every 8 input cycles) with
 one update of delay (the phase detector's output is taken at the edge that
-applies the code), so in lock the fine code dithers between two neighbours.
+applies the code, EARLY_STAGES = 0), so in lock the fine code dithers
+between two neighbours. A flop in front (EARLY_STAGES = 1) would make the
+delay two updates and the dither three codes.
 
 ## Milestone 4: the reset edge at 3T/4
 
@@ -133,14 +154,13 @@ rule; it is kept as the fallback.
 | term | size at tt | how it is bounded |
 |---|---|---|
 | fine dither in lock | +-1.5 ps (one LSB peak to peak) | bang-bang with one update of delay |
-| coarse quantisation of DK | up to tau/2 = 9.7 ps in band 1 | the preset DK; a fine offset in fine units (milestone 2) brings it to LSB/2 |
+| quantisation of DK*tau + DF*lsb | up to LSB/2 = 1.5 ps | DK in cells and DF in fine codes |
 | insertion outside the loop: t_rx + t_cdc + t_set + t_drv | about 78 ps, of which its drift with supply and temperature after calibration | measured once by the sequencer (milestone 2); its drift is not tracked by the loop |
 | phase detector decision offset | +1.8 to +2.8 ps (saff, tt) | part of the preset; mismatch (15 mV) not run yet |
 | cdc against vdc | within 0.1 ps (tt, cell bench) | matched cells with matched loads |
 | mux 1 against mux 2, fine line 1 against 2 | about 1 ps (code-dependent delay, rise/fall) | identical cells; the duty bench with mismatch is pending |
 
-So at the typical corner the preset leaves the placement within the row only
-where DK's quantisation happens to be small; the measured figure of the loop
-bench is in README's table. Meeting 6 ps at every corner needs the fine
-offset of the quarter computed from the period code and the insertion delay
-measured at start-up (milestone 2).
+The presets serve the typical corner only; the measured figure of the loop
+bench is in README's table. Meeting 6 ps at every corner needs DK and DF
+computed from the period code and the insertion delay measured at start-up
+(milestone 2).

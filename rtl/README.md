@@ -15,23 +15,31 @@ code model with Icarus Verilog (simulation = "ivlng").
 
 - One update per rising edge of clk_log (the input clock divided by 8).
 - early = 1 (the period path's edge came before the input edge): f + 1;
-  early = 0: f - 1. Both fine lines take the same code (f1 = f2 = f).
-  m1 = m2 + DK.
+  early = 0: f - 1. f is the period path's fine code (f2). The set path
+  runs DK cells and DF fine codes from it: with p = f + DF, (m1, f1) =
+  (m2 + DK, p), or (m2 + DK + 1, p - CPC) when p > 15, or
+  (m2 + DK - 1, p + CPC) when p < 0.
 - Fine overflow (f = 15, early = 1): m2 + 1, m1 + 1, f = 16 - CPC.
   Underflow (f = 0, early = 0): m2 - 1, m1 - 1, f = CPC - 1. This keeps the
   total delay moving by one fine step when CPC fine steps make one coarse cell.
 - Clamp: m2 and m1 stay inside 0..15 (m2 inside max(0, -DK) .. min(15, 15 - DK));
   at a clamp f holds at its limit. No flag is raised for a clamp.
 - Multiplexer timing rule (All-Digital Delay-Locked Loop/Pulsewidth-Control
-  Loop With Adjustable Duty Cycles, Section II-D): a coarse step from m to m'
-  is applied only when q_s[m] == q_s[m'] for mux 2 and for mux 1, where q_s is
-  the synchronised TDC word (q[k]: level of tap t(k+1) at the input edge near
-  which clk_log rises). Otherwise the step waits (f holds at its limit; it is
-  tried again at each update) and rule_wait is set. rule_wait is sticky until
-  reset.
-- Latency: early passes through EARLY_STAGES flops (default 1). With 1, the
-  update at edge n uses early as sampled at edge n-1, which reflects the codes
-  applied after edge n-2: the loop delay is two updates. The first update
+  Loop With Adjustable Duty Cycles, Section II-D): an update that changes a
+  multiplexer's select from m to m' (a coarse step of both, or the set
+  path's carry) is applied only when the old and the new tap stand at the
+  same level when the change lands. q_s is the synchronised TDC word (q[k]:
+  level of tap t(k+1) at the TDC's sampling instant); the change lands
+  RULE_SHIFT cells later, when tap t(c+1) shows what tap t(c+1-RULE_SHIFT)
+  showed at sampling, so the rule reads q_s[m - RULE_SHIFT] == q_s[m' -
+  RULE_SHIFT] (taps before the line read high). Otherwise the update waits
+  (the codes hold; it is tried again at each update) and rule_wait is set.
+  rule_wait is sticky until reset.
+- Latency: early passes through EARLY_STAGES flops (0, 1 or 2; the module
+  default 1, the loop's preset 0). With 0 the update at edge n uses early at
+  edge n: a loop delay of one update. With 1, the update at edge n uses early
+  as sampled at edge n-1, which reflects the codes applied after edge n-2:
+  the loop delay is two updates. The first update
   after reset is at edge EARLY_STAGES + 1. q passes through two flops;
   coarse steps wait (without rule_wait) until the synchronised word holds a
   sample taken after reset (after edge 2). period_code follows q_s by one edge
@@ -48,16 +56,18 @@ code model with Icarus Verilog (simulation = "ivlng").
 
 ## Parameters (make variables of mk/rtl.mk, passed with iverilog -P)
 
-| Parameter | Default | Meaning |
+| Parameter | mk/rtl.mk value (the loop's presets) | Meaning |
 |---|---|---|
-| M2_PRESET | 9 | reset value of m2 (m2 + DK must lie in 0..15) |
+| M2_PRESET | 7 | reset value of m2 (m2 + DK must lie in 0..15) |
 | F_PRESET | 14 | reset value of f |
-| DK | 2 | m1 - m2, signed, -15..15 |
-| CPC | 12 | fine codes per coarse cell, 1..16 |
-| BAND | 3 | band b[2:0] of the coarse line |
-| HB | 0 | half-cell bit |
+| DK | -1 | m1 - m2 before the fine carry, signed, -15..15 |
+| CPC | 6 | fine codes per coarse cell, 1..16 |
+| BAND | 1 | band b[2:0] of the coarse line |
+| HB | 1 | half-cell bit |
 | EN_MASK | 16'hffff | line enables en[15:0] (not a make variable) |
-| EARLY_STAGES | 1 | flops on early before use, 1 or 2 |
+| EARLY_STAGES | 0 | flops on early before use, 0, 1 or 2 (module default 1) |
+| RULE_SHIFT | 3 | cells between the TDC's sampling and a select change landing (module default 0) |
+| DF | -2 | set path's fine offset from the period path, |DF| <= CPC |
 
 ## Ports and bit map for d_cosim
 
@@ -165,7 +175,7 @@ en_vec[15] .. en_vec[0], stat_vec[13] .. stat_vec[0].
 ## Build and test (from the project root)
 
     make rtl        # build/rtl/loquart_ctrl.vvp, e.g. make rtl M2_PRESET=8 F_PRESET=3
-    make rtl-test   # tests/cases/ctrl_tb.sv in Icarus; last line "ctrl_tb: N passed, M failed"
+    make rtl-test   # tests/cases/ctrl_tb.sv and ctrl_preset_tb.sv in Icarus; last lines "NAME: N passed, M failed"
     make lint       # verilator --lint-only -Wall
 
 ## Use in ngspice
