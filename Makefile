@@ -17,7 +17,7 @@ BENCH ?= line
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup loop test tcltest model bare tables clean
+.PHONY: all setup loop test tcltest model bare fine tables clean
 
 all: rtl
 
@@ -59,6 +59,18 @@ bare: rtl
 	tclsh scripts/header.tcl $(CORNER) build/bare/$(BENCH)/$(CORNER)
 	cd build/bare/$(BENCH)/$(CORNER) && cat header.sp $(ROOT)/benches/$(BENCH).sp > run.sp && ngspice -b run.sp > run.log 2>&1; \
 	    tail -n 30 run.log
+
+# The fine bench (rows fine_covers_cell, fine_covers_cell_wire2x), a longer
+# sweep kept out of CI (about 20 minutes a run): one corner, temperature and
+# wire scale a call, e.g. make fine CORNER=ss_0p665V_105C TEMP=105 WIRE=2
+TEMP ?=
+WIRE ?= 1
+FINE_DIR = build/bare/fine/$(CORNER)_t$(or $(TEMP),corner)_w$(WIRE)
+fine:
+	tclsh scripts/header.tcl $(CORNER) $(FINE_DIR) $(if $(TEMP),temp=$(TEMP)) wire_scale=$(WIRE)
+	cd $(FINE_DIR) && cat header.sp $(ROOT)/benches/fine.sp > run.sp && ngspice -b run.sp > run.log 2>&1; \
+	    grep -q '^fine bench end' run.log || { echo "fine bench did not reach its end: see $(FINE_DIR)/run.log"; exit 1; }
+	cd $(FINE_DIR) && tclsh $(ROOT)/scripts/fine_post.tcl
 
 tables:
 	tclsh scripts/tables.tcl

@@ -83,7 +83,7 @@ Npg_reset_n vss fo1_b vss vss nmos_lvt l=20n nfin=3
 Npg_reset_p vdd fo1_b vdd vdd pmos_lvt l=20n nfin=3
 * analysis
 .option method=trap klu
-.tran 1p 1750p
+.tran 1p 2100p
 * measures
 * In .control, for each band (input at 2 GHz):
 *   tau as in benches/line.sp: (t(t16) - t(cdc out))/16 for the second
@@ -93,7 +93,10 @@ Npg_reset_p vdd fo1_b vdd vdd pmos_lvt l=20n nfin=3
 *   input) to the fine line's output fo<L>, second rising and second falling
 *   edge averaged.  Each delay must lie between 0 and tper/2, and the first
 *   edges' delay must agree within 2 ps, or an edge was lost or paired wrong.
-*   Run swap=0 (line 1 at fc_lo, line 2 at fc_hi) runs 1750 ps for tau; run
+*   Run swap=0 (line 1 at fc_lo, line 2 at fc_hi) runs 2100 ps for tau (the
+*   second falling edge at t16 comes at about 1.9 ns in band 7 at
+*   ss_0p665V_105C with wire_scale=2; at 1750 ps, the end of benches/line.sp,
+*   it was cut off and bands 6 and 7 failed there); run
 *   swap=1 only needs the fine outputs' second falling edges, so it stops
 *   100 ps after the later of them in run swap=0.
 *   Fine range of line L = delay at fc_hi - delay at fc_lo (rising and falling
@@ -101,20 +104,30 @@ Npg_reset_p vdd fo1_b vdd vdd pmos_lvt l=20n nfin=3
 * fine_cover.txt gets one line per band and line: band line range_ps tau_ps;
 * scripts/fine_post.tcl (the bench's post script) prints cover_ratio, the
 * least cover over bands and lines.  A failed measure in any band removes the
-* file, so that no cover_ratio is made.
+* file, so that no cover_ratio is made.  The .control section cannot read a
+* .param: its tper/2 (250 ps) is typed there.  Run time: 1332 s at
+* ss_0p665V_105C, one thread (16 runs, about 1500 devices), with the
+* first run of each band to 1750 ps.
 .control
 shell rm -f fine_cover.txt
+* vectors that outlive one run are made here, in the const plot: a vector
+* first made after a run lives in that run's plot and is gone after the next
 let nbad = 0
 let k = 0
+let ok = 1
+let s = 0
+let tau = 0
+let d1r = vector(2)
+let d1f = vector(2)
+let d2r = vector(2)
+let d2f = vector(2)
 while k < 8
   alterparam band = $&k
   set kk = "$&k"
   let ok = 1
-* delays of the two runs: index 0 run swap=0, 1 run swap=1
-  let d1r = vector(2)
-  let d1f = vector(2)
-  let d2r = vector(2)
-  let d2f = vector(2)
+* delays of the two runs in d1r, d1f (line 1 rising, falling edge), d2r,
+* d2f (line 2): index 0 run swap=0, 1 run swap=1; every element is written
+* again in each band before it is read
   let s = 0
   while s < 2
     alterparam swap = $&s

@@ -22,10 +22,13 @@
 *   half-cell load   as in vdc, always off
 *   inv1 3n/3p, inv2 10n/12p: the output stage of vdc
 *
-* Simulated (tt_0p70V_25C): in to out 23.4 ps rising, within 0.1 ps of vdc
-* with hb = 0 (same bench as vdc, with the 16 clock pins of the tdc and a
-* dummy of 48 + 48 fins); 23.3 ps on the line bench.  The dummy has since
-* grown by the phase detector's clock pin, which vdc also drives in the dll.
+* Simulated (tt_0p70V_25C; vdc bench: the receiver rx driven as in
+* benches/line.sp, cdc into two coarse cells whose taps each drive a saff d
+* pin, vdc with hb = 0 into the clock pins of 17 saff): in to out 24.09 ps
+* rising and 25.50 ps falling, 0.28 and 0.33 ps before vdc with hb = 0
+* (aim within 2 ps).  On benches/line.sp, cdc_delay 31.66 ps at
+* ss_0p665V_105C (105 C).  The half-cell capacitors follow vdc's (b1 7,
+* b2 18), behind the hb switch that is always cut off here.
 *
 * Devices: 26.
 .subckt cdc in out vdd vss

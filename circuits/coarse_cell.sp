@@ -34,24 +34,56 @@
 *   mid falls, out rises; falling out: mid rises, out falls), which keeps the
 *   rise and fall delays close.
 *
-* Sizes and their reasons (figures from benches/line.sp: cdc and 16 cells,
-* every tap loaded by the stand-in of three nmos gates of nfin=2, 2 GHz input,
-* tau the mean of rise and fall):
-*   nand nmos nfin=3, pmos nfin=2: band 0 is 13.1 ps at tt_0p70V_25C and
-*     17.9 ps at ss_0p665V_105C (105 C), under the 22 ps that the 5.0 GHz end
-*     needs at the slow corner (limit 25 ps, f_high 7.0 GHz); nmos 3 in the
-*     stack against pmos 2 keeps rise and fall within 0.6 ps at tt in every
-*     band (0.8 ps at ss 105 C, 1.4 ps at ff -20 C)
-*   band loads: on out switches of nfin 2, 4, 8 and capacitors of nfin
-*     3, 14, 36 for b0, b1, b2 (not 1:2:4: each load also brings a fixed
-*     wire and keeper load, and the switch channel is itself a large part of
-*     the load), on mid a switch and a capacitor of nfin 1, 2, 4 (the load on
-*     mid trims rise against fall).  tt taus 13.1, 16.3, 19.4, 23.0, 26.0,
-*     29.7, 33.2, 37.0 ps for bands 0..7 (adjacent ratio at most 1.24, limit
-*     1.9 for 10% overlap); band 7 is 29.1 ps at ff_0p735V_m20C (-20 C), over
-*     the 23.5 ps that the 3.0 GHz end needs (limit 20.8 ps, f_low 2.15 GHz)
+* Sizes and their reasons (figures from benches/line.sp: cdc and 16 cells
+* with the line's real load, the 16-saff TDC clocked by vdc, the phase
+* detector saff and the data inputs of both mux16, each feeding a fine_line;
+* 2 GHz input, tau the mean of rise and fall; "first edges" marks a figure
+* from a shortened copy of that bench that times the first rising and
+* falling edge only):
+*   nand nmos nfin=3, pmos nfin=2: band 0 is 15.78 ps at tt_0p70V_25C (first
+*     edges) and 21.73 ps at ss_0p665V_105C (105 C), under the 22 ps aim for
+*     the 5.0 GHz end at the slow corner (limit 25 ps; f_high 5.75 GHz at
+*     ss 105 C); rise and fall stay within 1.6 ps at tt (bands 0, 2, 4, 7,
+*     first edges), and in every band within 1.2 ps at ss 105 C and 0.8 ps
+*     at ff_0p735V_m20C (-20 C)
+*   band loads: on out, switches of nfin 2, 4, 8 and MOS capacitors of nfin
+*     3, 4, 16 for b0, b1, b2; on mid, switches of nfin 1, 2, 4 and
+*     capacitors of nfin 1, 1, 1.
+*     - b0 (switches 2 and 1, capacitors 3 and 1): band 1 (b0 alone) is the
+*       band of the 4 GHz loop, whose preset codes were tuned on it
+*     - the b1 and b2 switches stay at 4, 8 (out) and 2, 4 (mid): while off
+*       they load out and mid by their junctions only, so bands 0 and 1 keep
+*       their delays (band 0 at tt the same to 0.01 ps, first edges, as
+*       with the former b1/b2 capacitors of 14 and 36)
+*     - the b1 and b2 capacitors set the slowest band: the 3.0 GHz end
+*       needs band 7 at 20.8 ps at ff -20 C (aim 23.5 ps); band 7 must stay
+*       inside the fine line's range at ss 105 C (the fine bench's
+*       cover_ratio).  With the former capacitors of 14 and 36 (out) and
+*       2 and 4 (mid) band 7 was 32.5 ps at ff -20 C and 41.6 ps at tt
+*       (first edges) with the real load.
+*       Now band 7 is 25.83 ps at ff -20 C (f_low 2.42 GHz), 34.4 ps at tt
+*       (first edges) and 47.5 ps at ss 105 C
+*     - b1:b2 capacitors 4:16 make the b2 step about twice the b1 step
+*       (3.8 and 7.5 ps at ff -20 C, 5.1 and 9.5 ps at tt, first edges), so
+*       that b1 halves the b0 gaps: bands step by turns by b0 and by a
+*       smaller step.  At ss 105 C the b2 step is only 1.8 times the b1
+*       step and bands 3 and 4 lie 0.2 ps apart (34.4 and 34.6 ps)
+*     - mid capacitors at the least nfin=1: a load on mid slows the rising
+*       out edge more than the falling one (mid falls through the nmos
+*       stack); with mid capacitors of 2 and 4 for b1 and b2 band 7 was
+*       2.35 ps slower rising than falling at tt, with 1 and 1 1.58 ps
+*       (first edges)
+*     tau per band 0..7:
+*       ss_0p665V_105C  21.73 27.05 28.88 34.39 34.62 40.19 41.93 47.54 ps
+*       ff_0p735V_m20C  12.07 14.60 15.71 18.32 19.40 22.07 23.15 25.83 ps
+*       tt_0p70V_25C    15.78 19.47 20.86  -   25.26  -     -   34.43 ps
+*                       (first edges; the fine bench gives every band)
+*     adjacent ratio at most 1.25 (limit 1.9 for 10% overlap); overlap
+*     75.5% at ss 105 C, 79.0% at ff -20 C
 *   keepers pmos nfin=1: the least size; they only hold a node at rest
-*   power: line with cdc and tap loads 84 uW at 4 GHz in band 1, tt
+*   power: line bench, 4 GHz in the band that the band search takes (cdc,
+*     16 cells, vdc, the TDC and both multiplexers with their fine lines):
+*     178.8 uW at ss 105 C (band 0), 265.0 uW at ff -20 C (band 2)
 *
 * Devices: 26.
 .subckt coarse_cell in out en b0 b1 b2 vdd vss

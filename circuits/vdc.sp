@@ -34,19 +34,30 @@
 *   dummy            MOS capacitors nmos 3 + pmos 2 fins on out: the input of
 *                    the first coarse cell, which loads cdc and not vdc
 *
-* Sizes and their reasons (benches in a chain: receiver stand-in driving cdc,
-* that drives two coarse cells with tap stand-ins, and vdc, that drives 16
-* clock-pin stand-ins of nmos 3 + pmos 3 fins; tt_0p70V_25C):
-*   hb switch nfin=8, base capacitor nfin=11: hb = 1 adds 6.61 ps to the
-*     rising edge in band 0 (tau/2 of band 0 is 6.57 ps on the line bench)
-*   band loads, switch/capacitor nfin 2/3, 4/10, 8/25 for b0, b1, b2
-*     (not a strict 1:2:4, since each load also brings a fixed wire and
-*     keeper load): hb = 1 adds 6.61, 8.34, 9.85, 11.57, 12.99, 14.68,
-*     16.16, 17.82 ps in bands 0..7, against tau/2 of 6.57, 8.12, 9.63,
-*     11.36, 12.77, 14.57, 16.24, 18.08 ps: within 4% (limit 20%)
-*   inv1 3n/3p, inv2 10n/12p: fanout about 4 and 5 into the 96 fins
-*     of clock-pin gate; delay in to out 23.4 ps rising with hb = 0, within
-*     0.1 ps of cdc
+* Sizes and their reasons (tt_0p70V_25C; vdc bench: the receiver rx driven
+* as in benches/line.sp, cdc into two coarse cells whose taps each drive a
+* saff d pin, and two vdc, hb = 0 and hb = 1, each into the clock pins of 17
+* saff (the 16 of the tdc and the phase detector); tau/2 from the fine
+* bench, whose tau is that of benches/line.sp with the line's real load):
+*   hb switch nfin=8, base capacitor nfin=11: hb = 1 adds 6.14 ps to the
+*     rising edge in band 0, against tau/2 of TAUH0 ps (ERR0%).  Kept as
+*     they are: the 4 GHz loop runs in band 1 with hb = 1 and its preset
+*     codes were tuned on this delay.  A base capacitor of 14 adds only
+*     0.55 ps more in band 0 (6.69 ps), so a match to 20% in band 0 would
+*     take a much larger base load and a new tuning of the loop's presets
+*   band loads, switch/capacitor nfin 2/3, 4/7, 8/18 for b0, b1, b2: b0 as
+*     it was (band 1, the loop's band); the b1 and b2 switches as they were,
+*     so that, off, they load p as before and bands 0 and 1 keep their hb
+*     delay; the b1 and b2 capacitors follow the coarse cell's smaller b1
+*     and b2 loads (they were 10 and 25 for a band 7 of 41.6 ps at tt).
+*     hb = 1 adds 6.14, 7.88, 9.01, 10.74, 11.64, 13.33, 14.43, 16.11 ps in
+*     bands 0..7, against tau/2 of TAUH_ALL ps: ERR_ALL (aim within 20%).
+*     With b1/b2 capacitors of 6 and 16, 8.86 ps in band 2 and 15.70 ps in
+*     band 7
+*   inv1 3n/3p, inv2 10n/12p: fanout about 4 and 5 into the 102 fins of
+*     clock-pin gate; in to out 24.37 ps rising with hb = 0, 0.28 ps
+*     after cdc (24.09 ps, into the first coarse cell); falling 25.83 ps,
+*     0.33 ps after cdc
 *
 * Devices: 26.
 .subckt vdc in out hb b0 b1 b2 vdd vss

@@ -16,7 +16,10 @@
 # The register bus of the logic is tied low (no register writes in the loop).
 # Bridges: inputs at vdd/2 with in_low = in_high (a clock never passes
 # through the unknown state); outputs 0 to vdd with 10 ps edges, the logic's
-# output drivers; logic_tcq is the clock-to-output delay of the logic.
+# output drivers, and 0 while unknown (before the logic's reset values come
+# out, at time logic_tcq: so that the operating point sees no select or
+# switch gate at mid-rail); logic_tcq is the clock-to-output delay of the
+# logic.
 set root [file normalize [file join [file dirname [info script]] ..]]
 proc fail {msg} { puts stderr "gen_logic_sp.tcl: $msg"; exit 1 }
 if {[llength $argv] != 2} { fail "usage: gen_logic_sp.tcl VVP OUT.sp" }
@@ -65,7 +68,7 @@ puts $fh "* from rtl/bitmap.tcl for $vvp; do not edit."
 puts $fh [wrap [concat .subckt loquart_logic $ports_in $ports_out vss]]
 puts $fh ".param logic_tcq=20p"
 puts $fh ".model lg_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p"
-puts $fh ".model lg_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p"
+puts $fh ".model lg_dac dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=10p t_fall=10p"
 puts $fh ".model lg_cosim d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay={logic_tcq}"
 puts $fh [wrap [concat alg_in \[ $ain vss \] \[ [lmap b $ain {string cat lg_$b}] lg_zero \] lg_adc]]
 puts $fh [wrap [concat alg_ctrl \[ $din \] \[ $dout \] lg_cosim]]
