@@ -93,10 +93,10 @@ Npg_reset_p vdd fo1_b vdd vdd pmos_lvt l=20n nfin=3
 *   input) to the fine line's output fo<L>, second rising and second falling
 *   edge averaged.  Each delay must lie between 0 and tper/2, and the first
 *   edges' delay must agree within 2 ps, or an edge was lost or paired wrong.
-*   Run swap=0 (line 1 at fc_lo, line 2 at fc_hi) runs 2100 ps for tau (the
-*   second falling edge at t16 comes at about 1.9 ns in band 7 at
-*   ss_0p665V_105C with wire_scale=2; at 1750 ps, the end of benches/line.sp,
-*   it was cut off and bands 6 and 7 failed there); run
+*   Run swap=0 (line 1 at fc_lo, line 2 at fc_hi) runs 2100 ps for tau: at
+*   ss_0p665V_105C with wire_scale=2 band 7 has tau 63.5 ps, which puts the
+*   second falling edge at t16 near 1.9 ns; at 1750 ps, the end of
+*   benches/line.sp, it was cut off and bands 6 and 7 failed there; run
 *   swap=1 only needs the fine outputs' second falling edges, so it stops
 *   100 ps after the later of them in run swap=0.
 *   Fine range of line L = delay at fc_hi - delay at fc_lo (rising and falling

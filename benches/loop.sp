@@ -40,10 +40,11 @@ Cstrobe strobe 0 {10f*cscale}
 * measures
 .control
 * where Newton, gmin and source stepping find no operating point (seen at
-* ff_0p735V_m20C: the 16 flops' output latches at rest), ngspice takes it
-* from a 300 ps pseudo-transient at 1 ps steps, with every source at its
-* value at time 0
-optran 1 1 1 1p 300p 0
+* ff_0p735V_m20C and, with the retuned band loads, at tt_0p70V_25C: the 16
+* flops' output latches at rest), ngspice takes it from a 1 ns
+* pseudo-transient at 1 ps steps whose supplies ramp up over 500 ps, a
+* power-up; a 300 ps one without the ramp failed at tt
+optran 1 1 1 1p 1n 500p
 run
 let tend_ns = time[length(time)-1]*1e9
 wrdata loop_wave.txt v(clk_in) v(strobe) i(vdd) v(xdut.m1_0) v(xdut.m1_1) v(xdut.m1_2) v(xdut.m1_3) v(xdut.f1_0) v(xdut.f1_1) v(xdut.f1_2) v(xdut.f1_3) v(xdut.q0) v(xdut.q1) v(xdut.q2) v(xdut.q3) v(xdut.q4) v(xdut.q5) v(xdut.q6) v(xdut.q7) v(xdut.q8) v(xdut.q9) v(xdut.q10) v(xdut.q11) v(xdut.q12) v(xdut.q13) v(xdut.q14) v(xdut.q15)

@@ -40,8 +40,8 @@
 * 2 GHz input, tau the mean of rise and fall; "first edges" marks a figure
 * from a shortened copy of that bench that times the first rising and
 * falling edge only):
-*   nand nmos nfin=3, pmos nfin=2: band 0 is 15.78 ps at tt_0p70V_25C (first
-*     edges) and 21.73 ps at ss_0p665V_105C (105 C), under the 22 ps aim for
+*   nand nmos nfin=3, pmos nfin=2: band 0 is 15.75 ps at tt_0p70V_25C (fine
+*     bench) and 21.73 ps at ss_0p665V_105C (105 C), under the 22 ps aim for
 *     the 5.0 GHz end at the slow corner (limit 25 ps; f_high 5.75 GHz at
 *     ss 105 C); rise and fall stay within 1.6 ps at tt (bands 0, 2, 4, 7,
 *     first edges), and in every band within 1.2 ps at ss 105 C and 0.8 ps
@@ -61,8 +61,8 @@
 *       cover_ratio).  With the former capacitors of 14 and 36 (out) and
 *       2 and 4 (mid) band 7 was 32.5 ps at ff -20 C and 41.6 ps at tt
 *       (first edges) with the real load.
-*       Now band 7 is 25.83 ps at ff -20 C (f_low 2.42 GHz), 34.4 ps at tt
-*       (first edges) and 47.5 ps at ss 105 C
+*       Now band 7 is 25.83 ps at ff -20 C (f_low 2.42 GHz), 33.73 ps at tt
+*       and 47.54 ps at ss 105 C
 *     - b1:b2 capacitors 4:16 make the b2 step about twice the b1 step
 *       (3.8 and 7.5 ps at ff -20 C, 5.1 and 9.5 ps at tt, first edges), so
 *       that b1 halves the b0 gaps: bands step by turns by b0 and by a
@@ -76,10 +76,15 @@
 *     tau per band 0..7:
 *       ss_0p665V_105C  21.73 27.05 28.88 34.39 34.62 40.19 41.93 47.54 ps
 *       ff_0p735V_m20C  12.07 14.60 15.71 18.32 19.40 22.07 23.15 25.83 ps
-*       tt_0p70V_25C    15.78 19.47 20.86  -   25.26  -     -   34.43 ps
-*                       (first edges; the fine bench gives every band)
+*       tt_0p70V_25C    15.75 19.27 20.63 24.26 25.00 28.70 30.00 33.73 ps
+*                       (benches/fine.sp, the same tau as the line bench)
 *     adjacent ratio at most 1.25 (limit 1.9 for 10% overlap); overlap
-*     75.5% at ss 105 C, 79.0% at ff -20 C
+*     75.5% at ss 105 C, 79.0% at ff -20 C, 77.7% at tt (line_post.tcl)
+*     fine bench (benches/fine.sp) cover_ratio, least over bands and both
+*     fine lines: 1.36 at tt, 1.26 at ss 105 C, 1.04 at ss 105 C with
+*     wire_scale=2 (band 7, fine line 1 each time).  With wire_scale=2 at
+*     ss 105 C band 3 (46.56 ps) is slower than band 4 (44.27 ps): the
+*     band order is not the delay order there
 *   keepers pmos nfin=1: the least size; they only hold a node at rest
 *   power: line bench, 4 GHz in the band that the band search takes (cdc,
 *     16 cells, vdc, the TDC and both multiplexers with their fine lines):

@@ -40,7 +40,7 @@
 * saff (the 16 of the tdc and the phase detector); tau/2 from the fine
 * bench, whose tau is that of benches/line.sp with the line's real load):
 *   hb switch nfin=8, base capacitor nfin=11: hb = 1 adds 6.14 ps to the
-*     rising edge in band 0, against tau/2 of TAUH0 ps (ERR0%).  Kept as
+*     rising edge in band 0, against tau/2 of 7.88 ps (-22%: outside the 20% aim).  Kept as
 *     they are: the 4 GHz loop runs in band 1 with hb = 1 and its preset
 *     codes were tuned on this delay.  A base capacitor of 14 adds only
 *     0.55 ps more in band 0 (6.69 ps), so a match to 20% in band 0 would
@@ -51,7 +51,8 @@
 *     delay; the b1 and b2 capacitors follow the coarse cell's smaller b1
 *     and b2 loads (they were 10 and 25 for a band 7 of 41.6 ps at tt).
 *     hb = 1 adds 6.14, 7.88, 9.01, 10.74, 11.64, 13.33, 14.43, 16.11 ps in
-*     bands 0..7, against tau/2 of TAUH_ALL ps: ERR_ALL (aim within 20%).
+*     bands 0..7, against tau/2 of 7.88, 9.64, 10.31, 12.13, 12.50, 14.35, 15.00, 16.87 ps:
+*     -22, -18, -13, -12, -7, -7, -4, -5% (aim within 20%; band 0 misses it).
 *     With b1/b2 capacitors of 6 and 16, 8.86 ps in band 2 and 15.70 ps in
 *     band 7
 *   inv1 3n/3p, inv2 10n/12p: fanout about 4 and 5 into the 102 fins of

@@ -5,9 +5,10 @@
 #   tclsh scripts/tables.tcl [RUNDIR]
 #
 # RUNDIR defaults to build/signoff/loquart (the folder `signoff run
-# signoff/loquart.toml` leaves). Each row gets the bench that made its
-# figure (from the figure's BENCH.NAME in signoff/loquart.limits.toml), and
-# the table is stamped with the run: commit, date of the run's table, the
+# signoff/loquart.toml` leaves), and may be another checkout's (a CI clone).
+# Each row gets the bench that made its figure (from the figure's BENCH.NAME
+# in signoff/loquart.limits.toml), and the table is stamped with the run: the
+# commit of the checkout that made it, the date of the run's table, the
 # command. Rows not met are listed after the table with their reason from
 # signoff/pending, or from docs/failures/ where a note names the row. The
 # README's table is written between the lines <!-- results:begin --> and
@@ -25,8 +26,10 @@ set rundir [expr {[llength $argv] ? [lindex $argv 0] : "build/signoff/loquart"}]
 set table [slurp [file join $rundir spec table.md]]
 set stamp_file [file join $rundir spec table.md]
 set when [clock format [file mtime $stamp_file] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
-if {[catch {exec git rev-parse --short HEAD} commit]} { set commit "uncommitted" }
-set dirty [expr {[catch {exec git status --porcelain -- circuits benches rtl scripts model signoff} st] ? "" : ($st eq "" ? "" : " (with uncommitted changes)")}]
+# the commit of the tree that made the run (the run folder's own checkout)
+if {[catch {exec git -C $rundir rev-parse --short HEAD} commit]} { fail "the run folder $rundir is in no git checkout" }
+set top [exec git -C $rundir rev-parse --show-toplevel]
+set dirty [expr {[catch {exec git -C $top status --porcelain -- circuits benches rtl scripts model signoff mk Makefile} st] ? "" : ($st eq "" ? "" : " (with uncommitted changes)")}]
 set verdict "unknown"
 if {[file readable [file join $rundir report.json]]} {
     regexp {"verdict"\s*:\s*"([A-Z]+)"} [slurp [file join $rundir report.json]] -> verdict
@@ -39,7 +42,8 @@ foreach block [lrange [split [string map {"\[\[spec\]\]" "\x01"} $limits] "\x01"
     if {![regexp {\nname\s*=\s*"([^"]+)"} "\n$block" -> name]} { fail "a spec block without name" }
     if {![regexp {\nfigure\s*=\s*"([^"]+)"} "\n$block" -> figure]} { fail "spec $name without figure" }
     if {![regexp {\nabout\s*=\s*"([^"]+)"} "\n$block" -> about]} { fail "spec $name without about" }
-    dict set about2row $about [list $name $figure]
+    set stretch [regexp {\nstretch\s*=\s*true} "\n$block"]
+    dict set about2row $about [list $name $figure $stretch]
 }
 
 # pending reasons by row name
@@ -61,13 +65,15 @@ foreach line [split $table "\n"] {
     }
     if {[string match "---*" $first]} continue
     if {![dict exists $about2row $first]} { fail "table row not in the limits: $first" }
-    lassign [dict get $about2row $first] name figure
+    lassign [dict get $about2row $first] name figure stretch
     set bench [lindex [split $figure .] 0]
     set status [string trim [lindex $cells end]]
     lappend out "| $name: $first | $bench | [join [lrange [lmap c $cells {string trim $c}] 1 end] { | }] |"
-    if {![string match -nocase "*pass*" $status] && ![string match -nocase "met" $status]} {
+    if {![string match -nocase "met*" $status]} {
         if {[dict exists $pending $name]} {
             set why "[dict get $pending $name] (signoff/pending)"
+        } elseif {$stretch} {
+            set why "a stretch row, printed and gating nothing; its bench ($bench) is on signoff/pending"
         } else {
             set notes [glob -nocomplain docs/failures/*.md]
             set why "not on the pending list"

@@ -38,14 +38,36 @@ in tau (line bench, real loads), so one band cannot serve the range at every
 corner; 8 bands with steps of 1.1 to 1.25 in tau leave the band search a
 band with 10 to 15 cells per period at every corner and frequency.
 
-Figures: see the line bench in the table of README (bench line, every
-process corner at -20 and 105 C, `signoff run signoff/loquart.toml`). With
-the real tap load (16 saff d inputs, two multiplexer data inputs, the next
-cell) tau is about 1.2 times the figure with the first stand-in load: tt 25 C
-band 0 15.7 ps, band 1 19.3 ps.
+Figures: the line bench in README's table (bench line, every process corner
+at -20 and 105 C, `signoff run signoff/loquart.toml`). With the real tap
+load (16 saff d inputs, two multiplexer data inputs, the next cell, and the
+phase detector on vdc's clock) tau is about 1.2 times what the first
+stand-in load gave, so the b1 and b2 loads were shrunk until the slowest
+band just clears the low end (docs/failures/line_real_load.md). tau per band
+with the real loads, ps (line bench; tt from the fine bench, which measures
+tau the same way):
+
+| corner | b0 | b1 | b2 | b3 | b4 | b5 | b6 | b7 |
+|---|---|---|---|---|---|---|---|---|
+| ss_0p665V_105C, 105 C | 21.73 | 27.05 | 28.88 | 34.39 | 34.62 | 40.19 | 41.93 | 47.54 |
+| tt_0p70V_25C | 15.75 | 19.27 | 20.63 | 24.26 | 25.00 | 28.70 | 30.00 | 33.73 |
+| ff_0p735V_m20C, -20 C | 12.07 | 14.60 | 15.71 | 18.32 | 19.40 | 22.07 | 23.15 | 25.83 |
+
+Band 0 at ss 105 C gives f_high 5.75 GHz and band 7 at ff -20 C f_low
+2.42 GHz; adjacent bands differ by at most 1.25 in tau. The steps alternate
+(b0 is the largest unit, b1 a small one), and bands 3 and 4 are within 0.3 ps
+of each other at ss 105 C; with the wire load doubled band 3 is the slower
+there (46.6 against 44.3 ps, fine bench), so the band search of milestone 2
+must take the bands in measured order, not code order.
+
+The half-cell load of vdc (hb = 1) adds 6.1 to 16.1 ps over bands 0 to 7 at
+tt (a cell bench of vdc, rising edge): -22% of tau/2 in band 0, -18% in
+band 1 and within -13% above. Band 0 misses the 20% aim; it is open for the
+period encode's half-cell pass in milestone 2.
 
 At 4 GHz, typical corner, the band search's rule (most cells, at most 16)
-takes band 1: 250 / 19.3 = 13 cells per period.
+would take band 0 (250 / 15.75 = 15.9 cells), which leaves the set path no
+room on the 16-cell line; the preset is band 1, 13 cells a period.
 
 ## Fine line: LSB and coverage
 
@@ -57,8 +79,11 @@ real load; figures in circuits/fine_line.sp's header). The range must exceed
 one coarse cell in every band, behind its multiplexer, at every corner (row
 fine_covers_cell). In band 1 one cell is 6.5 LSB, so the logic takes CPC = 6
 fine codes for one cell when it steps the coarse code (the step then moves
-the delay by +1.5 LSB instead of +1). The coverage of the slowest band is
-the open item of the fine bench (signoff/pending).
+the delay by +1.5 LSB instead of +1). Behind its multiplexer, least over
+bands and both lines (band 7, fine line 1 each time), the range covers one
+cell 1.36 times at tt, 1.26 times at ss 105 C, and 1.04 times at ss 105 C
+with the wire load doubled (make fine; the fine bench is not in CI yet, and
+its other corners are not run: signoff/pending).
 
 ## Which edges the phase detector compares, and why
 

@@ -1,0 +1,5 @@
+# fine bench: bands 6 and 7 failed with the wire loads doubled
+
+- Symptom: at ss_0p665V_105C with wire_scale=2, the fine bench found no second falling edge at t16 in bands 6 and 7.
+- Cause: with tau at 63.5 ps, t16's second falling edge comes at about 1.9 ns, after the deck's 1750 ps end (the end that benches/line.sp also has).
+- Fix: benches/fine.sp runs to 2100 ps. benches/line.sp still ends at 1750 ps: it would fail the same way at wire_scale=2, which no line row asks for yet.
