@@ -547,6 +547,9 @@ proc meas::last_cycles {rises n} {
 #   period_code      highest_set_bit of q_0..q_15 at the last sample
 #   coarse_steps     changes of m1 (per strobe rise) over the whole run
 #   f1_end, m1_end   codes at the last sample
+# Strobe transitions before the first input rising edge (the start state
+# settling, before any input edge is launched) are left out of every figure,
+# with a note that gives their count and time.
 # Fails when the run has fewer than 17 input rises, no strobe rise in the
 # last 16 cycles, or any figure cannot be made.
 proc meas::loop_figures {w vdd} {
@@ -559,6 +562,15 @@ proc meas::loop_figures {w vdd} {
     set in_r [crossings $t [dict get $w clk_in] $thr rise]
     set st_r [crossings $t [dict get $w strobe] $thr rise]
     set st_f [crossings $t [dict get $w strobe] $thr fall]
+    # Strobe transitions before the first input rising edge belong to the
+    # start state settling (no input edge has been launched yet); they are
+    # left out of every figure and reported in a note.
+    if {![llength $in_r]} { error "meas::loop_figures: the input has no rising edge" }
+    set t_in0 [lindex $in_r 0]
+    set pre {}
+    foreach x [concat $st_r $st_f] { if {$x < $t_in0} { lappend pre $x } }
+    set st_r [lmap x $st_r {expr {$x >= $t_in0 ? $x : [continue]}}]
+    set st_f [lmap x $st_f {expr {$x >= $t_in0 ? $x : [continue]}}]
     if {[llength $st_r] == 0} { error "meas::loop_figures: the strobe has no rising edge" }
     set T [period $in_r]
     lassign [last_cycles $in_r $ncyc] wa wb
@@ -609,6 +621,9 @@ proc meas::loop_figures {w vdd} {
     foreach n $f1names { lappend flast [lindex [dict get $w $n] end] }
 
     set out {}
+    if {[llength $pre]} {
+        lappend out note "[llength $pre] strobe transition(s) before the first input rising edge at [format %.1f [expr {$t_in0 * 1e12}]] ps (start state settling, first at [format %.1f [expr {[lindex [lsort -real $pre] 0] * 1e12}]] ps) are left out"
+    }
     lappend out T_ps [format %.3f [expr {$T * 1e12}]]
     lappend out placement_err_ps [format %.3f [expr {$placement * 1e12}]]
     lappend out min_pulse_pct [format %.2f $min_pulse]

@@ -664,6 +664,16 @@ test loop-2b {--model leaves the power out with a note, never a zero} -body {
         [string match "*note: core_power_mw not given*" $out] [dict get [figures $out] placement_err_ps]
 } -result {0 0 1 5.000}
 
+test loop-2c {strobe transitions before the first input edge are left out, with a note} -body {
+    # the synthetic strobe starts high and falls at 30 ps, before the first
+    # input rise at 100 ps: one transition left out, figures as in loop-1
+    set r [run_in [file join $work loopA] $loopscript 0.7]
+    set out [dict get $r out]
+    list [dict get $r rc] \
+        [regexp {note: 1 strobe transition\(s\) before the first input rising edge at 100\.0 ps \(start state settling, first at 30\.0 ps\)} $out] \
+        [dict get [figures $out] edge_errors] [dict get [figures $out] min_pulse_pct]
+} -result {0 1 2 40.00}
+
 test loop-3 {a negative worst phase error and a broken lock} -body {
     # cycle 30 at m1 = 6, f1 = 12: e = -9 ps, |e| above the +5 ps of the
     # others; two more coarse steps (7 -> 6 -> 7)

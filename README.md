@@ -59,9 +59,11 @@ logic from source on a fresh machine with the kit in $PDK_ROOT:
                 # then signoff run on each configuration in signoff/, and the pending list
 
 Other targets: `make model` (the behavioural loop: XSPICE delays around the
-same logic), `make bare BENCH=line CORNER=tt_0p70V_25C` (a deck in bare
-ngspice with the header of scripts/header.tcl), `make tables` (the tables
-above and docs/datasheet.md from the last sign-off run), `make lint`.
+same logic), `make fine CORNER=ss_0p665V_105C TEMP=105 WIRE=2` (the fine
+bench, a longer sweep kept out of CI: about 20 minutes a run), `make bare
+BENCH=line CORNER=tt_0p70V_25C` (a deck in bare ngspice with the header of
+scripts/header.tcl), `make tables` (the tables above and docs/datasheet.md
+from the last sign-off run), `make lint`.
 
 ## Layout of the repository
 
@@ -69,7 +71,7 @@ above and docs/datasheet.md from the last sign-off run), `make lint`.
 |---|---|
 | circuits/ | one leaf block a file (rx, cdc, vdc, coarse_cell, saff, mux16, fine_line, pulse_gen, sr_latch, out_drv, tspc_div8) and the levels coarse_line, tdc and dll |
 | rtl/ | the logic in SystemVerilog (loquart_ctrl, fine_ctrl, period_read) and its d_cosim bit map |
-| benches/ | ngspice decks: line, loop, div |
+| benches/ | ngspice decks: line, loop, div (in the sign-off configuration) and fine (make fine) |
 | model/ | the behavioural model's generator and its delay table |
 | scripts/ | Tcl: the measurement library meas.tcl, post scripts, header, tables, plot |
 | tests/ | Tcl tests (tcltest), tests/cases for inputs the project writes, tests/fixtures for outside files, tests/faults for planted bugs |
@@ -79,6 +81,9 @@ above and docs/datasheet.md from the last sign-off run), `make lint`.
 ## Not built yet
 
 Everything of the specification after milestone 1 is on signoff/pending,
-which CI prints: the fine, mux, duty, ripple, noise, model, agree, logic,
-reset and flow benches; the sequencer, band search, period encode, lock and
+which CI prints: the mux, duty, ripple, noise, model, agree, logic, reset and
+flow benches (the fine bench is built but not yet in the sign-off
+configuration); the sequencer, band search, period encode, lock and
 loss-of-reference detection and register block; the four planted faults.
+The loop's presets are the typical corner's, so lock and placement at the
+slow and fast corners are on the list with their measured figures.
