@@ -56,7 +56,8 @@ set out {}
 set misses {}
 foreach line [split $table "\n"] {
     if {![string match "|*" $line]} continue
-    set cells [lrange [split $line |] 1 end-1]
+    # a cell's own | is written \| in the table: keep it through the split
+    set cells [lmap c [lrange [split [string map [list "\\|" "\x02"] $line] |] 1 end-1] {string map [list "\x02" "|"] $c}]
     set first [string trim [lindex $cells 0]]
     if {$first eq "Row"} {
         lappend out "| Row | Bench | [join [lrange [lmap c $cells {string trim $c}] 1 end] { | }] |"
@@ -68,7 +69,8 @@ foreach line [split $table "\n"] {
     lassign [dict get $about2row $first] name figure stretch
     set bench [lindex [split $figure .] 0]
     set status [string trim [lindex $cells end]]
-    lappend out "| $name: $first | $bench | [join [lrange [lmap c $cells {string trim $c}] 1 end] { | }] |"
+    set esc [lmap c [lrange $cells 1 end] {string map [list "|" "\\|"] [string trim $c]}]
+    lappend out "| $name: [string map [list "|" "\\|"] $first] | $bench | [join $esc { | }] |"
     if {![string match -nocase "met*" $status]} {
         if {[dict exists $pending $name]} {
             set why "[dict get $pending $name] (signoff/pending)"
