@@ -51,41 +51,27 @@ proc fine_post_main {} {
     # own folder is SIGNOFF_DIR
     if {[info exists env(SIGNOFF_DIR)]} { cd $env(SIGNOFF_DIR) }
     set path fine_cover.txt
-    if {[catch {open $path r} fh]} { error "cannot read $path" }
     set entries [dict create]
-    set lineno 0
-    while {[gets $fh text] >= 0} {
-        incr lineno
-        set fields [regexp -all -inline {\S+} $text]
-        if {[llength $fields] == 0} { continue }
-        if {[llength $fields] != 4} {
-            close $fh
-            error "$path line $lineno: expected `band line range_ps tau_ps`, got '$text'"
-        }
+    foreach row [meas::read_rows $path 4 "band line range_ps tau_ps"] {
+        lassign $row lineno fields
         lassign $fields band line range tau
         if {![regexp {^[0-7]$} $band]} {
-            close $fh
             error "$path line $lineno: band '$band' is not one of 0..7"
         }
         if {$line ni {1 2}} {
-            close $fh
             error "$path line $lineno: line '$line' is not 1 or 2"
         }
         if {![meas::is_number $range]} {
-            close $fh
             error "$path line $lineno: range '$range' is not a number"
         }
         if {![meas::is_number $tau] || $tau <= 0} {
-            close $fh
             error "$path line $lineno: tau '$tau' is not a positive number"
         }
         if {[dict exists $entries $band,$line]} {
-            close $fh
             error "$path line $lineno: band $band line $line given twice"
         }
         dict set entries $band,$line [list $range $tau]
     }
-    close $fh
     for {set b 0} {$b < 8} {incr b} {
         foreach l {1 2} {
             if {![dict exists $entries $b,$l]} { error "$path: band $b line $l is missing" }

@@ -23,33 +23,21 @@ proc line_post_main {} {
     # own folder is SIGNOFF_DIR
     if {[info exists env(SIGNOFF_DIR)]} { cd $env(SIGNOFF_DIR) }
     set path line_tau.txt
-    if {[catch {open $path r} fh]} { error "cannot read $path" }
     set taus [dict create]
-    set lineno 0
-    while {[gets $fh line] >= 0} {
-        incr lineno
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} { continue }
-        if {[llength $fields] != 2} {
-            close $fh
-            error "$path line $lineno: expected `band tau_ps`, got '$line'"
-        }
+    foreach row [meas::read_rows $path 2 "band tau_ps"] {
+        lassign $row lineno fields
         lassign $fields band tau
         if {![regexp {^[0-7]$} $band]} {
-            close $fh
             error "$path line $lineno: band '$band' is not one of 0..7"
         }
         if {![meas::is_number $tau] || $tau <= 0} {
-            close $fh
             error "$path line $lineno: tau '$tau' is not a positive number"
         }
         if {[dict exists $taus $band]} {
-            close $fh
             error "$path line $lineno: band $band given twice"
         }
         dict set taus $band $tau
     }
-    close $fh
     for {set b 0} {$b < 8} {incr b} {
         if {![dict exists $taus $b]} { error "$path: band $b is missing" }
     }

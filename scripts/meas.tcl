@@ -459,6 +459,30 @@ proc meas::line_figures {taus} {
     return [dict create f_low_ghz $f_low f_high_ghz $f_high overlap_pct [least $pcts]]
 }
 
+# read_rows: the rows of a small whitespace-separated table file (a bench's
+# per-band output), each with exactly NCOL fields; blank lines are skipped.
+# Returns a list of {lineno fields}. Fails on a missing file, a row of
+# another width (with its line number, and FORMAT, the expected row, in the
+# message) or a file with no row.
+proc meas::read_rows {path ncol format} {
+    if {[catch {open $path r} fh]} { error "cannot read $path" }
+    set rows {}
+    set lineno 0
+    while {[gets $fh text] >= 0} {
+        incr lineno
+        set fields [regexp -all -inline {\S+} $text]
+        if {[llength $fields] == 0} { continue }
+        if {[llength $fields] != $ncol} {
+            close $fh
+            error "$path line $lineno: expected `$format`, got '$text'"
+        }
+        lappend rows [list $lineno $fields]
+    }
+    close $fh
+    if {![llength $rows]} { error "$path has no row" }
+    return $rows
+}
+
 # ---------------------------------------------------------------- loop
 
 # fine_lsb: the fine step read off the run itself. The strobe rises are cut

@@ -137,9 +137,9 @@ test fine-bad-missing {no file fails with no figure} -body {
     list $rc $out [string match {*cannot read fine_cover.txt*} $err]
 } -result {1 {} 1}
 
-test fine-bad-empty {an empty file fails: every pair is missing} -body {
+test fine-bad-empty {an empty file fails with no figure: it has no row} -body {
     lassign [run_in [write_cover fb_empty {}]] rc out err
-    list $rc $out [string match {*band 0 line 1 is missing*} $err]
+    list $rc $out [string match {*fine_cover.txt has no row*} $err]
 } -result {1 {} 1}
 
 foreach {name edit pattern} {

@@ -643,6 +643,24 @@ write_loop [file join $work loopA] $main_rows
 #   counted); power 0.7 V * (1 mA + 16 * 40 fC / 4000 ps) = 0.812 mW; q bits
 #   0..9 and 12 set: period code 13; coarse steps 5 -> 6 -> 7: 2; codes at
 #   the end f1 = 3, m1 = 7
+test rows-1 {read_rows: rows of the given width, blank lines skipped, line numbers kept} -body {
+    set p [file join $work rows1.txt]
+    write_file $p "0 12.5\n\n1 13\n"
+    meas::read_rows $p 2 "band tau_ps"
+} -result {{1 {0 12.5}} {3 {1 13}}}
+
+test rows-2 {read_rows: a row of another width fails with its line number} -body {
+    set p [file join $work rows2.txt]
+    write_file $p "0 12.5\n1 13 7\n"
+    meas::read_rows $p 2 "band tau_ps"
+} -returnCodes error -match glob -result {*line 2: expected `band tau_ps`*}
+
+test rows-3 {read_rows: a missing or empty file fails} -body {
+    set p [file join $work rows3.txt]
+    write_file $p "\n\n"
+    list [catch {meas::read_rows $p 2 x} e1] $e1 [catch {meas::read_rows [file join $work none.txt] 2 x} e2]
+} -match glob -result {1 {*has no row} 1}
+
 test loop-1 {loop_post.tcl on the main synthetic run} -body {
     set r [run_in [file join $work loopA] $loopscript 0.7]
     set f [figures [dict get $r out]]
