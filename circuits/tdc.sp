@@ -21,8 +21,8 @@
 * current 105 uA at tt.
 *
 * Topology: 16 saff, flop k on tap t(k+1) gives q(k). The complementary
-* outputs are not used outside: they go to the internal nets qb0 .. qb15, each
-* with its estimated wire load.
+* outputs are not used outside: they go to the internal nets qb0 .. qb15,
+* whose wire load the saff carries.
 *
 * Loads seen by the drivers (from circuits/saff.sp): each tap sees 3 fins of
 * gate (inverter 1n + 1p, and the 1-fin input device behind two transmission
@@ -45,21 +45,6 @@ Xff12 t13 clk q12 qb12 vdd vss saff
 Xff13 t14 clk q13 qb13 vdd vss saff
 Xff14 t15 clk q14 qb14 vdd vss saff
 Xff15 t16 clk q15 qb15 vdd vss saff
-* estimated wire load of the internal qb nets
-Cw_qb0 qb0 vss {0.15f*wire_scale*cscale}
-Cw_qb1 qb1 vss {0.15f*wire_scale*cscale}
-Cw_qb2 qb2 vss {0.15f*wire_scale*cscale}
-Cw_qb3 qb3 vss {0.15f*wire_scale*cscale}
-Cw_qb4 qb4 vss {0.15f*wire_scale*cscale}
-Cw_qb5 qb5 vss {0.15f*wire_scale*cscale}
-Cw_qb6 qb6 vss {0.15f*wire_scale*cscale}
-Cw_qb7 qb7 vss {0.15f*wire_scale*cscale}
-Cw_qb8 qb8 vss {0.15f*wire_scale*cscale}
-Cw_qb9 qb9 vss {0.15f*wire_scale*cscale}
-Cw_qb10 qb10 vss {0.15f*wire_scale*cscale}
-Cw_qb11 qb11 vss {0.15f*wire_scale*cscale}
-Cw_qb12 qb12 vss {0.15f*wire_scale*cscale}
-Cw_qb13 qb13 vss {0.15f*wire_scale*cscale}
-Cw_qb14 qb14 vss {0.15f*wire_scale*cscale}
-Cw_qb15 qb15 vss {0.15f*wire_scale*cscale}
+* qb0 .. qb15 are each saff's own output, which carries its wire load in
+* circuits/saff.sp; this level adds none.
 .ends tdc

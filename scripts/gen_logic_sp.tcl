@@ -14,6 +14,7 @@
 #           strobe_en locked lor cal_fail rule_wait pc0..pc4 cs0..cs3
 #   supply  vss
 # The register bus of the logic is tied low (no register writes in the loop).
+# Every output net carries the estimated wire load of a local net.
 # Bridges: inputs at vdd/2 with in_low = in_high (a clock never passes
 # through the unknown state); outputs 0 to vdd with 10 ps edges, the logic's
 # output drivers, and 0 while unknown (before the logic's reset values come
@@ -73,5 +74,7 @@ puts $fh ".model lg_cosim d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] del
 puts $fh [wrap [concat alg_in \[ $ain vss \] \[ [lmap b $ain {string cat lg_$b}] lg_zero \] lg_adc]]
 puts $fh [wrap [concat alg_ctrl \[ $din \] \[ $dout \] lg_cosim]]
 puts $fh [wrap [concat alg_out \[ $dout \] \[ $out_bits \] lg_dac]]
+puts $fh "* estimated wire load on every net the logic drives"
+foreach b $out_bits { puts $fh "Cw_$b $b vss {0.15f*wire_scale*cscale}" }
 puts $fh ".ends loquart_logic"
 close $fh
