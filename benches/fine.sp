@@ -50,12 +50,12 @@ Rclk clk_src clk_pad {100*rscale}
 Xrx clk_pad clk_rx vdd_rx vss rx
 * device under test
 * the coarse line (cdc and 16 cells, every cell enabled), both tap
-* multiplexers on tap 8 (select code 7: s0 s1 s2 = 1, s3 = 0) and the two fine
+* multiplexers on tap 8 (in7, Gray select 0100: s2 = 1, s0 s1 s3 = 0) and the two fine
 * lines behind them
 .include circuits/coarse_line.sp
 Xline clk_rx t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd b0 b1 b2 vdd vss coarse_line
-Xmux1 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vdd vdd vdd vss mo1 vdd vss mux16
-Xmux2 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vdd vdd vdd vss mo2 vdd vss mux16
+Xmux1 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vss vss vdd vss mo1 vdd vss mux16
+Xmux2 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vss vss vdd vss mo2 vdd vss mux16
 Xfl1 mo1 fo1 f1_0 f1_1 f1_2 f1_3 vdd vss fine_line
 Xfl2 mo2 fo2 f2_0 f2_1 f2_2 f2_3 vdd vss fine_line
 * loads

@@ -2,8 +2,11 @@
 *
 * Ports (subcircuit order):
 *   in0 .. in15  input   taps of the coarse line (clock edges)
-*   s0 .. s3     input   binary select, s0 the LSB; code 0 selects in0
-*                        (digital levels from the logic)
+*   s0 .. s3     input   Gray-ordered select, s0 the LSB: in<k> is selected
+*                        when {s3,s2,s1,s0} = k ^ (k >> 1), so that a step of
+*                        one tap changes one select bit and the decoder never
+*                        passes through a third tap (digital levels from the
+*                        logic)
 *   out          output  out = in[s], same polarity (drives a fine_line input)
 *   vdd          supply
 *   vss          supply
@@ -15,7 +18,14 @@
 * - Decoder, static CMOS: inverters make s0_b .. s3_b; NAND2 of s3/s2 give the
 *   section enables sec<j>_b (low = section j active), inverters their
 *   complements sec<j>_en; NAND2 of s1/s0 give lsb<i>_b; NOR2 of sec<j>_b and
-*   lsb<i>_b give the one-hot selects sel<k>, k = 4j + i.
+*   lsb<i>_b give the one-hot selects sel<k>, k = 4j + i. The select is
+*   Gray-ordered: section j is the Gray pair {s3,s2} = j ^ (j >> 1) (sec2 is
+*   s3 s2 = 11, sec3 is 10), and tap k takes the position decode lsb<c>_b
+*   with c = (k ^ (k >> 1)) mod 4, so position order runs 0 1 3 2 in
+*   sections 0 and 2 and 2 3 1 0 in sections 1 and 3. A step k to k +- 1
+*   then flips one input of the decoder: one NOR output falls and its
+*   neighbour rises, and no other sel<k> moves. (The Gray order is wiring
+*   only: same devices and sizes as the binary decoder it replaced.)
 * - Section j: node y<j> with a pmos pull-up (two nfin 1 in series, gate
 *   sec<j>_b) and four pull-down stacks, select nmos on top (gate sel<k>) and
 *   data nmos at the bottom (gate in<k>), as in the reference; the select on
@@ -79,15 +89,15 @@ Nnand_sec1_nb nand_sec1_m s2 vss vss nmos_lvt l=20n nfin=2
 Ninv_sec1_p sec1_en sec1_b vdd vdd pmos_lvt l=20n nfin=1
 Ninv_sec1_n sec1_en sec1_b vss vss nmos_lvt l=20n nfin=1
 Nnand_sec2_pa sec2_b s3 vdd vdd pmos_lvt l=20n nfin=1
-Nnand_sec2_pb sec2_b s2_b vdd vdd pmos_lvt l=20n nfin=1
+Nnand_sec2_pb sec2_b s2 vdd vdd pmos_lvt l=20n nfin=1
 Nnand_sec2_na sec2_b s3 nand_sec2_m vss nmos_lvt l=20n nfin=2
-Nnand_sec2_nb nand_sec2_m s2_b vss vss nmos_lvt l=20n nfin=2
+Nnand_sec2_nb nand_sec2_m s2 vss vss nmos_lvt l=20n nfin=2
 Ninv_sec2_p sec2_en sec2_b vdd vdd pmos_lvt l=20n nfin=1
 Ninv_sec2_n sec2_en sec2_b vss vss nmos_lvt l=20n nfin=1
 Nnand_sec3_pa sec3_b s3 vdd vdd pmos_lvt l=20n nfin=1
-Nnand_sec3_pb sec3_b s2 vdd vdd pmos_lvt l=20n nfin=1
+Nnand_sec3_pb sec3_b s2_b vdd vdd pmos_lvt l=20n nfin=1
 Nnand_sec3_na sec3_b s3 nand_sec3_m vss nmos_lvt l=20n nfin=2
-Nnand_sec3_nb nand_sec3_m s2 vss vss nmos_lvt l=20n nfin=2
+Nnand_sec3_nb nand_sec3_m s2_b vss vss nmos_lvt l=20n nfin=2
 Ninv_sec3_p sec3_en sec3_b vdd vdd pmos_lvt l=20n nfin=1
 Ninv_sec3_n sec3_en sec3_b vss vss nmos_lvt l=20n nfin=1
 * position decode from s1 s0: lsb<i>_b low selects position i in a section
@@ -117,29 +127,29 @@ Nnor_sel1_pb sel1 lsb1_b nor_sel1_m vdd pmos_lvt l=20n nfin=2
 Nnor_sel1_na sel1 sec0_b vss vss nmos_lvt l=20n nfin=1
 Nnor_sel1_nb sel1 lsb1_b vss vss nmos_lvt l=20n nfin=1
 Nnor_sel2_pa nor_sel2_m sec0_b vdd vdd pmos_lvt l=20n nfin=2
-Nnor_sel2_pb sel2 lsb2_b nor_sel2_m vdd pmos_lvt l=20n nfin=2
+Nnor_sel2_pb sel2 lsb3_b nor_sel2_m vdd pmos_lvt l=20n nfin=2
 Nnor_sel2_na sel2 sec0_b vss vss nmos_lvt l=20n nfin=1
-Nnor_sel2_nb sel2 lsb2_b vss vss nmos_lvt l=20n nfin=1
+Nnor_sel2_nb sel2 lsb3_b vss vss nmos_lvt l=20n nfin=1
 Nnor_sel3_pa nor_sel3_m sec0_b vdd vdd pmos_lvt l=20n nfin=2
-Nnor_sel3_pb sel3 lsb3_b nor_sel3_m vdd pmos_lvt l=20n nfin=2
+Nnor_sel3_pb sel3 lsb2_b nor_sel3_m vdd pmos_lvt l=20n nfin=2
 Nnor_sel3_na sel3 sec0_b vss vss nmos_lvt l=20n nfin=1
-Nnor_sel3_nb sel3 lsb3_b vss vss nmos_lvt l=20n nfin=1
+Nnor_sel3_nb sel3 lsb2_b vss vss nmos_lvt l=20n nfin=1
 Nnor_sel4_pa nor_sel4_m sec1_b vdd vdd pmos_lvt l=20n nfin=2
-Nnor_sel4_pb sel4 lsb0_b nor_sel4_m vdd pmos_lvt l=20n nfin=2
+Nnor_sel4_pb sel4 lsb2_b nor_sel4_m vdd pmos_lvt l=20n nfin=2
 Nnor_sel4_na sel4 sec1_b vss vss nmos_lvt l=20n nfin=1
-Nnor_sel4_nb sel4 lsb0_b vss vss nmos_lvt l=20n nfin=1
+Nnor_sel4_nb sel4 lsb2_b vss vss nmos_lvt l=20n nfin=1
 Nnor_sel5_pa nor_sel5_m sec1_b vdd vdd pmos_lvt l=20n nfin=2
-Nnor_sel5_pb sel5 lsb1_b nor_sel5_m vdd pmos_lvt l=20n nfin=2
+Nnor_sel5_pb sel5 lsb3_b nor_sel5_m vdd pmos_lvt l=20n nfin=2
 Nnor_sel5_na sel5 sec1_b vss vss nmos_lvt l=20n nfin=1
-Nnor_sel5_nb sel5 lsb1_b vss vss nmos_lvt l=20n nfin=1
+Nnor_sel5_nb sel5 lsb3_b vss vss nmos_lvt l=20n nfin=1
 Nnor_sel6_pa nor_sel6_m sec1_b vdd vdd pmos_lvt l=20n nfin=2
-Nnor_sel6_pb sel6 lsb2_b nor_sel6_m vdd pmos_lvt l=20n nfin=2
+Nnor_sel6_pb sel6 lsb1_b nor_sel6_m vdd pmos_lvt l=20n nfin=2
 Nnor_sel6_na sel6 sec1_b vss vss nmos_lvt l=20n nfin=1
-Nnor_sel6_nb sel6 lsb2_b vss vss nmos_lvt l=20n nfin=1
+Nnor_sel6_nb sel6 lsb1_b vss vss nmos_lvt l=20n nfin=1
 Nnor_sel7_pa nor_sel7_m sec1_b vdd vdd pmos_lvt l=20n nfin=2
-Nnor_sel7_pb sel7 lsb3_b nor_sel7_m vdd pmos_lvt l=20n nfin=2
+Nnor_sel7_pb sel7 lsb0_b nor_sel7_m vdd pmos_lvt l=20n nfin=2
 Nnor_sel7_na sel7 sec1_b vss vss nmos_lvt l=20n nfin=1
-Nnor_sel7_nb sel7 lsb3_b vss vss nmos_lvt l=20n nfin=1
+Nnor_sel7_nb sel7 lsb0_b vss vss nmos_lvt l=20n nfin=1
 Nnor_sel8_pa nor_sel8_m sec2_b vdd vdd pmos_lvt l=20n nfin=2
 Nnor_sel8_pb sel8 lsb0_b nor_sel8_m vdd pmos_lvt l=20n nfin=2
 Nnor_sel8_na sel8 sec2_b vss vss nmos_lvt l=20n nfin=1
@@ -149,29 +159,29 @@ Nnor_sel9_pb sel9 lsb1_b nor_sel9_m vdd pmos_lvt l=20n nfin=2
 Nnor_sel9_na sel9 sec2_b vss vss nmos_lvt l=20n nfin=1
 Nnor_sel9_nb sel9 lsb1_b vss vss nmos_lvt l=20n nfin=1
 Nnor_sel10_pa nor_sel10_m sec2_b vdd vdd pmos_lvt l=20n nfin=2
-Nnor_sel10_pb sel10 lsb2_b nor_sel10_m vdd pmos_lvt l=20n nfin=2
+Nnor_sel10_pb sel10 lsb3_b nor_sel10_m vdd pmos_lvt l=20n nfin=2
 Nnor_sel10_na sel10 sec2_b vss vss nmos_lvt l=20n nfin=1
-Nnor_sel10_nb sel10 lsb2_b vss vss nmos_lvt l=20n nfin=1
+Nnor_sel10_nb sel10 lsb3_b vss vss nmos_lvt l=20n nfin=1
 Nnor_sel11_pa nor_sel11_m sec2_b vdd vdd pmos_lvt l=20n nfin=2
-Nnor_sel11_pb sel11 lsb3_b nor_sel11_m vdd pmos_lvt l=20n nfin=2
+Nnor_sel11_pb sel11 lsb2_b nor_sel11_m vdd pmos_lvt l=20n nfin=2
 Nnor_sel11_na sel11 sec2_b vss vss nmos_lvt l=20n nfin=1
-Nnor_sel11_nb sel11 lsb3_b vss vss nmos_lvt l=20n nfin=1
+Nnor_sel11_nb sel11 lsb2_b vss vss nmos_lvt l=20n nfin=1
 Nnor_sel12_pa nor_sel12_m sec3_b vdd vdd pmos_lvt l=20n nfin=2
-Nnor_sel12_pb sel12 lsb0_b nor_sel12_m vdd pmos_lvt l=20n nfin=2
+Nnor_sel12_pb sel12 lsb2_b nor_sel12_m vdd pmos_lvt l=20n nfin=2
 Nnor_sel12_na sel12 sec3_b vss vss nmos_lvt l=20n nfin=1
-Nnor_sel12_nb sel12 lsb0_b vss vss nmos_lvt l=20n nfin=1
+Nnor_sel12_nb sel12 lsb2_b vss vss nmos_lvt l=20n nfin=1
 Nnor_sel13_pa nor_sel13_m sec3_b vdd vdd pmos_lvt l=20n nfin=2
-Nnor_sel13_pb sel13 lsb1_b nor_sel13_m vdd pmos_lvt l=20n nfin=2
+Nnor_sel13_pb sel13 lsb3_b nor_sel13_m vdd pmos_lvt l=20n nfin=2
 Nnor_sel13_na sel13 sec3_b vss vss nmos_lvt l=20n nfin=1
-Nnor_sel13_nb sel13 lsb1_b vss vss nmos_lvt l=20n nfin=1
+Nnor_sel13_nb sel13 lsb3_b vss vss nmos_lvt l=20n nfin=1
 Nnor_sel14_pa nor_sel14_m sec3_b vdd vdd pmos_lvt l=20n nfin=2
-Nnor_sel14_pb sel14 lsb2_b nor_sel14_m vdd pmos_lvt l=20n nfin=2
+Nnor_sel14_pb sel14 lsb1_b nor_sel14_m vdd pmos_lvt l=20n nfin=2
 Nnor_sel14_na sel14 sec3_b vss vss nmos_lvt l=20n nfin=1
-Nnor_sel14_nb sel14 lsb2_b vss vss nmos_lvt l=20n nfin=1
+Nnor_sel14_nb sel14 lsb1_b vss vss nmos_lvt l=20n nfin=1
 Nnor_sel15_pa nor_sel15_m sec3_b vdd vdd pmos_lvt l=20n nfin=2
-Nnor_sel15_pb sel15 lsb3_b nor_sel15_m vdd pmos_lvt l=20n nfin=2
+Nnor_sel15_pb sel15 lsb0_b nor_sel15_m vdd pmos_lvt l=20n nfin=2
 Nnor_sel15_na sel15 sec3_b vss vss nmos_lvt l=20n nfin=1
-Nnor_sel15_nb sel15 lsb3_b vss vss nmos_lvt l=20n nfin=1
+Nnor_sel15_nb sel15 lsb0_b vss vss nmos_lvt l=20n nfin=1
 * section 0: inputs in0 .. in3 onto node y0 (y0 = not in[s] when active, held high when not)
 Npu0_a pu0 sec0_b vdd vdd pmos_lvt l=20n nfin=1
 Npu0_b y0 sec0_b pu0 vdd pmos_lvt l=20n nfin=1

@@ -22,7 +22,8 @@
 // the d_cosim node lists in declaration order, each vector MSB first)
 //   in_vec[19:0]   input   {clk_log, rst_n, early, clk_hk, q[15:0]}
 //   reg_vec[12:0]  input   {reg_we, reg_addr[3:0], reg_wdata[7:0]} (reserved)
-//   out_vec[19:0]  output  {b[2:0], hb, m1[3:0], f1[3:0], m2[3:0], f2[3:0]}
+//   out_vec[19:0]  output  {b[2:0], hb, m1[3:0], f1[3:0], m2[3:0], f2[3:0]},
+//                          m1 and m2 Gray-ordered (mux16 decodes Gray)
 //   en_vec[15:0]   output  en[15:0] (coarse line cell enables)
 //   stat_vec[13:0] output  {strobe_en, locked, lor, cal_fail, rule_wait,
 //                           period_code[4:0], coarse_steps[3:0]}
@@ -129,8 +130,10 @@ module loquart_ctrl #(
     wire lor      = 1'b0;
     wire cal_fail = 1'b0;
 
-    // Output packing: the set path (m1, f1) and the period path (m2, f2 = f)
-    assign out_vec  = {b, hb, m1, f1, m2, f};
+    // Output packing: the set path (m1, f1) and the period path (m2, f2 = f).
+    // The multiplexer selects leave Gray-ordered (g = m ^ (m >> 1)): mux16
+    // decodes Gray, so a coarse step of one changes one select bit.
+    assign out_vec  = {b, hb, m1 ^ (m1 >> 1), f1, m2 ^ (m2 >> 1), f};
     assign en_vec   = en;
     assign stat_vec = {strobe_en, locked, lor, cal_fail, rule_wait, period_code, coarse_steps};
 

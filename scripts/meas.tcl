@@ -22,7 +22,7 @@ package provide meas 1.0
 namespace eval meas {
     namespace export read_wrdata crossings period median duty pulse_widths \
         least worst_abs placement_errors wrap edge_errors mean_trapz \
-        avg_power sample_at bits_to_code highest_set_bit line_figures \
+        avg_power sample_at bits_to_code gray_to_bin highest_set_bit line_figures \
         fine_lsb is_locked last_cycles loop_figures
 }
 
@@ -410,6 +410,21 @@ proc meas::bits_to_code {values thr} {
     return $code
 }
 
+# gray_to_bin: the tap index of a Gray-ordered multiplexer select g
+# (mux16 selects in<k> at g = k ^ (k >> 1)):
+#   k = g ^ (g >> 1) ^ (g >> 2) ^ ... (the prefix XOR from the top bit down)
+proc meas::gray_to_bin {g} {
+    if {![string is integer -strict $g] || $g < 0} {
+        error "meas::gray_to_bin: not a code: '$g'"
+    }
+    set k 0
+    while {$g > 0} {
+        set k [expr {$k ^ $g}]
+        set g [expr {$g >> 1}]
+    }
+    return $k
+}
+
 # highest_set_bit: reads voltages as bits at thr (first value is bit 0)
 # and returns index + 1 of the highest set bit, 0 when none is set.
 proc meas::highest_set_bit {values thr} {
@@ -613,7 +628,7 @@ proc meas::loop_figures {w vdd} {
         foreach n $m1names { lappend mb [sample_at $t [dict get $w $n] $tin] }
         set fb {}
         foreach n $f1names { lappend fb [sample_at $t [dict get $w $n] $tin] }
-        lappend m1s [bits_to_code $mb $thr]
+        lappend m1s [gray_to_bin [bits_to_code $mb $thr]]
         lappend f1s [bits_to_code $fb $thr]
         if {$ts >= $wa && $ts < $wb} { lappend es_last $e }
     }
@@ -663,6 +678,6 @@ proc meas::loop_figures {w vdd} {
     lappend out period_code [highest_set_bit $qlast $thr]
     lappend out coarse_steps $steps
     lappend out f1_end [bits_to_code $flast $thr]
-    lappend out m1_end [bits_to_code $mlast $thr]
+    lappend out m1_end [gray_to_bin [bits_to_code $mlast $thr]]
     return $out
 }

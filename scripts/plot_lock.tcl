@@ -40,7 +40,7 @@ foreach p [meas::placement_errors $in_r $st_r $T] {
     foreach n {m1_0 m1_1 m1_2 m1_3} { lappend mb [meas::sample_at $t [dict get $w $n] $tin] }
     foreach n {f1_0 f1_1 f1_2 f1_3} { lappend fb [meas::sample_at $t [dict get $w $n] $tin] }
     puts $fh [format "%d %.3f %d %d" $cyc [expr {$e * 1e12}] \
-        [meas::bits_to_code $mb $thr] [meas::bits_to_code $fb $thr]]
+        [meas::gray_to_bin [meas::bits_to_code $mb $thr]] [meas::bits_to_code $fb $thr]]
 }
 close $fh
 

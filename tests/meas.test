@@ -167,19 +167,24 @@ proc loop_rows {args} {
     set sig(i_core_step) $pwl
     set sig(i_core_tri) $base
 
-    # code bits
+    # code bits: m1 leaves the logic Gray-ordered (g = m ^ (m >> 1)), f1 binary
+    set pins {}
+    foreach row $sched {
+        lassign $row m f
+        lappend pins [list [expr {$m ^ ($m >> 1)}] $f]
+    }
     foreach {name field} {m1 0 f1 1} {
         for {set b 0} {$b < 4} {incr b} {
-            set level [expr {(([lindex $sched 0 $field] >> $b) & 1) * $vdd}]
+            set level [expr {(([lindex $pins 0 $field] >> $b) & 1) * $vdd}]
             set ch {}
             for {set k 1} {$k < $ncyc} {incr k} {
-                set v [expr {(([lindex $sched $k $field] >> $b) & 1) * $vdd}]
+                set v [expr {(([lindex $pins $k $field] >> $b) & 1) * $vdd}]
                 if {$v != $level} {
                     lappend ch [list [expr {[lindex $tins $k] - 100.0 + 8.0 * $b}] $v]
                     set level $v
                 }
             }
-            set init [expr {(([lindex $sched 0 $field] >> $b) & 1) * $vdd}]
+            set init [expr {(([lindex $pins 0 $field] >> $b) & 1) * $vdd}]
             set sig(${name}_$b) [edges_pwl $init $ch]
         }
     }
@@ -514,6 +519,15 @@ test code-1 {bits, first value least significant} -body {
     list [meas::bits_to_code {0.7 0 0.7 0} 0.35] [meas::bits_to_code {0 0.7 0.7 0.7} 0.35] \
         [meas::bits_to_code {0.3 0.4 0 0} 0.35]
 } -result {5 14 2}
+
+test code-gray-1 {Gray select to tap index: the step 7 to 8 is one bit, and the order is not binary} -body {
+    list [meas::gray_to_bin 4] [meas::gray_to_bin 12] [meas::gray_to_bin 8] [meas::gray_to_bin 0] \
+        [meas::gray_to_bin 2] [meas::gray_to_bin 3]
+} -result {7 8 15 0 3 2}
+
+test code-gray-2 {a garbled code fails} -body {
+    meas::gray_to_bin x1
+} -returnCodes error -match glob -result {*not a code*}
 
 test code-2 {highest set bit, index + 1; not the count of set bits} -body {
     list [meas::highest_set_bit {0.7 0.7 0 0.7 0} 0.35] [meas::highest_set_bit {0 0 0} 0.35] \

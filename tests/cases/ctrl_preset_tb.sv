@@ -33,9 +33,18 @@ module ctrl_preset_tb;
         dut (.in_vec({clk_log, rst_n, early, clk_hk, q}), .reg_vec(reg_vec),
              .out_vec(out_v), .en_vec(en_v), .stat_vec(st_v));
 
-    wire [3:0] m1 = out_v[15:12];
+    // The multiplexer selects leave the logic Gray-ordered (mux16 decodes
+    // Gray): k = b such that b ^ (b >> 1) is the pin code.
+    function automatic logic [3:0] bin_of_gray(input logic [3:0] g);
+        bin_of_gray[3] = g[3];
+        bin_of_gray[2] = g[3] ^ g[2];
+        bin_of_gray[1] = g[3] ^ g[2] ^ g[1];
+        bin_of_gray[0] = g[3] ^ g[2] ^ g[1] ^ g[0];
+    endfunction
+
+    wire [3:0] m1 = bin_of_gray(out_v[15:12]);
     wire [3:0] f1 = out_v[11:8];
-    wire [3:0] m2 = out_v[7:4];
+    wire [3:0] m2 = bin_of_gray(out_v[7:4]);
     wire [3:0] f2 = out_v[3:0];
     wire       rule_wait = st_v[9];
     wire [3:0] cs        = st_v[3:0];

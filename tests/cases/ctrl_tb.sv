@@ -37,6 +37,15 @@ module ctrl_tb;
     loquart_ctrl #(.M2_PRESET(9), .F_PRESET(14), .DK(2), .CPC(12), .BAND(3), .HB(0))
         dut_a (.in_vec({clk_log, rst_n, early_a, clk_hk, q}), .reg_vec(reg_vec),
                .out_vec(out_a), .en_vec(en_a), .stat_vec(st_a));
+
+    // The multiplexer selects leave the logic Gray-ordered (mux16 decodes
+    // Gray): k = b such that b ^ (b >> 1) is the pin code.
+    function automatic logic [3:0] bin_of_gray(input logic [3:0] g);
+        bin_of_gray[3] = g[3];
+        bin_of_gray[2] = g[3] ^ g[2];
+        bin_of_gray[1] = g[3] ^ g[2] ^ g[1];
+        bin_of_gray[0] = g[3] ^ g[2] ^ g[1] ^ g[0];
+    endfunction
     loquart_ctrl #(.M2_PRESET(13), .F_PRESET(15), .DK(2), .CPC(12), .BAND(5), .HB(1),
                    .EN_MASK(16'h0fff))
         dut_h (.in_vec({clk_log, rst_n, early_h, clk_hk, q}), .reg_vec(reg_vec),
@@ -52,9 +61,9 @@ module ctrl_tb;
     // Field views of the main instance (bit map of rtl/README.md)
     wire [2:0] a_b   = out_a[19:17];
     wire       a_hb  = out_a[16];
-    wire [3:0] a_m1  = out_a[15:12];
+    wire [3:0] a_m1  = bin_of_gray(out_a[15:12]);
     wire [3:0] a_f1  = out_a[11:8];
-    wire [3:0] a_m2  = out_a[7:4];
+    wire [3:0] a_m2  = bin_of_gray(out_a[7:4]);
     wire [3:0] a_f2  = out_a[3:0];
     wire       a_strobe_en = st_a[13];
     wire       a_locked    = st_a[12];
@@ -127,9 +136,9 @@ module ctrl_tb;
         chk("reset h b", out_h[19:17], 5);
         chk("reset h hb", out_h[16], 1);
         chk("reset h en", en_h, 16'h0fff);
-        chk("reset h m1", out_h[15:12], 15);
-        chk("reset l m1", out_l[15:12], 0);
-        chk("reset l m2", out_l[7:4], 3);
+        chk("reset h m1", bin_of_gray(out_h[15:12]), 15);
+        chk("reset l m1", bin_of_gray(out_l[15:12]), 0);
+        chk("reset l m2", bin_of_gray(out_l[7:4]), 3);
         // a clock edge during reset changes nothing
         early_a = 1'b1;
         tick();
@@ -229,13 +238,13 @@ module ctrl_tb;
         chk("period_code top bit", a_pc, 16);
 
         // ---- clamps (early_h = 1 and early_l = 0 all along)
-        chk("clamp high m2", out_h[7:4], 13);
-        chk("clamp high m1", out_h[15:12], 15);
+        chk("clamp high m2", bin_of_gray(out_h[7:4]), 13);
+        chk("clamp high m1", bin_of_gray(out_h[15:12]), 15);
         chk("clamp high f", out_h[3:0], 15);
         chk("clamp high coarse_steps", st_h[3:0], 0);
         chk("clamp high rule_wait", st_h[9], 0);
-        chk("clamp low m2", out_l[7:4], 3);
-        chk("clamp low m1", out_l[15:12], 0);
+        chk("clamp low m2", bin_of_gray(out_l[7:4]), 3);
+        chk("clamp low m1", bin_of_gray(out_l[15:12]), 0);
         chk("clamp low f", out_l[3:0], 0);
         chk("clamp low coarse_steps", st_l[3:0], 0);
         chk("clamp low rule_wait", st_l[9], 0);
