@@ -17,19 +17,24 @@ BENCH ?= line
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup loop test tcltest model bare fine tables clean
+.PHONY: all setup plot-setup loop test tcltest model bare fine tables clean
 
 all: rtl
 
-# What a fresh machine of this kind lacks for the project: gnuplot (the plot).
+# What the tests need that make does not build: signoff, installed on every
+# machine of this kind.
 setup:
-	@command -v gnuplot >/dev/null 2>&1 || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; }
 	@command -v signoff >/dev/null 2>&1 || { echo "signoff is not installed on this machine"; exit 1; }
+
+# Only the targets that draw a plot need gnuplot: installed without the
+# packages it recommends (they pull in imagemagick and ghostscript).
+plot-setup:
+	@command -v gnuplot >/dev/null 2>&1 || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends gnuplot-nox; }
 
 include mk/rtl.mk
 
 # The main job: one bench at one corner through signoff's own header.
-loop: setup rtl
+loop: setup plot-setup rtl
 	mkdir -p build docs/plots
 	signoff sim signoff/loquart.toml loop --corner $(CORNER) | tee build/loop_$(CORNER).txt
 	tclsh scripts/plot_lock.tcl build/signoff/loquart.sim.loop/spec/loop/$(CORNER)/loop_wave.txt \

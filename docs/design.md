@@ -5,9 +5,171 @@ are cited by title and section: the specification (Loquart specification),
 and the reference paper, All-Digital Delay-Locked Loop/Pulsewidth-Control Loop
 With Adjustable Duty Cycles (here "the reference paper").
 
-This is milestone 1 of the specification: the whole DLL in transistors at
-the typical corner, the logic through d_cosim, set and reset edges from one
-tap. What is not built yet is listed in signoff/pending.
+Milestone 1 of the specification (the whole DLL in transistors at the
+typical corner, the logic through d_cosim, set and reset edges from one tap)
+is built. The decisions of milestone 2 follow in the next section; each says
+what of it is built and what is not, and signoff/pending lists every part not
+built yet.
+
+## Milestone 2: decisions before the logic
+
+Seven decisions, each with its numbers. Windows and delays are from the band
+table below (line bench) and the block figures in the circuits' headers; the
+figures of what is built are in the benches named, and what is not built is
+on signoff/pending.
+
+### D1. The multiplexer timing rule, timed by the multiplexer's own edge
+
+The reference paper (Section II-D) lands a select update on the
+multiplexer's own output edge, so that it falls while the old and the new
+tap stand at the same level. Milestone 1 predicted the taps' levels from last
+cycle's TDC word shifted by RULE_SHIFT cells; an estimate over tt, ss, ff and
+every band serving 3 to 5 GHz found that a fixed landing time after the
+divider is wrong for a large share of steps (about 29% landing under an edge,
+14% refused although the taps agree, 10% allowed under an edge). Decision:
+
+- the codes land on the path's own edge: landing flops in the circuits load
+  the logic's select code on the multiplexer's output edge and the fine code
+  on the fine line's output edge, so each change falls in the phase that the
+  edge has just opened, every cycle, at every band and corner, and no step is
+  ever held;
+- they load only while clk_log is low. The logic changes its code outputs
+  only at clk_log's rising edge, from flops, so a code has been stable for
+  half a logic period (four input cycles) before it can land, and the enable
+  falling at clk_log's rise is harmless: by then the landed code equals the
+  logic's. The order "enable falls before a code moves" is a timing
+  constraint whose margin is the logic's clock-to-output (34 to 77 ps over
+  the kit's flops at FF and SS) less one inverter.
+
+The window, measured from tap m's edge: a step up (m to m+1) must land after
+tap m+1's edge, tau later; a step down (m to m-1) must land before tap m-1
+leaves the level, pulse - tau later, with the shortest input pulse of the row
+(40% of max(8 tau, 200 ps)):
+
+| corner, temperature | band 0 window | band 7 window |
+|---|---|---|
+| ss_0p665V_105C, 105 C | 21.7 .. 58.3 ps | 47.5 .. 104.5 ps |
+| tt_0p70V_25C | 15.8 .. 64.3 ps | 33.7 .. 74.3 ps |
+| ff_0p735V_m20C, -20 C | 12.1 .. 68.0 ps | 25.8 .. 56.8 ps |
+
+The multiplexer's data delay (19 to 35 ps) already sits inside the window, so
+what the landing may add is small: at ss band 0 about 23 to 37 ps in all for
+the flop and the select's way to the section. Milestone 1's decoder needs 23
+to 58 ps from a select bit to the output, so a landing register in front of
+the decoder lands too late at ss. The landing hardware is therefore sized to
+its window by the mux bench (row mux_rule), which measures the margin as the
+row defines it at both temperature ends of every corner, with skewed select
+bits; the circuit and its figures are in its header and in README's table.
+
+### D2. No glitch on a select or fine-code change
+
+A 7 to 8 change flipped all four binary select bits; with 25 ps of skew
+between them (real drivers of about 90 and 230 fins) the multiplexer made a
+23 ps runt at tt. Decision: Gray-ordered selects. mux16 selects in<k> at
+{s3,s2,s1,s0} = k ^ (k >> 1), and the logic puts out m1 and m2 in Gray, so a
+step of one tap flips one select bit: one NOR of the decoder falls and its
+neighbour rises, and no third tap is ever selected (circuits/mux16.sp; the
+change is wiring only, no device or size moved). The fine code lands with the
+select, on the fine line's own edge in the same phase (D1), so the next edge
+through the path sees both new codes; milestone 1 landed the fine code about
+25 ps before the select, which cut one pulse to 46.4% at tt.
+
+### D3. The insertion delay, measured by the IP
+
+The quarter is T/4 at the pins, so the set path must run
+t_rx + t_cdc + line + t_mux + t_fine + t_set + t_drv = T/4 (mod T), and the
+insertion t_rx + t_cdc + t_set + t_drv (about 78 ps at tt) must be measured,
+not preset. A phase detector can only null a path that is a whole number of
+periods, so the measurement uses three alignments with the fine binary
+search, each on the same bang-bang detector, and two selects in front of it
+(pd_dsel for its data, pd_csel for its clock), each with a matched dummy on
+the other input so that the selects' delays cancel:
+
+1. period path: data fine line 2, clock vdc(clk_rx) with hb = 0. The search
+   finds (m2, f2) with the period path one period long; A = m2*CPC + f2.
+2. CPC (fine codes a cell, per band): step 1 at two adjacent coarse codes;
+   CPC is the difference of the fine codes. One cell is about 4.6 LSB in band
+   0 at ff and about 12 LSB in band 7 at ss, so a constant CPC is wrong by up
+   to a factor of 2.
+3. the period in fine codes: data fine line 2 from edge n, clock fine line 1
+   from edge n+1, with m1 = 0 and f1 = 0: the two paths are the same circuit,
+   so the multiplexer and fine-line offsets (about 44 ps at tt, the part that
+   the coarse TDC cannot see) cancel, and T_lsb = m2*CPC + f2 at the null.
+4. the set path: data the strobe path fed back through replicas of the
+   receiver and the constant delay cell, taken before the park gate so that
+   the pin stays parked; clock vdc(clk_rx). The search finds B = m1*CPC + f1
+   with the whole strobe path one period long from the pin's edge n to edge
+   n+1.
+
+Then X = B - 3*T_lsb/4 (plus T_lsb while negative) is the set path's
+position: the strobe stands T/4 after the input pin, with the receiver and
+cdc replicas' mismatch, the detector's offset and the quantisation of X as
+its error terms (budget below). The logic computes it; the set codes are
+never taken from a table. Built now: the logic's sequence, in rtl/; the
+selects, the replicas and the feedback tap in the circuits are not built yet
+(signoff/pending), so the transistor loop still starts from preset codes.
+
+### D4. Tracking, and what it compares in milestone 4
+
+Tracking runs the bang-bang search on the period path (D3, step 1) one fine
+step an update, with the coarse step on overflow and underflow landed by D1.
+The set path is derived from the tracked period path, X scaled with A
+(first order), and changed only when the derived code moves by a whole code
+(decimated): the strobe path is about 1.25 T of active delay, a scratch run
+gave -1.35% of delay for +10 mV (about 4 ps peak to peak for 10 mV), and one
+more LSB of dither on the strobe would put the supply-jitter row (6 ps) out
+of reach. The error term of this scheme is the drift of the insertion delay
+after calibration, which the period path does not see.
+
+Milestone 4 moves the reset edge to mux 2 at 3T/4, and then no path of a
+whole period is left: both multiplexers carry strobe edges (T/4 and 3T/4),
+and every pair of them is T/2 apart, which a bang-bang detector cannot null.
+The options weighed: the detector's clock from a tap a whole number of cells
+after the strobe's target (needs a third tap selector); time-sharing mux 2
+between the reset code and the period code (moves the reset edge on the
+shared cycles); comparing the strobe with the input (a quarter apart). None
+keeps both the edges and a whole-period comparison with two multiplexers, so
+this decision is open: it stands on signoff/pending until milestone 4's
+design review settles it (the least change found is a third, small tap
+selector for the detector's clock, which the specification's two
+multiplexers do not name).
+
+### D5. Timing between the analog blocks and the logic
+
+The phase detector's output moves 1.7 to 2.7 ps after clk_log at tt, and
+every code flop sampled it directly. Decision: the logic samples early on
+clk_log's falling edge (four input cycles from the detector's decision), and
+the TDC word through a two-flop synchroniser on clk_log. The logic's
+clock-to-output in co-simulation is the kit's flop figure at the corner
+(asap7sc7p5t DFF, from its Liberty: about 69 to 77 ps at SS, 34 to 37 ps at
+FF), not one number.
+
+### D6. Period encode and bands
+
+The period code is the end of the first run of ones from tap 1, with a bubble
+filter: the highest set bit read 16 once the line held 1.5 periods, which
+happens in any band under about 10.7 cells a period. The half-cell pass reads
+the TDC with hb = 0 and with hb = 1 and forms a code in half cells. The
+phase-detector alignments run with hb = 0, so the tracked reference carries no
+half-cell delay (in milestone 1 it did: 8.3 ps at tt, 18% off tau/2). The
+band search takes the bands by their measured codes, not in code order,
+because bands 3 and 4 are 0.2 ps apart at ss and swap with doubled wire. Not
+done yet: vdc's half cell within 10% of tau/2 in every band (band 0 is -22%),
+and bands monotone with 3% steps; both are on signoff/pending.
+
+### D7. Parking and clock stop
+
+The strobe parks low through reset, calibration, calibration failure and loss
+of reference by a gate in the circuits, driven by the logic's strobe_en
+through a transistor driver; it may only stop set pulses (the strobe then
+falls at its next reset and stays low), never cut a high phase. The logic
+clock stops with the reference, so loss of reference is detected on the
+100 MHz housekeeping clock: a Gray count of clk_log synchronised into clk_hk,
+whose change stops (no aliasing from 2 to 5 GHz: at most 6.25 counts of
+clk_log in one housekeeping cycle, under half of a 4-bit count). The TSPC
+divider gets keepers or a reset so that clk_log makes no glitch when the
+reference stops or returns. Built now: the detector in the logic, the
+divider's change (div bench); the park gate is not built yet (signoff/pending).
 
 ## Architecture in one paragraph
 
@@ -119,9 +281,9 @@ corner (t_rx 10.7 ps, t_cdc 23.4 ps, t_set + t_drv 44.1 ps, hb = 1 so
 t_vdc - t_cdc = 8.3 ps); in milestone 2 the sequencer computes them from the
 period code and the measured insertion delay at each corner.
 
-## Drift without disturbing the strobe
+## Drift without disturbing the strobe (milestone 1, superseded by D1, D2 and D4)
 
-The loop tracks on the period path alone; the strobe's path follows with the
+In milestone 1 the loop tracks on the period path alone; the strobe's path follows with the
 same fine code, so every correction moves the strobe by one fine step
 (2.97 ps at tt), never by more: no pulse shrinks by more than an LSB. A fine
 overflow steps both coarse codes and puts the fine code back by CPC codes;
@@ -154,25 +316,10 @@ delay two updates and the dither three codes.
 
 ## Milestone 4: the reset edge at 3T/4
 
-In milestone 4 mux 2 and fine line 2 place the reset edge half a period
-after the set edge, from the period code, so the period path no longer has a
-multiplexer of its own. The plan, open for that milestone:
-
-- calibration (fine binary search) runs on mux 2 as the period path while the
-  strobe is parked low, as now; it fixes line(m2, f) = T;
-- the reset code is then the set code plus T/2 from the period code
-  (equations (2) to (6) of the reference paper with DCS for 50%), and mux 2
-  moves to it at a coarse step that keeps the multiplexer timing rule;
-- drift is then tracked on the set path itself: the phase detector's data
-  input moves to fine line 1 and its clock to the tap that the period code
-  puts a whole number of cells after the strobe's target, so that the
-  compared path is again a whole number of periods plus a tap delay that the
-  TDC measures. Its error terms are the tap's quantisation (resolved by the
-  fine code's offset, computed in fine units) and the tap's own load.
-
-The alternative, time-sharing mux 2 between the reset code and the period
-code each cycle, costs two select changes a cycle, each under the timing
-rule; it is kept as the fallback.
+The milestone-1 plan for this step (the detector's clock from a tap a whole
+number of cells after the strobe's target, or time-sharing mux 2) is weighed
+in D4 above: neither keeps both strobe edges and a whole-period comparison
+with two multiplexers, and the decision stays open on signoff/pending.
 
 ## Error budget against the 6 ps placement row (milestone 1, typical)
 
