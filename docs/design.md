@@ -96,8 +96,9 @@ the other input so that the selects' delays cancel:
    so the multiplexer and fine-line offsets (about 44 ps at tt, the part that
    the coarse TDC cannot see) cancel, and T_lsb = m2*CPC + f2 at the null.
 4. the set path: data the strobe path fed back through replicas of the
-   receiver and the constant delay cell, taken before the park gate so that
-   the pin stays parked; clock vdc(clk_rx). The search finds B = m1*CPC + f1
+   receiver and the constant delay cell, taken from the latch through a
+   replica of the park gate and the output driver (D7), so that the pin stays
+   parked; clock vdc(clk_rx). The search finds B = m1*CPC + f1
    with the whole strobe path one period long from the pin's edge n to edge
    n+1.
 
@@ -161,8 +162,14 @@ and bands monotone with 3% steps; both are on signoff/pending.
 
 The strobe parks low through reset, calibration, calibration failure and loss
 of reference by a gate in the circuits, driven by the logic's strobe_en
-through a transistor driver; it may only stop set pulses (the strobe then
-falls at its next reset and stays low), never cut a high phase. The logic
+through a transistor driver. The gate sits between the SR latch and the
+output driver (an AND of the latch output and a retimed enable), and the
+enable is retimed by a flop on the latch output's falling edge: it moves only
+just after the latch has fallen, so the gate opens and closes in a low phase
+and never cuts a high one (a late flop has the whole low phase, at least 40%
+of a period, to settle). The latch keeps running while the pin is parked, so
+the insertion alignment of D3 can take its feedback from the latch through a
+replica of the gate (enabled) and of the driver with a nominal pin load. The logic
 clock stops with the reference, so loss of reference is detected on the
 100 MHz housekeeping clock: a Gray count of clk_log synchronised into clk_hk,
 whose change stops (no aliasing from 2 to 5 GHz: at most 6.25 counts of
