@@ -17,7 +17,7 @@ BENCH ?= line
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup plot-setup loop test tcltest model bare fine tables clean
+.PHONY: all setup plot-setup loop test tcltest model bare fine park tables clean
 
 all: rtl
 
@@ -76,6 +76,13 @@ fine:
 	cd $(FINE_DIR) && cat header.sp $(ROOT)/benches/fine.sp > run.sp && ngspice -b run.sp > run.log 2>&1; \
 	    grep -q '^fine bench end' run.log || { echo "fine bench did not reach its end: see $(FINE_DIR)/run.log"; exit 1; }
 	cd $(FINE_DIR) && tclsh $(ROOT)/scripts/fine_post.tcl
+
+# The park gate's cell bench (not yet in the dll): one corner a call.
+park:
+	tclsh scripts/header.tcl $(CORNER) build/bare/park_gate/$(CORNER) cells=park_gate,out_drv
+	cd build/bare/park_gate/$(CORNER) && cat header.sp $(ROOT)/benches/park_gate.sp > run.sp && ngspice -b run.sp > run.log 2>&1; \
+	    grep -q '^park_end_ns = 12' run.log || { echo "park bench did not reach its end: see build/bare/park_gate/$(CORNER)/run.log"; exit 1; }
+	cd build/bare/park_gate/$(CORNER) && tclsh $(ROOT)/scripts/park_post.tcl $$(awk '/^\.param vdd=/{sub(/.*=/,"");print;exit}' header.sp)
 
 tables:
 	tclsh scripts/tables.tcl

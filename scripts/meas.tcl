@@ -23,7 +23,7 @@ namespace eval meas {
     namespace export read_wrdata crossings period median duty pulse_widths \
         least worst_abs placement_errors wrap edge_errors mean_trapz \
         avg_power sample_at bits_to_code gray_to_bin highest_set_bit line_figures \
-        fine_lsb is_locked last_cycles loop_figures
+        fine_lsb is_locked last_cycles loop_figures park_figures
 }
 
 # ---------------------------------------------------------------- helpers
@@ -680,4 +680,86 @@ proc meas::loop_figures {w vdd} {
     lappend out f1_end [bits_to_code $flast $thr]
     lappend out m1_end [gray_to_bin [bits_to_code $mlast $thr]]
     return $out
+}
+
+# ---------------------------------------------------------------- park gate
+
+# park_figures: the park gate's figures from its cell bench's wave (dict of
+# t q en out clr, read_wrdata), all crossings at vdd/2, times in seconds:
+#   a q high pulse is [qr, qf); it passed when an out rise lies in
+#   [qr, qr + T/2) (T the median q period), else it was parked;
+#   delay_rise = out rise - qr, delay_fall = out fall - qf of each passed
+#   pulse (largest of each, ps);
+#   cut_pulses = passed pulses with |(of - or) - (qf - qr)| > 3 ps, plus out
+#   rises between q's first rise and last fall that no q pulse explains;
+#   min_high_pct, min_low_pct = 100 * shortest out high and low pulse / T,
+#   between q's first rise and its last fall;
+#   clr_parks = 1 when out stays below vdd/2 from clr's rise + 50 ps to the
+#   end and q stands high there (so that clr, not q, parked it).
+# Fails when q has under 3 rises, or clr never rises.
+proc meas::park_figures {w vdd} {
+    set t [dict get $w t]
+    set thr [expr {$vdd / 2.0}]
+    set qr [crossings $t [dict get $w q] $thr rise]
+    set qf [crossings $t [dict get $w q] $thr fall]
+    set or_ [crossings $t [dict get $w out] $thr rise]
+    set of [crossings $t [dict get $w out] $thr fall]
+    set cr [crossings $t [dict get $w clr] $thr rise]
+    if {[llength $qr] < 3} { error "meas::park_figures: q has [llength $qr] rises, at least 3 needed" }
+    if {[llength $cr] == 0} { error "meas::park_figures: clr never rises" }
+    set tclr [lindex $cr 0]
+    set T [period $qr]
+    set passed 0
+    set parked 0
+    set cut 0
+    set drise {}
+    set dfall {}
+    set used {}
+    foreach r $qr {
+        set f {}
+        foreach x $qf { if {$x > $r} { set f $x; break } }
+        if {$f eq {} || $r >= $tclr} { continue }
+        set hit {}
+        foreach x $or_ { if {$x >= $r && $x < $r + $T / 2.0} { set hit $x; break } }
+        if {$hit eq {}} { incr parked; continue }
+        incr passed
+        lappend used $hit
+        set ofall {}
+        foreach x $of { if {$x > $hit} { set ofall $x; break } }
+        if {$ofall eq {}} { incr cut; continue }
+        lappend drise [expr {$hit - $r}]
+        lappend dfall [expr {$ofall - $f}]
+        if {abs(($ofall - $hit) - ($f - $r)) > 3e-12} { incr cut }
+    }
+    # an out rise that no q pulse explains, between q's first rise and its
+    # last fall (before: the start state; after: q stands high, which
+    # clr_parks judges)
+    set ta [lindex $qr 0]
+    set tb [lindex $qf end]
+    foreach x $or_ { if {$x ni $used && $x >= $ta && $x < $tb} { incr cut } }
+    # out pulses before clr
+    set rb {}
+    set fb {}
+    foreach x $or_ { if {$x >= $ta && $x < $tb} { lappend rb $x } }
+    foreach x $of { if {$x >= $ta && $x < $tb} { lappend fb $x } }
+    set pw [pulse_widths $rb $fb]
+    set hi [dict get $pw high]
+    set lo [dict get $pw low]
+    if {[llength $hi] == 0 || [llength $lo] == 0} {
+        error "meas::park_figures: out made no whole high and low pulse before clr"
+    }
+    # clr parks: out low from tclr + 50 ps on, with q high there
+    set ta [expr {$tclr + 50e-12}]
+    set clr_parks 1
+    foreach tk $t vo [dict get $w out] vq [dict get $w q] {
+        if {$tk < $ta} { continue }
+        if {$vo > $thr || $vq < $thr} { set clr_parks 0; break }
+    }
+    return [dict create \
+        delay_rise_ps [format %.2f [expr {[tcl::mathfunc::max {*}$drise] * 1e12}]] \
+        delay_fall_ps [format %.2f [expr {[tcl::mathfunc::max {*}$dfall] * 1e12}]] \
+        cut_pulses $cut passed_pulses $passed parked_pulses $parked \
+        min_high_pct [format %.2f [expr {100.0 * [least $hi] / $T}]] \
+        min_low_pct [format %.2f [expr {100.0 * [least $lo] / $T}]] \
+        clr_parks $clr_parks]
 }
