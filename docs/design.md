@@ -343,3 +343,36 @@ The presets serve the typical corner only; the measured figure of the loop
 bench is in README's table. Meeting 6 ps at every corner needs DK and DF
 computed from the period code and the insertion delay measured at start-up
 (milestone 2).
+
+## Error budget against the 6 ps placement row at every corner (the D3 scheme)
+
+With the alignments of D3 the strobe stands at
+
+    s = T + off + (X - B)*lsb = T/4 + off/4 + (quantisation and conversion terms)
+
+where off is the phase detector's decision offset (it enters the set
+alignment whole and T_lsb with a weight of 3/4, so a quarter of it stays) and
+the replicas are assumed to match their originals. Terms, as estimates from
+the block figures named (nothing of D3 runs in transistors yet; the figure of
+record is the loop bench's placement row once it does):
+
+| term | tt_0p70V_25C | ss_0p665V_105C | ff_0p735V_m20C | bound and source |
+|---|---|---|---|---|
+| fine LSB (fine line alone, circuits/fine_line.sp header: range / 15) | 2.96 ps | 3.90 ps | 2.47 ps | widened fine lines raise it by their range ratio |
+| B, the set alignment, its code averaged over 16 tracking updates | +-0.25 LSB | +-0.25 LSB | +-0.25 LSB | the bang-bang dither's mean |
+| T_lsb, averaged likewise, weight 3/4 | +-0.19 LSB | +-0.19 LSB | +-0.19 LSB | |
+| rounding of X to a code | +-0.5 LSB | +-0.5 LSB | +-0.5 LSB | |
+| CPC rounding over the residual coarse count (at most one cell, because X - B and T_lsb are counted in the same coarse units, which cancel) | +-0.5 LSB | +-0.5 LSB | +-0.5 LSB | D3 step 2 |
+| fine-line integral nonlinearity between the codes of X, B and T_lsb | +-1 LSB | +-1 LSB | +-1 LSB | steps 2.63 to 3.64 ps at tt (header): INL taken as 0.5 LSB, twice |
+| off/4 (saff decision offset, rising d) | 0.45 ps | 0.70 ps | 0.33 ps | circuits/saff.sp header |
+| replicas (receiver, cdc, park gate, driver) against their originals, loads matched | +-1 ps | +-1 ps | +-1 ps | an estimate; the duty bench's mismatch run will give it |
+| worst case, linear sum | 8.7 ps | 11.2 ps | 7.4 ps | |
+| root of the sum of squares | 4.3 ps | 5.2 ps | 3.8 ps | |
+
+Read: the scheme meets 6 ps by the root-sum-square at every corner and not
+by the linear worst case, and the fine line's nonlinearity is the largest
+term. The design answer, for the next step: a per-code table of the fine
+line measured in calibration (each fine code against the coarse cell with
+the same detector), which removes the INL term and brings the linear sum to
+about 4.8, 6.5 and 4.0 ps. The milestone-1 table above stays for the record
+of the preset loop.
