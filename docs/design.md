@@ -367,12 +367,16 @@ record is the loop bench's placement row once it does):
 | off/4 (saff decision offset, rising d) | 0.45 ps | 0.70 ps | 0.33 ps | circuits/saff.sp header |
 | replicas (receiver, cdc, park gate, driver) against their originals, loads matched | +-1 ps | +-1 ps | +-1 ps | an estimate; the duty bench's mismatch run will give it |
 | worst case, linear sum | 8.7 ps | 11.2 ps | 7.4 ps | |
-| root of the sum of squares | 4.3 ps | 5.2 ps | 3.8 ps | |
+| root of the sum of squares | 3.9 ps | 5.1 ps | 3.3 ps | |
 
 Read: the scheme meets 6 ps by the root-sum-square at every corner and not
 by the linear worst case, and the fine line's nonlinearity is the largest
 term. The design answer, for the next step: a per-code table of the fine
 line measured in calibration (each fine code against the coarse cell with
 the same detector), which removes the INL term and brings the linear sum to
-about 4.8, 6.5 and 4.0 ps. The milestone-1 table above stays for the record
-of the preset loop.
+about 5.7, 7.3 and 4.9 ps: still over 6 ps at ss by the linear sum, where the
+rounding of X (half an LSB of 3.9 ps) is next; a finer LSB at ss costs fine
+range, which the coverage rows need. (Arithmetic: 2.44 LSB of quantisation
+and conversion terms in the linear sum, 1.26 LSB in the root-sum-square,
+1.44 LSB without the INL term.) The milestone-1 table above stays for the
+record of the preset loop.
