@@ -70,9 +70,9 @@ set proc_upper [string toupper [dict get $c process]]
 set models [file join $::env(PDK_ROOT) asap7 models ngspice 7nm_${proc_upper}.pm]
 set osdi   [file join $::env(PDK_ROOT) asap7 models osdi bsimcmg.osdi]
 foreach f [list $models $osdi] { if {![file readable $f]} { fail "missing kit file $f" } }
-# Leaf cells only: the levels (coarse_line, tdc, dll) are .included by the
+# Leaf cells only: the levels (coarse_line, tdc, dll, strobe_fb) are .included by the
 # decks themselves, as in a sign-off run.
-set levels {coarse_line tdc dll}
+set levels {coarse_line tdc dll strobe_fb}
 set cells {}
 foreach f [lsort [glob -nocomplain [file join $root circuits *.sp]]] {
     if {[file rootname [file tail $f]] ni $levels} { lappend cells $f }
