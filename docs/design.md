@@ -107,8 +107,12 @@ position: the strobe stands T/4 after the input pin, with the receiver and
 cdc replicas' mismatch, the detector's offset and the quantisation of X as
 its error terms (budget below). The logic computes it; the set codes are
 never taken from a table. Built now: the logic's sequence, in rtl/; the
-selects, the replicas and the feedback tap in the circuits are not built yet
-(signoff/pending), so the transistor loop still starts from preset codes.
+selects (circuits/pd_sel.sp) and the feedback path (circuits/strobe_fb.sp, a
+level of the replicas) as circuits, not yet in the dll: a trial in the preset
+loop moved the insertion by 17.6 ps and lost lock in 60 cycles
+(docs/failures/dll_park_gate_preset_loop.md), so they go in with the
+calibrated start, and the transistor loop still starts from preset codes
+(signoff/pending).
 
 ### D4. Tracking, and what it compares in milestone 4
 
@@ -176,7 +180,9 @@ whose change stops (no aliasing from 2 to 5 GHz: at most 6.25 counts of
 clk_log in one housekeeping cycle, under half of a 4-bit count). The TSPC
 divider gets keepers or a reset so that clk_log makes no glitch when the
 reference stops or returns. Built now: the detector in the logic, the
-divider's change (div bench); the park gate is not built yet (signoff/pending).
+divider's change (div bench), and the park gate as a cell with its cell bench
+(make park: no cut pulse, clr parks a standing strobe, at tt, ss and ff), not
+yet in the dll (D3 says why; signoff/pending).
 
 ## Architecture in one paragraph
 
