@@ -25,9 +25,29 @@ Rhk hk_src clk_hk {rsrc}
 Vrst rst_src 0 pwl(0 0 {trst} 0 {trst+20p} {vdd})
 Rrst rst_src rst_n {rsrc}
 
+* register bus: no register access in this run, every input held low through
+* the source impedance
+Rreg_we reg_we 0 {rsrc}
+Rreg_a0 reg_addr0 0 {rsrc}
+Rreg_a1 reg_addr1 0 {rsrc}
+Rreg_a2 reg_addr2 0 {rsrc}
+Rreg_a3 reg_addr3 0 {rsrc}
+Rreg_d0 reg_wdata0 0 {rsrc}
+Rreg_d1 reg_wdata1 0 {rsrc}
+Rreg_d2 reg_wdata2 0 {rsrc}
+Rreg_d3 reg_wdata3 0 {rsrc}
+Rreg_d4 reg_wdata4 0 {rsrc}
+Rreg_d5 reg_wdata5 0 {rsrc}
+Rreg_d6 reg_wdata6 0 {rsrc}
+Rreg_d7 reg_wdata7 0 {rsrc}
+
 * device under test
 .include $ROOT/circuits/dll.sp
-Xdut clk_in clk_hk rst_n strobe vdd vddo 0 dll
+Xdut clk_in clk_hk rst_n strobe locked lor cal_fail
++ reg_we reg_addr0 reg_addr1 reg_addr2 reg_addr3
++ reg_wdata0 reg_wdata1 reg_wdata2 reg_wdata3 reg_wdata4 reg_wdata5 reg_wdata6 reg_wdata7
++ reg_rdata0 reg_rdata1 reg_rdata2 reg_rdata3 reg_rdata4 reg_rdata5 reg_rdata6 reg_rdata7
++ vdd vddo 0 dll
 
 * loads
 * the strobe's distribution to the lane's samplers

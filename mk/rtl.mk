@@ -1,14 +1,27 @@
 # mk/rtl.mk: build, test and lint of the Loquart logic (rtl/).
 # Included by the top Makefile, which runs from the project root.
 #
-#   make rtl       compile build/rtl/loquart_ctrl.vvp for d_cosim (Icarus)
-#   make rtl-test  compile and run the self-checking benches tests/cases/ctrl_tb.sv
-#                  and tests/cases/ctrl_preset_tb.sv
-#   make lint      verilator --lint-only -Wall on the logic
+#   make rtl          compile build/rtl/loquart_ctrl.vvp for d_cosim (Icarus) with the
+#                     transistor loop bench's preset start, and generate its SPICE
+#                     subcircuit build/rtl/loquart_logic.sp and instance line
+#                     build/rtl/loquart_logic_inst.sp
+#   make rtl-test     compile and run tests/cases/ctrl_tb.sv and ctrl_preset_tb.sv
+#                     (the preset start: tracking, the multiplexer timing rule, clamps)
+#   make logic-bench  the logic bench (tests/cases/logic_tb.sv around the analog model
+#                     tests/cases/analog_model.sv), shipped parameters; prints
+#                     failures = N and cases = N
+#   make reset-bench  the reset test (tests/cases/reset_tb.sv), shipped parameters;
+#                     prints unknown_outputs = N
+#   make lint         verilator --lint-only -Wall and yosys read_slang + proc, both of
+#                     the whole top at the shipped parameters (the cold start)
 #
-# Preset parameters of loquart_ctrl, passed with iverilog -P; override on the
-# command line, e.g. make rtl M2_PRESET=8 F_PRESET=3.
+# Preset parameters of loquart_ctrl for the loop bench's build (START_PRESET = 1),
+# passed with iverilog -P; override on the command line, e.g.
+# make rtl M2_PRESET=8 F_PRESET=3. RST_STAGES = 0: the TSPC divider that makes
+# clk_log shares rst_n, so the loop's first update comes at the first clk_log
+# edge, as the loop bench of milestone 1 ran. Nothing here depends on a corner.
 
+START_PRESET ?= 1
 M2_PRESET    ?= 7
 F_PRESET     ?= 14
 DK           ?= -1
@@ -18,24 +31,37 @@ HB           ?= 1
 EARLY_STAGES ?= 0
 RULE_SHIFT   ?= 3
 DF           ?= -2
+RST_STAGES   ?= 0
+# the process whose flip-flop clock-to-output the co-simulation takes
+# (scripts/logic_tcq.tcl): tt, ss or ff
+LOGIC_PROCESS ?= tt
 
 IVERILOG  ?= iverilog
 VVP       ?= vvp
 VERILATOR ?= verilator
+YOSYS     ?= yosys
 
-RTL_SRC   := rtl/loquart_ctrl.sv rtl/fine_ctrl.sv rtl/period_read.sv
+RTL_SRC   := rtl/loquart_ctrl.sv rtl/sequencer.sv rtl/band_search.sv rtl/period_encode.sv \
+             rtl/fine_ctrl.sv rtl/mux_rule.sv rtl/lock_detect.sv rtl/gray_counter.sv \
+             rtl/regs.sv rtl/rst_sync.sv
 RTL_BUILD := build/rtl
 RTL_VVP   := $(RTL_BUILD)/loquart_ctrl.vvp
 RTL_TB    := tests/cases/ctrl_tb.sv
 RTL_TBVVP := $(RTL_BUILD)/ctrl_tb.vvp
 RTL_TB2    := tests/cases/ctrl_preset_tb.sv
 RTL_TB2VVP := $(RTL_BUILD)/ctrl_preset_tb.vvp
+LOGIC_TB     := tests/cases/logic_tb.sv tests/cases/analog_model.sv
+LOGIC_TBVVP  := $(RTL_BUILD)/logic_tb.vvp
+LOGIC_TABLES := tests/cases/delays_tt.txt tests/cases/delays_ss.txt tests/cases/delays_ff.txt
+RESET_TB     := tests/cases/reset_tb.sv
+RESET_TBVVP  := $(RTL_BUILD)/reset_tb.vvp
 
-RTL_PARAMS := M2_PRESET=$(M2_PRESET) F_PRESET=$(F_PRESET) DK=$(DK) CPC=$(CPC) \
-              BAND=$(BAND) HB=$(HB) EARLY_STAGES=$(EARLY_STAGES) RULE_SHIFT=$(RULE_SHIFT) DF=$(DF)
+RTL_PARAMS := START_PRESET=$(START_PRESET) M2_PRESET=$(M2_PRESET) F_PRESET=$(F_PRESET) \
+              DK=$(DK) CPC=$(CPC) BAND=$(BAND) HB=$(HB) EARLY_STAGES=$(EARLY_STAGES) \
+              RULE_SHIFT=$(RULE_SHIFT) DF=$(DF) RST_STAGES=$(RST_STAGES)
 RTL_PFLAGS := $(foreach p,$(RTL_PARAMS),-Ploquart_ctrl.$(p))
 
-.PHONY: rtl rtl-test lint
+.PHONY: rtl rtl-test lint logic-bench reset-bench
 
 # The parameters are part of the recipe: a stamp file rebuilds the vvp when
 # one of them changes.
@@ -67,12 +93,31 @@ rtl-test: $(RTL_TBVVP) $(RTL_TB2VVP)
 	$(VVP) -n $(RTL_TB2VVP) > $(RTL_BUILD)/ctrl_preset_tb.log; rc=$$?; cat $(RTL_BUILD)/ctrl_preset_tb.log; exit $$rc
 	@tail -n 1 $(RTL_BUILD)/ctrl_preset_tb.log | grep -Eq '^ctrl_preset_tb: [0-9]+ passed, 0 failed$$'
 
+# The logic bench and the reset test: shipped parameters (no -P). Each prints
+# its figures itself; a bench that stops early exits non-zero and prints none.
+$(LOGIC_TBVVP): $(RTL_SRC) $(LOGIC_TB)
+	@mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -Wall -s logic_tb -o $@ $(LOGIC_TB) $(RTL_SRC)
+
+logic-bench: $(LOGIC_TBVVP) $(LOGIC_TABLES)
+	$(VVP) -n $(LOGIC_TBVVP)
+
+$(RESET_TBVVP): $(RTL_SRC) $(RESET_TB)
+	@mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -Wall -s reset_tb -o $@ $(RESET_TB) $(RTL_SRC)
+
+reset-bench: $(RESET_TBVVP)
+	$(VVP) -n $(RESET_TBVVP)
+
 lint:
 	$(VERILATOR) --lint-only -Wall --top-module loquart_ctrl $(RTL_SRC)
+	$(YOSYS) -q -p "read_slang $(RTL_SRC) --top loquart_ctrl; hierarchy -top loquart_ctrl; proc"
 
 # The SPICE subcircuit that runs the compiled logic through d_cosim, with the
-# vvp's absolute path (generated; see scripts/gen_logic_sp.tcl).
-RTL_LOGIC_SP := $(RTL_BUILD)/loquart_logic.sp
-$(RTL_LOGIC_SP): $(RTL_VVP) scripts/gen_logic_sp.tcl rtl/bitmap.tcl
-	tclsh scripts/gen_logic_sp.tcl $(RTL_VVP) $@
-rtl: $(RTL_LOGIC_SP)
+# vvp's absolute path, and the instance line that dll.sp includes (generated;
+# see scripts/gen_logic_sp.tcl).
+RTL_LOGIC_SP   := $(RTL_BUILD)/loquart_logic.sp
+RTL_LOGIC_INST := $(RTL_BUILD)/loquart_logic_inst.sp
+$(RTL_LOGIC_SP) $(RTL_LOGIC_INST) &: $(RTL_VVP) scripts/gen_logic_sp.tcl scripts/logic_tcq.tcl rtl/bitmap.tcl $(RTL_BUILD)/params.stamp
+	tclsh scripts/gen_logic_sp.tcl $(RTL_VVP) $(RTL_LOGIC_SP) $(RTL_LOGIC_INST) $(LOGIC_PROCESS)
+rtl: $(RTL_LOGIC_SP) $(RTL_LOGIC_INST)

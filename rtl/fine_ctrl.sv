@@ -1,8 +1,11 @@
 `timescale 1ps/1ps
 `default_nettype none
 
-// fine_ctrl: bang-bang tracking of the fine code, with coarse steps on fine
-// overflow and underflow under the multiplexer timing rule.
+// fine_ctrl: bang-bang tracking of the fine code from preset codes, with
+// coarse steps on fine overflow and underflow under the multiplexer timing
+// rule: the preset start of the logic (loquart_ctrl with START_PRESET = 1),
+// for the transistor loop bench, which runs only 60 input cycles (7 logic
+// clocks). The cold start (calibration, then tracking) is the sequencer's.
 //
 // Function
 //   One update per clk edge (clk_log: one update every 8 input cycles).
@@ -23,7 +26,8 @@
 //   clock edge lies) shows which taps are high at that instant. A coarse step
 //   from m to m' is applied only when the two taps stand at the same level
 //   when the select change lands, RULE_SHIFT cells after the sampling
-//   instant (q_s[m - RULE_SHIFT] == q_s[m' - RULE_SHIFT]) for both muxes;
+//   instant (q_s[m - RULE_SHIFT] == q_s[m' - RULE_SHIFT], mux_rule) for
+//   both muxes;
 //   otherwise the step waits (f holds at its limit, retried at the next
 //   update) and the sticky flag rule_wait is set.
 //
@@ -89,6 +93,21 @@ module fine_ctrl #(
     output logic [3:0] coarse_steps
 );
 
+    generate
+        if (M2_PRESET < 0 || M2_PRESET > 15 || M2_PRESET + DK < 0 || M2_PRESET + DK > 15) begin : g_bad_m2
+            $error("fine_ctrl: M2_PRESET and M2_PRESET + DK must lie in 0..15, got %0d, %0d", M2_PRESET, DK);
+        end
+        if (F_PRESET < 0 || F_PRESET > 15) begin : g_bad_f
+            $error("fine_ctrl: F_PRESET must lie in 0..15, got %0d", F_PRESET);
+        end
+        if (CPC < 1 || CPC > 16 || DF > CPC || DF < -CPC) begin : g_bad_cpc
+            $error("fine_ctrl: need CPC in 1..16 and |DF| <= CPC, got %0d, %0d", CPC, DF);
+        end
+        if (EARLY_STAGES < 0 || EARLY_STAGES > 2) begin : g_bad_stages
+            $error("fine_ctrl: EARLY_STAGES must be 0, 1 or 2, got %0d", EARLY_STAGES);
+        end
+    endgenerate
+
     // Codes after a coarse step, and the range of m2 that keeps m1 = m2 + DK
     // inside 0..15.
     localparam logic [3:0] F_AFTER_UP = 4'(16 - CPC);
@@ -130,19 +149,6 @@ module fine_ctrl #(
     assign m2_up = m2 + 4'd1;
     assign m2_dn = m2 - 4'd1;
 
-    // The multiplexer timing rule for a step up and a step down.
-    // The select change lands RULE_SHIFT cells' delay after the TDC's
-    // sampling instant, and by then every edge has moved RULE_SHIFT taps on:
-    // the level of tap t(c+1) at the landing is that of tap t(c+1-RULE_SHIFT)
-    // at the sampling instant, q_s[c - RULE_SHIFT]. For c < RULE_SHIFT that
-    // tap lies before the line, which at the sampling instant has just taken
-    // input edge n+1: high.
-    // (q is an argument, so that the assignments below follow it.)
-    function automatic logic tap_at_landing(input logic [15:0] q, input logic [3:0] c);
-        int idx;
-        idx = int'(c) - RULE_SHIFT;
-        return (idx < 0) ? 1'b1 : q[idx];
-    endfunction
     // The set path's codes from the period path's: the set path runs DK
     // cells and DF fine codes from it. With p = f + DF:
     //   p > 15:  (m2 + DK + 1, p - CPC)
@@ -164,11 +170,6 @@ module fine_ctrl #(
         return {4'(mm), 4'(pp)};
     endfunction
 
-    function automatic logic rule_ok(input logic [15:0] q, input logic [3:0] c_old,
-                                     input logic [3:0] c_new);
-        return (c_old == c_new) || (tap_at_landing(q, c_old) == tap_at_landing(q, c_new));
-    endfunction
-
     // Next-state decision: the period path's candidate codes, then the set
     // path's; the update goes through only when every select change that it
     // makes keeps the multiplexer timing rule.
@@ -178,17 +179,18 @@ module fine_ctrl #(
     logic       stepped;     // a coarse step is applied at this update
     logic       blocked;     // a select change is held back by the rule
     logic       coarse_busy; // any coarse activity: applied, blocked, clamped, not yet valid
+    logic       coarse_busy_a; // the same, from the candidate codes alone
 
     always_comb begin
         m2_c        = m2;
         f_c         = f;
         want_step   = 1'b0;
-        coarse_busy = 1'b0;
+        coarse_busy_a = 1'b0;
         if (early_s) begin
             if (f != 4'd15) begin
                 f_c = f + 4'd1;
             end else begin
-                coarse_busy = 1'b1;
+                coarse_busy_a = 1'b1;
                 if (m2 != M2_MAX && q_valid) begin
                     m2_c      = m2_up;
                     f_c       = F_AFTER_UP;
@@ -199,7 +201,7 @@ module fine_ctrl #(
             if (f != 4'd0) begin
                 f_c = f - 4'd1;
             end else begin
-                coarse_busy = 1'b1;
+                coarse_busy_a = 1'b1;
                 if (m2 != M2_MIN && q_valid) begin
                     m2_c      = m2_dn;
                     f_c       = F_AFTER_DN;
@@ -208,6 +210,15 @@ module fine_ctrl #(
             end
         end
         {m1_c, f1_c} = set_path(m2_c, f_c);
+    end
+
+    // The multiplexer timing rule (mux_rule) for both multiplexers' changes
+    logic rule2_ok, rule1_ok;
+    mux_rule #(.RULE_SHIFT(RULE_SHIFT)) u_rule2 (.q_s(q_s), .c_old(m2), .c_new(m2_c), .p(5'd0), .ok(rule2_ok));
+    mux_rule #(.RULE_SHIFT(RULE_SHIFT)) u_rule1 (.q_s(q_s), .c_old(m1), .c_new(m1_c), .p(5'd0), .ok(rule1_ok));
+
+    always_comb begin
+        coarse_busy = coarse_busy_a;
         m2_next = m2;
         f_next  = f;
         m1_next = m1;
@@ -217,7 +228,7 @@ module fine_ctrl #(
         if (m1_c != m1 && !q_valid) begin
             // a set-path select change before the TDC word is valid: wait
             coarse_busy = 1'b1;
-        end else if (rule_ok(q_s, m2, m2_c) && rule_ok(q_s, m1, m1_c)) begin
+        end else if (rule2_ok && rule1_ok) begin
             m2_next = m2_c;
             f_next  = f_c;
             m1_next = m1_c;

@@ -1,141 +1,366 @@
 `timescale 1ps/1ps
 `default_nettype none
 
-// loquart_ctrl: top of the Loquart logic, the part that acts during the
-// transistor loop run.
+// loquart_ctrl: top of the Loquart logic.
 //
 // Function
-//   Holds the preset codes (band b, half-cell bit hb, line enables en) loaded
-//   at reset, runs the bang-bang fine tracking with coarse steps under the
-//   multiplexer timing rule (fine_ctrl), and reads the TDC word into a period
-//   code (period_read). Lock, loss of reference and calibration are reserved
-//   for the next milestone: lor and cal_fail are 0, strobe_en is 1 from reset.
-//   clk_hk and the register bus are reserved inputs, read by nothing yet.
+//   Cold start (START_PRESET = 0, the shipped logic): the sequencer reads the
+//   period in every band (period_encode, band_search), aligns the phase
+//   detector's paths (fine binary searches), computes the strobe's set
+//   position and tracks drift, with the strobe parked until then; lock_detect
+//   gives the lock flag, the loss of reference and the input frequency
+//   against clk_hk; regs is the register block on clk_hk. See sequencer.sv
+//   for the order and the rules.
+//   Preset start (START_PRESET = 1, the transistor loop bench's build, mk/rtl.mk):
+//   the codes start from presets (BAND, HB, M2_PRESET, F_PRESET, DK, DF, CPC)
+//   and fine_ctrl tracks them at once with the strobe enabled from reset, as
+//   the loop bench of milestone 1 ran; force_park and lor (through two flops,
+//   at a clk_log edge) park the strobe, the other register controls are not
+//   used.
 //
-// Reset
-//   rst_n is asynchronous active low and is not synchronised here: the
-//   divider that makes clk_log shares rst_n, so clk_log has no edge until at
-//   least one input cycle after rst_n rises.
+// Clocks and resets
+//   clk_log (input clock / 8) and clk_hk (100 MHz housekeeping). rst_n is
+//   asynchronous; each domain has its own synchroniser (rst_sync:
+//   asynchronous assert, release on the domain's own edge): RST_STAGES flops
+//   for clk_log (0 allowed: the TSPC divider that makes clk_log shares rst_n,
+//   so clk_log has no edge until after the release), 2 for clk_hk.
+//   Every code and flag leaves from a flop of clk_log that changes at its
+//   rising edge (decision D1), except strobe_en's asynchronous park (lor while
+//   clk_log is stopped) and the clk_hk flops lor and the register read data.
+//   early is sampled at clk_log's falling edge (decision D5), the TDC word
+//   through two flops.
 //
 // Ports (for d_cosim: only vectors, none wider than 32 bits, because the
 // Icarus shim of d_cosim carries one 32-bit word per port; the ports map to
-// the d_cosim node lists in declaration order, each vector MSB first)
+// the d_cosim node lists in declaration order, each vector MSB first;
+// rtl/bitmap.tcl lists them and rtl/README.md tables them)
 //   in_vec[19:0]   input   {clk_log, rst_n, early, clk_hk, q[15:0]}
-//   reg_vec[12:0]  input   {reg_we, reg_addr[3:0], reg_wdata[7:0]} (reserved)
+//   reg_vec[12:0]  input   {reg_we, reg_addr[3:0], reg_wdata[7:0]} (clk_hk)
 //   out_vec[19:0]  output  {b[2:0], hb, m1[3:0], f1[3:0], m2[3:0], f2[3:0]},
-//                          m1 and m2 Gray-ordered (mux16 decodes Gray)
+//                          m1 and m2 Gray-ordered (g = m ^ (m >> 1)), since
+//                          mux16 decodes Gray (decision D2)
 //   en_vec[15:0]   output  en[15:0] (coarse line cell enables)
-//   stat_vec[13:0] output  {strobe_en, locked, lor, cal_fail, rule_wait,
-//                           period_code[4:0], coarse_steps[3:0]}
-//   The bit map is tabulated in rtl/README.md.
+//   stat_vec[15:0] output  {strobe_en, locked, lor, cal_fail, pd_dsel, pd_csel,
+//                           rule_wait, period_code[4:0], coarse_steps[3:0]}
+//   rd_vec[7:0]    output  reg_rdata[7:0] (clk_hk)
 //
-// Parameters
-//   M2_PRESET, F_PRESET, DK, CPC, EARLY_STAGES, RULE_SHIFT, DF: see fine_ctrl
-//   BAND[2:0]      load band of the coarse line
-//   HB             half-cell bit of the variable delay cell
-//   EN_MASK[15:0]  coarse line cell enables
+// Parameters (module defaults are the shipped values; the preset ones are
+// used only with START_PRESET = 1 and default to the loop bench's presets)
+//   START_PRESET   0: cold start; 1: preset start
+//   M2_PRESET, F_PRESET, DK, CPC, EARLY_STAGES, DF: see fine_ctrl
+//   BAND, HB       preset band and half-cell bit
+//   EN_MASK        coarse line cell enables
+//   RULE_SHIFT     see mux_rule (preset start: codes land a fixed time after
+//                  the TDC's sampling, as the circuits of milestone 1 have it)
+//   LAND_CELLS     see mux_rule (cold start: codes land on the paths' own edges, D1)
+//   RST_STAGES     clk_log reset synchroniser flops, 0 or 2
+//   N_VOTE, A_OFF_Q, D_OFF_Q, OUT_CODES, PD_OFF_8, CPC_MIN, CPC_MAX, MAX_RETRY: see sequencer
+//   MIN_CELLS      see band_search
+//   LOCK_WIN, LOR_K, FREQ_WIN, FREQ_MIN, FREQ_MAX: see lock_detect
 module loquart_ctrl #(
-    parameter int          M2_PRESET    = 9,
+    parameter int          START_PRESET = 0,
+    parameter int          M2_PRESET    = 7,
     parameter int          F_PRESET     = 14,
-    parameter int          DK           = 2,
-    parameter int          CPC          = 12,
-    parameter int          BAND         = 3,
-    parameter int          HB           = 0,
+    parameter int          DK           = -1,
+    parameter int          CPC          = 6,
+    parameter int          BAND         = 1,
+    parameter int          HB           = 1,
     parameter logic [15:0] EN_MASK      = 16'hffff,
-    parameter int          EARLY_STAGES = 1,
-    parameter int          RULE_SHIFT   = 0,
-    parameter int          DF           = 0
+    parameter int          EARLY_STAGES = 0,
+    parameter int          RULE_SHIFT   = 3,
+    parameter int          DF           = -2,
+    parameter int          RST_STAGES   = 2,
+    parameter int          LAND_CELLS   = 2,
+    parameter int          N_VOTE       = 1,
+    parameter logic [63:0] A_OFF_Q      = 64'h090A_0A0B_0B0D_0D0F,
+    parameter logic [63:0] D_OFF_Q      = 64'h0809_090A_0B0C_0D10,
+    parameter int          OUT_CODES    = 7,
+    parameter int          PD_OFF_8     = 6,
+    parameter int          CPC_MIN      = 3,
+    parameter int          CPC_MAX      = 15,
+    parameter int          MAX_RETRY    = 8,
+    parameter int          MIN_CELLS    = 8,
+    parameter int          LOCK_WIN     = 3,
+    parameter int          LOR_K        = 1,
+    parameter int          FREQ_WIN     = 2,
+    parameter int          FREQ_MIN     = 7,
+    parameter int          FREQ_MAX     = 14
 ) (
     input  wire  [19:0] in_vec,
     input  wire  [12:0] reg_vec,
     output wire  [19:0] out_vec,
     output wire  [15:0] en_vec,
-    output wire  [13:0] stat_vec
+    output wire  [15:0] stat_vec,
+    output wire  [7:0]  rd_vec
 );
 
-    // Input unpacking
-    wire        clk_log = in_vec[19];
-    wire        rst_n   = in_vec[18];
-    wire        early   = in_vec[17];
-    wire        clk_hk  = in_vec[16];
-    wire [15:0] q       = in_vec[15:0];
-
-    // Reserved inputs: the housekeeping clock and the register bus
-    // {reg_we, reg_addr[3:0], reg_wdata[7:0]} are read by nothing yet.
-    wire unused_reserved = &{1'b0, clk_hk, reg_vec};
-
-    // Preset codes, loaded at reset
-    logic [2:0]  b;
-    logic        hb;
-    logic [15:0] en;
-    logic        strobe_en;
-
-    always_ff @(posedge clk_log or negedge rst_n) begin
-        if (!rst_n) begin
-            b         <= 3'(BAND);
-            hb        <= 1'(HB);
-            en        <= EN_MASK;
-            strobe_en <= 1'b1;
-        end else begin
-            b         <= b;
-            hb        <= hb;
-            en        <= en;
-            strobe_en <= strobe_en;
+    generate
+        if (START_PRESET != 0 && START_PRESET != 1) begin : g_bad_start
+            $error("loquart_ctrl: START_PRESET must be 0 or 1, got %0d", START_PRESET);
         end
-    end
+        if (BAND < 0 || BAND > 7 || HB < 0 || HB > 1) begin : g_bad_band
+            $error("loquart_ctrl: BAND must lie in 0..7 and HB in 0..1, got %0d, %0d", BAND, HB);
+        end
+    endgenerate
+
+    // Input unpacking
+    wire        clk_log   = in_vec[19];
+    wire        rst_n     = in_vec[18];
+    wire        early     = in_vec[17];
+    wire        clk_hk    = in_vec[16];
+    wire [15:0] q         = in_vec[15:0];
+    wire        reg_we    = reg_vec[12];
+    wire [3:0]  reg_addr  = reg_vec[11:8];
+    wire [7:0]  reg_wdata = reg_vec[7:0];
+
+    // Resets
+    logic rst_log_n, rst_hk_n;
+    rst_sync #(.STAGES(RST_STAGES)) u_rst_log (.clk(clk_log), .rst_n_in(rst_n), .rst_n_out(rst_log_n));
+    rst_sync #(.STAGES(2))          u_rst_hk  (.clk(clk_hk),  .rst_n_in(rst_n), .rst_n_out(rst_hk_n));
 
     // TDC reading
     logic [15:0] q_s;
     logic        q_valid;
-    logic [4:0]  period_code;
+    logic [4:0]  code_now, period_code;
 
-    period_read u_period_read (
-        .clk         (clk_log),
-        .rst_n       (rst_n),
-        .q_raw       (q),
-        .q_s         (q_s),
-        .q_valid     (q_valid),
-        .period_code (period_code)
+    period_encode u_period_encode (
+        .clk      (clk_log),
+        .rst_n    (rst_log_n),
+        .q_raw    (q),
+        .q_s      (q_s),
+        .q_valid  (q_valid),
+        .code_now (code_now),
+        .code     (period_code)
     );
 
-    // Fine tracking and coarse steps
-    logic [3:0] m1, m2, f, f1;
-    logic       rule_wait, locked;
-    logic [3:0] coarse_steps;
+    // Reference monitor: Gray counter of clk_log, read on clk_hk
+    logic [3:0] gray;
+    logic       lor, freq_valid, freq_good, freq_bad;
+    logic [5:0] freq_cnt;
+    logic       upd, upd_up, upd_coarse, lock_clr, locked_c;
 
-    fine_ctrl #(
-        .M2_PRESET    (M2_PRESET),
-        .F_PRESET     (F_PRESET),
-        .DK           (DK),
-        .CPC          (CPC),
-        .EARLY_STAGES (EARLY_STAGES),
-        .RULE_SHIFT   (RULE_SHIFT),
-        .DF           (DF)
-    ) u_fine_ctrl (
+    gray_counter #(.WIDTH(4)) u_gray (.clk(clk_log), .rst_n(rst_log_n), .gray(gray));
+
+    lock_detect #(
+        .LOCK_WIN (LOCK_WIN),
+        .LOR_K    (LOR_K),
+        .FREQ_WIN (FREQ_WIN),
+        .FREQ_MIN (FREQ_MIN),
+        .FREQ_MAX (FREQ_MAX),
+        .GRAY_W   (4)
+    ) u_lock_detect (
+        .clk        (clk_log),
+        .rst_n      (rst_log_n),
+        .upd        (upd),
+        .up         (upd_up),
+        .coarse     (upd_coarse),
+        .clr        (lock_clr),
+        .locked     (locked_c),
+        .clk_hk     (clk_hk),
+        .rst_hk_n   (rst_hk_n),
+        .gray       (gray),
+        .lor        (lor),
+        .freq_cnt   (freq_cnt),
+        .freq_valid (freq_valid),
+        .freq_good  (freq_good),
+        .freq_bad   (freq_bad)
+    );
+
+    // lor into clk_log, and the park: lor clears strobe_en at once while
+    // clk_log is stopped; once clk_log runs again (restarted: lor seen
+    // through the two flops) the park is released although lor stands on
+    // until clk_hk has seen the count move.
+    // The frequency check's flags cross the same way, each alone.
+    logic lor_meta, lor_l, restarted;
+    logic good_meta, freq_ok_l, bad_meta, freq_bad_l;
+    always_ff @(posedge clk_log or negedge rst_log_n) begin
+        if (!rst_log_n) begin
+            lor_meta   <= 1'b0;
+            lor_l      <= 1'b0;
+            restarted  <= 1'b0;
+            good_meta  <= 1'b0;
+            freq_ok_l  <= 1'b0;
+            bad_meta   <= 1'b0;
+            freq_bad_l <= 1'b0;
+        end else begin
+            lor_meta   <= lor;
+            lor_l      <= lor_meta;
+            restarted  <= lor_l;
+            good_meta  <= freq_good;
+            freq_ok_l  <= good_meta;
+            bad_meta   <= freq_bad;
+            freq_bad_l <= bad_meta;
+        end
+    end
+    wire strobe_clr_n = rst_log_n & ~(lor & ~restarted);
+
+    // Register block
+    logic       soft_rst, force_park, ovr_en, ovr_hb;
+    logic [3:0] ovr_m1, ovr_f1, ovr_m2, ovr_f2;
+    logic [2:0] ovr_b;
+    logic [7:0] reg_rdata;
+    logic [55:0] snap;
+
+    regs u_regs (
+        .clk_hk       (clk_hk),
+        .rst_hk_n     (rst_hk_n),
+        .reg_we       (reg_we),
+        .reg_addr     (reg_addr),
+        .reg_wdata    (reg_wdata),
+        .reg_rdata    (reg_rdata),
+        .lor          (lor),
+        .freq_cnt     (freq_cnt),
+        .freq_valid   (freq_valid),
+        .freq_ok      (freq_good),
         .clk          (clk_log),
-        .rst_n        (rst_n),
-        .early        (early),
-        .q_s          (q_s),
-        .q_valid      (q_valid),
-        .m1           (m1),
-        .m2           (m2),
-        .f            (f),
-        .f1           (f1),
-        .rule_wait    (rule_wait),
-        .locked       (locked),
-        .coarse_steps (coarse_steps)
+        .rst_n        (rst_log_n),
+        .snap         (snap),
+        .soft_rst     (soft_rst),
+        .force_park   (force_park),
+        .ovr_en       (ovr_en),
+        .ovr_m1       (ovr_m1),
+        .ovr_f1       (ovr_f1),
+        .ovr_m2       (ovr_m2),
+        .ovr_f2       (ovr_f2),
+        .ovr_b        (ovr_b),
+        .ovr_hb       (ovr_hb)
     );
 
-    // Flags reserved for the next milestone
-    wire lor      = 1'b0;
-    wire cal_fail = 1'b0;
+    // Codes and flags of the chosen start
+    logic [2:0] b;
+    logic       hb, strobe_en, locked, cal_fail, pd_dsel, pd_csel, rule_wait, clamp;
+    logic [3:0] m1, f1, m2, f2, coarse_steps, state, cpc_o;
+    logic [5:0] period_h;
+    logic [7:0] t_lsb, x_code;
 
-    // Output packing: the set path (m1, f1) and the period path (m2, f2 = f).
-    // The multiplexer selects leave Gray-ordered (g = m ^ (m >> 1)): mux16
-    // decodes Gray, so a coarse step of one changes one select bit.
-    assign out_vec  = {b, hb, m1 ^ (m1 >> 1), f1, m2 ^ (m2 >> 1), f};
-    assign en_vec   = en;
-    assign stat_vec = {strobe_en, locked, lor, cal_fail, rule_wait, period_code, coarse_steps};
+    generate
+        if (START_PRESET == 1) begin : g_preset
+            fine_ctrl #(
+                .M2_PRESET    (M2_PRESET),
+                .F_PRESET     (F_PRESET),
+                .DK           (DK),
+                .CPC          (CPC),
+                .EARLY_STAGES (EARLY_STAGES),
+                .RULE_SHIFT   (RULE_SHIFT),
+                .DF           (DF)
+            ) u_fine_ctrl (
+                .clk          (clk_log),
+                .rst_n        (rst_log_n),
+                .early        (early),
+                .q_s          (q_s),
+                .q_valid      (q_valid),
+                .m1           (m1),
+                .m2           (m2),
+                .f            (f2),
+                .f1           (f1),
+                .rule_wait    (rule_wait),
+                .locked       (locked),
+                .coarse_steps (coarse_steps)
+            );
+            always_ff @(posedge clk_log or negedge rst_log_n) begin
+                if (!rst_log_n) begin
+                    b  <= 3'(BAND);
+                    hb <= 1'(HB);
+                end else begin
+                    b  <= b;
+                    hb <= hb;
+                end
+            end
+            // strobe_en: 1 from reset (as the loop bench of milestone 1 ran);
+            // force_park and lor (through its two flops) park it at a clk_log edge
+            always_ff @(posedge clk_log or negedge rst_log_n) begin
+                if (!rst_log_n) strobe_en <= 1'b1;
+                else            strobe_en <= !force_park && !lor_l;
+            end
+            wire unused_park = &{1'b0, strobe_clr_n, restarted};
+            assign cal_fail = 1'b0;
+            assign pd_dsel  = 1'b0;
+            assign pd_csel  = 1'b0;
+            assign clamp    = 1'b0;
+            assign state    = 4'd6;
+            assign cpc_o    = 4'(CPC);
+            assign period_h = 6'd0;
+            assign t_lsb    = 8'd0;
+            assign x_code   = 8'd0;
+            assign upd        = 1'b0;
+            assign upd_up     = 1'b0;
+            assign upd_coarse = 1'b0;
+            assign lock_clr   = 1'b0;
+            // unused in the preset start
+            wire unused_preset = &{1'b0, code_now, locked_c, soft_rst, ovr_en, ovr_m1, ovr_f1,
+                                   ovr_m2, ovr_f2, ovr_b, ovr_hb, freq_ok_l, freq_bad_l};
+        end else begin : g_cold
+            sequencer #(
+                .N_VOTE     (N_VOTE),
+                .A_OFF_Q    (A_OFF_Q),
+                .D_OFF_Q    (D_OFF_Q),
+                .OUT_CODES  (OUT_CODES),
+                .PD_OFF_8   (PD_OFF_8),
+                .CPC_MIN    (CPC_MIN),
+                .CPC_MAX    (CPC_MAX),
+                .MAX_RETRY  (MAX_RETRY),
+                .LAND_CELLS (LAND_CELLS),
+                .MIN_CELLS  (MIN_CELLS)
+            ) u_sequencer (
+                .clk          (clk_log),
+                .rst_n        (rst_log_n),
+                .clear        (soft_rst),
+                .q_s          (q_s),
+                .code_now     (code_now),
+                .early        (early),
+                .lor_l        (lor_l),
+                .locked       (locked_c),
+                .strobe_clr_n (strobe_clr_n),
+                .freq_bad_l   (freq_bad_l),
+                .freq_ok_l    (freq_ok_l),
+                .force_park   (force_park),
+                .ovr_en       (ovr_en),
+                .ovr_m1       (ovr_m1),
+                .ovr_f1       (ovr_f1),
+                .ovr_m2       (ovr_m2),
+                .ovr_f2       (ovr_f2),
+                .ovr_b        (ovr_b),
+                .ovr_hb       (ovr_hb),
+                .b            (b),
+                .hb           (hb),
+                .m1           (m1),
+                .f1           (f1),
+                .m2           (m2),
+                .f2           (f2),
+                .pd_dsel      (pd_dsel),
+                .pd_csel      (pd_csel),
+                .strobe_en    (strobe_en),
+                .cal_fail     (cal_fail),
+                .clamp        (clamp),
+                .rule_wait    (rule_wait),
+                .state        (state),
+                .cpc          (cpc_o),
+                .period_h     (period_h),
+                .t_lsb        (t_lsb),
+                .x_code       (x_code),
+                .coarse_steps (coarse_steps),
+                .upd          (upd),
+                .upd_up       (upd_up),
+                .upd_coarse   (upd_coarse),
+                .lock_clr     (lock_clr)
+            );
+            assign locked = locked_c;
+            // the sweep reads its first band three edges after reset, when
+            // q_s is valid anyway
+            wire unused_cold = &{1'b0, q_valid};
+        end
+    endgenerate
+
+    // status snapshot for the registers (clk_log flops above)
+    assign snap = {x_code, t_lsb, 2'b00, period_h, cpc_o, hb, b, m2, f2, m1, f1,
+                   state, strobe_en, cal_fail, clamp, locked};
+
+    // Output packing. The multiplexer selects leave Gray-ordered.
+    assign out_vec  = {b, hb, m1 ^ (m1 >> 1), f1, m2 ^ (m2 >> 1), f2};
+    assign en_vec   = EN_MASK;
+    assign stat_vec = {strobe_en, locked, lor, cal_fail, pd_dsel, pd_csel, rule_wait,
+                       period_code, coarse_steps};
+    assign rd_vec   = reg_rdata;
 
 endmodule
 

@@ -1,8 +1,9 @@
 `timescale 1ps/1ps
 `default_nettype none
 
-// ctrl_preset_tb: self-checking Icarus bench of loquart_ctrl with the
-// loop bench's kind of presets: no flop on early (EARLY_STAGES = 0), the
+// ctrl_preset_tb: self-checking Icarus bench of loquart_ctrl's preset start
+// (START_PRESET = 1, as make rtl builds it for the transistor loop bench) with
+// the loop bench's presets: no flop on early (EARLY_STAGES = 0), the
 // multiplexer timing rule read RULE_SHIFT = 3 taps back, and a set path DF = -2
 // fine codes from the period path, with its carry into m1.
 //
@@ -26,12 +27,14 @@ module ctrl_preset_tb;
 
     wire [19:0] out_v;
     wire [15:0] en_v;
-    wire [13:0] st_v;
+    wire [15:0] st_v;
+    wire [7:0]  rd_v;
 
-    loquart_ctrl #(.M2_PRESET(7), .F_PRESET(14), .DK(-1), .CPC(6), .BAND(1), .HB(1),
+    loquart_ctrl #(.START_PRESET(1), .RST_STAGES(0),
+                   .M2_PRESET(7), .F_PRESET(14), .DK(-1), .CPC(6), .BAND(1), .HB(1),
                    .EARLY_STAGES(0), .RULE_SHIFT(3), .DF(-2))
         dut (.in_vec({clk_log, rst_n, early, clk_hk, q}), .reg_vec(reg_vec),
-             .out_vec(out_v), .en_vec(en_v), .stat_vec(st_v));
+             .out_vec(out_v), .en_vec(en_v), .stat_vec(st_v), .rd_vec(rd_v));
 
     // The multiplexer selects leave the logic Gray-ordered (mux16 decodes
     // Gray): k = b such that b ^ (b >> 1) is the pin code.

@@ -10,7 +10,9 @@
 // the multiplexer timing rule on mux 2 and on mux 1 (rule_wait set, sticky)
 // and applied once the word allows it; underflow; clamps at the coarse
 // limits for a positive and a negative DK; period_code of thermometer, empty,
-// full and bubbled words; the lock flag.
+// full and bubbled words and of a word with a second run of ones; the lock
+// flag. The instances run the preset start (START_PRESET = 1), whose
+// tracking is fine_ctrl's.
 // Prints "ctrl_tb: N passed, M failed" as its last line and returns exit
 // code 1 when a check failed.
 module ctrl_tb;
@@ -32,11 +34,17 @@ module ctrl_tb;
 
     wire [19:0] out_a, out_h, out_l, out_2;
     wire [15:0] en_a, en_h, en_l, en_2;
-    wire [13:0] st_a, st_h, st_l, st_2;
+    wire [15:0] st_a, st_h, st_l, st_2;
+    wire [7:0]  rd_a, rd_h, rd_l, rd_2;
 
-    loquart_ctrl #(.M2_PRESET(9), .F_PRESET(14), .DK(2), .CPC(12), .BAND(3), .HB(0))
+    // the preset start (START_PRESET = 1) with the milestone-1 module defaults
+    // that this bench was written for: EARLY_STAGES 1, RULE_SHIFT 0, DF 0, and
+    // no reset synchroniser on clk_log
+    localparam int PS = 1, RS = 0;
+    loquart_ctrl #(.START_PRESET(PS), .RST_STAGES(RS), .EARLY_STAGES(1), .RULE_SHIFT(0), .DF(0),
+                   .M2_PRESET(9), .F_PRESET(14), .DK(2), .CPC(12), .BAND(3), .HB(0))
         dut_a (.in_vec({clk_log, rst_n, early_a, clk_hk, q}), .reg_vec(reg_vec),
-               .out_vec(out_a), .en_vec(en_a), .stat_vec(st_a));
+               .out_vec(out_a), .en_vec(en_a), .stat_vec(st_a), .rd_vec(rd_a));
 
     // The multiplexer selects leave the logic Gray-ordered (mux16 decodes
     // Gray): k = b such that b ^ (b >> 1) is the pin code.
@@ -46,17 +54,20 @@ module ctrl_tb;
         bin_of_gray[1] = g[3] ^ g[2] ^ g[1];
         bin_of_gray[0] = g[3] ^ g[2] ^ g[1] ^ g[0];
     endfunction
-    loquart_ctrl #(.M2_PRESET(13), .F_PRESET(15), .DK(2), .CPC(12), .BAND(5), .HB(1),
+    loquart_ctrl #(.START_PRESET(PS), .RST_STAGES(RS), .EARLY_STAGES(1), .RULE_SHIFT(0), .DF(0),
+                   .M2_PRESET(13), .F_PRESET(15), .DK(2), .CPC(12), .BAND(5), .HB(1),
                    .EN_MASK(16'h0fff))
         dut_h (.in_vec({clk_log, rst_n, early_h, clk_hk, q}), .reg_vec(reg_vec),
-               .out_vec(out_h), .en_vec(en_h), .stat_vec(st_h));
-    loquart_ctrl #(.M2_PRESET(3), .F_PRESET(1), .DK(-3), .CPC(12), .BAND(0), .HB(0))
+               .out_vec(out_h), .en_vec(en_h), .stat_vec(st_h), .rd_vec(rd_h));
+    loquart_ctrl #(.START_PRESET(PS), .RST_STAGES(RS), .EARLY_STAGES(1), .RULE_SHIFT(0), .DF(0),
+                   .M2_PRESET(3), .F_PRESET(1), .DK(-3), .CPC(12), .BAND(0), .HB(0))
         dut_l (.in_vec({clk_log, rst_n, early_l, clk_hk, q}), .reg_vec(reg_vec),
-               .out_vec(out_l), .en_vec(en_l), .stat_vec(st_l));
-    loquart_ctrl #(.M2_PRESET(9), .F_PRESET(8), .DK(2), .CPC(12), .BAND(3), .HB(0),
+               .out_vec(out_l), .en_vec(en_l), .stat_vec(st_l), .rd_vec(rd_l));
+    loquart_ctrl #(.START_PRESET(PS), .RST_STAGES(RS), .RULE_SHIFT(0), .DF(0),
+                   .M2_PRESET(9), .F_PRESET(8), .DK(2), .CPC(12), .BAND(3), .HB(0),
                    .EARLY_STAGES(2))
         dut_2 (.in_vec({clk_log, rst_n, early_2, clk_hk, q}), .reg_vec(reg_vec),
-               .out_vec(out_2), .en_vec(en_2), .stat_vec(st_2));
+               .out_vec(out_2), .en_vec(en_2), .stat_vec(st_2), .rd_vec(rd_2));
 
     // Field views of the main instance (bit map of rtl/README.md)
     wire [2:0] a_b   = out_a[19:17];
@@ -65,10 +76,10 @@ module ctrl_tb;
     wire [3:0] a_f1  = out_a[11:8];
     wire [3:0] a_m2  = bin_of_gray(out_a[7:4]);
     wire [3:0] a_f2  = out_a[3:0];
-    wire       a_strobe_en = st_a[13];
-    wire       a_locked    = st_a[12];
-    wire       a_lor       = st_a[11];
-    wire       a_cal_fail  = st_a[10];
+    wire       a_strobe_en = st_a[15];
+    wire       a_locked    = st_a[14];
+    wire       a_lor       = st_a[13];
+    wire       a_cal_fail  = st_a[12];
     wire       a_rule_wait = st_a[9];
     wire [4:0] a_pc        = st_a[8:4];
     wire [3:0] a_cs        = st_a[3:0];
@@ -226,16 +237,27 @@ module ctrl_tb;
         chk("rule_wait sticky", a_rule_wait, 1);
         chk("period_code full", a_pc, 16);
 
-        // ---- period_code of an empty and a bubbled word
+        // ---- period_code (period_encode: the end of the first run of ones,
+        // after a median bubble filter) of an empty word, lone bits, a
+        // bubble inside the run and a second run of ones
         q = 16'h0000;
         repeat (3) tick();
         chk("period_code empty", a_pc, 0);
         q = 16'h0100;
         repeat (3) tick();
-        chk("period_code bubble", a_pc, 9);
+        chk("period_code lone bit", a_pc, 0);
         q = 16'h8001;
         repeat (3) tick();
-        chk("period_code top bit", a_pc, 16);
+        chk("period_code lone end bits", a_pc, 0);
+        q = 16'h07df;   // taps t1..t11 high but t6
+        repeat (3) tick();
+        chk("period_code bubble in the run", a_pc, 11);
+        q = 16'hc3f0;   // t5..t10 high, then t15, t16: 1.5 periods on the line
+        repeat (3) tick();
+        chk("period_code second run", a_pc, 10);
+        q = 16'h0ff0;   // t5..t12 high, a lone 0 before the run is no end
+        repeat (3) tick();
+        chk("period_code run from t5", a_pc, 12);
 
         // ---- clamps (early_h = 1 and early_l = 0 all along)
         chk("clamp high m2", bin_of_gray(out_h[7:4]), 13);

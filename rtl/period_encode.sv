@@ -1,0 +1,94 @@
+`timescale 1ps/1ps
+`default_nettype none
+
+// period_encode: reads the flash time-to-digital converter in the clk_log
+// domain and turns its thermometer word into a period code.
+//
+// Function
+//   The 16 sense-amplifier flops of the TDC sample the coarse taps at every
+//   input edge n+1 (through vdc), while the line carries edge n: q_raw[k] is
+//   the level of tap t(k+1). Taps whose delay lies between T/2 and T read
+//   high, those under T/2 low, those between T and 1.5 T low again, and so on.
+//   The word is quasi-static (it moves only when the period or the band
+//   moves), so it is brought into the clk domain by a plain two-flop
+//   synchroniser per bit (decision D5: the TDC word through a two-flop
+//   synchroniser).
+//
+//   Period code: the END OF THE FIRST RUN OF ONES from tap 1, after a bubble
+//   filter. The filter is a median of three neighbours, w[k] = maj(q[k-1],
+//   q[k], q[k+1]), with w[0] = q[0] & q[1] and w[15] = q[14] & q[15] at the
+//   ends: a lone 1 or a lone 0 (a flop that decided against its neighbours)
+//   is removed. code = index+1 of the last 1 of the first run of ones of w,
+//   0 when w holds no 1. That is floor(T / tau) with hb = 0 (the number of
+//   cells in one period), and 16 when the run reaches the last tap (the line
+//   spans no more than one period). The highest set bit, read before, gives
+//   16 as soon as the line holds 1.5 periods (the second run of ones), which
+//   happens in any band under about 10.7 cells a period.
+//   With hb = 1 the TDC clock comes half a cell later and the code is
+//   floor(T / tau + 1/2); the sum of the two reads is floor(2 T / tau), the
+//   period in half cells (the sequencer forms it).
+//
+// Latency
+//   q_s shows q_raw as sampled two clk edges earlier; code_now is the code of
+//   q_s (combinational, for the sequencer: a band or hb change made at edge e
+//   is read at edge e+3); code follows q_s by one more edge (a flop, for the
+//   pins and the registers). q_valid rises after the second edge after reset.
+//
+// Ports
+//   clk          input   logic clock (clk_log, the input clock divided by 8)
+//   rst_n        input   asynchronous active-low reset
+//   q_raw[15:0]  input   TDC word from the sense-amplifier flops
+//   q_s[15:0]    output  synchronised TDC word (second flop)
+//   q_valid      output  1 once q_s holds a sample taken after reset
+//   code_now[4:0] output period code of q_s (combinational)
+//   code[4:0]    output  period code, registered
+module period_encode (
+    input  wire         clk,
+    input  wire         rst_n,
+    input  wire  [15:0] q_raw,
+    output logic [15:0] q_s,
+    output logic        q_valid,
+    output logic [4:0]  code_now,
+    output logic [4:0]  code
+);
+
+    logic [15:0] q_meta;      // first synchroniser flop (may be metastable)
+    logic [1:0]  fill;        // counts the synchroniser fill after reset
+    logic [15:0] w;           // bubble-filtered word
+
+    always_comb begin
+        w[0]  = q_s[0] & q_s[1];
+        w[15] = q_s[14] & q_s[15];
+        for (int k = 1; k < 15; k++) begin
+            w[k] = (q_s[k-1] & q_s[k]) | (q_s[k] & q_s[k+1]) | (q_s[k-1] & q_s[k+1]);
+        end
+    end
+
+    // End of the first run of ones: the first k with w[k] = 1 and w[k+1] = 0
+    // (or k = 15), scanning from the top down so that the lowest such k wins.
+    always_comb begin
+        code_now = 5'd0;
+        for (int k = 15; k >= 0; k--) begin
+            if (w[k] && (k == 15 || !w[(k == 15) ? 15 : k + 1])) code_now = 5'(k + 1);
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            q_meta  <= 16'd0;
+            q_s     <= 16'd0;
+            fill    <= 2'd0;
+            q_valid <= 1'b0;
+            code    <= 5'd0;
+        end else begin
+            q_meta  <= q_raw;
+            q_s     <= q_meta;
+            if (fill != 2'd2) fill <= fill + 2'd1;
+            q_valid <= (fill == 2'd1) || (fill == 2'd2);
+            code    <= code_now;
+        end
+    end
+
+endmodule
+
+`default_nettype wire

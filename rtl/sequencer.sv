@@ -1,0 +1,835 @@
+`timescale 1ps/1ps
+`default_nettype none
+
+// sequencer: cold start of the Loquart logic (calibration with the strobe
+// parked, then tracking), the loss-of-reference relock and the register
+// overrides. Every code leaves it from a flop that changes only at a clk
+// (clk_log) rising edge (decision D1 of docs/design.md).
+//
+// Order (state codes in brackets, as the status register shows them; 4 is
+// not used)
+//   [0] START  one edge after reset (band 0 is out from reset).
+//   [1] BAND   period encode of every band, hb = 0: band k comes out at the
+//              edge where cnt = k - 2 and its code (period_encode.code_now:
+//              two synchroniser flops after the line has settled) is read
+//              three edges later; band_search picks the band with the most
+//              cells a period (8..15), band 7's code joining the choice as it
+//              is read. None: cal_fail.
+//   [2] HALF   the chosen band once more with hb = 1 (the variable delay cell
+//              adds half a cell to the TDC clock): P1; the period in half
+//              cells H = P0 + P1 (= floor(2 T / tau)).
+//   [3] ALIGN  phase-detector alignments, each a fine binary search on the
+//              path's fine code: trial 8, then +-4, +-2, +-1 from the
+//              detector's decisions (SAR), N_VOTE decisions a step (majority).
+//              A code set at edge e lands after the fall of clk_log (D1); the
+//              detector's output is sampled at each falling edge (D5), so
+//              the first sample that sees the code is the one at fall
+//              e + 1.5 and a step takes 1 + N_VOTE edges. A result of 15
+//              (the path is short even at the top) steps the coarse code up,
+//              a result of 0 steps it down, and the search runs again
+//              (at most MAX_RETRY times, then cal_fail). Each result r means
+//              that the crossing lies between codes r and r + 1; the
+//              arithmetic below takes r + 1/2.
+//        a) period path: pd_dsel = 0 (detector data = fine line 2),
+//           pd_csel = 0 (detector clock = vdc of clk_rx, hb = 0): (m2, f2)
+//           so that the period path equals one period. A = m2 * CPC + f2.
+//        c) pd_dsel = 0, pd_csel = 1 (detector clock = fine line 1's output
+//           from the next input edge, m1 = 0, f1 = 0): (m2, f2) so that fo2
+//           of edge n meets fo1 of edge n+1. The multiplexer and fine-line
+//           offsets of the two identical paths cancel: T = (m2c cells, f2c
+//           codes) is the period, T_lsb = m2c * CPC + f2c in fine codes.
+//        b) CPC, fine codes per coarse cell of the chosen band: the
+//           alignment c repeated on the adjacent coarse code (m2c + 1 when
+//           f2c is 8 or more, else m2c - 1); CPC = the difference of the two
+//           fine codes. The neighbour is probed first at fine code 0 (or 15):
+//           when it would saturate (a fine range under two cells leaves no
+//           neighbour with both codes inside 0..15 for every target), the
+//           target is moved instead: fine line 1 (the detector's clock path)
+//           goes to s = 13 - f2c and the data path is aligned at m2c + 1;
+//           CPC = f2c + s - f2. A saturated result: cal_fail; CPC outside
+//           CPC_MIN..CPC_MAX: cal_fail.
+//        d) insertion: pd_dsel = 1 (detector data = the strobe path fed back
+//           through replicas of the receiver and the constant delay cell,
+//           taken before the park gate), pd_csel = 0: the set path (m1, f1)
+//           so that the strobe path from edge n meets edge n+1: B.
+//        Start codes: from H and per-band offset estimates (A_OFF_Q,
+//        D_OFF_Q, quarter cells) half a cell below the estimated crossing; a
+//        wrong estimate costs a coarse retry, never a wrong result.
+//        e) at the edge that ends d: X = B - round(3 T / 4) - OUT_CODES, plus
+//           T while negative (nt times), worked out in cells and fine codes
+//           so that CPC enters only the quarter cells of 3 m2c / 4 and the
+//           normalisation of the fine code, not every cell of T (in eighths
+//           of a code, rounded once). OUT_CODES is the park gate and output
+//           driver's delay in fine codes: they lie after the feedback point
+//           of d, so d does not see them. The detector's decision offset
+//           (PD_OFF_8, eighths of a code) makes B and T read short by it, X
+//           by (1/4 + nt) of it, which is added back. (m1, f1): the fine code
+//           kept inside 0..15, and moved a cell inwards when within 2 of an
+//           end; clamps at the coarse ends (clamp flag), never wraps. (m2, f2)
+//           go back to the result of a (moved inwards the same way).
+//   [5] FREQ   wait for the frequency check (lock_detect) when it has not yet
+//              answered at the end of d: out of range: cal_fail.
+//   [6] TRACK  strobe_en = 1; pd_dsel = 0, pd_csel = 0. One bang-bang update
+//              of the period path a clk edge: early (sampled at the last fall)
+//              = 1: A + 1, else A - 1, on the fine code; at f2 = 15 going up
+//              a coarse step (m2 + 1, f2 = 16 - CPC), at f2 = 0 going down
+//              (m2 - 1, f2 = CPC - 1), so the delay moves by one fine code;
+//              a select change only when the multiplexer timing rule allows
+//              (mux_rule in its landing-on-own-edge form), else it waits
+//              (rule_wait). Coarse codes clamp at 0 and 15 (clamp flag), never
+//              wrap. The update at edge e uses the sample of fall e - 0.5,
+//              which saw the code set at e - 2: a loop delay of two updates,
+//              a limit cycle over three codes.
+//              The set path follows decimated. X = B - 3 T / 4 + nt T with
+//              B = T - (insertion) moves by (nt + 1/4) dT; A moves by dT / lsb.
+//              A uniform drift of every delay by (1 + k) moves A by
+//              -k T / lsb and X by -(nt + 1/4) k T / lsb (the offsets are in
+//              fine codes and scale with the lsb): in both cases
+//              dX = (nt + 1/4) dA, the first-order rule. With D8 = the sum of
+//              the last eight A less the same sum taken at the first lock
+//              (after eight updates), and e = X_now - X_cal, X_now steps by
+//              one code when (4 nt + 1) D8 / 32 - e leaves -3/4 .. 3/4. The
+//              sum spans more than a limit cycle, so the dither does not
+//              reach the strobe. The set path's fine code carries into m1
+//              like the period path's (16 - CPC up, CPC - 1 down), under the
+//              rule, clamped at the ends.
+//   [7] FAIL   cal_fail = 1, strobe parked; left only by reset or soft reset.
+//   [8] OVR    the register overrides drive the codes; no tracking.
+//
+// Below range (cal_fail). The TDC's codes count cells, whose delay spreads
+// by 1.75 over the corners (docs/design.md, Bands), so no code alone tells a
+// 2.0 GHz input from 3.0 GHz: band 7 still spans 2.0 GHz at tt and ss, and a
+// code of 16 in the fastest band (band 0) happens at 3.0 GHz at tt too. The
+// rule: cal_fail when no band spans the period with 8..15 cells (the line
+// cannot measure it), or when the period measured in units of the one time
+// reference of the IP, the 100 MHz housekeeping clock, lies outside the
+// specified 3.0..5.0 GHz (lock_detect: the clk_log edges in FREQ_WIN
+// housekeeping cycles outside FREQ_MIN..FREQ_MAX, freq_bad).
+//
+// Loss of reference. lor (clk_hk) parks the strobe at once through the
+// strobe_en flop's asynchronous clear (strobe_clr_n, while clk_log is
+// stopped); codes are kept. When clk_log runs again, lor_l (lor through two
+// clk flops) shows the stop: in TRACK the codes go on tracking from where
+// they were (no band search, no period encode), the lock flag starts again,
+// and restarted = 1 (in the top) releases the park while lor itself still
+// stands for up to three housekeeping cycles, so strobe_en returns a few
+// logic clocks after the restart. In any other state the calibration
+// starts again.
+//
+// Parameters (module defaults are the shipped values)
+//   N_VOTE      detector decisions a search step, 1, 3, 5 or 7 (default 1)
+//   A_OFF_Q     per band (8 bits each, band 0 lowest), quarter cells between
+//               the period and the crossing of a: t_mux + t_fine0 + tau, 0..63
+//   D_OFF_Q     per band, quarter cells between a's and d's crossings:
+//               t_rx + t_cdc + t_set, 0..63 (both from the block delays of
+//               tests/cases/delays_tt.txt; start estimates only)
+//   OUT_CODES   park gate and driver delay in fine codes, 0..31 (7: 20 ps at
+//               2.96 ps a code, tests/cases/delays_tt.txt)
+//   PD_OFF_8    the detector's decision offset in eighths of a code, -16..16
+//               (6: 2.3 ps at 2.96 ps a code, docs/design.md, error budget)
+//   CPC_MIN, CPC_MAX  accepted CPC, 2..15 (3 and 15)
+//   MAX_RETRY   coarse retries of one alignment, 1..15 (8)
+//   LAND_CELLS  see mux_rule, OWN_EDGE = 1 (2): the codes land on the paths'
+//               own edges (decision D1)
+//   MIN_CELLS   see band_search (8)
+//
+// Ports
+//   clk, rst_n      input   clk_log and its synchronised reset
+//   clear           input   soft reset (synchronous)
+//   q_s, code_now   input   period_encode
+//   early           input   phase detector output (sampled at clk's fall)
+//   lor_l           input   lor through two clk flops
+//   locked          input   lock flag (lock_detect): the first lock takes A_cal
+//   strobe_clr_n    input   asynchronous clear of strobe_en (lor, see top)
+//   freq_ok_l, freq_bad_l input  the frequency check (lock_detect, through two flops)
+//   force_park, ovr_en, ovr_*  input  register controls (regs)
+//   b, hb, m1, f1, m2, f2 output codes (binary; the top Gray-codes m1, m2)
+//   pd_dsel, pd_csel     output  detector data and clock selects
+//   strobe_en            output  the strobe's park gate enable
+//   cal_fail, clamp, rule_wait  output  flags (clamp, rule_wait sticky)
+//   state[3:0]           output  state code (above)
+//   cpc, period_h, t_lsb, x_code  output  calibration results
+//   coarse_steps[3:0]    output  applied coarse steps of the period path, saturating
+//   upd, upd_up, upd_coarse, lock_clr  output  to lock_detect
+module sequencer #(
+    parameter int N_VOTE     = 1,
+    parameter logic [63:0] A_OFF_Q = 64'h090A_0A0B_0B0D_0D0F,
+    parameter logic [63:0] D_OFF_Q = 64'h0809_090A_0B0C_0D10,
+    parameter int OUT_CODES  = 7,
+    parameter int PD_OFF_8   = 6,
+    parameter int CPC_MIN    = 3,
+    parameter int CPC_MAX    = 15,
+    parameter int MAX_RETRY  = 8,
+    parameter int LAND_CELLS = 2,
+    parameter int MIN_CELLS  = 8
+) (
+    input  wire        clk,
+    input  wire        rst_n,
+    input  wire        clear,
+    input  wire [15:0] q_s,
+    input  wire  [4:0] code_now,
+    input  wire        early,
+    input  wire        lor_l,
+    input  wire        locked,
+    input  wire        strobe_clr_n,
+    input  wire        freq_ok_l,
+    input  wire        freq_bad_l,
+    input  wire        force_park,
+    input  wire        ovr_en,
+    input  wire  [3:0] ovr_m1,
+    input  wire  [3:0] ovr_f1,
+    input  wire  [3:0] ovr_m2,
+    input  wire  [3:0] ovr_f2,
+    input  wire  [2:0] ovr_b,
+    input  wire        ovr_hb,
+    output logic [2:0] b,
+    output logic       hb,
+    output logic [3:0] m1,
+    output logic [3:0] f1,
+    output logic [3:0] m2,
+    output logic [3:0] f2,
+    output logic       pd_dsel,
+    output logic       pd_csel,
+    output logic       strobe_en,
+    output logic       cal_fail,
+    output logic       clamp,
+    output logic       rule_wait,
+    output logic [3:0] state,
+    output logic [3:0] cpc,
+    output logic [5:0] period_h,
+    output logic [7:0] t_lsb,
+    output logic [7:0] x_code,
+    output logic [3:0] coarse_steps,
+    output logic       upd,
+    output logic       upd_up,
+    output logic       upd_coarse,
+    output logic       lock_clr
+);
+
+    generate
+        if (N_VOTE != 1 && N_VOTE != 3 && N_VOTE != 5 && N_VOTE != 7) begin : g_bad_vote
+            $error("sequencer: N_VOTE must be 1, 3, 5 or 7, got %0d", N_VOTE);
+        end
+        for (genvar gb = 0; gb < 8; gb++) begin : g_chk_off
+            if (A_OFF_Q[8*gb +: 8] > 8'd63 || D_OFF_Q[8*gb +: 8] > 8'd63) begin : g_bad_off
+                $error("sequencer: A_OFF_Q and D_OFF_Q entries must lie in 0..63 (band %0d)", gb);
+            end
+        end
+        if (OUT_CODES < 0 || OUT_CODES > 31) begin : g_bad_out
+            $error("sequencer: OUT_CODES must lie in 0..31, got %0d", OUT_CODES);
+        end
+        if (PD_OFF_8 < -16 || PD_OFF_8 > 16) begin : g_bad_pdoff
+            $error("sequencer: PD_OFF_8 must lie in -16..16, got %0d", PD_OFF_8);
+        end
+        if (CPC_MIN < 2 || CPC_MAX > 15 || CPC_MIN > CPC_MAX) begin : g_bad_cpc
+            $error("sequencer: need 2 <= CPC_MIN <= CPC_MAX <= 15, got %0d, %0d", CPC_MIN, CPC_MAX);
+        end
+        if (MAX_RETRY < 1 || MAX_RETRY > 15) begin : g_bad_retry
+            $error("sequencer: MAX_RETRY must lie in 1..15, got %0d", MAX_RETRY);
+        end
+    endgenerate
+
+    localparam logic [3:0] S_START = 4'd0, S_BAND = 4'd1, S_HALF = 4'd2, S_ALIGN = 4'd3,
+                           S_FREQ = 4'd5, S_TRACK = 4'd6, S_FAIL = 4'd7,
+                           S_OVR = 4'd8;
+    // alignments
+    localparam logic [2:0] AL_A = 3'd0, AL_C = 3'd1, AL_B1 = 3'd2, AL_B2 = 3'd3,
+                           AL_D = 3'd4;
+
+    // ---- the detector's output, sampled at the falling edge (D5)
+    logic early_n;
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) early_n <= 1'b0;
+        else        early_n <= early;
+    end
+
+    // ---- code arithmetic
+    // One fine code up or down with the coarse carry; clamps at the ends.
+    // Returns {m, f, coarse (a select change), clamped}.
+    function automatic logic [9:0] step_code(input logic [3:0] m, input logic [3:0] f,
+                                             input logic up, input logic [3:0] c);
+        logic [3:0] mo, fo;
+        logic       crs, clp;
+        mo = m; fo = f; crs = 1'b0; clp = 1'b0;
+        if (up) begin
+            if (f != 4'd15)       fo = f + 4'd1;
+            else if (m != 4'd15) begin mo = m + 4'd1; fo = 4'd0 - c; crs = 1'b1; end
+            else                  clp = 1'b1;
+        end else begin
+            if (f != 4'd0)        fo = f - 4'd1;
+            else if (m != 4'd0)  begin mo = m - 4'd1; fo = c - 4'd1; crs = 1'b1; end
+            else                  clp = 1'b1;
+        end
+        step_code = {mo, fo, crs, clp};
+    endfunction
+    // (16 - c is written 0 - c in 4 bits.)
+
+    // ---- band search
+    logic       bs_clear, bs_wr;
+    logic [2:0] bs_band;
+    logic [4:0] bs_code;
+    logic       bs_cand;        // band 7's code, read now, joins the choice
+    logic [2:0] best_band;
+    logic [4:0] best_code;
+    logic       bs_found;
+
+    band_search #(.MIN_CELLS(MIN_CELLS)) u_band_search (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .clear     (bs_clear),
+        .wr        (bs_wr),
+        .wr_band   (bs_cand ? 3'd7 : bs_band),
+        .wr_code   (bs_cand ? code_now : bs_code),
+        .cand      (bs_cand),
+        .best_band (best_band),
+        .best_code (best_code),
+        .found     (bs_found)
+    );
+
+    // ---- tracking candidates (combinational)
+    logic [7:0] a_now;                  // A of the present period-path codes
+    logic [9:0] st_per, st_set;
+    logic       set_want, set_up;
+    logic signed [13:0] d_rel;          // (4 nt + 1) D8 - 32 e
+    logic       rule_per_ok, rule_set_ok;
+    logic [10:0] a_cal8;                // 8 A_cal: the sum of eight A at the first lock
+    logic       a_cal_ok;               // a_cal8 is taken
+    logic [3:0] trk_n;                  // tracking updates since TRACK began, saturating
+    logic signed [7:0] x_off;           // X_now - X_cal
+
+    assign a_now  = 8'(m2 * cpc) + 8'(f2);
+    assign st_per = step_code(m2, f2, early_n, cpc);
+    // D8 = the sum of the last eight A (this one and seven kept) less the
+    // same sum taken at the first lock (8 A_cal, where tracking has settled on
+    // the calibrated period): eight times the mean of A over more than a
+    // limit cycle of the dither (with two updates of loop delay it spans
+    // three codes over six updates), so the dither does not reach X.
+    // X = B - 3 T / 4 + nt T with B = T - (insertion) moves by (nt + 1/4) dT,
+    // so X_now - X_cal follows (nt + 1/4) (A - A_cal) = (4 nt + 1) D8 / 32,
+    // and steps when that leaves e -+ 3/4 of a code.
+    logic [7:0] a_h [7];                // the last seven A before this one
+    logic [1:0] x_nt;                   // periods added to X in CALC
+    logic [10:0] sum8;
+    logic signed [13:0] d8;
+    always_comb begin
+        sum8 = 11'(a_now);
+        for (int k = 0; k < 7; k++) sum8 = sum8 + 11'(a_h[k]);
+    end
+    assign d8     = 14'(signed'({3'd0, sum8})) - 14'(signed'({3'd0, a_cal8}));
+    assign d_rel  = d8 * 14'(signed'({10'd0, x_nt, 2'b01})) - 14'(x_off) * 14'sd32;
+    assign set_want = a_cal_ok && ((d_rel >= 14'sd24) || (d_rel <= -14'sd24));
+    assign set_up   = (d_rel >= 14'sd24);
+    assign st_set = step_code(m1, f1, set_up, cpc);
+
+    mux_rule #(.OWN_EDGE(1), .LAND_CELLS(LAND_CELLS)) u_rule_per (
+        .q_s (q_s), .c_old (m2), .c_new (st_per[9:6]), .p (code_now), .ok (rule_per_ok)
+    );
+    mux_rule #(.OWN_EDGE(1), .LAND_CELLS(LAND_CELLS)) u_rule_set (
+        .q_s (q_s), .c_old (m1), .c_new (st_set[9:6]), .p (code_now), .ok (rule_set_ok)
+    );
+
+    // ---- calibration arithmetic (combinational, used in CALC)
+    // X = B - round(3 T / 4) - OUT_CODES (+ T while negative), worked out in
+    // cells and fine codes, (md, fd) - (3 mc / 4 cells, 3 fc / 4 codes), so
+    // that CPC (an integer, off the true ratio by up to half a code) enters
+    // only the quarter cells of 3 mc / 4 and the normalisation of the fine
+    // code, not every cell of T: with T_lsb = mc * CPC + fc the error would
+    // grow by up to mc / 2 codes.
+    logic [3:0] mc, fc, ma, fa;
+    logic [3:0] x_m, x_f;
+    logic       x_clamp;
+    logic [1:0] x_ntc;
+    logic [7:0] x_est;
+
+    // ---- state machine
+    logic [3:0] cnt;          // BAND / HALF counter
+    assign bs_cand = (state == S_BAND) && (cnt == 4'd8);
+    logic [4:0] p0;           // period code of the chosen band, hb = 0
+    logic [2:0] al_id;
+    logic [1:0] al_bit;       // SAR bit under trial
+    logic [3:0] al_r;         // SAR result so far
+    logic [3:0] al_w;         // edges since the trial code was set
+    logic [2:0] al_votes;
+    logic [3:0] al_retry;
+    logic       al_probe;     // the present decision is b's saturation probe
+    logic       nb_up;        // b's neighbour is m2c + 1 (else m2c - 1)
+    logic       was_lor;
+    logic       strobe_en_d;  // what the state machine asks of strobe_en
+
+    // Start codes of the alignments, in quarter cells, from the period in
+    // half cells (T_q = 2 H + 1 quarter cells: H is a floor) and the
+    // estimated offsets of each band (A_OFF_Q: multiplexer, code-0 fine line
+    // and first cell, t_mux + t_fine0 + tau; D_OFF_Q: receiver, constant delay
+    // cell and set pulse, t_rx + t_cdc + t_set; both in quarter cells of the
+    // band, from the block delays of tests/cases/delays_tt.txt). Each start
+    // is the coarse code half a cell below the estimate, so that the search's
+    // fine code starts half a cell to one and a half cells up; an estimate
+    // that is off costs a coarse retry, never a wrong result.
+    function automatic logic [3:0] start_code(input int q);
+        int m;
+        m = (q - 2) >>> 2;
+        return (m < 0) ? 4'd0 : ((m > 15) ? 4'd15 : 4'(m));
+    endfunction
+    function automatic logic [3:0] d_start_of(input logic [3:0] c);
+        int b_q;
+        b_q = 4 * int'(ma) - int'(D_OFF_Q[8*b +: 8]);
+        if (c != 4'd0) b_q = b_q + (8 * int'(fa) + 4) / (2 * int'(c));
+        return start_code(b_q);
+    endfunction
+    // the fine code of fine line 1 that moves b's target up to code 13
+    logic [3:0] s_shift;
+    assign s_shift = (fc < 4'd13) ? 4'd13 - fc : 4'd0;
+    logic [3:0] a_start_h, c_start;
+    always_comb begin : starts
+        int t_q;
+        // a_start_h: at the end of HALF, from the code being read now
+        t_q       = 2 * (int'(p0) + int'(code_now)) + 1;
+        a_start_h = start_code(t_q - int'(A_OFF_Q[8*b +: 8]));
+        t_q       = 2 * int'(period_h) + 1;
+        c_start   = start_code(t_q);
+    end
+
+    // decision of a search step: the majority of N_VOTE samples
+    logic       al_dec;
+    assign al_dec = ({1'b0, al_votes} + 4'(early_n)) * 2 > 4'(N_VOTE);
+    // the result of the last bit of d as it is decided (calc_x reads B as
+    // (m1, d_final) at that edge)
+    logic [3:0] d_final;
+    assign d_final = al_dec ? (al_r | 4'd1) : al_r;
+
+    always_comb begin : calc_x
+        int q3, rem3, xc, xe, est, c, nt;
+        // in eighths of a fine code; each search result r stands for r + 1/2
+        // (the search ends at the last code whose path was still early)
+        c    = int'(cpc);
+        q3   = 3 * int'(mc);
+        rem3 = q3 % 4;
+        xc   = int'(m1) - q3 / 4;
+        xe   = 8 * int'(d_final) + 4 - (2 * rem3 * c + 6 * int'(fc) + 3) - 8 * OUT_CODES;
+        nt = 0;
+        for (int k = 0; k < 2; k++) begin
+            est = 8 * c * xc + xe;
+            if (est < 0) begin
+                xc = xc + int'(mc);
+                xe = xe + 8 * int'(fc) + 4;
+                nt = nt + 1;
+            end
+        end
+        // the detector's decision offset: B and T_lsb both read short by it,
+        // so X = B - 3 T / 4 + nt T reads short by (1/4 + nt) of it
+        xe = xe + ((2 + 8 * nt) * PD_OFF_8 + 4) / 8;
+        est = (8 * c * xc + xe + 4) / 8;
+        // round to whole codes, then keep the fine code inside 0..15
+        xe = (xe >= 0) ? (xe + 4) / 8 : -((-xe + 3) / 8);
+        for (int k = 0; k < 16; k++) begin
+            if (xe < 0 && c > 0)  begin xc = xc - 1; xe = xe + c; end
+            if (xe > 15 && c > 0) begin xc = xc + 1; xe = xe - c; end
+        end
+        // a fine code within 2 of an end moves a cell inwards (when that
+        // keeps it inside 0..15), so that a drift of a few codes needs no
+        // carry of the set path
+        if (xe < 2 && xe + c <= 15 && xc > 0)  begin xc = xc - 1; xe = xe + c; end
+        if (xe > 13 && xe - c >= 0 && xc < 15) begin xc = xc + 1; xe = xe - c; end
+        x_clamp = 1'b0;
+        if (xc < 0)       begin xc = 0;  xe = 0;  x_clamp = 1'b1; end
+        else if (xc > 15) begin xc = 15; xe = 15; x_clamp = 1'b1; end
+        if (xe < 0)       begin xe = 0;  x_clamp = 1'b1; end
+        else if (xe > 15) begin xe = 15; x_clamp = 1'b1; end
+        x_m   = 4'(xc);
+        x_f   = 4'(xe);
+        x_ntc = 2'(nt);
+        x_est = (est < 0) ? 8'd0 : ((est > 255) ? 8'd255 : 8'(est));
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= S_START;
+            cnt          <= 4'd0;
+            b            <= 3'd0;
+            hb           <= 1'b0;
+            m1           <= 4'd0;
+            f1           <= 4'd0;
+            m2           <= 4'd0;
+            f2           <= 4'd0;
+            pd_dsel      <= 1'b0;
+            pd_csel      <= 1'b0;
+            strobe_en_d  <= 1'b0;
+            cal_fail     <= 1'b0;
+            clamp        <= 1'b0;
+            rule_wait    <= 1'b0;
+            cpc          <= 4'd8;
+            period_h     <= 6'd0;
+            t_lsb        <= 8'd0;
+            x_code       <= 8'd0;
+            coarse_steps <= 4'd0;
+            p0           <= 5'd0;
+            al_id        <= AL_A;
+            al_bit       <= 2'd3;
+            al_r         <= 4'd0;
+            al_w         <= 4'd0;
+            al_votes     <= 3'd0;
+            al_retry     <= 4'd0;
+            ma           <= 4'd0;
+            fa           <= 4'd0;
+            mc           <= 4'd0;
+            fc           <= 4'd0;
+            al_probe     <= 1'b0;
+            nb_up        <= 1'b0;
+            a_cal8       <= 11'd0;
+            a_cal_ok     <= 1'b0;
+            for (int k = 0; k < 7; k++) a_h[k] <= 8'd0;
+            trk_n        <= 4'd0;
+            x_off        <= 8'sd0;
+            x_nt         <= 2'd0;
+            was_lor      <= 1'b0;
+            bs_clear     <= 1'b1;
+            bs_wr        <= 1'b0;
+            bs_band      <= 3'd0;
+            bs_code      <= 5'd0;
+            upd          <= 1'b0;
+            upd_up       <= 1'b0;
+            upd_coarse   <= 1'b0;
+            lock_clr     <= 1'b1;
+        end else begin
+            // defaults of the one-edge strobes
+            bs_clear   <= 1'b0;
+            bs_wr      <= 1'b0;
+            upd        <= 1'b0;
+            upd_coarse <= 1'b0;
+            lock_clr   <= 1'b0;
+            was_lor    <= lor_l;
+
+            if (clear) begin
+                state       <= S_START;
+                b           <= 3'd0;
+                cnt         <= 4'd0;
+                strobe_en_d <= 1'b0;
+                cal_fail    <= 1'b0;
+                clamp       <= 1'b0;
+                rule_wait   <= 1'b0;
+                pd_dsel     <= 1'b0;
+                pd_csel     <= 1'b0;
+                bs_clear    <= 1'b1;
+                lock_clr    <= 1'b1;
+            end else if (ovr_en && state != S_OVR) begin
+                state    <= S_OVR;
+                lock_clr <= 1'b1;
+            end else if (lor_l && !was_lor && state != S_TRACK && state != S_FAIL
+                         && state != S_OVR) begin
+                // the reference stopped during calibration: start again
+                state       <= S_START;
+                b           <= 3'd0;
+                cnt         <= 4'd0;
+                strobe_en_d <= 1'b0;
+                bs_clear    <= 1'b1;
+                lock_clr    <= 1'b1;
+            end else begin
+                case (state)
+                    S_START: begin
+                        // band 0 is out from reset; the sweep starts at once
+                        // (the TDC runs whatever the logic does; the first
+                        // read comes three edges later, when q_s is valid)
+                        strobe_en_d <= 1'b0;
+                        pd_dsel     <= 1'b0;
+                        pd_csel     <= 1'b0;
+                        hb          <= 1'b0;
+                        state       <= S_BAND;
+                        cnt         <= 4'd0;
+                        b           <= 3'd1;
+                    end
+
+                    S_BAND: begin
+                        // band k comes out at the edge where cnt = k - 2 (band 0
+                        // before START's edge, band 1 at START's edge) and is
+                        // read three edges later, at cnt = k + 1; bands 0..6
+                        // are stored, band 7's code joins the choice as it is
+                        // read (bs_cand), at cnt = 8
+                        cnt <= cnt + 4'd1;
+                        if (cnt < 4'd6) b <= 3'(cnt + 4'd2);
+                        if (cnt >= 4'd1 && cnt <= 4'd7) begin
+                            bs_wr   <= 1'b1;
+                            bs_band <= 3'(cnt - 4'd1);
+                            bs_code <= code_now;
+                        end
+                        if (cnt == 4'd8) begin
+                            if (!bs_found) begin
+                                state    <= S_FAIL;
+                                cal_fail <= 1'b1;
+                            end else begin
+                                state <= S_HALF;
+                                cnt   <= 4'd0;
+                                b     <= best_band;
+                                p0    <= best_code;
+                                hb    <= 1'b1;
+                            end
+                        end
+                    end
+
+                    S_HALF: begin
+                        cnt <= cnt + 4'd1;
+                        if (cnt == 4'd2) begin
+                            // edge s+3 after the change: code_now reads hb = 1
+                            period_h <= 6'(p0) + 6'(code_now);
+                            hb       <= 1'b0;
+                            state    <= S_ALIGN;
+                            al_id    <= AL_A;
+                            pd_dsel  <= 1'b0;
+                            pd_csel  <= 1'b0;
+                            m2       <= a_start_h;
+                            f2       <= 4'd8;
+                            al_bit   <= 2'd3;
+                            al_r     <= 4'd0;
+                            al_w     <= 4'd0;
+                            al_votes <= 3'd0;
+                            al_retry <= 4'd0;
+                        end
+                    end
+
+                    S_ALIGN: begin : align
+                        logic [3:0] r_new, trial, cm;
+                        logic       done, sat_up, sat_dn;
+                        logic [3:0] m_path;
+                        al_w <= al_w + 4'd1;
+                        m_path = (al_id == AL_D) ? m1 : m2;
+                        if (al_w >= 4'd1 && al_w < 4'(N_VOTE)) begin
+                            // a vote that is not the last one
+                            al_votes <= al_votes + 3'(early_n);
+                        end else if (al_w == 4'(N_VOTE) && al_probe) begin
+                            // b's probe: the neighbour at fine code 0 (m2c + 1)
+                            // or 15 (m2c - 1) tells at once whether its search
+                            // would saturate
+                            al_votes <= 3'd0;
+                            al_w     <= 4'd0;
+                            al_probe <= 1'b0;
+                            if (nb_up ? !al_dec : al_dec) begin
+                                if (mc == 4'd15) begin
+                                    state <= S_FAIL; cal_fail <= 1'b1;
+                                end else begin
+                                    al_id <= AL_B2;
+                                    m2    <= mc + 4'd1;
+                                    f1    <= s_shift;
+                                    f2    <= 4'd8;
+                                end
+                            end else begin
+                                f2 <= 4'd8;
+                            end
+                        end else if (al_w == 4'(N_VOTE)) begin
+                            // the last vote: decide this bit
+                            r_new = al_dec ? (al_r | (4'd1 << al_bit)) : al_r;
+                            done  = (al_bit == 2'd0);
+                            al_votes <= 3'd0;
+                            al_w     <= 4'd0;
+                            if (!done) begin
+                                trial = r_new | (4'd1 << (al_bit - 2'd1));
+                                al_r   <= r_new;
+                                al_bit <= al_bit - 2'd1;
+                                if (al_id == AL_D) f1 <= trial;
+                                else               f2 <= trial;
+                            end else begin
+                                sat_up = (r_new == 4'd15);
+                                sat_dn = (r_new == 4'd0);
+                                if (al_id == AL_D) f1 <= r_new;
+                                else               f2 <= r_new;
+                                al_r   <= 4'd0;
+                                al_bit <= 2'd3;
+                                if ((sat_up || sat_dn) && (al_id == AL_A || al_id == AL_C || al_id == AL_D)) begin
+                                    // coarse retry
+                                    if (al_retry == 4'(MAX_RETRY) || (sat_up && m_path == 4'd15)
+                                        || (sat_dn && m_path == 4'd0)) begin
+                                        state    <= S_FAIL;
+                                        cal_fail <= 1'b1;
+                                    end else begin
+                                        al_retry <= al_retry + 4'd1;
+                                        if (al_id == AL_D) begin
+                                            m1 <= sat_up ? m1 + 4'd1 : m1 - 4'd1;
+                                            f1 <= 4'd8;
+                                        end else begin
+                                            m2 <= sat_up ? m2 + 4'd1 : m2 - 4'd1;
+                                            f2 <= 4'd8;
+                                        end
+                                    end
+                                end else begin
+                                    al_retry <= 4'd0;
+                                    case (al_id)
+                                        AL_A: begin
+                                            ma <= m2; fa <= r_new;
+                                            // next: c
+                                            al_id   <= AL_C;
+                                            pd_csel <= 1'b1;
+                                            m1      <= 4'd0;
+                                            f1      <= 4'd0;
+                                            m2      <= c_start;
+                                            f2      <= 4'd8;
+                                        end
+                                        AL_C: begin
+                                            mc <= m2; fc <= r_new;
+                                            if (r_new >= 4'd8 && m2 != 4'd15) begin
+                                                al_id <= AL_B1; m2 <= m2 + 4'd1; f2 <= 4'd0;
+                                                nb_up <= 1'b1; al_probe <= 1'b1;
+                                            end else if (r_new < 4'd8 && m2 != 4'd0) begin
+                                                al_id <= AL_B1; m2 <= m2 - 4'd1; f2 <= 4'd15;
+                                                nb_up <= 1'b0; al_probe <= 1'b1;
+                                            end else if (m2 != 4'd15) begin
+                                                al_id <= AL_B2; m2 <= m2 + 4'd1; f2 <= 4'd8;
+                                                f1    <= (r_new < 4'd13) ? 4'd13 - r_new : 4'd0;
+                                            end else begin
+                                                state <= S_FAIL; cal_fail <= 1'b1;
+                                            end
+                                        end
+                                        AL_B1, AL_B2: begin
+                                            // (b's neighbour was probed: its 0 or 15 is a result)
+                                            if (al_id == AL_B2 && (r_new == 4'd15 || r_new == 4'd0)) begin
+                                                state <= S_FAIL; cal_fail <= 1'b1;
+                                            end else begin
+                                                if (al_id == AL_B1) cm = nb_up ? fc - r_new : r_new - fc;
+                                                else                cm = fc + s_shift - r_new;
+                                                cpc     <= cm;
+                                                t_lsb   <= {4'd0, mc} * {4'd0, cm} + {4'd0, fc};
+                                                // next: d, from the measured CPC
+                                                al_id   <= AL_D;
+                                                pd_dsel <= 1'b1;
+                                                pd_csel <= 1'b0;
+                                                m2      <= ma;
+                                                f2      <= fa;
+                                                m1      <= d_start_of(cm);
+                                                f1      <= 4'd8;
+                                            end
+                                        end
+                                        default: begin
+                                            // AL_D: B found; CALC (e) at once,
+                                            // from calc_x's bypass of (m1, r_new)
+                                            pd_dsel <= 1'b0;
+                                            pd_csel <= 1'b0;
+                                            if (cpc < 4'(CPC_MIN) || (CPC_MAX < 15 && cpc > 4'(CPC_MAX)) || t_lsb == 8'd0) begin
+                                                state    <= S_FAIL;
+                                                cal_fail <= 1'b1;
+                                            end else begin
+                                                x_code  <= x_est;
+                                                m1      <= x_m;
+                                                f1      <= x_f;
+                                                if (x_clamp) clamp <= 1'b1;
+                                                m2      <= ma;
+                                                f2      <= fa;
+                                                // the period path starts from a; a fine code
+                                                // within 2 of an end moves a cell inwards, so
+                                                // that a drift of a few codes needs no coarse
+                                                // step (tracking settles on the moved codes)
+                                                if (fa < 4'd2 && ma != 4'd0 && 5'(fa) + 5'(cpc) <= 5'd15) begin
+                                                    m2 <= ma - 4'd1; f2 <= fa + cpc;
+                                                end else if (fa > 4'd13 && ma != 4'd15 && fa >= cpc) begin
+                                                    m2 <= ma + 4'd1; f2 <= fa - cpc;
+                                                end
+                                                a_cal_ok <= 1'b0;
+                                                trk_n    <= 4'd0;
+                                                x_off    <= 8'sd0;
+                                                x_nt     <= x_ntc;
+                                                if (freq_ok_l) begin
+                                                    state       <= S_TRACK;
+                                                    strobe_en_d <= 1'b1;
+                                                    lock_clr    <= 1'b1;
+                                                end else if (freq_bad_l) begin
+                                                    state    <= S_FAIL;
+                                                    cal_fail <= 1'b1;
+                                                end else begin
+                                                    state <= S_FREQ;
+                                                end
+                                            end
+                                        end
+                                    endcase
+                                end
+                            end
+                        end
+                    end
+
+                    S_FREQ: begin
+                        if (freq_ok_l) begin
+                            state       <= S_TRACK;
+                            strobe_en_d <= 1'b1;
+                            lock_clr    <= 1'b1;
+                        end else if (freq_bad_l) begin
+                            state    <= S_FAIL;
+                            cal_fail <= 1'b1;
+                        end
+                    end
+
+                    S_TRACK: begin : track
+                        logic crs_p, clp_p, held_p;
+                        strobe_en_d <= 1'b1;
+                        if (lor_l && !was_lor) lock_clr <= 1'b1;
+                        // period path
+                        crs_p  = st_per[1];
+                        clp_p  = st_per[0];
+                        held_p = crs_p && !rule_per_ok;
+                        if (!held_p) begin
+                            m2 <= st_per[9:6];
+                            f2 <= st_per[5:2];
+                            if (crs_p && coarse_steps != 4'd15) coarse_steps <= coarse_steps + 4'd1;
+                        end
+                        if (held_p) rule_wait <= 1'b1;
+                        if (clp_p)  clamp     <= 1'b1;
+                        upd        <= 1'b1;
+                        upd_up     <= early_n;
+                        if (trk_n != 4'd15) trk_n <= trk_n + 4'd1;
+                        if (!a_cal_ok && locked && trk_n >= 4'd8) begin
+                            // eight updates of tracking in the sum, and locked
+                            a_cal8   <= sum8;
+                            a_cal_ok <= 1'b1;
+                        end
+                        a_h[0]     <= a_now;
+                        for (int k = 1; k < 7; k++) a_h[k] <= a_h[k-1];
+                        upd_coarse <= crs_p || clp_p || held_p;
+                        // set path, decimated
+                        if (set_want) begin
+                            if (st_set[0]) begin
+                                clamp <= 1'b1;
+                            end else if (st_set[1] && !rule_set_ok) begin
+                                rule_wait <= 1'b1;
+                            end else begin
+                                m1    <= st_set[9:6];
+                                f1    <= st_set[5:2];
+                                x_off <= set_up ? x_off + 8'sd1 : x_off - 8'sd1;
+                                x_code <= set_up ? x_code + 8'd1 : x_code - 8'd1;
+                            end
+                        end
+                    end
+
+                    S_OVR: begin
+                        m1          <= ovr_m1;
+                        f1          <= ovr_f1;
+                        m2          <= ovr_m2;
+                        f2          <= ovr_f2;
+                        b           <= ovr_b;
+                        hb          <= ovr_hb;
+                        pd_dsel     <= 1'b0;
+                        pd_csel     <= 1'b0;
+                        strobe_en_d <= 1'b1;
+                        if (!ovr_en) begin
+                            state       <= S_START;
+                            b           <= 3'd0;
+                            strobe_en_d <= 1'b0;
+                            bs_clear    <= 1'b1;
+                        end
+                    end
+
+                    default: begin
+                        // S_FAIL
+                        strobe_en_d <= 1'b0;
+                        cal_fail    <= 1'b1;
+                        pd_dsel     <= 1'b0;
+                        pd_csel     <= 1'b0;
+                    end
+                endcase
+            end
+        end
+    end
+
+    // ---- the park gate's enable: a flop of its own, cleared at once by
+    // strobe_clr_n (reset, or lor while clk_log is stopped)
+    always_ff @(posedge clk or negedge strobe_clr_n) begin
+        if (!strobe_clr_n) strobe_en <= 1'b0;
+        else               strobe_en <= strobe_en_d && !force_park && !clear && (state != S_FAIL);
+    end
+
+endmodule
+
+`default_nettype wire

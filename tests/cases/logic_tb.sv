@@ -1,0 +1,574 @@
+`timescale 1ps/1fs
+`default_nettype none
+
+// logic_tb: self-checking bench of the Loquart logic (loquart_ctrl at its
+// shipped parameters: the cold start) closing its loops around the analog
+// model (tests/cases/analog_model.sv) with the delay figures of
+// tests/cases/delays_tt.txt, delays_ss.txt and delays_ff.txt.
+//
+// Each case resets the logic with the input stopped and clk_hk running,
+// starts the forwarded clock (reference valid at its first rising edge, t0)
+// and checks:
+//   lock     locked = 1 and strobe_en = 1 within 512 input cycles of t0
+//   place    every strobe rising edge after lock within 6 ps of T/4 after the
+//            last input rising edge (the model's own arithmetic: pin to pin)
+//   runt     every strobe pulse, high and low, at least 45% of T, from reset
+//            to the end of the case (start, code steps, stop)
+//   edges    after lock, one strobe rising edge each input cycle (rising
+//            edges 0.75 T to 1.25 T apart): no extra and no missing edge
+//   steps    every change of the tracked codes after lock is one fine step,
+//            or a coarse step with the fine code at 16 - CPC (up) or CPC - 1
+//            (down), CPC read back from the register block
+//   select   no select change judged by the model's taps at its landing
+//   flags    lor = 0 and cal_fail = 0 (lock cases), locked stays 1
+// Cases: lock at 3.0, 3.2, 4.0, 4.8 and 5.0 GHz at tt; 4.0 GHz at ss and ff;
+// 3.0 and 5.0 GHz at ss and ff (5.0 GHz at ss: 9.2 cells a period in band 0,
+// the nearest to 8 cells in range; 4.0 GHz at tt: 15.9 cells in band 0, the
+// nearest to 16); 2.0 GHz at tt and ss, which must end in cal_fail with the
+// strobe parked throughout; loss of reference at tt 4.0 GHz (lor within 4
+// housekeeping cycles of the last input edge, strobe low and still, codes
+// kept, relock within 128 input cycles of the restart without a band search);
+// a period ramp at tt 4.4 GHz that makes the period path's fine code overflow
+// and then underflow (coarse steps up and down during tracking); a register
+// case (status read back, force park and release).
+//
+// Prints one line a case ("case NAME: pass" or "case NAME: FAIL ..."), then
+// "failures = N" (failed checks) and "cases = N" (cases run), and exits with
+// code 0; it stops with a non-zero code (and prints neither figure) when it
+// cannot run (a table missing or unreadable).
+module logic_tb;
+
+    // ---- clocks
+    logic clk_in = 1'b0;
+    logic clk_hk = 1'b0;
+    logic rst_n;
+    real  tper = 250.0;       // input period, ps
+    bit   running = 0;
+    realtime last_in_rise = 0, last_in_edge = 0;
+    longint  in_cycles = 0;
+
+    always #5000 clk_hk = ~clk_hk;   // 100 MHz
+
+    initial begin
+        forever begin
+            wait (running);
+            while (running) begin
+                clk_in = 1'b1;
+                last_in_rise = $realtime;
+                last_in_edge = $realtime;
+                in_cycles++;
+                #(tper / 2.0);
+                clk_in = 1'b0;
+                last_in_edge = $realtime;
+                #(tper / 2.0);
+            end
+        end
+    end
+
+    // ---- the logic
+    logic        early, clk_log;
+    logic [15:0] q;
+    logic        reg_we = 1'b0;
+    logic [3:0]  reg_addr = 4'd0;
+    logic [7:0]  reg_wdata = 8'd0;
+    wire  [19:0] out_vec;
+    wire  [15:0] en_vec;
+    wire  [15:0] stat_vec;
+    wire  [7:0]  rd_vec;
+
+    loquart_ctrl dut (
+        .in_vec   ({clk_log, rst_n, early, clk_hk, q}),
+        .reg_vec  ({reg_we, reg_addr, reg_wdata}),
+        .out_vec  (out_vec),
+        .en_vec   (en_vec),
+        .stat_vec (stat_vec),
+        .rd_vec   (rd_vec)
+    );
+
+    function automatic int bin_of_gray(input logic [3:0] g);
+        logic [3:0] r;
+        r[3] = g[3];
+        r[2] = g[3] ^ g[2];
+        r[1] = g[3] ^ g[2] ^ g[1];
+        r[0] = g[3] ^ g[2] ^ g[1] ^ g[0];
+        return int'(r);
+    endfunction
+
+    wire [2:0] p_b       = out_vec[19:17];
+    wire       p_hb      = out_vec[16];
+    wire [3:0] p_m1      = 4'(bin_of_gray(out_vec[15:12]));
+    wire [3:0] p_f1      = out_vec[11:8];
+    wire [3:0] p_m2      = 4'(bin_of_gray(out_vec[7:4]));
+    wire [3:0] p_f2      = out_vec[3:0];
+    wire       p_strobe_en = stat_vec[15];
+    wire       p_locked  = stat_vec[14];
+    wire       p_lor     = stat_vec[13];
+    wire       p_cal_fail = stat_vec[12];
+    wire       p_dsel    = stat_vec[11];
+    wire       p_csel    = stat_vec[10];
+
+    // the logic's clock-to-output: every output reaches the model t_logic later
+    logic [19:0] out_d = '0;
+    logic [15:0] stat_d = '0;
+    always @(out_vec)  out_d  <= #(model.t_logic) out_vec;
+    always @(stat_vec) stat_d <= #(model.t_logic) stat_vec;
+
+    logic strobe;
+    logic judge = 1'b0;
+    int   violations;
+
+    analog_model model (
+        .clk_in    (clk_in),
+        .rst_n     (rst_n),
+        .b         (out_d[19:17]),
+        .hb        (out_d[16]),
+        .m1g       (out_d[15:12]),
+        .f1        (out_d[11:8]),
+        .m2g       (out_d[7:4]),
+        .f2        (out_d[3:0]),
+        .pd_dsel   (stat_d[11]),
+        .pd_csel   (stat_d[10]),
+        .strobe_en (stat_d[15]),
+        .judge     (judge),
+        .clk_log   (clk_log),
+        .early     (early),
+        .q         (q),
+        .strobe    (strobe),
+        .violations(violations)
+    );
+
+    // ---- checks
+    int n_fail = 0;
+    int n_cases = 0;
+    int case_fail;
+    string case_name;
+
+    task automatic fail(input string what);
+        case_fail++;
+        n_fail++;
+        $display("  FAIL %s: %s (t = %0.1f ns)", case_name, what, $realtime / 1000.0);
+    endtask
+
+    // strobe monitors
+    bit      check_place = 0;    // placement and edge spacing
+    realtime s_rise = 0, s_fall = 0;
+    bit      s_seen_rise = 0, s_seen_fall = 0;
+    real     worst_place = 0.0;
+    real     worst_drift = 0.0;   // worst placement during a period ramp (printed)
+    bit      in_ramp = 0;
+    real     min_pulse_pct = 100.0;
+    int      n_place = 0;
+    int      n_strobe_edges = 0;
+    int      place_fails = 0, runt_fails = 0, spacing_fails = 0;
+
+    always @(posedge strobe) begin
+        realtime now;
+        real ph, err;
+        now = $realtime;
+        n_strobe_edges++;
+        if (s_seen_fall && running && (now - s_fall) < 0.45 * tper) begin
+            if (runt_fails < 3) fail($sformatf("low pulse %0.1f ps, under 45%% of %0.1f", now - s_fall, tper));
+            runt_fails++;
+        end
+        if (s_seen_fall && running) begin
+            if (100.0 * (now - s_fall) / tper < min_pulse_pct) min_pulse_pct = 100.0 * (now - s_fall) / tper;
+        end
+        if (check_place) begin
+            ph  = now - last_in_rise;
+            err = ph - tper / 4.0;
+            if (err > tper / 2.0) err = err - tper;
+            if (!in_ramp && (err < 0 ? -err : err) > (worst_place < 0 ? -worst_place : worst_place)) worst_place = err;
+            n_place++;
+            if (in_ramp) begin
+                // during and after the ramp: printed, not judged
+                if ((err < 0 ? -err : err) > (worst_drift < 0 ? -worst_drift : worst_drift)) worst_drift = err;
+            end else if (err > 6.0 || err < -6.0) begin
+                if (place_fails < 3) fail($sformatf("placement error %0.2f ps", err));
+                place_fails++;
+            end
+            if (s_seen_rise && ((now - s_rise) < 0.75 * tper || (now - s_rise) > 1.25 * tper)) begin
+                if (spacing_fails < 3) fail($sformatf("strobe rising edges %0.1f ps apart (T = %0.1f)", now - s_rise, tper));
+                spacing_fails++;
+            end
+        end
+        s_rise = now;
+        s_seen_rise = 1;
+    end
+    always @(negedge strobe) begin
+        realtime now;
+        now = $realtime;
+        n_strobe_edges++;
+        if (s_seen_rise && (now - s_rise) < 0.45 * tper) begin
+            if (runt_fails < 3) fail($sformatf("high pulse %0.1f ps, under 45%% of %0.1f", now - s_rise, tper));
+            runt_fails++;
+        end
+        if (s_seen_rise && running) begin
+            if (100.0 * (now - s_rise) / tper < min_pulse_pct) min_pulse_pct = 100.0 * (now - s_rise) / tper;
+        end
+        s_fall = now;
+        s_seen_fall = 1;
+    end
+
+    // code step monitor (after lock): the logic's codes change one step at a time
+    bit       check_steps = 0;
+    int       cpc_rb = 0;
+    int       step_fails = 0;
+    int       coarse_up = 0, coarse_dn = 0, set_changes = 0;
+    logic [3:0] o_m1, o_f1, o_m2, o_f2;
+
+    // 0: not a step the logic may make; 1: a fine step (or none); 2: a
+    // coarse step up; 3: a coarse step down
+    function automatic int legal_step(input int m, input int f, input int mn, input int fn, input int c);
+        if (m == mn && f == fn) return 1;
+        if (m == mn && (fn == f + 1 || fn == f - 1)) return 1;
+        if (mn == m + 1 && f == 15 && fn == 16 - c) return 2;
+        if (mn == m - 1 && f == 0 && fn == c - 1) return 3;
+        return 0;
+    endfunction
+
+    // (sampled 1 ps after each clk_log rising edge, when every output bit of
+    // the edge has settled)
+    always @(posedge clk_log) begin
+        int st;
+        #1;
+        if (check_steps) begin
+            st = legal_step(o_m2, o_f2, p_m2, p_f2, cpc_rb);
+            if (st == 0) begin
+                if (step_fails < 3) fail($sformatf("period path (%0d, %0d) -> (%0d, %0d), CPC %0d",
+                                                   o_m2, o_f2, p_m2, p_f2, cpc_rb));
+                step_fails++;
+            end
+            if (st == 2) coarse_up++;
+            if (st == 3) coarse_dn++;
+            if (legal_step(o_m1, o_f1, p_m1, p_f1, cpc_rb) == 0) begin
+                if (step_fails < 3) fail($sformatf("set path (%0d, %0d) -> (%0d, %0d), CPC %0d",
+                                                   o_m1, o_f1, p_m1, p_f1, cpc_rb));
+                step_fails++;
+            end
+            if (o_m1 != p_m1 || o_f1 != p_f1) set_changes++;
+        end
+        o_m1 = p_m1; o_f1 = p_f1; o_m2 = p_m2; o_f2 = p_f2;
+    end
+
+    // lock-flag monitor: once locked, the flag stays (stable input)
+    bit check_locked = 0;
+    int unlock_fails = 0;
+    always @(negedge p_locked) if (check_locked) begin
+        if (unlock_fails < 3) fail("locked fell while the input was steady");
+        unlock_fails++;
+    end
+
+    // register access on clk_hk
+    task automatic reg_write(input int addr, input int data);
+        @(negedge clk_hk);
+        reg_addr = 4'(addr); reg_wdata = 8'(data); reg_we = 1'b1;
+        @(negedge clk_hk);
+        reg_we = 1'b0;
+    endtask
+    task automatic reg_read(input int addr, output int data);
+        @(negedge clk_hk);
+        reg_addr = 4'(addr);
+        @(negedge clk_hk);
+        data = int'(rd_vec);
+    endtask
+    // registers 8..14 hold a snapshot that a crossing renews every few cycles
+    task automatic reg_read_fresh(input int addr, output int data);
+        repeat (8) @(negedge clk_hk);
+        reg_read(addr, data);
+    endtask
+
+    // ---- case machinery
+    task automatic start_case(input string name, input string corner, input real f_ghz);
+        case_name = name;
+        case_fail = 0;
+        n_cases++;
+        running = 0;
+        #(5000);
+        rst_n = 1'b0;
+        check_place = 0; check_steps = 0; check_locked = 0; judge = 1'b0;
+        model.load({"tests/cases/delays_", corner, ".txt"});
+        model.clear_state();
+        tper = 1000.0 / f_ghz;
+        s_seen_rise = 0; s_seen_fall = 0;
+        worst_place = 0.0; worst_drift = 0.0; in_ramp = 0; n_place = 0; min_pulse_pct = 100.0;
+        place_fails = 0; runt_fails = 0; spacing_fails = 0; step_fails = 0; unlock_fails = 0;
+        coarse_up = 0; coarse_dn = 0; set_changes = 0;
+        n_strobe_edges = 0;
+        #(20000);
+        rst_n = 1'b1;
+        #(30000);
+        in_cycles = 0;
+        running = 1;
+    endtask
+
+    // wait for lock: returns the input cycles it took (-1: none within limit)
+    task automatic wait_lock(input int limit, output int cycles);
+        cycles = -1;
+        while (in_cycles < limit) begin
+            @(posedge clk_in);
+            if (p_locked && p_strobe_en && !p_lor && !p_cal_fail) begin
+                cycles = int'(in_cycles);
+                break;
+            end
+        end
+    endtask
+
+    // after lock: read CPC back, then check for n input cycles
+    task automatic track_checks(input int n);
+        int v;
+        reg_read_fresh(11, v);
+        cpc_rb = (v >> 4) & 15;
+        if (cpc_rb < 2) fail($sformatf("CPC read back as %0d", cpc_rb));
+        o_m1 = p_m1; o_f1 = p_f1; o_m2 = p_m2; o_f2 = p_f2;
+        check_steps = 1;
+        check_place = 1;
+        judge = 1'b1;
+        repeat (n) @(posedge clk_in);
+    endtask
+
+    task automatic end_case(input bit want_fail);
+        if (!want_fail) begin
+            if (p_lor) fail("lor = 1");
+            if (p_cal_fail) fail("cal_fail = 1");
+            if (violations != 0) fail($sformatf("%0d select violations", violations));
+            if (n_place == 0) fail("no strobe edge was checked");
+        end
+        check_place = 0; check_steps = 0; check_locked = 0; judge = 1'b0;
+        if (case_fail == 0)
+            $display("case %s: pass (worst placement %0.2f ps over %0d edges, min pulse %0.1f%%, band %0d, CPC %0d, coarse steps up %0d down %0d)",
+                     case_name, worst_place, n_place, min_pulse_pct, p_b, cpc_rb, coarse_up, coarse_dn);
+        else
+            $display("case %s: FAIL (%0d checks)", case_name, case_fail);
+    endtask
+
+    task automatic lock_case(input string name, input string corner, input real f_ghz);
+        int cyc, v;
+        start_case(name, corner, f_ghz);
+        wait_lock(512, cyc);
+        if (cyc < 0) begin
+            reg_read(8, v);
+            fail($sformatf("no lock within 512 input cycles (status register 0x%02x)", v));
+        end else begin
+            $display("  %s: locked after %0d input cycles, %0.1f cells a period", name, cyc,
+                     tper / model.tau[p_b]);
+            check_locked = 1;
+            track_checks(400);
+        end
+        end_case(0);
+    endtask
+
+    task automatic fail_case(input string name, input string corner, input real f_ghz);
+        start_case(name, corner, f_ghz);
+        repeat (1024) begin
+            @(posedge clk_in);
+            if (p_strobe_en) begin fail("strobe_en rose"); break; end
+        end
+        if (!p_cal_fail) fail("cal_fail is 0 after 1024 input cycles");
+        if (n_strobe_edges != 0) fail($sformatf("%0d strobe edges while parked", n_strobe_edges));
+        if (strobe) fail("strobe is high");
+        end_case(1);
+    endtask
+
+    task automatic lor_case(input string name, input string corner, input real f_ghz);
+        int cyc, edges0, v;
+        logic [2:0] b0;
+        logic [3:0] m1_0, f1_0, m2_0, f2_0;
+        realtime t_stop, t_lor;
+        bit relock_bad;
+        start_case(name, corner, f_ghz);
+        wait_lock(512, cyc);
+        if (cyc < 0) begin
+            fail("no lock within 512 input cycles");
+            end_case(0);
+            return;
+        end
+        track_checks(200);
+        check_place = 0; check_steps = 0; judge = 1'b0;
+        // stop the input after a falling edge
+        @(negedge clk_in);
+        running = 0;
+        t_stop = last_in_edge;
+        b0 = p_b; m1_0 = p_m1; f1_0 = p_f1; m2_0 = p_m2; f2_0 = p_f2;
+        fork : wait_lor
+            begin wait (p_lor); end
+            begin #(60000); end
+        join_any
+        disable wait_lor;
+        t_lor = $realtime;
+        if (!p_lor) fail("lor not raised within 60 ns");
+        else if (t_lor - t_stop > 40000.0) fail($sformatf("lor %0.1f ns after the last input edge, over 4 hk cycles",
+                                                     (t_lor - t_stop) / 1000.0));
+        else $display("  %s: lor %0.1f ns after the last input edge", name, (t_lor - t_stop) / 1000.0);
+        #(5000);
+        if (strobe) fail("strobe not parked low during the stop");
+        edges0 = n_strobe_edges;
+        #(150000);
+        if (n_strobe_edges != edges0) fail("strobe edges during the stop");
+        if (p_b != b0 || p_m1 != m1_0 || p_f1 != f1_0 || p_m2 != m2_0 || p_f2 != f2_0)
+            fail("codes not kept during the stop");
+        // restart: no band search (b, hb, pd selects hold), relock within 128 cycles
+        relock_bad = 0;
+        in_cycles = 0;
+        running = 1;
+        cyc = -1;
+        while (in_cycles < 128) begin
+            @(posedge clk_in);
+            if (p_b != b0 || p_hb || p_dsel || p_csel) relock_bad = 1;
+            if (cyc < 0 && p_locked && p_strobe_en && !p_cal_fail) cyc = int'(in_cycles);
+        end
+        if (relock_bad) fail("calibration ran again after the restart");
+        if (cyc < 0) fail("no relock within 128 input cycles of the restart");
+        else $display("  %s: relocked %0d input cycles after the restart", name, cyc);
+        // lor clears a few hk cycles later; then track
+        fork : wait_lor_clear
+            begin wait (!p_lor); end
+            begin #(60000); end
+        join_any
+        disable wait_lor_clear;
+        track_checks(200);
+        end_case(0);
+    endtask
+
+    // period change a cycle in the ramp case: 0.01 ps, 0.8 ps (about a quarter
+    // fine code) a logic clock, so the bang-bang's own lag stays under a code
+    localparam real RAMP_PS = 0.01;
+    task automatic ramp_case(input string name, input string corner, input real f_ghz);
+        int cyc, n, dir;
+        real t_start, t_lo, t_hi;
+        start_case(name, corner, f_ghz);
+        wait_lock(512, cyc);
+        if (cyc < 0) begin
+            fail("no lock within 512 input cycles");
+            end_case(0);
+            return;
+        end
+        track_checks(100);
+        t_start = tper;
+        t_lo = tper; t_hi = tper;
+        in_ramp = 1;
+        // ramp the period towards the nearer fine-code end until the period
+        // path steps its coarse code there, 400 cycles on, then back the
+        // other way until it steps the other way, 400 cycles on; then back to
+        // the calibrated period, and hold
+        dir = (p_f2 >= 4'd8) ? 1 : -1;
+        for (int leg = 0; leg < 2; leg++) begin
+            n = 0;
+            while (((dir > 0) ? coarse_up : coarse_dn) == 0 && n < 20000) begin
+                @(posedge clk_in); tper = tper + dir * RAMP_PS; n++;
+                if (tper < t_lo) t_lo = tper;
+                if (tper > t_hi) t_hi = tper;
+            end
+            repeat (400) begin
+                @(posedge clk_in); tper = tper + dir * RAMP_PS;
+                if (tper < t_lo) t_lo = tper;
+                if (tper > t_hi) t_hi = tper;
+            end
+            dir = -dir;
+        end
+        // back to the calibrated period, and hold
+        while ((dir > 0) ? tper < t_start : tper > t_start) begin
+            @(posedge clk_in); tper = tper + dir * RAMP_PS;
+        end
+        tper = t_start;
+        repeat (400) @(posedge clk_in);
+        if (coarse_up == 0) fail("no coarse step up during the ramp");
+        if (coarse_dn == 0) fail("no coarse step down during the ramp");
+        $display("  %s: period %0.1f ps, ramped to %0.1f .. %0.1f ps, coarse steps up %0d down %0d, set path changes %0d",
+                 name, t_start, t_lo, t_hi, coarse_up, coarse_dn, set_changes);
+        $display("  %s: worst placement from the start of the ramp on (printed, not judged): %0.2f ps",
+                 name, worst_drift);
+        end_case(0);
+    endtask
+
+    task automatic reg_case(input string name, input string corner, input real f_ghz);
+        int cyc, v, edges0;
+        start_case(name, corner, f_ghz);
+        wait_lock(512, cyc);
+        if (cyc < 0) begin
+            fail("no lock within 512 input cycles");
+            end_case(0);
+            return;
+        end
+        reg_read_fresh(8, v);
+        if ((v & 1) != 1 || ((v >> 3) & 1) != 1 || ((v >> 4) & 15) != 6)
+            fail($sformatf("status register 0x%02x, want locked, strobe_en, state 6", v));
+        reg_read_fresh(11, v);
+        if ((v & 7) != p_b) fail($sformatf("band register %0d, pin %0d", v & 7, p_b));
+        reg_read_fresh(9, v);
+        if (((v >> 4) & 15) != p_m1 && ((v >> 4) & 15) != p_m1 - 1 && ((v >> 4) & 15) != p_m1 + 1)
+            fail($sformatf("set code register m1 %0d, pin %0d", (v >> 4) & 15, p_m1));
+        reg_read(4, v);
+        if ((v & 6) != 6) fail($sformatf("hk status 0x%02x, want freq_ok and freq_valid", v));
+        // force park, then release: the strobe parks low without a runt and comes back
+        // (the crossing takes up to a few cycles of each clock: 200 input cycles)
+        reg_write(0, 2);
+        repeat (200) @(posedge clk_in);
+        if (p_strobe_en) fail("strobe_en still 1 under force_park");
+        edges0 = n_strobe_edges;
+        repeat (200) @(posedge clk_in);
+        if (n_strobe_edges != edges0) fail("strobe edges under force_park");
+        if (strobe) fail("strobe high under force_park");
+        reg_write(0, 0);
+        repeat (200) @(posedge clk_in);
+        if (!p_strobe_en) fail("strobe_en not back after force_park");
+        track_checks(200);
+        end_case(0);
+    endtask
+
+    // +trace: the sequencer's state and codes at each clk_log edge (debugging aid)
+    bit trace = 0;
+    initial trace = $test$plusargs("trace");
+    always @(posedge clk_log) if (trace && running)
+        $display("  trace %0.1f ns: state %0d al %0d b %0d hb %0d m1 %0d f1 %0d m2 %0d f2 %0d dsel %0d csel %0d early %0d pc %0d cpc %0d",
+                 $realtime / 1000.0, dut.g_cold.u_sequencer.state, dut.g_cold.u_sequencer.al_id,
+                 p_b, p_hb, p_m1, p_f1, p_m2, p_f2, p_dsel, p_csel, dut.g_cold.u_sequencer.early_n,
+                 dut.code_now, dut.g_cold.u_sequencer.cpc);
+    always @(posedge clk_log) if (trace && dut.g_cold.u_sequencer.state == 6 && dut.g_cold.u_sequencer.lock_clr)
+        $display("  calc: a (%0d, %0d) c (%0d, %0d) cpc %0d -> x (%0d, %0d) est %0d; tau %0.2f lsb %0.3f",
+                 dut.g_cold.u_sequencer.ma, dut.g_cold.u_sequencer.fa, dut.g_cold.u_sequencer.mc,
+                 dut.g_cold.u_sequencer.fc,
+                 dut.g_cold.u_sequencer.cpc, dut.g_cold.u_sequencer.x_m, dut.g_cold.u_sequencer.x_f,
+                 dut.g_cold.u_sequencer.x_est, model.tau[p_b], model.lsb);
+    // +trace: placement and the tracked codes every 100 input cycles while checking
+    always begin
+        repeat (100) @(posedge clk_in);
+        if (trace && check_place)
+            $display("  track %0.1f ns: T %0.2f A %0d x_off %0d nt %0d d8 %0d m1 %0d f1 %0d m2 %0d f2 %0d worst %0.2f",
+                     $realtime / 1000.0, tper, dut.g_cold.u_sequencer.a_now, dut.g_cold.u_sequencer.x_off, dut.g_cold.u_sequencer.x_nt, dut.g_cold.u_sequencer.d8,
+                     p_m1, p_f1, p_m2, p_f2, worst_place);
+    end
+    string only = "";
+    initial if (!$value$plusargs("only=%s", only)) only = "";
+    function automatic bit want(input string name);
+        return only == "" || only == name;
+    endfunction
+
+    initial begin
+        #1 rst_n = 1'b0;
+        if (want("lock_tt_4p0")) lock_case("lock_tt_4p0", "tt", 4.0);
+        if (want("lock_tt_3p0")) lock_case("lock_tt_3p0", "tt", 3.0);
+        if (want("lock_tt_5p0")) lock_case("lock_tt_5p0", "tt", 5.0);
+        if (want("lock_tt_3p2")) lock_case("lock_tt_3p2", "tt", 3.2);
+        if (want("lock_tt_4p8")) lock_case("lock_tt_4p8", "tt", 4.8);
+        if (want("lock_ss_4p0")) lock_case("lock_ss_4p0", "ss", 4.0);
+        if (want("lock_ff_4p0")) lock_case("lock_ff_4p0", "ff", 4.0);
+        if (want("lock_ss_3p0")) lock_case("lock_ss_3p0", "ss", 3.0);
+        if (want("lock_ss_5p0")) lock_case("lock_ss_5p0", "ss", 5.0);
+        if (want("lock_ff_3p0")) lock_case("lock_ff_3p0", "ff", 3.0);
+        if (want("lock_ff_5p0")) lock_case("lock_ff_5p0", "ff", 5.0);
+        if (want("below_tt_2p0")) fail_case("below_tt_2p0", "tt", 2.0);
+        if (want("below_ss_2p0")) fail_case("below_ss_2p0", "ss", 2.0);
+        if (want("lor_tt_4p0")) lor_case("lor_tt_4p0", "tt", 4.0);
+        if (want("ramp_tt_3p2")) ramp_case("ramp_tt_3p2", "tt", 3.2);
+        if (want("ramp_tt_4p4")) ramp_case("ramp_tt_4p4", "tt", 4.4);
+        if (want("ramp_ss_4p0")) ramp_case("ramp_ss_4p0", "ss", 4.0);
+        if (want("regs_tt_4p0")) reg_case("regs_tt_4p0", "tt", 4.0);
+        running = 0;
+        $display("failures = %0d", n_fail);
+        $display("cases = %0d", n_cases);
+        $finish(0);
+    end
+
+endmodule
+
+`default_nettype wire
