@@ -2,7 +2,7 @@
 #
 #   make loop     the main job: the transistor loop at typical, its figures and
 #                 the lock-transient plot docs/plots/lock_tt.png
-#   make test     the tests: Tcl measurement tests, the logic's own bench, then
+#   make test     the tests: Tcl measurement tests, the logic's lint and own benches, then
 #                 signoff run, whole, on every configuration in signoff/, and
 #                 the pending list
 #   make model    the behavioural loop (XSPICE delays and the same logic)
@@ -40,7 +40,7 @@ tcltest:
 	tclsh tests/all.tcl
 
 # The tests, in the order the README gives: they stop at the first failure.
-test: setup tcltest rtl-test rtl
+test: setup tcltest lint rtl-test rtl $(LOGIC_TBVVP) $(RESET_TBVVP)
 	@set -e; for c in $(CONFIGS); do signoff run $$c; done
 	@echo "signoff/pending:"; cat signoff/pending
 

@@ -53,7 +53,7 @@ RTL_TB2VVP := $(RTL_BUILD)/ctrl_preset_tb.vvp
 LOGIC_TB     := tests/cases/logic_tb.sv tests/cases/analog_model.sv
 LOGIC_TBVVP  := $(RTL_BUILD)/logic_tb.vvp
 LOGIC_TABLES := tests/cases/delays_tt.txt tests/cases/delays_ss.txt tests/cases/delays_ff.txt
-RESET_TB     := tests/cases/reset_tb.sv
+RESET_TB     := tests/cases/reset_tb.sv tests/cases/analog_model.sv
 RESET_TBVVP  := $(RTL_BUILD)/reset_tb.vvp
 
 RTL_PARAMS := START_PRESET=$(START_PRESET) M2_PRESET=$(M2_PRESET) F_PRESET=$(F_PRESET) \
@@ -106,7 +106,7 @@ $(RESET_TBVVP): $(RTL_SRC) $(RESET_TB)
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -s reset_tb -o $@ $(RESET_TB) $(RTL_SRC)
 
-reset-bench: $(RESET_TBVVP)
+reset-bench: $(RESET_TBVVP) tests/cases/delays_tt.txt
 	$(VVP) -n $(RESET_TBVVP)
 
 lint:

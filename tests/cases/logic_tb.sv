@@ -19,7 +19,11 @@
 //   steps    every change of the tracked codes after lock is one fine step,
 //            or a coarse step with the fine code at 16 - CPC (up) or CPC - 1
 //            (down), CPC read back from the register block
-//   select   no select change judged by the model's taps at its landing
+//   select   no select change judged by the model's taps at its landing, and
+//            none held back by the logic (rule_wait = 0)
+//   lockdef  when locked rises, the period path's last three updates had no
+//            coarse change and the fine code turned back among them, with
+//            strobe_en = 1 (lock_detect's window, LOCK_WIN = 3)
 //   flags    lor = 0 and cal_fail = 0 (lock cases), locked stays 1
 // Cases: lock at 3.0, 3.2, 4.0, 4.8 and 5.0 GHz at tt; 4.0 GHz at ss and ff;
 // 3.0 and 5.0 GHz at ss and ff (5.0 GHz at ss: 9.2 cells a period in band 0,
@@ -28,9 +32,12 @@
 // strobe parked throughout; loss of reference at tt 4.0 GHz (lor within 4
 // housekeeping cycles of the last input edge, strobe low and still, codes
 // kept, relock within 128 input cycles of the restart without a band search);
-// a period ramp at tt 4.4 GHz that makes the period path's fine code overflow
-// and then underflow (coarse steps up and down during tracking); a register
-// case (status read back, force park and release).
+// period ramps at tt 3.2 and 4.4 GHz and ss 4.0 GHz that make the period
+// path's fine code overflow and underflow (coarse steps up and down during
+// tracking) and the set path carry; the placement is judged before each ramp
+// (the specification's row holds after calibration) and its worst from the
+// ramp's start on is printed, not judged (docs/failures/logic_drift_placement.md);
+// a register case (status read back, force park and release).
 //
 // Prints one line a case ("case NAME: pass" or "case NAME: FAIL ..."), then
 // "failures = N" (failed checks) and "cases = N" (cases run), and exits with
@@ -213,7 +220,7 @@ module logic_tb;
     bit       check_steps = 0;
     int       cpc_rb = 0;
     int       step_fails = 0;
-    int       coarse_up = 0, coarse_dn = 0, set_changes = 0;
+    int       coarse_up = 0, coarse_dn = 0, set_changes = 0, set_carries = 0;
     logic [3:0] o_m1, o_f1, o_m2, o_f2;
 
     // 0: not a step the logic may make; 1: a fine step (or none); 2: a
@@ -246,8 +253,42 @@ module logic_tb;
                 step_fails++;
             end
             if (o_m1 != p_m1 || o_f1 != p_f1) set_changes++;
+            if (o_m1 != p_m1) set_carries++;
         end
         o_m1 = p_m1; o_f1 = p_f1; o_m2 = p_m2; o_f2 = p_f2;
+    end
+
+    // lock-flag definition (lock_detect, LOCK_WIN = 3): when locked rises, the
+    // period path's last three updates (four samples, one a clk_log edge) had
+    // no coarse change and the fine code turned back among them
+    // (five samples: the three updates in the window and the one before it,
+    // whose direction the first of the three is compared with)
+    logic [3:0] h_m2 [5];
+    logic [3:0] h_f2 [5];
+    int lockdef_fails = 0;
+    always @(posedge clk_log) begin
+        #1;
+        for (int k = 4; k > 0; k--) begin h_m2[k] = h_m2[k-1]; h_f2[k] = h_f2[k-1]; end
+        h_m2[0] = p_m2; h_f2[0] = p_f2;
+    end
+    // direction of the update into sample k: the coarse code's when it moved
+    function automatic int dir_of(input int k);
+        int d;
+        d = (h_m2[k] != h_m2[k+1]) ? int'(h_m2[k]) - int'(h_m2[k+1]) : int'(h_f2[k]) - int'(h_f2[k+1]);
+        return (d > 0) ? 1 : ((d < 0) ? -1 : 0);
+    endfunction
+    always @(posedge p_locked) begin
+        bit turned;
+        turned = 0;
+        for (int k = 0; k < 3; k++)
+            if (dir_of(k) * dir_of(k + 1) < 0) turned = 1;
+        if (h_m2[0] != h_m2[1] || h_m2[1] != h_m2[2] || h_m2[2] != h_m2[3] || !turned || !p_strobe_en) begin
+            if (lockdef_fails < 3)
+                fail($sformatf("locked rose after codes (%0d,%0d) (%0d,%0d) (%0d,%0d) (%0d,%0d) (%0d,%0d), strobe_en %0d",
+                               h_m2[4], h_f2[4], h_m2[3], h_f2[3], h_m2[2], h_f2[2], h_m2[1], h_f2[1],
+                               h_m2[0], h_f2[0], p_strobe_en));
+            lockdef_fails++;
+        end
     end
 
     // lock-flag monitor: once locked, the flag stays (stable input)
@@ -292,7 +333,8 @@ module logic_tb;
         s_seen_rise = 0; s_seen_fall = 0;
         worst_place = 0.0; worst_drift = 0.0; in_ramp = 0; n_place = 0; min_pulse_pct = 100.0;
         place_fails = 0; runt_fails = 0; spacing_fails = 0; step_fails = 0; unlock_fails = 0;
-        coarse_up = 0; coarse_dn = 0; set_changes = 0;
+        lockdef_fails = 0;
+        coarse_up = 0; coarse_dn = 0; set_changes = 0; set_carries = 0;
         n_strobe_edges = 0;
         #(20000);
         rst_n = 1'b1;
@@ -331,6 +373,9 @@ module logic_tb;
             if (p_lor) fail("lor = 1");
             if (p_cal_fail) fail("cal_fail = 1");
             if (violations != 0) fail($sformatf("%0d select violations", violations));
+            // the model's landings never need a select change held back: a
+            // hold (rule_wait) would be the rule blocking a safe step
+            if (stat_vec[9]) fail("rule_wait = 1: a coarse step was held back");
             if (n_place == 0) fail("no strobe edge was checked");
         end
         check_place = 0; check_steps = 0; check_locked = 0; judge = 1'b0;
@@ -432,7 +477,8 @@ module logic_tb;
     // period change a cycle in the ramp case: 0.01 ps, 0.8 ps (about a quarter
     // fine code) a logic clock, so the bang-bang's own lag stays under a code
     localparam real RAMP_PS = 0.01;
-    task automatic ramp_case(input string name, input string corner, input real f_ghz);
+    task automatic ramp_case(input string name, input string corner, input real f_ghz,
+                             input bit want_carry);
         int cyc, n, dir;
         real t_start, t_lo, t_hi;
         start_case(name, corner, f_ghz);
@@ -471,10 +517,11 @@ module logic_tb;
         end
         tper = t_start;
         repeat (400) @(posedge clk_in);
+        if (want_carry && set_carries == 0) fail("the set path made no carry during the ramp");
         if (coarse_up == 0) fail("no coarse step up during the ramp");
         if (coarse_dn == 0) fail("no coarse step down during the ramp");
-        $display("  %s: period %0.1f ps, ramped to %0.1f .. %0.1f ps, coarse steps up %0d down %0d, set path changes %0d",
-                 name, t_start, t_lo, t_hi, coarse_up, coarse_dn, set_changes);
+        $display("  %s: period %0.1f ps, ramped to %0.1f .. %0.1f ps, coarse steps up %0d down %0d, set path changes %0d (carries %0d)",
+                 name, t_start, t_lo, t_hi, coarse_up, coarse_dn, set_changes, set_carries);
         $display("  %s: worst placement from the start of the ramp on (printed, not judged): %0.2f ps",
                  name, worst_drift);
         end_case(0);
@@ -559,9 +606,9 @@ module logic_tb;
         if (want("below_tt_2p0")) fail_case("below_tt_2p0", "tt", 2.0);
         if (want("below_ss_2p0")) fail_case("below_ss_2p0", "ss", 2.0);
         if (want("lor_tt_4p0")) lor_case("lor_tt_4p0", "tt", 4.0);
-        if (want("ramp_tt_3p2")) ramp_case("ramp_tt_3p2", "tt", 3.2);
-        if (want("ramp_tt_4p4")) ramp_case("ramp_tt_4p4", "tt", 4.4);
-        if (want("ramp_ss_4p0")) ramp_case("ramp_ss_4p0", "ss", 4.0);
+        if (want("ramp_tt_3p2")) ramp_case("ramp_tt_3p2", "tt", 3.2, 1);
+        if (want("ramp_tt_4p4")) ramp_case("ramp_tt_4p4", "tt", 4.4, 1);
+        if (want("ramp_ss_4p0")) ramp_case("ramp_ss_4p0", "ss", 4.0, 0);
         if (want("regs_tt_4p0")) reg_case("regs_tt_4p0", "tt", 4.0);
         running = 0;
         $display("failures = %0d", n_fail);

@@ -1,195 +1,155 @@
 # Loquart logic (rtl/)
 
-The logic that acts during the transistor loop run, in synthesisable
-SystemVerilog (one module a file, asynchronous active-low reset rst_n, no
-delays, no initial blocks). It runs inside ngspice through the XSPICE d_cosim
-code model with Icarus Verilog (simulation = "ivlng").
+The logic of the DLL in synthesisable SystemVerilog: one module a file,
+`default_nettype none`, `timescale 1ps/1ps`, asynchronous active-low reset
+with a synchroniser per clock domain, no delays and no initial blocks. It runs
+inside ngspice through the XSPICE d_cosim code model with Icarus Verilog
+(simulation = "ivlng"), and in Icarus around the analog model of
+tests/cases/analog_model.sv (the logic bench).
 
 | File | Module | Function |
 |---|---|---|
-| loquart_ctrl.sv | loquart_ctrl | Top: preset codes (b, hb, en, strobe_en), vector ports for d_cosim |
-| fine_ctrl.sv | fine_ctrl | Bang-bang fine tracking; coarse step on fine overflow or underflow, applied only under the multiplexer timing rule; rule_wait, coarse_steps, locked |
-| period_read.sv | period_read | Two-flop synchroniser of the TDC word q, period_code |
+| loquart_ctrl.sv | loquart_ctrl | Top: vector ports for d_cosim; cold start (START_PRESET = 0, shipped) or preset start (START_PRESET = 1, the transistor loop bench's build) |
+| sequencer.sv | sequencer | Cold start: band sweep, half-cell pass, detector alignments a, c, b, d, set position, tracking with the set path following decimated, loss-of-reference relock, overrides |
+| band_search.sv | band_search | The band whose 16 cells span the period with the most cells (8..15), by measured codes |
+| period_encode.sv | period_encode | Two-flop synchroniser of the TDC word; period code = end of the first run of ones after a median bubble filter |
+| fine_ctrl.sv | fine_ctrl | Preset start: bang-bang tracking from presets, coarse steps under the rule (milestone 1's logic) |
+| mux_rule.sv | mux_rule | The multiplexer timing rule for one select change, landing at a fixed time after the TDC's sampling (preset start) or on the path's own edge (cold start, decision D1) |
+| lock_detect.sv | lock_detect | Lock flag (clk_log); loss of reference and the input frequency against clk_hk from a Gray counter of clk_log |
+| gray_counter.sv | gray_counter | 4-bit Gray counter of clk_log |
+| regs.sv | regs | Register block on clk_hk with a request/acknowledge crossing to clk_log |
+| rst_sync.sv | rst_sync | Reset synchroniser (asynchronous assert, release on the domain's own edge) |
+| bitmap.tcl | | The d_cosim node lists: the one source of the pin order (scripts/gen_logic_sp.tcl, model/gen_beh.tcl) |
 
-## Behaviour
+The order of the cold start, the rules (band choice, below range, set
+position, first-order following of the set path, loss of reference) and every
+parameter are in the header of sequencer.sv; the lock and loss-of-reference
+rules, with the Gray counter's count bound, in the header of lock_detect.sv.
 
-- One update per rising edge of clk_log (the input clock divided by 8).
-- early = 1 (the period path's edge came before the input edge): f + 1;
-  early = 0: f - 1. f is the period path's fine code (f2). The set path
-  runs DK cells and DF fine codes from it: with p = f + DF, (m1, f1) =
-  (m2 + DK, p), or (m2 + DK + 1, p - CPC) when p > 15, or
-  (m2 + DK - 1, p + CPC) when p < 0.
-- Fine overflow (f = 15, early = 1): m2 + 1, m1 + 1, f = 16 - CPC.
-  Underflow (f = 0, early = 0): m2 - 1, m1 - 1, f = CPC - 1. This keeps the
-  total delay moving by one fine step when CPC fine steps make one coarse cell.
-- Clamp: m2 and m1 stay inside 0..15 (m2 inside max(0, -DK) .. min(15, 15 - DK));
-  at a clamp f holds at its limit. No flag is raised for a clamp.
-- Multiplexer timing rule (All-Digital Delay-Locked Loop/Pulsewidth-Control
-  Loop With Adjustable Duty Cycles, Section II-D): an update that changes a
-  multiplexer's select from m to m' (a coarse step of both, or the set
-  path's carry) is applied only when the old and the new tap stand at the
-  same level when the change lands. q_s is the synchronised TDC word (q[k]:
-  level of tap t(k+1) at the TDC's sampling instant); the change lands
-  RULE_SHIFT cells later, when tap t(c+1) shows what tap t(c+1-RULE_SHIFT)
-  showed at sampling, so the rule reads q_s[m - RULE_SHIFT] == q_s[m' -
-  RULE_SHIFT] (taps before the line read high). Otherwise the update waits
-  (the codes hold; it is tried again at each update) and rule_wait is set.
-  rule_wait is sticky until reset.
-- Latency: early passes through EARLY_STAGES flops (0, 1 or 2; the module
-  default 1, the loop's preset 0). With 0 the update at edge n uses early at
-  edge n: a loop delay of one update. With 1, the update at edge n uses early
-  as sampled at edge n-1, which reflects the codes applied after edge n-2:
-  the loop delay is two updates. The first update
-  after reset is at edge EARLY_STAGES + 1. q passes through two flops;
-  coarse steps wait (without rule_wait) until the synchronised word holds a
-  sample taken after reset (after edge 2). period_code follows q_s by one edge
-  (first valid after edge 3).
-- locked = 1 when the last 4 updates had no coarse activity (no applied,
-  held or clamped coarse step) and f differs by at most 1 from its value 4
-  updates earlier; recomputed at every update.
-- lor = 0 and cal_fail = 0 (reserved); strobe_en = 1 from reset on.
-- clk_hk and the register bus (reg_we, reg_addr, reg_wdata) are reserved
-  inputs, read by nothing yet (gathered in the signal unused_reserved).
-- Reset: rst_n is not synchronised in the logic. The TSPC divider that makes
-  clk_log shares rst_n, so clk_log has no edge until at least one input cycle
-  after rst_n rises.
+## Clocks, resets, crossings
 
-## Parameters (make variables of mk/rtl.mk, passed with iverilog -P)
+- clk_log (the input clock / 8, TSPC divider) and clk_hk (100 MHz). rst_n is
+  asynchronous; rst_sync gives each domain an asynchronous assert and a
+  release on its own edge (2 flops; RST_STAGES = 0 on clk_log for the loop
+  bench's preset build: the divider shares rst_n, so clk_log has no edge until
+  after the release).
+- Codes and flags leave from clk_log flops that change at its rising edge
+  (decision D1); the Gray coding of m1 and m2 (g = m ^ (m >> 1), decision D2)
+  is an XOR after the flops, settled long before a code can land (landing only
+  while clk_log is low). The phase detector's output is sampled at clk_log's
+  falling edge (decision D5), the TDC word through two flops.
+- clk_log to clk_hk: the Gray counter, two flops (lock_detect).
+- clk_hk to clk_log: lor, freq_good and freq_bad, each a clk_hk flop, each
+  through two flops alone; the register controls through the
+  request/acknowledge crossing of regs (bundled data, held still from the
+  request until the acknowledge).
+- strobe_en (cold start) has an asynchronous clear from lor while clk_log is
+  stopped (lor & ~restarted in loquart_ctrl).
 
-| Parameter | mk/rtl.mk value (the loop's presets) | Meaning |
-|---|---|---|
-| M2_PRESET | 7 | reset value of m2 (m2 + DK must lie in 0..15) |
-| F_PRESET | 14 | reset value of f |
-| DK | -1 | m1 - m2 before the fine carry, signed, -15..15 |
-| CPC | 6 | fine codes per coarse cell, 1..16 |
-| BAND | 1 | band b[2:0] of the coarse line |
-| HB | 1 | half-cell bit |
-| EN_MASK | 16'hffff | line enables en[15:0] (not a make variable) |
-| EARLY_STAGES | 0 | flops on early before use, 0, 1 or 2 (module default 1) |
-| RULE_SHIFT | 3 | cells between the TDC's sampling and a select change landing (module default 0) |
-| DF | -2 | set path's fine offset from the period path, |DF| <= CPC |
+## Register map (8-bit registers on clk_hk)
+
+Write: reg_we = 1 at a clk_hk rising edge with reg_addr and reg_wdata. Read:
+reg_rdata is the addressed register, a clk_hk flop (one hk cycle after the
+address). Registers 8..14 are a snapshot of clk_log flops, renewed by each
+transfer of the crossing (a few cycles of each clock); while clk_log is
+stopped they keep the last snapshot.
+
+| Address | Name | Access | Bits |
+|---|---|---|---|
+| 0 | ctrl | RW | [0] soft_rst (holds the clk_log logic in reset; clearing it starts a new calibration), [1] force_park (strobe parked low), [2] ovr_en (codes from registers 1..3, no tracking) |
+| 1 | ovr_set | RW | [7:4] m1, [3:0] f1 (binary) |
+| 2 | ovr_per | RW | [7:4] m2, [3:0] f2 (binary) |
+| 3 | ovr_band | RW | [2:0] b, [3] hb |
+| 4 | hk_stat | RO | [0] lor, [1] freq_ok (the last frequency window in range), [2] freq_valid |
+| 5 | freq | RO | [5:0] clk_log edges in FREQ_WIN housekeeping cycles |
+| 8 | status | RO | [0] locked, [1] clamp, [2] cal_fail, [3] strobe_en, [7:4] state (sequencer.sv: 0 START, 1 BAND, 2 HALF, 3 ALIGN, 5 FREQ, 6 TRACK, 7 FAIL, 8 OVR) |
+| 9 | set_code | RO | [7:4] m1, [3:0] f1 (binary) |
+| 10 | per_code | RO | [7:4] m2, [3:0] f2 (binary) |
+| 11 | band | RO | [2:0] b, [3] hb, [7:4] CPC |
+| 12 | period | RO | [5:0] period code in half cells |
+| 13 | t_lsb | RO | period in fine codes (m2c * CPC + f2c) |
+| 14 | x_code | RO | set position X in fine codes |
+
+Other addresses read 0. The preset start uses force_park only; its status
+register shows state 6.
 
 ## Ports and bit map for d_cosim
 
-The Icarus shim of d_cosim carries one 32-bit word per port: a port wider
-than 32 bits gives wrong bits (seen here: a 40-bit echo module returned
-bit 3 on bit 35). So loquart_ctrl has two input and three output vectors,
-none wider than 32 bits. The shim takes the ports in declaration order, and
-each vector MSB first: the d_cosim input node list is in_vec[19] .. in_vec[0]
-then reg_vec[12] .. reg_vec[0]; the output list is out_vec[19] .. out_vec[0],
-en_vec[15] .. en_vec[0], stat_vec[13] .. stat_vec[0].
+The Icarus shim of d_cosim carries one 32-bit word per port (a port wider than
+32 bits gives wrong bits, docs/failures/cosim_port_width.md), so loquart_ctrl
+has two input and four output vectors, none wider than 32 bits. The shim takes
+the ports in declaration order, each vector MSB first. rtl/bitmap.tcl lists the
+node names in that order; scripts/gen_logic_sp.tcl writes from it both the
+subcircuit build/rtl/loquart_logic.sp and the instance line
+build/rtl/loquart_logic_inst.sp that circuits/dll.sp includes, every port on
+the net of its own name.
 
-### Inputs (33 positions)
+Inputs (33 positions): in_vec[19:0] = {clk_log, rst_n, early, clk_hk, q[15:0]}
+(positions 0..19: clk_log, rst_n, early, clk_hk, q15 .. q0), then
+reg_vec[12:0] = {reg_we, reg_addr[3:0], reg_wdata[7:0]} (positions 20..32:
+reg_we, reg_addr3 .. reg_addr0, reg_wdata7 .. reg_wdata0).
 
-| port bit | position in the d_cosim node list | signal | analog node |
-|---|---|---|---|
-| in_vec[19] | 0 | clk_log | clk_log |
-| in_vec[18] | 1 | rst_n | rst_n |
-| in_vec[17] | 2 | early | early |
-| in_vec[16] | 3 | clk_hk | clk_hk |
-| in_vec[15] | 4 | q[15] | q15 |
-| in_vec[14] | 5 | q[14] | q14 |
-| in_vec[13] | 6 | q[13] | q13 |
-| in_vec[12] | 7 | q[12] | q12 |
-| in_vec[11] | 8 | q[11] | q11 |
-| in_vec[10] | 9 | q[10] | q10 |
-| in_vec[9] | 10 | q[9] | q9 |
-| in_vec[8] | 11 | q[8] | q8 |
-| in_vec[7] | 12 | q[7] | q7 |
-| in_vec[6] | 13 | q[6] | q6 |
-| in_vec[5] | 14 | q[5] | q5 |
-| in_vec[4] | 15 | q[4] | q4 |
-| in_vec[3] | 16 | q[3] | q3 |
-| in_vec[2] | 17 | q[2] | q2 |
-| in_vec[1] | 18 | q[1] | q1 |
-| in_vec[0] | 19 | q[0] | q0 |
-| reg_vec[12] | 20 | reg_we | vss (tied low) |
-| reg_vec[11] | 21 | reg_addr[3] | vss (tied low) |
-| reg_vec[10] | 22 | reg_addr[2] | vss (tied low) |
-| reg_vec[9] | 23 | reg_addr[1] | vss (tied low) |
-| reg_vec[8] | 24 | reg_addr[0] | vss (tied low) |
-| reg_vec[7] | 25 | reg_wdata[7] | vss (tied low) |
-| reg_vec[6] | 26 | reg_wdata[6] | vss (tied low) |
-| reg_vec[5] | 27 | reg_wdata[5] | vss (tied low) |
-| reg_vec[4] | 28 | reg_wdata[4] | vss (tied low) |
-| reg_vec[3] | 29 | reg_wdata[3] | vss (tied low) |
-| reg_vec[2] | 30 | reg_wdata[2] | vss (tied low) |
-| reg_vec[1] | 31 | reg_wdata[1] | vss (tied low) |
-| reg_vec[0] | 32 | reg_wdata[0] | vss (tied low) |
+Outputs (60 positions):
 
-### Outputs (50 positions)
+| Vector | Positions | Nodes, MSB first |
+|---|---|---|
+| out_vec[19:0] | 0..19 | b2 b1 b0 hb m1_3 m1_2 m1_1 m1_0 f1_3 f1_2 f1_1 f1_0 m2_3 m2_2 m2_1 m2_0 f2_3 f2_2 f2_1 f2_0 (m1, m2 Gray) |
+| en_vec[15:0] | 20..35 | en15 .. en0 |
+| stat_vec[15:0] | 36..51 | strobe_en locked lor cal_fail pd_dsel pd_csel rule_wait pc4 pc3 pc2 pc1 pc0 cs3 cs2 cs1 cs0 |
+| rd_vec[7:0] | 52..59 | reg_rdata7 .. reg_rdata0 |
 
-| port bit | position in the d_cosim node list | signal | analog node |
-|---|---|---|---|
-| out_vec[19] | 0 | b[2] | b2 |
-| out_vec[18] | 1 | b[1] | b1 |
-| out_vec[17] | 2 | b[0] | b0 |
-| out_vec[16] | 3 | hb | hb |
-| out_vec[15] | 4 | m1[3] | m1_3 |
-| out_vec[14] | 5 | m1[2] | m1_2 |
-| out_vec[13] | 6 | m1[1] | m1_1 |
-| out_vec[12] | 7 | m1[0] | m1_0 |
-| out_vec[11] | 8 | f1[3] | f1_3 |
-| out_vec[10] | 9 | f1[2] | f1_2 |
-| out_vec[9] | 10 | f1[1] | f1_1 |
-| out_vec[8] | 11 | f1[0] | f1_0 |
-| out_vec[7] | 12 | m2[3] | m2_3 |
-| out_vec[6] | 13 | m2[2] | m2_2 |
-| out_vec[5] | 14 | m2[1] | m2_1 |
-| out_vec[4] | 15 | m2[0] | m2_0 |
-| out_vec[3] | 16 | f2[3] | f2_3 |
-| out_vec[2] | 17 | f2[2] | f2_2 |
-| out_vec[1] | 18 | f2[1] | f2_1 |
-| out_vec[0] | 19 | f2[0] | f2_0 |
-| en_vec[15] | 20 | en[15] | en15 |
-| en_vec[14] | 21 | en[14] | en14 |
-| en_vec[13] | 22 | en[13] | en13 |
-| en_vec[12] | 23 | en[12] | en12 |
-| en_vec[11] | 24 | en[11] | en11 |
-| en_vec[10] | 25 | en[10] | en10 |
-| en_vec[9] | 26 | en[9] | en9 |
-| en_vec[8] | 27 | en[8] | en8 |
-| en_vec[7] | 28 | en[7] | en7 |
-| en_vec[6] | 29 | en[6] | en6 |
-| en_vec[5] | 30 | en[5] | en5 |
-| en_vec[4] | 31 | en[4] | en4 |
-| en_vec[3] | 32 | en[3] | en3 |
-| en_vec[2] | 33 | en[2] | en2 |
-| en_vec[1] | 34 | en[1] | en1 |
-| en_vec[0] | 35 | en[0] | en0 |
-| stat_vec[13] | 36 | strobe_en | strobe_en |
-| stat_vec[12] | 37 | locked | locked |
-| stat_vec[11] | 38 | lor | lor |
-| stat_vec[10] | 39 | cal_fail | cal_fail |
-| stat_vec[9] | 40 | rule_wait | rule_wait |
-| stat_vec[8] | 41 | period_code[4] | pc4 |
-| stat_vec[7] | 42 | period_code[3] | pc3 |
-| stat_vec[6] | 43 | period_code[2] | pc2 |
-| stat_vec[5] | 44 | period_code[1] | pc1 |
-| stat_vec[4] | 45 | period_code[0] | pc0 |
-| stat_vec[3] | 46 | coarse_steps[3] | cs3 |
-| stat_vec[2] | 47 | coarse_steps[2] | cs2 |
-| stat_vec[1] | 48 | coarse_steps[1] | cs1 |
-| stat_vec[0] | 49 | coarse_steps[0] | cs0 |
+pc is the period code (period_encode), cs the count of applied coarse steps of
+the period path (saturating at 15). The dll subcircuit has the flags locked,
+lor, cal_fail and the register bus (reg_we, reg_addr0..3, reg_wdata0..7,
+reg_rdata0..7) as pins. pd_dsel and pd_csel drive no analog block yet (the
+detector's selects and the strobe feedback path are not built in circuits/).
+
+## Parameters
+
+Module defaults are the shipped values (the cold start). make rtl builds the
+loop bench's preset start with these make variables of mk/rtl.mk (iverilog -P):
+
+| Parameter | make rtl | Meaning |
+|---|---|---|
+| START_PRESET | 1 | 0: cold start (shipped), 1: preset start |
+| M2_PRESET, F_PRESET | 7, 14 | reset codes of the period path |
+| DK, DF | -1, -2 | set path's cells and fine codes from the period path |
+| CPC | 6 | fine codes per cell of the preset start |
+| BAND, HB | 1, 1 | preset band and half-cell bit |
+| EARLY_STAGES | 0 | flops on early before use (preset start) |
+| RULE_SHIFT | 3 | cells from the TDC's sampling to a select change landing (preset start) |
+| RST_STAGES | 0 | clk_log reset synchroniser (shipped 2) |
+| LOGIC_PROCESS (make only) | tt | process of the co-simulation's clock-to-output (scripts/logic_tcq.tcl) |
+
+The cold start's parameters (N_VOTE, A_OFF_Q, D_OFF_Q, OUT_CODES, PD_OFF_8,
+CPC_MIN, CPC_MAX, MAX_RETRY, LAND_CELLS, MIN_CELLS, LOCK_WIN, LOR_K, FREQ_WIN,
+FREQ_MIN, FREQ_MAX) are listed with their reasons in the headers of
+sequencer.sv and lock_detect.sv; each has a range check at elaboration.
 
 ## Build and test (from the project root)
 
-    make rtl        # build/rtl/loquart_ctrl.vvp, e.g. make rtl M2_PRESET=8 F_PRESET=3
-    make rtl-test   # tests/cases/ctrl_tb.sv and ctrl_preset_tb.sv in Icarus; last lines "NAME: N passed, M failed"
-    make lint       # verilator --lint-only -Wall
+    make rtl          # build/rtl/loquart_ctrl.vvp (preset start), loquart_logic.sp, loquart_logic_inst.sp
+    make rtl-test     # tests/cases/ctrl_tb.sv and ctrl_preset_tb.sv (preset start); last lines "NAME: N passed, M failed"
+    make logic-bench  # the logic bench, shipped parameters: failures = N, cases = N
+    make reset-bench  # the reset test, shipped parameters: unknown_outputs = N
+    make lint         # verilator --lint-only -Wall and yosys read_slang + proc, shipped parameters
 
 ## Use in ngspice
 
-    .model lg_cosim d_cosim simulation="ivlng" sim_args=["build/rtl/loquart_ctrl.vvp"] delay={logic_tcq}
+    .model lg_cosim d_cosim simulation="ivlng" sim_args=["build/rtl/loquart_ctrl.vvp"] delay={tcq}
 
-- sim_args is a path relative to the directory ngspice runs in. A missing
-  file only prints "Unable to open input file." and the run goes on to its
-  end with exit code 0: a deck must check its log for that line.
+- sim_args is a path relative to the directory ngspice runs in (the generated
+  file holds the absolute path). A missing file only prints "Unable to open
+  input file." and the run goes on to its end with exit code 0: a deck must
+  check its log for that line.
 - delay is the clock-to-output delay of every output (default 1 ns; minimum
-  1 ps).
+  1 ps): the subcircuit parameter tcq, the kit's flip-flop figure at
+  LOGIC_PROCESS (scripts/logic_tcq.tcl: 51 ps at tt, 71 ps at ss, 38 ps at ff).
+  The deck headers do not name the process, so a run at another corner keeps
+  the figure of the process the file was generated for.
 - Inputs come through adc_bridge with in_low = in_high (vdd/2): with
   in_low < in_high a clock passes through the unknown state and a posedge
   fires twice. Every bridge delay is set (the default is 1 ns). The
   adc_bridge adds up to one time step of jitter.
 - At the start of the run d_cosim drives every input to 0, which resets the
-  logic (rst_n falls from unknown to 0); the reset values appear at t = delay.
+  logic (rst_n falls from unknown to 0); the reset values appear at t = tcq.
