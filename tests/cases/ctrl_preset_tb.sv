@@ -11,7 +11,8 @@
 // (one update of delay); a coarse step on overflow that the shifted rule
 // allows, with the set path following; a step that the shifted rule holds
 // back although the unshifted taps agree (rule_wait set); the set path's
-// borrow into m1 as the fine code runs down, and back.
+// borrow into m1 as the fine code runs down, and back; a step of the set path
+// from m1 = 2, whose rule reads a tap before the line (high).
 // Prints "ctrl_preset_tb: N passed, M failed" as its last line and returns
 // exit code 1 when a check failed.
 module ctrl_preset_tb;
@@ -44,6 +45,20 @@ module ctrl_preset_tb;
         bin_of_gray[1] = g[3] ^ g[2] ^ g[1];
         bin_of_gray[0] = g[3] ^ g[2] ^ g[1] ^ g[0];
     endfunction
+
+    // a second instance: the set path two cells from the line's start (m1 = 2),
+    // whose step to m1 = 3 reads the level of a tap before the line (high)
+    // against q[0]: the rule allows it when q[0] = 1
+    logic [15:0] q2 = 16'h0003;
+    logic        early2 = 1'b1;
+    wire [19:0] out_2;
+    wire [15:0] en_2, st_2;
+    wire [7:0]  rd_2;
+    loquart_ctrl #(.START_PRESET(1), .RST_STAGES(0),
+                   .M2_PRESET(3), .F_PRESET(15), .DK(-1), .CPC(6), .BAND(1), .HB(1),
+                   .EARLY_STAGES(0), .RULE_SHIFT(3), .DF(0))
+        dut2 (.in_vec({clk_log, rst_n, early2, clk_hk, q2}), .reg_vec(reg_vec),
+              .out_vec(out_2), .en_vec(en_2), .stat_vec(st_2), .rd_vec(rd_2));
 
     wire [3:0] m1 = bin_of_gray(out_v[15:12]);
     wire [3:0] f1 = out_v[11:8];
@@ -95,6 +110,11 @@ module ctrl_preset_tb;
         chk4("edge 2 waits", 7, 15, 6, 13);
         tick;
         chk4("edge 3 step", 8, 10, 7, 8);
+        // second instance: m2 3 -> 4 reads q[0] == q[1] (1, 1); m1 2 -> 3 reads
+        // the tap before the line (high) against q[0] (1): allowed
+        chk("start of line m2", bin_of_gray(out_2[7:4]), 4);
+        chk("start of line m1", bin_of_gray(out_2[15:12]), 3);
+        chk("start of line rule_wait", st_2[9], 0);
         chk("edge 3 coarse_steps", cs, 1);
         chk("edge 3 rule_wait", rule_wait, 0);
         // run down: f 10 -> 2 (set path p = f - 2 >= 0, no carry)

@@ -21,9 +21,10 @@
 //            (down), CPC read back from the register block
 //   select   no select change judged by the model's taps at its landing, and
 //            none held back by the logic (rule_wait = 0)
-//   lockdef  when locked rises, the period path's last three updates had no
-//            coarse change and the fine code turned back among them, with
-//            strobe_en = 1 (lock_detect's window, LOCK_WIN = 3)
+//   lockdef  at every logic clock of tracking, locked = 1 exactly when the
+//            period path's last three updates had no coarse change and turned
+//            back among them (lock_detect's window, LOCK_WIN = 3); locked
+//            never rises with strobe_en = 0
 //   flags    lor = 0 and cal_fail = 0 (lock cases), locked stays 1
 // Cases: lock at 3.0, 3.2, 4.0, 4.8 and 5.0 GHz at tt; 4.0 GHz at ss and ff;
 // 3.0 and 5.0 GHz at ss and ff (5.0 GHz at ss: 9.2 cells a period in band 0,
@@ -258,38 +259,47 @@ module logic_tb;
         o_m1 = p_m1; o_f1 = p_f1; o_m2 = p_m2; o_f2 = p_f2;
     end
 
-    // lock-flag definition (lock_detect, LOCK_WIN = 3): when locked rises, the
-    // period path's last three updates (four samples, one a clk_log edge) had
-    // no coarse change and the fine code turned back among them
-    // (five samples: the three updates in the window and the one before it,
-    // whose direction the first of the three is compared with)
-    logic [3:0] h_m2 [5];
-    logic [3:0] h_f2 [5];
+    // lock-flag definition (lock_detect, LOCK_WIN = 3), checked at every
+    // clk_log edge of tracking: locked = 1 exactly when the period path's last
+    // three updates had no coarse change and its direction turned among them
+    // (against the update before them). The flag at edge e stands for the
+    // updates up to the codes of edge e - 1 (the update strobe is a flop), so
+    // the history holds six samples, h[0] the codes of edge e. (In the model
+    // no step is held or clamped, so a coarse change is a change of m2.)
+    logic [3:0] h_m2 [6];
+    logic [3:0] h_f2 [6];
     int lockdef_fails = 0;
-    always @(posedge clk_log) begin
-        #1;
-        for (int k = 4; k > 0; k--) begin h_m2[k] = h_m2[k-1]; h_f2[k] = h_f2[k-1]; end
-        h_m2[0] = p_m2; h_f2[0] = p_f2;
-    end
+    int trk_edges = 0;
     // direction of the update into sample k: the coarse code's when it moved
     function automatic int dir_of(input int k);
         int d;
         d = (h_m2[k] != h_m2[k+1]) ? int'(h_m2[k]) - int'(h_m2[k+1]) : int'(h_f2[k]) - int'(h_f2[k+1]);
         return (d > 0) ? 1 : ((d < 0) ? -1 : 0);
     endfunction
-    always @(posedge p_locked) begin
-        bit turned;
-        turned = 0;
-        for (int k = 0; k < 3; k++)
-            if (dir_of(k) * dir_of(k + 1) < 0) turned = 1;
-        if (h_m2[0] != h_m2[1] || h_m2[1] != h_m2[2] || h_m2[2] != h_m2[3] || !turned || !p_strobe_en) begin
-            if (lockdef_fails < 3)
-                fail($sformatf("locked rose after codes (%0d,%0d) (%0d,%0d) (%0d,%0d) (%0d,%0d) (%0d,%0d), strobe_en %0d",
-                               h_m2[4], h_f2[4], h_m2[3], h_f2[3], h_m2[2], h_f2[2], h_m2[1], h_f2[1],
-                               h_m2[0], h_f2[0], p_strobe_en));
-            lockdef_fails++;
+    always @(posedge clk_log) begin
+        bit turned, quiet, want;
+        #1;
+        for (int k = 5; k > 0; k--) begin h_m2[k] = h_m2[k-1]; h_f2[k] = h_f2[k-1]; end
+        h_m2[0] = p_m2; h_f2[0] = p_f2;
+        // tracking: strobe_en and the selects at 0, no loss of reference
+        if (p_strobe_en && !p_dsel && !p_csel && !p_lor && !p_cal_fail && running) trk_edges++;
+        else trk_edges = 0;
+        if (trk_edges > 8) begin
+            quiet  = (h_m2[1] == h_m2[2]) && (h_m2[2] == h_m2[3]) && (h_m2[3] == h_m2[4]);
+            turned = 0;
+            for (int k = 1; k < 4; k++) if (dir_of(k) * dir_of(k + 1) < 0) turned = 1;
+            want = quiet && turned;
+            if (p_locked !== want) begin
+                if (lockdef_fails < 3)
+                    fail($sformatf("locked = %0d after codes (%0d,%0d) (%0d,%0d) (%0d,%0d) (%0d,%0d) (%0d,%0d), want %0d",
+                                   p_locked, h_m2[5], h_f2[5], h_m2[4], h_f2[4], h_m2[3], h_f2[3],
+                                   h_m2[2], h_f2[2], h_m2[1], h_f2[1], want));
+                lockdef_fails++;
+            end
         end
     end
+    // locked never rises outside tracking
+    always @(posedge p_locked) if (!p_strobe_en) fail("locked rose with strobe_en = 0");
 
     // lock-flag monitor: once locked, the flag stays (stable input)
     bit check_locked = 0;
