@@ -139,7 +139,14 @@ module fine_ctrl #(
     // of one update); 1 or 2: through that many flops first.
     assign early_s = (EARLY_STAGES == 0) ? early :
                      (EARLY_STAGES >= 2) ? early_pipe[1] : early_pipe[0];
-    assign upd_en  = (warm >= 2'(EARLY_STAGES));
+    generate
+        if (EARLY_STAGES == 0) begin : g_upd_now
+            assign upd_en = 1'b1;
+            wire unused_warm = &{1'b0, warm};
+        end else begin : g_upd_warm
+            assign upd_en = (warm >= 2'(EARLY_STAGES));
+        end
+    endgenerate
 
     // Neighbours of the period path's coarse code (mod 16; the range checks
     // keep the used values inside 0..15). m1 and f1 are registers of their

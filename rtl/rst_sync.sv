@@ -34,6 +34,7 @@ module rst_sync #(
         end
         if (STAGES == 0) begin : g_pass
             assign rst_n_out = rst_n_in;
+            wire unused_clk = &{1'b0, clk};
         end else begin : g_sync
             logic meta;
             always_ff @(posedge clk or negedge rst_n_in) begin
