@@ -50,10 +50,10 @@ RTL_TB    := tests/cases/ctrl_tb.sv
 RTL_TBVVP := $(RTL_BUILD)/ctrl_tb.vvp
 RTL_TB2    := tests/cases/ctrl_preset_tb.sv
 RTL_TB2VVP := $(RTL_BUILD)/ctrl_preset_tb.vvp
-LOGIC_TB     := tests/cases/logic_tb.sv tests/cases/analog_model.sv
+LOGIC_TB     := tests/cases/logic_tb.sv tests/cases/logic_harness.sv tests/cases/analog_model.sv
 LOGIC_TBVVP  := $(RTL_BUILD)/logic_tb.vvp
 LOGIC_TABLES := tests/cases/delays_tt.txt tests/cases/delays_ss.txt tests/cases/delays_ff.txt
-RESET_TB     := tests/cases/reset_tb.sv tests/cases/analog_model.sv
+RESET_TB     := tests/cases/reset_tb.sv tests/cases/logic_harness.sv tests/cases/analog_model.sv
 RESET_TBVVP  := $(RTL_BUILD)/reset_tb.vvp
 
 RTL_PARAMS := START_PRESET=$(START_PRESET) M2_PRESET=$(M2_PRESET) F_PRESET=$(F_PRESET) \

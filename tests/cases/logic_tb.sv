@@ -73,7 +73,7 @@ module logic_tb;
         end
     end
 
-    // ---- the logic
+    // ---- the logic around the analog model
     logic        early, clk_log;
     logic [15:0] q;
     logic        reg_we = 1'b0;
@@ -83,23 +83,20 @@ module logic_tb;
     wire  [15:0] en_vec;
     wire  [15:0] stat_vec;
     wire  [7:0]  rd_vec;
+    logic strobe;
+    logic judge = 1'b0;
+    int   violations;
 
-    loquart_ctrl dut (
-        .in_vec   ({clk_log, rst_n, early, clk_hk, q}),
-        .reg_vec  ({reg_we, reg_addr, reg_wdata}),
-        .out_vec  (out_vec),
-        .en_vec   (en_vec),
-        .stat_vec (stat_vec),
-        .rd_vec   (rd_vec)
+    logic_harness h (
+        .clk_in (clk_in), .clk_hk (clk_hk), .rst_n (rst_n),
+        .reg_we (reg_we), .reg_addr (reg_addr), .reg_wdata (reg_wdata), .judge (judge),
+        .out_vec (out_vec), .en_vec (en_vec), .stat_vec (stat_vec), .rd_vec (rd_vec),
+        .clk_log (clk_log), .early (early), .q (q), .strobe (strobe), .violations (violations)
     );
 
+    // the model's Gray decode of the multiplexer selects
     function automatic int bin_of_gray(input logic [3:0] g);
-        logic [3:0] r;
-        r[3] = g[3];
-        r[2] = g[3] ^ g[2];
-        r[1] = g[3] ^ g[2] ^ g[1];
-        r[0] = g[3] ^ g[2] ^ g[1] ^ g[0];
-        return int'(r);
+        return h.model.bin_of_gray(g);
     endfunction
 
     wire [2:0] p_b       = out_vec[19:17];
@@ -114,36 +111,6 @@ module logic_tb;
     wire       p_cal_fail = stat_vec[12];
     wire       p_dsel    = stat_vec[11];
     wire       p_csel    = stat_vec[10];
-
-    // the logic's clock-to-output: every output reaches the model t_logic later
-    logic [19:0] out_d = '0;
-    logic [15:0] stat_d = '0;
-    always @(out_vec)  out_d  <= #(model.t_logic) out_vec;
-    always @(stat_vec) stat_d <= #(model.t_logic) stat_vec;
-
-    logic strobe;
-    logic judge = 1'b0;
-    int   violations;
-
-    analog_model model (
-        .clk_in    (clk_in),
-        .rst_n     (rst_n),
-        .b         (out_d[19:17]),
-        .hb        (out_d[16]),
-        .m1g       (out_d[15:12]),
-        .f1        (out_d[11:8]),
-        .m2g       (out_d[7:4]),
-        .f2        (out_d[3:0]),
-        .pd_dsel   (stat_d[11]),
-        .pd_csel   (stat_d[10]),
-        .strobe_en (stat_d[15]),
-        .judge     (judge),
-        .clk_log   (clk_log),
-        .early     (early),
-        .q         (q),
-        .strobe    (strobe),
-        .violations(violations)
-    );
 
     // ---- checks
     int n_fail = 0;
@@ -337,8 +304,8 @@ module logic_tb;
         #(5000);
         rst_n = 1'b0;
         check_place = 0; check_steps = 0; check_locked = 0; judge = 1'b0;
-        model.load({"tests/cases/delays_", corner, ".txt"});
-        model.clear_state();
+        h.model.load({"tests/cases/delays_", corner, ".txt"});
+        h.model.clear_state();
         tper = 1000.0 / f_ghz;
         s_seen_rise = 0; s_seen_fall = 0;
         worst_place = 0.0; worst_drift = 0.0; in_ramp = 0; n_place = 0; min_pulse_pct = 100.0;
@@ -396,19 +363,29 @@ module logic_tb;
             $display("case %s: FAIL (%0d checks)", case_name, case_fail);
     endtask
 
-    task automatic lock_case(input string name, input string corner, input real f_ghz);
-        int cyc, v;
+    // start a case and wait for lock; cycles = -1 (after the failure is
+    // counted and the case ended) when none came within 512 input cycles
+    task automatic start_locked(input string name, input string corner, input real f_ghz,
+                                output int cycles);
+        int v;
         start_case(name, corner, f_ghz);
-        wait_lock(512, cyc);
-        if (cyc < 0) begin
+        wait_lock(512, cycles);
+        if (cycles < 0) begin
             reg_read(8, v);
             fail($sformatf("no lock within 512 input cycles (status register 0x%02x)", v));
+            end_case(0);
         end else begin
-            $display("  %s: locked after %0d input cycles, %0.1f cells a period", name, cyc,
-                     tper / model.tau[p_b]);
-            check_locked = 1;
-            track_checks(400);
+            $display("  %s: locked after %0d input cycles, %0.1f cells a period", name, cycles,
+                     tper / h.model.tau[p_b]);
         end
+    endtask
+
+    task automatic lock_case(input string name, input string corner, input real f_ghz);
+        int cyc;
+        start_locked(name, corner, f_ghz, cyc);
+        if (cyc < 0) return;
+        check_locked = 1;
+        track_checks(400);
         end_case(0);
     endtask
 
@@ -430,13 +407,8 @@ module logic_tb;
         logic [3:0] m1_0, f1_0, m2_0, f2_0;
         realtime t_stop, t_lor;
         bit relock_bad;
-        start_case(name, corner, f_ghz);
-        wait_lock(512, cyc);
-        if (cyc < 0) begin
-            fail("no lock within 512 input cycles");
-            end_case(0);
-            return;
-        end
+        start_locked(name, corner, f_ghz, cyc);
+        if (cyc < 0) return;
         track_checks(200);
         check_place = 0; check_steps = 0; judge = 1'b0;
         // stop the input after a falling edge
@@ -491,13 +463,8 @@ module logic_tb;
                              input bit want_carry);
         int cyc, n, dir;
         real t_start, t_lo, t_hi;
-        start_case(name, corner, f_ghz);
-        wait_lock(512, cyc);
-        if (cyc < 0) begin
-            fail("no lock within 512 input cycles");
-            end_case(0);
-            return;
-        end
+        start_locked(name, corner, f_ghz, cyc);
+        if (cyc < 0) return;
         track_checks(100);
         t_start = tper;
         t_lo = tper; t_hi = tper;
@@ -539,13 +506,8 @@ module logic_tb;
 
     task automatic reg_case(input string name, input string corner, input real f_ghz);
         int cyc, v, edges0;
-        start_case(name, corner, f_ghz);
-        wait_lock(512, cyc);
-        if (cyc < 0) begin
-            fail("no lock within 512 input cycles");
-            end_case(0);
-            return;
-        end
+        start_locked(name, corner, f_ghz, cyc);
+        if (cyc < 0) return;
         reg_read_fresh(8, v);
         if ((v & 1) != 1 || ((v >> 3) & 1) != 1 || ((v >> 4) & 15) != 6)
             fail($sformatf("status register 0x%02x, want locked, strobe_en, state 6", v));
@@ -577,21 +539,21 @@ module logic_tb;
     initial trace = $test$plusargs("trace");
     always @(posedge clk_log) if (trace && running)
         $display("  trace %0.1f ns: state %0d al %0d b %0d hb %0d m1 %0d f1 %0d m2 %0d f2 %0d dsel %0d csel %0d early %0d pc %0d cpc %0d",
-                 $realtime / 1000.0, dut.g_cold.u_sequencer.state, dut.g_cold.u_sequencer.al_id,
-                 p_b, p_hb, p_m1, p_f1, p_m2, p_f2, p_dsel, p_csel, dut.g_cold.u_sequencer.early_n,
-                 dut.code_now, dut.g_cold.u_sequencer.cpc);
-    always @(posedge clk_log) if (trace && dut.g_cold.u_sequencer.state == 6 && dut.g_cold.u_sequencer.lock_clr)
+                 $realtime / 1000.0, h.dut.g_cold.u_sequencer.state, h.dut.g_cold.u_sequencer.al_id,
+                 p_b, p_hb, p_m1, p_f1, p_m2, p_f2, p_dsel, p_csel, h.dut.g_cold.u_sequencer.early_n,
+                 h.dut.code_now, h.dut.g_cold.u_sequencer.cpc);
+    always @(posedge clk_log) if (trace && h.dut.g_cold.u_sequencer.state == 6 && h.dut.g_cold.u_sequencer.lock_clr)
         $display("  calc: a (%0d, %0d) c (%0d, %0d) cpc %0d -> x (%0d, %0d) est %0d; tau %0.2f lsb %0.3f",
-                 dut.g_cold.u_sequencer.ma, dut.g_cold.u_sequencer.fa, dut.g_cold.u_sequencer.mc,
-                 dut.g_cold.u_sequencer.fc,
-                 dut.g_cold.u_sequencer.cpc, dut.g_cold.u_sequencer.x_m, dut.g_cold.u_sequencer.x_f,
-                 dut.g_cold.u_sequencer.x_est, model.tau[p_b], model.lsb);
+                 h.dut.g_cold.u_sequencer.ma, h.dut.g_cold.u_sequencer.fa, h.dut.g_cold.u_sequencer.mc,
+                 h.dut.g_cold.u_sequencer.fc,
+                 h.dut.g_cold.u_sequencer.cpc, h.dut.g_cold.u_sequencer.x_m, h.dut.g_cold.u_sequencer.x_f,
+                 h.dut.g_cold.u_sequencer.x_est, h.model.tau[p_b], h.model.lsb);
     // +trace: placement and the tracked codes every 100 input cycles while checking
     always begin
         repeat (100) @(posedge clk_in);
         if (trace && check_place)
             $display("  track %0.1f ns: T %0.2f A %0d x_off %0d nt %0d d8 %0d m1 %0d f1 %0d m2 %0d f2 %0d worst %0.2f",
-                     $realtime / 1000.0, tper, dut.g_cold.u_sequencer.a_now, dut.g_cold.u_sequencer.x_off, dut.g_cold.u_sequencer.x_nt, dut.g_cold.u_sequencer.d8,
+                     $realtime / 1000.0, tper, h.dut.g_cold.u_sequencer.a_now, h.dut.g_cold.u_sequencer.x_off, h.dut.g_cold.u_sequencer.x_nt, h.dut.g_cold.u_sequencer.d8,
                      p_m1, p_f1, p_m2, p_f2, worst_place);
     end
     string only = "";

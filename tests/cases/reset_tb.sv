@@ -54,39 +54,11 @@ module reset_tb;
     wire  [7:0]  rd_vec;
     int          violations;
 
-    loquart_ctrl dut (
-        .in_vec   ({clk_log, rst_n, early, clk_hk, q}),
-        .reg_vec  (13'd0),
-        .out_vec  (out_vec),
-        .en_vec   (en_vec),
-        .stat_vec (stat_vec),
-        .rd_vec   (rd_vec)
-    );
-
-    // the logic's clock-to-output before the model
-    logic [19:0] out_d = '0;
-    logic [15:0] stat_d = '0;
-    always @(out_vec)  out_d  <= #(model.t_logic) out_vec;
-    always @(stat_vec) stat_d <= #(model.t_logic) stat_vec;
-
-    analog_model model (
-        .clk_in    (clk_in),
-        .rst_n     (rst_n === 1'b1),
-        .b         (out_d[19:17]),
-        .hb        (out_d[16]),
-        .m1g       (out_d[15:12]),
-        .f1        (out_d[11:8]),
-        .m2g       (out_d[7:4]),
-        .f2        (out_d[3:0]),
-        .pd_dsel   (stat_d[11]),
-        .pd_csel   (stat_d[10]),
-        .strobe_en (stat_d[15]),
-        .judge     (1'b0),
-        .clk_log   (clk_log),
-        .early     (early),
-        .q         (q),
-        .strobe    (strobe),
-        .violations(violations)
+    logic_harness h (
+        .clk_in (clk_in), .clk_hk (clk_hk), .rst_n (rst_n),
+        .reg_we (1'b0), .reg_addr (4'd0), .reg_wdata (8'd0), .judge (1'b0),
+        .out_vec (out_vec), .en_vec (en_vec), .stat_vec (stat_vec), .rd_vec (rd_vec),
+        .clk_log (clk_log), .early (early), .q (q), .strobe (strobe), .violations (violations)
     );
 
     // ---- checks
@@ -122,8 +94,8 @@ module reset_tb;
     end
 
     initial begin
-        model.load("tests/cases/delays_tt.txt");
-        model.clear_state();
+        h.model.load("tests/cases/delays_tt.txt");
+        h.model.clear_state();
         #3000;
         rst_n = 1'b0;
         checking = 1;
