@@ -4,12 +4,18 @@
 * step short of an overflow, with a phase error whose tracking crosses the
 * overflow), so that a coarse step of both multiplexers happens inside the
 * run. The figures (rows that name loop.) are computed by scripts/loop_post.tcl
-* from loop_wave.txt, which this deck writes in its run folder.
+* from the files that this deck writes in its run folder: loop_wave.txt (the
+* waves), loop_codes.txt (the period path's codes, the phase detector, the
+* logic's rule_wait and coarse_steps cs0..cs3) and loop_stop.txt (the stop
+* time that .tran asks for, against which the post script checks that the
+* run reached its end).
 
 * parameters
 .param fin=4e9 tper={1/fin} ncyc=60 duty=0.5
 .param tedge=15p rsrc={50*rscale}
 .param trst=300p
+.param tstop={ncyc*tper+100p}
+.csparam tstop={tstop}
 
 * sources
 * supplies: the core and the output driver's own supply, both from {vdd}
@@ -35,7 +41,7 @@ Cstrobe strobe 0 {10f*cscale}
 
 * analysis
 .options method=trap klu
-.tran 1p {ncyc*tper+100p} 0 1p
+.tran 1p {tstop} 0 1p
 
 * measures
 .control
@@ -45,6 +51,7 @@ Cstrobe strobe 0 {10f*cscale}
 * pseudo-transient at 1 ps steps whose supplies ramp up over 500 ps, a
 * power-up; a 300 ps one without the ramp failed at tt
 optran 1 1 1 1p 1n 500p
+echo "tstop = $&tstop" > loop_stop.txt
 run
 let tend_ns = time[length(time)-1]*1e9
 wrdata loop_wave.txt v(clk_in) v(strobe) i(vdd) v(xdut.m1_0) v(xdut.m1_1) v(xdut.m1_2) v(xdut.m1_3) v(xdut.f1_0) v(xdut.f1_1) v(xdut.f1_2) v(xdut.f1_3) v(xdut.q0) v(xdut.q1) v(xdut.q2) v(xdut.q3) v(xdut.q4) v(xdut.q5) v(xdut.q6) v(xdut.q7) v(xdut.q8) v(xdut.q9) v(xdut.q10) v(xdut.q11) v(xdut.q12) v(xdut.q13) v(xdut.q14) v(xdut.q15)

@@ -1,6 +1,8 @@
 * loop_beh: the behavioural DLL (model/gen_beh.tcl) closed around the logic, 4 GHz
 * parameters
 .param fin=4e9 tper={1/fin} tedge=12p rsrc={50*rscale}
+.param tstop=15.4n
+.csparam tstop={tstop}
 * sources
 Vdd vdd 0 {vdd}
 Vclk clk_src 0 pulse(0 {vdd} 100p {tedge/0.8} {tedge/0.8} {tper/2-tedge/0.8} {tper})
@@ -15,9 +17,11 @@ Xdut clk_in rst_n strobe
 Cstrobe strobe 0 {10f*cscale}
 Vcore vdd_core 0 0
 * analysis
-.tran 1p 15.4n
+.tran 1p {tstop}
 * measures
 .control
+* the stop time, against which scripts/loop_post.tcl checks the run's end
+echo "tstop = $&tstop" > loop_stop.txt
 run
 wrdata loop_wave.txt v(clk_in) v(strobe) i(vcore) v(m1_0) v(m1_1) v(m1_2) v(m1_3) v(f1_0) v(f1_1) v(f1_2) v(f1_3) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 echo loop_beh done

@@ -23,7 +23,7 @@ namespace eval meas {
     namespace export read_wrdata crossings period median duty pulse_widths \
         least worst_abs placement_errors wrap edge_errors mean_trapz \
         avg_power sample_at bits_to_code gray_to_bin highest_set_bit line_figures \
-        fine_lsb is_locked last_cycles loop_figures
+        fine_lsb is_locked reversals last_cycles read_value loop_figures
 }
 
 # ---------------------------------------------------------------- helpers
@@ -286,44 +286,56 @@ proc meas::placement_errors {in_rises st_rises T} {
     return $out
 }
 
-# edge_errors: extra or missing strobe edges against the input. After the
-# strobe's first rising edge ts0, with tin0 the latest input rise before it
-# and d0 = ts0 - tin0, each input rise tin(k) >= tin0 opens the window
+# edge_errors: extra or missing strobe edges against the input, counted from
+# the first input rising edge tin(0) on. Strobe edges before tin(0) are the
+# start state settling (no input edge has been launched yet) and are left
+# out (the caller notes them). The strobe's first rising edge ts0 at or after
+# tin(0) comes from tin(0) through the strobe path, whose delay is bounded:
+#   d0 = ts0 - tin(0)  must satisfy  0 <= d0 <= maxlat * T   (maxlat = 2)
+# else the function fails (pulses missing at the start: a strobe that starts
+# 20 periods late must not pass as edge-free). Each input rise tin(k), k >= 0,
+# opens the window
 #   W(k) = [tin(k) + d0 - T/4, tin(k) + d0 + 3T/4),
-# which must hold exactly one strobe rise and one strobe fall (only edges
-# at or after ts0 are counted). Windows that end after tend (cut off by the
-# end of the run) are not counted.
-#   errors = sum over windows of |rises(k) - 1| + |falls(k) - 1|
+# which must hold exactly one strobe rise and one strobe fall. Windows that
+# end after tend (cut off by the end of the run) are not counted. Every
+# strobe edge at or after tin(0) and before W(0) (an edge that no input edge
+# launched) is one error.
+#   errors = (edges in [tin(0), start of W(0)))
+#            + sum over windows of |rises(k) - 1| + |falls(k) - 1|
 # The window opens a quarter period before the first rise's offset: a
 # strobe near 50% duty then keeps each edge inside its window while its
 # phase stays within T/4 of the first rise, later or earlier. (A window
 # opening at d0 itself would count a strobe that moved earlier by any
 # amount, as a loop pulling in a late phase does, as an error.) A missing
 # or an extra pulse still adds 2 errors wherever it falls.
-# Fails when the strobe has no rising edge, when no input rise precedes it
-# or when no window is complete.
-proc meas::edge_errors {in_rises st_rises st_falls T tend} {
+# Fails when the input or the strobe has no rising edge from tin(0) on, when
+# d0 is out of its bound or when no window is complete.
+proc meas::edge_errors {in_rises st_rises st_falls T tend {maxlat 2}} {
     if {$T <= 0} { error "meas::edge_errors: period $T is not positive" }
+    if {[llength $in_rises] == 0} { error "meas::edge_errors: the input has no rising edge" }
+    set tin0 [lindex $in_rises 0]
+    set st_rises [lmap x $st_rises {expr {$x >= $tin0 ? $x : [continue]}}]
+    set st_falls [lmap x $st_falls {expr {$x >= $tin0 ? $x : [continue]}}]
     if {[llength $st_rises] == 0} {
-        error "meas::edge_errors: the strobe has no rising edge"
+        error "meas::edge_errors: the strobe has no rising edge after the first input rise"
     }
     set ts0 [lindex $st_rises 0]
-    set tin0 [latest_before $in_rises $ts0]
-    if {$tin0 eq {}} {
-        error "meas::edge_errors: no input rising edge before the strobe's first rise at $ts0"
-    }
     set d0 [expr {$ts0 - $tin0}]
+    if {$d0 > $maxlat * $T} {
+        error "meas::edge_errors: the strobe's first rise comes [format %.2f [expr {$d0 / double($T)}]] periods after the first input rise, more than the strobe path's bound of $maxlat: pulses are missing at the start"
+    }
+    set a0 [expr {$tin0 + $d0 - $T / 4.0}]
     set errors 0
+    foreach x [concat $st_rises $st_falls] { if {$x < $a0} { incr errors } }
     set windows 0
     foreach tin $in_rises {
-        if {$tin < $tin0} { continue }
         set a [expr {$tin + $d0 - $T / 4.0}]
         set b [expr {$a + $T}]
         if {$b > $tend} { break }
         set nr 0
         set nf 0
-        foreach x $st_rises { if {$x >= $ts0 && $x >= $a && $x < $b} { incr nr } }
-        foreach x $st_falls { if {$x >= $ts0 && $x >= $a && $x < $b} { incr nf } }
+        foreach x $st_rises { if {$x >= $a && $x < $b} { incr nr } }
+        foreach x $st_falls { if {$x >= $a && $x < $b} { incr nf } }
         incr errors [expr {abs($nr - 1) + abs($nf - 1)}]
         incr windows
     }
@@ -555,6 +567,26 @@ proc meas::is_locked {es lsb} {
     return 1
 }
 
+# reversals: how often a code sequence turns: runs of equal values are
+# merged, then each interior point c(j) of the merged sequence with
+#   (c(j) - c(j-1)) * (c(j+1) - c(j)) < 0
+# is one reversal. A bang-bang loop at its limit cycle (3 4 3 4) turns at
+# every update; a loop still slewing (3 4 5) does not turn. Fails on an
+# empty list or a value that is not an integer.
+proc meas::reversals {codes} {
+    if {[llength $codes] == 0} { error "meas::reversals: no codes" }
+    set m {}
+    foreach c $codes {
+        if {![string is integer -strict $c]} { error "meas::reversals: not a code: '$c'" }
+        if {![llength $m] || [lindex $m end] != $c} { lappend m $c }
+    }
+    set n 0
+    foreach a [lrange $m 0 end-2] b [lrange $m 1 end-1] c [lrange $m 2 end] {
+        if {($b - $a) * ($c - $b) < 0} { incr n }
+    }
+    return $n
+}
+
 # last_cycles: the span of the last n complete input cycles, from the
 # rising edge n periods before the last one to the last one:
 #   [r(end - n), r(end)]
@@ -566,45 +598,94 @@ proc meas::last_cycles {rises n} {
     return [list [lindex $rises end-$n] [lindex $rises end]]
 }
 
-# loop_figures: the closed loop's figures from its waveforms. w is a dict
-# from read_wrdata with keys t clk_in strobe i_core m1_0..m1_3 f1_0..f1_3
-# q_0..q_15 (seconds, volts, amperes); vdd is the supply and vdd/2 the
-# threshold of every signal. Returns a list of name value pairs in print
-# order (ps, %, mW, counts) and, when the fine step cannot be measured, a
-# pair {note text}.
+# read_value: the number of the one line `NAME = NUMBER` of a small file (a
+# value that a deck writes for its post script, e.g. its stop time). Fails on
+# a missing file, another name, a value that is not a number, or any other
+# line.
+proc meas::read_value {path name} {
+    if {[catch {open $path r} fh]} { error "meas::read_value: cannot read $path" }
+    set text [string trim [read $fh]]
+    close $fh
+    if {![regexp "^[string map {. \\.} $name] = (\\S+)\$" $text -> v] || ![is_number $v]} {
+        error "meas::read_value: $path holds '$text', expected `$name = NUMBER`"
+    }
+    return [scan $v %g]
+}
+
+# loop_figures: the closed loop's figures from its waveforms.
+#   w      dict from read_wrdata with keys t clk_in strobe i_core m1_0..m1_3
+#          f1_0..f1_3 q_0..q_15 (seconds, volts, amperes)
+#   codes  dict from read_wrdata of the deck's loop_codes.txt, with keys t
+#          and cs0..cs3 (the logic's coarse_steps: coarse steps applied since
+#          reset, binary, saturating at 15); {} only with model = 1
+#   tstop  the stop time that the deck's .tran asks for (s)
+#   vdd    the supply; vdd/2 is the threshold of every signal
+#   model  1: the behavioural model's run, which draws no supply current and
+#          has no cs outputs (core_power_mw is left out with a note; coarse
+#          activity is read off m1 alone)
+# Returns a list of name value pairs in print order (ps, %, mW, counts), and
+# pairs {note text} where a figure is left out or set for a stated reason.
+# The run must have reached its end: it fails unless both files reach tstop
+# (within 1 ps, the deck's largest step) and the input has at least 60
+# rising edges (a run cut short prints no figure).
 #   T_ps             median input period
 #   placement_err_ps largest |e| over the strobe rises in the last 16 input
 #                    cycles, e = wrap(ts - tin - T/4, T) (see placement_errors)
 #   min_pulse_pct    100 * shortest complete strobe pulse, high or low, after
 #                    the strobe's first rise, / T
 #   edge_errors      see edge_errors
-#   core_power_mw    1000 * -vdd * mean(i_core) over the last 16 input cycles
+#                    (both only when the run made a coarse step, cs > 0 at the
+#                    end, which the rows on runts and edges are about; else a
+#                    note, and the figures are missing)
+#   core_power_mw    1000 * -vdd * mean(i_core) over the last 16 input cycles;
+#                    fails at or below 0 (a wrong sign or probe); the analog
+#                    core's supply only: the logic runs in d_cosim and draws
+#                    none, which a note says
 #   lsb_ps           fine step, see fine_lsb (codes per strobe rise sampled
 #                    at its input rise tin, over the whole run)
-#   locked           is_locked over the e of the last 16 input cycles with
-#                    lsb_ps; 0 when lsb_ps is not measured
+#   locked           1 when, over the strobe rises of the last 16 input
+#                    cycles (codes sampled at their tin): lsb_ps is measured,
+#                    is_locked holds with lsb_ps, f1 makes at least one
+#                    reversal (see reversals), m1 does not change, and cs at
+#                    the first rise's tin equals cs at the last one's (no
+#                    coarse step applied); else 0 with a note of the reasons
 #   period_code      highest_set_bit of q_0..q_15 at the last sample
 #   coarse_steps     changes of m1 (per strobe rise) over the whole run
 #   f1_end, m1_end   codes at the last sample
 # Strobe transitions before the first input rising edge (the start state
 # settling, before any input edge is launched) are left out of every figure,
 # with a note that gives their count and time.
-# Fails when the run has fewer than 17 input rises, no strobe rise in the
-# last 16 cycles, or any figure cannot be made.
-proc meas::loop_figures {w vdd} {
+# Fails as said above, with no strobe rise in the last 16 cycles, or when any
+# figure cannot be made.
+proc meas::loop_figures {w codes tstop vdd {model 0}} {
     if {![is_number $vdd] || $vdd <= 0} { error "meas::loop_figures: vdd '$vdd' is not a positive number" }
+    if {![is_number $tstop] || $tstop <= 0} { error "meas::loop_figures: stop time '$tstop' is not a positive number" }
+    if {!$model && $codes eq {}} { error "meas::loop_figures: no codes (cs0..cs3) for a transistor run" }
     set thr [expr {$vdd / 2.0}]
     set t [dict get $w t]
     set tend [lindex $t end]
     set ncyc 16
+    set nrises 60
+    set tol 1e-12
+
+    # the run reached its end: both files reach the deck's stop time
+    set files [list loop_wave $tend]
+    if {$codes ne {}} { lappend files loop_codes [lindex [dict get $codes t] end] }
+    foreach {name te} $files {
+        if {$te < $tstop - $tol} {
+            error "meas::loop_figures: $name ends at [format %.1f [expr {$te * 1e12}]] ps, before the deck's stop time [format %.1f [expr {$tstop * 1e12}]] ps: the run did not reach its end"
+        }
+    }
 
     set in_r [crossings $t [dict get $w clk_in] $thr rise]
     set st_r [crossings $t [dict get $w strobe] $thr rise]
     set st_f [crossings $t [dict get $w strobe] $thr fall]
+    if {[llength $in_r] < $nrises} {
+        error "meas::loop_figures: [llength $in_r] input rising edges, the run needs at least $nrises"
+    }
     # Strobe transitions before the first input rising edge belong to the
     # start state settling (no input edge has been launched yet); they are
     # left out of every figure and reported in a note.
-    if {![llength $in_r]} { error "meas::loop_figures: the input has no rising edge" }
     set t_in0 [lindex $in_r 0]
     set pre {}
     foreach x [concat $st_r $st_f] { if {$x < $t_in0} { lappend pre $x } }
@@ -617,10 +698,14 @@ proc meas::loop_figures {w vdd} {
     # placement error and codes per strobe rise (codes sampled at tin)
     set m1names {m1_0 m1_1 m1_2 m1_3}
     set f1names {f1_0 f1_1 f1_2 f1_3}
+    set csnames {cs0 cs1 cs2 cs3}
     set es {}
     set f1s {}
     set m1s {}
     set es_last {}
+    set f1_last {}
+    set m1_last {}
+    set tin_last {}
     foreach p [placement_errors $in_r $st_r $T] {
         lassign $p ts tin e
         lappend es $e
@@ -628,53 +713,103 @@ proc meas::loop_figures {w vdd} {
         foreach n $m1names { lappend mb [sample_at $t [dict get $w $n] $tin] }
         set fb {}
         foreach n $f1names { lappend fb [sample_at $t [dict get $w $n] $tin] }
-        lappend m1s [gray_to_bin [bits_to_code $mb $thr]]
-        lappend f1s [bits_to_code $fb $thr]
-        if {$ts >= $wa && $ts < $wb} { lappend es_last $e }
+        set m1 [gray_to_bin [bits_to_code $mb $thr]]
+        set f1 [bits_to_code $fb $thr]
+        lappend m1s $m1
+        lappend f1s $f1
+        if {$ts >= $wa && $ts < $wb} {
+            lappend es_last $e
+            lappend f1_last $f1
+            lappend m1_last $m1
+            lappend tin_last $tin
+        }
     }
     if {[llength $es_last] == 0} {
         error "meas::loop_figures: no strobe rise in the last $ncyc input cycles"
     }
     set placement [worst_abs $es_last]
 
-    # shortest pulse after the strobe's first rise
-    set pw [pulse_widths $st_r $st_f [lindex $st_r 0]]
-    set widths [concat [dict get $pw high] [dict get $pw low]]
-    if {[llength $widths] == 0} { error "meas::loop_figures: the strobe has no complete pulse" }
-    set min_pulse [expr {100.0 * [least $widths] / $T}]
-
-    set edges [edge_errors $in_r $st_r $st_f $T $tend]
-    set power [avg_power $t [dict get $w i_core] $vdd $wa $wb]
-
-    set lsb [fine_lsb $es $f1s $m1s $T]
     set steps 0
     foreach a [lrange $m1s 0 end-1] b [lrange $m1s 1 end] {
         if {$a != $b} { incr steps }
     }
+    # the logic's applied coarse steps at the end of the run
+    if {$codes ne {}} {
+        set ct [dict get $codes t]
+        set cs_end [bits_to_code [lmap n $csnames {lindex [dict get $codes $n] end}] $thr]
+    }
 
-    set qlast {}
-    for {set k 0} {$k < 16} {incr k} { lappend qlast [lindex [dict get $w q_$k] end] }
-    set mlast {}
-    foreach n $m1names { lappend mlast [lindex [dict get $w $n] end] }
-    set flast {}
-    foreach n $f1names { lappend flast [lindex [dict get $w $n] end] }
-
+    # shortest pulse and edge errors: only in a run with a coarse step
     set out {}
     if {[llength $pre]} {
         lappend out note "[llength $pre] strobe transition(s) before the first input rising edge at [format %.1f [expr {$t_in0 * 1e12}]] ps (start state settling, first at [format %.1f [expr {[lindex [lsort -real $pre] 0] * 1e12}]] ps) are left out"
     }
     lappend out T_ps [format %.3f [expr {$T * 1e12}]]
     lappend out placement_err_ps [format %.3f [expr {$placement * 1e12}]]
-    lappend out min_pulse_pct [format %.2f $min_pulse]
-    lappend out edge_errors $edges
-    lappend out core_power_mw [format %.4f [expr {$power * 1e3}]]
+    if {$codes ne {}} {
+        set stepped [expr {$cs_end > 0}]
+        set why "the logic applied no coarse step (cs = 0 at the end of the run)"
+    } else {
+        set stepped [expr {$steps > 0}]
+        set why "m1 made no coarse step (the behavioural model has no cs outputs: read off m1)"
+    }
+    if {$stepped} {
+        set pw [pulse_widths $st_r $st_f [lindex $st_r 0]]
+        set widths [concat [dict get $pw high] [dict get $pw low]]
+        if {[llength $widths] == 0} { error "meas::loop_figures: the strobe has no complete pulse" }
+        lappend out min_pulse_pct [format %.2f [expr {100.0 * [least $widths] / $T}]]
+        lappend out edge_errors [edge_errors $in_r $st_r $st_f $T $tend]
+    } else {
+        lappend out note "min_pulse_pct and edge_errors not given: $why, and these figures are about a run across a coarse step"
+    }
+
+    if {$model} {
+        lappend out note "core_power_mw not given: the behavioural model draws no supply current"
+    } else {
+        set power [avg_power $t [dict get $w i_core] $vdd $wa $wb]
+        if {$power <= 0} {
+            error "meas::loop_figures: core power [format %.4g [expr {$power * 1e3}]] mW is not above zero (the supply current's sign or its probe is wrong)"
+        }
+        lappend out core_power_mw [format %.4f [expr {$power * 1e3}]]
+        lappend out note "core_power_mw is the analog core's supply only: the logic runs in d_cosim and draws none; its power comes from the flow's power report"
+    }
+
+    # lock over the last 16 cycles
+    set lsb [fine_lsb $es $f1s $m1s $T]
+    set why {}
     if {$lsb eq {}} {
-        lappend out note "lsb_ps not measured: no pair of consecutive strobe rises with a fine code change and no coarse change; locked set to 0"
-        lappend out locked 0
+        lappend out note "lsb_ps not measured: no pair of consecutive strobe rises with a fine code change and no coarse change"
+        lappend why "lsb_ps not measured"
     } else {
         lappend out lsb_ps [format %.3f [expr {$lsb * 1e12}]]
-        lappend out locked [is_locked $es_last $lsb]
+        if {![is_locked $es_last $lsb]} {
+            lappend why "a phase of the last $ncyc cycles lies more than lsb_ps from their mean"
+        }
     }
+    if {[reversals $f1_last] == 0} {
+        lappend why "f1 made no reversal in the last $ncyc cycles (the loop is still slewing or the run is too short)"
+    }
+    if {[llength [lsort -unique $m1_last]] > 1} {
+        lappend why "m1 changed in the last $ncyc cycles"
+    }
+    if {$codes ne {}} {
+        set cs_a [bits_to_code [lmap n $csnames {sample_at $ct [dict get $codes $n] [lindex $tin_last 0]}] $thr]
+        set cs_b [bits_to_code [lmap n $csnames {sample_at $ct [dict get $codes $n] [lindex $tin_last end]}] $thr]
+        if {$cs_a != $cs_b} {
+            lappend why "the logic applied a coarse step in the last $ncyc cycles (cs $cs_a to $cs_b)"
+        }
+    }
+    if {[llength $why]} {
+        lappend out note "locked = 0: [join $why {; }]"
+        lappend out locked 0
+    } else {
+        lappend out locked 1
+    }
+
+    set qlast {}
+    for {set k 0} {$k < 16} {incr k} { lappend qlast [lindex [dict get $w q_$k] end] }
+    set mlast [lmap n $m1names {lindex [dict get $w $n] end}]
+    set flast [lmap n $f1names {lindex [dict get $w $n] end}]
     lappend out period_code [highest_set_bit $qlast $thr]
     lappend out coarse_steps $steps
     lappend out f1_end [bits_to_code $flast $thr]
