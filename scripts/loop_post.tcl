@@ -84,7 +84,7 @@ proc loop_post_main {argv} {
         set codes [meas::read_wrdata loop_codes.txt \
             {m2_0 m2_1 m2_2 m2_3 f2_0 f2_1 f2_2 f2_3 early rule_wait cs0 cs1 cs2 cs3}]
     }
-    set tstop [meas::read_value loop_stop.txt tstop]
+    set tstop [dict get [meas::read_values loop_stop.txt tstop] tstop]
     # every figure is made before any is printed
     set figs [meas::loop_figures $w $codes $tstop $vdd $model]
     return $figs

@@ -23,7 +23,8 @@ namespace eval meas {
     namespace export read_wrdata crossings period median duty pulse_widths \
         least worst_abs placement_errors wrap edge_errors mean_trapz \
         avg_power sample_at bits_to_code gray_to_bin highest_set_bit line_figures \
-        fine_lsb is_locked reversals last_cycles read_value loop_figures
+        fine_lsb is_locked reversals last_cycles read_values loop_figures \
+        count_in div_errors
 }
 
 # ---------------------------------------------------------------- helpers
@@ -598,18 +599,31 @@ proc meas::last_cycles {rises n} {
     return [list [lindex $rises end-$n] [lindex $rises end]]
 }
 
-# read_value: the number of the one line `NAME = NUMBER` of a small file (a
-# value that a deck writes for its post script, e.g. its stop time). Fails on
-# a missing file, another name, a value that is not a number, or any other
-# line.
-proc meas::read_value {path name} {
-    if {[catch {open $path r} fh]} { error "meas::read_value: cannot read $path" }
-    set text [string trim [read $fh]]
+# read_values: the numbers of a small file of `NAME = NUMBER` lines (values
+# that a deck writes for its post script, e.g. its stop time), one line for
+# each of names, in any order; blank lines are skipped. Returns a dict name
+# -> number. Fails on a missing file, a missing or repeated name, a name not
+# asked for, a value that is not a number, or any other line.
+proc meas::read_values {path names} {
+    if {[catch {open $path r} fh]} { error "meas::read_values: cannot read $path" }
+    set lines [split [read $fh] "\n"]
     close $fh
-    if {![regexp "^[string map {. \\.} $name] = (\\S+)\$" $text -> v] || ![is_number $v]} {
-        error "meas::read_value: $path holds '$text', expected `$name = NUMBER`"
+    set out [dict create]
+    set lineno 0
+    foreach text $lines {
+        incr lineno
+        if {[string trim $text] eq ""} { continue }
+        if {![regexp {^\s*(\w+) = (\S+)\s*$} $text -> k v] || ![is_number $v]} {
+            error "meas::read_values: $path line $lineno: expected `NAME = NUMBER`, got '$text'"
+        }
+        if {$k ni $names} { error "meas::read_values: $path line $lineno: '$k' is not one of $names" }
+        if {[dict exists $out $k]} { error "meas::read_values: $path line $lineno: '$k' given twice" }
+        dict set out $k [scan $v %g]
     }
-    return [scan $v %g]
+    foreach k $names {
+        if {![dict exists $out $k]} { error "meas::read_values: $path has no `$k = NUMBER` line" }
+    }
+    return $out
 }
 
 # loop_figures: the closed loop's figures from its waveforms.
@@ -815,4 +829,99 @@ proc meas::loop_figures {w codes tstop vdd {model 0}} {
     lappend out f1_end [bits_to_code $flast $thr]
     lappend out m1_end [gray_to_bin [bits_to_code $mlast $thr]]
     return $out
+}
+
+# ---------------------------------------------------------------- divider
+
+# count_in: how many of the ascending times lie in [a, b).
+proc meas::count_in {times a b} {
+    set n 0
+    foreach x $times {
+        if {$x >= $b} { break }
+        if {$x >= $a} { incr n }
+    }
+    return $n
+}
+
+# div_errors: the errors of a divide-by-8 run (tspc_div8 behind rx) from its
+# waves: t, the input clk_in, the reset rst_n and the output clk_log, all
+# read at vdd/2 unless said. Counting is by input rising edges, not by time,
+# so that a stop of the input (the reference lost and back) is no error in
+# itself. With trel the release (rst_n's first rise), r(j) and f(j) the
+# output's rises and falls after trel, e(i) all of them in time order, and
+# n(a, b) the count of input rises in [a, b):
+#   release  1 when clk_log > vdd/2 at trel (the reset did not clear it)
+#   glitch   |R(0.2) - R(0.5)| + |R(0.8) - R(0.5)| + |F(0.2) - F(0.5)|
+#            + |F(0.8) - F(0.5)|, R(x), F(x) the output's rises and falls at
+#            x * vdd after trel: a runt or a dip that crosses 20% or 80% of
+#            the supply without crossing the middle
+#   first    1 when the output never rises, or when n(trel, r(0)) > 10: the
+#            first rise is due at the fourth input rise after the release,
+#            and the divider's delay is under 2 periods (8 + 2 is the bound)
+#   period   sum over j of [n(r(j), r(j+1)) != 8]
+#   half     sum over i of [n(e(i), e(i+1)) != 4, or e(i), e(i+1) of the
+#            same direction]
+#   last     the edges missing at the end: with m = n(e(last), tend),
+#            floor((m - 2) / 4) when m >= 6 (an edge is due at the fourth
+#            input rise, plus under 2 periods of delay), else 0
+#   errors   the sum of the six
+# Returns a dict with the six counts, errors, and periods (the count of
+# output periods, rises after the first). Fails when a waveform is malformed,
+# rst_n never rises or the input has no rising edge.
+proc meas::div_errors {t clk_in rst_n clk_log vdd} {
+    if {![is_number $vdd] || $vdd <= 0} { error "meas::div_errors: vdd '$vdd' is not a positive number" }
+    set thr [expr {$vdd / 2.0}]
+    set rel [crossings $t $rst_n $thr rise]
+    if {![llength $rel]} { error "meas::div_errors: rst_n is never released" }
+    set trel [lindex $rel 0]
+    set in_r [crossings $t $clk_in $thr rise]
+    if {![llength $in_r]} { error "meas::div_errors: the input has no rising edge" }
+    set tend [lindex $t end]
+    set after {}
+    foreach x {0.2 0.5 0.8} {
+        foreach dir {rise fall} {
+            set e [crossings $t $clk_log [expr {$x * $vdd}] $dir]
+            dict set after $x $dir [lmap y $e {expr {$y >= $trel ? $y : [continue]}}]
+        }
+    }
+    set r [dict get $after 0.5 rise]
+    set f [dict get $after 0.5 fall]
+    set c [dict create release 0 glitch 0 first 0 period 0 half 0 last 0]
+    if {[sample_at $t $clk_log $trel] > $thr} { dict set c release 1 }
+    set g 0
+    foreach dir {rise fall} {
+        set n5 [llength [dict get $after 0.5 $dir]]
+        foreach x {0.2 0.8} { incr g [expr {abs([llength [dict get $after $x $dir]] - $n5)}] }
+    }
+    dict set c glitch $g
+    if {![llength $r]} {
+        dict set c first 1
+    } elseif {[count_in $in_r $trel [lindex $r 0]] > 10} {
+        dict set c first 1
+    }
+    set np 0
+    foreach a [lrange $r 0 end-1] b [lrange $r 1 end] {
+        if {[count_in $in_r $a $b] != 8} { incr np }
+    }
+    dict set c period $np
+    # edges from the first output rise on, in time order
+    set edges {}
+    if {[llength $r]} {
+        foreach x $r { lappend edges [list $x r] }
+        foreach x $f { if {$x > [lindex $r 0]} { lappend edges [list $x f] } }
+        set edges [lsort -real -index 0 $edges]
+    }
+    set nh 0
+    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+        if {[lindex $a 1] eq [lindex $b 1] || [count_in $in_r [lindex $a 0] [lindex $b 0]] != 4} { incr nh }
+    }
+    dict set c half $nh
+    set tlast [expr {[llength $edges] ? [lindex $edges end 0] : $trel}]
+    set m [count_in $in_r $tlast [expr {$tend + 1.0}]]
+    dict set c last [expr {$m >= 6 ? ($m - 2) / 4 : 0}]
+    set sum 0
+    foreach k {release glitch first period half last} { incr sum [dict get $c $k] }
+    dict set c errors $sum
+    dict set c periods [expr {max(0, [llength $r] - 1)}]
+    return $c
 }

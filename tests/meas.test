@@ -653,21 +653,24 @@ test rev-2 {reversals: an empty or garbled list fails} -body {
     list [catch {meas::reversals {}} e1] $e1 [catch {meas::reversals {3 x 4}} e2] $e2
 } -result {1 {meas::reversals: no codes} 1 {meas::reversals: not a code: 'x'}}
 
-test value-1 {read_value: the one line NAME = NUMBER} -body {
+test value-1 {read_values: NAME = NUMBER lines, any order, blank lines skipped} -body {
     set p [file join $work v1.txt]
-    write_file $p "tstop = 1.51E-08\n"
-    format %.4e [meas::read_value $p tstop]
-} -result 1.5100e-08
+    write_file $p "ncyc = 45\n\ntstop = 1.51E-08\n"
+    set d [meas::read_values $p {tstop ncyc}]
+    list [format %.4e [dict get $d tstop]] [expr {[dict get $d ncyc] == 45}]
+} -result {1.5100e-08 1}
 
-test value-2 {read_value: a missing file, another name, a garbled value or an extra line fail} -body {
-    set out [list [catch {meas::read_value [file join $work none.txt] tstop}]]
-    foreach text {"tstep = 1e-9" "tstop = 1e-9x" "tstop = 1e-9\nncyc = 60" "" "tstop 1e-9"} {
+test value-2 {read_values: a missing file, a missing, repeated or other name, a garbled value or line fail} -body {
+    set out [list [catch {meas::read_values [file join $work none.txt] tstop}]]
+    foreach text {"tstep = 1e-9" "tstop = 1e-9x" "tstop = 1e-9\nncyc = 60" "" "tstop 1e-9" "tstop = 1e-9\ntstop = 2e-9"} {
         set p [file join $work v2.txt]
         write_file $p $text
-        lappend out [catch {meas::read_value $p tstop}]
+        lappend out [catch {meas::read_values $p tstop}]
     }
-    set out
-} -result {1 1 1 1 1 1}
+    set p [file join $work v3.txt]
+    write_file $p "tstop = 1e-9\n"
+    list $out [catch {meas::read_values $p {tstop ncyc}} e] $e
+} -match glob -result {{1 1 1 1 1 1 1} 1 {*has no `ncyc = NUMBER` line}}
 
 test cycles-1 {last n cycles span} -body {
     meas::last_cycles {0 10 20 30 40} 3
@@ -973,7 +976,7 @@ test loop-end-3 {a missing or garbled stop file fails with no figure} -body {
     write_file [file join $dir loop_stop.txt] "tstop = 1.5e-8s\n"
     set b [run_in $dir $loopscript 0.7]
     list [dict get $a rc] [dict get $a out] [string match {*cannot read loop_stop.txt*} [dict get $a err]] \
-        [dict get $b rc] [dict get $b out] [string match {*expected `tstop = NUMBER`*} [dict get $b err]]
+        [dict get $b rc] [dict get $b out] [string match {*expected `NAME = NUMBER`*} [dict get $b err]]
 } -result {1 {} 1 1 {} 1}
 
 test loop-end-4 {a transistor run without its codes file fails with no figure} -body {
