@@ -4,8 +4,8 @@
 *   s    input   set pulse (active high) from the set-path pulse_gen
 *   r    input   reset pulse (active high) from the reset-path pulse_gen
 *   q    output  strobe: rises on a pulse on s, falls on a pulse on r; drives
-*                out_drv and a TDC-like load
-*   qb   output  complement of q, for a TDC-like load
+*                out_drv
+*   qb   output  complement of q; no block of the dll reads it (only its wire)
 *   vdd  supply
 *   vss  supply
 *
@@ -26,21 +26,26 @@
 *     series; 5 fins keep the set time of the latch core (s_d rise to nq at
 *     vdd/2) at 12.8 ps at tt, under half the 29 ps pulse
 *   s1 inverter 3n/3p, s_d inverter 2n/2p: the set delay that matches the
-*     reset path: pulse_gen input to q rise 27.64 ps and to q fall 27.66 ps at
+*     reset path: pulse_gen input to q rise 27.7 ps and to q fall 27.8 ps at
 *     tt (s_d inverters 1/1 and 2/2 gave 1.8 ps set-late and 2.4 ps set-early
 *     with a smaller NOR); s sees 6 fins, r 8 fins
-*   q inverter 3n/4p: drives out_drv (5n+6p) and a TDC-like load (3 fins);
-*     10-90% edges 7.4 ps rise, 7.6 ps fall at tt
-*   qb inverter 2n/3p: drives a TDC-like load; lighter so that nq, on the
-*     set path, carries less load
-* Simulated (bare ngspice, 4 GHz, s and r from pulse_gen, q into out_drv and a
-* 3-fin gate load, qb into a 3-fin gate load; delays at vdd/2):
+*   q inverter 3n/4p: drives out_drv's input (5n+6p, 11 fins); 10-90% edges
+*     6.3 ps rise, 6.5 ps fall at tt
+*   qb inverter 2n/3p: qb drives only its wire; the inverter's gate (5 fins)
+*     is part of nq's load on the set path, with which the match above was
+*     made, so it stays as it is
+* Simulated (bare ngspice with the corner's header, 4 GHz; as in the dll: the
+* input from a two-inverter stand-in of the fine line output (2n/2p, 4n/4p)
+* behind 50*rscale ohm with 15 ps edges, s from a pulse_gen on it, r from a
+* pulse_gen behind a 2n/2p inverter, q into out_drv into 10 fF, qb unloaded;
+* delays at vdd/2, medians over the edges after 1 ns of a 4 ns run):
 *   corner          s->q rise  r->q fall  core set  pulse_gen in->q rise/fall
-*   tt_0p70V_25C    18.6 ps    18.1 ps    12.8 ps   27.64 / 27.63 ps
-*   ss_0p665V_105C  25.6 ps    24.5 ps    17.4 ps   37.9 / 37.5 ps
-*   ff_0p735V_m20C  14.4 ps    14.2 ps    10.0 ps   21.4 / 21.6 ps
-*   (core set: s_d rise to nq at vdd/2, the time the set pulse must outlast)
-* qb does not share the match: s->qb fall 24.4 ps, r->qb rise 8.9 ps at tt.
+*   tt_0p70V_25C    18.3 ps    17.5 ps    12.8 ps   27.7 / 27.8 ps
+*   ss_0p665V_105C  25.1 ps    23.9 ps    17.5 ps   38.1 / 38.0 ps
+*   ff_0p735V_m20C  14.2 ps    13.7 ps    10.0 ps   21.5 / 21.6 ps
+*   (core set: s_d rise to nq at vdd/2, the time the set pulse must outlast;
+*   pulse_gen in: the rising edge at the input of the pulse_gen of s, or of r)
+* qb does not share the match: s->qb fall 23.4 ps, r->qb rise 8.2 ps at tt.
 .subckt sr_latch s r q qb vdd vss
 * set delay
 Ns1_n s1 s vss vss nmos_lvt l=20n nfin=3
