@@ -81,9 +81,10 @@ Nff_ld_p vdd ff_ck vdd vdd pmos_lvt l=20n nfin=2
 Cw_ff_ck ff_ck 0 {0.15f*wire_scale*cscale}
 
 * analysis
-* the largest step is 2 ps while the clock runs (runs 1 to 4) and 5 ps in
+* the largest step is 2 ps while the clock runs (runs 1 to 4) and 3 ps in
 * the run with the stops, whose 60 ns are mostly static; the edges set
-* smaller steps themselves
+* smaller steps themselves (at 5 ps the run with the stops ended early at
+* ff_0p735V_m20C, 1.26 ns in: timestep too small)
 .option method=trap
 .tran 1p {tend} 0 {tmax}
 
@@ -108,7 +109,7 @@ foreach k 1 2 3 4 5
   if $k = 5
     alterparam duty = 0.5
     alterparam stop = 1
-    alterparam tmax = 5p
+    alterparam tmax = 3p
   end
   reset
   run

@@ -41,30 +41,36 @@
 * first stage toggles on the first full clk low-high after its x has charged.
 *
 * Sizes:
-*   stage 1 (clk up to 5.0 GHz): nfin 2 in the x, y and q stacks; the clk pin
-*     sees 2p+2p+2n+2n of the stacks and 1n+1n+1p of the clocked keepers,
-*     11 fins of gate. Margin: at ss_0p665V_105C with 40% input duty the
-*     divider counts without error up to 7.0 GHz and fails at 8.0 GHz (div
-*     bench runs with fin stepped, bare ngspice), 1.4 times the 5.0 GHz top
-*   stages 2 and 3 (2.5 and 1.25 GHz at most): nfin 1
+*   stacks nfin 2 in every stage (x, y and q stacks). Stage 1 takes clk up
+*     to 5.0 GHz; its clk pin sees 2p+2p+2n+2n of the stacks and 1n+1n+1p of
+*     the clocked keepers, 11 fins of gate. Margin: at ss_0p665V_105C with
+*     40% input duty the divider counts without error up to 9.0 GHz, the
+*     highest frequency run (div bench with fin stepped 5 to 9 GHz, bare
+*     ngspice), 1.8 times the 5.0 GHz top. Stages 2 and 3 (2.5 and 1.25 GHz
+*     at most) are nfin 2 too, for the delay of the logic clock, which enters
+*     the multiplexer timing rule (docs/design.md): clk_rx to clk_log 64.9 ps
+*     at tt_0p70V_25C with nfin 2 there, 90.0 ps with nfin 1 (56.9 ps for the
+*     divider without keepers, nfin 1)
 *   reset devices nfin 1 (they only hold a state, or win against a weak
 *     keeper)
-*   q_b inverters: 2n/2p in stages 1 and 2, which clock the next stage (7
-*     fins of clock gate) and their own q keeper (4 fins): with 1n/1p there
-*     the divider failed at 7.0 GHz (ss_0p665V_105C, 40% duty) instead of
-*     8.0 GHz; 1n/1p in stage 3 (the output inverter, 4 fins, and its q
-*     keeper)
+*   q_b inverters 2n/2p: q1_b and q2_b clock the next stage (11 fins of
+*     clock gate) and their own q keeper (4 fins), q3_b drives the output
+*     inverter (4 fins) and its q keeper: with 1n/1p clk_rx to clk_log was
+*     78.4 ps at tt_0p70V_25C instead of 64.9
 *   xk and yk inverters 1n/1p: they only sense their node
 *   clocked keeper devices nfin 1: they never fight a change of their node
 *   unclocked keepers, three series devices of nfin 1, against the stack
 *     that changes the node: y high (3 p) against the x, ck stack (2 n in
-*     series, nfin 1 in stages 2 and 3); q low (3 n) against the q pull-up
-*     (1 p, nfin 1 in stages 2 and 3). Ratio of drive, from the saturation
-*     currents per fin at ss (29.8 n, 24.9 p uA), taking a series stack of
-*     k as 1/k: 14.9 / 8.3 = 1.8 and 24.9 / 9.9 = 2.5
+*     series, nfin 2); q low (3 n) against the q pull-up (1 p, nfin 2). Ratio
+*     of drive, from the saturation currents per fin at ss (29.8 n, 24.9 p
+*     uA), taking a series stack of k as 1/k: 29.8 / 8.3 = 3.6 and
+*     49.8 / 9.9 = 5.0
 *   output inverter 2n/2p into the logic's clock input
-*   The keepers add delay: clk_in to clk_log (through rx) 139 ps at
-*   ss_0p665V_105C and 5.0 GHz, against 95 ps without keepers (div bench)
+*   Delay, clk_rx to clk_log at 4 GHz with the div bench's loads (a run of
+*     benches/div.sp at fin = 4 GHz in bare ngspice with the corner's
+*     header): 64.9 ps at tt_0p70V_25C, 89.4 ps at ss_0p665V_105C, 49.8 ps at
+*     ff_0p735V_m20C (without keepers, nfin 1 in stages 2 and 3: 56.9, 82.0
+*     and 41.6 ps)
 * DC: with rst_n high and the clock static, ngspice's operating point of a
 * divider without its state set may fail; start a deck with rst_n low (the
 * loop and div benches do).
@@ -118,19 +124,19 @@ Nkq1_pc kqp1 clk vdd vdd pmos_lvt l=20n nfin=1
 Nkq1_n1 q1 q1_b kqn1a vss nmos_lvt l=20n nfin=1
 Nkq1_n2 kqn1a q1_b kqn1b vss nmos_lvt l=20n nfin=1
 Nkq1_n3 kqn1b q1_b vss vss nmos_lvt l=20n nfin=1
-* stage 2: clocked by q1_b, nfin 1 in the stacks
-Nxa2_pr xa2 rst vdd vdd pmos_lvt l=20n nfin=1
-Nxb2_pq xb2 q2 xa2 vdd pmos_lvt l=20n nfin=1
-Nx2_pc x2 q1_b xb2 vdd pmos_lvt l=20n nfin=1
-Nx2_nq x2 q2 vss vss nmos_lvt l=20n nfin=1
+* stage 2: clocked by q1_b, nfin 2 in the stacks
+Nxa2_pr xa2 rst vdd vdd pmos_lvt l=20n nfin=2
+Nxb2_pq xb2 q2 xa2 vdd pmos_lvt l=20n nfin=2
+Nx2_pc x2 q1_b xb2 vdd pmos_lvt l=20n nfin=2
+Nx2_nq x2 q2 vss vss nmos_lvt l=20n nfin=2
 Nx2_nr x2 rst vss vss nmos_lvt l=20n nfin=1
-Ny2_pc y2 q1_b vdd vdd pmos_lvt l=20n nfin=1
+Ny2_pc y2 q1_b vdd vdd pmos_lvt l=20n nfin=2
 Ny2_pr y2 rst_n vdd vdd pmos_lvt l=20n nfin=1
-Ny2_nx y2 x2 ym2 vss nmos_lvt l=20n nfin=1
-Nym2_nc ym2 q1_b vss vss nmos_lvt l=20n nfin=1
-Nq2_py q2 y2 vdd vdd pmos_lvt l=20n nfin=1
-Nq2_nc q2 q1_b qm2 vss nmos_lvt l=20n nfin=1
-Nqm2_ny qm2 y2 vss vss nmos_lvt l=20n nfin=1
+Ny2_nx y2 x2 ym2 vss nmos_lvt l=20n nfin=2
+Nym2_nc ym2 q1_b vss vss nmos_lvt l=20n nfin=2
+Nq2_py q2 y2 vdd vdd pmos_lvt l=20n nfin=2
+Nq2_nc q2 q1_b qm2 vss nmos_lvt l=20n nfin=2
+Nqm2_ny qm2 y2 vss vss nmos_lvt l=20n nfin=2
 Nq2_nr q2 rst vss vss nmos_lvt l=20n nfin=1
 Nq2_b_p q2_b q2 vdd vdd pmos_lvt l=20n nfin=2
 Nq2_b_n q2_b q2 vss vss nmos_lvt l=20n nfin=2
@@ -155,22 +161,22 @@ Nkq2_pc kqp2 q1_b vdd vdd pmos_lvt l=20n nfin=1
 Nkq2_n1 q2 q2_b kqn2a vss nmos_lvt l=20n nfin=1
 Nkq2_n2 kqn2a q2_b kqn2b vss nmos_lvt l=20n nfin=1
 Nkq2_n3 kqn2b q2_b vss vss nmos_lvt l=20n nfin=1
-* stage 3: clocked by q2_b, nfin 1 in the stacks
-Nxa3_pr xa3 rst vdd vdd pmos_lvt l=20n nfin=1
-Nxb3_pq xb3 q3 xa3 vdd pmos_lvt l=20n nfin=1
-Nx3_pc x3 q2_b xb3 vdd pmos_lvt l=20n nfin=1
-Nx3_nq x3 q3 vss vss nmos_lvt l=20n nfin=1
+* stage 3: clocked by q2_b, nfin 2 in the stacks
+Nxa3_pr xa3 rst vdd vdd pmos_lvt l=20n nfin=2
+Nxb3_pq xb3 q3 xa3 vdd pmos_lvt l=20n nfin=2
+Nx3_pc x3 q2_b xb3 vdd pmos_lvt l=20n nfin=2
+Nx3_nq x3 q3 vss vss nmos_lvt l=20n nfin=2
 Nx3_nr x3 rst vss vss nmos_lvt l=20n nfin=1
-Ny3_pc y3 q2_b vdd vdd pmos_lvt l=20n nfin=1
+Ny3_pc y3 q2_b vdd vdd pmos_lvt l=20n nfin=2
 Ny3_pr y3 rst_n vdd vdd pmos_lvt l=20n nfin=1
-Ny3_nx y3 x3 ym3 vss nmos_lvt l=20n nfin=1
-Nym3_nc ym3 q2_b vss vss nmos_lvt l=20n nfin=1
-Nq3_py q3 y3 vdd vdd pmos_lvt l=20n nfin=1
-Nq3_nc q3 q2_b qm3 vss nmos_lvt l=20n nfin=1
-Nqm3_ny qm3 y3 vss vss nmos_lvt l=20n nfin=1
+Ny3_nx y3 x3 ym3 vss nmos_lvt l=20n nfin=2
+Nym3_nc ym3 q2_b vss vss nmos_lvt l=20n nfin=2
+Nq3_py q3 y3 vdd vdd pmos_lvt l=20n nfin=2
+Nq3_nc q3 q2_b qm3 vss nmos_lvt l=20n nfin=2
+Nqm3_ny qm3 y3 vss vss nmos_lvt l=20n nfin=2
 Nq3_nr q3 rst vss vss nmos_lvt l=20n nfin=1
-Nq3_b_p q3_b q3 vdd vdd pmos_lvt l=20n nfin=1
-Nq3_b_n q3_b q3 vss vss nmos_lvt l=20n nfin=1
+Nq3_b_p q3_b q3 vdd vdd pmos_lvt l=20n nfin=2
+Nq3_b_n q3_b q3 vss vss nmos_lvt l=20n nfin=2
 * stage 3 keepers: x held low while q2_b is high (inverter xk, nmos
 * gated by xk and q2_b); y held at both levels (inverter yk; high by three
 * series pmos gated by yk, low by nmos gated by yk and q2_b); q held high
