@@ -32,19 +32,7 @@ source [file join [file dirname [file normalize [info script]]] meas.tcl]
 proc div_post_main {argv} {
     global env
     if {[info exists env(SIGNOFF_DIR)]} { cd $env(SIGNOFF_DIR) }
-    if {[llength $argv] >= 1} {
-        set vdd [lindex $argv 0]
-        regexp {^vdd=(.*)$} $vdd -> vdd
-    } elseif {[info exists env(vdd)]} {
-        set vdd $env(vdd)
-    } elseif {[info exists env(SIGNOFF_VDD)]} {
-        set vdd $env(SIGNOFF_VDD)
-    } else {
-        error "usage: div_post.tcl VDD (the supply voltage is missing)"
-    }
-    if {![meas::is_number $vdd] || $vdd <= 0 || $vdd > 2} {
-        error "vdd '$vdd' is not a supply voltage"
-    }
+    set vdd [meas::post_vdd $argv div_post.tcl]
     set total 0
     set notes {}
     for {set k 1} {$k <= 5} {incr k} {

@@ -63,19 +63,7 @@ proc loop_post_main {argv} {
         set model 1
         set argv [lrange $argv 0 end-1]
     }
-    if {[llength $argv] >= 1} {
-        set vdd [lindex $argv 0]
-        regexp {^vdd=(.*)$} $vdd -> vdd
-    } elseif {[info exists env(vdd)]} {
-        set vdd $env(vdd)
-    } elseif {[info exists env(SIGNOFF_VDD)]} {
-        set vdd $env(SIGNOFF_VDD)
-    } else {
-        error "usage: loop_post.tcl VDD (the supply voltage is missing)"
-    }
-    if {![meas::is_number $vdd] || $vdd <= 0 || $vdd > 2} {
-        error "vdd '$vdd' is not a supply voltage"
-    }
+    set vdd [meas::post_vdd $argv loop_post.tcl]
     set names {clk_in strobe i_core m1_0 m1_1 m1_2 m1_3 f1_0 f1_1 f1_2 f1_3}
     for {set k 0} {$k < 16} {incr k} { lappend names q_$k }
     set w [meas::read_wrdata loop_wave.txt $names]

@@ -24,7 +24,7 @@ namespace eval meas {
         least worst_abs placement_errors wrap edge_errors mean_trapz \
         avg_power sample_at bits_to_code gray_to_bin highest_set_bit line_figures \
         fine_lsb is_locked reversals last_cycles read_values loop_figures \
-        count_in div_errors
+        count_in div_errors post_vdd
 }
 
 # ---------------------------------------------------------------- helpers
@@ -72,6 +72,28 @@ proc meas::worst_abs {values} {
         if {abs($x) > $worst} { set worst [expr {abs($x)}] }
     }
     return $worst
+}
+
+# post_vdd: the supply voltage for a post script, from its first argument
+# (0.7 or vdd=0.7), else the environment variable vdd, else the sign-off
+# run's SIGNOFF_VDD. Fails (naming the script who) when none is given or the
+# value is not a supply voltage (a number above 0 and at most 2 V).
+proc meas::post_vdd {argv who} {
+    global env
+    if {[llength $argv] >= 1} {
+        set vdd [lindex $argv 0]
+        regexp {^vdd=(.*)$} $vdd -> vdd
+    } elseif {[info exists env(vdd)]} {
+        set vdd $env(vdd)
+    } elseif {[info exists env(SIGNOFF_VDD)]} {
+        set vdd $env(SIGNOFF_VDD)
+    } else {
+        error "usage: $who VDD (the supply voltage is missing)"
+    }
+    if {![is_number $vdd] || $vdd <= 0 || $vdd > 2} {
+        error "vdd '$vdd' is not a supply voltage"
+    }
+    return $vdd
 }
 
 # ---------------------------------------------------------------- reader
