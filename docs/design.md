@@ -131,7 +131,9 @@ stand at the same level). The logic reads that from the TDC word of the last
 cycle: the TDC shows every tap's level at its sampling instant, and the
 select change lands some 60 ps later (divider 55 ps to clk_log, the logic's
 clock-to-output and the multiplexer's decoder, less the 32 ps of vdc), when
-every edge has moved about three cells on. So the rule reads
+every edge has moved about three cells on. (The divider's keepers, added
+since, make clk_rx to clk_log 64.9 ps at tt_0p70V_25C, against 56.9 ps
+before: tspc_div8's header; the loop bench has not been run with them yet.) So the rule reads
 q[m - RULE_SHIFT] == q[m' - RULE_SHIFT] with RULE_SHIFT = 3 (band 1 at the
 typical corner, a preset). With RULE_SHIFT = 0 the loop bench's first run
 held its coarse step for good: the pair of taps straddled the falling edge
