@@ -22,8 +22,9 @@
 * detected on the 100 MHz housekeeping clock, tens of ns later), so a stage
 * must hold its state through a stop of any length. Without keepers, q floats
 * while ck is low, and x (low) and y (either level) float while ck is high;
-* at ss_0p665V_105C a stop of 30 ns let them leak into a false toggle (div
-* bench, run 5: 7 errors; docs/failures/tspc_div8_stop.md). Each stage has:
+* at ss_0p665V_105C a stop of 30 ns let them leak into false toggles (the
+* divider as it was, without keepers and with nfin 1 in stages 2 and 3: div
+* bench, run 5, 7 errors; docs/failures/tspc_div8_stop.md). Each stage has:
 *   x: inverter xk and an nmos pair gated by xk and ck, holding x low while
 *      ck is high (x only rises while ck is low, so it never fights a change)
 *   y: inverter yk; three series pmos gated by yk hold y high, and an nmos
@@ -49,8 +50,8 @@
 *     ngspice), 1.8 times the 5.0 GHz top. Stages 2 and 3 (2.5 and 1.25 GHz
 *     at most) are nfin 2 too, for the delay of the logic clock, which enters
 *     the multiplexer timing rule (docs/design.md): clk_rx to clk_log 64.9 ps
-*     at tt_0p70V_25C with nfin 2 there, 90.0 ps with nfin 1 (56.9 ps for the
-*     divider without keepers, nfin 1)
+*     at tt_0p70V_25C with nfin 2 there, 90.0 ps with nfin 1 there and a
+*     1n/1p q3_b (56.9 ps for the divider without keepers, nfin 1 there)
 *   reset devices nfin 1 (they only hold a state, or win against a weak
 *     keeper)
 *   q_b inverters 2n/2p: q1_b and q2_b clock the next stage (11 fins of
