@@ -3,7 +3,8 @@
 # Procs that turn ngspice waveforms into the figures that the benches print:
 # a reader of `wrdata` files, threshold crossings, period, duty, pulse widths,
 # the quarter-cycle placement error, strobe edge matching, average supply
-# power, the coarse line's band figures and the closed loop's figures.
+# power, the coarse line's band figures, the closed loop's figures and the
+# divider's errors.
 #
 # Usage: source scripts/meas.tcl (or package require meas after adding the
 # folder to auto_path); every proc lives in namespace meas.
