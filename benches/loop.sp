@@ -14,7 +14,11 @@
 .param fin=4e9 tper={1/fin} ncyc=60 duty=0.5
 .param tedge=15p rsrc={50*rscale}
 .param trst=300p
-.param tstop={ncyc*tper+100p}
+* the input starts after reset and after the logic's outputs hold their
+* preset codes (the co-simulated logic puts them out about 200 ps into the
+* run), so that the first input edge meets the preset codes
+.param tclk0=350p
+.param tstop={ncyc*tper+tclk0}
 .csparam tstop={tstop}
 
 * sources
@@ -22,7 +26,7 @@
 Vdd vdd 0 {vdd}
 Vddo vddo 0 {vdd}
 * forwarded clock: real edges (15 ps 0-100%) behind a 50 ohm source impedance
-Vclk clk_src 0 pulse(0 {vdd} 100p {tedge} {tedge} {duty*tper-tedge} {tper})
+Vclk clk_src 0 pulse(0 {vdd} {tclk0} {tedge} {tedge} {duty*tper-tedge} {tper})
 Rsrc clk_src clk_in {rsrc}
 * housekeeping clock, 100 MHz, through its own source impedance
 Vhk hk_src 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
