@@ -38,17 +38,42 @@
 *   once near out and once near vss. With a single stack the in->out delay
 *   depended on the input's place in the stack by 11 ps (tt 25 C).
 *
-* Sizes and their reasons:
-* - Data nmos nfin 2: the load budget of a tap (16 saff, two muxes and the next
-*   cell load every tap).
-* - Select nmos nfin 3 and the series pull-up (ratio): low level of the active
-*   node 0.076 V = 0.114 vdd at ss 0.665 V 105 C (aim: under 0.15 vdd), 0.086 V at tt,
-*   0.100 V = 0.136 vdd at ff -20 C. With one nfin 1 pull-up and select nfin 2
-*   the low level was 0.215 V at tt 25 C. Static current while the selected tap
-*   is high: 19.7 uA at tt 25 C, none while it is low.
+* Sizes and their reasons (loads counted from the netlists; figures from
+* the runs below):
+* - Data nmos nfin 2: its gate is a load on the tap. Each tap t(k+1) drives
+*   one TDC flop (saff d pin: inverter 1n/1p and an input device of 1 fin
+*   behind two transmission gates, 3 fins of gate), the data nmos of both
+*   multiplexers (2 fins each) and the next cell's input (nmos 3, pmos 2;
+*   none after t16), so the two multiplexers are 4 of the tap's 12 fins of
+*   gate. In the stack under the select nmos it pulls the active node down
+*   against the series pull-up: the low levels below.
+* - Select nmos nfin 3 and the series pull-up (two pmos nfin 1, ratio): low
+*   level of the active node 0.076 V = 0.114 vdd at ss 0.665 V 105 C (aim:
+*   under 0.15 vdd), 0.086 V at tt, 0.100 V = 0.136 vdd at ff -20 C. With one
+*   nfin 1 pull-up and select nfin 2 the low level was 0.215 V at tt 25 C.
+*   Static current while the selected tap is high: 19.7 uA at tt 25 C, none
+*   while it is low.
 * - Combiner pmos nfin 2 against nmos stacks nfin 3: sets rise against fall of
 *   in->out. pmos nfin 3 made the falling edge 4.2 ps slower, nmos stacks
 *   nfin 2 with select nfin 3 made it 3.8 ps slower (tt 25 C).
+* - Decoder (112 devices), static: the selects change only at a coarse step,
+*   so the decoder's sizes set the select -> out time of a step (below) and
+*   nothing on the tap path. Its loads, gate fins per net:
+*   s0_b .. s3_b (inverters nfin 1/1, the least size) drive two NAND2s each,
+*     6 to 8 fins;
+*   sec<j>_b (NAND2, pmos nfin 1 each, series nmos nfin 2 each: two 2-fin
+*     nmos in series conduct about as one 1-fin nmos, 43.3 uA at tt, against
+*     38.9 uA for one pmos fin, the kit's saturation currents) drives the
+*     section's pull-up pair (2 fins), its inverter (2) and four NOR2 inputs
+*     (3 each): 16 fins;
+*   sec<j>_en (inverter nfin 1/1) drives the hold pmos of its section (1);
+*   lsb<i>_b (NAND2, pmos nfin 2 each, series nmos nfin 2) drives four NOR2
+*     inputs, one in each section: 12 fins;
+*   sel<k> (NOR2, series pmos nfin 2 each, parallel nmos nfin 1 each) drives
+*     one select nmos (3 fins) and its wire.
+*   The decoder's sizes were not swept: the select -> out times below, up to
+*   58.1 ps at ss 105 C, are the figure they give, and the multiplexer rule
+*   (mux bench, not built yet) is where their margin is to be read.
 *
 * Simulated with a fine_line (code 0) as load and its stand-in load behind it,
 * taps through 100 ohm with 12 ps edges at 4 GHz, all 16 taps toggling, codes
