@@ -5,9 +5,9 @@
 *   in    input   clock edge from the previous cell (or from cdc for cell 1)
 *   out   output  delayed clock, non-inverting: the tap t_k of the line
 *   en    input   cell enable; en = 0 parks the cell with out held low
-*   b0    input   band bit 0 (weight 1 unit of switched load)
-*   b1    input   band bit 1 (weight 2 units)
-*   b2    input   band bit 2 (weight 4 units)
+*   b0    input   band bit 0 (switched load: capacitor nfin 3 on out, 1 on mid)
+*   b1    input   band bit 1 (capacitor nfin 4 on out, 1 on mid)
+*   b2    input   band bit 2 (capacitor nfin 16 on out, 1 on mid)
 *   vdd   supply
 *   vss   supply
 *
@@ -25,7 +25,10 @@
 *           presents the same stack as nand1
 *   loads   per band bit i and per node (mid, out): an nmos switch gated by
 *           b_i from the node to the gate of an nmos MOS capacitor (source,
-*           drain and bulk on vss), weights 1, 2, 4; a pmos keeper gated by
+*           drain and bulk on vss), not binary-weighted: capacitors of nfin
+*           3, 4, 16 on out and 1, 1, 1 on mid (the reasons under Sizes), so
+*           the band code's order is not the delay order everywhere; a pmos
+*           keeper gated by
 *           b_i holds the capacitor gate low while its switch is off, so that
 *           no node floats (a floating capacitor gate stops the operating
 *           point of a whole line) and an unused band always loads the node

@@ -19,7 +19,8 @@
 * 1, 2, 4, 8.
 *
 * Simulated (stand-in driver of two inverters behind 100 ohm, 12 ps edges,
-* 4 GHz 50 % duty; load nmos nfin 2 gate plus inverter nfin 2/2), range is
+* 4 GHz 50 % duty; load nmos nfin 2 gate plus inverter nfin 2/2, lighter
+* than the real loads under Why the choices, output inverter), range is
 * delay(15) - delay(0), rising / falling edge:
 *   tt 0.70 V 25 C:   d0 19.4 ps, range 44.4 / 44.7 ps, steps 2.63 .. 3.64 ps
 *   ss 0.665 V 105 C: d0 26.4 ps, range 58.5 / 56.0 ps, steps 3.43 .. 4.22 ps
@@ -48,13 +49,19 @@
 *   wire_scale 2 the smallest step is 0.28 lsb at ss 105 C (1.12 of 4.07 ps) and
 *   0.67 lsb at tt 25 C; ranges 64.2 / 61.1 (ss), 47.8 / 48.1 (tt),
 *   38.9 / 40.0 ps (ff).
-* - Input inverter nfin 3/3 to drive the nfin 4/4 n1 driver; its input is the
-*   multiplexer's load (nmos nfin 3 plus pmos nfin 3).
+* - Input inverter nfin 3/3 to drive the nfin 4/4 n1 driver (fanout about
+*   2.7); its input, 6 fins of gate, is the multiplexer's load.
 * - Park pmos (nfin 1, gate f_i) on every load node c: holds c at vdd while its
 *   switch is off, so no node floats. Without it the operating point failed at
 *   ff 0.735 V -20 C (floating capacitor gates).
-* - Output inverter nfin 2/2 drives a saff d pin or a pulse generator input
-*   (nmos nfin 2) plus an inverter (nfin 2/2).
+* - Output inverter nfin 2/2: fine line 1 drives the set pulse generator's
+*   input (its chain inverter 1n/1p and nand 2n/2p: nmos 3 plus pmos 3
+*   fins) and the reset inverter (2n/2p): 10 fins of gate, fanout 2.5;
+*   fine line 2 drives the phase detector's saff d pin (inverter 1n/1p and
+*   a 1-fin input device behind two transmission gates: 3 fins). With the
+*   real loads, behind its multiplexer, the range of line 1 is 64.6 ps and of
+*   line 2 66.3 ps (band 7; fine bench, ss_0p665V_105C, 105 C, wire_scale 2,
+*   `signoff sim signoff/loquart.toml fine --corner ss_0p665V_105C`).
 *
 * Device count: 8 inverter devices, 8 switches, 8 capacitors, 8 park devices = 32.
 

@@ -40,11 +40,23 @@
 * saff (the 16 of the tdc and the phase detector); tau/2 from the fine
 * bench, whose tau is that of benches/line.sp with the line's real load):
 *   hb switch nfin=8, base capacitor nfin=11: hb = 1 adds 6.14 ps to the
-*     rising edge in band 0, against tau/2 of 7.88 ps (-22%: outside the 20% aim).  Kept as
-*     they are: the 4 GHz loop runs in band 1 with hb = 1 and its preset
-*     codes were tuned on this delay.  A base capacitor of 14 adds only
-*     0.55 ps more in band 0 (6.69 ps), so a match to 20% in band 0 would
-*     take a much larger base load and a new tuning of the loop's presets
+*     rising edge in band 0, against tau/2 of 7.88 ps (-22%: outside the
+*     20% aim), and 7.88 ps in band 1 (-18%, inside it).  The switch, more
+*     than the capacitor, sets the half cell: a cell run (tt, each vdc
+*     driven by its own rx as in benches/line.sp, out into MOS-capacitor
+*     stand-ins of the 17 clock pins, nmos 51 + pmos 51 fins; operating
+*     point by a pseudo-transient) gave, band 0 / band 1:
+*       switch 8, base 11 (this cell)   6.61 / 8.33 ps
+*       switch 6, base 8                5.15 / 6.81 ps
+*       switch 12, base 11              8.37 / 10.18 ps
+*       switch 12, base 16              9.33 / 11.12 ps
+*       switch 16, base 22             12.21 / 14.05 ps
+*     against tau/2 of 7.91 / 9.67 ps (line bench, tt_0p70V_25C): this cell
+*     16% / 14% short, switch 12 with base 11 6% / 5% long.  No size reason
+*     beyond the 20% aim holds for 8 and 11: they meet it from band 1 up, and
+*     in band 0 only in the stand-in run; switch 12 would centre bands 0 and
+*     1, not done here (this cell's devices are not changed in this
+*     revision)
 *   band loads, switch/capacitor nfin 2/3, 4/7, 8/18 for b0, b1, b2: b0 as
 *     it was (band 1, the loop's band); the b1 and b2 switches as they were,
 *     so that, off, they load p as before and bands 0 and 1 keep their hb
