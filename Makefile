@@ -60,9 +60,9 @@ bare: rtl
 	cd build/bare/$(BENCH)/$(CORNER) && cat header.sp $(ROOT)/benches/$(BENCH).sp > run.sp && ngspice -b run.sp > run.log 2>&1; \
 	    tail -n 30 run.log
 
-# The fine bench (rows fine_covers_cell, fine_covers_cell_wire2x), a longer
-# sweep kept out of CI (about 20 minutes a run): one corner, temperature and
-# wire scale a call, e.g. make fine CORNER=ss_0p665V_105C TEMP=105 WIRE=2
+# The fine bench (rows fine_covers_cell, fine_covers_cell_wire2x; in the
+# sign-off configuration) in bare ngspice: one corner, temperature and wire
+# scale a call, e.g. make fine CORNER=ss_0p665V_105C TEMP=105 WIRE=2
 TEMP ?=
 WIRE ?= 1
 FINE_DIR = build/bare/fine/$(CORNER)_t$(or $(TEMP),corner)_w$(WIRE)

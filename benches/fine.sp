@@ -1,277 +1,434 @@
 * fine bench: range of both fine lines, each behind its tap multiplexer, over one coarse cell, per band
 * parameters
-* band: the band code b2 b1 b0 as a number 0..7, looped over in the .control
-* section.  fc_lo, fc_hi: the two fine codes whose delay difference is the
-* fine range (0 and 15: the whole range).  swap: 0 puts fine line 1 at fc_lo
-* and fine line 2 at fc_hi, 1 the other way round; the .control section runs
-* each band with swap 0 and 1, so that each line is measured at both codes
-* while the taps carry the same load in both runs.  tper: input period,
-* 500 ps (2 GHz) as in benches/line.sp, whose cell delay tau this bench
-* repeats.  wire_scale comes from the header, as every corner parameter.
-.param band=0
-.param b0v={vdd*(band-2*floor(band/2))}
-.param b1v={vdd*(floor(band/2)-2*floor(band/4))}
-.param b2v={vdd*floor(band/4)}
+* One transient runs the eight bands one after another, in Gray order
+* (0 1 3 2 6 7 5 4: one band bit changes at each window start s1 .. s7).
+* fc_lo, fc_hi: the two fine codes whose delay difference is the fine range
+* (0 and 15: the whole range).  Window k opens with the band switch and both
+* fine lines at fc_hi (part A); at s_k + tsw both go to fc_lo (part B).  Six
+* input edges thalf apart start tlead after the window start: rise e0 (warm-
+* up), fall e1 and rise e2 (part A, measured), fall e3 (history: it sets the
+* phase before e4, not measured), rise e4 and fall e5 (part B, measured).
+* The warm-up edge is needed because the operating point, a band switch and
+* a fine code that switches loads on leave capacitors at levels that the
+* periodic state never has (the first fine line edge after loads were
+* switched on was 6.9 ps slow at ss_0p665V_105C, 105 C, wire_scale 2);
+* switching loads off leaves no such state (part B's first edge matched a
+* run at a fixed code within 0.05 ps), so part B needs no warm-up, only e3
+* for its phase.  Every measured edge follows the edge before it by thalf.
+* thalf 200 ps (a 2.5 GHz phase): nodes settle, and tau is read at phases
+* closer to the 3 to 5 GHz of use than the line bench's 250 ps.
+* The multiplexers select tap 2 (in1, Gray select 0001): every tap carries
+* the same load, the range (two codes behind the same tap) does not depend
+* on the tap, and an early tap ends the fine paths early.  tau is read over
+* cells 3 to 10 (t2 to t10): the middle of the line, where a coarse step of
+* the multiplexer moves; cell 1 takes cdc's sharper edge and cell 16 lacks
+* the next cell's load, and both are faster (the middle cells' tau was 1.3%
+* above the 16-cell mean, band 7, ss 105 C).
+* tsw: e2 leaves the fine lines at most about 340 ps after its launch (ss
+* 105 C, wire_scale 2, band 7, code 15), before s_k + tsw; the codes have
+* settled before e4 reaches the multiplexers' outputs, at least about 90 ps
+* after its launch (ff_0p735V_m20C, -20 C, band 0).  The post script checks
+* both at every measured edge.
+* Window lengths: the later of e2 at t10 and e5 at the fine outputs, for
+* the band's tau at ss 105 C with wire_scale 2 (taken as 1.35 times the line
+* bench's tau at ss 105 C, with 10% margin), + 30 ps.
+* tmax: the time step (ngspice keeps it at tmax throughout here); see the
+* run time and accuracy below.
 .param fc_lo=0
 .param fc_hi=15
-.param swap=0
-.param code1={fc_lo+swap*(fc_hi-fc_lo)}
-.param code2={fc_hi-swap*(fc_hi-fc_lo)}
-.param f1v0={vdd*(code1-2*floor(code1/2))}
-.param f1v1={vdd*(floor(code1/2)-2*floor(code1/4))}
-.param f1v2={vdd*(floor(code1/4)-2*floor(code1/8))}
-.param f1v3={vdd*(floor(code1/8)-2*floor(code1/16))}
-.param f2v0={vdd*(code2-2*floor(code2/2))}
-.param f2v1={vdd*(floor(code2/2)-2*floor(code2/4))}
-.param f2v2={vdd*(floor(code2/4)-2*floor(code2/8))}
-.param f2v3={vdd*(floor(code2/8)-2*floor(code2/16))}
-.param tper=500p
+.param tlead=60p
+.param thalf=200p
+.param tedge=12p
+.param tsw=815p
+.param tmax=3p
+.param s0=0
+.param s1={s0+1290p}
+.param s2={s1+1300p}
+.param s3={s2+1320p}
+.param s4={s3+1310p}
+.param s5={s4+1350p}
+.param s6={s5+1360p}
+.param s7={s6+1340p}
+.param s8={s7+1330p}
+.csparam tstop_s={s8}
 * sources
-* supplies (the receiver on its own, as in benches/line.sp); the band and
-* fine codes are static digital levels, as the logic holds them; 50% duty
-* input clock with 12 ps edges behind 100 ohm (scaled by rscale) into the
-* receiver, as in benches/line.sp
+* supplies (the receiver on its own); the input through 100 ohm (scaled by
+* rscale) with 12 ps edges into the receiver
 Vdd vdd 0 {vdd}
 Vdd_rx vdd_rx 0 {vdd}
 Vss vss 0 0
-Vb0 b0 0 {b0v}
-Vb1 b1 0 {b1v}
-Vb2 b2 0 {b2v}
-Vf1_0 f1_0 0 {f1v0}
-Vf1_1 f1_1 0 {f1v1}
-Vf1_2 f1_2 0 {f1v2}
-Vf1_3 f1_3 0 {f1v3}
-Vf2_0 f2_0 0 {f2v0}
-Vf2_1 f2_1 0 {f2v1}
-Vf2_2 f2_2 0 {f2v2}
-Vf2_3 f2_3 0 {f2v3}
-Vclk clk_src 0 pulse(0 {vdd} 100p 12p 12p {tper/2-12p} {tper})
+Vclk clk_src 0 pwl(0 0 {s0+tlead+0*thalf} {0} {s0+tlead+0*thalf+tedge} {vdd}
++ {s0+tlead+1*thalf} {vdd} {s0+tlead+1*thalf+tedge} {0} {s0+tlead+2*thalf} {0}
++ {s0+tlead+2*thalf+tedge} {vdd} {s0+tlead+3*thalf} {vdd} {s0+tlead+3*thalf+tedge} {0}
++ {s0+tlead+4*thalf} {0} {s0+tlead+4*thalf+tedge} {vdd} {s0+tlead+5*thalf} {vdd}
++ {s0+tlead+5*thalf+tedge} {0} {s1+tlead+0*thalf} {0} {s1+tlead+0*thalf+tedge} {vdd}
++ {s1+tlead+1*thalf} {vdd} {s1+tlead+1*thalf+tedge} {0} {s1+tlead+2*thalf} {0}
++ {s1+tlead+2*thalf+tedge} {vdd} {s1+tlead+3*thalf} {vdd} {s1+tlead+3*thalf+tedge} {0}
++ {s1+tlead+4*thalf} {0} {s1+tlead+4*thalf+tedge} {vdd} {s1+tlead+5*thalf} {vdd}
++ {s1+tlead+5*thalf+tedge} {0} {s2+tlead+0*thalf} {0} {s2+tlead+0*thalf+tedge} {vdd}
++ {s2+tlead+1*thalf} {vdd} {s2+tlead+1*thalf+tedge} {0} {s2+tlead+2*thalf} {0}
++ {s2+tlead+2*thalf+tedge} {vdd} {s2+tlead+3*thalf} {vdd} {s2+tlead+3*thalf+tedge} {0}
++ {s2+tlead+4*thalf} {0} {s2+tlead+4*thalf+tedge} {vdd} {s2+tlead+5*thalf} {vdd}
++ {s2+tlead+5*thalf+tedge} {0} {s3+tlead+0*thalf} {0} {s3+tlead+0*thalf+tedge} {vdd}
++ {s3+tlead+1*thalf} {vdd} {s3+tlead+1*thalf+tedge} {0} {s3+tlead+2*thalf} {0}
++ {s3+tlead+2*thalf+tedge} {vdd} {s3+tlead+3*thalf} {vdd} {s3+tlead+3*thalf+tedge} {0}
++ {s3+tlead+4*thalf} {0} {s3+tlead+4*thalf+tedge} {vdd} {s3+tlead+5*thalf} {vdd}
++ {s3+tlead+5*thalf+tedge} {0} {s4+tlead+0*thalf} {0} {s4+tlead+0*thalf+tedge} {vdd}
++ {s4+tlead+1*thalf} {vdd} {s4+tlead+1*thalf+tedge} {0} {s4+tlead+2*thalf} {0}
++ {s4+tlead+2*thalf+tedge} {vdd} {s4+tlead+3*thalf} {vdd} {s4+tlead+3*thalf+tedge} {0}
++ {s4+tlead+4*thalf} {0} {s4+tlead+4*thalf+tedge} {vdd} {s4+tlead+5*thalf} {vdd}
++ {s4+tlead+5*thalf+tedge} {0} {s5+tlead+0*thalf} {0} {s5+tlead+0*thalf+tedge} {vdd}
++ {s5+tlead+1*thalf} {vdd} {s5+tlead+1*thalf+tedge} {0} {s5+tlead+2*thalf} {0}
++ {s5+tlead+2*thalf+tedge} {vdd} {s5+tlead+3*thalf} {vdd} {s5+tlead+3*thalf+tedge} {0}
++ {s5+tlead+4*thalf} {0} {s5+tlead+4*thalf+tedge} {vdd} {s5+tlead+5*thalf} {vdd}
++ {s5+tlead+5*thalf+tedge} {0} {s6+tlead+0*thalf} {0} {s6+tlead+0*thalf+tedge} {vdd}
++ {s6+tlead+1*thalf} {vdd} {s6+tlead+1*thalf+tedge} {0} {s6+tlead+2*thalf} {0}
++ {s6+tlead+2*thalf+tedge} {vdd} {s6+tlead+3*thalf} {vdd} {s6+tlead+3*thalf+tedge} {0}
++ {s6+tlead+4*thalf} {0} {s6+tlead+4*thalf+tedge} {vdd} {s6+tlead+5*thalf} {vdd}
++ {s6+tlead+5*thalf+tedge} {0} {s7+tlead+0*thalf} {0} {s7+tlead+0*thalf+tedge} {vdd}
++ {s7+tlead+1*thalf} {vdd} {s7+tlead+1*thalf+tedge} {0} {s7+tlead+2*thalf} {0}
++ {s7+tlead+2*thalf+tedge} {vdd} {s7+tlead+3*thalf} {vdd} {s7+tlead+3*thalf+tedge} {0}
++ {s7+tlead+4*thalf} {0} {s7+tlead+4*thalf+tedge} {vdd} {s7+tlead+5*thalf} {vdd}
++ {s7+tlead+5*thalf+tedge} {0})
 Rclk clk_src clk_pad {100*rscale}
+* the band code and the fine codes, as the logic puts them out, reach the
+* circuits through a driver of two inverters per bit: 4n/4p then 24n/24p
+* for the band bits (b2: 233 fins of switch and keeper gate), 2n/2p then
+* 8n/8p for the fine code bits (f3: 90 fins); the sources stand for the
+* logic's flops, with 12 ps edges
+Vb0 b0_in 0 pwl(0 {0} {s1} {0} {s1+tedge} {vdd} {s3} {vdd} {s3+tedge} {0} {s5} {0} {s5+tedge} {vdd}
++ {s7} {vdd} {s7+tedge} {0})
+Vb1 b1_in 0 pwl(0 {0} {s2} {0} {s2+tedge} {vdd} {s6} {vdd} {s6+tedge} {0})
+Vb2 b2_in 0 pwl(0 {0} {s4} {0} {s4+tedge} {vdd})
+Vf1_0 f1_0_in 0 pwl(0 {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
++ {s0+tsw} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
++ {s0+tsw+tedge} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))}
++ {s1} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))} {s1+tedge} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
++ {s1+tsw} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
++ {s1+tsw+tedge} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))}
++ {s2} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))} {s2+tedge} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
++ {s2+tsw} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
++ {s2+tsw+tedge} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))}
++ {s3} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))} {s3+tedge} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
++ {s3+tsw} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
++ {s3+tsw+tedge} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))}
++ {s4} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))} {s4+tedge} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
++ {s4+tsw} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
++ {s4+tsw+tedge} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))}
++ {s5} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))} {s5+tedge} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
++ {s5+tsw} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
++ {s5+tsw+tedge} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))}
++ {s6} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))} {s6+tedge} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
++ {s6+tsw} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
++ {s6+tsw+tedge} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))}
++ {s7} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))} {s7+tedge} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
++ {s7+tsw} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
++ {s7+tsw+tedge} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))})
+Vf1_1 f1_1_in 0 pwl(0 {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
++ {s0+tsw} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
++ {s0+tsw+tedge} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))}
++ {s1} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))} {s1+tedge} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
++ {s1+tsw} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
++ {s1+tsw+tedge} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))}
++ {s2} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))} {s2+tedge} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
++ {s2+tsw} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
++ {s2+tsw+tedge} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))}
++ {s3} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))} {s3+tedge} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
++ {s3+tsw} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
++ {s3+tsw+tedge} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))}
++ {s4} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))} {s4+tedge} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
++ {s4+tsw} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
++ {s4+tsw+tedge} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))}
++ {s5} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))} {s5+tedge} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
++ {s5+tsw} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
++ {s5+tsw+tedge} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))}
++ {s6} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))} {s6+tedge} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
++ {s6+tsw} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
++ {s6+tsw+tedge} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))}
++ {s7} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))} {s7+tedge} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
++ {s7+tsw} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
++ {s7+tsw+tedge} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))})
+Vf1_2 f1_2_in 0 pwl(0 {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
++ {s0+tsw} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
++ {s0+tsw+tedge} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))}
++ {s1} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))} {s1+tedge} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
++ {s1+tsw} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
++ {s1+tsw+tedge} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))}
++ {s2} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))} {s2+tedge} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
++ {s2+tsw} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
++ {s2+tsw+tedge} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))}
++ {s3} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))} {s3+tedge} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
++ {s3+tsw} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
++ {s3+tsw+tedge} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))}
++ {s4} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))} {s4+tedge} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
++ {s4+tsw} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
++ {s4+tsw+tedge} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))}
++ {s5} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))} {s5+tedge} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
++ {s5+tsw} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
++ {s5+tsw+tedge} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))}
++ {s6} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))} {s6+tedge} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
++ {s6+tsw} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
++ {s6+tsw+tedge} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))}
++ {s7} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))} {s7+tedge} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
++ {s7+tsw} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
++ {s7+tsw+tedge} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))})
+Vf1_3 f1_3_in 0 pwl(0 {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
++ {s0+tsw} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
++ {s0+tsw+tedge} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))}
++ {s1} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))} {s1+tedge} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
++ {s1+tsw} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
++ {s1+tsw+tedge} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))}
++ {s2} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))} {s2+tedge} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
++ {s2+tsw} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
++ {s2+tsw+tedge} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))}
++ {s3} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))} {s3+tedge} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
++ {s3+tsw} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
++ {s3+tsw+tedge} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))}
++ {s4} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))} {s4+tedge} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
++ {s4+tsw} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
++ {s4+tsw+tedge} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))}
++ {s5} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))} {s5+tedge} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
++ {s5+tsw} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
++ {s5+tsw+tedge} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))}
++ {s6} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))} {s6+tedge} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
++ {s6+tsw} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
++ {s6+tsw+tedge} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))}
++ {s7} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))} {s7+tedge} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
++ {s7+tsw} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
++ {s7+tsw+tedge} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))})
+Vf2_0 f2_0_in 0 pwl(0 {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
++ {s0+tsw} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
++ {s0+tsw+tedge} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))}
++ {s1} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))} {s1+tedge} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
++ {s1+tsw} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
++ {s1+tsw+tedge} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))}
++ {s2} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))} {s2+tedge} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
++ {s2+tsw} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
++ {s2+tsw+tedge} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))}
++ {s3} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))} {s3+tedge} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
++ {s3+tsw} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
++ {s3+tsw+tedge} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))}
++ {s4} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))} {s4+tedge} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
++ {s4+tsw} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
++ {s4+tsw+tedge} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))}
++ {s5} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))} {s5+tedge} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
++ {s5+tsw} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
++ {s5+tsw+tedge} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))}
++ {s6} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))} {s6+tedge} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
++ {s6+tsw} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
++ {s6+tsw+tedge} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))}
++ {s7} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))} {s7+tedge} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
++ {s7+tsw} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
++ {s7+tsw+tedge} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))})
+Vf2_1 f2_1_in 0 pwl(0 {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
++ {s0+tsw} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
++ {s0+tsw+tedge} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))}
++ {s1} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))} {s1+tedge} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
++ {s1+tsw} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
++ {s1+tsw+tedge} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))}
++ {s2} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))} {s2+tedge} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
++ {s2+tsw} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
++ {s2+tsw+tedge} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))}
++ {s3} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))} {s3+tedge} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
++ {s3+tsw} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
++ {s3+tsw+tedge} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))}
++ {s4} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))} {s4+tedge} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
++ {s4+tsw} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
++ {s4+tsw+tedge} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))}
++ {s5} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))} {s5+tedge} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
++ {s5+tsw} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
++ {s5+tsw+tedge} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))}
++ {s6} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))} {s6+tedge} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
++ {s6+tsw} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
++ {s6+tsw+tedge} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))}
++ {s7} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))} {s7+tedge} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
++ {s7+tsw} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
++ {s7+tsw+tedge} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))})
+Vf2_2 f2_2_in 0 pwl(0 {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
++ {s0+tsw} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
++ {s0+tsw+tedge} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))}
++ {s1} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))} {s1+tedge} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
++ {s1+tsw} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
++ {s1+tsw+tedge} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))}
++ {s2} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))} {s2+tedge} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
++ {s2+tsw} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
++ {s2+tsw+tedge} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))}
++ {s3} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))} {s3+tedge} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
++ {s3+tsw} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
++ {s3+tsw+tedge} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))}
++ {s4} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))} {s4+tedge} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
++ {s4+tsw} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
++ {s4+tsw+tedge} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))}
++ {s5} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))} {s5+tedge} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
++ {s5+tsw} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
++ {s5+tsw+tedge} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))}
++ {s6} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))} {s6+tedge} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
++ {s6+tsw} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
++ {s6+tsw+tedge} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))}
++ {s7} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))} {s7+tedge} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
++ {s7+tsw} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
++ {s7+tsw+tedge} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))})
+Vf2_3 f2_3_in 0 pwl(0 {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
++ {s0+tsw} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
++ {s0+tsw+tedge} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))}
++ {s1} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))} {s1+tedge} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
++ {s1+tsw} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
++ {s1+tsw+tedge} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))}
++ {s2} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))} {s2+tedge} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
++ {s2+tsw} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
++ {s2+tsw+tedge} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))}
++ {s3} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))} {s3+tedge} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
++ {s3+tsw} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
++ {s3+tsw+tedge} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))}
++ {s4} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))} {s4+tedge} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
++ {s4+tsw} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
++ {s4+tsw+tedge} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))}
++ {s5} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))} {s5+tedge} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
++ {s5+tsw} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
++ {s5+tsw+tedge} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))}
++ {s6} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))} {s6+tedge} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
++ {s6+tsw} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
++ {s6+tsw+tedge} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))}
++ {s7} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))} {s7+tedge} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
++ {s7+tsw} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
++ {s7+tsw+tedge} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))})
+Nb0_1p b0_m b0_in vdd vdd pmos_lvt l=20n nfin=4
+Nb0_1n b0_m b0_in vss vss nmos_lvt l=20n nfin=4
+Nb0_2p b0 b0_m vdd vdd pmos_lvt l=20n nfin=24
+Nb0_2n b0 b0_m vss vss nmos_lvt l=20n nfin=24
+Nb1_1p b1_m b1_in vdd vdd pmos_lvt l=20n nfin=4
+Nb1_1n b1_m b1_in vss vss nmos_lvt l=20n nfin=4
+Nb1_2p b1 b1_m vdd vdd pmos_lvt l=20n nfin=24
+Nb1_2n b1 b1_m vss vss nmos_lvt l=20n nfin=24
+Nb2_1p b2_m b2_in vdd vdd pmos_lvt l=20n nfin=4
+Nb2_1n b2_m b2_in vss vss nmos_lvt l=20n nfin=4
+Nb2_2p b2 b2_m vdd vdd pmos_lvt l=20n nfin=24
+Nb2_2n b2 b2_m vss vss nmos_lvt l=20n nfin=24
+Nf1_0_1p f1_0_m f1_0_in vdd vdd pmos_lvt l=20n nfin=2
+Nf1_0_1n f1_0_m f1_0_in vss vss nmos_lvt l=20n nfin=2
+Nf1_0_2p f1_0 f1_0_m vdd vdd pmos_lvt l=20n nfin=8
+Nf1_0_2n f1_0 f1_0_m vss vss nmos_lvt l=20n nfin=8
+Nf1_1_1p f1_1_m f1_1_in vdd vdd pmos_lvt l=20n nfin=2
+Nf1_1_1n f1_1_m f1_1_in vss vss nmos_lvt l=20n nfin=2
+Nf1_1_2p f1_1 f1_1_m vdd vdd pmos_lvt l=20n nfin=8
+Nf1_1_2n f1_1 f1_1_m vss vss nmos_lvt l=20n nfin=8
+Nf1_2_1p f1_2_m f1_2_in vdd vdd pmos_lvt l=20n nfin=2
+Nf1_2_1n f1_2_m f1_2_in vss vss nmos_lvt l=20n nfin=2
+Nf1_2_2p f1_2 f1_2_m vdd vdd pmos_lvt l=20n nfin=8
+Nf1_2_2n f1_2 f1_2_m vss vss nmos_lvt l=20n nfin=8
+Nf1_3_1p f1_3_m f1_3_in vdd vdd pmos_lvt l=20n nfin=2
+Nf1_3_1n f1_3_m f1_3_in vss vss nmos_lvt l=20n nfin=2
+Nf1_3_2p f1_3 f1_3_m vdd vdd pmos_lvt l=20n nfin=8
+Nf1_3_2n f1_3 f1_3_m vss vss nmos_lvt l=20n nfin=8
+Nf2_0_1p f2_0_m f2_0_in vdd vdd pmos_lvt l=20n nfin=2
+Nf2_0_1n f2_0_m f2_0_in vss vss nmos_lvt l=20n nfin=2
+Nf2_0_2p f2_0 f2_0_m vdd vdd pmos_lvt l=20n nfin=8
+Nf2_0_2n f2_0 f2_0_m vss vss nmos_lvt l=20n nfin=8
+Nf2_1_1p f2_1_m f2_1_in vdd vdd pmos_lvt l=20n nfin=2
+Nf2_1_1n f2_1_m f2_1_in vss vss nmos_lvt l=20n nfin=2
+Nf2_1_2p f2_1 f2_1_m vdd vdd pmos_lvt l=20n nfin=8
+Nf2_1_2n f2_1 f2_1_m vss vss nmos_lvt l=20n nfin=8
+Nf2_2_1p f2_2_m f2_2_in vdd vdd pmos_lvt l=20n nfin=2
+Nf2_2_1n f2_2_m f2_2_in vss vss nmos_lvt l=20n nfin=2
+Nf2_2_2p f2_2 f2_2_m vdd vdd pmos_lvt l=20n nfin=8
+Nf2_2_2n f2_2 f2_2_m vss vss nmos_lvt l=20n nfin=8
+Nf2_3_1p f2_3_m f2_3_in vdd vdd pmos_lvt l=20n nfin=2
+Nf2_3_1n f2_3_m f2_3_in vss vss nmos_lvt l=20n nfin=2
+Nf2_3_2p f2_3 f2_3_m vdd vdd pmos_lvt l=20n nfin=8
+Nf2_3_2n f2_3 f2_3_m vss vss nmos_lvt l=20n nfin=8
+Cw_b0_m b0_m vss {0.15f*wire_scale*cscale}
+Cw_b1_m b1_m vss {0.15f*wire_scale*cscale}
+Cw_b2_m b2_m vss {0.15f*wire_scale*cscale}
+Cw_b0 b0 vss {0.15f*wire_scale*cscale}
+Cw_b1 b1 vss {0.15f*wire_scale*cscale}
+Cw_b2 b2 vss {0.15f*wire_scale*cscale}
+Cw_f1_0_m f1_0_m vss {0.15f*wire_scale*cscale}
+Cw_f1_0 f1_0 vss {0.15f*wire_scale*cscale}
+Cw_f1_1_m f1_1_m vss {0.15f*wire_scale*cscale}
+Cw_f1_1 f1_1 vss {0.15f*wire_scale*cscale}
+Cw_f1_2_m f1_2_m vss {0.15f*wire_scale*cscale}
+Cw_f1_2 f1_2 vss {0.15f*wire_scale*cscale}
+Cw_f1_3_m f1_3_m vss {0.15f*wire_scale*cscale}
+Cw_f1_3 f1_3 vss {0.15f*wire_scale*cscale}
+Cw_f2_0_m f2_0_m vss {0.15f*wire_scale*cscale}
+Cw_f2_0 f2_0 vss {0.15f*wire_scale*cscale}
+Cw_f2_1_m f2_1_m vss {0.15f*wire_scale*cscale}
+Cw_f2_1 f2_1 vss {0.15f*wire_scale*cscale}
+Cw_f2_2_m f2_2_m vss {0.15f*wire_scale*cscale}
+Cw_f2_2 f2_2 vss {0.15f*wire_scale*cscale}
+Cw_f2_3_m f2_3_m vss {0.15f*wire_scale*cscale}
+Cw_f2_3 f2_3 vss {0.15f*wire_scale*cscale}
 Xrx clk_pad clk_rx vdd_rx vss rx
 * device under test
 * the coarse line (cdc and 16 cells, every cell enabled), both tap
-* multiplexers on tap 8 (in7, Gray select 0100: s2 = 1, s0 s1 s3 = 0) and the two fine
-* lines behind them
+* multiplexers on tap 2 (in1, Gray select 0001: s0 = 1, s1 s2 s3 = 0) and
+* the two fine lines behind them
 .include circuits/coarse_line.sp
 Xline clk_rx t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd b0 b1 b2 vdd vss coarse_line
-Xmux1 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vss vss vdd vss mo1 vdd vss mux16
-Xmux2 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vss vss vdd vss mo2 vdd vss mux16
+Xmux1 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vdd vss vss vss mo1 vdd vss mux16
+Xmux2 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vdd vss vss vss mo2 vdd vss mux16
 Xfl1 mo1 fo1 f1_0 f1_1 f1_2 f1_3 vdd vss fine_line
 Xfl2 mo2 fo2 f2_0 f2_1 f2_2 f2_3 vdd vss fine_line
 * loads
-* the line's other real load, as in benches/line.sp and the dll: the TDC (16
-* saff clocked by vdc from clk_rx); fine line 2 feeds the phase detector saff
-* on the same clock.  Fine line 1 feeds, in the dll, the set pulse generator
-* and the inverter in front of the reset pulse generator: here the inverter
-* itself and, for each pulse generator, the gate load of its input (its
-* chain inverter 1n/1p and nand 2n/2p: nmos 3 plus pmos 3 fins of MOS
-* capacitor).  With the two pulse_gen cells themselves the operating point
-* of the deck failed at ff_0p735V_m20C (-20 C) (gmin and source stepping both
-* failed), though a pulse_gen alone converges; these MOS capacitors stand
-* for the pulse generators' input gates.
+* as in the dll: the TDC (16 saff clocked by vdc from clk_rx) on the taps;
+* fine line 2 feeds the phase detector saff on the same clock; fine line 1
+* feeds the set pulse generator and, through the reset inverter (2n/2p, as
+* in the dll), the reset pulse generator, and they drive the SR latch
 .include circuits/tdc.sp
 Xvdc clk_rx ck_tdc vss b0 b1 b2 vdd vss vdc
 Xtdc t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 ck_tdc
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vss tdc
 Xpd fo2 ck_tdc early early_b vdd vss saff
+Xpg_set fo1 set_p vdd vss pulse_gen
 Ninv_reset_p fo1_b fo1 vdd vdd pmos_lvt l=20n nfin=2
 Ninv_reset_n fo1_b fo1 vss vss nmos_lvt l=20n nfin=2
 Cw_fo1_b fo1_b vss {0.15f*wire_scale*cscale}
-Npg_set_n vss fo1 vss vss nmos_lvt l=20n nfin=3
-Npg_set_p vdd fo1 vdd vdd pmos_lvt l=20n nfin=3
-Npg_reset_n vss fo1_b vss vss nmos_lvt l=20n nfin=3
-Npg_reset_p vdd fo1_b vdd vdd pmos_lvt l=20n nfin=3
+Xpg_reset fo1_b reset_p vdd vss pulse_gen
+Xsr set_p reset_p strobe_q strobe_qb vdd vss sr_latch
 * analysis
-.option method=trap klu
-.tran 1p 2100p
+.option method=trap klu reltol=3e-3
+.tran {tmax} {s8}
 * measures
-* In .control, for each band (input at 2 GHz):
-*   tau as in benches/line.sp: (t(t16) - t(cdc out))/16 for the second
-*   rising and the second falling edge, averaged; the first edges' tau must
-*   agree within 2 ps, or an edge was lost on the way.
-*   Fine path delay of line L at a code: from tap t8 (the multiplexers'
-*   input) to the fine line's output fo<L>, second rising and second falling
-*   edge averaged.  Each delay must lie between 0 and tper/2, and the first
-*   edges' delay must agree within 2 ps, or an edge was lost or paired wrong.
-*   Run swap=0 (line 1 at fc_lo, line 2 at fc_hi) runs 2100 ps for tau: at
-*   ss_0p665V_105C with wire_scale=2 band 7 has tau 63.5 ps, which puts the
-*   second falling edge at t16 near 1.9 ns; at 1750 ps, the end of
-*   benches/line.sp, it was cut off and bands 6 and 7 failed there; run
-*   swap=1 only needs the fine outputs' second falling edges, so it stops
-*   100 ps after the later of them in run swap=0.
-*   Fine range of line L = delay at fc_hi - delay at fc_lo (rising and falling
-*   ranges printed too); cover = range / tau.
-* fine_cover.txt gets one line per band and line: band line range_ps tau_ps;
-* scripts/fine_post.tcl (the bench's post script) prints cover_ratio, the
-* least cover over bands and lines.  A failed measure in any band removes the
-* file, so that no cover_ratio is made.  The .control section cannot read a
-* .param: its tper/2 (250 ps) is typed there.  Run time: 1332 s at
-* ss_0p665V_105C, one thread (16 runs, about 1500 devices), with the
-* first run of each band to 1750 ps.
+* The operating point comes from a pseudo-transient (optran in the control
+* section), at every corner: at ff_0p735V_m20C (-20 C) ngspice's operating
+* point meets a singular matrix at the internal drain and source nodes of
+* MOS capacitors (source, drain and bulk on one rail) and, in this fine
+* bench with the pulse generators, does not converge at all
+* (docs/failures/fine_bench_op_ff.md); in a transient every such node has
+* its capacitance's companion conductance.
+* The control section writes fine_wave.txt (ngspice wrdata: t2, t10, fo1,
+* fo2, b0 b1 b2, f1_0 .. f1_3, f2_0 .. f2_3, vdd) when the transient
+* reached its end, and scripts/fine_post.tcl (the bench's post script)
+* computes every figure from it (meas::fine_windows in scripts/meas.tcl):
+* per band tau = (t10 - t2)/8 of e1 and e2, averaged (the warm-up edge
+* within 2 ps of e2); per line the fine path delay fo - t2 of each measured
+* edge, range = mean(e1, e2) at fc_hi - mean(e4, e5) at fc_lo, cover =
+* range / tau; cover_ratio, the least over bands and lines.
+* Run time, one thread, bare ngspice (`make fine CORNER=...`, this deck):
+* 157 s at tt_0p70V_25C, 148 s at ss_0p665V_105C (105 C), 170 s at
+* ff_0p735V_m20C (-20 C), user time, with wall within 2% of it (machine
+* load about 6 on 8 cores).  The deck it replaced (sixteen runs of up to
+* 2100 ps at 1 ps steps) took 1332 s at ss 105 C.
+* Step error: band 0 at tt 25 C over the first window alone, 3 ps against
+* 1 ps steps: tau 16.016 against 15.897 ps, range of line 1 44.821 against
+* 45.158 ps: cover 1.5% low (the error reads cover low, never high).
+* Compared with the former deck's figures (cover_ratio 1.36 at tt 25 C,
+* 1.26 at ss 105 C, 1.04 at ss 105 C with wire_scale 2; band 7, line 1 each
+* time): 1.3159, 1.2212, 1.0115 (band 7, line 1 each time), 2.7 to 3.2%
+* lower: the step (about 1%), tau over the middle cells rather than the
+* 16-cell mean (about 1%), and tap 2, the 200 ps phases and the real pulse
+* generators and SR latch in place of MOS-capacitor stand-ins.
 .control
-shell rm -f fine_cover.txt
-* vectors that outlive one run are made here, in the const plot: a vector
-* first made after a run lives in that run's plot and is gone after the next
-let nbad = 0
-let k = 0
-let ok = 1
-let s = 0
-let tau = 0
-let d1r = vector(2)
-let d1f = vector(2)
-let d2r = vector(2)
-let d2f = vector(2)
-while k < 8
-  alterparam band = $&k
-  set kk = "$&k"
-  let ok = 1
-* delays of the two runs in d1r, d1f (line 1 rising, falling edge), d2r,
-* d2f (line 2): index 0 run swap=0, 1 run swap=1; every element is written
-* again in each band before it is read
-  let s = 0
-  while s < 2
-    alterparam swap = $&s
-    reset
-    if s = 0
-      run
-    else
-      tran 1p {$tsb}p
-    end
-    let vh = 0.5*v(vdd)[0]
-    if s = 0
-      let tr0 = -1
-      let tr16 = -1
-      let tf0 = -1
-      let tf16 = -1
-      let ur0 = -1
-      let ur16 = -1
-      let uf0 = -1
-      let uf16 = -1
-      meas tran tr0 when v(xline.cdc_out)=$&vh rise=2
-      meas tran tr16 when v(t16)=$&vh rise=2
-      meas tran tf0 when v(xline.cdc_out)=$&vh fall=2
-      meas tran tf16 when v(t16)=$&vh fall=2
-      meas tran ur0 when v(xline.cdc_out)=$&vh rise=1
-      meas tran ur16 when v(t16)=$&vh rise=1
-      meas tran uf0 when v(xline.cdc_out)=$&vh fall=1
-      meas tran uf16 when v(t16)=$&vh fall=1
-      if tr0 < 0 or tr16 < 0 or tf0 < 0 or tf16 < 0
-        let ok = 0
-      end
-      if ur0 < 0 or ur16 < 0 or uf0 < 0 or uf16 < 0
-        let ok = 0
-      end
-      let tau = ((tr16 - tr0) + (tf16 - tf0))/32*1e12
-      let tau1 = ((ur16 - ur0) + (uf16 - uf0))/32*1e12
-      if abs(tau1 - tau) > 2
-        let ok = 0
-      end
-    end
-    let ta_r1 = -1
-    let ta_f1 = -1
-    let ta_r2 = -1
-    let ta_f2 = -1
-    let o1_r1 = -1
-    let o1_f1 = -1
-    let o1_r2 = -1
-    let o1_f2 = -1
-    let o2_r1 = -1
-    let o2_f1 = -1
-    let o2_r2 = -1
-    let o2_f2 = -1
-    meas tran ta_r1 when v(t8)=$&vh rise=1
-    meas tran ta_f1 when v(t8)=$&vh fall=1
-    meas tran ta_r2 when v(t8)=$&vh rise=2
-    meas tran ta_f2 when v(t8)=$&vh fall=2
-    meas tran o1_r1 when v(fo1)=$&vh rise=1
-    meas tran o1_f1 when v(fo1)=$&vh fall=1
-    meas tran o1_r2 when v(fo1)=$&vh rise=2
-    meas tran o1_f2 when v(fo1)=$&vh fall=2
-    meas tran o2_r1 when v(fo2)=$&vh rise=1
-    meas tran o2_f1 when v(fo2)=$&vh fall=1
-    meas tran o2_r2 when v(fo2)=$&vh rise=2
-    meas tran o2_f2 when v(fo2)=$&vh fall=2
-    if ta_r1 < 0 or ta_f1 < 0 or ta_r2 < 0 or ta_f2 < 0
-      let ok = 0
-    end
-    if o1_r1 < 0 or o1_f1 < 0 or o1_r2 < 0 or o1_f2 < 0
-      let ok = 0
-    end
-    if o2_r1 < 0 or o2_f1 < 0 or o2_r2 < 0 or o2_f2 < 0
-      let ok = 0
-    end
-    if ok = 0
-      break
-    end
-    let d1r[s] = (o1_r2 - ta_r2)*1e12
-    let d1f[s] = (o1_f2 - ta_f2)*1e12
-    let d2r[s] = (o2_r2 - ta_r2)*1e12
-    let d2f[s] = (o2_f2 - ta_f2)*1e12
-    let e1 = ((o1_r1 - ta_r1) + (o1_f1 - ta_f1))/2*1e12
-    let e2 = ((o2_r1 - ta_r1) + (o2_f1 - ta_f1))/2*1e12
-    if abs(e1 - (d1r[s] + d1f[s])/2) > 2 or abs(e2 - (d2r[s] + d2f[s])/2) > 2
-      let ok = 0
-    end
-* half the input period (tper/2) in ps
-    let hp = 250
-    if d1r[s] <= 0 or d1f[s] <= 0 or d2r[s] <= 0 or d2f[s] <= 0
-      let ok = 0
-    end
-    if d1r[s] >= hp or d1f[s] >= hp or d2r[s] >= hp or d2f[s] >= hp
-      let ok = 0
-    end
-    if ok = 0
-      break
-    end
-    if s = 0
-* run swap=1 stops 100 ps after the later second falling fine output
-      let tsbv = o1_f2
-      if o2_f2 > tsbv
-        let tsbv = o2_f2
-      end
-      let tsbv = ceil(tsbv*1e12) + 100
-      set tsb = "$&tsbv"
-    end
-    let s = s + 1
-  end
-  if ok = 0
-    echo fine bench: a measure failed or an edge was lost in band $&k
-    let nbad = nbad + 1
-  else
-* line 1: fc_lo in run 0, fc_hi in run 1; line 2 the other way round
-    let rg1r = d1r[1] - d1r[0]
-    let rg1f = d1f[1] - d1f[0]
-    let rg2r = d2r[0] - d2r[1]
-    let rg2f = d2f[0] - d2f[1]
-    let dlo1 = (d1r[0] + d1f[0])/2
-    let dhi1 = (d1r[1] + d1f[1])/2
-    let dlo2 = (d2r[1] + d2f[1])/2
-    let dhi2 = (d2r[0] + d2f[0])/2
-    let rg1 = dhi1 - dlo1
-    let rg2 = dhi2 - dlo2
-    let cv1 = rg1/tau
-    let cv2 = rg2/tau
-    echo "$&k 1 $&rg1 $&tau" >> fine_cover.txt
-    echo "$&k 2 $&rg2 $&tau" >> fine_cover.txt
-    echo tau_b{$kk}_ps = $&tau
-    echo fine_dlo_b{$kk}_l1_ps = $&dlo1
-    echo fine_dhi_b{$kk}_l1_ps = $&dhi1
-    echo fine_range_b{$kk}_l1_ps = $&rg1
-    echo fine_range_rise_b{$kk}_l1_ps = $&rg1r
-    echo fine_range_fall_b{$kk}_l1_ps = $&rg1f
-    echo cover_b{$kk}_l1 = $&cv1
-    echo fine_dlo_b{$kk}_l2_ps = $&dlo2
-    echo fine_dhi_b{$kk}_l2_ps = $&dhi2
-    echo fine_range_b{$kk}_l2_ps = $&rg2
-    echo fine_range_rise_b{$kk}_l2_ps = $&rg2r
-    echo fine_range_fall_b{$kk}_l2_ps = $&rg2f
-    echo cover_b{$kk}_l2 = $&cv2
-  end
-  let k = k + 1
-end
-if nbad > 0
-  echo fine bench: $&nbad band runs failed, no cover ratio
-  shell rm -f fine_cover.txt
+shell rm -f fine_wave.txt
+* operating point by a pseudo-transient: no Newton, gmin or source stepping
+* from the start; supplies ramped up over 100 ps, 300 ps at 2 ps steps
+optran 0 0 0 2p 300p 100p
+run
+let tend = time[length(time)-1]
+if tend < $&tstop_s - 0.5e-12
+  echo fine bench: the transient stopped at $&tend s, before its end
+else
+  wrdata fine_wave.txt v(t2) v(t10) v(fo1) v(fo2) v(b0) v(b1) v(b2) v(f1_0) v(f1_1) v(f1_2) v(f1_3) v(f2_0) v(f2_1) v(f2_2) v(f2_3) v(vdd)
 end
 echo fine bench end
 .endc

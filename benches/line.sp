@@ -1,40 +1,101 @@
 * line bench: coarse delay line (cdc and 16 coarse_cell), cell delay tau per band, range and band overlap
 * parameters
-* band: the band code b2 b1 b0 as a number 0..7, looped over in the .control
-* section.  tper: input period, 500 ps (2 GHz) for the tau loop, so that the
-* high and low pulses (250 ps) stay far wider than the line's pulse-width
-* drift in every band, also in bands that serve only lower frequencies;
-* 250 ps (4 GHz) for the power run.  tstop covers the second falling input
-* edge through cdc and 16 cells of the slowest band at the slow corner
-* (about 1.7 ns).
-.param band=0
-.param b0v={vdd*(band-2*floor(band/2))}
-.param b1v={vdd*(floor(band/2)-2*floor(band/4))}
-.param b2v={vdd*floor(band/4)}
-.param tper=500p
+* One transient runs the eight bands one after another, in Gray order
+* (0 1 3 2 6 7 5 4: one band bit changes at each window start s1 .. s7).
+* Window k (from s_k to s_k+1) opens with the band switch; tlead later come
+* three input edges thalf apart, of alternating polarity (rise fall rise in
+* windows 0, 2, 4, 6; fall rise fall in the others).  The first edge of a
+* window only warms the line up: the operating point, and a band switch,
+* leave band capacitors at levels that the periodic state never has (the
+* first rising edge through 16 cells of band 7 after the operating point was
+* 3% slower than the next at ss_0p665V_105C, 105 C); the second and third
+* are measured.  thalf 250 ps, the phases of the 2 GHz clock that this bench
+* ran before, keeps every node settled before the next edge (150 ps made
+* band 7 1.6% faster at ss 105 C).  tlead 60 ps lets the band bits settle
+* through their drivers before the first edge enters the line.
+* Window lengths: tlead + 2 thalf + the receiver and cdc (50 ps) + 16 cells
+* of the band's tau at ss_0p665V_105C (105 C), the slowest case the rows ask
+* for, with 10% margin, + 12 ps, rounded up to 10 ps.  A window too short
+* for its band shows in the post script as a wrong edge count or a band bit
+* moving inside a window, and then no figure is printed.
+* tmax: the time step (ngspice keeps it at tmax throughout: the kit's
+* compiled device model gives no truncation-error step control here).  The
+* step's error in tau grows as (tmax/tau)^2: at 2.5 ps band 0 at
+* ff_0p735V_m20C (-20 C) read 0.96% slow against a 1 ps run.
+.param tlead=60p
+.param thalf=250p
+.param tedge=12p
+.param tmax=2.2p
+.param s0=0
+.param s1={s0+1010p}
+.param s2={s1+1100p}
+.param s3={s2+1230p}
+.param s4={s3+1140p}
+.param s5={s4+1370p}
+.param s6={s5+1470p}
+.param s7={s6+1340p}
+.param s8={s7+1240p}
+.csparam tstop_s={s8}
 * sources
-* supplies: vdd for the line and its loads (its current is their power),
-* vdd_rx for the receiver; 50% duty input clock with 12 ps edges behind 100 ohm
-* (scaled by rscale)
+* supplies: vdd for the line and its loads, vdd_rx for the receiver; the
+* input through 100 ohm (scaled by rscale) with 12 ps edges into the receiver
 Vdd vdd 0 {vdd}
 Vdd_rx vdd_rx 0 {vdd}
 Vss vss 0 0
-Vb0 b0 0 {b0v}
-Vb1 b1 0 {b1v}
-Vb2 b2 0 {b2v}
-Vclk clk_src 0 pulse(0 {vdd} 100p 12p 12p {tper/2-12p} {tper})
+Vclk clk_src 0 pwl(0 0 {s0+tlead+0*thalf} {0} {s0+tlead+0*thalf+tedge} {vdd}
++ {s0+tlead+1*thalf} {vdd} {s0+tlead+1*thalf+tedge} {0} {s0+tlead+2*thalf} {0}
++ {s0+tlead+2*thalf+tedge} {vdd} {s1+tlead+0*thalf} {vdd} {s1+tlead+0*thalf+tedge} {0}
++ {s1+tlead+1*thalf} {0} {s1+tlead+1*thalf+tedge} {vdd} {s1+tlead+2*thalf} {vdd}
++ {s1+tlead+2*thalf+tedge} {0} {s2+tlead+0*thalf} {0} {s2+tlead+0*thalf+tedge} {vdd}
++ {s2+tlead+1*thalf} {vdd} {s2+tlead+1*thalf+tedge} {0} {s2+tlead+2*thalf} {0}
++ {s2+tlead+2*thalf+tedge} {vdd} {s3+tlead+0*thalf} {vdd} {s3+tlead+0*thalf+tedge} {0}
++ {s3+tlead+1*thalf} {0} {s3+tlead+1*thalf+tedge} {vdd} {s3+tlead+2*thalf} {vdd}
++ {s3+tlead+2*thalf+tedge} {0} {s4+tlead+0*thalf} {0} {s4+tlead+0*thalf+tedge} {vdd}
++ {s4+tlead+1*thalf} {vdd} {s4+tlead+1*thalf+tedge} {0} {s4+tlead+2*thalf} {0}
++ {s4+tlead+2*thalf+tedge} {vdd} {s5+tlead+0*thalf} {vdd} {s5+tlead+0*thalf+tedge} {0}
++ {s5+tlead+1*thalf} {0} {s5+tlead+1*thalf+tedge} {vdd} {s5+tlead+2*thalf} {vdd}
++ {s5+tlead+2*thalf+tedge} {0} {s6+tlead+0*thalf} {0} {s6+tlead+0*thalf+tedge} {vdd}
++ {s6+tlead+1*thalf} {vdd} {s6+tlead+1*thalf+tedge} {0} {s6+tlead+2*thalf} {0}
++ {s6+tlead+2*thalf+tedge} {vdd} {s7+tlead+0*thalf} {vdd} {s7+tlead+0*thalf+tedge} {0}
++ {s7+tlead+1*thalf} {0} {s7+tlead+1*thalf+tedge} {vdd} {s7+tlead+2*thalf} {vdd}
++ {s7+tlead+2*thalf+tedge} {0})
 Rclk clk_src clk_pad {100*rscale}
-* the receiver, on its own supply so that the line's power leaves it out
+* the band code, as the logic puts it out, reaches the cells through a
+* driver of two inverters per bit (4n/4p, then 24n/24p: b2 drives 233 fins
+* of switch and keeper gate in the 16 cells and vdc); the sources stand for
+* the logic's flops, with 12 ps edges at the window starts
+Vb0 b0_in 0 pwl(0 {0} {s1} {0} {s1+tedge} {vdd} {s3} {vdd} {s3+tedge} {0} {s5} {0} {s5+tedge} {vdd} {s7} {vdd} {s7+tedge} {0})
+Vb1 b1_in 0 pwl(0 {0} {s2} {0} {s2+tedge} {vdd} {s6} {vdd} {s6+tedge} {0})
+Vb2 b2_in 0 pwl(0 {0} {s4} {0} {s4+tedge} {vdd})
+Nb0_1p b0_m b0_in vdd vdd pmos_lvt l=20n nfin=4
+Nb0_1n b0_m b0_in vss vss nmos_lvt l=20n nfin=4
+Nb0_2p b0 b0_m vdd vdd pmos_lvt l=20n nfin=24
+Nb0_2n b0 b0_m vss vss nmos_lvt l=20n nfin=24
+Nb1_1p b1_m b1_in vdd vdd pmos_lvt l=20n nfin=4
+Nb1_1n b1_m b1_in vss vss nmos_lvt l=20n nfin=4
+Nb1_2p b1 b1_m vdd vdd pmos_lvt l=20n nfin=24
+Nb1_2n b1 b1_m vss vss nmos_lvt l=20n nfin=24
+Nb2_1p b2_m b2_in vdd vdd pmos_lvt l=20n nfin=4
+Nb2_1n b2_m b2_in vss vss nmos_lvt l=20n nfin=4
+Nb2_2p b2 b2_m vdd vdd pmos_lvt l=20n nfin=24
+Nb2_2n b2 b2_m vss vss nmos_lvt l=20n nfin=24
+Cw_b0_m b0_m vss {0.15f*wire_scale*cscale}
+Cw_b1_m b1_m vss {0.15f*wire_scale*cscale}
+Cw_b2_m b2_m vss {0.15f*wire_scale*cscale}
+Cw_b0 b0 vss {0.15f*wire_scale*cscale}
+Cw_b1 b1 vss {0.15f*wire_scale*cscale}
+Cw_b2 b2 vss {0.15f*wire_scale*cscale}
+* the receiver, on its own supply
 Xrx clk_pad clk_rx vdd_rx vss rx
 * device under test
 * every cell enabled (en0..en15 = vdd)
 .include circuits/coarse_line.sp
 Xline clk_rx t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd b0 b1 b2 vdd vss coarse_line
 * loads
-* the line's real load: the TDC (16 saff, clocked by vdc from clk_rx, as in
-* the dll, with the phase detector on the same clock) and the data inputs of
-* both tap multiplexers (Gray selects 0100 and 1100: taps 8 and 9, each driving a fine
-* line at code 0 as in the dll)
+* the line's real load on every tap: the TDC (16 saff, clocked by vdc from
+* clk_rx, as in the dll, with the phase detector on the same clock), the data
+* inputs of both tap multiplexers (Gray selects 0100 and 1100: taps 8 and 9,
+* each driving a fine line at code 0 as in the dll) and the next cell
 .include circuits/tdc.sp
 Xvdc clk_rx ck_tdc vss b0 b1 b2 vdd vss vdc
 Xtdc t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 ck_tdc
@@ -46,118 +107,47 @@ Xfl2 mo2 fo2 vss vss vss vss vdd vss fine_line
 * the phase detector that fine line 2 feeds, clocked by vdc as in the dll
 Xpd fo2 ck_tdc early early_b vdd vss saff
 * analysis
-.option method=trap klu
-.tran 1p 1750p
+.option method=trap klu reltol=3e-3
+.tran {tmax} {s8}
 * measures
-* In .control: for each band (input at 2 GHz), tau = (t(t16) - t(cdc out))/16
-* for the second rising and the second falling edge, averaged.  The first
-* edges are measured too: their tau must agree with the second edges' within
-* 2 ps, or an edge was lost on the way (a runt) and the pairing is wrong.
-* line_tau.txt gets one line per band: band tau_ps; scripts/line_post.tcl
-* (the bench's post script) computes f_low_ghz, f_high_ghz and overlap_pct
-* from it.  A failed band removes the file, so that no range figure is
-* made.  Also per band: rise and fall tau, the insertion
-* t(t1) - t(clk_rx) and the cdc delay t(cdc out) - t(clk_rx), rising edges.
-* Last, a run at 4 GHz in the band that the band search would take (least
-* tau with 16 tau >= 250 ps) gives the average power from vdd (cdc, 16 cells,
-* vdc, the 16-saff TDC and both multiplexers with their fine lines) over the
-* last input period.  A failed
-* measure prints no figure of its band, and then no range figure at all.
+* The operating point comes from a pseudo-transient (optran in the control
+* section), at every corner: at ff_0p735V_m20C (-20 C) ngspice's operating
+* point meets a singular matrix at the internal drain and source nodes of
+* MOS capacitors (source, drain and bulk on one rail) and, in this fine
+* bench with the pulse generators, does not converge at all
+* (docs/failures/fine_bench_op_ff.md); in a transient every such node has
+* its capacitance's companion conductance.
+* The control section writes line_wave.txt (ngspice wrdata: clk_rx, cdc
+* out, t1, t16, b0, b1, b2, vdd) when the transient reached its end, and
+* scripts/line_post.tcl (the bench's post script) computes every figure
+* from it (meas::line_windows and meas::line_figures in scripts/meas.tcl):
+* per band tau = (t16 - cdc out)/16 of the measured falling and rising
+* edges, averaged; the warm-up edge's tau must agree with the measured edge
+* of its polarity within 2 ps, or an edge was lost or the edges are paired
+* wrong; then f_low_ghz, f_high_ghz and overlap_pct.
+* Run time, one thread, bare ngspice (`make bare BENCH=line CORNER=...`,
+* this deck): 138 s at tt_0p70V_25C, 132 s at ss_0p665V_105C (105 C), 137 s
+* at ff_0p735V_m20C (-20 C), wall and user alike on a quiet machine; about
+* 200 s wall with the machine's 8 cores loaded by other runs.  The deck it
+* replaced (nine runs of 1750 ps at 1 ps steps) took about 15 minutes.
+* Compared with that deck's figures (tau per band at ss 105 C and ff -20 C,
+* and at tt 25 C the fine bench's tau, which was measured the same way):
+* every band within +0.42% at tt, +0.23% at ss, +0.71% at ff (band 0
+* each time, the fastest edges; the rest within 0.3%); f_high 5.7394 GHz at
+* ss 105 C against 5.7532, f_low 2.4198 GHz at ff -20 C against 2.42,
+* overlap 75.64% at ss 105 C against 75.49%.  Its power run at 4 GHz is
+* dropped: no row reads it (the loop bench's power row is the figure).
 .control
-shell rm -f line_tau.txt
-let taus = vector(8)
-let nbad = 0
-let k = 0
-while k < 8
-  alterparam band = $&k
-  reset
-  run
-  let vh = 0.5*v(vdd)[0]
-  let tri = -1
-  let tr0 = -1
-  let tr1 = -1
-  let tr16 = -1
-  let tf0 = -1
-  let tf16 = -1
-  let ur0 = -1
-  let ur16 = -1
-  let uf0 = -1
-  let uf16 = -1
-  meas tran tri when v(clk_rx)=$&vh rise=2
-  meas tran tr0 when v(xline.cdc_out)=$&vh rise=2
-  meas tran tr1 when v(t1)=$&vh rise=2
-  meas tran tr16 when v(t16)=$&vh rise=2
-  meas tran tf0 when v(xline.cdc_out)=$&vh fall=2
-  meas tran tf16 when v(t16)=$&vh fall=2
-  meas tran ur0 when v(xline.cdc_out)=$&vh rise=1
-  meas tran ur16 when v(t16)=$&vh rise=1
-  meas tran uf0 when v(xline.cdc_out)=$&vh fall=1
-  meas tran uf16 when v(t16)=$&vh fall=1
-  let ok = 1
-  if tri < 0 or tr0 < 0 or tr1 < 0 or tr16 < 0 or tf0 < 0 or tf16 < 0
-    let ok = 0
-  end
-  if ur0 < 0 or ur16 < 0 or uf0 < 0 or uf16 < 0
-    let ok = 0
-  end
-  let taur = (tr16 - tr0)/16*1e12
-  let tauf = (tf16 - tf0)/16*1e12
-  let tau = (taur + tauf)/2
-  let tau1 = ((ur16 - ur0) + (uf16 - uf0))/32*1e12
-  if abs(tau1 - tau) > 2
-    let ok = 0
-  end
-  if ok = 0
-    echo line bench: a measure failed or an edge was lost in band $&k
-    let nbad = nbad + 1
-  else
-    let taus[k] = tau
-    let tins = (tr1 - tri)*1e12
-    let tcdc = (tr0 - tri)*1e12
-    set kk = "$&k"
-    echo "$&k $&tau" >> line_tau.txt
-    echo tau_b{$kk}_ps = $&tau
-    echo tau_rise_b{$kk}_ps = $&taur
-    echo tau_fall_b{$kk}_ps = $&tauf
-    echo insertion_b{$kk}_ps = $&tins
-    echo cdc_delay_b{$kk}_ps = $&tcdc
-  end
-  let k = k + 1
-end
-if nbad > 0
-  echo line bench: $&nbad band runs failed, no range figures
-  shell rm -f line_tau.txt
+shell rm -f line_wave.txt
+* operating point by a pseudo-transient: no Newton, gmin or source stepping
+* from the start; supplies ramped up over 100 ps, 300 ps at 2 ps steps
+optran 0 0 0 2p 300p 100p
+run
+let tend = time[length(time)-1]
+if tend < $&tstop_s - 0.5e-12
+  echo line bench: the transient stopped at $&tend s, before its end
 else
-* power at 4 GHz in the band whose 16 cells span 250 ps with the most cells
-  let kb = -1
-  let tb = 1e6
-  let k = 0
-  while k < 8
-    if taus[k] >= 15.625 and taus[k] < tb
-      let tb = taus[k]
-      let kb = k
-    end
-    let k = k + 1
-  end
-  if kb < 0
-    echo line bench: no band spans 250 ps, no power figure
-  else
-    let cells = 250/tb
-    echo band_4ghz = $&kb
-    echo cells_4ghz = $&cells
-    alterparam band = $&kb
-    alterparam tper = 250p
-    reset
-    run
-    let pav = 1
-    meas tran pav avg i(vdd) from=1500p to=1750p
-    if pav > 0
-      echo line bench: power measure failed
-    else
-      let pwr = -pav*v(vdd)[0]*1e6
-      echo power_4ghz_uw = $&pwr
-    end
-  end
+  wrdata line_wave.txt v(clk_rx) v(xline.cdc_out) v(t1) v(t16) v(b0) v(b1) v(b2) v(vdd)
 end
 echo line bench end
 .endc

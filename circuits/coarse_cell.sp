@@ -89,8 +89,9 @@
 *     ss 105 C band 3 (46.56 ps) is slower than band 4 (44.27 ps): the
 *     band order is not the delay order there
 *   keepers pmos nfin=1: the least size; they only hold a node at rest
-*   power: line bench, 4 GHz in the band that the band search takes (cdc,
-*     16 cells, vdc, the TDC and both multiplexers with their fine lines):
+*   power: the former line bench's power run (4 GHz in the band that the
+*     band search takes; cdc, 16 cells, vdc, the TDC and both multiplexers
+*     with their fine lines; the line bench no longer runs it):
 *     178.8 uW at ss 105 C (band 0), 265.0 uW at ff -20 C (band 2)
 *
 * Devices: 26.

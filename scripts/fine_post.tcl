@@ -4,86 +4,63 @@
 #
 #   tclsh scripts/fine_post.tcl
 #
-# Reads fine_cover.txt in the current folder (in a sign-off run,
-# $SIGNOFF_DIR), written by benches/fine.sp: one line `band line range_ps
-# tau_ps` for each band 0..7 and fine line 1 and 2 (blank lines are
-# skipped), where range_ps is the fine line's delay at its highest code less
-# its delay at code 0, each behind its tap multiplexer, and tau_ps the cell
-# delay of that band. Prints
-#   cover_ratio       = least over bands and lines of range_ps / tau_ps
-#   cover_worst_band  = the band of that least ratio
-#   cover_worst_line  = the fine line (1 or 2) of that least ratio
-# A range may be negative (a fine line slower at code 0 than at its top
-# code): it is a figure, and it gives a negative ratio.
-# Exits 1, printing no figure, on a missing file, a line that is not
-# `band line range tau`, a band outside 0..7, a line other than 1 or 2, a
-# pair given twice or missing, a range that is not a number, or tau <= 0.
+# Reads fine_wave.txt in the current folder (in a sign-off run,
+# $SIGNOFF_DIR), written by benches/fine.sp with ngspice wrdata: the vectors
+# t2, t10, fo1, fo2, b0 b1 b2, f1_0 .. f1_3, f2_0 .. f2_3 and vdd of the one
+# transient that runs the eight bands in windows one after another. For each
+# band (see meas::fine_windows in meas.tcl; codes hi 15 and lo 0, 8 cells,
+# the warm-up edge within 2 ps of tau, fine path delays under the 200 ps
+# phase):
+#   tau_ps          = cell delay, (t10 - t2) / 8, of the two part A edges
+#   fine_range_lL   = fine line L's delay from t2 to foL at code 15 less that
+#                     at code 0, each the mean of a rising and a falling edge
+#   cover_lL        = fine_range_lL / tau_ps
+# printed per band with the rising and falling ranges and the delays at
+# both codes, all in ps; then
+#   cover_ratio       = least over bands and lines of cover_lL
+#   cover_worst_band  = the band of that least cover
+#   cover_worst_line  = the fine line (1 or 2) of that least cover
+# A range may be negative (a line slower at code 0): it is a figure, and it
+# gives a negative cover.
+# Exits 1, printing no figure at all, when the file is missing or garbled,
+# a band is missing, or any window fails the checks.
 
 source [file join [file dirname [file normalize [info script]]] meas.tcl]
-
-# fine_cover: the least cover ratio of a dict (band,line) -> {range tau}.
-# Returns a dict cover_ratio, band, line. Fails on an empty dict or a tau
-# that is not a positive number.
-proc fine_cover {entries} {
-    if {[dict size $entries] == 0} { error "fine_cover: no entries" }
-    set ratios {}
-    set keys {}
-    dict for {key rt} $entries {
-        lassign $rt range tau
-        if {![meas::is_number $tau] || $tau <= 0} {
-            error "fine_cover: tau '$tau' of $key is not a positive number"
-        }
-        if {![meas::is_number $range]} {
-            error "fine_cover: range '$range' of $key is not a number"
-        }
-        lappend ratios [expr {double($range) / $tau}]
-        lappend keys $key
-    }
-    set least [meas::least $ratios]
-    set at [lindex $keys [lsearch -exact -real $ratios $least]]
-    lassign [split $at ,] band line
-    return [dict create cover_ratio $least band $band line $line]
-}
 
 proc fine_post_main {} {
     global env
     # a sign-off run starts its post script in the project root: the run's
     # own folder is SIGNOFF_DIR
     if {[info exists env(SIGNOFF_DIR)]} { cd $env(SIGNOFF_DIR) }
-    set path fine_cover.txt
-    set entries [dict create]
-    foreach row [meas::read_rows $path 4 "band line range_ps tau_ps"] {
-        lassign $row lineno fields
-        lassign $fields band line range tau
-        if {![regexp {^[0-7]$} $band]} {
-            error "$path line $lineno: band '$band' is not one of 0..7"
-        }
-        if {$line ni {1 2}} {
-            error "$path line $lineno: line '$line' is not 1 or 2"
-        }
-        if {![meas::is_number $range]} {
-            error "$path line $lineno: range '$range' is not a number"
-        }
-        if {![meas::is_number $tau] || $tau <= 0} {
-            error "$path line $lineno: tau '$tau' is not a positive number"
-        }
-        if {[dict exists $entries $band,$line]} {
-            error "$path line $lineno: band $band line $line given twice"
-        }
-        dict set entries $band,$line [list $range $tau]
-    }
+    set path fine_wave.txt
+    if {![file exists $path]} { error "no $path (the transient failed or stopped early)" }
+    set w [meas::read_wrdata $path {t2 t10 fo1 fo2 b0 b1 b2 f1_0 f1_1 f1_2 f1_3 f2_0 f2_1 f2_2 f2_3 vdd}]
+    set bands [meas::fine_windows $w 8 8 2e-12 200e-12 15 0]
+    set out {}
+    set least {}
     for {set b 0} {$b < 8} {incr b} {
+        if {![dict exists $bands $b]} { error "band $b is missing" }
+        set d [dict get $bands $b]
+        lappend out [format "tau_b%d_ps = %.3f" $b [expr {[dict get $d tau] * 1e12}]]
         foreach l {1 2} {
-            if {![dict exists $entries $b,$l]} { error "$path: band $b line $l is missing" }
+            foreach {name key} [list fine_dhi dhi$l fine_dlo dlo$l fine_range range$l \
+                                    fine_range_rise range_rise$l fine_range_fall range_fall$l] {
+                lappend out [format "%s_b%d_l%d_ps = %.3f" $name $b $l [expr {[dict get $d $key] * 1e12}]]
+            }
+            set cv [dict get $d cover$l]
+            lappend out [format "cover_b%d_l%d = %.4f" $b $l $cv]
+            if {$least eq {} || $cv < [lindex $least 0]} { set least [list $cv $b $l] }
         }
     }
-    return [fine_cover $entries]
+    lassign $least cv b l
+    lappend out [format "cover_ratio = %.4f" $cv]
+    lappend out "cover_worst_band = $b"
+    lappend out "cover_worst_line = $l"
+    return $out
 }
 
-if {[catch {fine_post_main} fig]} {
-    puts stderr "fine_post.tcl: $fig"
+if {[catch {fine_post_main} lines]} {
+    puts stderr "fine_post.tcl: $lines"
     exit 1
 }
-puts [format "cover_ratio = %.4f" [dict get $fig cover_ratio]]
-puts "cover_worst_band = [dict get $fig band]"
-puts "cover_worst_line = [dict get $fig line]"
+puts [join $lines "\n"]

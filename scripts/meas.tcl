@@ -23,6 +23,7 @@ namespace eval meas {
     namespace export read_wrdata crossings period median duty pulse_widths \
         least worst_abs placement_errors wrap edge_errors mean_trapz \
         avg_power sample_at bits_to_code gray_to_bin highest_set_bit line_figures \
+        edges band_at band_bit_times band_steady line_windows fine_windows \
         fine_lsb is_locked last_cycles loop_figures
 }
 
@@ -472,6 +473,226 @@ proc meas::line_figures {taus} {
         lappend pcts [expr {100.0 * $shared / $window}]
     }
     return [dict create f_low_ghz $f_low f_high_ghz $f_high overlap_pct [least $pcts]]
+}
+
+# edges: the crossings of waveform (t, v) at thr in time order, each as
+# {time dir} with dir rise or fall (see crossings).
+proc meas::edges {t v thr} {
+    set out {}
+    foreach x [crossings $t $v $thr rise] { lappend out [list $x rise] }
+    foreach x [crossings $t $v $thr fall] { lappend out [list $x fall] }
+    return [lsort -real -index 0 $out]
+}
+
+# band_at: the band code b2 b1 b0 (bits read at thr, see bits_to_code) of
+# the waveforms b0 b1 b2 of dict w at time tx.
+proc meas::band_at {w tx thr} {
+    set t [dict get $w t]
+    set bits {}
+    foreach n {b0 b1 b2} { lappend bits [sample_at $t [dict get $w $n] $tx] }
+    return [bits_to_code $bits $thr]
+}
+
+# band_bit_times: every crossing of thr by the band bits b0, b1, b2 of
+# dict w (see crossings), in one list.
+proc meas::band_bit_times {w thr} {
+    set out {}
+    foreach b {b0 b1 b2} {
+        foreach x [crossings [dict get $w t] [dict get $w $b] $thr both] { lappend out $x }
+    }
+    return $out
+}
+
+# band_steady: fails, naming the caller who and window k, when a band bit
+# crossing of bitx lies strictly between ta and tb.
+proc meas::band_steady {who bitx ta tb k} {
+    foreach x $bitx {
+        if {$x > $ta && $x < $tb} { error "$who: a band bit moves at $x inside window $k" }
+    }
+}
+
+# line_windows: the cell delay of each band of the line bench, which runs
+# the bands one after another in one transient: window k has three input
+# edges of alternating polarity (the first only warms the line up after the
+# band switch; polarity of window k's first edge: rise for even k), and the
+# band bits change only between windows. w is a dict from read_wrdata with
+# keys t clk_rx cdc t1 t16 b0 b1 b2 vdd (cdc: the output of cdc, the line's
+# input); thresholds vdd/2 of the first sample. Every signal must show
+# 3*nwin edges; the n-th edge at t16 is the n-th at cdc (the line neither
+# inverts nor loses an edge). For window k, edges e = 3k (warm-up), 3k+1 and
+# 3k+2 (measured, one rising and one falling):
+#   d(e)        = (t16(e) - cdc(e)) / ncells
+#   tau_r, tau_f = d of the measured rising and falling edge
+#   tau         = (tau_r + tau_f) / 2
+#   tau_first   = d(3k), which must lie within tol of d(3k+2), the measured
+#                 edge of its polarity (else an edge was lost or paired wrong)
+#   insertion   = t1 - clk_rx,  cdc_delay = cdc - clk_rx  (measured rise)
+# The band is read from the band bits at the window's first edge at cdc;
+# no band bit may cross its threshold between that edge and the window's
+# last edge at t16. Returns a dict band -> dict of the figures above (units
+# of t). Fails on another edge count, a polarity out of turn, a d(e) that is
+# not positive, the tol check, a band bit that moves inside a window, or a
+# band met twice.
+proc meas::line_windows {w nwin ncells tol} {
+    foreach k {t clk_rx cdc t1 t16 b0 b1 b2 vdd} {
+        if {![dict exists $w $k]} { error "meas::line_windows: no signal $k" }
+    }
+    if {$ncells < 1 || $nwin < 1} { error "meas::line_windows: nwin $nwin or ncells $ncells is not positive" }
+    set t [dict get $w t]
+    set thr [expr {[lindex [dict get $w vdd] 0] / 2.0}]
+    if {$thr <= 0} { error "meas::line_windows: vdd [lindex [dict get $w vdd] 0] is not positive" }
+    set n [expr {3 * $nwin}]
+    foreach k {clk_rx cdc t1 t16} {
+        set e($k) [edges $t [dict get $w $k] $thr]
+        if {[llength $e($k)] != $n} {
+            error "meas::line_windows: $k has [llength $e($k)] edges, expected $n ($nwin windows of 3)"
+        }
+    }
+    set bitx [band_bit_times $w $thr]
+    set out [dict create]
+    for {set k 0} {$k < $nwin} {incr k} {
+        set first [expr {$k % 2 ? "fall" : "rise"}]
+        set d {}
+        for {set j 0} {$j < 3} {incr j} {
+            set i [expr {3 * $k + $j}]
+            set want [expr {($j % 2) == 0 ? $first : ($first eq "rise" ? "fall" : "rise")}]
+            foreach s {clk_rx cdc t1 t16} {
+                if {[lindex $e($s) $i 1] ne $want} {
+                    error "meas::line_windows: window $k edge $j at $s is a [lindex $e($s) $i 1], expected a $want"
+                }
+            }
+            set x [expr {([lindex $e(t16) $i 0] - [lindex $e(cdc) $i 0]) / double($ncells)}]
+            if {$x <= 0} {
+                error "meas::line_windows: window $k edge $j leaves t16 before it enters the line"
+            }
+            lappend d $x
+        }
+        set ta [lindex $e(cdc) [expr {3 * $k}] 0]
+        set tb [lindex $e(t16) [expr {3 * $k + 2}] 0]
+        band_steady meas::line_windows $bitx $ta $tb $k
+        set band [band_at $w $ta $thr]
+        if {[dict exists $out $band]} { error "meas::line_windows: band $band met twice (window $k)" }
+        lassign $d d0 d1 d2
+        if {abs($d0 - $d2) > $tol} {
+            error "meas::line_windows: window $k (band $band): the warm-up edge gives tau $d0, the measured edge of its polarity $d2: more than $tol apart (an edge lost or paired wrong)"
+        }
+        # the measured rising edge: 3k+2 when the window starts rising, else 3k+1
+        if {$first eq "rise"} {
+            set tau_r $d2; set tau_f $d1; set ir [expr {3 * $k + 2}]
+        } else {
+            set tau_r $d1; set tau_f $d2; set ir [expr {3 * $k + 1}]
+        }
+        dict set out $band [dict create tau_r $tau_r tau_f $tau_f tau [expr {($tau_r + $tau_f) / 2.0}] \
+            tau_first $d0 \
+            insertion [expr {[lindex $e(t1) $ir 0] - [lindex $e(clk_rx) $ir 0]}] \
+            cdc_delay [expr {[lindex $e(cdc) $ir 0] - [lindex $e(clk_rx) $ir 0]}]]
+    }
+    return $out
+}
+
+# fine_windows: tau and the fine ranges of each band of the fine bench,
+# which runs the bands one after another in one transient. Window k has six
+# input edges, rise fall rise fall rise fall: e0 warms up, e1 and e2 are
+# part A (both fine lines at code hi), e3 sets the phase before e4 only, e4
+# and e5 are part B (both lines at code lo); the band bits change only
+# between windows. w is a dict from read_wrdata with keys t t2 t10 fo1 fo2
+# b0 b1 b2 f1_0..f1_3 f2_0..f2_3 vdd (t2: the tap that both multiplexers
+# select; t10: the tap 8 cells later); thresholds vdd/2 of the first sample.
+# Each of t2, fo1, fo2 must show 6*nwin edges in that order of polarity,
+# t10 as many or up to 3 fewer (the last window's e3 .. e5, which it does
+# not use, may reach t10 after the run's end); the n-th edge of each is the
+# n-th at t2. For window k:
+#   c(e)     = (t10(e) - t2(e)) / ncells                 (cell delay)
+#   tau      = (c(e1) + c(e2)) / 2, and |c(e0) - c(e2)| <= tol
+#   dL(e)    = foL(e) - t2(e), 0 < dL(e) < thalf          (fine path, line L)
+#   dhiL     = (dL(e1) + dL(e2)) / 2,  dloL = (dL(e4) + dL(e5)) / 2
+#   rangeL   = dhiL - dloL   (rise: dL(e2) - dL(e4), fall: dL(e1) - dL(e5))
+#   coverL   = rangeL / tau
+# Every code bit of both lines must read hi's bit (above 0.9 vdd for a 1,
+# below 0.1 vdd for a 0) at t2 and fo of e1 and e2, and lo's bit at t2 and
+# fo of e4 and e5; no band bit may cross its threshold from e0 at t2 to e2
+# at t10 and e5 at fo1 and fo2. The band is read at e0 at t2. Returns a
+# dict band -> dict tau range1 range2 range_rise1 range_fall1 range_rise2
+# range_fall2 dhi1 dlo1 dhi2 dlo2 cover1 cover2 (units of t, covers plain).
+# Fails on another edge count or polarity, a delay out of (0, thalf), the
+# tol check, a code or band bit out of place, or a band met twice.
+proc meas::fine_windows {w nwin ncells tol thalf hi lo} {
+    foreach k {t t2 t10 fo1 fo2 b0 b1 b2 f1_0 f1_1 f1_2 f1_3 f2_0 f2_1 f2_2 f2_3 vdd} {
+        if {![dict exists $w $k]} { error "meas::fine_windows: no signal $k" }
+    }
+    if {$ncells < 1 || $nwin < 1} { error "meas::fine_windows: nwin $nwin or ncells $ncells is not positive" }
+    set t [dict get $w t]
+    set vdd [lindex [dict get $w vdd] 0]
+    if {$vdd <= 0} { error "meas::fine_windows: vdd $vdd is not positive" }
+    set thr [expr {$vdd / 2.0}]
+    set n [expr {6 * $nwin}]
+    foreach k {t2 t10 fo1 fo2} {
+        set e($k) [edges $t [dict get $w $k] $thr]
+        set m [expr {$n - [llength $e($k)]}]
+        # t10 is read for e0 .. e2 only: the last window's e3 .. e5 may reach
+        # it after the run's end
+        if {$m != 0 && !($k eq "t10" && $m > 0 && $m <= 3)} {
+            error "meas::fine_windows: $k has [llength $e($k)] edges, expected $n ($nwin windows of 6)"
+        }
+        for {set i 0} {$i < [llength $e($k)]} {incr i} {
+            set want [expr {$i % 2 ? "fall" : "rise"}]
+            if {[lindex $e($k) $i 1] ne $want} {
+                error "meas::fine_windows: edge $i at $k is a [lindex $e($k) $i 1], expected a $want"
+            }
+        }
+    }
+    set bitx [band_bit_times $w $thr]
+    set out [dict create]
+    for {set k 0} {$k < $nwin} {incr k} {
+        set i0 [expr {6 * $k}]
+        foreach j {0 1 2 3 4 5} { set at($j) [expr {$i0 + $j}] }
+        set ta [lindex $e(t2) $at(0) 0]
+        set tb [tcl::mathfunc::max [lindex $e(t10) $at(2) 0] [lindex $e(fo1) $at(5) 0] [lindex $e(fo2) $at(5) 0]]
+        band_steady meas::fine_windows $bitx $ta $tb $k
+        set band [band_at $w $ta $thr]
+        if {[dict exists $out $band]} { error "meas::fine_windows: band $band met twice (window $k)" }
+        # code bits at the measured edges
+        foreach {j code part} [list 1 $hi A 2 $hi A 4 $lo B 5 $lo B] {
+            foreach node {t2 fo1 fo2} {
+                set tx [lindex $e($node) $at($j) 0]
+                foreach l {1 2} {
+                    for {set b 0} {$b < 4} {incr b} {
+                        set v [sample_at $t [dict get $w f${l}_$b] $tx]
+                        set bit [expr {($code >> $b) & 1}]
+                        if {($bit && $v < 0.9 * $vdd) || (!$bit && $v > 0.1 * $vdd)} {
+                            error "meas::fine_windows: window $k (band $band) edge e$j at $node: code bit f${l}_$b is $v V, not part $part's code $code"
+                        }
+                    }
+                }
+            }
+        }
+        foreach j {0 1 2} {
+            set c($j) [expr {([lindex $e(t10) $at($j) 0] - [lindex $e(t2) $at($j) 0]) / double($ncells)}]
+            if {$c($j) <= 0} { error "meas::fine_windows: window $k edge e$j leaves t10 before t2" }
+        }
+        if {abs($c(0) - $c(2)) > $tol} {
+            error "meas::fine_windows: window $k (band $band): the warm-up edge gives tau $c(0), e2 $c(2): more than $tol apart (an edge lost or paired wrong)"
+        }
+        set r [dict create tau [expr {($c(1) + $c(2)) / 2.0}]]
+        foreach l {1 2} {
+            foreach j {1 2 4 5} {
+                set d($j) [expr {[lindex $e(fo$l) $at($j) 0] - [lindex $e(t2) $at($j) 0]}]
+                if {$d($j) <= 0 || $d($j) >= $thalf} {
+                    error "meas::fine_windows: window $k (band $band) line $l edge e$j: fine path delay $d($j) is not between 0 and $thalf"
+                }
+            }
+            set dhi [expr {($d(1) + $d(2)) / 2.0}]
+            set dlo [expr {($d(4) + $d(5)) / 2.0}]
+            dict set r dhi$l $dhi
+            dict set r dlo$l $dlo
+            dict set r range$l [expr {$dhi - $dlo}]
+            dict set r range_rise$l [expr {$d(2) - $d(4)}]
+            dict set r range_fall$l [expr {$d(1) - $d(5)}]
+            dict set r cover$l [expr {($dhi - $dlo) / [dict get $r tau]}]
+        }
+        dict set out $band $r
+    }
+    return $out
 }
 
 # read_rows: the rows of a small whitespace-separated table file (a bench's

@@ -1,23 +1,31 @@
-# fine_post.test: tests of scripts/fine_post.tcl (the fine bench's cover
-# ratio).
+# fine_post.test: tests of meas::fine_windows and scripts/fine_post.tcl (the
+# fine bench's cover ratio).
 #
 #   tclsh tests/fine_post.test     (or tclsh tests/all.tcl for every file)
 #
-# Known answers: every band and line covers its cell twice (range 2 tau)
-# except the pairs that a test sets lower, so the least ratio and where it
-# sits are known; a ratio read upside down (tau / range) or a range halved
-# would give another answer. The least is given in both orders (first and
-# last in the file, and which of two low pairs is lower). Missing or garbled
-# input must fail and print no figure. The files are written by the tests
-# into a temporary folder, removed at the end.
+# Known answers: a synthetic fine_wave.txt with the fine bench's sixteen
+# vectors: eight windows of 1400 ps, one band each, six edges a window at
+# t2 200 ps apart (rise fall rise fall rise fall), t10 eight cells later,
+# fo1 and fo2 a set delay later per edge, the code bits at 15 until 700 ps
+# into the window and at 0 after. Line 1 is 60 ps slower at code 15 on the
+# rising edge and 62 ps on the falling edge (range 61), line 2 50 and 52
+# (range 51), tau 10 + band: a range read upside down, the codes swapped,
+# rise taken for fall, or tau over 4 cells gives another answer. The least
+# cover is set low at one band and line and found in both window orders and
+# on either line. Missing, garbled or misplaced input (a late code switch, a
+# band bit inside a window, a lost edge, a delay longer than a phase, a
+# mispaired edge) must fail and print no figure. The files are written into
+# a temporary folder, removed at the end.
 
 package require tcltest 2
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-set script [file join $root scripts fine_post.tcl]
+source [file join $root scripts meas.tcl]
+source [file join $here lib.tcl]
 set tclsh [info nameofexecutable]
+set script [file join $root scripts fine_post.tcl]
 
 set tmpbase [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
 set work [file join $tmpbase fine_post_test_[pid]]
@@ -25,143 +33,197 @@ file delete -force $work
 file mkdir $work
 if {[info exists env(SIGNOFF_DIR)]} { unset env(SIGNOFF_DIR) }
 
-# rows: the 16 lines `band line range tau` with range = 2 tau, tau = 10 + band,
-# then the overrides {band line range tau ...} put in place of their pair
-proc rows {args} {
-    set over [dict create]
-    foreach {b l r t} $args { dict set over $b,$l [list $r $t] }
-    set out {}
-    for {set b 0} {$b < 8} {incr b} {
-        foreach l {1 2} {
-            set t [expr {10 + $b}]
-            set r [expr {2 * $t}]
-            if {[dict exists $over $b,$l]} { lassign [dict get $over $b,$l] r t }
-            lappend out "$b $l $r $t"
-        }
+set vdd 0.7
+set names {t2 t10 fo1 fo2 b0 b1 b2 f1_0 f1_1 f1_2 f1_3 f2_0 f2_1 f2_2 f2_3 vdd}
+set gray {0 1 3 2 6 7 5 4}
+
+# band_spec: per band {tau c0 lo1 hi1 lo2 hi2}: cell delay of e1 and e2,
+# cell delay of the warm-up e0, and per line the delays at code 0 and 15
+# (the rising edge's; the falling edge's is 2 ps less at code 0 and equal
+# at code 15... see fine_sigs)
+proc spec8 {{over {}}} {
+    set d [dict create]
+    foreach b {0 1 2 3 4 5 6 7} {
+        set tau [expr {10.0 + $b}]
+        dict set d $b [list $tau [expr {$tau + 0.1}] 92.0 152.0 92.0 142.0]
     }
-    return $out
+    foreach {b v} $over { dict set d $b $v }
+    return $d
 }
 
-# write_cover: writes the lines into NAME/fine_cover.txt under the work
-# folder; returns the folder
-proc write_cover {name lines} {
-    global work
+# fine_sigs: the sixteen signals (ps) for windows in band order `order`.
+# Window k starts at 1400 k; t2 edges at 1400 k + 100 + 200 j, j = 0..5;
+# t10 8 cells later (c0 for e0, tau else); line L's fo: e0, e1, e2 at code
+# 15 (rise hiL, fall hiL - 2), e3, e4, e5 at code 0 (rise loL, fall
+# loL - 4); so the rising range is hiL - loL and the falling hiL - loL + 2.
+# Code bits at 15 from the window start, at 0 from tswitch after it.
+# Options: tswitch (default 700), drop (a {window line} whose fo loses its
+# e4 and e5), bitglitch (a window whose b1 toggles at 1400 k + 600).
+proc fine_sigs {order spec args} {
+    global vdd
+    set o [dict merge {tswitch 700.0 drop {} bitglitch {}} $args]
+    set e2 {}; set e10 {}; set f1 {}; set f2 {}
+    set bits {b0 {} b1 {} b2 {}}
+    set codech {}
+    set k 0
+    foreach band $order {
+        lassign [dict get $spec $band] tau c0 lo1 hi1 lo2 hi2
+        set s [expr {1400.0 * $k}]
+        for {set j 0} {$j < 6} {incr j} {
+            set tc [expr {$s + 100 + 200 * $j}]
+            lappend e2 $tc
+            lappend e10 [expr {$tc + 8 * ($j == 0 ? $c0 : $tau)}]
+            set fall [expr {$j % 2}]
+            foreach l {1 2} {
+                set hi [set hi$l]; set lo [set lo$l]
+                set dd [expr {$j < 3 ? ($fall ? $hi - 2 : $hi) : ($fall ? $lo - 4 : $lo)}]
+                if {[list $k $l] in [dict get $o drop] && $j >= 4} { continue }
+                lappend f$l [expr {$tc + $dd}]
+            }
+        }
+        foreach b {0 1 2} { dict lappend bits b$b [list $s [expr {(($band >> $b) & 1) * $vdd}]] }
+        if {$k > 0} { lappend codech [list $s $vdd] }
+        lappend codech [list [expr {$s + [dict get $o tswitch]}] 0.0]
+        incr k
+    }
+    set sg [dict create]
+    dict set sg t2 [pulse_train $vdd $e2]
+    dict set sg t10 [pulse_train $vdd $e10]
+    dict set sg fo1 [pulse_train $vdd $f1]
+    dict set sg fo2 [pulse_train $vdd $f2]
+    foreach b {0 1 2} {
+        set ch {}
+        set level [lindex [dict get $bits b$b] 0 1]
+        foreach c [lrange [dict get $bits b$b] 1 end] {
+            if {[lindex $c 1] != $level} { lappend ch $c; set level [lindex $c 1] }
+        }
+        if {$b == 1 && [dict get $o bitglitch] ne {}} {
+            set g [expr {1400.0 * [dict get $o bitglitch] + 600}]
+            set lv [lindex [pwl_eval [edges_pwl [lindex [dict get $bits b1] 0 1] $ch] [list $g]] 0]
+            lappend ch [list $g [expr {$lv > 0 ? 0.0 : $vdd}]] [list [expr {$g + 20}] $lv]
+            set ch [lsort -real -index 0 $ch]
+        }
+        dict set sg b$b [edges_pwl [lindex [dict get $bits b$b] 0 1] $ch]
+    }
+    foreach l {1 2} {
+        for {set b 0} {$b < 4} {incr b} { dict set sg f${l}_$b [edges_pwl $vdd $codech] }
+    }
+    dict set sg vdd [list 0.0 $vdd]
+    return $sg
+}
+
+proc fine_dir {name order spec args} {
+    global work names
     set dir [file join $work $name]
     file mkdir $dir
-    set fh [open [file join $dir fine_cover.txt] w]
-    puts $fh [join $lines "\n"]
-    close $fh
+    write_waves [file join $dir fine_wave.txt] $names [fine_sigs $order $spec {*}$args] 11200.0
     return $dir
 }
 
-# run_in: runs the script in folder dir; returns {rc stdout stderr}
-proc run_in {dir} {
-    global tclsh script work
-    set old [pwd]
-    cd $dir
-    set outfile [file join $work stdout.txt]
-    set errfile [file join $work stderr.txt]
-    set rc [catch {exec $tclsh $script > $outfile 2> $errfile} msg opts]
-    cd $old
-    set status 0
-    if {$rc} {
-        set code [dict get $opts -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
-    }
-    set fh [open $outfile r]; set out [string trimright [read $fh] "\n"]; close $fh
-    set fh [open $errfile r]; set err [read $fh]; close $fh
-    return [list $status $out $err]
+proc wave {dir} {
+    global names
+    return [meas::read_wrdata [file join $dir fine_wave.txt] $names]
 }
 
-# ---------------------------------------------------------------- known answers
+proc fw {dir} { return [meas::fine_windows [wave $dir] 8 8 2e-12 200e-12 15 0] }
 
-test fine-1 {least ratio and where it sits: band 5 line 2, 18 / 20} -body {
-    lassign [run_in [write_cover f1 [rows 5 2 18 20 2 1 19 20]]] rc out err
-    list $rc $out
-} -result [list 0 "cover_ratio = 0.9000\ncover_worst_band = 5\ncover_worst_line = 2"]
+# ---------------------------------------------------------------- fine_windows
 
-test fine-2 {the same lines in reverse order give the same answer} -body {
-    lassign [run_in [write_cover f2 [lreverse [rows 5 2 18 20 2 1 19 20]]]] rc out err
-    list $rc $out
-} -result [list 0 "cover_ratio = 0.9000\ncover_worst_band = 5\ncover_worst_line = 2"]
-
-test fine-3 {the other low pair made lower wins: band 2 line 1, 17 / 20} -body {
-    lassign [run_in [write_cover f3 [rows 5 2 18 20 2 1 17 20]]] rc out err
-    list $rc $out
-} -result [list 0 "cover_ratio = 0.8500\ncover_worst_band = 2\ncover_worst_line = 1"]
-
-test fine-4 {least in the very first and the very last line} -body {
-    lassign [run_in [write_cover f4a [rows 0 1 12 16]]] rc1 out1 err1
-    lassign [run_in [write_cover f4b [rows 7 2 12 16]]] rc2 out2 err2
-    list $rc1 $out1 $rc2 $out2
-} -result [list 0 "cover_ratio = 0.7500\ncover_worst_band = 0\ncover_worst_line = 1" \
-               0 "cover_ratio = 0.7500\ncover_worst_band = 7\ncover_worst_line = 2"]
-
-test fine-5 {a ratio above 1 everywhere: 1.25 at band 3 line 1 is the least} -body {
-    set lines {}
-    for {set b 0} {$b < 8} {incr b} {
-        lappend lines "$b 1 [expr {$b == 3 ? 25 : 30}] 20" "$b 2 31.5 20"
+test fw-1 {tau, delays at both codes and the ranges of one band, both lines} -body {
+    set d [dict get [fw [fine_dir a1 $gray [spec8]]] 3]
+    set out {}
+    foreach k {tau dhi1 dlo1 range1 range_rise1 range_fall1 range2 range_rise2 range_fall2} {
+        lappend out [format %.3f [expr {[dict get $d $k] * 1e12}]]
     }
-    lassign [run_in [write_cover f5 $lines]] rc out err
-    list $rc $out
-} -result [list 0 "cover_ratio = 1.2500\ncover_worst_band = 3\ncover_worst_line = 1"]
+    lappend out [format %.4f [dict get $d cover1]] [format %.4f [dict get $d cover2]]
+} -result {13.000 151.000 90.000 61.000 60.000 62.000 51.000 50.000 52.000 4.6923 3.9231}
 
-test fine-6 {a negative range is a figure: -3 / 15 gives -0.2} -body {
-    lassign [run_in [write_cover f6 [rows 4 1 -3 15]]] rc out err
-    list $rc $out
-} -result [list 0 "cover_ratio = -0.2000\ncover_worst_band = 4\ncover_worst_line = 1"]
+test fw-2 {a code switch that comes before e2 enters fails} -body {
+    fw [fine_dir a2 $gray [spec8] tswitch 470.0]
+} -returnCodes error -match glob -result {*window 0 (band 0) edge e2 at t2: code bit f1_0 is *not part A's code 15*}
 
-test fine-7 {blank lines and extra blanks are skipped} -body {
-    set lines [linsert [rows 6 2 9 12] 3 "" "   "]
-    lset lines 0 "  [lindex $lines 0]  "
-    lassign [run_in [write_cover f7 $lines]] rc out err
-    list $rc $out
-} -result [list 0 "cover_ratio = 0.7500\ncover_worst_band = 6\ncover_worst_line = 2"]
+test fw-3 {a code switch after e4 enters fails} -body {
+    fw [fine_dir a3 $gray [spec8] tswitch 950.0]
+} -returnCodes error -match glob -result {*edge e4 at t2: code bit f1_0 is *not part B's code 0*}
 
-test fine-8 {SIGNOFF_DIR names the folder to read} -body {
-    set dir [write_cover f8 [rows 1 2 11 20]]
-    set other [file join $work f8_other]
-    file mkdir $other
+test fw-4 {a band bit moving inside a window fails} -body {
+    fw [fine_dir a4 $gray [spec8] bitglitch 5]
+} -returnCodes error -match glob -result {*a band bit moves at * inside window 5*}
+
+test fw-5 {a lost edge at a fine output fails on the count} -body {
+    fw [fine_dir a5 $gray [spec8] drop {{6 2}}]
+} -returnCodes error -match glob -result {*fo2 has 46 edges, expected 48*}
+
+test fw-6 {the warm-up edge far from e2 fails (paired wrong)} -body {
+    fw [fine_dir a6 $gray [spec8 {4 {14 17 92 152 92 142}}]]
+} -returnCodes error -match glob -result {*window 7 (band 4): the warm-up edge gives tau*paired wrong*}
+
+test fw-7 {a fine path longer than the 200 ps phase fails} -body {
+    fw [fine_dir a7 $gray [spec8 {1 {11 11.1 92 205 92 142}}] tswitch 760.0]
+} -returnCodes error -match glob -result {*window 1 (band 1) line 1 edge e1: fine path delay * is not between 0 and*}
+
+test fw-8 {a missing signal fails} -body {
+    meas::fine_windows [dict create t {0 1} t2 {0 1} vdd {0.7 0.7}] 8 8 2e-12 200e-12 15 0
+} -returnCodes error -match glob -result {*no signal t10*}
+
+# ---------------------------------------------------------------- fine_post.tcl
+
+# band 5 line 2 made the least: range 30 (rise 20 + ..., see spec) over tau 15
+set low52 [spec8 {5 {15 15.1 92 152 92 122}}]
+
+test post-1 {least cover and where it sits: band 5, line 2} -body {
+    set r [run_in [fine_dir p1 $gray $low52] $script]
+    set f [figures [dict get $r out]]
+    list [dict get $r rc] [dict get $f cover_ratio] [dict get $f cover_worst_band] [dict get $f cover_worst_line] \
+        [dict get $f fine_range_b5_l2_ps] [dict get $f tau_b5_ps] [dict get $f cover_b0_l1]
+} -result {0 2.0667 5 2 31.000 15.000 6.1000}
+
+test post-2 {the same bands in the reverse window order give the same answer} -body {
+    set r [run_in [fine_dir p2 [lreverse $gray] $low52] $script]
+    set f [figures [dict get $r out]]
+    list [dict get $r rc] [dict get $f cover_ratio] [dict get $f cover_worst_band] [dict get $f cover_worst_line]
+} -result {0 2.0667 5 2}
+
+test post-3 {the least on line 1 (band 0, a short range) is found there} -body {
+    set r [run_in [fine_dir p3 $gray [spec8 {0 {10 10.1 92 112 92 142}}]] $script]
+    set f [figures [dict get $r out]]
+    list [dict get $r rc] [dict get $f cover_ratio] [dict get $f cover_worst_band] [dict get $f cover_worst_line]
+} -result {0 2.1000 0 1}
+
+test post-4 {a negative range is a figure: line 2 slower at code 0 in band 7} -body {
+    set r [run_in [fine_dir p4 $gray [spec8 {7 {17 17.1 92 152 150 142}}]] $script]
+    set f [figures [dict get $r out]]
+    list [dict get $r rc] [dict get $f fine_range_b7_l2_ps] [dict get $f cover_ratio] [dict get $f cover_worst_line]
+} -result {0 -7.000 -0.4118 2}
+
+test post-5 {SIGNOFF_DIR names the folder to read} -body {
+    set dir [fine_dir p5 $gray $low52]
     set env(SIGNOFF_DIR) $dir
-    set r [run_in $other]
+    set r [run_in $work $script]
     unset env(SIGNOFF_DIR)
-    lrange $r 0 1
-} -result [list 0 "cover_ratio = 0.5500\ncover_worst_band = 1\ncover_worst_line = 2"]
+    list [dict get $r rc] [dict get [figures [dict get $r out]] cover_ratio]
+} -result {0 2.0667}
 
-# ---------------------------------------------------------------- bad input
-
-test fine-bad-missing {no file fails with no figure} -body {
-    set dir [file join $work fb_none]
+test post-bad-missing {no file fails with no figure} -body {
+    set dir [file join $work pb1]
     file mkdir $dir
-    lassign [run_in $dir] rc out err
-    list $rc $out [string match {*cannot read fine_cover.txt*} $err]
+    set r [run_in $dir $script]
+    list [dict get $r rc] [dict get $r out] [string match {*no fine_wave.txt*} [dict get $r err]]
 } -result {1 {} 1}
 
-test fine-bad-empty {an empty file fails with no figure: it has no row} -body {
-    lassign [run_in [write_cover fb_empty {}]] rc out err
-    list $rc $out [string match {*fine_cover.txt has no row*} $err]
+test post-bad-garbled {a garbled file fails with no figure} -body {
+    set dir [fine_dir pb2 $gray [spec8]]
+    set fh [open [file join $dir fine_wave.txt] a]
+    puts $fh [join [lrepeat 15 "2e-08 0"] " "]
+    close $fh
+    set r [run_in $dir $script]
+    list [dict get $r rc] [dict get $r out] [string match {*columns, expected 32*} [dict get $r err]]
 } -result {1 {} 1}
 
-foreach {name edit pattern} {
-    drop     {lrange $L 0 end-1}                         {*band 7 line 2 is missing*}
-    dup      {lreplace $L end end "6 2 30 16"}           {*band 6 line 2 given twice*}
-    fields   {lreplace $L 4 4 "2 1 24"}                  {*line 5: expected*}
-    fields5  {lreplace $L 4 4 "2 1 24 12 0"}             {*line 5: expected*}
-    band8    {lreplace $L 0 0 "8 1 20 10"}               {*band '8' is not one of 0..7*}
-    bandneg  {lreplace $L 0 0 "-1 1 20 10"}              {*band '-1' is not one of 0..7*}
-    line3    {lreplace $L 1 1 "0 3 20 10"}               {*line '3' is not 1 or 2*}
-    rangenan {lreplace $L 2 2 "1 1 nan 11"}              {*range 'nan' is not a number*}
-    rangetxt {lreplace $L 2 2 "1 1 2x2 11"}              {*range '2x2' is not a number*}
-    tauzero  {lreplace $L 3 3 "1 2 22 0"}                {*tau '0' is not a positive number*}
-    tauneg   {lreplace $L 3 3 "1 2 22 -11"}              {*tau '-11' is not a positive number*}
-    tautxt   {lreplace $L 3 3 "1 2 22 eleven"}           {*tau 'eleven' is not a positive number*}
-} {
-    test fine-bad-$name "fine_post.tcl fails on $name input with no figure" -body {
-        set L [rows]
-        lassign [run_in [write_cover fb_$name [eval $edit]]] rc out err
-        list $rc $out [string match $pattern $err]
-    } -result {1 {} 1}
-}
+test post-bad-check {a window that fails its checks leaves no figure at all} -body {
+    set r [run_in [fine_dir pb3 $gray [spec8] tswitch 400.0] $script]
+    list [dict get $r rc] [dict get $r out] [string match {*not part A's code 15*} [dict get $r err]]
+} -result {1 {} 1}
 
 file delete -force $work
 cleanupTests

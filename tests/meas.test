@@ -1,5 +1,5 @@
-# meas.test: tests of scripts/meas.tcl, scripts/line_post.tcl and
-# scripts/loop_post.tcl.
+# meas.test: tests of scripts/meas.tcl and scripts/loop_post.tcl (the line
+# and fine post scripts: tests/line_post.test, tests/fine_post.test).
 #
 #   tclsh tests/meas.test        (or tclsh tests/all.tcl for every file)
 #
@@ -15,6 +15,7 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root scripts meas.tcl]
+source [file join $here lib.tcl]
 set tclsh [info nameofexecutable]
 
 set tmpbase [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
@@ -29,81 +30,6 @@ proc fmt {values} {
     set out {}
     foreach x $values { lappend out [format %.4f $x] }
     return $out
-}
-
-# write_file: writes text to path
-proc write_file {path text} {
-    set fh [open $path w]
-    puts -nonewline $fh $text
-    close $fh
-}
-
-# run_in: runs `tclsh script args` in folder dir. Returns a dict rc (exit
-# status), out (stdout) and err (stderr).
-proc run_in {dir script args} {
-    global tclsh work
-    set old [pwd]
-    cd $dir
-    set errfile [file join $work stderr.txt]
-    set outfile [file join $work stdout.txt]
-    set rc [catch {exec $tclsh $script {*}$args > $outfile 2> $errfile} msg opts]
-    cd $old
-    set status 0
-    if {$rc} {
-        set code [dict get $opts -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set status [lindex $code 2]
-        } else {
-            set status -1
-        }
-    }
-    set fh [open $errfile r]; set err [read $fh]; close $fh
-    set fh [open $outfile r]; set out [string trimright [read $fh] "\n"]; close $fh
-    return [dict create rc $status out $out err $err]
-}
-
-# figures: the `name = value` lines of a script's stdout, as a dict
-proc figures {out} {
-    set d [dict create]
-    foreach line [split $out "\n"] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> k v]} { dict set d $k $v }
-    }
-    return $d
-}
-
-# pwl_eval: values of a piecewise-linear signal (flat list t v t v ...,
-# times ascending) at the ascending times grid; flat outside its points.
-proc pwl_eval {pwl grid} {
-    set pts {}
-    foreach {x y} $pwl { lappend pts [list $x $y] }
-    set n [llength $pts]
-    set j 0
-    set out {}
-    foreach g $grid {
-        while {$j < $n - 1 && [lindex $pts $j+1 0] <= $g} { incr j }
-        lassign [lindex $pts $j] x0 y0
-        if {$g <= $x0 || $j == $n - 1} {
-            lappend out $y0
-        } else {
-            lassign [lindex $pts $j+1] x1 y1
-            lappend out [expr {$y0 + ($y1 - $y0) * ($g - $x0) / ($x1 - $x0)}]
-        }
-    }
-    return $out
-}
-
-# edges_pwl: a logic-level signal starting at level v_init, with a
-# transition to level v at each {tc v} of changes (tc ascending, in ps), a
-# linear 10 ps ramp centred on tc (so it crosses the middle level at tc).
-proc edges_pwl {v_init changes} {
-    set pwl [list 0.0 $v_init]
-    set level $v_init
-    foreach c $changes {
-        lassign $c tc v
-        lappend pwl [expr {$tc - 5.0}] $level [expr {$tc + 5.0}] $v
-        set level $v
-    }
-    return $pwl
 }
 
 # Synthetic loop run, all times in ps, vdd 0.7 V, T = 250 ps (4 GHz).
@@ -244,7 +170,6 @@ proc write_loop {dir rows} {
 }
 
 set loopscript [file join $root scripts loop_post.tcl]
-set linescript [file join $root scripts line_post.tcl]
 if {[info exists env(vdd)]} { unset env(vdd) }
 
 # ================================================================ reader
@@ -599,50 +524,7 @@ test line-4 {a tau <= 0 fails} -body {
     meas::line_figures {5 0 7}
 } -returnCodes error -match glob -result {*not a positive number*}
 
-proc write_taus {name pairs} {
-    global work
-    set dir [file join $work $name]
-    file mkdir $dir
-    set text ""
-    foreach {b tau} $pairs { append text "$b $tau\n" }
-    write_file [file join $dir line_tau.txt] $text
-    return $dir
-}
-
-test linepost-1 {line_post.tcl prints the three figures} -body {
-    set dir [write_taus lp1 {0 14 1 8 2 28 3 10 4 20 5 12 6 24 7 17}]
-    set r [run_in $dir $linescript]
-    list [dict get $r rc] [dict get $r out]
-} -result [list 0 "f_low_ghz = 2.2321\nf_high_ghz = 15.6250\noverlap_pct = 75.000"]
-
-foreach {name pairs pattern} {
-    fewer     {0 14 1 8 2 28 3 10 4 20 5 12 6 24}        {*band 7 is missing*}
-    duplicate {0 14 1 8 2 28 3 10 4 20 5 12 6 24 6 17}   {*band 6 given twice*}
-    nonnum    {0 14 1 8 2 28 3 10 4 2x0 5 12 6 24 7 17}  {*tau '2x0' is not a positive number*}
-    zero      {0 14 1 8 2 28 3 10 4 0 5 12 6 24 7 17}    {*tau '0' is not a positive number*}
-    negative  {0 14 1 8 2 28 3 10 4 -20 5 12 6 24 7 17}  {*tau '-20' is not a positive number*}
-    badband   {0 14 1 8 2 28 3 10 4 20 5 12 6 24 8 17}   {*band '8' is not one of 0..7*}
-} {
-    test linepost-$name "line_post.tcl fails on $name input with no figure" -body {
-        set r [run_in [write_taus lp_$name $pairs] $linescript]
-        list [dict get $r rc] [dict get $r out] [string match $pattern [dict get $r err]]
-    } -result {1 {} 1}
-}
-
-test linepost-missing {line_post.tcl fails with no file} -body {
-    set dir [file join $work lp_none]
-    file mkdir $dir
-    set r [run_in $dir $linescript]
-    list [dict get $r rc] [dict get $r out] [string match {*cannot read line_tau.txt*} [dict get $r err]]
-} -result {1 {} 1}
-
-test linepost-fields {line_post.tcl fails on a line with 3 fields} -body {
-    set dir [file join $work lp_fields]
-    file mkdir $dir
-    write_file [file join $dir line_tau.txt] "0 14\n1 8 9\n"
-    set r [run_in $dir $linescript]
-    list [dict get $r rc] [dict get $r out] [string match {*line 2: expected*} [dict get $r err]]
-} -result {1 {} 1}
+# line_post.tcl and meas::line_band_tau: tests/line_post.test
 
 # ================================================================ loop_post.tcl
 
