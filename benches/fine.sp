@@ -24,10 +24,11 @@
 * the multiplexer moves; cell 1 takes cdc's sharper edge and cell 16 lacks
 * the next cell's load, and both are faster (the middle cells' tau was 1.3%
 * above the 16-cell mean, band 7, ss 105 C).
-* tsw: e2 leaves the fine lines at most about 340 ps after its launch (ss
-* 105 C, wire_scale 2, band 7, code 15), before s_k + tsw; the codes have
-* settled before e4 reaches the multiplexers' outputs, at least about 90 ps
-* after its launch (ff_0p735V_m20C, -20 C, band 0).  The post script checks
+* tsw: e2 (launched at s_k + 460 ps) leaves the fine lines at most about
+* 365 ps after its launch (ss 105 C, wire_scale 2, band 7, code 15), before
+* s_k + tsw; the codes have settled before e4 (launched at s_k + 860 ps)
+* reaches the multiplexers' outputs, at least about 90 ps after its launch
+* (ff_0p735V_m20C, -20 C, band 0).  The post script checks
 * both at every measured edge.
 * Window lengths: the later of e2 at t10 and e5 at the fine outputs, for
 * the band's tau at ss 105 C with wire_scale 2 (taken as 1.35 times the line
@@ -39,7 +40,7 @@
 .param tlead=60p
 .param thalf=200p
 .param tedge=12p
-.param tsw=815p
+.param tsw=850p
 .param tmax=3p
 .param s0=0
 .param s1={s0+1290p}
@@ -94,7 +95,7 @@ Rclk clk_src clk_pad {100*rscale}
 * the band code and the fine codes, as the logic puts them out, reach the
 * circuits through a driver of two inverters per bit: 4n/4p then 24n/24p
 * for the band bits (b2: 233 fins of switch and keeper gate), 2n/2p then
-* 8n/8p for the fine code bits (f3: 90 fins); the sources stand for the
+* 12n/12p for the fine code bits (f3: 130 fins); the sources stand for the
 * logic's flops, with 12 ps edges
 Vb0 b0_in 0 pwl(0 {0} {s1} {0} {s1+tedge} {vdd} {s3} {vdd} {s3+tedge} {0} {s5} {0} {s5+tedge} {vdd}
 + {s7} {vdd} {s7+tedge} {0})
@@ -306,36 +307,36 @@ Nb2_2p b2 b2_m vdd vdd pmos_lvt l=20n nfin=24
 Nb2_2n b2 b2_m vss vss nmos_lvt l=20n nfin=24
 Nf1_0_1p f1_0_m f1_0_in vdd vdd pmos_lvt l=20n nfin=2
 Nf1_0_1n f1_0_m f1_0_in vss vss nmos_lvt l=20n nfin=2
-Nf1_0_2p f1_0 f1_0_m vdd vdd pmos_lvt l=20n nfin=8
-Nf1_0_2n f1_0 f1_0_m vss vss nmos_lvt l=20n nfin=8
+Nf1_0_2p f1_0 f1_0_m vdd vdd pmos_lvt l=20n nfin=12
+Nf1_0_2n f1_0 f1_0_m vss vss nmos_lvt l=20n nfin=12
 Nf1_1_1p f1_1_m f1_1_in vdd vdd pmos_lvt l=20n nfin=2
 Nf1_1_1n f1_1_m f1_1_in vss vss nmos_lvt l=20n nfin=2
-Nf1_1_2p f1_1 f1_1_m vdd vdd pmos_lvt l=20n nfin=8
-Nf1_1_2n f1_1 f1_1_m vss vss nmos_lvt l=20n nfin=8
+Nf1_1_2p f1_1 f1_1_m vdd vdd pmos_lvt l=20n nfin=12
+Nf1_1_2n f1_1 f1_1_m vss vss nmos_lvt l=20n nfin=12
 Nf1_2_1p f1_2_m f1_2_in vdd vdd pmos_lvt l=20n nfin=2
 Nf1_2_1n f1_2_m f1_2_in vss vss nmos_lvt l=20n nfin=2
-Nf1_2_2p f1_2 f1_2_m vdd vdd pmos_lvt l=20n nfin=8
-Nf1_2_2n f1_2 f1_2_m vss vss nmos_lvt l=20n nfin=8
+Nf1_2_2p f1_2 f1_2_m vdd vdd pmos_lvt l=20n nfin=12
+Nf1_2_2n f1_2 f1_2_m vss vss nmos_lvt l=20n nfin=12
 Nf1_3_1p f1_3_m f1_3_in vdd vdd pmos_lvt l=20n nfin=2
 Nf1_3_1n f1_3_m f1_3_in vss vss nmos_lvt l=20n nfin=2
-Nf1_3_2p f1_3 f1_3_m vdd vdd pmos_lvt l=20n nfin=8
-Nf1_3_2n f1_3 f1_3_m vss vss nmos_lvt l=20n nfin=8
+Nf1_3_2p f1_3 f1_3_m vdd vdd pmos_lvt l=20n nfin=12
+Nf1_3_2n f1_3 f1_3_m vss vss nmos_lvt l=20n nfin=12
 Nf2_0_1p f2_0_m f2_0_in vdd vdd pmos_lvt l=20n nfin=2
 Nf2_0_1n f2_0_m f2_0_in vss vss nmos_lvt l=20n nfin=2
-Nf2_0_2p f2_0 f2_0_m vdd vdd pmos_lvt l=20n nfin=8
-Nf2_0_2n f2_0 f2_0_m vss vss nmos_lvt l=20n nfin=8
+Nf2_0_2p f2_0 f2_0_m vdd vdd pmos_lvt l=20n nfin=12
+Nf2_0_2n f2_0 f2_0_m vss vss nmos_lvt l=20n nfin=12
 Nf2_1_1p f2_1_m f2_1_in vdd vdd pmos_lvt l=20n nfin=2
 Nf2_1_1n f2_1_m f2_1_in vss vss nmos_lvt l=20n nfin=2
-Nf2_1_2p f2_1 f2_1_m vdd vdd pmos_lvt l=20n nfin=8
-Nf2_1_2n f2_1 f2_1_m vss vss nmos_lvt l=20n nfin=8
+Nf2_1_2p f2_1 f2_1_m vdd vdd pmos_lvt l=20n nfin=12
+Nf2_1_2n f2_1 f2_1_m vss vss nmos_lvt l=20n nfin=12
 Nf2_2_1p f2_2_m f2_2_in vdd vdd pmos_lvt l=20n nfin=2
 Nf2_2_1n f2_2_m f2_2_in vss vss nmos_lvt l=20n nfin=2
-Nf2_2_2p f2_2 f2_2_m vdd vdd pmos_lvt l=20n nfin=8
-Nf2_2_2n f2_2 f2_2_m vss vss nmos_lvt l=20n nfin=8
+Nf2_2_2p f2_2 f2_2_m vdd vdd pmos_lvt l=20n nfin=12
+Nf2_2_2n f2_2 f2_2_m vss vss nmos_lvt l=20n nfin=12
 Nf2_3_1p f2_3_m f2_3_in vdd vdd pmos_lvt l=20n nfin=2
 Nf2_3_1n f2_3_m f2_3_in vss vss nmos_lvt l=20n nfin=2
-Nf2_3_2p f2_3 f2_3_m vdd vdd pmos_lvt l=20n nfin=8
-Nf2_3_2n f2_3 f2_3_m vss vss nmos_lvt l=20n nfin=8
+Nf2_3_2p f2_3 f2_3_m vdd vdd pmos_lvt l=20n nfin=12
+Nf2_3_2n f2_3 f2_3_m vss vss nmos_lvt l=20n nfin=12
 Cw_b0_m b0_m vss {0.15f*wire_scale*cscale}
 Cw_b1_m b1_m vss {0.15f*wire_scale*cscale}
 Cw_b2_m b2_m vss {0.15f*wire_scale*cscale}
@@ -412,12 +413,17 @@ Xsr set_p reset_p strobe_q strobe_qb vdd vss sr_latch
 * Step error: band 0 at tt 25 C over the first window alone, 3 ps against
 * 1 ps steps: tau 16.016 against 15.897 ps, range of line 1 44.821 against
 * 45.158 ps: cover 1.5% low (the error reads cover low, never high).
-* Compared with the former deck's figures (cover_ratio 1.36 at tt 25 C,
+* Compared with the former deck's figures, on the fine line before its
+* widening (cover_ratio 1.36 at tt 25 C,
 * 1.26 at ss 105 C, 1.04 at ss 105 C with wire_scale 2; band 7, line 1 each
 * time): 1.3159, 1.2212, 1.0115 (band 7, line 1 each time), 2.7 to 3.2%
 * lower: the step (about 1%), tau over the middle cells rather than the
 * 16-cell mean (about 1%), and tap 2, the 200 ps phases and the real pulse
 * generators and SR latch in place of MOS-capacitor stand-ins.
+* With the widened fine line (tsw 850 ps and 12-fin code drivers for its
+* slower code-15 path and larger switches): 143 s at tt 25 C, user time;
+* 150 to 167 s wall for each of the rows' twelve runs, three at a time on a
+* loaded machine (`signoff sim signoff/loquart.toml fine -j 3`).
 .control
 shell rm -f fine_wave.txt
 * operating point by a pseudo-transient: no Newton, gmin or source stepping

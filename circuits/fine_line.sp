@@ -18,14 +18,26 @@
 * capacitor (gate on the load node c<i>_a/b, source/drain/bulk on vdd), weights
 * 1, 2, 4, 8.
 *
-* Simulated (stand-in driver of two inverters behind 100 ohm, 12 ps edges,
-* 4 GHz 50 % duty; load nmos nfin 2 gate plus inverter nfin 2/2, lighter
-* than the real loads under Why the choices, output inverter), range is
-* delay(15) - delay(0), rising / falling edge:
-*   tt 0.70 V 25 C:   d0 19.4 ps, range 44.4 / 44.7 ps, steps 2.63 .. 3.64 ps
-*   ss 0.665 V 105 C: d0 26.4 ps, range 58.5 / 56.0 ps, steps 3.43 .. 4.22 ps
-*   ff 0.735 V -20 C: d0 14.7 ps, range 37.0 / 38.0 ps, steps 2.06 .. 3.66 ps
-*   rise - fall of one code at most 0.44 ps (tt), 2.40 ps (ss), 1.32 ps (ff).
+* Simulated (cell run, bare ngspice: a stand-in driver of two inverters,
+* 2n/2p then 4n/4p, behind 100*rscale ohm, 12 ps source edges, 2.5 GHz;
+* out into fine line 1's real load, the set pulse generator and the reset
+* inverter with the reset pulse generator; operating point by a 300 ps
+* pseudo-transient; delay at vdd/2, the 16 codes side by side in one
+* transient), range is delay(15) - delay(0), rising / falling edge, steps
+* in lsb = range/15 of the mean of both edges:
+*   tt 0.70 V 25 C:   d0 23.5 / 22.9 ps, range 64.2 / 63.8 ps, lsb 4.27 ps,
+*                     steps 0.90 .. 1.20 (rising 0.91 .. 1.17, falling
+*                     0.88 .. 1.22)
+*   ss 0.665 V 105 C: d0 32.1 / 31.2 ps, range 84.5 / 80.2 ps, lsb 5.49 ps,
+*                     steps 0.95 .. 1.06
+*   ff 0.735 V -20 C: d0 18.0 / 17.5 ps, range 53.7 / 54.5 ps, lsb 3.61 ps,
+*                     steps 0.86 .. 1.36
+*   ss 105 C, wire_scale 2: range 90.7 / 86.3 ps, lsb 5.90 ps, steps
+*                     0.50 .. 1.15 (the 7 to 8 step the least)
+*   rise - fall of one code at most 1.07 ps (tt), 5.11 ps (ss), 0.72 ps (ff).
+*   Before the widening (capacitors and switches about 1/1.45 of these) the
+*   same run gave at tt range 45.6 ps, lsb 3.04 ps, steps 0.90 .. 1.20, and
+*   at ss 105 C with wire_scale 2 range 65.4 ps, least step 0.29 lsb.
 *
 * Why the choices:
 * - pmos capacitor behind an nmos switch: the pmos capacitor is in inversion
@@ -36,19 +48,30 @@
 *   rising and one falling loaded node, which cancels most of the rise/fall
 *   difference of the switched loads. Capacitor split about 2:1 (n1:n2): with
 *   equal halves the falling edge was 4 ps slower than the rising one at code
-*   15 (tt 25 C); with 2:1 the difference stays under 0.5 ps (tt 25 C).
+*   15 (tt 25 C); with 2:1 it stayed under 0.5 ps (tt 25 C, a lighter
+*   stand-in load) and is at most 1.07 ps with the real load (cell run above).
 * - Weights are not exact powers of two in nfin: every load node c carries its
 *   own 0.15 fF wire and a park junction, the same for every bit, which made
 *   the low bits too heavy (with exact 1:2:4:8 nfin and nfin 2 drivers the
 *   7 to 8 step was 0.17 ps rising, -0.09 ps falling at tt 25 C). Bit sizes
 *   were trimmed on simulation so that the steps stay within 0.88 .. 1.22 lsb
-*   at tt 25 C.
+*   at tt 25 C (cell run above).
+* - Range: capacitors and switches 1.45 times the former sizes (bits 0, 1
+*   and 3 then retrimmed: capacitors 8/3, 20/10, 82/41 in place of 7/3,
+*   19/9, 84/42 on n1/n2), so that the range covers at least 1.3 coarse
+*   cells of the slowest band at ss 105 C with every wire load doubled (row
+*   fine_covers_cell_wire2x, whose limit is 1): the former sizes covered
+*   1.01 cells there and 0.99 at ss -20 C, with no room for the coarse
+*   step; the widened line covers 1.36 and 1.34 (band 7, fine line 1; fine
+*   bench, `signoff sim signoff/loquart.toml fine`, every corner, -20 and
+*   105 C, wire_scale 1 and 2: least 1.67 with wire_scale 1, at ss -20 C).
+*   The switches grow with their capacitors so that a switch's resistance
+*   times its capacitor stays as it was.
 * - n1/n2 drivers nfin 4 with capacitors sized for them: at nfin 2 the wire
 *   share of each bit was twice as large, and with every wire load doubled the
-*   7 to 8 step went negative (non-monotonic) at ss 105 C. With nfin 4 and
-*   wire_scale 2 the smallest step is 0.28 lsb at ss 105 C (1.12 of 4.07 ps) and
-*   0.67 lsb at tt 25 C; ranges 64.2 / 61.1 (ss), 47.8 / 48.1 (tt),
-*   38.9 / 40.0 ps (ff).
+*   7 to 8 step went negative (non-monotonic) at ss 105 C; the larger
+*   capacitors of the widening shrink the wire's share again: the least step
+*   at ss 105 C with wire_scale 2 went from 0.29 to 0.50 lsb.
 * - Input inverter nfin 3/3 to drive the nfin 4/4 n1 driver (fanout about
 *   2.7); its input, 6 fins of gate, is the multiplexer's load.
 * - Park pmos (nfin 1, gate f_i) on every load node c: holds c at vdd while its
@@ -58,10 +81,7 @@
 *   input (its chain inverter 1n/1p and nand 2n/2p: nmos 3 plus pmos 3
 *   fins) and the reset inverter (2n/2p): 10 fins of gate, fanout 2.5;
 *   fine line 2 drives the phase detector's saff d pin (inverter 1n/1p and
-*   a 1-fin input device behind two transmission gates: 3 fins). With the
-*   real loads, behind its multiplexer, the range of line 1 is 64.6 ps and of
-*   line 2 66.3 ps (band 7; fine bench, ss_0p665V_105C, 105 C, wire_scale 2,
-*   `signoff sim signoff/loquart.toml fine --corner ss_0p665V_105C`).
+*   a 1-fin input device behind two transmission gates: 3 fins).
 *
 * Device count: 8 inverter devices, 8 switches, 8 capacitors, 8 park devices = 32.
 
@@ -76,32 +96,32 @@ Nd2_n n2 n1 vss vss nmos_lvt l=20n nfin=4
 Nout_p out n2 vdd vdd pmos_lvt l=20n nfin=2
 Nout_n out n2 vss vss nmos_lvt l=20n nfin=2
 * bit 0 (weight 1)
-Nsw0_a n1 f0 c0_a vss nmos_lvt l=20n nfin=4
-Ncap0_a vdd c0_a vdd vdd pmos_lvt l=20n nfin=5
+Nsw0_a n1 f0 c0_a vss nmos_lvt l=20n nfin=6
+Ncap0_a vdd c0_a vdd vdd pmos_lvt l=20n nfin=8
 Npark0_a c0_a f0 vdd vdd pmos_lvt l=20n nfin=1
-Nsw0_b n2 f0 c0_b vss nmos_lvt l=20n nfin=4
-Ncap0_b vdd c0_b vdd vdd pmos_lvt l=20n nfin=2
+Nsw0_b n2 f0 c0_b vss nmos_lvt l=20n nfin=6
+Ncap0_b vdd c0_b vdd vdd pmos_lvt l=20n nfin=3
 Npark0_b c0_b f0 vdd vdd pmos_lvt l=20n nfin=1
 * bit 1 (weight 2)
-Nsw1_a n1 f1 c1_a vss nmos_lvt l=20n nfin=9
-Ncap1_a vdd c1_a vdd vdd pmos_lvt l=20n nfin=13
+Nsw1_a n1 f1 c1_a vss nmos_lvt l=20n nfin=13
+Ncap1_a vdd c1_a vdd vdd pmos_lvt l=20n nfin=20
 Npark1_a c1_a f1 vdd vdd pmos_lvt l=20n nfin=1
-Nsw1_b n2 f1 c1_b vss nmos_lvt l=20n nfin=9
-Ncap1_b vdd c1_b vdd vdd pmos_lvt l=20n nfin=6
+Nsw1_b n2 f1 c1_b vss nmos_lvt l=20n nfin=13
+Ncap1_b vdd c1_b vdd vdd pmos_lvt l=20n nfin=10
 Npark1_b c1_b f1 vdd vdd pmos_lvt l=20n nfin=1
 * bit 2 (weight 4)
-Nsw2_a n1 f2 c2_a vss nmos_lvt l=20n nfin=21
-Ncap2_a vdd c2_a vdd vdd pmos_lvt l=20n nfin=28
+Nsw2_a n1 f2 c2_a vss nmos_lvt l=20n nfin=30
+Ncap2_a vdd c2_a vdd vdd pmos_lvt l=20n nfin=41
 Npark2_a c2_a f2 vdd vdd pmos_lvt l=20n nfin=1
-Nsw2_b n2 f2 c2_b vss nmos_lvt l=20n nfin=21
-Ncap2_b vdd c2_b vdd vdd pmos_lvt l=20n nfin=14
+Nsw2_b n2 f2 c2_b vss nmos_lvt l=20n nfin=30
+Ncap2_b vdd c2_b vdd vdd pmos_lvt l=20n nfin=20
 Npark2_b c2_b f2 vdd vdd pmos_lvt l=20n nfin=1
 * bit 3 (weight 8)
-Nsw3_a n1 f3 c3_a vss nmos_lvt l=20n nfin=44
-Ncap3_a vdd c3_a vdd vdd pmos_lvt l=20n nfin=58
+Nsw3_a n1 f3 c3_a vss nmos_lvt l=20n nfin=64
+Ncap3_a vdd c3_a vdd vdd pmos_lvt l=20n nfin=82
 Npark3_a c3_a f3 vdd vdd pmos_lvt l=20n nfin=1
-Nsw3_b n2 f3 c3_b vss nmos_lvt l=20n nfin=44
-Ncap3_b vdd c3_b vdd vdd pmos_lvt l=20n nfin=29
+Nsw3_b n2 f3 c3_b vss nmos_lvt l=20n nfin=64
+Ncap3_b vdd c3_b vdd vdd pmos_lvt l=20n nfin=41
 Npark3_b c3_b f3 vdd vdd pmos_lvt l=20n nfin=1
 * estimated wire loads on every driven net
 Cw_n0 n0 vss {0.15f*wire_scale*cscale}
