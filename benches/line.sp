@@ -127,8 +127,9 @@ Xpd fo2 ck_tdc early early_b vdd vss saff
 * wrong; then f_low_ghz, f_high_ghz and overlap_pct.
 * Run time, one thread, bare ngspice (`make bare BENCH=line CORNER=...`,
 * this deck): 138 s at tt_0p70V_25C, 132 s at ss_0p665V_105C (105 C), 137 s
-* at ff_0p735V_m20C (-20 C), wall and user alike on a quiet machine; about
-* 200 s wall with the machine's 8 cores loaded by other runs.  The deck it
+* at ff_0p735V_m20C (-20 C), wall and user alike (machine load about 6 on
+* 8 cores); 149 to 152 s user in a second set of the same three runs; about
+* 200 s wall with the machine's cores more loaded by other runs.  The deck it
 * replaced (nine runs of 1750 ps at 1 ps steps) took about 15 minutes.
 * Compared with that deck's figures (tau per band at ss 105 C and ff -20 C,
 * and at tt 25 C the fine bench's tau, which was measured the same way):

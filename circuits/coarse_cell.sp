@@ -76,18 +76,23 @@
 *       stack); with mid capacitors of 2 and 4 for b1 and b2 band 7 was
 *       2.35 ps slower rising than falling at tt, with 1 and 1 1.58 ps
 *       (first edges)
-*     tau per band 0..7:
+*     tau per band 0..7 (line bench, 1 ps steps, nine runs; the tt row from
+*     the former fine bench, which measured tau the same way):
 *       ss_0p665V_105C  21.73 27.05 28.88 34.39 34.62 40.19 41.93 47.54 ps
 *       ff_0p735V_m20C  12.07 14.60 15.71 18.32 19.40 22.07 23.15 25.83 ps
 *       tt_0p70V_25C    15.75 19.27 20.63 24.26 25.00 28.70 30.00 33.73 ps
-*                       (benches/fine.sp, the same tau as the line bench)
+*     the line bench as it now runs (one transient, 2.2 ps steps) reads
+*     these within +0.23% (ss), +0.42% (tt), +0.71% (ff), band 0 the most
 *     adjacent ratio at most 1.25 (limit 1.9 for 10% overlap); overlap
 *     75.5% at ss 105 C, 79.0% at ff -20 C, 77.7% at tt (line_post.tcl)
 *     fine bench (benches/fine.sp) cover_ratio, least over bands and both
-*     fine lines: 1.36 at tt, 1.26 at ss 105 C, 1.04 at ss 105 C with
-*     wire_scale=2 (band 7, fine line 1 each time).  With wire_scale=2 at
-*     ss 105 C band 3 (46.56 ps) is slower than band 4 (44.27 ps): the
-*     band order is not the delay order there
+*     fine lines, before the fine line's widening: 1.36 at tt, 1.26 at ss
+*     105 C, 1.04 at ss 105 C with wire_scale=2 (band 7, fine line 1 each
+*     time; the former bench); after it, 1.67 least at ss -20 C and 1.34
+*     with wire_scale=2 (the current bench, every corner at -20 and 105 C).
+*     With wire_scale=2 at ss 105 C band 3 (47.07 ps, cells 3 to 10) is
+*     slower than band 4 (44.72 ps): the band order is not the delay order
+*     there
 *   keepers pmos nfin=1: the least size; they only hold a node at rest
 *   power: the former line bench's power run (4 GHz in the band that the
 *     band search takes; cdc, 16 cells, vdc, the TDC and both multiplexers

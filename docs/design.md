@@ -53,8 +53,11 @@ tau the same way):
 | tt_0p70V_25C | 15.75 | 19.27 | 20.63 | 24.26 | 25.00 | 28.70 | 30.00 | 33.73 |
 | ff_0p735V_m20C, -20 C | 12.07 | 14.60 | 15.71 | 18.32 | 19.40 | 22.07 | 23.15 | 25.83 |
 
-Band 0 at ss 105 C gives f_high 5.75 GHz and band 7 at ff -20 C f_low
-2.42 GHz; adjacent bands differ by at most 1.25 in tau. The steps alternate
+The line bench as it now runs (the eight bands in one transient, 2.2 ps
+steps; `signoff sim signoff/loquart.toml line`, every corner at -20 and
+105 C) reads these within +0.23% at ss 105 C, +0.42% at tt 25 C (bare run)
+and +0.71% at ff -20 C, band 0 each time the largest. Band 0 at ss 105 C
+gives f_high 5.74 GHz and band 7 at ff -20 C f_low 2.42 GHz; adjacent bands differ by at most 1.25 in tau. The steps alternate
 (b0 is the largest unit, b1 a small one), and bands 3 and 4 are within 0.3 ps
 of each other at ss 105 C; with the wire load doubled band 3 is the slower
 there (46.6 against 44.3 ps, fine bench), so the band search of milestone 2
@@ -73,17 +76,34 @@ room on the 16-cell line; the preset is band 1, 13 cells a period.
 
 Four binary-weighted switched loads on two inverter nodes that switch in
 opposite directions, so each edge sees one rising and one falling loaded
-node and rise and fall stay within 0.5 ps at tt. Range (code 15 less code 0)
-44.4 ps at tt, LSB 2.97 ps, DNL 0.88 to 1.22 LSB (fine line alone into its
-real load; figures in circuits/fine_line.sp's header). The range must exceed
-one coarse cell in every band, behind its multiplexer, at every corner (row
-fine_covers_cell). In band 1 one cell is 6.5 LSB, so the logic takes CPC = 6
-fine codes for one cell when it steps the coarse code (the step then moves
-the delay by +1.5 LSB instead of +1). Behind its multiplexer, least over
-bands and both lines (band 7, fine line 1 each time), the range covers one
-cell 1.36 times at tt, 1.26 times at ss 105 C, and 1.04 times at ss 105 C
-with the wire load doubled (make fine; the fine bench is not in CI yet, and
-its other corners are not run: signoff/pending).
+node. Fine line alone into fine line 1's real load (cell run, figures in
+circuits/fine_line.sp's header): range (code 15 less code 0) 64.0 ps at tt,
+LSB 4.27 ps, steps 0.90 to 1.20 LSB; at ss 105 C with the wire load doubled
+the least step is 0.50 LSB. The range must exceed one coarse cell in every
+band, behind its multiplexer, at every corner (rows fine_covers_cell and
+fine_covers_cell_wire2x), with room for the coarse step: the former line
+(range 45.6 ps, LSB 3.04 ps) covered 1.01 cells at ss 105 C with the wire
+doubled and 0.99 at ss -20 C, so its capacitors and switches were widened
+1.45 times. Behind its multiplexer (fine bench, `signoff sim
+signoff/loquart.toml fine`, every corner at -20 and 105 C), least over bands
+and both lines, band 7 and fine line 1 each time: 1.67 cells (ss -20 C) and,
+with the wire doubled, 1.34 (ss -20 C) and 1.36 (ss 105 C).
+
+Fine codes for one coarse cell (15 / cover, fine line 1; line 2 is within
+2%), behind the multiplexer, bands 0 to 7:
+
+| corner (fine bench run) | LSB | b0 | b1 | b2 | b3 | b4 | b5 | b6 | b7 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_0p70V_25C, 25 C (bare, `make fine CORNER=tt_0p70V_25C`) | 4.22 ps | 3.80 | 4.64 | 4.96 | 5.82 | 6.01 | 6.88 | 7.19 | 8.08 |
+| ss_0p665V_105C, 105 C (`signoff sim`) | 5.42 ps | 4.06 | 5.04 | 5.38 | 6.41 | 6.44 | 7.48 | 7.79 | 8.83 |
+| ff_0p735V_m20C, -20 C (`signoff sim`) | 3.55 ps | 3.47 | 4.19 | 4.50 | 5.23 | 5.54 | 6.30 | 6.58 | 7.35 |
+
+The logic's preset CPC = 6 fine codes for one cell in band 1 was set for the
+former LSB (2.97 ps, 6.5 codes a cell at tt); with the widened line band 1
+is 4.6 codes a cell at tt, so that preset and the other LSB-based presets
+(DF) follow in the logic; until then the transistor loop runs on presets
+made for the former line (the loop bench was not rerun with the widened
+line).
 
 ## Which edges the phase detector compares, and why
 
@@ -123,7 +143,7 @@ period code and the measured insertion delay at each corner.
 
 The loop tracks on the period path alone; the strobe's path follows with the
 same fine code, so every correction moves the strobe by one fine step
-(2.97 ps at tt), never by more: no pulse shrinks by more than an LSB. A fine
+(4.22 ps at tt behind the multiplexer), never by more: no pulse shrinks by more than an LSB. A fine
 overflow steps both coarse codes and puts the fine code back by CPC codes;
 the step is applied only when the multiplexer timing rule allows (reference
 paper, Section II-D: the select change lands while the old and the new tap
@@ -178,8 +198,8 @@ rule; it is kept as the fallback.
 
 | term | size at tt | how it is bounded |
 |---|---|---|
-| fine dither in lock | +-1.5 ps (one LSB peak to peak) | bang-bang with one update of delay |
-| quantisation of DK*tau + DF*lsb | up to LSB/2 = 1.5 ps | DK in cells and DF in fine codes |
+| fine dither in lock | +-2.1 ps (one LSB peak to peak, 4.22 ps at tt since the fine line was widened; +-1.5 ps before) | bang-bang with one update of delay |
+| quantisation of DK*tau + DF*lsb | up to LSB/2 = 2.1 ps (1.5 ps before the widening) | DK in cells and DF in fine codes |
 | insertion outside the loop: t_rx + t_cdc + t_set + t_drv | about 78 ps, of which its drift with supply and temperature after calibration | measured once by the sequencer (milestone 2); its drift is not tracked by the loop |
 | phase detector decision offset | +1.8 to +2.8 ps (saff, tt) | part of the preset; mismatch (15 mV) not run yet |
 | cdc against vdc | within 0.1 ps (tt, cell bench) | matched cells with matched loads |
