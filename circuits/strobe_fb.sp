@@ -18,8 +18,9 @@
 *     real pin (the lane's samplers); a different real load is an error term
 *     of the placement budget;
 *   - the receiver's output: the real clk_rx carries cdc (5 fins), vdc (5)
-*     and the divider's clock pin (8); here cdc (5) and a dummy gate load of
-*     13 fins (6n + 7p, drains at their rails);
+*     and the divider's clock pin (11, with its keepers: circuits/rx.sp);
+*     here cdc (5) and a dummy gate load of 16 fins (8n + 8p, drains at their
+*     rails);
 *   - cdc's output: the real one drives the first coarse cell's input (5
 *     fins), this one pd_sel's b input (4 fins) and one more nmos fin here.
 * The replica driver runs on vdd (it is core, not the pin's driver), so the
@@ -29,8 +30,8 @@ Xgate q vdd vss g vdd vss park_gate
 Xdrv g pin vdd vss out_drv
 Cpin pin vss {10f*cscale}
 Xrx pin rx_out vdd vss rx
-Ndum_rx_n vss rx_out vss vss nmos_lvt l=20n nfin=6
-Ndum_rx_p vdd rx_out vdd vdd pmos_lvt l=20n nfin=7
+Ndum_rx_n vss rx_out vss vss nmos_lvt l=20n nfin=8
+Ndum_rx_p vdd rx_out vdd vdd pmos_lvt l=20n nfin=8
 Xcdc rx_out out vdd vss cdc
 Ndum_cdc_n vss out vss vss nmos_lvt l=20n nfin=1
 .ends strobe_fb
