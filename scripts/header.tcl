@@ -72,7 +72,7 @@ set osdi   [file join $::env(PDK_ROOT) asap7 models osdi bsimcmg.osdi]
 foreach f [list $models $osdi] { if {![file readable $f]} { fail "missing kit file $f" } }
 # Leaf cells only: the levels (coarse_line, tdc, dll) are .included by the
 # decks themselves, as in a sign-off run.
-set levels {coarse_line tdc dll}
+set levels {coarse_line tdc dll tap_dummy fo1_dummy fo2_dummy}
 set cells {}
 foreach f [lsort [glob -nocomplain [file join $root circuits *.sp]]] {
     if {[file rootname [file tail $f]] ni $levels} { lappend cells $f }
