@@ -1,0 +1,224 @@
+#!/usr/bin/env tclsh
+# mux_post.tcl: the multiplexer timing rule on a coarse step (mux bench,
+# transistors): margins of the select change against the two taps' levels,
+# and runts at the multiplexers' outputs.
+#
+#   tclsh scripts/mux_post.tcl
+#
+# Reads, in the current folder (in a sign-off run, $SIGNOFF_DIR):
+#   mux_runs.txt  8 lines `band tau_ps pulse_ps period_ps t_band_ps t_pulse_ps
+#                 t_end_ps` (band 0..7 once each; t_band the band's start,
+#                 t_pulse the measuring pulse's edge at the input, t_end the
+#                 end of the band's checks)
+#   mux_wave.txt  the run's waveforms (ngspice wrdata) of
+#                 vdd t4 t5 a_sel3 a_sel4 a_mo a_fo b_sel3 b_sel4 b_mo b_fo clk_log
+# In bands 0, 2, 4, 6 multiplexer A steps up from tap code 3 (input in3 =
+# tap t4) to 4 (in4 = t5) and B steps down from 4 to 3; in bands 1, 3, 5, 7
+# the other way round.  The codes land on the measuring pulse's rising edge,
+# in its high level.  Every time is a crossing of vdd/2.
+#
+# For each band and step (old tap o, new tap n, old select line so, new sn),
+# from the taps' first rising edges r after t_pulse and the falling edges f
+# after them:
+#   later_in    = max(r(o), r(n))       both taps high from here
+#   earlier_out = min(f(o), f(n))       until here
+#   t_first     = min(t(sn rises), t(so falls))   the select change starts
+#   t_last      = max(t(sn rises), t(so falls))   and ends
+#   margin_in   = t_first - later_in
+#   margin_out  = earlier_out - t_last
+#   margin      = min(margin_in, margin_out)
+# rule_margin_ps = least margin over bands and both steps (row mux_rule).
+# Each select line must change exactly once between t_band and t_end, and
+# after t_pulse.
+# Runts: at the multiplexer's output, from r(o) to t_end, exactly one rising
+# and then one falling edge are expected: the output rises with the old tap
+# and falls with the new one, so its pulse is expected to be
+#   w_exp = f(n) - r(o) + d_f - d_r
+# (one cell longer than the tap's pulse on a step up, one cell shorter on a
+# step down), with d_r and d_f the output's rise and fall delays from the old
+# tap on the band's first pulse (before the landing).  A runt is a missing or extra edge, or a pulse shorter than
+# w_exp - 0.1 * pulse (pulse: the input's pulse of mux_runs.txt).  The same
+# edge count (one rise, then one fall) is asked of each fine line's output.
+# Prints rule_margin_ps, runts, per band and step the runts, the margins, the landing
+# time t_first - r(o) with its window [later_in - r(o), earlier_out - r(o)]
+# and the spread t_last - t_first, and a note line with the worst case.
+# Exits 1, printing no figure, on a missing or garbled file, a missing band,
+# or a select line that does not change exactly once after t_pulse; exits 1
+# after the figures when runts > 0.
+
+source [file join [file dirname [file normalize [info script]]] meas.tcl]
+
+namespace eval muxpost {}
+
+# after: the first time of a list that is later than t0, or {} when none is
+proc muxpost::after {times t0} {
+    foreach x $times { if {$x > $t0} { return $x } }
+    return {}
+}
+
+# within: the times of a list that lie in (t0, t1]
+proc muxpost::within {times t0 t1} {
+    return [lmap x $times { expr {$x > $t0 && $x <= $t1 ? $x : [continue]} }]
+}
+
+# step: margins of one step. w is the dict of waveforms, old and new the tap
+# names (t4, t5), so and sn the old and new select line names, mo and fo the
+# output names, tb the band's start, ts the measuring pulse's start, te the
+# end of the band's checks, pulse the input pulse, all in seconds. Returns a dict with margin_in, margin_out, margin, t_land (t_first
+# - r(o)), win_lo (later_in - r(o)), win_hi (earlier_out - r(o)), runts,
+# width (the output pulse, or {} when not one pulse).
+proc muxpost::step {w vh old new so sn mo fo tb ts te pulse} {
+    set t [dict get $w t]
+    foreach tap [list $old $new] {
+        set r [muxpost::after [meas::crossings $t [dict get $w $tap] $vh rise] $ts]
+        if {$r eq {}} { error "tap $tap has no rising edge after the start" }
+        set f [muxpost::after [meas::crossings $t [dict get $w $tap] $vh fall] $r]
+        if {$f eq {}} { error "tap $tap has no falling edge after its rise" }
+        dict set rise $tap $r
+        dict set fall $tap $f
+    }
+    set later_in [expr {max([dict get $rise $old], [dict get $rise $new])}]
+    set earlier_out [expr {min([dict get $fall $old], [dict get $fall $new])}]
+    # the new select line rises once, the old one falls once, and neither
+    # crosses in any other way during the run
+    set up [muxpost::within [meas::crossings $t [dict get $w $sn] $vh both] $tb $te]
+    set dn [muxpost::within [meas::crossings $t [dict get $w $so] $vh both] $tb $te]
+    if {[llength $up] != 1 || [llength [muxpost::within [meas::crossings $t [dict get $w $sn] $vh rise] $tb $te]] != 1} {
+        error "select line $sn changes [llength $up] times, expected one rise"
+    }
+    if {[llength $dn] != 1 || [llength [muxpost::within [meas::crossings $t [dict get $w $so] $vh fall] $tb $te]] != 1} {
+        error "select line $so changes [llength $dn] times, expected one fall"
+    }
+    set tsn [lindex $up 0]
+    set tso [lindex $dn 0]
+    if {$tsn <= $ts || $tso <= $ts} {
+        error "select lines $sn, $so change before the measuring pulse starts"
+    }
+    set t_first [expr {min($tsn, $tso)}]
+    set t_last [expr {max($tsn, $tso)}]
+    set m_in [expr {$t_first - $later_in}]
+    set m_out [expr {$earlier_out - $t_last}]
+    set ro [dict get $rise $old]
+    set res [dict create margin_in $m_in margin_out $m_out \
+        margin [expr {min($m_in, $m_out)}] t_land [expr {$t_first - $ro}] \
+        win_lo [expr {$later_in - $ro}] win_hi [expr {$earlier_out - $ro}] \
+        spread [expr {$t_last - $t_first}]]
+    # runts at the multiplexer's output and edge count at the fine output
+    set runts 0
+    set width {}
+    set mr [muxpost::within [meas::crossings $t [dict get $w $mo] $vh rise] $ro $te]
+    set mf [muxpost::within [meas::crossings $t [dict get $w $mo] $vh fall] $ro $te]
+    if {[llength $mr] != 1 || [llength $mf] != 1 || [lindex $mf 0] < [lindex $mr 0]} {
+        incr runts
+    } else {
+        # the output's own rise and fall delays, from the band's first pulse
+        # (the old tap, before the landing)
+        set t1r [muxpost::after [meas::crossings $t [dict get $w $old] $vh rise] $tb]
+        set t1f [muxpost::after [meas::crossings $t [dict get $w $old] $vh fall] $t1r]
+        set m1r [muxpost::after [meas::crossings $t [dict get $w $mo] $vh rise] $t1r]
+        set m1f [muxpost::after [meas::crossings $t [dict get $w $mo] $vh fall] $t1f]
+        if {$t1r eq {} || $t1f eq {} || $m1r eq {} || $m1f eq {} || $t1f >= $ro} {
+            error "no first pulse at tap $old and output $mo before the measuring pulse"
+        }
+        set d_r [expr {$m1r - $t1r}]
+        set d_f [expr {$m1f - $t1f}]
+        if {$d_r <= 0 || $d_f <= 0 || $d_r >= $pulse || $d_f >= $pulse} {
+            error "output $mo delays [expr {$d_r*1e12}], [expr {$d_f*1e12}] ps from the first pulse are not in (0, pulse)"
+        }
+        set width [expr {[lindex $mf 0] - [lindex $mr 0]}]
+        set w_exp [expr {[dict get $fall $new] - $ro + $d_f - $d_r}]
+        if {$width < $w_exp - 0.1 * $pulse} { incr runts }
+    }
+    set fr [muxpost::within [meas::crossings $t [dict get $w $fo] $vh rise] $ro $te]
+    set ff [muxpost::within [meas::crossings $t [dict get $w $fo] $vh fall] $ro $te]
+    if {[llength $fr] != 1 || [llength $ff] != 1 || [lindex $ff 0] < [lindex $fr 0]} {
+        incr runts
+    }
+    dict set res runts $runts
+    dict set res width $width
+    return $res
+}
+
+proc muxpost::main {} {
+    global env
+    if {[info exists env(SIGNOFF_DIR)]} { cd $env(SIGNOFF_DIR) }
+    set runs [dict create]
+    foreach row [meas::read_rows mux_runs.txt 7 "band tau_ps pulse_ps period_ps t_band_ps t_pulse_ps t_end_ps"] {
+        lassign $row lineno fields
+        lassign $fields band tau pulse period tband tpulse tend
+        if {![regexp {^[0-7]$} $band]} {
+            error "mux_runs.txt line $lineno: band '$band' is not one of 0..7"
+        }
+        foreach x [lrange $fields 1 end] {
+            if {![meas::is_number $x] || $x <= 0} {
+                error "mux_runs.txt line $lineno: '$x' is not a positive number"
+            }
+        }
+        if {!($tband < $tpulse && $tpulse < $tend)} {
+            error "mux_runs.txt line $lineno: times not in the order t_band < t_pulse < t_end"
+        }
+        if {[dict exists $runs $band]} { error "mux_runs.txt line $lineno: band $band given twice" }
+        dict set runs $band [lrange $fields 1 end]
+    }
+    set names {vdd t4 t5 a_sel3 a_sel4 a_mo a_fo b_sel3 b_sel4 b_mo b_fo clk_log}
+    set w [meas::read_wrdata mux_wave.txt $names]
+    set vh [expr {0.5 * [lindex [dict get $w vdd] 0]}]
+    if {$vh <= 0} { error "mux_wave.txt: vdd is not positive" }
+    set tl [lindex [dict get $w t] end]
+    set results {}
+    for {set b 0} {$b < 8} {incr b} {
+        if {![dict exists $runs $b]} { error "mux_runs.txt: band $b is missing" }
+        lassign [dict get $runs $b] tau pulse period tband tpulse tend
+        if {$tl < $tend * 1e-12} { error "mux_wave.txt ends at $tl s, before band $b's end" }
+        set tb [expr {$tband * 1e-12}]
+        set ts [expr {$tpulse * 1e-12}]
+        set te [expr {$tend * 1e-12}]
+        set pw [expr {$pulse * 1e-12}]
+        # even bands: A up (t4 to t5, sel3 to sel4), B down; odd bands back
+        if {$b % 2 == 0} {
+            set steps {up {t4 t5 a_sel3 a_sel4 a_mo a_fo} down {t5 t4 b_sel4 b_sel3 b_mo b_fo}}
+        } else {
+            set steps {up {t4 t5 b_sel3 b_sel4 b_mo b_fo} down {t5 t4 a_sel4 a_sel3 a_mo a_fo}}
+        }
+        foreach {dir args} $steps {
+            lassign $args old new so sn mo fo
+            if {[catch {muxpost::step $w $vh $old $new $so $sn $mo $fo $tb $ts $te $pw} d]} {
+                error "band $b, step $dir: $d"
+            }
+            lappend results [list $b $dir $d]
+        }
+    }
+    return $results
+}
+
+if {[catch {muxpost::main} results]} {
+    puts stderr "mux_post.tcl: $results"
+    exit 1
+}
+set worst {}
+set runts 0
+foreach r $results {
+    lassign $r b dir d
+    incr runts [dict get $d runts]
+    if {$worst eq {} || [dict get $d margin] < [dict get [lindex $worst 2] margin]} { set worst $r }
+}
+foreach r $results {
+    lassign $r b dir d
+    foreach k {margin_in margin_out t_land win_lo win_hi spread} {
+        puts [format "%s_b%d_%s_ps = %.3f" $k $b $dir [expr {[dict get $d $k] * 1e12}]]
+    }
+    puts "runts_b${b}_$dir = [dict get $d runts]"
+    if {[dict get $d width] ne {}} {
+        puts [format "mux_pulse_b%d_%s_ps = %.3f" $b $dir [expr {[dict get $d width] * 1e12}]]
+    }
+}
+lassign $worst wb wdir wd
+puts [format "rule_margin_ps = %.3f" [expr {[dict get $wd margin] * 1e12}]]
+puts "runts = $runts"
+puts [format "note: worst case band %d, step %s: margin in %.3f ps, out %.3f ps; landing %.3f ps after the old tap's edge, window %.3f to %.3f ps" \
+    $wb $wdir [expr {[dict get $wd margin_in] * 1e12}] [expr {[dict get $wd margin_out] * 1e12}] \
+    [expr {[dict get $wd t_land] * 1e12}] [expr {[dict get $wd win_lo] * 1e12}] [expr {[dict get $wd win_hi] * 1e12}]]
+if {$runts > 0} {
+    puts stderr "mux_post.tcl: $runts runt(s) or lost edges at the multiplexer or fine outputs"
+    exit 1
+}

@@ -1,0 +1,249 @@
+# mux_post.test: tests of scripts/mux_post.tcl (the mux bench's timing-rule
+# margin and runt count).
+#
+#   tclsh tests/mux_post.test     (or tclsh tests/all.tcl for every file)
+#
+# The tests write the bench's two files from edges placed by hand: every edge
+# is a 10 ps ramp between 0 and vdd = 0.7 V, so it crosses vdd/2 at its start
+# plus 5 ps, and each band b sits in its own 1000 ps slot. In each band the
+# taps carry a first pulse and the measuring pulse (t4 rises at 200 ps, t5 one
+# cell of 20 ps later, both high for 80 ps), so both steps have the window
+# from t5's rise (220) to t4's fall (280). The select lines change at times
+# that each test sets, so the margins are known: in every band by default
+# the step up changes at 240 (new line) and 245 (old line), margins 20 and
+# 35, and the step down at 250 and 252, margins 30 and 28. A margin taken
+# from the earlier tap's rise, or the later tap's fall, or with a wrong
+# unit, gives another answer. The worst is set in both orders (an early band
+# and a late one, step up and step down). Runts (a glitch, a short pulse, a
+# fall 12 ps early on the measuring pulse alone) must fail the run, while an
+# output that is 12 ps slower to rise than to fall on every pulse is no runt:
+# the expected pulse takes the output's own delays from the first pulse.
+# Missing or garbled input and a select line that changes at the wrong time
+# must fail and print no figure.
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set script [file join $root scripts mux_post.tcl]
+set tclsh [info nameofexecutable]
+
+set tmpbase [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
+set work [file join $tmpbase mux_post_test_[pid]]
+file delete -force $work
+file mkdir $work
+if {[info exists env(SIGNOFF_DIR)]} { unset env(SIGNOFF_DIR) }
+
+set vdd 0.7
+
+# level: value at time t (ps) of a waveform that starts at level v0 (0 or
+# 1) and toggles at each time of the sorted list edges (ramp starts, ps)
+proc level {t v0 edges} {
+    global vdd
+    set v $v0
+    foreach e $edges {
+        if {$t <= $e} { break }
+        if {$t < $e + 10} {
+            set f [expr {($t - $e) / 10.0}]
+            return [expr {$vdd * ($v ? 1 - $f : $f)}]
+        }
+        set v [expr {1 - $v}]
+    }
+    return [expr {$vdd * $v}]
+}
+
+# make: writes DIR/mux_runs.txt and DIR/mux_wave.txt. opts (dict) may set
+#   up.<b> {tnew told}    select changes of band b's step up (new rises, old
+#                         falls), ps from the band's slot start; default 235 240
+#   down.<b> {tnew told}  as for the step down; default 245 247
+#   glitch.<b>            a 20 ps low glitch on the stepping-up multiplexer's
+#                         output at 260 ps
+#   short.<b>             the stepping-up multiplexer's output falls at 250
+#   slowrise.<b>          the stepping-down multiplexer's output rises 12 ps
+#                         later after its tap than it falls, on both pulses
+#   earlyfall.<b>         the stepping-down multiplexer's output falls 12 ps
+#                         sooner on the measuring pulse only
+# (ramp starts; the crossings are 5 ps later)
+proc make {dir {opts {}}} {
+    global vdd
+    file mkdir $dir
+    set fh [open [file join $dir mux_runs.txt] w]
+    for {set b 0} {$b < 8} {incr b} {
+        set B [expr {1000 * $b}]
+        puts $fh "$b 20 80 200 [expr {$B + 10}] [expr {$B + 100}] [expr {$B + 900}]"
+    }
+    close $fh
+    # edges per waveform (ramp starts), built band by band
+    foreach n {t4 t5 a_sel3 a_sel4 a_mo a_fo b_sel3 b_sel4 b_mo b_fo clk_log} { set e($n) {} }
+    # A starts at tap code 3 (sel3 high), B at 4 (sel4 high)
+    set v0 [dict create t4 0 t5 0 a_sel3 1 a_sel4 0 a_mo 0 a_fo 0 b_sel3 0 b_sel4 1 b_mo 0 b_fo 0 clk_log 1]
+    for {set b 0} {$b < 8} {incr b} {
+        set B [expr {1000 * $b}]
+        lappend e(t4) [expr {$B + 25}] [expr {$B + 105}] [expr {$B + 195}] [expr {$B + 275}]
+        lappend e(t5) [expr {$B + 45}] [expr {$B + 125}] [expr {$B + 215}] [expr {$B + 295}]
+        lappend e(clk_log) [expr {$B + 130}] [expr {$B + 700}]
+        set up {235 240}
+        set dn {245 247}
+        if {[dict exists $opts up.$b]} { set up [dict get $opts up.$b] }
+        if {[dict exists $opts down.$b]} { set dn [dict get $opts down.$b] }
+        # even bands: A up (sel4 rises, sel3 falls), B down (sel3 rises, sel4
+        # falls); odd bands: B up, A down
+        if {$b % 2 == 0} { lassign {a b} mu md } else { lassign {b a} mu md }
+        lappend e(${mu}_sel4) [expr {$B + [lindex $up 0]}]
+        lappend e(${mu}_sel3) [expr {$B + [lindex $up 1]}]
+        lappend e(${md}_sel3) [expr {$B + [lindex $dn 0]}]
+        lappend e(${md}_sel4) [expr {$B + [lindex $dn 1]}]
+        # outputs: first pulse from the old taps, then the measuring pulse:
+        # up rises with t4 and falls with t5, down rises with t5, falls with t4
+        set upfall [expr {$B + 320}]
+        if {[dict exists $opts short.$b]} { set upfall [expr {$B + 245}] }
+        set upe [list [expr {$B + 45}] [expr {$B + 125}] [expr {$B + 220}]]
+        if {[dict exists $opts glitch.$b]} { lappend upe [expr {$B + 255}] [expr {$B + 265}] }
+        lappend upe $upfall
+        set rr1 50
+        set rr2 240
+        set ff2 300
+        if {[dict exists $opts slowrise.$b]} { set rr1 62; set rr2 252 }
+        if {[dict exists $opts earlyfall.$b]} { set ff2 288 }
+        set dne [list [expr {$B + $rr1}] [expr {$B + 130}] [expr {$B + $rr2}] [expr {$B + $ff2}]]
+        lappend e(${mu}_mo) {*}$upe
+        lappend e(${md}_mo) {*}$dne
+        lappend e(${mu}_fo) {*}[lmap x $upe { expr {$x + 30} }]
+        lappend e(${md}_fo) {*}[lmap x $dne { expr {$x + 30} }]
+    }
+    set fh [open [file join $dir mux_wave.txt] w]
+    set names {t4 t5 a_sel3 a_sel4 a_mo a_fo b_sel3 b_sel4 b_mo b_fo clk_log}
+    foreach n $names { set e($n) [lsort -real $e($n)] }
+    for {set t 0} {$t <= 8000} {incr t 1} {
+        set ts [format %.6e [expr {$t * 1e-12}]]
+        set row "$ts $vdd"
+        foreach n $names {
+            append row " $ts " [format %.6f [level $t [dict get $v0 $n] $e($n)]]
+        }
+        puts $fh $row
+    }
+    close $fh
+    return $dir
+}
+
+# post: runs the script in DIR; returns {exit-code output}
+proc post {dir} {
+    global tclsh script
+    set old [pwd]
+    cd $dir
+    set rc [catch {exec $tclsh $script 2>@1} out]
+    cd $old
+    return [list $rc $out]
+}
+
+# fig: the value of figure NAME in the output, or {} when not printed
+proc fig {out name} {
+    if {[regexp -line "^$name = (\\S+)\$" $out -> v]} { return $v }
+    return {}
+}
+
+set base [make [file join $work base]]
+set base_out [post $base]
+
+test mux-known-answer {margins of the hand-placed edges: least 20 ps (step up, margin in)} -body {
+    lassign $base_out rc out
+    list $rc [fig $out rule_margin_ps] [fig $out runts] \
+        [fig $out margin_in_b0_up_ps] [fig $out margin_out_b0_up_ps] \
+        [fig $out margin_in_b0_down_ps] [fig $out margin_out_b0_down_ps] \
+        [fig $out t_land_b0_up_ps] [fig $out win_lo_b0_up_ps] [fig $out win_hi_b0_up_ps]
+} -result {0 20.000 0 20.000 35.000 30.000 28.000 40.000 20.000 80.000}
+
+test mux-pulse-widths {the output pulses: one cell longer on a step up, shorter on a step down} -body {
+    lassign $base_out rc out
+    list [fig $out mux_pulse_b3_up_ps] [fig $out mux_pulse_b3_down_ps]
+} -result {100.000 60.000}
+
+test mux-worst-early-band-down {the least margin is band 1's step down (margin out), picked and named} -body {
+    lassign [post [make [file join $work w1] {down.1 {245 262}}]] rc out
+    list $rc [fig $out rule_margin_ps] [regexp {note: worst case band 1, step down} $out]
+} -result {0 13.000 1}
+
+test mux-worst-late-band-up {the least margin is band 6's step up (margin in), with band 1's larger} -body {
+    lassign [post [make [file join $work w2] {down.1 {245 262} up.6 {221 240}}]] rc out
+    list $rc [fig $out rule_margin_ps] [regexp {note: worst case band 6, step up} $out]
+} -result {0 6.000 1}
+
+test mux-negative-margin {a select change after a tap has left the level gives a negative margin} -body {
+    lassign [post [make [file join $work neg] {up.4 {235 285}}]] rc out
+    list $rc [fig $out rule_margin_ps]
+} -result {0 -10.000}
+
+test mux-runt-glitch {a glitch at a multiplexer's output counts as a runt and fails the run} -body {
+    lassign [post [make [file join $work gl] {glitch.2 1}]] rc out
+    list $rc [fig $out runts] [expr {[fig $out rule_margin_ps] ne {}}]
+} -result {1 2 1}
+
+test mux-runt-short {an output pulse shorter than expected less 10% of the input pulse is a runt} -body {
+    lassign [post [make [file join $work sh] {short.5 1}]] rc out
+    list $rc [fig $out runts]
+} -result {1 1}
+
+test mux-own-delays {an output that rises slower than it falls, on every pulse, is no runt} -body {
+    lassign [post [make [file join $work ff] {slowrise.4 1}]] rc out
+    list $rc [fig $out runts] [fig $out runts_b4_down] [fig $out mux_pulse_b4_down_ps]
+} -result {0 0 0 48.000}
+
+test mux-runt-early-fall {an output that falls 12 ps sooner on the measuring pulse alone is a runt} -body {
+    lassign [post [make [file join $work ef] {earlyfall.4 1}]] rc out
+    list $rc [fig $out runts] [fig $out runts_b4_down]
+} -result {1 1 1}
+
+test mux-early-landing {a select change before the measuring pulse fails, printing no figure} -body {
+    lassign [post [make [file join $work early] {up.3 {60 240}}]] rc out
+    list $rc [fig $out rule_margin_ps] [regexp {before the measuring pulse} $out]
+} -result {1 {} 1}
+
+test mux-no-landing {a select line that does not change fails, printing no figure} -body {
+    set d [make [file join $work none]]
+    # rewrite band 7's slot of a_sel3 (column 8) as constant: the step down of
+    # band 7 (multiplexer A) then never changes its old line
+    set fh [open [file join $d mux_wave.txt]]; set rows [split [string trim [read $fh]] "\n"]; close $fh
+    set fh [open [file join $d mux_wave.txt] w]
+    foreach r $rows {
+        set f [regexp -all -inline {\S+} $r]
+        if {[lindex $f 0] > 7.0e-9} { lset f 7 0.700000 }
+        puts $fh [join $f " "]
+    }
+    close $fh
+    lassign [post $d] rc out
+    list $rc [fig $out rule_margin_ps] [regexp {changes 0 times} $out]
+} -result {1 {} 1}
+
+test mux-missing-band {a missing band in mux_runs.txt fails, printing no figure} -body {
+    set d [make [file join $work miss]]
+    set fh [open [file join $d mux_runs.txt]]; set rows [split [string trim [read $fh]] "\n"]; close $fh
+    set fh [open [file join $d mux_runs.txt] w]; puts $fh [join [lrange $rows 0 6] "\n"]; close $fh
+    lassign [post $d] rc out
+    list $rc [fig $out rule_margin_ps] [regexp {band 7 is missing} $out]
+} -result {1 {} 1}
+
+test mux-garbled-runs {a garbled line in mux_runs.txt fails} -body {
+    set d [make [file join $work garb]]
+    set fh [open [file join $d mux_runs.txt] a]; puts $fh "3 20 eighty 200 10 100 900"; close $fh
+    lassign [post $d] rc out
+    list $rc [fig $out rule_margin_ps]
+} -result {1 {}}
+
+test mux-missing-wave {a missing waveform file fails} -body {
+    set d [make [file join $work nowave]]
+    file delete [file join $d mux_wave.txt]
+    lassign [post $d] rc out
+    list $rc [fig $out rule_margin_ps]
+} -result {1 {}}
+
+test mux-short-wave {a waveform file that ends before the last band's end fails} -body {
+    set d [make [file join $work cut]]
+    set fh [open [file join $d mux_wave.txt]]; set rows [split [string trim [read $fh]] "\n"]; close $fh
+    set fh [open [file join $d mux_wave.txt] w]; puts $fh [join [lrange $rows 0 7500] "\n"]; close $fh
+    lassign [post $d] rc out
+    list $rc [fig $out rule_margin_ps] [regexp {before band 7's end} $out]
+} -result {1 {} 1}
+
+file delete -force $work
+cleanupTests
