@@ -679,15 +679,15 @@ Cw_st12 st12 vss {0.15f*wire_scale*cscale}
 Cw_st13 st13 vss {0.15f*wire_scale*cscale}
 Cw_st14 st14 vss {0.15f*wire_scale*cscale}
 Cw_st15 st15 vss {0.15f*wire_scale*cscale}
-Cw_out out vss {0.15f*wire_scale*cscale}
 Cw_am0 am0 vss {0.15f*wire_scale*cscale}
 Cw_am1 am1 vss {0.15f*wire_scale*cscale}
 Cw_am2 am2 vss {0.15f*wire_scale*cscale}
 Cw_bm0 bm0 vss {0.15f*wire_scale*cscale}
 Cw_bm1 bm1 vss {0.15f*wire_scale*cscale}
 Cw_bm2 bm2 vss {0.15f*wire_scale*cscale}
-Cw_ck ck vss {0.15f*wire_scale*cscale}
+Cw_out out vss {0.15f*wire_scale*cscale}
 Cw_ckm0 ckm0 vss {0.15f*wire_scale*cscale}
 Cw_ckm1 ckm1 vss {0.15f*wire_scale*cscale}
 Cw_ckm2 ckm2 vss {0.15f*wire_scale*cscale}
+Cw_ck ck vss {0.15f*wire_scale*cscale}
 .ends mux16

@@ -105,6 +105,18 @@ proc latch {name d q k lc ld fb {kn 1}} {
     w ${name}_pm ${name}_nm $q $k ${name}_fpm ${name}_fnm
 }
 
+# stack4: four series nmos of nfin nf from o to vss, gates y<j> in the order
+# given (top first), devices name0..name3, inner nodes m0..m2
+proc stack4 {name o m order nf} {
+    set top $o
+    foreach i {0 1 2 3} j $order {
+        set bot [expr {$i < 3 ? "$m$i" : "vss"}]
+        dev $name$i $top y$j $bot vss nmos $nf
+        if {$i < 3} { w $m$i }
+        set top $bot
+    }
+}
+
 if {$cell eq "mux16"} {
     # Gray position of tap k within its section: c = (k ^ (k >> 1)) mod 4
     set c_of {0 1 3 2 2 3 1 0 0 1 3 2 2 3 1 0}
@@ -157,23 +169,14 @@ if {$cell eq "mux16"} {
     out "* combiner: out = nand(y0, y1, y2, y3) = in\[s\]; two pull-down stacks in"
     out "* opposite order, so that every input sits once high and once low in a stack"
     foreach j {0 1 2 3} { dev cmb_p$j out y$j vdd vdd pmos 2 }
-    dev cmb_a0 out y0 am0 vss nmos 3
-    dev cmb_a1 am0 y1 am1 vss nmos 3
-    dev cmb_a2 am1 y2 am2 vss nmos 3
-    dev cmb_a3 am2 y3 vss vss nmos 3
-    dev cmb_b0 out y3 bm0 vss nmos 3
-    dev cmb_b1 bm0 y2 bm1 vss nmos 3
-    dev cmb_b2 bm1 y1 bm2 vss nmos 3
-    dev cmb_b3 bm2 y0 vss vss nmos 3
-    w out am0 am1 am2 bm0 bm1 bm2
+    stack4 cmb_a out am {0 1 2 3} 3
+    stack4 cmb_b out bm {3 2 1 0} 3
+    w out
     out "* clock combiner: ck = nand(y0, y1, y2, y3), a copy of out for the"
     out "* landing clock, so that the latch clocks do not load out"
     foreach j {0 1 2 3} { dev ckc_p$j ck y$j vdd vdd pmos 4 }
-    dev ckc_n0 ck y0 ckm0 vss nmos 4
-    dev ckc_n1 ckm0 y1 ckm1 vss nmos 4
-    dev ckc_n2 ckm1 y2 ckm2 vss nmos 4
-    dev ckc_n3 ckm2 y3 vss vss nmos 4
-    w ck ckm0 ckm1 ckm2
+    stack4 ckc_n ck ckm {0 1 2 3} 4
+    w ck
 } else {
     enable clk clk_b
     clock clk 2 1 2
