@@ -68,7 +68,8 @@
 * - Landing path sizes, chosen on a cell bench (taps t4 and t5 from pulse
 *   sources behind 100 ohm with 12 ps edges, 80 ps pulses 16 ps apart, a
 *   fine line with its fine landing and an inverter 4/4 as load; time from
-*   the old tap's rise to the last select line's change, tt 25 C / ss 105 C):
+*   the old tap's rise to the last select line's change, tt 25 C / ss 105 C;
+*   a deck in bare ngspice, not kept in the repository):
 *   clock from out itself, aoi nmos 8 pmos 4, inverter 8, latches with clock
 *   nfin 1, data 2 and clocked feedback: 60.0 / 79.2 ps (and out's rise 29
 *   ps at tt); combiner pmos nfin 4: 50.3 ps at tt but out's rise 7 ps faster
@@ -90,9 +91,13 @@
 * old and the new tap stand at the same level (row mux_rule).  Measured on
 * the mux bench (benches/mux.sp) as the time from the old tap's rising edge
 * to the last select line's change: it is the multiplexer's data delay plus
-* the landing clock and the latch; see docs/design.md (Multiplexer timing rule)
-* and docs/failures/mux_rule_landing_late.md for the figures: the landing
-* is later than the row's window allows in the short-period bands.
+* the landing clock and the latch: 42 to 44 ps at tt_0p70V_25C (-20 C), 59 to
+* 63 ps at ss_0p665V_105C (105 C), 34 to 36 ps at ff_0p735V_m20C (-20 C),
+* band 0 to band 7 (mux bench, `signoff sim signoff/loquart.toml mux --corner
+* CORNER --at temp=T`).  At the slow corner that is past the window's end of
+* a step down at the 200 ps clamp, and a step down across a section boundary
+* shortens the output pulse; see docs/design.md (Multiplexer timing rule),
+* docs/failures/mux_rule_landing_late.md and mux_section_handover.md.
 *
 * Device count: decoder 104, landing enable 32, landing clock 10, landing
 * latches 160, sections 40, combiner 12, clock combiner 8 = 366.

@@ -143,14 +143,123 @@ line's switches follow the logic's bridge at once, the multiplexer's
 decoder some 25 ps later. An edge that passes in between takes the new fine
 code with the old tap, 14 ps early in band 1: the loop bench's coarse step
 shortened one strobe pulse to 46.4% of the period (limit 45%, typical
-corner). Landing the fine code with the select (a matched delay on the fine
-code's path, or the fine change one update later) is open for the mux bench.
+corner). The fine code now lands with the select, each on its own path's
+output edge (fine_land and mux16, section "Multiplexer timing rule" below).
 
 The bang-bang loop updates once per logic clock (every 8 input cycles) with
 one update of delay (the phase detector's output is taken at the edge that
 applies the code, EARLY_STAGES = 0), so in lock the fine code dithers
 between two neighbours. A flop in front (EARLY_STAGES = 1) would make the
 delay two updates and the dither three codes.
+
+## Multiplexer timing rule: landing on the multiplexer's own edge
+
+A coarse step changes one select bit (Gray selects). The reference paper
+(Section II-D) triggers the select update by the multiplexer's own output
+edge, so that it lands while the old and the new clock are both at the same
+level; here landing latches in mux16 load the one-hot select on
+the rising edge of the multiplexer's output, and fine_land loads the fine code
+on the rising edge of the fine line's output, both only while clk_log is low.
+
+The window. Measured from the old tap's rising edge, with the row's pulse
+p = 0.4 max(8 tau, 200 ps): a step up (to the tap one cell later) must land
+after the new tap rises, at tau, and before the old tap falls, at p; a step
+down (to the tap one cell earlier) after the old tap rises, at 0, and before
+the new tap falls, at p - tau. The binding ends are the step up in band 7
+(the largest tau) and the step down at the 200 ps clamp (p = 80 ps, largest
+tau under 25 ps). On the mux bench's taps (window columns win_lo and win_hi
+of its post script, `signoff sim signoff/loquart.toml mux --corner CORNER
+--at temp=T`), least start and earliest end, ps:
+
+| corner | temp | wire_scale 1 | wire_scale 2 |
+|---|---|---|---|
+| tt_0p70V_25C | -20 | 31.6 .. 54.5 | 40.4 .. 55.0 |
+| tt_0p70V_25C | 105 | 37.5 .. 56.7 | 48.0 .. 56.7 |
+| ss_0p665V_105C | -20 | 40.7 .. 54.9 | 54.5 .. 55.3 |
+| ss_0p665V_105C | 105 | 48.5 .. 58.0 | 65.3 .. 59.6 |
+| ff_0p735V_m20C | -20 | 25.7 .. 54.9 | 31.0 .. 56.4 |
+| ff_0p735V_m20C | 105 | 30.0 .. 56.7 | 36.4 .. 56.6 |
+
+A landing time that is the same in every band must lie in that range: about
+10 ps wide at the slow corner, under 1 ps at ss at -20 C with doubled wires,
+and empty at ss at 105 C with doubled wires (band 7's tau, 65 ps, is later
+than the clamp's p - tau). The multiplexer's own data delay (tap to output,
+35 ps rising at tt, 47 ps at ss 105 C with the landing's clock combiner)
+takes most of it, and the doubled-wire row cannot be met at ss without a
+landing that comes later in the slow bands.
+
+Options weighed:
+- a landing register in front of the decoder: the decoder alone took 23 to
+  58 ps from a select bit to the output (the multiplexer before the landing
+  latches, its cell bench), on top of the data delay: too late at ss;
+- one-hot landing latches after the decoder, driving the select devices
+  directly (built): the landing is the data delay plus a landing clock and one
+  latch;
+- a landing clock through a band-tracking delay (a replica cell): it moves
+  the landing later in the slow bands, which serves the step up in band 7
+  and is the only way to the doubled-wire row at ss 105 C; but the step down
+  at the clamp (bands 0 to 2) binds at the slow corner with a single wire
+  load, and any delay a tracking stage adds in band 0 moves that end the
+  wrong way: only a tracking load that is nil in band 0 helps (not built);
+- landing on the edge of the longer phase: it widens the step-down window to
+  at least p_long - tau (78 ps at ss in band 0 for a 50% duty), but needs the
+  duty from the logic (the TDC word) and a polarity input; not built;
+- a faster decoder: still decoder plus latch.
+
+Built: mux16 has 16 clocked-inverter landing latches (sel<k> = not decb<k>)
+between a static decoder and the sections, a second combiner ck = nand(y0..y3)
+that drives the landing clock only, a landing clock g = ck and en_all (or
+reset), and an enable flop on out (cleared while clk_log is high, set in a low
+phase of out after clk_log fell), so that a code lands on the first rising
+edge of out after a full high phase with clk_log low, never inside a phase
+(circuits/mux16.sp, 366 devices; circuits/fine_land.sp, 98 devices). The
+sections are no longer gated: a section whose selects are all low rests at vdd
+with no current, so gating them saved nothing.
+
+Figures (mux bench, a step up from tap code 3 to 4 and a step down from 4 to
+3 in every band, both across a section boundary; least margin over bands and
+steps, `signoff sim signoff/loquart.toml mux --corner CORNER --at temp=T`,
+which runs wire_scale 1 and 2):
+
+| corner | temp | rule_margin_ps | worst | runts | wire_scale 2 | worst | runts |
+|---|---|---|---|---|---|---|---|
+| tt_0p70V_25C | -20 | 9.148 | band 4, down | 6 | 2.900 | band 2, down | 7 |
+| tt_0p70V_25C | 105 | 7.598 | band 3, down | 7 | -0.208 | band 1, down | 6 |
+| ss_0p665V_105C | -20 | -1.548 | band 2, down | 6 | -12.819 | band 0, down | 5 |
+| ss_0p665V_105C | 105 | -3.416 | band 1, down | 4 | -14.265 | band 0, down | 6 |
+| ff_0p735V_m20C | -20 | 9.138 | band 7, up | 0 | 8.487 | band 7, up | 4 |
+| ff_0p735V_m20C | 105 | 8.329 | band 7, up | 1 | 7.199 | band 7, up | 5 |
+
+The figures are those that the post script prints; a run with runts exits 1
+after them, so signoff records no value for it: of these twelve runs only
+ff_0p735V_m20C at -20 C with wire_scale 1 gives the row a value (met, 9.138
+ps). Landing time from the old tap's edge (last select line at vdd/2): 42 to
+44 ps at tt at -20 C, 59 to 63 ps at ss at 105 C, 34 to 36 ps at ff at -20 C,
+rising by about 2 ps from band 0 to band 7.
+
+The margin is met at tt_0p70V_25C and ff_0p735V_m20C with wire_scale 1 and
+missed at ss_0p665V_105C (both temperatures, in bands 0 to 2, the step down at
+the 200 ps clamp) and with doubled wires at the slow corner and at the typical
+corner at 105 C (docs/failures/mux_rule_landing_late.md). All runs but one
+also fail the runt check: a step down across a section boundary gives an
+output pulse more than 10% of the input pulse shorter than its taps and the
+output's own delays predict, in bands whose margin is under about 20 to 30 ps,
+because the new section's node has not discharged when the new tap falls
+(docs/failures/mux_section_handover.md). Both rows stay open. A two-phase
+change would serve both: the new select added on the rising edge (adding a
+tap is harmless while the old tap is high) and the old one removed on the
+falling edge, in the low level, where its window is the low phase less one
+cell (95 ps at the clamp); the new section's node then has the whole high
+phase to discharge. It is not built: the add still lands at the slow corner's
+window end, and the removal needs an enable that follows an add.
+
+The fine code lands on the fine line's rising output edge, after the edge
+that took the select change has left the fine line and before the next edge
+enters it: its window is the pulse less the fine line's delay and the fine
+landing latch's own delay, which shrinks at long fine codes in the short
+pulses of the slow corner. The bench does not measure that window; it checks
+only that each fine output keeps one rising and one falling edge on the
+landing pulse.
 
 ## Milestone 4: the reset edge at 3T/4
 

@@ -1,5 +1,5 @@
 # Multiplexer: a step down across sections shortens the output pulse
 
-- Symptom: with the select change inside the rule's window (mux bench, tt_0p70V_25C at -20 C: margin 9.1 ps in the worst band), every step down from tap code 4 to 3 in bands 2 to 7 gave an output pulse 10 to 12 ps shorter than its taps and the output's own delays predict (more than 10% of the input pulse), counted as runts; steps up and steps down of bands 0 and 1 were clean.
-- Cause: codes 3 and 4 are in different sections. At the landing the new section's node y0 starts from vdd and discharges through its select and data devices (nfin 3 over nfin 2) against the pull-up, while the old section's node y1, released, rises through its pull-up; when the new tap falls less than about 20 ps (tt) after the new select turned on, y0 has not reached its low level, rises early, and the output falls about 12 ps early. Within a section the node is shared and already low, so a step there has no such delay.
-- Fix: open. The landing would have to come some 20 ps earlier at tt in the short-period bands, or the new section's node be discharged before the landing; the bench's runt check keeps the fault visible (the run fails while it is there).
+- Symptom: in the mux bench (`signoff sim signoff/loquart.toml mux --corner CORNER --at temp=T`), the steps down from tap code 4 to 3 gave output pulses shorter than their taps and the output's own delays predict by more than 10% of the input pulse (runts) in every band whose margin was under about 20 ps (tt_0p70V_25C, -20 C: bands 2 to 7, margins 9.1 to 18.4 ps, pulses 10 to 12 ps short) and up to about 30 ps at ss_0p665V_105C; with margins of 16.7 ps and more at ff_0p735V_m20C (-20 C) no step had one. Steps up were clean everywhere.
+- Cause: codes 3 and 4 sit in different sections. At the landing the new section's node y0 starts from vdd and discharges through its select and data devices (nfin 3 over nfin 2) against its pull-up, while the old section's node y1, released, rises through its own; when the new tap falls before y0 has reached its low level, y0 rises early and the output falls early. Within a section the node is shared and already low.
+- Fix: open. It needs the new select on some 20 ps (tt) before the new tap falls: either a landing that much earlier, which the latch path does not give (docs/failures/mux_rule_landing_late.md), or a two-phase change (new select added on the rising edge, old one removed in the low level), described in docs/design.md (Multiplexer timing rule) and not built. The bench's runt check keeps the fault visible: a run with a runt fails.
