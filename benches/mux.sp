@@ -29,14 +29,15 @@ Rclk clk_src clk_pad {100*rscale}
 * (an inverter pair, nfin 1 then 2, like a kit buffer) to its pin:
 * rst_n: low at the operating point (the landing latches are transparent and
 *   take the start codes), high from 5 ps on;
-* clk_log: high at the start; in each band it rises at the band's start,
-*   the codes change from 40 ps after that rise (the logic's clock-to-output
-*   at the slow corner, so that the landing enable has fallen), and it falls
-*   120 ps after the first pulse's input edge, before that pulse reaches the
-*   multiplexers' outputs: the landing enable is taken up on the first
-*   pulse's falling edge there and the codes land on the measuring pulse's
-*   rising edge, the first edge after it (the logic clock's phase to the
-*   input is the divider's, an input edge plus a delay; its period is not
+* clk_log: high at the start; in each band it rises 60 ps after the band's
+*   start (after the last band's fine code has landed), the codes change
+*   from 40 ps after that rise (the logic's clock-to-output at the slow
+*   corner, so that the landing enable has fallen), and it falls 120 ps after
+*   the first pulse's input edge, after the codes and before that pulse
+*   leaves the multiplexers' outputs: the landing enable is taken up on the
+*   first pulse's falling edge there and the codes land on the measuring
+*   pulse's rising edge, the first edge after it (the logic clock's phase to
+*   the input is the divider's, an input edge plus a delay; its period is not
 *   simulated: one landing a band);
 * codes: at the start multiplexer A is at tap code 3 (Gray 0010) with fine
 *   code 8, multiplexer B at tap code 4 (Gray 0110) with fine code 2.  In
@@ -115,7 +116,7 @@ Xfob_dummy fob vdd vss fo2_dummy
 * measures
 * In .control, one transient run, time step 2 ps, with stops: for band k,
 * from its start T (taps at rest): band code, clk_log up, codes change; the
-* first pulse enters at T + 20 ps; at its rise at t5 the run stops and
+* first pulse enters at T + 80 ps; at its rise at t5 the run stops and
 * tau = (t(t5) - t(t1))/4 of that rising edge (cells 2 to 5), period =
 * max(8 tau, 200 ps), pulse = 0.4 period, and the measuring pulse is placed
 * one period after the first; the run stops again at the measuring pulse's
@@ -126,7 +127,11 @@ Xfob_dummy fob vdd vss fo2_dummy
 * after the next band's start, before that band's first pulse reaches a
 * multiplexer); mux_wave.txt the waveforms (wrdata) of vdd t4 t5, and of
 * each multiplexer its select lines sel3 and sel4, its output and its fine
-* line's output, and clk_log.  scripts/mux_post.tcl (the bench's post
+* line's output, clk_log, and the landed fine-code bits 1 and 3 of each
+* fine line.  The .control section's own vectors carry names that no node
+* has (c_...): a vector named as a node is read from the run's plot, so a
+* code held as fa1 took the node fa1's waveform once the run had begun.
+* scripts/mux_post.tcl (the bench's post
 * script) computes the margins and runts.  A band whose stop is lost, or a
 * run that does not reach its end, writes neither file.
 .control
@@ -145,12 +150,12 @@ let k = 0
 let b0o = 0
 let b1o = 0
 let b2o = 0
-let sa = 0
-let fa1 = 0
-let fa3 = vdv
-let sb = vdv
-let fb1 = vdv
-let fb3 = 0
+let c_sa = 0
+let c_fa1 = 0
+let c_fa3 = vdv
+let c_sb = vdv
+let c_fb1 = vdv
+let c_fb3 = 0
 delete all
 while k < 8
 * band code, clk_log, codes
@@ -164,35 +169,36 @@ while k < 8
   let b0o = b0n
   let b1o = b1n
   let b2o = b2n
-  let tp1 = tb + 20e-12
+  let tp1 = tb + 80e-12
+  let tcr = tb + 60e-12
   let tcf = tp1 + 120e-12
-  let hcl = tcf - tb - 10e-12
+  let hcl = tcf - tcr - 10e-12
   if k = 0
     alter @vclog[pulse] = [ $&vdv 0 $&tcf 10p 10p 1 2 ]
   else
-    alter @vclog[pulse] = [ 0 $&vdv $&tb 10p 10p $&hcl 2 ]
+    alter @vclog[pulse] = [ 0 $&vdv $&tcr 10p 10p $&hcl 2 ]
   end
-  let t1c = tb + 65e-12
-  let t2c = tb + 90e-12
-  let t3c = tb + 115e-12
-  let san = vdv - sa
-  let sbn = vdv - sb
-  let fa1n = vdv - fa1
-  let fa3n = vdv - fa3
-  let fb1n = vdv - fb1
-  let fb3n = vdv - fb3
-  alter @vsa_s2[pulse] = [ $&sa $&san $&t2c 10p 10p 1 2 ]
-  alter @vsb_s2[pulse] = [ $&sb $&sbn $&t2c 10p 10p 1 2 ]
-  alter @vfa_f1[pulse] = [ $&fa1 $&fa1n $&t1c 10p 10p 1 2 ]
-  alter @vfa_f3[pulse] = [ $&fa3 $&fa3n $&t3c 10p 10p 1 2 ]
-  alter @vfb_f1[pulse] = [ $&fb1 $&fb1n $&t1c 10p 10p 1 2 ]
-  alter @vfb_f3[pulse] = [ $&fb3 $&fb3n $&t3c 10p 10p 1 2 ]
-  let sa = san
-  let sb = sbn
-  let fa1 = fa1n
-  let fa3 = fa3n
-  let fb1 = fb1n
-  let fb3 = fb3n
+  let t1c = tcr + 65e-12
+  let t2c = tcr + 90e-12
+  let t3c = tcr + 115e-12
+  let c_san = vdv - c_sa
+  let c_sbn = vdv - c_sb
+  let c_fa1n = vdv - c_fa1
+  let c_fa3n = vdv - c_fa3
+  let c_fb1n = vdv - c_fb1
+  let c_fb3n = vdv - c_fb3
+  alter @vsa_s2[pulse] = [ $&c_sa $&c_san $&t2c 10p 10p 1 2 ]
+  alter @vsb_s2[pulse] = [ $&c_sb $&c_sbn $&t2c 10p 10p 1 2 ]
+  alter @vfa_f1[pulse] = [ $&c_fa1 $&c_fa1n $&t1c 10p 10p 1 2 ]
+  alter @vfa_f3[pulse] = [ $&c_fa3 $&c_fa3n $&t3c 10p 10p 1 2 ]
+  alter @vfb_f1[pulse] = [ $&c_fb1 $&c_fb1n $&t1c 10p 10p 1 2 ]
+  alter @vfb_f3[pulse] = [ $&c_fb3 $&c_fb3n $&t3c 10p 10p 1 2 ]
+  let c_sa = c_san
+  let c_sb = c_sbn
+  let c_fa1 = c_fa1n
+  let c_fa3 = c_fa3n
+  let c_fb1 = c_fb1n
+  let c_fb3 = c_fb3n
 * first pulse, width 40% of max(8 tau, 200 ps) with the guess tg
   let pg = 8*tg
   if pg < 200e-12
@@ -257,7 +263,7 @@ while k < 8
   let taup = tau*1e12
   let pwp = pw*1e12
   let perp = per*1e12
-  let tbp = (tp1 - 20e-12)*1e12
+  let tbp = (tp1 - 80e-12)*1e12
   let tpp = tp2*1e12
   let tep = te*1e12
   set kk = "$&k"
@@ -283,7 +289,7 @@ if ok = 0
   shell rm -f mux_runs.tmp
 else
   shell mv mux_runs.tmp mux_runs.txt
-  wrdata mux_wave.txt v(vdd) v(t4) v(t5) v(xmuxa.sel3) v(xmuxa.sel4) v(moa) v(foa) v(xmuxb.sel3) v(xmuxb.sel4) v(mob) v(fob) v(clk_log)
+  wrdata mux_wave.txt v(vdd) v(t4) v(t5) v(xmuxa.sel3) v(xmuxa.sel4) v(moa) v(foa) v(xmuxb.sel3) v(xmuxb.sel4) v(mob) v(fob) v(clk_log) v(fla1) v(fla3) v(flb1) v(flb3)
 end
 echo mux bench end
 .endc

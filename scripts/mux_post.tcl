@@ -12,6 +12,7 @@
 #                 end of the band's checks)
 #   mux_wave.txt  the run's waveforms (ngspice wrdata) of
 #                 vdd t4 t5 a_sel3 a_sel4 a_mo a_fo b_sel3 b_sel4 b_mo b_fo clk_log
+#                 a_fl1 a_fl3 b_fl1 b_fl3 (the landed fine-code bits 1 and 3)
 # In bands 0, 2, 4, 6 multiplexer A steps up from tap code 3 (input in3 =
 # tap t4) to 4 (in4 = t5) and B steps down from 4 to 3; in bands 1, 3, 5, 7
 # the other way round.  The codes land on the measuring pulse's rising edge,
@@ -39,12 +40,23 @@
 # tap on the band's first pulse (before the landing).  A runt is a missing or extra edge, or a pulse shorter than
 # w_exp - 0.1 * pulse (pulse: the input's pulse of mux_runs.txt).  The same
 # edge count (one rise, then one fall) is asked of each fine line's output.
+# Fine landing: each multiplexer's fine code steps between 8 and 2 with its
+# select, so its landed bits 1 and 3 must each change exactly once between
+# t_pulse and t_end, after the fine output's rising edge on the measuring
+# pulse (the fine line's own edge), and not from the band's first fine output
+# edge on (the last band's fine code lands after t_band); fine_land = the
+# later bit change less that edge, and fine_slack = the multiplexer output's
+# fall on the measuring pulse (where the next edge enters the fine line) less
+# the later bit change, printed per band and step (not gating: a negative
+# slack means the next edge meets the fine code changing).
 # Prints rule_margin_ps, runts, per band and step the runts, the margins, the landing
 # time t_first - r(o) with its window [later_in - r(o), earlier_out - r(o)]
-# and the spread t_last - t_first, and a note line with the worst case.
+# and the spread t_last - t_first, the fine landing, and a note line with the
+# worst case.
 # Exits 1, printing no figure, on a missing or garbled file, a missing band,
-# or a select line that does not change exactly once after t_pulse; exits 1
-# after the figures when runts > 0.
+# a select line or fine bit that does not change exactly once after the
+# measuring pulse's (fine output's) edge; exits 1 after the figures when
+# runts > 0.
 
 source [file join [file dirname [file normalize [info script]]] meas.tcl]
 
@@ -63,11 +75,11 @@ proc muxpost::within {times t0 t1} {
 
 # step: margins of one step. w is the dict of waveforms, old and new the tap
 # names (t4, t5), so and sn the old and new select line names, mo and fo the
-# output names, tb the band's start, ts the measuring pulse's start, te the
+# output names, fl the two landed fine bits, tb the band's start, ts the measuring pulse's start, te the
 # end of the band's checks, pulse the input pulse, all in seconds. Returns a dict with margin_in, margin_out, margin, t_land (t_first
 # - r(o)), win_lo (later_in - r(o)), win_hi (earlier_out - r(o)), runts,
 # width (the output pulse, or {} when not one pulse).
-proc muxpost::step {w vh old new so sn mo fo tb ts te pulse} {
+proc muxpost::step {w vh old new so sn mo fo fl tb ts te pulse} {
     set t [dict get $w t]
     foreach tap [list $old $new] {
         set r [muxpost::after [meas::crossings $t [dict get $w $tap] $vh rise] $ts]
@@ -136,6 +148,30 @@ proc muxpost::step {w vh old new so sn mo fo tb ts te pulse} {
     }
     dict set res runts $runts
     dict set res width $width
+    # fine landing: each bit once, after the fine output's rise on the
+    # measuring pulse
+    set fo_r [muxpost::after [meas::crossings $t [dict get $w $fo] $vh rise] $ro]
+    if {$fo_r eq {}} { error "fine output $fo has no rising edge on the measuring pulse" }
+    set fo_1 [muxpost::after [meas::crossings $t [dict get $w $fo] $vh rise] $tb]
+    set fl_last {}
+    foreach bit $fl {
+        set all [meas::crossings $t [dict get $w $bit] $vh both]
+        if {[llength [muxpost::within $all $fo_1 $ts]] != 0} {
+            error "fine bit $bit changes on the first pulse"
+        }
+        set c [muxpost::within $all $ts $te]
+        if {[llength $c] != 1} { error "fine bit $bit changes [llength $c] times, expected once" }
+        if {[lindex $c 0] <= $fo_r} { error "fine bit $bit changes before the fine output's edge" }
+        if {$fl_last eq {} || [lindex $c 0] > $fl_last} { set fl_last [lindex $c 0] }
+    }
+    dict set res fine_land [expr {$fl_last - $fo_r}]
+    # the edge after the landing enters the fine line when the multiplexer's
+    # output falls: the fine code should have landed by then
+    if {[llength $mf] >= 1} {
+        dict set res fine_slack [expr {[lindex $mf 0] - $fl_last}]
+    } else {
+        dict set res fine_slack {}
+    }
     return $res
 }
 
@@ -160,7 +196,7 @@ proc muxpost::main {} {
         if {[dict exists $runs $band]} { error "mux_runs.txt line $lineno: band $band given twice" }
         dict set runs $band [lrange $fields 1 end]
     }
-    set names {vdd t4 t5 a_sel3 a_sel4 a_mo a_fo b_sel3 b_sel4 b_mo b_fo clk_log}
+    set names {vdd t4 t5 a_sel3 a_sel4 a_mo a_fo b_sel3 b_sel4 b_mo b_fo clk_log a_fl1 a_fl3 b_fl1 b_fl3}
     set w [meas::read_wrdata mux_wave.txt $names]
     set vh [expr {0.5 * [lindex [dict get $w vdd] 0]}]
     if {$vh <= 0} { error "mux_wave.txt: vdd is not positive" }
@@ -176,13 +212,13 @@ proc muxpost::main {} {
         set pw [expr {$pulse * 1e-12}]
         # even bands: A up (t4 to t5, sel3 to sel4), B down; odd bands back
         if {$b % 2 == 0} {
-            set steps {up {t4 t5 a_sel3 a_sel4 a_mo a_fo} down {t5 t4 b_sel4 b_sel3 b_mo b_fo}}
+            set steps {up {t4 t5 a_sel3 a_sel4 a_mo a_fo {a_fl1 a_fl3}} down {t5 t4 b_sel4 b_sel3 b_mo b_fo {b_fl1 b_fl3}}}
         } else {
-            set steps {up {t4 t5 b_sel3 b_sel4 b_mo b_fo} down {t5 t4 a_sel4 a_sel3 a_mo a_fo}}
+            set steps {up {t4 t5 b_sel3 b_sel4 b_mo b_fo {b_fl1 b_fl3}} down {t5 t4 a_sel4 a_sel3 a_mo a_fo {a_fl1 a_fl3}}}
         }
         foreach {dir args} $steps {
-            lassign $args old new so sn mo fo
-            if {[catch {muxpost::step $w $vh $old $new $so $sn $mo $fo $tb $ts $te $pw} d]} {
+            lassign $args old new so sn mo fo fl
+            if {[catch {muxpost::step $w $vh $old $new $so $sn $mo $fo $fl $tb $ts $te $pw} d]} {
                 error "band $b, step $dir: $d"
             }
             lappend results [list $b $dir $d]
@@ -204,12 +240,15 @@ foreach r $results {
 }
 foreach r $results {
     lassign $r b dir d
-    foreach k {margin_in margin_out t_land win_lo win_hi spread} {
+    foreach k {margin_in margin_out t_land win_lo win_hi spread fine_land} {
         puts [format "%s_b%d_%s_ps = %.3f" $k $b $dir [expr {[dict get $d $k] * 1e12}]]
     }
     puts "runts_b${b}_$dir = [dict get $d runts]"
     if {[dict get $d width] ne {}} {
         puts [format "mux_pulse_b%d_%s_ps = %.3f" $b $dir [expr {[dict get $d width] * 1e12}]]
+    }
+    if {[dict get $d fine_slack] ne {}} {
+        puts [format "fine_slack_b%d_%s_ps = %.3f" $b $dir [expr {[dict get $d fine_slack] * 1e12}]]
     }
 }
 lassign $worst wb wdir wd

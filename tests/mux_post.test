@@ -64,6 +64,10 @@ proc level {t v0 edges} {
 #                         later after its tap than it falls, on both pulses
 #   earlyfall.<b>         the stepping-down multiplexer's output falls 12 ps
 #                         sooner on the measuring pulse only
+#   fearly.<b>            the landed fine bits change at 150 ps, before the
+#                         fine outputs' edges on the measuring pulse
+#   ffirst.<b>            the landed fine bits change at 90 ps, on the first
+#                         pulse
 # (ramp starts; the crossings are 5 ps later)
 proc make {dir {opts {}}} {
     global vdd
@@ -75,9 +79,10 @@ proc make {dir {opts {}}} {
     }
     close $fh
     # edges per waveform (ramp starts), built band by band
-    foreach n {t4 t5 a_sel3 a_sel4 a_mo a_fo b_sel3 b_sel4 b_mo b_fo clk_log} { set e($n) {} }
+    foreach n {t4 t5 a_sel3 a_sel4 a_mo a_fo b_sel3 b_sel4 b_mo b_fo clk_log a_fl1 a_fl3 b_fl1 b_fl3} { set e($n) {} }
     # A starts at tap code 3 (sel3 high), B at 4 (sel4 high)
-    set v0 [dict create t4 0 t5 0 a_sel3 1 a_sel4 0 a_mo 0 a_fo 0 b_sel3 0 b_sel4 1 b_mo 0 b_fo 0 clk_log 1]
+    set v0 [dict create t4 0 t5 0 a_sel3 1 a_sel4 0 a_mo 0 a_fo 0 b_sel3 0 b_sel4 1 b_mo 0 b_fo 0 clk_log 1 \
+        a_fl1 0 a_fl3 1 b_fl1 1 b_fl3 0]
     for {set b 0} {$b < 8} {incr b} {
         set B [expr {1000 * $b}]
         lappend e(t4) [expr {$B + 25}] [expr {$B + 105}] [expr {$B + 195}] [expr {$B + 275}]
@@ -111,9 +116,17 @@ proc make {dir {opts {}}} {
         lappend e(${md}_mo) {*}$dne
         lappend e(${mu}_fo) {*}[lmap x $upe { expr {$x + 30} }]
         lappend e(${md}_fo) {*}[lmap x $dne { expr {$x + 30} }]
+        # landed fine bits: 20 ps after each fine output's rise on the
+        # measuring pulse (bit 3 5 ps after bit 1), or at 150 with early.<b>
+        foreach m [list $mu $md] r [list [lindex $upe 2] [lindex $dne 2]] {
+            set f1 [expr {[dict exists $opts fearly.$b] ? $B + 150 : $r + 30 + 20}]
+            if {[dict exists $opts ffirst.$b]} { set f1 [expr {$B + 85}] }
+            lappend e(${m}_fl1) $f1
+            lappend e(${m}_fl3) [expr {$f1 + 5}]
+        }
     }
     set fh [open [file join $dir mux_wave.txt] w]
-    set names {t4 t5 a_sel3 a_sel4 a_mo a_fo b_sel3 b_sel4 b_mo b_fo clk_log}
+    set names {t4 t5 a_sel3 a_sel4 a_mo a_fo b_sel3 b_sel4 b_mo b_fo clk_log a_fl1 a_fl3 b_fl1 b_fl3}
     foreach n $names { set e($n) [lsort -real $e($n)] }
     for {set t 0} {$t <= 8000} {incr t 1} {
         set ts [format %.6e [expr {$t * 1e-12}]]
@@ -153,6 +166,22 @@ test mux-known-answer {margins of the hand-placed edges: least 20 ps (step up, m
         [fig $out margin_in_b0_down_ps] [fig $out margin_out_b0_down_ps] \
         [fig $out t_land_b0_up_ps] [fig $out win_lo_b0_up_ps] [fig $out win_hi_b0_up_ps]
 } -result {0 20.000 0 20.000 35.000 30.000 28.000 40.000 20.000 80.000}
+
+test mux-fine-landing {the fine bits land 25 ps after each fine output's rise, 45 and 5 ps before the outputs fall} -body {
+    lassign $base_out rc out
+    list [fig $out fine_land_b0_up_ps] [fig $out fine_land_b5_down_ps] \
+        [fig $out fine_slack_b0_up_ps] [fig $out fine_slack_b5_down_ps]
+} -result {25.000 25.000 45.000 5.000}
+
+test mux-fine-early {fine bits that change before the fine output's edge fail, printing no figure} -body {
+    lassign [post [make [file join $work fe] {fearly.6 1}]] rc out
+    list $rc [fig $out rule_margin_ps] [regexp {fine bit \S+ changes before the fine output's edge} $out]
+} -result {1 {} 1}
+
+test mux-fine-first {fine bits that land on the band's first pulse fail, printing no figure} -body {
+    lassign [post [make [file join $work f1] {ffirst.3 1}]] rc out
+    list $rc [fig $out rule_margin_ps] [regexp {changes on the first pulse} $out]
+} -result {1 {} 1}
 
 test mux-pulse-widths {the output pulses: one cell longer on a step up, shorter on a step down} -body {
     lassign $base_out rc out
