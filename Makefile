@@ -5,7 +5,9 @@
 #   make test     the tests: Tcl measurement tests, the logic's own bench, then
 #                 signoff run, whole, on every configuration in signoff/, and
 #                 the pending list
-#   make model    the behavioural loop (XSPICE delays and the same logic)
+#   make model    the model bench at typical in bare ngspice (block delays at
+#                 the corner, the XSPICE model and the same logic); make
+#                 model-plot draws its cold starts in docs/plots/model_lock_tt.png
 #   make bare BENCH=line CORNER=tt_0p70V_25C   a deck in bare ngspice with the header
 #   make tables   README and datasheet tables from signoff's spec/table.md
 SHELL := /bin/bash
@@ -17,7 +19,7 @@ BENCH ?= line
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup loop test tcltest model bare fine tables clean
+.PHONY: all setup loop test tcltest model model-plot bare fine tables clean
 
 all: rtl
 
@@ -44,15 +46,17 @@ test: setup tcltest rtl-test rtl
 	@set -e; for c in $(CONFIGS); do signoff run $$c; done
 	@echo "signoff/pending:"; cat signoff/pending
 
-# Behavioural loop: generate the model from its delay table and run it.
+# The model bench in bare ngspice (as signoff's bench model runs it, with
+# scripts/header.tcl's header): the blocks measured at the corner, the delay
+# table, the behavioural model and its runs with the logic (model/model_bench.tcl),
+# in build/model/CORNER; about 4 minutes at typical.
 model: rtl
-	mkdir -p build/model
-	tclsh model/gen_beh.tcl model/delays_tt.tcl build/model/dll_beh.sp
-	tclsh scripts/header.tcl tt_0p70V_25C build/model cells=
-	cd build/model && sed 's#@MODEL@#$(ROOT)/build/model/dll_beh.sp#' $(ROOT)/model/loop_beh.sp > deck.sp \
-	    && cat header.sp deck.sp > run.sp && ngspice -b run.sp > run.log 2>&1; \
-	    grep -q '^loop_beh done' run.log || { echo "behavioural loop did not reach its end: see build/model/run.log"; exit 1; }
-	cd build/model && tclsh $(ROOT)/scripts/loop_post.tcl $$(awk '/^\.param vdd=/{sub(/.*=/,"");print;exit}' header.sp) --model
+	tclsh model/model_bench.tcl $(CORNER) build/model/$(CORNER) | tee build/model_$(CORNER).txt
+
+# The model's cold starts at 3.0, 4.0 and 5.0 GHz as a small PNG, from the
+# run of make model at the corner.
+model-plot: setup model
+	tclsh scripts/plot_model.tcl build/model/$(CORNER) docs/plots/model_lock_tt.png "model bench, $(CORNER), make model-plot"
 
 # A bench deck in bare ngspice: header + deck, in build/bare/BENCH/CORNER.
 bare: rtl

@@ -1,34 +1,72 @@
 #!/usr/bin/env tclsh
 # gen_beh.tcl: writes the behavioural ngspice model of the Loquart DLL.
 #
-#   tclsh model/gen_beh.tcl DELAYS OUT.sp
+#   tclsh model/gen_beh.tcl DELAYS OUT.sp [VVP]
 #
-# DELAYS is a Tcl dict file of per-block delays in ps (model/delays_tt.tcl is the
-# first-cut set, read off the block benches at tt_0p70V_25C); OUT.sp receives the
-# subcircuit dll_beh, which is a generated file (never edit it by hand).
+# DELAYS is the delay table, a Tcl dict file that the model bench writes in
+# its run folder from the block measurements at the corner (model/
+# model_bench.tcl; every key is listed under "Table" below); OUT.sp receives
+# the subcircuit dll_beh, a generated file (never edit it by hand). VVP is
+# the compiled logic (default build/rtl/loquart_ctrl.vvp).
 #
-# The model is the transistor DLL's signal flow in XSPICE digital primitives,
-# each a delay with the block's measured per-code delay (blocks.md, Signal flow):
+# The model is the transistor DLL's signal flow in XSPICE digital primitives
+# (blocks.md, Signal flow; docs/design.md, Milestone 2: decisions before the
+# logic), every delay taken from the table, rise and fall apart:
 #
-#   clk_rx   = clk_in  delayed t_rx                       (rx)
-#   c0       = clk_rx  delayed t_cdc                      (cdc: line input)
-#   t_k      = t_(k-1) delayed tau,  k = 1..16            (coarse_line, one band)
-#   ck_tdc   = clk_rx  delayed t_cdc + hb*tau/2           (vdc, hb from the logic)
-#   q_(k-1)  = t_k sampled at the rising edge of ck_tdc   (tdc, 16 saff)
-#   mN       = t_(code+1) delayed t_mux                   (mux16, code 0 picks t1)
-#   fN       = mN delayed t_fine(code)                    (fine_line, per-code table)
-#   early    = fN2 sampled at the rising edge of ck_tdc   (saff phase detector)
-#   strobe   = f1 delayed t_set (rise) / t_reset (fall)   (pulse_gen, sr_latch, out_drv)
-#   clk_log  = clk_rx divided by 8                        (tspc_div8)
+#   clk_rx  = clk_in delayed t_rx                               (rx)
+#   t0      = clk_rx delayed t_cdc                              (cdc)
+#   t_k     = en_(k-1) AND t_(k-1) delayed tau(b), k = 1..16    (coarse_cell, band b = b2 b1 b0)
+#   ck_tdc  = clk_rx delayed t_vdc0, plus t_hb(b) when hb = 1   (vdc)
+#   q_(k-1) = t_k at the rising edge of ck_tdc, delayed t_pd    (tdc, 16 saff)
+#   moN     = tap(gray_to_bin(landed select N)) delayed t_muxN(b)   (mux16, Gray select)
+#   foN     = moN delayed t_fineN(landed code N)                (fine_line)
+#   fb      = fo1 delayed t_set (rise) / t_reset (fall), then t_rx, t_cdc
+#             (the strobe path, fed back through the replicas of the
+#             receiver and cdc, taken before the park gate: decision D3)
+#   pd_d    = pd_dsel ? fb : fo2;  pd_c = pd_csel ? fo1 : ck_tdc  (the detector's selects, D3)
+#   early   = pd_d at the rising edge of pd_c, with the detector's decision
+#             offset, delayed t_pd                               (saff phase detector)
+#   set     = pulse of w_set, t_pgs after fo1 rises, AND strobe_en  (pulse_gen, park gate: D7)
+#   reset   = pulse of w_reset, t_pgr after fo1 falls           (inverter, pulse_gen)
+#   strobe  = SR latch of set and reset, delayed so that fo1 to the pin is
+#             t_set (rise) and t_reset (fall)                   (sr_latch, out_drv)
+#   clk_log = clk_rx divided by 8, t_div after its clk_rx edge  (tspc_div8)
+#   logic   = loquart_ctrl through d_cosim, outputs delayed t_logic (the
+#             kit's flop clock-to-output at the corner)
 #
-# and the logic itself through d_cosim, the very loquart_ctrl that the
-# transistor loop runs.  Its bit map is read from rtl/bitmap.tcl.
-set here [file dirname [info script]]
+# Landing (decision D1): each multiplexer's select and each fine code is
+# taken from the logic into a landing flop only while clk_log is low. The
+# select lands t_land after the multiplexer's own rising output edge (t_land:
+# the table's landing delay). The fine code lands when the fine line's edge
+# has left every code's output (at the slowest code's edge): the circuit's
+# code change on its own edge acts on the next edge only, and so does the
+# model's. The selects leave the logic in Gray (D2) and are decoded to the
+# tap index in front of the landing flops, so that every select bit lands at
+# once.
+#
+# The logic's ports are read from rtl/bitmap.tcl (in_bits, out_bits, MSB
+# first per vector): inputs that the model knows (clk_log, rst_n, early,
+# clk_hk, q0..q15) are connected by name, every other input is tied low;
+# outputs are connected by name. A control that the logic does not put out
+# takes a fixed value, listed in the generated file's header: b0..b2 and hb
+# 0, en0..en15 and strobe_en 1, pd_dsel and pd_csel 0.
+#
+# Table (ps; lists of 8 are per band 0..7, lists of 16 per fine code 0..15):
+#   t_rx_r t_rx_f t_cdc_r t_cdc_f t_vdc0_r t_vdc0_f      scalars
+#   tau_r tau_f t_hb_r t_hb_f t_mux1_r t_mux1_f t_mux2_r t_mux2_f   per band
+#   t_fine1_r t_fine1_f t_fine2_r t_fine2_f               per code
+#   t_set t_reset t_pgs t_pgr w_set w_reset               strobe path
+#   pd_offset t_pd_r t_pd_f                                phase detector, TDC flops
+#   t_div_r t_div_f t_land t_logic                         divider, landing, logic
+set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here ..]]
 
 proc fail {msg} { puts stderr "gen_beh.tcl: $msg"; exit 1 }
-if {[llength $argv] != 2} { fail "usage: gen_beh.tcl DELAYS OUT.sp" }
-lassign $argv dfile out
+if {[llength $argv] < 2 || [llength $argv] > 3} { fail "usage: gen_beh.tcl DELAYS OUT.sp \[VVP\]" }
+lassign $argv dfile out vvp
+if {$vvp eq ""} { set vvp [file join $root build rtl loquart_ctrl.vvp] }
+set vvp [file normalize $vvp]
+if {![file readable $vvp]} { fail "no compiled logic at $vvp" }
 if {[catch {open $dfile} fh]} { fail "cannot read $dfile" }
 set d {}
 foreach line [split [read $fh] "\n"] {
@@ -37,132 +75,243 @@ foreach line [split [read $fh] "\n"] {
 }
 close $fh
 if {[catch {dict size $d}]} { fail "$dfile is not a dict of name value pairs" }
-foreach key {t_rx t_cdc tau t_mux t_fine t_set t_reset t_pd t_tdc t_div t_logic} {
+
+proc need {key n} {
+    global d dfile
     if {![dict exists $d $key]} { fail "$dfile has no $key" }
-}
-set fine [dict get $d t_fine]
-if {[llength $fine] != 16} { fail "t_fine must list 16 per-code delays" }
-set prev -1
-foreach v $fine {
-    if {![string is double -strict $v] || $v < $prev} { fail "t_fine must be 16 numbers, not falling" }
-    set prev $v
-}
-source [file join $root rtl bitmap.tcl]   ;# sets in_bits and out_bits, MSB first
-
-proc ps {x} { return [format %.4e [expr {$x * 1e-12}]] }
-
-# lut4: a 4:1 multiplexer as an XSPICE look-up table; inputs in this order
-# [d0 d1 d2 d3 s0 s1] (the first input is the table index's LSB), out = d[s].
-proc lut4_table {} {
-    set t ""
-    for {set i 0} {$i < 64} {incr i} {
-        set s [expr {($i >> 4) & 3}]
-        append t [expr {($i >> $s) & 1}]
+    set v [dict get $d $key]
+    if {[llength $v] != $n} { fail "$key must hold $n value(s), not [llength $v]" }
+    foreach x $v {
+        if {![string is double -strict $x]} { fail "$key: '$x' is not a number" }
     }
-    return $t
+    return $v
 }
+foreach k {t_rx_r t_rx_f t_cdc_r t_cdc_f t_vdc0_r t_vdc0_f t_set t_reset t_pgs t_pgr
+           w_set w_reset pd_offset t_pd_r t_pd_f t_div_r t_div_f t_land t_logic} {
+    set D($k) [need $k 1]
+    if {$k ne "pd_offset" && $D($k) <= 0} { fail "$k must be positive" }
+}
+foreach k {tau_r tau_f t_hb_r t_hb_f t_mux1_r t_mux1_f t_mux2_r t_mux2_f} {
+    set D($k) [need $k 8]
+    foreach x $D($k) { if {$x <= 0} { fail "$k must be positive" } }
+}
+foreach k {t_fine1_r t_fine1_f t_fine2_r t_fine2_f} {
+    set D($k) [need $k 16]
+    foreach x $D($k) { if {$x <= 0} { fail "$k must be positive" } }
+}
+foreach {a b} {t_set t_pgs t_reset t_pgr t_pd_r pd_offset t_pd_f pd_offset} {
+    if {$D($a) - $D($b) <= 0} { fail "$a must exceed $b" }
+}
+source [file join $root rtl bitmap.tcl]   ;# in_bits, out_bits, MSB first
 
+# every XSPICE delay is set (their default is 1 ns); 1 fs stands for none
+proc ps {x} {
+    if {$x < 0.001} { set x 0.001 }
+    return [format %.4e [expr {$x * 1e-12}]]
+}
 set L {}
 proc emit {args} { lappend ::L [join $args " "] }
+set eps 1e-15
 
-emit "* dll_beh: behavioural model of the Loquart DLL, generated by model/gen_beh.tcl"
-emit "* from [file tail $dfile]; do not edit. Ports: clk_in (analog input), rst_n"
-emit "* (analog input), strobe (analog output), then the codes and TDC outputs as"
-emit "* analog copies for the measurement scripts, vdd, vss."
-set obs {m1_0 m1_1 m1_2 m1_3 f1_0 f1_1 f1_2 f1_3 m2_0 m2_1 m2_2 m2_3 f2_0 f2_1 f2_2 f2_3}
-for {set k 0} {$k < 16} {incr k} { lappend obs q$k }
-set aobs {}
-foreach n $obs { lappend aobs a_$n }
-emit ".subckt dll_beh clk_in rst_n strobe $aobs early_a vdd vss"
-emit ".model beh_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-15 fall_delay=1e-15"
-emit ".model beh_dac dac_bridge out_low=0 out_high={vdd} t_rise=5e-12 t_fall=5e-12"
-emit "abr_in \[ clk_in rst_n \] \[ d_clk_in d_rst_n \] beh_adc"
-emit "ahi d_one beh_one"
-emit ".model beh_one d_pullup"
-emit "alo d_zero beh_zero"
-emit ".model beh_zero d_pulldown"
-# delays as d_buffer models
+# buf: a d_buffer with rise and fall delays (ps)
 proc buf {name in outn rise fall} {
     emit ".model m_$name d_buffer rise_delay=[ps $rise] fall_delay=[ps $fall]"
     emit "a_$name $in $outn m_$name"
 }
-buf rx d_clk_in d_clk_rx [dict get $d t_rx] [dict get $d t_rx]
-buf cdc d_clk_rx d_t0 [dict get $d t_cdc] [dict get $d t_cdc]
-set tau [dict get $d tau]
-for {set k 1} {$k <= 16} {incr k} {
-    buf cell$k d_t[expr {$k-1}] d_t$k $tau $tau
+# lut: a d_lut whose output is f(index), index = sum of input(i) * 2^i
+# (the first input the least significant), built by the Tcl command fn
+proc lut {name ins outn fn {rise 0} {fall 0}} {
+    set n [llength $ins]
+    set t ""
+    for {set i 0} {$i < (1 << $n)} {incr i} { append t [{*}$fn $i] }
+    emit ".model m_$name d_lut table_values=\"$t\" rise_delay=[ps $rise] fall_delay=[ps $fall] input_load=1e-15"
+    emit "a_$name \[ $ins \] $outn m_$name"
 }
-# vdc: t_cdc, plus tau/2 when the logic sets hb (a 2:1 pick: [a b sel])
-buf vdc d_clk_rx d_vdc0 [dict get $d t_cdc] [dict get $d t_cdc]
-buf vdch d_vdc0 d_vdc1 [expr {$tau / 2.0}] [expr {$tau / 2.0}]
-emit ".model m_pick2 d_lut table_values=\"01010011\" rise_delay=1e-15 fall_delay=1e-15"
-emit "a_vdc_pick \[ d_vdc0 d_vdc1 d_hb \] d_ck_tdc m_pick2"
-set ttdc [dict get $d t_tdc]
-emit ".model m_saff d_dff clk_delay=1e-15 set_delay=1e-15 reset_delay=1e-15 rise_delay=[ps $ttdc] fall_delay=[ps $ttdc]"
-for {set k 1} {$k <= 16} {incr k} {
-    emit "a_tdc$k d_t$k d_ck_tdc NULL NULL d_q[expr {$k-1}] NULL m_saff"
+# pick8: the value of input (b0 + 2 b1 + 4 b2) of [v0..v7 b0 b1 b2], the
+# band select of 8 copies of an edge
+proc pick8 {i} { set s [expr {($i >> 8) & 7}]; return [expr {($i >> $s) & 1}] }
+# pick8en: as pick8, ANDed with a ninth control (the cell enable)
+proc pick8en {i} { set s [expr {($i >> 8) & 7}]; return [expr {(($i >> $s) & 1) & (($i >> 11) & 1)}] }
+# bandsel: input delayed by the band's delay: 8 buffers and a band pick
+proc bandsel {name in outn rises falls {en {}}} {
+    set copies {}
+    for {set b 0} {$b < 8} {incr b} {
+        buf ${name}_b$b $in d_${name}_b$b [lindex $rises $b] [lindex $falls $b]
+        lappend copies d_${name}_b$b
+    }
+    if {$en eq {}} {
+        lut ${name}_pick [concat $copies d_b0 d_b1 d_b2] $outn pick8
+    } else {
+        lut ${name}_pick [concat $copies d_b0 d_b1 d_b2 $en] $outn pick8en
+    }
 }
-# 16:1 multiplexer of lut4s: the first level picks by s1 s0, the second by s3 s2
-emit ".model m_lut4 d_lut table_values=\"[lut4_table]\" rise_delay=1e-15 fall_delay=1e-15"
-proc mux16 {name ins sel outn delay} {
+# pick2: [a b s] -> s ? b : a
+proc pick2 {i} { return [expr {(($i >> 2) & 1) ? (($i >> 1) & 1) : ($i & 1)}] }
+# hold: [landed code clk_log] -> clk_log ? landed : code (a landing flop's
+# input: it loads the logic's code only while clk_log is low)
+proc hold {i} { return [expr {(($i >> 2) & 1) ? ($i & 1) : (($i >> 1) & 1)}] }
+# pick16: [d0..d15 s0 s1 s2 s3] is too wide for one table; a 4:1 pick
+# [d0 d1 d2 d3 s0 s1] -> d[s] serves two levels
+proc pick4 {i} { set s [expr {($i >> 4) & 3}]; return [expr {($i >> $s) & 1}] }
+proc mux16 {name ins sel outn rise fall} {
     set mids {}
     for {set g 0} {$g < 4} {incr g} {
         set quad [lrange $ins [expr {4*$g}] [expr {4*$g+3}]]
-        emit "a_${name}_l$g \[ $quad [lindex $sel 0] [lindex $sel 1] \] d_${name}_g$g m_lut4"
+        lut ${name}_l$g [concat $quad [lindex $sel 0] [lindex $sel 1]] d_${name}_g$g pick4
         lappend mids d_${name}_g$g
     }
-    emit ".model m_${name}_out d_lut table_values=\"[lut4_table]\" rise_delay=[ps $delay] fall_delay=[ps $delay]"
-    emit "a_${name}_out \[ $mids [lindex $sel 2] [lindex $sel 3] \] $outn m_${name}_out"
+    lut ${name}_out [concat $mids [lindex $sel 2] [lindex $sel 3]] $outn pick4 $rise $fall
 }
+# Gray to binary, k = g ^ (g >> 1) ^ ...: bit i of k is the XOR of g's bits i..3
+proc gray_bit {i bit} {
+    set x 0
+    for {set j $bit} {$j < 4} {incr j} { set x [expr {$x ^ (($i >> $j) & 1)}] }
+    return $x
+}
+proc gray_b0 {i} { gray_bit $i 0 }
+proc gray_b1 {i} { gray_bit $i 1 }
+proc gray_b2 {i} { gray_bit $i 2 }
+proc gray_b3 {i} { gray_bit $i 3 }
+# and2, andn: [a b] -> a AND b, a AND NOT b; latch: [s r q] -> s OR (q AND NOT r)
+proc and2 {i} { return [expr {($i & 1) & (($i >> 1) & 1)}] }
+proc andn {i} { return [expr {($i & 1) & !(($i >> 1) & 1)}] }
+proc nanda {i} { return [expr {!($i & 1) & (($i >> 1) & 1)}] }
+proc latch {i} { return [expr {($i & 1) | ((($i >> 2) & 1) & !(($i >> 1) & 1))}] }
+
+# ---------------------------------------------------------------- logic ports
+set known_in {clk_log rst_n early clk_hk}
+for {set k 0} {$k < 16} {incr k} { lappend known_in q$k }
+set defaults {}
+set ctl_one {strobe_en}
+for {set k 0} {$k < 16} {incr k} { lappend ctl_one en$k }
+set ctl_zero {b0 b1 b2 hb pd_dsel pd_csel}
+foreach v {m1 f1 m2 f2} { for {set k 0} {$k < 4} {incr k} { lappend ctl_zero ${v}_$k } }
+set tied {}
+foreach b $in_bits { if {$b ni $known_in} { lappend tied $b } }
+foreach n [concat $ctl_one $ctl_zero] {
+    if {$n ni $out_bits} { lappend defaults $n }
+}
+
+emit "* dll_beh: behavioural model of the Loquart DLL, generated by model/gen_beh.tcl"
+emit "* from $dfile and rtl/bitmap.tcl; do not edit."
+emit "* Ports: clk_in, rst_n, clk_hk (analog inputs, read at vdd/2); vdd, vss."
+emit "* The digital nodes (d_strobe, d_locked, ...) are read by the bench's eprvcd."
+emit "* Logic inputs tied low: [expr {[llength $tied] ? $tied : {none}}]"
+emit "* Controls the logic does not put out, held fixed: [expr {[llength $defaults] ? $defaults : {none}}]"
+emit ".subckt dll_beh clk_in rst_n clk_hk vdd vss"
+emit ".model beh_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-15 fall_delay=1e-15"
+emit "abr_in \[ clk_in rst_n clk_hk \] \[ d_clk_in d_rst_n d_clk_hk \] beh_adc"
+emit ".model beh_one d_pullup"
+emit ".model beh_zero d_pulldown"
+emit "ahi d_one beh_one"
+emit "alo d_zero beh_zero"
+foreach n $ctl_one { if {$n in $defaults} { emit "ahi_$n d_$n beh_one" } }
+foreach n $ctl_zero { if {$n in $defaults} { emit "alo_$n d_$n beh_zero" } }
+
+# ---------------------------------------------------------------- clock path
+buf rx d_clk_in d_clk_rx $D(t_rx_r) $D(t_rx_f)
+buf cdc d_clk_rx d_t0 $D(t_cdc_r) $D(t_cdc_f)
+for {set k 1} {$k <= 16} {incr k} {
+    bandsel cell$k d_t[expr {$k-1}] d_t$k $D(tau_r) $D(tau_f) d_en[expr {$k-1}]
+}
+buf vdc d_clk_rx d_vdc0 $D(t_vdc0_r) $D(t_vdc0_f)
+bandsel vdch d_vdc0 d_vdc1 $D(t_hb_r) $D(t_hb_f)
+lut vdc_pick {d_vdc0 d_vdc1 d_hb} d_ck_tdc pick2
+# TDC: 16 saff
+emit ".model m_saff_q d_buffer rise_delay=[ps [expr {$D(t_pd_r)}]] fall_delay=[ps [expr {$D(t_pd_f)}]]"
+for {set k 1} {$k <= 16} {incr k} {
+    emit "a_tdc$k d_t$k d_ck_tdc NULL NULL d_tq[expr {$k-1}] NULL m_tdcff"
+    emit "a_tdcq$k d_tq[expr {$k-1}] d_q[expr {$k-1}] m_saff_q"
+}
+emit ".model m_tdcff d_dff clk_delay=1e-15 set_delay=1e-15 reset_delay=1e-15 rise_delay=1e-15 fall_delay=1e-15"
+
+# ---------------------------------------------------------------- divider
+lut rstb {d_rst_n} d_rst [list apply {{i} { expr {!($i & 1)} }}]
+emit ".model m_tff d_tff clk_delay=1e-15 set_delay=1e-15 reset_delay=1e-15 rise_delay=1e-15 fall_delay=1e-15"
+emit "a_div1 d_one d_clk_rx NULL d_rst d_div1 NULL m_tff"
+emit "a_div2 d_one d_div1 NULL d_rst d_div2 NULL m_tff"
+emit "a_div3 d_one d_div2 NULL d_rst d_div3 NULL m_tff"
+buf divo d_div3 d_clk_log $D(t_div_r) $D(t_div_f)
+
+# ---------------------------------------------------------------- multiplexers and fine lines
 set taps {}
 for {set k 1} {$k <= 16} {incr k} { lappend taps d_t$k }
 foreach p {1 2} {
-    mux16 mux$p $taps [list d_m${p}_0 d_m${p}_1 d_m${p}_2 d_m${p}_3] d_mo$p [dict get $d t_mux]
-    # fine line: a chain whose tap c is delayed t_fine(c), then a 16:1 pick by f
-    buf fine${p}_0 d_mo$p d_fo${p}_0 [lindex $fine 0] [lindex $fine 0]
-    for {set c 1} {$c < 16} {incr c} {
-        set step [expr {[lindex $fine $c] - [lindex $fine [expr {$c-1}]]}]
-        if {$step <= 0} { set step 1e-3 }
-        buf fine${p}_$c d_fo${p}_[expr {$c-1}] d_fo${p}_$c $step $step
+    # Gray to tap index, then the landing flops on the multiplexer's edge
+    set g [list d_m${p}_0 d_m${p}_1 d_m${p}_2 d_m${p}_3]
+    for {set i 0} {$i < 4} {incr i} {
+        lut m${p}dec$i $g d_m${p}k$i gray_b$i
+        lut m${p}hold$i [list d_m${p}L$i d_m${p}k$i d_clk_log] d_m${p}h$i hold
+        emit "a_m${p}land$i d_m${p}h$i d_mo$p NULL NULL d_m${p}L$i NULL m_land"
     }
-    set ftaps {}
-    for {set c 0} {$c < 16} {incr c} { lappend ftaps d_fo${p}_$c }
-    mux16 fsel$p $ftaps [list d_f${p}_0 d_f${p}_1 d_f${p}_2 d_f${p}_3] d_fl$p 1e-3
+    # the multiplexer: its delay per band (8 copies behind the tap pick)
+    mux16 mux$p $taps [list d_m${p}L0 d_m${p}L1 d_m${p}L2 d_m${p}L3] d_mx$p 0 0
+    bandsel muxd$p d_mx$p d_mo$p $D(t_mux${p}_r) $D(t_mux${p}_f)
+    # fine line: 16 copies of the edge, one per code, and the landed code's pick
+    set copies {}
+    for {set c 0} {$c < 16} {incr c} {
+        buf fine${p}_$c d_mo$p d_fo${p}_$c [lindex $D(t_fine${p}_r) $c] [lindex $D(t_fine${p}_f) $c]
+        lappend copies d_fo${p}_$c
+    }
+    # the slowest code's copy: the edge has left every code's output
+    set slow_r 0; set slow_c 0
+    for {set c 0} {$c < 16} {incr c} {
+        set v [expr {[lindex $D(t_fine${p}_r) $c]}]
+        if {$v > $slow_r} { set slow_r $v; set slow_c $c }
+    }
+    for {set i 0} {$i < 4} {incr i} {
+        lut f${p}hold$i [list d_f${p}L$i d_f${p}_$i d_clk_log] d_f${p}h$i hold
+        emit "a_f${p}land$i d_f${p}h$i d_fo${p}_$slow_c NULL NULL d_f${p}L$i NULL m_fland"
+    }
+    mux16 fsel$p $copies [list d_f${p}L0 d_f${p}L1 d_f${p}L2 d_f${p}L3] d_fo$p 0 0
 }
-# phase detector: samples the period path at the next input edge as the TDC
-# sees it (ck_tdc), as in the dll
-set tpd [dict get $d t_pd]
-emit ".model m_pd d_dff clk_delay=1e-15 set_delay=1e-15 reset_delay=1e-15 rise_delay=[ps $tpd] fall_delay=[ps $tpd]"
-emit "a_pd d_fl2 d_ck_tdc NULL NULL d_early NULL m_pd"
-# edges: set from the rise and reset from the fall of the set path (milestone 1)
-buf edge d_fl1 d_strobe [dict get $d t_set] [dict get $d t_reset]
-# divider by 8: three toggle flops in a ripple, cleared while rst_n = 0
-emit "a_rstb d_rst_n d_rst m_inv"
-emit ".model m_inv d_inverter rise_delay=1e-15 fall_delay=1e-15"
-set tdiv [dict get $d t_div]
-emit ".model m_tff d_tff clk_delay=1e-15 set_delay=1e-15 reset_delay=1e-15 rise_delay=[ps [expr {$tdiv/3.0}]] fall_delay=[ps [expr {$tdiv/3.0}]]"
-emit "a_div1 d_one d_clk_rx NULL d_rst d_div1 NULL m_tff"
-emit "a_div2 d_one d_div1 NULL d_rst d_div2 NULL m_tff"
-emit "a_div3 d_one d_div2 NULL d_rst d_clk_log NULL m_tff"
-# the logic, as in the transistor loop
+emit ".model m_land d_dff clk_delay=[ps $D(t_land)] set_delay=1e-15 reset_delay=1e-15 rise_delay=1e-15 fall_delay=1e-15"
+emit ".model m_fland d_dff clk_delay=1e-15 set_delay=1e-15 reset_delay=1e-15 rise_delay=1e-15 fall_delay=1e-15"
+
+# ---------------------------------------------------------------- phase detector
+# the strobe path's feedback through the receiver and cdc replicas (D3)
+buf fb d_fo1 d_fb [expr {$D(t_set) + $D(t_rx_r) + $D(t_cdc_r)}] [expr {$D(t_reset) + $D(t_rx_f) + $D(t_cdc_f)}]
+lut pd_dsel {d_fo2 d_fb d_pd_dsel} d_pd_d pick2
+lut pd_csel {d_ck_tdc d_fo1 d_pd_csel} d_pd_c pick2
+# decision offset x (ps): a rising data edge up to x after the clock's is
+# read as 1, so the clock is taken x late (x > 0) or the data x late (x < 0);
+# the output then leaves t_pd after the clock pin
+set off $D(pd_offset)
+if {$off >= 0} {
+    buf pd_cd d_pd_c d_pd_cx $off $off
+    set dn d_pd_d; set cn d_pd_cx
+} else {
+    buf pd_dd d_pd_d d_pd_dx [expr {-$off}] [expr {-$off}]
+    set dn d_pd_dx; set cn d_pd_c
+}
+emit ".model m_pdff d_dff clk_delay=1e-15 set_delay=1e-15 reset_delay=1e-15 rise_delay=1e-15 fall_delay=1e-15"
+emit "a_pd $dn $cn NULL NULL d_pdq NULL m_pdff"
+set offc [expr {max($off, 0.0)}]
+buf pdq d_pdq d_early [expr {$D(t_pd_r) - $offc}] [expr {$D(t_pd_f) - $offc}]
+
+# ---------------------------------------------------------------- strobe
+# set pulse: fo1's rise, t_pgs later, w_set wide, through the park gate
+buf pgs_a d_fo1 d_pgs_a $D(t_pgs) $D(t_pgs)
+buf pgs_b d_fo1 d_pgs_b [expr {$D(t_pgs) + $D(w_set)}] [expr {$D(t_pgs) + $D(w_set)}]
+lut pgs {d_pgs_a d_pgs_b} d_set_p andn
+lut park {d_set_p d_strobe_en} d_set_g and2
+# reset pulse: fo1's fall, t_pgr later, w_reset wide
+buf pgr_a d_fo1 d_pgr_a $D(t_pgr) $D(t_pgr)
+buf pgr_b d_fo1 d_pgr_b [expr {$D(t_pgr) + $D(w_reset)}] [expr {$D(t_pgr) + $D(w_reset)}]
+lut pgr {d_pgr_a d_pgr_b} d_reset_p nanda
+# the latch (no delay of its own) and the rest of the way to the pin
+lut sr {d_set_g d_reset_p d_srq} d_srq latch
+buf drv d_srq d_strobe [expr {$D(t_set) - $D(t_pgs)}] [expr {$D(t_reset) - $D(t_pgr)}]
+
+# ---------------------------------------------------------------- logic
 set inn {}
 foreach b $in_bits {
-    switch -glob -- $b {
-        clk_log { lappend inn d_clk_log }
-        rst_n   { lappend inn d_rst_n }
-        early   { lappend inn d_early }
-        q*      { lappend inn d_$b }
-        default { lappend inn d_zero }
-    }
+    if {$b in $known_in} { lappend inn d_$b } else { lappend inn d_zero }
 }
 set outn {}
 foreach b $out_bits { lappend outn d_$b }
-emit ".model m_ctrl d_cosim simulation=\"ivlng\" sim_args=\[\"$root/build/rtl/loquart_ctrl.vvp\"\] delay=[ps [dict get $d t_logic]]"
+emit ".model m_ctrl d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=[ps $D(t_logic)]"
 emit "a_ctrl \[ $inn \] \[ $outn \] m_ctrl"
-# analog copies for measurement
-set dobs {}
-foreach n $obs { lappend dobs d_$n }
-emit "a_obs \[ d_strobe d_early $dobs \] \[ strobe early_a $aobs \] beh_dac"
 emit ".ends dll_beh"
 
 set fh [open $out w]

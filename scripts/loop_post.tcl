@@ -1,10 +1,8 @@
 #!/usr/bin/env tclsh
 # loop_post.tcl: the closed loop's figures (loop bench, transistors).
 #
-#   tclsh scripts/loop_post.tcl VDD [--model]
+#   tclsh scripts/loop_post.tcl VDD
 #
-# --model: the run is the behavioural model's, which draws no supply
-# current: core_power_mw is left out, with a note line, never printed as 0.
 # Reads loop_wave.txt in the current folder (in a sign-off run, the run's
 # folder $SIGNOFF_DIR), written by ngspice
 #   wrdata loop_wave.txt v(clk_in) v(strobe) i_core m1_0 m1_1 m1_2 m1_3
@@ -44,12 +42,6 @@ proc loop_post_main {argv} {
     # a sign-off run starts its post script in the project root: the run's
     # own folder is SIGNOFF_DIR
     if {[info exists env(SIGNOFF_DIR)]} { cd $env(SIGNOFF_DIR) }
-    # --model: the behavioural model, which has no supply current
-    set model 0
-    if {[lindex $argv end] eq "--model"} {
-        set model 1
-        set argv [lrange $argv 0 end-1]
-    }
     if {[llength $argv] >= 1} {
         set vdd [lindex $argv 0]
         regexp {^vdd=(.*)$} $vdd -> vdd
@@ -67,19 +59,7 @@ proc loop_post_main {argv} {
     for {set k 0} {$k < 16} {incr k} { lappend names q_$k }
     set w [meas::read_wrdata loop_wave.txt $names]
     # every figure is made before any is printed
-    set figs [meas::loop_figures $w $vdd]
-    if {$model} {
-        set out {}
-        foreach {n v} $figs {
-            if {$n eq "core_power_mw"} {
-                lappend out note "core_power_mw not given: the behavioural model draws no supply current"
-            } else {
-                lappend out $n $v
-            }
-        }
-        set figs $out
-    }
-    return $figs
+    return [meas::loop_figures $w $vdd]
 }
 
 if {[catch {loop_post_main $argv} figures]} {

@@ -689,13 +689,6 @@ test loop-2 {vdd given as vdd=0.7 or in the environment} -body {
     list [string equal $a $b] [dict get [figures $a] placement_err_ps]
 } -result {1 5.000}
 
-test loop-2b {--model leaves the power out with a note, never a zero} -body {
-    set r [run_in [file join $work loopA] $loopscript 0.7 --model]
-    set out [dict get $r out]
-    list [dict get $r rc] [string match "*core_power_mw =*" $out] \
-        [string match "*note: core_power_mw not given*" $out] [dict get [figures $out] placement_err_ps]
-} -result {0 0 1 5.000}
-
 test loop-2c {strobe transitions before the first input edge are left out, with a note} -body {
     # the synthetic strobe starts high and falls at 30 ps, before the first
     # input rise at 100 ps: one transition left out, figures as in loop-1

@@ -1,0 +1,362 @@
+# blockmeas.tcl: the model bench's block measurements (product code).
+#
+# Turns the waveforms that the model bench's decks (model/decks/*.sp) write
+# into the per-block delays of the behavioural model, and reads the logic's
+# clock-to-output from the kit's Liberty. Every proc lives in namespace blk,
+# works in seconds (as ngspice writes them) unless it says ps, and fails
+# (Tcl error, message starting with its name) when an input is missing,
+# malformed or lacks an edge: no proc returns a zero or a default in place of
+# a figure that it could not measure.
+#
+# Usage: source model/blockmeas.tcl (it sources scripts/meas.tcl).
+
+package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] .. scripts meas.tcl]
+
+namespace eval blk {}
+
+# first_after: the first value of the ascending list times strictly after t0,
+# or {} when there is none.
+proc blk::first_after {times t0} {
+    foreach x $times { if {$x > $t0} { return $x } }
+    return {}
+}
+
+# edges: the crossings of signal name of waveform dict w at thr, direction
+# dir (rise or fall). Fails when w has no such signal.
+proc blk::edges {w name thr dir} {
+    if {![dict exists $w $name]} { error "blk::edges: no signal '$name'" }
+    return [meas::crossings [dict get $w t] [dict get $w $name] $thr $dir]
+}
+
+# delay: the delay from the nth (1 = first) crossing of signal a in direction
+# da to the first crossing of signal b in direction db after it,
+#   d = t_b - t_a(n),   t_b = first crossing of b after t_a(n).
+# Fails when a has fewer than n such crossings or b none after it.
+proc blk::delay {w a da b db thr {n 1}} {
+    set ta [lindex [edges $w $a $thr $da] [expr {$n - 1}]]
+    if {$ta eq {}} { error "blk::delay: $a has no ${da} crossing number $n" }
+    set tb [first_after [edges $w $b $thr $db] $ta]
+    if {$tb eq {}} { error "blk::delay: $b has no $db crossing after $a's at $ta" }
+    return [expr {$tb - $ta}]
+}
+
+# ps: seconds to ps, rounded to 0.001 ps.
+proc blk::ps {x} { return [format %.3f [expr {$x * 1e12}]] }
+
+# check_delay: fails unless d (seconds) is a delay between 0 and dmax.
+proc blk::check_delay {who name d dmax} {
+    if {![string is double -strict $d] || $d <= 0 || $d >= $dmax} {
+        error "$who: $name = $d s is not a delay between 0 and $dmax s"
+    }
+}
+
+# line_delays: the line deck's delays for one band, in ps. w holds clk_pad,
+# clk_rx, cdc_out, t8, t9, ck_tdc, mo1, mo2, fo1, fo2, clk_rx2, ckh0, ckh1
+# (one input pulse: a rising and a falling edge); thr = vdd/2. For each
+# direction x (r: the input's rising edge, f: its falling edge; every block
+# is non-inverting, so an output edge has its input's direction):
+#   t_rx_x    = t(clk_rx) - t(clk_pad)             receiver
+#   t_cdc_x   = t(cdc_out) - t(clk_rx)             constant delay cell
+#   tau_x     = (t(t8) - t(cdc_out)) / 8           one cell of the band (cells 1..8)
+#   t_vdc0_x  = t(ck_tdc) - t(clk_rx)              vdc with hb = 0, the TDC's clock
+#   t_hb_x    = t(ckh1) - t(ckh0)                  what hb = 1 adds (the vdc pair)
+#   t_mux1_x  = t(mo1) - t(t8)                     multiplexer 1, tap 8
+#   t_mux2_x  = t(mo2) - t(t9)                     multiplexer 2, tap 9
+#   t_fine1_x = t(fo1) - t(mo1)                    fine line 1 at its code
+#   t_fine2_x = t(fo2) - t(mo2)                    fine line 2 at its code
+# Every delay must lie in 0 .. 200 ps, t_hb in 0 .. 100 ps, or the run lost
+# or misordered an edge. Returns a dict of these names.
+proc blk::line_delays {w thr} {
+    set out {}
+    foreach {x da} {r rise f fall} {
+        set d(t_rx) [delay $w clk_pad $da clk_rx $da $thr]
+        set d(t_cdc) [delay $w clk_rx $da cdc_out $da $thr]
+        set d(tau) [expr {[delay $w cdc_out $da t8 $da $thr] / 8.0}]
+        set d(t_vdc0) [delay $w clk_rx $da ck_tdc $da $thr]
+        # hb: both vdc of the pair start from the same receiver edge
+        set a [lindex [edges $w clk_rx2 $thr $da] 0]
+        if {$a eq {}} { error "blk::line_delays: clk_rx2 has no $da crossing" }
+        set h0 [first_after [edges $w ckh0 $thr $da] $a]
+        set h1 [first_after [edges $w ckh1 $thr $da] $a]
+        if {$h0 eq {} || $h1 eq {}} { error "blk::line_delays: the vdc pair lost its $da edge" }
+        set d(t_hb) [expr {$h1 - $h0}]
+        if {$d(t_hb) <= 0 || $d(t_hb) >= 100e-12} {
+            error "blk::line_delays: t_hb_$x = $d(t_hb) s is not a delay between 0 and 100 ps"
+        }
+        set d(t_mux1) [delay $w t8 $da mo1 $da $thr]
+        set d(t_mux2) [delay $w t9 $da mo2 $da $thr]
+        set d(t_fine1) [delay $w mo1 $da fo1 $da $thr]
+        set d(t_fine2) [delay $w mo2 $da fo2 $da $thr]
+        foreach n {t_rx t_cdc tau t_vdc0 t_mux1 t_mux2 t_fine1 t_fine2} {
+            check_delay blk::line_delays ${n}_$x $d($n) 200e-12
+        }
+        foreach n {t_rx t_cdc tau t_vdc0 t_hb t_mux1 t_mux2 t_fine1 t_fine2} {
+            dict set out ${n}_$x [ps $d($n)]
+        }
+    }
+    return $out
+}
+
+# interp_codes: a per-code delay table of 16 values from measured pairs
+# {code delay ...}. Codes measured more than once take the mean of their
+# values; a code between two measured codes a < c < b is interpolated
+# linearly,
+#   d(c) = d(a) + (d(b) - d(a)) * (c - a) / (b - a).
+# Fails when a code is not an integer in 0..15, a delay is not a number, or
+# code 0 or 15 was not measured (no extrapolation).
+proc blk::interp_codes {pairs} {
+    if {[llength $pairs] % 2} { error "blk::interp_codes: odd list of code delay pairs" }
+    array set sum {}
+    array set cnt {}
+    foreach {c d} $pairs {
+        if {![string is integer -strict $c] || $c < 0 || $c > 15} {
+            error "blk::interp_codes: '$c' is not a code 0..15"
+        }
+        if {![string is double -strict $d]} { error "blk::interp_codes: delay '$d' is not a number" }
+        set c [expr {int($c)}]
+        if {![info exists sum($c)]} { set sum($c) 0.0; set cnt($c) 0 }
+        set sum($c) [expr {$sum($c) + $d}]
+        incr cnt($c)
+    }
+    foreach c {0 15} {
+        if {![info exists sum($c)]} { error "blk::interp_codes: code $c was not measured" }
+    }
+    set known [lsort -integer [array names sum]]
+    set out {}
+    for {set c 0} {$c < 16} {incr c} {
+        if {[info exists sum($c)]} {
+            lappend out [expr {$sum($c) / $cnt($c)}]
+            continue
+        }
+        set a -1
+        set b -1
+        foreach k $known { if {$k < $c} { set a $k } elseif {$b < 0} { set b $k } }
+        set da [expr {$sum($a) / $cnt($a)}]
+        set db [expr {$sum($b) / $cnt($b)}]
+        lappend out [expr {$da + ($db - $da) * ($c - $a) / double($b - $a)}]
+    }
+    return $out
+}
+
+# pd_figures: a phase detector's decision point and clock-to-output from
+# the pd deck (a vernier: the data's edge moves against the clock's by a
+# small step every cycle). w holds the detector's data dname, clock cname
+# and output qname; thr = vdd/2; ddir is the data edge that is timed (rise
+# or fall). For each rising clock crossing tc(k) with a ddir data crossing
+# td within half a clock period of it:
+#   x(k) = td - tc          (positive: the data edge comes after the clock's)
+#   q(k) = q at tc(k) + 0.75 * Tc, read as a bit at thr  (Tc: median clock period)
+#   r(k) = q(k) for a rising data edge, 1 - q(k) for a falling one
+#          (r = 1: the new level was read, the data edge was early enough)
+# The decision point is where r turns from 1 to 0:
+#   offset = (max{x : r = 1} + min{x : r = 0}) / 2
+# which must have max{x : r = 1} < min{x : r = 0} (a reading that is not
+# monotonic in x fails). Clock to output: from tc(k) to q's first crossing
+# after it, for the first cycle whose q differs from the cycle before:
+#   t_q_rise = t(q rise) - tc  (q 0 to 1),  t_q_fall = t(q fall) - tc  (1 to 0)
+# Returns a dict offset_ps, step_ps (the largest gap between adjacent x,
+# the offset's resolution) and t_q_rise and/or t_q_fall (ps), whichever
+# change occurred. Fails unless both readings occur, at least 3 cycles each.
+proc blk::pd_figures {w dname cname qname thr ddir} {
+    if {$ddir ni {rise fall}} { error "blk::pd_figures: data edge '$ddir' is not rise or fall" }
+    set t [dict get $w t]
+    set tcs [edges $w $cname $thr rise]
+    set tds [edges $w $dname $thr $ddir]
+    set qr [edges $w $qname $thr rise]
+    set qf [edges $w $qname $thr fall]
+    set Tc [meas::period $tcs]
+    set xs {}
+    set ones {}
+    set zeros {}
+    set prev {}
+    set out {}
+    foreach tc $tcs {
+        set tsamp [expr {$tc + 0.75 * $Tc}]
+        if {$tsamp > [lindex $t end]} { break }
+        set best {}
+        foreach td $tds {
+            if {abs($td - $tc) < $Tc / 2.0} { set best $td }
+        }
+        if {$best eq {}} { continue }
+        set x [expr {$best - $tc}]
+        set bit [expr {[meas::sample_at $t [dict get $w $qname] $tsamp] > $thr ? 1 : 0}]
+        set r [expr {$ddir eq "rise" ? $bit : 1 - $bit}]
+        lappend xs $x
+        if {$r} { lappend ones $x } else { lappend zeros $x }
+        if {$prev ne {} && $bit != $prev} {
+            if {$bit && ![dict exists $out t_q_rise]} {
+                set tq [first_after $qr $tc]
+                if {$tq ne {}} { dict set out t_q_rise [expr {$tq - $tc}] }
+            }
+            if {!$bit && ![dict exists $out t_q_fall]} {
+                set tq [first_after $qf $tc]
+                if {$tq ne {}} { dict set out t_q_fall [expr {$tq - $tc}] }
+            }
+        }
+        set prev $bit
+    }
+    if {[llength $ones] < 3 || [llength $zeros] < 3} {
+        error "blk::pd_figures: [llength $ones] cycles read the new level and [llength $zeros] the old, at least 3 each needed"
+    }
+    set hi1 [tcl::mathfunc::max {*}$ones]
+    set lo0 [tcl::mathfunc::min {*}$zeros]
+    if {$hi1 >= $lo0} {
+        error "blk::pd_figures: the reading is not monotonic in the data's delay (new level read at [ps $hi1] ps, old at [ps $lo0] ps)"
+    }
+    set s [lsort -real $xs]
+    set gap 0.0
+    foreach a [lrange $s 0 end-1] b [lrange $s 1 end] { if {$b - $a > $gap} { set gap [expr {$b - $a}] } }
+    set res [dict create offset_ps [ps [expr {($hi1 + $lo0) / 2.0}]] step_ps [ps $gap]]
+    foreach k {t_q_rise t_q_fall} {
+        if {[dict exists $out $k]} {
+            check_delay blk::pd_figures $k [dict get $out $k] 200e-12
+            dict set res $k [ps [dict get $out $k]]
+        }
+    }
+    return $res
+}
+
+# tcq: a flop's clock-to-output, from its clock cname and output qname in w
+# (thr = vdd/2). For each crossing tq of q, from the latest rising clock
+# crossing before it:
+#   d = tq - (latest clock rise before tq)
+#   t_q_rise = median d over q's rises,  t_q_fall = median d over its falls
+# Fails unless q rises and falls at least twice each after a clock rise.
+proc blk::tcq {w cname qname thr} {
+    set tcs [edges $w $cname $thr rise]
+    set out {}
+    foreach {name dir} {t_q_rise rise t_q_fall fall} {
+        set ds {}
+        foreach tq [edges $w $qname $thr $dir] {
+            set tc [meas::latest_before $tcs $tq]
+            if {$tc ne {}} { lappend ds [expr {$tq - $tc}] }
+        }
+        if {[llength $ds] < 2} { error "blk::tcq: $qname has [llength $ds] ${dir}s after a clock rise, at least 2 needed" }
+        set m [meas::median $ds]
+        check_delay blk::tcq $name $m 200e-12
+        dict set out $name [ps $m]
+    }
+    return $out
+}
+
+# strobe_delays: the strobe path from fine line 1's output to the pin (the
+# strobe deck: fo1, set_p, reset_p, strobe). thr = vdd/2. On the second
+# rising and falling edge of fo1 (the first puts the latch into a known
+# state):
+#   t_set    = t(strobe rise) - t(fo1 rise)       pulse_gen, sr_latch, out_drv
+#   t_reset  = t(strobe fall) - t(fo1 fall)       inverter, pulse_gen, sr_latch, out_drv
+#   t_pgs    = t(set_p rise) - t(fo1 rise)        set pulse generator alone
+#   t_pgr    = t(reset_p rise) - t(fo1 fall)      inverter and reset pulse generator
+#   w_set    = t(set_p fall) - t(set_p rise)      set pulse width
+#   w_reset  = t(reset_p fall) - t(reset_p rise)  reset pulse width
+# Returns a dict of these names in ps; each must lie in 0 .. 200 ps.
+proc blk::strobe_delays {w thr} {
+    set d(t_set) [delay $w fo1 rise strobe rise $thr 2]
+    set d(t_reset) [delay $w fo1 fall strobe fall $thr 2]
+    set d(t_pgs) [delay $w fo1 rise set_p rise $thr 2]
+    set d(t_pgr) [delay $w fo1 fall reset_p rise $thr 2]
+    set sr [lindex [edges $w set_p $thr rise] 1]
+    set rr [lindex [edges $w reset_p $thr rise] 1]
+    if {$sr eq {} || $rr eq {}} { error "blk::strobe_delays: a pulse generator made fewer than 2 pulses" }
+    set sf [first_after [edges $w set_p $thr fall] $sr]
+    set rf [first_after [edges $w reset_p $thr fall] $rr]
+    if {$sf eq {} || $rf eq {}} { error "blk::strobe_delays: a pulse did not end" }
+    set d(w_set) [expr {$sf - $sr}]
+    set d(w_reset) [expr {$rf - $rr}]
+    set out {}
+    foreach n {t_set t_reset t_pgs t_pgr w_set w_reset} {
+        check_delay blk::strobe_delays $n $d($n) 200e-12
+        dict set out $n [ps $d($n)]
+    }
+    return $out
+}
+
+# div_delays: the divider's delay from clk_rx to clk_log (the div deck),
+# thr = vdd/2. Each clk_log edge comes from a rising clk_rx edge (every
+# stage toggles on its clock's rising edge); for each clk_log crossing tl:
+#   d = tl - (latest rising clk_rx crossing before tl)
+#   t_div_r = median d over clk_log's rises,  t_div_f = over its falls
+# Checks the division: between successive clk_log rises lie exactly 8
+# rising clk_rx crossings. Needs at least 2 clk_log rises and 1 fall.
+proc blk::div_delays {w thr} {
+    set cr [edges $w clk_rx $thr rise]
+    set lr [edges $w clk_log $thr rise]
+    set lf [edges $w clk_log $thr fall]
+    if {[llength $lr] < 2 || [llength $lf] < 1} {
+        error "blk::div_delays: clk_log has [llength $lr] rises and [llength $lf] falls, at least 2 and 1 needed"
+    }
+    foreach a [lrange $lr 0 end-1] b [lrange $lr 1 end] {
+        set n 0
+        foreach x $cr { if {$x > $a && $x <= $b} { incr n } }
+        if {$n != 8} { error "blk::div_delays: $n clk_rx rises between clk_log rises at $a and $b, not 8" }
+    }
+    foreach {name list} [list t_div_r $lr t_div_f $lf] {
+        set ds {}
+        foreach tl $list {
+            set tc [meas::latest_before $cr $tl]
+            if {$tc eq {}} { continue }
+            lappend ds [expr {$tl - $tc}]
+        }
+        if {![llength $ds]} { error "blk::div_delays: no clk_rx rise before clk_log's edges" }
+        set d [meas::median $ds]
+        check_delay blk::div_delays $name $d 200e-12
+        dict set out $name [ps $d]
+    }
+    return $out
+}
+
+# liberty_tcq: the clock-to-output of a flop cell from a Liberty file: in
+# cell CELL, pin PIN, the timing group whose related_pin is RELATED, the
+# first row of cell_rise and of cell_fall (the smallest input transition)
+# at the first NLOAD load points. Returns a dict tcq_ps (the mean of those
+# 2 * NLOAD values), values (the values read), index_1 (the row's input
+# transition) and index_2 (the loads). Fails when the file, the cell, the
+# pin, the timing group or a table is missing or a value is not a number.
+proc blk::liberty_tcq {path cell pin related {nload 2}} {
+    if {[catch {open $path r} fh]} { error "blk::liberty_tcq: cannot read $path" }
+    set text [read $fh]
+    close $fh
+    set i [string first "cell ($cell)" $text]
+    if {$i < 0} { error "blk::liberty_tcq: no cell $cell in $path" }
+    # the cell's block ends where the next cell starts
+    set j [string first "\n  cell (" $text [expr {$i + 1}]]
+    if {$j < 0} { set j [string length $text] }
+    set cbody [string range $text $i $j]
+    set p [string first "pin ($pin)" $cbody]
+    if {$p < 0} { error "blk::liberty_tcq: no pin $pin in cell $cell" }
+    set pbody [string range $cbody $p end]
+    set q [string first "\n    pin (" $pbody 1]
+    if {$q > 0} { set pbody [string range $pbody 0 $q] }
+    set r [string first "related_pin : \"$related\"" $pbody]
+    if {$r < 0} { error "blk::liberty_tcq: no timing of $pin related to $related in $cell" }
+    set tbody [string range $pbody $r end]
+    set vals {}
+    set idx1 {}
+    set idx2 {}
+    foreach kind {cell_rise cell_fall} {
+        set k [string first "$kind (" $tbody]
+        if {$k < 0 || ![regexp {index_1 \("([^"]*)"\);\s*index_2 \("([^"]*)"\);\s*values \(\s*\\?\s*"([^"]*)"} \
+                [string range $tbody $k end] -> i1 i2 row]} {
+            error "blk::liberty_tcq: no $kind table of $pin related to $related in $cell"
+        }
+        set row [split [string map {" " ""} $row] ,]
+        set i2 [split [string map {" " ""} $i2] ,]
+        set i1 [split [string map {" " ""} $i1] ,]
+        if {[llength $row] < $nload} { error "blk::liberty_tcq: $kind row has [llength $row] values, $nload needed" }
+        foreach v [lrange $row 0 [expr {$nload - 1}]] {
+            if {![meas::is_number $v]} { error "blk::liberty_tcq: $kind value '$v' is not a number" }
+            lappend vals $v
+        }
+        set idx1 [lindex $i1 0]
+        set idx2 [lrange $i2 0 [expr {$nload - 1}]]
+    }
+    set mean [expr {[tcl::mathop::+ {*}$vals] / double([llength $vals])}]
+    return [dict create tcq_ps [format %.3f $mean] values $vals index_1 $idx1 index_2 $idx2]
+}
+
+# mean: the mean of a list of numbers. Fails on an empty list.
+proc blk::mean {values} {
+    if {![llength $values]} { error "blk::mean: empty list" }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}

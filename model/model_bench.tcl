@@ -1,0 +1,410 @@
+#!/usr/bin/env tclsh
+# model_bench.tcl: the model bench. Measures the blocks at the corner,
+# writes the delay table, builds the behavioural model from it and runs the
+# model with the logic through d_cosim; prints the rows' figures.
+#
+#   tclsh model/model_bench.tcl                 in a sign-off run (command
+#                                               bench: SIGNOFF_DIR,
+#                                               SIGNOFF_HEADER, SIGNOFF_NETLIST)
+#   tclsh model/model_bench.tcl CORNER OUTDIR   in bare ngspice: the header and
+#                                               the cells from scripts/header.tcl
+#
+# One ngspice run at a time, each in a folder of its own under the run
+# folder: meas/line_b0 .. meas/line_b7, meas/strobe, meas/pd, meas/div (the
+# decks of model/decks/, block delays: model/blockmeas.tcl), then
+# runs/cold_3p0, runs/stop_4p0, runs/step_5p0, runs/below_2p0 (the model,
+# figures: model/modelfig.tcl). Writes delays.tcl (the table, a Tcl dict),
+# dll_beh.sp (the model), lock_3p0.dat, lock_4p0.dat, lock_5p0.dat (the cold
+# starts, for the lock plot). The scenarios and what each figure counts are
+# in docs/design.md, The model bench: scenarios and counts.
+#
+# Prints "name = number" for lock_cycles, lor_flag_hk_cycles, lor_parked_low,
+# relock_cycles, min_pulse_pct, edge_errors, below_range_flag, and note lines
+# (among them the model's simulated cycles per second). A figure that cannot
+# be made is not printed; a note says why. Exits 1 when any simulation fails
+# or does not reach its end, or the table cannot be made.
+set here [file dirname [file normalize [info script]]]
+set root [file normalize [file join $here ..]]
+source [file join $here blockmeas.tcl]
+source [file join $here modelfig.tcl]
+
+proc fail {msg} { puts stderr "model_bench.tcl: $msg"; puts "note: model bench failed: $msg"; exit 1 }
+proc note {msg} { puts "note: $msg"; flush stdout }
+
+# ---------------------------------------------------------------- set-up
+if {[info exists env(SIGNOFF_DIR)] && [llength $argv] == 0} {
+    foreach v {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists env($v)] || ![file readable $env($v)]} { fail "$v is not set or not readable" }
+    }
+    set dir $env(SIGNOFF_DIR)
+    set header $env(SIGNOFF_HEADER)
+    set netlist $env(SIGNOFF_NETLIST)
+} elseif {[llength $argv] == 2} {
+    lassign $argv corner dir
+    set dir [file normalize $dir]
+    if {[catch {exec tclsh [file join $root scripts header.tcl] $corner $dir} err]} { fail "header: $err" }
+    set header [file join $dir header.sp]
+    set netlist {}
+} else {
+    fail "usage: model_bench.tcl (in a sign-off run) or model_bench.tcl CORNER OUTDIR"
+}
+file mkdir $dir
+set fh [open $header]; set htext [read $fh]; close $fh
+if {![regexp -line {^\.param vdd=([0-9.eE+-]+)\s*$} $htext -> vdd]} { fail "the header sets no vdd" }
+if {![regexp {7nm_(TT|SS|FF)\.pm} $htext -> process]} { fail "the header includes no ASAP7 model file of TT, SS or FF" }
+set thr [expr {$vdd / 2.0}]
+set ntext {}
+if {$netlist ne {}} { set fh [open $netlist]; set ntext [read $fh]; close $fh }
+if {![info exists env(PDK_ROOT)]} { fail "PDK_ROOT is not set" }
+set osdi [file join $env(PDK_ROOT) asap7 models osdi bsimcmg.osdi]
+if {![file readable $osdi]} { fail "missing kit file $osdi" }
+set vvp [file join $root build rtl loquart_ctrl.vvp]
+if {![file readable $vvp]} { fail "no compiled logic at $vvp (make rtl)" }
+if {[auto_execok ngspice] eq ""} { fail "ngspice is not installed" }
+
+# run_deck: one ngspice run in folder sub of the run folder: the header, the
+# cells, then deck text; passes when ngspice exits 0 and its log holds the
+# deck's end line and no error line.
+set ::spice_s 0.0
+proc run_deck {sub text endline {with_kit 1}} {
+    global dir header htext ntext osdi root
+    set d [file join $dir $sub]
+    file mkdir $d
+    set fh [open [file join $d .spiceinit] w]
+    puts $fh "set num_threads=1"
+    puts $fh "set ng_nomodcheck"
+    puts $fh "set numdgt=10"
+    if {$with_kit} { puts $fh "osdi $osdi" }
+    close $fh
+    set fh [open [file join $d run.sp] w]
+    if {$with_kit} {
+        # the deck's title line first, then the header and cells
+        set lines [split $text "\n"]
+        puts $fh [lindex $lines 0]
+        puts $fh $htext
+        puts $fh $ntext
+        puts $fh [join [lrange $lines 1 end] "\n"]
+    } else {
+        puts $fh $text
+    }
+    close $fh
+    set t0 [clock milliseconds]
+    set rc [catch {exec sh -c "cd '$d' && ngspice -b run.sp > run.log 2>&1"} err]
+    set ::spice_s [expr {$::spice_s + ([clock milliseconds] - $t0) / 1000.0}]
+    set fh [open [file join $d run.log]]; set log [read $fh]; close $fh
+    if {$rc} { fail "ngspice failed in $sub (see $d/run.log)" }
+    if {[string first $endline $log] < 0} { fail "the run in $sub did not reach its end (see $d/run.log)" }
+    foreach pat {{^Error} {Unable to open} {simulation interrupted} {Timestep too small} {doAnalyses: }} {
+        if {[regexp -line -nocase $pat $log]} { fail "the run in $sub reports '$pat' (see $d/run.log)" }
+    }
+    return $d
+}
+
+# deck: a deck of model/decks with its .param lines for the given names
+# replaced and @ROOT@ set
+proc deck {name params} {
+    global root
+    set fh [open [file join $root model decks $name.sp]]; set text [read $fh]; close $fh
+    set text [string map [list @ROOT@ $root] $text]
+    dict for {k v} $params {
+        if {![regsub -line "^\\.param $k=.*\$" $text ".param $k=$v" text]} { fail "deck $name has no .param $k" }
+    }
+    return $text
+}
+
+# ---------------------------------------------------------------- block measurements
+set t_meas0 [clock milliseconds]
+# fine codes measured: each line takes the codes of C over the 8 band runs
+set C {0 2 5 7 8 10 13 15}
+set pw 100e-12
+set lines {}
+# band 7 first, with a run long enough for any band; the others stop when
+# the falling edge has left fine line 2 in the slowest band measured
+foreach b {7 0 1 2 3 4 5 6} {
+    set fc1 [lindex $C $b]
+    set fc2 [lindex $C [expr {($b + 4) % 8}]]
+    if {$b == 7} {
+        set tstop 1.3e-9
+    } else {
+        set s [dict get $lines 7]
+        set tstop [expr {40e-12 + 24e-12 + $pw + 1e-12 * ([dict get $s t_rx_f] + [dict get $s t_cdc_f]
+                   + 9.0 * 1.15 * max([dict get $s tau_r], [dict get $s tau_f]) + [dict get $s t_mux2_f]
+                   + 1.3 * [dict get $s t_fine2_f]) + 30e-12}]
+        if {$fc2 > [lindex $C 3]} { set tstop [expr {$tstop + 30e-12}] }
+    }
+    set d [run_deck meas/line_b$b [deck line [dict create band $b fc1 $fc1 fc2 $fc2 pw $pw tstop $tstop]] "line deck end"]
+    set w [meas::read_wrdata [file join $d line_wave.txt] {clk_pad clk_rx cdc_out t8 t9 ck_tdc mo1 mo2 fo1 fo2 clk_rx2 ckh0 ckh1}]
+    if {[catch {blk::line_delays $w $thr} r]} { fail "band $b: $r" }
+    dict set r fc1 $fc1
+    dict set r fc2 $fc2
+    dict set lines $b $r
+}
+set d [run_deck meas/strobe [deck strobe {}] "strobe deck end"]
+if {[catch {blk::strobe_delays [meas::read_wrdata [file join $d strobe_wave.txt] {fo1 set_p reset_p strobe}] $thr} strobe]} { fail "strobe: $strobe" }
+set d [run_deck meas/pd [deck pd {}] "pd deck end"]
+set w [meas::read_wrdata [file join $d pd_wave.txt] {d ck q d2 q2}]
+if {[catch {blk::pd_figures $w d ck q $thr rise} pd]} { fail "pd: $pd" }
+if {[catch {blk::tcq $w ck q2 $thr} pdq]} { fail "pd: $pdq" }
+set d [run_deck meas/div [deck div {}] "div deck end"]
+if {[catch {blk::div_delays [meas::read_wrdata [file join $d div_wave.txt] {clk_rx clk_log}] $thr} div]} { fail "div: $div" }
+set lib [file join $env(FLOW_HOME) platforms asap7 lib NLDM asap7sc7p5t_SEQ_RVT_${process}_nldm_220123.lib]
+if {![info exists env(FLOW_HOME)]} { fail "FLOW_HOME is not set (the kit's Liberty lies under it)" }
+if {[catch {blk::liberty_tcq $lib DFFHQNx1_ASAP7_75t_R QN CLK 2} lt]} { fail $lt }
+set t_meas [expr {([clock milliseconds] - $t_meas0) / 1000.0}]
+
+# ---------------------------------------------------------------- the table
+proc per_band {key} {
+    global lines
+    set out {}
+    for {set b 0} {$b < 8} {incr b} { lappend out [dict get $lines $b $key] }
+    return $out
+}
+proc band_mean {key} { return [format %.3f [blk::mean [per_band $key]]] }
+set T [dict create]
+foreach k {t_rx_r t_rx_f t_cdc_r t_cdc_f t_vdc0_r t_vdc0_f} { dict set T $k [band_mean $k] }
+foreach k {tau_r tau_f t_hb_r t_hb_f t_mux1_r t_mux1_f t_mux2_r t_mux2_f} { dict set T $k [per_band $k] }
+foreach x {r f} {
+    foreach p {1 2} {
+        set pairs {}
+        for {set b 0} {$b < 8} {incr b} {
+            lappend pairs [dict get $lines $b fc$p] [dict get $lines $b t_fine${p}_$x]
+        }
+        if {[catch {blk::interp_codes $pairs} v]} { fail "fine line $p: $v" }
+        dict set T t_fine${p}_$x [lmap y $v {format %.3f $y}]
+    }
+}
+foreach k {t_set t_reset t_pgs t_pgr w_set w_reset} { dict set T $k [dict get $strobe $k] }
+dict set T pd_offset [dict get $pd offset_ps]
+dict set T t_pd_r [dict get $pdq t_q_rise]
+dict set T t_pd_f [dict get $pdq t_q_fall]
+dict set T t_div_r [dict get $div t_div_r]
+dict set T t_div_f [dict get $div t_div_f]
+dict set T t_land [format %.3f [expr {([dict get $pdq t_q_rise] + [dict get $pdq t_q_fall]) / 2.0}]]
+dict set T t_logic [dict get $lt tcq_ps]
+
+set fh [open [file join $dir delays.tcl] w]
+puts $fh "# Delay table of the behavioural model (ps), written by model/model_bench.tcl"
+puts $fh "# from this run's block measurements (folders meas/*; equations in"
+puts $fh "# model/blockmeas.tcl). Lists of 8 are per band 0..7, of 16 per fine code"
+puts $fh "# 0..15 (codes [join $C {, }] measured, the others interpolated); rise (_r)"
+puts $fh "# and fall (_f) of the input edge. t_land, the landing flops' delay after the"
+puts $fh "# multiplexer's edge, is the saff's clock-to-output (the landing circuit is"
+puts $fh "# not built). t_logic: the kit's flop, [file tail $lib], cell"
+puts $fh "# DFFHQNx1_ASAP7_75t_R, CLK to QN, cell_rise and cell_fall at input transition"
+puts $fh "# [dict get $lt index_1] ps and loads [join [dict get $lt index_2] { and }] fF: [join [dict get $lt values] {, }] ps, their mean."
+dict for {k v} $T { puts $fh "$k {$v}" }
+close $fh
+note "block measurements: [format %.0f $t_meas] s of ngspice ($process process, vdd $vdd); table in [file join $dir delays.tcl]"
+note "tau (ps, bands 0..7, rise/fall mean): [lmap r [dict get $T tau_r] f [dict get $T tau_f] {format %.2f [expr {($r + $f) / 2.0}]}]"
+note "pd decision offset [dict get $pd offset_ps] ps (vernier step [dict get $pd step_ps] ps); logic clock-to-output [dict get $lt tcq_ps] ps"
+
+set beh [file join $dir dll_beh.sp]
+if {[catch {exec tclsh [file join $here gen_beh.tcl] [file join $dir delays.tcl] $beh $vvp} err]} { fail "gen_beh: $err" }
+set fh [open $beh]; set btext [read $fh]; close $fh
+regexp -line {^\* Controls the logic does not put out, held fixed: (.*)$} $btext -> fixed
+regexp -line {^\* Logic inputs tied low: (.*)$} $btext -> tied
+note "model: logic controls held fixed: $fixed; logic inputs tied low: $tied"
+
+# ---------------------------------------------------------------- scenarios
+# pwl_clock: the input clock as PWL points, 1 ps edges, 50% duty. plan is a
+# list of {period count} pieces and {stop seconds} gaps (the clock held low);
+# the clock starts at tref. Returns {points rises lastedge}.
+proc pwl_clock {tref plan} {
+    set pts [list 0 0]
+    set t $tref
+    set rises {}
+    foreach piece $plan {
+        lassign $piece a b
+        if {$a eq "stop"} { set t [expr {$t + $b}]; continue }
+        for {set k 0} {$k < $b} {incr k} {
+            lappend pts [format %.6e $t] 0 [format %.6e [expr {$t + 1e-12}]] {{vdd}}
+            lappend rises $t
+            set tf [expr {$t + $a / 2.0}]
+            lappend pts [format %.6e $tf] {{vdd}} [format %.6e [expr {$tf + 1e-12}]] 0
+            set t [expr {$t + $a}]
+        }
+    }
+    return [list $pts $rises $t]
+}
+set vcd_nodes {d_clk_in d_strobe d_clk_hk d_clk_log d_strobe_en d_locked d_lor d_cal_fail
+               d_m2_0 d_m2_1 d_m2_2 d_m2_3 d_f2_0 d_f2_1 d_f2_2 d_f2_3 d_b0 d_b1 d_b2}
+proc run_model {name tref plan tend} {
+    global beh vcd_nodes
+    lassign [pwl_clock $tref $plan] pts rises
+    set L {}
+    lappend L "* model run $name: the behavioural DLL (dll_beh) and the logic, input plan $plan"
+    lappend L "* parameters (the corner's, from the header)"
+    foreach line [split $::htext "\n"] { if {[string match .param* $line]} { lappend L $line } }
+    lappend L "* sources"
+    lappend L "Vdd vdd 0 {vdd}"
+    set w {}
+    foreach p $pts { lappend w $p }
+    lappend L "Vclk clk_in 0 pwl("
+    set line "+"
+    foreach p $w {
+        append line " $p"
+        if {[string length $line] > 90} { lappend L $line; set line "+" }
+    }
+    lappend L "$line )"
+    lappend L "Vrst rst_n 0 pwl(0 0 [format %.6e [expr {$tref / 2.0}]] 0 [format %.6e [expr {$tref / 2.0 + 10e-12}]] {vdd})"
+    lappend L "Vhk clk_hk 0 pulse(0 {vdd} 2.5n 1p 1p 5n 10n)"
+    lappend L "* device under test"
+    lappend L ".include $beh"
+    lappend L "Xdut clk_in rst_n clk_hk vdd 0 dll_beh"
+    lappend L "* loads"
+    lappend L "Rload clk_in 0 1meg"
+    lappend L "* analysis"
+    lappend L ".tran 10p [format %.6e $tend]"
+    lappend L "* measures"
+    lappend L ".control"
+    lappend L "run"
+    lappend L "eprvcd [lmap n $vcd_nodes {string cat xdut. $n}] > run.vcd"
+    lappend L "echo model run end"
+    lappend L ".endc"
+    lappend L ".end"
+    set t0 [clock milliseconds]
+    set d [run_deck runs/$name [join $L "\n"] "model run end" 0]
+    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+    if {[catch {mfig::read_vcd [file join $d run.vcd]} v]} { fail "$name: $v" }
+    # names without the instance prefix
+    set v2 [dict create tend [dict get $v tend]]
+    foreach n $vcd_nodes {
+        if {![dict exists $v xdut.$n]} { fail "$name: the dump has no xdut.$n" }
+        dict set v2 [string range $n 2 end] [dict get $v xdut.$n]
+    }
+    if {[dict get $v tend] < $tend * 0.99} { fail "$name: the dump ends at [dict get $v tend] s, before the run's end" }
+    return [list $v2 $rises $secs]
+}
+
+set tref 2e-9
+set ncold 700
+set cycles_run 0
+set model_s 0.0
+set figs {}
+set notes {}
+set lockc {}
+set pulses {}
+set errs {}
+set errs_ok 1
+set pulses_ok 1
+proc gray2bin4 {v names t} {
+    set g 0
+    foreach n $names k {0 1 2 3} {
+        set x [mfig::value_at $v $n $t]
+        if {$x eq "x"} { return x }
+        incr g [expr {$x << $k}]
+    }
+    return [meas::gray_to_bin $g]
+}
+proc lock_dat {name v rises} {
+    global dir
+    set sr [mfig::edges $v strobe rise]
+    set fh [open [file join $dir lock_$name.dat] w]
+    puts $fh "# cycle placement_error_ps m2 f2 (model run cold start, [file join $dir runs])"
+    if {[llength $rises] > 1} {
+        set T [expr {[lindex $rises 1] - [lindex $rises 0]}]
+        foreach p [meas::placement_errors $rises $sr $T] {
+            lassign $p ts tin e
+            set cyc [lsearch -exact $rises $tin]
+            set m2 [gray2bin4 $v {m2_0 m2_1 m2_2 m2_3} $tin]
+            set f2 0
+            foreach n {f2_0 f2_1 f2_2 f2_3} k {0 1 2 3} {
+                set x [mfig::value_at $v $n $tin]
+                if {$x eq "x"} { set f2 x; break }
+                incr f2 [expr {$x << $k}]
+            }
+            puts $fh "$cyc [format %.3f [expr {$e * 1e12}]] $m2 $f2"
+        }
+    }
+    close $fh
+}
+proc scenario_edges {label v rises} {
+    global errs pulses errs_ok pulses_ok
+    set sr [mfig::edges $v strobe rise]
+    set sf [mfig::edges $v strobe fall]
+    set segs [mfig::segments [mfig::changes $v strobe_en] [dict get $v tend]]
+    if {[catch {mfig::edge_errors $rises $sr $sf $segs [dict get $v tend]} e]} {
+        note "edge_errors of $label not made: $e"; set errs_ok 0
+    } else { lappend errs $e; note "$label: edge errors $e" }
+    if {[catch {mfig::min_pulse_pct $rises $sr $sf [mfig::changes $v strobe_en]} p]} {
+        note "min_pulse_pct of $label not made: $p"; set pulses_ok 0
+    } else { lappend pulses $p; note "$label: shortest pulse [format %.2f $p] %" }
+}
+
+# cold starts at 3.0 and 5.0 GHz (5.0 then steps to 3.0: the band change),
+# 4.0 GHz (then the reference stops and returns)
+set lock_ok 1
+foreach {name f plan} [list \
+        3p0 3.0e9 [list [list [expr {1/3.0e9}] $ncold]] \
+        5p0 5.0e9 [list [list [expr {1/5.0e9}] $ncold] [list [expr {1/3.0e9}] 600]] \
+        4p0 4.0e9 [list [list [expr {1/4.0e9}] $ncold] [list stop 150e-9] [list [expr {1/4.0e9}] 400]]] {
+    set tend 0.0
+    set t $tref
+    foreach piece $plan {
+        lassign $piece a b
+        if {$a eq "stop"} { set t [expr {$t + $b}] } else { set t [expr {$t + $a * $b}]; incr cycles_run $b }
+    }
+    set tend [expr {$t + 2e-9}]
+    lassign [run_model cold_$name $tref $plan $tend] v rises secs
+    set model_s [expr {$model_s + $secs}]
+    lock_dat $name $v $rises
+    # lock from reference valid (the first input edge, at tref)
+    set cold_end [lindex $rises [expr {$ncold - 1}]]
+    set lr {}; foreach x [mfig::edges $v locked rise] { if {$x < $cold_end} { lappend lr $x } }
+    set lf {}; foreach x [mfig::edges $v locked fall] { if {$x < $cold_end} { lappend lf $x } }
+    if {[catch {mfig::lock_cycles $rises $tref $lr $lf $cold_end} c]} {
+        note "lock at [format %.1f [expr {$f/1e9}]] GHz not reached in $ncold cycles: $c"; set lock_ok 0
+    } else { lappend lockc $c; note "cold start at [format %.1f [expr {$f/1e9}]] GHz: locked after $c cycles" }
+    set b_end [lmap n {b2 b1 b0} {mfig::value_at $v $n $cold_end}]
+    note "cold start at [format %.1f [expr {$f/1e9}]] GHz: band b2 b1 b0 = [join $b_end {}] at cycle $ncold"
+    if {$name eq "5p0"} {
+        set b_after [lmap n {b2 b1 b0} {mfig::value_at $v $n [dict get $v tend]}]
+        note "band change run: band [join $b_end {}] at 5.0 GHz, [join $b_after {}] after 600 cycles at 3.0 GHz[expr {$b_end eq $b_after ? { (the band did not change)} : {}}]"
+        set lr2 {}; foreach x [mfig::edges $v locked rise] { if {$x > $cold_end} { lappend lr2 $x } }
+        set lf2 {}; foreach x [mfig::edges $v locked fall] { if {$x > $cold_end} { lappend lf2 $x } }
+        if {[catch {mfig::lock_cycles $rises $cold_end [mfig::edges $v locked rise] $lf2 [dict get $v tend]} c2]} {
+            note "after the step to 3.0 GHz: $c2"
+        } else { note "after the step to 3.0 GHz: locked again after $c2 cycles" }
+    }
+    scenario_edges "run $name" $v $rises
+    if {$name eq "4p0"} {
+        # the stop: the last input edge is the fall of cycle ncold
+        set tstop [expr {[lindex $rises [expr {$ncold - 1}]] + 0.5 / $f + 1e-12}]
+        set tback [lindex $rises $ncold]
+        set lor_r [mfig::edges $v lor rise]
+        if {[catch {mfig::lor_hk_cycles $tstop [mfig::edges $v clk_hk rise] $lor_r} n]} {
+            note "lor_flag_hk_cycles not made: $n"
+        } else { dict set figs lor_flag_hk_cycles $n }
+        set tflag [mfig::blk_first_after $lor_r $tstop]
+        if {$tflag eq {} || $tflag >= $tback} {
+            note "lor_parked_low not made: the flag does not rise while the reference is away"
+        } else {
+            dict set figs lor_parked_low [mfig::parked_low [mfig::edges $v strobe rise] [mfig::edges $v strobe fall] \
+                                             $tflag $tback $tstop [expr {1.0 / $f}] 0.45]
+        }
+        if {[catch {mfig::lock_cycles $rises $tback [mfig::edges $v locked rise] [mfig::edges $v locked fall] [dict get $v tend]} c]} {
+            note "relock_cycles not made: $c"
+        } else { dict set figs relock_cycles $c }
+    }
+}
+if {$lock_ok} { dict set figs lock_cycles [mfig::worst $lockc] }
+if {$pulses_ok} { dict set figs min_pulse_pct [format %.2f [mfig::least $pulses]] }
+if {$errs_ok} { dict set figs edge_errors [tcl::mathop::+ {*}$errs] }
+
+# below range: 2.0 GHz
+set plan [list [list [expr {1/2.0e9}] 600]]
+set tend [expr {$tref + 600 / 2.0e9 + 2e-9}]
+incr cycles_run 600
+lassign [run_model below_2p0 $tref $plan $tend] v rises secs
+set model_s [expr {$model_s + $secs}]
+set cf [mfig::edges $v cal_fail rise]
+set cff [mfig::edges $v cal_fail fall]
+set sr [mfig::edges $v strobe rise]
+set flag [expr {[llength $cf] > 0 && ([llength $cff] == 0 || [lindex $cff end] < [lindex $cf end]) && [llength $sr] == 0 ? 1 : 0}]
+note "below range, 2.0 GHz: cal_fail rises [llength $cf] time(s), the strobe rises [llength $sr] time(s)"
+dict set figs below_range_flag $flag
+
+note "model speed: $cycles_run forwarded cycles in [format %.1f $model_s] s of ngspice, [format %.0f [expr {$cycles_run / $model_s}]] cycles/s (one thread)"
+foreach k {lock_cycles lor_flag_hk_cycles lor_parked_low relock_cycles min_pulse_pct edge_errors below_range_flag} {
+    if {[dict exists $figs $k]} { puts "$k = [dict get $figs $k]" }
+}

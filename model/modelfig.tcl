@@ -1,0 +1,343 @@
+# modelfig.tcl: the behavioural model's figures from its runs (product code).
+#
+# Reads the value change dump that ngspice's eprvcd writes of the model's
+# digital nodes and computes the rows' figures of the model bench: lock
+# time, loss-of-reference flag time, parking, relock, shortest strobe pulse,
+# extra or missing strobe edges, the below-range flag. Every proc lives in
+# namespace mfig, works in seconds, and fails (Tcl error, message starting
+# with its name) when an input is missing or malformed or the figure cannot
+# be made: no proc returns a zero in place of a figure it could not make.
+#
+# Usage: source model/modelfig.tcl (it sources scripts/meas.tcl).
+
+package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] .. scripts meas.tcl]
+
+namespace eval mfig {}
+
+# read_vcd: a value change dump of 1-bit signals. Returns a dict with key
+# tend (the last time stamp, s) and, per signal name, its changes as a flat
+# list {time value time value ...} (value 0, 1 or x; the first pair is the
+# initial value from $dumpvars at time 0). Scalar changes only ("0!", "1#",
+# "x$"). Fails on a missing file, no $enddefinitions, a change of an
+# unknown identifier, a line it cannot read or a time that goes back.
+proc mfig::read_vcd {path} {
+    if {[catch {open $path r} fh]} { error "mfig::read_vcd: cannot read $path" }
+    set ids {}
+    set names {}
+    set scale 1e-15
+    set defs 1
+    set t 0.0
+    set lineno 0
+    set ch {}
+    set tend 0.0
+    set body 0
+    while {[gets $fh line] >= 0} {
+        incr lineno
+        set line [string trim $line]
+        if {$line eq ""} continue
+        if {$defs} {
+            if {[regexp {^\$var\s+\S+\s+1\s+(\S+)\s+(\S+)\s+\$end$} $line -> id name]} {
+                dict set ids $id $name
+                dict set ch $name {}
+                lappend names $name
+            } elseif {[regexp {^\$timescale\s+1\s+(fs|ps|ns)\s+\$end$} $line -> u]} {
+                set scale [dict get {fs 1e-15 ps 1e-12 ns 1e-9} $u]
+            } elseif {[string match {$enddefinitions*} $line]} {
+                set defs 0
+            }
+            continue
+        }
+        if {$line in {$dumpvars $end}} continue
+        if {[regexp {^#([0-9]+)$} $line -> stamp]} {
+            set tn [expr {$stamp * $scale}]
+            if {$tn < $t} { close $fh; error "mfig::read_vcd: $path line $lineno: time goes back" }
+            set t $tn
+            set tend $t
+            continue
+        }
+        if {[regexp {^([01xXzZ])(\S+)$} $line -> v id]} {
+            if {![dict exists $ids $id]} { close $fh; error "mfig::read_vcd: $path line $lineno: unknown identifier '$id'" }
+            set v [string tolower $v]
+            if {$v eq "z"} { set v x }
+            dict lappend ch [dict get $ids $id] $t $v
+            continue
+        }
+        close $fh
+        error "mfig::read_vcd: $path line $lineno: cannot read '$line'"
+    }
+    close $fh
+    if {$defs} { error "mfig::read_vcd: $path has no \$enddefinitions" }
+    if {![llength $names]} { error "mfig::read_vcd: $path declares no 1-bit signal" }
+    dict set ch tend $tend
+    return $ch
+}
+
+# changes: the change list of signal name in dump v. Fails on an unknown name.
+proc mfig::changes {v name} {
+    if {![dict exists $v $name]} { error "mfig::changes: no signal '$name' in the dump" }
+    return [dict get $v $name]
+}
+
+# edges: the times at which signal name goes from 0 to 1 (dir rise) or from
+# 1 to 0 (dir fall). A change to or from x is no edge.
+proc mfig::edges {v name dir} {
+    set out {}
+    set prev {}
+    foreach {t x} [changes $v $name] {
+        if {$dir eq "rise" && $prev eq "0" && $x eq "1"} { lappend out $t }
+        if {$dir eq "fall" && $prev eq "1" && $x eq "0"} { lappend out $t }
+        set prev $x
+    }
+    return $out
+}
+
+# value_at: the value (0, 1 or x) of signal name at time t (the last change
+# at or before t).
+proc mfig::value_at {v name t} {
+    set val x
+    foreach {tc x} [changes $v $name] {
+        if {$tc <= $t} { set val $x } else { break }
+    }
+    return $val
+}
+
+# count_in: how many values of list xs lie in [a, b) (open at b).
+proc mfig::count_in {xs a b} {
+    set n 0
+    foreach x $xs { if {$x >= $a && $x < $b} { incr n } }
+    return $n
+}
+
+# lock_cycles: forwarded cycles from reference valid to lock. in_rises are
+# the input's rising edges, tref the reference-valid time (the first edge
+# counted), lock_rises and lock_falls the locked flag's edges, tend the
+# run's end. The lock time is the last rise of the flag after tref that no
+# fall follows before tend (a flag that drops again has not locked yet):
+#   tlock = max{r in lock_rises : r >= tref, no fall in (r, tend]}
+#   cycles = #{input rises tin : tref <= tin < tlock}
+# Fails when the flag never rises after tref or falls after its last rise.
+proc mfig::lock_cycles {in_rises tref lock_rises lock_falls tend} {
+    set tl {}
+    foreach r $lock_rises { if {$r >= $tref} { set tl $r } }
+    if {$tl eq {}} { error "mfig::lock_cycles: the locked flag never rises after [format %.3f [expr {$tref*1e9}]] ns" }
+    foreach f $lock_falls {
+        if {$f > $tl && $f <= $tend} { error "mfig::lock_cycles: the locked flag falls again after its last rise" }
+    }
+    return [count_in $in_rises $tref $tl]
+}
+
+# lor_hk_cycles: housekeeping cycles from the last input edge to the
+# loss-of-reference flag: the rising clk_hk edges after the last input edge
+# tlast up to and including the flag's rise (the flag leaves a flop on one
+# of them):
+#   n = #{hk rises h : tlast < h <= tflag},  tflag = first flag rise after tlast
+# Fails when the flag does not rise after tlast.
+proc mfig::lor_hk_cycles {tlast hk_rises lor_rises} {
+    set tf {}
+    foreach r $lor_rises { if {$r > $tlast} { set tf $r; break } }
+    if {$tf eq {}} { error "mfig::lor_hk_cycles: the flag does not rise after the last input edge" }
+    set n 0
+    foreach h $hk_rises { if {$h > $tlast && $h <= $tf} { incr n } }
+    return $n
+}
+
+# parked_low: 1 when the strobe is parked low from the flag on with no runt
+# on the way, else 0. st_rises and st_falls are the strobe's edges, tflag
+# the flag's rise, tback the time the reference returns (or the run's end),
+# tstop the last input edge, T the input period, frac the runt threshold
+# (a pulse under frac * T is a runt; the Loquart specification's runts row
+# gives 45% of a period):
+#   parked   = the strobe is low at tflag and has no edge in [tflag, tback)
+#   no runt  = every complete high strobe pulse that ends in
+#              [tstop - 2T, tflag] lasts at least frac * T
+#   parked_low = parked AND no runt
+# A strobe that had no pulse at all before the stop is parked too.
+proc mfig::parked_low {st_rises st_falls tflag tback tstop T frac} {
+    if {$T <= 0} { error "mfig::parked_low: period $T is not positive" }
+    if {$tback <= $tflag} { error "mfig::parked_low: the reference returns before the flag" }
+    set high [expr {[meas::latest_before $st_rises $tflag] ne {} &&
+                    ([meas::latest_before $st_falls $tflag] eq {} ||
+                     [meas::latest_before $st_falls $tflag] < [meas::latest_before $st_rises $tflag])}]
+    if {$high} { return 0 }
+    if {[count_in $st_rises $tflag $tback] || [count_in $st_falls $tflag $tback]} { return 0 }
+    foreach r $st_rises {
+        set f [blk_first_after $st_falls $r]
+        if {$f eq {}} continue
+        if {$f >= $tstop - 2.0 * $T && $f <= $tflag && $f - $r < $frac * $T} { return 0 }
+    }
+    return 1
+}
+
+proc mfig::blk_first_after {xs t0} {
+    foreach x $xs { if {$x > $t0} { return $x } }
+    return {}
+}
+
+# segments: the intervals in which the strobe is enabled, from the
+# strobe_en signal's changes: each [u, p) starts where strobe_en becomes 1
+# (or at its first 1) and ends where it becomes 0 (or at tend).
+proc mfig::segments {en_changes tend} {
+    set segs {}
+    set u {}
+    foreach {t x} $en_changes {
+        if {$x eq "1" && $u eq {}} { set u $t }
+        if {$x ne "1" && $u ne {}} { lappend segs [list $u $t]; set u {} }
+    }
+    if {$u ne {}} { lappend segs [list $u $tend] }
+    return $segs
+}
+
+# local_period: the input period in effect at time t. With k the index of
+# the latest input rise at or before t (0 when there is none) and
+# I(j) = rise(j) - rise(j-1) the intervals (j = 1 .. n-1), the period is
+# the median of those of I(k-1), I(k), I(k+1) that exist, the smaller of
+# two when only two exist:
+#   T = median{I(k-1), I(k), I(k+1)}
+# so that a gap in which the input stopped, or the interval of a frequency
+# step, is never the period of a pulse next to it. Fails with fewer than 2
+# rises.
+proc mfig::local_period {in_rises t} {
+    set n [llength $in_rises]
+    if {$n < 2} { error "mfig::local_period: [llength $in_rises] input rises, 2 needed" }
+    set k 0
+    while {$k < $n - 1 && [lindex $in_rises [expr {$k + 1}]] <= $t} { incr k }
+    set iv {}
+    foreach j [list [expr {$k - 1}] $k [expr {$k + 1}]] {
+        if {$j >= 1 && $j <= $n - 1} {
+            lappend iv [expr {[lindex $in_rises $j] - [lindex $in_rises [expr {$j - 1}]]}]
+        }
+    }
+    set iv [lsort -real $iv]
+    if {[llength $iv] == 3} { return [lindex $iv 1] }
+    return [lindex $iv 0]
+}
+
+# edge_errors: extra or missing strobe edges over a run whose strobe is
+# parked by design at times. segs are the enabled intervals (segments).
+# In each segment [u, p) the strobe's first rise at or after u, ts0, and
+# the latest input rise before it, tin0, give the offset d = ts0 - tin0;
+# each input rise tin >= tin0 opens the window
+#   W = [tin + d - Tk/4, tin + d + 3 Tk/4),   Tk = local_period at tin,
+# which must hold one strobe rise and one strobe fall (edges at or after
+# ts0); d follows the strobe (after a window with exactly one rise, d is
+# that rise's offset from its tin), so that a phase that moves slowly, as in
+# tracking, is no error. Windows are counted while they end at or before p
+# and at or before the last input rise's window end; edges after the last
+# counted window of a segment and before the next segment's first rise (or
+# tend) are counted as errors too: every rise, and every fall but the one
+# that ends a pulse the strobe was in at the last window's end. A segment whose strobe never rises
+# while the input runs adds one error for each window it should have held.
+#   errors = sum over windows of |rises - 1| + |falls - 1|  +  the edges between segments
+proc mfig::edge_errors {in_rises st_rises st_falls segs tend} {
+    if {[llength $in_rises] < 2} { error "mfig::edge_errors: the input has [llength $in_rises] rises" }
+    set errors 0
+    set nseg [llength $segs]
+    for {set s 0} {$s < $nseg} {incr s} {
+        lassign [lindex $segs $s] u p
+        set nextu [expr {$s + 1 < $nseg ? [lindex $segs [expr {$s + 1}] 0] : $tend}]
+        set ts0 [blk_first_after $st_rises [expr {$u - 1e-18}]]
+        if {$ts0 eq {} || $ts0 >= $p} {
+            # no strobe edge in an enabled segment: each window it should have
+            # held misses two edges (a segment shorter than two input periods
+            # is taken as a glitch of the enable and not counted)
+            set nin [count_in $in_rises $u $p]
+            if {$nin > 2} { incr errors [expr {2 * ($nin - 2)}] }
+            continue
+        }
+        set tin0 [meas::latest_before $in_rises $ts0]
+        if {$tin0 eq {}} { error "mfig::edge_errors: no input rise before the strobe's rise at $ts0" }
+        set d [expr {$ts0 - $tin0}]
+        set lastend $ts0
+        foreach tin $in_rises {
+            if {$tin < $tin0} continue
+            set Tk [local_period $in_rises $tin]
+            set a [expr {$tin + $d - $Tk / 4.0}]
+            set b [expr {$a + $Tk}]
+            if {$b > $p || $b > $tend} break
+            # a window past the last input rise's own window has no edge to hold
+            if {$tin > [lindex $in_rises end]} break
+            set rs {}
+            foreach x $st_rises { if {$x >= $ts0 && $x >= $a && $x < $b} { lappend rs $x } }
+            set nf 0
+            foreach x $st_falls { if {$x >= $ts0 && $x >= $a && $x < $b} { incr nf } }
+            incr errors [expr {abs([llength $rs] - 1) + abs($nf - 1)}]
+            if {[llength $rs] == 1} { set d [expr {[lindex $rs 0] - $tin}] }
+            set lastend $b
+        }
+        # edges between this segment's last counted window and the next one's start
+        set stopat $nextu
+        if {$s + 1 < $nseg} {
+            set nts [blk_first_after $st_rises [expr {$nextu - 1e-18}]]
+            set stopat [expr {$nts eq {} ? $tend : $nts}]
+        }
+        set nr 0
+        foreach x $st_rises { if {$x >= $lastend && $x < $stopat} { incr nr } }
+        set nf 0
+        foreach x $st_falls { if {$x >= $lastend && $x < $stopat} { incr nf } }
+        # the one fall allowed: the end of a pulse the strobe was in at lastend
+        set lr [meas::latest_before $st_rises $lastend]
+        set lf [meas::latest_before $st_falls $lastend]
+        set high [expr {$lr ne {} && ($lf eq {} || $lf < $lr)}]
+        incr errors [expr {$nr + max(0, $nf - $high)}]
+    }
+    return $errors
+}
+
+# min_pulse_pct: the shortest strobe pulse as a share of the input period:
+# each complete high pulse (rise to next fall) and low pulse (fall to next
+# rise) after the strobe's first rise, in percent of the local input period
+# at its start,
+#   pct = 100 * width / local_period(start)
+# leaving out the low pulses that a park holds (those that hold a time
+# when strobe_en is 0) and the pulses that start after the last input rise
+# (the reference has stopped). Fails when no pulse is left.
+proc mfig::min_pulse_pct {in_rises st_rises st_falls en_changes} {
+    set edges {}
+    foreach r $st_rises { lappend edges [list $r rise] }
+    foreach f $st_falls { lappend edges [list $f fall] }
+    set edges [lsort -real -index 0 $edges]
+    set off {}
+    set t0 {}
+    foreach {t x} $en_changes {
+        if {$x ne "1" && $t0 eq {}} { set t0 $t }
+        if {$x eq "1" && $t0 ne {}} { lappend off [list $t0 $t]; set t0 {} }
+    }
+    if {$t0 ne {}} { lappend off [list $t0 1e9] }
+    set least {}
+    set tlast [lindex $in_rises end]
+    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+        lassign $a ta ka
+        lassign $b tb kb
+        if {$ka eq $kb} { error "mfig::min_pulse_pct: two strobe ${ka}s in a row at $ta and $tb" }
+        if {$ta > $tlast} continue
+        if {$ka eq "fall"} {
+            set parked 0
+            foreach o $off {
+                lassign $o oa ob
+                if {$oa < $tb && $ob > $ta} { set parked 1 }
+            }
+            if {$parked} continue
+        }
+        set pct [expr {100.0 * ($tb - $ta) / [local_period $in_rises $ta]}]
+        if {$least eq {} || $pct < $least} { set least $pct }
+    }
+    if {$least eq {}} { error "mfig::min_pulse_pct: the strobe has no complete pulse" }
+    return $least
+}
+
+# worst: the largest of a list of numbers (the worst of a figure whose row
+# has a max). Fails on an empty list or a value that is not a number.
+proc mfig::worst {values} {
+    if {![llength $values]} { error "mfig::worst: no values" }
+    foreach x $values { if {![string is double -strict $x]} { error "mfig::worst: '$x' is not a number" } }
+    return [tcl::mathfunc::max {*}$values]
+}
+
+# least: the smallest of a list of numbers (the worst of a figure whose row
+# has a min). Fails on an empty list or a value that is not a number.
+proc mfig::least {values} {
+    if {![llength $values]} { error "mfig::least: no values" }
+    foreach x $values { if {![string is double -strict $x]} { error "mfig::least: '$x' is not a number" } }
+    return [tcl::mathfunc::min {*}$values]
+}

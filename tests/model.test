@@ -1,0 +1,422 @@
+# model.test: tests of the model bench's arithmetic, model/blockmeas.tcl and
+# model/modelfig.tcl, and of model/gen_beh.tcl's tables.
+#
+#   tclsh tests/model.test       (or tclsh tests/all.tcl for every file)
+#
+# Every test uses a signal with a known answer, tight enough to catch a
+# factor of 2, a swapped edge or a swapped sign; procs that pick a worst are
+# given unequal values in both orders; missing or garbled input must fail.
+# The waveforms are built here as piecewise-linear samples (2 ps ramps
+# centred on the named crossing, so that the crossing is exact), the dumps
+# as VCD text written into a temporary folder, removed at the end.
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root model blockmeas.tcl]
+source [file join $root model modelfig.tcl]
+set tclsh [info nameofexecutable]
+set tmpbase [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
+set work [file join $tmpbase model_test_[pid]]
+file delete -force $work
+file mkdir $work
+
+proc write_file {path text} { set fh [open $path w]; puts -nonewline $fh $text; close $fh }
+proc f3 {x} { return [format %.3f $x] }
+
+# wave: a waveform dict on a 1 ps grid from 0 to tend_ps, each signal given
+# as a list of crossing times (ps) at 0.5 V of a 0..1 V signal that starts
+# low: the first crossing rises, the next falls, and so on (2 ps ramps).
+proc wave {tend_ps sigs} {
+    set t {}
+    for {set k 0} {$k <= $tend_ps} {incr k} { lappend t [expr {$k * 1e-12}] }
+    set w [dict create t $t]
+    dict for {name xs} $sigs {
+        set v {}
+        for {set k 0} {$k <= $tend_ps} {incr k} {
+            set lvl 0.0
+            set n 0
+            foreach x $xs {
+                # position on the ramp through x: 0 at x - 1, 1 at x + 1
+                set r [expr {min(1.0, max(0.0, ($k - ($x - 1.0)) / 2.0))}]
+                set lvl [expr {$n % 2 == 0 ? $lvl + $r : $lvl - $r}]
+                incr n
+            }
+            lappend v $lvl
+        }
+        dict set w $name $v
+    }
+    return $w
+}
+
+# ---------------------------------------------------------------- line deck
+set line_sigs {
+    clk_pad {50 250}   clk_rx {60 259}   cdc_out {84 284}
+    t8 {244 404}       t9 {264 424}      ck_tdc {83 286}
+    mo1 {274 428}      mo2 {294 448}     fo1 {300 451}     fo2 {340 500}
+    clk_rx2 {60 259}   ckh0 {84 285}     ckh1 {92 290}
+}
+test line-1 {line_delays: known delays, rise and fall apart} -body {
+    set d [blk::line_delays [wave 600 $line_sigs] 0.5]
+    list [dict get $d t_rx_r] [dict get $d t_rx_f] [dict get $d t_cdc_r] [dict get $d t_cdc_f] \
+         [dict get $d tau_r] [dict get $d tau_f] [dict get $d t_vdc0_r] [dict get $d t_hb_r] [dict get $d t_hb_f] \
+         [dict get $d t_mux1_r] [dict get $d t_mux2_f] [dict get $d t_fine1_r] [dict get $d t_fine2_f]
+} -result {10.000 9.000 24.000 25.000 20.000 15.000 23.000 8.000 5.000 30.000 24.000 26.000 52.000}
+
+test line-2 {line_delays: a lost falling edge fails} -body {
+    set s $line_sigs
+    dict set s fo2 {340}
+    blk::line_delays [wave 600 $s] 0.5
+} -returnCodes error -match glob -result {blk::delay: fo2 has no fall crossing*}
+
+test line-3 {line_delays: an output before its input (misordered edge) fails} -body {
+    set s $line_sigs
+    dict set s ckh1 {80 290}
+    blk::line_delays [wave 600 $s] 0.5
+} -returnCodes error -match glob -result {blk::line_delays: t_hb_r*}
+
+# ---------------------------------------------------------------- codes
+test codes-1 {interp_codes: measured codes kept, others interpolated} -body {
+    set v [blk::interp_codes {0 10 15 40 5 20 5 22}]
+    list [f3 [lindex $v 0]] [f3 [lindex $v 1]] [f3 [lindex $v 5]] [f3 [lindex $v 10]] [f3 [lindex $v 15]] [llength $v]
+} -result {10.000 12.200 21.000 30.500 40.000 16}
+
+test codes-2 {interp_codes: code 15 missing fails} -body {
+    blk::interp_codes {0 10 7 20}
+} -returnCodes error -result {blk::interp_codes: code 15 was not measured}
+
+test codes-3 {interp_codes: a code out of range fails} -body {
+    blk::interp_codes {0 10 16 20 15 30}
+} -returnCodes error -result {blk::interp_codes: '16' is not a code 0..15}
+
+test codes-4 {interp_codes: a garbled delay fails} -body {
+    blk::interp_codes {0 10 15 abc}
+} -returnCodes error -result {blk::interp_codes: delay 'abc' is not a number}
+
+# ---------------------------------------------------------------- phase detector
+# vernier: clock rises every 200 ps from 100 ps; the data rises at
+# tc + x(k), x(k) = -5 + 0.5 k ps, and falls 100 ps later; q rises 25 ps
+# after a clock that finds x < dp (decision point dp) and falls 30 ps after
+# one that does not
+proc vernier {dp n} {
+    set clk {}; set d {}; set q {}; set qv 0
+    for {set k 0} {$k < $n} {incr k} {
+        set tc [expr {100 + 200 * $k}]
+        lappend clk $tc [expr {$tc + 100}]
+        set x [expr {-5 + 0.5 * $k}]
+        lappend d [expr {$tc + $x}] [expr {$tc + $x + 100}]
+        set bit [expr {$x < $dp}]
+        if {$bit != $qv} { lappend q [expr {$tc + ($bit ? 25 : 30)}]; set qv $bit }
+    }
+    # q starts low: a first crossing must rise
+    return [wave [expr {200 * $n + 200}] [dict create clk $clk d $d q $q]]
+}
+test pd-1 {pd_figures: decision point +2 ps, clock to output on the change} -body {
+    set r [blk::pd_figures [vernier 2.0 24] d clk q 0.5 rise]
+    list [dict get $r offset_ps] [dict get $r step_ps] [dict get $r t_q_fall]
+} -result {1.750 0.500 30.000}
+
+test pd-2 {pd_figures: decision point -2 ps has the other sign} -body {
+    dict get [blk::pd_figures [vernier -2.0 24] d clk q 0.5 rise] offset_ps
+} -result {-2.250}
+
+test pd-3 {pd_figures: a reading that does not change fails} -body {
+    blk::pd_figures [vernier 50.0 24] d clk q 0.5 rise
+} -returnCodes error -match glob -result {blk::pd_figures: 24 cycles read the new level and 0*}
+
+test pd-4 {pd_figures: a reading that is not monotonic fails} -body {
+    set clk {}; set d {}
+    for {set k 0} {$k < 24} {incr k} {
+        set tc [expr {100 + 200 * $k}]; lappend clk $tc [expr {$tc + 100}]
+        set x [expr {-5 + 0.5 * $k}]; lappend d [expr {$tc + $x}] [expr {$tc + $x + 100}]
+    }
+    # q: 1 for x < 2 (cycles 0..13), 0 for cycles 14..19, 1 again from 20
+    set q [list [expr {100 + 25}] [expr {100 + 200*14 + 30}] [expr {100 + 200*20 + 25}]]
+    blk::pd_figures [wave 5000 [dict create clk $clk d $d q $q]] d clk q 0.5 rise
+} -returnCodes error -match glob -result {blk::pd_figures: the reading is not monotonic*}
+
+test tcq-1 {tcq: rise and fall delays kept apart} -body {
+    # clock every 200 ps from 100 ps; q rises 20 ps after the even clocks and
+    # falls 30 ps after the odd ones
+    set clk {}; set q {}
+    for {set k 0} {$k < 8} {incr k} {
+        set tc [expr {100 + 200 * $k}]; lappend clk $tc [expr {$tc + 100}]
+        lappend q [expr {$tc + ($k % 2 ? 30 : 20)}]
+    }
+    set r [blk::tcq [wave 1800 [dict create clk $clk q $q]] clk q 0.5]
+    list [dict get $r t_q_rise] [dict get $r t_q_fall]
+} -result {20.000 30.000}
+
+# ---------------------------------------------------------------- strobe, divider
+test strobe-1 {strobe_delays: second edges, set and reset apart} -body {
+    set w [wave 800 {fo1 {100 225 350 475} set_p {110 139 360 390} reset_p {240 269 490 519} strobe {145 272 392 522}}]
+    set r [blk::strobe_delays $w 0.5]
+    list [dict get $r t_set] [dict get $r t_reset] [dict get $r t_pgs] [dict get $r t_pgr] [dict get $r w_set] [dict get $r w_reset]
+} -result {42.000 47.000 10.000 15.000 30.000 29.000}
+
+test strobe-2 {strobe_delays: one set pulse only fails} -body {
+    blk::strobe_delays [wave 800 {fo1 {100 225 350 475} set_p {110 139} reset_p {240 269 490 519} strobe {145 272 392 522}}] 0.5
+} -returnCodes error -match glob -result {*set_p has no rise crossing after*}
+
+# clk_rx rises every 250 ps from 100 ps; clk_log rises 55 ps after rise 2,
+# 10, 18 and falls 60 ps after rise 6, 14
+proc divwave {every} {
+    set cr {}
+    for {set k 0} {$k < 24} {incr k} { set t [expr {100 + 250 * $k}]; lappend cr $t [expr {$t + 125}] }
+    set cl {}
+    for {set k 2} {$k < 24} {incr k $every} {
+        lappend cl [expr {100 + 250 * $k + 55}]
+        if {$k + $every / 2 < 24} { lappend cl [expr {100 + 250 * ($k + $every / 2) + 60}] }
+    }
+    return [wave 6200 [dict create clk_rx $cr clk_log $cl]]
+}
+test div-1 {div_delays: rise and fall delays from the causing clk_rx rise} -body {
+    set r [blk::div_delays [divwave 8] 0.5]
+    list [dict get $r t_div_r] [dict get $r t_div_f]
+} -result {55.000 60.000}
+
+test div-2 {div_delays: a division by 6 fails} -body {
+    blk::div_delays [divwave 6] 0.5
+} -returnCodes error -match glob -result {blk::div_delays: 6 clk_rx rises between*}
+
+# ---------------------------------------------------------------- Liberty
+set lib [file join $root tests cases liberty_dff.lib]
+test lib-1 {liberty_tcq: first row, first two loads, rise and fall} -body {
+    set r [blk::liberty_tcq $lib DFFX1 QN CLK 2]
+    list [dict get $r tcq_ps] [dict get $r values] [dict get $r index_1] [dict get $r index_2]
+} -result {45.000 {40 50 42 48} 5 {0.72 1.44}}
+
+test lib-2 {liberty_tcq: a missing cell fails} -body {
+    blk::liberty_tcq $lib NOCELL QN CLK 2
+} -returnCodes error -match glob -result {blk::liberty_tcq: no cell NOCELL*}
+
+test lib-3 {liberty_tcq: a garbled value fails} -body {
+    blk::liberty_tcq $lib DFFBAD QN CLK 2
+} -returnCodes error -match glob -result {blk::liberty_tcq: cell_fall value 'abc' is not a number}
+
+test lib-4 {liberty_tcq: a missing file fails} -body {
+    blk::liberty_tcq [file join $work none.lib] DFFX1 QN CLK 2
+} -returnCodes error -match glob -result {blk::liberty_tcq: cannot read*}
+
+# ---------------------------------------------------------------- VCD
+set vcd [file join $work a.vcd]
+write_file $vcd {$timescale 1 fs $end
+$var wire 1 ! clk $end
+$var wire 1 " en $end
+$enddefinitions $end
+$dumpvars
+0!
+x"
+$end
+#1000
+1!
+1"
+#2000
+0!
+#3000
+1!
+}
+test vcd-1 {read_vcd: changes with times in seconds, edges, values} -body {
+    set v [mfig::read_vcd $vcd]
+    list [mfig::edges $v clk rise] [mfig::edges $v clk fall] [mfig::edges $v en rise] \
+         [mfig::value_at $v en 5e-13] [mfig::value_at $v clk 2.5e-12] [dict get $v tend]
+} -result {{1e-12 3e-12} 2e-12 {} x 0 3e-12}
+
+test vcd-2 {read_vcd: an unknown identifier fails} -body {
+    write_file [file join $work b.vcd] "\$var wire 1 ! clk \$end\n\$enddefinitions \$end\n#10\n1%\n"
+    mfig::read_vcd [file join $work b.vcd]
+} -returnCodes error -match glob -result {*unknown identifier '%'}
+
+test vcd-3 {read_vcd: a garbled line fails} -body {
+    write_file [file join $work c.vcd] "\$var wire 1 ! clk \$end\n\$enddefinitions \$end\n#10\nb101 !\n"
+    mfig::read_vcd [file join $work c.vcd]
+} -returnCodes error -match glob -result {*cannot read 'b101 !'}
+
+test vcd-4 {read_vcd: a missing file fails} -body {
+    mfig::read_vcd [file join $work none.vcd]
+} -returnCodes error -match glob -result {mfig::read_vcd: cannot read*}
+
+# ---------------------------------------------------------------- lock, flags
+set ins {}
+for {set k 0} {$k < 40} {incr k} { lappend ins [expr {$k * 1e-9}] }
+test lock-1 {lock_cycles: input rises from reference valid to the flag} -body {
+    list [mfig::lock_cycles $ins 0 {10.5e-9} {} 40e-9] [mfig::lock_cycles $ins 5e-9 {20.2e-9} {} 40e-9]
+} -result {11 16}
+
+test lock-2 {lock_cycles: the last rise counts when the flag dropped before} -body {
+    mfig::lock_cycles $ins 0 {3.5e-9 12.5e-9} {6.5e-9} 40e-9
+} -result 13
+
+test lock-3 {lock_cycles: a flag that falls after its last rise fails} -body {
+    mfig::lock_cycles $ins 0 {10.5e-9} {20.5e-9} 40e-9
+} -returnCodes error -result {mfig::lock_cycles: the locked flag falls again after its last rise}
+
+test lock-4 {lock_cycles: a flag that never rises fails} -body {
+    mfig::lock_cycles $ins 0 {} {} 40e-9
+} -returnCodes error -match glob -result {mfig::lock_cycles: the locked flag never rises*}
+
+test lor-1 {lor_hk_cycles: housekeeping rises after the last edge up to the flag} -body {
+    set hk {5e-9 15e-9 25e-9 35e-9 45e-9}
+    list [mfig::lor_hk_cycles 12e-9 $hk {35.1e-9}] [mfig::lor_hk_cycles 12e-9 $hk {2e-9 15.2e-9}]
+} -result {3 1}
+
+test lor-2 {lor_hk_cycles: no flag after the stop fails} -body {
+    mfig::lor_hk_cycles 12e-9 {15e-9 25e-9} {2e-9}
+} -returnCodes error -match glob -result {*does not rise after the last input edge}
+
+# strobe of period 1 ns, high from 0.25 to 0.75 ns of each cycle, cycles 0..9
+set sr {}; set sf {}
+for {set k 0} {$k < 10} {incr k} { lappend sr [expr {($k + 0.25) * 1e-9}]; lappend sf [expr {($k + 0.75) * 1e-9}] }
+test park-1 {parked_low: low from the flag on, no runt} -body {
+    mfig::parked_low $sr $sf 30e-9 60e-9 10e-9 1e-9 0.45
+} -result 1
+
+test park-2 {parked_low: a runt before the flag gives 0} -body {
+    mfig::parked_low [concat $sr 10.25e-9] [concat $sf 10.55e-9] 30e-9 60e-9 10e-9 1e-9 0.45
+} -result 0
+
+test park-3 {parked_low: a strobe high at the flag gives 0} -body {
+    mfig::parked_low [concat $sr 10.25e-9] $sf 30e-9 60e-9 10e-9 1e-9 0.45
+} -result 0
+
+test park-4 {parked_low: an edge after the flag gives 0} -body {
+    mfig::parked_low [concat $sr 40.25e-9] [concat $sf 40.75e-9] 30e-9 60e-9 10e-9 1e-9 0.45
+} -result 0
+
+# ---------------------------------------------------------------- edges, pulses
+# the input rises every 1 ns from 0 to 19 ns; the strobe as above for cycles 0..19
+set ins20 {}
+set sr20 {}; set sf20 {}
+for {set k 0} {$k < 20} {incr k} {
+    lappend ins20 [expr {$k * 1e-9}]
+    lappend sr20 [expr {($k + 0.25) * 1e-9}]; lappend sf20 [expr {($k + 0.75) * 1e-9}]
+}
+proc drop {list k} { return [lreplace $list $k $k] }
+test edges-1 {edge_errors: a clean strobe has none} -body {
+    mfig::edge_errors $ins20 $sr20 $sf20 {{0 21e-9}} 21e-9
+} -result 0
+
+test edges-2 {edge_errors: a missing pulse is 2, an extra pulse is 2} -body {
+    list [mfig::edge_errors $ins20 [drop $sr20 7] [drop $sf20 7] {{0 21e-9}} 21e-9] \
+         [mfig::edge_errors $ins20 [lsort -real [concat $sr20 7.5e-9]] [lsort -real [concat $sf20 7.6e-9]] {{0 21e-9}} 21e-9]
+} -result {2 2}
+
+test edges-3 {edge_errors: parked by design, then unparked: none} -body {
+    # parked from 8 to 12 ns: the strobe ends its pulse and stays low, then
+    # starts again at the first rise after 12 ns
+    set r {}; set f {}
+    foreach x $sr20 y $sf20 { if {$x < 8e-9 || $x > 12e-9} { lappend r $x; lappend f $y } }
+    mfig::edge_errors $ins20 $r $f {{0 8e-9} {12e-9 21e-9}} 21e-9
+} -result 0
+
+test edges-4 {edge_errors: a rise while parked counts} -body {
+    set r {}; set f {}
+    foreach x $sr20 y $sf20 { if {$x < 8e-9 || $x > 12e-9 || $x == 10.25e-9} { lappend r $x; lappend f $y } }
+    mfig::edge_errors $ins20 $r $f {{0 8e-9} {12e-9 21e-9}} 21e-9
+} -result 2
+
+test pulse-1 {min_pulse_pct: the shortest pulse, high or low, of the local period} -body {
+    # pulse 12: high 0.25 .. 0.65 (40%), low 0.65 .. 1.25 (60%)
+    set f [lreplace $sf20 12 12 12.65e-9]
+    f3 [mfig::min_pulse_pct $ins20 $sr20 $f {0 1}]
+} -result 40.000
+
+test pulse-2 {min_pulse_pct: a parked low phase is left out} -body {
+    set r {}; set f {}
+    foreach x $sr20 y $sf20 { if {$x < 8e-9 || $x > 12e-9} { lappend r $x; lappend f $y } }
+    f3 [mfig::min_pulse_pct $ins20 $r $f {0 1 8e-9 0 12e-9 1}]
+} -result 50.000
+
+test pulse-4 {min_pulse_pct: a pulse before a stop of the input takes the period before it} -body {
+    # the input rises every 1 ns to 19 ns, stops, and returns at 100 ns
+    set in [concat $ins20 100e-9 101e-9 102e-9]
+    set r [concat $sr20 100.25e-9 101.25e-9]
+    set f [concat [lreplace $sf20 end end 19.70e-9] 100.75e-9 101.75e-9]
+    f3 [mfig::min_pulse_pct $in $r $f {0 1}]
+} -result 45.000
+
+test period-1 {local_period: the median of the intervals around t, a gap left out} -body {
+    set in {0 1e-9 2e-9 4e-9 10e-9}
+    lmap t {0.5e-9 1.5e-9 3e-9 5e-9 12e-9} { f3 [expr {[mfig::local_period $in $t] * 1e9}] }
+} -result {1.000 1.000 1.000 2.000 2.000}
+
+test pulse-3 {min_pulse_pct: edges out of order fail} -body {
+    mfig::min_pulse_pct $ins20 {1e-9 2e-9} {3e-9} {0 1}
+} -returnCodes error -match glob -result {mfig::min_pulse_pct: two strobe rises in a row*}
+
+test worst-1 {worst and least, unequal values in both orders} -body {
+    list [mfig::worst {3 7}] [mfig::worst {7 3}] [mfig::least {3 7}] [mfig::least {7 3}]
+} -result {7 7 3 3}
+
+test worst-2 {worst: no values fails} -body {
+    mfig::worst {}
+} -returnCodes error -result {mfig::worst: no values}
+
+test worst-3 {least: a garbled value fails} -body {
+    mfig::least {3 x}
+} -returnCodes error -result {mfig::least: 'x' is not a number}
+
+# ---------------------------------------------------------------- generator
+# a complete table (the values only need to be valid), then one with a key
+# missing
+proc table {{drop {}}} {
+    set t {}
+    foreach k {t_rx_r t_rx_f t_cdc_r t_cdc_f t_vdc0_r t_vdc0_f t_pgs t_pgr w_set w_reset
+               t_div_r t_div_f t_land t_logic} { dict set t $k 10 }
+    dict set t t_set 40; dict set t t_reset 45; dict set t pd_offset 2; dict set t t_pd_r 20; dict set t t_pd_f 25
+    foreach k {tau_r tau_f t_hb_r t_hb_f t_mux1_r t_mux1_f t_mux2_r t_mux2_f} { dict set t $k {1 2 3 4 5 6 7 8} }
+    set c {}; for {set i 0} {$i < 16} {incr i} { lappend c [expr {20 + 3 * $i}] }
+    foreach k {t_fine1_r t_fine1_f t_fine2_r t_fine2_f} { dict set t $k $c }
+    if {$drop ne {}} { dict unset t $drop }
+    set s ""
+    dict for {k v} $t { append s "$k {$v}\n" }
+    return $s
+}
+set vvp [file join $work fake.vvp]
+write_file $vvp "placeholder: the generator only names it\n"
+test gen-1 {gen_beh: the Gray decode gives the tap index for every select} -body {
+    write_file [file join $work d.tcl] [table]
+    exec $tclsh [file join $root model gen_beh.tcl] [file join $work d.tcl] [file join $work beh.sp] $vvp
+    set fh [open [file join $work beh.sp]]; set text [read $fh]; close $fh
+    set bad {}
+    for {set i 0} {$i < 4} {incr i} {
+        regexp -line "^\\.model m_m1dec$i d_lut table_values=\"(\[01\]+)\"" $text -> tab($i)
+    }
+    for {set k 0} {$k < 16} {incr k} {
+        set g [expr {$k ^ ($k >> 1)}]
+        set got 0
+        for {set i 0} {$i < 4} {incr i} { incr got [expr {[string index $tab($i) $g] << $i}] }
+        if {$got != $k} { lappend bad "$g->$got" }
+    }
+    set bad
+} -result {}
+
+test gen-2 {gen_beh: the logic's ports in the bit map's order} -body {
+    set fh [open [file join $work beh.sp]]; set text [read $fh]; close $fh
+    regexp -line {^a_ctrl \[ (.*) \] \[ (.*) \] m_ctrl$} $text -> ins outs
+    source [file join $root rtl bitmap.tcl]
+    set known {clk_log rst_n early clk_hk}
+    for {set k 0} {$k < 16} {incr k} { lappend known q$k }
+    set want_in [lmap b $in_bits { expr {$b in $known ? "d_$b" : "d_zero"} }]
+    set want_out [lmap b $out_bits { string cat d_ $b }]
+    list [expr {$ins eq $want_in}] [expr {$outs eq $want_out}] [expr {"d_clk_log" in $ins}] [expr {"d_q15" in $ins}]
+} -result {1 1 1 1}
+
+test gen-3 {gen_beh: a table without t_land fails} -body {
+    write_file [file join $work e.tcl] [table t_land]
+    catch {exec $tclsh [file join $root model gen_beh.tcl] [file join $work e.tcl] [file join $work beh2.sp] $vvp} msg
+    set msg
+} -match glob -result {*has no t_land*}
+
+test gen-4 {gen_beh: a fine table of 15 codes fails} -body {
+    set s [table]
+    regsub -line {^t_fine2_f .*$} $s "t_fine2_f {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}" s
+    write_file [file join $work f.tcl] $s
+    catch {exec $tclsh [file join $root model gen_beh.tcl] [file join $work f.tcl] [file join $work beh3.sp] $vvp} msg
+    set msg
+} -match glob -result {*t_fine2_f must hold 16 value(s)*}
+
+file delete -force $work
+cleanupTests
