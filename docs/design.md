@@ -189,3 +189,97 @@ The presets serve the typical corner only; the measured figure of the loop
 bench is in README's table. Meeting 6 ps at every corner needs DK and DF
 computed from the period code and the insertion delay measured at start-up
 (milestone 2).
+
+## The model bench: scenarios and counts
+
+The model bench (bench model, `tclsh model/model_bench.tcl`, in a sign-off
+run or as `make model` in bare ngspice) makes the model's figures at each
+corner from that corner's own block delays; no delay is typed in.
+
+Block delays. Eleven short transistor runs, one at a time, each in its own
+folder: the line deck (model/decks/line.sp) once per band, with the real tap
+loads of benches/line.sp (the 16-saff TDC on vdc's clock, both multiplexers
+with their fine lines, the phase detector on fine line 2, the pulse
+generators' input gates on fine line 1, the divider on clk_rx), one input
+pulse, gives the receiver, cdc, tau of the band (cells 1 to 8), vdc with
+hb = 0, what hb = 1 adds (a vdc pair on a second receiver), both
+multiplexers and both fine lines at two codes a band, rise and fall apart;
+each fine line is measured at codes 0, 2, 5, 7, 8, 10, 13 and 15 over the
+eight runs and interpolated in between. The strobe deck gives fine line 1
+to the pin through the pulse generators, the SR latch and out_drv (set and
+reset), the pulse widths and the pulse generators' own delays. The pd deck
+gives the detector's decision point by a vernier (the data edge moves 0.5 ps
+a cycle against the clock) and the saff's clock-to-output from a second
+saff on the same clock. The div deck gives clk_rx to clk_log at 4 GHz. The
+equations are in model/blockmeas.tcl, with known-answer tests in
+tests/model.test. The logic's clock-to-output is read from the kit's Liberty
+for the corner's process (asap7sc7p5t_SEQ_RVT_{SS,TT,FF}_nldm_220123.lib under
+$FLOW_HOME/platforms/asap7/lib/NLDM, cell DFFHQNx1_ASAP7_75t_R, CLK to QN,
+cell_rise and cell_fall at 5 ps input transition and 0.72 and 1.44 fF: the
+mean of the four values, 48.7 ps at TT, 72.9 ps at SS, 34.7 ps at FF). The
+table is the run folder's delays.tcl; model/gen_beh.tcl builds the model
+from it (its header lists each block's equation).
+
+What the model stands in for, where the circuits are not built yet: the
+select and fine-code landing flops (the select lands a saff clock-to-output
+after the multiplexer's rising edge, the fine code once the edge has left
+every code's output, both only while clk_log is low), the detector's data and
+clock selects (no delay of their own: their matched dummies cancel them),
+the strobe feedback through receiver and cdc replicas (their delays are the
+measured receiver's and cdc's), and the park gate (an AND of the set pulse
+with strobe_en). A control that the logic does not put out is held at a
+fixed value, which the bench prints in a note.
+
+Scenarios. Each run starts with rst_n low, releases it at 1 ns with the
+input still at rest, and starts the input at 2 ns: that first rising edge is
+reference valid. The input has 1 ps edges and 50% duty; clk_hk runs at
+100 MHz.
+
+| run | input |
+|---|---|
+| cold_3p0 | 700 cycles at 3.0 GHz |
+| cold_5p0 | 700 cycles at 5.0 GHz, then 600 at 3.0 GHz (the band change) |
+| cold_4p0 | 700 cycles at 4.0 GHz, the input held low for 150 ns after a complete cycle (the stop), then 400 cycles at 4.0 GHz (the return) |
+| below_2p0 | 600 cycles at 2.0 GHz |
+
+The band change is the step from 5.0 to 3.0 GHz: at 5.0 GHz the band search
+takes a fast band, and 3.0 GHz needs 16 cells of at least 20.8 ps, which the
+fast bands do not have at tt and ff, so the step leaves the line too short
+for the period and the logic has to recalibrate (with the strobe parked) in
+a slower band. At ss band 0 (21.7 ps) serves both ends, so there the step
+may stay in its band; the bench prints the band before and after the step at
+each corner. A stop with the input held high is not run (the strobe would be
+high when its reset pulses stop: the park gate stops set pulses only).
+
+Counts (model/modelfig.tcl, each with its equation and tests):
+
+- lock_cycles: in each cold start, the input rising edges from reference
+  valid to the locked flag's last rise within the cold start's 700 cycles,
+  the flag not falling again in them; the worst of 3.0, 4.0 and 5.0 GHz.
+- lor_flag_hk_cycles: run cold_4p0, the rising clk_hk edges after the last
+  input edge (the fall of cycle 700) up to and including the lor flag's rise.
+- lor_parked_low: run cold_4p0, 1 when the strobe is low at the flag, makes
+  no edge from the flag until the reference returns, and no high pulse ending
+  from two periods before the stop to the flag is under 45% of a period.
+- relock_cycles: run cold_4p0, the input rises from the first returning
+  edge to the locked flag's last rise (not falling again before the end).
+- edge_errors: over cold_3p0, cold_5p0 and cold_4p0. While strobe_en is 1
+  (a segment), from the strobe's first rise on, each input rise opens a
+  window of one local input period, starting a quarter period before the
+  strobe's offset from its input edge, which must hold one strobe rise and
+  one fall (the offset follows the strobe from window to window, so that
+  tracking is no error); after a segment's last complete window, until the
+  strobe's first rise in the next segment, every strobe rise is an error and
+  every fall but the one that ends a pulse the strobe was in. So the parked
+  stretches (calibration, band change, loss of reference) count every edge
+  that the park should have stopped, and none that it stopped by design.
+- min_pulse_pct: over the same runs, the shortest strobe pulse, high or low,
+  after its first rise, in percent of the input period at the pulse (the
+  median of the three input intervals around it), leaving out the low
+  phases that a park holds and pulses after the input's last rise.
+- below_range_flag: run below_2p0, 1 when cal_fail rises and stays up and
+  the strobe never rises.
+
+The bench also prints, as notes, each cold start's lock and band, the
+band before and after the step, each run's edge errors and shortest pulse,
+and the model's simulated forwarded cycles per second.
