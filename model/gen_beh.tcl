@@ -20,9 +20,11 @@
 #   q_(k-1) = t_k at the rising edge of ck_tdc, delayed t_pd    (tdc, 16 saff)
 #   moN     = tap(gray_to_bin(landed select N)) delayed t_muxN(b)   (mux16, Gray select)
 #   foN     = moN delayed t_fineN(landed code N)                (fine_line)
-#   fb      = fo1 delayed t_set (rise) / t_reset (fall), then t_rx, t_cdc
-#             (the strobe path, fed back through the replicas of the
-#             receiver and cdc, taken before the park gate: decision D3)
+#   fb      = fo1 delayed t_pgs (rise) / t_pgr (fall), then t_rx, t_cdc
+#             (the strobe path fed back through the replicas of the receiver
+#             and cdc, taken before the park gate, decision D3: the pulse
+#             generator's delay is in it, the park gate, latch and driver,
+#             t_set - t_pgs, are not)
 #   pd_d    = pd_dsel ? fb : fo2;  pd_c = pd_csel ? fo1 : ck_tdc  (the detector's selects, D3)
 #   early   = pd_d at the rising edge of pd_c, with the detector's decision
 #             offset, delayed t_pd                               (saff phase detector)
@@ -270,7 +272,11 @@ emit ".model m_fland d_dff clk_delay=1e-15 set_delay=1e-15 reset_delay=1e-15 ris
 
 # ---------------------------------------------------------------- phase detector
 # the strobe path's feedback through the receiver and cdc replicas (D3)
-buf fb d_fo1 d_fb [expr {$D(t_set) + $D(t_rx_r) + $D(t_cdc_r)}] [expr {$D(t_reset) + $D(t_rx_f) + $D(t_cdc_f)}]
+# taken before the park gate: fo1 through the pulse generator's delay (a
+# level, as the detector needs), then the receiver and cdc replicas; what lies
+# after the feedback point (park gate, latch, driver: t_set - t_pgs) the
+# feedback does not see, and the logic adds it
+buf fb d_fo1 d_fb [expr {$D(t_pgs) + $D(t_rx_r) + $D(t_cdc_r)}] [expr {$D(t_pgr) + $D(t_rx_f) + $D(t_cdc_f)}]
 lut pd_dsel {d_fo2 d_fb d_pd_dsel} d_pd_d pick2
 lut pd_csel {d_ck_tdc d_fo1 d_pd_csel} d_pd_c pick2
 # decision offset x (ps): a rising data edge up to x after the clock's is

@@ -116,28 +116,48 @@ proc deck {name params} {
 set t_meas0 [clock milliseconds]
 # fine codes measured: each line takes the codes of C over the 8 band runs
 set C {0 2 5 7 8 10 13 15}
-set pw 100e-12
 set lines {}
-# band 7 first, with a run long enough for any band; the others stop when
-# the falling edge has left fine line 2 in the slowest band measured
-foreach b {7 0 1 2 3 4 5 6} {
+# line_run: one band's line deck with input pulse pw and end tstop; returns
+# its delays, or an error when an edge is missing or misordered
+proc line_run {b pw tstop sub} {
+    global C thr
     set fc1 [lindex $C $b]
     set fc2 [lindex $C [expr {($b + 4) % 8}]]
-    if {$b == 7} {
-        set tstop 1.3e-9
-    } else {
-        set s [dict get $lines 7]
-        set tstop [expr {40e-12 + 24e-12 + $pw + 1e-12 * ([dict get $s t_rx_f] + [dict get $s t_cdc_f]
-                   + 9.0 * 1.15 * max([dict get $s tau_r], [dict get $s tau_f]) + [dict get $s t_mux2_f]
-                   + 1.3 * [dict get $s t_fine2_f]) + 30e-12}]
-        if {$fc2 > [lindex $C 3]} { set tstop [expr {$tstop + 30e-12}] }
-    }
-    set d [run_deck meas/line_b$b [deck line [dict create band $b fc1 $fc1 fc2 $fc2 pw $pw tstop $tstop]] "line deck end"]
+    set d [run_deck $sub [deck line [dict create band $b fc1 $fc1 fc2 $fc2 pw $pw tstop $tstop]] "line deck end"]
     set w [meas::read_wrdata [file join $d line_wave.txt] {clk_pad clk_rx cdc_out t8 t9 ck_tdc mo1 mo2 fo1 fo2 clk_rx2 ckh0 ckh1}]
-    if {[catch {blk::line_delays $w $thr} r]} { fail "band $b: $r" }
+    set r [blk::line_delays $w $thr]
     dict set r fc1 $fc1
     dict set r fc2 $fc2
+    return $r
+}
+# Band 7 (the slowest) first, with an input pulse of 250 ps (a 100 ps pulse
+# was lost on its way to tap 8 in band 7 at ss_0p665V_105C) and a run long
+# enough for any band. Then bands 6 down to 0, each sized from the band
+# measured before it (a band's cells are at most 1.2 times those of the band
+# above it in code, docs/design.md, Bands): a pulse of 5 such cells (100 to
+# 250 ps) and a run that ends when the falling edge has left fine line 2 at
+# code 15. A band whose short run loses an edge runs once more with band 7's
+# pulse and length; a second loss fails the bench.
+set long_pw 250e-12
+set long_tstop 1.4e-9
+set prev {}
+foreach b {7 6 5 4 3 2 1 0} {
+    if {$prev eq {}} {
+        if {[catch {line_run $b $long_pw $long_tstop meas/line_b$b} r]} { fail "band $b: $r" }
+    } else {
+        set tau [expr {1.2e-12 * max([dict get $prev tau_r], [dict get $prev tau_f])}]
+        # band 7 measured fine line 1 at code 15, the slowest code
+        set fine [expr {1e-12 * max([dict get $lines 7 t_fine1_r], [dict get $lines 7 t_fine1_f])}]
+        set pw [expr {min($long_pw, max(100e-12, 5.0 * $tau))}]
+        set tstop [expr {64e-12 + $pw + 1e-12 * ([dict get $prev t_rx_f] + [dict get $prev t_cdc_f] + [dict get $prev t_mux2_f])
+                         + 9.0 * $tau + 1.2 * $fine + 40e-12}]
+        if {[catch {line_run $b $pw $tstop meas/line_b$b} r]} {
+            note "band $b: the short run lost an edge ($r); run again with a ${long_pw} s pulse to $long_tstop s"
+            if {[catch {line_run $b $long_pw $long_tstop meas/line_b${b}_long} r]} { fail "band $b: $r" }
+        }
+    }
     dict set lines $b $r
+    set prev $r
 }
 set d [run_deck meas/strobe [deck strobe {}] "strobe deck end"]
 if {[catch {blk::strobe_delays [meas::read_wrdata [file join $d strobe_wave.txt] {fo1 set_p reset_p strobe}] $thr} strobe]} { fail "strobe: $strobe" }

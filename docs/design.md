@@ -226,8 +226,10 @@ after the multiplexer's rising edge, the fine code once the edge has left
 every code's output, both only while clk_log is low), the detector's data and
 clock selects (no delay of their own: their matched dummies cancel them),
 the strobe feedback through receiver and cdc replicas (their delays are the
-measured receiver's and cdc's), and the park gate (an AND of the set pulse
-with strobe_en). A control that the logic does not put out is held at a
+measured receiver's and cdc's; taken before the park gate, it carries fine
+line 1's edge with the set pulse generator's delay as a level, and the park
+gate, latch and driver, t_set - t_pgs of the table, lie after it), and the
+park gate (an AND of the set pulse with strobe_en, no delay of its own). A control that the logic does not put out is held at a
 fixed value, which the bench prints in a note.
 
 Scenarios. Each run starts with rst_n low, releases it at 1 ns with the
