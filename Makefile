@@ -19,7 +19,7 @@ BENCH ?= line
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup loop test tcltest model model-plot bare fine tables clean
+.PHONY: all setup loop test tcltest model model-rtl model-plot bare fine tables clean
 
 all: rtl
 
@@ -50,8 +50,17 @@ test: setup tcltest lint rtl-test rtl $(LOGIC_TBVVP) $(RESET_TBVVP)
 # scripts/header.tcl's header): the blocks measured at the corner, the delay
 # table, the behavioural model and its runs with the logic (model/model_bench.tcl),
 # in build/model/CORNER; about 4 minutes at typical.
-model: rtl
+model: model-rtl
 	tclsh model/model_bench.tcl $(CORNER) build/model/$(CORNER) | tee build/model_$(CORNER).txt
+
+# The logic as shipped (the cold start: no -P, the module's own defaults),
+# which the model bench runs, from the same sources as make rtl's build with
+# the loop bench's preset start.
+MODEL_VVP := $(RTL_BUILD)/loquart_ctrl_cold.vvp
+$(MODEL_VVP): $(RTL_SRC)
+	@mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -Wall -s loquart_ctrl -o $@ $(RTL_SRC)
+model-rtl: $(MODEL_VVP)
 
 # The model's cold starts at 3.0, 4.0 and 5.0 GHz as a small PNG, from the
 # run of make model at the corner.

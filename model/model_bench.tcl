@@ -58,8 +58,9 @@ if {$netlist ne {}} { set fh [open $netlist]; set ntext [read $fh]; close $fh }
 if {![info exists env(PDK_ROOT)]} { fail "PDK_ROOT is not set" }
 set osdi [file join $env(PDK_ROOT) asap7 models osdi bsimcmg.osdi]
 if {![file readable $osdi]} { fail "missing kit file $osdi" }
-set vvp [file join $root build rtl loquart_ctrl.vvp]
-if {![file readable $vvp]} { fail "no compiled logic at $vvp (make rtl)" }
+# the logic as shipped (cold start), make model-rtl
+set vvp [file join $root build rtl loquart_ctrl_cold.vvp]
+if {![file readable $vvp]} { fail "no compiled logic at $vvp (make model-rtl)" }
 if {[auto_execok ngspice] eq ""} { fail "ngspice is not installed" }
 
 # run_deck: one ngspice run in folder sub of the run folder: the header, the
@@ -222,8 +223,8 @@ set beh [file join $dir dll_beh.sp]
 if {[catch {exec tclsh [file join $here gen_beh.tcl] [file join $dir delays.tcl] $beh $vvp} err]} { fail "gen_beh: $err" }
 set fh [open $beh]; set btext [read $fh]; close $fh
 regexp -line {^\* Controls the logic does not put out, held fixed: (.*)$} $btext -> fixed
-regexp -line {^\* Logic inputs tied low: (.*)$} $btext -> tied
-note "model: logic controls held fixed: $fixed; logic inputs tied low: $tied"
+regexp -line {^\* Logic inputs as ports: (.*)$} $btext -> ports
+note "model: logic controls held fixed: $fixed; logic inputs driven by the bench (0 V but for the band change's register writes): $ports"
 
 # ---------------------------------------------------------------- scenarios
 # pwl_clock: the input clock as PWL points, 1 ps edges, 50% duty. plan is a
@@ -248,8 +249,41 @@ proc pwl_clock {tref plan} {
 }
 set vcd_nodes {d_clk_in d_strobe d_clk_hk d_clk_log d_strobe_en d_locked d_lor d_cal_fail
                d_m2_0 d_m2_1 d_m2_2 d_m2_3 d_f2_0 d_f2_1 d_f2_2 d_f2_3 d_b0 d_b1 d_b2}
-proc run_model {name tref plan tend} {
-    global beh vcd_nodes
+# the logic's inputs that are ports of the model (the register bus), in the
+# bit map's order, as gen_beh.tcl makes them
+source [file join $root rtl bitmap.tcl]
+set known_in {clk_log rst_n early clk_hk}
+for {set k 0} {$k < 16} {incr k} { lappend known_in q$k }
+set ext {}
+foreach b $in_bits { if {$b ni $known_in} { lappend ext $b } }
+# reg_sources: the source lines of the register bus for a list of writes
+# {t addr data}: each write holds reg_we = 1 and its address and data from
+# half a housekeeping cycle before the clk_hk rising edge t to half a cycle
+# after it (10 ps edges); the bus is 0 otherwise. A port that is no part of
+# the bus named reg_we, reg_addrK, reg_wdataK is held at 0 V.
+proc reg_sources {writes} {
+    global ext
+    set L {}
+    foreach n $ext {
+        set pts [list 0 0]
+        foreach w $writes {
+            lassign $w t addr data
+            if {$n eq "reg_we"} { set bit 1
+            } elseif {[regexp {^reg_addr([0-9]+)$} $n -> k]} { set bit [expr {($addr >> $k) & 1}]
+            } elseif {[regexp {^reg_wdata([0-9]+)$} $n -> k]} { set bit [expr {($data >> $k) & 1}]
+            } else { set bit 0 }
+            if {!$bit} continue
+            set a [expr {$t - 5e-9}]
+            set b [expr {$t + 5e-9}]
+            lappend pts [format %.6e $a] 0 [format %.6e [expr {$a + 10e-12}]] {{vdd}} \
+                        [format %.6e $b] {{vdd}} [format %.6e [expr {$b + 10e-12}]] 0
+        }
+        lappend L "V$n $n 0 pwl([join $pts { }])"
+    }
+    return $L
+}
+proc run_model {name tref plan tend {writes {}}} {
+    global beh vcd_nodes ext
     lassign [pwl_clock $tref $plan] pts rises
     set L {}
     lappend L "* model run $name: the behavioural DLL (dll_beh) and the logic, input plan $plan"
@@ -268,9 +302,10 @@ proc run_model {name tref plan tend} {
     lappend L "$line )"
     lappend L "Vrst rst_n 0 pwl(0 0 [format %.6e [expr {$tref / 2.0}]] 0 [format %.6e [expr {$tref / 2.0 + 10e-12}]] {vdd})"
     lappend L "Vhk clk_hk 0 pulse(0 {vdd} 2.5n 1p 1p 5n 10n)"
+    foreach line [reg_sources $writes] { lappend L $line }
     lappend L "* device under test"
     lappend L ".include $beh"
-    lappend L "Xdut clk_in rst_n clk_hk vdd 0 dll_beh"
+    lappend L "Xdut clk_in rst_n clk_hk $ext vdd 0 dll_beh"
     lappend L "* loads"
     lappend L "Rload clk_in 0 1meg"
     lappend L "* analysis"
@@ -292,7 +327,10 @@ proc run_model {name tref plan tend} {
         if {![dict exists $v xdut.$n]} { fail "$name: the dump has no xdut.$n" }
         dict set v2 [string range $n 2 end] [dict get $v xdut.$n]
     }
-    if {[dict get $v tend] < $tend * 0.99} { fail "$name: the dump ends at [dict get $v tend] s, before the run's end" }
+    # the dump's last change is clk_hk's last edge, at most one housekeeping
+    # period before the run's end; the figures take the run's end
+    if {[dict get $v tend] < $tend - 10.5e-9} { fail "$name: the dump ends at [dict get $v tend] s, before the run's end" }
+    dict set v2 tend $tend
     return [list $v2 $rises $secs]
 }
 
@@ -356,7 +394,7 @@ proc scenario_edges {label v rises} {
 set lock_ok 1
 foreach {name f plan} [list \
         3p0 3.0e9 [list [list [expr {1/3.0e9}] $ncold]] \
-        5p0 5.0e9 [list [list [expr {1/5.0e9}] $ncold] [list [expr {1/3.0e9}] 600]] \
+        5p0 5.0e9 [list [list [expr {1/5.0e9}] 900] [list [expr {1/3.0e9}] 900]] \
         4p0 4.0e9 [list [list [expr {1/4.0e9}] $ncold] [list stop 150e-9] [list [expr {1/4.0e9}] 400]]] {
     set tend 0.0
     set t $tref
@@ -365,26 +403,43 @@ foreach {name f plan} [list \
         if {$a eq "stop"} { set t [expr {$t + $b}] } else { set t [expr {$t + $a * $b}]; incr cycles_run $b }
     }
     set tend [expr {$t + 2e-9}]
-    lassign [run_model cold_$name $tref $plan $tend] v rises secs
+    # the band change (run 5p0): after 900 cycles at 5.0 GHz the input steps
+    # to 3.0 GHz. The host writes soft_rst = 1 (register 0, bit 0) at the
+    # last clk_hk edge 60 ns or more before the step, which parks the strobe
+    # and holds the logic in reset (the register crossing took 39 ns at tt:
+    # with 20 ns the strobe ran 9 ns at 3.0 GHz on 5.0 GHz codes), and 0 at
+    # the fifth clk_hk edge after the step: a new calibration at 3.0 GHz. The
+    # cold start at 5.0 GHz ends at the soft reset.
+    set writes {}
+    set cold_end [expr {$tref + ($ncold - 1) / $f}]
+    if {$name eq "5p0"} {
+        set tstep [expr {$tref + 900 / $f}]
+        set tw1 [expr {2.5e-9 + 10e-9 * floor(($tstep - 60e-9 - 2.5e-9) / 10e-9)}]
+        set tw2 [expr {2.5e-9 + 10e-9 * (ceil(($tstep - 2.5e-9) / 10e-9) + 4)}]
+        set writes [list [list $tw1 0 1] [list $tw2 0 0]]
+        set cold_end $tw1
+    }
+    lassign [run_model cold_$name $tref $plan $tend $writes] v rises secs
     set model_s [expr {$model_s + $secs}]
     lock_dat $name $v $rises
-    # lock from reference valid (the first input edge, at tref)
-    set cold_end [lindex $rises [expr {$ncold - 1}]]
+    # lock from reference valid (the first input edge, at tref), within the
+    # cold start (up to the soft reset in run 5p0)
     set lr {}; foreach x [mfig::edges $v locked rise] { if {$x < $cold_end} { lappend lr $x } }
     set lf {}; foreach x [mfig::edges $v locked fall] { if {$x < $cold_end} { lappend lf $x } }
     if {[catch {mfig::lock_cycles $rises $tref $lr $lf $cold_end} c]} {
-        note "lock at [format %.1f [expr {$f/1e9}]] GHz not reached in $ncold cycles: $c"; set lock_ok 0
+        note "lock at [format %.1f [expr {$f/1e9}]] GHz not reached in the cold start: $c"; set lock_ok 0
     } else { lappend lockc $c; note "cold start at [format %.1f [expr {$f/1e9}]] GHz: locked after $c cycles" }
     set b_end [lmap n {b2 b1 b0} {mfig::value_at $v $n $cold_end}]
-    note "cold start at [format %.1f [expr {$f/1e9}]] GHz: band b2 b1 b0 = [join $b_end {}] at cycle $ncold"
+    note "cold start at [format %.1f [expr {$f/1e9}]] GHz: band b2 b1 b0 = [join $b_end {}] at its end, [format %.1f [expr {$cold_end * 1e9}]] ns"
     if {$name eq "5p0"} {
         set b_after [lmap n {b2 b1 b0} {mfig::value_at $v $n [dict get $v tend]}]
-        note "band change run: band [join $b_end {}] at 5.0 GHz, [join $b_after {}] after 600 cycles at 3.0 GHz[expr {$b_end eq $b_after ? { (the band did not change)} : {}}]"
-        set lr2 {}; foreach x [mfig::edges $v locked rise] { if {$x > $cold_end} { lappend lr2 $x } }
-        set lf2 {}; foreach x [mfig::edges $v locked fall] { if {$x > $cold_end} { lappend lf2 $x } }
-        if {[catch {mfig::lock_cycles $rises $cold_end [mfig::edges $v locked rise] $lf2 [dict get $v tend]} c2]} {
-            note "after the step to 3.0 GHz: $c2"
-        } else { note "after the step to 3.0 GHz: locked again after $c2 cycles" }
+        note "band change run: band [join $b_end {}] at 5.0 GHz, [join $b_after {}] at the end, 900 cycles at 3.0 GHz[expr {$b_end eq $b_after ? { (the band did not change)} : {}}]"
+        if {[catch {mfig::lock_cycles $rises $tw2 [mfig::edges $v locked rise] [mfig::edges $v locked fall] [dict get $v tend]} c2]} {
+            note "after the soft reset's release at 3.0 GHz: $c2"
+        } else { note "after the soft reset's release at 3.0 GHz: locked again after $c2 cycles" }
+        set en_f [mfig::edges $v strobe_en fall]
+        set en_r [mfig::edges $v strobe_en rise]
+        note "band change run: strobe_en falls at [lmap x $en_f {format %.1f [expr {$x * 1e9}]}] ns, rises at [lmap x $en_r {format %.1f [expr {$x * 1e9}]}] ns (soft reset written at [format %.1f [expr {$tw1 * 1e9}]] and released at [format %.1f [expr {$tw2 * 1e9}]] ns, step at [format %.1f [expr {$tstep * 1e9}]] ns)"
     }
     scenario_edges "run $name" $v $rises
     if {$name eq "4p0"} {

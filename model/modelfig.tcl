@@ -213,6 +213,36 @@ proc mfig::local_period {in_rises t} {
     return [lindex $iv 0]
 }
 
+# grid: the input rises as window anchors, each {tin Tk virtual first}:
+# Tk = local_period at tin; after the last rise of a run of rises (the run
+# ends where the next interval is more than twice the last, a stop of the
+# input, or at the end of the input) the grid goes on with NV = 3 virtual
+# anchors at that run's last interval, each at least half an interval before
+# the next real rise and before tend, so that pulses still on their way
+# through the strobe's path (which is longer than a period) have their
+# windows. first is the first virtual anchor of its run (for a real one,
+# itself).
+proc mfig::grid {in_rises tend {nv 3}} {
+    set out {}
+    set n [llength $in_rises]
+    for {set k 0} {$k < $n} {incr k} {
+        set tin [lindex $in_rises $k]
+        set Tk [local_period $in_rises $tin]
+        lappend out [list $tin $Tk 0 $tin]
+        set next [expr {$k + 1 < $n ? [lindex $in_rises [expr {$k + 1}]] : {}}]
+        set prevT [expr {$k > 0 ? $tin - [lindex $in_rises [expr {$k - 1}]] : $Tk}]
+        if {$next eq {} || $next - $tin > 2.0 * $prevT} {
+            set first [expr {$tin + $prevT}]
+            for {set j 1} {$j <= $nv} {incr j} {
+                set tv [expr {$tin + $j * $prevT}]
+                if {$tv > $tend || ($next ne {} && $tv > $next - $prevT / 2.0)} break
+                lappend out [list $tv $prevT 1 $first]
+            }
+        }
+    }
+    return $out
+}
+
 # edge_errors: extra or missing strobe edges over a run whose strobe is
 # parked by design at times. segs are the enabled intervals (segments).
 # In each segment [u, p) the strobe's first rise at or after u, ts0, and
@@ -222,12 +252,17 @@ proc mfig::local_period {in_rises t} {
 # which must hold one strobe rise and one strobe fall (edges at or after
 # ts0); d follows the strobe (after a window with exactly one rise, d is
 # that rise's offset from its tin), so that a phase that moves slowly, as in
-# tracking, is no error. Windows are counted while they end at or before p
-# and at or before the last input rise's window end; edges after the last
-# counted window of a segment and before the next segment's first rise (or
-# tend) are counted as errors too: every rise, and every fall but the one
-# that ends a pulse the strobe was in at the last window's end. A segment whose strobe never rises
-# while the input runs adds one error for each window it should have held.
+# tracking, is no error. Windows are counted while they start before p and
+# end at or before tend (the window in which p falls may hold one rise and
+# one fall, or none: the park gate let its set pulse pass or stopped it), on the input's rises and, after the last rise of a run of the
+# input (a stop, or the run's end), on up to 3 continued anchors (grid) until
+# one holds no edge: the strobe's path is longer than a period, so its last
+# pulses leave after the input's last rise. Edges after the last counted
+# window of a segment and before the next segment's first rise (or tend)
+# are errors too: every rise, and every fall but the one that ends a pulse
+# the strobe was in at the last window's end. A segment whose strobe never
+# rises while the input runs adds two errors for each window it should have
+# held.
 #   errors = sum over windows of |rises - 1| + |falls - 1|  +  the edges between segments
 proc mfig::edge_errors {in_rises st_rises st_falls segs tend} {
     if {[llength $in_rises] < 2} { error "mfig::edge_errors: the input has [llength $in_rises] rises" }
@@ -249,22 +284,33 @@ proc mfig::edge_errors {in_rises st_rises st_falls segs tend} {
         if {$tin0 eq {}} { error "mfig::edge_errors: no input rise before the strobe's rise at $ts0" }
         set d [expr {$ts0 - $tin0}]
         set lastend $ts0
-        foreach tin $in_rises {
+        foreach g [grid $in_rises $tend] {
+            lassign $g tin Tk virt
             if {$tin < $tin0} continue
-            set Tk [local_period $in_rises $tin]
             set a [expr {$tin + $d - $Tk / 4.0}]
             set b [expr {$a + $Tk}]
-            if {$b > $p || $b > $tend} break
-            # a window past the last input rise's own window has no edge to hold
-            if {$tin > [lindex $in_rises end]} break
+            if {$a >= $p || $b > $tend} break
             set rs {}
             foreach x $st_rises { if {$x >= $ts0 && $x >= $a && $x < $b} { lappend rs $x } }
             set nf 0
             foreach x $st_falls { if {$x >= $ts0 && $x >= $a && $x < $b} { incr nf } }
-            incr errors [expr {abs([llength $rs] - 1) + abs($nf - 1)}]
+            # a continued window that holds no edge: the strobe's path has
+            # emptied after the input's last rise
+            if {$virt && [info exists stopped([lindex $g 3])]} continue
+            if {$virt && ![llength $rs] && !$nf} { set stopped([lindex $g 3]) 1; continue }
+            set e [expr {abs([llength $rs] - 1) + abs($nf - 1)}]
+            if {$b > $p} {
+                # the window in which the park comes: its pulse passed the
+                # gate or was stopped whole (one rise and one fall, or none)
+                incr errors [expr {min($e, [llength $rs] + $nf)}]
+                set lastend $b
+                break
+            }
+            incr errors $e
             if {[llength $rs] == 1} { set d [expr {[lindex $rs 0] - $tin}] }
             set lastend $b
         }
+        array unset stopped
         # edges between this segment's last counted window and the next one's start
         set stopat $nextu
         if {$s + 1 < $nseg} {

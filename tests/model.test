@@ -311,11 +311,37 @@ test edges-3 {edge_errors: parked by design, then unparked: none} -body {
     mfig::edge_errors $ins20 $r $f {{0 8e-9} {12e-9 21e-9}} 21e-9
 } -result 0
 
+test edges-3b {edge_errors: a park in the middle of a window, its pulse passed or stopped whole} -body {
+    # parked at 8.5 ns: the pulse of cycle 8 (8.25 .. 8.75) passed the gate
+    # in the first case and was stopped in the second
+    set r {}; set f {}
+    foreach x $sr20 y $sf20 { if {$x < 8.5e-9 || $x > 12e-9} { lappend r $x; lappend f $y } }
+    set r2 {}; set f2 {}
+    foreach x $sr20 y $sf20 { if {$x < 8e-9 || $x > 12e-9} { lappend r2 $x; lappend f2 $y } }
+    list [mfig::edge_errors $ins20 $r $f {{0 8.5e-9} {12e-9 21e-9}} 21e-9] \
+         [mfig::edge_errors $ins20 $r2 $f2 {{0 8.5e-9} {12e-9 21e-9}} 21e-9]
+} -result {0 0}
+
 test edges-4 {edge_errors: a rise while parked counts} -body {
     set r {}; set f {}
     foreach x $sr20 y $sf20 { if {$x < 8e-9 || $x > 12e-9 || $x == 10.25e-9} { lappend r $x; lappend f $y } }
     mfig::edge_errors $ins20 $r $f {{0 8e-9} {12e-9 21e-9}} 21e-9
 } -result 2
+
+test edges-5 {edge_errors: a path longer than a period, the input stops: the last pulse is no error} -body {
+    # the strobe rises 1.25 ns after each input rise (one period and a
+    # quarter): its last pulse leaves after the input's last rise at 19 ns
+    set r {}; set f {}
+    foreach x $ins20 { lappend r [expr {$x + 1.25e-9}]; lappend f [expr {$x + 1.75e-9}] }
+    list [mfig::edge_errors $ins20 $r $f {{0 30e-9}} 30e-9] \
+         [mfig::edge_errors $ins20 [concat $r 25.25e-9] [concat $f 25.75e-9] {{0 30e-9}} 30e-9]
+} -result {0 2}
+
+test grid-1 {grid: three continued anchors after a stop, none past the return} -body {
+    # a stop from 3 to 7 ns (4 periods), the run ending at 10.2 ns
+    set in {0 1e-9 2e-9 3e-9 7e-9 8e-9}
+    lmap g [mfig::grid $in 10.2e-9] { format "%.1f/%d" [expr {[lindex $g 0] * 1e9}] [lindex $g 2] }
+} -result {0.0/0 1.0/0 2.0/0 3.0/0 4.0/1 5.0/1 6.0/1 7.0/0 8.0/0 9.0/1 10.0/1}
 
 test pulse-1 {min_pulse_pct: the shortest pulse, high or low, of the local period} -body {
     # pulse 12: high 0.25 .. 0.65 (40%), low 0.65 .. 1.25 (60%)
@@ -376,20 +402,21 @@ proc table {{drop {}}} {
 }
 set vvp [file join $work fake.vvp]
 write_file $vvp "placeholder: the generator only names it\n"
-test gen-1 {gen_beh: the Gray decode gives the tap index for every select} -body {
+test gen-1 {gen_beh: the multiplexer's Gray decode picks tap k at select k ^ (k >> 1)} -body {
     write_file [file join $work d.tcl] [table]
     exec $tclsh [file join $root model gen_beh.tcl] [file join $work d.tcl] [file join $work beh.sp] $vvp
     set fh [open [file join $work beh.sp]]; set text [read $fh]; close $fh
+    # first level: a_mux1_l<j> [ d0 d1 d2 d3 s0 s1 ] picks d[s1 s0]; second
+    # level a_mux1_out [ g0 g1 g2 g3 s2 s3 ] picks g[s3 s2]
     set bad {}
-    for {set i 0} {$i < 4} {incr i} {
-        regexp -line "^\\.model m_m1dec$i d_lut table_values=\"(\[01\]+)\"" $text -> tab($i)
-    }
     for {set k 0} {$k < 16} {incr k} {
         set g [expr {$k ^ ($k >> 1)}]
-        set got 0
-        for {set i 0} {$i < 4} {incr i} { incr got [expr {[string index $tab($i) $g] << $i}] }
-        if {$got != $k} { lappend bad "$g->$got" }
+        if {![regexp -line "^a_mux1_l[expr {$g >> 2}] \\\[ (.*) \\\] d_mux1_g" $text -> ins]} { lappend bad "no level $g"; continue }
+        if {[lindex $ins [expr {$g & 3}]] ne "d_t[expr {$k + 1}]"} { lappend bad "$g->[lindex $ins [expr {$g & 3}]]" }
+        if {[lrange $ins 4 5] ne {d_m1L0 d_m1L1}} { lappend bad "selects [lrange $ins 4 5]" }
     }
+    regexp -line {^a_mux1_out \[ (.*) \] d_mx1} $text -> outs
+    if {$outs ne {d_mux1_g0 d_mux1_g1 d_mux1_g2 d_mux1_g3 d_m1L2 d_m1L3}} { lappend bad "second level $outs" }
     set bad
 } -result {}
 
@@ -399,7 +426,11 @@ test gen-2 {gen_beh: the logic's ports in the bit map's order} -body {
     source [file join $root rtl bitmap.tcl]
     set known {clk_log rst_n early clk_hk}
     for {set k 0} {$k < 16} {incr k} { lappend known q$k }
-    set want_in [lmap b $in_bits { expr {$b in $known ? "d_$b" : "d_zero"} }]
+    set want_in [lmap b $in_bits { string cat d_ $b }]
+    set ext {}
+    foreach b $in_bits { if {$b ni $known} { lappend ext $b } }
+    regexp -line {^\.subckt dll_beh (.*)$} $text -> ports
+    if {$ports ne [concat clk_in rst_n clk_hk $ext vdd vss]} { return "ports: $ports" }
     set want_out [lmap b $out_bits { string cat d_ $b }]
     list [expr {$ins eq $want_in}] [expr {$outs eq $want_out}] [expr {"d_clk_log" in $ins}] [expr {"d_q15" in $ins}]
 } -result {1 1 1 1}
