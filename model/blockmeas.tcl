@@ -241,11 +241,13 @@ proc blk::tcq {w cname qname thr} {
 }
 
 # strobe_delays: the strobe path from fine line 1's output to the pin (the
-# strobe deck: fo1, set_p, reset_p, strobe). thr = vdd/2. On the second
+# strobe deck: fo1, set_p, reset_p, strobe_q, strobe). thr = vdd/2. On the second
 # rising and falling edge of fo1 (the first puts the latch into a known
 # state):
 #   t_set    = t(strobe rise) - t(fo1 rise)       pulse_gen, sr_latch, out_drv
 #   t_reset  = t(strobe fall) - t(fo1 fall)       inverter, pulse_gen, sr_latch, out_drv
+#   t_setq   = t(strobe_q rise) - t(fo1 rise)     pulse_gen, sr_latch (the latch's q)
+#   t_resetq = t(strobe_q fall) - t(fo1 fall)     inverter, pulse_gen, sr_latch
 #   t_pgs    = t(set_p rise) - t(fo1 rise)        set pulse generator alone
 #   t_pgr    = t(reset_p rise) - t(fo1 fall)      inverter and reset pulse generator
 #   w_set    = t(set_p fall) - t(set_p rise)      set pulse width
@@ -254,6 +256,8 @@ proc blk::tcq {w cname qname thr} {
 proc blk::strobe_delays {w thr} {
     set d(t_set) [delay $w fo1 rise strobe rise $thr 2]
     set d(t_reset) [delay $w fo1 fall strobe fall $thr 2]
+    set d(t_setq) [delay $w fo1 rise strobe_q rise $thr 2]
+    set d(t_resetq) [delay $w fo1 fall strobe_q fall $thr 2]
     set d(t_pgs) [delay $w fo1 rise set_p rise $thr 2]
     set d(t_pgr) [delay $w fo1 fall reset_p rise $thr 2]
     set sr [lindex [edges $w set_p $thr rise] 1]
@@ -265,7 +269,7 @@ proc blk::strobe_delays {w thr} {
     set d(w_set) [expr {$sf - $sr}]
     set d(w_reset) [expr {$rf - $rr}]
     set out {}
-    foreach n {t_set t_reset t_pgs t_pgr w_set w_reset} {
+    foreach n {t_set t_reset t_setq t_resetq t_pgs t_pgr w_set w_reset} {
         check_delay blk::strobe_delays $n $d($n) 200e-12
         dict set out $n [ps $d($n)]
     }

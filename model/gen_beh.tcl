@@ -20,18 +20,23 @@
 #   q_(k-1) = t_k at the rising edge of ck_tdc, delayed t_pd    (tdc, 16 saff)
 #   moN     = tap k at landed Gray select k ^ (k >> 1), delayed t_muxN(b)  (mux16)
 #   foN     = moN delayed t_fineN(landed code N)                (fine_line)
-#   fb      = fo1 delayed t_pgs (rise) / t_pgr (fall), then t_rx, t_cdc
-#             (the strobe path fed back through the replicas of the receiver
-#             and cdc, taken before the park gate, decision D3: the pulse
-#             generator's delay is in it, the park gate, latch and driver,
-#             t_set - t_pgs, are not)
+#   set     = pulse of w_set, t_pgs after fo1 rises              (pulse_gen)
+#   reset   = pulse of w_reset, t_pgr after fo1 falls            (inverter, pulse_gen)
+#   q       = SR latch of set and reset, t_setq after fo1 rises and
+#             t_resetq after it falls                            (sr_latch)
+#   fb      = q delayed t_rx, then t_cdc (the strobe path fed back through
+#             the replicas of the receiver and cdc, taken before the park
+#             gate: decision D3)
 #   pd_d    = pd_dsel ? fb : fo2;  pd_c = pd_csel ? fo1 : ck_tdc  (the detector's selects, D3)
 #   early   = pd_d at the rising edge of pd_c, with the detector's decision
 #             offset, delayed t_pd                               (saff phase detector)
-#   set     = pulse of w_set, t_pgs after fo1 rises, AND strobe_en  (pulse_gen, park gate: D7)
-#   reset   = pulse of w_reset, t_pgr after fo1 falls           (inverter, pulse_gen)
-#   strobe  = SR latch of set and reset, delayed so that fo1 to the pin is
-#             t_set (rise) and t_reset (fall)                   (sr_latch, out_drv)
+#   strobe  = q AND en_r, en_r = strobe_en taken at q's falling edge and
+#             cleared while lor = 1 (the park gate between the latch and the
+#             driver, D7: it opens and closes in a low phase, never cuts or
+#             makes a high one; a stopped input leaves no falling edge, so
+#             the loss-of-reference flag clears it; no delay of its own in
+#             the model), delayed so that fo1 to the pin is t_set (rise) and
+#             t_reset (fall)                                     (out_drv)
 #   clk_log = clk_rx divided by 8, t_div after its clk_rx edge  (tspc_div8)
 #   logic   = loquart_ctrl through d_cosim, outputs delayed t_logic (the
 #             kit's flop clock-to-output at the corner)
@@ -50,14 +55,14 @@
 # first per vector): inputs that the model makes (clk_log, rst_n, early,
 # clk_hk, q0..q15) are connected by name, every other input (the register
 # bus) is a port of the model; outputs are connected by name. A control that the logic does not put out
-# takes a fixed value, listed in the generated file's header: b0..b2 and hb
-# 0, en0..en15 and strobe_en 1, pd_dsel and pd_csel 0.
+# takes a fixed value, listed in the generated file's header: b0..b2, hb,
+# pd_dsel, pd_csel and lor 0, en0..en15 and strobe_en 1.
 #
 # Table (ps; lists of 8 are per band 0..7, lists of 16 per fine code 0..15):
 #   t_rx_r t_rx_f t_cdc_r t_cdc_f t_vdc0_r t_vdc0_f      scalars
 #   tau_r tau_f t_hb_r t_hb_f t_mux1_r t_mux1_f t_mux2_r t_mux2_f   per band
 #   t_fine1_r t_fine1_f t_fine2_r t_fine2_f               per code
-#   t_set t_reset t_pgs t_pgr w_set w_reset               strobe path
+#   t_set t_reset t_setq t_resetq t_pgs t_pgr w_set w_reset   strobe path
 #   pd_offset t_pd_r t_pd_f                                phase detector, TDC flops
 #   t_div_r t_div_f t_land t_logic                         divider, landing, logic
 set here [file dirname [file normalize [info script]]]
@@ -88,7 +93,7 @@ proc need {key n} {
     }
     return $v
 }
-foreach k {t_rx_r t_rx_f t_cdc_r t_cdc_f t_vdc0_r t_vdc0_f t_set t_reset t_pgs t_pgr
+foreach k {t_rx_r t_rx_f t_cdc_r t_cdc_f t_vdc0_r t_vdc0_f t_set t_reset t_setq t_resetq t_pgs t_pgr
            w_set w_reset pd_offset t_pd_r t_pd_f t_div_r t_div_f t_land t_logic} {
     set D($k) [need $k 1]
     if {$k ne "pd_offset" && $D($k) <= 0} { fail "$k must be positive" }
@@ -101,7 +106,7 @@ foreach k {t_fine1_r t_fine1_f t_fine2_r t_fine2_f} {
     set D($k) [need $k 16]
     foreach x $D($k) { if {$x <= 0} { fail "$k must be positive" } }
 }
-foreach {a b} {t_set t_pgs t_reset t_pgr t_pd_r pd_offset t_pd_f pd_offset} {
+foreach {a b} {t_set t_setq t_reset t_resetq t_setq t_pgs t_resetq t_pgr t_pd_r pd_offset t_pd_f pd_offset} {
     if {$D($a) - $D($b) <= 0} { fail "$a must exceed $b" }
 }
 source [file join $root rtl bitmap.tcl]   ;# in_bits, out_bits, MSB first
@@ -199,7 +204,7 @@ for {set k 0} {$k < 16} {incr k} { lappend known_in q$k }
 set defaults {}
 set ctl_one {strobe_en}
 for {set k 0} {$k < 16} {incr k} { lappend ctl_one en$k }
-set ctl_zero {b0 b1 b2 hb pd_dsel pd_csel}
+set ctl_zero {b0 b1 b2 hb pd_dsel pd_csel lor}
 foreach v {m1 f1 m2 f2} { for {set k 0} {$k < 4} {incr k} { lappend ctl_zero ${v}_$k } }
 # the logic's other inputs (the register bus) are ports of the model, in
 # the bit map's order, read at vdd/2 like clk_in
@@ -286,12 +291,10 @@ emit ".model m_land d_dff clk_delay=[ps $D(t_land)] set_delay=1e-15 reset_delay=
 emit ".model m_fland d_dff clk_delay=1e-15 set_delay=1e-15 reset_delay=1e-15 rise_delay=1e-15 fall_delay=1e-15"
 
 # ---------------------------------------------------------------- phase detector
-# the strobe path's feedback through the receiver and cdc replicas (D3)
-# taken before the park gate: fo1 through the pulse generator's delay (a
-# level, as the detector needs), then the receiver and cdc replicas; what lies
-# after the feedback point (park gate, latch, driver: t_set - t_pgs) the
-# feedback does not see, and the logic adds it
-buf fb d_fo1 d_fb [expr {$D(t_pgs) + $D(t_rx_r) + $D(t_cdc_r)}] [expr {$D(t_pgr) + $D(t_rx_f) + $D(t_cdc_f)}]
+# the strobe path's feedback: the latch's q (before the park gate) through
+# the receiver and cdc replicas (D3); the park gate and the driver
+# (t_set - t_setq) lie after it, and the logic adds them
+buf fb d_q d_fb [expr {$D(t_rx_r) + $D(t_cdc_r)}] [expr {$D(t_rx_f) + $D(t_cdc_f)}]
 lut pd_dsel {d_fo2 d_fb d_pd_dsel} d_pd_d pick2
 lut pd_csel {d_ck_tdc d_fo1 d_pd_csel} d_pd_c pick2
 # decision offset x (ps): a rising data edge up to x after the clock's is
@@ -315,14 +318,21 @@ buf pdq d_pdq d_early [expr {$D(t_pd_r) - $offc}] [expr {$D(t_pd_f) - $offc}]
 buf pgs_a d_fo1 d_pgs_a $D(t_pgs) $D(t_pgs)
 buf pgs_b d_fo1 d_pgs_b [expr {$D(t_pgs) + $D(w_set)}] [expr {$D(t_pgs) + $D(w_set)}]
 lut pgs {d_pgs_a d_pgs_b} d_set_p andn
-lut park {d_set_p d_strobe_en} d_set_g and2
 # reset pulse: fo1's fall, t_pgr later, w_reset wide
 buf pgr_a d_fo1 d_pgr_a $D(t_pgr) $D(t_pgr)
 buf pgr_b d_fo1 d_pgr_b [expr {$D(t_pgr) + $D(w_reset)}] [expr {$D(t_pgr) + $D(w_reset)}]
 lut pgr {d_pgr_a d_pgr_b} d_reset_p nanda
-# the latch (no delay of its own) and the rest of the way to the pin
-lut sr {d_set_g d_reset_p d_srq} d_srq latch
-buf drv d_srq d_strobe [expr {$D(t_set) - $D(t_pgs)}] [expr {$D(t_reset) - $D(t_pgr)}]
+# the latch (its set and reset act at once; its delay follows it)
+lut sr {d_set_p d_reset_p d_srq} d_srq latch
+buf srq d_srq d_q [expr {$D(t_setq) - $D(t_pgs)}] [expr {$D(t_resetq) - $D(t_pgr)}]
+# the park gate: strobe_en taken at q's falling edge, ANDed with q, and
+# cleared at once while the logic's lor stands (a stopped input leaves no
+# falling edge to take strobe_en on)
+lut qb {d_q} d_qb [list apply {{i} { expr {!($i & 1)} }}]
+emit ".model m_park d_dff clk_delay=1e-15 set_delay=1e-15 reset_delay=1e-15 rise_delay=1e-15 fall_delay=1e-15"
+emit "a_park d_strobe_en d_qb NULL d_lor d_en_r NULL m_park"
+lut gate {d_q d_en_r} d_gate and2
+buf drv d_gate d_strobe [expr {$D(t_set) - $D(t_setq)}] [expr {$D(t_reset) - $D(t_resetq)}]
 
 # ---------------------------------------------------------------- logic
 set inn {}

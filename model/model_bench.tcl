@@ -161,7 +161,7 @@ foreach b {7 6 5 4 3 2 1 0} {
     set prev $r
 }
 set d [run_deck meas/strobe [deck strobe {}] "strobe deck end"]
-if {[catch {blk::strobe_delays [meas::read_wrdata [file join $d strobe_wave.txt] {fo1 set_p reset_p strobe}] $thr} strobe]} { fail "strobe: $strobe" }
+if {[catch {blk::strobe_delays [meas::read_wrdata [file join $d strobe_wave.txt] {fo1 set_p reset_p strobe_q strobe}] $thr} strobe]} { fail "strobe: $strobe" }
 set d [run_deck meas/pd [deck pd {}] "pd deck end"]
 set w [meas::read_wrdata [file join $d pd_wave.txt] {d ck q d2 q2}]
 if {[catch {blk::pd_figures $w d ck q $thr rise} pd]} { fail "pd: $pd" }
@@ -194,7 +194,7 @@ foreach x {r f} {
         dict set T t_fine${p}_$x [lmap y $v {format %.3f $y}]
     }
 }
-foreach k {t_set t_reset t_pgs t_pgr w_set w_reset} { dict set T $k [dict get $strobe $k] }
+foreach k {t_set t_reset t_setq t_resetq t_pgs t_pgr w_set w_reset} { dict set T $k [dict get $strobe $k] }
 dict set T pd_offset [dict get $pd offset_ps]
 dict set T t_pd_r [dict get $pdq t_q_rise]
 dict set T t_pd_f [dict get $pdq t_q_fall]
@@ -354,8 +354,13 @@ proc gray2bin4 {v names t} {
     }
     return [meas::gray_to_bin $g]
 }
-proc lock_dat {name v rises} {
+# lock_dat: the cold start's placement errors and period-path codes per
+# strobe rise into lock_NAME.dat (the lock plot's data); returns the
+# placement errors (ps) of the strobe rises whose input cycle lies in
+# [c0, c1)
+proc lock_dat {name v rises {c0 0} {c1 0}} {
     global dir
+    set es {}
     set sr [mfig::edges $v strobe rise]
     set fh [open [file join $dir lock_$name.dat] w]
     puts $fh "# cycle placement_error_ps m2 f2 (model run cold start, [file join $dir runs])"
@@ -372,9 +377,11 @@ proc lock_dat {name v rises} {
                 incr f2 [expr {$x << $k}]
             }
             puts $fh "$cyc [format %.3f [expr {$e * 1e12}]] $m2 $f2"
+            if {$cyc >= $c0 && $cyc < $c1} { lappend es [expr {$e * 1e12}] }
         }
     }
     close $fh
+    return $es
 }
 proc scenario_edges {label v rises} {
     global errs pulses errs_ok pulses_ok
@@ -421,7 +428,15 @@ foreach {name f plan} [list \
     }
     lassign [run_model cold_$name $tref $plan $tend $writes] v rises secs
     set model_s [expr {$model_s + $secs}]
-    lock_dat $name $v $rises
+    # placement over the cold start's last 64 cycles (a note: the row
+    # placement_err is the transistor loop's)
+    set clast [expr {int(round(($cold_end - $tref) * $f))}]
+    set es [lock_dat $name $v $rises [expr {$clast - 64}] $clast]
+    if {[llength $es]} {
+        note "cold start at [format %.1f [expr {$f/1e9}]] GHz: placement error [format %+.1f [mfig::least $es]] to [format %+.1f [mfig::worst $es]] ps over cycles [expr {$clast - 64}] to [expr {$clast - 1}] (strobe - input - T/4, mod T)"
+    } else {
+        note "cold start at [format %.1f [expr {$f/1e9}]] GHz: no strobe rise in its last 64 cycles"
+    }
     # lock from reference valid (the first input edge, at tref), within the
     # cold start (up to the soft reset in run 5p0)
     set lr {}; foreach x [mfig::edges $v locked rise] { if {$x < $cold_end} { lappend lr $x } }

@@ -252,9 +252,11 @@ proc mfig::grid {in_rises tend {nv 3}} {
 # which must hold one strobe rise and one strobe fall (edges at or after
 # ts0); d follows the strobe (after a window with exactly one rise, d is
 # that rise's offset from its tin), so that a phase that moves slowly, as in
-# tracking, is no error. Windows are counted while they start before p and
-# end at or before tend (the window in which p falls may hold one rise and
-# one fall, or none: the park gate let its set pulse pass or stopped it), on the input's rises and, after the last rise of a run of the
+# tracking, is no error. Windows are counted while they start before
+# p + Tk and end at or before tend; the window in which p falls and the one
+# after it may each hold one rise and one fall, or none (the park gate takes
+# strobe_en at the latch's falling edge, so one more whole pulse may pass),
+# and the first of them that holds none ends the segment's windows; on the input's rises and, after the last rise of a run of the
 # input (a stop, or the run's end), on up to 3 continued anchors (grid) until
 # one holds no edge: the strobe's path is longer than a period, so its last
 # pulses leave after the input's last rise. Edges after the last counted
@@ -289,7 +291,7 @@ proc mfig::edge_errors {in_rises st_rises st_falls segs tend} {
             if {$tin < $tin0} continue
             set a [expr {$tin + $d - $Tk / 4.0}]
             set b [expr {$a + $Tk}]
-            if {$a >= $p || $b > $tend} break
+            if {$a >= $p + $Tk || $b > $tend} break
             set rs {}
             foreach x $st_rises { if {$x >= $ts0 && $x >= $a && $x < $b} { lappend rs $x } }
             set nf 0
@@ -300,11 +302,14 @@ proc mfig::edge_errors {in_rises st_rises st_falls segs tend} {
             if {$virt && ![llength $rs] && !$nf} { set stopped([lindex $g 3]) 1; continue }
             set e [expr {abs([llength $rs] - 1) + abs($nf - 1)}]
             if {$b > $p} {
-                # the window in which the park comes: its pulse passed the
-                # gate or was stopped whole (one rise and one fall, or none)
+                # the window in which the park comes, and the one after it:
+                # the park gate takes strobe_en at the latch's falling edge,
+                # so each may hold its whole pulse (one rise and one fall) or
+                # none; the first that holds none ends the segment's windows
                 incr errors [expr {min($e, [llength $rs] + $nf)}]
                 set lastend $b
-                break
+                if {![llength $rs] && !$nf} break
+                continue
             }
             incr errors $e
             if {[llength $rs] == 1} { set d [expr {[lindex $rs 0] - $tin}] }

@@ -151,13 +151,13 @@ test tcq-1 {tcq: rise and fall delays kept apart} -body {
 
 # ---------------------------------------------------------------- strobe, divider
 test strobe-1 {strobe_delays: second edges, set and reset apart} -body {
-    set w [wave 800 {fo1 {100 225 350 475} set_p {110 139 360 390} reset_p {240 269 490 519} strobe {145 272 392 522}}]
+    set w [wave 800 {fo1 {100 225 350 475} set_p {110 139 360 390} reset_p {240 269 490 519} strobe_q {130 257 378 508} strobe {145 272 392 522}}]
     set r [blk::strobe_delays $w 0.5]
-    list [dict get $r t_set] [dict get $r t_reset] [dict get $r t_pgs] [dict get $r t_pgr] [dict get $r w_set] [dict get $r w_reset]
-} -result {42.000 47.000 10.000 15.000 30.000 29.000}
+    list [dict get $r t_set] [dict get $r t_reset] [dict get $r t_setq] [dict get $r t_resetq] [dict get $r t_pgs] [dict get $r t_pgr] [dict get $r w_set] [dict get $r w_reset]
+} -result {42.000 47.000 28.000 33.000 10.000 15.000 30.000 29.000}
 
 test strobe-2 {strobe_delays: one set pulse only fails} -body {
-    blk::strobe_delays [wave 800 {fo1 {100 225 350 475} set_p {110 139} reset_p {240 269 490 519} strobe {145 272 392 522}}] 0.5
+    blk::strobe_delays [wave 800 {fo1 {100 225 350 475} set_p {110 139} reset_p {240 269 490 519} strobe_q {130 257 378 508} strobe {145 272 392 522}}] 0.5
 } -returnCodes error -match glob -result {*set_p has no rise crossing after*}
 
 # clk_rx rises every 250 ps from 100 ps; clk_log rises 55 ps after rise 2,
@@ -322,6 +322,16 @@ test edges-3b {edge_errors: a park in the middle of a window, its pulse passed o
          [mfig::edge_errors $ins20 $r2 $f2 {{0 8.5e-9} {12e-9 21e-9}} 21e-9]
 } -result {0 0}
 
+test edges-3c {edge_errors: one whole pulse after the park passes, a second one is an error} -body {
+    # parked at 8.1 ns; the gate lets the pulse of cycle 9 (9.25 .. 9.75) out too
+    set r {}; set f {}
+    foreach x $sr20 y $sf20 { if {$x < 9.5e-9 || $x > 12e-9} { lappend r $x; lappend f $y } }
+    set r2 {}; set f2 {}
+    foreach x $sr20 y $sf20 { if {$x < 10.5e-9 || $x > 12e-9} { lappend r2 $x; lappend f2 $y } }
+    list [mfig::edge_errors $ins20 $r $f {{0 8.1e-9} {12e-9 21e-9}} 21e-9] \
+         [mfig::edge_errors $ins20 $r2 $f2 {{0 8.1e-9} {12e-9 21e-9}} 21e-9]
+} -result {0 2}
+
 test edges-4 {edge_errors: a rise while parked counts} -body {
     set r {}; set f {}
     foreach x $sr20 y $sf20 { if {$x < 8e-9 || $x > 12e-9 || $x == 10.25e-9} { lappend r $x; lappend f $y } }
@@ -391,7 +401,8 @@ proc table {{drop {}}} {
     set t {}
     foreach k {t_rx_r t_rx_f t_cdc_r t_cdc_f t_vdc0_r t_vdc0_f t_pgs t_pgr w_set w_reset
                t_div_r t_div_f t_land t_logic} { dict set t $k 10 }
-    dict set t t_set 40; dict set t t_reset 45; dict set t pd_offset 2; dict set t t_pd_r 20; dict set t t_pd_f 25
+    dict set t t_set 40; dict set t t_reset 45; dict set t t_setq 28; dict set t t_resetq 33
+    dict set t pd_offset 2; dict set t t_pd_r 20; dict set t t_pd_f 25
     foreach k {tau_r tau_f t_hb_r t_hb_f t_mux1_r t_mux1_f t_mux2_r t_mux2_f} { dict set t $k {1 2 3 4 5 6 7 8} }
     set c {}; for {set i 0} {$i < 16} {incr i} { lappend c [expr {20 + 3 * $i}] }
     foreach k {t_fine1_r t_fine1_f t_fine2_r t_fine2_f} { dict set t $k $c }

@@ -41,7 +41,7 @@ Cstrobe strobe 0 {10f*cscale}
 * benches/fine.sp)
 optran 1 1 1 1p 300p 200p
 run
-wrdata strobe_wave.txt v(fo1) v(set_p) v(reset_p) v(strobe)
+wrdata strobe_wave.txt v(fo1) v(set_p) v(reset_p) v(strobe_q) v(strobe)
 echo strobe deck end
 .endc
 .end

@@ -216,48 +216,73 @@ tests/model.test. The logic's clock-to-output is read from the kit's Liberty
 for the corner's process (asap7sc7p5t_SEQ_RVT_{SS,TT,FF}_nldm_220123.lib under
 $FLOW_HOME/platforms/asap7/lib/NLDM, cell DFFHQNx1_ASAP7_75t_R, CLK to QN,
 cell_rise and cell_fall at 5 ps input transition and 0.72 and 1.44 fF: the
-mean of the four values, 48.7 ps at TT, 72.9 ps at SS, 34.7 ps at FF). The
+mean of the four values, 48.7 ps at TT, 72.9 ps at SS, 34.7 ps at FF,
+read in the model bench's runs; the decision on the co-simulation delay
+quotes about 69 to 77 ps at SS and 34 to 37 ps at FF, this cell's first
+table row). The
+transistor loop's co-simulation takes scripts/logic_tcq.tcl's figures,
+another cell and table point of the same Liberty set (DFFHQNx1_ASAP7_75t_L
+at 20 ps and 2.88 fF: 51, 71 and 38 ps); the two are not one source yet. The
 table is the run folder's delays.tcl; model/gen_beh.tcl builds the model
 from it (its header lists each block's equation).
 
-What the model stands in for, where the circuits are not built yet: the
-select and fine-code landing flops (the select lands a saff clock-to-output
-after the multiplexer's rising edge, the fine code once the edge has left
-every code's output, both only while clk_log is low), the detector's data and
-clock selects (no delay of their own: their matched dummies cancel them),
-the strobe feedback through receiver and cdc replicas (their delays are the
-measured receiver's and cdc's; taken before the park gate, it carries fine
-line 1's edge with the set pulse generator's delay as a level, and the park
-gate, latch and driver, t_set - t_pgs of the table, lie after it), and the
-park gate (an AND of the set pulse with strobe_en, no delay of its own). A control that the logic does not put out is held at a
-fixed value, which the bench prints in a note.
+What the model stands in for, where the circuits are not built yet (or not
+yet in the dll): the select and fine-code landing flops (the select, a Gray
+code, lands a saff clock-to-output after the multiplexer's rising edge, the
+fine code once the edge has left every code's output, both only while
+clk_log is low; the multiplexer decodes Gray in two levels keyed on the
+select's bit pairs, so that a change of one bit never passes a third tap),
+the detector's data and clock selects (no delay of their own: their matched
+dummies cancel them), the strobe feedback through receiver and cdc replicas
+(their delays are the measured receiver's and cdc's), taken from the SR
+latch's output before the park gate, and the park gate between the latch
+and out_drv: the latch's output ANDed with strobe_en as taken at the latch's
+falling edge, so that it opens and closes in a low phase only, and cleared
+at once while the logic's lor stands (a stopped input leaves no falling
+edge); it has no delay of its own in the model, so the driver (t_set -
+t_setq of the table) is all that lies after the feedback point. The logic is the shipped cold start (make model-rtl
+compiles rtl/ with the module's own parameters; make rtl's build is the
+transistor loop's preset start), through d_cosim with the kit's flop
+clock-to-output as its delay; its register bus inputs are ports of the
+model, at 0 V but for the band change's writes.
 
 Scenarios. Each run starts with rst_n low, releases it at 1 ns with the
 input still at rest, and starts the input at 2 ns: that first rising edge is
 reference valid. The input has 1 ps edges and 50% duty; clk_hk runs at
-100 MHz.
+100 MHz (rising edges at 2.5 ns + 10 ns k).
 
 | run | input |
 |---|---|
 | cold_3p0 | 700 cycles at 3.0 GHz |
-| cold_5p0 | 700 cycles at 5.0 GHz, then 600 at 3.0 GHz (the band change) |
+| cold_5p0 | 900 cycles at 5.0 GHz, then 900 at 3.0 GHz; the band change by soft reset (below) |
 | cold_4p0 | 700 cycles at 4.0 GHz, the input held low for 150 ns after a complete cycle (the stop), then 400 cycles at 4.0 GHz (the return) |
 | below_2p0 | 600 cycles at 2.0 GHz |
 
-The band change is the step from 5.0 to 3.0 GHz: at 5.0 GHz the band search
-takes a fast band, and 3.0 GHz needs 16 cells of at least 20.8 ps, which the
-fast bands do not have at tt and ff, so the step leaves the line too short
-for the period and the logic has to recalibrate (with the strobe parked) in
-a slower band. At ss band 0 (21.7 ps) serves both ends, so there the step
-may stay in its band; the bench prints the band before and after the step at
-each corner. A stop with the input held high is not run (the strobe would be
-high when its reset pulses stop: the park gate stops set pulses only).
+The band change. The logic recalibrates only from reset (the header of
+rtl/sequencer.sv: in tracking the codes follow the input, a loss of
+reference keeps them), so a band change is the host's sequence: it writes
+soft_rst = 1 (register 0, bit 0, over the register bus on clk_hk) at the
+last clk_hk edge 60 ns or more before it changes the input from 5.0 to
+3.0 GHz, which parks the strobe and holds the logic in reset, and writes
+soft_rst = 0 at the fifth clk_hk edge after the step; the logic then
+calibrates at 3.0 GHz with the strobe parked. 3.0 GHz needs 16 cells of at
+least 20.8 ps, which the bands taken at 5.0 GHz do not have at tt (band 0,
+15.8 ps) and ff, so the calibration picks a slower band; at ss band 0
+(21.7 ps) serves both. The bench prints the band before and after. (With
+20 ns between the write and the step the register crossing, 39 ns at tt,
+parked the strobe only after the step, and it ran 9 ns at 3.0 GHz on
+5.0 GHz codes.) A stop with the input held high is not run (the strobe
+would be high when its reset pulses stop: the park gate stops set pulses
+only). A frequency step without the host's soft reset is tracked by the
+logic in its band, with the strobe running; it is not one of the row's
+cases.
 
 Counts (model/modelfig.tcl, each with its equation and tests):
 
 - lock_cycles: in each cold start, the input rising edges from reference
-  valid to the locked flag's last rise within the cold start's 700 cycles,
-  the flag not falling again in them; the worst of 3.0, 4.0 and 5.0 GHz.
+  valid to the locked flag's last rise within the cold start (700 cycles at
+  3.0 and 4.0 GHz, up to the soft reset at 5.0 GHz), the flag not falling
+  again in it; the worst of 3.0, 4.0 and 5.0 GHz.
 - lor_flag_hk_cycles: run cold_4p0, the rising clk_hk edges after the last
   input edge (the fall of cycle 700) up to and including the lor flag's rise.
 - lor_parked_low: run cold_4p0, 1 when the strobe is low at the flag, makes
@@ -270,7 +295,11 @@ Counts (model/modelfig.tcl, each with its equation and tests):
   window of one local input period, starting a quarter period before the
   strobe's offset from its input edge, which must hold one strobe rise and
   one fall (the offset follows the strobe from window to window, so that
-  tracking is no error); after a segment's last complete window, until the
+  tracking is no error). The strobe's path is longer than a period, so after
+  the input's last rise before a stop (or the run's end) up to three more
+  windows go on at the last period until one holds no edge. The window in
+  which strobe_en falls may hold one pulse or none (the park gate passed its
+  set pulse or stopped it). After a segment's last window, until the
   strobe's first rise in the next segment, every strobe rise is an error and
   every fall but the one that ends a pulse the strobe was in. So the parked
   stretches (calibration, band change, loss of reference) count every edge
