@@ -12,8 +12,9 @@
 # One ngspice run at a time, each in a folder of its own under the run
 # folder: meas/line_b0 .. meas/line_b7, meas/strobe, meas/pd, meas/div (the
 # decks of model/decks/, block delays: model/blockmeas.tcl), then
-# runs/cold_3p0, runs/stop_4p0, runs/step_5p0, runs/below_2p0 (the model,
-# figures: model/modelfig.tcl). Writes delays.tcl (the table, a Tcl dict),
+# runs/cold_3p0, runs/cold_5p0 (with the band change), runs/cold_4p0 (with
+# the stop and return), runs/below_2p0 (the model, figures:
+# model/modelfig.tcl). Writes delays.tcl (the table, a Tcl dict),
 # dll_beh.sp (the model), lock_3p0.dat, lock_4p0.dat, lock_5p0.dat (the cold
 # starts, for the lock plot). The scenarios and what each figure counts are
 # in docs/design.md, The model bench: scenarios and counts.
@@ -354,30 +355,41 @@ proc gray2bin4 {v names t} {
     }
     return [meas::gray_to_bin $g]
 }
-# lock_dat: the cold start's placement errors and period-path codes per
-# strobe rise into lock_NAME.dat (the lock plot's data); returns the
-# placement errors (ps) of the strobe rises whose input cycle lies in
-# [c0, c1)
+# lock_dat: the run's lock transient into lock_NAME.dat (the lock plot's
+# data), one row per input cycle k (input rise tin): k, the placement error
+# e = wrap(ts - tin - T/4, T) of the strobe's first rise ts in
+# [tin, next input rise) in ps ('?' when there is none, as while parked),
+# m2 (Gray decoded), f2, strobe_en and locked at tin ('?' while unknown).
+# Returns the placement errors (ps) of the cycles in [c0, c1).
 proc lock_dat {name v rises {c0 0} {c1 0}} {
     global dir
     set es {}
     set sr [mfig::edges $v strobe rise]
     set fh [open [file join $dir lock_$name.dat] w]
-    puts $fh "# cycle placement_error_ps m2 f2 (model run cold start, [file join $dir runs])"
-    if {[llength $rises] > 1} {
+    puts $fh "# cycle placement_error_ps m2 f2 strobe_en locked (model bench run cold_$name, [file join $dir runs])"
+    set n [llength $rises]
+    if {$n > 1} {
         set T [expr {[lindex $rises 1] - [lindex $rises 0]}]
-        foreach p [meas::placement_errors $rises $sr $T] {
-            lassign $p ts tin e
-            set cyc [lsearch -exact $rises $tin]
+        for {set k 0} {$k < $n} {incr k} {
+            set tin [lindex $rises $k]
+            set tnext [expr {$k + 1 < $n ? [lindex $rises [expr {$k + 1}]] : $tin + $T}]
+            set T [mfig::local_period $rises $tin]
+            set ts [mfig::blk_first_after $sr [expr {$tin - 1e-18}]]
+            set e ?
+            if {$ts ne {} && $ts < $tnext} {
+                set e [format %.3f [expr {1e12 * [meas::wrap [expr {$ts - $tin - $T / 4.0}] $T]}]]
+                if {$k >= $c0 && $k < $c1} { lappend es $e }
+            }
             set m2 [gray2bin4 $v {m2_0 m2_1 m2_2 m2_3} $tin]
             set f2 0
-            foreach n {f2_0 f2_1 f2_2 f2_3} k {0 1 2 3} {
-                set x [mfig::value_at $v $n $tin]
-                if {$x eq "x"} { set f2 x; break }
-                incr f2 [expr {$x << $k}]
+            foreach nn {f2_0 f2_1 f2_2 f2_3} kk {0 1 2 3} {
+                set x [mfig::value_at $v $nn $tin]
+                if {$x eq "x"} { set f2 ?; break }
+                incr f2 [expr {$x << $kk}]
             }
-            puts $fh "$cyc [format %.3f [expr {$e * 1e12}]] $m2 $f2"
-            if {$cyc >= $c0 && $cyc < $c1} { lappend es [expr {$e * 1e12}] }
+            set en [mfig::value_at $v strobe_en $tin]
+            set lk [mfig::value_at $v locked $tin]
+            puts $fh [join [lmap x [list $k $e $m2 $f2 $en $lk] {expr {$x eq "x" ? "?" : $x}}] " "]
         }
     }
     close $fh

@@ -446,6 +446,15 @@ test gen-2 {gen_beh: the logic's ports in the bit map's order} -body {
     list [expr {$ins eq $want_in}] [expr {$outs eq $want_out}] [expr {"d_clk_log" in $ins}] [expr {"d_q15" in $ins}]
 } -result {1 1 1 1}
 
+test gen-2b {gen_beh: feedback from the latch's output, the park gate after it, cleared by lor} -body {
+    set fh [open [file join $work beh.sp]]; set text [read $fh]; close $fh
+    list [regexp -line {^a_fb d_q d_fb m_fb$} $text] \
+         [regexp -line {^a_park d_strobe_en d_qb NULL d_lor d_en_r NULL m_park$} $text] \
+         [regexp -line {^a_gate \[ d_q d_en_r \] d_gate m_gate$} $text] \
+         [regexp -line {^a_drv d_gate d_strobe m_drv$} $text] \
+         [regexp -line {^a_pd_dsel \[ d_fo2 d_fb d_pd_dsel \] d_pd_d m_pd_dsel$} $text]
+} -result {1 1 1 1 1}
+
 test gen-3 {gen_beh: a table without t_land fails} -body {
     write_file [file join $work e.tcl] [table t_land]
     catch {exec $tclsh [file join $root model gen_beh.tcl] [file join $work e.tcl] [file join $work beh2.sp] $vvp} msg

@@ -314,3 +314,35 @@ Counts (model/modelfig.tcl, each with its equation and tests):
 The bench also prints, as notes, each cold start's lock and band, the
 band before and after the step, each run's edge errors and shortest pulse,
 and the model's simulated forwarded cycles per second.
+
+Figures (bench model, `signoff sim signoff/loquart.toml model --corner C`,
+at each corner C, on commit 2979ecf's model with the shipped logic; the notes
+of each run give the rest):
+
+| figure | tt_0p70V_25C | ss_0p665V_105C | ff_0p735V_m20C | row |
+|---|---|---|---|---|
+| lock_cycles (3.0 / 4.0 / 5.0 GHz) | 481 (417 / 481 / 481) | 417 (417 / 417 / 417) | 417 (417 / 417 / 417) | at most 512 |
+| lor_flag_hk_cycles | 4 | 4 | 4 | at most 4 |
+| lor_parked_low | 1 | 1 | 1 | at least 1 |
+| relock_cycles | 53 | 53 | 53 | at most 128 |
+| min_pulse_pct | 48.37 | 49.5 | 47.22 | at least 45 |
+| edge_errors | 0 | 0 | 0 | at most 0 |
+| below_range_flag | 1 | 1 | 1 | at least 1 |
+| band at 5.0 GHz, then after the band change at 3.0 GHz | 000, 010 | 000, 000 | 000, 101 | |
+| relock after the soft reset at 3.0 GHz, cycles | 459 | 459 | 459 | |
+| placement error over the last 64 cycles of each cold start, 3.0 / 4.0 / 5.0 GHz, ps | +0.5 / +0.3 / -0.5 | +3.5 / +3.4 / +5.7 | +0.2 / -1.0 / -1.0 | (placement_err is the transistor loop's row) |
+| block measurements, s of ngspice | 256 | 283 | 310 | |
+| model, forwarded cycles a second (4200 cycles) | 134 | 194 | 183 | |
+
+The model runs some 2000 to 5000 times faster than the transistor loop
+(about 60 cycles in 15 minutes, 0.07 cycles a second); the whole bench took
+5 to 6 minutes a corner on the shared machine. The lock time is a whole
+number of input cycles a logic clock apart (417 or 481 input cycles, 52 or
+60 logic clocks); why the 4.0 and 5.0 GHz starts at tt take 8 logic clocks
+more was not looked into.
+
+The lock transient of the three cold starts at tt is
+docs/plots/model_lock_tt.png (`make model-plot`: the bench in bare ngspice at
+tt_0p70V_25C, then scripts/plot_model.tcl): the period path's fine code
+through the calibration's searches, the placement error once the strobe is
+enabled, and strobe_en and the lock flag.
