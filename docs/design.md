@@ -517,3 +517,160 @@ range, which the coverage rows need. (Arithmetic: 2.44 LSB of quantisation
 and conversion terms in the linear sum, 1.26 LSB in the root-sum-square,
 1.44 LSB without the INL term.) The milestone-1 table above stays for the
 record of the preset loop.
+
+## The model bench: scenarios and counts
+
+The model bench (bench model, `tclsh model/model_bench.tcl`, in a sign-off
+run or as `make model` in bare ngspice) makes the model's figures at each
+corner from that corner's own block delays; no delay is typed in.
+
+Block delays. Eleven short transistor runs, one at a time, each in its own
+folder: the line deck (model/decks/line.sp) once per band, with the real tap
+loads of benches/line.sp (the 16-saff TDC on vdc's clock, both multiplexers
+with their fine lines, the phase detector on fine line 2, the pulse
+generators' input gates on fine line 1, the divider on clk_rx), one input
+pulse, gives the receiver, cdc, tau of the band (cells 1 to 8), vdc with
+hb = 0, what hb = 1 adds (a vdc pair on a second receiver), both
+multiplexers and both fine lines at two codes a band, rise and fall apart;
+each fine line is measured at codes 0, 2, 5, 7, 8, 10, 13 and 15 over the
+eight runs and interpolated in between. The strobe deck gives fine line 1
+to the pin through the pulse generators, the SR latch and out_drv (set and
+reset), the pulse widths and the pulse generators' own delays. The pd deck
+gives the detector's decision point by a vernier (the data edge moves 0.5 ps
+a cycle against the clock) and the saff's clock-to-output from a second
+saff on the same clock. The div deck gives clk_rx to clk_log at 4 GHz. The
+equations are in model/blockmeas.tcl, with known-answer tests in
+tests/model.test. The logic's clock-to-output is read from the kit's Liberty
+for the corner's process (asap7sc7p5t_SEQ_RVT_{SS,TT,FF}_nldm_220123.lib under
+$FLOW_HOME/platforms/asap7/lib/NLDM, cell DFFHQNx1_ASAP7_75t_R, CLK to QN,
+cell_rise and cell_fall at 5 ps input transition and 0.72 and 1.44 fF: the
+mean of the four values, 48.7 ps at TT, 72.9 ps at SS, 34.7 ps at FF,
+read in the model bench's runs; the decision on the co-simulation delay
+quotes about 69 to 77 ps at SS and 34 to 37 ps at FF, this cell's first
+table row). The
+transistor loop's co-simulation takes scripts/logic_tcq.tcl's figures,
+another cell and table point of the same Liberty set (DFFHQNx1_ASAP7_75t_L
+at 20 ps and 2.88 fF: 51, 71 and 38 ps); the two are not one source yet. The
+table is the run folder's delays.tcl; model/gen_beh.tcl builds the model
+from it (its header lists each block's equation).
+
+What the model stands in for, where the circuits are not built yet (or not
+yet in the dll): the select and fine-code landing flops (the select, a Gray
+code, lands a saff clock-to-output after the multiplexer's rising edge, the
+fine code once the edge has left every code's output, both only while
+clk_log is low; the multiplexer decodes Gray in two levels keyed on the
+select's bit pairs, so that a change of one bit never passes a third tap),
+the detector's data and clock selects (no delay of their own: their matched
+dummies cancel them), the strobe feedback through receiver and cdc replicas
+(their delays are the measured receiver's and cdc's), taken from the SR
+latch's output before the park gate, and the park gate between the latch
+and out_drv: the latch's output ANDed with strobe_en as taken at the latch's
+falling edge, so that it opens and closes in a low phase only, and cleared
+at once while the logic's lor stands (a stopped input leaves no falling
+edge); it has no delay of its own in the model, so the driver (t_set -
+t_setq of the table) is all that lies after the feedback point. The logic is the shipped cold start (make model-rtl
+compiles rtl/ with the module's own parameters; make rtl's build is the
+transistor loop's preset start), through d_cosim with the kit's flop
+clock-to-output as its delay; its register bus inputs are ports of the
+model, at 0 V but for the band change's writes.
+
+Scenarios. Each run starts with rst_n low, releases it at 1 ns with the
+input still at rest, and starts the input at 2 ns: that first rising edge is
+reference valid. The input has 1 ps edges and 50% duty; clk_hk runs at
+100 MHz (rising edges at 2.5 ns + 10 ns k).
+
+| run | input |
+|---|---|
+| cold_3p0 | 700 cycles at 3.0 GHz |
+| cold_5p0 | 900 cycles at 5.0 GHz, then 900 at 3.0 GHz; the band change by soft reset (below) |
+| cold_4p0 | 700 cycles at 4.0 GHz, the input held low for 150 ns after a complete cycle (the stop), then 400 cycles at 4.0 GHz (the return) |
+| below_2p0 | 600 cycles at 2.0 GHz |
+
+The band change. The logic recalibrates only from reset (the header of
+rtl/sequencer.sv: in tracking the codes follow the input, a loss of
+reference keeps them), so a band change is the host's sequence: it writes
+soft_rst = 1 (register 0, bit 0, over the register bus on clk_hk) at the
+last clk_hk edge 60 ns or more before it changes the input from 5.0 to
+3.0 GHz, which parks the strobe and holds the logic in reset, and writes
+soft_rst = 0 at the fifth clk_hk edge after the step; the logic then
+calibrates at 3.0 GHz with the strobe parked. 3.0 GHz needs 16 cells of at
+least 20.8 ps, which the bands taken at 5.0 GHz do not have at tt (band 0,
+15.8 ps) and ff, so the calibration picks a slower band; at ss band 0
+(21.7 ps) serves both. The bench prints the band before and after. (With
+20 ns between the write and the step the register crossing, 39 ns at tt,
+parked the strobe only after the step, and it ran 9 ns at 3.0 GHz on
+5.0 GHz codes.) A stop with the input held high is not run (the strobe
+would be high when its reset pulses stop: the park gate stops set pulses
+only). A frequency step without the host's soft reset is tracked by the
+logic in its band, with the strobe running; it is not one of the row's
+cases.
+
+Counts (model/modelfig.tcl, each with its equation and tests):
+
+- lock_cycles: in each cold start, the input rising edges from reference
+  valid to the locked flag's last rise within the cold start (700 cycles at
+  3.0 and 4.0 GHz, up to the soft reset at 5.0 GHz), the flag not falling
+  again in it; the worst of 3.0, 4.0 and 5.0 GHz.
+- lor_flag_hk_cycles: run cold_4p0, the rising clk_hk edges after the last
+  input edge (the fall of cycle 700) up to and including the lor flag's rise.
+- lor_parked_low: run cold_4p0, 1 when the strobe is low at the flag, makes
+  no edge from the flag until the reference returns, and no high pulse ending
+  from two periods before the stop to the flag is under 45% of a period.
+- relock_cycles: run cold_4p0, the input rises from the first returning
+  edge to the locked flag's last rise (not falling again before the end).
+- edge_errors: over cold_3p0, cold_5p0 and cold_4p0. While strobe_en is 1
+  (a segment), from the strobe's first rise on, each input rise opens a
+  window of one local input period, starting a quarter period before the
+  strobe's offset from its input edge, which must hold one strobe rise and
+  one fall (the offset follows the strobe from window to window, so that
+  tracking is no error). The strobe's path is longer than a period, so after
+  the input's last rise before a stop (or the run's end) up to three more
+  windows go on at the last period until one holds no edge. The window in
+  which strobe_en falls may hold one pulse or none (the park gate passed its
+  set pulse or stopped it). After a segment's last window, until the
+  strobe's first rise in the next segment, every strobe rise is an error and
+  every fall but the one that ends a pulse the strobe was in. So the parked
+  stretches (calibration, band change, loss of reference) count every edge
+  that the park should have stopped, and none that it stopped by design.
+- min_pulse_pct: over the same runs, the shortest strobe pulse, high or low,
+  after its first rise, in percent of the input period at the pulse (the
+  median of the three input intervals around it), leaving out the low
+  phases that a park holds and pulses after the input's last rise.
+- below_range_flag: run below_2p0, 1 when cal_fail rises and stays up and
+  the strobe never rises.
+
+The bench also prints, as notes, each cold start's lock and band, the
+band before and after the step, each run's edge errors and shortest pulse,
+and the model's simulated forwarded cycles per second.
+
+Figures (bench model, `signoff sim signoff/loquart.toml model --corner C`,
+at each corner C, on commit 2979ecf's model with the shipped logic; the notes
+of each run give the rest):
+
+| figure | tt_0p70V_25C | ss_0p665V_105C | ff_0p735V_m20C | row |
+|---|---|---|---|---|
+| lock_cycles (3.0 / 4.0 / 5.0 GHz) | 481 (417 / 481 / 481) | 417 (417 / 417 / 417) | 417 (417 / 417 / 417) | at most 512 |
+| lor_flag_hk_cycles | 4 | 4 | 4 | at most 4 |
+| lor_parked_low | 1 | 1 | 1 | at least 1 |
+| relock_cycles | 53 | 53 | 53 | at most 128 |
+| min_pulse_pct | 48.37 | 49.5 | 47.22 | at least 45 |
+| edge_errors | 0 | 0 | 0 | at most 0 |
+| below_range_flag | 1 | 1 | 1 | at least 1 |
+| band at 5.0 GHz, then after the band change at 3.0 GHz | 000, 010 | 000, 000 | 000, 101 | |
+| relock after the soft reset at 3.0 GHz, cycles | 459 | 459 | 459 | |
+| placement error over the last 64 cycles of each cold start, 3.0 / 4.0 / 5.0 GHz, ps | +0.5 / +0.3 / -0.5 | +3.5 / +3.4 / +5.7 | +0.2 / -1.0 / -1.0 | (placement_err is the transistor loop's row) |
+| block measurements, s of ngspice | 256 | 283 | 310 | |
+| model, forwarded cycles a second (4200 cycles) | 134 | 194 | 183 | |
+
+The model runs some 2000 to 5000 times faster than the transistor loop
+(about 60 cycles in 15 minutes, 0.07 cycles a second); the whole bench took
+5 to 6 minutes a corner on the shared machine. The lock time is a whole
+number of input cycles a logic clock apart (417 or 481 input cycles, 52 or
+60 logic clocks); why the 4.0 and 5.0 GHz starts at tt take 8 logic clocks
+more was not looked into.
+
+The lock transient of the three cold starts at tt is
+docs/plots/model_lock_tt.png (`make model-plot`: the bench in bare ngspice at
+tt_0p70V_25C, then scripts/plot_model.tcl): the period path's fine code
+through the calibration's searches, the placement error once the strobe is
+enabled, and strobe_en and the lock flag.
