@@ -29,7 +29,7 @@ Rclk clk_src clk_pad {100*rscale}
 * (an inverter pair, nfin 1 then 2, like a kit buffer) to its pin:
 * rst_n: low at the operating point (the landing latches are transparent and
 *   take the start codes), high from 5 ps on;
-* clk_log: high at the start; in each band it rises 60 ps after the band's
+* clk_log: high at the start; in each band it rises 130 ps after the band's
 *   start (after the last band's fine code has landed), the codes change
 *   from 40 ps after that rise (the logic's clock-to-output at the slow
 *   corner, so that the landing enable has fallen), and it falls 120 ps after
@@ -116,14 +116,14 @@ Xfob_dummy fob vdd vss fo2_dummy
 * measures
 * In .control, one transient run, time step 2 ps, with stops: for band k,
 * from its start T (taps at rest): band code, clk_log up, codes change; the
-* first pulse enters at T + 80 ps; at its rise at t5 the run stops and
+* first pulse enters at T + 150 ps; at its rise at t5 the run stops and
 * tau = (t(t5) - t(t1))/4 of that rising edge (cells 2 to 5), period =
 * max(8 tau, 200 ps), pulse = 0.4 period, and the measuring pulse is placed
 * one period after the first; the run stops again at the measuring pulse's
-* fall at t5, which starts band k + 1.  After band 7 it runs 150 ps on, so
+* fall at t5, which starts band k + 1.  After band 7 it runs 210 ps on, so
 * that the fine outputs' last edges are in.  mux_runs.txt gets a line
 * `band tau_ps pulse_ps period_ps t_band_ps t_pulse_ps t_end_ps` per band
-* (band start, measuring pulse's input edge, end of its checks: 130 ps
+* (band start, measuring pulse's input edge, end of its checks: 200 ps
 * after the next band's start, before that band's first pulse reaches a
 * multiplexer); mux_wave.txt the waveforms (wrdata) of vdd t4 t5, and of
 * each multiplexer its select lines sel3 and sel4, its output and its fine
@@ -169,8 +169,8 @@ while k < 8
   let b0o = b0n
   let b1o = b1n
   let b2o = b2n
-  let tp1 = tb + 80e-12
-  let tcr = tb + 60e-12
+  let tp1 = tb + 150e-12
+  let tcr = tb + 130e-12
   let tcf = tp1 + 120e-12
   let hcl = tcf - tcr - 10e-12
   if k = 0
@@ -259,11 +259,11 @@ while k < 8
   let tauf = (f5 - f1)/4*1e12
   let tb = tnow + 5e-12
   let tg = 1.15*tau
-  let te = tb + 130e-12
+  let te = tb + 200e-12
   let taup = tau*1e12
   let pwp = pw*1e12
   let perp = per*1e12
-  let tbp = (tp1 - 80e-12)*1e12
+  let tbp = (tp1 - 150e-12)*1e12
   let tpp = tp2*1e12
   let tep = te*1e12
   set kk = "$&k"
@@ -274,7 +274,7 @@ while k < 8
   let k = k + 1
 end
 if ok = 1
-  let tfin = tb + 150e-12
+  let tfin = tb + 210e-12
   stop when time > $&tfin
   resume
   delete all

@@ -91,9 +91,9 @@
 * old and the new tap stand at the same level (row mux_rule).  Measured on
 * the mux bench (benches/mux.sp) as the time from the old tap's rising edge
 * to the last select line's change: it is the multiplexer's data delay plus
-* the landing clock and the latch: 42 to 44 ps at tt_0p70V_25C (-20 C), 59 to
-* 63 ps at ss_0p665V_105C (105 C), 34 to 36 ps at ff_0p735V_m20C (-20 C),
-* band 0 to band 7 (mux bench, `signoff sim signoff/loquart.toml mux --corner
+* the landing clock and the latch: 42 to 46 ps at tt_0p70V_25C (-20 C), 58 to
+* 65 ps at ss_0p665V_105C (105 C), 35 to 38 ps at ff_0p735V_m20C (-20 C),
+* over bands and steps (mux bench, `signoff sim signoff/loquart.toml mux --corner
 * CORNER --at temp=T`).  At the slow corner that is past the window's end of
 * a step down at the 200 ps clamp, and a step down across a section boundary
 * shortens the output pulse; see docs/design.md (Multiplexer timing rule),

@@ -43,8 +43,9 @@
 # Fine landing: each multiplexer's fine code steps between 8 and 2 with its
 # select, so its landed bits 1 and 3 must each change exactly once between
 # t_pulse and t_end, after the fine output's rising edge on the measuring
-# pulse (the fine line's own edge), and not from the band's first fine output
-# edge on (the last band's fine code lands after t_band); fine_land = the
+# pulse (the fine line's own edge), and not from the fine output's first rise
+# after the band's first pulse at the old tap (the last band's fine code may
+# land after t_band); fine_land = the
 # later bit change less that edge, and fine_slack = the multiplexer output's
 # fall on the measuring pulse (where the next edge enters the fine line) less
 # the later bit change, printed per band and step (not gating: a negative
@@ -115,6 +116,9 @@ proc muxpost::step {w vh old new so sn mo fo fl tb ts te pulse} {
         margin [expr {min($m_in, $m_out)}] t_land [expr {$t_first - $ro}] \
         win_lo [expr {$later_in - $ro}] win_hi [expr {$earlier_out - $ro}] \
         spread [expr {$t_last - $t_first}]]
+    # the band's first pulse at the old tap (before the landing)
+    set t1r [muxpost::after [meas::crossings $t [dict get $w $old] $vh rise] $tb]
+    if {$t1r eq {} || $t1r >= $ro} { error "no first pulse at tap $old before the measuring pulse" }
     # runts at the multiplexer's output and edge count at the fine output
     set runts 0
     set width {}
@@ -125,7 +129,6 @@ proc muxpost::step {w vh old new so sn mo fo fl tb ts te pulse} {
     } else {
         # the output's own rise and fall delays, from the band's first pulse
         # (the old tap, before the landing)
-        set t1r [muxpost::after [meas::crossings $t [dict get $w $old] $vh rise] $tb]
         set t1f [muxpost::after [meas::crossings $t [dict get $w $old] $vh fall] $t1r]
         set m1r [muxpost::after [meas::crossings $t [dict get $w $mo] $vh rise] $t1r]
         set m1f [muxpost::after [meas::crossings $t [dict get $w $mo] $vh fall] $t1f]
@@ -152,7 +155,7 @@ proc muxpost::step {w vh old new so sn mo fo fl tb ts te pulse} {
     # measuring pulse
     set fo_r [muxpost::after [meas::crossings $t [dict get $w $fo] $vh rise] $ro]
     if {$fo_r eq {}} { error "fine output $fo has no rising edge on the measuring pulse" }
-    set fo_1 [muxpost::after [meas::crossings $t [dict get $w $fo] $vh rise] $tb]
+    set fo_1 [muxpost::after [meas::crossings $t [dict get $w $fo] $vh rise] $t1r]
     set fl_last {}
     foreach bit $fl {
         set all [meas::crossings $t [dict get $w $bit] $vh both]

@@ -174,11 +174,11 @@ of its post script, `signoff sim signoff/loquart.toml mux --corner CORNER
 | corner | temp | wire_scale 1 | wire_scale 2 |
 |---|---|---|---|
 | tt_0p70V_25C | -20 | 31.6 .. 54.5 | 40.4 .. 55.0 |
-| tt_0p70V_25C | 105 | 37.5 .. 56.7 | 48.0 .. 56.7 |
-| ss_0p665V_105C | -20 | 40.7 .. 54.9 | 54.5 .. 55.3 |
-| ss_0p665V_105C | 105 | 48.5 .. 58.0 | 65.3 .. 59.6 |
-| ff_0p735V_m20C | -20 | 25.7 .. 54.9 | 31.0 .. 56.4 |
-| ff_0p735V_m20C | 105 | 30.0 .. 56.7 | 36.4 .. 56.6 |
+| tt_0p70V_25C | 105 | 37.5 .. 57.3 | 48.0 .. 57.2 |
+| ss_0p665V_105C | -20 | 40.7 .. 55.1 | 54.5 .. 55.3 |
+| ss_0p665V_105C | 105 | 48.5 .. 58.4 | 65.3 .. 59.6 |
+| ff_0p735V_m20C | -20 | 25.7 .. 55.2 | 31.0 .. 56.9 |
+| ff_0p735V_m20C | 105 | 30.0 .. 57.2 | 36.4 .. 57.2 |
 
 A landing time that is the same in every band must lie in that range: about
 10 ps wide at the slow corner, under 1 ps at ss at -20 C with doubled wires,
@@ -223,24 +223,26 @@ which runs wire_scale 1 and 2):
 
 | corner | temp | rule_margin_ps | worst | runts | wire_scale 2 | worst | runts |
 |---|---|---|---|---|---|---|---|
-| tt_0p70V_25C | -20 | 9.148 | band 4, down | 6 | 2.900 | band 2, down | 7 |
-| tt_0p70V_25C | 105 | 7.598 | band 3, down | 7 | -0.208 | band 1, down | 6 |
-| ss_0p665V_105C | -20 | -1.548 | band 2, down | 6 | -12.819 | band 0, down | 5 |
-| ss_0p665V_105C | 105 | -3.416 | band 1, down | 4 | -14.265 | band 0, down | 6 |
-| ff_0p735V_m20C | -20 | 9.138 | band 7, up | 0 | 8.487 | band 7, up | 4 |
-| ff_0p735V_m20C | 105 | 8.329 | band 7, up | 1 | 7.199 | band 7, up | 5 |
+| tt_0p70V_25C | -20 | 9.144 | band 4, down | 5 | 2.899 | band 2, down | 7 |
+| tt_0p70V_25C | 105 | 8.134 | band 3, down | 7 | 0.242 | band 1, down | 6 |
+| ss_0p665V_105C | -20 | -1.383 | band 2, down | 6 | -12.819 | band 0, down | 5 |
+| ss_0p665V_105C | 105 | -2.978 | band 1, down | 4 | -14.273 | band 0, down | 6 |
+| ff_0p735V_m20C | -20 | 9.169 | band 7, up | 0 | 8.467 | band 7, up | 4 |
+| ff_0p735V_m20C | 105 | 8.361 | band 7, up | 1 | 7.195 | band 7, up | 4 |
 
 The figures are those that the post script prints; a run with runts exits 1
 after them, so signoff records no value for it: of these twelve runs only
-ff_0p735V_m20C at -20 C with wire_scale 1 gives the row a value (met, 9.138
-ps). Landing time from the old tap's edge (last select line at vdd/2): 42 to
-44 ps at tt at -20 C, 59 to 63 ps at ss at 105 C, 34 to 36 ps at ff at -20 C,
-rising by about 2 ps from band 0 to band 7.
+ff_0p735V_m20C at -20 C with wire_scale 1 gives the row a value (met, 9.169
+ps). The first select change comes 40 to 44 ps after the old tap's edge at
+tt at -20 C, 57 to 63 ps at ss at 105 C, 33 to 36 ps at ff at -20 C (band 0
+to band 7), the last about 2 ps later. One run takes 176 to 223 s on the
+shared machine with the two wire scales side by side (123 s alone at tt in
+bare ngspice, one thread).
 
-The margin is met at tt_0p70V_25C and ff_0p735V_m20C with wire_scale 1 and
-missed at ss_0p665V_105C (both temperatures, in bands 0 to 2, the step down at
-the 200 ps clamp) and with doubled wires at the slow corner and at the typical
-corner at 105 C (docs/failures/mux_rule_landing_late.md). All runs but one
+The margin is met at tt_0p70V_25C and ff_0p735V_m20C, with both wire scales
+(0.242 ps at tt at 105 C with doubled wires), and missed at ss_0p665V_105C
+(both temperatures, in bands 0 to 2, the step down at the 200 ps clamp; with
+doubled wires by 13 to 14 ps) (docs/failures/mux_rule_landing_late.md). All runs but one
 also fail the runt check: a step down across a section boundary gives an
 output pulse more than 10% of the input pulse shorter than its taps and the
 output's own delays predict, in bands whose margin is under about 20 to 30 ps,
@@ -254,12 +256,13 @@ phase to discharge. It is not built: the add still lands at the slow corner's
 window end, and the removal needs an enable that follows an add.
 
 The fine code lands on the fine line's rising output edge, after the edge
-that took the select change has left the fine line and before the next edge
-enters it: its window is the pulse less the fine line's delay and the fine
-landing latch's own delay, which shrinks at long fine codes in the short
-pulses of the slow corner. The bench does not measure that window; it checks
-only that each fine output keeps one rising and one falling edge on the
-landing pulse.
+that took the select change has left the fine line; it should be in before
+the next edge enters the line, when the multiplexer's output falls. The
+landed bits change 45.7 to 47.0 ps after the fine output's edge at tt at
+-20 C, 66.3 to 68.3 ps at ss at 105 C, 36.3 to 37.9 ps at ff at -20 C, and
+the slack to the output's fall (fine_slack) is negative in most bands: least
+-42.6, -64.6 and -21.1 ps (same runs; docs/failures/fine_land_late.md). The
+bench prints it and does not gate on it.
 
 ## Milestone 4: the reset edge at 3T/4
 
