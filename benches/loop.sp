@@ -16,9 +16,8 @@
 .param trst=300p
 * the input starts after reset and after the logic's outputs hold their
 * preset codes (the co-simulated logic puts them out about 200 ps into the
-* run), so that the first input edge meets the preset codes; it starts in
-* its high phase and falls first, so that the strobe path's first reset
-* edge clears the latch's power-up state before the first rising edge
+* run), so that the first input edge meets the preset codes (the latch is
+* held low by the reset until then)
 .param tclk0=350p
 .param tstop={ncyc*tper+tclk0}
 .csparam tstop={tstop}
@@ -28,7 +27,7 @@
 Vdd vdd 0 {vdd}
 Vddo vddo 0 {vdd}
 * forwarded clock: real edges (15 ps 0-100%) behind a 50 ohm source impedance
-Vclk clk_src 0 pulse({vdd} 0 {tclk0} {tedge} {tedge} {(1-duty)*tper-tedge} {tper})
+Vclk clk_src 0 pulse(0 {vdd} {tclk0} {tedge} {tedge} {duty*tper-tedge} {tper})
 Rsrc clk_src clk_in {rsrc}
 * housekeeping clock, 100 MHz, through its own source impedance
 Vhk hk_src 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)

@@ -3,6 +3,10 @@
 * Ports (subcircuit order):
 *   s    input   set pulse (active high) from the set-path pulse_gen
 *   r    input   reset pulse (active high) from the reset-path pulse_gen
+*   rst  input   the IP's reset (active high, not rst_n): holds q low from
+*                power-up until the reset is released, so that the strobe's
+*                first edge after reset is a rise from the first input edge
+*                (a port more than the block table's, for the power-up state)
 *   q    output  strobe: rises on a pulse on s, falls on a pulse on r; drives
 *                out_drv
 *   qb   output  complement of q; no block of the dll reads it (only its wire)
@@ -21,6 +25,14 @@
 * duty cycle error). A match by one stage count is not possible (one path
 * always has one inversion more), so it is a match by sizing.
 *
+* Reset: one nmos nfin 3 from nq to vss, gated by rst, beside r's own: it
+*   pulls nq low against the NOR's series pmos (5 + 5 fins in series, on
+*   only while r and nqb are low), as a reset pulse does with that pull-up
+*   off, so nqb rises, which turns the pull-up off and ends the contest
+*   (3 x 43.3 uA of n against about 2.5 effective fins x 38.9 uA of p at tt,
+*   known.md's currents a fin). Its drain is one more nfin 3 on nq, the set
+*   path's rising node: the set/reset match figures below are from before
+*   it and not run again.
 * Sizes:
 *   NOR nmos nfin 3, series pmos nfin 5: nq and nqb rise through two pmos in
 *     series; 5 fins keep the set time of the latch core (s_d rise to nq at
@@ -46,7 +58,7 @@
 *   (core set: s_d rise to nq at vdd/2, the time the set pulse must outlast;
 *   pulse_gen in: the rising edge at the input of the pulse_gen of s, or of r)
 * qb does not share the match: s->qb fall 23.4 ps, r->qb rise 8.2 ps at tt.
-.subckt sr_latch s r q qb vdd vss
+.subckt sr_latch s r rst q qb vdd vss
 * set delay
 Ns1_n s1 s vss vss nmos_lvt l=20n nfin=3
 Ns1_p s1 s vdd vdd pmos_lvt l=20n nfin=3
@@ -57,6 +69,8 @@ Nnq_m_pr nq_m r vdd vdd pmos_lvt l=20n nfin=5
 Nnq_pf nq nqb nq_m vdd pmos_lvt l=20n nfin=5
 Nnq_nr nq r vss vss nmos_lvt l=20n nfin=3
 Nnq_nf nq nqb vss vss nmos_lvt l=20n nfin=3
+* power-up and reset: rst pulls nq low as r does (q low, the strobe parked)
+Nnq_nrst nq rst vss vss nmos_lvt l=20n nfin=3
 * nqb = nor(s_d, nq)
 Nnqb_m_ps nqb_m s_d vdd vdd pmos_lvt l=20n nfin=5
 Nnqb_pf nqb nq nqb_m vdd pmos_lvt l=20n nfin=5

@@ -20,12 +20,19 @@
 # make rtl M2_PRESET=8 F_PRESET=3. RST_STAGES = 0: the TSPC divider that makes
 # clk_log shares rst_n, so the loop's first update comes at the first clk_log
 # edge, as the loop bench of milestone 1 ran. Nothing here depends on a corner.
+# The presets are the typical corner's, from loop bench runs at tt with the
+# widened fine line (4.25 ps a code) and the landing circuits: the period
+# path settles near m2 6, f 13 to 14, so m2 5 with f 15 is one fine step
+# short of an overflow below the lock point (the tracking crosses the
+# overflow); CPC 5 is band 1's cell in fine codes (4.64, fine bench, tt);
+# DF -2 (two codes, 8.5 ps) gave the least placement error of DF -1 and -2
+# (docs/failures/loop_presets_wide_fine.md).
 
 START_PRESET ?= 1
-M2_PRESET    ?= 7
-F_PRESET     ?= 14
+M2_PRESET    ?= 5
+F_PRESET     ?= 15
 DK           ?= -1
-CPC          ?= 6
+CPC          ?= 5
 BAND         ?= 1
 HB           ?= 1
 EARLY_STAGES ?= 0

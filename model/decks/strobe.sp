@@ -26,7 +26,7 @@ Ninv_reset_p fo1_b fo1 vdd vdd pmos_lvt l=20n nfin=2
 Ninv_reset_n fo1_b fo1 vss vss nmos_lvt l=20n nfin=2
 Cw_fo1_b fo1_b vss {0.15f*wire_scale*cscale}
 Xpg_reset fo1_b reset_p vdd vss pulse_gen
-Xsr set_p reset_p strobe_q strobe_qb vdd vss sr_latch
+Xsr set_p reset_p vss strobe_q strobe_qb vdd vss sr_latch
 Xdrv strobe_q strobe vddo vss out_drv
 * loads
 * the strobe's distribution to the lane's samplers, as benches/loop.sp

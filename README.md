@@ -8,29 +8,45 @@ switched-MOS load bands that a TDC of 16 sense-amplifier flops reads in one
 pass, two pseudo-NMOS tap multiplexers each with a 4-bit fine line, a
 sense-amplifier bang-bang phase detector, pulse generators and an SR latch.
 Circuits are hand-written SPICE, the logic is SystemVerilog run inside
-ngspice through d_cosim, and the measurement scripts are Tcl. This is
-milestone 1 of the specification: the whole DLL in transistors at the
-typical corner, set and reset edges from one tap; it is pre-layout, on the
-kit's predictive models.
+ngspice through d_cosim, and the measurement scripts are Tcl. It is
+pre-layout, on the kit's predictive models.
+
+State: milestone 1 (the whole DLL in transistors at the typical corner) is
+built; of milestone 2, the whole logic with its cold start, its
+self-checking bench and reset test, the behavioural model bench, the
+multiplexers' select and fine-code landing on their own edges, and the line,
+fine, mux and div benches in the sign-off configuration are built. The
+transistor loop still starts from preset codes (the insertion measurement's
+circuits are built as cells but not yet in the dll), so lock and placement
+at the slow and fast corners stay open; everything open is on
+signoff/pending, which CI prints.
 
 ## Block diagram
 
 ```
-clk_in -> rx -> clk_rx -+-> cdc -> coarse line (16 NAND cells, bands b2..b0) -> t1..t16
+clk_in -> rx -> clk_rx -+-> cdc -> coarse line (16 NAND cells, bands b2..b0) -> t1..t16 (t16: a next cell's dummy load)
                         |                                      |
                         +-> vdc (hb) -> ck_tdc --clk--> TDC (16 saff) -> q0..q15 --> logic
                         |                 |                    |
-                        |                 +------clk---+  mux16 #2 (m2) -> fine line #2 (f2) -> fo2
+                        |                 +------clk---+  mux16 #2 (m2, lands on its own edge) -> fine line #2 (f2 via fine_land) -> fo2
                         |                              +-> saff phase detector (d = fo2) -> early --> logic
-                        |                                   mux16 #1 (m1) -> fine line #1 (f1) -> fo1
+                        |                                   mux16 #1 (m1, lands on its own edge) -> fine line #1 (f1 via fine_land) -> fo1
                         |                        fo1 rise -> pulse_gen -> set  -+
-                        |                        fo1 fall -> pulse_gen -> reset +-> sr_latch -> out_drv -> strobe
-                        +-> tspc_div8 -> clk_log --> logic (loquart_ctrl, d_cosim): b, en, hb, m1, f1, m2, f2
+                        |                        fo1 fall -> pulse_gen -> reset +-> sr_latch (reset by rst_n) -> out_drv -> strobe
+                        +-> tspc_div8 -> clk_log --> logic (loquart_ctrl, d_cosim): b, en, hb, m1, f1, m2, f2, flags, registers on clk_hk
+clk_hk (100 MHz) -> logic: loss of reference, frequency check, register block
 ```
 
-The design's decisions (bands, fine LSB, which edges the phase detector
-compares, drift tracking, the error budget) are in docs/design.md; design
-failures met on the way, each with its cause and fix, in docs/failures/.
+Built as cells, not yet in the dll (docs/design.md, D3 and D7): park_gate
+(between latch and driver), pd_sel (the phase detector's data and clock
+selects), strobe_fb (the strobe's feedback through replicas), logic_drv (the
+driver between a logic output and its net).
+
+The design's decisions (bands, fine LSB, the milestone-2 decisions D1 to D7
+with their numbers, the model bench's scenarios, the multiplexer timing
+rule, the placement error budget at every corner) are in docs/design.md;
+design failures met on the way, each with its cause and fix, in
+docs/failures/.
 
 ## Results
 
@@ -127,40 +143,43 @@ The project writes no runner or judge of its own for what signoff checks.
 
 ## Use
 
-Both commands install what they need (gnuplot for the plot) and build the
-logic from source on a fresh machine with the kit in $PDK_ROOT:
+`make test` is the test command (what CI runs): the Tcl measurement tests,
+the logic's lint (Verilator and yosys read_slang) and its Icarus benches,
+then `signoff run` on each configuration in signoff/, and the pending list.
+It builds the logic from source on a fresh machine with the kit in
+$PDK_ROOT.
 
-    make loop   # the main job: the transistor loop at typical (4 GHz, 60 cycles);
-                # prints its figures and writes docs/plots/lock_tt.png
-    make test   # the tests: Tcl measurement tests, the logic's bench in Icarus,
-                # then signoff run on each configuration in signoff/, and the pending list
+    make loop     # the transistor loop at typical (4 GHz, 60 cycles, preset
+                  # start); prints its figures, writes docs/plots/lock_tt.png
+    make test     # the tests, as above
 
-Other targets: `make model` (the behavioural loop: XSPICE delays around the
-same logic), `make fine CORNER=ss_0p665V_105C TEMP=105 WIRE=2` (the fine
-bench, a longer sweep kept out of CI: about 20 minutes a run), `make bare
-BENCH=line CORNER=tt_0p70V_25C` (a deck in bare ngspice with the header of
-scripts/header.tcl), `make tables` (the tables above and docs/datasheet.md
-from the last sign-off run), `make lint`.
+Other targets: `make model` (the behavioural model bench at typical in bare
+ngspice), `make model-plot` (its cold starts, docs/plots/model_lock_tt.png),
+`make fine CORNER=ss_0p665V_105C TEMP=105 WIRE=2` (one fine-bench run),
+`make park CORNER=...` (the park gate's cell bench), `make bare BENCH=line
+CORNER=tt_0p70V_25C` (a deck in bare ngspice with the header of
+scripts/header.tcl), `make logic-bench`, `make reset-bench`, `make lint`,
+`make tables` (the tables above and docs/datasheet.md from the last sign-off
+run). Only the targets that draw a plot install gnuplot.
 
 ## Layout of the repository
 
 | folder | what |
 |---|---|
-| circuits/ | one leaf block a file (rx, cdc, vdc, coarse_cell, saff, mux16, fine_line, pulse_gen, sr_latch, out_drv, tspc_div8) and the levels coarse_line, tdc and dll |
-| rtl/ | the logic in SystemVerilog (loquart_ctrl, fine_ctrl, period_read) and its d_cosim bit map |
-| benches/ | ngspice decks: line, loop, div (in the sign-off configuration) and fine (make fine) |
-| model/ | the behavioural model's generator and its delay table |
-| scripts/ | Tcl: the measurement library meas.tcl, post scripts, header, tables, plot |
-| tests/ | Tcl tests (tcltest), tests/cases for inputs the project writes, tests/fixtures for outside files, tests/faults for planted bugs |
+| circuits/ | one leaf block a file (rx, cdc, vdc, coarse_cell, saff, mux16 with its landing latches, fine_land, fine_line, pulse_gen, sr_latch, out_drv, tspc_div8, park_gate, pd_sel, logic_drv) and the levels coarse_line, tdc, strobe_fb, the dummy loads and dll |
+| rtl/ | the logic in SystemVerilog, one module a file, its d_cosim bit map and its README with the register map |
+| benches/ | ngspice decks: line, fine, mux, loop, div (in the sign-off configuration) and park_gate (make park) |
+| model/ | the behavioural model bench: block decks, their arithmetic, the model's generator and its figures |
+| scripts/ | Tcl: the measurement library meas.tcl, post scripts, header, generators, tables, plots |
+| tests/ | Tcl tests (tcltest), tests/cases for inputs and benches the project writes (the logic bench, reset test, analog model and delay tables), tests/faults for planted bugs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | docs/ | design.md, failures/, the plots and the datasheet |
 
 ## Not built yet
 
-Everything of the specification after milestone 1 is on signoff/pending,
-which CI prints: the mux, duty, ripple, noise, model, agree, logic, reset and
-flow benches (the fine bench is built but not yet in the sign-off
-configuration); the sequencer, band search, period encode, lock and
-loss-of-reference detection and register block; the four planted faults.
-The loop's presets are the typical corner's, so lock and placement at the
-slow and fast corners are on the list with their measured figures.
+Everything open is on signoff/pending, which CI prints, each with its reason
+and best figure: lock and placement at the slow and fast corners (the
+transistor loop's calibrated start, with the insertion measurement's
+circuits in the dll); the multiplexer timing rule at the slow corner and
+with doubled wires; the duty, ripple, noise, agree and flow benches; the
+tracking decision for milestone 4; three of the four planted faults.

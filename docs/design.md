@@ -275,10 +275,10 @@ Fine codes for one coarse cell (15 / cover, fine line 1; line 2 is within
 
 The logic's preset CPC = 6 fine codes for one cell in band 1 was set for the
 former LSB (2.97 ps, 6.5 codes a cell at tt); with the widened line band 1
-is 4.6 codes a cell at tt, so that preset and the other LSB-based presets
-(DF) follow in the logic; until then the transistor loop runs on presets
-made for the former line (the loop bench was not rerun with the widened
-line).
+is 4.6 codes a cell at tt, so the preset start now takes CPC 5, DF -2 and
+m2 5, f 15 (mk/rtl.mk; docs/failures/loop_presets_wide_fine.md). The cold
+start measures CPC; its typed constants OUT_CODES and PD_OFF_8 are still in
+codes of the former LSB (signoff/pending).
 
 ## Which edges the phase detector compares, and why
 
@@ -308,11 +308,12 @@ modulo T:
     DK*tau + DF*lsb = T/4 - (t_rx + t_cdc + t_set + t_drv) - (t_vdc - t_cdc)   (mod T)
 
 This is the period equation of the reference paper (Section II, equation
-(1)) with the insertion delay subtracted. In this milestone DK = -1 and
-DF = -2 are presets, from the block delays of the loop bench at the typical
+(1)) with the insertion delay subtracted. In milestone 1 DK = -1 and
+DF = -2 were presets, from the block delays of the loop bench at the typical
 corner (t_rx 10.7 ps, t_cdc 23.4 ps, t_set + t_drv 44.1 ps, hb = 1 so
-t_vdc - t_cdc = 8.3 ps); in milestone 2 the sequencer computes them from the
-period code and the measured insertion delay at each corner.
+t_vdc - t_cdc = 8.3 ps); the preset start keeps them (DF -2 now with the
+widened fine line), and the cold start computes the set position from its
+alignments instead (D3).
 
 ## Drift without disturbing the strobe (milestone 1, superseded by D1, D2 and D4)
 

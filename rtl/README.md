@@ -112,9 +112,9 @@ loop bench's preset start with these make variables of mk/rtl.mk (iverilog -P):
 | Parameter | make rtl | Meaning |
 |---|---|---|
 | START_PRESET | 1 | 0: cold start (shipped), 1: preset start |
-| M2_PRESET, F_PRESET | 7, 14 | reset codes of the period path |
+| M2_PRESET, F_PRESET | 5, 15 | reset codes of the period path (one fine step short of an overflow) |
 | DK, DF | -1, -2 | set path's cells and fine codes from the period path |
-| CPC | 6 | fine codes per cell of the preset start |
+| CPC | 5 | fine codes per cell of the preset start |
 | BAND, HB | 1, 1 | preset band and half-cell bit |
 | EARLY_STAGES | 0 | flops on early before use (preset start) |
 | RULE_SHIFT | 3 | cells from the TDC's sampling to a select change landing (preset start) |
