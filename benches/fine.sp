@@ -34,14 +34,19 @@
 * the band's tau at ss 105 C with wire_scale 2 (taken as 1.35 times the line
 * bench's tau at ss 105 C, with 10% margin), + 30 ps.
 * tmax: the time step (ngspice keeps it at tmax throughout here); see the
-* run time and accuracy below.
+* run time and accuracy below. 2 ps: at 3 ps the run at ff_0p735V_m20C,
+* -20 C stopped at a band switch (timestep too small at node b1) once mux16
+* carried its landing latches; 2 ps ran it (cover 2.0531, `signoff sim
+* signoff/loquart.toml fine --corner ff_0p735V_m20C --at temp=-20`, about
+* 4 minutes with twelve other runs on the machine); the run times below are
+* of 3 ps.
 .param fc_lo=0
 .param fc_hi=15
 .param tlead=60p
 .param thalf=200p
 .param tedge=12p
 .param tsw=850p
-.param tmax=3p
+.param tmax=2p
 .param s0=0
 .param s1={s0+1290p}
 .param s2={s1+1300p}

@@ -98,7 +98,13 @@ Cw_ckh1 ckh1 vss {0.15f*wire_scale*cscale}
 .option method=trap klu
 .tran 1p {tstop}
 * measures
+* The operating point comes from a pseudo-transient (optran), as in
+* benches/line.sp: at ff_0p735V_m20C in band 7 ngspice's own operating point
+* failed ("Transient op failed", trouble with node clk_pad) once mux16 had
+* its landing latches (docs/failures/fine_bench_op_ff.md has the cause met in
+* the line and fine benches)
 .control
+optran 0 0 0 2p 300p 100p
 run
 wrdata line_wave.txt v(clk_pad) v(clk_rx) v(xline.cdc_out) v(t8) v(t9) v(ck_tdc) v(mo1) v(mo2) v(fo1) v(fo2) v(clk_rx2) v(ckh0) v(ckh1)
 echo line deck end
