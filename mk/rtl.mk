@@ -5,13 +5,15 @@
 #                     transistor loop bench's preset start, and generate its SPICE
 #                     subcircuit build/rtl/loquart_logic.sp and instance line
 #                     build/rtl/loquart_logic_inst.sp
-#   make rtl-test     compile and run tests/cases/ctrl_tb.sv and ctrl_preset_tb.sv
+#   make rtl-test     compile and run tests/cases/ctrl_tb.sv, ctrl_preset_tb.sv
 #                     (the preset start: tracking, the multiplexer timing rule, clamps)
+#                     and track_preset_tb.sv (the agree bench's track preset)
 #   make logic-bench  the logic bench (tests/cases/logic_tb.sv around the analog model
 #                     tests/cases/analog_model.sv), shipped parameters; prints
 #                     failures = N and cases = N
 #   make reset-bench  the reset test (tests/cases/reset_tb.sv), shipped parameters;
 #                     prints unknown_outputs = N
+#   make track-rtl    the agree bench's build of the logic (track preset, below)
 #   make lint         verilator --lint-only -Wall and yosys read_slang + proc, both of
 #                     the whole top at the shipped parameters (the cold start)
 #
@@ -57,6 +59,8 @@ RTL_TB    := tests/cases/ctrl_tb.sv
 RTL_TBVVP := $(RTL_BUILD)/ctrl_tb.vvp
 RTL_TB2    := tests/cases/ctrl_preset_tb.sv
 RTL_TB2VVP := $(RTL_BUILD)/ctrl_preset_tb.vvp
+RTL_TB3    := tests/cases/track_preset_tb.sv
+RTL_TB3VVP := $(RTL_BUILD)/track_preset_tb.vvp
 LOGIC_TB     := tests/cases/logic_tb.sv tests/cases/logic_harness.sv tests/cases/analog_model.sv
 LOGIC_TBVVP  := $(RTL_BUILD)/logic_tb.vvp
 LOGIC_TABLES := tests/cases/delays_tt.txt tests/cases/delays_ss.txt tests/cases/delays_ff.txt
@@ -68,7 +72,27 @@ RTL_PARAMS := START_PRESET=$(START_PRESET) M2_PRESET=$(M2_PRESET) F_PRESET=$(F_P
               RULE_SHIFT=$(RULE_SHIFT) DF=$(DF) RST_STAGES=$(RST_STAGES)
 RTL_PFLAGS := $(foreach p,$(RTL_PARAMS),-Ploquart_ctrl.$(p))
 
-.PHONY: rtl rtl-test lint logic-bench reset-bench
+# The track preset build (the agree bench's, model/agree.tcl): loquart_ctrl
+# with START_PRESET = 2 into TRACK_VVP, from the state given by BAND,
+# M1_PRESET, F1_PRESET, M2_PRESET, F_PRESET, CPC, NT_PRESET, ACAL_PRESET, ACAL8_PRESET
+# and XOFF_PRESET (all given on
+# the command line by the bench); RST_STAGES = 0 as in make rtl.
+M1_PRESET ?= 0
+F1_PRESET ?= 0
+NT_PRESET ?= 0
+ACAL_PRESET ?= -1
+ACAL8_PRESET ?= -1
+XOFF_PRESET ?= 0
+TRACK_VVP ?= $(RTL_BUILD)/loquart_ctrl_track.vvp
+TRACK_PARAMS := START_PRESET=2 BAND=$(BAND) M1_PRESET=$(M1_PRESET) F1_PRESET=$(F1_PRESET) \
+                M2_PRESET=$(M2_PRESET) F_PRESET=$(F_PRESET) CPC=$(CPC) NT_PRESET=$(NT_PRESET) \
+                ACAL_PRESET=$(ACAL_PRESET) ACAL8_PRESET=$(ACAL8_PRESET) XOFF_PRESET=$(XOFF_PRESET) \
+                RST_STAGES=0
+track-rtl: $(RTL_SRC)
+	@mkdir -p $(dir $(TRACK_VVP))
+	$(IVERILOG) -g2012 -Wall -s loquart_ctrl $(foreach p,$(TRACK_PARAMS),-Ploquart_ctrl.$(p)) -o $(TRACK_VVP) $(RTL_SRC)
+
+.PHONY: rtl rtl-test lint logic-bench reset-bench track-rtl
 
 # The parameters are part of the recipe: a stamp file rebuilds the vvp when
 # one of them changes.
@@ -93,12 +117,18 @@ $(RTL_TB2VVP): $(RTL_SRC) $(RTL_TB2)
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -s ctrl_preset_tb -o $@ $(RTL_TB2) $(RTL_SRC)
 
+$(RTL_TB3VVP): $(RTL_SRC) $(RTL_TB3)
+	@mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -Wall -s track_preset_tb -o $@ $(RTL_TB3) $(RTL_SRC)
+
 # Fails when a bench returns non-zero or its last line reports a failure.
-rtl-test: $(RTL_TBVVP) $(RTL_TB2VVP)
+rtl-test: $(RTL_TBVVP) $(RTL_TB2VVP) $(RTL_TB3VVP)
 	$(VVP) -n $(RTL_TBVVP) > $(RTL_BUILD)/ctrl_tb.log; rc=$$?; cat $(RTL_BUILD)/ctrl_tb.log; exit $$rc
 	@tail -n 1 $(RTL_BUILD)/ctrl_tb.log | grep -Eq '^ctrl_tb: [0-9]+ passed, 0 failed$$'
 	$(VVP) -n $(RTL_TB2VVP) > $(RTL_BUILD)/ctrl_preset_tb.log; rc=$$?; cat $(RTL_BUILD)/ctrl_preset_tb.log; exit $$rc
 	@tail -n 1 $(RTL_BUILD)/ctrl_preset_tb.log | grep -Eq '^ctrl_preset_tb: [0-9]+ passed, 0 failed$$'
+	$(VVP) -n $(RTL_TB3VVP) > $(RTL_BUILD)/track_preset_tb.log; rc=$$?; cat $(RTL_BUILD)/track_preset_tb.log; exit $$rc
+	@tail -n 1 $(RTL_BUILD)/track_preset_tb.log | grep -Eq '^track_preset_tb: [0-9]+ passed, 0 failed$$'
 
 # The logic bench and the reset test: shipped parameters (no -P). Each prints
 # its figures itself; a bench that stops early exits non-zero and prints none.

@@ -8,6 +8,12 @@
 #                                               SIGNOFF_HEADER, SIGNOFF_NETLIST)
 #   tclsh model/model_bench.tcl CORNER OUTDIR   in bare ngspice: the header and
 #                                               the cells from scripts/header.tcl
+#   tclsh model/model_bench.tcl agree [CORNER OUTDIR]
+#                                               the agree bench: the same block
+#                                               measurements and model, then the
+#                                               runs of model/agree.tcl (a +2%
+#                                               period step at 4 GHz in the model
+#                                               and in the transistor deck)
 #
 # One ngspice run at a time, each in a folder of its own under the run
 # folder: meas/line_b0 .. meas/line_b7, meas/strobe, meas/pd, meas/div (the
@@ -33,6 +39,9 @@ proc fail {msg} { puts stderr "model_bench.tcl: $msg"; puts "note: model bench f
 proc note {msg} { puts "note: $msg"; flush stdout }
 
 # ---------------------------------------------------------------- set-up
+# the mode: model (the model bench) or agree (the agree bench, model/agree.tcl)
+set mode model
+if {[lindex $argv 0] eq "agree"} { set mode agree; set argv [lrange $argv 1 end] }
 if {[info exists env(SIGNOFF_DIR)] && [llength $argv] == 0} {
     foreach v {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists env($v)] || ![file readable $env($v)]} { fail "$v is not set or not readable" }
@@ -47,7 +56,7 @@ if {[info exists env(SIGNOFF_DIR)] && [llength $argv] == 0} {
     set header [file join $dir header.sp]
     set netlist {}
 } else {
-    fail "usage: model_bench.tcl (in a sign-off run) or model_bench.tcl CORNER OUTDIR"
+    fail "usage: model_bench.tcl \[agree\] (in a sign-off run) or model_bench.tcl \[agree\] CORNER OUTDIR"
 }
 file mkdir $dir
 set fh [open $header]; set htext [read $fh]; close $fh
@@ -258,7 +267,8 @@ for {set k 0} {$k < 16} {incr k} { lappend known_in q$k }
 set ext {}
 foreach b $in_bits { if {$b ni $known_in} { lappend ext $b } }
 # reg_sources: the source lines of the register bus for a list of writes
-# {t addr data}: each write holds reg_we = 1 and its address and data from
+# {t addr data} (or accesses {t addr data we}, we = 0 for a read): each holds
+# reg_we = we (1 for a write) and its address and data from
 # half a housekeeping cycle before the clk_hk rising edge t to half a cycle
 # after it (10 ps edges); the bus is 0 otherwise. A port that is no part of
 # the bus named reg_we, reg_addrK, reg_wdataK is held at 0 V.
@@ -268,8 +278,9 @@ proc reg_sources {writes} {
     foreach n $ext {
         set pts [list 0 0]
         foreach w $writes {
-            lassign $w t addr data
-            if {$n eq "reg_we"} { set bit 1
+            lassign $w t addr data we
+            if {$we eq {}} { set we 1 }
+            if {$n eq "reg_we"} { set bit $we
             } elseif {[regexp {^reg_addr([0-9]+)$} $n -> k]} { set bit [expr {($addr >> $k) & 1}]
             } elseif {[regexp {^reg_wdata([0-9]+)$} $n -> k]} { set bit [expr {($data >> $k) & 1}]
             } else { set bit 0 }
@@ -334,6 +345,9 @@ proc run_model {name tref plan tend {writes {}}} {
     dict set v2 tend $tend
     return [list $v2 $rises $secs]
 }
+
+# the agree bench's runs and figures instead of the model bench's scenarios
+if {$mode eq "agree"} { source [file join $here agree.tcl] }
 
 set tref 2e-9
 set ncold 700

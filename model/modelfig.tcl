@@ -392,3 +392,73 @@ proc mfig::least {values} {
     foreach x $values { if {![string is double -strict $x]} { error "mfig::least: '$x' is not a number" } }
     return [tcl::mathfunc::min {*}$values]
 }
+
+# ---------------------------------------------------------------- agree bench
+
+# code_per_cycle: the period path's code in fine codes at each input rise,
+#   A(k) = gray_to_bin(m2 at tin(k)) * cpc + f2 at tin(k),
+# from value_of, a command prefix that returns a named bit's level (0 or 1)
+# at a time, for the bits m2_0..m2_3 (Gray) and f2_0..f2_3. Fails when a bit
+# is unknown (x) or cpc is not a positive integer.
+proc mfig::code_per_cycle {value_of in_rises cpc} {
+    if {![string is integer -strict $cpc] || $cpc < 1} { error "mfig::code_per_cycle: CPC '$cpc' is not a positive integer" }
+    if {[llength $in_rises] == 0} { error "mfig::code_per_cycle: no input rises" }
+    set out {}
+    foreach tin $in_rises {
+        set g 0; set f 0
+        foreach k {0 1 2 3} {
+            set xm [{*}$value_of m2_$k $tin]
+            set xf [{*}$value_of f2_$k $tin]
+            if {$xm ni {0 1} || $xf ni {0 1}} { error "mfig::code_per_cycle: a code bit is unknown at [format %.4g $tin] s" }
+            incr g [expr {$xm << $k}]
+            incr f [expr {$xf << $k}]
+        }
+        lappend out [expr {[meas::gray_to_bin $g] * $cpc + $f}]
+    }
+    return $out
+}
+
+# trajectory_err_pct: the largest difference of two code trajectories taken
+# at the same input cycles, as a share of the second's excursion:
+#   err = 100 * max_k |a_model(k) - a_tran(k)| / (max_k a_tran(k) - min_k a_tran(k))
+# Fails on lists of unequal length, an empty list, a value that is not a
+# number, or a transistor trajectory that does not move (no excursion).
+proc mfig::trajectory_err_pct {a_model a_tran} {
+    if {[llength $a_model] != [llength $a_tran]} { error "mfig::trajectory_err_pct: [llength $a_model] model codes against [llength $a_tran] transistor codes" }
+    if {[llength $a_tran] == 0} { error "mfig::trajectory_err_pct: no codes" }
+    foreach x [concat $a_model $a_tran] { if {![string is double -strict $x]} { error "mfig::trajectory_err_pct: '$x' is not a number" } }
+    set dmax 0.0
+    foreach m $a_model t $a_tran { set dmax [expr {max($dmax, abs($m - $t))}] }
+    set ex [expr {[tcl::mathfunc::max {*}$a_tran] - [tcl::mathfunc::min {*}$a_tran]}]
+    if {$ex <= 0} { error "mfig::trajectory_err_pct: the transistor loop's code does not move (no excursion)" }
+    return [expr {100.0 * $dmax / $ex}]
+}
+
+# settled_placement: the strobe's delay after the input rise, its mean over
+# the last n input cycles that have a following rise:
+#   P = mean_k (ts(k) - tin(k)), ts(k) the first strobe rise in [tin(k), tin(k+1))
+# Fails with fewer than n + 1 input rises or when one of those cycles has no
+# strobe rise.
+proc mfig::settled_placement {in_rises st_rises n} {
+    set nr [llength $in_rises]
+    if {$n < 1 || $nr < $n + 1} { error "mfig::settled_placement: $nr input rises, need [expr {$n + 1}]" }
+    set sum 0.0
+    for {set k [expr {$nr - $n - 1}]} {$k < $nr - 1} {incr k} {
+        set tin [lindex $in_rises $k]
+        set tnext [lindex $in_rises [expr {$k + 1}]]
+        set ts [blk_first_after $st_rises [expr {$tin - 1e-18}]]
+        if {$ts eq {} || $ts >= $tnext} { error "mfig::settled_placement: no strobe rise in the input cycle at [format %.4g $tin] s" }
+        set sum [expr {$sum + $ts - $tin}]
+    }
+    return [expr {$sum / $n}]
+}
+
+# placement_err_pct: the difference of two settled placements as a share of
+# the second (the transistor loop's):
+#   err = 100 * |p_model - p_tran| / p_tran
+# Fails when p_tran is not positive.
+proc mfig::placement_err_pct {p_model p_tran} {
+    foreach x [list $p_model $p_tran] { if {![string is double -strict $x]} { error "mfig::placement_err_pct: '$x' is not a number" } }
+    if {$p_tran <= 0} { error "mfig::placement_err_pct: the transistor placement $p_tran is not positive" }
+    return [expr {100.0 * abs($p_model - $p_tran) / $p_tran}]
+}

@@ -17,6 +17,11 @@
 //   the loop bench of milestone 1 ran; force_park and lor (through two flops,
 //   at a clk_log edge) park the strobe, the other register controls are not
 //   used.
+//   Track preset (START_PRESET = 2, the agree bench's build): the sequencer
+//   starts in TRACK from a calibrated state (BAND, M1_PRESET, F1_PRESET,
+//   M2_PRESET, F2 = F_PRESET, CPC, NT_PRESET, ACAL_PRESET; hb = 0), the state that a cold
+//   start of the model reached, read from its registers 9 to 12; from there it
+//   is the shipped logic (sequencer.sv, TRACK_PRESET).
 //
 // Clocks and resets
 //   clk_log (input clock / 8) and clk_hk (100 MHz housekeeping). rst_n is
@@ -46,9 +51,16 @@
 //
 // Parameters (module defaults are the shipped values; the preset ones are
 // used only with START_PRESET = 1 and default to the loop bench's presets)
-//   START_PRESET   0: cold start; 1: preset start
-//   M2_PRESET, F_PRESET, DK, CPC, EARLY_STAGES, DF: see fine_ctrl
-//   BAND, HB       preset band and half-cell bit
+//   START_PRESET   0: cold start; 1: preset start; 2: track preset
+//   M2_PRESET, F_PRESET, DK, CPC, EARLY_STAGES, DF: see fine_ctrl (2: the
+//                  period path's codes and CPC of the track preset)
+//   BAND, HB       preset band and half-cell bit (2: BAND; hb is 0 in TRACK)
+//   M1_PRESET, F1_PRESET, NT_PRESET  the set path's codes and the periods in X
+//                  of the track preset (START_PRESET = 2 only)
+//   ACAL_PRESET    the track preset's period path code in fine codes at lock
+//                  (the A history; -1: from M2_PRESET, F_PRESET and CPC)
+//   ACAL8_PRESET, XOFF_PRESET  the set path follower's first-lock sum (-1:
+//                  8 ACAL_PRESET) and its steps since (registers 6, 7, 15)
 //   EN_MASK        coarse line cell enables
 //   RULE_SHIFT     see mux_rule (preset start: codes land a fixed time after
 //                  the TDC's sampling, as the circuits of milestone 1 have it)
@@ -84,7 +96,13 @@ module loquart_ctrl #(
     parameter int          LOR_K        = 1,
     parameter int          FREQ_WIN     = 2,
     parameter int          FREQ_MIN     = 7,
-    parameter int          FREQ_MAX     = 14
+    parameter int          FREQ_MAX     = 14,
+    parameter int          M1_PRESET    = 0,
+    parameter int          F1_PRESET    = 0,
+    parameter int          NT_PRESET    = 0,
+    parameter int          ACAL_PRESET  = -1,
+    parameter int          ACAL8_PRESET = -1,
+    parameter int          XOFF_PRESET  = 0
 ) (
     input  wire  [19:0] in_vec,
     input  wire  [12:0] reg_vec,
@@ -95,8 +113,8 @@ module loquart_ctrl #(
 );
 
     generate
-        if (START_PRESET != 0 && START_PRESET != 1) begin : g_bad_start
-            $error("loquart_ctrl: START_PRESET must be 0 or 1, got %0d", START_PRESET);
+        if (START_PRESET < 0 || START_PRESET > 2) begin : g_bad_start
+            $error("loquart_ctrl: START_PRESET must be 0, 1 or 2, got %0d", START_PRESET);
         end
         if (BAND < 0 || BAND > 7 || HB < 0 || HB > 1) begin : g_bad_band
             $error("loquart_ctrl: BAND must lie in 0..7 and HB in 0..1, got %0d, %0d", BAND, HB);
@@ -199,7 +217,7 @@ module loquart_ctrl #(
     logic [3:0] ovr_m1, ovr_f1, ovr_m2, ovr_f2;
     logic [2:0] ovr_b;
     logic [7:0] reg_rdata;
-    logic [55:0] snap;
+    logic [79:0] snap;
 
     regs u_regs (
         .clk_hk       (clk_hk),
@@ -232,6 +250,10 @@ module loquart_ctrl #(
     logic [3:0] m1, f1, m2, f2, coarse_steps, state, cpc_o;
     logic [5:0] period_h;
     logic [7:0] t_lsb, x_code;
+    logic [1:0] x_nt;
+    logic [10:0] a_cal8;
+    logic       a_cal_ok;
+    logic signed [7:0] x_off;
 
     generate
         if (START_PRESET == 1) begin : g_preset
@@ -282,6 +304,10 @@ module loquart_ctrl #(
             assign period_h = 6'd0;
             assign t_lsb    = 8'd0;
             assign x_code   = 8'd0;
+            assign x_nt     = 2'd0;
+            assign a_cal8   = 11'd0;
+            assign a_cal_ok = 1'b0;
+            assign x_off    = 8'sd0;
             assign upd        = 1'b0;
             assign upd_up     = 1'b0;
             assign upd_coarse = 1'b0;
@@ -300,7 +326,18 @@ module loquart_ctrl #(
                 .CPC_MAX    (CPC_MAX),
                 .MAX_RETRY  (MAX_RETRY),
                 .LAND_CELLS (LAND_CELLS),
-                .MIN_CELLS  (MIN_CELLS)
+                .MIN_CELLS  (MIN_CELLS),
+                .TRACK_PRESET (START_PRESET == 2 ? 1 : 0),
+                .TP_B       (START_PRESET == 2 ? BAND : 0),
+                .TP_M1      (START_PRESET == 2 ? M1_PRESET : 0),
+                .TP_F1      (START_PRESET == 2 ? F1_PRESET : 0),
+                .TP_M2      (START_PRESET == 2 ? M2_PRESET : 0),
+                .TP_F2      (START_PRESET == 2 ? F_PRESET : 0),
+                .TP_CPC     (START_PRESET == 2 ? CPC : 8),
+                .TP_NT      (START_PRESET == 2 ? NT_PRESET : 0),
+                .TP_ACAL    (START_PRESET == 2 ? ACAL_PRESET : -1),
+                .TP_ACAL8   (START_PRESET == 2 ? ACAL8_PRESET : -1),
+                .TP_XOFF    (START_PRESET == 2 ? XOFF_PRESET : 0)
             ) u_sequencer (
                 .clk          (clk_log),
                 .rst_n        (rst_log_n),
@@ -338,6 +375,10 @@ module loquart_ctrl #(
                 .period_h     (period_h),
                 .t_lsb        (t_lsb),
                 .x_code       (x_code),
+                .x_nt         (x_nt),
+                .a_cal8       (a_cal8),
+                .a_cal_ok     (a_cal_ok),
+                .x_off        (x_off),
                 .coarse_steps (coarse_steps),
                 .upd          (upd),
                 .upd_up       (upd_up),
@@ -352,7 +393,7 @@ module loquart_ctrl #(
     endgenerate
 
     // status snapshot for the registers (clk_log flops above)
-    assign snap = {x_code, t_lsb, 2'b00, period_h, cpc_o, hb, b, m2, f2, m1, f1,
+    assign snap = {x_off, a_cal8[7:0], 4'd0, a_cal_ok, a_cal8[10:8], x_code, t_lsb, x_nt, period_h, cpc_o, hb, b, m2, f2, m1, f1,
                    state, strobe_en, cal_fail, clamp, locked};
 
     // Output packing. The multiplexer selects leave Gray-ordered.

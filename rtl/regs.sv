@@ -20,22 +20,29 @@
 //   9  set_code  RO  [7:4] m1, [3:0] f1 (binary)
 //   10 per_code  RO  [7:4] m2, [3:0] f2 (binary)
 //   11 band      RO  [2:0] b, [3] hb, [7:4] cpc (fine codes per coarse cell)
-//   12 period    RO  [5:0] period code in half cells (hb = 0 read + hb = 1 read)
+//   12 period    RO  [5:0] period code in half cells (hb = 0 read + hb = 1 read),
+//                    [7:6] periods added to the set position X (nt)
 //   13 t_lsb     RO  period in fine codes (alignment c of the sequencer)
 //   14 x_code    RO  set position X in fine codes
-//   others read 0.
+//   15 trk_acal_hi RO [2:0] bits 10:8 of the first-lock sum 8 A_cal of the
+//                    set path's follower, [3] the sum is taken
+//   6  trk_acal_lo RO bits 7:0 of that sum
+//   7  trk_xoff  RO  e = X_now - X_cal, the follower's steps since the first
+//                    lock (two's complement)
+//   others read 0. Registers 6 to 15 but 8..14's order follow the snapshot:
+//   snap bytes 0..6 are registers 8..14, bytes 7, 8, 9 registers 15, 6, 7.
 //
 // Crossing (clk_hk <-> clk_log): a request/acknowledge toggle pair, each
 // passed through two flops. clk_hk toggles req only when the last toggle has
 // come back as ack; at that edge it takes the clk_log snapshot (still: clk_log
-// loads it only when it sees a new req) into registers 8..14 and loads its
+// loads it only when it sees a new req) into registers 6, 7 and 8..15 and loads its
 // control bundle (registers 0..3) into bundle_hk, which
 // then holds still until the next toggle. clk_log, on a req it has not yet
 // acknowledged, loads bundle_hk into its own flops (the outputs below) and
 // its status into the snapshot, and toggles ack. One transfer takes about two
 // cycles of each clock. While clk_log is stopped the crossing waits: the
-// clk_log outputs keep their last values, and registers 8..14 their last
-// snapshot.
+// clk_log outputs keep their last values, and the snapshot registers their
+// last snapshot.
 //
 // Ports
 //   clk_hk, rst_hk_n      input   housekeeping clock and its reset
@@ -43,7 +50,8 @@
 //   reg_rdata[7:0]        output  read data (clk_hk flop)
 //   lor, freq_cnt, freq_valid, freq_ok  input  clk_hk status (lock_detect)
 //   clk, rst_n            input   clk_log and its reset
-//   snap[55:0]            input   clk_log status {x, t_lsb, period, band, per_code, set_code, status}
+//   snap[79:0]            input   clk_log status {xoff, acal_lo, acal_hi, x, t_lsb, period, band,
+//                                 per_code, set_code, status}
 //   soft_rst .. ovr_hb    output  clk_log flops of the control bundle
 module regs (
     input  wire        clk_hk,
@@ -58,7 +66,7 @@ module regs (
     input  wire        freq_ok,
     input  wire        clk,
     input  wire        rst_n,
-    input  wire [55:0] snap,
+    input  wire [79:0] snap,
     output logic       soft_rst,
     output logic       force_park,
     output logic       ovr_en,
@@ -71,11 +79,11 @@ module regs (
 );
 
     logic        req_meta, req_sync, ack;   // clk_log side of the crossing
-    logic [55:0] snap_l;
+    logic [79:0] snap_l;
 
     // ---- clk_hk side
     logic [7:0] r_ctrl, r_ovr_set, r_ovr_per, r_ovr_band;
-    logic [7:0] r_snap [7];
+    logic [7:0] r_snap [10];
     logic       req, ack_meta, ack_sync;
     logic [22:0] bundle_hk;
 
@@ -85,7 +93,7 @@ module regs (
             r_ovr_set  <= 8'd0;
             r_ovr_per  <= 8'd0;
             r_ovr_band <= 8'd0;
-            for (int i = 0; i < 7; i++) r_snap[i] <= 8'd0;
+            for (int i = 0; i < 10; i++) r_snap[i] <= 8'd0;
             req        <= 1'b0;
             ack_meta   <= 1'b0;
             ack_sync   <= 1'b0;
@@ -104,7 +112,7 @@ module regs (
                 endcase
             end
             if (ack_sync == req) begin
-                for (int i = 0; i < 7; i++) r_snap[i] <= snap_l[8*i +: 8];
+                for (int i = 0; i < 10; i++) r_snap[i] <= snap_l[8*i +: 8];
                 bundle_hk <= {r_ovr_band[3:0], r_ovr_per, r_ovr_set, r_ctrl[2:0]};
                 req       <= ~req;
             end
@@ -115,6 +123,8 @@ module regs (
                 4'd3:  reg_rdata <= r_ovr_band;
                 4'd4:  reg_rdata <= {5'd0, freq_valid, freq_ok, lor};
                 4'd5:  reg_rdata <= {2'd0, freq_cnt};
+                4'd6:  reg_rdata <= r_snap[8];
+                4'd7:  reg_rdata <= r_snap[9];
                 4'd8:  reg_rdata <= r_snap[0];
                 4'd9:  reg_rdata <= r_snap[1];
                 4'd10: reg_rdata <= r_snap[2];
@@ -122,6 +132,7 @@ module regs (
                 4'd12: reg_rdata <= r_snap[4];
                 4'd13: reg_rdata <= r_snap[5];
                 4'd14: reg_rdata <= r_snap[6];
+                4'd15: reg_rdata <= r_snap[7];
                 default: reg_rdata <= 8'd0;
             endcase
         end
@@ -134,7 +145,7 @@ module regs (
             req_meta     <= 1'b0;
             req_sync     <= 1'b0;
             ack          <= 1'b0;
-            snap_l       <= 56'd0;
+            snap_l       <= 80'd0;
             soft_rst     <= 1'b0;
             force_park   <= 1'b0;
             ovr_en       <= 1'b0;

@@ -132,6 +132,19 @@
 //   LAND_CELLS  see mux_rule, OWN_EDGE = 1 (2): the codes land on the paths'
 //               own edges (decision D1)
 //   MIN_CELLS   see band_search (8)
+//   TRACK_PRESET 0 (shipped): reset enters START, the cold start. 1: reset
+//               enters TRACK from a calibrated state given by TP_B, TP_M1,
+//               TP_F1, TP_M2, TP_F2, TP_CPC, TP_NT, TP_ACAL (band, set and period codes,
+//               CPC and the periods in X, as registers 9 to 12 read them after
+//               a cold start), with the strobe enabled, hb = 0, the A history
+//               at A = TP_ACAL (the period path's mean code in fine codes over
+//               its dither, from the same registers read several times; -1:
+//               TP_M2 * TP_CPC + TP_F2), the follower's first-lock sum at
+//               TP_ACAL8 (-1: 8 TP_A) and its steps since at TP_XOFF (registers
+//               6, 7 and 15), so that the set path follows from there: the start of
+//               the agree bench, whose model and transistor runs both begin in
+//               the state a cold start of the model reached. Not a start of
+//               the product: the calibration's codes are those of another run.
 //
 // Ports
 //   clk, rst_n      input   clk_log and its synchronised reset
@@ -148,7 +161,10 @@
 //   strobe_en            output  the strobe's park gate enable
 //   cal_fail, clamp, rule_wait  output  flags (clamp, rule_wait sticky)
 //   state[3:0]           output  state code (above)
-//   cpc, period_h, t_lsb, x_code  output  calibration results
+//   cpc, period_h, t_lsb, x_code, x_nt  output  calibration results (x_nt:
+//                        periods added to X)
+//   a_cal8, a_cal_ok, x_off  output  the set path follower's state (first-lock
+//                        sum, taken, steps since), for the registers
 //   coarse_steps[3:0]    output  applied coarse steps of the period path, saturating
 //   upd, upd_up, upd_coarse, lock_clr  output  to lock_detect
 module sequencer #(
@@ -161,7 +177,18 @@ module sequencer #(
     parameter int CPC_MAX    = 15,
     parameter int MAX_RETRY  = 8,
     parameter int LAND_CELLS = 2,
-    parameter int MIN_CELLS  = 8
+    parameter int MIN_CELLS  = 8,
+    parameter int TRACK_PRESET = 0,
+    parameter int TP_B       = 0,
+    parameter int TP_M1      = 0,
+    parameter int TP_F1      = 0,
+    parameter int TP_M2      = 0,
+    parameter int TP_F2      = 0,
+    parameter int TP_CPC     = 8,
+    parameter int TP_NT      = 0,
+    parameter int TP_ACAL    = -1,
+    parameter int TP_ACAL8   = -1,
+    parameter int TP_XOFF    = 0
 ) (
     input  wire        clk,
     input  wire        rst_n,
@@ -199,6 +226,10 @@ module sequencer #(
     output logic [5:0] period_h,
     output logic [7:0] t_lsb,
     output logic [7:0] x_code,
+    output logic [1:0] x_nt,
+    output logic [10:0] a_cal8,
+    output logic       a_cal_ok,
+    output logic signed [7:0] x_off,
     output logic [3:0] coarse_steps,
     output logic       upd,
     output logic       upd_up,
@@ -227,8 +258,20 @@ module sequencer #(
         if (MAX_RETRY < 1 || MAX_RETRY > 15) begin : g_bad_retry
             $error("sequencer: MAX_RETRY must lie in 1..15, got %0d", MAX_RETRY);
         end
+        if (TRACK_PRESET != 0 && TRACK_PRESET != 1) begin : g_bad_tp
+            $error("sequencer: TRACK_PRESET must be 0 or 1, got %0d", TRACK_PRESET);
+        end
+        if (TP_B < 0 || TP_B > 7 || TP_M1 < 0 || TP_M1 > 15 || TP_F1 < 0 || TP_F1 > 15
+            || TP_M2 < 0 || TP_M2 > 15 || TP_F2 < 0 || TP_F2 > 15 || TP_CPC < 2 || TP_CPC > 15
+            || TP_NT < 0 || TP_NT > 3 || TP_ACAL < -1 || TP_ACAL > 255
+            || TP_ACAL8 < -1 || TP_ACAL8 > 2047 || TP_XOFF < -128 || TP_XOFF > 127) begin : g_bad_tp_codes
+            $error("sequencer: a track preset code is out of range (b 0..7, codes 0..15, CPC 2..15, nt 0..3, A -1..255, 8 A_cal -1..2047, e -128..127)");
+        end
     endgenerate
 
+    // the track preset's A (history and first-lock sum)
+    localparam int TP_A = (TP_ACAL >= 0) ? TP_ACAL : TP_M2 * TP_CPC + TP_F2;
+    localparam int TP_A8 = (TP_ACAL8 >= 0) ? TP_ACAL8 : 8 * TP_A;
     localparam logic [3:0] S_START = 4'd0, S_BAND = 4'd1, S_HALF = 4'd2, S_ALIGN = 4'd3,
                            S_FREQ = 4'd5, S_TRACK = 4'd6, S_FAIL = 4'd7,
                            S_OVR = 4'd8;
@@ -292,10 +335,10 @@ module sequencer #(
     logic       set_want, set_up;
     logic signed [13:0] d_rel;          // (4 nt + 1) D8 - 32 e
     logic       rule_per_ok, rule_set_ok;
-    logic [10:0] a_cal8;                // 8 A_cal: the sum of eight A at the first lock
-    logic       a_cal_ok;               // a_cal8 is taken
+    // a_cal8 (an output): 8 A_cal, the sum of eight A at the first lock;
+    // a_cal_ok (an output): a_cal8 is taken
     logic [3:0] trk_n;                  // tracking updates since TRACK began, saturating
-    logic signed [7:0] x_off;           // X_now - X_cal
+    // x_off (an output): X_now - X_cal
 
     assign a_now  = 8'(m2 * cpc) + 8'(f2);
     assign st_per = step_code(m2, f2, early_n, cpc);
@@ -308,7 +351,7 @@ module sequencer #(
     // so X_now - X_cal follows (nt + 1/4) (A - A_cal) = (4 nt + 1) D8 / 32,
     // and steps when that leaves e -+ 3/4 of a code.
     logic [7:0] a_h [7];                // the last seven A before this one
-    logic [1:0] x_nt;                   // periods added to X in CALC
+    // x_nt (an output): periods added to X in CALC
     logic [10:0] sum8;
     logic signed [13:0] d8;
     always_comb begin
@@ -443,21 +486,21 @@ module sequencer #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state        <= S_START;
+            state        <= (TRACK_PRESET == 1) ? S_TRACK : S_START;
             cnt          <= 4'd0;
-            b            <= 3'd0;
+            b            <= 3'(TP_B);
             hb           <= 1'b0;
-            m1           <= 4'd0;
-            f1           <= 4'd0;
-            m2           <= 4'd0;
-            f2           <= 4'd0;
+            m1           <= 4'(TP_M1);
+            f1           <= 4'(TP_F1);
+            m2           <= 4'(TP_M2);
+            f2           <= 4'(TP_F2);
             pd_dsel      <= 1'b0;
             pd_csel      <= 1'b0;
-            strobe_en_d  <= 1'b0;
+            strobe_en_d  <= (TRACK_PRESET == 1);
             cal_fail     <= 1'b0;
             clamp        <= 1'b0;
             rule_wait    <= 1'b0;
-            cpc          <= 4'd8;
+            cpc          <= (TRACK_PRESET == 1) ? 4'(TP_CPC) : 4'd8;
             period_h     <= 6'd0;
             t_lsb        <= 8'd0;
             x_code       <= 8'd0;
@@ -475,12 +518,12 @@ module sequencer #(
             fc           <= 4'd0;
             al_probe     <= 1'b0;
             nb_up        <= 1'b0;
-            a_cal8       <= 11'd0;
-            a_cal_ok     <= 1'b0;
-            for (int k = 0; k < 7; k++) a_h[k] <= 8'd0;
-            trk_n        <= 4'd0;
-            x_off        <= 8'sd0;
-            x_nt         <= 2'd0;
+            a_cal8       <= (TRACK_PRESET == 1) ? 11'(TP_A8) : 11'd0;
+            a_cal_ok     <= (TRACK_PRESET == 1);
+            for (int k = 0; k < 7; k++) a_h[k] <= (TRACK_PRESET == 1) ? 8'(TP_A) : 8'd0;
+            trk_n        <= (TRACK_PRESET == 1) ? 4'd15 : 4'd0;
+            x_off        <= (TRACK_PRESET == 1) ? 8'(TP_XOFF) : 8'sd0;
+            x_nt         <= 2'(TP_NT);
             was_lor      <= 1'b0;
             bs_clear     <= 1'b1;
             bs_wr        <= 1'b0;

@@ -469,5 +469,47 @@ test gen-4 {gen_beh: a fine table of 15 codes fails} -body {
     set msg
 } -match glob -result {*t_fine2_f must hold 16 value(s)*}
 
+# ---- agree bench figures
+# bits: a value_of command over a dict {name {t0 v0 t1 v1 ...}} of levels
+proc bits_at {d name t} {
+    set val x
+    foreach {tc x} [dict get $d $name] { if {$tc <= $t} { set val $x } else { break } }
+    return $val
+}
+test agree-1 {code_per_cycle: Gray m2 3 (g = 2) and f2 9 at CPC 5 give 24; m2 4 (g = 6) and f2 1 give 21} -body {
+    # cycle 1: g = 0b0010 (tap 3), f = 0b1001; cycle 2 (from 1 ns): g = 0b0110 (tap 4), f = 0b0001
+    set d [dict create m2_0 {0 0} m2_1 {0 1} m2_2 {0 0 1e-9 1} m2_3 {0 0} \
+                       f2_0 {0 1} f2_1 {0 0} f2_2 {0 0} f2_3 {0 1 1e-9 0}]
+    mfig::code_per_cycle [list bits_at $d] {0.5e-9 1.5e-9} 5
+} -result {24 21}
+test agree-2 {code_per_cycle: an unknown bit fails} -body {
+    set d [dict create m2_0 {0 x} m2_1 {0 0} m2_2 {0 0} m2_3 {0 0} f2_0 {0 0} f2_1 {0 0} f2_2 {0 0} f2_3 {0 0}]
+    catch {mfig::code_per_cycle [list bits_at $d] {1e-9} 5} msg
+    set msg
+} -match glob -result {*unknown*}
+test agree-3 {trajectory_err_pct: largest difference 1 against an excursion of 4 is 25%, in both orders of the worst} -body {
+    list [f3 [mfig::trajectory_err_pct {30 31 33 34 33} {30 32 33 34 33}]] \
+         [f3 [mfig::trajectory_err_pct {30 32 33 35 33} {30 32 33 34 31}]] \
+         [f3 [mfig::trajectory_err_pct {31 32 33} {30 32 34}]]
+} -result {25.000 50.000 25.000}
+test agree-4 {trajectory_err_pct: the model and the transistors swapped give another share (the excursion is the transistors')} -body {
+    list [f3 [mfig::trajectory_err_pct {30 30 30 31} {30 32 34 32}]] [f3 [mfig::trajectory_err_pct {30 32 34 32} {30 30 30 31}]]
+} -result {100.000 400.000}
+test agree-5 {trajectory_err_pct: unequal lengths, no excursion, a garbled value fail} -body {
+    list [catch {mfig::trajectory_err_pct {1 2} {1 2 3}}] [catch {mfig::trajectory_err_pct {1 2} {5 5}}] \
+         [catch {mfig::trajectory_err_pct {1 a} {1 2}}] [catch {mfig::trajectory_err_pct {} {}}]
+} -result {1 1 1 1}
+test agree-6 {settled_placement: strobe 60 ps after each of the last 2 rises (250 ps period) gives 60 ps; an earlier cycle at 90 ps is outside the window} -body {
+    set in {0 250e-12 500e-12 750e-12}
+    set st {90e-12 310e-12 560e-12 810e-12}
+    f3 [expr {1e12 * [mfig::settled_placement $in $st 2]}]
+} -result {60.000}
+test agree-7 {settled_placement: a cycle without a strobe rise, or too few rises, fails} -body {
+    list [catch {mfig::settled_placement {0 250e-12 500e-12} {60e-12} 2}] [catch {mfig::settled_placement {0 250e-12} {60e-12} 2}]
+} -result {1 1}
+test agree-8 {placement_err_pct: 66 against 60 ps is 10%, 60 against 66 is 9.091%; a placement of 0 fails} -body {
+    list [f3 [mfig::placement_err_pct 66e-12 60e-12]] [f3 [mfig::placement_err_pct 60e-12 66e-12]] [catch {mfig::placement_err_pct 1e-12 0}]
+} -result {10.000 9.091 1}
+
 file delete -force $work
 cleanupTests

@@ -1,0 +1,83 @@
+* agree bench, transistor deck: the whole DLL in transistors with the logic through d_cosim, a 2% period step at 4 GHz
+*
+* Run by model/model_bench.tcl in its agree mode, behind the corner's header
+* and cells. The script fills the three @...@ tokens: @ROOT@ (the project's
+* root), @DLL@ (circuits/dll.sp with the logic's two include files taken
+* from the run folder: the agree bench's own build of the logic, the track
+* preset of the state that the model's cold start reached) and @CLOCK@ (the
+* input clock's PWL points: ncyc0 cycles of tper0, then ncyc1 of tper1, with
+* 15 ps edges, from tclk0). The same logic build and the same input, from
+* the same reset, drive the model's run of the step; the script compares
+* the two (docs/design.md, The agree bench).
+* It writes agree_wave.txt (input, strobe, the period path's codes) and
+* agree_stop.txt (the stop time that .tran asks for).
+
+* parameters
+.param tper0=250p
+.param tper1=255p
+.param ncyc0=8
+.param ncyc1=48
+.param rsrc={50*rscale}
+.param trst=300p
+.param tclk0=350p
+.param tstop={ncyc0*tper0+ncyc1*tper1+tclk0}
+.csparam tstop={tstop}
+
+* sources
+* supplies: the core and the output driver's own supply, both from {vdd}
+Vdd vdd 0 {vdd}
+Vddo vddo 0 {vdd}
+* forwarded clock: 15 ps edges behind a 50 ohm source impedance; the step
+* from tper0 to tper1 after ncyc0 cycles
+Vclk clk_src 0 pwl(@CLOCK@)
+Rsrc clk_src clk_in {rsrc}
+* housekeeping clock, 100 MHz, through its own source impedance
+Vhk hk_src 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
+Rhk hk_src clk_hk {rsrc}
+* reset: released before the first input edge
+Vrst rst_src 0 pwl(0 0 {trst} 0 {trst+20p} {vdd})
+Rrst rst_src rst_n {rsrc}
+* register bus: no register access in this run, every input held low through
+* the source impedance
+Rreg_we reg_we 0 {rsrc}
+Rreg_a0 reg_addr0 0 {rsrc}
+Rreg_a1 reg_addr1 0 {rsrc}
+Rreg_a2 reg_addr2 0 {rsrc}
+Rreg_a3 reg_addr3 0 {rsrc}
+Rreg_d0 reg_wdata0 0 {rsrc}
+Rreg_d1 reg_wdata1 0 {rsrc}
+Rreg_d2 reg_wdata2 0 {rsrc}
+Rreg_d3 reg_wdata3 0 {rsrc}
+Rreg_d4 reg_wdata4 0 {rsrc}
+Rreg_d5 reg_wdata5 0 {rsrc}
+Rreg_d6 reg_wdata6 0 {rsrc}
+Rreg_d7 reg_wdata7 0 {rsrc}
+
+* device under test
+.include @DLL@
+Xdut clk_in clk_hk rst_n strobe locked lor cal_fail
++ reg_we reg_addr0 reg_addr1 reg_addr2 reg_addr3
++ reg_wdata0 reg_wdata1 reg_wdata2 reg_wdata3 reg_wdata4 reg_wdata5 reg_wdata6 reg_wdata7
++ reg_rdata0 reg_rdata1 reg_rdata2 reg_rdata3 reg_rdata4 reg_rdata5 reg_rdata6 reg_rdata7
++ vdd vddo 0 dll
+
+* loads
+* the strobe's distribution to the lane's samplers
+Cstrobe strobe 0 {10f*cscale}
+
+* analysis
+* 2 ps steps at most (the loop bench takes 1 ps)
+.options method=trap klu
+.tran 2p {tstop} 0 2p
+
+* measures
+.control
+* the operating point from a pseudo-transient power-up, as the loop bench
+optran 1 1 1 1p 1n 500p
+echo "tstop = $&tstop" > agree_stop.txt
+run
+let tend_ns = time[length(time)-1]*1e9
+wrdata agree_wave.txt v(clk_in) v(strobe) v(xdut.m2_0) v(xdut.m2_1) v(xdut.m2_2) v(xdut.m2_3) v(xdut.f2_0) v(xdut.f2_1) v(xdut.f2_2) v(xdut.f2_3) v(xdut.m1_0) v(xdut.m1_1) v(xdut.m1_2) v(xdut.m1_3) v(xdut.f1_0) v(xdut.f1_1) v(xdut.f1_2) v(xdut.f1_3)
+echo agree deck end, tend_ns = $&tend_ns
+.endc
+.end

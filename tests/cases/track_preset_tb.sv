@@ -1,0 +1,125 @@
+`timescale 1ps/1ps
+`default_nettype none
+
+// track_preset_tb: self-checking Icarus bench of loquart_ctrl's track preset
+// (START_PRESET = 2, the agree bench's build, make track-rtl), against a
+// cold-start instance (the shipped parameters) on the same clocks.
+//
+// Cases: the preset's codes at the pins from reset (band, set and period
+// paths, hb = 0); the strobe enabled from the first logic clock; the status
+// register in TRACK (state 6); the follower's registers 15, 6 and 7 giving
+// back the preset's first-lock sum and steps (early alternating, so that the
+// period path dithers by one code around the preset's A and the follower
+// does not step); registers 11 and 12 giving back CPC and nt; and the cold
+// start's register 15 with no sum taken and its state not TRACK.
+// Prints "track_preset_tb: N passed, M failed" as its last line and returns
+// exit code 1 when a check failed.
+module track_preset_tb;
+
+    localparam int T_LOG = 2000;   // clk_log, ps
+    localparam int T_HK  = 10000;  // clk_hk, ps
+
+    logic        clk_log = 1'b0;
+    logic        clk_hk  = 1'b0;
+    logic        rst_n;
+    logic        early   = 1'b0;
+    logic [15:0] q       = 16'h07ff;
+    logic [3:0]  addr    = 4'd0;
+
+    wire [19:0] out_v, out_c;
+    wire [15:0] en_v, st_v, en_c, st_c;
+    wire [7:0]  rd_v, rd_c;
+
+    // preset: band 1, set path (3, 5), period path (6, 9), CPC 5 (A = 39),
+    // nt 1, first-lock sum 8 A_cal = 302, e = 1: consistent with the dither
+    // (early starts at 0, so A alternates 38 and 39: the sum of eight A runs
+    // from 311 down to 308, D8 = 9 to 6, and (4 nt + 1) D8 - 32 e stays
+    // inside -24..24, so the follower holds)
+    loquart_ctrl #(.START_PRESET(2), .RST_STAGES(0), .BAND(1), .M1_PRESET(3), .F1_PRESET(5),
+                   .M2_PRESET(6), .F_PRESET(9), .CPC(5), .NT_PRESET(1), .ACAL_PRESET(39),
+                   .ACAL8_PRESET(302), .XOFF_PRESET(1))
+        dut (.in_vec({clk_log, rst_n, early, clk_hk, q}), .reg_vec({1'b0, addr, 8'd0}),
+             .out_vec(out_v), .en_vec(en_v), .stat_vec(st_v), .rd_vec(rd_v));
+    loquart_ctrl dcold (.in_vec({clk_log, rst_n, early, clk_hk, q}), .reg_vec({1'b0, addr, 8'd0}),
+                        .out_vec(out_c), .en_vec(en_c), .stat_vec(st_c), .rd_vec(rd_c));
+
+    function automatic logic [3:0] bin_of_gray(input logic [3:0] g);
+        bin_of_gray[3] = g[3];
+        bin_of_gray[2] = g[3] ^ g[2];
+        bin_of_gray[1] = g[3] ^ g[2] ^ g[1];
+        bin_of_gray[0] = g[3] ^ g[2] ^ g[1] ^ g[0];
+    endfunction
+
+    int n_pass = 0;
+    int n_fail = 0;
+    task automatic chk(input string what, input int got, input int want);
+        if (got === want) n_pass++;
+        else begin
+            n_fail++;
+            $display("FAIL %s: got %0d, want %0d (t = %0t)", what, got, want, $time);
+        end
+    endtask
+
+    always #(T_HK / 2) clk_hk = ~clk_hk;
+    // clk_log runs once reset is released; early alternates at each fall
+    initial begin
+        @(posedge rst_n);
+        #(T_LOG / 2);
+        forever begin
+            #(T_LOG / 2) clk_log = 1'b1;
+            #(T_LOG / 2) clk_log = 1'b0;
+            early = ~early;
+        end
+    end
+
+    task automatic read_reg(input int a, output int v, output int vc);
+        addr = 4'(a);
+        repeat (2) @(posedge clk_hk);
+        #1;
+        v  = rd_v;
+        vc = rd_c;
+    endtask
+
+    int v, vc;
+    initial begin
+        #1 rst_n = 1'b0;
+        #999;
+        chk("reset b", out_v[19:17], 1);
+        chk("reset hb", out_v[16], 0);
+        chk("reset m1", bin_of_gray(out_v[15:12]), 3);
+        chk("reset f1", out_v[11:8], 5);
+        chk("reset m2", bin_of_gray(out_v[7:4]), 6);
+        chk("reset f2", out_v[3:0], 9);
+        chk("reset strobe_en", st_v[15], 0);
+        #1000 rst_n = 1'b1;
+        @(posedge clk_log);
+        #100;
+        chk("first edge strobe_en", st_v[15], 1);
+        // let the register crossing take a few snapshots
+        repeat (12) @(posedge clk_hk);
+        read_reg(8, v, vc);
+        chk("status state", v >> 4, 6);
+        chk("status strobe_en", (v >> 3) & 1, 1);
+        chk("cold status not TRACK", (vc >> 4) == 6, 0);
+        read_reg(15, v, vc);
+        chk("reg 15 sum taken", (v >> 3) & 1, 1);
+        chk("reg 15 sum bits 10..8", v & 7, 302 >> 8);
+        chk("cold reg 15 no sum", (vc >> 3) & 1, 0);
+        read_reg(6, v, vc);
+        chk("reg 6 sum bits 7..0", v, 302 & 255);
+        read_reg(7, v, vc);
+        chk("reg 7 e", v, 1);
+        read_reg(11, v, vc);
+        chk("reg 11 CPC", v >> 4, 5);
+        chk("reg 11 band", v & 7, 1);
+        read_reg(12, v, vc);
+        chk("reg 12 nt", v >> 6, 1);
+        read_reg(9, v, vc);
+        chk("reg 9 set path held", v, (3 << 4) | 5);
+        $display("track_preset_tb: %0d passed, %0d failed", n_pass, n_fail);
+        $finish_and_return(n_fail != 0);
+    end
+
+endmodule
+
+`default_nettype wire

@@ -678,3 +678,45 @@ docs/plots/model_lock_tt.png (`make model-plot`: the bench in bare ngspice at
 tt_0p70V_25C, then scripts/plot_model.tcl): the period path's fine code
 through the calibration's searches, the placement error once the strobe is
 enabled, and strobe_en and the lock flag.
+
+## The agree bench: model against transistors after a 2% period step
+
+The agree bench (bench agree, `tclsh model/model_bench.tcl agree`, the
+model bench's script in its agree mode, model/agree.tcl) compares the model
+with the transistors on the loop's response to a +2% input period step at
+4.0 GHz, from one locked state.
+
+- The state. The bench measures the blocks and builds the model at the
+  corner as the model bench does, runs the model's cold start at 4.0 GHz
+  (700 cycles, the shipped logic) and reads, over the register bus with the
+  input still running, status (it must read TRACK and locked), the set
+  path's codes, the band with CPC, nt (the periods in the set position X,
+  register 12 bits 7 and 6) and the set path follower's state (its
+  first-lock sum 8 A_cal and its steps e since, registers 15, 6 and 7), and
+  the period path's codes eight times, seven housekeeping cycles apart, so
+  that the reads fall on every phase of its dither; their mean, rounded, is
+  the A of the follower's history. The logic is then built once more with
+  the track preset of that state (make track-rtl: START_PRESET = 2, the
+  sequencer's TRACK_PRESET): from reset it is in TRACK with those codes and
+  the strobe enabled, so the decimated set path follows on from the state
+  the cold start had reached. The same build drives both runs.
+- The runs. From the same reset (released at 300 ps) the input starts at
+  350 ps with 8 cycles of 250 ps (one logic clock), then 48 cycles of 255 ps
+  (the step, six logic clocks). The model runs it with the track preset logic; the
+  transistor deck (model/decks/agree_loop.sp) is circuits/dll.sp whole, with
+  the same logic build, 15 ps input edges through 50 ohm, at 2 ps time steps.
+- trajectory_err_pct: A(k), the period path's code in fine codes
+  (m2 CPC + f2, m2 Gray-decoded), read at each input rise k from the step to
+  the end in each run; the figure is 100 max_k |A_model(k) - A_tran(k)|
+  divided by the transistor trajectory's excursion, max A_tran - min A_tran.
+  A transistor trajectory that does not move gives no figure.
+- placement_err_pct: P, the strobe's rise after its input rise, the mean over
+  the last 16 cycles of each run; the figure is 100 |P_model - P_tran| /
+  P_tran. The placements themselves are printed as notes.
+
+What the comparison leaves out: the transistor dll has no park gate,
+detector selects or strobe feedback yet (the model has them; in TRACK the
+selects are 0 and the park gate is open, so they add only their delay in
+the model, t_set - t_setq of the strobe deck), and the transistor run's
+logic delay is scripts/logic_tcq.tcl's figure for the corner's process,
+the model's the Liberty figure of the model bench.

@@ -50,7 +50,7 @@ rules, with the Gray counter's count bound, in the header of lock_detect.sv.
 
 Write: reg_we = 1 at a clk_hk rising edge with reg_addr and reg_wdata. Read:
 reg_rdata is the addressed register, a clk_hk flop (one hk cycle after the
-address). Registers 8..14 are a snapshot of clk_log flops, renewed by each
+address). Registers 6, 7 and 8..15 are a snapshot of clk_log flops, renewed by each
 transfer of the crossing (a few cycles of each clock); while clk_log is
 stopped they keep the last snapshot.
 
@@ -62,13 +62,16 @@ stopped they keep the last snapshot.
 | 3 | ovr_band | RW | [2:0] b, [3] hb |
 | 4 | hk_stat | RO | [0] lor, [1] freq_ok (the last frequency window in range), [2] freq_valid |
 | 5 | freq | RO | [5:0] clk_log edges in FREQ_WIN housekeeping cycles |
+| 6 | trk_acal_lo | RO | bits 7..0 of the first-lock sum 8 A_cal (register 15) |
+| 7 | trk_xoff | RO | e = X_now - X_cal, the follower's steps since the first lock (two's complement) |
 | 8 | status | RO | [0] locked, [1] clamp, [2] cal_fail, [3] strobe_en, [7:4] state (sequencer.sv: 0 START, 1 BAND, 2 HALF, 3 ALIGN, 5 FREQ, 6 TRACK, 7 FAIL, 8 OVR) |
 | 9 | set_code | RO | [7:4] m1, [3:0] f1 (binary) |
 | 10 | per_code | RO | [7:4] m2, [3:0] f2 (binary) |
 | 11 | band | RO | [2:0] b, [3] hb, [7:4] CPC |
-| 12 | period | RO | [5:0] period code in half cells |
+| 12 | period | RO | [5:0] period code in half cells, [7:6] nt (periods added to X) |
 | 13 | t_lsb | RO | period in fine codes (m2c * CPC + f2c) |
 | 14 | x_code | RO | set position X in fine codes |
+| 15 | trk_acal_hi | RO | [2:0] bits 10..8 of the set path follower's first-lock sum 8 A_cal (rtl/sequencer.sv, TRACK), [3] the sum is taken |
 
 Other addresses read 0. The preset start uses force_park only; its status
 register shows state 6.
@@ -111,7 +114,7 @@ loop bench's preset start with these make variables of mk/rtl.mk (iverilog -P):
 
 | Parameter | make rtl | Meaning |
 |---|---|---|
-| START_PRESET | 1 | 0: cold start (shipped), 1: preset start |
+| START_PRESET | 1 | 0: cold start (shipped), 1: preset start, 2: track preset (the agree bench's build: TRACK from the state a model cold start reached, with M1_PRESET, F1_PRESET, NT_PRESET) |
 | M2_PRESET, F_PRESET | 5, 15 | reset codes of the period path (one fine step short of an overflow) |
 | DK, DF | -1, -2 | set path's cells and fine codes from the period path |
 | CPC | 5 | fine codes per cell of the preset start |
