@@ -120,7 +120,11 @@ if {[catch {mfig::settled_placement $rises_m [mfig::edges $vm strobe rise] $agre
 # ---- 4. the transistor deck
 set lsp [file join $adir loquart_logic.sp]
 set lin [file join $adir loquart_logic_inst.sp]
-if {[catch {exec tclsh [file join $root scripts gen_logic_sp.tcl] $tvvp $lsp $lin [string tolower $process]} err]} { fail "agree: gen_logic_sp: $err" }
+# the transistor run's logic delay: the model's (the table's t_logic), so
+# that both runs have the same logic
+set fh [open [file join $dir delays.tcl]]; set ttext [read $fh]; close $fh
+if {![regexp -line {^t_logic \{([0-9.]+)\}$} $ttext -> tlog]} { fail "agree: the delay table has no t_logic" }
+if {[catch {exec tclsh [file join $root scripts gen_logic_sp.tcl] $tvvp $lsp $lin tcq=$tlog} err]} { fail "agree: gen_logic_sp: $err" }
 set fh [open [file join $root circuits dll.sp]]; set dtext [read $fh]; close $fh
 set n1 [regsub -all -line {^\.include \$ROOT/build/rtl/loquart_logic\.sp$} $dtext ".include $lsp" dtext]
 set n2 [regsub -all -line {^\.include \$ROOT/build/rtl/loquart_logic_inst\.sp$} $dtext ".include $lin" dtext]

@@ -717,6 +717,6 @@ with the transistors on the loop's response to a +2% input period step at
 What the comparison leaves out: the transistor dll has no park gate,
 detector selects or strobe feedback yet (the model has them; in TRACK the
 selects are 0 and the park gate is open, so they add only their delay in
-the model, t_set - t_setq of the strobe deck), and the transistor run's
-logic delay is scripts/logic_tcq.tcl's figure for the corner's process,
-the model's the Liberty figure of the model bench.
+the model, t_set - t_setq of the strobe deck). Both runs take the logic's
+clock-to-output of the model's table (the Liberty figure of the model
+bench, t_logic), passed to scripts/gen_logic_sp.tcl as tcq=PS.
