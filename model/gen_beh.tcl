@@ -24,9 +24,11 @@
 #   reset   = pulse of w_reset, t_pgr after fo1 falls            (inverter, pulse_gen)
 #   q       = SR latch of set and reset, t_setq after fo1 rises and
 #             t_resetq after it falls                            (sr_latch)
-#   fb      = q delayed t_rx, then t_cdc (the strobe path fed back through
-#             the replicas of the receiver and cdc, taken before the park
-#             gate: decision D3)
+#   fb      = q delayed t_set - t_setq (rise) or t_reset - t_resetq (fall),
+#             then t_rx, then t_cdc (the strobe path fed back through the
+#             replicas of the park gate, enabled, and the driver, which have
+#             the real ones' delays, then of the receiver and cdc: decisions
+#             D3 and D7, circuits/strobe_fb.sp)
 #   pd_d    = pd_dsel ? fb : fo2;  pd_c = pd_csel ? fo1 : ck_tdc  (the detector's selects, D3)
 #   early   = pd_d at the rising edge of pd_c, with the detector's decision
 #             offset, delayed t_pd                               (saff phase detector)
@@ -116,18 +118,33 @@ proc ps {x} {
     if {$x < 0.001} { set x 0.001 }
     return [format %.4e [expr {$x * 1e-12}]]
 }
+# LUT_PS: the least delay of ngspice's d_lut (ngspice-45): a d_lut set to
+# less than 1 ps delays its output by 1 ps (a chain of a d_buffer and a
+# d_lut of 1 fs on this machine: the buffer's 15.595 ps, then 1.000 ps more
+# at the lut; 2 and 5 ps are kept). Every lut below takes LUT_PS, and the
+# buffer in front of each chain of n luts on a signal path is shortened by
+# n LUT_PS, so that each path keeps the table's delay (docs/failures/
+# model_lut_delay.md).
+set LUT_PS 1.0
 set L {}
 proc emit {args} { lappend ::L [join $args " "] }
 set eps 1e-15
 
-# buf: a d_buffer with rise and fall delays (ps)
-proc buf {name in outn rise fall} {
+# buf: a d_buffer with rise and fall delays (ps), less nlut times LUT_PS
+# (the luts behind it on its path); fails unless both stay positive
+proc buf {name in outn rise fall {nlut 0}} {
+    set rise [expr {$rise - $nlut * $::LUT_PS}]
+    set fall [expr {$fall - $nlut * $::LUT_PS}]
+    if {$rise <= 0 || $fall <= 0} { fail "$name: a delay of $nlut lut(s) or less is left no buffer delay" }
     emit ".model m_$name d_buffer rise_delay=[ps $rise] fall_delay=[ps $fall]"
     emit "a_$name $in $outn m_$name"
 }
 # lut: a d_lut whose output is f(index), index = sum of input(i) * 2^i
-# (the first input the least significant), built by the Tcl command fn
-proc lut {name ins outn fn {rise 0} {fall 0}} {
+# (the first input the least significant), built by the Tcl command fn; its
+# delay is LUT_PS, the least the primitive has
+proc lut {name ins outn fn} {
+    set rise $::LUT_PS
+    set fall $::LUT_PS
     set n [llength $ins]
     set t ""
     for {set i 0} {$i < (1 << $n)} {incr i} { append t [{*}$fn $i] }
@@ -139,11 +156,13 @@ proc lut {name ins outn fn {rise 0} {fall 0}} {
 proc pick8 {i} { set s [expr {($i >> 8) & 7}]; return [expr {($i >> $s) & 1}] }
 # pick8en: as pick8, ANDed with a ninth control (the cell enable)
 proc pick8en {i} { set s [expr {($i >> 8) & 7}]; return [expr {(($i >> $s) & 1) & (($i >> 11) & 1)}] }
-# bandsel: input delayed by the band's delay: 8 buffers and a band pick
-proc bandsel {name in outn rises falls {en {}}} {
+# bandsel: input delayed by the band's delay: 8 buffers and a band pick (a
+# lut); nlut: more luts in front of it on the path (their LUT_PS come off
+# the buffers too)
+proc bandsel {name in outn rises falls {en {}} {nlut 0}} {
     set copies {}
     for {set b 0} {$b < 8} {incr b} {
-        buf ${name}_b$b $in d_${name}_b$b [lindex $rises $b] [lindex $falls $b]
+        buf ${name}_b$b $in d_${name}_b$b [lindex $rises $b] [lindex $falls $b] [expr {1 + $nlut}]
         lappend copies d_${name}_b$b
     }
     if {$en eq {}} {
@@ -160,14 +179,14 @@ proc hold {i} { return [expr {(($i >> 2) & 1) ? ($i & 1) : (($i >> 1) & 1)}] }
 # pick16: [d0..d15 s0 s1 s2 s3] is too wide for one table; a 4:1 pick
 # [d0 d1 d2 d3 s0 s1] -> d[s] serves two levels
 proc pick4 {i} { set s [expr {($i >> 4) & 3}]; return [expr {($i >> $s) & 1}] }
-proc mux16 {name ins sel outn rise fall} {
+proc mux16 {name ins sel outn} {
     set mids {}
     for {set g 0} {$g < 4} {incr g} {
         set quad [lrange $ins [expr {4*$g}] [expr {4*$g+3}]]
         lut ${name}_l$g [concat $quad [lindex $sel 0] [lindex $sel 1]] d_${name}_g$g pick4
         lappend mids d_${name}_g$g
     }
-    lut ${name}_out [concat $mids [lindex $sel 2] [lindex $sel 3]] $outn pick4 $rise $fall
+    lut ${name}_out [concat $mids [lindex $sel 2] [lindex $sel 3]] $outn pick4
 }
 # mux16gray: the 16:1 multiplexer on a Gray select {s0 s1 s2 s3} (tap k at
 # g = k ^ (k >> 1)), as mux16 decodes it: the first level has one 4:1 pick
@@ -238,7 +257,7 @@ buf cdc d_clk_rx d_t0 $D(t_cdc_r) $D(t_cdc_f)
 for {set k 1} {$k <= 16} {incr k} {
     bandsel cell$k d_t[expr {$k-1}] d_t$k $D(tau_r) $D(tau_f) d_en[expr {$k-1}]
 }
-buf vdc d_clk_rx d_vdc0 $D(t_vdc0_r) $D(t_vdc0_f)
+buf vdc d_clk_rx d_vdc0 $D(t_vdc0_r) $D(t_vdc0_f) 1
 bandsel vdch d_vdc0 d_vdc1 $D(t_hb_r) $D(t_hb_f)
 lut vdc_pick {d_vdc0 d_vdc1 d_hb} d_ck_tdc pick2
 # TDC: 16 saff
@@ -266,13 +285,14 @@ foreach p {1 2} {
         lut m${p}hold$i [list d_m${p}L$i d_m${p}_$i d_clk_log] d_m${p}h$i hold
         emit "a_m${p}land$i d_m${p}h$i d_mo$p NULL NULL d_m${p}L$i NULL m_land"
     }
-    # the multiplexer, decoding Gray: its delay per band (8 copies behind the pick)
+    # the multiplexer, decoding Gray: its delay per band (8 copies behind the
+    # pick), less the two lut levels of the decode in front of them
     mux16gray mux$p $taps [list d_m${p}L0 d_m${p}L1 d_m${p}L2 d_m${p}L3] d_mx$p
-    bandsel muxd$p d_mx$p d_mo$p $D(t_mux${p}_r) $D(t_mux${p}_f)
+    bandsel muxd$p d_mx$p d_mo$p $D(t_mux${p}_r) $D(t_mux${p}_f) {} 2
     # fine line: 16 copies of the edge, one per code, and the landed code's pick
     set copies {}
     for {set c 0} {$c < 16} {incr c} {
-        buf fine${p}_$c d_mo$p d_fo${p}_$c [lindex $D(t_fine${p}_r) $c] [lindex $D(t_fine${p}_f) $c]
+        buf fine${p}_$c d_mo$p d_fo${p}_$c [lindex $D(t_fine${p}_r) $c] [lindex $D(t_fine${p}_f) $c] 2
         lappend copies d_fo${p}_$c
     }
     # the slowest code's copy: the edge has left every code's output
@@ -285,16 +305,22 @@ foreach p {1 2} {
         lut f${p}hold$i [list d_f${p}L$i d_f${p}_$i d_clk_log] d_f${p}h$i hold
         emit "a_f${p}land$i d_f${p}h$i d_fo${p}_$slow_c NULL NULL d_f${p}L$i NULL m_fland"
     }
-    mux16 fsel$p $copies [list d_f${p}L0 d_f${p}L1 d_f${p}L2 d_f${p}L3] d_fo$p 0 0
+    mux16 fsel$p $copies [list d_f${p}L0 d_f${p}L1 d_f${p}L2 d_f${p}L3] d_fo$p
 }
 emit ".model m_land d_dff clk_delay=[ps $D(t_land)] set_delay=1e-15 reset_delay=1e-15 rise_delay=1e-15 fall_delay=1e-15"
 emit ".model m_fland d_dff clk_delay=1e-15 set_delay=1e-15 reset_delay=1e-15 rise_delay=1e-15 fall_delay=1e-15"
 
 # ---------------------------------------------------------------- phase detector
-# the strobe path's feedback: the latch's q (before the park gate) through
-# the receiver and cdc replicas (D3); the park gate and the driver
-# (t_set - t_setq) lie after it, and the logic adds them
-buf fb d_q d_fb [expr {$D(t_rx_r) + $D(t_cdc_r)}] [expr {$D(t_rx_f) + $D(t_cdc_f)}]
+# the strobe path's feedback (D3, D7, circuits/strobe_fb.sp): the latch's q
+# through replicas of the park gate (enabled) and the driver, which take what
+# the real ones take after q (t_set - t_setq, t_reset - t_resetq: the model's
+# gate has no delay of its own), then through the receiver and cdc replicas;
+# the detector thus sees the whole strobe path to the pin, and nothing of it
+# lies after the feedback point
+buf fb d_q d_fb [expr {$D(t_set) - $D(t_setq) + $D(t_rx_r) + $D(t_cdc_r)}] \
+    [expr {$D(t_reset) - $D(t_resetq) + $D(t_rx_f) + $D(t_cdc_f)}]
+# (the two selects' luts delay data and clock by LUT_PS alike, as the
+# circuits' matched dummies do: the detector's decision point is unmoved)
 lut pd_dsel {d_fo2 d_fb d_pd_dsel} d_pd_d pick2
 lut pd_csel {d_ck_tdc d_fo1 d_pd_csel} d_pd_c pick2
 # decision offset x (ps): a rising data edge up to x after the clock's is
@@ -315,16 +341,16 @@ buf pdq d_pdq d_early [expr {$D(t_pd_r) - $offc}] [expr {$D(t_pd_f) - $offc}]
 
 # ---------------------------------------------------------------- strobe
 # set pulse: fo1's rise, t_pgs later, w_set wide, through the park gate
-buf pgs_a d_fo1 d_pgs_a $D(t_pgs) $D(t_pgs)
-buf pgs_b d_fo1 d_pgs_b [expr {$D(t_pgs) + $D(w_set)}] [expr {$D(t_pgs) + $D(w_set)}]
+buf pgs_a d_fo1 d_pgs_a $D(t_pgs) $D(t_pgs) 1
+buf pgs_b d_fo1 d_pgs_b [expr {$D(t_pgs) + $D(w_set)}] [expr {$D(t_pgs) + $D(w_set)}] 1
 lut pgs {d_pgs_a d_pgs_b} d_set_p andn
 # reset pulse: fo1's fall, t_pgr later, w_reset wide
-buf pgr_a d_fo1 d_pgr_a $D(t_pgr) $D(t_pgr)
-buf pgr_b d_fo1 d_pgr_b [expr {$D(t_pgr) + $D(w_reset)}] [expr {$D(t_pgr) + $D(w_reset)}]
+buf pgr_a d_fo1 d_pgr_a $D(t_pgr) $D(t_pgr) 1
+buf pgr_b d_fo1 d_pgr_b [expr {$D(t_pgr) + $D(w_reset)}] [expr {$D(t_pgr) + $D(w_reset)}] 1
 lut pgr {d_pgr_a d_pgr_b} d_reset_p nanda
 # the latch (its set and reset act at once; its delay follows it)
 lut sr {d_set_p d_reset_p d_srq} d_srq latch
-buf srq d_srq d_q [expr {$D(t_setq) - $D(t_pgs)}] [expr {$D(t_resetq) - $D(t_pgr)}]
+buf srq d_srq d_q [expr {$D(t_setq) - $D(t_pgs)}] [expr {$D(t_resetq) - $D(t_pgr)}] 1
 # the park gate: strobe_en taken at q's falling edge, ANDed with q, and
 # cleared at once while the logic's lor stands (a stopped input leaves no
 # falling edge to take strobe_en on)
@@ -332,7 +358,7 @@ lut qb {d_q} d_qb [list apply {{i} { expr {!($i & 1)} }}]
 emit ".model m_park d_dff clk_delay=1e-15 set_delay=1e-15 reset_delay=1e-15 rise_delay=1e-15 fall_delay=1e-15"
 emit "a_park d_strobe_en d_qb NULL d_lor d_en_r NULL m_park"
 lut gate {d_q d_en_r} d_gate and2
-buf drv d_gate d_strobe [expr {$D(t_set) - $D(t_setq)}] [expr {$D(t_reset) - $D(t_resetq)}]
+buf drv d_gate d_strobe [expr {$D(t_set) - $D(t_setq)}] [expr {$D(t_reset) - $D(t_resetq)}] 1
 
 # ---------------------------------------------------------------- logic
 set inn {}

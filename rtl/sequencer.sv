@@ -49,21 +49,30 @@
 //           CPC = f2c + s - f2. A saturated result: cal_fail; CPC outside
 //           CPC_MIN..CPC_MAX: cal_fail.
 //        d) insertion: pd_dsel = 1 (detector data = the strobe path fed back
-//           through replicas of the receiver and the constant delay cell,
-//           taken before the park gate), pd_csel = 0: the set path (m1, f1)
-//           so that the strobe path from edge n meets edge n+1: B.
-//        Start codes: from H and per-band offset estimates (A_OFF_Q,
-//        D_OFF_Q, quarter cells) half a cell below the estimated crossing; a
-//        wrong estimate costs a coarse retry, never a wrong result.
+//           from the latch through replicas of the park gate, enabled, and
+//           the driver, then of the receiver and the constant delay cell:
+//           circuits/strobe_fb.sp, decision D7), pd_csel = 0: the set path
+//           (m1, f1) so that the strobe path from edge n meets edge n+1, or
+//           edge n+2 where that crossing would lie under one cell (below),
+//           B. A result of 0 at m1 = 0 moves to m1 = m2c - 1 (the crossing
+//           with the next edge), of 15 at m1 = 15 to 15 - m2c, as a retry.
+//        Start codes: a and c from H and a's per-band offset estimate
+//        (A_OFF_Q, quarter cells), half a cell below the estimated crossing;
+//        d from a's and c's results, CPC and D_OFF_Q, at the coarse code
+//        that puts the estimated crossing nearest fine code 7.5. A wrong
+//        estimate costs a coarse retry (8 logic clocks, 64 input cycles),
+//        never a wrong result.
 //        e) at the edge that ends d: X = B - round(3 T / 4) - OUT_CODES, plus
 //           T while negative (nt times), worked out in cells and fine codes
 //           so that CPC enters only the quarter cells of 3 m2c / 4 and the
 //           normalisation of the fine code, not every cell of T (in eighths
-//           of a code, rounded once). OUT_CODES is the park gate and output
-//           driver's delay in fine codes: they lie after the feedback point
-//           of d, so d does not see them. The detector's decision offset
-//           (PD_OFF_8, eighths of a code) makes B and T read short by it, X
-//           by (1/4 + nt) of it, which is added back. (m1, f1): the fine code
+//           of a code, rounded once). OUT_CODES is what the strobe path has
+//           after the feedback point of d, in fine codes: none (0), since
+//           the feedback passes replicas of the park gate and the driver.
+//           The detector's decision point (PD_OFF_8, eighths of a code: a
+//           data edge up to that late after the clock's still reads early)
+//           makes B and T read long by it, X by (1/4 + nt) of it, which is
+//           taken off. (m1, f1): the fine code
 //           kept inside 0..15, and moved a cell inwards when within 2 of an
 //           end; clamps at the coarse ends (clamp flag), never wraps. (m2, f2)
 //           go back to the result of a (moved inwards the same way).
@@ -119,14 +128,29 @@
 // Parameters (module defaults are the shipped values)
 //   N_VOTE      detector decisions a search step, 1, 3, 5 or 7 (default 1)
 //   A_OFF_Q     per band (8 bits each, band 0 lowest), quarter cells between
-//               the period and the crossing of a: t_mux + t_fine0 + tau, 0..63
+//               the period and the crossing of a: (t_mux + t_fine0 + tau +
+//               t_cdc - t_vdc0 + the detector's decision point) / tau, 0..63
 //   D_OFF_Q     per band, quarter cells between a's and d's crossings:
-//               t_rx + t_cdc + t_set, 0..63 (both from the block delays of
-//               tests/cases/delays_tt.txt; start estimates only)
-//   OUT_CODES   park gate and driver delay in fine codes, 0..31 (7: 20 ps at
-//               2.96 ps a code, tests/cases/delays_tt.txt)
-//   PD_OFF_8    the detector's decision offset in eighths of a code, -16..16
-//               (6: 2.3 ps at 2.96 ps a code, docs/design.md, error budget)
+//               (t_rx + t_cdc + t_set (fine line 1 to the pin) + t_mux1 -
+//               t_mux2 + t_fine1(0) - t_fine2(0)) / tau, 0..63
+//               Both are ratios of delays to the band's cell, and the model
+//               bench's block measurements (make model CORNER=C, bare
+//               ngspice, the run folders' delays.tcl, rising edges) give
+//               them within 1.3 quarter cells of each other at tt_0p70V_25C,
+//               ss_0p665V_105C and ff_0p735V_m20C: A 19.6..20.2 in band 0 to
+//               11.4..11.8 in band 7, D 19.4..20.5 to 8.8..9.5. The defaults
+//               are the three corners' mean, rounded (start estimates only:
+//               no corner's figure is needed). The park gate (11 ps at tt,
+//               circuits/park_gate.sp), not in the model, adds up to 0.7
+//               cell to D; d's start takes up to 6.5 - CPC / 2 codes of
+//               error (4.5 codes, over a cell, at CPC 4) without a retry.
+//   OUT_CODES   the strobe path after d's feedback point, in fine codes,
+//               0..31 (0: the feedback passes replicas of the park gate and
+//               the driver, circuits/strobe_fb.sp)
+//   PD_OFF_8    the detector's decision point in eighths of a fine code,
+//               -16..16, positive for a data edge after the clock's (3: 1.79,
+//               2.14 and 1.46 ps at tt, ss and ff, model bench pd deck, are
+//               0.41, 0.37 and 0.40 fine codes of 4.35, 5.78 and 3.62 ps)
 //   CPC_MIN, CPC_MAX  accepted CPC, 2..15 (3 and 15)
 //   MAX_RETRY   coarse retries of one alignment, 1..15 (8)
 //   LAND_CELLS  see mux_rule, OWN_EDGE = 1 (2): the codes land on the paths'
@@ -153,10 +177,10 @@
 //   upd, upd_up, upd_coarse, lock_clr  output  to lock_detect
 module sequencer #(
     parameter int N_VOTE     = 1,
-    parameter logic [63:0] A_OFF_Q = 64'h090A_0A0B_0B0D_0D0F,
-    parameter logic [63:0] D_OFF_Q = 64'h0809_090A_0B0C_0D10,
-    parameter int OUT_CODES  = 7,
-    parameter int PD_OFF_8   = 6,
+    parameter logic [63:0] A_OFF_Q = 64'h0C0D_0D0E_0E10_1114,
+    parameter logic [63:0] D_OFF_Q = 64'h090A_0B0C_0D0F_1014,
+    parameter int OUT_CODES  = 0,
+    parameter int PD_OFF_8   = 3,
     parameter int CPC_MIN    = 3,
     parameter int CPC_MAX    = 15,
     parameter int MAX_RETRY  = 8,
@@ -356,25 +380,35 @@ module sequencer #(
     logic       was_lor;
     logic       strobe_en_d;  // what the state machine asks of strobe_en
 
-    // Start codes of the alignments, in quarter cells, from the period in
-    // half cells (T_q = 2 H + 1 quarter cells: H is a floor) and the
-    // estimated offsets of each band (A_OFF_Q: multiplexer, code-0 fine line
-    // and first cell, t_mux + t_fine0 + tau; D_OFF_Q: receiver, constant delay
-    // cell and set pulse, t_rx + t_cdc + t_set; both in quarter cells of the
-    // band, from the block delays of tests/cases/delays_tt.txt). Each start
-    // is the coarse code half a cell below the estimate, so that the search's
-    // fine code starts half a cell to one and a half cells up; an estimate
-    // that is off costs a coarse retry, never a wrong result.
+    // Start codes of a and c, in quarter cells, from the period in half
+    // cells (T_q = 2 H + 1 quarter cells: H is a floor) and, for a, the
+    // band's estimated offset A_OFF_Q (header). Each start is the coarse code
+    // half a cell below the estimate, so that the search's fine code starts
+    // half a cell to one and a half cells up; an estimate that is off costs
+    // a coarse retry, never a wrong result.
     function automatic logic [3:0] start_code(input int q);
         int m;
         m = (q - 2) >>> 2;
-        return (m < 0) ? 4'd0 : ((m > 15) ? 4'd15 : 4'(m));
+        start_code = (m < 0) ? 4'd0 : ((m > 15) ? 4'd15 : 4'(m));
     endfunction
+    // d's start, worked out in eighths of a fine code with the CPC c just
+    // measured: the crossing with input edge n + 1 lies at
+    // P = A + 1/2 - D_OFF_Q c / 4 codes (A = ma c + fa, a's result). Where
+    // P lies under one cell (the strobe path is longer than the period less
+    // a cell: at ss 5.0 GHz it is half a cell below code 0), the search
+    // takes the crossing with edge n + 2 instead, one period up (c's result,
+    // T = mc c + fc + 1/2 codes); X is a position modulo the period, so
+    // either crossing serves. The start is the coarse code that puts P
+    // nearest the middle of the fine range, code 7.5: m = floor((P - 7.5) / c
+    // + 1/2), so that an estimate off by up to 6.5 - c / 2 codes (4.5 codes,
+    // more than a cell, at c = 4) costs no retry.
     function automatic logic [3:0] d_start_of(input logic [3:0] c);
-        int b_q;
-        b_q = 4 * int'(ma) - int'(D_OFF_Q[8*b +: 8]);
-        if (c != 4'd0) b_q = b_q + (8 * int'(fa) + 4) / (2 * int'(c));
-        return start_code(b_q);
+        int p8, m;
+        p8 = 8 * int'(ma) * int'(c) + 8 * int'(fa) + 4 - 2 * int'(D_OFF_Q[8*b +: 8]) * int'(c);
+        if (p8 < 8 * int'(c)) p8 = p8 + 8 * int'(mc) * int'(c) + 8 * int'(fc) + 4;
+        m = 0;
+        if (c != 4'd0 && p8 - 60 + 4 * int'(c) > 0) m = (p8 - 60 + 4 * int'(c)) / (8 * int'(c));
+        d_start_of = (m > 15) ? 4'd15 : 4'(m);
     endfunction
     // the fine code of fine line 1 that moves b's target up to code 13
     logic [3:0] s_shift;
@@ -415,9 +449,11 @@ module sequencer #(
                 nt = nt + 1;
             end
         end
-        // the detector's decision offset: B and T_lsb both read short by it,
-        // so X = B - 3 T / 4 + nt T reads short by (1/4 + nt) of it
-        xe = xe + ((2 + 8 * nt) * PD_OFF_8 + 4) / 8;
+        // the detector's decision point: a data edge up to PD_OFF_8 after
+        // the clock's still reads early, so each null stands that much late
+        // and B and T_lsb both read long by it: X = B - 3 T / 4 + nt T reads
+        // long by (1/4 + nt) of it, which is taken off
+        xe = xe - ((2 + 8 * nt) * PD_OFF_8 + 4) / 8;
         est = (8 * c * xc + xe + 4) / 8;
         // round to whole codes, then keep the fine code inside 0..15
         xe = (xe >= 0) ? (xe + 4) / 8 : -((-xe + 3) / 8);
@@ -633,15 +669,20 @@ module sequencer #(
                                 al_r   <= 4'd0;
                                 al_bit <= 2'd3;
                                 if ((sat_up || sat_dn) && (al_id == AL_A || al_id == AL_C || al_id == AL_D)) begin
-                                    // coarse retry
-                                    if (al_retry == 4'(MAX_RETRY) || (sat_up && m_path == 4'd15)
-                                        || (sat_dn && m_path == 4'd0)) begin
+                                    // coarse retry; d at a coarse end moves by a
+                                    // period (mc cells) to the crossing with the
+                                    // next or the previous input edge
+                                    if (al_retry == 4'(MAX_RETRY)
+                                        || (al_id != AL_D && sat_up && m_path == 4'd15)
+                                        || (al_id != AL_D && sat_dn && m_path == 4'd0)) begin
                                         state    <= S_FAIL;
                                         cal_fail <= 1'b1;
                                     end else begin
                                         al_retry <= al_retry + 4'd1;
                                         if (al_id == AL_D) begin
-                                            m1 <= sat_up ? m1 + 4'd1 : m1 - 4'd1;
+                                            if (sat_up && m1 == 4'd15)     m1 <= 4'd15 - mc;
+                                            else if (sat_dn && m1 == 4'd0) m1 <= mc - 4'd1;
+                                            else                           m1 <= sat_up ? m1 + 4'd1 : m1 - 4'd1;
                                             f1 <= 4'd8;
                                         end else begin
                                             m2 <= sat_up ? m2 + 4'd1 : m2 - 4'd1;

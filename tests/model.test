@@ -403,7 +403,7 @@ proc table {{drop {}}} {
                t_div_r t_div_f t_land t_logic} { dict set t $k 10 }
     dict set t t_set 40; dict set t t_reset 45; dict set t t_setq 28; dict set t t_resetq 33
     dict set t pd_offset 2; dict set t t_pd_r 20; dict set t t_pd_f 25
-    foreach k {tau_r tau_f t_hb_r t_hb_f t_mux1_r t_mux1_f t_mux2_r t_mux2_f} { dict set t $k {1 2 3 4 5 6 7 8} }
+    foreach k {tau_r tau_f t_hb_r t_hb_f t_mux1_r t_mux1_f t_mux2_r t_mux2_f} { dict set t $k {11 12 13 14 15 16 17 18} }
     set c {}; for {set i 0} {$i < 16} {incr i} { lappend c [expr {20 + 3 * $i}] }
     foreach k {t_fine1_r t_fine1_f t_fine2_r t_fine2_f} { dict set t $k $c }
     if {$drop ne {}} { dict unset t $drop }
@@ -446,14 +446,41 @@ test gen-2 {gen_beh: the logic's ports in the bit map's order} -body {
     list [expr {$ins eq $want_in}] [expr {$outs eq $want_out}] [expr {"d_clk_log" in $ins}] [expr {"d_q15" in $ins}]
 } -result {1 1 1 1}
 
-test gen-2b {gen_beh: feedback from the latch's output, the park gate after it, cleared by lor} -body {
+test gen-2b {gen_beh: feedback from the latch's output through the park gate's and driver's delay, the park gate after the latch, cleared by lor} -body {
     set fh [open [file join $work beh.sp]]; set text [read $fh]; close $fh
+    # fb = q + (t_set - t_setq) + t_rx + t_cdc = 12 + 10 + 10 ps rising,
+    # (t_reset - t_resetq) + t_rx + t_cdc = 12 + 10 + 10 ps falling
     list [regexp -line {^a_fb d_q d_fb m_fb$} $text] \
+         [regexp -line {^\.model m_fb d_buffer rise_delay=3\.2000e-11 fall_delay=3\.2000e-11$} $text] \
          [regexp -line {^a_park d_strobe_en d_qb NULL d_lor d_en_r NULL m_park$} $text] \
          [regexp -line {^a_gate \[ d_q d_en_r \] d_gate m_gate$} $text] \
          [regexp -line {^a_drv d_gate d_strobe m_drv$} $text] \
          [regexp -line {^a_pd_dsel \[ d_fo2 d_fb d_pd_dsel \] d_pd_d m_pd_dsel$} $text]
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1}
+
+test gen-2c {gen_beh: each path keeps the table's delay with the luts' 1 ps taken off its buffers} -body {
+    set fh [open [file join $work beh.sp]]; set text [read $fh]; close $fh
+    # cell of band 0: 11 ps less its band pick; multiplexer of band 0: 11 ps
+    # less the pick and the two decode levels; fine line code 0: 20 ps less
+    # the code select's two levels; vdc 10 ps less its hb pick; the driver
+    # 12 ps less the park gate's lut; every lut at 1 ps
+    set r {}
+    foreach {m want} {m_cell1_b0 1.0000e-11 m_muxd1_b0 8.0000e-12 m_fine1_0 1.8000e-11 m_vdc 9.0000e-12
+                      m_drv 1.1000e-11 m_srq 1.7000e-11 m_pgs_a 9.0000e-12} {
+        lappend r [regexp -line "^\\.model $m d_buffer rise_delay=$want " $text]
+    }
+    set luts [regexp -all -line {^\.model m_\S+ d_lut } $text]
+    set luts1 [regexp -all -line {^\.model m_\S+ d_lut table_values="[01]+" rise_delay=1\.0000e-12 fall_delay=1\.0000e-12 } $text]
+    lappend r [expr {$luts > 0 && $luts == $luts1}]
+} -result {1 1 1 1 1 1 1 1}
+
+test gen-2d {gen_beh: a cell delay that leaves its buffer nothing after the lut fails} -body {
+    set s [table]
+    regsub -line {^tau_r .*$} $s "tau_r {1 12 13 14 15 16 17 18}" s
+    write_file [file join $work g.tcl] $s
+    catch {exec $tclsh [file join $root model gen_beh.tcl] [file join $work g.tcl] [file join $work beh4.sp] $vvp} msg
+    set msg
+} -match glob -result {*cell1_b0: a delay of 1 lut(s) or less*}
 
 test gen-3 {gen_beh: a table without t_land fails} -body {
     write_file [file join $work e.tcl] [table t_land]

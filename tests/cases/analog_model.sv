@@ -23,10 +23,14 @@
 //                gain fine1_gain); the code lands d_fine after the line's own
 //                rising output edge, only while clk_log is low.
 //   phase detector  data = fo2 (pd_dsel = 0) or the strobe path fed back
-//                through replicas of rx and cdc, taken before the park gate
-//                (pd_dsel = 1); clock = ck_tdc (pd_csel = 0) or fo1
-//                (pd_csel = 1). early = data level pd_off before the clock's
-//                rising edge, out t_pd later: 1 when the data edge came first.
+//                through replicas of the park gate (enabled) and the driver,
+//                then of rx and cdc (pd_dsel = 1; circuits/strobe_fb.sp,
+//                decision D7); clock = ck_tdc (pd_csel = 0) or fo1
+//                (pd_csel = 1). early = data level pd_off after the clock's
+//                rising edge, out t_pd after the clock: 1 when the data edge
+//                came no later than pd_off after the clock's (the saff's
+//                decision point, positive for a data edge after the clock's,
+//                as the model bench's pd deck measures it).
 //   pulse generators and latch  latch rises t_set after fo1 rises and falls
 //                t_reset after fo1 falls (milestone 1: both edges from the
 //                same tap, the strobe follows the input duty).
@@ -215,7 +219,9 @@ module analog_model (
     logic latch = 1'b0, fb_rx = 1'b0, fb = 1'b0;
     always @(posedge fo1) latch <= #(t_set) 1'b1;
     always @(negedge fo1) latch <= #(t_reset) 1'b0;
-    always @(latch) fb_rx <= #(t_rx_rep) latch;
+    logic fb_drv = 1'b0;
+    always @(latch) fb_drv <= #(t_park + t_drv) latch;
+    always @(fb_drv) fb_rx <= #(t_rx_rep) fb_drv;
     always @(fb_rx) fb <= #(t_cdc_rep) fb_rx;
 
     logic gate_en = 1'b0;
@@ -236,12 +242,14 @@ module analog_model (
     always @(gate) strobe <= #(t_park + t_drv) gate;
 
     // ---- phase detector
-    logic pd_data, pd_clk, pd_data_d = 1'b0;
+    // (pd_off >= 0: the clock is taken pd_off late; < 0: the data is)
+    logic pd_data, pd_clk, pd_data_d = 1'b0, pd_clk_d = 1'b0;
     assign pd_data = pd_dsel ? fb : fo2;
     assign pd_clk  = pd_csel ? fo1 : ck_tdc;
-    always @(pd_data) pd_data_d <= #(pd_off) pd_data;
+    always @(pd_data) pd_data_d <= #(pd_off < 0.0 ? -pd_off : 0.0) pd_data;
+    always @(pd_clk) pd_clk_d <= #(pd_off > 0.0 ? pd_off : 0.0) pd_clk;
     initial early = 1'b0;
-    always @(posedge pd_clk) early <= #(t_pd) pd_data_d;
+    always @(posedge pd_clk_d) early <= #(pd_off > 0.0 ? t_pd - pd_off : t_pd) pd_data_d;
 
     // reset of the model's own state between cases (the bench calls it with
     // the input stopped)
