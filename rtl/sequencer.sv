@@ -90,14 +90,15 @@
 //              which saw the code set at e - 2: a loop delay of two updates,
 //              a limit cycle over three codes.
 //              The set path follows decimated. X = B - 3 T / 4 + nt T with
-//              B = T - (insertion) moves by (nt + 1/4) dT; A moves by dT / lsb.
-//              A uniform drift of every delay by (1 + k) moves A by
-//              -k T / lsb and X by -(nt + 1/4) k T / lsb (the offsets are in
+//              B = (1 + d_per) T - (insertion) (d_per = 1 where d aligned
+//              with edge n+2) moves by (n + 1/4) dT, n = nt + d_per; A moves
+//              by dT / lsb. A uniform drift of every delay by (1 + k) moves A
+//              by -k T / lsb and X by -(n + 1/4) k T / lsb (the offsets are in
 //              fine codes and scale with the lsb): in both cases
-//              dX = (nt + 1/4) dA, the first-order rule. With D8 = the sum of
+//              dX = (n + 1/4) dA, the first-order rule. With D8 = the sum of
 //              the last eight A less the same sum taken at the first lock
 //              (after eight updates), and e = X_now - X_cal, X_now steps by
-//              one code when (4 nt + 1) D8 / 32 - e leaves -3/4 .. 3/4. The
+//              one code when (4 n + 1) D8 / 32 - e leaves -3/4 .. 3/4. The
 //              sum spans more than a limit cycle, so the dither does not
 //              reach the strobe. The set path's fine code carries into m1
 //              like the period path's (16 - CPC up, CPC - 1 down), under the
@@ -332,7 +333,7 @@ module sequencer #(
     // so X_now - X_cal follows (nt + 1/4) (A - A_cal) = (4 nt + 1) D8 / 32,
     // and steps when that leaves e -+ 3/4 of a code.
     logic [7:0] a_h [7];                // the last seven A before this one
-    logic [1:0] x_nt;                   // periods added to X in CALC
+    logic [1:0] x_nt;                   // periods in X's drift factor (nt + d_per)
     logic [10:0] sum8;
     logic signed [13:0] d8;
     always_comb begin
@@ -377,6 +378,7 @@ module sequencer #(
     logic [3:0] al_retry;
     logic       al_probe;     // the present decision is b's saturation probe
     logic       nb_up;        // b's neighbour is m2c + 1 (else m2c - 1)
+    logic [1:0] d_per;        // d aligns with input edge n + 1 + d_per
     logic       was_lor;
     logic       strobe_en_d;  // what the state machine asks of strobe_en
 
@@ -402,13 +404,16 @@ module sequencer #(
     // nearest the middle of the fine range, code 7.5: m = floor((P - 7.5) / c
     // + 1/2), so that an estimate off by up to 6.5 - c / 2 codes (4.5 codes,
     // more than a cell, at c = 4) costs no retry.
-    function automatic logic [3:0] d_start_of(input logic [3:0] c);
+    // Returns {start code, 1 when the crossing with edge n + 2 is taken}.
+    function automatic logic [4:0] d_start_of(input logic [3:0] c);
         int p8, m;
+        logic nxt;
         p8 = 8 * int'(ma) * int'(c) + 8 * int'(fa) + 4 - 2 * int'(D_OFF_Q[8*b +: 8]) * int'(c);
-        if (p8 < 8 * int'(c)) p8 = p8 + 8 * int'(mc) * int'(c) + 8 * int'(fc) + 4;
+        nxt = (p8 < 8 * int'(c));
+        if (nxt) p8 = p8 + 8 * int'(mc) * int'(c) + 8 * int'(fc) + 4;
         m = 0;
         if (c != 4'd0 && p8 - 60 + 4 * int'(c) > 0) m = (p8 - 60 + 4 * int'(c)) / (8 * int'(c));
-        d_start_of = (m > 15) ? 4'd15 : 4'(m);
+        d_start_of = {(m > 15) ? 4'd15 : 4'(m), nxt};
     endfunction
     // the fine code of fine line 1 that moves b's target up to code 13
     logic [3:0] s_shift;
@@ -511,6 +516,7 @@ module sequencer #(
             fc           <= 4'd0;
             al_probe     <= 1'b0;
             nb_up        <= 1'b0;
+            d_per        <= 2'd0;
             a_cal8       <= 11'd0;
             a_cal_ok     <= 1'b0;
             for (int k = 0; k < 7; k++) a_h[k] <= 8'd0;
@@ -674,15 +680,21 @@ module sequencer #(
                                     // next or the previous input edge
                                     if (al_retry == 4'(MAX_RETRY)
                                         || (al_id != AL_D && sat_up && m_path == 4'd15)
-                                        || (al_id != AL_D && sat_dn && m_path == 4'd0)) begin
+                                        || (al_id != AL_D && sat_dn && m_path == 4'd0)
+                                        || (al_id == AL_D && sat_up && m1 == 4'd15 && d_per == 2'd0)
+                                        || (al_id == AL_D && sat_dn && m1 == 4'd0 && d_per == 2'd3)) begin
                                         state    <= S_FAIL;
                                         cal_fail <= 1'b1;
                                     end else begin
                                         al_retry <= al_retry + 4'd1;
                                         if (al_id == AL_D) begin
-                                            if (sat_up && m1 == 4'd15)     m1 <= 4'd15 - mc;
-                                            else if (sat_dn && m1 == 4'd0) m1 <= mc - 4'd1;
-                                            else                           m1 <= sat_up ? m1 + 4'd1 : m1 - 4'd1;
+                                            if (sat_up && m1 == 4'd15) begin
+                                                m1 <= 4'd15 - mc; d_per <= d_per - 2'd1;
+                                            end else if (sat_dn && m1 == 4'd0) begin
+                                                m1 <= mc - 4'd1;  d_per <= d_per + 2'd1;
+                                            end else begin
+                                                m1 <= sat_up ? m1 + 4'd1 : m1 - 4'd1;
+                                            end
                                             f1 <= 4'd8;
                                         end else begin
                                             m2 <= sat_up ? m2 + 4'd1 : m2 - 4'd1;
@@ -732,7 +744,8 @@ module sequencer #(
                                                 pd_csel <= 1'b0;
                                                 m2      <= ma;
                                                 f2      <= fa;
-                                                m1      <= d_start_of(cm);
+                                                {m1, d_per[0]} <= d_start_of(cm);
+                                                d_per[1] <= 1'b0;
                                                 f1      <= 4'd8;
                                             end
                                         end
@@ -763,7 +776,10 @@ module sequencer #(
                                                 a_cal_ok <= 1'b0;
                                                 trk_n    <= 4'd0;
                                                 x_off    <= 8'sd0;
-                                                x_nt     <= x_ntc;
+                                                // X = B - 3 T / 4 + nt T with B = (1 + d_per) T
+                                                // less the insertion: its drift factor is
+                                                // nt + d_per + 1/4 (saturating at 3 + 1/4)
+                                                x_nt     <= (3'(x_ntc) + 3'(d_per) > 3'd3) ? 2'd3 : 2'(x_ntc + d_per);
                                                 if (freq_ok_l) begin
                                                     state       <= S_TRACK;
                                                     strobe_en_d <= 1'b1;

@@ -33,9 +33,11 @@
 // strobe parked throughout; loss of reference at tt 4.0 GHz (lor within 4
 // housekeeping cycles of the last input edge, strobe low and still, codes
 // kept, relock within 128 input cycles of the restart without a band search);
-// period ramps at tt 3.2 and 4.4 GHz and ss 4.0 GHz that make the period
-// path's fine code overflow and underflow (coarse steps up and down during
-// tracking) and the set path carry; the placement is judged before each ramp
+// period ramps at tt 3.2 and 4.4 GHz and ss 4.0 and 5.0 GHz that make the
+// period path's fine code overflow and underflow (coarse steps up and down
+// during tracking) and the set path carry (ss 5.0 GHz: the insertion
+// alignment takes the crossing with input edge n+2, so the set path follows
+// the period 1 + 1/4 times as fast); the placement is judged before each ramp
 // (the specification's row holds after calibration) and its worst from the
 // ramp's start on is printed, not judged (docs/failures/logic_drift_placement.md);
 // a register case (status read back, force park and release).
@@ -581,6 +583,7 @@ module logic_tb;
         if (want("ramp_tt_3p2")) ramp_case("ramp_tt_3p2", "tt", 3.2, 1);
         if (want("ramp_tt_4p4")) ramp_case("ramp_tt_4p4", "tt", 4.4, 1);
         if (want("ramp_ss_4p0")) ramp_case("ramp_ss_4p0", "ss", 4.0, 0);
+        if (want("ramp_ss_5p0")) ramp_case("ramp_ss_5p0", "ss", 5.0, 0);
         if (want("regs_tt_4p0")) reg_case("regs_tt_4p0", "tt", 4.0);
         running = 0;
         $display("failures = %0d", n_fail);

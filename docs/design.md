@@ -277,8 +277,12 @@ The logic's preset CPC = 6 fine codes for one cell in band 1 was set for the
 former LSB (2.97 ps, 6.5 codes a cell at tt); with the widened line band 1
 is 4.6 codes a cell at tt, so the preset start now takes CPC 5, DF -2 and
 m2 5, f 15 (mk/rtl.mk; docs/failures/loop_presets_wide_fine.md). The cold
-start measures CPC; its typed constants OUT_CODES and PD_OFF_8 are still in
-codes of the former LSB (signoff/pending).
+start measures CPC and types no count of fine codes that depends on the LSB:
+OUT_CODES, what lies after the insertion feedback, is 0 (the feedback passes
+replicas of the park gate and the driver, circuits/strobe_fb.sp), and the
+detector's decision point PD_OFF_8 = 3 eighths of a code is 0.37 to 0.41
+codes at tt, ss and ff (the model bench's pd deck and line decks; header of
+rtl/sequencer.sv, docs/failures/logic_constants.md).
 
 ## Which edges the phase detector compares, and why
 
@@ -565,14 +569,17 @@ fine code once the edge has left every code's output, both only while
 clk_log is low; the multiplexer decodes Gray in two levels keyed on the
 select's bit pairs, so that a change of one bit never passes a third tap),
 the detector's data and clock selects (no delay of their own: their matched
-dummies cancel them), the strobe feedback through receiver and cdc replicas
-(their delays are the measured receiver's and cdc's), taken from the SR
-latch's output before the park gate, and the park gate between the latch
+dummies cancel them), the strobe feedback from the SR latch's output
+through replicas of the park gate (enabled) and the driver (the driver's
+t_set - t_setq of the table) and of the receiver and cdc (the measured
+receiver's and cdc's), so that nothing of the strobe path lies after the
+feedback point (circuits/strobe_fb.sp), and the park gate between the latch
 and out_drv: the latch's output ANDed with strobe_en as taken at the latch's
 falling edge, so that it opens and closes in a low phase only, and cleared
 at once while the logic's lor stands (a stopped input leaves no falling
-edge); it has no delay of its own in the model, so the driver (t_set -
-t_setq of the table) is all that lies after the feedback point. The logic is the shipped cold start (make model-rtl
+edge); it has no delay of its own in the model. Each of the model's lookup
+tables delays by 1 ps at least (ngspice-45's d_lut), which the generator
+takes off the buffers in front of it (docs/failures/model_lut_delay.md). The logic is the shipped cold start (make model-rtl
 compiles rtl/ with the module's own parameters; make rtl's build is the
 transistor loop's preset start), through d_cosim with the kit's flop
 clock-to-output as its delay; its register bus inputs are ports of the
