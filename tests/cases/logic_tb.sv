@@ -474,11 +474,15 @@ module logic_tb;
         // ramp the period towards the nearer fine-code end until the period
         // path steps its coarse code there, 400 cycles on, then back the
         // other way until it steps the other way, 400 cycles on; then back to
-        // the calibrated period, and hold
+        // the calibrated period, and hold. A leg without its step ends at
+        // 20000 cycles or 25% off the calibrated period, whichever comes
+        // first (a logic that never steps would otherwise ramp the period
+        // towards zero), and the case fails below.
         dir = (p_f2 >= 4'd8) ? 1 : -1;
         for (int leg = 0; leg < 2; leg++) begin
             n = 0;
-            while (((dir > 0) ? coarse_up : coarse_dn) == 0 && n < 20000) begin
+            while (((dir > 0) ? coarse_up : coarse_dn) == 0 && n < 20000
+                   && tper > 0.75 * t_start && tper < 1.25 * t_start) begin
                 @(posedge clk_in); tper = tper + dir * RAMP_PS; n++;
                 if (tper < t_lo) t_lo = tper;
                 if (tper > t_hi) t_hi = tper;

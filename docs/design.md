@@ -100,7 +100,9 @@ the other input so that the selects' delays cancel:
    replica of the park gate and the output driver (D7), so that the pin stays
    parked; clock vdc(clk_rx). The search finds B = m1*CPC + f1
    with the whole strobe path one period long from the pin's edge n to edge
-   n+1.
+   n+1, or two periods long, to edge n+2, where one period would leave the
+   line under a cell (at ss 5.0 GHz the strobe path is longer than the
+   period: docs/failures/logic_insertion_edge.md).
 
 Then X = B - 3*T_lsb/4 (plus T_lsb while negative) is the set path's
 position: the strobe stands T/4 after the input pin, with the receiver and
@@ -655,30 +657,45 @@ band before and after the step, each run's edge errors and shortest pulse,
 and the model's simulated forwarded cycles per second.
 
 Figures (bench model, `signoff sim signoff/loquart.toml model --corner C`,
-at each corner C, on commit 2979ecf's model with the shipped logic; the notes
-of each run give the rest):
+at each corner C, on commit 9e6f455's model and shipped logic; the notes of
+each run give the rest):
 
 | figure | tt_0p70V_25C | ss_0p665V_105C | ff_0p735V_m20C | row |
 |---|---|---|---|---|
-| lock_cycles (3.0 / 4.0 / 5.0 GHz) | 481 (417 / 481 / 481) | 417 (417 / 417 / 417) | 417 (417 / 417 / 417) | at most 512 |
+| lock_cycles (3.0 / 4.0 / 5.0 GHz) | 417 (417 / 417 / 417) | 417 (417 / 417 / 417) | 417 (417 / 417 / 417) | at most 512 |
 | lor_flag_hk_cycles | 4 | 4 | 4 | at most 4 |
 | lor_parked_low | 1 | 1 | 1 | at least 1 |
 | relock_cycles | 53 | 53 | 53 | at most 128 |
-| min_pulse_pct | 48.37 | 49.5 | 47.22 | at least 45 |
+| min_pulse_pct | 47.99 | 47.86 | 47.66 | at least 45 |
 | edge_errors | 0 | 0 | 0 | at most 0 |
 | below_range_flag | 1 | 1 | 1 | at least 1 |
-| band at 5.0 GHz, then after the band change at 3.0 GHz | 000, 010 | 000, 000 | 000, 101 | |
+| band at 3.0 / 4.0 / 5.0 GHz | 011 / 001 / 000 | 000 / 000 / 000 | 101 / 011 / 001 | |
+| band after the band change at 3.0 GHz | 011 | 000 | 101 | |
 | relock after the soft reset at 3.0 GHz, cycles | 459 | 459 | 459 | |
-| placement error over the last 64 cycles of each cold start, 3.0 / 4.0 / 5.0 GHz, ps | +0.5 / +0.3 / -0.5 | +3.5 / +3.4 / +5.7 | +0.2 / -1.0 / -1.0 | (placement_err is the transistor loop's row) |
-| block measurements, s of ngspice | 256 | 283 | 310 | |
-| model, forwarded cycles a second (4200 cycles) | 134 | 194 | 183 | |
+| placement error over the last 64 cycles of each cold start, 3.0 / 4.0 / 5.0 GHz, ps | -0.3 / +1.5 / +3.0 | +6.4 / -0.0 / +1.4 | +0.8 / -0.4 / +2.2 | (placement is the transistor loop's row) |
+| block measurements, s of ngspice | 349 | 410 | 329 | |
+| model, forwarded cycles a second (4200 cycles) | 156 | 136 | 78 | |
 
-The model runs some 2000 to 5000 times faster than the transistor loop
+The model runs some 1100 to 2200 times faster than the transistor loop
 (about 60 cycles in 15 minutes, 0.07 cycles a second); the whole bench took
-5 to 6 minutes a corner on the shared machine. The lock time is a whole
-number of input cycles a logic clock apart (417 or 481 input cycles, 52 or
-60 logic clocks); why the 4.0 and 5.0 GHz starts at tt take 8 logic clocks
-more was not looked into.
+7 to 8 minutes a corner on the shared machine. Lock time. Each cold start
+locks after 417 input cycles, 52 logic clocks: the start and the band sweep
+(10), the half-cell pass (3), the alignments a, c, b and d (4 SAR steps of 2
+logic clocks each, and b's neighbour probe: 34), the set position and the
+first tracking updates up to the lock window of 3 updates (5). A coarse
+retry of a search costs 8 logic clocks, 64 input cycles, so the 512-cycle
+row leaves room for one. Before commit 425ae25 the 4.0 and 5.0 GHz starts
+at tt took one retry (481 input cycles, bare ngspice at commit fb06a23; 545
+in the CI run of 9fd5947): a's start estimate came from the former fine
+line's table, a cell high in band 0 (docs/failures/logic_start_estimates.md);
+and the 5.0 GHz start at ss failed in alignment d, whose crossing with the
+next edge lay at the line's lower end (docs/failures/logic_insertion_edge.md).
+The start estimates A_OFF_Q and D_OFF_Q are ratios of measured block delays
+to the band's cell, the same at the three corners within a third of a cell,
+and d starts at the coarse code that puts its estimate nearest fine code
+7.5, so that over a cell of error costs no retry; a sweep of the logic
+bench's lock case over 3.0 to 5.0 GHz in 0.1 GHz steps at its three tables
+locked in all 63 cases without a retry (scratch run, not committed).
 
 The lock transient of the three cold starts at tt is
 docs/plots/model_lock_tt.png (`make model-plot`: the bench in bare ngspice at
