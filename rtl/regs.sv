@@ -21,7 +21,7 @@
 //   10 per_code  RO  [7:4] m2, [3:0] f2 (binary)
 //   11 band      RO  [2:0] b, [3] hb, [7:4] cpc (fine codes per coarse cell)
 //   12 period    RO  [5:0] period code in half cells (hb = 0 read + hb = 1 read),
-//                    [7:6] periods added to the set position X (nt)
+//                    [7:6] the periods in the set path follower's drift factor (nt + d_per)
 //   13 t_lsb     RO  period in fine codes (alignment c of the sequencer)
 //   14 x_code    RO  set position X in fine codes
 //   15 trk_acal_hi RO [2:0] bits 10:8 of the first-lock sum 8 A_cal of the

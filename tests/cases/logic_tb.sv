@@ -33,9 +33,11 @@
 // strobe parked throughout; loss of reference at tt 4.0 GHz (lor within 4
 // housekeeping cycles of the last input edge, strobe low and still, codes
 // kept, relock within 128 input cycles of the restart without a band search);
-// period ramps at tt 3.2 and 4.4 GHz and ss 4.0 GHz that make the period
-// path's fine code overflow and underflow (coarse steps up and down during
-// tracking) and the set path carry; the placement is judged before each ramp
+// period ramps at tt 3.2 and 4.4 GHz and ss 4.0 and 5.0 GHz that make the
+// period path's fine code overflow and underflow (coarse steps up and down
+// during tracking) and the set path carry (ss 5.0 GHz: the insertion
+// alignment takes the crossing with input edge n+2, so the set path follows
+// the period 1 + 1/4 times as fast); the placement is judged before each ramp
 // (the specification's row holds after calibration) and its worst from the
 // ramp's start on is printed, not judged (docs/failures/logic_drift_placement.md);
 // a register case (status read back, force park and release).
@@ -472,11 +474,15 @@ module logic_tb;
         // ramp the period towards the nearer fine-code end until the period
         // path steps its coarse code there, 400 cycles on, then back the
         // other way until it steps the other way, 400 cycles on; then back to
-        // the calibrated period, and hold
+        // the calibrated period, and hold. A leg without its step ends at
+        // 20000 cycles or 25% off the calibrated period, whichever comes
+        // first (a logic that never steps would otherwise ramp the period
+        // towards zero), and the case fails below.
         dir = (p_f2 >= 4'd8) ? 1 : -1;
         for (int leg = 0; leg < 2; leg++) begin
             n = 0;
-            while (((dir > 0) ? coarse_up : coarse_dn) == 0 && n < 20000) begin
+            while (((dir > 0) ? coarse_up : coarse_dn) == 0 && n < 20000
+                   && tper > 0.75 * t_start && tper < 1.25 * t_start) begin
                 @(posedge clk_in); tper = tper + dir * RAMP_PS; n++;
                 if (tper < t_lo) t_lo = tper;
                 if (tper > t_hi) t_hi = tper;
@@ -581,6 +587,7 @@ module logic_tb;
         if (want("ramp_tt_3p2")) ramp_case("ramp_tt_3p2", "tt", 3.2, 1);
         if (want("ramp_tt_4p4")) ramp_case("ramp_tt_4p4", "tt", 4.4, 1);
         if (want("ramp_ss_4p0")) ramp_case("ramp_ss_4p0", "ss", 4.0, 0);
+        if (want("ramp_ss_5p0")) ramp_case("ramp_ss_5p0", "ss", 5.0, 0);
         if (want("regs_tt_4p0")) reg_case("regs_tt_4p0", "tt", 4.0);
         running = 0;
         $display("failures = %0d", n_fail);

@@ -68,7 +68,7 @@ stopped they keep the last snapshot.
 | 9 | set_code | RO | [7:4] m1, [3:0] f1 (binary) |
 | 10 | per_code | RO | [7:4] m2, [3:0] f2 (binary) |
 | 11 | band | RO | [2:0] b, [3] hb, [7:4] CPC |
-| 12 | period | RO | [5:0] period code in half cells, [7:6] nt (periods added to X) |
+| 12 | period | RO | [5:0] period code in half cells, [7:6] nt (the periods in the set path follower's drift factor, nt + d_per of rtl/sequencer.sv) |
 | 13 | t_lsb | RO | period in fine codes (m2c * CPC + f2c) |
 | 14 | x_code | RO | set position X in fine codes |
 | 15 | trk_acal_hi | RO | [2:0] bits 10..8 of the set path follower's first-lock sum 8 A_cal (rtl/sequencer.sv, TRACK), [3] the sum is taken |
