@@ -124,110 +124,160 @@ proc deck {name params} {
 }
 
 # ---------------------------------------------------------------- block measurements
-set t_meas0 [clock milliseconds]
-# fine codes measured: each line takes the codes of C over the 8 band runs
-set C {0 2 5 7 8 10 13 15}
-set lines {}
-# line_run: one band's line deck with input pulse pw and end tstop; returns
-# its delays, or an error when an edge is missing or misordered
-proc line_run {b pw tstop sub} {
-    global C thr
-    set fc1 [lindex $C $b]
-    set fc2 [lindex $C [expr {($b + 4) % 8}]]
-    set d [run_deck $sub [deck line [dict create band $b fc1 $fc1 fc2 $fc2 pw $pw tstop $tstop]] "line deck end"]
-    set w [meas::read_wrdata [file join $d line_wave.txt] {clk_pad clk_rx cdc_out t8 t9 ck_tdc mo1 mo2 fo1 fo2 clk_rx2 ckh0 ckh1}]
-    set r [blk::line_delays $w $thr]
-    dict set r fc1 $fc1
-    dict set r fc2 $fc2
-    return $r
+# The model bench and the agree bench of one sign-off run measure the same
+# blocks at a corner from the same header, cells and decks: the first to
+# start measures them and leaves the table in the run's shared folder
+# (build/signoff/NAME/spec/.blockmeas/KEY, KEY the md5 of the header, the
+# cells, model/decks and this script and model/blockmeas.tcl), the other
+# takes it from there (waiting while the first measures, at most 600 waits of
+# 2 s, and taking over when the first's process is gone). Outside a sign-off
+# run each bench measures its own.
+set meas_notes {}
+set shared {}
+set hit 0
+set owner 0
+if {[info exists env(SIGNOFF_DIR)] && [llength $argv] == 0} {
+    set kt $htext$ntext
+    foreach f [concat [lsort [glob -nocomplain [file join $root model decks *.sp]]] \
+                   [list [file join $here model_bench.tcl] [file join $here blockmeas.tcl]]] {
+        set fh [open $f]; append kt [read $fh]; close $fh
+    }
+    set kf [file join $dir blockmeas.key]
+    set fh [open $kf w]; puts -nonewline $fh $kt; close $fh
+    if {[catch {lindex [exec md5sum $kf] 0} key]} { fail "md5sum: $key" }
+    set shared [file join [file dirname [file dirname $dir]] .blockmeas $key]
+    file mkdir $shared
+    set lock [file join $shared lock]
+    for {set i 0} {$i < 600} {incr i} {
+        if {[file exists [file join $shared delays.tcl]]} { set hit 1; break }
+        if {![catch {open $lock {WRONLY CREAT EXCL}} fh]} { puts $fh [pid]; close $fh; set owner 1; break }
+        set lp {}
+        catch { set fh [open $lock]; set lp [string trim [read $fh]]; close $fh }
+        if {[string is integer -strict $lp] && ![file exists /proc/$lp]} { file delete $lock; continue }
+        after 2000
+    }
+    if {!$hit && !$owner} { fail "the other bench's block measurements at this corner did not come in 600 waits of 2 s" }
 }
-# Band 7 (the slowest) first, with an input pulse of 250 ps (a 100 ps pulse
-# was lost on its way to tap 8 in band 7 at ss_0p665V_105C) and a run long
-# enough for any band. Then bands 6 down to 0, each sized from the band
-# measured before it (a band's cells are at most 1.2 times those of the band
-# above it in code, docs/design.md, Bands): a pulse of 5 such cells (100 to
-# 250 ps) and a run that ends when the falling edge has left fine line 2 at
-# code 15. A band whose short run loses an edge runs once more with band 7's
-# pulse and length; a second loss fails the bench.
-set long_pw 250e-12
-set long_tstop 1.4e-9
-set prev {}
-foreach b {7 6 5 4 3 2 1 0} {
-    if {$prev eq {}} {
-        if {[catch {line_run $b $long_pw $long_tstop meas/line_b$b} r]} { fail "band $b: $r" }
-    } else {
-        set tau [expr {1.2e-12 * max([dict get $prev tau_r], [dict get $prev tau_f])}]
-        # band 7 measured fine line 1 at code 15, the slowest code
-        set fine [expr {1e-12 * max([dict get $lines 7 t_fine1_r], [dict get $lines 7 t_fine1_f])}]
-        set pw [expr {min($long_pw, max(100e-12, 5.0 * $tau))}]
-        set tstop [expr {64e-12 + $pw + 1e-12 * ([dict get $prev t_rx_f] + [dict get $prev t_cdc_f] + [dict get $prev t_mux2_f])
-                         + 9.0 * $tau + 1.2 * $fine + 40e-12}]
-        if {[catch {line_run $b $pw $tstop meas/line_b$b} r]} {
-            note "band $b: the short run lost an edge ($r); run again with a ${long_pw} s pulse to $long_tstop s"
-            if {[catch {line_run $b $long_pw $long_tstop meas/line_b${b}_long} r]} { fail "band $b: $r" }
+if {$hit} {
+    file copy -force [file join $shared delays.tcl] [file join $dir delays.tcl]
+    set fh [open [file join $shared notes.txt]]; set meas_notes [split [string trim [read $fh]] "\n"]; close $fh
+    note "block measurements: taken from the other bench's run at this corner ([file join $shared delays.tcl], the same header, cells and decks)"
+    set fh [open [file join $dir delays.tcl]]; set ttext [read $fh]; close $fh
+    if {![regexp -line {^t_logic \{([0-9.]+)\}$} $ttext]} { fail "the shared delay table has no t_logic" }
+} else {
+    set t_meas0 [clock milliseconds]
+    # fine codes measured: each line takes the codes of C over the 8 band runs
+    set C {0 2 5 7 8 10 13 15}
+    set lines {}
+    # line_run: one band's line deck with input pulse pw and end tstop; returns
+    # its delays, or an error when an edge is missing or misordered
+    proc line_run {b pw tstop sub} {
+        global C thr
+        set fc1 [lindex $C $b]
+        set fc2 [lindex $C [expr {($b + 4) % 8}]]
+        set d [run_deck $sub [deck line [dict create band $b fc1 $fc1 fc2 $fc2 pw $pw tstop $tstop]] "line deck end"]
+        set w [meas::read_wrdata [file join $d line_wave.txt] {clk_pad clk_rx cdc_out t8 t9 ck_tdc mo1 mo2 fo1 fo2 clk_rx2 ckh0 ckh1}]
+        set r [blk::line_delays $w $thr]
+        dict set r fc1 $fc1
+        dict set r fc2 $fc2
+        return $r
+    }
+    # Band 7 (the slowest) first, with an input pulse of 250 ps (a 100 ps pulse
+    # was lost on its way to tap 8 in band 7 at ss_0p665V_105C) and a run long
+    # enough for any band. Then bands 6 down to 0, each sized from the band
+    # measured before it (a band's cells are at most 1.2 times those of the band
+    # above it in code, docs/design.md, Bands): a pulse of 5 such cells (100 to
+    # 250 ps) and a run that ends when the falling edge has left fine line 2 at
+    # code 15. A band whose short run loses an edge runs once more with band 7's
+    # pulse and length; a second loss fails the bench.
+    set long_pw 250e-12
+    set long_tstop 1.4e-9
+    set prev {}
+    foreach b {7 6 5 4 3 2 1 0} {
+        if {$prev eq {}} {
+            if {[catch {line_run $b $long_pw $long_tstop meas/line_b$b} r]} { fail "band $b: $r" }
+        } else {
+            set tau [expr {1.2e-12 * max([dict get $prev tau_r], [dict get $prev tau_f])}]
+            # band 7 measured fine line 1 at code 15, the slowest code
+            set fine [expr {1e-12 * max([dict get $lines 7 t_fine1_r], [dict get $lines 7 t_fine1_f])}]
+            set pw [expr {min($long_pw, max(100e-12, 5.0 * $tau))}]
+            set tstop [expr {64e-12 + $pw + 1e-12 * ([dict get $prev t_rx_f] + [dict get $prev t_cdc_f] + [dict get $prev t_mux2_f])
+                             + 9.0 * $tau + 1.2 * $fine + 40e-12}]
+            if {[catch {line_run $b $pw $tstop meas/line_b$b} r]} {
+                note "band $b: the short run lost an edge ($r); run again with a ${long_pw} s pulse to $long_tstop s"
+                if {[catch {line_run $b $long_pw $long_tstop meas/line_b${b}_long} r]} { fail "band $b: $r" }
+            }
+        }
+        dict set lines $b $r
+        set prev $r
+    }
+    set d [run_deck meas/strobe [deck strobe {}] "strobe deck end"]
+    if {[catch {blk::strobe_delays [meas::read_wrdata [file join $d strobe_wave.txt] {fo1 set_p reset_p strobe_q strobe}] $thr} strobe]} { fail "strobe: $strobe" }
+    set d [run_deck meas/pd [deck pd {}] "pd deck end"]
+    set w [meas::read_wrdata [file join $d pd_wave.txt] {d ck q d2 q2}]
+    if {[catch {blk::pd_figures $w d ck q $thr rise} pd]} { fail "pd: $pd" }
+    if {[catch {blk::tcq $w ck q2 $thr} pdq]} { fail "pd: $pdq" }
+    set d [run_deck meas/div [deck div {}] "div deck end"]
+    if {[catch {blk::div_delays [meas::read_wrdata [file join $d div_wave.txt] {clk_rx clk_log}] $thr} div]} { fail "div: $div" }
+    set lib [file join $env(FLOW_HOME) platforms asap7 lib NLDM asap7sc7p5t_SEQ_RVT_${process}_nldm_220123.lib]
+    if {![info exists env(FLOW_HOME)]} { fail "FLOW_HOME is not set (the kit's Liberty lies under it)" }
+    if {[catch {blk::liberty_tcq $lib DFFHQNx1_ASAP7_75t_R QN CLK 2} lt]} { fail $lt }
+    set t_meas [expr {([clock milliseconds] - $t_meas0) / 1000.0}]
+
+    # ---------------------------------------------------------------- the table
+    proc per_band {key} {
+        global lines
+        set out {}
+        for {set b 0} {$b < 8} {incr b} { lappend out [dict get $lines $b $key] }
+        return $out
+    }
+    proc band_mean {key} { return [format %.3f [blk::mean [per_band $key]]] }
+    set T [dict create]
+    foreach k {t_rx_r t_rx_f t_cdc_r t_cdc_f t_vdc0_r t_vdc0_f} { dict set T $k [band_mean $k] }
+    foreach k {tau_r tau_f t_hb_r t_hb_f t_mux1_r t_mux1_f t_mux2_r t_mux2_f} { dict set T $k [per_band $k] }
+    foreach x {r f} {
+        foreach p {1 2} {
+            set pairs {}
+            for {set b 0} {$b < 8} {incr b} {
+                lappend pairs [dict get $lines $b fc$p] [dict get $lines $b t_fine${p}_$x]
+            }
+            if {[catch {blk::interp_codes $pairs} v]} { fail "fine line $p: $v" }
+            dict set T t_fine${p}_$x [lmap y $v {format %.3f $y}]
         }
     }
-    dict set lines $b $r
-    set prev $r
-}
-set d [run_deck meas/strobe [deck strobe {}] "strobe deck end"]
-if {[catch {blk::strobe_delays [meas::read_wrdata [file join $d strobe_wave.txt] {fo1 set_p reset_p strobe_q strobe}] $thr} strobe]} { fail "strobe: $strobe" }
-set d [run_deck meas/pd [deck pd {}] "pd deck end"]
-set w [meas::read_wrdata [file join $d pd_wave.txt] {d ck q d2 q2}]
-if {[catch {blk::pd_figures $w d ck q $thr rise} pd]} { fail "pd: $pd" }
-if {[catch {blk::tcq $w ck q2 $thr} pdq]} { fail "pd: $pdq" }
-set d [run_deck meas/div [deck div {}] "div deck end"]
-if {[catch {blk::div_delays [meas::read_wrdata [file join $d div_wave.txt] {clk_rx clk_log}] $thr} div]} { fail "div: $div" }
-set lib [file join $env(FLOW_HOME) platforms asap7 lib NLDM asap7sc7p5t_SEQ_RVT_${process}_nldm_220123.lib]
-if {![info exists env(FLOW_HOME)]} { fail "FLOW_HOME is not set (the kit's Liberty lies under it)" }
-if {[catch {blk::liberty_tcq $lib DFFHQNx1_ASAP7_75t_R QN CLK 2} lt]} { fail $lt }
-set t_meas [expr {([clock milliseconds] - $t_meas0) / 1000.0}]
+    foreach k {t_set t_reset t_setq t_resetq t_pgs t_pgr w_set w_reset} { dict set T $k [dict get $strobe $k] }
+    dict set T pd_offset [dict get $pd offset_ps]
+    dict set T t_pd_r [dict get $pdq t_q_rise]
+    dict set T t_pd_f [dict get $pdq t_q_fall]
+    dict set T t_div_r [dict get $div t_div_r]
+    dict set T t_div_f [dict get $div t_div_f]
+    dict set T t_land [format %.3f [expr {([dict get $pdq t_q_rise] + [dict get $pdq t_q_fall]) / 2.0}]]
+    dict set T t_logic [dict get $lt tcq_ps]
 
-# ---------------------------------------------------------------- the table
-proc per_band {key} {
-    global lines
-    set out {}
-    for {set b 0} {$b < 8} {incr b} { lappend out [dict get $lines $b $key] }
-    return $out
+    set fh [open [file join $dir delays.tcl] w]
+    puts $fh "# Delay table of the behavioural model (ps), written by model/model_bench.tcl"
+    puts $fh "# from this run's block measurements (folders meas/*; equations in"
+    puts $fh "# model/blockmeas.tcl). Lists of 8 are per band 0..7, of 16 per fine code"
+    puts $fh "# 0..15 (codes [join $C {, }] measured, the others interpolated); rise (_r)"
+    puts $fh "# and fall (_f) of the input edge. t_land, the landing flops' delay after the"
+    puts $fh "# multiplexer's edge, is the saff's clock-to-output (the landing circuit is"
+    puts $fh "# not built). t_logic: the kit's flop, [file tail $lib], cell"
+    puts $fh "# DFFHQNx1_ASAP7_75t_R, CLK to QN, cell_rise and cell_fall at input transition"
+    puts $fh "# [dict get $lt index_1] ps and loads [join [dict get $lt index_2] { and }] fF: [join [dict get $lt values] {, }] ps, their mean."
+    dict for {k v} $T { puts $fh "$k {$v}" }
+    close $fh
+    lappend meas_notes "block measurements: [format %.0f $t_meas] s of ngspice ($process process, vdd $vdd); table in [file join $dir delays.tcl]"
+    lappend meas_notes "tau (ps, bands 0..7, rise/fall mean): [lmap r [dict get $T tau_r] f [dict get $T tau_f] {format %.2f [expr {($r + $f) / 2.0}]}]"
+    lappend meas_notes "pd decision offset [dict get $pd offset_ps] ps (vernier step [dict get $pd step_ps] ps); logic clock-to-output [dict get $lt tcq_ps] ps"
 }
-proc band_mean {key} { return [format %.3f [blk::mean [per_band $key]]] }
-set T [dict create]
-foreach k {t_rx_r t_rx_f t_cdc_r t_cdc_f t_vdc0_r t_vdc0_f} { dict set T $k [band_mean $k] }
-foreach k {tau_r tau_f t_hb_r t_hb_f t_mux1_r t_mux1_f t_mux2_r t_mux2_f} { dict set T $k [per_band $k] }
-foreach x {r f} {
-    foreach p {1 2} {
-        set pairs {}
-        for {set b 0} {$b < 8} {incr b} {
-            lappend pairs [dict get $lines $b fc$p] [dict get $lines $b t_fine${p}_$x]
-        }
-        if {[catch {blk::interp_codes $pairs} v]} { fail "fine line $p: $v" }
-        dict set T t_fine${p}_$x [lmap y $v {format %.3f $y}]
-    }
+foreach n $meas_notes { note $n }
+if {$owner} {
+    # the table and its notes for the other bench, written whole before the lock goes
+    file copy -force [file join $dir delays.tcl] [file join $shared delays.tcl.part]
+    set fh [open [file join $shared notes.txt] w]; puts $fh [join $meas_notes "\n"]; close $fh
+    file rename -force [file join $shared delays.tcl.part] [file join $shared delays.tcl]
+    file delete [file join $shared lock]
 }
-foreach k {t_set t_reset t_setq t_resetq t_pgs t_pgr w_set w_reset} { dict set T $k [dict get $strobe $k] }
-dict set T pd_offset [dict get $pd offset_ps]
-dict set T t_pd_r [dict get $pdq t_q_rise]
-dict set T t_pd_f [dict get $pdq t_q_fall]
-dict set T t_div_r [dict get $div t_div_r]
-dict set T t_div_f [dict get $div t_div_f]
-dict set T t_land [format %.3f [expr {([dict get $pdq t_q_rise] + [dict get $pdq t_q_fall]) / 2.0}]]
-dict set T t_logic [dict get $lt tcq_ps]
-
-set fh [open [file join $dir delays.tcl] w]
-puts $fh "# Delay table of the behavioural model (ps), written by model/model_bench.tcl"
-puts $fh "# from this run's block measurements (folders meas/*; equations in"
-puts $fh "# model/blockmeas.tcl). Lists of 8 are per band 0..7, of 16 per fine code"
-puts $fh "# 0..15 (codes [join $C {, }] measured, the others interpolated); rise (_r)"
-puts $fh "# and fall (_f) of the input edge. t_land, the landing flops' delay after the"
-puts $fh "# multiplexer's edge, is the saff's clock-to-output (the landing circuit is"
-puts $fh "# not built). t_logic: the kit's flop, [file tail $lib], cell"
-puts $fh "# DFFHQNx1_ASAP7_75t_R, CLK to QN, cell_rise and cell_fall at input transition"
-puts $fh "# [dict get $lt index_1] ps and loads [join [dict get $lt index_2] { and }] fF: [join [dict get $lt values] {, }] ps, their mean."
-dict for {k v} $T { puts $fh "$k {$v}" }
-close $fh
-note "block measurements: [format %.0f $t_meas] s of ngspice ($process process, vdd $vdd); table in [file join $dir delays.tcl]"
-note "tau (ps, bands 0..7, rise/fall mean): [lmap r [dict get $T tau_r] f [dict get $T tau_f] {format %.2f [expr {($r + $f) / 2.0}]}]"
-note "pd decision offset [dict get $pd offset_ps] ps (vernier step [dict get $pd step_ps] ps); logic clock-to-output [dict get $lt tcq_ps] ps"
 
 set beh [file join $dir dll_beh.sp]
 if {[catch {exec tclsh [file join $here gen_beh.tcl] [file join $dir delays.tcl] $beh $vvp} err]} { fail "gen_beh: $err" }
