@@ -8,6 +8,8 @@
 #   make model    the model bench at typical in bare ngspice (block delays at
 #                 the corner, the XSPICE model and the same logic); make
 #                 model-plot draws its cold starts in docs/plots/model_lock_tt.png
+#   make agree    the agree bench at typical in bare ngspice (model against
+#                 transistors after a 2% period step)
 #   make bare BENCH=line CORNER=tt_0p70V_25C   a deck in bare ngspice with the header
 #   make tables   README and datasheet tables from signoff's spec/table.md
 SHELL := /bin/bash
@@ -19,7 +21,7 @@ BENCH ?= line
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup plot-setup loop test tcltest model model-rtl model-plot bare fine park tables clean
+.PHONY: all setup plot-setup loop test tcltest model model-rtl model-plot agree bare fine park tables clean
 
 all: rtl
 
@@ -57,6 +59,13 @@ test: setup tcltest lint rtl-test rtl $(LOGIC_TBVVP) $(RESET_TBVVP)
 # in build/model/CORNER; about 4 minutes at typical.
 model: model-rtl
 	tclsh model/model_bench.tcl $(CORNER) build/model/$(CORNER) | tee build/model_$(CORNER).txt
+
+# The agree bench in bare ngspice (as signoff's bench agree runs it): the
+# model bench's block measurements and model at the corner, then the model
+# and the whole transistor deck after a +2% period step from the model's
+# locked state (model/agree.tcl), in build/agree/CORNER; about 17 minutes.
+agree: model-rtl
+	tclsh model/model_bench.tcl agree $(CORNER) build/agree/$(CORNER) | tee build/agree_$(CORNER).txt
 
 # The logic as shipped (the cold start: no -P, the module's own defaults),
 # which the model bench runs, from the same sources as make rtl's build with

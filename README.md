@@ -12,14 +12,20 @@ ngspice through d_cosim, and the measurement scripts are Tcl. It is
 pre-layout, on the kit's predictive models.
 
 State: milestone 1 (the whole DLL in transistors at the typical corner) is
-built; of milestone 2, the whole logic with its cold start, its
-self-checking bench and reset test, the behavioural model bench, the
-multiplexers' select and fine-code landing on their own edges, and the line,
-fine, mux and div benches in the sign-off configuration are built. The
-transistor loop still starts from preset codes (the insertion measurement's
-circuits are built as cells but not yet in the dll), so lock and placement
-at the slow and fast corners stay open; everything open is on
-signoff/pending, which CI prints.
+built; of milestone 2, the whole logic with its cold start (417 input cycles
+to lock at 3.0, 4.0 and 5.0 GHz in the model at every corner), its
+self-checking bench and reset test, the behavioural model bench, the agree
+bench (the model against the whole transistor deck after a 2% period step),
+the multiplexers' select and fine-code landing on their own edges, and the
+line, fine, mux and div benches in the sign-off configuration are built. The
+transistor loop still starts from preset codes: the insertion
+measurement's circuits are built as cells but not yet in the dll, and a
+calibration from reset takes about 420 input cycles, some 2 hours of one
+transistor run at the loop bench's 1 ps steps (60 cycles took 1044 s,
+`signoff sim signoff/loquart.toml loop --corner tt_0p70V_25C` on the shared
+machine) against CI's 20 minutes a run. So lock and placement at the slow
+and fast corners stay open; everything open is on signoff/pending, which CI
+prints.
 
 ## Block diagram
 
@@ -146,7 +152,8 @@ $PDK_ROOT.
     make test     # the tests, as above
 
 Other targets: `make model` (the behavioural model bench at typical in bare
-ngspice), `make model-plot` (its cold starts, docs/plots/model_lock_tt.png),
+ngspice), `make agree` (the agree bench at typical in bare ngspice, about 17
+minutes), `make model-plot` (its cold starts, docs/plots/model_lock_tt.png),
 `make fine CORNER=ss_0p665V_105C TEMP=105 WIRE=2` (one fine-bench run),
 `make park CORNER=...` (the park gate's cell bench), `make bare BENCH=line
 CORNER=tt_0p70V_25C` (a deck in bare ngspice with the header of
@@ -161,7 +168,7 @@ run). Only the targets that draw a plot install gnuplot.
 | circuits/ | one leaf block a file (rx, cdc, vdc, coarse_cell, saff, mux16 with its landing latches, fine_land, fine_line, pulse_gen, sr_latch, out_drv, tspc_div8, park_gate, pd_sel, logic_drv) and the levels coarse_line, tdc, strobe_fb, the dummy loads and dll |
 | rtl/ | the logic in SystemVerilog, one module a file, its d_cosim bit map and its README with the register map |
 | benches/ | ngspice decks: line, fine, mux, loop, div (in the sign-off configuration) and park_gate (make park) |
-| model/ | the behavioural model bench: block decks, their arithmetic, the model's generator and its figures |
+| model/ | the behavioural model bench and, in its agree mode (model/agree.tcl), the agree bench: block decks, the agree bench's transistor deck, their arithmetic, the model's generator and its figures |
 | scripts/ | Tcl: the measurement library meas.tcl, post scripts, header, generators, tables, plots |
 | tests/ | Tcl tests (tcltest), tests/cases for inputs and benches the project writes (the logic bench, reset test, analog model and delay tables), tests/faults for planted bugs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
@@ -173,5 +180,7 @@ Everything open is on signoff/pending, which CI prints, each with its reason
 and best figure: lock and placement at the slow and fast corners (the
 transistor loop's calibrated start, with the insertion measurement's
 circuits in the dll); the multiplexer timing rule at the slow corner and
-with doubled wires; the duty, ripple, noise, agree and flow benches; the
-tracking decision for milestone 4; three of the four planted faults.
+with doubled wires; the agree bench's trajectory row (the model's and the
+transistors' bang-bang trajectories part by a code); the duty, ripple, noise
+and flow benches; the tracking decision for milestone 4; the planted faults
+of the later milestones.
