@@ -99,7 +99,13 @@ set p_acal [expr {int(round($asum / double([llength $per_reads])))}]
 # ---- 2. the track preset build
 set adir [file join $dir agree]
 file mkdir $adir
-set tvvp [file join $adir loquart_ctrl_track.vvp]
+# ngspice reads a .model line in lower case, d_cosim's sim_args too, so the
+# compiled logic lies under the project's build/rtl (lower case), in a folder
+# named by the run folder's name in lower case (the corner names hold upper
+# case letters): docs/failures/cosim_path_case.md
+set tdir [file join $root build rtl agree_[string tolower [file tail $dir]]]
+file mkdir $tdir
+set tvvp [file join $tdir loquart_ctrl_track.vvp]
 if {[catch {exec make -s -C $root track-rtl TRACK_VVP=$tvvp BAND=$p_b M1_PRESET=$p_m1 F1_PRESET=$p_f1 \
                 M2_PRESET=$p_m2 F_PRESET=$p_f2 CPC=$p_cpc NT_PRESET=$p_nt ACAL_PRESET=$p_acal \
                 ACAL8_PRESET=$p_acal8 XOFF_PRESET=$p_xoff 2>@1} err]} { fail "agree: track preset build: $err" }
