@@ -95,16 +95,23 @@ Nh1_p vdd ckh1 vdd vdd pmos_lvt l=20n nfin=51
 Cw_ckh0 ckh0 vss {0.15f*wire_scale*cscale}
 Cw_ckh1 ckh1 vss {0.15f*wire_scale*cscale}
 * analysis
-.option method=trap klu
-.tran 1p {tstop}
+* ngspice runs this deck at its largest step throughout, so the step sets both
+* the run time and the delays' error (docs/failures/bench_time_step.md); 1.5 ps
+* and reltol 3e-3, vntol 1e-5 in place of 1 ps and the defaults moved no delay
+* of bands 0 and 7 by more than 0.15 ps at any corner and cut the Newton
+* iterations by a third (docs/failures/model_bench_time.md)
+.option method=trap klu reltol=3e-3 vntol=1e-5
+.tran 1.5p {tstop}
 * measures
 * The operating point comes from a pseudo-transient (optran), as in
 * benches/line.sp: at ff_0p735V_m20C in band 7 ngspice's own operating point
 * failed ("Transient op failed", trouble with node clk_pad) once mux16 had
 * its landing latches (docs/failures/fine_bench_op_ff.md has the cause met in
-* the line and fine benches)
+* the line and fine benches); supplies ramped over 100 ps, 200 ps at 4 ps
+* steps (in place of 300 ps at 2 ps: no delay of band 0 at tt_0p70V_25C moved
+* by more than 0.07 ps)
 .control
-optran 0 0 0 2p 300p 100p
+optran 0 0 0 4p 200p 100p
 run
 wrdata line_wave.txt v(clk_pad) v(clk_rx) v(xline.cdc_out) v(t8) v(t9) v(ck_tdc) v(mo1) v(mo2) v(fo1) v(fo2) v(clk_rx2) v(ckh0) v(ckh1)
 echo line deck end

@@ -46,8 +46,10 @@ Nck_p vdd ck vdd vdd pmos_lvt l=20n nfin=45
 Nq vss q vss vss nmos_lvt l=20n nfin=2
 Nq2 vss q2 vss vss nmos_lvt l=20n nfin=2
 * analysis
-.option method=trap klu
-.tran 1p {40p+ncyc*tc+60p}
+* 1.5 ps steps and reltol 3e-3, vntol 1e-5 as the line deck
+* (docs/failures/model_bench_time.md)
+.option method=trap klu reltol=3e-3 vntol=1e-5
+.tran 1.5p {40p+ncyc*tc+60p}
 * measures
 .control
 run
