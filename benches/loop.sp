@@ -65,8 +65,13 @@ Xdut clk_in clk_hk rst_n strobe locked lor cal_fail
 Cstrobe strobe 0 {10f*cscale}
 
 * analysis
+* 2 ps steps at most: side by side at tt_0p70V_25C (signoff sim signoff/loquart.toml
+* loop, the same tree) 1 ps steps took 1044 s and 2 ps steps 684 s, with
+* placement_err_ps 3.771 and 2.982, min_pulse_pct 43.22 and 43.19, lsb_ps 4.187
+* and 4.165, core_power_mw 0.3771 and 0.3777, the same lock and edges; the
+* 0.8 ps between the two placements is a fifth of a fine step
 .options method=trap klu
-.tran 1p {tstop} 0 1p
+.tran 2p {tstop} 0 2p
 
 * measures
 .control
