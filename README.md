@@ -20,8 +20,8 @@ the multiplexers' select and fine-code landing on their own edges, and the
 line, fine, mux and div benches in the sign-off configuration are built. The
 transistor loop still starts from preset codes: the insertion
 measurement's circuits are built as cells but not yet in the dll, and a
-calibration from reset takes about 420 input cycles, some 2 hours of one
-transistor run at the loop bench's 1 ps steps (60 cycles took 1044 s,
+calibration from reset takes about 420 input cycles, some 80 minutes of
+one transistor run at the loop bench's 2 ps steps (60 cycles took 684 s,
 `signoff sim signoff/loquart.toml loop --corner tt_0p70V_25C` on the shared
 machine) against CI's 20 minutes a run. So lock and placement at the slow
 and fast corners stay open; everything open is on signoff/pending, which CI
