@@ -39,7 +39,10 @@
 #             the loss-of-reference flag clears it; no delay of its own in
 #             the model), delayed so that fo1 to the pin is t_set (rise) and
 #             t_reset (fall)                                     (out_drv)
-#   clk_log = clk_rx divided by 8, t_div after its clk_rx edge  (tspc_div8)
+#   clk_log = clk_rx divided by 8, t_div after its clk_rx edge  (tspc_div8;
+#             as its ripple of toggle stages, each stage after the first
+#             toggles on the falling edge of the one before, so that the
+#             first rise after reset comes at the fourth clk_rx rise)
 #   logic   = loquart_ctrl through d_cosim, outputs delayed t_logic (the
 #             kit's flop clock-to-output at the corner)
 #
@@ -271,9 +274,13 @@ emit ".model m_tdcff d_dff clk_delay=1e-15 set_delay=1e-15 reset_delay=1e-15 ris
 # ---------------------------------------------------------------- divider
 lut rstb {d_rst_n} d_rst [list apply {{i} { expr {!($i & 1)} }}]
 emit ".model m_tff d_tff clk_delay=1e-15 set_delay=1e-15 reset_delay=1e-15 rise_delay=1e-15 fall_delay=1e-15"
-emit "a_div1 d_one d_clk_rx NULL d_rst d_div1 NULL m_tff"
-emit "a_div2 d_one d_div1 NULL d_rst d_div2 NULL m_tff"
-emit "a_div3 d_one d_div2 NULL d_rst d_div3 NULL m_tff"
+# stages 2 and 3 clocked by the inverted output of the stage before (the
+# TSPC stage's q_b), as tspc_div8: clk_log rises at clk_rx rises 4, 12, 20 ...
+# after reset (clocked by the true outputs it rose at rises 1, 9, 17: the
+# model's logic then ran three input cycles ahead of the transistors')
+emit "a_div1 d_one d_clk_rx NULL d_rst d_div1 d_div1b m_tff"
+emit "a_div2 d_one d_div1b NULL d_rst d_div2 d_div2b m_tff"
+emit "a_div3 d_one d_div2b NULL d_rst d_div3 NULL m_tff"
 buf divo d_div3 d_clk_log $D(t_div_r) $D(t_div_f)
 
 # ---------------------------------------------------------------- multiplexers and fine lines
