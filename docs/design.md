@@ -744,3 +744,23 @@ selects are 0 and the park gate is open, so they add only their delay in
 the model, t_set - t_setq of the strobe deck). Both runs take the logic's
 clock-to-output of the model's table (the Liberty figure of the model
 bench, t_logic), passed to scripts/gen_logic_sp.tcl as tcq=PS.
+
+Figures (bench agree; the first three columns `signoff sim
+signoff/loquart.toml agree --corner C` on commit 939ab82's tree, before the
+model divider's phase was fixed, the last the same script on the tt table
+after it):
+
+| figure | tt_0p70V_25C | ss_0p665V_105C | ff_0p735V_m20C | tt, divider fixed | row |
+|---|---|---|---|---|---|
+| trajectory_err_pct | 66.67 | 66.67 | 66.67 | 66.67 | at most 20 |
+| placement_err_pct | 9.66 | 11.26 | 7.82 | 7.20 | at most 20 |
+| settled placement, model / transistors, ps (T/4 = 63.75) | 58.98 / 65.29 | 57.48 / 64.77 | 57.11 / 61.95 | 60.59 / 65.29 | |
+| the model's locked state: band, CPC, A | 1, 4, 37 | 0, 4, 27 | 3, 5, 52 | 1, 4, 37 | |
+| transistor run, s of ngspice (56 cycles) | 625 | 548 | 639 | | |
+| whole bench, s (one corner alone, blocks measured) | 996 | 991 | 979 | | |
+
+The trajectories have the same shape (a step of one code every logic clock
+from the step to a turn); they part where one run decides one update
+differently, one to two codes (docs/failures/agree_trajectory.md). The
+transistors place the strobe 1 to 2 ps after T/4 from the model's codes,
+the model 3 to 7 ps before it: the model's strobe path is 5 to 7 ps short.
