@@ -60,6 +60,7 @@ RTL_TBVVP := $(RTL_BUILD)/ctrl_tb.vvp
 RTL_TB2    := tests/cases/ctrl_preset_tb.sv
 RTL_TB2VVP := $(RTL_BUILD)/ctrl_preset_tb.vvp
 RTL_TB3    := tests/cases/track_preset_tb.sv
+TB_INC     := tests/cases/bin_of_gray.svh tests/cases/tb_chk.svh
 RTL_TB3VVP := $(RTL_BUILD)/track_preset_tb.vvp
 LOGIC_TB     := tests/cases/logic_tb.sv tests/cases/logic_harness.sv tests/cases/analog_model.sv
 LOGIC_TBVVP  := $(RTL_BUILD)/logic_tb.vvp
@@ -109,17 +110,17 @@ $(RTL_VVP): $(RTL_SRC) $(RTL_BUILD)/params.stamp
 
 rtl: $(RTL_VVP)
 
-$(RTL_TBVVP): $(RTL_SRC) $(RTL_TB)
+$(RTL_TBVVP): $(RTL_SRC) $(RTL_TB) $(TB_INC)
 	@mkdir -p $(RTL_BUILD)
-	$(IVERILOG) -g2012 -Wall -s ctrl_tb -o $@ $(RTL_TB) $(RTL_SRC)
+	$(IVERILOG) -g2012 -Wall -I tests/cases -s ctrl_tb -o $@ $(RTL_TB) $(RTL_SRC)
 
-$(RTL_TB2VVP): $(RTL_SRC) $(RTL_TB2)
+$(RTL_TB2VVP): $(RTL_SRC) $(RTL_TB2) $(TB_INC)
 	@mkdir -p $(RTL_BUILD)
-	$(IVERILOG) -g2012 -Wall -s ctrl_preset_tb -o $@ $(RTL_TB2) $(RTL_SRC)
+	$(IVERILOG) -g2012 -Wall -I tests/cases -s ctrl_preset_tb -o $@ $(RTL_TB2) $(RTL_SRC)
 
-$(RTL_TB3VVP): $(RTL_SRC) $(RTL_TB3)
+$(RTL_TB3VVP): $(RTL_SRC) $(RTL_TB3) $(TB_INC)
 	@mkdir -p $(RTL_BUILD)
-	$(IVERILOG) -g2012 -Wall -s track_preset_tb -o $@ $(RTL_TB3) $(RTL_SRC)
+	$(IVERILOG) -g2012 -Wall -I tests/cases -s track_preset_tb -o $@ $(RTL_TB3) $(RTL_SRC)
 
 # Fails when a bench returns non-zero or its last line reports a failure.
 rtl-test: $(RTL_TBVVP) $(RTL_TB2VVP) $(RTL_TB3VVP)

@@ -37,14 +37,7 @@ module ctrl_preset_tb;
         dut (.in_vec({clk_log, rst_n, early, clk_hk, q}), .reg_vec(reg_vec),
              .out_vec(out_v), .en_vec(en_v), .stat_vec(st_v), .rd_vec(rd_v));
 
-    // The multiplexer selects leave the logic Gray-ordered (mux16 decodes
-    // Gray): k = b such that b ^ (b >> 1) is the pin code.
-    function automatic logic [3:0] bin_of_gray(input logic [3:0] g);
-        bin_of_gray[3] = g[3];
-        bin_of_gray[2] = g[3] ^ g[2];
-        bin_of_gray[1] = g[3] ^ g[2] ^ g[1];
-        bin_of_gray[0] = g[3] ^ g[2] ^ g[1] ^ g[0];
-    endfunction
+    `include "bin_of_gray.svh"
 
     // a second instance: the set path two cells from the line's start (m1 = 2),
     // whose step to m1 = 3 reads the level of a tap before the line (high)
@@ -67,16 +60,7 @@ module ctrl_preset_tb;
     wire       rule_wait = st_v[9];
     wire [3:0] cs        = st_v[3:0];
 
-    int n_pass = 0;
-    int n_fail = 0;
-
-    task automatic chk(input string what, input int got, input int want);
-        if (got === want) n_pass++;
-        else begin
-            n_fail++;
-            $display("FAIL %s: got %0d, want %0d (t = %0t)", what, got, want, $time);
-        end
-    endtask
+    `include "tb_chk.svh"
 
     task automatic chk4(input string what, input int wm2, input int wf2, input int wm1, input int wf1);
         chk({what, " m2"}, m2, wm2);

@@ -46,14 +46,7 @@ module ctrl_tb;
         dut_a (.in_vec({clk_log, rst_n, early_a, clk_hk, q}), .reg_vec(reg_vec),
                .out_vec(out_a), .en_vec(en_a), .stat_vec(st_a), .rd_vec(rd_a));
 
-    // The multiplexer selects leave the logic Gray-ordered (mux16 decodes
-    // Gray): k = b such that b ^ (b >> 1) is the pin code.
-    function automatic logic [3:0] bin_of_gray(input logic [3:0] g);
-        bin_of_gray[3] = g[3];
-        bin_of_gray[2] = g[3] ^ g[2];
-        bin_of_gray[1] = g[3] ^ g[2] ^ g[1];
-        bin_of_gray[0] = g[3] ^ g[2] ^ g[1] ^ g[0];
-    endfunction
+    `include "bin_of_gray.svh"
     loquart_ctrl #(.START_PRESET(PS), .RST_STAGES(RS), .EARLY_STAGES(1), .RULE_SHIFT(0), .DF(0),
                    .M2_PRESET(13), .F_PRESET(15), .DK(2), .CPC(12), .BAND(5), .HB(1),
                    .EN_MASK(16'h0fff))

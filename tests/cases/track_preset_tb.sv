@@ -43,22 +43,9 @@ module track_preset_tb;
     loquart_ctrl dcold (.in_vec({clk_log, rst_n, early, clk_hk, q}), .reg_vec({1'b0, addr, 8'd0}),
                         .out_vec(out_c), .en_vec(en_c), .stat_vec(st_c), .rd_vec(rd_c));
 
-    function automatic logic [3:0] bin_of_gray(input logic [3:0] g);
-        bin_of_gray[3] = g[3];
-        bin_of_gray[2] = g[3] ^ g[2];
-        bin_of_gray[1] = g[3] ^ g[2] ^ g[1];
-        bin_of_gray[0] = g[3] ^ g[2] ^ g[1] ^ g[0];
-    endfunction
+    `include "bin_of_gray.svh"
 
-    int n_pass = 0;
-    int n_fail = 0;
-    task automatic chk(input string what, input int got, input int want);
-        if (got === want) n_pass++;
-        else begin
-            n_fail++;
-            $display("FAIL %s: got %0d, want %0d (t = %0t)", what, got, want, $time);
-        end
-    endtask
+    `include "tb_chk.svh"
 
     always #(T_HK / 2) clk_hk = ~clk_hk;
     // clk_log runs once reset is released; early alternates at each fall
