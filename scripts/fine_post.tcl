@@ -9,8 +9,8 @@
 # t2, t10, fo1, fo2, b0 b1 b2, f1_0 .. f1_3, f2_0 .. f2_3 and vdd of the one
 # transient that runs the eight bands in windows one after another. For each
 # band (see meas::fine_windows in meas.tcl; codes hi 15 and lo 0, 8 cells,
-# the warm-up edge within 2 ps of tau, fine path delays under the 200 ps
-# phase):
+# the warm-up edge within 2 ps of tau, fine path delays under two of the
+# 200 ps phases, each fine edge paired with the tap edge of its index):
 #   tau_ps          = cell delay, (t10 - t2) / 8, of the two part A edges
 #   fine_range_lL   = fine line L's delay from t2 to foL at code 15 less that
 #                     at code 0, each the mean of a rising and a falling edge

@@ -640,7 +640,7 @@ proc meas::line_windows {w nwin ncells tol} {
 # n-th at t2. For window k:
 #   c(e)     = (t10(e) - t2(e)) / ncells                 (cell delay)
 #   tau      = (c(e1) + c(e2)) / 2, and |c(e0) - c(e2)| <= tol
-#   dL(e)    = foL(e) - t2(e), 0 < dL(e) < thalf          (fine path, line L)
+#   dL(e)    = foL(e) - t2(e), 0 < dL(e) < 2 thalf        (fine path, line L)
 #   dhiL     = (dL(e1) + dL(e2)) / 2,  dloL = (dL(e4) + dL(e5)) / 2
 #   rangeL   = dhiL - dloL   (rise: dL(e2) - dL(e4), fall: dL(e1) - dL(e5))
 #   coverL   = rangeL / tau
@@ -650,7 +650,11 @@ proc meas::line_windows {w nwin ncells tol} {
 # at t10 and e5 at fo1 and fo2. The band is read at e0 at t2. Returns a
 # dict band -> dict tau range1 range2 range_rise1 range_fall1 range_rise2
 # range_fall2 dhi1 dlo1 dhi2 dlo2 cover1 cover2 (units of t, covers plain).
-# Fails on another edge count or polarity, a delay out of (0, thalf), the
+# Each fine output edge pairs with the t2 edge of the same index (every
+# node's count and polarities are checked), so a fine path longer than
+# thalf, with the next edge already in it, pairs right; the bound 2 thalf is
+# where the same index could belong to the edge after next.
+# Fails on another edge count or polarity, a delay out of (0, 2 thalf), the
 # tol check, a code or band bit out of place, or a band met twice.
 proc meas::fine_windows {w nwin ncells tol thalf hi lo} {
     foreach k {t t2 t10 fo1 fo2 b0 b1 b2 f1_0 f1_1 f1_2 f1_3 f2_0 f2_1 f2_2 f2_3 vdd} {
@@ -713,8 +717,8 @@ proc meas::fine_windows {w nwin ncells tol thalf hi lo} {
         foreach l {1 2} {
             foreach j {1 2 4 5} {
                 set d($j) [expr {[lindex $e(fo$l) $at($j) 0] - [lindex $e(t2) $at($j) 0]}]
-                if {$d($j) <= 0 || $d($j) >= $thalf} {
-                    error "meas::fine_windows: window $k (band $band) line $l edge e$j: fine path delay $d($j) is not between 0 and $thalf"
+                if {$d($j) <= 0 || $d($j) >= 2.0 * $thalf} {
+                    error "meas::fine_windows: window $k (band $band) line $l edge e$j: fine path delay $d($j) is not between 0 and [expr {2.0 * $thalf}]"
                 }
             }
             set dhi [expr {($d(1) + $d(2)) / 2.0}]

@@ -13,8 +13,8 @@
 # rise taken for fall, or tau over 4 cells gives another answer. The least
 # cover is set low at one band and line and found in both window orders and
 # on either line. Missing, garbled or misplaced input (a late code switch, a
-# band bit inside a window, a lost edge, a delay longer than a phase, a
-# mispaired edge) must fail and print no figure. The files are written into
+# band bit inside a window, a lost edge, a delay longer than two phases,
+# a mispaired edge) must fail and print no figure. The files are written into
 # a temporary folder, removed at the end.
 
 package require tcltest 2
@@ -158,9 +158,14 @@ test fw-6 {the warm-up edge far from e2 fails (paired wrong)} -body {
     fw [fine_dir a6 $gray [spec8 {4 {14 17 92 152 92 142}}]]
 } -returnCodes error -match glob -result {*window 7 (band 4): the warm-up edge gives tau*paired wrong*}
 
-test fw-7 {a fine path longer than the 200 ps phase fails} -body {
-    fw [fine_dir a7 $gray [spec8 {1 {11 11.1 92 205 92 142}}] tswitch 760.0]
-} -returnCodes error -match glob -result {*window 1 (band 1) line 1 edge e1: fine path delay * is not between 0 and*}
+test fw-7 {a fine path longer than the 200 ps phase pairs by index: band 1 line 1 at 203 and 205 ps against 88 and 92 gives range 114 ps, cover 114 / 11} -body {
+    set d [dict get [fw [fine_dir a7 $gray [spec8 {1 {11 11.1 92 205 92 142}}] tswitch 760.0]] 1]
+    list [format %.3f [expr {[dict get $d range1] * 1e12}]] [format %.4f [dict get $d cover1]]
+} -result {114.000 10.3636}
+
+test fw-7b {a fine path longer than two phases fails (here with a 100 ps phase: 203 ps)} -body {
+    meas::fine_windows [wave [fine_dir a7b $gray [spec8 {1 {11 11.1 92 205 92 142}}] tswitch 760.0]] 8 8 2e-12 100e-12 15 0
+} -returnCodes error -match glob -result {*window 1 (band 1) line 1 edge e1: fine path delay * is not between 0 and 2e-10*}
 
 test fw-8 {a missing signal fails} -body {
     meas::fine_windows [dict create t {0 1} t2 {0 1} vdd {0.7 0.7}] 8 8 2e-12 200e-12 15 0
