@@ -134,9 +134,10 @@ Xfob_dummy fob vdd vss fo2_dummy
 * position, so a step between them moves only the section enables that
 * switch the combiner from one section's node to the other's: the select
 * lines written are those enables, active high as vdd - sen_b<j> (a
-* crossing of vdd/2 at the same instant as sen_b<j>'s own).  The .control section's own vectors carry names that no node
-* has (c_...): a vector named as a node is read from the run's plot, so a
-* code held as fa1 took the node fa1's waveform once the run had begun.
+* crossing of vdd/2 at the same instant as sen_b<j>'s own).  The .control
+* section's own vectors carry names that no node has (c_...): a vector named
+* as a node is read from the run's plot, so a code held as fa1 took the node
+* fa1's waveform once the run had begun.
 * scripts/mux_post.tcl (the bench's post
 * script) computes the margins and runts.  A band whose stop is lost, or a
 * run that does not reach its end, writes neither file.

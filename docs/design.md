@@ -480,6 +480,13 @@ and must make before it breaks. Three things stay open:
   boundary of sections 0 and 1); they use the position latches on the same
   clock.
 
+In the transistor loop at tt_0p70V_25C (`make rtl`, then `signoff sim
+signoff/loquart.toml loop --corner tt_0p70V_25C`) the coarse step now lands
+select and fine code on one pulse: locked 1, placement_err_ps 4.640,
+min_pulse_pct 46.72 (43.22 before, when the fine code landed a pulse before
+the select), edge_errors 0, coarse_steps 1, the same end codes as before (f1
+12, m1 5, period code 13) (docs/failures/loop_coarse_step_runt.md).
+
 The fine code lands on the fine line's rising output edge of the pulse on
 which the multiplexer lands (fine_land takes the multiplexer's decision,
 docs/failures/loop_coarse_step_runt.md); it should be in before the next edge
