@@ -78,16 +78,14 @@ Xrx clk_pad clk_rx vdd_rx vss rx
 * device under test
 * the coarse line (cdc and 16 cells, every cell enabled); multiplexer A with
 * its fine landing and fine line 1 (the set path), multiplexer B with its
-* fine landing and fine line 2 (the period path), both on every tap; each
-* fine landing takes its multiplexer's output (the landing decision) and its
-* fine line's output (the landing edge)
+* fine landing and fine line 2 (the period path), both on every tap
 .include circuits/coarse_line.sp
 Xline clk_rx t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd b0 b1 b2 vdd vss coarse_line
 Xmuxa t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 code_lo code_hi sa2 code_lo clk_log rst_n moa vdd vss mux16
-Xfla code_lo fa1 code_lo fa3 moa foa clk_log rst_n fla0 fla1 fla2 fla3 vdd vss fine_land
+Xfla code_lo fa1 code_lo fa3 foa clk_log rst_n fla0 fla1 fla2 fla3 vdd vss fine_land
 Xfa moa foa fla0 fla1 fla2 fla3 vdd vss fine_line
 Xmuxb t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 code_lo code_hi sb2 code_lo clk_log rst_n mob vdd vss mux16
-Xflb code_lo fb1 code_lo fb3 mob fob clk_log rst_n flb0 flb1 flb2 flb3 vdd vss fine_land
+Xflb code_lo fb1 code_lo fb3 fob clk_log rst_n flb0 flb1 flb2 flb3 vdd vss fine_land
 Xfb mob fob flb0 flb1 flb2 flb3 vdd vss fine_line
 * loads
 * The line's other real load, as in benches/line.sp: the TDC (16 saff
@@ -128,16 +126,11 @@ Xfob_dummy fob vdd vss fo2_dummy
 * (band start, measuring pulse's input edge, end of its checks: 200 ps
 * after the next band's start, before that band's first pulse reaches a
 * multiplexer); mux_wave.txt the waveforms (wrdata) of vdd t4 t5, and of
-* each multiplexer the select lines of taps 3 and 4, its output and its fine
+* each multiplexer its select lines sel3 and sel4, its output and its fine
 * line's output, clk_log, and the landed fine-code bits 1 and 3 of each
-* fine line.  Taps 3 and 4 sit in sections 0 and 1 of mux16 at the same
-* position, so a step between them moves only the section enables that
-* switch the combiner from one section's node to the other's: the select
-* lines written are those enables, active high as vdd - sen_b<j> (a
-* crossing of vdd/2 at the same instant as sen_b<j>'s own).  The .control
-* section's own vectors carry names that no node has (c_...): a vector named
-* as a node is read from the run's plot, so a code held as fa1 took the node
-* fa1's waveform once the run had begun.
+* fine line.  The .control section's own vectors carry names that no node
+* has (c_...): a vector named as a node is read from the run's plot, so a
+* code held as fa1 took the node fa1's waveform once the run had begun.
 * scripts/mux_post.tcl (the bench's post
 * script) computes the margins and runts.  A band whose stop is lost, or a
 * run that does not reach its end, writes neither file.
@@ -296,7 +289,7 @@ if ok = 0
   shell rm -f mux_runs.tmp
 else
   shell mv mux_runs.tmp mux_runs.txt
-  wrdata mux_wave.txt v(vdd) v(t4) v(t5) v(vdd)-v(xmuxa.sen_b0) v(vdd)-v(xmuxa.sen_b1) v(moa) v(foa) v(vdd)-v(xmuxb.sen_b0) v(vdd)-v(xmuxb.sen_b1) v(mob) v(fob) v(clk_log) v(fla1) v(fla3) v(flb1) v(flb3)
+  wrdata mux_wave.txt v(vdd) v(t4) v(t5) v(xmuxa.sel3) v(xmuxa.sel4) v(moa) v(foa) v(xmuxb.sel3) v(xmuxb.sel4) v(mob) v(fob) v(clk_log) v(fla1) v(fla3) v(flb1) v(flb3)
 end
 echo mux bench end
 .endc

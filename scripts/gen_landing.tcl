@@ -23,81 +23,43 @@ set marker "* ---- device lines: scripts/gen_landing.tcl $cell (generated, do no
 
 set lines {}
 set nets {}
-# sizes in fins (reasons in the cells' headers)
-# mux16: landing clock aoi (nmos, pmos) and inverter, position latches (data,
-# clock), section latches (pull-down, pull-up), combiner (pull-up sen_b and y
-# pmos, bypass nmos), clock combiner (pmos, nmos)
-foreach {nm v} {aoi_n 8 aoi_p 4 g_n 8 lp_d 4 lp_c 3 ls_n 8 ls_p 4 cmb_pe 4 cmb_py 4 cmb_e 2
-                ckc_p 4 ckc_n 2} { set ::$nm $v }
-# fine_land: landing clock aoi (nmos, pmos) and inverter, and per
-# bit 0..3 the latches, buffers and output drivers
-foreach {nm v} {fl_aoi_n 4 fl_aoi_p 2 fl_g 4 fl_lat {3 3 4 4} fl_buf {1 2 3 5}
-                fl_drv {3 6 12 24}} { set ::$nm $v }
 proc out {text} { lappend ::lines $text }
 proc dev {name d g s b type nf} { out "N$name $d $g $s $b ${type}_lvt l=20n nfin=$nf" }
 proc w {args} { foreach n $args { if {$n ni $::nets} { lappend ::nets $n } } }
 
 # enable: master-slave flop on the clock ck (ckb its complement), cleared
-# while clk_log is high; en_all = not clk_log and the flop's output.  With
-# ea 1 (fine_land) a latch transparent while ck is high follows the flop, so
-# that en_all rises on ck's next rising edge after the flop's (the edge on
-# which the multiplexer lands)
-proc enable {ck ckb {ea 0}} {
+# while clk_log is high; en_all = not clk_log and the flop's output
+proc enable {ck ckb} {
     out "* landing enable: a master-slave flop, master transparent while $ck is"
     out "* high, slave while it is low, both cleared while clk_log is high, so"
     out "* that the enable rises only in a low phase of $ck, after a high phase"
-    if {$ea} {
-        out "* with clk_log low (the same flop as the multiplexer's on its out), then a latch"
-        out "* transparent while $ck is high, en_m3, which rises on the rising edge"
-        out "* of $ck on which the multiplexer lands, also cleared while clk_log is"
-        out "* high; en_all = nor(clk_log, en_m3_b) falls at clk_log's rise"
-    } else {
-        out "* with clk_log low; en_all = nor(clk_log, en_h_b) falls at clk_log's rise"
-    }
+    out "* with clk_log low; en_all = nor(clk_log, en_h_b) falls at clk_log's rise"
     dev inv_cl_p clk_log_b clk_log vdd vdd pmos 1
     dev inv_cl_n clk_log_b clk_log vss vss nmos 1
     dev inv_ck_p $ckb $ck vdd vdd pmos 1
     dev inv_ck_n $ckb $ck vss vss nmos 1
     w clk_log_b $ckb
-    stages [list \
+    foreach {stage din dnode kout on_p on_n hold_p hold_n clr} [list \
         ms clk_log_b ms_b ms $ckb $ck $ck $ckb mclr_m \
-        sl ms en_h_b en_h $ck $ckb $ckb $ck clr_m]
-    if {$ea} {
-        stages [list ea en_h en_m3_b en_m3 $ckb $ck $ck $ckb eaclr_m] {ea 2}
-        nor_en en_m3_b
-    } else {
-        nor_en en_h_b
-    }
-}
-
-# stages: latch stages of an enable, each an inverting clocked stage (dnode =
-# not din while on) with an inverter kout = not dnode and clocked feedback,
-# its pull-down cut and dnode pulled high while clk_log is high (cleared)
-proc stages {spec {sizes {}}} {
-    foreach {stage din dnode kout on_p on_n hold_p hold_n clr} $spec {
-        set nf [expr {[dict exists $sizes $stage] ? [dict get $sizes $stage] : 1}]
-        dev ${stage}_pc ${stage}_pm $on_p vdd vdd pmos $nf
-        dev ${stage}_pd $dnode $din ${stage}_pm vdd pmos $nf
-        dev ${stage}_nd $dnode $din ${stage}_nm vss nmos $nf
-        dev ${stage}_nc ${stage}_nm $on_n $clr vss nmos $nf
-        dev ${stage}_kp $kout $dnode vdd vdd pmos $nf
-        dev ${stage}_kn $kout $dnode vss vss nmos $nf
+        sl ms en_h_b en_h $ck $ckb $ckb $ck clr_m] {
+        dev ${stage}_pc ${stage}_pm $on_p vdd vdd pmos 1
+        dev ${stage}_pd $dnode $din ${stage}_pm vdd pmos 1
+        dev ${stage}_nd $dnode $din ${stage}_nm vss nmos 1
+        dev ${stage}_nc ${stage}_nm $on_n $clr vss nmos 1
+        dev ${stage}_kp $kout $dnode vdd vdd pmos 1
+        dev ${stage}_kn $kout $dnode vss vss nmos 1
         dev ${stage}_fpc ${stage}_fpm $hold_p vdd vdd pmos 1
         dev ${stage}_fpd $dnode $kout ${stage}_fpm vdd pmos 1
         dev ${stage}_fnd $dnode $kout ${stage}_fnm vss nmos 1
         dev ${stage}_fnc ${stage}_fnm $hold_n $clr vss nmos 1
-        dev ${stage}_clrn $clr clk_log_b vss vss nmos $nf
+        dev ${stage}_clrn $clr clk_log_b vss vss nmos 1
         dev ${stage}_clrp $dnode clk_log_b vdd vdd pmos 1
         w ${stage}_pm ${stage}_nm $dnode $kout ${stage}_fpm ${stage}_fnm $clr
     }
-}
-
-# nor_en: en_all = nor(clk_log, enb), enb the last stage's dnode
-proc nor_en {enb {nf 1}} {
-    dev nor_en_pa nor_en_m clk_log vdd vdd pmos [expr {2*$nf}]
-    dev nor_en_pb en_all $enb nor_en_m vdd pmos [expr {2*$nf}]
-    dev nor_en_na en_all clk_log vss vss nmos $nf
-    dev nor_en_nb en_all $enb vss vss nmos $nf
+    dev nor_en_pa nor_en_m clk_log vdd vdd pmos 1
+    dev nor_en_pb en_all en_h_b nor_en_m vdd pmos 1
+    dev nor_en_na en_all clk_log vss vss nmos 1
+    dev nor_en_nb en_all en_h_b vss vss nmos 1
     w nor_en_m en_all
 }
 
@@ -143,6 +105,18 @@ proc latch {name d q k lc ld fb {kn 1}} {
     w ${name}_pm ${name}_nm $q $k ${name}_fpm ${name}_fnm
 }
 
+# stack4: four series nmos of nfin nf from o to vss, gates y<j> in the order
+# given (top first), devices name0..name3, inner nodes m0..m2
+proc stack4 {name o m order nf} {
+    set top $o
+    foreach i {0 1 2 3} j $order {
+        set bot [expr {$i < 3 ? "$m$i" : "vss"}]
+        dev $name$i $top y$j $bot vss nmos $nf
+        if {$i < 3} { w $m$i }
+        set top $bot
+    }
+}
+
 if {$cell eq "mux16"} {
     # Gray position of tap k within its section: c = (k ^ (k >> 1)) mod 4
     set c_of {0 1 3 2 2 3 1 0 0 1 3 2 2 3 1 0}
@@ -153,113 +127,65 @@ if {$cell eq "mux16"} {
         w s${i}_b
     }
     out "* section decode, active high: sec<j> = nor of {s3,s2} in the polarities"
-    out "* of Gray pair j (00, 01, 11, 10 for j = 0..3)"
-    foreach j {0 1 2 3} ab {{s3 s2} {s3 s2_b} {s3_b s2_b} {s3_b s2}} {
-        lassign $ab a b
-        dev nor_sec${j}_pa nor_sec${j}_m $a vdd vdd pmos 2
-        dev nor_sec${j}_pb sec$j $b nor_sec${j}_m vdd pmos 2
-        dev nor_sec${j}_na sec$j $a vss vss nmos 1
-        dev nor_sec${j}_nb sec$j $b vss vss nmos 1
-        w nor_sec${j}_m sec$j
+    out "* of Gray pair j (00, 01, 11, 10 for j = 0..3); position decode pos<c>"
+    out "* for {s1,s0} = c"
+    foreach {kind ins} {sec {{s3 s2} {s3 s2_b} {s3_b s2_b} {s3_b s2}} pos {{s1 s0} {s1 s0_b} {s1_b s0} {s1_b s0_b}}} {
+        for {set j 0} {$j < 4} {incr j} {
+            lassign [lindex $ins $j] a b
+            set o $kind$j
+            dev nor_${o}_pa nor_${o}_m $a vdd vdd pmos 2
+            dev nor_${o}_pb $o $b nor_${o}_m vdd pmos 2
+            dev nor_${o}_na $o $a vss vss nmos 1
+            dev nor_${o}_nb $o $b vss vss nmos 1
+            w nor_${o}_m $o
+        }
     }
-    out "* position decode, active low: pos_b<c> = nand of {s1,s0} = c"
-    foreach c {0 1 2 3} ab {{s1_b s0_b} {s1_b s0} {s1 s0_b} {s1 s0}} {
-        lassign $ab a b
-        dev nand_pos${c}_pa pos_b$c $a vdd vdd pmos 1
-        dev nand_pos${c}_pb pos_b$c $b vdd vdd pmos 1
-        dev nand_pos${c}_na pos_b$c $a nand_pos${c}_m vss nmos 2
-        dev nand_pos${c}_nb nand_pos${c}_m $b vss vss nmos 2
-        w pos_b$c nand_pos${c}_m
+    out "* tap decode: decb<k> = nand(sec<j>, pos<c>), k = 4j + i; low = tap k"
+    for {set k 0} {$k < 16} {incr k} {
+        set j [expr {$k / 4}]
+        set c [lindex $c_of $k]
+        dev nand_d${k}_pa decb$k sec$j vdd vdd pmos 1
+        dev nand_d${k}_pb decb$k pos$c vdd vdd pmos 1
+        dev nand_d${k}_na decb$k sec$j nand_d${k}_m vss nmos 1
+        dev nand_d${k}_nb nand_d${k}_m pos$c vss vss nmos 1
+        w decb$k nand_d${k}_m
     }
     enable out out_b
-    clock ck $::aoi_n $::aoi_p $::g_n
-    out "* position latches, transparent while g is high: p<c> = not pos_b<c>"
-    out "* drives the select devices of position c in every section"
-    foreach c {0 1 2 3} { latch lp$c pos_b$c p$c p${c}_k $::lp_c $::lp_d weak }
-    out "* section latches, transparent while g is high: sen_b<j> = not sec<j>,"
-    out "* low = section j reaches out; pull-down (g, nmos) stronger than pull-up"
-    out "* (g_b, pmos), so that the new section is enabled before the old one is"
-    out "* released"
-    foreach j {0 1 2 3} {
-        dev ls${j}_pc ls${j}_pm g_b vdd vdd pmos $::ls_p
-        dev ls${j}_pd sen_b$j sec$j ls${j}_pm vdd pmos $::ls_p
-        dev ls${j}_nd sen_b$j sec$j ls${j}_nm vss nmos $::ls_n
-        dev ls${j}_nc ls${j}_nm g vss vss nmos $::ls_n
-        dev ls${j}_kp sen$j sen_b$j vdd vdd pmos 1
-        dev ls${j}_kn sen$j sen_b$j vss vss nmos 1
-        dev ls${j}_fpc ls${j}_fpm sen$j vdd vdd pmos 1
-        dev ls${j}_fpd sen_b$j sen$j ls${j}_fpm vdd pmos 1
-        dev ls${j}_fnd sen_b$j sen$j ls${j}_fnm vss nmos 1
-        dev ls${j}_fnc ls${j}_fnm sen$j vss vss nmos 1
-        w ls${j}_pm ls${j}_nm sen_b$j sen$j ls${j}_fpm ls${j}_fnm
-    }
+    clock ck 10 5 10
+    out "* landing latches, transparent while g is high: sel<k> = not decb<k>"
+    for {set k 0} {$k < 16} {incr k} { latch ls$k decb$k sel$k sel${k}_k 3 4 weak }
     for {set j 0} {$j < 4} {incr j} {
-        out "* section $j: in[expr {4*$j}] .. in[expr {4*$j+3}] onto y$j (y$j = not in\[k\] of the tap k at the landed position)"
+        out "* section $j: in[expr {4*$j}] .. in[expr {4*$j+3}] onto y$j (y$j = not in\[s\] when tap s is in it, else held high)"
         dev pu${j}_a pu$j vss vdd vdd pmos 1
         dev pu${j}_b y$j vss pu$j vdd pmos 1
         w pu$j y$j
         for {set i 0} {$i < 4} {incr i} {
             set k [expr {4*$j + $i}]
-            set c [lindex $c_of $k]
-            dev sel$k y$j p$c st$k vss nmos 3
+            dev sel$k y$j sel$k st$k vss nmos 3
             dev dat$k st$k in$k vss vss nmos 2
             w st$k
         }
     }
-    out "* combiner: out = not(and over j of (y<j> or sen_b<j>)); two pull-down"
-    out "* stacks in opposite order, each level y<j> in parallel with sen_b<j>"
-    foreach j {0 1 2 3} {
-        dev cmb_pe$j cmb_m$j sen_b$j vdd vdd pmos $::cmb_pe
-        dev cmb_py$j out y$j cmb_m$j vdd pmos $::cmb_py
-        w cmb_m$j
-    }
-    foreach stk {a b} order {{0 1 2 3} {3 2 1 0}} {
-        set top out
-        foreach i {0 1 2 3} j $order {
-            set bot [expr {$i < 3 ? "${stk}m$i" : "vss"}]
-            dev cmb_${stk}y$i $top y$j $bot vss nmos 3
-            dev cmb_${stk}e$i $top sen_b$j $bot vss nmos $::cmb_e
-            if {$i < 3} { w ${stk}m$i }
-            set top $bot
-        }
-    }
+    out "* combiner: out = nand(y0, y1, y2, y3) = in\[s\]; two pull-down stacks in"
+    out "* opposite order, so that every input sits once high and once low in a stack"
+    foreach j {0 1 2 3} { dev cmb_p$j out y$j vdd vdd pmos 2 }
+    stack4 cmb_a out am {0 1 2 3} 3
+    stack4 cmb_b out bm {3 2 1 0} 3
     w out
-    out "* clock combiner: ck, the same function as out, drives the landing clock only"
-    foreach j {0 1 2 3} {
-        dev ckc_pe$j ckc_m$j sen_b$j vdd vdd pmos $::ckc_p
-        dev ckc_py$j ck y$j ckc_m$j vdd pmos $::ckc_p
-        w ckc_m$j
-    }
-    set top ck
-    foreach i {0 1 2 3} {
-        set bot [expr {$i < 3 ? "ckm$i" : "vss"}]
-        dev ckc_ny$i $top y$i $bot vss nmos $::ckc_n
-        dev ckc_ne$i $top sen_b$i $bot vss nmos $::ckc_n
-        if {$i < 3} { w ckm$i }
-        set top $bot
-    }
+    out "* clock combiner: ck = nand(y0, y1, y2, y3), a copy of out for the"
+    out "* landing clock, so that the latch clocks do not load out"
+    foreach j {0 1 2 3} { dev ckc_p$j ck y$j vdd vdd pmos 4 }
+    stack4 ckc_n ck ckm {0 1 2 3} 4
     w ck
 } else {
-    enable mo mo_b 1
-    out "* landing clock: g_b = not((fo and en_all) or rst), rst = not rst_n; g = not g_b"
-    dev inv_rst_p rst rst_n vdd vdd pmos 1
-    dev inv_rst_n rst rst_n vss vss nmos 1
-    dev aoi_na g_b fo aoi_m vss nmos $::fl_aoi_n
-    dev aoi_nb aoi_m en_all vss vss nmos $::fl_aoi_n
-    dev aoi_nc g_b rst vss vss nmos 1
-    dev aoi_pa aoi_p fo vdd vdd pmos $::fl_aoi_p
-    dev aoi_pb aoi_p en_all vdd vdd pmos $::fl_aoi_p
-    dev aoi_pc g_b rst aoi_p vdd pmos $::fl_aoi_p
-    dev inv_g_p g g_b vdd vdd pmos $::fl_g
-    dev inv_g_n g g_b vss vss nmos $::fl_g
-    w rst aoi_m aoi_p g_b g
-    out "* per bit: input inverter fb<i> = not f<i> (off the landing path); latch"
-    out "* ln<i> = f<i> while g is high, weak always-on keeper from lk<i>;"
-    out "* buffer lk<i> = not ln<i>; output driver q<i> = not lk<i> = f<i>"
-    foreach i {0 1 2 3} lc $::fl_lat kn $::fl_buf dn $::fl_drv {
+    enable clk clk_b
+    clock clk 2 1 2
+    out "* per bit: input inverter fb<i> = not f<i>; latch ln<i> = f<i>, keeper"
+    out "* lk<i> = not f<i>; output driver q<i> = not lk<i> = f<i>"
+    foreach i {0 1 2 3} kn {1 1 2 3} dn {1 2 4 8} {
         dev fb${i}_p fb$i f$i vdd vdd pmos 1
         dev fb${i}_n fb$i f$i vss vss nmos 1
-        latch l$i fb$i ln$i lk$i $lc $lc weak $kn
+        latch l$i fb$i ln$i lk$i 1 2 clocked $kn
         dev drv${i}_p q$i lk$i vdd vdd pmos $dn
         dev drv${i}_n q$i lk$i vss vss nmos $dn
         w fb$i q$i

@@ -12,9 +12,7 @@
 #                 end of the band's checks)
 #   mux_wave.txt  the run's waveforms (ngspice wrdata) of
 #                 vdd t4 t5 a_sel3 a_sel4 a_mo a_fo b_sel3 b_sel4 b_mo b_fo clk_log
-#                 a_fl1 a_fl3 b_fl1 b_fl3 (the landed fine-code bits 1 and 3);
-#                 sel3 and sel4 are the select lines of taps 3 and 4, active
-#                 high (for mux16, the enables of its sections 0 and 1)
+#                 a_fl1 a_fl3 b_fl1 b_fl3 (the landed fine-code bits 1 and 3)
 # In bands 0, 2, 4, 6 multiplexer A steps up from tap code 3 (input in3 =
 # tap t4) to 4 (in4 = t5) and B steps down from 4 to 3; in bands 1, 3, 5, 7
 # the other way round.  The codes land on the measuring pulse's rising edge,
@@ -41,10 +39,7 @@
 # step down), with d_r and d_f the output's rise and fall delays from the old
 # tap on the band's first pulse (before the landing).  A runt is a missing or extra edge, or a pulse shorter than
 # w_exp - 0.1 * pulse (pulse: the input's pulse of mux_runs.txt).  The same
-# edge count (one rise, then one fall) is asked of each fine line's output,
-# after the fall of the band's first pulse where the fine output is still
-# high at r(o) (the multiplexer and fine line together slower than the
-# input's low phase: at the slow corner in band 0 with fine code 8).
+# edge count (one rise, then one fall) is asked of each fine line's output.
 # Fine landing: each multiplexer's fine code steps between 8 and 2 with its
 # select, so its landed bits 1 and 3 must each change exactly once between
 # t_pulse and t_end, after the fine output's rising edge on the measuring
@@ -149,17 +144,9 @@ proc muxpost::step {w vh old new so sn mo fo fl tb ts te pulse} {
         set w_exp [expr {[dict get $fall $new] - $ro + $d_f - $d_r}]
         if {$width < $w_exp - 0.1 * $pulse} { incr runts }
     }
-    # the fine output: one rise, then one fall; when it is still high at
-    # r(o) (the band's first pulse has not left the fine line yet), that
-    # pulse's fall comes first
     set fr [muxpost::within [meas::crossings $t [dict get $w $fo] $vh rise] $ro $te]
     set ff [muxpost::within [meas::crossings $t [dict get $w $fo] $vh fall] $ro $te]
-    if {[meas::sample_at $t [dict get $w $fo] $ro] > $vh} {
-        if {[llength $fr] != 1 || [llength $ff] != 2 || [lindex $fr 0] < [lindex $ff 0] \
-            || [lindex $ff 1] < [lindex $fr 0]} {
-            incr runts
-        }
-    } elseif {[llength $fr] != 1 || [llength $ff] != 1 || [lindex $ff 0] < [lindex $fr 0]} {
+    if {[llength $fr] != 1 || [llength $ff] != 1 || [lindex $ff 0] < [lindex $fr 0]} {
         incr runts
     }
     dict set res runts $runts

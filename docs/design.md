@@ -361,10 +361,9 @@ delay two updates and the dither three codes.
 A coarse step changes one select bit (Gray selects). The reference paper
 (Section II-D) triggers the select update by the multiplexer's own output
 edge, so that it lands while the old and the new clock are both at the same
-level; here landing latches in mux16 load the position and section selects
-on the rising edge of the multiplexer's output, and fine_land loads the fine
-code on the next rising edge of the fine line's output, both only while
-clk_log is low.
+level; here landing latches in mux16 load the one-hot select on
+the rising edge of the multiplexer's output, and fine_land loads the fine code
+on the rising edge of the fine line's output, both only while clk_log is low.
 
 The window. Measured from the old tap's rising edge, with the row's pulse
 p = 0.4 max(8 tau, 200 ps): a step up (to the tap one cell later) must land
@@ -411,104 +410,63 @@ Options weighed:
   duty from the logic (the TDC word) and a polarity input; not built;
 - a faster decoder: still decoder plus latch.
 
-Built first: mux16 with 16 clocked-inverter landing latches (sel<k> = not
-decb<k>) between a static decoder and the sections, a second combiner ck =
-nand(y0..y3) that drives the landing clock only, a landing clock g = ck and
-en_all (or reset), and an enable flop on out (cleared while clk_log is high,
-set in a low phase of out after clk_log fell), so that a code lands on the
-first rising edge of out after a full high phase with clk_log low, never
-inside a phase. Its runs (the same bench) gave margins of 9.144 / 8.134 ps at
-tt_0p70V_25C (-20 / 105 C), -1.383 / -2.978 ps at ss_0p665V_105C and 9.169 /
-8.361 ps at ff_0p735V_m20C, but all runs except ff at -20 C with single wires
-failed the bench's runt check: a step down across a section boundary cut the
-output pulse because the new section's node started from vdd at the change
-and had not discharged when the new tap fell
-(docs/failures/mux_section_handover.md). No landing time cures that at the
-slow corner: the new node needs some 20 to 25 ps before the new tap's fall,
-and at the 200 ps clamp the whole window from the old tap's edge is 58 ps
-there, of which the multiplexer's own section node takes 20.
-
-Built now: tracking sections. One position latch p<c> per Gray position
-drives the select device of that position in all four sections, so every
-section node follows its own tap; four section latches sen_b<j> choose in the
-combiner which node reaches out (out = not(and over j of (y<j> or
-sen_b<j>))). A step across a section boundary keeps the position (Gray) and
-moves only the section enables, between two nodes that are both low in the
-shared high level: the new section enables (its latch's strong pull-down,
-through g) before the old one is released (its weak pull-up, through g_b),
-so that out is held high by one of them throughout. The clock combiner is the
-same function of the nodes and enables; the landing clock and enable flop are
-as before. fine_land takes the landing decision again from the multiplexer's
-output (a new pin mo), the same master-slave flop as mux16's, and a latch on
-mo's high phase, and lands on the fine line's first rising edge after the
-multiplexer's landing edge: the same pulse (circuits/mux16.sp, 242 devices;
-circuits/fine_land.sp, 110 devices). The sizes and their reasons are in the
-headers.
+Built: mux16 has 16 clocked-inverter landing latches (sel<k> = not decb<k>)
+between a static decoder and the sections, a second combiner ck = nand(y0..y3)
+that drives the landing clock only, a landing clock g = ck and en_all (or
+reset), and an enable flop on out (cleared while clk_log is high, set in a low
+phase of out after clk_log fell), so that a code lands on the first rising
+edge of out after a full high phase with clk_log low, never inside a phase
+(circuits/mux16.sp, 366 devices; circuits/fine_land.sp, 98 devices). The
+sections are no longer gated: a section whose selects are all low rests at vdd
+with no current, so gating them saved nothing.
 
 Figures (mux bench, a step up from tap code 3 to 4 and a step down from 4 to
-3 in every band, both across the boundary of sections 0 and 1, the select
-lines being the two section enables; least margin over bands and steps,
-`signoff sim signoff/loquart.toml mux --corner CORNER --at temp=T`, which
-runs wire_scale 1 and 2, with the circuits of the commit that carries this
-text):
+3 in every band, both across a section boundary; least margin over bands and
+steps, `signoff sim signoff/loquart.toml mux --corner CORNER --at temp=T`,
+which runs wire_scale 1 and 2):
 
 | corner | temp | rule_margin_ps | worst | runts | wire_scale 2 | worst | runts |
 |---|---|---|---|---|---|---|---|
-| tt_0p70V_25C | -20 | 3.737 | band 4, down | 0 | -3.659 | band 2, down | 0 |
-| tt_0p70V_25C | 105 | 1.392 | band 3, down | 0 | -7.965 | band 1, down | 1 (band 7, up) |
-| ss_0p665V_105C | -20 | -9.199 | band 2, down | 1 (band 2, down) | -16.719 | band 0, down | 0 |
-| ss_0p665V_105C | 105 | -12.624 | band 1, down | 0 | -18.791 | band 0, down | 1 (band 7, up) |
-| ff_0p735V_m20C | -20 | 11.984 | band 7, up | 0 | 10.035 | band 5, down | 0 |
-| ff_0p735V_m20C | 105 | 11.412 | band 5, down | 0 | 5.957 | band 3, down | 1 (band 7, up) |
+| tt_0p70V_25C | -20 | 9.144 | band 4, down | 5 | 2.899 | band 2, down | 7 |
+| tt_0p70V_25C | 105 | 8.134 | band 3, down | 7 | 0.242 | band 1, down | 6 |
+| ss_0p665V_105C | -20 | -1.383 | band 2, down | 6 | -12.819 | band 0, down | 5 |
+| ss_0p665V_105C | 105 | -2.978 | band 1, down | 4 | -14.273 | band 0, down | 6 |
+| ff_0p735V_m20C | -20 | 9.169 | band 7, up | 0 | 8.467 | band 7, up | 4 |
+| ff_0p735V_m20C | 105 | 8.361 | band 7, up | 1 | 7.195 | band 7, up | 4 |
 
-A run with runts exits 1 after its figures, so signoff records no value for
-it: the row mux_rule has values at tt and ff, both temperatures (met, least
-1.392 ps at tt at 105 C), and at ss at 105 C (missed); mux_rule_wire2x at
-tt -20 C and ss -20 C (missed) and ff -20 C (met). The first enable change
-comes 41.9 to 50.2 ps after the old tap's edge at tt at -20 C, 60.7 to 72.4 ps
-at ss at 105 C, 33.7 to 40.9 ps at ff at -20 C (over bands and steps), the
-second 0.6 to 2.4 ps later: 5 to 10 ps later than the one-hot latches, since
-the section latch drives 14 fins of combiner where a select latch drove 3,
-and must make before it breaks. Three things stay open:
+The figures are those that the post script prints; a run with runts exits 1
+after them, so signoff records no value for it: of these twelve runs only
+ff_0p735V_m20C at -20 C with wire_scale 1 gives the row a value (met, 9.169
+ps). The first select change comes 40 to 44 ps after the old tap's edge at
+tt at -20 C, 57 to 63 ps at ss at 105 C, 33 to 36 ps at ff at -20 C (band 0
+to band 7), the last about 2 ps later. One run takes 176 to 223 s on the
+shared machine with the two wire scales side by side (123 s alone at tt in
+bare ngspice, one thread).
 
-- the slow corner, as before (docs/failures/mux_rule_landing_late.md): with
-  tracking sections a step up may only change once the new section's node
-  is low, tau plus about 24 ps after the old tap's edge at ss at 105 C (73
-  ps in band 7), and the step down at the clamp ends at 58.4 ps in band 0,
-  so no landing time that is the same in every band meets both; a faster
-  landing clock (2 to 5 ps) broke band 7's step up. A landing that follows
-  the band (the band code into mux16, or the later of the two taps' nodes as
-  the landing clock with a clock path under 30 ps at ss) is not built;
-- band 7's step up with doubled wires at 105 C breaks the output (the runts
-  in the table), the same cause: the old section lets go before the new
-  section's node is low (docs/failures/mux_tracking_handover_dip.md);
-- steps inside a section are not measured by the bench (its steps cross the
-  boundary of sections 0 and 1); they use the position latches on the same
-  clock.
+The margin is met at tt_0p70V_25C and ff_0p735V_m20C, with both wire scales
+(0.242 ps at tt at 105 C with doubled wires), and missed at ss_0p665V_105C
+(both temperatures, in bands 0 to 2, the step down at the 200 ps clamp; with
+doubled wires by 13 to 14 ps) (docs/failures/mux_rule_landing_late.md). All runs but one
+also fail the runt check: a step down across a section boundary gives an
+output pulse more than 10% of the input pulse shorter than its taps and the
+output's own delays predict, in bands whose margin is under about 20 to 30 ps,
+because the new section's node has not discharged when the new tap falls
+(docs/failures/mux_section_handover.md). Both rows stay open. A two-phase
+change would serve both: the new select added on the rising edge (adding a
+tap is harmless while the old tap is high) and the old one removed on the
+falling edge, in the low level, where its window is the low phase less one
+cell (95 ps at the clamp); the new section's node then has the whole high
+phase to discharge. It is not built: the add still lands at the slow corner's
+window end, and the removal needs an enable that follows an add.
 
-In the transistor loop at tt_0p70V_25C (`make rtl`, then `signoff sim
-signoff/loquart.toml loop --corner tt_0p70V_25C`) the coarse step now lands
-select and fine code on one pulse: locked 1, placement_err_ps 4.640,
-min_pulse_pct 46.72 (43.22 before, when the fine code landed a pulse before
-the select), edge_errors 0, coarse_steps 1, the same end codes as before (f1
-12, m1 5, period code 13) (docs/failures/loop_coarse_step_runt.md).
-
-The fine code lands on the fine line's rising output edge of the pulse on
-which the multiplexer lands (fine_land takes the multiplexer's decision,
-docs/failures/loop_coarse_step_runt.md); it should be in before the next edge
-enters the line, when the multiplexer's output falls. The landed bits change
-34.0 to 35.8 ps after the fine output's edge at tt at -20 C, 49.0 to 50.3 ps
-at ss at 105 C, 27.9 to 29.6 ps at ff at -20 C (before: 45.7 to 47.0, 66.3
-to 68.3, 36.3 to 37.9 ps), and the slack to the output's fall (fine_slack) is
-still negative in most steps down: least -23.3, -56.1 and -6.6 ps in those
-runs (positive at ff at -20 C in every step up and in the steps down of bands
-0 to 4). At the clamp the fine line's own delay with the old code nearly
-fills a step down's output pulse (56 against 53.7 ps at ss at 105 C in band
-0), so no clock from the fine output is in time there
-(docs/failures/fine_land_late.md). The bench prints it and does not gate on
-it. The post script now also expects the band's first pulse to fall at the
-fine output after the old tap's rise where the multiplexer and fine line
-together outlast the input's low phase (docs/failures/mux_bench_fine_output_window.md).
+The fine code lands on the fine line's rising output edge, after the edge
+that took the select change has left the fine line; it should be in before
+the next edge enters the line, when the multiplexer's output falls. The
+landed bits change 45.7 to 47.0 ps after the fine output's edge at tt at
+-20 C, 66.3 to 68.3 ps at ss at 105 C, 36.3 to 37.9 ps at ff at -20 C, and
+the slack to the output's fall (fine_slack) is negative in most bands: least
+-42.6, -64.6 and -21.1 ps (same runs; docs/failures/fine_land_late.md). The
+bench prints it and does not gate on it.
 
 ## Milestone 4: the reset edge at 3T/4
 

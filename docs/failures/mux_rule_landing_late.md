@@ -3,5 +3,3 @@
 - Symptom: the first mux bench runs (bare ngspice, one thread) gave rule_margin_ps = -11.6 at tt_0p70V_25C (band 4, step down) and -27.9 at ss_0p665V_105C (105 C; band 1, step down): the last select line changed 60 to 63 ps (tt) and 83 to 88 ps (ss) after the old tap's rising edge, while on a step down the new tap (one cell earlier) leaves the high level at pulse - tau, 52.7 ps at tt in band 4 (pulse 80 ps, the 200 ps clamp) and 58.0 ps at ss in band 1.
 - Cause: the landing time is the multiplexer's data delay plus the landing clock and latch. The clock gate was fed by out itself: its aoi (nmos 8, pmos 4 fins) and the enable flop's inverter nearly tripled out's load, so out rose 32 ps (tt) and 43 ps (ss) after the tap, against 24 and 32 ps before; the clock then drove 16 latches with clocked feedback (32 fins a clock net) through an aoi and an inverter, and the latches (clock nfin 1, data nfin 2) took another 28 to 30 ps at tt.
 - Fix: a second combiner ck = nand(y0..y3) (nfin 4/4) drives the landing clock, so out drives the fine line alone; aoi 10/5 and inverter 10 on ck; latch clock nfin 3, data nfin 4, and a weak always-on keeper (two series nfin 1 devices) in place of the clocked feedback, which halves the clock load. On the cell bench the last select change came 41.1 ps (tt) and 52.8 ps (ss 105 C) after the old tap's edge, against 60.0 and 79.2 ps. The rule's figures of the mux bench with it are in docs/design.md (Multiplexer timing rule); at the slow corner the landing stays at the window's end in the short-period bands (open).
-- Since (tracking sections, circuits/mux16.sp): the change is a section enable in the combiner, whose latch drives 14 fins against the 3 of a select device, and the make must come before the break; the landing is 5 to 10 ps later than the one-hot latches' last select line. Mux bench, single wires, least margin (`signoff sim signoff/loquart.toml mux --corner CORNER --at temp=T`): 3.737 / 1.392 ps at tt_0p70V_25C (-20 / 105 C), -9.199 / -12.624 ps at ss_0p665V_105C, 11.984 / 11.412 ps at ff_0p735V_m20C; with doubled wires -3.659 ps (tt -20 C), -16.719 and -18.791 ps (ss), 10.035 and 5.957 ps (ff), and a runt at tt 105 C. A faster landing clock (one gate from the section nodes, 2 to 5 ps earlier at ss 105 C) broke band 7's step up (docs/failures/mux_tracking_handover_dip.md): with tracking sections a step up may only change once the new section's node is low, tau plus about 24 ps after the old tap's edge at ss 105 C (73 ps in band 7), while the rule's step down ends at 58.4 ps in band 0. No landing time that is the same in every band meets both there; a landing that follows the band (later in the slow bands by at least the difference) would, and needs the band code in mux16 (a port) or the later of the two taps' nodes as the landing clock with a clock path of under 30 ps at ss (tried with a slower clock: it then landed the steps up after the old tap's fall). Open.
-
