@@ -127,8 +127,9 @@ proc deck {name params} {
 # The model bench and the agree bench of one sign-off run measure the same
 # blocks at a corner from the same header, cells and decks: the first to
 # start measures them and leaves the table in the run's shared folder
-# (build/signoff/NAME/spec/.blockmeas/KEY, KEY the md5 of the header, the
-# cells, model/decks and this script and model/blockmeas.tcl), the other
+# (build/signoff/NAME/spec/.blockmeas/KEY, KEY the md5 of the header and
+# the cells without their comment lines, model/decks and this script and
+# model/blockmeas.tcl), the other
 # takes it from there (waiting while the first measures, at most 600 waits of
 # 2 s, and taking over when the first's process is gone). Outside a sign-off
 # run each bench measures its own.
@@ -137,7 +138,9 @@ set shared {}
 set hit 0
 set owner 0
 if {[info exists env(SIGNOFF_DIR)] && [llength $argv] == 0} {
-    set kt $htext$ntext
+    # comment lines left out: the netlist names its bench in one
+    set kt {}
+    foreach line [split $htext$ntext "\n"] { if {![string match {\**} $line]} { append kt $line "\n" } }
     foreach f [concat [lsort [glob -nocomplain [file join $root model decks *.sp]]] \
                    [list [file join $here model_bench.tcl] [file join $here blockmeas.tcl]]] {
         set fh [open $f]; append kt [read $fh]; close $fh
