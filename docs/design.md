@@ -676,6 +676,13 @@ each run give the rest):
 | block measurements, s of ngspice | 349 | 410 | 329 | |
 | model, forwarded cycles a second (4200 cycles) | 156 | 136 | 78 | |
 
+With the model's divider clocked as tspc_div8 (stages 2 and 3 on the
+falling edge of the stage before; commit cf3ee2b) clk_log's first rise comes
+three input cycles later, and so does the lock: 420 input cycles at 3.0, 4.0
+and 5.0 GHz at every corner, relock 56, shortest pulse 47.71 / 47.83 /
+47.60% at tt / ss / ff, the other rows as in the table (the CI run of
+`signoff run signoff/loquart.toml` at commit 10c804c).
+
 The model runs some 1100 to 2200 times faster than the transistor loop
 (about 60 cycles in 15 minutes, 0.07 cycles a second); the whole bench took
 7 to 8 minutes a corner on the shared machine. Lock time. Each cold start
@@ -758,6 +765,11 @@ after it):
 | the model's locked state: band, CPC, A | 1, 4, 37 | 0, 4, 27 | 3, 5, 52 | 1, 4, 37 | |
 | transistor run, s of ngspice (56 cycles) | 625 | 548 | 639 | | |
 | whole bench, s (one corner alone, blocks measured) | 996 | 991 | 979 | | |
+
+In the CI run of `signoff run signoff/loquart.toml` at commit 10c804c (the
+divider fixed, the agree bench taking the model bench's block table at each
+corner): trajectory_err_pct 66.67% at tt, ss and ff, placement_err_pct
+7.78 / 7.84 / 5.69% at tt / ss / ff; each agree run took 698 to 754 s.
 
 The trajectories have the same shape (a step of one code every logic clock
 from the step to a turn); they part where one run decides one update
