@@ -12,7 +12,7 @@ ngspice through d_cosim, and the measurement scripts are Tcl. It is
 pre-layout, on the kit's predictive models.
 
 State: milestone 1 (the whole DLL in transistors at the typical corner) is
-built; of milestone 2, the whole logic with its cold start (417 input cycles
+built; of milestone 2, the whole logic with its cold start (420 input cycles
 to lock at 3.0, 4.0 and 5.0 GHz in the model at every corner), its
 self-checking bench and reset test, the behavioural model bench, the agree
 bench (the model against the whole transistor deck after a 2% period step),
@@ -57,7 +57,7 @@ docs/failures/.
 ## Results
 
 <!-- results:begin -->
-Made by `make tables` (scripts/tables.tcl) from the run of `signoff run signoff/loquart.toml` at commit 3f03a8d, table of 2026-12-19 07:17 UTC; verdict of that run: SIGNOFF OPEN. Every figure is from the schematic (transistors, no layout) or, where the row says so, the behavioural model; each row's bench is named, and its corner is the Where column.
+Made by `make tables` (scripts/tables.tcl) from the run of `signoff run signoff/loquart.toml` at commit 10c804c, table of 2026-12-19 11:41 UTC; verdict of that run: SIGNOFF OPEN. Every figure is from the schematic (transistors, no layout) or, where the row says so, the behavioural model; each row's bench is named, and its corner is the Where column.
 
 | Row | Bench | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -68,33 +68,33 @@ Made by `make tables` (scripts/tables.tcl) from the run of `signoff run signoff/
 | mux_rule: Multiplexer timing rule on a coarse step (the reference paper, Section II-D): the select change must land while the old and the new tap stand at the same level. Least, over bands, both step directions and the shortest input pulse (40% of the band's shortest period, max(8 tau, 200 ps)), of the time from the later of the two taps' edges into that level to the select change at the multiplexer, and from the select change to the earlier of their edges out of it (mux bench, transistors) | mux | at least 0 |  | ps |  |  |  | not measured |
 | lock_tt: The transistor loop, from preset codes one fine step short of an overflow and a phase error, reaches and holds lock at 4 GHz: 1 when the strobe phase stays within one fine step of its mean over the last 16 cycles | loop | at least 1 | 1 |  | tt_0p70V_25C | 1 | 1 | met on the schematic |
 | lock_corners: As lock_tt, at every corner | loop | at least 1 | 0 |  | ss_0p665V_105C | 0 | 1 | missed on the schematic |
-| placement: Quarter-cycle placement error after calibration at 4 GHz: largest \|t(strobe rise) - t(input rise) - T/4\| modulo T over the last 16 cycles, pins of the IP (transistors) | loop | at most 6 | 73.45 | ps | ff_0p735V_m20C | 3.771 | 73.45 | missed on the schematic |
+| placement: Quarter-cycle placement error after calibration at 4 GHz: largest \|t(strobe rise) - t(input rise) - T/4\| modulo T over the last 16 cycles, pins of the IP (transistors) | loop | at most 6 | 72.286 | ps | ff_0p735V_m20C | 2.982 | 72.286 | missed on the schematic |
 | runts_transistors: Shortest output pulse, high or low, as a share of the period, over the whole run with its code steps and the coarse step on fine overflow (transistors) | loop | at least 45 |  | % |  |  |  | not measured |
 | edges_transistors: Extra or missing strobe edges against input edges over the whole run (transistors) | loop | at most 0 |  |  |  |  |  | not measured |
-| power: Power of the IP less its output driver, locked at 4 GHz, average over the last 16 cycles (transistors) | loop | at most 2 | 0.3771 | mW | tt_0p70V_25C | 0.3771 | 0.3771 | met on the schematic |
-| power_stretch: Stretch: power as above at most 1.2 mW | loop | at most 1.2 | 0.3771 | mW | tt_0p70V_25C | 0.3771 | 0.3771 | met on the schematic (stretch) |
+| power: Power of the IP less its output driver, locked at 4 GHz, average over the last 16 cycles (transistors) | loop | at most 2 | 0.3777 | mW | tt_0p70V_25C | 0.3777 | 0.3777 | met on the schematic |
+| power_stretch: Stretch: power as above at most 1.2 mW | loop | at most 1.2 | 0.3777 | mW | tt_0p70V_25C | 0.3777 | 0.3777 | met on the schematic (stretch) |
 | supply_jitter: Strobe jitter peak to peak with 10 mV peak-to-peak, 250 MHz ripple on vdd and vddo together, locked at 4 GHz, over at least two ripple periods (transistors) | ripple | at most 6 |  | ps |  |  |  | not measured |
 | duty_low: Output duty, least, for input duty 40 to 60% at 4 GHz after period calibration and without trim, worst of nominal and 20 fixed mismatch seeds (sigma 15 mV on every transistor): line with both multiplexer paths and the SR latch (duty bench, transistors) | duty | at least 47 |  | % |  |  |  | not measured |
 | duty_high: Output duty, greatest, as duty_low | duty | at most 53 |  | % |  |  |  | not measured |
 | duty_corners_low: Output duty, least, as duty_low without mismatch, at every corner | duty | at least 47 |  | % |  |  |  | not measured |
 | duty_corners_high: Output duty, greatest, as duty_high without mismatch, at every corner | duty | at most 53 |  | % |  |  |  | not measured |
-| fine_covers_cell_wire2x: As fine_covers_cell, with every wire load doubled | fine | at least 1 |  |  |  |  |  | not measured |
+| fine_covers_cell_wire2x: As fine_covers_cell, with every wire load doubled | fine | at least 1 | 1.3468 |  | ss_0p665V_105C temp=-20 wire_scale=2 | 1.3468 | 1.7693 | met on the schematic |
 | mux_rule_wire2x: As mux_rule, with every wire load doubled | mux | at least 0 |  | ps |  |  |  | not measured |
 | duty_low_wire2x: As duty_low, with every wire load doubled | duty | at least 47 |  | % |  |  |  | not measured |
 | duty_high_wire2x: As duty_high, with every wire load doubled | duty | at most 53 |  | % |  |  |  | not measured |
 | divider: TSPC divide-by-8: output periods that are not eight input periods, driven by the receiver at 3.0 and 5.0 GHz (div bench, transistors) | div | at most 0 | 0 |  | tt_0p70V_25C | 0 | 0 | met on the schematic |
-| lock_time: Lock time from reference valid, in forwarded cycles, worst of 3.0, 4.0 and 5.0 GHz (model) | model | at most 512 |  |  |  |  |  | not measured |
+| lock_time: Lock time from reference valid, in forwarded cycles, worst of 3.0, 4.0 and 5.0 GHz (model) | model | at most 512 | 420 |  | tt_0p70V_25C | 420 | 420 | met on the schematic |
 | lor_flag: Loss of reference flagged within this many 100 MHz housekeeping cycles after the last input edge (model) | model | at most 4 | 4 |  | tt_0p70V_25C | 4 | 4 | met on the schematic |
 | lor_parked: 1 when the strobe is parked low from the flag on, with no runt on the way (model) | model | at least 1 | 1 |  | tt_0p70V_25C | 1 | 1 | met on the schematic |
-| relock: Relock from kept codes after the reference returns, in forwarded cycles (model) | model | at most 128 | 53 |  | tt_0p70V_25C | 53 | 53 | met on the schematic |
-| runts_model: Shortest output pulse as a share of the period during start, band change and stop (model) | model | at least 45 | 46.67 | % | ff_0p735V_m20C | 46.67 | 48.44 | met on the schematic |
+| relock: Relock from kept codes after the reference returns, in forwarded cycles (model) | model | at most 128 | 56 |  | tt_0p70V_25C | 56 | 56 | met on the schematic |
+| runts_model: Shortest output pulse as a share of the period during start, band change and stop (model) | model | at least 45 | 47.6 | % | ff_0p735V_m20C | 47.6 | 47.83 | met on the schematic |
 | edges_model: Extra or missing strobe edges during start, band change and stop (model) | model | at most 0 | 0 |  | tt_0p70V_25C | 0 | 0 | met on the schematic |
 | below_range: A 2.0 GHz input, below range, makes calibration fail and raises the flag, with the strobe parked low (model) | model | at least 1 | 1 |  | tt_0p70V_25C | 1 | 1 | met on the schematic |
-| agree_trajectory: Model against transistors after a 2% input period step at 4 GHz: largest difference of the fine-code trajectories, as a share of the transistor loop's code excursion | agree | at most 20 |  | % |  |  |  | not measured |
-| agree_placement: Model against transistors after the same step: difference of the settled strobe placements, as a share of the transistor loop's | agree | at most 20 |  | % |  |  |  | not measured |
+| agree_trajectory: Model against transistors after a 2% input period step at 4 GHz: largest difference of the fine-code trajectories, as a share of the transistor loop's code excursion | agree | at most 20 | 66.67 | % | tt_0p70V_25C | 66.67 | 66.67 | missed on the schematic |
+| agree_placement: Model against transistors after the same step: difference of the settled strobe placements, as a share of the transistor loop's | agree | at most 20 | 7.84 | % | ss_0p665V_105C | 5.69 | 7.84 | met on the schematic |
 | random_jitter: Stretch: estimated added random jitter, rms, from .noise on the line and multiplexer at the bias points of the cycle; an estimate, not a simulated jitter | noise | at most 0.4 |  | ps |  |  |  | not measured (stretch) |
 | logic_bench: Self-checking bench of the logic closing its loops around the model: failed checks | logic | at most 0 | 0 |  | tt_0p70V_25C | 0 | 0 | met |
-| logic_cases: Cases that the logic bench ran, among them lock at 3.0, 4.0 and 5.0 GHz, calibration that cannot succeed (input below range), loss of reference with relock, and a coarse step on fine overflow | logic | at least 6 | 18 |  | tt_0p70V_25C | 18 | 18 | met |
+| logic_cases: Cases that the logic bench ran, among them lock at 3.0, 4.0 and 5.0 GHz, calibration that cannot succeed (input below range), loss of reference with relock, and a coarse step on fine overflow | logic | at least 6 | 19 |  | tt_0p70V_25C | 19 | 19 | met |
 | logic_reset: Reset test in Icarus: outputs of the logic unknown after reset | reset | at most 0 | 0 |  | tt_0p70V_25C | 0 | 0 | met |
 | setup_slow: Setup slack after the kit's stock OpenROAD flow, slow corner, 5% derate, logic clock of a 5.0 GHz input divided by 8 and the 100 MHz housekeeping clock | flow | at least 0 |  | ns |  |  |  | not measured |
 | hold_slow: Hold slack, slow corner, as setup_slow | flow | at least 0 |  | ns |  |  |  | not measured |
@@ -104,23 +104,20 @@ Made by `make tables` (scripts/tables.tcl) from the run of `signoff run signoff/
 
 Rows not met in that run, each with its reason:
 
-- mux_rule (not measured): mux bench built (landing latches in mux16 and fine_land, decision D1): rule margins 9.144 / 8.134 ps at tt -20 / 105 C, -1.383 / -2.978 ps at ss, 9.169 / 8.361 ps at ff; only ff -20 C gives the row a value (met), the other runs fail the bench's runt check (a step down across a section boundary: docs/failures/mux_section_handover.md), and at ss the landing is past the step-down window in bands 0 to 2 (docs/failures/mux_rule_landing_late.md); figures of the mux bench's own runs, docs/design.md (signoff/pending)
-- lock_corners (missed on the schematic): the transistor loop starts from the typical corner's preset codes (band 1, m2 5, f 15, DK -1, DF -2, CPC 5: mk/rtl.mk); the calibrated start, which measures the insertion delay and CPC in the run (docs/design.md, D3), needs the detector's selects, the strobe feedback and the park gate in the dll, built as cells but not yet wired in. Measured locked: 1 at tt_0p70V_25C, 0 at ss_0p665V_105C and ff_0p735V_m20C (loop bench, signoff sim signoff/loquart.toml loop, each corner) (signoff/pending)
-- placement (missed on the schematic): 3.771 ps at tt_0p70V_25C, 68.251 ps at ss_0p665V_105C, 73.450 ps at ff_0p735V_m20C (loop bench, CI run of signoff run signoff/loquart.toml at commit 9fd5947), from the typical corner's presets; the set codes computed from the measured insertion come with the calibrated start (D3); the placement error budget at every corner is in docs/design.md (signoff/pending)
-- runts_transistors (not measured): 43.22% at tt_0p70V_25C, where the coarse step through the landing circuits cuts a pulse (docs/failures/loop_coarse_step_runt.md), 48.24% at ff_0p735V_m20C; at ss_0p665V_105C no figure: it is only given for a run that made a coarse step, and the loop makes none there from the typical corner's presets; per-corner start codes come with the calibrated start (D3) (loop bench, CI run at commit 9fd5947) (signoff/pending)
+- mux_rule (not measured): mux bench built (landing latches in mux16 and fine_land, decision D1): rule margins 9.144 / 8.134 ps at tt -20 / 105 C, -1.383 / -2.978 ps at ss, 9.169 / 8.361 ps at ff; only ff -20 C gives the row a value (met), the other runs fail the bench's runt check (a step down across a section boundary: docs/failures/mux_section_handover.md), and at ss the landing is past the step-down window in bands 0 to 2 (docs/failures/mux_rule_landing_late.md); figures of the mux bench's own runs, docs/design.md; a multiplexer with tracking sections (branch mux-tracking, commit 5b4bb36) met the rule at tt and ff at both temperatures but moved the strobe's duty, so that the model's shortest pulse fell under 45% (docs/failures/mux_tracking_duty.md): not on main (signoff/pending)
+- lock_corners (missed on the schematic): the transistor loop starts from the typical corner's preset codes (band 1, m2 5, f 15, DK -1, DF -2, CPC 5: mk/rtl.mk); the calibrated start, which measures the insertion delay and CPC in the run (docs/design.md, D3), needs the detector's selects, the strobe feedback and the park gate in the dll, built as cells but not yet wired in. Measured locked: 1 at tt_0p70V_25C, 0 at ss_0p665V_105C and ff_0p735V_m20C (loop bench, signoff sim signoff/loquart.toml loop, each corner); a calibration from reset takes about 420 input cycles (model bench), some 80 minutes of one transistor run at the loop bench's 2 ps steps against CI's 20 minutes a run, so in CI the calibrated start needs a start near each alignment's result or a longer sweep as a make target (signoff/pending)
+- placement (missed on the schematic): 2.982 ps at tt_0p70V_25C, 68.812 ps at ss_0p665V_105C, 72.286 ps at ff_0p735V_m20C (loop bench at 2 ps steps, CI run of signoff run signoff/loquart.toml at commit 10c804c), from the typical corner's presets; the set codes computed from the measured insertion come with the calibrated start (D3); the placement error budget at every corner is in docs/design.md (signoff/pending)
+- runts_transistors (not measured): 43.19% at tt_0p70V_25C, where the coarse step through the landing circuits cuts a pulse (docs/failures/loop_coarse_step_runt.md), 48.22% at ff_0p735V_m20C; at ss_0p665V_105C no figure: it is only given for a run that made a coarse step, and the loop makes none there from the typical corner's presets; per-corner start codes come with the calibrated start (D3) (loop bench, CI run at commit 10c804c) (signoff/pending)
 - edges_transistors (not measured): 0 at tt_0p70V_25C and ff_0p735V_m20C; at ss_0p665V_105C no figure, for the reason of runts_transistors (no coarse step from the typical corner's presets) (signoff/pending)
 - supply_jitter (not measured): the ripple bench (250 MHz, 10 mV ripple on vdd and vddo, locked loop) is not built yet (signoff/pending)
 - duty_low (not measured): the duty bench (line, both multiplexer paths, SR latch, 20 mismatch seeds) is not built yet (signoff/pending)
 - duty_high (not measured): the duty bench is not built yet (signoff/pending)
 - duty_corners_low (not measured): the duty bench is not built yet (signoff/pending)
 - duty_corners_high (not measured): the duty bench is not built yet (signoff/pending)
-- fine_covers_cell_wire2x (not measured): 5 of 6 runs met (least 1.3442 at ss_0p665V_105C -20 C); at ss_0p665V_105C 105 C the band-7 fine path (200.26 ps) outlasts the bench's 200 ps phase since mux16's landing latches added about 11 ps, so the bench refuses the pairing and prints no figure (docs/failures/fine_bench_phase_mux_delay.md; CI run at commit 9fd5947) (signoff/pending)
 - mux_rule_wire2x (not measured): as mux_rule, with doubled wire: margins 2.899, 0.242 (tt -20, 105 C), -12.819, -14.273 (ss), 8.467, 7.195 ps (ff), and runts in every run; at ss 105 C no landing time the same in every band exists (window 65.3 .. 59.6 ps, docs/design.md) (signoff/pending)
 - duty_low_wire2x (not measured): the duty bench is not built yet; its doubled-wire run with it (signoff/pending)
 - duty_high_wire2x (not measured): the duty bench is not built yet; its doubled-wire run with it (signoff/pending)
-- lock_time (not measured): model bench (CI run of commit 9fd5947): lock_cycles 545 at tt_0p70V_25C (417 at 3.0 GHz, 545 at 4.0 and 5.0 GHz; 481 before the fine line was widened and the landing circuits went in: one more search retry than the 512-cycle budget allows, docs/failures/logic_lock_time.md); at ss_0p665V_105C the 5.0 GHz cold start never locks (no strobe rise in its last 64 cycles; 481 cycles at 3.0 GHz), so no figure there; the cold start's code constants were set at the former fine LSB (row logic_constants) (signoff/pending)
-- agree_trajectory (not measured): the agree bench (model against transistors after a 2% period step) is not built yet (signoff/pending)
-- agree_placement (not measured): the agree bench is not built yet (signoff/pending)
+- agree_trajectory (missed on the schematic): 66.67% at tt_0p70V_25C, ss_0p665V_105C and ff_0p735V_m20C (agree bench, signoff sim signoff/loquart.toml agree at each corner; 66.67% at tt again with the model divider's phase fixed): from the same codes the model and the transistors decide one update of the period path differently (the model's path and the transistors' differ by about a fine code), and the bang-bang trajectories then stay up to two codes apart against an excursion of three; four recorded attempts (docs/failures/agree_trajectory.md) (signoff/pending)
 - random_jitter (not measured (stretch)): a stretch row, printed and gating nothing; its bench (noise) is on signoff/pending
 - setup_slow (not measured): the logic's flow script (stock OpenROAD flow on ASAP7) is not built yet (signoff/pending)
 - hold_slow (not measured): the logic's flow script is not built yet (signoff/pending)
