@@ -135,13 +135,14 @@
 //               (t_rx + t_cdc + t_set (fine line 1 to the pin) + t_mux1 -
 //               t_mux2 + t_fine1(0) - t_fine2(0)) / tau, 0..63
 //               Both are ratios of delays to the band's cell, and the model
-//               bench's block measurements (make model CORNER=C, bare
+//               bench's block measurements (make model at the typical, slow
+//               and fast corners of signoff/loquart.limits.toml, bare
 //               ngspice, the run folders' delays.tcl, rising edges) give
-//               them within 1.3 quarter cells of each other at tt_0p70V_25C,
-//               ss_0p665V_105C and ff_0p735V_m20C: A 19.6..20.2 in band 0 to
-//               11.4..11.8 in band 7, D 19.4..20.5 to 8.8..9.5. The defaults
-//               are the three corners' mean, rounded (start estimates only:
-//               no corner's figure is needed). The park gate (11 ps at tt,
+//               them within 1.3 quarter cells of each other: A 19.6..20.2 in
+//               band 0 to 11.4..11.8 in band 7, D 19.4..20.5 to 8.8..9.5. The
+//               defaults are the mean of the three, rounded (start estimates
+//               only: one set serves every corner, and the logic reads no
+//               corner). The park gate (11 ps at tt,
 //               circuits/park_gate.sp), not in the model, adds up to 0.7
 //               cell to D; d's start takes up to 6.5 - CPC / 2 codes of
 //               error (4.5 codes, over a cell, at CPC 4) without a retry.

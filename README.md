@@ -13,7 +13,8 @@ pre-layout, on the kit's predictive models.
 
 State: milestone 1 (the whole DLL in transistors at the typical corner) is
 built; of milestone 2, the whole logic with its cold start (420 input cycles
-to lock at 3.0, 4.0 and 5.0 GHz in the model at every corner), its
+to lock at 3.0, 4.0 and 5.0 GHz in the model at every corner: model bench,
+CI run of `signoff run signoff/loquart.toml` at commit 10c804c), its
 self-checking bench and reset test, the behavioural model bench, the agree
 bench (the model against the whole transistor deck after a 2% period step),
 the multiplexers' select and fine-code landing on their own edges, and the
