@@ -1,7 +1,8 @@
 # Loquart: build, benches, tests and tables.
 #
-#   make loop     the main job: the transistor loop at typical, its figures and
-#                 the lock-transient plot docs/plots/lock_tt.png
+#   make loop     the main job: the transistor loop at typical (from the
+#                 model's locked state at the corner), its figures and the
+#                 lock-transient plot docs/plots/lock_tt.png
 #   make test     the tests: Tcl measurement tests, the logic's lint and own benches, then
 #                 signoff run, whole, on every configuration in signoff/, and
 #                 the pending list
@@ -38,11 +39,14 @@ plot-setup:
 include mk/rtl.mk
 
 # The main job: one bench at one corner through signoff's own header.
-loop: setup plot-setup rtl
+# The loop bench is a command bench (model/model_bench.tcl loop): its
+# transistor run lies in the corner's run folder under loop/tran.
+LOOP_TRAN = build/signoff/loquart.sim.loop/spec/loop/$(CORNER)/loop/tran
+loop: setup plot-setup
 	mkdir -p build docs/plots
 	signoff sim signoff/loquart.toml loop --corner $(CORNER) | tee build/loop_$(CORNER).txt
-	tclsh scripts/plot_lock.tcl build/signoff/loquart.sim.loop/spec/loop/$(CORNER)/loop_wave.txt \
-	    $$(awk '/^\.param vdd=/{sub(/.*=/,"");print;exit}' build/signoff/loquart.sim.loop/spec/loop/$(CORNER)/run.sp) \
+	tclsh scripts/plot_lock.tcl $(LOOP_TRAN)/loop_wave.txt \
+	    $$(awk '/^\.param vdd=/{sub(/.*=/,"");print;exit}' $(LOOP_TRAN)/run.sp) \
 	    docs/plots/lock_tt.png "loop bench, $(CORNER), make loop"
 
 tcltest:

@@ -137,7 +137,7 @@ Xfob_dummy fob vdd vss fo2_dummy
 .control
 shell rm -f mux_runs.txt mux_wave.txt mux_runs.tmp
 * where Newton, gmin and source stepping find no operating point (seen at
-* -20 C at every process corner, as in benches/loop.sp: the flops at rest),
+* -20 C at every process corner, as in the loop bench's deck (model/decks/loop.sp): the flops at rest),
 * ngspice takes it from a pseudo-transient power-up: 2 ps steps, supplies
 * ramping over 200 ps, 400 ps in all
 optran 1 1 1 2p 400p 200p

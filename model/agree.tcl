@@ -34,82 +34,15 @@ set agree_ncyc1 48
 set agree_tclk0 350e-12
 set agree_nset 16
 
-# ---- 1. cold start and register reads
-set rd_nodes {}
-for {set k 0} {$k < 8} {incr k} { lappend rd_nodes d_reg_rdata$k }
-set vcd_nodes [concat $vcd_nodes $rd_nodes]
-set tref 2e-9
-set cold_end [expr {$tref + $agree_ncold * $agree_T0}]
-# reads at clk_hk rising edges (2.5 ns + k 10 ns) from the second edge after
-# the cold start's end; each address stands from 5 ns before its edge to
-# 5 ns after, the data is a flop of that edge, read 5 ns after it
-set k0 [expr {int(ceil(($cold_end - 2.5e-9) / 10e-9)) + 1}]
-set reads {}
-set addrs {8 9 11 12 6 7 15}
-foreach a $addrs {
-    lappend reads [list [expr {2.5e-9 + 10e-9 * $k0}] $a 0 0]
-    incr k0
-}
-# the period path's code, read eight times seven housekeeping cycles apart
-# (each read a new snapshot of the crossing; 35 logic clocks, prime to the
-# dither's limit cycle of a few updates, so the reads fall on all its
-# phases)
-for {set i 0} {$i < 8} {incr i} {
-    lappend reads [list [expr {2.5e-9 + 10e-9 * $k0}] 10 0 0]
-    incr k0 7
-}
-set tend_cold [expr {2.5e-9 + 10e-9 * $k0 + 5e-9}]
-set nrun [expr {int(ceil(($tend_cold - $tref) / $agree_T0)) + 4}]
-lassign [run_model agree_cold $tref [list [list $agree_T0 $nrun]] $tend_cold $reads] v rises secs
-set regv {}
-set per_reads {}
-foreach r $reads {
-    lassign $r t a
-    set x 0
-    for {set k 0} {$k < 8} {incr k} {
-        set bit [mfig::value_at $v reg_rdata$k [expr {$t + 5e-9}]]
-        if {$bit ni {0 1}} { fail "agree: register $a reads an unknown bit $k" }
-        incr x [expr {$bit << $k}]
-    }
-    if {$a == 10} { lappend per_reads $x }
-    dict set regv $a $x
-}
-set st [dict get $regv 8]
-set state [expr {$st >> 4}]
-set locked_r [expr {$st & 1}]
-note "agree: the model's cold start at 4.0 GHz, registers after $agree_ncold cycles: [join [lmap a $addrs {format %d=0x%02x $a [dict get $regv $a]}] {, }], 10 = [join [lmap x $per_reads {format 0x%02x $x}] {, }] (state $state, locked $locked_r)"
-if {$state != 6 || !$locked_r} { fail "agree: the model's cold start at 4.0 GHz is not locked in TRACK after $agree_ncold cycles (state $state, locked $locked_r)" }
-set p_m1  [expr {[dict get $regv 9] >> 4}]
-set p_f1  [expr {[dict get $regv 9] & 15}]
-set p_m2  [expr {[dict get $regv 10] >> 4}]
-set p_f2  [expr {[dict get $regv 10] & 15}]
-set p_b   [expr {[dict get $regv 11] & 7}]
-set p_cpc [expr {[dict get $regv 11] >> 4}]
-set p_nt  [expr {[dict get $regv 12] >> 6}]
-# the set path follower: 8 A_cal (registers 15 and 6) and e (register 7)
-if {!([dict get $regv 15] & 8)} { fail "agree: the model's follower has taken no first-lock sum (register 15 = [dict get $regv 15])" }
-set p_acal8 [expr {(([dict get $regv 15] & 7) << 8) | [dict get $regv 6]}]
-set p_xoff [dict get $regv 7]
-if {$p_xoff > 127} { set p_xoff [expr {$p_xoff - 256}] }
-# A_cal = round(mean of A = m2 CPC + f2 over the eight reads of register 10)
-set asum 0
-foreach x $per_reads { incr asum [expr {($x >> 4) * $p_cpc + ($x & 15)}] }
-set p_acal [expr {int(round($asum / double([llength $per_reads])))}]
+# ---- 1. cold start and register reads (model/lockstate.tcl)
+source [file join $here lockstate.tcl]
+set ls [lock_state $agree_ncold $agree_T0]
+set p_cpc [dict get $ls cpc]
 
 # ---- 2. the track preset build
 set adir [file join $dir agree]
 file mkdir $adir
-# ngspice reads a .model line in lower case, d_cosim's sim_args too, so the
-# compiled logic lies under the project's build/rtl (lower case), in a folder
-# named by the run folder's name in lower case (the corner names hold upper
-# case letters): docs/failures/cosim_path_case.md
-set tdir [file join $root build rtl agree_[string tolower [file tail $dir]]]
-file mkdir $tdir
-set tvvp [file join $tdir loquart_ctrl_track.vvp]
-if {[catch {exec make -s -C $root track-rtl TRACK_VVP=$tvvp BAND=$p_b M1_PRESET=$p_m1 F1_PRESET=$p_f1 \
-                M2_PRESET=$p_m2 F_PRESET=$p_f2 CPC=$p_cpc NT_PRESET=$p_nt ACAL_PRESET=$p_acal \
-                ACAL8_PRESET=$p_acal8 XOFF_PRESET=$p_xoff 2>@1} err]} { fail "agree: track preset build: $err" }
-note "agree: track preset band $p_b, set path m1 $p_m1 f1 $p_f1, period path m2 $p_m2 f2 $p_f2, CPC $p_cpc, nt $p_nt, A $p_acal (mean of the eight reads), follower 8 A_cal $p_acal8 and e $p_xoff"
+set tvvp [track_build agree $ls]
 
 # ---- 3. the model's step
 set tbeh [file join $adir dll_beh_track.sp]
@@ -124,22 +57,7 @@ set a_m [mfig::code_per_cycle [list mfig::value_at $vm] [lrange $rises_m $agree_
 if {[catch {mfig::settled_placement $rises_m [mfig::edges $vm strobe rise] $agree_nset} pl_m]} { fail "agree: model: $pl_m" }
 
 # ---- 4. the transistor deck
-set lsp [file join $adir loquart_logic.sp]
-set lin [file join $adir loquart_logic_inst.sp]
-# the transistor run's logic delay: the model's (the table's t_logic), so
-# that both runs have the same logic
-set fh [open [file join $dir delays.tcl]]; set ttext [read $fh]; close $fh
-if {![regexp -line {^t_logic \{([0-9.]+)\}$} $ttext -> tlog]} { fail "agree: the delay table has no t_logic" }
-if {[catch {exec tclsh [file join $root scripts gen_logic_sp.tcl] $tvvp $lsp $lin tcq=$tlog} err]} { fail "agree: gen_logic_sp: $err" }
-set fh [open [file join $root circuits dll.sp]]; set dtext [read $fh]; close $fh
-set n1 [regsub -all -line {^\.include \$ROOT/build/rtl/loquart_logic\.sp$} $dtext ".include $lsp" dtext]
-set n2 [regsub -all -line {^\.include \$ROOT/build/rtl/loquart_logic_inst\.sp$} $dtext ".include $lin" dtext]
-if {$n1 != 1 || $n2 != 1} { fail "agree: circuits/dll.sp does not include the logic's two files once each" }
-set dll_agree [file join $adir dll_agree.sp]
-set fh [open $dll_agree w]
-puts $fh "* circuits/dll.sp with the logic of the agree bench's track preset build (written by model/agree.tcl)"
-puts $fh $dtext
-close $fh
+set dll_agree [dll_with_logic $tvvp agree]
 # the input: 15 ps edges (0 to 100%) starting at each edge time
 set pts {}
 set t $agree_tclk0

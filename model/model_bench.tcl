@@ -14,6 +14,13 @@
 #                                               runs of model/agree.tcl (a +2%
 #                                               period step at 4 GHz in the model
 #                                               and in the transistor deck)
+#   tclsh model/model_bench.tcl loop [CORNER OUTDIR]
+#                                               the loop bench: the same block
+#                                               measurements and model, the
+#                                               model's locked state at 4 GHz,
+#                                               then the corner's whole
+#                                               transistor loop from it with a
+#                                               phase error (model/loopstart.tcl)
 #
 # One ngspice run at a time, each in a folder of its own under the run
 # folder: meas/line_b0 .. meas/line_b7, meas/strobe, meas/pd, meas/div (the
@@ -39,9 +46,10 @@ proc fail {msg} { puts stderr "model_bench.tcl: $msg"; puts "note: model bench f
 proc note {msg} { puts "note: $msg"; flush stdout }
 
 # ---------------------------------------------------------------- set-up
-# the mode: model (the model bench) or agree (the agree bench, model/agree.tcl)
+# the mode: model (the model bench), agree (the agree bench, model/agree.tcl)
+# or loop (the loop bench, model/loopstart.tcl)
 set mode model
-if {[lindex $argv 0] eq "agree"} { set mode agree; set argv [lrange $argv 1 end] }
+if {[lindex $argv 0] in {agree loop}} { set mode [lindex $argv 0]; set argv [lrange $argv 1 end] }
 if {[info exists env(SIGNOFF_DIR)] && [llength $argv] == 0} {
     foreach v {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists env($v)] || ![file readable $env($v)]} { fail "$v is not set or not readable" }
@@ -56,7 +64,7 @@ if {[info exists env(SIGNOFF_DIR)] && [llength $argv] == 0} {
     set header [file join $dir header.sp]
     set netlist {}
 } else {
-    fail "usage: model_bench.tcl \[agree\] (in a sign-off run) or model_bench.tcl \[agree\] CORNER OUTDIR"
+    fail "usage: model_bench.tcl \[agree|loop\] (in a sign-off run) or model_bench.tcl \[agree|loop\] CORNER OUTDIR"
 }
 file mkdir $dir
 set fh [open $header]; set htext [read $fh]; close $fh
@@ -124,7 +132,7 @@ proc deck {name params} {
 }
 
 # ---------------------------------------------------------------- block measurements
-# The model bench and the agree bench of one sign-off run measure the same
+# The model, agree and loop benches of one sign-off run measure the same
 # blocks at a corner from the same header, cells and decks: the first to
 # start measures them and leaves the table in the run's shared folder
 # (build/signoff/NAME/spec/.blockmeas/KEY, KEY the md5 of the header and
@@ -401,6 +409,8 @@ proc run_model {name tref plan tend {writes {}}} {
 
 # the agree bench's runs and figures instead of the model bench's scenarios
 if {$mode eq "agree"} { source [file join $here agree.tcl] }
+# the loop bench's transistor loop instead (model/loopstart.tcl)
+if {$mode eq "loop"} { source [file join $here loopstart.tcl] }
 
 set tref 2e-9
 set ncold 700

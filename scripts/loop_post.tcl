@@ -1,11 +1,14 @@
 #!/usr/bin/env tclsh
 # loop_post.tcl: the closed loop's figures (loop bench, transistors).
 #
-#   tclsh scripts/loop_post.tcl VDD [--model]
+#   tclsh scripts/loop_post.tcl VDD [--model | --track]
 #
 # --model: the run is the behavioural model's, which draws no supply
 # current and has no cs outputs: core_power_mw is left out, with a note line,
 # never printed as 0, and loop_codes.txt is not read.
+# --track: the logic tracks as decision D4 has it (the loop bench's build,
+# model/loopstart.tcl, which computes the same figures in its own run): the
+# lock's reversal is f2's, the coarse step m1's (meas::loop_figures, track).
 # Reads, in the current folder (in a sign-off run, the run's folder
 # $SIGNOFF_DIR), the files that the deck writes with ngspice:
 #   loop_wave.txt   wrdata v(clk_in) v(strobe) i_core m1_0 m1_1 m1_2 m1_3
@@ -59,8 +62,12 @@ proc loop_post_main {argv} {
     if {[info exists env(SIGNOFF_DIR)]} { cd $env(SIGNOFF_DIR) }
     # --model: the behavioural model, which has no supply current
     set model 0
+    set track 0
     if {[lindex $argv end] eq "--model"} {
         set model 1
+        set argv [lrange $argv 0 end-1]
+    } elseif {[lindex $argv end] eq "--track"} {
+        set track 1
         set argv [lrange $argv 0 end-1]
     }
     set vdd [meas::post_vdd $argv loop_post.tcl]
@@ -74,7 +81,7 @@ proc loop_post_main {argv} {
     }
     set tstop [dict get [meas::read_values loop_stop.txt tstop] tstop]
     # every figure is made before any is printed
-    set figs [meas::loop_figures $w $codes $tstop $vdd $model]
+    set figs [meas::loop_figures $w $codes $tstop $vdd $model $track]
     return $figs
 }
 

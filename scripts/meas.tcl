@@ -885,6 +885,12 @@ proc meas::read_values {path names} {
 #   model  1: the behavioural model's run, which draws no supply current and
 #          has no cs outputs (core_power_mw is left out with a note; coarse
 #          activity is read off m1 alone)
+#   track  1: the logic tracks as decision D4 of docs/design.md has it (the
+#          bang-bang search runs on the period path, the set path follows it
+#          decimated): the lock's reversal is the period path's fine code
+#          f2's (codes' f2_0..f2_3, sampled at each strobe rise's tin), not
+#          f1's, and the coarse step that min_pulse_pct and edge_errors need
+#          is the strobe path's own, a change of m1; needs codes with f2
 # Returns a list of name value pairs in print order (ps, %, mW, counts), and
 # pairs {note text} where a figure is left out or set for a stated reason.
 # The run must have reached its end: it fails unless both files reach tstop
@@ -897,8 +903,9 @@ proc meas::read_values {path names} {
 #                    the strobe's first rise, / T
 #   edge_errors      see edge_errors
 #                    (both only when the run made a coarse step, cs > 0 at the
-#                    end, which the rows on runts and edges are about; else a
-#                    note, and the figures are missing)
+#                    end, or with track = 1 a change of m1, which the rows on
+#                    runts and edges are about; else a note, and the figures
+#                    are missing)
 #   core_power_mw    1000 * -vdd * mean(i_core) over the last 16 input cycles;
 #                    fails at or below 0 (a wrong sign or probe); the analog
 #                    core's supply only: the logic runs in d_cosim and draws
@@ -907,8 +914,9 @@ proc meas::read_values {path names} {
 #                    at its input rise tin, over the whole run)
 #   locked           1 when, over the strobe rises of the last 16 input
 #                    cycles (codes sampled at their tin): lsb_ps is measured,
-#                    is_locked holds with lsb_ps, f1 makes at least one
-#                    reversal (see reversals), m1 does not change, and cs at
+#                    is_locked holds with lsb_ps, f1 (f2 with track = 1)
+#                    makes at least one reversal (see reversals), m1 does
+#                    not change, and cs at
 #                    the first rise's tin equals cs at the last one's (no
 #                    coarse step applied); else 0 with a note of the reasons
 #   period_code      highest_set_bit of q_0..q_15 at the last sample
@@ -919,8 +927,9 @@ proc meas::read_values {path names} {
 # with a note that gives their count and time.
 # Fails as said above, with no strobe rise in the last 16 cycles, or when any
 # figure cannot be made.
-proc meas::loop_figures {w codes tstop vdd {model 0}} {
+proc meas::loop_figures {w codes tstop vdd {model 0} {track 0}} {
     if {![is_number $vdd] || $vdd <= 0} { error "meas::loop_figures: vdd '$vdd' is not a positive number" }
+    if {$track && ($codes eq {} || ![dict exists $codes f2_0])} { error "meas::loop_figures: the tracking of D4 needs the period path's codes (f2_0..f2_3)" }
     if {![is_number $tstop] || $tstop <= 0} { error "meas::loop_figures: stop time '$tstop' is not a positive number" }
     if {!$model && $codes eq {}} { error "meas::loop_figures: no codes (cs0..cs3) for a transistor run" }
     set thr [expr {$vdd / 2.0}]
@@ -1008,7 +1017,10 @@ proc meas::loop_figures {w codes tstop vdd {model 0}} {
     }
     lappend out T_ps [format %.3f [expr {$T * 1e12}]]
     lappend out placement_err_ps [format %.3f [expr {$placement * 1e12}]]
-    if {$codes ne {}} {
+    if {$track} {
+        set stepped [expr {$steps > 0}]
+        set why "the strobe path's select m1 made no coarse step (the tracking of D4 steps the set path on its own)"
+    } elseif {$codes ne {}} {
         set stepped [expr {$cs_end > 0}]
         set why "the logic applied no coarse step (cs = 0 at the end of the run)"
     } else {
@@ -1048,7 +1060,12 @@ proc meas::loop_figures {w codes tstop vdd {model 0}} {
             lappend why "a phase of the last $ncyc cycles lies more than lsb_ps from their mean"
         }
     }
-    if {[reversals $f1_last] == 0} {
+    if {$track} {
+        set f2_last [lmap tin $tin_last {bits_to_code [lmap n {f2_0 f2_1 f2_2 f2_3} {sample_at $ct [dict get $codes $n] $tin}] $thr}]
+        if {[reversals $f2_last] == 0} {
+            lappend why "f2 (the period path's bang-bang) made no reversal in the last $ncyc cycles (the loop is still slewing or the run is too short)"
+        }
+    } elseif {[reversals $f1_last] == 0} {
         lappend why "f1 made no reversal in the last $ncyc cycles (the loop is still slewing or the run is too short)"
     }
     if {[llength [lsort -unique $m1_last]] > 1} {

@@ -44,6 +44,8 @@ proc fmt {values} {
 #   k-1 and before its strobe rise, which still follows the code of k-1;
 #   cs (the logic's coarse_steps, in loop_codes.txt) counts the m1 changes of
 #   sched, switching with m1's bits, plus one more at each cycle in csx;
+#   f2 (in loop_codes.txt) per cycle k from the list f2 (default: 0
+#   throughout), switching as f1's bits do;
 #   strobe rise at tin(k) + 62.5 + e(k), e(k) = -213 + 30 m1 + 2 f1 + eoff(k)
 #   (fine step 2 ps, coarse cell 30 ps, eoff a dict k -> ps, default 0), fall
 #   125 ps later (150 for k in runt: the next low pulse is then 100 ps, 40% of
@@ -59,7 +61,7 @@ proc fmt {values} {
 # tstop (s).
 proc loop_rows {args} {
     set o [dict merge {ncyc 61 sched {} missing {} runt {} glitch {} flat 0
-        start fall late {} csx {} eoff {} isign -1 tstop {}} $args]
+        start fall late {} csx {} eoff {} isign -1 tstop {} f2 {}} $args]
     set vdd 0.7
     set ncyc [dict get $o ncyc]
     set sched [dict get $o sched]
@@ -120,9 +122,10 @@ proc loop_rows {args} {
         if {$m != $m1prev} { incr cs }
         if {$k in [dict get $o csx]} { incr cs }
         set m1prev $m
-        lappend pins [list [expr {$m ^ ($m >> 1)}] $f [expr {min($cs, 15)}]]
+        set f2 [expr {[llength [dict get $o f2]] ? [lindex [dict get $o f2] $k] : 0}]
+        lappend pins [list [expr {$m ^ ($m >> 1)}] $f [expr {min($cs, 15)}] $f2]
     }
-    foreach {name field} {m1 0 f1 1 cs 2} {
+    foreach {name field} {m1 0 f1 1 cs 2 f2 3} {
         for {set b 0} {$b < 4} {incr b} {
             set level [expr {(([lindex $pins 0 $field] >> $b) & 1) * $vdd}]
             set init $level
@@ -168,8 +171,9 @@ proc loop_rows {args} {
     foreach a $val(i_core_step) b $val(i_core_tri) { lappend val(i_core) [expr {$a + $b}] }
     set order {clk_in strobe i_core m1_0 m1_1 m1_2 m1_3 f1_0 f1_1 f1_2 f1_3}
     for {set b 0} {$b < 16} {incr b} { lappend order q_$b }
-    # loop_codes.txt: m2 f2 early rule_wait (held at 0 here) and cs
-    set corder {zero zero zero zero zero zero zero zero zero zero cs_0 cs_1 cs_2 cs_3}
+    # loop_codes.txt: m2 (held at 0 here), f2 (0 unless the option f2 gives
+    # it a code per cycle), early and rule_wait (held at 0) and cs
+    set corder {zero zero zero zero f2_0 f2_1 f2_2 f2_3 zero zero cs_0 cs_1 cs_2 cs_3}
     set out [dict create]
     foreach {key names} [list wave $order codes $corder] {
         set rows {}
@@ -760,6 +764,45 @@ test loop-6 {a strobe that moves earlier than its first rise has no edge error} 
     list $rc [dict get $f edge_errors] [dict get $f placement_err_ps] [dict get $f locked] \
         [dict get $f coarse_steps]
 } -result {0 0 5.000 1 2}
+
+# The tracking of decision D4 (--track): the set path follows decimated,
+# the bang-bang runs on the period path. Schedule: the set path one step
+# short of an overflow, (6, 15) e = -3 for cycles 0..7, the coarse step to
+# (7, 1) e = -1 for 8..15, a fine step to (7, 2) e = +1 from 16 to the end;
+# f2 dithers 7, 8 (four cycles each) throughout.
+proc track_sched {} {
+    set s {}
+    for {set k 0} {$k < 61} {incr k} { lappend s [expr {$k < 8 ? {6 15} : ($k < 16 ? {7 1} : {7 2})}] }
+    return $s
+}
+proc track_f2 {{dither 1}} {
+    set f {}
+    for {set k 0} {$k < 61} {incr k} { lappend f [expr {$dither && ($k / 4) % 2 ? 8 : 7}] }
+    return $f
+}
+test loop-track-1 {--track: a steady set path after its coarse step, f2 dithering: locked, the shortest pulse and edges given} -body {
+    lassign [run_loop loopT1 [loop_rows sched [track_sched] f2 [track_f2] start low] 0.7 --track] rc f out
+    list $rc [dict get $f placement_err_ps] [dict get $f locked] [dict get $f lsb_ps] [dict get $f min_pulse_pct] \
+        [dict get $f edge_errors] [dict get $f coarse_steps] [dict get $f m1_end] [dict get $f f1_end]
+} -result {0 1.000 1 2.000 50.00 0 1 7 2}
+test loop-track-2 {--track: f2 that never turns is no lock, with the note naming f2} -body {
+    lassign [run_loop loopT2 [loop_rows sched [track_sched] f2 [track_f2 0] start low] 0.7 --track] rc f out
+    list $rc [dict get $f locked] \
+        [regexp -line {^note: locked = 0: f2 \(the period path's bang-bang\) made no reversal in the last 16 cycles} $out] \
+        [dict get $f placement_err_ps]
+} -result {0 0 1 1.000}
+test loop-track-3 {the same run without --track: the lock asks f1 to turn, which the decimated set path does not} -body {
+    lassign [run_loop loopT3 [loop_rows sched [track_sched] f2 [track_f2] start low] 0.7] rc f out
+    list $rc [dict get $f locked] [regexp -line {^note: locked = 0: f1 made no reversal in the last 16 cycles} $out]
+} -result {0 0 1}
+test loop-track-4 {--track: a coarse step of the period path alone (cs 1, m1 steady) gives no shortest pulse or edges; without --track it does} -body {
+    set s [lrepeat 61 {7 2}]
+    lassign [run_loop loopT4 [loop_rows sched $s f2 [track_f2] csx {20} start low] 0.7 --track] rc f out
+    lassign [run_loop loopT4b [loop_rows sched $s f2 [track_f2] csx {20} start low] 0.7] rc2 f2 out2
+    list $rc [dict exists $f min_pulse_pct] [dict exists $f edge_errors] \
+        [regexp -line {^note: min_pulse_pct and edge_errors not given: the strobe path's select m1 made no coarse step} $out] \
+        [dict get $f locked] $rc2 [dict exists $f2 min_pulse_pct] [dict get $f2 edge_errors]
+} -result {0 0 0 1 0 0 1 0}
 
 test loop-nostep {no coarse step (cs = 0): min_pulse_pct and edge_errors missing, with a note} -body {
     set s {}

@@ -9,7 +9,7 @@
 .param ncyc=22
 * sources
 * the clock with 12 ps edges behind 100 ohm (rscale); reset released after
-* the first cycle, as benches/loop.sp does after the line has filled
+* the first cycle, as the loop bench's deck (model/decks/loop.sp) does after the line has filled
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vclk clk_src 0 pulse(0 {vdd} 40p 12p 12p {tper/2-12p} {tper})

@@ -29,14 +29,14 @@ Xpg_reset fo1_b reset_p vdd vss pulse_gen
 Xsr set_p reset_p vss strobe_q strobe_qb vdd vss sr_latch
 Xdrv strobe_q strobe vddo vss out_drv
 * loads
-* the strobe's distribution to the lane's samplers, as benches/loop.sp
+* the strobe's distribution to the lane's samplers, as model/decks/loop.sp
 Cstrobe strobe 0 {10f*cscale}
 * analysis
 .option method=trap klu
 .tran 1p {40p+3*tper+60p}
 * measures
 .control
-* a transient operating point with a supply ramp, as benches/loop.sp (the
+* a transient operating point with a supply ramp, as model/decks/loop.sp (the
 * pulse generators' loads stopped Newton's operating point at -20 C in
 * benches/fine.sp)
 optran 1 1 1 1p 300p 200p

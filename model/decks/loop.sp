@@ -1,17 +1,24 @@
-* loop: the whole DLL in transistors with the logic through d_cosim, 4 GHz, 60 cycles
+* loop bench, transistor deck: the whole DLL in transistors with the logic through d_cosim, 4 GHz
 *
-* The run starts from the preset codes of the logic (mk/rtl.mk: one fine
-* step short of an overflow, with a phase error whose tracking crosses the
-* overflow), so that a coarse step of both multiplexers happens inside the
-* run. The figures (rows that name loop.) are computed by scripts/loop_post.tcl
-* from the files that this deck writes in its run folder: loop_wave.txt (the
-* waves), loop_codes.txt (the period path's codes, the phase detector, the
-* logic's rule_wait and coarse_steps cs0..cs3) and loop_stop.txt (the stop
-* time that .tran asks for, against which the post script checks that the
-* run reached its end).
+* Run by model/model_bench.tcl in its loop mode (model/loopstart.tcl),
+* behind the corner's header and cells. The script fills @DLL@ (circuits/
+* dll.sp with the logic's two include files taken from the run folder: the
+* loop bench's own build of the logic, the track preset of the state that
+* the model's cold start reached at this corner, with the set path one fine
+* step short of an overflow or underflow and a phase error of a few fine
+* codes that the set path follower takes out) and sets ncyc. The run starts
+* from reset, so that a coarse step of the strobe's multiplexer happens
+* inside it. The figures (rows that name loop.) are computed by
+* meas::loop_figures (scripts/meas.tcl, as scripts/loop_post.tcl prints
+* them) from the files that this deck writes in its run folder:
+* loop_wave.txt (the waves), loop_codes.txt (the period path's codes, the
+* phase detector, the logic's rule_wait and coarse_steps cs0..cs3) and
+* loop_stop.txt (the stop time that .tran asks for, against which the
+* figures check that the run reached its end).
 
 * parameters
-.param fin=4e9 tper={1/fin} ncyc=60 duty=0.5
+.param fin=4e9 tper={1/fin} duty=0.5
+.param ncyc=60
 .param tedge=15p rsrc={50*rscale}
 .param trst=300p
 * the input starts after reset and after the logic's outputs hold their
@@ -53,7 +60,7 @@ Rreg_d6 reg_wdata6 0 {rsrc}
 Rreg_d7 reg_wdata7 0 {rsrc}
 
 * device under test
-.include $ROOT/circuits/dll.sp
+.include @DLL@
 Xdut clk_in clk_hk rst_n strobe locked lor cal_fail
 + reg_we reg_addr0 reg_addr1 reg_addr2 reg_addr3
 + reg_wdata0 reg_wdata1 reg_wdata2 reg_wdata3 reg_wdata4 reg_wdata5 reg_wdata6 reg_wdata7
