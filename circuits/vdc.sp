@@ -34,43 +34,66 @@
 *   dummy            MOS capacitors nmos 3 + pmos 2 fins on out: the input of
 *                    the first coarse cell, which loads cdc and not vdc
 *
-* Sizes and their reasons (tt_0p70V_25C; vdc bench: the receiver rx driven
-* as in benches/line.sp, cdc into two coarse cells whose taps each drive a
-* saff d pin, and two vdc, hb = 0 and hb = 1, each into the clock pins of 17
-* saff (the 16 of the tdc and the phase detector); tau/2 from the fine
-* bench, whose tau is that of benches/line.sp with the line's real load):
-*   hb switch nfin=8, base capacitor nfin=11: hb = 1 adds 6.14 ps to the
-*     rising edge in band 0, against tau/2 of 7.88 ps (-22%: outside the
-*     20% aim), and 7.88 ps in band 1 (-18%, inside it).  The switch, more
-*     than the capacitor, sets the half cell: a cell run (tt, each vdc
-*     driven by its own rx as in benches/line.sp, out into MOS-capacitor
-*     stand-ins of the 17 clock pins, nmos 51 + pmos 51 fins; operating
-*     point by a pseudo-transient) gave, band 0 / band 1:
-*       switch 8, base 11 (this cell)   6.61 / 8.33 ps
-*       switch 6, base 8                5.15 / 6.81 ps
-*       switch 12, base 11              8.37 / 10.18 ps
-*       switch 12, base 16              9.33 / 11.12 ps
-*       switch 16, base 22             12.21 / 14.05 ps
-*     against tau/2 of 7.91 / 9.67 ps (line bench, tt_0p70V_25C): this cell
-*     16% / 14% short, switch 12 with base 11 6% / 5% long.  No size reason
-*     beyond the 20% aim holds for 8 and 11: they meet it from band 1 up, and
-*     in band 0 only in the stand-in run; switch 12 would centre bands 0 and
-*     1, not done here (this cell's devices are not changed in this
-*     revision)
-*   band loads, switch/capacitor nfin 2/3, 4/7, 8/18 for b0, b1, b2: b0 as
-*     it was (band 1, the loop's band); the b1 and b2 switches as they were,
-*     so that, off, they load p as before and bands 0 and 1 keep their hb
-*     delay; the b1 and b2 capacitors follow the coarse cell's smaller b1
-*     and b2 loads (they were 10 and 25 for a band 7 of 41.6 ps at tt).
-*     hb = 1 adds 6.14, 7.88, 9.01, 10.74, 11.64, 13.33, 14.43, 16.11 ps in
-*     bands 0..7, against tau/2 of 7.88, 9.64, 10.31, 12.13, 12.50, 14.35, 15.00, 16.87 ps:
-*     -22, -18, -13, -12, -7, -7, -4, -5% (aim within 20%; band 0 misses it).
-*     With b1/b2 capacitors of 6 and 16, 8.86 ps in band 2 and 15.70 ps in
-*     band 7
+* Sizes and their reasons.  Figures of record from the model bench's block
+* measurements (its line deck: this cell clocking the 16-saff TDC on the
+* line with its real load, and a pair of this cell, hb = 0 and hb = 1, on a
+* second receiver, each into MOS-capacitor stand-ins of the 17 clock pins,
+* nmos 51 + pmos 51 fins), read from the bench's delay table (tau_r, t_hb_r,
+* t_vdc0_r, t_cdc_r), one run a corner:
+*   signoff sim signoff/loquart.toml model --corner tt_0p70V_25C
+*   signoff sim signoff/loquart.toml model --corner ss_0p665V_105C
+*   signoff sim signoff/loquart.toml model --corner ff_0p735V_m20C
+* The rising edge of out is the timed one; the half cell is t_hb_r against
+* tau_r/2 of the same band and corner (aim within 10%).
+*   hb switch nfin=8: as before, so that, cut off, it loads h2 as the copy
+*     in cdc does: hb = 0 is unchanged (t_vdc0_r 23.993 / 32.097 / 19.150
+*     ps at tt / ss / ff, within 1 fs of the figures with the former
+*     capacitors; cdc 24.202 / 32.337 / 19.298 ps, 0.21 / 0.24 / 0.15 ps
+*     after vdc).  The
+*     capacitors behind the cut switch do not load h2 (the hb = 0 delay is
+*     the same for base capacitors of 11 to 20 fins in the scratch runs
+*     below); cdc's copies of them (11, 7, 18 fins) behind its always-off
+*     switch therefore still match vdc's hb = 0 load.
+*   base capacitor nfin=17 (was 11), band capacitors b0 3, b1 5 (was 7),
+*     b2 13 (was 18), band switches 2, 4, 8 as before.  The base capacitor
+*     moves every band alike, about 0.17 ps a fin at tt (2% of tau/2 in
+*     band 0, 1% in band 7); the b1 and b2 capacitors set the slope over the
+*     bands.  With 11 / 7 / 18 the half cell was short in the low bands:
+*     -15.5% (band 0) to -0.8% at tt, -16.4% to -2.4% at ss, -11.5% to
+*     +2.2% at ff (model bench, the three runs above before this change).
+*     Now, bands 0..7 (ps; error in %):
+*     tt_0p70V_25C   tau_r/2  7.81  9.59 10.28 12.12 12.42 14.29 14.97 16.88
+*                    t_hb_r   7.65  9.35 10.19 11.89 12.38 14.05 14.87 16.54
+*                    error    -2.0  -2.4  -0.9  -1.9  -0.4  -1.7  -0.7  -2.1
+*     ss_0p665V_105C tau_r/2 10.93 13.63 14.57 17.38 17.43 20.28 21.19 24.10
+*                    t_hb_r  10.60 13.15 14.25 16.80 17.12 19.65 20.70 23.21
+*                    error    -3.1  -3.5  -2.2  -3.3  -1.8  -3.1  -2.3  -3.7
+*     ff_0p735V_m20C tau_r/2  5.91  7.18  7.76  9.07  9.52 10.86 11.42 12.78
+*                    t_hb_r   6.04  7.27  7.99  9.21  9.81 11.01 11.69 12.90
+*                    error    +2.3  +1.2  +3.1  +1.5  +3.0  +1.4  +2.4  +0.9
+*     within -3.7% .. +3.1% in every band at the three corners: a margin of
+*     6.3% to the 10% aim, about 3 fins of base capacitor at tt.  The size
+*     was chosen in scratch runs of the same pair structure (own receiver,
+*     same stand-in loads, same step and options; they gave the model
+*     bench's t_hb_r of the former sizes to 0.01 ps): base 14 / 17 / 20
+*     with the former band capacitors gave band 0 -8.7 / -1.9 / +4.5% and
+*     band 6 +2.4 / +5.5 / +8.6% at tt, so the band capacitors were cut;
+*     base 18 with b1 5 and b2 13 gave -2.8% .. +4.8% over the corners,
+*     base 17 with b1 5 and b2 12 -4.5% .. +3.1%, this cell -3.7% .. +3.1%.
+*     A larger hb switch also lengthens the half cell (12 fins with base 11:
+*     band 0 +2.0%, band 6 +12.0% at tt) but adds 0.39 ps to hb = 0 at tt
+*     and would part vdc from cdc; it is not used.
+*   falling edge (not timed: it only starts the flops' precharge): hb = 1
+*     adds t_hb_f 9.6% to 31.2% short of tau_f/2 (-15.9 .. -25.1% at tt,
+*     -17.0 .. -31.2% at ss, -9.6 .. -17.8% at ff), since the nmos switch
+*     joins p to a falling h2 only once h2 has come down to p's level:
+*     with h2 high p rests a threshold below it (0.49 V against 0.69 V,
+*     scratch run at tt, band 0), so the load is seen on less of the fall
 *   inv1 3n/3p, inv2 10n/12p: fanout about 4 and 5 into the 102 fins of
-*     clock-pin gate; in to out 24.37 ps rising with hb = 0, 0.28 ps
-*     after cdc (24.09 ps, into the first coarse cell); falling 25.83 ps,
-*     0.33 ps after cdc
+*     clock-pin gate; in to out with hb = 0 into the TDC 23.993 ps rising,
+*     25.218 ps falling at tt, against cdc into the first coarse cell
+*     24.202 and 25.401 ps (model bench, tt_0p70V_25C, as above): vdc 0.21
+*     and 0.18 ps ahead of cdc
 *
 * Devices: 26.
 .subckt vdc in out hb b0 b1 b2 vdd vss
@@ -87,15 +110,15 @@ Npb_tie h2 vdd vdd vdd pmos_lvt l=20n nfin=2
 * half-cell load on h2: hb switch, base capacitor, band loads for b0, b1, b2
 Nsw_hb h2 hb p vss nmos_lvt l=20n nfin=8
 Nkp_hb p hb vss vdd pmos_lvt l=20n nfin=1
-Ncap_base vss p vss vss nmos_lvt l=20n nfin=11
+Ncap_base vss p vss vss nmos_lvt l=20n nfin=17
 Nsw0 p b0 c0 vss nmos_lvt l=20n nfin=2
 Ncap0 vss c0 vss vss nmos_lvt l=20n nfin=3
 Nkp0 c0 b0 vss vdd pmos_lvt l=20n nfin=1
 Nsw1 p b1 c1 vss nmos_lvt l=20n nfin=4
-Ncap1 vss c1 vss vss nmos_lvt l=20n nfin=7
+Ncap1 vss c1 vss vss nmos_lvt l=20n nfin=5
 Nkp1 c1 b1 vss vdd pmos_lvt l=20n nfin=1
 Nsw2 p b2 c2 vss nmos_lvt l=20n nfin=8
-Ncap2 vss c2 vss vss nmos_lvt l=20n nfin=18
+Ncap2 vss c2 vss vss nmos_lvt l=20n nfin=13
 Nkp2 c2 b2 vss vdd pmos_lvt l=20n nfin=1
 * output stage
 Ni1_n h3 h2 vss vss nmos_lvt l=20n nfin=3

@@ -160,9 +160,17 @@ the TDC with hb = 0 and with hb = 1 and forms a code in half cells. The
 phase-detector alignments run with hb = 0, so the tracked reference carries no
 half-cell delay (in milestone 1 it did: 8.3 ps at tt, 18% off tau/2). The
 band search takes the bands by their measured codes, not in code order,
-because bands 3 and 4 are 0.2 ps apart at ss and swap with doubled wire. Not
-done yet: vdc's half cell within 10% of tau/2 in every band (band 0 is -22%),
-and bands monotone with 3% steps; both are on signoff/pending.
+because bands 3 and 4 are 0.2 ps apart at ss and swap with doubled wire.
+vdc's half cell is met: with hb = 1 it adds tau/2 of the selected band within
+-3.7% .. +3.1% in every band 0..7 at tt_0p70V_25C, ss_0p665V_105C and
+ff_0p735V_m20C (rising edge, the timed one: t_hb_r against tau_r/2 of the
+model bench's block measurements, `signoff sim signoff/loquart.toml model
+--corner C` at each of the three corners; figures per band in vdc's header),
+with its hb = 0 delay unchanged (23.993 / 32.097 / 19.150 ps at tt / ss / ff,
+cdc 0.21 / 0.24 / 0.15 ps after it). The falling edge, which only starts the
+flops' precharge, gets 10 to 31% less than tau/2. Not run: the half cell
+with doubled wire. Not done yet: bands
+monotone with 3% steps (on signoff/pending).
 
 ### D7. Parking and clock stop
 
@@ -240,10 +248,12 @@ of each other at ss 105 C; with the wire load doubled band 3 is the slower
 there (46.6 against 44.3 ps, fine bench), so the band search of milestone 2
 must take the bands in measured order, not code order.
 
-The half-cell load of vdc (hb = 1) adds 6.1 to 16.1 ps over bands 0 to 7 at
-tt (a cell bench of vdc, rising edge): -22% of tau/2 in band 0, -18% in
-band 1 and within -13% above. Band 0 misses the 20% aim; it is open for the
-period encode's half-cell pass in milestone 2.
+The half-cell load of vdc (hb = 1) adds 7.65 to 16.54 ps over bands 0 to 7
+at tt on the rising edge, -2.4% to -0.4% of tau_r/2; -3.7% to -1.8% at ss
+and +0.9% to +3.1% at ff (model bench's block measurements, `signoff sim
+signoff/loquart.toml model --corner C` at each corner; D6). Before the
+capacitors were resized (base 11, b1 7, b2 18 fins, now 17, 5, 13) the same
+runs gave -15.5% in band 0 at tt, -16.4% at ss and -11.5% at ff.
 
 At 4 GHz, typical corner, the band search's rule (most cells, at most 16)
 would take band 0 (250 / 15.75 = 15.9 cells), which leaves the set path no
