@@ -83,6 +83,10 @@
 *     A larger hb switch also lengthens the half cell (12 fins with base 11:
 *     band 0 +2.0%, band 6 +12.0% at tt) but adds 0.39 ps to hb = 0 at tt
 *     and would part vdc from cdc; it is not used.
+*     With these sizes the line bench's rows stay met at the three corners
+*     (signoff sim signoff/loquart.toml line --corner C: range_low 2.42 GHz
+*     at ff -20 C, range_high 5.7397 GHz and band_overlap 75.643% at ss
+*     105 C, the worst of the six runs).
 *   falling edge (not timed: it only starts the flops' precharge): hb = 1
 *     adds t_hb_f 9.6% to 31.2% short of tau_f/2 (-15.9 .. -25.1% at tt,
 *     -17.0 .. -31.2% at ss, -9.6 .. -17.8% at ff), since the nmos switch

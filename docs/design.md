@@ -168,8 +168,11 @@ model bench's block measurements, `signoff sim signoff/loquart.toml model
 --corner C` at each of the three corners; figures per band in vdc's header),
 with its hb = 0 delay unchanged (23.993 / 32.097 / 19.150 ps at tt / ss / ff,
 cdc 0.21 / 0.24 / 0.15 ps after it). The falling edge, which only starts the
-flops' precharge, gets 10 to 31% less than tau/2. Not run: the half cell
-with doubled wire. Not done yet: bands
+flops' precharge, gets 10 to 31% less than tau/2. With these sizes the line
+bench (`signoff sim signoff/loquart.toml line --corner C`, each of the three
+corners) meets range_low, range_high and band_overlap with the worst figures
+of README's table (2.42 GHz at ff -20 C, 5.7397 GHz and 75.643% at ss
+105 C). Not run: the half cell with doubled wire. Not done yet: bands
 monotone with 3% steps (on signoff/pending).
 
 ### D7. Parking and clock stop
