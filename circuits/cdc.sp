@@ -27,8 +27,15 @@
 * pin, vdc with hb = 0 into the clock pins of 17 saff): in to out 24.09 ps
 * rising and 25.50 ps falling, 0.28 and 0.33 ps before vdc with hb = 0
 * (aim within 2 ps).  On benches/line.sp, cdc_delay 31.66 ps at
-* ss_0p665V_105C (105 C).  The half-cell capacitors follow vdc's (b1 7,
-* b2 18), behind the hb switch that is always cut off here.
+* ss_0p665V_105C (105 C).  In the model bench's block measurements
+* (`signoff sim signoff/loquart.toml model --corner C`, delay table, band
+* means, rising edge) cdc is 24.202 against vdc's 23.993 ps at tt_0p70V_25C,
+* 32.337 against 32.097 at ss_0p665V_105C, 19.298 against 19.150 at
+* ff_0p735V_m20C: 0.15 to 0.24 ps after vdc.  The half-cell capacitors
+* follow vdc's (base 17, b0 3, b1 5, b2 13 fins), behind the hb switch that
+* is always cut off here; the figures above were taken with the former
+* copies (11, 3, 7, 18), which sit on the far side of the same cut-off
+* switch as these.
 *
 * Devices: 26.
 .subckt cdc in out vdd vss
@@ -46,15 +53,15 @@ Npb_tie h2 vdd vdd vdd pmos_lvt l=20n nfin=2
 * so that h2 is loaded exactly as in vdc with hb = 0
 Nsw_hb h2 vss p vss nmos_lvt l=20n nfin=8
 Nkp_hb p vss vss vdd pmos_lvt l=20n nfin=1
-Ncap_base vss p vss vss nmos_lvt l=20n nfin=11
+Ncap_base vss p vss vss nmos_lvt l=20n nfin=17
 Nsw0 p vss c0 vss nmos_lvt l=20n nfin=2
 Ncap0 vss c0 vss vss nmos_lvt l=20n nfin=3
 Nkp0 c0 vss vss vdd pmos_lvt l=20n nfin=1
 Nsw1 p vss c1 vss nmos_lvt l=20n nfin=4
-Ncap1 vss c1 vss vss nmos_lvt l=20n nfin=7
+Ncap1 vss c1 vss vss nmos_lvt l=20n nfin=5
 Nkp1 c1 vss vss vdd pmos_lvt l=20n nfin=1
 Nsw2 p vss c2 vss nmos_lvt l=20n nfin=8
-Ncap2 vss c2 vss vss nmos_lvt l=20n nfin=18
+Ncap2 vss c2 vss vss nmos_lvt l=20n nfin=13
 Nkp2 c2 vss vss vdd pmos_lvt l=20n nfin=1
 * output stage
 Ni1_n h3 h2 vss vss nmos_lvt l=20n nfin=3

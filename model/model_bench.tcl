@@ -137,7 +137,7 @@ proc deck {name params} {
 # start measures them and leaves the table in the run's shared folder
 # (build/signoff/NAME/spec/.blockmeas/KEY, KEY the md5 of the header and
 # the cells without their comment lines, model/decks and this script and
-# model/blockmeas.tcl), the other
+# model/blockmeas.tcl), the others
 # takes it from there (waiting while the first measures, at most 600 waits of
 # 2 s, and taking over when the first's process is gone). Outside a sign-off
 # run each bench measures its own.

@@ -888,9 +888,12 @@ proc meas::read_values {path names} {
 #   track  1: the logic tracks as decision D4 of docs/design.md has it (the
 #          bang-bang search runs on the period path, the set path follows it
 #          decimated): the lock's reversal is the period path's fine code
-#          f2's (codes' f2_0..f2_3, sampled at each strobe rise's tin), not
-#          f1's, and the coarse step that min_pulse_pct and edge_errors need
-#          is the strobe path's own, a change of m1; needs codes with f2
+#          f2's (codes' f2_0..f2_3, sampled at each input rise of the last 48
+#          input cycles: the bang-bang updates once a logic clock of 8 input
+#          cycles, with two updates of loop delay, so its limit cycle spans
+#          six updates or more), not f1's, and the coarse step that
+#          min_pulse_pct and edge_errors need is the strobe path's own, a
+#          change of m1; needs codes with f2
 # Returns a list of name value pairs in print order (ps, %, mW, counts), and
 # pairs {note text} where a figure is left out or set for a stated reason.
 # The run must have reached its end: it fails unless both files reach tstop
@@ -911,12 +914,14 @@ proc meas::read_values {path names} {
 #                    core's supply only: the logic runs in d_cosim and draws
 #                    none, which a note says
 #   lsb_ps           fine step, see fine_lsb (codes per strobe rise sampled
-#                    at its input rise tin, over the whole run)
+#                    at its input rise tin, over the whole run; skip 1, with
+#                    track = 1 skip 5: the codes land up to four input cycles
+#                    after they leave the logic)
 #   locked           1 when, over the strobe rises of the last 16 input
 #                    cycles (codes sampled at their tin): lsb_ps is measured,
-#                    is_locked holds with lsb_ps, f1 (f2 with track = 1)
-#                    makes at least one reversal (see reversals), m1 does
-#                    not change, and cs at
+#                    is_locked holds with lsb_ps, f1 makes at least one
+#                    reversal (see reversals; with track = 1 f2 instead, over
+#                    the last 48 input cycles), m1 does not change, and cs at
 #                    the first rise's tin equals cs at the last one's (no
 #                    coarse step applied); else 0 with a note of the reasons
 #   period_code      highest_set_bit of q_0..q_15 at the last sample
@@ -1049,7 +1054,12 @@ proc meas::loop_figures {w codes tstop vdd {model 0} {track 0}} {
     }
 
     # lock over the last 16 cycles
-    set lsb [fine_lsb $es $f1s $m1s $T]
+    # with track = 1 a fine code lands only while clk_log is low (decisions
+    # D1 and D2), up to four input cycles after the logic puts it out, and
+    # the strobe's path is longer than a period: a change reaches the strobe
+    # up to five rises late, so five rises of each segment are dropped (its
+    # segments last a logic clock, 8 rises, or more)
+    set lsb [fine_lsb $es $f1s $m1s $T [expr {$track ? 5 : 1}]]
     set why {}
     if {$lsb eq {}} {
         lappend out note "lsb_ps not measured: no pair of consecutive strobe rises with a fine code change and no coarse change"
@@ -1061,9 +1071,20 @@ proc meas::loop_figures {w codes tstop vdd {model 0} {track 0}} {
         }
     }
     if {$track} {
-        set f2_last [lmap tin $tin_last {bits_to_code [lmap n {f2_0 f2_1 f2_2 f2_3} {sample_at $ct [dict get $codes $n] $tin}] $thr}]
-        if {[reversals $f2_last] == 0} {
-            lappend why "f2 (the period path's bang-bang) made no reversal in the last $ncyc cycles (the loop is still slewing or the run is too short)"
+        # the period path's bang-bang updates once a logic clock (8 input
+        # cycles) with two updates of loop delay, so its limit cycle spans
+        # six updates or more: its reversal is looked for over the last
+        # ntrk = 48 input cycles, f2 sampled at each input rise there
+        set ntrk 48
+        lassign [last_cycles $in_r $ntrk] ta tb
+        set f2_trk {}
+        foreach tin $in_r {
+            if {$tin >= $ta && $tin <= $tb} {
+                lappend f2_trk [bits_to_code [lmap n {f2_0 f2_1 f2_2 f2_3} {sample_at $ct [dict get $codes $n] $tin}] $thr]
+            }
+        }
+        if {[reversals $f2_trk] == 0} {
+            lappend why "f2 (the period path's bang-bang) made no reversal in the last $ntrk cycles (the loop is still slewing or the run is too short)"
         }
     } elseif {[reversals $f1_last] == 0} {
         lappend why "f1 made no reversal in the last $ncyc cycles (the loop is still slewing or the run is too short)"

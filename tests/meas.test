@@ -785,12 +785,35 @@ test loop-track-1 {--track: a steady set path after its coarse step, f2 ditherin
     list $rc [dict get $f placement_err_ps] [dict get $f locked] [dict get $f lsb_ps] [dict get $f min_pulse_pct] \
         [dict get $f edge_errors] [dict get $f coarse_steps] [dict get $f m1_end] [dict get $f f1_end]
 } -result {0 1.000 1 2.000 50.00 0 1 7 2}
-test loop-track-2 {--track: f2 that never turns is no lock, with the note naming f2} -body {
+test loop-track-2 {--track: f2 that never turns is no lock, with the note naming f2 and its 48-cycle window} -body {
     lassign [run_loop loopT2 [loop_rows sched [track_sched] f2 [track_f2 0] start low] 0.7 --track] rc f out
     list $rc [dict get $f locked] \
-        [regexp -line {^note: locked = 0: f2 \(the period path's bang-bang\) made no reversal in the last 16 cycles} $out] \
+        [regexp -line {^note: locked = 0: f2 \(the period path's bang-bang\) made no reversal in the last 48 cycles} $out] \
         [dict get $f placement_err_ps]
 } -result {0 0 1 1.000}
+test loop-track-2b {--track: f2 turning once, at cycle 20 (inside the last 48 cycles, before the last 16), is a lock; turning at cycle 8 (before the last 48) is not} -body {
+    # input rises k = 0..60; the last 48 cycles span rises 12..60; f2 falls
+    # one code every 4 cycles from 9 to cycle kt, then rises one every 8
+    # (at most 13: no wrap past 15)
+    proc slew_turn {kt} {
+        set f {}
+        for {set k 0} {$k < 61} {incr k} { lappend f [expr {$k < $kt ? 9 - $k / 4 : 9 - $kt / 4 + ($k - $kt) / 8}] }
+        return $f
+    }
+    lassign [run_loop loopT2b [loop_rows sched [track_sched] f2 [slew_turn 20] start low] 0.7 --track] rc f out
+    lassign [run_loop loopT2c [loop_rows sched [track_sched] f2 [slew_turn 8] start low] 0.7 --track] rc2 f2 out2
+    list $rc [dict get $f locked] $rc2 [dict get $f2 locked] [regexp -line {^note: locked = 0: f2 } $out2]
+} -result {0 1 0 0 1}
+test loop-track-lag {--track: the strobe follows each code change five rises late (the landing while clk_log is low); the fine step is read after the lag, 2 ps, where one dropped rise reads 4} -body {
+    # track_sched (e = -3, -1, +1 ps for (6,15), (7,1), (7,2)) with the
+    # strobe keeping the old phase for the first five rises of each new code
+    set eoff {}
+    foreach k0 {8 16} { for {set k $k0} {$k < $k0 + 5} {incr k} { dict set eoff $k -2 } }
+    lassign [run_loop loopTL [loop_rows sched [track_sched] f2 [track_f2] eoff $eoff start low] 0.7 --track] rc f out
+    lassign [run_loop loopTL1 [loop_rows sched [track_sched] f2 [track_f2] eoff $eoff start low] 0.7] rc1 f1 out1
+    list $rc [dict get $f lsb_ps] [dict get $f placement_err_ps] [dict get $f locked] $rc1 [dict get $f1 lsb_ps]
+} -result {0 2.000 1.000 1 0 4.000}
+
 test loop-track-3 {the same run without --track: the lock asks f1 to turn, which the decimated set path does not} -body {
     lassign [run_loop loopT3 [loop_rows sched [track_sched] f2 [track_f2] start low] 0.7] rc f out
     list $rc [dict get $f locked] [regexp -line {^note: locked = 0: f1 made no reversal in the last 16 cycles} $out]

@@ -19,14 +19,13 @@ self-checking bench and reset test, the behavioural model bench, the agree
 bench (the model against the whole transistor deck after a 2% period step),
 the multiplexers' select and fine-code landing on their own edges, and the
 line, fine, mux and div benches in the sign-off configuration are built. The
-transistor loop still starts from preset codes: the insertion
-measurement's circuits are built as cells but not yet in the dll, and a
-calibration from reset takes about 420 input cycles, some 80 minutes of
-one transistor run at the loop bench's 2 ps steps (60 cycles took 684 s,
-`signoff sim signoff/loquart.toml loop --corner tt_0p70V_25C` on the shared
-machine) against CI's 20 minutes a run. So lock and placement at the slow
-and fast corners stay open; everything open is on signoff/pending, which CI
-prints.
+transistor loop (loop bench) starts at each corner from the state that the
+model's calibration reaches there, with the set path a few codes off, and
+tracks on the transistors; the insertion measurement's circuits are built as
+cells but not yet in the dll, so the alignments themselves run in the model.
+Lock and placement at the slow and fast corners stay open (placement 5.590,
+6.899 and 7.719 ps at tt, ss and ff: docs/design.md, The loop bench);
+everything open is on signoff/pending, which CI prints.
 
 ## Block diagram
 
@@ -145,8 +144,9 @@ then `signoff run` on each configuration in signoff/, and the pending list.
 It builds the logic from source on a fresh machine with the kit in
 $PDK_ROOT.
 
-    make loop     # the transistor loop at typical (4 GHz, 60 cycles, preset
-                  # start); prints its figures, writes docs/plots/lock_tt.png
+    make loop     # the transistor loop at typical (4 GHz, 60 cycles, from the
+                  # model's locked state at the corner); prints its figures,
+                  # writes docs/plots/lock_tt.png
     make test     # the tests, as above
 
 Other targets: `make model` (the behavioural model bench at typical in bare
@@ -165,8 +165,8 @@ run). Only the targets that draw a plot install gnuplot.
 |---|---|
 | circuits/ | one leaf block a file (rx, cdc, vdc, coarse_cell, saff, mux16 with its landing latches, fine_land, fine_line, pulse_gen, sr_latch, out_drv, tspc_div8, park_gate, pd_sel, logic_drv) and the levels coarse_line, tdc, strobe_fb, the dummy loads and dll |
 | rtl/ | the logic in SystemVerilog, one module a file, its d_cosim bit map and its README with the register map |
-| benches/ | ngspice decks: line, fine, mux, loop, div (in the sign-off configuration) and park_gate (make park) |
-| model/ | the behavioural model bench and, in its agree mode (model/agree.tcl), the agree bench: block decks, the agree bench's transistor deck, their arithmetic, the model's generator and its figures |
+| benches/ | ngspice decks: line, fine, mux, div (in the sign-off configuration) and park_gate (make park) |
+| model/ | the behavioural model bench and, in its agree and loop modes (model/agree.tcl, model/loopstart.tcl, with model/lockstate.tcl), the agree and loop benches: block decks, the two transistor loop decks, their arithmetic, the model's generator and its figures |
 | scripts/ | Tcl: the measurement library meas.tcl, post scripts, header, generators, tables, plots |
 | tests/ | Tcl tests (tcltest), tests/cases for inputs and benches the project writes (the logic bench, reset test, analog model and delay tables), tests/faults for planted bugs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
@@ -175,9 +175,9 @@ run). Only the targets that draw a plot install gnuplot.
 ## Not built yet
 
 Everything open is on signoff/pending, which CI prints, each with its reason
-and best figure: lock and placement at the slow and fast corners (the
-transistor loop's calibrated start, with the insertion measurement's
-circuits in the dll); the multiplexer timing rule at the slow corner and
+and best figure: lock and placement at the slow and fast corners (the set
+path follower carries the period path's limit cycle to the strobe; the
+insertion measurement's circuits are not in the dll); the multiplexer timing rule at the slow corner and
 with doubled wires; the agree bench's trajectory row (the model's and the
 transistors' bang-bang trajectories part by a code); the duty, ripple, noise
 and flow benches; the tracking decision for milestone 4; the planted faults

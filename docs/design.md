@@ -113,8 +113,11 @@ selects (circuits/pd_sel.sp) and the feedback path (circuits/strobe_fb.sp, a
 level of the replicas) as circuits, not yet in the dll: a trial in the preset
 loop moved the insertion by 17.6 ps and lost lock in 60 cycles
 (docs/failures/dll_park_gate_preset_loop.md), so they go in with the
-calibrated start, and the transistor loop still starts from preset codes
-(signoff/pending).
+calibrated start on transistors (signoff/pending, dll_calibrated_start). The
+transistor loop starts from the state that the model's calibration reaches
+at the same corner (The loop bench, below): the alignments of this section
+run in the model, built from the corner's block measurements, and the
+transistor run tracks from their result.
 
 ### D4. Tracking, and what it compares in milestone 4
 
@@ -722,6 +725,69 @@ docs/plots/model_lock_tt.png (`make model-plot`: the bench in bare ngspice at
 tt_0p70V_25C, then scripts/plot_model.tcl): the period path's fine code
 through the calibration's searches, the placement error once the strobe is
 enabled, and strobe_en and the lock flag.
+
+## The loop bench: the transistor loop from the model's locked state
+
+The specification's closed loop on transistors starts from preset codes
+with a phase error and runs until that has settled; cold start and
+calibration are the model's. The loop bench (bench loop, `tclsh
+model/model_bench.tcl loop`, model/loopstart.tcl) does so at each corner:
+
+- The state. The block measurements and the model at the corner, as the
+  model bench's (the model, loop and agree benches share one table a
+  corner), and the model's cold start at 4.0 GHz, 700 cycles, read back over
+  the register bus (model/lockstate.tcl, the agree bench's reads): band,
+  CPC, the period path's codes and the mean A of eight reads, nt, the set
+  path's codes X = (m1, f1) and the follower's first-lock sum and steps e.
+- The phase error. The set path starts one fine step short of a coarse
+  step: at (m_o, 15), d codes below X, or at (m_u, 0), d codes above it,
+  2 <= d <= CPC + 1, with e moved by d the other way (mfig::set_preset,
+  tests loop-preset-1 to -5), so that the follower steps the set path back
+  to X a code a logic clock, its first step a coarse step of mux 1 under the
+  timing rule. Of the two directions the one whose code ends nearer the
+  model's split of cells and codes is taken: each cell of difference is
+  worth CPC codes to the logic against the circuits' true codes a cell.
+  The period path starts at the model's codes and tracks on the
+  transistors' own detector.
+- The run. circuits/dll.sp with that logic build (make track-rtl, the
+  d_cosim delay the table's t_logic), from reset at 4.0 GHz for
+  max(60, 8 d + 24) cycles at 2 ps steps (model/decks/loop.sp).
+- The figures. meas::loop_figures with track = 1: placement over the last
+  16 cycles, power, coarse steps as before; the lock's reversal is the
+  period path's f2 over the last 48 cycles (its limit cycle spans six
+  updates or more; the decimated set path does not dither), the fine step
+  is read five rises after each code change (the landing while clk_log is
+  low), and min_pulse_pct and edge_errors are given when the strobe path's
+  m1 made a coarse step.
+
+What is not in the run: the alignments of D3 (they ran in the model at the
+corner), the park gate, the detector's selects and the strobe feedback (not
+in the dll yet), and the logic's drivers.
+
+Figures (`signoff sim signoff/loquart.toml loop --corner C` at each corner,
+commit 98ff5be's tree before the vdc and cdc changes; the figures made again
+from the runs' waves with `scripts/loop_post.tcl VDD --track` as the bench now
+computes them):
+
+| figure | tt_0p70V_25C | ss_0p665V_105C | ff_0p735V_m20C | row |
+|---|---|---|---|---|
+| the model's state: band, CPC, X = (m1, f1), A | 0, 3, (8, 8), 35 | 0, 4, (3, 6), 27 | 3, 5, (9, 6), 52 | |
+| start (m1, f1), d, direction; the code its d steps lead to | (5, 15), 2, up; (6, 14) | (5, 0), 2, down; (4, 2) | (11, 0), 4, down; (10, 1) | |
+| placement_err_ps (last 16 cycles) | 5.590 | 6.899 | 7.719 | at most 6 |
+| locked | 1 | 1 | 0 | at least 1 |
+| min_pulse_pct | 46.36 | 41.28 | 47.93 | at least 45 |
+| edge_errors | 0 | 0 | 0 | at most 0 |
+| lsb_ps | 4.529 | 6.144 | 3.740 | |
+| core_power_mw | 0.3424 | 0.2791 | 0.4250 | at most 2 (tt) |
+| transistor run, s of ngspice (60 cycles, three corners side by side) | 1188 | 1032 | 1254 | |
+
+Read: at every corner the period path's bang-bang swings four codes over
+eight or more updates, and the follower carries about a code of it to the
+strobe, so the phase moves by a fine step within the last 16 cycles and the
+60 cycles end inside that motion at ss and ff
+(docs/failures/loop_follower_dither.md); the strobe's coarse step at ss is
+a step down that cuts a pulse to 41% (docs/failures/loop_coarse_step_runt.md).
+What the tracking decision D4 then needs is in the first of those notes.
 
 ## The agree bench: model against transistors after a 2% period step
 
