@@ -138,7 +138,7 @@ proc deck {name params} {
 # (build/signoff/NAME/spec/.blockmeas/KEY, KEY the md5 of the header and
 # the cells without their comment lines, model/decks and this script and
 # model/blockmeas.tcl), the others
-# takes it from there (waiting while the first measures, at most 600 waits of
+# take it from there (waiting while the first measures, at most 600 waits of
 # 2 s, and taking over when the first's process is gone). Outside a sign-off
 # run each bench measures its own.
 set meas_notes {}

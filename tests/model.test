@@ -531,6 +531,11 @@ test agree-6 {settled_placement: strobe 60 ps after each of the last 2 rises (25
     set st {90e-12 310e-12 560e-12 810e-12}
     f3 [expr {1e12 * [mfig::settled_placement $in $st 2]}]
 } -result {60.000}
+test agree-6b {settled_placement: a strobe 3 ps after each input rise is 3 ps, one 3 ps before the next rise is 247 ps (the rise after each input edge, not the nearest)} -body {
+    set in {0 250e-12 500e-12 750e-12}
+    list [f3 [expr {1e12 * [mfig::settled_placement $in {3e-12 253e-12 503e-12 753e-12} 2]}]] \
+         [f3 [expr {1e12 * [mfig::settled_placement $in {247e-12 497e-12 747e-12} 2]}]]
+} -result {3.000 247.000}
 test agree-7 {settled_placement: a cycle without a strobe rise, or too few rises, fails} -body {
     list [catch {mfig::settled_placement {0 250e-12 500e-12} {60e-12} 2}] [catch {mfig::settled_placement {0 250e-12} {60e-12} 2}]
 } -result {1 1}
