@@ -3,4 +3,4 @@
 - Symptom: the loop bench as a command bench (model/model_bench.tcl loop) at tt_0p70V_25C, ss_0p665V_105C and ff_0p735V_m20C, three `signoff sim signoff/loquart.toml loop --corner C` runs side by side with three other ngspice runs on the machine, stopped at its time-out (minutes = 25) inside the transistor run: the block measurements had taken 514 / 627 / 459 s (tt / ss / ff), the transistor run of 60 cycles had reached about 10.6 ns of its 15.35 ns.
 - Cause: this machine runs ngspice about twice as slowly as the one of the CI runs recorded before: the div bench alone, `signoff sim signoff/loquart.toml div --corner tt_0p70V_25C`, took 188 s against 84 to 109 s a run in the CI run at commit 74540f1, with the machine full. The transistor loop at 2 ps steps took 361 s for 12 cycles and its 1 ns power-up (four runs side by side), about 25 s a cycle, against about 9 s a cycle in that CI run.
 - Step sizes tried on the same 12-cycle start at tt (the strobe's edges against the 2 ps run): a 3 ps largest step 305 s, edges 1.3 to 1.4 ps later; 5 ps 255 s, edges 4.5 to 5.4 ps later; reltol 2e-3 no change of time or edges; no largest step given, ngspice takes the 2 ps print step, the same run. A shift of more than a fine step's quarter in the placement row's figure is not worth the time, so the step stays 2 ps.
-- Fix: the time-outs follow the machine (loop and agree 60 minutes, model 40, mux 25), and signoff/loquart.toml lists the longest benches first. The CI budget of 20 minutes a run is not met on this machine by the loop and agree benches (their transistor runs alone take some 25 minutes); the closing figures of each CI run give the times.
+- Fix: the time-outs follow the machine (loop and agree 60 minutes, model 40, mux 25), and signoff/loquart.toml lists the longest benches first (a sign-off run on this machine still ran the deck benches before the command benches). The CI budget of 20 minutes a run is not met on this machine by the loop and agree benches (their transistor runs alone take some 25 minutes); the closing figures of each CI run give the times.
