@@ -57,7 +57,7 @@ docs/failures/.
 ## Results
 
 <!-- results:begin -->
-Made by `make tables` (scripts/tables.tcl) from the run of `signoff run signoff/loquart.toml` at commit 10c804c, table of 2026-12-19 11:41 UTC; verdict of that run: SIGNOFF OPEN. Every figure is from the schematic (transistors, no layout) or, where the row says so, the behavioural model; each row's bench is named, and its corner is the Where column.
+Made by `make tables` (scripts/tables.tcl) from the run of `signoff run signoff/loquart.toml` at commit 6d7c013, table of 2026-12-19 18:16 UTC; verdict of that run: SIGNOFF OPEN. Every figure is from the schematic (transistors, no layout) or, where the row says so, the behavioural model; each row's bench is named, and its corner is the Where column.
 
 | Row | Bench | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -67,12 +67,12 @@ Made by `make tables` (scripts/tables.tcl) from the run of `signoff run signoff/
 | fine_covers_cell: Fine range (code 15 less code 0) over one coarse cell, least over bands and both fine lines, each behind its multiplexer (fine bench, transistors) | fine | at least 1 | 1.6759 |  | ss_0p665V_105C temp=-20 | 1.6759 | 2.0531 | met on the schematic |
 | mux_rule: Multiplexer timing rule on a coarse step (the reference paper, Section II-D): the select change must land while the old and the new tap stand at the same level. Least, over bands, both step directions and the shortest input pulse (40% of the band's shortest period, max(8 tau, 200 ps)), of the time from the later of the two taps' edges into that level to the select change at the multiplexer, and from the select change to the earlier of their edges out of it (mux bench, transistors) | mux | at least 0 |  | ps |  |  |  | not measured |
 | lock_tt: The transistor loop, from preset codes one fine step short of an overflow and a phase error, reaches and holds lock at 4 GHz: 1 when the strobe phase stays within one fine step of its mean over the last 16 cycles | loop | at least 1 | 1 |  | tt_0p70V_25C | 1 | 1 | met on the schematic |
-| lock_corners: As lock_tt, at every corner | loop | at least 1 | 0 |  | ss_0p665V_105C | 0 | 1 | missed on the schematic |
-| placement: Quarter-cycle placement error after calibration at 4 GHz: largest \|t(strobe rise) - t(input rise) - T/4\| modulo T over the last 16 cycles, pins of the IP (transistors) | loop | at most 6 | 72.286 | ps | ff_0p735V_m20C | 2.982 | 72.286 | missed on the schematic |
-| runts_transistors: Shortest output pulse, high or low, as a share of the period, over the whole run with its code steps and the coarse step on fine overflow (transistors) | loop | at least 45 |  | % |  |  |  | not measured |
-| edges_transistors: Extra or missing strobe edges against input edges over the whole run (transistors) | loop | at most 0 |  |  |  |  |  | not measured |
-| power: Power of the IP less its output driver, locked at 4 GHz, average over the last 16 cycles (transistors) | loop | at most 2 | 0.3777 | mW | tt_0p70V_25C | 0.3777 | 0.3777 | met on the schematic |
-| power_stretch: Stretch: power as above at most 1.2 mW | loop | at most 1.2 | 0.3777 | mW | tt_0p70V_25C | 0.3777 | 0.3777 | met on the schematic (stretch) |
+| lock_corners: As lock_tt, at every corner | loop | at least 1 | 0 |  | ff_0p735V_m20C | 0 | 1 | missed on the schematic |
+| placement: Quarter-cycle placement error after calibration at 4 GHz: largest \|t(strobe rise) - t(input rise) - T/4\| modulo T over the last 16 cycles, pins of the IP (transistors) | loop | at most 6 | 7.719 | ps | ff_0p735V_m20C | 5.59 | 7.719 | missed on the schematic |
+| runts_transistors: Shortest output pulse, high or low, as a share of the period, over the whole run with its code steps and the coarse step on fine overflow (transistors) | loop | at least 45 | 41.28 | % | ss_0p665V_105C | 41.28 | 47.93 | missed on the schematic |
+| edges_transistors: Extra or missing strobe edges against input edges over the whole run (transistors) | loop | at most 0 | 0 |  | tt_0p70V_25C | 0 | 0 | met on the schematic |
+| power: Power of the IP less its output driver, locked at 4 GHz, average over the last 16 cycles (transistors) | loop | at most 2 | 0.3424 | mW | tt_0p70V_25C | 0.3424 | 0.3424 | met on the schematic |
+| power_stretch: Stretch: power as above at most 1.2 mW | loop | at most 1.2 | 0.3424 | mW | tt_0p70V_25C | 0.3424 | 0.3424 | met on the schematic (stretch) |
 | supply_jitter: Strobe jitter peak to peak with 10 mV peak-to-peak, 250 MHz ripple on vdd and vddo together, locked at 4 GHz, over at least two ripple periods (transistors) | ripple | at most 6 |  | ps |  |  |  | not measured |
 | duty_low: Output duty, least, for input duty 40 to 60% at 4 GHz after period calibration and without trim, worst of nominal and 20 fixed mismatch seeds (sigma 15 mV on every transistor): line with both multiplexer paths and the SR latch (duty bench, transistors) | duty | at least 47 |  | % |  |  |  | not measured |
 | duty_high: Output duty, greatest, as duty_low | duty | at most 53 |  | % |  |  |  | not measured |
@@ -105,10 +105,9 @@ Made by `make tables` (scripts/tables.tcl) from the run of `signoff run signoff/
 Rows not met in that run, each with its reason:
 
 - mux_rule (not measured): mux bench built (landing latches in mux16 and fine_land, decision D1): rule margins 9.144 / 8.134 ps at tt -20 / 105 C, -1.383 / -2.978 ps at ss, 9.169 / 8.361 ps at ff; only ff -20 C gives the row a value (met), the other runs fail the bench's runt check (a step down across a section boundary: docs/failures/mux_section_handover.md), and at ss the landing is past the step-down window in bands 0 to 2 (docs/failures/mux_rule_landing_late.md); figures of the mux bench's own runs, docs/design.md; a multiplexer with tracking sections (branch mux-tracking, commit 5b4bb36) met the rule at tt and ff at both temperatures but moved the strobe's duty, so that the model's shortest pulse fell under 45% (docs/failures/mux_tracking_duty.md): not on main (signoff/pending)
-- lock_corners (missed on the schematic): the transistor loop starts from the typical corner's preset codes (band 1, m2 5, f 15, DK -1, DF -2, CPC 5: mk/rtl.mk); the calibrated start, which measures the insertion delay and CPC in the run (docs/design.md, D3), needs the detector's selects, the strobe feedback and the park gate in the dll, built as cells but not yet wired in. Measured locked: 1 at tt_0p70V_25C, 0 at ss_0p665V_105C and ff_0p735V_m20C (loop bench, signoff sim signoff/loquart.toml loop, each corner); a calibration from reset takes about 420 input cycles (model bench), some 80 minutes of one transistor run at the loop bench's 2 ps steps against CI's 20 minutes a run, so in CI the calibrated start needs a start near each alignment's result or a longer sweep as a make target (signoff/pending)
-- placement (missed on the schematic): 2.982 ps at tt_0p70V_25C, 68.812 ps at ss_0p665V_105C, 72.286 ps at ff_0p735V_m20C (loop bench at 2 ps steps, CI run of signoff run signoff/loquart.toml at commit 10c804c), from the typical corner's presets; the set codes computed from the measured insertion come with the calibrated start (D3); the placement error budget at every corner is in docs/design.md (signoff/pending)
-- runts_transistors (not measured): 43.19% at tt_0p70V_25C, where the coarse step through the landing circuits cuts a pulse (docs/failures/loop_coarse_step_runt.md), 48.22% at ff_0p735V_m20C; at ss_0p665V_105C no figure: it is only given for a run that made a coarse step, and the loop makes none there from the typical corner's presets; per-corner start codes come with the calibrated start (D3) (loop bench, CI run at commit 10c804c) (signoff/pending)
-- edges_transistors (not measured): 0 at tt_0p70V_25C and ff_0p735V_m20C; at ss_0p665V_105C no figure, for the reason of runts_transistors (no coarse step from the typical corner's presets) (signoff/pending)
+- lock_corners (missed on the schematic): the transistor loop starts from the model's locked state at the corner with the set path a few codes off (docs/design.md, The loop bench) and is locked at the end of its 60 cycles at tt_0p70V_25C and ss_0p665V_105C, not at ff_0p735V_m20C, where the set path follower still steps one code a logic clock at the run's end: the period path's bang-bang limit cycle (four codes, eight updates or more) reaches the strobe through the follower, and the rule holds the first coarse step two updates (docs/failures/loop_follower_dither.md); loop bench, `signoff sim signoff/loquart.toml loop --corner C` at each corner on the tree of commit 98ff5be, before the vdc and cdc changes that followed; the figures made again from those runs' waves by `scripts/loop_post.tcl VDD --track` with the lock's 48-cycle window and the fine step read five rises after each code change (signoff/pending)
+- placement (missed on the schematic): 5.590 ps at tt_0p70V_25C, 6.899 ps at ss_0p665V_105C, 7.719 ps at ff_0p735V_m20C (the largest over the last 16 of 60 cycles; at ss the last follower step at cycle 50 brought the phase to -0.3 .. +0.8 ps, at ff it reaches +0.3 ps at cycle 57): the follower moves the set path with the period path's limit cycle, about one code, and the 60 cycles end inside that motion (docs/failures/loop_follower_dither.md); loop bench, `signoff sim signoff/loquart.toml loop --corner C` at each corner on the tree of commit 98ff5be, before the vdc and cdc changes that followed; the figures made again from those runs' waves by `scripts/loop_post.tcl VDD --track` with the lock's 48-cycle window and the fine step read five rises after each code change; the error budget at every corner is in docs/design.md (signoff/pending)
+- runts_transistors (missed on the schematic): 46.36% at tt_0p70V_25C, 41.28% at ss_0p665V_105C, 47.93% at ff_0p735V_m20C, on the strobe multiplexer's coarse step of each run (at ss the high pulse of the step grows to 145.2 ps and the next low one is 103.2 ps: docs/failures/loop_coarse_step_runt.md); loop bench, `signoff sim signoff/loquart.toml loop --corner C` at each corner on the tree of commit 98ff5be, before the vdc and cdc changes that followed; the figures made again from those runs' waves by `scripts/loop_post.tcl VDD --track` with the lock's 48-cycle window and the fine step read five rises after each code change (signoff/pending)
 - supply_jitter (not measured): the ripple bench (250 MHz, 10 mV ripple on vdd and vddo, locked loop) is not built yet (signoff/pending)
 - duty_low (not measured): the duty bench (line, both multiplexer paths, SR latch, 20 mismatch seeds) is not built yet (signoff/pending)
 - duty_high (not measured): the duty bench is not built yet (signoff/pending)
@@ -119,11 +118,11 @@ Rows not met in that run, each with its reason:
 - duty_high_wire2x (not measured): the duty bench is not built yet; its doubled-wire run with it (signoff/pending)
 - agree_trajectory (missed on the schematic): 66.67% at tt_0p70V_25C, ss_0p665V_105C and ff_0p735V_m20C (agree bench, signoff sim signoff/loquart.toml agree at each corner; 66.67% at tt again with the model divider's phase fixed): from the same codes the model and the transistors decide one update of the period path differently (the model's path and the transistors' differ by about a fine code), and the bang-bang trajectories then stay up to two codes apart against an excursion of three; four recorded attempts (docs/failures/agree_trajectory.md) (signoff/pending)
 - random_jitter (not measured (stretch)): a stretch row, printed and gating nothing; its bench (noise) is on signoff/pending
-- setup_slow (not measured): the logic's flow script (stock OpenROAD flow on ASAP7) is not built yet (signoff/pending)
-- hold_slow (not measured): the logic's flow script is not built yet (signoff/pending)
-- setup_fast (not measured): the logic's flow script is not built yet (signoff/pending)
-- hold_fast (not measured): the logic's flow script is not built yet (signoff/pending)
-- routed (not measured): the logic's flow script is not built yet (signoff/pending)
+- setup_slow (not measured): the logic's flow script is on branch wip/flow, not on main (bench_flow) (signoff/pending)
+- hold_slow (not measured): the logic's flow script is on branch wip/flow, not on main (bench_flow) (signoff/pending)
+- setup_fast (not measured): the logic's flow script is on branch wip/flow, not on main (bench_flow) (signoff/pending)
+- hold_fast (not measured): the logic's flow script is on branch wip/flow, not on main (bench_flow) (signoff/pending)
+- routed (not measured): the logic's flow script is on branch wip/flow, not on main (bench_flow) (signoff/pending)
 <!-- results:end -->
 
 ## Sign-off
