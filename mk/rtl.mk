@@ -7,13 +7,15 @@
 #                     build/rtl/loquart_logic_inst.sp
 #   make rtl-test     compile and run tests/cases/ctrl_tb.sv, ctrl_preset_tb.sv
 #                     (the preset start: tracking, the multiplexer timing rule, clamps)
-#                     and track_preset_tb.sv (the agree bench's track preset)
+#                     track_preset_tb.sv (the agree bench's track preset) and
+#                     insert_preset_tb.sv (the loop bench's insertion preset)
 #   make logic-bench  the logic bench (tests/cases/logic_tb.sv around the analog model
 #                     tests/cases/analog_model.sv), shipped parameters; prints
 #                     failures = N and cases = N
 #   make reset-bench  the reset test (tests/cases/reset_tb.sv), shipped parameters;
 #                     prints unknown_outputs = N
 #   make track-rtl    the agree bench's build of the logic (track preset, below)
+#   make insert-rtl   the loop bench's build of the logic (insertion preset, below)
 #   make lint         verilator --lint-only -Wall and yosys read_slang + proc, both of
 #                     the whole top at the shipped parameters (the cold start)
 #
@@ -62,6 +64,8 @@ RTL_TB2VVP := $(RTL_BUILD)/ctrl_preset_tb.vvp
 RTL_TB3    := tests/cases/track_preset_tb.sv
 TB_INC     := tests/cases/bin_of_gray.svh tests/cases/tb_chk.svh
 RTL_TB3VVP := $(RTL_BUILD)/track_preset_tb.vvp
+RTL_TB4    := tests/cases/insert_preset_tb.sv
+RTL_TB4VVP := $(RTL_BUILD)/insert_preset_tb.vvp
 LOGIC_TB     := tests/cases/logic_tb.sv tests/cases/logic_harness.sv tests/cases/analog_model.sv
 LOGIC_TBVVP  := $(RTL_BUILD)/logic_tb.vvp
 LOGIC_TABLES := tests/cases/delays_tt.txt tests/cases/delays_ss.txt tests/cases/delays_ff.txt
@@ -93,7 +97,29 @@ track-rtl: $(RTL_SRC)
 	@mkdir -p $(dir $(TRACK_VVP))
 	$(IVERILOG) -g2012 -Wall -s loquart_ctrl $(foreach p,$(TRACK_PARAMS),-Ploquart_ctrl.$(p)) -o $(TRACK_VVP) $(RTL_SRC)
 
-.PHONY: rtl rtl-test lint logic-bench reset-bench track-rtl
+# The insertion preset build (the loop bench's, model/loopstart.tcl):
+# loquart_ctrl with START_PRESET = 3 into INSERT_VVP, at the insertion
+# alignment d with the state that the model's cold start had just before it:
+# BAND, CPC, a's result M2_PRESET and F_PRESET, c's result MC_PRESET and
+# FC_PRESET, the period PH_PRESET, d's coarse code M1_PRESET and edge
+# DPER_PRESET, the model's result F1_PRESET, and DBITS, the bits that d
+# searches (all given on the command line by the bench); RST_STAGES = 0 as
+# in make rtl.
+MC_PRESET ?= 0
+FC_PRESET ?= 8
+PH_PRESET ?= 0
+DPER_PRESET ?= 0
+DBITS ?= 4
+INSERT_VVP ?= $(RTL_BUILD)/loquart_ctrl_insert.vvp
+INSERT_PARAMS := START_PRESET=3 BAND=$(BAND) CPC=$(CPC) M2_PRESET=$(M2_PRESET) F_PRESET=$(F_PRESET) \
+                 MC_PRESET=$(MC_PRESET) FC_PRESET=$(FC_PRESET) PH_PRESET=$(PH_PRESET) \
+                 M1_PRESET=$(M1_PRESET) F1_PRESET=$(F1_PRESET) DPER_PRESET=$(DPER_PRESET) \
+                 DBITS=$(DBITS) RST_STAGES=0
+insert-rtl: $(RTL_SRC)
+	@mkdir -p $(dir $(INSERT_VVP))
+	$(IVERILOG) -g2012 -Wall -s loquart_ctrl $(foreach p,$(INSERT_PARAMS),-Ploquart_ctrl.$(p)) -o $(INSERT_VVP) $(RTL_SRC)
+
+.PHONY: rtl rtl-test lint logic-bench reset-bench track-rtl insert-rtl
 
 # The parameters are part of the recipe: a stamp file rebuilds the vvp when
 # one of them changes.
@@ -122,14 +148,20 @@ $(RTL_TB3VVP): $(RTL_SRC) $(RTL_TB3) $(TB_INC)
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -I tests/cases -s track_preset_tb -o $@ $(RTL_TB3) $(RTL_SRC)
 
+$(RTL_TB4VVP): $(RTL_SRC) $(RTL_TB4) $(TB_INC)
+	@mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -Wall -I tests/cases -s insert_preset_tb -o $@ $(RTL_TB4) $(RTL_SRC)
+
 # Fails when a bench returns non-zero or its last line reports a failure.
-rtl-test: $(RTL_TBVVP) $(RTL_TB2VVP) $(RTL_TB3VVP)
+rtl-test: $(RTL_TBVVP) $(RTL_TB2VVP) $(RTL_TB3VVP) $(RTL_TB4VVP)
 	$(VVP) -n $(RTL_TBVVP) > $(RTL_BUILD)/ctrl_tb.log; rc=$$?; cat $(RTL_BUILD)/ctrl_tb.log; exit $$rc
 	@tail -n 1 $(RTL_BUILD)/ctrl_tb.log | grep -Eq '^ctrl_tb: [0-9]+ passed, 0 failed$$'
 	$(VVP) -n $(RTL_TB2VVP) > $(RTL_BUILD)/ctrl_preset_tb.log; rc=$$?; cat $(RTL_BUILD)/ctrl_preset_tb.log; exit $$rc
 	@tail -n 1 $(RTL_BUILD)/ctrl_preset_tb.log | grep -Eq '^ctrl_preset_tb: [0-9]+ passed, 0 failed$$'
 	$(VVP) -n $(RTL_TB3VVP) > $(RTL_BUILD)/track_preset_tb.log; rc=$$?; cat $(RTL_BUILD)/track_preset_tb.log; exit $$rc
 	@tail -n 1 $(RTL_BUILD)/track_preset_tb.log | grep -Eq '^track_preset_tb: [0-9]+ passed, 0 failed$$'
+	$(VVP) -n $(RTL_TB4VVP) > $(RTL_BUILD)/insert_preset_tb.log; rc=$$?; cat $(RTL_BUILD)/insert_preset_tb.log; exit $$rc
+	@tail -n 1 $(RTL_BUILD)/insert_preset_tb.log | grep -Eq '^insert_preset_tb: [0-9]+ passed, 0 failed$$'
 
 # The logic bench and the reset test: shipped parameters (no -P). Each prints
 # its figures itself; a bench that stops early exits non-zero and prints none.

@@ -22,6 +22,14 @@
 //   M2_PRESET, F2 = F_PRESET, CPC, NT_PRESET, ACAL_PRESET; hb = 0), the state that a cold
 //   start of the model reached, read from its registers 9 to 12; from there it
 //   is the shipped logic (sequencer.sv, TRACK_PRESET).
+//   Insertion preset (START_PRESET = 3, the loop bench's build, make
+//   insert-rtl): the sequencer starts at the insertion alignment d with the
+//   state that a cold start of the model had just before it (BAND, CPC, a's
+//   result M2_PRESET, F_PRESET, c's result MC_PRESET, FC_PRESET, the period
+//   PH_PRESET, d's coarse code M1_PRESET and edge DPER_PRESET, the model's
+//   result F1_PRESET), the strobe parked, and searches the last DBITS bits
+//   of d around the model's result; then X, the unpark and tracking as the
+//   shipped logic (sequencer.sv, TRACK_PRESET = 2).
 //
 // Clocks and resets
 //   clk_log (input clock / 8) and clk_hk (100 MHz housekeeping). rst_n is
@@ -51,7 +59,8 @@
 //
 // Parameters (module defaults are the shipped values; the preset ones are
 // used only with START_PRESET = 1 and default to the loop bench's presets)
-//   START_PRESET   0: cold start; 1: preset start; 2: track preset
+//   START_PRESET   0: cold start; 1: preset start; 2: track preset;
+//                  3: insertion preset
 //   M2_PRESET, F_PRESET, DK, CPC, EARLY_STAGES, DF: see fine_ctrl (2: the
 //                  period path's codes and CPC of the track preset)
 //   BAND, HB       preset band and half-cell bit (2: BAND; hb is 0 in TRACK)
@@ -61,6 +70,10 @@
 //                  (the A history; -1: from M2_PRESET, F_PRESET and CPC)
 //   ACAL8_PRESET, XOFF_PRESET  the set path follower's first-lock sum (-1:
 //                  8 ACAL_PRESET) and its steps since (registers 6, 7, 15)
+//   MC_PRESET, FC_PRESET, PH_PRESET, DPER_PRESET, DBITS  the insertion
+//                  preset's c result, period in half cells, d's edge and the
+//                  bits that d searches (START_PRESET = 3 only; M1_PRESET is
+//                  then d's coarse code and F1_PRESET the model's result B)
 //   EN_MASK        coarse line cell enables
 //   RULE_SHIFT     see mux_rule (preset start: codes land a fixed time after
 //                  the TDC's sampling, as the circuits of milestone 1 have it)
@@ -102,7 +115,12 @@ module loquart_ctrl #(
     parameter int          NT_PRESET    = 0,
     parameter int          ACAL_PRESET  = -1,
     parameter int          ACAL8_PRESET = -1,
-    parameter int          XOFF_PRESET  = 0
+    parameter int          XOFF_PRESET  = 0,
+    parameter int          MC_PRESET    = 0,
+    parameter int          FC_PRESET    = 8,
+    parameter int          PH_PRESET    = 0,
+    parameter int          DPER_PRESET  = 0,
+    parameter int          DBITS        = 4
 ) (
     input  wire  [19:0] in_vec,
     input  wire  [12:0] reg_vec,
@@ -113,8 +131,8 @@ module loquart_ctrl #(
 );
 
     generate
-        if (START_PRESET < 0 || START_PRESET > 2) begin : g_bad_start
-            $error("loquart_ctrl: START_PRESET must be 0, 1 or 2, got %0d", START_PRESET);
+        if (START_PRESET < 0 || START_PRESET > 3) begin : g_bad_start
+            $error("loquart_ctrl: START_PRESET must be 0, 1, 2 or 3, got %0d", START_PRESET);
         end
         if (BAND < 0 || BAND > 7 || HB < 0 || HB > 1) begin : g_bad_band
             $error("loquart_ctrl: BAND must lie in 0..7 and HB in 0..1, got %0d, %0d", BAND, HB);
@@ -327,17 +345,22 @@ module loquart_ctrl #(
                 .MAX_RETRY  (MAX_RETRY),
                 .LAND_CELLS (LAND_CELLS),
                 .MIN_CELLS  (MIN_CELLS),
-                .TRACK_PRESET (START_PRESET == 2 ? 1 : 0),
-                .TP_B       (START_PRESET == 2 ? BAND : 0),
-                .TP_M1      (START_PRESET == 2 ? M1_PRESET : 0),
-                .TP_F1      (START_PRESET == 2 ? F1_PRESET : 0),
-                .TP_M2      (START_PRESET == 2 ? M2_PRESET : 0),
-                .TP_F2      (START_PRESET == 2 ? F_PRESET : 0),
-                .TP_CPC     (START_PRESET == 2 ? CPC : 8),
+                .TRACK_PRESET (START_PRESET == 2 ? 1 : (START_PRESET == 3 ? 2 : 0)),
+                .TP_B       (START_PRESET >= 2 ? BAND : 0),
+                .TP_M1      (START_PRESET >= 2 ? M1_PRESET : 0),
+                .TP_F1      (START_PRESET >= 2 ? F1_PRESET : 0),
+                .TP_M2      (START_PRESET >= 2 ? M2_PRESET : 0),
+                .TP_F2      (START_PRESET >= 2 ? F_PRESET : 0),
+                .TP_CPC     (START_PRESET >= 2 ? CPC : 8),
                 .TP_NT      (START_PRESET == 2 ? NT_PRESET : 0),
                 .TP_ACAL    (START_PRESET == 2 ? ACAL_PRESET : -1),
                 .TP_ACAL8   (START_PRESET == 2 ? ACAL8_PRESET : -1),
-                .TP_XOFF    (START_PRESET == 2 ? XOFF_PRESET : 0)
+                .TP_XOFF    (START_PRESET == 2 ? XOFF_PRESET : 0),
+                .TP_MC      (START_PRESET == 3 ? MC_PRESET : 0),
+                .TP_FC      (START_PRESET == 3 ? FC_PRESET : 8),
+                .TP_PH      (START_PRESET == 3 ? PH_PRESET : 0),
+                .TP_DPER    (START_PRESET == 3 ? DPER_PRESET : 0),
+                .TP_DBITS   (START_PRESET == 3 ? DBITS : 4)
             ) u_sequencer (
                 .clk          (clk_log),
                 .rst_n        (rst_log_n),

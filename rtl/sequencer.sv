@@ -171,6 +171,27 @@
 //               the agree bench, whose model and transistor runs both begin in
 //               the state a cold start of the model reached. Not a start of
 //               the product: the calibration's codes are those of another run.
+//               2: reset enters ALIGN at the insertion alignment d with the
+//               state that a cold start of the model had just before it:
+//               band TP_B (hb = 0), CPC TP_CPC, a's result (TP_M2, TP_F2) on
+//               the period path, c's result TP_MC, TP_FC (T_lsb = TP_MC *
+//               TP_CPC + TP_FC), the period in half cells TP_PH, d's coarse
+//               code TP_M1 and its edge TP_DPER (d_per), and the model's
+//               result B = TP_F1; the strobe parked. d searches only the
+//               last TP_DBITS bits (1..4; 4 is the whole search), in the
+//               window of 2^TP_DBITS results centred on the model's
+//               crossing B + 1/2 (base TP_F1 + 1 - 2^(TP_DBITS-1), kept
+//               inside 0..15). A result at an end of the window that is not
+//               0 or 15 means the crossing may lie outside it: the search
+//               starts again as a whole search at the same coarse code (a
+//               retry), so a wrong window costs time, never a wrong result;
+//               0 and 15 are coarse retries as in the cold start. Then X,
+//               the unpark and TRACK as in the cold start. The frequency
+//               check counts as answered (the model's cold start passed it,
+//               and the check needs two housekeeping cycles, 80 input
+//               cycles at 4 GHz): the loop bench's build (START_PRESET = 3
+//               of loquart_ctrl, make insert-rtl), not a start of the
+//               product.
 //
 // Ports
 //   clk, rst_n      input   clk_log and its synchronised reset
@@ -214,7 +235,12 @@ module sequencer #(
     parameter int TP_NT      = 0,
     parameter int TP_ACAL    = -1,
     parameter int TP_ACAL8   = -1,
-    parameter int TP_XOFF    = 0
+    parameter int TP_XOFF    = 0,
+    parameter int TP_MC      = 0,
+    parameter int TP_FC      = 8,
+    parameter int TP_PH      = 0,
+    parameter int TP_DPER    = 0,
+    parameter int TP_DBITS   = 4
 ) (
     input  wire        clk,
     input  wire        rst_n,
@@ -284,8 +310,12 @@ module sequencer #(
         if (MAX_RETRY < 1 || MAX_RETRY > 15) begin : g_bad_retry
             $error("sequencer: MAX_RETRY must lie in 1..15, got %0d", MAX_RETRY);
         end
-        if (TRACK_PRESET != 0 && TRACK_PRESET != 1) begin : g_bad_tp
-            $error("sequencer: TRACK_PRESET must be 0 or 1, got %0d", TRACK_PRESET);
+        if (TRACK_PRESET < 0 || TRACK_PRESET > 2) begin : g_bad_tp
+            $error("sequencer: TRACK_PRESET must be 0, 1 or 2, got %0d", TRACK_PRESET);
+        end
+        if (TP_MC < 0 || TP_MC > 15 || TP_FC < 0 || TP_FC > 15 || TP_PH < 0 || TP_PH > 63
+            || TP_DPER < 0 || TP_DPER > 3 || TP_DBITS < 1 || TP_DBITS > 4) begin : g_bad_ip_codes
+            $error("sequencer: an insertion preset code is out of range (c's codes 0..15, period 0..63, d_per 0..3, bits 1..4)");
         end
         if (TP_B < 0 || TP_B > 7 || TP_M1 < 0 || TP_M1 > 15 || TP_F1 < 0 || TP_F1 > 15
             || TP_M2 < 0 || TP_M2 > 15 || TP_F2 < 0 || TP_F2 > 15 || TP_CPC < 2 || TP_CPC > 15
@@ -298,6 +328,16 @@ module sequencer #(
     // the track preset's A (history and first-lock sum)
     localparam int TP_A = (TP_ACAL >= 0) ? TP_ACAL : TP_M2 * TP_CPC + TP_F2;
     localparam int TP_A8 = (TP_ACAL8 >= 0) ? TP_ACAL8 : 8 * TP_A;
+    // the insertion preset's window of d (TRACK_PRESET = 2): 2^TP_DBITS
+    // results from IP_BASE, centred on the model's crossing TP_F1 + 1/2
+    localparam int IP_HALF = 1 << (TP_DBITS - 1);
+    localparam int IP_B0   = TP_F1 + 1 - IP_HALF;
+    localparam int IP_BASE = (IP_B0 < 0) ? 0 : ((IP_B0 > 16 - 2 * IP_HALF) ? 16 - 2 * IP_HALF : IP_B0);
+    localparam int IP_TOP  = IP_BASE + 2 * IP_HALF - 1;
+    localparam logic IP    = (TRACK_PRESET == 2);
+    // the frequency check: answered at reset in the insertion preset
+    logic freq_ok_s;
+    assign freq_ok_s = freq_ok_l || IP;
     localparam logic [3:0] S_START = 4'd0, S_BAND = 4'd1, S_HALF = 4'd2, S_ALIGN = 4'd3,
                            S_FREQ = 4'd5, S_TRACK = 4'd6, S_FAIL = 4'd7,
                            S_OVR = 4'd8;
@@ -417,6 +457,8 @@ module sequencer #(
     logic [2:0] al_id;
     logic [1:0] al_bit;       // SAR bit under trial
     logic [3:0] al_r;         // SAR result so far
+    logic [3:0] al_lo, al_hi; // the search's results run al_lo .. al_hi (0 .. 15
+                              // but for the insertion preset's window)
     logic [3:0] al_w;         // edges since the trial code was set
     logic [2:0] al_votes;
     logic [3:0] al_retry;
@@ -478,7 +520,7 @@ module sequencer #(
     // the result of the last bit of d as it is decided (calc_x reads B as
     // (m1, d_final) at that edge)
     logic [3:0] d_final;
-    assign d_final = al_dec ? (al_r | 4'd1) : al_r;
+    assign d_final = al_dec ? (al_r + 4'd1) : al_r;
 
     always_comb begin : calc_x
         int q3, rem3, xc, xe, est, c, nt;
@@ -528,45 +570,47 @@ module sequencer #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state        <= (TRACK_PRESET == 1) ? S_TRACK : S_START;
+            state        <= (TRACK_PRESET == 1) ? S_TRACK : (IP ? S_ALIGN : S_START);
             cnt          <= 4'd0;
             b            <= 3'(TP_B);
             hb           <= 1'b0;
             m1           <= 4'(TP_M1);
-            f1           <= 4'(TP_F1);
+            f1           <= IP ? 4'(IP_BASE + IP_HALF) : 4'(TP_F1);
             m2           <= 4'(TP_M2);
             f2           <= 4'(TP_F2);
-            pd_dsel      <= 1'b0;
+            pd_dsel      <= IP;
             pd_csel      <= 1'b0;
             strobe_en_d  <= (TRACK_PRESET == 1);
             cal_fail     <= 1'b0;
             clamp        <= 1'b0;
             rule_wait    <= 1'b0;
-            cpc          <= (TRACK_PRESET == 1) ? 4'(TP_CPC) : 4'd8;
-            period_h     <= 6'd0;
-            t_lsb        <= 8'd0;
+            cpc          <= (TRACK_PRESET != 0) ? 4'(TP_CPC) : 4'd8;
+            period_h     <= IP ? 6'(TP_PH) : 6'd0;
+            t_lsb        <= IP ? 8'(TP_MC * TP_CPC + TP_FC) : 8'd0;
             x_code       <= 8'd0;
             coarse_steps <= 4'd0;
             p0           <= 5'd0;
-            al_id        <= AL_A;
-            al_bit       <= 2'd3;
-            al_r         <= 4'd0;
+            al_id        <= IP ? AL_D : AL_A;
+            al_bit       <= IP ? 2'(TP_DBITS - 1) : 2'd3;
+            al_r         <= IP ? 4'(IP_BASE) : 4'd0;
+            al_lo        <= IP ? 4'(IP_BASE) : 4'd0;
+            al_hi        <= IP ? 4'(IP_TOP) : 4'd15;
             al_w         <= 4'd0;
             al_votes     <= 3'd0;
             al_retry     <= 4'd0;
-            ma           <= 4'd0;
-            fa           <= 4'd0;
-            mc           <= 4'd0;
-            fc           <= 4'd0;
+            ma           <= IP ? 4'(TP_M2) : 4'd0;
+            fa           <= IP ? 4'(TP_F2) : 4'd0;
+            mc           <= IP ? 4'(TP_MC) : 4'd0;
+            fc           <= IP ? 4'(TP_FC) : 4'd0;
             al_probe     <= 1'b0;
             nb_up        <= 1'b0;
-            d_per        <= 2'd0;
+            d_per        <= IP ? 2'(TP_DPER) : 2'd0;
             a_cal8       <= (TRACK_PRESET == 1) ? 11'(TP_A8) : 11'd0;
             a_cal_ok     <= (TRACK_PRESET == 1);
             for (int k = 0; k < 7; k++) a_h[k] <= (TRACK_PRESET == 1) ? 8'(TP_A) : 8'd0;
             trk_n        <= (TRACK_PRESET == 1) ? 4'd15 : 4'd0;
             x_off        <= (TRACK_PRESET == 1) ? 8'(TP_XOFF) : 8'sd0;
-            x_nt         <= 2'(TP_NT);
+            x_nt         <= IP ? 2'd0 : 2'(TP_NT);
             was_lor      <= 1'b0;
             bs_clear     <= 1'b1;
             bs_wr        <= 1'b0;
@@ -666,6 +710,8 @@ module sequencer #(
                             al_bit   <= 2'd3;
                             al_r     <= 4'd0;
                             al_w     <= 4'd0;
+                            al_lo    <= 4'd0;
+                            al_hi    <= 4'd15;
                             al_votes <= 3'd0;
                             al_retry <= 4'd0;
                         end
@@ -673,7 +719,7 @@ module sequencer #(
 
                     S_ALIGN: begin : align
                         logic [3:0] r_new, trial, cm;
-                        logic       done, sat_up, sat_dn;
+                        logic       done, sat_up, sat_dn, win_end;
                         logic [3:0] m_path;
                         al_w <= al_w + 4'd1;
                         m_path = (al_id == AL_D) ? m1 : m2;
@@ -701,12 +747,14 @@ module sequencer #(
                             end
                         end else if (al_w == 4'(N_VOTE)) begin
                             // the last vote: decide this bit
-                            r_new = al_dec ? (al_r | (4'd1 << al_bit)) : al_r;
+                            // (a sum, not an OR: a window's base may have
+                            // low bits; from base 0 the two are the same)
+                            r_new = al_dec ? (al_r + (4'd1 << al_bit)) : al_r;
                             done  = (al_bit == 2'd0);
                             al_votes <= 3'd0;
                             al_w     <= 4'd0;
                             if (!done) begin
-                                trial = r_new | (4'd1 << (al_bit - 2'd1));
+                                trial = r_new + (4'd1 << (al_bit - 2'd1));
                                 al_r   <= r_new;
                                 al_bit <= al_bit - 2'd1;
                                 if (al_id == AL_D) f1 <= trial;
@@ -714,11 +762,27 @@ module sequencer #(
                             end else begin
                                 sat_up = (r_new == 4'd15);
                                 sat_dn = (r_new == 4'd0);
+                                // a window's end that is not a code's end
+                                win_end = (r_new == al_hi && al_hi != 4'd15)
+                                       || (r_new == al_lo && al_lo != 4'd0);
                                 if (al_id == AL_D) f1 <= r_new;
                                 else               f2 <= r_new;
                                 al_r   <= 4'd0;
                                 al_bit <= 2'd3;
-                                if ((sat_up || sat_dn) && (al_id == AL_A || al_id == AL_C || al_id == AL_D)) begin
+                                al_lo  <= 4'd0;
+                                al_hi  <= 4'd15;
+                                if (win_end) begin
+                                    // the crossing may lie outside the window:
+                                    // the whole search at the same coarse code
+                                    if (al_retry == 4'(MAX_RETRY)) begin
+                                        state    <= S_FAIL;
+                                        cal_fail <= 1'b1;
+                                    end else begin
+                                        al_retry <= al_retry + 4'd1;
+                                        if (al_id == AL_D) f1 <= 4'd8;
+                                        else               f2 <= 4'd8;
+                                    end
+                                end else if ((sat_up || sat_dn) && (al_id == AL_A || al_id == AL_C || al_id == AL_D)) begin
                                     // coarse retry; d at a coarse end moves by a
                                     // period (mc cells) to the crossing with the
                                     // next or the previous input edge
@@ -824,7 +888,7 @@ module sequencer #(
                                                 // less the insertion: its drift factor is
                                                 // nt + d_per + 1/4 (saturating at 3 + 1/4)
                                                 x_nt     <= (3'(x_ntc) + 3'(d_per) > 3'd3) ? 2'd3 : 2'(x_ntc + d_per);
-                                                if (freq_ok_l) begin
+                                                if (freq_ok_s) begin
                                                     state       <= S_TRACK;
                                                     strobe_en_d <= 1'b1;
                                                     lock_clr    <= 1'b1;
@@ -843,7 +907,7 @@ module sequencer #(
                     end
 
                     S_FREQ: begin
-                        if (freq_ok_l) begin
+                        if (freq_ok_s) begin
                             state       <= S_TRACK;
                             strobe_en_d <= 1'b1;
                             lock_clr    <= 1'b1;
