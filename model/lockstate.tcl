@@ -14,6 +14,21 @@
 #       dict: m1 f1 m2 f2 (register 10's last read) b cpc nt acal8 xoff
 #       (registers 15, 6 and 7, xoff signed), acal (the mean of
 #       A = m2 CPC + f2 over the eight reads, rounded) and reads (the eight).
+#       Also keeps the run's dump in ::lock_wave and returns t_lsb, x_code
+#       and ph (registers 13, 14 and 12's period in half cells, read after
+#       the eight reads of 10, so that those fall where they always did).
+#   insert_state STATE
+#       The state that the same cold start had just before the insertion
+#       alignment d (docs/design.md, D3 step 4), from ::lock_wave and STATE:
+#       the codes at each clk_log fall (lstate::rows), then lstate::insert_from
+#       (below). Returns a dict b cpc m2 f2 (a's result) mc fc (c's) ph m1
+#       (d's last coarse code) bm (the model's B) dper, and xcal, the model's
+#       X in fine codes.
+#   insert_build TAG STATE DBITS CENTRE
+#       make insert-rtl with STATE's codes (the insertion preset,
+#       START_PRESET 3, RST_STAGES 0), d's window of DBITS bits centred on
+#       the fine code CENTRE, into build/rtl/TAG_<run folder, lower case>.
+#       Returns the vvp's path.
 #   track_build TAG STATE
 #       make track-rtl with STATE's codes (the track preset, START_PRESET 2,
 #       RST_STAGES 0), into build/rtl/TAG_<run folder, lower case>: ngspice
@@ -26,8 +41,11 @@
 #       Returns that file's path.
 # Reads from model_bench.tcl: dir, root, vcd_nodes, run_model, fail, note.
 
-# the register bus's data bits, dumped by every model run from here on
+# the register bus's data bits, dumped by every model run from here on, and
+# the detector's selects and the set path's codes (insert_state)
 for {set k 0} {$k < 8} {incr k} { lappend vcd_nodes d_reg_rdata$k }
+lappend vcd_nodes d_pd_dsel d_pd_csel
+foreach n {m1 f1} { for {set k 0} {$k < 4} {incr k} { lappend vcd_nodes d_${n}_$k } }
 
 proc lock_state {ncold T0} {
     global dir
@@ -50,9 +68,15 @@ proc lock_state {ncold T0} {
         lappend reads [list [expr {2.5e-9 + 10e-9 * $k0}] 10 0 0]
         incr k0 7
     }
+    # T_lsb and X (registers 13, 14) for insert_state, after the reads above
+    foreach a {13 14} {
+        lappend reads [list [expr {2.5e-9 + 10e-9 * $k0}] $a 0 0]
+        incr k0
+    }
     set tend [expr {2.5e-9 + 10e-9 * $k0 + 5e-9}]
     set nrun [expr {int(ceil(($tend - $tref) / $T0)) + 4}]
     lassign [run_model lock_cold $tref [list [list $T0 $nrun]] $tend $reads] v
+    set ::lock_wave $v
     set regv {}
     set per_reads {}
     foreach r $reads {
@@ -90,7 +114,226 @@ proc lock_state {ncold T0} {
     foreach x $per_reads { incr asum [expr {($x >> 4) * [dict get $s cpc] + ($x & 15)}] }
     dict set s acal [expr {int(round($asum / double([llength $per_reads])))}]
     dict set s reads $per_reads
+    dict set s t_lsb [dict get $regv 13]
+    dict set s x_code [dict get $regv 14]
+    dict set s ph [expr {[dict get $regv 12] & 63}]
     return $s
+}
+
+# ---- the state before the insertion alignment
+namespace eval lstate {}
+
+# seq_param: the default of an integer parameter of rtl/sequencer.sv (its
+# line `parameter int NAME = VALUE,`). Fails when the line is missing.
+proc lstate::seq_param {text name} {
+    if {![regexp -line "^\\s*parameter int $name\\s*=\\s*(-?\\d+)\\s*,?\\s*$" $text -> v]} {
+        error "lstate::seq_param: rtl/sequencer.sv has no 'parameter int $name = N'"
+    }
+    return $v
+}
+
+# calc_x: the set position X of rtl/sequencer.sv (state e, always_comb
+# calc_x), in the same integer steps, from c's result (mc, fc), CPC c, d's
+# coarse code m1 and result b, the detector's decision point pd8 (eighths of
+# a code) and out (OUT_CODES). In eighths of a fine code, each result r
+# standing for r + 1/2:
+#   xc = m1 - floor(3 mc / 4),  xe = 8 b + 4 - (2 (3 mc mod 4) c + 6 fc + 3) - 8 out,
+#   while 8 c xc + xe < 0 (at most twice): xc += mc, xe += 8 fc + 4, nt += 1;
+#   xe -= floor(((2 + 8 nt) pd8 + 4) / 8);  est = floor((8 c xc + xe + 4) / 8)
+#   (toward zero, as SystemVerilog divides);
+#   xe rounded to whole codes, then kept in 0..15 by cells of c, moved a
+#   cell inwards within 2 of an end, clamped at the coarse ends.
+# Returns a dict xm xf est nt.
+proc lstate::calc_x {mc fc c m1 b pd8 out} {
+    foreach {n v} [list mc $mc fc $fc c $c m1 $m1 b $b] {
+        if {![string is integer -strict $v] || $v < 0 || $v > 15} { error "lstate::calc_x: $n '$v' is not a code 0..15" }
+    }
+    if {$c < 2} { error "lstate::calc_x: CPC $c is under 2" }
+    # SystemVerilog's / on ints truncates toward zero
+    set q3 [expr {3 * $mc}]
+    set rem3 [expr {$q3 % 4}]
+    set xc [expr {$m1 - $q3 / 4}]
+    set xe [expr {8 * $b + 4 - (2 * $rem3 * $c + 6 * $fc + 3) - 8 * $out}]
+    set nt 0
+    for {set k 0} {$k < 2} {incr k} {
+        if {8 * $c * $xc + $xe < 0} {
+            incr xc $mc
+            incr xe [expr {8 * $fc + 4}]
+            incr nt
+        }
+    }
+    set num [expr {(2 + 8 * $nt) * $pd8 + 4}]
+    set xe [expr {$xe - ($num >= 0 ? $num / 8 : -((-$num) / 8))}]
+    set num [expr {8 * $c * $xc + $xe + 4}]
+    set est [expr {$num >= 0 ? $num / 8 : -((-$num) / 8)}]
+    set xe [expr {$xe >= 0 ? ($xe + 4) / 8 : -((-$xe + 3) / 8)}]
+    for {set k 0} {$k < 16} {incr k} {
+        if {$xe < 0}  { incr xc -1; incr xe $c }
+        if {$xe > 15} { incr xc;    incr xe -$c }
+    }
+    if {$xe < 2 && $xe + $c <= 15 && $xc > 0}  { incr xc -1; incr xe $c }
+    if {$xe > 13 && $xe - $c >= 0 && $xc < 15} { incr xc;    incr xe -$c }
+    if {$xc < 0} { set xc 0; set xe 0 } elseif {$xc > 15} { set xc 15; set xe 15 }
+    if {$xe < 0} { set xe 0 } elseif {$xe > 15} { set xe 15 }
+    if {$est < 0} { set est 0 } elseif {$est > 255} { set est 255 }
+    return [dict create xm $xc xf $xe est $est nt $nt]
+}
+
+# rows: the logic's outputs at each falling edge of clk_log in a model run's
+# dump v (the codes leave at its rising edge, so a fall sees the codes of the
+# rise before it): a list of {t dsel csel m1 f1 m2 f2}, m1 and m2 decoded
+# from Gray. A fall at which a bit is unknown is left out.
+proc lstate::rows {v} {
+    set out {}
+    foreach tf [mfig::edges $v clk_log fall] {
+        set row [list $tf [mfig::value_at $v pd_dsel $tf] [mfig::value_at $v pd_csel $tf]]
+        set ok [expr {[lindex $row 1] in {0 1} && [lindex $row 2] in {0 1}}]
+        foreach n {m1 f1 m2 f2} {
+            set x 0
+            for {set k 0} {$k < 4} {incr k} {
+                set bit [mfig::value_at $v ${n}_$k $tf]
+                if {$bit ni {0 1}} { set ok 0; break }
+                incr x [expr {$bit << $k}]
+            }
+            if {$n in {m1 m2}} {
+                # Gray to binary: b3 = g3, b_k = b_(k+1) ^ g_k
+                set g $x; set x 0; set bb 0
+                for {set k 3} {$k >= 0} {incr k -1} {
+                    set bb [expr {$bb ^ (($g >> $k) & 1)}]
+                    incr x [expr {$bb << $k}]
+                }
+            }
+            lappend row $x
+        }
+        if {$ok} { lappend out $row }
+    }
+    return $out
+}
+
+# insert_from: the state before the insertion alignment d from the rows of a
+# cold start (lstate::rows) and the registers read after it:
+#   d: the run of rows with pd_dsel = 1 (exactly one in the run; pd_dsel
+#      stays 0 after it): a's result (ma, fa) = (m2, f2) there, constant;
+#      d's last coarse code m1 and its last trial code f1 (t) in its last row;
+#   c: the run of rows with pd_csel = 1 just before d (c, then b); c ends
+#      at the first row j of it where m2 moves and f2 becomes 0 or 15 (b's
+#      probe of the neighbour) or f1 leaves 0 (b moved to the next cell):
+#      mc = m2 of row j - 1 (c's coarse retries move m2 with f2 = 8 and f1
+#      at 0); fc = T_lsb - mc CPC, which must lie in 1..14 (0 and 15 are
+#      retries);
+#   B: of t - 1 and t (the last trial decides bit 0), the one whose X
+#      (calc_x) is the model's X_cal = x_code - e (registers 14 and 7);
+#      none: fails; d_per = nt (register 12) - calc_x's nt, 0..3 (nt
+#      saturates at 3: an nt of 3 takes d_per from it only when calc_x's nt
+#      is 3 too, else fails).
+# Returns a dict m2 f2 mc fc m1 bm dper xcal t_first (d's first row's time)
+# t_last.
+proc lstate::insert_from {rows t_lsb cpc x_code xoff nt_reg pd8 out} {
+    set d {}
+    set i 0
+    set i_d0 -1
+    set i_d1 -1
+    foreach r $rows {
+        if {[lindex $r 1] == 1} {
+            if {$i_d0 < 0} { set i_d0 $i } elseif {$i_d1 != $i - 1} { error "lstate::insert_from: pd_dsel rises twice in the cold start" }
+            set i_d1 $i
+        }
+        incr i
+    }
+    if {$i_d0 < 0} { error "lstate::insert_from: no row with pd_dsel = 1 (the cold start ran no insertion alignment)" }
+    if {$i_d1 == [llength $rows] - 1} { error "lstate::insert_from: the insertion alignment has not ended in the run" }
+    set ma [lindex $rows $i_d0 5]
+    set fa [lindex $rows $i_d0 6]
+    foreach r [lrange $rows $i_d0 $i_d1] {
+        if {[lindex $r 5] != $ma || [lindex $r 6] != $fa} { error "lstate::insert_from: the period path moves during the insertion alignment" }
+    }
+    set m1 [lindex $rows $i_d1 3]
+    set tr [lindex $rows $i_d1 4]
+    # c and b: the pd_csel run before d
+    set i_c1 [expr {$i_d0 - 1}]
+    if {$i_c1 < 0 || [lindex $rows $i_c1 2] != 1} { error "lstate::insert_from: no pd_csel = 1 row just before the insertion alignment" }
+    set i_c0 $i_c1
+    while {$i_c0 > 0 && [lindex $rows [expr {$i_c0 - 1}] 2] == 1} { incr i_c0 -1 }
+    set mc {}
+    for {set j [expr {$i_c0 + 1}]} {$j <= $i_c1} {incr j} {
+        lassign [lindex $rows [expr {$j - 1}]] - - - - f1p m2p f2p
+        lassign [lindex $rows $j] - - - - f1j m2j f2j
+        if {($m2j != $m2p && $f2j in {0 15}) || ($f1p == 0 && $f1j != 0)} { set mc $m2p; break }
+    }
+    if {$mc eq {}} { error "lstate::insert_from: the end of alignment c is not found in the pd_csel rows" }
+    set fc [expr {$t_lsb - $mc * $cpc}]
+    if {$fc < 1 || $fc > 14} { error "lstate::insert_from: fc = T_lsb - mc CPC = $t_lsb - $mc * $cpc = $fc is not a result of c (1..14)" }
+    set xcal [expr {$x_code - $xoff}]
+    set bm {}
+    foreach b [list [expr {$tr - 1}] $tr] {
+        if {$b < 0 || $b > 15} continue
+        set x [calc_x $mc $fc $cpc $m1 $b $pd8 $out]
+        if {[dict get $x est] == $xcal} { set bm $b; set ntc [dict get $x nt]; break }
+    }
+    if {$bm eq {}} { error "lstate::insert_from: neither B = [expr {$tr - 1}] nor $tr at m1 $m1 gives the model's X_cal $xcal (mc $mc, fc $fc, CPC $cpc)" }
+    if {$nt_reg < 3} {
+        set dper [expr {$nt_reg - $ntc}]
+    } elseif {$ntc == 3} {
+        set dper 0
+    } else {
+        error "lstate::insert_from: nt reads 3 (saturated) and calc_x's nt is $ntc: d_per is not known"
+    }
+    if {$dper < 0 || $dper > 3} { error "lstate::insert_from: d_per = nt $nt_reg - $ntc is not 0..3" }
+    return [dict create m2 $ma f2 $fa mc $mc fc $fc m1 $m1 bm $bm dper $dper xcal $xcal \
+                t_first [lindex $rows $i_d0 0] t_last [lindex $rows $i_d1 0]]
+}
+
+# table_fine_lsb: fine line 1's step in the delay table at path (the run
+# folder's delays.tcl, a dict of name value pairs with # comment lines), its
+# rising edge, in seconds:
+#   lsb = (t_fine1_r(15) - t_fine1_r(0)) / 15 ps
+# Fails on a missing file or key, a list that is not 16 numbers, or a step
+# that is not positive.
+proc lstate::table_fine_lsb {path} {
+    if {[catch {open $path} fh]} { error "lstate::table_fine_lsb: cannot read $path" }
+    set d {}
+    foreach line [split [read $fh] "\n"] {
+        if {[regexp {^\s*(#|$)} $line]} continue
+        append d $line "\n"
+    }
+    close $fh
+    if {[catch {dict size $d}] || ![dict exists $d t_fine1_r]} { error "lstate::table_fine_lsb: $path has no t_fine1_r" }
+    set v [dict get $d t_fine1_r]
+    if {[llength $v] != 16} { error "lstate::table_fine_lsb: t_fine1_r holds [llength $v] values, not 16" }
+    foreach x $v { if {![string is double -strict $x]} { error "lstate::table_fine_lsb: '$x' is not a number" } }
+    set lsb [expr {([lindex $v 15] - [lindex $v 0]) / 15.0}]
+    if {$lsb <= 0} { error "lstate::table_fine_lsb: the step [format %.3f $lsb] ps is not positive" }
+    return [expr {$lsb * 1e-12}]
+}
+
+proc insert_state {ls} {
+    global root
+    set fh [open [file join $root rtl sequencer.sv]]; set stext [read $fh]; close $fh
+    set pd8 [lstate::seq_param $stext PD_OFF_8]
+    set outc [lstate::seq_param $stext OUT_CODES]
+    if {[catch {lstate::insert_from [lstate::rows $::lock_wave] [dict get $ls t_lsb] [dict get $ls cpc] \
+                    [dict get $ls x_code] [dict get $ls xoff] [dict get $ls nt] $pd8 $outc} st]} {
+        fail "insert state: $st"
+    }
+    foreach k {b cpc ph t_lsb} { dict set st $k [dict get $ls $k] }
+    note "insert state: the model's cold start before its insertion alignment (from [format %.2f [expr {[dict get $st t_first] * 1e9}]] ns to [format %.2f [expr {[dict get $st t_last] * 1e9}]] ns): band [dict get $st b], CPC [dict get $st cpc], a's result (m2, f2) = ([dict get $st m2], [dict get $st f2]), c's (mc, fc) = ([dict get $st mc], [dict get $st fc]) (T_lsb [dict get $st t_lsb]), period [dict get $st ph] half cells; d at m1 [dict get $st m1] found B = [dict get $st bm] (d_per [dict get $st dper]), X = [dict get $st xcal] codes"
+    return $st
+}
+
+proc insert_build {tag s dbits centre} {
+    global dir root
+    set tdir [file join $root build rtl ${tag}_[string tolower [file tail $dir]]]
+    file mkdir $tdir
+    set tvvp [file join $tdir loquart_ctrl_insert.vvp]
+    if {[catch {exec make -s -C $root insert-rtl INSERT_VVP=$tvvp BAND=[dict get $s b] \
+                    CPC=[dict get $s cpc] M2_PRESET=[dict get $s m2] F_PRESET=[dict get $s f2] \
+                    MC_PRESET=[dict get $s mc] FC_PRESET=[dict get $s fc] PH_PRESET=[dict get $s ph] \
+                    M1_PRESET=[dict get $s m1] F1_PRESET=$centre DPER_PRESET=[dict get $s dper] \
+                    DBITS=$dbits 2>@1} err]} {
+        fail "insertion preset build: $err"
+    }
+    note "insertion preset ($tag): band [dict get $s b], CPC [dict get $s cpc], period path at a's result ([dict get $s m2], [dict get $s f2]), c's result ([dict get $s mc], [dict get $s fc]), d at m1 [dict get $s m1] with d_per [dict get $s dper], searching $dbits bit(s) centred on fine code $centre"
+    return $tvvp
 }
 
 proc track_build {tag s} {

@@ -1,8 +1,15 @@
 #!/usr/bin/env tclsh
 # loop_post.tcl: the closed loop's figures (loop bench, transistors).
 #
-#   tclsh scripts/loop_post.tcl VDD [--model | --track]
+#   tclsh scripts/loop_post.tcl VDD [--model | --track | --insert LSB_PS]
 #
+# --insert LSB_PS: the loop bench's run from the insertion preset (parked,
+# the insertion alignment, the unpark, tracking: model/loopstart.tcl, which
+# computes the same figures in its own run); the figures are counted from
+# the unpark (meas::loop_figures_unpark), the lock judged with the fine step
+# LSB_PS (ps; the bench takes fine line 1's step of its block table), and
+# the file loop_park.txt (wrdata strobe_en pd_dsel) is read too; loop_stop.txt
+# holds the time at which the run was to end.
 # --model: the run is the behavioural model's, which draws no supply
 # current and has no cs outputs: core_power_mw is left out, with a note line,
 # never printed as 0, and loop_codes.txt is not read.
@@ -63,7 +70,12 @@ proc loop_post_main {argv} {
     # --model: the behavioural model, which has no supply current
     set model 0
     set track 0
-    if {[lindex $argv end] eq "--model"} {
+    set insert {}
+    if {[lindex $argv end-1] eq "--insert"} {
+        set insert [lindex $argv end]
+        if {![meas::is_number $insert] || $insert <= 0} { error "--insert needs the fine step in ps, a positive number, not '$insert'" }
+        set argv [lrange $argv 0 end-2]
+    } elseif {[lindex $argv end] eq "--model"} {
         set model 1
         set argv [lrange $argv 0 end-1]
     } elseif {[lindex $argv end] eq "--track"} {
@@ -80,6 +92,10 @@ proc loop_post_main {argv} {
             {m2_0 m2_1 m2_2 m2_3 f2_0 f2_1 f2_2 f2_3 early rule_wait cs0 cs1 cs2 cs3}]
     }
     set tstop [dict get [meas::read_values loop_stop.txt tstop] tstop]
+    if {$insert ne {}} {
+        set park [meas::read_wrdata loop_park.txt {strobe_en pd_dsel}]
+        return [meas::loop_figures_unpark $w $codes $park $tstop $vdd [expr {$insert * 1e-12}]]
+    }
     # every figure is made before any is printed
     set figs [meas::loop_figures $w $codes $tstop $vdd $model $track]
     return $figs

@@ -26,6 +26,7 @@ namespace eval meas {
         avg_power sample_at bits_to_code gray_to_bin highest_set_bit line_figures \
         edges band_at band_bit_times band_steady line_windows fine_windows \
         fine_lsb is_locked reversals last_cycles read_values loop_figures \
+        unpark_settle loop_figures_unpark \
         count_in div_errors post_vdd park_figures
 }
 
@@ -1114,6 +1115,194 @@ proc meas::loop_figures {w codes tstop vdd {model 0} {track 0}} {
     lappend out coarse_steps $steps
     lappend out f1_end [bits_to_code $flast $thr]
     lappend out m1_end [gray_to_bin [bits_to_code $mlast $thr]]
+    return $out
+}
+
+# ---------------------------------------------------------------- loop from the unpark
+
+# unpark_settle: where the set path has settled after the unpark. codes is
+# a list of set-path codes (one {m1 f1} pair a strobe rise, in order, from
+# the first rise after the unpark on); a code lands up to four input cycles
+# after it leaves the logic and the strobe's path is longer than a period,
+# so a change reaches the strobe up to five rises late:
+#   k_settle = 0 when the codes never change, else (the last k with
+#   codes(k) != codes(k - 1)) + 5
+# Returns k_settle (may lie past the list's end: not settled in the run).
+# Fails on an empty list.
+proc meas::unpark_settle {codes} {
+    if {[llength $codes] == 0} { error "meas::unpark_settle: no strobe rise after the unpark" }
+    set last 0
+    for {set k 1} {$k < [llength $codes]} {incr k} {
+        if {[lindex $codes $k] ne [lindex $codes [expr {$k - 1}]]} { set last $k }
+    }
+    return [expr {$last == 0 ? 0 : $last + 5}]
+}
+
+# loop_figures_unpark: the loop bench's figures for a run that starts
+# parked, aligns, unparks and tracks (the insertion preset: model/loopstart.tcl,
+# model/decks/loop.sp), counted from the unpark.
+#   w, codes, tstop, vdd  as loop_figures (codes with f2_0..f2_3, cs0..cs3)
+#   park   dict from read_wrdata of loop_park.txt: t strobe_en pd_dsel
+#   lsb    the fine step (s) that the lock is judged with: the strobe moves
+#          no fine code in this run, so the step comes from the block
+#          table (printed as lsb_table_ps)
+# The run must have reached its end (every file reaches tstop within 1 ps)
+# and the input must have at least 20 rises. t_en = strobe_en's first rise
+# through vdd/2 (the logic's unpark, at its net after the driver); ts0 = the
+# strobe's first rise after t_en. Strobe edges before the first input rise
+# are the start state settling (left out, with a note).
+#   T_ps             median input period
+#   unpark_cycle     (t_en - first input rise) / T
+#   parked_edges     strobe edges from the first input rise to t_en (the
+#                    park must hold the pin still: each one is an error)
+#   edge_errors      parked_edges + edge_errors (see edge_errors) over the
+#                    input rises from the latest one before ts0 and the
+#                    strobe edges from t_en on
+#   min_pulse_pct    100 * shortest complete strobe pulse, high or low, from
+#                    ts0 on, / T
+#   settle_cycle     (the input rise before the settled strobe rise - first
+#                    input rise) / T, the settled rise k_settle of
+#                    unpark_settle over the set codes (m1, f1) sampled at
+#                    each rise's input rise
+#   placement_err_ps largest |e| (placement_errors) over the strobe rises in
+#                    the 16 input cycles from the settled rise's input rise
+#   core_power_mw    as loop_figures, over the same 16 cycles
+#   lsb_table_ps     lsb
+#   locked           1 when is_locked holds over those rises with lsb, m1
+#                    and f1 stay put and cs does not change there; else 0
+#                    with a note
+#   d_trials         changes of f1 while pd_dsel is high (the alignment's
+#                    trial codes after its first), d_m1 and d_f1 the set
+#                    codes just before pd_dsel falls (d's last trial)
+#   x_m1, x_f1       the set codes at the settled rise (X)
+# Fails, printing nothing, when the strobe is never unparked or never rises
+# after it, when fewer than 16 input cycles follow the settled rise (the
+# run has not settled), or as the procs it calls fail.
+proc meas::loop_figures_unpark {w codes park tstop vdd lsb} {
+    if {![is_number $vdd] || $vdd <= 0} { error "meas::loop_figures_unpark: vdd '$vdd' is not a positive number" }
+    if {![is_number $tstop] || $tstop <= 0} { error "meas::loop_figures_unpark: stop time '$tstop' is not a positive number" }
+    if {![is_number $lsb] || $lsb <= 0} { error "meas::loop_figures_unpark: fine step '$lsb' is not a positive number" }
+    foreach {n d keys} [list codes $codes {f2_0 cs0 cs1 cs2 cs3} park $park {strobe_en pd_dsel}] {
+        foreach k $keys { if {![dict exists $d $k]} { error "meas::loop_figures_unpark: $n has no $k" } }
+    }
+    set thr [expr {$vdd / 2.0}]
+    set t [dict get $w t]
+    set tend [lindex $t end]
+    set ncyc 16
+    foreach {name te} [list loop_wave $tend loop_codes [lindex [dict get $codes t] end] loop_park [lindex [dict get $park t] end]] {
+        if {$te < $tstop - 1e-12} {
+            error "meas::loop_figures_unpark: $name ends at [format %.1f [expr {$te * 1e12}]] ps, before the run's end [format %.1f [expr {$tstop * 1e12}]] ps: the run did not reach its end"
+        }
+    }
+    set in_r [crossings $t [dict get $w clk_in] $thr rise]
+    if {[llength $in_r] < 20} { error "meas::loop_figures_unpark: [llength $in_r] input rising edges, the run needs at least 20" }
+    set T [period $in_r]
+    set t_in0 [lindex $in_r 0]
+    set st_r [crossings $t [dict get $w strobe] $thr rise]
+    set st_f [crossings $t [dict get $w strobe] $thr fall]
+    set pre 0
+    foreach x [concat $st_r $st_f] { if {$x < $t_in0} { incr pre } }
+    set en_r [lmap x [crossings [dict get $park t] [dict get $park strobe_en] $thr rise] {expr {$x >= $t_in0 ? $x : [continue]}}]
+    if {[llength $en_r] == 0} {
+        error "meas::loop_figures_unpark: the logic never unparked the strobe (strobe_en does not rise after the first input rise): the alignment did not end in the run"
+    }
+    set t_en [lindex $en_r 0]
+    set parked 0
+    foreach x [concat $st_r $st_f] { if {$x >= $t_in0 && $x < $t_en} { incr parked } }
+    set st_r [lmap x $st_r {expr {$x >= $t_en ? $x : [continue]}}]
+    set st_f [lmap x $st_f {expr {$x >= $t_en ? $x : [continue]}}]
+    if {[llength $st_r] == 0} { error "meas::loop_figures_unpark: the strobe does not rise after the unpark" }
+    set ts0 [lindex $st_r 0]
+
+    # the alignment: f1's changes while pd_dsel is high, its last codes
+    set pt [dict get $park t]
+    set ds_r [crossings $pt [dict get $park pd_dsel] $thr rise]
+    set ds_f [crossings $pt [dict get $park pd_dsel] $thr fall]
+    set m1names {m1_0 m1_1 m1_2 m1_3}
+    set f1names {f1_0 f1_1 f1_2 f1_3}
+    set code_at {{tx} {
+        upvar 1 t t w w thr thr m1names m1names f1names f1names
+        list [gray_to_bin [bits_to_code [lmap n $m1names {sample_at $t [dict get $w $n] $tx}] $thr]] \
+             [bits_to_code [lmap n $f1names {sample_at $t [dict get $w $n] $tx}] $thr]
+    } ::meas}
+    set out {}
+    if {$pre} { lappend out note "$pre strobe transition(s) before the first input rising edge (start state settling) are left out" }
+    lappend out T_ps [format %.3f [expr {$T * 1e12}]]
+    lappend out unpark_cycle [format %.2f [expr {($t_en - $t_in0) / $T}]]
+    if {[llength $ds_f]} {
+        set tdf [lindex $ds_f 0]
+        set tdr [expr {[llength $ds_r] && [lindex $ds_r 0] < $tdf ? [lindex $ds_r 0] : [lindex $t 0]}]
+        set trials 0
+        set prev {}
+        # f1 at each input rise while pd_dsel is high; changes counted
+        foreach tin $in_r {
+            if {$tin < $tdr || $tin >= $tdf} { continue }
+            set c [apply $code_at $tin]
+            if {$prev ne {} && $c ne $prev} { incr trials }
+            set prev $c
+        }
+        lassign [apply $code_at [expr {$tdf - 20e-12}]] dm df
+        lappend out d_trials $trials d_m1 $dm d_f1 $df
+    } else {
+        lappend out note "pd_dsel does not fall in the run: the alignment's codes are not given"
+    }
+
+    # edges from the unpark
+    set tinu [latest_before $in_r $ts0]
+    if {$tinu eq {}} { error "meas::loop_figures_unpark: no input rise before the strobe's first rise" }
+    set in_u [lmap x $in_r {expr {$x >= $tinu ? $x : [continue]}}]
+    lappend out parked_edges $parked
+    lappend out edge_errors [expr {$parked + [edge_errors $in_u $st_r $st_f $T $tend]}]
+    set pw [pulse_widths $st_r $st_f $ts0]
+    set widths [concat [dict get $pw high] [dict get $pw low]]
+    if {[llength $widths] == 0} { error "meas::loop_figures_unpark: the strobe has no complete pulse after the unpark" }
+    lappend out min_pulse_pct [format %.2f [expr {100.0 * [least $widths] / $T}]]
+
+    # settle and the window
+    set pe [placement_errors $in_r $st_r $T]
+    set sc [lmap p $pe {apply $code_at [lindex $p 1]}]
+    set k [unpark_settle $sc]
+    if {$k >= [llength $pe]} {
+        error "meas::loop_figures_unpark: the set path has not settled in the run (its codes change up to the last strobe rises): no placement"
+    }
+    set tin_s [lindex $pe $k 1]
+    set i_s [lsearch -exact -real $in_r $tin_s]
+    if {$i_s < 0} { error "meas::loop_figures_unpark: the settled rise's input edge is not an input rise" }
+    if {$i_s + $ncyc >= [llength $in_r]} {
+        error "meas::loop_figures_unpark: the run ends [expr {[llength $in_r] - 1 - $i_s}] input cycles after the set path settled, under the $ncyc of the window: not settled in the run, no placement"
+    }
+    set wa $tin_s
+    set wb [lindex $in_r [expr {$i_s + $ncyc}]]
+    set es {}
+    set cw {}
+    foreach p $pe c $sc {
+        lassign $p ts tin e
+        if {$ts >= $wa && $ts < $wb} { lappend es $e; lappend cw $c }
+    }
+    if {[llength $es] == 0} { error "meas::loop_figures_unpark: no strobe rise in the window" }
+    lappend out settle_cycle [format %.2f [expr {($wa - $t_in0) / $T}]]
+    lappend out placement_err_ps [format %.3f [expr {[worst_abs $es] * 1e12}]]
+    set power [avg_power $t [dict get $w i_core] $vdd $wa $wb]
+    if {$power <= 0} { error "meas::loop_figures_unpark: core power [format %.4g [expr {$power * 1e3}]] mW is not above zero (the supply current's sign or its probe is wrong)" }
+    lappend out core_power_mw [format %.4f [expr {$power * 1e3}]]
+    lappend out note "core_power_mw is the analog core's supply only: the logic runs in d_cosim and draws none"
+    lappend out lsb_table_ps [format %.3f [expr {$lsb * 1e12}]]
+    set why {}
+    if {![is_locked $es $lsb]} { lappend why "a phase of the window lies more than lsb_table_ps from their mean" }
+    if {[llength [lsort -unique $cw]] > 1} { lappend why "the set codes change in the window" }
+    set ct [dict get $codes t]
+    set csn {cs0 cs1 cs2 cs3}
+    set cs_a [bits_to_code [lmap n $csn {sample_at $ct [dict get $codes $n] $wa}] $thr]
+    set cs_b [bits_to_code [lmap n $csn {sample_at $ct [dict get $codes $n] $wb}] $thr]
+    if {$cs_a != $cs_b} { lappend why "the logic applied a coarse step in the window (cs $cs_a to $cs_b)" }
+    if {[llength $why]} {
+        lappend out note "locked = 0: [join $why {; }]"
+        lappend out locked 0
+    } else {
+        lappend out locked 1
+    }
+    lassign [lindex $sc $k] xm xf
+    lappend out x_m1 $xm x_f1 $xf
     return $out
 }
 

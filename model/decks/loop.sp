@@ -3,22 +3,28 @@
 * Run by model/model_bench.tcl in its loop mode (model/loopstart.tcl),
 * behind the corner's header and cells. The script fills @DLL@ (circuits/
 * dll.sp with the logic's two include files taken from the run folder: the
-* loop bench's own build of the logic, the track preset of the state that
-* the model's cold start reached at this corner, with the set path one fine
-* step short of an overflow or underflow and a phase error of a few fine
-* codes that the set path follower takes out) and sets ncyc. The run starts
-* from reset, so that a coarse step of the strobe's multiplexer happens
-* inside it. The figures (rows that name loop.) are computed by
-* meas::loop_figures (scripts/meas.tcl, as scripts/loop_post.tcl prints
-* them) from the files that this deck writes in its run folder:
-* loop_wave.txt (the waves), loop_codes.txt (the period path's codes, the
-* phase detector, the logic's rule_wait and coarse_steps cs0..cs3) and
-* loop_stop.txt (the stop time that .tran asks for, against which the
-* figures check that the run reached its end).
+* loop bench's own build of the logic, the insertion preset of the state
+* that the model's cold start had at this corner just before its insertion
+* alignment, make insert-rtl) and sets ncyc and nafter. From reset the logic
+* runs the insertion alignment (D3, step 4) on the transistors' own strobe
+* feedback with the strobe parked, computes X and unparks (strobe_en rises);
+* the deck stops itself nafter input cycles after that rise, or at ncyc
+* cycles at the latest (a run that never unparks), so its length follows
+* the sequence. The figures (rows that name loop.) are computed by
+* meas::loop_figures_unpark (scripts/meas.tcl, as scripts/loop_post.tcl
+* --insert prints them) from the files that this deck writes in its run
+* folder: loop_wave.txt (the waves), loop_codes.txt (the period path's
+* codes, the phase detector, the logic's rule_wait and coarse_steps
+* cs0..cs3), loop_park.txt (strobe_en and the detector's data select
+* pd_dsel, at their nets after the logic's drivers) and loop_stop.txt (the
+* time at which the run was to end, against which the figures check that it
+* reached it).
 
 * parameters
 .param fin=4e9 tper={1/fin} duty=0.5
-.param ncyc=60
+* ncyc: the longest run in input cycles; nafter: input cycles after the unpark
+.param ncyc=150
+.param nafter=24
 .param tedge=15p rsrc={50*rscale}
 .param trst=300p
 * the input starts after reset and after the logic's outputs hold their
@@ -28,6 +34,9 @@
 .param tclk0=350p
 .param tstop={ncyc*tper+tclk0}
 .csparam tstop={tstop}
+.csparam tafter={nafter*tper}
+.csparam tguard={tclk0}
+.csparam ven={vdd/2}
 
 * sources
 * supplies: the core and the output driver's own supply, both from {vdd}
@@ -88,11 +97,32 @@ Cstrobe strobe 0 {10f*cscale}
 * pseudo-transient at 1 ps steps whose supplies ramp up over 500 ps, a
 * power-up; a 300 ps one without the ramp failed at tt
 optran 1 1 1 1p 1n 500p
-echo "tstop = $&tstop" > loop_stop.txt
+* the run: up to the first input edge, then on until the logic unparks the
+* strobe (strobe_en above vdd/2 after the input has started), then nafter
+* input cycles more (or to tstop, whichever is first); a run that never
+* unparks ends at tstop
+stop when time > $&tguard
 run
+delete all
+stop when v(xdut.strobe_en) > $&ven
+resume
+let t_en = time[length(time)-1]
+let t_end = tstop
+delete all
+if t_en < tstop - 1e-12
+  let t_end = t_en + tafter
+  if t_end < tstop
+    stop when time > $&t_end
+  else
+    let t_end = tstop
+  end
+  resume
+end
+echo "tstop = $&t_end" > loop_stop.txt
 let tend_ns = time[length(time)-1]*1e9
 wrdata loop_wave.txt v(clk_in) v(strobe) i(vdd) v(xdut.m1_0) v(xdut.m1_1) v(xdut.m1_2) v(xdut.m1_3) v(xdut.f1_0) v(xdut.f1_1) v(xdut.f1_2) v(xdut.f1_3) v(xdut.q0) v(xdut.q1) v(xdut.q2) v(xdut.q3) v(xdut.q4) v(xdut.q5) v(xdut.q6) v(xdut.q7) v(xdut.q8) v(xdut.q9) v(xdut.q10) v(xdut.q11) v(xdut.q12) v(xdut.q13) v(xdut.q14) v(xdut.q15)
 wrdata loop_codes.txt v(xdut.m2_0) v(xdut.m2_1) v(xdut.m2_2) v(xdut.m2_3) v(xdut.f2_0) v(xdut.f2_1) v(xdut.f2_2) v(xdut.f2_3) v(xdut.early) v(xdut.rule_wait) v(xdut.cs0) v(xdut.cs1) v(xdut.cs2) v(xdut.cs3)
+wrdata loop_park.txt v(xdut.strobe_en) v(xdut.pd_dsel)
 echo loop_end_ns = $&tend_ns
 .endc
 .end

@@ -1,0 +1,117 @@
+# lockstate.test: tests of the pure procs of model/lockstate.tcl (lstate::):
+# the set position X as rtl/sequencer.sv computes it, the state before the
+# insertion alignment from a cold start's codes, a parameter of the
+# sequencer, and the delay table's fine step.
+#
+#   tclsh tests/lockstate.test        (or tclsh tests/all.tcl)
+#
+# calc_x's known answers are the ones that tests/cases/insert_preset_tb.sv
+# checks in the logic itself (c's result (7, 6), CPC 4, d at m1 3, PD_OFF_8 3:
+# B = 8 gives (5, 9), 29 codes, nt 1; B = 11 gives (5, 12), 32 codes), so a
+# drift between the two fails one of them.
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set vcd_nodes {}
+source [file join $root model modelfig.tcl]
+source [file join $root model lockstate.tcl]
+
+set tmpbase [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
+set work [file join $tmpbase lockstate_test_[pid]]
+file delete -force $work
+file mkdir $work
+
+test calc-x-1 {B = 8: X (5, 9), 29 codes, nt 1} -body {
+    lstate::calc_x 7 6 4 3 8 3 0
+} -result {xm 5 xf 9 est 29 nt 1}
+test calc-x-2 {B = 11: X (5, 12), 32 codes} -body {
+    lstate::calc_x 7 6 4 3 11 3 0
+} -result {xm 5 xf 12 est 32 nt 1}
+test calc-x-3 {no wrap: d at m1 12, B 8: X = B - 3 T / 4 with no period added} -body {
+    # xc = 12 - 5 = 7, xe = 68 - 47 = 21 (8ths), est = (224 + 21 - 1 + 4) / 8 = 31
+    lstate::calc_x 7 6 4 12 8 3 0
+} -result {xm 7 xf 3 est 31 nt 0}
+test calc-x-4 {a code out of range fails} -body {
+    lstate::calc_x 7 16 4 3 8 3 0
+} -returnCodes error -match glob -result {lstate::calc_x: fc '16'*}
+
+# rows {t dsel csel m1 f1 m2 f2}: a, then c at m2 7 with a retry from 6,
+# b's probe (m2 8, f2 0), b at 8, d at m1 3 from trial 8, last trial 9
+proc rows_of {{last_f1 9} {fc_probe 0}} {
+    set r {}
+    set t 0
+    foreach {ds cs m1 f1 m2 f2} [list \
+            0 0 0 0 6 8   0 0 0 0 6 4   0 1 0 0 6 8   0 1 0 0 6 12 \
+            0 1 0 0 7 8   0 1 0 0 7 4   0 1 0 0 7 6   0 1 0 0 7 7 \
+            0 1 0 0 8 $fc_probe   0 1 0 0 8 8   0 1 0 0 8 4 \
+            1 0 3 8 6 5   1 0 3 10 6 5  1 0 3 $last_f1 6 5 \
+            0 0 5 9 6 5   0 0 5 9 6 6] {
+        lappend r [list [incr t] $ds $cs $m1 $f1 $m2 $f2]
+    }
+    return $r
+}
+test insert-1 {the state before d: a's (6, 5), c's mc 7 (fc = 34 - 28 = 6), d at m1 3, B 8 from X 29} -body {
+    set s [lstate::insert_from [rows_of] 34 4 30 1 1 3 0]
+    list [dict get $s m2] [dict get $s f2] [dict get $s mc] [dict get $s fc] [dict get $s m1] \
+         [dict get $s bm] [dict get $s dper] [dict get $s xcal]
+} -result {6 5 7 6 3 8 0 29}
+test insert-2 {B from the last trial's other side: trial 11 and X 32 give B 11} -body {
+    dict get [lstate::insert_from [rows_of 11] 34 4 32 0 1 3 0] bm
+} -result 11
+test insert-3 {B 9 of trials 9 (and 8): X 30 picks 9, not 8} -body {
+    # B = 9: xe = 76 - 47 = 29; -64 + 29 < 0 wraps: xc 5, xe 81, less 4: 77; est = (160 + 77 + 4) / 8 = 30
+    list [dict get [lstate::calc_x 7 6 4 3 9 3 0] est] [dict get [lstate::insert_from [rows_of 9] 34 4 30 0 1 3 0] bm]
+} -result {30 9}
+test insert-4 {d_per from nt: nt 2 with calc_x's 1 gives d_per 1} -body {
+    dict get [lstate::insert_from [rows_of] 34 4 29 0 2 3 0] dper
+} -result 1
+test insert-5 {an X that neither B gives fails} -body {
+    lstate::insert_from [rows_of] 34 4 40 0 1 3 0
+} -returnCodes error -match glob -result {*neither B = 8 nor 9*}
+test insert-6 {an fc outside 1..14 fails (T_lsb that does not fit mc)} -body {
+    lstate::insert_from [rows_of] 50 4 29 0 1 3 0
+} -returnCodes error -match glob -result {*is not a result of c*}
+test insert-7 {no pd_dsel row fails} -body {
+    lstate::insert_from [lmap r [rows_of] {lreplace $r 1 1 0}] 34 4 29 0 1 3 0
+} -returnCodes error -match glob -result {*no row with pd_dsel = 1*}
+test insert-8 {c's end not found (no probe, no move of f1) fails} -body {
+    lstate::insert_from [rows_of 9 8] 34 4 29 0 1 3 0
+} -returnCodes error -match glob -result {*end of alignment c is not found*}
+test insert-9 {d still running at the dump's end fails} -body {
+    lstate::insert_from [lrange [rows_of] 0 end-2] 34 4 29 0 1 3 0
+} -returnCodes error -match glob -result {*has not ended*}
+
+test seq-param-1 {the sequencer's PD_OFF_8 and OUT_CODES} -body {
+    set fh [open [file join $root rtl sequencer.sv]]; set t [read $fh]; close $fh
+    list [lstate::seq_param $t PD_OFF_8] [lstate::seq_param $t OUT_CODES]
+} -result {3 0}
+test seq-param-2 {a missing parameter fails} -body {
+    lstate::seq_param "parameter int X = 1," NO_SUCH
+} -returnCodes error -match glob -result {*has no 'parameter int NO_SUCH*}
+
+proc table {v} {
+    global work
+    set p [file join $work delays.tcl]
+    set fh [open $p w]
+    puts $fh "# a delay table\nt_rx_r {9.9}\nt_fine1_r {$v}"
+    close $fh
+    return $p
+}
+test lsb-1 {fine step: (60 - 15) / 15 = 3 ps} -body {
+    lstate::table_fine_lsb [table {15 18 21 24 27 30 33 36 39 42 45 48 51 54 57 60}]
+} -result 3e-12
+test lsb-2 {15 values fail} -body {
+    lstate::table_fine_lsb [table {15 18 21 24 27 30 33 36 39 42 45 48 51 54 57}]
+} -returnCodes error -match glob -result {*holds 15 values*}
+test lsb-3 {a falling table fails} -body {
+    lstate::table_fine_lsb [table {60 57 54 51 48 45 42 39 36 33 30 27 24 21 18 15}]
+} -returnCodes error -match glob -result {*not positive*}
+test lsb-4 {a missing file fails} -body {
+    lstate::table_fine_lsb [file join $work none.tcl]
+} -returnCodes error -match glob -result {*cannot read*}
+
+file delete -force $work
+cleanupTests

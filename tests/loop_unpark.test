@@ -1,0 +1,155 @@
+# loop_unpark.test: tests of meas::unpark_settle and meas::loop_figures_unpark
+# (scripts/meas.tcl), the loop bench's figures counted from the unpark.
+#
+#   tclsh tests/loop_unpark.test        (or tclsh tests/all.tcl)
+#
+# Synthetic runs at 4 GHz (T = 250 ps), built as dicts on a 2 ps grid with
+# 4 ps linear edges (a crossing of vdd/2 lands on the edge's time): the input
+# from 100 ps, the strobe parked low until strobe_en rises, then rising at
+# tin + T/4 + e(k) (e in ps, known) and falling half a period later. Known
+# answers tight enough to catch a factor of 2 or a swapped sign; a worst in
+# both orders; missing or garbled input fails.
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root scripts meas.tcl]
+
+set vdd 0.7
+set T 250e-12
+set tin0 100e-12
+set ncyc 40
+
+# ramp: the value at grid time g of a signal with the given edges (a list of
+# {time level} changes from level 0), 4 ps linear edges centred on each time
+proc wave {grid edges} {
+    global vdd
+    set out {}
+    foreach g $grid {
+        set v 0.0
+        foreach ed $edges {
+            lassign $ed te lvl
+            set x [expr {($g - $te) / 4e-12 + 0.5}]
+            if {$x <= 0} break
+            if {$x > 1} { set x 1.0 }
+            set prev $v
+            set v [expr {$prev + ($lvl * $vdd - $prev) * $x}]
+        }
+        lappend out $v
+    }
+    return $out
+}
+
+# run: a synthetic run as {w codes park tstop}. es: e per cycle from the
+# unpark (ps, repeated from the last), ten: strobe_en's rise (s), f1s: f1
+# per input cycle (list, repeated from the last), extra: strobe edges
+# {t level} added (before the unpark), nc: input cycles
+proc run {es ten {f1s {5}} {extra {}} {nc 40}} {
+    global T tin0 vdd
+    set tstop [expr {$tin0 + $nc * $T}]
+    set grid {}
+    for {set g 0.0} {$g <= $tstop + 1e-15} {set g [expr {$g + 2e-12}]} { lappend grid $g }
+    set ein {}
+    set est {}
+    set k 0
+    for {set c 0} {$c < $nc} {incr c} {
+        set tin [expr {$tin0 + $c * $T}]
+        lappend ein [list $tin 1] [list [expr {$tin + $T / 2}] 0]
+        set ts [expr {$tin + $T / 4}]
+        if {$ts > $ten + 60e-12} {
+            set e [lindex $es [expr {min($k, [llength $es] - 1)}]]
+            incr k
+            set ts [expr {$ts + $e * 1e-12}]
+            if {$ts + $T / 2 < $tstop - 10e-12} { lappend est [list $ts 1] [list [expr {$ts + $T / 2}] 0] }
+        }
+    }
+    set est [lsort -real -index 0 [concat $est $extra]]
+    set w [dict create t $grid clk_in [wave $grid $ein] strobe [wave $grid $est] \
+               i_core [lrepeat [llength $grid] -1e-3]]
+    # m1 = 3 (Gray 2: bits 0 1 0 0), f1 per cycle
+    foreach n {m1_0 m1_1 m1_2 m1_3} b {0 1 0 0} { dict set w $n [lrepeat [llength $grid] [expr {$b * $vdd}]] }
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set ed {}
+        set lvl0 {}
+        for {set c 0} {$c < $nc} {incr c} {
+            set f [lindex $f1s [expr {min($c, [llength $f1s] - 1)}]]
+            set lvl [expr {($f >> $bit) & 1}]
+            if {$lvl ne $lvl0} { lappend ed [list [expr {$tin0 + $c * $T - 100e-12}] $lvl]; set lvl0 $lvl }
+        }
+        dict set w f1_$bit [wave $grid $ed]
+    }
+    set codes [dict create t $grid]
+    foreach n {f2_0 f2_1 f2_2 f2_3 cs0 cs1 cs2 cs3} { dict set codes $n [lrepeat [llength $grid] 0.0] }
+    set park [dict create t $grid strobe_en [wave $grid [list [list $ten 1]]] \
+                  pd_dsel [wave $grid [list {0 1} [list [expr {$ten - 2e-9}] 0]]]]
+    return [list $w $codes $park $tstop]
+}
+
+proc figs {r {lsb 4e-12}} {
+    global vdd
+    lassign $r w codes park tstop
+    set d [dict create]
+    foreach {k v} [meas::loop_figures_unpark $w $codes $park $tstop $vdd $lsb] {
+        if {$k ne "note"} { dict set d $k $v }
+    }
+    return $d
+}
+
+test settle-1 {codes that never change settle at the first rise} -body {
+    meas::unpark_settle {{3 5} {3 5} {3 5}}
+} -result 0
+test settle-2 {a change at rise 2 settles five rises later} -body {
+    meas::unpark_settle {{3 5} {3 5} {3 6} {3 6} {3 6}}
+} -result 7
+test settle-3 {no rise fails} -body {
+    meas::unpark_settle {}
+} -returnCodes error -match glob -result {meas::unpark_settle: no strobe rise*}
+
+set ten [expr {$tin0 + 10 * $T + 30e-12}]
+test unpark-1 {a strobe 3 ps late: placement 3 ps, locked, no edge error, full pulses, power} -body {
+    set d [figs [run {3} $ten]]
+    list [dict get $d placement_err_ps] [dict get $d locked] [dict get $d edge_errors] \
+         [dict get $d parked_edges] [dict get $d min_pulse_pct] [dict get $d core_power_mw] \
+         [dict get $d unpark_cycle] [dict get $d settle_cycle] [dict get $d x_m1] [dict get $d x_f1] \
+         [dict get $d lsb_table_ps]
+} -result {3.000 1 0 0 50.00 0.7000 10.12 11.00 3 5 4.000}
+test unpark-2 {a strobe 5 ps early: the sign} -body {
+    dict get [figs [run {-5} $ten]] placement_err_ps
+} -result 5.000
+test unpark-3 {the worst of +2 and -4 ps in both orders, and unlocked with a 2 ps step} -body {
+    set a [figs [run {2 -4 2 -4 2 -4 2 -4 2 -4 2 -4 2 -4 2 -4 2 -4 2 -4 2 -4 2 -4 2 -4} $ten] 2e-12]
+    set b [figs [run {-4 2 -4 2 -4 2 -4 2 -4 2 -4 2 -4 2 -4 2 -4 2 -4 2 -4 2 -4 2 -4 2} $ten] 2e-12]
+    list [dict get $a placement_err_ps] [dict get $b placement_err_ps] [dict get $a locked] [dict get $b locked]
+} -result {4.000 4.000 0 0}
+test unpark-4 {a pulse while parked: two parked edges, counted as edge errors} -body {
+    set t1 [expr {$tin0 + 4 * $T + 60e-12}]
+    set d [figs [run {0} $ten {5} [list [list $t1 1] [list [expr {$t1 + 125e-12}] 0]]]]
+    list [dict get $d parked_edges] [dict get $d edge_errors]
+} -result {2 2}
+test unpark-5 {the set code changes after the unpark: the window starts five rises later} -body {
+    # f1 5 up to cycle 14, then 6: the change is seen at the rise of cycle 14
+    set d [figs [run {0} $ten {5 5 5 5 5 5 5 5 5 5 5 5 5 5 6}]]
+    list [dict get $d settle_cycle] [dict get $d x_f1]
+} -result {19.00 6}
+test unpark-6 {fewer than 16 cycles after settling: no figure} -body {
+    figs [run {0} $ten {5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 6} {} 40]
+} -returnCodes error -match glob -result {*not settled in the run*}
+test unpark-7 {never unparked: fails} -body {
+    figs [run {0} 1.0]
+} -returnCodes error -match glob -result {*never unparked*}
+test unpark-8 {a run that ends before its stop time fails} -body {
+    lassign [run {0} $ten] w codes park tstop
+    meas::loop_figures_unpark $w $codes $park [expr {$tstop + 50e-12}] 0.7 4e-12
+} -returnCodes error -match glob -result {*did not reach its end*}
+test unpark-9 {a park file without pd_dsel fails} -body {
+    lassign [run {0} $ten] w codes park tstop
+    meas::loop_figures_unpark $w $codes [dict remove $park pd_dsel] $tstop 0.7 4e-12
+} -returnCodes error -match glob -result {*park has no pd_dsel*}
+test unpark-10 {a step that is not a positive number fails} -body {
+    lassign [run {0} $ten] w codes park tstop
+    meas::loop_figures_unpark $w $codes $park $tstop 0.7 0
+} -returnCodes error -match glob -result {*fine step*}
+
+cleanupTests
