@@ -102,9 +102,9 @@ track-rtl: $(RTL_SRC)
 # alignment d with the state that the model's cold start had just before it:
 # BAND, CPC, a's result M2_PRESET and F_PRESET, c's result MC_PRESET and
 # FC_PRESET, the period PH_PRESET, d's coarse code M1_PRESET and edge
-# DPER_PRESET, the model's result F1_PRESET, and DBITS, the bits that d
-# searches (all given on the command line by the bench); RST_STAGES = 0 as
-# in make rtl.
+# DPER_PRESET, the expected result F1_PRESET (the centre of d's window), and
+# DBITS, the bits that d searches (all given on the command line by the
+# bench); RST_STAGES = 0 as in make rtl.
 MC_PRESET ?= 0
 FC_PRESET ?= 8
 PH_PRESET ?= 0

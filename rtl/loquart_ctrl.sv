@@ -26,9 +26,9 @@
 //   insert-rtl): the sequencer starts at the insertion alignment d with the
 //   state that a cold start of the model had just before it (BAND, CPC, a's
 //   result M2_PRESET, F_PRESET, c's result MC_PRESET, FC_PRESET, the period
-//   PH_PRESET, d's coarse code M1_PRESET and edge DPER_PRESET, the model's
+//   PH_PRESET, d's coarse code M1_PRESET and edge DPER_PRESET, the expected
 //   result F1_PRESET), the strobe parked, and searches the last DBITS bits
-//   of d around the model's result; then X, the unpark and tracking as the
+//   of d around the expected result; then X, the unpark and tracking as the
 //   shipped logic (sequencer.sv, TRACK_PRESET = 2).
 //
 // Clocks and resets
@@ -73,7 +73,7 @@
 //   MC_PRESET, FC_PRESET, PH_PRESET, DPER_PRESET, DBITS  the insertion
 //                  preset's c result, period in half cells, d's edge and the
 //                  bits that d searches (START_PRESET = 3 only; M1_PRESET is
-//                  then d's coarse code and F1_PRESET the model's result B)
+//                  then d's coarse code and F1_PRESET the expected result B)
 //   EN_MASK        coarse line cell enables
 //   RULE_SHIFT     see mux_rule (preset start: codes land a fixed time after
 //                  the TDC's sampling, as the circuits of milestone 1 have it)

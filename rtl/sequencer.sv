@@ -176,12 +176,13 @@
 //               band TP_B (hb = 0), CPC TP_CPC, a's result (TP_M2, TP_F2) on
 //               the period path, c's result TP_MC, TP_FC (T_lsb = TP_MC *
 //               TP_CPC + TP_FC), the period in half cells TP_PH, d's coarse
-//               code TP_M1 and its edge TP_DPER (d_per), and the model's
-//               result B = TP_F1; the strobe parked. d searches only the
-//               last TP_DBITS bits (1..4; 4 is the whole search), in the
-//               window of 2^TP_DBITS results centred on the model's
-//               crossing B + 1/2 (base TP_F1 + 1 - 2^(TP_DBITS-1), kept
-//               inside 0..15). A result at an end of the window that is not
+//               code TP_M1 and its edge TP_DPER (d_per), and the expected
+//               result TP_F1 (the loop bench gives the model's B less the
+//               model's known shortfall: model/loopstart.tcl); the strobe
+//               parked. d searches only the last TP_DBITS bits (1..4; 4 is
+//               the whole search), in the window of 2^TP_DBITS results
+//               centred on the crossing TP_F1 + 1/2 (base TP_F1 + 1 -
+//               2^(TP_DBITS-1), kept inside 0..15). A result at an end of the window that is not
 //               0 or 15 means the crossing may lie outside it: the search
 //               starts again as a whole search at the same coarse code (a
 //               retry), so a wrong window costs time, never a wrong result;

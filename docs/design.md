@@ -726,43 +726,83 @@ tt_0p70V_25C, then scripts/plot_model.tcl): the period path's fine code
 through the calibration's searches, the placement error once the strobe is
 enabled, and strobe_en and the lock flag.
 
-## The loop bench: the transistor loop from the model's locked state
+## The loop bench: the insertion alignment and the unpark on transistors
 
 The specification's closed loop on transistors starts from preset codes
 with a phase error and runs until that has settled; cold start and
 calibration are the model's. The loop bench (bench loop, `tclsh
-model/model_bench.tcl loop`, model/loopstart.tcl) does so at each corner:
+model/model_bench.tcl loop`, model/loopstart.tcl) starts the transistor dll
+from the state that the model's calibration had at the corner just before
+the insertion alignment (D3, step 4), and runs that alignment, the
+computation of X, the unpark and the tracking on the transistors:
 
 - The state. The block measurements and the model at the corner, as the
   model bench's (the model, loop and agree benches share one table a
-  corner), and the model's cold start at 4.0 GHz, 700 cycles, read back over
-  the register bus (model/lockstate.tcl, the agree bench's reads): band,
-  CPC, the period path's codes and the mean A of eight reads, nt, the set
-  path's codes X = (m1, f1) and the follower's first-lock sum and steps e.
-- The phase error. The set path starts one fine step short of a coarse
-  step: at (m_o, 15), d codes below X, or at (m_u, 0), d codes above it,
-  2 <= d <= CPC + 1, with e moved by d the other way (mfig::set_preset,
-  tests loop-preset-1 to -5), so that the follower steps the set path back
-  to X a code a logic clock, its first step a coarse step of mux 1 under the
-  timing rule. Of the two directions the one whose code ends nearer the
-  model's split of cells and codes is taken: each cell of difference is
-  worth CPC codes to the logic against the circuits' true codes a cell.
-  The period path starts at the model's codes and tracks on the
-  transistors' own detector.
-- The run. circuits/dll.sp with that logic build (make track-rtl, the
-  d_cosim delay the table's t_logic), from reset at 4.0 GHz for
-  max(60, 8 d + 24) cycles at 2 ps steps (model/decks/loop.sp).
-- The figures. meas::loop_figures with track = 1: placement over the last
-  16 cycles, power, coarse steps as before; the lock's reversal is the
-  period path's f2 over the last 48 cycles (its limit cycle spans six
-  updates or more; the decimated set path does not dither), the fine step
-  is read five rises after each code change (the landing while clk_log is
-  low), and min_pulse_pct and edge_errors are given when the strobe path's
-  m1 made a coarse step.
+  corner), and the model's cold start at 4.0 GHz, 700 cycles
+  (model/lockstate.tcl): its registers read back over the register bus
+  (lock_state, the agree bench's reads, with T_lsb and X read after them),
+  and from the same run's dump the codes at every falling edge of clk_log
+  (insert_state, lstate::insert_from): a's result (the period path's codes
+  while pd_dsel is high), c's coarse code (m2 where b's probe of the
+  neighbour starts) with fc = T_lsb - mc CPC, d's last coarse code m1 and
+  its last trial code, and of its two neighbours the B whose X, computed as
+  rtl/sequencer.sv computes it (lstate::calc_x), is the model's X; d_per
+  from nt. A state whose X does not come out fails the bench.
+- The preset. The logic built with that state (make insert-rtl:
+  START_PRESET 3, the sequencer's TRACK_PRESET 2): from reset it is in
+  ALIGN at d, the strobe parked (strobe_en 0), the detector's data on the
+  strobe feedback (pd_dsel 1), the period path at a's result. d searches
+  only the last three bits of the fine code, in a window of eight results
+  centred three codes below the model's B: the model's strobe path is short
+  of the transistors' by its park gate, which it models without delay
+  (about 2.4 fine codes at each corner by circuits/park_gate.sp's header)
+  and by its lighter fine-line loads (about a code at tt, signoff/pending
+  model_fine_load). A result at an end of the window that is not 0 or 15
+  restarts the whole search at the same coarse code (a retry): a wrong
+  window costs time, never a wrong result. The frequency check counts as
+  answered (the model's cold start passed it; the check needs two
+  housekeeping cycles, 80 input cycles). Then X from the transistors' B,
+  TRACK, strobe_en at the next logic clock and the park gate's opening in a
+  low phase (D7), as in the cold start.
+- The run. circuits/dll.sp with that logic build (the d_cosim delay the
+  table's t_logic), 4.0 GHz from reset at 2 ps steps (model/decks/loop.sp).
+  Its length follows the sequence: the deck stops itself 24 input cycles
+  after strobe_en rises (the park gate opens at the latch's next fall, and
+  the 16 cycles of the window follow), or at 150 cycles at the latest (the
+  window's search, a whole search as its retry, and the 24). Expected: the
+  first logic clock at about input cycle 4, six logic clocks of search, one
+  to the strobe_en flop, then 24: about 76 cycles.
+- The figures. meas::loop_figures_unpark (scripts/meas.tcl; `tclsh
+  scripts/loop_post.tcl VDD --insert LSB_PS` on a run's folder). Counted
+  from the unpark: edge_errors (every strobe edge while parked is one, then
+  the windows of edge_errors from the input rise before the first strobe
+  rise), min_pulse_pct (from the first strobe rise). The set path settled
+  at the first strobe rise after which its codes stay put, five rises after
+  a change (meas::unpark_settle); placement, power and the lock are read
+  over the 16 input cycles from there, and a run with fewer than 16 cycles
+  left after it fails and prints no figure. The lock: every phase within
+  one fine step of their mean, the set codes and the period path's coarse
+  count unchanged over the window; the fine step is fine line 1's of the
+  block table ((code 15 - code 0) / 15, lsb_table_ps), since the strobe
+  moves no fine code in this run. Notes give d's trials, its last codes and
+  X as the transistors found them.
 
-What is not in the run: the alignments of D3 (they ran in the model at the
-corner), the park gate, the detector's selects and the strobe feedback (not
-in the dll yet), and the logic's drivers.
+What the run leaves out: the band search, the half-cell pass and the
+alignments a, c and b (the model's, at the corner); the set path follower's
+first steps (it takes its first-lock sum after eight tracking updates, 64
+cycles, past the run's end), so no coarse step of the strobe's multiplexer
+happens in this run; the period path tracks from a's result on the
+transistors' detector.
+
+Figures (`signoff sim signoff/loquart.toml loop --corner C` at each corner):
+
+@LOOPFIGS@
+
+### Before the insertion alignment ran on transistors (for the record)
+
+The loop bench before this one started from the model's locked state (X,
+the follower's state), with the set path d codes off one fine step short of
+a coarse step, for max(60, 8 d + 24) cycles; its figures:
 
 Figures (`signoff sim signoff/loquart.toml loop --corner C` at each corner,
 commit 98ff5be's tree before the vdc and cdc changes; the figures made again
