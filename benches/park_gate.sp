@@ -3,10 +3,12 @@
 * A 4 GHz strobe-like q (40% high, the shortest duty the row allows) from a
 * source behind a real impedance and two inverters; en moves at 10 phases
 * against q, each once up and once down, and clr is raised once while q
-* stands high. The gate drives out_drv with the strobe's 10 fF load.
-* Printed: q-to-out delays (rise, fall), and the shortest out pulse (high and
-* low) as a share of the period; a runt would show as a pulse shorter than
-* q's. The arithmetic on the wave file is in the measures section.
+* stands high, and released while q still stands high. The gate drives
+* out_drv with the strobe's 10 fF load. The waves go to park_wave.txt (pins)
+* and park_race.txt (q, the slave's clock ckb and the master's output m2,
+* for the hold race at q's rise); scripts/park_post.tcl computes the figures
+* (q-to-out delays, cut pulses, shortest pulses, clr's park, the hold
+* margin).
 
 * parameters
 .param fq=4e9 tq={1/fq} hi=0.4 tedge=10p rsrc={100*rscale}
@@ -22,8 +24,9 @@ Rq q_src q_in {rsrc}
 * a tenth of a period a toggle
 Ven en_src 0 pulse(0 {vdd} 300p 15p 15p {2.1*tq-15p} {4.2*tq})
 Ren en_src en_in {rsrc}
-* clr: raised once after q has stopped high (after 10.7 ns)
-Vclr clr_src 0 pwl(0 0 11.0n 0 11.02n {vdd})
+* clr: raised once after q has stopped high (after 10.7 ns), and released
+* at 11.5 ns with q still high: out must stay low (the slave holds the park)
+Vclr clr_src 0 pwl(0 0 11.0n 0 11.02n {vdd} 11.5n {vdd} 11.52n 0)
 Rclr clr_src clr_in {rsrc}
 
 * device under test
@@ -61,6 +64,7 @@ Cstrobe strobe 0 {10f*cscale}
 run
 let tend_ns = time[length(time)-1]*1e9
 wrdata park_wave.txt v(q) v(en) v(out) v(clr)
+wrdata park_race.txt v(q) v(xgate.ckb) v(xgate.m2)
 echo park_end_ns = $&tend_ns
 .endc
 .end

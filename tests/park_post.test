@@ -105,5 +105,86 @@ test park-6 {park_post.tcl: a garbled wave file fails and prints no figure} -bod
     list $rc [regexp -line {^\w+ = } $out]
 } -result {1 0}
 
+# ---- the hold race at q's rise (park_race in scripts/park_post.tcl)
+# q: period 250 ps, rises at 100 + 250 k (k = 0 .. 9), 100 ps high; ckb
+# falls 5 ps after each q rise; m2 crosses at the times in m2t (ps).
+set park_post_library 1
+source [file join $root scripts park_post.tcl]
+
+proc race_wave {m2t {ckb_ok 1} {nq 10}} {
+    set vdd 0.7
+    set qe {}
+    set ce {}
+    for {set k 0} {$k < $nq} {incr k} {
+        set r [expr {100.0 + 250.0 * $k}]
+        lappend qe [list $r $vdd] [list [expr {$r + 100.0}] 0.0]
+        if {$ckb_ok} { lappend ce [list [expr {$r + 5.0}] 0.0] [list [expr {$r + 105.0}] $vdd] }
+    }
+    set me {}
+    set lv 0.0
+    foreach x [lsort -real $m2t] {
+        set lv [expr {$lv > 0 ? 0.0 : $vdd}]
+        lappend me [list $x $lv]
+    }
+    set t {}; set q {}; set c {}; set m {}
+    for {set x 0} {$x <= 2600} {incr x} {
+        lappend t [expr {$x * 1e-12}]
+        lappend q [level_at 0.0 $qe $x]
+        lappend c [level_at $vdd $ce $x]
+        lappend m [level_at 0.0 $me $x]
+    }
+    return [dict create t $t q $q ckb $c m2 $m]
+}
+
+test park-7 {hold margin: known answer, the least of 15 and 7 ps (m2 20 and 12 ps after q's rise, ckb at 5), in both orders} -body {
+    set a [park_race [race_wave {620 1362}] 0.7]
+    set b [park_race [race_wave {612 1370}] 0.7]
+    list [dict get $a hold_margin_ps] [dict get $a race_edges] [dict get $b hold_margin_ps] [dict get $b race_edges]
+} -result {7.00 2 7.00 2}
+
+test park-8 {an m2 crossing before ckb has fallen gives a negative margin; one half a period after a rise is not counted} -body {
+    set a [park_race [race_wave {602 1370}] 0.7]
+    set b [park_race [race_wave {620 1480}] 0.7]
+    list [dict get $a hold_margin_ps] [dict get $b hold_margin_ps] [dict get $b race_edges]
+} -result {-3.00 15.00 1}
+
+test park-9 {no m2 move after any rise of q fails} -body {
+    park_race [race_wave {}] 0.7
+} -returnCodes error -match glob -result {*no hold margin measured*}
+
+test park-10 {ckb that never falls fails} -body {
+    park_race [race_wave {620} 0] 0.7
+} -returnCodes error -match glob -result {*ckb does not fall*}
+
+test park-11 {q with two rises fails} -body {
+    park_race [race_wave {120} 1 2] 0.7
+} -returnCodes error -match glob -result {*at least 3 needed*}
+
+# write a dict of waves (t and the named vectors) as ngspice's wrdata does
+proc write_wrdata {path w names} {
+    set fh [open $path w]
+    foreach i [lsearch -all [dict get $w t] *] {
+        set tk [lindex [dict get $w t] $i]
+        set row {}
+        foreach n $names { lappend row $tk [lindex [dict get $w $n] $i] }
+        puts $fh [join $row " "]
+    }
+    close $fh
+}
+
+test park-12 {park_post.tcl: a good park_wave.txt without park_race.txt fails and prints no figure} -body {
+    set d [file join $work norace]
+    file mkdir $d
+    set w [wave {2 3 6 7}]
+    # stretch the synthetic 3 ns to the 12 ns end that the script asks for
+    dict set w t [lmap x [dict get $w t] {expr {$x * 4.0}}]
+    write_wrdata [file join $d park_wave.txt] $w {q en out clr}
+    set here_now [pwd]
+    cd $d
+    set rc [catch {exec $tclsh [file join $root scripts park_post.tcl] 0.7 2>@1} out]
+    cd $here_now
+    list $rc [regexp -line {^\w+ = } $out] [string match *park_race.txt* $out]
+} -result {1 0 1}
+
 cleanupTests
 file delete -force $work
