@@ -7,9 +7,12 @@
 * Function: fine line 1's output fo1 drives the set pulse generator and the
 * inverter (nfin 2/2) in front of the reset pulse generator; this level hangs
 * the same three on fo2, so that the period path's fine line sees the set
-* path's load (with fo1_dummy on fo1 for the phase detector's: both fine lines
-* then drive the same).  The outputs of the two pulse generators drive
-* nothing but their wire loads (each pulse_gen carries its own).
+* path's load. The rest of the two fine lines' loads match in the dll
+* without a dummy: each drives its fine_land's edge input and one input of a
+* detector select (fo1 the clock select's b, fo2 the data select's a, the
+* same NAND input of pd_sel, 2n + 2p). The outputs of the two pulse
+* generators drive nothing but their wire loads (each pulse_gen carries its
+* own).
 *
 * Topology: pulse_gen on in; inverter nfin 2/2 to in_b; pulse_gen on in_b.
 * Cost: 2 + 2 x 18 = 38 devices.

@@ -5,7 +5,7 @@
 *                  output; clock side: vdc's output)
 *   b      input   the input taken while s = 1 (data side: the strobe path's
 *                  feedback; clock side: fine line 1's output)
-*   s      input   select from the logic (through its logic_drv): pd_dsel on
+*   s      input   select from the logic (through a logic_drv): pd_dsel on
 *                  the data side, pd_csel on the clock side
 *   out    output  a or b, same polarity, into the saff phase detector's d or
 *                  clk pin
@@ -30,6 +30,16 @@
 *     pair plus one more nmos fin (see Ndum) on out, so that both sides carry
 *     6 fins of gate and the same wire
 *   every net carries the estimated wire load.
+* In the dll (circuits/dll.sp): the data select xpdsel_d (a = fo2, b = the
+* strobe_fb level's out, s = pd_dsel, dum tied to its out pd_d) and the
+* clock select xpdsel_c (a = ck_tdc, b = fo1, s = pd_csel, dum to vss) feed
+* the saff phase detector's d and clk. Each fine line drives one select input
+* (fo2 the data side's a, fo1 the clock side's b): the same NAND input, so
+* the two lines' loads stay equal. s comes from the logic through a
+* logic_drv (6 fins of gate here, 10-90% edges 3.9 / 3.7 ps at tt: that
+* cell's table). Not simulated as a cell: its delays enter the loop bench's
+* run (both selects at 0 in the track preset), and the model does not know
+* them yet.
 .subckt pd_sel a b s out dum vdd vss
 Nsb_n s_b s vss vss nmos_lvt l=20n nfin=1
 Nsb_p s_b s vdd vdd pmos_lvt l=20n nfin=1

@@ -25,6 +25,14 @@
 *     fins), this one pd_sel's b input (4 fins) and one more nmos fin here.
 * The replica driver runs on vdd (it is core, not the pin's driver), so the
 * core power counts it.
+* In the dll (circuits/dll.sp, xfb) q is the latch's strobe_q, which drives
+* the park gate and this level's replica of it, 8 fins of gate each (16
+* fins, against out_drv's 11 when the latch drove the driver alone), and out
+* is the data select's input b (pd_dsel = 1 takes it; the track preset
+* holds pd_dsel at 0, so in the loop bench this path runs but is not
+* compared). The replica gate has the park gate's delay only while the
+* park gate is enabled; it is the park gate cell, so it follows any change
+* of it. Not simulated as a level on its own.
 .subckt strobe_fb q out vdd vss
 Xgate q vdd vss g vdd vss park_gate
 Xdrv g pin vdd vss out_drv
