@@ -36,9 +36,9 @@
 #    strobe_en flop, then NAFTER: 4 + 8 (2 DBITS + 1) + NAFTER = 84 cycles
 #    at DBITS 3 (rather 76: the first clk_log edge comes earlier).
 # 4. Figures: meas::loop_figures_unpark (scripts/meas.tcl): counted from the
-#    unpark; the window is the 16 input cycles from the first strobe rise
-#    after which the set path's codes stay put to the run's end (the set
-#    path settled), and a run with fewer than 16 cycles left there prints no
+#    unpark; the window is the last 16 input cycles of the run, which must
+#    all follow the first strobe rise after which the set path's codes stay
+#    put to the run's end (the set path settled), else the run prints no
 #    placement; the lock's tolerance is fine line 1's step of the block
 #    table (the strobe moves no fine code in this run), printed as
 #    lsb_table_ps.

@@ -1165,7 +1165,8 @@ proc meas::unpark_settle {codes} {
 #                    unpark_settle over the set codes (m1, f1) sampled at
 #                    each rise's input rise
 #   placement_err_ps largest |e| (placement_errors) over the strobe rises in
-#                    the 16 input cycles from the settled rise's input rise
+#                    the last 16 input cycles (last_cycles), which must all
+#                    follow the settled rise's input rise
 #   core_power_mw    as loop_figures, over the same 16 cycles
 #   lsb_table_ps     lsb
 #   locked           1 when is_locked holds over those rises with lsb, m1
@@ -1176,8 +1177,8 @@ proc meas::unpark_settle {codes} {
 #                    codes just before pd_dsel falls (d's last trial)
 #   x_m1, x_f1       the set codes at the settled rise (X)
 # Fails, printing nothing, when the strobe is never unparked or never rises
-# after it, when fewer than 16 input cycles follow the settled rise (the
-# run has not settled), or as the procs it calls fail.
+# after it, when the set path settles after the start of the last 16 input
+# cycles (the run has not settled), or as the procs it calls fail.
 proc meas::loop_figures_unpark {w codes park tstop vdd lsb} {
     if {![is_number $vdd] || $vdd <= 0} { error "meas::loop_figures_unpark: vdd '$vdd' is not a positive number" }
     if {![is_number $tstop] || $tstop <= 0} { error "meas::loop_figures_unpark: stop time '$tstop' is not a positive number" }
@@ -1266,13 +1267,10 @@ proc meas::loop_figures_unpark {w codes park tstop vdd lsb} {
         error "meas::loop_figures_unpark: the set path has not settled in the run (its codes change up to the last strobe rises): no placement"
     }
     set tin_s [lindex $pe $k 1]
-    set i_s [lsearch -exact -real $in_r $tin_s]
-    if {$i_s < 0} { error "meas::loop_figures_unpark: the settled rise's input edge is not an input rise" }
-    if {$i_s + $ncyc >= [llength $in_r]} {
-        error "meas::loop_figures_unpark: the run ends [expr {[llength $in_r] - 1 - $i_s}] input cycles after the set path settled, under the $ncyc of the window: not settled in the run, no placement"
+    lassign [last_cycles $in_r $ncyc] wa wb
+    if {$tin_s > $wa} {
+        error "meas::loop_figures_unpark: the set path settled at input cycle [format %.2f [expr {($tin_s - $t_in0) / $T}]], inside the last $ncyc cycles (from [format %.2f [expr {($wa - $t_in0) / $T}]]): not settled in the run, no placement"
     }
-    set wa $tin_s
-    set wb [lindex $in_r [expr {$i_s + $ncyc}]]
     set es {}
     set cw {}
     foreach p $pe c $sc {
@@ -1280,7 +1278,7 @@ proc meas::loop_figures_unpark {w codes park tstop vdd lsb} {
         if {$ts >= $wa && $ts < $wb} { lappend es $e; lappend cw $c }
     }
     if {[llength $es] == 0} { error "meas::loop_figures_unpark: no strobe rise in the window" }
-    lappend out settle_cycle [format %.2f [expr {($wa - $t_in0) / $T}]]
+    lappend out settle_cycle [format %.2f [expr {($tin_s - $t_in0) / $T}]]
     lappend out placement_err_ps [format %.3f [expr {[worst_abs $es] * 1e12}]]
     set power [avg_power $t [dict get $w i_core] $vdd $wa $wb]
     if {$power <= 0} { error "meas::loop_figures_unpark: core power [format %.4g [expr {$power * 1e3}]] mW is not above zero (the supply current's sign or its probe is wrong)" }

@@ -128,12 +128,12 @@ test unpark-4 {a pulse while parked: two parked edges, counted as edge errors} -
     set d [figs [run {0} $ten {5} [list [list $t1 1] [list [expr {$t1 + 125e-12}] 0]]]]
     list [dict get $d parked_edges] [dict get $d edge_errors]
 } -result {2 2}
-test unpark-5 {the set code changes after the unpark: the window starts five rises later} -body {
+test unpark-5 {the set code changes after the unpark: settled five rises later} -body {
     # f1 5 up to cycle 14, then 6: the change is seen at the rise of cycle 14
     set d [figs [run {0} $ten {5 5 5 5 5 5 5 5 5 5 5 5 5 5 6}]]
     list [dict get $d settle_cycle] [dict get $d x_f1]
 } -result {19.00 6}
-test unpark-6 {fewer than 16 cycles after settling: no figure} -body {
+test unpark-6 {settled inside the last 16 cycles: no figure} -body {
     figs [run {0} $ten {5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 6} {} 40]
 } -returnCodes error -match glob -result {*not settled in the run*}
 test unpark-7 {never unparked: fails} -body {

@@ -779,8 +779,8 @@ computation of X, the unpark and the tracking on the transistors:
   rise), min_pulse_pct (from the first strobe rise). The set path settled
   at the first strobe rise after which its codes stay put, five rises after
   a change (meas::unpark_settle); placement, power and the lock are read
-  over the 16 input cycles from there, and a run with fewer than 16 cycles
-  left after it fails and prints no figure. The lock: every phase within
+  over the last 16 input cycles of the run, which must all follow that
+  rise: a run that settles later fails and prints no figure. The lock: every phase within
   one fine step of their mean, the set codes and the period path's coarse
   count unchanged over the window; the fine step is fine line 1's of the
   block table ((code 15 - code 0) / 15, lsb_table_ps), since the strobe
