@@ -152,4 +152,56 @@ test unpark-10 {a step that is not a positive number fails} -body {
     meas::loop_figures_unpark $w $codes $park $tstop 0.7 0
 } -returnCodes error -match glob -result {*fine step*}
 
+# loop_post.tcl --insert on the same run written as the deck's wrdata files
+set tmpbase [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
+set work [file join $tmpbase loop_unpark_test_[pid]]
+file delete -force $work
+file mkdir $work
+proc write_wr {path d names} {
+    set fh [open $path w]
+    set t [dict get $d t]
+    for {set i 0} {$i < [llength $t]} {incr i} {
+        set row {}
+        foreach n $names { lappend row [lindex $t $i] [lindex [dict get $d $n] $i] }
+        puts $fh [join $row " "]
+    }
+    close $fh
+}
+proc write_run {dir r} {
+    lassign $r w codes park tstop
+    file mkdir $dir
+    foreach k {q_0 q_1 q_2 q_3 q_4 q_5 q_6 q_7 q_8 q_9 q_10 q_11 q_12 q_13 q_14 q_15} { dict set w $k [dict get $w m1_0] }
+    set names {clk_in strobe i_core m1_0 m1_1 m1_2 m1_3 f1_0 f1_1 f1_2 f1_3}
+    for {set k 0} {$k < 16} {incr k} { lappend names q_$k }
+    write_wr [file join $dir loop_wave.txt] $w $names
+    foreach k {m2_0 m2_1 m2_2 m2_3 early rule_wait} { dict set codes $k [dict get $codes f2_0] }
+    write_wr [file join $dir loop_codes.txt] $codes {m2_0 m2_1 m2_2 m2_3 f2_0 f2_1 f2_2 f2_3 early rule_wait cs0 cs1 cs2 cs3}
+    write_wr [file join $dir loop_park.txt] $park {strobe_en pd_dsel}
+    set fh [open [file join $dir loop_stop.txt] w]; puts $fh "tstop = $tstop"; close $fh
+}
+set post [file join $root scripts loop_post.tcl]
+proc post_in {dir args} {
+    global post
+    set old [pwd]
+    cd $dir
+    set rc [catch {exec [info nameofexecutable] $post {*}$args 2>@1} out]
+    cd $old
+    return [list $rc $out]
+}
+write_run [file join $work a] [run {-3} $ten]
+test post-1 {loop_post.tcl --insert: a strobe 3 ps early, locked} -body {
+    lassign [post_in [file join $work a] 0.7 --insert 4] rc out
+    list $rc [regexp -line {^placement_err_ps = 3.000$} $out] [regexp -line {^locked = 1$} $out] [regexp -line {^lsb_table_ps = 4.000$} $out]
+} -result {0 1 1 1}
+test post-2 {loop_post.tcl --insert without loop_park.txt fails and prints no figure} -body {
+    file delete [file join $work a loop_park.txt]
+    lassign [post_in [file join $work a] 0.7 --insert 4] rc out
+    list $rc [regexp -line {^\w+ = } $out]
+} -result {1 0}
+test post-3 {loop_post.tcl --insert with a step that is not a number fails} -body {
+    lassign [post_in [file join $work a] 0.7 --insert x] rc out
+    list $rc [regexp -line {^\w+ = } $out]
+} -result {1 0}
+file delete -force $work
+
 cleanupTests
