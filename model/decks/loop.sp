@@ -35,7 +35,6 @@
 .param tstop={ncyc*tper+tclk0}
 .csparam tstop={tstop}
 .csparam tafter={nafter*tper}
-.csparam tguard={tclk0}
 .csparam ven={vdd/2}
 
 * sources
@@ -97,15 +96,15 @@ Cstrobe strobe 0 {10f*cscale}
 * pseudo-transient at 1 ps steps whose supplies ramp up over 500 ps, a
 * power-up; a 300 ps one without the ramp failed at tt
 optran 1 1 1 1p 1n 500p
-* the run: up to the first input edge, then on until the logic unparks the
-* strobe (strobe_en above vdd/2 after the input has started), then nafter
-* input cycles more (or to tstop, whichever is first); a run that never
-* unparks ends at tstop
-stop when time > $&tguard
-run
-delete all
+* the run: on until the logic unparks the strobe (strobe_en above vdd/2),
+* then nafter input cycles more (or to tstop, whichever is first); a run that
+* never unparks ends at tstop. (strobe_en is 0 from the logic's reset and its
+* bridge puts out 0 before that. A first stop at the input's first edge, to
+* guard against an early rise, made ngspice report "Too many iterations
+* without convergence" as it paused at that breakpoint, at tt_0p70V_25C and
+* ss_0p665V_105C: docs/failures/loop_deck_stop_breakpoint.md.)
 stop when v(xdut.strobe_en) > $&ven
-resume
+run
 let t_en = time[length(time)-1]
 let t_end = tstop
 delete all
