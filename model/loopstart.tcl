@@ -18,11 +18,13 @@
 # 2. The logic built with that insertion preset (make insert-rtl): from
 #    reset it runs d on the transistors' strobe feedback with the strobe
 #    parked, searching the last DBITS = 3 bits of the fine code in a window
-#    of eight results centred on the model's B less DSHIFT = 3 codes (the
-#    model's strobe path is short by its park gate, which it models without
-#    delay, about 2.4 fine codes at each corner by the park gate's header,
-#    and by its lighter fine-line loads, about a code at tt: signoff/pending,
-#    model_fine_load); a result at an end of the window starts the whole
+#    of eight results centred on the model's B less DSHIFT = 5 codes: the
+#    model's strobe path is short of the transistors' by its park gate,
+#    which it models without delay (about 2.4 fine codes at each corner by
+#    the park gate's header), and by its lighter fine-line loads (9.5 ps at
+#    tt, about 2 codes: signoff/pending, model_fine_load); the loop bench at
+#    tt_0p70V_25C found B 5 codes below the model's (3 against 8, at m1 4),
+#    inside the window of DSHIFT = 3 by one code only; a result at an end of the window starts the whole
 #    search (sequencer.sv, TRACK_PRESET 2), so the window costs time when it
 #    is wrong, never the result. Then X, the unpark in a low phase and TRACK,
 #    the d_cosim delay the table's t_logic, in circuits/dll.sp.
@@ -49,7 +51,7 @@ set loop_f0 4.0e9
 set loop_T0 [expr {1.0 / $loop_f0}]
 set loop_ncold 700
 set loop_dbits 3
-set loop_dshift 3
+set loop_dshift 5
 set loop_nafter 24
 
 # ---- 1. the model's state at this corner before its insertion alignment

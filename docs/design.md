@@ -753,11 +753,13 @@ computation of X, the unpark and the tracking on the transistors:
   ALIGN at d, the strobe parked (strobe_en 0), the detector's data on the
   strobe feedback (pd_dsel 1), the period path at a's result. d searches
   only the last three bits of the fine code, in a window of eight results
-  centred three codes below the model's B: the model's strobe path is short
+  centred five codes below the model's B: the model's strobe path is short
   of the transistors' by its park gate, which it models without delay
   (about 2.4 fine codes at each corner by circuits/park_gate.sp's header)
-  and by its lighter fine-line loads (about a code at tt, signoff/pending
-  model_fine_load). A result at an end of the window that is not 0 or 15
+  and by its lighter fine-line loads (9.5 ps at tt, about 2 codes,
+  signoff/pending model_fine_load); the first run at tt_0p70V_25C, with the
+  window three codes below, found B five codes below the model's (3 against
+  8), one code inside the window's end. A result at an end of the window that is not 0 or 15
   restarts the whole search at the same coarse code (a retry): a wrong
   window costs time, never a wrong result. The frequency check counts as
   answered (the model's cold start passed it; the check needs two
