@@ -41,19 +41,19 @@
 * fine_land's inputs), blocks at rest. Figures:
 * 10-90% rise / fall, then delay from the driver's input to the net at vdd/2,
 * rise / fall, ps:
-*   net (driver, fins)            tt_0p70V_25C         ss_0p665V_105C       ff_0p735V_m20C
-*   b0 (heavy, 88)                5.2 / 4.8, 9.6 / 10.8   7.0 / 6.5, 11.7 / 13.6   4.1 / 3.9, 8.2 / 9.0
-*   b1 (heavy, 141)               6.8 / 6.1, 10.2 / 11.8  9.1 / 8.1, 12.6 / 14.9   5.4 / 5.1, 8.6 / 9.8
-*   b2 (heavy, 247)               10.2 / 9.1, 11.4 / 13.3 13.5 / 11.5, 14.2 / 16.9 8.5 / 7.9, 9.5 / 11.1
-*   hb (light, 9)                 4.2 / 3.8, 8.6 / 9.7    5.9 / 5.4, 10.8 / 12.6   3.2 / 3.0, 7.1 / 8.0
-*   en0 .. en14 (light, 5)        3.8 / 3.5, 8.6 / 9.3    5.4 / 5.1, 10.7 / 12.1   2.9 / 2.7, 7.2 / 7.6
-*   en15 (light, 10)              4.7 / 4.2, 9.1 / 9.9    6.6 / 5.9, 11.4 / 12.8   3.7 / 3.3, 7.6 / 8.1
-*   m1_k, m2_k (light, 8)         4.2 / 4.0, 9.1 / 9.7    5.9 / 5.7, 11.3 / 12.5   3.3 / 3.1, 7.6 / 7.9
-*   f1_k, f2_k (light, 2)         3.2 / 3.1, 8.3 / 8.9    4.6 / 4.6, 10.3 / 11.6   2.3 / 2.3, 6.9 / 7.2
-*   pd_dsel, pd_csel (light, 6)   3.9 / 3.7, 8.8 / 9.4    5.6 / 5.3, 10.9 / 12.2   3.0 / 2.8, 7.3 / 7.7
-*   strobe_en (light, 0 *)        2.9 / 2.9, 8.1 / 8.6    4.2 / 4.3, 10.1 / 11.3   2.1 / 2.1, 6.7 / 7.0
-*   lor (light, 2)                3.1 / 2.9, 8.1 / 8.8    4.5 / 4.4, 10.2 / 11.5   2.3 / 2.2, 6.8 / 7.2
-*   pins and status (light, 0)    2.8 / 2.8, 8.0 / 8.6    4.1 / 4.2, 10.0 / 11.2   2.0 / 2.1, 6.6 / 6.9
+*   net (driver, fins)           tt_0p70V_25C             ss_0p665V_105C           ff_0p735V_m20C
+*   b0 (heavy, 88)               5.2 / 4.8, 9.6 / 10.8    7.0 / 6.5, 11.7 / 13.6   4.1 / 3.9, 8.2 / 9.0
+*   b1 (heavy, 141)              6.8 / 6.1, 10.2 / 11.8   9.1 / 8.1, 12.6 / 14.9   5.4 / 5.1, 8.6 / 9.8
+*   b2 (heavy, 247)              10.2 / 9.1, 11.4 / 13.3  13.5 / 11.5, 14.2 / 16.9 8.5 / 7.9, 9.5 / 11.1
+*   hb (light, 9)                4.2 / 3.8, 8.6 / 9.7     5.9 / 5.4, 10.8 / 12.6   3.2 / 3.0, 7.1 / 8.0
+*   en0 .. en14 (light, 5)       3.8 / 3.5, 8.6 / 9.3     5.4 / 5.1, 10.7 / 12.1   2.9 / 2.7, 7.2 / 7.6
+*   en15 (light, 10)             4.7 / 4.2, 9.1 / 9.9     6.6 / 5.9, 11.4 / 12.8   3.7 / 3.3, 7.6 / 8.1
+*   m1_k, m2_k (light, 8)        4.2 / 4.0, 9.1 / 9.7     5.9 / 5.7, 11.3 / 12.5   3.3 / 3.1, 7.6 / 7.9
+*   f1_k, f2_k (light, 2)        3.2 / 3.1, 8.3 / 8.9     4.6 / 4.6, 10.3 / 11.6   2.3 / 2.3, 6.9 / 7.2
+*   pd_dsel, pd_csel (light, 6)  3.9 / 3.7, 8.8 / 9.4     5.6 / 5.3, 10.9 / 12.2   3.0 / 2.8, 7.3 / 7.7
+*   strobe_en (light, 0 *)       2.9 / 2.9, 8.1 / 8.6     4.2 / 4.3, 10.1 / 11.3   2.1 / 2.1, 6.7 / 7.0
+*   lor (light, 2)               3.1 / 2.9, 8.1 / 8.8     4.5 / 4.4, 10.2 / 11.5   2.3 / 2.2, 6.8 / 7.2
+*   pins and status (light, 0)   2.8 / 2.8, 8.0 / 8.6     4.1 / 4.2, 10.0 / 11.2   2.0 / 2.1, 6.6 / 6.9
 *   (* strobe_en drives the park gate's master transmission gate: no gate,
 *   two fins of channel.) The pins and status outputs are locked, lor,
 *   cal_fail, reg_rdata0..7 (pins of the dll) and rule_wait, pc0..pc4,

@@ -43,10 +43,11 @@ clk_in -> rx -> clk_rx -+-> cdc -> coarse line (16 NAND cells, bands b2..b0) -> 
 clk_hk (100 MHz) -> logic: loss of reference, frequency check, register block
 ```
 
-Built as cells, not yet in the dll (docs/design.md, D3 and D7): park_gate
-(between latch and driver), pd_sel (the phase detector's data and clock
-selects), strobe_fb (the strobe's feedback through replicas), logic_drv (the
-driver between a logic output and its net).
+In the dll, not yet known to the model (docs/design.md, D3 and D7):
+park_gate (between latch and driver), pd_sel (the phase detector's data and
+clock selects), strobe_fb (the strobe's feedback through replicas), and a
+transistor driver between every logic output and its net (logic_drv, and
+logic_drv_heavy for the band bits).
 
 The design's decisions (bands, fine LSB, the milestone-2 decisions D1 to D7
 with their numbers, the model bench's scenarios, the multiplexer timing
@@ -162,9 +163,9 @@ run). Only the targets that draw a plot install gnuplot.
 
 | folder | what |
 |---|---|
-| circuits/ | one leaf block a file (rx, cdc, vdc, coarse_cell, saff, mux16 with its landing latches, fine_land, fine_line, pulse_gen, sr_latch, out_drv, tspc_div8, park_gate, pd_sel, logic_drv) and the levels coarse_line, tdc, strobe_fb, the dummy loads and dll |
+| circuits/ | one leaf block a file (rx, cdc, vdc, coarse_cell, saff, mux16 with its landing latches, fine_land, fine_line, pulse_gen, sr_latch, out_drv, tspc_div8, park_gate, pd_sel, logic_drv, logic_drv_heavy) and the levels coarse_line, tdc, strobe_fb, the dummy loads and dll |
 | rtl/ | the logic in SystemVerilog, one module a file, its d_cosim bit map and its README with the register map |
-| benches/ | ngspice decks: line, fine, mux, div (in the sign-off configuration) and park_gate (make park) |
+| benches/ | ngspice decks: line, fine, mux, div (in the sign-off configuration) park_gate (make park) and logic_drv (make bare BENCH=logic_drv) |
 | model/ | the behavioural model bench and, in its agree and loop modes (model/agree.tcl, model/loopstart.tcl, with model/lockstate.tcl), the agree and loop benches: block decks, the two transistor loop decks, their arithmetic, the model's generator and its figures |
 | scripts/ | Tcl: the measurement library meas.tcl, post scripts, header, generators, tables, plots |
 | tests/ | Tcl tests (tcltest), tests/cases for inputs and benches the project writes (the logic bench, reset test, analog model and delay tables), tests/faults for planted bugs |

@@ -108,16 +108,18 @@ Then X = B - 3*T_lsb/4 (plus T_lsb while negative) is the set path's
 position: the strobe stands T/4 after the input pin, with the receiver and
 cdc replicas' mismatch, the detector's offset and the quantisation of X as
 its error terms (budget below). The logic computes it; the set codes are
-never taken from a table. Built now: the logic's sequence, in rtl/; the
-selects (circuits/pd_sel.sp) and the feedback path (circuits/strobe_fb.sp, a
-level of the replicas) as circuits, not yet in the dll: a trial in the preset
-loop moved the insertion by 17.6 ps and lost lock in 60 cycles
-(docs/failures/dll_park_gate_preset_loop.md), so they go in with the
-calibrated start on transistors (signoff/pending, dll_calibrated_start). The
-transistor loop starts from the state that the model's calibration reaches
-at the same corner (The loop bench, below): the alignments of this section
-run in the model, built from the corner's block measurements, and the
-transistor run tracks from their result.
+never taken from a table. Built now: the logic's sequence, in rtl/; and in
+the dll (circuits/dll.sp) the two selects (circuits/pd_sel.sp: the data
+select takes fo2 or strobe_fb's output, the clock select ck_tdc or fo1,
+each fine line driving one select input so that their loads stay equal) and
+the feedback path (circuits/strobe_fb.sp, a level of the replicas, on the
+latch's q). The alignments still run in the model, built from the corner's
+block measurements, and the transistor loop starts from their result (The
+loop bench, below); the model knows neither the selects, the park gate nor
+the logic's drivers, so the transistor strobe stands later than the model
+places it by about their delay (loop bench at tt_0p70V_25C: 8.5 to 13.8 ps
+late over the last 16 cycles; signoff/pending, dll_calibrated_start). A
+transistor run through the alignments themselves is not made.
 
 ### D4. Tracking, and what it compares in milestone 4
 
@@ -196,9 +198,17 @@ whose change stops (no aliasing from 2 to 5 GHz: at most 6.25 counts of
 clk_log in one housekeeping cycle, under half of a 4-bit count). The TSPC
 divider gets keepers or a reset so that clk_log makes no glitch when the
 reference stops or returns. Built now: the detector in the logic, the
-divider's change (div bench), and the park gate as a cell with its cell bench
-(make park: no cut pulse, clr parks a standing strobe, at tt, ss and ff), not
-yet in the dll (D3 says why; signoff/pending).
+divider's change (div bench), and the park gate in the dll between the latch
+and out_drv, en from strobe_en and clr from lor, each through a logic_drv
+(every logic output now reaches its net through a transistor driver:
+logic_drv, or logic_drv_heavy for the band bits, written by
+scripts/gen_logic_sp.tcl from rtl/bitmap.tcl). The gate's master is clocked
+two and three inverters after q, so its flop has a hold margin of 12.61 to
+26.03 ps at the strobe's rise over tt, ss and ff at both temperature ends
+(make park and the same deck at the other ends: circuits/park_gate.sp; 4.56
+to 9.50 ps with the master on q, docs/failures/park_gate_hold_race.md). The
+strobe stays parked after reset until strobe_en rises and q has fallen once
+(docs/failures/loop_park_gate_start.md).
 
 ## Architecture in one paragraph
 
@@ -761,8 +771,9 @@ model/model_bench.tcl loop`, model/loopstart.tcl) does so at each corner:
   m1 made a coarse step.
 
 What is not in the run: the alignments of D3 (they ran in the model at the
-corner), the park gate, the detector's selects and the strobe feedback (not
-in the dll yet), and the logic's drivers.
+corner). The park gate, the detector's selects, the strobe feedback and the
+logic's drivers are in the dll since the figures below were made; the
+model does not know them yet (D3).
 
 Figures (`signoff sim signoff/loquart.toml loop --corner C` at each corner,
 commit 98ff5be's tree before the vdc and cdc changes; the figures made again
