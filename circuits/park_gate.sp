@@ -63,10 +63,11 @@
 *     with the edges of the latch's own q inverter (3n/4p), which drove it
 *     alone before.
 *   every net carries the estimated wire load.
-* Simulated: cell bench benches/park_gate.sp with scripts/park_post.tcl
-* (`make park CORNER=C` at the corner's temperature; the other temperature
-* ends the same deck behind `tclsh scripts/header.tcl C DIR temp=T
-* cells=park_gate,out_drv`, bare ngspice; q at 4 GHz with 40% high pulses
+* Simulated: cell bench benches/park_gate.sp with scripts/park_post.tcl in
+* bare ngspice, every row behind `tclsh scripts/header.tcl C DIR temp=T
+* cells=park_gate,out_drv` (at the corner's own temperature the header that
+* `make park CORNER=C` writes; make park at tt_0p70V_25C gave the same
+* figures as its row); q at 4 GHz with 40% high pulses
 * from two inverters, en walking across q's phase a tenth of a period a
 * toggle, clr raised once after q has stopped high and released with q
 * still high; out into out_drv with 10 fF). Hold margin: from ckb's fall
