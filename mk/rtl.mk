@@ -50,7 +50,7 @@ VVP       ?= vvp
 VERILATOR ?= verilator
 YOSYS     ?= yosys
 
-RTL_SRC   := rtl/loquart_ctrl.sv rtl/sequencer.sv rtl/band_search.sv rtl/period_encode.sv \
+RTL_SRC   := rtl/loquart_ctrl.sv rtl/sequencer.sv rtl/set_follower.sv rtl/band_search.sv rtl/period_encode.sv \
              rtl/fine_ctrl.sv rtl/mux_rule.sv rtl/lock_detect.sv rtl/gray_counter.sv \
              rtl/regs.sv rtl/rst_sync.sv
 RTL_BUILD := build/rtl

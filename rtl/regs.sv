@@ -24,9 +24,10 @@
 //                    [7:6] the periods in the set path follower's drift factor (nt + d_per)
 //   13 t_lsb     RO  period in fine codes (alignment c of the sequencer)
 //   14 x_code    RO  set position X in fine codes
-//   15 trk_acal_hi RO [2:0] bits 10:8 of the first-lock sum 8 A_cal of the
-//                    set path's follower, [3] the sum is taken
-//   6  trk_acal_lo RO bits 7:0 of that sum
+//   15 trk_acal_hi RO [2:0] bits 10:8 of 8 A_cal, half the set path
+//                    follower's first-lock sum of 16 A, rounded down
+//                    (set_follower.sv), [3] the sum is taken
+//   6  trk_acal_lo RO bits 7:0 of 8 A_cal
 //   7  trk_xoff  RO  e = X_now - X_cal, the follower's steps since the first
 //                    lock (two's complement)
 //   others read 0. Registers 6 to 15 but 8..14's order follow the snapshot:

@@ -95,14 +95,28 @@
 //              by dT / lsb. A uniform drift of every delay by (1 + k) moves A
 //              by -k T / lsb and X by -(n + 1/4) k T / lsb (the offsets are in
 //              fine codes and scale with the lsb): in both cases
-//              dX = (n + 1/4) dA, the first-order rule. With D8 = the sum of
-//              the last eight A less the same sum taken at the first lock
-//              (after eight updates), and e = X_now - X_cal, X_now steps by
-//              one code when (4 n + 1) D8 / 32 - e leaves -3/4 .. 3/4. The
-//              sum spans more than a limit cycle, so the dither does not
-//              reach the strobe. The set path's fine code carries into m1
-//              like the period path's (16 - CPC up, CPC - 1 down), under the
-//              rule, clamped at the ends.
+//              dX = (n + 1/4) dA, the first-order rule. The set path
+//              follower (set_follower.sv, u_follower; its equation, window
+//              and hysteresis in its header) keeps the running sum S of the
+//              last 16 A and the same sum S_cal taken at the first lock
+//              (after 16 updates of tracking, locked), and e = X_now - X_cal;
+//              it asks for a step of X_now by one code when
+//              (4 n + 1) (S - S_cal) / 64 - e leaves the band -1 .. 1, a
+//              hysteresis of a whole code: the sum spans two limit cycles of
+//              eight updates, so the dither does not reach the strobe. The
+//              set path's fine code carries into m1 like the period path's
+//              (16 - CPC up, CPC - 1 down), under the rule, clamped at the
+//              ends. The loop delay of two updates is not cut: the code set
+//              at edge e lands only after clk_log's fall e + 0.5 (decision
+//              D1: a code has been stable for half a logic clock when it
+//              lands), and the first decision on it that can be sampled
+//              without a race is at the next fall, e + 1.5 (decision D5: at
+//              clk_log's rise the detector's output moves a few ps after the
+//              edge, so sampling there races it, and flops that took it
+//              directly could disagree); landing in the high phase would
+//              need the landing circuits' enable changed and gives up the
+//              half clock of settling (the logic's clock-to-output is up to
+//              77 ps at SS).
 //   [7] FAIL   cal_fail = 1, strobe parked; left only by reset or soft reset.
 //   [8] OVR    the register overrides drive the codes; no tracking.
 //
@@ -166,8 +180,9 @@
 //               at A = TP_ACAL (the period path's mean code in fine codes over
 //               its dither, from the same registers read several times; -1:
 //               TP_M2 * TP_CPC + TP_F2), the follower's first-lock sum at
-//               TP_ACAL8 (-1: 8 TP_A) and its steps since at TP_XOFF (registers
-//               6, 7 and 15), so that the set path follows from there: the start of
+//               2 TP_ACAL8 (TP_ACAL8 is 8 A_cal as registers 15 and 6 read
+//               it, half the sum of 16 A; -1: 8 TP_A) and its steps since at
+//               TP_XOFF (register 7), so that the set path follows from there: the start of
 //               the agree bench, whose model and transistor runs both begin in
 //               the state a cold start of the model reached. Not a start of
 //               the product: the calibration's codes are those of another run.
@@ -189,8 +204,9 @@
 //   state[3:0]           output  state code (above)
 //   cpc, period_h, t_lsb, x_code, x_nt  output  calibration results (x_nt:
 //                        the periods in X's drift factor, nt + d_per)
-//   a_cal8, a_cal_ok, x_off  output  the set path follower's state (first-lock
-//                        sum, taken, steps since), for the registers
+//   a_cal8, a_cal_ok, x_off  output  the set path follower's state (8 A_cal:
+//                        its first-lock sum of 16 A, halved; taken; steps
+//                        since), for the registers
 //   coarse_steps[3:0]    output  applied coarse steps of the period path, saturating
 //   upd, upd_up, upd_coarse, lock_clr  output  to lock_detect
 module sequencer #(
@@ -358,37 +374,42 @@ module sequencer #(
     // ---- tracking candidates (combinational)
     logic [7:0] a_now;                  // A of the present period-path codes
     logic [9:0] st_per, st_set;
-    logic       set_want, set_up;
-    logic signed [13:0] d_rel;          // (4 nt + 1) D8 - 32 e
+    logic       set_want, set_up, set_stepped, trk_upd;
     logic       rule_per_ok, rule_set_ok;
-    // a_cal8 (an output): 8 A_cal, the sum of eight A at the first lock;
-    // a_cal_ok (an output): a_cal8 is taken
-    logic [3:0] trk_n;                  // tracking updates since TRACK began, saturating
-    // x_off (an output): X_now - X_cal
+    // x_nt (an output): periods in X's drift factor (nt + d_per)
 
     assign a_now  = 8'(m2 * cpc) + 8'(f2);
     assign st_per = step_code(m2, f2, early_n, cpc);
-    // D8 = the sum of the last eight A (this one and seven kept) less the
-    // same sum taken at the first lock (8 A_cal, where tracking has settled on
-    // the calibrated period): eight times the mean of A over more than a
-    // limit cycle of the dither (with two updates of loop delay it spans
-    // three codes over six updates), so the dither does not reach X.
-    // X = B - 3 T / 4 + nt T with B = T - (insertion) moves by (nt + 1/4) dT,
-    // so X_now - X_cal follows (nt + 1/4) (A - A_cal) = (4 nt + 1) D8 / 32,
-    // and steps when that leaves e -+ 3/4 of a code.
-    logic [7:0] a_h [7];                // the last seven A before this one
-    // x_nt (an output): periods in X's drift factor (nt + d_per)
-    logic [10:0] sum8;
-    logic signed [13:0] d8;
-    always_comb begin
-        sum8 = 11'(a_now);
-        for (int k = 0; k < 7; k++) sum8 = sum8 + 11'(a_h[k]);
-    end
-    assign d8     = 14'(signed'({3'd0, sum8})) - 14'(signed'({3'd0, a_cal8}));
-    assign d_rel  = d8 * 14'(signed'({10'd0, x_nt, 2'b01})) - 14'(x_off) * 14'sd32;
-    assign set_want = a_cal_ok && ((d_rel >= 14'sd24) || (d_rel <= -14'sd24));
-    assign set_up   = (d_rel >= 14'sd24);
     assign st_set = step_code(m1, f1, set_up, cpc);
+
+    // The set path follower (set_follower.sv, its equation in its header):
+    // a running sum of the last 16 A against the same sum at the first lock,
+    // scaled by (nt + d_per + 1/4), asks for a step of the set path when it
+    // leaves a band of a whole code around the steps made (x_off). An edge
+    // of TRACK is an update (the clear and override branches come first);
+    // the follower rests at every other edge.
+    assign trk_upd = (state == S_TRACK) && !clear && !ovr_en;
+    // the asked step is made unless clamped or held by the rule (TRACK below)
+    assign set_stepped = trk_upd && set_want && !st_set[0] && !(st_set[1] && !rule_set_ok);
+    set_follower #(
+        .TRACK_PRESET (TRACK_PRESET),
+        .TP_A         (TP_A),
+        .TP_ACAL8     (TP_A8),
+        .TP_XOFF      (TP_XOFF)
+    ) u_follower (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .trk      (trk_upd),
+        .a_now    (a_now),
+        .locked   (locked),
+        .n        (x_nt),
+        .stepped  (set_stepped),
+        .want     (set_want),
+        .up       (set_up),
+        .a_cal8   (a_cal8),
+        .a_cal_ok (a_cal_ok),
+        .x_off    (x_off)
+    );
 
     mux_rule #(.OWN_EDGE(1), .LAND_CELLS(LAND_CELLS)) u_rule_per (
         .q_s (q_s), .c_old (m2), .c_new (st_per[9:6]), .p (code_now), .ok (rule_per_ok)
@@ -561,11 +582,6 @@ module sequencer #(
             al_probe     <= 1'b0;
             nb_up        <= 1'b0;
             d_per        <= 2'd0;
-            a_cal8       <= (TRACK_PRESET == 1) ? 11'(TP_A8) : 11'd0;
-            a_cal_ok     <= (TRACK_PRESET == 1);
-            for (int k = 0; k < 7; k++) a_h[k] <= (TRACK_PRESET == 1) ? 8'(TP_A) : 8'd0;
-            trk_n        <= (TRACK_PRESET == 1) ? 4'd15 : 4'd0;
-            x_off        <= (TRACK_PRESET == 1) ? 8'(TP_XOFF) : 8'sd0;
             x_nt         <= 2'(TP_NT);
             was_lor      <= 1'b0;
             bs_clear     <= 1'b1;
@@ -817,9 +833,6 @@ module sequencer #(
                                                 end else if (fa > 4'd13 && ma != 4'd15 && fa >= cpc) begin
                                                     m2 <= ma + 4'd1; f2 <= fa - cpc;
                                                 end
-                                                a_cal_ok <= 1'b0;
-                                                trk_n    <= 4'd0;
-                                                x_off    <= 8'sd0;
                                                 // X = B - 3 T / 4 + nt T with B = (1 + d_per) T
                                                 // less the insertion: its drift factor is
                                                 // nt + d_per + 1/4 (saturating at 3 + 1/4)
@@ -870,16 +883,9 @@ module sequencer #(
                         if (clp_p)  clamp     <= 1'b1;
                         upd        <= 1'b1;
                         upd_up     <= early_n;
-                        if (trk_n != 4'd15) trk_n <= trk_n + 4'd1;
-                        if (!a_cal_ok && locked && trk_n >= 4'd8) begin
-                            // eight updates of tracking in the sum, and locked
-                            a_cal8   <= sum8;
-                            a_cal_ok <= 1'b1;
-                        end
-                        a_h[0]     <= a_now;
-                        for (int k = 1; k < 7; k++) a_h[k] <= a_h[k-1];
                         upd_coarse <= crs_p || clp_p || held_p;
-                        // set path, decimated
+                        // set path: the follower's step (u_follower counts
+                        // it in x_off through set_stepped)
                         if (set_want) begin
                             if (st_set[0]) begin
                                 clamp <= 1'b1;
@@ -888,7 +894,6 @@ module sequencer #(
                             end else begin
                                 m1    <= st_set[9:6];
                                 f1    <= st_set[5:2];
-                                x_off <= set_up ? x_off + 8'sd1 : x_off - 8'sd1;
                                 x_code <= set_up ? x_code + 8'd1 : x_code - 8'd1;
                             end
                         end

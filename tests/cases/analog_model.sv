@@ -30,7 +30,8 @@
 //                rising edge, out t_pd after the clock: 1 when the data edge
 //                came no later than pd_off after the clock's (the saff's
 //                decision point, positive for a data edge after the clock's,
-//                as the model bench's pd deck measures it).
+//                as the model bench's pd deck measures it); the logic gets
+//                it pd_lag decisions late (a bench setting, 0 by default).
 //   pulse generators and latch  latch rises t_set after fo1 rises and falls
 //                t_reset after fo1 falls (milestone 1: both edges from the
 //                same tap, the strobe follows the input duty).
@@ -248,14 +249,28 @@ module analog_model (
     assign pd_clk  = pd_csel ? fo1 : ck_tdc;
     always @(pd_data) pd_data_d <= #(pd_off < 0.0 ? -pd_off : 0.0) pd_data;
     always @(pd_clk) pd_clk_d <= #(pd_off > 0.0 ? pd_off : 0.0) pd_clk;
+    // pd_lag: a bench setting, not a table figure (0 unless the bench sets
+    // it, 0..63): the logic sees each decision pd_lag decisions (detector
+    // clocks, input cycles) late, so that the period path's loop delay
+    // grows by pd_lag / 8 updates and its limit cycle with it (the logic
+    // bench's dither and step cases give the model a limit cycle at least
+    // as long as the transistor loop's, four codes over eight updates or
+    // more). Counted in decisions, not in time, so that a period step does
+    // not move the decision the logic samples.
+    int pd_lag = 0;
+    logic [63:0] pd_hist = '0;
     initial early = 1'b0;
-    always @(posedge pd_clk_d) early <= #(pd_off > 0.0 ? t_pd - pd_off : t_pd) pd_data_d;
+    always @(posedge pd_clk_d) begin
+        pd_hist = {pd_hist[62:0], pd_data_d};
+        early <= #(pd_off > 0.0 ? t_pd - pd_off : t_pd) pd_hist[pd_lag];
+    end
 
     // reset of the model's own state between cases (the bench calls it with
     // the input stopped)
     task automatic clear_state;
         sel1 = 4'd0; sel2 = 4'd0; sel1_new = 4'd0; sel2_new = 4'd0; fc1 = 4'd0; fc2 = 4'd0;
         violations = 0;
+        pd_lag = 0;
     endtask
 
 endmodule

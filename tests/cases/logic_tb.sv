@@ -40,7 +40,16 @@
 // the period 1 + 1/4 times as fast); the placement is judged before each ramp
 // (the specification's row holds after calibration) and its worst from the
 // ramp's start on is printed, not judged (docs/failures/logic_drift_placement.md);
-// a register case (status read back, force park and release).
+// a register case (status read back, force park and release); the set
+// path follower (rtl/set_follower.sv): dither cases at tt 4.0 GHz and ss
+// 5.0 GHz, where the detector's decisions reach the logic one and two
+// logic clocks late from the start of tracking, so that the period path's
+// limit cycle spans 5 codes over 10 updates and 7 over 14 (at least the
+// transistor loop's four over eight), and the set path must not move at all
+// over 200 updates, and step cases at tt 4.0 GHz (+2%) and ff 4.0 GHz (-2%)
+// with one logic clock of lag, where the set path must move, the right way,
+// within 512 input cycles and by the first-order rule's codes within the
+// follower's hysteresis (the placement after the step printed, not judged).
 //
 // Prints one line a case ("case NAME: pass" or "case NAME: FAIL ..."), then
 // "failures = N" (failed checks) and "cases = N" (cases run), and exits with
@@ -540,6 +549,151 @@ module logic_tb;
         end_case(0);
     endtask
 
+    // the period path's code A = m2 CPC + f2 at each clk_log edge while
+    // watch_a = 1 (dither and step cases): its least and largest value and
+    // its turns, so that a case shows the limit cycle it ran
+    bit watch_a = 0;
+    int a_min, a_max, a_turns, a_prev, a_dir, a_upd;
+    always @(posedge clk_log) begin
+        int a, d;
+        #1;
+        if (watch_a) begin
+            a = int'(p_m2) * cpc_rb + int'(p_f2);
+            if (a_upd == 0) begin
+                a_min = a; a_max = a; a_turns = 0; a_dir = 0;
+            end else begin
+                if (a < a_min) a_min = a;
+                if (a > a_max) a_max = a;
+                d = (a > a_prev) ? 1 : ((a < a_prev) ? -1 : 0);
+                if (d != 0) begin
+                    if (a_dir != 0 && d != a_dir) a_turns++;
+                    a_dir = d;
+                end
+            end
+            a_prev = a;
+            a_upd++;
+        end
+    end
+
+    // start a case whose detector decisions reach the logic lag logic
+    // clocks late from the start of tracking on (the model's pd_lag: each
+    // logic clock of lag is one more update of loop delay, and the period
+    // path's limit cycle grows by two codes and four updates), wait
+    // for lock and for the follower's first-lock sum (register 15, bit 3);
+    // ok = 0 (the failure counted, the case ended) when either does not come
+    task automatic start_dither(input string name, input string corner, input real f_ghz,
+                                input int lag, output bit ok);
+        int cyc, v, k;
+        ok = 0;
+        start_case(name, corner, f_ghz);
+        while (!p_strobe_en && in_cycles < 1024) @(posedge clk_in);
+        h.model.pd_lag = 8 * lag;
+        wait_lock(512, cyc);
+        if (cyc < 0) begin
+            reg_read(8, v);
+            fail($sformatf("no lock within 512 input cycles (status register 0x%02x)", v));
+            end_case(0);
+            return;
+        end
+        $display("  %s: locked after %0d input cycles, %0.1f cells a period, detector decisions %0d logic clock(s) late from the start of tracking",
+                 name, cyc, tper / h.model.tau[p_b], lag);
+        v = 0;
+        for (k = 0; k < 8 && !(v & 8); k++) reg_read_fresh(15, v);
+        if (!(v & 8)) begin
+            fail("the follower took no first-lock sum (register 15, bit 3)");
+            end_case(0);
+            return;
+        end
+        ok = 1;
+    endtask
+
+    // the set path's position in fine codes, m1 CPC + f1
+    function automatic int set_pos();
+        return int'(p_m1) * cpc_rb + int'(p_f1);
+    endfunction
+
+    // dither: the period path dithers by its limit cycle (lag logic clocks
+    // of extra detector delay; in this model 3 codes over 6 updates with no
+    // lag, 5 over 10 with one logic clock, 7 over 14 with two) with the
+    // input steady; the set path must not move at all over
+    // 1600 input cycles (200 updates) after the follower's first-lock sum,
+    // and the period path must have dithered over at least 3 codes with 20
+    // turns or more (else the case proves nothing)
+    task automatic dither_case(input string name, input string corner, input real f_ghz, input int lag);
+        bit ok;
+        int v;
+        start_dither(name, corner, f_ghz, lag, ok);
+        if (!ok) return;
+        reg_read_fresh(12, v);
+        reg_read_fresh(11, cpc_rb);
+        cpc_rb = (cpc_rb >> 4) & 15;
+        a_upd = 0;
+        watch_a = 1;
+        track_checks(1600);
+        watch_a = 0;
+        if (set_changes != 0) fail($sformatf("the set path moved %0d times while the period path only dithered", set_changes));
+        if (a_max - a_min < 3 || a_turns < 20)
+            fail($sformatf("the period path dithered over %0d codes with %0d turns: not the limit cycle the case needs",
+                           a_max - a_min, a_turns));
+        $display("  %s: period path A %0d .. %0d (%0d codes), %0d turns in %0d updates (about %0.1f updates a cycle), n = %0d; set path changes %0d",
+                 name, a_min, a_max, a_max - a_min, a_turns, a_upd, 2.0 * a_upd / (a_turns > 0 ? a_turns : 1),
+                 (v >> 6) & 3, set_changes);
+        end_case(0);
+    endtask
+
+    // step: after the first-lock sum, with the period path dithering as in
+    // dither (lag), the input period steps by pct percent. The set path must
+    // move within 512 input cycles of the step (the lock-time row's count),
+    // the way the first-order rule says (up for a longer period), and 912
+    // input cycles after the step its move must lie within 1 + (n + 1/4)
+    // codes of the rule's (n + 1/4) dT / lsb: a whole code of hysteresis and
+    // up to a code of the period path's mean (the limit cycle's mean moves in
+    // steps, and the first-lock sum holds part of its ripple), times the
+    // factor. The placement after the step is printed, not judged, as in
+    // the ramp cases (the specification's row holds after calibration;
+    // docs/failures/logic_drift_placement.md)
+    task automatic step_case(input string name, input string corner, input real f_ghz,
+                             input real pct, input int lag);
+        bit ok;
+        int x0, x1, e0, e1, moved_at, n0, v, nn;
+        real t_old, target;
+        start_dither(name, corner, f_ghz, lag, ok);
+        if (!ok) return;
+        track_checks(200);
+        reg_read_fresh(7, e0);
+        reg_read_fresh(12, v);
+        x0 = set_pos();
+        n0 = set_changes;
+        @(posedge clk_in);
+        t_old = tper;
+        in_ramp = 1;
+        tper = tper * (1.0 + pct / 100.0);
+        moved_at = -1;
+        for (int k = 1; k <= 512; k++) begin
+            @(posedge clk_in);
+            if (moved_at < 0 && set_changes != n0) moved_at = k;
+        end
+        repeat (400) @(posedge clk_in);
+        x1 = set_pos();
+        nn = (v >> 6) & 3;
+        target = (real'(nn) + 0.25) * (tper - t_old) / h.model.lsb;
+        reg_read_fresh(7, e1);
+        if (e0 > 127) e0 = e0 - 256;
+        if (e1 > 127) e1 = e1 - 256;
+        if (moved_at < 0) fail($sformatf("the set path did not move within 512 input cycles of a %0.1f%% period step", pct));
+        if ((pct > 0.0 && x1 <= x0) || (pct < 0.0 && x1 >= x0))
+            fail($sformatf("the set path went from %0d to %0d fine codes after a %0.1f%% period step", x0, x1, pct));
+        if ((pct > 0.0 && e1 <= e0) || (pct < 0.0 && e1 >= e0))
+            fail($sformatf("the follower's steps (register 7) went from %0d to %0d after a %0.1f%% period step", e0, e1, pct));
+        if (real'(x1 - x0) - target > 1.25 + real'(nn) || target - real'(x1 - x0) > 1.25 + real'(nn))
+            fail($sformatf("the set path moved %0d codes, the first-order rule asks %0.2f (bound %0.2f)",
+                           x1 - x0, target, 1.25 + real'(nn)));
+        $display("  %s: period %0.1f -> %0.1f ps, n = %0d; the set path moved %0d input cycles after the step, %0d -> %0d fine codes (the rule: %0.2f codes), e %0d -> %0d, %0d changes",
+                 name, t_old, tper, nn, moved_at, x0, x1, target, e0, e1, set_changes - n0);
+        $display("  %s: worst placement in the 912 input cycles after the step (printed, not judged): %0.2f ps", name, worst_drift);
+        end_case(0);
+    endtask
+
     // +trace: the sequencer's state and codes at each clk_log edge (debugging aid)
     bit trace = 0;
     initial trace = $test$plusargs("trace");
@@ -558,8 +712,8 @@ module logic_tb;
     always begin
         repeat (100) @(posedge clk_in);
         if (trace && check_place)
-            $display("  track %0.1f ns: T %0.2f A %0d x_off %0d nt %0d d8 %0d m1 %0d f1 %0d m2 %0d f2 %0d worst %0.2f",
-                     $realtime / 1000.0, tper, h.dut.g_cold.u_sequencer.a_now, h.dut.g_cold.u_sequencer.x_off, h.dut.g_cold.u_sequencer.x_nt, h.dut.g_cold.u_sequencer.d8,
+            $display("  track %0.1f ns: T %0.2f A %0d x_off %0d nt %0d d_rel %0d m1 %0d f1 %0d m2 %0d f2 %0d worst %0.2f",
+                     $realtime / 1000.0, tper, h.dut.g_cold.u_sequencer.a_now, h.dut.g_cold.u_sequencer.x_off, h.dut.g_cold.u_sequencer.x_nt, h.dut.g_cold.u_sequencer.u_follower.d_rel,
                      p_m1, p_f1, p_m2, p_f2, worst_place);
     end
     string only = "";
@@ -589,6 +743,10 @@ module logic_tb;
         if (want("ramp_ss_4p0")) ramp_case("ramp_ss_4p0", "ss", 4.0, 0);
         if (want("ramp_ss_5p0")) ramp_case("ramp_ss_5p0", "ss", 5.0, 0);
         if (want("regs_tt_4p0")) reg_case("regs_tt_4p0", "tt", 4.0);
+        if (want("dither_tt_4p0")) dither_case("dither_tt_4p0", "tt", 4.0, 1);
+        if (want("dither_ss_5p0")) dither_case("dither_ss_5p0", "ss", 5.0, 2);
+        if (want("step_tt_4p0")) step_case("step_tt_4p0", "tt", 4.0, 2.0, 1);
+        if (want("step_ff_4p0")) step_case("step_ff_4p0", "ff", 4.0, -2.0, 1);
         running = 0;
         $display("failures = %0d", n_fail);
         $display("cases = %0d", n_cases);

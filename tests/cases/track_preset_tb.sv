@@ -31,10 +31,11 @@ module track_preset_tb;
     wire [7:0]  rd_v, rd_c;
 
     // preset: band 1, set path (3, 5), period path (6, 9), CPC 5 (A = 39),
-    // nt 1, first-lock sum 8 A_cal = 302, e = 1: consistent with the dither
-    // (early starts at 0, so A alternates 38 and 39: the sum of eight A runs
-    // from 311 down to 308, D8 = 9 to 6, and (4 nt + 1) D8 - 32 e stays
-    // inside -24..24, so the follower holds)
+    // nt 1, 8 A_cal = 302 (the follower's first-lock sum of 16 A is 604),
+    // e = 1: consistent with the dither (early starts at 0, so A alternates
+    // 38 and 39: the sum of sixteen A runs from 624 down to 616, S - S_cal =
+    // 20 to 12, and (4 nt + 1) (S - S_cal) - 64 e stays inside -64..64, so
+    // the follower holds; rtl/set_follower.sv)
     loquart_ctrl #(.START_PRESET(2), .RST_STAGES(0), .BAND(1), .M1_PRESET(3), .F1_PRESET(5),
                    .M2_PRESET(6), .F_PRESET(9), .CPC(5), .NT_PRESET(1), .ACAL_PRESET(39),
                    .ACAL8_PRESET(302), .XOFF_PRESET(1))

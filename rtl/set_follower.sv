@@ -1,0 +1,161 @@
+`timescale 1ps/1ps
+`default_nettype none
+
+// set_follower: the set path follower of tracking (decision D4 of
+// docs/design.md). The bang-bang search runs on the period path; the set
+// path is derived from it to first order and moved only by whole codes, so
+// that the period path's limit cycle does not reach the strobe.
+//
+// Equation
+//   X = B - 3 T / 4 + nt T with B = (1 + d_per) T - (insertion) moves by
+//   (n + 1/4) dT, n = nt + d_per (the input n); the period path's code A
+//   (fine codes, A = m2 CPC + f2) moves by dT / lsb, and a uniform drift of
+//   every delay moves both the same way, so X_now - X_cal follows
+//       t = (n + 1/4) (S - S_cal) / W
+//   with S the running sum of the last W = 2^WIN_LOG2 values of A (this
+//   update's and the W - 1 kept before it) and S_cal the same sum taken at
+//   the first lock (after W updates of tracking and with locked = 1). With
+//   e = X_now - X_cal (the steps made since the first lock), the follower
+//   asks for one step of the set path towards t when t - e leaves the open
+//   band (-HYST_Q / 4, +HYST_Q / 4), in integers
+//       d_rel = (4 n + 1) (S - S_cal) - 4 W e
+//       want  = (S_cal taken) and |d_rel| >= HYST_Q W,   up = d_rel > 0.
+//   A step moves e by one code, so after a step up at t = e + HYST_Q / 4 the
+//   way back needs t to fall to e + HYST_Q / 4 - 1: with HYST_Q = 4 the
+//   hysteresis is a whole code.
+//
+// Window and hysteresis (the defaults, W = 16 updates, HYST_Q = 4: a whole
+// code). On the transistor loop the period path's bang-bang limit cycle
+// spans about four codes over eight or more updates (one update a logic
+// clock, two updates of loop delay and the landing while clk_log is low;
+// docs/failures/loop_follower_dither.md). A running mean over W updates of
+// a limit cycle of P updates and p codes peak to peak moves by 0 when W is a
+// multiple of P and by at most p (P - W mod P) (W mod P) / (P W) peak to
+// peak otherwise (a triangle: 0.25 codes for 3 codes over 6 updates, 0.75
+// for 5 over 10 at W = 16; against 0.5 and 1.0 at W = 8), and times
+// (n + 1/4), with n = 1 at 4 GHz, that stays inside a band of a whole code,
+// so a dithering period path moves the set path not at all. The former
+// follower (W = 8, steps at 3/4 of a code, half a code of hysteresis)
+// carried about a code of the four-code limit cycle to the strobe. A real
+// drift still moves it: a 2% period step at 4 GHz moves A by about 1.2
+// codes and t by (n + 1/4) of that, and t - e reaches a whole code within
+// about W updates of the step (the logic bench's step cases).
+//
+// The follower rests (no first-lock sum, no steps, e = 0) at every edge
+// that is not a tracking update (trk = 0: calibration, frequency wait,
+// failure, overrides, soft reset), so that each tracking begins afresh; the
+// history of A is kept and refilled by W updates before the first-lock sum
+// is taken.
+//
+// Parameters
+//   WIN_LOG2      the window, W = 2^WIN_LOG2 updates, 3..5 (4: 16 updates,
+//                 two limit cycles of eight updates)
+//   HYST_Q        the step threshold in quarters of a code, 2..8 (4: a
+//                 whole code; 3 was the former follower's)
+//   TRACK_PRESET  1: from reset the follower is in the state of a track
+//                 preset (sequencer.sv, TRACK_PRESET): history at TP_A, the
+//                 first-lock sum taken, 8 A_cal = TP_ACAL8, e = TP_XOFF
+//   TP_A, TP_ACAL8, TP_XOFF  that state (0..255, 0..2047, -128..127)
+//
+// Ports
+//   clk, rst_n   input   clk_log and its synchronised reset
+//   trk          input   1: this edge is a tracking update (the sequencer in
+//                        TRACK): A joins the window; 0: the follower rests
+//   a_now        input   A of the period path's present codes (fine codes)
+//   locked       input   lock flag (lock_detect): the first-lock sum waits for it
+//   n            input   periods in X's drift factor, nt + d_per (0..3)
+//   stepped      input   the sequencer made the asked step at this edge (not
+//                        clamped, not held by the multiplexer timing rule)
+//   want, up     output  a step of the set path is asked, and its direction
+//   a_cal8       output  8 A_cal = S_cal / (W / 8), rounded down, for the
+//                        registers (15 and 6)
+//   a_cal_ok     output  S_cal is taken
+//   x_off        output  e (register 7)
+module set_follower #(
+    parameter int WIN_LOG2     = 4,
+    parameter int HYST_Q       = 4,
+    parameter int TRACK_PRESET = 0,
+    parameter int TP_A         = 0,
+    parameter int TP_ACAL8     = 0,
+    parameter int TP_XOFF      = 0
+) (
+    input  wire        clk,
+    input  wire        rst_n,
+    input  wire        trk,
+    input  wire  [7:0] a_now,
+    input  wire        locked,
+    input  wire  [1:0] n,
+    input  wire        stepped,
+    output logic       want,
+    output logic       up,
+    output logic [10:0] a_cal8,
+    output logic       a_cal_ok,
+    output logic signed [7:0] x_off
+);
+
+    localparam int W  = 1 << WIN_LOG2;
+    localparam int SW = 8 + WIN_LOG2;          // bits of a sum of W codes
+    localparam int TH = HYST_Q * W;            // step threshold of d_rel
+
+    generate
+        if (WIN_LOG2 < 3 || WIN_LOG2 > 5) begin : g_bad_win
+            $error("set_follower: WIN_LOG2 must lie in 3..5, got %0d", WIN_LOG2);
+        end
+        if (HYST_Q < 2 || HYST_Q > 8) begin : g_bad_hyst
+            $error("set_follower: HYST_Q must lie in 2..8, got %0d", HYST_Q);
+        end
+        if (TP_A < 0 || TP_A > 255 || TP_ACAL8 < 0 || TP_ACAL8 > 2047
+            || TP_XOFF < -128 || TP_XOFF > 127) begin : g_bad_tp
+            $error("set_follower: a track preset value is out of range (A 0..255, 8 A_cal 0..2047, e -128..127)");
+        end
+    endgenerate
+
+    // the W - 1 values of A before this update (a_h[0] the latest), and
+    // their running sum
+    logic [7:0]    a_h [W-1];
+    logic [SW-1:0] s_kept;
+    logic [SW-1:0] s_now;          // S: this update's A and the W - 1 kept
+    logic [SW-1:0] s_cal;          // S_cal
+    logic [5:0]    trk_n;          // tracking updates since the rest, saturating at W
+    assign s_now = s_kept + SW'(a_now);
+
+    // d_rel = (4 n + 1) (S - S_cal) - 4 W e
+    localparam int DW = SW + 8;
+    logic signed [DW-1:0] dsum, d_rel;
+    assign dsum  = DW'(signed'({1'b0, s_now})) - DW'(signed'({1'b0, s_cal}));
+    assign d_rel = dsum * DW'(signed'({1'b0, n, 2'b01}))
+                   - DW'(x_off) * DW'(4 * W);
+    assign want  = a_cal_ok && ((d_rel >= DW'(TH)) || (d_rel <= -DW'(TH)));
+    assign up    = (d_rel > 0);
+
+    assign a_cal8 = 11'(s_cal >> (WIN_LOG2 - 3));
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int k = 0; k < W - 1; k++) a_h[k] <= (TRACK_PRESET == 1) ? 8'(TP_A) : 8'd0;
+            s_kept   <= (TRACK_PRESET == 1) ? SW'((W - 1) * TP_A) : '0;
+            s_cal    <= (TRACK_PRESET == 1) ? SW'(TP_ACAL8 << (WIN_LOG2 - 3)) : '0;
+            a_cal_ok <= (TRACK_PRESET == 1);
+            trk_n    <= (TRACK_PRESET == 1) ? 6'(W) : 6'd0;
+            x_off    <= (TRACK_PRESET == 1) ? 8'(TP_XOFF) : 8'sd0;
+        end else if (!trk) begin
+            a_cal_ok <= 1'b0;
+            trk_n    <= 6'd0;
+            x_off    <= 8'sd0;
+        end else begin
+            a_h[0] <= a_now;
+            for (int k = 1; k < W - 1; k++) a_h[k] <= a_h[k-1];
+            s_kept <= s_now - SW'(a_h[W-2]);
+            if (trk_n != 6'(W)) trk_n <= trk_n + 6'd1;
+            if (!a_cal_ok && locked && trk_n == 6'(W)) begin
+                // W updates of tracking in the window, and locked
+                s_cal    <= s_now;
+                a_cal_ok <= 1'b1;
+            end
+            if (stepped) x_off <= up ? x_off + 8'sd1 : x_off - 8'sd1;
+        end
+    end
+
+endmodule
+
+`default_nettype wire

@@ -11,6 +11,7 @@ tests/cases/analog_model.sv (the logic bench).
 |---|---|---|
 | loquart_ctrl.sv | loquart_ctrl | Top: vector ports for d_cosim; cold start (START_PRESET = 0, shipped) or preset start (START_PRESET = 1, the transistor loop bench's build) |
 | sequencer.sv | sequencer | Cold start: band sweep, half-cell pass, detector alignments a, c, b, d, set position, tracking with the set path following decimated, loss-of-reference relock, overrides |
+| set_follower.sv | set_follower | The set path follower of tracking: a running sum of the last 16 period-path codes against the same sum at the first lock, scaled by nt + d_per + 1/4, stepping the set path by one code with a hysteresis of a whole code (its equation in its header) |
 | band_search.sv | band_search | The band whose 16 cells span the period with the most cells (8..15), by measured codes |
 | period_encode.sv | period_encode | Two-flop synchroniser of the TDC word; period code = end of the first run of ones after a median bubble filter |
 | fine_ctrl.sv | fine_ctrl | Preset start: bang-bang tracking from presets, coarse steps under the rule (milestone 1's logic) |
@@ -23,7 +24,8 @@ tests/cases/analog_model.sv (the logic bench).
 
 The order of the cold start, the rules (band choice, below range, set
 position, first-order following of the set path, loss of reference) and every
-parameter are in the header of sequencer.sv; the lock and loss-of-reference
+parameter are in the header of sequencer.sv (the follower's equation, window
+and hysteresis in the header of set_follower.sv); the lock and loss-of-reference
 rules, with the Gray counter's count bound, in the header of lock_detect.sv.
 
 ## Clocks, resets, crossings
@@ -62,7 +64,7 @@ stopped they keep the last snapshot.
 | 3 | ovr_band | RW | [2:0] b, [3] hb |
 | 4 | hk_stat | RO | [0] lor, [1] freq_ok (the last frequency window in range), [2] freq_valid |
 | 5 | freq | RO | [5:0] clk_log edges in FREQ_WIN housekeeping cycles |
-| 6 | trk_acal_lo | RO | bits 7..0 of the first-lock sum 8 A_cal (register 15) |
+| 6 | trk_acal_lo | RO | bits 7..0 of 8 A_cal, half the set path follower's first-lock sum of 16 A, rounded down (register 15) |
 | 7 | trk_xoff | RO | e = X_now - X_cal, the follower's steps since the first lock (two's complement) |
 | 8 | status | RO | [0] locked, [1] clamp, [2] cal_fail, [3] strobe_en, [7:4] state (sequencer.sv: 0 START, 1 BAND, 2 HALF, 3 ALIGN, 5 FREQ, 6 TRACK, 7 FAIL, 8 OVR) |
 | 9 | set_code | RO | [7:4] m1, [3:0] f1 (binary) |
@@ -71,7 +73,7 @@ stopped they keep the last snapshot.
 | 12 | period | RO | [5:0] period code in half cells, [7:6] nt (the periods in the set path follower's drift factor, nt + d_per of rtl/sequencer.sv) |
 | 13 | t_lsb | RO | period in fine codes (m2c * CPC + f2c) |
 | 14 | x_code | RO | set position X in fine codes |
-| 15 | trk_acal_hi | RO | [2:0] bits 10..8 of the set path follower's first-lock sum 8 A_cal (rtl/sequencer.sv, TRACK), [3] the sum is taken |
+| 15 | trk_acal_hi | RO | [2:0] bits 10..8 of 8 A_cal (register 6; rtl/set_follower.sv), [3] the first-lock sum is taken |
 
 Other addresses read 0. The preset start uses force_park only; its status
 register shows state 6.
