@@ -26,7 +26,7 @@ namespace eval meas {
         avg_power sample_at bits_to_code gray_to_bin highest_set_bit line_figures \
         edges band_at band_bit_times band_steady line_windows fine_windows \
         fine_lsb is_locked reversals last_cycles read_values loop_figures \
-        count_in div_errors post_vdd park_figures
+        loop_settled count_in div_errors post_vdd park_figures
 }
 
 # ---------------------------------------------------------------- helpers
@@ -874,6 +874,83 @@ proc meas::read_values {path names} {
     return $out
 }
 
+# loop_settled: where the set path last moved in a loop run, and whether
+# nsettle settled input cycles follow (the tracking of D4 in docs/design.md:
+# the set path follows decimated, so a settled strobe needs its code held).
+# Arguments:
+#   w        dict from read_wrdata with keys t, clk_in, m1_0..m1_3 (the set
+#            path's select as the logic puts it out, Gray-ordered) and
+#            f1_0..f1_3 (its fine code, binary); seconds and volts
+#   vdd      the supply; vdd/2 is the threshold of every signal
+#   nsettle  settled input cycles asked for (default 16, the window of
+#            loop_figures' placement and lock)
+#   lag      input rises that a code change takes to reach the strobe
+#            (default 5: a code lands only while clk_log is low, up to four
+#            input cycles after the logic puts it out, and the strobe's path
+#            is longer than a period)
+# The code c(k) = (m1, f1) is sampled at each input rise r(k), k = 0 .. N-1
+# (as loop_figures samples it). The set path last moved at
+#   k_move = max{k >= 1 : c(k) != c(k-1)}   (0 when it never moved)
+# and the strobe follows the code held since from rise k_set = k_move + lag
+# on (also when it never moved: the codes of reset land like a change), so
+#   settled_cycles = max(0, N - 1 - k_set)   (complete input cycles from
+#                                             r(k_set) to the last rise)
+#   settled        = settled_cycles >= nsettle
+# Returns a dict:
+#   moved          1 when c changed at some rise, else 0
+#   k_move t_move  the rise at which the last new code was first sampled:
+#                  its index (0-based) and time (s)
+#   m1 f1          the code held from k_move on (m1 as a tap index)
+#   t_settled      r(k_set), the first rise from which the strobe follows
+#                  that code; {} when the run ends before it
+#   settled_cycles settled         as above
+#   window         {ta tb}, the last nsettle cycles [r(N-1-nsettle),
+#                  r(N-1)] when settled (the window loop_figures judges,
+#                  then wholly settled), else {}
+#   first_window   {ta tb}, the first nsettle settled cycles [r(k_set),
+#                  r(k_set + nsettle)] when settled, else {}
+# Fails when a key of w is missing, the input has fewer than 2 rising
+# edges, vdd is not a positive number, or nsettle or lag is not a
+# non-negative integer.
+proc meas::loop_settled {w vdd {nsettle 16} {lag 5}} {
+    if {![is_number $vdd] || $vdd <= 0} { error "meas::loop_settled: vdd '$vdd' is not a positive number" }
+    foreach {name v} [list nsettle $nsettle lag $lag] {
+        if {![string is integer -strict $v] || $v < 0} { error "meas::loop_settled: $name '$v' is not a non-negative integer" }
+    }
+    set m1names {m1_0 m1_1 m1_2 m1_3}
+    set f1names {f1_0 f1_1 f1_2 f1_3}
+    foreach k [concat t clk_in $m1names $f1names] {
+        if {![dict exists $w $k]} { error "meas::loop_settled: the waveforms have no $k" }
+    }
+    set thr [expr {$vdd / 2.0}]
+    set t [dict get $w t]
+    set in_r [crossings $t [dict get $w clk_in] $thr rise]
+    set n [llength $in_r]
+    if {$n < 2} { error "meas::loop_settled: the input has $n rising edge(s), 2 needed" }
+    set codes {}
+    foreach tin $in_r {
+        set m1 [gray_to_bin [bits_to_code [lmap x $m1names {sample_at $t [dict get $w $x] $tin}] $thr]]
+        set f1 [bits_to_code [lmap x $f1names {sample_at $t [dict get $w $x] $tin}] $thr]
+        lappend codes [list $m1 $f1]
+    }
+    set kmove 0
+    for {set k 1} {$k < $n} {incr k} {
+        if {[lindex $codes $k] ne [lindex $codes $k-1]} { set kmove $k }
+    }
+    set kset [expr {$kmove + $lag}]
+    set cyc [expr {max(0, $n - 1 - $kset)}]
+    set ok [expr {$cyc >= $nsettle}]
+    lassign [lindex $codes $kmove] m1 f1
+    set out [dict create moved [expr {$kmove > 0}] k_move $kmove t_move [lindex $in_r $kmove] \
+        m1 $m1 f1 $f1 t_settled [expr {$kset <= $n - 1 ? [lindex $in_r $kset] : {}}] \
+        settled_cycles $cyc settled $ok window {} first_window {}]
+    if {$ok} {
+        dict set out window [list [lindex $in_r [expr {$n - 1 - $nsettle}]] [lindex $in_r end]]
+        dict set out first_window [list [lindex $in_r $kset] [lindex $in_r [expr {$kset + $nsettle}]]]
+    }
+    return $out
+}
+
 # loop_figures: the closed loop's figures from its waveforms.
 #   w      dict from read_wrdata with keys t clk_in strobe i_core m1_0..m1_3
 #          f1_0..f1_3 q_0..q_15 (seconds, volts, amperes)
@@ -923,7 +1000,13 @@ proc meas::read_values {path names} {
 #                    reversal (see reversals; with track = 1 f2 instead, over
 #                    the last 48 input cycles), m1 does not change, and cs at
 #                    the first rise's tin equals cs at the last one's (no
-#                    coarse step applied); else 0 with a note of the reasons
+#                    coarse step applied); with track = 1 also the set path
+#                    (m1, f1) held over every code that the strobe follows
+#                    in the last 16 input cycles: loop_settled with nsettle
+#                    16 and lag 5 says settled (a set path that steps inside
+#                    the window moves the strobe by a fine step, which
+#                    is_locked alone lets pass); else 0 with a note of the
+#                    reasons
 #   period_code      highest_set_bit of q_0..q_15 at the last sample
 #   coarse_steps     changes of m1 (per strobe rise) over the whole run
 #   f1_end, m1_end   codes at the last sample
@@ -1085,6 +1168,12 @@ proc meas::loop_figures {w codes tstop vdd {model 0} {track 0}} {
         }
         if {[reversals $f2_trk] == 0} {
             lappend why "f2 (the period path's bang-bang) made no reversal in the last $ntrk cycles (the loop is still slewing or the run is too short)"
+        }
+        # the set path held over the codes that the strobe follows in the
+        # last ncyc cycles (loop_settled: lag 5, as the fine step's skip)
+        set st [loop_settled $w $vdd $ncyc 5]
+        if {![dict get $st settled]} {
+            lappend why "the set path (m1, f1) moved at input rise [dict get $st k_move] of [llength $in_r], to ([dict get $st m1], [dict get $st f1]): the strobe follows the held code over the last [dict get $st settled_cycles] cycles, not the $ncyc that the lock needs"
         }
     } elseif {[reversals $f1_last] == 0} {
         lappend why "f1 made no reversal in the last $ncyc cycles (the loop is still slewing or the run is too short)"
