@@ -245,9 +245,21 @@ proc mfig::grid {in_rises tend {nv 3}} {
 
 # edge_errors: extra or missing strobe edges over a run whose strobe is
 # parked by design at times. segs are the enabled intervals (segments).
-# In each segment [u, p) the strobe's first rise at or after u, ts0, and
-# the latest input rise before it, tin0, give the offset d = ts0 - tin0;
-# each input rise tin >= tin0 opens the window
+# In each segment [u, p) the windows start at the segment's first input
+# rise tin_u (the first at or after u), as the loop's count
+# (meas::edge_errors) starts at the run's first input rise: every input
+# rise from tin_u on must bring its pulse, after the strobe path's delay,
+# which is bounded. The strobe's first rise at or after u, ts0, gives the
+# offset
+#   d = ts0 - tin(j),  j the first input rise from tin_u on with
+#                      ts0 - tin(j) <= maxlat * T(j)   (maxlat = 2)
+# so that a first rise within the bound lies in tin_u's own window (j is
+# tin_u), and one that comes later leaves the windows of the rises before
+# tin(j) empty, two errors each (a strobe 20 periods late is 40 errors, not
+# none). The bound: the latch runs while the pin is parked and the park
+# gate opens at the latch's first fall after u, so the first pulse passes
+# within about one period of u, whatever the strobe path's length; 2 leaves
+# a period of margin. Each input rise tin >= tin_u opens the window
 #   W = [tin + d - Tk/4, tin + d + 3 Tk/4),   Tk = local_period at tin,
 # which must hold one strobe rise and one strobe fall (edges at or after
 # ts0); d follows the strobe (after a window with exactly one rise, d is
@@ -256,17 +268,22 @@ proc mfig::grid {in_rises tend {nv 3}} {
 # p + Tk and end at or before tend; the window in which p falls and the one
 # after it may each hold one rise and one fall, or none (the park gate takes
 # strobe_en at the latch's falling edge, so one more whole pulse may pass),
-# and the first of them that holds none ends the segment's windows; on the input's rises and, after the last rise of a run of the
-# input (a stop, or the run's end), on up to 3 continued anchors (grid) until
-# one holds no edge: the strobe's path is longer than a period, so its last
-# pulses leave after the input's last rise. Edges after the last counted
-# window of a segment and before the next segment's first rise (or tend)
-# are errors too: every rise, and every fall but the one that ends a pulse
-# the strobe was in at the last window's end. A segment whose strobe never
-# rises while the input runs adds two errors for each window it should have
-# held.
+# and the first of them that holds none ends the segment's windows; on the
+# input's rises and, after the last rise of a run of the input (a stop, or
+# the run's end), on up to 3 continued anchors (grid) until one holds no
+# edge: the strobe's path is longer than a period, so its last pulses leave
+# after the input's last rise. Edges after the last counted window of a
+# segment and before the next segment's first rise (or tend) are errors
+# too: every rise, and every fall but the one that ends a pulse the strobe
+# was in at the last window's end. A segment whose strobe never rises while
+# it is enabled adds two errors for each input rise in it but the first two
+# (the strobe path's bound; a segment of two input periods or less is taken
+# as a glitch of the enable), and its edges from u to the next segment's
+# first rise count as above.
 #   errors = sum over windows of |rises - 1| + |falls - 1|  +  the edges between segments
-proc mfig::edge_errors {in_rises st_rises st_falls segs tend} {
+# Fails when the input has fewer than 2 rises or the strobe rises in a
+# segment before any input rise.
+proc mfig::edge_errors {in_rises st_rises st_falls segs tend {maxlat 2}} {
     if {[llength $in_rises] < 2} { error "mfig::edge_errors: the input has [llength $in_rises] rises" }
     set errors 0
     set nseg [llength $segs]
@@ -274,48 +291,56 @@ proc mfig::edge_errors {in_rises st_rises st_falls segs tend} {
         lassign [lindex $segs $s] u p
         set nextu [expr {$s + 1 < $nseg ? [lindex $segs [expr {$s + 1}] 0] : $tend}]
         set ts0 [blk_first_after $st_rises [expr {$u - 1e-18}]]
-        if {$ts0 eq {} || $ts0 >= $p} {
-            # no strobe edge in an enabled segment: each window it should have
-            # held misses two edges (a segment shorter than two input periods
-            # is taken as a glitch of the enable and not counted)
+        set tin_u [blk_first_after $in_rises [expr {$u - 1e-18}]]
+        set lastend $u
+        if {$ts0 eq {} || $ts0 >= $p || $tin_u eq {} || $tin_u >= $p} {
+            # no strobe rise (or no input rise) in an enabled segment: each
+            # window it should have held misses two edges, but the first two
+            # (the strobe path's bound; a segment shorter than two input
+            # periods is taken as a glitch of the enable and not counted)
             set nin [count_in $in_rises $u $p]
             if {$nin > 2} { incr errors [expr {2 * ($nin - 2)}] }
-            continue
-        }
-        set tin0 [meas::latest_before $in_rises $ts0]
-        if {$tin0 eq {}} { error "mfig::edge_errors: no input rise before the strobe's rise at $ts0" }
-        set d [expr {$ts0 - $tin0}]
-        set lastend $ts0
-        foreach g [grid $in_rises $tend] {
-            lassign $g tin Tk virt
-            if {$tin < $tin0} continue
-            set a [expr {$tin + $d - $Tk / 4.0}]
-            set b [expr {$a + $Tk}]
-            if {$a >= $p + $Tk || $b > $tend} break
-            set rs {}
-            foreach x $st_rises { if {$x >= $ts0 && $x >= $a && $x < $b} { lappend rs $x } }
-            set nf 0
-            foreach x $st_falls { if {$x >= $ts0 && $x >= $a && $x < $b} { incr nf } }
-            # a continued window that holds no edge: the strobe's path has
-            # emptied after the input's last rise
-            if {$virt && [info exists stopped([lindex $g 3])]} continue
-            if {$virt && ![llength $rs] && !$nf} { set stopped([lindex $g 3]) 1; continue }
-            set e [expr {abs([llength $rs] - 1) + abs($nf - 1)}]
-            if {$b > $p} {
-                # the window in which the park comes, and the one after it:
-                # the park gate takes strobe_en at the latch's falling edge,
-                # so each may hold its whole pulse (one rise and one fall) or
-                # none; the first that holds none ends the segment's windows
-                incr errors [expr {min($e, [llength $rs] + $nf)}]
-                set lastend $b
-                if {![llength $rs] && !$nf} break
-                continue
+        } else {
+            if {[meas::latest_before $in_rises $ts0] eq {}} { error "mfig::edge_errors: no input rise before the strobe's rise at $ts0" }
+            # the offset, from the first input rise from tin_u on that the
+            # strobe path's bound allows for ts0
+            set d {}
+            foreach tin $in_rises {
+                if {$tin < $tin_u} continue
+                if {$ts0 - $tin <= $maxlat * [local_period $in_rises $tin]} { set d [expr {$ts0 - $tin}]; break }
             }
-            incr errors $e
-            if {[llength $rs] == 1} { set d [expr {[lindex $rs 0] - $tin}] }
-            set lastend $b
+            set lastend $ts0
+            foreach g [grid $in_rises $tend] {
+                lassign $g tin Tk virt
+                if {$tin < $tin_u} continue
+                set a [expr {$tin + $d - $Tk / 4.0}]
+                set b [expr {$a + $Tk}]
+                if {$a >= $p + $Tk || $b > $tend} break
+                set rs {}
+                foreach x $st_rises { if {$x >= $ts0 && $x >= $a && $x < $b} { lappend rs $x } }
+                set nf 0
+                foreach x $st_falls { if {$x >= $ts0 && $x >= $a && $x < $b} { incr nf } }
+                # a continued window that holds no edge: the strobe's path has
+                # emptied after the input's last rise
+                if {$virt && [info exists stopped([lindex $g 3])]} continue
+                if {$virt && ![llength $rs] && !$nf} { set stopped([lindex $g 3]) 1; continue }
+                set e [expr {abs([llength $rs] - 1) + abs($nf - 1)}]
+                if {$b > $p} {
+                    # the window in which the park comes, and the one after it:
+                    # the park gate takes strobe_en at the latch's falling edge,
+                    # so each may hold its whole pulse (one rise and one fall) or
+                    # none; the first that holds none ends the segment's windows
+                    incr errors [expr {min($e, [llength $rs] + $nf)}]
+                    set lastend $b
+                    if {![llength $rs] && !$nf} break
+                    continue
+                }
+                incr errors $e
+                if {[llength $rs] == 1} { set d [expr {[lindex $rs 0] - $tin}] }
+                set lastend $b
+            }
+            array unset stopped
         }
-        array unset stopped
         # edges between this segment's last counted window and the next one's start
         set stopat $nextu
         if {$s + 1 < $nseg} {

@@ -347,6 +347,43 @@ test edges-5 {edge_errors: a path longer than a period, the input stops: the las
          [mfig::edge_errors $ins20 [concat $r 25.25e-9] [concat $f 25.75e-9] {{0 30e-9}} 30e-9]
 } -result {0 2}
 
+# the input rises every 1 ns from 0 to 29 ns; a strobe pulse (0.25 .. 0.75
+# of a cycle) for each k in ks, the run and the one segment ending at 32 ns
+proc strobe_k {ks} {
+    set r {}; set f {}
+    foreach k $ks { lappend r [expr {($k + 0.25) * 1e-9}]; lappend f [expr {($k + 0.75) * 1e-9}] }
+    list $r $f
+}
+proc range {a b} { set o {}; for {set k $a} {$k <= $b} {incr k} { lappend o $k }; return $o }
+set ins30 {}
+for {set k 0} {$k < 30} {incr k} { lappend ins30 [expr {$k * 1e-9}] }
+test edges-late {edge_errors: a strobe 20 periods late in its segment misses 19 pulses (38 errors), counted from the segment's first input rise; on time, or 1.25 periods late (the path's delay, within the bound), none; 2.25 late, one pulse} -body {
+    set out {}
+    foreach ks [list [range 20 30] [range 0 30] [range 1 30] [range 2 30]] {
+        lassign [strobe_k $ks] r f
+        lappend out [mfig::edge_errors $ins30 $r $f {{0 32e-9}} 32e-9]
+    }
+    set out
+} -result {38 0 0 2}
+test edges-late-seg {edge_errors: the late strobe in a second segment (enabled again at 12 ns, first rise at 18.25 ns: 5 pulses missing); in time at 13.25 ns, none} -body {
+    set out {}
+    foreach k0 {18 13} {
+        lassign [strobe_k [concat [range 0 7] [range $k0 30]]] r f
+        lappend out [mfig::edge_errors $ins30 $r $f {{0 8e-9} {12e-9 32e-9}} 32e-9]
+    }
+    set out
+} -result {10 0}
+test edges-empty {edge_errors: an enabled segment with no strobe edge misses every pulse but the first two; one of two input periods is a glitch of the enable, and a pulse after it, while parked, still counts} -body {
+    # parked from 8 ns; enabled again from 12 to 21 ns (rises 12 .. 20: 9)
+    # with no pulse: 2 * (9 - 2); enabled from 12 to 13.5 ns (2 rises) with
+    # no pulse: none, and then a pulse at 15.25 ns while parked: 2
+    lassign [strobe_k [range 0 7]] r f
+    lassign [strobe_k [concat [range 0 7] 15]] r2 f2
+    list [mfig::edge_errors $ins30 $r $f {{0 8e-9} {12e-9 21e-9}} 32e-9] \
+         [mfig::edge_errors $ins30 $r $f {{0 8e-9} {12e-9 13.5e-9}} 32e-9] \
+         [mfig::edge_errors $ins30 $r2 $f2 {{0 8e-9} {12e-9 13.5e-9}} 32e-9]
+} -result {14 0 2}
+
 test grid-1 {grid: three continued anchors after a stop, none past the return} -body {
     # a stop from 3 to 7 ns (4 periods), the run ending at 10.2 ns
     set in {0 1e-9 2e-9 3e-9 7e-9 8e-9}
@@ -372,6 +409,15 @@ test pulse-4 {min_pulse_pct: a pulse before a stop of the input takes the period
     set f [concat [lreplace $sf20 end end 19.70e-9] 100.75e-9 101.75e-9]
     f3 [mfig::min_pulse_pct $in $r $f {0 1}]
 } -result 45.000
+
+test pulse-5 {min_pulse_pct: a pulse that starts after the input's last rise is left out (the reference has stopped)} -body {
+    # the input's last rise at 19 ns; the strobe's pulse from 19.25 ns is cut
+    # to 0.2 ns (20%): left out, the least is 50%; the low phase before it,
+    # from 18.75 ns, is counted
+    set f [lreplace $sf20 end end 19.45e-9]
+    set f2 [lreplace $sf20 end-1 end-1 18.45e-9]
+    list [f3 [mfig::min_pulse_pct $ins20 $sr20 $f {0 1}]] [f3 [mfig::min_pulse_pct $ins20 $sr20 $f2 {0 1}]]
+} -result {50.000 20.000}
 
 test period-1 {local_period: the median of the intervals around t, a gap left out} -body {
     set in {0 1e-9 2e-9 4e-9 10e-9}
