@@ -131,6 +131,49 @@ more LSB of dither on the strobe would put the supply-jitter row (6 ps) out
 of reach. The error term of this scheme is the drift of the insertion delay
 after calibration, which the period path does not see.
 
+The set path follower (rtl/set_follower.sv, its equation in its header)
+derives t = (n + 1/4) (S - S_cal) / 16 codes, S the running sum of the
+period path's last 16 codes A = m2 CPC + f2, S_cal the same sum taken at the
+first lock (16 updates into tracking, with locked = 1), n = nt + d_per, and
+steps the set path by one code when t - e leaves -1 .. +1, e its steps since
+the first lock: a hysteresis of a whole code. The numbers: on the
+transistor loop the period path's limit cycle spans about four codes over
+eight or more updates (docs/failures/loop_follower_dither.md); a window of
+16 updates holds two such cycles, so its mean does not move at all for a
+cycle of 8 updates and moves by at most 0.75 codes peak to peak for one of
+5 codes over 10 (0.25 for 3 over 6), which times 1.25 (n = 1) stays inside
+the whole code. The former follower (8 updates, a step at 3/4 of a code,
+half a code of hysteresis) moved the strobe with the limit cycle. The logic
+bench's dither cases (`make logic-bench`: tt 4.0 GHz and ss 5.0 GHz with the
+detector's decisions one and two logic clocks late from the start of
+tracking, so that the period path's limit cycle spans 5 codes over 10
+updates and 7 codes over 14) move the set path 0 times in 200 updates; the
+same bench with the former window and threshold (a scratch build, not
+committed) moved it 40 and 115 times. A drift still moves it: +2% of period
+at tt 4.0 GHz moves the set path one code 135 input cycles after the step
+(the first-order rule asks 1.43 codes) and -2% at ff 4.0 GHz three codes
+after 55 cycles (the rule asks 1.72: the period path's limit-cycle mean
+moved by two codes for a shift of 1.38, and the first-lock sum holds part of
+the cycle's ripple); the placement after the step, printed and not judged,
+is -5.70 and -7.26 ps at worst. The price is a residual of up to a whole
+code between the set path and its derived position (3/4 before) and a lag
+of about 16 updates, 128 input cycles, to a step; the ramp cases' worst
+placement during the ramps, printed and not judged, moved from -6.15,
+-7.89, -12.55 and -12.93 ps to +7.32, -8.09, -14.13 and -13.13 ps (tt 3.2,
+tt 4.4, ss 4.0, ss 5.0 GHz).
+
+The period path's loop delay stays two updates: a code set at clk_log's
+rise e lands only after its fall e + 1/2 (D1: the code has been stable for
+half a logic clock when it lands), and the first decision on it that can be
+sampled without a race is at the next fall, e + 3/2 (D5: at clk_log's rise
+the detector's output moves a few ps after the edge, and flops that took it
+there could disagree). Cutting an update would need the codes to land in
+the high phase, a change of the landing circuits' enable (mux16, fine_land)
+that also gives up the half clock of settling behind a clock-to-output of
+up to 77 ps at SS. So the limit cycle stays as it is: three codes over six
+updates in the logic bench's model, about four over eight or more on the
+transistors.
+
 Milestone 4 moves the reset edge to mux 2 at 3T/4, and then no path of a
 whole period is left: both multiplexers carry strobe edges (T/4 and 3T/4),
 and every pair of them is T/2 apart, which a bang-bang detector cannot null.
@@ -648,11 +691,17 @@ Counts (model/modelfig.tcl, each with its equation and tests):
 - relock_cycles: run cold_4p0, the input rises from the first returning
   edge to the locked flag's last rise (not falling again before the end).
 - edge_errors: over cold_3p0, cold_5p0 and cold_4p0. While strobe_en is 1
-  (a segment), from the strobe's first rise on, each input rise opens a
-  window of one local input period, starting a quarter period before the
-  strobe's offset from its input edge, which must hold one strobe rise and
-  one fall (the offset follows the strobe from window to window, so that
-  tracking is no error). The strobe's path is longer than a period, so after
+  (a segment), from the segment's first input rise on, each input rise
+  opens a window of one local input period, starting a quarter period
+  before the strobe's offset from its input edge, which must hold one strobe
+  rise and one fall (the offset follows the strobe from window to window, so
+  that tracking is no error). The first offset is the strobe's first rise in
+  the segment less the first input rise from which it lies within two
+  periods (the latch runs while the pin is parked and the park gate opens at
+  its first fall, so the first pulse passes within about a period), so a
+  strobe that starts late counts its missing pulses, two errors each (until
+  commit d7fb027 the windows started at the input rise just before the
+  strobe's first rise, and a strobe 20 periods late counted none). The strobe's path is longer than a period, so after
   the input's last rise before a stop (or the run's end) up to three more
   windows go on at the last period until one holds no edge. The window in
   which strobe_en falls may hold one pulse or none (the park gate passed its
@@ -755,10 +804,16 @@ model/model_bench.tcl loop`, model/loopstart.tcl) does so at each corner:
 - The figures. meas::loop_figures with track = 1: placement over the last
   16 cycles, power, coarse steps as before; the lock's reversal is the
   period path's f2 over the last 48 cycles (its limit cycle spans six
-  updates or more; the decimated set path does not dither), the fine step
-  is read five rises after each code change (the landing while clk_log is
-  low), and min_pulse_pct and edge_errors are given when the strobe path's
-  m1 made a coarse step.
+  updates or more; the decimated set path does not dither), and the lock
+  also needs the set path (m1, f1) held over every code that the strobe
+  follows in the last 16 cycles (meas::loop_settled: its last move five
+  rises or more before them), since a set path that steps inside the window
+  moves the strobe by a fine step that the phase's spread alone lets pass;
+  the fine step is read five rises after each code change (the landing
+  while clk_log is low), and min_pulse_pct and edge_errors are given when
+  the strobe path's m1 made a coarse step. meas::loop_settled also gives the
+  set path's last move and the first 16 settled cycles after it, for a run
+  that reads its window from there.
 
 What is not in the run: the alignments of D3 (they ran in the model at the
 corner), the park gate, the detector's selects and the strobe feedback (not

@@ -3,3 +3,4 @@
 - Symptom: in the logic bench's ramp cases, which move the period until the period path's fine code overflows and underflows (up to 10% of T), the worst placement from the start of the ramp on is -4.77 ps (tt, 3.2 GHz), -7.79 ps (tt, 4.4 GHz) and +5.62 ps (ss, 4.0 GHz) (make logic-bench). The bench prints this figure and does not judge it: the placement row of the specification holds after calibration, which the bench checks before each ramp (within -1.91 .. -1.18 ps there).
 - Cause: CPC is an integer (5 or 6 against 5.32 to 5.45 codes a cell in band 0): each coarse step of the period path and each carry of the set path moves the delay by up to 0.7 code more or less than the logic counts, and the error adds up over the drift; the bang-bang's lag during the ramp and the set path's hysteresis of 3/4 of a code add to it.
 - Fix: open. A CPC with a fraction (several neighbour pairs averaged, or the mean of the dither at two coarse codes) costs search time that the lock-time budget does not have at 5 GHz; a re-measure of B during tracking would need the detector time-shared.
+- Since the follower of rtl/set_follower.sv (16-update window, a hysteresis of a whole code; `make logic-bench`): -14.13 ps (ss 4.0 GHz), -13.13 (ss 5.0), -8.09 (tt 4.4) and +7.32 ps (tt 3.2) during the ramps, and -7.26 ps (ff 4.0 GHz, -2%) and -5.70 ps (tt 4.0 GHz, +2%) after the step cases' 2% period steps, printed and not judged: the whole code of hysteresis leaves up to a code between the set path and its derived position (3/4 before), and the period path's limit-cycle mean moves in steps of a code (at ff a shift of 1.38 codes moved it by two, and the set path by three codes where the first-order rule asks 1.72).
