@@ -476,7 +476,9 @@ proc scenario_edges {label v rises} {
     global errs pulses errs_ok pulses_ok
     set sr [mfig::edges $v strobe rise]
     set sf [mfig::edges $v strobe fall]
-    set segs [mfig::segments [mfig::changes $v strobe_en] [dict get $v tend]]
+    # the park gate's own enable: strobe_en, and not while lor stands (the
+    # model's gate is cleared by lor; mfig::gate_segments)
+    set segs [mfig::gate_segments [mfig::changes $v strobe_en] [mfig::changes $v lor] [dict get $v tend]]
     if {[catch {mfig::edge_errors $rises $sr $sf $segs [dict get $v tend]} e]} {
         note "edge_errors of $label not made: $e"; set errs_ok 0
     } else { lappend errs $e; note "$label: edge errors $e" }

@@ -188,6 +188,37 @@ proc mfig::segments {en_changes tend} {
     return $segs
 }
 
+# gate_segments: the intervals in which the model's park gate is enabled by
+# design: strobe_en is 1 and the gate's clear is not 1 (model/gen_beh.tcl:
+# the park gate's flop takes strobe_en at the latch's fall and is cleared at
+# once while the logic's lor stands, so after a loss of reference the pin
+# stays parked until lor falls, though strobe_en returns before). From the
+# change lists of both (flat {time value ...}, as changes gives them), each
+# [u, p) starts where en = 1 and clr != 1 begins to hold and ends where it
+# stops (or at tend):
+#   enabled(t) = (en(t) = 1) and (clr(t) != 1)
+proc mfig::gate_segments {en_changes clr_changes tend} {
+    set ev {}
+    foreach {t x} $en_changes { lappend ev [list $t en $x] }
+    foreach {t x} $clr_changes { lappend ev [list $t clr $x] }
+    set ev [lsort -real -index 0 $ev]
+    set en 0; set clr 0
+    set out {}
+    set i 0
+    set n [llength $ev]
+    while {$i < $n} {
+        # every change at the same time first, then the state
+        set t [lindex $ev $i 0]
+        while {$i < $n && [lindex $ev $i 0] == $t} {
+            lassign [lindex $ev $i] - k x
+            set $k $x
+            incr i
+        }
+        lappend out $t [expr {$en eq "1" && $clr ne "1" ? 1 : 0}]
+    }
+    return [segments $out $tend]
+}
+
 # local_period: the input period in effect at time t. With k the index of
 # the latest input rise at or before t (0 when there is none) and
 # I(j) = rise(j) - rise(j-1) the intervals (j = 1 .. n-1), the period is

@@ -384,6 +384,27 @@ test edges-empty {edge_errors: an enabled segment with no strobe edge misses eve
          [mfig::edge_errors $ins30 $r2 $f2 {{0 8e-9} {12e-9 13.5e-9}} 32e-9]
 } -result {14 0 2}
 
+test gate-seg-1 {gate_segments: enabled while strobe_en is 1 and lor is not; lor falling after strobe_en's return opens the segment, in either order of the change lists} -body {
+    # strobe_en 1 from 1 ns, 0 at 10 ns (lor rises with it), 1 again at 20
+    # ns; lor falls at 25 ns: segments [1, 10) and [25, 40); x is not 1
+    set en {0 0 1e-9 1 10e-9 0 20e-9 1}
+    set lor {0 0 10e-9 1 25e-9 0}
+    set a [mfig::gate_segments $en $lor 40e-9]
+    set b [mfig::gate_segments $en {0 x 10e-9 1 25e-9 0} 40e-9]
+    set c [mfig::gate_segments $en {0 0} 40e-9]
+    list [lmap g $a {lmap x $g {format %.0f [expr {$x * 1e9}]}}] [llength $b] [lmap g $c {lmap x $g {format %.0f [expr {$x * 1e9}]}}]
+} -result {{{1 10} {25 40}} 2 {{1 10} {20 40}}}
+test gate-seg-2 {edge_errors over gate_segments: a strobe parked by lor after strobe_en returns is no error; over strobe_en's segments alone the five pulses that lor held back count 10} -body {
+    # input 0 .. 29 ns; pulses for cycles 0..7, parked (strobe_en 0, lor 1)
+    # from 8 ns, strobe_en back at 12 ns, lor down at 17.5 ns, pulses from
+    # cycle 18 on
+    lassign [strobe_k [concat [range 0 7] [range 18 30]]] r f
+    set en {0 0 0 1 8e-9 0 12e-9 1}
+    set lor {0 0 8e-9 1 17.5e-9 0}
+    list [mfig::edge_errors $ins30 $r $f [mfig::gate_segments $en $lor 32e-9] 32e-9] \
+         [mfig::edge_errors $ins30 $r $f [mfig::segments $en 32e-9] 32e-9]
+} -result {0 10}
+
 test grid-1 {grid: three continued anchors after a stop, none past the return} -body {
     # a stop from 3 to 7 ns (4 periods), the run ending at 10.2 ns
     set in {0 1e-9 2e-9 3e-9 7e-9 8e-9}

@@ -1,57 +1,143 @@
 #!/bin/bash
-# mutations.sh: mutation runs of the Tcl suite (tests/all.tcl). Each run
-# copies scripts/ and tests/ into a scratch folder, changes one line of
-# scripts/meas.tcl there, runs the suite, and prints the tests that failed:
-# a mutation that no test fails is a gap in the suite. The project's own
-# files are never changed.
+# mutations.sh: mutation runs of the Tcl suite (tests/all.tcl). The project's
+# own files are never changed: each run works in a scratch copy of what the
+# suite reads (scripts/, tests/, model/ and rtl/: the measurement library and
+# post scripts, the model bench's Tcl, and rtl/bitmap.tcl, which
+# tests/model.test's generator tests source).
 #
 #   bash tests/mutations.sh          (from anywhere; scratch under $TMPDIR or /tmp)
 #
-# Exits 1 when a mutation is not caught.
+# First the unmutated copy runs the suite, which must end in
+# "tcltest: N passed, 0 failed": a copy that fails on its own would make every
+# mutant look caught, so the script then stops (exit 2) with no verdict.
+# Then each mutant (one text replacement in one file of the copy, which must
+# match) runs the suite and is reported as
+#   NAME: caught (tcltest: N passed, M failed; failing: TESTS)
+#   NAME: survived (tcltest: N passed, 0 failed)
+# A mutant whose suite prints no "tcltest:" line, or whose pattern does not
+# match, stops the script (exit 2): a run that gives no verdict is no
+# verdict. Exits 1 when a mutant survived, 0 when every one was caught.
 #
-# Recorded (tests/all.tcl at the commit that added this script): every
-# mutation below is caught.
-#   power8          power over the last 8 cycles, not 16   loop-1, loop-power-sign
-#   tol2_call       lock tolerance 2 * lsb (in the call)   loop-lock-tol
-#   tol2_proc       lock tolerance 2 * lsb (in is_locked)  lock-2, lock-3, loop-lock-tol
-#   code_at_ts      m1 sampled at the strobe's rise        loop-late-code
-#   code_at_ts_all  m1 and f1 sampled at the strobe's rise loop-late-code
-#   median          is_locked about the median             lock-3, loop-lock-mean, loop-lock-tol
-#   window12        a 12-cycle window                      loop-1, loop-3, loop-lock-* and more
-#   start_rise      a start-state rise before the first    loop-2d
-#                   input edge kept
-set -e
+# Mutants (file: what changes; the tests meant to catch it)
+#   meas.tcl
+#     power8          power over the last 8 cycles, not 16   loop-1, loop-power-sign
+#     tol2_call       lock tolerance 2 * lsb (in the call)   loop-lock-tol
+#     tol2_proc       lock tolerance 2 * lsb (in is_locked)  lock-2, lock-3, loop-lock-tol
+#     code_at_ts      m1 sampled at the strobe's rise        loop-late-code
+#     code_at_ts_all  m1 and f1 sampled at the strobe's rise loop-late-code
+#     median          is_locked about the median             lock-3, loop-lock-mean, loop-lock-tol
+#     window12        a 12-cycle window                      loop-1, loop-3, loop-lock-* and more
+#     start_rise      a start-state rise before the first    loop-2d
+#                     input edge kept
+#     settle_off      --track lock without the set path's    loop-track-probe, loop-track-settle
+#                     own test (the probe's locked = 1)
+#     settle_lag0     the set path's lag of 5 rises dropped  loop-track-settle
+#     settle_count    settled cycles counted one too many    settled-1, settled-2
+#   modelfig.tcl
+#     late_start      edge_errors' windows start at the      edges-late, edges-late-seg
+#                     input rise before the strobe's first
+#                     rise (a strobe 20 periods late: 0)
+#     late_bound      the strobe path's bound 3 periods      edges-late
+#     empty_seg       a segment with no strobe edge adds     edges-empty
+#                     no error
+#     empty_parked    after a segment with no strobe edge    edges-empty
+#                     its parked stretch is not counted
+#     after_last      min_pulse_pct keeps pulses that start  pulse-5
+#                     after the input's last rise
+#     no_continue     edge_errors without continued windows  edges-5
+#                     after the input's last rise
+#     stopped_kept    continued windows counted after one    edges-5
+#                     held no edge
+#     gate_clr        gate_segments without lor's clear      gate-seg-1, gate-seg-2
+#
+# Recorded: `bash tests/mutations.sh` on the tree of the commit that added
+# the mutants from settle_off on (the unmutated copy: tcltest 280 passed, 0
+# failed): RESULTS_BELOW
+set -u
 src=$(cd "$(dirname "$0")/.." && pwd)
 scratch=${TMPDIR:-/tmp}/loquart_mutations_$$
 survived=""
-mut() {  # name, python replacement (old, new)
-  name=$1; old=$2; new=$3
-  d=$scratch/$name; rm -rf $d; mkdir -p $d; cp -r $src/scripts $src/tests $d/
-  python3 - "$d/scripts/meas.tcl" "$old" "$new" <<'PY'
-import sys
-p,old,new=sys.argv[1:]
-s=open(p).read()
-n=s.count(old)
-assert n>=1, "pattern not found: "+old
-s=s.replace(old,new)
-open(p,'w').write(s)
-print("replaced",n)
-PY
-  out=$(cd $d && tclsh tests/all.tcl 2>&1 || true)
-  if echo "$out" | tail -1 | grep -q ', 0 failed'; then survived="$survived $name"; fi
-  echo "$name: $(echo "$out" | tail -1); failing: $(echo "$out" | grep -o '^==== [a-z0-9-]* FAILED' | awk '{print $2}' | sort -u | tr '\n' ' ')"
+trap 'rm -rf "$scratch"' EXIT
+
+copy() {  # a fresh copy of what the suite reads, into $1
+  rm -rf "$1"; mkdir -p "$1"
+  cp -r "$src/scripts" "$src/tests" "$src/model" "$src/rtl" "$1"/
 }
-mut power8  'set power [avg_power $t [dict get $w i_core] $vdd $wa $wb]' 'set power [avg_power $t [dict get $w i_core] $vdd {*}[last_cycles $in_r 8]]'
-mut tol2_call '[is_locked $es_last $lsb]' '[is_locked $es_last [expr {2 * $lsb}]]'
-mut tol2_proc 'if {abs($e - $mean) > $lsb} { return 0 }' 'if {abs($e - $mean) > 2 * $lsb} { return 0 }'
-mut code_at_ts 'lappend mb [sample_at $t [dict get $w $n] $tin]' 'lappend mb [sample_at $t [dict get $w $n] $ts]'
-mut code_at_ts_all '[dict get $w $n] $tin]' '[dict get $w $n] $ts]'
-mut median 'set mean [expr {[tcl::mathop::+ {*}$es] / double([llength $es])}]' 'set mean [median $es]'
-mut window12 'set ncyc 16' 'set ncyc 12'
-mut start_rise 'set st_r [lmap x $st_r {expr {$x >= $t_in0 ? $x : [continue]}}]
+suite() {  # runs the suite in folder $1; prints its output
+  (cd "$1" && tclsh tests/all.tcl 2>&1)
+}
+
+# the unmutated copy must pass
+d=$scratch/unmutated
+copy "$d"
+out=$(suite "$d")
+last=$(echo "$out" | grep '^tcltest: ' | tail -1)
+if ! echo "$last" | grep -Eq '^tcltest: [0-9]+ passed, 0 failed$'; then
+  echo "mutations.sh: the unmutated copy does not pass (${last:-no tcltest line}): no verdict"
+  echo "$out" | grep -E '^==== .* FAILED$|printed no tcltest summary|exited with an error' | head -20
+  exit 2
+fi
+echo "unmutated: $last"
+
+mut() {  # name, file (under the root), old text, new text
+  name=$1; file=$2; old=$3; new=$4
+  d=$scratch/$name
+  copy "$d"
+  if ! python3 - "$d/$file" "$old" "$new" <<'PY'
+import sys
+p, old, new = sys.argv[1:]
+s = open(p).read()
+n = s.count(old)
+if n < 1:
+    sys.exit(1)
+open(p, 'w').write(s.replace(old, new))
+PY
+  then
+    echo "mutations.sh: $name: its pattern is not in $file: no verdict"
+    exit 2
+  fi
+  out=$(suite "$d")
+  last=$(echo "$out" | grep '^tcltest: ' | tail -1)
+  if [ -z "$last" ]; then
+    echo "mutations.sh: $name: the suite printed no tcltest line: no verdict"
+    exit 2
+  fi
+  failing=$(echo "$out" | grep -o '^==== [A-Za-z0-9_-]* FAILED' | awk '{print $2}' | sort -u | tr '\n' ' ')
+  if echo "$last" | grep -Eq ', 0 failed$'; then
+    survived="$survived $name"
+    echo "$name: survived ($last)"
+  else
+    echo "$name: caught ($last; failing: ${failing:-a file with no tcltest summary})"
+  fi
+  rm -rf "$d"
+}
+
+M=scripts/meas.tcl
+mut power8  $M 'set power [avg_power $t [dict get $w i_core] $vdd $wa $wb]' 'set power [avg_power $t [dict get $w i_core] $vdd {*}[last_cycles $in_r 8]]'
+mut tol2_call $M '[is_locked $es_last $lsb]' '[is_locked $es_last [expr {2 * $lsb}]]'
+mut tol2_proc $M 'if {abs($e - $mean) > $lsb} { return 0 }' 'if {abs($e - $mean) > 2 * $lsb} { return 0 }'
+mut code_at_ts $M 'lappend mb [sample_at $t [dict get $w $n] $tin]' 'lappend mb [sample_at $t [dict get $w $n] $ts]'
+mut code_at_ts_all $M '[dict get $w $n] $tin]' '[dict get $w $n] $ts]'
+mut median $M 'set mean [expr {[tcl::mathop::+ {*}$es] / double([llength $es])}]' 'set mean [median $es]'
+mut window12 $M 'set ncyc 16' 'set ncyc 12'
+mut start_rise $M 'set st_r [lmap x $st_r {expr {$x >= $t_in0 ? $x : [continue]}}]
     set st_f [lmap x $st_f {expr {$x >= $t_in0 ? $x : [continue]}}]
     if {[llength $st_r] == 0} { error "meas::loop_figures: the strobe has no rising edge" }' 'set st_f [lmap x $st_f {expr {$x >= $t_in0 ? $x : [continue]}}]
     if {[llength $st_r] == 0} { error "meas::loop_figures: the strobe has no rising edge" }'
-rm -rf "$scratch"
+mut settle_off $M 'if {![dict get $st settled]} {' 'if {0} {'
+mut settle_lag0 $M 'set st [loop_settled $w $vdd $ncyc 5]' 'set st [loop_settled $w $vdd $ncyc 0]'
+mut settle_count $M 'set cyc [expr {max(0, $n - 1 - $kset)}]' 'set cyc [expr {max(0, $n - $kset)}]'
+F=model/modelfig.tcl
+mut late_start $F 'set tin_u [blk_first_after $in_rises [expr {$u - 1e-18}]]' 'set tin_u [expr {$ts0 eq {} ? {} : [meas::latest_before $in_rises $ts0]}]'
+mut late_bound $F 'proc mfig::edge_errors {in_rises st_rises st_falls segs tend {maxlat 2}} {' 'proc mfig::edge_errors {in_rises st_rises st_falls segs tend {maxlat 3}} {'
+mut empty_seg $F 'if {$nin > 2} { incr errors [expr {2 * ($nin - 2)}] }' 'if {$nin > 2} { incr errors 0 }'
+mut empty_parked $F '        set lastend $u
+' '        set lastend $tend
+'
+mut after_last $F 'if {$ta > $tlast} continue' 'if {0} continue'
+mut no_continue $F 'proc mfig::grid {in_rises tend {nv 3}} {' 'proc mfig::grid {in_rises tend {nv 0}} {'
+mut stopped_kept $F 'if {$virt && [info exists stopped([lindex $g 3])]} continue' ''
+mut gate_clr $F 'lappend out $t [expr {$en eq "1" && $clr ne "1" ? 1 : 0}]' 'lappend out $t [expr {$en eq "1" ? 1 : 0}]'
+
 if [ -n "$survived" ]; then echo "mutations.sh: not caught:$survived"; exit 1; fi
-echo "mutations.sh: every mutation caught"
+echo "mutations.sh: every mutant caught"

@@ -690,8 +690,11 @@ Counts (model/modelfig.tcl, each with its equation and tests):
   from two periods before the stop to the flag is under 45% of a period.
 - relock_cycles: run cold_4p0, the input rises from the first returning
   edge to the locked flag's last rise (not falling again before the end).
-- edge_errors: over cold_3p0, cold_5p0 and cold_4p0. While strobe_en is 1
-  (a segment), from the segment's first input rise on, each input rise
+- edge_errors: over cold_3p0, cold_5p0 and cold_4p0. While the park gate
+  is enabled by design, strobe_en = 1 and lor = 0 (a segment; the model's
+  gate is cleared while lor stands, so after the reference returns the pin
+  stays parked until lor falls, some 18 ns after strobe_en at tt), from the
+  segment's first input rise on, each input rise
   opens a window of one local input period, starting a quarter period
   before the strobe's offset from its input edge, which must hold one strobe
   rise and one fall (the offset follows the strobe from window to window, so
