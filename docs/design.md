@@ -859,8 +859,9 @@ with the transistors on the loop's response to a +2% input period step at
   (700 cycles, the shipped logic) and reads, over the register bus with the
   input still running, status (it must read TRACK and locked), the set
   path's codes, the band with CPC, nt (the periods in the set position X,
-  register 12 bits 7 and 6) and the set path follower's state (its
-  first-lock sum 8 A_cal and its steps e since, registers 15, 6 and 7), and
+  register 12 bits 7 and 6) and the set path follower's state (8 A_cal,
+  half its first-lock sum of 16 A, and its steps e since, registers 15, 6
+  and 7), and
   the period path's codes eight times, seven housekeeping cycles apart, so
   that the reads fall on every phase of its dither; their mean, rounded, is
   the A of the follower's history. The logic is then built once more with
