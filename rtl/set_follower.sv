@@ -21,8 +21,8 @@
 //       d_rel = (4 n + 1) (S - S_cal) - 4 W e
 //       want  = (S_cal taken) and |d_rel| >= HYST_Q W,   up = d_rel > 0.
 //   A step moves e by one code, so after a step up at t = e + HYST_Q / 4 the
-//   way back needs t to fall to e + HYST_Q / 4 - 1: with HYST_Q = 4 the
-//   hysteresis is a whole code.
+//   way back needs t to fall to e + 1 - HYST_Q / 4, HYST_Q / 2 - 1 codes
+//   lower: with HYST_Q = 4 the hysteresis is a whole code (half a code at 3).
 //
 // Window and hysteresis (the defaults, W = 16 updates, HYST_Q = 4: a whole
 // code). On the transistor loop the period path's bang-bang limit cycle
@@ -30,9 +30,11 @@
 // clock, two updates of loop delay and the landing while clk_log is low;
 // docs/failures/loop_follower_dither.md). A running mean over W updates of
 // a limit cycle of P updates and p codes peak to peak moves by 0 when W is a
-// multiple of P and by at most p (P - W mod P) (W mod P) / (P W) peak to
-// peak otherwise (a triangle: 0.25 codes for 3 codes over 6 updates, 0.75
-// for 5 over 10 at W = 16; against 0.5 and 1.0 at W = 8), and times
+// multiple of P and by p (P - W mod P) (W mod P) / (P W) peak to peak
+// otherwise, for a triangle of one code an update, P = 2 p (checked
+// numerically for p = 2 .. 9 and W = 8, 16, 32: 0.25 codes for 3 codes over
+// 6 updates, 0.75 for 5 over 10 at W = 16; against 0.5 and 1.0 at W = 8;
+// the first-lock sum, taken at any phase, holds up to that much), and times
 // (n + 1/4), with n = 1 at 4 GHz, that stays inside a band of a whole code,
 // so a dithering period path moves the set path not at all. The former
 // follower (W = 8, steps at 3/4 of a code, half a code of hysteresis)
