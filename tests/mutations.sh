@@ -6,6 +6,8 @@
 # tests/model.test's generator tests source).
 #
 #   bash tests/mutations.sh          (from anywhere; scratch under $TMPDIR or /tmp)
+#   bash tests/mutations.sh NAME ... only the mutants named (each run still
+#                                    runs the unmutated copy first)
 #
 # First the unmutated copy runs the suite, which must end in
 # "tcltest: N passed, 0 failed": a copy that fails on its own would make every
@@ -79,8 +81,13 @@ if ! echo "$last" | grep -Eq '^tcltest: [0-9]+ passed, 0 failed$'; then
 fi
 echo "unmutated: $last"
 
+only=" $* "
+for n in "$@"; do
+  grep -q "^mut $n " "$0" || { echo "mutations.sh: no mutant $n"; exit 2; }
+done
 mut() {  # name, file (under the root), old text, new text
   name=$1; file=$2; old=$3; new=$4
+  if [ "$only" != "  " ] && [[ "$only" != *" $name "* ]]; then return; fi
   d=$scratch/$name
   copy "$d"
   if ! python3 - "$d/$file" "$old" "$new" <<'PY'
