@@ -405,6 +405,15 @@ test gate-seg-2 {edge_errors over gate_segments: a strobe parked by lor after st
          [mfig::edge_errors $ins30 $r $f [mfig::segments $en 32e-9] 32e-9]
 } -result {0 10}
 
+test edges-5b {edge_errors: once a continued window after the input's last rise holds no edge, a pulse in a later one is an error (2), not the path's last pulse} -body {
+    # as edges-5: the last pulse (20.25 ns) in the window of the last rise;
+    # the continued window [21, 22) holds none; an extra pulse at 22.25 ns
+    # would fill the next continued window [22, 23)
+    set r {}; set f {}
+    foreach x $ins20 { lappend r [expr {$x + 1.25e-9}]; lappend f [expr {$x + 1.75e-9}] }
+    mfig::edge_errors $ins20 [concat $r 22.25e-9] [concat $f 22.75e-9] {{0 30e-9}} 30e-9
+} -result 2
+
 test grid-1 {grid: three continued anchors after a stop, none past the return} -body {
     # a stop from 3 to 7 ns (4 periods), the run ending at 10.2 ns
     set in {0 1e-9 2e-9 3e-9 7e-9 8e-9}

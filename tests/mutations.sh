@@ -48,7 +48,7 @@
 #                     after the input's last rise
 #     no_continue     edge_errors without continued windows  edges-5
 #                     after the input's last rise
-#     stopped_kept    continued windows counted after one    edges-5
+#     stopped_kept    continued windows counted after one    edges-5b
 #                     held no edge
 #     gate_clr        gate_segments without lor's clear      gate-seg-1, gate-seg-2
 #
