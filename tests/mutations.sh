@@ -52,9 +52,27 @@
 #                     held no edge
 #     gate_clr        gate_segments without lor's clear      gate-seg-1, gate-seg-2
 #
-# Recorded: `bash tests/mutations.sh` on the tree of the commit that added
-# the mutants from settle_off on (the unmutated copy: tcltest 280 passed, 0
-# failed): RESULTS_BELOW
+# Recorded on this machine, in two parts run side by side on the tree of
+# commit e5d8c7b (`bash tests/mutations.sh power8 tol2_call tol2_proc
+# code_at_ts code_at_ts_all median window12 start_rise settle_off
+# settle_lag0` and `bash tests/mutations.sh settle_count late_start
+# late_bound empty_seg empty_parked after_last no_continue stopped_kept
+# gate_clr`; the unmutated copy gave tcltest 276 passed, 0 failed in each),
+# failing tests in brackets:
+#   caught: power8 (loop-1, loop-power-sign), tol2_call (loop-lock-tol),
+#     tol2_proc (lock-2, lock-3, loop-lock-tol), code_at_ts and
+#     code_at_ts_all (loop-late-code), median (lock-3, loop-lock-mean,
+#     loop-lock-tol, loop-track-probe), window12 (11 tests: loop-1, loop-3,
+#     loop-lock-*, loop-power-sign, loop-track-3, loop-track-probe,
+#     loop-track-settle), start_rise (loop-2d), settle_off and settle_lag0
+#     (loop-track-probe, loop-track-settle), settle_count
+#     (loop-track-probe, loop-track-settle, settled-1 to -3), late_start and
+#     late_bound (edges-late, edges-late-seg, gate-seg-2), empty_seg and
+#     empty_parked (edges-empty), after_last (pulse-5), no_continue
+#     (edges-late, gate-seg-2, grid-1), gate_clr (gate-seg-1, gate-seg-2);
+#   survived: stopped_kept. Test edges-5b was added for it (commit 13d85e7),
+#   and `bash tests/mutations.sh stopped_kept` on that tree (unmutated: 277
+#   passed, 0 failed) caught it (edges-5b). Every mutant is caught.
 set -u
 src=$(cd "$(dirname "$0")/.." && pwd)
 scratch=${TMPDIR:-/tmp}/loquart_mutations_$$
