@@ -704,7 +704,14 @@ Counts (model/modelfig.tcl, each with its equation and tests):
   its first fall, so the first pulse passes within about a period), so a
   strobe that starts late counts its missing pulses, two errors each (until
   commit d7fb027 the windows started at the input rise just before the
-  strobe's first rise, and a strobe 20 periods late counted none). The strobe's path is longer than a period, so after
+  strobe's first rise, and a strobe 20 periods late counted none). With
+  this count and the follower of rtl/set_follower.sv (commit 24566fc's
+  tree), `signoff sim signoff/loquart.toml model --corner C` gave
+  edge_errors 0 at tt_0p70V_25C, ss_0p665V_105C and ff_0p735V_m20C, lock
+  420, relock 56 and the shortest pulse 47.71 / 47.83 / 47.60% at tt / ss /
+  ff, the other rows as in the table below (about 7.5 minutes a corner on
+  the shared machine); over strobe_en's segments alone the same count gave
+  140 at tt (docs/failures/model_edge_count_late.md). The strobe's path is longer than a period, so after
   the input's last rise before a stop (or the run's end) up to three more
   windows go on at the last period until one holds no edge. The window in
   which strobe_en falls may hold one pulse or none (the park gate passed its
