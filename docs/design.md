@@ -916,6 +916,14 @@ divider fixed, the agree bench taking the model bench's block table at each
 corner): trajectory_err_pct 66.67% at tt, ss and ff, placement_err_pct
 7.78 / 7.84 / 5.69% at tt / ss / ff; each agree run took 698 to 754 s.
 
+With the set path follower of rtl/set_follower.sv (commit e5d8c7b's tree),
+`signoff sim signoff/loquart.toml agree --corner tt_0p70V_25C` gave
+trajectory_err_pct 66.67% and placement_err_pct 10.15% (settled placement
+model 60.57 ps, transistors 67.42 ps; its follower, a 16-update window, does
+not move within the 48 cycles after the step); the transistor run took
+1735 s of ngspice for 56 cycles and the block measurements 953 s, on the
+shared machine with other runs beside it. Not run at ss and ff.
+
 The trajectories have the same shape (a step of one code every logic clock
 from the step to a turn); they part where one run decides one update
 differently, one to two codes (docs/failures/agree_trajectory.md). The
