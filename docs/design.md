@@ -919,8 +919,7 @@ corner): trajectory_err_pct 66.67% at tt, ss and ff, placement_err_pct
 With the set path follower of rtl/set_follower.sv (commit e5d8c7b's tree),
 `signoff sim signoff/loquart.toml agree --corner tt_0p70V_25C` gave
 trajectory_err_pct 66.67% and placement_err_pct 10.15% (settled placement
-model 60.57 ps, transistors 67.42 ps; its follower, a 16-update window, does
-not move within the 48 cycles after the step); the transistor run took
+model 60.57 ps, transistors 67.42 ps); the transistor run took
 1735 s of ngspice for 56 cycles and the block measurements 953 s, on the
 shared machine with other runs beside it. Not run at ss and ff.
 
