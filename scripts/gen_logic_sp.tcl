@@ -22,8 +22,8 @@
 #   outputs the out_bits of rtl/bitmap.tcl, sorted
 #   supply  vss
 # INST.sp, for .include inside the dll subcircuit: xlogic with every input
-# on the net of its own name and every output on a node NAME_l, then one
-# transistor driver a logic output, from NAME_l to the net NAME, of the class
+# on the net of its own name and every output on a node NAME_l, then a
+# transistor driver for each logic output, from NAME_l to the net NAME, of the class
 # that drv_class below gives the net (logic_drv, the kit's BUFx2 sizes, for
 # the light nets; logic_drv_heavy for the band bits, each header with the
 # loads and edges): no bridge drives an analog net, each drives only the
