@@ -240,10 +240,12 @@ proc blk::tcq {w cname qname thr} {
     return $out
 }
 
-# strobe_delays: the strobe path from fine line 1's output to the pin (the
-# strobe deck: fo1, set_p, reset_p, strobe_q, strobe). thr = vdd/2. On the second
-# rising and falling edge of fo1 (the first puts the latch into a known
-# state):
+# strobe_delays: the strobe path from fine line 1's output to the pin (fo1,
+# set_p, reset_p, strobe_q, strobe; in the line deck's segments, with the park
+# gate and the strobe's feedback path on the latch's q). thr = vdd/2. On the
+# nth rising and falling edge of fo1 (n = 2 by default: in a run of several
+# cycles the first puts the latch into a known state; n = 1 in one segment of
+# the line deck, whose latch was reset before it):
 #   t_set    = t(strobe rise) - t(fo1 rise)       pulse_gen, sr_latch, out_drv
 #   t_reset  = t(strobe fall) - t(fo1 fall)       inverter, pulse_gen, sr_latch, out_drv
 #   t_setq   = t(strobe_q rise) - t(fo1 rise)     pulse_gen, sr_latch (the latch's q)
@@ -252,26 +254,94 @@ proc blk::tcq {w cname qname thr} {
 #   t_pgr    = t(reset_p rise) - t(fo1 fall)      inverter and reset pulse generator
 #   w_set    = t(set_p fall) - t(set_p rise)      set pulse width
 #   w_reset  = t(reset_p fall) - t(reset_p rise)  reset pulse width
+# and, when w holds fb_out (the strobe feedback path's output, strobe_fb on
+# the latch's q):
+#   t_fb_r   = t(fb_out rise) - t(strobe_q rise)  park gate replica, driver
+#   t_fb_f   = t(fb_out fall) - t(strobe_q fall)  replica, pin, receiver, cdc
 # Returns a dict of these names in ps; each must lie in 0 .. 200 ps.
-proc blk::strobe_delays {w thr} {
-    set d(t_set) [delay $w fo1 rise strobe rise $thr 2]
-    set d(t_reset) [delay $w fo1 fall strobe fall $thr 2]
-    set d(t_setq) [delay $w fo1 rise strobe_q rise $thr 2]
-    set d(t_resetq) [delay $w fo1 fall strobe_q fall $thr 2]
-    set d(t_pgs) [delay $w fo1 rise set_p rise $thr 2]
-    set d(t_pgr) [delay $w fo1 fall reset_p rise $thr 2]
-    set sr [lindex [edges $w set_p $thr rise] 1]
-    set rr [lindex [edges $w reset_p $thr rise] 1]
-    if {$sr eq {} || $rr eq {}} { error "blk::strobe_delays: a pulse generator made fewer than 2 pulses" }
+proc blk::strobe_delays {w thr {n 2}} {
+    set d(t_set) [delay $w fo1 rise strobe rise $thr $n]
+    set d(t_reset) [delay $w fo1 fall strobe fall $thr $n]
+    set d(t_setq) [delay $w fo1 rise strobe_q rise $thr $n]
+    set d(t_resetq) [delay $w fo1 fall strobe_q fall $thr $n]
+    set d(t_pgs) [delay $w fo1 rise set_p rise $thr $n]
+    set d(t_pgr) [delay $w fo1 fall reset_p rise $thr $n]
+    set names {t_set t_reset t_setq t_resetq t_pgs t_pgr w_set w_reset}
+    if {[dict exists $w fb_out]} {
+        set tq [lindex [edges $w fo1 $thr rise] [expr {$n - 1}]]
+        set tq [first_after [edges $w strobe_q $thr rise] $tq]
+        set d(t_fb_r) [delay1 $w strobe_q rise fb_out rise $thr $tq]
+        set tq [lindex [edges $w fo1 $thr fall] [expr {$n - 1}]]
+        set tq [first_after [edges $w strobe_q $thr fall] $tq]
+        set d(t_fb_f) [delay1 $w strobe_q fall fb_out fall $thr $tq]
+        lappend names t_fb_r t_fb_f
+    }
+    set sr [lindex [edges $w set_p $thr rise] [expr {$n - 1}]]
+    set rr [lindex [edges $w reset_p $thr rise] [expr {$n - 1}]]
+    if {$sr eq {} || $rr eq {}} { error "blk::strobe_delays: a pulse generator made fewer than $n pulses" }
     set sf [first_after [edges $w set_p $thr fall] $sr]
     set rf [first_after [edges $w reset_p $thr fall] $rr]
     if {$sf eq {} || $rf eq {}} { error "blk::strobe_delays: a pulse did not end" }
     set d(w_set) [expr {$sf - $sr}]
     set d(w_reset) [expr {$rf - $rr}]
     set out {}
-    foreach n {t_set t_reset t_setq t_resetq t_pgs t_pgr w_set w_reset} {
-        check_delay blk::strobe_delays $n $d($n) 200e-12
-        dict set out $n [ps $d($n)]
+    foreach k $names {
+        check_delay blk::strobe_delays $k $d($k) 200e-12
+        dict set out $k [ps $d($k)]
+    }
+    return $out
+}
+
+# delay1: the delay from signal a's da crossing at ta (a time, or {} when a
+# had none) to b's first db crossing after it; fails when either is missing.
+proc blk::delay1 {w a da b db thr ta} {
+    if {$ta eq {}} { error "blk::delay1: $a has no $da crossing" }
+    set tb [first_after [edges $w $b $thr $db] $ta]
+    if {$tb eq {}} { error "blk::delay1: $b has no $db crossing after $a's at $ta" }
+    return [expr {$tb - $ta}]
+}
+
+# window: the part of waveform dict w (key t and signals) with t0 <= t <= t1.
+# Fails when fewer than 2 samples fall in it.
+proc blk::window {w t0 t1} {
+    set ts [dict get $w t]
+    set i0 -1
+    set i1 -1
+    set i 0
+    foreach x $ts {
+        if {$x >= $t0 && $i0 < 0} { set i0 $i }
+        if {$x <= $t1} { set i1 $i }
+        incr i
+    }
+    if {$i0 < 0 || $i1 - $i0 < 1} { error "blk::window: fewer than 2 samples in $t0 .. $t1" }
+    set out {}
+    dict for {k v} $w { dict set out $k [lrange $v $i0 $i1] }
+    return $out
+}
+
+# line_segments: the line deck's segments (one transient, one segment a
+# band): segment k runs from 4 ps before the kth rise of clk_pad to 1 ps
+# before the rise after the next (the last two to the run's end): a
+# segment's fine line edges come out after the next segment's pulse has
+# entered the line, and every delay takes the first crossings after the
+# segment's own input edges, which are the segment's. The band code b2 b1 b0 read
+# at vdd/2 at each segment's rise must be k (the sequencer's counter), and
+# there must be exactly nseg segments. Returns the list of windows {t0 t1}.
+proc blk::line_segments {w thr {nseg 8}} {
+    set rs [edges $w clk_pad $thr rise]
+    if {[llength $rs] != $nseg} { error "blk::line_segments: [llength $rs] input pulses, $nseg expected" }
+    set t [dict get $w t]
+    set out {}
+    for {set k 0} {$k < $nseg} {incr k} {
+        set t0 [lindex $rs $k]
+        set band 0
+        foreach b {b0 b1 b2} m {1 2 4} {
+            if {![dict exists $w $b]} { error "blk::line_segments: no signal '$b'" }
+            if {[meas::sample_at $t [dict get $w $b] $t0] > $thr} { incr band $m }
+        }
+        if {$band != $k} { error "blk::line_segments: segment $k runs in band $band" }
+        set t1 [expr {$k + 2 < $nseg ? [lindex $rs [expr {$k + 2}]] - 1e-12 : [lindex $t end]}]
+        lappend out [list [expr {$t0 - 4e-12}] $t1]
     }
     return $out
 }
@@ -363,4 +433,82 @@ proc blk::liberty_tcq {path cell pin related {nload 2}} {
 proc blk::mean {values} {
     if {![llength $values]} { error "blk::mean: empty list" }
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# land_delays: the landing delays from the land deck (mo: the multiplexer's
+# output; sel_old, sel_new: the select device gates of the first and the
+# second tap, sel7 and sel8; fo: the fine line's output; fq: bit 3 of the
+# landed fine code). thr = vdd/2. The select steps from the old tap to the
+# new and back; the fine code's bit 3 from 0 to 1 and back:
+#   t_land_a  = t(sel_new rise) - t(latest mo rise before it)
+#   t_land_b  = t(sel_old rise, after its fall) - t(latest mo rise before it)
+#   t_land    = (t_land_a + t_land_b) / 2      the select's landing after mo
+#   t_fland_a = t(fq rise) - t(latest fo rise before it)
+#   t_fland_b = t(fq fall, after that rise) - t(latest fo rise before it)
+#   t_fland   = (t_fland_a + t_fland_b) / 2    the code's landing after fo
+# Each must lie in 0 .. 200 ps; sel_old must fall (the first step lets the
+# old tap go) and rise again, fq rise and fall again, or the proc fails.
+# Returns a dict of t_land, t_fland and the four parts (ps).
+proc blk::land_delays {w thr} {
+    set mr [edges $w mo $thr rise]
+    set fr [edges $w fo $thr rise]
+    set tn [lindex [edges $w sel_new $thr rise] 0]
+    if {$tn eq {}} { error "blk::land_delays: sel_new never rises" }
+    set tof [first_after [edges $w sel_old $thr fall] 0.0]
+    if {$tof eq {}} { error "blk::land_delays: sel_old never falls" }
+    set tor [first_after [edges $w sel_old $thr rise] $tof]
+    if {$tor eq {}} { error "blk::land_delays: sel_old does not rise again" }
+    set tqr [lindex [edges $w fq $thr rise] 0]
+    if {$tqr eq {}} { error "blk::land_delays: fq never rises" }
+    set tqf [first_after [edges $w fq $thr fall] $tqr]
+    if {$tqf eq {}} { error "blk::land_delays: fq does not fall again" }
+    set out {}
+    foreach {name tx list} [list t_land_a $tn $mr t_land_b $tor $mr t_fland_a $tqr $fr t_fland_b $tqf $fr] {
+        set tc [meas::latest_before $list $tx]
+        if {$tc eq {}} { error "blk::land_delays: no clock rise before $name's landing at $tx" }
+        check_delay blk::land_delays $name [expr {$tx - $tc}] 200e-12
+        set v($name) [expr {$tx - $tc}]
+        dict set out $name [ps $v($name)]
+    }
+    dict set out t_land [ps [expr {($v(t_land_a) + $v(t_land_b)) / 2.0}]]
+    dict set out t_fland [ps [expr {($v(t_fland_a) + $v(t_fland_b)) / 2.0}]]
+    return $out
+}
+
+# kit_cell: the subcircuit CELL of the kit's cell netlist PATH (a parasitic
+# extraction: the cell's .subckt and the PM_CELL%... subcircuits that it
+# instantiates) in a form the project's decks run: devices M... become N...
+# (the OSDI model's instances start with N), W= is dropped (nfin sizes the
+# device), and the extraction's annotations ($X=, $w=, ...) are cut.
+# Returns the text. Fails when the file or the cell is missing.
+proc blk::kit_cell {path cell} {
+    if {[catch {open $path r} fh]} { error "blk::kit_cell: cannot read $path" }
+    set text [read $fh]
+    close $fh
+    # join continuation lines, then take the blocks
+    set text [regsub -all {\n\+} $text " "]
+    set out {}
+    set keep 0
+    set found 0
+    foreach line [split $text "\n"] {
+        set l [string trim $line]
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $l -> name]} {
+            set keep [expr {$name eq $cell || [string match "PM_${cell}%*" $name]}]
+            if {$name eq $cell} { set found 1 }
+        }
+        if {!$keep} continue
+        # cut the annotations
+        set i [string first " \$" $l]
+        if {$i >= 0} { set l [string trimright [string range $l 0 [expr {$i - 1}]]] }
+        if {$l eq {} || [string match {\**} $l]} continue
+        if {[regexp {^M(\S+)\s+(.*)$} $l -> dn rest]} {
+            regsub -nocase {\s+W=\S+} $rest {} rest
+            regsub -nocase {\sL=} $rest { l=} rest
+            set l "NM$dn $rest"
+        }
+        lappend out $l
+        if {[regexp -nocase {^\.ends} $l]} { set keep 0 }
+    }
+    if {!$found} { error "blk::kit_cell: no subcircuit $cell in $path" }
+    return [join $out "\n"]
 }

@@ -24,11 +24,10 @@
 #   reset   = pulse of w_reset, t_pgr after fo1 falls            (inverter, pulse_gen)
 #   q       = SR latch of set and reset, t_setq after fo1 rises and
 #             t_resetq after it falls                            (sr_latch)
-#   fb      = q delayed t_set - t_setq (rise) or t_reset - t_resetq (fall),
-#             then t_rx, then t_cdc (the strobe path fed back through the
-#             replicas of the park gate, enabled, and the driver, which have
-#             the real ones' delays, then of the receiver and cdc: decisions
-#             D3 and D7, circuits/strobe_fb.sp)
+#   fb      = q delayed t_fb (the strobe feedback path, circuits/strobe_fb.sp:
+#             replicas of the park gate, enabled, the driver and its pin,
+#             then of the receiver and cdc, measured as one block from the
+#             latch's q: decisions D3 and D7)
 #   pd_d    = pd_dsel ? fb : fo2;  pd_c = pd_csel ? fo1 : ck_tdc  (the detector's selects, D3)
 #   early   = pd_d at the rising edge of pd_c, with the detector's decision
 #             offset, delayed t_pd                               (saff phase detector)
@@ -49,10 +48,11 @@
 # Landing (decision D1): each multiplexer's select and each fine code is
 # taken from the logic into a landing flop only while clk_log is low. The
 # select lands t_land after the multiplexer's own rising output edge (t_land:
-# the table's landing delay). The fine code lands when the fine line's edge
-# has left every code's output (at the slowest code's edge): the circuit's
-# code change on its own edge acts on the next edge only, and so does the
-# model's. The selects leave the logic in Gray (D2); the landing flops hold
+# mux16's landing latches, measured). The fine code lands t_fland after the
+# fine line's rising output edge (fine_land, measured), and not before the
+# edge has left every code's output (the slowest code's edge): the model's
+# fine line is 16 copies of the edge and a pick, and a pick that changed
+# while a slower copy had not yet risen would cut the edge in two. The selects leave the logic in Gray (D2); the landing flops hold
 # the Gray code and the multiplexer decodes it (mux16gray), so that a step of
 # one tap changes one select bit and passes no third tap.
 #
@@ -69,7 +69,8 @@
 #   t_fine1_r t_fine1_f t_fine2_r t_fine2_f               per code
 #   t_set t_reset t_setq t_resetq t_pgs t_pgr w_set w_reset   strobe path
 #   pd_offset t_pd_r t_pd_f                                phase detector, TDC flops
-#   t_div_r t_div_f t_land t_logic                         divider, landing, logic
+#   t_fb_r t_fb_f                                          strobe feedback path
+#   t_div_r t_div_f t_land t_fland t_logic                 divider, landing, logic
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here ..]]
 
@@ -99,7 +100,7 @@ proc need {key n} {
     return $v
 }
 foreach k {t_rx_r t_rx_f t_cdc_r t_cdc_f t_vdc0_r t_vdc0_f t_set t_reset t_setq t_resetq t_pgs t_pgr
-           w_set w_reset pd_offset t_pd_r t_pd_f t_div_r t_div_f t_land t_logic} {
+           w_set w_reset pd_offset t_pd_r t_pd_f t_div_r t_div_f t_land t_fland t_logic t_fb_r t_fb_f} {
     set D($k) [need $k 1]
     if {$k ne "pd_offset" && $D($k) <= 0} { fail "$k must be positive" }
 }
@@ -308,9 +309,13 @@ foreach p {1 2} {
         set v [expr {[lindex $D(t_fine${p}_r) $c]}]
         if {$v > $slow_r} { set slow_r $v; set slow_c $c }
     }
+    # the landing clock: t_fland after the picked edge, and not before the
+    # slowest copy's edge (the and of the two rises at the later one)
+    buf fland$p d_fo$p d_fo${p}_fl $D(t_fland) $D(t_fland) 1
+    lut fclk$p [list d_fo${p}_fl d_fo${p}_$slow_c] d_f${p}clk and2
     for {set i 0} {$i < 4} {incr i} {
         lut f${p}hold$i [list d_f${p}L$i d_f${p}_$i d_clk_log] d_f${p}h$i hold
-        emit "a_f${p}land$i d_f${p}h$i d_fo${p}_$slow_c NULL NULL d_f${p}L$i NULL m_fland"
+        emit "a_f${p}land$i d_f${p}h$i d_f${p}clk NULL NULL d_f${p}L$i NULL m_fland"
     }
     mux16 fsel$p $copies [list d_f${p}L0 d_f${p}L1 d_f${p}L2 d_f${p}L3] d_fo$p
 }
@@ -319,13 +324,11 @@ emit ".model m_fland d_dff clk_delay=1e-15 set_delay=1e-15 reset_delay=1e-15 ris
 
 # ---------------------------------------------------------------- phase detector
 # the strobe path's feedback (D3, D7, circuits/strobe_fb.sp): the latch's q
-# through replicas of the park gate (enabled) and the driver, which take what
-# the real ones take after q (t_set - t_setq, t_reset - t_resetq: the model's
-# gate has no delay of its own), then through the receiver and cdc replicas;
-# the detector thus sees the whole strobe path to the pin, and nothing of it
-# lies after the feedback point
-buf fb d_q d_fb [expr {$D(t_set) - $D(t_setq) + $D(t_rx_r) + $D(t_cdc_r)}] \
-    [expr {$D(t_reset) - $D(t_resetq) + $D(t_rx_f) + $D(t_cdc_f)}]
+# through replicas of the park gate (enabled), the driver and its pin, the
+# receiver and cdc, measured as one block (t_fb); the detector thus sees the
+# whole strobe path to the pin, and nothing of it lies after the feedback
+# point
+buf fb d_q d_fb $D(t_fb_r) $D(t_fb_f)
 # (the two selects' luts delay data and clock by LUT_PS alike, as the
 # circuits' matched dummies do: the detector's decision point is unmoved)
 lut pd_dsel {d_fo2 d_fb d_pd_dsel} d_pd_d pick2

@@ -22,9 +22,12 @@
 #                                               transistor loop from it with a
 #                                               phase error (model/loopstart.tcl)
 #
-# One ngspice run at a time, each in a folder of its own under the run
-# folder: meas/line_b0 .. meas/line_b7, meas/strobe, meas/pd, meas/div (the
-# decks of model/decks/, block delays: model/blockmeas.tcl), then
+# Each bench measures its own blocks at its corner in its own run folder; no
+# figure comes from another bench's run and none is kept for one. One
+# ngspice run at a time, each in a folder of its own under the run folder:
+# meas/line (the eight bands in one transient), meas/strobe, meas/pd,
+# meas/land, meas/div, meas/dff (the decks of model/decks/, block delays:
+# model/blockmeas.tcl), then
 # runs/cold_3p0, runs/cold_5p0 (with the band change), runs/cold_4p0 (with
 # the stop and return), runs/below_2p0 (the model, figures:
 # model/modelfig.tcl). Writes delays.tcl (the table, a Tcl dict),
@@ -83,9 +86,12 @@ if {[auto_execok ngspice] eq ""} { fail "ngspice is not installed" }
 
 # run_deck: one ngspice run in folder sub of the run folder: the header, the
 # cells, then deck text; passes when ngspice exits 0 and its log holds the
-# deck's end line and no error line.
+# deck's end line and no error line. stopped = 1 for a deck that ends its
+# transient by a stop condition (the line deck): its log must then say that
+# the condition was met, and the pause that ngspice reports for it is the
+# only interruption allowed.
 set ::spice_s 0.0
-proc run_deck {sub text endline {with_kit 1}} {
+proc run_deck {sub text endline {with_kit 1} {stopped 0}} {
     global dir header htext ntext osdi root
     set d [file join $dir $sub]
     file mkdir $d
@@ -113,10 +119,37 @@ proc run_deck {sub text endline {with_kit 1}} {
     set fh [open [file join $d run.log]]; set log [read $fh]; close $fh
     if {$rc} { fail "ngspice failed in $sub (see $d/run.log)" }
     if {[string first $endline $log] < 0} { fail "the run in $sub did not reach its end (see $d/run.log)" }
+    if {$stopped} {
+        if {![regexp -line {condition met: stop +when} $log]} { fail "the run in $sub ended without its stop condition (see $d/run.log)" }
+        # the stop's own pause lines, and only those, are taken out
+        set n [regsub -all -line {^doAnalyses: pause requested$} $log {} log]
+        regsub -all -line {^run simulation interrupted$} $log {} log
+        if {$n != 1} { fail "the run in $sub paused $n times, not once (see $d/run.log)" }
+    }
     foreach pat {{^Error} {Unable to open} {simulation interrupted} {Timestep too small} {doAnalyses: }} {
         if {[regexp -line -nocase $pat $log]} { fail "the run in $sub reports '$pat' (see $d/run.log)" }
     }
     return $d
+}
+
+# spice_iters: the transient iterations and time points that a run's log
+# reports (its rusage line), as "N iterations, M time points", or "?"
+proc spice_iters {d} {
+    set fh [open [file join $d run.log]]; set log [read $fh]; close $fh
+    if {[regexp {Transient iterations = ([0-9]+)} $log -> it] && [regexp {Transient timepoints = ([0-9]+)} $log -> tp]} {
+        return "$it iterations, $tp time points"
+    }
+    return ?
+}
+
+# dff_deck: the dff deck with the kit's flop cell in place
+proc dff_deck {} {
+    global env
+    set path [file join $env(PDK_ROOT) asap7 netlist asap7sc7p5t_28_R.sp]
+    set cell [blk::kit_cell $path DFFHQNx1_ASAP7_75t_R]
+    set text [deck dff {}]
+    if {[regexp -all {@KITCELL@} $text] != 1} { error "the dff deck must hold one @KITCELL@ line" }
+    return [string map [list @KITCELL@ $cell] $text]
 }
 
 # deck: a deck of model/decks with its .param lines for the given names
@@ -132,163 +165,131 @@ proc deck {name params} {
 }
 
 # ---------------------------------------------------------------- block measurements
-# The model, agree and loop benches of one sign-off run measure the same
-# blocks at a corner from the same header, cells and decks: the first to
-# start measures them and leaves the table in the run's shared folder
-# (build/signoff/NAME/spec/.blockmeas/KEY, KEY the md5 of the header and
-# the cells without their comment lines, model/decks and this script and
-# model/blockmeas.tcl), the others
-# take it from there (waiting while the first measures, at most 600 waits of
-# 2 s, and taking over when the first's process is gone). Outside a sign-off
-# run each bench measures its own.
+# Every bench measures its own blocks at its corner, in its own run folder:
+# nothing is taken from another bench's run, nothing is kept for one. One
+# ngspice run at a time: the line deck (the eight bands in one transient),
+# the strobe deck, the pd deck (its sweeps placed from the line deck's
+# delays), the land deck, the div deck and the dff deck.
 set meas_notes {}
-set shared {}
-set hit 0
-set owner 0
-if {[info exists env(SIGNOFF_DIR)] && [llength $argv] == 0} {
-    # comment lines left out: the netlist names its bench in one
-    set kt {}
-    foreach line [split $htext$ntext "\n"] { if {![string match {\**} $line]} { append kt $line "\n" } }
-    foreach f [concat [lsort [glob -nocomplain [file join $root model decks *.sp]]] \
-                   [list [file join $here model_bench.tcl] [file join $here blockmeas.tcl]]] {
-        set fh [open $f]; append kt [read $fh]; close $fh
-    }
-    set kf [file join $dir blockmeas.key]
-    set fh [open $kf w]; puts -nonewline $fh $kt; close $fh
-    if {[catch {lindex [exec md5sum $kf] 0} key]} { fail "md5sum: $key" }
-    set shared [file join [file dirname [file dirname $dir]] .blockmeas $key]
-    file mkdir $shared
-    set lock [file join $shared lock]
-    for {set i 0} {$i < 600} {incr i} {
-        if {[file exists [file join $shared delays.tcl]]} { set hit 1; break }
-        if {![catch {open $lock {WRONLY CREAT EXCL}} fh]} { puts $fh [pid]; close $fh; set owner 1; break }
-        set lp {}
-        catch { set fh [open $lock]; set lp [string trim [read $fh]]; close $fh }
-        if {[string is integer -strict $lp] && ![file exists /proc/$lp]} { file delete $lock; continue }
-        after 2000
-    }
-    if {!$hit && !$owner} { fail "the other bench's block measurements at this corner did not come in 600 waits of 2 s" }
+set t_meas0 [clock milliseconds]
+# fine codes measured: segment k (band k) holds fine line 1 at C(k) and fine
+# line 2 at C((k + 4) mod 8), the line deck's sequencer's table
+set C {0 2 5 7 8 10 13 15}
+set d [run_deck meas/line [deck line {}] "line deck end" 1 1]
+set lsig {clk_pad clk_rx cdc_out t8 t9 ck_tdc mo1 mo2 fo1 fo2 clk_rx2 ckh0 ckh1 b0 b1 b2 seq_done}
+if {[catch {meas::read_wrdata [file join $d line_wave.txt] $lsig} w]} { fail "line: $w" }
+if {[catch {blk::line_segments $w $thr 8} segs]} { fail "line: $segs" }
+set lines {}
+set k 0
+foreach s $segs {
+    lassign $s t0 t1
+    if {[catch {blk::window $w $t0 $t1} ws]} { fail "line, band $k: $ws" }
+    if {[catch {blk::line_delays $ws $thr} r]} { fail "line, band $k: $r" }
+    dict set r fc1 [lindex $C $k]
+    dict set r fc2 [lindex $C [expr {($k + 4) % 8}]]
+    dict set r seg_ps [format %.1f [expr {($t1 - $t0) * 1e12}]]
+    dict set lines $k $r
+    incr k
 }
-if {$hit} {
-    file copy -force [file join $shared delays.tcl] [file join $dir delays.tcl]
-    set fh [open [file join $shared notes.txt]]; set meas_notes [split [string trim [read $fh]] "\n"]; close $fh
-    note "block measurements: taken from the other bench's run at this corner ([file join $shared delays.tcl], the same header, cells and decks)"
-    set fh [open [file join $dir delays.tcl]]; set ttext [read $fh]; close $fh
-    if {![regexp -line {^t_logic \{([0-9.]+)\}$} $ttext]} { fail "the shared delay table has no t_logic" }
-} else {
-    set t_meas0 [clock milliseconds]
-    # fine codes measured: each line takes the codes of C over the 8 band runs
-    set C {0 2 5 7 8 10 13 15}
-    set lines {}
-    # line_run: one band's line deck with input pulse pw and end tstop; returns
-    # its delays, or an error when an edge is missing or misordered
-    proc line_run {b pw tstop sub} {
-        global C thr
-        set fc1 [lindex $C $b]
-        set fc2 [lindex $C [expr {($b + 4) % 8}]]
-        set d [run_deck $sub [deck line [dict create band $b fc1 $fc1 fc2 $fc2 pw $pw tstop $tstop]] "line deck end"]
-        set w [meas::read_wrdata [file join $d line_wave.txt] {clk_pad clk_rx cdc_out t8 t9 ck_tdc mo1 mo2 fo1 fo2 clk_rx2 ckh0 ckh1}]
-        set r [blk::line_delays $w $thr]
-        dict set r fc1 $fc1
-        dict set r fc2 $fc2
-        return $r
-    }
-    # Band 7 (the slowest) first, with an input pulse of 250 ps (a 100 ps pulse
-    # was lost on its way to tap 8 in band 7 at ss_0p665V_105C) and a run long
-    # enough for any band. Then bands 6 down to 0, each sized from the band
-    # measured before it (a band's cells are at most 1.2 times those of the band
-    # above it in code, docs/design.md, Bands): a pulse of 5 such cells (100 to
-    # 250 ps) and a run that ends when the falling edge has left fine line 2 at
-    # code 15. A band whose short run loses an edge runs once more with band 7's
-    # pulse and length; a second loss fails the bench.
-    set long_pw 250e-12
-    set long_tstop 1.4e-9
-    set prev {}
-    foreach b {7 6 5 4 3 2 1 0} {
-        if {$prev eq {}} {
-            if {[catch {line_run $b $long_pw $long_tstop meas/line_b$b} r]} { fail "band $b: $r" }
-        } else {
-            set tau [expr {1.2e-12 * max([dict get $prev tau_r], [dict get $prev tau_f])}]
-            # band 7 measured fine line 1 at code 15, the slowest code
-            set fine [expr {1e-12 * max([dict get $lines 7 t_fine1_r], [dict get $lines 7 t_fine1_f])}]
-            set pw [expr {min($long_pw, max(100e-12, 5.0 * $tau))}]
-            set tstop [expr {64e-12 + $pw + 1e-12 * ([dict get $prev t_rx_f] + [dict get $prev t_cdc_f] + [dict get $prev t_mux2_f])
-                             + 9.0 * $tau + 1.2 * $fine + 40e-12}]
-            if {[catch {line_run $b $pw $tstop meas/line_b$b} r]} {
-                note "band $b: the short run lost an edge ($r); run again with a ${long_pw} s pulse to $long_tstop s"
-                if {[catch {line_run $b $long_pw $long_tstop meas/line_b${b}_long} r]} { fail "band $b: $r" }
-            }
-        }
-        dict set lines $b $r
-        set prev $r
-    }
-    set d [run_deck meas/strobe [deck strobe {}] "strobe deck end"]
-    if {[catch {blk::strobe_delays [meas::read_wrdata [file join $d strobe_wave.txt] {fo1 set_p reset_p strobe_q strobe}] $thr} strobe]} { fail "strobe: $strobe" }
-    set d [run_deck meas/pd [deck pd {}] "pd deck end"]
-    set w [meas::read_wrdata [file join $d pd_wave.txt] {d ck q d2 q2}]
-    if {[catch {blk::pd_figures $w d ck q $thr rise} pd]} { fail "pd: $pd" }
-    if {[catch {blk::tcq $w ck q2 $thr} pdq]} { fail "pd: $pdq" }
-    set d [run_deck meas/div [deck div {}] "div deck end"]
-    if {[catch {blk::div_delays [meas::read_wrdata [file join $d div_wave.txt] {clk_rx clk_log}] $thr} div]} { fail "div: $div" }
-    set lib [file join $env(FLOW_HOME) platforms asap7 lib NLDM asap7sc7p5t_SEQ_RVT_${process}_nldm_220123.lib]
-    if {![info exists env(FLOW_HOME)]} { fail "FLOW_HOME is not set (the kit's Liberty lies under it)" }
-    if {[catch {blk::liberty_tcq $lib DFFHQNx1_ASAP7_75t_R QN CLK 2} lt]} { fail $lt }
-    set t_meas [expr {([clock milliseconds] - $t_meas0) / 1000.0}]
-
-    # ---------------------------------------------------------------- the table
-    proc per_band {key} {
-        global lines
-        set out {}
-        for {set b 0} {$b < 8} {incr b} { lappend out [dict get $lines $b $key] }
-        return $out
-    }
-    proc band_mean {key} { return [format %.3f [blk::mean [per_band $key]]] }
-    set T [dict create]
-    foreach k {t_rx_r t_rx_f t_cdc_r t_cdc_f t_vdc0_r t_vdc0_f} { dict set T $k [band_mean $k] }
-    foreach k {tau_r tau_f t_hb_r t_hb_f t_mux1_r t_mux1_f t_mux2_r t_mux2_f} { dict set T $k [per_band $k] }
-    foreach x {r f} {
-        foreach p {1 2} {
-            set pairs {}
-            for {set b 0} {$b < 8} {incr b} {
-                lappend pairs [dict get $lines $b fc$p] [dict get $lines $b t_fine${p}_$x]
-            }
-            if {[catch {blk::interp_codes $pairs} v]} { fail "fine line $p: $v" }
-            dict set T t_fine${p}_$x [lmap y $v {format %.3f $y}]
-        }
-    }
-    foreach k {t_set t_reset t_setq t_resetq t_pgs t_pgr w_set w_reset} { dict set T $k [dict get $strobe $k] }
-    dict set T pd_offset [dict get $pd offset_ps]
-    dict set T t_pd_r [dict get $pdq t_q_rise]
-    dict set T t_pd_f [dict get $pdq t_q_fall]
-    dict set T t_div_r [dict get $div t_div_r]
-    dict set T t_div_f [dict get $div t_div_f]
-    dict set T t_land [format %.3f [expr {([dict get $pdq t_q_rise] + [dict get $pdq t_q_fall]) / 2.0}]]
-    dict set T t_logic [dict get $lt tcq_ps]
-
-    set fh [open [file join $dir delays.tcl] w]
-    puts $fh "# Delay table of the behavioural model (ps), written by model/model_bench.tcl"
-    puts $fh "# from this run's block measurements (folders meas/*; equations in"
-    puts $fh "# model/blockmeas.tcl). Lists of 8 are per band 0..7, of 16 per fine code"
-    puts $fh "# 0..15 (codes [join $C {, }] measured, the others interpolated); rise (_r)"
-    puts $fh "# and fall (_f) of the input edge. t_land, the landing flops' delay after the"
-    puts $fh "# multiplexer's edge, is the saff's clock-to-output (the landing circuit is"
-    puts $fh "# not built). t_logic: the kit's flop, [file tail $lib], cell"
-    puts $fh "# DFFHQNx1_ASAP7_75t_R, CLK to QN, cell_rise and cell_fall at input transition"
-    puts $fh "# [dict get $lt index_1] ps and loads [join [dict get $lt index_2] { and }] fF: [join [dict get $lt values] {, }] ps, their mean."
-    dict for {k v} $T { puts $fh "$k {$v}" }
-    close $fh
-    lappend meas_notes "block measurements: [format %.0f $t_meas] s of ngspice ($process process, vdd $vdd); table in [file join $dir delays.tcl]"
-    lappend meas_notes "tau (ps, bands 0..7, rise/fall mean): [lmap r [dict get $T tau_r] f [dict get $T tau_f] {format %.2f [expr {($r + $f) / 2.0}]}]"
-    lappend meas_notes "pd decision offset [dict get $pd offset_ps] ps (vernier step [dict get $pd step_ps] ps); logic clock-to-output [dict get $lt tcq_ps] ps"
+set t_line [expr {([clock milliseconds] - $t_meas0) / 1000.0}]
+set iters_line [spice_iters $d]
+proc per_band {key} {
+    global lines
+    set out {}
+    for {set b 0} {$b < 8} {incr b} { lappend out [dict get $lines $b $key] }
+    return $out
 }
+proc band_mean {key} { return [format %.3f [blk::mean [per_band $key]]] }
+set T [dict create]
+foreach k {t_rx_r t_rx_f t_cdc_r t_cdc_f t_vdc0_r t_vdc0_f} { dict set T $k [band_mean $k] }
+foreach k {tau_r tau_f t_hb_r t_hb_f t_mux1_r t_mux1_f t_mux2_r t_mux2_f} { dict set T $k [per_band $k] }
+foreach x {r f} {
+    foreach p {1 2} {
+        set pairs {}
+        for {set b 0} {$b < 8} {incr b} {
+            lappend pairs [dict get $lines $b fc$p] [dict get $lines $b t_fine${p}_$x]
+        }
+        if {[catch {blk::interp_codes $pairs} v]} { fail "fine line $p: $v" }
+        dict set T t_fine${p}_$x [lmap y $v {format %.3f $y}]
+    }
+}
+# the strobe deck: the strobe path at fine codes 0, 8 and 15 (its cycles 2,
+# 3 and 4); the table takes the mean, the spread is a note
+set d [run_deck meas/strobe [deck strobe {}] "strobe deck end"]
+if {[catch {meas::read_wrdata [file join $d strobe_wave.txt] {fo1 set_p reset_p strobe_q strobe fb_out}} w]} { fail "strobe: $w" }
+set strobes {}
+foreach n {2 3 4} {
+    if {[catch {blk::strobe_delays $w $thr $n} sd]} { fail "strobe, cycle $n: $sd" }
+    lappend strobes $sd
+}
+set spread {}
+foreach k {t_set t_reset t_setq t_resetq t_pgs t_pgr w_set w_reset t_fb_r t_fb_f} {
+    set vs [lmap sd $strobes {dict get $sd $k}]
+    dict set T $k [format %.3f [blk::mean $vs]]
+    lappend spread "$k [format %.3f [tcl::mathfunc::min {*}$vs]]..[format %.3f [tcl::mathfunc::max {*}$vs]]"
+}
+lappend meas_notes "strobe path over fine line 1's codes 0, 8 and 15 (ps, least..greatest): [join $spread {, }]"
+
+# the pd deck: copy a at fine code 0 in band 0, copy b at code 15 in band 7;
+# each sweep starts about 6 ps before its clock at its select inputs, placed
+# from the line deck's delays: x = xs + 0.943 t_fine2_r(code) - 1.31 ps -
+# t_vdc0_r(band) (the pd deck's receiver drives fine line 2 faster than
+# mux16 does: at tt its code 0 and 15 came 3.2 and 7.1 ps faster than the
+# line deck's; the fit of those two placements); 24 cycles of 0.5 ps then
+# span 12 ps
+set pdp [dict create fca 0 ba 0 fcb 15 bb 7]
+foreach c {a b} fc {0 15} bd {0 7} {
+    set xs [expr {-6.0 - 0.943 * [lindex [dict get $T t_fine2_r] $fc] + 1.31 + [dict get $lines $bd t_vdc0_r]}]
+    dict set pdp xs$c [format %.3fp $xs]
+}
+set d [run_deck meas/pd [deck pd $pdp] "pd deck end"]
+if {[catch {meas::read_wrdata [file join $d pd_wave.txt] {fo2a cka qa fo2b ckb qb d2 q2}} w]} { fail "pd: $w" }
+if {[catch {blk::pd_figures $w fo2a cka qa $thr rise} pda]} { fail "pd, copy a: $pda" }
+if {[catch {blk::pd_figures $w fo2b ckb qb $thr rise} pdb]} { fail "pd, copy b: $pdb" }
+if {[catch {blk::tcq $w cka q2 $thr} pdq]} { fail "pd: $pdq" }
+dict set T pd_offset [format %.3f [expr {([dict get $pda offset_ps] + [dict get $pdb offset_ps]) / 2.0}]]
+dict set T t_pd_r [dict get $pdq t_q_rise]
+dict set T t_pd_f [dict get $pdq t_q_fall]
+lappend meas_notes "pd decision offset at the selects' inputs: [dict get $pda offset_ps] ps at fine code 0 in band 0, [dict get $pdb offset_ps] ps at code 15 in band 7 (vernier steps [dict get $pda step_ps] and [dict get $pdb step_ps] ps); the table takes their mean"
+
+# the land deck: mux16's select landing and fine_land's code landing
+set d [run_deck meas/land [deck land {}] "land deck end"]
+if {[catch {meas::read_wrdata [file join $d land_wave.txt] {mo sel_old sel_new fo fq}} w]} { fail "land: $w" }
+if {[catch {blk::land_delays $w $thr} ld]} { fail "land: $ld" }
+dict set T t_land [dict get $ld t_land]
+dict set T t_fland [dict get $ld t_fland]
+
+# the div deck: clk_rx to clk_log
+set d [run_deck meas/div [deck div {}] "div deck end"]
+if {[catch {blk::div_delays [meas::read_wrdata [file join $d div_wave.txt] {clk_rx clk_log}] $thr} div]} { fail "div: $div" }
+dict set T t_div_r [dict get $div t_div_r]
+dict set T t_div_f [dict get $div t_div_f]
+
+# the dff deck: the kit's flop at the corner, the logic's clock to output
+if {[catch {dff_deck} ddeck]} { fail "dff: $ddeck" }
+set d [run_deck meas/dff $ddeck "dff deck end"]
+if {[catch {blk::tcq [meas::read_wrdata [file join $d dff_wave.txt] {clk qn}] clk qn $thr} dq]} { fail "dff: $dq" }
+dict set T t_logic [format %.3f [expr {([dict get $dq t_q_rise] + [dict get $dq t_q_fall]) / 2.0}]]
+lappend meas_notes "logic clock to output (the kit's DFFHQNx1_ASAP7_75t_R at the corner, CLK to QN): rise [dict get $dq t_q_rise] ps, fall [dict get $dq t_q_fall] ps"
+set t_meas [expr {([clock milliseconds] - $t_meas0) / 1000.0}]
+
+# ---------------------------------------------------------------- the table
+set fh [open [file join $dir delays.tcl] w]
+puts $fh "# Delay table of the behavioural model (ps), written by model/model_bench.tcl"
+puts $fh "# from this run's block measurements (folders meas/*; equations in"
+puts $fh "# model/blockmeas.tcl). Lists of 8 are per band 0..7, of 16 per fine code"
+puts $fh "# 0..15 (codes [join $C {, }] measured, the others interpolated); rise (_r)"
+puts $fh "# and fall (_f) of the input edge. t_land: mux16's select landing after its"
+puts $fh "# output's rise; t_fland: fine_land's code landing after the fine line's"
+puts $fh "# output's rise. t_logic: the kit's flop DFFHQNx1_ASAP7_75t_R simulated at"
+puts $fh "# the corner, CLK to QN, the mean of rise and fall."
+dict for {k v} $T { puts $fh "$k {$v}" }
+close $fh
+lappend meas_notes "block measurements: [format %.0f $t_meas] s ([format %.0f $t_line] s of them the line deck, $iters_line; $process process, vdd $vdd); table in [file join $dir delays.tcl]"
+lappend meas_notes "line deck segments (ps, bands 0..7): [per_band seg_ps]"
+lappend meas_notes "tau (ps, bands 0..7, rise/fall mean): [lmap r [dict get $T tau_r] f [dict get $T tau_f] {format %.2f [expr {($r + $f) / 2.0}]}]"
+lappend meas_notes "landing: mux16's select [dict get $T t_land] ps after its output's rise, fine_land's code [dict get $T t_fland] ps after the fine line's"
 foreach n $meas_notes { note $n }
-if {$owner} {
-    # the table and its notes for the other bench, written whole before the lock goes
-    file copy -force [file join $dir delays.tcl] [file join $shared delays.tcl.part]
-    set fh [open [file join $shared notes.txt] w]; puts $fh [join $meas_notes "\n"]; close $fh
-    file rename -force [file join $shared delays.tcl.part] [file join $shared delays.tcl]
-    file delete [file join $shared lock]
-}
 
 set beh [file join $dir dll_beh.sp]
 if {[catch {exec tclsh [file join $here gen_beh.tcl] [file join $dir delays.tcl] $beh $vvp} err]} { fail "gen_beh: $err" }

@@ -400,7 +400,8 @@ test worst-3 {least: a garbled value fails} -body {
 proc table {{drop {}}} {
     set t {}
     foreach k {t_rx_r t_rx_f t_cdc_r t_cdc_f t_vdc0_r t_vdc0_f t_pgs t_pgr w_set w_reset
-               t_div_r t_div_f t_land t_logic} { dict set t $k 10 }
+               t_div_r t_div_f t_land t_fland t_logic} { dict set t $k 10 }
+    dict set t t_fb_r 32; dict set t t_fb_f 35
     dict set t t_set 40; dict set t t_reset 45; dict set t t_setq 28; dict set t t_resetq 33
     dict set t pd_offset 2; dict set t t_pd_r 20; dict set t t_pd_f 25
     foreach k {tau_r tau_f t_hb_r t_hb_f t_mux1_r t_mux1_f t_mux2_r t_mux2_f} { dict set t $k {11 12 13 14 15 16 17 18} }
@@ -446,12 +447,11 @@ test gen-2 {gen_beh: the logic's ports in the bit map's order} -body {
     list [expr {$ins eq $want_in}] [expr {$outs eq $want_out}] [expr {"d_clk_log" in $ins}] [expr {"d_q15" in $ins}]
 } -result {1 1 1 1}
 
-test gen-2b {gen_beh: feedback from the latch's output through the park gate's and driver's delay, the park gate after the latch, cleared by lor} -body {
+test gen-2b {gen_beh: feedback from the latch's output through the strobe feedback path's measured delay, rise and fall apart, the park gate after the latch, cleared by lor} -body {
     set fh [open [file join $work beh.sp]]; set text [read $fh]; close $fh
-    # fb = q + (t_set - t_setq) + t_rx + t_cdc = 12 + 10 + 10 ps rising,
-    # (t_reset - t_resetq) + t_rx + t_cdc = 12 + 10 + 10 ps falling
+    # fb = q + t_fb: 32 ps rising, 35 ps falling
     list [regexp -line {^a_fb d_q d_fb m_fb$} $text] \
-         [regexp -line {^\.model m_fb d_buffer rise_delay=3\.2000e-11 fall_delay=3\.2000e-11$} $text] \
+         [regexp -line {^\.model m_fb d_buffer rise_delay=3\.2000e-11 fall_delay=3\.5000e-11$} $text] \
          [regexp -line {^a_park d_strobe_en d_qb NULL d_lor d_en_r NULL m_park$} $text] \
          [regexp -line {^a_gate \[ d_q d_en_r \] d_gate m_gate$} $text] \
          [regexp -line {^a_drv d_gate d_strobe m_drv$} $text] \
@@ -473,6 +473,16 @@ test gen-2c {gen_beh: each path keeps the table's delay with the luts' 1 ps take
     set luts1 [regexp -all -line {^\.model m_\S+ d_lut table_values="[01]+" rise_delay=1\.0000e-12 fall_delay=1\.0000e-12 } $text]
     lappend r [expr {$luts > 0 && $luts == $luts1}]
 } -result {1 1 1 1 1 1 1 1}
+
+test gen-2e {gen_beh: the fine code lands t_fland after the picked fine edge and not before the slowest code's copy (the and of the two)} -body {
+    set fh [open [file join $work beh.sp]]; set text [read $fh]; close $fh
+    # t_fland 10 ps less the and's lut; the slowest copy of the table is code
+    # 15 (20 + 3 * 15 ps)
+    list [regexp -line {^\.model m_fland1 d_buffer rise_delay=9\.0000e-12 fall_delay=9\.0000e-12$} $text] \
+         [regexp -line {^a_fland1 d_fo1 d_fo1_fl m_fland1$} $text] \
+         [regexp -line {^a_fclk1 \[ d_fo1_fl d_fo1_15 \] d_f1clk m_fclk1$} $text] \
+         [regexp -line {^a_f1land0 d_f1h0 d_f1clk NULL NULL d_f1L0 NULL m_fland$} $text]
+} -result {1 1 1 1}
 
 test gen-2d {gen_beh: a cell delay that leaves its buffer nothing after the lut fails} -body {
     set s [table]
@@ -578,6 +588,70 @@ test loop-preset-5 {set_preset: codes out of range fail; at m1 15 only up serves
     list [catch {mfig::set_preset 16 0 4 0}] [catch {mfig::set_preset 3 16 4 0}] [catch {mfig::set_preset 3 3 1 0}] \
          [catch {mfig::set_preset 3 3 4 x}] [dict get [mfig::set_preset 15 13 4 0] dir] [dict get [mfig::set_preset 0 14 4 0] dir]
 } -result {1 1 1 1 up down}
+
+# ---------------------------------------------------------------- line deck segments, strobe deck, land deck, kit cell
+# three segments: clk_pad pulses at 50, 450, 850 ps; band bits step with the
+# segment counter (0, 1, 2) 30 ps before each pulse
+proc segwave {bands} {
+    set b0 {}; set b1 {}
+    foreach k {0 1 2} b $bands {
+        set ts [expr {20 + 400 * $k}]
+        # a level for the band's bits from ts to the next segment
+        if {$b & 1} { lappend b0 $ts [expr {$ts + 390}] }
+        if {$b & 2} { lappend b1 $ts [expr {$ts + 390}] }
+    }
+    return [wave 1200 [dict create clk_pad {50 150 450 550 850 950} b0 $b0 b1 $b1 b2 {}]]
+}
+test seg-1 {line_segments: three pulses in bands 0, 1, 2 give three windows from 4 ps before each rise to 1 ps before the rise after the next} -body {
+    lmap s [blk::line_segments [segwave {0 1 2}] 0.5 3] { lmap x $s {format %.0f [expr {$x * 1e12}]} }
+} -result {{46 849} {446 1200} {846 1200}}
+test seg-2 {line_segments: a segment in the wrong band, or a missing pulse, fails} -body {
+    list [catch {blk::line_segments [segwave {0 2 1}] 0.5 3} e1] [string match {*segment 1 runs in band 2*} $e1] \
+         [catch {blk::line_segments [segwave {0 1 2}] 0.5 4} e2] [string match {*3 input pulses, 4 expected*} $e2]
+} -result {1 1 1 1}
+test seg-3 {window: the samples from t0 to t1 only; an empty window fails} -body {
+    set w [blk::window [wave 100 {a {10 60}}] 20e-12 30e-12]
+    list [llength [dict get $w t]] [format %.0f [expr {[lindex [dict get $w t] 0] * 1e12}]] [catch {blk::window [wave 100 {a {10}}] 200e-12 300e-12}]
+} -result {11 20 1}
+test strobe-3 {strobe_delays: nth edges (n = 1), with the feedback path's delays after the latch's q, rise and fall apart} -body {
+    set w [wave 800 {fo1 {100 225} set_p {110 139} reset_p {240 269} strobe_q {130 257} strobe {145 272} fb_out {190 318}}]
+    set r [blk::strobe_delays $w 0.5 1]
+    list [dict get $r t_set] [dict get $r t_reset] [dict get $r t_fb_r] [dict get $r t_fb_f]
+} -result {45.000 47.000 60.000 61.000}
+test strobe-4 {strobe_delays: a feedback path that never falls fails} -body {
+    blk::strobe_delays [wave 800 {fo1 {100 225} set_p {110 139} reset_p {240 269} strobe_q {130 257} strobe {145 272} fb_out {190}}] 0.5 1
+} -returnCodes error -match glob -result {*fb_out has no fall crossing after*}
+# the select steps old -> new landing 9 ps after mo's rise at 300 and back 11
+# ps after mo's rise at 700; the code lands 46 ps after fo's rise at 320 and
+# 48 ps after fo's rise at 756
+proc landwave {} {
+    wave 900 {mo {90 190 300 390 490 590 700 790} sel_old {309 711} sel_new {309 711}
+              fo {120 220 320 458 556 655 756 826} fq {366 804}}
+}
+test land-1 {land_delays: the select's landing after mo, the code's after fo, each the mean of both steps} -body {
+    # sel_old starts high: shift its crossings (a fall at 309, a rise at 711)
+    set w [landwave]
+    dict set w sel_old [lmap v [dict get $w sel_old] {expr {1.0 - $v}}]
+    set r [blk::land_delays $w 0.5]
+    list [dict get $r t_land_a] [dict get $r t_land_b] [dict get $r t_land] [dict get $r t_fland_a] [dict get $r t_fland_b] [dict get $r t_fland]
+} -result {9.000 11.000 10.000 46.000 48.000 47.000}
+test land-2 {land_delays: a select that never lands, or a code that never returns, fails} -body {
+    set w [landwave]
+    dict set w sel_old [lmap v [dict get $w sel_old] {expr {1.0 - $v}}]
+    set w2 $w
+    dict set w2 sel_new [lmap v [dict get $w sel_new] {expr {0.0}}]
+    set w3 [dict merge $w [dict create fq [dict get [wave 900 {fq {366}}] fq]]]
+    list [catch {blk::land_delays $w2 0.5} e2] [string match {*sel_new never rises*} $e2] \
+         [catch {blk::land_delays $w3 0.5} e3] [string match {*fq does not fall again*} $e3]
+} -result {1 1 1 1}
+test kitcell-1 {kit_cell: the cell and its PM_ subcircuits, M devices as N without W, annotations cut; another cell is left out} -body {
+    write_file [file join $work cells.sp] ".subckt PM_X1%A vss 1 2\nr1 1 2 3.2 \$w=1e-08 \$l=2e-08\n+ \$X=0.1\n.ends\n.subckt OTHER a b\nM0 a b a a nmos_rvt L=2e-08 W=5e-08 nfin=2\n.ends\n.subckt X1 VSS VDD A\n*\nM0 VSS A VDD VSS nmos_rvt L=2e-08 W=5.4e-08 nfin=2 \$X=0.071 \$Y=0.027\nx_PM_X1%A vss A N1 PM_X1%A\n.ends\n"
+    blk::kit_cell [file join $work cells.sp] X1
+} -result ".subckt PM_X1%A vss 1 2\nr1 1 2 3.2\n.ends\n.subckt X1 VSS VDD A\nNM0 VSS A VDD VSS nmos_rvt l=2e-08 nfin=2\nx_PM_X1%A vss A N1 PM_X1%A\n.ends"
+test kitcell-2 {kit_cell: a missing cell or file fails} -body {
+    list [catch {blk::kit_cell [file join $work cells.sp] NOCELL} e1] [string match {*no subcircuit NOCELL*} $e1] \
+         [catch {blk::kit_cell [file join $work none.sp] X1} e2] [string match {*cannot read*} $e2]
+} -result {1 1 1 1}
 
 file delete -force $work
 cleanupTests

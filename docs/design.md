@@ -550,58 +550,88 @@ The model bench (bench model, `tclsh model/model_bench.tcl`, in a sign-off
 run or as `make model` in bare ngspice) makes the model's figures at each
 corner from that corner's own block delays; no delay is typed in.
 
-Block delays. Eleven short transistor runs, one at a time, each in its own
-folder: the line deck (model/decks/line.sp) once per band, with the real tap
-loads of benches/line.sp (the 16-saff TDC on vdc's clock, both multiplexers
-with their fine lines, the phase detector on fine line 2, the pulse
-generators' input gates on fine line 1, the divider on clk_rx), one input
-pulse, gives the receiver, cdc, tau of the band (cells 1 to 8), vdc with
-hb = 0, what hb = 1 adds (a vdc pair on a second receiver), both
-multiplexers and both fine lines at two codes a band, rise and fall apart;
-each fine line is measured at codes 0, 2, 5, 7, 8, 10, 13 and 15 over the
-eight runs and interpolated in between. The strobe deck gives fine line 1
-to the pin through the pulse generators, the SR latch and out_drv (set and
-reset), the pulse widths and the pulse generators' own delays. The pd deck
-gives the detector's decision point by a vernier (the data edge moves 0.5 ps
-a cycle against the clock) and the saff's clock-to-output from a second
-saff on the same clock. The div deck gives clk_rx to clk_log at 4 GHz. The
-equations are in model/blockmeas.tcl, with known-answer tests in
-tests/model.test. The logic's clock-to-output is read from the kit's Liberty
-for the corner's process (asap7sc7p5t_SEQ_RVT_{SS,TT,FF}_nldm_220123.lib under
-$FLOW_HOME/platforms/asap7/lib/NLDM, cell DFFHQNx1_ASAP7_75t_R, CLK to QN,
-cell_rise and cell_fall at 5 ps input transition and 0.72 and 1.44 fF: the
-mean of the four values, 48.7 ps at TT, 72.9 ps at SS, 34.7 ps at FF,
-read in the model bench's runs; the decision on the co-simulation delay
-quotes about 69 to 77 ps at SS and 34 to 37 ps at FF, this cell's first
-table row). The
-transistor loop's co-simulation takes scripts/logic_tcq.tcl's figures,
-another cell and table point of the same Liberty set (DFFHQNx1_ASAP7_75t_L
-at 20 ps and 2.88 fF: 51, 71 and 38 ps); the two are not one source yet. The
-table is the run folder's delays.tcl; model/gen_beh.tcl builds the model
-from it (its header lists each block's equation).
+Block delays. Six short transistor runs, one at a time, each in its own
+folder of the bench's own run: every bench that builds the model (model,
+agree, loop) measures its own blocks at its corner, and no bench takes a
+figure from another's run or keeps one for another.
 
-What the model stands in for, where the circuits are not built yet (or not
-yet in the dll): the select and fine-code landing flops (the select, a Gray
-code, lands a saff clock-to-output after the multiplexer's rising edge, the
-fine code once the edge has left every code's output, both only while
+- The line deck (model/decks/line.sp): the eight bands in one transient
+  after one operating point, with the dll's loads on every measured node
+  (circuits/dll.sp as it stands: the 16-saff TDC on vdc's clock, each q and
+  early into a logic flop's input, tap_dummy on t16, both multiplexers with
+  their fine landing latches (transparent) and fine lines, the detector
+  behind its two selects pd_sel, fo2_dummy on fo2, the set and reset edge
+  circuits on fo1, the divider on clk_rx). A sequencer of XSPICE gates (the
+  bench's stimulus, not a part of the IP) times each segment by the
+  circuit's own edges: the input pulse rises 40 ps after the band steps and
+  falls when tap t6 has risen (a width of the receiver, cdc and six cells,
+  which the falling edge needs: four cells gave tau_f of band 7 0.375 ps
+  short at tt); the band steps when the line's measured nodes are low
+  again, the fine codes when both fine lines' outputs are, while the next
+  pulse is already in the line; after band 7 the run stops (stop when). So
+  each band's length follows from its own tau and codes. It gives the
+  receiver, cdc, tau of the band (cells 1 to 8), vdc with hb = 0, what
+  hb = 1 adds (a vdc pair on a second receiver), both multiplexers and both
+  fine lines at two codes a band, rise and fall apart; each fine line is
+  measured at codes 0, 2, 5, 7, 8, 10, 13 and 15 over the eight segments
+  and interpolated in between.
+- The strobe deck: fine line 1 (behind a receiver standing in for the
+  multiplexer, its code through fine_land) at codes 0, 8 and 15 in three
+  cycles, with the dll's loads on fo1 (landing latches, the detector's
+  clock select), into the pulse generators, the SR latch, the park gate,
+  out_drv and the pin's 10 fF, and the strobe feedback path strobe_fb on
+  the latch's q into the detector's data select: fo1 to the pin (set and
+  reset), to the latch's q, the pulse generators' delays and widths, and
+  t_fb, the feedback path from q to its output, rise and fall apart. The
+  table takes the mean of the three codes; the spread (at tt 1.1 ps of
+  t_set from code 0 to 15) is a note.
+- The pd deck: the detector's decision point by a vernier (the data edge
+  moves 0.5 ps a cycle against the clock over 16 cycles) at fine code 0 in
+  band 0 and at code 15 in band 7, two copies side by side, each behind
+  both selects with the dll's loads; x is taken at the selects' inputs (fo2
+  against ck_tdc), where the model puts the offset; the table takes the
+  mean of the two, both are notes. A second saff on the same clock gives
+  the TDC flop's clock-to-output.
+- The land deck: a mux16 whose sixteen inputs carry one receiver's edge,
+  then a fine line with its fine_land: the select steps from tap 8 to 9 and
+  back, the code's bit 3 up and back, each in a low phase; t_land is the
+  select device's gate after the multiplexer's output rise, t_fland the
+  landed code bit after the fine line's output rise (each the mean of both
+  steps).
+- The div deck gives clk_rx to clk_log at 4 GHz.
+- The dff deck: the logic's clock-to-output, t_logic, from the kit's
+  flip-flop DFFHQNx1_ASAP7_75t_R (the regular-threshold cell that the
+  logic is synthesised to; its extracted netlist in the kit's
+  asap7sc7p5t_28_R.sp, taken in by blk::kit_cell) simulated at the corner's
+  supply, process and temperature, clock and data through logic_drv, QN
+  into a logic_drv: the mean of CLK to QN rise and fall.
+
+The equations are in model/blockmeas.tcl, with known-answer tests in
+tests/model.test. The table is the run folder's delays.tcl; model/gen_beh.tcl
+builds the model from it (its header lists each block's equation).
+
+What the model takes from where: the select landing lands t_land after the
+multiplexer's own rising edge and the fine code t_fland after the fine
+line's (and not before the slowest code's copy of the edge has risen, so
+that the model's pick of copies never cuts an edge), both only while
 clk_log is low; the multiplexer decodes Gray in two levels keyed on the
-select's bit pairs, so that a change of one bit never passes a third tap),
-the detector's data and clock selects (no delay of their own: their matched
-dummies cancel them), the strobe feedback from the SR latch's output
-through replicas of the park gate (enabled) and the driver (the driver's
-t_set - t_setq of the table) and of the receiver and cdc (the measured
-receiver's and cdc's), so that nothing of the strobe path lies after the
-feedback point (circuits/strobe_fb.sp), and the park gate between the latch
-and out_drv: the latch's output ANDed with strobe_en as taken at the latch's
-falling edge, so that it opens and closes in a low phase only, and cleared
-at once while the logic's lor stands (a stopped input leaves no falling
-edge); it has no delay of its own in the model. Each of the model's lookup
-tables delays by 1 ps at least (ngspice-45's d_lut), which the generator
-takes off the buffers in front of it (docs/failures/model_lut_delay.md). The logic is the shipped cold start (make model-rtl
-compiles rtl/ with the module's own parameters; make rtl's build is the
-transistor loop's preset start), through d_cosim with the kit's flop
-clock-to-output as its delay; its register bus inputs are ports of the
-model, at 0 V but for the band change's writes.
+select's bit pairs, so that a change of one bit never passes a third tap.
+The detector's data and clock selects have no delay of their own in the
+model (a lut each, alike), and the measured decision offset is taken at
+their inputs, so their difference is in it. The strobe feedback is q
+delayed t_fb (circuits/strobe_fb.sp measured as one block), so that
+nothing of the strobe path lies after the feedback point. The park gate
+between the latch and out_drv: the latch's output ANDed with strobe_en as
+taken at the latch's falling edge, so that it opens and closes in a low
+phase only, and cleared at once while the logic's lor stands (a stopped
+input leaves no falling edge); its delay is inside t_set and t_reset, which
+the strobe deck measures through it. Each of the model's lookup tables
+delays by 1 ps at least (ngspice-45's d_lut), which the generator takes off
+the buffers in front of it (docs/failures/model_lut_delay.md). The logic is
+the shipped cold start (make model-rtl compiles rtl/ with the module's own
+parameters; make rtl's build is the transistor loop's preset start),
+through d_cosim with t_logic as its delay; its register bus inputs are
+ports of the model, at 0 V but for the band change's writes.
 
 Scenarios. Each run starts with rst_n low, releases it at 1 ns with the
 input still at rest, and starts the input at 2 ns: that first rising edge is
