@@ -181,13 +181,17 @@ if {[catch {meas::read_wrdata [file join $d line_wave.txt] $lsig} w]} { fail "li
 if {[catch {blk::line_segments $w $thr 8} segs]} { fail "line: $segs" }
 set lines {}
 set k 0
+set rs [blk::edges $w clk_pad $thr rise]
 foreach s $segs {
     lassign $s t0 t1
+    # the segment's own length: from its input rise to the next (the last:
+    # to the run's end)
+    set tn [expr {$k + 1 < 8 ? [lindex $rs [expr {$k + 1}]] : [lindex [dict get $w t] end]}]
     if {[catch {blk::window $w $t0 $t1} ws]} { fail "line, band $k: $ws" }
     if {[catch {blk::line_delays $ws $thr} r]} { fail "line, band $k: $r" }
     dict set r fc1 [lindex $C $k]
     dict set r fc2 [lindex $C [expr {($k + 4) % 8}]]
-    dict set r seg_ps [format %.1f [expr {($t1 - $t0) * 1e12}]]
+    dict set r seg_ps [format %.1f [expr {($tn - [lindex $rs $k]) * 1e12}]]
     dict set lines $k $r
     incr k
 }
@@ -286,7 +290,7 @@ puts $fh "# the corner, CLK to QN, the mean of rise and fall."
 dict for {k v} $T { puts $fh "$k {$v}" }
 close $fh
 lappend meas_notes "block measurements: [format %.0f $t_meas] s ([format %.0f $t_line] s of them the line deck, $iters_line; $process process, vdd $vdd); table in [file join $dir delays.tcl]"
-lappend meas_notes "line deck segments (ps, bands 0..7): [per_band seg_ps]"
+lappend meas_notes "line deck segments, input rise to the next (ps, bands 0..7): [per_band seg_ps]"
 lappend meas_notes "tau (ps, bands 0..7, rise/fall mean): [lmap r [dict get $T tau_r] f [dict get $T tau_f] {format %.2f [expr {($r + $f) / 2.0}]}]"
 lappend meas_notes "landing: mux16's select [dict get $T t_land] ps after its output's rise, fine_land's code [dict get $T t_fland] ps after the fine line's"
 foreach n $meas_notes { note $n }
