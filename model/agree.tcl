@@ -34,90 +34,19 @@ set agree_ncyc1 48
 set agree_tclk0 350e-12
 set agree_nset 16
 
-# agree_stages: the period path's rising-edge stages of the transistor run
-# against the delay table (delays.tcl of the run folder). For each input rise
-# tin in rises (the cycles compared), each stage is the first crossing of its
-# output after its input's, all at vdd/2:
-#   rx    = clk_rx - clk_in                against t_rx_r
-#   cdc   = cdc_out - clk_rx               against t_cdc_r
-#   line  = t(k) - cdc_out, k = m2 + 1     against k tau_r(b)
-#   mux2  = mo2 - t(k)                     against t_mux2_r(b)
-#   fine2 = fo2 - mo2                      against t_fine2_r(f2)
-#   vdc   = ck_tdc - clk_rx                against t_vdc0_r (+ t_hb_r(b) when hb)
-# and the detector's comparison of the data edge with the next clock,
-#   x = t(fo2) - t(ck_tdc after the next input rise)
-# against the model's x = t_cdc + k tau + t_mux2 + t_fine2 - t_vdc - T at the
-# same codes, with early as the detector read it
-# k is the tap whose rise comes last before mo2's (the selected one), b the
-# band bits and f2 the landed code at mo2's rise. Returns note lines: for
-# each stage the mean and the largest |difference| over the cycles, then the
-# first eight cycles' codes and x (transistors, model) with early.
+source [file join $here stages.tcl]
+# agree_stages: the period path stage by stage in the transistor run
+# against the run folder's delay table (blk::period_stages states the
+# equations); returns its note lines
 proc agree_stages {path rises} {
     global thr dir
-    set names {clk_in clk_rx cdc_out t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 mo2 fo2 ck_tdc f2l_0 f2l_1 f2l_2 f2l_3 b0 b1 b2 hb early}
+    set names {clk_in clk_rx cdc_out t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 mo2 fo2 ck_tdc f2l_0 f2l_1 f2l_2 f2l_3 b0 b1 b2 hb early
+               sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15}
     set w [meas::read_wrdata $path $names]
     set fh [open [file join $dir delays.tcl]]; set D {}
     foreach l [split [read $fh] "\n"] { if {![regexp {^\s*(#|$)} $l]} { append D $l "\n" } }
     close $fh
-    set t [dict get $w t]
-    foreach n $names { set E($n) [meas::crossings $t [dict get $w $n] $thr rise] }
-    proc bit {w t n x} { return [expr {[meas::sample_at $t [dict get $w $n] $x] > $::thr ? 1 : 0}] }
-    set out {}
-    set rows {}
-    foreach s {rx cdc line mux2 fine2 vdc} { set diff($s) {} }
-    set nr [llength $rises]
-    for {set i 0} {$i < $nr - 1} {incr i} {
-        set tin [lindex $rises $i]
-        set a [blk::first_after $E(clk_in) [expr {$tin - 1e-12}]]
-        set rx [blk::first_after $E(clk_rx) $a]
-        set cd [blk::first_after $E(cdc_out) $rx]
-        set mo [blk::first_after $E(mo2) $cd]
-        set fo [blk::first_after $E(fo2) $mo]
-        set ck [blk::first_after $E(ck_tdc) $rx]
-        if {$mo eq {} || $fo eq {} || $ck eq {}} continue
-        # the selected tap: the last tap rise before mo2's
-        set k 0; set tk {}
-        for {set j 1} {$j <= 16} {incr j} {
-            set x [blk::first_after $E(t$j) $cd]
-            if {$x ne {} && $x < $mo} { set k $j; set tk $x }
-        }
-        if {$k == 0} continue
-        set b [expr {[bit $w $t b0 $mo] + 2 * [bit $w $t b1 $mo] + 4 * [bit $w $t b2 $mo]}]
-        set hb [bit $w $t hb $mo]
-        set f2 [expr {[bit $w $t f2l_0 $mo] + 2 * [bit $w $t f2l_1 $mo] + 4 * [bit $w $t f2l_2 $mo] + 8 * [bit $w $t f2l_3 $mo]}]
-        set tau [lindex [dict get $D tau_r] $b]
-        set m(rx) [dict get $D t_rx_r]
-        set m(cdc) [dict get $D t_cdc_r]
-        set m(line) [expr {$k * $tau}]
-        set m(mux2) [lindex [dict get $D t_mux2_r] $b]
-        set m(fine2) [lindex [dict get $D t_fine2_r] $f2]
-        set m(vdc) [expr {[dict get $D t_vdc0_r] + ($hb ? [lindex [dict get $D t_hb_r] $b] : 0.0)}]
-        set v(rx) [expr {($rx - $a) * 1e12}]
-        set v(cdc) [expr {($cd - $rx) * 1e12}]
-        set v(line) [expr {($tk - $cd) * 1e12}]
-        set v(mux2) [expr {($mo - $tk) * 1e12}]
-        set v(fine2) [expr {($fo - $mo) * 1e12}]
-        set v(vdc) [expr {($ck - $rx) * 1e12}]
-        foreach s {rx cdc line mux2 fine2 vdc} { lappend diff($s) [expr {$v($s) - $m($s)}] }
-        # the detector's comparison: fo2 of this edge against ck_tdc of the next
-        set tnext [lindex $rises [expr {$i + 1}]]
-        set an [blk::first_after $E(clk_in) [expr {$tnext - 1e-12}]]
-        set rxn [blk::first_after $E(clk_rx) $an]
-        set ckn [blk::first_after $E(ck_tdc) $rxn]
-        if {$ckn ne {} && [llength $rows] < 8} {
-            set xt [expr {($fo - $ckn) * 1e12}]
-            set xm [expr {$m(cdc) + $m(line) + $m(mux2) + $m(fine2) - $m(vdc) - ($tnext - $tin) * 1e12}]
-            set e [bit $w $t early [expr {$ckn + 0.4 * ($tnext - $tin)}]]
-            lappend rows "cycle $i: band $b hb $hb tap $k f2 $f2: x (fo2 less the next ck_tdc) [format %.2f $xt] ps, model [format %.2f $xm] ps, pd_offset [dict get $D pd_offset] ps, early $e"
-        }
-    }
-    foreach s {rx cdc line mux2 fine2 vdc} {
-        if {![llength $diff($s)]} { error "no cycle gave the stage $s" }
-        set mx 0.0
-        foreach d $diff($s) { if {abs($d) > abs($mx)} { set mx $d } }
-        lappend out "$s: transistors less model [format %+.3f [blk::mean $diff($s)]] ps mean, [format %+.3f $mx] ps largest over [llength $diff($s)] cycles"
-    }
-    return [concat $out $rows]
+    return [blk::period_stages $w $D $rises $thr]
 }
 
 # ---- 1. cold start and register reads (model/lockstate.tcl)

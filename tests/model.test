@@ -17,6 +17,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root model blockmeas.tcl]
 source [file join $root model modelfig.tcl]
+source [file join $root model stages.tcl]
 set tclsh [info nameofexecutable]
 set tmpbase [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
 set work [file join $tmpbase model_test_[pid]]
@@ -651,6 +652,42 @@ test kitcell-1 {kit_cell: the cell and its PM_ subcircuits, M devices as N witho
 test kitcell-2 {kit_cell: a missing cell or file fails} -body {
     list [catch {blk::kit_cell [file join $work cells.sp] NOCELL} e1] [string match {*no subcircuit NOCELL*} $e1] \
          [catch {blk::kit_cell [file join $work none.sp] X1} e2] [string match {*cannot read*} $e2]
+} -result {1 1 1 1}
+
+# ---------------------------------------------------------------- period path stages (agree bench)
+# two input rises 250 ps apart; each: clk_in +0, clk_rx +10, cdc_out +35,
+# taps every 16 ps after cdc_out, tap 3 selected (sel2 high), mo2 34 ps after
+# t3, fo2 30 ps after mo2, ck_tdc 24 ps after clk_rx; band 1 (b0 high), f2
+# code 5 (f2l_0, f2l_2 high). The table: t_rx_r 9, t_cdc_r 25, tau_r 15 in
+# band 1 (16 elsewhere), t_mux2_r 33, t_fine2_r 31 at code 5, t_vdc0_r 24.
+proc stagewave {{sel sel2}} {
+    set s [dict create]
+    foreach tin {100 350 600} {
+        dict lappend s clk_in $tin [expr {$tin + 125}]
+        dict lappend s clk_rx [expr {$tin + 10}] [expr {$tin + 130}]
+        dict lappend s cdc_out [expr {$tin + 35}] [expr {$tin + 150}]
+        for {set k 1} {$k <= 16} {incr k} { dict lappend s t$k [expr {$tin + 35 + 16 * $k}] [expr {$tin + 150 + 16 * $k}] }
+        dict lappend s mo2 [expr {$tin + 35 + 48 + 34}] [expr {$tin + 230}]
+        dict lappend s fo2 [expr {$tin + 35 + 48 + 34 + 30}] [expr {$tin + 240}]
+        dict lappend s ck_tdc [expr {$tin + 34}] [expr {$tin + 160}]
+    }
+    foreach n {b0 f2l_0 f2l_2 $sel} { dict set s [subst $n] {1} }
+    foreach n {b1 b2 hb early f2l_1 f2l_3} { dict set s $n {} }
+    for {set j 0} {$j < 16} {incr j} { if {![dict exists $s sel$j]} { dict set s sel$j {} } }
+    return [wave 900 $s]
+}
+set stage_table [dict create t_rx_r 9 t_cdc_r 25 tau_r {16 15 16 16 16 16 16 16} t_mux2_r {34 33 34 34 34 34 34 34} \
+    t_fine2_r {30 30 30 30 30 31 30 30 30 30 30 30 30 30 30 30} t_vdc0_r 24 t_hb_r {8 8 8 8 8 8 8 8} pd_offset -1]
+test stages-1 {period_stages: each stage against the table at the edge's band, tap and code (transistors less model)} -body {
+    set r [blk::period_stages [stagewave] $stage_table {100e-12 350e-12 600e-12} 0.5]
+    lrange $r 0 5
+} -result {{rx: transistors less model +1.000 ps mean, +1.000 ps largest over 2 cycles} {cdc: transistors less model +0.000 ps mean, +0.000 ps largest over 2 cycles} {line: transistors less model +3.000 ps mean, +3.000 ps largest over 2 cycles} {mux2: transistors less model +1.000 ps mean, +1.000 ps largest over 2 cycles} {fine2: transistors less model -1.000 ps mean, -1.000 ps largest over 2 cycles} {vdc: transistors less model +0.000 ps mean, +0.000 ps largest over 2 cycles}}
+test stages-2 {period_stages: the detector's x, fo2 less the next ck_tdc, against the model's at the same codes} -body {
+    lindex [blk::period_stages [stagewave] $stage_table {100e-12 350e-12 600e-12} 0.5] 6
+} -result {cycle 0: band 1 hb 0 tap 3 f2 5: x (fo2 less the next ck_tdc) -137.00 ps, model -140.00 ps, pd_offset -1 ps, early 0}
+test stages-3 {period_stages: no landed select, or a missing signal, fails} -body {
+    list [catch {blk::period_stages [stagewave none] $stage_table {100e-12 350e-12 600e-12} 0.5} e1] [string match {*no cycle gave the stage rx*} $e1] \
+         [catch {blk::period_stages [dict remove [stagewave] mo2] $stage_table {100e-12 350e-12} 0.5} e2] [string match {*no signal 'mo2'*} $e2]
 } -result {1 1 1 1}
 
 file delete -force $work

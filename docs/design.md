@@ -150,9 +150,12 @@ The phase detector's output moves 1.7 to 2.7 ps after clk_log at tt, and
 every code flop sampled it directly. Decision: the logic samples early on
 clk_log's falling edge (four input cycles from the detector's decision), and
 the TDC word through a two-flop synchroniser on clk_log. The logic's
-clock-to-output in co-simulation is the kit's flop figure at the corner
-(asap7sc7p5t DFF, from its Liberty: about 69 to 77 ps at SS, 34 to 37 ps at
-FF), not one number.
+clock-to-output in co-simulation is the kit's flop at the corner, not one
+number: the model bench's dff deck simulates DFFHQNx1_ASAP7_75t_R from the
+kit's cell netlist at the corner's process, supply and temperature (CLK to
+QN, the mean of rise and fall: 45.3 ps at tt_0p70V_25C, 63.2 ps at
+ss_0p665V_105C, FF_TLOGIC ps at ff_0p735V_m20C; the Liberty's own corners,
+SS 0.63 V 100 C and FF 0.77 V 0 C, gave about 69 to 77 and 34 to 37 ps).
 
 ### D6. Period encode and bands
 
@@ -764,9 +767,9 @@ calibration are the model's. The loop bench (bench loop, `tclsh
 model/model_bench.tcl loop`, model/loopstart.tcl) does so at each corner:
 
 - The state. The block measurements and the model at the corner, as the
-  model bench's (the model, loop and agree benches share one table a
-  corner), and the model's cold start at 4.0 GHz, 700 cycles, read back over
-  the register bus (model/lockstate.tcl, the agree bench's reads): band,
+  model bench's (each bench measures its own blocks in its own run), and
+  the model's cold start at 4.0 GHz, 700 cycles, read back over the
+  register bus (model/lockstate.tcl, the agree bench's reads): band,
   CPC, the period path's codes and the mean A of eight reads, nt, the set
   path's codes X = (m1, f1) and the follower's first-lock sum and steps e.
 - The phase error. The set path starts one fine step short of a coarse
@@ -854,12 +857,17 @@ with the transistors on the loop's response to a +2% input period step at
   the last 16 cycles of each run; the figure is 100 |P_model - P_tran| /
   P_tran. The placements themselves are printed as notes.
 
-What the comparison leaves out: the transistor dll has no park gate,
-detector selects or strobe feedback yet (the model has them; in TRACK the
-selects are 0 and the park gate is open, so they add only their delay in
-the model, t_set - t_setq of the strobe deck). Both runs take the logic's
-clock-to-output of the model's table (the Liberty figure of the model
-bench, t_logic), passed to scripts/gen_logic_sp.tcl as tcq=PS.
+Both the transistor dll and the model have the park gate, the detector's
+selects and the strobe feedback (in TRACK the selects are 0 and the park
+gate is open), and the model's blocks are measured with the dll's loads.
+Both runs take the logic's clock-to-output of the model's table (t_logic,
+the kit's flip-flop simulated at the corner by the dff deck), passed to
+scripts/gen_logic_sp.tcl as tcq=PS. The bench also compares the period
+path stage by stage (agree_stages in model/agree.tcl): each rising edge's
+receiver, cdc, line to the selected tap, mux 2, fine line 2 and vdc in the
+transistor run against the table at the codes that edge ran at, and the
+detector's comparison x (fo2 less the next ck_tdc) against the model's, as
+notes.
 
 Figures (bench agree; the first three columns `signoff sim
 signoff/loquart.toml agree --corner C` on commit 939ab82's tree, before the
