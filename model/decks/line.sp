@@ -223,13 +223,15 @@ Cw_ckh1 ckh1 vss {0.15f*wire_scale*cscale}
 .option method=trap klu reltol=3e-3 vntol=1e-5
 .tran 1.5p {tmax}
 * measures
-* The operating point comes from a pseudo-transient (optran), as in
-* benches/line.sp (docs/failures/fine_bench_op_ff.md): supplies ramped over
-* 100 ps, 200 ps at 4 ps steps. The run stops when seq_done rises (all eight
+* The operating point: optran 1 1 1 (gmin and source stepping; at
+* ff_0p735V_m20C the pseudo-transient alone, 200 ps at 4 ps steps, failed
+* with a singular matrix at fine line 2's switched-load nodes:
+* docs/failures/model_line_op_ff.md), then the pseudo-transient's supply
+* ramp as in model/decks/strobe.sp should it be needed. The run stops when seq_done rises (all eight
 * segments done: 0.3 V, under half of every corner's vdd); the bench fails
 * a run that did not stop so.
 .control
-optran 0 0 0 4p 200p 100p
+optran 1 1 1 1p 300p 200p
 stop when v(seq_done) > 0.3
 run
 wrdata line_wave.txt v(clk_pad) v(clk_rx) v(xline.cdc_out) v(t8) v(t9) v(ck_tdc) v(mo1) v(mo2) v(fo1) v(fo2) v(clk_rx2) v(ckh0) v(ckh1) v(b0) v(b1) v(b2) v(seq_done)

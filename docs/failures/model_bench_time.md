@@ -56,20 +56,20 @@ Table entries, this change against commit ac20e13's table (the same corner, `sig
 
 | entry | tt_0p70V_25C | ss_0p665V_105C | ff_0p735V_m20C | why it moved |
 |---|---|---|---|---|
-| t_rx_r / t_rx_f | +0.040 / +0.044 | SS_RX | FF_RX | |
-| t_cdc_r / t_cdc_f | -0.012 / -0.003 | SS_CDC | FF_CDC | |
-| t_vdc0_r / t_vdc0_f | -0.105 / -0.093 | SS_VDC | FF_VDC | ck_tdc drives the detector's clock select, no fo1_dummy |
-| tau_r / tau_f | -0.103 / +0.077 | SS_TAU | FF_TAU | |
-| t_hb_r / t_hb_f | -0.023 / +0.144 | SS_HB | FF_HB | |
-| t_mux1_r / t_mux1_f | -0.090 / +0.133 | SS_M1 | FF_M1 | |
-| t_mux2_r / t_mux2_f | -0.083 / +0.075 | SS_M2 | FF_M2 | |
-| t_div_r / t_div_f | 0.000 / 0.000 | SS_DIV | FF_DIV | |
-| t_fine1_r / t_fine1_f | +6.433 / +2.394 | SS_F1 | FF_F1 | the dll's loads on fo1 (fine_land's clock, the detector's clock select) |
-| t_fine2_r / t_fine2_f | +6.019 / +4.154 | SS_F2 | FF_F2 | the dll's loads on fo2 (fine_land's clock, the data select, fo2_dummy) |
-| t_set / t_reset | +13.825 / +12.332 | SS_SET | FF_SET | the park gate between the latch and out_drv; fo1's loads; codes 0, 8, 15 |
-| t_setq / t_resetq | +2.340 / +2.381 | SS_SETQ | FF_SETQ | fo1's slower edge; strobe_fb on q |
-| pd_offset | -3.228 | SS_PD | FF_PD | taken at the selects' inputs, the mean of code 0 band 0 and code 15 band 7 |
-| t_pd_r / t_pd_f | +1.110 / +0.374 | SS_TPD | FF_TPD | q into a flop's input pair (n and p) as in the dll |
-| t_land | -13.669 | SS_LAND | FF_LAND | mux16's landing latches in place of the saff's clock to output |
-| t_logic | -3.404 | SS_LOGIC | FF_LOGIC | the kit's flip-flop simulated at the corner in place of the Liberty's own corner |
-| t_fb_r / t_fb_f, t_fland | new: 61.341 / 60.731, 47.018 | SS_NEW | FF_NEW | measured blocks that the model stood in for |
+| t_rx_r / t_rx_f | +0.040 / +0.044 | +0.034 / +0.030 | FF_RX | |
+| t_cdc_r / t_cdc_f | -0.012 / -0.003 | -0.003 / +0.001 | FF_CDC | |
+| t_vdc0_r / t_vdc0_f | -0.105 / -0.093 | -0.118 / -0.109 | FF_VDC | ck_tdc drives the detector's clock select, no fo1_dummy |
+| tau_r / tau_f | -0.103 / +0.077 | -0.143 / +0.431 | FF_TAU | |
+| t_hb_r / t_hb_f | -0.023 / +0.144 | -0.059 / +0.523 | FF_HB | |
+| t_mux1_r / t_mux1_f | -0.090 / +0.133 | -0.109 / +0.104 | FF_M1 | |
+| t_mux2_r / t_mux2_f | -0.083 / +0.075 | -0.118 / -0.309 | FF_M2 | |
+| t_div_r / t_div_f | 0.000 / 0.000 | +0.000 / +0.000 | FF_DIV | |
+| t_fine1_r / t_fine1_f | +6.433 / +2.394 | +7.025 / +3.916 | FF_F1 | the dll's loads on fo1 (fine_land's clock, the detector's clock select) |
+| t_fine2_r / t_fine2_f | +6.019 / +4.154 | +5.926 / +4.834 | FF_F2 | the dll's loads on fo2 (fine_land's clock, the data select, fo2_dummy) |
+| t_set / t_reset | +13.825 / +12.332 | +18.673 / +16.547 | FF_SET | the park gate between the latch and out_drv; fo1's loads; codes 0, 8, 15 |
+| t_setq / t_resetq | +2.340 / +2.381 | +3.154 / +2.972 | FF_SETQ | fo1's slower edge; strobe_fb on q |
+| pd_offset | -3.228 | -5.313 | FF_PD | taken at the selects' inputs, the mean of code 0 band 0 and code 15 band 7 |
+| t_pd_r / t_pd_f | +1.110 / +0.374 | +1.362 / +0.531 | FF_TPD | q into a flop's input pair (n and p) as in the dll |
+| t_land | -13.669 | -19.376 | FF_LAND | mux16's landing latches in place of the saff's clock to output |
+| t_logic | -3.404 | -9.681 | FF_LOGIC | the kit's flip-flop simulated at the corner in place of the Liberty's own corner |
+| t_fb_r / t_fb_f, t_fland | new: 61.341 / 60.731, 47.018 | new: 85.472 / 84.041, 95.974 | FF_NEW | measured blocks that the model stood in for |
