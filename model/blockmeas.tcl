@@ -1,9 +1,9 @@
 # blockmeas.tcl: the model bench's block measurements (product code).
 #
 # Turns the waveforms that the model bench's decks (model/decks/*.sp) write
-# into the per-block delays of the behavioural model, and reads the logic's
-# clock-to-output from the kit's Liberty. Every proc lives in namespace blk,
-# works in seconds (as ngspice writes them) unless it says ps, and fails
+# into the per-block delays of the behavioural model, and takes the kit's
+# flip-flop cell from its netlist for the dff deck. Every proc lives in
+# namespace blk, works in seconds (as ngspice writes them) unless it says ps, and fails
 # (Tcl error, message starting with its name) when an input is missing,
 # malformed or lacks an edge: no proc returns a zero or a default in place of
 # a figure that it could not measure.
@@ -378,55 +378,6 @@ proc blk::div_delays {w thr} {
         dict set out $name [ps $d]
     }
     return $out
-}
-
-# liberty_tcq: the clock-to-output of a flop cell from a Liberty file: in
-# cell CELL, pin PIN, the timing group whose related_pin is RELATED, the
-# first row of cell_rise and of cell_fall (the smallest input transition)
-# at the first NLOAD load points. Returns a dict tcq_ps (the mean of those
-# 2 * NLOAD values), values (the values read), index_1 (the row's input
-# transition) and index_2 (the loads). Fails when the file, the cell, the
-# pin, the timing group or a table is missing or a value is not a number.
-proc blk::liberty_tcq {path cell pin related {nload 2}} {
-    if {[catch {open $path r} fh]} { error "blk::liberty_tcq: cannot read $path" }
-    set text [read $fh]
-    close $fh
-    set i [string first "cell ($cell)" $text]
-    if {$i < 0} { error "blk::liberty_tcq: no cell $cell in $path" }
-    # the cell's block ends where the next cell starts
-    set j [string first "\n  cell (" $text [expr {$i + 1}]]
-    if {$j < 0} { set j [string length $text] }
-    set cbody [string range $text $i $j]
-    set p [string first "pin ($pin)" $cbody]
-    if {$p < 0} { error "blk::liberty_tcq: no pin $pin in cell $cell" }
-    set pbody [string range $cbody $p end]
-    set q [string first "\n    pin (" $pbody 1]
-    if {$q > 0} { set pbody [string range $pbody 0 $q] }
-    set r [string first "related_pin : \"$related\"" $pbody]
-    if {$r < 0} { error "blk::liberty_tcq: no timing of $pin related to $related in $cell" }
-    set tbody [string range $pbody $r end]
-    set vals {}
-    set idx1 {}
-    set idx2 {}
-    foreach kind {cell_rise cell_fall} {
-        set k [string first "$kind (" $tbody]
-        if {$k < 0 || ![regexp {index_1 \("([^"]*)"\);\s*index_2 \("([^"]*)"\);\s*values \(\s*\\?\s*"([^"]*)"} \
-                [string range $tbody $k end] -> i1 i2 row]} {
-            error "blk::liberty_tcq: no $kind table of $pin related to $related in $cell"
-        }
-        set row [split [string map {" " ""} $row] ,]
-        set i2 [split [string map {" " ""} $i2] ,]
-        set i1 [split [string map {" " ""} $i1] ,]
-        if {[llength $row] < $nload} { error "blk::liberty_tcq: $kind row has [llength $row] values, $nload needed" }
-        foreach v [lrange $row 0 [expr {$nload - 1}]] {
-            if {![meas::is_number $v]} { error "blk::liberty_tcq: $kind value '$v' is not a number" }
-            lappend vals $v
-        }
-        set idx1 [lindex $i1 0]
-        set idx2 [lrange $i2 0 [expr {$nload - 1}]]
-    }
-    set mean [expr {[tcl::mathop::+ {*}$vals] / double([llength $vals])}]
-    return [dict create tcq_ps [format %.3f $mean] values $vals index_1 $idx1 index_2 $idx2]
 }
 
 # mean: the mean of a list of numbers. Fails on an empty list.

@@ -182,25 +182,6 @@ test div-2 {div_delays: a division by 6 fails} -body {
     blk::div_delays [divwave 6] 0.5
 } -returnCodes error -match glob -result {blk::div_delays: 6 clk_rx rises between*}
 
-# ---------------------------------------------------------------- Liberty
-set lib [file join $root tests cases liberty_dff.lib]
-test lib-1 {liberty_tcq: first row, first two loads, rise and fall} -body {
-    set r [blk::liberty_tcq $lib DFFX1 QN CLK 2]
-    list [dict get $r tcq_ps] [dict get $r values] [dict get $r index_1] [dict get $r index_2]
-} -result {45.000 {40 50 42 48} 5 {0.72 1.44}}
-
-test lib-2 {liberty_tcq: a missing cell fails} -body {
-    blk::liberty_tcq $lib NOCELL QN CLK 2
-} -returnCodes error -match glob -result {blk::liberty_tcq: no cell NOCELL*}
-
-test lib-3 {liberty_tcq: a garbled value fails} -body {
-    blk::liberty_tcq $lib DFFBAD QN CLK 2
-} -returnCodes error -match glob -result {blk::liberty_tcq: cell_fall value 'abc' is not a number}
-
-test lib-4 {liberty_tcq: a missing file fails} -body {
-    blk::liberty_tcq [file join $work none.lib] DFFX1 QN CLK 2
-} -returnCodes error -match glob -result {blk::liberty_tcq: cannot read*}
-
 # ---------------------------------------------------------------- VCD
 set vcd [file join $work a.vcd]
 write_file $vcd {$timescale 1 fs $end

@@ -725,6 +725,34 @@ each run give the rest):
 | block measurements, s of ngspice | 349 | 410 | 329 | |
 | model, forwarded cycles a second (4200 cycles) | 156 | 136 | 78 | |
 
+With each bench's own block measurements and the dll's loads (the decks
+above; `signoff sim signoff/loquart.toml model --corner C` at each corner,
+tt and ss on commit e6b73e8, ff on commit 65af163, whose line deck takes
+its operating point by gmin and source stepping: docs/failures/
+model_line_op_ff.md; load average 9 to 14 on this machine's 8 cores, two
+runs side by side):
+
+| figure | tt_0p70V_25C | ss_0p665V_105C | ff_0p735V_m20C | row |
+|---|---|---|---|---|
+| lock_cycles (3.0 / 4.0 / 5.0 GHz) | 420 (420 / 420 / 420) | 420 (420 / 420 / 420) | FF_LOCK | at most 512 |
+| lor_flag_hk_cycles | 4 | 4 | FF_LOR | at most 4 |
+| lor_parked_low | 1 | 1 | FF_PARK | at least 1 |
+| relock_cycles | 56 | 56 | FF_RELOCK | at most 128 |
+| min_pulse_pct | 49.03 | 49.59 | FF_PULSE | at least 45 |
+| edge_errors | 0 | 0 | FF_EDGES | at most 0 |
+| below_range_flag | 1 | 1 | FF_BELOW | at least 1 |
+| band at 3.0 / 4.0 / 5.0 GHz | 011 / 000 / 000 | 000 / 000 / 000 | FF_BANDS | |
+| placement error over the last 64 cycles of each cold start, 3.0 / 4.0 / 5.0 GHz, ps | -8.2 / -3.6 / -3.5 | -10.6 / -9.5 / -3.0 | FF_PLACE | (the transistor loop's row) |
+| block measurements, s (of them the line deck) | 633 (404) | 703 (489) | FF_BLOCKS | aim 180 |
+| whole bench, s | 664 | 733 | FF_WHOLE | aim 300 |
+| model, forwarded cycles a second (4200 cycles) | 178 | 183 | FF_SPEED | |
+
+The model now ends its cold starts with the strobe 3 to 11 ps before T/4
+(before: -0.3 to +6.4 ps); its strobe path carries the park gate and the
+dll's loads (t_set 13.8 ps longer at tt) and its feedback path is measured
+as a block; what moves the model's placement was not analysed here. The
+placement row is the transistor loop's (The loop bench).
+
 With the model's divider clocked as tspc_div8 (stages 2 and 3 on the
 falling edge of the stage before; commit cf3ee2b) clk_log's first rise comes
 three input cycles later, and so does the lock: 420 input cycles at 3.0, 4.0
