@@ -35,8 +35,8 @@ Vss vss 0 0
 * the sequencer: busy = the input pulse or any measured node of the line high
 * (read at vdd/2 by adc bridges, which load nothing); its fall clocks the
 * band counter k (bits k0..k3); fbusy = either fine line's output high; its
-* fall clocks the code counter c (bits c0..c3), which so follows k once the
-* segment's fine line edges are out; the input pulse clk_d is a flop's
+* fall clocks the code counter c (bits c0..c3, not after band 7), which so
+* follows k once the segment's fine line edges are out; the input pulse clk_d is a flop's
 * output, set (asynchronously) lead after busy fell (or after go, the start)
 * unless k3 is set, and reset by tap t6's rise
 .model seq_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-15 fall_delay=1e-15
@@ -69,7 +69,10 @@ astarted d_zero d_zero d_clk d_zero d_started NULL seq_sr
 afo1s [d_fo1 d_started] d_fo1s seq_and
 afstarted d_zero d_zero d_fo1s d_zero d_fstarted NULL seq_sr
 acount [d_idle d_started] d_count seq_and
-afcount [d_fidle d_fstarted] d_fcount seq_and
+afcount [d_fidle d_fstarted d_k3b] d_fcount seq_and
+* done: band 7's fine line edges are out (k3 set, both fine lines low); the
+* codes do not step then, so nothing switches at the stop
+adone [d_k3 d_fidle] d_done seq_and
 * the counters: k0 (c0) toggles at every fall of busy (fbusy), the rest ripple
 ak0 d_one d_count NULL NULL d_k0 d_k0b seq_ff
 ak1 d_one d_k0b NULL NULL d_k1 d_k1b seq_ff
@@ -100,13 +103,13 @@ af2_3 [d_c0 d_c1 d_c2] d_f2_3 lut_f2_3
 * the input pulse with 12 ps edges behind 100 ohm (scaled by rscale) into
 * the receiver, as in benches/line.sp; a second receiver from an equal
 * resistor feeds the pair of vdc that gives the half cell (hb = 0 and 1).
-* Band bits b0..b2 (the band counter) and the flag seq_done (c3) as levels with
+* Band bits b0..b2 (the band counter) and the flag seq_done (done) as levels with
 * 10 ps edges; the fine codes through the logic's drivers (logic_drv) into
 * the landing latches, as in the dll.
 aclk_dac [d_clk] [clk_src] seq_dac
 Rclk clk_src clk_pad {100*rscale}
 Rclk2 clk_src clk_pad2 {100*rscale}
-alvl [d_k0 d_k1 d_k2 d_c3 d_f1_0 d_f1_1 d_f1_2 d_f1_3 d_f2_0 d_f2_1 d_f2_2 d_f2_3]
+alvl [d_k0 d_k1 d_k2 d_done d_f1_0 d_f1_1 d_f1_2 d_f1_3 d_f2_0 d_f2_1 d_f2_2 d_f2_3]
 + [b0 b1 b2 seq_done f1d_0 f1d_1 f1d_2 f1d_3 f2d_0 f2d_1 f2d_2 f2d_3] seq_lvl
 Xdrv_f1_0 f1d_0 f1_0 vdd vss logic_drv
 Xdrv_f1_1 f1d_1 f1_1 vdd vss logic_drv
