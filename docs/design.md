@@ -916,8 +916,20 @@ divider fixed, the agree bench taking the model bench's block table at each
 corner): trajectory_err_pct 66.67% at tt, ss and ff, placement_err_pct
 7.78 / 7.84 / 5.69% at tt / ss / ff; each agree run took 698 to 754 s.
 
+With the model's blocks measured with the dll's loads and the dll with its
+park gate, selects and strobe feedback (`signoff sim signoff/loquart.toml
+agree --corner tt_0p70V_25C` on commit f8b7d48; ss and ff not run again):
+trajectory_err_pct 50.00, placement_err_pct 4.13 (model 55.35 ps,
+transistors 53.16 ps), the locked state band 0, CPC 3, A 33; the block
+measurements took 497 s and the 56-cycle transistor run 1396 s of ngspice
+(load average about 12 on 8 cores). The period path stage by stage,
+transistors less model over the 47 cycles after the step: receiver +0.56,
+cdc +0.14, line to tap 11 +0.33, mux 2 +0.18, vdc +0.15, fine line 2 -1.54
+ps (-2.34 at most, at its codes 3 and 4, which the table interpolates).
+
 The trajectories have the same shape (a step of one code every logic clock
 from the step to a turn); they part where one run decides one update
-differently, one to two codes (docs/failures/agree_trajectory.md). The
+differently, one to two codes (docs/failures/agree_trajectory.md, with what
+model accuracy the same decisions need). The
 transistors place the strobe 1 to 2 ps after T/4 from the model's codes,
 the model 3 to 7 ps before it: the model's strobe path is 5 to 7 ps short.
