@@ -120,11 +120,21 @@ proc run_deck {sub text endline {with_kit 1} {stopped 0}} {
     if {$rc} { fail "ngspice failed in $sub (see $d/run.log)" }
     if {[string first $endline $log] < 0} { fail "the run in $sub did not reach its end (see $d/run.log)" }
     if {$stopped} {
-        if {![regexp -line {condition met: stop +when} $log]} { fail "the run in $sub ended without its stop condition (see $d/run.log)" }
-        # the stop's own pause lines, and only those, are taken out
-        set n [regsub -all -line {^doAnalyses: pause requested$} $log {} log]
+        set ic [string first "condition met: stop" $log]
+        if {$ic < 0} { fail "the run in $sub ended without its stop condition (see $d/run.log)" }
+        # the stop's own lines, and only those, are taken out: ngspice ends
+        # the run at the stop with "pause requested" or, when the time point
+        # at which the condition was met was being cut, "Too many iterations
+        # without convergence" (ff_0p735V_m20C); either must come after the
+        # condition's line, once (the caller checks that the wave reached
+        # the stop level)
+        set lines [regexp -all -inline -line {^doAnalyses: .*$} $log]
+        if {[llength $lines] != 1 || [lindex $lines 0] ni {{doAnalyses: pause requested} {doAnalyses: Too many iterations without convergence}}} {
+            fail "the run in $sub ended with [llength $lines] analysis messages ([join $lines {; }]), not the stop's one (see $d/run.log)"
+        }
+        if {[string first [lindex $lines 0] $log] < $ic} { fail "the run in $sub stopped before its stop condition was met (see $d/run.log)" }
+        regsub -all -line {^doAnalyses: .*$} $log {} log
         regsub -all -line {^run simulation interrupted$} $log {} log
-        if {$n != 1} { fail "the run in $sub paused $n times, not once (see $d/run.log)" }
     }
     foreach pat {{^Error} {Unable to open} {simulation interrupted} {Timestep too small} {doAnalyses: }} {
         if {[regexp -line -nocase $pat $log]} { fail "the run in $sub reports '$pat' (see $d/run.log)" }
@@ -178,6 +188,8 @@ set C {0 2 5 7 8 10 13 15}
 set d [run_deck meas/line [deck line {}] "line deck end" 1 1]
 set lsig {clk_pad clk_rx cdc_out t8 t9 ck_tdc mo1 mo2 fo1 fo2 clk_rx2 ckh0 ckh1 b0 b1 b2 seq_done}
 if {[catch {meas::read_wrdata [file join $d line_wave.txt] $lsig} w]} { fail "line: $w" }
+# the run stopped at the stop level of seq_done (0.3 V), all eight segments done
+if {[lindex [dict get $w seq_done] end] <= 0.3} { fail "line: the run ended before seq_done reached its stop level" }
 if {[catch {blk::line_segments $w $thr 8} segs]} { fail "line: $segs" }
 set lines {}
 set k 0
