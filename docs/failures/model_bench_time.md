@@ -73,3 +73,5 @@ Table entries, this change against commit ac20e13's table (the same corner, `sig
 | t_land | -13.669 | -19.376 | FF_LAND | mux16's landing latches in place of the saff's clock to output |
 | t_logic | -3.404 | -9.681 | FF_LOGIC | the kit's flip-flop simulated at the corner in place of the Liberty's own corner |
 | t_fb_r / t_fb_f, t_fland | new: 61.341 / 60.731, 47.018 | new: 85.472 / 84.041, 95.974 | FF_NEW | measured blocks that the model stood in for |
+
+The three entries over 0.15 ps that the speed-up alone moved are band 7's falling edges at ss_0p665V_105C: tau_f +0.431, t_hb_f +0.523, t_mux2_f -0.309 ps. There the old deck's pulse was 250 ps (5.3 tau of band 7), the new one's the receiver, cdc and six cells, about 330 ps: the falling edge follows a wider high phase, and a line of switched MOS loads remembers it (the same effect, the other way, as the 0.375 ps of the t4 trigger at tt). The figures of the tt and ss columns are from the runs on commit e6b73e8; the line deck's operating point and its stop flag changed after them (docs/failures/model_line_op_ff.md), the ff column is from commit LAST_FF.
