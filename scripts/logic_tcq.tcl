@@ -1,9 +1,15 @@
-# logic_tcq.tcl: the logic's clock-to-output in co-simulation, by process, in ps:
-# the kit's flip-flop DFFHQNx1_ASAP7_75t_L, pin QN against CLK, the larger of
-# cell_rise and cell_fall at 20 ps input transition and 2.88 fF load (the
-# Liberty asap7sc7p5t_SEQ_LVT_<PROCESS>_nldm_220123.lib of the flow's ASAP7
-# platform, $FLOW_HOME/platforms/asap7/lib/NLDM), rounded up: TT 50.9 and
-# 49.3 ps, SS 71.4 and 70.4 ps, FF 38.1 and 36.6 ps.
-# Sourced by scripts/gen_logic_sp.tcl and scripts/header.tcl; keyed by the
+# logic_tcq.tcl: the logic's clock-to-output in co-simulation, by process, in ps,
+# for builds that run at no corner of their own (make rtl's preset build): the
+# kit's flip-flop DFFHQNx1_ASAP7_75t_R (the regular-threshold cell the logic is
+# synthesised to), CLK to QN, the mean of rise and fall, simulated from the
+# kit's cell netlist by the model bench's dff deck (model/decks/dff.sp) at the
+# sign-off corner of that process, rounded up to 0.1 ps: tt_0p70V_25C 45.795
+# and 44.731 ps, ss_0p665V_105C 62.984 and 63.465 ps, ff_0p735V_m20C 33.981
+# and 32.668 ps (`signoff sim signoff/loquart.toml model --corner C`, the
+# bench's note "logic clock to output"). Every bench that runs at a corner
+# (model, loop, agree) simulates the cell itself and takes its own figure
+# (the delay table's t_logic), so this table and the benches' figures are one
+# simulation of one cell.
+# Sourced by scripts/gen_logic_sp.tcl; keyed by the
 # corner's process (the [[corner]] tables' process field), never by a corner name.
-set logic_tcq_ps [dict create tt 51 ss 71 ff 38]
+set logic_tcq_ps [dict create tt 45.3 ss 63.3 ff 33.4]

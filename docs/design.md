@@ -154,7 +154,7 @@ clock-to-output in co-simulation is the kit's flop at the corner, not one
 number: the model bench's dff deck simulates DFFHQNx1_ASAP7_75t_R from the
 kit's cell netlist at the corner's process, supply and temperature (CLK to
 QN, the mean of rise and fall: 45.3 ps at tt_0p70V_25C, 63.2 ps at
-ss_0p665V_105C, FF_TLOGIC ps at ff_0p735V_m20C; the Liberty's own corners,
+ss_0p665V_105C, 33.3 ps at ff_0p735V_m20C; the Liberty's own corners,
 SS 0.63 V 100 C and FF 0.77 V 0 C, gave about 69 to 77 and 34 to 37 ps).
 
 ### D6. Period encode and bands
@@ -727,25 +727,25 @@ each run give the rest):
 
 With each bench's own block measurements and the dll's loads (the decks
 above; `signoff sim signoff/loquart.toml model --corner C` at each corner,
-tt and ss on commit e6b73e8, ff on commit 65af163, whose line deck takes
-its operating point by gmin and source stepping: docs/failures/
-model_line_op_ff.md; load average 9 to 14 on this machine's 8 cores, two
-runs side by side):
+tt and ss on commit e6b73e8, ff on commit a97620c, whose line deck takes
+its operating point by gmin and source stepping and stops on a flag that
+switches nothing (docs/failures/model_line_op_ff.md); load average 9 to 16
+on this machine's 8 cores, two runs side by side):
 
 | figure | tt_0p70V_25C | ss_0p665V_105C | ff_0p735V_m20C | row |
 |---|---|---|---|---|
-| lock_cycles (3.0 / 4.0 / 5.0 GHz) | 420 (420 / 420 / 420) | 420 (420 / 420 / 420) | FF_LOCK | at most 512 |
-| lor_flag_hk_cycles | 4 | 4 | FF_LOR | at most 4 |
-| lor_parked_low | 1 | 1 | FF_PARK | at least 1 |
-| relock_cycles | 56 | 56 | FF_RELOCK | at most 128 |
-| min_pulse_pct | 49.03 | 49.59 | FF_PULSE | at least 45 |
-| edge_errors | 0 | 0 | FF_EDGES | at most 0 |
-| below_range_flag | 1 | 1 | FF_BELOW | at least 1 |
-| band at 3.0 / 4.0 / 5.0 GHz | 011 / 000 / 000 | 000 / 000 / 000 | FF_BANDS | |
-| placement error over the last 64 cycles of each cold start, 3.0 / 4.0 / 5.0 GHz, ps | -8.2 / -3.6 / -3.5 | -10.6 / -9.5 / -3.0 | FF_PLACE | (the transistor loop's row) |
-| block measurements, s (of them the line deck) | 633 (404) | 703 (489) | FF_BLOCKS | aim 180 |
-| whole bench, s | 664 | 733 | FF_WHOLE | aim 300 |
-| model, forwarded cycles a second (4200 cycles) | 178 | 183 | FF_SPEED | |
+| lock_cycles (3.0 / 4.0 / 5.0 GHz) | 420 (420 / 420 / 420) | 420 (420 / 420 / 420) | 420 (420 / 420 / 420) | at most 512 |
+| lor_flag_hk_cycles | 4 | 4 | 4 | at most 4 |
+| lor_parked_low | 1 | 1 | 1 | at least 1 |
+| relock_cycles | 56 | 56 | 56 | at most 128 |
+| min_pulse_pct | 49.03 | 49.59 | 49.00 | at least 45 |
+| edge_errors | 0 | 0 | 0 | at most 0 |
+| below_range_flag | 1 | 1 | 1 | at least 1 |
+| band at 3.0 / 4.0 / 5.0 GHz | 011 / 000 / 000 | 000 / 000 / 000 | 101 / 011 / 001 | |
+| placement error over the last 64 cycles of each cold start, 3.0 / 4.0 / 5.0 GHz, ps | -8.2 / -3.6 / -3.5 | -10.6 / -9.5 / -3.0 | -4.1 / -4.5 / -1.7 | (the transistor loop's row) |
+| block measurements, s (of them the line deck) | 633 (404) | 703 (489) | 653 (420) | aim 180 |
+| whole bench, s | 664 | 733 | 694 | aim 300 |
+| model, forwarded cycles a second (4200 cycles) | 178 | 183 | 126 | |
 
 The model now ends its cold starts with the strobe 3 to 11 ps before T/4
 (before: -0.3 to +6.4 ps); its strobe path carries the park gate and the
