@@ -747,6 +747,13 @@ on this machine's 8 cores, two runs side by side):
 | whole bench, s | 664 | 733 | 694 | aim 300 |
 | model, forwarded cycles a second (4200 cycles) | 178 | 183 | 126 | |
 
+The circuit fault tests/faults/out_drv_weak_pulldown.patch, applied to a
+copy of commit a97620c and run as `signoff sim signoff/loquart.toml model
+--corner tt_0p70V_25C` there: min_pulse_pct 43.41 (row runts_model missed,
+so the fault is caught), t_reset - t_set of the table 16.3 ps against 3.1
+ps without it, the other rows as without it; ss and ff were not run with
+the fault.
+
 The model now ends its cold starts with the strobe 3 to 11 ps before T/4
 (before: -0.3 to +6.4 ps); its strobe path carries the park gate and the
 dll's loads (t_set 13.8 ps longer at tt) and its feedback path is measured
