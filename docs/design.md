@@ -747,6 +747,12 @@ on this machine's 8 cores, two runs side by side):
 | whole bench, s | 664 | 733 | 694 | aim 300 |
 | model, forwarded cycles a second (4200 cycles) | 178 | 183 | 126 | |
 
+Again at tt on commit 3880686 (the final decks): the same rows (420,
+4, 1, 56, 49.03, 0, 1), block measurements 572 s (the line deck 396 s),
+the whole bench 606 s; every table entry within 0.03 ps of the e6b73e8
+run but fine line 2 at code 8 (+0.708 ps: docs/failures/
+model_line_op_ff.md).
+
 The circuit fault tests/faults/out_drv_weak_pulldown.patch, applied to a
 copy of commit a97620c and run as `signoff sim signoff/loquart.toml model
 --corner tt_0p70V_25C` there: min_pulse_pct 43.41 (row runts_model missed,
