@@ -34,6 +34,21 @@ set agree_ncyc1 48
 set agree_tclk0 350e-12
 set agree_nset 16
 
+source [file join $here stages.tcl]
+# agree_stages: the period path stage by stage in the transistor run
+# against the run folder's delay table (blk::period_stages states the
+# equations); returns its note lines
+proc agree_stages {path rises} {
+    global thr dir
+    set names {clk_in clk_rx cdc_out t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 mo2 fo2 ck_tdc f2l_0 f2l_1 f2l_2 f2l_3 b0 b1 b2 hb early
+               sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15}
+    set w [meas::read_wrdata $path $names]
+    set fh [open [file join $dir delays.tcl]]; set D {}
+    foreach l [split [read $fh] "\n"] { if {![regexp {^\s*(#|$)} $l]} { append D $l "\n" } }
+    close $fh
+    return [blk::period_stages $w $D $rises $thr]
+}
+
 # ---- 1. cold start and register reads (model/lockstate.tcl)
 source [file join $here lockstate.tcl]
 set ls [lock_state $agree_ncold $agree_T0]
@@ -95,6 +110,16 @@ note "agree: transistor run [format %.0f $tran_s] s of ngspice for [expr {$agree
 note "agree: period path code (fine codes) from the step, model: $a_m"
 note "agree: period path code (fine codes) from the step, transistors: $a_t"
 note "agree: settled placement (strobe after input, last $agree_nset cycles): model [format %.2f [expr {$pl_m * 1e12}]] ps, transistors [format %.2f [expr {$pl_t * 1e12}]] ps (T/4 = [format %.2f [expr {$agree_T1 * 0.25e12}]] ps)"
+# the period path stage by stage: each rising edge's stages in the
+# transistor run, against the model's table at the codes that edge ran at
+# (band b and hb from the band bits, the tap k + 1 = m2 + 1 whose edge came
+# last before mo2's, the landed fine code f2l at mo2's rise), over the cycles
+# from the step on; the differences (transistors less model, ps) as notes
+if {[catch {agree_stages [file join $td agree_stages.txt] [lrange $rises_t $agree_ncyc0 end]} st]} {
+    note "agree: stage-by-stage comparison not made: $st"
+} else {
+    foreach line $st { note "agree: period path stage by stage: $line" }
+}
 set afigs {}
 if {[catch {mfig::trajectory_err_pct $a_m $a_t} x]} { note "agree: trajectory_err_pct not made: $x" } else { dict set afigs trajectory_err_pct [format %.2f $x] }
 if {[catch {mfig::placement_err_pct $pl_m $pl_t} x]} { note "agree: placement_err_pct not made: $x" } else { dict set afigs placement_err_pct [format %.2f $x] }

@@ -197,9 +197,12 @@ The phase detector's output moves 1.7 to 2.7 ps after clk_log at tt, and
 every code flop sampled it directly. Decision: the logic samples early on
 clk_log's falling edge (four input cycles from the detector's decision), and
 the TDC word through a two-flop synchroniser on clk_log. The logic's
-clock-to-output in co-simulation is the kit's flop figure at the corner
-(asap7sc7p5t DFF, from its Liberty: about 69 to 77 ps at SS, 34 to 37 ps at
-FF), not one number.
+clock-to-output in co-simulation is the kit's flop at the corner, not one
+number: the model bench's dff deck simulates DFFHQNx1_ASAP7_75t_R from the
+kit's cell netlist at the corner's process, supply and temperature (CLK to
+QN, the mean of rise and fall: 45.3 ps at tt_0p70V_25C, 63.2 ps at
+ss_0p665V_105C, 33.3 ps at ff_0p735V_m20C; the Liberty's own corners,
+SS 0.63 V 100 C and FF 0.77 V 0 C, gave about 69 to 77 and 34 to 37 ps).
 
 ### D6. Period encode and bands
 
@@ -605,58 +608,88 @@ The model bench (bench model, `tclsh model/model_bench.tcl`, in a sign-off
 run or as `make model` in bare ngspice) makes the model's figures at each
 corner from that corner's own block delays; no delay is typed in.
 
-Block delays. Eleven short transistor runs, one at a time, each in its own
-folder: the line deck (model/decks/line.sp) once per band, with the real tap
-loads of benches/line.sp (the 16-saff TDC on vdc's clock, both multiplexers
-with their fine lines, the phase detector on fine line 2, the pulse
-generators' input gates on fine line 1, the divider on clk_rx), one input
-pulse, gives the receiver, cdc, tau of the band (cells 1 to 8), vdc with
-hb = 0, what hb = 1 adds (a vdc pair on a second receiver), both
-multiplexers and both fine lines at two codes a band, rise and fall apart;
-each fine line is measured at codes 0, 2, 5, 7, 8, 10, 13 and 15 over the
-eight runs and interpolated in between. The strobe deck gives fine line 1
-to the pin through the pulse generators, the SR latch and out_drv (set and
-reset), the pulse widths and the pulse generators' own delays. The pd deck
-gives the detector's decision point by a vernier (the data edge moves 0.5 ps
-a cycle against the clock) and the saff's clock-to-output from a second
-saff on the same clock. The div deck gives clk_rx to clk_log at 4 GHz. The
-equations are in model/blockmeas.tcl, with known-answer tests in
-tests/model.test. The logic's clock-to-output is read from the kit's Liberty
-for the corner's process (asap7sc7p5t_SEQ_RVT_{SS,TT,FF}_nldm_220123.lib under
-$FLOW_HOME/platforms/asap7/lib/NLDM, cell DFFHQNx1_ASAP7_75t_R, CLK to QN,
-cell_rise and cell_fall at 5 ps input transition and 0.72 and 1.44 fF: the
-mean of the four values, 48.7 ps at TT, 72.9 ps at SS, 34.7 ps at FF,
-read in the model bench's runs; the decision on the co-simulation delay
-quotes about 69 to 77 ps at SS and 34 to 37 ps at FF, this cell's first
-table row). The
-transistor loop's co-simulation takes scripts/logic_tcq.tcl's figures,
-another cell and table point of the same Liberty set (DFFHQNx1_ASAP7_75t_L
-at 20 ps and 2.88 fF: 51, 71 and 38 ps); the two are not one source yet. The
-table is the run folder's delays.tcl; model/gen_beh.tcl builds the model
-from it (its header lists each block's equation).
+Block delays. Six short transistor runs, one at a time, each in its own
+folder of the bench's own run: every bench that builds the model (model,
+agree, loop) measures its own blocks at its corner, and no bench takes a
+figure from another's run or keeps one for another.
 
-What the model stands in for, where the circuits are not built yet (or not
-yet in the dll): the select and fine-code landing flops (the select, a Gray
-code, lands a saff clock-to-output after the multiplexer's rising edge, the
-fine code once the edge has left every code's output, both only while
+- The line deck (model/decks/line.sp): the eight bands in one transient
+  after one operating point, with the dll's loads on every measured node
+  (circuits/dll.sp as it stands: the 16-saff TDC on vdc's clock, each q and
+  early into a logic flop's input, tap_dummy on t16, both multiplexers with
+  their fine landing latches (transparent) and fine lines, the detector
+  behind its two selects pd_sel, fo2_dummy on fo2, the set and reset edge
+  circuits on fo1, the divider on clk_rx). A sequencer of XSPICE gates (the
+  bench's stimulus, not a part of the IP) times each segment by the
+  circuit's own edges: the input pulse rises 40 ps after the band steps and
+  falls when tap t6 has risen (a width of the receiver, cdc and six cells,
+  which the falling edge needs: four cells gave tau_f of band 7 0.375 ps
+  short at tt); the band steps when the line's measured nodes are low
+  again, the fine codes when both fine lines' outputs are, while the next
+  pulse is already in the line; after band 7 the run stops (stop when). So
+  each band's length follows from its own tau and codes. It gives the
+  receiver, cdc, tau of the band (cells 1 to 8), vdc with hb = 0, what
+  hb = 1 adds (a vdc pair on a second receiver), both multiplexers and both
+  fine lines at two codes a band, rise and fall apart; each fine line is
+  measured at codes 0, 2, 5, 7, 8, 10, 13 and 15 over the eight segments
+  and interpolated in between.
+- The strobe deck: fine line 1 (behind a receiver standing in for the
+  multiplexer, its code through fine_land) at codes 0, 8 and 15 in three
+  cycles, with the dll's loads on fo1 (landing latches, the detector's
+  clock select), into the pulse generators, the SR latch, the park gate,
+  out_drv and the pin's 10 fF, and the strobe feedback path strobe_fb on
+  the latch's q into the detector's data select: fo1 to the pin (set and
+  reset), to the latch's q, the pulse generators' delays and widths, and
+  t_fb, the feedback path from q to its output, rise and fall apart. The
+  table takes the mean of the three codes; the spread (at tt 1.1 ps of
+  t_set from code 0 to 15) is a note.
+- The pd deck: the detector's decision point by a vernier (the data edge
+  moves 0.5 ps a cycle against the clock over 16 cycles) at fine code 0 in
+  band 0 and at code 15 in band 7, two copies side by side, each behind
+  both selects with the dll's loads; x is taken at the selects' inputs (fo2
+  against ck_tdc), where the model puts the offset; the table takes the
+  mean of the two, both are notes. A second saff on the same clock gives
+  the TDC flop's clock-to-output.
+- The land deck: a mux16 whose sixteen inputs carry one receiver's edge,
+  then a fine line with its fine_land: the select steps from tap 8 to 9 and
+  back, the code's bit 3 up and back, each in a low phase; t_land is the
+  select device's gate after the multiplexer's output rise, t_fland the
+  landed code bit after the fine line's output rise (each the mean of both
+  steps).
+- The div deck gives clk_rx to clk_log at 4 GHz.
+- The dff deck: the logic's clock-to-output, t_logic, from the kit's
+  flip-flop DFFHQNx1_ASAP7_75t_R (the regular-threshold cell that the
+  logic is synthesised to; its extracted netlist in the kit's
+  asap7sc7p5t_28_R.sp, taken in by blk::kit_cell) simulated at the corner's
+  supply, process and temperature, clock and data through logic_drv, QN
+  into a logic_drv: the mean of CLK to QN rise and fall.
+
+The equations are in model/blockmeas.tcl, with known-answer tests in
+tests/model.test. The table is the run folder's delays.tcl; model/gen_beh.tcl
+builds the model from it (its header lists each block's equation).
+
+What the model takes from where: the select landing lands t_land after the
+multiplexer's own rising edge and the fine code t_fland after the fine
+line's (and not before the slowest code's copy of the edge has risen, so
+that the model's pick of copies never cuts an edge), both only while
 clk_log is low; the multiplexer decodes Gray in two levels keyed on the
-select's bit pairs, so that a change of one bit never passes a third tap),
-the detector's data and clock selects (no delay of their own: their matched
-dummies cancel them), the strobe feedback from the SR latch's output
-through replicas of the park gate (enabled) and the driver (the driver's
-t_set - t_setq of the table) and of the receiver and cdc (the measured
-receiver's and cdc's), so that nothing of the strobe path lies after the
-feedback point (circuits/strobe_fb.sp), and the park gate between the latch
-and out_drv: the latch's output ANDed with strobe_en as taken at the latch's
-falling edge, so that it opens and closes in a low phase only, and cleared
-at once while the logic's lor stands (a stopped input leaves no falling
-edge); it has no delay of its own in the model. Each of the model's lookup
-tables delays by 1 ps at least (ngspice-45's d_lut), which the generator
-takes off the buffers in front of it (docs/failures/model_lut_delay.md). The logic is the shipped cold start (make model-rtl
-compiles rtl/ with the module's own parameters; make rtl's build is the
-transistor loop's preset start), through d_cosim with the kit's flop
-clock-to-output as its delay; its register bus inputs are ports of the
-model, at 0 V but for the band change's writes.
+select's bit pairs, so that a change of one bit never passes a third tap.
+The detector's data and clock selects have no delay of their own in the
+model (a lut each, alike), and the measured decision offset is taken at
+their inputs, so their difference is in it. The strobe feedback is q
+delayed t_fb (circuits/strobe_fb.sp measured as one block), so that
+nothing of the strobe path lies after the feedback point. The park gate
+between the latch and out_drv: the latch's output ANDed with strobe_en as
+taken at the latch's falling edge, so that it opens and closes in a low
+phase only, and cleared at once while the logic's lor stands (a stopped
+input leaves no falling edge); its delay is inside t_set and t_reset, which
+the strobe deck measures through it. Each of the model's lookup tables
+delays by 1 ps at least (ngspice-45's d_lut), which the generator takes off
+the buffers in front of it (docs/failures/model_lut_delay.md). The logic is
+the shipped cold start (make model-rtl compiles rtl/ with the module's own
+parameters; make rtl's build is the transistor loop's preset start),
+through d_cosim with t_logic as its delay; its register bus inputs are
+ports of the model, at 0 V but for the band change's writes.
 
 Scenarios. Each run starts with rst_n low, releases it at 1 ns with the
 input still at rest, and starts the input at 2 ns: that first rising edge is
@@ -763,6 +796,47 @@ each run give the rest):
 | block measurements, s of ngspice | 349 | 410 | 329 | |
 | model, forwarded cycles a second (4200 cycles) | 156 | 136 | 78 | |
 
+With each bench's own block measurements and the dll's loads (the decks
+above; `signoff sim signoff/loquart.toml model --corner C` at each corner,
+tt and ss on commit e6b73e8, ff on commit a97620c, whose line deck takes
+its operating point by gmin and source stepping and stops on a flag that
+switches nothing (docs/failures/model_line_op_ff.md); load average 9 to 16
+on this machine's 8 cores, two runs side by side):
+
+| figure | tt_0p70V_25C | ss_0p665V_105C | ff_0p735V_m20C | row |
+|---|---|---|---|---|
+| lock_cycles (3.0 / 4.0 / 5.0 GHz) | 420 (420 / 420 / 420) | 420 (420 / 420 / 420) | 420 (420 / 420 / 420) | at most 512 |
+| lor_flag_hk_cycles | 4 | 4 | 4 | at most 4 |
+| lor_parked_low | 1 | 1 | 1 | at least 1 |
+| relock_cycles | 56 | 56 | 56 | at most 128 |
+| min_pulse_pct | 49.03 | 49.59 | 49.00 | at least 45 |
+| edge_errors | 0 | 0 | 0 | at most 0 |
+| below_range_flag | 1 | 1 | 1 | at least 1 |
+| band at 3.0 / 4.0 / 5.0 GHz | 011 / 000 / 000 | 000 / 000 / 000 | 101 / 011 / 001 | |
+| placement error over the last 64 cycles of each cold start, 3.0 / 4.0 / 5.0 GHz, ps | -8.2 / -3.6 / -3.5 | -10.6 / -9.5 / -3.0 | -4.1 / -4.5 / -1.7 | (the transistor loop's row) |
+| block measurements, s (of them the line deck) | 633 (404) | 703 (489) | 653 (420) | aim 180 |
+| whole bench, s | 664 | 733 | 694 | aim 300 |
+| model, forwarded cycles a second (4200 cycles) | 178 | 183 | 126 | |
+
+Again at tt on commit 3880686 (the final decks): the same rows (420,
+4, 1, 56, 49.03, 0, 1), block measurements 572 s (the line deck 396 s),
+the whole bench 606 s; every table entry within 0.03 ps of the e6b73e8
+run but fine line 2 at code 8 (+0.708 ps: docs/failures/
+model_line_op_ff.md).
+
+The circuit fault tests/faults/out_drv_weak_pulldown.patch, applied to a
+copy of commit a97620c and run as `signoff sim signoff/loquart.toml model
+--corner tt_0p70V_25C` there: min_pulse_pct 43.41 (row runts_model missed,
+so the fault is caught), t_reset - t_set of the table 16.3 ps against 3.1
+ps without it, the other rows as without it; ss and ff were not run with
+the fault.
+
+The model now ends its cold starts with the strobe 3 to 11 ps before T/4
+(before: -0.3 to +6.4 ps); its strobe path carries the park gate and the
+dll's loads (t_set 13.8 ps longer at tt) and its feedback path is measured
+as a block; what moves the model's placement was not analysed here. The
+placement row is the transistor loop's (The loop bench).
+
 With the model's divider clocked as tspc_div8 (stages 2 and 3 on the
 falling edge of the stage before; commit cf3ee2b) clk_log's first rise comes
 three input cycles later, and so does the lock: 420 input cycles at 3.0, 4.0
@@ -808,8 +882,7 @@ the insertion alignment (D3, step 4), and runs that alignment, the
 computation of X, the unpark and the tracking on the transistors:
 
 - The state. The block measurements and the model at the corner, as the
-  model bench's (the model, loop and agree benches share one table a
-  corner), and the model's cold start at 4.0 GHz, 700 cycles
+  model bench's (each bench measures its own blocks in its own run), and the model's cold start at 4.0 GHz, 700 cycles
   (model/lockstate.tcl): its registers read back over the register bus
   (lock_state, the agree bench's reads, with T_lsb and X read after them),
   and from the same run's dump the codes at every falling edge of clk_log
@@ -938,12 +1011,17 @@ with the transistors on the loop's response to a +2% input period step at
   the last 16 cycles of each run; the figure is 100 |P_model - P_tran| /
   P_tran. The placements themselves are printed as notes.
 
-What the comparison leaves out: the transistor dll has no park gate,
-detector selects or strobe feedback yet (the model has them; in TRACK the
-selects are 0 and the park gate is open, so they add only their delay in
-the model, t_set - t_setq of the strobe deck). Both runs take the logic's
-clock-to-output of the model's table (the Liberty figure of the model
-bench, t_logic), passed to scripts/gen_logic_sp.tcl as tcq=PS.
+Both the transistor dll and the model have the park gate, the detector's
+selects and the strobe feedback (in TRACK the selects are 0 and the park
+gate is open), and the model's blocks are measured with the dll's loads.
+Both runs take the logic's clock-to-output of the model's table (t_logic,
+the kit's flip-flop simulated at the corner by the dff deck), passed to
+scripts/gen_logic_sp.tcl as tcq=PS. The bench also compares the period
+path stage by stage (agree_stages in model/agree.tcl): each rising edge's
+receiver, cdc, line to the selected tap, mux 2, fine line 2 and vdc in the
+transistor run against the table at the codes that edge ran at, and the
+detector's comparison x (fo2 less the next ck_tdc) against the model's, as
+notes.
 
 Figures (bench agree; the first three columns `signoff sim
 signoff/loquart.toml agree --corner C` on commit 939ab82's tree, before the
@@ -973,6 +1051,7 @@ shared machine with other runs beside it. Not run at ss and ff.
 
 The trajectories have the same shape (a step of one code every logic clock
 from the step to a turn); they part where one run decides one update
-differently, one to two codes (docs/failures/agree_trajectory.md). The
+differently, one to two codes (docs/failures/agree_trajectory.md, with what
+model accuracy the same decisions need). The
 transistors place the strobe 1 to 2 ps after T/4 from the model's codes,
 the model 3 to 7 ps before it: the model's strobe path is 5 to 7 ps short.
