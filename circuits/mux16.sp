@@ -12,11 +12,14 @@
 *                        transparent, so that the selects are defined from the
 *                        operating point on; static benches tie it low
 *   out          output  out = in[s], same polarity (drives a fine_line input)
+*   fen          output  the fine code's landing enable, to fine_land's fen:
+*                        high from the first rising edge of out on which the
+*                        select lands until clk_log rises
+*   frc          output  forced landing, to fine_land's frc: high during reset
+*                        and during a low phase of clk_log that follows one in
+*                        which out did not rise (the guard)
 *   vdd          supply
 *   vss          supply
-* The ports clk_log and rst_n are new: the landing latches drive the select
-* devices directly (below), so they sit between the decoder and the sections,
-* inside this cell; the signal ports in0..in15, s0..s3, out are unchanged.
 *
 * Function and topology (All-Digital Delay-Locked Loop/Pulsewidth-Control Loop
 * With Adjustable Duty Cycles, Section II-D: pseudo-NMOS sections and a
@@ -27,14 +30,13 @@
 *   pos<c> = nor of {s1,s0}; decb<k> = nand(sec<j>, pos<c>) with k = 4j + i
 *   and c = (k ^ (k >> 1)) mod 4.  A step k to k +- 1 changes one select bit
 *   and moves two decb lines only.
-* - Landing latches: one clocked-inverter latch per tap (sel<k> = not decb<k>
-*   while g is high, held by a weak always-on keeper while g is low)
-*   drives the select device of tap k directly: the one-hot select is
-*   registered after the decoder, so from the landing clock to a select
-*   device is one latch, not the decoder.
-* - Landing clock: g = ck and en_all (or rst), where ck = nand(y0..y3) is a
+* - Landing latches: sixteen land_lat cells (sel<k> = not decb<k> while g is
+*   high, kept while g is low), each driving the select device of tap k in
+*   its section directly: the one-hot select is registered after the decoder,
+*   so from the landing clock to a select device is one latch.
+* - Landing clock: g = (ck and en_all) or frc, where ck = nand(y0..y3) is a
 *   second combiner, a copy of out that drives only the landing clock (out
-*   drives the fine line alone); the latches open on the rising edge of this
+*   drives the fine line alone): the latches open on the rising edge of this
 *   multiplexer's own output, in the high level of the selected tap, and close
 *   at its fall.  en_all = not clk_log and en_h, where en_h is a master-slave
 *   flop on out (master transparent while out is high, slave while it is
@@ -42,29 +44,46 @@
 *   once when clk_log rises (the landed code already equals the logic's, whose
 *   codes change only after that rise) and rises only in a low phase of out
 *   after a high phase of out with clk_log low: the first rising edge of out
-*   after that lands the code, never in the middle of a high phase, and a
-*   clk_log edge near an edge of out only moves the landing by a cycle (the
-*   flop resolves in a half cycle).
-* - Section j: node y<j> with a pmos pull-up (two nfin 1 in series, always
-*   on) and four pull-down stacks, select nmos on top (gate sel<k>) and data
-*   nmos at the bottom (gate in<k>), as in the reference; the select on top
-*   keeps the other taps' edges off y<j>.  A section whose selects are all
-*   low rests at vdd and draws no current, as a gated one would: so the
-*   sections are not gated (the earlier section enables and hold devices are
-*   gone, and with them a second set of landing latches).
+*   after that lands the code, never in the middle of a high phase.  The flop
+*   takes clk_log at out's fall; a clk_log fall near that edge moves this
+*   multiplexer's landing by one input cycle (the flop resolves in a half
+*   cycle), and fen below moves the fine code's landing with it.
+* - One decision for both codes: a land_lat on ck (transparent while ck is
+*   high) takes en_all, and fen = en_all and that latch's level: fen rises at
+*   the first rising edge of ck with en_all high, which is the edge the
+*   select lands on, and falls with en_all.  fine_land lands the fine code on
+*   the fine output's rising edge while fen is high, that is on the same
+*   input edge as the select, whenever clk_log falls (the fine line's delay,
+*   23 to 117 ps, is shorter than a period).  Before, fine_land had an enable
+*   flop of its own on the fine output, which took clk_log one fine-line
+*   delay later, so that a clk_log fall between the two outputs' falls landed
+*   the fine code one input cycle before the select.
+* - Guard of a stopped output: the landing clock is a copy of out, so a select
+*   on a tap with no edges (a cell turned off, a write that leaves no select
+*   high) would stop it until reset.  A node sn, set while clk_log is high
+*   and pulled low by ck while clk_log is low, records whether out rose in a
+*   low phase of clk_log; a master-slave flop on clk_log takes it at clk_log's
+*   rise (stuck), and frc = stuck and not clk_log (or reset) opens the
+*   landing latches, and fine_land's, for the whole next low phase of clk_log:
+*   the codes, stable then, land without an edge of out, and once out runs
+*   again stuck clears at the next rise of clk_log.  While out runs it rises
+*   every input cycle, four times or more in a low phase, so frc stays low.
+*   The set of sn waits four inverters after clk_log's rise, so that the
+*   master (clocked two inverters after clk_log) has closed first; the
+*   master opens at clk_log's fall only after the slave has closed (a
+*   first version clocked the master from clk_log itself: at clk_log's fall
+*   sn flowed through both latches and forced a landing on every second
+*   pulse of the mux bench).
+* - Sections: four mux_sec cells, node y<j> pulled up weakly and pulled down
+*   by the selected tap's stack (select nmos on top, data nmos at the bottom).
 * - Combiner: out = nand(y0, y1, y2, y3), one pmos nfin 2 per input and two
 *   nmos stacks in parallel in opposite order (nfin 3), so that each input sits
 *   once near out and once near vss.
 *
 * Sizes and their reasons:
-* - Data nmos nfin 2: the load budget of a tap (16 saff, two muxes and the next
-*   cell load every tap).
-* - Select nmos nfin 3 and the series pull-up (ratio): low level of the active
-*   node under 0.15 vdd at every corner (0.114 vdd at ss 0.665 V 105 C, 0.136
-*   vdd at ff -20 C, from the cell bench of the multiplexer before the landing
-*   latches; the ratio is unchanged).
+* - Data and select devices, pull-up: in mux_sec (its header).
 * - Combiner pmos nfin 2 against nmos stacks nfin 3: rise against fall of
-*   in->out (unchanged).
+*   in->out.
 * - Landing path sizes, chosen on a cell bench (taps t4 and t5 from pulse
 *   sources behind 100 ohm with 12 ps edges, 80 ps pulses 16 ps apart, a
 *   fine line with its fine landing and an inverter 4/4 as load; time from
@@ -74,35 +93,26 @@
 *   nfin 1, data 2 and clocked feedback: 60.0 / 79.2 ps (and out's rise 29
 *   ps at tt); combiner pmos nfin 4: 50.3 ps at tt but out's rise 7 ps faster
 *   than its fall; the clock combiner ck (pmos and nmos nfin 4) with aoi
-*   10/5, inverter 10, latch clock nfin 3, data 4 and a weak always-on
-*   keeper (two series nfin 1 devices, no clock load, which the clocked
-*   inverter overrides): 41.1 / 52.8 ps.  Larger aoi (12/6), combiner (6/6)
-*   or latch (4/5) gained under 1 ps or lost.
+*   10/5, inverter 10 and the land_lat latches (clock nfin 3, data 4, weak
+*   keeper): 41.1 / 52.8 ps.  Larger aoi (12/6), combiner (6/6) or latch
+*   (4/5) gained under 1 ps or lost.  The aoi's third input (frc) nmos 1:
+*   off the edge's path.
 * - The clock combiner loads each section node with nfin 4 + 4: out's delay
 *   from a tap grew (mux bench, band 0's first pulse, rise / fall): 34.8 ..
 *   35.3 / 30.5 .. 31.4 ps at tt_0p70V_25C, 47.0 .. 47.6 / 42.9 .. 44.4 ps at
 *   ss_0p665V_105C (105 C), 26.3 .. 26.6 / 22.7 .. 23.3 ps at ff_0p735V_m20C
 *   (-20 C), against 23.7 .. 24.7 / 23.3 .. 23.6 ps at tt before the
 *   landing latches (taps from pulse sources then).  The loop cancels it
-*   (both paths carry it, docs/design.md).
-* - Enable flop and decoder at the least size: off the landing path.
+*   (both paths carry it, docs/design.md).  ck also drives the fen latch and
+*   the guard (an inverter nfin 1, a nfin 2 device): 4 fins more.
+* - Enable flop, fen, guard and decoder at or near the least size: off the
+*   landing path.  The guard's sn set and pull-down nfin 2 against its keeper
+*   (two series nfin 1 a side), so that either overrides it.
 *
-* Landing time and the timing rule: the select change must land while the
-* old and the new tap stand at the same level (row mux_rule).  Measured on
-* the mux bench (benches/mux.sp) as the time from the old tap's rising edge
-* to the last select line's change: it is the multiplexer's data delay plus
-* the landing clock and the latch: 42 to 46 ps at tt_0p70V_25C (-20 C), 58 to
-* 65 ps at ss_0p665V_105C (105 C), 35 to 38 ps at ff_0p735V_m20C (-20 C),
-* over bands and steps (mux bench, `signoff sim signoff/loquart.toml mux --corner
-* CORNER --at temp=T`).  At the slow corner that is past the window's end of
-* a step down at the 200 ps clamp, and a step down across a section boundary
-* shortens the output pulse; see docs/design.md (Multiplexer timing rule),
-* docs/failures/mux_rule_landing_late.md and mux_section_handover.md.
-*
-* Device count: decoder 104, landing enable 32, landing clock 10, landing
-* latches 160, sections 40, combiner 12, clock combiner 8 = 366.
-.subckt mux16 in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 s0 s1 s2 s3 clk_log rst_n out vdd vss
-* ---- device lines: scripts/gen_landing.tcl mux16 (generated, do not edit) ----
+* Device count: decoder 104, landing enable 32, fen 18, guard 61 (with the
+* reset inverter), landing clock 8, landing latches 16 x 10, sections 4 x 10,
+* combiner 12, clock combiner 8 = 443.
+.subckt mux16 in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 s0 s1 s2 s3 clk_log rst_n out fen frc vdd vss
 * select complements
 Ninv_s0_p s0_b s0 vdd vdd pmos_lvt l=20n nfin=1
 Ninv_s0_n s0_b s0 vss vss nmos_lvt l=20n nfin=1
@@ -248,224 +258,108 @@ Nnor_en_pa nor_en_m clk_log vdd vdd pmos_lvt l=20n nfin=1
 Nnor_en_pb en_all en_h_b nor_en_m vdd pmos_lvt l=20n nfin=1
 Nnor_en_na en_all clk_log vss vss nmos_lvt l=20n nfin=1
 Nnor_en_nb en_all en_h_b vss vss nmos_lvt l=20n nfin=1
-* landing clock: g_b = not((ck and en_all) or rst), rst = not rst_n; g = not g_b
+* second stage of the landing enable (the decision for the fine code):
+* h2_b = not en_all, taken while ck is high (a land_lat on ck); fen = en_all
+* and not h2_b, so fen rises at the first edge of ck that the select lands on
+* and falls at once with en_all when clk_log rises
+Ninv_ckb_p ck_b ck vdd vdd pmos_lvt l=20n nfin=1
+Ninv_ckb_n ck_b ck vss vss nmos_lvt l=20n nfin=1
+Xlh2 en_all ck ck_b h2_b vdd vss land_lat
+Ninv_ea_p en_all_b en_all vdd vdd pmos_lvt l=20n nfin=1
+Ninv_ea_n en_all_b en_all vss vss nmos_lvt l=20n nfin=1
+Nnor_fen_pa nor_fen_m en_all_b vdd vdd pmos_lvt l=20n nfin=2
+Nnor_fen_pb fen h2_b nor_fen_m vdd pmos_lvt l=20n nfin=2
+Nnor_fen_na fen en_all_b vss vss nmos_lvt l=20n nfin=1
+Nnor_fen_nb fen h2_b vss vss nmos_lvt l=20n nfin=1
+* guard of a stopped output: sn is set high while clk_log is high (through
+* clk_log_b delayed by four inverters, cl_db, so that the master below has
+* closed first) and pulled low by ck while clk_log is low; held by a weak
+* keeper; pulled low and not set during reset.  A master-slave flop on
+* clk_log (land_lat pair, both transparent during reset) takes sn at
+* clk_log's rise: stuck = 1 when ck did not rise in the whole low phase
 Ninv_rst_p rst rst_n vdd vdd pmos_lvt l=20n nfin=1
 Ninv_rst_n rst rst_n vss vss nmos_lvt l=20n nfin=1
+Ndl1_p cl_d1 clk_log_b vdd vdd pmos_lvt l=20n nfin=1
+Ndl1_n cl_d1 clk_log_b vss vss nmos_lvt l=20n nfin=1
+Ndl2_p cl_d2 cl_d1 vdd vdd pmos_lvt l=20n nfin=1
+Ndl2_n cl_d2 cl_d1 vss vss nmos_lvt l=20n nfin=1
+Ndl3_p cl_d3 cl_d2 vdd vdd pmos_lvt l=20n nfin=1
+Ndl3_n cl_d3 cl_d2 vss vss nmos_lvt l=20n nfin=1
+Ndl4_p cl_db cl_d3 vdd vdd pmos_lvt l=20n nfin=1
+Ndl4_n cl_db cl_d3 vss vss nmos_lvt l=20n nfin=1
+Nsn_pa sn_pm cl_db vdd vdd pmos_lvt l=20n nfin=2
+Nsn_pb sn rst sn_pm vdd pmos_lvt l=20n nfin=2
+Nsn_na sn ck sn_nm vss nmos_lvt l=20n nfin=2
+Nsn_nb sn_nm clk_log_b vss vss nmos_lvt l=20n nfin=2
+Nsn_nr sn rst vss vss nmos_lvt l=20n nfin=1
+Nsk_p sn_k sn vdd vdd pmos_lvt l=20n nfin=1
+Nsk_n sn_k sn vss vss nmos_lvt l=20n nfin=1
+Nskf_pa sn_fpm sn_k vdd vdd pmos_lvt l=20n nfin=1
+Nskf_pb sn sn_k sn_fpm vdd pmos_lvt l=20n nfin=1
+Nskf_nb sn sn_k sn_fnm vss nmos_lvt l=20n nfin=1
+Nskf_na sn_fnm sn_k vss vss nmos_lvt l=20n nfin=1
+* flop clocks: gs = nand(clk_log_b, rst_n) (slave open while clk_log is high
+* or in reset) and gm = nand(cl_d1, rst_n), cl_d1 = clk_log two inverters
+* later (master open while clk_log is low or in reset): at clk_log's fall
+* the slave closes one stage before the master opens, so that sn never
+* flows through both; at its rise the slave opens first and passes the
+* master's level, which sn's set (four inverters on) has not reached yet
+Nnand_gm_pa gm cl_d1 vdd vdd pmos_lvt l=20n nfin=1
+Nnand_gm_pb gm rst_n vdd vdd pmos_lvt l=20n nfin=1
+Nnand_gm_na gm cl_d1 nand_gm_m vss nmos_lvt l=20n nfin=1
+Nnand_gm_nb nand_gm_m rst_n vss vss nmos_lvt l=20n nfin=1
+Ninv_gm_p gm_b gm vdd vdd pmos_lvt l=20n nfin=1
+Ninv_gm_n gm_b gm vss vss nmos_lvt l=20n nfin=1
+Nnand_gs_pa gs clk_log_b vdd vdd pmos_lvt l=20n nfin=1
+Nnand_gs_pb gs rst_n vdd vdd pmos_lvt l=20n nfin=1
+Nnand_gs_na gs clk_log_b nand_gs_m vss nmos_lvt l=20n nfin=1
+Nnand_gs_nb nand_gs_m rst_n vss vss nmos_lvt l=20n nfin=1
+Ninv_gs_p gs_b gs vdd vdd pmos_lvt l=20n nfin=1
+Ninv_gs_n gs_b gs vss vss nmos_lvt l=20n nfin=1
+Xlst_m sn gm gm_b stm vdd vss land_lat
+Xlst_s stm gs gs_b stuck vdd vss land_lat
+* force: frc = rst or (stuck and not clk_log); frc_b = aoi21, frc = inv
+Naof_na frc_b stuck aof_m vss nmos_lvt l=20n nfin=1
+Naof_nb aof_m clk_log_b vss vss nmos_lvt l=20n nfin=1
+Naof_nc frc_b rst vss vss nmos_lvt l=20n nfin=1
+Naof_pa aof_p stuck vdd vdd pmos_lvt l=20n nfin=2
+Naof_pb aof_p clk_log_b vdd vdd pmos_lvt l=20n nfin=2
+Naof_pc frc_b rst aof_p vdd pmos_lvt l=20n nfin=2
+Ninv_frc_p frc frc_b vdd vdd pmos_lvt l=20n nfin=2
+Ninv_frc_n frc frc_b vss vss nmos_lvt l=20n nfin=2
+* landing clock: g_b = not((ck and en_all) or frc); g = not g_b
 Naoi_na g_b ck aoi_m vss nmos_lvt l=20n nfin=10
 Naoi_nb aoi_m en_all vss vss nmos_lvt l=20n nfin=10
-Naoi_nc g_b rst vss vss nmos_lvt l=20n nfin=1
+Naoi_nc g_b frc vss vss nmos_lvt l=20n nfin=1
 Naoi_pa aoi_p ck vdd vdd pmos_lvt l=20n nfin=5
 Naoi_pb aoi_p en_all vdd vdd pmos_lvt l=20n nfin=5
-Naoi_pc g_b rst aoi_p vdd pmos_lvt l=20n nfin=5
+Naoi_pc g_b frc aoi_p vdd pmos_lvt l=20n nfin=5
 Ninv_g_p g g_b vdd vdd pmos_lvt l=20n nfin=10
 Ninv_g_n g g_b vss vss nmos_lvt l=20n nfin=10
 * landing latches, transparent while g is high: sel<k> = not decb<k>
-Nls0_pc ls0_pm g_b vdd vdd pmos_lvt l=20n nfin=3
-Nls0_pd sel0 decb0 ls0_pm vdd pmos_lvt l=20n nfin=4
-Nls0_nd sel0 decb0 ls0_nm vss nmos_lvt l=20n nfin=4
-Nls0_nc ls0_nm g vss vss nmos_lvt l=20n nfin=3
-Nls0_kp sel0_k sel0 vdd vdd pmos_lvt l=20n nfin=1
-Nls0_kn sel0_k sel0 vss vss nmos_lvt l=20n nfin=1
-Nls0_fpc ls0_fpm sel0_k vdd vdd pmos_lvt l=20n nfin=1
-Nls0_fpd sel0 sel0_k ls0_fpm vdd pmos_lvt l=20n nfin=1
-Nls0_fnd sel0 sel0_k ls0_fnm vss nmos_lvt l=20n nfin=1
-Nls0_fnc ls0_fnm sel0_k vss vss nmos_lvt l=20n nfin=1
-Nls1_pc ls1_pm g_b vdd vdd pmos_lvt l=20n nfin=3
-Nls1_pd sel1 decb1 ls1_pm vdd pmos_lvt l=20n nfin=4
-Nls1_nd sel1 decb1 ls1_nm vss nmos_lvt l=20n nfin=4
-Nls1_nc ls1_nm g vss vss nmos_lvt l=20n nfin=3
-Nls1_kp sel1_k sel1 vdd vdd pmos_lvt l=20n nfin=1
-Nls1_kn sel1_k sel1 vss vss nmos_lvt l=20n nfin=1
-Nls1_fpc ls1_fpm sel1_k vdd vdd pmos_lvt l=20n nfin=1
-Nls1_fpd sel1 sel1_k ls1_fpm vdd pmos_lvt l=20n nfin=1
-Nls1_fnd sel1 sel1_k ls1_fnm vss nmos_lvt l=20n nfin=1
-Nls1_fnc ls1_fnm sel1_k vss vss nmos_lvt l=20n nfin=1
-Nls2_pc ls2_pm g_b vdd vdd pmos_lvt l=20n nfin=3
-Nls2_pd sel2 decb2 ls2_pm vdd pmos_lvt l=20n nfin=4
-Nls2_nd sel2 decb2 ls2_nm vss nmos_lvt l=20n nfin=4
-Nls2_nc ls2_nm g vss vss nmos_lvt l=20n nfin=3
-Nls2_kp sel2_k sel2 vdd vdd pmos_lvt l=20n nfin=1
-Nls2_kn sel2_k sel2 vss vss nmos_lvt l=20n nfin=1
-Nls2_fpc ls2_fpm sel2_k vdd vdd pmos_lvt l=20n nfin=1
-Nls2_fpd sel2 sel2_k ls2_fpm vdd pmos_lvt l=20n nfin=1
-Nls2_fnd sel2 sel2_k ls2_fnm vss nmos_lvt l=20n nfin=1
-Nls2_fnc ls2_fnm sel2_k vss vss nmos_lvt l=20n nfin=1
-Nls3_pc ls3_pm g_b vdd vdd pmos_lvt l=20n nfin=3
-Nls3_pd sel3 decb3 ls3_pm vdd pmos_lvt l=20n nfin=4
-Nls3_nd sel3 decb3 ls3_nm vss nmos_lvt l=20n nfin=4
-Nls3_nc ls3_nm g vss vss nmos_lvt l=20n nfin=3
-Nls3_kp sel3_k sel3 vdd vdd pmos_lvt l=20n nfin=1
-Nls3_kn sel3_k sel3 vss vss nmos_lvt l=20n nfin=1
-Nls3_fpc ls3_fpm sel3_k vdd vdd pmos_lvt l=20n nfin=1
-Nls3_fpd sel3 sel3_k ls3_fpm vdd pmos_lvt l=20n nfin=1
-Nls3_fnd sel3 sel3_k ls3_fnm vss nmos_lvt l=20n nfin=1
-Nls3_fnc ls3_fnm sel3_k vss vss nmos_lvt l=20n nfin=1
-Nls4_pc ls4_pm g_b vdd vdd pmos_lvt l=20n nfin=3
-Nls4_pd sel4 decb4 ls4_pm vdd pmos_lvt l=20n nfin=4
-Nls4_nd sel4 decb4 ls4_nm vss nmos_lvt l=20n nfin=4
-Nls4_nc ls4_nm g vss vss nmos_lvt l=20n nfin=3
-Nls4_kp sel4_k sel4 vdd vdd pmos_lvt l=20n nfin=1
-Nls4_kn sel4_k sel4 vss vss nmos_lvt l=20n nfin=1
-Nls4_fpc ls4_fpm sel4_k vdd vdd pmos_lvt l=20n nfin=1
-Nls4_fpd sel4 sel4_k ls4_fpm vdd pmos_lvt l=20n nfin=1
-Nls4_fnd sel4 sel4_k ls4_fnm vss nmos_lvt l=20n nfin=1
-Nls4_fnc ls4_fnm sel4_k vss vss nmos_lvt l=20n nfin=1
-Nls5_pc ls5_pm g_b vdd vdd pmos_lvt l=20n nfin=3
-Nls5_pd sel5 decb5 ls5_pm vdd pmos_lvt l=20n nfin=4
-Nls5_nd sel5 decb5 ls5_nm vss nmos_lvt l=20n nfin=4
-Nls5_nc ls5_nm g vss vss nmos_lvt l=20n nfin=3
-Nls5_kp sel5_k sel5 vdd vdd pmos_lvt l=20n nfin=1
-Nls5_kn sel5_k sel5 vss vss nmos_lvt l=20n nfin=1
-Nls5_fpc ls5_fpm sel5_k vdd vdd pmos_lvt l=20n nfin=1
-Nls5_fpd sel5 sel5_k ls5_fpm vdd pmos_lvt l=20n nfin=1
-Nls5_fnd sel5 sel5_k ls5_fnm vss nmos_lvt l=20n nfin=1
-Nls5_fnc ls5_fnm sel5_k vss vss nmos_lvt l=20n nfin=1
-Nls6_pc ls6_pm g_b vdd vdd pmos_lvt l=20n nfin=3
-Nls6_pd sel6 decb6 ls6_pm vdd pmos_lvt l=20n nfin=4
-Nls6_nd sel6 decb6 ls6_nm vss nmos_lvt l=20n nfin=4
-Nls6_nc ls6_nm g vss vss nmos_lvt l=20n nfin=3
-Nls6_kp sel6_k sel6 vdd vdd pmos_lvt l=20n nfin=1
-Nls6_kn sel6_k sel6 vss vss nmos_lvt l=20n nfin=1
-Nls6_fpc ls6_fpm sel6_k vdd vdd pmos_lvt l=20n nfin=1
-Nls6_fpd sel6 sel6_k ls6_fpm vdd pmos_lvt l=20n nfin=1
-Nls6_fnd sel6 sel6_k ls6_fnm vss nmos_lvt l=20n nfin=1
-Nls6_fnc ls6_fnm sel6_k vss vss nmos_lvt l=20n nfin=1
-Nls7_pc ls7_pm g_b vdd vdd pmos_lvt l=20n nfin=3
-Nls7_pd sel7 decb7 ls7_pm vdd pmos_lvt l=20n nfin=4
-Nls7_nd sel7 decb7 ls7_nm vss nmos_lvt l=20n nfin=4
-Nls7_nc ls7_nm g vss vss nmos_lvt l=20n nfin=3
-Nls7_kp sel7_k sel7 vdd vdd pmos_lvt l=20n nfin=1
-Nls7_kn sel7_k sel7 vss vss nmos_lvt l=20n nfin=1
-Nls7_fpc ls7_fpm sel7_k vdd vdd pmos_lvt l=20n nfin=1
-Nls7_fpd sel7 sel7_k ls7_fpm vdd pmos_lvt l=20n nfin=1
-Nls7_fnd sel7 sel7_k ls7_fnm vss nmos_lvt l=20n nfin=1
-Nls7_fnc ls7_fnm sel7_k vss vss nmos_lvt l=20n nfin=1
-Nls8_pc ls8_pm g_b vdd vdd pmos_lvt l=20n nfin=3
-Nls8_pd sel8 decb8 ls8_pm vdd pmos_lvt l=20n nfin=4
-Nls8_nd sel8 decb8 ls8_nm vss nmos_lvt l=20n nfin=4
-Nls8_nc ls8_nm g vss vss nmos_lvt l=20n nfin=3
-Nls8_kp sel8_k sel8 vdd vdd pmos_lvt l=20n nfin=1
-Nls8_kn sel8_k sel8 vss vss nmos_lvt l=20n nfin=1
-Nls8_fpc ls8_fpm sel8_k vdd vdd pmos_lvt l=20n nfin=1
-Nls8_fpd sel8 sel8_k ls8_fpm vdd pmos_lvt l=20n nfin=1
-Nls8_fnd sel8 sel8_k ls8_fnm vss nmos_lvt l=20n nfin=1
-Nls8_fnc ls8_fnm sel8_k vss vss nmos_lvt l=20n nfin=1
-Nls9_pc ls9_pm g_b vdd vdd pmos_lvt l=20n nfin=3
-Nls9_pd sel9 decb9 ls9_pm vdd pmos_lvt l=20n nfin=4
-Nls9_nd sel9 decb9 ls9_nm vss nmos_lvt l=20n nfin=4
-Nls9_nc ls9_nm g vss vss nmos_lvt l=20n nfin=3
-Nls9_kp sel9_k sel9 vdd vdd pmos_lvt l=20n nfin=1
-Nls9_kn sel9_k sel9 vss vss nmos_lvt l=20n nfin=1
-Nls9_fpc ls9_fpm sel9_k vdd vdd pmos_lvt l=20n nfin=1
-Nls9_fpd sel9 sel9_k ls9_fpm vdd pmos_lvt l=20n nfin=1
-Nls9_fnd sel9 sel9_k ls9_fnm vss nmos_lvt l=20n nfin=1
-Nls9_fnc ls9_fnm sel9_k vss vss nmos_lvt l=20n nfin=1
-Nls10_pc ls10_pm g_b vdd vdd pmos_lvt l=20n nfin=3
-Nls10_pd sel10 decb10 ls10_pm vdd pmos_lvt l=20n nfin=4
-Nls10_nd sel10 decb10 ls10_nm vss nmos_lvt l=20n nfin=4
-Nls10_nc ls10_nm g vss vss nmos_lvt l=20n nfin=3
-Nls10_kp sel10_k sel10 vdd vdd pmos_lvt l=20n nfin=1
-Nls10_kn sel10_k sel10 vss vss nmos_lvt l=20n nfin=1
-Nls10_fpc ls10_fpm sel10_k vdd vdd pmos_lvt l=20n nfin=1
-Nls10_fpd sel10 sel10_k ls10_fpm vdd pmos_lvt l=20n nfin=1
-Nls10_fnd sel10 sel10_k ls10_fnm vss nmos_lvt l=20n nfin=1
-Nls10_fnc ls10_fnm sel10_k vss vss nmos_lvt l=20n nfin=1
-Nls11_pc ls11_pm g_b vdd vdd pmos_lvt l=20n nfin=3
-Nls11_pd sel11 decb11 ls11_pm vdd pmos_lvt l=20n nfin=4
-Nls11_nd sel11 decb11 ls11_nm vss nmos_lvt l=20n nfin=4
-Nls11_nc ls11_nm g vss vss nmos_lvt l=20n nfin=3
-Nls11_kp sel11_k sel11 vdd vdd pmos_lvt l=20n nfin=1
-Nls11_kn sel11_k sel11 vss vss nmos_lvt l=20n nfin=1
-Nls11_fpc ls11_fpm sel11_k vdd vdd pmos_lvt l=20n nfin=1
-Nls11_fpd sel11 sel11_k ls11_fpm vdd pmos_lvt l=20n nfin=1
-Nls11_fnd sel11 sel11_k ls11_fnm vss nmos_lvt l=20n nfin=1
-Nls11_fnc ls11_fnm sel11_k vss vss nmos_lvt l=20n nfin=1
-Nls12_pc ls12_pm g_b vdd vdd pmos_lvt l=20n nfin=3
-Nls12_pd sel12 decb12 ls12_pm vdd pmos_lvt l=20n nfin=4
-Nls12_nd sel12 decb12 ls12_nm vss nmos_lvt l=20n nfin=4
-Nls12_nc ls12_nm g vss vss nmos_lvt l=20n nfin=3
-Nls12_kp sel12_k sel12 vdd vdd pmos_lvt l=20n nfin=1
-Nls12_kn sel12_k sel12 vss vss nmos_lvt l=20n nfin=1
-Nls12_fpc ls12_fpm sel12_k vdd vdd pmos_lvt l=20n nfin=1
-Nls12_fpd sel12 sel12_k ls12_fpm vdd pmos_lvt l=20n nfin=1
-Nls12_fnd sel12 sel12_k ls12_fnm vss nmos_lvt l=20n nfin=1
-Nls12_fnc ls12_fnm sel12_k vss vss nmos_lvt l=20n nfin=1
-Nls13_pc ls13_pm g_b vdd vdd pmos_lvt l=20n nfin=3
-Nls13_pd sel13 decb13 ls13_pm vdd pmos_lvt l=20n nfin=4
-Nls13_nd sel13 decb13 ls13_nm vss nmos_lvt l=20n nfin=4
-Nls13_nc ls13_nm g vss vss nmos_lvt l=20n nfin=3
-Nls13_kp sel13_k sel13 vdd vdd pmos_lvt l=20n nfin=1
-Nls13_kn sel13_k sel13 vss vss nmos_lvt l=20n nfin=1
-Nls13_fpc ls13_fpm sel13_k vdd vdd pmos_lvt l=20n nfin=1
-Nls13_fpd sel13 sel13_k ls13_fpm vdd pmos_lvt l=20n nfin=1
-Nls13_fnd sel13 sel13_k ls13_fnm vss nmos_lvt l=20n nfin=1
-Nls13_fnc ls13_fnm sel13_k vss vss nmos_lvt l=20n nfin=1
-Nls14_pc ls14_pm g_b vdd vdd pmos_lvt l=20n nfin=3
-Nls14_pd sel14 decb14 ls14_pm vdd pmos_lvt l=20n nfin=4
-Nls14_nd sel14 decb14 ls14_nm vss nmos_lvt l=20n nfin=4
-Nls14_nc ls14_nm g vss vss nmos_lvt l=20n nfin=3
-Nls14_kp sel14_k sel14 vdd vdd pmos_lvt l=20n nfin=1
-Nls14_kn sel14_k sel14 vss vss nmos_lvt l=20n nfin=1
-Nls14_fpc ls14_fpm sel14_k vdd vdd pmos_lvt l=20n nfin=1
-Nls14_fpd sel14 sel14_k ls14_fpm vdd pmos_lvt l=20n nfin=1
-Nls14_fnd sel14 sel14_k ls14_fnm vss nmos_lvt l=20n nfin=1
-Nls14_fnc ls14_fnm sel14_k vss vss nmos_lvt l=20n nfin=1
-Nls15_pc ls15_pm g_b vdd vdd pmos_lvt l=20n nfin=3
-Nls15_pd sel15 decb15 ls15_pm vdd pmos_lvt l=20n nfin=4
-Nls15_nd sel15 decb15 ls15_nm vss nmos_lvt l=20n nfin=4
-Nls15_nc ls15_nm g vss vss nmos_lvt l=20n nfin=3
-Nls15_kp sel15_k sel15 vdd vdd pmos_lvt l=20n nfin=1
-Nls15_kn sel15_k sel15 vss vss nmos_lvt l=20n nfin=1
-Nls15_fpc ls15_fpm sel15_k vdd vdd pmos_lvt l=20n nfin=1
-Nls15_fpd sel15 sel15_k ls15_fpm vdd pmos_lvt l=20n nfin=1
-Nls15_fnd sel15 sel15_k ls15_fnm vss nmos_lvt l=20n nfin=1
-Nls15_fnc ls15_fnm sel15_k vss vss nmos_lvt l=20n nfin=1
-* section 0: in0 .. in3 onto y0 (y0 = not in[s] when tap s is in it, else held high)
-Npu0_a pu0 vss vdd vdd pmos_lvt l=20n nfin=1
-Npu0_b y0 vss pu0 vdd pmos_lvt l=20n nfin=1
-Nsel0 y0 sel0 st0 vss nmos_lvt l=20n nfin=3
-Ndat0 st0 in0 vss vss nmos_lvt l=20n nfin=2
-Nsel1 y0 sel1 st1 vss nmos_lvt l=20n nfin=3
-Ndat1 st1 in1 vss vss nmos_lvt l=20n nfin=2
-Nsel2 y0 sel2 st2 vss nmos_lvt l=20n nfin=3
-Ndat2 st2 in2 vss vss nmos_lvt l=20n nfin=2
-Nsel3 y0 sel3 st3 vss nmos_lvt l=20n nfin=3
-Ndat3 st3 in3 vss vss nmos_lvt l=20n nfin=2
-* section 1: in4 .. in7 onto y1 (y1 = not in[s] when tap s is in it, else held high)
-Npu1_a pu1 vss vdd vdd pmos_lvt l=20n nfin=1
-Npu1_b y1 vss pu1 vdd pmos_lvt l=20n nfin=1
-Nsel4 y1 sel4 st4 vss nmos_lvt l=20n nfin=3
-Ndat4 st4 in4 vss vss nmos_lvt l=20n nfin=2
-Nsel5 y1 sel5 st5 vss nmos_lvt l=20n nfin=3
-Ndat5 st5 in5 vss vss nmos_lvt l=20n nfin=2
-Nsel6 y1 sel6 st6 vss nmos_lvt l=20n nfin=3
-Ndat6 st6 in6 vss vss nmos_lvt l=20n nfin=2
-Nsel7 y1 sel7 st7 vss nmos_lvt l=20n nfin=3
-Ndat7 st7 in7 vss vss nmos_lvt l=20n nfin=2
-* section 2: in8 .. in11 onto y2 (y2 = not in[s] when tap s is in it, else held high)
-Npu2_a pu2 vss vdd vdd pmos_lvt l=20n nfin=1
-Npu2_b y2 vss pu2 vdd pmos_lvt l=20n nfin=1
-Nsel8 y2 sel8 st8 vss nmos_lvt l=20n nfin=3
-Ndat8 st8 in8 vss vss nmos_lvt l=20n nfin=2
-Nsel9 y2 sel9 st9 vss nmos_lvt l=20n nfin=3
-Ndat9 st9 in9 vss vss nmos_lvt l=20n nfin=2
-Nsel10 y2 sel10 st10 vss nmos_lvt l=20n nfin=3
-Ndat10 st10 in10 vss vss nmos_lvt l=20n nfin=2
-Nsel11 y2 sel11 st11 vss nmos_lvt l=20n nfin=3
-Ndat11 st11 in11 vss vss nmos_lvt l=20n nfin=2
-* section 3: in12 .. in15 onto y3 (y3 = not in[s] when tap s is in it, else held high)
-Npu3_a pu3 vss vdd vdd pmos_lvt l=20n nfin=1
-Npu3_b y3 vss pu3 vdd pmos_lvt l=20n nfin=1
-Nsel12 y3 sel12 st12 vss nmos_lvt l=20n nfin=3
-Ndat12 st12 in12 vss vss nmos_lvt l=20n nfin=2
-Nsel13 y3 sel13 st13 vss nmos_lvt l=20n nfin=3
-Ndat13 st13 in13 vss vss nmos_lvt l=20n nfin=2
-Nsel14 y3 sel14 st14 vss nmos_lvt l=20n nfin=3
-Ndat14 st14 in14 vss vss nmos_lvt l=20n nfin=2
-Nsel15 y3 sel15 st15 vss nmos_lvt l=20n nfin=3
-Ndat15 st15 in15 vss vss nmos_lvt l=20n nfin=2
+Xls0 decb0 g g_b sel0 vdd vss land_lat
+Xls1 decb1 g g_b sel1 vdd vss land_lat
+Xls2 decb2 g g_b sel2 vdd vss land_lat
+Xls3 decb3 g g_b sel3 vdd vss land_lat
+Xls4 decb4 g g_b sel4 vdd vss land_lat
+Xls5 decb5 g g_b sel5 vdd vss land_lat
+Xls6 decb6 g g_b sel6 vdd vss land_lat
+Xls7 decb7 g g_b sel7 vdd vss land_lat
+Xls8 decb8 g g_b sel8 vdd vss land_lat
+Xls9 decb9 g g_b sel9 vdd vss land_lat
+Xls10 decb10 g g_b sel10 vdd vss land_lat
+Xls11 decb11 g g_b sel11 vdd vss land_lat
+Xls12 decb12 g g_b sel12 vdd vss land_lat
+Xls13 decb13 g g_b sel13 vdd vss land_lat
+Xls14 decb14 g g_b sel14 vdd vss land_lat
+Xls15 decb15 g g_b sel15 vdd vss land_lat
+* sections: y<j> = not in[s] while tap s is in section j, else held high
+Xsec0 in0 in1 in2 in3 sel0 sel1 sel2 sel3 y0 vdd vss mux_sec
+Xsec1 in4 in5 in6 in7 sel4 sel5 sel6 sel7 y1 vdd vss mux_sec
+Xsec2 in8 in9 in10 in11 sel8 sel9 sel10 sel11 y2 vdd vss mux_sec
+Xsec3 in12 in13 in14 in15 sel12 sel13 sel14 sel15 y3 vdd vss mux_sec
 * combiner: out = nand(y0, y1, y2, y3) = in[s]; two pull-down stacks in
-* opposite order, so that every input sits once high and once low in a stack
+* opposite order, so that every input sits once near out and once near vss
 Ncmb_p0 out y0 vdd vdd pmos_lvt l=20n nfin=2
 Ncmb_p1 out y1 vdd vdd pmos_lvt l=20n nfin=2
 Ncmb_p2 out y2 vdd vdd pmos_lvt l=20n nfin=2
@@ -478,8 +372,8 @@ Ncmb_b0 out y3 bm0 vss nmos_lvt l=20n nfin=3
 Ncmb_b1 bm0 y2 bm1 vss nmos_lvt l=20n nfin=3
 Ncmb_b2 bm1 y1 bm2 vss nmos_lvt l=20n nfin=3
 Ncmb_b3 bm2 y0 vss vss nmos_lvt l=20n nfin=3
-* clock combiner: ck = nand(y0, y1, y2, y3), a copy of out for the
-* landing clock, so that the latch clocks do not load out
+* clock combiner: ck = nand(y0, y1, y2, y3), a copy of out for the landing
+* clock, so that the latch clocks do not load out
 Nckc_p0 ck y0 vdd vdd pmos_lvt l=20n nfin=4
 Nckc_p1 ck y1 vdd vdd pmos_lvt l=20n nfin=4
 Nckc_p2 ck y2 vdd vdd pmos_lvt l=20n nfin=4
@@ -544,155 +438,82 @@ Cw_nand_d15_m nand_d15_m vss {0.15f*wire_scale*cscale}
 Cw_clk_log_b clk_log_b vss {0.15f*wire_scale*cscale}
 Cw_out_b out_b vss {0.15f*wire_scale*cscale}
 Cw_ms_pm ms_pm vss {0.15f*wire_scale*cscale}
-Cw_ms_nm ms_nm vss {0.15f*wire_scale*cscale}
 Cw_ms_b ms_b vss {0.15f*wire_scale*cscale}
+Cw_ms_nm ms_nm vss {0.15f*wire_scale*cscale}
 Cw_ms ms vss {0.15f*wire_scale*cscale}
 Cw_ms_fpm ms_fpm vss {0.15f*wire_scale*cscale}
 Cw_ms_fnm ms_fnm vss {0.15f*wire_scale*cscale}
 Cw_mclr_m mclr_m vss {0.15f*wire_scale*cscale}
 Cw_sl_pm sl_pm vss {0.15f*wire_scale*cscale}
-Cw_sl_nm sl_nm vss {0.15f*wire_scale*cscale}
 Cw_en_h_b en_h_b vss {0.15f*wire_scale*cscale}
+Cw_sl_nm sl_nm vss {0.15f*wire_scale*cscale}
 Cw_en_h en_h vss {0.15f*wire_scale*cscale}
 Cw_sl_fpm sl_fpm vss {0.15f*wire_scale*cscale}
 Cw_sl_fnm sl_fnm vss {0.15f*wire_scale*cscale}
 Cw_clr_m clr_m vss {0.15f*wire_scale*cscale}
 Cw_nor_en_m nor_en_m vss {0.15f*wire_scale*cscale}
 Cw_en_all en_all vss {0.15f*wire_scale*cscale}
+Cw_ck_b ck_b vss {0.15f*wire_scale*cscale}
+Cw_h2_b h2_b vss {0.15f*wire_scale*cscale}
+Cw_en_all_b en_all_b vss {0.15f*wire_scale*cscale}
+Cw_nor_fen_m nor_fen_m vss {0.15f*wire_scale*cscale}
+Cw_fen fen vss {0.15f*wire_scale*cscale}
 Cw_rst rst vss {0.15f*wire_scale*cscale}
+Cw_cl_d1 cl_d1 vss {0.15f*wire_scale*cscale}
+Cw_cl_d2 cl_d2 vss {0.15f*wire_scale*cscale}
+Cw_cl_d3 cl_d3 vss {0.15f*wire_scale*cscale}
+Cw_cl_db cl_db vss {0.15f*wire_scale*cscale}
+Cw_sn_pm sn_pm vss {0.15f*wire_scale*cscale}
+Cw_sn sn vss {0.15f*wire_scale*cscale}
+Cw_sn_nm sn_nm vss {0.15f*wire_scale*cscale}
+Cw_sn_k sn_k vss {0.15f*wire_scale*cscale}
+Cw_sn_fpm sn_fpm vss {0.15f*wire_scale*cscale}
+Cw_sn_fnm sn_fnm vss {0.15f*wire_scale*cscale}
+Cw_gm gm vss {0.15f*wire_scale*cscale}
+Cw_nand_gm_m nand_gm_m vss {0.15f*wire_scale*cscale}
+Cw_gm_b gm_b vss {0.15f*wire_scale*cscale}
+Cw_gs gs vss {0.15f*wire_scale*cscale}
+Cw_nand_gs_m nand_gs_m vss {0.15f*wire_scale*cscale}
+Cw_gs_b gs_b vss {0.15f*wire_scale*cscale}
+Cw_stm stm vss {0.15f*wire_scale*cscale}
+Cw_stuck stuck vss {0.15f*wire_scale*cscale}
+Cw_frc_b frc_b vss {0.15f*wire_scale*cscale}
+Cw_aof_m aof_m vss {0.15f*wire_scale*cscale}
+Cw_aof_p aof_p vss {0.15f*wire_scale*cscale}
+Cw_frc frc vss {0.15f*wire_scale*cscale}
+Cw_g_b g_b vss {0.15f*wire_scale*cscale}
 Cw_aoi_m aoi_m vss {0.15f*wire_scale*cscale}
 Cw_aoi_p aoi_p vss {0.15f*wire_scale*cscale}
-Cw_g_b g_b vss {0.15f*wire_scale*cscale}
 Cw_g g vss {0.15f*wire_scale*cscale}
-Cw_ls0_pm ls0_pm vss {0.15f*wire_scale*cscale}
-Cw_ls0_nm ls0_nm vss {0.15f*wire_scale*cscale}
 Cw_sel0 sel0 vss {0.15f*wire_scale*cscale}
-Cw_sel0_k sel0_k vss {0.15f*wire_scale*cscale}
-Cw_ls0_fpm ls0_fpm vss {0.15f*wire_scale*cscale}
-Cw_ls0_fnm ls0_fnm vss {0.15f*wire_scale*cscale}
-Cw_ls1_pm ls1_pm vss {0.15f*wire_scale*cscale}
-Cw_ls1_nm ls1_nm vss {0.15f*wire_scale*cscale}
 Cw_sel1 sel1 vss {0.15f*wire_scale*cscale}
-Cw_sel1_k sel1_k vss {0.15f*wire_scale*cscale}
-Cw_ls1_fpm ls1_fpm vss {0.15f*wire_scale*cscale}
-Cw_ls1_fnm ls1_fnm vss {0.15f*wire_scale*cscale}
-Cw_ls2_pm ls2_pm vss {0.15f*wire_scale*cscale}
-Cw_ls2_nm ls2_nm vss {0.15f*wire_scale*cscale}
 Cw_sel2 sel2 vss {0.15f*wire_scale*cscale}
-Cw_sel2_k sel2_k vss {0.15f*wire_scale*cscale}
-Cw_ls2_fpm ls2_fpm vss {0.15f*wire_scale*cscale}
-Cw_ls2_fnm ls2_fnm vss {0.15f*wire_scale*cscale}
-Cw_ls3_pm ls3_pm vss {0.15f*wire_scale*cscale}
-Cw_ls3_nm ls3_nm vss {0.15f*wire_scale*cscale}
 Cw_sel3 sel3 vss {0.15f*wire_scale*cscale}
-Cw_sel3_k sel3_k vss {0.15f*wire_scale*cscale}
-Cw_ls3_fpm ls3_fpm vss {0.15f*wire_scale*cscale}
-Cw_ls3_fnm ls3_fnm vss {0.15f*wire_scale*cscale}
-Cw_ls4_pm ls4_pm vss {0.15f*wire_scale*cscale}
-Cw_ls4_nm ls4_nm vss {0.15f*wire_scale*cscale}
 Cw_sel4 sel4 vss {0.15f*wire_scale*cscale}
-Cw_sel4_k sel4_k vss {0.15f*wire_scale*cscale}
-Cw_ls4_fpm ls4_fpm vss {0.15f*wire_scale*cscale}
-Cw_ls4_fnm ls4_fnm vss {0.15f*wire_scale*cscale}
-Cw_ls5_pm ls5_pm vss {0.15f*wire_scale*cscale}
-Cw_ls5_nm ls5_nm vss {0.15f*wire_scale*cscale}
 Cw_sel5 sel5 vss {0.15f*wire_scale*cscale}
-Cw_sel5_k sel5_k vss {0.15f*wire_scale*cscale}
-Cw_ls5_fpm ls5_fpm vss {0.15f*wire_scale*cscale}
-Cw_ls5_fnm ls5_fnm vss {0.15f*wire_scale*cscale}
-Cw_ls6_pm ls6_pm vss {0.15f*wire_scale*cscale}
-Cw_ls6_nm ls6_nm vss {0.15f*wire_scale*cscale}
 Cw_sel6 sel6 vss {0.15f*wire_scale*cscale}
-Cw_sel6_k sel6_k vss {0.15f*wire_scale*cscale}
-Cw_ls6_fpm ls6_fpm vss {0.15f*wire_scale*cscale}
-Cw_ls6_fnm ls6_fnm vss {0.15f*wire_scale*cscale}
-Cw_ls7_pm ls7_pm vss {0.15f*wire_scale*cscale}
-Cw_ls7_nm ls7_nm vss {0.15f*wire_scale*cscale}
 Cw_sel7 sel7 vss {0.15f*wire_scale*cscale}
-Cw_sel7_k sel7_k vss {0.15f*wire_scale*cscale}
-Cw_ls7_fpm ls7_fpm vss {0.15f*wire_scale*cscale}
-Cw_ls7_fnm ls7_fnm vss {0.15f*wire_scale*cscale}
-Cw_ls8_pm ls8_pm vss {0.15f*wire_scale*cscale}
-Cw_ls8_nm ls8_nm vss {0.15f*wire_scale*cscale}
 Cw_sel8 sel8 vss {0.15f*wire_scale*cscale}
-Cw_sel8_k sel8_k vss {0.15f*wire_scale*cscale}
-Cw_ls8_fpm ls8_fpm vss {0.15f*wire_scale*cscale}
-Cw_ls8_fnm ls8_fnm vss {0.15f*wire_scale*cscale}
-Cw_ls9_pm ls9_pm vss {0.15f*wire_scale*cscale}
-Cw_ls9_nm ls9_nm vss {0.15f*wire_scale*cscale}
 Cw_sel9 sel9 vss {0.15f*wire_scale*cscale}
-Cw_sel9_k sel9_k vss {0.15f*wire_scale*cscale}
-Cw_ls9_fpm ls9_fpm vss {0.15f*wire_scale*cscale}
-Cw_ls9_fnm ls9_fnm vss {0.15f*wire_scale*cscale}
-Cw_ls10_pm ls10_pm vss {0.15f*wire_scale*cscale}
-Cw_ls10_nm ls10_nm vss {0.15f*wire_scale*cscale}
 Cw_sel10 sel10 vss {0.15f*wire_scale*cscale}
-Cw_sel10_k sel10_k vss {0.15f*wire_scale*cscale}
-Cw_ls10_fpm ls10_fpm vss {0.15f*wire_scale*cscale}
-Cw_ls10_fnm ls10_fnm vss {0.15f*wire_scale*cscale}
-Cw_ls11_pm ls11_pm vss {0.15f*wire_scale*cscale}
-Cw_ls11_nm ls11_nm vss {0.15f*wire_scale*cscale}
 Cw_sel11 sel11 vss {0.15f*wire_scale*cscale}
-Cw_sel11_k sel11_k vss {0.15f*wire_scale*cscale}
-Cw_ls11_fpm ls11_fpm vss {0.15f*wire_scale*cscale}
-Cw_ls11_fnm ls11_fnm vss {0.15f*wire_scale*cscale}
-Cw_ls12_pm ls12_pm vss {0.15f*wire_scale*cscale}
-Cw_ls12_nm ls12_nm vss {0.15f*wire_scale*cscale}
 Cw_sel12 sel12 vss {0.15f*wire_scale*cscale}
-Cw_sel12_k sel12_k vss {0.15f*wire_scale*cscale}
-Cw_ls12_fpm ls12_fpm vss {0.15f*wire_scale*cscale}
-Cw_ls12_fnm ls12_fnm vss {0.15f*wire_scale*cscale}
-Cw_ls13_pm ls13_pm vss {0.15f*wire_scale*cscale}
-Cw_ls13_nm ls13_nm vss {0.15f*wire_scale*cscale}
 Cw_sel13 sel13 vss {0.15f*wire_scale*cscale}
-Cw_sel13_k sel13_k vss {0.15f*wire_scale*cscale}
-Cw_ls13_fpm ls13_fpm vss {0.15f*wire_scale*cscale}
-Cw_ls13_fnm ls13_fnm vss {0.15f*wire_scale*cscale}
-Cw_ls14_pm ls14_pm vss {0.15f*wire_scale*cscale}
-Cw_ls14_nm ls14_nm vss {0.15f*wire_scale*cscale}
 Cw_sel14 sel14 vss {0.15f*wire_scale*cscale}
-Cw_sel14_k sel14_k vss {0.15f*wire_scale*cscale}
-Cw_ls14_fpm ls14_fpm vss {0.15f*wire_scale*cscale}
-Cw_ls14_fnm ls14_fnm vss {0.15f*wire_scale*cscale}
-Cw_ls15_pm ls15_pm vss {0.15f*wire_scale*cscale}
-Cw_ls15_nm ls15_nm vss {0.15f*wire_scale*cscale}
 Cw_sel15 sel15 vss {0.15f*wire_scale*cscale}
-Cw_sel15_k sel15_k vss {0.15f*wire_scale*cscale}
-Cw_ls15_fpm ls15_fpm vss {0.15f*wire_scale*cscale}
-Cw_ls15_fnm ls15_fnm vss {0.15f*wire_scale*cscale}
-Cw_pu0 pu0 vss {0.15f*wire_scale*cscale}
-Cw_y0 y0 vss {0.15f*wire_scale*cscale}
-Cw_st0 st0 vss {0.15f*wire_scale*cscale}
-Cw_st1 st1 vss {0.15f*wire_scale*cscale}
-Cw_st2 st2 vss {0.15f*wire_scale*cscale}
-Cw_st3 st3 vss {0.15f*wire_scale*cscale}
-Cw_pu1 pu1 vss {0.15f*wire_scale*cscale}
-Cw_y1 y1 vss {0.15f*wire_scale*cscale}
-Cw_st4 st4 vss {0.15f*wire_scale*cscale}
-Cw_st5 st5 vss {0.15f*wire_scale*cscale}
-Cw_st6 st6 vss {0.15f*wire_scale*cscale}
-Cw_st7 st7 vss {0.15f*wire_scale*cscale}
-Cw_pu2 pu2 vss {0.15f*wire_scale*cscale}
-Cw_y2 y2 vss {0.15f*wire_scale*cscale}
-Cw_st8 st8 vss {0.15f*wire_scale*cscale}
-Cw_st9 st9 vss {0.15f*wire_scale*cscale}
-Cw_st10 st10 vss {0.15f*wire_scale*cscale}
-Cw_st11 st11 vss {0.15f*wire_scale*cscale}
-Cw_pu3 pu3 vss {0.15f*wire_scale*cscale}
-Cw_y3 y3 vss {0.15f*wire_scale*cscale}
-Cw_st12 st12 vss {0.15f*wire_scale*cscale}
-Cw_st13 st13 vss {0.15f*wire_scale*cscale}
-Cw_st14 st14 vss {0.15f*wire_scale*cscale}
-Cw_st15 st15 vss {0.15f*wire_scale*cscale}
+Cw_out out vss {0.15f*wire_scale*cscale}
 Cw_am0 am0 vss {0.15f*wire_scale*cscale}
 Cw_am1 am1 vss {0.15f*wire_scale*cscale}
 Cw_am2 am2 vss {0.15f*wire_scale*cscale}
 Cw_bm0 bm0 vss {0.15f*wire_scale*cscale}
 Cw_bm1 bm1 vss {0.15f*wire_scale*cscale}
 Cw_bm2 bm2 vss {0.15f*wire_scale*cscale}
-Cw_out out vss {0.15f*wire_scale*cscale}
+Cw_ck ck vss {0.15f*wire_scale*cscale}
+Cw_y0 y0 vss {0.15f*wire_scale*cscale}
+Cw_y1 y1 vss {0.15f*wire_scale*cscale}
+Cw_y2 y2 vss {0.15f*wire_scale*cscale}
+Cw_y3 y3 vss {0.15f*wire_scale*cscale}
 Cw_ckm0 ckm0 vss {0.15f*wire_scale*cscale}
 Cw_ckm1 ckm1 vss {0.15f*wire_scale*cscale}
 Cw_ckm2 ckm2 vss {0.15f*wire_scale*cscale}
-Cw_ck ck vss {0.15f*wire_scale*cscale}
 .ends mux16
