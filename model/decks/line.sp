@@ -60,8 +60,8 @@ Xvdc clk_rx ck_tdc vss b0 b1 b2 vdd vss vdc
 * Gray 1100), as benches/line.sp
 * clk_log and rst_n of each multiplexer at vss: rst_n low holds its select
 * landing latches transparent, so the static selects reach the select devices
-Xmux1 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vss vss vdd vss vss vss mo1 vdd vss mux16
-Xmux2 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vss vss vdd vdd vss vss mo2 vdd vss mux16
+Xmux1 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vss vss vdd vss vss vss mo1 fen1 frc1 vdd vss mux16
+Xmux2 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vss vss vdd vdd vss vss mo2 fen2 frc2 vdd vss mux16
 Xfl1 mo1 fo1 f1_0 f1_1 f1_2 f1_3 vdd vss fine_line
 Xfl2 mo2 fo2 f2_0 f2_1 f2_2 f2_3 vdd vss fine_line
 * the half-cell pair: vdc with hb = 0 and vdc with hb = 1 on the second
