@@ -15,8 +15,17 @@
 #                 a_fl1 a_fl3 b_fl1 b_fl3 (the landed fine-code bits 1 and 3)
 # In bands 0, 2, 4, 6 multiplexer A steps up from tap code 3 (input in3 =
 # tap t4) to 4 (in4 = t5) and B steps down from 4 to 3; in bands 1, 3, 5, 7
-# the other way round.  The codes land on the measuring pulse's rising edge,
-# in its high level.  Every time is a crossing of vdd/2.
+# the other way round.  Each band has a first pulse, a second one and the
+# measuring pulse; the codes land on the measuring pulse's rising edge, in
+# its high level.  Every time is a crossing of vdd/2.
+# The bench's clk_log case: in each band clk_log must fall once between
+# t_band and t_end, after both multiplexers' outputs have fallen on the
+# first pulse and before either fine line's output has: an enable flop on
+# each output would then take it on different input cycles.  Its place is
+# printed as clk_log_after_mo_b<b>_ps = t(clk_log falls) - max(t(a_mo
+# falls), t(b_mo falls)) and clk_log_before_fo_b<b>_ps = min(t(a_fo falls),
+# t(b_fo falls)) - t(clk_log falls), on that first pulse; a band where
+# either is not positive did not test the case and fails the run.
 #
 # For each band and step (old tap o, new tap n, old select line so, new sn),
 # from the taps' first rising edges r after t_pulse and the falling edges f
@@ -56,7 +65,9 @@
 # worst case.
 # Exits 1, printing no figure, on a missing or garbled file, a missing band,
 # a select line or fine bit that does not change exactly once after the
-# measuring pulse's (fine output's) edge; exits 1 after the figures when
+# measuring pulse's (fine output's) edge, a fine bit that changes between the
+# first pulse and the measuring pulse, or a band whose clk_log fall is not
+# between the outputs' falls as above; exits 1 after the figures when
 # runts > 0.
 
 source [file join [file dirname [file normalize [info script]]] meas.tcl]
@@ -160,7 +171,7 @@ proc muxpost::step {w vh old new so sn mo fo fl tb ts te pulse} {
     foreach bit $fl {
         set all [meas::crossings $t [dict get $w $bit] $vh both]
         if {[llength [muxpost::within $all $fo_1 $ts]] != 0} {
-            error "fine bit $bit changes on the first pulse"
+            error "fine bit $bit changes on the first or second pulse, before the measuring pulse"
         }
         set c [muxpost::within $all $ts $te]
         if {[llength $c] != 1} { error "fine bit $bit changes [llength $c] times, expected once" }
@@ -205,6 +216,7 @@ proc muxpost::main {} {
     if {$vh <= 0} { error "mux_wave.txt: vdd is not positive" }
     set tl [lindex [dict get $w t] end]
     set results {}
+    set clog {}
     for {set b 0} {$b < 8} {incr b} {
         if {![dict exists $runs $b]} { error "mux_runs.txt: band $b is missing" }
         lassign [dict get $runs $b] tau pulse period tband tpulse tend
@@ -219,6 +231,29 @@ proc muxpost::main {} {
         } else {
             set steps {up {t4 t5 b_sel3 b_sel4 b_mo b_fo {b_fl1 b_fl3}} down {t5 t4 a_sel4 a_sel3 a_mo a_fo {a_fl1 a_fl3}}}
         }
+        # the clk_log case: one fall between t_band and t_end, after both
+        # multiplexer outputs' falls and before both fine outputs' falls on
+        # the band's first pulse
+        set cf [muxpost::within [meas::crossings [dict get $w t] [dict get $w clk_log] $vh fall] $tb $te]
+        if {[llength $cf] != 1} { error "band $b: clk_log falls [llength $cf] times in the band, expected once" }
+        set cf [lindex $cf 0]
+        set mo_f {}
+        set fo_f {}
+        foreach m {a b} {
+            foreach kind {mo fo} {
+                set r [muxpost::after [meas::crossings [dict get $w t] [dict get $w ${m}_$kind] $vh rise] $tb]
+                if {$r eq {}} { error "band $b: ${m}_$kind has no first pulse" }
+                set f [muxpost::after [meas::crossings [dict get $w t] [dict get $w ${m}_$kind] $vh fall] $r]
+                if {$f eq {}} { error "band $b: ${m}_$kind does not fall on the first pulse" }
+                lappend ${kind}_f $f
+            }
+        }
+        set c_mo [expr {$cf - max([lindex $mo_f 0], [lindex $mo_f 1])}]
+        set c_fo [expr {min([lindex $fo_f 0], [lindex $fo_f 1]) - $cf}]
+        if {$c_mo <= 0 || $c_fo <= 0} {
+            error [format "band %d: clk_log falls %.3f ps after the later multiplexer output's fall and %.3f ps before the earlier fine output's fall: the case is not made" $b [expr {$c_mo*1e12}] [expr {$c_fo*1e12}]]
+        }
+        lappend clog $b $c_mo $c_fo
         foreach {dir args} $steps {
             lassign $args old new so sn mo fo fl
             if {[catch {muxpost::step $w $vh $old $new $so $sn $mo $fo $fl $tb $ts $te $pw} d]} {
@@ -227,13 +262,14 @@ proc muxpost::main {} {
             lappend results [list $b $dir $d]
         }
     }
-    return $results
+    return [list $results $clog]
 }
 
-if {[catch {muxpost::main} results]} {
-    puts stderr "mux_post.tcl: $results"
+if {[catch {muxpost::main} main]} {
+    puts stderr "mux_post.tcl: $main"
     exit 1
 }
+lassign $main results clog
 set worst {}
 set runts 0
 foreach r $results {
@@ -253,6 +289,10 @@ foreach r $results {
     if {[dict get $d fine_slack] ne {}} {
         puts [format "fine_slack_b%d_%s_ps = %.3f" $b $dir [expr {[dict get $d fine_slack] * 1e12}]]
     }
+}
+foreach {b c_mo c_fo} $clog {
+    puts [format "clk_log_after_mo_b%d_ps = %.3f" $b [expr {$c_mo * 1e12}]]
+    puts [format "clk_log_before_fo_b%d_ps = %.3f" $b [expr {$c_fo * 1e12}]]
 }
 lassign $worst wb wdir wd
 puts [format "rule_margin_ps = %.3f" [expr {[dict get $wd margin] * 1e12}]]

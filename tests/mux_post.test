@@ -18,6 +18,8 @@
 # fall 12 ps early on the measuring pulse alone) must fail the run, while an
 # output that is 12 ps slower to rise than to fall on every pulse is no runt:
 # the expected pulse takes the output's own delays from the first pulse.
+# The bench's clk_log case (its fall between the multiplexer outputs' falls
+# and the fine outputs' falls on the first pulse) is read and checked.
 # Missing or garbled input and a select line that changes at the wrong time
 # must fail and print no figure.
 
@@ -66,8 +68,12 @@ proc level {t v0 edges} {
 #                         sooner on the measuring pulse only
 #   fearly.<b>            the landed fine bits change at 150 ps, before the
 #                         fine outputs' edges on the measuring pulse
-#   ffirst.<b>            the landed fine bits change at 90 ps, on the first
+#   ffirst.<b>            the landed fine bits change at 85 ps, on the first
 #                         pulse
+#   clog.<b>              clk_log's fall (ramp start, ps) in band b; default
+#                         140, between the multiplexer outputs' falls on the
+#                         first pulse (130 and 135) and the fine outputs'
+#                         (160 and 165): crossings 10 and 15 ps inside
 # (ramp starts; the crossings are 5 ps later)
 proc make {dir {opts {}}} {
     global vdd
@@ -87,7 +93,9 @@ proc make {dir {opts {}}} {
         set B [expr {1000 * $b}]
         lappend e(t4) [expr {$B + 25}] [expr {$B + 105}] [expr {$B + 195}] [expr {$B + 275}]
         lappend e(t5) [expr {$B + 45}] [expr {$B + 125}] [expr {$B + 215}] [expr {$B + 295}]
-        lappend e(clk_log) [expr {$B + 130}] [expr {$B + 700}]
+        set cl 140
+        if {[dict exists $opts clog.$b]} { set cl [dict get $opts clog.$b] }
+        lappend e(clk_log) [expr {$B + $cl}] [expr {$B + 700}]
         set up {235 240}
         set dn {245 247}
         if {[dict exists $opts up.$b]} { set up [dict get $opts up.$b] }
@@ -180,7 +188,23 @@ test mux-fine-early {fine bits that change before the fine output's edge fail, p
 
 test mux-fine-first {fine bits that land on the band's first pulse fail, printing no figure} -body {
     lassign [post [make [file join $work f1] {ffirst.3 1}]] rc out
-    list $rc [fig $out rule_margin_ps] [regexp {changes on the first pulse} $out]
+    list $rc [fig $out rule_margin_ps] [regexp {changes on the first or second pulse} $out]
+} -result {1 {} 1}
+
+test mux-clog-case {clk_log's fall 10 ps after the later multiplexer output's fall and 15 ps before the earlier fine output's, in both orders of the two multiplexers} -body {
+    lassign $base_out rc out
+    list [fig $out clk_log_after_mo_b0_ps] [fig $out clk_log_before_fo_b0_ps] \
+        [fig $out clk_log_after_mo_b1_ps] [fig $out clk_log_before_fo_b1_ps]
+} -result {10.000 15.000 10.000 15.000}
+
+test mux-clog-before-mo {a clk_log fall before a multiplexer output's fall does not make the case and fails, printing no figure} -body {
+    lassign [post [make [file join $work cb] {clog.2 127}]] rc out
+    list $rc [fig $out rule_margin_ps] [regexp {band 2: clk_log falls -3.000 ps after} $out]
+} -result {1 {} 1}
+
+test mux-clog-after-fo {a clk_log fall after a fine output's fall does not make the case and fails, printing no figure} -body {
+    lassign [post [make [file join $work ca] {clog.5 158}]] rc out
+    list $rc [fig $out rule_margin_ps] [regexp {band 5: .* -3.000 ps before} $out]
 } -result {1 {} 1}
 
 test mux-pulse-widths {the output pulses: one cell longer on a step up, shorter on a step down} -body {
