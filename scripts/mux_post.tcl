@@ -24,7 +24,8 @@
 # each output would then take it on different input cycles.  Its place is
 # printed as clk_log_after_mo_b<b>_ps = t(clk_log falls) - max(t(a_mo
 # falls), t(b_mo falls)) and clk_log_before_fo_b<b>_ps = min(t(a_fo falls),
-# t(b_fo falls)) - t(clk_log falls), on that first pulse; a band where
+# t(b_fo falls)) - t(clk_log falls), on that first pulse (each output's
+# first rise after t4's first rise after t_band, then its fall); a band where
 # either is not positive did not test the case and fails the run.
 #
 # For each band and step (old tap o, new tap n, old select line so, new sn),
@@ -237,11 +238,15 @@ proc muxpost::main {} {
         set cf [muxpost::within [meas::crossings [dict get $w t] [dict get $w clk_log] $vh fall] $tb $te]
         if {[llength $cf] != 1} { error "band $b: clk_log falls [llength $cf] times in the band, expected once" }
         set cf [lindex $cf 0]
+        # the first pulse: from the first rise of t4 after t_band (an output's
+        # last edge of the band before may come after t_band)
+        set r4 [muxpost::after [meas::crossings [dict get $w t] [dict get $w t4] $vh rise] $tb]
+        if {$r4 eq {}} { error "band $b: t4 has no first pulse" }
         set mo_f {}
         set fo_f {}
         foreach m {a b} {
             foreach kind {mo fo} {
-                set r [muxpost::after [meas::crossings [dict get $w t] [dict get $w ${m}_$kind] $vh rise] $tb]
+                set r [muxpost::after [meas::crossings [dict get $w t] [dict get $w ${m}_$kind] $vh rise] $r4]
                 if {$r eq {}} { error "band $b: ${m}_$kind has no first pulse" }
                 set f [muxpost::after [meas::crossings [dict get $w t] [dict get $w ${m}_$kind] $vh fall] $r]
                 if {$f eq {}} { error "band $b: ${m}_$kind does not fall on the first pulse" }

@@ -70,6 +70,10 @@ proc level {t v0 edges} {
 #                         fine outputs' edges on the measuring pulse
 #   ffirst.<b>            the landed fine bits change at 85 ps, on the first
 #                         pulse
+#   lastfo.<b>            a pulse on b_fo at 12 .. 18 ps into band b, after
+#                         t_band (10) and before the band's first pulse: the
+#                         last edge of a band before, which a slow fine line
+#                         brings after the next band's start
 #   clog.<b>              clk_log's fall (ramp start, ps) in band b; default
 #                         140, between the multiplexer outputs' falls on the
 #                         first pulse (130 and 135) and the fine outputs'
@@ -122,6 +126,7 @@ proc make {dir {opts {}}} {
         set dne [list [expr {$B + $rr1}] [expr {$B + 130}] [expr {$B + $rr2}] [expr {$B + $ff2}]]
         lappend e(${mu}_mo) {*}$upe
         lappend e(${md}_mo) {*}$dne
+        if {[dict exists $opts lastfo.$b]} { lappend e(b_fo) [expr {$B + 12}] [expr {$B + 18}] }
         lappend e(${mu}_fo) {*}[lmap x $upe { expr {$x + 30} }]
         lappend e(${md}_fo) {*}[lmap x $dne { expr {$x + 30} }]
         # landed fine bits: 20 ps after each fine output's rise on the
@@ -206,6 +211,11 @@ test mux-clog-after-fo {a clk_log fall after a fine output's fall does not make 
     lassign [post [make [file join $work ca] {clog.5 158}]] rc out
     list $rc [fig $out rule_margin_ps] [regexp {band 5: .* -3.000 ps before} $out]
 } -result {1 {} 1}
+
+test mux-clog-first-pulse {a fine output's pulse of the band before, after t_band, is not taken for the first pulse} -body {
+    lassign [post [make [file join $work lf] {lastfo.3 1}]] rc out
+    list $rc [fig $out clk_log_after_mo_b3_ps] [fig $out clk_log_before_fo_b3_ps]
+} -result {0 10.000 15.000}
 
 test mux-pulse-widths {the output pulses: one cell longer on a step up, shorter on a step down} -body {
     lassign $base_out rc out
