@@ -1,4 +1,4 @@
-* mux bench: multiplexer timing rule on a coarse step, select landing on the multiplexer's own output edge, per band
+* mux bench: multiplexer timing rule on a coarse step, select and fine code landing on one edge of the multiplexer's own output, per band
 * parameters
 * The band code, the input's pulses, the logic clock and the codes are set
 * band by band in the .control section, in one transient run (one operating
@@ -17,28 +17,34 @@ Vss vss 0 0
 Vb0 b0 0 pulse(0 0 1 10p 10p 1 2)
 Vb1 b1 0 pulse(0 0 1 10p 10p 1 2)
 Vb2 b2 0 pulse(0 0 1 10p 10p 1 2)
-* Input clock: two pulse sources in series behind 100 ohm (rscale) into the
-* receiver, 12 ps edges, idle (delay 1 s) until the .control section places
-* them.  In each band Vp1 gives a first pulse, whose rising edges at taps t1
-* and t5 give tau, and Vp2 the measuring pulse one period later, with the
-* row's width; the codes land on the measuring pulse.
+* Input clock: three pulse sources in series behind 100 ohm (rscale) into
+* the receiver, 12 ps edges, idle (delay 1 s) until the .control section
+* places them.  In each band Vp1 gives a first pulse, whose rising edges at
+* taps t1 and t5 give tau and on whose fall the logic clock falls (below);
+* Vp2 a second pulse one period later, with the row's width, on which the
+* landing enable is taken up; Vp3 the measuring pulse one period after
+* that: both codes land on its rising edge.
 Vp1 clk_p1 0 pulse(0 {vdd} 1 12p 12p 68p 2)
-Vp2 clk_src clk_p1 pulse(0 {vdd} 1 12p 12p 68p 2)
+Vp2 clk_p2 clk_p1 pulse(0 {vdd} 1 12p 12p 68p 2)
+Vp3 clk_src clk_p2 pulse(0 {vdd} 1 12p 12p 68p 2)
 Rclk clk_src clk_pad {100*rscale}
 * The logic's outputs, each from a source with 10 ps edges through a driver
 * (an inverter pair, nfin 1 then 2, like a kit buffer) to its pin:
 * rst_n: low at the operating point (the landing latches are transparent and
 *   take the start codes), high from 5 ps on;
 * clk_log: high at the start; in each band it rises 130 ps after the band's
-*   start (after the last band's fine code has landed), the codes change
-*   from 40 ps after that rise (the logic's clock-to-output at the slow
-*   corner, so that the landing enable has fallen), and it falls 120 ps after
-*   the first pulse's input edge, after the codes and before that pulse
-*   leaves the multiplexers' outputs: the landing enable is taken up on the
-*   first pulse's falling edge there and the codes land on the measuring
-*   pulse's rising edge, the first edge after it (the logic clock's phase to
-*   the input is the divider's, an input edge plus a delay; its period is not
-*   simulated: one landing a band);
+*   start (after the last band's codes have landed), the codes change from
+*   65 ps after that rise (past the logic's clock-to-output at the slow
+*   corner, so that the landing enables have fallen), and its source starts
+*   to fall so that it crosses vdd/2 some 5 to 15 ps after the first pulse's
+*   fall at the multiplexer output that follows tap t5 (the later of the two
+*   multiplexers' outputs), between the multiplexers' falls and the fine
+*   lines' falls of that pulse: the case where an enable flop on each output would take the
+*   logic clock on different input cycles (the post script checks that the
+*   fall lies there).  The multiplexers' enable flops take it up in the
+*   second pulse and both codes land on the measuring pulse's rising edge
+*   (the logic clock's phase to the input is the divider's, an input edge
+*   plus a delay; its period is not simulated: one landing a band);
 * codes: at the start multiplexer A is at tap code 3 (Gray 0010) with fine
 *   code 8, multiplexer B at tap code 4 (Gray 0110) with fine code 2.  In
 *   bands 0, 2, 4, 6 A steps up (to 4 with fine code 2: a coarse step with
@@ -47,7 +53,7 @@ Rclk clk_src clk_pad {100*rscale}
 *   skew between the logic's flops: only s2 of the selects changes (Gray),
 *   f1 and f3 of the fine codes.
 Vrst rst_src 0 pulse(0 {vdd} 5p 10p 10p 1 2)
-Vclog clog_src 0 pulse({vdd} 0 1 10p 10p 1 2)
+Vclog clog_src 0 pulse({vdd} {vdd} 1 10p 10p 1 2)
 Vsa_s2 sa2_src 0 pulse(0 0 1 10p 10p 1 2)
 Vsb_s2 sb2_src 0 pulse({vdd} {vdd} 1 10p 10p 1 2)
 Vfa_f1 fa1_src 0 pulse(0 0 1 10p 10p 1 2)
@@ -76,32 +82,46 @@ Xd_fb3 fb3_src fb3 vdd_drv vss bench_drv
 * the receiver, on its own supply
 Xrx clk_pad clk_rx vdd_rx vss rx
 * device under test
-* the coarse line (cdc and 16 cells, every cell enabled); multiplexer A with
-* its fine landing and fine line 1 (the set path), multiplexer B with its
-* fine landing and fine line 2 (the period path), both on every tap
-.include circuits/coarse_line.sp
-Xline clk_rx t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd b0 b1 b2 vdd vss coarse_line
-Xmuxa t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 code_lo code_hi sa2 code_lo clk_log rst_n moa vdd vss mux16
-Xfla code_lo fa1 code_lo fa3 foa clk_log rst_n fla0 fla1 fla2 fla3 vdd vss fine_land
+* The front of the coarse line, the part that the figures read: cdc and
+* cells 1 to 6 (taps t1 to t6, every cell enabled; the rule reads t4 and t5,
+* tau reads t1 and t5), as in circuits/coarse_line.sp; t6 carries the next
+* cell's load (tap_dummy).  Multiplexer A with its fine landing and fine
+* line 1 (the set path), multiplexer B with its fine landing and fine line 2
+* (the period path), inputs in0 .. in5 on t1 .. t6 and in6 .. in15 at vss:
+* taps t7 .. t16 and their cells drive none of the nets that the figures
+* read (each tap loads only the cell after it).
+Xcdc clk_rx cdc_out vdd vss cdc
+Xcell1 cdc_out t1 vdd b0 b1 b2 vdd vss coarse_cell
+Xcell2 t1 t2 vdd b0 b1 b2 vdd vss coarse_cell
+Xcell3 t2 t3 vdd b0 b1 b2 vdd vss coarse_cell
+Xcell4 t3 t4 vdd b0 b1 b2 vdd vss coarse_cell
+Xcell5 t4 t5 vdd b0 b1 b2 vdd vss coarse_cell
+Xcell6 t5 t6 vdd b0 b1 b2 vdd vss coarse_cell
+Xmuxa t1 t2 t3 t4 t5 t6 vss vss vss vss vss vss vss vss vss vss code_lo code_hi sa2 code_lo clk_log rst_n moa fena frca vdd vss mux16
+Xfla code_lo fa1 code_lo fa3 foa fena frca fla0 fla1 fla2 fla3 vdd vss fine_land
 Xfa moa foa fla0 fla1 fla2 fla3 vdd vss fine_line
-Xmuxb t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 code_lo code_hi sb2 code_lo clk_log rst_n mob vdd vss mux16
-Xflb code_lo fb1 code_lo fb3 fob clk_log rst_n flb0 flb1 flb2 flb3 vdd vss fine_land
+Xmuxb t1 t2 t3 t4 t5 t6 vss vss vss vss vss vss vss vss vss vss code_lo code_hi sb2 code_lo clk_log rst_n mob fenb frcb vdd vss mux16
+Xflb code_lo fb1 code_lo fb3 fob fenb frcb flb0 flb1 flb2 flb3 vdd vss fine_land
 Xfb mob fob flb0 flb1 flb2 flb3 vdd vss fine_line
 * loads
-* The line's other real load, as in benches/line.sp: the TDC (16 saff
-* clocked by vdc from clk_rx) and, on t16, the next cell's load
+* The taps' other real loads, as in benches/line.sp: the TDC's saff on each
+* of t1 .. t6, clocked by vdc from clk_rx, and on t6 the next cell's load
 * (tap_dummy).  Fine line 1 drives the set pulse generator and the inverter
 * and reset pulse generator behind it, and the phase detector's replica
 * (fo1_dummy); fine line 2 drives the phase detector saff and the set and
 * reset replica (fo2_dummy): the loads of the dll with its dummies.
-.include circuits/tdc.sp
 .include circuits/tap_dummy.sp
 .include circuits/fo1_dummy.sp
 .include circuits/fo2_dummy.sp
 Xvdc clk_rx ck_tdc vss b0 b1 b2 vdd vss vdc
-Xtdc t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 ck_tdc
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vss tdc
-Xt16 t16 vdd b0 b1 b2 vdd vss tap_dummy
+Xff0 t1 ck_tdc q0 qb0 vdd vss saff
+Xff1 t2 ck_tdc q1 qb1 vdd vss saff
+Xff2 t3 ck_tdc q2 qb2 vdd vss saff
+Xff3 t4 ck_tdc q3 qb3 vdd vss saff
+Xff4 t5 ck_tdc q4 qb4 vdd vss saff
+Xff5 t6 ck_tdc q5 qb5 vdd vss saff
+Xt7 t6 vdd b0 b1 b2 vdd vss tap_dummy
+Cw_cdc_out cdc_out vss {0.15f*wire_scale*cscale}
 Xpg_set foa set_p vdd vss pulse_gen
 Ninv_reset_p foa_b foa vdd vdd pmos_lvt l=20n nfin=2
 Ninv_reset_n foa_b foa vss vss nmos_lvt l=20n nfin=2
@@ -112,28 +132,30 @@ Xpd fob ck_tdc early early_b vdd vss saff
 Xfob_dummy fob vdd vss fo2_dummy
 * analysis
 .option method=trap klu
-.tran 2p 9000p
+.tran 2p 14000p
 * measures
-* In .control, one transient run, time step 2 ps, with stops: for band k,
+* In .control, one transient run, time step at most 2 ps, with stops: for band k,
 * from its start T (taps at rest): band code, clk_log up, codes change; the
 * first pulse enters at T + 150 ps; at its rise at t5 the run stops and
 * tau = (t(t5) - t(t1))/4 of that rising edge (cells 2 to 5), period =
-* max(8 tau, 200 ps), pulse = 0.4 period, and the measuring pulse is placed
-* one period after the first; the run stops again at the measuring pulse's
-* fall at t5, which starts band k + 1.  After band 7 it runs 210 ps on, so
-* that the fine outputs' last edges are in.  mux_runs.txt gets a line
-* `band tau_ps pulse_ps period_ps t_band_ps t_pulse_ps t_end_ps` per band
-* (band start, measuring pulse's input edge, end of its checks: 200 ps
-* after the next band's start, before that band's first pulse reaches a
-* multiplexer); mux_wave.txt the waveforms (wrdata) of vdd t4 t5, and of
-* each multiplexer its select lines sel3 and sel4, its output and its fine
-* line's output, clk_log, and the landed fine-code bits 1 and 3 of each
-* fine line.  The .control section's own vectors carry names that no node
-* has (c_...): a vector named as a node is read from the run's plot, so a
-* code held as fa1 took the node fa1's waveform once the run had begun.
-* scripts/mux_post.tcl (the bench's post
-* script) computes the margins and runts.  A band whose stop is lost, or a
-* run that does not reach its end, writes neither file.
+* max(8 tau, 200 ps), pulse = 0.4 period, and the second and the measuring
+* pulse are placed one and two periods after the first; the run stops at
+* the first pulse's rise at the multiplexer output on t5 and at its fall at
+* t5, and sets clk_log's fall from there; it stops again at the second and the measuring
+* pulse's edges at t5, the last of them, the measuring pulse's fall, starts
+* band k + 1.  After band 7 it runs 210 ps on, so that the fine outputs'
+* last edges are in.  mux_runs.txt gets a line `band tau_ps pulse_ps
+* period_ps t_band_ps t_pulse_ps t_end_ps` per band (band start, measuring
+* pulse's input edge, end of its checks: 200 ps after the next band's start,
+* before that band's first pulse reaches a multiplexer); mux_wave.txt the
+* waveforms (wrdata) of vdd t4 t5, and of each multiplexer its select lines
+* sel3 and sel4, its output and its fine line's output, clk_log, and the
+* landed fine-code bits 1 and 3 of each fine line.  The .control section's
+* own vectors carry names that no node has (c_...): a vector named as a
+* node is read from the run's plot, so a code held as fa1 took the node
+* fa1's waveform once the run had begun.  scripts/mux_post.tcl (the bench's
+* post script) computes the margins and runts.  A band whose stop is lost,
+* or a run that does not reach its end, writes neither file.
 .control
 shell rm -f mux_runs.txt mux_wave.txt mux_runs.tmp
 * where Newton, gmin and source stepping find no operating point (seen at
@@ -171,12 +193,8 @@ while k < 8
   let b2o = b2n
   let tp1 = tb + 150e-12
   let tcr = tb + 130e-12
-  let tcf = tp1 + 120e-12
-  let hcl = tcf - tcr - 10e-12
-  if k = 0
-    alter @vclog[pulse] = [ $&vdv 0 $&tcf 10p 10p 1 2 ]
-  else
-    alter @vclog[pulse] = [ 0 $&vdv $&tcr 10p 10p $&hcl 2 ]
+  if k > 0
+    alter @vclog[pulse] = [ 0 $&vdv $&tcr 10p 10p 1 2 ]
   end
   let t1c = tcr + 65e-12
   let t2c = tcr + 90e-12
@@ -208,19 +226,19 @@ while k < 8
   alter @vp1[pulse] = [ 0 $&vdv $&tp1 12p 12p $&w1 2 ]
   stop when v(t5) > $&vh
   if k = 0
-    tran 2p 9000p
+    tran 2p 14000p
   else
     resume
   end
   delete all
-  let nr = 2*k + 1
+  let nr = 3*k + 1
   let r1 = -1
   let r5 = -1
   let tnow = -1
   meas tran r1 when v(t1)=$&vh rise=$&nr
   meas tran r5 when v(t5)=$&vh rise=$&nr
   let tnow = time[length(time)-1]
-  if tnow < 0 or r1 < tb or r5 < tb or r5 < r1 or tnow > 8.5e-9
+  if tnow < 0 or r1 < tb or r5 < tb or r5 < r1 or tnow > 13.5e-9
     let ok = 0
     break
   end
@@ -231,12 +249,47 @@ while k < 8
   end
   let pw = 0.4*per
   let tp2 = tp1 + per
+  let tp3 = tp2 + per
   let w2 = pw - 12e-12
   alter @vp2[pulse] = [ 0 $&vdv $&tp2 12p 12p $&w2 2 ]
-* three more stops: first pulse falls at t5, measuring pulse rises, falls
+  alter @vp3[pulse] = [ 0 $&vdv $&tp3 12p 12p $&w2 2 ]
+* the first pulse at the multiplexer output on t5 (B in even bands, A in
+* odd ones): its rise gives that output's rise delay d_r from t5; then the
+* first pulse's fall at t5, where clk_log's source is set to start its fall
+* d_r - 14 ps later: its driver's output then crosses vdd/2 some 5 to 15 ps
+* after that multiplexer output's fall (whose delay from t5 is about d_r),
+* early in the gap before the fine outputs fall
+  if k - 2*floor(k/2) = 0
+    stop when v(mob) > $&vh
+  else
+    stop when v(moa) > $&vh
+  end
+  resume
+  delete all
+  let tnow = -1
+  let tnow = time[length(time)-1]
+  let d_r = tnow - r5
+  stop when v(t5) < $&vh
+  resume
+  delete all
+  let tnow = -1
+  let tnow = time[length(time)-1]
+  let tlim = tp2 + r5 - tp1
+  if tnow < r5 or tnow > tlim or d_r <= 0 or d_r > pw
+    let ok = 0
+    break
+  end
+  let tcf = tnow + d_r - 14e-12
+  let hcl = tcf - tcr - 10e-12
+  if k = 0
+    alter @vclog[pulse] = [ $&vdv 0 $&tcf 10p 10p 1 2 ]
+  else
+    alter @vclog[pulse] = [ 0 $&vdv $&tcr 10p 10p $&hcl 2 ]
+  end
+* four more stops: the second and the measuring pulse rise and fall at t5
   let s = 0
-  while s < 3
-    if s = 1
+  while s < 4
+    if s = 0 or s = 2
       stop when v(t5) > $&vh
     else
       stop when v(t5) < $&vh
@@ -247,7 +300,7 @@ while k < 8
   end
   let tnow = -1
   let tnow = time[length(time)-1]
-  if tnow < tp2 + pw or tnow > 8.5e-9
+  if tnow < tp3 + pw or tnow > 13.5e-9
     let ok = 0
     break
   end
@@ -255,7 +308,6 @@ while k < 8
   let f5 = -1
   meas tran f1 when v(t1)=$&vh fall=$&nr
   meas tran f5 when v(t5)=$&vh fall=$&nr
-  let taur = tau*1e12
   let tauf = (f5 - f1)/4*1e12
   let tb = tnow + 5e-12
   let tg = 1.15*tau
@@ -264,7 +316,7 @@ while k < 8
   let pwp = pw*1e12
   let perp = per*1e12
   let tbp = (tp1 - 150e-12)*1e12
-  let tpp = tp2*1e12
+  let tpp = tp3*1e12
   let tep = te*1e12
   set kk = "$&k"
   echo "$&k $&taup $&pwp $&perp $&tbp $&tpp $&tep" >> mux_runs.tmp

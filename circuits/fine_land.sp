@@ -38,7 +38,7 @@
 * - Output drivers nfin 2, 4, 8, 16 for bits 0..3 and the inverters before
 *   them nfin 1, 1, 2, 4: the fine line's switch gates are nmos 6+6, 13+13,
 *   30+30, 64+64 fins plus two park pmos of nfin 1 a bit, so each driver sees
-*   a fanout of about 4 and its inverter about 4 (the former drivers nfin 1,
+*   a fanout of about 4 and its inverter 2 to 4 (the former drivers nfin 1,
 *   2, 4, 8 behind the latch's keeper saw 7 to 16).
 * - Landing clock aoi nmos nfin 5 (clk and fen), pmos 2, inverter nfin 6:
 *   g_b drives the four latches' pmos clocks (3 fins each) and the inverter,

@@ -48,10 +48,10 @@
 *   takes clk_log at out's fall; a clk_log fall near that edge moves this
 *   multiplexer's landing by one input cycle (the flop resolves in a half
 *   cycle), and fen below moves the fine code's landing with it.
-* - One decision for both codes: a land_lat on ck (transparent while ck is
-*   high) takes en_all, and fen = en_all and that latch's level: fen rises at
-*   the first rising edge of ck with en_all high, which is the edge the
-*   select lands on, and falls with en_all.  fine_land lands the fine code on
+* - One decision for both codes: a land_lat on the landing clock g
+*   (transparent while g is high) takes en_all, and fen = en_all and that
+*   latch's level: fen rises on the first landing pulse, the rising edge of
+*   out that the select lands on, and falls with en_all.  fine_land lands the fine code on
 *   the fine output's rising edge while fen is high, that is on the same
 *   input edge as the select, whenever clk_log falls (the fine line's delay,
 *   23 to 117 ps, is shorter than a period).  Before, fine_land had an enable
@@ -61,13 +61,15 @@
 * - Guard of a stopped output: the landing clock is a copy of out, so a select
 *   on a tap with no edges (a cell turned off, a write that leaves no select
 *   high) would stop it until reset.  A node sn, set while clk_log is high
-*   and pulled low by ck while clk_log is low, records whether out rose in a
-*   low phase of clk_log; a master-slave flop on clk_log takes it at clk_log's
+*   and pulled low by the landing clock g while clk_log is low, records
+*   whether a landing pulse came in a low phase of clk_log (one comes on
+*   every rising edge of out from the second edge after clk_log's fall on); a master-slave flop on clk_log takes it at clk_log's
 *   rise (stuck), and frc = stuck and not clk_log (or reset) opens the
 *   landing latches, and fine_land's, for the whole next low phase of clk_log:
-*   the codes, stable then, land without an edge of out, and once out runs
-*   again stuck clears at the next rise of clk_log.  While out runs it rises
-*   every input cycle, four times or more in a low phase, so frc stays low.
+*   the codes, stable then, land without an edge of out.  The forced phase
+*   pulls sn low itself, so stuck clears at the next rise of clk_log; if out
+*   still does not run, every second low phase is forced.  While out runs it
+*   rises every input cycle, four times in a low phase, so frc stays low.
 *   The set of sn waits four inverters after clk_log's rise, so that the
 *   master (clocked two inverters after clk_log) has closed first; the
 *   master opens at clk_log's fall only after the slave has closed (a
@@ -103,15 +105,17 @@
 *   ss_0p665V_105C (105 C), 26.3 .. 26.6 / 22.7 .. 23.3 ps at ff_0p735V_m20C
 *   (-20 C), against 23.7 .. 24.7 / 23.3 .. 23.6 ps at tt before the
 *   landing latches (taps from pulse sources then).  The loop cancels it
-*   (both paths carry it, docs/design.md).  ck also drives the fen latch and
-*   the guard (an inverter nfin 1, a nfin 2 device): 4 fins more.
+*   (both paths carry it, docs/design.md).  The fen latch and the guard hang
+*   on g, not on ck, so that ck drives the aoi alone: with them on ck (an
+*   inverter nfin 1, the latch's clock and a nfin 2 device, 9 fins) the
+*   rule's least margin at tt_0p70V_25C (bare ngspice, 25 C) was 3.6 ps.
 * - Enable flop, fen, guard and decoder at or near the least size: off the
 *   landing path.  The guard's sn set and pull-down nfin 2 against its keeper
 *   (two series nfin 1 a side), so that either overrides it.
 *
-* Device count: decoder 104, landing enable 32, fen 18, guard 61 (with the
+* Device count: decoder 104, landing enable 32, fen 16, guard 61 (with the
 * reset inverter), landing clock 8, landing latches 16 x 10, sections 4 x 10,
-* combiner 12, clock combiner 8 = 443.
+* combiner 12, clock combiner 8 = 441.
 .subckt mux16 in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 s0 s1 s2 s3 clk_log rst_n out fen frc vdd vss
 * select complements
 Ninv_s0_p s0_b s0 vdd vdd pmos_lvt l=20n nfin=1
@@ -259,12 +263,11 @@ Nnor_en_pb en_all en_h_b nor_en_m vdd pmos_lvt l=20n nfin=1
 Nnor_en_na en_all clk_log vss vss nmos_lvt l=20n nfin=1
 Nnor_en_nb en_all en_h_b vss vss nmos_lvt l=20n nfin=1
 * second stage of the landing enable (the decision for the fine code):
-* h2_b = not en_all, taken while ck is high (a land_lat on ck); fen = en_all
-* and not h2_b, so fen rises at the first edge of ck that the select lands on
-* and falls at once with en_all when clk_log rises
-Ninv_ckb_p ck_b ck vdd vdd pmos_lvt l=20n nfin=1
-Ninv_ckb_n ck_b ck vss vss nmos_lvt l=20n nfin=1
-Xlh2 en_all ck ck_b h2_b vdd vss land_lat
+* h2_b = not en_all, taken while the landing clock g is high (a land_lat on
+* g); fen = en_all and not h2_b, so fen rises at the first landing pulse,
+* the one that lands the select, and falls at once with en_all when clk_log
+* rises
+Xlh2 en_all g g_b h2_b vdd vss land_lat
 Ninv_ea_p en_all_b en_all vdd vdd pmos_lvt l=20n nfin=1
 Ninv_ea_n en_all_b en_all vss vss nmos_lvt l=20n nfin=1
 Nnor_fen_pa nor_fen_m en_all_b vdd vdd pmos_lvt l=20n nfin=2
@@ -273,7 +276,7 @@ Nnor_fen_na fen en_all_b vss vss nmos_lvt l=20n nfin=1
 Nnor_fen_nb fen h2_b vss vss nmos_lvt l=20n nfin=1
 * guard of a stopped output: sn is set high while clk_log is high (through
 * clk_log_b delayed by four inverters, cl_db, so that the master below has
-* closed first) and pulled low by ck while clk_log is low; held by a weak
+* closed first) and pulled low by the landing clock g while clk_log is low; held by a weak
 * keeper; pulled low and not set during reset.  A master-slave flop on
 * clk_log (land_lat pair, both transparent during reset) takes sn at
 * clk_log's rise: stuck = 1 when ck did not rise in the whole low phase
@@ -289,7 +292,7 @@ Ndl4_p cl_db cl_d3 vdd vdd pmos_lvt l=20n nfin=1
 Ndl4_n cl_db cl_d3 vss vss nmos_lvt l=20n nfin=1
 Nsn_pa sn_pm cl_db vdd vdd pmos_lvt l=20n nfin=2
 Nsn_pb sn rst sn_pm vdd pmos_lvt l=20n nfin=2
-Nsn_na sn ck sn_nm vss nmos_lvt l=20n nfin=2
+Nsn_na sn g sn_nm vss nmos_lvt l=20n nfin=2
 Nsn_nb sn_nm clk_log_b vss vss nmos_lvt l=20n nfin=2
 Nsn_nr sn rst vss vss nmos_lvt l=20n nfin=1
 Nsk_p sn_k sn vdd vdd pmos_lvt l=20n nfin=1
@@ -453,7 +456,6 @@ Cw_sl_fnm sl_fnm vss {0.15f*wire_scale*cscale}
 Cw_clr_m clr_m vss {0.15f*wire_scale*cscale}
 Cw_nor_en_m nor_en_m vss {0.15f*wire_scale*cscale}
 Cw_en_all en_all vss {0.15f*wire_scale*cscale}
-Cw_ck_b ck_b vss {0.15f*wire_scale*cscale}
 Cw_h2_b h2_b vss {0.15f*wire_scale*cscale}
 Cw_en_all_b en_all_b vss {0.15f*wire_scale*cscale}
 Cw_nor_fen_m nor_fen_m vss {0.15f*wire_scale*cscale}
