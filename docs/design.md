@@ -28,11 +28,23 @@ every band serving 3 to 5 GHz found that a fixed landing time after the
 divider is wrong for a large share of steps (about 29% landing under an edge,
 14% refused although the taps agree, 10% allowed under an edge). Decision:
 
-- the codes land on the path's own edge: landing flops in the circuits load
-  the logic's select code on the multiplexer's output edge and the fine code
-  on the fine line's output edge, so each change falls in the phase that the
-  edge has just opened, every cycle, at every band and corner, and no step is
-  ever held;
+- the codes land on the path's own edge: landing latches in the circuits
+  load the logic's select code on the multiplexer's output edge and the fine
+  code on the fine line's output edge, so each change falls in the phase that
+  the edge has just opened, every cycle, at every band and corner, and no
+  step is ever held;
+- one decision sets the landing cycle of both codes: mux16's enable flop
+  takes clk_log at its output's fall, and the fine code's landing enable is
+  mux16's (its output fen, high from the edge the select lands on), so the
+  fine code lands on the fine output's edge of that same input cycle
+  (docs/failures/fine_land_cycle_early.md: with an enable flop of its own on
+  the fine output, a clk_log fall between the two outputs' falls landed the
+  fine code one cycle before the select);
+- a guard keeps a stopped output from stopping the landing: the landing
+  clock is a copy of the multiplexer's output, so a select on a tap with no
+  edges would hold until reset; when the output has not risen in a whole low
+  phase of clk_log, the landing latches of both codes are open for the next
+  low phase (mux16's frc), in which the logic's codes are stable;
 - they load only while clk_log is low. The logic changes its code outputs
   only at clk_log's rising edge, from flops, so a code has been stable for
   half a logic period (four input cycles) before it can land, and the enable
@@ -70,9 +82,15 @@ between them (real drivers of about 90 and 230 fins) the multiplexer made a
 step of one tap flips one select bit: one NOR of the decoder falls and its
 neighbour rises, and no third tap is ever selected (circuits/mux16.sp; the
 change is wiring only, no device or size moved). The fine code lands with the
-select, on the fine line's own edge in the same phase (D1), so the next edge
-through the path sees both new codes; milestone 1 landed the fine code about
-25 ps before the select, which cut one pulse to 46.4% at tt.
+select, on the fine line's own edge in the same input cycle (D1), so the next
+edge through the path sees both new codes: fine_land has no enable of its
+own but takes mux16's fen, which rises on the multiplexer output's edge that
+lands the select; the fine output's next rising edge is that same input
+edge, one fine-line delay (23 to 117 ps, less than a period) later.
+Milestone 1 landed the fine code about 25 ps before the select, which cut one
+pulse to 46.4% at tt; an enable flop of its own in fine_land landed it one
+input cycle early when clk_log fell between the two outputs' falls
+(docs/failures/fine_land_cycle_early.md).
 
 ### D3. The insertion delay, measured by the IP
 
@@ -363,8 +381,10 @@ line's switches follow the logic's bridge at once, the multiplexer's
 decoder some 25 ps later. An edge that passes in between takes the new fine
 code with the old tap, 14 ps early in band 1: the loop bench's coarse step
 shortened one strobe pulse to 46.4% of the period (limit 45%, typical
-corner). The fine code now lands with the select, each on its own path's
-output edge (fine_land and mux16, section "Multiplexer timing rule" below).
+corner). The fine code now lands with the select, the select on the
+multiplexer's output edge and the fine code on the fine output's edge of the
+same input cycle, on one decision (fine_land and mux16, section "Multiplexer
+timing rule" below).
 
 The bang-bang loop updates once per logic clock (every 8 input cycles) with
 one update of delay (the phase detector's output is taken at the edge that
@@ -426,63 +446,103 @@ Options weighed:
   duty from the logic (the TDC word) and a polarity input; not built;
 - a faster decoder: still decoder plus latch.
 
-Built: mux16 has 16 clocked-inverter landing latches (sel<k> = not decb<k>)
-between a static decoder and the sections, a second combiner ck = nand(y0..y3)
-that drives the landing clock only, a landing clock g = ck and en_all (or
-reset), and an enable flop on out (cleared while clk_log is high, set in a low
-phase of out after clk_log fell), so that a code lands on the first rising
-edge of out after a full high phase with clk_log low, never inside a phase
-(circuits/mux16.sp, 366 devices; circuits/fine_land.sp, 98 devices). The
-sections are no longer gated: a section whose selects are all low rests at vdd
-with no current, so gating them saved nothing.
+Built: mux16 has 16 landing latches (land_lat cells, sel<k> = not decb<k>)
+between a static decoder and the four sections (mux_sec cells), a second
+combiner ck = nand(y0..y3) that drives the landing clock only, a landing
+clock g = (ck and en_all) or frc, and an enable flop on out (cleared while
+clk_log is high, set in a low phase of out after clk_log fell), so that a
+code lands on the first rising edge of out after a full high phase with
+clk_log low, never inside a phase. The sections are not gated: a section
+whose selects are all low rests at vdd with no current, so gating them saved
+nothing. The fine code's landing takes the same decision: mux16 puts out fen
+(en_all and a latch of en_all taken while g is high), which rises on the
+landing pulse that lands the select, and fine_land (four land_lat cells and
+their drivers to the fine line's switch gates, no enable of its own) lands
+on the fine output's rising edge while fen is high: the same input edge,
+one fine-line delay later (docs/failures/fine_land_cycle_early.md). A guard
+keeps a stopped output from holding the codes: a node set while clk_log is
+high and pulled low by g while it is low is taken into a flop at clk_log's
+rise, and after a low phase with no landing pulse frc opens both cells'
+latches for the next low phase (docs/failures/mux_guard_flow_through.md for
+its first version); the cell bench benches/mux_guard.sp shows it (select
+moved from a tap with no edges to a running one). circuits/mux16.sp, 441
+devices; circuits/fine_land.sp, 72 devices; both hand-written, with the
+leaf cells circuits/mux_sec.sp and circuits/land_lat.sp.
 
 Figures (mux bench, a step up from tap code 3 to 4 and a step down from 4 to
-3 in every band, both across a section boundary; least margin over bands and
-steps, `signoff sim signoff/loquart.toml mux --corner CORNER --at temp=T`,
-which runs wire_scale 1 and 2):
+3 in every band, both across a section boundary, with clk_log falling on
+each band's first pulse between the multiplexer outputs' falls and the fine
+outputs' falls; least margin over bands and steps; the landed fine bits'
+change after the fine output's rising edge (fine_land) and the least
+fine_slack, the multiplexer output's fall on the measuring pulse less the
+later bit change; `signoff sim signoff/loquart.toml mux --corner CORNER
+--at temp=T`, which runs wire_scale 1 and 2 side by side, on the tree of
+this change; figures from the post script on each run's waves):
 
-| corner | temp | rule_margin_ps | worst | runts | wire_scale 2 | worst | runts |
-|---|---|---|---|---|---|---|---|
-| tt_0p70V_25C | -20 | 9.144 | band 4, down | 5 | 2.899 | band 2, down | 7 |
-| tt_0p70V_25C | 105 | 8.134 | band 3, down | 7 | 0.242 | band 1, down | 6 |
-| ss_0p665V_105C | -20 | -1.383 | band 2, down | 6 | -12.819 | band 0, down | 5 |
-| ss_0p665V_105C | 105 | -2.978 | band 1, down | 4 | -14.273 | band 0, down | 6 |
-| ff_0p735V_m20C | -20 | 9.169 | band 7, up | 0 | 8.467 | band 7, up | 4 |
-| ff_0p735V_m20C | 105 | 8.361 | band 7, up | 1 | 7.195 | band 7, up | 4 |
+| corner | temp | rule_margin_ps | worst | runts | fine_land ps | fine_slack ps | wire_scale 2 | worst | runts | fine_land ps | fine_slack ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_0p735V_m20C | -20 | 9.427 | band 7, up | 0 | 27.6 .. 28.5 | -15.9 | 8.764 | band 7, up | 4 | 31.2 .. 32.3 | -28.8 |
 
-The figures are those that the post script prints; a run with runts exits 1
-after them, so signoff records no value for it: of these twelve runs only
-ff_0p735V_m20C at -20 C with wire_scale 1 gives the row a value (met, 9.169
-ps). The first select change comes 40 to 44 ps after the old tap's edge at
-tt at -20 C, 57 to 63 ps at ss at 105 C, 33 to 36 ps at ff at -20 C (band 0
-to band 7), the last about 2 ps later. One run takes 176 to 223 s on the
-shared machine with the two wire scales side by side (123 s alone at tt in
-bare ngspice, one thread).
+The same bench with at most 3 ps a step (tried for the run time and dropped,
+docs/failures/mux_bench_run_time.md), on the same cells and at the same
+commands, before the runs above:
 
-The margin is met at tt_0p70V_25C and ff_0p735V_m20C, with both wire scales
-(0.242 ps at tt at 105 C with doubled wires), and missed at ss_0p665V_105C
-(both temperatures, in bands 0 to 2, the step down at the 200 ps clamp; with
-doubled wires by 13 to 14 ps) (docs/failures/mux_rule_landing_late.md). All runs but one
-also fail the runt check: a step down across a section boundary gives an
-output pulse more than 10% of the input pulse shorter than its taps and the
-output's own delays predict, in bands whose margin is under about 20 to 30 ps,
-because the new section's node has not discharged when the new tap falls
-(docs/failures/mux_section_handover.md). Both rows stay open. A two-phase
-change would serve both: the new select added on the rising edge (adding a
-tap is harmless while the old tap is high) and the old one removed on the
-falling edge, in the low level, where its window is the low phase less one
-cell (95 ps at the clamp); the new section's node then has the whole high
-phase to discharge. It is not built: the add still lands at the slow corner's
-window end, and the removal needs an enable that follows an add.
+| corner | temp | rule_margin_ps | worst | runts | fine_land ps | fine_slack ps | wire_scale 2 | worst | runts | fine_land ps | fine_slack ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0p70V_25C | -20 | 8.214 | band 4, down | 6 | 33.9 .. 34.9 | -34.9 | 2.172 | band 2, down | 7 | 40.5 .. 42.5 | -43.5 |
+| tt_0p70V_25C | 105 | 6.998 | band 3, down | 7 | 38.4 .. 39.6 | -39.8 | -0.787 | band 1, down | 5 | 45.2 .. 47.2 | -49.2 |
+| ss_0p665V_105C | -20 | -2.389 | band 2, down | 5 | 44.3 .. 46.0 | -45.0 | -15.331 | band 0, down | 6 | 54.5 .. 56.7 | -57.6 |
+| ss_0p665V_105C | 105 | -4.327 | band 1, down | 5 | 49.2 .. 51.3 | -50.8 | -17.214 | band 0, down | 6 | 61.4 .. 63.5 | -65.3 |
 
-The fine code lands on the fine line's rising output edge, after the edge
-that took the select change has left the fine line; it should be in before
-the next edge enters the line, when the multiplexer's output falls. The
-landed bits change 45.7 to 47.0 ps after the fine output's edge at tt at
--20 C, 66.3 to 68.3 ps at ss at 105 C, 36.3 to 37.9 ps at ff at -20 C, and
-the slack to the output's fall (fine_slack) is negative in most bands: least
--42.6, -64.6 and -21.1 ps (same runs; docs/failures/fine_land_late.md). The
-bench prints it and does not gate on it.
+In every run both codes of both multiplexers landed on the measuring pulse
+in every band (the post script fails a band where a fine bit or a select
+changes before it), with clk_log's fall placed 3.7 to 24.5 ps after the later
+multiplexer output's fall and 2.2 to 38.4 ps before the earlier fine output's
+fall. The same bench on the cells before this change (their own enable flop
+in fine_land) failed at tt_0p70V_25C in band 0: the fine code of
+multiplexer A landed on the second pulse, one input cycle before its select
+(docs/failures/fine_land_cycle_early.md).
+
+A run with runts exits 1 after its figures, so signoff records no value for
+it: every run but ff_0p735V_m20C at -20 C with a single wire load has runts,
+and that one gives row mux_rule its only value (met, 9.427 ps). The runts are the steps down across the
+section boundary (docs/failures/mux_section_handover.md), in 5 to 7 of the 8
+bands; at ss_0p665V_105C also band 0's step up. The rule's margin is positive at
+tt_0p70V_25C and ff_0p735V_m20C with a single wire load and negative at
+ss_0p665V_105C (the step down at the 200 ps clamp,
+docs/failures/mux_rule_landing_late.md). Against the cells and bench before
+this change (two pulses a band, the whole line, at most 2 ps a step) it
+moved by -2.9 to +0.3 ps; the landing clock g now also drives the fen latch and
+the guard's pull-down (5 fins more on 48), and the run's step moved it by
+about 0.1 ps at tt (docs/failures/mux_bench_run_time.md); the rest is not
+separated by a run. The fine code lands 9 to 17 ps
+sooner after the fine output's edge than before (fine_land: larger drivers
+into the switch gates, a stronger landing clock and no enable flop on the
+fine output), but fine_slack stays negative in the steps down everywhere
+and in every band at the slow corner (docs/failures/fine_land_late.md): the
+fine output rises only a few ps before the multiplexer output falls when the
+fine line's delay is near the pulse. The bench prints fine_slack and does
+not gate on it.
+
+Run times of the bench (wall time of each `signoff sim` call, two runs side
+by side on the shared machine, both ngspice runs at one thread): 357, 428, 378 and 451 s at tt -20 C, tt 105 C, ss -20 C and ss 105 C with at most 3 ps a step, 615 s at ff -20 C with at most 2 ps. The
+aim of 2 minutes a run is not reached: the run is one transient of 8 bands
+of three pulses each (the clk_log case needs a pulse on which the landing
+enable is taken up), at most 2 ps a step.
+
+What is not built: the step down across a section boundary still shortens
+the output pulse. A make-before-break select that helps needs the new
+section's select on some 15 to 20 ps before the new tap falls, that is a
+landing earlier than the latch path gives; the new select already rises one
+stage before the old one falls (the latch's pmos side is clocked by g_b,
+one inverter before g), which does not remove the runt. The two-phase change
+(new select added on the rising edge, old one removed in the low level) was
+weighed and is not built: with the old select on through the new tap's fall
+the output's fall comes from the old tap, one cell late, while the fine code
+has already moved, so one pulse moves by a cell; a section node held low,
+with each section's input to the combiner masked while it is not selected,
+would let the new section follow its tap before the change, at one more gate
+in the data path and in the landing clock's path; not built.
 
 ## Milestone 4: the reset edge at 3T/4
 
