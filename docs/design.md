@@ -399,7 +399,8 @@ A coarse step changes one select bit (Gray selects). The reference paper
 edge, so that it lands while the old and the new clock are both at the same
 level; here landing latches in mux16 load the one-hot select on
 the rising edge of the multiplexer's output, and fine_land loads the fine code
-on the rising edge of the fine line's output, both only while clk_log is low.
+on the rising edge of the fine line's output of the same input cycle (mux16's
+fen), both only while clk_log is low.
 
 The window. Measured from the old tap's rising edge, with the row's pulse
 p = 0.4 max(8 tau, 200 ps): a step up (to the tap one cell later) must land
@@ -465,7 +466,12 @@ high and pulled low by g while it is low is taken into a flop at clk_log's
 rise, and after a low phase with no landing pulse frc opens both cells'
 latches for the next low phase (docs/failures/mux_guard_flow_through.md for
 its first version); the cell bench benches/mux_guard.sp shows it (select
-moved from a tap with no edges to a running one). circuits/mux16.sp, 441
+moved from a tap with no edges to a running one, with a new fine code, at
+5 GHz; `make bare BENCH=mux_guard CORNER=C`): at tt_0p70V_25C and
+ss_0p665V_105C the output had no edge before the forced low phase (from
+2.8 ns), rose first at 2.945 / 2.981 ns and 9 times to the run's end at
+4.6 ns, the fine code 5 had landed at 3.6 ns, and frc was low from 3.641 /
+3.655 ns on (137 / 131 s a run)GUARDFF. circuits/mux16.sp, 441
 devices; circuits/fine_land.sp, 72 devices; both hand-written, with the
 leaf cells circuits/mux_sec.sp and circuits/land_lat.sp.
 
