@@ -49,7 +49,7 @@
 * - land_lat (clock 3, data 4): its header.
 * - Input inverters: the least size (the code is stable long before it lands).
 * Landing time (mux bench, the later landed bit's change after the fine
-* output's rising edge, single wire load): 33.9 to 34.9 ps at tt_0p70V_25C
+* output's rising edge, single wire load): 33.9 to 34.8 ps at tt_0p70V_25C
 * (-20 C), 49.1 to 51.2 ps at ss_0p665V_105C (105 C), 27.6 to 28.5 ps at
 * ff_0p735V_m20C (-20 C), against 45.7 to 47.0, 66.3 to 68.3 and 36.3 to
 * 37.9 ps with the former cell (docs/failures/fine_land_late.md).

@@ -117,12 +117,11 @@
 * old and the new tap stand at the same level (row mux_rule).  Measured on
 * the mux bench (benches/mux.sp) as the time from the old tap's rising edge
 * to the first select line's change (the last comes about 2 ps later): it is
-* the multiplexer's data delay plus the landing clock and the latch: 40.7 to
-* 44.9 ps at tt_0p70V_25C (-20 C), 58.1 to 63.8 ps at ss_0p665V_105C
+* the multiplexer's data delay plus the landing clock and the latch: 40.6 to
+* 44.7 ps at tt_0p70V_25C (-20 C), 58.1 to 63.8 ps at ss_0p665V_105C
 * (105 C), 33.1 to 36.4 ps at ff_0p735V_m20C (-20 C), over bands and steps
 * with a single wire load (`signoff sim signoff/loquart.toml mux --corner
-* CORNER --at temp=T`; tt from the bench with at most 3 ps a step, ss and
-* ff with at most 2 ps, as committed).  At the slow corner that is past the window's end
+* CORNER --at temp=T`, the bench as committed, at most 2 ps a step).  At the slow corner that is past the window's end
 * of a step down at the 200 ps clamp, and a step down across a section
 * boundary shortens the output pulse; see docs/design.md (Multiplexer timing
 * rule), docs/failures/mux_rule_landing_late.md and mux_section_handover.md.
