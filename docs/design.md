@@ -467,11 +467,11 @@ rise, and after a low phase with no landing pulse frc opens both cells'
 latches for the next low phase (docs/failures/mux_guard_flow_through.md for
 its first version); the cell bench benches/mux_guard.sp shows it (select
 moved from a tap with no edges to a running one, with a new fine code, at
-5 GHz; `make bare BENCH=mux_guard CORNER=C`): at tt_0p70V_25C and
-ss_0p665V_105C the output had no edge before the forced low phase (from
-2.8 ns), rose first at 2.945 / 2.981 ns and 9 times to the run's end at
-4.6 ns, the fine code 5 had landed at 3.6 ns, and frc was low from 3.641 /
-3.655 ns on (137 / 131 s a run)GUARDFF. circuits/mux16.sp, 441
+5 GHz; `make bare BENCH=mux_guard CORNER=C`): at tt_0p70V_25C,
+ss_0p665V_105C and ff_0p735V_m20C the output had no edge before the forced
+low phase (from 2.8 ns), rose first at 2.945 / 2.981 / 2.939 ns and 9 times
+to the run's end at 4.6 ns, the fine code 5 had landed at 3.6 ns, and frc
+was low from 3.641 / 3.655 / 3.633 ns on (137 / 131 / 118 s a run). circuits/mux16.sp, 441
 devices; circuits/fine_land.sp, 72 devices; both hand-written, with the
 leaf cells circuits/mux_sec.sp and circuits/land_lat.sp.
 
