@@ -522,13 +522,12 @@ ss_0p665V_105C (the step down at the 200 ps clamp,
 docs/failures/mux_rule_landing_late.md). Against the cells and bench before
 this change (two pulses a band, the whole line, at most 2 ps a step) it
 moved by -3.0 to +0.3 ps; the landing clock g now also drives the fen latch and
-the guard's pull-down (5 fins more on 48), and the run's step moved it by
-about 0.1 ps at tt (docs/failures/mux_bench_run_time.md); the rest is not
-separated by a run. The fine code lands 9 to 17 ps
+the guard's pull-down (5 fins more on 48); the rest is not separated by a
+run. The fine code lands 9 to 17 ps
 sooner after the fine output's edge than before (fine_land: larger drivers
 into the switch gates, a stronger landing clock and no enable flop on the
-fine output), but fine_slack stays negative in the steps down everywhere
-and in every band at the slow corner (docs/failures/fine_land_late.md): the
+fine output), but fine_slack stays negative in every step down and in the
+steps up of the short-period bands (docs/failures/fine_land_late.md): the
 fine output rises only a few ps before the multiplexer output falls when the
 fine line's delay is near the pulse. The bench prints fine_slack and does
 not gate on it.
