@@ -491,6 +491,7 @@ post script on each run's waves):
 | tt_0p70V_25C | -20 | 8.523 | band 4, down | 6 | 33.9 .. 34.8 | -34.9 | 2.178 | band 2, down | 7 | 40.4 .. 42.2 | -43.4 |
 | ss_0p665V_105C | 105 | -4.290 | band 1, down | 5 | 49.1 .. 51.2 | -50.9 | -17.302 | band 0, down | 5 | 61.3 .. 63.4 | -65.4 |
 | ff_0p735V_m20C | -20 | 9.427 | band 7, up | 0 | 27.6 .. 28.5 | -15.9 | 8.764 | band 7, up | 4 | 31.2 .. 32.3 | -28.8 |
+| ff_0p735V_m20C | 105 | 8.644 | band 7, up | 1 | 30.8 .. 31.7 | -24.5 | 7.551 | band 7, up | 4 | 35.0 .. 36.1 | -35.9 |
 
 The same bench with at most 3 ps a step (tried for the run time and dropped,
 docs/failures/mux_bench_run_time.md), on the same cells and at the same
@@ -521,7 +522,7 @@ tt_0p70V_25C and ff_0p735V_m20C with a single wire load and negative at
 ss_0p665V_105C (the step down at the 200 ps clamp,
 docs/failures/mux_rule_landing_late.md). Against the cells and bench before
 this change (two pulses a band, the whole line, at most 2 ps a step) it
-moved by -3.0 to +0.3 ps; the landing clock g now also drives the fen latch and
+moved by -3.0 to +0.4 ps; the landing clock g now also drives the fen latch and
 the guard's pull-down (5 fins more on 48); the rest is not separated by a
 run. The fine code lands 9 to 17 ps
 sooner after the fine output's edge than before (fine_land: larger drivers
@@ -533,7 +534,7 @@ fine line's delay is near the pulse. The bench prints fine_slack and does
 not gate on it.
 
 Run times of the bench (wall time of each `signoff sim` call, two runs side
-by side on the shared machine, both ngspice runs at one thread): 469, 699 and 615 s at tt -20 C, ss 105 C and ff -20 C with at most 2 ps a step (as committed); 428 and 378 s at tt 105 C and ss -20 C with at most 3 ps. The
+by side on the shared machine, both ngspice runs at one thread): 469, 699, 615 and 421 s at tt -20 C, ss 105 C, ff -20 C and ff 105 C with at most 2 ps a step (as committed); 428 and 378 s at tt 105 C and ss -20 C with at most 3 ps. The
 aim of 2 minutes a run is not reached: the run is one transient of 8 bands
 of three pulses each (the clk_log case needs a pulse on which the landing
 enable is taken up), at most 2 ps a step.
