@@ -516,7 +516,7 @@ multiplexer A landed on the second pulse, one input cycle before its select
 A run with runts exits 1 after its figures, so signoff records no value for
 it: every run but ff_0p735V_m20C at -20 C with a single wire load has runts,
 and that one gives row mux_rule its only value (met, 9.427 ps). The runts are the steps down across the
-section boundary (docs/failures/mux_section_handover.md), in 5 to 7 of the 8
+section boundary (docs/failures/mux_section_handover.md), in 1 to 7 of the 8
 bands; at ss_0p665V_105C also band 0's step up. The rule's margin is positive at
 tt_0p70V_25C and ff_0p735V_m20C with a single wire load and negative at
 ss_0p665V_105C (the step down at the 200 ps clamp,
