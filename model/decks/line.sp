@@ -134,14 +134,15 @@ Xline clk_rx t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vdd vdd vdd 
 Xtap_dummy t16 vdd b0 b1 b2 vdd vss tap_dummy
 Xvdc clk_rx ck_tdc vss b0 b1 b2 vdd vss vdc
 * multiplexer 1 on tap 8 (in7, Gray 0100), multiplexer 2 on tap 9 (in8,
-* Gray 1100), as benches/line.sp; clk_log and rst_n of each multiplexer and
-* fine landing at vss: rst_n low holds their landing latches transparent, so
-* the static selects and the segment's fine codes reach the switches
-Xmux1 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vss vss vdd vss vss vss mo1 vdd vss mux16
-Xmux2 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vss vss vdd vdd vss vss mo2 vdd vss mux16
-Xland1 f1_0 f1_1 f1_2 f1_3 fo1 vss vss f1l_0 f1l_1 f1l_2 f1l_3 vdd vss fine_land
+* Gray 1100), as benches/line.sp; clk_log and rst_n of each multiplexer at
+* vss: rst_n low holds its select landing latches transparent and raises its
+* frc, which holds its fine landing transparent, so the static selects and the
+* segment's fine codes reach the switches
+Xmux1 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vss vss vdd vss vss vss mo1 fen1 frc1 vdd vss mux16
+Xmux2 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vss vss vdd vdd vss vss mo2 fen2 frc2 vdd vss mux16
+Xland1 f1_0 f1_1 f1_2 f1_3 fo1 fen1 frc1 f1l_0 f1l_1 f1l_2 f1l_3 vdd vss fine_land
 Xfl1 mo1 fo1 f1l_0 f1l_1 f1l_2 f1l_3 vdd vss fine_line
-Xland2 f2_0 f2_1 f2_2 f2_3 fo2 vss vss f2l_0 f2l_1 f2l_2 f2l_3 vdd vss fine_land
+Xland2 f2_0 f2_1 f2_2 f2_3 fo2 fen2 frc2 f2l_0 f2l_1 f2l_2 f2l_3 vdd vss fine_land
 Xfl2 mo2 fo2 f2l_0 f2l_1 f2l_2 f2l_3 vdd vss fine_line
 * the half-cell pair: vdc with hb = 0 and vdc with hb = 1 on the second
 * receiver, each into the clock pins of 17 saff (nmos 51 + pmos 51 fins of
