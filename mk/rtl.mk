@@ -16,6 +16,11 @@
 #                     prints unknown_outputs = N
 #   make track-rtl    the agree bench's build of the logic (track preset, below)
 #   make insert-rtl   the loop bench's build of the logic (insertion preset, below)
+#   make sta          the logic's pre-placement timing estimate (scripts/sta.tcl):
+#                     yosys to the kit's RVT cells at SS and at FF, OpenSTA with
+#                     sta/loquart.sdc (ideal clocks); prints sta_setup_wns_ps_ss = N
+#                     and the others, exits non-zero on a tool failure or a missing
+#                     figure; not part of make test (about 2 minutes, one thread)
 #   make lint         verilator --lint-only -Wall and yosys read_slang + proc, both of
 #                     the whole top at the shipped parameters (the cold start)
 #
@@ -119,7 +124,7 @@ insert-rtl: $(RTL_SRC)
 	@mkdir -p $(dir $(INSERT_VVP))
 	$(IVERILOG) -g2012 -Wall -s loquart_ctrl $(foreach p,$(INSERT_PARAMS),-Ploquart_ctrl.$(p)) -o $(INSERT_VVP) $(RTL_SRC)
 
-.PHONY: rtl rtl-test lint logic-bench reset-bench track-rtl insert-rtl
+.PHONY: rtl rtl-test lint logic-bench reset-bench track-rtl insert-rtl sta
 
 # The parameters are part of the recipe: a stamp file rebuilds the vvp when
 # one of them changes.
@@ -178,6 +183,11 @@ $(RESET_TBVVP): $(RTL_SRC) $(RESET_TB)
 
 reset-bench: $(RESET_TBVVP) tests/cases/delays_tt.txt
 	$(VVP) -n $(RESET_TBVVP)
+
+# The pre-placement timing estimate: the sources as listed above, the netlists
+# and logs in build/sta/.
+sta: $(RTL_SRC) scripts/sta.tcl sta/report.tcl sta/loquart.sdc
+	tclsh scripts/sta.tcl build/sta $(RTL_SRC)
 
 lint:
 	$(VERILATOR) --lint-only -Wall --top-module loquart_ctrl $(RTL_SRC)
