@@ -974,3 +974,61 @@ from the step to a turn); they part where one run decides one update
 differently, one to two codes (docs/failures/agree_trajectory.md). The
 transistors place the strobe 1 to 2 ps after T/4 from the model's codes,
 the model 3 to 7 ps before it: the model's strobe path is 5 to 7 ps short.
+
+## Logic timing estimate
+
+A pre-placement estimate of the logic's setup and hold, `make sta`
+(scripts/sta.tcl, sta/loquart.sdc, sta/report.tcl): yosys (read_slang of the
+sources of mk/rtl.mk, synth -top loquart_ctrl at the shipped parameters, the
+cold start; dfflibmap and abc to the kit's RVT cells with the flow's dont-use
+list), once with the SS Liberty set and once with the FF set of the flow's
+asap7 platform, then OpenSTA with ideal clocks, no wire and no derate:
+clk_log 1600 ps (5.0 GHz / 8), clk_hk 10 ns, the two asynchronous (the
+crossings and where the logic synchronises them are in the SDC's comment).
+Codes and flags must settle by clk_log's falling edge (output delay 800 ps,
+decision D1); the TDC word's first synchroniser flop and rst_n are not
+timed. No buffering or sizing is done (no repair), so high-fanout nets keep
+one drive cell: the reset tree (one INVx1 driving 487 reset pins) and nets of
+fanout 8 to 16 on the long paths are slower than a placed design's.
+
+Run: `make sta` on the tree of commit 746b388, 102 s on one thread (yosys
+about 40 s a corner). 5,122 cells, 668 flops (all mapped to DFFASRHQNx1).
+
+| Figure | SS | FF |
+|---|---|---|
+| setup WNS (ps) | -2438.1 | -750.9 |
+| setup TNS (ps) | -527676.6 | -6894.1 |
+| setup endpoints violating | 619 | 10 |
+| clk_log setup WNS (ps) | -2438.1 | -750.9 |
+| clk_hk setup WNS (ps) | +9304.6 | +9669.9 |
+| reset recovery WNS (ps) | -1696.1 | -185.6 |
+| hold WNS (ps), ports included | +10.6 | +2.9 |
+| hold WNS (ps), register to register | +98.5 | +40.7 |
+| hold TNS (ps) | 0.0 | 0.0 |
+
+The five worst setup endpoint groups (an endpoint group: one register, its
+bit index dropped), each at its worst path; depth in cells between the
+launching flop and the capturing pin:
+
+| | SS: end (start), slack, depth | FF: end (start), slack, depth |
+|---|---|---|
+| 1 | u_sequencer.m1 (early_n), -2438.1 ps, 60 | u_sequencer.m1 (early_n), -750.9 ps, 60 |
+| 2 | u_sequencer.clamp (early_n), -2416.8 ps, 59 | u_sequencer.f1 (early_n), -749.0 ps, 60 |
+| 3 | u_sequencer.f1 (early_n), -2411.3 ps, 60 | u_sequencer.clamp (early_n), -744.4 ps, 59 |
+| 4 | u_sequencer.x_code (cpc), -1722.8 ps, 58 | u_sequencer.early_n reset pin (u_rst_log), -185.6 ps, 2 |
+| 5 | u_sequencer.early_n reset pin (u_rst_log), -1696.1 ps, 2 | u_sequencer.d_per (early_n), +14.2 ps, 29 |
+
+The long paths end in the sequencer's set position at the end of the
+alignments: early_n, taken at clk_log's falling edge (decision D5), makes the
+last vote decision al_dec of alignment d and its result d_final, and the set
+estimate calc_x reads (m1, d_final) at once ("CALC (e) at once, from calc_x's
+bypass", sequencer.sv): x_est (products of cpc, mc and the coarse code, the
+rounding, the carries into the coarse code and the clamps) goes into m1, f1,
+clamp and x_code at the next rising edge, half a period (800 ps) later, some
+60 cells deep. From cpc the same calc_x is a full-period path, 58 cells into
+x_code. (The route is read from the RTL: the mapped netlist's nets have no
+names; start, end, slack and depth are the estimate's.) Neither fits at
+SS; at FF the half-period paths from early_n and the reset release to the
+falling-edge flop fail. Cause and the fixes open are in
+docs/failures/logic_setup_estimate.md; signoff/pending carries the row
+logic_setup_estimate.
