@@ -23,6 +23,74 @@
 # WNS = the least slack over all timed endpoints (negative: a violation);
 # TNS = the sum over endpoints of min(slack, 0); both in ps.
 
+namespace eval sta {}
+
+# The report script's log (sta/report.tcl) parsed: returns {figs paths}, figs
+# a dict of the figures named in names (each exactly once, a number), paths a
+# list of {check rank slack start end depth}. An error on a tool's error
+# line, a figure missing, twice or no number, an sta_path line not parsed,
+# fewer than five setup paths, no hold path or a missing section marker.
+proc sta::parse_log {text names} {
+    set lines [split $text \n]
+    foreach line $lines {
+        if {[string match "Error*" $line] || [string match "sta_error*" $line]} { error "tool error: $line" }
+    }
+    set figs [dict create]
+    set paths {}
+    foreach line $lines {
+        if {[string match "sta_fig *" $line]} {
+            if {![regexp {^sta_fig (\S+) = (\S+)$} $line -> n v]} { error "unparsed line '$line'" }
+            if {[dict exists $figs $n]} { error "$n printed twice" }
+            if {![string is double -strict $v]} { error "$n = $v is no number" }
+            dict set figs $n $v
+        } elseif {[string match "sta_path *" $line]} {
+            if {![regexp {^sta_path (setup|hold) (\d+) (-?[0-9]+(?:\.[0-9]+)?) (\S+) (\S+) (\d+)$} $line -> chk rank slack sp ep depth]} {
+                error "unparsed line '$line'"
+            }
+            lappend paths [list $chk $rank $slack $sp $ep $depth]
+        }
+    }
+    foreach n $names {
+        if {![dict exists $figs $n]} { error "figure $n missing" }
+    }
+    if {[llength [lsearch -all -index 0 $paths setup]] < 5} { error "fewer than five setup paths" }
+    if {[llength [lsearch -all -index 0 $paths hold]] < 1} { error "no hold path" }
+    foreach sec {sta_report_begin sta_report_end sta_end} {
+        if {[lsearch -exact $lines $sec] < 0} { error "section $sec missing" }
+    }
+    return [list $figs $paths]
+}
+
+# An endpoint group: the capturing register with its bit index and the pin
+# dropped (u_x.code_q[3]_reg/D -> u_x.code_q).
+proc sta::endpoint_group {ep} {
+    regsub {/[^/]+$} $ep {} g
+    regsub {_reg$} $g {} g
+    regsub {\[\d+\]$} $g {} g
+    return $g
+}
+
+# The n worst setup endpoint groups of paths (sta::parse_log's list, any
+# order): each group at its least slack, least first; a list of
+# {group slack start end depth}. An error when fewer than n groups exist.
+proc sta::worst_groups {paths n} {
+    set best [dict create]
+    foreach p $paths {
+        lassign $p chk rank slack sp ep depth
+        if {$chk ne "setup"} continue
+        set g [sta::endpoint_group $ep]
+        if {![dict exists $best $g] || $slack < [lindex [dict get $best $g] 1]} {
+            dict set best $g [list $g $slack $sp $ep $depth]
+        }
+    }
+    set all [lsort -real -increasing -index 1 [dict values $best]]
+    if {[llength $all] < $n} { error "fewer than $n setup endpoint groups among the paths" }
+    return [lrange $all 0 [expr {$n - 1}]]
+}
+
+# tests/sta.test sources this file for the procs above only
+if {[info exists ::sta_test_only]} { return }
+
 proc fail {msg} { puts stderr "sta: $msg"; exit 1 }
 
 if {[llength $argv] < 2} { fail "usage: tclsh scripts/sta.tcl OUTDIR SOURCE.sv ..." }
@@ -110,48 +178,11 @@ proc run_corner {corner files} {
     set ::env(STA_CORNER) $corner
     if {[catch {exec sta -no_init -exit $report > $slog 2>@1} e]} { fail "sta ($corner) failed: $e (log $slog)" }
     set fh [open $slog r]; set text [read $fh]; close $fh
-    foreach line [split $text \n] {
-        if {[string match "Error*" $line] || [string match "sta_error*" $line]} { fail "sta ($corner): $line (log $slog)" }
-    }
-    # figures: each name exactly once, a number
-    set figs [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^sta_fig (\S+) = (\S+)$} $line -> n v]} {
-            if {[dict exists $figs $n]} { fail "sta ($corner): $n printed twice (log $slog)" }
-            if {![string is double -strict $v]} { fail "sta ($corner): $n = $v is no number (log $slog)" }
-            dict set figs $n $v
-        }
-    }
-    foreach n $fig_names {
-        if {![dict exists $figs $n]} { fail "sta ($corner): figure $n missing (log $slog)" }
-    }
+    if {[catch {sta::parse_log $text $fig_names} res]} { fail "sta ($corner): $res (log $slog)" }
+    lassign $res figs paths
     if {[dict get $figs unclocked_flops] != 0} { fail "sta ($corner): [dict get $figs unclocked_flops] flops see no clock" }
     if {[dict get $figs flops] < 1 || [dict get $figs cells] < 1} { fail "sta ($corner): empty netlist" }
-    # paths
-    set paths {}
-    foreach line [split $text \n] {
-        if {[string match "sta_path *" $line]} {
-            if {![regexp {^sta_path (setup|hold) (\d+) (-?[0-9.]+) (\S+) (\S+) (\d+)$} $line -> chk rank slack sp ep depth]} {
-                fail "sta ($corner): unparsed line '$line'"
-            }
-            lappend paths [list $chk $rank $slack $sp $ep $depth]
-        }
-    }
-    if {[llength [lsearch -all -index 0 $paths setup]] < 5} { fail "sta ($corner): fewer than five setup paths" }
-    if {[llength [lsearch -all -index 0 $paths hold]] < 1} { fail "sta ($corner): no hold path" }
-    foreach sec {sta_report_begin sta_report_end sta_end} {
-        if {[lsearch -exact [split $text \n] $sec] < 0} { fail "sta ($corner): section $sec missing (log $slog)" }
-    }
     return [list $figs $paths]
-}
-
-# An endpoint group: the capturing register with its bit index and the pin
-# dropped (u_x.code_q[3]_reg/D -> u_x.code_q).
-proc endpoint_group {ep} {
-    regsub {/[^/]+$} $ep {} g
-    regsub {_reg$} $g {} g
-    regsub {\[\d+\]$} $g {} g
-    return $g
 }
 
 set t0 [clock milliseconds]
@@ -168,20 +199,13 @@ foreach {corner files} $libsets {
     puts "sta_setup_violating_endpoints_$corner = [dict get $figs setup_violating_endpoints]"
     puts "sta_cells_$corner = [dict get $figs cells]"
     puts "sta_flops_$corner = [dict get $figs flops]"
-    # the five worst setup endpoint groups, each at its worst path (the paths
-    # come sorted by slack, least first)
-    set seen {}
+    # the five worst setup endpoint groups, each at its worst path
+    if {[catch {sta::worst_groups $paths 5} worst]} { fail "sta ($corner): $worst" }
     set n 0
-    foreach p $paths {
-        lassign $p chk rank slack sp ep depth
-        if {$chk ne "setup"} continue
-        set g [endpoint_group $ep]
-        if {[lsearch -exact $seen $g] >= 0} continue
-        lappend seen $g
+    foreach w $worst {
+        lassign $w g slack sp ep depth
         incr n
         puts "sta_worst_${corner}_$n: slack $slack ps, depth $depth cells, $sp -> $ep (group $g)"
-        if {$n == 5} break
     }
-    if {$n < 5} { fail "sta ($corner): fewer than five setup endpoint groups among the paths" }
 }
 puts "sta_run_s = [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]"
