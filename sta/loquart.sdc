@@ -44,6 +44,6 @@ set_false_path -from [get_ports {in_vec[15] in_vec[14] in_vec[13] in_vec[12] in_
 set_output_delay 800 -clock clk_log [get_ports {out_vec[*] en_vec[*] stat_vec[*]}]
 set_output_delay 0 -clock clk_hk [get_ports {rd_vec[*]}]
 
-# Loads: each output drives a flop's input or a kit-sized inverter pair,
-# about 1 fF; inputs are driven by an ideal edge (no driving cell).
+# Loads: each output drives a flop's input or a kit-sized inverter pair;
+# a round 1 fF is taken; inputs are driven by an ideal edge (no driving cell).
 set_load 1.0 [all_outputs]

@@ -156,6 +156,8 @@ minutes), `make model-plot` (its cold starts, docs/plots/model_lock_tt.png),
 `make park CORNER=...` (the park gate's cell bench), `make bare BENCH=line
 CORNER=tt_0p70V_25C` (a deck in bare ngspice with the header of
 scripts/header.tcl), `make logic-bench`, `make reset-bench`, `make lint`,
+`make sta` (the logic's pre-placement timing estimate at SS and FF, yosys
+and OpenSTA, about 2 minutes; not part of make test),
 `make tables` (the tables above and docs/datasheet.md from the last sign-off
 run). Only the targets that draw a plot install gnuplot.
 
@@ -167,7 +169,8 @@ run). Only the targets that draw a plot install gnuplot.
 | rtl/ | the logic in SystemVerilog, one module a file, its d_cosim bit map and its README with the register map |
 | benches/ | ngspice decks: line, fine, mux, div (in the sign-off configuration), park_gate (make park) and logic_drv (make bare BENCH=logic_drv) |
 | model/ | the behavioural model bench and, in its agree and loop modes (model/agree.tcl, model/loopstart.tcl, with model/lockstate.tcl), the agree and loop benches: block decks, the two transistor loop decks, their arithmetic, the model's generator and its figures |
-| scripts/ | Tcl: the measurement library meas.tcl, post scripts, header, generators, tables, plots |
+| scripts/ | Tcl: the measurement library meas.tcl, post scripts, header, generators, tables, plots, the timing estimate's driver sta.tcl |
+| sta/ | the logic's timing estimate: its SDC (loquart.sdc) and OpenSTA script (report.tcl) |
 | tests/ | Tcl tests (tcltest), tests/cases for inputs and benches the project writes (the logic bench, reset test, analog model and delay tables), tests/faults for planted bugs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | docs/ | design.md, failures/, the plots and the datasheet |

@@ -991,8 +991,10 @@ timed. No buffering or sizing is done (no repair), so high-fanout nets keep
 one drive cell: the reset tree (one INVx1 driving 487 reset pins) and nets of
 fanout 8 to 16 on the long paths are slower than a placed design's.
 
-Run: `make sta` on the tree of commit 746b388, 102 s on one thread (yosys
-about 40 s a corner). 5,122 cells, 668 flops (all mapped to DFFASRHQNx1).
+Run: `make sta` on the tree of commit 3845df0 (the same figures on 746b388),
+78 s on one thread (102 s on 746b388; yosys about 40 s a corner). 5,122
+cells, 668 flops (all mapped to DFFASRHQNx1, the kit's flop with
+asynchronous set and reset, its unused pin tied).
 
 | Figure | SS | FF |
 |---|---|---|

@@ -1,6 +1,6 @@
 # Logic setup at 5.0 GHz / 8: the set estimate behind the detector's sample
 
-Symptom: the pre-placement estimate (`make sta`, commit 746b388; docs/design.md,
+Symptom: the pre-placement estimate (`make sta`, commit 3845df0; docs/design.md,
 Logic timing estimate) gives setup WNS -2438.1 ps at SS and -750.9 ps at FF
 with clk_log at 1600 ps, 619 endpoints violating at SS and 10 at FF.
 
