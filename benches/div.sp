@@ -4,39 +4,58 @@
 * tspc_div8 that are not eight input periods, half periods that are not four,
 * a glitch on clk_log (a crossing of 20% or 80% of vdd without its crossing of
 * 50%), an output edge missing at the start or the end, and an output high at
-* the release of the reset; summed over five runs of 45 input cycles each:
-*   1  3.0 GHz, 50% input duty
-*   2  5.0 GHz, 50%
-*   3  5.0 GHz, 40%
-*   4  5.0 GHz, 60%
-*   5  5.0 GHz, 50%, with two stops of the reference of 30 ns each: after
-*      16 cycles it stops low, after 13 more it stops high; each time it
-*      returns with whole cycles (the divider's state at the two stops
-*      differs: 12 and 25 input cycles after the release)
+* the release of the reset; summed over four runs:
+*   1  3.0 GHz, 50% input duty, 28 input cycles
+*   2  5.0 GHz, 40%, 28 cycles
+*   3  5.0 GHz, 60%, 28 cycles
+*   4  5.0 GHz, 50%, 42 cycles, with two stops of the reference of 30 ns
+*      each: after 16 cycles it stops low, after 13 more it stops high; each
+*      time it returns with whole cycles (the divider's state at the two
+*      stops differs: 12 and 25 input cycles after the release)
+* Run 4 is also the 5.0 GHz, 50% case: a run of it without stops (the run
+* 2 of the former five) counted the same periods again and is dropped.  28
+* cycles: the release comes in the fourth, the first output rise is due at
+* the fourth input rise after it, and 28 cycles give three output periods
+* after it and the check of missing edges at the end (meas::div_errors).
+* In run 4, 12 cycles after the second stop give an output period that
+* spans it and one whole period after it.
 * The logic's clock stops with the reference; loss of reference is detected
 * on the 100 MHz housekeeping clock, so the divider must hold its state
 * through a stop of any length and resume without a runt or an extra edge.
 * The forwarded clock enters rx through 15 ps edges behind 50*rscale ohm (the
 * source impedance): three pulse trains and a step in series (the step holds
 * the input high during the second stop), which with stop = 0 join into one
-* clock. rx carries what it drives in the dll: the line's cdc (its output
-* into the first coarse cell's input, nmos 3 + pmos 2 fins), the vdc (with hb
-* and the band bits at 0; its output into the clock pins of 17 saff, nmos 51
-* + pmos 51 fins, as cdc's own dummy) and the divider. clk_log carries a
-* flop's input: the clock inverter of the kit's flop (asap7sc7p5t DFFHQNx1,
-* read off the kit's LVT netlist: nmos 2 + pmos 2 fins) into the flop's next
-* clock gate (2 + 2 fins). rst_n enters through 100*rscale ohm with a 15 ps
-* edge and is released in the low phase of the fourth input cycle.
-* Each run k writes div_wave_k.txt (wrdata v(clk_in) v(rst_n) v(clk_log))
-* and div_run_k.txt (its stop time, cycle count, frequency, duty and stop
-* flag as NAME = NUMBER lines).
+* clock. rx carries what it drives in the dll (circuits/dll.sp): the divider,
+* and the inputs of the line's cdc and of the TDC's vdc, each the first NAND
+* input of the cell (nmos 3 + pmos 2 fins of gate), as MOS capacitors: the
+* figure reads the divider alone, and what cdc and vdc drive is no load of
+* rx (the former deck ran both cells with their own loads).
+* clk_log carries what it drives in the dll: the clk_log pins of the four
+* landing cells (mux16 and fine_land of each path; each pin is an inverter
+* 1n/1p and a nor input 1n/1p: nmos 8 + pmos 8 fins in all), as MOS
+* capacitors; the logic reads clk_log through its adc_bridge, which loads
+* nothing. rst_n enters through 100*rscale ohm with a 15 ps edge and is
+* released in the low phase of the fourth input cycle.
+* Each run k writes div_wave_k.txt (wrdata v(clk_in) v(rst_n) v(clk_log)
+* v(clk_rx)) and div_run_k.txt (its stop time, cycle count, frequency, duty
+* and stop flag as NAME = NUMBER lines); the post script also prints the
+* divider's delay from clk_rx at 3.0 and 5.0 GHz (delay_3g_ps, delay_5g_ps).
+* Run time, wall, on the shared machine (load 7 to 11 on its 8 cores),
+* `signoff sim signoff/loquart.toml div --corner C`, one run at a time:
+* 104 s at ss_0p665V_105C, 107 s at tt_0p70V_25C, 133 s at ff_0p735V_m20C;
+* the former deck (five runs of 45 cycles, cdc and vdc with their own
+* loads on rx) took about 350 s at tt and at ss, two runs side by side on
+* the same machine (load about 7), and 193 to 210 s in CI's run.  Most of
+* it now is run 4's 60 ns of stops at 3 ps (23,000 of its 31,000 steps).
+* Figures, before and after: errors 0 at every corner both times.
 
 * parameters
 .param fin=3e9 duty=0.5 stop=0 tmax=2p
 .param tper={1/fin} tedge=15p
-* input cycles of the three trains (45 in all; the second stop adds one input
-* rise, the step up that holds the input high) and the length of a stop
-.param na=16 nb=13 nc=16 tlen=30n
+* input cycles of the three trains (28 without stops, 42 with them; the
+* second stop adds one input rise, the step up that holds the input high)
+* and the length of a stop
+.param na=16 nb=6 nc=6 tlen=30n
 .param ta=20p
 .param trel={ta+3.75*tper}
 .param tb={ta+na*tper+stop*tlen}
@@ -64,33 +83,28 @@ Xrx clk_in clk_rx vdd 0 rx
 Xdiv clk_rx rst_n clk_log vdd 0 tspc_div8
 
 * loads
-* the line's constant delay cell and the TDC's variable delay cell, each
-* with the load of its own output
-Xcdc clk_rx cdc_out vdd 0 cdc
-Nld_cell_n 0 cdc_out 0 0 nmos_lvt l=20n nfin=3
-Nld_cell_p vdd cdc_out vdd vdd pmos_lvt l=20n nfin=2
-Xvdc clk_rx ck_tdc 0 0 0 0 vdd 0 vdc
-Nld_tdc_n 0 ck_tdc 0 0 nmos_lvt l=20n nfin=51
-Nld_tdc_p vdd ck_tdc vdd vdd pmos_lvt l=20n nfin=51
-* a flop's clock input on clk_log (the kit flop's clock inverter and the
-* gate it drives)
-Nff_ck_p ff_ck clk_log vdd vdd pmos_lvt l=20n nfin=2
-Nff_ck_n ff_ck clk_log 0 0 nmos_lvt l=20n nfin=2
-Nff_ld_n 0 ff_ck 0 0 nmos_lvt l=20n nfin=2
-Nff_ld_p vdd ff_ck vdd vdd pmos_lvt l=20n nfin=2
-Cw_ff_ck ff_ck 0 {0.15f*wire_scale*cscale}
+* the inputs of cdc and vdc on clk_rx (nand_a of each: nmos 3 + pmos 2
+* fins of gate), as MOS capacitors
+Nld_rx_n 0 clk_rx 0 0 nmos_lvt l=20n nfin=6
+Nld_rx_p vdd clk_rx vdd vdd pmos_lvt l=20n nfin=4
+* the clk_log pins of the four landing cells (mux16 and fine_land of both
+* paths: inverter 1n/1p and nor input 1n/1p each), as MOS capacitors
+Nld_log_n 0 clk_log 0 0 nmos_lvt l=20n nfin=8
+Nld_log_p vdd clk_log vdd vdd pmos_lvt l=20n nfin=8
 
 * analysis
-* the largest step is 2 ps while the clock runs (runs 1 to 4) and 3 ps in
+* the largest step is 2 ps while the clock runs (runs 1 to 3) and 3 ps in
 * the run with the stops, whose 60 ns are mostly static; the edges set
-* smaller steps themselves (at 5 ps the run with the stops ended early at
-* ff_0p735V_m20C, 1.26 ns in: timestep too small)
+* smaller steps themselves.  Coarser steps fail at ff_0p735V_m20C (-20 C)
+* with "timestep too small" at clk_in: 4 ps in runs 1 to 3 (1.54 ns in),
+* 5 ps in the run with the stops (1.26 ns in; with method=gear 0.87 ns
+* in), 12 ps at 141 ps (bare ngspice runs of this deck, not kept)
 .option method=trap
 .tran 1p {tend} 0 {tmax}
 
 * measures
 .control
-foreach k 1 2 3 4 5
+foreach k 1 2 3 4
   if $k = 1
     alterparam fin = 3e9
     alterparam duty = 0.5
@@ -99,16 +113,16 @@ foreach k 1 2 3 4 5
   end
   if $k = 2
     alterparam fin = 5e9
-  end
-  if $k = 3
     alterparam duty = 0.4
   end
-  if $k = 4
+  if $k = 3
     alterparam duty = 0.6
   end
-  if $k = 5
+  if $k = 4
     alterparam duty = 0.5
     alterparam stop = 1
+    alterparam nb = 13
+    alterparam nc = 12
     alterparam tmax = 3p
   end
   reset
@@ -118,7 +132,7 @@ foreach k 1 2 3 4 5
   echo "fin = $&fin" >> div_run_{$k}.txt
   echo "duty = $&duty" >> div_run_{$k}.txt
   echo "stop = $&stop" >> div_run_{$k}.txt
-  wrdata div_wave_{$k}.txt v(clk_in) v(rst_n) v(clk_log)
+  wrdata div_wave_{$k}.txt v(clk_in) v(rst_n) v(clk_log) v(clk_rx)
 end
 echo div: done
 .endc

@@ -6,7 +6,10 @@
 *   rst_n  input   asynchronous reset, active low: while 0, every stage is
 *                  cleared and out is low
 *   out    output  clk_log = clk / 8, 50% duty (each stage toggles); drives the
-*                  logic's clock input (a flop's clock input load)
+*                  clk_log pins of the four landing cells in the dll (mux16 and
+*                  fine_land of both paths: an inverter 1n/1p and a nor input
+*                  1n/1p each, 16 fins of gate) and the logic's clock, read
+*                  through an adc_bridge that loads nothing
 *   vdd    supply
 *   vss    supply
 *
@@ -66,20 +69,33 @@
 *     of drive, from the saturation currents per fin at ss (29.8 n, 24.9 p
 *     uA), taking a series stack of k as 1/k: 29.8 / 8.3 = 3.6 and
 *     49.8 / 9.9 = 5.0
-*   output inverter 2n/2p into the logic's clock input
-*   Delay, clk_rx to clk_log at 4 GHz with the div bench's loads (a run of
-*     benches/div.sp at fin = 4 GHz in bare ngspice with the corner's
-*     header): 64.9 ps at tt_0p70V_25C, 89.4 ps at ss_0p665V_105C, 49.8 ps at
-*     ff_0p735V_m20C (without keepers, nfin 1 in stages 2 and 3: 56.9, 82.0
-*     and 41.6 ps)
+*   output inverter 2n/2p into the four landing cells' clk_log pins, 16 fins
+*     of gate (fanout 4)
+*   Delay, clk_rx to clk_log, at the dll's load of 16 fins (div bench,
+*     delay_3g_ps and delay_5g_ps: each clk_log rise from the clk_rx rise
+*     before it, the median over the run; `signoff sim signoff/loquart.toml
+*     div --corner C`):
+*       tt_0p70V_25C    67.84 ps at 3.0 GHz, 67.74 ps at 5.0 GHz
+*       ss_0p665V_105C  93.22 ps, 93.12 ps
+*       ff_0p735V_m20C  52.37 ps, 52.33 ps
+*     read at the step of those runs (2 ps at most)
+*     The former figures, at 4 GHz into a kit flop's clock (4 fins of
+*     gate, a load that clk_log does not carry in the dll): 64.9 ps at
+*     tt_0p70V_25C, 89.4 ps at ss_0p665V_105C, 49.8 ps at ff_0p735V_m20C
+*     (without keepers, nfin 1 in stages 2 and 3: 56.9, 82.0 and 41.6 ps);
+*     the 64.9 and 90.0 ps figures of the stage sizes above are of that
+*     load too
 * DC: with rst_n high and the clock static, ngspice's operating point of a
 * divider without its state set may fail; start a deck with rst_n low (the
 * loop and div benches do).
 * Simulated: div bench (benches/div.sp, signoff sim signoff/loquart.toml div),
-* 0 errors at tt_0p70V_25C, ss_0p665V_105C and ff_0p735V_m20C over its five
-* runs (3.0 and 5.0 GHz at 50% input duty, 5.0 GHz at 40% and 60%, and
-* 5.0 GHz with a 30 ns stop low and a 30 ns stop high); through the stops at
-* ss_0p665V_105C every node of the divider held its level to the mV (bare
+* 0 errors at tt_0p70V_25C, ss_0p665V_105C and ff_0p735V_m20C over its four
+* runs (3.0 GHz at 50% input duty, 5.0 GHz at 40% and 60%, and 5.0 GHz at
+* 50% with a 30 ns stop low and a 30 ns stop high), with clk_log carrying
+* the four landing cells' clk_log pins; 0 errors also over the former
+* deck's five runs (45 cycles each, a kit flop's clock on clk_log) at tt
+* and ss.  Through the stops at ss_0p665V_105C every node of the divider
+* held its level to the mV (bare
 * ngspice, rx and the divider alone at 3.0 GHz, a 30 ns stop low and a 30 ns
 * stop high).
 *

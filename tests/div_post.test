@@ -72,11 +72,12 @@ proc pwl_at {pwl grid} {
 # whose edge is left out, stopafter leaves out every edge after n, and
 # extra lists {t v} changes of the output added by hand; high 1 starts the
 # output high until 50 ps after the release; shift s makes every edge come s
-# input rises later (the first rise at n = 4 + s). Returns {t clk_in rst_n clk_log
-# ncyc_rises tend}.
+# input rises later (the first rise at n = 4 + s); clk_rx is clk_in rxd ps
+# later (so the divider's delay from clk_rx is D - rxd). Returns {t clk_in
+# rst_n clk_log clk_rx ncyc_rises tend}.
 proc div_run {args} {
     set o [dict merge {T 200.0 ncyc 45 duty 0.5 stops {} D 80.0 moves {} drop {}
-        stopafter {} extra {} high 0 shift 0} $args]
+        stopafter {} extra {} high 0 shift 0 rxd 10.0 fin 5e9} $args]
     set vdd 0.7
     set T [dict get $o T]
     set rises {}
@@ -128,15 +129,16 @@ proc div_run {args} {
     set sig(clk_in) [ramps 0.0 $ch]
     set sig(rst_n) [ramps 0.0 [list [list $trel $vdd]]]
     set sig(clk_log) [ramps [expr {[dict get $o high] ? $vdd : 0.0}] $och]
+    set sig(clk_rx) [ramps 0.0 [lmap c $ch {list [expr {[lindex $c 0] + [dict get $o rxd]}] [lindex $c 1]}]]
     set grid {}
     for {set x 0.0} {$x <= $tend} {set x [expr {$x + 20.0}]} { lappend grid $x }
-    foreach n {clk_in rst_n clk_log} {
+    foreach n {clk_in rst_n clk_log clk_rx} {
         foreach {x y} $sig($n) { if {$x >= 0 && $x <= $tend} { lappend grid $x } }
     }
     lappend grid $tend
     set grid [lsort -real -unique $grid]
     set out [list [lmap x $grid {expr {$x * 1e-12}}]]
-    foreach n {clk_in rst_n clk_log} { lappend out [pwl_at $sig($n) $grid] }
+    foreach n {clk_in rst_n clk_log clk_rx} { lappend out [pwl_at $sig($n) $grid] }
     lappend out [llength $rises] [expr {$tend * 1e-12}]
     return $out
 }
@@ -229,8 +231,9 @@ test count-1 {count_in: half-open window} -body {
 
 # ---------------------------------------------------------------- div_post.tcl
 
-# write_runs: five runs into folder name; runs is a list of five div_run
-# option lists; fix is a dict k -> {tstop ncyc} overrides of the run file
+# write_runs: four runs into folder name; runs is a list of four div_run
+# option lists (fin, default 5e9, goes into the run file); fix is a dict
+# k -> {tstop ncyc} overrides of the run file
 proc write_runs {name runs {fix {}}} {
     global work
     set dir [file join $work $name]
@@ -238,18 +241,19 @@ proc write_runs {name runs {fix {}}} {
     set k 0
     foreach opts $runs {
         incr k
-        lassign [div_run {*}$opts] t a b c nr tend
+        lassign [div_run {*}$opts] t a b c rx nr tend
         set rows {}
-        foreach x $t y1 $a y2 $b y3 $c {
+        foreach x $t y1 $a y2 $b y3 $c y4 $rx {
             set ts [format %.9e $x]
-            lappend rows "$ts [format %.6e $y1] $ts [format %.6e $y2] $ts [format %.6e $y3]"
+            lappend rows "$ts [format %.6e $y1] $ts [format %.6e $y2] $ts [format %.6e $y3] $ts [format %.6e $y4]"
         }
         write_file [file join $dir div_wave_$k.txt] "[join $rows \n]\n"
         set stop [expr {[string match *stops* $opts] ? 1 : 0}]
         set tstop $tend
         set ncyc $nr
         if {[dict exists $fix $k]} { lassign [dict get $fix $k] tstop ncyc }
-        write_file [file join $dir div_run_$k.txt] "tstop = $tstop\nncyc = $ncyc\nfin = 5e9\nduty = 0.5\nstop = $stop\n"
+        set fin [dict get [dict merge {fin 5e9} $opts] fin]
+        write_file [file join $dir div_run_$k.txt] "tstop = $tstop\nncyc = $ncyc\nfin = $fin\nduty = 0.5\nstop = $stop\n"
     }
     return $dir
 }
@@ -263,13 +267,29 @@ proc run_post {dir args} {
     list $rc $out
 }
 
-set five [list {} {} {duty 0.4} {duty 0.6} {stops {{15 low 30000} {28 high 30000}}}]
+# the deck's four runs: 3.0 GHz (T 333.3 ps, clk_rx 10 ps after clk_in: the
+# divider's delay from clk_rx 70 ps), 5.0 GHz at 40% (clk_rx 25 ps after:
+# 55 ps) and 60%, and 5.0 GHz with the stops
+set five [list {fin 3e9 T 333.3} {duty 0.4 rxd 25.0} {duty 0.6} {stops {{15 low 30000} {28 high 30000}}}]
 
-test post-1 {five clean runs: errors = 0, a note for each run} -body {
+test post-1 {four clean runs: errors = 0, a note for each run, the delays at 3.0 and 5.0 GHz} -body {
     lassign [run_post [write_runs p1 $five] 0.7] rc out
     list $rc [regexp -all -line {^note: run \d .* errors 0 \(release 0, glitch 0, first 0, period 0, half 0, last 0\)$} $out] \
-        [regexp -line {^errors = 0$} $out]
-} -result {0 5 1}
+        [regexp -line {^errors = 0$} $out] [regexp -inline -line {^delay_3g_ps = .*$} $out] \
+        [regexp -inline -line {^delay_5g_ps = .*$} $out]
+} -result {0 4 1 {{delay_3g_ps = 70.00}} {{delay_5g_ps = 55.00}}}
+
+test post-1b {the delays follow their runs: swapped offsets give swapped delays} -body {
+    set runs [list {fin 3e9 T 333.3 rxd 25.0} {duty 0.4 rxd 10.0} {duty 0.6} {stops {{15 low 30000} {28 high 30000}}}]
+    lassign [run_post [write_runs p1b $runs] 0.7] rc out
+    list $rc [regexp -inline -line {^delay_3g_ps = .*$} $out] [regexp -inline -line {^delay_5g_ps = .*$} $out]
+} -result {0 {{delay_3g_ps = 55.00}} {{delay_5g_ps = 70.00}}}
+
+test post-1c {a divider with no output rise at 3.0 GHz fails with no figure} -body {
+    set runs [lreplace $five 0 0 {fin 3e9 T 333.3 stopafter 0}]
+    lassign [run_post [write_runs p1c $runs] 0.7] rc out
+    list $rc [string match {*run 1: no clk_log rise after the release*} $out] [string match {*errors =*} $out]
+} -result {1 1 0}
 
 test post-2 {the errors of the runs add up} -body {
     set runs [lreplace $five 1 1 {drop {20 24}}]
@@ -284,10 +304,10 @@ test post-3 {a run that did not reach its stop time fails with no figure} -body 
 } -result {1 1 0}
 
 test post-4 {an input with another count of rises than the deck made fails} -body {
-    lassign [run_post [write_runs p4 $five [dict create 5 [list 1e-9 45]]] 0.7] rc out
+    lassign [run_post [write_runs p4 $five [dict create 4 [list 1e-9 45]]] 0.7] rc out
     set dir [file join $::work p4]
     # the stop time is met (1 ns), the count is not (46 rises)
-    list $rc [string match {*run 5 has 46 input rising edges, its deck made 45*} $out]
+    list $rc [string match {*run 4 has 46 input rising edges, its deck made 45*} $out]
 } -result {1 1}
 
 test post-5 {a missing wave or run file, or a garbled one, fails with no figure} -body {
