@@ -14,10 +14,11 @@
 *
 * Topology: vdc net for net and size for size, with hb and b0..b2 tied to
 * vss, so that the half-cell load stays cut off and loads h2 exactly as in
-* vdc with hb = 0; and a dummy load on out equal to what vdc drives: the
-* clock pins of the 16 saff of the tdc and of the saff phase detector, nmos
-* 3 + pmos 3 fins each, as MOS capacitors of nmos 51 + pmos 51 fins.  vdc carries in turn a dummy equal to
-* the first coarse cell's input.
+* vdc with hb = 0; and a dummy load on out equal to what vdc drives in the
+* dll (ck_tdc, circuits/dll.sp): the clock pins of 18 saff, the 16 of the
+* tdc, the saff phase detector and the saff of fo1_dummy, nmos 3 + pmos 3
+* fins each, as MOS capacitors of nmos 54 + pmos 54 fins.  vdc carries in
+* turn a dummy equal to the first coarse cell's input.
 *   nand_a, nand_b   copies of the NANDs of coarse_cell: h1, h2
 *   half-cell load   as in vdc, always off
 *   inv1 3n/3p, inv2 10n/12p: the output stage of vdc
@@ -26,12 +27,20 @@
 * benches/line.sp, cdc into two coarse cells whose taps each drive a saff d
 * pin, vdc with hb = 0 into the clock pins of 17 saff): in to out 24.09 ps
 * rising and 25.50 ps falling, 0.28 and 0.33 ps before vdc with hb = 0
-* (aim within 2 ps).  On benches/line.sp, cdc_delay 31.66 ps at
-* ss_0p665V_105C (105 C).  In the model bench's block measurements
+* (aim within 2 ps).  On benches/line.sp (cdc_delay, rising edge, band 0,
+* `signoff sim signoff/loquart.toml line --corner ss_0p665V_105C`): 32.138
+* ps at 105 C and 28.565 ps at -20 C with this dummy of 18 clock pins,
+* against 31.812 and 28.293 ps with the former dummy of 17 (nmos 51 +
+* pmos 51), in the line bench of that time, whose vdc drove 17 clock pins
+* too.  The dummy follows vdc's load in the dll, which has 18 (the 16 TDC
+* flops, the phase detector and fo1_dummy's saff): the line bench's vdc now
+* drives 18 as well.  In the model bench's block measurements
 * (`signoff sim signoff/loquart.toml model --corner C`, delay table, band
 * means, rising edge) cdc is 24.202 against vdc's 23.993 ps at tt_0p70V_25C,
 * 32.337 against 32.097 at ss_0p665V_105C, 19.298 against 19.150 at
-* ff_0p735V_m20C: 0.15 to 0.24 ps after vdc.  The half-cell capacitors
+* ff_0p735V_m20C: 0.15 to 0.24 ps after vdc, with the former dummy of 17
+* clock pins (the model bench was not run again with this one; its own
+* stand-ins of vdc's load are still 17 pins, model/decks/line.sp).  The half-cell capacitors
 * follow vdc's (base 17, b0 3, b1 5, b2 13 fins), behind the hb switch that
 * is always cut off here; the figures above were taken with the former
 * copies (11, 3, 7, 18), which sit on the far side of the same cut-off
@@ -68,10 +77,11 @@ Ni1_n h3 h2 vss vss nmos_lvt l=20n nfin=3
 Ni1_p h3 h2 vdd vdd pmos_lvt l=20n nfin=3
 Ni2_n out h3 vss vss nmos_lvt l=20n nfin=10
 Ni2_p out h3 vdd vdd pmos_lvt l=20n nfin=12
-* dummy load: the clock pins that vdc drives, the 16 saff of the tdc and the
-* saff phase detector (nmos 3 + pmos 3 fins each, 17 flops)
-Ndum_n vss out vss vss nmos_lvt l=20n nfin=51
-Ndum_p vdd out vdd vdd pmos_lvt l=20n nfin=51
+* dummy load: the clock pins that vdc drives, the 16 saff of the tdc, the
+* saff phase detector and fo1_dummy's saff (nmos 3 + pmos 3 fins each, 18
+* flops)
+Ndum_n vss out vss vss nmos_lvt l=20n nfin=54
+Ndum_p vdd out vdd vdd pmos_lvt l=20n nfin=54
 * estimated wire load on every net the cell drives
 Cw_h1 h1 vss {0.15f*wire_scale*cscale}
 Cw_h2 h2 vss {0.15f*wire_scale*cscale}

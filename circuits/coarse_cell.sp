@@ -52,8 +52,13 @@
 *   band loads: on out, switches of nfin 2, 4, 8 and MOS capacitors of nfin
 *     3, 4, 16 for b0, b1, b2; on mid, switches of nfin 1, 2, 4 and
 *     capacitors of nfin 1, 1, 1.
-*     - b0 (switches 2 and 1, capacitors 3 and 1): band 1 (b0 alone) is the
-*       band of the 4 GHz loop, whose preset codes were tuned on it
+*     - b0 (switches 2 and 1, capacitors 3 and 1): sized when the loop
+*       bench of milestone 1 ran at 4 GHz from preset codes in band 1 (b0
+*       alone), which were tuned on it; that preset run no longer runs (the
+*       loop bench now starts from the model's locked state at the corner,
+*       in the band that the model's band search takes), so this size has
+*       no figure of a bench that runs behind it beyond the line bench's
+*       tau and overlap below
 *     - the b1 and b2 switches stay at 4, 8 (out) and 2, 4 (mid): while off
 *       they load out and mid by their junctions only, so bands 0 and 1 keep
 *       their delays (band 0 at tt the same to 0.01 ps, first edges, as
@@ -94,10 +99,12 @@
 *     slower than band 4 (44.72 ps): the band order is not the delay order
 *     there
 *   keepers pmos nfin=1: the least size; they only hold a node at rest
-*   power: the former line bench's power run (4 GHz in the band that the
-*     band search takes; cdc, 16 cells, vdc, the TDC and both multiplexers
-*     with their fine lines; the line bench no longer runs it):
-*     178.8 uW at ss 105 C (band 0), 265.0 uW at ff -20 C (band 2)
+*   power: 178.8 uW at ss 105 C (band 0) and 265.0 uW at ff -20 C (band
+*     2) came from a power run at 4 GHz of a former line bench (cdc, 16
+*     cells, vdc, the TDC and both multiplexers with their fine lines, in
+*     the band that the band search takes), which no longer runs: no bench
+*     that runs now gives the line's own power; the loop bench's power row
+*     is the whole core's (0.3424 mW at tt_0p70V_25C, README's table)
 *
 * Devices: 26.
 .subckt coarse_cell in out en b0 b1 b2 vdd vss

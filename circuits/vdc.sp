@@ -3,7 +3,9 @@
 *
 * Ports (subcircuit order):
 *   in    input   clock from the receiver (clk_rx)
-*   out   output  sampling clock of the 16 saff (clk of the tdc level)
+*   out   output  sampling clock ck_tdc: the 16 saff of the tdc level, the
+*                 saff phase detector and fo1_dummy's saff (18 clock pins in
+*                 circuits/dll.sp)
 *   hb    input   half-cell bit: 1 adds half a coarse cell of the selected band
 *   b0    input   band bit 0 (the line's band code)
 *   b1    input   band bit 1
@@ -30,15 +32,16 @@
 *                    loads (nmos switch gated by b_i, MOS capacitor); pmos
 *                    keepers gated by hb and by b_i hold p and the capacitor
 *                    gates low while they are cut off, so no node floats
-*   inv1, inv2       output stage for the 16 clock pins of the tdc
+*   inv1, inv2       output stage for the 18 saff clock pins on ck_tdc
 *   dummy            MOS capacitors nmos 3 + pmos 2 fins on out: the input of
 *                    the first coarse cell, which loads cdc and not vdc
 *
 * Sizes and their reasons.  Figures of record from the model bench's block
 * measurements (its line deck: this cell clocking the 16-saff TDC on the
 * line with its real load, and a pair of this cell, hb = 0 and hb = 1, on a
-* second receiver, each into MOS-capacitor stand-ins of the 17 clock pins,
-* nmos 51 + pmos 51 fins), read from the bench's delay table (tau_r, t_hb_r,
+* second receiver, each into MOS-capacitor stand-ins of 17 clock pins,
+* nmos 51 + pmos 51 fins, one saff short of the dll's 18: model/decks/line.sp
+* as it stands), read from the bench's delay table (tau_r, t_hb_r,
 * t_vdc0_r, t_cdc_r), one run a corner:
 *   signoff sim signoff/loquart.toml model --corner tt_0p70V_25C
 *   signoff sim signoff/loquart.toml model --corner ss_0p665V_105C
@@ -52,8 +55,8 @@
 *     after vdc).  The
 *     capacitors behind the cut switch do not load h2 (the hb = 0 delay is
 *     the same for base capacitors of 11 to 20 fins in the scratch runs
-*     below); cdc's copies of them (11, 7, 18 fins) behind its always-off
-*     switch therefore still match vdc's hb = 0 load.
+*     below); cdc's copies of them (now 17, 3, 5, 13 fins, as here)
+*     behind its always-off switch therefore match vdc's hb = 0 load.
 *   base capacitor nfin=17 (was 11), band capacitors b0 3, b1 5 (was 7),
 *     b2 13 (was 18), band switches 2, 4, 8 as before.  The base capacitor
 *     moves every band alike, about 0.17 ps a fin at tt (2% of tau/2 in
@@ -93,11 +96,14 @@
 *     joins p to a falling h2 only once h2 has come down to p's level:
 *     with h2 high p rests a threshold below it (0.49 V against 0.69 V,
 *     scratch run at tt, band 0), so the load is seen on less of the fall
-*   inv1 3n/3p, inv2 10n/12p: fanout about 4 and 5 into the 102 fins of
-*     clock-pin gate; in to out with hb = 0 into the TDC 23.993 ps rising,
-*     25.218 ps falling at tt, against cdc into the first coarse cell
-*     24.202 and 25.401 ps (model bench, tt_0p70V_25C, as above): vdc 0.21
-*     and 0.18 ps ahead of cdc
+*   inv1 3n/3p, inv2 10n/12p: fanout about 4 and 5 into the 108 fins of
+*     clock-pin gate in the dll (18 saff, nmos 3 + pmos 3 fins each); in
+*     to out with hb = 0 into the TDC 23.993 ps rising, 25.218 ps falling
+*     at tt, against cdc into the first coarse cell 24.202 and 25.401 ps
+*     (model bench, tt_0p70V_25C, as above, whose stand-ins are 102 fins
+*     and whose cdc carried a dummy of 102 fins too): vdc 0.21 and 0.18 ps
+*     ahead of cdc.  cdc's dummy is now 108 fins, as the dll's load; the
+*     model bench's stand-ins were not changed with it (not run again)
 *
 * Devices: 26.
 .subckt vdc in out hb b0 b1 b2 vdd vss
