@@ -22,7 +22,7 @@ BENCH ?= line
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup plot-setup loop test tcltest model model-rtl model-plot agree bare fine park tables clean
+.PHONY: all setup plot-setup loop test tcltest model model-rtl model-plot agree bare fine line-mux3 park tables clean
 
 all: rtl
 
@@ -102,6 +102,29 @@ fine:
 	cd $(FINE_DIR) && cat header.sp $(ROOT)/benches/fine.sp > run.sp && ngspice -b run.sp > run.log 2>&1; \
 	    grep -q '^fine bench end' run.log || { echo "fine bench did not reach its end: see $(FINE_DIR)/run.log"; exit 1; }
 	cd $(FINE_DIR) && tclsh $(ROOT)/scripts/fine_post.tcl
+
+# The line bench with a third tap multiplexer (decision D4, docs/design.md):
+# a scratch copy of benches/line.sp, in bare ngspice, with one more mux16
+# hung on every tap (a copy of mux 2's instance line, on its own supply
+# vdd_m3, selecting the same tap t9) and a fine line behind it at code 7,
+# whose output carries 22 fins of gate (nmos 12 + pmos 10) as the two
+# fine lines' outputs do in the dll; its post script is the line bench's,
+# and the deck prints the third path's supply current: its mean over the
+# run (i_m3_avg), the static current with t9 standing high and low
+# (i_m3_hi at the end of window 0, i_m3_lo at the end of window 1) and the
+# mean level of t9 (v9_avg). One corner, temperature and wire scale a call:
+#   make line-mux3 CORNER=ss_0p665V_105C TEMP=105
+L3_DIR = build/bare/line_mux3/$(CORNER)_t$(or $(TEMP),corner)_w$(WIRE)
+line-mux3:
+	tclsh scripts/header.tcl $(CORNER) $(L3_DIR) $(if $(TEMP),temp=$(TEMP)) wire_scale=$(WIRE)
+	sed -e '/^Xmux2 /{p;s/^Xmux2 /Xmux3 /;s/ mo2 vdd vss mux16/ mo3 vdd_m3 vss mux16/;}' \
+	    -e '/^Xmux3 /a Vdd_m3 vdd_m3 0 {vdd}\nXfl3 mo3 fo3 vdd_m3 vdd_m3 vdd_m3 vss vdd_m3 vss fine_line\nNfo3_n vss fo3 vss vss nmos_lvt l=20n nfin=12\nNfo3_p vdd_m3 fo3 vdd_m3 vdd_m3 pmos_lvt l=20n nfin=10\n.csparam s1v={s1}\n.csparam s2v={s2}' \
+	    -e '/^echo line bench end/i let t_hi = s1v - 20e-12\nlet t_lo = s2v - 20e-12\nmeas tran i_m3_avg avg i(vdd_m3) from=0 to=$$&tstop_s\nmeas tran v9_avg avg v(t9) from=0 to=$$&tstop_s\nmeas tran i_m3_hi find i(vdd_m3) at=$$&t_hi\nmeas tran i_m3_lo find i(vdd_m3) at=$$&t_lo' \
+	    benches/line.sp > $(L3_DIR)/line_mux3.sp
+	@grep -c '^Xmux3 .* mo3 vdd_m3 vss mux16$$' $(L3_DIR)/line_mux3.sp >/dev/null || { echo "line-mux3: no third multiplexer made from mux 2's instance line"; exit 1; }
+	cd $(L3_DIR) && cat header.sp line_mux3.sp > run.sp && ngspice -b run.sp > run.log 2>&1; \
+	    grep -q '^line bench end' run.log || { echo "line-mux3 did not reach its end: see $(L3_DIR)/run.log"; exit 1; }
+	cd $(L3_DIR) && grep -E '^(i_m3_avg|v9_avg|i_m3_hi|i_m3_lo) ' run.log && tclsh $(ROOT)/scripts/line_post.tcl
 
 # The park gate's cell bench (not yet in the dll): one corner a call.
 park:

@@ -21,7 +21,15 @@
 * tmax: the time step (ngspice keeps it at tmax throughout: the kit's
 * compiled device model gives no truncation-error step control here).  The
 * step's error in tau grows as (tmax/tau)^2: at 2.5 ps band 0 at
-* ff_0p735V_m20C (-20 C) read 0.96% slow against a 1 ps run.
+* ff_0p735V_m20C (-20 C) read 0.96% slow against a 1 ps run.  The
+* measurement's resolution is this step error: over the first two windows
+* at ss_0p665V_105C (105 C), the former deck at 2.2 ps read band 0 21.778
+* ps and band 1 27.083 ps against 21.733 and 27.045 ps at 1 ps (+0.21%,
+* +0.14%); at 4 ps 21.906 and 27.197 (+0.80%, +0.56%), and the 4 ps run
+* took 62 s against 85 s at 2.2 ps (43% fewer steps, each with more
+* Newton iterations): the step stays at 2.2 ps (bare ngspice, the deck of
+* `signoff sim signoff/loquart.toml line --corner ss_0p665V_105C` cut at
+* s2, one run at a time beside other runs on the machine).
 .param tlead=60p
 .param thalf=250p
 .param tedge=12p
@@ -92,22 +100,33 @@ Xrx clk_pad clk_rx vdd_rx vss rx
 .include circuits/coarse_line.sp
 Xline clk_rx t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd b0 b1 b2 vdd vss coarse_line
 * loads
-* the line's real load on every tap: the TDC (16 saff, clocked by vdc from
-* clk_rx, as in the dll, with the phase detector on the same clock), the data
-* inputs of both tap multiplexers (Gray selects 0100 and 1100: taps 8 and 9,
-* each driving a fine line at code 0 as in the dll) and the next cell
+* the line's real load on every tap, as in the dll (circuits/dll.sp): the
+* TDC (16 saff, clocked by vdc from clk_rx), the data inputs of both tap
+* multiplexers (Gray selects 0100 and 1100: taps 8 and 9) and the next
+* cell, on t16 the next cell's dummy (tap_dummy)
 .include circuits/tdc.sp
+.include circuits/tap_dummy.sp
 Xvdc clk_rx ck_tdc vss b0 b1 b2 vdd vss vdc
 Xtdc t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 ck_tdc
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vss tdc
+Xtap_dummy t16 vdd b0 b1 b2 vdd vss tap_dummy
+* vdc's other two clock pins in the dll, the phase detector's saff and
+* fo1_dummy's saff (nmos 3 + pmos 3 fins each), as MOS capacitors; the
+* figure reads the line alone, and the saff d pins that fine line 2 and
+* fine line 1 drive are no load of a tap
+Nck_pd_n vss ck_tdc vss vss nmos_lvt l=20n nfin=6
+Nck_pd_p vdd ck_tdc vdd vdd pmos_lvt l=20n nfin=6
 * clk_log and rst_n of each multiplexer at vss: rst_n low holds its select
 * landing latches transparent, so the static selects reach the select devices
 Xmux1 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vss vss vdd vss vss vss mo1 vdd vss mux16
 Xmux2 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vss vss vdd vdd vss vss mo2 vdd vss mux16
-Xfl1 mo1 fo1 vss vss vss vss vdd vss fine_line
-Xfl2 mo2 fo2 vss vss vss vss vdd vss fine_line
-* the phase detector that fine line 2 feeds, clocked by vdc as in the dll
-Xpd fo2 ck_tdc early early_b vdd vss saff
+* each multiplexer's output carries what it drives in the dll, its fine
+* line's input inverter (nmos 3 + pmos 3 fins), as MOS capacitors: the fine
+* lines and what they drive are no load of a tap
+Nmo1_n vss mo1 vss vss nmos_lvt l=20n nfin=3
+Nmo1_p vdd mo1 vdd vdd pmos_lvt l=20n nfin=3
+Nmo2_n vss mo2 vss vss nmos_lvt l=20n nfin=3
+Nmo2_p vdd mo2 vdd vdd pmos_lvt l=20n nfin=3
 * analysis
 .option method=trap klu reltol=3e-3
 .tran {tmax} {s8}
