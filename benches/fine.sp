@@ -378,15 +378,46 @@ Xmux2 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vdd vss vss vss vss
 Xfl1 mo1 fo1 f1_0 f1_1 f1_2 f1_3 vdd vss fine_line
 Xfl2 mo2 fo2 f2_0 f2_1 f2_2 f2_3 vdd vss fine_line
 * loads
-* as in the dll: the TDC (16 saff clocked by vdc from clk_rx) on the taps;
-* fine line 2 feeds the phase detector saff on the same clock; fine line 1
-* feeds the set pulse generator and, through the reset inverter (2n/2p, as
-* in the dll), the reset pulse generator, and they drive the SR latch
-.include circuits/tdc.sp
+* as in the dll (circuits/dll.sp): the TDC's saff (clocked by vdc from
+* clk_rx) on the taps t1 .. t11, the taps whose edges the figure reads (t2,
+* t10) and those before and after them; the TDC's flops on t12 .. t16 are
+* left out: those taps are read by no figure, and their loads reach t10
+* only through two cells or more
+.include circuits/fo1_dummy.sp
+.include circuits/fo2_dummy.sp
 Xvdc clk_rx ck_tdc vss b0 b1 b2 vdd vss vdc
-Xtdc t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 ck_tdc
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vss tdc
+Xff0 t1 ck_tdc q0 qb0 vdd vss saff
+Xff1 t2 ck_tdc q1 qb1 vdd vss saff
+Xff2 t3 ck_tdc q2 qb2 vdd vss saff
+Xff3 t4 ck_tdc q3 qb3 vdd vss saff
+Xff4 t5 ck_tdc q4 qb4 vdd vss saff
+Xff5 t6 ck_tdc q5 qb5 vdd vss saff
+Xff6 t7 ck_tdc q6 qb6 vdd vss saff
+Xff7 t8 ck_tdc q7 qb7 vdd vss saff
+Xff8 t9 ck_tdc q8 qb8 vdd vss saff
+Xff9 t10 ck_tdc q9 qb9 vdd vss saff
+Xff10 t11 ck_tdc q10 qb10 vdd vss saff
+* vdc's load in the dll is 18 clock pins (nmos 3 + pmos 3 fins each): the
+* 11 flops above, the phase detector, fo1_dummy's saff, and the five flops
+* left out, as MOS capacitors of nmos 15 + pmos 15 fins
+Nck_ff_n vss ck_tdc vss vss nmos_lvt l=20n nfin=15
+Nck_ff_p vdd ck_tdc vdd vdd pmos_lvt l=20n nfin=15
+* both fine outputs carry what fo1 and fo2 carry in the dll, 22 fins of
+* gate each: fine line 2 feeds the phase detector saff on the same clock
+* and fo2_dummy (the set and reset edge circuits' load); fine line 1 feeds
+* the set pulse generator and, through the reset inverter (2n/2p, as in
+* the dll), the reset pulse generator, which drive the SR latch, and
+* fo1_dummy (a saff d pin on ck_tdc); each output also drives the landing
+* clock of its fine_land cell (its clk pin: nmos 5 + pmos 4 fins of gate),
+* as MOS capacitors here: the bench drives the fine codes from their own
+* drivers, as static levels
 Xpd fo2 ck_tdc early early_b vdd vss saff
+Xfo2_dummy fo2 vdd vss fo2_dummy
+Nld2_n vss fo2 vss vss nmos_lvt l=20n nfin=5
+Nld2_p vdd fo2 vdd vdd pmos_lvt l=20n nfin=4
+Xfo1_dummy fo1 ck_tdc vdd vss fo1_dummy
+Nld1_n vss fo1 vss vss nmos_lvt l=20n nfin=5
+Nld1_p vdd fo1 vdd vdd pmos_lvt l=20n nfin=4
 Xpg_set fo1 set_p vdd vss pulse_gen
 Ninv_reset_p fo1_b fo1 vdd vdd pmos_lvt l=20n nfin=2
 Ninv_reset_n fo1_b fo1 vss vss nmos_lvt l=20n nfin=2
@@ -405,13 +436,14 @@ Xsr set_p reset_p vss strobe_q strobe_qb vdd vss sr_latch
 * (docs/failures/fine_bench_op_ff.md); in a transient every such node has
 * its capacitance's companion conductance.
 * The control section writes fine_wave.txt (ngspice wrdata: t2, t10, fo1,
-* fo2, b0 b1 b2, f1_0 .. f1_3, f2_0 .. f2_3, vdd) when the transient
+* fo2, b0 b1 b2, f1_0 .. f1_3, f2_0 .. f2_3, vdd, mo1, mo2) when the transient
 * reached its end, and scripts/fine_post.tcl (the bench's post script)
 * computes every figure from it (meas::fine_windows in scripts/meas.tcl):
 * per band tau = (t10 - t2)/8 of e1 and e2, averaged (the warm-up edge
 * within 2 ps of e2); per line the fine path delay fo - t2 of each measured
 * edge, range = mean(e1, e2) at fc_hi - mean(e4, e5) at fc_lo, cover =
-* range / tau; cover_ratio, the least over bands and lines.
+* range / tau; cover_ratio, the least over bands and lines; and each fine
+* line's own delay, mo to fo, at codes 0 and 15 (mean over the bands).
 * Run time, one thread, bare ngspice (`make fine CORNER=...`, this deck):
 * 157 s at tt_0p70V_25C, 148 s at ss_0p665V_105C (105 C), 170 s at
 * ff_0p735V_m20C (-20 C), user time, with wall within 2% of it (machine
@@ -430,7 +462,18 @@ Xsr set_p reset_p vss strobe_q strobe_qb vdd vss sr_latch
 * With the widened fine line (tsw 850 ps and 12-fin code drivers for its
 * slower code-15 path and larger switches): 143 s at tt 25 C, user time;
 * 150 to 167 s wall for each of the rows' twelve runs, three at a time on a
-* loaded machine (`signoff sim signoff/loquart.toml fine -j 3`).
+* loaded machine (`signoff sim signoff/loquart.toml fine -j 3`).  With the
+* landing latches in mux16 (366 devices each, about 100 before), 463 to 593
+* s a run in CI's run at ac20e13.
+* This deck: the TDC's flops on t12 .. t16 left out (165 devices: those
+* taps are read by no figure), and both fine outputs loaded as in the dll
+* (fo1_dummy, fo2_dummy and the fine_land clk pins: 22 fins of gate each,
+* where fo1 had carried 10 and fo2 3); the step stays 2 ps (the line
+* bench's step study, benches/line.sp: a coarser step reads delays high by
+* more than the step's own error and saves less time than steps).
+* Run time of this deck, wall, `signoff sim signoff/loquart.toml fine
+* --corner ss_0p665V_105C`, one run at a time beside other runs (load about
+* 12 on 8 cores): 604 s at 105 C.
 .control
 shell rm -f fine_wave.txt
 * operating point by a pseudo-transient: no Newton, gmin or source stepping
@@ -441,7 +484,7 @@ let tend = time[length(time)-1]
 if tend < $&tstop_s - 0.5e-12
   echo fine bench: the transient stopped at $&tend s, before its end
 else
-  wrdata fine_wave.txt v(t2) v(t10) v(fo1) v(fo2) v(b0) v(b1) v(b2) v(f1_0) v(f1_1) v(f1_2) v(f1_3) v(f2_0) v(f2_1) v(f2_2) v(f2_3) v(vdd)
+  wrdata fine_wave.txt v(t2) v(t10) v(fo1) v(fo2) v(b0) v(b1) v(b2) v(f1_0) v(f1_1) v(f1_2) v(f1_3) v(f2_0) v(f2_1) v(f2_2) v(f2_3) v(vdd) v(mo1) v(mo2)
 end
 echo fine bench end
 .endc

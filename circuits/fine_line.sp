@@ -20,8 +20,9 @@
 *
 * Simulated (cell run, bare ngspice: a stand-in driver of two inverters,
 * 2n/2p then 4n/4p, behind 100*rscale ohm, 12 ps source edges, 2.5 GHz;
-* out into fine line 1's real load, the set pulse generator and the reset
-* inverter with the reset pulse generator; operating point by a 300 ps
+* out into fine line 1's load as the fine bench then had it, the set pulse
+* generator and the reset inverter with the reset pulse generator, 10 fins
+* of gate, lighter than the dll's 22 (below); operating point by a 300 ps
 * pseudo-transient; delay at vdd/2, the 16 codes side by side in one
 * transient), range is delay(15) - delay(0), rising / falling edge, steps
 * in lsb = range/15 of the mean of both edges:
@@ -38,7 +39,13 @@
 *   Before the widening (capacitors and switches about 1/1.45 of these) the
 *   same run gave at tt range 45.6 ps, lsb 3.04 ps, steps 0.90 .. 1.20, and
 *   at ss 105 C with wire_scale 2 range 65.4 ps, least step 0.29 lsb.
-*
+* At the dll's load (22 fins on each output, as the fine bench now loads
+* both lines: fine bench, fine_line_d0_* and fine_line_d15_* figures, mo to
+* fo, the mean over the eight bands, rise / fall, fine line 1):
+*   ss 0.665 V 105 C: d0 43.19 / 40.29 ps, code 15 131.54 / 122.94 ps,
+*                     range 88.35 / 82.65 ps (`signoff sim
+*                     signoff/loquart.toml fine --corner ss_0p665V_105C`,
+*                     105 C, wire_scale 1); fine line 2 the same to 0.001 ps
 * Why the choices:
 * - pmos capacitor behind an nmos switch: the pmos capacitor is in inversion
 *   (large) while c is low, where the nmos switch conducts well, and small near
@@ -77,11 +84,15 @@
 * - Park pmos (nfin 1, gate f_i) on every load node c: holds c at vdd while its
 *   switch is off, so no node floats. Without it the operating point failed at
 *   ff 0.735 V -20 C (floating capacitor gates).
-* - Output inverter nfin 2/2: fine line 1 drives the set pulse generator's
-*   input (its chain inverter 1n/1p and nand 2n/2p: nmos 3 plus pmos 3
-*   fins) and the reset inverter (2n/2p): 10 fins of gate, fanout 2.5;
-*   fine line 2 drives the phase detector's saff d pin (inverter 1n/1p and
-*   a 1-fin input device behind two transmission gates: 3 fins).
+* - Output inverter nfin 2/2 (4 fins of gate): in the dll (circuits/dll.sp)
+*   each fine line drives 22 fins of gate, fanout 5.5.  fo1: the set pulse
+*   generator's input (its chain inverter 1n/1p and nand 2n/2p: 6 fins),
+*   the reset inverter (2n/2p: 4), fo1_dummy's saff d pin (inverter 1n/1p
+*   and a 1-fin input device behind two transmission gates: 3) and the
+*   landing clock of fine_land (its clk pin: nmos 5 + pmos 4 = 9); fo2: the
+*   phase detector's saff d pin (3), fo2_dummy's pulse generator and
+*   inverter (6 + 4) and its own fine_land's clk pin (9).  The same load on
+*   both keeps the two paths' delays equal.
 *
 * Device count: 8 inverter devices, 8 switches, 8 capacitors, 8 park devices = 32.
 

@@ -34,7 +34,7 @@ file mkdir $work
 if {[info exists env(SIGNOFF_DIR)]} { unset env(SIGNOFF_DIR) }
 
 set vdd 0.7
-set names {t2 t10 fo1 fo2 b0 b1 b2 f1_0 f1_1 f1_2 f1_3 f2_0 f2_1 f2_2 f2_3 vdd}
+set names {t2 t10 fo1 fo2 b0 b1 b2 f1_0 f1_1 f1_2 f1_3 f2_0 f2_1 f2_2 f2_3 vdd mo1 mo2}
 set gray {0 1 3 2 6 7 5 4}
 
 # band_spec: per band {tau c0 lo1 hi1 lo2 hi2}: cell delay of e1 and e2,
@@ -61,7 +61,7 @@ proc spec8 {{over {}}} {
 # e4 and e5), bitglitch (a window whose b1 toggles at 1400 k + 600).
 proc fine_sigs {order spec args} {
     global vdd
-    set o [dict merge {tswitch 700.0 drop {} bitglitch {}} $args]
+    set o [dict merge {tswitch 700.0 drop {} bitglitch {} mo {}} $args]
     set e2 {}; set e10 {}; set f1 {}; set f2 {}
     set bits {b0 {} b1 {} b2 {}}
     set codech {}
@@ -109,6 +109,22 @@ proc fine_sigs {order spec args} {
         for {set b 0} {$b < 4} {incr b} { dict set sg f${l}_$b [edges_pwl $vdd $codech] }
     }
     dict set sg vdd [list 0.0 $vdd]
+    # the multiplexer outputs: 30 ps after t2 (line 1), 35 ps (line 2), the
+    # moved edge of option mo {window line j dt} dt ps later
+    foreach l {1 2} {
+        set m {}
+        set i 0
+        foreach x $e2 {
+            set dt [expr {$l == 1 ? 30.0 : 35.0}]
+            set mv [dict get $o mo]
+            if {$mv ne {} && [lindex $mv 1] == $l && $i == 6 * [lindex $mv 0] + [lindex $mv 2]} {
+                set dt [expr {$dt + [lindex $mv 3]}]
+            }
+            lappend m [expr {$x + $dt}]
+            incr i
+        }
+        dict set sg mo$l [pulse_train $vdd $m]
+    }
     return $sg
 }
 
@@ -201,6 +217,29 @@ test post-4 {a negative range is a figure: line 2 slower at code 0 in band 7} -b
     list [dict get $r rc] [dict get $f fine_range_b7_l2_ps] [dict get $f cover_ratio] [dict get $f cover_worst_line]
 } -result {0 -7.000 -0.4118 2}
 
+# the fine lines' own delays: line 1 at code 0 rises 92 - 30 = 62 ps and
+# falls 88 - 30 = 58, at code 15 rises 152 - 30 = 122 and falls 150 - 30 =
+# 120; line 2 (mo 35 ps after t2) 57, 53, 107, 105
+test post-own-1 {the fine lines' own delays at both codes, rise and fall} -body {
+    set r [run_in [fine_dir po1 $gray [spec8]] $script]
+    set f [figures [dict get $r out]]
+    set out [dict get $r rc]
+    foreach l {1 2} { foreach k {d0_rise d0_fall d15_rise d15_fall} { lappend out [dict get $f fine_line_${k}_l${l}_ps] } }
+    set out
+} -result {0 62.000 58.000 122.000 120.000 57.000 53.000 107.000 105.000}
+
+test post-own-2 {one edge of mo1 8 ps later moves the mean over eight windows by 1 ps} -body {
+    # window 3, e4 (the rising edge at code 0): 62 - 8 / 8 = 61
+    set r [run_in [fine_dir po2 $gray [spec8] mo {3 1 4 8.0}] $script]
+    list [dict get $r rc] [dict get [figures [dict get $r out]] fine_line_d0_rise_l1_ps] \
+        [dict get [figures [dict get $r out]] fine_line_d0_fall_l1_ps]
+} -result {0 61.000 58.000}
+
+test post-own-3 {a multiplexer output edge after its fine output fails with no figure} -body {
+    set r [run_in [fine_dir po3 $gray [spec8] mo {2 2 5 60.0}] $script]
+    list [dict get $r rc] [dict get $r out] [string match {*window 2 line 2 edge e5: fine line delay * is not between 0*} [dict get $r err]]
+} -result {1 {} 1}
+
 test post-5 {SIGNOFF_DIR names the folder to read} -body {
     set dir [fine_dir p5 $gray $low52]
     set env(SIGNOFF_DIR) $dir
@@ -222,7 +261,7 @@ test post-bad-garbled {a garbled file fails with no figure} -body {
     puts $fh [join [lrepeat 15 "2e-08 0"] " "]
     close $fh
     set r [run_in $dir $script]
-    list [dict get $r rc] [dict get $r out] [string match {*columns, expected 32*} [dict get $r err]]
+    list [dict get $r rc] [dict get $r out] [string match {*columns, expected 36*} [dict get $r err]]
 } -result {1 {} 1}
 
 test post-bad-check {a window that fails its checks leaves no figure at all} -body {
