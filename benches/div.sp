@@ -45,7 +45,8 @@
 * 104 s at ss_0p665V_105C, 107 s at tt_0p70V_25C, 133 s at ff_0p735V_m20C;
 * the former deck (five runs of 45 cycles, cdc and vdc with their own
 * loads on rx) took about 350 s at tt and at ss, two runs side by side on
-* the same machine (load about 7), and 193 to 210 s in CI's run.  Most of
+* the same machine (load about 7), 297 s at ff (load about 10), and 193 to
+* 210 s in CI's run.  Most of
 * it now is run 4's 60 ns of stops at 3 ps (23,000 of its 31,000 steps).
 * Figures, before and after: errors 0 at every corner both times.
 

@@ -89,7 +89,13 @@
 *     the line bench as it now runs (one transient, 2.2 ps steps) reads
 *     these within +0.23% (ss), +0.42% (tt), +0.71% (ff), band 0 the most
 *     adjacent ratio at most 1.25 (limit 1.9 for 10% overlap); overlap
-*     75.5% at ss 105 C, 79.0% at ff -20 C, 77.7% at tt (line_post.tcl)
+*     75.5% at ss 105 C, 79.0% at ff -20 C, 77.7% at tt (line_post.tcl).
+*     With t16 carrying its next cell's load as in the dll (tap_dummy) and
+*     cdc's dummy of 18 clock pins, the line bench (`signoff sim
+*     signoff/loquart.toml line --corner ss_0p665V_105C`, 105 C) reads
+*     21.889 27.198 29.009 34.537 34.686 40.331 42.085 47.578 ps, 0.11 to
+*     0.12 ps a cell above the deck before (f_high 5.7105 GHz, overlap
+*     75.748%)
 *     fine bench (benches/fine.sp) cover_ratio, least over bands and both
 *     fine lines, before the fine line's widening: 1.36 at tt, 1.26 at ss
 *     105 C, 1.04 at ss 105 C with wire_scale=2 (band 7, fine line 1 each

@@ -179,5 +179,6 @@ path follower carries the period path's limit cycle to the strobe; the
 insertion measurement's circuits are not in the dll); the multiplexer timing rule at the slow corner and
 with doubled wires; the agree bench's trajectory row (the model's and the
 transistors' bang-bang trajectories part by a code); the duty, ripple, noise
-and flow benches; the tracking decision for milestone 4; the planted faults
-of the later milestones.
+and flow benches; the cell benches' run time against their aim; the
+planted faults of the later milestones. Milestone 4's third tap multiplexer
+for the detector (decision D4, docs/design.md) is decided and not built.
