@@ -471,9 +471,30 @@ Xsr set_p reset_p vss strobe_q strobe_qb vdd vss sr_latch
 * where fo1 had carried 10 and fo2 3); the step stays 2 ps (the line
 * bench's step study, benches/line.sp: a coarser step reads delays high by
 * more than the step's own error and saves less time than steps).
-* Run time of this deck, wall, `signoff sim signoff/loquart.toml fine
-* --corner ss_0p665V_105C`, one run at a time beside other runs (load about
-* 12 on 8 cores): 604 s at 105 C.
+* Run time of this deck, wall, a run a time of `signoff sim
+* signoff/loquart.toml fine --corner C` beside other runs (load 12 to 13 on
+* the 8 cores), temp -20 / 105, wire_scale 1 and 2:
+*   ss_0p665V_105C  639 / 604 s, 586 / 675 s
+*   tt_0p70V_25C    611 / 706 s, 767 / 769 s
+*   ff_0p735V_m20C  @FFT@
+* against 463 to 593 s a run of the former deck in CI's run at ac20e13 (not
+* run side by side here): no faster (cell_bench_time in signoff/pending,
+* docs/failures/cell_bench_time.md).
+* Figures, cover_ratio (least over bands and lines; band 7 every time),
+* -20 / 105 C, wire_scale 1 and 2, from the runs above:
+*   ss_0p665V_105C  1.7475 / 1.7859, 1.4099 / 1.4415
+*   tt_0p70V_25C    1.9479 / 1.9630, 1.6186 / 1.6354
+*   ff_0p735V_m20C  @FFC@
+* The former deck (CI's run of 6d7c013, the same circuits and decks as
+* ac20e13, README's table): least 1.6759 at ss -20 C (the twelve runs 1.6759
+* to 2.0531), with wire_scale 2 1.3468 at ss -20 C (to 1.7693).  The rows
+* rise by 4.3% and 4.7%: the dll's load on the fine outputs (22 fins each
+* in place of 10 and 3) slows code 15 more than code 0 (fine line 1 at ss
+* 105 C: d0 43.19 / 40.29 ps, code 15 131.54 / 122.94 ps); that is a
+* change of load, not of resolution (the step stays, and its error reads
+* cover low by about 1% at 3 ps against 1 ps, above).  With the same load
+* on both lines, lines 1 and 2 read the same cover to 1e-4 in every band:
+* the second line's figure is the first's measured again.
 .control
 shell rm -f fine_wave.txt
 * operating point by a pseudo-transient: no Newton, gmin or source stepping

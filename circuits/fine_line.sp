@@ -45,7 +45,18 @@
 *   ss 0.665 V 105 C: d0 43.19 / 40.29 ps, code 15 131.54 / 122.94 ps,
 *                     range 88.35 / 82.65 ps (`signoff sim
 *                     signoff/loquart.toml fine --corner ss_0p665V_105C`,
-*                     105 C, wire_scale 1); fine line 2 the same to 0.001 ps
+*                     105 C, wire_scale 1); fine line 2 the same to 0.001 ps;
+*                     at -20 C d0 38.45 / 36.20 ps, code 15 109.80 / 106.65
+*   tt 0.70 V:        d0 29.88 / 28.43 ps at -20 C, 33.57 / 31.78 ps at
+*                     105 C; code 15 92.00 / 90.23 and 109.33 / 103.74 ps
+*                     (`signoff sim signoff/loquart.toml fine --corner
+*                     tt_0p70V_25C`, wire_scale 1)
+*   ff 0.735 V:       d0 23.97 / 23.08 ps at -20 C, 26.91 / 25.82 ps at
+*                     105 C; code 15 80.20 / 79.29 and 94.06 / 90.39 ps
+*                     (`signoff sim signoff/loquart.toml fine --corner
+*                     ff_0p735V_m20C`, wire_scale 1)
+*   so d0 is 10 to 11 ps longer at ss 105 C than at the lighter load above
+*   (43.2 against 32.1 ps rising): the output stage's share
 * Why the choices:
 * - pmos capacitor behind an nmos switch: the pmos capacitor is in inversion
 *   (large) while c is low, where the nmos switch conducts well, and small near
