@@ -476,7 +476,7 @@ Xsr set_p reset_p vss strobe_q strobe_qb vdd vss sr_latch
 * the 8 cores), temp -20 / 105, wire_scale 1 and 2:
 *   ss_0p665V_105C  639 / 604 s, 586 / 675 s
 *   tt_0p70V_25C    611 / 706 s, 767 / 769 s
-*   ff_0p735V_m20C  @FFT@
+*   ff_0p735V_m20C  781 / 806 s, 624 / 545 s
 * against 463 to 593 s a run of the former deck in CI's run at ac20e13 (not
 * run side by side here): no faster (cell_bench_time in signoff/pending,
 * docs/failures/cell_bench_time.md).
@@ -484,7 +484,7 @@ Xsr set_p reset_p vss strobe_q strobe_qb vdd vss sr_latch
 * -20 / 105 C, wire_scale 1 and 2, from the runs above:
 *   ss_0p665V_105C  1.7475 / 1.7859, 1.4099 / 1.4415
 *   tt_0p70V_25C    1.9479 / 1.9630, 1.6186 / 1.6354
-*   ff_0p735V_m20C  @FFC@
+*   ff_0p735V_m20C  2.1575 / 2.1527, 1.8617 / 1.8604
 * The former deck (CI's run of 6d7c013, the same circuits and decks as
 * ac20e13, README's table): least 1.6759 at ss -20 C (the twelve runs 1.6759
 * to 2.0531), with wire_scale 2 1.3468 at ss -20 C (to 1.7693).  The rows

@@ -159,6 +159,36 @@ Nmo2_p vdd mo2 vdd vdd pmos_lvt l=20n nfin=3
 * ss 105 C against 5.7532, f_low 2.4198 GHz at ff -20 C against 2.42,
 * overlap 75.64% at ss 105 C against 75.49%.  Its power run at 4 GHz is
 * dropped: no row reads it (the loop bench's power row is the figure).
+* This deck carries only what hangs on the taps in the dll: t16 its next
+* cell (tap_dummy; the deck before left t16 without it), vdc its 18 clock
+* pins, each multiplexer output its fine line's input gate (the fine lines
+* and the phase detector behind them are no load of a tap), and cdc its
+* dummy of 18 clock pins.  Run time, wall, a run a time of `signoff sim
+* signoff/loquart.toml line --corner C` beside other runs (load 10 to 13
+* on the 8 cores), -20 / 105 C:
+*   ss_0p665V_105C  404 / 355 s (the deck before: 336 / 344 s, two at a
+*                   time at a lighter load)
+*   tt_0p70V_25C    105 C only: 415 s (-20 C not run)
+*   ff_0p735V_m20C  498 / 431 s
+* (417 to 445 s a run of the deck before in CI's run at ac20e13): no
+* faster; the aim of 2 minutes is not met (cell_bench_time in
+* signoff/pending, docs/failures/cell_bench_time.md).
+* Figures, -20 / 105 C (f_low_ghz, f_high_ghz, overlap_pct), this deck
+* against the deck before:
+*   ss_0p665V_105C  1.5616 / 1.3136, 6.3633 / 5.7105, 78.076 / 75.748
+*                   against 1.5655 / 1.3167, 6.3939 / 5.7397, 77.996 /
+*                   75.643 (the deck before, run here)
+*   tt_0p70V_25C    105 C only: 1.6731, 7.3729, 76.452 (not run before)
+*   ff_0p735V_m20C  -20 C: 2.4129, 10.2209, 79.376; 105 C: 2.0527, 9.1464, 77.448
+*                   (the deck before: range_low 2.42 GHz at ff -20 C,
+*                   CI's run; not run here)
+* The deck before in CI's run (README's table): range_low 2.42 GHz at ff
+* -20 C, range_high 5.7397 GHz and band_overlap 75.643% at ss 105 C.  Every
+* band's tau at ss reads 0.09 to 0.12 ps higher, as a constant, above the
+* step's resolution of about 0.2%: t16 now carries the next cell's input
+* (nmos 3 + pmos 2 fins on the 7 of a saff and two multiplexer inputs):
+* 0.11 ps a cell is 1.8 ps over the 16 cells, put down to cell 16 driving
+* that load (inferred: the load changes were not run apart).
 .control
 shell rm -f line_wave.txt
 * operating point by a pseudo-transient: no Newton, gmin or source stepping

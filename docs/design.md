@@ -132,17 +132,68 @@ of reach. The error term of this scheme is the drift of the insertion delay
 after calibration, which the period path does not see.
 
 Milestone 4 moves the reset edge to mux 2 at 3T/4, and then no path of a
-whole period is left: both multiplexers carry strobe edges (T/4 and 3T/4),
-and every pair of them is T/2 apart, which a bang-bang detector cannot null.
-The options weighed: the detector's clock from a tap a whole number of cells
-after the strobe's target (needs a third tap selector); time-sharing mux 2
-between the reset code and the period code (moves the reset edge on the
-shared cycles); comparing the strobe with the input (a quarter apart). None
-keeps both the edges and a whole-period comparison with two multiplexers, so
-this decision is open: it stands on signoff/pending until milestone 4's
-design review settles it (the least change found is a third, small tap
-selector for the detector's clock, which the specification's two
-multiplexers do not name).
+whole period is left among the two strobe multiplexers: both carry strobe
+edges (T/4 and 3T/4), and every pair of them is T/2 apart, which a
+bang-bang detector cannot null. The options weighed: the detector's clock
+from a tap a whole number of cells after the strobe's target (needs a third
+tap selector); time-sharing mux 2 between the reset code and the period
+code (moves the reset edge on the shared cycles); comparing the strobe with
+the input (a quarter apart).
+
+Decision (taken; built with milestone 4): in milestone 4 the detector
+tracks a third tap multiplexer with its own fine line, which carries the
+period path and is the master: the bang-bang search of D3, step 1, and the
+tracking above run on its code. Mux 1 (the set edge, T/4) and mux 2 (the
+reset edge, 3T/4) are slaves of that code, each derived from it as the set
+path is derived from the period path now, and changed by whole codes under
+the multiplexer timing rule (D1). The specification's two multiplexers are
+the strobe's two paths; the third is the detector's reference path, the
+role that mux 2 and fine line 2 carry in milestones 1 to 3. Its costs, in
+figures of runs:
+
+- One more multiplexer input on every tap: the data nmos of nfin 2, so a
+  tap's gate load grows from 12 fins (the next cell's input nmos 3 + pmos
+  2, a saff d pin 3, two multiplexer inputs 2 + 2) to 14, and the third
+  fine line's output carries the dll's 22 fins of gate as the other two.
+- tau per band, the line bench with a third mux16 on every tap (`make
+  line-mux3 CORNER=C TEMP=105`, a scratch copy of benches/line.sp that the
+  target makes: mux 2's instance line copied on its own supply, selecting
+  the same tap t9, a fine line at code 7 behind it) against the line bench
+  as committed (`signoff sim signoff/loquart.toml line --corner C`, its 105
+  C run), ps, bands 0 .. 7:
+
+| corner, 105 C | run | b0 | b1 | b2 | b3 | b4 | b5 | b6 | b7 | f_high_ghz |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_0p665V_105C | line bench | 21.889 | 27.198 | 29.009 | 34.537 | 34.686 | 40.331 | 42.085 | 47.578 | 5.7105 |
+| ss_0p665V_105C | third mux16 | 22.705 | 28.023 | 29.829 | 35.368 | 35.493 | 41.148 | 42.889 | 48.396 | 5.5054 |
+| tt_0p70V_25C | line bench | 16.954 | 20.946 | 22.462 | 26.623 | 27.486 | 31.746 | 33.204 | 37.356 | 7.3729 |
+| tt_0p70V_25C | third mux16 | 17.649 | 21.649 | 23.165 | 27.334 | 28.175 | 32.441 | 33.901 | 38.050 | 7.0827 |
+
+  The third input adds 0.80 to 0.83 ps to every cell at ss (band 0 +3.7%,
+  band 7 +1.7%) and 0.69 to 0.71 ps at tt: a constant, the load of one more gate
+  on each tap.
+
+- range_high at ss_0p665V_105C, 105 C (the row's worst case): 5.7105 GHz with two
+  multiplexers (the line bench as committed; 5.7397 GHz in README's table,
+  before t16 carried its next cell's load), 5.5054 GHz with three: the
+  margin to the limit of 5.0 GHz falls from 14.2% to 10.1%.
+- Power of the third path (its mux16 and fine line, on their own supply in
+  the same runs): mean supply current over
+  the run 28.25 uA at tt (105 C) and 22.29 uA at ss (105 C); static, with
+  the selected tap standing high (the pseudo-NMOS section pulled down)
+  19.13 / 14.46 uA, standing low 1.46 / 1.41 uA; the tap high 50.5 / 49.7%
+  of the run. At 4 GHz and 50% duty, P = vdd ((I_hi + I_lo) / 2 + Q 8e9),
+  with Q = (I_mean - (h I_hi + (1 - h) I_lo)) T_run / 24 the charge an edge
+  (24 edges at the tap over the 9.9 ns run, h the tap's high share): 48.5
+  uW at tt (7.2 static, 41.3 dynamic) and 36.9 uW at ss, an estimate from
+  the bench's currents, not a run at 4 GHz. Against the core's 0.3424 mW
+  at tt_0p70V_25C (loop bench, the power row; 0.2791 mW at ss) that is
+  about 14% more, some 0.39 mW against the limit of 2 mW and the stretch
+  row's 1.2 mW.
+
+The row tracking_milestone4 leaves signoff/pending with this decision; the
+third multiplexer, its fine line and the slaved codes are milestone 4's
+work and are not built yet.
 
 ### D5. Timing between the analog blocks and the logic
 
@@ -489,7 +540,9 @@ bench prints it and does not gate on it.
 The milestone-1 plan for this step (the detector's clock from a tap a whole
 number of cells after the strobe's target, or time-sharing mux 2) is weighed
 in D4 above: neither keeps both strobe edges and a whole-period comparison
-with two multiplexers, and the decision stays open on signoff/pending.
+with two multiplexers. D4 takes a third tap multiplexer with its own fine
+line as the detector's period path, with mux 1 and mux 2 slaved to its
+code; it is built with this milestone.
 
 ## Error budget against the 6 ps placement row (milestone 1, typical)
 
