@@ -83,6 +83,9 @@
 *   step; the widened line covers 1.36 and 1.34 (band 7, fine line 1; fine
 *   bench, `signoff sim signoff/loquart.toml fine`, every corner, -20 and
 *   105 C, wire_scale 1 and 2: least 1.67 with wire_scale 1, at ss -20 C).
+*   With the dll's 22 fins on each output (the fine bench as it now runs,
+*   the same twelve runs): least 1.7475 at ss -20 C, 1.4099 with
+*   wire_scale 2 at ss -20 C, band 7 each time.
 *   The switches grow with their capacitors so that a switch's resistance
 *   times its capacitor stays as it was.
 * - n1/n2 drivers nfin 4 with capacitors sized for them: at nfin 2 the wire
