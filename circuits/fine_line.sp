@@ -20,8 +20,9 @@
 *
 * Simulated (cell run, bare ngspice: a stand-in driver of two inverters,
 * 2n/2p then 4n/4p, behind 100*rscale ohm, 12 ps source edges, 2.5 GHz;
-* out into fine line 1's real load, the set pulse generator and the reset
-* inverter with the reset pulse generator; operating point by a 300 ps
+* out into fine line 1's load as the fine bench then had it, the set pulse
+* generator and the reset inverter with the reset pulse generator, 10 fins
+* of gate, lighter than the dll's 22 (below); operating point by a 300 ps
 * pseudo-transient; delay at vdd/2, the 16 codes side by side in one
 * transient), range is delay(15) - delay(0), rising / falling edge, steps
 * in lsb = range/15 of the mean of both edges:
@@ -38,7 +39,24 @@
 *   Before the widening (capacitors and switches about 1/1.45 of these) the
 *   same run gave at tt range 45.6 ps, lsb 3.04 ps, steps 0.90 .. 1.20, and
 *   at ss 105 C with wire_scale 2 range 65.4 ps, least step 0.29 lsb.
-*
+* At the dll's load (22 fins on each output, as the fine bench now loads
+* both lines: fine bench, fine_line_d0_* and fine_line_d15_* figures, mo to
+* fo, the mean over the eight bands, rise / fall, fine line 1):
+*   ss 0.665 V 105 C: d0 43.19 / 40.29 ps, code 15 131.54 / 122.94 ps,
+*                     range 88.35 / 82.65 ps (`signoff sim
+*                     signoff/loquart.toml fine --corner ss_0p665V_105C`,
+*                     105 C, wire_scale 1); fine line 2 the same to 0.001 ps;
+*                     at -20 C d0 38.45 / 36.20 ps, code 15 109.80 / 106.65
+*   tt 0.70 V:        d0 29.88 / 28.43 ps at -20 C, 33.57 / 31.78 ps at
+*                     105 C; code 15 92.00 / 90.23 and 109.33 / 103.74 ps
+*                     (`signoff sim signoff/loquart.toml fine --corner
+*                     tt_0p70V_25C`, wire_scale 1)
+*   ff 0.735 V:       d0 23.97 / 23.08 ps at -20 C, 26.91 / 25.82 ps at
+*                     105 C; code 15 80.20 / 79.29 and 94.06 / 90.39 ps
+*                     (`signoff sim signoff/loquart.toml fine --corner
+*                     ff_0p735V_m20C`, wire_scale 1)
+*   so d0 is 10 to 11 ps longer at ss 105 C than at the lighter load above
+*   (43.2 against 32.1 ps rising): the output stage's share
 * Why the choices:
 * - pmos capacitor behind an nmos switch: the pmos capacitor is in inversion
 *   (large) while c is low, where the nmos switch conducts well, and small near
@@ -65,6 +83,9 @@
 *   step; the widened line covers 1.36 and 1.34 (band 7, fine line 1; fine
 *   bench, `signoff sim signoff/loquart.toml fine`, every corner, -20 and
 *   105 C, wire_scale 1 and 2: least 1.67 with wire_scale 1, at ss -20 C).
+*   With the dll's 22 fins on each output (the fine bench as it now runs,
+*   the same twelve runs): least 1.7475 at ss -20 C, 1.4099 with
+*   wire_scale 2 at ss -20 C, band 7 each time.
 *   The switches grow with their capacitors so that a switch's resistance
 *   times its capacitor stays as it was.
 * - n1/n2 drivers nfin 4 with capacitors sized for them: at nfin 2 the wire
@@ -77,11 +98,15 @@
 * - Park pmos (nfin 1, gate f_i) on every load node c: holds c at vdd while its
 *   switch is off, so no node floats. Without it the operating point failed at
 *   ff 0.735 V -20 C (floating capacitor gates).
-* - Output inverter nfin 2/2: fine line 1 drives the set pulse generator's
-*   input (its chain inverter 1n/1p and nand 2n/2p: nmos 3 plus pmos 3
-*   fins) and the reset inverter (2n/2p): 10 fins of gate, fanout 2.5;
-*   fine line 2 drives the phase detector's saff d pin (inverter 1n/1p and
-*   a 1-fin input device behind two transmission gates: 3 fins).
+* - Output inverter nfin 2/2 (4 fins of gate): in the dll (circuits/dll.sp)
+*   each fine line drives 22 fins of gate, fanout 5.5.  fo1: the set pulse
+*   generator's input (its chain inverter 1n/1p and nand 2n/2p: 6 fins),
+*   the reset inverter (2n/2p: 4), fo1_dummy's saff d pin (inverter 1n/1p
+*   and a 1-fin input device behind two transmission gates: 3) and the
+*   landing clock of fine_land (its clk pin: nmos 5 + pmos 4 = 9); fo2: the
+*   phase detector's saff d pin (3), fo2_dummy's pulse generator and
+*   inverter (6 + 4) and its own fine_land's clk pin (9).  The same load on
+*   both keeps the two paths' delays equal.
 *
 * Device count: 8 inverter devices, 8 switches, 8 capacitors, 8 park devices = 32.
 
