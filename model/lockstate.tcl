@@ -306,6 +306,26 @@ proc lstate::table_fine_lsb {path} {
     return [expr {$lsb * 1e-12}]
 }
 
+# d_start: the coarse code and the window's centre of the insertion
+# preset's search from the model's d (coarse code m1, result bm), CPC c and
+# the expected shortfall of the model's B against the transistors' (shift
+# codes): the expected result e = bm - shift; where it lies within 2 codes
+# of an end of the fine range, the same crossing is taken one cell over,
+#   e < 2 and m1 > 0:   m1 - 1, e + c
+#   e > 13 and m1 < 15: m1 + 1, e - c
+# (at most twice), then e is kept in 0..15. Returns {m1 centre}.
+proc lstate::d_start {m1 bm c shift} {
+    foreach {n v lo hi} [list m1 $m1 0 15 bm $bm 0 15 c $c 2 15] {
+        if {![string is integer -strict $v] || $v < $lo || $v > $hi} { error "lstate::d_start: $n '$v' is not an integer in $lo..$hi" }
+    }
+    set e [expr {$bm - $shift}]
+    for {set k 0} {$k < 2} {incr k} {
+        if {$e < 2 && $m1 > 0} { incr m1 -1; incr e $c }
+        if {$e > 13 && $m1 < 15} { incr m1; incr e -$c }
+    }
+    return [list $m1 [expr {max(0, min(15, $e))}]]
+}
+
 proc insert_state {ls} {
     global root
     set fh [open [file join $root rtl sequencer.sv]]; set stext [read $fh]; close $fh

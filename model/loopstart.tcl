@@ -24,7 +24,8 @@
 #    the park gate's header), and by its lighter fine-line loads (9.5 ps at
 #    tt, about 2 codes: signoff/pending, model_fine_load); the loop bench at
 #    tt_0p70V_25C found B 5 codes below the model's (3 against 8, at m1 4),
-#    inside the window of DSHIFT = 3 by one code only; a result at an end of the window starts the whole
+#    inside the window of DSHIFT = 3 by one code only; an expected result
+#    within 2 codes of a fine end moves a cell over (lstate::d_start); a result at an end of the window starts the whole
 #    search (sequencer.sv, TRACK_PRESET 2), so the window costs time when it
 #    is wrong, never the result. Then X, the unpark in a low phase and TRACK,
 #    the d_cosim delay the table's t_logic, in circuits/dll.sp.
@@ -58,7 +59,11 @@ set loop_nafter 24
 source [file join $here lockstate.tcl]
 set ls [lock_state $loop_ncold $loop_T0]
 set st [insert_state $ls]
-set centre [expr {max(0, min(15, [dict get $st bm] - $loop_dshift))}]
+# the expected crossing; within 2 codes of a fine end, one cell over
+# (lstate::d_start), so that the window does not start at a coarse retry
+lassign [lstate::d_start [dict get $st m1] [dict get $st bm] [dict get $st cpc] $loop_dshift] m1_s centre
+if {$m1_s != [dict get $st m1]} { note "loop: d starts at m1 $m1_s, a cell from the model's [dict get $st m1], where the expected result [expr {[dict get $st bm] - $loop_dshift}] is [expr {$centre}] codes" }
+dict set st m1 $m1_s
 
 # ---- 2. the logic and the dll
 set tvvp [insert_build loop $st $loop_dbits $centre]

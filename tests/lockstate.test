@@ -113,5 +113,21 @@ test lsb-4 {a missing file fails} -body {
     lstate::table_fine_lsb [file join $work none.tcl]
 } -returnCodes error -match glob -result {*cannot read*}
 
+test d-start-1 {expected result 4 - 5 = -1 at m1 6, CPC 5: a cell down, centre 4} -body {
+    lstate::d_start 6 4 5 5
+} -result {5 4}
+test d-start-2 {expected result 8 - 5 = 3: kept at m1 4} -body {
+    lstate::d_start 4 8 3 5
+} -result {4 3}
+test d-start-3 {expected result 15 - 0 = 15 at m1 2, CPC 4: a cell up, centre 11} -body {
+    lstate::d_start 2 15 4 0
+} -result {3 11}
+test d-start-4 {at m1 0 no cell down: the centre is kept at 0} -body {
+    lstate::d_start 0 3 4 5
+} -result {0 0}
+test d-start-5 {a CPC under 2 fails} -body {
+    lstate::d_start 4 8 1 5
+} -returnCodes error -match glob -result {*c '1'*}
+
 file delete -force $work
 cleanupTests
