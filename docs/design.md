@@ -114,10 +114,10 @@ level of the replicas) as circuits, not yet in the dll: a trial in the preset
 loop moved the insertion by 17.6 ps and lost lock in 60 cycles
 (docs/failures/dll_park_gate_preset_loop.md), so they go in with the
 calibrated start on transistors (signoff/pending, dll_calibrated_start). The
-transistor loop starts from the state that the model's calibration reaches
-at the same corner (The loop bench, below): the alignments of this section
-run in the model, built from the corner's block measurements, and the
-transistor run tracks from their result.
+loop bench's transistor run starts from the state that the model's
+calibration has at the same corner just before step 4, and runs step 4, X,
+the unpark and the tracking on the transistors (The loop bench, below);
+steps 1 to 3 run in the model, built from the corner's block measurements.
 
 ### D4. Tracking, and what it compares in milestone 4
 
