@@ -30,14 +30,14 @@
 #    is wrong, never the result. Then X, the unpark in a low phase and TRACK,
 #    the d_cosim delay the table's t_logic, in circuits/dll.sp.
 # 3. The corner's whole transistor deck (model/decks/loop.sp), 4 GHz from
-#    reset: it stops itself NAFTER = 24 input cycles after strobe_en rises
-#    (the unpark: the park gate opens at the latch's next fall, and the
-#    window of 16 cycles follows once the set codes have landed), or at
-#    NMAX cycles: the window search's length plus one whole search of d
-#    (the window's retry) plus NAFTER. Its expected length: the first logic
-#    clock at input cycle 4, 2 DBITS logic clocks of search, one to the
-#    strobe_en flop, then NAFTER: 4 + 8 (2 DBITS + 1) + NAFTER = 84 cycles
-#    at DBITS 3 (rather 76: the first clk_log edge comes earlier).
+#    reset, for ncyc = 4 + 8 (2 DBITS + 1) + NAFTER = 84 input cycles at
+#    DBITS 3: the first logic clock at about input cycle 4, 2 DBITS logic
+#    clocks of search, one to the strobe_en flop, then NAFTER = 24 cycles
+#    (the park gate opens at the latch's next fall, the set codes have
+#    landed, and the window of 16 cycles follows). The loop bench's runs at
+#    tt, ss and ff unparked at input cycle 51.6 to 51.8. A window that is
+#    wrong costs a whole search (64 cycles): that run does not unpark in
+#    time, and its figures fail (no unpark), a note says so.
 # 4. Figures: meas::loop_figures_unpark (scripts/meas.tcl): counted from the
 #    unpark; the window is the last 16 input cycles of the run, which must
 #    all follow the first strobe rise after which the set path's codes stay
@@ -70,11 +70,11 @@ set tvvp [insert_build loop $st $loop_dbits $centre]
 set dll_loop [dll_with_logic $tvvp loop]
 
 # ---- 3. the transistor run
-set nmax [expr {4 + 8 * (2 * $loop_dbits + 1) + 8 * 8 + $loop_nafter}]
-set dtext [string map [list @DLL@ $dll_loop] [deck loop [dict create ncyc $nmax nafter $loop_nafter]]]
+set ncyc [expr {4 + 8 * (2 * $loop_dbits + 1) + $loop_nafter}]
+set dtext [string map [list @DLL@ $dll_loop] [deck loop [dict create ncyc $ncyc]]]
 set env(ROOT) $root
 set t0 [clock milliseconds]
-set td [run_deck loop/tran $dtext "loop_end_ns" 1 1]
+set td [run_deck loop/tran $dtext "loop_end_ns"]
 set tran_s [expr {([clock milliseconds] - $t0) / 1000.0}]
 
 # ---- 4. figures

@@ -83,11 +83,9 @@ if {[auto_execok ngspice] eq ""} { fail "ngspice is not installed" }
 
 # run_deck: one ngspice run in folder sub of the run folder: the header, the
 # cells, then deck text; passes when ngspice exits 0 and its log holds the
-# deck's end line and no error line. paused = 1: the deck stops itself at
-# conditions (ngspice's stop when, then resume: the loop bench's deck), so
-# the pause lines that a stop prints are no error.
+# deck's end line and no error line.
 set ::spice_s 0.0
-proc run_deck {sub text endline {with_kit 1} {paused 0}} {
+proc run_deck {sub text endline {with_kit 1}} {
     global dir header htext ntext osdi root
     set d [file join $dir $sub]
     file mkdir $d
@@ -115,7 +113,6 @@ proc run_deck {sub text endline {with_kit 1} {paused 0}} {
     set fh [open [file join $d run.log]]; set log [read $fh]; close $fh
     if {$rc} { fail "ngspice failed in $sub (see $d/run.log)" }
     if {[string first $endline $log] < 0} { fail "the run in $sub did not reach its end (see $d/run.log)" }
-    if {$paused} { regsub -all -line {^(run )?simulation interrupted$|^doAnalyses: pause requested$} $log {} log }
     foreach pat {{^Error} {Unable to open} {simulation interrupted} {Timestep too small} {doAnalyses: }} {
         if {[regexp -line -nocase $pat $log]} { fail "the run in $sub reports '$pat' (see $d/run.log)" }
     }

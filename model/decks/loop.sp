@@ -5,26 +5,26 @@
 * dll.sp with the logic's two include files taken from the run folder: the
 * loop bench's own build of the logic, the insertion preset of the state
 * that the model's cold start had at this corner just before its insertion
-* alignment, make insert-rtl) and sets ncyc and nafter. From reset the logic
-* runs the insertion alignment (D3, step 4) on the transistors' own strobe
-* feedback with the strobe parked, computes X and unparks (strobe_en rises);
-* the deck stops itself nafter input cycles after that rise, or at ncyc
-* cycles at the latest (a run that never unparks), so its length follows
-* the sequence. The figures (rows that name loop.) are computed by
+* alignment, make insert-rtl) and sets ncyc from the sequence (the
+* alignment's steps, the unpark, then 24 cycles). From reset the logic runs
+* the insertion alignment (D3, step 4) on the transistors' own strobe
+* feedback with the strobe parked, computes X and unparks (strobe_en rises).
+* (A deck that stopped itself at strobe_en's rise with ngspice's stop when
+* made ngspice report "Too many iterations without convergence" at its first
+* pause: docs/failures/loop_deck_stop_breakpoint.md.) The figures (rows that name loop.) are computed by
 * meas::loop_figures_unpark (scripts/meas.tcl, as scripts/loop_post.tcl
 * --insert prints them) from the files that this deck writes in its run
 * folder: loop_wave.txt (the waves), loop_codes.txt (the period path's
 * codes, the phase detector, the logic's rule_wait and coarse_steps
 * cs0..cs3), loop_park.txt (strobe_en and the detector's data select
 * pd_dsel, at their nets after the logic's drivers) and loop_stop.txt (the
-* time at which the run was to end, against which the figures check that it
-* reached it).
+* stop time that .tran asks for, against which the figures check that the
+* run reached its end).
 
 * parameters
 .param fin=4e9 tper={1/fin} duty=0.5
-* ncyc: the longest run in input cycles; nafter: input cycles after the unpark
-.param ncyc=150
-.param nafter=24
+* ncyc: the run's input cycles, from the sequence (model/loopstart.tcl)
+.param ncyc=84
 .param tedge=15p rsrc={50*rscale}
 .param trst=300p
 * the input starts after reset and after the logic's outputs hold their
@@ -34,8 +34,6 @@
 .param tclk0=350p
 .param tstop={ncyc*tper+tclk0}
 .csparam tstop={tstop}
-.csparam tafter={nafter*tper}
-.csparam ven={vdd/2}
 
 * sources
 * supplies: the core and the output driver's own supply, both from {vdd}
@@ -96,28 +94,8 @@ Cstrobe strobe 0 {10f*cscale}
 * pseudo-transient at 1 ps steps whose supplies ramp up over 500 ps, a
 * power-up; a 300 ps one without the ramp failed at tt
 optran 1 1 1 1p 1n 500p
-* the run: on until the logic unparks the strobe (strobe_en above vdd/2),
-* then nafter input cycles more (or to tstop, whichever is first); a run that
-* never unparks ends at tstop. (strobe_en is 0 from the logic's reset and its
-* bridge puts out 0 before that. A first stop at the input's first edge, to
-* guard against an early rise, made ngspice report "Too many iterations
-* without convergence" as it paused at that breakpoint, at tt_0p70V_25C and
-* ss_0p665V_105C: docs/failures/loop_deck_stop_breakpoint.md.)
-stop when v(xdut.strobe_en) > $&ven
+echo "tstop = $&tstop" > loop_stop.txt
 run
-let t_en = time[length(time)-1]
-let t_end = tstop
-delete all
-if t_en < tstop - 1e-12
-  let t_end = t_en + tafter
-  if t_end < tstop
-    stop when time > $&t_end
-  else
-    let t_end = tstop
-  end
-  resume
-end
-echo "tstop = $&t_end" > loop_stop.txt
 let tend_ns = time[length(time)-1]*1e9
 wrdata loop_wave.txt v(clk_in) v(strobe) i(vdd) v(xdut.m1_0) v(xdut.m1_1) v(xdut.m1_2) v(xdut.m1_3) v(xdut.f1_0) v(xdut.f1_1) v(xdut.f1_2) v(xdut.f1_3) v(xdut.q0) v(xdut.q1) v(xdut.q2) v(xdut.q3) v(xdut.q4) v(xdut.q5) v(xdut.q6) v(xdut.q7) v(xdut.q8) v(xdut.q9) v(xdut.q10) v(xdut.q11) v(xdut.q12) v(xdut.q13) v(xdut.q14) v(xdut.q15)
 wrdata loop_codes.txt v(xdut.m2_0) v(xdut.m2_1) v(xdut.m2_2) v(xdut.m2_3) v(xdut.f2_0) v(xdut.f2_1) v(xdut.f2_2) v(xdut.f2_3) v(xdut.early) v(xdut.rule_wait) v(xdut.cs0) v(xdut.cs1) v(xdut.cs2) v(xdut.cs3)

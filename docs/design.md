@@ -768,12 +768,16 @@ computation of X, the unpark and the tracking on the transistors:
   low phase (D7), as in the cold start.
 - The run. circuits/dll.sp with that logic build (the d_cosim delay the
   table's t_logic), 4.0 GHz from reset at 2 ps steps (model/decks/loop.sp).
-  Its length follows the sequence: the deck stops itself 24 input cycles
-  after strobe_en rises (the park gate opens at the latch's next fall, and
-  the 16 cycles of the window follow), or at 150 cycles at the latest (the
-  window's search, a whole search as its retry, and the 24). Expected: the
-  first logic clock at about input cycle 4, six logic clocks of search, one
-  to the strobe_en flop, then 24: about 76 cycles.
+  Its length follows the sequence: the first logic clock at about input
+  cycle 4, six logic clocks of search, one to the strobe_en flop, then 24
+  cycles (the park gate opens at the latch's next fall, and the 16 cycles of
+  the window follow): 84 cycles. The runs below unparked at input cycle 51.6
+  to 51.8. A wrong window costs a whole search (64 cycles) and that run does
+  not unpark in time: its figures fail, with a note. (The runs below stopped
+  themselves 24 cycles after strobe_en rose, with ngspice's stop when; at
+  its first pause ngspice reported "Too many iterations without
+  convergence", on which the bench fails, so the deck now runs its fixed
+  length: docs/failures/loop_deck_stop_breakpoint.md.)
 - The figures. meas::loop_figures_unpark (scripts/meas.tcl; `tclsh
   scripts/loop_post.tcl VDD --insert LSB_PS` on a run's folder). Counted
   from the unpark: edge_errors (every strobe edge while parked is one, then
