@@ -802,7 +802,42 @@ transistors' detector.
 
 Figures (`signoff sim signoff/loquart.toml loop --corner C` at each corner):
 
-@LOOPFIGS@
+Runs: `signoff sim signoff/loquart.toml loop --corner C` at each corner
+(tt_0p70V_25C twice, the second with the window five codes below the
+model's B, ss_0p665V_105C and ff_0p735V_m20C with the cell-over start of
+d; the same figures at tt in both runs), on the tree of commits 581a6af
+(the dll with the park gate, the selects, the strobe feedback and the
+logic's drivers) and c0e259d to 862ee10, with the deck that stopped itself
+at strobe_en's rise. Every run ended with its waves written, and the bench
+then failed on ngspice's "Too many iterations without convergence" at the
+deck's first pause (docs/failures/loop_deck_stop_breakpoint.md), so the
+figures are made from each run's waves by `tclsh scripts/loop_post.tcl VDD
+--insert LSB_PS` in its run folder (the bench's own computation, LSB_PS
+fine line 1's step of the run's block table). The deck of a fixed length
+that replaces it is not run yet.
+
+| figure | tt_0p70V_25C | ss_0p665V_105C | ff_0p735V_m20C | row |
+|---|---|---|---|---|
+| the model's state before d: band, CPC, a's (m2, f2), c's (mc, fc), T_lsb; d's m1 and B; X | 0, 3, (10, 4), (15, 4), 49; 4, 8; 32 | 0, 4, (5, 6), (10, 5), 45; 0, 7; 18 | 3, 5, (9, 6), (13, 4), 69; 6, 4; 51 | |
+| d on transistors: m1, window, last trial (trials after the first); X = (m1, f1) | 4, 0..7, 3 (2); (8, 3) | 0, 1..8, 2 (2); (2, 5) | 5, 1..8, 6 (2); (9, 2) | |
+| unpark_cycle, settle_cycle | 51.57, 52.00 | 51.78, 53.00 | 51.44, 52.00 | |
+| placement_err_ps (last 16 cycles) | 4.504 | 10.200 | 3.820 | at most 6 |
+| locked | 1 | 1 | 1 | at least 1 |
+| min_pulse_pct (from the unpark; no coarse step in the run) | 48.51 | 49.49 | 49.21 | at least 45 |
+| edge_errors (from the first input rise: parked, then from the unpark) | 0 | 0 | 0 | at most 0 |
+| core_power_mw (last 16 cycles) | 0.3733 | 0.3376 | 0.4889 | at most 2 (tt) |
+| lsb_table_ps | 4.340 | 5.765 | 3.609 | |
+| transistor run: cycles, s of ngspice (the machine loaded: two such runs of this bench and ten or more other ngspice runs side by side) | 77, 2154 | 77, 1905 | 77, 2233 | |
+
+Read: the insertion alignment runs on the transistors at every corner: the
+transistors' B lies five codes below the model's (tt 8 to 3, ss 7 to 2; at
+ff d started a cell lower, the model's 4 at m1 6 against 6 at m1 5), inside
+the window, so no retry; the strobe unparks in a low phase (no edge while
+parked, none missing or extra after, shortest pulse 48.5 to 49.5%) and
+stands still, locked, over the last 16 cycles. Placement meets 6 ps at tt
+and ff and not at ss, where the strobe stands 8.9 to 10.2 ps early,
+systematic (docs/failures/loop_insert_placement_ss.md). No coarse step of
+the strobe's multiplexer happens in these runs.
 
 ### Before the insertion alignment ran on transistors (for the record)
 
