@@ -814,7 +814,8 @@ deck's first pause (docs/failures/loop_deck_stop_breakpoint.md), so the
 figures are made from each run's waves by `tclsh scripts/loop_post.tcl VDD
 --insert LSB_PS` in its run folder (the bench's own computation, LSB_PS
 fine line 1's step of the run's block table). The deck of a fixed length
-that replaces it is not run yet.
+that replaces it has run only a 1-cycle check (bare ngspice, the tt run's
+header, cells and dll: it reached its end with no error line).
 
 | figure | tt_0p70V_25C | ss_0p665V_105C | ff_0p735V_m20C | row |
 |---|---|---|---|---|
