@@ -24,19 +24,20 @@
 #    the park gate's header), and by its lighter fine-line loads (9.5 ps at
 #    tt, about 2 codes: signoff/pending, model_fine_load); the loop bench at
 #    tt_0p70V_25C found B 5 codes below the model's (3 against 8, at m1 4),
-#    inside the window of DSHIFT = 3 by one code only; a result at an end of the window starts the whole
+#    inside the window of DSHIFT = 3 by one code only; an expected result
+#    within 2 codes of a fine end moves a cell over (lstate::d_start); a result at an end of the window starts the whole
 #    search (sequencer.sv, TRACK_PRESET 2), so the window costs time when it
 #    is wrong, never the result. Then X, the unpark in a low phase and TRACK,
 #    the d_cosim delay the table's t_logic, in circuits/dll.sp.
 # 3. The corner's whole transistor deck (model/decks/loop.sp), 4 GHz from
-#    reset: it stops itself NAFTER = 24 input cycles after strobe_en rises
-#    (the unpark: the park gate opens at the latch's next fall, and the
-#    window of 16 cycles follows once the set codes have landed), or at
-#    NMAX cycles: the window search's length plus one whole search of d
-#    (the window's retry) plus NAFTER. Its expected length: the first logic
-#    clock at input cycle 4, 2 DBITS logic clocks of search, one to the
-#    strobe_en flop, then NAFTER: 4 + 8 (2 DBITS + 1) + NAFTER = 84 cycles
-#    at DBITS 3 (rather 76: the first clk_log edge comes earlier).
+#    reset, for ncyc = 4 + 8 (2 DBITS + 1) + NAFTER = 84 input cycles at
+#    DBITS 3: the first logic clock at about input cycle 4, 2 DBITS logic
+#    clocks of search, one to the strobe_en flop, then NAFTER = 24 cycles
+#    (the park gate opens at the latch's next fall, the set codes have
+#    landed, and the window of 16 cycles follows). The loop bench's runs at
+#    tt, ss and ff unparked at input cycle 51.6 to 51.8. A window that is
+#    wrong costs a whole search (64 cycles): that run does not unpark in
+#    time, and its figures fail (no unpark), a note says so.
 # 4. Figures: meas::loop_figures_unpark (scripts/meas.tcl): counted from the
 #    unpark; the window is the last 16 input cycles of the run, which must
 #    all follow the first strobe rise after which the set path's codes stay
@@ -58,18 +59,22 @@ set loop_nafter 24
 source [file join $here lockstate.tcl]
 set ls [lock_state $loop_ncold $loop_T0]
 set st [insert_state $ls]
-set centre [expr {max(0, min(15, [dict get $st bm] - $loop_dshift))}]
+# the expected crossing; within 2 codes of a fine end, one cell over
+# (lstate::d_start), so that the window does not start at a coarse retry
+lassign [lstate::d_start [dict get $st m1] [dict get $st bm] [dict get $st cpc] $loop_dshift] m1_s centre
+if {$m1_s != [dict get $st m1]} { note "loop: d starts at m1 $m1_s, a cell from the model's [dict get $st m1], where the expected result [expr {[dict get $st bm] - $loop_dshift}] is [expr {$centre}] codes" }
+dict set st m1 $m1_s
 
 # ---- 2. the logic and the dll
 set tvvp [insert_build loop $st $loop_dbits $centre]
 set dll_loop [dll_with_logic $tvvp loop]
 
 # ---- 3. the transistor run
-set nmax [expr {4 + 8 * (2 * $loop_dbits + 1) + 8 * 8 + $loop_nafter}]
-set dtext [string map [list @DLL@ $dll_loop] [deck loop [dict create ncyc $nmax nafter $loop_nafter]]]
+set ncyc [expr {4 + 8 * (2 * $loop_dbits + 1) + $loop_nafter}]
+set dtext [string map [list @DLL@ $dll_loop] [deck loop [dict create ncyc $ncyc]]]
 set env(ROOT) $root
 set t0 [clock milliseconds]
-set td [run_deck loop/tran $dtext "loop_end_ns" 1 1]
+set td [run_deck loop/tran $dtext "loop_end_ns"]
 set tran_s [expr {([clock milliseconds] - $t0) / 1000.0}]
 
 # ---- 4. figures
