@@ -12,20 +12,22 @@ ngspice through d_cosim, and the measurement scripts are Tcl. It is
 pre-layout, on the kit's predictive models.
 
 State: milestone 1 (the whole DLL in transistors at the typical corner) is
-built; of milestone 2, the whole logic with its cold start (420 input cycles
-to lock at 3.0, 4.0 and 5.0 GHz in the model at every corner: model bench,
-CI run of `signoff run signoff/loquart.toml` at commit 10c804c), its
-self-checking bench and reset test, the behavioural model bench, the agree
-bench (the model against the whole transistor deck after a 2% period step),
-the multiplexers' select and fine-code landing on their own edges, and the
-line, fine, mux and div benches in the sign-off configuration are built. The
-transistor loop (loop bench) starts at each corner from the state that the
-model's calibration reaches there, with the set path a few codes off, and
-tracks on the transistors; the insertion measurement's circuits are built as
-cells but not yet in the dll, so the alignments themselves run in the model.
-Lock and placement at the slow and fast corners stay open (placement 5.590,
-6.899 and 7.719 ps at tt, ss and ff: docs/design.md, The loop bench);
-everything open is on signoff/pending, which CI prints.
+built; of milestone 2, the whole logic with its cold start, its
+self-checking bench and reset test, the behavioural model bench (each bench
+measures its own blocks at its corner with the dll's loads), the agree bench
+(the model against the whole transistor deck after a 2% period step), the
+multiplexers' select and fine-code landing on one decision of the
+multiplexer's own edge, and the line, fine, mux and div benches in the
+sign-off configuration are built. The dll instantiates the park gate, the
+detector's data and clock selects, the strobe's feedback through replicas
+and a transistor driver on every logic output. The transistor loop (loop
+bench) starts at each corner from the state that the model's calibration
+has just before the insertion alignment, and runs that alignment (decision
+D3, step 4), the set path's computation, the unpark and the tracking on the
+transistors. The figures of the last sign-off run are in Results below;
+everything open is on signoff/pending, which CI prints. A pre-placement
+timing estimate of the logic (`make sta`) shows setup not met at the logic
+clock of a 5.0 GHz input (docs/design.md, Logic timing estimate).
 
 ## Block diagram
 
@@ -34,20 +36,21 @@ clk_in -> rx -> clk_rx -+-> cdc -> coarse line (16 NAND cells, bands b2..b0) -> 
                         |                                      |
                         +-> vdc (hb) -> ck_tdc --clk--> TDC (16 saff) -> q0..q15 --> logic
                         |                 |                    |
-                        |                 +------clk---+  mux16 #2 (m2, lands on its own edge) -> fine line #2 (f2 via fine_land) -> fo2
-                        |                              +-> saff phase detector (d = fo2) -> early --> logic
-                        |                                   mux16 #1 (m1, lands on its own edge) -> fine line #1 (f1 via fine_land) -> fo1
+                        |                 +------clk---+  mux16 #2 (m2, lands on its own edge, with f2) -> fine line #2 (f2 via fine_land) -> fo2
+                        |                              +-> saff phase detector (d: pd_sel fo2 | strobe_fb, clk: pd_sel ck_tdc | fo1) -> early --> logic
+                        |                                   mux16 #1 (m1, lands on its own edge, with f1) -> fine line #1 (f1 via fine_land) -> fo1
                         |                        fo1 rise -> pulse_gen -> set  -+
-                        |                        fo1 fall -> pulse_gen -> reset +-> sr_latch (reset by rst_n) -> out_drv -> strobe
+                        |                        fo1 fall -> pulse_gen -> reset +-> sr_latch (reset by rst_n) -> park_gate (strobe_en) -> out_drv -> strobe
+                        |                                                            sr_latch q -> strobe_fb (replicas: park gate, driver, pin, rx, cdc) -> pd_sel
                         +-> tspc_div8 -> clk_log --> logic (loquart_ctrl, d_cosim): b, en, hb, m1, f1, m2, f2, flags, registers on clk_hk
 clk_hk (100 MHz) -> logic: loss of reference, frequency check, register block
 ```
 
-In the dll, not yet known to the model (docs/design.md, D3 and D7):
-park_gate (between latch and driver), pd_sel (the phase detector's data and
-clock selects), strobe_fb (the strobe's feedback through replicas), and a
-transistor driver between every logic output and its net (logic_drv, and
-logic_drv_heavy for the band bits).
+In the dll and in the model (docs/design.md, D3 and D7): park_gate (between
+latch and driver), pd_sel (the phase detector's data and clock selects),
+strobe_fb (the strobe's feedback through replicas), and a transistor driver
+between every logic output and its net (logic_drv, and logic_drv_heavy for
+the band bits).
 
 The design's decisions (bands, fine LSB, the milestone-2 decisions D1 to D7
 with their numbers, the model bench's scenarios, the multiplexer timing
