@@ -119,7 +119,8 @@ loop bench, below); the model knows neither the selects, the park gate nor
 the logic's drivers, so the transistor strobe stands later than the model
 places it by about their delay (loop bench at tt_0p70V_25C: 8.5 to 13.8 ps
 late over the last 16 cycles; the agree bench's settled placements part by
-18.31% at tt and 21.63% at ss, docs/failures/agree_placement_dll_blocks.md;
+18.31% at tt, 21.63% at ss and 15.42% at ff,
+docs/failures/agree_placement_dll_blocks.md;
 signoff/pending, dll_calibrated_start). A transistor run through the
 alignments themselves is not made.
 
