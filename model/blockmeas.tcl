@@ -388,9 +388,13 @@ proc blk::mean {values} {
 
 # land_delays: the landing delays from the land deck (mo: the multiplexer's
 # output; sel_old, sel_new: the select device gates of the first and the
-# second tap, sel7 and sel8; fo: the fine line's output; fq: bit 3 of the
-# landed fine code). thr = vdd/2. The select steps from the old tap to the
-# new and back; the fine code's bit 3 from 0 to 1 and back:
+# second tap, mux16's landing latches sel7 and sel8; fo: the fine line's
+# output; fq: bit 3 of the landed fine code; fen: mux16's landing enable
+# into fine_land). thr = vdd/2. The select lands on mux16's own output's
+# rising edge, the fine code on the fine line's output's rising edge while
+# fen is high (mux16's header, fine_land's header). The select steps from
+# the old tap to the new and back; the fine code's bit 3 from 0 to 1 and
+# back:
 #   t_land_a  = t(sel_new rise) - t(latest mo rise before it)
 #   t_land_b  = t(sel_old rise, after its fall) - t(latest mo rise before it)
 #   t_land    = (t_land_a + t_land_b) / 2      the select's landing after mo
@@ -398,11 +402,15 @@ proc blk::mean {values} {
 #   t_fland_b = t(fq fall, after that rise) - t(latest fo rise before it)
 #   t_fland   = (t_fland_a + t_fland_b) / 2    the code's landing after fo
 # Each must lie in 0 .. 200 ps; sel_old must fall (the first step lets the
-# old tap go) and rise again, fq rise and fall again, or the proc fails.
+# old tap go) and rise again, fq rise and fall again, and fen must stand
+# above thr at each fo rise that a fine landing is timed from (a code that
+# landed on fen's own rise, or while fen was low, is not fine_land's delay
+# after fo), or the proc fails.
 # Returns a dict of t_land, t_fland and the four parts (ps).
 proc blk::land_delays {w thr} {
     set mr [edges $w mo $thr rise]
     set fr [edges $w fo $thr rise]
+    if {![dict exists $w fen]} { error "blk::land_delays: no fen in the wave" }
     set tn [lindex [edges $w sel_new $thr rise] 0]
     if {$tn eq {}} { error "blk::land_delays: sel_new never rises" }
     set tof [first_after [edges $w sel_old $thr fall] 0.0]
@@ -417,6 +425,9 @@ proc blk::land_delays {w thr} {
     foreach {name tx list} [list t_land_a $tn $mr t_land_b $tor $mr t_fland_a $tqr $fr t_fland_b $tqf $fr] {
         set tc [meas::latest_before $list $tx]
         if {$tc eq {}} { error "blk::land_delays: no clock rise before $name's landing at $tx" }
+        if {[string match t_fland* $name] && [meas::sample_at [dict get $w t] [dict get $w fen] $tc] <= $thr} {
+            error "blk::land_delays: fen is low at the fo rise at $tc before $name's landing"
+        }
         check_delay blk::land_delays $name [expr {$tx - $tc}] 200e-12
         set v($name) [expr {$tx - $tc}]
         dict set out $name [ps $v($name)]

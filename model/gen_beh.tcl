@@ -45,11 +45,16 @@
 #   logic   = loquart_ctrl through d_cosim, outputs delayed t_logic (the
 #             kit's flop clock-to-output at the corner)
 #
-# Landing (decision D1): each multiplexer's select and each fine code is
-# taken from the logic into a landing flop only while clk_log is low. The
-# select lands t_land after the multiplexer's own rising output edge (t_land:
-# mux16's landing latches, measured). The fine code lands t_fland after the
-# fine line's rising output edge (fine_land, measured), and not before the
+# Landing (decisions D1 and D2): one decision, mux16's, sets the landing
+# cycle of each multiplexer's select and of its fine line's code. Its enable
+# flop takes clk_log at the multiplexer output's fall (en_h, cleared while
+# clk_log is high) and en_all = en_h and not clk_log; the select lands
+# t_land after the multiplexer's own rising output edge while en_all is high
+# (t_land: mux16's landing latches, measured), and that edge sets fen
+# (cleared while clk_log is high), mux16's landing enable for fine_land. The
+# fine code lands while fen is high, t_fland after the fine line's rising
+# output edge (fine_land, measured), so on the same input edge as the
+# select, and not before the
 # edge has left every code's output (the slowest code's edge): the model's
 # fine line is 16 copies of the edge and a pick, and a pick that changed
 # while a slower copy had not yet risen would cut the edge in two. The selects leave the logic in Gray (D2); the landing flops hold
@@ -177,9 +182,11 @@ proc bandsel {name in outn rises falls {en {}} {nlut 0}} {
 }
 # pick2: [a b s] -> s ? b : a
 proc pick2 {i} { return [expr {(($i >> 2) & 1) ? (($i >> 1) & 1) : ($i & 1)}] }
-# hold: [landed code clk_log] -> clk_log ? landed : code (a landing flop's
-# input: it loads the logic's code only while clk_log is low)
-proc hold {i} { return [expr {(($i >> 2) & 1) ? ($i & 1) : (($i >> 1) & 1)}] }
+# load: [landed code en] -> en ? code : landed (a landing flop's input: it
+# loads the logic's code only while its landing enable is high)
+proc load {i} { return [expr {(($i >> 2) & 1) ? (($i >> 1) & 1) : ($i & 1)}] }
+# inv: [a] -> NOT a
+proc inv {i} { return [expr {!($i & 1)}] }
 # pick16: [d0..d15 s0 s1 s2 s3] is too wide for one table; a 4:1 pick
 # [d0 d1 d2 d3 s0 s1] -> d[s] serves two levels
 proc pick4 {i} { set s [expr {($i >> 4) & 3}]; return [expr {($i >> $s) & 1}] }
@@ -288,9 +295,19 @@ buf divo d_div3 d_clk_log $D(t_div_r) $D(t_div_f)
 set taps {}
 for {set k 1} {$k <= 16} {incr k} { lappend taps d_t$k }
 foreach p {1 2} {
-    # the landing flops on the multiplexer's edge hold the logic's Gray code
+    # mux16's landing decision (its header): the enable flop en_h takes
+    # clk_log at the multiplexer output's fall (set when clk_log is low,
+    # cleared while it is high), en_all = en_h and not clk_log; the landing
+    # flops on the multiplexer's rising edge load the logic's Gray code while
+    # en_all is high. fen, the fine code's landing enable, is set on the
+    # rising edge that lands the select (en_all high) and cleared while
+    # clk_log is high
+    lut mo${p}inv [list d_mo$p] d_mo${p}b inv
+    emit "a_m${p}enh d_one d_mo${p}b NULL d_clk_log d_m${p}enh NULL m_fland"
+    lut m${p}enall [list d_m${p}enh d_clk_log] d_m${p}ea andn
+    emit "a_m${p}fen d_m${p}ea d_mo$p NULL d_clk_log d_fen$p NULL m_fland"
     for {set i 0} {$i < 4} {incr i} {
-        lut m${p}hold$i [list d_m${p}L$i d_m${p}_$i d_clk_log] d_m${p}h$i hold
+        lut m${p}hold$i [list d_m${p}L$i d_m${p}_$i d_m${p}ea] d_m${p}h$i load
         emit "a_m${p}land$i d_m${p}h$i d_mo$p NULL NULL d_m${p}L$i NULL m_land"
     }
     # the multiplexer, decoding Gray: its delay per band (8 copies behind the
@@ -313,8 +330,10 @@ foreach p {1 2} {
     # slowest copy's edge (the and of the two rises at the later one)
     buf fland$p d_fo$p d_fo${p}_fl $D(t_fland) $D(t_fland) 1
     lut fclk$p [list d_fo${p}_fl d_fo${p}_$slow_c] d_f${p}clk and2
+    # the fine code loads on that clock while mux16's fen is high: the
+    # select and the fine code land on one input edge (fine_land's header)
     for {set i 0} {$i < 4} {incr i} {
-        lut f${p}hold$i [list d_f${p}L$i d_f${p}_$i d_clk_log] d_f${p}h$i hold
+        lut f${p}hold$i [list d_f${p}L$i d_f${p}_$i d_fen$p] d_f${p}h$i load
         emit "a_f${p}land$i d_f${p}h$i d_f${p}clk NULL NULL d_f${p}L$i NULL m_fland"
     }
     mux16 fsel$p $copies [list d_f${p}L0 d_f${p}L1 d_f${p}L2 d_f${p}L3] d_fo$p

@@ -270,7 +270,7 @@ lappend meas_notes "pd decision offset at the selects' inputs: [dict get $pda of
 
 # the land deck: mux16's select landing and fine_land's code landing
 set d [run_deck meas/land [deck land {}] "land deck end"]
-if {[catch {meas::read_wrdata [file join $d land_wave.txt] {mo sel_old sel_new fo fq}} w]} { fail "land: $w" }
+if {[catch {meas::read_wrdata [file join $d land_wave.txt] {mo sel_old sel_new fo fq fen}} w]} { fail "land: $w" }
 if {[catch {blk::land_delays $w $thr} ld]} { fail "land: $ld" }
 dict set T t_land [dict get $ld t_land]
 dict set T t_fland [dict get $ld t_fland]

@@ -542,6 +542,22 @@ test gen-2e {gen_beh: the fine code lands t_fland after the picked fine edge and
          [regexp -line {^a_f1land0 d_f1h0 d_f1clk NULL NULL d_f1L0 NULL m_fland$} $text]
 } -result {1 1 1 1}
 
+test gen-2f {gen_beh: one landing decision, mux16's: its enable flop on the output's fall, en_all, fen on the landing edge, and the fine code loaded while fen is high} -body {
+    set fh [open [file join $work beh.sp]]; set text [read $fh]; close $fh
+    # load [landed code en] -> en ? code : landed; index 0..7
+    list [regexp -line {^a_m1enh d_one d_mo1b NULL d_clk_log d_m1enh NULL m_fland$} $text] \
+         [regexp -line {^a_mo1inv \[ d_mo1 \] d_mo1b m_mo1inv$} $text] \
+         [regexp -line {^\.model m_mo1inv d_lut table_values="10" } $text] \
+         [regexp -line {^a_m1enall \[ d_m1enh d_clk_log \] d_m1ea m_m1enall$} $text] \
+         [regexp -line {^\.model m_m1enall d_lut table_values="0100" } $text] \
+         [regexp -line {^a_m1fen d_m1ea d_mo1 NULL d_clk_log d_fen1 NULL m_fland$} $text] \
+         [regexp -line {^a_m1hold0 \[ d_m1L0 d_m1_0 d_m1ea \] d_m1h0 m_m1hold0$} $text] \
+         [regexp -line {^a_f1hold0 \[ d_f1L0 d_f1_0 d_fen1 \] d_f1h0 m_f1hold0$} $text] \
+         [regexp -line {^\.model m_f1hold0 d_lut table_values="01010011" } $text] \
+         [regexp -line {^a_m1land0 d_m1h0 d_mo1 NULL NULL d_m1L0 NULL m_land$} $text] \
+         [regexp -all -line {^a_[mf][12]hold[0-3] \[ \S+ \S+ d_clk_log \]} $text]
+} -result {1 1 1 1 1 1 1 1 1 1 0}
+
 test gen-2d {gen_beh: a cell delay that leaves its buffer nothing after the lut fails} -body {
     set s [table]
     regsub -line {^tau_r .*$} $s "tau_r {1 12 13 14 15 16 17 18}" s
@@ -681,10 +697,10 @@ test strobe-4 {strobe_delays: a feedback path that never falls fails} -body {
 } -returnCodes error -match glob -result {*fb_out has no fall crossing after*}
 # the select steps old -> new landing 9 ps after mo's rise at 300 and back 11
 # ps after mo's rise at 700; the code lands 46 ps after fo's rise at 320 and
-# 48 ps after fo's rise at 756
+# 48 ps after fo's rise at 756; fen high from 100 ps on
 proc landwave {} {
     wave 900 {mo {90 190 300 390 490 590 700 790} sel_old {309 711} sel_new {309 711}
-              fo {120 220 320 458 556 655 756 826} fq {366 804}}
+              fo {120 220 320 458 556 655 756 826} fq {366 804} fen {100}}
 }
 test land-1 {land_delays: the select's landing after mo, the code's after fo, each the mean of both steps} -body {
     # sel_old starts high: shift its crossings (a fall at 309, a rise at 711)
@@ -702,6 +718,18 @@ test land-2 {land_delays: a select that never lands, or a code that never return
     list [catch {blk::land_delays $w2 0.5} e2] [string match {*sel_new never rises*} $e2] \
          [catch {blk::land_delays $w3 0.5} e3] [string match {*fq does not fall again*} $e3]
 } -result {1 1 1 1}
+test land-3 {land_delays: fen low at the fo rise that a fine landing is timed from, or no fen, fails} -body {
+    set w [landwave]
+    dict set w sel_old [lmap v [dict get $w sel_old] {expr {1.0 - $v}}]
+    # fen falls at 600: low at fo's rise at 756 before the code's fall at 804
+    set w2 [dict merge $w [dict create fen [dict get [wave 900 {fen {100 600}}] fen]]]
+    # fen rises at 340: low at fo's rise at 320 before the code's rise at 366
+    set w3 [dict merge $w [dict create fen [dict get [wave 900 {fen {340}}] fen]]]
+    set w4 [dict remove $w fen]
+    list [catch {blk::land_delays $w2 0.5} e2] [string match {*fen is low at the fo rise at 7.5*e-10 before t_fland_b*} $e2] \
+         [catch {blk::land_delays $w3 0.5} e3] [string match {*fen is low at the fo rise at 3.2*e-10 before t_fland_a*} $e3] \
+         [catch {blk::land_delays $w4 0.5} e4] [string match {*no fen*} $e4]
+} -result {1 1 1 1 1 1}
 test kitcell-1 {kit_cell: the cell and its PM_ subcircuits, M devices as N without W, annotations cut; another cell is left out} -body {
     write_file [file join $work cells.sp] ".subckt PM_X1%A vss 1 2\nr1 1 2 3.2 \$w=1e-08 \$l=2e-08\n+ \$X=0.1\n.ends\n.subckt OTHER a b\nM0 a b a a nmos_rvt L=2e-08 W=5e-08 nfin=2\n.ends\n.subckt X1 VSS VDD A\n*\nM0 VSS A VDD VSS nmos_rvt L=2e-08 W=5.4e-08 nfin=2 \$X=0.071 \$Y=0.027\nx_PM_X1%A vss A N1 PM_X1%A\n.ends\n"
     blk::kit_cell [file join $work cells.sp] X1

@@ -4,43 +4,69 @@
 * behind a header, scripts/header.tcl). It writes land_wave.txt, whose edges
 * blk::land_delays (model/blockmeas.tcl) turns into the landing delays.
 *
-* A 5 GHz clock into the receiver, whose output drives all sixteen inputs of
-* a mux16 (so that a select change moves no edge of the output, only the
-* landing is seen), then a fine line with its fine_land, as in the dll;
-* clk_log held low (a landing phase), rst_n high from 100 ps. In the low
-* phase after the first edge the select steps from tap 8 (Gray 0100) to tap
-* 9 (Gray 1100) and the fine code from 0 to 8; in the low phase after the
-* third edge both step back. Each change lands on the next rising edge of
-* the multiplexer's output (the select: sel8 rises, then sel7) and of the
-* fine line's output (the code: bit 3 of the landed code rises, then falls).
+* A 5 GHz clock (its third low phase tx longer) into the receiver, whose
+* output drives all sixteen inputs of a mux16 (so that a select change moves
+* no edge of the output, only the landing is seen), then a fine line with
+* its fine_land, as in the dll: mux16's fen and frc into fine_land's fen
+* and frc (circuits/dll.sp).
+* clk_log held low (a landing phase), rst_n high from 100 ps: frc is high
+* in reset only (it falls 118 to 128 ps into the run, ff to ss), and fen,
+* cleared only while clk_log is high, stands high from the operating point
+* (the pseudo-transient power-up below) to the run's end at tt_0p70V_25C,
+* ss_0p665V_105C and ff_0p735V_m20C (no edge in the run).
+* In the low phase after the first edge the select steps from tap 8 (Gray
+* 0100) to tap 9 (Gray 1100); in the low phase after the third edge it steps
+* back. Each change lands on the next rising edge of the multiplexer's output
+* (the select: sel8 rises, then sel7 rises again; the landing latches' outputs
+* in mux16, which drive the select devices of its mux_sec sections). The fine
+* code steps from 0 to 8 in the fine line's low phase after the second edge
+* and back in the long low phase after the third: each change lands on the
+* next rising edge of the fine line's output with fen high (bit 3 of the
+* landed code rises, then falls). Both fine steps come while fen has long
+* been high and fine_land's landing clock is low, so that each landing is
+* timed by the fine output's edge alone: at code 8 the fine output's low
+* phase is 55 to 96 ps of a 200 ps period (ss to ff) and fine_land's landing
+* clock falls 22 to 39 ps after the output (ff to ss), too little room
+* at ss for a step in an ordinary period (a step there at tt passed the
+* still open latch and landed 184 ps after the fine output's rise). Deck
+* run in bare ngspice behind scripts/header.tcl's header at the three
+* corners: t_land 10.20 / 13.41 / 7.78 ps, t_fland 35.25 / 47.67 / 27.51 ps
+* (tt / ss / ff).
 *
 * parameters
 * tper: clock period; ton: the select's change after the first rise, in the
 * multiplexer's low phase at every corner (its output falls about 180 to
 * 210 ps and rises again 280 to 310 ps into the run from ff to ss); tfn: the
-* fine code's change, in the fine line's low phase (about 205 to 250 ps to
-* 300 to 350 ps)
+* fine code's change, in the fine line's low phase (about 405 to 450 ps to
+* 500 to 550 ps), and back tper + tx later (the fine line's output at code 8
+* falls about 640 to 695 ps and rises again 835 to 850 ps into the run); tx:
+* the third low phase's added length
 .param tper=200p
 .param ton=215p
-.param tfn=255p
+.param tfn=455p
+.param tx=100p
 * sources
-* the clock with 12 ps edges behind 100 ohm (rscale); the select bit s3 and
-* the fine code's bit 3 from levels with 10 ps edges through the logic's
-* drivers (logic_drv); rst_n behind 100 ohm
+* the clock with 12 ps edges behind 100 ohm (rscale), five periods; the
+* select bit s3 and the fine code's bit 3 from levels with 10 ps edges
+* through the logic's drivers (logic_drv); rst_n behind 100 ohm
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vclk clk_src 0 pulse(0 {vdd} 40p 12p 12p {tper/2-12p} {tper})
+Vclk clk_src 0 pwl(0 0 40p 0 52p {vdd} {40p+tper/2} {vdd} {52p+tper/2} 0
++ {40p+tper} 0 {52p+tper} {vdd} {40p+1.5*tper} {vdd} {52p+1.5*tper} 0
++ {40p+2*tper} 0 {52p+2*tper} {vdd} {40p+2.5*tper} {vdd} {52p+2.5*tper} 0
++ {40p+3*tper+tx} 0 {52p+3*tper+tx} {vdd} {40p+3.5*tper+tx} {vdd} {52p+3.5*tper+tx} 0
++ {40p+4*tper+tx} 0 {52p+4*tper+tx} {vdd} {40p+4.5*tper+tx} {vdd} {52p+4.5*tper+tx} 0)
 Rclk clk_src clk_pad {100*rscale}
 Vrst rst_src 0 pwl(0 0 100p 0 110p {vdd})
 Rrst rst_src rst_n {100*rscale}
 Vsel sel_src 0 pwl(0 0 {ton} 0 {ton+10p} {vdd} {ton+2*tper} {vdd} {ton+2*tper+10p} 0)
-Vfn fn_src 0 pwl(0 0 {tfn} 0 {tfn+10p} {vdd} {tfn+2*tper} {vdd} {tfn+2*tper+10p} 0)
+Vfn fn_src 0 pwl(0 0 {tfn} 0 {tfn+10p} {vdd} {tfn+tper+tx} {vdd} {tfn+tper+tx+10p} 0)
 Xdrv_s3 sel_src s3 vdd vss logic_drv
 Xdrv_f3 fn_src f3 vdd vss logic_drv
 * device under test
 Xrx clk_pad tap vdd vss rx
-Xmux tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap vss vss vdd s3 vss rst_n mo vdd vss mux16
-Xland vss vss vss f3 fo vss rst_n fq0 fq1 fq2 fq3 vdd vss fine_land
+Xmux tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap vss vss vdd s3 vss rst_n mo fen frc vdd vss mux16
+Xland vss vss vss f3 fo fen frc fq0 fq1 fq2 fq3 vdd vss fine_land
 Xfl mo fo fq0 fq1 fq2 fq3 vdd vss fine_line
 * loads
 * the fine line's output as in the dll: the set and reset edge circuits
@@ -52,11 +78,17 @@ Xsaff_load fo tap sq sq_b vdd vss saff
 * 1.5 ps steps and reltol 3e-3, vntol 1e-5 as the line deck
 * (docs/failures/model_bench_time.md)
 .option method=trap klu reltol=3e-3 vntol=1e-5
-.tran 1.5p {40p+4*tper+30p}
+.tran 1.5p {40p+4*tper+tx+30p}
 * measures
+* The operating point: optran 1 1 1 (gmin and source stepping, then a
+* 300 ps pseudo-transient at 1 ps steps with a 200 ps supply ramp), as the
+* line deck: at ss_0p665V_105C, without it, gmin and source stepping found
+* none (singular matrix reported at mux16's landing clock g and its enable
+* flop) and the transient stopped at its operating point.
 .control
+optran 1 1 1 1p 300p 200p
 run
-wrdata land_wave.txt v(mo) v(xmux.sel7) v(xmux.sel8) v(fo) v(fq3)
+wrdata land_wave.txt v(mo) v(xmux.sel7) v(xmux.sel8) v(fo) v(fq3) v(fen)
 echo land deck end
 .endc
 .end

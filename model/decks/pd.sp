@@ -77,7 +77,8 @@ Vbb2 bb_2 0 {bb2}
 * vdc (hb = 0) at the copy's band, into the clock select (a = ck, b = fine
 * line 1's output, here at rest low, s = 0); the data path, a receiver
 * standing in for the multiplexer, fine line 2 at the copy's code through its
-* landing latches (transparent, rst_n low) into the data select (a = fo2,
+* landing latches (transparent: fen at vss, frc at vdd, as a mux16 in reset
+* holds them) into the data select (a = fo2,
 * b = the strobe feedback, here at rest low, s = 0); the saff detector on
 * the two selects' outputs
 Xrx_ca clk_pada cka_rx vdd vss rx

@@ -18,7 +18,8 @@
 * does); a second receiver from an equal resistor stands in for vdc (the
 * detector's clock); the fine code's bits 0..2 and 3 as
 * levels with 10 ps edges through the logic's drivers (logic_drv) into the
-* landing latches (rst_n low: transparent); strobe_en (1) and lor (0) through
+* landing latches (transparent: fen at vss, frc at vdd, as a mux16 in reset
+* holds them); strobe_en (1) and lor (0) through
 * logic_drv into the park gate; rst_n low for 30 ps, into the latch's reset
 * inverter as in the dll
 Vdd vdd 0 {vdd}
