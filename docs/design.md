@@ -720,11 +720,18 @@ figure from another's run or keeps one for another.
   mean of the two, both are notes. A second saff on the same clock gives
   the TDC flop's clock-to-output.
 - The land deck: a mux16 whose sixteen inputs carry one receiver's edge,
-  then a fine line with its fine_land: the select steps from tap 8 to 9 and
-  back, the code's bit 3 up and back, each in a low phase; t_land is the
-  select device's gate after the multiplexer's output rise, t_fland the
-  landed code bit after the fine line's output rise (each the mean of both
-  steps).
+  then a fine line with its fine_land, mux16's fen and frc into fine_land as
+  in the dll, clk_log low: the select steps from tap 8 to 9 and back, the
+  code's bit 3 up and back, each in a low phase (the code's step back in a
+  low phase made 100 ps longer: at code 8 the fine output's low phase is 55
+  ps at ss and fine_land's landing clock falls 39 ps after the output, so a
+  step in an ordinary period passed the still open latch); t_land is the
+  select device's gate (mux16's landing latch) after the multiplexer's
+  output rise, t_fland the landed code bit after the fine line's output
+  rise with fen high, which blk::land_delays checks (each the mean of both
+  steps). Run in bare ngspice at the three corners (deck alone, about 23 s
+  a run): t_land 10.20 / 13.41 / 7.78 ps, t_fland 35.25 / 47.67 / 27.51 ps
+  at tt_0p70V_25C / ss_0p665V_105C / ff_0p735V_m20C.
 - The div deck gives clk_rx to clk_log at 4 GHz.
 - The dff deck: the logic's clock-to-output, t_logic, from the kit's
   flip-flop DFFHQNx1_ASAP7_75t_R (the regular-threshold cell that the
@@ -740,8 +747,13 @@ builds the model from it (its header lists each block's equation).
 What the model takes from where: the select landing lands t_land after the
 multiplexer's own rising edge and the fine code t_fland after the fine
 line's (and not before the slowest code's copy of the edge has risen, so
-that the model's pick of copies never cuts an edge), both only while
-clk_log is low; the multiplexer decodes Gray in two levels keyed on the
+that the model's pick of copies never cuts an edge), on one decision, as
+mux16 makes it (D1, D2): an enable flop takes clk_log at the multiplexer
+output's fall (cleared while clk_log is high), the select loads on the
+next rising edge while that flop is set and clk_log low, and that edge
+sets fen, on which the fine code loads until clk_log rises, so that both
+codes land on one input edge (mux16's guard, frc, is not modelled: it acts
+only while a multiplexer output has stopped, and in reset); the multiplexer decodes Gray in two levels keyed on the
 select's bit pairs, so that a change of one bit never passes a third tap.
 The detector's data and clock selects have no delay of their own in the
 model (a lut each, alike), and the measured decision offset is taken at
