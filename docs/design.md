@@ -899,6 +899,27 @@ on this machine's 8 cores, two runs side by side):
 | whole bench, s | 664 | 733 | 694 | aim 300 |
 | model, forwarded cycles a second (4200 cycles) | 178 | 183 | 126 | |
 
+Again on commit f419a2a, with the hand-written mux16 and fine_land (one
+landing decision, mux16's fen and frc) in the decks and the model landing
+the fine code on mux16's decision (`signoff sim signoff/loquart.toml model
+--corner C`; tt and ss side by side, ff side by side with ss for its first
+4 minutes):
+
+| figure | tt_0p70V_25C | ss_0p665V_105C | ff_0p735V_m20C | row |
+|---|---|---|---|---|
+| lock_cycles | 420 | 420 | 420 | at most 512 |
+| lor_flag_hk_cycles | 4 | 4 | 4 | at most 4 |
+| lor_parked_low | 1 | 1 | 1 | at least 1 |
+| relock_cycles | 56 | 56 | 56 | at most 128 |
+| min_pulse_pct | 49.15 | 49.50 | 48.84 | at least 45 |
+| edge_errors | 0 | 0 | 0 | at most 0 |
+| below_range_flag | 1 | 1 | 1 | at least 1 |
+| band at 3.0 / 4.0 / 5.0 GHz | 011 / 000 / 000 | 000 / 000 / 000 | 101 / 011 / 001 | |
+| placement error over the last 64 cycles, 3.0 / 4.0 / 5.0 GHz, ps | -9.0 / -3.6 / -3.7 | -10.9 / -9.9 / -3.7 | -4.7 / -5.0 / -2.3 | |
+| t_land / t_fland, ps | 10.204 / 35.249 | 13.414 / 47.668 | 7.783 / 27.507 | |
+| block measurements, s (of them the line deck) | 400 (284) | 420 (307) | 433 (286) | aim 180 |
+| whole bench, s | 427 | 445 | 460 | aim 300 |
+
 Again at tt on commit 3880686 (the final decks): the same rows (420,
 4, 1, 56, 49.03, 0, 1), block measurements 572 s (the line deck 396 s),
 the whole bench 606 s; every table entry within 0.03 ps of the e6b73e8
