@@ -21,7 +21,8 @@
 *   clk_in -> rx -> clk_rx -> coarse_line (cdc and 16 cells) -> t1..t16
 *   clk_rx -> vdc -> ck_tdc -> tdc (16 saff) -> q0..q15 -> logic
 *   t1..t16 -> mux16 #1 (code m1, landed on its own output edge) ->
-*              fine_line #1 (code f1 through fine_land, landed on fo1's edge) -> fo1
+*              fine_line #1 (code f1 through fine_land, landed on fo1's edge
+*              by mux 1's landing decision, fen) -> fo1
 *              fo1 rising  -> pulse_gen -> set_p   -> sr_latch s
 *              fo1 falling -> inverter -> pulse_gen -> reset_p -> sr_latch r
 *   sr_latch q (held low while rst_n is low) -> park_gate -> out_drv -> strobe
@@ -127,8 +128,9 @@ xtdc t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 ck_tdc
 * the last tap carries a next cell's load, as every other tap does
 xtap_dummy t16 en15 b0 b1 b2 vdd vss tap_dummy
 * set path: mux 1 and fine line 1; the select lands on mux 1's own output
-* edge and the fine code on fine line 1's, both only while clk_log is low
-* (docs/design.md, D1 and D2)
+* edge while clk_log is low, and the fine code on fine line 1's next rising
+* edge by the same decision (mux 1's fen; its frc holds both open in reset
+* or while mux 1's output stands still) (docs/design.md, D1 and D2)
 xmux1 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 + m1_0 m1_1 m1_2 m1_3 clk_log rst_n mo1 fen1 frc1 vdd vss mux16
 xland1 f1_0 f1_1 f1_2 f1_3 fo1 fen1 frc1 f1l_0 f1l_1 f1l_2 f1l_3 vdd vss fine_land
