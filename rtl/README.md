@@ -86,8 +86,10 @@ has two input and four output vectors, none wider than 32 bits. The shim takes
 the ports in declaration order, each vector MSB first. rtl/bitmap.tcl lists the
 node names in that order; scripts/gen_logic_sp.tcl writes from it both the
 subcircuit build/rtl/loquart_logic.sp and the instance line
-build/rtl/loquart_logic_inst.sp that circuits/dll.sp includes, every port on
-the net of its own name.
+build/rtl/loquart_logic_inst.sp that circuits/dll.sp includes: every input
+port on the net of its own name, every output bridge on a node NAME_l, and
+from each NAME_l a transistor driver of the net's class (logic_drv, or
+logic_drv_heavy for the band bits) to the net NAME.
 
 Inputs (33 positions): in_vec[19:0] = {clk_log, rst_n, early, clk_hk, q[15:0]}
 (positions 0..19: clk_log, rst_n, early, clk_hk, q15 .. q0), then
@@ -106,8 +108,9 @@ Outputs (60 positions):
 pc is the period code (period_encode), cs the count of applied coarse steps of
 the period path (saturating at 15). The dll subcircuit has the flags locked,
 lor, cal_fail and the register bus (reg_we, reg_addr0..3, reg_wdata0..7,
-reg_rdata0..7) as pins. pd_dsel and pd_csel drive no analog block yet (the
-detector's selects and the strobe feedback path are not built in circuits/).
+reg_rdata0..7) as pins. pd_dsel and pd_csel drive the detector's data and
+clock selects (circuits/pd_sel.sp in circuits/dll.sp), strobe_en the park
+gate, and lor also the park gate's clr.
 
 ## Parameters
 
@@ -116,7 +119,7 @@ loop bench's preset start with these make variables of mk/rtl.mk (iverilog -P):
 
 | Parameter | make rtl | Meaning |
 |---|---|---|
-| START_PRESET | 1 | 0: cold start (shipped), 1: preset start, 2: track preset (the agree bench's build: TRACK from the state a model cold start reached, with M1_PRESET, F1_PRESET, NT_PRESET) |
+| START_PRESET | 1 | 0: cold start (shipped), 1: preset start, 2: track preset (the agree bench's build: TRACK from the state a model cold start reached, with M1_PRESET, F1_PRESET, NT_PRESET), 3: insertion preset (the loop bench's build, make insert-rtl: the insertion alignment d from the state a model cold start had just before it, with MC_PRESET, FC_PRESET, PH_PRESET, DPER_PRESET, the expected result F1_PRESET, and d searching its last DBITS bits) |
 | M2_PRESET, F_PRESET | 5, 15 | reset codes of the period path (one fine step short of an overflow) |
 | DK, DF | -1, -2 | set path's cells and fine codes from the period path |
 | CPC | 5 | fine codes per cell of the preset start |
