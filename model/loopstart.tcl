@@ -18,13 +18,17 @@
 # 2. The logic built with that insertion preset (make insert-rtl): from
 #    reset it runs d on the transistors' strobe feedback with the strobe
 #    parked, searching the last DBITS = 3 bits of the fine code in a window
-#    of eight results centred on the model's B less DSHIFT = 5 codes: the
-#    model's strobe path is short of the transistors' by its park gate,
-#    which it models without delay (about 2.4 fine codes at each corner by
-#    the park gate's header), and by its lighter fine-line loads (9.5 ps at
-#    tt, about 2 codes: signoff/pending, model_fine_load); the loop bench at
-#    tt_0p70V_25C found B 5 codes below the model's (3 against 8, at m1 4),
-#    inside the window of DSHIFT = 3 by one code only; an expected result
+#    of eight results centred on the model's B less DSHIFT = 0 codes: the
+#    model's blocks now carry the park gate, the selects, the feedback path
+#    and the dll's fine-line loads (each measured from its cell at the
+#    corner), so no shortfall of the model's B is known; with DSHIFT = 5,
+#    set while the model had no park gate and lighter fine-line loads, the
+#    sign-off run of commit 453098b found the transistors' result at the
+#    model's B at tt_0p70V_25C (B = 2 at m1 4; the search at m1 2 ended at
+#    fine code 10, past the window's end, and restarted) and 2 codes above
+#    it at ss_0p665V_105C (3 against 1 at m1 0), and the runs at tt and
+#    ff_0p735V_m20C did not unpark within their 84 cycles
+#    (docs/failures/loop_insert_window.md); an expected result
 #    within 2 codes of a fine end moves a cell over (lstate::d_start); a result at an end of the window starts the whole
 #    search (sequencer.sv, TRACK_PRESET 2), so the window costs time when it
 #    is wrong, never the result. Then X, the unpark in a low phase and TRACK,
@@ -52,7 +56,7 @@ set loop_f0 4.0e9
 set loop_T0 [expr {1.0 / $loop_f0}]
 set loop_ncold 700
 set loop_dbits 3
-set loop_dshift 5
+set loop_dshift 0
 set loop_nafter 24
 
 # ---- 1. the model's state at this corner before its insertion alignment
