@@ -1048,13 +1048,12 @@ computation of X, the unpark and the tracking on the transistors:
   ALIGN at d, the strobe parked (strobe_en 0), the detector's data on the
   strobe feedback (pd_dsel 1), the period path at a's result. d searches
   only the last three bits of the fine code, in a window of eight results
-  centred five codes below the model's B: the model's strobe path is short
-  of the transistors' by its park gate, which it models without delay
-  (about 2.4 fine codes at each corner by circuits/park_gate.sp's header)
-  and by its lighter fine-line loads (9.5 ps at tt, about 2 codes,
-  signoff/pending model_fine_load); the first run at tt_0p70V_25C, with the
-  window three codes below, found B five codes below the model's (3 against
-  8), one code inside the window's end. A result at an end of the window that is not 0 or 15
+  centred on the model's B (DSHIFT = 0 in model/loopstart.tcl). The first
+  runs, while the model had no park gate and lighter fine-line loads than
+  the dll, centred it five codes below; with the model's blocks measured
+  with the park gate, the selects, the feedback path and the dll's loads,
+  that offset put the transistors' result past the window's end at tt and
+  ff (docs/failures/loop_insert_window.md). A result at an end of the window that is not 0 or 15
   restarts the whole search at the same coarse code (a retry): a wrong
   window costs time, never a wrong result. The frequency check counts as
   answered (the model's cold start passed it; the check needs two
@@ -1096,6 +1095,29 @@ happens in this run; the period path tracks from a's result on the
 transistors' detector.
 
 Figures (`signoff sim signoff/loquart.toml loop --corner C` at each corner):
+
+Runs on commit 5b0bea4 (the window centred on the model's B, the model's
+blocks with the dll's loads, the follower of D4 with its window of 16
+updates, the multiplexers' one landing decision): `signoff sim
+signoff/loquart.toml loop --corner C` at each corner, three side by side,
+84 cycles each:
+
+| figure | tt_0p70V_25C | ss_0p665V_105C | ff_0p735V_m20C | row |
+|---|---|---|---|---|
+| d on transistors: m1, B found (the model's B) | 4, 3 (2) | 0, 3 (1) | 5, 6 (4) | |
+| X = (m1, f1) | (8, 3) | (2, 5) | (9, 2) | |
+| unpark_cycle, settle_cycle | 51.55, 52.00 | 51.74, 53.00 | 51.43, 52.00 | |
+| placement_err_ps (last 16 cycles) | 5.400 | 11.221 | 4.345 | at most 6 |
+| locked | 1 | 1 | 1 | at least 1 |
+| min_pulse_pct (from the unpark; no coarse step in the run) | 47.90 | 49.38 | 48.99 | at least 45 |
+| edge_errors | 0 | 0 | 0 | at most 0 |
+| core_power_mw (last 16 cycles) | 0.3850 | 0.3457 | 0.5029 | at most 2 (tt) |
+| transistor run, s of ngspice | 1583 | 1554 | 1727 | |
+
+The transistors' B lies one or two codes above the model's at every corner,
+inside the window. Placement meets 6 ps at tt and ff, not at ss (the strobe
+about 9 to 11 ps early, as in the runs below). The runs below are the first
+ones, for the record.
 
 Runs: `signoff sim signoff/loquart.toml loop --corner C` at each corner
 (tt_0p70V_25C twice, the second with the window five codes below the

@@ -3,4 +3,4 @@
 - Symptom: in the sign-off run of commit 453098b (`signoff run signoff/loquart.toml`, `.ci/run` on a clean clone), the loop bench exited 1 at tt_0p70V_25C and ff_0p735V_m20C with "meas::loop_figures_unpark: the logic never unparked the strobe ... the alignment did not end in the run": the insertion alignment had not finished in the deck's 84 cycles, so no loop row got a figure there. At ss_0p665V_105C the same run unparked at input cycle 51.74 and gave placement_err_ps 11.221, locked 1, min_pulse_pct 49.38, edge_errors 0, core_power_mw 0.3457.
 - Cause: model/loopstart.tcl centred the insertion preset's window of eight results (the last three bits of alignment d) five codes below the model's B (DSHIFT = 5). That offset was set from the first runs of the insertion preset, when the model had no park gate and lighter fine-line loads than the dll, so its strobe path was short of the transistors'. In the same merge the model's blocks got the park gate, the selects, the feedback path and the dll's loads, and its B moved to the transistors'. At tt the model found B = 2 at m1 4; the preset moved the window a cell down (m1 2, centre 5, expected -3 at m1 4); the transistors' search at m1 2 went 6, 8, 9 and, at the window's end, restarted the whole search (12, 10, ...), the crossing at fine code 10 of m1 2, which is B = 2 at m1 4, the model's own. The restart needs more logic clocks than the 84 cycles hold. At ss the transistors' result was 3 against the model's 1 at m1 0, inside a window clipped at code 0.
 - Read from the tt run's waves (m1 and f1 against time, from loop_wave.txt in the run's loop/tran folder).
-- Fix: DSHIFT = 0, the window centred on the model's B (commit after 453098b). Runs of the loop bench at the three corners with it: see signoff/pending and docs/design.md, The loop bench, for what they gave.
+- Fix: DSHIFT = 0, the window centred on the model's B (commit 5b0bea4). The loop bench on that commit (`signoff sim signoff/loquart.toml loop --corner C` at each corner) found B = 3 at m1 4, 3 at m1 0 and 6 at m1 5 (the model's 2, 1 and 4), inside the window at every corner, unparked at input cycle 51.4 to 51.7 and gave placement_err_ps 5.400 / 11.221 / 4.345, locked 1 / 1 / 1, min_pulse_pct 47.90 / 49.38 / 48.99, edge_errors 0, core_power_mw 0.3850 at tt (tt / ss / ff). The sign-off run of the whole configuration was not made again on that commit.
