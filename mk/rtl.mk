@@ -59,7 +59,7 @@ YOSYS     ?= yosys
 
 RTL_SRC   := rtl/loquart_ctrl.sv rtl/sequencer.sv rtl/set_follower.sv rtl/band_search.sv rtl/period_encode.sv \
              rtl/fine_ctrl.sv rtl/mux_rule.sv rtl/lock_detect.sv rtl/gray_counter.sv \
-             rtl/regs.sv rtl/rst_sync.sv
+             rtl/regs.sv rtl/rst_sync.sv rtl/rst_tree.sv rtl/step_cand.sv rtl/calc_x.sv rtl/d_start.sv
 RTL_BUILD := build/rtl
 RTL_VVP   := $(RTL_BUILD)/loquart_ctrl.vvp
 RTL_TB    := tests/cases/ctrl_tb.sv

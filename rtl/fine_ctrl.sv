@@ -67,6 +67,9 @@
 //   m2[3:0]        output  coarse code of mux 2 (period path)
 //   f[3:0]         output  fine code of the period path (fine line 2)
 //   f1[3:0]        output  fine code of the set path (fine line 1)
+//   m1g, m2g[3:0]  output  m1 and m2 Gray-coded (g = m ^ (m >> 1), decision
+//                          D2), flops of their own coded before the flop, so
+//                          that the select lines come straight from flops
 //   rule_wait      output  sticky: a coarse step was held back by the rule
 //   locked         output  lock flag (see above)
 //   coarse_steps[3:0] output  applied coarse steps since reset, saturating at 15
@@ -88,6 +91,8 @@ module fine_ctrl #(
     output logic [3:0] m2,
     output logic [3:0] f,
     output logic [3:0] f1,
+    output logic [3:0] m1g,
+    output logic [3:0] m2g,
     output logic       rule_wait,
     output logic       locked,
     output logic [3:0] coarse_steps
@@ -261,6 +266,8 @@ module fine_ctrl #(
         if (!rst_n) begin
             m2           <= 4'(M2_PRESET);
             m1           <= M1_RESET;
+            m2g          <= 4'(M2_PRESET) ^ (4'(M2_PRESET) >> 1);
+            m1g          <= M1_RESET ^ (M1_RESET >> 1);
             f            <= 4'(F_PRESET);
             f1           <= F1_RESET;
             rule_wait    <= 1'b0;
@@ -273,6 +280,8 @@ module fine_ctrl #(
         end else if (upd_en) begin
             m2      <= m2_next;
             m1      <= m1_next;
+            m2g     <= m2_next ^ (m2_next >> 1);
+            m1g     <= m1_next ^ (m1_next >> 1);
             f       <= f_next;
             f1      <= f1_next;
             f_hist0 <= f;

@@ -105,7 +105,7 @@ module loquart_ctrl #(
     parameter int          CPC_MAX      = 15,
     parameter int          MAX_RETRY    = 8,
     parameter int          MIN_CELLS    = 8,
-    parameter int          LOCK_WIN     = 3,
+    parameter int          LOCK_WIN     = 5,
     parameter int          LOR_K        = 1,
     parameter int          FREQ_WIN     = 2,
     parameter int          FREQ_MIN     = 7,
@@ -149,10 +149,23 @@ module loquart_ctrl #(
     wire [3:0]  reg_addr  = reg_vec[11:8];
     wire [7:0]  reg_wdata = reg_vec[7:0];
 
-    // Resets
-    logic rst_log_n, rst_hk_n;
-    rst_sync #(.STAGES(RST_STAGES)) u_rst_log (.clk(clk_log), .rst_n_in(rst_n), .rst_n_out(rst_log_n));
+    // Resets. clk_log's reset leaves the synchroniser on one flop a group of
+    // flops (rst_tree: R_N branches), so that no one net carries every reset
+    // pin of the domain:
+    //   rst_v[0]  the sequencer's state machine     rst_v[1]  its follower
+    //                                                         (set_follower)
+    //   rst_v[2]  the detector's falling-edge flops (early_n, early_s)
+    //   rst_v[3]  period_encode                     rst_v[4]  lock_detect
+    //   rst_v[5]  gray_counter and the lor flops    rst_v[6]  regs (clk_log side)
+    //   rst_v[7]  strobe_en's clear (strobe_clr_n)
+    //   rst_v[8]  the sequencer's units calc_x and d_start
+    //   rst_v[9]  band_search and the rule's copy of the TDC word (q_r, code_r)
+    localparam int R_N = 10;
+    logic [R_N-1:0] rst_v;
+    logic rst_log_n, rst_hk_n;   // rst_log_n: the preset start's fine_ctrl
+    rst_tree #(.STAGES(RST_STAGES), .N(R_N)) u_rst_log (.clk(clk_log), .rst_n_in(rst_n), .rst_n_out(rst_v));
     rst_sync #(.STAGES(2))          u_rst_hk  (.clk(clk_hk),  .rst_n_in(rst_n), .rst_n_out(rst_hk_n));
+    assign rst_log_n = rst_v[0];
 
     // TDC reading
     logic [15:0] q_s;
@@ -161,7 +174,7 @@ module loquart_ctrl #(
 
     period_encode u_period_encode (
         .clk      (clk_log),
-        .rst_n    (rst_log_n),
+        .rst_n    (rst_v[3]),
         .q_raw    (q),
         .q_s      (q_s),
         .q_valid  (q_valid),
@@ -175,7 +188,7 @@ module loquart_ctrl #(
     logic [5:0] freq_cnt;
     logic       upd, upd_up, upd_coarse, lock_clr, locked_c;
 
-    gray_counter #(.WIDTH(4)) u_gray (.clk(clk_log), .rst_n(rst_log_n), .gray(gray));
+    gray_counter #(.WIDTH(4)) u_gray (.clk(clk_log), .rst_n(rst_v[5]), .gray(gray));
 
     lock_detect #(
         .LOCK_WIN (LOCK_WIN),
@@ -186,7 +199,7 @@ module loquart_ctrl #(
         .GRAY_W   (4)
     ) u_lock_detect (
         .clk        (clk_log),
-        .rst_n      (rst_log_n),
+        .rst_n      (rst_v[4]),
         .upd        (upd),
         .up         (upd_up),
         .coarse     (upd_coarse),
@@ -209,8 +222,8 @@ module loquart_ctrl #(
     // The frequency check's flags cross the same way, each alone.
     logic lor_meta, lor_l, restarted;
     logic good_meta, freq_ok_l, bad_meta, freq_bad_l;
-    always_ff @(posedge clk_log or negedge rst_log_n) begin
-        if (!rst_log_n) begin
+    always_ff @(posedge clk_log or negedge rst_v[5]) begin
+        if (!rst_v[5]) begin
             lor_meta   <= 1'b0;
             lor_l      <= 1'b0;
             restarted  <= 1'b0;
@@ -228,7 +241,7 @@ module loquart_ctrl #(
             freq_bad_l <= bad_meta;
         end
     end
-    wire strobe_clr_n = rst_log_n & ~(lor & ~restarted);
+    wire strobe_clr_n = rst_v[7] & ~(lor & ~restarted);
 
     // Register block
     logic       soft_rst, force_park, ovr_en, ovr_hb;
@@ -249,7 +262,7 @@ module loquart_ctrl #(
         .freq_valid   (freq_valid),
         .freq_ok      (freq_good),
         .clk          (clk_log),
-        .rst_n        (rst_log_n),
+        .rst_n        (rst_v[6]),
         .snap         (snap),
         .soft_rst     (soft_rst),
         .force_park   (force_park),
@@ -265,7 +278,7 @@ module loquart_ctrl #(
     // Codes and flags of the chosen start
     logic [2:0] b;
     logic       hb, strobe_en, locked, cal_fail, pd_dsel, pd_csel, rule_wait, clamp;
-    logic [3:0] m1, f1, m2, f2, coarse_steps, state, cpc_o;
+    logic [3:0] m1, f1, m2, f2, m1g, m2g, coarse_steps, state, cpc_o;
     logic [5:0] period_h;
     logic [7:0] t_lsb, x_code;
     logic [1:0] x_nt;
@@ -293,6 +306,8 @@ module loquart_ctrl #(
                 .m2           (m2),
                 .f            (f2),
                 .f1           (f1),
+                .m1g          (m1g),
+                .m2g          (m2g),
                 .rule_wait    (rule_wait),
                 .locked       (locked),
                 .coarse_steps (coarse_steps)
@@ -312,7 +327,7 @@ module loquart_ctrl #(
                 if (!rst_log_n) strobe_en <= 1'b1;
                 else            strobe_en <= !force_park && !lor_l;
             end
-            wire unused_park = &{1'b0, strobe_clr_n, restarted};
+            wire unused_park = &{1'b0, strobe_clr_n, restarted, rst_v[2:1], rst_v[9:8]};
             assign cal_fail = 1'b0;
             assign pd_dsel  = 1'b0;
             assign pd_csel  = 1'b0;
@@ -363,7 +378,11 @@ module loquart_ctrl #(
                 .TP_DBITS   (START_PRESET == 3 ? DBITS : 4)
             ) u_sequencer (
                 .clk          (clk_log),
-                .rst_n        (rst_log_n),
+                .rst_n        (rst_v[0]),
+                .rst_u_n      (rst_v[1]),
+                .rst_e_n      (rst_v[2]),
+                .rst_c_n      (rst_v[8]),
+                .rst_b_n      (rst_v[9]),
                 .clear        (soft_rst),
                 .q_s          (q_s),
                 .code_now     (code_now),
@@ -387,6 +406,8 @@ module loquart_ctrl #(
                 .f1           (f1),
                 .m2           (m2),
                 .f2           (f2),
+                .m1g          (m1g),
+                .m2g          (m2g),
                 .pd_dsel      (pd_dsel),
                 .pd_csel      (pd_csel),
                 .strobe_en    (strobe_en),
@@ -411,7 +432,7 @@ module loquart_ctrl #(
             assign locked = locked_c;
             // the sweep reads its first band three edges after reset, when
             // q_s is valid anyway
-            wire unused_cold = &{1'b0, q_valid};
+            wire unused_cold = &{1'b0, q_valid, rst_log_n};
         end
     endgenerate
 
@@ -419,8 +440,9 @@ module loquart_ctrl #(
     assign snap = {x_off, a_cal8[7:0], 4'd0, a_cal_ok, a_cal8[10:8], x_code, t_lsb, x_nt, period_h, cpc_o, hb, b, m2, f2, m1, f1,
                    state, strobe_en, cal_fail, clamp, locked};
 
-    // Output packing. The multiplexer selects leave Gray-ordered.
-    assign out_vec  = {b, hb, m1 ^ (m1 >> 1), f1, m2 ^ (m2 >> 1), f2};
+    // Output packing. The multiplexer selects leave Gray-ordered, from flops
+    // of their own (m1g, m2g: coded before the flop).
+    assign out_vec  = {b, hb, m1g, f1, m2g, f2};
     assign en_vec   = EN_MASK;
     assign stat_vec = {strobe_en, locked, lor, cal_fail, pd_dsel, pd_csel, rule_wait,
                        period_code, coarse_steps};

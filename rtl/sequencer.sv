@@ -242,6 +242,7 @@ module sequencer #(
     parameter int MAX_RETRY  = 8,
     parameter int LAND_CELLS = 2,
     parameter int MIN_CELLS  = 8,
+    parameter int FREQ_TMO   = 64,
     parameter int TRACK_PRESET = 0,
     parameter int TP_B       = 0,
     parameter int TP_M1      = 0,
@@ -261,6 +262,10 @@ module sequencer #(
 ) (
     input  wire        clk,
     input  wire        rst_n,
+    input  wire        rst_u_n,
+    input  wire        rst_e_n,
+    input  wire        rst_c_n,
+    input  wire        rst_b_n,
     input  wire        clear,
     input  wire [15:0] q_s,
     input  wire  [4:0] code_now,
@@ -284,6 +289,8 @@ module sequencer #(
     output logic [3:0] f1,
     output logic [3:0] m2,
     output logic [3:0] f2,
+    output logic [3:0] m1g,
+    output logic [3:0] m2g,
     output logic       pd_dsel,
     output logic       pd_csel,
     output logic       strobe_en,
@@ -327,6 +334,9 @@ module sequencer #(
         if (MAX_RETRY < 1 || MAX_RETRY > 15) begin : g_bad_retry
             $error("sequencer: MAX_RETRY must lie in 1..15, got %0d", MAX_RETRY);
         end
+        if (FREQ_TMO < 8 || FREQ_TMO > 255) begin : g_bad_tmo
+            $error("sequencer: FREQ_TMO must lie in 8..255, got %0d", FREQ_TMO);
+        end
         if (TRACK_PRESET < 0 || TRACK_PRESET > 2) begin : g_bad_tp
             $error("sequencer: TRACK_PRESET must be 0, 1 or 2, got %0d", TRACK_PRESET);
         end
@@ -352,6 +362,9 @@ module sequencer #(
     localparam int IP_BASE = (IP_B0 < 0) ? 0 : ((IP_B0 > 16 - 2 * IP_HALF) ? 16 - 2 * IP_HALF : IP_B0);
     localparam int IP_TOP  = IP_BASE + 2 * IP_HALF - 1;
     localparam logic IP    = (TRACK_PRESET == 2);
+    // logic clocks from the edge that ends d to the edge that takes X
+    // (calc_x: the multicycle path of sta/loquart.sdc)
+    localparam int X_CYCLES = 3;
     // the frequency check: answered at reset in the insertion preset
     logic freq_ok_s;
     assign freq_ok_s = freq_ok_l || IP;
@@ -362,33 +375,27 @@ module sequencer #(
     localparam logic [2:0] AL_A = 3'd0, AL_C = 3'd1, AL_B1 = 3'd2, AL_B2 = 3'd3,
                            AL_D = 3'd4;
 
-    // ---- the detector's output, sampled at the falling edge (D5)
-    logic early_n;
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) early_n <= 1'b0;
-        else        early_n <= early;
-    end
-
-    // ---- code arithmetic
-    // One fine code up or down with the coarse carry; clamps at the ends.
-    // Returns {m, f, coarse (a select change), clamped}.
-    function automatic logic [9:0] step_code(input logic [3:0] m, input logic [3:0] f,
-                                             input logic up, input logic [3:0] c);
-        logic [3:0] mo, fo;
-        logic       crs, clp;
-        mo = m; fo = f; crs = 1'b0; clp = 1'b0;
-        if (up) begin
-            if (f != 4'd15)       fo = f + 4'd1;
-            else if (m != 4'd15) begin mo = m + 4'd1; fo = 4'd0 - c; crs = 1'b1; end
-            else                  clp = 1'b1;
+    // ---- the detector's output into clk_log: two flops on the falling
+    // edge (decision D5 and docs/design.md, The crossing of early). early_n
+    // takes early at clk's fall; early_s takes early_n a whole logic clock
+    // later, so that a metastable early_n has a full clk period to resolve
+    // before any flop but early_s sees it. Tracking steps on early_s; the
+    // alignments' searches take early_n at the next rise, where it only
+    // selects between next states worked out ahead (below), so that it has
+    // half a period less a select to resolve. Their reset (rst_e_n) is a
+    // branch of its own of the reset tree (loquart_ctrl), so that the
+    // release at a rising edge reaches these falling-edge flops through a
+    // short net.
+    logic early_n, early_s;
+    always_ff @(negedge clk or negedge rst_e_n) begin
+        if (!rst_e_n) begin
+            early_n <= 1'b0;
+            early_s <= 1'b0;
         end else begin
-            if (f != 4'd0)        fo = f - 4'd1;
-            else if (m != 4'd0)  begin mo = m - 4'd1; fo = c - 4'd1; crs = 1'b1; end
-            else                  clp = 1'b1;
+            early_n <= early;
+            early_s <= early_n;
         end
-        step_code = {mo, fo, crs, clp};
-    endfunction
-    // (16 - c is written 0 - c in 4 bits.)
+    end
 
     // ---- band search
     logic       bs_clear, bs_wr;
@@ -401,7 +408,7 @@ module sequencer #(
 
     band_search #(.MIN_CELLS(MIN_CELLS)) u_band_search (
         .clk       (clk),
-        .rst_n     (rst_n),
+        .rst_n     (rst_b_n),
         .clear     (bs_clear),
         .wr        (bs_wr),
         .wr_band   (bs_cand ? 3'd7 : bs_band),
@@ -412,26 +419,52 @@ module sequencer #(
         .found     (bs_found)
     );
 
-    // ---- tracking candidates (combinational)
-    logic [7:0] a_now;                  // A of the present period-path codes
-    logic [9:0] st_per, st_set;
+    // ---- tracking candidates (combinational from flops): both steps of
+    // each path and their rules, so that the detector's sample only selects
+    // The rule reads the TDC word and its period code one edge older (q_r,
+    // code_r: flops of q_s and code_now), so that its index arithmetic and
+    // tap selection start from flops, not behind the bubble filter and the
+    // run search of period_encode; the word is quasi-static (it moves only
+    // with the period or the band), so one logic clock of age changes
+    // nothing it shows.
+    logic [15:0] q_r;
+    logic [4:0]  code_r;
+    always_ff @(posedge clk or negedge rst_b_n) begin
+        if (!rst_b_n) begin
+            q_r    <= 16'd0;
+            code_r <= 5'd0;
+        end else begin
+            q_r    <= q_s;
+            code_r <= code_now;
+        end
+    end
+    logic [9:0] per_up, per_dn, set_up_c, set_dn_c, st_set;
+    logic       per_ok_up, per_ok_dn, set_ok_up, set_ok_dn, rule_set_ok;
+    step_cand #(.LAND_CELLS(LAND_CELLS)) u_per_cand (
+        .m (m2), .f (f2), .c (cpc), .q_s (q_r), .p (code_r),
+        .st_up (per_up), .st_dn (per_dn), .ok_up (per_ok_up), .ok_dn (per_ok_dn)
+    );
+    step_cand #(.LAND_CELLS(LAND_CELLS)) u_set_cand (
+        .m (m1), .f (f1), .c (cpc), .q_s (q_r), .p (code_r),
+        .st_up (set_up_c), .st_dn (set_dn_c), .ok_up (set_ok_up), .ok_dn (set_ok_dn)
+    );
+
+    // ---- the set path follower (set_follower.sv, its equation and
+    // pipeline in its header): a running sum of the last 16 A against the
+    // same sum at the first lock, scaled by (nt + d_per + 1/4), asks for a
+    // step of the set path when it leaves a band of a whole code around the
+    // steps made (x_off). An edge of TRACK is an update (the clear and
+    // override branches come first); the follower rests at every other edge.
+    logic [7:0] a_now;                  // A of the period path's present codes
+    logic [7:0] a_r;                    // a_now one edge later, a flop
+    assign a_now = 8'(m2 * cpc) + 8'(f2);
+    logic       x_ready;                // X is in the set path's codes
     logic       set_want, set_up, set_stepped, trk_upd;
-    logic       rule_per_ok, rule_set_ok;
-    // x_nt (an output): periods in X's drift factor (nt + d_per)
-
-    assign a_now  = 8'(m2 * cpc) + 8'(f2);
-    assign st_per = step_code(m2, f2, early_n, cpc);
-    assign st_set = step_code(m1, f1, set_up, cpc);
-
-    // The set path follower (set_follower.sv, its equation in its header):
-    // a running sum of the last 16 A against the same sum at the first lock,
-    // scaled by (nt + d_per + 1/4), asks for a step of the set path when it
-    // leaves a band of a whole code around the steps made (x_off). An edge
-    // of TRACK is an update (the clear and override branches come first);
-    // the follower rests at every other edge.
     assign trk_upd = (state == S_TRACK) && !clear && !ovr_en;
+    assign st_set      = set_up ? set_up_c : set_dn_c;
+    assign rule_set_ok = set_up ? set_ok_up : set_ok_dn;
     // the asked step is made unless clamped or held by the rule (TRACK below)
-    assign set_stepped = trk_upd && set_want && !st_set[0] && !(st_set[1] && !rule_set_ok);
+    assign set_stepped = trk_upd && set_want && x_ready && !st_set[0] && !(st_set[1] && !rule_set_ok);
     set_follower #(
         .TRACK_PRESET (TRACK_PRESET),
         .TP_A         (TP_A),
@@ -439,9 +472,9 @@ module sequencer #(
         .TP_XOFF      (TP_XOFF)
     ) u_follower (
         .clk      (clk),
-        .rst_n    (rst_n),
+        .rst_n    (rst_u_n),
         .trk      (trk_upd),
-        .a_now    (a_now),
+        .a_now    (a_r),
         .locked   (locked),
         .n        (x_nt),
         .stepped  (set_stepped),
@@ -452,27 +485,7 @@ module sequencer #(
         .x_off    (x_off)
     );
 
-    mux_rule #(.OWN_EDGE(1), .LAND_CELLS(LAND_CELLS)) u_rule_per (
-        .q_s (q_s), .c_old (m2), .c_new (st_per[9:6]), .p (code_now), .ok (rule_per_ok)
-    );
-    mux_rule #(.OWN_EDGE(1), .LAND_CELLS(LAND_CELLS)) u_rule_set (
-        .q_s (q_s), .c_old (m1), .c_new (st_set[9:6]), .p (code_now), .ok (rule_set_ok)
-    );
-
-    // ---- calibration arithmetic (combinational, used in CALC)
-    // X = B - round(3 T / 4) - OUT_CODES (+ T while negative), worked out in
-    // cells and fine codes, (md, fd) - (3 mc / 4 cells, 3 fc / 4 codes), so
-    // that CPC (an integer, off the true ratio by up to half a code) enters
-    // only the quarter cells of 3 mc / 4 and the normalisation of the fine
-    // code, not every cell of T: with T_lsb = mc * CPC + fc the error would
-    // grow by up to mc / 2 codes.
-    logic [3:0] mc, fc, ma, fa;
-    logic [3:0] x_m, x_f;
-    logic       x_clamp;
-    logic [1:0] x_ntc;
-    logic [7:0] x_est;
-
-    // ---- state machine
+    // ---- state
     logic [3:0] cnt;          // BAND / HALF counter
     assign bs_cand = (state == S_BAND) && (cnt == 4'd8);
     logic [4:0] p0;           // period code of the chosen band, hb = 0
@@ -487,8 +500,11 @@ module sequencer #(
     logic       al_probe;     // the present decision is b's saturation probe
     logic       nb_up;        // b's neighbour is m2c + 1 (else m2c - 1)
     logic [1:0] d_per;        // d aligns with input edge n + 1 + d_per
+    logic [3:0] mc, fc, ma, fa;
     logic       was_lor;
     logic       strobe_en_d;  // what the state machine asks of strobe_en
+    logic [1:0] x_cnt;        // edges until X is taken (calc_x)
+    logic [7:0] frq_n;        // logic clocks waited in FREQ
 
     // Start codes of a and c, in quarter cells, from the period in half
     // cells (T_q = 2 H + 1 quarter cells: H is a floor) and, for a, the
@@ -500,28 +516,6 @@ module sequencer #(
         int m;
         m = (q - 2) >>> 2;
         start_code = (m < 0) ? 4'd0 : ((m > 15) ? 4'd15 : 4'(m));
-    endfunction
-    // d's start, worked out in eighths of a fine code with the CPC c just
-    // measured: the crossing with input edge n + 1 lies at
-    // P = A + 1/2 - D_OFF_Q c / 4 codes (A = ma c + fa, a's result). Where
-    // P lies under one cell (the strobe path is longer than the period less
-    // a cell: at ss 5.0 GHz it is half a cell below code 0), the search
-    // takes the crossing with edge n + 2 instead, one period up (c's result,
-    // T = mc c + fc + 1/2 codes); X is a position modulo the period, so
-    // either crossing serves. The start is the coarse code that puts P
-    // nearest the middle of the fine range, code 7.5: m = floor((P - 7.5) / c
-    // + 1/2), so that an estimate off by up to 6.5 - c / 2 codes (4.5 codes,
-    // more than a cell, at c = 4) costs no retry.
-    // Returns {start code, 1 when the crossing with edge n + 2 is taken}.
-    function automatic logic [4:0] d_start_of(input logic [3:0] c);
-        int p8, m;
-        logic nxt;
-        p8 = 8 * int'(ma) * int'(c) + 8 * int'(fa) + 4 - 2 * int'(D_OFF_Q[8*b +: 8]) * int'(c);
-        nxt = (p8 < 8 * int'(c));
-        if (nxt) p8 = p8 + 8 * int'(mc) * int'(c) + 8 * int'(fc) + 4;
-        m = 0;
-        if (c != 4'd0 && p8 - 60 + 4 * int'(c) > 0) m = (p8 - 60 + 4 * int'(c)) / (8 * int'(c));
-        d_start_of = {(m > 15) ? 4'd15 : 4'(m), nxt};
     endfunction
     // the fine code of fine line 1 that moves b's target up to code 13
     logic [3:0] s_shift;
@@ -536,59 +530,513 @@ module sequencer #(
         c_start   = start_code(t_q);
     end
 
-    // decision of a search step: the majority of N_VOTE samples
-    logic       al_dec;
-    assign al_dec = ({1'b0, al_votes} + 4'(early_n)) * 2 > 4'(N_VOTE);
-    // the result of the last bit of d as it is decided (calc_x reads B as
-    // (m1, d_final) at that edge)
-    logic [3:0] d_final;
-    assign d_final = al_dec ? (al_r + 4'd1) : al_r;
+    // ---- the decision of a search step: the majority of N_VOTE samples,
+    // the last of them early_n (al_dec), for the units loaded at a decision
+    logic       al_dec0, al_dec1, al_dec;
+    assign al_dec0 = ({1'b0, al_votes} * 2) > 4'(N_VOTE);
+    assign al_dec1 = (({1'b0, al_votes} + 4'd1) * 2) > 4'(N_VOTE);
+    assign al_dec  = early_n ? al_dec1 : al_dec0;
+    logic       dec_edge;     // this edge decides a bit of a search
+    assign dec_edge = (state == S_ALIGN) && !clear && !ovr_en && !(lor_l && !was_lor)
+                      && (al_w == 4'(N_VOTE)) && !al_probe;
 
-    always_comb begin : calc_x
-        int q3, rem3, xc, xe, est, c, nt;
-        // in eighths of a fine code; each search result r stands for r + 1/2
-        // (the search ends at the last code whose path was still early)
-        c    = int'(cpc);
-        q3   = 3 * int'(mc);
-        rem3 = q3 % 4;
-        xc   = int'(m1) - q3 / 4;
-        xe   = 8 * int'(d_final) + 4 - (2 * rem3 * c + 6 * int'(fc) + 3) - 8 * OUT_CODES;
-        nt = 0;
-        for (int k = 0; k < 2; k++) begin
-            est = 8 * c * xc + xe;
-            if (est < 0) begin
-                xc = xc + int'(mc);
-                xe = xe + 8 * int'(fc) + 4;
-                nt = nt + 1;
+    // d's start for both results of b (d_start.sv: a multicycle path of two
+    // logic clocks, its inputs copied where b decides its second-last bit)
+    logic [3:0] ds_cm0, ds_cm1;
+    logic [7:0] ds_tl0, ds_tl1;
+    logic [4:0] ds_st0, ds_st1;
+    d_start #(.D_OFF_Q(D_OFF_Q)) u_d_start (
+        .clk   (clk),
+        .rst_n (rst_c_n),
+        .load  (dec_edge && (al_id == AL_B1 || al_id == AL_B2) && al_bit == 2'd1),
+        .r     (al_dec ? al_r + 4'd2 : al_r),
+        .b2    (al_id == AL_B2),
+        .nb_up (nb_up),
+        .s     (s_shift),
+        .band  (b),
+        .ma    (ma),
+        .fa    (fa),
+        .mc    (mc),
+        .fc    (fc),
+        .cm0   (ds_cm0),
+        .cm1   (ds_cm1),
+        .tl0   (ds_tl0),
+        .tl1   (ds_tl1),
+        .ds0   (ds_st0),
+        .ds1   (ds_st1)
+    );
+
+    // the set position X (calc_x.sv: a multicycle path of X_CYCLES logic
+    // clocks, its inputs copied where d decides its last bit: B = (m1, d's
+    // result))
+    logic [3:0] x_m, x_f;
+    logic       x_clamp;
+    logic [1:0] x_ntc;
+    logic [7:0] x_est;
+    calc_x #(.OUT_CODES(OUT_CODES), .PD_OFF_8(PD_OFF_8)) u_calc_x (
+        .clk     (clk),
+        .rst_n   (rst_c_n),
+        .load    (dec_edge && al_id == AL_D && al_bit == 2'd0),
+        .m1_b    (m1),
+        .f1_b    (al_dec ? al_r + 4'd1 : al_r),
+        .cpc     (cpc),
+        .mc      (mc),
+        .fc      (fc),
+        .x_m     (x_m),
+        .x_f     (x_f),
+        .x_clamp (x_clamp),
+        .x_ntc   (x_ntc),
+        .x_est   (x_est)
+    );
+
+    // ---- next state. Every register the state machine writes is a field of
+    // st_t. The next state is worked out twice from the present flops, once
+    // for a detector sample of 0 and once for 1 (g_nx[0], g_nx[1]), and the
+    // sample selects (smp: early_n in the alignments, early_s in tracking):
+    // the only logic after the sample is that select, whatever the state
+    // machine does with it (D5: the sample crosses from the detector).
+    typedef struct packed {
+        logic [3:0] state;
+        logic [3:0] cnt;
+        logic [2:0] b;
+        logic       hb;
+        logic [3:0] m1, f1, m2, f2;
+        logic       pd_dsel, pd_csel, strobe_en_d, cal_fail, clamp, rule_wait;
+        logic [3:0] cpc;
+        logic [5:0] period_h;
+        logic [7:0] t_lsb, x_code;
+        logic [3:0] coarse_steps;
+        logic [4:0] p0;
+        logic [2:0] al_id;
+        logic [1:0] al_bit;
+        logic [3:0] al_r, al_lo, al_hi, al_w;
+        logic [2:0] al_votes;
+        logic [3:0] al_retry;
+        logic [3:0] ma, fa, mc, fc;
+        logic       al_probe, nb_up;
+        logic [1:0] d_per, x_nt;
+        logic       was_lor, bs_clear, bs_wr;
+        logic [2:0] bs_band;
+        logic [4:0] bs_code;
+        logic       upd, upd_up, upd_coarse, lock_clr;
+        logic [1:0] x_cnt;
+        logic       x_ready;
+        logic [7:0] frq_n;
+    } st_t;
+
+    st_t cur, nx;
+    assign cur = {state, cnt, b, hb, m1, f1, m2, f2,
+                  pd_dsel, pd_csel, strobe_en_d, cal_fail, clamp, rule_wait,
+                  cpc, period_h, t_lsb, x_code, coarse_steps, p0, al_id, al_bit,
+                  al_r, al_lo, al_hi, al_w, al_votes, al_retry, ma, fa, mc, fc,
+                  al_probe, nb_up, d_per, x_nt, was_lor, bs_clear, bs_wr, bs_band, bs_code,
+                  upd, upd_up, upd_coarse, lock_clr, x_cnt, x_ready, frq_n};
+
+    for (genvar k = 0; k < 2; k++) begin : g_nx
+        st_t n;
+        always_comb begin : next
+            logic       smp, dec;
+            logic [3:0] r_new, trial;
+            logic       done, sat_up, sat_dn, win_end;
+            logic [3:0] m_path;
+            logic [9:0] st_p;
+            logic       ok_p, crs_p, clp_p, held_p;
+            smp = (k == 1);
+            dec = smp ? al_dec1 : al_dec0;
+            r_new = 4'd0; trial = 4'd0;
+            done = 1'b0; sat_up = 1'b0; sat_dn = 1'b0; win_end = 1'b0;
+            m_path = 4'd0; st_p = 10'd0; ok_p = 1'b0; crs_p = 1'b0; clp_p = 1'b0; held_p = 1'b0;
+            n = cur;
+            // defaults of the one-edge strobes
+            n.bs_clear   = 1'b0;
+            n.bs_wr      = 1'b0;
+            n.upd        = 1'b0;
+            n.upd_coarse = 1'b0;
+            n.lock_clr   = 1'b0;
+            n.was_lor    = lor_l;
+
+            // X taken X_CYCLES edges after d ended (calc_x), in whatever
+            // state followed d (FREQ or TRACK); the strobe is released then
+            if (x_cnt != 2'd0) begin
+                n.x_cnt = x_cnt - 2'd1;
+                if (x_cnt == 2'd1) begin
+                    n.x_code  = x_est;
+                    n.m1      = x_m;
+                    n.f1      = x_f;
+                    if (x_clamp) n.clamp = 1'b1;
+                    // X = B - 3 T / 4 + nt T with B = (1 + d_per) T less the
+                    // insertion: its drift factor is nt + d_per + 1/4
+                    // (saturating at 3 + 1/4)
+                    n.x_nt    = (3'(x_ntc) + 3'(d_per) > 3'd3) ? 2'd3 : 2'(x_ntc + d_per);
+                    n.x_ready = 1'b1;
+                end
+            end
+
+            if (clear) begin
+                n.state       = S_START;
+                n.b           = 3'd0;
+                n.cnt         = 4'd0;
+                n.strobe_en_d = 1'b0;
+                n.cal_fail    = 1'b0;
+                n.clamp       = 1'b0;
+                n.rule_wait   = 1'b0;
+                n.pd_dsel     = 1'b0;
+                n.pd_csel     = 1'b0;
+                n.bs_clear    = 1'b1;
+                n.lock_clr    = 1'b1;
+                n.x_cnt       = 2'd0;
+                n.x_ready     = 1'b0;
+            end else if (ovr_en && state != S_OVR) begin
+                n.state    = S_OVR;
+                n.lock_clr = 1'b1;
+                n.x_cnt    = 2'd0;
+            end else if (lor_l && !was_lor && state != S_TRACK && state != S_FAIL
+                         && state != S_OVR) begin
+                // the reference stopped during calibration: start again
+                n.state       = S_START;
+                n.b           = 3'd0;
+                n.cnt         = 4'd0;
+                n.strobe_en_d = 1'b0;
+                n.bs_clear    = 1'b1;
+                n.lock_clr    = 1'b1;
+                n.x_cnt       = 2'd0;
+                n.x_ready     = 1'b0;
+            end else begin
+                case (state)
+                    S_START: begin
+                        // band 0 is out from reset; the sweep starts at once
+                        // (the TDC runs whatever the logic does; the first
+                        // read comes three edges later, when q_s is valid)
+                        n.strobe_en_d = 1'b0;
+                        n.pd_dsel     = 1'b0;
+                        n.pd_csel     = 1'b0;
+                        n.hb          = 1'b0;
+                        n.state       = S_BAND;
+                        n.cnt         = 4'd0;
+                        n.b           = 3'd1;
+                        n.x_ready     = 1'b0;
+                    end
+
+                    S_BAND: begin
+                        // band k comes out at the edge where cnt = k - 2 (band 0
+                        // before START's edge, band 1 at START's edge) and is
+                        // read three edges later, at cnt = k + 1; bands 0..6
+                        // are stored, band 7's code joins the choice as it is
+                        // read (bs_cand), at cnt = 8
+                        n.cnt = cnt + 4'd1;
+                        if (cnt < 4'd6) n.b = 3'(cnt + 4'd2);
+                        if (cnt >= 4'd1 && cnt <= 4'd7) begin
+                            n.bs_wr   = 1'b1;
+                            n.bs_band = 3'(cnt - 4'd1);
+                            n.bs_code = code_now;
+                        end
+                        if (cnt == 4'd8) begin
+                            if (!bs_found) begin
+                                n.state    = S_FAIL;
+                                n.cal_fail = 1'b1;
+                            end else begin
+                                n.state = S_HALF;
+                                n.cnt   = 4'd0;
+                                n.b     = best_band;
+                                n.p0    = best_code;
+                                n.hb    = 1'b1;
+                            end
+                        end
+                    end
+
+                    S_HALF: begin
+                        n.cnt = cnt + 4'd1;
+                        if (cnt == 4'd2) begin
+                            // edge s+3 after the change: code_now reads hb = 1
+                            n.period_h = 6'(p0) + 6'(code_now);
+                            n.hb       = 1'b0;
+                            n.state    = S_ALIGN;
+                            n.al_id    = AL_A;
+                            n.pd_dsel  = 1'b0;
+                            n.pd_csel  = 1'b0;
+                            n.m2       = a_start_h;
+                            n.f2       = 4'd8;
+                            n.al_bit   = 2'd3;
+                            n.al_r     = 4'd0;
+                            n.al_w     = 4'd0;
+                            n.al_lo    = 4'd0;
+                            n.al_hi    = 4'd15;
+                            n.al_votes = 3'd0;
+                            n.al_retry = 4'd0;
+                        end
+                    end
+
+                    S_ALIGN: begin
+                        n.al_w = al_w + 4'd1;
+                        m_path = (al_id == AL_D) ? m1 : m2;
+                        if (al_w >= 4'd1 && al_w < 4'(N_VOTE)) begin
+                            // a vote that is not the last one
+                            n.al_votes = al_votes + 3'(smp);
+                        end else if (al_w == 4'(N_VOTE) && al_probe) begin
+                            // b's probe: the neighbour at fine code 0 (m2c + 1)
+                            // or 15 (m2c - 1) tells at once whether its search
+                            // would saturate
+                            n.al_votes = 3'd0;
+                            n.al_w     = 4'd0;
+                            n.al_probe = 1'b0;
+                            if (nb_up ? !dec : dec) begin
+                                if (mc == 4'd15) begin
+                                    n.state = S_FAIL; n.cal_fail = 1'b1;
+                                end else begin
+                                    n.al_id = AL_B2;
+                                    n.m2    = mc + 4'd1;
+                                    n.f1    = s_shift;
+                                    n.f2    = 4'd8;
+                                end
+                            end else begin
+                                n.f2 = 4'd8;
+                            end
+                        end else if (al_w == 4'(N_VOTE)) begin
+                            // the last vote: decide this bit
+                            // (a sum, not an OR: a window's base may have
+                            // low bits; from base 0 the two are the same)
+                            r_new = dec ? (al_r + (4'd1 << al_bit)) : al_r;
+                            done  = (al_bit == 2'd0);
+                            n.al_votes = 3'd0;
+                            n.al_w     = 4'd0;
+                            if (!done) begin
+                                trial = r_new + (4'd1 << (al_bit - 2'd1));
+                                n.al_r   = r_new;
+                                n.al_bit = al_bit - 2'd1;
+                                if (al_id == AL_D) n.f1 = trial;
+                                else               n.f2 = trial;
+                            end else begin
+                                sat_up = (r_new == 4'd15);
+                                sat_dn = (r_new == 4'd0);
+                                // a window's end that is not a code's end
+                                win_end = (r_new == al_hi && al_hi != 4'd15)
+                                       || (r_new == al_lo && al_lo != 4'd0);
+                                if (al_id == AL_D) n.f1 = r_new;
+                                else               n.f2 = r_new;
+                                n.al_r   = 4'd0;
+                                n.al_bit = 2'd3;
+                                n.al_lo  = 4'd0;
+                                n.al_hi  = 4'd15;
+                                if (win_end) begin
+                                    // the crossing may lie outside the window:
+                                    // the whole search at the same coarse code
+                                    if (al_retry == 4'(MAX_RETRY)) begin
+                                        n.state    = S_FAIL;
+                                        n.cal_fail = 1'b1;
+                                    end else begin
+                                        n.al_retry = al_retry + 4'd1;
+                                        if (al_id == AL_D) n.f1 = 4'd8;
+                                        else               n.f2 = 4'd8;
+                                    end
+                                end else if ((sat_up || sat_dn) && (al_id == AL_A || al_id == AL_C || al_id == AL_D)) begin
+                                    // coarse retry; d at a coarse end moves by a
+                                    // period (mc cells) to the crossing with the
+                                    // next or the previous input edge
+                                    if (al_retry == 4'(MAX_RETRY)
+                                        || (al_id != AL_D && sat_up && m_path == 4'd15)
+                                        || (al_id != AL_D && sat_dn && m_path == 4'd0)
+                                        || (al_id == AL_D && sat_up && m1 == 4'd15 && d_per == 2'd0)
+                                        || (al_id == AL_D && sat_dn && m1 == 4'd0 && d_per == 2'd3)) begin
+                                        n.state    = S_FAIL;
+                                        n.cal_fail = 1'b1;
+                                    end else begin
+                                        n.al_retry = al_retry + 4'd1;
+                                        if (al_id == AL_D) begin
+                                            if (sat_up && m1 == 4'd15) begin
+                                                n.m1 = 4'd15 - mc; n.d_per = d_per - 2'd1;
+                                            end else if (sat_dn && m1 == 4'd0) begin
+                                                n.m1 = mc - 4'd1;  n.d_per = d_per + 2'd1;
+                                            end else begin
+                                                n.m1 = sat_up ? m1 + 4'd1 : m1 - 4'd1;
+                                            end
+                                            n.f1 = 4'd8;
+                                        end else begin
+                                            n.m2 = sat_up ? m2 + 4'd1 : m2 - 4'd1;
+                                            n.f2 = 4'd8;
+                                        end
+                                    end
+                                end else begin
+                                    n.al_retry = 4'd0;
+                                    case (al_id)
+                                        AL_A: begin
+                                            n.ma = m2; n.fa = r_new;
+                                            // next: c
+                                            n.al_id   = AL_C;
+                                            n.pd_csel = 1'b1;
+                                            n.m1      = 4'd0;
+                                            n.f1      = 4'd0;
+                                            n.m2      = c_start;
+                                            n.f2      = 4'd8;
+                                        end
+                                        AL_C: begin
+                                            n.mc = m2; n.fc = r_new;
+                                            if (r_new >= 4'd8 && m2 != 4'd15) begin
+                                                n.al_id = AL_B1; n.m2 = m2 + 4'd1; n.f2 = 4'd0;
+                                                n.nb_up = 1'b1; n.al_probe = 1'b1;
+                                            end else if (r_new < 4'd8 && m2 != 4'd0) begin
+                                                n.al_id = AL_B1; n.m2 = m2 - 4'd1; n.f2 = 4'd15;
+                                                n.nb_up = 1'b0; n.al_probe = 1'b1;
+                                            end else if (m2 != 4'd15) begin
+                                                n.al_id = AL_B2; n.m2 = m2 + 4'd1; n.f2 = 4'd8;
+                                                n.f1    = (r_new < 4'd13) ? 4'd13 - r_new : 4'd0;
+                                            end else begin
+                                                n.state = S_FAIL; n.cal_fail = 1'b1;
+                                            end
+                                        end
+                                        AL_B1, AL_B2: begin
+                                            // (b's neighbour was probed: its 0 or 15 is a result)
+                                            if (al_id == AL_B2 && (r_new == 4'd15 || r_new == 4'd0)) begin
+                                                n.state = S_FAIL; n.cal_fail = 1'b1;
+                                            end else begin
+                                                // CPC, T_lsb and d's start from
+                                                // d_start, for this result
+                                                n.cpc      = dec ? ds_cm1 : ds_cm0;
+                                                n.t_lsb    = dec ? ds_tl1 : ds_tl0;
+                                                // next: d, from the measured CPC
+                                                n.al_id    = AL_D;
+                                                n.pd_dsel  = 1'b1;
+                                                n.pd_csel  = 1'b0;
+                                                n.m2       = ma;
+                                                n.f2       = fa;
+                                                n.m1       = dec ? ds_st1[4:1] : ds_st0[4:1];
+                                                n.d_per[0] = dec ? ds_st1[0] : ds_st0[0];
+                                                n.d_per[1] = 1'b0;
+                                                n.f1       = 4'd8;
+                                            end
+                                        end
+                                        default: begin
+                                            // AL_D: B found, f1 holds its fine
+                                            // code; calc_x took B at this edge
+                                            // and X follows X_CYCLES edges on
+                                            n.pd_dsel = 1'b0;
+                                            n.pd_csel = 1'b0;
+                                            if (cpc < 4'(CPC_MIN) || (CPC_MAX < 15 && cpc > 4'(CPC_MAX)) || t_lsb == 8'd0) begin
+                                                n.state    = S_FAIL;
+                                                n.cal_fail = 1'b1;
+                                            end else begin
+                                                n.x_cnt   = 2'(X_CYCLES);
+                                                n.x_ready = 1'b0;
+                                                n.m2      = ma;
+                                                n.f2      = fa;
+                                                // the period path starts from a; a fine code
+                                                // within 2 of an end moves a cell inwards, so
+                                                // that a drift of a few codes needs no coarse
+                                                // step (tracking settles on the moved codes)
+                                                if (fa < 4'd2 && ma != 4'd0 && 5'(fa) + 5'(cpc) <= 5'd15) begin
+                                                    n.m2 = ma - 4'd1; n.f2 = fa + cpc;
+                                                end else if (fa > 4'd13 && ma != 4'd15 && fa >= cpc) begin
+                                                    n.m2 = ma + 4'd1; n.f2 = fa - cpc;
+                                                end
+                                                n.frq_n = 8'd0;
+                                                if (freq_ok_s) begin
+                                                    n.state    = S_TRACK;
+                                                    n.lock_clr = 1'b1;
+                                                end else if (freq_bad_l) begin
+                                                    n.state    = S_FAIL;
+                                                    n.cal_fail = 1'b1;
+                                                end else begin
+                                                    n.state = S_FREQ;
+                                                end
+                                            end
+                                        end
+                                    endcase
+                                end
+                            end
+                        end
+                    end
+
+                    S_FREQ: begin
+                        // waiting for the frequency check; with no answer in
+                        // FREQ_TMO logic clocks (clk_hk absent: the check
+                        // cannot run) the calibration fails
+                        n.frq_n = frq_n + 8'd1;
+                        if (freq_ok_s) begin
+                            n.state    = S_TRACK;
+                            n.lock_clr = 1'b1;
+                        end else if (freq_bad_l || frq_n == 8'(FREQ_TMO - 1)) begin
+                            n.state    = S_FAIL;
+                            n.cal_fail = 1'b1;
+                        end
+                    end
+
+                    S_TRACK: begin
+                        // the strobe is released once X is in the set path
+                        n.strobe_en_d = n.x_ready;
+                        if (lor_l && !was_lor) n.lock_clr = 1'b1;
+                        // period path: the sample (early_s) selects the step
+                        st_p   = smp ? per_up : per_dn;
+                        ok_p   = smp ? per_ok_up : per_ok_dn;
+                        crs_p  = st_p[1];
+                        clp_p  = st_p[0];
+                        held_p = crs_p && !ok_p;
+                        if (!held_p) begin
+                            n.m2 = st_p[9:6];
+                            n.f2 = st_p[5:2];
+                            if (crs_p && coarse_steps != 4'd15) n.coarse_steps = coarse_steps + 4'd1;
+                        end
+                        if (held_p) n.rule_wait = 1'b1;
+                        if (clp_p)  n.clamp     = 1'b1;
+                        n.upd        = 1'b1;
+                        n.upd_up     = smp;
+                        n.upd_coarse = crs_p || clp_p || held_p;
+                        // set path: the follower's step (u_follower counts
+                        // it in x_off through set_stepped); x_code saturates
+                        if (set_want && x_ready) begin
+                            if (st_set[0]) begin
+                                n.clamp = 1'b1;
+                            end else if (st_set[1] && !rule_set_ok) begin
+                                n.rule_wait = 1'b1;
+                            end else begin
+                                n.m1 = st_set[9:6];
+                                n.f1 = st_set[5:2];
+                                if (set_up && x_code != 8'd255) n.x_code = x_code + 8'd1;
+                                if (!set_up && x_code != 8'd0)  n.x_code = x_code - 8'd1;
+                            end
+                        end
+                    end
+
+                    S_OVR: begin
+                        n.m1          = ovr_m1;
+                        n.f1          = ovr_f1;
+                        n.m2          = ovr_m2;
+                        n.f2          = ovr_f2;
+                        n.b           = ovr_b;
+                        n.hb          = ovr_hb;
+                        n.pd_dsel     = 1'b0;
+                        n.pd_csel     = 1'b0;
+                        n.strobe_en_d = 1'b1;
+                        if (!ovr_en) begin
+                            n.state       = S_START;
+                            n.b           = 3'd0;
+                            n.strobe_en_d = 1'b0;
+                            n.bs_clear    = 1'b1;
+                        end
+                    end
+
+                    default: begin
+                        // S_FAIL
+                        n.strobe_en_d = 1'b0;
+                        n.cal_fail    = 1'b1;
+                        n.pd_dsel     = 1'b0;
+                        n.pd_csel     = 1'b0;
+                    end
+                endcase
             end
         end
-        // the detector's decision point: a data edge up to PD_OFF_8 after
-        // the clock's still reads early, so each null stands that much late
-        // and B and T_lsb both read long by it: X = B - 3 T / 4 + nt T reads
-        // long by (1/4 + nt) of it, which is taken off
-        xe = xe - ((2 + 8 * nt) * PD_OFF_8 + 4) / 8;
-        est = (8 * c * xc + xe + 4) / 8;
-        // round to whole codes, then keep the fine code inside 0..15
-        xe = (xe >= 0) ? (xe + 4) / 8 : -((-xe + 3) / 8);
-        for (int k = 0; k < 16; k++) begin
-            if (xe < 0 && c > 0)  begin xc = xc - 1; xe = xe + c; end
-            if (xe > 15 && c > 0) begin xc = xc + 1; xe = xe - c; end
-        end
-        // a fine code within 2 of an end moves a cell inwards (when that
-        // keeps it inside 0..15), so that a drift of a few codes needs no
-        // carry of the set path
-        if (xe < 2 && xe + c <= 15 && xc > 0)  begin xc = xc - 1; xe = xe + c; end
-        if (xe > 13 && xe - c >= 0 && xc < 15) begin xc = xc + 1; xe = xe - c; end
-        x_clamp = 1'b0;
-        if (xc < 0)       begin xc = 0;  xe = 0;  x_clamp = 1'b1; end
-        else if (xc > 15) begin xc = 15; xe = 15; x_clamp = 1'b1; end
-        if (xe < 0)       begin xe = 0;  x_clamp = 1'b1; end
-        else if (xe > 15) begin xe = 15; x_clamp = 1'b1; end
-        x_m   = 4'(xc);
-        x_f   = 4'(xe);
-        x_ntc = 2'(nt);
-        x_est = (est < 0) ? 8'd0 : ((est > 255) ? 8'd255 : 8'(est));
     end
+
+    // the sample that selects: early_n in the alignments, early_s otherwise.
+    // The select is written as and-or, not as a multiplexer, so that
+    // synthesis does not share the two next states' arithmetic behind a
+    // multiplexer on its inputs (resource sharing would put the sample in
+    // front of that arithmetic instead of after it).
+    logic smp_sel;
+    assign smp_sel = (state == S_ALIGN) ? early_n : early_s;
+    assign nx = ({$bits(st_t){smp_sel}} & g_nx[1].n) | ({$bits(st_t){~smp_sel}} & g_nx[0].n);
+
+    function automatic logic [3:0] gray4(input logic [3:0] v);
+        return v ^ (v >> 1);
+    endfunction
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -600,6 +1048,8 @@ module sequencer #(
             f1           <= IP ? 4'(IP_BASE + IP_HALF) : 4'(TP_F1);
             m2           <= 4'(TP_M2);
             f2           <= 4'(TP_F2);
+            m1g          <= gray4(4'(TP_M1));
+            m2g          <= gray4(4'(TP_M2));
             pd_dsel      <= IP;
             pd_csel      <= 1'b0;
             strobe_en_d  <= (TRACK_PRESET == 1);
@@ -637,360 +1087,23 @@ module sequencer #(
             upd_up       <= 1'b0;
             upd_coarse   <= 1'b0;
             lock_clr     <= 1'b1;
+            x_cnt        <= 2'd0;
+            x_ready      <= (TRACK_PRESET == 1);
+            frq_n        <= 8'd0;
+            a_r          <= (TRACK_PRESET == 1) ? 8'(TP_A) : 8'd0;
         end else begin
-            // defaults of the one-edge strobes
-            bs_clear   <= 1'b0;
-            bs_wr      <= 1'b0;
-            upd        <= 1'b0;
-            upd_coarse <= 1'b0;
-            lock_clr   <= 1'b0;
-            was_lor    <= lor_l;
-
-            if (clear) begin
-                state       <= S_START;
-                b           <= 3'd0;
-                cnt         <= 4'd0;
-                strobe_en_d <= 1'b0;
-                cal_fail    <= 1'b0;
-                clamp       <= 1'b0;
-                rule_wait   <= 1'b0;
-                pd_dsel     <= 1'b0;
-                pd_csel     <= 1'b0;
-                bs_clear    <= 1'b1;
-                lock_clr    <= 1'b1;
-            end else if (ovr_en && state != S_OVR) begin
-                state    <= S_OVR;
-                lock_clr <= 1'b1;
-            end else if (lor_l && !was_lor && state != S_TRACK && state != S_FAIL
-                         && state != S_OVR) begin
-                // the reference stopped during calibration: start again
-                state       <= S_START;
-                b           <= 3'd0;
-                cnt         <= 4'd0;
-                strobe_en_d <= 1'b0;
-                bs_clear    <= 1'b1;
-                lock_clr    <= 1'b1;
-            end else begin
-                case (state)
-                    S_START: begin
-                        // band 0 is out from reset; the sweep starts at once
-                        // (the TDC runs whatever the logic does; the first
-                        // read comes three edges later, when q_s is valid)
-                        strobe_en_d <= 1'b0;
-                        pd_dsel     <= 1'b0;
-                        pd_csel     <= 1'b0;
-                        hb          <= 1'b0;
-                        state       <= S_BAND;
-                        cnt         <= 4'd0;
-                        b           <= 3'd1;
-                    end
-
-                    S_BAND: begin
-                        // band k comes out at the edge where cnt = k - 2 (band 0
-                        // before START's edge, band 1 at START's edge) and is
-                        // read three edges later, at cnt = k + 1; bands 0..6
-                        // are stored, band 7's code joins the choice as it is
-                        // read (bs_cand), at cnt = 8
-                        cnt <= cnt + 4'd1;
-                        if (cnt < 4'd6) b <= 3'(cnt + 4'd2);
-                        if (cnt >= 4'd1 && cnt <= 4'd7) begin
-                            bs_wr   <= 1'b1;
-                            bs_band <= 3'(cnt - 4'd1);
-                            bs_code <= code_now;
-                        end
-                        if (cnt == 4'd8) begin
-                            if (!bs_found) begin
-                                state    <= S_FAIL;
-                                cal_fail <= 1'b1;
-                            end else begin
-                                state <= S_HALF;
-                                cnt   <= 4'd0;
-                                b     <= best_band;
-                                p0    <= best_code;
-                                hb    <= 1'b1;
-                            end
-                        end
-                    end
-
-                    S_HALF: begin
-                        cnt <= cnt + 4'd1;
-                        if (cnt == 4'd2) begin
-                            // edge s+3 after the change: code_now reads hb = 1
-                            period_h <= 6'(p0) + 6'(code_now);
-                            hb       <= 1'b0;
-                            state    <= S_ALIGN;
-                            al_id    <= AL_A;
-                            pd_dsel  <= 1'b0;
-                            pd_csel  <= 1'b0;
-                            m2       <= a_start_h;
-                            f2       <= 4'd8;
-                            al_bit   <= 2'd3;
-                            al_r     <= 4'd0;
-                            al_w     <= 4'd0;
-                            al_lo    <= 4'd0;
-                            al_hi    <= 4'd15;
-                            al_votes <= 3'd0;
-                            al_retry <= 4'd0;
-                        end
-                    end
-
-                    S_ALIGN: begin : align
-                        logic [3:0] r_new, trial, cm;
-                        logic       done, sat_up, sat_dn, win_end;
-                        logic [3:0] m_path;
-                        al_w <= al_w + 4'd1;
-                        m_path = (al_id == AL_D) ? m1 : m2;
-                        if (al_w >= 4'd1 && al_w < 4'(N_VOTE)) begin
-                            // a vote that is not the last one
-                            al_votes <= al_votes + 3'(early_n);
-                        end else if (al_w == 4'(N_VOTE) && al_probe) begin
-                            // b's probe: the neighbour at fine code 0 (m2c + 1)
-                            // or 15 (m2c - 1) tells at once whether its search
-                            // would saturate
-                            al_votes <= 3'd0;
-                            al_w     <= 4'd0;
-                            al_probe <= 1'b0;
-                            if (nb_up ? !al_dec : al_dec) begin
-                                if (mc == 4'd15) begin
-                                    state <= S_FAIL; cal_fail <= 1'b1;
-                                end else begin
-                                    al_id <= AL_B2;
-                                    m2    <= mc + 4'd1;
-                                    f1    <= s_shift;
-                                    f2    <= 4'd8;
-                                end
-                            end else begin
-                                f2 <= 4'd8;
-                            end
-                        end else if (al_w == 4'(N_VOTE)) begin
-                            // the last vote: decide this bit
-                            // (a sum, not an OR: a window's base may have
-                            // low bits; from base 0 the two are the same)
-                            r_new = al_dec ? (al_r + (4'd1 << al_bit)) : al_r;
-                            done  = (al_bit == 2'd0);
-                            al_votes <= 3'd0;
-                            al_w     <= 4'd0;
-                            if (!done) begin
-                                trial = r_new + (4'd1 << (al_bit - 2'd1));
-                                al_r   <= r_new;
-                                al_bit <= al_bit - 2'd1;
-                                if (al_id == AL_D) f1 <= trial;
-                                else               f2 <= trial;
-                            end else begin
-                                sat_up = (r_new == 4'd15);
-                                sat_dn = (r_new == 4'd0);
-                                // a window's end that is not a code's end
-                                win_end = (r_new == al_hi && al_hi != 4'd15)
-                                       || (r_new == al_lo && al_lo != 4'd0);
-                                if (al_id == AL_D) f1 <= r_new;
-                                else               f2 <= r_new;
-                                al_r   <= 4'd0;
-                                al_bit <= 2'd3;
-                                al_lo  <= 4'd0;
-                                al_hi  <= 4'd15;
-                                if (win_end) begin
-                                    // the crossing may lie outside the window:
-                                    // the whole search at the same coarse code
-                                    if (al_retry == 4'(MAX_RETRY)) begin
-                                        state    <= S_FAIL;
-                                        cal_fail <= 1'b1;
-                                    end else begin
-                                        al_retry <= al_retry + 4'd1;
-                                        if (al_id == AL_D) f1 <= 4'd8;
-                                        else               f2 <= 4'd8;
-                                    end
-                                end else if ((sat_up || sat_dn) && (al_id == AL_A || al_id == AL_C || al_id == AL_D)) begin
-                                    // coarse retry; d at a coarse end moves by a
-                                    // period (mc cells) to the crossing with the
-                                    // next or the previous input edge
-                                    if (al_retry == 4'(MAX_RETRY)
-                                        || (al_id != AL_D && sat_up && m_path == 4'd15)
-                                        || (al_id != AL_D && sat_dn && m_path == 4'd0)
-                                        || (al_id == AL_D && sat_up && m1 == 4'd15 && d_per == 2'd0)
-                                        || (al_id == AL_D && sat_dn && m1 == 4'd0 && d_per == 2'd3)) begin
-                                        state    <= S_FAIL;
-                                        cal_fail <= 1'b1;
-                                    end else begin
-                                        al_retry <= al_retry + 4'd1;
-                                        if (al_id == AL_D) begin
-                                            if (sat_up && m1 == 4'd15) begin
-                                                m1 <= 4'd15 - mc; d_per <= d_per - 2'd1;
-                                            end else if (sat_dn && m1 == 4'd0) begin
-                                                m1 <= mc - 4'd1;  d_per <= d_per + 2'd1;
-                                            end else begin
-                                                m1 <= sat_up ? m1 + 4'd1 : m1 - 4'd1;
-                                            end
-                                            f1 <= 4'd8;
-                                        end else begin
-                                            m2 <= sat_up ? m2 + 4'd1 : m2 - 4'd1;
-                                            f2 <= 4'd8;
-                                        end
-                                    end
-                                end else begin
-                                    al_retry <= 4'd0;
-                                    case (al_id)
-                                        AL_A: begin
-                                            ma <= m2; fa <= r_new;
-                                            // next: c
-                                            al_id   <= AL_C;
-                                            pd_csel <= 1'b1;
-                                            m1      <= 4'd0;
-                                            f1      <= 4'd0;
-                                            m2      <= c_start;
-                                            f2      <= 4'd8;
-                                        end
-                                        AL_C: begin
-                                            mc <= m2; fc <= r_new;
-                                            if (r_new >= 4'd8 && m2 != 4'd15) begin
-                                                al_id <= AL_B1; m2 <= m2 + 4'd1; f2 <= 4'd0;
-                                                nb_up <= 1'b1; al_probe <= 1'b1;
-                                            end else if (r_new < 4'd8 && m2 != 4'd0) begin
-                                                al_id <= AL_B1; m2 <= m2 - 4'd1; f2 <= 4'd15;
-                                                nb_up <= 1'b0; al_probe <= 1'b1;
-                                            end else if (m2 != 4'd15) begin
-                                                al_id <= AL_B2; m2 <= m2 + 4'd1; f2 <= 4'd8;
-                                                f1    <= (r_new < 4'd13) ? 4'd13 - r_new : 4'd0;
-                                            end else begin
-                                                state <= S_FAIL; cal_fail <= 1'b1;
-                                            end
-                                        end
-                                        AL_B1, AL_B2: begin
-                                            // (b's neighbour was probed: its 0 or 15 is a result)
-                                            if (al_id == AL_B2 && (r_new == 4'd15 || r_new == 4'd0)) begin
-                                                state <= S_FAIL; cal_fail <= 1'b1;
-                                            end else begin
-                                                if (al_id == AL_B1) cm = nb_up ? fc - r_new : r_new - fc;
-                                                else                cm = fc + s_shift - r_new;
-                                                cpc     <= cm;
-                                                t_lsb   <= {4'd0, mc} * {4'd0, cm} + {4'd0, fc};
-                                                // next: d, from the measured CPC
-                                                al_id   <= AL_D;
-                                                pd_dsel <= 1'b1;
-                                                pd_csel <= 1'b0;
-                                                m2      <= ma;
-                                                f2      <= fa;
-                                                {m1, d_per[0]} <= d_start_of(cm);
-                                                d_per[1] <= 1'b0;
-                                                f1      <= 4'd8;
-                                            end
-                                        end
-                                        default: begin
-                                            // AL_D: B found; CALC (e) at once,
-                                            // from calc_x's bypass of (m1, r_new)
-                                            pd_dsel <= 1'b0;
-                                            pd_csel <= 1'b0;
-                                            if (cpc < 4'(CPC_MIN) || (CPC_MAX < 15 && cpc > 4'(CPC_MAX)) || t_lsb == 8'd0) begin
-                                                state    <= S_FAIL;
-                                                cal_fail <= 1'b1;
-                                            end else begin
-                                                x_code  <= x_est;
-                                                m1      <= x_m;
-                                                f1      <= x_f;
-                                                if (x_clamp) clamp <= 1'b1;
-                                                m2      <= ma;
-                                                f2      <= fa;
-                                                // the period path starts from a; a fine code
-                                                // within 2 of an end moves a cell inwards, so
-                                                // that a drift of a few codes needs no coarse
-                                                // step (tracking settles on the moved codes)
-                                                if (fa < 4'd2 && ma != 4'd0 && 5'(fa) + 5'(cpc) <= 5'd15) begin
-                                                    m2 <= ma - 4'd1; f2 <= fa + cpc;
-                                                end else if (fa > 4'd13 && ma != 4'd15 && fa >= cpc) begin
-                                                    m2 <= ma + 4'd1; f2 <= fa - cpc;
-                                                end
-                                                // X = B - 3 T / 4 + nt T with B = (1 + d_per) T
-                                                // less the insertion: its drift factor is
-                                                // nt + d_per + 1/4 (saturating at 3 + 1/4)
-                                                x_nt     <= (3'(x_ntc) + 3'(d_per) > 3'd3) ? 2'd3 : 2'(x_ntc + d_per);
-                                                if (freq_ok_s) begin
-                                                    state       <= S_TRACK;
-                                                    strobe_en_d <= 1'b1;
-                                                    lock_clr    <= 1'b1;
-                                                end else if (freq_bad_l) begin
-                                                    state    <= S_FAIL;
-                                                    cal_fail <= 1'b1;
-                                                end else begin
-                                                    state <= S_FREQ;
-                                                end
-                                            end
-                                        end
-                                    endcase
-                                end
-                            end
-                        end
-                    end
-
-                    S_FREQ: begin
-                        if (freq_ok_s) begin
-                            state       <= S_TRACK;
-                            strobe_en_d <= 1'b1;
-                            lock_clr    <= 1'b1;
-                        end else if (freq_bad_l) begin
-                            state    <= S_FAIL;
-                            cal_fail <= 1'b1;
-                        end
-                    end
-
-                    S_TRACK: begin : track
-                        logic crs_p, clp_p, held_p;
-                        strobe_en_d <= 1'b1;
-                        if (lor_l && !was_lor) lock_clr <= 1'b1;
-                        // period path
-                        crs_p  = st_per[1];
-                        clp_p  = st_per[0];
-                        held_p = crs_p && !rule_per_ok;
-                        if (!held_p) begin
-                            m2 <= st_per[9:6];
-                            f2 <= st_per[5:2];
-                            if (crs_p && coarse_steps != 4'd15) coarse_steps <= coarse_steps + 4'd1;
-                        end
-                        if (held_p) rule_wait <= 1'b1;
-                        if (clp_p)  clamp     <= 1'b1;
-                        upd        <= 1'b1;
-                        upd_up     <= early_n;
-                        upd_coarse <= crs_p || clp_p || held_p;
-                        // set path: the follower's step (u_follower counts
-                        // it in x_off through set_stepped)
-                        if (set_want) begin
-                            if (st_set[0]) begin
-                                clamp <= 1'b1;
-                            end else if (st_set[1] && !rule_set_ok) begin
-                                rule_wait <= 1'b1;
-                            end else begin
-                                m1    <= st_set[9:6];
-                                f1    <= st_set[5:2];
-                                x_code <= set_up ? x_code + 8'd1 : x_code - 8'd1;
-                            end
-                        end
-                    end
-
-                    S_OVR: begin
-                        m1          <= ovr_m1;
-                        f1          <= ovr_f1;
-                        m2          <= ovr_m2;
-                        f2          <= ovr_f2;
-                        b           <= ovr_b;
-                        hb          <= ovr_hb;
-                        pd_dsel     <= 1'b0;
-                        pd_csel     <= 1'b0;
-                        strobe_en_d <= 1'b1;
-                        if (!ovr_en) begin
-                            state       <= S_START;
-                            b           <= 3'd0;
-                            strobe_en_d <= 1'b0;
-                            bs_clear    <= 1'b1;
-                        end
-                    end
-
-                    default: begin
-                        // S_FAIL
-                        strobe_en_d <= 1'b0;
-                        cal_fail    <= 1'b1;
-                        pd_dsel     <= 1'b0;
-                        pd_csel     <= 1'b0;
-                    end
-                endcase
-            end
+            {state, cnt, b, hb, m1, f1, m2, f2,
+             pd_dsel, pd_csel, strobe_en_d, cal_fail, clamp, rule_wait,
+             cpc, period_h, t_lsb, x_code, coarse_steps, p0, al_id, al_bit,
+             al_r, al_lo, al_hi, al_w, al_votes, al_retry, ma, fa, mc, fc,
+             al_probe, nb_up, d_per, x_nt, was_lor, bs_clear, bs_wr, bs_band, bs_code,
+             upd, upd_up, upd_coarse, lock_clr, x_cnt, x_ready, frq_n} <= nx;
+            // the multiplexers' coarse codes leave Gray-coded from flops of
+            // their own (decision D2), coded before the flop
+            m1g <= gray4(nx.m1);
+            m2g <= gray4(nx.m2);
+            // A of the present codes, for the follower (one edge later)
+            a_r <= a_now;
         end
     end
 

@@ -112,22 +112,45 @@ module set_follower #(
         end
     endgenerate
 
-    // the W - 1 values of A before this update (a_h[0] the latest), and
-    // their running sum
+    // Pipeline (every stage a flop, so that no path of the follower spans
+    // more than one adder and a compare in a logic clock):
+    //   a_now   A of the period path's codes one edge earlier (the
+    //           sequencer's flop a_r)
+    //   s_now   S = s_kept + a_now (combinational), s_kept the W - 1 values
+    //           before it; the history shifts at every edge
+    //   dsum_r  S - S_cal, a flop
+    //   prod_r  (4 n + 1) dsum_r, a flop
+    //   d_rel   prod_r - 4 W e (combinational, e = x_off as it stands now,
+    //           so that a step is counted at once and never asked twice)
+    // so a step asked at edge t weighs the A of the codes set at edge t - 4:
+    // a lag of three updates behind the codes, against a window of W = 16.
+    // The first-lock sum is used once the pipeline holds it (ok_d, two edges
+    // after it is taken).
+    //
+    // Bounds (no overflow): A <= 255, so S and S_cal < 2^SW (SW = 8 +
+    // WIN_LOG2 bits), |S - S_cal| < 2^SW, |(4 n + 1) (S - S_cal)| <= 13 (2^SW
+    // - 1) < 2^(SW + 4), e saturates at -127..127 (4 W |e| <= 2^(SW - 2)
+    // 127 < 2^(SW + 5)), so |d_rel| < 2^(SW + 5) + 2^(SW + 4) < 2^(DW - 1)
+    // with DW = SW + 8: no stage wraps.
+    //
+    // The history shifts at every edge, tracking or not: the first-lock sum
+    // waits for W updates of tracking in a row (trk_n), so the window then
+    // holds only tracking updates, as before.
+
+    // the W - 1 values of A before this one (a_h[0] the latest), and their
+    // running sum
     logic [7:0]    a_h [W-1];
     logic [SW-1:0] s_kept;
-    logic [SW-1:0] s_now;          // S: this update's A and the W - 1 kept
+    logic [SW-1:0] s_now;          // S: this A and the W - 1 kept
     logic [SW-1:0] s_cal;          // S_cal
     logic [5:0]    trk_n;          // tracking updates since the rest, saturating at W
+    logic [1:0]    ok_d;           // a_cal_ok delayed by the pipeline
     assign s_now = s_kept + SW'(a_now);
 
-    // d_rel = (4 n + 1) (S - S_cal) - 4 W e
     localparam int DW = SW + 8;
-    logic signed [DW-1:0] dsum, d_rel;
-    assign dsum  = DW'(signed'({1'b0, s_now})) - DW'(signed'({1'b0, s_cal}));
-    assign d_rel = dsum * DW'(signed'({1'b0, n, 2'b01}))
-                   - DW'(x_off) * DW'(4 * W);
-    assign want  = a_cal_ok && ((d_rel >= DW'(TH)) || (d_rel <= -DW'(TH)));
+    logic signed [DW-1:0] dsum_r, prod_r, d_rel;
+    assign d_rel = prod_r - DW'(x_off) * DW'(4 * W);
+    assign want  = a_cal_ok && ok_d[1] && ((d_rel >= DW'(TH)) || (d_rel <= -DW'(TH)));
     assign up    = (d_rel > 0);
 
     assign a_cal8 = 11'(s_cal >> (WIN_LOG2 - 3));
@@ -135,26 +158,43 @@ module set_follower #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             for (int k = 0; k < W - 1; k++) a_h[k] <= (TRACK_PRESET == 1) ? 8'(TP_A) : 8'd0;
-            s_kept   <= (TRACK_PRESET == 1) ? SW'((W - 1) * TP_A) : '0;
-            s_cal    <= (TRACK_PRESET == 1) ? SW'(TP_ACAL8 << (WIN_LOG2 - 3)) : '0;
-            a_cal_ok <= (TRACK_PRESET == 1);
-            trk_n    <= (TRACK_PRESET == 1) ? 6'(W) : 6'd0;
-            x_off    <= (TRACK_PRESET == 1) ? 8'(TP_XOFF) : 8'sd0;
-        end else if (!trk) begin
-            a_cal_ok <= 1'b0;
-            trk_n    <= 6'd0;
-            x_off    <= 8'sd0;
+            s_kept <= (TRACK_PRESET == 1) ? SW'((W - 1) * TP_A) : '0;
         end else begin
             a_h[0] <= a_now;
             for (int k = 1; k < W - 1; k++) a_h[k] <= a_h[k-1];
             s_kept <= s_now - SW'(a_h[W-2]);
-            if (trk_n != 6'(W)) trk_n <= trk_n + 6'd1;
-            if (!a_cal_ok && locked && trk_n == 6'(W)) begin
-                // W updates of tracking in the window, and locked
-                s_cal    <= s_now;
-                a_cal_ok <= 1'b1;
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            s_cal    <= (TRACK_PRESET == 1) ? SW'(TP_ACAL8 << (WIN_LOG2 - 3)) : '0;
+            a_cal_ok <= (TRACK_PRESET == 1);
+            ok_d     <= 2'b00;
+            trk_n    <= (TRACK_PRESET == 1) ? 6'(W) : 6'd0;
+            x_off    <= (TRACK_PRESET == 1) ? 8'(TP_XOFF) : 8'sd0;
+            dsum_r   <= '0;
+            prod_r   <= '0;
+        end else begin
+            dsum_r <= DW'(signed'({1'b0, s_now})) - DW'(signed'({1'b0, s_cal}));
+            prod_r <= dsum_r * DW'(signed'({1'b0, n, 2'b01}));
+            ok_d   <= {ok_d[0], a_cal_ok};
+            if (!trk) begin
+                a_cal_ok <= 1'b0;
+                ok_d     <= 2'b00;
+                trk_n    <= 6'd0;
+                x_off    <= 8'sd0;
+            end else begin
+                if (trk_n != 6'(W)) trk_n <= trk_n + 6'd1;
+                if (!a_cal_ok && locked && trk_n == 6'(W)) begin
+                    // W updates of tracking in the window, and locked
+                    s_cal    <= s_now;
+                    a_cal_ok <= 1'b1;
+                end
+                // e counts the steps made, saturating at -127..127
+                if (stepped && up && x_off != 8'sd127)   x_off <= x_off + 8'sd1;
+                if (stepped && !up && x_off != -8'sd127) x_off <= x_off - 8'sd1;
             end
-            if (stepped) x_off <= up ? x_off + 8'sd1 : x_off - 8'sd1;
         end
     end
 

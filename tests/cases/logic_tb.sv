@@ -237,15 +237,17 @@ module logic_tb;
         o_m1 = p_m1; o_f1 = p_f1; o_m2 = p_m2; o_f2 = p_f2;
     end
 
-    // lock-flag definition (lock_detect, LOCK_WIN = 3), checked at every
+    // lock-flag definition (lock_detect, LOCK_WIN = LW, loquart_ctrl's
+    // default), checked at every
     // clk_log edge of tracking: locked = 1 exactly when the period path's last
-    // three updates had no coarse change and its direction turned among them
+    // LW updates had no coarse change and its direction turned among them
     // (against the update before them). The flag at edge e stands for the
     // updates up to the codes of edge e - 1 (the update strobe is a flop), so
-    // the history holds six samples, h[0] the codes of edge e. (In the model
+    // the history holds LW + 3 samples, h[0] the codes of edge e. (In the model
     // no step is held or clamped, so a coarse change is a change of m2.)
-    logic [3:0] h_m2 [6];
-    logic [3:0] h_f2 [6];
+    localparam int LW = 5;
+    logic [3:0] h_m2 [LW+3];
+    logic [3:0] h_f2 [LW+3];
     int lockdef_fails = 0;
     int trk_edges = 0;
     // direction of the update into sample k: the coarse code's when it moved
@@ -257,15 +259,16 @@ module logic_tb;
     always @(posedge clk_log) begin
         bit turned, quiet, want;
         #1;
-        for (int k = 5; k > 0; k--) begin h_m2[k] = h_m2[k-1]; h_f2[k] = h_f2[k-1]; end
+        for (int k = LW + 2; k > 0; k--) begin h_m2[k] = h_m2[k-1]; h_f2[k] = h_f2[k-1]; end
         h_m2[0] = p_m2; h_f2[0] = p_f2;
         // tracking: strobe_en and the selects at 0, no loss of reference
         if (p_strobe_en && !p_dsel && !p_csel && !p_lor && !p_cal_fail && running) trk_edges++;
         else trk_edges = 0;
-        if (trk_edges > 8) begin
-            quiet  = (h_m2[1] == h_m2[2]) && (h_m2[2] == h_m2[3]) && (h_m2[3] == h_m2[4]);
+        if (trk_edges > LW + 5) begin
+            quiet = 1;
+            for (int k = 1; k <= LW; k++) if (h_m2[k] != h_m2[k+1]) quiet = 0;
             turned = 0;
-            for (int k = 1; k < 4; k++) if (dir_of(k) * dir_of(k + 1) < 0) turned = 1;
+            for (int k = 1; k <= LW; k++) if (dir_of(k) * dir_of(k + 1) < 0) turned = 1;
             want = quiet && turned;
             if (p_locked !== want) begin
                 if (lockdef_fails < 3)

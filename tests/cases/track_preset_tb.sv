@@ -31,14 +31,16 @@ module track_preset_tb;
     wire [7:0]  rd_v, rd_c;
 
     // preset: band 1, set path (3, 5), period path (6, 9), CPC 5 (A = 39),
-    // nt 1, 8 A_cal = 302 (the follower's first-lock sum of 16 A is 604),
-    // e = 1: consistent with the dither (early starts at 0, so A alternates
-    // 38 and 39: the sum of sixteen A runs from 624 down to 616, S - S_cal =
-    // 20 to 12, and (4 nt + 1) (S - S_cal) - 64 e stays inside -64..64, so
+    // the A history at 38, nt 1, 8 A_cal = 298 (the follower's first-lock
+    // sum of 16 A is 596), e = 1: consistent with the dither (the detector's
+    // sample passes two falling-edge flops that reset to 0, so the first two
+    // updates step down, and early, starting at 0, then makes A alternate 37
+    // and 38: the sum of sixteen A runs from 608 down to 600, S - S_cal =
+    // 12 to 4, and (4 nt + 1) (S - S_cal) - 64 e stays inside -64..64, so
     // the follower holds; rtl/set_follower.sv)
     loquart_ctrl #(.START_PRESET(2), .RST_STAGES(0), .BAND(1), .M1_PRESET(3), .F1_PRESET(5),
-                   .M2_PRESET(6), .F_PRESET(9), .CPC(5), .NT_PRESET(1), .ACAL_PRESET(39),
-                   .ACAL8_PRESET(302), .XOFF_PRESET(1))
+                   .M2_PRESET(6), .F_PRESET(9), .CPC(5), .NT_PRESET(1), .ACAL_PRESET(38),
+                   .ACAL8_PRESET(298), .XOFF_PRESET(1))
         dut (.in_vec({clk_log, rst_n, early, clk_hk, q}), .reg_vec({1'b0, addr, 8'd0}),
              .out_vec(out_v), .en_vec(en_v), .stat_vec(st_v), .rd_vec(rd_v));
     loquart_ctrl dcold (.in_vec({clk_log, rst_n, early, clk_hk, q}), .reg_vec({1'b0, addr, 8'd0}),
@@ -91,10 +93,10 @@ module track_preset_tb;
         chk("cold status not TRACK", (vc >> 4) == 6, 0);
         read_reg(15, v, vc);
         chk("reg 15 sum taken", (v >> 3) & 1, 1);
-        chk("reg 15 sum bits 10..8", v & 7, 302 >> 8);
+        chk("reg 15 sum bits 10..8", v & 7, 298 >> 8);
         chk("cold reg 15 no sum", (vc >> 3) & 1, 0);
         read_reg(6, v, vc);
-        chk("reg 6 sum bits 7..0", v, 302 & 255);
+        chk("reg 6 sum bits 7..0", v, 298 & 255);
         read_reg(7, v, vc);
         chk("reg 7 e", v, 1);
         read_reg(11, v, vc);
