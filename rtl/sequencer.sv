@@ -4,7 +4,21 @@
 // sequencer: cold start of the Loquart logic (calibration with the strobe
 // parked, then tracking), the loss-of-reference relock and the register
 // overrides. Every code leaves it from a flop that changes only at a clk
-// (clk_log) rising edge (decision D1 of docs/design.md).
+// (clk_log) rising edge (decision D1 of docs/design.md); the coarse codes
+// also leave Gray-coded from flops of their own (m1g, m2g, coded before the
+// flop, decision D2).
+//
+// Units (one a file, each with its equation in its header): step_cand (both
+// candidates of a tracking step and their rules), calc_x (the set position
+// X), d_start (CPC, T_lsb and d's start), set_follower, band_search,
+// mux_rule (inside step_cand).
+//
+// Timing structure (docs/design.md, Logic timing estimate). The detector's
+// sample only selects: the next state is worked out twice from the present
+// flops, for a sample of 0 and of 1 (g_nx), and the sample picks one with
+// an and-or at the flops' inputs. The long arithmetic runs from frozen
+// inputs over several logic clocks (calc_x: 3, d_start: 2, multicycle paths
+// of sta/loquart.sdc); the follower is a pipeline.
 //
 // Order (state codes in brackets, as the status register shows them; 4 is
 // not used)
@@ -24,7 +38,9 @@
 //              A code set at edge e lands after the fall of clk_log (D1); the
 //              detector's output is sampled at each falling edge (D5), so
 //              the first sample that sees the code is the one at fall
-//              e + 1.5 and a step takes 1 + N_VOTE edges. A result of 15
+//              e + 1.5 and a step takes 1 + N_VOTE edges (the search takes
+//              early_n at the next rise, where it only selects between the
+//              two next states). A result of 15
 //              (the path is short even at the top) steps the coarse code up,
 //              a result of 0 steps it down, and the search runs again
 //              (at most MAX_RETRY times, then cal_fail). Each result r means
@@ -62,7 +78,10 @@
 //        that puts the estimated crossing nearest fine code 7.5. A wrong
 //        estimate costs a coarse retry (8 logic clocks, 64 input cycles),
 //        never a wrong result.
-//        e) at the edge that ends d: X = B - round(3 T / 4) - OUT_CODES, plus
+//        e) from the edge that ends d (calc_x.sv takes B there, and the
+//           codes take X X_CYCLES = 3 edges later, the strobe enabled with
+//           them; tracking of the period path starts at the edge that ends
+//           d): X = B - round(3 T / 4) - OUT_CODES, plus
 //           T while negative (nt times), worked out in cells and fine codes
 //           so that CPC enters only the quarter cells of 3 m2c / 4 and the
 //           normalisation of the fine code, not every cell of T (in eighths
@@ -77,18 +96,26 @@
 //           end; clamps at the coarse ends (clamp flag), never wraps. (m2, f2)
 //           go back to the result of a (moved inwards the same way).
 //   [5] FREQ   wait for the frequency check (lock_detect) when it has not yet
-//              answered at the end of d: out of range: cal_fail.
-//   [6] TRACK  strobe_en = 1; pd_dsel = 0, pd_csel = 0. One bang-bang update
-//              of the period path a clk edge: early (sampled at the last fall)
+//              answered at the end of d: out of range: cal_fail; no answer
+//              within FREQ_TMO logic clocks (clk_hk absent: the check
+//              cannot run): cal_fail.
+//   [6] TRACK  strobe_en = 1 once X is in the set path; pd_dsel = 0,
+//              pd_csel = 0. One bang-bang update of the period path a clk
+//              edge: early (through early_n and early_s, the last two falls)
 //              = 1: A + 1, else A - 1, on the fine code; at f2 = 15 going up
 //              a coarse step (m2 + 1, f2 = 16 - CPC), at f2 = 0 going down
 //              (m2 - 1, f2 = CPC - 1), so the delay moves by one fine code;
 //              a select change only when the multiplexer timing rule allows
 //              (mux_rule in its landing-on-own-edge form), else it waits
 //              (rule_wait). Coarse codes clamp at 0 and 15 (clamp flag), never
-//              wrap. The update at edge e uses the sample of fall e - 0.5,
-//              which saw the code set at e - 2: a loop delay of two updates,
-//              a limit cycle over three codes.
+//              wrap. Both candidates and their rules are worked out from
+//              the flops (step_cand, with the TDC word one edge old), and
+//              early_s selects. The update at edge e uses early_s, taken at
+//              fall e - 0.5 from early_n of fall e - 1.5, which saw the code
+//              set at e - 3: a loop delay of three updates (two before the
+//              second flop on early; docs/design.md, The crossing of early),
+//              a limit cycle over four codes in eight updates in the logic
+//              bench's model.
 //              The set path follows decimated. X = B - 3 T / 4 + nt T with
 //              B = (1 + d_per) T - (insertion) (d_per = 1 where d aligned
 //              with edge n+2) moves by (n + 1/4) dT, n = nt + d_per; A moves
@@ -106,7 +133,9 @@
 //              eight updates, so the dither does not reach the strobe. The
 //              set path's fine code carries into m1 like the period path's
 //              (16 - CPC up, CPC - 1 down), under the rule, clamped at the
-//              ends. The loop delay of two updates is not cut: the code set
+//              ends. The follower decides from A three updates old (its
+//              pipeline) and x_code and e saturate. The loop delay is not
+//              cut below the two updates of landing and sampling: the code set
 //              at edge e lands only after clk_log's fall e + 0.5 (decision
 //              D1: a code has been stable for half a logic clock when it
 //              lands), and the first decision on it that can be sampled
@@ -169,6 +198,11 @@
 //               0.41, 0.37 and 0.40 fine codes of 4.35, 5.78 and 3.62 ps)
 //   CPC_MIN, CPC_MAX  accepted CPC, 2..15 (3 and 15)
 //   MAX_RETRY   coarse retries of one alignment, 1..15 (8)
+//   FREQ_TMO    logic clocks in FREQ without an answer of the frequency
+//               check before cal_fail, 8..255 (64: 102 ns at 5.0 GHz, 171 ns
+//               at 3.0 GHz, against a check that answers within a few
+//               housekeeping cycles of clk_log's start while clk_hk runs;
+//               the 512-cycle lock time is 64 logic clocks in all)
 //   LAND_CELLS  see mux_rule, OWN_EDGE = 1 (2): the codes land on the paths'
 //               own edges (decision D1)
 //   MIN_CELLS   see band_search (8)
@@ -210,7 +244,11 @@
 //               product.
 //
 // Ports
-//   clk, rst_n      input   clk_log and its synchronised reset
+//   clk, rst_n      input   clk_log and its synchronised reset (the state
+//                           machine's branch of the reset tree)
+//   rst_u_n, rst_e_n, rst_c_n, rst_b_n  input  the same reset on branches of
+//                           their own: the follower; early_n and early_s;
+//                           calc_x and d_start; band_search, q_r and code_r
 //   clear           input   soft reset (synchronous)
 //   q_s, code_now   input   period_encode
 //   early           input   phase detector output (sampled at clk's fall)
@@ -219,7 +257,8 @@
 //   strobe_clr_n    input   asynchronous clear of strobe_en (lor, see top)
 //   freq_ok_l, freq_bad_l input  the frequency check (lock_detect, through two flops)
 //   force_park, ovr_en, ovr_*  input  register controls (regs)
-//   b, hb, m1, f1, m2, f2 output codes (binary; the top Gray-codes m1, m2)
+//   b, hb, m1, f1, m2, f2 output codes (binary)
+//   m1g, m2g             output  m1 and m2 Gray-coded, flops of their own
 //   pd_dsel, pd_csel     output  detector data and clock selects
 //   strobe_en            output  the strobe's park gate enable
 //   cal_fail, clamp, rule_wait  output  flags (clamp, rule_wait sticky)

@@ -28,7 +28,10 @@
 // code). On the transistor loop the period path's bang-bang limit cycle
 // spans about four codes over eight or more updates (one update a logic
 // clock, two updates of loop delay and the landing while clk_log is low;
-// docs/failures/loop_follower_dither.md). A running mean over W updates of
+// docs/failures/loop_follower_dither.md); the second flop on the
+// detector's sample (sequencer.sv) adds an update of loop delay, four
+// codes over eight updates in the logic bench's model, so about five over
+// ten on the transistors. A running mean over W updates of
 // a limit cycle of P updates and p codes peak to peak moves by 0 when W is a
 // multiple of P and by p (P - W mod P) (W mod P) / (P W) peak to peak
 // otherwise, for a triangle of one code an update, P = 2 p (checked
@@ -63,7 +66,8 @@
 //   clk, rst_n   input   clk_log and its synchronised reset
 //   trk          input   1: this edge is a tracking update (the sequencer in
 //                        TRACK): A joins the window; 0: the follower rests
-//   a_now        input   A of the period path's present codes (fine codes)
+//   a_now        input   A of the period path's codes (fine codes), one edge
+//                        old (a flop of the sequencer)
 //   locked       input   lock flag (lock_detect): the first-lock sum waits for it
 //   n            input   periods in X's drift factor, nt + d_per (0..3)
 //   stepped      input   the sequencer made the asked step at this edge (not
@@ -72,7 +76,7 @@
 //   a_cal8       output  8 A_cal = S_cal / (W / 8), rounded down, for the
 //                        registers (15 and 6)
 //   a_cal_ok     output  S_cal is taken
-//   x_off        output  e (register 7)
+//   x_off        output  e (register 7), saturating at -127..127
 module set_follower #(
     parameter int WIN_LOG2     = 4,
     parameter int HYST_Q       = 4,
