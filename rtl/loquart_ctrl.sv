@@ -33,15 +33,17 @@
 //
 // Clocks and resets
 //   clk_log (input clock / 8) and clk_hk (100 MHz housekeeping). rst_n is
-//   asynchronous; each domain has its own synchroniser (rst_sync:
-//   asynchronous assert, release on the domain's own edge): RST_STAGES flops
-//   for clk_log (0 allowed: the TSPC divider that makes clk_log shares rst_n,
-//   so clk_log has no edge until after the release), 2 for clk_hk.
+//   asynchronous; each domain has its own synchroniser (asynchronous assert,
+//   release on the domain's own edge): rst_tree for clk_log, RST_STAGES
+//   flops with the second fanned out over R_N flops, one a group of flops
+//   (0 allowed: the TSPC divider that makes clk_log shares rst_n, so clk_log
+//   has no edge until after the release), rst_sync with 2 for clk_hk.
 //   Every code and flag leaves from a flop of clk_log that changes at its
 //   rising edge (decision D1), except strobe_en's asynchronous park (lor while
 //   clk_log is stopped) and the clk_hk flops lor and the register read data.
-//   early is sampled at clk_log's falling edge (decision D5), the TDC word
-//   through two flops.
+//   early is sampled at clk_log's falling edge (decision D5) and again at
+//   the next falling edge for tracking (sequencer.sv), the TDC word through
+//   two flops. m1 and m2 leave Gray-coded from flops of their own.
 //
 // Ports (for d_cosim: only vectors, none wider than 32 bits, because the
 // Icarus shim of d_cosim carries one 32-bit word per port; the ports map to
@@ -81,7 +83,11 @@
 //   RST_STAGES     clk_log reset synchroniser flops, 0 or 2
 //   N_VOTE, A_OFF_Q, D_OFF_Q, OUT_CODES, PD_OFF_8, CPC_MIN, CPC_MAX, MAX_RETRY: see sequencer
 //   MIN_CELLS      see band_search
-//   LOCK_WIN, LOR_K, FREQ_WIN, FREQ_MIN, FREQ_MAX: see lock_detect
+//   LOCK_WIN, LOR_K, FREQ_WIN, FREQ_MIN, FREQ_MAX: see lock_detect (LOCK_WIN
+//                  5 here: tracking's loop delay of three updates makes runs
+//                  of four updates in one direction in the logic bench's model,
+//                  and more on the transistors)
+//   FREQ_TMO       see sequencer
 module loquart_ctrl #(
     parameter int          START_PRESET = 0,
     parameter int          M2_PRESET    = 7,
@@ -104,6 +110,7 @@ module loquart_ctrl #(
     parameter int          CPC_MIN      = 3,
     parameter int          CPC_MAX      = 15,
     parameter int          MAX_RETRY    = 8,
+    parameter int          FREQ_TMO     = 64,
     parameter int          MIN_CELLS    = 8,
     parameter int          LOCK_WIN     = 5,
     parameter int          LOR_K        = 1,
@@ -358,6 +365,7 @@ module loquart_ctrl #(
                 .CPC_MIN    (CPC_MIN),
                 .CPC_MAX    (CPC_MAX),
                 .MAX_RETRY  (MAX_RETRY),
+                .FREQ_TMO   (FREQ_TMO),
                 .LAND_CELLS (LAND_CELLS),
                 .MIN_CELLS  (MIN_CELLS),
                 .TRACK_PRESET (START_PRESET == 2 ? 1 : (START_PRESET == 3 ? 2 : 0)),

@@ -11,7 +11,7 @@
 // most R, so the search's true result is R. Every instance has band 2, CPC 4,
 // a's result (6, 5), c's result mc = 7, fc = 6 (T_lsb 34), d's coarse code 3,
 // d_per 0, the period 20 half cells. X by the header's arithmetic
-// (sequencer.sv, e; PD_OFF_8 = 3): B = 8 gives (5, 9), 29 codes, nt 1;
+// (calc_x.sv; PD_OFF_8 = 3): B = 8 gives (5, 9), 29 codes, nt 1;
 // B = 11 gives (5, 12), 32 codes.
 // Cases:
 //   u_win  DBITS 2, the model's B 7 (window 6..9), R 8: found in the window,

@@ -180,7 +180,9 @@ placement during the ramps, printed and not judged, moved from -6.15,
 -7.89, -12.55 and -12.93 ps to +7.32, -8.09, -14.13 and -13.13 ps (tt 3.2,
 tt 4.4, ss 4.0, ss 5.0 GHz).
 
-The period path's loop delay stays two updates: a code set at clk_log's
+The period path's loop delay is three updates: two for the landing and the
+sample, and one for the second falling-edge flop on the sample (Logic
+timing estimate, The crossing of early). A code set at clk_log's
 rise e lands only after its fall e + 1/2 (D1: the code has been stable for
 half a logic clock when it lands), and the first decision on it that can be
 sampled without a race is at the next fall, e + 3/2 (D5: at clk_log's rise
@@ -188,9 +190,9 @@ the detector's output moves a few ps after the edge, and flops that took it
 there could disagree). Cutting an update would need the codes to land in
 the high phase, a change of the landing circuits' enable (mux16, fine_land)
 that also gives up the half clock of settling behind a clock-to-output of
-up to 77 ps at SS. So the limit cycle stays as it is: three codes over six
-updates in the logic bench's model, about four over eight or more on the
-transistors.
+up to 77 ps at SS. With two updates the limit cycle was three codes over
+six updates in the logic bench's model and about four over eight or more on
+the transistors; with the second flop it is four over eight in the model.
 
 Milestone 4 moves the reset edge to mux 2 at 3T/4, and then no path of a
 whole period is left among the two strobe multiplexers: both carry strobe
@@ -1281,50 +1283,123 @@ clk_log 1600 ps (5.0 GHz / 8), clk_hk 10 ns, the two asynchronous (the
 crossings and where the logic synchronises them are in the SDC's comment).
 Codes and flags must settle by clk_log's falling edge (output delay 800 ps,
 decision D1); the TDC word's first synchroniser flop and rst_n are not
-timed. No buffering or sizing is done (no repair), so high-fanout nets keep
-one drive cell: the reset tree (one INVx1 driving 487 reset pins) and nets of
-fanout 8 to 16 on the long paths are slower than a placed design's.
+timed. No buffering or sizing is done (no repair), so a net keeps one drive
+cell whatever its fanout: the logic is built so that no timed net needs a
+buffer tree (below).
 
-Run: `make sta` on the tree of commit 3845df0 (the same figures on 746b388),
-78 s on one thread (102 s on 746b388; yosys about 40 s a corner). 5,122
-cells, 668 flops (all mapped to DFFASRHQNx1, the kit's flop with
-asynchronous set and reset, its unused pin tied).
+Run: `make sta` on the tree of commit 2adddbe (the RTL of ce96150 is the
+same), 111 s on one thread (load about 13). 6,579 cells, 795 flops (all
+DFFASRHQNx1, the kit's flop with asynchronous set and reset, its unused pin
+tied). Before (commit 3845df0): 5,122 cells, 668 flops.
 
-| Figure | SS | FF |
-|---|---|---|
-| setup WNS (ps) | -2438.1 | -750.9 |
-| setup TNS (ps) | -527676.6 | -6894.1 |
-| setup endpoints violating | 619 | 10 |
-| clk_log setup WNS (ps) | -2438.1 | -750.9 |
-| clk_hk setup WNS (ps) | +9304.6 | +9669.9 |
-| reset recovery WNS (ps) | -1696.1 | -185.6 |
-| hold WNS (ps), ports included | +10.6 | +2.9 |
-| hold WNS (ps), register to register | +98.5 | +40.7 |
-| hold TNS (ps) | 0.0 | 0.0 |
+| Figure | SS | FF | SS, 3845df0 | FF, 3845df0 |
+|---|---|---|---|---|
+| setup WNS (ps) | -328.2 | +437.0 | -2438.1 | -750.9 |
+| setup TNS (ps) | -1816.6 | 0.0 | -527676.6 | -6894.1 |
+| setup endpoints violating | 6 | 0 | 619 | 10 |
+| clk_log setup WNS (ps) | -328.2 | +437.0 | -2438.1 | -750.9 |
+| clk_hk setup WNS (ps) | +9307.1 | +9669.8 | +9304.6 | +9669.9 |
+| reset recovery WNS (ps) | +524.1 | +764.6 | -1696.1 | -185.6 |
+| hold WNS (ps), ports included | +10.6 | +2.9 | +10.6 | +2.9 |
+| hold WNS (ps), register to register | +69.5 | +27.4 | +98.5 | +40.7 |
+| hold TNS (ps) | 0.0 | 0.0 | 0.0 | 0.0 |
 
-The five worst setup endpoint groups (an endpoint group: one register, its
-bit index dropped), each at its worst path; depth in cells between the
+The worst setup endpoint groups (an endpoint group: one register, its bit
+index dropped), each at its worst path; depth in cells between the
 launching flop and the capturing pin:
 
 | | SS: end (start), slack, depth | FF: end (start), slack, depth |
 |---|---|---|
-| 1 | u_sequencer.m1 (early_n), -2438.1 ps, 60 | u_sequencer.m1 (early_n), -750.9 ps, 60 |
-| 2 | u_sequencer.clamp (early_n), -2416.8 ps, 59 | u_sequencer.f1 (early_n), -749.0 ps, 60 |
-| 3 | u_sequencer.f1 (early_n), -2411.3 ps, 60 | u_sequencer.clamp (early_n), -744.4 ps, 59 |
-| 4 | u_sequencer.x_code (cpc), -1722.8 ps, 58 | u_sequencer.early_n reset pin (u_rst_log), -185.6 ps, 2 |
-| 5 | u_sequencer.early_n reset pin (u_rst_log), -1696.1 ps, 2 | u_sequencer.d_per (early_n), +14.2 ps, 29 |
+| 1 | u_sequencer.b (u_band_search.codes), -328.2 ps, 48 | u_sequencer.m2g (early_n), +437.0 ps, 8 |
+| 2 | u_sequencer.p0 (u_band_search.codes), -281.2 ps, 47 | u_sequencer.m2 (early_n), +463.9 ps, 9 |
+| 3 | u_follower.x_off (u_follower.x_off), +41.1 ps, 33 | u_sequencer.al_id (early_n), +486.5 ps, 7 |
+| 4 | u_sequencer.m1g (u_d_start.in_fc, two clocks), +51.0 ps, 68 | u_sequencer.cpc (early_n), +487.0 ps, 7 |
+| 5 | u_sequencer.m2g (early_n), +85.8 ps, 8 | u_sequencer.x_cnt (early_n), +489.3 ps, 9 |
 
-The long paths end in the sequencer's set position at the end of the
-alignments: early_n, taken at clk_log's falling edge (decision D5), makes the
-last vote decision al_dec of alignment d and its result d_final, and the set
-estimate calc_x reads (m1, d_final) at once ("CALC (e) at once, from calc_x's
-bypass", sequencer.sv): x_est (products of cpc, mc and the coarse code, the
-rounding, the carries into the coarse code and the clamps) goes into m1, f1,
-clamp and x_code at the next rising edge, half a period (800 ps) later, some
-60 cells deep. From cpc the same calc_x is a full-period path, 58 cells into
-x_code. (The route is read from the RTL: the mapped netlist's nets have no
-names; start, end, slack and depth are the estimate's.) Neither fits at
-SS; at FF the half-period paths from early_n and the reset release to the
-falling-edge flop fail. Cause and the fixes open are in
-docs/failures/logic_setup_estimate.md; signoff/pending carries the row
-logic_setup_estimate.
+FF meets setup everywhere. At SS only the band choice fails: band_search's
+choice (rtl/band_search.sv, not changed here) compares the eight bands'
+codes in one chain of 47 to 48 cells at the edge that ends the sweep, into
+b, p0 and, 40 ps and more above them, the state; a running best kept at each
+write, so that the last edge compares only the stored best with the codes
+read at it, would take it out. Everything else has at least +41.1 ps at SS.
+
+What the logic does for it (rtl/sequencer.sv and its units):
+
+- The detector's sample only selects. The state machine's next state is
+  worked out twice from the present flops, for a sample of 0 and of 1, and
+  the sample picks one at the flops' inputs, written as an and-or so that
+  synthesis does not share the two copies' arithmetic behind a multiplexer
+  in front of it (docs/failures/logic_sample_shared_arithmetic.md): early_n
+  reaches every flop through 7 to 11 cells.
+- The set position X (rtl/calc_x.sv) is some 60 cells: its inputs are copied
+  at the edge that ends d, and the codes take X three logic clocks later, a
+  multicycle path by design written in sta/loquart.sdc (setup 3, hold 2,
+  from calc_x's copies to m1, m1g, f1, x_code, clamp, x_nt). Tracking of the
+  period path starts at the edge that ends d; the strobe is enabled with X,
+  before the first lock, so the lock time does not grow by it.
+- CPC, T_lsb and d's start (rtl/d_start.sv, the division by 8 CPC) are
+  worked out for both results of b's last bit from inputs copied where b
+  decides its second-last bit, two logic clocks before the last: a
+  multicycle path of two (68 cells at SS, +51.0 ps). Checked against the
+  former arithmetic on 200,000 random inputs (a scratch bench, not
+  committed): no difference.
+- Tracking: both steps of each path and their multiplexer rules are worked
+  out from the flops (rtl/step_cand.sv), the rule from the TDC word and its
+  period code one edge old (flops q_r, code_r), and the sample selects.
+- The set path follower (rtl/set_follower.sv) is a pipeline: A from a flop
+  of the codes, S - S_cal and (4 n + 1) (S - S_cal) each a flop; e saturates
+  at -127..127 and d_rel cannot overflow (its bounds in the header). Its
+  decisions weigh A three updates old.
+- The code outputs come straight from flops: m1 and m2 Gray-coded before
+  flops of their own (m1g, m2g) instead of an XOR after the flops.
+- The reset: clk_log's synchroniser releases through ten flops in parallel
+  (rtl/rst_tree.sv), one a group of flops, so the worst recovery path is an
+  INVx1 driving 159 reset pins of the state machine (+524.1 ps at SS)
+  instead of one driving 487; the falling-edge flops early_n and early_s
+  have a branch of their own.
+
+Not in the estimate: wire, clock skew and the flow's repair, hold at the
+ports beyond the SDC's input and output delays, and the band choice above.
+
+### The crossing of early
+
+early comes from the phase detector, a flop clocked by the input's edges, and
+changes a few ps after an input edge; clk_log's edges come at a fixed phase
+to the input edges (clk_log is the input divided by 8), so the first flop
+on early (early_n, clk_log's falling edge, decision D5) samples it at a
+known phase: by a design review's figures (not rerun here) 14.5, 18.7 and
+25.9 ps after early can change at ff, tt and ss, against a setup of 14.1 ps
+(FF) and 30.0 ps (SS) of the flop it maps to (DFFASRHQNx1, falling clock,
+the estimate's Liberty; the Liberty's own corners SS 0.63 V 100 C and FF 0.77
+V 0 C, not the project's). So early_n can go metastable whenever early
+moves at that edge, and what matters is the time it has to resolve before a
+second flop takes it.
+
+- Tracking: early_s takes early_n at the next falling edge, a whole logic
+  clock later, with nothing between them: beyond clock-to-output and setup
+  the path has 1410.6 ps at SS and 1514.9 ps at FF at 5.0 GHz (`make sta`,
+  the path early_n to early_s; more at lower frequencies, a logic clock is
+  8 input periods). early_s then only selects between the precomputed
+  steps, with +164.8 ps (SS) and +476.5 ps (FF) to spare in half a period.
+- The alignments' searches take early_n at the next rise, half a period
+  after the sample, through the select only: +85.8 ps at SS and +437.0 ps at
+  FF beyond clock-to-output, select and setup at 5.0 GHz (+619 ps more at
+  3.0 GHz). A second flop there would make each search step three logic
+  clocks instead of two, 17 logic clocks (136 input cycles) more in the
+  cold start, past the 512-cycle lock time.
+- The cost in tracking: a loop delay of three updates instead of two (the
+  code set at edge e lands after the fall e + 1/2, is sampled at fall e +
+  3/2, reaches early_s at fall e + 5/2 and the update at rise e + 3). The
+  period path's limit cycle in the logic bench's model grows from three
+  codes over six updates to four over eight; on the transistor loop, about
+  four over eight or more before, about five over ten is to be expected.
+  The lock flag's window follows (LOCK_WIN 5,
+  docs/failures/logic_lock_window_early_stage.md), the first lock comes two
+  logic clocks later (437 input cycles in every lock case of the logic
+  bench, 421 before), and the follower sees a wider dither: the logic
+  bench's dither cases, whose detector runs one and two logic clocks later
+  still, now show seven codes over about 14 updates (tt 4.0 GHz, A 40 ..
+  47) and nine over about 18 (ss 5.0 GHz, A 13 .. 22); the set path moved
+  in neither over 200 updates, but at ss 5.0 GHz it had taken one step
+  before the checks began (e = 1, placement 5.70 ps against -0.07 before,
+  inside the bench's 6 ps).

@@ -11,7 +11,11 @@ tests/cases/analog_model.sv (the logic bench).
 |---|---|---|
 | loquart_ctrl.sv | loquart_ctrl | Top: vector ports for d_cosim; cold start (START_PRESET = 0, shipped) or preset start (START_PRESET = 1, the transistor loop bench's build) |
 | sequencer.sv | sequencer | Cold start: band sweep, half-cell pass, detector alignments a, c, b, d, set position, tracking with the set path following decimated, loss-of-reference relock, overrides |
-| set_follower.sv | set_follower | The set path follower of tracking: a running sum of the last 16 period-path codes against the same sum at the first lock, scaled by nt + d_per + 1/4, stepping the set path by one code with a hysteresis of a whole code (its equation in its header) |
+| calc_x.sv | calc_x | The set position X from d's result, c's result and CPC, from input copies frozen at d's end and taken three logic clocks later (a multicycle path of sta/loquart.sdc; its equation in its header) |
+| d_start.sv | d_start | CPC, T_lsb and d's start code for both results of b's last bit, from input copies frozen two logic clocks before it (a multicycle path; its equation in its header) |
+| step_cand.sv | step_cand | Both candidates of a tracking step of a path (one fine code up or down with the coarse carry) and their multiplexer rules, worked out before the detector's sample selects |
+| rst_tree.sv | rst_tree | clk_log's reset synchroniser (two flops), its release fanned out over N parallel flops, one a group of flops |
+| set_follower.sv | set_follower | The set path follower of tracking: a running sum of the last 16 period-path codes against the same sum at the first lock, scaled by nt + d_per + 1/4, stepping the set path by one code with a hysteresis of a whole code; a pipeline, deciding from codes three updates old (its equation in its header) |
 | band_search.sv | band_search | The band whose 16 cells span the period with the most cells (8..15), by measured codes |
 | period_encode.sv | period_encode | Two-flop synchroniser of the TDC word; period code = end of the first run of ones after a median bubble filter |
 | fine_ctrl.sv | fine_ctrl | Preset start: bang-bang tracking from presets, coarse steps under the rule (milestone 1's logic) |
@@ -31,15 +35,24 @@ rules, with the Gray counter's count bound, in the header of lock_detect.sv.
 ## Clocks, resets, crossings
 
 - clk_log (the input clock / 8, TSPC divider) and clk_hk (100 MHz). rst_n is
-  asynchronous; rst_sync gives each domain an asynchronous assert and a
-  release on its own edge (2 flops; RST_STAGES = 0 on clk_log for the loop
-  bench's preset build: the divider shares rst_n, so clk_log has no edge until
-  after the release).
+  asynchronous; each domain gets an asynchronous assert and a release on its
+  own edge (2 flops): rst_sync for clk_hk, rst_tree for clk_log, whose
+  second flop is ten flops in parallel, one for each group of flops (the
+  state machine, the follower, the falling-edge flops on early, calc_x and
+  d_start, band_search and the rule's copy of the TDC word, period_encode,
+  lock_detect, the Gray counter and lor flops, regs, strobe_en's clear), so
+  that no one net drives every reset pin (RST_STAGES = 0 on clk_log for the
+  loop bench's preset build: the divider shares rst_n, so clk_log has no edge
+  until after the release).
 - Codes and flags leave from clk_log flops that change at its rising edge
-  (decision D1); the Gray coding of m1 and m2 (g = m ^ (m >> 1), decision D2)
-  is an XOR after the flops, settled long before a code can land (landing only
-  while clk_log is low). The phase detector's output is sampled at clk_log's
-  falling edge (decision D5), the TDC word through two flops.
+  (decision D1); m1 and m2 leave Gray-coded (g = m ^ (m >> 1), decision D2)
+  from flops of their own, coded before the flop. The phase detector's output
+  is sampled at clk_log's falling edge (decision D5, early_n) and, for
+  tracking, again at the next falling edge (early_s), so that a metastable
+  sample has a whole logic clock to resolve before anything but that flop
+  sees it; the alignments' searches take early_n at the next rise, where it
+  only selects between two next states worked out ahead (docs/design.md,
+  The crossing of early). The TDC word comes through two flops.
 - clk_log to clk_hk: the Gray counter, two flops (lock_detect).
 - clk_hk to clk_log: lor, freq_good and freq_bad, each a clk_hk flop, each
   through two flops alone; the register controls through the
@@ -130,9 +143,14 @@ loop bench's preset start with these make variables of mk/rtl.mk (iverilog -P):
 | LOGIC_PROCESS (make only) | tt | process of the co-simulation's clock-to-output (scripts/logic_tcq.tcl) |
 
 The cold start's parameters (N_VOTE, A_OFF_Q, D_OFF_Q, OUT_CODES, PD_OFF_8,
-CPC_MIN, CPC_MAX, MAX_RETRY, LAND_CELLS, MIN_CELLS, LOCK_WIN, LOR_K, FREQ_WIN,
-FREQ_MIN, FREQ_MAX) are listed with their reasons in the headers of
+CPC_MIN, CPC_MAX, MAX_RETRY, FREQ_TMO, LAND_CELLS, MIN_CELLS, LOCK_WIN, LOR_K,
+FREQ_WIN, FREQ_MIN, FREQ_MAX) are listed with their reasons in the headers of
 sequencer.sv and lock_detect.sv; each has a range check at elaboration.
+loquart_ctrl sets LOCK_WIN = 5 (lock_detect's own default is 3): tracking's
+loop delay of three updates makes runs of four updates in one direction in
+the logic bench's model (docs/failures/logic_lock_window_early_stage.md).
+FREQ_TMO (sequencer, 64 logic clocks): the FREQ state fails the calibration
+when the frequency check has not answered in that time (clk_hk absent).
 
 ## Build and test (from the project root)
 

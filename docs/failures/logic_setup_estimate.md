@@ -18,10 +18,31 @@ inverter to 487 pins) fails recovery at the falling-edge flop early_n at
 both corners (-1696.1 / -185.6 ps), which a buffer tree would mend; the
 arithmetic paths would not fit by buffering.
 
-Fixes open (rtl/ was not changed with this estimate):
-- take the CALC step one clk_log edge after d's last decision (d_final from
-  a flop) instead of the bypass, so early_n's half period ends at a flop;
-- compute calc_x over several clk_log cycles (it is used once, at the end
-  of the alignments), e.g. a sequential multiply and the carry loop one step
-  a cycle, with the state machine waiting for it.
-The estimate is to be rerun after either with `make sta`.
+Fix (commits 7226fbb, 2adddbe; docs/design.md, Logic timing estimate):
+- early's sample only selects: the next state is worked out for a sample
+  of 0 and of 1 from the flops and the sample picks one (an and-or, so that
+  synthesis does not share the two copies' arithmetic in front of it:
+  docs/failures/logic_sample_shared_arithmetic.md);
+- X is a unit of its own (rtl/calc_x.sv) with frozen inputs, taken three
+  logic clocks after d ends (a multicycle path in sta/loquart.sdc), the
+  strobe enabled with it; tracking starts at d's end as before;
+- CPC, T_lsb and d's start (the division) are worked out for both results of
+  b's last bit from inputs frozen two logic clocks before it
+  (rtl/d_start.sv, a multicycle path of two), in the bit widths they need;
+- the follower is a pipeline, the tracking steps and their rules are
+  precomputed (rtl/step_cand.sv, the TDC word one edge old), the Gray codes
+  come from flops, and the clk_log reset releases through ten flops
+  (rtl/rst_tree.sv).
+Result, `make sta` on 2adddbe: setup WNS -328.2 ps at SS (6 endpoints),
++437.0 ps at FF (none), recovery +524.1 / +764.6 ps, hold +10.6 / +2.9 ps.
+Attempts on the way (same run folder, build/sta): the first restructuring
+(-1331.8 / -221.7 ps, the sample still in front of the shared division),
+the and-or select (-385.8 / +436.3 ps), d's start as a two-stage pipeline
+(-351.6 ps at SS, its first stage 37 cells, and recovery -173.9 ps with
+eight reset branches).
+
+Still open: the band choice of rtl/band_search.sv (not changed here), one
+chain of 47 to 48 cells over the eight bands' codes at the edge that ends
+the sweep, into b and p0 (-328.2 and -281.2 ps at SS). A running best kept
+at each write would leave the last edge only the stored best against the
+codes read at it.
