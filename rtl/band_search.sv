@@ -6,7 +6,11 @@
 //
 // Function
 //   The sequencer measures every band's period code (period_encode, hb = 0)
-//   and writes it here (wr, wr_band, wr_code). A band spans the period when
+//   and writes it here (wr, wr_band, wr_code); band 7's code joins the
+//   choice at the edge where it is read (cand, cand_code). The choice at an
+//   edge takes every stored code, the code being written at that edge (wr:
+//   band 6's, written at the same edge that band 7's is read) and the
+//   candidate, so that every band of the sweep is in it. A band spans the period when
 //   its code lies in MIN_CELLS..15: the first run of ones ends before the
 //   last tap, so 16 cells hold more than one period, and the period holds at
 //   least MIN_CELLS cells. Among the spanning bands the one with the largest
@@ -27,8 +31,10 @@
 //   wr                input   store wr_code for band wr_band at this edge
 //   wr_band[2:0]      input   band of the code
 //   wr_code[4:0]      input   period code of that band (0..16)
-//   cand              input   take wr_band / wr_code into the choice below
-//                             already (the last band, before it is stored)
+//   cand              input   take cand_code into the choice below as band
+//                             7's code (the last band, read at this edge
+//                             and never stored)
+//   cand_code[4:0]    input   band 7's period code, read now
 //   best_band[2:0]    output  chosen band (combinational from the stored codes)
 //   best_code[4:0]    output  its period code
 //   found             output  1: some stored band spans the period
@@ -42,6 +48,7 @@ module band_search #(
     input  wire  [2:0] wr_band,
     input  wire  [4:0] wr_code,
     input  wire        cand,
+    input  wire  [4:0] cand_code,
     output logic [2:0] best_band,
     output logic [4:0] best_code,
     output logic       found
@@ -71,7 +78,10 @@ module band_search #(
         best_code = 5'd0;
         found     = 1'b0;
         for (int b = 0; b < 8; b++) begin
-            cb = (cand && wr_band == 3'(b)) ? wr_code : codes[b];
+            // the code being written at this edge counts already; band 7's
+            // candidate is never stored before the choice
+            cb = (wr && wr_band == 3'(b)) ? wr_code : codes[b];
+            if (cand && b == 7) cb = cand_code;
             if (cb >= 5'(MIN_CELLS) && cb <= 5'd15 && cb > best_code) begin
                 best_band = 3'(b);
                 best_code = cb;
