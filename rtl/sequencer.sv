@@ -404,9 +404,10 @@ module sequencer #(
         .rst_n     (rst_n),
         .clear     (bs_clear),
         .wr        (bs_wr),
-        .wr_band   (bs_cand ? 3'd7 : bs_band),
-        .wr_code   (bs_cand ? code_now : bs_code),
+        .wr_band   (bs_band),
+        .wr_code   (bs_code),
         .cand      (bs_cand),
+        .cand_code (code_now),
         .best_band (best_band),
         .best_code (best_code),
         .found     (bs_found)
