@@ -12,42 +12,85 @@
 //   direction was seen among them: the tracked code dithers within one step
 //   instead of ramping. clr (calibration, loss of reference) clears it.
 //
-// Loss of reference (clk_hk)
-//   gray is a Gray counter of clk_log (gray_counter); two flops bring it into
-//   clk_hk. Count bound: clk_log = f / 8, so one 10 ns housekeeping cycle
-//   holds 2.5 counts at 2 GHz and 6.25 at 5 GHz: between 2 and 7 whole counts,
-//   never 0 and never a multiple of 2^GRAY_W = 16, so two successive samples
-//   always differ while clk_log runs, anywhere from 2 to 5 GHz (no aliasing),
-//   and a Gray sample is the old or the new count, never a third value.
-//   No change over LOR_K successive samples raises lor. Latency from the last
-//   clk_log edge (which comes before the last input edge): the first hk edge
-//   after it takes the final count into the first flop (or the one before,
-//   if the flop resolved the changing bit the old way: one edge more), the
-//   next into the second flop, and with LOR_K = 1 the following edge finds
-//   no change: lor is set at the third or fourth hk edge, within 4
-//   housekeeping cycles (the specification, Loss of reference). lor is
-//   armed by the first change after reset (no reference yet is not a loss)
-//   and clears at the first change seen again.
+// Loss of reference (clk_hk, both edges)
+//   gray is a Gray counter of clk_log (gray_counter). Two synchronisers bring
+//   it into clk_hk: chain a of two flops on clk_hk's rising edge, chain b of
+//   two flops on its falling edge, so the count is sampled every half
+//   housekeeping cycle (5 ns). Count bound: clk_log = f / 8, so one 10 ns
+//   housekeeping cycle holds 2.5 counts at 2 GHz and 6.25 at 5 GHz: between
+//   2 and 7 whole counts, never 0 and never a multiple of 2^GRAY_W = 16, so
+//   two successive samples of one chain always differ while clk_log runs,
+//   anywhere from 2 to 5 GHz (no aliasing), and a Gray sample is the old or
+//   the new count, never a third value. A chain is still when its last two
+//   samples are equal. lor (a rising-edge flop) is set at the first rising
+//   edge at which either chain is still (chain b's flops, of the falling
+//   edge, are read half a cycle after they change) and cleared at the first
+//   rising edge at which both chains have moved again, so that it never
+//   toggles while one chain has seen the restart and the other not yet.
+//   Latency, from the last count change at t_e (a clk_log rising edge, which
+//   comes no later than the last input edge): let t_1 be the first sampling
+//   edge of chain b after t_e (within 5 ns of t_e, or 10 ns when its first
+//   flop resolved the changing bit the old way, which can happen only where
+//   a chain-b edge lies at t_e, and then chain a samples 5 ns later). The
+//   chain that samples the final count first at t_1 holds it in its second
+//   flop one cycle later and in its previous-sample flop a cycle after
+//   that, t_1 + 20 ns; lor is set at the next rising edge, at most 10 ns
+//   later (5 ns when the chain is b's, whose flops change at a falling
+//   edge; 10 ns when it is a's). Worst case: t_e just after a falling edge,
+//   chain a first at t_e + 5 ns and lor at t_e + 35 ns; t_e just after a
+//   rising edge gives t_e + 5 + 20 + 5 = t_e + 30 ns. So lor is set within
+//   35 ns, 3.5 housekeeping cycles, of the last count change and so of the
+//   last input edge (the specification, Loss of reference: within 4).
+//   LOR_K = 2 asks for a second still comparison in the same chain (10 ns
+//   more; not shipped). lor is armed by the first change after reset (no
+//   reference yet is not a loss).
 //
-// Frequency (clk_hk)
-//   The same samples give the clk_log counts per housekeeping cycle
-//   (difference of the decoded counts, modulo 16, valid by the bound above).
-//   They are summed over FREQ_WIN cycles: freq_cnt = f * FREQ_WIN * 10 ns / 8,
-//   7.5 at 3.0 GHz, 12.5 at 5.0 GHz and 5 at 2.0 GHz for FREQ_WIN = 2, within
-//   +-1 count (the phase of the two clocks). The first difference after
-//   arming is dropped (it may hold the start of the clock); freq_valid rises
-//   with the first full window after it and falls with lor. freq_good: the
-//   count lies in FREQ_MIN..FREQ_MAX (7..14: 3.0 GHz reads 7 or 8, 5.0 GHz
-//   12 or 13, 2.0 GHz at most 6); freq_bad: it does not. Both are flops,
-//   each 0 until a window has ended, so that each crosses into clk_log
-//   alone through two flops. FREQ_WIN = 2 keeps the check inside the lock
-//   time (512 input cycles are 102 ns at 5 GHz).
+// Frequency (clk_log, against clk_hk)
+//   tog, a clk_hk flop, toggles at every housekeeping rising edge; two
+//   clk_log flops bring it over, and each change seen is a housekeeping
+//   edge (hk_edge). The check counts clk_log edges from the first hk_edge
+//   after the start (reset, or the end of a loss of reference: lor through
+//   two clk_log flops holds it at the start) up to the FREQ_WIN-th
+//   hk_edge after it, saturating at 63: over W = FREQ_WIN * 10 ns the count
+//   is n = f W / 8 (clk_log = f / 8; 3.75 FREQ_WIN at 3.0 GHz), and since
+//   each end of the window is a housekeeping edge seen at a clk_log edge
+//   (the synchroniser's flop may resolve an edge near the sampling instant
+//   either way), the count lies within 1 of f W / 8 (floor or ceil, and one
+//   more or less where f W / 8 is an integer).
+//   Lower check: it passes at the clk_log edge at which the count reaches
+//   FREQ_MIN, if that comes before the FREQ_WIN-th hk_edge (FREQ_MIN counts
+//   in less than the window mean at least FREQ_MIN counts in the whole
+//   window), and fails at the FREQ_WIN-th hk_edge when the count is under
+//   FREQ_MIN. With FREQ_WIN = 9 (90 ns) and FREQ_MIN = 33: 3.0 GHz counts
+//   33 or 34 (33.75) in the window and so always passes; 2.8 GHz counts at
+//   most 32 (31.5) and always fails; the boundary lies between 2.84 and
+//   2.93 GHz (one count in 33.75 is 0.089 GHz). The pass comes 33 clk_log
+//   cycles after the start: 52.8 ns at 5.0 GHz, 66 ns at 4.0 GHz, 88 ns at
+//   3.0 GHz; the start is the first housekeeping edge after clk_log runs
+//   (within 10 ns and three clk_log cycles of its first edge), so the
+//   verdict stands at about 360, 350 and 340 input cycles after reference
+//   valid at 5.0, 4.0 and 3.0 GHz, before the calibration's alignments end
+//   (about 390 input cycles; docs/design.md, Below range).
+//   Upper check: at the FREQ_HI_WIN-th hk_edge the count must not exceed
+//   FREQ_MAX (FREQ_HI_WIN = 2, FREQ_MAX = 14: 5.0 GHz counts 12 or 13,
+//   6.0 GHz 14 to 16); the pass waits for it.
+//   freq_ok_l and freq_bad_l are the verdict (clk_log flops, never both 1,
+//   0 until it is given, cleared with the start). For the registers the
+//   verdict crosses back into clk_hk: freq_done (clk_log flop) through two
+//   clk_hk flops, and at its rising edge clk_hk takes the count and the
+//   verdict (still since freq_done rose) into freq_cnt and freq_good;
+//   freq_valid is the synchronised freq_done while lor = 0.
+//   The elaboration checks that 2.8 GHz cannot reach FREQ_MIN in the
+//   window, that 3.0 GHz always does, and that 5.0 GHz stays within
+//   FREQ_MAX over FREQ_HI_WIN.
 //
 // Parameters
 //   LOCK_WIN   updates in the lock window, 2..15 (default 3)
-//   LOR_K      housekeeping cycles without change that raise lor, 1..2 (default 1)
-//   FREQ_WIN   housekeeping cycles in a frequency window, 2..8 (default 2)
-//   FREQ_MIN, FREQ_MAX  counts of a window that are in range (7, 14)
+//   LOR_K      still comparisons of one chain that raise lor, 1..2 (default 1)
+//   FREQ_WIN   housekeeping cycles of the lower check's window, 2..15 (default 9)
+//   FREQ_MIN   counts of that window that pass the lower check (33)
+//   FREQ_HI_WIN  housekeeping cycles of the upper check's window, 1..4 (2)
+//   FREQ_MAX   most counts of that window that pass the upper check (14)
 //   GRAY_W     bits of the Gray counter (4)
 //
 // Ports
@@ -56,17 +99,22 @@
 //   locked               output  lock flag (clk_log flop)
 //   clk_hk, rst_hk_n     input   housekeeping clock and its synchronised reset
 //   gray[GRAY_W-1:0]     input   Gray count of clk_log (clk_log flops)
-//   lor                  output  loss of reference (clk_hk flop)
-//   freq_cnt[5:0]        output  clk_log counts in the last FREQ_WIN hk cycles
-//   freq_valid           output  freq_cnt holds a full window
-//   freq_good, freq_bad  output  the last window in range, out of range
+//   lor                  output  loss of reference (clk_hk rising-edge flop)
+//   freq_cnt[5:0]        output  clk_log cycles counted by the verdict
+//                                (FREQ_MIN at a pass, the window's count at a
+//                                fail; clk_hk flop)
+//   freq_valid           output  a verdict is given (clk_hk)
+//   freq_good            output  the verdict is in range (clk_hk flop)
+//   freq_ok_l, freq_bad_l  output  the verdict in clk_log: in range, out of
+//                                range (clk_log flops, never both 1)
 module lock_detect #(
-    parameter int LOCK_WIN = 3,
-    parameter int LOR_K    = 1,
-    parameter int FREQ_WIN = 2,
-    parameter int FREQ_MIN = 7,
-    parameter int FREQ_MAX = 14,
-    parameter int GRAY_W   = 4
+    parameter int LOCK_WIN    = 3,
+    parameter int LOR_K       = 1,
+    parameter int FREQ_WIN    = 9,
+    parameter int FREQ_MIN    = 33,
+    parameter int FREQ_HI_WIN = 2,
+    parameter int FREQ_MAX    = 14,
+    parameter int GRAY_W      = 4
 ) (
     input  wire              clk,
     input  wire              rst_n,
@@ -82,8 +130,20 @@ module lock_detect #(
     output logic [5:0]       freq_cnt,
     output logic             freq_valid,
     output logic             freq_good,
-    output logic             freq_bad
+    output logic             freq_ok_l,
+    output logic             freq_bad_l
 );
+
+    // counts of a window in hundredths: clk_log = f / 8 gives 1.25 counts a
+    // GHz in one 10 ns housekeeping cycle
+    localparam int C28 = 350 * FREQ_WIN;      // 2.8 GHz over the lower window
+    localparam int C30 = 375 * FREQ_WIN;      // 3.0 GHz over the lower window
+    localparam int C50 = 625 * FREQ_HI_WIN;   // 5.0 GHz over the upper window
+    // a measured count lies within 1 of the true one (floor or ceil; an
+    // integer one may read one more or less)
+    localparam int MAX28 = C28 / 100 + 1;
+    localparam int MIN30 = (C30 + 99) / 100 - 1;
+    localparam int MAX50 = C50 / 100 + 1;
 
     generate
         if (LOCK_WIN < 2 || LOCK_WIN > 15) begin : g_bad_win
@@ -92,11 +152,25 @@ module lock_detect #(
         if (LOR_K < 1 || LOR_K > 2) begin : g_bad_k
             $error("lock_detect: LOR_K must be 1 or 2, got %0d", LOR_K);
         end
-        if (FREQ_WIN < 2 || FREQ_WIN > 8) begin : g_bad_fw
-            $error("lock_detect: FREQ_WIN must lie in 2..8, got %0d", FREQ_WIN);
+        if (FREQ_WIN < 2 || FREQ_WIN > 15 || FREQ_HI_WIN < 1 || FREQ_HI_WIN > 4
+            || FREQ_HI_WIN > FREQ_WIN) begin : g_bad_fw
+            $error("lock_detect: need FREQ_WIN in 2..15 and FREQ_HI_WIN in 1..4, not over FREQ_WIN, got %0d, %0d",
+                   FREQ_WIN, FREQ_HI_WIN);
         end
-        if (FREQ_MIN < 1 || FREQ_MAX > 63 || FREQ_MIN >= FREQ_MAX) begin : g_bad_fr
-            $error("lock_detect: need 1 <= FREQ_MIN < FREQ_MAX <= 63, got %0d, %0d", FREQ_MIN, FREQ_MAX);
+        if (FREQ_MIN < 1 || FREQ_MIN > 62 || FREQ_MAX < 1 || FREQ_MAX > 62) begin : g_bad_fr
+            $error("lock_detect: FREQ_MIN and FREQ_MAX must lie in 1..62, got %0d, %0d", FREQ_MIN, FREQ_MAX);
+        end
+        if (MAX28 >= FREQ_MIN) begin : g_bad_low28
+            $error("lock_detect: 2.8 GHz may read %0d counts in FREQ_WIN = %0d cycles, not under FREQ_MIN = %0d",
+                   MAX28, FREQ_WIN, FREQ_MIN);
+        end
+        if (MIN30 < FREQ_MIN) begin : g_bad_low30
+            $error("lock_detect: 3.0 GHz may read only %0d counts in FREQ_WIN = %0d cycles, under FREQ_MIN = %0d",
+                   MIN30, FREQ_WIN, FREQ_MIN);
+        end
+        if (MAX50 > FREQ_MAX) begin : g_bad_hi50
+            $error("lock_detect: 5.0 GHz may read %0d counts in FREQ_HI_WIN = %0d cycles, over FREQ_MAX = %0d",
+                   MAX50, FREQ_HI_WIN, FREQ_MAX);
         end
         if (GRAY_W != 4) begin : g_bad_gw
             $error("lock_detect: GRAY_W must be 4, got %0d", GRAY_W);
@@ -139,70 +213,150 @@ module lock_detect #(
         bin_of_gray[0] = g[3] ^ g[2] ^ g[1] ^ g[0];
     endfunction
 
-    logic [3:0] g_meta, g_sync, g_prev;
-    logic       armed;
-    logic [1:0] still;      // successive samples without change
-    logic       moved;
-    logic [3:0] delta;
-    logic [5:0] acc;
-    logic [2:0] win_cnt;
-    logic       skip_first;
+    // chain a: clk_hk rising edge
+    logic [3:0] a_meta, a_sync, a_prev;
+    logic       a_still;
+    logic [1:0] a_run;      // successive still comparisons of chain a, saturating
+    assign a_still = (a_sync == a_prev);
+    // chain b: clk_hk falling edge
+    logic [3:0] b_meta, b_sync, b_prev;
+    logic       b_still;
+    logic [1:0] b_run;
+    assign b_still = (b_sync == b_prev);
 
-    assign moved = (g_sync != g_prev);
-    assign delta = bin_of_gray(g_sync) - bin_of_gray(g_prev);
+    always_ff @(negedge clk_hk or negedge rst_hk_n) begin
+        if (!rst_hk_n) begin
+            b_meta <= 4'd0;
+            b_sync <= 4'd0;
+            b_prev <= 4'd0;
+            b_run  <= 2'd0;
+        end else begin
+            b_meta <= gray;
+            b_sync <= b_meta;
+            b_prev <= b_sync;
+            if (!b_still)            b_run <= 2'd0;
+            else if (b_run != 2'd2)  b_run <= b_run + 2'd1;
+        end
+    end
+
+    // a chain's stop: LOR_K still comparisons in a row (the present one and,
+    // for LOR_K = 2, the one before)
+    logic a_stop, b_stop;
+    assign a_stop = a_still && (LOR_K == 1 || a_run != 2'd0);
+    assign b_stop = b_still && (LOR_K == 1 || b_run != 2'd0);
+
+    logic armed;
 
     always_ff @(posedge clk_hk or negedge rst_hk_n) begin
         if (!rst_hk_n) begin
-            g_meta     <= 4'd0;
-            g_sync     <= 4'd0;
-            g_prev     <= 4'd0;
-            armed      <= 1'b0;
-            still      <= 2'd0;
-            lor        <= 1'b0;
-            acc        <= 6'd0;
-            win_cnt    <= 3'd0;
-            skip_first <= 1'b1;
-            freq_cnt   <= 6'd0;
-            freq_valid <= 1'b0;
-            freq_good  <= 1'b0;
-            freq_bad   <= 1'b0;
+            a_meta <= 4'd0;
+            a_sync <= 4'd0;
+            a_prev <= 4'd0;
+            a_run  <= 2'd0;
+            armed  <= 1'b0;
+            lor    <= 1'b0;
         end else begin
-            g_meta <= gray;
-            g_sync <= g_meta;
-            g_prev <= g_sync;
-            if (moved) begin
-                armed <= 1'b1;
-                still <= 2'd0;
-                lor   <= 1'b0;
-            end else if (armed) begin
-                if (still != 2'(LOR_K)) still <= still + 2'd1;
-                if (still + 2'd1 >= 2'(LOR_K)) lor <= 1'b1;
-            end
-            if (!moved) begin
-                // no reference (yet, or any longer): start the window again
-                acc        <= 6'd0;
-                win_cnt    <= 3'd0;
-                skip_first <= 1'b1;
-                if (armed) begin
-                    freq_valid <= 1'b0;
-                    freq_good  <= 1'b0;
-                    freq_bad   <= 1'b0;
-                end
-            end else if (skip_first) begin
-                skip_first <= 1'b0;
-            end else if (win_cnt == 3'(FREQ_WIN - 1)) begin
-                freq_cnt   <= acc + 6'(delta);
-                freq_valid <= 1'b1;
-                freq_good  <= (acc + 6'(delta) >= 6'(FREQ_MIN)) && (acc + 6'(delta) <= 6'(FREQ_MAX));
-                freq_bad   <= !((acc + 6'(delta) >= 6'(FREQ_MIN)) && (acc + 6'(delta) <= 6'(FREQ_MAX)));
-                acc        <= 6'd0;
-                win_cnt    <= 3'd0;
-            end else begin
-                acc     <= acc + 6'(delta);
-                win_cnt <= win_cnt + 3'd1;
+            a_meta <= gray;
+            a_sync <= a_meta;
+            a_prev <= a_sync;
+            if (!a_still)            a_run <= 2'd0;
+            else if (a_run != 2'd2)  a_run <= a_run + 2'd1;
+            if (!a_still) armed <= 1'b1;
+            // lor: set by either chain's stop, cleared when both move
+            if (armed) begin
+                if (!lor && (a_stop || b_stop))        lor <= 1'b1;
+                else if (lor && !a_still && !b_still)  lor <= 1'b0;
             end
         end
     end
+
+    // ---- frequency (clk_log against the housekeeping toggle)
+    logic tog;
+    always_ff @(posedge clk_hk or negedge rst_hk_n) begin
+        if (!rst_hk_n) tog <= 1'b0;
+        else           tog <= ~tog;
+    end
+
+    logic       t_meta, t_sync, t_prev, hk_edge;
+    logic       lor_meta, lor_sync;
+    logic       started;
+    logic [3:0] n_hk, k_next;   // hk_edges since the start
+    logic [5:0] f_cnt, f_cnt_next;
+    logic       freq_done;
+    assign hk_edge    = (t_sync != t_prev);
+    assign f_cnt_next = (f_cnt == 6'd63) ? f_cnt : f_cnt + 6'd1;
+    assign k_next     = hk_edge ? n_hk + 4'd1 : n_hk;
+    assign freq_done  = freq_ok_l || freq_bad_l;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            t_meta     <= 1'b0;
+            t_sync     <= 1'b0;
+            t_prev     <= 1'b0;
+            lor_meta   <= 1'b0;
+            lor_sync   <= 1'b0;
+            started    <= 1'b0;
+            n_hk       <= 4'd0;
+            f_cnt      <= 6'd0;
+            freq_ok_l  <= 1'b0;
+            freq_bad_l <= 1'b0;
+        end else begin
+            t_meta   <= tog;
+            t_sync   <= t_meta;
+            t_prev   <= t_sync;
+            lor_meta <= lor;
+            lor_sync <= lor_meta;
+            if (lor_sync) begin
+                // a loss of reference: start again when it ends
+                started    <= 1'b0;
+                n_hk       <= 4'd0;
+                f_cnt      <= 6'd0;
+                freq_ok_l  <= 1'b0;
+                freq_bad_l <= 1'b0;
+            end else if (!started) begin
+                if (hk_edge) begin
+                    started <= 1'b1;
+                    n_hk    <= 4'd0;
+                    f_cnt   <= 6'd0;
+                end
+            end else if (!freq_done) begin
+                // this edge counts; k_next: the hk_edges seen, this one included
+                f_cnt <= f_cnt_next;
+                n_hk  <= k_next;
+                if (hk_edge && k_next == 4'(FREQ_HI_WIN) && f_cnt_next > 6'(FREQ_MAX)) begin
+                    // the upper check: over FREQ_MAX in FREQ_HI_WIN cycles
+                    freq_bad_l <= 1'b1;
+                end else if (f_cnt_next >= 6'(FREQ_MIN) && k_next >= 4'(FREQ_HI_WIN)) begin
+                    // FREQ_MIN counts within the window, the upper check passed
+                    freq_ok_l <= 1'b1;
+                end else if (hk_edge && k_next == 4'(FREQ_WIN)) begin
+                    // the window ended under FREQ_MIN
+                    freq_bad_l <= 1'b1;
+                end
+            end
+        end
+    end
+
+    // ---- the verdict back into clk_hk, for the registers
+    logic dn_meta, dn_sync, dn_prev;
+    always_ff @(posedge clk_hk or negedge rst_hk_n) begin
+        if (!rst_hk_n) begin
+            dn_meta   <= 1'b0;
+            dn_sync   <= 1'b0;
+            dn_prev   <= 1'b0;
+            freq_cnt  <= 6'd0;
+            freq_good <= 1'b0;
+        end else begin
+            dn_meta <= freq_done;
+            dn_sync <= dn_meta;
+            dn_prev <= dn_sync;
+            if (dn_sync && !dn_prev) begin
+                freq_cnt  <= f_cnt;
+                freq_good <= freq_ok_l;
+            end
+        end
+    end
+    assign freq_valid = dn_prev && !lor;
 
 endmodule
 
