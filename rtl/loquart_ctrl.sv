@@ -107,8 +107,8 @@ module loquart_ctrl #(
     parameter int          MIN_CELLS    = 8,
     parameter int          LOCK_WIN     = 3,
     parameter int          LOR_K        = 1,
-    parameter int          FREQ_WIN     = 2,
-    parameter int          FREQ_MIN     = 7,
+    parameter int          FREQ_WIN     = 9,
+    parameter int          FREQ_MIN     = 33,
     parameter int          FREQ_MAX     = 14,
     parameter int          M1_PRESET    = 0,
     parameter int          F1_PRESET    = 0,
@@ -171,7 +171,7 @@ module loquart_ctrl #(
 
     // Reference monitor: Gray counter of clk_log, read on clk_hk
     logic [3:0] gray;
-    logic       lor, freq_valid, freq_good, freq_bad;
+    logic       lor, freq_valid, freq_good, freq_ok_l, freq_bad_l;
     logic [5:0] freq_cnt;
     logic       upd, upd_up, upd_coarse, lock_clr, locked_c;
 
@@ -199,33 +199,32 @@ module loquart_ctrl #(
         .freq_cnt   (freq_cnt),
         .freq_valid (freq_valid),
         .freq_good  (freq_good),
-        .freq_bad   (freq_bad)
+        .freq_ok_l  (freq_ok_l),
+        .freq_bad_l (freq_bad_l)
     );
 
     // lor into clk_log, and the park: lor clears strobe_en at once while
     // clk_log is stopped; once clk_log runs again (restarted: lor seen
     // through the two flops) the park is released although lor stands on
-    // until clk_hk has seen the count move.
-    // The frequency check's flags cross the same way, each alone.
+    // until clk_hk has seen the count move. (The frequency check's verdict
+    // crosses inside lock_detect: one synchronised flag and bundled data.)
+    // strobe_clr_n is the one asynchronous path from clk_hk into clk_log:
+    // it asserts only while clk_log is stopped (lor rises only after the
+    // count has stood still for a housekeeping cycle, and restarted is 0
+    // then), so no clk_log edge exists to synchronise it to, and it releases
+    // on restarted, a clk_log flop, so the release is synchronous to clk_log;
+    // lor falling while restarted = 1 and restarted falling while lor = 0
+    // leave it high. It is a reset-like path: not timed, as rst_n.
     logic lor_meta, lor_l, restarted;
-    logic good_meta, freq_ok_l, bad_meta, freq_bad_l;
     always_ff @(posedge clk_log or negedge rst_log_n) begin
         if (!rst_log_n) begin
             lor_meta   <= 1'b0;
             lor_l      <= 1'b0;
             restarted  <= 1'b0;
-            good_meta  <= 1'b0;
-            freq_ok_l  <= 1'b0;
-            bad_meta   <= 1'b0;
-            freq_bad_l <= 1'b0;
         end else begin
             lor_meta   <= lor;
             lor_l      <= lor_meta;
             restarted  <= lor_l;
-            good_meta  <= freq_good;
-            freq_ok_l  <= good_meta;
-            bad_meta   <= freq_bad;
-            freq_bad_l <= bad_meta;
         end
     end
     wire strobe_clr_n = rst_log_n & ~(lor & ~restarted);
