@@ -72,8 +72,11 @@
 //   valid at 5.0, 4.0 and 3.0 GHz, before the calibration's alignments end
 //   (about 390 input cycles; docs/design.md, Below range).
 //   Upper check: at the FREQ_HI_WIN-th hk_edge the count must not exceed
-//   FREQ_MAX (FREQ_HI_WIN = 2, FREQ_MAX = 14: 5.0 GHz counts 12 or 13,
-//   6.0 GHz 14 to 16); the pass waits for it.
+//   FREQ_MAX (FREQ_HI_WIN = 2, FREQ_MAX = 15: 5.0 GHz counts 12 or 13 and
+//   passes, and so does every input up to 5.6 GHz (14, read 13 to 15), so
+//   the line's reach above the range is kept (band 0 holds 8 cells a period
+//   up to 5.74 GHz at ss); every input above 6.4 GHz (16) fails); the pass
+//   waits for it.
 //   freq_ok_l and freq_bad_l are the verdict (clk_log flops, never both 1,
 //   0 until it is given, cleared with the start). For the registers the
 //   verdict crosses back into clk_hk: freq_done (clk_log flop) through two
@@ -90,7 +93,7 @@
 //   FREQ_WIN   housekeeping cycles of the lower check's window, 2..15 (default 9)
 //   FREQ_MIN   counts of that window that pass the lower check (33)
 //   FREQ_HI_WIN  housekeeping cycles of the upper check's window, 1..4 (2)
-//   FREQ_MAX   most counts of that window that pass the upper check (14)
+//   FREQ_MAX   most counts of that window that pass the upper check (15)
 //   GRAY_W     bits of the Gray counter (4)
 //
 // Ports
@@ -113,7 +116,7 @@ module lock_detect #(
     parameter int FREQ_WIN    = 9,
     parameter int FREQ_MIN    = 33,
     parameter int FREQ_HI_WIN = 2,
-    parameter int FREQ_MAX    = 14,
+    parameter int FREQ_MAX    = 15,
     parameter int GRAY_W      = 4
 ) (
     input  wire              clk,
@@ -278,12 +281,13 @@ module lock_detect #(
     end
 
     logic       t_meta, t_sync, t_prev, hk_edge;
+    logic [1:0] t_fill;     // clk_log edges since reset, up to 3: t_prev holds a sample
     logic       lor_meta, lor_sync;
     logic       started;
     logic [3:0] n_hk, k_next;   // hk_edges since the start
     logic [5:0] f_cnt, f_cnt_next;
     logic       freq_done;
-    assign hk_edge    = (t_sync != t_prev);
+    assign hk_edge    = (t_sync != t_prev) && (t_fill == 2'd3);
     assign f_cnt_next = (f_cnt == 6'd63) ? f_cnt : f_cnt + 6'd1;
     assign k_next     = hk_edge ? n_hk + 4'd1 : n_hk;
     assign freq_done  = freq_ok_l || freq_bad_l;
@@ -293,6 +297,7 @@ module lock_detect #(
             t_meta     <= 1'b0;
             t_sync     <= 1'b0;
             t_prev     <= 1'b0;
+            t_fill     <= 2'd0;
             lor_meta   <= 1'b0;
             lor_sync   <= 1'b0;
             started    <= 1'b0;
@@ -304,6 +309,7 @@ module lock_detect #(
             t_meta   <= tog;
             t_sync   <= t_meta;
             t_prev   <= t_sync;
+            if (t_fill != 2'd3) t_fill <= t_fill + 2'd1;
             lor_meta <= lor;
             lor_sync <= lor_meta;
             if (lor_sync) begin
