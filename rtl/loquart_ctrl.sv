@@ -109,7 +109,7 @@ module loquart_ctrl #(
     parameter int          LOR_K        = 1,
     parameter int          FREQ_WIN     = 9,
     parameter int          FREQ_MIN     = 33,
-    parameter int          FREQ_MAX     = 14,
+    parameter int          FREQ_MAX     = 15,
     parameter int          M1_PRESET    = 0,
     parameter int          F1_PRESET    = 0,
     parameter int          NT_PRESET    = 0,
