@@ -118,7 +118,15 @@
 //              half clock of settling (the logic's clock-to-output is up to
 //              77 ps at SS).
 //   [7] FAIL   cal_fail = 1, strobe parked; left only by reset or soft reset.
-//   [8] OVR    the register overrides drive the codes; no tracking.
+//   [8] OVR    the register overrides drive the codes; no tracking. Each
+//              path walks from its present code to the override's one step
+//              an edge, as tracking steps (a fine code, or a coarse step with
+//              the carry of step_code), each select change only when the
+//              multiplexer timing rule allows it (else it waits, rule_wait),
+//              so the codes land as tracking's do; b and hb take the
+//              override at once. When ovr_en clears, the strobe is parked
+//              first (the codes held), and the calibration starts again
+//              (band 0) at the edge after strobe_en has fallen.
 //
 // Below range (cal_fail). The TDC's codes count cells, whose delay spreads
 // by 1.75 over the corners (docs/design.md, Bands), so no code alone tells a
@@ -423,6 +431,14 @@ module sequencer #(
     assign a_now  = 8'(m2 * cpc) + 8'(f2);
     assign st_per = step_code(m2, f2, early_n, cpc);
     assign st_set = step_code(m1, f1, set_up, cpc);
+    // the override's walk: one step of each path towards its override code
+    logic [9:0] ov_per, ov_set;
+    logic       ov_walk;
+    assign ov_walk = (state == S_OVR);
+    assign ov_per  = step_code(m2, f2, (m2 < ovr_m2) || (m2 == ovr_m2 && f2 < ovr_f2), cpc);
+    assign ov_set  = step_code(m1, f1, (m1 < ovr_m1) || (m1 == ovr_m1 && f1 < ovr_f1), cpc);
+    // (a walk to a code inside 0..15 never clamps)
+    wire unused_ov = &{1'b0, ov_per[0], ov_set[0]};
 
     // The set path follower (set_follower.sv, its equation in its header):
     // a running sum of the last 16 A against the same sum at the first lock,
@@ -454,10 +470,10 @@ module sequencer #(
     );
 
     mux_rule #(.OWN_EDGE(1), .LAND_CELLS(LAND_CELLS)) u_rule_per (
-        .q_s (q_s), .c_old (m2), .c_new (st_per[9:6]), .p (code_now), .ok (rule_per_ok)
+        .q_s (q_s), .c_old (m2), .c_new (ov_walk ? ov_per[9:6] : st_per[9:6]), .p (code_now), .ok (rule_per_ok)
     );
     mux_rule #(.OWN_EDGE(1), .LAND_CELLS(LAND_CELLS)) u_rule_set (
-        .q_s (q_s), .c_old (m1), .c_new (st_set[9:6]), .p (code_now), .ok (rule_set_ok)
+        .q_s (q_s), .c_old (m1), .c_new (ov_walk ? ov_set[9:6] : st_set[9:6]), .p (code_now), .ok (rule_set_ok)
     );
 
     // ---- calibration arithmetic (combinational, used in CALC)
@@ -966,20 +982,31 @@ module sequencer #(
                     end
 
                     S_OVR: begin
-                        m1          <= ovr_m1;
-                        f1          <= ovr_f1;
-                        m2          <= ovr_m2;
-                        f2          <= ovr_f2;
+                        if (ovr_en && (m2 != ovr_m2 || f2 != ovr_f2)) begin
+                            if (ov_per[1] && !rule_per_ok) rule_wait <= 1'b1;
+                            else begin m2 <= ov_per[9:6]; f2 <= ov_per[5:2]; end
+                        end
+                        if (ovr_en && (m1 != ovr_m1 || f1 != ovr_f1)) begin
+                            if (ov_set[1] && !rule_set_ok) rule_wait <= 1'b1;
+                            else begin m1 <= ov_set[9:6]; f1 <= ov_set[5:2]; end
+                        end
                         b           <= ovr_b;
                         hb          <= ovr_hb;
                         pd_dsel     <= 1'b0;
                         pd_csel     <= 1'b0;
                         strobe_en_d <= 1'b1;
                         if (!ovr_en) begin
-                            state       <= S_START;
-                            b           <= 3'd0;
+                            // park the strobe first, with the codes held;
+                            // band 0 for the new sweep only once strobe_en
+                            // (a flop behind strobe_en_d) has fallen
                             strobe_en_d <= 1'b0;
-                            bs_clear    <= 1'b1;
+                            b           <= b;
+                            hb          <= hb;
+                            if (!strobe_en) begin
+                                state    <= S_START;
+                                b        <= 3'd0;
+                                bs_clear <= 1'b1;
+                            end
                         end
                     end
 
