@@ -21,7 +21,10 @@
 //                (counted while judge = 1) and passes on as the glitch it is.
 //   fine line x2 out = mux out delayed t_fine0 + code * lsb (line 1 with the
 //                gain fine1_gain); the code lands d_fine after the line's own
-//                rising output edge, only while clk_log is low.
+//                rising output edge, on the input edge on which its
+//                multiplexer lands the select (fine_land's enable fen from
+//                mux16: from the multiplexer output's first rising edge while
+//                clk_log is low until clk_log rises).
 //   phase detector  data = fo2 (pd_dsel = 0) or the strobe path fed back
 //                through replicas of the park gate (enabled) and the driver,
 //                then of rx and cdc (pd_dsel = 1; circuits/strobe_fb.sp,
@@ -213,8 +216,17 @@ module analog_model (
     logic fo1 = 1'b0, fo2 = 1'b0;
     always @(mo1) fo1 <= #(t_fine0 + real'(fc1) * lsb * fine1_gain) mo1;
     always @(mo2) fo2 <= #(t_fine0 + real'(fc2) * lsb) mo2;
-    always @(posedge fo1) if (!clk_log) fc1 <= #(d_fine) f1;
-    always @(posedge fo2) if (!clk_log) fc2 <= #(d_fine) f2;
+    // fine_land: the landing enable fen rises at the multiplexer output's
+    // rising edge on which the select lands (the first one while clk_log is
+    // low) and stays high until clk_log rises; the code lands at each rising
+    // edge of the fine output while fen is high, so the select and the fine
+    // code land on one input edge whenever clk_log falls (circuits/fine_land.sp)
+    logic fen1 = 1'b0, fen2 = 1'b0;
+    always @(posedge mo1) if (!clk_log) fen1 = 1'b1;
+    always @(posedge mo2) if (!clk_log) fen2 = 1'b1;
+    always @(posedge clk_log) begin fen1 = 1'b0; fen2 = 1'b0; end
+    always @(posedge fo1) if (fen1) fc1 <= #(d_fine) f1;
+    always @(posedge fo2) if (fen2) fc2 <= #(d_fine) f2;
 
     // ---- pulse generators, latch, feedback, park gate, driver
     logic latch = 1'b0, fb_rx = 1'b0, fb = 1'b0;
@@ -269,6 +281,7 @@ module analog_model (
     // the input stopped)
     task automatic clear_state;
         sel1 = 4'd0; sel2 = 4'd0; sel1_new = 4'd0; sel2_new = 4'd0; fc1 = 4'd0; fc2 = 4'd0;
+        fen1 = 1'b0; fen2 = 1'b0;
         violations = 0;
         pd_lag = 0;
     endtask
