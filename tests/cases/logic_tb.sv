@@ -135,21 +135,130 @@ module logic_tb;
         $display("  FAIL %s: %s (t = %0.1f ns)", case_name, what, $realtime / 1000.0);
     endtask
 
-    // strobe monitors
+    // ---- the placement budget (docs/design.md, The logic bench's placement
+    // budget): what the model's quantisation leaves of the strobe's placement,
+    // in fine codes of the case's corner (lsb of the table). After
+    // calibration (static), each term a bound:
+    //   qB  = 1/2                 B: the search ends at a whole code r and the
+    //                             logic takes r + 1/2
+    //   qT  = |nt - 3/4| / 2      T (alignment c, the same) enters X with the
+    //                             weight nt - 3/4
+    //   qX  = 1/2                 X is set to a whole code
+    //   qC  = |CPC - tau / lsb| (rem3 / 4 + moves)  the integer CPC where X's
+    //                             arithmetic turns cells into codes: the quarter
+    //                             cells of 3 mc / 4 (rem3 = 3 mc mod 4) and the
+    //                             cells moved by the fine code's normalisation
+    //   qP  = |pd_off / lsb - PD_OFF_8 / 8| (1/4 + nt) + 1/16  the detector's
+    //                             decision point against the logic's estimate,
+    //                             and that correction's rounding to eighths
+    //   qG  = |1 - fine1_gain| |x_f - r_d|  line 1's code against line 2's lsb
+    // and once the set path follows a changed period (ramps, steps), with
+    // n = nt + d_per (register 12):
+    //   qH  = 1                   the follower's hysteresis of a whole code
+    //   qA  = (n + 1/4)           the period path's mean, known to a code
+    //   qS  = |CPC - tau / lsb| ((n + 1/4) coarse steps + set path carries)
+    //   qR  = (n + 1/4) rate 88 / lsb   the follower's lag behind a ramp
+    //                             (8 updates of its window's mean, 2 of the
+    //                             loop, 1 of landing: 11 updates, 88 input
+    //                             cycles at rate ps a cycle)
+    //   qD  = |1 - fine1_gain| (n + 1/4) |dT| / lsb
+    // A strobe edge is judged once settled: 16 input cycles after the set
+    // path's last change (its code lands and the strobe follows) and, after
+    // a period step, 512 input cycles (the lock-time row's count) after it.
     bit      check_place = 0;    // placement and edge spacing
+    int      band_half = -1;     // the band at the half-cell pass
+    bit      in_ovr = 0;         // the register override is on (no tracking)
+    int      n_retry = 0;        // retries of the alignments
+    int      coarse_up = 0, coarse_dn = 0, set_changes = 0, set_carries = 0;
     realtime s_rise = 0, s_fall = 0;
     bit      s_seen_rise = 0, s_seen_fall = 0;
-    real     worst_place = 0.0;
-    real     worst_drift = 0.0;   // worst placement during a period ramp (printed)
-    bit      in_ramp = 0;
+    real     worst_place = 0.0;   // worst static placement (judged)
+    real     worst_drift = 0.0;   // worst placement once the set path follows (judged)
+    real     worst_tol = 0.0;     // the tolerance at the worst drift edge
+    bit      in_ramp = 0;         // the period has moved from the calibrated one
+    real     ramp_rate = 0.0;     // ps a cycle while ramping
     real     min_pulse_pct = 100.0;
-    int      n_place = 0;
+    int      n_place = 0, n_judged = 0, n_static = 0;
+    real     sum_static = 0.0;
     int      n_strobe_edges = 0;
     int      place_fails = 0, runt_fails = 0, spacing_fails = 0;
+    longint  last_set_chg = 0;    // input cycle of the set path's last change
+    longint  settle_until = 0;    // no edge judged before this input cycle
+    real     t_cal = 250.0;       // the calibrated period
+    // the calibration's figures, taken from the logic at the end of d (the
+    // arithmetic of the budget only; nothing is judged on them)
+    int      cap_m1d = 0, cap_rd = 0, cap_dper = 0, cap_valid = 0;
+    int      q_nt = 0, q_n = 0, q_rem3 = 0, q_moves = 0, q_cpc = 4, q_xf = 0;
+    real     q_static = 0.0;      // static budget, codes
+    real     q_sigma2 = 0.0;      // variance of its zero-mean part, codes^2
+    real     q_sys = 0.0;         // its systematic part (qP + qG), codes
+
+    always @(p_m1 or p_f1) last_set_chg = in_cycles;
+
+    always @(negedge clk_log) begin
+        #1;
+        if (h.dut.g_cold.u_sequencer.state == 4'd3 && h.dut.g_cold.u_sequencer.al_id == 3'd4) begin
+            cap_m1d  = int'(h.dut.g_cold.u_sequencer.m1);
+            cap_rd   = int'(h.dut.g_cold.u_sequencer.d_final);
+            cap_dper = int'(h.dut.g_cold.u_sequencer.d_per);
+            cap_valid = 1;
+        end
+    end
+    // at the edge that ends d the logic's X is in (m1, f1): the budget's terms
+    logic [3:0] prev_state = 4'd0;
+    always @(posedge clk_log) begin
+        int mc, xc0;
+        real ct, lsb1, pdr;
+        #1;
+        if (prev_state == 4'd3 && h.dut.g_cold.u_sequencer.state != 4'd3 && cap_valid
+            && (h.dut.g_cold.u_sequencer.state == 4'd5 || h.dut.g_cold.u_sequencer.state == 4'd6)) begin
+            mc      = int'(h.dut.g_cold.u_sequencer.mc);
+            q_cpc   = int'(h.dut.g_cold.u_sequencer.cpc);
+            q_n     = int'(h.dut.g_cold.u_sequencer.x_nt);
+            q_nt    = q_n - cap_dper;
+            if (q_nt < 0) q_nt = 0;
+            q_rem3  = (3 * mc) % 4;
+            xc0     = cap_m1d - (3 * mc) / 4 + q_nt * mc;
+            q_moves = int'(h.dut.g_cold.u_sequencer.m1) - xc0;
+            if (q_moves < 0) q_moves = -q_moves;
+            q_xf    = int'(h.dut.g_cold.u_sequencer.f1);
+            ct      = real'(q_cpc) - h.model.tau[p_b] / h.model.lsb;
+            if (ct < 0) ct = -ct;
+            pdr     = h.model.pd_off / h.model.lsb - real'(h.dut.g_cold.u_sequencer.PD_OFF_8) / 8.0;
+            if (pdr < 0) pdr = -pdr;
+            lsb1    = 1.0 - h.model.fine1_gain;
+            if (lsb1 < 0) lsb1 = -lsb1;
+            q_sys    = pdr * (0.25 + real'(q_nt)) + 1.0 / 16.0 + lsb1 * real'((q_xf > cap_rd) ? q_xf - cap_rd : cap_rd - q_xf);
+            q_static = 0.5 + (real'(q_nt) > 0.75 ? real'(q_nt) - 0.75 : 0.75 - real'(q_nt)) / 2.0 + 0.5
+                     + ct * (real'(q_rem3) / 4.0 + real'(q_moves)) + q_sys;
+            // uniform terms over +-q have variance q^2 / 3
+            q_sigma2 = (0.25 + ((real'(q_nt) - 0.75) / 2.0) ** 2 + 0.25
+                       + (ct * (real'(q_rem3) / 4.0 + real'(q_moves))) ** 2) / 3.0;
+        end
+        prev_state = h.dut.g_cold.u_sequencer.state;
+    end
+
+    // the tolerance now, ps
+    function automatic real place_tol();
+        real q, ct, g, nf, dt;
+        q = q_static;
+        if (in_ramp || set_changes != 0) begin
+            ct = real'(q_cpc) - h.model.tau[p_b] / h.model.lsb;
+            if (ct < 0) ct = -ct;
+            g = 1.0 - h.model.fine1_gain;
+            if (g < 0) g = -g;
+            nf = real'(q_n) + 0.25;
+            dt = tper - t_cal;
+            if (dt < 0) dt = -dt;
+            q = q + 1.0 + nf + ct * (nf * real'(coarse_up + coarse_dn) + real'(set_carries))
+                  + nf * ramp_rate * 88.0 / h.model.lsb + g * nf * dt / h.model.lsb;
+        end
+        return q * h.model.lsb;
+    endfunction
 
     always @(posedge strobe) begin
         realtime now;
-        real ph, err;
+        real ph, err, tol;
         now = $realtime;
         n_strobe_edges++;
         if (s_seen_fall && running && (now - s_fall) < 0.45 * tper) begin
@@ -163,14 +272,22 @@ module logic_tb;
             ph  = now - last_in_rise;
             err = ph - tper / 4.0;
             if (err > tper / 2.0) err = err - tper;
-            if (!in_ramp && (err < 0 ? -err : err) > (worst_place < 0 ? -worst_place : worst_place)) worst_place = err;
             n_place++;
-            if (in_ramp) begin
-                // during and after the ramp: printed, not judged
-                if ((err < 0 ? -err : err) > (worst_drift < 0 ? -worst_drift : worst_drift)) worst_drift = err;
-            end else if (err > 6.0 || err < -6.0) begin
-                if (place_fails < 3) fail($sformatf("placement error %0.2f ps", err));
-                place_fails++;
+            if (in_cycles - last_set_chg >= 16 && in_cycles >= settle_until) begin
+                tol = place_tol();
+                n_judged++;
+                if (!in_ramp && set_changes == 0) begin
+                    if ((err < 0 ? -err : err) > (worst_place < 0 ? -worst_place : worst_place)) worst_place = err;
+                    sum_static += err;
+                    n_static++;
+                end else if ((err < 0 ? -err : err) > (worst_drift < 0 ? -worst_drift : worst_drift)) begin
+                    worst_drift = err;
+                    worst_tol = tol;
+                end
+                if (err > tol || err < -tol) begin
+                    if (place_fails < 3) fail($sformatf("placement error %0.2f ps, over the budget's %0.2f ps", err, tol));
+                    place_fails++;
+                end
             end
             if (s_seen_rise && ((now - s_rise) < 0.75 * tper || (now - s_rise) > 1.25 * tper)) begin
                 if (spacing_fails < 3) fail($sformatf("strobe rising edges %0.1f ps apart (T = %0.1f)", now - s_rise, tper));
@@ -199,7 +316,6 @@ module logic_tb;
     bit       check_steps = 0;
     int       cpc_rb = 0;
     int       step_fails = 0;
-    int       coarse_up = 0, coarse_dn = 0, set_changes = 0, set_carries = 0;
     logic [3:0] o_m1, o_f1, o_m2, o_f2;
 
     // 0: not a step the logic may make; 1: a fine step (or none); 2: a
@@ -260,7 +376,7 @@ module logic_tb;
         for (int k = 5; k > 0; k--) begin h_m2[k] = h_m2[k-1]; h_f2[k] = h_f2[k-1]; end
         h_m2[0] = p_m2; h_f2[0] = p_f2;
         // tracking: strobe_en and the selects at 0, no loss of reference
-        if (p_strobe_en && !p_dsel && !p_csel && !p_lor && !p_cal_fail && running) trk_edges++;
+        if (p_strobe_en && !p_dsel && !p_csel && !p_lor && !p_cal_fail && running && !in_ovr) trk_edges++;
         else trk_edges = 0;
         if (trk_edges > 8) begin
             quiet  = (h_m2[1] == h_m2[2]) && (h_m2[2] == h_m2[3]) && (h_m2[3] == h_m2[4]);
@@ -319,7 +435,10 @@ module logic_tb;
         h.model.clear_state();
         tper = 1000.0 / f_ghz;
         s_seen_rise = 0; s_seen_fall = 0;
-        worst_place = 0.0; worst_drift = 0.0; in_ramp = 0; n_place = 0; min_pulse_pct = 100.0;
+        worst_place = 0.0; worst_drift = 0.0; worst_tol = 0.0; in_ramp = 0; ramp_rate = 0.0;
+        n_place = 0; n_judged = 0; n_static = 0; sum_static = 0.0; min_pulse_pct = 100.0;
+        settle_until = 0; last_set_chg = 0; cap_valid = 0; q_static = 0.0; q_sigma2 = 0.0; q_sys = 0.0;
+        t_cal = 1000.0 / f_ghz; band_half = -1; n_retry = 0;
         place_fails = 0; runt_fails = 0; spacing_fails = 0; step_fails = 0; unlock_fails = 0;
         lockdef_fails = 0;
         coarse_up = 0; coarse_dn = 0; set_changes = 0; set_carries = 0;
@@ -356,8 +475,56 @@ module logic_tb;
         repeat (n) @(posedge clk_in);
     endtask
 
+    // the band the search must choose, from the model's cells: the band
+    // whose period code (floor(T / tau), the end of the TDC word's first run
+    // of ones) lies in 8..15 with the most cells, the lower band on a tie;
+    // sure = 0 when some T / tau lies within 0.03 of a whole number (the
+    // TDC's edge there is not the model's arithmetic to judge)
+    always @(posedge p_hb) begin #1; band_half = int'(p_b); end
+    always @(h.dut.g_cold.u_sequencer.al_retry) if (h.dut.g_cold.u_sequencer.al_retry != 4'd0) n_retry++;
+    function automatic bit near_int(input real x);
+        return (x - $floor(x) < 0.03) || (x - $floor(x) > 0.97);
+    endfunction
+    task automatic want_band(output int eb, output bit sure);
+        int best, c;
+        real x;
+        eb = -1; best = 0; sure = 1;
+        for (int k = 0; k < 8; k++) begin
+            x = t_cal / h.model.tau[k];
+            if (near_int(x)) sure = 0;
+            c = int'($floor(x));
+            if (c >= 8 && c <= 15 && c > best) begin best = c; eb = k; end
+        end
+    endtask
+    // the period in half cells that register 12 must show for band k:
+    // P0 + P1, P1 the code with the TDC's clock half a cell (1 + hb_err) late
+    task automatic want_half(input int k, output int hh, output bit sure);
+        real x, y;
+        x = t_cal / h.model.tau[k];
+        y = x + (1.0 + h.model.hb_err[k]) / 2.0;
+        hh = int'($floor(x)) + int'($floor(y));
+        sure = !near_int(x) && !near_int(y);
+    endtask
+
+    // the mean static placement of the sweep's cases, in codes (the bias
+    // check at the end)
+    bit  collect_bias = 0;
+    real bias_sum = 0.0, bias_var = 0.0, bias_sys = 0.0;
+    int  bias_n = 0;
+
     task automatic end_case(input bit want_fail);
+        int eb;
+        bit sure;
+        want_band(eb, sure);
+        if (band_half >= 0 && sure && band_half != eb)
+            fail($sformatf("band search chose band %0d, the model's cells ask band %0d", band_half, eb));
         if (!want_fail) begin
+            if (n_static > 0 && collect_bias) begin
+                bias_sum += sum_static / real'(n_static) / h.model.lsb;
+                bias_var += q_sigma2;
+                bias_sys += q_sys;
+                bias_n++;
+            end
             if (p_lor) fail("lor = 1");
             if (p_cal_fail) fail("cal_fail = 1");
             if (violations != 0) fail($sformatf("%0d select violations", violations));
@@ -368,10 +535,21 @@ module logic_tb;
         end
         check_place = 0; check_steps = 0; check_locked = 0; judge = 1'b0;
         if (case_fail == 0)
-            $display("case %s: pass (worst placement %0.2f ps over %0d edges, min pulse %0.1f%%, band %0d, CPC %0d, coarse steps up %0d down %0d)",
-                     case_name, worst_place, n_place, min_pulse_pct, p_b, cpc_rb, coarse_up, coarse_dn);
+            $display("case %s: pass (worst placement %0.2f ps against a budget of %0.2f ps over %0d judged of %0d edges, min pulse %0.1f%%, band %0d, CPC %0d, coarse steps up %0d down %0d)",
+                     case_name, worst_place, q_static * h.model.lsb, n_judged, n_place, min_pulse_pct, band_half, cpc_rb, coarse_up, coarse_dn);
         else
             $display("case %s: FAIL (%0d checks)", case_name, case_fail);
+    endtask
+
+    // register 12's period in half cells against the model's (the half-cell
+    // pass: P0 + P1)
+    task automatic check_half();
+        int v, hh;
+        bit sure;
+        want_half(int'(p_b), hh, sure);
+        reg_read_fresh(12, v);
+        if (sure && (v & 63) != hh)
+            fail($sformatf("period register %0d half cells, the model's cells give %0d", v & 63, hh));
     endtask
 
     // start a case and wait for lock; cycles = -1 (after the failure is
@@ -388,6 +566,7 @@ module logic_tb;
         end else begin
             $display("  %s: locked after %0d input cycles, %0.1f cells a period", name, cycles,
                      tper / h.model.tau[p_b]);
+            check_half();
         end
     endtask
 
@@ -401,6 +580,8 @@ module logic_tb;
     endtask
 
     task automatic fail_case(input string name, input string corner, input real f_ghz);
+        int eb;
+        bit sure;
         start_case(name, corner, f_ghz);
         repeat (1024) begin
             @(posedge clk_in);
@@ -409,62 +590,118 @@ module logic_tb;
         if (!p_cal_fail) fail("cal_fail is 0 after 1024 input cycles");
         if (n_strobe_edges != 0) fail($sformatf("%0d strobe edges while parked", n_strobe_edges));
         if (strobe) fail("strobe is high");
+        want_band(eb, sure);
+        $display("  %s: cal_fail %0d, band %0d at the half-cell pass (the model's cells ask %0d), status state %0d",
+                 name, p_cal_fail, band_half, eb, h.dut.g_cold.u_sequencer.state);
         end_case(1);
     endtask
 
+    // loss of reference, swept over the stop phase: after lock, the input
+    // stops N_PHASE times, each time k * 10.5 ns / N_PHASE after a rising
+    // edge of clk_hk and then after the input's next falling edge, so that
+    // the last input edge sweeps a whole housekeeping period and more. Each
+    // stop: lor within 4 housekeeping cycles (40 ns) of the last input
+    // edge, the strobe low and still, the codes kept; each restart: no band
+    // search, relock within 128 input cycles, lor clear, then the placement
+    // judged again over 100 input cycles. The worst latency is printed.
+    localparam int N_PHASE = 24;
     task automatic lor_case(input string name, input string corner, input real f_ghz);
-        int cyc, edges0, v;
+        int cyc, edges0;
         logic [2:0] b0;
         logic [3:0] m1_0, f1_0, m2_0, f2_0;
         realtime t_stop, t_lor;
+        real lat, worst_lat, least_lat, worst_phase;
         bit relock_bad;
+        int worst_relock;
         start_locked(name, corner, f_ghz, cyc);
         if (cyc < 0) return;
         track_checks(200);
-        check_place = 0; check_steps = 0; judge = 1'b0;
-        // stop the input after a falling edge
-        @(negedge clk_in);
-        running = 0;
-        t_stop = last_in_edge;
-        b0 = p_b; m1_0 = p_m1; f1_0 = p_f1; m2_0 = p_m2; f2_0 = p_f2;
-        fork : wait_lor
-            begin wait (p_lor); end
-            begin #(60000); end
-        join_any
-        disable wait_lor;
-        t_lor = $realtime;
-        if (!p_lor) fail("lor not raised within 60 ns");
-        else if (t_lor - t_stop > 40000.0) fail($sformatf("lor %0.1f ns after the last input edge, over 4 hk cycles",
-                                                     (t_lor - t_stop) / 1000.0));
-        else $display("  %s: lor %0.1f ns after the last input edge", name, (t_lor - t_stop) / 1000.0);
-        #(5000);
-        if (strobe) fail("strobe not parked low during the stop");
-        edges0 = n_strobe_edges;
-        #(150000);
-        if (n_strobe_edges != edges0) fail("strobe edges during the stop");
-        if (p_b != b0 || p_m1 != m1_0 || p_f1 != f1_0 || p_m2 != m2_0 || p_f2 != f2_0)
-            fail("codes not kept during the stop");
-        // restart: no band search (b, hb, pd selects hold), relock within 128 cycles
-        relock_bad = 0;
-        in_cycles = 0;
-        running = 1;
-        cyc = -1;
-        while (in_cycles < 128) begin
-            @(posedge clk_in);
-            if (p_b != b0 || p_hb || p_dsel || p_csel) relock_bad = 1;
-            if (cyc < 0 && p_locked && p_strobe_en && !p_cal_fail) cyc = int'(in_cycles);
+        worst_lat = 0.0; least_lat = 1.0e9; worst_phase = 0.0; worst_relock = 0;
+        for (int k = 0; k < N_PHASE; k++) begin
+            check_place = 0; check_steps = 0; judge = 1'b0;
+            @(posedge clk_hk);
+            #(real'(k) * 10500.0 / real'(N_PHASE));
+            @(negedge clk_in);
+            running = 0;
+            t_stop = last_in_edge;
+            b0 = p_b; m1_0 = p_m1; f1_0 = p_f1; m2_0 = p_m2; f2_0 = p_f2;
+            fork : wait_lor
+                begin wait (p_lor); end
+                begin #(60000); end
+            join_any
+            disable wait_lor;
+            t_lor = $realtime;
+            lat = (t_lor - t_stop) / 1000.0;
+            if (!p_lor) fail($sformatf("lor not raised within 60 ns (stop phase %0d)", k));
+            else begin
+                // the specification: 4 housekeeping cycles; lock_detect's own
+                // bound: 3.5 from the last count change, which comes first
+                if (lat > 40.0) fail($sformatf("lor %0.2f ns after the last input edge, over 4 hk cycles (stop phase %0d)", lat, k));
+                else if (lat > 35.0) fail($sformatf("lor %0.2f ns after the last input edge, over lock_detect's bound of 35 ns (stop phase %0d)", lat, k));
+                if (lat > worst_lat) begin worst_lat = lat; worst_phase = real'(k) * 10.5 / real'(N_PHASE); end
+                if (lat < least_lat) least_lat = lat;
+            end
+            #(5000);
+            if (strobe) fail("strobe not parked low during the stop");
+            edges0 = n_strobe_edges;
+            #(60000);
+            if (n_strobe_edges != edges0) fail("strobe edges during the stop");
+            if (p_b != b0 || p_m1 != m1_0 || p_f1 != f1_0 || p_m2 != m2_0 || p_f2 != f2_0)
+                fail("codes not kept during the stop");
+            // restart: no band search (b, hb, pd selects hold), relock within 128 cycles
+            relock_bad = 0;
+            in_cycles = 0;
+            running = 1;
+            cyc = -1;
+            while (in_cycles < 128) begin
+                @(posedge clk_in);
+                if (p_b != b0 || p_hb || p_dsel || p_csel) relock_bad = 1;
+                if (cyc < 0 && p_locked && p_strobe_en && !p_cal_fail) cyc = int'(in_cycles);
+            end
+            if (relock_bad) fail("calibration ran again after the restart");
+            if (cyc < 0) fail($sformatf("no relock within 128 input cycles of the restart (stop phase %0d)", k));
+            else if (cyc > worst_relock) worst_relock = cyc;
+            // lor clears a few hk cycles later; then track
+            fork : wait_lor_clear
+                begin wait (!p_lor); end
+                begin #(60000); end
+            join_any
+            disable wait_lor_clear;
+            if (p_lor) fail("lor still 1 60 ns after the restart");
+            track_checks(100);
         end
-        if (relock_bad) fail("calibration ran again after the restart");
-        if (cyc < 0) fail("no relock within 128 input cycles of the restart");
-        else $display("  %s: relocked %0d input cycles after the restart", name, cyc);
-        // lor clears a few hk cycles later; then track
-        fork : wait_lor_clear
-            begin wait (!p_lor); end
-            begin #(60000); end
-        join_any
-        disable wait_lor_clear;
+        $display("  %s: lor %0.2f to %0.2f ns after the last input edge over %0d stop phases across 10.5 ns of clk_hk (worst at %0.2f ns after its rising edge); relock within %0d input cycles",
+                 name, least_lat, worst_lat, N_PHASE, worst_phase, worst_relock);
+        $display("lor_latency_ns = %0.2f", worst_lat);
+        end_case(0);
+    endtask
+
+    // a lock case whose calibration makes a coarse retry (the insertion
+    // alignment's start estimate off by more than its fine range): the lock
+    // must still come within 512 input cycles
+    task automatic retry_case(input string name, input string corner, input real f_ghz);
+        int cyc;
+        start_locked(name, corner, f_ghz, cyc);
+        if (cyc < 0) return;
+        if (n_retry == 0) fail("the calibration made no retry: the case proves nothing");
+        $display("  %s: %0d retry(s), locked after %0d input cycles", name, n_retry, cyc);
+        check_locked = 1;
         track_checks(200);
         end_case(0);
+    endtask
+
+    // the placement sweep: a lock case at each corner from 3.0 to 5.0 GHz in
+    // steps of 0.1 GHz, judged over 100 input cycles; each adds its mean
+    // static placement to the bias check
+    task automatic sweep_case(input string corner, input real f_ghz);
+        int cyc;
+        collect_bias = 1;
+        start_locked($sformatf("place_%s_%0d", corner, int'(f_ghz * 10.0 + 0.5)), corner, f_ghz, cyc);
+        if (cyc >= 0) begin
+            track_checks(100);
+            end_case(0);
+        end
+        collect_bias = 0;
     endtask
 
     // period change a cycle in the ramp case: 0.01 ps, 0.8 ps (about a quarter
@@ -488,6 +725,7 @@ module logic_tb;
         // first (a logic that never steps would otherwise ramp the period
         // towards zero), and the case fails below.
         dir = (p_f2 >= 4'd8) ? 1 : -1;
+        ramp_rate = RAMP_PS;
         for (int leg = 0; leg < 2; leg++) begin
             n = 0;
             while (((dir > 0) ? coarse_up : coarse_dn) == 0 && n < 20000
@@ -508,14 +746,15 @@ module logic_tb;
             @(posedge clk_in); tper = tper + dir * RAMP_PS;
         end
         tper = t_start;
+        ramp_rate = 0.0;
         repeat (400) @(posedge clk_in);
         if (want_carry && set_carries == 0) fail("the set path made no carry during the ramp");
         if (coarse_up == 0) fail("no coarse step up during the ramp");
         if (coarse_dn == 0) fail("no coarse step down during the ramp");
         $display("  %s: period %0.1f ps, ramped to %0.1f .. %0.1f ps, coarse steps up %0d down %0d, set path changes %0d (carries %0d)",
                  name, t_start, t_lo, t_hi, coarse_up, coarse_dn, set_changes, set_carries);
-        $display("  %s: worst placement from the start of the ramp on (printed, not judged): %0.2f ps",
-                 name, worst_drift);
+        $display("  %s: worst placement from the start of the ramp on: %0.2f ps (judged, the budget there %0.2f ps)",
+                 name, worst_drift, worst_tol);
         end_case(0);
     endtask
 
@@ -545,6 +784,50 @@ module logic_tb;
         reg_write(0, 0);
         repeat (200) @(posedge clk_in);
         if (!p_strobe_en) fail("strobe_en not back after force_park");
+        track_checks(200);
+        end_case(0);
+    endtask
+
+    // the register override: after lock, the override registers ask the set
+    // path two cells down and the period path two cells up (fine codes 3 and
+    // 12) in the band found; with ovr_en the codes must walk there in legal
+    // steps (the code-step check), with no select violation and the strobe
+    // enabled, within 400 input cycles; clearing ovr_en starts a new
+    // calibration, which must lock again within 512 input cycles of the
+    // crossing's transfer (1024 allowed from the write)
+    task automatic ovr_case(input string name, input string corner, input real f_ghz);
+        int cyc, v, tm1, tf1, tm2, tf2, n;
+        start_locked(name, corner, f_ghz, cyc);
+        if (cyc < 0) return;
+        track_checks(100);
+        check_place = 0;
+        tm1 = (p_m1 >= 2) ? int'(p_m1) - 2 : int'(p_m1) + 2; tf1 = 3;
+        tm2 = (p_m2 <= 13) ? int'(p_m2) + 2 : int'(p_m2) - 2; tf2 = 12;
+        reg_write(1, tm1 * 16 + tf1);
+        reg_write(2, tm2 * 16 + tf2);
+        reg_write(3, int'(p_b));
+        in_ovr = 1;
+        reg_write(0, 4);
+        n = 0;
+        while (!(p_m1 == tm1 && p_f1 == tf1 && p_m2 == tm2 && p_f2 == tf2) && n < 400) begin
+            @(posedge clk_in); n++;
+        end
+        if (n >= 400) fail($sformatf("override codes not reached in 400 input cycles: set (%0d, %0d) of (%0d, %0d), period (%0d, %0d) of (%0d, %0d)",
+                                     p_m1, p_f1, tm1, tf1, p_m2, p_f2, tm2, tf2));
+        else $display("  %s: override codes reached %0d input cycles after the write, set path (%0d, %0d), period path (%0d, %0d)",
+                      name, n, tm1, tf1, tm2, tf2);
+        repeat (100) @(posedge clk_in);
+        if (!p_strobe_en) fail("strobe_en 0 under the override");
+        if (violations != 0) fail($sformatf("%0d select violations during the override's walk", violations));
+        reg_read_fresh(8, v);
+        if (((v >> 4) & 15) != 8) fail($sformatf("status register 0x%02x, want state 8 (OVR)", v));
+        check_steps = 0; judge = 1'b0;
+        reg_write(0, 0);
+        in_cycles = 0;
+        wait_lock(1024, cyc);
+        in_ovr = 0;
+        if (cyc < 0) fail("no lock within 1024 input cycles after the override's release");
+        else $display("  %s: locked again %0d input cycles after the release's write", name, cyc);
         track_checks(200);
         end_case(0);
     endtask
@@ -668,6 +951,7 @@ module logic_tb;
         t_old = tper;
         in_ramp = 1;
         tper = tper * (1.0 + pct / 100.0);
+        settle_until = in_cycles + 512;
         moved_at = -1;
         for (int k = 1; k <= 512; k++) begin
             @(posedge clk_in);
@@ -690,7 +974,8 @@ module logic_tb;
                            x1 - x0, target, 1.25 + real'(nn)));
         $display("  %s: period %0.1f -> %0.1f ps, n = %0d; the set path moved %0d input cycles after the step, %0d -> %0d fine codes (the rule: %0.2f codes), e %0d -> %0d, %0d changes",
                  name, t_old, tper, nn, moved_at, x0, x1, target, e0, e1, set_changes - n0);
-        $display("  %s: worst placement in the 912 input cycles after the step (printed, not judged): %0.2f ps", name, worst_drift);
+        $display("  %s: worst placement from 512 to 912 input cycles after the step: %0.2f ps (judged, the budget there %0.2f ps)",
+                 name, worst_drift, worst_tol);
         end_case(0);
     endtask
 
@@ -716,14 +1001,52 @@ module logic_tb;
                      $realtime / 1000.0, tper, h.dut.g_cold.u_sequencer.a_now, h.dut.g_cold.u_sequencer.x_off, h.dut.g_cold.u_sequencer.x_nt, h.dut.g_cold.u_sequencer.u_follower.d_rel,
                      p_m1, p_f1, p_m2, p_f2, worst_place);
     end
+    // the bias check over the sweep: the mean static placement in codes
+    // must lie within 3 sigma of the quantisation terms' mean (each uniform,
+    // variance q^2 / 3, independent between cases) plus the mean of the
+    // systematic terms (qP, qG): a logic that rounds X the wrong way or
+    // takes the detector's correction with the wrong sign moves every case
+    // the same way (docs/design.md, The logic bench's placement budget)
+    string SWEEP_CORNERS [3] = '{"tt", "ss", "ff"};
+    task automatic bias_check();
+        real mean, bound;
+        case_name = "bias";
+        case_fail = 0;
+        n_cases++;
+        if (bias_n < 30) begin
+            fail($sformatf("the bias check has %0d sweep cases, under 30", bias_n));
+        end else begin
+            mean  = bias_sum / real'(bias_n);
+            bound = 3.0 * $sqrt(bias_var) / real'(bias_n) + bias_sys / real'(bias_n);
+            if (mean > bound || mean < -bound)
+                fail($sformatf("mean static placement %0.3f codes over %0d cases, over the bound %0.3f", mean, bias_n, bound));
+            $display("  bias: mean static placement %0.3f codes over %0d sweep cases, bound %0.3f (3 sigma %0.3f, systematic %0.3f)",
+                     mean, bias_n, bound, 3.0 * $sqrt(bias_var) / real'(bias_n), bias_sys / real'(bias_n));
+            $display("placement_bias_codes = %0.3f", mean);
+        end
+        if (case_fail == 0) $display("case bias: pass");
+        else $display("case bias: FAIL (%0d checks)", case_fail);
+    endtask
+
     string only = "";
     initial if (!$value$plusargs("only=%s", only)) only = "";
     function automatic bit want(input string name);
         return only == "" || only == name;
     endfunction
 
+    // +probe_corner=C +probe_f=F: one lock case at corner C and F GHz only
+    // (a debugging aid: it prints the figures of that case alone)
+    string probe_corner = "";
+    real   probe_f = 0.0;
     initial begin
         #1 rst_n = 1'b0;
+        if ($value$plusargs("probe_corner=%s", probe_corner) && $value$plusargs("probe_f=%f", probe_f)) begin
+            lock_case("probe", probe_corner, probe_f);
+            running = 0;
+            $display("failures = %0d", n_fail);
+            $display("cases = %0d", n_cases);
+            $finish(0);
+        end
         if (want("lock_tt_4p0")) lock_case("lock_tt_4p0", "tt", 4.0);
         if (want("lock_tt_3p0")) lock_case("lock_tt_3p0", "tt", 3.0);
         if (want("lock_tt_5p0")) lock_case("lock_tt_5p0", "tt", 5.0);
@@ -735,18 +1058,34 @@ module logic_tb;
         if (want("lock_ss_5p0")) lock_case("lock_ss_5p0", "ss", 5.0);
         if (want("lock_ff_3p0")) lock_case("lock_ff_3p0", "ff", 3.0);
         if (want("lock_ff_5p0")) lock_case("lock_ff_5p0", "ff", 5.0);
+        if (want("lock_ss_5p6")) lock_case("lock_ss_5p6", "ss", 5.6);
+        if (want("retry_ss_4p35")) retry_case("retry_ss_4p35", "ss", 4.35);
         if (want("below_tt_2p0")) fail_case("below_tt_2p0", "tt", 2.0);
         if (want("below_ss_2p0")) fail_case("below_ss_2p0", "ss", 2.0);
+        if (want("below_ff_2p0")) fail_case("below_ff_2p0", "ff", 2.0);
+        if (want("below_tt_2p6")) fail_case("below_tt_2p6", "tt", 2.6);
+        if (want("below_ss_2p6")) fail_case("below_ss_2p6", "ss", 2.6);
+        if (want("below_ff_2p6")) fail_case("below_ff_2p6", "ff", 2.6);
+        if (want("below_tt_2p8")) fail_case("below_tt_2p8", "tt", 2.8);
+        if (want("below_ss_2p8")) fail_case("below_ss_2p8", "ss", 2.8);
+        if (want("below_ff_2p8")) fail_case("below_ff_2p8", "ff", 2.8);
         if (want("lor_tt_4p0")) lor_case("lor_tt_4p0", "tt", 4.0);
         if (want("ramp_tt_3p2")) ramp_case("ramp_tt_3p2", "tt", 3.2, 1);
         if (want("ramp_tt_4p4")) ramp_case("ramp_tt_4p4", "tt", 4.4, 1);
         if (want("ramp_ss_4p0")) ramp_case("ramp_ss_4p0", "ss", 4.0, 0);
         if (want("ramp_ss_5p0")) ramp_case("ramp_ss_5p0", "ss", 5.0, 0);
         if (want("regs_tt_4p0")) reg_case("regs_tt_4p0", "tt", 4.0);
+        if (want("ovr_tt_4p0")) ovr_case("ovr_tt_4p0", "tt", 4.0);
+        if (want("ovr_ff_4p0")) ovr_case("ovr_ff_4p0", "ff", 4.0);
         if (want("dither_tt_4p0")) dither_case("dither_tt_4p0", "tt", 4.0, 1);
         if (want("dither_ss_5p0")) dither_case("dither_ss_5p0", "ss", 5.0, 2);
         if (want("step_tt_4p0")) step_case("step_tt_4p0", "tt", 4.0, 2.0, 1);
         if (want("step_ff_4p0")) step_case("step_ff_4p0", "ff", 4.0, -2.0, 1);
+        if (want("sweep")) begin
+            foreach (SWEEP_CORNERS[c])
+                for (int k = 30; k <= 50; k++) sweep_case(SWEEP_CORNERS[c], real'(k) / 10.0);
+            bias_check();
+        end
         running = 0;
         $display("failures = %0d", n_fail);
         $display("cases = %0d", n_cases);
