@@ -14,6 +14,8 @@
 #                     failures = N and cases = N
 #   make reset-bench  the reset test (tests/cases/reset_tb.sv), shipped parameters;
 #                     prints unknown_outputs = N
+#   make logic-mutations  the logic bench on each mutant of tests/faults/logic_*.patch
+#                     (tests/logic_mutations.sh): caught or survived, one line each
 #   make track-rtl    the agree bench's build of the logic (track preset, below)
 #   make insert-rtl   the loop bench's build of the logic (insertion preset, below)
 #   make sta          the logic's pre-placement timing estimate (scripts/sta.tcl):
@@ -124,7 +126,7 @@ insert-rtl: $(RTL_SRC)
 	@mkdir -p $(dir $(INSERT_VVP))
 	$(IVERILOG) -g2012 -Wall -s loquart_ctrl $(foreach p,$(INSERT_PARAMS),-Ploquart_ctrl.$(p)) -o $(INSERT_VVP) $(RTL_SRC)
 
-.PHONY: rtl rtl-test lint logic-bench reset-bench track-rtl insert-rtl sta
+.PHONY: rtl rtl-test lint logic-bench logic-mutations reset-bench track-rtl insert-rtl sta
 
 # The parameters are part of the recipe: a stamp file rebuilds the vvp when
 # one of them changes.
@@ -176,6 +178,13 @@ $(LOGIC_TBVVP): $(RTL_SRC) $(LOGIC_TB)
 
 logic-bench: $(LOGIC_TBVVP) $(LOGIC_TABLES)
 	$(VVP) -n $(LOGIC_TBVVP)
+
+# The logic bench's mutation run (tests/logic_mutations.sh): every
+# tests/faults/logic_*.patch applied to a scratch copy, the bench run on it,
+# each mutant reported caught or survived; exits non-zero on a survivor that
+# is not a listed miss. About 40 s a mutant on one thread.
+logic-mutations:
+	bash tests/logic_mutations.sh
 
 $(RESET_TBVVP): $(RTL_SRC) $(RESET_TB)
 	@mkdir -p $(RTL_BUILD)

@@ -14,8 +14,10 @@
 //   1  ovr_set   RW  [7:4] m1, [3:0] f1 (binary)
 //   2  ovr_per   RW  [7:4] m2, [3:0] f2 (binary)
 //   3  ovr_band  RW  [2:0] b, [3] hb
-//   4  hk_stat   RO  [0] lor, [1] freq_ok, [2] freq_valid
-//   5  freq      RO  [5:0] freq_cnt (clk_log counts in FREQ_WIN hk cycles)
+//   4  hk_stat   RO  [0] lor, [1] freq_ok (the verdict: in range), [2] freq_valid
+//                    (a verdict is given, and lor = 0)
+//   5  freq      RO  [5:0] freq_cnt (clk_log cycles counted by the frequency
+//                    check's verdict, lock_detect)
 //   8  status    RO  [0] locked, [1] clamp, [2] cal_fail, [3] strobe_en, [7:4] state
 //   9  set_code  RO  [7:4] m1, [3:0] f1 (binary)
 //   10 per_code  RO  [7:4] m2, [3:0] f2 (binary)

@@ -10,8 +10,19 @@
 // starts the forwarded clock (reference valid at its first rising edge, t0)
 // and checks:
 //   lock     locked = 1 and strobe_en = 1 within 512 input cycles of t0
-//   place    every strobe rising edge after lock within 6 ps of T/4 after the
-//            last input rising edge (the model's own arithmetic: pin to pin)
+//   place    every settled strobe rising edge after lock within the model's
+//            quantisation budget of T/4 after the last input rising edge
+//            (the budget's terms below, at "the placement budget"; settled:
+//            16 input cycles after the set path's last change, and 512 after
+//            a period step), ramps and steps included, where the budget
+//            grows by what following a moved period adds
+//   bias     the mean static placement of the placement sweep (63 lock cases,
+//            3.0 to 5.0 GHz by 0.1 at each corner) within 3 sigma of the
+//            budget's zero-mean terms plus its systematic ones: a slip that
+//            moves every X the same way (rounding, a sign) shows there
+//   band     the band chosen at the half-cell pass is the one the model's
+//            cells ask (the most cells a period in 8..15), and register 12's
+//            period in half cells is P0 + P1 of the model's cells
 //   runt     every strobe pulse, high and low, at least 45% of T, from reset
 //            to the end of the case (start, code steps, stop)
 //   edges    after lock, one strobe rising edge each input cycle (rising
@@ -27,21 +38,27 @@
 //            never rises with strobe_en = 0
 //   flags    lor = 0 and cal_fail = 0 (lock cases), locked stays 1
 // Cases: lock at 3.0, 3.2, 4.0, 4.8 and 5.0 GHz at tt; 4.0 GHz at ss and ff;
-// 3.0 and 5.0 GHz at ss and ff (5.0 GHz at ss: 9.2 cells a period in band 0,
-// the nearest to 8 cells in range; 4.0 GHz at tt: 15.9 cells in band 0, the
-// nearest to 16); 2.0 GHz at tt and ss, which must end in cal_fail with the
-// strobe parked throughout; loss of reference at tt 4.0 GHz (lor within 4
-// housekeeping cycles of the last input edge, strobe low and still, codes
-// kept, relock within 128 input cycles of the restart without a band search);
-// period ramps at tt 3.2 and 4.4 GHz and ss 4.0 and 5.0 GHz that make the
-// period path's fine code overflow and underflow (coarse steps up and down
-// during tracking) and the set path carry (ss 5.0 GHz: the insertion
-// alignment takes the crossing with input edge n+2, so the set path follows
-// the period 1 + 1/4 times as fast); the placement is judged before each ramp
-// (the specification's row holds after calibration) and its worst from the
-// ramp's start on is printed, not judged (docs/failures/logic_drift_placement.md);
-// a register case (status read back, force park and release); the set
-// path follower (rtl/set_follower.sv): dither cases at tt 4.0 GHz and ss
+// 3.0 and 5.0 GHz at ss and ff (4.0 GHz at tt: 15.9 cells in band 0, the
+// nearest to 16); 5.6 GHz at ss (8.2 cells a period in band 0, within half a
+// cell of 8; above the range, which the frequency check lets through up to
+// 5.6 GHz); a retry (ss 4.35 GHz: the insertion alignment's start is off by
+// more than its fine range, one coarse retry, lock within 512 input
+// cycles); below range at 2.0, 2.6 and 2.8 GHz at every corner, which must
+// end in cal_fail with the strobe parked throughout (2.8 GHz at ff: band 6
+// is the band the cells ask); loss of reference at tt 4.0 GHz over 24 stop
+// phases across 10.5 ns of clk_hk (each: lor within 4 housekeeping cycles of
+// the last input edge, and within lock_detect's own 35 ns; strobe low and
+// still, codes kept, relock within 128 input cycles of the restart without a
+// band search; the worst latency printed as lor_latency_ns); period ramps at
+// tt 3.2 and 4.4 GHz and ss 4.0 and 5.0 GHz that make the period path's fine
+// code overflow and underflow (coarse steps up and down during tracking) and
+// the set path carry (ss 5.0 GHz: the insertion alignment takes the crossing
+// with input edge n+2, so the set path follows the period 1 + 1/4 times as
+// fast), judged against the budget throughout; a register case (status read
+// back, force park and release); register override cases at tt and ff 4.0
+// GHz (the codes walk two cells to the override's in legal steps without a
+// select violation; its release parks the strobe and calibrates again); the
+// set path follower (rtl/set_follower.sv): dither cases at tt 4.0 GHz and ss
 // 5.0 GHz, where the detector's decisions reach the logic one and two
 // logic clocks late from the start of tracking, so that the period path's
 // limit cycle spans 5 codes over 10 updates and 7 over 14 (at least the
@@ -49,12 +66,13 @@
 // over 200 updates, and step cases at tt 4.0 GHz (+2%) and ff 4.0 GHz (-2%)
 // with one logic clock of lag, where the set path must move, the right way,
 // within 512 input cycles and by the first-order rule's codes within the
-// follower's hysteresis (the placement after the step printed, not judged).
+// follower's hysteresis; the placement sweep and its bias check.
 //
 // Prints one line a case ("case NAME: pass" or "case NAME: FAIL ..."), then
 // "failures = N" (failed checks) and "cases = N" (cases run), and exits with
 // code 0; it stops with a non-zero code (and prints neither figure) when it
-// cannot run (a table missing or unreadable).
+// cannot run (a table missing or unreadable). +only=NAME runs one case (or
+// +only=sweep the sweep); +probe_corner=C +probe_f=F one lock case at C and F.
 module logic_tb;
 
     // ---- clocks

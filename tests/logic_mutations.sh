@@ -1,0 +1,117 @@
+#!/bin/bash
+# logic_mutations.sh: mutation runs of the logic bench (make logic-bench,
+# tests/cases/logic_tb.sv). The project's own files are never changed: each
+# run works in a scratch copy of what the bench builds from (Makefile, mk/,
+# rtl/, tests/cases/).
+#
+#   bash tests/logic_mutations.sh          (from anywhere; scratch under $TMPDIR or /tmp)
+#   bash tests/logic_mutations.sh NAME ... only the mutants named (each run still
+#                                          runs the unmutated copy first)
+#   make logic-mutations                   the same, every mutant
+#
+# Each mutant is a patch, tests/faults/logic_NAME.patch (its first lines say
+# that it is a deliberate test bug, what it breaks and what is meant to catch
+# it), applied with patch -p1 to a fresh copy. tests/faults/logic_rule_step_down.patch,
+# the sign-off configuration's [[fault]] of the logic, is one of them.
+#
+# First the unmutated copy runs the bench, which must print "failures = 0"
+# and "cases = N": a copy that fails on its own would make every mutant look
+# caught, so the script then stops (exit 2) with no verdict. Then each mutant
+# runs the bench and is reported as
+#   NAME: caught (failures = N; failing cases: CASES)
+#   NAME: survived (failures = 0)
+#   NAME: survived, a listed miss (signoff/pending ROW)
+# A patch that does not apply, or a run that prints no "failures =" and
+# "cases =" lines (a crash, a compile error), stops the script (exit 2): a run
+# that gives no verdict is no verdict. Exits 1 when a mutant that is not a
+# listed miss survived, or when a listed miss was caught (its pending row is
+# then no longer true), 0 otherwise.
+#
+# Listed misses (mutant: the row of signoff/pending that says why it survives)
+LISTED="rule_skip_down:logic_bench_rule_skip"
+set -u
+src=$(cd "$(dirname "$0")/.." && pwd)
+scratch=${TMPDIR:-/tmp}/loquart_logic_mutations_$$
+trap 'rm -rf "$scratch"' EXIT
+mkdir -p "$scratch"
+
+copy_tree() {
+    mkdir -p "$1/tests"
+    cp -r "$src/Makefile" "$src/mk" "$src/rtl" "$1/" &&
+    cp -r "$src/tests/cases" "$1/tests/"
+}
+
+# run_bench DIR: the bench's failures and cases ("F C"), or nothing
+run_bench() {
+    local out f c
+    out=$(cd "$1" && make -s logic-bench 2>&1)
+    echo "$out" > "$1/bench.log"
+    f=$(echo "$out" | sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' | tail -1)
+    c=$(echo "$out" | sed -n 's/^cases = \([0-9][0-9]*\)$/\1/p' | tail -1)
+    [ -n "$f" ] && [ -n "$c" ] && echo "$f $c"
+}
+
+listed_row() {
+    local e
+    for e in $LISTED; do
+        [ "${e%%:*}" = "$1" ] && { echo "${e#*:}"; return; }
+    done
+}
+
+if [ $# -gt 0 ]; then
+    names="$*"
+else
+    names=$(cd "$src/tests/faults" && ls logic_*.patch | sed 's/^logic_//; s/\.patch$//')
+fi
+[ -n "$names" ] || { echo "no mutants (tests/faults/logic_*.patch)"; exit 2; }
+
+base="$scratch/base"
+copy_tree "$base" || { echo "cannot copy the tree"; exit 2; }
+r=$(run_bench "$base")
+if [ -z "$r" ]; then
+    echo "unmutated copy: no verdict (no failures/cases lines); tail of its log:"
+    tail -5 "$base/bench.log"
+    exit 2
+fi
+set -- $r
+if [ "$1" != "0" ]; then
+    echo "unmutated copy: failures = $1 (cases = $2): no verdict"
+    exit 2
+fi
+echo "unmutated copy: failures = 0, cases = $2"
+
+status=0
+for n in $names; do
+    p="$src/tests/faults/logic_$n.patch"
+    [ -f "$p" ] || { echo "$n: no patch $p"; exit 2; }
+    d="$scratch/$n"
+    copy_tree "$d" || { echo "$n: cannot copy the tree"; exit 2; }
+    if ! (cd "$d" && patch -s -p1 --no-backup-if-mismatch < "$p") > "$d/patch.log" 2>&1; then
+        echo "$n: the patch does not apply: no verdict"
+        cat "$d/patch.log"
+        exit 2
+    fi
+    r=$(run_bench "$d")
+    if [ -z "$r" ]; then
+        echo "$n: no verdict (no failures/cases lines); tail of its log:"
+        tail -5 "$d/bench.log"
+        exit 2
+    fi
+    set -- $r
+    row=$(listed_row "$n")
+    if [ "$1" != "0" ]; then
+        failing=$(sed -n 's/^case \([^:]*\): FAIL.*/\1/p' "$d/bench.log" | tr '\n' ' ' | sed 's/ $//')
+        echo "$n: caught (failures = $1; failing cases: $failing)"
+        if [ -n "$row" ]; then
+            echo "  (listed miss caught: signoff/pending $row is no longer true)"
+            status=1
+        fi
+    elif [ -n "$row" ]; then
+        echo "$n: survived, a listed miss (signoff/pending $row)"
+    else
+        echo "$n: survived (failures = 0)"
+        status=1
+    fi
+    rm -rf "$d"
+done
+exit $status
