@@ -135,8 +135,9 @@
 // rule: cal_fail when no band spans the period with 8..15 cells (the line
 // cannot measure it), or when the period measured in units of the one time
 // reference of the IP, the 100 MHz housekeeping clock, lies outside the
-// specified 3.0..5.0 GHz (lock_detect: the clk_log edges in FREQ_WIN
-// housekeeping cycles outside FREQ_MIN..FREQ_MAX, freq_bad).
+// specified 3.0..5.0 GHz (lock_detect: fewer than FREQ_MIN clk_log cycles in
+// FREQ_WIN housekeeping cycles, every input at or under 2.84 GHz, or more
+// than FREQ_MAX in the first FREQ_HI_WIN: freq_bad).
 //
 // Loss of reference. lor (clk_hk) parks the strobe at once through the
 // strobe_en flop's asynchronous clear (strobe_clr_n, while clk_log is
@@ -212,8 +213,9 @@
 //               0 and 15 are coarse retries as in the cold start. Then X,
 //               the unpark and TRACK as in the cold start. The frequency
 //               check counts as answered (the model's cold start passed it,
-//               and the check needs two housekeeping cycles, 80 input
-//               cycles at 4 GHz): the loop bench's build (START_PRESET = 3
+//               and the check needs 33 clk_log cycles after the first
+//               housekeeping edge, about 320 input cycles): the loop
+//               bench's build (START_PRESET = 3
 //               of loquart_ctrl, make insert-rtl), not a start of the
 //               product.
 //
@@ -225,7 +227,7 @@
 //   lor_l           input   lor through two clk flops
 //   locked          input   lock flag (lock_detect): the first lock takes A_cal
 //   strobe_clr_n    input   asynchronous clear of strobe_en (lor, see top)
-//   freq_ok_l, freq_bad_l input  the frequency check (lock_detect, through two flops)
+//   freq_ok_l, freq_bad_l input  the frequency check's verdict (lock_detect's clk_log flops)
 //   force_park, ovr_en, ovr_*  input  register controls (regs)
 //   b, hb, m1, f1, m2, f2 output codes (binary; the top Gray-codes m1, m2)
 //   pd_dsel, pd_csel     output  detector data and clock selects
