@@ -1328,3 +1328,175 @@ SS; at FF the half-period paths from early_n and the reset release to the
 falling-edge flop fail. Cause and the fixes open are in
 docs/failures/logic_setup_estimate.md; signoff/pending carries the row
 logic_setup_estimate.
+
+## The logic: band search, below range, loss of reference, the override and the logic bench
+
+Figures in this section are from the logic bench, `make -s logic-bench`
+(`signoff sim signoff/loquart.toml logic`, no corners: the analog model takes
+each corner's delays from tests/cases/delays_tt.txt, delays_ss.txt and
+delays_ff.txt), on the tree of the commit that carries this section, unless
+a run is named.
+
+### Band search: every band in the choice
+
+The sweep reads band k's period code at cnt = k + 1 and stores it one edge
+later; the choice is made at cnt = 8, where band 7's code is read. Band 6's
+code is written at that same edge, so a choice from the stored codes alone
+saw codes[6] = 0, and the old instance also moved the write port to band 7's
+candidate at that edge, so band 6 was never stored either. band_search now
+takes into the choice the code being written at the choosing edge and band
+7's code as a candidate of its own port (cand_code). Band 6 is the right
+band where band 5 holds more than 15 cells and band 6 at most 15: 2.70 to
+2.83 GHz at ff (tau 22.07 and 23.15 ps), below the range; case below_ff_2p8
+checks that the half-cell pass runs in band 6 (every case checks the band
+against the one the model's cells ask, floor(T / tau) in 8..15 with the
+most cells, where no T / tau lies within 0.03 of a whole number), and
+mutant band6_lost (below) shows that only that case sees it.
+
+### Below range: the frequency check
+
+The TDC's codes count cells, whose delay spreads by 1.75 over the corners,
+so only the housekeeping clock tells 2.8 from 3.0 GHz. The check
+(rtl/lock_detect.sv, its header) counts clk_log cycles (f / 8) in the clk_log
+domain between housekeeping edges, seen as changes of a clk_hk toggle
+through two clk_log flops:
+
+- Counts. Over FREQ_WIN = 9 housekeeping cycles (W = 90 ns) the count is
+  n = f W / 8: 33.75 at 3.0 GHz, 31.5 at 2.8 GHz, 29.25 at 2.6 GHz, 56.25 at
+  5.0 GHz. Each end of the window is a housekeeping edge seen at a clk_log
+  edge, so a measured count lies within 1 of n (floor or ceil; one more or
+  less where n is whole).
+- Resolution. One count in 33.75 is 3% of 3.0 GHz, 0.089 GHz. With
+  FREQ_MIN = 33 every input at or under 2.84 GHz counts at most 32 and
+  fails, every input at or over 2.93 GHz counts at least 33 and passes; the
+  elaboration checks this of FREQ_WIN and FREQ_MIN (2.8 GHz's most count under
+  FREQ_MIN, 3.0 GHz's least count at FREQ_MIN or over) and that 5.0 GHz's most
+  count over FREQ_HI_WIN = 2 cycles (13) is within FREQ_MAX = 15. The former
+  window (FREQ_WIN = 2, FREQ_MIN = 7) had one count of 0.4 GHz: 2.7 GHz at
+  tt and 2.6 GHz at ss and ff passed (docs/failures/logic_below_range_window.md).
+- Time inside calibration. The check passes at the clk_log edge at which the
+  count reaches FREQ_MIN, so the pass comes 33 clk_log cycles (264 input
+  cycles) after its start, the first housekeeping edge after clk_log runs.
+  In the bench the verdict stood at 316, 324 and 332 input cycles after
+  reference valid at 3.0, 4.0 and 5.0 GHz (the same at every corner), and a
+  fail at 300 input cycles at 2.8 GHz (count 31) and 284 at 2.6 GHz (count
+  30); the alignments end at input cycle 388 in every lock case, so the
+  check never holds the calibration (state FREQ is not entered) and lock
+  stays at 421 input cycles. A retry of 64 input cycles (below) does not
+  reach it either.
+- Upper check. The first FREQ_HI_WIN = 2 housekeeping cycles must count at
+  most FREQ_MAX = 15: 5.0 GHz counts 12 or 13, inputs up to 5.6 GHz (14)
+  pass and every input over 6.4 GHz fails. So the line's reach above the
+  range is kept: case lock_ss_5p6 locks at 8.2 cells a period in band 0
+  (within half a cell of 8, which no input from 3.0 to 5.0 GHz gives, since
+  the band search takes the band with the most cells).
+- The verdict's crossing. The verdict is made in clk_log (freq_ok_l,
+  freq_bad_l, never both 1); only the toggle crosses, one bit through two
+  flops. For the registers, freq_done crosses back through two clk_hk flops
+  and clk_hk takes the count and verdict (still since freq_done rose) at
+  its rising edge. The former check sent freq_good and freq_bad from clk_hk
+  as two bits, each through its own two flops, so a clk_log edge could see
+  them disagree for a cycle.
+
+Cases (each ends in cal_fail with the strobe parked and no strobe edge over
+1024 input cycles): 2.0, 2.6 and 2.8 GHz at tt, ss and ff; 3.0 GHz locks at
+each corner (lock_tt_3p0, lock_ss_3p0, lock_ff_3p0 and the sweep's place_C_30).
+
+### Loss of reference: both housekeeping edges
+
+lor was set at the fourth housekeeping edge after the last count change
+(the fifth where the first synchroniser flop resolved the changing bit the
+old way); the bench's one stop phase showed 35.0 ns, and over 120 stop
+phases it had been 39.63 ns at worst against the 40 ns of four housekeeping
+cycles. The Gray count is now sampled on both edges of clk_hk (two
+synchronisers of two flops, one on each edge), and lor is set at the first
+rising edge at which either chain has seen two equal samples (cleared when
+both move again). Latency from the last count change t_e: within
+t_e + 35 ns (the header of rtl/lock_detect.sv gives the cases), and the last
+count change comes before the last input edge. Case lor_tt_4p0 stops the
+input 24 times, at k * 10.5 ns / 24 after a rising edge of clk_hk and then
+after the input's next falling edge, and judges each stop against both the
+specification's 40 ns and the design's 35 ns: lor came 24.12 to 34.62 ns
+after the last input edge (printed as lor_latency_ns = 34.62), relock within
+57 input cycles of each restart. The park's asynchronous clear
+(strobe_clr_n = rst_log_n & ~(lor & ~restarted), rtl/loquart_ctrl.sv) is the
+one path from clk_hk into clk_log that is not synchronised: it asserts only
+while clk_log is stopped and releases on restarted, a clk_log flop; its
+reason is written at the signal, for the flow's constraints to carry (the
+crossing list of sta/loquart.sdc does not name it yet).
+
+### Retries and lock time
+
+Every lock case locked at exactly 421 input cycles: none made a retry. A
+sweep of the cold start from 2.95 to 5.0 GHz by 0.1 GHz at each corner found
+one: ss 4.35 GHz, where the insertion alignment's start estimate lies over
+its fine range (one coarse retry of d, 64 input cycles). Case retry_ss_4p35
+requires a retry and locks at 485 input cycles, within the 512 of the
+lock-time row.
+
+### The register override
+
+With ovr_en the codes no longer jump to the override registers every logic
+clock: each path walks to its override code in tracking's steps (one fine
+code, or a coarse step with the carry of step_code), each select change
+only when mux_rule allows it. On release the strobe is parked first and the
+new sweep's band 0 goes out only at the edge after strobe_en has fallen:
+before, band 0 went out one logic clock before strobe_en fell, which gave
+two runts at ff 4.0 GHz (docs/failures/logic_ovr_release_band.md). Cases
+ovr_tt_4p0 and ovr_ff_4p0 walk both paths two cells (209 input cycles at
+tt) with the code-step and select checks on, and lock again after the
+release (457 input cycles at tt). At ss 5.0 GHz the walk's set-path carry
+up from fine code 15 gives a 38.6% low pulse in the model
+(docs/failures/logic_set_carry_runt.md, signoff/pending
+logic_set_carry_runt): that case is not in the bench.
+
+### The logic bench's placement budget
+
+The model is noiseless, so the placement after calibration is the sum of
+the logic's quantisation terms, each bounded, in fine codes of the corner's
+lsb (fine_range / 15 of the table):
+
+| term | bound | source |
+|---|---|---|
+| qB | 1/2 | B: the search ends at a whole code r, taken as r + 1/2 |
+| qT | \|nt - 3/4\| / 2 | T (alignment c, the same), weighted nt - 3/4 in X |
+| qX | 1/2 | X set to a whole code |
+| qC | \|CPC - tau / lsb\| (rem3 / 4 + moves) | the integer CPC where X's arithmetic turns cells into codes: the quarter cells of 3 mc / 4 and the cells the fine code's normalisation moves |
+| qP | \|pd_off / lsb - PD_OFF_8 / 8\| (1/4 + nt) + 1/16 | the detector's decision point against the logic's estimate, and its rounding to eighths |
+| qG | \|1 - fine1_gain\| \|x_f - r_d\| | line 1's code against line 2's lsb |
+
+Once the set path follows a moved period (ramps, steps) the budget adds
+qH = 1 (the follower's hysteresis), qA = n + 1/4 (the period path's mean,
+known to a code; n = nt + d_per), qS = |CPC - tau / lsb| ((n + 1/4) coarse
+steps of the period path + set-path carries), qR = (n + 1/4) rate 88 / lsb
+(the follower's lag behind a ramp of rate ps a cycle: 11 updates) and
+qD = |1 - fine1_gain| (n + 1/4) |dT| / lsb. The bench takes nt, rem3, moves,
+CPC and r_d from the logic at the end of d (for the arithmetic of the budget
+only) and judges every settled strobe edge (16 input cycles after the set
+path's last change; 512 after a period step) against it. Static budgets ran
+4.60 to 12.05 ps (ff 3.0 to ss 4.35 GHz); the ramps' worst placements
+(7.24, -7.93, -14.13 and -13.28 ps at tt 3.2, tt 4.4, ss 4.0 and ss 5.0 GHz)
+were within budgets of 21.5 to 28.3 ps there, the step cases' (-5.70 ps at tt
+4.0 GHz +2%, -7.26 ps at ff 4.0 GHz -2%) within theirs. The former flat
+tolerance of 6 ps was the specification's row in a noiseless model: it
+passed slips under 6 ps, and the sweep (below) showed legitimate errors of
+-8.38 ps (ss 4.95 GHz) and 7.17 ps (ss 3.35 GHz) that it would have failed.
+
+A slip that moves every X the same way (rounding, a sign) stays inside a
+bound of 1.4 codes or more in most cases, so the bench adds a bias check:
+the placement sweep (63 lock cases, 3.0 to 5.0 GHz by 0.1 GHz at each
+corner, 100 input cycles each) must give a mean static placement within
+3 sqrt(sum of the zero-mean terms' variances) / N (each of qB, qT, qX, qC
+uniform: q^2 / 3) plus the mean of the systematic terms (qP, qG). Run: mean
+-0.208 codes over 63 cases, bound 0.282 (3 sigma 0.182, systematic 0.099);
+with X truncated the mean was -0.716 and with the detector's correction
+added instead of taken off +0.659 codes (the same sweep on those mutants).
+
+### The logic bench's mutation run
+
+`make logic-mutations` (tests/logic_mutations.sh) applies each
+tests/faults/logic_*.patch to a scratch copy (Makefile, mk/, rtl/,
+tests/cases/), runs the bench there after the unmutated copy has given
+failures = 0, and reports each mutant caught (with its failing cases) or
+survived; a listed miss (a row of signoff/pending) is reported as such. The
+recorded run is in the next paragraph.

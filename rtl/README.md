@@ -16,7 +16,7 @@ tests/cases/analog_model.sv (the logic bench).
 | period_encode.sv | period_encode | Two-flop synchroniser of the TDC word; period code = end of the first run of ones after a median bubble filter |
 | fine_ctrl.sv | fine_ctrl | Preset start: bang-bang tracking from presets, coarse steps under the rule (milestone 1's logic) |
 | mux_rule.sv | mux_rule | The multiplexer timing rule for one select change, landing at a fixed time after the TDC's sampling (preset start) or on the path's own edge (cold start, decision D1) |
-| lock_detect.sv | lock_detect | Lock flag (clk_log); loss of reference and the input frequency against clk_hk from a Gray counter of clk_log |
+| lock_detect.sv | lock_detect | Lock flag (clk_log); loss of reference from a Gray counter of clk_log sampled on both edges of clk_hk; the frequency check, clk_log cycles counted between housekeeping edges (a clk_hk toggle), its verdict in clk_log |
 | gray_counter.sv | gray_counter | 4-bit Gray counter of clk_log |
 | regs.sv | regs | Register block on clk_hk with a request/acknowledge crossing to clk_log |
 | rst_sync.sv | rst_sync | Reset synchroniser (asynchronous assert, release on the domain's own edge) |
@@ -40,13 +40,23 @@ rules, with the Gray counter's count bound, in the header of lock_detect.sv.
   is an XOR after the flops, settled long before a code can land (landing only
   while clk_log is low). The phase detector's output is sampled at clk_log's
   falling edge (decision D5), the TDC word through two flops.
-- clk_log to clk_hk: the Gray counter, two flops (lock_detect).
-- clk_hk to clk_log: lor, freq_good and freq_bad, each a clk_hk flop, each
-  through two flops alone; the register controls through the
-  request/acknowledge crossing of regs (bundled data, held still from the
-  request until the acknowledge).
+- clk_log to clk_hk: the Gray counter, through two synchronisers of two
+  flops, one on each edge of clk_hk (lock_detect); the frequency verdict's
+  freq_done through two clk_hk flops, with the count and the verdict as
+  bundled data (still since freq_done rose), for registers 4 and 5; the
+  register snapshot of regs.
+- clk_hk to clk_log: lor, a clk_hk flop, through two flops (in the top, and
+  again in lock_detect, where it restarts the frequency check); the
+  housekeeping toggle, one bit through two flops, whose changes time the
+  frequency check; the register controls through the request/acknowledge
+  crossing of regs (bundled data, held still from the request until the
+  acknowledge).
 - strobe_en (cold start) has an asynchronous clear from lor while clk_log is
-  stopped (lor & ~restarted in loquart_ctrl).
+  stopped (strobe_clr_n = rst_log_n & ~(lor & ~restarted) in loquart_ctrl):
+  the one unsynchronised path from clk_hk into clk_log. It asserts only
+  while clk_log is stopped (no edge to synchronise to) and releases on
+  restarted, a clk_log flop; a reset-like path, not timed (sta/loquart.sdc's
+  crossing list does not name it yet).
 
 ## Register map (8-bit registers on clk_hk)
 
@@ -58,12 +68,12 @@ stopped they keep the last snapshot.
 
 | Address | Name | Access | Bits |
 |---|---|---|---|
-| 0 | ctrl | RW | [0] soft_rst (holds the clk_log logic in reset; clearing it starts a new calibration), [1] force_park (strobe parked low), [2] ovr_en (codes from registers 1..3, no tracking) |
+| 0 | ctrl | RW | [0] soft_rst (holds the clk_log logic in reset; clearing it starts a new calibration), [1] force_park (strobe parked low), [2] ovr_en (codes from registers 1..3, each path walked there in tracking's steps under the multiplexer rule; no tracking; clearing it parks the strobe and starts a new calibration) |
 | 1 | ovr_set | RW | [7:4] m1, [3:0] f1 (binary) |
 | 2 | ovr_per | RW | [7:4] m2, [3:0] f2 (binary) |
 | 3 | ovr_band | RW | [2:0] b, [3] hb |
-| 4 | hk_stat | RO | [0] lor, [1] freq_ok (the last frequency window in range), [2] freq_valid |
-| 5 | freq | RO | [5:0] clk_log edges in FREQ_WIN housekeeping cycles |
+| 4 | hk_stat | RO | [0] lor, [1] freq_ok (the frequency check's verdict: in range), [2] freq_valid (a verdict is given, and lor = 0) |
+| 5 | freq | RO | [5:0] clk_log cycles the verdict counted (FREQ_MIN at a pass, the window's count at a fail) |
 | 6 | trk_acal_lo | RO | bits 7..0 of 8 A_cal, half the set path follower's first-lock sum of 16 A, rounded down (register 15) |
 | 7 | trk_xoff | RO | e = X_now - X_cal, the follower's steps since the first lock (two's complement) |
 | 8 | status | RO | [0] locked, [1] clamp, [2] cal_fail, [3] strobe_en, [7:4] state (sequencer.sv: 0 START, 1 BAND, 2 HALF, 3 ALIGN, 5 FREQ, 6 TRACK, 7 FAIL, 8 OVR) |
@@ -132,7 +142,11 @@ loop bench's preset start with these make variables of mk/rtl.mk (iverilog -P):
 The cold start's parameters (N_VOTE, A_OFF_Q, D_OFF_Q, OUT_CODES, PD_OFF_8,
 CPC_MIN, CPC_MAX, MAX_RETRY, LAND_CELLS, MIN_CELLS, LOCK_WIN, LOR_K, FREQ_WIN,
 FREQ_MIN, FREQ_MAX) are listed with their reasons in the headers of
-sequencer.sv and lock_detect.sv; each has a range check at elaboration.
+sequencer.sv and lock_detect.sv; each has a range check at elaboration, and
+FREQ_WIN, FREQ_MIN and FREQ_MAX are checked against the range (2.8 GHz can
+never reach FREQ_MIN in the window, 3.0 GHz always does, 5.0 GHz stays
+within FREQ_MAX; lock_detect's FREQ_HI_WIN = 2 is the upper check's
+window).
 
 ## Build and test (from the project root)
 
@@ -140,6 +154,7 @@ sequencer.sv and lock_detect.sv; each has a range check at elaboration.
     make rtl-test     # tests/cases/ctrl_tb.sv and ctrl_preset_tb.sv (preset start); last lines "NAME: N passed, M failed"
     make logic-bench  # the logic bench, shipped parameters: failures = N, cases = N
     make reset-bench  # the reset test, shipped parameters: unknown_outputs = N
+    make logic-mutations  # the logic bench on each mutant tests/faults/logic_*.patch: caught or survived
     make lint         # verilator --lint-only -Wall and yosys read_slang + proc, shipped parameters
 
 ## Use in ngspice
