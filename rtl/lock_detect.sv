@@ -67,10 +67,11 @@
 //   2.93 GHz (one count in 33.75 is 0.089 GHz). The pass comes 33 clk_log
 //   cycles after the start: 52.8 ns at 5.0 GHz, 66 ns at 4.0 GHz, 88 ns at
 //   3.0 GHz; the start is the first housekeeping edge after clk_log runs
-//   (within 10 ns and three clk_log cycles of its first edge), so the
-//   verdict stands at about 360, 350 and 340 input cycles after reference
-//   valid at 5.0, 4.0 and 3.0 GHz, before the calibration's alignments end
-//   (about 390 input cycles; docs/design.md, Below range).
+//   (within 10 ns and three clk_log cycles of its first edge): in the logic
+//   bench the verdict stood at 332, 324 and 316 input cycles after
+//   reference valid at 5.0, 4.0 and 3.0 GHz, before the calibration's
+//   alignments end (input cycle 388; docs/design.md, Below range: the
+//   frequency check).
 //   Upper check: at the FREQ_HI_WIN-th hk_edge the count must not exceed
 //   FREQ_MAX (FREQ_HI_WIN = 2, FREQ_MAX = 15: 5.0 GHz counts 12 or 13 and
 //   passes, and so does every input up to 5.6 GHz (14, read 13 to 15), so

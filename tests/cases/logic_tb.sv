@@ -714,7 +714,7 @@ module logic_tb;
     task automatic sweep_case(input string corner, input real f_ghz);
         int cyc;
         collect_bias = 1;
-        start_locked($sformatf("place_%s_%0d", corner, int'(f_ghz * 10.0 + 0.5)), corner, f_ghz, cyc);
+        start_locked($sformatf("place_%s_%0d", corner, int'(f_ghz * 10.0)), corner, f_ghz, cyc);
         if (cyc >= 0) begin
             track_checks(100);
             end_case(0);
