@@ -147,7 +147,15 @@
 //              half clock of settling (the logic's clock-to-output is up to
 //              77 ps at SS).
 //   [7] FAIL   cal_fail = 1, strobe parked; left only by reset or soft reset.
-//   [8] OVR    the register overrides drive the codes; no tracking.
+//   [8] OVR    the register overrides drive the codes; no tracking. Each
+//              path walks from its present code to the override's one step
+//              an edge, as tracking steps (a fine code, or a coarse step with
+//              the carry of step_cand), each select change only when the
+//              multiplexer timing rule allows it (else it waits, rule_wait),
+//              so the codes land as tracking's do; b and hb take the
+//              override at once. When ovr_en clears, the strobe is parked
+//              first (the codes held), and the calibration starts again
+//              (band 0) at the edge after strobe_en has fallen.
 //
 // Below range (cal_fail). The TDC's codes count cells, whose delay spreads
 // by 1.75 over the corners (docs/design.md, Bands), so no code alone tells a
@@ -156,8 +164,9 @@
 // rule: cal_fail when no band spans the period with 8..15 cells (the line
 // cannot measure it), or when the period measured in units of the one time
 // reference of the IP, the 100 MHz housekeeping clock, lies outside the
-// specified 3.0..5.0 GHz (lock_detect: the clk_log edges in FREQ_WIN
-// housekeeping cycles outside FREQ_MIN..FREQ_MAX, freq_bad).
+// specified 3.0..5.0 GHz (lock_detect: fewer than FREQ_MIN clk_log cycles in
+// FREQ_WIN housekeeping cycles, every input at or under 2.84 GHz, or more
+// than FREQ_MAX in the first FREQ_HI_WIN: freq_bad).
 //
 // Loss of reference. lor (clk_hk) parks the strobe at once through the
 // strobe_en flop's asynchronous clear (strobe_clr_n, while clk_log is
@@ -238,8 +247,9 @@
 //               0 and 15 are coarse retries as in the cold start. Then X,
 //               the unpark and TRACK as in the cold start. The frequency
 //               check counts as answered (the model's cold start passed it,
-//               and the check needs two housekeeping cycles, 80 input
-//               cycles at 4 GHz): the loop bench's build (START_PRESET = 3
+//               and the check needs 33 clk_log cycles after the first
+//               housekeeping edge, about 320 input cycles): the loop
+//               bench's build (START_PRESET = 3
 //               of loquart_ctrl, make insert-rtl), not a start of the
 //               product.
 //
@@ -255,7 +265,7 @@
 //   lor_l           input   lor through two clk flops
 //   locked          input   lock flag (lock_detect): the first lock takes A_cal
 //   strobe_clr_n    input   asynchronous clear of strobe_en (lor, see top)
-//   freq_ok_l, freq_bad_l input  the frequency check (lock_detect, through two flops)
+//   freq_ok_l, freq_bad_l input  the frequency check's verdict (lock_detect's clk_log flops)
 //   force_park, ovr_en, ovr_*  input  register controls (regs)
 //   b, hb, m1, f1, m2, f2 output codes (binary)
 //   m1g, m2g             output  m1 and m2 Gray-coded, flops of their own
@@ -450,9 +460,10 @@ module sequencer #(
         .rst_n     (rst_b_n),
         .clear     (bs_clear),
         .wr        (bs_wr),
-        .wr_band   (bs_cand ? 3'd7 : bs_band),
-        .wr_code   (bs_cand ? code_now : bs_code),
+        .wr_band   (bs_band),
+        .wr_code   (bs_code),
         .cand      (bs_cand),
+        .cand_code (code_now),
         .best_band (best_band),
         .best_code (best_code),
         .found     (bs_found)
@@ -502,6 +513,16 @@ module sequencer #(
     assign trk_upd = (state == S_TRACK) && !clear && !ovr_en;
     assign st_set      = set_up ? set_up_c : set_dn_c;
     assign rule_set_ok = set_up ? set_ok_up : set_ok_dn;
+    // the override's walk: one step of each path towards its override code
+    // (S_OVR), from the same candidates
+    logic       ov_up_p, ov_up_s, ov_set_ok;
+    logic [9:0] ov_set;
+    assign ov_up_p   = (m2 < ovr_m2) || (m2 == ovr_m2 && f2 < ovr_f2);
+    assign ov_up_s   = (m1 < ovr_m1) || (m1 == ovr_m1 && f1 < ovr_f1);
+    assign ov_set    = ov_up_s ? set_up_c : set_dn_c;
+    // (a walk to a code inside 0..15 never clamps)
+    wire unused_ov = &{1'b0, ov_set[0]};
+    assign ov_set_ok = ov_up_s ? set_ok_up : set_ok_dn;
     // the asked step is made unless clamped or held by the rule (TRACK below)
     assign set_stepped = trk_upd && set_want && x_ready && !st_set[0] && !(st_set[1] && !rule_set_ok);
     set_follower #(
@@ -612,12 +633,15 @@ module sequencer #(
     logic       x_clamp;
     logic [1:0] x_ntc;
     logic [7:0] x_est;
+    // d's result as its last bit is decided (B's fine code for calc_x)
+    logic [3:0] d_final;
+    assign d_final = al_dec ? al_r + 4'd1 : al_r;
     calc_x #(.OUT_CODES(OUT_CODES), .PD_OFF_8(PD_OFF_8)) u_calc_x (
         .clk     (clk),
         .rst_n   (rst_c_n),
         .load    (dec_edge && al_id == AL_D && al_bit == 2'd0),
         .m1_b    (m1),
-        .f1_b    (al_dec ? al_r + 4'd1 : al_r),
+        .f1_b    (d_final),
         .cpc     (cpc),
         .mc      (mc),
         .fc      (fc),
@@ -1035,20 +1059,36 @@ module sequencer #(
                     end
 
                     S_OVR: begin
-                        n.m1          = ovr_m1;
-                        n.f1          = ovr_f1;
-                        n.m2          = ovr_m2;
-                        n.f2          = ovr_f2;
+                        // the override's walk: one step of each path towards
+                        // its override code an edge, under the multiplexer
+                        // rule (step_cand's candidates)
+                        if (ovr_en && (m2 != ovr_m2 || f2 != ovr_f2)) begin
+                            st_p = ov_up_p ? per_up : per_dn;
+                            ok_p = ov_up_p ? per_ok_up : per_ok_dn;
+                            if (st_p[1] && !ok_p) n.rule_wait = 1'b1;
+                            else begin n.m2 = st_p[9:6]; n.f2 = st_p[5:2]; end
+                        end
+                        if (ovr_en && (m1 != ovr_m1 || f1 != ovr_f1)) begin
+                            if (ov_set[1] && !ov_set_ok) n.rule_wait = 1'b1;
+                            else begin n.m1 = ov_set[9:6]; n.f1 = ov_set[5:2]; end
+                        end
                         n.b           = ovr_b;
                         n.hb          = ovr_hb;
                         n.pd_dsel     = 1'b0;
                         n.pd_csel     = 1'b0;
                         n.strobe_en_d = 1'b1;
                         if (!ovr_en) begin
-                            n.state       = S_START;
-                            n.b           = 3'd0;
+                            // park the strobe first, with the codes held;
+                            // band 0 for the new sweep only once strobe_en
+                            // (a flop behind strobe_en_d) has fallen
                             n.strobe_en_d = 1'b0;
-                            n.bs_clear    = 1'b1;
+                            n.b           = b;
+                            n.hb          = hb;
+                            if (!strobe_en) begin
+                                n.state    = S_START;
+                                n.b        = 3'd0;
+                                n.bs_clear = 1'b1;
+                            end
                         end
                     end
 
