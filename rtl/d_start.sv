@@ -79,31 +79,49 @@ module d_start #(
         end
     endgenerate
 
-    // the frozen inputs (the multicycle path's start points)
-    logic [3:0] in_r, in_s, in_ma, in_fa, in_mc, in_fc;
+    // The arithmetic is affine in c: with K1 = 8 ma - 2 D and K0 = 8 fa + 4,
+    //   p8 = c K1 + K0,  nxt: c (K1 - 8) + K0 < 0 (p8 < 8 c),
+    //   num = c (K1 + 4) + K0 - 60, and after the period
+    //   num = c (K1 + 8 mc + 4) + K0 + 8 fc - 56,
+    // so the load takes the coefficients (in_kc, in_k0, in_ka, in_kb, in_kna,
+    // in_knb), worked out from flops that stood still since a and c, and the
+    // two-clock path holds one product of c per term. Ranges: K1 in
+    // -126..120, every coefficient in -126..244, every product within 14 bits
+    // signed.
+    localparam int KW = 10;
+    logic [3:0] in_r, in_s, in_mc, in_fc;
     logic       in_b2, in_up;
-    logic [5:0] in_d;
+    logic signed [KW-1:0] in_kc, in_k0, in_ka, in_kb, in_kna, in_knb;
+    logic signed [KW-1:0] k1, k0;
+    assign k1 = KW'(8 * int'(ma)) - KW'(2 * int'(D_OFF_Q[8*band +: 8]));
+    assign k0 = KW'(8 * int'(fa) + 4);
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            in_r  <= 4'd0;
-            in_s  <= 4'd0;
-            in_ma <= 4'd0;
-            in_fa <= 4'd0;
-            in_mc <= 4'd0;
-            in_fc <= 4'd0;
-            in_b2 <= 1'b0;
-            in_up <= 1'b0;
-            in_d  <= 6'd0;
+            in_r   <= 4'd0;
+            in_s   <= 4'd0;
+            in_mc  <= 4'd0;
+            in_fc  <= 4'd0;
+            in_b2  <= 1'b0;
+            in_up  <= 1'b0;
+            in_kc  <= '0;
+            in_k0  <= '0;
+            in_ka  <= '0;
+            in_kb  <= '0;
+            in_kna <= '0;
+            in_knb <= '0;
         end else if (load) begin
-            in_r  <= r;
-            in_s  <= s;
-            in_ma <= ma;
-            in_fa <= fa;
-            in_mc <= mc;
-            in_fc <= fc;
-            in_b2 <= b2;
-            in_up <= nb_up;
-            in_d  <= 6'(D_OFF_Q[8*band +: 8]);
+            in_r   <= r;
+            in_s   <= s;
+            in_mc  <= mc;
+            in_fc  <= fc;
+            in_b2  <= b2;
+            in_up  <= nb_up;
+            in_kc  <= k1 - KW'(8);
+            in_k0  <= k0;
+            in_ka  <= k1 + KW'(4);
+            in_kb  <= k0 - KW'(60);
+            in_kna <= k1 + KW'(8 * int'(mc) + 4);
+            in_knb <= k0 + KW'(8 * int'(fc) - 56);
         end
     end
 
@@ -112,9 +130,8 @@ module d_start #(
     // division, in bit widths that hold every value (not the 32 bits of
     // an int): floor(num / (8 c)) = floor(floor(num / 8) / c) for num > 0.
     // Every input is an argument, so that a continuous assignment follows
-    // each of them. Widths: 8 ma c <= 1800, 2 D c <= 1890, so p8 lies in
-    // -1890..1924 and after the period (at most 1924 + 1804) in 14 bits
-    // signed; y <= 481.
+    // each of them. Widths: p8 lies in -1890..1924 and after the period
+    // (at most 1924 + 1804) in 14 bits signed; y <= 481.
     function automatic logic [3:0] cpc_of(input logic [3:0] rb, input logic b2i, input logic upi,
                                           input logic [3:0] fci, input logic [3:0] si);
         if (!b2i) return upi ? fci - rb : rb - fci;
@@ -122,18 +139,18 @@ module d_start #(
     endfunction
 
     // {nxt, y[8:0]}
-    function automatic logic [9:0] stage1_of(input logic [3:0] c, input logic [3:0] mai,
-                                             input logic [3:0] fai, input logic [3:0] mci,
-                                             input logic [3:0] fci, input logic [5:0] di);
-        logic signed [13:0] p8, p8n, num, num_n;
+    function automatic logic [9:0] stage1_of(input logic [3:0] c,
+                                             input logic signed [KW-1:0] kc, input logic signed [KW-1:0] kz,
+                                             input logic signed [KW-1:0] ka, input logic signed [KW-1:0] kb,
+                                             input logic signed [KW-1:0] kna, input logic signed [KW-1:0] knb);
+        logic signed [13:0] cs, t_nxt, num, num_n;
         logic               nxt;
         logic [8:0]         y;
-        p8    = 14'sd8 * $signed({10'd0, mai}) * $signed({10'd0, c}) + 14'sd8 * $signed({10'd0, fai})
-                + 14'sd4 - 14'sd2 * $signed({8'd0, di}) * $signed({10'd0, c});
-        p8n   = p8 + 14'sd8 * $signed({10'd0, mci}) * $signed({10'd0, c}) + 14'sd8 * $signed({10'd0, fci}) + 14'sd4;
-        nxt   = (p8 < 14'sd8 * $signed({10'd0, c}));
-        num   = p8  - 14'sd60 + 14'sd4 * $signed({10'd0, c});
-        num_n = p8n - 14'sd60 + 14'sd4 * $signed({10'd0, c});
+        cs    = $signed({10'd0, c});
+        t_nxt = cs * 14'(kc) + 14'(kz);
+        num   = cs * 14'(ka) + 14'(kb);
+        num_n = cs * 14'(kna) + 14'(knb);
+        nxt   = (t_nxt < 14'sd0);
         if (nxt) num = num_n;
         y = (c == 4'd0 || num <= 14'sd0) ? 9'd0 : 9'(num >>> 3);
         return {nxt, y};
@@ -161,8 +178,8 @@ module d_start #(
     assign tl0 = {4'd0, in_mc} * {4'd0, cm0} + {4'd0, in_fc};
     assign tl1 = {4'd0, in_mc} * {4'd0, cm1} + {4'd0, in_fc};
     logic [9:0] s1_0, s1_1;
-    assign s1_0 = stage1_of(cm0, in_ma, in_fa, in_mc, in_fc, in_d);
-    assign s1_1 = stage1_of(cm1, in_ma, in_fa, in_mc, in_fc, in_d);
+    assign s1_0 = stage1_of(cm0, in_kc, in_k0, in_ka, in_kb, in_kna, in_knb);
+    assign s1_1 = stage1_of(cm1, in_kc, in_k0, in_ka, in_kb, in_kna, in_knb);
     assign ds0  = {div_of(s1_0[8:0], cm0), s1_0[9]};
     assign ds1  = {div_of(s1_1[8:0], cm1), s1_1[9]};
 

@@ -124,8 +124,9 @@ module set_follower #(
     //           before it; the history shifts at every edge
     //   dsum_r  S - S_cal, a flop
     //   prod_r  (4 n + 1) dsum_r, a flop
-    //   d_rel   prod_r - 4 W e (combinational, e = x_off as it stands now,
-    //           so that a step is counted at once and never asked twice)
+    //   d_rel   prod_r - 4 W e, compared with -TH, 0 and TH as prod_r against
+    //           thresholds in flops that follow e at the edge of each step
+    //           (so that a step is counted at once and never asked twice)
     // so a step asked at edge t weighs the A of the codes set at edge t - 4:
     // a lag of three updates behind the codes, against a window of W = 16.
     // The first-lock sum is used once the pipeline holds it (ok_d, two edges
@@ -154,8 +155,24 @@ module set_follower #(
     localparam int DW = SW + 8;
     logic signed [DW-1:0] dsum_r, prod_r, d_rel;
     assign d_rel = prod_r - DW'(x_off) * DW'(4 * W);
-    assign want  = a_cal_ok && ok_d[1] && ((d_rel >= DW'(TH)) || (d_rel <= -DW'(TH)));
-    assign up    = (d_rel > 0);
+    // The compares of d_rel with -TH, 0 and TH are made against thresholds
+    // kept in flops, 4 W e + TH, 4 W e and 4 W e - TH, each written with the
+    // e that x_off takes at the same edge (worked out for e - 1, e and e + 1
+    // and selected by the step), so that no subtraction of 4 W e lies in
+    // front of the compares and a step is still counted at once.
+    logic signed [DW-1:0] thr_hi, thr_mid, thr_lo;
+    assign want  = a_cal_ok && ok_d[1] && ((prod_r >= thr_hi) || (prod_r <= thr_lo));
+    assign up    = (prod_r > thr_mid);
+    // (d_rel itself: the logic bench's trace)
+    wire unused_drel = &{1'b0, d_rel};
+    // e after this edge: one step at most, saturating at -127..127
+    logic signed [7:0] x_dn, x_up, x_next;
+    assign x_dn   = (x_off != -8'sd127) ? x_off - 8'sd1 : x_off;
+    assign x_up   = (x_off != 8'sd127)  ? x_off + 8'sd1 : x_off;
+    assign x_next = !trk ? 8'sd0 : (stepped ? (up ? x_up : x_dn) : x_off);
+    function automatic logic signed [DW-1:0] t_of(input logic signed [7:0] e, input logic signed [DW-1:0] th);
+        return DW'(e) * DW'(4 * W) + th;
+    endfunction
 
     assign a_cal8 = 11'(s_cal >> (WIN_LOG2 - 3));
 
@@ -177,9 +194,16 @@ module set_follower #(
             ok_d     <= 2'b00;
             trk_n    <= (TRACK_PRESET == 1) ? 6'(W) : 6'd0;
             x_off    <= (TRACK_PRESET == 1) ? 8'(TP_XOFF) : 8'sd0;
+            thr_hi   <= t_of((TRACK_PRESET == 1) ? 8'(TP_XOFF) : 8'sd0, DW'(TH));
+            thr_mid  <= t_of((TRACK_PRESET == 1) ? 8'(TP_XOFF) : 8'sd0, '0);
+            thr_lo   <= t_of((TRACK_PRESET == 1) ? 8'(TP_XOFF) : 8'sd0, -DW'(TH));
             dsum_r   <= '0;
             prod_r   <= '0;
         end else begin
+            x_off   <= x_next;
+            thr_hi  <= !trk ? t_of(8'sd0, DW'(TH))  : (stepped ? (up ? t_of(x_up, DW'(TH))  : t_of(x_dn, DW'(TH)))  : t_of(x_off, DW'(TH)));
+            thr_mid <= !trk ? t_of(8'sd0, '0)   : (stepped ? (up ? t_of(x_up, '0)   : t_of(x_dn, '0))   : t_of(x_off, '0));
+            thr_lo  <= !trk ? t_of(8'sd0, -DW'(TH)) : (stepped ? (up ? t_of(x_up, -DW'(TH)) : t_of(x_dn, -DW'(TH))) : t_of(x_off, -DW'(TH)));
             dsum_r <= DW'(signed'({1'b0, s_now})) - DW'(signed'({1'b0, s_cal}));
             prod_r <= dsum_r * DW'(signed'({1'b0, n, 2'b01}));
             ok_d   <= {ok_d[0], a_cal_ok};
@@ -187,7 +211,6 @@ module set_follower #(
                 a_cal_ok <= 1'b0;
                 ok_d     <= 2'b00;
                 trk_n    <= 6'd0;
-                x_off    <= 8'sd0;
             end else begin
                 if (trk_n != 6'(W)) trk_n <= trk_n + 6'd1;
                 if (!a_cal_ok && locked && trk_n == 6'(W)) begin
@@ -195,9 +218,7 @@ module set_follower #(
                     s_cal    <= s_now;
                     a_cal_ok <= 1'b1;
                 end
-                // e counts the steps made, saturating at -127..127
-                if (stepped && up && x_off != 8'sd127)   x_off <= x_off + 8'sd1;
-                if (stepped && !up && x_off != -8'sd127) x_off <= x_off - 8'sd1;
+                // e counts the steps made, saturating at -127..127 (x_next)
             end
         end
     end

@@ -121,7 +121,7 @@ set dont_use {*x1p*_ASAP7* *xp*_ASAP7* SDF* ICG*}
 # The names the report script must print, each once (sta/report.tcl).
 set fig_names {unclocked_flops setup_wns_ps setup_tns_ps hold_wns_ps hold_tns_ps
     hold_wns_ps_reg2reg setup_wns_ps_clk_log setup_wns_ps_clk_hk setup_wns_ps_asynchronous
-    setup_violating_endpoints cells flops}
+    setup_violating_endpoints cells flops early_resolve_ps early_n_worst_ps early_s_worst_ps}
 
 proc run_corner {corner files} {
     global outdir libdir srcs sdc report dont_use fig_names
@@ -199,6 +199,9 @@ foreach {corner files} $libsets {
     puts "sta_setup_violating_endpoints_$corner = [dict get $figs setup_violating_endpoints]"
     puts "sta_cells_$corner = [dict get $figs cells]"
     puts "sta_flops_$corner = [dict get $figs flops]"
+    puts "sta_early_resolve_ps_$corner = [dict get $figs early_resolve_ps]"
+    puts "sta_early_n_worst_ps_$corner = [dict get $figs early_n_worst_ps]"
+    puts "sta_early_s_worst_ps_$corner = [dict get $figs early_s_worst_ps]"
     # the five worst setup endpoint groups, each at its worst path
     if {[catch {sta::worst_groups $paths 5} worst]} { fail "sta ($corner): $worst" }
     set n 0

@@ -12,14 +12,19 @@ create_clock -name clk_hk  -period 10000 [get_ports {in_vec[16]}]
 # between them is timed. The logic synchronises every crossing itself
 # (rtl/README.md, Clocks, resets, crossings):
 #   clk_log to clk_hk: the Gray counter of clk_log (gray_counter) through two
-#     clk_hk flops in lock_detect; the register snapshot of regs, loaded by
-#     clk_hk only on a returned acknowledge (held still since the request);
-#   clk_hk to clk_log: lor, freq_good and freq_bad (lock_detect), each a
-#     clk_hk flop through two clk_log flops alone; the register controls
-#     through the request/acknowledge toggle pair of regs, each toggle through
-#     two flops, the bundled data held still from the request to the
-#     acknowledge;
-#   rst_n: asynchronous assert, release through rst_sync in each domain.
+#     synchronisers of two flops in lock_detect, one on each edge of clk_hk;
+#     the frequency verdict's freq_done through two clk_hk flops, the count
+#     and the verdict bundled data (still since freq_done rose); the register
+#     snapshot of regs, loaded by clk_hk only on a returned acknowledge (held
+#     still since the request);
+#   clk_hk to clk_log: lor, a clk_hk flop, through two clk_log flops (in the
+#     top, and again in lock_detect); the housekeeping toggle, one bit through
+#     two flops; the register controls through the request/acknowledge
+#     toggle pair of regs, each toggle through two flops, the bundled data
+#     held still from the request to the acknowledge; strobe_en's
+#     asynchronous clear from lor while clk_log is stopped (loquart_ctrl);
+#   rst_n: asynchronous assert, release through rst_tree (clk_log) and
+#     rst_sync (clk_hk).
 set_clock_groups -asynchronous -group {clk_log} -group {clk_hk}
 
 # Inputs. The TDC word q[15:0] and the detector's early come from the analog

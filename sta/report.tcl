@@ -46,6 +46,25 @@ foreach clk {clk_log clk_hk asynchronous} {
     if {[llength $ends] == 0} { puts "sta_error no setup path in group $clk"; exit 1 }
     puts "sta_fig setup_wns_ps_$clk = [format %.1f [get_property [lindex $ends 0] slack]]"
 }
+# The crossing of early (docs/design.md, The crossing of early): the slack
+# of the path from the first flop on the detector's sample (early_n, clk_log's
+# fall) to the second (early_s, the next fall), the time beyond clock to
+# output and setup that a metastable early_n has to resolve in tracking; and
+# the worst setup slack of any path from early_n (the alignments' select)
+# and from early_s (tracking's select). A missing flop is an error.
+foreach {fig from to} {early_resolve_ps early_n_reg early_s_reg early_n_worst_ps early_n_reg {} early_s_worst_ps early_s_reg {}} {
+    set fp [get_pins -hierarchical *u_sequencer.$from/CLK]
+    if {[llength $fp] != 1} { puts "sta_error no single flop $from"; exit 1 }
+    if {$to ne ""} {
+        set tp [get_pins -hierarchical *u_sequencer.$to/D]
+        if {[llength $tp] != 1} { puts "sta_error no single flop $to"; exit 1 }
+        set pe [find_timing_paths -path_delay max -from $fp -to $tp -group_path_count 1]
+    } else {
+        set pe [find_timing_paths -path_delay max -from $fp -group_path_count 1 -endpoint_path_count 1]
+    }
+    if {[llength $pe] == 0} { puts "sta_error no path for $fig"; exit 1 }
+    puts "sta_fig $fig = [format %.1f [get_property [lindex $pe 0] slack]]"
+}
 set nviol 0
 foreach pe [find_timing_paths -path_delay max -group_path_count 100000 -endpoint_path_count 1 -slack_max 0] { incr nviol }
 puts "sta_fig setup_violating_endpoints = $nviol"
