@@ -1287,41 +1287,50 @@ timed. No buffering or sizing is done (no repair), so a net keeps one drive
 cell whatever its fanout: the logic is built so that no timed net needs a
 buffer tree (below).
 
-Run: `make sta` on the tree of commit 2adddbe (the RTL of ce96150 is the
-same), 111 s on one thread (load about 13). 6,579 cells, 795 flops (all
+Run: `make sta` on the tree of commit df5f875 (the restructured logic with
+the band search, below-range, loss-of-reference and override work merged
+in), 112 s on one thread (load about 12). 7,272 cells, 883 flops (all
 DFFASRHQNx1, the kit's flop with asynchronous set and reset, its unused pin
-tied). Before (commit 3845df0): 5,122 cells, 668 flops.
+tied). Before (commit 3845df0): 5,122 cells, 668 flops. On 2adddbe, before
+the merge (the former band_search), SS was -328.2 ps with the same single
+failing group.
 
 | Figure | SS | FF | SS, 3845df0 | FF, 3845df0 |
 |---|---|---|---|---|
-| setup WNS (ps) | -328.2 | +437.0 | -2438.1 | -750.9 |
-| setup TNS (ps) | -1816.6 | 0.0 | -527676.6 | -6894.1 |
+| setup WNS (ps) | -495.7 | +455.2 | -2438.1 | -750.9 |
+| setup TNS (ps) | -2888.9 | 0.0 | -527676.6 | -6894.1 |
 | setup endpoints violating | 6 | 0 | 619 | 10 |
-| clk_log setup WNS (ps) | -328.2 | +437.0 | -2438.1 | -750.9 |
-| clk_hk setup WNS (ps) | +9307.1 | +9669.8 | +9304.6 | +9669.9 |
-| reset recovery WNS (ps) | +524.1 | +764.6 | -1696.1 | -185.6 |
+| clk_log setup WNS (ps) | -495.7 | +455.2 | -2438.1 | -750.9 |
+| clk_hk setup WNS (ps) | +4724.4 | +4874.7 | +9304.6 | +9669.9 |
+| reset recovery WNS (ps) | +180.1 | +764.6 | -1696.1 | -185.6 |
 | hold WNS (ps), ports included | +10.6 | +2.9 | +10.6 | +2.9 |
 | hold WNS (ps), register to register | +69.5 | +27.4 | +98.5 | +40.7 |
 | hold TNS (ps) | 0.0 | 0.0 | 0.0 | 0.0 |
+| early_n to early_s (ps, the crossing's resolution) | +1402.0 | +1510.4 | | |
+| worst from early_n (ps) | +105.9 | +455.2 | | |
+| worst from early_s (ps) | +163.2 | +496.0 | | |
 
-The worst setup endpoint groups (an endpoint group: one register, its bit
-index dropped), each at its worst path; depth in cells between the
-launching flop and the capturing pin:
+(clk_hk's half-period paths, lock_detect's flops on both housekeeping
+edges, give its WNS now.) The worst setup endpoint groups (an endpoint
+group: one register, its bit index dropped), each at its worst path; depth
+in cells between the launching flop and the capturing pin:
 
 | | SS: end (start), slack, depth | FF: end (start), slack, depth |
 |---|---|---|
-| 1 | u_sequencer.b (u_band_search.codes), -328.2 ps, 48 | u_sequencer.m2g (early_n), +437.0 ps, 8 |
-| 2 | u_sequencer.p0 (u_band_search.codes), -281.2 ps, 47 | u_sequencer.m2 (early_n), +463.9 ps, 9 |
-| 3 | u_follower.x_off (u_follower.x_off), +41.1 ps, 33 | u_sequencer.al_id (early_n), +486.5 ps, 7 |
-| 4 | u_sequencer.m1g (u_d_start.in_fc, two clocks), +51.0 ps, 68 | u_sequencer.cpc (early_n), +487.0 ps, 7 |
-| 5 | u_sequencer.m2g (early_n), +85.8 ps, 8 | u_sequencer.x_cnt (early_n), +489.3 ps, 9 |
+| 1 | u_sequencer.b (bs_wr), -495.7 ps, 54 | u_sequencer.m2g (early_n), +455.2 ps, 10 |
+| 2 | u_sequencer.p0 (bs_wr), -484.7 ps, 53 | u_sequencer.m1g (early_n), +465.6 ps, 11 |
+| 3 | u_sequencer.m1g (u_d_start.in_fc, two clocks), +57.9 ps, 62 | u_sequencer.cpc (early_n), +480.7 ps, 8 |
+| 4 | u_sequencer.m1 (u_d_start.in_fc, two clocks), +96.8 ps, 61 | u_sequencer.t_lsb (early_n), +487.5 ps, 8 |
+| 5 | u_sequencer.m2g (early_n), +107.3 ps, 9 | u_sequencer.f1 (early_n), +488.1 ps, 10 |
 
-FF meets setup everywhere. At SS only the band choice fails: band_search's
-choice (rtl/band_search.sv, not changed here) compares the eight bands'
-codes in one chain of 47 to 48 cells at the edge that ends the sweep, into
-b, p0 and, 40 ps and more above them, the state; a running best kept at each
-write, so that the last edge compares only the stored best with the codes
-read at it, would take it out. Everything else has at least +41.1 ps at SS.
+FF meets setup everywhere. At SS only the band choice fails:
+band_search's choice (rtl/band_search.sv, not changed here) compares the
+eight bands' codes in one chain at the edge that ends the sweep, with the
+code being written at that edge and band 7's candidate taken in, 53 to 54
+cells into b and p0 (the run to run spread of abc moved it between -328 and
+-568 ps over the runs of this work); a running best kept at each write, so
+that the last edge compares only the stored best with the codes read at
+it, would take it out. Everything else has at least +57.9 ps at SS.
 
 What the logic does for it (rtl/sequencer.sv and its units):
 
@@ -1340,22 +1349,25 @@ What the logic does for it (rtl/sequencer.sv and its units):
 - CPC, T_lsb and d's start (rtl/d_start.sv, the division by 8 CPC) are
   worked out for both results of b's last bit from inputs copied where b
   decides its second-last bit, two logic clocks before the last: a
-  multicycle path of two (68 cells at SS, +51.0 ps). Checked against the
+  multicycle path of two (62 cells at SS, +57.9 ps), the start written as
+  products of CPC with coefficients taken at the load. Checked against the
   former arithmetic on 200,000 random inputs (a scratch bench, not
   committed): no difference.
 - Tracking: both steps of each path and their multiplexer rules are worked
   out from the flops (rtl/step_cand.sv), the rule from the TDC word and its
   period code one edge old (flops q_r, code_r), and the sample selects.
 - The set path follower (rtl/set_follower.sv) is a pipeline: A from a flop
-  of the codes, S - S_cal and (4 n + 1) (S - S_cal) each a flop; e saturates
-  at -127..127 and d_rel cannot overflow (its bounds in the header). Its
-  decisions weigh A three updates old.
+  of the codes, S - S_cal and (4 n + 1) (S - S_cal) each a flop, compared
+  with thresholds in flops that follow e at each step; e saturates at
+  -127..127 and d_rel cannot overflow (its bounds in the header). Its
+  decisions weigh A three updates old. The logic bench's 98 cases gave the
+  same output, line for line, before and after the thresholds.
 - The code outputs come straight from flops: m1 and m2 Gray-coded before
   flops of their own (m1g, m2g) instead of an XOR after the flops.
 - The reset: clk_log's synchroniser releases through ten flops in parallel
-  (rtl/rst_tree.sv), one a group of flops, so the worst recovery path is an
-  INVx1 driving 159 reset pins of the state machine (+524.1 ps at SS)
-  instead of one driving 487; the falling-edge flops early_n and early_s
+  (rtl/rst_tree.sv), one a group of flops, so that no INVx1 drives all the
+  reset pins (one drove 487 before; +180.1 ps recovery at SS now, the
+  follower's branch the worst); the falling-edge flops early_n and early_s
   have a branch of their own.
 
 Not in the estimate: wire, clock skew and the flow's repair, hold at the
@@ -1377,14 +1389,17 @@ second flop takes it.
 
 - Tracking: early_s takes early_n at the next falling edge, a whole logic
   clock later, with nothing between them: beyond clock-to-output and setup
-  the path has 1410.6 ps at SS and 1514.9 ps at FF at 5.0 GHz (`make sta`,
-  the path early_n to early_s; more at lower frequencies, a logic clock is
-  8 input periods). early_s then only selects between the precomputed
-  steps, with +164.8 ps (SS) and +476.5 ps (FF) to spare in half a period.
+  the path has 1402.0 ps at SS and 1510.4 ps at FF at 5.0 GHz (`make sta`,
+  sta_early_resolve_ps; more at lower frequencies, a logic clock is 8 input
+  periods). early_s then only selects between the precomputed steps, with
+  +163.2 ps (SS) and +496.0 ps (FF) to spare in half a period
+  (sta_early_s_worst_ps).
 - The alignments' searches take early_n at the next rise, half a period
-  after the sample, through the select only: +85.8 ps at SS and +437.0 ps at
-  FF beyond clock-to-output, select and setup at 5.0 GHz (+619 ps more at
-  3.0 GHz). A second flop there would make each search step three logic
+  after the sample, through the select only: +105.9 ps at SS and +455.2 ps
+  at FF beyond clock-to-output, select and setup at 5.0 GHz
+  (sta_early_n_worst_ps; 533 ps more at 3.0 GHz). That is the margin of
+  the alignments' crossing: a metastable early_n has that time, not a
+  logic clock, to resolve. A second flop there would make each search step three logic
   clocks instead of two, 17 logic clocks (136 input cycles) more in the
   cold start, past the 512-cycle lock time.
 - The cost in tracking: a loop delay of three updates instead of two (the
@@ -1403,6 +1418,14 @@ second flop takes it.
   in neither over 200 updates, but at ss 5.0 GHz it had taken one step
   before the checks began (e = 1, placement 5.70 ps against -0.07 before,
   inside the bench's 6 ps).
+- The model bench at tt (`signoff sim signoff/loquart.toml model --corner
+  tt_0p70V_25C --out build/signoff/model_tt` on commit ce96150, 661 s, load
+  about 11): lock_cycles 436 (420 before, commit 3880686), relock_cycles 72
+  (56), min_pulse_pct 48.85 (49.03), lor_flag_hk_cycles 4, lor_parked_low
+  1, edge_errors 0 and below_range_flag 1 as before; the placement error
+  over the last 64 cycles -8.6 / -6.3 / -3.7 ps at 3.0 / 4.0 / 5.0 GHz
+  (-9.0 / -3.6 / -3.7 before): 2.7 ps more at 4.0 GHz, about half a fine
+  code, not analysed here (the follower's wider dither is a candidate).
 
 ## The logic: band search, below range, loss of reference, the override and the logic bench
 

@@ -35,14 +35,22 @@ Fix (commits 7226fbb, 2adddbe; docs/design.md, Logic timing estimate):
   (rtl/rst_tree.sv).
 Result, `make sta` on 2adddbe: setup WNS -328.2 ps at SS (6 endpoints),
 +437.0 ps at FF (none), recovery +524.1 / +764.6 ps, hold +10.6 / +2.9 ps.
+After the merge with the band search, below-range and loss-of-reference
+work, with d's start as products of CPC and the follower's compares against
+thresholds in flops (commit df5f875): -495.7 ps at SS (6 endpoints, the
+band choice alone), +455.2 ps at FF, recovery +180.1 / +764.6 ps;
+everything but the band choice at least +57.9 ps at SS.
 Attempts on the way (same run folder, build/sta): the first restructuring
 (-1331.8 / -221.7 ps, the sample still in front of the shared division),
 the and-or select (-385.8 / +436.3 ps), d's start as a two-stage pipeline
 (-351.6 ps at SS, its first stage 37 cells, and recovery -173.9 ps with
-eight reset branches).
+eight reset branches), the merge before the last two changes (-567.5 ps at
+SS in the band choice, d's start -46.4 ps and the follower's e -63.9 ps in
+between runs).
 
 Still open: the band choice of rtl/band_search.sv (not changed here), one
-chain of 47 to 48 cells over the eight bands' codes at the edge that ends
-the sweep, into b and p0 (-328.2 and -281.2 ps at SS). A running best kept
-at each write would leave the last edge only the stored best against the
-codes read at it.
+chain of 53 to 54 cells over the eight bands' codes, the code written at the
+choosing edge and band 7's candidate, at the edge that ends the sweep, into
+b and p0 (-495.7 and -484.7 ps at SS; between -328 and -568 ps over the
+runs, abc's spread). A running best kept at each write would leave the last
+edge only the stored best against the codes read at it.
