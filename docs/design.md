@@ -1380,10 +1380,10 @@ through two clk_log flops:
   In the bench the verdict stood at 316, 324 and 332 input cycles after
   reference valid at 3.0, 4.0 and 5.0 GHz (the same at every corner), and a
   fail at 300 input cycles at 2.8 GHz (count 31) and 284 at 2.6 GHz (count
-  30); the alignments end at input cycle 388 in every lock case, so the
-  check never holds the calibration (state FREQ is not entered) and lock
-  stays at 421 input cycles. A retry of 64 input cycles (below) does not
-  reach it either.
+  30); the alignments ended at input cycle 388 in the nine cold starts at
+  3.0, 4.0 and 5.0 GHz at the three corners, so the check did not hold the
+  calibration (state FREQ not entered) and lock stayed at 421 input cycles;
+  a retry (64 input cycles, below) only moves the alignments' end later.
 - Upper check. The first FREQ_HI_WIN = 2 housekeeping cycles must count at
   most FREQ_MAX = 15: 5.0 GHz counts 12 or 13, inputs up to 5.6 GHz (14)
   pass and every input over 6.4 GHz fails. So the line's reach above the
@@ -1406,9 +1406,9 @@ each corner (lock_tt_3p0, lock_ss_3p0, lock_ff_3p0 and the sweep's place_C_30).
 
 lor was set at the fourth housekeeping edge after the last count change
 (the fifth where the first synchroniser flop resolved the changing bit the
-old way); the bench's one stop phase showed 35.0 ns, and over 120 stop
-phases it had been 39.63 ns at worst against the 40 ns of four housekeeping
-cycles. The Gray count is now sampled on both edges of clk_hk (two
+old way); the bench's one stop phase showed 35.0 ns, and a design review's
+sweep over 120 stop phases gave 39.63 ns at worst against the 40 ns of four
+housekeeping cycles. The Gray count is now sampled on both edges of clk_hk (two
 synchronisers of two flops, one on each edge), and lor is set at the first
 rising edge at which either chain has seen two equal samples (cleared when
 both move again). Latency from the last count change t_e: within
@@ -1473,8 +1473,8 @@ steps of the period path + set-path carries), qR = (n + 1/4) rate 88 / lsb
 qD = |1 - fine1_gain| (n + 1/4) |dT| / lsb. The bench takes nt, rem3, moves,
 CPC and r_d from the logic at the end of d (for the arithmetic of the budget
 only) and judges every settled strobe edge (16 input cycles after the set
-path's last change; 512 after a period step) against it. Static budgets ran
-4.60 to 12.05 ps (ff 3.0 to ss 4.35 GHz); the ramps' worst placements
+path's last change; 512 after a period step) against it. The named cases'
+static budgets ran 4.60 to 12.05 ps (ff 3.0 to ss 4.35 GHz); the ramps' worst placements
 (7.24, -7.93, -14.13 and -13.28 ps at tt 3.2, tt 4.4, ss 4.0 and ss 5.0 GHz)
 were within budgets of 21.5 to 28.3 ps there, the step cases' (-5.70 ps at tt
 4.0 GHz +2%, -7.26 ps at ff 4.0 GHz -2%) within theirs. The former flat
