@@ -33,15 +33,17 @@
 //
 // Clocks and resets
 //   clk_log (input clock / 8) and clk_hk (100 MHz housekeeping). rst_n is
-//   asynchronous; each domain has its own synchroniser (rst_sync:
-//   asynchronous assert, release on the domain's own edge): RST_STAGES flops
-//   for clk_log (0 allowed: the TSPC divider that makes clk_log shares rst_n,
-//   so clk_log has no edge until after the release), 2 for clk_hk.
+//   asynchronous; each domain has its own synchroniser (asynchronous assert,
+//   release on the domain's own edge): rst_tree for clk_log, RST_STAGES
+//   flops with the second fanned out over R_N flops, one a group of flops
+//   (0 allowed: the TSPC divider that makes clk_log shares rst_n, so clk_log
+//   has no edge until after the release), rst_sync with 2 for clk_hk.
 //   Every code and flag leaves from a flop of clk_log that changes at its
 //   rising edge (decision D1), except strobe_en's asynchronous park (lor while
 //   clk_log is stopped) and the clk_hk flops lor and the register read data.
-//   early is sampled at clk_log's falling edge (decision D5), the TDC word
-//   through two flops.
+//   early is sampled at clk_log's falling edge (decision D5) and again at
+//   the next falling edge for tracking (sequencer.sv), the TDC word through
+//   two flops. m1 and m2 leave Gray-coded from flops of their own.
 //
 // Ports (for d_cosim: only vectors, none wider than 32 bits, because the
 // Icarus shim of d_cosim carries one 32-bit word per port; the ports map to
@@ -81,7 +83,11 @@
 //   RST_STAGES     clk_log reset synchroniser flops, 0 or 2
 //   N_VOTE, A_OFF_Q, D_OFF_Q, OUT_CODES, PD_OFF_8, CPC_MIN, CPC_MAX, MAX_RETRY: see sequencer
 //   MIN_CELLS      see band_search
-//   LOCK_WIN, LOR_K, FREQ_WIN, FREQ_MIN, FREQ_MAX: see lock_detect
+//   LOCK_WIN, LOR_K, FREQ_WIN, FREQ_MIN, FREQ_MAX: see lock_detect (LOCK_WIN
+//                  5 here: tracking's loop delay of three updates makes runs
+//                  of four updates in one direction in the logic bench's model,
+//                  and more on the transistors)
+//   FREQ_TMO       see sequencer
 module loquart_ctrl #(
     parameter int          START_PRESET = 0,
     parameter int          M2_PRESET    = 7,
@@ -104,8 +110,9 @@ module loquart_ctrl #(
     parameter int          CPC_MIN      = 3,
     parameter int          CPC_MAX      = 15,
     parameter int          MAX_RETRY    = 8,
+    parameter int          FREQ_TMO     = 64,
     parameter int          MIN_CELLS    = 8,
-    parameter int          LOCK_WIN     = 3,
+    parameter int          LOCK_WIN     = 5,
     parameter int          LOR_K        = 1,
     parameter int          FREQ_WIN     = 9,
     parameter int          FREQ_MIN     = 33,
@@ -149,10 +156,23 @@ module loquart_ctrl #(
     wire [3:0]  reg_addr  = reg_vec[11:8];
     wire [7:0]  reg_wdata = reg_vec[7:0];
 
-    // Resets
-    logic rst_log_n, rst_hk_n;
-    rst_sync #(.STAGES(RST_STAGES)) u_rst_log (.clk(clk_log), .rst_n_in(rst_n), .rst_n_out(rst_log_n));
+    // Resets. clk_log's reset leaves the synchroniser on one flop a group of
+    // flops (rst_tree: R_N branches), so that no one net carries every reset
+    // pin of the domain:
+    //   rst_v[0]  the sequencer's state machine     rst_v[1]  its follower
+    //                                                         (set_follower)
+    //   rst_v[2]  the detector's falling-edge flops (early_n, early_s)
+    //   rst_v[3]  period_encode                     rst_v[4]  lock_detect
+    //   rst_v[5]  gray_counter and the lor flops    rst_v[6]  regs (clk_log side)
+    //   rst_v[7]  strobe_en's clear (strobe_clr_n)
+    //   rst_v[8]  the sequencer's units calc_x and d_start
+    //   rst_v[9]  band_search and the rule's copy of the TDC word (q_r, code_r)
+    localparam int R_N = 10;
+    logic [R_N-1:0] rst_v;
+    logic rst_log_n, rst_hk_n;   // rst_log_n: the preset start's fine_ctrl
+    rst_tree #(.STAGES(RST_STAGES), .N(R_N)) u_rst_log (.clk(clk_log), .rst_n_in(rst_n), .rst_n_out(rst_v));
     rst_sync #(.STAGES(2))          u_rst_hk  (.clk(clk_hk),  .rst_n_in(rst_n), .rst_n_out(rst_hk_n));
+    assign rst_log_n = rst_v[0];
 
     // TDC reading
     logic [15:0] q_s;
@@ -161,7 +181,7 @@ module loquart_ctrl #(
 
     period_encode u_period_encode (
         .clk      (clk_log),
-        .rst_n    (rst_log_n),
+        .rst_n    (rst_v[3]),
         .q_raw    (q),
         .q_s      (q_s),
         .q_valid  (q_valid),
@@ -175,7 +195,7 @@ module loquart_ctrl #(
     logic [5:0] freq_cnt;
     logic       upd, upd_up, upd_coarse, lock_clr, locked_c;
 
-    gray_counter #(.WIDTH(4)) u_gray (.clk(clk_log), .rst_n(rst_log_n), .gray(gray));
+    gray_counter #(.WIDTH(4)) u_gray (.clk(clk_log), .rst_n(rst_v[5]), .gray(gray));
 
     lock_detect #(
         .LOCK_WIN (LOCK_WIN),
@@ -186,7 +206,7 @@ module loquart_ctrl #(
         .GRAY_W   (4)
     ) u_lock_detect (
         .clk        (clk_log),
-        .rst_n      (rst_log_n),
+        .rst_n      (rst_v[4]),
         .upd        (upd),
         .up         (upd_up),
         .coarse     (upd_coarse),
@@ -216,8 +236,8 @@ module loquart_ctrl #(
     // lor falling while restarted = 1 and restarted falling while lor = 0
     // leave it high. It is a reset-like path: not timed, as rst_n.
     logic lor_meta, lor_l, restarted;
-    always_ff @(posedge clk_log or negedge rst_log_n) begin
-        if (!rst_log_n) begin
+    always_ff @(posedge clk_log or negedge rst_v[5]) begin
+        if (!rst_v[5]) begin
             lor_meta   <= 1'b0;
             lor_l      <= 1'b0;
             restarted  <= 1'b0;
@@ -227,7 +247,7 @@ module loquart_ctrl #(
             restarted  <= lor_l;
         end
     end
-    wire strobe_clr_n = rst_log_n & ~(lor & ~restarted);
+    wire strobe_clr_n = rst_v[7] & ~(lor & ~restarted);
 
     // Register block
     logic       soft_rst, force_park, ovr_en, ovr_hb;
@@ -248,7 +268,7 @@ module loquart_ctrl #(
         .freq_valid   (freq_valid),
         .freq_ok      (freq_good),
         .clk          (clk_log),
-        .rst_n        (rst_log_n),
+        .rst_n        (rst_v[6]),
         .snap         (snap),
         .soft_rst     (soft_rst),
         .force_park   (force_park),
@@ -264,7 +284,7 @@ module loquart_ctrl #(
     // Codes and flags of the chosen start
     logic [2:0] b;
     logic       hb, strobe_en, locked, cal_fail, pd_dsel, pd_csel, rule_wait, clamp;
-    logic [3:0] m1, f1, m2, f2, coarse_steps, state, cpc_o;
+    logic [3:0] m1, f1, m2, f2, m1g, m2g, coarse_steps, state, cpc_o;
     logic [5:0] period_h;
     logic [7:0] t_lsb, x_code;
     logic [1:0] x_nt;
@@ -292,6 +312,8 @@ module loquart_ctrl #(
                 .m2           (m2),
                 .f            (f2),
                 .f1           (f1),
+                .m1g          (m1g),
+                .m2g          (m2g),
                 .rule_wait    (rule_wait),
                 .locked       (locked),
                 .coarse_steps (coarse_steps)
@@ -311,7 +333,7 @@ module loquart_ctrl #(
                 if (!rst_log_n) strobe_en <= 1'b1;
                 else            strobe_en <= !force_park && !lor_l;
             end
-            wire unused_park = &{1'b0, strobe_clr_n, restarted};
+            wire unused_park = &{1'b0, strobe_clr_n, restarted, rst_v[2:1], rst_v[9:8]};
             assign cal_fail = 1'b0;
             assign pd_dsel  = 1'b0;
             assign pd_csel  = 1'b0;
@@ -342,6 +364,7 @@ module loquart_ctrl #(
                 .CPC_MIN    (CPC_MIN),
                 .CPC_MAX    (CPC_MAX),
                 .MAX_RETRY  (MAX_RETRY),
+                .FREQ_TMO   (FREQ_TMO),
                 .LAND_CELLS (LAND_CELLS),
                 .MIN_CELLS  (MIN_CELLS),
                 .TRACK_PRESET (START_PRESET == 2 ? 1 : (START_PRESET == 3 ? 2 : 0)),
@@ -362,7 +385,11 @@ module loquart_ctrl #(
                 .TP_DBITS   (START_PRESET == 3 ? DBITS : 4)
             ) u_sequencer (
                 .clk          (clk_log),
-                .rst_n        (rst_log_n),
+                .rst_n        (rst_v[0]),
+                .rst_u_n      (rst_v[1]),
+                .rst_e_n      (rst_v[2]),
+                .rst_c_n      (rst_v[8]),
+                .rst_b_n      (rst_v[9]),
                 .clear        (soft_rst),
                 .q_s          (q_s),
                 .code_now     (code_now),
@@ -386,6 +413,8 @@ module loquart_ctrl #(
                 .f1           (f1),
                 .m2           (m2),
                 .f2           (f2),
+                .m1g          (m1g),
+                .m2g          (m2g),
                 .pd_dsel      (pd_dsel),
                 .pd_csel      (pd_csel),
                 .strobe_en    (strobe_en),
@@ -410,7 +439,7 @@ module loquart_ctrl #(
             assign locked = locked_c;
             // the sweep reads its first band three edges after reset, when
             // q_s is valid anyway
-            wire unused_cold = &{1'b0, q_valid};
+            wire unused_cold = &{1'b0, q_valid, rst_log_n};
         end
     endgenerate
 
@@ -418,8 +447,9 @@ module loquart_ctrl #(
     assign snap = {x_off, a_cal8[7:0], 4'd0, a_cal_ok, a_cal8[10:8], x_code, t_lsb, x_nt, period_h, cpc_o, hb, b, m2, f2, m1, f1,
                    state, strobe_en, cal_fail, clamp, locked};
 
-    // Output packing. The multiplexer selects leave Gray-ordered.
-    assign out_vec  = {b, hb, m1 ^ (m1 >> 1), f1, m2 ^ (m2 >> 1), f2};
+    // Output packing. The multiplexer selects leave Gray-ordered, from flops
+    // of their own (m1g, m2g: coded before the flop).
+    assign out_vec  = {b, hb, m1g, f1, m2g, f2};
     assign en_vec   = EN_MASK;
     assign stat_vec = {strobe_en, locked, lor, cal_fail, pd_dsel, pd_csel, rule_wait,
                        period_code, coarse_steps};
