@@ -193,6 +193,7 @@ module logic_tb;
     real     worst_place = 0.0;   // worst static placement (judged)
     real     worst_drift = 0.0;   // worst placement once the set path follows (judged)
     real     worst_tol = 0.0;     // the tolerance at the worst drift edge
+    real     worst_unsettled = 0.0;   // worst placement of the edges not judged (printed)
     bit      in_ramp = 0;         // the period has moved from the calibrated one
     real     ramp_rate = 0.0;     // ps a cycle while ramping
     real     min_pulse_pct = 100.0;
@@ -295,7 +296,10 @@ module logic_tb;
             err = ph - tper / 4.0;
             if (err > tper / 2.0) err = err - tper;
             n_place++;
-            if (in_cycles - last_set_chg >= 16 && in_cycles >= settle_until) begin
+            if (!(in_cycles - last_set_chg >= 16 && in_cycles >= settle_until)) begin
+                // not settled: printed by the step cases, not judged
+                if ((err < 0 ? -err : err) > (worst_unsettled < 0 ? -worst_unsettled : worst_unsettled)) worst_unsettled = err;
+            end else begin
                 tol = place_tol();
                 n_judged++;
                 if (!in_ramp && set_changes == 0) begin
@@ -460,7 +464,7 @@ module logic_tb;
         h.model.clear_state();
         tper = 1000.0 / f_ghz;
         s_seen_rise = 0; s_seen_fall = 0;
-        worst_place = 0.0; worst_drift = 0.0; worst_tol = 0.0; in_ramp = 0; ramp_rate = 0.0;
+        worst_place = 0.0; worst_drift = 0.0; worst_tol = 0.0; worst_unsettled = 0.0; in_ramp = 0; ramp_rate = 0.0;
         n_place = 0; n_judged = 0; n_static = 0; sum_static = 0.0; min_pulse_pct = 100.0;
         settle_until = 0; last_set_chg = 0; cap_valid = 0; q_static = 0.0; q_sigma2 = 0.0; q_sys = 0.0;
         t_cal = 1000.0 / f_ghz; band_half = -1; n_retry = 0;
@@ -999,8 +1003,8 @@ module logic_tb;
                            x1 - x0, target, 1.25 + real'(nn)));
         $display("  %s: period %0.1f -> %0.1f ps, n = %0d; the set path moved %0d input cycles after the step, %0d -> %0d fine codes (the rule: %0.2f codes), e %0d -> %0d, %0d changes",
                  name, t_old, tper, nn, moved_at, x0, x1, target, e0, e1, set_changes - n0);
-        $display("  %s: worst placement from 512 to 912 input cycles after the step: %0.2f ps (judged, the budget there %0.2f ps)",
-                 name, worst_drift, worst_tol);
+        $display("  %s: worst placement from 512 to 912 input cycles after the step: %0.2f ps (judged, the budget there %0.2f ps); in the first 512: %0.2f ps (printed, not judged)",
+                 name, worst_drift, worst_tol, worst_unsettled);
         end_case(0);
     endtask
 

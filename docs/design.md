@@ -1457,7 +1457,7 @@ through two clk_log flops:
   fail at 300 input cycles at 2.8 GHz (count 31) and 284 at 2.6 GHz (count
   30); the alignments ended at input cycle 388 in the nine cold starts at
   3.0, 4.0 and 5.0 GHz at the three corners, so the check did not hold the
-  calibration (state FREQ not entered) and lock stayed at 421 input cycles;
+  calibration (state FREQ not entered) and lock came at 437 input cycles;
   a retry (64 input cycles, below) only moves the alignments' end later.
 - Upper check. The first FREQ_HI_WIN = 2 housekeeping cycles must count at
   most FREQ_MAX = 15: 5.0 GHz counts 12 or 13, inputs up to 5.6 GHz (14)
@@ -1493,7 +1493,7 @@ input 24 times, at k * 10.5 ns / 24 after a rising edge of clk_hk and then
 after the input's next falling edge, and judges each stop against both the
 specification's 40 ns and the design's 35 ns: lor came 24.12 to 34.62 ns
 after the last input edge (printed as lor_latency_ns = 34.62), relock within
-57 input cycles of each restart. The park's asynchronous clear
+73 input cycles of each restart. The park's asynchronous clear
 (strobe_clr_n = rst_log_n & ~(lor & ~restarted), rtl/loquart_ctrl.sv) is the
 one path from clk_hk into clk_log that is not synchronised: it asserts only
 while clk_log is stopped and releases on restarted, a clk_log flop; its
@@ -1502,12 +1502,14 @@ crossing list of sta/loquart.sdc does not name it yet).
 
 ### Retries and lock time
 
-Every lock case locked at exactly 421 input cycles: none made a retry. A
+Every lock case locked at the same input cycle (421, now 437 with the lock
+window of five updates): none made a retry. A
 sweep of the cold start from 2.95 to 5.0 GHz by 0.1 GHz at each corner found
 one: ss 4.35 GHz, where the insertion alignment's start estimate lies over
 its fine range (one coarse retry of d, 64 input cycles). Case retry_ss_4p35
-requires a retry and locks at 485 input cycles, within the 512 of the
-lock-time row. With the second flop on the detector's sample and the lock
+requires a retry and locks at 501 input cycles (tracking from input cycle
+452), within the 512 of the lock-time row by 11 cycles: a second retry, or
+a lock window longer by two updates, would not fit. With the second flop on the detector's sample and the lock
 window of 5 (Logic timing estimate, The crossing of early) every lock case
 locks at 437 input cycles and retry_ss_4p35 at 501 (`make logic-bench` on
 the merge of the two, 98 cases, failures = 0).
@@ -1523,7 +1525,7 @@ before, band 0 went out one logic clock before strobe_en fell, which gave
 two runts at ff 4.0 GHz (docs/failures/logic_ovr_release_band.md). Cases
 ovr_tt_4p0 and ovr_ff_4p0 walk both paths two cells (209 input cycles at
 tt) with the code-step and select checks on, and lock again after the
-release (457 input cycles at tt). At ss 5.0 GHz the walk's set-path carry
+release (488 input cycles after the release's write at tt and ff). At ss 5.0 GHz the walk's set-path carry
 up from fine code 15 gives a 38.6% low pulse in the model
 (docs/failures/logic_set_carry_runt.md, signoff/pending
 logic_set_carry_runt): that case is not in the bench.
@@ -1553,9 +1555,11 @@ CPC and r_d from the logic at the end of d (for the arithmetic of the budget
 only) and judges every settled strobe edge (16 input cycles after the set
 path's last change; 512 after a period step) against it. The named cases'
 static budgets ran 4.60 to 12.05 ps (ff 3.0 to ss 4.35 GHz); the ramps' worst placements
-(7.24, -7.93, -14.13 and -13.28 ps at tt 3.2, tt 4.4, ss 4.0 and ss 5.0 GHz)
-were within budgets of 21.5 to 28.3 ps there, the step cases' (-5.70 ps at tt
-4.0 GHz +2%, -7.26 ps at ff 4.0 GHz -2%) within theirs. The former flat
+(6.29, -8.18, -13.15 and -11.70 ps at tt 3.2, tt 4.4, ss 4.0 and ss 5.0 GHz)
+were within budgets of 21.56, 22.02, 24.84 and 27.16 ps there, the step
+cases' from 512 input cycles after the step (-1.35 ps at tt 4.0 GHz +2%,
+1.21 ps at ff 4.0 GHz -2%) within 15.73 and 14.41 ps (in the 512 before,
+-5.70 and 4.83 ps, printed). The former flat
 tolerance of 6 ps was the specification's row in a noiseless model: it
 passed slips under 6 ps, and the sweep (below) showed legitimate errors of
 -8.38 ps (ss 4.95 GHz) and 7.17 ps (ss 3.35 GHz) that it would have failed.
