@@ -27,6 +27,12 @@
 # listed miss survived, or when a listed miss was caught (its pending row is
 # then no longer true), 0 otherwise.
 #
+# Recorded on this machine: `bash tests/logic_mutations.sh` (make
+# logic-mutations) on the tree of commit cd0b8a9, 9 minutes 1 s wall for the
+# unmutated copy (failures = 0, cases = 98) and 13 mutants: every mutant
+# caught but rule_skip_down, a listed miss; exit 0 (docs/design.md, The logic
+# bench's mutation run, has each mutant's failing cases).
+#
 # Listed misses (mutant: the row of signoff/pending that says why it survives)
 LISTED="rule_skip_down:logic_bench_rule_skip"
 set -u

@@ -1580,5 +1580,23 @@ added instead of taken off +0.659 codes (the same sweep on those mutants).
 tests/faults/logic_*.patch to a scratch copy (Makefile, mk/, rtl/,
 tests/cases/), runs the bench there after the unmutated copy has given
 failures = 0, and reports each mutant caught (with its failing cases) or
-survived; a listed miss (a row of signoff/pending) is reported as such. The
-recorded run is in the next paragraph.
+survived; a listed miss (a row of signoff/pending) is reported as such.
+
+Run: `make logic-mutations` on the tree of commit cd0b8a9 (the restructured
+logic with this section's work merged), 9 minutes 1 s wall for the
+unmutated copy and 13 mutants, one bench at a time, under a 1-minute load of
+about 12.5 on the shared machine; the unmutated copy gave failures = 0,
+cases = 98; exit 0. Caught (failing cases in brackets): x_round_trunc
+(place_ss_33, place_ff_44, place_ff_47, bias), pd_off_sign (ramp_tt_4p4,
+five sweep cases, bias), half_cell_drop (34 failures: the period register
+check in every case with a frac(T / tau) of 1/2 or more), band6_lost
+(below_ff_2p8), cpc_sign (lock_ss_5p6, retry_ss_4p35, three ramps,
+step_ff_4p0), rem3_dropped (143 failures: lock, sweep and bias), step_up_fine
+and rule_step_down (the four ramps and the two override walks),
+follow_sign (the ramps, dither_ss_5p0 and the steps), lock_win_short (the
+ramps, step_ff_4p0: the lock-flag definition), freq_win_short (the 3.0 to
+3.2 GHz lock and sweep cases fail calibration), lor_one_chain (lor_tt_4p0:
+the stop-phase sweep over 35 ns). Survived: rule_skip_down, the listed
+miss of signoff/pending logic_bench_rule_skip. Of the three that survived
+the former bench (X truncated, the detector correction's sign, the
+half-cell read), each is caught.
