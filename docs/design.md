@@ -1588,8 +1588,8 @@ unmutated copy and 13 mutants, one bench at a time, under a 1-minute load of
 about 12.5 on the shared machine; the unmutated copy gave failures = 0,
 cases = 98; exit 0. Caught (failing cases in brackets): x_round_trunc
 (place_ss_33, place_ff_44, place_ff_47, bias), pd_off_sign (ramp_tt_4p4,
-five sweep cases, bias), half_cell_drop (34 failures: the period register
-check in every case with a frac(T / tau) of 1/2 or more), band6_lost
+five sweep cases, bias), half_cell_drop (34 failures in 34 cases, from the
+period register check), band6_lost
 (below_ff_2p8), cpc_sign (lock_ss_5p6, retry_ss_4p35, three ramps,
 step_ff_4p0), rem3_dropped (143 failures: lock, sweep and bias), step_up_fine
 and rule_step_down (the four ramps and the two override walks),
