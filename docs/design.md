@@ -1478,10 +1478,10 @@ through two clk_log flops:
   In the bench the verdict stood at 316, 324 and 332 input cycles after
   reference valid at 3.0, 4.0 and 5.0 GHz (the same at every corner), and a
   fail at 300 input cycles at 2.8 GHz (count 31) and 284 at 2.6 GHz (count
-  30); the alignments end at input cycle 388 in every lock case, so the
-  check never holds the calibration (state FREQ is not entered) and lock
-  stays at 421 input cycles. A retry of 64 input cycles (below) does not
-  reach it either.
+  30); the alignments ended at input cycle 388 in the nine cold starts at
+  3.0, 4.0 and 5.0 GHz at the three corners, so the check did not hold the
+  calibration (state FREQ not entered) and lock came at 437 input cycles;
+  a retry (64 input cycles, below) only moves the alignments' end later.
 - Upper check. The first FREQ_HI_WIN = 2 housekeeping cycles must count at
   most FREQ_MAX = 15: 5.0 GHz counts 12 or 13, inputs up to 5.6 GHz (14)
   pass and every input over 6.4 GHz fails. So the line's reach above the
@@ -1504,9 +1504,9 @@ each corner (lock_tt_3p0, lock_ss_3p0, lock_ff_3p0 and the sweep's place_C_30).
 
 lor was set at the fourth housekeeping edge after the last count change
 (the fifth where the first synchroniser flop resolved the changing bit the
-old way); the bench's one stop phase showed 35.0 ns, and over 120 stop
-phases it had been 39.63 ns at worst against the 40 ns of four housekeeping
-cycles. The Gray count is now sampled on both edges of clk_hk (two
+old way); the bench's one stop phase showed 35.0 ns, and a design review's
+sweep over 120 stop phases gave 39.63 ns at worst against the 40 ns of four
+housekeeping cycles. The Gray count is now sampled on both edges of clk_hk (two
 synchronisers of two flops, one on each edge), and lor is set at the first
 rising edge at which either chain has seen two equal samples (cleared when
 both move again). Latency from the last count change t_e: within
@@ -1516,7 +1516,7 @@ input 24 times, at k * 10.5 ns / 24 after a rising edge of clk_hk and then
 after the input's next falling edge, and judges each stop against both the
 specification's 40 ns and the design's 35 ns: lor came 24.12 to 34.62 ns
 after the last input edge (printed as lor_latency_ns = 34.62), relock within
-57 input cycles of each restart. The park's asynchronous clear
+73 input cycles of each restart. The park's asynchronous clear
 (strobe_clr_n = rst_log_n & ~(lor & ~restarted), rtl/loquart_ctrl.sv) is the
 one path from clk_hk into clk_log that is not synchronised: it asserts only
 while clk_log is stopped and releases on restarted, a clk_log flop; its
@@ -1525,12 +1525,14 @@ crossing list of sta/loquart.sdc does not name it yet).
 
 ### Retries and lock time
 
-Every lock case locked at exactly 421 input cycles: none made a retry. A
+Every lock case locked at the same input cycle (421, now 437 with the lock
+window of five updates): none made a retry. A
 sweep of the cold start from 2.95 to 5.0 GHz by 0.1 GHz at each corner found
 one: ss 4.35 GHz, where the insertion alignment's start estimate lies over
 its fine range (one coarse retry of d, 64 input cycles). Case retry_ss_4p35
-requires a retry and locks at 485 input cycles, within the 512 of the
-lock-time row. With the second flop on the detector's sample and the lock
+requires a retry and locks at 501 input cycles (tracking from input cycle
+452), within the 512 of the lock-time row by 11 cycles: a second retry, or
+a lock window longer by two updates, would not fit. With the second flop on the detector's sample and the lock
 window of 5 (Logic timing estimate, The crossing of early) every lock case
 locks at 437 input cycles and retry_ss_4p35 at 501 (`make logic-bench` on
 the merge of the two, 98 cases, failures = 0).
@@ -1546,7 +1548,7 @@ before, band 0 went out one logic clock before strobe_en fell, which gave
 two runts at ff 4.0 GHz (docs/failures/logic_ovr_release_band.md). Cases
 ovr_tt_4p0 and ovr_ff_4p0 walk both paths two cells (209 input cycles at
 tt) with the code-step and select checks on, and lock again after the
-release (457 input cycles at tt). At ss 5.0 GHz the walk's set-path carry
+release (488 input cycles after the release's write at tt and ff). At ss 5.0 GHz the walk's set-path carry
 up from fine code 15 gives a 38.6% low pulse in the model
 (docs/failures/logic_set_carry_runt.md, signoff/pending
 logic_set_carry_runt): that case is not in the bench.
@@ -1574,11 +1576,13 @@ steps of the period path + set-path carries), qR = (n + 1/4) rate 88 / lsb
 qD = |1 - fine1_gain| (n + 1/4) |dT| / lsb. The bench takes nt, rem3, moves,
 CPC and r_d from the logic at the end of d (for the arithmetic of the budget
 only) and judges every settled strobe edge (16 input cycles after the set
-path's last change; 512 after a period step) against it. Static budgets ran
-4.60 to 12.05 ps (ff 3.0 to ss 4.35 GHz); the ramps' worst placements
-(7.24, -7.93, -14.13 and -13.28 ps at tt 3.2, tt 4.4, ss 4.0 and ss 5.0 GHz)
-were within budgets of 21.5 to 28.3 ps there, the step cases' (-5.70 ps at tt
-4.0 GHz +2%, -7.26 ps at ff 4.0 GHz -2%) within theirs. The former flat
+path's last change; 512 after a period step) against it. The named cases'
+static budgets ran 4.60 to 12.05 ps (ff 3.0 to ss 4.35 GHz); the ramps' worst placements
+(6.29, -8.18, -13.15 and -11.70 ps at tt 3.2, tt 4.4, ss 4.0 and ss 5.0 GHz)
+were within budgets of 21.56, 22.02, 24.84 and 27.16 ps there, the step
+cases' from 512 input cycles after the step (-1.35 ps at tt 4.0 GHz +2%,
+1.21 ps at ff 4.0 GHz -2%) within 15.73 and 14.41 ps (in the 512 before,
+-5.70 and 4.83 ps, printed). The former flat
 tolerance of 6 ps was the specification's row in a noiseless model: it
 passed slips under 6 ps, and the sweep (below) showed legitimate errors of
 -8.38 ps (ss 4.95 GHz) and 7.17 ps (ss 3.35 GHz) that it would have failed.
@@ -1599,5 +1603,23 @@ added instead of taken off +0.659 codes (the same sweep on those mutants).
 tests/faults/logic_*.patch to a scratch copy (Makefile, mk/, rtl/,
 tests/cases/), runs the bench there after the unmutated copy has given
 failures = 0, and reports each mutant caught (with its failing cases) or
-survived; a listed miss (a row of signoff/pending) is reported as such. The
-recorded run is in the next paragraph.
+survived; a listed miss (a row of signoff/pending) is reported as such.
+
+Run: `make logic-mutations` on the tree of commit cd0b8a9 (the restructured
+logic with this section's work merged), 9 minutes 1 s wall for the
+unmutated copy and 13 mutants, one bench at a time, under a 1-minute load of
+about 12.5 on the shared machine; the unmutated copy gave failures = 0,
+cases = 98; exit 0. Caught (failing cases in brackets): x_round_trunc
+(place_ss_33, place_ff_44, place_ff_47, bias), pd_off_sign (ramp_tt_4p4,
+five sweep cases, bias), half_cell_drop (34 failures in 34 cases, from the
+period register check), band6_lost
+(below_ff_2p8), cpc_sign (lock_ss_5p6, retry_ss_4p35, three ramps,
+step_ff_4p0), rem3_dropped (143 failures: lock, sweep and bias), step_up_fine
+and rule_step_down (the four ramps and the two override walks),
+follow_sign (the ramps, dither_ss_5p0 and the steps), lock_win_short (the
+ramps, step_ff_4p0: the lock-flag definition), freq_win_short (the 3.0 to
+3.2 GHz lock and sweep cases fail calibration), lor_one_chain (lor_tt_4p0:
+the stop-phase sweep over 35 ns). Survived: rule_skip_down, the listed
+miss of signoff/pending logic_bench_rule_skip. Of the three that survived
+the former bench (X truncated, the detector correction's sign, the
+half-cell read), each is caught.
