@@ -1399,7 +1399,14 @@ second flop takes it.
   at FF beyond clock-to-output, select and setup at 5.0 GHz
   (sta_early_n_worst_ps; 533 ps more at 3.0 GHz). That is the margin of
   the alignments' crossing: a metastable early_n has that time, not a
-  logic clock, to resolve. A second flop there would make each search step three logic
+  logic clock, to resolve.
+- The typical corner is not run by the estimate (the flow's platform gives
+  the SS and FF Liberty sets); its margins lie between the two corners'.
+
+The logic mutants that hit the moved arithmetic (tests/faults/logic_*.patch)
+sit on the lines they now hit (step_cand.sv, calc_x.sv, d_start.sv,
+set_follower.sv); `bash tests/logic_mutations.sh` on df5f875 (11 min, one
+thread): every mutant caught but the listed rule_skip_down. A second flop there would make each search step three logic
   clocks instead of two, 17 logic clocks (136 input cycles) more in the
   cold start, past the 512-cycle lock time.
 - The cost in tracking: a loop delay of three updates instead of two (the
