@@ -1431,8 +1431,12 @@ thread): every mutant caught but the listed rule_skip_down. A second flop there 
   (56), min_pulse_pct 48.85 (49.03), lor_flag_hk_cycles 4, lor_parked_low
   1, edge_errors 0 and below_range_flag 1 as before; the placement error
   over the last 64 cycles -8.6 / -6.3 / -3.7 ps at 3.0 / 4.0 / 5.0 GHz
-  (-9.0 / -3.6 / -3.7 before): 2.7 ps more at 4.0 GHz, about half a fine
-  code, not analysed here (the follower's wider dither is a candidate).
+  (-9.0 / -3.6 / -3.7 on commit 3880686): 2.7 ps more at 4.0 GHz, constant
+  from the first strobe cycle on (cycle 420 of the run's lock_4p0.dat), so
+  the set position itself, not a later step of the follower. The logic
+  bench's X is the same as before in every case, and the bench was not run
+  on this work's base commit (62c340a), so whether the logic or a change of
+  the model since 3880686 moved it is not known.
 
 ## The logic: band search, below range, loss of reference, the override and the logic bench
 
