@@ -7,8 +7,9 @@
 #                     build/rtl/loquart_logic_inst.sp
 #   make rtl-test     compile and run tests/cases/ctrl_tb.sv, ctrl_preset_tb.sv
 #                     (the preset start: tracking, the multiplexer timing rule, clamps)
-#                     track_preset_tb.sv (the agree bench's track preset) and
-#                     insert_preset_tb.sv (the loop bench's insertion preset)
+#                     track_preset_tb.sv (the agree bench's track preset),
+#                     insert_preset_tb.sv (the loop bench's insertion preset) and
+#                     freq_tmo_tb.sv (the FREQ state's time-out with clk_hk absent)
 #   make logic-bench  the logic bench (tests/cases/logic_tb.sv around the analog model
 #                     tests/cases/analog_model.sv), shipped parameters; prints
 #                     failures = N and cases = N
@@ -73,6 +74,8 @@ TB_INC     := tests/cases/bin_of_gray.svh tests/cases/tb_chk.svh
 RTL_TB3VVP := $(RTL_BUILD)/track_preset_tb.vvp
 RTL_TB4    := tests/cases/insert_preset_tb.sv
 RTL_TB4VVP := $(RTL_BUILD)/insert_preset_tb.vvp
+RTL_TB5    := tests/cases/freq_tmo_tb.sv tests/cases/logic_harness.sv tests/cases/analog_model.sv
+RTL_TB5VVP := $(RTL_BUILD)/freq_tmo_tb.vvp
 LOGIC_TB     := tests/cases/logic_tb.sv tests/cases/logic_harness.sv tests/cases/analog_model.sv
 LOGIC_TBVVP  := $(RTL_BUILD)/logic_tb.vvp
 LOGIC_TABLES := tests/cases/delays_tt.txt tests/cases/delays_ss.txt tests/cases/delays_ff.txt
@@ -159,8 +162,12 @@ $(RTL_TB4VVP): $(RTL_SRC) $(RTL_TB4) $(TB_INC)
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -I tests/cases -s insert_preset_tb -o $@ $(RTL_TB4) $(RTL_SRC)
 
+$(RTL_TB5VVP): $(RTL_SRC) $(RTL_TB5) tests/cases/tb_chk.svh
+	@mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -Wall -I tests/cases -s freq_tmo_tb -o $@ $(RTL_TB5) $(RTL_SRC)
+
 # Fails when a bench returns non-zero or its last line reports a failure.
-rtl-test: $(RTL_TBVVP) $(RTL_TB2VVP) $(RTL_TB3VVP) $(RTL_TB4VVP)
+rtl-test: $(RTL_TBVVP) $(RTL_TB2VVP) $(RTL_TB3VVP) $(RTL_TB4VVP) $(RTL_TB5VVP) tests/cases/delays_tt.txt
 	$(VVP) -n $(RTL_TBVVP) > $(RTL_BUILD)/ctrl_tb.log; rc=$$?; cat $(RTL_BUILD)/ctrl_tb.log; exit $$rc
 	@tail -n 1 $(RTL_BUILD)/ctrl_tb.log | grep -Eq '^ctrl_tb: [0-9]+ passed, 0 failed$$'
 	$(VVP) -n $(RTL_TB2VVP) > $(RTL_BUILD)/ctrl_preset_tb.log; rc=$$?; cat $(RTL_BUILD)/ctrl_preset_tb.log; exit $$rc
@@ -169,6 +176,8 @@ rtl-test: $(RTL_TBVVP) $(RTL_TB2VVP) $(RTL_TB3VVP) $(RTL_TB4VVP)
 	@tail -n 1 $(RTL_BUILD)/track_preset_tb.log | grep -Eq '^track_preset_tb: [0-9]+ passed, 0 failed$$'
 	$(VVP) -n $(RTL_TB4VVP) > $(RTL_BUILD)/insert_preset_tb.log; rc=$$?; cat $(RTL_BUILD)/insert_preset_tb.log; exit $$rc
 	@tail -n 1 $(RTL_BUILD)/insert_preset_tb.log | grep -Eq '^insert_preset_tb: [0-9]+ passed, 0 failed$$'
+	$(VVP) -n $(RTL_TB5VVP) > $(RTL_BUILD)/freq_tmo_tb.log; rc=$$?; cat $(RTL_BUILD)/freq_tmo_tb.log; exit $$rc
+	@tail -n 1 $(RTL_BUILD)/freq_tmo_tb.log | grep -Eq '^freq_tmo_tb: [0-9]+ passed, 0 failed$$'
 
 # The logic bench and the reset test: shipped parameters (no -P). Each prints
 # its figures itself; a bench that stops early exits non-zero and prints none.

@@ -164,12 +164,14 @@ tracking's loop delay of three updates makes runs of four updates in one
 direction in the logic bench's model
 (docs/failures/logic_lock_window_early_stage.md). FREQ_TMO (sequencer, 64
 logic clocks): the FREQ state fails the calibration when the frequency
-check has not answered in that time (clk_hk absent).
+check has not answered in that time (clk_hk absent; tests/cases/freq_tmo_tb.sv,
+in make rtl-test: FREQ at logic clock 49 of a 4.0 GHz start at tt, cal_fail
+64 logic clocks later, the strobe parked throughout).
 
 ## Build and test (from the project root)
 
     make rtl          # build/rtl/loquart_ctrl.vvp (preset start), loquart_logic.sp, loquart_logic_inst.sp
-    make rtl-test     # tests/cases/ctrl_tb.sv and ctrl_preset_tb.sv (preset start); last lines "NAME: N passed, M failed"
+    make rtl-test     # tests/cases/ctrl_tb.sv, ctrl_preset_tb.sv (preset start), track_preset_tb.sv, insert_preset_tb.sv, freq_tmo_tb.sv; last lines "NAME: N passed, M failed"
     make logic-bench  # the logic bench, shipped parameters: failures = N, cases = N
     make reset-bench  # the reset test, shipped parameters: unknown_outputs = N
     make logic-mutations  # the logic bench on each mutant tests/faults/logic_*.patch: caught or survived
