@@ -30,22 +30,30 @@
 //   clamped at the coarse ends (x_clamp), never wrapped.
 //
 // Timing (a multicycle path by design). load copies the inputs into the
-// in_* flops at the edge that ends d; nothing else writes them, and the
-// sequencer takes the outputs X_CYCLES clk edges later (sequencer.sv), so
-// every path from in_* to the flops that take x_m, x_f, x_clamp, x_ntc and
-// x_est has X_CYCLES logic clocks: sta/loquart.sdc states it
-// (set_multicycle_path from the in_* flops of this block). The arithmetic
-// is some 60 cells deep (about 3.2 ns at SS against 4.8 ns for X_CYCLES = 3
-// at 5.0 GHz / 8). The results are not needed sooner: the strobe stays
-// parked until they are taken, and tracking's first lock comes later.
+// in_* flops at the edge that sets the trial of d's last bit, with B's fine
+// code one of the two results that bit can give (the sequencer has one
+// calc_x for each), 1 + N_VOTE >= 2 edges before d's decision; nothing else
+// writes them until then, and the sequencer takes the chosen outputs one
+// edge after the decision, three or more edges after the copy, so every
+// path from in_* to the flops that take x_m, x_f, x_clamp, x_ntc and x_est
+// has three logic clocks: sta/loquart.sdc states it (set_multicycle_path
+// from the in_* flops of this block). The arithmetic is some 60 cells deep
+// (about 3.7 ns at SS against 4.8 ns for three logic clocks at 5.0 GHz / 8).
+// The strobe is enabled with X, one edge later than if X were taken at the
+// decision itself.
 //
 // Parameters
 //   OUT_CODES, PD_OFF_8  see sequencer.sv (0..31, -16..16)
+//   F1_ADD          added to the copied fine code, 0 or 1 (the sequencer's
+//                   two calc_x take the same copy, r, for r and r + 1)
+//   R_M1, R_F1, R_C, R_MC, R_FC  the copies' reset values, 0..15 (the
+//                   insertion preset's window of one bit, whose trial is set
+//                   from reset; 0 otherwise)
 //
 // Ports
 //   clk, rst_n       input   clk_log and its synchronised reset
-//   load             input   copy the inputs at this edge
-//   m1_b, f1_b       input   B: d's coarse code and fine result
+//   load             input   copy the inputs at this edge (the last bit's trial)
+//   m1_b, f1_b       input   B: d's coarse code and one fine result of its last bit
 //   cpc, mc, fc      input   CPC and c's result (T)
 //   x_m, x_f         output  the set path's codes of X (combinational from in_*)
 //   x_clamp          output  X was clamped at a coarse end
@@ -53,7 +61,13 @@
 //   x_est            output  X in fine codes, 0..255
 module calc_x #(
     parameter int OUT_CODES = 0,
-    parameter int PD_OFF_8  = 3
+    parameter int PD_OFF_8  = 3,
+    parameter int F1_ADD    = 0,
+    parameter int R_M1      = 0,
+    parameter int R_F1      = 0,
+    parameter int R_C       = 0,
+    parameter int R_MC      = 0,
+    parameter int R_FC      = 0
 ) (
     input  wire        clk,
     input  wire        rst_n,
@@ -77,17 +91,24 @@ module calc_x #(
         if (PD_OFF_8 < -16 || PD_OFF_8 > 16) begin : g_bad_pdoff
             $error("calc_x: PD_OFF_8 must lie in -16..16, got %0d", PD_OFF_8);
         end
+        if (F1_ADD < 0 || F1_ADD > 1) begin : g_bad_add
+            $error("calc_x: F1_ADD must be 0 or 1, got %0d", F1_ADD);
+        end
+        if (R_M1 < 0 || R_M1 > 15 || R_F1 < 0 || R_F1 > 15 || R_C < 0 || R_C > 15
+            || R_MC < 0 || R_MC > 15 || R_FC < 0 || R_FC > 15) begin : g_bad_r
+            $error("calc_x: the copies' reset values must lie in 0..15");
+        end
     endgenerate
 
     // the frozen inputs (the multicycle path's start points)
     logic [3:0] in_m1, in_f1, in_c, in_mc, in_fc;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            in_m1 <= 4'd0;
-            in_f1 <= 4'd0;
-            in_c  <= 4'd0;
-            in_mc <= 4'd0;
-            in_fc <= 4'd0;
+            in_m1 <= 4'(R_M1);
+            in_f1 <= 4'(R_F1);
+            in_c  <= 4'(R_C);
+            in_mc <= 4'(R_MC);
+            in_fc <= 4'(R_FC);
         end else if (load) begin
             in_m1 <= m1_b;
             in_f1 <= f1_b;
@@ -103,7 +124,7 @@ module calc_x #(
         q3   = 3 * int'(in_mc);
         rem3 = q3 % 4;
         xc   = int'(in_m1) - q3 / 4;
-        xe   = 8 * int'(in_f1) + 4 - (2 * rem3 * c + 6 * int'(in_fc) + 3) - 8 * OUT_CODES;
+        xe   = 8 * (int'(in_f1) + F1_ADD) + 4 - (2 * rem3 * c + 6 * int'(in_fc) + 3) - 8 * OUT_CODES;
         nt = 0;
         for (int k = 0; k < 2; k++) begin
             est = 8 * c * xc + xe;

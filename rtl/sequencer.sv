@@ -78,10 +78,11 @@
 //        that puts the estimated crossing nearest fine code 7.5. A wrong
 //        estimate costs a coarse retry (8 logic clocks, 64 input cycles),
 //        never a wrong result.
-//        e) from the edge that ends d (calc_x.sv takes B there, and the
-//           codes take X X_CYCLES = 3 edges later, the strobe enabled with
-//           them; tracking of the period path starts at the edge that ends
-//           d): X = B - round(3 T / 4) - OUT_CODES, plus
+//        e) one edge after the edge that ends d (calc_x.sv, once for each
+//           result of d's last bit, from copies taken where that bit's
+//           trial is set: a multicycle path of three logic clocks), the
+//           strobe enabled with X; tracking of the period path starts at
+//           the edge that ends d: X = B - round(3 T / 4) - OUT_CODES, plus
 //           T while negative (nt times), worked out in cells and fine codes
 //           so that CPC enters only the quarter cells of 3 m2c / 4 and the
 //           normalisation of the fine code, not every cell of T (in eighths
@@ -413,7 +414,7 @@ module sequencer #(
     localparam logic IP    = (TRACK_PRESET == 2);
     // logic clocks from the edge that ends d to the edge that takes X
     // (calc_x: the multicycle path of sta/loquart.sdc)
-    localparam int X_CYCLES = 3;
+    localparam int X_CYCLES = 1;
     // the frequency check: answered at reset in the insertion preset
     logic freq_ok_s;
     assign freq_ok_s = freq_ok_l || IP;
@@ -626,31 +627,26 @@ module sequencer #(
         .ds1   (ds_st1)
     );
 
-    // the set position X (calc_x.sv: a multicycle path of X_CYCLES logic
-    // clocks, its inputs copied where d decides its last bit: B = (m1, d's
-    // result))
+    // the set position X (calc_x.sv: a multicycle path of three logic
+    // clocks) for both results of d's last bit, r and r + 1 (u_calc_x[0],
+    // u_calc_x[1]): their inputs are copied at the edge that sets the last
+    // bit's trial (B = (m1, r or r + 1)), two edges (1 + N_VOTE) before the
+    // decision, and the codes take the chosen X one edge after it (x_sel,
+    // the decision), three edges after the copy. The insertion preset's
+    // window of one bit has its trial from reset: the copies' reset values.
+    logic [3:0] x_mk [2], x_fk [2];
+    logic       x_clampk [2];
+    logic [1:0] x_ntck [2];
+    logic [7:0] x_estk [2];
+    logic       x_load;
+    logic [3:0] d_final;      // d's result as its last bit is decided (the bench's trace)
+    assign d_final = al_dec ? al_r + 4'd1 : al_r;
+    wire unused_dfinal = &{1'b0, d_final};
     logic [3:0] x_m, x_f;
     logic       x_clamp;
     logic [1:0] x_ntc;
     logic [7:0] x_est;
-    // d's result as its last bit is decided (B's fine code for calc_x)
-    logic [3:0] d_final;
-    assign d_final = al_dec ? al_r + 4'd1 : al_r;
-    calc_x #(.OUT_CODES(OUT_CODES), .PD_OFF_8(PD_OFF_8)) u_calc_x (
-        .clk     (clk),
-        .rst_n   (rst_c_n),
-        .load    (dec_edge && al_id == AL_D && al_bit == 2'd0),
-        .m1_b    (m1),
-        .f1_b    (d_final),
-        .cpc     (cpc),
-        .mc      (mc),
-        .fc      (fc),
-        .x_m     (x_m),
-        .x_f     (x_f),
-        .x_clamp (x_clamp),
-        .x_ntc   (x_ntc),
-        .x_est   (x_est)
-    );
+    logic       x_sel;        // d's last decision (which X), a flop
 
     // ---- next state. Every register the state machine writes is a field of
     // st_t. The next state is worked out twice from the present flops, once
@@ -683,6 +679,7 @@ module sequencer #(
         logic [4:0] bs_code;
         logic       upd, upd_up, upd_coarse, lock_clr;
         logic [1:0] x_cnt;
+        logic       x_sel;
         logic       x_ready;
         logic [7:0] frq_n;
     } st_t;
@@ -693,7 +690,7 @@ module sequencer #(
                   cpc, period_h, t_lsb, x_code, coarse_steps, p0, al_id, al_bit,
                   al_r, al_lo, al_hi, al_w, al_votes, al_retry, ma, fa, mc, fc,
                   al_probe, nb_up, d_per, x_nt, was_lor, bs_clear, bs_wr, bs_band, bs_code,
-                  upd, upd_up, upd_coarse, lock_clr, x_cnt, x_ready, frq_n};
+                  upd, upd_up, upd_coarse, lock_clr, x_cnt, x_sel, x_ready, frq_n};
 
     for (genvar k = 0; k < 2; k++) begin : g_nx
         st_t n;
@@ -718,8 +715,9 @@ module sequencer #(
             n.lock_clr   = 1'b0;
             n.was_lor    = lor_l;
 
-            // X taken X_CYCLES edges after d ended (calc_x), in whatever
-            // state followed d (FREQ or TRACK); the strobe is released then
+            // X taken X_CYCLES edges after d ended (calc_x, the result of
+            // its last decision x_sel), in whatever state followed d (FREQ
+            // or TRACK); the strobe is released then
             if (x_cnt != 2'd0) begin
                 n.x_cnt = x_cnt - 2'd1;
                 if (x_cnt == 2'd1) begin
@@ -969,8 +967,9 @@ module sequencer #(
                                         end
                                         default: begin
                                             // AL_D: B found, f1 holds its fine
-                                            // code; calc_x took B at this edge
-                                            // and X follows X_CYCLES edges on
+                                            // code; X (calc_x, for this
+                                            // decision: x_sel) follows
+                                            // X_CYCLES edges on
                                             n.pd_dsel = 1'b0;
                                             n.pd_csel = 1'b0;
                                             if (cpc < 4'(CPC_MIN) || (CPC_MAX < 15 && cpc > 4'(CPC_MAX)) || t_lsb == 8'd0) begin
@@ -978,6 +977,7 @@ module sequencer #(
                                                 n.cal_fail = 1'b1;
                                             end else begin
                                                 n.x_cnt   = 2'(X_CYCLES);
+                                                n.x_sel   = dec;
                                                 n.x_ready = 1'b0;
                                                 n.m2      = ma;
                                                 n.f2      = fa;
@@ -1112,6 +1112,43 @@ module sequencer #(
     logic smp_sel;
     assign smp_sel = (state == S_ALIGN) ? early_n : early_s;
     assign nx = ({$bits(st_t){smp_sel}} & g_nx[1].n) | ({$bits(st_t){~smp_sel}} & g_nx[0].n);
+    // the edge that sets the trial of d's last bit (calc_x's copies): the
+    // decision of its second-last bit, r1 its result (m1 does not change
+    // there)
+    logic [3:0] r1;
+    assign x_load = dec_edge && (al_id == AL_D) && (al_bit == 2'd1);
+    assign r1     = al_dec ? al_r + 4'd2 : al_r;
+    for (genvar k = 0; k < 2; k++) begin : g_calc
+        calc_x #(
+            .OUT_CODES (OUT_CODES),
+            .PD_OFF_8  (PD_OFF_8),
+            .R_M1      (IP ? TP_M1 : 0),
+            .F1_ADD    (k),
+            .R_F1      (IP ? IP_BASE : 0),
+            .R_C       (IP ? TP_CPC : 0),
+            .R_MC      (IP ? TP_MC : 0),
+            .R_FC      (IP ? TP_FC : 0)
+        ) u_calc_x (
+            .clk     (clk),
+            .rst_n   (rst_c_n),
+            .load    (x_load),
+            .m1_b    (m1),
+            .f1_b    (r1),
+            .cpc     (cpc),
+            .mc      (mc),
+            .fc      (fc),
+            .x_m     (x_mk[k]),
+            .x_f     (x_fk[k]),
+            .x_clamp (x_clampk[k]),
+            .x_ntc   (x_ntck[k]),
+            .x_est   (x_estk[k])
+        );
+    end
+    assign x_m     = x_sel ? x_mk[1] : x_mk[0];
+    assign x_f     = x_sel ? x_fk[1] : x_fk[0];
+    assign x_clamp = x_sel ? x_clampk[1] : x_clampk[0];
+    assign x_ntc   = x_sel ? x_ntck[1] : x_ntck[0];
+    assign x_est   = x_sel ? x_estk[1] : x_estk[0];
 
     function automatic logic [3:0] gray4(input logic [3:0] v);
         return v ^ (v >> 1);
@@ -1167,6 +1204,7 @@ module sequencer #(
             upd_coarse   <= 1'b0;
             lock_clr     <= 1'b1;
             x_cnt        <= 2'd0;
+            x_sel        <= 1'b0;
             x_ready      <= (TRACK_PRESET == 1);
             frq_n        <= 8'd0;
             a_r          <= (TRACK_PRESET == 1) ? 8'(TP_A) : 8'd0;
@@ -1176,7 +1214,7 @@ module sequencer #(
              cpc, period_h, t_lsb, x_code, coarse_steps, p0, al_id, al_bit,
              al_r, al_lo, al_hi, al_w, al_votes, al_retry, ma, fa, mc, fc,
              al_probe, nb_up, d_per, x_nt, was_lor, bs_clear, bs_wr, bs_band, bs_code,
-             upd, upd_up, upd_coarse, lock_clr, x_cnt, x_ready, frq_n} <= nx;
+             upd, upd_up, upd_coarse, lock_clr, x_cnt, x_sel, x_ready, frq_n} <= nx;
             // the multiplexers' coarse codes leave Gray-coded from flops of
             // their own (decision D2), coded before the flop
             m1g <= gray4(nx.m1);

@@ -59,7 +59,9 @@ set_load 1.0 [all_outputs]
 # later into the flops named here, so the paths from in_* to those flops have
 # N logic clocks (setup N; hold N - 1 keeps the hold check at the launching
 # edge). The copies' own recirculation (in_* to in_*) stays a one-clock path.
-#   calc_x: the set position X, N = 3 (sequencer.sv, X_CYCLES), into the set
+#   calc_x: the set position X, N = 3 (two instances, one for each result of
+#     d's last bit, the inputs copied where that bit's trial is set, X taken
+#     one edge after the decision: 1 + N_VOTE + 1 >= 3 edges), into the set
 #     path's codes (m1, its Gray flops m1g, f1), x_code, clamp and x_nt;
 #   d_start: CPC, T_lsb and d's start for both results of b, N = 2 (the
 #     inputs copied where b decides its second-last bit, the answer taken

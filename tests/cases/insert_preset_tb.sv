@@ -15,12 +15,12 @@
 // B = 11 gives (5, 12), 32 codes.
 // Cases:
 //   u_win  DBITS 2, the model's B 7 (window 6..9), R 8: found in the window,
-//          two steps (d ends at the 4th logic clock, X set at the 7th,
-//          strobe_en at the 8th)
+//          two steps (d ends at the 4th logic clock, X set at the 5th,
+//          strobe_en at the 6th)
 //   u_out  DBITS 2, the model's B 7, R 11: the window's top (9) is reached,
-//          the whole search follows at the same coarse code (X at the 15th
-//          logic clock, strobe_en at the 16th), never a wrong result
-//   u_full DBITS 4, R 11: the whole search (X at the 11th logic clock)
+//          the whole search follows at the same coarse code (X at the 13th
+//          logic clock, strobe_en at the 14th), never a wrong result
+//   u_full DBITS 4, R 11: the whole search (X at the 9th logic clock)
 //   u_top  DBITS 2, the model's B 14 (window 12..15), R 15: the top of the
 //          codes, a coarse retry as in the cold start (m1 + 1, f1 = 8)
 // Each checks the codes, pd_dsel, strobe_en and the state at the edges
@@ -126,7 +126,7 @@ module insert_preset_tb;
         chk("u_win edge 3 parked", s_win[15], 0);
         after_edge(4);
         // d ends at edge 4: the period path back at a's result; X follows
-        // three edges later (calc_x's multicycle path, sequencer.sv)
+        // one edge later (calc_x, sequencer.sv)
         chk("u_win m2 at a's result", bin_of_gray(o_win[7:4]), 6);
         chk("u_win f2 at a's result", o_win[3:0], 5);
         chk("u_win pd_dsel after d", s_win[11], 0);
@@ -138,21 +138,21 @@ module insert_preset_tb;
         chk("u_top edge 4: coarse retry m1", bin_of_gray(o_top[15:12]), 4);
         chk("u_top edge 4: coarse retry f1", o_top[11:8], 8);
         chk("u_top edge 4 pd_dsel", s_top[11], 1);
-        after_edge(7);
+        after_edge(5);
         // X = (5, 9) from B = 8
         chk("u_win X m1", bin_of_gray(o_win[15:12]), 5);
         chk("u_win X f1", o_win[11:8], 9);
-        after_edge(8);
-        chk("u_win strobe_en at edge 8", en_win, 8);
-        after_edge(11);
+        after_edge(6);
+        chk("u_win strobe_en at edge 6", en_win, 6);
+        after_edge(9);
         chk("u_full X m1", bin_of_gray(o_full[15:12]), 5);
         chk("u_full X f1", o_full[11:8], 12);
-        after_edge(15);
+        after_edge(13);
         chk("u_out X m1", bin_of_gray(o_out[15:12]), 5);
         chk("u_out X f1", o_out[11:8], 12);
-        after_edge(17);
-        chk("u_out strobe_en at edge 16", en_out, 16);
-        chk("u_full strobe_en at edge 12", en_full, 12);
+        after_edge(15);
+        chk("u_out strobe_en at edge 14", en_out, 14);
+        chk("u_full strobe_en at edge 10", en_full, 10);
         repeat (6) @(posedge clk_hk);
         read_reg(8, v);
         chk("u_win status state TRACK", v >> 4, 6);

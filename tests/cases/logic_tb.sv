@@ -223,7 +223,7 @@ module logic_tb;
             cap_valid = 1;
         end
     end
-    // at the edge that takes X (x_ready rising, three logic clocks after the
+    // at the edge that takes X (x_ready rising, one logic clock after the
     // edge that ends d: rtl/calc_x.sv) the logic's X is in (m1, f1): the
     // budget's terms
     logic [3:0] prev_state = 4'd0;

@@ -1340,12 +1340,18 @@ What the logic does for it (rtl/sequencer.sv and its units):
   synthesis does not share the two copies' arithmetic behind a multiplexer
   in front of it (docs/failures/logic_sample_shared_arithmetic.md): early_n
   reaches every flop through 7 to 11 cells.
-- The set position X (rtl/calc_x.sv) is some 60 cells: its inputs are copied
-  at the edge that ends d, and the codes take X three logic clocks later, a
-  multicycle path by design written in sta/loquart.sdc (setup 3, hold 2,
-  from calc_x's copies to m1, m1g, f1, x_code, clamp, x_nt). Tracking of the
-  period path starts at the edge that ends d; the strobe is enabled with X,
-  before the first lock, so the lock time does not grow by it.
+- The set position X (rtl/calc_x.sv) is some 60 cells: two calc_x, one for
+  each result of d's last bit (r and r + 1), take copies of their inputs at
+  the edge that sets that bit's trial, and the codes take the chosen X one
+  edge after d's decision, three logic clocks after the copy: a multicycle
+  path by design written in sta/loquart.sdc (setup 3, hold 2, from calc_x's
+  copies to m1, m1g, f1, x_code, clamp, x_nt; +600.2 ps at SS). Tracking of
+  the period path starts at the edge that ends d; the strobe is enabled with
+  X, one logic clock later than before the restructuring and before the
+  first lock, so the lock time does not grow by it. In the loop bench's
+  insertion preset (make insert-rtl) the unpark comes one logic clock later
+  too, about input cycle 60 of its 84 (model/loopstart.tcl's count leaves
+  24 input cycles after the unpark); the loop bench was not run here.
 - CPC, T_lsb and d's start (rtl/d_start.sv, the division by 8 CPC) are
   worked out for both results of b's last bit from inputs copied where b
   decides its second-last bit, two logic clocks before the last: a

@@ -11,7 +11,7 @@ tests/cases/analog_model.sv (the logic bench).
 |---|---|---|
 | loquart_ctrl.sv | loquart_ctrl | Top: vector ports for d_cosim; cold start (START_PRESET = 0, shipped) or preset start (START_PRESET = 1, the transistor loop bench's build) |
 | sequencer.sv | sequencer | Cold start: band sweep, half-cell pass, detector alignments a, c, b, d, set position, tracking with the set path following decimated, loss-of-reference relock, overrides |
-| calc_x.sv | calc_x | The set position X from d's result, c's result and CPC, from input copies frozen at d's end and taken three logic clocks later (a multicycle path of sta/loquart.sdc; its equation in its header) |
+| calc_x.sv | calc_x | The set position X from d's result, c's result and CPC (two instances, for both results of d's last bit), from input copies frozen where that bit's trial is set and taken one edge after d ends, three logic clocks after the copy (a multicycle path of sta/loquart.sdc; its equation in its header) |
 | d_start.sv | d_start | CPC, T_lsb and d's start code for both results of b's last bit, from input copies frozen two logic clocks before it (a multicycle path; its equation in its header) |
 | step_cand.sv | step_cand | Both candidates of a tracking step of a path (one fine code up or down with the coarse carry) and their multiplexer rules, worked out before the detector's sample selects |
 | rst_tree.sv | rst_tree | clk_log's reset synchroniser (two flops), its release fanned out over N parallel flops, one a group of flops |

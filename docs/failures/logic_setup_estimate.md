@@ -23,9 +23,12 @@ Fix (commits 7226fbb, 2adddbe; docs/design.md, Logic timing estimate):
   of 0 and of 1 from the flops and the sample picks one (an and-or, so that
   synthesis does not share the two copies' arithmetic in front of it:
   docs/failures/logic_sample_shared_arithmetic.md);
-- X is a unit of its own (rtl/calc_x.sv) with frozen inputs, taken three
-  logic clocks after d ends (a multicycle path in sta/loquart.sdc), the
-  strobe enabled with it; tracking starts at d's end as before;
+- X is a unit of its own (rtl/calc_x.sv) with frozen inputs, a multicycle
+  path of three logic clocks in sta/loquart.sdc: first copied at d's end and
+  taken three edges later; then (commit after df5f875) once for each result
+  of d's last bit, copied where that bit's trial is set and taken one edge
+  after d ends, so that the strobe comes one logic clock later than before
+  the restructuring, not three; tracking starts at d's end as before;
 - CPC, T_lsb and d's start (the division) are worked out for both results of
   b's last bit from inputs frozen two logic clocks before it
   (rtl/d_start.sv, a multicycle path of two), in the bit widths they need;
