@@ -1287,9 +1287,9 @@ timed. No buffering or sizing is done (no repair), so a net keeps one drive
 cell whatever its fanout: the logic is built so that no timed net needs a
 buffer tree (below).
 
-Run: `make sta` on the tree of commit df5f875 (the restructured logic with
+Run: `make sta` on the tree of commit bad1a3f (the restructured logic with
 the band search, below-range, loss-of-reference and override work merged
-in), 112 s on one thread (load about 12). 7,272 cells, 883 flops (all
+in), 134 s on one thread (load about 11). 7,972 cells, 884 flops (all
 DFFASRHQNx1, the kit's flop with asynchronous set and reset, its unused pin
 tied). Before (commit 3845df0): 5,122 cells, 668 flops. On 2adddbe, before
 the merge (the former band_search), SS was -328.2 ps with the same single
@@ -1297,18 +1297,18 @@ failing group.
 
 | Figure | SS | FF | SS, 3845df0 | FF, 3845df0 |
 |---|---|---|---|---|
-| setup WNS (ps) | -495.7 | +455.2 | -2438.1 | -750.9 |
-| setup TNS (ps) | -2888.9 | 0.0 | -527676.6 | -6894.1 |
+| setup WNS (ps) | -506.3 | +477.7 | -2438.1 | -750.9 |
+| setup TNS (ps) | -2888.5 | 0.0 | -527676.6 | -6894.1 |
 | setup endpoints violating | 6 | 0 | 619 | 10 |
-| clk_log setup WNS (ps) | -495.7 | +455.2 | -2438.1 | -750.9 |
+| clk_log setup WNS (ps) | -506.3 | +477.7 | -2438.1 | -750.9 |
 | clk_hk setup WNS (ps) | +4724.4 | +4874.7 | +9304.6 | +9669.9 |
 | reset recovery WNS (ps) | +180.1 | +764.6 | -1696.1 | -185.6 |
 | hold WNS (ps), ports included | +10.6 | +2.9 | +10.6 | +2.9 |
 | hold WNS (ps), register to register | +69.5 | +27.4 | +98.5 | +40.7 |
 | hold TNS (ps) | 0.0 | 0.0 | 0.0 | 0.0 |
-| early_n to early_s (ps, the crossing's resolution) | +1402.0 | +1510.4 | | |
-| worst from early_n (ps) | +105.9 | +455.2 | | |
-| worst from early_s (ps) | +163.2 | +496.0 | | |
+| early_n to early_s (ps, the crossing's resolution) | +1427.6 | +1523.9 | | |
+| worst from early_n (ps) | +126.7 | +477.7 | | |
+| worst from early_s (ps) | +170.7 | +513.6 | | |
 
 (clk_hk's half-period paths, lock_detect's flops on both housekeeping
 edges, give its WNS now.) The worst setup endpoint groups (an endpoint
@@ -1317,20 +1317,20 @@ in cells between the launching flop and the capturing pin:
 
 | | SS: end (start), slack, depth | FF: end (start), slack, depth |
 |---|---|---|
-| 1 | u_sequencer.b (bs_wr), -495.7 ps, 54 | u_sequencer.m2g (early_n), +455.2 ps, 10 |
-| 2 | u_sequencer.p0 (bs_wr), -484.7 ps, 53 | u_sequencer.m1g (early_n), +465.6 ps, 11 |
-| 3 | u_sequencer.m1g (u_d_start.in_fc, two clocks), +57.9 ps, 62 | u_sequencer.cpc (early_n), +480.7 ps, 8 |
-| 4 | u_sequencer.m1 (u_d_start.in_fc, two clocks), +96.8 ps, 61 | u_sequencer.t_lsb (early_n), +487.5 ps, 8 |
-| 5 | u_sequencer.m2g (early_n), +107.3 ps, 9 | u_sequencer.f1 (early_n), +488.1 ps, 10 |
+| 1 | u_sequencer.b (bs_band), -506.3 ps, 50 | u_sequencer.m2g (early_n), +477.7 ps, 10 |
+| 2 | u_sequencer.p0 (bs_band), -479.0 ps, 49 | u_sequencer.rule_wait (early_n), +481.3 ps, 10 |
+| 3 | u_sequencer.f2 (early_n), +126.7 ps, 10 | u_sequencer.f2 (early_n), +481.4 ps, 10 |
+| 4 | u_sequencer.m2g (early_n), +137.0 ps, 10 | u_sequencer.al_id (early_n), +481.8 ps, 8 |
+| 5 | u_sequencer.rule_wait (early_n), +150.7 ps, 10 | u_sequencer.x_sel (early_n), +483.7 ps, 8 |
 
 FF meets setup everywhere. At SS only the band choice fails:
 band_search's choice (rtl/band_search.sv, not changed here) compares the
 eight bands' codes in one chain at the edge that ends the sweep, with the
-code being written at that edge and band 7's candidate taken in, 53 to 54
-cells into b and p0 (the run to run spread of abc moved it between -328 and
+code being written at that edge and band 7's candidate taken in, 49 to 54
+cells into b and p0 (abc's run to run spread moved it between -328 and
 -568 ps over the runs of this work); a running best kept at each write, so
 that the last edge compares only the stored best with the codes read at
-it, would take it out. Everything else has at least +57.9 ps at SS.
+it, would take it out. Everything else has at least +126.7 ps at SS.
 
 What the logic does for it (rtl/sequencer.sv and its units):
 
@@ -1355,7 +1355,7 @@ What the logic does for it (rtl/sequencer.sv and its units):
 - CPC, T_lsb and d's start (rtl/d_start.sv, the division by 8 CPC) are
   worked out for both results of b's last bit from inputs copied where b
   decides its second-last bit, two logic clocks before the last: a
-  multicycle path of two (62 cells at SS, +57.9 ps), the start written as
+  multicycle path of two (62 cells at SS, +57.9 ps on df5f875), the start written as
   products of CPC with coefficients taken at the load. Checked against the
   former arithmetic on 200,000 random inputs (a scratch bench, not
   committed): no difference.
@@ -1395,13 +1395,13 @@ second flop takes it.
 
 - Tracking: early_s takes early_n at the next falling edge, a whole logic
   clock later, with nothing between them: beyond clock-to-output and setup
-  the path has 1402.0 ps at SS and 1510.4 ps at FF at 5.0 GHz (`make sta`,
+  the path has 1427.6 ps at SS and 1523.9 ps at FF at 5.0 GHz (`make sta`,
   sta_early_resolve_ps; more at lower frequencies, a logic clock is 8 input
   periods). early_s then only selects between the precomputed steps, with
-  +163.2 ps (SS) and +496.0 ps (FF) to spare in half a period
+  +170.7 ps (SS) and +513.6 ps (FF) to spare in half a period
   (sta_early_s_worst_ps).
 - The alignments' searches take early_n at the next rise, half a period
-  after the sample, through the select only: +105.9 ps at SS and +455.2 ps
+  after the sample, through the select only: +126.7 ps at SS and +477.7 ps
   at FF beyond clock-to-output, select and setup at 5.0 GHz
   (sta_early_n_worst_ps; 533 ps more at 3.0 GHz). That is the margin of
   the alignments' crossing: a metastable early_n has that time, not a
@@ -1412,7 +1412,8 @@ second flop takes it.
 The logic mutants that hit the moved arithmetic (tests/faults/logic_*.patch)
 sit on the lines they now hit (step_cand.sv, calc_x.sv, d_start.sv,
 set_follower.sv); `bash tests/logic_mutations.sh` on df5f875 (11 min, one
-thread): every mutant caught but the listed rule_skip_down. A second flop there would make each search step three logic
+thread): every mutant caught but the listed rule_skip_down (rem3_dropped's
+patch moved again with bad1a3f; not rerun there). A second flop there would make each search step three logic
   clocks instead of two, 17 logic clocks (136 input cycles) more in the
   cold start, past the 512-cycle lock time.
 - The cost in tracking: a loop delay of three updates instead of two (the

@@ -42,7 +42,9 @@ After the merge with the band search, below-range and loss-of-reference
 work, with d's start as products of CPC and the follower's compares against
 thresholds in flops (commit df5f875): -495.7 ps at SS (6 endpoints, the
 band choice alone), +455.2 ps at FF, recovery +180.1 / +764.6 ps;
-everything but the band choice at least +57.9 ps at SS.
+everything but the band choice at least +57.9 ps at SS. With X for both
+results of d's last bit (commit bad1a3f): -506.3 ps at SS (the band choice
+alone), +477.7 ps at FF, everything else at least +126.7 ps at SS.
 Attempts on the way (same run folder, build/sta): the first restructuring
 (-1331.8 / -221.7 ps, the sample still in front of the shared division),
 the and-or select (-385.8 / +436.3 ps), d's start as a two-stage pipeline
@@ -54,6 +56,6 @@ between runs).
 Still open: the band choice of rtl/band_search.sv (not changed here), one
 chain of 53 to 54 cells over the eight bands' codes, the code written at the
 choosing edge and band 7's candidate, at the edge that ends the sweep, into
-b and p0 (-495.7 and -484.7 ps at SS; between -328 and -568 ps over the
-runs, abc's spread). A running best kept at each write would leave the last
+b and p0 (-506.3 and -479.0 ps at SS on bad1a3f; between -328 and -568 ps
+over the runs, abc's spread). A running best kept at each write would leave the last
 edge only the stored best against the codes read at it.
