@@ -1411,9 +1411,9 @@ second flop takes it.
 
 The logic mutants that hit the moved arithmetic (tests/faults/logic_*.patch)
 sit on the lines they now hit (step_cand.sv, calc_x.sv, d_start.sv,
-set_follower.sv); `bash tests/logic_mutations.sh` on df5f875 (11 min, one
-thread): every mutant caught but the listed rule_skip_down (rem3_dropped's
-patch moved again with bad1a3f; not rerun there). A second flop there would make each search step three logic
+set_follower.sv); `bash tests/logic_mutations.sh` on f3843bb (10 min, one
+thread; 11 min on df5f875 with the same verdicts): every mutant caught but
+the listed rule_skip_down. A second flop there would make each search step three logic
   clocks instead of two, 17 logic clocks (136 input cycles) more in the
   cold start, past the 512-cycle lock time.
 - The cost in tracking: a loop delay of three updates instead of two (the
