@@ -26,9 +26,10 @@ has just before the insertion alignment, and runs that alignment (decision
 D3, step 4), the set path's computation, the unpark and the tracking on the
 transistors. The figures of the last sign-off run are in Results below;
 everything open is on signoff/pending, which CI prints. A pre-placement
-timing estimate of the logic (`make sta`) shows setup met at FF and, at SS,
-not met in the band choice alone at the logic clock of a 5.0 GHz input
-(docs/design.md, Logic timing estimate).
+timing estimate of the logic (`make sta`) shows setup met at SS and FF at
+the logic clock of a 5.0 GHz input, with +26.7 ps at SS on the detector
+sample's select, a margin that moves with abc's mapping (docs/design.md,
+Logic timing estimate).
 
 ## Block diagram
 

@@ -1287,28 +1287,30 @@ timed. No buffering or sizing is done (no repair), so a net keeps one drive
 cell whatever its fanout: the logic is built so that no timed net needs a
 buffer tree (below).
 
-Run: `make sta` on the tree of commit bad1a3f (the restructured logic with
+Run: `make sta` on the tree of commit 37d7cba (the restructured logic with
 the band search, below-range, loss-of-reference and override work merged
-in), 134 s on one thread (load about 11). 7,972 cells, 884 flops (all
-DFFASRHQNx1, the kit's flop with asynchronous set and reset, its unused pin
-tied). Before (commit 3845df0): 5,122 cells, 668 flops. On 2adddbe, before
-the merge (the former band_search), SS was -328.2 ps with the same single
-failing group.
+in, and band_search's running best), 158 s on one thread (load about 11
+to 12). 7,725 cells, 852 flops (all DFFASRHQNx1, the kit's flop with
+asynchronous set and reset, its unused pin tied). On bad1a3f, before the
+running best: 7,972 cells, 884 flops (band_search's 40 code flops, now 8).
+Before the restructuring (commit 3845df0): 5,122 cells, 668 flops. On
+2adddbe, before the merge (the former band_search), SS was -328.2 ps with
+the band choice's group alone failing.
 
-| Figure | SS | FF | SS, 3845df0 | FF, 3845df0 |
-|---|---|---|---|---|
-| setup WNS (ps) | -506.3 | +477.7 | -2438.1 | -750.9 |
-| setup TNS (ps) | -2888.5 | 0.0 | -527676.6 | -6894.1 |
-| setup endpoints violating | 6 | 0 | 619 | 10 |
-| clk_log setup WNS (ps) | -506.3 | +477.7 | -2438.1 | -750.9 |
-| clk_hk setup WNS (ps) | +4724.4 | +4874.7 | +9304.6 | +9669.9 |
-| reset recovery WNS (ps) | +180.1 | +764.6 | -1696.1 | -185.6 |
-| hold WNS (ps), ports included | +10.6 | +2.9 | +10.6 | +2.9 |
-| hold WNS (ps), register to register | +69.5 | +27.4 | +98.5 | +40.7 |
-| hold TNS (ps) | 0.0 | 0.0 | 0.0 | 0.0 |
-| early_n to early_s (ps, the crossing's resolution) | +1427.6 | +1523.9 | | |
-| worst from early_n (ps) | +126.7 | +477.7 | | |
-| worst from early_s (ps) | +170.7 | +513.6 | | |
+| Figure | SS | FF | SS, bad1a3f | FF, bad1a3f | SS, 3845df0 | FF, 3845df0 |
+|---|---|---|---|---|---|---|
+| setup WNS (ps) | +26.7 | +410.1 | -506.3 | +477.7 | -2438.1 | -750.9 |
+| setup TNS (ps) | 0.0 | 0.0 | -2888.5 | 0.0 | -527676.6 | -6894.1 |
+| setup endpoints violating | 0 | 0 | 6 | 0 | 619 | 10 |
+| clk_log setup WNS (ps) | +26.7 | +410.1 | -506.3 | +477.7 | -2438.1 | -750.9 |
+| clk_hk setup WNS (ps) | +4724.4 | +4874.7 | +4724.4 | +4874.7 | +9304.6 | +9669.9 |
+| reset recovery WNS (ps) | +180.1 | +764.6 | +180.1 | +764.6 | -1696.1 | -185.6 |
+| hold WNS (ps), ports included | +10.6 | +2.9 | +10.6 | +2.9 | +10.6 | +2.9 |
+| hold WNS (ps), register to register | +69.5 | +27.4 | +69.5 | +27.4 | +98.5 | +40.7 |
+| hold TNS (ps) | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| early_n to early_s (ps, the crossing's resolution) | +1400.8 | +1510.1 | +1427.6 | +1523.9 | | |
+| worst from early_n (ps) | +26.7 | +410.1 | +126.7 | +477.7 | | |
+| worst from early_s (ps) | +81.6 | +472.1 | +170.7 | +513.6 | | |
 
 (clk_hk's half-period paths, lock_detect's flops on both housekeeping
 edges, give its WNS now.) The worst setup endpoint groups (an endpoint
@@ -1317,20 +1319,35 @@ in cells between the launching flop and the capturing pin:
 
 | | SS: end (start), slack, depth | FF: end (start), slack, depth |
 |---|---|---|
-| 1 | u_sequencer.b (bs_band), -506.3 ps, 50 | u_sequencer.m2g (early_n), +477.7 ps, 10 |
-| 2 | u_sequencer.p0 (bs_band), -479.0 ps, 49 | u_sequencer.rule_wait (early_n), +481.3 ps, 10 |
-| 3 | u_sequencer.f2 (early_n), +126.7 ps, 10 | u_sequencer.f2 (early_n), +481.4 ps, 10 |
-| 4 | u_sequencer.m2g (early_n), +137.0 ps, 10 | u_sequencer.al_id (early_n), +481.8 ps, 8 |
-| 5 | u_sequencer.rule_wait (early_n), +150.7 ps, 10 | u_sequencer.x_sel (early_n), +483.7 ps, 8 |
+| 1 | u_sequencer.m2g (early_n), +26.7 ps, 10 | u_sequencer.m2g (early_n), +410.1 ps, 10 |
+| 2 | u_sequencer.m2 (early_n), +60.5 ps, 9 | u_sequencer.pd_csel (early_n), +436.2 ps, 12 |
+| 3 | u_sequencer.pd_csel (early_n), +70.5 ps, 12 | u_sequencer.m2 (early_n), +436.8 ps, 9 |
+| 4 | u_sequencer.f2 (early_n), +75.0 ps, 9 | u_sequencer.f2 (early_n), +443.2 ps, 9 |
+| 5 | u_sequencer.m1g (u_d_start.in_fc), +82.2 ps, 69 | u_sequencer.state (early_n), +458.6 ps, 9 |
 
-FF meets setup everywhere. At SS only the band choice fails:
-band_search's choice (rtl/band_search.sv, not changed here) compares the
-eight bands' codes in one chain at the edge that ends the sweep, with the
-code being written at that edge and band 7's candidate taken in, 49 to 54
-cells into b and p0 (abc's run to run spread moved it between -328 and
--568 ps over the runs of this work); a running best kept at each write, so
-that the last edge compares only the stored best with the codes read at
-it, would take it out. Everything else has at least +126.7 ps at SS.
+Both corners meet setup. On bad1a3f the band choice failed at SS
+(-506.3 ps into b, -479.0 ps into p0, 49 to 54 cells; between -328 and
+-568 ps over the runs of this work, abc's spread): band_search compared
+the eight bands' codes in one chain at the edge that ends the sweep, with
+the code written at that edge and band 7's candidate. band_search now keeps
+a running best of the written codes, updated at each write, so that the
+last edge compares only the best, band 6's code written there and band 7's
+candidate (its equation in its header): 22 cells, +549.0 ps at SS into b
+(from bs_band; +598.1 ps from the TDC word's flops through period_encode),
+read from the same run's netlist with OpenSTA (scratch report, not
+committed). The choice is the same: the logic bench prints the same lines
+on 37d7cba as on c986752 (docs/failures/logic_setup_estimate.md).
+
+The worst paths are now those from the detector's sample early_n through
+its select, +26.7 ps at SS where they had +126.7 ps on bad1a3f: the band
+choice is not on them, but abc maps the state machine's select afresh when
+any of its inputs changes, and with no buffering one NOR2x1 or OA21x2
+drives the select's 55 to 59 pins. Two other forms of band_search with the
+same function, each run once (`make sta` in a scratch copy), gave +11.4 ps
+and -56.6 ps there: that margin lies between -56.6 and +126.7 ps over four
+mappings of the same logic, and is the estimate's least sure figure. A
+buffer tree or a split of the select net in rtl/sequencer.sv (or the
+flow's repair) would take it out of abc's hands; not done.
 
 What the logic does for it (rtl/sequencer.sv and its units):
 
@@ -1376,8 +1393,9 @@ What the logic does for it (rtl/sequencer.sv and its units):
   follower's branch the worst); the falling-edge flops early_n and early_s
   have a branch of their own.
 
-Not in the estimate: wire, clock skew and the flow's repair, hold at the
-ports beyond the SDC's input and output delays, and the band choice above.
+Not in the estimate: wire, clock skew and the flow's repair (no net is
+buffered: above, the select of early_n on 55 to 59 pins from one cell),
+hold at the ports beyond the SDC's input and output delays.
 
 ### The crossing of early
 
@@ -1395,17 +1413,18 @@ second flop takes it.
 
 - Tracking: early_s takes early_n at the next falling edge, a whole logic
   clock later, with nothing between them: beyond clock-to-output and setup
-  the path has 1427.6 ps at SS and 1523.9 ps at FF at 5.0 GHz (`make sta`,
+  the path has 1400.8 ps at SS and 1510.1 ps at FF at 5.0 GHz (`make sta`,
   sta_early_resolve_ps; more at lower frequencies, a logic clock is 8 input
   periods). early_s then only selects between the precomputed steps, with
-  +170.7 ps (SS) and +513.6 ps (FF) to spare in half a period
+  +81.6 ps (SS) and +472.1 ps (FF) to spare in half a period
   (sta_early_s_worst_ps).
 - The alignments' searches take early_n at the next rise, half a period
-  after the sample, through the select only: +126.7 ps at SS and +477.7 ps
+  after the sample, through the select only: +26.7 ps at SS and +410.1 ps
   at FF beyond clock-to-output, select and setup at 5.0 GHz
-  (sta_early_n_worst_ps; 533 ps more at 3.0 GHz). That is the margin of
-  the alignments' crossing: a metastable early_n has that time, not a
-  logic clock, to resolve.
+  (sta_early_n_worst_ps on 37d7cba; +126.7 and +477.7 ps on bad1a3f, the
+  same select mapped otherwise by abc: above; 533 ps more at 3.0 GHz).
+  That is the margin of the alignments' crossing: a metastable early_n has
+  that time, not a logic clock, to resolve.
 - The typical corner is not run by the estimate (the flow's platform gives
   the SS and FF Liberty sets); its margins lie between the two corners'.
 
@@ -1468,6 +1487,14 @@ checks that the half-cell pass runs in band 6 (every case checks the band
 against the one the model's cells ask, floor(T / tau) in 8..15 with the
 most cells, where no T / tau lies within 0.03 of a whole number), and
 mutant band6_lost (below) shows that only that case sees it.
+
+Since commit 37d7cba band_search keeps no code a band: a running best of
+the written codes (band and code) is updated at each write, the larger
+code winning and on a tie the lower band, so that the edge that ends the
+sweep compares only that best, band 6's code written there and band 7's
+candidate (Logic timing estimate). It is the choice over all eight codes
+as long as each band is given once between two clears, as the sweep does;
+band6_lost now drops the written code from that last compare.
 
 ### Below range: the frequency check
 
@@ -1641,3 +1668,10 @@ the stop-phase sweep over 35 ns). Survived: rule_skip_down, the listed
 miss of signoff/pending logic_bench_rule_skip. Of the three that survived
 the former bench (X truncated, the detector correction's sign, the
 half-cell read), each is caught.
+
+On commit 37d7cba (band_search's running best; band6_lost regenerated on
+the lines it now hits, the same slip: the code written at the choosing
+edge left out of the last compare), `make logic-mutations` took 9 minutes
+57 s wall under a 1-minute load of 9 to 12: unmutated copy failures = 0,
+cases = 98; every mutant caught with the failing cases above (band6_lost
+by below_ff_2p8 alone) but rule_skip_down, the listed miss; exit 0.

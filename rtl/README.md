@@ -16,7 +16,7 @@ tests/cases/analog_model.sv (the logic bench).
 | step_cand.sv | step_cand | Both candidates of a tracking step of a path (one fine code up or down with the coarse carry) and their multiplexer rules, worked out before the detector's sample selects |
 | rst_tree.sv | rst_tree | clk_log's reset synchroniser (two flops), its release fanned out over N parallel flops, one a group of flops |
 | set_follower.sv | set_follower | The set path follower of tracking: a running sum of the last 16 period-path codes against the same sum at the first lock, scaled by nt + d_per + 1/4, stepping the set path by one code with a hysteresis of a whole code; a pipeline, deciding from codes three updates old (its equation in its header) |
-| band_search.sv | band_search | The band whose 16 cells span the period with the most cells (8..15), by measured codes |
+| band_search.sv | band_search | The band whose 16 cells span the period with the most cells (8..15), by measured codes: a running best updated at each band's write, so the sweep's last edge compares only the best, the code written there and band 7's |
 | period_encode.sv | period_encode | Two-flop synchroniser of the TDC word; period code = end of the first run of ones after a median bubble filter |
 | fine_ctrl.sv | fine_ctrl | Preset start: bang-bang tracking from presets, coarse steps under the rule (milestone 1's logic) |
 | mux_rule.sv | mux_rule | The multiplexer timing rule for one select change, landing at a fixed time after the TDC's sampling (preset start) or on the path's own edge (cold start, decision D1) |

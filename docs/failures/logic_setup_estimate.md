@@ -53,9 +53,37 @@ eight reset branches), the merge before the last two changes (-567.5 ps at
 SS in the band choice, d's start -46.4 ps and the follower's e -63.9 ps in
 between runs).
 
-Still open: the band choice of rtl/band_search.sv (not changed here), one
-chain of 53 to 54 cells over the eight bands' codes, the code written at the
-choosing edge and band 7's candidate, at the edge that ends the sweep, into
-b and p0 (-506.3 and -479.0 ps at SS on bad1a3f; between -328 and -568 ps
-over the runs, abc's spread). A running best kept at each write would leave the last
-edge only the stored best against the codes read at it.
+The band choice (commit 37d7cba): rtl/band_search.sv compared the eight
+bands' codes in one chain at the edge that ends the sweep, with the code
+written at that edge and band 7's candidate, 53 to 54 cells into b and p0
+(-506.3 and -479.0 ps at SS on bad1a3f; between -328 and -568 ps over the
+runs, abc's spread). Fix: no code is kept a band; a running best of the
+written codes (band and code, 8 flop bits) is updated at each write, so
+the last edge compares only that best, the code written there (band 6's)
+and band 7's candidate (the equation in band_search's header). The choice
+is the same: the logic bench prints the same lines on 37d7cba as on
+c986752 (98 cases, failures = 0), and a scratch bench (not committed)
+drove the former and the new band_search side by side over 200,000
+sweeps (the sequencer's order and shuffled orders, codes 0..31 with ties),
+2,033,689 compares, with no difference after the first clear (before it
+the new flops were unknown: that scratch bench gave no reset pulse).
+Result, `make sta` on 37d7cba: setup WNS +26.7 ps at SS and +410.1 ps at
+FF, TNS 0.0 at both, no endpoint violating; recovery +180.1 / +764.6 ps,
+hold +10.6 / +2.9 ps. The band choice is now 22 cells, +549.0 ps at SS
+into b (from bs_band; +598.1 ps from the TDC word's flops through
+period_encode).
+
+Left as it is: the worst paths at SS are now those from early_n (the
+detector's sample) through the sample's select, +26.7 ps at SS (+126.7 ps
+on bad1a3f) and early_s +81.6 ps (+170.7): the band choice is not on them,
+but abc maps the state machine's select differently once its inputs
+change, and the estimate does no buffering, so one NOR2x1 or OA21x2 drives
+the select's 55 to 59 pins. Two equivalent forms of band_search's found
+and candidate compare, each run once with `make sta` in a scratch copy,
+gave +11.4 ps (found as the or of the three spanning terms) and -56.6 ps
+(band 7's candidate compared with the stored best and the written code
+apart), both from early_n into the alignments' registers: the margin of
+the alignments' crossing lies between -56.6 and +126.7 ps over these four
+mappings of the same function. A buffer tree or a split of that select
+net (rtl/sequencer.sv, or the flow's repair) would make it independent of
+the mapping; not done here.
