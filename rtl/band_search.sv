@@ -39,7 +39,11 @@
 //   sequencer's sweep writes bands 0..6 once each after its clear and gives
 //   band 7 as the candidate. The path from cand_code (period_encode's
 //   combinational code) to best_band and best_code is one span check, one
-//   5-bit compare against a flop-only w_code and a select.
+//   5-bit compare against w_code and a select; w_code comes from flops
+//   only (rb_code and the sequencer's bs_code) through one compare. The
+//   timing estimate (`make sta` on commit 37d7cba, SS) gives the choice 22
+//   cells into the sequencer's b, +549.0 ps (docs/design.md, Logic timing
+//   estimate).
 //
 // Parameters
 //   MIN_CELLS   fewest cells a period that a band may hold, 4..15 (default 8:
