@@ -21,6 +21,14 @@
 *   vdd          supply
 *   vss          supply
 *
+* Structure: a level of two hand-written cells, the landing mux16_land
+* (decoder, landing enable, fen, guard, landing clock and the sixteen landing
+* latches; circuits/mux16_land.sp) and the data path mux16_path (the four
+* mux_sec sections, the combiner and the clock combiner; what the taps and
+* the output see; circuits/mux16_path.sp), joined by the one-hot selects
+* sel0 .. sel15 and the clock combiner's output ck.  A deck that needs a
+* fixed tap and no landing instances mux16_path alone with static selects.
+*
 * Function and topology (All-Digital Delay-Locked Loop/Pulsewidth-Control Loop
 * With Adjustable Duty Cycles, Section II-D: pseudo-NMOS sections and a
 * combiner, and a select update triggered by the multiplexer's own output
@@ -126,409 +134,14 @@
 * boundary shortens the output pulse; see docs/design.md (Multiplexer timing
 * rule), docs/failures/mux_rule_landing_late.md and mux_section_handover.md.
 *
-* Device count: decoder 104, landing enable 32, fen 16, guard 61 (with the
-* reset inverter), landing clock 8, landing latches 16 x 10, sections 4 x 10,
-* combiner 12, clock combiner 8 = 441.
+* Device count: mux16_land 381 (decoder 104, landing enable 32, fen 16,
+* guard 61 with the reset inverter, landing clock 8, landing latches 16 x 10)
+* and mux16_path 60 (sections 4 x 10, combiner 12, clock combiner 8) = 441.
 .subckt mux16 in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 s0 s1 s2 s3 clk_log rst_n out fen frc vdd vss
-* select complements
-Ninv_s0_p s0_b s0 vdd vdd pmos_lvt l=20n nfin=1
-Ninv_s0_n s0_b s0 vss vss nmos_lvt l=20n nfin=1
-Ninv_s1_p s1_b s1 vdd vdd pmos_lvt l=20n nfin=1
-Ninv_s1_n s1_b s1 vss vss nmos_lvt l=20n nfin=1
-Ninv_s2_p s2_b s2 vdd vdd pmos_lvt l=20n nfin=1
-Ninv_s2_n s2_b s2 vss vss nmos_lvt l=20n nfin=1
-Ninv_s3_p s3_b s3 vdd vdd pmos_lvt l=20n nfin=1
-Ninv_s3_n s3_b s3 vss vss nmos_lvt l=20n nfin=1
-* section decode, active high: sec<j> = nor of {s3,s2} in the polarities
-* of Gray pair j (00, 01, 11, 10 for j = 0..3); position decode pos<c>
-* for {s1,s0} = c
-Nnor_sec0_pa nor_sec0_m s3 vdd vdd pmos_lvt l=20n nfin=2
-Nnor_sec0_pb sec0 s2 nor_sec0_m vdd pmos_lvt l=20n nfin=2
-Nnor_sec0_na sec0 s3 vss vss nmos_lvt l=20n nfin=1
-Nnor_sec0_nb sec0 s2 vss vss nmos_lvt l=20n nfin=1
-Nnor_sec1_pa nor_sec1_m s3 vdd vdd pmos_lvt l=20n nfin=2
-Nnor_sec1_pb sec1 s2_b nor_sec1_m vdd pmos_lvt l=20n nfin=2
-Nnor_sec1_na sec1 s3 vss vss nmos_lvt l=20n nfin=1
-Nnor_sec1_nb sec1 s2_b vss vss nmos_lvt l=20n nfin=1
-Nnor_sec2_pa nor_sec2_m s3_b vdd vdd pmos_lvt l=20n nfin=2
-Nnor_sec2_pb sec2 s2_b nor_sec2_m vdd pmos_lvt l=20n nfin=2
-Nnor_sec2_na sec2 s3_b vss vss nmos_lvt l=20n nfin=1
-Nnor_sec2_nb sec2 s2_b vss vss nmos_lvt l=20n nfin=1
-Nnor_sec3_pa nor_sec3_m s3_b vdd vdd pmos_lvt l=20n nfin=2
-Nnor_sec3_pb sec3 s2 nor_sec3_m vdd pmos_lvt l=20n nfin=2
-Nnor_sec3_na sec3 s3_b vss vss nmos_lvt l=20n nfin=1
-Nnor_sec3_nb sec3 s2 vss vss nmos_lvt l=20n nfin=1
-Nnor_pos0_pa nor_pos0_m s1 vdd vdd pmos_lvt l=20n nfin=2
-Nnor_pos0_pb pos0 s0 nor_pos0_m vdd pmos_lvt l=20n nfin=2
-Nnor_pos0_na pos0 s1 vss vss nmos_lvt l=20n nfin=1
-Nnor_pos0_nb pos0 s0 vss vss nmos_lvt l=20n nfin=1
-Nnor_pos1_pa nor_pos1_m s1 vdd vdd pmos_lvt l=20n nfin=2
-Nnor_pos1_pb pos1 s0_b nor_pos1_m vdd pmos_lvt l=20n nfin=2
-Nnor_pos1_na pos1 s1 vss vss nmos_lvt l=20n nfin=1
-Nnor_pos1_nb pos1 s0_b vss vss nmos_lvt l=20n nfin=1
-Nnor_pos2_pa nor_pos2_m s1_b vdd vdd pmos_lvt l=20n nfin=2
-Nnor_pos2_pb pos2 s0 nor_pos2_m vdd pmos_lvt l=20n nfin=2
-Nnor_pos2_na pos2 s1_b vss vss nmos_lvt l=20n nfin=1
-Nnor_pos2_nb pos2 s0 vss vss nmos_lvt l=20n nfin=1
-Nnor_pos3_pa nor_pos3_m s1_b vdd vdd pmos_lvt l=20n nfin=2
-Nnor_pos3_pb pos3 s0_b nor_pos3_m vdd pmos_lvt l=20n nfin=2
-Nnor_pos3_na pos3 s1_b vss vss nmos_lvt l=20n nfin=1
-Nnor_pos3_nb pos3 s0_b vss vss nmos_lvt l=20n nfin=1
-* tap decode: decb<k> = nand(sec<j>, pos<c>), k = 4j + i; low = tap k
-Nnand_d0_pa decb0 sec0 vdd vdd pmos_lvt l=20n nfin=1
-Nnand_d0_pb decb0 pos0 vdd vdd pmos_lvt l=20n nfin=1
-Nnand_d0_na decb0 sec0 nand_d0_m vss nmos_lvt l=20n nfin=1
-Nnand_d0_nb nand_d0_m pos0 vss vss nmos_lvt l=20n nfin=1
-Nnand_d1_pa decb1 sec0 vdd vdd pmos_lvt l=20n nfin=1
-Nnand_d1_pb decb1 pos1 vdd vdd pmos_lvt l=20n nfin=1
-Nnand_d1_na decb1 sec0 nand_d1_m vss nmos_lvt l=20n nfin=1
-Nnand_d1_nb nand_d1_m pos1 vss vss nmos_lvt l=20n nfin=1
-Nnand_d2_pa decb2 sec0 vdd vdd pmos_lvt l=20n nfin=1
-Nnand_d2_pb decb2 pos3 vdd vdd pmos_lvt l=20n nfin=1
-Nnand_d2_na decb2 sec0 nand_d2_m vss nmos_lvt l=20n nfin=1
-Nnand_d2_nb nand_d2_m pos3 vss vss nmos_lvt l=20n nfin=1
-Nnand_d3_pa decb3 sec0 vdd vdd pmos_lvt l=20n nfin=1
-Nnand_d3_pb decb3 pos2 vdd vdd pmos_lvt l=20n nfin=1
-Nnand_d3_na decb3 sec0 nand_d3_m vss nmos_lvt l=20n nfin=1
-Nnand_d3_nb nand_d3_m pos2 vss vss nmos_lvt l=20n nfin=1
-Nnand_d4_pa decb4 sec1 vdd vdd pmos_lvt l=20n nfin=1
-Nnand_d4_pb decb4 pos2 vdd vdd pmos_lvt l=20n nfin=1
-Nnand_d4_na decb4 sec1 nand_d4_m vss nmos_lvt l=20n nfin=1
-Nnand_d4_nb nand_d4_m pos2 vss vss nmos_lvt l=20n nfin=1
-Nnand_d5_pa decb5 sec1 vdd vdd pmos_lvt l=20n nfin=1
-Nnand_d5_pb decb5 pos3 vdd vdd pmos_lvt l=20n nfin=1
-Nnand_d5_na decb5 sec1 nand_d5_m vss nmos_lvt l=20n nfin=1
-Nnand_d5_nb nand_d5_m pos3 vss vss nmos_lvt l=20n nfin=1
-Nnand_d6_pa decb6 sec1 vdd vdd pmos_lvt l=20n nfin=1
-Nnand_d6_pb decb6 pos1 vdd vdd pmos_lvt l=20n nfin=1
-Nnand_d6_na decb6 sec1 nand_d6_m vss nmos_lvt l=20n nfin=1
-Nnand_d6_nb nand_d6_m pos1 vss vss nmos_lvt l=20n nfin=1
-Nnand_d7_pa decb7 sec1 vdd vdd pmos_lvt l=20n nfin=1
-Nnand_d7_pb decb7 pos0 vdd vdd pmos_lvt l=20n nfin=1
-Nnand_d7_na decb7 sec1 nand_d7_m vss nmos_lvt l=20n nfin=1
-Nnand_d7_nb nand_d7_m pos0 vss vss nmos_lvt l=20n nfin=1
-Nnand_d8_pa decb8 sec2 vdd vdd pmos_lvt l=20n nfin=1
-Nnand_d8_pb decb8 pos0 vdd vdd pmos_lvt l=20n nfin=1
-Nnand_d8_na decb8 sec2 nand_d8_m vss nmos_lvt l=20n nfin=1
-Nnand_d8_nb nand_d8_m pos0 vss vss nmos_lvt l=20n nfin=1
-Nnand_d9_pa decb9 sec2 vdd vdd pmos_lvt l=20n nfin=1
-Nnand_d9_pb decb9 pos1 vdd vdd pmos_lvt l=20n nfin=1
-Nnand_d9_na decb9 sec2 nand_d9_m vss nmos_lvt l=20n nfin=1
-Nnand_d9_nb nand_d9_m pos1 vss vss nmos_lvt l=20n nfin=1
-Nnand_d10_pa decb10 sec2 vdd vdd pmos_lvt l=20n nfin=1
-Nnand_d10_pb decb10 pos3 vdd vdd pmos_lvt l=20n nfin=1
-Nnand_d10_na decb10 sec2 nand_d10_m vss nmos_lvt l=20n nfin=1
-Nnand_d10_nb nand_d10_m pos3 vss vss nmos_lvt l=20n nfin=1
-Nnand_d11_pa decb11 sec2 vdd vdd pmos_lvt l=20n nfin=1
-Nnand_d11_pb decb11 pos2 vdd vdd pmos_lvt l=20n nfin=1
-Nnand_d11_na decb11 sec2 nand_d11_m vss nmos_lvt l=20n nfin=1
-Nnand_d11_nb nand_d11_m pos2 vss vss nmos_lvt l=20n nfin=1
-Nnand_d12_pa decb12 sec3 vdd vdd pmos_lvt l=20n nfin=1
-Nnand_d12_pb decb12 pos2 vdd vdd pmos_lvt l=20n nfin=1
-Nnand_d12_na decb12 sec3 nand_d12_m vss nmos_lvt l=20n nfin=1
-Nnand_d12_nb nand_d12_m pos2 vss vss nmos_lvt l=20n nfin=1
-Nnand_d13_pa decb13 sec3 vdd vdd pmos_lvt l=20n nfin=1
-Nnand_d13_pb decb13 pos3 vdd vdd pmos_lvt l=20n nfin=1
-Nnand_d13_na decb13 sec3 nand_d13_m vss nmos_lvt l=20n nfin=1
-Nnand_d13_nb nand_d13_m pos3 vss vss nmos_lvt l=20n nfin=1
-Nnand_d14_pa decb14 sec3 vdd vdd pmos_lvt l=20n nfin=1
-Nnand_d14_pb decb14 pos1 vdd vdd pmos_lvt l=20n nfin=1
-Nnand_d14_na decb14 sec3 nand_d14_m vss nmos_lvt l=20n nfin=1
-Nnand_d14_nb nand_d14_m pos1 vss vss nmos_lvt l=20n nfin=1
-Nnand_d15_pa decb15 sec3 vdd vdd pmos_lvt l=20n nfin=1
-Nnand_d15_pb decb15 pos0 vdd vdd pmos_lvt l=20n nfin=1
-Nnand_d15_na decb15 sec3 nand_d15_m vss nmos_lvt l=20n nfin=1
-Nnand_d15_nb nand_d15_m pos0 vss vss nmos_lvt l=20n nfin=1
-* landing enable: a master-slave flop, master transparent while out is
-* high, slave while it is low, both cleared while clk_log is high, so
-* that the enable rises only in a low phase of out, after a high phase
-* with clk_log low; en_all = nor(clk_log, en_h_b) falls at clk_log's rise
-Ninv_cl_p clk_log_b clk_log vdd vdd pmos_lvt l=20n nfin=1
-Ninv_cl_n clk_log_b clk_log vss vss nmos_lvt l=20n nfin=1
-Ninv_ck_p out_b out vdd vdd pmos_lvt l=20n nfin=1
-Ninv_ck_n out_b out vss vss nmos_lvt l=20n nfin=1
-Nms_pc ms_pm out_b vdd vdd pmos_lvt l=20n nfin=1
-Nms_pd ms_b clk_log_b ms_pm vdd pmos_lvt l=20n nfin=1
-Nms_nd ms_b clk_log_b ms_nm vss nmos_lvt l=20n nfin=1
-Nms_nc ms_nm out mclr_m vss nmos_lvt l=20n nfin=1
-Nms_kp ms ms_b vdd vdd pmos_lvt l=20n nfin=1
-Nms_kn ms ms_b vss vss nmos_lvt l=20n nfin=1
-Nms_fpc ms_fpm out vdd vdd pmos_lvt l=20n nfin=1
-Nms_fpd ms_b ms ms_fpm vdd pmos_lvt l=20n nfin=1
-Nms_fnd ms_b ms ms_fnm vss nmos_lvt l=20n nfin=1
-Nms_fnc ms_fnm out_b mclr_m vss nmos_lvt l=20n nfin=1
-Nms_clrn mclr_m clk_log_b vss vss nmos_lvt l=20n nfin=1
-Nms_clrp ms_b clk_log_b vdd vdd pmos_lvt l=20n nfin=1
-Nsl_pc sl_pm out vdd vdd pmos_lvt l=20n nfin=1
-Nsl_pd en_h_b ms sl_pm vdd pmos_lvt l=20n nfin=1
-Nsl_nd en_h_b ms sl_nm vss nmos_lvt l=20n nfin=1
-Nsl_nc sl_nm out_b clr_m vss nmos_lvt l=20n nfin=1
-Nsl_kp en_h en_h_b vdd vdd pmos_lvt l=20n nfin=1
-Nsl_kn en_h en_h_b vss vss nmos_lvt l=20n nfin=1
-Nsl_fpc sl_fpm out_b vdd vdd pmos_lvt l=20n nfin=1
-Nsl_fpd en_h_b en_h sl_fpm vdd pmos_lvt l=20n nfin=1
-Nsl_fnd en_h_b en_h sl_fnm vss nmos_lvt l=20n nfin=1
-Nsl_fnc sl_fnm out clr_m vss nmos_lvt l=20n nfin=1
-Nsl_clrn clr_m clk_log_b vss vss nmos_lvt l=20n nfin=1
-Nsl_clrp en_h_b clk_log_b vdd vdd pmos_lvt l=20n nfin=1
-Nnor_en_pa nor_en_m clk_log vdd vdd pmos_lvt l=20n nfin=1
-Nnor_en_pb en_all en_h_b nor_en_m vdd pmos_lvt l=20n nfin=1
-Nnor_en_na en_all clk_log vss vss nmos_lvt l=20n nfin=1
-Nnor_en_nb en_all en_h_b vss vss nmos_lvt l=20n nfin=1
-* second stage of the landing enable (the decision for the fine code):
-* h2_b = not en_all, taken while the landing clock g is high (a land_lat on
-* g); fen = en_all and not h2_b, so fen rises at the first landing pulse,
-* the one that lands the select, and falls at once with en_all when clk_log
-* rises
-Xlh2 en_all g g_b h2_b vdd vss land_lat
-Ninv_ea_p en_all_b en_all vdd vdd pmos_lvt l=20n nfin=1
-Ninv_ea_n en_all_b en_all vss vss nmos_lvt l=20n nfin=1
-Nnor_fen_pa nor_fen_m en_all_b vdd vdd pmos_lvt l=20n nfin=2
-Nnor_fen_pb fen h2_b nor_fen_m vdd pmos_lvt l=20n nfin=2
-Nnor_fen_na fen en_all_b vss vss nmos_lvt l=20n nfin=1
-Nnor_fen_nb fen h2_b vss vss nmos_lvt l=20n nfin=1
-* guard of a stopped output: sn is set high while clk_log is high (through
-* clk_log_b delayed by four inverters, cl_db, so that the master below has
-* closed first) and pulled low by the landing clock g while clk_log is low; held by a weak
-* keeper; pulled low and not set during reset.  A master-slave flop on
-* clk_log (land_lat pair, both transparent during reset) takes sn at
-* clk_log's rise: stuck = 1 when ck did not rise in the whole low phase
-Ninv_rst_p rst rst_n vdd vdd pmos_lvt l=20n nfin=1
-Ninv_rst_n rst rst_n vss vss nmos_lvt l=20n nfin=1
-Ndl1_p cl_d1 clk_log_b vdd vdd pmos_lvt l=20n nfin=1
-Ndl1_n cl_d1 clk_log_b vss vss nmos_lvt l=20n nfin=1
-Ndl2_p cl_d2 cl_d1 vdd vdd pmos_lvt l=20n nfin=1
-Ndl2_n cl_d2 cl_d1 vss vss nmos_lvt l=20n nfin=1
-Ndl3_p cl_d3 cl_d2 vdd vdd pmos_lvt l=20n nfin=1
-Ndl3_n cl_d3 cl_d2 vss vss nmos_lvt l=20n nfin=1
-Ndl4_p cl_db cl_d3 vdd vdd pmos_lvt l=20n nfin=1
-Ndl4_n cl_db cl_d3 vss vss nmos_lvt l=20n nfin=1
-Nsn_pa sn_pm cl_db vdd vdd pmos_lvt l=20n nfin=2
-Nsn_pb sn rst sn_pm vdd pmos_lvt l=20n nfin=2
-Nsn_na sn g sn_nm vss nmos_lvt l=20n nfin=2
-Nsn_nb sn_nm clk_log_b vss vss nmos_lvt l=20n nfin=2
-Nsn_nr sn rst vss vss nmos_lvt l=20n nfin=1
-Nsk_p sn_k sn vdd vdd pmos_lvt l=20n nfin=1
-Nsk_n sn_k sn vss vss nmos_lvt l=20n nfin=1
-Nskf_pa sn_fpm sn_k vdd vdd pmos_lvt l=20n nfin=1
-Nskf_pb sn sn_k sn_fpm vdd pmos_lvt l=20n nfin=1
-Nskf_nb sn sn_k sn_fnm vss nmos_lvt l=20n nfin=1
-Nskf_na sn_fnm sn_k vss vss nmos_lvt l=20n nfin=1
-* flop clocks: gs = nand(clk_log_b, rst_n) (slave open while clk_log is high
-* or in reset) and gm = nand(cl_d1, rst_n), cl_d1 = clk_log two inverters
-* later (master open while clk_log is low or in reset): at clk_log's fall
-* the slave closes one stage before the master opens, so that sn never
-* flows through both; at its rise the slave opens first and passes the
-* master's level, which sn's set (four inverters on) has not reached yet
-Nnand_gm_pa gm cl_d1 vdd vdd pmos_lvt l=20n nfin=1
-Nnand_gm_pb gm rst_n vdd vdd pmos_lvt l=20n nfin=1
-Nnand_gm_na gm cl_d1 nand_gm_m vss nmos_lvt l=20n nfin=1
-Nnand_gm_nb nand_gm_m rst_n vss vss nmos_lvt l=20n nfin=1
-Ninv_gm_p gm_b gm vdd vdd pmos_lvt l=20n nfin=1
-Ninv_gm_n gm_b gm vss vss nmos_lvt l=20n nfin=1
-Nnand_gs_pa gs clk_log_b vdd vdd pmos_lvt l=20n nfin=1
-Nnand_gs_pb gs rst_n vdd vdd pmos_lvt l=20n nfin=1
-Nnand_gs_na gs clk_log_b nand_gs_m vss nmos_lvt l=20n nfin=1
-Nnand_gs_nb nand_gs_m rst_n vss vss nmos_lvt l=20n nfin=1
-Ninv_gs_p gs_b gs vdd vdd pmos_lvt l=20n nfin=1
-Ninv_gs_n gs_b gs vss vss nmos_lvt l=20n nfin=1
-Xlst_m sn gm gm_b stm vdd vss land_lat
-Xlst_s stm gs gs_b stuck vdd vss land_lat
-* force: frc = rst or (stuck and not clk_log); frc_b = aoi21, frc = inv
-Naof_na frc_b stuck aof_m vss nmos_lvt l=20n nfin=1
-Naof_nb aof_m clk_log_b vss vss nmos_lvt l=20n nfin=1
-Naof_nc frc_b rst vss vss nmos_lvt l=20n nfin=1
-Naof_pa aof_p stuck vdd vdd pmos_lvt l=20n nfin=2
-Naof_pb aof_p clk_log_b vdd vdd pmos_lvt l=20n nfin=2
-Naof_pc frc_b rst aof_p vdd pmos_lvt l=20n nfin=2
-Ninv_frc_p frc frc_b vdd vdd pmos_lvt l=20n nfin=2
-Ninv_frc_n frc frc_b vss vss nmos_lvt l=20n nfin=2
-* landing clock: g_b = not((ck and en_all) or frc); g = not g_b
-Naoi_na g_b ck aoi_m vss nmos_lvt l=20n nfin=10
-Naoi_nb aoi_m en_all vss vss nmos_lvt l=20n nfin=10
-Naoi_nc g_b frc vss vss nmos_lvt l=20n nfin=1
-Naoi_pa aoi_p ck vdd vdd pmos_lvt l=20n nfin=5
-Naoi_pb aoi_p en_all vdd vdd pmos_lvt l=20n nfin=5
-Naoi_pc g_b frc aoi_p vdd pmos_lvt l=20n nfin=5
-Ninv_g_p g g_b vdd vdd pmos_lvt l=20n nfin=10
-Ninv_g_n g g_b vss vss nmos_lvt l=20n nfin=10
-* landing latches, transparent while g is high: sel<k> = not decb<k>
-Xls0 decb0 g g_b sel0 vdd vss land_lat
-Xls1 decb1 g g_b sel1 vdd vss land_lat
-Xls2 decb2 g g_b sel2 vdd vss land_lat
-Xls3 decb3 g g_b sel3 vdd vss land_lat
-Xls4 decb4 g g_b sel4 vdd vss land_lat
-Xls5 decb5 g g_b sel5 vdd vss land_lat
-Xls6 decb6 g g_b sel6 vdd vss land_lat
-Xls7 decb7 g g_b sel7 vdd vss land_lat
-Xls8 decb8 g g_b sel8 vdd vss land_lat
-Xls9 decb9 g g_b sel9 vdd vss land_lat
-Xls10 decb10 g g_b sel10 vdd vss land_lat
-Xls11 decb11 g g_b sel11 vdd vss land_lat
-Xls12 decb12 g g_b sel12 vdd vss land_lat
-Xls13 decb13 g g_b sel13 vdd vss land_lat
-Xls14 decb14 g g_b sel14 vdd vss land_lat
-Xls15 decb15 g g_b sel15 vdd vss land_lat
-* sections: y<j> = not in[s] while tap s is in section j, else held high
-Xsec0 in0 in1 in2 in3 sel0 sel1 sel2 sel3 y0 vdd vss mux_sec
-Xsec1 in4 in5 in6 in7 sel4 sel5 sel6 sel7 y1 vdd vss mux_sec
-Xsec2 in8 in9 in10 in11 sel8 sel9 sel10 sel11 y2 vdd vss mux_sec
-Xsec3 in12 in13 in14 in15 sel12 sel13 sel14 sel15 y3 vdd vss mux_sec
-* combiner: out = nand(y0, y1, y2, y3) = in[s]; two pull-down stacks in
-* opposite order, so that every input sits once near out and once near vss
-Ncmb_p0 out y0 vdd vdd pmos_lvt l=20n nfin=2
-Ncmb_p1 out y1 vdd vdd pmos_lvt l=20n nfin=2
-Ncmb_p2 out y2 vdd vdd pmos_lvt l=20n nfin=2
-Ncmb_p3 out y3 vdd vdd pmos_lvt l=20n nfin=2
-Ncmb_a0 out y0 am0 vss nmos_lvt l=20n nfin=3
-Ncmb_a1 am0 y1 am1 vss nmos_lvt l=20n nfin=3
-Ncmb_a2 am1 y2 am2 vss nmos_lvt l=20n nfin=3
-Ncmb_a3 am2 y3 vss vss nmos_lvt l=20n nfin=3
-Ncmb_b0 out y3 bm0 vss nmos_lvt l=20n nfin=3
-Ncmb_b1 bm0 y2 bm1 vss nmos_lvt l=20n nfin=3
-Ncmb_b2 bm1 y1 bm2 vss nmos_lvt l=20n nfin=3
-Ncmb_b3 bm2 y0 vss vss nmos_lvt l=20n nfin=3
-* clock combiner: ck = nand(y0, y1, y2, y3), a copy of out for the landing
-* clock, so that the latch clocks do not load out
-Nckc_p0 ck y0 vdd vdd pmos_lvt l=20n nfin=4
-Nckc_p1 ck y1 vdd vdd pmos_lvt l=20n nfin=4
-Nckc_p2 ck y2 vdd vdd pmos_lvt l=20n nfin=4
-Nckc_p3 ck y3 vdd vdd pmos_lvt l=20n nfin=4
-Nckc_n0 ck y0 ckm0 vss nmos_lvt l=20n nfin=4
-Nckc_n1 ckm0 y1 ckm1 vss nmos_lvt l=20n nfin=4
-Nckc_n2 ckm1 y2 ckm2 vss nmos_lvt l=20n nfin=4
-Nckc_n3 ckm2 y3 vss vss nmos_lvt l=20n nfin=4
-* estimated wire loads on every driven net
-Cw_s0_b s0_b vss {0.15f*wire_scale*cscale}
-Cw_s1_b s1_b vss {0.15f*wire_scale*cscale}
-Cw_s2_b s2_b vss {0.15f*wire_scale*cscale}
-Cw_s3_b s3_b vss {0.15f*wire_scale*cscale}
-Cw_nor_sec0_m nor_sec0_m vss {0.15f*wire_scale*cscale}
-Cw_sec0 sec0 vss {0.15f*wire_scale*cscale}
-Cw_nor_sec1_m nor_sec1_m vss {0.15f*wire_scale*cscale}
-Cw_sec1 sec1 vss {0.15f*wire_scale*cscale}
-Cw_nor_sec2_m nor_sec2_m vss {0.15f*wire_scale*cscale}
-Cw_sec2 sec2 vss {0.15f*wire_scale*cscale}
-Cw_nor_sec3_m nor_sec3_m vss {0.15f*wire_scale*cscale}
-Cw_sec3 sec3 vss {0.15f*wire_scale*cscale}
-Cw_nor_pos0_m nor_pos0_m vss {0.15f*wire_scale*cscale}
-Cw_pos0 pos0 vss {0.15f*wire_scale*cscale}
-Cw_nor_pos1_m nor_pos1_m vss {0.15f*wire_scale*cscale}
-Cw_pos1 pos1 vss {0.15f*wire_scale*cscale}
-Cw_nor_pos2_m nor_pos2_m vss {0.15f*wire_scale*cscale}
-Cw_pos2 pos2 vss {0.15f*wire_scale*cscale}
-Cw_nor_pos3_m nor_pos3_m vss {0.15f*wire_scale*cscale}
-Cw_pos3 pos3 vss {0.15f*wire_scale*cscale}
-Cw_decb0 decb0 vss {0.15f*wire_scale*cscale}
-Cw_nand_d0_m nand_d0_m vss {0.15f*wire_scale*cscale}
-Cw_decb1 decb1 vss {0.15f*wire_scale*cscale}
-Cw_nand_d1_m nand_d1_m vss {0.15f*wire_scale*cscale}
-Cw_decb2 decb2 vss {0.15f*wire_scale*cscale}
-Cw_nand_d2_m nand_d2_m vss {0.15f*wire_scale*cscale}
-Cw_decb3 decb3 vss {0.15f*wire_scale*cscale}
-Cw_nand_d3_m nand_d3_m vss {0.15f*wire_scale*cscale}
-Cw_decb4 decb4 vss {0.15f*wire_scale*cscale}
-Cw_nand_d4_m nand_d4_m vss {0.15f*wire_scale*cscale}
-Cw_decb5 decb5 vss {0.15f*wire_scale*cscale}
-Cw_nand_d5_m nand_d5_m vss {0.15f*wire_scale*cscale}
-Cw_decb6 decb6 vss {0.15f*wire_scale*cscale}
-Cw_nand_d6_m nand_d6_m vss {0.15f*wire_scale*cscale}
-Cw_decb7 decb7 vss {0.15f*wire_scale*cscale}
-Cw_nand_d7_m nand_d7_m vss {0.15f*wire_scale*cscale}
-Cw_decb8 decb8 vss {0.15f*wire_scale*cscale}
-Cw_nand_d8_m nand_d8_m vss {0.15f*wire_scale*cscale}
-Cw_decb9 decb9 vss {0.15f*wire_scale*cscale}
-Cw_nand_d9_m nand_d9_m vss {0.15f*wire_scale*cscale}
-Cw_decb10 decb10 vss {0.15f*wire_scale*cscale}
-Cw_nand_d10_m nand_d10_m vss {0.15f*wire_scale*cscale}
-Cw_decb11 decb11 vss {0.15f*wire_scale*cscale}
-Cw_nand_d11_m nand_d11_m vss {0.15f*wire_scale*cscale}
-Cw_decb12 decb12 vss {0.15f*wire_scale*cscale}
-Cw_nand_d12_m nand_d12_m vss {0.15f*wire_scale*cscale}
-Cw_decb13 decb13 vss {0.15f*wire_scale*cscale}
-Cw_nand_d13_m nand_d13_m vss {0.15f*wire_scale*cscale}
-Cw_decb14 decb14 vss {0.15f*wire_scale*cscale}
-Cw_nand_d14_m nand_d14_m vss {0.15f*wire_scale*cscale}
-Cw_decb15 decb15 vss {0.15f*wire_scale*cscale}
-Cw_nand_d15_m nand_d15_m vss {0.15f*wire_scale*cscale}
-Cw_clk_log_b clk_log_b vss {0.15f*wire_scale*cscale}
-Cw_out_b out_b vss {0.15f*wire_scale*cscale}
-Cw_ms_pm ms_pm vss {0.15f*wire_scale*cscale}
-Cw_ms_b ms_b vss {0.15f*wire_scale*cscale}
-Cw_ms_nm ms_nm vss {0.15f*wire_scale*cscale}
-Cw_ms ms vss {0.15f*wire_scale*cscale}
-Cw_ms_fpm ms_fpm vss {0.15f*wire_scale*cscale}
-Cw_ms_fnm ms_fnm vss {0.15f*wire_scale*cscale}
-Cw_mclr_m mclr_m vss {0.15f*wire_scale*cscale}
-Cw_sl_pm sl_pm vss {0.15f*wire_scale*cscale}
-Cw_en_h_b en_h_b vss {0.15f*wire_scale*cscale}
-Cw_sl_nm sl_nm vss {0.15f*wire_scale*cscale}
-Cw_en_h en_h vss {0.15f*wire_scale*cscale}
-Cw_sl_fpm sl_fpm vss {0.15f*wire_scale*cscale}
-Cw_sl_fnm sl_fnm vss {0.15f*wire_scale*cscale}
-Cw_clr_m clr_m vss {0.15f*wire_scale*cscale}
-Cw_nor_en_m nor_en_m vss {0.15f*wire_scale*cscale}
-Cw_en_all en_all vss {0.15f*wire_scale*cscale}
-Cw_h2_b h2_b vss {0.15f*wire_scale*cscale}
-Cw_en_all_b en_all_b vss {0.15f*wire_scale*cscale}
-Cw_nor_fen_m nor_fen_m vss {0.15f*wire_scale*cscale}
-Cw_fen fen vss {0.15f*wire_scale*cscale}
-Cw_rst rst vss {0.15f*wire_scale*cscale}
-Cw_cl_d1 cl_d1 vss {0.15f*wire_scale*cscale}
-Cw_cl_d2 cl_d2 vss {0.15f*wire_scale*cscale}
-Cw_cl_d3 cl_d3 vss {0.15f*wire_scale*cscale}
-Cw_cl_db cl_db vss {0.15f*wire_scale*cscale}
-Cw_sn_pm sn_pm vss {0.15f*wire_scale*cscale}
-Cw_sn sn vss {0.15f*wire_scale*cscale}
-Cw_sn_nm sn_nm vss {0.15f*wire_scale*cscale}
-Cw_sn_k sn_k vss {0.15f*wire_scale*cscale}
-Cw_sn_fpm sn_fpm vss {0.15f*wire_scale*cscale}
-Cw_sn_fnm sn_fnm vss {0.15f*wire_scale*cscale}
-Cw_gm gm vss {0.15f*wire_scale*cscale}
-Cw_nand_gm_m nand_gm_m vss {0.15f*wire_scale*cscale}
-Cw_gm_b gm_b vss {0.15f*wire_scale*cscale}
-Cw_gs gs vss {0.15f*wire_scale*cscale}
-Cw_nand_gs_m nand_gs_m vss {0.15f*wire_scale*cscale}
-Cw_gs_b gs_b vss {0.15f*wire_scale*cscale}
-Cw_stm stm vss {0.15f*wire_scale*cscale}
-Cw_stuck stuck vss {0.15f*wire_scale*cscale}
-Cw_frc_b frc_b vss {0.15f*wire_scale*cscale}
-Cw_aof_m aof_m vss {0.15f*wire_scale*cscale}
-Cw_aof_p aof_p vss {0.15f*wire_scale*cscale}
-Cw_frc frc vss {0.15f*wire_scale*cscale}
-Cw_g_b g_b vss {0.15f*wire_scale*cscale}
-Cw_aoi_m aoi_m vss {0.15f*wire_scale*cscale}
-Cw_aoi_p aoi_p vss {0.15f*wire_scale*cscale}
-Cw_g g vss {0.15f*wire_scale*cscale}
-Cw_sel0 sel0 vss {0.15f*wire_scale*cscale}
-Cw_sel1 sel1 vss {0.15f*wire_scale*cscale}
-Cw_sel2 sel2 vss {0.15f*wire_scale*cscale}
-Cw_sel3 sel3 vss {0.15f*wire_scale*cscale}
-Cw_sel4 sel4 vss {0.15f*wire_scale*cscale}
-Cw_sel5 sel5 vss {0.15f*wire_scale*cscale}
-Cw_sel6 sel6 vss {0.15f*wire_scale*cscale}
-Cw_sel7 sel7 vss {0.15f*wire_scale*cscale}
-Cw_sel8 sel8 vss {0.15f*wire_scale*cscale}
-Cw_sel9 sel9 vss {0.15f*wire_scale*cscale}
-Cw_sel10 sel10 vss {0.15f*wire_scale*cscale}
-Cw_sel11 sel11 vss {0.15f*wire_scale*cscale}
-Cw_sel12 sel12 vss {0.15f*wire_scale*cscale}
-Cw_sel13 sel13 vss {0.15f*wire_scale*cscale}
-Cw_sel14 sel14 vss {0.15f*wire_scale*cscale}
-Cw_sel15 sel15 vss {0.15f*wire_scale*cscale}
-Cw_out out vss {0.15f*wire_scale*cscale}
-Cw_am0 am0 vss {0.15f*wire_scale*cscale}
-Cw_am1 am1 vss {0.15f*wire_scale*cscale}
-Cw_am2 am2 vss {0.15f*wire_scale*cscale}
-Cw_bm0 bm0 vss {0.15f*wire_scale*cscale}
-Cw_bm1 bm1 vss {0.15f*wire_scale*cscale}
-Cw_bm2 bm2 vss {0.15f*wire_scale*cscale}
-Cw_ck ck vss {0.15f*wire_scale*cscale}
-Cw_y0 y0 vss {0.15f*wire_scale*cscale}
-Cw_y1 y1 vss {0.15f*wire_scale*cscale}
-Cw_y2 y2 vss {0.15f*wire_scale*cscale}
-Cw_y3 y3 vss {0.15f*wire_scale*cscale}
-Cw_ckm0 ckm0 vss {0.15f*wire_scale*cscale}
-Cw_ckm1 ckm1 vss {0.15f*wire_scale*cscale}
-Cw_ckm2 ckm2 vss {0.15f*wire_scale*cscale}
+* the landing: decoder, enable, guard, landing clock and latches; sel<k> and
+* ck are the nets between the two cells, each loaded in the cell that
+* drives it
+Xland s0 s1 s2 s3 clk_log rst_n out ck sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 fen frc vdd vss mux16_land
+* the data path: sections, combiner and the landing clock's combiner
+Xpath in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 out ck vdd vss mux16_path
 .ends mux16

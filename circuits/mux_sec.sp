@@ -2,7 +2,7 @@
 *
 * Ports (subcircuit order):
 *   in0 .. in3    input   four taps of the coarse line (clock edges)
-*   sel0 .. sel3  input   one-hot selects from mux16's landing latches, active
+*   sel0 .. sel3  input   one-hot selects from mux16_land's landing latches, active
 *                         high; at most one of them high in steady state
 *   y             output  section node: y = not in<i> while sel<i> is high;
 *                         held at vdd while no select is high
@@ -40,8 +40,8 @@ Nsel2 y sel2 st2 vss nmos_lvt l=20n nfin=3
 Ndat2 st2 in2 vss vss nmos_lvt l=20n nfin=2
 Nsel3 y sel3 st3 vss nmos_lvt l=20n nfin=3
 Ndat3 st3 in3 vss vss nmos_lvt l=20n nfin=2
-* estimated wire loads on the inner nets (y is loaded in mux16, where it
-* is a local net)
+* estimated wire loads on the inner nets (y is loaded in mux16_path, where
+* it is a local net)
 Cw_pu pu vss {0.15f*wire_scale*cscale}
 Cw_st0 st0 vss {0.15f*wire_scale*cscale}
 Cw_st1 st1 vss {0.15f*wire_scale*cscale}
