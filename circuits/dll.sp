@@ -72,8 +72,7 @@
 *   ck_tdc drives the 16 TDC flops' clock pins (96 fins) and the clock
 *   select's input a (4 fins): 100 fins, against 108 with the detector's and
 *   fo1_dummy's clock pins before; cdc, matched to vdc, carries a dummy of
-*   17 clock pins (102 fins), so the two now differ by 2 fins where they
-*   differed by 6 the other way.
+*   the same 100 fins (nmos 50 + pmos 50: circuits/cdc.sp).
 *   The latch's q (strobe_q) drives the park gate and strobe_fb's replica of
 *   it, 8 fins each (16, against out_drv's 11 before the park gate).
 *
