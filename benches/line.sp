@@ -9,7 +9,15 @@
 * leave band capacitors at levels that the periodic state never has (the
 * first rising edge through 16 cells of band 7 after the operating point was
 * 3% slower than the next at ss_0p665V_105C, 105 C); the second and third
-* are measured.  thalf 250 ps, the phases of the 2 GHz clock that this bench
+* are measured.  After a band switch the warm-up edge's delay a cell, less
+* that of the measured edge of its polarity, was 0.01 to 0.22 ps in the
+* windows that start rising and 0.19 to 1.30 ps in those that start falling
+* (band 7, window 5, the most; the deck before, `signoff sim
+* signoff/loquart.toml line --corner tt_0p70V_25C`, -20 and 105 C): the
+* band capacitors that a switch connects to a high node start below the
+* level that a high phase of thalf leaves, so the warm-up edge stays:
+* without it the first measured edge of a window would carry that
+* difference.  thalf 250 ps, the phases of the 2 GHz clock that this bench
 * ran before, keeps every node settled before the next edge (150 ps made
 * band 7 1.6% faster at ss 105 C).  tlead 60 ps lets the band bits settle
 * through their drivers before the first edge enters the line.
@@ -27,13 +35,18 @@
 * ps and band 1 27.083 ps against 21.733 and 27.045 ps at 1 ps (+0.21%,
 * +0.14%); at 4 ps 21.906 and 27.197 (+0.80%, +0.56%), and the 4 ps run
 * took 62 s against 85 s at 2.2 ps (43% fewer steps, each with more
-* Newton iterations): the step stays at 2.2 ps (bare ngspice, the deck of
-* `signoff sim signoff/loquart.toml line --corner ss_0p665V_105C` cut at
-* s2, one run at a time beside other runs on the machine).
+* Newton iterations) (bare ngspice, the deck of `signoff sim
+* signoff/loquart.toml line --corner ss_0p665V_105C` cut at s2, one run
+* at a time beside other runs on the machine).  The step is 3 ps, for 27%
+* fewer time points than 2.2 ps: with it and saff_dload (below) every
+* band's tau reads 0.03 to 0.13 ps higher than the deck before at 2.2 ps,
+* at each corner and temperature compared (the measures below; at ff from
+* the fastest and slowest band's tau that f_high and f_low give),
+* under a quarter of the least fine step (0.9 ps).
 .param tlead=60p
 .param thalf=250p
 .param tedge=12p
-.param tmax=2.2p
+.param tmax=3p
 .param s0=0
 .param s1={s0+1010p}
 .param s2={s1+1100p}
@@ -100,33 +113,58 @@ Xrx clk_pad clk_rx vdd_rx vss rx
 .include circuits/coarse_line.sp
 Xline clk_rx t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd b0 b1 b2 vdd vss coarse_line
 * loads
-* the line's real load on every tap, as in the dll (circuits/dll.sp): the
-* TDC (16 saff, clocked by vdc from clk_rx), the data inputs of both tap
-* multiplexers (Gray selects 0100 and 1100: taps 8 and 9) and the next
-* cell, on t16 the next cell's dummy (tap_dummy)
-.include circuits/tdc.sp
+* the line's load on every tap as in the dll (circuits/dll.sp): the d pin
+* of a TDC flop, the data inputs of both tap multiplexers and the next
+* cell, on t16 the next cell's dummy (tap_dummy).  No figure reads a flop
+* or a multiplexer's landing, so each tap carries saff_dload (the devices
+* of a saff that its d pin reaches, 8 in place of 33) and each multiplexer
+* is its data path alone, mux16_path (sections, combiner and clock
+* combiner, 60 devices in place of 441), with a static one-hot select:
+* mux 1 on tap 8 (sel7), mux 2 on tap 9 (sel8), the Gray selects 0100 and
+* 1100 of the deck before.
 .include circuits/tap_dummy.sp
-Xvdc clk_rx ck_tdc vss b0 b1 b2 vdd vss vdc
-Xtdc t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 ck_tdc
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vss tdc
+Xd1 t1 vdd vss saff_dload
+Xd2 t2 vdd vss saff_dload
+Xd3 t3 vdd vss saff_dload
+Xd4 t4 vdd vss saff_dload
+Xd5 t5 vdd vss saff_dload
+Xd6 t6 vdd vss saff_dload
+Xd7 t7 vdd vss saff_dload
+Xd8 t8 vdd vss saff_dload
+Xd9 t9 vdd vss saff_dload
+Xd10 t10 vdd vss saff_dload
+Xd11 t11 vdd vss saff_dload
+Xd12 t12 vdd vss saff_dload
+Xd13 t13 vdd vss saff_dload
+Xd14 t14 vdd vss saff_dload
+Xd15 t15 vdd vss saff_dload
+Xd16 t16 vdd vss saff_dload
 Xtap_dummy t16 vdd b0 b1 b2 vdd vss tap_dummy
-* vdc's other two clock pins in the dll, the phase detector's saff and
-* fo1_dummy's saff (nmos 3 + pmos 3 fins each), as MOS capacitors; the
-* figure reads the line alone, and the saff d pins that fine line 2 and
-* fine line 1 drive are no load of a tap
-Nck_pd_n vss ck_tdc vss vss nmos_lvt l=20n nfin=6
-Nck_pd_p vdd ck_tdc vdd vdd pmos_lvt l=20n nfin=6
-* clk_log and rst_n of each multiplexer at vss: rst_n low holds its select
-* landing latches transparent, so the static selects reach the select devices
-Xmux1 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vss vss vdd vss vss vss mo1 fen1 frc1 vdd vss mux16
-Xmux2 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vss vss vdd vdd vss vss mo2 fen2 frc2 vdd vss mux16
-* each multiplexer's output carries what it drives in the dll, its fine
-* line's input inverter (nmos 3 + pmos 3 fins), as MOS capacitors: the fine
-* lines and what they drive are no load of a tap
-Nmo1_n vss mo1 vss vss nmos_lvt l=20n nfin=3
-Nmo1_p vdd mo1 vdd vdd pmos_lvt l=20n nfin=3
-Nmo2_n vss mo2 vss vss nmos_lvt l=20n nfin=3
-Nmo2_p vdd mo2 vdd vdd pmos_lvt l=20n nfin=3
+Xmux1 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
++ vss vss vss vss vss vss vss vdd vss vss vss vss vss vss vss vss mo1 ck1 vdd vss mux16_path
+Xmux2 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
++ vss vss vss vss vss vss vss vss vdd vss vss vss vss vss vss vss mo2 ck2 vdd vss mux16_path
+* each multiplexer's out carries what it drives in the dll, its fine line's
+* input inverter (nmos 3 + pmos 3 fins) and the landing's gates on out
+* (mux16_land: nmos 3 + pmos 3), and its ck the landing clock's aoi
+* (nmos 10 + pmos 5), as MOS capacitors: what they drive is no load of a
+* tap
+Nmo1_n vss mo1 vss vss nmos_lvt l=20n nfin=6
+Nmo1_p vdd mo1 vdd vdd pmos_lvt l=20n nfin=6
+Nmo2_n vss mo2 vss vss nmos_lvt l=20n nfin=6
+Nmo2_p vdd mo2 vdd vdd pmos_lvt l=20n nfin=6
+Nck1_n vss ck1 vss vss nmos_lvt l=20n nfin=10
+Nck1_p vdd ck1 vdd vdd pmos_lvt l=20n nfin=5
+Nck2_n vss ck2 vss vss nmos_lvt l=20n nfin=10
+Nck2_p vdd ck2 vdd vdd pmos_lvt l=20n nfin=5
+* vdc (the TDC's clock from clk_rx) loads clk_rx as in the dll; its output
+* ck_tdc carries what it drives there, the clock pins of the 16 TDC flops
+* (nmos 3 + pmos 3 fins each) and the clock select's input a (pd_sel, a
+* NAND input, nmos 2 + pmos 2), as MOS capacitors of nmos 50 + pmos 50
+* fins (cdc's dummy, the same load)
+Xvdc clk_rx ck_tdc vss b0 b1 b2 vdd vss vdc
+Nck_tdc_n vss ck_tdc vss vss nmos_lvt l=20n nfin=50
+Nck_tdc_p vdd ck_tdc vdd vdd pmos_lvt l=20n nfin=50
 * analysis
 .option method=trap klu reltol=3e-3
 .tran {tmax} {s8}
@@ -146,49 +184,66 @@ Nmo2_p vdd mo2 vdd vdd pmos_lvt l=20n nfin=3
 * edges, averaged; the warm-up edge's tau must agree with the measured edge
 * of its polarity within 2 ps, or an edge was lost or the edges are paired
 * wrong; then f_low_ghz, f_high_ghz and overlap_pct.
-* Run time, one thread, bare ngspice (`make bare BENCH=line CORNER=...`,
-* this deck): 138 s at tt_0p70V_25C, 132 s at ss_0p665V_105C (105 C), 137 s
-* at ff_0p735V_m20C (-20 C), wall and user alike (machine load about 6 on
-* 8 cores); 149 to 152 s user in a second set of the same three runs; about
-* 200 s wall with the machine's cores more loaded by other runs.  The deck it
-* replaced (nine runs of 1750 ps at 1 ps steps) took about 15 minutes.
-* Compared with that deck's figures (tau per band at ss 105 C and ff -20 C,
-* and at tt 25 C the fine bench's tau, which was measured the same way):
-* every band within +0.42% at tt, +0.23% at ss, +0.71% at ff (band 0
-* each time, the fastest edges; the rest within 0.3%); f_high 5.7394 GHz at
-* ss 105 C against 5.7532, f_low 2.4198 GHz at ff -20 C against 2.42,
-* overlap 75.64% at ss 105 C against 75.49%.  Its power run at 4 GHz is
-* dropped: no row reads it (the loop bench's power row is the figure).
-* This deck carries only what hangs on the taps in the dll: t16 its next
-* cell (tap_dummy; the deck before left t16 without it), vdc its 18 clock
-* pins, each multiplexer output its fine line's input gate (the fine lines
-* and the phase detector behind them are no load of a tap), and cdc its
-* dummy of 18 clock pins.  Run time, wall, a run a time of `signoff sim
-* signoff/loquart.toml line --corner C` beside other runs (load 10 to 13
-* on the 8 cores), -20 / 105 C:
-*   ss_0p665V_105C  404 / 355 s (the deck before: 336 / 344 s, two at a
-*                   time at a lighter load)
-*   tt_0p70V_25C    105 C only: 415 s (-20 C not run)
-*   ff_0p735V_m20C  498 / 431 s
-* (417 to 445 s a run of the deck before in CI's run at ac20e13): no
-* faster; the aim of 2 minutes is not met (cell_bench_time in
-* signoff/pending, docs/failures/cell_bench_time.md).
-* Figures, -20 / 105 C (f_low_ghz, f_high_ghz, overlap_pct), this deck
-* against the deck before:
-*   ss_0p665V_105C  1.5616 / 1.3136, 6.3633 / 5.7105, 78.076 / 75.748
-*                   against 1.5655 / 1.3167, 6.3939 / 5.7397, 77.996 /
-*                   75.643 (the deck before, run here)
-*   tt_0p70V_25C    105 C only: 1.6731, 7.3729, 76.452 (not run before)
-*   ff_0p735V_m20C  -20 C: 2.4129, 10.2209, 79.376; 105 C: 2.0527, 9.1464, 77.448
-*                   (the deck before: range_low 2.42 GHz at ff -20 C,
-*                   CI's run; not run here)
-* The deck before in CI's run (README's table): range_low 2.42 GHz at ff
-* -20 C, range_high 5.7397 GHz and band_overlap 75.643% at ss 105 C.  Every
-* band's tau at ss reads 0.09 to 0.12 ps higher, as a constant, above the
-* step's resolution of about 0.2%: t16 now carries the next cell's input
-* (nmos 3 + pmos 2 fins on the 7 of a saff and two multiplexer inputs):
-* 0.11 ps a cell is 1.8 ps over the 16 cells, put down to cell 16 driving
-* that load (inferred: the load changes were not run apart).
+* History: the deck of nine runs of 1750 ps at 1 ps steps took about 15
+* minutes; one transient of the eight bands at 2.2 ps steps with the whole
+* dll's load on the taps (the TDC's 16 saff, both mux16 with their landing,
+* t16's next cell, cdc's dummy of 18 clock pins) read every band within
+* +0.42% (tt), +0.23% (ss), +0.71% (ff) of it and took 298 to 320 s a run
+* in the sign-off run of 453098b (`.ci/run`, six runs), against an aim of
+* 2 minutes (docs/failures/cell_bench_time.md).
+* This deck, about 770 devices in place of about 1850: the taps carry the
+* same load through saff_dload (a flop's d pin) and mux16_path (the
+* multiplexer's data gates), vdc and cdc the dll's clock load of 16 flops
+* and the clock select (nmos 50 + pmos 50 fins), and the step is 3 ps.
+* Side by side (the deck before: `signoff sim signoff/loquart.toml line
+* --corner C` on the tree of 62c340a; this deck: the same command), -20 /
+* 105 C, f_low_ghz, f_high_ghz, overlap_pct:
+*   ff_0p735V_m20C  2.4013 / 2.0442, 10.1303 / 9.0807, 79.527 / 77.569
+*                   against 2.4129 / 2.0527, 10.2209 / 9.1464, 79.376 /
+*                   77.448 (the runs of that deck's header): the
+*                   fastest and slowest band's tau +0.098 to +0.126 ps
+*   ss_0p665V_105C  1.5581 / 1.3109, 6.3441 / 5.6962, 78.101 / 75.768
+*                   against 1.5616 / 1.3136, 6.3633 / 5.7105, 78.076 /
+*                   75.748; tau per band at 105 C 21.944 27.262 29.078
+*                   34.580 34.765 40.367 42.118 47.677 ps against 21.889
+*                   27.198 29.009 34.537 34.686 40.331 42.085 47.578 ps
+*                   (+0.033 to +0.099 ps; the deck before's from its
+*                   header and circuits/coarse_cell.sp's)
+*   tt_0p70V_25C    1.9755 / 1.6680, 8.1942 / 7.3383, 78.766 / 76.516
+*                   against 1.9823 / 1.6731, 8.2378 / 7.3729, 78.704 /
+*                   76.452 (run here); tau per band +0.056 to +0.114 ps
+*                   (-20 C: 15.255 18.494 19.736 23.059 23.685 27.059
+*                   28.244 31.637 ps against 15.174 18.405 19.645 22.979
+*                   23.581 26.991 28.181 31.529)
+* Parts of the change, each run apart (bare ngspice with scripts/header.tcl's
+* header, tt_0p70V_25C, -20 C, tau per band against the deck before's
+* 15.174 18.405 19.645 22.979 23.581 26.991 28.181 31.529 ps):
+*   mux16_path for mux16, cdc's new dummy, the clock select on ck_tdc, at
+*   2.2 ps: -0.006 to -0.010 ps every band (cdc_delay 22.665 against
+*   22.989 ps: cdc's dummy 8 fins lighter);
+*   and saff_dload for the 16 saff: +0.015 to +0.080 ps against that
+*   (band 7 the most; the flop's input pair is on at every clock phase in
+*   saff_dload, circuits/saff_dload.sp); a copy of the saff's input side
+*   with its clocked StrongARM latch read the 16 saff's tau to 0.001 ps but
+*   ran 157 s user against 118 s (208 s with the saffs; the three side by
+*   side at a load of 11 to 12);
+*   and 3 ps for 2.2 ps: the step's error grows as (tmax/tau)^2 (above),
+*   its share the largest in band 0 at ff: tau_b0 12.339 ps against 12.230
+*   ps of the deck before at ff_0p735V_m20C, -20 C (+0.9%, with
+*   saff_dload's share), at ss_0p665V_105C, 105 C 21.944 against 21.889
+*   ps (+0.25%).  Every tau stays within a quarter of the least fine step
+*   (0.9 ps) of the deck before.
+* Run time, `signoff sim signoff/loquart.toml line --corner C` (both
+* temperatures side by side, two runs at a time, on the shared machine at
+* a 1-minute load of 11 to 14 on its 8 cores, so that wall time is 1.5 to
+* 1.8 times the CPU time):
+*   ff_0p735V_m20C  168 s wall for the pair, 189 s user (94 s a run)
+*   ss_0p665V_105C  156 s wall for the pair, 214 s user (107 s a run)
+*   tt_0p70V_25C    193 s wall for the pair, 228 s user (114 s a run)
+* against 370 s wall and 649 s user (325 s a run) for the deck before's
+* pair at tt at a load of 3 to 10 (the same command, 62c340a): 94 to 114 s
+* of CPU a run, within the aim of 2 minutes; the wall time on the loaded
+* machine was 156 to 193 s.
 .control
 shell rm -f line_wave.txt
 * operating point by a pseudo-transient: no Newton, gmin or source stepping
