@@ -17,13 +17,14 @@
 * for its phase.  Every measured edge follows the edge before it by thalf.
 * thalf 200 ps (a 2.5 GHz phase): nodes settle, and tau is read at phases
 * closer to the 3 to 5 GHz of use than the line bench's 250 ps.
-* The multiplexers select tap 2 (in1, Gray select 0001): every tap carries
-* the same load, the range (two codes behind the same tap) does not depend
-* on the tap, and an early tap ends the fine paths early.  tau is read over
-* cells 3 to 10 (t2 to t10): the middle of the line, where a coarse step of
-* the multiplexer moves; cell 1 takes cdc's sharper edge and cell 16 lacks
-* the next cell's load, and both are faster (the middle cells' tau was 1.3%
-* above the 16-cell mean, band 7, ss 105 C).
+* The multiplexers select tap 2 (in1, the one-hot select sel1): every tap
+* carries the same load, the range (two codes behind the same tap) does not
+* depend on the tap, and an early tap ends the fine paths early.  tau is
+* read over cells 3 to 10 (t2 to t10): the middle of the line, where a
+* coarse step of the multiplexer moves; cell 1 takes cdc's sharper edge and
+* the last cell of a line without its next cell's load is faster (the
+* middle cells' tau was 1.3% above the 16-cell mean, band 7, ss 105 C, in
+* a deck of 16 cells with nothing on t16).
 * tsw: e2 (launched at s_k + 460 ps) leaves the fine lines at most about
 * 365 ps after its launch (ss 105 C, wire_scale 2, band 7, code 15), before
 * s_k + tsw; the codes have settled before e4 (launched at s_k + 860 ps)
@@ -34,19 +35,22 @@
 * the band's tau at ss 105 C with wire_scale 2 (taken as 1.35 times the line
 * bench's tau at ss 105 C, with 10% margin), + 30 ps.
 * tmax: the time step (ngspice keeps it at tmax throughout here); see the
-* run time and accuracy below. 2 ps: at 3 ps the run at ff_0p735V_m20C,
-* -20 C stopped at a band switch (timestep too small at node b1) once mux16
-* carried its landing latches; 2 ps ran it (cover 2.0531, `signoff sim
-* signoff/loquart.toml fine --corner ff_0p735V_m20C --at temp=-20`, about
-* 4 minutes with twelve other runs on the machine); the run times below are
-* of 3 ps.
+* run time and accuracy below. 3 ps: with mux16 and its landing latches
+* the run at ff_0p735V_m20C, -20 C stopped at a band switch at 3 ps
+* (timestep too small at node b1) and the deck before ran at 2 ps; with the
+* multiplexers' data paths alone every run of the rows runs at 3 ps (the
+* measures below), and against 2 ps the step moved tau by +0.04 to +0.05
+* ps and the ranges by -0.04 to -0.09 ps (bands 0 and 7, ss_0p665V_105C,
+* -20 C, wire_scale 2, the TDC's flops as saffs at 2 ps and as the copy of
+* their input side with its latch at 3 ps, which reads the saffs' load),
+* under a quarter of the least fine step (0.9 ps).
 .param fc_lo=0
 .param fc_hi=15
 .param tlead=60p
 .param thalf=200p
 .param tedge=12p
 .param tsw=850p
-.param tmax=2p
+.param tmax=3p
 .param s0=0
 .param s1={s0+1290p}
 .param s2={s1+1300p}
@@ -366,56 +370,91 @@ Cw_f2_3_m f2_3_m vss {0.15f*wire_scale*cscale}
 Cw_f2_3 f2_3 vss {0.15f*wire_scale*cscale}
 Xrx clk_pad clk_rx vdd_rx vss rx
 * device under test
-* the coarse line (cdc and 16 cells, every cell enabled), both tap
-* multiplexers on tap 2 (in1, Gray select 0001: s0 = 1, s1 s2 s3 = 0) and
-* the two fine lines behind them
-.include circuits/coarse_line.sp
-Xline clk_rx t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd b0 b1 b2 vdd vss coarse_line
-* clk_log and rst_n of each multiplexer at vss: rst_n low holds its select
-* landing latches transparent, so the static selects reach the select devices
-Xmux1 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vdd vss vss vss vss vss mo1 fen1 frc1 vdd vss mux16
-Xmux2 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vdd vss vss vss vss vss mo2 fen2 frc2 vdd vss mux16
+* the coarse line's cdc and its first 12 cells (every cell enabled; t12
+* carries the next cell's dummy, tap_dummy: cells 13 to 16 and their taps
+* reach t10 only through two cells or more and no figure reads them), both
+* tap multiplexers' data paths on tap 2, their inputs in12 .. in15 (taps
+* t13 .. t16, not run) at vss, and the two fine lines behind them.  No
+* figure reads a multiplexer's landing, so each multiplexer is its data
+* path alone, mux16_path (sections, combiner and clock combiner, 60
+* devices in place of mux16's 441), with a static one-hot select on in1
+* (sel1, tap 2: the Gray select 0001 of the deck before)
+.include circuits/tap_dummy.sp
+Xcdc clk_rx cdc_out vdd vss cdc
+Xcell1 cdc_out t1 vdd b0 b1 b2 vdd vss coarse_cell
+Xcell2 t1 t2 vdd b0 b1 b2 vdd vss coarse_cell
+Xcell3 t2 t3 vdd b0 b1 b2 vdd vss coarse_cell
+Xcell4 t3 t4 vdd b0 b1 b2 vdd vss coarse_cell
+Xcell5 t4 t5 vdd b0 b1 b2 vdd vss coarse_cell
+Xcell6 t5 t6 vdd b0 b1 b2 vdd vss coarse_cell
+Xcell7 t6 t7 vdd b0 b1 b2 vdd vss coarse_cell
+Xcell8 t7 t8 vdd b0 b1 b2 vdd vss coarse_cell
+Xcell9 t8 t9 vdd b0 b1 b2 vdd vss coarse_cell
+Xcell10 t9 t10 vdd b0 b1 b2 vdd vss coarse_cell
+Xcell11 t10 t11 vdd b0 b1 b2 vdd vss coarse_cell
+Xcell12 t11 t12 vdd b0 b1 b2 vdd vss coarse_cell
+Xtap_dummy t12 vdd b0 b1 b2 vdd vss tap_dummy
+Xmux1 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 vss vss vss vss
++ vss vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss mo1 ck1 vdd vss mux16_path
+Xmux2 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 vss vss vss vss
++ vss vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss mo2 ck2 vdd vss mux16_path
 Xfl1 mo1 fo1 f1_0 f1_1 f1_2 f1_3 vdd vss fine_line
 Xfl2 mo2 fo2 f2_0 f2_1 f2_2 f2_3 vdd vss fine_line
 * loads
-* as in the dll (circuits/dll.sp): the TDC's saff (clocked by vdc from
-* clk_rx) on the taps t1 .. t11, the taps whose edges the figure reads (t2,
-* t10) and those before and after them; the TDC's flops on t12 .. t16 are
-* left out: those taps are read by no figure, and their loads reach t10
-* only through two cells or more
-.include circuits/fo1_dummy.sp
+* as in the dll (circuits/dll.sp).  Taps: the d pin of a TDC flop on t1 ..
+* t11, the taps whose edges the figure reads (t2, t10) and those before and
+* after them, as saff_dload (the devices of a saff that its d pin reaches,
+* 8 in place of 33: no figure reads a flop); t12 .. t16 carry none, their
+* loads reach t10 only through two cells or more.  vdc (the TDC's clock
+* from clk_rx) loads clk_rx as in the dll, and its output ck_tdc drives
+* the 16 flops' clock pins (nmos 3 + pmos 3 fins each) as MOS capacitors
+* of nmos 48 + pmos 48 fins, and the clock select's input a (below)
 .include circuits/fo2_dummy.sp
+Xd1 t1 vdd vss saff_dload
+Xd2 t2 vdd vss saff_dload
+Xd3 t3 vdd vss saff_dload
+Xd4 t4 vdd vss saff_dload
+Xd5 t5 vdd vss saff_dload
+Xd6 t6 vdd vss saff_dload
+Xd7 t7 vdd vss saff_dload
+Xd8 t8 vdd vss saff_dload
+Xd9 t9 vdd vss saff_dload
+Xd10 t10 vdd vss saff_dload
+Xd11 t11 vdd vss saff_dload
 Xvdc clk_rx ck_tdc vss b0 b1 b2 vdd vss vdc
-Xff0 t1 ck_tdc q0 qb0 vdd vss saff
-Xff1 t2 ck_tdc q1 qb1 vdd vss saff
-Xff2 t3 ck_tdc q2 qb2 vdd vss saff
-Xff3 t4 ck_tdc q3 qb3 vdd vss saff
-Xff4 t5 ck_tdc q4 qb4 vdd vss saff
-Xff5 t6 ck_tdc q5 qb5 vdd vss saff
-Xff6 t7 ck_tdc q6 qb6 vdd vss saff
-Xff7 t8 ck_tdc q7 qb7 vdd vss saff
-Xff8 t9 ck_tdc q8 qb8 vdd vss saff
-Xff9 t10 ck_tdc q9 qb9 vdd vss saff
-Xff10 t11 ck_tdc q10 qb10 vdd vss saff
-* vdc's load in the dll is 18 clock pins (nmos 3 + pmos 3 fins each): the
-* 11 flops above, the phase detector, fo1_dummy's saff, and the five flops
-* left out, as MOS capacitors of nmos 15 + pmos 15 fins
-Nck_ff_n vss ck_tdc vss vss nmos_lvt l=20n nfin=15
-Nck_ff_p vdd ck_tdc vdd vdd pmos_lvt l=20n nfin=15
-* both fine outputs carry what fo1 and fo2 carry in the dll, 22 fins of
-* gate each: fine line 2 feeds the phase detector saff on the same clock
-* and fo2_dummy (the set and reset edge circuits' load); fine line 1 feeds
-* the set pulse generator and, through the reset inverter (2n/2p, as in
-* the dll), the reset pulse generator, which drive the SR latch, and
-* fo1_dummy (a saff d pin on ck_tdc); each output also drives the landing
-* clock of its fine_land cell (its clk pin: nmos 5 + pmos 4 fins of gate),
-* as MOS capacitors here: the bench drives the fine codes from their own
-* drivers, as static levels
-Xpd fo2 ck_tdc early early_b vdd vss saff
+Nck_tdc_n vss ck_tdc vss vss nmos_lvt l=20n nfin=48
+Nck_tdc_p vdd ck_tdc vdd vdd pmos_lvt l=20n nfin=48
+* each multiplexer's out drives, besides its fine line, the landing's gates
+* on out (mux16_land: nmos 3 + pmos 3 fins), and its ck the landing clock's
+* aoi (nmos 10 + pmos 5), as MOS capacitors
+Nld_mo1_n vss mo1 vss vss nmos_lvt l=20n nfin=3
+Nld_mo1_p vdd mo1 vdd vdd pmos_lvt l=20n nfin=3
+Nld_ck1_n vss ck1 vss vss nmos_lvt l=20n nfin=10
+Nld_ck1_p vdd ck1 vdd vdd pmos_lvt l=20n nfin=5
+Nld_mo2_n vss mo2 vss vss nmos_lvt l=20n nfin=3
+Nld_mo2_p vdd mo2 vdd vdd pmos_lvt l=20n nfin=3
+Nld_ck2_n vss ck2 vss vss nmos_lvt l=20n nfin=10
+Nld_ck2_p vdd ck2 vdd vdd pmos_lvt l=20n nfin=5
+* both fine outputs carry what fo1 and fo2 carry in the dll: fine line 1
+* the set pulse generator and, through the reset inverter (2n/2p), the
+* reset pulse generator, which drive the SR latch, and the clock select's
+* input b; fine line 2 fo2_dummy (the set and reset edge circuits' load)
+* and the data select's input a (pd_sel, the same NAND input, 2n + 2p);
+* both selects at s = 0, as in tracking (the data select's b, the strobe's
+* feedback, at vss).  The selects' outputs carry the phase detector's pins:
+* its d pin as saff_dload, its clock pin (nmos 3 + pmos 3 fins) as MOS
+* capacitors.  Each fine output also drives the landing clock of its
+* fine_land cell (its clk pin: nmos 5 + pmos 4 fins of gate), as MOS
+* capacitors here: the bench drives the fine codes from their own drivers,
+* as static levels
+Xpdsel_d fo2 vss vss pd_d pd_d vdd vss pd_sel
+Xpdsel_c ck_tdc fo1 vss pd_clk vss vdd vss pd_sel
+Xpd_d pd_d vdd vss saff_dload
+Npd_clk_n vss pd_clk vss vss nmos_lvt l=20n nfin=3
+Npd_clk_p vdd pd_clk vdd vdd pmos_lvt l=20n nfin=3
 Xfo2_dummy fo2 vdd vss fo2_dummy
 Nld2_n vss fo2 vss vss nmos_lvt l=20n nfin=5
 Nld2_p vdd fo2 vdd vdd pmos_lvt l=20n nfin=4
-Xfo1_dummy fo1 ck_tdc vdd vss fo1_dummy
 Nld1_n vss fo1 vss vss nmos_lvt l=20n nfin=5
 Nld1_p vdd fo1 vdd vdd pmos_lvt l=20n nfin=4
 Xpg_set fo1 set_p vdd vss pulse_gen
@@ -465,36 +504,54 @@ Xsr set_p reset_p vss strobe_q strobe_qb vdd vss sr_latch
 * loaded machine (`signoff sim signoff/loquart.toml fine -j 3`).  With the
 * landing latches in mux16 (366 devices each, about 100 before), 463 to 593
 * s a run in CI's run at ac20e13.
-* This deck: the TDC's flops on t12 .. t16 left out (165 devices: those
-* taps are read by no figure), and both fine outputs loaded as in the dll
-* (fo1_dummy, fo2_dummy and the fine_land clk pins: 22 fins of gate each,
-* where fo1 had carried 10 and fo2 3); the step stays 2 ps (the line
-* bench's step study, benches/line.sp: a coarser step reads delays high by
-* more than the step's own error and saves less time than steps).
-* Run time of this deck, wall, a run a time of `signoff sim
-* signoff/loquart.toml fine --corner C` beside other runs (load 12 to 13 on
-* the 8 cores), temp -20 / 105, wire_scale 1 and 2:
-*   ss_0p665V_105C  639 / 604 s, 586 / 675 s
-*   tt_0p70V_25C    611 / 706 s, 767 / 769 s
-*   ff_0p735V_m20C  781 / 806 s, 624 / 545 s
-* against 463 to 593 s a run of the former deck in CI's run at ac20e13 (not
-* run side by side here): no faster (cell_bench_time in signoff/pending,
-* docs/failures/cell_bench_time.md).
-* Figures, cover_ratio (least over bands and lines; band 7 every time),
-* -20 / 105 C, wire_scale 1 and 2, from the runs above:
+* The deck before (62c340a): the whole line, both mux16 with their
+* landing, the TDC's 11 saff on t1 .. t11, the detector's saff on fo2 and
+* fo1_dummy (a saff) on fo1, 2 ps: about 1950 devices, 387 to 514 s a run
+* in the sign-off run of 453098b (`.ci/run`, twelve runs); cover_ratio,
+* -20 / 105 C, wire_scale 1 and 2, from its header's runs of `signoff sim
+* signoff/loquart.toml fine --corner C`:
 *   ss_0p665V_105C  1.7475 / 1.7859, 1.4099 / 1.4415
 *   tt_0p70V_25C    1.9479 / 1.9630, 1.6186 / 1.6354
 *   ff_0p735V_m20C  2.1575 / 2.1527, 1.8617 / 1.8604
-* The former deck (CI's run of 6d7c013, the same circuits and decks as
-* ac20e13, README's table): least 1.6759 at ss -20 C (the twelve runs 1.6759
-* to 2.0531), with wire_scale 2 1.3468 at ss -20 C (to 1.7693).  The rows
-* rise by 4.3% and 4.7%: the dll's load on the fine outputs (22 fins each
-* in place of 10 and 3) slows code 15 more than code 0 (fine line 1 at ss
-* 105 C: d0 43.19 / 40.29 ps, code 15 131.54 / 122.94 ps); that is a
-* change of load, not of resolution (the step stays, and its error reads
-* cover low by about 1% at 3 ps against 1 ps, above).  With the same load
-* on both lines, lines 1 and 2 read the same cover to 1e-4 in every band:
-* the second line's figure is the first's measured again.
+* This deck, about 860 devices: cdc and 12 cells of the line, mux16_path
+* for mux16, saff_dload for the flops, the dll's selects on fo1 and fo2,
+* 3 ps; the same command:
+*   ss_0p665V_105C  1.7152 / 1.7459, 1.3751 / 1.3983
+*   tt_0p70V_25C    1.9066 / 1.9198, 1.5776 / 1.5920
+*   ff_0p735V_m20C  2.1058 / 2.1013, 1.8118 / 1.8097
+* band 7 and fine line 1 the least every time, 1.8 to 3.0% below the deck
+* before.  Parts of the change, each run apart (bare ngspice with
+* scripts/header.tcl's header, ss_0p665V_105C, -20 C, wire_scale 2; the
+* deck before 1.4099, band 7: tau 54.140 ps, range of line 1 76.334 ps):
+*   mux16_path, the selects in place of the detector's d pin and
+*   fo1_dummy, at 2 ps, the TDC's saffs kept: 1.3783 (tau 54.131, range
+*   74.607): the fine lines' own delay, mo to fo, 2.5 ps lower at code 0
+*   and 5.0 ps lower at code 15 (rising, line 2), their mux delay t2 to mo
+*   the same to 0.1 ps: the dll's load on the fine outputs, a select's NAND
+*   input, is lighter than the saff d pin that the deck before hung there
+*   (whose latch kicks back into it), and the range falls with the load, as
+*   it rose by 4.3 to 4.7% when the dll's load first went on the fine
+*   outputs;
+*   and 3 ps, with a copy of the saff's input side and latch for the flops:
+*   1.3765 (tau 54.174, range 74.571); with saff_dload: 1.3747 (54.207,
+*   74.521); and with 12 cells of the line: 1.3751 (54.203, 74.533).
+* There every tau is 0.06 to 0.09 ps above the deck before, and every range
+* within 0.9 ps of it but for the load change above (1.6 to 1.8 ps lower),
+* which is the dll's; the other corners were compared by cover_ratio only.
+* Run time, `signoff sim signoff/loquart.toml fine --corner C` (its four
+* runs, two at a time, on the shared machine at a 1-minute load of 11 to 14
+* on its 8 cores, where wall time is about 1.5 times the CPU time):
+*   ff_0p735V_m20C  468 s wall for the four, 613 s user (153 s a run)
+*   ss_0p665V_105C  427 s wall for the four, 554 s user (138 s a run)
+*   tt_0p70V_25C    437 s wall for the four, 579 s user (145 s a run)
+* The parts above, one run each (ss, -20 C, wire_scale 2, user / wall):
+* the deck before 460 / 753 s; mux16_path and the selects 256 / 265 s;
+* and 3 ps with the latch copy 181 / 354 s; with saff_dload 151 / 155 s;
+* with 12 cells 142 / 259 s.  The aim of 2 minutes a run is not met
+* (cell_bench_time in signoff/pending, docs/failures/cell_bench_time.md).
+* With the same load on both lines, lines 1 and 2 read the same cover to
+* about 1e-3 in every band: the second line's figure is the first's
+* measured again.
 .control
 shell rm -f fine_wave.txt
 * operating point by a pseudo-transient: no Newton, gmin or source stepping

@@ -18,7 +18,9 @@
 * fo1 the clock select's input b, the same NAND input (circuits/dll.sp), and
 * neither fine line drives a saff. The mux bench (benches/mux.sp) still
 * hangs this level on its fine line 1 output, with a saff phase detector on
-* its fine line 2 output: the dll's loads before the selects.
+* its fine line 2 output: the dll's loads before the selects. The fine
+* bench (benches/fine.sp) no longer does: it hangs the two selects on fo1
+* and fo2, as the dll.
 *
 * Topology: one saff; its outputs dq and dqb drive nothing but their own wire
 * load (the saff carries it).  Cost: 32 devices.
