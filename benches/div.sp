@@ -46,12 +46,25 @@
 * the former deck (five runs of 45 cycles, cdc and vdc with their own
 * loads on rx) took about 350 s at tt and at ss, two runs side by side on
 * the same machine (load about 7), 297 s at ff (load about 10), and 193 to
-* 210 s in CI's run.  Most of
-* it now is run 4's 60 ns of stops at 3 ps (23,000 of its 31,000 steps).
-* Figures, before and after: errors 0 at every corner both times.
+* 210 s in CI's run; 88 to 103 s a run in the sign-off run of 453098b.
+* Most of it was run 4's 60 ns of stops at 3 ps (20,000 of its 33,000
+* steps).  This deck takes 3 ps in runs 1 to 3 and 4 ps in run 4 (the
+* analysis below): 24,000 steps.  Side by side, this deck and the deck
+* before (62c340a) at the same time, `signoff sim signoff/loquart.toml div
+* --corner C`, CPU / wall, on the shared machine (1-minute load 11 to 14
+* on its 8 cores), with delay_3g_ps and delay_5g_ps:
+*   tt_0p70V_25C    77 / 117 s, 68.21 and 67.95 ps against 98 / 138 s,
+*                   67.84 and 67.74 ps
+*   ss_0p665V_105C  78 / 113 s, 93.47 and 93.36 ps against 103 / 138 s,
+*                   93.22 and 93.12 ps
+*   ff_0p735V_m20C  81 / 134 s, 52.88 and 52.84 ps against 102 / 160 s,
+*                   52.37 and 52.33 ps
+* errors 0 at every corner, both decks: about a fifth less CPU time, over
+* the aim of 1 minute a run at that load (cell_bench_time in
+* signoff/pending).
 
 * parameters
-.param fin=3e9 duty=0.5 stop=0 tmax=2p
+.param fin=3e9 duty=0.5 stop=0 tmax=3p
 .param tper={1/fin} tedge=15p
 * input cycles of the three trains (28 without stops, 42 with them; the
 * second stop adds one input rise, the step up that holds the input high)
@@ -94,12 +107,17 @@ Nld_log_n 0 clk_log 0 0 nmos_lvt l=20n nfin=8
 Nld_log_p vdd clk_log vdd vdd pmos_lvt l=20n nfin=8
 
 * analysis
-* the largest step is 2 ps while the clock runs (runs 1 to 3) and 3 ps in
-* the run with the stops, whose 60 ns are mostly static; the edges set
-* smaller steps themselves.  Coarser steps fail at ff_0p735V_m20C (-20 C)
-* with "timestep too small" at clk_in: 4 ps in runs 1 to 3 (1.54 ns in),
-* 5 ps in the run with the stops (1.26 ns in; with method=gear 0.87 ns
-* in), 12 ps at 141 ps (bare ngspice runs of this deck, not kept)
+* the largest step is 3 ps in runs 1 to 3 and 4 ps in the run with the
+* stops, whose 60 ns are mostly static (ngspice keeps one largest step for a
+* whole transient); the edges set smaller steps themselves.  Coarser steps
+* fail at ff_0p735V_m20C (-20 C) with "timestep too small" at clk_in: 4 ps
+* in runs 1 to 3 (1.54 ns in), 5 ps in the run with the stops (1.26 ns
+* in; with method=gear 0.87 ns in), 12 ps at 141 ps; at 30 ps a run of
+* the stop case (at 3.0 GHz) ended at the reset release (1.29 ns) with no
+* error message, at ff_0p735V_m20C and ss_0p665V_105C (bare ngspice runs
+* of this deck, not kept).  Against the former 2 and 3 ps, the divider's
+* delay reads 0.21 to 0.51 ps longer (the measures above), errors 0 both
+* times
 .option method=trap
 .tran 1p {tend} 0 {tmax}
 
@@ -110,7 +128,7 @@ foreach k 1 2 3 4
     alterparam fin = 3e9
     alterparam duty = 0.5
     alterparam stop = 0
-    alterparam tmax = 2p
+    alterparam tmax = 3p
   end
   if $k = 2
     alterparam fin = 5e9
@@ -124,7 +142,7 @@ foreach k 1 2 3 4
     alterparam stop = 1
     alterparam nb = 13
     alterparam nc = 12
-    alterparam tmax = 3p
+    alterparam tmax = 4p
   end
   reset
   run
