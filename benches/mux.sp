@@ -98,11 +98,15 @@ Xcell4 t3 t4 vdd b0 b1 b2 vdd vss coarse_cell
 Xcell5 t4 t5 vdd b0 b1 b2 vdd vss coarse_cell
 Xcell6 t5 t6 vdd b0 b1 b2 vdd vss coarse_cell
 Xmuxa t1 t2 t3 t4 t5 t6 vss vss vss vss vss vss vss vss vss vss code_lo code_hi sa2 code_lo clk_log rst_n moa fena frca vdd vss mux16
-Xfla code_lo fa1 code_lo fa3 foa fena frca fla0 fla1 fla2 fla3 vdd vss fine_land
-Xfa moa foa fla0 fla1 fla2 fla3 vdd vss fine_line
+Xfla code_lo fa1 code_lo fa3 foa_n1 foa_n2 fena frca fla_n1_0 fla_n1_1 fla_n1_2 fla_n1_3
++ fla_n2_0 fla_n2_1 fla_n2_2 fla_n2_3 vdd vss fine_land
+Xfa moa foa fla_n1_0 fla_n1_1 fla_n1_2 fla_n1_3 fla_n2_0 fla_n2_1 fla_n2_2 fla_n2_3
++ foa_n1 foa_n2 vdd vss fine_line
 Xmuxb t1 t2 t3 t4 t5 t6 vss vss vss vss vss vss vss vss vss vss code_lo code_hi sb2 code_lo clk_log rst_n mob fenb frcb vdd vss mux16
-Xflb code_lo fb1 code_lo fb3 fob fenb frcb flb0 flb1 flb2 flb3 vdd vss fine_land
-Xfb mob fob flb0 flb1 flb2 flb3 vdd vss fine_line
+Xflb code_lo fb1 code_lo fb3 fob_n1 fob_n2 fenb frcb flb_n1_0 flb_n1_1 flb_n1_2 flb_n1_3
++ flb_n2_0 flb_n2_1 flb_n2_2 flb_n2_3 vdd vss fine_land
+Xfb mob fob flb_n1_0 flb_n1_1 flb_n1_2 flb_n1_3 flb_n2_0 flb_n2_1 flb_n2_2 flb_n2_3
++ fob_n1 fob_n2 vdd vss fine_line
 * loads
 * The taps' other real loads, as in benches/line.sp: the TDC's saff on each
 * of t1 .. t6, clocked by vdc from clk_rx, and on t6 the next cell's load
@@ -149,8 +153,10 @@ Xfob_dummy fob vdd vss fo2_dummy
 * pulse's input edge, end of its checks: 200 ps after the next band's start,
 * before that band's first pulse reaches a multiplexer); mux_wave.txt the
 * waveforms (wrdata) of vdd t4 t5, and of each multiplexer its select lines
-* sel3 and sel4, its output and its fine line's output, clk_log, and the
-* landed fine-code bits 1 and 3 of each fine line.  The .control section's
+* sel3 and sel4, its output and its fine line's output, clk_log, the
+* landed fine-code bits 1 and 3 of each fine line at the switch gates of its
+* node n1's loads, the same at its node n2's, and each fine line's nodes n0
+* (inside the cell), n1 and n2 (its ports).  The .control section's
 * own vectors carry names that no node has (c_...): a vector named as a
 * node is read from the run's plot, so a code held as fa1 took the node
 * fa1's waveform once the run had begun.  scripts/mux_post.tcl (the bench's
@@ -341,7 +347,7 @@ if ok = 0
   shell rm -f mux_runs.tmp
 else
   shell mv mux_runs.tmp mux_runs.txt
-  wrdata mux_wave.txt v(vdd) v(t4) v(t5) v(xmuxa.sel3) v(xmuxa.sel4) v(moa) v(foa) v(xmuxb.sel3) v(xmuxb.sel4) v(mob) v(fob) v(clk_log) v(fla1) v(fla3) v(flb1) v(flb3)
+  wrdata mux_wave.txt v(vdd) v(t4) v(t5) v(xmuxa.sel3) v(xmuxa.sel4) v(moa) v(foa) v(xmuxb.sel3) v(xmuxb.sel4) v(mob) v(fob) v(clk_log) v(fla_n1_1) v(fla_n1_3) v(flb_n1_1) v(flb_n1_3) v(fla_n2_1) v(fla_n2_3) v(flb_n2_1) v(flb_n2_3) v(xfa.n0) v(foa_n1) v(foa_n2) v(xfb.n0) v(fob_n1) v(fob_n2)
 end
 echo mux bench end
 .endc

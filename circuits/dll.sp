@@ -21,8 +21,9 @@
 *   clk_in -> rx -> clk_rx -> coarse_line (cdc and 16 cells) -> t1..t16
 *   clk_rx -> vdc -> ck_tdc -> tdc (16 saff) -> q0..q15 -> logic
 *   t1..t16 -> mux16 #1 (code m1, landed on its own output edge) ->
-*              fine_line #1 (code f1 through fine_land, landed on fo1's edge
-*              by mux 1's landing decision, fen) -> fo1
+*              fine_line #1 (code f1 through fine_land, landed for each of
+*              the line's two loaded nodes on that node's own edge by mux
+*              1's landing decision, fen) -> fo1
 *              fo1 rising  -> pulse_gen -> set_p   -> sr_latch s
 *              fo1 falling -> inverter -> pulse_gen -> reset_p -> sr_latch r
 *   sr_latch q (held low while rst_n is low) -> park_gate -> out_drv -> strobe
@@ -59,11 +60,13 @@
 *
 * Loads of the two fine lines, kept equal (the set path runs DK cells and DF
 * fine codes from the period path):
-*   fo1: the set pulse_gen, the reset inverter (2n/2p), fine_land #1's edge
-*        and the clock select's input b (a NAND input, 2n + 2p);
+*   fo1: the set pulse_gen, the reset inverter (2n/2p) and the clock
+*        select's input b (a NAND input, 2n + 2p);
 *   fo2: fo2_dummy (a pulse_gen, a 2n/2p inverter and a pulse_gen, the copy
-*        of fo1's edge circuits), fine_land #2's edge and the data select's
-*        input a (the same NAND input, 2n + 2p).
+*        of fo1's edge circuits) and the data select's input a (the same
+*        NAND input, 2n + 2p).
+*   Each fine_land takes its landing clocks from its own fine line's loaded
+*   nodes n1 and n2 (its n1 and n2 pins), the same on both lines.
 *   Before the selects, fo2 drove the detector's d pin and fo1 carried
 *   fo1_dummy (a saff on ck_tdc) for it; with the detector behind the
 *   selects neither fine line drives a saff, so fo1_dummy is no longer in the
@@ -130,16 +133,22 @@ xtap_dummy t16 en15 b0 b1 b2 vdd vss tap_dummy
 * set path: mux 1 and fine line 1; the select lands on mux 1's own output
 * edge while clk_log is low, and the fine code on fine line 1's next rising
 * edge by the same decision (mux 1's fen; its frc holds both open in reset
-* or while mux 1's output stands still) (docs/design.md, D1 and D2)
+* or while mux 1's output stands still): the code for the loads on fine
+* line 1's node n1 lands on n1's rise, that for the loads on n2 on n2's fall
+* (docs/design.md, D1 and D2)
 xmux1 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 + m1_0 m1_1 m1_2 m1_3 clk_log rst_n mo1 fen1 frc1 vdd vss mux16
-xland1 f1_0 f1_1 f1_2 f1_3 fo1 fen1 frc1 f1l_0 f1l_1 f1l_2 f1l_3 vdd vss fine_land
-xfine1 mo1 fo1 f1l_0 f1l_1 f1l_2 f1l_3 vdd vss fine_line
+xland1 f1_0 f1_1 f1_2 f1_3 fo1_n1 fo1_n2 fen1 frc1 f1l_n1_0 f1l_n1_1 f1l_n1_2 f1l_n1_3
++ f1l_n2_0 f1l_n2_1 f1l_n2_2 f1l_n2_3 vdd vss fine_land
+xfine1 mo1 fo1 f1l_n1_0 f1l_n1_1 f1l_n1_2 f1l_n1_3 f1l_n2_0 f1l_n2_1 f1l_n2_2 f1l_n2_3
++ fo1_n1 fo1_n2 vdd vss fine_line
 * period path: mux 2 and fine line 2, into the phase detector
 xmux2 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 + m2_0 m2_1 m2_2 m2_3 clk_log rst_n mo2 fen2 frc2 vdd vss mux16
-xland2 f2_0 f2_1 f2_2 f2_3 fo2 fen2 frc2 f2l_0 f2l_1 f2l_2 f2l_3 vdd vss fine_land
-xfine2 mo2 fo2 f2l_0 f2l_1 f2l_2 f2l_3 vdd vss fine_line
+xland2 f2_0 f2_1 f2_2 f2_3 fo2_n1 fo2_n2 fen2 frc2 f2l_n1_0 f2l_n1_1 f2l_n1_2 f2l_n1_3
++ f2l_n2_0 f2l_n2_1 f2l_n2_2 f2l_n2_3 vdd vss fine_land
+xfine2 mo2 fo2 f2l_n1_0 f2l_n1_1 f2l_n1_2 f2l_n1_3 f2l_n2_0 f2l_n2_1 f2l_n2_2 f2l_n2_3
++ fo2_n1 fo2_n2 vdd vss fine_line
 * the phase detector behind its data and clock selects (docs/design.md, D3)
 xpdsel_d fo2 fb_out pd_dsel pd_d pd_d vdd vss pd_sel
 xpdsel_c ck_tdc fo1 pd_csel pd_clk vss vdd vss pd_sel

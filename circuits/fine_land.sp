@@ -1,123 +1,300 @@
-* fine_land: landing latches of a fine code, loaded on the fine line's own
-* output edge, on the input edge that mux16 lands its select on
+* fine_land: landing latches of a fine code, loaded for each of the fine
+* line's two loaded nodes on that node's own edge, on the input edge that
+* mux16 lands its select on
 *
 * Ports (subcircuit order):
 *   f0 .. f3   input   fine code from the logic (f0 the LSB); the logic changes
 *                      it only after clk_log rises
-*   clk        input   the output of the fine line that this code drives (fo1
-*                      or fo2): the code lands on its rising edge
+*   n1         input   the fine line's first loaded node (its n1 pin: the
+*                      line's input delayed by two inverters, rising on the
+*                      input's rise): the code for n1's loads lands while it
+*                      is high
+*   n2         input   the fine line's second loaded node (its n2 pin, one
+*                      inverter after n1, falling on the input's rise): the
+*                      code for n2's loads lands while it is low
 *   fen        input   landing enable from the mux16 in front of that fine
 *                      line (its fen pin): high from the edge the select lands
 *                      on until clk_log rises
 *   frc        input   forced landing from the same mux16 (its frc pin): high
 *                      in reset and when that multiplexer's output has stopped
-*   q0 .. q3   output  the landed code, to the fine line's f0 .. f3 pins
+*   qa0 .. qa3 output  the landed code for n1's loads, to the line's fa0 .. fa3
+*   qb0 .. qb3 output  the landed code for n2's loads, to the line's fb0 .. fb3
 *   vdd vss    supply
 *
-* Function: q = f, loaded while clk and fen are high (or while frc is high),
-* held otherwise.  The decision of the landing cycle is mux16's alone: its fen
-* rises at the rising edge of the multiplexer's output on which the select
-* lands and stays high until clk_log rises, so the first rising edge of the
-* fine output with fen high is that same input edge, leaving the fine line
-* (the line's delay, 23 to 117 ps, is shorter than a period), and every later
-* one lands the same code again.  So the select and the fine code land on one
-* input edge whenever clk_log falls: the fine code reaches the fine line's
-* switched loads after that edge has left the line, and the next edge, the
-* one that the new select forms, takes both new codes (docs/design.md, D2).
-* Before, this cell had an enable flop of its own on clk, which took clk_log
-* at the fine output's fall, a fine-line delay after mux16's flop took it at
-* the multiplexer output's fall: a clk_log fall between the two landed the
-* fine code one input cycle before the select.
+* Function: qa = f, loaded while n1 and fen are high (or while frc is high);
+* qb = f, loaded while n2 is low and fen is high (or while frc is high); held
+* otherwise.  The decision of the landing cycle is mux16's alone: its fen
+* rises with the rising edge of the multiplexer's output on which the select
+* lands and stays high until clk_log rises, so the first high phase of n1
+* and low phase of n2 with fen high belong to that same input edge, and every
+* later one lands the same code again.  Each node's loads change after that
+* edge has crossed the node and before the next edge (the multiplexer
+* output's fall, which the new select forms) reaches the node's driver: n1's
+* loads in n1's high phase, n2's loads in n2's low phase, so the rising edge
+* sees the old code at both nodes and the falling edge the new one at both
+* (docs/design.md, D2).  One clock for both nodes, as before (from the fine
+* output, then from the multiplexer's decision), had to land the whole code
+* between the edge's passing of n2 and the next edge's arrival at n1, a gap
+* of the pulse less the line's delay, which no latch path met where the
+* line's delay nears the pulse (docs/failures/fine_land_late.md).
 * Topology (All-Digital Delay-Locked Loop/Pulsewidth-Control Loop With
-* Adjustable Duty Cycles, Section II-D): landing clock g_b = not((clk and fen)
-* or frc) (an aoi21), g = not g_b; per bit an input inverter, a land_lat
-* (transparent while g is high) and two inverters to the fine line's switch
-* gates.
+* Adjustable Duty Cycles, Section II-D): landing clock of n1's loads
+* ga_b = not((n1 and fen) or frc) (an aoi21), ga = not ga_b; of n2's loads
+* gb = not((n2 or fen_b) and frc_b) (an oai21, fen_b and frc_b from two
+* least inverters), gb_b = not gb; per bit three inverters d = not f, and for
+* each node a clocked inverter q = not d (clock devices next to q) with a
+* clocked keeper (an inverter k = not q and a clocked inverter from k back to
+* q, clocked in the opposite phase, so that it lets go as the landing
+* inverter takes over).
 *
 * Sizes and their reasons:
-* - Output drivers nfin 2, 4, 8, 16 for bits 0..3 and the inverters before
-*   them nfin 1, 1, 2, 4: the fine line's switch gates are nmos 6+6, 13+13,
-*   30+30, 64+64 fins plus two park pmos of nfin 1 a bit, so each driver sees
-*   a fanout of about 4 and its inverter 2 to 4 (the former drivers nfin 1,
-*   2, 4, 8 behind the latch's keeper saw 7 to 16).
-* - Landing clock aoi nmos nfin 5 (clk and fen), pmos 2, inverter nfin 6:
-*   g_b drives the four latches' pmos clocks (3 fins each) and the inverter,
-*   g their nmos clocks; the load on the fine line's output is the aoi input,
-*   7 fins, the same on both fine lines (the former cell loaded it with 5: an
-*   aoi input of 3 and an enable flop's inverter of 2).  The frc input nmos 1:
-*   off the edge's path.
-* - land_lat (clock 3, data 4): its header.
-* - Input inverters: the least size (the code is stable long before it lands).
-* Landing time (mux bench, the later landed bit's change after the fine
-* output's rising edge, single wire load): 33.9 to 34.8 ps at tt_0p70V_25C
-* (-20 C), 49.1 to 51.2 ps at ss_0p665V_105C (105 C), 27.6 to 28.5 ps at
-* ff_0p735V_m20C (-20 C), against 45.7 to 47.0, 66.3 to 68.3 and 36.3 to
-* 37.9 ps with the former cell (docs/failures/fine_land_late.md).
-* The window of a fine-code landing is from the fine output's rising edge to
-* the arrival of the falling edge at the first loaded node n1, about the
-* input pulse less the fine line's delay; at 5 GHz with a long fine code at
-* the slow corner the line's delay nears the pulse (docs/design.md).
+* - Landing inverters nfin 2, 4, 8, 16 for bits 0..3 (each of the four
+*   devices, per node): one node's switch gates are nmos 6, 13, 30 and 64
+*   fins plus a park pmos of nfin 1, so each sees a fanout of about 8 at its
+*   stacked drive; the clocked stage drives the switch gates directly, so the
+*   path from a node's edge to its switch gates is the clock gate and this
+*   stage (two stages for one polarity, three for the other), against five
+*   (clock aoi, inverter, land_lat, two inverters) in the former cell.
+* - Keepers nfin 2, 3, 6, 12 (clocked inverter, each device) with their
+*   inverters k nfin 1, 2, 3, 6: the switch's channel couples its gate to the
+*   loaded node, which swings rail to rail every edge; with a keeper of nfin
+*   1 (two in series a side) bit 3's gate swung 0.45 to 1.02 V at tt and the
+*   line at code 8 ran 10 ps fast (a cell run of the mux bench, not kept);
+*   with these a held high gate stays within 0.59 .. 0.74 V (bit 1) and
+*   0.61 .. 0.72 V (bit 3) of 0.665 V at ss_0p665V_105C (mux bench, 105 C,
+*   wire_scale 1), about twice the former always-on driver's swing (its nfin
+*   16 inverter held bit 3 at 0.675 .. 0.724 V at tt_0p70V_25C, -20 C).
+* - Clock of n1's loads: aoi nmos n1 16 (next to vss) and fen 12 (next to
+*   ga_b: fen is the later input on the first landing after reset), pmos n1
+*   3, fen 1, frc 3; inverter nfin 20: ga_b and ga each drive the landing
+*   inverters' (30 fins) and keepers' (23 fins) clock devices.  The load on
+*   the fine line's n1 is 16 + 3 = 19 fins.
+* - Clock of n2's loads: oai pmos n2 10 and fen_b 10 in series, frc_b 1;
+*   nmos 2 each; inverter nfin 20.  The load on n2 is 10 + 2 = 12 fins.
+*   n2's loads have the longer gap (the next edge reaches n2's driver one
+*   loaded stage after n1's), so this clock is the lighter one.
+* - fen's load: the aoi's 12 + 1 fins and the fen_b inverter (nfin 1).
+* - Input inverters of each bit nfin 1, then a quarter and a half of the
+*   landing inverter's size: the code is stable long before it lands.
+* The frc inputs (nfin 1, through frc_b on the n2 side) are off the edge's
+* path.
+* Landing time and slack (mux bench, `signoff sim signoff/loquart.toml mux
+* --corner ss_0p665V_105C --at temp=105`, the later of bits 1 and 3 after
+* the measuring pulse's edge at the node, and fine_slack, the least time
+* from that change to the next edge's arrival at the node's driver):
+* n1's loads 24.6 .. 30.7 ps after n1's rise, n2's 31.0 .. 35.7 ps after
+* n2's fall; least fine_slack 4.493 ps (band 0, step down, n1's loads; the
+* first landing after reset, where fen rises after n1), 7.505 ps with
+* wire_scale 2.  Figures at the other corners: docs/design.md (Multiplexer
+* timing rule).
 *
-* Device count: clock 8, per bit 2 + 10 + 2 + 2 = 16, 72 in all.
-.subckt fine_land f0 f1 f2 f3 clk fen frc q0 q1 q2 q3 vdd vss
-* landing clock: g_b = not((clk and fen) or frc); g = not g_b
-Naoi_na g_b clk aoi_m vss nmos_lvt l=20n nfin=5
-Naoi_nb aoi_m fen vss vss nmos_lvt l=20n nfin=5
-Naoi_nc g_b frc vss vss nmos_lvt l=20n nfin=1
-Naoi_pa aoi_p clk vdd vdd pmos_lvt l=20n nfin=2
-Naoi_pb aoi_p fen vdd vdd pmos_lvt l=20n nfin=2
-Naoi_pc g_b frc aoi_p vdd pmos_lvt l=20n nfin=2
-Ninv_g_p g g_b vdd vdd pmos_lvt l=20n nfin=6
-Ninv_g_n g g_b vss vss nmos_lvt l=20n nfin=6
-* per bit: fb<i> = not f<i>; latch ln<i> = not fb<i> = f<i>;
-* ib<i> = not ln<i>; q<i> = not ib<i> = f<i>
-Nfb0_p fb0 f0 vdd vdd pmos_lvt l=20n nfin=1
-Nfb0_n fb0 f0 vss vss nmos_lvt l=20n nfin=1
-Xl0 fb0 g g_b ln0 vdd vss land_lat
-Nib0_p ib0 ln0 vdd vdd pmos_lvt l=20n nfin=1
-Nib0_n ib0 ln0 vss vss nmos_lvt l=20n nfin=1
-Ndrv0_p q0 ib0 vdd vdd pmos_lvt l=20n nfin=2
-Ndrv0_n q0 ib0 vss vss nmos_lvt l=20n nfin=2
-Nfb1_p fb1 f1 vdd vdd pmos_lvt l=20n nfin=1
-Nfb1_n fb1 f1 vss vss nmos_lvt l=20n nfin=1
-Xl1 fb1 g g_b ln1 vdd vss land_lat
-Nib1_p ib1 ln1 vdd vdd pmos_lvt l=20n nfin=1
-Nib1_n ib1 ln1 vss vss nmos_lvt l=20n nfin=1
-Ndrv1_p q1 ib1 vdd vdd pmos_lvt l=20n nfin=4
-Ndrv1_n q1 ib1 vss vss nmos_lvt l=20n nfin=4
-Nfb2_p fb2 f2 vdd vdd pmos_lvt l=20n nfin=1
-Nfb2_n fb2 f2 vss vss nmos_lvt l=20n nfin=1
-Xl2 fb2 g g_b ln2 vdd vss land_lat
-Nib2_p ib2 ln2 vdd vdd pmos_lvt l=20n nfin=2
-Nib2_n ib2 ln2 vss vss nmos_lvt l=20n nfin=2
-Ndrv2_p q2 ib2 vdd vdd pmos_lvt l=20n nfin=8
-Ndrv2_n q2 ib2 vss vss nmos_lvt l=20n nfin=8
-Nfb3_p fb3 f3 vdd vdd pmos_lvt l=20n nfin=1
-Nfb3_n fb3 f3 vss vss nmos_lvt l=20n nfin=1
-Xl3 fb3 g g_b ln3 vdd vss land_lat
-Nib3_p ib3 ln3 vdd vdd pmos_lvt l=20n nfin=4
-Nib3_n ib3 ln3 vss vss nmos_lvt l=20n nfin=4
-Ndrv3_p q3 ib3 vdd vdd pmos_lvt l=20n nfin=16
-Ndrv3_n q3 ib3 vss vss nmos_lvt l=20n nfin=16
+* Device count: enable complements 4, clock of n1's loads 8, of n2's 8, per
+* bit 6 + 2 x 10 = 26, 124 in all.
+.subckt fine_land f0 f1 f2 f3 n1 n2 fen frc qa0 qa1 qa2 qa3 qb0 qb1 qb2 qb3 vdd vss
+* enable complements for the n2 clock
+Nfenb_p fen_b fen vdd vdd pmos_lvt l=20n nfin=1
+Nfenb_n fen_b fen vss vss nmos_lvt l=20n nfin=1
+Nfrcb_p frc_b frc vdd vdd pmos_lvt l=20n nfin=1
+Nfrcb_n frc_b frc vss vss nmos_lvt l=20n nfin=1
+* clock of n1's loads: ga_b = not((n1 and fen) or frc), ga = not ga_b
+Nga_na ga_m n1 vss vss nmos_lvt l=20n nfin=16
+Nga_nb ga_b fen ga_m vss nmos_lvt l=20n nfin=12
+Nga_nc ga_b frc vss vss nmos_lvt l=20n nfin=1
+Nga_pa ga_p n1 vdd vdd pmos_lvt l=20n nfin=3
+Nga_pb ga_p fen vdd vdd pmos_lvt l=20n nfin=1
+Nga_pc ga_b frc ga_p vdd pmos_lvt l=20n nfin=3
+Nga_ip ga ga_b vdd vdd pmos_lvt l=20n nfin=20
+Nga_in ga ga_b vss vss nmos_lvt l=20n nfin=20
+* clock of n2's loads: gb = not((n2 or fen_b) and frc_b), gb_b = not gb
+Ngb_pa gb_p n2 vdd vdd pmos_lvt l=20n nfin=10
+Ngb_pb gb fen_b gb_p vdd pmos_lvt l=20n nfin=10
+Ngb_pc gb frc_b vdd vdd pmos_lvt l=20n nfin=1
+Ngb_na gb n2 gb_m vss nmos_lvt l=20n nfin=2
+Ngb_nb gb fen_b gb_m vss nmos_lvt l=20n nfin=2
+Ngb_nc gb_m frc_b vss vss nmos_lvt l=20n nfin=2
+Ngb_ip gb_b gb vdd vdd pmos_lvt l=20n nfin=20
+Ngb_in gb_b gb vss vss nmos_lvt l=20n nfin=20
+* bit 0: d0 = not f0 (three inverters), then for each node a clocked
+* inverter q = not d0 and a clocked keeper
+Ni1_0_p d1_0 f0 vdd vdd pmos_lvt l=20n nfin=1
+Ni1_0_n d1_0 f0 vss vss nmos_lvt l=20n nfin=1
+Ni2_0_p d2_0 d1_0 vdd vdd pmos_lvt l=20n nfin=1
+Ni2_0_n d2_0 d1_0 vss vss nmos_lvt l=20n nfin=1
+Ni3_0_p d0 d2_0 vdd vdd pmos_lvt l=20n nfin=1
+Ni3_0_n d0 d2_0 vss vss nmos_lvt l=20n nfin=1
+Nta0_dp ta0_p d0 vdd vdd pmos_lvt l=20n nfin=2
+Nta0_cp qa0 ga_b ta0_p vdd pmos_lvt l=20n nfin=2
+Nta0_cn qa0 ga ta0_n vss nmos_lvt l=20n nfin=2
+Nta0_dn ta0_n d0 vss vss nmos_lvt l=20n nfin=2
+Nka0_p ka0 qa0 vdd vdd pmos_lvt l=20n nfin=1
+Nka0_n ka0 qa0 vss vss nmos_lvt l=20n nfin=1
+Nha0_dp ha0_p ka0 vdd vdd pmos_lvt l=20n nfin=2
+Nha0_cp qa0 ga ha0_p vdd pmos_lvt l=20n nfin=2
+Nha0_cn qa0 ga_b ha0_n vss nmos_lvt l=20n nfin=2
+Nha0_dn ha0_n ka0 vss vss nmos_lvt l=20n nfin=2
+Ntb0_dp tb0_p d0 vdd vdd pmos_lvt l=20n nfin=2
+Ntb0_cp qb0 gb_b tb0_p vdd pmos_lvt l=20n nfin=2
+Ntb0_cn qb0 gb tb0_n vss nmos_lvt l=20n nfin=2
+Ntb0_dn tb0_n d0 vss vss nmos_lvt l=20n nfin=2
+Nkb0_p kb0 qb0 vdd vdd pmos_lvt l=20n nfin=1
+Nkb0_n kb0 qb0 vss vss nmos_lvt l=20n nfin=1
+Nhb0_dp hb0_p kb0 vdd vdd pmos_lvt l=20n nfin=2
+Nhb0_cp qb0 gb hb0_p vdd pmos_lvt l=20n nfin=2
+Nhb0_cn qb0 gb_b hb0_n vss nmos_lvt l=20n nfin=2
+Nhb0_dn hb0_n kb0 vss vss nmos_lvt l=20n nfin=2
+* bit 1: d1 = not f1 (three inverters), then for each node a clocked
+* inverter q = not d1 and a clocked keeper
+Ni1_1_p d1_1 f1 vdd vdd pmos_lvt l=20n nfin=1
+Ni1_1_n d1_1 f1 vss vss nmos_lvt l=20n nfin=1
+Ni2_1_p d2_1 d1_1 vdd vdd pmos_lvt l=20n nfin=1
+Ni2_1_n d2_1 d1_1 vss vss nmos_lvt l=20n nfin=1
+Ni3_1_p d1 d2_1 vdd vdd pmos_lvt l=20n nfin=2
+Ni3_1_n d1 d2_1 vss vss nmos_lvt l=20n nfin=2
+Nta1_dp ta1_p d1 vdd vdd pmos_lvt l=20n nfin=4
+Nta1_cp qa1 ga_b ta1_p vdd pmos_lvt l=20n nfin=4
+Nta1_cn qa1 ga ta1_n vss nmos_lvt l=20n nfin=4
+Nta1_dn ta1_n d1 vss vss nmos_lvt l=20n nfin=4
+Nka1_p ka1 qa1 vdd vdd pmos_lvt l=20n nfin=2
+Nka1_n ka1 qa1 vss vss nmos_lvt l=20n nfin=2
+Nha1_dp ha1_p ka1 vdd vdd pmos_lvt l=20n nfin=3
+Nha1_cp qa1 ga ha1_p vdd pmos_lvt l=20n nfin=3
+Nha1_cn qa1 ga_b ha1_n vss nmos_lvt l=20n nfin=3
+Nha1_dn ha1_n ka1 vss vss nmos_lvt l=20n nfin=3
+Ntb1_dp tb1_p d1 vdd vdd pmos_lvt l=20n nfin=4
+Ntb1_cp qb1 gb_b tb1_p vdd pmos_lvt l=20n nfin=4
+Ntb1_cn qb1 gb tb1_n vss nmos_lvt l=20n nfin=4
+Ntb1_dn tb1_n d1 vss vss nmos_lvt l=20n nfin=4
+Nkb1_p kb1 qb1 vdd vdd pmos_lvt l=20n nfin=2
+Nkb1_n kb1 qb1 vss vss nmos_lvt l=20n nfin=2
+Nhb1_dp hb1_p kb1 vdd vdd pmos_lvt l=20n nfin=3
+Nhb1_cp qb1 gb hb1_p vdd pmos_lvt l=20n nfin=3
+Nhb1_cn qb1 gb_b hb1_n vss nmos_lvt l=20n nfin=3
+Nhb1_dn hb1_n kb1 vss vss nmos_lvt l=20n nfin=3
+* bit 2: d2 = not f2 (three inverters), then for each node a clocked
+* inverter q = not d2 and a clocked keeper
+Ni1_2_p d1_2 f2 vdd vdd pmos_lvt l=20n nfin=1
+Ni1_2_n d1_2 f2 vss vss nmos_lvt l=20n nfin=1
+Ni2_2_p d2_2 d1_2 vdd vdd pmos_lvt l=20n nfin=2
+Ni2_2_n d2_2 d1_2 vss vss nmos_lvt l=20n nfin=2
+Ni3_2_p d2 d2_2 vdd vdd pmos_lvt l=20n nfin=4
+Ni3_2_n d2 d2_2 vss vss nmos_lvt l=20n nfin=4
+Nta2_dp ta2_p d2 vdd vdd pmos_lvt l=20n nfin=8
+Nta2_cp qa2 ga_b ta2_p vdd pmos_lvt l=20n nfin=8
+Nta2_cn qa2 ga ta2_n vss nmos_lvt l=20n nfin=8
+Nta2_dn ta2_n d2 vss vss nmos_lvt l=20n nfin=8
+Nka2_p ka2 qa2 vdd vdd pmos_lvt l=20n nfin=3
+Nka2_n ka2 qa2 vss vss nmos_lvt l=20n nfin=3
+Nha2_dp ha2_p ka2 vdd vdd pmos_lvt l=20n nfin=6
+Nha2_cp qa2 ga ha2_p vdd pmos_lvt l=20n nfin=6
+Nha2_cn qa2 ga_b ha2_n vss nmos_lvt l=20n nfin=6
+Nha2_dn ha2_n ka2 vss vss nmos_lvt l=20n nfin=6
+Ntb2_dp tb2_p d2 vdd vdd pmos_lvt l=20n nfin=8
+Ntb2_cp qb2 gb_b tb2_p vdd pmos_lvt l=20n nfin=8
+Ntb2_cn qb2 gb tb2_n vss nmos_lvt l=20n nfin=8
+Ntb2_dn tb2_n d2 vss vss nmos_lvt l=20n nfin=8
+Nkb2_p kb2 qb2 vdd vdd pmos_lvt l=20n nfin=3
+Nkb2_n kb2 qb2 vss vss nmos_lvt l=20n nfin=3
+Nhb2_dp hb2_p kb2 vdd vdd pmos_lvt l=20n nfin=6
+Nhb2_cp qb2 gb hb2_p vdd pmos_lvt l=20n nfin=6
+Nhb2_cn qb2 gb_b hb2_n vss nmos_lvt l=20n nfin=6
+Nhb2_dn hb2_n kb2 vss vss nmos_lvt l=20n nfin=6
+* bit 3: d3 = not f3 (three inverters), then for each node a clocked
+* inverter q = not d3 and a clocked keeper
+Ni1_3_p d1_3 f3 vdd vdd pmos_lvt l=20n nfin=1
+Ni1_3_n d1_3 f3 vss vss nmos_lvt l=20n nfin=1
+Ni2_3_p d2_3 d1_3 vdd vdd pmos_lvt l=20n nfin=4
+Ni2_3_n d2_3 d1_3 vss vss nmos_lvt l=20n nfin=4
+Ni3_3_p d3 d2_3 vdd vdd pmos_lvt l=20n nfin=8
+Ni3_3_n d3 d2_3 vss vss nmos_lvt l=20n nfin=8
+Nta3_dp ta3_p d3 vdd vdd pmos_lvt l=20n nfin=16
+Nta3_cp qa3 ga_b ta3_p vdd pmos_lvt l=20n nfin=16
+Nta3_cn qa3 ga ta3_n vss nmos_lvt l=20n nfin=16
+Nta3_dn ta3_n d3 vss vss nmos_lvt l=20n nfin=16
+Nka3_p ka3 qa3 vdd vdd pmos_lvt l=20n nfin=6
+Nka3_n ka3 qa3 vss vss nmos_lvt l=20n nfin=6
+Nha3_dp ha3_p ka3 vdd vdd pmos_lvt l=20n nfin=12
+Nha3_cp qa3 ga ha3_p vdd pmos_lvt l=20n nfin=12
+Nha3_cn qa3 ga_b ha3_n vss nmos_lvt l=20n nfin=12
+Nha3_dn ha3_n ka3 vss vss nmos_lvt l=20n nfin=12
+Ntb3_dp tb3_p d3 vdd vdd pmos_lvt l=20n nfin=16
+Ntb3_cp qb3 gb_b tb3_p vdd pmos_lvt l=20n nfin=16
+Ntb3_cn qb3 gb tb3_n vss nmos_lvt l=20n nfin=16
+Ntb3_dn tb3_n d3 vss vss nmos_lvt l=20n nfin=16
+Nkb3_p kb3 qb3 vdd vdd pmos_lvt l=20n nfin=6
+Nkb3_n kb3 qb3 vss vss nmos_lvt l=20n nfin=6
+Nhb3_dp hb3_p kb3 vdd vdd pmos_lvt l=20n nfin=12
+Nhb3_cp qb3 gb hb3_p vdd pmos_lvt l=20n nfin=12
+Nhb3_cn qb3 gb_b hb3_n vss nmos_lvt l=20n nfin=12
+Nhb3_dn hb3_n kb3 vss vss nmos_lvt l=20n nfin=12
 * estimated wire loads on every driven net
-Cw_aoi_m aoi_m vss {0.15f*wire_scale*cscale}
-Cw_aoi_p aoi_p vss {0.15f*wire_scale*cscale}
-Cw_g_b g_b vss {0.15f*wire_scale*cscale}
-Cw_g g vss {0.15f*wire_scale*cscale}
-Cw_fb0 fb0 vss {0.15f*wire_scale*cscale}
-Cw_ln0 ln0 vss {0.15f*wire_scale*cscale}
-Cw_ib0 ib0 vss {0.15f*wire_scale*cscale}
-Cw_q0 q0 vss {0.15f*wire_scale*cscale}
-Cw_fb1 fb1 vss {0.15f*wire_scale*cscale}
-Cw_ln1 ln1 vss {0.15f*wire_scale*cscale}
-Cw_ib1 ib1 vss {0.15f*wire_scale*cscale}
-Cw_q1 q1 vss {0.15f*wire_scale*cscale}
-Cw_fb2 fb2 vss {0.15f*wire_scale*cscale}
-Cw_ln2 ln2 vss {0.15f*wire_scale*cscale}
-Cw_ib2 ib2 vss {0.15f*wire_scale*cscale}
-Cw_q2 q2 vss {0.15f*wire_scale*cscale}
-Cw_fb3 fb3 vss {0.15f*wire_scale*cscale}
-Cw_ln3 ln3 vss {0.15f*wire_scale*cscale}
-Cw_ib3 ib3 vss {0.15f*wire_scale*cscale}
-Cw_q3 q3 vss {0.15f*wire_scale*cscale}
+Cw_fen_b fen_b vss {0.15f*wire_scale*cscale}
+Cw_frc_b frc_b vss {0.15f*wire_scale*cscale}
+Cw_ga_m ga_m vss {0.15f*wire_scale*cscale}
+Cw_ga_p ga_p vss {0.15f*wire_scale*cscale}
+Cw_ga_b ga_b vss {0.15f*wire_scale*cscale}
+Cw_ga ga vss {0.15f*wire_scale*cscale}
+Cw_gb_p gb_p vss {0.15f*wire_scale*cscale}
+Cw_gb_m gb_m vss {0.15f*wire_scale*cscale}
+Cw_gb gb vss {0.15f*wire_scale*cscale}
+Cw_gb_b gb_b vss {0.15f*wire_scale*cscale}
+Cw_d1_0 d1_0 vss {0.15f*wire_scale*cscale}
+Cw_d2_0 d2_0 vss {0.15f*wire_scale*cscale}
+Cw_d0 d0 vss {0.15f*wire_scale*cscale}
+Cw_ta0_p ta0_p vss {0.15f*wire_scale*cscale}
+Cw_ta0_n ta0_n vss {0.15f*wire_scale*cscale}
+Cw_ka0 ka0 vss {0.15f*wire_scale*cscale}
+Cw_ha0_p ha0_p vss {0.15f*wire_scale*cscale}
+Cw_ha0_n ha0_n vss {0.15f*wire_scale*cscale}
+Cw_qa0 qa0 vss {0.15f*wire_scale*cscale}
+Cw_tb0_p tb0_p vss {0.15f*wire_scale*cscale}
+Cw_tb0_n tb0_n vss {0.15f*wire_scale*cscale}
+Cw_kb0 kb0 vss {0.15f*wire_scale*cscale}
+Cw_hb0_p hb0_p vss {0.15f*wire_scale*cscale}
+Cw_hb0_n hb0_n vss {0.15f*wire_scale*cscale}
+Cw_qb0 qb0 vss {0.15f*wire_scale*cscale}
+Cw_d1_1 d1_1 vss {0.15f*wire_scale*cscale}
+Cw_d2_1 d2_1 vss {0.15f*wire_scale*cscale}
+Cw_d1 d1 vss {0.15f*wire_scale*cscale}
+Cw_ta1_p ta1_p vss {0.15f*wire_scale*cscale}
+Cw_ta1_n ta1_n vss {0.15f*wire_scale*cscale}
+Cw_ka1 ka1 vss {0.15f*wire_scale*cscale}
+Cw_ha1_p ha1_p vss {0.15f*wire_scale*cscale}
+Cw_ha1_n ha1_n vss {0.15f*wire_scale*cscale}
+Cw_qa1 qa1 vss {0.15f*wire_scale*cscale}
+Cw_tb1_p tb1_p vss {0.15f*wire_scale*cscale}
+Cw_tb1_n tb1_n vss {0.15f*wire_scale*cscale}
+Cw_kb1 kb1 vss {0.15f*wire_scale*cscale}
+Cw_hb1_p hb1_p vss {0.15f*wire_scale*cscale}
+Cw_hb1_n hb1_n vss {0.15f*wire_scale*cscale}
+Cw_qb1 qb1 vss {0.15f*wire_scale*cscale}
+Cw_d1_2 d1_2 vss {0.15f*wire_scale*cscale}
+Cw_d2_2 d2_2 vss {0.15f*wire_scale*cscale}
+Cw_d2 d2 vss {0.15f*wire_scale*cscale}
+Cw_ta2_p ta2_p vss {0.15f*wire_scale*cscale}
+Cw_ta2_n ta2_n vss {0.15f*wire_scale*cscale}
+Cw_ka2 ka2 vss {0.15f*wire_scale*cscale}
+Cw_ha2_p ha2_p vss {0.15f*wire_scale*cscale}
+Cw_ha2_n ha2_n vss {0.15f*wire_scale*cscale}
+Cw_qa2 qa2 vss {0.15f*wire_scale*cscale}
+Cw_tb2_p tb2_p vss {0.15f*wire_scale*cscale}
+Cw_tb2_n tb2_n vss {0.15f*wire_scale*cscale}
+Cw_kb2 kb2 vss {0.15f*wire_scale*cscale}
+Cw_hb2_p hb2_p vss {0.15f*wire_scale*cscale}
+Cw_hb2_n hb2_n vss {0.15f*wire_scale*cscale}
+Cw_qb2 qb2 vss {0.15f*wire_scale*cscale}
+Cw_d1_3 d1_3 vss {0.15f*wire_scale*cscale}
+Cw_d2_3 d2_3 vss {0.15f*wire_scale*cscale}
+Cw_d3 d3 vss {0.15f*wire_scale*cscale}
+Cw_ta3_p ta3_p vss {0.15f*wire_scale*cscale}
+Cw_ta3_n ta3_n vss {0.15f*wire_scale*cscale}
+Cw_ka3 ka3 vss {0.15f*wire_scale*cscale}
+Cw_ha3_p ha3_p vss {0.15f*wire_scale*cscale}
+Cw_ha3_n ha3_n vss {0.15f*wire_scale*cscale}
+Cw_qa3 qa3 vss {0.15f*wire_scale*cscale}
+Cw_tb3_p tb3_p vss {0.15f*wire_scale*cscale}
+Cw_tb3_n tb3_n vss {0.15f*wire_scale*cscale}
+Cw_kb3 kb3 vss {0.15f*wire_scale*cscale}
+Cw_hb3_p hb3_p vss {0.15f*wire_scale*cscale}
+Cw_hb3_n hb3_n vss {0.15f*wire_scale*cscale}
+Cw_qb3 qb3 vss {0.15f*wire_scale*cscale}
 .ends fine_land

@@ -3,20 +3,30 @@
 * Ports (subcircuit order):
 *   in    input   clock edge from the tap multiplexer (mux16 out)
 *   out   output  delayed clock, same polarity as in
-*   f0    input   fine code bit 0 (LSB, weight 1), digital level, 1 = load on
-*   f1    input   fine code bit 1 (weight 2)
-*   f2    input   fine code bit 2 (weight 4)
-*   f3    input   fine code bit 3 (MSB, weight 8)
+*   fa0   input   fine code bit 0 (LSB, weight 1) for the loads on node n1,
+*                 digital level, 1 = load on
+*   fa1   input   fine code bit 1 (weight 2) for n1's loads
+*   fa2   input   fine code bit 2 (weight 4) for n1's loads
+*   fa3   input   fine code bit 3 (MSB, weight 8) for n1's loads
+*   fb0 .. fb3  input  the same four bits for the loads on node n2
+*   n1    output  the first loaded node (in delayed by two inverters, same
+*                 polarity as in), brought out for fine_land's landing clock
+*   n2    output  the second loaded node (not in), likewise
 *   vdd   supply
 *   vss   supply
 *
-* Function: out = in delayed by d0 + code * lsb, code = 8*f3 + 4*f2 + 2*f1 + f0.
+* Function: out = in delayed by d0 + code * lsb, code = 8*f3 + 4*f2 + 2*f1 + f0
+* with fa = fb = f.  The two nodes' codes are separate pins so that fine_land
+* can land each node's code on that node's own edge (the edge has passed n1
+* before it reaches n2, and the next edge reaches n1 before n2); in steady
+* state both carry the same code.
 * Topology (All-Digital Delay-Locked Loop/Pulsewidth-Control Loop With
 * Adjustable Duty Cycles, Section II-C): four inverters in > n0 > n1 > n2 > out
 * (even count: non-inverting). The internal nodes n1 and n2 carry switched MOS
 * capacitor loads: for bit i, an nmos switch gated by f_i in series with a pmos
 * capacitor (gate on the load node c<i>_a/b, source/drain/bulk on vdd), weights
-* 1, 2, 4, 8.
+* 1, 2, 4, 8; the switches and park devices on n1 are gated by fa<i>, those on
+* n2 by fb<i>.
 *
 * Simulated (cell run, bare ngspice: a stand-in driver of two inverters,
 * 2n/2p then 4n/4p, behind 100*rscale ohm, 12 ps source edges, 2.5 GHz;
@@ -99,18 +109,26 @@
 *   switch is off, so no node floats. Without it the operating point failed at
 *   ff 0.735 V -20 C (floating capacitor gates).
 * - Output inverter nfin 2/2 (4 fins of gate): in the dll (circuits/dll.sp)
-*   each fine line drives 22 fins of gate, fanout 5.5.  fo1: the set pulse
-*   generator's input (its chain inverter 1n/1p and nand 2n/2p: 6 fins),
-*   the reset inverter (2n/2p: 4), fo1_dummy's saff d pin (inverter 1n/1p
-*   and a 1-fin input device behind two transmission gates: 3) and the
-*   landing clock of fine_land (its clk pin: nmos 5 + pmos 4 = 9); fo2: the
-*   phase detector's saff d pin (3), fo2_dummy's pulse generator and
-*   inverter (6 + 4) and its own fine_land's clk pin (9).  The same load on
-*   both keeps the two paths' delays equal.
+*   each fine line's out drives 14 fins of gate, fanout 3.5.  fo1: the set
+*   pulse generator's input (its chain inverter 1n/1p and nand 2n/2p: 6
+*   fins), the reset inverter (2n/2p: 4) and the clock select's input b (a
+*   NAND input, 2n + 2p: 4); fo2: fo2_dummy's pulse generator and inverter
+*   (6 + 4) and the data select's input a (4).  The same load on both keeps
+*   the two paths' delays equal.
+* - n1 and n2 are ports for fine_land's landing clocks (its n1 and n2 pins):
+*   n1 carries 19 fins of gate (an aoi input, nmos 16 + pmos 3), n2 12 (an
+*   oai input, pmos 10 + nmos 2), on both lines; before, that landing clock
+*   hung on out (nmos 5 + pmos 2).  The delay figures above were measured
+*   with the landing clock on out (the fine bench's stand-in for it); the
+*   mux bench, with fine_land on n1 and n2, measures the line from its input
+*   to out at codes 2 and 8 (docs/design.md, Multiplexer timing rule).
+* - The codes of n1's and n2's loads are separate pins (fa, fb) so that each
+*   node's code lands on that node's own edge (fine_land's header); the
+*   devices and sizes are those of one code f.
 *
 * Device count: 8 inverter devices, 8 switches, 8 capacitors, 8 park devices = 32.
 
-.subckt fine_line in out f0 f1 f2 f3 vdd vss
+.subckt fine_line in out fa0 fa1 fa2 fa3 fb0 fb1 fb2 fb3 n1 n2 vdd vss
 * inverter chain
 Nin_p n0 in vdd vdd pmos_lvt l=20n nfin=3
 Nin_n n0 in vss vss nmos_lvt l=20n nfin=3
@@ -121,33 +139,33 @@ Nd2_n n2 n1 vss vss nmos_lvt l=20n nfin=4
 Nout_p out n2 vdd vdd pmos_lvt l=20n nfin=2
 Nout_n out n2 vss vss nmos_lvt l=20n nfin=2
 * bit 0 (weight 1)
-Nsw0_a n1 f0 c0_a vss nmos_lvt l=20n nfin=6
+Nsw0_a n1 fa0 c0_a vss nmos_lvt l=20n nfin=6
 Ncap0_a vdd c0_a vdd vdd pmos_lvt l=20n nfin=8
-Npark0_a c0_a f0 vdd vdd pmos_lvt l=20n nfin=1
-Nsw0_b n2 f0 c0_b vss nmos_lvt l=20n nfin=6
+Npark0_a c0_a fa0 vdd vdd pmos_lvt l=20n nfin=1
+Nsw0_b n2 fb0 c0_b vss nmos_lvt l=20n nfin=6
 Ncap0_b vdd c0_b vdd vdd pmos_lvt l=20n nfin=3
-Npark0_b c0_b f0 vdd vdd pmos_lvt l=20n nfin=1
+Npark0_b c0_b fb0 vdd vdd pmos_lvt l=20n nfin=1
 * bit 1 (weight 2)
-Nsw1_a n1 f1 c1_a vss nmos_lvt l=20n nfin=13
+Nsw1_a n1 fa1 c1_a vss nmos_lvt l=20n nfin=13
 Ncap1_a vdd c1_a vdd vdd pmos_lvt l=20n nfin=20
-Npark1_a c1_a f1 vdd vdd pmos_lvt l=20n nfin=1
-Nsw1_b n2 f1 c1_b vss nmos_lvt l=20n nfin=13
+Npark1_a c1_a fa1 vdd vdd pmos_lvt l=20n nfin=1
+Nsw1_b n2 fb1 c1_b vss nmos_lvt l=20n nfin=13
 Ncap1_b vdd c1_b vdd vdd pmos_lvt l=20n nfin=10
-Npark1_b c1_b f1 vdd vdd pmos_lvt l=20n nfin=1
+Npark1_b c1_b fb1 vdd vdd pmos_lvt l=20n nfin=1
 * bit 2 (weight 4)
-Nsw2_a n1 f2 c2_a vss nmos_lvt l=20n nfin=30
+Nsw2_a n1 fa2 c2_a vss nmos_lvt l=20n nfin=30
 Ncap2_a vdd c2_a vdd vdd pmos_lvt l=20n nfin=41
-Npark2_a c2_a f2 vdd vdd pmos_lvt l=20n nfin=1
-Nsw2_b n2 f2 c2_b vss nmos_lvt l=20n nfin=30
+Npark2_a c2_a fa2 vdd vdd pmos_lvt l=20n nfin=1
+Nsw2_b n2 fb2 c2_b vss nmos_lvt l=20n nfin=30
 Ncap2_b vdd c2_b vdd vdd pmos_lvt l=20n nfin=20
-Npark2_b c2_b f2 vdd vdd pmos_lvt l=20n nfin=1
+Npark2_b c2_b fb2 vdd vdd pmos_lvt l=20n nfin=1
 * bit 3 (weight 8)
-Nsw3_a n1 f3 c3_a vss nmos_lvt l=20n nfin=64
+Nsw3_a n1 fa3 c3_a vss nmos_lvt l=20n nfin=64
 Ncap3_a vdd c3_a vdd vdd pmos_lvt l=20n nfin=82
-Npark3_a c3_a f3 vdd vdd pmos_lvt l=20n nfin=1
-Nsw3_b n2 f3 c3_b vss nmos_lvt l=20n nfin=64
+Npark3_a c3_a fa3 vdd vdd pmos_lvt l=20n nfin=1
+Nsw3_b n2 fb3 c3_b vss nmos_lvt l=20n nfin=64
 Ncap3_b vdd c3_b vdd vdd pmos_lvt l=20n nfin=41
-Npark3_b c3_b f3 vdd vdd pmos_lvt l=20n nfin=1
+Npark3_b c3_b fb3 vdd vdd pmos_lvt l=20n nfin=1
 * estimated wire loads on every driven net
 Cw_n0 n0 vss {0.15f*wire_scale*cscale}
 Cw_n1 n1 vss {0.15f*wire_scale*cscale}

@@ -12,7 +12,12 @@
 #                 end of the band's checks)
 #   mux_wave.txt  the run's waveforms (ngspice wrdata) of
 #                 vdd t4 t5 a_sel3 a_sel4 a_mo a_fo b_sel3 b_sel4 b_mo b_fo clk_log
-#                 a_fl1 a_fl3 b_fl1 b_fl3 (the landed fine-code bits 1 and 3)
+#                 a_fl1 a_fl3 b_fl1 b_fl3 (the landed fine-code bits 1 and 3 at
+#                 the switch gates of the loads on each fine line's node n1)
+#                 a_flb1 a_flb3 b_flb1 b_flb3 (the same bits at the switch gates
+#                 of the loads on node n2)
+#                 a_n0 a_n1 a_n2 b_n0 b_n1 b_n2 (each fine line's inner nodes:
+#                 n0 = not in, the loaded nodes n1 = in and n2 = not in)
 # In bands 0, 2, 4, 6 multiplexer A steps up from tap code 3 (input in3 =
 # tap t4) to 4 (in4 = t5) and B steps down from 4 to 3; in bands 1, 3, 5, 7
 # the other way round.  Each band has a first pulse, a second one and the
@@ -51,23 +56,35 @@
 # w_exp - 0.1 * pulse (pulse: the input's pulse of mux_runs.txt).  The same
 # edge count (one rise, then one fall) is asked of each fine line's output.
 # Fine landing: each multiplexer's fine code steps between 8 and 2 with its
-# select, so its landed bits 1 and 3 must each change exactly once between
-# t_pulse and t_end, after the fine output's rising edge on the measuring
-# pulse (the fine line's own edge), and not from the fine output's first rise
-# after the band's first pulse at the old tap (the last band's fine code may
-# land after t_band); fine_land = the
-# later bit change less that edge, and fine_slack = the multiplexer output's
-# fall on the measuring pulse (where the next edge enters the fine line) less
-# the later bit change, printed per band and step (not gating: a negative
-# slack means the next edge meets the fine code changing).
-# Prints rule_margin_ps, runts, per band and step the runts, the margins, the landing
+# select.  The fine line carries its switched loads on two nodes, n1 (in
+# delayed by two inverters) and n2 (one more), and fine_land lands the code
+# for each node on that node's own edge: so each landed bit, at either
+# node's switch gates, must change exactly once between t_pulse and t_end,
+# not from the fine output's first rise after the band's first pulse at the
+# old tap on (the last band's fine code may land after t_band), and after
+# the measuring pulse's rising edge has crossed vdd/2 at the bit's node (n1
+# rises, n2 falls).  With l1 and l2 the later bit change at n1's and n2's
+# switch gates:
+#   fine_land_a = l1 - t(n1 rises)        fine_land_b = l2 - t(n2 falls)
+# on the measuring pulse's rising edge; the next edge (the multiplexer
+# output's fall) reaches the driver of n1 when n0 rises and the driver of
+# n2 when n1 falls, so
+#   fine_slack_a = t(n0 rises) - l1       fine_slack_b = t(n1 falls) - l2
+#   fine_slack   = min(fine_slack_a, fine_slack_b)
+# (a positive slack: that edge meets each node's loads already landed), and
+#   fine_slack_entry = t(multiplexer output falls) - max(l1, l2)
+# the time from the landing to that edge's entry into the fine line, the
+# figure of the earlier single-node landing; all printed per band and step
+# (not gating).
+# Prints rule_margin_ps, fine_slack_ps (the least fine_slack), runts, per band and step the runts, the margins, the landing
 # time t_first - r(o) with its window [later_in - r(o), earlier_out - r(o)]
 # and the spread t_last - t_first, the fine landing, and a note line with the
 # worst case.
 # Exits 1, printing no figure, on a missing or garbled file, a missing band,
 # a select line or fine bit that does not change exactly once after the
-# measuring pulse's (fine output's) edge, a fine bit that changes between the
-# first pulse and the measuring pulse, or a band whose clk_log fall is not
+# measuring pulse's edge (the select lines) or after that edge at the bit's
+# node (the fine bits), a fine bit that changes between the first pulse and
+# the measuring pulse, or a band whose clk_log fall is not
 # between the outputs' falls as above; exits 1 after the figures when
 # runts > 0.
 
@@ -88,11 +105,12 @@ proc muxpost::within {times t0 t1} {
 
 # step: margins of one step. w is the dict of waveforms, old and new the tap
 # names (t4, t5), so and sn the old and new select line names, mo and fo the
-# output names, fl the two landed fine bits, tb the band's start, ts the measuring pulse's start, te the
+# output names, fl the two landed fine bits at n1's loads and flb those at
+# n2's, nd the fine line's nodes n0 n1 n2, tb the band's start, ts the measuring pulse's start, te the
 # end of the band's checks, pulse the input pulse, all in seconds. Returns a dict with margin_in, margin_out, margin, t_land (t_first
 # - r(o)), win_lo (later_in - r(o)), win_hi (earlier_out - r(o)), runts,
 # width (the output pulse, or {} when not one pulse).
-proc muxpost::step {w vh old new so sn mo fo fl tb ts te pulse} {
+proc muxpost::step {w vh old new so sn mo fo fl flb nd tb ts te pulse} {
     set t [dict get $w t]
     foreach tap [list $old $new] {
         set r [muxpost::after [meas::crossings $t [dict get $w $tap] $vh rise] $ts]
@@ -163,30 +181,46 @@ proc muxpost::step {w vh old new so sn mo fo fl tb ts te pulse} {
     }
     dict set res runts $runts
     dict set res width $width
-    # fine landing: each bit once, after the fine output's rise on the
-    # measuring pulse
-    set fo_r [muxpost::after [meas::crossings $t [dict get $w $fo] $vh rise] $ro]
-    if {$fo_r eq {}} { error "fine output $fo has no rising edge on the measuring pulse" }
+    # fine landing: each bit once, after the measuring pulse's rising edge
+    # at its own node (n1 rises, n2 falls)
+    set mo_r [muxpost::after [meas::crossings $t [dict get $w $mo] $vh rise] $ro]
+    if {$mo_r eq {}} { error "output $mo has no rising edge on the measuring pulse" }
+    set mo_f [muxpost::after [meas::crossings $t [dict get $w $mo] $vh fall] $mo_r]
+    if {$mo_f eq {}} { error "output $mo does not fall after the measuring pulse's rise" }
+    lassign $nd n0 n1 n2
+    set n1_r [muxpost::after [meas::crossings $t [dict get $w $n1] $vh rise] $mo_r]
+    if {$n1_r eq {}} { error "fine line node $n1 does not rise on the measuring pulse" }
+    set n2_f [muxpost::after [meas::crossings $t [dict get $w $n2] $vh fall] $n1_r]
+    if {$n2_f eq {}} { error "fine line node $n2 does not fall on the measuring pulse" }
+    # the next edge: n0 rises after the output's fall, then n1 falls
+    set n0_r [muxpost::after [meas::crossings $t [dict get $w $n0] $vh rise] $mo_f]
+    if {$n0_r eq {}} { error "fine line node $n0 does not rise after the output's fall" }
+    set n1_f [muxpost::after [meas::crossings $t [dict get $w $n1] $vh fall] $n0_r]
+    if {$n1_f eq {}} { error "fine line node $n1 does not fall after the output's fall" }
     set fo_1 [muxpost::after [meas::crossings $t [dict get $w $fo] $vh rise] $t1r]
-    set fl_last {}
-    foreach bit $fl {
-        set all [meas::crossings $t [dict get $w $bit] $vh both]
-        if {[llength [muxpost::within $all $fo_1 $ts]] != 0} {
-            error "fine bit $bit changes on the first or second pulse, before the measuring pulse"
+    if {$fo_1 eq {}} { error "fine output $fo has no rising edge after the first pulse" }
+    set last {}
+    foreach bits [list $fl $flb] node [list $n1 $n2] t_node [list $n1_r $n2_f] {
+        set l {}
+        foreach bit $bits {
+            set all [meas::crossings $t [dict get $w $bit] $vh both]
+            if {[llength [muxpost::within $all $fo_1 $ts]] != 0} {
+                error "fine bit $bit changes on the first or second pulse, before the measuring pulse"
+            }
+            set c [muxpost::within $all $ts $te]
+            if {[llength $c] != 1} { error "fine bit $bit changes [llength $c] times, expected once" }
+            if {[lindex $c 0] <= $t_node} { error "fine bit $bit changes before the edge at its node $node" }
+            if {$l eq {} || [lindex $c 0] > $l} { set l [lindex $c 0] }
         }
-        set c [muxpost::within $all $ts $te]
-        if {[llength $c] != 1} { error "fine bit $bit changes [llength $c] times, expected once" }
-        if {[lindex $c 0] <= $fo_r} { error "fine bit $bit changes before the fine output's edge" }
-        if {$fl_last eq {} || [lindex $c 0] > $fl_last} { set fl_last [lindex $c 0] }
+        lappend last $l
     }
-    dict set res fine_land [expr {$fl_last - $fo_r}]
-    # the edge after the landing enters the fine line when the multiplexer's
-    # output falls: the fine code should have landed by then
-    if {[llength $mf] >= 1} {
-        dict set res fine_slack [expr {[lindex $mf 0] - $fl_last}]
-    } else {
-        dict set res fine_slack {}
-    }
+    lassign $last l1 l2
+    dict set res fine_land_a [expr {$l1 - $n1_r}]
+    dict set res fine_land_b [expr {$l2 - $n2_f}]
+    dict set res fine_slack_a [expr {$n0_r - $l1}]
+    dict set res fine_slack_b [expr {$n1_f - $l2}]
+    dict set res fine_slack [expr {min($n0_r - $l1, $n1_f - $l2)}]
+    dict set res fine_slack_entry [expr {$mo_f - max($l1, $l2)}]
     return $res
 }
 
@@ -211,7 +245,8 @@ proc muxpost::main {} {
         if {[dict exists $runs $band]} { error "mux_runs.txt line $lineno: band $band given twice" }
         dict set runs $band [lrange $fields 1 end]
     }
-    set names {vdd t4 t5 a_sel3 a_sel4 a_mo a_fo b_sel3 b_sel4 b_mo b_fo clk_log a_fl1 a_fl3 b_fl1 b_fl3}
+    set names {vdd t4 t5 a_sel3 a_sel4 a_mo a_fo b_sel3 b_sel4 b_mo b_fo clk_log a_fl1 a_fl3 b_fl1 b_fl3
+        a_flb1 a_flb3 b_flb1 b_flb3 a_n0 a_n1 a_n2 b_n0 b_n1 b_n2}
     set w [meas::read_wrdata mux_wave.txt $names]
     set vh [expr {0.5 * [lindex [dict get $w vdd] 0]}]
     if {$vh <= 0} { error "mux_wave.txt: vdd is not positive" }
@@ -228,9 +263,11 @@ proc muxpost::main {} {
         set pw [expr {$pulse * 1e-12}]
         # even bands: A up (t4 to t5, sel3 to sel4), B down; odd bands back
         if {$b % 2 == 0} {
-            set steps {up {t4 t5 a_sel3 a_sel4 a_mo a_fo {a_fl1 a_fl3}} down {t5 t4 b_sel4 b_sel3 b_mo b_fo {b_fl1 b_fl3}}}
+            set steps {up {t4 t5 a_sel3 a_sel4 a_mo a_fo {a_fl1 a_fl3} {a_flb1 a_flb3} {a_n0 a_n1 a_n2}}
+                down {t5 t4 b_sel4 b_sel3 b_mo b_fo {b_fl1 b_fl3} {b_flb1 b_flb3} {b_n0 b_n1 b_n2}}}
         } else {
-            set steps {up {t4 t5 b_sel3 b_sel4 b_mo b_fo {b_fl1 b_fl3}} down {t5 t4 a_sel4 a_sel3 a_mo a_fo {a_fl1 a_fl3}}}
+            set steps {up {t4 t5 b_sel3 b_sel4 b_mo b_fo {b_fl1 b_fl3} {b_flb1 b_flb3} {b_n0 b_n1 b_n2}}
+                down {t5 t4 a_sel4 a_sel3 a_mo a_fo {a_fl1 a_fl3} {a_flb1 a_flb3} {a_n0 a_n1 a_n2}}}
         }
         # the clk_log case: one fall between t_band and t_end, after both
         # multiplexer outputs' falls and before both fine outputs' falls on
@@ -260,8 +297,8 @@ proc muxpost::main {} {
         }
         lappend clog $b $c_mo $c_fo
         foreach {dir args} $steps {
-            lassign $args old new so sn mo fo fl
-            if {[catch {muxpost::step $w $vh $old $new $so $sn $mo $fo $fl $tb $ts $te $pw} d]} {
+            lassign $args old new so sn mo fo fl flb nd
+            if {[catch {muxpost::step $w $vh $old $new $so $sn $mo $fo $fl $flb $nd $tb $ts $te $pw} d]} {
                 error "band $b, step $dir: $d"
             }
             lappend results [list $b $dir $d]
@@ -284,15 +321,15 @@ foreach r $results {
 }
 foreach r $results {
     lassign $r b dir d
-    foreach k {margin_in margin_out t_land win_lo win_hi spread fine_land} {
+    foreach k {margin_in margin_out t_land win_lo win_hi spread fine_land_a fine_land_b} {
         puts [format "%s_b%d_%s_ps = %.3f" $k $b $dir [expr {[dict get $d $k] * 1e12}]]
     }
     puts "runts_b${b}_$dir = [dict get $d runts]"
     if {[dict get $d width] ne {}} {
         puts [format "mux_pulse_b%d_%s_ps = %.3f" $b $dir [expr {[dict get $d width] * 1e12}]]
     }
-    if {[dict get $d fine_slack] ne {}} {
-        puts [format "fine_slack_b%d_%s_ps = %.3f" $b $dir [expr {[dict get $d fine_slack] * 1e12}]]
+    foreach k {fine_slack_a fine_slack_b fine_slack fine_slack_entry} {
+        puts [format "%s_b%d_%s_ps = %.3f" $k $b $dir [expr {[dict get $d $k] * 1e12}]]
     }
 }
 foreach {b c_mo c_fo} $clog {
@@ -301,6 +338,15 @@ foreach {b c_mo c_fo} $clog {
 }
 lassign $worst wb wdir wd
 puts [format "rule_margin_ps = %.3f" [expr {[dict get $wd margin] * 1e12}]]
+# the least fine_slack over bands and steps, and where it is
+set fworst {}
+foreach r $results {
+    if {$fworst eq {} || [dict get [lindex $r 2] fine_slack] < [dict get [lindex $fworst 2] fine_slack]} { set fworst $r }
+}
+lassign $fworst fb fdir fd
+puts [format "fine_slack_ps = %.3f" [expr {[dict get $fd fine_slack] * 1e12}]]
+puts [format "note: least fine_slack band %d, step %s: %.3f ps at n1's loads, %.3f ps at n2's" \
+    $fb $fdir [expr {[dict get $fd fine_slack_a] * 1e12}] [expr {[dict get $fd fine_slack_b] * 1e12}]]
 puts "runts = $runts"
 puts [format "note: worst case band %d, step %s: margin in %.3f ps, out %.3f ps; landing %.3f ps after the old tap's edge, window %.3f to %.3f ps" \
     $wb $wdir [expr {[dict get $wd margin_in] * 1e12}] [expr {[dict get $wd margin_out] * 1e12}] \

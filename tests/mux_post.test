@@ -66,10 +66,15 @@ proc level {t v0 edges} {
 #                         later after its tap than it falls, on both pulses
 #   earlyfall.<b>         the stepping-down multiplexer's output falls 12 ps
 #                         sooner on the measuring pulse only
-#   fearly.<b>            the landed fine bits change at 150 ps, before the
-#                         fine outputs' edges on the measuring pulse
+#   fearly.<b>            the landed fine bits at n1's loads change at 150
+#                         ps, before the measuring pulse's edge at n1
+#   fbeforen2.<b>         the landed fine bits at n2's loads change 2 ps
+#                         after n1's rise on the measuring pulse, before n2's
+#                         fall (a bit checked against the wrong node passes)
 #   ffirst.<b>            the landed fine bits change at 85 ps, on the first
 #                         pulse
+#   flate_a.<b> d         the bits at n1's loads change d ps later
+#   flate_b.<b> d         the bits at n2's loads change d ps later
 #   lastfo.<b>            a pulse on b_fo at 12 .. 18 ps into band b, after
 #                         t_band (10) and before the band's first pulse: the
 #                         last edge of a band before, which a slow fine line
@@ -78,6 +83,13 @@ proc level {t v0 edges} {
 #                         140, between the multiplexer outputs' falls on the
 #                         first pulse (130 and 135) and the fine outputs'
 #                         (160 and 165): crossings 10 and 15 ps inside
+# Each fine line's nodes follow its multiplexer's output: n0 inverted 4 ps
+# later, n1 8 ps later, n2 inverted 16 ps later, the fine output 30 ps later.
+# The bits at n1's loads change 12 ps (bit 1) and 17 ps (bit 3) after n1's
+# ramp on the measuring pulse, those at n2's 14 and 19 ps after n2's:
+# fine_land_a = 17, fine_land_b = 19, fine_slack_a = P - 21 and fine_slack_b
+# = P - 27 with P the output's pulse on the measuring pulse (100 ps on a step
+# up, 60 on a step down), fine_slack_entry = P - 35.
 # (ramp starts; the crossings are 5 ps later)
 proc make {dir {opts {}}} {
     global vdd
@@ -89,10 +101,13 @@ proc make {dir {opts {}}} {
     }
     close $fh
     # edges per waveform (ramp starts), built band by band
-    foreach n {t4 t5 a_sel3 a_sel4 a_mo a_fo b_sel3 b_sel4 b_mo b_fo clk_log a_fl1 a_fl3 b_fl1 b_fl3} { set e($n) {} }
+    set names {t4 t5 a_sel3 a_sel4 a_mo a_fo b_sel3 b_sel4 b_mo b_fo clk_log a_fl1 a_fl3 b_fl1 b_fl3
+        a_flb1 a_flb3 b_flb1 b_flb3 a_n0 a_n1 a_n2 b_n0 b_n1 b_n2}
+    foreach n $names { set e($n) {} }
     # A starts at tap code 3 (sel3 high), B at 4 (sel4 high)
     set v0 [dict create t4 0 t5 0 a_sel3 1 a_sel4 0 a_mo 0 a_fo 0 b_sel3 0 b_sel4 1 b_mo 0 b_fo 0 clk_log 1 \
-        a_fl1 0 a_fl3 1 b_fl1 1 b_fl3 0]
+        a_fl1 0 a_fl3 1 b_fl1 1 b_fl3 0 a_flb1 0 a_flb3 1 b_flb1 1 b_flb3 0 \
+        a_n0 1 a_n1 0 a_n2 1 b_n0 1 b_n1 0 b_n2 1]
     for {set b 0} {$b < 8} {incr b} {
         set B [expr {1000 * $b}]
         lappend e(t4) [expr {$B + 25}] [expr {$B + 105}] [expr {$B + 195}] [expr {$B + 275}]
@@ -127,19 +142,29 @@ proc make {dir {opts {}}} {
         lappend e(${mu}_mo) {*}$upe
         lappend e(${md}_mo) {*}$dne
         if {[dict exists $opts lastfo.$b]} { lappend e(b_fo) [expr {$B + 12}] [expr {$B + 18}] }
-        lappend e(${mu}_fo) {*}[lmap x $upe { expr {$x + 30} }]
-        lappend e(${md}_fo) {*}[lmap x $dne { expr {$x + 30} }]
-        # landed fine bits: 20 ps after each fine output's rise on the
-        # measuring pulse (bit 3 5 ps after bit 1), or at 150 with early.<b>
+        foreach m [list $mu $md] me [list $upe $dne] {
+            lappend e(${m}_fo) {*}[lmap x $me { expr {$x + 30} }]
+            lappend e(${m}_n0) {*}[lmap x $me { expr {$x + 4} }]
+            lappend e(${m}_n1) {*}[lmap x $me { expr {$x + 8} }]
+            lappend e(${m}_n2) {*}[lmap x $me { expr {$x + 16} }]
+        }
+        # landed fine bits: 12 ps after n1's ramp on the measuring pulse at
+        # n1's loads, 14 ps after n2's at n2's (bit 3 5 ps after bit 1)
         foreach m [list $mu $md] r [list [lindex $upe 2] [lindex $dne 2]] {
-            set f1 [expr {[dict exists $opts fearly.$b] ? $B + 150 : $r + 30 + 20}]
-            if {[dict exists $opts ffirst.$b]} { set f1 [expr {$B + 85}] }
+            set f1 [expr {$r + 8 + 12}]
+            set f2 [expr {$r + 16 + 14}]
+            if {[dict exists $opts fearly.$b]} { set f1 [expr {$B + 150}] }
+            if {[dict exists $opts fbeforen2.$b]} { set f2 [expr {$r + 8 + 2}] }
+            if {[dict exists $opts flate_a.$b]} { set f1 [expr {$f1 + [dict get $opts flate_a.$b]}] }
+            if {[dict exists $opts flate_b.$b]} { set f2 [expr {$f2 + [dict get $opts flate_b.$b]}] }
+            if {[dict exists $opts ffirst.$b]} { set f1 [expr {$B + 85}]; set f2 [expr {$B + 85}] }
             lappend e(${m}_fl1) $f1
             lappend e(${m}_fl3) [expr {$f1 + 5}]
+            lappend e(${m}_flb1) $f2
+            lappend e(${m}_flb3) [expr {$f2 + 5}]
         }
     }
     set fh [open [file join $dir mux_wave.txt] w]
-    set names {t4 t5 a_sel3 a_sel4 a_mo a_fo b_sel3 b_sel4 b_mo b_fo clk_log a_fl1 a_fl3 b_fl1 b_fl3}
     foreach n $names { set e($n) [lsort -real $e($n)] }
     for {set t 0} {$t <= 8000} {incr t 1} {
         set ts [format %.6e [expr {$t * 1e-12}]]
@@ -180,15 +205,37 @@ test mux-known-answer {margins of the hand-placed edges: least 20 ps (step up, m
         [fig $out t_land_b0_up_ps] [fig $out win_lo_b0_up_ps] [fig $out win_hi_b0_up_ps]
 } -result {0 20.000 0 20.000 35.000 30.000 28.000 40.000 20.000 80.000}
 
-test mux-fine-landing {the fine bits land 25 ps after each fine output's rise, 45 and 5 ps before the outputs fall} -body {
+test mux-fine-landing {the fine bits land 17 ps after n1's rise and 19 ps after n2's fall; slack to the next edge at each node's driver and at the line's input} -body {
     lassign $base_out rc out
-    list [fig $out fine_land_b0_up_ps] [fig $out fine_land_b5_down_ps] \
-        [fig $out fine_slack_b0_up_ps] [fig $out fine_slack_b5_down_ps]
-} -result {25.000 25.000 45.000 5.000}
+    list [fig $out fine_land_a_b0_up_ps] [fig $out fine_land_b_b5_down_ps] \
+        [fig $out fine_slack_a_b0_up_ps] [fig $out fine_slack_b_b0_up_ps] \
+        [fig $out fine_slack_a_b5_down_ps] [fig $out fine_slack_b_b5_down_ps] \
+        [fig $out fine_slack_b5_down_ps] [fig $out fine_slack_entry_b5_down_ps] \
+        [fig $out fine_slack_ps]
+} -result {17.000 19.000 79.000 73.000 39.000 33.000 33.000 25.000 33.000}
 
-test mux-fine-early {fine bits that change before the fine output's edge fail, printing no figure} -body {
+test mux-fine-slack-min {fine_slack takes the smaller of the two nodes' slacks, in both orders} -body {
+    lassign [post [make [file join $work fsa] {flate_a.2 20}]] rc out
+    set r [list $rc [fig $out fine_slack_a_b2_down_ps] [fig $out fine_slack_b_b2_down_ps] [fig $out fine_slack_b2_down_ps]]
+    lassign [post [make [file join $work fsb] {flate_b.2 20}]] rc out
+    lappend r $rc [fig $out fine_slack_a_b2_down_ps] [fig $out fine_slack_b_b2_down_ps] [fig $out fine_slack_b2_down_ps]
+} -result {0 19.000 33.000 19.000 0 39.000 13.000 13.000}
+
+test mux-fine-slack-worst {the least fine_slack over bands and steps is picked and named, an early band or a late one} -body {
+    lassign [post [make [file join $work fw1] {flate_b.1 40}]] rc out
+    set r [list $rc [fig $out fine_slack_ps] [regexp {note: least fine_slack band 1, step down: 39.000 ps at n1's loads, -7.000 ps at n2's} $out]]
+    lassign [post [make [file join $work fw2] {flate_b.1 40 flate_a.6 50}]] rc out
+    lappend r $rc [fig $out fine_slack_ps] [regexp {note: least fine_slack band 6, step down: -11.000 ps} $out]
+} -result {0 -7.000 1 0 -11.000 1}
+
+test mux-fine-early {fine bits that change before the measuring pulse's edge at their node fail, printing no figure} -body {
     lassign [post [make [file join $work fe] {fearly.6 1}]] rc out
-    list $rc [fig $out rule_margin_ps] [regexp {fine bit \S+ changes before the fine output's edge} $out]
+    list $rc [fig $out rule_margin_ps] [regexp {fine bit \S+ changes before the edge at its node} $out]
+} -result {1 {} 1}
+
+test mux-fine-wrong-node {bits at n2's loads that change after n1's edge but before n2's fail, printing no figure} -body {
+    lassign [post [make [file join $work fn2] {fbeforen2.4 1}]] rc out
+    list $rc [fig $out rule_margin_ps] [regexp {fine bit [ab]_flb1 changes before the edge at its node [ab]_n2} $out]
 } -result {1 {} 1}
 
 test mux-fine-first {fine bits that land on the band's first pulse fail, printing no figure} -body {
@@ -299,6 +346,16 @@ test mux-missing-wave {a missing waveform file fails} -body {
     lassign [post $d] rc out
     list $rc [fig $out rule_margin_ps]
 } -result {1 {}}
+
+test mux-no-node-columns {a waveform file without the fine lines' node columns (the former bench's) fails, printing no figure} -body {
+    set d [make [file join $work nocol]]
+    set fh [open [file join $d mux_wave.txt]]; set rows [split [string trim [read $fh]] "\n"]; close $fh
+    set fh [open [file join $d mux_wave.txt] w]
+    foreach r $rows { puts $fh [join [lrange [regexp -all -inline {\S+} $r] 0 31] " "] }
+    close $fh
+    lassign [post $d] rc out
+    list $rc [fig $out rule_margin_ps] [fig $out fine_slack_ps]
+} -result {1 {} {}}
 
 test mux-short-wave {a waveform file that ends before the last band's end fails} -body {
     set d [make [file join $work cut]]
