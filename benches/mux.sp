@@ -87,7 +87,10 @@ Xrx clk_pad clk_rx vdd_rx vss rx
 * tau reads t1 and t5), as in circuits/coarse_line.sp; t6 carries the next
 * cell's load (tap_dummy).  Multiplexer A with its fine landing and fine
 * line 1 (the set path), multiplexer B with its fine landing and fine line 2
-* (the period path), inputs in0 .. in5 on t1 .. t6 and in6 .. in15 at vss:
+* (the period path), inputs in0 .. in5 on t1 .. t6 and in6 .. in15 at vss;
+* each fine landing takes its landing clocks from its fine line's loaded
+* nodes n1 and n2 and drives the switch gates of each node's loads
+* (fla_n1_*, fla_n2_* for A, flb_n1_*, flb_n2_* for B);
 * taps t7 .. t16 and their cells drive none of the nets that the figures
 * read (each tap loads only the cell after it).
 Xcdc clk_rx cdc_out vdd vss cdc

@@ -32,10 +32,10 @@
 * output's fall, which the new select forms) reaches the node's driver: n1's
 * loads in n1's high phase, n2's loads in n2's low phase, so the rising edge
 * sees the old code at both nodes and the falling edge the new one at both
-* (docs/design.md, D2).  One clock for both nodes, as before (from the fine
-* output, then from the multiplexer's decision), had to land the whole code
-* between the edge's passing of n2 and the next edge's arrival at n1, a gap
-* of the pulse less the line's delay, which no latch path met where the
+* (docs/design.md, D2).  The earlier versions of this cell landed the whole
+* code on one clock, the fine output's rising edge: it had to land between
+* the edge's passing of n2 and the next edge's arrival at n1, a gap of the
+* pulse less most of the line's delay, which no latch path met where the
 * line's delay nears the pulse (docs/failures/fine_land_late.md).
 * Topology (All-Digital Delay-Locked Loop/Pulsewidth-Control Loop With
 * Adjustable Duty Cycles, Section II-D): landing clock of n1's loads
@@ -72,7 +72,9 @@
 * - Clock of n2's loads: oai pmos n2 10 and fen_b 10 in series, frc_b 1;
 *   nmos 2 each; inverter nfin 20.  The load on n2 is 10 + 2 = 12 fins.
 *   n2's loads have the longer gap (the next edge reaches n2's driver one
-*   loaded stage after n1's), so this clock is the lighter one.
+*   loaded stage after n1's), so this clock is the lighter one; they bind
+*   only at ss_0p665V_105C, -20 C (the least fine_slack there, 1.1 ps, is
+*   at n2's loads).
 * - fen's load: the aoi's 12 + 1 fins and the fen_b inverter (nfin 1).
 * - Input inverters of each bit nfin 1, then a quarter and a half of the
 *   landing inverter's size: the code is stable long before it lands.
@@ -85,8 +87,8 @@
 * n1's loads 24.6 .. 30.7 ps after n1's rise, n2's 31.0 .. 35.7 ps after
 * n2's fall; least fine_slack 4.493 ps (band 0, step down, n1's loads; the
 * first landing after reset, where fen rises after n1), 7.505 ps with
-* wire_scale 2.  Figures at the other corners: docs/design.md (Multiplexer
-* timing rule).
+* wire_scale 2.  Figures at the other corners: docs/design.md (Fine landing
+* on each loaded node).
 *
 * Device count: enable complements 4, clock of n1's loads 8, of n2's 8, per
 * bit 6 + 2 x 10 = 26, 124 in all.

@@ -121,7 +121,8 @@
 *   hung on out (nmos 5 + pmos 2).  The delay figures above were measured
 *   with the landing clock on out (the fine bench's stand-in for it); the
 *   mux bench, with fine_land on n1 and n2, measures the line from its input
-*   to out at codes 2 and 8 (docs/design.md, Multiplexer timing rule).
+*   to out at codes 2 and 8 (docs/design.md, Fine landing on each loaded
+*   node).
 * - The codes of n1's and n2's loads are separate pins (fa, fb) so that each
 *   node's code lands on that node's own edge (fine_land's header); the
 *   devices and sizes are those of one code f.
