@@ -30,13 +30,14 @@ divider is wrong for a large share of steps (about 29% landing under an edge,
 
 - the codes land on the path's own edge: landing latches in the circuits
   load the logic's select code on the multiplexer's output edge and the fine
-  code on the fine line's output edge, so each change falls in the phase that
+  code on the fine line's own edges (the code of each of its two loaded
+  nodes on that node's edge), so each change falls in the phase that
   the edge has just opened, every cycle, at every band and corner, and no
   step is ever held;
 - one decision sets the landing cycle of both codes: mux16's enable flop
   takes clk_log at its output's fall, and the fine code's landing enable is
   mux16's (its output fen, high from the edge the select lands on), so the
-  fine code lands on the fine output's edge of that same input cycle
+  fine code lands on the fine line's edges of that same input cycle
   (docs/failures/fine_land_cycle_early.md: with an enable flop of its own on
   the fine output, a clk_log fall between the two outputs' falls landed the
   fine code one cycle before the select);
@@ -82,11 +83,13 @@ between them (real drivers of about 90 and 230 fins) the multiplexer made a
 step of one tap flips one select bit: one NOR of the decoder falls and its
 neighbour rises, and no third tap is ever selected (circuits/mux16.sp; the
 change is wiring only, no device or size moved). The fine code lands with the
-select, on the fine line's own edge in the same input cycle (D1), so the next
+select, on the fine line's own edges in the same input cycle (D1), so the next
 edge through the path sees both new codes: fine_land has no enable of its
 own but takes mux16's fen, which rises on the multiplexer output's edge that
-lands the select; the fine output's next rising edge is that same input
-edge, one fine-line delay (23 to 117 ps, less than a period) later.
+lands the select; the fine line's next rise at its loaded node n1 and fall
+at n2 belong to that same input edge, and fine_land lands the code of each
+node's loads there, after the edge has crossed the node and before the next
+edge reaches the node's driver (section "Multiplexer timing rule").
 Milestone 1 landed the fine code about 25 ps before the select, which cut one
 pulse to 46.4% at tt; an enable flop of its own in fine_land landed it one
 input cycle early when clk_log fell between the two outputs' falls
@@ -504,8 +507,9 @@ A coarse step changes one select bit (Gray selects). The reference paper
 edge, so that it lands while the old and the new clock are both at the same
 level; here landing latches in mux16 load the one-hot select on
 the rising edge of the multiplexer's output, and fine_land loads the fine code
-on the rising edge of the fine line's output of the same input cycle (mux16's
-fen), both only while clk_log is low.
+of each of the fine line's two loaded nodes on that node's edge of the same
+input cycle (n1's rise, n2's fall; mux16's fen), both only while clk_log is
+low.
 
 The window. Measured from the old tap's rising edge, with the row's pulse
 p = 0.4 max(8 tau, 200 ps): a step up (to the tap one cell later) must land
@@ -562,10 +566,12 @@ clk_log low, never inside a phase. The sections are not gated: a section
 whose selects are all low rests at vdd with no current, so gating them saved
 nothing. The fine code's landing takes the same decision: mux16 puts out fen
 (en_all and a latch of en_all taken while g is high), which rises on the
-landing pulse that lands the select, and fine_land (four land_lat cells and
-their drivers to the fine line's switch gates, no enable of its own) lands
-on the fine output's rising edge while fen is high: the same input edge,
-one fine-line delay later (docs/failures/fine_land_cycle_early.md). A guard
+landing pulse that lands the select, and fine_land (no enable of its own)
+lands the code of the fine line's n1 loads while n1 is high and that of its
+n2 loads while n2 is low, with fen high: the same input edge as the select
+(docs/failures/fine_land_cycle_early.md), at each node after that edge has
+crossed it and before the next edge reaches the node's driver (section
+"Fine landing on each loaded node" below). A guard
 keeps a stopped output from holding the codes: a node set while clk_log is
 high and pulled low by g while it is low is taken into a flop at clk_log's
 rise, and after a low phase with no landing pulse frc opens both cells'
@@ -636,7 +642,9 @@ fine output), but fine_slack stays negative in every step down and in the
 steps up of the short-period bands (docs/failures/fine_land_late.md): the
 fine output rises only a few ps before the multiplexer output falls when the
 fine line's delay is near the pulse. The bench prints fine_slack and does
-not gate on it.
+not gate on it. (Those fine_land and fine_slack columns are of the cells
+before the landing on each loaded node; its figures are in the section
+"Fine landing on each loaded node" below.)
 
 Run times of the bench (wall time of each `signoff sim` call, two runs side
 by side on the shared machine, both ngspice runs at one thread): 469, 699, 615 and 421 s at tt -20 C, ss 105 C, ff -20 C and ff 105 C with at most 2 ps a step (as committed); 428 and 378 s at tt 105 C and ss -20 C with at most 3 ps. The
@@ -657,6 +665,90 @@ has already moved, so one pulse moves by a cell; a section node held low,
 with each section's input to the combiner masked while it is not selected,
 would let the new section follow its tap before the change, at one more gate
 in the data path and in the landing clock's path; not built.
+
+## Fine landing on each loaded node
+
+The fine line carries its switched loads on two nodes: n1 (its input
+delayed by two inverters) and n2 (one inverter more). An edge that enters
+the line meets n1's loads, then n2's; the next edge meets them in the same
+order. A fine code that lands for the next edge must therefore change each
+node's loads after the edge has crossed that node and before the next edge
+reaches the node's driver. With one landing clock for all the loads, as
+before, the code had to land between the edge's passing of n2 and the next
+edge's arrival at n1: the input pulse less most of the line's delay, a few
+ps at the slow corner where the delay nears the pulse
+(docs/failures/fine_land_late.md). Per node the gap is about the pulse less
+one loaded stage.
+
+Built: fine_line brings out n1 and n2 and takes a code for each node's loads
+(fa0 .. fa3 for n1's, fb0 .. fb3 for n2's, the same devices and sizes;
+in steady state both carry one code). fine_land lands n1's code while n1 is
+high and fen is high (an aoi on n1 and fen) and n2's while n2 is low and fen
+is high (an oai on n2 and fen's complement), frc forcing both; per bit and
+node a clocked inverter drives the switch gates directly, with a clocked
+keeper that lets go as it takes over, so that a node's edge reaches its
+switch gates in two stages for one polarity and three for the other (the
+former cell took five). The decision stays mux16's (fen), so the select and
+both halves of the fine code land for the same input edge. The landing
+clocks load n1 with 19 fins and n2 with 12 fins of gate on both lines; the
+fine output no longer carries the landing clock.
+
+What the mux bench judges (scripts/mux_post.tcl): each landed bit at each
+node's switch gates changes once, after the measuring pulse's edge has
+crossed its node (n1 rises, n2 falls), not on the earlier pulses; and
+fine_slack, per band and step, the least over the two nodes of the next
+edge's crossing at the node's driver input (n0 for n1's loads, n1 for n2's)
+less the node's later bit change. The earlier figure, the multiplexer
+output's fall less the later change of all bits (fine_slack_entry), stays
+printed; it is negative by design for n2's loads, which land after the next
+edge has entered the line but before it reaches n2's driver.
+
+Figures (mux bench, `signoff sim signoff/loquart.toml mux --corner CORNER
+--at temp=T`, which runs wire_scale 1 and 2 side by side, on commit
+d79398b; fine_slack the least over bands and steps, with the band, step
+and node where it is; the landing columns the later of bits 1 and 3 after
+the measuring pulse's edge at the node, n1's rise and n2's fall, over
+bands and steps; fine_slack_entry the least of the former figure):
+
+| corner | temp | fine_slack ps | least at | n1 landing ps | n2 landing ps | fine_slack_entry ps | wire_scale 2: fine_slack ps | least at | n1 landing ps | n2 landing ps |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0p70V_25C | -20 | 5.333 | band 4, down, n1 | 18.6 .. 21.3 | 22.7 .. 27.8 | -15.5 | 5.837 | band 2, down, n1 | 19.8 .. 23.0 | 24.1 .. 29.8 |
+| tt_0p70V_25C | 105 | 6.109 | band 3, down, n1 | 19.0 .. 23.7 | 24.9 .. 28.3 | -17.9 | 4.040 | band 0, down, n1 | 20.1 .. 25.8 | 26.3 .. 30.7 |
+| ss_0p665V_105C | -20 | 1.096 | band 0, down, n2 | 23.3 .. 26.9 | 28.3 .. 36.1 | -19.4 | 1.266 | band 0, down, n2 | 25.8 .. 31.9 | 30.5 .. 39.6 |
+| ss_0p665V_105C | 105 | 4.493 | band 0, down, n1 | 24.6 .. 30.7 | 31.0 .. 35.7 | -22.8 | 7.505 | band 0, down, n1 | 26.6 .. 34.5 | 33.6 .. 39.9 |
+| ff_0p735V_m20C | -20 | 16.263 | band 7, down, n1 | 15.4 .. 17.8 | 19.0 .. 22.7 | -1.0 | 9.499 | band 5, down, n1 | 15.9 .. 18.8 | 19.8 .. 23.8 |
+| ff_0p735V_m20C | 105 | 12.595 | band 5, down, n1 | 15.5 .. 19.8 | 20.8 .. 23.3 | -7.3 | 7.186 | band 3, down, n1 | 16.2 .. 20.8 | 21.7 .. 24.6 |
+
+Every run landed both codes of both multiplexers for the measuring pulse
+in every band, each bit once and after the edge at its own node (the post
+script fails a run otherwise). The least fine_slack is positive at every
+corner and temperature with both wire scales. The binding cases are all
+steps down, whose multiplexer pulse is the shortest (one cell less, and
+shortened further by the section handover,
+docs/failures/mux_section_handover.md); at the slow corner band 0, the first
+landing after reset, where mux16's fen rises after n1 (27 to 28 ps after the
+multiplexer output's rise in a cell run of the bench's first two bands with
+the slow models, not kept), while on later landings it rose before the
+multiplexer output (mux16's fen latch is not cleared between landings, so
+fen then follows en_all). The least margin, 1.1 ps at ss_0p665V_105C, -20 C,
+is at n2's loads. The rule margins of these runs are within 0.003 ps of
+those of the sign-off run of commit 453098b (the multiplexers are the same
+cells) and the runt counts the same, but at ss_0p665V_105C, 105 C with a
+single wire load (4 against 5); row mux_rule and its pending row stand.
+
+The cost: the landing clocks load n1 and n2, so the fine line is slower
+from its input to its output, at tt_0p70V_25C, -20 C, by 2.5 to 3.4 ps at
+code 2 (40.0 to 40.9 ps against 37.5) and 3.0 to 3.9 ps at code 8 (65.3 to
+66.5 ps against 62.5 to 62.6) on the measuring pulse's rising edge (the
+same bench before and after); the held switch gates swing more than behind
+the former always-on drivers (a held high bit 1 at 0.62 .. 0.79 V, bit 3 at
+0.64 .. 0.76 V of 0.70 V at tt -20 C, against 0.675 .. 0.724 V on bit 3
+before); and fine_land has 124 devices (72 before). The fine bench, the
+model's decks and the behavioural model still take the former ports and
+the landing at the fine output (signoff/pending, fine_line_ports).
+
+Run times of these runs (each ngspice run's wall time, two side by side,
+on the shared machine at a 1-minute load of 10.4 to 15.0): tt_0p70V_25C 466 / 480 s at -20 C and 461 / 486 s at 105 C, ss_0p665V_105C 537 / 588 s and 768 / 824 s, ff_0p735V_m20C 497 / 497 s and 589 / 610 s (wire_scale 1 / 2); the sign-off run of commit 453098b took 252 to 418 s a run on a less loaded machine, so the change of the run time is not separated (fine_land has 52 devices more in each of the bench's two fine landings).
 
 ## Milestone 4: the reset edge at 3T/4
 
