@@ -748,7 +748,7 @@ model's decks and the behavioural model still take the former ports and
 the landing at the fine output (signoff/pending, fine_line_ports).
 
 Run times of these runs (each ngspice run's wall time, two side by side,
-on the shared machine at a 1-minute load of 10.4 to 15.0): tt_0p70V_25C 466 / 480 s at -20 C and 461 / 486 s at 105 C, ss_0p665V_105C 537 / 588 s and 768 / 824 s, ff_0p735V_m20C 497 / 497 s and 589 / 610 s (wire_scale 1 / 2); the sign-off run of commit 453098b took 252 to 418 s a run on a less loaded machine, so the change of the run time is not separated (fine_land has 52 devices more in each of the bench's two fine landings).
+on the shared machine at a 1-minute load of 10.4 to 15.0): tt_0p70V_25C 466 / 480 s at -20 C and 461 / 486 s at 105 C, ss_0p665V_105C 537 / 588 s and 768 / 824 s, ff_0p735V_m20C 497 / 497 s and 589 / 610 s (wire_scale 1 / 2); the sign-off run of commit 453098b took 252 to 418 s a run on a less loaded machine, so the change of the run time is not separated (fine_land has 52 devices more in each of the bench's two fine landings). On the tree with mux16 split into mux16_path and mux16_land (merge commit 8abe82d, no device changed), the same command at tt_0p70V_25C, -20 C printed every figure of both runs the same to the last digit (335 / 362 s a run).
 
 ## Milestone 4: the reset edge at 3T/4
 
