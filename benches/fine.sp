@@ -398,8 +398,8 @@ Xmux1 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 vss vss vss vss
 + vss vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss mo1 ck1 vdd vss mux16_path
 Xmux2 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 vss vss vss vss
 + vss vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss mo2 ck2 vdd vss mux16_path
-Xfl1 mo1 fo1 f1_0 f1_1 f1_2 f1_3 vdd vss fine_line
-Xfl2 mo2 fo2 f2_0 f2_1 f2_2 f2_3 vdd vss fine_line
+Xfl1 mo1 fo1 f1_0 f1_1 f1_2 f1_3 f1_0 f1_1 f1_2 f1_3 fo1_n1 fo1_n2 vdd vss fine_line
+Xfl2 mo2 fo2 f2_0 f2_1 f2_2 f2_3 f2_0 f2_1 f2_2 f2_3 fo2_n1 fo2_n2 vdd vss fine_line
 * loads
 * as in the dll (circuits/dll.sp).  Taps: the d pin of a TDC flop on t1 ..
 * t11, the taps whose edges the figure reads (t2, t10) and those before and
@@ -443,20 +443,26 @@ Nld_ck2_p vdd ck2 vdd vdd pmos_lvt l=20n nfin=5
 * both selects at s = 0, as in tracking (the data select's b, the strobe's
 * feedback, at vss).  The selects' outputs carry the phase detector's pins:
 * its d pin as saff_dload, its clock pin (nmos 3 + pmos 3 fins) as MOS
-* capacitors.  Each fine output also drives the landing clock of its
-* fine_land cell (its clk pin: nmos 5 + pmos 4 fins of gate), as MOS
-* capacitors here: the bench drives the fine codes from their own drivers,
-* as static levels
+* capacitors.  Each fine line's loaded nodes n1 and n2 also drive the
+* landing clocks of its fine_land cell (its n1 pin: nmos 16 + pmos 3 fins
+* of gate; its n2 pin: pmos 10 + nmos 2), as MOS capacitors here: the
+* bench drives the fine codes from their own drivers, as static levels, the
+* same code to the loads of both nodes (fa and fb), and fine_land puts
+* nothing on the fine outputs
 Xpdsel_d fo2 vss vss pd_d pd_d vdd vss pd_sel
 Xpdsel_c ck_tdc fo1 vss pd_clk vss vdd vss pd_sel
 Xpd_d pd_d vdd vss saff_dload
 Npd_clk_n vss pd_clk vss vss nmos_lvt l=20n nfin=3
 Npd_clk_p vdd pd_clk vdd vdd pmos_lvt l=20n nfin=3
 Xfo2_dummy fo2 vdd vss fo2_dummy
-Nld2_n vss fo2 vss vss nmos_lvt l=20n nfin=5
-Nld2_p vdd fo2 vdd vdd pmos_lvt l=20n nfin=4
-Nld1_n vss fo1 vss vss nmos_lvt l=20n nfin=5
-Nld1_p vdd fo1 vdd vdd pmos_lvt l=20n nfin=4
+Nld1_n1_n vss fo1_n1 vss vss nmos_lvt l=20n nfin=16
+Nld1_n1_p vdd fo1_n1 vdd vdd pmos_lvt l=20n nfin=3
+Nld1_n2_p vdd fo1_n2 vdd vdd pmos_lvt l=20n nfin=10
+Nld1_n2_n vss fo1_n2 vss vss nmos_lvt l=20n nfin=2
+Nld2_n1_n vss fo2_n1 vss vss nmos_lvt l=20n nfin=16
+Nld2_n1_p vdd fo2_n1 vdd vdd pmos_lvt l=20n nfin=3
+Nld2_n2_p vdd fo2_n2 vdd vdd pmos_lvt l=20n nfin=10
+Nld2_n2_n vss fo2_n2 vss vss nmos_lvt l=20n nfin=2
 Xpg_set fo1 set_p vdd vss pulse_gen
 Ninv_reset_p fo1_b fo1 vdd vdd pmos_lvt l=20n nfin=2
 Ninv_reset_n fo1_b fo1 vss vss nmos_lvt l=20n nfin=2
