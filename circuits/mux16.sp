@@ -85,16 +85,29 @@
 *   sn flowed through both latches and forced a landing on every second
 *   pulse of the mux bench).
 * - Sections: four mux_sec cells, node y<j> pulled up weakly and pulled down
-*   by the selected tap's stack (select nmos on top, data nmos at the bottom).
-* - Combiner: out = nand(y0, y1, y2, y3), one pmos nfin 2 per input and two
-*   nmos stacks in parallel in opposite order (nfin 3), so that each input sits
-*   once near out and once near vss.
+*   by the selected tap's stack (select nmos on top, data nmos at the
+*   bottom); a section with no select high holds its node low, with its
+*   pull-up off, and its enable sen_b<j> (a nor of its selects) takes it out
+*   of the combiners (mux16_path's header).
+* - Combiner: out = not(and over j of (y<j> or sen_b<j>)): a nand of the
+*   section nodes in which a section not enabled counts as high; pull-up
+*   branches of two pmos in series (y<j> nfin 3 at vdd, sen_b<j> nfin 4 at
+*   out), two pull-down stacks in opposite order, each level y<j> nfin 3 in
+*   parallel with a bypass on sen_b<j> nfin 4, so that each input sits once
+*   near out and once near vss.
+* - Section handover: on a coarse step across sections the new section's
+*   node is low before the landing (held) and stays low through its stack,
+*   the new enable falls one nor after the new select and the old one rises
+*   only after all the old selects have fallen, so out keeps its level
+*   through the change and falls with the new tap from a node that has
+*   swung in full (docs/failures/mux_section_handover.md, third attempt).
 *
 * Sizes and their reasons:
-* - Data and select devices, pull-up: in mux_sec (its header).
-* - Combiner pmos nfin 2 against nmos stacks nfin 3: rise against fall of
-*   in->out.
-* - Landing path sizes, chosen on a cell bench (taps t4 and t5 from pulse
+* - Data and select devices, pull-up, hold and enable nor: in mux_sec (its
+*   header); combiner and clock combiner: in mux16_path (its header).
+* - Landing path sizes (aoi, inverter, latches), chosen with the former
+*   sections and combiners (nodes at vdd when not selected, plain nands) on
+*   a cell bench (taps t4 and t5 from pulse
 *   sources behind 100 ohm with 12 ps edges, 80 ps pulses 16 ps apart, a
 *   fine line with its fine landing and an inverter 4/4 as load; time from
 *   the old tap's rise to the last select line's change, tt 25 C / ss 105 C;

@@ -49,7 +49,10 @@
 # step down), with d_r and d_f the output's rise and fall delays from the old
 # tap on the band's first pulse (before the landing).  A runt is a missing or extra edge, or a pulse shorter than
 # w_exp - 0.1 * pulse (pulse: the input's pulse of mux_runs.txt).  The same
-# edge count (one rise, then one fall) is asked of each fine line's output.
+# edge count (one rise, then one fall) is asked of each fine line's output,
+# after the fall of the pulse before where the fine output is still high at
+# r(o) (the multiplexer and fine line together slower than the input's low
+# phase: at the slow corner in band 0 with fine code 8).
 # Fine landing: each multiplexer's fine code steps between 8 and 2 with its
 # select, so its landed bits 1 and 3 must each change exactly once between
 # t_pulse and t_end, after the fine output's rising edge on the measuring
@@ -156,9 +159,17 @@ proc muxpost::step {w vh old new so sn mo fo fl tb ts te pulse} {
         set w_exp [expr {[dict get $fall $new] - $ro + $d_f - $d_r}]
         if {$width < $w_exp - 0.1 * $pulse} { incr runts }
     }
+    # the fine output: one rise, then one fall; when it is still high at
+    # r(o) (the pulse before has not left the fine line yet), that pulse's
+    # fall comes first
     set fr [muxpost::within [meas::crossings $t [dict get $w $fo] $vh rise] $ro $te]
     set ff [muxpost::within [meas::crossings $t [dict get $w $fo] $vh fall] $ro $te]
-    if {[llength $fr] != 1 || [llength $ff] != 1 || [lindex $ff 0] < [lindex $fr 0]} {
+    if {[meas::sample_at $t [dict get $w $fo] $ro] > $vh} {
+        if {[llength $fr] != 1 || [llength $ff] != 2 || [lindex $fr 0] < [lindex $ff 0] \
+            || [lindex $ff 1] < [lindex $fr 0]} {
+            incr runts
+        }
+    } elseif {[llength $fr] != 1 || [llength $ff] != 1 || [lindex $ff 0] < [lindex $fr 0]} {
         incr runts
     }
     dict set res runts $runts

@@ -74,6 +74,13 @@ proc level {t v0 edges} {
 #                         t_band (10) and before the band's first pulse: the
 #                         last edge of a band before, which a slow fine line
 #                         brings after the next band's start
+#   slowfine.<b>          both fine outputs follow their multiplexer's output
+#                         by 80 ps (30 by default): the first pulse's fall at
+#                         the stepping-up multiplexer's fine output comes
+#                         after the measuring pulse's old tap has risen
+#   foglitch.<b>          with slowfine: a 10 ps high glitch on the
+#                         stepping-up multiplexer's fine output at 250 ps,
+#                         between that fall and the measuring pulse's rise
 #   clog.<b>              clk_log's fall (ramp start, ps) in band b; default
 #                         140, between the multiplexer outputs' falls on the
 #                         first pulse (130 and 135) and the fine outputs'
@@ -127,12 +134,14 @@ proc make {dir {opts {}}} {
         lappend e(${mu}_mo) {*}$upe
         lappend e(${md}_mo) {*}$dne
         if {[dict exists $opts lastfo.$b]} { lappend e(b_fo) [expr {$B + 12}] [expr {$B + 18}] }
-        lappend e(${mu}_fo) {*}[lmap x $upe { expr {$x + 30} }]
-        lappend e(${md}_fo) {*}[lmap x $dne { expr {$x + 30} }]
+        set fd [expr {[dict exists $opts slowfine.$b] ? 80 : 30}]
+        lappend e(${mu}_fo) {*}[lmap x $upe { expr {$x + $fd} }]
+        lappend e(${md}_fo) {*}[lmap x $dne { expr {$x + $fd} }]
+        if {[dict exists $opts foglitch.$b]} { lappend e(${mu}_fo) [expr {$B + 245}] [expr {$B + 255}] }
         # landed fine bits: 20 ps after each fine output's rise on the
         # measuring pulse (bit 3 5 ps after bit 1), or at 150 with early.<b>
         foreach m [list $mu $md] r [list [lindex $upe 2] [lindex $dne 2]] {
-            set f1 [expr {[dict exists $opts fearly.$b] ? $B + 150 : $r + 30 + 20}]
+            set f1 [expr {[dict exists $opts fearly.$b] ? $B + 150 : $r + $fd + 20}]
             if {[dict exists $opts ffirst.$b]} { set f1 [expr {$B + 85}] }
             lappend e(${m}_fl1) $f1
             lappend e(${m}_fl3) [expr {$f1 + 5}]
@@ -256,6 +265,16 @@ test mux-runt-early-fall {an output that falls 12 ps sooner on the measuring pul
     lassign [post [make [file join $work ef] {earlyfall.4 1}]] rc out
     list $rc [fig $out runts] [fig $out runts_b4_down]
 } -result {1 1 1}
+
+test mux-slow-fine-line {a fine output still high at the old tap's rise (its first pulse's fall comes after it) is no runt} -body {
+    lassign [post [make [file join $work sf] {slowfine.3 1}]] rc out
+    list $rc [fig $out runts] [fig $out runts_b3_up] [fig $out runts_b3_down] [fig $out fine_land_b3_up_ps]
+} -result {0 0 0 0 25.000}
+
+test mux-slow-fine-glitch {with that fall, an extra pulse at the fine output before its rise is a runt} -body {
+    lassign [post [make [file join $work sg] {slowfine.3 1 foglitch.3 1}]] rc out
+    list $rc [fig $out runts] [fig $out runts_b3_up] [fig $out runts_b3_down]
+} -result {1 1 1 0}
 
 test mux-early-landing {a select change before the measuring pulse fails, printing no figure} -body {
     lassign [post [make [file join $work early] {up.3 {60 240}}]] rc out
