@@ -120,12 +120,16 @@
 *   keeper): 41.1 / 52.8 ps.  Larger aoi (12/6), combiner (6/6) or latch
 *   (4/5) gained under 1 ps or lost.  The aoi's third input (frc) nmos 1:
 *   off the edge's path.
-* - The clock combiner loads each section node with nfin 4 + 4: out's delay
-*   from a tap grew (mux bench, band 0's first pulse, rise / fall): 34.8 ..
-*   35.3 / 30.5 .. 31.4 ps at tt_0p70V_25C, 47.0 .. 47.6 / 42.9 .. 44.4 ps at
-*   ss_0p665V_105C (105 C), 26.3 .. 26.6 / 22.7 .. 23.3 ps at ff_0p735V_m20C
-*   (-20 C), against 23.7 .. 24.7 / 23.3 .. 23.6 ps at tt before the
-*   landing latches (taps from pulse sources then).  The loop cancels it
+* - Out's delay from a tap (mux bench, band 0's first pulse, rise / fall,
+*   `signoff sim signoff/loquart.toml mux --corner CORNER --at temp=T`,
+*   wire_scale 1): 35.4 .. 36.3 / 32.6 .. 33.3 ps at tt_0p70V_25C (-20 C),
+*   51.7 .. 52.5 / 47.6 .. 48.7 ps at ss_0p665V_105C (105 C), 28.5 .. 28.6 /
+*   25.9 .. 26.5 ps at ff_0p735V_m20C (-20 C), with the section enables'
+*   series pmos; with the former sections 32.9 .. 33.6 / 28.7 .. 29.5 ps at
+*   tt (-20 C), 47.0 .. 47.6 / 42.9 .. 44.4 ps at ss (105 C), 26.3 .. 26.6 /
+*   22.7 .. 23.3 ps at ff (-20 C), and 23.7 .. 24.7 / 23.3 .. 23.6 ps at tt
+*   before the landing latches (taps from pulse sources then).  The loop
+*   cancels it
 *   (both paths carry it, docs/design.md).  The fen latch and the guard hang
 *   on g, not on ck, so that ck drives the aoi alone: with them on ck (an
 *   inverter nfin 1, the latch's clock and a nfin 2 device, 9 fins) the
@@ -138,18 +142,20 @@
 * old and the new tap stand at the same level (row mux_rule).  Measured on
 * the mux bench (benches/mux.sp) as the time from the old tap's rising edge
 * to the first select line's change (the last comes about 2 ps later): it is
-* the multiplexer's data delay plus the landing clock and the latch: 40.6 to
-* 44.7 ps at tt_0p70V_25C (-20 C), 58.1 to 63.8 ps at ss_0p665V_105C
-* (105 C), 33.1 to 36.4 ps at ff_0p735V_m20C (-20 C), over bands and steps
+* the multiplexer's data delay plus the landing clock and the latch: 44.2 to
+* 48.2 ps at tt_0p70V_25C (-20 C), 63.0 to 69.3 ps at ss_0p665V_105C
+* (105 C), 35.9 to 39.0 ps at ff_0p735V_m20C (-20 C), over bands and steps
 * with a single wire load (`signoff sim signoff/loquart.toml mux --corner
-* CORNER --at temp=T`, the bench as committed, at most 2 ps a step).  At the slow corner that is past the window's end
-* of a step down at the 200 ps clamp, and a step down across a section
-* boundary shortens the output pulse; see docs/design.md (Multiplexer timing
-* rule), docs/failures/mux_rule_landing_late.md and mux_section_handover.md.
+* CORNER --at temp=T`, the bench as committed, at most 2 ps a step; 40.6 to
+* 44.7, 58.1 to 63.8 and 33.1 to 36.4 ps with the former sections).  At the
+* slow corner that is past the window's end of a step down at the 200 ps
+* clamp, where the step down's fall then comes late (the new node rises only
+* after the make); see docs/design.md (Multiplexer timing rule),
+* docs/failures/mux_rule_landing_late.md and mux_section_handover.md.
 *
 * Device count: mux16_land 381 (decoder 104, landing enable 32, fen 16,
 * guard 61 with the reset inverter, landing clock 8, landing latches 16 x 10)
-* and mux16_path 60 (sections 4 x 10, combiner 12, clock combiner 8) = 441.
+* and mux16_path 116 (sections 4 x 19, combiner 24, clock combiner 16) = 497.
 .subckt mux16 in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 s0 s1 s2 s3 clk_log rst_n out fen frc vdd vss
 * the landing: decoder, enable, guard, landing clock and latches; sel<k> and
 * ck are the nets between the two cells, each loaded in the cell that

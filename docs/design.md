@@ -558,9 +558,10 @@ combiner ck = nand(y0..y3) that drives the landing clock only, a landing
 clock g = (ck and en_all) or frc, and an enable flop on out (cleared while
 clk_log is high, set in a low phase of out after clk_log fell), so that a
 code lands on the first rising edge of out after a full high phase with
-clk_log low, never inside a phase. The sections are not gated: a section
-whose selects are all low rests at vdd with no current, so gating them saved
-nothing. The fine code's landing takes the same decision: mux16 puts out fen
+clk_log low, never inside a phase. A section whose selects are all low holds
+its node low with its pull-up off (no current), and its enable, a nor of its
+selects, takes it out of both combiners (Section enables, below; before,
+such a section rested at vdd, ungated). The fine code's landing takes the same decision: mux16 puts out fen
 (en_all and a latch of en_all taken while g is high), which rises on the
 landing pulse that lands the select, and fine_land (four land_lat cells and
 their drivers to the fine line's switch gates, no enable of its own) lands
@@ -576,11 +577,15 @@ moved from a tap with no edges to a running one, with a new fine code, at
 ss_0p665V_105C and ff_0p735V_m20C the output had no edge before the forced
 low phase (from 2.8 ns), rose first at 2.945 / 2.981 / 2.939 ns and 9 times
 to the run's end at 4.6 ns, the fine code 5 had landed at 3.6 ns, and frc
-was low from 3.641 / 3.655 / 3.633 ns on (137 / 131 / 118 s a run). circuits/mux16.sp, 441
-devices; circuits/fine_land.sp, 72 devices; both hand-written, with the
+was low from 3.641 / 3.655 / 3.633 ns on (137 / 131 / 118 s a run; with the
+former sections, not run again since). circuits/mux16.sp, a level of the
+landing circuits/mux16_land.sp (381 devices) and the data path
+circuits/mux16_path.sp (116), 497 devices in all (441 before the section
+enables); circuits/fine_land.sp, 72 devices; all hand-written, with the
 leaf cells circuits/mux_sec.sp and circuits/land_lat.sp.
 
-Figures (mux bench, a step up from tap code 3 to 4 and a step down from 4 to
+Figures of the former sections (nodes at vdd when not selected, plain nand
+combiners; the tree of commit 453098b and before) (mux bench, a step up from tap code 3 to 4 and a step down from 4 to
 3 in every band, both across a section boundary, with clk_log falling on
 each band's first pulse between the multiplexer outputs' falls and the fine
 outputs' falls; least margin over bands and steps; the landed fine bits'
@@ -644,19 +649,83 @@ aim of 2 minutes a run is not reached: the run is one transient of 8 bands
 of three pulses each (the clk_log case needs a pulse on which the landing
 enable is taken up), at most 2 ps a step.
 
-What is not built: the step down across a section boundary still shortens
-the output pulse. A make-before-break select that helps needs the new
-section's select on some 15 to 20 ps before the new tap falls, that is a
-landing earlier than the latch path gives; the new select already rises one
-stage before the old one falls (the latch's pmos side is clocked by g_b,
-one inverter before g), which does not remove the runt. The two-phase change
-(new select added on the rising edge, old one removed in the low level) was
-weighed and is not built: with the old select on through the new tap's fall
-the output's fall comes from the old tap, one cell late, while the fine code
-has already moved, so one pulse moves by a cell; a section node held low,
-with each section's input to the combiner masked while it is not selected,
-would let the new section follow its tap before the change, at one more gate
-in the data path and in the landing clock's path; not built.
+With the former sections the step down across a section boundary shortened
+the output pulse: the new section's node rested at vdd and had not
+discharged when the new tap fell (docs/failures/mux_section_handover.md,
+first two attempts).
+
+### Section enables (third attempt at the section handover)
+
+Built: in mux16_path each mux_sec section holds its node low while none of
+its selects is high (pull-up off, a hold nmos on) and puts out an enable, a
+nor of its own selects; both combiners compute not(and over j of (y<j> or
+sen_b<j>)), a nand of the section nodes in which a section not enabled
+counts as high (pull-up branches: a pmos on y<j> at vdd in series with a
+pmos on sen_b<j> at out; pull-down levels: y<j> in parallel with a bypass on
+sen_b<j>). On a coarse step across sections the new node is low before the
+landing and stays low through its own stack, the new enable falls one nor
+after the new select (make), the old one rises only after all the old
+selects have fallen (break), and out keeps its level through the change and
+falls with the new tap. The options weighed before (a section node kept at
+its tap's level with the sections masked in the combiner; a two-phase
+select change) come to this one's first half: a masked combiner; a node
+held low in place of one that tracks its tap avoids the tracking sections'
+dip on a step up in the slow bands (docs/failures/mux_tracking_handover_dip.md
+on the branch mux-tracking), where the new node had not fallen yet. The
+series pmos costs the landing 3.6 to 3.7 ps at tt_0p70V_25C (-20 C) and 4.8
+to 5.0 ps at ss_0p665V_105C (105 C), and the enable pmos sits next to out so
+that the branches of the sections not enabled do not load it; the sizes keep
+out's fall less its rise, which the strobe's duty takes, within 1.3 ps of
+the former cells' at tt and 0.3 ps at ss (mux16_path's header, with the
+sizing runs). 497 devices a mux16 (441 before).
+
+Figures (mux bench, `signoff sim signoff/loquart.toml mux --corner CORNER
+--at temp=T`, which runs wire_scale 1 and 2 side by side, on the cells of
+commit 7728cdb, the bench as committed, at most 2 ps a step; landing: the
+first select change after the old tap's rise, least and greatest over bands
+and steps; fine_land and fine_slack as above):
+
+| corner | temp | rule_margin_ps | worst | runts | landing ps | fine_land ps | fine_slack ps | wire_scale 2 | worst | runts | landing ps | fine_land ps | fine_slack ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0p70V_25C | -20 | 5.455 | band 4, down | 0 | 44.2 .. 48.2 | 34.0 .. 34.8 | -8.6 | -1.016 | band 2, down | 0 | 51.8 .. 57.0 | 40.9 .. 41.9 | -10.4 |
+| tt_0p70V_25C | 105 | 3.935 | band 3, down | 0 | 48.7 .. 53.6 | 38.2 .. 39.2 | -11.6 | -4.036 | band 1, down | 0 | 57.3 .. 63.7 | 45.6 .. 47.0 | -21.7 |
+| ss_0p665V_105C | -20 | -6.352 | band 2, down | 0 | 56.9 .. 61.9 | 43.8 .. 46.1 | -19.4 | -19.107 | band 0, down | 0 | 70.2 .. 76.2 | 55.1 .. 56.3 | -30.6 |
+| ss_0p665V_105C | 105 | -8.321 | band 1, down | 0 | 63.0 .. 69.3 | 49.3 .. 51.4 | -32.3 | -21.413 | band 0, down | 0 | 77.9 .. 85.7 | 61.2 .. 63.1 | -35.8 |
+| ff_0p735V_m20C | -20 | 12.305 | band 7, up | 0 | 35.9 .. 39.0 | 27.6 .. 28.5 | -4.7 | 11.290 | band 5, down | 0 | 40.5 .. 44.4 | 31.7 .. 32.0 | -6.8 |
+| ff_0p735V_m20C | 105 | 11.960 | band 7, up | 0 | 39.5 .. 43.1 | 30.9 .. 31.7 | -7.0 | 8.074 | band 3, down | 0 | 44.6 .. 49.1 | 35.4 .. 35.6 | -8.8 |
+
+No run has a runt: both multiplexers' output pulses and the fine outputs'
+edges are as the taps and the outputs' own delays predict in every band and
+step, and both codes landed on the measuring pulse in every band. The rule
+is met at tt_0p70V_25C and ff_0p735V_m20C with a single wire load and at
+ff_0p735V_m20C with doubled wires, and missed at ss_0p665V_105C and at tt
+with doubled wires: the landing comes past the step down's window end at the
+200 ps clamp, 3.6 to 5.0 ps later than with the former sections (the series
+pmos of the clock combiner), and a landing after the new tap's fall makes
+that step down's fall late (at ss 105 C, band 0, a 93.8 ps pulse against the
+54.7 ps predicted), not early. Against the former cells the least margins
+moved by -3.2 to -4.1 ps at tt and ss and by +2.9 to +3.3 ps at ff (there
+the worst case is the step up in band 7, whose window starts at the new
+tap's rise). The runs at ss_0p665V_105C, 105 C were judged by signoff with
+the former post script, which counted the fine output's slow fall of the
+pulse before in band 0's step up as a runt
+(docs/failures/mux_section_handover.md, third attempt); the table gives the
+post script of commit 7728cdb on the same waves. fine_slack is less negative
+than before in the steps down, whose multiplexer output now falls with the
+new tap a full pulse on (docs/failures/fine_land_late.md).
+
+Run times (wall time of each `signoff sim` call, the two runs side by side,
+one thread each, with the 1-minute load of the shared machine at its start):
+
+701 s at tt_0p70V_25C, -20 C (load 10.91); 391 s at tt_0p70V_25C, 105 C
+(load 7.60); 441 s at ss_0p665V_105C, -20 C (load 10.48); 546 s at
+ss_0p665V_105C, 105 C (load 10.72); 499 s at ff_0p735V_m20C, -20 C (load
+11.00); 350 s at ff_0p735V_m20C, 105 C (load 7.45).
+
+The aim of 2 minutes a run is not reached: the bench is one transient of 8
+bands of three pulses each at most 2 ps a step, 1820 devices (1708 before the
+section enables); no shorter form was run in this attempt
+(docs/failures/mux_bench_run_time.md).
 
 ## Milestone 4: the reset edge at 3T/4
 
