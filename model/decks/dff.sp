@@ -14,7 +14,8 @@
 * sources
 * the clock and the data with 12 ps edges behind 100 ohm (rscale), each
 * through a logic_drv (a kit BUFx2's stages) into the cell, as a clock
-* buffer and a flop of the logic drive them
+* buffer and a flop of the logic drive them; each buffer's input with the
+* wire of a local net
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vclk clk_src 0 pulse(0 {vdd} 100p 12p 12p {tper/2-12p} {tper})
@@ -23,6 +24,8 @@ Vd d_src 0 pulse(0 {vdd} {100p+tper/2} 12p 12p {tper-12p} {2*tper})
 Rd d_src d_in {100*rscale}
 Xbuf_clk clk_in clk vdd vss logic_drv
 Xbuf_d d_in d vdd vss logic_drv
+Cw_clk_in clk_in vss {0.15f*wire_scale*cscale}
+Cw_d_in d_in vss {0.15f*wire_scale*cscale}
 * device under test
 @KITCELL@
 Xff vss vdd clk d qn DFFHQNx1_ASAP7_75t_R

@@ -5,8 +5,15 @@
 * blk::div_delays (model/blockmeas.tcl) turns into delays.
 *
 * parameters
+* tper: the input period (4 GHz); ncyc: input cycles, 14: the reset is
+* released in the second, clk_log rises about 1.4 and 3.4 ns into the run
+* (tt_0p70V_25C to ss_0p665V_105C) and falls at about 2.4 ns, which gives
+* blk::div_delays the two rises and the fall it needs, with 8 input rises
+* between the two rises; every clk_log edge after the reset came at the
+* same delay from its input edge in a run of 22 cycles (to 0.001 ps at tt
+* and ss), so the medians do not depend on how many edges the run holds
 .param tper=250p
-.param ncyc=22
+.param ncyc=14
 * sources
 * the clock with 12 ps edges behind 100 ohm (rscale); reset released after
 * the first cycle, as the loop bench's deck (model/decks/loop.sp) does after the line has filled
@@ -21,16 +28,21 @@ Xrx clk_pad clk_rx vdd vss rx
 Xdiv clk_rx rst_n clk_log vdd vss tspc_div8
 * loads
 * clk_rx's other loads in the dll: cdc (into the first coarse cell's input,
-* which vdc's dummy stands for) and vdc (into the 17 clock pins, which cdc's
-* dummy stands for); clk_log into the logic's input flop (nmos 2 fins)
+* nmos 3 + pmos 2 fins of MOS capacitor) and vdc (into what ck_tdc drives in
+* the dll: the clock pins of the 16 TDC saff, 3n + 3p fins each, and the
+* clock select's input a, a NAND input of 2n + 2p: nmos 50 + pmos 50 fins);
+* clk_log into what it drives in the dll, the clk_log pins of both
+* multiplexers (mux16: an inverter 1n/1p and a nor input 1n/1p each, nmos 4
+* + pmos 4 fins; the logic's clock is read through an adc_bridge that loads
+* nothing); each block carries the wire of the nets it drives, as in the dll
 Xcdc clk_rx cdc_out vdd vss cdc
 Xvdc clk_rx ck_tdc vss vss vss vss vdd vss vdc
-Nck_n vss ck_tdc vss vss nmos_lvt l=20n nfin=51
-Nck_p vdd ck_tdc vdd vdd pmos_lvt l=20n nfin=51
+Nck_n vss ck_tdc vss vss nmos_lvt l=20n nfin=50
+Nck_p vdd ck_tdc vdd vdd pmos_lvt l=20n nfin=50
 Nc1_n vss cdc_out vss vss nmos_lvt l=20n nfin=3
 Nc1_p vdd cdc_out vdd vdd pmos_lvt l=20n nfin=2
-Nlog vss clk_log vss vss nmos_lvt l=20n nfin=2
-Cw_ck ck_tdc vss {0.15f*wire_scale*cscale}
+Nlog_n vss clk_log vss vss nmos_lvt l=20n nfin=4
+Nlog_p vdd clk_log vdd vdd pmos_lvt l=20n nfin=4
 * analysis
 .option method=trap klu
 .tran 2p {40p+ncyc*tper}

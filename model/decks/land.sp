@@ -48,7 +48,8 @@
 * sources
 * the clock with 12 ps edges behind 100 ohm (rscale), five periods; the
 * select bit s3 and the fine code's bit 3 from levels with 10 ps edges
-* through the logic's drivers (logic_drv); rst_n behind 100 ohm
+* through the logic's drivers (logic_drv), each driver's input node (the
+* dll's bridge node NAME_l) with the wire of a local net; rst_n behind 100 ohm
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vclk clk_src 0 pwl(0 0 40p 0 52p {vdd} {40p+tper/2} {vdd} {52p+tper/2} 0
@@ -63,17 +64,21 @@ Vsel sel_src 0 pwl(0 0 {ton} 0 {ton+10p} {vdd} {ton+2*tper} {vdd} {ton+2*tper+10
 Vfn fn_src 0 pwl(0 0 {tfn} 0 {tfn+10p} {vdd} {tfn+tper+tx} {vdd} {tfn+tper+tx+10p} 0)
 Xdrv_s3 sel_src s3 vdd vss logic_drv
 Xdrv_f3 fn_src f3 vdd vss logic_drv
+Cw_sel_src sel_src vss {0.15f*wire_scale*cscale}
+Cw_fn_src fn_src vss {0.15f*wire_scale*cscale}
 * device under test
 Xrx clk_pad tap vdd vss rx
 Xmux tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap vss vss vdd s3 vss rst_n mo fen frc vdd vss mux16
 Xland vss vss vss f3 fo fen frc fq0 fq1 fq2 fq3 vdd vss fine_land
 Xfl mo fo fq0 fq1 fq2 fq3 vdd vss fine_line
 * loads
-* the fine line's output as in the dll: the set and reset edge circuits
-* (fo2_dummy) and a saff's d pin on the receiver's clock
+* the fine line's output as in the dll (fo2): the set and reset edge
+* circuits (fo2_dummy) and the detector's data select (input a, s = 0, b at
+* rest low), whose output drives a saff's d pin on the receiver's clock
 .include @ROOT@/circuits/fo2_dummy.sp
 Xfo_load fo vdd vss fo2_dummy
-Xsaff_load fo tap sq sq_b vdd vss saff
+Xsel_d fo vss vss sd sd vdd vss pd_sel
+Xsaff_load sd tap sq sq_b vdd vss saff
 * analysis
 * 1.5 ps steps and reltol 3e-3, vntol 1e-5 as the line deck
 * (docs/failures/model_bench_time.md)

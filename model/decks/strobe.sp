@@ -18,10 +18,11 @@
 * does); a second receiver from an equal resistor stands in for vdc (the
 * detector's clock); the fine code's bits 0..2 and 3 as
 * levels with 10 ps edges through the logic's drivers (logic_drv) into the
-* landing latches (transparent: fen at vss, frc at vdd, as a mux16 in reset
-* holds them); strobe_en (1) and lor (0) through
-* logic_drv into the park gate; rst_n low for 30 ps, into the latch's reset
-* inverter as in the dll
+* landing latches (transparent: frc at vdd, as a mux16 holds it in reset;
+* fen at vss, as while clk_log is high); strobe_en (1) and lor (0) through
+* logic_drv into the park gate, each driver's input node (the dll's bridge
+* node NAME_l) with the wire of a local net; rst_n low for 30 ps, into the
+* latch's reset inverter as in the dll
 Vdd vdd 0 {vdd}
 Vddo vddo 0 {vdd}
 Vss vss 0 0
@@ -34,6 +35,9 @@ Xdrv_f0 f0_src f0 vdd vss logic_drv
 Xdrv_f3 f3_src f3 vdd vss logic_drv
 Ven en_src 0 {vdd}
 Xdrv_en en_src strobe_en vdd vss logic_drv
+Cw_f0_src f0_src vss {0.15f*wire_scale*cscale}
+Cw_f3_src f3_src vss {0.15f*wire_scale*cscale}
+Cw_en_src en_src vss {0.15f*wire_scale*cscale}
 Xdrv_lor vss lor vdd vss logic_drv
 Vrst rst_n 0 pwl(0 0 30p 0 40p {vdd})
 Xrx clk_pad mo1 vdd vss rx
