@@ -320,27 +320,34 @@ proc blk::window {w t0 t1} {
 }
 
 # line_segments: the line deck's segments (one transient, one segment a
-# band): segment k runs from 4 ps before the kth rise of clk_pad to 1 ps
-# before the rise after the next (the last two to the run's end): a
-# segment's fine line edges come out after the next segment's pulse has
-# entered the line, and every delay takes the first crossings after the
-# segment's own input edges, which are the segment's. The band code b2 b1 b0 read
-# at vdd/2 at each segment's rise must be k (the sequencer's counter), and
-# there must be exactly nseg segments. Returns the list of windows {t0 t1}.
-proc blk::line_segments {w thr {nseg 8}} {
+# band), after nskip leading input pulses that are not measured (the
+# conditioning pulse). With rs the rises of clk_pad and r(k) = rs(nskip + k),
+# segment k runs from 4 ps before r(k) to 1 ps before r(k + 2) (the last two
+# to the run's end): a segment's fine line edges come out after the next
+# segment's pulse has entered the line, and every delay takes the first
+# crossings after the segment's own input edges, which are the segment's.
+# The band code b2 b1 b0 read at vdd/2 at each segment's rise must be k (the
+# sequencer's counter), and at each skipped pulse's rise 0; there must be
+# exactly nskip + nseg input pulses. Returns the list of windows {t0 t1}.
+proc blk::line_segments {w thr {nseg 8} {nskip 0}} {
     set rs [edges $w clk_pad $thr rise]
-    if {[llength $rs] != $nseg} { error "blk::line_segments: [llength $rs] input pulses, $nseg expected" }
+    if {[llength $rs] != $nseg + $nskip} { error "blk::line_segments: [llength $rs] input pulses, [expr {$nseg + $nskip}] expected" }
     set t [dict get $w t]
+    foreach b {b0 b1 b2} { if {![dict exists $w $b]} { error "blk::line_segments: no signal '$b'" } }
     set out {}
-    for {set k 0} {$k < $nseg} {incr k} {
-        set t0 [lindex $rs $k]
+    for {set i 0} {$i < $nseg + $nskip} {incr i} {
+        set t0 [lindex $rs $i]
         set band 0
         foreach b {b0 b1 b2} m {1 2 4} {
-            if {![dict exists $w $b]} { error "blk::line_segments: no signal '$b'" }
             if {[meas::sample_at $t [dict get $w $b] $t0] > $thr} { incr band $m }
         }
+        set k [expr {$i - $nskip}]
+        if {$k < 0} {
+            if {$band != 0} { error "blk::line_segments: unmeasured pulse $i runs in band $band, not 0" }
+            continue
+        }
         if {$band != $k} { error "blk::line_segments: segment $k runs in band $band" }
-        set t1 [expr {$k + 2 < $nseg ? [lindex $rs [expr {$k + 2}]] - 1e-12 : [lindex $t end]}]
+        set t1 [expr {$i + 2 < $nseg + $nskip ? [lindex $rs [expr {$i + 2}]] - 1e-12 : [lindex $t end]}]
         lappend out [list [expr {$t0 - 4e-12}] $t1]
     }
     return $out

@@ -91,6 +91,8 @@ if {[auto_execok ngspice] eq ""} { fail "ngspice is not installed" }
 # the condition was met, and the pause that ngspice reports for it is the
 # only interruption allowed.
 set ::spice_s 0.0
+# deck_s: each run's folder and its wall time (s), in the order run
+set ::deck_s {}
 proc run_deck {sub text endline {with_kit 1} {stopped 0}} {
     global dir header htext ntext osdi root
     set d [file join $dir $sub]
@@ -115,7 +117,9 @@ proc run_deck {sub text endline {with_kit 1} {stopped 0}} {
     close $fh
     set t0 [clock milliseconds]
     set rc [catch {exec sh -c "cd '$d' && ngspice -b run.sp > run.log 2>&1"} err]
-    set ::spice_s [expr {$::spice_s + ([clock milliseconds] - $t0) / 1000.0}]
+    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set ::spice_s [expr {$::spice_s + $secs}]
+    lappend ::deck_s $sub [format %.0f $secs]
     set fh [open [file join $d run.log]]; set log [read $fh]; close $fh
     if {$rc} { fail "ngspice failed in $sub (see $d/run.log)" }
     if {[string first $endline $log] < 0} { fail "the run in $sub did not reach its end (see $d/run.log)" }
@@ -190,10 +194,11 @@ set lsig {clk_pad clk_rx cdc_out t8 t9 ck_tdc mo1 mo2 fo1 fo2 clk_rx2 ckh0 ckh1 
 if {[catch {meas::read_wrdata [file join $d line_wave.txt] $lsig} w]} { fail "line: $w" }
 # the run stopped at the stop level of seq_done (0.3 V), all eight segments done
 if {[lindex [dict get $w seq_done] end] <= 0.3} { fail "line: the run ended before seq_done reached its stop level" }
-if {[catch {blk::line_segments $w $thr 8} segs]} { fail "line: $segs" }
+# the first input pulse conditions the line (not measured), then eight segments
+if {[catch {blk::line_segments $w $thr 8 1} segs]} { fail "line: $segs" }
 set lines {}
 set k 0
-set rs [blk::edges $w clk_pad $thr rise]
+set rs [lrange [blk::edges $w clk_pad $thr rise] 1 end]
 foreach s $segs {
     lassign $s t0 t1
     # the segment's own length: from its input rise to the next (the last:
@@ -247,15 +252,16 @@ foreach k {t_set t_reset t_setq t_resetq t_pgs t_pgr w_set w_reset t_fb_r t_fb_f
 lappend meas_notes "strobe path over fine line 1's codes 0, 8 and 15 (ps, least..greatest): [join $spread {, }]"
 
 # the pd deck: copy a at fine code 0 in band 0, copy b at code 15 in band 7;
-# each sweep starts about 6 ps before its clock at its select inputs, placed
+# each sweep starts about 4 ps before its clock at its select inputs, placed
 # from the line deck's delays: x = xs + 0.943 t_fine2_r(code) - 1.31 ps -
 # t_vdc0_r(band) (the pd deck's receiver drives fine line 2 faster than
 # mux16 does: at tt its code 0 and 15 came 3.2 and 7.1 ps faster than the
-# line deck's; the fit of those two placements); 24 cycles of 0.5 ps then
-# span 12 ps
+# line deck's; the fit of those two placements); 16 cycles of 0.5 ps then
+# span 8 ps, to about 4 ps after the clock (the decision points lay 0.5 to
+# 3.4 ps before it at tt_0p70V_25C and ss_0p665V_105C; the deck's header)
 set pdp [dict create fca 0 ba 0 fcb 15 bb 7]
 foreach c {a b} fc {0 15} bd {0 7} {
-    set xs [expr {-6.0 - 0.943 * [lindex [dict get $T t_fine2_r] $fc] + 1.31 + [dict get $lines $bd t_vdc0_r]}]
+    set xs [expr {-4.0 - 0.943 * [lindex [dict get $T t_fine2_r] $fc] + 1.31 + [dict get $lines $bd t_vdc0_r]}]
     dict set pdp xs$c [format %.3fp $xs]
 }
 set d [run_deck meas/pd [deck pd $pdp] "pd deck end"]
@@ -302,6 +308,9 @@ puts $fh "# the corner, CLK to QN, the mean of rise and fall."
 dict for {k v} $T { puts $fh "$k {$v}" }
 close $fh
 lappend meas_notes "block measurements: [format %.0f $t_meas] s ([format %.0f $t_line] s of them the line deck, $iters_line; $process process, vdd $vdd); table in [file join $dir delays.tcl]"
+set per_deck {}
+foreach {sub secs} $::deck_s { if {[string match meas/* $sub]} { lappend per_deck "[string range $sub 5 end] $secs s" } }
+lappend meas_notes "block measurements, each deck's ngspice run (wall): [join $per_deck {, }]"
 lappend meas_notes "line deck segments, input rise to the next (ps, bands 0..7): [per_band seg_ps]"
 lappend meas_notes "tau (ps, bands 0..7, rise/fall mean): [lmap r [dict get $T tau_r] f [dict get $T tau_f] {format %.2f [expr {($r + $f) / 2.0}]}]"
 lappend meas_notes "landing: mux16's select [dict get $T t_land] ps after its output's rise, fine_land's code [dict get $T t_fland] ps after the fine line's"

@@ -683,6 +683,12 @@ test seg-2 {line_segments: a segment in the wrong band, or a missing pulse, fail
     list [catch {blk::line_segments [segwave {0 2 1}] 0.5 3} e1] [string match {*segment 1 runs in band 2*} $e1] \
          [catch {blk::line_segments [segwave {0 1 2}] 0.5 4} e2] [string match {*3 input pulses, 4 expected*} $e2]
 } -result {1 1 1 1}
+test seg-4 {line_segments: with one unmeasured pulse first (band 0), the two segments after it in bands 0 and 1; a skipped pulse in another band, or a count that leaves it out, fails} -body {
+    list [lmap s [blk::line_segments [segwave {0 0 1}] 0.5 2 1] { lmap x $s {format %.0f [expr {$x * 1e12}]} }] \
+         [catch {blk::line_segments [segwave {1 0 1}] 0.5 2 1} e1] [string match {*unmeasured pulse 0 runs in band 1*} $e1] \
+         [catch {blk::line_segments [segwave {0 0 1}] 0.5 3 1} e2] [string match {*3 input pulses, 4 expected*} $e2] \
+         [catch {blk::line_segments [segwave {0 0 1}] 0.5 2 0} e3] [string match {*3 input pulses, 2 expected*} $e3]
+} -result {{{446 1200} {846 1200}} 1 1 1 1 1 1}
 test seg-3 {window: the samples from t0 to t1 only; an empty window fails} -body {
     set w [blk::window [wave 100 {a {10 60}}] 20e-12 30e-12]
     list [llength [dict get $w t]] [format %.0f [expr {[lindex [dict get $w t] 0] * 1e12}]] [catch {blk::window [wave 100 {a {10}}] 200e-12 300e-12}]

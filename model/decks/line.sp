@@ -1,4 +1,4 @@
-* model bench, line deck: the eight bands of the coarse line in one transient with the dll's loads; cells, cdc, vdc with hb, receiver, multiplexers and fine lines
+* model bench, line deck: the eight bands of the coarse line in one transient with the dll's loads; cells, cdc, vdc with hb, receiver, the multiplexers' data paths and the fine lines
 *
 * Run by model/model_bench.tcl once a corner (it rewrites nothing but the
 * .param lines of the parameters section); with the defaults it runs in bare
@@ -7,7 +7,8 @@
 * (blk::line_segments cuts the run into its eight segments, blk::line_delays
 * states each equation).
 *
-* One operating point, then eight segments, one a band, each timed by the
+* One operating point, a conditioning pulse that is not measured (band 0,
+* segment 0's fine codes), then eight segments, one a band, each timed by the
 * circuit's own edges (a sequencer of XSPICE gates in the sources section,
 * the bench's stimulus, not a part of the IP): a segment's input pulse rises
 * lead after the band steps and falls when tap t6 has risen (so its width is
@@ -21,6 +22,13 @@
 * seq_done rises and the run stops there (stop when). So each band's run
 * length follows from its own tau and codes, and no band waits for the
 * slowest.
+*
+* Only the blocks whose edges the figures read are built, each with what it
+* drives in the dll: the receiver, cdc and cells 1 to 10, vdc and the TDC,
+* both multiplexers' data paths with the parts of their landing cells that
+* load the timed nodes, the fine landing latches and fine lines with their
+* loads, the half-cell pair. The landing cells' timing is the land deck's,
+* the strobe path the strobe deck's, the detector's decision the pd deck's.
 *
 * parameters
 * lead: from a band and code step to the segment's input rise (the band and
@@ -61,14 +69,21 @@ astart d_idle_go d_start seq_lead
 aone d_one seq_one
 azero d_zero seq_zero
 aclk d_zero d_zero d_start d_t6 d_clk d_clkb seq_sr
-* started rises with the first input pulse, fstarted with the first rise of
-* fine line 1's output after it (the fine lines' outputs settle through a
-* short pulse in the first 80 ps after the operating point); the counters
-* count the falls of busy and of fbusy from then on
+* The first input pulse conditions the line and is not measured: it runs
+* in band 0 at segment 0's fine codes, so that no measured edge is the first
+* after the operating point (whose floating switched-load nodes in the fine
+* lines and cells depend on how it was found: docs/failures/model_line_op_ff.md).
+* started rises with the first input pulse, measured (started2) with the
+* second, fstarted with the first rise of fine line 1's output after that
+* (the fine lines' outputs settle through a short pulse in the first 80 ps
+* after the operating point); the counters count the falls of busy and of
+* fbusy from then on, so that the conditioning pulse and segment 0 run at
+* the same band and codes
 astarted d_zero d_zero d_clk d_zero d_started NULL seq_sr
-afo1s [d_fo1 d_started] d_fo1s seq_and
+astarted2 d_started d_clk d_zero d_zero d_started2 NULL seq_sr
+afo1s [d_fo1 d_started2] d_fo1s seq_and
 afstarted d_zero d_zero d_fo1s d_zero d_fstarted NULL seq_sr
-acount [d_idle d_started] d_count seq_and
+acount [d_idle d_started2] d_count seq_and
 afcount [d_fidle d_fstarted d_k3b] d_fcount seq_and
 * done: band 7's fine line edges are out (k3 set, both fine lines low); the
 * codes do not step then, so nothing switches at the stop
@@ -103,14 +118,19 @@ af2_3 [d_c0 d_c1 d_c2] d_f2_3 lut_f2_3
 * the input pulse with 12 ps edges behind 100 ohm (scaled by rscale) into
 * the receiver, as in benches/line.sp; a second receiver from an equal
 * resistor feeds the pair of vdc that gives the half cell (hb = 0 and 1).
-* Band bits b0..b2 (the band counter) and the flag seq_done (done) as levels with
-* 10 ps edges; the fine codes through the logic's drivers (logic_drv) into
-* the landing latches, as in the dll.
+* Band bits b0..b2 (the band counter) as levels with 10 ps edges through
+* the logic's band drivers (logic_drv_heavy), the fine codes through its
+* drivers (logic_drv) into the landing latches, as in the dll, each level's
+* node (the dll's bridge node NAME_l) with the wire load of a local net; the
+* flag seq_done (done), which only the stop condition reads, as a level.
 aclk_dac [d_clk] [clk_src] seq_dac
 Rclk clk_src clk_pad {100*rscale}
 Rclk2 clk_src clk_pad2 {100*rscale}
 alvl [d_k0 d_k1 d_k2 d_done d_f1_0 d_f1_1 d_f1_2 d_f1_3 d_f2_0 d_f2_1 d_f2_2 d_f2_3]
-+ [b0 b1 b2 seq_done f1d_0 f1d_1 f1d_2 f1d_3 f2d_0 f2d_1 f2d_2 f2d_3] seq_lvl
++ [b0_l b1_l b2_l seq_done f1d_0 f1d_1 f1d_2 f1d_3 f2d_0 f2d_1 f2d_2 f2d_3] seq_lvl
+Xdrv_b0 b0_l b0 vdd vss logic_drv_heavy
+Xdrv_b1 b1_l b1 vdd vss logic_drv_heavy
+Xdrv_b2 b2_l b2 vdd vss logic_drv_heavy
 Xdrv_f1_0 f1d_0 f1_0 vdd vss logic_drv
 Xdrv_f1_1 f1d_1 f1_1 vdd vss logic_drv
 Xdrv_f1_2 f1d_2 f1_2 vdd vss logic_drv
@@ -119,40 +139,123 @@ Xdrv_f2_0 f2d_0 f2_0 vdd vss logic_drv
 Xdrv_f2_1 f2d_1 f2_1 vdd vss logic_drv
 Xdrv_f2_2 f2d_2 f2_2 vdd vss logic_drv
 Xdrv_f2_3 f2d_3 f2_3 vdd vss logic_drv
+Cw_b0_l b0_l vss {0.15f*wire_scale*cscale}
+Cw_b1_l b1_l vss {0.15f*wire_scale*cscale}
+Cw_b2_l b2_l vss {0.15f*wire_scale*cscale}
+Cw_f1d_0 f1d_0 vss {0.15f*wire_scale*cscale}
+Cw_f1d_1 f1d_1 vss {0.15f*wire_scale*cscale}
+Cw_f1d_2 f1d_2 vss {0.15f*wire_scale*cscale}
+Cw_f1d_3 f1d_3 vss {0.15f*wire_scale*cscale}
+Cw_f2d_0 f2d_0 vss {0.15f*wire_scale*cscale}
+Cw_f2d_1 f2d_1 vss {0.15f*wire_scale*cscale}
+Cw_f2d_2 f2d_2 vss {0.15f*wire_scale*cscale}
+Cw_f2d_3 f2d_3 vss {0.15f*wire_scale*cscale}
 * go: the sequencer's start, 100 ps after the operating point (it holds the
 * sequencer still through the pseudo-transient operating point and the
 * settling after it)
 Vgo go 0 pwl(0 0 90p 0 100p {vdd})
 * device under test
-* receiver, the coarse line (cdc and 16 cells, every cell enabled) with the
-* next cell's load on t16 (tap_dummy), vdc clocking the TDC, both
-* multiplexers with their fine landing latches and fine lines, as in the dll
+* receiver, the coarse line's cdc and its first ten cells (every cell
+* enabled: the figures read cdc_out, t8 and t9, and t9's load is cell 10,
+* whose output carries the next cell's input, tap_dummy, as t16 does in the
+* dll), vdc clocking the TDC, both multiplexers with their fine landing
+* latches and fine lines, as in the dll. Taps t11..t16 are not built: their
+* TDC flops' d pins and the multiplexers' inputs in10..in15 are held at vss.
+* At both edges of ck_tdc those taps are low in the whole line too (vdc is
+* matched to cdc, so ck_tdc rises as the pulse enters cell 1 and falls as
+* its tail does, with the front at t7 to t9), and the taps' state does not
+* reach ck_tdc through a flop whose decision is made; the data devices of
+* the unselected taps sit under select devices that are off
 Xrx clk_pad clk_rx vdd vss rx
-.include @ROOT@/circuits/coarse_line.sp
-Xline clk_rx t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd b0 b1 b2 vdd vss coarse_line
 .include @ROOT@/circuits/tap_dummy.sp
-Xtap_dummy t16 vdd b0 b1 b2 vdd vss tap_dummy
+Xcdc clk_rx cdc_out vdd vss cdc
+Xcell1 cdc_out t1 vdd b0 b1 b2 vdd vss coarse_cell
+Xcell2 t1 t2 vdd b0 b1 b2 vdd vss coarse_cell
+Xcell3 t2 t3 vdd b0 b1 b2 vdd vss coarse_cell
+Xcell4 t3 t4 vdd b0 b1 b2 vdd vss coarse_cell
+Xcell5 t4 t5 vdd b0 b1 b2 vdd vss coarse_cell
+Xcell6 t5 t6 vdd b0 b1 b2 vdd vss coarse_cell
+Xcell7 t6 t7 vdd b0 b1 b2 vdd vss coarse_cell
+Xcell8 t7 t8 vdd b0 b1 b2 vdd vss coarse_cell
+Xcell9 t8 t9 vdd b0 b1 b2 vdd vss coarse_cell
+Xcell10 t9 t10 vdd b0 b1 b2 vdd vss coarse_cell
+Xtap_dummy t10 vdd b0 b1 b2 vdd vss tap_dummy
 Xvdc clk_rx ck_tdc vss b0 b1 b2 vdd vss vdc
-* multiplexer 1 on tap 8 (in7, Gray 0100), multiplexer 2 on tap 9 (in8,
-* Gray 1100), as benches/line.sp; clk_log and rst_n of each multiplexer at
-* vss: rst_n low holds its select landing latches transparent and raises its
-* frc, which holds its fine landing transparent, so the static selects and the
-* segment's fine codes reach the switches
-Xmux1 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vss vss vdd vss vss vss mo1 fen1 frc1 vdd vss mux16
-Xmux2 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vss vss vdd vdd vss vss mo2 fen2 frc2 vdd vss mux16
-Xland1 f1_0 f1_1 f1_2 f1_3 fo1 fen1 frc1 f1l_0 f1l_1 f1l_2 f1l_3 vdd vss fine_land
+* multiplexer 1 on tap 8 (in7), multiplexer 2 on tap 9 (in8), as
+* benches/line.sp: each multiplexer's data path (mux16_path: its sections,
+* combiner and clock combiner) with what its landing cell (mux16_land) puts
+* on the nodes that this deck times, in the state that a mux16 in reset
+* with clk_log low holds (every landing latch transparent, g high):
+* - the selected section's four selects from four landing latches (land_lat,
+*   transparent: g at vdd, g_b at vss; d is the decoder's active-low tap
+*   line, a static level: vss for the selected tap, vdd for the others),
+*   each with its wire; the other twelve selects, whose devices are off, at
+*   vss
+* - on out (mo1, mo2) the landing enable flop's clock input: the inverter
+*   (1n/1p, as in mux16_land) into its four clocked devices (out_b: 2n +
+*   2p fins of MOS capacitor and its wire), and the flop's four clocked
+*   devices on out itself (2n + 2p fins of MOS capacitor)
+* - on ck (ck1, ck2) the landing clock's aoi input (nmos 10 + pmos 5 fins of
+*   MOS capacitor)
+* The rest of mux16_land (decoder, enables, guard, landing clock and the
+* other latches) is measured in the land deck. The fine landing latches
+* held transparent by frc at vdd, with fen at vdd (as a mux16 in reset with
+* clk_log low holds them: both at vdd 135 ps into the run of the deck with
+* whole multiplexers, commit 62c340a at tt_0p70V_25C), so the segment's
+* fine codes reach the switches
+Xmux1 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 vss vss vss vss vss vss
++ vss vss vss vss sel1_4 sel1_5 sel1_6 sel1_7 vss vss vss vss vss vss vss vss mo1 ck1 vdd vss mux16_path
+Xls1_4 vdd vdd vss sel1_4 vdd vss land_lat
+Xls1_5 vdd vdd vss sel1_5 vdd vss land_lat
+Xls1_6 vdd vdd vss sel1_6 vdd vss land_lat
+Xls1_7 vss vdd vss sel1_7 vdd vss land_lat
+Xmux2 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 vss vss vss vss vss vss
++ vss vss vss vss vss vss vss vss sel2_8 sel2_9 sel2_10 sel2_11 vss vss vss vss mo2 ck2 vdd vss mux16_path
+Xls2_8 vss vdd vss sel2_8 vdd vss land_lat
+Xls2_9 vdd vdd vss sel2_9 vdd vss land_lat
+Xls2_10 vdd vdd vss sel2_10 vdd vss land_lat
+Xls2_11 vdd vdd vss sel2_11 vdd vss land_lat
+Cw_sel1_4 sel1_4 vss {0.15f*wire_scale*cscale}
+Cw_sel1_5 sel1_5 vss {0.15f*wire_scale*cscale}
+Cw_sel1_6 sel1_6 vss {0.15f*wire_scale*cscale}
+Cw_sel1_7 sel1_7 vss {0.15f*wire_scale*cscale}
+Cw_sel2_8 sel2_8 vss {0.15f*wire_scale*cscale}
+Cw_sel2_9 sel2_9 vss {0.15f*wire_scale*cscale}
+Cw_sel2_10 sel2_10 vss {0.15f*wire_scale*cscale}
+Cw_sel2_11 sel2_11 vss {0.15f*wire_scale*cscale}
+Ninv_mo1_p mo1_b mo1 vdd vdd pmos_lvt l=20n nfin=1
+Ninv_mo1_n mo1_b mo1 vss vss nmos_lvt l=20n nfin=1
+Nmo1b_n vss mo1_b vss vss nmos_lvt l=20n nfin=2
+Nmo1b_p vdd mo1_b vdd vdd pmos_lvt l=20n nfin=2
+Cw_mo1_b mo1_b vss {0.15f*wire_scale*cscale}
+Nmo1_n vss mo1 vss vss nmos_lvt l=20n nfin=2
+Nmo1_p vdd mo1 vdd vdd pmos_lvt l=20n nfin=2
+Ninv_mo2_p mo2_b mo2 vdd vdd pmos_lvt l=20n nfin=1
+Ninv_mo2_n mo2_b mo2 vss vss nmos_lvt l=20n nfin=1
+Nmo2b_n vss mo2_b vss vss nmos_lvt l=20n nfin=2
+Nmo2b_p vdd mo2_b vdd vdd pmos_lvt l=20n nfin=2
+Cw_mo2_b mo2_b vss {0.15f*wire_scale*cscale}
+Nmo2_n vss mo2 vss vss nmos_lvt l=20n nfin=2
+Nmo2_p vdd mo2 vdd vdd pmos_lvt l=20n nfin=2
+Nck1_n vss ck1 vss vss nmos_lvt l=20n nfin=10
+Nck1_p vdd ck1 vdd vdd pmos_lvt l=20n nfin=5
+Nck2_n vss ck2 vss vss nmos_lvt l=20n nfin=10
+Nck2_p vdd ck2 vdd vdd pmos_lvt l=20n nfin=5
+Xland1 f1_0 f1_1 f1_2 f1_3 fo1 vdd vdd f1l_0 f1l_1 f1l_2 f1l_3 vdd vss fine_land
 Xfl1 mo1 fo1 f1l_0 f1l_1 f1l_2 f1l_3 vdd vss fine_line
-Xland2 f2_0 f2_1 f2_2 f2_3 fo2 fen2 frc2 f2l_0 f2l_1 f2l_2 f2l_3 vdd vss fine_land
+Xland2 f2_0 f2_1 f2_2 f2_3 fo2 vdd vdd f2l_0 f2l_1 f2l_2 f2l_3 vdd vss fine_land
 Xfl2 mo2 fo2 f2l_0 f2l_1 f2l_2 f2l_3 vdd vss fine_line
 * the half-cell pair: vdc with hb = 0 and vdc with hb = 1 on the second
-* receiver, each into the clock pins of 17 saff (nmos 51 + pmos 51 fins of
-* MOS capacitor, as the dummy in circuits/cdc.sp)
+* receiver, each into what ck_tdc drives in the dll, the clock pins of the
+* 16 TDC saff (3n + 3p fins each) and the clock select's input a (a NAND
+* input, 2n + 2p): nmos 50 + pmos 50 fins of MOS capacitor
 Xrx2 clk_pad2 clk_rx2 vdd vss rx
 Xvdc_h0 clk_rx2 ckh0 vss b0 b1 b2 vdd vss vdc
 Xvdc_h1 clk_rx2 ckh1 vdd b0 b1 b2 vdd vss vdc
 * loads
-* the line's real tap load: the TDC (16 saff on vdc's clock), both
-* multiplexers and the next cell; the phase detector behind its two selects
+* the line's real tap load: the TDC (16 saff on vdc's clock, those of taps
+* t11..t16 with d at vss), both multiplexers' data paths and the next cell;
+* on fo1 and fo2 their fine landing latches' clock; the phase detector behind its two selects
 * (data: fine line 2 or the strobe feedback, here at rest low; clock: vdc or
 * fine line 1, both selects at 0 as in tracking); on fo2 the dll's dummy of
 * fo1's set and reset edge circuits (fo2_dummy); on fo1 those circuits
@@ -162,7 +265,7 @@ Xvdc_h1 clk_rx2 ckh1 vdd b0 b1 b2 vdd vss vdc
 * and the detector's output into a logic flop's input (an nfin=2 gate
 * pair); the divider on clk_rx, held in reset
 .include @ROOT@/circuits/tdc.sp
-Xtdc t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 ck_tdc
+Xtdc t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 vss vss vss vss vss vss ck_tdc
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vss tdc
 Xsel_d fo2 vss vss pd_d pd_d vdd vss pd_sel
 Xsel_c ck_tdc fo1 vss pd_c vss vdd vss pd_sel
@@ -203,7 +306,6 @@ Nld_q15_n vss q15 vss vss nmos_lvt l=20n nfin=2
 Nld_q15_p vdd q15 vdd vdd pmos_lvt l=20n nfin=2
 Nld_early_n vss early vss vss nmos_lvt l=20n nfin=2
 Nld_early_p vdd early vdd vdd pmos_lvt l=20n nfin=2
-Cw_early early vss {0.15f*wire_scale*cscale}
 Xpg_set fo1 set_p vdd vss pulse_gen
 Ninv_reset_p fo1_b fo1 vdd vdd pmos_lvt l=20n nfin=2
 Ninv_reset_n fo1_b fo1 vss vss nmos_lvt l=20n nfin=2
@@ -214,12 +316,10 @@ Nld_set_p vdd set_p vdd vdd pmos_lvt l=20n nfin=2
 Nld_reset_n vss reset_p vss vss nmos_lvt l=20n nfin=2
 Nld_reset_p vdd reset_p vdd vdd pmos_lvt l=20n nfin=2
 Xdiv clk_rx vss clk_log vdd vss tspc_div8
-Nh0_n vss ckh0 vss vss nmos_lvt l=20n nfin=51
-Nh0_p vdd ckh0 vdd vdd pmos_lvt l=20n nfin=51
-Nh1_n vss ckh1 vss vss nmos_lvt l=20n nfin=51
-Nh1_p vdd ckh1 vdd vdd pmos_lvt l=20n nfin=51
-Cw_ckh0 ckh0 vss {0.15f*wire_scale*cscale}
-Cw_ckh1 ckh1 vss {0.15f*wire_scale*cscale}
+Nh0_n vss ckh0 vss vss nmos_lvt l=20n nfin=50
+Nh0_p vdd ckh0 vdd vdd pmos_lvt l=20n nfin=50
+Nh1_n vss ckh1 vss vss nmos_lvt l=20n nfin=50
+Nh1_p vdd ckh1 vdd vdd pmos_lvt l=20n nfin=50
 * analysis
 * ngspice runs this deck at its largest step throughout, so the step sets both
 * the run time and the delays' error (docs/failures/bench_time_step.md); 1.5 ps
@@ -227,18 +327,21 @@ Cw_ckh1 ckh1 vss {0.15f*wire_scale*cscale}
 .option method=trap klu reltol=3e-3 vntol=1e-5
 .tran 1.5p {tmax}
 * measures
-* The operating point: optran 1 1 1 (gmin and source stepping; at
-* ff_0p735V_m20C the pseudo-transient alone, 200 ps at 4 ps steps, failed
-* with a singular matrix at fine line 2's switched-load nodes:
-* docs/failures/model_line_op_ff.md), then the pseudo-transient's supply
-* ramp as in model/decks/strobe.sp should it be needed. The run stops when seq_done rises (all eight
-* segments done: 0.3 V, under half of every corner's vdd); the bench fails
-* a run that did not stop so.
+* The operating point: optran 0 0 0, the pseudo-transient alone, 300 ps at
+* 1 ps steps with a 200 ps supply ramp. With optran 1 1 1 the direct
+* iteration, gmin stepping and source stepping all failed at tt_0p70V_25C
+* before the pseudo-transient found the point (about 65 s of the deck's
+* 400 s on commit 62c340a); at ff_0p735V_m20C the pseudo-transient of 200
+* ps at 4 ps steps had failed with a singular matrix at fine line 2's
+* switched-load nodes (docs/failures/model_line_op_ff.md), at 1 ps steps it
+* found the point at tt_0p70V_25C, ss_0p665V_105C and ff_0p735V_m20C. The
+* run stops when seq_done rises (all eight segments done: 0.3 V, under half
+* of every corner's vdd); the bench fails a run that did not stop so.
 .control
-optran 1 1 1 1p 300p 200p
+optran 0 0 0 1p 300p 200p
 stop when v(seq_done) > 0.3
 run
-wrdata line_wave.txt v(clk_pad) v(clk_rx) v(xline.cdc_out) v(t8) v(t9) v(ck_tdc) v(mo1) v(mo2) v(fo1) v(fo2) v(clk_rx2) v(ckh0) v(ckh1) v(b0) v(b1) v(b2) v(seq_done)
+wrdata line_wave.txt v(clk_pad) v(clk_rx) v(cdc_out) v(t8) v(t9) v(ck_tdc) v(mo1) v(mo2) v(fo1) v(fo2) v(clk_rx2) v(ckh0) v(ckh1) v(b0) v(b1) v(b2) v(seq_done)
 rusage traniter tranpoints
 echo line deck end
 .endc

@@ -17,12 +17,18 @@
 * tc: clock period (5 GHz). The data's period is tc + step, so its rising
 * edge moves later against the clock's by step a cycle over ncyc cycles,
 * from xsa (copy a) and xsb (copy b) at the sources; the bench sets them from
-* the line deck's delays so that each sweep runs from about 6 ps before to
-* 6 ps after its detector's clock at the select inputs (the decision points
-* lay 0.6 and 2.1 ps before it at tt).
+* the line deck's delays so that each sweep runs from about 4 ps before to
+* 4 ps after its detector's clock at the select inputs. The decision points
+* lay 0.46 and 1.92 ps before it at tt_0p70V_25C, 1.25 and 3.41 ps at
+* ss_0p665V_105C (copies a and b; the bench's 24-cycle sweep from 6 ps
+* before, commit 62c340a, read back cycle by cycle): 16 cycles keep at
+* least 3 readings either side of every one of them, and the sweep's
+* points lie where the 24-cycle sweep's cycles 4 to 19 lay, so that the
+* offset, the middle of the two points either side of the decision, is
+* read from the same points. The step (0.5 ps) is the offset's resolution.
 .param tc=200p
 .param step=0.5p
-.param ncyc=24
+.param ncyc=16
 .param xsa=-2p
 .param xsb=-62p
 .param fca=0
@@ -77,8 +83,8 @@ Vbb2 bb_2 0 {bb2}
 * vdc (hb = 0) at the copy's band, into the clock select (a = ck, b = fine
 * line 1's output, here at rest low, s = 0); the data path, a receiver
 * standing in for the multiplexer, fine line 2 at the copy's code through its
-* landing latches (transparent: fen at vss, frc at vdd, as a mux16 in reset
-* holds them) into the data select (a = fo2,
+* landing latches (transparent: frc at vdd, as a mux16 holds it in reset;
+* fen at vss, as while clk_log is high) into the data select (a = fo2,
 * b = the strobe feedback, here at rest low, s = 0); the saff detector on
 * the two selects' outputs
 Xrx_ca clk_pada cka_rx vdd vss rx
@@ -119,8 +125,6 @@ Nqb_n vss qb vss vss nmos_lvt l=20n nfin=2
 Nqb_p vdd qb vdd vdd pmos_lvt l=20n nfin=2
 Nq2_n vss q2 vss vss nmos_lvt l=20n nfin=2
 Nq2_p vdd q2 vdd vdd pmos_lvt l=20n nfin=2
-Cw_cka cka vss {0.15f*wire_scale*cscale}
-Cw_ckb ckb vss {0.15f*wire_scale*cscale}
 * analysis
 * 1.5 ps steps and reltol 3e-3, vntol 1e-5 as the line deck
 * (docs/failures/model_bench_time.md)
