@@ -11,8 +11,18 @@
 #    loquart_ctrl with START_PRESET = 2, RST_STAGES = 0, as the transistor
 #    loop's divider shares rst_n), one build for both runs that follow.
 # 3. The model with that logic, from reset: ncyc0 = 8 cycles (one logic
-#    clock) of T0 = 250 ps, then ncyc1 = 48 (six logic clocks) of
-#    T1 = 1.02 T0 (the +2% period step).
+#    clock) of T0 = 250 ps, then ncyc1 = 40 (five logic clocks) of
+#    T1 = 1.02 T0 (the +2% period step). The run's length is what the two
+#    figures read: the step's response up to the first turn of the period
+#    path at its new level and the logic clock after it, where the model and
+#    the transistors first part (at tt_0p70V_25C, commit 1e84cdf's blocks,
+#    48 cycles after the step: both codes the same for the first 36 cycles
+#    up to 35, then the model turns down to 34, the transistors go on to
+#    36), and a placement over the last 16 cycles that is settled (the
+#    strobe's placement was the same to 0.01 ps over the last 16 of 32, 40
+#    and 48 cycles). The first 8 + 40 cycles of that 56-cycle run give the
+#    56-cycle run's figures (50.00 and 5.07%); 8 + 32 would end before the
+#    turn and read 0.00%.
 # 4. The corner's whole transistor deck (model/decks/agree_loop.sp: circuits/
 #    dll.sp with the same logic build), the same input from the same reset.
 # 5. Figures (model/modelfig.tcl):
@@ -30,7 +40,7 @@ set agree_T0 [expr {1.0 / $agree_f0}]
 set agree_T1 [expr {1.02 * $agree_T0}]
 set agree_ncold 700
 set agree_ncyc0 8
-set agree_ncyc1 48
+set agree_ncyc1 40
 set agree_tclk0 350e-12
 set agree_nset 16
 

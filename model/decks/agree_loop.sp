@@ -20,7 +20,7 @@
 .param tper0=250p
 .param tper1=255p
 .param ncyc0=8
-.param ncyc1=48
+.param ncyc1=40
 .param rsrc={50*rscale}
 .param trst=300p
 .param tclk0=350p
