@@ -353,6 +353,39 @@ proc blk::line_segments {w thr {nseg 8} {nskip 0}} {
     return $out
 }
 
+# code_at: the 4-bit code on signals prefix_0 (LSB) .. prefix_3 of waveform
+# dict w at time t, each bit read at thr:
+#   code = sum_k (v(prefix_k, t) > thr) 2^k
+# Fails when a bit's signal is missing.
+proc blk::code_at {w prefix t thr} {
+    set c 0
+    foreach k {0 1 2 3} {
+        if {![dict exists $w ${prefix}_$k]} { error "blk::code_at: no signal '${prefix}_$k'" }
+        if {[meas::sample_at [dict get $w t] [dict get $w ${prefix}_$k] $t] > $thr} { incr c [expr {1 << $k}] }
+    }
+    return $c
+}
+
+# segment_code: checks that a line deck segment ran a fine line at the
+# code it is booked for: the code on prefix_0..3 (blk::code_at) must be
+# code at the first rise of the fine line's input min after the window's
+# start and at the first fall of its output fout after min's first fall,
+# the whole time that the segment's two edges are in the fine line. ws is
+# the segment's window. Fails otherwise, or when an edge is missing.
+proc blk::segment_code {ws prefix min fout thr code} {
+    set t0 [lindex [dict get $ws t] 0]
+    set a [first_after [edges $ws $min $thr rise] $t0]
+    set f [first_after [edges $ws $min $thr fall] $t0]
+    if {$a eq {} || $f eq {}} { error "blk::segment_code: $min has no rise or fall in the segment" }
+    set b [first_after [edges $ws $fout $thr fall] $f]
+    if {$b eq {}} { error "blk::segment_code: $fout does not fall after $min's fall" }
+    foreach x [list $a $b] {
+        set c [code_at $ws $prefix $x $thr]
+        if {$c != $code} { error "blk::segment_code: $prefix is $c at [format %.1f [expr {$x * 1e12}]] ps, not the segment's $code" }
+    }
+    return $code
+}
+
 # div_delays: the divider's delay from clk_rx to clk_log (the div deck),
 # thr = vdd/2. Each clk_log edge comes from a rising clk_rx edge (every
 # stage toggles on its clock's rising edge); for each clk_log crossing tl:

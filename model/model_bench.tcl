@@ -190,7 +190,8 @@ set t_meas0 [clock milliseconds]
 # line 2 at C((k + 4) mod 8), the line deck's sequencer's table
 set C {0 2 5 7 8 10 13 15}
 set d [run_deck meas/line [deck line {}] "line deck end" 1 1]
-set lsig {clk_pad clk_rx cdc_out t8 t9 ck_tdc mo1 mo2 fo1 fo2 clk_rx2 ckh0 ckh1 b0 b1 b2 seq_done}
+set lsig {clk_pad clk_rx cdc_out t8 t9 ck_tdc mo1 mo2 fo1 fo2 clk_rx2 ckh0 ckh1 b0 b1 b2 seq_done
+          f1_0 f1_1 f1_2 f1_3 f2_0 f2_1 f2_2 f2_3}
 if {[catch {meas::read_wrdata [file join $d line_wave.txt] $lsig} w]} { fail "line: $w" }
 # the run stopped at the stop level of seq_done (0.3 V), all eight segments done
 if {[lindex [dict get $w seq_done] end] <= 0.3} { fail "line: the run ended before seq_done reached its stop level" }
@@ -206,6 +207,9 @@ foreach s $segs {
     set tn [expr {$k + 1 < 8 ? [lindex $rs [expr {$k + 1}]] : [lindex [dict get $w t] end]}]
     if {[catch {blk::window $w $t0 $t1} ws]} { fail "line, band $k: $ws" }
     if {[catch {blk::line_delays $ws $thr} r]} { fail "line, band $k: $r" }
+    # each fine line ran at its booked code while the segment's edges were in it
+    if {[catch {blk::segment_code $ws f1 mo1 fo1 $thr [lindex $C $k]} e]} { fail "line, band $k, fine line 1: $e" }
+    if {[catch {blk::segment_code $ws f2 mo2 fo2 $thr [lindex $C [expr {($k + 4) % 8}]]} e]} { fail "line, band $k, fine line 2: $e" }
     dict set r fc1 [lindex $C $k]
     dict set r fc2 [lindex $C [expr {($k + 4) % 8}]]
     dict set r seg_ps [format %.1f [expr {($tn - [lindex $rs $k]) * 1e12}]]

@@ -689,6 +689,18 @@ test seg-4 {line_segments: with one unmeasured pulse first (band 0), the two seg
          [catch {blk::line_segments [segwave {0 0 1}] 0.5 3 1} e2] [string match {*3 input pulses, 4 expected*} $e2] \
          [catch {blk::line_segments [segwave {0 0 1}] 0.5 2 0} e3] [string match {*3 input pulses, 2 expected*} $e3]
 } -result {{{446 1200} {846 1200}} 1 1 1 1 1 1}
+test seg-5 {code_at: code 5 (bits 0 and 2 high) at 50 ps, 8 after bit 3 rises and bits 0, 2 fall at 100 ps; a missing bit fails} -body {
+    set w [wave 200 {f_0 {10 100} f_1 {} f_2 {10 100} f_3 {100}}]
+    list [blk::code_at $w f 50e-12 0.5] [blk::code_at $w f 150e-12 0.5] [catch {blk::code_at [wave 200 {f_0 {10}}] f 50e-12 0.5}]
+} -result {5 8 1}
+test seg-6 {segment_code: the code held from the input's rise to the output's fall passes; a code that changes before the output falls, or the wrong code, fails} -body {
+    # mo rises at 20, falls at 120; fo rises at 60, falls at 160
+    set ok [wave 300 {mo {20 120} fo {60 160} f_0 {} f_1 {} f_2 {} f_3 {5}}]
+    set late [wave 300 {mo {20 120} fo {60 160} f_0 {} f_1 {} f_2 {} f_3 {5 140}}]
+    list [blk::segment_code $ok f mo fo 0.5 8] \
+         [catch {blk::segment_code $late f mo fo 0.5 8} e1] [string match {*f is 0 at 160.0 ps, not the segment's 8*} $e1] \
+         [catch {blk::segment_code $ok f mo fo 0.5 7} e2] [string match {*f is 8 at 20.0 ps, not the segment's 7*} $e2]
+} -result {8 1 1 1 1}
 test seg-3 {window: the samples from t0 to t1 only; an empty window fails} -body {
     set w [blk::window [wave 100 {a {10 60}}] 20e-12 30e-12]
     list [llength [dict get $w t]] [format %.0f [expr {[lindex [dict get $w t] 0] * 1e12}]] [catch {blk::window [wave 100 {a {10}}] 200e-12 300e-12}]

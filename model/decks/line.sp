@@ -55,6 +55,7 @@ Vss vss 0 0
 .model seq_inv d_inverter rise_delay=1e-15 fall_delay=1e-15
 .model seq_lead d_buffer rise_delay={lead} fall_delay=1e-15
 .model seq_sr d_dff clk_delay=1e-15 set_delay=1e-15 reset_delay=1e-15 rise_delay=1e-15 fall_delay=1e-15 ic=0
+.model seq_late d_dff clk_delay=1e-12 set_delay=1e-15 reset_delay=1e-15 rise_delay=1e-15 fall_delay=1e-15 ic=0
 .model seq_ff d_tff clk_delay=1e-15 set_delay=1e-15 reset_delay=1e-15 rise_delay=1e-15 fall_delay=1e-15 ic=0
 .model seq_one d_pullup
 .model seq_zero d_pulldown
@@ -74,15 +75,19 @@ aclk d_zero d_zero d_start d_t6 d_clk d_clkb seq_sr
 * after the operating point (whose floating switched-load nodes in the fine
 * lines and cells depend on how it was found: docs/failures/model_line_op_ff.md).
 * started rises with the first input pulse, measured (started2) with the
-* second, fstarted with the first rise of fine line 1's output after that
-* (the fine lines' outputs settle through a short pulse in the first 80 ps
-* after the operating point); the counters count the falls of busy and of
-* fbusy from then on, so that the conditioning pulse and segment 0 run at
-* the same band and codes
+* second, fstarted with the first rise of fine line 1's output after that,
+* a flop on that rise (the conditioning pulse's fine output can still be
+* high when the second pulse starts: at ss_0p665V_105C a level taken there
+* stepped the codes during segment 0; and the fine lines' outputs settle
+* through a short pulse in the first 80 ps after the operating point),
+* 1 ps after the rise, so that fidle has fallen first (with equal gate
+* delays the two raced, and the code counter stepped on fine line 1's rise
+* at ss_0p665V_105C: blk::segment_code in the bench caught it); the
+* counters count the falls of busy and of fbusy from then on, so that the
+* conditioning pulse and segment 0 run at the same band and codes
 astarted d_zero d_zero d_clk d_zero d_started NULL seq_sr
 astarted2 d_started d_clk d_zero d_zero d_started2 NULL seq_sr
-afo1s [d_fo1 d_started2] d_fo1s seq_and
-afstarted d_zero d_zero d_fo1s d_zero d_fstarted NULL seq_sr
+afstarted d_started2 d_fo1 d_zero d_zero d_fstarted NULL seq_late
 acount [d_idle d_started2] d_count seq_and
 afcount [d_fidle d_fstarted d_k3b] d_fcount seq_and
 * done: band 7's fine line edges are out (k3 set, both fine lines low); the
@@ -341,7 +346,7 @@ Nh1_p vdd ckh1 vdd vdd pmos_lvt l=20n nfin=50
 optran 0 0 0 1p 300p 200p
 stop when v(seq_done) > 0.3
 run
-wrdata line_wave.txt v(clk_pad) v(clk_rx) v(cdc_out) v(t8) v(t9) v(ck_tdc) v(mo1) v(mo2) v(fo1) v(fo2) v(clk_rx2) v(ckh0) v(ckh1) v(b0) v(b1) v(b2) v(seq_done)
+wrdata line_wave.txt v(clk_pad) v(clk_rx) v(cdc_out) v(t8) v(t9) v(ck_tdc) v(mo1) v(mo2) v(fo1) v(fo2) v(clk_rx2) v(ckh0) v(ckh1) v(b0) v(b1) v(b2) v(seq_done) v(f1_0) v(f1_1) v(f1_2) v(f1_3) v(f2_0) v(f2_1) v(f2_2) v(f2_3)
 rusage traniter tranpoints
 echo line deck end
 .endc
