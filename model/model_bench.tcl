@@ -195,11 +195,10 @@ set lsig {clk_pad clk_rx cdc_out t8 t9 ck_tdc mo1 mo2 fo1 fo2 clk_rx2 ckh0 ckh1 
 if {[catch {meas::read_wrdata [file join $d line_wave.txt] $lsig} w]} { fail "line: $w" }
 # the run stopped at the stop level of seq_done (0.3 V), all eight segments done
 if {[lindex [dict get $w seq_done] end] <= 0.3} { fail "line: the run ended before seq_done reached its stop level" }
-# the first input pulse conditions the line (not measured), then eight segments
-if {[catch {blk::line_segments $w $thr 8 1} segs]} { fail "line: $segs" }
+if {[catch {blk::line_segments $w $thr 8} segs]} { fail "line: $segs" }
 set lines {}
 set k 0
-set rs [lrange [blk::edges $w clk_pad $thr rise] 1 end]
+set rs [blk::edges $w clk_pad $thr rise]
 foreach s $segs {
     lassign $s t0 t1
     # the segment's own length: from its input rise to the next (the last:

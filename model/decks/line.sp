@@ -7,8 +7,7 @@
 * (blk::line_segments cuts the run into its eight segments, blk::line_delays
 * states each equation).
 *
-* One operating point, a conditioning pulse that is not measured (band 0,
-* segment 0's fine codes), then eight segments, one a band, each timed by the
+* One operating point, then eight segments, one a band, each timed by the
 * circuit's own edges (a sequencer of XSPICE gates in the sources section,
 * the bench's stimulus, not a part of the IP): a segment's input pulse rises
 * lead after the band steps and falls when tap t6 has risen (so its width is
@@ -55,7 +54,6 @@ Vss vss 0 0
 .model seq_inv d_inverter rise_delay=1e-15 fall_delay=1e-15
 .model seq_lead d_buffer rise_delay={lead} fall_delay=1e-15
 .model seq_sr d_dff clk_delay=1e-15 set_delay=1e-15 reset_delay=1e-15 rise_delay=1e-15 fall_delay=1e-15 ic=0
-.model seq_late d_dff clk_delay=1e-12 set_delay=1e-15 reset_delay=1e-15 rise_delay=1e-15 fall_delay=1e-15 ic=0
 .model seq_ff d_tff clk_delay=1e-15 set_delay=1e-15 reset_delay=1e-15 rise_delay=1e-15 fall_delay=1e-15 ic=0
 .model seq_one d_pullup
 .model seq_zero d_pulldown
@@ -70,25 +68,14 @@ astart d_idle_go d_start seq_lead
 aone d_one seq_one
 azero d_zero seq_zero
 aclk d_zero d_zero d_start d_t6 d_clk d_clkb seq_sr
-* The first input pulse conditions the line and is not measured: it runs
-* in band 0 at segment 0's fine codes, so that no measured edge is the first
-* after the operating point (whose floating switched-load nodes in the fine
-* lines and cells depend on how it was found: docs/failures/model_line_op_ff.md).
-* started rises with the first input pulse, measured (started2) with the
-* second, fstarted with the first rise of fine line 1's output after that,
-* a flop on that rise (the conditioning pulse's fine output can still be
-* high when the second pulse starts: at ss_0p665V_105C a level taken there
-* stepped the codes during segment 0; and the fine lines' outputs settle
-* through a short pulse in the first 80 ps after the operating point),
-* 1 ps after the rise, so that fidle has fallen first (with equal gate
-* delays the two raced, and the code counter stepped on fine line 1's rise
-* at ss_0p665V_105C: blk::segment_code in the bench caught it); the
-* counters count the falls of busy and of fbusy from then on, so that the
-* conditioning pulse and segment 0 run at the same band and codes
+* started rises with the first input pulse, fstarted with the first rise of
+* fine line 1's output after it (the fine lines' outputs settle through a
+* short pulse in the first 80 ps after the operating point); the counters
+* count the falls of busy and of fbusy from then on
 astarted d_zero d_zero d_clk d_zero d_started NULL seq_sr
-astarted2 d_started d_clk d_zero d_zero d_started2 NULL seq_sr
-afstarted d_started2 d_fo1 d_zero d_zero d_fstarted NULL seq_late
-acount [d_idle d_started2] d_count seq_and
+afo1s [d_fo1 d_started] d_fo1s seq_and
+afstarted d_zero d_zero d_fo1s d_zero d_fstarted NULL seq_sr
+acount [d_idle d_started] d_count seq_and
 afcount [d_fidle d_fstarted d_k3b] d_fcount seq_and
 * done: band 7's fine line edges are out (k3 set, both fine lines low); the
 * codes do not step then, so nothing switches at the stop
