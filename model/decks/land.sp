@@ -28,10 +28,14 @@
 * phase is 55 to 96 ps of a 200 ps period (ss to ff) and fine_land's landing
 * clock falls 22 to 39 ps after the output (ff to ss), too little room
 * at ss for a step in an ordinary period (a step there at tt passed the
-* still open latch and landed 184 ps after the fine output's rise). Deck
-* run in bare ngspice behind scripts/header.tcl's header at the three
-* corners: t_land 10.20 / 13.41 / 7.78 ps, t_fland 35.25 / 47.67 / 27.51 ps
-* (tt / ss / ff).
+* still open latch and landed 184 ps after the fine output's rise). In the
+* model bench (`signoff sim signoff/loquart.toml model --corner C`, commit
+* fb3c7f8's tree, fo into the data select and the detector's saff behind
+* it): t_land 10.204 / 18.219 / 7.782 ps, t_fland 34.349 / 46.234 / 26.878
+* ps (tt / ss / ff); with a saff's d pin alone on fo, as before, 10.204 /
+* 13.414 / 7.783 and 35.249 / 47.668 / 27.507 ps. At ss the first landing
+* (tap 8 to 9) moves from 11.552 to 21.160 ps with the load, the second not
+* (15.277 ps): not explained (docs/failures/model_bench_time.md).
 *
 * parameters
 * tper: clock period; ton: the select's change after the first rise, in the

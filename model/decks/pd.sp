@@ -22,10 +22,13 @@
 * lay 0.46 and 1.92 ps before it at tt_0p70V_25C, 1.25 and 3.41 ps at
 * ss_0p665V_105C (copies a and b; the bench's 24-cycle sweep from 6 ps
 * before, commit 62c340a, read back cycle by cycle): 16 cycles keep at
-* least 3 readings either side of every one of them, and the sweep's
-* points lie where the 24-cycle sweep's cycles 4 to 19 lay, so that the
+* least 3 readings either side of every one of them (at ff the decisions
+* lay 0.36 and 0.80 ps before the clock), and the sweep's points lie within
+* 0.3 ps of where the 24-cycle sweep's cycles 4 to 19 lay (the clock's edge
+* moved that much without the doubled wire on vdc's output), so that the
 * offset, the middle of the two points either side of the decision, is
-* read from the same points. The step (0.5 ps) is the offset's resolution.
+* read from about the same points. The step (0.5 ps) is the offset's
+* resolution.
 .param tc=200p
 .param step=0.5p
 .param ncyc=16

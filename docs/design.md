@@ -732,12 +732,19 @@ agree, loop) measures its own blocks at its corner, and no bench takes a
 figure from another's run or keeps one for another.
 
 - The line deck (model/decks/line.sp): the eight bands in one transient
-  after one operating point, with the dll's loads on every measured node
-  (circuits/dll.sp as it stands: the 16-saff TDC on vdc's clock, each q and
-  early into a logic flop's input, tap_dummy on t16, both multiplexers with
-  their fine landing latches (transparent) and fine lines, the detector
-  behind its two selects pd_sel, fo2_dummy on fo2, the set and reset edge
-  circuits on fo1, the divider on clk_rx). A sequencer of XSPICE gates (the
+  after one operating point (the pseudo-transient alone). It builds
+  only the blocks whose edges its figures read, each with what it drives in
+  circuits/dll.sp: the receiver, cdc and cells 1 to 10 (t10 with
+  tap_dummy, taps t11..t16 held at vss at the TDC's d pins and the
+  multiplexers' inputs), vdc and the 16-saff TDC, each q and early into a
+  logic flop's input, both multiplexers' data paths (mux16_path) with the
+  selected section's landing latches (transparent), the landing enable
+  flop's clock input on out and the landing clock's aoi input on ck, their
+  fine landing latches (transparent) and fine lines, the detector behind
+  its two selects pd_sel, fo2_dummy on fo2, the set and reset edge circuits
+  on fo1, the divider on clk_rx, the band bits through logic_drv_heavy and
+  the fine codes through logic_drv, every driver's input with its wire. A
+  sequencer of XSPICE gates (the
   bench's stimulus, not a part of the IP) times each segment by the
   circuit's own edges: the input pulse rises 40 ps after the band steps and
   falls when tap t6 has risen (a width of the receiver, cdc and six cells,
@@ -747,10 +754,11 @@ figure from another's run or keeps one for another.
   pulse is already in the line; after band 7 the run stops (stop when). So
   each band's length follows from its own tau and codes. It gives the
   receiver, cdc, tau of the band (cells 1 to 8), vdc with hb = 0, what
-  hb = 1 adds (a vdc pair on a second receiver), both multiplexers and both
-  fine lines at two codes a band, rise and fall apart; each fine line is
-  measured at codes 0, 2, 5, 7, 8, 10, 13 and 15 over the eight segments
-  and interpolated in between.
+  hb = 1 adds (a vdc pair on a second receiver, each into the 16 TDC clock
+  pins and the clock select's input as MOS capacitors), both multiplexers
+  and both fine lines at two codes a band, rise and fall apart; each fine
+  line is measured at codes 0, 2, 5, 7, 8, 10, 13 and 15 over the eight
+  segments and interpolated in between.
 - The strobe deck: fine line 1 (behind a receiver standing in for the
   multiplexer, its code through fine_land) at codes 0, 8 and 15 in three
   cycles, with the dll's loads on fo1 (landing latches, the detector's
@@ -974,6 +982,32 @@ Again at tt on commit 3880686 (the final decks): the same rows (420,
 the whole bench 606 s; every table entry within 0.03 ps of the e6b73e8
 run but fine line 2 at code 8 (+0.708 ps: docs/failures/
 model_line_op_ff.md).
+
+With decks that build only the blocks each figure reads (commit fb3c7f8's
+tree: the line deck with cdc and ten cells and the multiplexers' data paths
+with what their landing cells put on the timed nodes, its operating point
+by the pseudo-transient alone, the pd sweep of 16 cycles, the div deck of
+14, the dll's loads and wire in every deck; `signoff sim
+signoff/loquart.toml model --corner C`, load average 9.7 to 13.6 on the 8
+cores; docs/failures/model_bench_time.md has the table's entries against
+commit 62c340a's):
+
+| figure | tt_0p70V_25C | ss_0p665V_105C | ff_0p735V_m20C | row |
+|---|---|---|---|---|
+| lock_cycles | 420 | 420 | 420 | at most 512 |
+| lor_flag_hk_cycles | 4 | 4 | 4 | at most 4 |
+| lor_parked_low | 1 | 1 | 1 | at least 1 |
+| relock_cycles | 56 | 56 | 56 | at most 128 |
+| min_pulse_pct | 48.83 | 49.32 | 48.80 | at least 45 |
+| edge_errors | 0 | 0 | 0 | at most 0 |
+| below_range_flag | 1 | 1 | 1 | at least 1 |
+| t_land / t_fland, ps | 10.204 / 34.349 | 18.219 / 46.234 | 7.782 / 26.878 | |
+| block measurements, s (of them the line deck) | 447 (296) | 505 (384) | 279 (179) | aim 180 |
+| whole bench, s | 475 | 534 | 309 | aim 300 |
+
+t_land at ss moved from 13.414 ps with the dll's load on the land deck's
+fine output (its first landing 21.160 against 11.552 ps), not explained
+(docs/failures/model_bench_time.md).
 
 The circuit fault tests/faults/out_drv_weak_pulldown.patch, applied to a
 copy of commit a97620c and run as `signoff sim signoff/loquart.toml model
@@ -1211,8 +1245,10 @@ with the transistors on the loop's response to a +2% input period step at
   the strobe enabled, so the decimated set path follows on from the state
   the cold start had reached. The same build drives both runs.
 - The runs. From the same reset (released at 300 ps) the input starts at
-  350 ps with 8 cycles of 250 ps (one logic clock), then 48 cycles of 255 ps
-  (the step, six logic clocks). The model runs it with the track preset logic; the
+  350 ps with 8 cycles of 250 ps (one logic clock), then 40 cycles of 255 ps
+  (the step, five logic clocks: the response up to the period path's first
+  turn at its new level and the logic clock after it, where the two runs
+  first part; model/agree.tcl has the run it was read from). The model runs it with the track preset logic; the
   transistor deck (model/decks/agree_loop.sp) is circuits/dll.sp whole, with
   the same logic build, 15 ps input edges through 50 ohm, at 2 ps time steps.
 - trajectory_err_pct: A(k), the period path's code in fine codes
@@ -1261,6 +1297,19 @@ trajectory_err_pct 66.67% and placement_err_pct 10.15% (settled placement
 model 60.57 ps, transistors 67.42 ps); the transistor run took
 1735 s of ngspice for 56 cycles and the block measurements 953 s, on the
 shared machine with other runs beside it. Not run at ss and ff.
+
+With the blocks measured by the decks that build only what each figure
+reads (commit 1e84cdf's decks), `signoff sim signoff/loquart.toml agree
+--corner tt_0p70V_25C` with 8 + 48 cycles gave trajectory_err_pct 50.00%
+and placement_err_pct 5.07% (settled placement model 53.50 ps, transistors
+50.92 ps); its codes are the same for 36 cycles after the step, then the
+model turns at 35 and the transistors at 36. The bench took 1952 s (block
+measurements 456 s, the transistor run 1459 s of ngspice for 56 cycles, 26 s
+a cycle, load average 10 to 13 on the 8 cores). Read from the first 8 + 40
+cycles of that run, the figures are the same (50.00 and 5.07%); from the
+first 8 + 32, 0.00 and 5.06% (the run ends before the turn): the bench now
+runs 8 + 40 cycles. Not run at ss and ff, nor with 8 + 40 cycles as a run
+of its own.
 
 The trajectories have the same shape (a step of one code every logic clock
 from the step to a turn); they part where one run decides one update

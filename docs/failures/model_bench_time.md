@@ -75,3 +75,25 @@ Table entries, this change against commit ac20e13's table (the same corner, `sig
 | t_fb_r / t_fb_f, t_fland | new: 61.341 / 60.731, 47.018 | new: 85.472 / 84.041, 95.974 | new: 46.820 / 46.408, 36.441 | measured blocks that the model stood in for |
 
 The three entries over 0.15 ps that the speed-up alone moved are band 7's falling edges at ss_0p665V_105C: tau_f +0.431, t_hb_f +0.523, t_mux2_f -0.309 ps. There the old deck's pulse was 250 ps (5.3 tau of band 7), the new one's the receiver, cdc and six cells, about 330 ps: the falling edge follows a wider high phase, and a line of switched MOS loads remembers it (the same effect, the other way, as the 0.375 ps of the t4 trigger at tt). At ff_0p735V_m20C four entries are 0.15 to 0.3 ps off: band 7's tau_f -0.194 and t_hb_f -0.291 ps, where the old pulse was a fixed 250 ps (9.7 tau) and the new one about 185 ps (the same memory of the high phase, the other way), and band 0's t_mux1_r +0.195 and t_mux2_r +0.167 ps, not explained here (band 0's old and new pulses are within 3 ps of each other; the taps now carry tap_dummy and the detector's select in place of its saff). The figures of the tt and ss columns are from the runs on commit e6b73e8; the line deck's operating point and its stop flag changed after them (docs/failures/model_line_op_ff.md), the ff column is from commit a97620c.
+
+## Only the blocks each figure reads, the line deck's operating point, shorter pd and div sweeps
+
+- Symptom: in the sign-off run of commit 453098b the model bench took 478 to 524 s a run, its block measurements about 400 to 470 s (the line deck about 327 s at tt, the pd deck about 140 s); each of the model, loop and agree benches makes them, three times a corner. Run again on commit 62c340a (`signoff sim signoff/loquart.toml model --corner C`, the bench cut after its table, load average 5 to 11 on the 8 cores): block measurements 586 / 586 / 480 s at tt / ss / ff, of them the line deck 400 / 435 / 319 s, the pd deck 123 / 122 s (tt / ss), land 24 to 31, strobe 18 to 19, div 13 to 14, dff 3 to 4 s.
+- Causes found: (1) the line deck built both whole mux16 cells (441 devices each, 381 of them the landing cell, which no figure of this deck reads) and the whole coarse line (16 cells) where the figures read cdc_out, t8 and t9; (2) its operating point, `optran 1 1 1`, tried the direct iteration, gmin stepping and source stepping, which all failed at tt before the pseudo-transient found the point: a 150 ps cut of the deck spent about 65 s on its operating point; (3) the pd deck's vernier ran 24 cycles of which the decision's bracket uses two and the proc's check three either side; (4) the div deck ran 22 input cycles for two clk_log rises and a fall.
+- What was done (model/decks/line.sp, pd.sp, div.sp, model/model_bench.tcl): the line deck builds cdc and cells 1 to 10 (t10 with tap_dummy, the next cell's load, as the dll puts on t16; taps t11..t16 held at vss at the TDC's d pins and the multiplexers' inputs, low at both of ck_tdc's edges in the whole line too), each multiplexer's data path (mux16_path: mux16 split into mux16_path and mux16_land in commit b8f505e, no device changed) with the parts of its landing cell that load timed nodes: the selected section's four landing latches (transparent, as in reset), on out the landing enable flop's clock input (its inverter and four clocked gates), on ck the landing clock's aoi input; the operating point by the pseudo-transient alone (`optran 0 0 0 1p 300p 200p`, the same pseudo-transient that had found it after the failed stepping); the pd sweep 16 cycles from about 4 ps before the clock (the 24-cycle sweep's cycles 4 to 19: at tt, ss and ff the decision lay between its cycles 8 and 14, so at least 4 readings stay either side); the div deck 14 cycles (every clk_log edge after the reset came at the same delay to 0.001 ps in the 22-cycle run). A conditioning pulse before segment 0 (row model_line_first_segment) was built and left out: it added one band-0 segment, about 250 time points (8% of the line deck), and its sequencing failed at ss (below; docs/failures/model_line_op_ff.md).
+- First attempt, not kept: the data paths alone, the landing cell's loads left off (ck open, selects at the rails): t_mux1 and t_mux2 came out 2.0 to 2.5 ps fast at tt and ff (7 to 8%): mux16_land's enable flop and its inverter put 6 fins of gate on out, as much as the fine line's input, and the combiner drives it weakly. With those gates and the latches back, every multiplexer entry is within 0.16 ps (0.5%) of commit 62c340a's at tt.
+- Met on the way, the conditioning pulse's sequencing: with the code counter's start taken as a level (fine line 1's output high and the second pulse started), at ss_0p665V_105C the conditioning pulse's fine output was still high when segment 0's pulse started (fo1 falls 64 ps after t9, the lead is 40 ps), so the code counter stepped during segment 0 and every segment ran the next one's codes (the pd deck's sweep, placed from them, then missed its decision point: "16 cycles read the new level and 0 the old"). As a flop on fine line 1's rise (also 1 ps after it) the counter still stepped 7 ps after segment 0's rise of fine line 1, cause not found. The bench now checks each segment's fine codes from the fine line's input rise to its output's fall (blk::segment_code), which caught the second fault, so that a sequencing fault fails the run instead of moving the table; the conditioning pulse is out of the deck.
+- Result (commit fb3c7f8's tree; `signoff sim signoff/loquart.toml model --corner C`, tt and ss side by side from 04:30 UTC, ff after them; load average 9.7 to 13.6 on the 8 cores, other work beside them), against commit 62c340a's runs of the first bullet (load 1.4 to 11, the block measurements only):
+
+| | tt_0p70V_25C | ss_0p665V_105C | ff_0p735V_m20C | aim |
+|---|---|---|---|---|
+| block measurements, s, commit 62c340a | 586 | 586 | 480 | |
+| block measurements, s, now | 447 | 505 | 279 | 180 |
+| of them line / pd / strobe / land / div / dff, s, now | 296 / 75 / 26 / 26 / 13 / 6 | 384 / 65 / 18 / 21 / 10 / 3 | 179 / 51 / 17 / 20 / 8 / 2 | |
+| whole bench (model-rtl, blocks, model, figures), s, now | 475 | 534 | 309 | 300 |
+| line deck devices / transient iterations / time points, commit 62c340a | 2484 / 9697 / 2931 | 2484 / 11820 / 3854 | 2484 / 8536 / 2393 | |
+| the same, now | 1674 / 9756 / 2931 | 1674 / 11941 / 3855 | 1674 / 8434 / 2391 | |
+
+  So the line deck does two thirds of the device evaluations it did, without the 65 s of failed operating-point methods; the pd deck 2/3 and the div deck 0.64 of their simulated time. The wall times above were taken on a machine loaded more than for commit 62c340a's runs and do not show the whole of it: the aims of 3 minutes for the blocks and 5 for the bench are not met at any corner on this machine as it was loaded (at ff the bench took 309 s).
+- Table entries, now against commit 62c340a's (the same corner, largest difference over each list, now less before): every entry within 0.15 ps or 1% at tt and ff; at ss all but t_hb_r, -0.183 ps (1.07%) in band 4. Beyond that, moved by the loads made the dll's: t_fland -0.900 / -1.434 / -0.629 ps at tt / ss / ff (the land deck's fo now drives the data select and, behind it, the detector's saff, as fo2 in the dll, where a saff's d pin stood); t_div_r +1.827 / +2.309 / +1.533 and t_div_f +1.538 / +1.931 / +1.394 ps (clk_log into both multiplexers' clk_log pins, 4n + 4p fins, where 2 nmos fins stood); pd_offset -0.112 / -0.268 / -0.171 ps (the doubled wire on vdc's outputs left out, the clock's edge and with it the vernier's points move by up to 0.27 ps, and the offset is the middle of two points 0.5 ps apart: within the vernier's resolution; at ff copy b's reading moved by one point, -0.42 ps); t_hb_r at ss, the half-cell pair's load 100 fins and without its doubled wire, as ck_tdc's in the dll. Not explained: t_land at ss_0p665V_105C, 18.219 ps against 13.414 ps: the first landing (tap 8 to 9) reads 21.160 ps against 11.552 ps, the second 15.277 ps both times. The land deck of this run with only the old load on fo put back (a saff's d pin), in bare ngspice: 11.552 ps exactly; with the dll's load the multiplexer's output rise that the select lands on comes at 301.9 ps (308.1 ps with the old load) and the select at 323.0 ps (319.7 ps). At tt and ff t_land is the same to 0.001 ps.
+- The model's rows, now: lock_cycles 420, lor_flag_hk_cycles 4, lor_parked_low 1, relock_cycles 56, edge_errors 0, below_range_flag 1 at every corner (as before); min_pulse_pct 48.83 / 49.32 / 48.80 % at tt / ss / ff (the sign-off run of commit 453098b: 48.82 to 49.5 %).
