@@ -320,8 +320,8 @@ proc blk::window {w t0 t1} {
 }
 
 # line_segments: the line deck's segments (one transient, one segment a
-# band), after nskip leading input pulses that are not measured (the
-# conditioning pulse). With rs the rises of clk_pad and r(k) = rs(nskip + k),
+# band), after nskip leading input pulses that are not measured (a
+# conditioning pulse; the line deck as it stands has none, nskip = 0). With rs the rises of clk_pad and r(k) = rs(nskip + k),
 # segment k runs from 4 ps before r(k) to 1 ps before r(k + 2) (the last two
 # to the run's end): a segment's fine line edges come out after the next
 # segment's pulse has entered the line, and every delay takes the first

@@ -97,3 +97,4 @@ The three entries over 0.15 ps that the speed-up alone moved are band 7's fallin
   So the line deck does two thirds of the device evaluations it did, without the 65 s of failed operating-point methods; the pd deck 2/3 and the div deck 0.64 of their simulated time. The wall times above were taken on a machine loaded more than for commit 62c340a's runs and do not show the whole of it: the aims of 3 minutes for the blocks and 5 for the bench are not met at any corner on this machine as it was loaded (at ff the bench took 309 s).
 - Table entries, now against commit 62c340a's (the same corner, largest difference over each list, now less before): every entry within 0.15 ps or 1% at tt and ff; at ss all but t_hb_r, -0.183 ps (1.07%) in band 4. Beyond that, moved by the loads made the dll's: t_fland -0.900 / -1.434 / -0.629 ps at tt / ss / ff (the land deck's fo now drives the data select and, behind it, the detector's saff, as fo2 in the dll, where a saff's d pin stood); t_div_r +1.827 / +2.309 / +1.533 and t_div_f +1.538 / +1.931 / +1.394 ps (clk_log into both multiplexers' clk_log pins, 4n + 4p fins, where 2 nmos fins stood); pd_offset -0.112 / -0.268 / -0.171 ps (the doubled wire on vdc's outputs left out, the clock's edge and with it the vernier's points move by up to 0.27 ps, and the offset is the middle of two points 0.5 ps apart: within the vernier's resolution; at ff copy b's reading moved by one point, -0.42 ps); t_hb_r at ss, the half-cell pair's load 100 fins and without its doubled wire, as ck_tdc's in the dll. Not explained: t_land at ss_0p665V_105C, 18.219 ps against 13.414 ps: the first landing (tap 8 to 9) reads 21.160 ps against 11.552 ps, the second 15.277 ps both times. The land deck of this run with only the old load on fo put back (a saff's d pin), in bare ngspice: 11.552 ps exactly; with the dll's load the multiplexer's output rise that the select lands on comes at 301.9 ps (308.1 ps with the old load) and the select at 323.0 ps (319.7 ps). At tt and ff t_land is the same to 0.001 ps.
 - The model's rows, now: lock_cycles 420, lor_flag_hk_cycles 4, lor_parked_low 1, relock_cycles 56, edge_errors 0, below_range_flag 1 at every corner (as before); min_pulse_pct 48.83 / 49.32 / 48.80 % at tt / ss / ff (the sign-off run of commit 453098b: 48.82 to 49.5 %).
+- Not tried, for the next step: the TDC's flops on the taps that are not built (t11..t16: 198 devices, 12% of the line deck) as clock-pin loads only, which would move t_vdc0 by what a MOS capacitor differs from a saff's clock pin; the lead of 40 ps (4% of the line deck's time at 20 ps); the agree deck's operating point (model/decks/agree_loop.sp, `optran 1 1 1 1p 1n 500p`: at tt_0p70V_25C the direct iteration, gmin and source stepping all failed before its 1 ns pseudo-transient of the whole dll, as in the line deck; `optran 0 0 0` would give the same point there and was not run at ss and ff).
