@@ -1308,8 +1308,16 @@ measurements 456 s, the transistor run 1459 s of ngspice for 56 cycles, 26 s
 a cycle, load average 10 to 13 on the 8 cores). Read from the first 8 + 40
 cycles of that run, the figures are the same (50.00 and 5.07%); from the
 first 8 + 32, 0.00 and 5.06% (the run ends before the turn): the bench now
-runs 8 + 40 cycles. Not run at ss and ff, nor with 8 + 40 cycles as a run
-of its own.
+runs 8 + 40 cycles. As committed (commit 7a68b56's tree, the line deck
+without the conditioning pulse), `signoff sim signoff/loquart.toml agree
+--corner tt_0p70V_25C` gave trajectory_err_pct 50.00% and
+placement_err_pct 6.04% (settled placement model 51.23 ps, transistors
+48.31 ps) from a locked state at A = 43 (the cold start on this table
+locked elsewhere than on the table with the conditioning pulse, A = 33):
+the same codes for 36 cycles after the step up to 45, then the model turns
+to 44 and the transistors go on to 46. The bench took 1491 s (block
+measurements 310 s, the transistor run 1152 s for 48 cycles, 24 s a cycle,
+load average 7 to 9), against an aim of 12 minutes. Not run at ss and ff.
 
 The trajectories have the same shape (a step of one code every logic clock
 from the step to a turn); they part where one run decides one update
