@@ -320,30 +320,70 @@ proc blk::window {w t0 t1} {
 }
 
 # line_segments: the line deck's segments (one transient, one segment a
-# band): segment k runs from 4 ps before the kth rise of clk_pad to 1 ps
-# before the rise after the next (the last two to the run's end): a
-# segment's fine line edges come out after the next segment's pulse has
-# entered the line, and every delay takes the first crossings after the
-# segment's own input edges, which are the segment's. The band code b2 b1 b0 read
-# at vdd/2 at each segment's rise must be k (the sequencer's counter), and
-# there must be exactly nseg segments. Returns the list of windows {t0 t1}.
-proc blk::line_segments {w thr {nseg 8}} {
+# band), after nskip leading input pulses that are not measured (a
+# conditioning pulse; the line deck as it stands has none, nskip = 0). With rs the rises of clk_pad and r(k) = rs(nskip + k),
+# segment k runs from 4 ps before r(k) to 1 ps before r(k + 2) (the last two
+# to the run's end): a segment's fine line edges come out after the next
+# segment's pulse has entered the line, and every delay takes the first
+# crossings after the segment's own input edges, which are the segment's.
+# The band code b2 b1 b0 read at vdd/2 at each segment's rise must be k (the
+# sequencer's counter), and at each skipped pulse's rise 0; there must be
+# exactly nskip + nseg input pulses. Returns the list of windows {t0 t1}.
+proc blk::line_segments {w thr {nseg 8} {nskip 0}} {
     set rs [edges $w clk_pad $thr rise]
-    if {[llength $rs] != $nseg} { error "blk::line_segments: [llength $rs] input pulses, $nseg expected" }
+    if {[llength $rs] != $nseg + $nskip} { error "blk::line_segments: [llength $rs] input pulses, [expr {$nseg + $nskip}] expected" }
     set t [dict get $w t]
+    foreach b {b0 b1 b2} { if {![dict exists $w $b]} { error "blk::line_segments: no signal '$b'" } }
     set out {}
-    for {set k 0} {$k < $nseg} {incr k} {
-        set t0 [lindex $rs $k]
+    for {set i 0} {$i < $nseg + $nskip} {incr i} {
+        set t0 [lindex $rs $i]
         set band 0
         foreach b {b0 b1 b2} m {1 2 4} {
-            if {![dict exists $w $b]} { error "blk::line_segments: no signal '$b'" }
             if {[meas::sample_at $t [dict get $w $b] $t0] > $thr} { incr band $m }
         }
+        set k [expr {$i - $nskip}]
+        if {$k < 0} {
+            if {$band != 0} { error "blk::line_segments: unmeasured pulse $i runs in band $band, not 0" }
+            continue
+        }
         if {$band != $k} { error "blk::line_segments: segment $k runs in band $band" }
-        set t1 [expr {$k + 2 < $nseg ? [lindex $rs [expr {$k + 2}]] - 1e-12 : [lindex $t end]}]
+        set t1 [expr {$i + 2 < $nseg + $nskip ? [lindex $rs [expr {$i + 2}]] - 1e-12 : [lindex $t end]}]
         lappend out [list [expr {$t0 - 4e-12}] $t1]
     }
     return $out
+}
+
+# code_at: the 4-bit code on signals prefix_0 (LSB) .. prefix_3 of waveform
+# dict w at time t, each bit read at thr:
+#   code = sum_k (v(prefix_k, t) > thr) 2^k
+# Fails when a bit's signal is missing.
+proc blk::code_at {w prefix t thr} {
+    set c 0
+    foreach k {0 1 2 3} {
+        if {![dict exists $w ${prefix}_$k]} { error "blk::code_at: no signal '${prefix}_$k'" }
+        if {[meas::sample_at [dict get $w t] [dict get $w ${prefix}_$k] $t] > $thr} { incr c [expr {1 << $k}] }
+    }
+    return $c
+}
+
+# segment_code: checks that a line deck segment ran a fine line at the
+# code it is booked for: the code on prefix_0..3 (blk::code_at) must be
+# code at the first rise of the fine line's input min after the window's
+# start and at the first fall of its output fout after min's first fall,
+# the whole time that the segment's two edges are in the fine line. ws is
+# the segment's window. Fails otherwise, or when an edge is missing.
+proc blk::segment_code {ws prefix min fout thr code} {
+    set t0 [lindex [dict get $ws t] 0]
+    set a [first_after [edges $ws $min $thr rise] $t0]
+    set f [first_after [edges $ws $min $thr fall] $t0]
+    if {$a eq {} || $f eq {}} { error "blk::segment_code: $min has no rise or fall in the segment" }
+    set b [first_after [edges $ws $fout $thr fall] $f]
+    if {$b eq {}} { error "blk::segment_code: $fout does not fall after $min's fall" }
+    foreach x [list $a $b] {
+        set c [code_at $ws $prefix $x $thr]
+        if {$c != $code} { error "blk::segment_code: $prefix is $c at [format %.1f [expr {$x * 1e12}]] ps, not the segment's $code" }
+    }
+    return $code
 }
 
 # div_delays: the divider's delay from clk_rx to clk_log (the div deck),
