@@ -13,7 +13,8 @@
 * Printed: out_edges_before (rises of out before 2.8 ns: 0, the output
 * stopped), t_first_rise_ns (out's first rise), out_rises_after (rises of
 * out from 2.8 to 4.6 ns: about 9 at 5 GHz), fine_code_landed (the landed
-* fine bits at 3.6 ns: 5), fine_landed (1 when they read 5), frc_after_ns
+* fine bits at 3.6 ns for n1's loads: 5), fine_landed (1 when the codes
+* for both loaded nodes read 5), frc_after_ns
 * (the last time after 2.8 ns that frc is high: the end of the forced low
 * phase, about 3.6 ns; from the next low phase on the landing is its own
 * edge's again), frc_late (frc high in 4.4 .. 4.6 ns: 0).
@@ -54,8 +55,8 @@ Xd_code code_src code_new vdd_drv vss bench_drv
 * device under test
 Xmux code_lo tap1 code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
 + code_new code_lo code_lo code_lo clk_log rst_n mo fen frc vdd vss mux16
-Xfl code_new code_lo code_new code_lo fo fen frc fl0 fl1 fl2 fl3 vdd vss fine_land
-Xfine mo fo fl0 fl1 fl2 fl3 vdd vss fine_line
+Xfl code_new code_lo code_new code_lo fo_n1 fo_n2 fen frc fl0 fl1 fl2 fl3 flb0 flb1 flb2 flb3 vdd vss fine_land
+Xfine mo fo fl0 fl1 fl2 fl3 flb0 flb1 flb2 flb3 fo_n1 fo_n2 vdd vss fine_line
 
 * loads
 * the fine output into an inverter 2/2 and a pulse generator, as fine line 1
@@ -121,7 +122,12 @@ let q0 = v(fl0)
 let q1 = v(fl1)
 let q2 = v(fl2)
 let q3 = v(fl3)
+let qb0 = v(flb0)
+let qb1 = v(flb1)
+let qb2 = v(flb2)
+let qb3 = v(flb3)
 let fcode = 0
+let fcode_b = 0
 if q0[i36] > vh
   let fcode = fcode + 1
 end
@@ -134,8 +140,21 @@ end
 if q3[i36] > vh
   let fcode = fcode + 8
 end
+* the code for n2's loads, landed by the same decision
+if qb0[i36] > vh
+  let fcode_b = fcode_b + 1
+end
+if qb1[i36] > vh
+  let fcode_b = fcode_b + 2
+end
+if qb2[i36] > vh
+  let fcode_b = fcode_b + 4
+end
+if qb3[i36] > vh
+  let fcode_b = fcode_b + 8
+end
 let fine_landed = 0
-if fcode = 5
+if fcode = 5 and fcode_b = 5
   let fine_landed = 1
 end
 let frc_after = -1
