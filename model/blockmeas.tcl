@@ -438,18 +438,20 @@ proc blk::mean {values} {
 #   t_land_a  = t(sel_new rise) - t(latest mo rise before it)
 #   t_land_b  = t(sel_old rise, after its fall) - t(latest mo rise before it)
 #   t_land    = (t_land_a + t_land_b) / 2      the select's landing after mo
-#   t_fland_a = t(fq rise) - t(latest fo rise before it)
-#   t_fland_b = t(fq fall, after that rise) - t(latest fo rise before it)
-#   t_fland   = (t_fland_a + t_fland_b) / 2    the code's landing after fo
-# Each must lie in 0 .. 200 ps; sel_old must fall (the first step lets the
-# old tap go) and rise again, fq rise and fall again, and fen must stand
-# above thr at each fo rise that a fine landing is timed from (a code that
-# landed on fen's own rise, or while fen was low, is not fine_land's delay
-# after fo), or the proc fails.
+#   t_fland_a = t(fq rise) - t(latest mo rise before it)
+#   t_fland_b = t(fq fall, after that rise) - t(latest mo rise before it)
+#   t_fland   = (t_fland_a + t_fland_b) / 2    the code's landing after mo
+# fq is the landed code for the loads of the fine line's first loaded node
+# n1, which fine_land lands while n1 is high, and n1 follows the fine line's
+# input mo by two inverters: the landing is timed from mo, the edge that the
+# select lands on.  Each must lie in 0 .. 200 ps; sel_old must fall (the
+# first step lets the old tap go) and rise again, fq rise and fall again,
+# and fen must stand above thr at each fine landing (fine_land loads only
+# while fen is high: a code that changed with fen low is not its landing),
+# or the proc fails.
 # Returns a dict of t_land, t_fland and the four parts (ps).
 proc blk::land_delays {w thr} {
     set mr [edges $w mo $thr rise]
-    set fr [edges $w fo $thr rise]
     if {![dict exists $w fen]} { error "blk::land_delays: no fen in the wave" }
     set tn [lindex [edges $w sel_new $thr rise] 0]
     if {$tn eq {}} { error "blk::land_delays: sel_new never rises" }
@@ -462,11 +464,11 @@ proc blk::land_delays {w thr} {
     set tqf [first_after [edges $w fq $thr fall] $tqr]
     if {$tqf eq {}} { error "blk::land_delays: fq does not fall again" }
     set out {}
-    foreach {name tx list} [list t_land_a $tn $mr t_land_b $tor $mr t_fland_a $tqr $fr t_fland_b $tqf $fr] {
+    foreach {name tx list} [list t_land_a $tn $mr t_land_b $tor $mr t_fland_a $tqr $mr t_fland_b $tqf $mr] {
         set tc [meas::latest_before $list $tx]
         if {$tc eq {}} { error "blk::land_delays: no clock rise before $name's landing at $tx" }
-        if {[string match t_fland* $name] && [meas::sample_at [dict get $w t] [dict get $w fen] $tc] <= $thr} {
-            error "blk::land_delays: fen is low at the fo rise at $tc before $name's landing"
+        if {[string match t_fland* $name] && [meas::sample_at [dict get $w t] [dict get $w fen] $tx] <= $thr} {
+            error "blk::land_delays: fen is low at $name's landing at $tx"
         }
         check_delay blk::land_delays $name [expr {$tx - $tc}] 200e-12
         set v($name) [expr {$tx - $tc}]

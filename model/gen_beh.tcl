@@ -53,7 +53,7 @@
 # (t_land: mux16's landing latches, measured), and that edge sets fen
 # (cleared while clk_log is high), mux16's landing enable for fine_land. The
 # fine code lands while fen is high, t_fland after the fine line's rising
-# output edge (fine_land, measured), so on the same input edge as the
+# input edge (fine_land, measured from the multiplexer's output), so on the same input edge as the
 # select, and not before the
 # edge has left every code's output (the slowest code's edge): the model's
 # fine line is 16 copies of the edge and a pick, and a pick that changed
@@ -326,9 +326,14 @@ foreach p {1 2} {
         set v [expr {[lindex $D(t_fine${p}_r) $c]}]
         if {$v > $slow_r} { set slow_r $v; set slow_c $c }
     }
-    # the landing clock: t_fland after the picked edge, and not before the
-    # slowest copy's edge (the and of the two rises at the later one)
-    buf fland$p d_fo$p d_fo${p}_fl $D(t_fland) $D(t_fland) 1
+    # the landing clock: t_fland after the fine line's input edge (fine_land
+    # lands the code of each loaded node's loads in that node's own phase,
+    # timed here by its first node's, which follows the input by two
+    # inverters), and not before the slowest copy's edge (the and of the two
+    # rises at the later one): the model's fine line is one pick of 16
+    # copies, so it lands the whole code once the edge has left them all,
+    # later than the cell's nodes do where the code's delay is long
+    buf fland$p d_mo$p d_fo${p}_fl $D(t_fland) $D(t_fland) 1
     lut fclk$p [list d_fo${p}_fl d_fo${p}_$slow_c] d_f${p}clk and2
     # the fine code loads on that clock while mux16's fen is high: the
     # select and the fine code land on one input edge (fine_land's header)

@@ -305,8 +305,9 @@ puts $fh "# from this run's block measurements (folders meas/*; equations in"
 puts $fh "# model/blockmeas.tcl). Lists of 8 are per band 0..7, of 16 per fine code"
 puts $fh "# 0..15 (codes [join $C {, }] measured, the others interpolated); rise (_r)"
 puts $fh "# and fall (_f) of the input edge. t_land: mux16's select landing after its"
-puts $fh "# output's rise; t_fland: fine_land's code landing after the fine line's"
-puts $fh "# output's rise. t_logic: the kit's flop DFFHQNx1_ASAP7_75t_R simulated at"
+puts $fh "# output's rise; t_fland: fine_land's code (for the loads of the fine"
+puts $fh "# line's first loaded node) landing after the fine line's input's rise."
+puts $fh "# t_logic: the kit's flop DFFHQNx1_ASAP7_75t_R simulated at"
 puts $fh "# the corner, CLK to QN, the mean of rise and fall."
 dict for {k v} $T { puts $fh "$k {$v}" }
 close $fh
@@ -316,7 +317,7 @@ foreach {sub secs} $::deck_s { if {[string match meas/* $sub]} { lappend per_dec
 lappend meas_notes "block measurements, each deck's ngspice run (wall): [join $per_deck {, }]"
 lappend meas_notes "line deck segments, input rise to the next (ps, bands 0..7): [per_band seg_ps]"
 lappend meas_notes "tau (ps, bands 0..7, rise/fall mean): [lmap r [dict get $T tau_r] f [dict get $T tau_f] {format %.2f [expr {($r + $f) / 2.0}]}]"
-lappend meas_notes "landing: mux16's select [dict get $T t_land] ps after its output's rise, fine_land's code [dict get $T t_fland] ps after the fine line's"
+lappend meas_notes "landing: mux16's select [dict get $T t_land] ps after its output's rise, fine_land's code [dict get $T t_fland] ps after the fine line's input's rise"
 foreach n $meas_notes { note $n }
 
 set beh [file join $dir dll_beh.sp]

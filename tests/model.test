@@ -714,38 +714,40 @@ test strobe-4 {strobe_delays: a feedback path that never falls fails} -body {
     blk::strobe_delays [wave 800 {fo1 {100 225} set_p {110 139} reset_p {240 269} strobe_q {130 257} strobe {145 272} fb_out {190}}] 0.5 1
 } -returnCodes error -match glob -result {*fb_out has no fall crossing after*}
 # the select steps old -> new landing 9 ps after mo's rise at 300 and back 11
-# ps after mo's rise at 700; the code lands 46 ps after fo's rise at 320 and
-# 48 ps after fo's rise at 756; fen high from 100 ps on
+# ps after mo's rise at 700; the code lands 26 ps after mo's rise at 300 and
+# 28 ps after mo's rise at 700 (6 ps after fo's rise at 320, and before
+# fo's rise at 756: timed from fo it would read otherwise); fen high from
+# 100 ps on
 proc landwave {} {
     wave 900 {mo {90 190 300 390 490 590 700 790} sel_old {309 711} sel_new {309 711}
-              fo {120 220 320 458 556 655 756 826} fq {366 804} fen {100}}
+              fo {120 220 320 458 556 655 756 826} fq {326 728} fen {100}}
 }
-test land-1 {land_delays: the select's landing after mo, the code's after fo, each the mean of both steps} -body {
+test land-1 {land_delays: the select's landing after mo, the code's after mo too, each the mean of both steps} -body {
     # sel_old starts high: shift its crossings (a fall at 309, a rise at 711)
     set w [landwave]
     dict set w sel_old [lmap v [dict get $w sel_old] {expr {1.0 - $v}}]
     set r [blk::land_delays $w 0.5]
     list [dict get $r t_land_a] [dict get $r t_land_b] [dict get $r t_land] [dict get $r t_fland_a] [dict get $r t_fland_b] [dict get $r t_fland]
-} -result {9.000 11.000 10.000 46.000 48.000 47.000}
+} -result {9.000 11.000 10.000 26.000 28.000 27.000}
 test land-2 {land_delays: a select that never lands, or a code that never returns, fails} -body {
     set w [landwave]
     dict set w sel_old [lmap v [dict get $w sel_old] {expr {1.0 - $v}}]
     set w2 $w
     dict set w2 sel_new [lmap v [dict get $w sel_new] {expr {0.0}}]
-    set w3 [dict merge $w [dict create fq [dict get [wave 900 {fq {366}}] fq]]]
+    set w3 [dict merge $w [dict create fq [dict get [wave 900 {fq {326}}] fq]]]
     list [catch {blk::land_delays $w2 0.5} e2] [string match {*sel_new never rises*} $e2] \
          [catch {blk::land_delays $w3 0.5} e3] [string match {*fq does not fall again*} $e3]
 } -result {1 1 1 1}
-test land-3 {land_delays: fen low at the fo rise that a fine landing is timed from, or no fen, fails} -body {
+test land-3 {land_delays: fen low at a fine landing, or no fen, fails} -body {
     set w [landwave]
     dict set w sel_old [lmap v [dict get $w sel_old] {expr {1.0 - $v}}]
-    # fen falls at 600: low at fo's rise at 756 before the code's fall at 804
+    # fen falls at 600: low at the code's fall at 728
     set w2 [dict merge $w [dict create fen [dict get [wave 900 {fen {100 600}}] fen]]]
-    # fen rises at 340: low at fo's rise at 320 before the code's rise at 366
+    # fen rises at 340: low at the code's rise at 326
     set w3 [dict merge $w [dict create fen [dict get [wave 900 {fen {340}}] fen]]]
     set w4 [dict remove $w fen]
-    list [catch {blk::land_delays $w2 0.5} e2] [string match {*fen is low at the fo rise at 7.5*e-10 before t_fland_b*} $e2] \
-         [catch {blk::land_delays $w3 0.5} e3] [string match {*fen is low at the fo rise at 3.2*e-10 before t_fland_a*} $e3] \
+    list [catch {blk::land_delays $w2 0.5} e2] [string match {*fen is low at t_fland_b's landing at 7.28*e-10*} $e2] \
+         [catch {blk::land_delays $w3 0.5} e3] [string match {*fen is low at t_fland_a's landing at 3.26*e-10*} $e3] \
          [catch {blk::land_delays $w4 0.5} e4] [string match {*no fen*} $e4]
 } -result {1 1 1 1 1 1}
 test kitcell-1 {kit_cell: the cell and its PM_ subcircuits, M devices as N without W, annotations cut; another cell is left out} -body {

@@ -20,9 +20,10 @@
 * (the select: sel8 rises, then sel7 rises again; the landing latches' outputs
 * in mux16, which drive the select devices of its mux_sec sections). The fine
 * code steps from 0 to 8 in the fine line's low phase after the second edge
-* and back in the long low phase after the third: each change lands on the
-* next rising edge of the fine line's output with fen high (bit 3 of the
-* landed code rises, then falls). Both fine steps come while fen has long
+* and back in the long low phase after the third: each change lands, for
+* the loads of the fine line's first loaded node n1, in n1's next high phase
+* with fen high (bit 3 of that landed code, fq3, rises, then falls), timed
+* from the fine line's input mo (n1 is mo after two inverters). Both fine steps come while fen has long
 * been high and fine_land's landing clock is low, so that each landing is
 * timed by the fine output's edge alone: at code 8 the fine output's low
 * phase is 55 to 96 ps of a 200 ps period (ss to ff) and fine_land's landing
@@ -73,8 +74,8 @@ Cw_fn_src fn_src vss {0.15f*wire_scale*cscale}
 * device under test
 Xrx clk_pad tap vdd vss rx
 Xmux tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap vss vss vdd s3 vss rst_n mo fen frc vdd vss mux16
-Xland vss vss vss f3 fo fen frc fq0 fq1 fq2 fq3 vdd vss fine_land
-Xfl mo fo fq0 fq1 fq2 fq3 vdd vss fine_line
+Xland vss vss vss f3 fo_n1 fo_n2 fen frc fq0 fq1 fq2 fq3 fqb0 fqb1 fqb2 fqb3 vdd vss fine_land
+Xfl mo fo fq0 fq1 fq2 fq3 fqb0 fqb1 fqb2 fqb3 fo_n1 fo_n2 vdd vss fine_line
 * loads
 * the fine line's output as in the dll (fo2): the set and reset edge
 * circuits (fo2_dummy) and the detector's data select (input a, s = 0, b at
