@@ -532,12 +532,12 @@ test gen-2c {gen_beh: each path keeps the table's delay with the luts' 1 ps take
     lappend r [expr {$luts > 0 && $luts == $luts1}]
 } -result {1 1 1 1 1 1 1 1}
 
-test gen-2e {gen_beh: the fine code lands t_fland after the picked fine edge and not before the slowest code's copy (the and of the two)} -body {
+test gen-2e {gen_beh: the fine code lands t_fland after the fine line's input edge and not before the slowest code's copy (the and of the two)} -body {
     set fh [open [file join $work beh.sp]]; set text [read $fh]; close $fh
     # t_fland 10 ps less the and's lut; the slowest copy of the table is code
     # 15 (20 + 3 * 15 ps)
     list [regexp -line {^\.model m_fland1 d_buffer rise_delay=9\.0000e-12 fall_delay=9\.0000e-12$} $text] \
-         [regexp -line {^a_fland1 d_fo1 d_fo1_fl m_fland1$} $text] \
+         [regexp -line {^a_fland1 d_mo1 d_fo1_fl m_fland1$} $text] \
          [regexp -line {^a_fclk1 \[ d_fo1_fl d_fo1_15 \] d_f1clk m_fclk1$} $text] \
          [regexp -line {^a_f1land0 d_f1h0 d_f1clk NULL NULL d_f1L0 NULL m_fland$} $text]
 } -result {1 1 1 1}
