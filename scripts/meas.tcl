@@ -10,8 +10,8 @@
 # folder to auto_path); every proc lives in namespace meas.
 #
 # Units: the procs work in whatever units they are given (the wrdata reader
-# returns seconds, volts and amperes as ngspice writes them); loop_figures
-# converts its results to ps, % and mW.
+# returns seconds, volts and amperes as ngspice writes them);
+# loop_figures_unpark converts its results to ps, % and mW.
 #
 # Every proc fails (Tcl error, message starting with its name) when its
 # input is missing, malformed or too short for the figure: no proc returns a
@@ -25,8 +25,8 @@ namespace eval meas {
         least worst_abs placement_errors wrap edge_errors mean_trapz \
         avg_power sample_at bits_to_code gray_to_bin highest_set_bit line_figures \
         edges band_at band_bit_times band_steady line_windows fine_windows \
-        fine_lsb is_locked reversals last_cycles read_values loop_figures \
-        unpark_settle loop_figures_unpark loop_settled \
+        is_locked last_cycles read_values \
+        unpark_settle loop_figures_unpark \
         count_in div_errors post_vdd park_figures
 }
 
@@ -762,49 +762,6 @@ proc meas::read_rows {path ncol format} {
 
 # ---------------------------------------------------------------- loop
 
-# fine_lsb: the fine step read off the run itself. The strobe rises are cut
-# into segments of constant codes (m1, f1), sampled at each rise's input
-# edge. A code change reaches the strobe one or two rises late (the edge that
-# makes a strobe rise left the input more than a period before), so the first
-# SKIP rises (default 1) of each segment are dropped and the segment's phase is the
-# median of the rest:  E(s) = median{ e(k) : k in s, k >= first(s) + SKIP }.
-# Over adjacent segments a, b with the same m1 and a different f1:
-#   ratio = |wrap(E(b) - E(a), T)| / |f1(b) - f1(a)|
-#   lsb = median of ratio
-# es, f1s and m1s are equal-length lists per strobe rise. Returns {} when no
-# such pair exists (the caller must then report the fine step as not
-# measured).
-proc meas::fine_lsb {es f1s m1s T {skip 1}} {
-    if {[llength $es] != [llength $f1s] || [llength $es] != [llength $m1s]} {
-        error "meas::fine_lsb: lists of unequal length"
-    }
-    # segments: {m1 f1 phases}
-    set segs {}
-    set cur {}
-    for {set k 0} {$k < [llength $es]} {incr k} {
-        set m [lindex $m1s $k]
-        set f [lindex $f1s $k]
-        if {$cur eq {} || [lindex $cur 0] != $m || [lindex $cur 1] != $f} {
-            if {$cur ne {}} { lappend segs $cur }
-            set cur [list $m $f {} 0]
-        }
-        set n [lindex $cur 3]
-        if {$n >= $skip} { lset cur 2 [concat [lindex $cur 2] [list [lindex $es $k]]] }
-        lset cur 3 [expr {$n + 1}]
-    }
-    if {$cur ne {}} { lappend segs $cur }
-    set ratios {}
-    foreach a [lrange $segs 0 end-1] b [lrange $segs 1 end] {
-        lassign $a ma fa pa
-        lassign $b mb fb pb
-        if {$ma != $mb || $fa == $fb || ![llength $pa] || ![llength $pb]} { continue }
-        set de [wrap [expr {[median $pb] - [median $pa]}] $T]
-        lappend ratios [expr {abs($de) / double(abs($fb - $fa))}]
-    }
-    if {[llength $ratios] == 0} { return {} }
-    return [median $ratios]
-}
-
 # is_locked: 1 when every phase e lies within lsb of the phases' mean,
 #   |e(k) - mean(e)| <= lsb for all k,
 # else 0. Fails on an empty list.
@@ -815,26 +772,6 @@ proc meas::is_locked {es lsb} {
         if {abs($e - $mean) > $lsb} { return 0 }
     }
     return 1
-}
-
-# reversals: how often a code sequence turns: runs of equal values are
-# merged, then each interior point c(j) of the merged sequence with
-#   (c(j) - c(j-1)) * (c(j+1) - c(j)) < 0
-# is one reversal. A bang-bang loop at its limit cycle (3 4 3 4) turns at
-# every update; a loop still slewing (3 4 5) does not turn. Fails on an
-# empty list or a value that is not an integer.
-proc meas::reversals {codes} {
-    if {[llength $codes] == 0} { error "meas::reversals: no codes" }
-    set m {}
-    foreach c $codes {
-        if {![string is integer -strict $c]} { error "meas::reversals: not a code: '$c'" }
-        if {![llength $m] || [lindex $m end] != $c} { lappend m $c }
-    }
-    set n 0
-    foreach a [lrange $m 0 end-2] b [lrange $m 1 end-1] c [lrange $m 2 end] {
-        if {($b - $a) * ($c - $b) < 0} { incr n }
-    }
-    return $n
 }
 
 # last_cycles: the span of the last n complete input cycles, from the
@@ -875,338 +812,6 @@ proc meas::read_values {path names} {
     return $out
 }
 
-# loop_settled: where the set path last moved in a loop run, and whether
-# nsettle settled input cycles follow (the tracking of D4 in docs/design.md:
-# the set path follows decimated, so a settled strobe needs its code held).
-# Arguments:
-#   w        dict from read_wrdata with keys t, clk_in, m1_0..m1_3 (the set
-#            path's select as the logic puts it out, Gray-ordered) and
-#            f1_0..f1_3 (its fine code, binary); seconds and volts
-#   vdd      the supply; vdd/2 is the threshold of every signal
-#   nsettle  settled input cycles asked for (default 16, the window of
-#            loop_figures' placement and lock)
-#   lag      input rises that a code change takes to reach the strobe
-#            (default 5: a code lands only while clk_log is low, up to four
-#            input cycles after the logic puts it out, and the strobe's path
-#            is longer than a period)
-# The code c(k) = (m1, f1) is sampled at each input rise r(k), k = 0 .. N-1
-# (as loop_figures samples it). The set path last moved at
-#   k_move = max{k >= 1 : c(k) != c(k-1)}   (0 when it never moved)
-# and the strobe follows the code held since from rise k_set = k_move + lag
-# on (also when it never moved: the codes of reset land like a change), so
-#   settled_cycles = max(0, N - 1 - k_set)   (complete input cycles from
-#                                             r(k_set) to the last rise)
-#   settled        = settled_cycles >= nsettle
-# Returns a dict:
-#   moved          1 when c changed at some rise, else 0
-#   k_move t_move  the rise at which the last new code was first sampled:
-#                  its index (0-based) and time (s)
-#   m1 f1          the code held from k_move on (m1 as a tap index)
-#   t_settled      r(k_set), the first rise from which the strobe follows
-#                  that code; {} when the run ends before it
-#   settled_cycles settled         as above
-#   window         {ta tb}, the last nsettle cycles [r(N-1-nsettle),
-#                  r(N-1)] when settled (the window loop_figures judges,
-#                  then wholly settled), else {}
-#   first_window   {ta tb}, the first nsettle settled cycles [r(k_set),
-#                  r(k_set + nsettle)] when settled, else {}
-# Fails when a key of w is missing, the input has fewer than 2 rising
-# edges, vdd is not a positive number, or nsettle or lag is not a
-# non-negative integer.
-proc meas::loop_settled {w vdd {nsettle 16} {lag 5}} {
-    if {![is_number $vdd] || $vdd <= 0} { error "meas::loop_settled: vdd '$vdd' is not a positive number" }
-    foreach {name v} [list nsettle $nsettle lag $lag] {
-        if {![string is integer -strict $v] || $v < 0} { error "meas::loop_settled: $name '$v' is not a non-negative integer" }
-    }
-    set m1names {m1_0 m1_1 m1_2 m1_3}
-    set f1names {f1_0 f1_1 f1_2 f1_3}
-    foreach k [concat t clk_in $m1names $f1names] {
-        if {![dict exists $w $k]} { error "meas::loop_settled: the waveforms have no $k" }
-    }
-    set thr [expr {$vdd / 2.0}]
-    set t [dict get $w t]
-    set in_r [crossings $t [dict get $w clk_in] $thr rise]
-    set n [llength $in_r]
-    if {$n < 2} { error "meas::loop_settled: the input has $n rising edge(s), 2 needed" }
-    set codes {}
-    foreach tin $in_r {
-        set m1 [gray_to_bin [bits_to_code [lmap x $m1names {sample_at $t [dict get $w $x] $tin}] $thr]]
-        set f1 [bits_to_code [lmap x $f1names {sample_at $t [dict get $w $x] $tin}] $thr]
-        lappend codes [list $m1 $f1]
-    }
-    set kmove 0
-    for {set k 1} {$k < $n} {incr k} {
-        if {[lindex $codes $k] ne [lindex $codes $k-1]} { set kmove $k }
-    }
-    set kset [expr {$kmove + $lag}]
-    set cyc [expr {max(0, $n - 1 - $kset)}]
-    set ok [expr {$cyc >= $nsettle}]
-    lassign [lindex $codes $kmove] m1 f1
-    set out [dict create moved [expr {$kmove > 0}] k_move $kmove t_move [lindex $in_r $kmove] \
-        m1 $m1 f1 $f1 t_settled [expr {$kset <= $n - 1 ? [lindex $in_r $kset] : {}}] \
-        settled_cycles $cyc settled $ok window {} first_window {}]
-    if {$ok} {
-        dict set out window [list [lindex $in_r [expr {$n - 1 - $nsettle}]] [lindex $in_r end]]
-        dict set out first_window [list [lindex $in_r $kset] [lindex $in_r [expr {$kset + $nsettle}]]]
-    }
-    return $out
-}
-
-# loop_figures: the closed loop's figures from its waveforms.
-#   w      dict from read_wrdata with keys t clk_in strobe i_core m1_0..m1_3
-#          f1_0..f1_3 q_0..q_15 (seconds, volts, amperes)
-#   codes  dict from read_wrdata of the deck's loop_codes.txt, with keys t
-#          and cs0..cs3 (the logic's coarse_steps: coarse steps applied since
-#          reset, binary, saturating at 15); {} only with model = 1
-#   tstop  the stop time that the deck's .tran asks for (s)
-#   vdd    the supply; vdd/2 is the threshold of every signal
-#   model  1: the behavioural model's run, which draws no supply current and
-#          has no cs outputs (core_power_mw is left out with a note; coarse
-#          activity is read off m1 alone)
-#   track  1: the logic tracks as decision D4 of docs/design.md has it (the
-#          bang-bang search runs on the period path, the set path follows it
-#          decimated): the lock's reversal is the period path's fine code
-#          f2's (codes' f2_0..f2_3, sampled at each input rise of the last 48
-#          input cycles: the bang-bang updates once a logic clock of 8 input
-#          cycles, with two updates of loop delay, so its limit cycle spans
-#          six updates or more), not f1's, and the coarse step that
-#          min_pulse_pct and edge_errors need is the strobe path's own, a
-#          change of m1; needs codes with f2
-# Returns a list of name value pairs in print order (ps, %, mW, counts), and
-# pairs {note text} where a figure is left out or set for a stated reason.
-# The run must have reached its end: it fails unless both files reach tstop
-# (within 1 ps, the deck's largest step) and the input has at least 60
-# rising edges (a run cut short prints no figure).
-#   T_ps             median input period
-#   placement_err_ps largest |e| over the strobe rises in the last 16 input
-#                    cycles, e = wrap(ts - tin - T/4, T) (see placement_errors)
-#   min_pulse_pct    100 * shortest complete strobe pulse, high or low, after
-#                    the strobe's first rise, / T
-#   edge_errors      see edge_errors
-#                    (both only when the run made a coarse step, cs > 0 at the
-#                    end, or with track = 1 a change of m1, which the rows on
-#                    runts and edges are about; else a note, and the figures
-#                    are missing)
-#   core_power_mw    1000 * -vdd * mean(i_core) over the last 16 input cycles;
-#                    fails at or below 0 (a wrong sign or probe); the analog
-#                    core's supply only: the logic runs in d_cosim and draws
-#                    none, which a note says
-#   lsb_ps           fine step, see fine_lsb (codes per strobe rise sampled
-#                    at its input rise tin, over the whole run; skip 1, with
-#                    track = 1 skip 5: the codes land up to four input cycles
-#                    after they leave the logic)
-#   locked           1 when, over the strobe rises of the last 16 input
-#                    cycles (codes sampled at their tin): lsb_ps is measured,
-#                    is_locked holds with lsb_ps, f1 makes at least one
-#                    reversal (see reversals; with track = 1 f2 instead, over
-#                    the last 48 input cycles), m1 does not change, and cs at
-#                    the first rise's tin equals cs at the last one's (no
-#                    coarse step applied); with track = 1 also the set path
-#                    (m1, f1) held over every code that the strobe follows
-#                    in the last 16 input cycles: loop_settled with nsettle
-#                    16 and lag 5 says settled (a set path that steps inside
-#                    the window moves the strobe by a fine step, which
-#                    is_locked alone lets pass); else 0 with a note of the
-#                    reasons
-#   period_code      highest_set_bit of q_0..q_15 at the last sample
-#   coarse_steps     changes of m1 (per strobe rise) over the whole run
-#   f1_end, m1_end   codes at the last sample
-# Strobe transitions before the first input rising edge (the start state
-# settling, before any input edge is launched) are left out of every figure,
-# with a note that gives their count and time.
-# Fails as said above, with no strobe rise in the last 16 cycles, or when any
-# figure cannot be made.
-proc meas::loop_figures {w codes tstop vdd {model 0} {track 0}} {
-    if {![is_number $vdd] || $vdd <= 0} { error "meas::loop_figures: vdd '$vdd' is not a positive number" }
-    if {$track && ($codes eq {} || ![dict exists $codes f2_0])} { error "meas::loop_figures: the tracking of D4 needs the period path's codes (f2_0..f2_3)" }
-    if {![is_number $tstop] || $tstop <= 0} { error "meas::loop_figures: stop time '$tstop' is not a positive number" }
-    if {!$model && $codes eq {}} { error "meas::loop_figures: no codes (cs0..cs3) for a transistor run" }
-    set thr [expr {$vdd / 2.0}]
-    set t [dict get $w t]
-    set tend [lindex $t end]
-    set ncyc 16
-    set nrises 60
-    set tol 1e-12
-
-    # the run reached its end: both files reach the deck's stop time
-    set files [list loop_wave $tend]
-    if {$codes ne {}} { lappend files loop_codes [lindex [dict get $codes t] end] }
-    foreach {name te} $files {
-        if {$te < $tstop - $tol} {
-            error "meas::loop_figures: $name ends at [format %.1f [expr {$te * 1e12}]] ps, before the deck's stop time [format %.1f [expr {$tstop * 1e12}]] ps: the run did not reach its end"
-        }
-    }
-
-    set in_r [crossings $t [dict get $w clk_in] $thr rise]
-    set st_r [crossings $t [dict get $w strobe] $thr rise]
-    set st_f [crossings $t [dict get $w strobe] $thr fall]
-    if {[llength $in_r] < $nrises} {
-        error "meas::loop_figures: [llength $in_r] input rising edges, the run needs at least $nrises"
-    }
-    # Strobe transitions before the first input rising edge belong to the
-    # start state settling (no input edge has been launched yet); they are
-    # left out of every figure and reported in a note.
-    set t_in0 [lindex $in_r 0]
-    set pre {}
-    foreach x [concat $st_r $st_f] { if {$x < $t_in0} { lappend pre $x } }
-    set st_r [lmap x $st_r {expr {$x >= $t_in0 ? $x : [continue]}}]
-    set st_f [lmap x $st_f {expr {$x >= $t_in0 ? $x : [continue]}}]
-    if {[llength $st_r] == 0} { error "meas::loop_figures: the strobe has no rising edge" }
-    set T [period $in_r]
-    lassign [last_cycles $in_r $ncyc] wa wb
-
-    # placement error and codes per strobe rise (codes sampled at tin)
-    set m1names {m1_0 m1_1 m1_2 m1_3}
-    set f1names {f1_0 f1_1 f1_2 f1_3}
-    set csnames {cs0 cs1 cs2 cs3}
-    set es {}
-    set f1s {}
-    set m1s {}
-    set es_last {}
-    set f1_last {}
-    set m1_last {}
-    set tin_last {}
-    foreach p [placement_errors $in_r $st_r $T] {
-        lassign $p ts tin e
-        lappend es $e
-        set mb {}
-        foreach n $m1names { lappend mb [sample_at $t [dict get $w $n] $tin] }
-        set fb {}
-        foreach n $f1names { lappend fb [sample_at $t [dict get $w $n] $tin] }
-        set m1 [gray_to_bin [bits_to_code $mb $thr]]
-        set f1 [bits_to_code $fb $thr]
-        lappend m1s $m1
-        lappend f1s $f1
-        if {$ts >= $wa && $ts < $wb} {
-            lappend es_last $e
-            lappend f1_last $f1
-            lappend m1_last $m1
-            lappend tin_last $tin
-        }
-    }
-    if {[llength $es_last] == 0} {
-        error "meas::loop_figures: no strobe rise in the last $ncyc input cycles"
-    }
-    set placement [worst_abs $es_last]
-
-    set steps 0
-    foreach a [lrange $m1s 0 end-1] b [lrange $m1s 1 end] {
-        if {$a != $b} { incr steps }
-    }
-    # the logic's applied coarse steps at the end of the run
-    if {$codes ne {}} {
-        set ct [dict get $codes t]
-        set cs_end [bits_to_code [lmap n $csnames {lindex [dict get $codes $n] end}] $thr]
-    }
-
-    # shortest pulse and edge errors: only in a run with a coarse step
-    set out {}
-    if {[llength $pre]} {
-        lappend out note "[llength $pre] strobe transition(s) before the first input rising edge at [format %.1f [expr {$t_in0 * 1e12}]] ps (start state settling, first at [format %.1f [expr {[lindex [lsort -real $pre] 0] * 1e12}]] ps) are left out"
-    }
-    lappend out T_ps [format %.3f [expr {$T * 1e12}]]
-    lappend out placement_err_ps [format %.3f [expr {$placement * 1e12}]]
-    if {$track} {
-        set stepped [expr {$steps > 0}]
-        set why "the strobe path's select m1 made no coarse step (the tracking of D4 steps the set path on its own)"
-    } elseif {$codes ne {}} {
-        set stepped [expr {$cs_end > 0}]
-        set why "the logic applied no coarse step (cs = 0 at the end of the run)"
-    } else {
-        set stepped [expr {$steps > 0}]
-        set why "m1 made no coarse step (the behavioural model has no cs outputs: read off m1)"
-    }
-    if {$stepped} {
-        set pw [pulse_widths $st_r $st_f [lindex $st_r 0]]
-        set widths [concat [dict get $pw high] [dict get $pw low]]
-        if {[llength $widths] == 0} { error "meas::loop_figures: the strobe has no complete pulse" }
-        lappend out min_pulse_pct [format %.2f [expr {100.0 * [least $widths] / $T}]]
-        lappend out edge_errors [edge_errors $in_r $st_r $st_f $T $tend]
-    } else {
-        lappend out note "min_pulse_pct and edge_errors not given: $why, and these figures are about a run across a coarse step"
-    }
-
-    if {$model} {
-        lappend out note "core_power_mw not given: the behavioural model draws no supply current"
-    } else {
-        set power [avg_power $t [dict get $w i_core] $vdd $wa $wb]
-        if {$power <= 0} {
-            error "meas::loop_figures: core power [format %.4g [expr {$power * 1e3}]] mW is not above zero (the supply current's sign or its probe is wrong)"
-        }
-        lappend out core_power_mw [format %.4f [expr {$power * 1e3}]]
-        lappend out note "core_power_mw is the analog core's supply only: the logic runs in d_cosim and draws none; its power comes from the flow's power report"
-    }
-
-    # lock over the last 16 cycles
-    # with track = 1 a fine code lands only while clk_log is low (decisions
-    # D1 and D2), up to four input cycles after the logic puts it out, and
-    # the strobe's path is longer than a period: a change reaches the strobe
-    # up to five rises late, so five rises of each segment are dropped (its
-    # segments last a logic clock, 8 rises, or more)
-    set lsb [fine_lsb $es $f1s $m1s $T [expr {$track ? 5 : 1}]]
-    set why {}
-    if {$lsb eq {}} {
-        lappend out note "lsb_ps not measured: no pair of consecutive strobe rises with a fine code change and no coarse change"
-        lappend why "lsb_ps not measured"
-    } else {
-        lappend out lsb_ps [format %.3f [expr {$lsb * 1e12}]]
-        if {![is_locked $es_last $lsb]} {
-            lappend why "a phase of the last $ncyc cycles lies more than lsb_ps from their mean"
-        }
-    }
-    if {$track} {
-        # the period path's bang-bang updates once a logic clock (8 input
-        # cycles) with two updates of loop delay, so its limit cycle spans
-        # six updates or more: its reversal is looked for over the last
-        # ntrk = 48 input cycles, f2 sampled at each input rise there
-        set ntrk 48
-        lassign [last_cycles $in_r $ntrk] ta tb
-        set f2_trk {}
-        foreach tin $in_r {
-            if {$tin >= $ta && $tin <= $tb} {
-                lappend f2_trk [bits_to_code [lmap n {f2_0 f2_1 f2_2 f2_3} {sample_at $ct [dict get $codes $n] $tin}] $thr]
-            }
-        }
-        if {[reversals $f2_trk] == 0} {
-            lappend why "f2 (the period path's bang-bang) made no reversal in the last $ntrk cycles (the loop is still slewing or the run is too short)"
-        }
-        # the set path held over the codes that the strobe follows in the
-        # last ncyc cycles (loop_settled: lag 5, as the fine step's skip)
-        set st [loop_settled $w $vdd $ncyc 5]
-        if {![dict get $st settled]} {
-            lappend why "the set path (m1, f1) moved at input rise [dict get $st k_move] of [llength $in_r], to ([dict get $st m1], [dict get $st f1]): the strobe follows the held code over the last [dict get $st settled_cycles] cycles, not the $ncyc that the lock needs"
-        }
-    } elseif {[reversals $f1_last] == 0} {
-        lappend why "f1 made no reversal in the last $ncyc cycles (the loop is still slewing or the run is too short)"
-    }
-    if {[llength [lsort -unique $m1_last]] > 1} {
-        lappend why "m1 changed in the last $ncyc cycles"
-    }
-    if {$codes ne {}} {
-        set cs_a [bits_to_code [lmap n $csnames {sample_at $ct [dict get $codes $n] [lindex $tin_last 0]}] $thr]
-        set cs_b [bits_to_code [lmap n $csnames {sample_at $ct [dict get $codes $n] [lindex $tin_last end]}] $thr]
-        if {$cs_a != $cs_b} {
-            lappend why "the logic applied a coarse step in the last $ncyc cycles (cs $cs_a to $cs_b)"
-        }
-    }
-    if {[llength $why]} {
-        lappend out note "locked = 0: [join $why {; }]"
-        lappend out locked 0
-    } else {
-        lappend out locked 1
-    }
-
-    set qlast {}
-    for {set k 0} {$k < 16} {incr k} { lappend qlast [lindex [dict get $w q_$k] end] }
-    set mlast [lmap n $m1names {lindex [dict get $w $n] end}]
-    set flast [lmap n $f1names {lindex [dict get $w $n] end}]
-    lappend out period_code [highest_set_bit $qlast $thr]
-    lappend out coarse_steps $steps
-    lappend out f1_end [bits_to_code $flast $thr]
-    lappend out m1_end [gray_to_bin [bits_to_code $mlast $thr]]
-    return $out
-}
-
 # ---------------------------------------------------------------- loop from the unpark
 
 # unpark_settle: where the set path has settled after the unpark. codes is
@@ -1228,13 +833,21 @@ proc meas::unpark_settle {codes} {
 }
 
 # loop_figures_unpark: the loop bench's figures for a run that starts
-# parked, aligns, unparks and tracks (the insertion preset: model/loopstart.tcl,
-# model/decks/loop.sp), counted from the unpark.
-#   w, codes, tstop, vdd  as loop_figures (codes with f2_0..f2_3, cs0..cs3)
+# parked, unparks and tracks (model/loopstart.tcl, model/decks/loop.sp:
+# the insertion run, which aligns before the unpark, and the step run,
+# which unparks at its first logic clock), counted from the unpark.
+#   w      dict from read_wrdata of loop_wave.txt, with keys t clk_in strobe
+#          i_core m1_0..m1_3 (the set path's select, Gray-coded) f1_0..f1_3
+#          (seconds, volts, amperes)
+#   codes  dict from read_wrdata of loop_codes.txt, with keys t f2_0..f2_3
+#          and cs0..cs3 (the logic's coarse_steps of the period path,
+#          binary)
+#   tstop  the stop time that the deck's .tran asks for (s)
+#   vdd    the supply; vdd/2 is the threshold of every signal
 #   park   dict from read_wrdata of loop_park.txt: t strobe_en pd_dsel
-#   lsb    the fine step (s) that the lock is judged with: the strobe moves
-#          no fine code in this run, so the step comes from the block
-#          table (printed as lsb_table_ps)
+#   lsb    the fine step (s) that the lock is judged with: the block
+#          table's (printed as lsb_table_ps), since the strobe moves by at
+#          most a code or a coarse step in these runs
 # The run must have reached its end (every file reaches tstop within 1 ps)
 # and the input must have at least 20 rises. t_en = strobe_en's first rise
 # through vdd/2 (the logic's unpark, at its net after the driver); ts0 = the
@@ -1256,7 +869,10 @@ proc meas::unpark_settle {codes} {
 #   placement_err_ps largest |e| (placement_errors) over the strobe rises in
 #                    the last 16 input cycles (last_cycles), which must all
 #                    follow the settled rise's input rise
-#   core_power_mw    as loop_figures, over the same 16 cycles
+#   core_power_mw    1000 * -vdd * mean(i_core) over the same 16 cycles
+#                    (mean_trapz); fails at or below 0 (a wrong sign or
+#                    probe); the analog core's supply only: the logic runs
+#                    in d_cosim and draws none, which a note says
 #   lsb_table_ps     lsb
 #   locked           1 when is_locked holds over those rises with lsb, m1
 #                    and f1 stay put and cs does not change there; else 0
@@ -1265,6 +881,12 @@ proc meas::unpark_settle {codes} {
 #                    trial codes after its first), d_m1 and d_f1 the set
 #                    codes just before pd_dsel falls (d's last trial)
 #   x_m1, x_f1       the set codes at the settled rise (X)
+#   strobe_coarse_steps  changes of m1 over the set codes sampled at the
+#                    input rise of each strobe rise from ts0 (the coarse
+#                    steps of the strobe's multiplexer), each with a note of
+#                    its input cycle, (tin - first input rise) / T, and its
+#                    codes; a note gives the shortest pulse's start in the
+#                    same way
 # Fails, printing nothing, when the strobe is never unparked or never rises
 # after it, when the set path settles after the start of the last 16 input
 # cycles (the run has not settled), or as the procs it calls fail.
@@ -1346,11 +968,33 @@ proc meas::loop_figures_unpark {w codes park tstop vdd lsb} {
     set pw [pulse_widths $st_r $st_f $ts0]
     set widths [concat [dict get $pw high] [dict get $pw low]]
     if {[llength $widths] == 0} { error "meas::loop_figures_unpark: the strobe has no complete pulse after the unpark" }
-    lappend out min_pulse_pct [format %.2f [expr {100.0 * [least $widths] / $T}]]
+    set wmin [least $widths]
+    lappend out min_pulse_pct [format %.2f [expr {100.0 * $wmin / $T}]]
+    # where the shortest pulse starts: the strobe edge from ts0 on that
+    # opens it (high: a rise, low: a fall)
+    set ed [lsort -real -index 0 [concat [lmap x $st_r {expr {$x >= $ts0 ? [list $x high] : [continue]}}] \
+                                         [lmap x $st_f {expr {$x >= $ts0 ? [list $x low] : [continue]}}]]]
+    foreach a [lrange $ed 0 end-1] b [lrange $ed 1 end] {
+        if {abs(([lindex $b 0] - [lindex $a 0]) - $wmin) < 1e-15} {
+            lappend out note "the shortest pulse, [lindex $a 1], [format %.1f [expr {$wmin * 1e12}]] ps, starts at input cycle [format %.2f [expr {([lindex $a 0] - $t_in0) / $T}]]"
+            break
+        }
+    }
 
     # settle and the window
     set pe [placement_errors $in_r $st_r $T]
     set sc [lmap p $pe {apply $code_at [lindex $p 1]}]
+    # the strobe multiplexer's coarse steps: changes of m1 over the set
+    # codes sampled at each strobe rise's input rise, each noted with its
+    # input cycle and the codes before and after
+    set nsteps 0
+    foreach a [lrange $sc 0 end-1] b [lrange $sc 1 end] p [lrange $pe 1 end] {
+        if {[lindex $a 0] != [lindex $b 0]} {
+            incr nsteps
+            lappend out note "coarse step of the strobe's multiplexer at input cycle [format %.2f [expr {([lindex $p 1] - $t_in0) / $T}]]: (m1, f1) ([join $a {, }]) to ([join $b {, }]), [expr {[lindex $b 0] < [lindex $a 0] ? {down} : {up}}]"
+        }
+    }
+    lappend out strobe_coarse_steps $nsteps
     set k [unpark_settle $sc]
     if {$k >= [llength $pe]} {
         error "meas::loop_figures_unpark: the set path has not settled in the run (its codes change up to the last strobe rises): no placement"

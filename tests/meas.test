@@ -1,5 +1,6 @@
-# meas.test: tests of scripts/meas.tcl and scripts/loop_post.tcl (the line
-# and fine post scripts: tests/line_post.test, tests/fine_post.test).
+# meas.test: tests of scripts/meas.tcl (the line and fine post scripts:
+# tests/line_post.test, tests/fine_post.test; the loop figures and
+# scripts/loop_post.tcl: tests/loop_unpark.test).
 #
 #   tclsh tests/meas.test        (or tclsh tests/all.tcl for every file)
 #
@@ -32,190 +33,6 @@ proc fmt {values} {
     return $out
 }
 
-# Synthetic loop run, all times in ps, vdd 0.7 V, T = 250 ps (4 GHz).
-#   input rises tin(k) = 100 + 250 k, falls at tin(k) + 125, k = 0 .. ncyc-1
-#   (ncyc 61: the 60 rises that a run needs and one more);
-#   the run ends at tin(last) + 60 (a cut-off last cycle with no strobe rise),
-#   the stop file says tstop (default: that end);
-#   codes per cycle k from sched (list of {m1 f1}), valid at tin(k), each bit
-#   switching between tin(k) - 100 and tin(k) - 76 (bits staggered by 8 ps,
-#   so that unsampled in-between codes appear); for k in late, between
-#   tin(k-1) + 20 and tin(k-1) + 44 instead: after the input edge of cycle
-#   k-1 and before its strobe rise, which still follows the code of k-1;
-#   cs (the logic's coarse_steps, in loop_codes.txt) counts the m1 changes of
-#   sched, switching with m1's bits, plus one more at each cycle in csx;
-#   f2 (in loop_codes.txt) per cycle k from the list f2 (default: 0
-#   throughout), switching as f1's bits do;
-#   strobe rise at tin(k) + 62.5 + e(k), e(k) = -213 + 30 m1 + 2 f1 + eoff(k)
-#   (fine step 2 ps, coarse cell 30 ps, eoff a dict k -> ps, default 0), fall
-#   125 ps later (150 for k in runt: the next low pulse is then 100 ps, 40% of
-#   T); no pulse for k in missing; an extra 20 ps pulse 165 ps after the rise
-#   for k in glitch; start fall: the strobe starts high and falls at 30 ps,
-#   before the first input rise; start risefall: it starts low, rises at 10
-#   and falls at 60 ps (the real run's start); start low: no start edge;
-#   i_core = isign * (3 mA until tin(52) - 5, 1 mA from tin(52) + 5, plus a
-#   triangle of 4 mA peak and 20 ps base at tin(k) + 100 for every cycle),
-#   isign -1 (a delivering supply);
-#   q_0..q_9 and q_12 rise to vdd at tin(last) + 25, the others stay low.
-# Returns a dict: wave (loop_wave.txt rows), codes (loop_codes.txt rows),
-# tstop (s).
-proc loop_rows {args} {
-    set o [dict merge {ncyc 61 sched {} missing {} runt {} glitch {} flat 0
-        start fall late {} csx {} eoff {} isign -1 tstop {} f2 {}} $args]
-    set vdd 0.7
-    set ncyc [dict get $o ncyc]
-    set sched [dict get $o sched]
-    set tins {}
-    for {set k 0} {$k < $ncyc} {incr k} { lappend tins [expr {100.0 + 250.0 * $k}] }
-    set tlast [lindex $tins end]
-    set tend [expr {$tlast + 60.0}]
-
-    # input clock
-    set ch {}
-    foreach tin $tins { lappend ch [list $tin $vdd] [list [expr {$tin + 125.0}] 0.0] }
-    set sig(clk_in) [edges_pwl 0.0 $ch]
-
-    # strobe
-    switch -- [dict get $o start] {
-        fall     { set init $vdd; set ch [list [list 30.0 0.0]] }
-        risefall { set init 0.0; set ch [list [list 10.0 $vdd] [list 60.0 0.0]] }
-        low      { set init 0.0; set ch {} }
-    }
-    if {![dict get $o flat]} {
-        for {set k 0} {$k < $ncyc} {incr k} {
-            if {$k in [dict get $o missing]} { continue }
-            lassign [lindex $sched $k] m1 f1
-            set off [expr {[dict exists [dict get $o eoff] $k] ? [dict get [dict get $o eoff] $k] : 0.0}]
-            set ts [expr {[lindex $tins $k] + 62.5 - 213.0 + 30.0 * $m1 + 2.0 * $f1 + $off}]
-            set high [expr {$k in [dict get $o runt] ? 150.0 : 125.0}]
-            if {$ts + $high > $tend} { continue }
-            lappend ch [list $ts $vdd] [list [expr {$ts + $high}] 0.0]
-            if {$k in [dict get $o glitch]} {
-                lappend ch [list [expr {$ts + 165.0}] $vdd] [list [expr {$ts + 185.0}] 0.0]
-            }
-        }
-    }
-    set sig(strobe) [edges_pwl $init $ch]
-
-    # core supply current (amperes)
-    set s [dict get $o isign]
-    set t52 [lindex $tins [expr {min(52, $ncyc - 1)}]]
-    set pwl [list 0.0 [expr {$s * 3e-3}] [expr {$t52 - 5.0}] [expr {$s * 3e-3}] \
-        [expr {$t52 + 5.0}] [expr {$s * 1e-3}]]
-    set base [list 0.0 0.0]
-    foreach tin $tins {
-        set c [expr {$tin + 100.0}]
-        if {$c + 10.0 < $tend} {
-            lappend base [expr {$c - 10.0}] 0.0 $c [expr {$s * 4e-3}] [expr {$c + 10.0}] 0.0
-        }
-    }
-    set sig(i_core_step) $pwl
-    set sig(i_core_tri) $base
-
-    # code bits: m1 leaves the logic Gray-ordered (g = m ^ (m >> 1)), f1
-    # binary, cs binary
-    set pins {}
-    set cs 0
-    set m1prev [lindex $sched 0 0]
-    for {set k 0} {$k < $ncyc} {incr k} {
-        lassign [lindex $sched $k] m f
-        if {$m != $m1prev} { incr cs }
-        if {$k in [dict get $o csx]} { incr cs }
-        set m1prev $m
-        set f2 [expr {[llength [dict get $o f2]] ? [lindex [dict get $o f2] $k] : 0}]
-        lappend pins [list [expr {$m ^ ($m >> 1)}] $f [expr {min($cs, 15)}] $f2]
-    }
-    foreach {name field} {m1 0 f1 1 cs 2 f2 3} {
-        for {set b 0} {$b < 4} {incr b} {
-            set level [expr {(([lindex $pins 0 $field] >> $b) & 1) * $vdd}]
-            set init $level
-            set ch {}
-            for {set k 1} {$k < $ncyc} {incr k} {
-                set v [expr {(([lindex $pins $k $field] >> $b) & 1) * $vdd}]
-                if {$v != $level} {
-                    if {$k in [dict get $o late]} {
-                        set tc [expr {[lindex $tins $k-1] + 20.0 + 8.0 * $b}]
-                    } else {
-                        set tc [expr {[lindex $tins $k] - 100.0 + 8.0 * $b}]
-                    }
-                    lappend ch [list $tc $v]
-                    set level $v
-                }
-            }
-            set sig(${name}_$b) [edges_pwl $init $ch]
-        }
-    }
-    # TDC outputs
-    for {set b 0} {$b < 16} {incr b} {
-        if {$b <= 9 || $b == 12} {
-            set sig(q_$b) [edges_pwl 0.0 [list [list [expr {$tlast + 25.0}] $vdd]]]
-        } else {
-            set sig(q_$b) [list 0.0 0.0]
-        }
-    }
-    set sig(zero) [list 0.0 0.0]
-
-    # time grid: every 25 ps plus every breakpoint
-    set grid {}
-    for {set x 0.0} {$x <= $tend} {set x [expr {$x + 25.0}]} { lappend grid [format %.4f $x] }
-    foreach n [array names sig] {
-        foreach {x y} $sig($n) {
-            if {$x >= 0 && $x <= $tend} { lappend grid [format %.4f $x] }
-        }
-    }
-    lappend grid [format %.4f $tend]
-    set grid [lsort -real -unique $grid]
-
-    foreach n [array names sig] { set val($n) [pwl_eval $sig($n) $grid] }
-    set val(i_core) {}
-    foreach a $val(i_core_step) b $val(i_core_tri) { lappend val(i_core) [expr {$a + $b}] }
-    set order {clk_in strobe i_core m1_0 m1_1 m1_2 m1_3 f1_0 f1_1 f1_2 f1_3}
-    for {set b 0} {$b < 16} {incr b} { lappend order q_$b }
-    # loop_codes.txt: m2 (held at 0 here), f2 (0 unless the option f2 gives
-    # it a code per cycle), early and rule_wait (held at 0) and cs
-    set corder {zero zero zero zero f2_0 f2_1 f2_2 f2_3 zero zero cs_0 cs_1 cs_2 cs_3}
-    set out [dict create]
-    foreach {key names} [list wave $order codes $corder] {
-        set rows {}
-        for {set i 0} {$i < [llength $grid]} {incr i} {
-            set ts [format %.9e [expr {[lindex $grid $i] * 1e-12}]]
-            set line {}
-            foreach n $names { lappend line $ts [format %.9e [lindex $val($n) $i]] }
-            lappend rows [join $line " "]
-        }
-        dict set out $key $rows
-    }
-    set tstop [dict get $o tstop]
-    dict set out tstop [expr {$tstop eq {} ? $tend * 1e-12 : $tstop}]
-    return $out
-}
-
-# the main schedule {m1 f1} per cycle, 61 cycles: preset one fine step short
-# of an overflow with a phase error (e = -35 ps), a fine step, an overflow
-# coarse step 5 -> 6 (f1 15 -> 1), fine steps, an overflow 6 -> 7, fine
-# steps, then bang-bang tracking f1 = 3, 4, 3, 4 ... (e = 3, 5 ps), four
-# cycles each, from k = 24: over the last 16 cycles (k = 44 .. 59) f1 = 4, 3,
-# 4, 3, and at the end (k = 60) f1 = 4
-proc main_sched {} {
-    set s {}
-    foreach {n m1 f1} {3 5 14  2 5 15  2 6 1  3 6 3  2 6 9  2 6 15  4 7 1  2 7 2  3 7 3  1 7 4} {
-        for {set i 0} {$i < $n} {incr i} { lappend s [list $m1 $f1] }
-    }
-    for {set k 24} {$k < 61} {incr k} { lappend s [list 7 [expr {($k / 4) % 2 ? 4 : 3}]] }
-    return $s
-}
-
-# write_loop: writes folder dir/loop_wave.txt, loop_codes.txt and
-# loop_stop.txt from a loop_rows result; skip names files left out
-proc write_loop {dir run {skip {}}} {
-    file mkdir $dir
-    foreach f {loop_wave.txt loop_codes.txt loop_stop.txt} { file delete [file join $dir $f] }
-    if {"wave" ni $skip} { write_file [file join $dir loop_wave.txt] "[join [dict get $run wave] \n]\n" }
-    if {"codes" ni $skip} { write_file [file join $dir loop_codes.txt] "[join [dict get $run codes] \n]\n" }
-    if {"stop" ni $skip} { write_file [file join $dir loop_stop.txt] "tstop = [format %.6e [dict get $run tstop]]\n" }
-}
-
-set loopscript [file join $root scripts loop_post.tcl]
 if {[info exists env(vdd)]} { unset env(vdd) }
 
 # ================================================================ reader
@@ -533,32 +350,7 @@ test code-2 {highest set bit, index + 1; not the count of set bits} -body {
         [meas::highest_set_bit {0.7 0 0 0} 0.35]
 } -result {4 0 1}
 
-# ================================================================ fine step and lock
-
-test lsb-1 {pairs where the coarse code changed are left out} -body {
-    # valid ratios 3, 3.1, 3.3 (median 3.1); the coarse step 5 -> 6 with f1
-    # 3 -> 0 and delta e 1 would give 0.333 (median 3.05 with it)
-    # (each code held for two rises; the first rise of a segment is dropped)
-    set e  {0 0 3 3 9.2 9.2 10.2 10.2 13.5 13.5}
-    set f1 {0 0 1 1 3 3 0 0 1 1}
-    set m1 {5 5 5 5 5 5 6 6 6 6}
-    format %.4f [meas::fine_lsb $e $f1 $m1 250]
-} -result 3.1000
-
-test lsb-2 {pairs with no fine change are left out; delta e is wrapped} -body {
-    # 124 -> -123 is +3 across the wrap at T/2 = 125
-    format %.4f [meas::fine_lsb {121 121 124 124 124 124 -123 -123} {3 3 4 4 4 4 5 5} {2 2 2 2 2 2 2 2} 250]
-} -result 3.0000
-
-test lsb-2b {a change that reaches the strobe one rise late is read from the settled rises} -body {
-    # f1 0 -> 1 at rise 2, the strobe moves at rise 3: without dropping the
-    # first rise of the segment the phase would be median(0, 3) = 1.5
-    format %.4f [meas::fine_lsb {0 0 0 3} {0 0 1 1} {4 4 4 4} 250]
-} -result 3.0000
-
-test lsb-3 {no fine-only change: not measured (empty)} -body {
-    meas::fine_lsb {0 0 5} {3 3 0} {1 1 2} 250
-} -result {}
+# ================================================================ lock
 
 test lock-1 {within one step of the mean} -body {
     list [meas::is_locked {0 3 0 3} 3] [meas::is_locked {3 0 3 0} 1.5]
@@ -572,15 +364,6 @@ test lock-3 {the centre is the mean, not the median} -body {
     # {0 0 1 3 3}: mean 1.4, largest deviation 1.6; about the median 1 it is 2
     list [meas::is_locked {0 0 1 3 3} 1.6] [meas::is_locked {3 3 1 0 0} 1.6] [meas::is_locked {0 0 1 3 3} 1.5]
 } -result {1 1 0}
-
-test rev-1 {reversals: runs merged, each turn counted} -body {
-    list [meas::reversals {3 3 4 4 3}] [meas::reversals {3 4 5 5 6}] [meas::reversals {5 4 3 4 5 4}] \
-        [meas::reversals {3 3 3}] [meas::reversals {6 5 4}] [meas::reversals {4}]
-} -result {1 0 2 0 0 0}
-
-test rev-2 {reversals: an empty or garbled list fails} -body {
-    list [catch {meas::reversals {}} e1] $e1 [catch {meas::reversals {3 x 4}} e2] $e2
-} -result {1 {meas::reversals: no codes} 1 {meas::reversals: not a code: 'x'}}
 
 test value-1 {read_values: NAME = NUMBER lines, any order, blank lines skipped} -body {
     set p [file join $work v1.txt]
@@ -650,434 +433,6 @@ test rows-3 {read_rows: a missing or empty file fails} -body {
     write_file $p "\n\n"
     list [catch {meas::read_rows $p 2 x} e1] $e1 [catch {meas::read_rows [file join $work none.txt] 2 x} e2]
 } -match glob -result {1 {*has no row} 1}
-
-set main_run [loop_rows sched [main_sched] missing {8} runt {16}]
-set main_rows [dict get $main_run wave]
-write_loop [file join $work loopA] $main_run
-
-# run_loop: writes run (a loop_rows result) into folder name, runs
-# loop_post.tcl there with args; returns {rc figures out err}
-proc run_loop {name run args} {
-    global work loopscript
-    set dir [file join $work $name]
-    write_loop $dir $run
-    set r [run_in $dir $loopscript {*}$args]
-    list [dict get $r rc] [figures [dict get $r out]] [dict get $r out] [dict get $r err]
-}
-
-# expected on the main run:
-#   T 250; last 16 cycles (k = 44 .. 59) e = 5, 3, 5, 3 (four each):
-#   placement 5, locked (mean 4, deviations 1 <= lsb 2; f1 turns 4, 3, 4, 3;
-#   m1 and cs constant); the fine step 2 ps (the coarse steps, 2 ps for 14
-#   fine codes, are left out); shortest pulse the 100 ps low after the runt
-#   (40%); one missing pulse (2 errors; the cut-off last cycle not counted);
-#   power over [tin(44), tin(60)]: 0.7 V * (8000 mA ps / 4000 ps + 16 * 40
-#   fC / 4000 ps) = 0.7 * 2.16 = 1.5120 mW (over the last 8 cycles it would
-#   be 0.8129, over 12 1.2787: the current steps from 3 to 1 mA at tin(52));
-#   q bits 0..9 and 12 set: period code 13; coarse steps 5 -> 6 -> 7: 2;
-#   codes at the end f1 = 4, m1 = 7
-test loop-1 {loop_post.tcl on the main synthetic run} -body {
-    set r [run_in [file join $work loopA] $loopscript 0.7]
-    set f [figures [dict get $r out]]
-    list [dict get $r rc] [dict get $r err] $f
-} -result {0 {} {T_ps 250.000 placement_err_ps 5.000 min_pulse_pct 40.00 edge_errors 2 core_power_mw 1.5120 lsb_ps 2.000 locked 1 period_code 13 coarse_steps 2 f1_end 4 m1_end 7}}
-
-test loop-1b {the main run's notes: the start state and the power's scope, nothing else} -body {
-    set out [dict get [run_in [file join $work loopA] $loopscript 0.7] out]
-    set notes [lmap line [split $out \n] {expr {[string match note:* $line] ? $line : [continue]}}]
-    list [llength $notes] [string match {*before the first input rising edge*} [lindex $notes 0]] \
-        [string match {*core_power_mw is the analog core's supply only: the logic*flow's power report*} [lindex $notes 1]]
-} -result {2 1 1}
-
-test loop-2 {vdd given as vdd=0.7 or in the environment} -body {
-    set a [dict get [run_in [file join $work loopA] $loopscript vdd=0.7] out]
-    set env(vdd) 0.7
-    set b [dict get [run_in [file join $work loopA] $loopscript] out]
-    unset env(vdd)
-    list [string equal $a $b] [dict get [figures $a] placement_err_ps]
-} -result {1 5.000}
-
-test loop-2b {--model: no codes file needed, the power left out with a note, never a zero} -body {
-    set dir [file join $work loopM]
-    write_loop $dir $main_run codes
-    set r [run_in $dir $loopscript 0.7 --model]
-    set out [dict get $r out]
-    set f [figures $out]
-    list [dict get $r rc] [dict exists $f core_power_mw] \
-        [string match "*note: core_power_mw not given*" $out] [dict get $f placement_err_ps] \
-        [dict get $f min_pulse_pct] [dict get $f edge_errors] [dict get $f locked]
-} -result {0 0 1 5.000 40.00 2 1}
-
-test loop-2c {strobe transitions before the first input edge are left out, with a note} -body {
-    # the synthetic strobe starts high and falls at 30 ps, before the first
-    # input rise at 100 ps: one transition left out, figures as in loop-1
-    set r [run_in [file join $work loopA] $loopscript 0.7]
-    set out [dict get $r out]
-    list [dict get $r rc] \
-        [regexp {note: 1 strobe transition\(s\) before the first input rising edge at 100\.0 ps \(start state settling, first at 30\.0 ps\)} $out] \
-        [dict get [figures $out] edge_errors] [dict get [figures $out] min_pulse_pct]
-} -result {0 1 2 40.00}
-
-test loop-2d {the real start: a rise, then a fall, before the first input edge; both left out} -body {
-    # strobe low, rises at 10 ps and falls at 60 ps (the real run rose at
-    # 10.5 ps and fell before the first input rise): counted, the 50 ps pulse
-    # would be a 20% shortest pulse
-    lassign [run_loop loopS [loop_rows sched [main_sched] missing {8} runt {16} start risefall] 0.7] rc f out
-    list $rc [regexp {note: 2 strobe transition\(s\) before the first input rising edge at 100\.0 ps \(start state settling, first at 10\.0 ps\)} $out] \
-        [dict get $f min_pulse_pct] [dict get $f edge_errors] [dict get $f placement_err_ps] [dict get $f locked]
-} -result {0 1 40.00 2 5.000 1}
-
-test loop-3 {a negative worst phase error in the window's second cycle, and a broken lock} -body {
-    # cycle 45 at m1 = 6, f1 = 12: e = -9 ps, |e| above the +5 ps of the
-    # others; two more coarse steps (7 -> 6 -> 7). Cycle 45 is in the last 16
-    # cycles and not in the last 12: a 12-cycle window would read 5
-    set s [lreplace [main_sched] 45 45 {6 12}]
-    lassign [run_loop loopC [loop_rows sched $s missing {8} runt {16}] 0.7] rc f
-    list [dict get $f placement_err_ps] [dict get $f locked] [dict get $f lsb_ps] \
-        [dict get $f edge_errors] [dict get $f coarse_steps]
-} -result {9.000 0 2.000 2 4}
-
-test loop-4 {an extra pulse: edge errors and the shortest pulse} -body {
-    # glitch of 20 ps in cycle 20 (8% of T) plus the missing pulse of cycle 8
-    lassign [run_loop loopD [loop_rows sched [main_sched] missing {8} glitch {20}] 0.7] rc f
-    list [dict get $f edge_errors] [dict get $f min_pulse_pct] [dict get $f placement_err_ps]
-} -result {4 8.00 5.000}
-
-test loop-5 {no fine-only change: lsb not measured, a note, locked 0} -body {
-    set s {}
-    for {set k 0} {$k < 61} {incr k} { lappend s [expr {$k < 31 ? {6 15} : {7 0}}] }
-    lassign [run_loop loopB [loop_rows sched $s] 0.7] rc f out
-    list $rc [regexp -line {^note: lsb_ps not measured} $out] [dict exists $f lsb_ps] \
-        [dict get $f locked] [dict get $f coarse_steps] [dict get $f placement_err_ps] \
-        [dict get $f f1_end] [dict get $f m1_end] [dict get $f edge_errors]
-} -result {0 1 0 0 1 3.000 0 7 0}
-
-test loop-6 {a strobe that moves earlier than its first rise has no edge error} -body {
-    # e = 15 ps for 10 cycles at m1 7, f1 9 (cycle 5 at m1 6, e = -15: a
-    # coarse step out and back, so that the logic's cs is above 0), then
-    # tracking at 3, 5 ps, 12 ps earlier than the first rise; strobe low from
-    # the start
-    set s [lrepeat 10 {7 9}]
-    lset s 5 {6 9}
-    for {set k 10} {$k < 61} {incr k} { lappend s [list 7 [expr {($k / 4) % 2 ? 4 : 3}]] }
-    lassign [run_loop loopE [loop_rows sched $s start low] 0.7] rc f
-    list $rc [dict get $f edge_errors] [dict get $f placement_err_ps] [dict get $f locked] \
-        [dict get $f coarse_steps]
-} -result {0 0 5.000 1 2}
-
-# The tracking of decision D4 (--track): the set path follows decimated,
-# the bang-bang runs on the period path. Schedule: the set path one step
-# short of an overflow, (6, 15) e = -3 for cycles 0..7, the coarse step to
-# (7, 1) e = -1 for 8..15, a fine step to (7, 2) e = +1 from 16 to the end;
-# f2 dithers 7, 8 (four cycles each) throughout.
-proc track_sched {} {
-    set s {}
-    for {set k 0} {$k < 61} {incr k} { lappend s [expr {$k < 8 ? {6 15} : ($k < 16 ? {7 1} : {7 2})}] }
-    return $s
-}
-proc track_f2 {{dither 1}} {
-    set f {}
-    for {set k 0} {$k < 61} {incr k} { lappend f [expr {$dither && ($k / 4) % 2 ? 8 : 7}] }
-    return $f
-}
-test loop-track-1 {--track: a steady set path after its coarse step, f2 dithering: locked, the shortest pulse and edges given} -body {
-    lassign [run_loop loopT1 [loop_rows sched [track_sched] f2 [track_f2] start low] 0.7 --track] rc f out
-    list $rc [dict get $f placement_err_ps] [dict get $f locked] [dict get $f lsb_ps] [dict get $f min_pulse_pct] \
-        [dict get $f edge_errors] [dict get $f coarse_steps] [dict get $f m1_end] [dict get $f f1_end]
-} -result {0 1.000 1 2.000 50.00 0 1 7 2}
-test loop-track-2 {--track: f2 that never turns is no lock, with the note naming f2 and its 48-cycle window} -body {
-    lassign [run_loop loopT2 [loop_rows sched [track_sched] f2 [track_f2 0] start low] 0.7 --track] rc f out
-    list $rc [dict get $f locked] \
-        [regexp -line {^note: locked = 0: f2 \(the period path's bang-bang\) made no reversal in the last 48 cycles} $out] \
-        [dict get $f placement_err_ps]
-} -result {0 0 1 1.000}
-test loop-track-2b {--track: f2 turning once, at cycle 20 (inside the last 48 cycles, before the last 16), is a lock; turning at cycle 8 (before the last 48) is not} -body {
-    # input rises k = 0..60; the last 48 cycles span rises 12..60; f2 falls
-    # one code every 4 cycles from 9 to cycle kt, then rises one every 8
-    # (at most 13: no wrap past 15)
-    proc slew_turn {kt} {
-        set f {}
-        for {set k 0} {$k < 61} {incr k} { lappend f [expr {$k < $kt ? 9 - $k / 4 : 9 - $kt / 4 + ($k - $kt) / 8}] }
-        return $f
-    }
-    lassign [run_loop loopT2b [loop_rows sched [track_sched] f2 [slew_turn 20] start low] 0.7 --track] rc f out
-    lassign [run_loop loopT2c [loop_rows sched [track_sched] f2 [slew_turn 8] start low] 0.7 --track] rc2 f2 out2
-    list $rc [dict get $f locked] $rc2 [dict get $f2 locked] [regexp -line {^note: locked = 0: f2 } $out2]
-} -result {0 1 0 0 1}
-test loop-track-lag {--track: the strobe follows each code change five rises late (the landing while clk_log is low); the fine step is read after the lag, 2 ps, where one dropped rise reads 4} -body {
-    # track_sched (e = -3, -1, +1 ps for (6,15), (7,1), (7,2)) with the
-    # strobe keeping the old phase for the first five rises of each new code
-    set eoff {}
-    foreach k0 {8 16} { for {set k $k0} {$k < $k0 + 5} {incr k} { dict set eoff $k -2 } }
-    lassign [run_loop loopTL [loop_rows sched [track_sched] f2 [track_f2] eoff $eoff start low] 0.7 --track] rc f out
-    lassign [run_loop loopTL1 [loop_rows sched [track_sched] f2 [track_f2] eoff $eoff start low] 0.7] rc1 f1 out1
-    list $rc [dict get $f lsb_ps] [dict get $f placement_err_ps] [dict get $f locked] $rc1 [dict get $f1 lsb_ps]
-} -result {0 2.000 1.000 1 0 4.000}
-
-# The probe of a set path that steps one code every 12 cycles: m1 7, f1 1
-# from cycle 0 and one code up every 12 cycles to 5 (cycles 48 .. 60), so
-# that f1 steps 4 to 5 inside the last 16 cycles (44 .. 59); f2 dithers.
-# Phases in the window: 5 ps (4 rises) and 7 ps (12): within lsb 2 of their
-# mean 6.5, so is_locked alone passes it, and f2 turns: without the set
-# path's own test the lock read 1, with the placement 7 ps.
-proc probe_sched {} {
-    set s {}
-    for {set k 0} {$k < 61} {incr k} { lappend s [list 7 [expr {min(5, 1 + $k / 12)}]] }
-    return $s
-}
-test loop-track-probe {--track: a set path stepping one code every 12 cycles (f1 4 to 5 in the last 16) is no lock, with the note naming the set path} -body {
-    lassign [run_loop loopTP [loop_rows sched [probe_sched] f2 [track_f2] start low] 0.7 --track] rc f out
-    list $rc [dict get $f locked] [dict get $f placement_err_ps] [dict get $f lsb_ps] \
-        [regexp -line {^note: locked = 0: the set path \(m1, f1\) moved at input rise 48 of 61, to \(7, 5\): the strobe follows the held code over the last 7 cycles, not the 16 that the lock needs$} $out]
-} -result {0 0 7.000 2.000 1}
-test loop-track-settle {--track: the set path's last move at rise 39 leaves 16 settled cycles (lock), at rise 42 (f1 steady at every rise of the window, the strobe five rises behind) 13 (no lock)} -body {
-    # track_sched with f1 2 -> 3 at rise kt (e 1 -> 3 ps)
-    proc late_step {kt} {
-        set s [track_sched]
-        for {set k $kt} {$k < 61} {incr k} { lset s $k {7 3} }
-        return $s
-    }
-    lassign [run_loop loopTS1 [loop_rows sched [late_step 39] f2 [track_f2] start low] 0.7 --track] rc1 f1
-    lassign [run_loop loopTS2 [loop_rows sched [late_step 42] f2 [track_f2] start low] 0.7 --track] rc2 f2 out2
-    list $rc1 [dict get $f1 locked] [dict get $f1 placement_err_ps] $rc2 [dict get $f2 locked] \
-        [regexp -line {^note: locked = 0: the set path \(m1, f1\) moved at input rise 42 of 61, to \(7, 3\): the strobe follows the held code over the last 13 cycles} $out2]
-} -result {0 1 3.000 0 0 1}
-
-# loop_settled on a loop_rows run: writes its wave, reads it back
-proc settled_of {name run args} {
-    global work
-    set dir [file join $work $name]
-    write_loop $dir $run
-    set names {clk_in strobe i_core m1_0 m1_1 m1_2 m1_3 f1_0 f1_1 f1_2 f1_3}
-    for {set b 0} {$b < 16} {incr b} { lappend names q_$b }
-    meas::loop_settled [meas::read_wrdata [file join $dir loop_wave.txt] $names] 0.7 {*}$args
-}
-proc ps {x} { format %.1f [expr {$x * 1e12}] }
-test settled-1 {loop_settled: the last move at rise 16 (track_sched), held to rise 60: 39 settled cycles from rise 21; both windows} -body {
-    set r [settled_of setA [loop_rows sched [track_sched] start low]]
-    list [dict get $r moved] [dict get $r k_move] [ps [dict get $r t_move]] [dict get $r m1] [dict get $r f1] \
-        [ps [dict get $r t_settled]] [dict get $r settled_cycles] [dict get $r settled] \
-        [lmap x [dict get $r window] {ps $x}] [lmap x [dict get $r first_window] {ps $x}]
-} -result {1 16 4100.0 7 2 5350.0 39 1 {11100.0 15100.0} {5350.0 9350.0}}
-test settled-2 {loop_settled: 16 settled cycles are enough, 15 are not; lag and nsettle are the arguments} -body {
-    set s [track_sched]
-    for {set k 40} {$k < 61} {incr k} { lset s $k {7 3} }
-    set run [loop_rows sched $s start low]
-    set a [settled_of setB $run]
-    set b [settled_of setB2 $run 16 4]
-    set c [settled_of setB3 $run 15]
-    list [dict get $a k_move] [dict get $a settled_cycles] [dict get $a settled] [dict get $a window] \
-        [dict get $b settled_cycles] [dict get $b settled] [dict get $c settled]
-} -result {40 15 0 {} 16 1 1}
-test settled-3 {loop_settled: a move of m1 alone is a move, read as a tap index (m1 Gray-ordered in the wave); no move at all keeps k_move 0} -body {
-    set s [lrepeat 61 {7 2}]
-    for {set k 30} {$k < 61} {incr k} { lset s $k {8 2} }
-    set a [settled_of setC [loop_rows sched $s start low]]
-    set b [settled_of setC2 [loop_rows sched [lrepeat 61 {7 2}] start low]]
-    list [dict get $a moved] [dict get $a k_move] [dict get $a m1] [dict get $a settled_cycles] \
-        [dict get $b moved] [dict get $b k_move] [dict get $b settled_cycles] [dict get $b settled]
-} -result {1 30 8 25 0 0 55 1}
-test settled-4 {loop_settled: a run that ends before the lag is over has no settled rise} -body {
-    set s [track_sched]
-    lset s 58 {7 3}; lset s 59 {7 3}; lset s 60 {7 3}
-    set r [settled_of setD [loop_rows sched $s start low]]
-    list [dict get $r k_move] [dict get $r t_settled] [dict get $r settled_cycles] [dict get $r settled]
-} -result {58 {} 0 0}
-test settled-5 {loop_settled: a missing code bit, too few input rises, a bad vdd, nsettle or lag fail} -body {
-    set w [dict create t {0 1e-12 2e-12} clk_in {0 0.7 0.7}]
-    foreach k {m1_0 m1_1 m1_2 m1_3 f1_0 f1_1 f1_2 f1_3} { dict set w $k {0 0 0} }
-    set out {}
-    foreach {ww v n l} [list [dict remove $w f1_3] 0.7 16 5  $w 0.7 16 5  $w 0 16 5  $w 0.7 -1 5  $w 0.7 16 x] {
-        lappend out [catch {meas::loop_settled $ww $v $n $l} msg] $msg
-    }
-    set out
-} -result {1 {meas::loop_settled: the waveforms have no f1_3} 1 {meas::loop_settled: the input has 1 rising edge(s), 2 needed} 1 {meas::loop_settled: vdd '0' is not a positive number} 1 {meas::loop_settled: nsettle '-1' is not a non-negative integer} 1 {meas::loop_settled: lag 'x' is not a non-negative integer}}
-
-test loop-track-3 {the same run without --track: the lock asks f1 to turn, which the decimated set path does not} -body {
-    lassign [run_loop loopT3 [loop_rows sched [track_sched] f2 [track_f2] start low] 0.7] rc f out
-    list $rc [dict get $f locked] [regexp -line {^note: locked = 0: f1 made no reversal in the last 16 cycles} $out]
-} -result {0 0 1}
-test loop-track-4 {--track: a coarse step of the period path alone (cs 1, m1 steady) gives no shortest pulse or edges; without --track it does} -body {
-    set s [lrepeat 61 {7 2}]
-    lassign [run_loop loopT4 [loop_rows sched $s f2 [track_f2] csx {20} start low] 0.7 --track] rc f out
-    lassign [run_loop loopT4b [loop_rows sched $s f2 [track_f2] csx {20} start low] 0.7] rc2 f2 out2
-    list $rc [dict exists $f min_pulse_pct] [dict exists $f edge_errors] \
-        [regexp -line {^note: min_pulse_pct and edge_errors not given: the strobe path's select m1 made no coarse step} $out] \
-        [dict get $f locked] $rc2 [dict exists $f2 min_pulse_pct] [dict get $f2 edge_errors]
-} -result {0 0 0 1 0 0 1 0}
-
-test loop-nostep {no coarse step (cs = 0): min_pulse_pct and edge_errors missing, with a note} -body {
-    set s {}
-    for {set k 0} {$k < 61} {incr k} { lappend s [list 7 [expr {($k / 4) % 2 ? 4 : 3}]] }
-    lassign [run_loop loopN [loop_rows sched $s] 0.7] rc f out
-    list $rc [dict exists $f min_pulse_pct] [dict exists $f edge_errors] \
-        [regexp -line {^note: min_pulse_pct and edge_errors not given: the logic applied no coarse step} $out] \
-        [dict get $f placement_err_ps] [dict get $f locked] [dict get $f coarse_steps]
-} -result {0 0 0 1 5.000 1 0}
-
-test loop-lock-slew {a loop slewing one fine step an update is not locked, though within lsb of its mean} -body {
-    # last 16 cycles f1 = 3 (8 rises, e 3), then 4 (8 rises, e 5): mean 4,
-    # deviations 1 <= lsb 2, but f1 never turns
-    set s [main_sched]
-    for {set k 44} {$k < 61} {incr k} { lset s $k [list 7 [expr {$k < 52 ? 3 : 4}]] }
-    lassign [run_loop loopL1 [loop_rows sched $s] 0.7] rc f out
-    list $rc [dict get $f locked] [regexp -line {^note: locked = 0: f1 made no reversal in the last 16 cycles} $out] \
-        [dict get $f placement_err_ps] [dict get $f lsb_ps]
-} -result {0 0 1 5.000 2.000}
-
-test loop-lock-cs {a coarse step applied by the logic in the window breaks the lock, with m1 unchanged} -body {
-    # cs steps 2 -> 3 at cycle 50, m1 stays 7
-    lassign [run_loop loopL2 [loop_rows sched [main_sched] csx {50}] 0.7] rc f out
-    list $rc [dict get $f locked] \
-        [regexp -line {^note: locked = 0: the logic applied a coarse step in the last 16 cycles \(cs 2 to 3\)} $out] \
-        [dict get $f placement_err_ps]
-} -result {0 0 1 5.000}
-
-test loop-lock-m1 {--model: an m1 change in the window breaks the lock, though the phase holds} -body {
-    # last 16 cycles: m1 7 f1 1 (e -1, 8 rises), m1 7 f1 0 (e -3, 4), then
-    # m1 6 f1 15 (e -3, 4): mean -2, deviations 1; f1 turns 1, 0, 15
-    set s [main_sched]
-    for {set k 44} {$k < 61} {incr k} { lset s $k [expr {$k < 52 ? {7 1} : ($k < 56 ? {7 0} : {6 15})}] }
-    set dir [file join $work loopL3]
-    write_loop $dir [loop_rows sched $s] codes
-    set r [run_in $dir $loopscript 0.7 --model]
-    set f [figures [dict get $r out]]
-    list [dict get $r rc] [dict get $f locked] \
-        [regexp -line {^note: locked = 0: m1 changed in the last 16 cycles$} [dict get $r out]] \
-        [dict get $f placement_err_ps] [dict get $f lsb_ps]
-} -result {0 0 1 3.000 2.000}
-
-test loop-lock-tol {one phase between one and two fine steps from the mean breaks the lock} -body {
-    # cycle 50 at f1 = 5: e = 7; mean 4.25, deviation 2.75: above lsb 2 and
-    # below twice it
-    set s [lreplace [main_sched] 50 50 {7 5}]
-    lassign [run_loop loopL4 [loop_rows sched $s] 0.7] rc f out
-    list $rc [dict get $f locked] [dict get $f placement_err_ps] \
-        [regexp -line {^note: locked = 0: a phase of the last 16 cycles lies more than lsb_ps from their mean$} $out]
-} -result {0 0 7.000 1}
-
-test loop-lock-mean {the lock is judged about the mean of the phases, not their median} -body {
-    # last 16 cycles: 9 rises at e = 3 and 7 at e = 6 (f1 = 4 with 1 ps more):
-    # mean 4.3125, largest deviation 1.6875 <= lsb 2; about the median 3 it
-    # would be 3
-    set s [lreplace [main_sched] 44 44 {7 3}]
-    set eoff {}
-    foreach k {45 46 47 52 53 54 55} { dict set eoff $k 1.0 }
-    lassign [run_loop loopL5 [loop_rows sched $s eoff $eoff] 0.7] rc f
-    list $rc [dict get $f locked] [dict get $f placement_err_ps] [dict get $f lsb_ps]
-} -result {0 1 6.000 2.000}
-
-test loop-late-code {codes are sampled at the input rise, not at the strobe's: a code change between the two} -body {
-    # the step to m1 = 8 at cycle 60 lands after the input rise of cycle 59
-    # and before its strobe rise, which still follows m1 = 7: sampled at the
-    # input rise, rise 59 reads m1 = 7 (2 steps, locked); at the strobe's
-    # rise it would read 8 (3 steps, not locked)
-    set s [lreplace [main_sched] 60 60 {8 4}]
-    lassign [run_loop loopT [loop_rows sched $s late {60}] 0.7] rc f
-    list $rc [dict get $f coarse_steps] [dict get $f locked] [dict get $f m1_end] [dict get $f placement_err_ps]
-} -result {0 2 1 8 5.000}
-
-# ---------------------------------------------------------------- a run that can't give figures
-
-# garble: the main run with its wave rows replaced, through loop_post.tcl
-proc garble {name rows} {
-    global main_run
-    lassign [run_loop $name [dict replace $main_run wave $rows] 0.7] rc f out err
-    list $rc $out $err
-}
-
-test loop-end-1 {a wave that ends before the deck's stop time fails with no figure} -body {
-    lassign [run_loop loopX1 [dict replace $main_run tstop 15.3e-9] 0.7] rc f out err
-    list $rc $out [string match {*loop_wave ends at 15160.0 ps, before the deck's stop time 15300.0 ps: the run did not reach its end*} $err]
-} -result {1 {} 1}
-
-test loop-end-2 {a codes file that ends early fails with no figure} -body {
-    lassign [run_loop loopX2 [dict replace $main_run codes [lrange [dict get $main_run codes] 0 end-40]] 0.7] rc f out err
-    list $rc $out [string match {*loop_codes ends at*the run did not reach its end*} $err]
-} -result {1 {} 1}
-
-test loop-end-3 {a missing or garbled stop file fails with no figure} -body {
-    set dir [file join $work loopX3]
-    write_loop $dir $main_run stop
-    set a [run_in $dir $loopscript 0.7]
-    write_file [file join $dir loop_stop.txt] "tstop = 1.5e-8s\n"
-    set b [run_in $dir $loopscript 0.7]
-    list [dict get $a rc] [dict get $a out] [string match {*cannot read loop_stop.txt*} [dict get $a err]] \
-        [dict get $b rc] [dict get $b out] [string match {*expected `NAME = NUMBER`*} [dict get $b err]]
-} -result {1 {} 1 1 {} 1}
-
-test loop-end-4 {a transistor run without its codes file fails with no figure} -body {
-    set dir [file join $work loopX4]
-    write_loop $dir $main_run codes
-    set r [run_in $dir $loopscript 0.7]
-    list [dict get $r rc] [dict get $r out] [string match {*cannot read loop_codes.txt*} [dict get $r err]]
-} -result {1 {} 1}
-
-test loop-start-late {pulses missing at the start (the first 20) fail with no figure} -body {
-    set miss {}
-    for {set k 0} {$k < 20} {incr k} { lappend miss $k }
-    lassign [run_loop loopX5 [loop_rows sched [main_sched] missing $miss] 0.7] rc f out err
-    list $rc $out [string match {*strobe's first rise comes 20.* periods after the first input rise*missing at the start*} $err]
-} -result {1 {} 1}
-
-test loop-power-sign {core power at or below zero fails with no figure} -body {
-    lassign [run_loop loopX6 [loop_rows sched [main_sched] isign 1] 0.7] rc1 f out1 err1
-    lassign [run_loop loopX7 [loop_rows sched [main_sched] isign 0] 0.7] rc2 f out2 err2
-    list $rc1 $out1 [string match {*core power -1.512 mW is not above zero*} $err1] $rc2 $out2 \
-        [string match {*core power *0 mW is not above zero*} $err2]
-} -result {1 {} 1 1 {} 1}
-
-test loop-bad-1 {a short row fails with its line number and no figure} -body {
-    set row [lindex $main_rows 100]
-    lassign [garble bad1 [lreplace $main_rows 100 100 [join [lrange [split $row " "] 0 end-1] " "]]] rc out err
-    list $rc $out [string match {*line 101 has 53 columns, expected 54*} $err]
-} -result {1 {} 1}
-
-test loop-bad-2 {a non-number fails} -body {
-    set row [split [lindex $main_rows 200] " "]
-    lassign [garble bad2 [lreplace $main_rows 200 200 [join [lreplace $row 5 5 abc] " "]]] rc out err
-    list $rc $out [string match {*line 201: 'abc' is not a number*} $err]
-} -result {1 {} 1}
-
-test loop-bad-3 {time out of order fails} -body {
-    set rows [lreplace $main_rows 300 301 [lindex $main_rows 301] [lindex $main_rows 300]]
-    lassign [garble bad3 $rows] rc out err
-    list $rc $out [string match {*line 302: time * does not increase*} $err]
-} -result {1 {} 1}
-
-test loop-bad-4 {one row fails} -body {
-    lassign [garble bad4 [lrange $main_rows 0 0]] rc out err
-    list $rc $out [string match {*at least 2 needed*} $err]
-} -result {1 {} 1}
-
-test loop-bad-5 {a missing wave file fails} -body {
-    set dir [file join $work bad5]
-    write_loop $dir $main_run wave
-    set r [run_in $dir $loopscript 0.7]
-    list [dict get $r rc] [dict get $r out] [string match {*cannot read loop_wave.txt*} [dict get $r err]]
-} -result {1 {} 1}
-
-test loop-bad-6 {a missing or garbled vdd fails} -body {
-    set a [run_in [file join $work loopA] $loopscript]
-    set b [run_in [file join $work loopA] $loopscript 0.7x]
-    list [dict get $a rc] [dict get $a out] [string match {*supply voltage is missing*} [dict get $a err]] \
-        [dict get $b rc] [dict get $b out]
-} -result {1 {} 1 1 {}}
-
-test loop-bad-7 {the threshold follows vdd: at vdd 1.4 (threshold 0.7) no edge is seen, and it fails} -body {
-    set r [run_in [file join $work loopA] $loopscript 1.4]
-    list [dict get $r rc] [dict get $r out]
-} -result {1 {}}
-
-test loop-bad-8 {fewer than 60 input rises (a run cut short or too short) fail} -body {
-    lassign [run_loop bad8 [loop_rows ncyc 59 sched [lrange [main_sched] 0 58]] 0.7] rc f out err
-    list $rc $out [string match {*59 input rising edges, the run needs at least 60*} $err]
-} -result {1 {} 1}
-
-test loop-bad-9 {a strobe that never rises fails} -body {
-    lassign [garble bad9 [dict get [loop_rows sched [main_sched] flat 1] wave]] rc out err
-    list $rc $out [string match {*strobe has no rising edge*} $err]
-} -result {1 {} 1}
 
 file delete -force $work
 cleanupTests

@@ -21,20 +21,20 @@
 # verdict. Exits 1 when a mutant survived, 0 when every one was caught.
 #
 # Mutants (file: what changes; the tests meant to catch it)
-#   meas.tcl
-#     power8          power over the last 8 cycles, not 16   loop-1, loop-power-sign
-#     tol2_call       lock tolerance 2 * lsb (in the call)   loop-lock-tol
-#     tol2_proc       lock tolerance 2 * lsb (in is_locked)  lock-2, lock-3, loop-lock-tol
-#     code_at_ts      m1 sampled at the strobe's rise        loop-late-code
-#     code_at_ts_all  m1 and f1 sampled at the strobe's rise loop-late-code
-#     median          is_locked about the median             lock-3, loop-lock-mean, loop-lock-tol
-#     window12        a 12-cycle window                      loop-1, loop-3, loop-lock-* and more
-#     start_rise      a start-state rise before the first    loop-2d
-#                     input edge kept
-#     settle_off      --track lock without the set path's    loop-track-probe, loop-track-settle
-#                     own test (the probe's locked = 1)
-#     settle_lag0     the set path's lag of 5 rises dropped  loop-track-settle
-#     settle_count    settled cycles counted one too many    settled-1, settled-2
+#   meas.tcl (meas::loop_figures_unpark and what it calls)
+#     power8          power over the last 8 cycles, not 16   unpark-18
+#     tol2_call       lock tolerance 2 * lsb (in the call)   unpark-3
+#     tol2_proc       lock tolerance 2 * lsb (in is_locked)  lock-2, lock-3, unpark-3
+#     code_at_ts      codes sampled at the strobe's rise     unpark-17
+#     median          is_locked about the median             lock-3
+#     window12        a 12-cycle window                      unpark-6
+#     start_edge      strobe edges before the first input    unpark-16
+#                     rise counted as parked edges
+#     settle_off      no check that the set path settled     unpark-6
+#                     before the window
+#     settle_lag0     the set path's lag of 5 rises dropped  settle-2, unpark-5
+#     step_count      the strobe's coarse steps counted on   unpark-11, unpark-12
+#                     f1 changes, not m1's
 #   modelfig.tcl
 #     late_start      edge_errors' windows start at the      edges-late, edges-late-seg
 #                     input rise before the strobe's first
@@ -52,27 +52,22 @@
 #                     held no edge
 #     gate_clr        gate_segments without lor's clear      gate-seg-1, gate-seg-2
 #
-# Recorded on this machine, in two parts run side by side on the tree of
-# commit e5d8c7b (`bash tests/mutations.sh power8 tol2_call tol2_proc
-# code_at_ts code_at_ts_all median window12 start_rise settle_off
-# settle_lag0` and `bash tests/mutations.sh settle_count late_start
-# late_bound empty_seg empty_parked after_last no_continue stopped_kept
-# gate_clr`; the unmutated copy gave tcltest 276 passed, 0 failed in each),
-# failing tests in brackets:
-#   caught: power8 (loop-1, loop-power-sign), tol2_call (loop-lock-tol),
-#     tol2_proc (lock-2, lock-3, loop-lock-tol), code_at_ts and
-#     code_at_ts_all (loop-late-code), median (lock-3, loop-lock-mean,
-#     loop-lock-tol, loop-track-probe), window12 (11 tests: loop-1, loop-3,
-#     loop-lock-*, loop-power-sign, loop-track-3, loop-track-probe,
-#     loop-track-settle), start_rise (loop-2d), settle_off and settle_lag0
-#     (loop-track-probe, loop-track-settle), settle_count
-#     (loop-track-probe, loop-track-settle, settled-1 to -3), late_start and
-#     late_bound (edges-late, edges-late-seg, gate-seg-2), empty_seg and
-#     empty_parked (edges-empty), after_last (pulse-5), no_continue
-#     (edges-late, gate-seg-2, grid-1), gate_clr (gate-seg-1, gate-seg-2);
-#   survived: stopped_kept. Test edges-5b was added for it (commit 13d85e7),
-#   and `bash tests/mutations.sh stopped_kept` on that tree (unmutated: 277
-#   passed, 0 failed) caught it (edges-5b). Every mutant is caught.
+# Recorded on this machine. The modelfig.tcl mutants, in two parts run side
+# by side on the tree of commit e5d8c7b (`bash tests/mutations.sh ...`; the
+# unmutated copy gave tcltest 276 passed, 0 failed in each), failing tests in
+# brackets: caught: late_start and late_bound (edges-late, edges-late-seg,
+# gate-seg-2), empty_seg and empty_parked (edges-empty), after_last
+# (pulse-5), no_continue (edges-late, gate-seg-2, grid-1), gate_clr
+# (gate-seg-1, gate-seg-2), stopped_kept (edges-5b, added for it in commit
+# 13d85e7). The meas.tcl mutants were retargeted from meas::loop_figures to
+# meas::loop_figures_unpark when the former went (no bench ran it); each was
+# applied in a scratch copy and run against tests/loop_unpark.test and
+# tests/meas.test only (not through this script): power8 (unpark-18),
+# tol2_call (unpark-3), tol2_proc (lock-2, lock-3, unpark-3), code_at_ts
+# (unpark-17), median (lock-3), window12 (unpark-6, unpark-18), start_edge
+# (unpark-16), settle_off (unpark-6), settle_lag0 (settle-2, unpark-5,
+# unpark-6, unpark-17), step_count (unpark-5; it survived until unpark-5
+# checked strobe_coarse_steps). Every mutant is caught.
 set -u
 src=$(cd "$(dirname "$0")/.." && pwd)
 scratch=${TMPDIR:-/tmp}/loquart_mutations_$$
@@ -139,19 +134,15 @@ PY
 
 M=scripts/meas.tcl
 mut power8  $M 'set power [avg_power $t [dict get $w i_core] $vdd $wa $wb]' 'set power [avg_power $t [dict get $w i_core] $vdd {*}[last_cycles $in_r 8]]'
-mut tol2_call $M '[is_locked $es_last $lsb]' '[is_locked $es_last [expr {2 * $lsb}]]'
+mut tol2_call $M '[is_locked $es $lsb]' '[is_locked $es [expr {2 * $lsb}]]'
 mut tol2_proc $M 'if {abs($e - $mean) > $lsb} { return 0 }' 'if {abs($e - $mean) > 2 * $lsb} { return 0 }'
-mut code_at_ts $M 'lappend mb [sample_at $t [dict get $w $n] $tin]' 'lappend mb [sample_at $t [dict get $w $n] $ts]'
-mut code_at_ts_all $M '[dict get $w $n] $tin]' '[dict get $w $n] $ts]'
+mut code_at_ts $M 'set sc [lmap p $pe {apply $code_at [lindex $p 1]}]' 'set sc [lmap p $pe {apply $code_at [lindex $p 0]}]'
 mut median $M 'set mean [expr {[tcl::mathop::+ {*}$es] / double([llength $es])}]' 'set mean [median $es]'
 mut window12 $M 'set ncyc 16' 'set ncyc 12'
-mut start_rise $M 'set st_r [lmap x $st_r {expr {$x >= $t_in0 ? $x : [continue]}}]
-    set st_f [lmap x $st_f {expr {$x >= $t_in0 ? $x : [continue]}}]
-    if {[llength $st_r] == 0} { error "meas::loop_figures: the strobe has no rising edge" }' 'set st_f [lmap x $st_f {expr {$x >= $t_in0 ? $x : [continue]}}]
-    if {[llength $st_r] == 0} { error "meas::loop_figures: the strobe has no rising edge" }'
-mut settle_off $M 'if {![dict get $st settled]} {' 'if {0} {'
-mut settle_lag0 $M 'set st [loop_settled $w $vdd $ncyc 5]' 'set st [loop_settled $w $vdd $ncyc 0]'
-mut settle_count $M 'set cyc [expr {max(0, $n - 1 - $kset)}]' 'set cyc [expr {max(0, $n - $kset)}]'
+mut start_edge $M 'if {$x >= $t_in0 && $x < $t_en} { incr parked }' 'if {$x < $t_en} { incr parked }'
+mut settle_off $M 'if {$tin_s > $wa} {' 'if {0} {'
+mut settle_lag0 $M 'return [expr {$last == 0 ? 0 : $last + 5}]' 'return [expr {$last == 0 ? 0 : $last}]'
+mut step_count $M 'if {[lindex $a 0] != [lindex $b 0]} {' 'if {[lindex $a 1] != [lindex $b 1]} {'
 F=model/modelfig.tcl
 mut late_start $F 'set tin_u [blk_first_after $in_rises [expr {$u - 1e-18}]]' 'set tin_u [expr {$ts0 eq {} ? {} : [meas::latest_before $in_rises $ts0]}]'
 mut late_bound $F 'proc mfig::edge_errors {in_rises st_rises st_falls segs tend {maxlat 2}} {' 'proc mfig::edge_errors {in_rises st_rises st_falls segs tend {maxlat 3}} {'
