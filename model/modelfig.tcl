@@ -520,7 +520,7 @@ proc mfig::placement_err_pct {p_model p_tran} {
 }
 
 # set_step: one step of a path's codes as the logic takes it (rtl/
-# sequencer.sv, step_code): up, f + 1, or at f = 15 a coarse step
+# sequencer.sv, step_code; the loop bench's step run, lstate::step_start): up, f + 1, or at f = 15 a coarse step
 # (m + 1, 16 - CPC); down, f - 1, or at f = 0 (m - 1, CPC - 1). Returns
 # {m f}; fails past the coarse ends (0 and 15), which the logic clamps.
 proc mfig::set_step {m f cpc up} {
@@ -532,55 +532,4 @@ proc mfig::set_step {m f cpc up} {
     if {$f > 0} { return [list $m [expr {$f - 1}]] }
     if {$m <= 0} { error "mfig::set_step: a step down from m 0, f 0 is clamped" }
     return [list [expr {$m - 1}] [expr {$cpc - 1}]]
-}
-
-# set_preset: the loop bench's start of the set path, from the locked state
-# (m1, f1, e) of the model at the corner: the set code one fine step short of
-# an overflow (f1 = 15) or an underflow (f1 = 0), d codes (2 <= d <= CPC + 1)
-# from the locked code X = m1 CPC + f1, with the follower's steps e moved by
-# d against it, so that the follower steps the set path d times back to X
-# (the first step the coarse step):
-#   overflow:  m_o = floor((X - 17) / CPC), start (m_o, 15), d = X - 15 - m_o CPC,
-#              e_start = e - d (the follower steps up)
-#   underflow: m_u = ceil((X + 2) / CPC), start (m_u, 0), d = m_u CPC - X,
-#              e_start = e + d (the follower steps down)
-# After the d steps the code is X again, in cells and codes (m_end, f_end);
-# shift = |m_end - m1| is how many cells the code's split moved, each worth
-# the CPC rounding (CPC against the true codes a cell). The direction with
-# the smaller shift is taken, then the smaller d, then overflow. A direction
-# whose start lies outside the coarse range 0..15, or whose e_start leaves
-# -128..127, is not taken. Returns a dict: m1 f1 xoff (the start), d, dir
-# (up or down), m_end f_end shift. Fails on codes out of range or when no
-# direction serves.
-proc mfig::set_preset {m1 f1 cpc xoff} {
-    foreach {n v lo hi} [list m1 $m1 0 15 f1 $f1 0 15 cpc $cpc 2 15 xoff $xoff -128 127] {
-        if {![string is integer -strict $v] || $v < $lo || $v > $hi} { error "mfig::set_preset: $n '$v' is not an integer in $lo..$hi" }
-    }
-    set X [expr {$m1 * $cpc + $f1}]
-    set best {}
-    foreach dir {up down} {
-        if {$dir eq "up"} {
-            set m0 [expr {($X - 17) / $cpc}]
-            set f0 15
-            set d [expr {$X - 15 - $m0 * $cpc}]
-            set e0 [expr {$xoff - $d}]
-        } else {
-            set m0 [expr {-((-($X + 2)) / $cpc)}]
-            set f0 0
-            set d [expr {$m0 * $cpc - $X}]
-            set e0 [expr {$xoff + $d}]
-        }
-        if {$m0 < 0 || $m0 > 15 || $e0 < -128 || $e0 > 127} { continue }
-        set mf [list $m0 $f0]
-        if {[catch {
-            for {set k 0} {$k < $d} {incr k} { set mf [mfig::set_step {*}$mf $cpc [expr {$dir eq "up"}]] }
-        }]} { continue }
-        lassign $mf me fe
-        set shift [expr {abs($me - $m1)}]
-        set c [dict create m1 $m0 f1 $f0 xoff $e0 d $d dir $dir m_end $me f_end $fe shift $shift]
-        if {$best eq {} || $shift < [dict get $best shift] ||
-            ($shift == [dict get $best shift] && $d < [dict get $best d])} { set best $c }
-    }
-    if {$best eq {}} { error "mfig::set_preset: no start one step short of an overflow or underflow serves X = $X (m1 $m1, f1 $f1, CPC $cpc)" }
-    return $best
 }

@@ -627,41 +627,12 @@ test agree-8 {placement_err_pct: 66 against 60 ps is 10%, 60 against 66 is 9.091
     list [f3 [mfig::placement_err_pct 66e-12 60e-12]] [f3 [mfig::placement_err_pct 60e-12 66e-12]] [catch {mfig::placement_err_pct 1e-12 0}]
 } -result {10.000 9.091 1}
 
-# ---- the loop bench's set path start (mfig::set_step, mfig::set_preset)
+# ---- the set path's step (mfig::set_step, the loop bench's step run)
 test loop-step-1 {set_step: up 14 -> 15, up from 15 is the coarse step to 16 - CPC; down from 0 to CPC - 1; the clamped ends fail} -body {
     list [mfig::set_step 5 14 4 1] [mfig::set_step 5 15 4 1] [mfig::set_step 5 15 5 1] \
          [mfig::set_step 5 0 4 0] [mfig::set_step 5 7 4 0] \
          [catch {mfig::set_step 15 15 4 1}] [catch {mfig::set_step 0 0 4 0}]
 } -result {{5 15} {6 12} {6 11} {4 3} {5 6} 1 1}
-test loop-preset-1 {set_preset: X = 5 * 4 + 13 = 33; up: m 4, f 15, d = 2, e - 2, back at (5, 13): no shift, taken before down (m 9, f 0, d 3, shift 0)} -body {
-    mfig::set_preset 5 13 4 0
-} -result {m1 4 f1 15 xoff -2 d 2 dir up m_end 5 f_end 13 shift 0}
-test loop-preset-2 {set_preset: X = 5 * 4 + 2 = 22; down: m 6, f 0, d = 2, e + 2, back at (5, 2): no shift (up would end at (3, 10), 2 cells off)} -body {
-    mfig::set_preset 5 2 4 3
-} -result {m1 6 f1 0 xoff 5 d 2 dir down m_end 5 f_end 2 shift 0}
-test loop-preset-3 {set_preset: X = 26 at CPC 4; down ends at (6, 2), shift 1, up at (3, 14), shift 2: down taken} -body {
-    mfig::set_preset 5 6 4 3
-} -result {m1 7 f1 0 xoff 5 d 2 dir down m_end 6 f_end 2 shift 1}
-test loop-preset-4 {set_preset: the path's d steps end at X in both directions, whatever the split (CPC 5 and 4, several codes)} -body {
-    set bad {}
-    foreach cpc {4 5} {
-        foreach m {1 3 6 12} {
-            foreach f {2 5 8 13} {
-                set p [mfig::set_preset $m $f $cpc 0]
-                set x0 [expr {[dict get $p m1] * $cpc + [dict get $p f1]}]
-                set x1 [expr {[dict get $p m_end] * $cpc + [dict get $p f_end]}]
-                set sgn [expr {[dict get $p dir] eq "up" ? 1 : -1}]
-                if {$x1 != $m * $cpc + $f || $x1 - $x0 != $sgn * [dict get $p d] || [dict get $p d] < 2 || [dict get $p d] > $cpc + 1
-                    || [dict get $p xoff] != -$sgn * [dict get $p d] || [dict get $p f1] != ($sgn > 0 ? 15 : 0)} { lappend bad [list $cpc $m $f $p] }
-            }
-        }
-    }
-    set bad
-} -result {}
-test loop-preset-5 {set_preset: codes out of range fail; at m1 15 only up serves (down would start past 15), at X = 14 only down (up would start below 0)} -body {
-    list [catch {mfig::set_preset 16 0 4 0}] [catch {mfig::set_preset 3 16 4 0}] [catch {mfig::set_preset 3 3 1 0}] \
-         [catch {mfig::set_preset 3 3 4 x}] [dict get [mfig::set_preset 15 13 4 0] dir] [dict get [mfig::set_preset 0 14 4 0] dir]
-} -result {1 1 1 1 up down}
 
 # ---------------------------------------------------------------- line deck segments, strobe deck, land deck, kit cell
 # three segments: clk_pad pulses at 50, 450, 850 ps; band bits step with the
