@@ -29,6 +29,10 @@
 #       START_PRESET 3, RST_STAGES 0), d's window of DBITS bits centred on
 #       the fine code CENTRE, into build/rtl/TAG_<run folder, lower case>.
 #       Returns the vvp's path.
+#   lstate::step_start STATE
+#       The loop bench's step run start from lock_state's STATE (below).
+#   lstate::loop_cycles C0 DBITS NVOTE NSTEP
+#       The loop bench's two run lengths (below).
 #   track_build TAG STATE
 #       make track-rtl with STATE's codes (the track preset, START_PRESET 2,
 #       RST_STAGES 0), into build/rtl/TAG_<run folder, lower case>: ngspice
@@ -123,10 +127,11 @@ proc lock_state {ncold T0} {
 # ---- the state before the insertion alignment
 namespace eval lstate {}
 
-# seq_param: the default of an integer parameter of rtl/sequencer.sv (its
-# line `parameter int NAME = VALUE,`). Fails when the line is missing.
+# seq_param: the default of an integer parameter of rtl/sequencer.sv or
+# rtl/loquart_ctrl.sv (its line `parameter int NAME = VALUE,`, any spaces
+# between the words). Fails when the line is missing.
 proc lstate::seq_param {text name} {
-    if {![regexp -line "^\\s*parameter int $name\\s*=\\s*(-?\\d+)\\s*,?\\s*$" $text -> v]} {
+    if {![regexp -line "^\\s*parameter int\\s+$name\\s*=\\s*(-?\\d+)\\s*,?\\s*$" $text -> v]} {
         error "lstate::seq_param: rtl/sequencer.sv has no 'parameter int $name = N'"
     }
     return $v
@@ -324,6 +329,73 @@ proc lstate::d_start {m1 bm c shift} {
         if {$e > 13 && $m1 < 15} { incr m1; incr e -$c }
     }
     return [list $m1 [expr {max(0, min(15, $e))}]]
+}
+
+# step_start: the start of the loop bench's step run, a track preset
+# (START_PRESET 2) of the model's locked state s (lock_state: m1 f1 m2 f2 b
+# cpc nt), whose first tracking update steps the set path down through a
+# fine underflow, the coarse step down of the strobe's multiplexer:
+#   X = m1 CPC + f1 (the model's set code in fine codes)
+#   m_s = round((X + 1) / CPC), kept in 1..15: the set path starts at
+#         (m_s, 0), one fine step short of an underflow; the step down
+#         (mfig::set_step) ends at (m_s - 1, CPC - 1), m_s CPC - 1 codes,
+#         within CPC / 2 codes of X
+#   A = m2 CPC + f2, the period path's preset code and its history
+#   8 A_cal = 8 A + 1: the first-lock sum S_cal = 16 A + 2, so that at the
+#         first update S - S_cal = -2
+#   e = 1: the follower's steps since its first lock
+# so that set_follower's d_rel = (4 n + 1) (S - S_cal) - 64 e = -(8 n + 2) -
+# 64 at the first update asks a step down (|d_rel| >= 64), and after it
+# (e = 0) -(8 n + 2) holds (|d_rel| < 64 for n = 0..3) until S moves by
+# more than 64 / (4 n + 1) - 2 codes from the preset A.
+# Returns s with m1 f1 acal acal8 xoff replaced and m_end f_end added.
+# Fails on codes out of range or a CPC under 2.
+proc lstate::step_start {s} {
+    foreach {n lo hi} {m1 0 15 f1 0 15 m2 0 15 f2 0 15 cpc 2 15 nt 0 3} {
+        if {![dict exists $s $n]} { error "lstate::step_start: the state has no $n" }
+        set v [dict get $s $n]
+        if {![string is integer -strict $v] || $v < $lo || $v > $hi} { error "lstate::step_start: $n '$v' is not an integer in $lo..$hi" }
+    }
+    set c [dict get $s cpc]
+    set X [expr {[dict get $s m1] * $c + [dict get $s f1]}]
+    set ms [expr {int(round(($X + 1) / double($c)))}]
+    set ms [expr {max(1, min(15, $ms))}]
+    lassign [mfig::set_step $ms 0 $c 0] me fe
+    set a [expr {[dict get $s m2] * $c + [dict get $s f2]}]
+    dict set s m1 $ms
+    dict set s f1 0
+    dict set s acal $a
+    dict set s acal8 [expr {8 * $a + 1}]
+    dict set s xoff 1
+    dict set s m_end $me
+    dict set s f_end $fe
+    return $s
+}
+
+# loop_cycles: the input cycles of the loop bench's two transistor runs
+# (model/loopstart.tcl, step 4) from the logic's parameters: the first logic
+# clock at input cycle c0, a logic clock of 8 input cycles, d's dbits bits
+# of 1 + nvote logic clocks each (nvote: N_VOTE), the step run's nstep
+# follower steps, one a tracking update; the multiplexer rule holds no step
+# of one cell (rtl/mux_rule.sv, LAND_CELLS 2, 8 to 15 cells a period), and
+# the step run has one update more should it hold one; a code reaches the
+# strobe lag = 5 input rises late (meas::unpark_settle); then the window of
+# win = 16 cycles and one cycle more:
+#   insertion = c0 + 8 dbits (1 + nvote) + 2 + win + 1
+#               (the unpark, then the first strobe rise after it: X's codes
+#               land while the strobe is parked)
+#   step      = c0 + 8 (nstep - 1) + 8 + lag + win + 1
+# Returns {insertion step}. Fails on a value that is not an integer of at
+# least 0 (c0) or 1 (the others).
+proc lstate::loop_cycles {c0 dbits nvote nstep} {
+    foreach {n v lo} [list c0 $c0 0 dbits $dbits 1 nvote $nvote 1 nstep $nstep 1] {
+        if {![string is integer -strict $v] || $v < $lo} { error "lstate::loop_cycles: $n '$v' is not an integer of at least $lo" }
+    }
+    set lag 5
+    set win 16
+    set nins [expr {$c0 + 8 * $dbits * (1 + $nvote) + 2 + $win + 1}]
+    set nstp [expr {$c0 + 8 * ($nstep - 1) + 8 + $lag + $win + 1}]
+    return [list $nins $nstp]
 }
 
 proc insert_state {ls} {

@@ -5,59 +5,148 @@
 #
 # The specification's closed loop on transistors starts from preset codes
 # with a phase error and runs until that has settled; cold start and
-# calibration are the model's. Here the preset is the state that the
-# model's calibration had just before the insertion alignment (D3, step 4),
-# and the alignment itself, the set position X and the unpark run on the
-# transistors:
+# calibration are the model's. The bench makes two transistor runs of the
+# whole dll, side by side (two ngspice runs at once, each on one thread):
+# the insertion run, whose X is the transistors' own, and the step run,
+# whose first tracking update is a coarse step down of the strobe's
+# multiplexer on a fine underflow, which the logic's tracking cannot reach
+# within the insertion run (its set path follower takes its first-lock sum
+# 16 updates, 128 input cycles, into tracking).
 # 1. The model's cold start at 4.0 GHz at this corner (the shipped logic,
 #    700 cycles) and its state read back (model/lockstate.tcl): lock_state
 #    (registers), then insert_state: band, CPC, a's result (the period
 #    path's codes), c's result (T_lsb), the period, d's coarse code and
 #    edge, and the model's result B, with X recomputed from them and
 #    checked against the model's.
-# 2. The logic built with that insertion preset (make insert-rtl): from
-#    reset it runs d on the transistors' strobe feedback with the strobe
-#    parked, searching the last DBITS = 3 bits of the fine code in a window
-#    of eight results centred on the model's B less DSHIFT = 0 codes: the
-#    model's blocks now carry the park gate, the selects, the feedback path
-#    and the dll's fine-line loads (each measured from its cell at the
-#    corner), so no shortfall of the model's B is known; with DSHIFT = 5,
-#    set while the model had no park gate and lighter fine-line loads, the
-#    sign-off run of commit 453098b found the transistors' result at the
-#    model's B at tt_0p70V_25C (B = 2 at m1 4; the search at m1 2 ended at
-#    fine code 10, past the window's end, and restarted) and 2 codes above
-#    it at ss_0p665V_105C (3 against 1 at m1 0), and the runs at tt and
-#    ff_0p735V_m20C did not unpark within their 84 cycles
-#    (docs/failures/loop_insert_window.md); an expected result
-#    within 2 codes of a fine end moves a cell over (lstate::d_start); a result at an end of the window starts the whole
-#    search (sequencer.sv, TRACK_PRESET 2), so the window costs time when it
-#    is wrong, never the result. Then X, the unpark in a low phase and TRACK,
-#    the d_cosim delay the table's t_logic, in circuits/dll.sp.
-# 3. The corner's whole transistor deck (model/decks/loop.sp), 4 GHz from
-#    reset, for ncyc = 4 + 8 (2 DBITS + 1) + NAFTER = 84 input cycles at
-#    DBITS 3: the first logic clock at about input cycle 4, 2 DBITS logic
-#    clocks of search, one to the strobe_en flop, then NAFTER = 24 cycles
-#    (the park gate opens at the latch's next fall, the set codes have
-#    landed, and the window of 16 cycles follows). The loop bench's runs at
-#    tt, ss and ff unparked at input cycle 51.6 to 51.8. A window that is
-#    wrong costs a whole search (64 cycles): that run does not unpark in
-#    time, and its figures fail (no unpark), a note says so.
-# 4. Figures: meas::loop_figures_unpark (scripts/meas.tcl): counted from the
-#    unpark; the window is the last 16 input cycles of the run, which must
-#    all follow the first strobe rise after which the set path's codes stay
-#    put to the run's end (the set path settled), else the run prints no
-#    placement; the lock's tolerance is fine line 1's step of the block
-#    table (the strobe moves no fine code in this run), printed as
-#    lsb_table_ps.
-# Reads from model_bench.tcl: dir, root, here, vdd, thr, run_deck, deck,
-# run_model, fail, note.
+# 2. The insertion run's logic (make insert-rtl): from reset it runs d on
+#    the transistors' strobe feedback with the strobe parked, searching the
+#    last DBITS = 2 bits of the fine code, a window of four results centred
+#    on the crossing at the model's B less DSHIFT = -1 codes (one code
+#    above it): the loop bench on commit 5b0bea4 found the transistors' B
+#    one code above the model's at tt_0p70V_25C and two above at
+#    ss_0p665V_105C and ff_0p735V_m20C (docs/failures/loop_insert_window.md),
+#    and of a window's four results the two inside it (B - DSHIFT and one
+#    above) are taken at once; a result at an end of the window that is not
+#    0 or 15 starts the whole search (sequencer.sv, TRACK_PRESET 2), eight
+#    logic clocks (64 input cycles) more than the run holds: that run does
+#    not unpark in time and fails, with a note. An expected result within 2
+#    codes of a fine end moves a cell over (lstate::d_start). Then X, the
+#    unpark in a low phase and TRACK; the follower makes no step in the
+#    run.
+# 3. The step run's logic (make track-rtl, the agree bench's track preset,
+#    lstate::step_start): the model's locked state (band, CPC, the period
+#    path's codes and nt as the registers read them) with the set path at
+#    (m_s, 0), one fine step short of an underflow, and the follower's steps
+#    since its first lock at e = 1 against a first-lock sum that its
+#    present sum matches to 2 (8 A_cal = 8 A + 1): its first update (the
+#    first logic clock, when strobe_en rises) asks a step down, which
+#    carries into m1: (m_s - 1, CPC - 1), within CPC / 2 codes of the
+#    model's X.
+# 4. The corner's whole transistor deck (model/decks/loop.sp) with each
+#    logic, 4 GHz from reset, for a length that follows the logic
+#    (lstate::loop_cycles, model/lockstate.tcl): the first logic clock at
+#    input cycle C0 = 4 (the divider's first rise after reset), a logic
+#    clock of 8 input cycles, a
+#    search step of 1 + N_VOTE logic clocks (rtl/loquart_ctrl.sv's
+#    N_VOTE), the multiplexer rule's wait (none for a step of one cell:
+#    rtl/mux_rule.sv, LAND_CELLS 2 with 8 to 15 cells a period), the
+#    strobe's lag of 5 input rises behind a code (meas::unpark_settle),
+#    then the 16 cycles that the figures read:
+#      insertion run: C0 + 8 DBITS (1 + N_VOTE) (the unpark, at input
+#        cycle 51.4 to 51.8 with DBITS 3 on commit 5b0bea4) + 2 (the first
+#        strobe rise after it, X's codes landed while parked; the settled
+#        rise came 0.5 to 1.3 cycles after the unpark there) + 16 + 1 = 55;
+#      step run: C0 + 8 (NSTEP - 1) (the last step's update, NSTEP = 1) +
+#        8 (one update more, should the rule hold the step once) + 5 + 16 +
+#        1 = 34.
+# 5. Figures: meas::loop_figures_unpark (scripts/meas.tcl) for each run:
+#    counted from the unpark; the window is the last 16 input cycles of the
+#    run, which must all follow the first strobe rise after which the set
+#    path's codes stay put to the run's end (the set path settled), else the
+#    run fails. Printed: placement_err_ps, core_power_mw, the codes and d's
+#    trials of the insertion run; min_pulse_pct the least of both runs,
+#    edge_errors their sum, locked 1 when both runs lock (the lock's
+#    tolerance fine line 1's step of the block table, lsb_table_ps); the
+#    step run must make a coarse step of the strobe's multiplexer, else the
+#    bench fails. Notes give each run's figures and where its shortest pulse
+#    and its coarse step lie.
+# Reads from model_bench.tcl: dir, root, here, vdd, thr, htext, ntext,
+# osdi, run_deck, deck, run_model, fail, note.
 
 set loop_f0 4.0e9
 set loop_T0 [expr {1.0 / $loop_f0}]
 set loop_ncold 700
-set loop_dbits 3
-set loop_dshift 0
-set loop_nafter 24
+set loop_dbits 2
+set loop_dshift -1
+set loop_c0 4
+set loop_nstep 1
+
+# loop_spawn: an ngspice run in folder sub of the run folder started in the
+# background (the header, the cells, then deck text, as run_deck writes
+# them); returns the folder. loop_join waits for it and passes it as
+# run_deck passes a run: ngspice's exit code 0, the deck's end line in its
+# log and no error line.
+proc loop_spawn {sub text} {
+    global dir htext ntext osdi
+    set d [file join $dir $sub]
+    file mkdir $d
+    file delete -force [file join $d rc.txt]
+    set fh [open [file join $d .spiceinit] w]
+    puts $fh "set num_threads=1"
+    puts $fh "set ng_nomodcheck"
+    puts $fh "set numdgt=10"
+    puts $fh "osdi $osdi"
+    close $fh
+    set lines [split $text "\n"]
+    set fh [open [file join $d run.sp] w]
+    puts $fh [lindex $lines 0]
+    puts $fh $htext
+    puts $fh $ntext
+    puts $fh [join [lrange $lines 1 end] "\n"]
+    close $fh
+    exec sh -c "cd '$d' && { ngspice -b run.sp > run.log 2>&1 & echo \$! > pid.txt; wait \$!; echo \$? > rc.tmp; mv rc.tmp rc.txt; }" &
+    lappend ::loop_spawned $d
+    return $d
+}
+# a bench that fails while a spawned run goes on stops that run (its
+# ngspice, by the process id that the run's shell wrote)
+set ::loop_spawned {}
+proc loop_kill {} {
+    foreach d $::loop_spawned {
+        set pf [file join $d pid.txt]
+        if {[file exists [file join $d rc.txt]] || ![file exists $pf]} continue
+        set fh [open $pf]; set pid [string trim [read $fh]]; close $fh
+        if {[string is integer -strict $pid]} { catch {exec kill $pid} }
+    }
+}
+rename fail loop_fail_base
+proc fail {msg} { loop_kill; loop_fail_base $msg }
+proc loop_join {d endline} {
+    set rcf [file join $d rc.txt]
+    while {![file exists $rcf]} { after 2000 }
+    set fh [open $rcf]; set rc [string trim [read $fh]]; close $fh
+    set fh [open [file join $d run.log]]; set log [read $fh]; close $fh
+    if {$rc ne "0"} { fail "ngspice failed in $d (exit $rc, see $d/run.log)" }
+    if {[string first $endline $log] < 0} { fail "the run in $d did not reach its end (see $d/run.log)" }
+    foreach pat {{^Error} {Unable to open} {simulation interrupted} {Timestep too small} {doAnalyses: }} {
+        if {[regexp -line -nocase $pat $log]} { fail "the run in $d reports '$pat' (see $d/run.log)" }
+    }
+    return $d
+}
+
+# loop_read: a run folder's figures (meas::loop_figures_unpark), or the
+# error message with fail set
+proc loop_read {td lsb} {
+    global vdd
+    set names {clk_in strobe i_core m1_0 m1_1 m1_2 m1_3 f1_0 f1_1 f1_2 f1_3}
+    for {set k 0} {$k < 16} {incr k} { lappend names q_$k }
+    set w [meas::read_wrdata [file join $td loop_wave.txt] $names]
+    set codes [meas::read_wrdata [file join $td loop_codes.txt] \
+                   {m2_0 m2_1 m2_2 m2_3 f2_0 f2_1 f2_2 f2_3 early rule_wait cs0 cs1 cs2 cs3}]
+    set park [meas::read_wrdata [file join $td loop_park.txt] {strobe_en pd_dsel}]
+    set tstop [dict get [meas::read_values [file join $td loop_stop.txt] tstop] tstop]
+    return [meas::loop_figures_unpark $w $codes $park $tstop $vdd $lsb]
+}
 
 # ---- 1. the model's state at this corner before its insertion alignment
 source [file join $here lockstate.tcl]
@@ -69,35 +158,58 @@ lassign [lstate::d_start [dict get $st m1] [dict get $st bm] [dict get $st cpc] 
 if {$m1_s != [dict get $st m1]} { note "loop: d starts at m1 $m1_s, a cell from the model's [dict get $st m1], where the expected result [expr {[dict get $st bm] - $loop_dshift}] is [expr {$centre}] codes" }
 dict set st m1 $m1_s
 
-# ---- 2. the logic and the dll
+# ---- 2. and 3. the logic builds and the dll
 set tvvp [insert_build loop $st $loop_dbits $centre]
 set dll_loop [dll_with_logic $tvvp loop]
+if {[catch {lstate::step_start $ls} ss]} { fail "loop: step start: $ss" }
+set svvp [track_build loopstep $ss]
+set dll_step [dll_with_logic $svvp loopstep]
+note "loop: step run from the set path at ([dict get $ss m1], [dict get $ss f1]) with the follower's e = [dict get $ss xoff] and 8 A_cal = [dict get $ss acal8] against A = [dict get $ss acal]: its first update steps down to ([dict get $ss m_end], [dict get $ss f_end]) (the model's X ([dict get $ls m1], [dict get $ls f1]))"
 
-# ---- 3. the transistor run
-set ncyc [expr {4 + 8 * (2 * $loop_dbits + 1) + $loop_nafter}]
-set dtext [string map [list @DLL@ $dll_loop] [deck loop [dict create ncyc $ncyc]]]
+# ---- 4. the two transistor runs, side by side
+set fh [open [file join $root rtl loquart_ctrl.sv]]; set ctext [read $fh]; close $fh
+if {[catch {lstate::seq_param $ctext N_VOTE} nvote]} { fail "loop: $nvote" }
+if {[catch {lstate::loop_cycles $loop_c0 $loop_dbits $nvote $loop_nstep} ncs]} { fail "loop: $ncs" }
+lassign $ncs ncyc ncyc_s
 set env(ROOT) $root
 set t0 [clock milliseconds]
-set td [run_deck loop/tran $dtext "loop_end_ns"]
+set tds [loop_spawn loopstep/tran [string map [list @DLL@ $dll_step] [deck loop [dict create ncyc $ncyc_s]]]]
+set td [run_deck loop/tran [string map [list @DLL@ $dll_loop] [deck loop [dict create ncyc $ncyc]]] "loop_end_ns"]
 set tran_s [expr {([clock milliseconds] - $t0) / 1000.0}]
+loop_join $tds "loop_end_ns"
+set tran_both [expr {([clock milliseconds] - $t0) / 1000.0}]
 
-# ---- 4. figures
+# ---- 5. figures
 # the fine step of fine line 1 from the block table: (code 15 less code 0)
 # / 15 of its rising edge (lstate::table_fine_lsb)
 if {[catch {lstate::table_fine_lsb [file join $dir delays.tcl]} lsb_t]} { fail "loop: $lsb_t" }
-set names {clk_in strobe i_core m1_0 m1_1 m1_2 m1_3 f1_0 f1_1 f1_2 f1_3}
-for {set k 0} {$k < 16} {incr k} { lappend names q_$k }
-if {[catch {
-    set w [meas::read_wrdata [file join $td loop_wave.txt] $names]
-    set codes [meas::read_wrdata [file join $td loop_codes.txt] \
-                   {m2_0 m2_1 m2_2 m2_3 f2_0 f2_1 f2_2 f2_3 early rule_wait cs0 cs1 cs2 cs3}]
-    set park [meas::read_wrdata [file join $td loop_park.txt] {strobe_en pd_dsel}]
-    set tstop [dict get [meas::read_values [file join $td loop_stop.txt] tstop] tstop]
-    meas::loop_figures_unpark $w $codes $park $tstop $vdd $lsb_t
-} figs]} { fail "loop: $figs" }
-set ncyc_run [expr {round(([lindex [dict get $w t] end] - 350e-12) / $loop_T0)}]
-note "loop: transistor run [format %.0f $tran_s] s of ngspice for $ncyc_run cycles, [format %.3f [expr {$ncyc_run / $tran_s}]] cycles/s (one thread), in [file join $td]"
-foreach {name value} $figs {
-    if {$name eq "note"} { note "loop: $value" } else { puts "$name = $value" }
+if {[catch {loop_read $td $lsb_t} figs]} { fail "loop: insertion run: $figs" }
+if {[catch {loop_read $tds $lsb_t} sfigs]} { fail "loop: step run: $sfigs" }
+note "loop: insertion run $ncyc cycles, [format %.0f $tran_s] s of ngspice, [format %.4f [expr {$ncyc / $tran_s}]] cycles/s (one thread), in $td; step run $ncyc_s cycles, side by side, both done after [format %.0f $tran_both] s, in $tds"
+set sd [dict create]
+foreach {name value} $sfigs { if {$name ne "note"} { dict set sd $name $value } }
+if {![dict exists $sd strobe_coarse_steps] || [dict get $sd strobe_coarse_steps] < 1} {
+    fail "loop: the step run made no coarse step of the strobe's multiplexer"
 }
+foreach {name value} $sfigs {
+    if {$name eq "note"} { note "loop: step run: $value" }
+}
+set sl {}
+foreach {name value} $sfigs { if {$name ne "note"} { lappend sl "$name $value" } }
+note "loop: step run: [join $sl {, }]"
+set id [dict create]
+foreach {name value} $figs { if {$name ne "note"} { dict set id $name $value } }
+foreach k {min_pulse_pct edge_errors locked} {
+    foreach {n v} [list insertion $id step $sd] { if {![dict exists $v $k]} { fail "loop: the $n run gives no $k" } }
+}
+foreach {name value} $figs {
+    switch -- $name {
+        note { note "loop: insertion run: $value" }
+        min_pulse_pct { puts "min_pulse_pct = [format %.2f [expr {min($value, [dict get $sd min_pulse_pct])}]]" }
+        edge_errors { puts "edge_errors = [expr {$value + [dict get $sd edge_errors]}]" }
+        locked { puts "locked = [expr {$value && [dict get $sd locked] ? 1 : 0}]" }
+        default { puts "$name = $value" }
+    }
+}
+puts "cycles = [expr {$ncyc + $ncyc_s}]"
 exit 0

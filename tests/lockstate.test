@@ -129,5 +129,56 @@ test d-start-5 {a CPC under 2 fails} -body {
     lstate::d_start 4 8 1 5
 } -returnCodes error -match glob -result {*c '1'*}
 
+test d-start-6 {DSHIFT -1 (the window one code above the model's B): 12 + 1 = 13 kept at m1 4; 13 + 1 = 14 a cell up at CPC 5, centre 9} -body {
+    list [lstate::d_start 4 12 5 -1] [lstate::d_start 4 13 5 -1]
+} -result {{4 13} {5 9}}
+
+# ---- the loop bench's step run and its lengths
+proc step_of {args} {
+    set s [dict create m1 8 f1 3 m2 10 f2 4 b 0 cpc 3 nt 1 acal 35 acal8 281 xoff -2]
+    foreach {k v} $args { dict set s $k $v }
+    set r [lstate::step_start $s]
+    return [list [dict get $r m1] [dict get $r f1] [dict get $r m_end] [dict get $r f_end] \
+                [dict get $r acal] [dict get $r acal8] [dict get $r xoff]]
+}
+test step-start-1 {X = 8 * 3 + 3 = 27: start (9, 0), the step down to (8, 2) = 26 codes; A = 34, 8 A_cal = 273, e = 1} -body {
+    step_of
+} -result {9 0 8 2 34 273 1}
+test step-start-2 {X = 5 * 4 + 2 = 22 at CPC 4: round(23 / 4) = 6, start (6, 0), down to (5, 3) = 23; A = 10 * 4 + 4 = 44} -body {
+    step_of m1 5 f1 2 cpc 4
+} -result {6 0 5 3 44 353 1}
+test step-start-3 {X = 0: the start is kept at m1 1 (a step down from m1 0 is clamped), down to (0, CPC - 1)} -body {
+    step_of m1 0 f1 0 cpc 5
+} -result {1 0 0 4 54 433 1}
+test step-start-4 {the first update asks a step down and the next holds, for n = 0..3: d_rel = (4 n + 1) (S - S_cal) - 64 e with S = 16 A} -body {
+    set out {}
+    foreach nt {0 1 2 3} {
+        set s [lstate::step_start [dict create m1 8 f1 3 m2 10 f2 4 b 0 cpc 3 nt $nt]]
+        set ds [expr {16 * [dict get $s acal] - 2 * [dict get $s acal8]}]
+        set d1 [expr {(4 * $nt + 1) * $ds - 64 * [dict get $s xoff]}]
+        set d0 [expr {(4 * $nt + 1) * $ds}]
+        lappend out [expr {$d1 <= -64 && abs($d0) < 64}]
+    }
+    set out
+} -result {1 1 1 1}
+test step-start-5 {a missing code or one out of range fails} -body {
+    list [catch {lstate::step_start [dict create m1 8 f1 3 m2 10 f2 4 b 0 cpc 3]} e1] $e1 \
+         [catch {step_of f1 16} e2] $e2 [catch {step_of cpc 1} e3] $e3
+} -result {1 {lstate::step_start: the state has no nt} 1 {lstate::step_start: f1 '16' is not an integer in 0..15} 1 {lstate::step_start: cpc '1' is not an integer in 2..15}}
+
+test loop-cycles-1 {DBITS 2, N_VOTE 1, one step: 4 + 32 + 19 = 55 and 4 + 0 + 8 + 5 + 17 = 34} -body {
+    lstate::loop_cycles 4 2 1 1
+} -result {55 34}
+test loop-cycles-2 {DBITS 3 adds 16, N_VOTE 3 doubles the search's clocks, two steps add 8} -body {
+    list [lstate::loop_cycles 4 3 1 1] [lstate::loop_cycles 4 2 3 1] [lstate::loop_cycles 4 2 1 2]
+} -result {{71 34} {87 34} {55 42}}
+test loop-cycles-3 {a count that is not a positive integer fails} -body {
+    list [catch {lstate::loop_cycles 4 0 1 1}] [catch {lstate::loop_cycles 4 2 x 1}] [catch {lstate::loop_cycles -1 2 1 1}]
+} -result {1 1 1}
+test seq-param-3 {the top's N_VOTE, its line with several spaces} -body {
+    set fh [open [file join $root rtl loquart_ctrl.sv]]; set t [read $fh]; close $fh
+    list [lstate::seq_param $t N_VOTE] [lstate::seq_param "  parameter int     N_VOTE   = 3," N_VOTE]
+} -result {1 3}
+
 file delete -force $work
 cleanupTests

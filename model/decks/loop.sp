@@ -5,10 +5,16 @@
 * dll.sp with the logic's two include files taken from the run folder: the
 * loop bench's own build of the logic, the insertion preset of the state
 * that the model's cold start had at this corner just before its insertion
-* alignment, make insert-rtl) and sets ncyc from the sequence (the
-* alignment's steps, the unpark, then 24 cycles). From reset the logic runs
-* the insertion alignment (D3, step 4) on the transistors' own strobe
-* feedback with the strobe parked, computes X and unparks (strobe_en rises).
+* alignment, make insert-rtl, or for the bench's step run the track preset
+* of the model's locked state, make track-rtl) and sets ncyc from the
+* logic's parameters (model/loopstart.tcl, loop_cycles: the alignment's
+* steps or the follower's, the unpark, the strobe's lag, then the 16
+* cycles of the figures). From reset the insertion build runs the insertion
+* alignment (D3, step 4) on the transistors' own strobe feedback with the
+* strobe parked, computes X and unparks (strobe_en rises); the step build
+* unparks at its first logic clock, whose tracking update steps the set
+* path down through a fine underflow (a coarse step of the strobe's
+* multiplexer).
 * (A deck that stopped itself at strobe_en's rise with ngspice's stop when
 * made ngspice report "Too many iterations without convergence" at its first
 * pause: docs/failures/loop_deck_stop_breakpoint.md.) The figures (rows that name loop.) are computed by
@@ -23,8 +29,8 @@
 
 * parameters
 .param fin=4e9 tper={1/fin} duty=0.5
-* ncyc: the run's input cycles, from the sequence (model/loopstart.tcl)
-.param ncyc=84
+* ncyc: the run's input cycles, from the logic (model/loopstart.tcl)
+.param ncyc=55
 .param tedge=15p rsrc={50*rscale}
 .param trst=300p
 * the input starts after reset and after the logic's outputs hold their
