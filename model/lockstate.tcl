@@ -31,7 +31,7 @@
 #       Returns the vvp's path.
 #   lstate::step_start STATE
 #       The loop bench's step run start from lock_state's STATE (below).
-#   lstate::loop_cycles C0 DBITS NVOTE NSTEP
+#   lstate::loop_cycles C0 DBITS NVOTE NSTEP SYNC
 #       The loop bench's two run lengths (below).
 #   track_build TAG STATE
 #       make track-rtl with STATE's codes (the track preset, START_PRESET 2,
@@ -376,25 +376,28 @@ proc lstate::step_start {s} {
 # (model/loopstart.tcl, step 4) from the logic's parameters: the first logic
 # clock at input cycle c0, a logic clock of 8 input cycles, d's dbits bits
 # of 1 + nvote logic clocks each (nvote: N_VOTE), the step run's nstep
-# follower steps, one a tracking update; the multiplexer rule holds no step
-# of one cell (rtl/mux_rule.sv, LAND_CELLS 2, 8 to 15 cells a period), and
-# the step run has one update more should it hold one; a code reaches the
-# strobe lag = 5 input rises late (meas::unpark_settle); then the window of
+# follower steps, one a tracking update, after the multiplexer rule's wait
+# of sync logic clocks from reset (the rule reads the TDC word q_s, which
+# rtl/period_encode.sv shows two clk edges after its sample and holds at 0
+# from reset: a select change waits, rule_wait, until q_s holds a sample
+# taken after reset; once it does, no step of one cell waits: LAND_CELLS 2
+# with 8 to 15 cells a period, rtl/mux_rule.sv); a code reaches the strobe
+# lag = 5 input rises late (meas::unpark_settle); then the window of
 # win = 16 cycles and one cycle more:
 #   insertion = c0 + 8 dbits (1 + nvote) + 2 + win + 1
 #               (the unpark, then the first strobe rise after it: X's codes
-#               land while the strobe is parked)
-#   step      = c0 + 8 (nstep - 1) + 8 + lag + win + 1
+#               land while the strobe is parked, long after the rule's wait)
+#   step      = c0 + 8 (sync + nstep - 1) + lag + win + 1
 # Returns {insertion step}. Fails on a value that is not an integer of at
-# least 0 (c0) or 1 (the others).
-proc lstate::loop_cycles {c0 dbits nvote nstep} {
-    foreach {n v lo} [list c0 $c0 0 dbits $dbits 1 nvote $nvote 1 nstep $nstep 1] {
+# least 0 (c0, sync) or 1 (the others).
+proc lstate::loop_cycles {c0 dbits nvote nstep sync} {
+    foreach {n v lo} [list c0 $c0 0 dbits $dbits 1 nvote $nvote 1 nstep $nstep 1 sync $sync 0] {
         if {![string is integer -strict $v] || $v < $lo} { error "lstate::loop_cycles: $n '$v' is not an integer of at least $lo" }
     }
     set lag 5
     set win 16
     set nins [expr {$c0 + 8 * $dbits * (1 + $nvote) + 2 + $win + 1}]
-    set nstp [expr {$c0 + 8 * ($nstep - 1) + 8 + $lag + $win + 1}]
+    set nstp [expr {$c0 + 8 * ($sync + $nstep - 1) + $lag + $win + 1}]
     return [list $nins $nstp]
 }
 

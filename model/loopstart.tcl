@@ -38,8 +38,9 @@
 #    path's codes and nt as the registers read them) with the set path at
 #    (m_s, 0), one fine step short of an underflow, and the follower's steps
 #    since its first lock at e = 1 against a first-lock sum that its
-#    present sum matches to 2 (8 A_cal = 8 A + 1): its first update (the
-#    first logic clock, when strobe_en rises) asks a step down, which
+#    present sum matches to 2 (8 A_cal = 8 A + 1): from its first update
+#    (the first logic clock, when strobe_en rises) it asks a step down,
+#    which the multiplexer rule holds for SYNC updates (below) and which
 #    carries into m1: (m_s - 1, CPC - 1), within CPC / 2 codes of the
 #    model's X.
 # 4. The corner's whole transistor deck (model/decks/loop.sp) with each
@@ -48,17 +49,20 @@
 #    input cycle C0 = 4 (the divider's first rise after reset), a logic
 #    clock of 8 input cycles, a
 #    search step of 1 + N_VOTE logic clocks (rtl/loquart_ctrl.sv's
-#    N_VOTE), the multiplexer rule's wait (none for a step of one cell:
-#    rtl/mux_rule.sv, LAND_CELLS 2 with 8 to 15 cells a period), the
+#    N_VOTE), the multiplexer rule's wait from reset (SYNC = 2 logic
+#    clocks: the rule reads the TDC word through period_encode's two
+#    synchroniser flops, 0 from reset; after that no step of one cell
+#    waits: rtl/mux_rule.sv, LAND_CELLS 2 with 8 to 15 cells a period), the
 #    strobe's lag of 5 input rises behind a code (meas::unpark_settle),
 #    then the 16 cycles that the figures read:
 #      insertion run: C0 + 8 DBITS (1 + N_VOTE) (the unpark, at input
 #        cycle 51.4 to 51.8 with DBITS 3 on commit 5b0bea4) + 2 (the first
 #        strobe rise after it, X's codes landed while parked; the settled
 #        rise came 0.5 to 1.3 cycles after the unpark there) + 16 + 1 = 55;
-#      step run: C0 + 8 (NSTEP - 1) (the last step's update, NSTEP = 1) +
-#        8 (one update more, should the rule hold the step once) + 5 + 16 +
-#        1 = 34.
+#      step run: C0 + 8 (SYNC + NSTEP - 1) (the last step's update, NSTEP
+#        = 1; the first try at the first update held by the rule, the step
+#        made at the third: input cycle 20 at tt_0p70V_25C) + 5 + 16 + 1 =
+#        42.
 # 5. Figures: meas::loop_figures_unpark (scripts/meas.tcl) for each run:
 #    counted from the unpark; the window is the last 16 input cycles of the
 #    run, which must all follow the first strobe rise after which the set
@@ -80,6 +84,7 @@ set loop_dbits 2
 set loop_dshift -1
 set loop_c0 4
 set loop_nstep 1
+set loop_sync 2
 
 # loop_spawn: an ngspice run in folder sub of the run folder started in the
 # background (the header, the cells, then deck text, as run_deck writes
@@ -169,7 +174,7 @@ note "loop: step run from the set path at ([dict get $ss m1], [dict get $ss f1])
 # ---- 4. the two transistor runs, side by side
 set fh [open [file join $root rtl loquart_ctrl.sv]]; set ctext [read $fh]; close $fh
 if {[catch {lstate::seq_param $ctext N_VOTE} nvote]} { fail "loop: $nvote" }
-if {[catch {lstate::loop_cycles $loop_c0 $loop_dbits $nvote $loop_nstep} ncs]} { fail "loop: $ncs" }
+if {[catch {lstate::loop_cycles $loop_c0 $loop_dbits $nvote $loop_nstep $loop_sync} ncs]} { fail "loop: $ncs" }
 lassign $ncs ncyc ncyc_s
 set env(ROOT) $root
 set t0 [clock milliseconds]
