@@ -1022,81 +1022,157 @@ tt_0p70V_25C, then scripts/plot_model.tcl): the period path's fine code
 through the calibration's searches, the placement error once the strobe is
 enabled, and strobe_en and the lock flag.
 
-## The loop bench: the insertion alignment and the unpark on transistors
+## The loop bench: the insertion alignment, the unpark and a coarse step on transistors
 
 The specification's closed loop on transistors starts from preset codes
 with a phase error and runs until that has settled; cold start and
 calibration are the model's. The loop bench (bench loop, `tclsh
-model/model_bench.tcl loop`, model/loopstart.tcl) starts the transistor dll
-from the state that the model's calibration had at the corner just before
-the insertion alignment (D3, step 4), and runs that alignment, the
-computation of X, the unpark and the tracking on the transistors:
+model/model_bench.tcl loop`, model/loopstart.tcl) makes two transistor
+runs of the whole dll at the corner, side by side (two ngspice runs at
+once, one thread each): the insertion run starts from the state that the
+model's calibration had just before the insertion alignment (D3, step 4),
+and runs that alignment, the computation of X, the unpark and the tracking
+on the transistors; the step run starts from the model's locked state with
+the set path one fine step short of an underflow and a phase error of one
+code, so that its first tracking update is a coarse step down of the
+strobe's multiplexer (row runts_transistors: "with its code steps and the
+coarse step on fine overflow"). The insertion run cannot hold that step:
+the set path follower (D4) takes its first-lock sum 16 tracking updates
+(128 input cycles) into tracking, and only then steps.
 
 - The state. The block measurements and the model at the corner, as the
-  model bench's (each bench measures its own blocks in its own run), and the model's cold start at 4.0 GHz, 700 cycles
-  (model/lockstate.tcl): its registers read back over the register bus
-  (lock_state, the agree bench's reads, with T_lsb and X read after them),
-  and from the same run's dump the codes at every falling edge of clk_log
-  (insert_state, lstate::insert_from): a's result (the period path's codes
-  while pd_dsel is high), c's coarse code (m2 where b's probe of the
-  neighbour starts) with fc = T_lsb - mc CPC, d's last coarse code m1 and
-  its last trial code, and of its two neighbours the B whose X, computed as
+  model bench's (each bench measures its own blocks in its own run), and
+  the model's cold start at 4.0 GHz, 700 cycles (model/lockstate.tcl): its
+  registers read back over the register bus (lock_state, the agree
+  bench's reads, with T_lsb and X read after them), and from the same
+  run's dump the codes at every falling edge of clk_log (insert_state,
+  lstate::insert_from): a's result (the period path's codes while pd_dsel
+  is high), c's coarse code (m2 where b's probe of the neighbour starts)
+  with fc = T_lsb - mc CPC, d's last coarse code m1 and its last trial
+  code, and of its two neighbours the B whose X, computed as
   rtl/sequencer.sv computes it (lstate::calc_x), is the model's X; d_per
   from nt. A state whose X does not come out fails the bench.
-- The preset. The logic built with that state (make insert-rtl:
-  START_PRESET 3, the sequencer's TRACK_PRESET 2): from reset it is in
-  ALIGN at d, the strobe parked (strobe_en 0), the detector's data on the
-  strobe feedback (pd_dsel 1), the period path at a's result. d searches
-  only the last three bits of the fine code, in a window of eight results
-  centred on the model's B (DSHIFT = 0 in model/loopstart.tcl). The first
-  runs, while the model had no park gate and lighter fine-line loads than
-  the dll, centred it five codes below; with the model's blocks measured
-  with the park gate, the selects, the feedback path and the dll's loads,
-  that offset put the transistors' result past the window's end at tt and
-  ff (docs/failures/loop_insert_window.md). A result at an end of the window that is not 0 or 15
-  restarts the whole search at the same coarse code (a retry): a wrong
-  window costs time, never a wrong result. The frequency check counts as
-  answered (the model's cold start passed it; the check needs two
-  housekeeping cycles, 80 input cycles). Then X from the transistors' B,
-  TRACK, strobe_en at the next logic clock and the park gate's opening in a
-  low phase (D7), as in the cold start.
-- The run. circuits/dll.sp with that logic build (the d_cosim delay the
-  table's t_logic), 4.0 GHz from reset at 2 ps steps (model/decks/loop.sp).
-  Its length follows the sequence: the first logic clock at about input
-  cycle 4, six logic clocks of search, one to the strobe_en flop, then 24
-  cycles (the park gate opens at the latch's next fall, and the 16 cycles of
-  the window follow): 84 cycles. The runs below unparked at input cycle 51.6
-  to 51.8. A wrong window costs a whole search (64 cycles) and that run does
-  not unpark in time: its figures fail, with a note. (The runs below stopped
-  themselves 24 cycles after strobe_en rose, with ngspice's stop when; at
-  its first pause ngspice reported "Too many iterations without
-  convergence", on which the bench fails, so the deck now runs its fixed
-  length: docs/failures/loop_deck_stop_breakpoint.md.)
+- The insertion run's logic (make insert-rtl: START_PRESET 3, the
+  sequencer's TRACK_PRESET 2): from reset it is in ALIGN at d, the strobe
+  parked (strobe_en 0), the detector's data on the strobe feedback
+  (pd_dsel 1), the period path at a's result. d searches only the last two
+  bits of the fine code (DBITS 2 in model/loopstart.tcl), in a window of
+  four results centred on the crossing at the model's B plus one code
+  (DSHIFT = -1): on commit 5b0bea4 the transistors' B lay one code above
+  the model's at tt and two above at ss and ff (the table below), and of
+  the window's four results the two inside it, the model's B + 1 and + 2,
+  are taken at once. A result at an end of the window that is not 0 or 15
+  restarts the whole search at the same coarse code (a retry, 8 logic
+  clocks more than the run holds): a wrong window costs time, never a
+  wrong result, and that run fails with a note (docs/failures/
+  loop_insert_window.md). With DBITS 3 (eight results, six inside) the
+  run was 16 input cycles longer. The frequency check counts as answered
+  (the model's cold start passed it; the check needs two housekeeping
+  cycles, 80 input cycles). Then X from the transistors' B, TRACK,
+  strobe_en at the next logic clock and the park gate's opening in a low
+  phase (D7), as in the cold start.
+- The step run's logic (make track-rtl: START_PRESET 2, the agree bench's
+  track preset; lstate::step_start): the model's locked state as the
+  registers read it (band, CPC, the period path's codes (m2, f2) and its
+  history at A = m2 CPC + f2, nt), the set path at (m_s, 0) with m_s =
+  round((X + 1) / CPC), X the model's set code in fine codes, and the
+  follower's state: e = 1 step since its first lock, against a first-lock
+  sum of 16 A + 2 (8 A_cal = 8 A + 1). Its equation (rtl/set_follower.sv)
+  d_rel = (4 n + 1) (S - S_cal) - 64 e is -(8 n + 2) - 64 at the first
+  update, a step down, which at f1 = 0 carries into m1: (m_s - 1, CPC - 1),
+  within CPC / 2 codes of X; after it (e = 0) -(8 n + 2) holds inside the
+  band of a whole code until the period path's sum moves by more than 64 /
+  (4 n + 1) - 2 codes from the preset. The strobe unparks at the first
+  logic clock; the step, asked from the first update, waits two updates for
+  the multiplexer rule (below) and lands on the multiplexer's own edge after
+  clk_log's fall (D1). The step's direction is down, the harder one (the runt of
+  docs/failures/loop_coarse_step_runt.md, and the mux bench's steps down).
+- The runs. circuits/dll.sp with each logic build (the d_cosim delay the
+  table's t_logic), 4.0 GHz from reset at 2 ps steps (model/decks/loop.sp),
+  for lengths that follow the logic's parameters (lstate::loop_cycles): the
+  first logic clock at input cycle 4, a logic clock of 8 input cycles, a
+  search bit of 1 + N_VOTE logic clocks (N_VOTE of rtl/loquart_ctrl.sv),
+  the multiplexer rule's wait from reset, two logic clocks (the rule reads
+  the TDC word through rtl/period_encode.sv's two synchroniser flops, 0
+  from reset, so a select change waits, rule_wait, until the word holds a
+  sample taken after reset; after that no step of one cell waits:
+  rtl/mux_rule.sv, LAND_CELLS 2 with 8 to 15 cells a period), the strobe 5
+  input rises behind a code (meas::unpark_settle), then the 16 cycles of
+  the figures and one more. The insertion run: 4 + 8 DBITS (1 + N_VOTE) to
+  the unpark, 2 to the first strobe rise after it (X lands while parked; on
+  commit 5b0bea4 the settled rise came 0.5 to 1.3 cycles after the
+  unpark), 16 + 1: 55 cycles. The step run: 4 to its first update, 16 for
+  the rule's wait (its first try, at the first update, is held, the step
+  made at the third update: input cycle 20 at tt_0p70V_25C), 5 + 16 + 1:
+  42 cycles (a first step run of 34 cycles, with one update of wait
+  counted, settled at input cycle 25, inside its last 16 cycles, and gave
+  no figure). A run that has not settled 16 cycles before its end fails and
+  prints no figure.
 - The figures. meas::loop_figures_unpark (scripts/meas.tcl; `tclsh
-  scripts/loop_post.tcl VDD --insert LSB_PS` on a run's folder). Counted
-  from the unpark: edge_errors (every strobe edge while parked is one, then
-  the windows of edge_errors from the input rise before the first strobe
-  rise), min_pulse_pct (from the first strobe rise). The set path settled
-  at the first strobe rise after which its codes stay put, five rises after
-  a change (meas::unpark_settle); placement, power and the lock are read
-  over the last 16 input cycles of the run, which must all follow that
-  rise: a run that settles later fails and prints no figure. The lock: every phase within
-  one fine step of their mean, the set codes and the period path's coarse
-  count unchanged over the window; the fine step is fine line 1's of the
-  block table ((code 15 - code 0) / 15, lsb_table_ps), since the strobe
-  moves no fine code in this run. Notes give d's trials, its last codes and
-  X as the transistors found them.
+  scripts/loop_post.tcl VDD --insert LSB_PS` in a run's folder) for each
+  run. Counted from the unpark: edge_errors (every strobe edge while parked
+  is one, then the windows of edge_errors from the input rise before the
+  first strobe rise), min_pulse_pct (from the first strobe rise), with a
+  note of where the shortest pulse starts; strobe_coarse_steps, the
+  changes of m1 over the set codes sampled at each strobe rise's input
+  rise, each with a note of its cycle and codes. The set path settled at
+  the first strobe rise after which its codes stay put, five rises after a
+  change (meas::unpark_settle); placement, power and the lock are read over
+  the last 16 input cycles of the run, which must all follow that rise. The
+  lock: every phase within one fine step of their mean, the set codes and
+  the period path's coarse count unchanged over the window; the fine step
+  is fine line 1's of the block table ((code 15 - code 0) / 15,
+  lsb_table_ps). Printed: placement_err_ps, core_power_mw, the codes, d's
+  trials and X of the insertion run; min_pulse_pct the least of the two
+  runs, edge_errors their sum, locked 1 when both runs lock; cycles, the
+  two runs' input cycles together. A step run with no coarse step of the
+  strobe's multiplexer fails the bench. Notes give the step run's figures.
 
-What the run leaves out: the band search, the half-cell pass and the
+What the runs leave out: the band search, the half-cell pass and the
 alignments a, c and b (the model's, at the corner); the set path follower's
-first steps (it takes its first-lock sum after eight tracking updates, 64
-cycles, past the run's end), so no coarse step of the strobe's multiplexer
-happens in this run; the period path tracks from a's result on the
+first-lock sum and a step that a drift asks (the step run's follower is
+preset); a coarse step across a multiplexer section boundary (the step
+falls next to the model's X: inside a section in the runs below; the mux
+bench's runts are on steps down across a boundary,
+docs/failures/mux_section_handover.md); the period path tracks from a's
+result (insertion run) or the model's locked codes (step run) on the
 transistors' detector.
 
-Figures (`signoff sim signoff/loquart.toml loop --corner C` at each corner):
+Runs on commit 53bff9d (`signoff sim signoff/loquart.toml loop --corner C
+--out build/signoff/loop_C`, one corner at a time, each bench's two
+transistor runs side by side; the machine loaded, 1-minute load 10.5 to
+12.5 on its 8 cores):
 
-Runs on commit 5b0bea4 (the window centred on the model's B, the model's
+| figure | tt_0p70V_25C | ss_0p665V_105C | row |
+|---|---|---|---|
+| the model's state before d: band, CPC, a's (m2, f2), c's (mc, fc), T_lsb; d's m1 and B; X | 0, 4, (10, 2), (15, 2), 62; 4, 2; 34 | 0, 4, (5, 4), (10, 4), 44; 0, 1; 12 | |
+| insertion run: d's window (its centre), last trial (trials after the first); X = (m1, f1) | 2..5 (3), 3 (1); (8, 3) | 1..4 (2), 2 (1); (2, 5) | |
+| insertion run: unpark_cycle, settle_cycle | 35.55, 36.00 | 35.74, 37.00 | |
+| placement_err_ps (insertion run, last 16 cycles) | 5.400 | 11.221 | at most 6 |
+| core_power_mw (insertion run, last 16 cycles) | 0.3830 | 0.3433 | at most 2 (tt) |
+| step run: start, the coarse step (input cycle), its end (the model's X) | (9, 0), to (8, 3) at 20.00, down ((8, 2)) | (3, 0), to (2, 3) at 20.00, down ((2, 4)) | |
+| min_pulse_pct: the bench's (insertion run; step run, where its shortest pulse starts) | 47.62 (47.90; 47.62, the low pulse from cycle 24.76, before the first rise on the new code) | 48.76 (49.40; 48.76, the low pulse from cycle 19.69, before the first rise on the new code) | at least 45 |
+| edge_errors (insertion run + step run) | 0 (0 + 0) | 0 (0 + 0) | at most 0 |
+| locked (insertion run, step run) | 1 (1, 1) | 1 (1, 1) | at least 1 |
+| step run: placement_err_ps, printed in a note and not judged (its end code is not X) | 5.399 | 22.871 | |
+| cycles (insertion 55 + step 42) | 97 | 97 | |
+| bench wall time: all, block measurements, the two transistor runs | 34.4 min, 543 s, 1490 s (27.1 s a cycle) | 33.5 min, 449 s, 1531 s (27.8 s a cycle) | aim 20 min |
+
+Read: the insertion alignment on the transistors found the same X as on
+commit 5b0bea4 with two bits in place of three (placement and lock the
+same, power 0.3830 and 0.3433 mW against 0.3850 and 0.3457, the unpark 16
+cycles sooner). The step run's coarse step down
+left the shortest pulse of each run, 47.62% at tt and 48.76% at ss: the
+low pulse just before the first strobe rise on the new code (in the first
+tt run, docs/failures/loop_step_rule_wait.md, a low pulse before the step
+was as short, 119.1 ps). The bench took 33 to 35 minutes on this loaded
+machine, its transistor runs 27 to 28 s a cycle against the 19 s of the
+runs on commit 5b0bea4, at which the insertion run's 55 cycles take some
+17 minutes and the bench, with the block measurements at 3 minutes, some
+21. ff_0p735V_m20C was not run on this commit.
+
+Runs on commit 5b0bea4 (DBITS 3 and 84 cycles, no step run, for the
+record; the window centred on the model's B, the model's
 blocks with the dll's loads, the follower of D4 with its window of 16
 updates, the multiplexers' one landing decision): `signoff sim
 signoff/loquart.toml loop --corner C` at each corner, three side by side,
@@ -1165,8 +1241,8 @@ a coarse step, for max(60, 8 d + 24) cycles; its figures:
 
 Figures (`signoff sim signoff/loquart.toml loop --corner C` at each corner,
 commit 98ff5be's tree before the vdc and cdc changes; the figures made again
-from the runs' waves with `scripts/loop_post.tcl VDD --track` as the bench now
-computes them):
+from the runs' waves with `scripts/loop_post.tcl VDD --track` as the bench then
+computed them; that mode of the script has since gone with the bench):
 
 | figure | tt_0p70V_25C | ss_0p665V_105C | ff_0p735V_m20C | row |
 |---|---|---|---|---|
