@@ -333,7 +333,7 @@ proc lstate::d_start {m1 bm c shift} {
 
 # step_start: the start of the loop bench's step run, a track preset
 # (START_PRESET 2) of the model's locked state s (lock_state: m1 f1 m2 f2 b
-# cpc nt), whose first tracking update steps the set path down through a
+# cpc nt), whose tracking steps the set path down through a
 # fine underflow, the coarse step down of the strobe's multiplexer:
 #   X = m1 CPC + f1 (the model's set code in fine codes)
 #   m_s = round((X + 1) / CPC), kept in 1..15: the set path starts at
@@ -345,7 +345,8 @@ proc lstate::d_start {m1 bm c shift} {
 #         first update S - S_cal = -2
 #   e = 1: the follower's steps since its first lock
 # so that set_follower's d_rel = (4 n + 1) (S - S_cal) - 64 e = -(8 n + 2) -
-# 64 at the first update asks a step down (|d_rel| >= 64), and after it
+# 64 at the first update asks a step down (|d_rel| >= 64; the multiplexer
+# rule holds it for the updates of its wait from reset), and after it
 # (e = 0) -(8 n + 2) holds (|d_rel| < 64 for n = 0..3) until S moves by
 # more than 64 / (4 n + 1) - 2 codes from the preset A.
 # Returns s with m1 f1 acal acal8 xoff replaced and m_end f_end added.

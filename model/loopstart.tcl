@@ -8,7 +8,7 @@
 # calibration are the model's. The bench makes two transistor runs of the
 # whole dll, side by side (two ngspice runs at once, each on one thread):
 # the insertion run, whose X is the transistors' own, and the step run,
-# whose first tracking update is a coarse step down of the strobe's
+# whose tracking makes a coarse step down of the strobe's
 # multiplexer on a fine underflow, which the logic's tracking cannot reach
 # within the insertion run (its set path follower takes its first-lock sum
 # 16 updates, 128 input cycles, into tracking).

@@ -25,8 +25,8 @@ bench) starts at each corner from the state that the model's calibration
 has just before the insertion alignment, and runs that alignment (decision
 D3, step 4), the set path's computation, the unpark and the tracking on the
 transistors; a second transistor run from the model's locked state makes a
-coarse step down of the strobe's multiplexer on a fine underflow at its
-first tracking update. The figures of the last sign-off run are in Results below;
+coarse step down of the strobe's multiplexer on a fine underflow early in
+its tracking. The figures of the last sign-off run are in Results below;
 everything open is on signoff/pending, which CI prints. A pre-placement
 timing estimate of the logic (`make sta`) shows setup not met at the logic
 clock of a 5.0 GHz input (docs/design.md, Logic timing estimate).

@@ -1034,7 +1034,7 @@ model's calibration had just before the insertion alignment (D3, step 4),
 and runs that alignment, the computation of X, the unpark and the tracking
 on the transistors; the step run starts from the model's locked state with
 the set path one fine step short of an underflow and a phase error of one
-code, so that its first tracking update is a coarse step down of the
+code, so that early in its tracking it makes a coarse step down of the
 strobe's multiplexer (row runts_transistors: "with its code steps and the
 coarse step on fine overflow"). The insertion run cannot hold that step:
 the set path follower (D4) takes its first-lock sum 16 tracking updates
