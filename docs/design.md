@@ -1141,35 +1141,38 @@ transistors' detector.
 Runs on commit 53bff9d (`signoff sim signoff/loquart.toml loop --corner C
 --out build/signoff/loop_C`, one corner at a time, each bench's two
 transistor runs side by side; the machine loaded, 1-minute load 10.5 to
-12.5 on its 8 cores):
+12.5 on its 8 cores at tt and ss, 7 to 10 at ff; ff ran on the tree of
+commits 3d71418 to 541347b, whose changes to 53bff9d are in docs and
+comments only):
 
-| figure | tt_0p70V_25C | ss_0p665V_105C | row |
-|---|---|---|---|
-| the model's state before d: band, CPC, a's (m2, f2), c's (mc, fc), T_lsb; d's m1 and B; X | 0, 4, (10, 2), (15, 2), 62; 4, 2; 34 | 0, 4, (5, 4), (10, 4), 44; 0, 1; 12 | |
-| insertion run: d's window (its centre), last trial (trials after the first); X = (m1, f1) | 2..5 (3), 3 (1); (8, 3) | 1..4 (2), 2 (1); (2, 5) | |
-| insertion run: unpark_cycle, settle_cycle | 35.55, 36.00 | 35.74, 37.00 | |
-| placement_err_ps (insertion run, last 16 cycles) | 5.400 | 11.221 | at most 6 |
-| core_power_mw (insertion run, last 16 cycles) | 0.3830 | 0.3433 | at most 2 (tt) |
-| step run: start, the coarse step (input cycle), its end (the model's X) | (9, 0), to (8, 3) at 20.00, down ((8, 2)) | (3, 0), to (2, 3) at 20.00, down ((2, 4)) | |
-| min_pulse_pct: the bench's (insertion run; step run, where its shortest pulse starts) | 47.62 (47.90; 47.62, the low pulse from cycle 24.76, before the first rise on the new code) | 48.76 (49.40; 48.76, the low pulse from cycle 19.69, before the first rise on the new code) | at least 45 |
-| edge_errors (insertion run + step run) | 0 (0 + 0) | 0 (0 + 0) | at most 0 |
-| locked (insertion run, step run) | 1 (1, 1) | 1 (1, 1) | at least 1 |
-| step run: placement_err_ps, printed in a note and not judged (its end code is not X) | 5.399 | 22.871 | |
-| cycles (insertion 55 + step 42) | 97 | 97 | |
-| bench wall time: all, block measurements, the two transistor runs | 34.4 min, 543 s, 1490 s (27.1 s a cycle) | 33.5 min, 449 s, 1531 s (27.8 s a cycle) | aim 20 min |
+| figure | tt_0p70V_25C | ss_0p665V_105C | ff_0p735V_m20C | row |
+|---|---|---|---|---|
+| the model's state before d: band, CPC, a's (m2, f2), c's (mc, fc), T_lsb; d's m1 and B; X | 0, 4, (10, 2), (15, 2), 62; 4, 2; 34 | 0, 4, (5, 4), (10, 4), 44; 0, 1; 12 | 3, 5, (9, 4), (13, 3), 68; 5, 4; 46 | |
+| insertion run: d's window (its centre), last trial (trials after the first); X = (m1, f1) | 2..5 (3), 3 (1); (8, 3) | 1..4 (2), 2 (1); (2, 5) | 4..7 (5), 5 (1); (9, 2) | |
+| insertion run: unpark_cycle, settle_cycle | 35.55, 36.00 | 35.74, 37.00 | 35.43, 36.00 | |
+| placement_err_ps (insertion run, last 16 cycles) | 5.400 | 11.221 | 4.345 | at most 6 |
+| core_power_mw (insertion run, last 16 cycles) | 0.3830 | 0.3433 | 0.4994 | at most 2 (tt) |
+| step run: start, the coarse step (input cycle), its end (the model's X) | (9, 0), to (8, 3) at 20.00, down ((8, 2)) | (3, 0), to (2, 3) at 20.00, down ((2, 4)) | (9, 0), to (8, 4) at 20.00, down ((8, 6)) | |
+| min_pulse_pct: the bench's (insertion run; step run, where its shortest pulse starts) | 47.62 (47.90; 47.62, the low pulse from cycle 24.76, before the first rise on the new code) | 48.76 (49.40; 48.76, the low pulse from cycle 19.69, before the first rise on the new code) | 48.49 (49.00; 48.49, the low pulse from cycle 24.71, before the first rise on the new code) | at least 45 |
+| edge_errors (insertion run + step run) | 0 (0 + 0) | 0 (0 + 0) | 0 (0 + 0) | at most 0 |
+| locked (insertion run, step run) | 1 (1, 1) | 1 (1, 1) | 1 (1, 1) | at least 1 |
+| step run: placement_err_ps, printed in a note and not judged (its end code is not X) | 5.399 | 22.871 | 14.702 | |
+| cycles (insertion 55 + step 42) | 97 | 97 | 97 | |
+| bench wall time: all, block measurements, the two transistor runs | 34.4 min, 543 s, 1490 s (27.1 s a cycle) | 33.5 min, 449 s, 1531 s (27.8 s a cycle) | 31.6 min, 523 s, 1342 s (24.4 s a cycle) | aim 20 min |
 
 Read: the insertion alignment on the transistors found the same X as on
 commit 5b0bea4 with two bits in place of three (placement and lock the
-same, power 0.3830 and 0.3433 mW against 0.3850 and 0.3457, the unpark 16
-cycles sooner). The step run's coarse step down
-left the shortest pulse of each run, 47.62% at tt and 48.76% at ss: the
-low pulse just before the first strobe rise on the new code (in the first
+same, power 0.3830, 0.3433 and 0.4994 mW against 0.3850, 0.3457 and
+0.5029, the unpark 16 cycles sooner). The step run's coarse step down
+left the shortest pulse of each run, 47.62% at tt, 48.76% at ss and 48.49%
+at ff: the low pulse just before the first strobe rise on the new code (in
+the first
 tt run, docs/failures/loop_step_rule_wait.md, a low pulse before the step
-was as short, 119.1 ps). The bench took 33 to 35 minutes on this loaded
-machine, its transistor runs 27 to 28 s a cycle against the 19 s of the
+was as short, 119.1 ps). The bench took 32 to 35 minutes on this loaded
+machine, its transistor runs 24 to 28 s a cycle against the 19 s of the
 runs on commit 5b0bea4, at which the insertion run's 55 cycles take some
 17 minutes and the bench, with the block measurements at 3 minutes, some
-21. ff_0p735V_m20C was not run on this commit.
+21.
 
 Runs on commit 5b0bea4 (DBITS 3 and 84 cycles, no step run, for the
 record; the window centred on the model's B, the model's

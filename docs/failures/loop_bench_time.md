@@ -4,4 +4,4 @@
 - Cause: this machine runs ngspice about twice as slowly as the one of the CI runs recorded before: the div bench alone, `signoff sim signoff/loquart.toml div --corner tt_0p70V_25C`, took 188 s against 84 to 109 s a run in the CI run at commit 74540f1, with the machine full. The transistor loop at 2 ps steps took 361 s for 12 cycles and its 1 ns power-up (four runs side by side), about 25 s a cycle, against about 9 s a cycle in that CI run.
 - Step sizes tried on the same 12-cycle start at tt (the strobe's edges against the 2 ps run): a 3 ps largest step 305 s, edges 1.3 to 1.4 ps later; 5 ps 255 s, edges 4.5 to 5.4 ps later; reltol 2e-3 no change of time or edges; no largest step given, ngspice takes the 2 ps print step, the same run. A shift of more than a fine step's quarter in the placement row's figure is not worth the time, so the step stays 2 ps.
 - Fix: the time-outs follow the machine (loop and agree 60 minutes, model 40, mux 25), and signoff/loquart.toml lists the longest benches first (a sign-off run on this machine still ran the deck benches before the command benches). The CI budget of 20 minutes a run is not met on this machine by the loop and agree benches (their transistor runs alone take some 25 minutes); the closing figures of each CI run give the times.
-- Second attempt at the bench's time (commit 53bff9d): the insertion search cut from three bits to two (d's window of four results, one code above the model's B), the transistor run's length from the logic's parameters (55 cycles in place of 84), and the step run (42 cycles, the coarse step down) side by side with it, so that the bench's wall time is the block measurements, the model's cold start and the insertion run. `signoff sim signoff/loquart.toml loop --corner ss_0p665V_105C --out build/signoff/loop_ss`: 33.5 minutes (block measurements 449 s, the two transistor runs 1531 s, 27.8 s a cycle), with the machine's 1-minute load at 10.5 to 12.5 on 8 cores; tt_0p70V_25C: see docs/design.md, The loop bench. At the 19 s a cycle of the runs on commit 5b0bea4 the insertion run takes some 17 minutes, and with the block measurements at 3 minutes the bench some 21; the aim of 20 minutes is not shown met on this machine.
+- Second attempt at the bench's time (commit 53bff9d): the insertion search cut from three bits to two (d's window of four results, one code above the model's B), the transistor run's length from the logic's parameters (55 cycles in place of 84), and the step run (42 cycles, the coarse step down) side by side with it, so that the bench's wall time is the block measurements, the model's cold start and the insertion run. `signoff sim signoff/loquart.toml loop --corner ss_0p665V_105C --out build/signoff/loop_ss`: 33.5 minutes (block measurements 449 s, the two transistor runs 1531 s, 27.8 s a cycle), with the machine's 1-minute load at 10.5 to 12.5 on 8 cores; tt_0p70V_25C 34.4 minutes (543 s, 1490 s, 27.1 s a cycle, the same load); ff_0p735V_m20C 31.6 minutes (523 s, 1342 s, 24.4 s a cycle, load 7 to 10). At the 19 s a cycle of the runs on commit 5b0bea4 the insertion run takes some 17 minutes, and with the block measurements at 3 minutes the bench some 21; the aim of 20 minutes is not shown met on this machine.
