@@ -45,14 +45,17 @@
 *   sr_latch q (strobe_q) -> park_gate (en = strobe_en, clr = lor) ->
 *              strobe_g -> out_drv -> strobe
 *   strobe_q -> strobe_fb (replicas of the park gate, enabled, out_drv, a
-*              pin of the strobe's load, rx and cdc) -> fb_out
+*              pin of the strobe's load, a receiver for the strobe's edge
+*              and vdc with ck_tdc's load) -> fb_out
 *   data select pd_sel (s = pd_dsel): a = fo2, b = fb_out, out = pd_d (dum
-*              tied to pd_d) -> the phase detector's d
+*              to vss) -> the phase detector's d
 *   clock select pd_sel (s = pd_csel): a = ck_tdc, b = fo1, out = pd_clk
-*              (dum to vss) -> the phase detector's clk
+*              (dum tied to pd_clk: the d pin loads more than the clk pin)
+*              -> the phase detector's clk
 *   With pd_dsel = pd_csel = 0 the detector compares fo2 with ck_tdc, the
-*   period path, each through one pd_sel on its input a, so the two selects'
-*   delays cancel. The park gate's clr is the logic's lor (through lor's
+*   period path, each through one pd_sel on its input a; the two selects
+*   take the same time into their pins for either input (pd_sel's
+*   header), so their delays cancel in every alignment. The park gate's clr is the logic's lor (through lor's
 *   driver): on loss of reference the latch may stand still high with no
 *   falling edge to retime strobe_en on, and lor parks it at once (the
 *   park gate's header); the logic has no other clear output.
@@ -141,8 +144,8 @@ xmux2 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 xland2 f2_0 f2_1 f2_2 f2_3 fo2 fen2 frc2 f2l_0 f2l_1 f2l_2 f2l_3 vdd vss fine_land
 xfine2 mo2 fo2 f2l_0 f2l_1 f2l_2 f2l_3 vdd vss fine_line
 * the phase detector behind its data and clock selects (docs/design.md, D3)
-xpdsel_d fo2 fb_out pd_dsel pd_d pd_d vdd vss pd_sel
-xpdsel_c ck_tdc fo1 pd_csel pd_clk vss vdd vss pd_sel
+xpdsel_d fo2 fb_out pd_dsel pd_d vss vdd vss pd_sel
+xpdsel_c ck_tdc fo1 pd_csel pd_clk pd_clk vdd vss pd_sel
 xpd pd_d pd_clk early early_b vdd vss saff
 * both fine lines drive the same: fo2 also carries the set and reset edge
 * circuits' load (fo1 carries the clock select's input as fo2 the data
