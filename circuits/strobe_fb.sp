@@ -64,12 +64,18 @@
 *                    the first cut)
 *   ss_0p665V_105C   +6.29 .. +6.77 ps              +0.58 .. +1.05 ps
 *   tt_0p70V_25C     +3.02 .. +3.39 ps              -1.05 .. -0.61 ps
-*   ff_0p735V_m20C   +1.21 .. +1.64 ps              (below)
+*   ff_0p735V_m20C   +1.21 .. +1.64 ps              -1.84 .. -1.45 ps
 * (positive: the feedback longer, the strobe early by it), and the strobe
 * pin less the input pin where the detector's decision flips (the null),
 * against the decision point that the logic takes (PD_OFF_8: 2.14 ps at
 * ss, 1.79 at tt, 1.46 at ff): -4.3 ps before, +1.7 now at ss (-6.4 and
-* -0.4 against it); -1.3 before, +2.7 now at tt (-3.1 and +0.9).
+* -0.4 against it); -1.3 before, +2.7 now at tt (-3.1 and +0.9); +0.1
+* before, +3.1 now at ff (-1.4 and +1.6); each within half of the deck's
+* 1 ps step. Now: the receiver +0.86 .. +1.09 / -0.54 .. -0.30 / -1.30 ..
+* -1.01 ps at ss / tt / ff, vdc against vdc +0.10 .. +0.29 / +0.04 ..
+* +0.22 / -0.06 .. +0.15, the selects -0.45 .. -0.57 / -0.63 .. -0.72 /
+* -0.62 .. -0.70 (pd_sel's header), the park gate and driver +0.15 /
+* +0.12 / +0.11.
 * The replica driver runs on vdd (it is core, not the pin's driver), so the
 * core power counts it.
 * In the dll (circuits/dll.sp, xfb) q is the latch's strobe_q and out is the

@@ -41,7 +41,7 @@ clk_in -> rx -> clk_rx -+-> cdc -> coarse line (16 NAND cells, bands b2..b0) -> 
                         |                                   mux16 #1 (m1, lands on its own edge, with f1) -> fine line #1 (f1 via fine_land) -> fo1
                         |                        fo1 rise -> pulse_gen -> set  -+
                         |                        fo1 fall -> pulse_gen -> reset +-> sr_latch (reset by rst_n) -> park_gate (strobe_en) -> out_drv -> strobe
-                        |                                                            sr_latch q -> strobe_fb (replicas: park gate, driver, pin, rx, cdc) -> pd_sel
+                        |                                                            sr_latch q -> strobe_fb (replicas: park gate, driver, pin, receiver, vdc) -> pd_sel
                         +-> tspc_div8 -> clk_log --> logic (loquart_ctrl, d_cosim): b, en, hb, m1, f1, m2, f2, flags, registers on clk_hk
 clk_hk (100 MHz) -> logic: loss of reference, frequency check, register block
 ```

@@ -113,10 +113,14 @@ the other input so that the selects' delays cancel:
    from edge n+1, with m1 = 0 and f1 = 0: the two paths are the same circuit,
    so the multiplexer and fine-line offsets (about 44 ps at tt, the part that
    the coarse TDC cannot see) cancel, and T_lsb = m2*CPC + f2 at the null.
-4. the set path: data the strobe path fed back through replicas of the
-   receiver and the constant delay cell, taken from the latch through a
+4. the set path: data the strobe path fed back through a receiver and a
+   replica of vdc (hb = 0) with ck_tdc's load, taken from the latch through a
    replica of the park gate and the output driver (D7), so that the pin stays
-   parked; clock vdc(clk_rx). The search finds B = m1*CPC + f1
+   parked; clock vdc(clk_rx). The receiver is rx's two inverters with the
+   first resized for the strobe's edge, which is slower than the forwarded
+   clock's at ss and faster at ff (circuits/strobe_fb.sp: a copy of rx
+   there read the strobe 3.1 ps early at ss_0p665V_105C,
+   docs/failures/loop_insert_placement_ss.md). The search finds B = m1*CPC + f1
    with the whole strobe path one period long from the pin's edge n to edge
    n+1, or two periods long, to edge n+2, where one period would leave the
    line under a cell (at ss 5.0 GHz the strobe path is longer than the
@@ -124,8 +128,12 @@ the other input so that the selects' delays cancel:
 
 Then X = B - 3*T_lsb/4 (plus T_lsb while negative) is the set path's
 position: the strobe stands T/4 after the input pin, with the receiver and
-cdc replicas' mismatch, the detector's offset and the quantisation of X as
-its error terms (budget below). The logic computes it; the set codes are
+vdc replicas' mismatch, the detector's offset and the quantisation of X as
+its error terms (budget below). The selects cancel only where both take the
+same time into the detector's pins for either input: pd_sel's output NAND
+is symmetric and its dummy sits on the clock side (circuits/pd_sel.sp), so
+that the decision point behind the selects is the saff's own, which the
+logic takes off (PD_OFF_8). The logic computes it; the set codes are
 never taken from a table. Built now: the logic's sequence, in rtl/; and in
 the dll (circuits/dll.sp) the two selects (circuits/pd_sel.sp: the data
 select takes fo2 or strobe_fb's output, the clock select ck_tdc or fo1,
