@@ -30,7 +30,10 @@
 *     ss_0p665V_105C: the data edge at the detector's pin, less the clock
 *     edge, for the same edges at the select inputs, was 2.08 ps in
 *     alignment a, 1.41 in c and 2.72 in d (benches/fb_sel.sp, the first
-*     cut); now 2.08 in all three (the same deck, within 0.01 ps);
+*     cut, with the dummy on the data side); with the symmetric NAND and
+*     the dummy still there, 2.08 in all three (within 0.01 ps), and with
+*     the dummy on the clock side the three stay within 0.01 ps of each
+*     other (below);
 *   - the dummy sits on the clock side: the saff's d pin (its inverter, the
 *     two transmission gates and the input device behind them) loads the
 *     data select's output more than the clk pin (tail and precharge
