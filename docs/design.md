@@ -712,16 +712,16 @@ record is the loop bench's placement row once it does):
 | CPC rounding over the residual coarse count (at most one cell, because X - B and T_lsb are counted in the same coarse units, which cancel) | +-0.5 LSB | +-0.5 LSB | +-0.5 LSB | D3 step 2 |
 | fine-line integral nonlinearity between the codes of X, B and T_lsb | +-1 LSB | +-1 LSB | +-1 LSB | steps 2.63 to 3.64 ps at tt (header): INL taken as 0.5 LSB, twice |
 | off/4 (saff decision offset, rising d) | 0.45 ps | 0.70 ps | 0.33 ps | circuits/saff.sp header |
-| replicas (receiver, cdc, park gate, driver) against their originals, loads matched | +-1 ps | +-1 ps | +-1 ps | an estimate; the duty bench's mismatch run will give it |
-| worst case, linear sum | 8.7 ps | 11.2 ps | 7.4 ps | |
-| root of the sum of squares | 3.9 ps | 5.1 ps | 3.3 ps | |
+| replicas (receiver, vdc, park gate, driver) and the selects against what they stand for: the strobe pin less the input pin at the null of alignment d, less the decision point that PD_OFF_8 takes | +0.9 ps | -0.4 ps | +1.6 ps | benches/fb_path.sp (no mismatch; within half its 1 ps step); -3.1 / -6.4 / -1.4 ps with the first cut's copy of rx, cdc and selects (docs/failures/loop_insert_placement_ss.md); mismatch: the duty bench's run will give it |
+| worst case, linear sum | 8.6 ps | 10.6 ps | 8.0 ps | (8.7 / 11.2 / 7.4 ps with the replicas at +-1 ps) |
+| root of the sum of squares | 3.9 ps | 5.0 ps | 3.5 ps | (3.9 / 5.1 / 3.3 ps) |
 
 Read: the scheme meets 6 ps by the root-sum-square at every corner and not
 by the linear worst case, and the fine line's nonlinearity is the largest
 term. The design answer, for the next step: a per-code table of the fine
 line measured in calibration (each fine code against the coarse cell with
 the same detector), which removes the INL term and brings the linear sum to
-about 5.7, 7.3 and 4.9 ps: still over 6 ps at ss by the linear sum, where the
+about 5.6, 6.7 and 5.5 ps: still over 6 ps at ss by the linear sum, where the
 rounding of X (half an LSB of 3.9 ps) is next; a finer LSB at ss costs fine
 range, which the coverage rows need. (Arithmetic: 2.44 LSB of quantisation
 and conversion terms in the linear sum, 1.26 LSB in the root-sum-square,
@@ -1103,6 +1103,43 @@ happens in this run; the period path tracks from a's result on the
 transistors' detector.
 
 Figures (`signoff sim signoff/loquart.toml loop --corner C` at each corner):
+
+Runs on commit 4190f5c (strobe_fb's receiver for the strobe's edge and vdc
+in place of cdc, pd_sel's symmetric output NAND with its dummy on the clock
+side: docs/failures/loop_insert_placement_ss.md), `signoff sim
+signoff/loquart.toml loop --corner C --out build/signoff/loop_C`, two side
+by side (ss with tt, then ff), 84 cycles each, on a machine loaded 10 to 13
+(the model's state and d at ff from the ff run's notes; its transistor run
+stopped at 1.015 ns):
+
+| figure | tt_0p70V_25C | ss_0p665V_105C | ff_0p735V_m20C | row |
+|---|---|---|---|---|
+| the model's state before d: a's (m2, f2), c's (mc, fc), T_lsb; d's m1, the model's B | (10, 2), (15, 2), 62; 4, 3 | (5, 4), (10, 4), 44; 0, 2 | (9, 4), (13, 3), 68; 5, 5 | |
+| d on transistors: m1, last trial (trials after the first); X = (m1, f1) | 4, 5 (2); (8, 4) | 0, 3 (2); (3, 2) | no run: ngspice stopped at 1.015 ns (docs/failures/loop_ff_timestep_fb.md) | |
+| unpark_cycle, settle_cycle | 51.55, 52 | 51.74, 53 | - | |
+| placement_err_ps (last 16 cycles) | 0.570 | 6.388 | no figure | at most 6 |
+| the strobe less the input less T/4 over the last 16 cycles | -0.35 .. +0.57 ps | -6.39 .. -4.86 ps | - | |
+| locked | 1 | 1 | no figure | at least 1 |
+| min_pulse_pct (from the unpark; no coarse step in the run) | 48.03 | 49.05 | no figure | at least 45 |
+| edge_errors | 0 | 0 | no figure | at most 0 |
+| core_power_mw (last 16 cycles) | 0.3872 | 0.3425 | no figure | at most 2 (tt) |
+| whole bench, s wall (of it the transistor run, s of ngspice) | 2913 (2228) | 2723 (2045) | 958 (the bench exited 1) | |
+
+Read: the early strobe at ss came from the feedback path and the selects
+(5 to 6 ps, cell runs in the failure note); with them fixed, tt lands
+within 0.6 ps of T/4 and ss 4.9 to 6.4 ps early, still over 6 ps at its
+largest. What is left at ss is the arithmetic of X, not the feedback: the
+feedback's null now stands 0.4 ps from what the logic's PD_OFF_8 takes
+(benches/fb_path.sp), while X - B came out 56.6 ps where the nulled B needed
+60.8 ps (the table's tau 21.81 ps and LSB 5.89 ps): X rounded from 2.125 to
+2 codes (-0.7 ps), CPC 4 for 3.70 codes a cell on the quarter cell of
+3 mc / 4 (-0.9 ps), the half code that PD_OFF_8 takes off (-2.9 ps) against
+B long by 1.7 ps and the model's T_lsb short (the model's pd deck, with the
+selects' former dummy wiring, puts the decision point at -1.3 to -4.1 ps;
+c's (10, 4) is 244.6 ps of a 250 ps period), and the search's result taken
+as r + 1/2 for a crossing anywhere in the code (about -1.4 ps here, from
+the strobe's mean). At 5.9 ps a code, X's rounding and B's step alone span
+one code.
 
 Runs on commit 5b0bea4 (the window centred on the model's B, the model's
 blocks with the dll's loads, the follower of D4 with its window of 16
