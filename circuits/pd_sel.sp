@@ -62,8 +62,11 @@
 *   dummy 2n/1p of gate on dum: tied to out on the clock side it evens the
 *     clk pin's load with the d pin's (figures above); on the data side its
 *     gates sit at vss
-*   every net carries the estimated wire load; the stacks' middle nodes are
-*     inside the gate and carry none.
+*   every net carries the estimated wire load, the output NAND's two stack
+*     middles too: without it, one of them was a node with no capacitance
+*     of its own, and the loop bench's transistor run at ff_0p735V_m20C
+*     stopped at 1.015 ns with "Timestep too small"
+*     (docs/failures/loop_ff_timestep_fb.md).
 * Simulated: benches/fb_sel.sp in bare ngspice behind `tclsh
 * scripts/header.tcl C DIR` (three copies of the detector behind its two
 * selects, each in one alignment, each select input from a two-inverter stand-in
@@ -102,4 +105,6 @@ Cw_s_b s_b vss {0.15f*wire_scale*cscale}
 Cw_na na vss {0.15f*wire_scale*cscale}
 Cw_nb nb vss {0.15f*wire_scale*cscale}
 Cw_out out vss {0.15f*wire_scale*cscale}
+Cw_out_m1 out_m1 vss {0.15f*wire_scale*cscale}
+Cw_out_m2 out_m2 vss {0.15f*wire_scale*cscale}
 .ends pd_sel
