@@ -66,7 +66,8 @@
 *     middles too: without it, one of them was a node with no capacitance
 *     of its own, and the loop bench's transistor run at ff_0p735V_m20C
 *     stopped at 1.015 ns with "Timestep too small"
-*     (docs/failures/loop_ff_timestep_fb.md).
+*     (docs/failures/loop_ff_timestep_fb.md). The figures above were
+*     taken before these two loads (0.15 fF each), not again after.
 * Simulated: benches/fb_sel.sp in bare ngspice behind `tclsh
 * scripts/header.tcl C DIR` (three copies of the detector behind its two
 * selects, each in one alignment, each select input from a two-inverter stand-in
