@@ -1110,7 +1110,7 @@ side: docs/failures/loop_insert_placement_ss.md), `signoff sim
 signoff/loquart.toml loop --corner C --out build/signoff/loop_C`, two side
 by side (ss with tt, then ff), 84 cycles each, on a machine loaded 10 to 13
 (the model's state and d at ff from the ff run's notes; its transistor run
-stopped at 1.015 ns, on a load of pd_sel's own, fixed on commit 9e40d4e,
+stopped at 1.015 ns: two nodes of pd_sel carried no load, fixed on 9e40d4e,
 where the same deck ran through its first 4 cycles; the whole bench was
 not run again on that commit: docs/failures/loop_ff_timestep_fb.md):
 
