@@ -31,7 +31,7 @@
 #       Returns the vvp's path.
 #   lstate::step_start STATE
 #       The loop bench's step run start from lock_state's STATE (below).
-#   lstate::loop_cycles C0 DBITS NVOTE NSTEP SYNC
+#   lstate::loop_cycles C0 DBITS NVOTE NSTEP SYNC PIPE
 #       The loop bench's two run lengths (below).
 #   track_build TAG STATE
 #       make track-rtl with STATE's codes (the track preset, START_PRESET 2,
@@ -383,22 +383,26 @@ proc lstate::step_start {s} {
 # from reset: a select change waits, rule_wait, until q_s holds a sample
 # taken after reset; once it does, no step of one cell waits: LAND_CELLS 2
 # with 8 to 15 cells a period, rtl/mux_rule.sv); a code reaches the strobe
-# lag = 5 input rises late (meas::unpark_settle); then the window of
-# win = 16 cycles and one cycle more:
-#   insertion = c0 + 8 dbits (1 + nvote) + 2 + win + 1
+# lag = 5 input rises late (meas::unpark_settle); pipe logic clocks from a
+# decision to its code (the logic's registered stage: X is taken one edge
+# after d ends, rtl/calc_x.sv, and a tracking step one edge after the update
+# that asks it, rtl/step_cand.sv; pipe 1); then the window of win = 16
+# cycles and one cycle more (two in the step run, whose settled rise fell on
+# the window's first cycle in a run of this form at tt_0p70V_25C):
+#   insertion = c0 + 8 dbits (1 + nvote) + 8 pipe + 2 + win + 1
 #               (the unpark, then the first strobe rise after it: X's codes
 #               land while the strobe is parked, long after the rule's wait)
-#   step      = c0 + 8 (sync + nstep - 1) + lag + win + 1
+#   step      = c0 + 8 (sync + nstep - 1 + pipe) + lag + win + 2
 # Returns {insertion step}. Fails on a value that is not an integer of at
-# least 0 (c0, sync) or 1 (the others).
-proc lstate::loop_cycles {c0 dbits nvote nstep sync} {
-    foreach {n v lo} [list c0 $c0 0 dbits $dbits 1 nvote $nvote 1 nstep $nstep 1 sync $sync 0] {
+# least 0 (c0, sync, pipe) or 1 (the others).
+proc lstate::loop_cycles {c0 dbits nvote nstep sync pipe} {
+    foreach {n v lo} [list c0 $c0 0 dbits $dbits 1 nvote $nvote 1 nstep $nstep 1 sync $sync 0 pipe $pipe 0] {
         if {![string is integer -strict $v] || $v < $lo} { error "lstate::loop_cycles: $n '$v' is not an integer of at least $lo" }
     }
     set lag 5
     set win 16
-    set nins [expr {$c0 + 8 * $dbits * (1 + $nvote) + 2 + $win + 1}]
-    set nstp [expr {$c0 + 8 * ($sync + $nstep - 1) + $lag + $win + 1}]
+    set nins [expr {$c0 + 8 * $dbits * (1 + $nvote) + 8 * $pipe + 2 + $win + 1}]
+    set nstp [expr {$c0 + 8 * ($sync + $nstep - 1 + $pipe) + $lag + $win + 2}]
     return [list $nins $nstp]
 }
 

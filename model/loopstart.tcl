@@ -54,15 +54,19 @@
 #    synchroniser flops, 0 from reset; after that no step of one cell
 #    waits: rtl/mux_rule.sv, LAND_CELLS 2 with 8 to 15 cells a period), the
 #    strobe's lag of 5 input rises behind a code (meas::unpark_settle),
-#    then the 16 cycles that the figures read:
-#      insertion run: C0 + 8 DBITS (1 + N_VOTE) (the unpark, at input
-#        cycle 51.4 to 51.8 with DBITS 3 on commit 5b0bea4) + 2 (the first
-#        strobe rise after it, X's codes landed while parked; the settled
-#        rise came 0.5 to 1.3 cycles after the unpark there) + 16 + 1 = 55;
-#      step run: C0 + 8 (SYNC + NSTEP - 1) (the last step's update, NSTEP
-#        = 1; the first try at the first update held by the rule, the step
-#        made at the third: input cycle 20 at tt_0p70V_25C) + 5 + 16 + 1 =
-#        42.
+#    PIPE = 1 logic clock from a decision to its code (X one edge after d
+#    ends, rtl/calc_x.sv; a tracking step one edge after its update,
+#    rtl/step_cand.sv), then the 16 cycles that the figures read:
+#      insertion run: C0 + 8 DBITS (1 + N_VOTE) + 8 PIPE (the unpark; at
+#        input cycle 35.4 to 35.7 before the logic's registered stage) + 2
+#        (the first strobe rise after it, X's codes landed while parked;
+#        the settled rise came 0.5 to 1.3 cycles after the unpark) + 16 + 1
+#        = 63;
+#      step run: C0 + 8 (SYNC + NSTEP - 1 + PIPE) (the last step's update,
+#        NSTEP = 1; the first try at the first update held by the rule) + 5
+#        + 16 + 2 = 51 (with the logic's registered stage the run of this
+#        form at tt_0p70V_25C settled at input cycle 33, on the first cycle
+#        of the window that 51 cycles leave).
 # 5. Figures: meas::loop_figures_unpark (scripts/meas.tcl) for each run:
 #    counted from the unpark; the window is the last 16 input cycles of the
 #    run, which must all follow the first strobe rise after which the set
@@ -85,6 +89,9 @@ set loop_dshift -1
 set loop_c0 4
 set loop_nstep 1
 set loop_sync 2
+# logic clocks from a decision to its code: X one edge after d ends
+# (rtl/calc_x.sv), a tracking step one edge after its update (rtl/step_cand.sv)
+set loop_pipe 1
 
 # loop_spawn: an ngspice run in folder sub of the run folder started in the
 # background (the header, the cells, then deck text, as run_deck writes
@@ -174,7 +181,7 @@ note "loop: step run from the set path at ([dict get $ss m1], [dict get $ss f1])
 # ---- 4. the two transistor runs, side by side
 set fh [open [file join $root rtl loquart_ctrl.sv]]; set ctext [read $fh]; close $fh
 if {[catch {lstate::seq_param $ctext N_VOTE} nvote]} { fail "loop: $nvote" }
-if {[catch {lstate::loop_cycles $loop_c0 $loop_dbits $nvote $loop_nstep $loop_sync} ncs]} { fail "loop: $ncs" }
+if {[catch {lstate::loop_cycles $loop_c0 $loop_dbits $nvote $loop_nstep $loop_sync $loop_pipe} ncs]} { fail "loop: $ncs" }
 lassign $ncs ncyc ncyc_s
 set env(ROOT) $root
 set t0 [clock milliseconds]

@@ -166,15 +166,15 @@ test step-start-5 {a missing code or one out of range fails} -body {
          [catch {step_of f1 16} e2] $e2 [catch {step_of cpc 1} e3] $e3
 } -result {1 {lstate::step_start: the state has no nt} 1 {lstate::step_start: f1 '16' is not an integer in 0..15} 1 {lstate::step_start: cpc '1' is not an integer in 2..15}}
 
-test loop-cycles-1 {DBITS 2, N_VOTE 1, one step after the rule's wait of 2: 4 + 32 + 19 = 55 and 4 + 16 + 5 + 17 = 42} -body {
-    lstate::loop_cycles 4 2 1 1 2
-} -result {55 42}
-test loop-cycles-2 {DBITS 3 adds 16, N_VOTE 3 doubles the search's clocks, two steps add 8, no wait takes 16} -body {
-    list [lstate::loop_cycles 4 3 1 1 2] [lstate::loop_cycles 4 2 3 1 2] [lstate::loop_cycles 4 2 1 2 2] [lstate::loop_cycles 4 2 1 1 0]
-} -result {{71 42} {87 42} {55 50} {55 26}}
+test loop-cycles-1 {DBITS 2, N_VOTE 1, one step after the rule's wait of 2, one logic clock of pipe: 4 + 32 + 8 + 19 = 63 and 4 + 24 + 5 + 18 = 51} -body {
+    lstate::loop_cycles 4 2 1 1 2 1
+} -result {63 51}
+test loop-cycles-2 {DBITS 3 adds 16, N_VOTE 3 doubles the search's clocks, two steps add 8, no wait takes 16, no pipe takes 8 from each} -body {
+    list [lstate::loop_cycles 4 3 1 1 2 1] [lstate::loop_cycles 4 2 3 1 2 1] [lstate::loop_cycles 4 2 1 2 2 1] [lstate::loop_cycles 4 2 1 1 0 1] [lstate::loop_cycles 4 2 1 1 2 0]
+} -result {{79 51} {95 51} {63 59} {63 35} {55 43}}
 test loop-cycles-3 {a count that is not a positive integer fails} -body {
-    list [catch {lstate::loop_cycles 4 0 1 1 2}] [catch {lstate::loop_cycles 4 2 x 1 2}] [catch {lstate::loop_cycles -1 2 1 1 2}] [catch {lstate::loop_cycles 4 2 1 1 -1}] [catch {lstate::loop_cycles 4 2 1 1}]
-} -result {1 1 1 1 1}
+    list [catch {lstate::loop_cycles 4 0 1 1 2 1}] [catch {lstate::loop_cycles 4 2 x 1 2 1}] [catch {lstate::loop_cycles -1 2 1 1 2 1}] [catch {lstate::loop_cycles 4 2 1 1 -1 1}] [catch {lstate::loop_cycles 4 2 1 1 2 -1}] [catch {lstate::loop_cycles 4 2 1 1 2}]
+} -result {1 1 1 1 1 1}
 test seq-param-3 {the top's N_VOTE, its line with several spaces} -body {
     set fh [open [file join $root rtl loquart_ctrl.sv]]; set t [read $fh]; close $fh
     list [lstate::seq_param $t N_VOTE] [lstate::seq_param "  parameter int     N_VOTE   = 3," N_VOTE]

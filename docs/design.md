@@ -1302,17 +1302,22 @@ the set path follower (D4) takes its first-lock sum 16 tracking updates
   from reset, so a select change waits, rule_wait, until the word holds a
   sample taken after reset; after that no step of one cell waits:
   rtl/mux_rule.sv, LAND_CELLS 2 with 8 to 15 cells a period), the strobe 5
-  input rises behind a code (meas::unpark_settle), then the 16 cycles of
-  the figures and one more. The insertion run: 4 + 8 DBITS (1 + N_VOTE) to
-  the unpark, 2 to the first strobe rise after it (X lands while parked; on
-  commit 5b0bea4 the settled rise came 0.5 to 1.3 cycles after the
-  unpark), 16 + 1: 55 cycles. The step run: 4 to its first update, 16 for
-  the rule's wait (its first try, at the first update, is held, the step
-  made at the third update: input cycle 20 at tt_0p70V_25C), 5 + 16 + 1:
-  42 cycles (a first step run of 34 cycles, with one update of wait
-  counted, settled at input cycle 25, inside its last 16 cycles, and gave
-  no figure). A run that has not settled 16 cycles before its end fails and
-  prints no figure.
+  input rises behind a code (meas::unpark_settle), one logic clock from a
+  decision to its code in the pipelined logic (PIPE 1: X one edge after d
+  ends, rtl/calc_x.sv; a tracking step one edge after its update,
+  rtl/step_cand.sv), then the 16 cycles of the figures and one more. The
+  insertion run: 4 + 8 DBITS (1 + N_VOTE) + 8 to the unpark, 2 to the
+  first strobe rise after it (X lands while parked; on commit 5b0bea4 the
+  settled rise came 0.5 to 1.3 cycles after the unpark), 16 + 1: 63
+  cycles. The step run: 4 to its first update, 16 for the rule's wait (its
+  first try, at the first update, is held), 8 for the registered step, 5 +
+  16 + 2: 51 cycles. Before the pipelined logic the runs were 55 and 42
+  cycles (a first step run of 34 cycles, with one update of wait counted,
+  settled at input cycle 25, inside its last 16 cycles, and gave no
+  figure); on the pipelined logic those lengths left both runs unsettled
+  at tt_0p70V_25C (settled at input cycles 44 and 33, the windows from 38
+  and 25: docs/failures/loop_step_rule_wait.md). A run that has not
+  settled 16 cycles before its end fails and prints no figure.
 - The figures. meas::loop_figures_unpark (scripts/meas.tcl; `tclsh
   scripts/loop_post.tcl VDD --insert LSB_PS` in a run's folder) for each
   run. Counted from the unpark: edge_errors (every strobe edge while parked
