@@ -449,8 +449,8 @@ Nld_ck2_p vdd ck2 vdd vdd pmos_lvt l=20n nfin=5
 * bench drives the fine codes from their own drivers, as static levels, the
 * same code to the loads of both nodes (fa and fb), and fine_land puts
 * nothing on the fine outputs
-Xpdsel_d fo2 vss vss pd_d pd_d vdd vss pd_sel
-Xpdsel_c ck_tdc fo1 vss pd_clk vss vdd vss pd_sel
+Xpdsel_d fo2 vss vss pd_d vss vdd vss pd_sel
+Xpdsel_c ck_tdc fo1 vss pd_clk pd_clk vdd vss pd_sel
 Xpd_d pd_d vdd vss saff_dload
 Npd_clk_n vss pd_clk vss vss nmos_lvt l=20n nfin=3
 Npd_clk_p vdd pd_clk vdd vdd pmos_lvt l=20n nfin=3

@@ -257,7 +257,7 @@ proc blk::tcq {w cname qname thr} {
 # and, when w holds fb_out (the strobe feedback path's output, strobe_fb on
 # the latch's q):
 #   t_fb_r   = t(fb_out rise) - t(strobe_q rise)  park gate replica, driver
-#   t_fb_f   = t(fb_out fall) - t(strobe_q fall)  replica, pin, receiver, cdc
+#   t_fb_f   = t(fb_out fall) - t(strobe_q fall)  replica, pin, receiver, vdc
 # Returns a dict of these names in ps; each must lie in 0 .. 200 ps.
 proc blk::strobe_delays {w thr {n 2}} {
     set d(t_set) [delay $w fo1 rise strobe rise $thr $n]

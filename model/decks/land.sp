@@ -82,7 +82,7 @@ Xfl mo fo fq0 fq1 fq2 fq3 fqb0 fqb1 fqb2 fqb3 fo_n1 fo_n2 vdd vss fine_line
 * rest low), whose output drives a saff's d pin on the receiver's clock
 .include @ROOT@/circuits/fo2_dummy.sp
 Xfo_load fo vdd vss fo2_dummy
-Xsel_d fo vss vss sd sd vdd vss pd_sel
+Xsel_d fo vss vss sd vss vdd vss pd_sel
 Xsaff_load sd tap sq sq_b vdd vss saff
 * analysis
 * 1.5 ps steps and reltol 3e-3, vntol 1e-5 as the line deck

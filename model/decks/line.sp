@@ -259,8 +259,8 @@ Xvdc_h1 clk_rx2 ckh1 vdd b0 b1 b2 vdd vss vdc
 .include @ROOT@/circuits/tdc.sp
 Xtdc t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 vss vss vss vss vss vss ck_tdc
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vss tdc
-Xsel_d fo2 vss vss pd_d pd_d vdd vss pd_sel
-Xsel_c ck_tdc fo1 vss pd_c vss vdd vss pd_sel
+Xsel_d fo2 vss vss pd_d vss vdd vss pd_sel
+Xsel_c ck_tdc fo1 vss pd_c pd_c vdd vss pd_sel
 Xpd pd_d pd_c early early_b vdd vss saff
 .include @ROOT@/circuits/fo2_dummy.sp
 Xfo2_dummy fo2 vdd vss fo2_dummy

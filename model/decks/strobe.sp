@@ -68,8 +68,8 @@ Xfb strobe_q fb_out vdd vss strobe_fb
 * detector's data select (b = fb_out) and the saff detector behind both
 * selects (both at 0, as in tracking); the strobe pin into the lane's
 * samplers (10 fF, as model/decks/loop.sp)
-Xsel_c ck fo1 vss pd_c vss vdd vss pd_sel
-Xsel_d vss fb_out vss pd_d pd_d vdd vss pd_sel
+Xsel_c ck fo1 vss pd_c pd_c vdd vss pd_sel
+Xsel_d vss fb_out vss pd_d vss vdd vss pd_sel
 Xpd pd_d pd_c early early_b vdd vss saff
 Cstrobe strobe 0 {10f*cscale}
 * analysis
