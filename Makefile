@@ -104,9 +104,10 @@ fine:
 	cd $(FINE_DIR) && tclsh $(ROOT)/scripts/fine_post.tcl
 
 # The line bench with a third tap multiplexer (decision D4, docs/design.md):
-# a scratch copy of benches/line.sp, in bare ngspice, with one more mux16
-# hung on every tap (a copy of mux 2's instance line, on its own supply
-# vdd_m3, selecting the same tap t9) and a fine line behind it at code 7,
+# a scratch copy of benches/line.sp, in bare ngspice, with one more
+# multiplexer's data path hung on every tap (mux16_path as mux 2's, the
+# bench's multiplexers having no landing cell, on its own supply vdd_m3,
+# selecting the same tap t9) and a fine line behind it at code 7,
 # whose output carries 22 fins of gate (nmos 12 + pmos 10) as the two
 # fine lines' outputs do in the dll; its post script is the line bench's,
 # and the deck prints the third path's supply current: its mean over the
@@ -117,11 +118,10 @@ fine:
 L3_DIR = build/bare/line_mux3/$(CORNER)_t$(or $(TEMP),corner)_w$(WIRE)
 line-mux3:
 	tclsh scripts/header.tcl $(CORNER) $(L3_DIR) $(if $(TEMP),temp=$(TEMP)) wire_scale=$(WIRE)
-	sed -e '/^Xmux2 /{p;s/^Xmux2 /Xmux3 /;s/ mo2 vdd vss mux16/ mo3 vdd_m3 vss mux16/;}' \
-	    -e '/^Xmux3 /a Vdd_m3 vdd_m3 0 {vdd}\nXfl3 mo3 fo3 vdd_m3 vdd_m3 vdd_m3 vss vdd_m3 vss fine_line\nNfo3_n vss fo3 vss vss nmos_lvt l=20n nfin=12\nNfo3_p vdd_m3 fo3 vdd_m3 vdd_m3 pmos_lvt l=20n nfin=10\n.csparam s1v={s1}\n.csparam s2v={s2}' \
+	sed -e '/ mo2 ck2 vdd vss mux16_path$$/a Xmux3 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16\n+ vss vss vss vss vss vss vss vss vdd vss vss vss vss vss vss vss mo3 ck3 vdd_m3 vss mux16_path\nVdd_m3 vdd_m3 0 {vdd}\nXfl3 mo3 fo3 vdd_m3 vdd_m3 vdd_m3 vss vdd_m3 vdd_m3 vdd_m3 vss fo3_n1 fo3_n2 vdd_m3 vss fine_line\nNfo3_n vss fo3 vss vss nmos_lvt l=20n nfin=12\nNfo3_p vdd_m3 fo3 vdd_m3 vdd_m3 pmos_lvt l=20n nfin=10\n.csparam s1v={s1}\n.csparam s2v={s2}' \
 	    -e '/^echo line bench end/i let t_hi = s1v - 20e-12\nlet t_lo = s2v - 20e-12\nmeas tran i_m3_avg avg i(vdd_m3) from=0 to=$$&tstop_s\nmeas tran v9_avg avg v(t9) from=0 to=$$&tstop_s\nmeas tran i_m3_hi find i(vdd_m3) at=$$&t_hi\nmeas tran i_m3_lo find i(vdd_m3) at=$$&t_lo' \
 	    benches/line.sp > $(L3_DIR)/line_mux3.sp
-	@grep -c '^Xmux3 .* mo3 vdd_m3 vss mux16$$' $(L3_DIR)/line_mux3.sp >/dev/null || { echo "line-mux3: no third multiplexer made from mux 2's instance line"; exit 1; }
+	@grep -c '^+ .* mo3 ck3 vdd_m3 vss mux16_path$$' $(L3_DIR)/line_mux3.sp >/dev/null || { echo "line-mux3: no third multiplexer made after mux 2's instance"; exit 1; }
 	cd $(L3_DIR) && cat header.sp line_mux3.sp > run.sp && ngspice -b run.sp > run.log 2>&1; \
 	    grep -q '^line bench end' run.log || { echo "line-mux3 did not reach its end: see $(L3_DIR)/run.log"; exit 1; }
 	cd $(L3_DIR) && grep -E '^(i_m3_avg|v9_avg|i_m3_hi|i_m3_lo) ' run.log && tclsh $(ROOT)/scripts/line_post.tcl
