@@ -14,10 +14,13 @@
 * the receiver, cdc and six cells of that band, at least 6 tau, which a
 * narrower pulse's falling edge needs: with 4 cells, tau_f of band 7 at tt
 * came out 0.375 ps short); the band steps to the next segment's when the
-* line's measured nodes (t4, t6, t9, the half-cell pair) are low again, and
-* the fine codes step when both fine lines' outputs are low again, while the
-* next pulse is still in the line (the band's loads are the line's only, the
-* fine codes the fine lines'). After band 7's fine line edges the flag
+* line's measured nodes (t4, t6, t9, the half-cell pair) and both fine
+* lines' outputs are low again, and the fine codes step then too, before
+* the next pulse reaches the fine lines (the band's loads are the line's
+* only, the fine codes the fine lines'; with fine_line's landing clocks on
+* its loaded nodes, a step taken when the line alone was low came after the
+* next pulse had entered fine line 2 at ss_0p665V_105C, band 1, which the
+* segment's code check caught). After band 7's fine line edges the flag
 * seq_done rises and the run stops there (stop when). So each band's run
 * length follows from its own tau and codes, and no band waits for the
 * slowest.
@@ -58,7 +61,7 @@ Vss vss 0 0
 .model seq_one d_pullup
 .model seq_zero d_pulldown
 abusy_in [t4 t6 t9 fo1 fo2 ckh1 go] [d_t4 d_t6 d_t9 d_fo1 d_fo2 d_h1 d_go] seq_adc
-abusy [d_clk d_t4 d_t6 d_t9 d_h1] d_busy seq_or
+abusy [d_clk d_t4 d_t6 d_t9 d_h1 d_fo1 d_fo2] d_busy seq_or
 aidle d_busy d_idle seq_inv
 afbusy [d_fo1 d_fo2] d_fbusy seq_or
 afidle d_fbusy d_fidle seq_inv
