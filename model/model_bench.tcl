@@ -260,13 +260,14 @@ lappend meas_notes "strobe path over fine line 1's codes 0, 8 and 15 (ps, least.
 # t_vdc0_r(band) (the pd deck's receiver drives fine line 2 faster than
 # mux16 does: at tt its code 0 and 15 came 3.2 and 7.1 ps faster than the
 # line deck's; the fit of those two placements, made with the former fine
-# line and selects); 24 cycles of 0.5 ps from 6 ps before span 12 ps, to
-# about 6 ps after the clock: with fine_line's landing clocks on its loaded
-# nodes and the selects' symmetric gate, 16 cycles from 4 ps before left
-# copy b 2 readings of the old level at tt_0p70V_25C (sign-off run of
-# commit f8c76d6), where the decision points had laid 0.5 to 3.4 ps before
-# the clock (the deck's header)
-set pdp [dict create fca 0 ba 0 fcb 15 bb 7 ncyc 24]
+# line and selects); 32 cycles of 0.5 ps from 6 ps before span 16 ps, to
+# about 10 ps after the clock: with fine_line's landing clocks on its
+# loaded nodes and the selects' symmetric gate, 16 cycles from 4 ps before
+# left copy b 2 readings of the old level at tt_0p70V_25C (sign-off run of
+# commit f8c76d6) and 24 cycles from 6 ps before 2 at ss_0p665V_105C, where
+# the decision points had laid 0.5 to 3.4 ps before the clock (the deck's
+# header)
+set pdp [dict create fca 0 ba 0 fcb 15 bb 7 ncyc 32]
 foreach c {a b} fc {0 15} bd {0 7} {
     set xs [expr {-6.0 - 0.943 * [lindex [dict get $T t_fine2_r] $fc] + 1.31 + [dict get $lines $bd t_vdc0_r]}]
     dict set pdp xs$c [format %.3fp $xs]
