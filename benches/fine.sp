@@ -368,6 +368,57 @@ Cw_f2_2_m f2_2_m vss {0.15f*wire_scale*cscale}
 Cw_f2_2 f2_2 vss {0.15f*wire_scale*cscale}
 Cw_f2_3_m f2_3_m vss {0.15f*wire_scale*cscale}
 Cw_f2_3 f2_3 vss {0.15f*wire_scale*cscale}
+* the codes for the fine lines' second loaded nodes (fb0 .. fb3), each bit
+* from the same source through a driver of its own, as fine_land drives
+* each node's codes from its own stage in the dll
+Nf1b_0_1p f1b_0_m f1_0_in vdd vdd pmos_lvt l=20n nfin=2
+Nf1b_0_1n f1b_0_m f1_0_in vss vss nmos_lvt l=20n nfin=2
+Nf1b_0_2p f1b_0 f1b_0_m vdd vdd pmos_lvt l=20n nfin=12
+Nf1b_0_2n f1b_0 f1b_0_m vss vss nmos_lvt l=20n nfin=12
+Cw_f1b_0_m f1b_0_m vss {0.15f*wire_scale*cscale}
+Cw_f1b_0 f1b_0 vss {0.15f*wire_scale*cscale}
+Nf1b_1_1p f1b_1_m f1_1_in vdd vdd pmos_lvt l=20n nfin=2
+Nf1b_1_1n f1b_1_m f1_1_in vss vss nmos_lvt l=20n nfin=2
+Nf1b_1_2p f1b_1 f1b_1_m vdd vdd pmos_lvt l=20n nfin=12
+Nf1b_1_2n f1b_1 f1b_1_m vss vss nmos_lvt l=20n nfin=12
+Cw_f1b_1_m f1b_1_m vss {0.15f*wire_scale*cscale}
+Cw_f1b_1 f1b_1 vss {0.15f*wire_scale*cscale}
+Nf1b_2_1p f1b_2_m f1_2_in vdd vdd pmos_lvt l=20n nfin=2
+Nf1b_2_1n f1b_2_m f1_2_in vss vss nmos_lvt l=20n nfin=2
+Nf1b_2_2p f1b_2 f1b_2_m vdd vdd pmos_lvt l=20n nfin=12
+Nf1b_2_2n f1b_2 f1b_2_m vss vss nmos_lvt l=20n nfin=12
+Cw_f1b_2_m f1b_2_m vss {0.15f*wire_scale*cscale}
+Cw_f1b_2 f1b_2 vss {0.15f*wire_scale*cscale}
+Nf1b_3_1p f1b_3_m f1_3_in vdd vdd pmos_lvt l=20n nfin=2
+Nf1b_3_1n f1b_3_m f1_3_in vss vss nmos_lvt l=20n nfin=2
+Nf1b_3_2p f1b_3 f1b_3_m vdd vdd pmos_lvt l=20n nfin=12
+Nf1b_3_2n f1b_3 f1b_3_m vss vss nmos_lvt l=20n nfin=12
+Cw_f1b_3_m f1b_3_m vss {0.15f*wire_scale*cscale}
+Cw_f1b_3 f1b_3 vss {0.15f*wire_scale*cscale}
+Nf2b_0_1p f2b_0_m f2_0_in vdd vdd pmos_lvt l=20n nfin=2
+Nf2b_0_1n f2b_0_m f2_0_in vss vss nmos_lvt l=20n nfin=2
+Nf2b_0_2p f2b_0 f2b_0_m vdd vdd pmos_lvt l=20n nfin=12
+Nf2b_0_2n f2b_0 f2b_0_m vss vss nmos_lvt l=20n nfin=12
+Cw_f2b_0_m f2b_0_m vss {0.15f*wire_scale*cscale}
+Cw_f2b_0 f2b_0 vss {0.15f*wire_scale*cscale}
+Nf2b_1_1p f2b_1_m f2_1_in vdd vdd pmos_lvt l=20n nfin=2
+Nf2b_1_1n f2b_1_m f2_1_in vss vss nmos_lvt l=20n nfin=2
+Nf2b_1_2p f2b_1 f2b_1_m vdd vdd pmos_lvt l=20n nfin=12
+Nf2b_1_2n f2b_1 f2b_1_m vss vss nmos_lvt l=20n nfin=12
+Cw_f2b_1_m f2b_1_m vss {0.15f*wire_scale*cscale}
+Cw_f2b_1 f2b_1 vss {0.15f*wire_scale*cscale}
+Nf2b_2_1p f2b_2_m f2_2_in vdd vdd pmos_lvt l=20n nfin=2
+Nf2b_2_1n f2b_2_m f2_2_in vss vss nmos_lvt l=20n nfin=2
+Nf2b_2_2p f2b_2 f2b_2_m vdd vdd pmos_lvt l=20n nfin=12
+Nf2b_2_2n f2b_2 f2b_2_m vss vss nmos_lvt l=20n nfin=12
+Cw_f2b_2_m f2b_2_m vss {0.15f*wire_scale*cscale}
+Cw_f2b_2 f2b_2 vss {0.15f*wire_scale*cscale}
+Nf2b_3_1p f2b_3_m f2_3_in vdd vdd pmos_lvt l=20n nfin=2
+Nf2b_3_1n f2b_3_m f2_3_in vss vss nmos_lvt l=20n nfin=2
+Nf2b_3_2p f2b_3 f2b_3_m vdd vdd pmos_lvt l=20n nfin=12
+Nf2b_3_2n f2b_3 f2b_3_m vss vss nmos_lvt l=20n nfin=12
+Cw_f2b_3_m f2b_3_m vss {0.15f*wire_scale*cscale}
+Cw_f2b_3 f2b_3 vss {0.15f*wire_scale*cscale}
 Xrx clk_pad clk_rx vdd_rx vss rx
 * device under test
 * the coarse line's cdc and its first 12 cells (every cell enabled; t12
@@ -398,8 +449,8 @@ Xmux1 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 vss vss vss vss
 + vss vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss mo1 ck1 vdd vss mux16_path
 Xmux2 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 vss vss vss vss
 + vss vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss mo2 ck2 vdd vss mux16_path
-Xfl1 mo1 fo1 f1_0 f1_1 f1_2 f1_3 f1_0 f1_1 f1_2 f1_3 fo1_n1 fo1_n2 vdd vss fine_line
-Xfl2 mo2 fo2 f2_0 f2_1 f2_2 f2_3 f2_0 f2_1 f2_2 f2_3 fo2_n1 fo2_n2 vdd vss fine_line
+Xfl1 mo1 fo1 f1_0 f1_1 f1_2 f1_3 f1b_0 f1b_1 f1b_2 f1b_3 fo1_n1 fo1_n2 vdd vss fine_line
+Xfl2 mo2 fo2 f2_0 f2_1 f2_2 f2_3 f2b_0 f2b_1 f2b_2 f2b_3 fo2_n1 fo2_n2 vdd vss fine_line
 * loads
 * as in the dll (circuits/dll.sp).  Taps: the d pin of a TDC flop on t1 ..
 * t11, the taps whose edges the figure reads (t2, t10) and those before and
@@ -447,7 +498,8 @@ Nld_ck2_p vdd ck2 vdd vdd pmos_lvt l=20n nfin=5
 * landing clocks of its fine_land cell (its n1 pin: nmos 16 + pmos 3 fins
 * of gate; its n2 pin: pmos 10 + nmos 2), as MOS capacitors here: the
 * bench drives the fine codes from their own drivers, as static levels, the
-* same code to the loads of both nodes (fa and fb), and fine_land puts
+* same code to the loads of both nodes (fa and fb, each from its own
+* driver), and fine_land puts
 * nothing on the fine outputs
 Xpdsel_d fo2 vss vss pd_d vss vdd vss pd_sel
 Xpdsel_c ck_tdc fo1 vss pd_clk pd_clk vdd vss pd_sel
