@@ -43,14 +43,20 @@
 * ps and the ranges by -0.04 to -0.09 ps (bands 0 and 7, ss_0p665V_105C,
 * -20 C, wire_scale 2, the TDC's flops as saffs at 2 ps and as the copy of
 * their input side with its latch at 3 ps, which reads the saffs' load),
-* under a quarter of the least fine step (0.9 ps).
+* under a quarter of the least fine step (0.9 ps). 2 ps now: with
+* fine_line's codes for each of its loaded nodes and fine_land's landing
+* clocks on those nodes, the run at ff_0p735V_m20C, -20 C stopped at 3 ps
+* with timestep too small at a code driver's middle node (f1_0_m with one
+* driver on both code sets, f2_0_m with a driver for each; sign-off run of
+* commit f8c76d6 and `signoff sim signoff/loquart.toml fine --corner
+* ff_0p735V_m20C --at temp=-20`).
 .param fc_lo=0
 .param fc_hi=15
 .param tlead=60p
 .param thalf=200p
 .param tedge=12p
 .param tsw=850p
-.param tmax=3p
+.param tmax=2p
 .param s0=0
 .param s1={s0+1290p}
 .param s2={s1+1300p}
