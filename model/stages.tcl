@@ -5,7 +5,8 @@
 
 # period_stages: the period path's rising-edge stages of a transistor run of
 # the dll (waveform dict w: clk_in clk_rx cdc_out t1..t16 mo2 fo2 ck_tdc
-# f2l_0..f2l_3 b0 b1 b2 hb early, and mux 2's landed one-hot select
+# f2l_0..f2l_3 (the landed fine code of fine line 2's first loaded node,
+# the dll's f2l_n1_0..3) b0 b1 b2 hb early, and mux 2's landed one-hot select
 # sel0..sel15) against the model's delay table D (a dict
 # of delays.tcl). For each input rise tin in rises but the last (the cycles
 # compared), each stage is the first crossing of its output after its

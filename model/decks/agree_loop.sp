@@ -82,7 +82,7 @@ echo "tstop = $&tstop" > agree_stop.txt
 run
 let tend_ns = time[length(time)-1]*1e9
 wrdata agree_wave.txt v(clk_in) v(strobe) v(xdut.m2_0) v(xdut.m2_1) v(xdut.m2_2) v(xdut.m2_3) v(xdut.f2_0) v(xdut.f2_1) v(xdut.f2_2) v(xdut.f2_3) v(xdut.m1_0) v(xdut.m1_1) v(xdut.m1_2) v(xdut.m1_3) v(xdut.f1_0) v(xdut.f1_1) v(xdut.f1_2) v(xdut.f1_3)
-wrdata agree_stages.txt v(clk_in) v(xdut.clk_rx) v(xdut.xline.cdc_out) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.t8) v(xdut.t9) v(xdut.t10) v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14) v(xdut.t15) v(xdut.t16) v(xdut.mo2) v(xdut.fo2) v(xdut.ck_tdc) v(xdut.f2l_0) v(xdut.f2l_1) v(xdut.f2l_2) v(xdut.f2l_3) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.hb) v(xdut.early) v(xdut.xmux2.sel0) v(xdut.xmux2.sel1) v(xdut.xmux2.sel2) v(xdut.xmux2.sel3) v(xdut.xmux2.sel4) v(xdut.xmux2.sel5) v(xdut.xmux2.sel6) v(xdut.xmux2.sel7) v(xdut.xmux2.sel8) v(xdut.xmux2.sel9) v(xdut.xmux2.sel10) v(xdut.xmux2.sel11) v(xdut.xmux2.sel12) v(xdut.xmux2.sel13) v(xdut.xmux2.sel14) v(xdut.xmux2.sel15)
+wrdata agree_stages.txt v(clk_in) v(xdut.clk_rx) v(xdut.xline.cdc_out) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.t8) v(xdut.t9) v(xdut.t10) v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14) v(xdut.t15) v(xdut.t16) v(xdut.mo2) v(xdut.fo2) v(xdut.ck_tdc) v(xdut.f2l_n1_0) v(xdut.f2l_n1_1) v(xdut.f2l_n1_2) v(xdut.f2l_n1_3) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.hb) v(xdut.early) v(xdut.xmux2.sel0) v(xdut.xmux2.sel1) v(xdut.xmux2.sel2) v(xdut.xmux2.sel3) v(xdut.xmux2.sel4) v(xdut.xmux2.sel5) v(xdut.xmux2.sel6) v(xdut.xmux2.sel7) v(xdut.xmux2.sel8) v(xdut.xmux2.sel9) v(xdut.xmux2.sel10) v(xdut.xmux2.sel11) v(xdut.xmux2.sel12) v(xdut.xmux2.sel13) v(xdut.xmux2.sel14) v(xdut.xmux2.sel15)
 echo agree deck end, tend_ns = $&tend_ns
 .endc
 .end
