@@ -59,10 +59,10 @@
 * - One decision for both codes: a land_lat on the landing clock g
 *   (transparent while g is high) takes en_all, and fen = en_all and that
 *   latch's level: fen rises on the first landing pulse, the rising edge of
-*   out that the select lands on, and falls with en_all.  fine_land lands the fine code on
-*   the fine output's rising edge while fen is high, that is on the same
-*   input edge as the select, whenever clk_log falls (the fine line's delay,
-*   23 to 117 ps, is shorter than a period).  Before, fine_land had an enable
+*   out that the select lands on, and falls with en_all.  fine_land lands the fine code
+*   while fen is high, for each of the fine line's two loaded nodes in that
+*   node's own phase of the same input edge as the select (circuits/fine_land.sp),
+*   whenever clk_log falls.  Before, fine_land had an enable
 *   flop of its own on the fine output, which took clk_log one fine-line
 *   delay later, so that a clk_log fall between the two outputs' falls landed
 *   the fine code one input cycle before the select.
@@ -85,29 +85,16 @@
 *   sn flowed through both latches and forced a landing on every second
 *   pulse of the mux bench).
 * - Sections: four mux_sec cells, node y<j> pulled up weakly and pulled down
-*   by the selected tap's stack (select nmos on top, data nmos at the
-*   bottom); a section with no select high holds its node low, with its
-*   pull-up off, and its enable sen_b<j> (a nor of its selects) takes it out
-*   of the combiners (mux16_path's header).
-* - Combiner: out = not(and over j of (y<j> or sen_b<j>)): a nand of the
-*   section nodes in which a section not enabled counts as high; pull-up
-*   branches of two pmos in series (y<j> nfin 3 at vdd, sen_b<j> nfin 4 at
-*   out), two pull-down stacks in opposite order, each level y<j> nfin 3 in
-*   parallel with a bypass on sen_b<j> nfin 4, so that each input sits once
-*   near out and once near vss.
-* - Section handover: on a coarse step across sections the new section's
-*   node is low before the landing (held) and stays low through its stack,
-*   the new enable falls one nor after the new select and the old one rises
-*   only after all the old selects have fallen, so out keeps its level
-*   through the change and falls with the new tap from a node that has
-*   swung in full (docs/failures/mux_section_handover.md, third attempt).
+*   by the selected tap's stack (select nmos on top, data nmos at the bottom).
+* - Combiner: out = nand(y0, y1, y2, y3), one pmos nfin 2 per input and two
+*   nmos stacks in parallel in opposite order (nfin 3), so that each input sits
+*   once near out and once near vss.
 *
 * Sizes and their reasons:
-* - Data and select devices, pull-up, hold and enable nor: in mux_sec (its
-*   header); combiner and clock combiner: in mux16_path (its header).
-* - Landing path sizes (aoi, inverter, latches), chosen with the former
-*   sections and combiners (nodes at vdd when not selected, plain nands) on
-*   a cell bench (taps t4 and t5 from pulse
+* - Data and select devices, pull-up: in mux_sec (its header).
+* - Combiner pmos nfin 2 against nmos stacks nfin 3: rise against fall of
+*   in->out.
+* - Landing path sizes, chosen on a cell bench (taps t4 and t5 from pulse
 *   sources behind 100 ohm with 12 ps edges, 80 ps pulses 16 ps apart, a
 *   fine line with its fine landing and an inverter 4/4 as load; time from
 *   the old tap's rise to the last select line's change, tt 25 C / ss 105 C;
@@ -120,16 +107,12 @@
 *   keeper): 41.1 / 52.8 ps.  Larger aoi (12/6), combiner (6/6) or latch
 *   (4/5) gained under 1 ps or lost.  The aoi's third input (frc) nmos 1:
 *   off the edge's path.
-* - Out's delay from a tap (mux bench, band 0's first pulse, rise / fall,
-*   `signoff sim signoff/loquart.toml mux --corner CORNER --at temp=T`,
-*   wire_scale 1): 35.4 .. 36.3 / 32.6 .. 33.3 ps at tt_0p70V_25C (-20 C),
-*   51.7 .. 52.5 / 47.6 .. 48.7 ps at ss_0p665V_105C (105 C), 28.5 .. 28.6 /
-*   25.9 .. 26.5 ps at ff_0p735V_m20C (-20 C), with the section enables'
-*   series pmos; with the former sections 32.9 .. 33.6 / 28.7 .. 29.5 ps at
-*   tt (-20 C), 47.0 .. 47.6 / 42.9 .. 44.4 ps at ss (105 C), 26.3 .. 26.6 /
-*   22.7 .. 23.3 ps at ff (-20 C), and 23.7 .. 24.7 / 23.3 .. 23.6 ps at tt
-*   before the landing latches (taps from pulse sources then).  The loop
-*   cancels it
+* - The clock combiner loads each section node with nfin 4 + 4: out's delay
+*   from a tap grew (mux bench, band 0's first pulse, rise / fall): 34.8 ..
+*   35.3 / 30.5 .. 31.4 ps at tt_0p70V_25C, 47.0 .. 47.6 / 42.9 .. 44.4 ps at
+*   ss_0p665V_105C (105 C), 26.3 .. 26.6 / 22.7 .. 23.3 ps at ff_0p735V_m20C
+*   (-20 C), against 23.7 .. 24.7 / 23.3 .. 23.6 ps at tt before the
+*   landing latches (taps from pulse sources then).  The loop cancels it
 *   (both paths carry it, docs/design.md).  The fen latch and the guard hang
 *   on g, not on ck, so that ck drives the aoi alone: with them on ck (an
 *   inverter nfin 1, the latch's clock and a nfin 2 device, 9 fins) the
@@ -142,20 +125,18 @@
 * old and the new tap stand at the same level (row mux_rule).  Measured on
 * the mux bench (benches/mux.sp) as the time from the old tap's rising edge
 * to the first select line's change (the last comes about 2 ps later): it is
-* the multiplexer's data delay plus the landing clock and the latch: 44.2 to
-* 48.2 ps at tt_0p70V_25C (-20 C), 63.0 to 69.3 ps at ss_0p665V_105C
-* (105 C), 35.9 to 39.0 ps at ff_0p735V_m20C (-20 C), over bands and steps
+* the multiplexer's data delay plus the landing clock and the latch: 40.6 to
+* 44.7 ps at tt_0p70V_25C (-20 C), 58.1 to 63.8 ps at ss_0p665V_105C
+* (105 C), 33.1 to 36.4 ps at ff_0p735V_m20C (-20 C), over bands and steps
 * with a single wire load (`signoff sim signoff/loquart.toml mux --corner
-* CORNER --at temp=T`, the bench as committed, at most 2 ps a step; 40.6 to
-* 44.7, 58.1 to 63.8 and 33.1 to 36.4 ps with the former sections).  At the
-* slow corner that is past the window's end of a step down at the 200 ps
-* clamp, where the step down's fall then comes late (the new node rises only
-* after the make); see docs/design.md (Multiplexer timing rule),
-* docs/failures/mux_rule_landing_late.md and mux_section_handover.md.
+* CORNER --at temp=T`, the bench as committed, at most 2 ps a step).  At the slow corner that is past the window's end
+* of a step down at the 200 ps clamp, and a step down across a section
+* boundary shortens the output pulse; see docs/design.md (Multiplexer timing
+* rule), docs/failures/mux_rule_landing_late.md and mux_section_handover.md.
 *
 * Device count: mux16_land 381 (decoder 104, landing enable 32, fen 16,
 * guard 61 with the reset inverter, landing clock 8, landing latches 16 x 10)
-* and mux16_path 116 (sections 4 x 19, combiner 24, clock combiner 16) = 497.
+* and mux16_path 60 (sections 4 x 10, combiner 12, clock combiner 8) = 441.
 .subckt mux16 in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 s0 s1 s2 s3 clk_log rst_n out fen frc vdd vss
 * the landing: decoder, enable, guard, landing clock and latches; sel<k> and
 * ck are the nets between the two cells, each loaded in the cell that

@@ -14,11 +14,10 @@
 * cleared only while clk_log is high, stands high from the operating point
 * (the pseudo-transient power-up below) to the run's end at tt_0p70V_25C,
 * ss_0p665V_105C and ff_0p735V_m20C (no edge in the run).
-* In the low phase after the first edge the select steps from tap 9 (Gray
-* 1100) to tap 10 (Gray 1101), inside one mux_sec section (taps 9 to 12);
-* in the low phase after the third edge it steps back. Each change lands on
-* the next rising edge of the multiplexer's output (the select: sel9 rises,
-* then sel8 rises again; the landing latches' outputs
+* In the low phase after the first edge the select steps from tap 8 (Gray
+* 0100) to tap 9 (Gray 1100); in the low phase after the third edge it steps
+* back. Each change lands on the next rising edge of the multiplexer's output
+* (the select: sel8 rises, then sel7 rises again; the landing latches' outputs
 * in mux16, which drive the select devices of its mux_sec sections). The fine
 * code steps from 0 to 8 in the fine line's low phase after the second edge
 * and back in the long low phase after the third: each change lands, for
@@ -37,13 +36,7 @@
 * ps (tt / ss / ff); with a saff's d pin alone on fo, as before, 10.204 /
 * 13.414 / 7.783 and 35.249 / 47.668 / 27.507 ps. At ss the first landing
 * (tap 8 to 9) moves from 11.552 to 21.160 ps with the load, the second not
-* (15.277 ps): not explained (docs/failures/model_bench_time.md). Those
-* figures are of a step across a section boundary (taps 8 and
-* 9); since the sections' enables (circuits/mux16_path.sp) that step, with
-* all sixteen inputs on one edge as here, did not land at tt_0p70V_25C (the
-* old select fell, the new one never rose, the output stopped:
-* docs/failures/land_deck_section_step.md), so the deck steps inside a
-* section, where no enable changes.
+* (15.277 ps): not explained (docs/failures/model_bench_time.md).
 *
 * parameters
 * tper: clock period; ton: the select's change after the first rise, in the
@@ -59,7 +52,7 @@
 .param tx=100p
 * sources
 * the clock with 12 ps edges behind 100 ohm (rscale), five periods; the
-* select bit s0 and the fine code's bit 3 from levels with 10 ps edges
+* select bit s3 and the fine code's bit 3 from levels with 10 ps edges
 * through the logic's drivers (logic_drv), each driver's input node (the
 * dll's bridge node NAME_l) with the wire of a local net; rst_n behind 100 ohm
 Vdd vdd 0 {vdd}
@@ -74,13 +67,13 @@ Vrst rst_src 0 pwl(0 0 100p 0 110p {vdd})
 Rrst rst_src rst_n {100*rscale}
 Vsel sel_src 0 pwl(0 0 {ton} 0 {ton+10p} {vdd} {ton+2*tper} {vdd} {ton+2*tper+10p} 0)
 Vfn fn_src 0 pwl(0 0 {tfn} 0 {tfn+10p} {vdd} {tfn+tper+tx} {vdd} {tfn+tper+tx+10p} 0)
-Xdrv_s0 sel_src s0 vdd vss logic_drv
+Xdrv_s3 sel_src s3 vdd vss logic_drv
 Xdrv_f3 fn_src f3 vdd vss logic_drv
 Cw_sel_src sel_src vss {0.15f*wire_scale*cscale}
 Cw_fn_src fn_src vss {0.15f*wire_scale*cscale}
 * device under test
 Xrx clk_pad tap vdd vss rx
-Xmux tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap s0 vss vdd vdd vss rst_n mo fen frc vdd vss mux16
+Xmux tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap vss vss vdd s3 vss rst_n mo fen frc vdd vss mux16
 Xland vss vss vss f3 fo_n1 fo_n2 fen frc fq0 fq1 fq2 fq3 fqb0 fqb1 fqb2 fqb3 vdd vss fine_land
 Xfl mo fo fq0 fq1 fq2 fq3 fqb0 fqb1 fqb2 fqb3 fo_n1 fo_n2 vdd vss fine_line
 * loads
@@ -105,7 +98,7 @@ Xsaff_load sd tap sq sq_b vdd vss saff
 .control
 optran 1 1 1 1p 300p 200p
 run
-wrdata land_wave.txt v(mo) v(xmux.sel8) v(xmux.sel9) v(fo) v(fq3) v(fen)
+wrdata land_wave.txt v(mo) v(xmux.sel7) v(xmux.sel8) v(fo) v(fq3) v(fen)
 echo land deck end
 .endc
 .end

@@ -572,10 +572,9 @@ combiner ck = nand(y0..y3) that drives the landing clock only, a landing
 clock g = (ck and en_all) or frc, and an enable flop on out (cleared while
 clk_log is high, set in a low phase of out after clk_log fell), so that a
 code lands on the first rising edge of out after a full high phase with
-clk_log low, never inside a phase. A section whose selects are all low holds
-its node low with its pull-up off (no current), and its enable, a nor of its
-selects, takes it out of both combiners (Section enables, below; before,
-such a section rested at vdd, ungated). The fine code's landing takes the same decision: mux16 puts out fen
+clk_log low, never inside a phase. A section whose selects are all low
+rests at vdd, ungated (section enables that held it low and took it out of
+both combiners were built and taken out again: Section enables, below). The fine code's landing takes the same decision: mux16 puts out fen
 (en_all and a latch of en_all taken while g is high), which rises on the
 landing pulse that lands the select, and fine_land (no enable of its own)
 lands the code of the fine line's n1 loads while n1 is high and that of its
@@ -672,9 +671,15 @@ the output pulse: the new section's node rested at vdd and had not
 discharged when the new tap fell (docs/failures/mux_section_handover.md,
 first two attempts).
 
-### Section enables (third attempt at the section handover)
+### Section enables (third attempt at the section handover, taken out)
 
-Built: in mux16_path each mux_sec section holds its node low while none of
+Not in the netlist: built on commit 7728cdb and taken out again, because
+with them the model bench's land deck at tt_0p70V_25C (all sixteen inputs
+on one receiver) never landed its select step, inside a section or across a
+boundary: the old select fell in the low phase, the new one never rose and
+the output stopped; with the cells of commit b8f505e the same deck landed
+(docs/failures/mux_section_enable_landing.md). What follows is the record
+of the attempt. Built then: in mux16_path each mux_sec section holds its node low while none of
 its selects is high (pull-up off, a hold nmos on) and puts out an enable, a
 nor of its own selects; both combiners compute not(and over j of (y<j> or
 sen_b<j>)), a nand of the section nodes in which a section not enabled

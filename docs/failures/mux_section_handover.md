@@ -5,7 +5,7 @@
 - Fix: open. It needs the new select on some 20 ps (tt) before the new tap falls: either a landing that much earlier, which the latch path does not give (docs/failures/mux_rule_landing_late.md), or a two-phase change (new select added on the rising edge, old one removed in the low level), described in docs/design.md (Multiplexer timing rule) and not built. The bench's runt check keeps the fault visible: a run with a runt fails.
 - Again with the hand-written mux16 (mux_sec sections, land_lat latches, one landing decision with the fine code) and the three-pulse mux bench: the steps down across the boundary still give runts in 5 to 7 of the 8 bands at tt_0p70V_25C and ss_0p665V_105C, both temperatures, both wire scales (tt -20 C and ss 105 C from the bench as committed, at most 2 ps a step; tt 105 C and ss -20 C with at most 3 ps), at ff_0p735V_m20C in 4 bands with doubled wires and in band 5 at 105 C with a single wire load; none at ff_0p735V_m20C, -20 C with a single wire load (docs/design.md, Multiplexer timing rule). At tt, -20 C band 4's step down gave a 37.1 ps pulse against some 51 ps that the taps and the output's own delays predict; its last select change came 8.5 ps before the new tap fell. In this cell the new select already rises one stage before the old one falls (the latch's pmos side is clocked by g_b, one inverter before g), so the runt is not an overlap gap: the new section's node needs some 15 to 20 ps low before its tap falls. Still open: a landing that much earlier, or a section node kept at its tap's level before the change (each section's input to the combiner masked while not selected, one more gate in the data and landing paths), are weighed in docs/design.md and not built.
 
-## Third attempt: section enables, a section not selected held low
+## Third attempt: section enables, a section not selected held low (taken out again: docs/failures/mux_section_enable_landing.md)
 
 - What: mux16 is now a level of two cells, mux16_land (decoder, enables, guard, landing clock, latches; no device changed) and mux16_path (the data path). In mux16_path each mux_sec section holds its node low while none of its selects is high (its pull-up off, a hold nmos on), and puts out an enable sen_b, a nor of its own selects; both combiners take a section out while its enable is high: out = not(and over j of (y<j> or sen_b<j>)), pull-up branches of a pmos on y<j> (nfin 3, at vdd) in series with a pmos on sen_b<j> (nfin 4, at out), pull-down levels of y<j> (nfin 3) in parallel with a bypass on sen_b<j> (nfin 4); the clock combiner the same with pmos 5 over 8 and one stack of nfin 2. On a step across sections the new node is already low, stays low through its own stack, and the output falls with the new tap from a node that has swung in full; the new enable falls (make) one nor after the new select, before the old node, released, rises through the combiner's threshold (7.0 to 7.1 ps before at tt_0p70V_25C -20 C, 10.5 to 10.8 ps at ss_0p665V_105C 105 C), and the old one rises (break) only after all the old selects have fallen (four series pmos). Device count 441 to 497 a mux16 (mux16_path 60 to 116).
 - Sizing runs (a copy of the mux bench stopping after band 2, bare ngspice, wire_scale 1, at most 2 ps a step; out's fall less its rise from the old tap on the band's first pulse, which the strobe's duty takes, against -4.1 to -5.0 ps at tt -20 C and -2.7 to -4.3 ps at ss 105 C for the former cells): enable pmos at vdd (6) under a y pmos of 2 next to out gave -3.6 to -4.6 ps at tt but -13.5 to -14.2 ps at ss in bands 0 and 1 (a section not enabled has its node low, so its y pmos is on and its branch's inner node loaded out; out's rise 58 ps from the tap at ss against 47), and in the whole mux bench at ss 105 C with doubled wires multiplexer B's first pulse came out 32 ps wide and its select never landed in band 0 (no value); with an enable pmos of 16, -1.3 to -7.0 ps at ss; with the enable pmos next to out: 6 over 3 (bypass 3) +1.4 to +3.0 ps at ss, 4 over 2 -10.4 to -13.1 ps, 5 over 3 (bypass 4) -1.9 to -2.7 / -0.9 to -2.6 ps at tt / ss, and 4 over 3 (bypass 4, kept) -2.8 to -3.6 / -2.4 to -4.0 ps. The landing (first select change after the old tap's rise) comes 3.6 to 3.7 ps later at tt and 4.8 to 5.0 ps later at ss than with the former cells (the series pmos of the clock combiner).
