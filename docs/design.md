@@ -1389,6 +1389,18 @@ runs on commit 5b0bea4, at which the insertion run's 55 cycles take some
 17 minutes and the bench, with the block measurements at 3 minutes, some
 21.
 
+Runs on commit 9cdf02b (the merged tree: the feedback and selects of
+commit 4190f5c, the model's pd deck wired as the dll with a 32-cycle sweep,
+the fine line's per-node landing, the pipelined logic and runs of 63 + 51
+cycles; `signoff sim signoff/loquart.toml loop --corner C --out
+build/signoff/loop_C`, tt and ss side by side at a load of about 8):
+placement_err_ps 2.920 at tt_0p70V_25C and 3.015 at ss_0p665V_105C,
+locked 1, min_pulse_pct 47.64 and 47.42 %, edge_errors 0, core_power_mw
+0.4211 and 0.3686, X = (8, 4) and (3, 2), settled at input cycles 44 and
+45. ff_0p735V_m20C was run in the sign-off run of commit f8c76d6 (with the
+multiplexer's section enables, since taken out): 0.780 ps, 46.89 %, locked
+1; not run again on 9cdf02b.
+
 Runs on commit 4190f5c (strobe_fb's receiver for the strobe's edge and vdc
 in place of cdc, pd_sel's symmetric output NAND with its dummy on the clock
 side: docs/failures/loop_insert_placement_ss.md), `signoff sim

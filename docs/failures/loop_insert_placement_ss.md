@@ -20,3 +20,8 @@
 - After the fix, fb_path: feedback less input +0.58 .. +1.05 / -1.05 .. -0.61 / -1.84 .. -1.45 ps; the pin against the input at the null +1.7 / +2.7 / +3.1 ps: -0.4 / +0.9 / +1.6 ps from what PD_OFF_8 takes (before: -4.3 / -1.3 / +0.1 ps, that is -6.4 / -3.1 / -1.4), each within half of the deck's 1 ps step. Run times of fb_path (24 cycles at 2 ps steps, about 1,300 devices): 191 s at ss on a load of 3 to 6, 265 to 273 s at tt and ff on a load of 10, 389 to 397 s at each corner after the fix on a load of 10 to 14; fb_sel 52 s, fb_rx 23 s.
 - Loop bench on commit 4190f5c (`signoff sim signoff/loquart.toml loop --corner C --out build/signoff/loop_C`; docs/design.md, The loop bench, has the whole table): placement_err_ps 6.388 at ss_0p665V_105C (11.221 before), 0.570 at tt_0p70V_25C (5.400 before), no figure at ff_0p735V_m20C, where ngspice stopped at 1.015 ns of the transistor run (docs/failures/loop_ff_timestep_fb.md; 4.345 ps there on 5b0bea4); at ss the strobe stands 4.9 to 6.4 ps early over the last 16 cycles, at tt -0.35 to +0.57 ps. locked 1, edge_errors 0, min_pulse_pct 49.05 / 48.03, core_power_mw 0.3425 / 0.3872 (ss / tt).
 - What is left at ss is X's arithmetic, not the feedback (figures in docs/design.md, The loop bench): X rounded to a code, CPC 4 for 3.70 codes a cell, the half code that PD_OFF_8 takes off against B long by 1.7 ps and the model's T_lsb 5.4 ps short of the period (the model's pd deck still hangs the selects' dummy on the data side: model/decks/pd.sp, line.sp and strobe.sp must follow circuits/dll.sp), and the search's result taken as r + 1/2. Still open (signoff/pending, placement): the second recorded attempt on the row.
+
+## Met on the merged tree
+
+- Runs: `signoff sim signoff/loquart.toml loop --corner C --out build/signoff/loop_C` on commit 9cdf02b (the feedback and selects above; the model's pd deck with the selects' present wiring and a sweep of 32 cycles; the fine line's per-node landing; the pipelined logic; runs of 63 + 51 cycles), tt and ss side by side with other runs at a load of about 8: placement_err_ps 2.920 at tt_0p70V_25C and 3.015 at ss_0p665V_105C, locked 1, min_pulse_pct 47.64 and 47.42, edge_errors 0, core_power_mw 0.4211 and 0.3686, X = (8, 4) and (3, 2). At ff_0p735V_m20C the sign-off run of commit f8c76d6 (with the multiplexer's section enables, since taken out) gave 0.780 ps; ff was not run again on 9cdf02b.
+- What moved ss from 6.388 to 3.015 ps was not separated by a run: the model's T_lsb and decision point now come from a pd deck wired as the dll, and X took 2 in place of 2.125 codes before.
