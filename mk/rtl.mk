@@ -162,7 +162,7 @@ $(RTL_TB4VVP): $(RTL_SRC) $(RTL_TB4) $(TB_INC)
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -I tests/cases -s insert_preset_tb -o $@ $(RTL_TB4) $(RTL_SRC)
 
-$(RTL_TB5VVP): $(RTL_SRC) $(RTL_TB5) tests/cases/tb_chk.svh
+$(RTL_TB5VVP): $(RTL_SRC) $(RTL_TB5) tests/cases/tb_chk.svh tests/cases/logic_harness_inst.svh
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -I tests/cases -s freq_tmo_tb -o $@ $(RTL_TB5) $(RTL_SRC)
 
@@ -181,9 +181,9 @@ rtl-test: $(RTL_TBVVP) $(RTL_TB2VVP) $(RTL_TB3VVP) $(RTL_TB4VVP) $(RTL_TB5VVP) t
 
 # The logic bench and the reset test: shipped parameters (no -P). Each prints
 # its figures itself; a bench that stops early exits non-zero and prints none.
-$(LOGIC_TBVVP): $(RTL_SRC) $(LOGIC_TB)
+$(LOGIC_TBVVP): $(RTL_SRC) $(LOGIC_TB) tests/cases/logic_harness_inst.svh
 	@mkdir -p $(RTL_BUILD)
-	$(IVERILOG) -g2012 -Wall -s logic_tb -o $@ $(LOGIC_TB) $(RTL_SRC)
+	$(IVERILOG) -g2012 -Wall -I tests/cases -s logic_tb -o $@ $(LOGIC_TB) $(RTL_SRC)
 
 logic-bench: $(LOGIC_TBVVP) $(LOGIC_TABLES)
 	$(VVP) -n $(LOGIC_TBVVP)
@@ -195,9 +195,9 @@ logic-bench: $(LOGIC_TBVVP) $(LOGIC_TABLES)
 logic-mutations:
 	bash tests/logic_mutations.sh
 
-$(RESET_TBVVP): $(RTL_SRC) $(RESET_TB)
+$(RESET_TBVVP): $(RTL_SRC) $(RESET_TB) tests/cases/logic_harness_inst.svh
 	@mkdir -p $(RTL_BUILD)
-	$(IVERILOG) -g2012 -Wall -s reset_tb -o $@ $(RESET_TB) $(RTL_SRC)
+	$(IVERILOG) -g2012 -Wall -I tests/cases -s reset_tb -o $@ $(RESET_TB) $(RTL_SRC)
 
 reset-bench: $(RESET_TBVVP) tests/cases/delays_tt.txt
 	$(VVP) -n $(RESET_TBVVP)

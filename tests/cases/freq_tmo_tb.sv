@@ -25,20 +25,12 @@ module freq_tmo_tb;
     logic clk_hk = 1'b0;            // absent: never toggles
     logic rst_n;
     bit   running = 0;
-    wire [19:0] out_vec;
-    wire [15:0] en_vec, stat_vec;
-    wire [7:0]  rd_vec;
-    logic clk_log, early, strobe;
-    logic [15:0] q;
-    int   violations;
+    // the register bus idle, no select judged
+    logic       reg_we = 1'b0, judge = 1'b0;
+    logic [3:0] reg_addr = 4'd0;
+    logic [7:0] reg_wdata = 8'd0;
 
-    logic_harness h (
-        .clk_in (clk_in), .clk_hk (clk_hk), .rst_n (rst_n),
-        .reg_we (1'b0), .reg_addr (4'd0), .reg_wdata (8'd0), .judge (1'b0),
-        .out_vec (out_vec), .en_vec (en_vec), .stat_vec (stat_vec), .rd_vec (rd_vec),
-        .clk_log (clk_log), .early (early), .q (q), .strobe (strobe), .violations (violations)
-    );
-
+    `include "logic_harness_inst.svh"
     `include "tb_chk.svh"
 
     always begin

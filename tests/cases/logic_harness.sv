@@ -3,7 +3,9 @@
 
 // logic_harness: the Loquart logic (loquart_ctrl at its shipped parameters)
 // closed around the analog model, shared by the logic bench
-// (tests/cases/logic_tb.sv) and the reset test (tests/cases/reset_tb.sv).
+// (tests/cases/logic_tb.sv), the reset test (tests/cases/reset_tb.sv) and
+// the FREQ time-out bench (tests/cases/freq_tmo_tb.sv), each of which
+// instantiates it through tests/cases/logic_harness_inst.svh.
 //
 // Function
 //   Every output of the logic reaches the model its clock-to-output later

@@ -103,25 +103,12 @@ module logic_tb;
     end
 
     // ---- the logic around the analog model
-    logic        early, clk_log;
-    logic [15:0] q;
     logic        reg_we = 1'b0;
     logic [3:0]  reg_addr = 4'd0;
     logic [7:0]  reg_wdata = 8'd0;
-    wire  [19:0] out_vec;
-    wire  [15:0] en_vec;
-    wire  [15:0] stat_vec;
-    wire  [7:0]  rd_vec;
-    logic strobe;
-    logic judge = 1'b0;
-    int   violations;
+    logic        judge = 1'b0;
 
-    logic_harness h (
-        .clk_in (clk_in), .clk_hk (clk_hk), .rst_n (rst_n),
-        .reg_we (reg_we), .reg_addr (reg_addr), .reg_wdata (reg_wdata), .judge (judge),
-        .out_vec (out_vec), .en_vec (en_vec), .stat_vec (stat_vec), .rd_vec (rd_vec),
-        .clk_log (clk_log), .early (early), .q (q), .strobe (strobe), .violations (violations)
-    );
+    `include "logic_harness_inst.svh"
 
     // the model's Gray decode of the multiplexer selects
     function automatic int bin_of_gray(input logic [3:0] g);

@@ -46,20 +46,12 @@ module reset_tb;
         end
     end
 
-    logic        early, clk_log, strobe;
-    logic [15:0] q;
-    wire  [19:0] out_vec;
-    wire  [15:0] en_vec;
-    wire  [15:0] stat_vec;
-    wire  [7:0]  rd_vec;
-    int          violations;
+    // the logic around the analog model; the register bus idle, no select judged
+    logic       reg_we = 1'b0, judge = 1'b0;
+    logic [3:0] reg_addr = 4'd0;
+    logic [7:0] reg_wdata = 8'd0;
 
-    logic_harness h (
-        .clk_in (clk_in), .clk_hk (clk_hk), .rst_n (rst_n),
-        .reg_we (1'b0), .reg_addr (4'd0), .reg_wdata (8'd0), .judge (1'b0),
-        .out_vec (out_vec), .en_vec (en_vec), .stat_vec (stat_vec), .rd_vec (rd_vec),
-        .clk_log (clk_log), .early (early), .q (q), .strobe (strobe), .violations (violations)
-    );
+    `include "logic_harness_inst.svh"
 
     // ---- checks
     bit checking = 0;
