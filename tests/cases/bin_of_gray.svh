@@ -1,5 +1,6 @@
 // bin_of_gray.svh: included inside the logic's Icarus benches (ctrl_tb,
-// ctrl_preset_tb, track_preset_tb). The multiplexer selects leave the logic
+// ctrl_preset_tb, track_preset_tb, insert_preset_tb). The multiplexer
+// selects leave the logic
 // Gray-ordered (mux16 decodes Gray): the tap index k is the b such that
 // b ^ (b >> 1) is the pin code.
 function automatic logic [3:0] bin_of_gray(input logic [3:0] g);

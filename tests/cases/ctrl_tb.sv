@@ -77,17 +77,7 @@ module ctrl_tb;
     wire [4:0] a_pc        = st_a[8:4];
     wire [3:0] a_cs        = st_a[3:0];
 
-    int n_pass = 0;
-    int n_fail = 0;
-
-    task automatic chk(input string what, input int got, input int want);
-        if (got === want) begin
-            n_pass++;
-        end else begin
-            n_fail++;
-            $display("FAIL %s: got %0d, want %0d (t = %0t)", what, got, want, $time);
-        end
-    endtask
+    `include "tb_chk.svh"
 
     // Codes of the main instance in one check: m2, f (f1 and f2), m1
     task automatic chk_codes(input string what, input int m2, input int f);

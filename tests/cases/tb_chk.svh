@@ -1,7 +1,7 @@
-// tb_chk.svh: included inside the logic's Icarus benches (ctrl_preset_tb,
-// track_preset_tb): the pass and fail counts and chk, which counts a check
-// as passed when got equals want (=== : an unknown never passes) and prints
-// a FAIL line otherwise.
+// tb_chk.svh: included inside the logic's Icarus benches (ctrl_tb,
+// ctrl_preset_tb, track_preset_tb, insert_preset_tb, freq_tmo_tb): the pass
+// and fail counts and chk, which counts a check as passed when got equals
+// want (=== : an unknown never passes) and prints a FAIL line otherwise.
 int n_pass = 0;
 int n_fail = 0;
 task automatic chk(input string what, input int got, input int want);
