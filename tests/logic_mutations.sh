@@ -47,14 +47,21 @@ copy_tree() {
     cp -r "$src/tests/cases" "$1/tests/"
 }
 
-# run_bench DIR: the bench's failures and cases ("F C"), or nothing
+# run_bench WHO DIR: runs the bench in DIR (its output in DIR/bench.log) and
+# sets fails and cases from its last "failures = N" and "cases = N" lines;
+# where either line is missing (a crash, a compile error) it prints WHO's
+# no-verdict line and the tail of the log, and stops the script (exit 2)
 run_bench() {
-    local out f c
-    out=$(cd "$1" && make -s logic-bench 2>&1)
-    echo "$out" > "$1/bench.log"
-    f=$(echo "$out" | sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' | tail -1)
-    c=$(echo "$out" | sed -n 's/^cases = \([0-9][0-9]*\)$/\1/p' | tail -1)
-    [ -n "$f" ] && [ -n "$c" ] && echo "$f $c"
+    local out
+    out=$(cd "$2" && make -s logic-bench 2>&1)
+    echo "$out" > "$2/bench.log"
+    fails=$(echo "$out" | sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' | tail -1)
+    cases=$(echo "$out" | sed -n 's/^cases = \([0-9][0-9]*\)$/\1/p' | tail -1)
+    if [ -z "$fails" ] || [ -z "$cases" ]; then
+        echo "$1: no verdict (no failures/cases lines); tail of its log:"
+        tail -5 "$2/bench.log"
+        exit 2
+    fi
 }
 
 listed_row() {
@@ -73,18 +80,12 @@ fi
 
 base="$scratch/base"
 copy_tree "$base" || { echo "cannot copy the tree"; exit 2; }
-r=$(run_bench "$base")
-if [ -z "$r" ]; then
-    echo "unmutated copy: no verdict (no failures/cases lines); tail of its log:"
-    tail -5 "$base/bench.log"
+run_bench "unmutated copy" "$base"
+if [ "$fails" != "0" ]; then
+    echo "unmutated copy: failures = $fails (cases = $cases): no verdict"
     exit 2
 fi
-set -- $r
-if [ "$1" != "0" ]; then
-    echo "unmutated copy: failures = $1 (cases = $2): no verdict"
-    exit 2
-fi
-echo "unmutated copy: failures = 0, cases = $2"
+echo "unmutated copy: failures = 0, cases = $cases"
 
 status=0
 for n in $names; do
@@ -97,17 +98,11 @@ for n in $names; do
         cat "$d/patch.log"
         exit 2
     fi
-    r=$(run_bench "$d")
-    if [ -z "$r" ]; then
-        echo "$n: no verdict (no failures/cases lines); tail of its log:"
-        tail -5 "$d/bench.log"
-        exit 2
-    fi
-    set -- $r
+    run_bench "$n" "$d"
     row=$(listed_row "$n")
-    if [ "$1" != "0" ]; then
+    if [ "$fails" != "0" ]; then
         failing=$(sed -n 's/^case \([^:]*\): FAIL.*/\1/p' "$d/bench.log" | tr '\n' ' ' | sed 's/ $//')
-        echo "$n: caught (failures = $1; failing cases: $failing)"
+        echo "$n: caught (failures = $fails; failing cases: $failing)"
         if [ -n "$row" ]; then
             echo "  (listed miss caught: signoff/pending $row is no longer true)"
             status=1
