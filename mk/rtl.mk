@@ -166,18 +166,16 @@ $(RTL_TB5VVP): $(RTL_SRC) $(RTL_TB5) tests/cases/tb_chk.svh tests/cases/logic_ha
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -I tests/cases -s freq_tmo_tb -o $@ $(RTL_TB5) $(RTL_SRC)
 
-# Fails when a bench returns non-zero or its last line reports a failure.
+# Runs each bench of its prerequisites (build/rtl/NAME.vvp, in their order)
+# into build/rtl/NAME.log and prints the log; stops at the first bench that
+# returns non-zero or whose last line is not "NAME: N passed, 0 failed".
 rtl-test: $(RTL_TBVVP) $(RTL_TB2VVP) $(RTL_TB3VVP) $(RTL_TB4VVP) $(RTL_TB5VVP) tests/cases/delays_tt.txt
-	$(VVP) -n $(RTL_TBVVP) > $(RTL_BUILD)/ctrl_tb.log; rc=$$?; cat $(RTL_BUILD)/ctrl_tb.log; exit $$rc
-	@tail -n 1 $(RTL_BUILD)/ctrl_tb.log | grep -Eq '^ctrl_tb: [0-9]+ passed, 0 failed$$'
-	$(VVP) -n $(RTL_TB2VVP) > $(RTL_BUILD)/ctrl_preset_tb.log; rc=$$?; cat $(RTL_BUILD)/ctrl_preset_tb.log; exit $$rc
-	@tail -n 1 $(RTL_BUILD)/ctrl_preset_tb.log | grep -Eq '^ctrl_preset_tb: [0-9]+ passed, 0 failed$$'
-	$(VVP) -n $(RTL_TB3VVP) > $(RTL_BUILD)/track_preset_tb.log; rc=$$?; cat $(RTL_BUILD)/track_preset_tb.log; exit $$rc
-	@tail -n 1 $(RTL_BUILD)/track_preset_tb.log | grep -Eq '^track_preset_tb: [0-9]+ passed, 0 failed$$'
-	$(VVP) -n $(RTL_TB4VVP) > $(RTL_BUILD)/insert_preset_tb.log; rc=$$?; cat $(RTL_BUILD)/insert_preset_tb.log; exit $$rc
-	@tail -n 1 $(RTL_BUILD)/insert_preset_tb.log | grep -Eq '^insert_preset_tb: [0-9]+ passed, 0 failed$$'
-	$(VVP) -n $(RTL_TB5VVP) > $(RTL_BUILD)/freq_tmo_tb.log; rc=$$?; cat $(RTL_BUILD)/freq_tmo_tb.log; exit $$rc
-	@tail -n 1 $(RTL_BUILD)/freq_tmo_tb.log | grep -Eq '^freq_tmo_tb: [0-9]+ passed, 0 failed$$'
+	@for t in $(patsubst $(RTL_BUILD)/%.vvp,%,$(filter %.vvp,$^)); do \
+	    echo "$(VVP) -n $(RTL_BUILD)/$$t.vvp > $(RTL_BUILD)/$$t.log"; \
+	    $(VVP) -n $(RTL_BUILD)/$$t.vvp > $(RTL_BUILD)/$$t.log; rc=$$?; cat $(RTL_BUILD)/$$t.log; \
+	    [ $$rc -eq 0 ] || exit $$rc; \
+	    tail -n 1 $(RTL_BUILD)/$$t.log | grep -Eq "^$$t: [0-9]+ passed, 0 failed\$$" || exit 1; \
+	done
 
 # The logic bench and the reset test: shipped parameters (no -P). Each prints
 # its figures itself; a bench that stops early exits non-zero and prints none.
