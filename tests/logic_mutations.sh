@@ -31,7 +31,13 @@
 # logic-mutations) on the tree of commit cd0b8a9, 9 minutes 1 s wall for the
 # unmutated copy (failures = 0, cases = 98) and 13 mutants: every mutant
 # caught but rule_skip_down, a listed miss; exit 0 (docs/design.md, The logic
-# bench's mutation run, has each mutant's failing cases).
+# bench's mutation run, has each mutant's failing cases). On the tree of
+# commit a5ab4b2 (make logic-mutations): the same lines, verdicts and failing
+# cases as on its parent's tree, 8 minutes 23 s wall and 500 s CPU (user,
+# /usr/bin/time -v), one thread.
+#
+# tests/logic_mutations.test checks the verdict lines and exit codes on
+# stand-in trees (no simulation).
 #
 # Listed misses (mutant: the row of signoff/pending that says why it survives)
 LISTED="rule_skip_down:logic_bench_rule_skip"
