@@ -194,20 +194,22 @@ module analog_model (
             always @(posedge mo2) if (!clk_log) sel2_new[gi] <= #(d_sel[gi]) m2g[gi];
         end
     endgenerate
-    always @(sel1_new) begin
-        if (judge && sel1_new != sel1 && tap[bin_of_gray(sel1) + 1] != tap[bin_of_gray(sel1_new) + 1]) begin
+    // judge_landing: multiplexer mux's select landing from the Gray select
+    // sel_old to sel_new, judged (judge = 1) by the taps' levels now: old and
+    // new tap at different levels is a violation, counted and printed
+    task automatic judge_landing(input int mux, input logic [3:0] sel_old, input logic [3:0] sel_new);
+        if (judge && sel_new != sel_old && tap[bin_of_gray(sel_old) + 1] != tap[bin_of_gray(sel_new) + 1]) begin
             violations++;
-            $display("model: select violation on mux 1, %0d -> %0d at %0t",
-                     bin_of_gray(sel1), bin_of_gray(sel1_new), $realtime);
+            $display("model: select violation on mux %0d, %0d -> %0d at %0t",
+                     mux, bin_of_gray(sel_old), bin_of_gray(sel_new), $realtime);
         end
+    endtask
+    always @(sel1_new) begin
+        judge_landing(1, sel1, sel1_new);
         sel1 = sel1_new;
     end
     always @(sel2_new) begin
-        if (judge && sel2_new != sel2 && tap[bin_of_gray(sel2) + 1] != tap[bin_of_gray(sel2_new) + 1]) begin
-            violations++;
-            $display("model: select violation on mux 2, %0d -> %0d at %0t",
-                     bin_of_gray(sel2), bin_of_gray(sel2_new), $realtime);
-        end
+        judge_landing(2, sel2, sel2_new);
         sel2 = sel2_new;
     end
 
