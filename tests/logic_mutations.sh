@@ -32,8 +32,8 @@
 # unmutated copy (failures = 0, cases = 98) and 13 mutants: every mutant
 # caught but rule_skip_down, a listed miss; exit 0 (docs/design.md, The logic
 # bench's mutation run, has each mutant's failing cases). On the tree of
-# commit a5ab4b2 (make logic-mutations): the same lines, verdicts and failing
-# cases as on its parent's tree, 8 minutes 23 s wall and 500 s CPU (user,
+# commit 9b302ff (make logic-mutations): the same lines, verdicts and failing
+# cases as on the tree of 2959f75, 9 minutes 57 s wall and 594 s CPU (user,
 # /usr/bin/time -v), one thread.
 #
 # tests/logic_mutations.test checks the verdict lines and exit codes on
