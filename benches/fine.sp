@@ -108,10 +108,10 @@ Vclk clk_src 0 pwl(0 0 {s0+tlead+0*thalf} {0} {s0+tlead+0*thalf+tedge} {vdd}
 + {s7+tlead+5*thalf+tedge} {0})
 Rclk clk_src clk_pad {100*rscale}
 * the band code and the fine codes, as the logic puts them out, reach the
-* circuits through a driver of two inverters per bit: 4n/4p then 24n/24p
-* for the band bits (b2: 233 fins of switch and keeper gate), 2n/2p then
-* 12n/12p for the fine code bits (f3: 130 fins); the sources stand for the
-* logic's flops, with 12 ps edges
+* circuits through a driver of two inverters per bit, one instance of
+* code_drv per bit: 4n/4p then 24n/24p for the band bits (b2: 233 fins of
+* switch and keeper gate), 2n/2p then 12n/12p for the fine code bits (f3:
+* 130 fins); the sources stand for the logic's flops, with 12 ps edges
 Vb0 b0_in 0 pwl(0 {0} {s1} {0} {s1+tedge} {vdd} {s3} {vdd} {s3+tedge} {0} {s5} {0} {s5+tedge} {vdd}
 + {s7} {vdd} {s7+tedge} {0})
 Vb1 b1_in 0 pwl(0 {0} {s2} {0} {s2+tedge} {vdd} {s6} {vdd} {s6+tedge} {0})
@@ -308,123 +308,38 @@ Vf2_3 f2_3_in 0 pwl(0 {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
 + {s7} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))} {s7+tedge} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
 + {s7+tsw} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
 + {s7+tsw+tedge} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))})
-Nb0_1p b0_m b0_in vdd vdd pmos_lvt l=20n nfin=4
-Nb0_1n b0_m b0_in vss vss nmos_lvt l=20n nfin=4
-Nb0_2p b0 b0_m vdd vdd pmos_lvt l=20n nfin=24
-Nb0_2n b0 b0_m vss vss nmos_lvt l=20n nfin=24
-Nb1_1p b1_m b1_in vdd vdd pmos_lvt l=20n nfin=4
-Nb1_1n b1_m b1_in vss vss nmos_lvt l=20n nfin=4
-Nb1_2p b1 b1_m vdd vdd pmos_lvt l=20n nfin=24
-Nb1_2n b1 b1_m vss vss nmos_lvt l=20n nfin=24
-Nb2_1p b2_m b2_in vdd vdd pmos_lvt l=20n nfin=4
-Nb2_1n b2_m b2_in vss vss nmos_lvt l=20n nfin=4
-Nb2_2p b2 b2_m vdd vdd pmos_lvt l=20n nfin=24
-Nb2_2n b2 b2_m vss vss nmos_lvt l=20n nfin=24
-Nf1_0_1p f1_0_m f1_0_in vdd vdd pmos_lvt l=20n nfin=2
-Nf1_0_1n f1_0_m f1_0_in vss vss nmos_lvt l=20n nfin=2
-Nf1_0_2p f1_0 f1_0_m vdd vdd pmos_lvt l=20n nfin=12
-Nf1_0_2n f1_0 f1_0_m vss vss nmos_lvt l=20n nfin=12
-Nf1_1_1p f1_1_m f1_1_in vdd vdd pmos_lvt l=20n nfin=2
-Nf1_1_1n f1_1_m f1_1_in vss vss nmos_lvt l=20n nfin=2
-Nf1_1_2p f1_1 f1_1_m vdd vdd pmos_lvt l=20n nfin=12
-Nf1_1_2n f1_1 f1_1_m vss vss nmos_lvt l=20n nfin=12
-Nf1_2_1p f1_2_m f1_2_in vdd vdd pmos_lvt l=20n nfin=2
-Nf1_2_1n f1_2_m f1_2_in vss vss nmos_lvt l=20n nfin=2
-Nf1_2_2p f1_2 f1_2_m vdd vdd pmos_lvt l=20n nfin=12
-Nf1_2_2n f1_2 f1_2_m vss vss nmos_lvt l=20n nfin=12
-Nf1_3_1p f1_3_m f1_3_in vdd vdd pmos_lvt l=20n nfin=2
-Nf1_3_1n f1_3_m f1_3_in vss vss nmos_lvt l=20n nfin=2
-Nf1_3_2p f1_3 f1_3_m vdd vdd pmos_lvt l=20n nfin=12
-Nf1_3_2n f1_3 f1_3_m vss vss nmos_lvt l=20n nfin=12
-Nf2_0_1p f2_0_m f2_0_in vdd vdd pmos_lvt l=20n nfin=2
-Nf2_0_1n f2_0_m f2_0_in vss vss nmos_lvt l=20n nfin=2
-Nf2_0_2p f2_0 f2_0_m vdd vdd pmos_lvt l=20n nfin=12
-Nf2_0_2n f2_0 f2_0_m vss vss nmos_lvt l=20n nfin=12
-Nf2_1_1p f2_1_m f2_1_in vdd vdd pmos_lvt l=20n nfin=2
-Nf2_1_1n f2_1_m f2_1_in vss vss nmos_lvt l=20n nfin=2
-Nf2_1_2p f2_1 f2_1_m vdd vdd pmos_lvt l=20n nfin=12
-Nf2_1_2n f2_1 f2_1_m vss vss nmos_lvt l=20n nfin=12
-Nf2_2_1p f2_2_m f2_2_in vdd vdd pmos_lvt l=20n nfin=2
-Nf2_2_1n f2_2_m f2_2_in vss vss nmos_lvt l=20n nfin=2
-Nf2_2_2p f2_2 f2_2_m vdd vdd pmos_lvt l=20n nfin=12
-Nf2_2_2n f2_2 f2_2_m vss vss nmos_lvt l=20n nfin=12
-Nf2_3_1p f2_3_m f2_3_in vdd vdd pmos_lvt l=20n nfin=2
-Nf2_3_1n f2_3_m f2_3_in vss vss nmos_lvt l=20n nfin=2
-Nf2_3_2p f2_3 f2_3_m vdd vdd pmos_lvt l=20n nfin=12
-Nf2_3_2n f2_3 f2_3_m vss vss nmos_lvt l=20n nfin=12
-Cw_b0_m b0_m vss {0.15f*wire_scale*cscale}
-Cw_b1_m b1_m vss {0.15f*wire_scale*cscale}
-Cw_b2_m b2_m vss {0.15f*wire_scale*cscale}
-Cw_b0 b0 vss {0.15f*wire_scale*cscale}
-Cw_b1 b1 vss {0.15f*wire_scale*cscale}
-Cw_b2 b2 vss {0.15f*wire_scale*cscale}
-Cw_f1_0_m f1_0_m vss {0.15f*wire_scale*cscale}
-Cw_f1_0 f1_0 vss {0.15f*wire_scale*cscale}
-Cw_f1_1_m f1_1_m vss {0.15f*wire_scale*cscale}
-Cw_f1_1 f1_1 vss {0.15f*wire_scale*cscale}
-Cw_f1_2_m f1_2_m vss {0.15f*wire_scale*cscale}
-Cw_f1_2 f1_2 vss {0.15f*wire_scale*cscale}
-Cw_f1_3_m f1_3_m vss {0.15f*wire_scale*cscale}
-Cw_f1_3 f1_3 vss {0.15f*wire_scale*cscale}
-Cw_f2_0_m f2_0_m vss {0.15f*wire_scale*cscale}
-Cw_f2_0 f2_0 vss {0.15f*wire_scale*cscale}
-Cw_f2_1_m f2_1_m vss {0.15f*wire_scale*cscale}
-Cw_f2_1 f2_1 vss {0.15f*wire_scale*cscale}
-Cw_f2_2_m f2_2_m vss {0.15f*wire_scale*cscale}
-Cw_f2_2 f2_2 vss {0.15f*wire_scale*cscale}
-Cw_f2_3_m f2_3_m vss {0.15f*wire_scale*cscale}
-Cw_f2_3 f2_3 vss {0.15f*wire_scale*cscale}
+* code_drv: the driver of one code bit, two inverters (nfin n1 each, then
+* nfin n2 each) with the wire load of both nets they drive
+.subckt code_drv in out vdd vss n1=2 n2=12
+N1p mid in vdd vdd pmos_lvt l=20n nfin={n1}
+N1n mid in vss vss nmos_lvt l=20n nfin={n1}
+N2p out mid vdd vdd pmos_lvt l=20n nfin={n2}
+N2n out mid vss vss nmos_lvt l=20n nfin={n2}
+Cw_mid mid vss {0.15f*wire_scale*cscale}
+Cw_out out vss {0.15f*wire_scale*cscale}
+.ends code_drv
+Xdrv_b0 b0_in b0 vdd vss code_drv n1=4 n2=24
+Xdrv_b1 b1_in b1 vdd vss code_drv n1=4 n2=24
+Xdrv_b2 b2_in b2 vdd vss code_drv n1=4 n2=24
+Xdrv_f1_0 f1_0_in f1_0 vdd vss code_drv n1=2 n2=12
+Xdrv_f1_1 f1_1_in f1_1 vdd vss code_drv n1=2 n2=12
+Xdrv_f1_2 f1_2_in f1_2 vdd vss code_drv n1=2 n2=12
+Xdrv_f1_3 f1_3_in f1_3 vdd vss code_drv n1=2 n2=12
+Xdrv_f2_0 f2_0_in f2_0 vdd vss code_drv n1=2 n2=12
+Xdrv_f2_1 f2_1_in f2_1 vdd vss code_drv n1=2 n2=12
+Xdrv_f2_2 f2_2_in f2_2 vdd vss code_drv n1=2 n2=12
+Xdrv_f2_3 f2_3_in f2_3 vdd vss code_drv n1=2 n2=12
 * the codes for the fine lines' second loaded nodes (fb0 .. fb3), each bit
 * from the same source through a driver of its own, as fine_land drives
 * each node's codes from its own stage in the dll
-Nf1b_0_1p f1b_0_m f1_0_in vdd vdd pmos_lvt l=20n nfin=2
-Nf1b_0_1n f1b_0_m f1_0_in vss vss nmos_lvt l=20n nfin=2
-Nf1b_0_2p f1b_0 f1b_0_m vdd vdd pmos_lvt l=20n nfin=12
-Nf1b_0_2n f1b_0 f1b_0_m vss vss nmos_lvt l=20n nfin=12
-Cw_f1b_0_m f1b_0_m vss {0.15f*wire_scale*cscale}
-Cw_f1b_0 f1b_0 vss {0.15f*wire_scale*cscale}
-Nf1b_1_1p f1b_1_m f1_1_in vdd vdd pmos_lvt l=20n nfin=2
-Nf1b_1_1n f1b_1_m f1_1_in vss vss nmos_lvt l=20n nfin=2
-Nf1b_1_2p f1b_1 f1b_1_m vdd vdd pmos_lvt l=20n nfin=12
-Nf1b_1_2n f1b_1 f1b_1_m vss vss nmos_lvt l=20n nfin=12
-Cw_f1b_1_m f1b_1_m vss {0.15f*wire_scale*cscale}
-Cw_f1b_1 f1b_1 vss {0.15f*wire_scale*cscale}
-Nf1b_2_1p f1b_2_m f1_2_in vdd vdd pmos_lvt l=20n nfin=2
-Nf1b_2_1n f1b_2_m f1_2_in vss vss nmos_lvt l=20n nfin=2
-Nf1b_2_2p f1b_2 f1b_2_m vdd vdd pmos_lvt l=20n nfin=12
-Nf1b_2_2n f1b_2 f1b_2_m vss vss nmos_lvt l=20n nfin=12
-Cw_f1b_2_m f1b_2_m vss {0.15f*wire_scale*cscale}
-Cw_f1b_2 f1b_2 vss {0.15f*wire_scale*cscale}
-Nf1b_3_1p f1b_3_m f1_3_in vdd vdd pmos_lvt l=20n nfin=2
-Nf1b_3_1n f1b_3_m f1_3_in vss vss nmos_lvt l=20n nfin=2
-Nf1b_3_2p f1b_3 f1b_3_m vdd vdd pmos_lvt l=20n nfin=12
-Nf1b_3_2n f1b_3 f1b_3_m vss vss nmos_lvt l=20n nfin=12
-Cw_f1b_3_m f1b_3_m vss {0.15f*wire_scale*cscale}
-Cw_f1b_3 f1b_3 vss {0.15f*wire_scale*cscale}
-Nf2b_0_1p f2b_0_m f2_0_in vdd vdd pmos_lvt l=20n nfin=2
-Nf2b_0_1n f2b_0_m f2_0_in vss vss nmos_lvt l=20n nfin=2
-Nf2b_0_2p f2b_0 f2b_0_m vdd vdd pmos_lvt l=20n nfin=12
-Nf2b_0_2n f2b_0 f2b_0_m vss vss nmos_lvt l=20n nfin=12
-Cw_f2b_0_m f2b_0_m vss {0.15f*wire_scale*cscale}
-Cw_f2b_0 f2b_0 vss {0.15f*wire_scale*cscale}
-Nf2b_1_1p f2b_1_m f2_1_in vdd vdd pmos_lvt l=20n nfin=2
-Nf2b_1_1n f2b_1_m f2_1_in vss vss nmos_lvt l=20n nfin=2
-Nf2b_1_2p f2b_1 f2b_1_m vdd vdd pmos_lvt l=20n nfin=12
-Nf2b_1_2n f2b_1 f2b_1_m vss vss nmos_lvt l=20n nfin=12
-Cw_f2b_1_m f2b_1_m vss {0.15f*wire_scale*cscale}
-Cw_f2b_1 f2b_1 vss {0.15f*wire_scale*cscale}
-Nf2b_2_1p f2b_2_m f2_2_in vdd vdd pmos_lvt l=20n nfin=2
-Nf2b_2_1n f2b_2_m f2_2_in vss vss nmos_lvt l=20n nfin=2
-Nf2b_2_2p f2b_2 f2b_2_m vdd vdd pmos_lvt l=20n nfin=12
-Nf2b_2_2n f2b_2 f2b_2_m vss vss nmos_lvt l=20n nfin=12
-Cw_f2b_2_m f2b_2_m vss {0.15f*wire_scale*cscale}
-Cw_f2b_2 f2b_2 vss {0.15f*wire_scale*cscale}
-Nf2b_3_1p f2b_3_m f2_3_in vdd vdd pmos_lvt l=20n nfin=2
-Nf2b_3_1n f2b_3_m f2_3_in vss vss nmos_lvt l=20n nfin=2
-Nf2b_3_2p f2b_3 f2b_3_m vdd vdd pmos_lvt l=20n nfin=12
-Nf2b_3_2n f2b_3 f2b_3_m vss vss nmos_lvt l=20n nfin=12
-Cw_f2b_3_m f2b_3_m vss {0.15f*wire_scale*cscale}
-Cw_f2b_3 f2b_3 vss {0.15f*wire_scale*cscale}
+Xdrv_f1b_0 f1_0_in f1b_0 vdd vss code_drv n1=2 n2=12
+Xdrv_f1b_1 f1_1_in f1b_1 vdd vss code_drv n1=2 n2=12
+Xdrv_f1b_2 f1_2_in f1b_2 vdd vss code_drv n1=2 n2=12
+Xdrv_f1b_3 f1_3_in f1b_3 vdd vss code_drv n1=2 n2=12
+Xdrv_f2b_0 f2_0_in f2b_0 vdd vss code_drv n1=2 n2=12
+Xdrv_f2b_1 f2_1_in f2b_1 vdd vss code_drv n1=2 n2=12
+Xdrv_f2b_2 f2_2_in f2b_2 vdd vss code_drv n1=2 n2=12
+Xdrv_f2b_3 f2_3_in f2b_3 vdd vss code_drv n1=2 n2=12
 Xrx clk_pad clk_rx vdd_rx vss rx
 * device under test
 * the coarse line's cdc and its first 12 cells (every cell enabled; t12
