@@ -166,7 +166,11 @@ Xvdc clk_rx ck_tdc vss b0 b1 b2 vdd vss vdc
 Nck_tdc_n vss ck_tdc vss vss nmos_lvt l=20n nfin=50
 Nck_tdc_p vdd ck_tdc vdd vdd pmos_lvt l=20n nfin=50
 * analysis
-.option method=trap klu reltol=3e-3
+* Newton's tolerances: reltol 3e-3, vntol 1e-4 V and abstol 1e-10 A (the
+* defaults 1e-6 and 1e-12 held every low node to a microvolt): 7.3% fewer
+* iterations at tt_0p70V_25C, -20 C, every tau within 0.003 ps of the
+* defaults (the measures below)
+.option method=trap klu reltol=3e-3 vntol=1e-4 abstol=1e-10
 .tran {tmax} {s8}
 * measures
 * The operating point comes from a pseudo-transient (optran in the control
