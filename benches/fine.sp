@@ -342,12 +342,11 @@ Xdrv_f2b_2 f2_2_in f2b_2 vdd vss code_drv n1=2 n2=12
 Xdrv_f2b_3 f2_3_in f2b_3 vdd vss code_drv n1=2 n2=12
 Xrx clk_pad clk_rx vdd_rx vss rx
 * device under test
-* the coarse line's cdc and its first 11 cells (every cell enabled; t11
-* carries the next cell's dummy, tap_dummy, a coarse cell whose output
-* drives nothing: cells 12 to 16 and their taps reach t10 only through two
-* cells or more and no figure reads them), both tap multiplexers' data
-* paths on tap 2, their inputs in11 .. in15 (taps t12 .. t16, not run) at
-* vss, and the two fine lines behind them.  No
+* the coarse line's cdc and its first 12 cells (every cell enabled; t12
+* carries the next cell's dummy, tap_dummy: cells 13 to 16 and their taps
+* reach t10 only through two cells or more and no figure reads them), both
+* tap multiplexers' data paths on tap 2, their inputs in12 .. in15 (taps
+* t13 .. t16, not run) at vss, and the two fine lines behind them.  No
 * figure reads a multiplexer's landing, so each multiplexer is its data
 * path alone, mux16_path (sections, combiner and clock combiner, 60
 * devices in place of mux16's 441), with a static one-hot select on in1
@@ -365,10 +364,11 @@ Xcell8 t7 t8 vdd b0 b1 b2 vdd vss coarse_cell
 Xcell9 t8 t9 vdd b0 b1 b2 vdd vss coarse_cell
 Xcell10 t9 t10 vdd b0 b1 b2 vdd vss coarse_cell
 Xcell11 t10 t11 vdd b0 b1 b2 vdd vss coarse_cell
-Xtap_dummy t11 vdd b0 b1 b2 vdd vss tap_dummy
-Xmux1 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 vss vss vss vss vss
+Xcell12 t11 t12 vdd b0 b1 b2 vdd vss coarse_cell
+Xtap_dummy t12 vdd b0 b1 b2 vdd vss tap_dummy
+Xmux1 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 vss vss vss vss
 + vss vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss mo1 ck1 vdd vss mux16_path
-Xmux2 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 vss vss vss vss vss
+Xmux2 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 vss vss vss vss
 + vss vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss mo2 ck2 vdd vss mux16_path
 Xfl1 mo1 fo1 f1_0 f1_1 f1_2 f1_3 f1b_0 f1b_1 f1b_2 f1b_3 fo1_n1 fo1_n2 vdd vss fine_line
 Xfl2 mo2 fo2 f2_0 f2_1 f2_2 f2_3 f2b_0 f2b_1 f2b_2 f2b_3 fo2_n1 fo2_n2 vdd vss fine_line
@@ -376,7 +376,8 @@ Xfl2 mo2 fo2 f2_0 f2_1 f2_2 f2_3 f2b_0 f2b_1 f2b_2 f2b_3 fo2_n1 fo2_n2 vdd vss f
 * as in the dll (circuits/dll.sp).  Taps: the d pin of a TDC flop on t1 ..
 * t11, the taps whose edges the figure reads (t2, t10) and those before and
 * after them, as saff_dload (the devices of a saff that its d pin reaches,
-* 8 in place of 33: no figure reads a flop); t12 .. t16 are not run.  vdc (the TDC's clock
+* 8 in place of 33: no figure reads a flop); t12 .. t16 carry none, their
+* loads reach t10 only through two cells or more.  vdc (the TDC's clock
 * from clk_rx) loads clk_rx as in the dll, and its output ck_tdc drives
 * the 16 flops' clock pins (nmos 3 + pmos 3 fins each) as MOS capacitors
 * of nmos 48 + pmos 48 fins, and the clock select's input a (below)
@@ -410,8 +411,8 @@ Nld_ck2_p vdd ck2 vdd vdd pmos_lvt l=20n nfin=5
 * the set pulse generator and, through the reset inverter (2n/2p), the
 * reset pulse generator, which drive the SR latch's inputs, and the clock
 * select's input b; fine line 2 fo2_dummy (the set and reset edge
-* circuits' load) and the data select's input a (pd_sel, the same NAND input, 2n + 2p);
-* both selects at s = 0, as in tracking (the data select's b, the strobe's
+* circuits' load) and the data select's input a (pd_sel, the same NAND
+* input, 2n + 2p); both selects at s = 0, as in tracking (the data select's b, the strobe's
 * feedback, at vss).  The selects' outputs carry the phase detector's pins:
 * its d pin as saff_dload, its clock pin (nmos 3 + pmos 3 fins) as MOS
 * capacitors.  Each fine line's loaded nodes n1 and n2 also drive the
@@ -442,8 +443,8 @@ Cw_fo1_b fo1_b vss {0.15f*wire_scale*cscale}
 Xpg_reset fo1_b reset_p vdd vss pulse_gen
 * the SR latch's input gates as MOS capacitors (no figure reads the strobe):
 * s, its s1 inverter (nmos 3 + pmos 3 fins); r, its NOR input (nmos 3 +
-* pmos 5); against the sr_latch itself the fine figures moved by 0.0001 ps
-* or less (first two windows, tt_0p70V_25C, -20 C, bare ngspice)
+* pmos 5); against the sr_latch itself every fine figure moved by 0.0003
+* ps or less (tt_0p70V_25C, -20 C, wire_scale 2, bare ngspice)
 Nld_s_n vss set_p vss vss nmos_lvt l=20n nfin=3
 Nld_s_p vdd set_p vdd vdd pmos_lvt l=20n nfin=3
 Nld_r_n vss reset_p vss vss nmos_lvt l=20n nfin=3
@@ -451,8 +452,8 @@ Nld_r_p vdd reset_p vdd vdd pmos_lvt l=20n nfin=5
 * analysis
 * Newton's tolerances: reltol 3e-3, vntol 1e-4 V and abstol 1e-10 A (the
 * defaults 1e-6 and 1e-12 held every low node to a microvolt): 8.4% fewer
-* iterations at tt_0p70V_25C, -20 C, every range within 0.006 ps and tau
-* within 0.001 ps of the defaults (the measures below)
+* iterations at tt_0p70V_25C, -20 C, every range within 0.009 ps and tau
+* within 0.002 ps of the defaults (wire_scale 1 and 2; the measures below)
 .option method=trap klu reltol=3e-3 vntol=1e-4 abstol=1e-10
 .tran {tmax} {s8}
 * measures
