@@ -49,7 +49,12 @@
 * with timestep too small at a code driver's middle node (f1_0_m with one
 * driver on both code sets, f2_0_m with a driver for each; sign-off run of
 * commit f8c76d6 and `signoff sim signoff/loquart.toml fine --corner
-* ff_0p735V_m20C --at temp=-20`).
+* ff_0p735V_m20C --at temp=-20`; the middle nodes, now xdrv_f1_0.mid and
+* so on, are code_drv's).  A step between 2 and 3 ps moves the ranges by
+* more than a change of run time may (0.02 ps): over the first two windows
+* at tt_0p70V_25C, -20 C (bare ngspice), 2.2 ps read ranges up to 0.034
+* ps and 2.5 ps up to 0.086 ps from those at 2 ps, tau 0.018 and 0.038 ps
+* higher, for 9% and 18% fewer time points.
 .param fc_lo=0
 .param fc_hi=15
 .param tlead=60p
@@ -539,6 +544,27 @@ Nld_r_p vdd reset_p vdd vdd pmos_lvt l=20n nfin=5
 * and 3 ps with the latch copy 181 / 354 s; with saff_dload 151 / 155 s;
 * with 12 cells 142 / 259 s.  The aim of 2 minutes a run is not met
 * (cell_bench_time in signoff/pending, docs/failures/cell_bench_time.md).
+* This deck (commit c40628e; 2 ps since commit e50abeb, so the 3 ps figures
+* above are history): code_drv per code bit, the SR latch as its input
+* gates, vntol 1e-4 and abstol 1e-10.  cover_ratio, -20 / 105 C,
+* wire_scale 1 and 2, `signoff sim signoff/loquart.toml fine --corner C
+* -j 1`, against the same command on the deck of commit ea54b37 (the flat
+* drivers' deck with code_drv, default tolerances, the SR latch), two runs
+* at a time on the shared machine at a 1-minute load of 4 to 8:
+*   tt_0p70V_25C    1.8655 / 1.8750, 1.5477 / 1.5553 (1.8656 / 1.8749,
+*                   1.5478 / 1.5554)
+*   ff_0p735V_m20C  2.0582 / 2.0528, 1.7735 / 1.7682 (2.0580 / 2.0527,
+*                   1.7734 / 1.7682)
+*   ss_0p665V_105C  1.6824 / 1.7019, 1.3523 / 1.3633 (1.6826 / 1.7019,
+*                   1.3524 / 1.3633)
+* band 7 and line 1 the least every time; at every point every band's
+* range within 0.0094 ps and tau within 0.0022 ps of that deck.  User
+* time for the four runs: tt 645 s (161 s a run; 812 s, 203 s a run,
+* before), ff 801 s (200 s; 770 s, 192 s), ss 886 s (221 s; 959 s, 240 s);
+* wall 648, 852 and 1023 s (838, 773 and 1103 s).  Newton iterations, the
+* tolerances alone, bare ngspice, tt -20 C: 18951 against 20698, 5686 time
+* points both.
+* The aim of 2 minutes a run is still not met.
 * With the same load on both lines, lines 1 and 2 read the same cover to
 * about 1e-3 in every band: the second line's figure is the first's
 * measured again.

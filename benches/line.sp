@@ -248,6 +248,22 @@ Nck_tdc_p vdd ck_tdc vdd vdd pmos_lvt l=20n nfin=50
 * pair at tt at a load of 3 to 10 (the same command, 62c340a): 94 to 114 s
 * of CPU a run, within the aim of 2 minutes; the wall time on the loaded
 * machine was 156 to 193 s.
+* With vntol 1e-4 and abstol 1e-10 (commit 56fdb59; the deck is otherwise
+* that of commit ea54b37): `signoff sim signoff/loquart.toml line --corner
+* C -j 1` (the two runs one after another) beside the same command on the
+* deck before, at a 1-minute load of 5 to 7, f_low_ghz, f_high_ghz,
+* overlap_pct at -20 / 105 C (the deck before in brackets):
+*   tt_0p70V_25C    1.9755 / 1.6682, 8.1954 / 7.3386, 78.748 / 76.503
+*                   (1.9755 / 1.6680, 8.1942 / 7.3383, 78.766 / 76.516)
+*   ff_0p735V_m20C  2.4012 / 2.0443, 10.1309 / 9.0825, 79.534 / 77.555
+*                   (2.4013 / 2.0442, 10.1303 / 9.0807, 79.527 / 77.569)
+*   ss_0p665V_105C  1.5581 / 1.3110, 6.3446 / 5.6965, 78.087 / 75.765
+*                   (1.5581 / 1.3109, 6.3441 / 5.6962, 78.101 / 75.768)
+* every band's tau within 0.0043 ps of the deck before.  User time for the
+* pair: tt 233 s (117 s a run; the deck before 255 s, 127 s a run, not
+* beside it), ff 248 s (124 s; 262 s, 131 s), ss 237 s (118 s; 260 s,
+* 130 s); wall 243, 261 and 240 s (283, 276 and 262 s).  Newton iterations,
+* bare ngspice, tt -20 C: 11007 against 11879, 3488 time points both.
 .control
 shell rm -f line_wave.txt
 * operating point by a pseudo-transient: no Newton, gmin or source stepping

@@ -384,7 +384,7 @@ The line bench as it now runs (the eight bands in one transient, 2.2 ps
 steps; `signoff sim signoff/loquart.toml line`, every corner at -20 and
 105 C) reads these within +0.23% at ss 105 C, +0.42% at tt 25 C (bare run)
 and +0.71% at ff -20 C, band 0 each time the largest. Band 0 at ss 105 C
-gives f_high 5.74 GHz and band 7 at ff -20 C f_low 2.42 GHz; adjacent bands differ by at most 1.25 in tau. The steps alternate
+gives f_high 5.74 GHz and band 7 at ff -20 C f_low 2.42 GHz; adjacent bands differ by at most 1.25 in tau. The line bench now runs at 3 ps steps with the dll's tap loads as saff_dload and mux16_path and Newton's vntol 1e-4 and abstol 1e-10 (its header): f_high 5.6965 GHz at ss 105 C and f_low 2.4012 GHz at ff -20 C (`signoff sim signoff/loquart.toml line --corner C`, the tree of commit c40628e). The steps alternate
 (b0 is the largest unit, b1 a small one), and bands 3 and 4 are within 0.3 ps
 of each other at ss 105 C; with the wire load doubled band 3 is the slower
 there (46.6 against 44.3 ps, fine bench), so the band search of milestone 2
@@ -416,7 +416,10 @@ doubled and 0.99 at ss -20 C, so its capacitors and switches were widened
 1.45 times. Behind its multiplexer (fine bench, `signoff sim
 signoff/loquart.toml fine`, every corner at -20 and 105 C), least over bands
 and both lines, band 7 and fine line 1 each time: 1.67 cells (ss -20 C) and,
-with the wire doubled, 1.34 (ss -20 C) and 1.36 (ss 105 C).
+with the wire doubled, 1.34 (ss -20 C) and 1.36 (ss 105 C). The fine bench as it now
+runs (2 ps steps, the SR latch as its input gates, vntol 1e-4 and abstol
+1e-10; `signoff sim signoff/loquart.toml fine --corner ss_0p665V_105C`, the
+tree of commit c40628e): 1.6824, 1.3523 and 1.3633.
 
 Fine codes for one coarse cell (15 / cover, fine line 1; line 2 is within
 2%), behind the multiplexer, bands 0 to 7:

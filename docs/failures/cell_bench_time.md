@@ -15,5 +15,17 @@
   - fine (four runs a corner): 153 s (ff), 138 s (ss), 145 s (tt); wall 468, 427 and 437 s for each four; the deck before, one run at ss, -20 C, wire_scale 2 (bare ngspice, load 11 to 14): 460 s CPU, 753 s wall.
   - div (its four runs in one deck), side by side with the deck before at the same time: 77 s (tt), 78 s (ss), 81 s (ff) against 98, 103 and 102 s; wall 117, 113 and 134 s against 138, 138 and 160 s.
   - Figures against the deck before, at each corner run (every row's figure, each run side by side or against the runs of the former headers; the decks' headers list them): line every tau 0.03 to 0.13 ps higher (f_high at ss 105 C 5.6962 against 5.7105 GHz, f_low at ff -20 C 2.4013 against 2.4129 GHz, band_overlap at ss 105 C 75.768 against 75.748%); fine cover_ratio 1.8 to 3.0% lower at every corner, tau 0.06 to 0.09 ps higher (ss, -20 C, wire_scale 2), the least 1.7152 (ss -20 C) against 1.7475 and with the wire doubled 1.3751 (ss -20 C) against 1.4099; div errors 0 everywhere, its delay 0.21 to 0.51 ps longer (delay_3g_ps at ff 52.88 against 52.37 ps).
-- Still open (signoff/pending, cell_bench_time): the fine bench stays 15 to 28% over its aim in CPU time and the div bench 28 to 35%; at the machine's load during these runs no bench met its aim in wall time. Left for fine: window lengths from each band's own tau (the windows are sized for ss 105 C with the wire doubled, so a self-timed stimulus would shorten the tt and ff runs, not the slowest), and a step above 3 ps (not tried on this deck; 3 ps ran every corner). Left for div: its two 30 ns stops at 4 ps are 15,000 of its 24,000 steps; a longer step in the stops alone needs a transient whose largest step can change, which ngspice does not give, or a stop run of its own from a saved state (not tried).
-- Not changed here, and now out of step with these benches: the Makefile's line-mux3 target makes its third multiplexer from benches/line.sp's Xmux2 line as a mux16 instance, which the line bench no longer has (the target's own check stops it); circuits/vdc.sp's header still gives its load as 18 clock pins.
+- Third round, fine and line (commits ea54b37 to c40628e; the decks' headers give the figures and commands):
+  - Where the time goes, one run each at tt_0p70V_25C, -20 C, wire_scale 1, bare ngspice on the tree of ea54b37 (ngspice's own counts, `rusage all`; user time from /usr/bin/time): fine 5686 time points for its 10.6 ns at 2 ps (5300 at the largest step, the rest after the sources' breakpoints), none rejected, 20698 Newton iterations (3.6 a point), device loading 210 s of 231 s, 229 s user; line 3488 points at 3 ps, 11879 iterations (3.4 a point), loading 111 s of 122 s, 120 s user, at a 1-minute load of 2 to 7. After its last edge a fine window rests 15 to 147 ps at tt -20 C (its windows are sized at ss 105 C with the wire doubled); a line window 173 to 365 ps, 21% of the run.
+  - Levers, each against the deck before it (fine: every band's range per line within 0.02 ps and tau within 0.05 ps; line: tau within 0.05 ps; first two fine windows unless said):
+    - vntol 1e-4 V and abstol 1e-10 A (defaults 1e-6 and 1e-12): fine 8.4% fewer iterations over the whole run, ranges within 0.0053 ps (tt -20 C) and 0.0084 ps (wire_scale 2); line 7.3% fewer, tau within 0.0022 ps. Taken in both decks. vntol 1e-4 alone: 2.7% fewer; abstol 1e-9 with vntol 1e-4: 9.2% fewer, ranges 0.020 ps off (not taken); vntol 1e-3 with abstol 1e-10: 12% fewer, ranges within 0.007 ps (not taken: tried at one corner only).
+    - The step: 2.2 ps 9% and 2.5 ps 18% fewer time points, ranges up to 0.034 and 0.086 ps off, tau +0.018 and +0.038 ps (iterations a point rose from 3.6 to 3.8 at 2.5 ps): not taken; the fine bench stays at 2 ps.
+    - Devices no figure reads: the SR latch on the fine outputs' pulse generators as its input gates (nmos 3 + pmos 3 on s, nmos 3 + pmos 5 on r), 13 devices fewer, every figure within 0.0003 ps over the whole run at tt -20 C, wire_scale 2: taken. vdc as its input stage with its band gates as MOS capacitors and the clock select's a at vss, 18 fewer, within 0.0016 ps over two windows: not taken (2% for a change to the band bits' load, not run over the whole transient). Cell 12 and t12 (t11 carrying the dummy), 26 fewer: band 6's code-0 delays 0.048 ps off over the whole run at wire_scale 2, not taken (failure note: Fine bench with 11 cells of the line: band 6's code-0 delays moved).
+    - The code drivers: one code_drv subcircuit instanced per bit in place of the flat device lines (the same devices and loads): the same iterations and figures to the printed digit. Fewer drivers would change the code nets' bounce, which the fine figures read (a held code bit swings by up to 0.09 V: Loquart: design decisions, Fine landing on each loaded node), so their count stayed.
+    - Idle spans: the fine bench's are short (above); the line bench's are at tt and ff only, and a window that follows the corner's tau needs a self-timed stimulus, whose edges fall between the breakpoints of the present sources and so move the figures by the step's error: not tried.
+  - Figures and run times, `signoff sim signoff/loquart.toml BENCH --corner C -j 1` (four fine runs or two line runs one after another), on the tree of commit c40628e, against the same command on the tree of commit ea54b37, at most two of these runs at a time, beside other work on the machine (1-minute load 4 to 8 on the 8 cores; user time of the whole command from /usr/bin/time; the deck before in brackets):
+    - fine, cover_ratio at -20 / 105 C, wire_scale 1 and 2, this deck (the deck before): tt 1.8655 / 1.8750, 1.5477 / 1.5553 (1.8656 / 1.8749, 1.5478 / 1.5554); ff 2.0582 / 2.0528, 1.7735 / 1.7682 (2.0580 / 2.0527, 1.7734 / 1.7682); ss 1.6824 / 1.7019, 1.3523 / 1.3633 (1.6826 / 1.7019, 1.3524 / 1.3633); at every point every band's range within 0.0094 ps and tau within 0.0022 ps. User time for the four runs: tt 645 s, 161 s a run (812 s, 203 s); ff 801 s, 200 s (770 s, 192 s); ss 886 s, 221 s (959 s, 240 s); wall 648, 852 and 1023 s (838, 773 and 1103 s).
+    - line, f_low_ghz, f_high_ghz, overlap_pct at -20 / 105 C: tt 1.9755 / 1.6682, 8.1954 / 7.3386, 78.748 / 76.503 (1.9755 / 1.6680, 8.1942 / 7.3383, 78.766 / 76.516); ff 2.4012 / 2.0443, 10.1309 / 9.0825, 79.534 / 77.555 (2.4013 / 2.0442, 10.1303 / 9.0807, 79.527 / 77.569); ss 1.5581 / 1.3110, 6.3446 / 5.6965, 78.087 / 75.765 (1.5581 / 1.3109, 6.3441 / 5.6962, 78.101 / 75.768); every band's tau within 0.0043 ps. User time for the two runs: tt 233 s, 117 s a run (255 s, 127 s, not beside it); ff 248 s, 124 s (262 s, 131 s); ss 237 s, 118 s (260 s, 130 s); wall 243, 261 and 240 s (283, 276 and 262 s).
+  - CPU time a run moved by more than the iterations did, both ways (ff's four fine runs took 4% more user time than the deck before's four, tt's 21% less): on this shared machine a run's CPU time varies by more than the 8% that the iterations save, so the iteration counts are the measure of the change.
+- Still open (signoff/pending, cell_bench_time): the fine bench stays over its aim of 2 minutes: 161 to 221 s of CPU a run at tt, ff and ss on this machine, where the deck before took 192 to 240 s; the line bench 117 to 124 s (127 to 131 s before), at its aim at tt and ss and 3% over it at ff, with run-to-run spread of CPU time larger than that. Left for fine: a tau read over fewer cells (t2 to t6 with cells 7 and 8 after it: about 136 devices, 15%, but meas::fine_windows takes the far tap as t10 by name, and the figure would read other cells); a self-timed stimulus for the line bench's tt and ff runs. Left for div: its two 30 ns stops at 4 ps are 15,000 of its 24,000 steps; a longer step in the stops alone needs a transient whose largest step can change, which ngspice does not give, or a stop run of its own from a saved state (not tried).
+- Not changed here, and now out of step with these benches: circuits/vdc.sp's header still gives its load as 18 clock pins. (The Makefile's line-mux3 target has since made its third multiplexer as mux16_path after the Xmux2 line, commit 56bf13f; not run here.)
