@@ -563,7 +563,14 @@ Nld_r_p vdd reset_p vdd vdd pmos_lvt l=20n nfin=5
 * before), ff 801 s (200 s; 770 s, 192 s), ss 886 s (221 s; 959 s, 240 s);
 * wall 648, 852 and 1023 s (838, 773 and 1103 s).  Newton iterations, the
 * tolerances alone, bare ngspice, tt -20 C: 18951 against 20698, 5686 time
-* points both.
+* points both.  This deck and the deck of ea54b37 side by side, started
+* together, bare ngspice with scripts/header.tcl's header (1-minute load
+* 5.5 to 7 at their start), iterations, user time and wall time:
+*   ss_0p665V_105C, -20 C, wire_scale 2  17308 / 152 / 153 s against
+*                                         19057 / 179 / 179 s
+*   ff_0p735V_m20C, -20 C                19701 / 248 / 258 s against
+*                                         21424 / 275 / 284 s
+* every range within 0.0078 and 0.0040 ps, tau within 0.0012 ps.
 * The aim of 2 minutes a run is still not met.
 * With the same load on both lines, lines 1 and 2 read the same cover to
 * about 1e-3 in every band: the second line's figure is the first's

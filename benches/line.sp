@@ -263,7 +263,10 @@ Nck_tdc_p vdd ck_tdc vdd vdd pmos_lvt l=20n nfin=50
 * pair: tt 233 s (117 s a run; the deck before 255 s, 127 s a run, not
 * beside it), ff 248 s (124 s; 262 s, 131 s), ss 237 s (118 s; 260 s,
 * 130 s); wall 243, 261 and 240 s (283, 276 and 262 s).  Newton iterations,
-* bare ngspice, tt -20 C: 11007 against 11879, 3488 time points both.
+* bare ngspice, tt -20 C: 11007 against 11879, 3488 time points both; at
+* ss_0p665V_105C, 105 C, both decks side by side, started together (bare
+* ngspice, load 4.5 at their start): 10614 against 12024 iterations, 123
+* against 139 s user, 127 against 143 s wall, tau within 0.0024 ps.
 .control
 shell rm -f line_wave.txt
 * operating point by a pseudo-transient: no Newton, gmin or source stepping

@@ -26,6 +26,7 @@
   - Figures and run times, `signoff sim signoff/loquart.toml BENCH --corner C -j 1` (four fine runs or two line runs one after another), on the tree of commit c40628e, against the same command on the tree of commit ea54b37, at most two of these runs at a time, beside other work on the machine (1-minute load 4 to 8 on the 8 cores; user time of the whole command from /usr/bin/time; the deck before in brackets):
     - fine, cover_ratio at -20 / 105 C, wire_scale 1 and 2, this deck (the deck before): tt 1.8655 / 1.8750, 1.5477 / 1.5553 (1.8656 / 1.8749, 1.5478 / 1.5554); ff 2.0582 / 2.0528, 1.7735 / 1.7682 (2.0580 / 2.0527, 1.7734 / 1.7682); ss 1.6824 / 1.7019, 1.3523 / 1.3633 (1.6826 / 1.7019, 1.3524 / 1.3633); at every point every band's range within 0.0094 ps and tau within 0.0022 ps. User time for the four runs: tt 645 s, 161 s a run (812 s, 203 s); ff 801 s, 200 s (770 s, 192 s); ss 886 s, 221 s (959 s, 240 s); wall 648, 852 and 1023 s (838, 773 and 1103 s).
     - line, f_low_ghz, f_high_ghz, overlap_pct at -20 / 105 C: tt 1.9755 / 1.6682, 8.1954 / 7.3386, 78.748 / 76.503 (1.9755 / 1.6680, 8.1942 / 7.3383, 78.766 / 76.516); ff 2.4012 / 2.0443, 10.1309 / 9.0825, 79.534 / 77.555 (2.4013 / 2.0442, 10.1303 / 9.0807, 79.527 / 77.569); ss 1.5581 / 1.3110, 6.3446 / 5.6965, 78.087 / 75.765 (1.5581 / 1.3109, 6.3441 / 5.6962, 78.101 / 75.768); every band's tau within 0.0043 ps. User time for the two runs: tt 233 s, 117 s a run (255 s, 127 s, not beside it); ff 248 s, 124 s (262 s, 131 s); ss 237 s, 118 s (260 s, 130 s); wall 243, 261 and 240 s (283, 276 and 262 s).
+  - Side by side, started together, bare ngspice with scripts/header.tcl's header (1-minute load 4.5 to 7 at their start), this deck against the deck before, iterations, user and wall time: fine at ss_0p665V_105C, -20 C, wire_scale 2 17308 / 152 / 153 s against 19057 / 179 / 179 s; fine at ff_0p735V_m20C, -20 C 19701 / 248 / 258 s against 21424 / 275 / 284 s; line at ss_0p665V_105C, 105 C 10614 / 123 / 127 s against 12024 / 139 / 143 s; figures within 0.0078 ps (ranges) and 0.0024 ps (tau).
   - CPU time a run moved by more than the iterations did, both ways (ff's four fine runs took 4% more user time than the deck before's four, tt's 21% less): on this shared machine a run's CPU time varies by more than the 8% that the iterations save, so the iteration counts are the measure of the change.
-- Still open (signoff/pending, cell_bench_time): the fine bench stays over its aim of 2 minutes: 161 to 221 s of CPU a run at tt, ff and ss on this machine, where the deck before took 192 to 240 s; the line bench 117 to 124 s (127 to 131 s before), at its aim at tt and ss and 3% over it at ff, with run-to-run spread of CPU time larger than that. Left for fine: a tau read over fewer cells (t2 to t6 with cells 7 and 8 after it: about 136 devices, 15%, but meas::fine_windows takes the far tap as t10 by name, and the figure would read other cells); a self-timed stimulus for the line bench's tt and ff runs. Left for div: its two 30 ns stops at 4 ps are 15,000 of its 24,000 steps; a longer step in the stops alone needs a transient whose largest step can change, which ngspice does not give, or a stop run of its own from a saved state (not tried).
+- Still open (signoff/pending, cell_bench_time): the fine bench stays over its aim of 2 minutes: 161 to 221 s of CPU a run at tt, ff and ss in `signoff sim` and 152 to 248 s in the bare pairs above, where the deck before took 192 to 240 s and 179 to 275 s; the line bench 117 to 124 s (127 to 131 s before), at its aim at tt and ss and 3% over it at ff, with run-to-run spread of CPU time larger than that. Left for fine: a tau read over fewer cells (t2 to t6 with cells 7 and 8 after it: about 136 devices, 15%, but meas::fine_windows takes the far tap as t10 by name, and the figure would read other cells); a self-timed stimulus for the line bench's tt and ff runs. Left for div: its two 30 ns stops at 4 ps are 15,000 of its 24,000 steps; a longer step in the stops alone needs a transient whose largest step can change, which ngspice does not give, or a stop run of its own from a saved state (not tried).
 - Not changed here, and now out of step with these benches: circuits/vdc.sp's header still gives its load as 18 clock pins. (The Makefile's line-mux3 target has since made its third multiplexer as mux16_path after the Xmux2 line, commit 56bf13f; not run here.)
