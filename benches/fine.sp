@@ -49,7 +49,12 @@
 * with timestep too small at a code driver's middle node (f1_0_m with one
 * driver on both code sets, f2_0_m with a driver for each; sign-off run of
 * commit f8c76d6 and `signoff sim signoff/loquart.toml fine --corner
-* ff_0p735V_m20C --at temp=-20`).
+* ff_0p735V_m20C --at temp=-20`; the middle nodes, now xdrv_f1_0.mid and
+* so on, are code_drv's).  A step between 2 and 3 ps moves the ranges by
+* more than a change of run time may (0.02 ps): over the first two windows
+* at tt_0p70V_25C, -20 C (bare ngspice), 2.2 ps read ranges up to 0.034
+* ps and 2.5 ps up to 0.086 ps from those at 2 ps, tau 0.018 and 0.038 ps
+* higher, for 9% and 18% fewer time points.
 .param fc_lo=0
 .param fc_hi=15
 .param tlead=60p
@@ -108,10 +113,10 @@ Vclk clk_src 0 pwl(0 0 {s0+tlead+0*thalf} {0} {s0+tlead+0*thalf+tedge} {vdd}
 + {s7+tlead+5*thalf+tedge} {0})
 Rclk clk_src clk_pad {100*rscale}
 * the band code and the fine codes, as the logic puts them out, reach the
-* circuits through a driver of two inverters per bit: 4n/4p then 24n/24p
-* for the band bits (b2: 233 fins of switch and keeper gate), 2n/2p then
-* 12n/12p for the fine code bits (f3: 130 fins); the sources stand for the
-* logic's flops, with 12 ps edges
+* circuits through a driver of two inverters per bit, one instance of
+* code_drv per bit: 4n/4p then 24n/24p for the band bits (b2: 233 fins of
+* switch and keeper gate), 2n/2p then 12n/12p for the fine code bits (f3:
+* 130 fins); the sources stand for the logic's flops, with 12 ps edges
 Vb0 b0_in 0 pwl(0 {0} {s1} {0} {s1+tedge} {vdd} {s3} {vdd} {s3+tedge} {0} {s5} {0} {s5+tedge} {vdd}
 + {s7} {vdd} {s7+tedge} {0})
 Vb1 b1_in 0 pwl(0 {0} {s2} {0} {s2+tedge} {vdd} {s6} {vdd} {s6+tedge} {0})
@@ -308,123 +313,38 @@ Vf2_3 f2_3_in 0 pwl(0 {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
 + {s7} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))} {s7+tedge} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
 + {s7+tsw} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
 + {s7+tsw+tedge} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))})
-Nb0_1p b0_m b0_in vdd vdd pmos_lvt l=20n nfin=4
-Nb0_1n b0_m b0_in vss vss nmos_lvt l=20n nfin=4
-Nb0_2p b0 b0_m vdd vdd pmos_lvt l=20n nfin=24
-Nb0_2n b0 b0_m vss vss nmos_lvt l=20n nfin=24
-Nb1_1p b1_m b1_in vdd vdd pmos_lvt l=20n nfin=4
-Nb1_1n b1_m b1_in vss vss nmos_lvt l=20n nfin=4
-Nb1_2p b1 b1_m vdd vdd pmos_lvt l=20n nfin=24
-Nb1_2n b1 b1_m vss vss nmos_lvt l=20n nfin=24
-Nb2_1p b2_m b2_in vdd vdd pmos_lvt l=20n nfin=4
-Nb2_1n b2_m b2_in vss vss nmos_lvt l=20n nfin=4
-Nb2_2p b2 b2_m vdd vdd pmos_lvt l=20n nfin=24
-Nb2_2n b2 b2_m vss vss nmos_lvt l=20n nfin=24
-Nf1_0_1p f1_0_m f1_0_in vdd vdd pmos_lvt l=20n nfin=2
-Nf1_0_1n f1_0_m f1_0_in vss vss nmos_lvt l=20n nfin=2
-Nf1_0_2p f1_0 f1_0_m vdd vdd pmos_lvt l=20n nfin=12
-Nf1_0_2n f1_0 f1_0_m vss vss nmos_lvt l=20n nfin=12
-Nf1_1_1p f1_1_m f1_1_in vdd vdd pmos_lvt l=20n nfin=2
-Nf1_1_1n f1_1_m f1_1_in vss vss nmos_lvt l=20n nfin=2
-Nf1_1_2p f1_1 f1_1_m vdd vdd pmos_lvt l=20n nfin=12
-Nf1_1_2n f1_1 f1_1_m vss vss nmos_lvt l=20n nfin=12
-Nf1_2_1p f1_2_m f1_2_in vdd vdd pmos_lvt l=20n nfin=2
-Nf1_2_1n f1_2_m f1_2_in vss vss nmos_lvt l=20n nfin=2
-Nf1_2_2p f1_2 f1_2_m vdd vdd pmos_lvt l=20n nfin=12
-Nf1_2_2n f1_2 f1_2_m vss vss nmos_lvt l=20n nfin=12
-Nf1_3_1p f1_3_m f1_3_in vdd vdd pmos_lvt l=20n nfin=2
-Nf1_3_1n f1_3_m f1_3_in vss vss nmos_lvt l=20n nfin=2
-Nf1_3_2p f1_3 f1_3_m vdd vdd pmos_lvt l=20n nfin=12
-Nf1_3_2n f1_3 f1_3_m vss vss nmos_lvt l=20n nfin=12
-Nf2_0_1p f2_0_m f2_0_in vdd vdd pmos_lvt l=20n nfin=2
-Nf2_0_1n f2_0_m f2_0_in vss vss nmos_lvt l=20n nfin=2
-Nf2_0_2p f2_0 f2_0_m vdd vdd pmos_lvt l=20n nfin=12
-Nf2_0_2n f2_0 f2_0_m vss vss nmos_lvt l=20n nfin=12
-Nf2_1_1p f2_1_m f2_1_in vdd vdd pmos_lvt l=20n nfin=2
-Nf2_1_1n f2_1_m f2_1_in vss vss nmos_lvt l=20n nfin=2
-Nf2_1_2p f2_1 f2_1_m vdd vdd pmos_lvt l=20n nfin=12
-Nf2_1_2n f2_1 f2_1_m vss vss nmos_lvt l=20n nfin=12
-Nf2_2_1p f2_2_m f2_2_in vdd vdd pmos_lvt l=20n nfin=2
-Nf2_2_1n f2_2_m f2_2_in vss vss nmos_lvt l=20n nfin=2
-Nf2_2_2p f2_2 f2_2_m vdd vdd pmos_lvt l=20n nfin=12
-Nf2_2_2n f2_2 f2_2_m vss vss nmos_lvt l=20n nfin=12
-Nf2_3_1p f2_3_m f2_3_in vdd vdd pmos_lvt l=20n nfin=2
-Nf2_3_1n f2_3_m f2_3_in vss vss nmos_lvt l=20n nfin=2
-Nf2_3_2p f2_3 f2_3_m vdd vdd pmos_lvt l=20n nfin=12
-Nf2_3_2n f2_3 f2_3_m vss vss nmos_lvt l=20n nfin=12
-Cw_b0_m b0_m vss {0.15f*wire_scale*cscale}
-Cw_b1_m b1_m vss {0.15f*wire_scale*cscale}
-Cw_b2_m b2_m vss {0.15f*wire_scale*cscale}
-Cw_b0 b0 vss {0.15f*wire_scale*cscale}
-Cw_b1 b1 vss {0.15f*wire_scale*cscale}
-Cw_b2 b2 vss {0.15f*wire_scale*cscale}
-Cw_f1_0_m f1_0_m vss {0.15f*wire_scale*cscale}
-Cw_f1_0 f1_0 vss {0.15f*wire_scale*cscale}
-Cw_f1_1_m f1_1_m vss {0.15f*wire_scale*cscale}
-Cw_f1_1 f1_1 vss {0.15f*wire_scale*cscale}
-Cw_f1_2_m f1_2_m vss {0.15f*wire_scale*cscale}
-Cw_f1_2 f1_2 vss {0.15f*wire_scale*cscale}
-Cw_f1_3_m f1_3_m vss {0.15f*wire_scale*cscale}
-Cw_f1_3 f1_3 vss {0.15f*wire_scale*cscale}
-Cw_f2_0_m f2_0_m vss {0.15f*wire_scale*cscale}
-Cw_f2_0 f2_0 vss {0.15f*wire_scale*cscale}
-Cw_f2_1_m f2_1_m vss {0.15f*wire_scale*cscale}
-Cw_f2_1 f2_1 vss {0.15f*wire_scale*cscale}
-Cw_f2_2_m f2_2_m vss {0.15f*wire_scale*cscale}
-Cw_f2_2 f2_2 vss {0.15f*wire_scale*cscale}
-Cw_f2_3_m f2_3_m vss {0.15f*wire_scale*cscale}
-Cw_f2_3 f2_3 vss {0.15f*wire_scale*cscale}
+* code_drv: the driver of one code bit, two inverters (nfin n1 each, then
+* nfin n2 each) with the wire load of both nets they drive
+.subckt code_drv in out vdd vss n1=2 n2=12
+N1p mid in vdd vdd pmos_lvt l=20n nfin={n1}
+N1n mid in vss vss nmos_lvt l=20n nfin={n1}
+N2p out mid vdd vdd pmos_lvt l=20n nfin={n2}
+N2n out mid vss vss nmos_lvt l=20n nfin={n2}
+Cw_mid mid vss {0.15f*wire_scale*cscale}
+Cw_out out vss {0.15f*wire_scale*cscale}
+.ends code_drv
+Xdrv_b0 b0_in b0 vdd vss code_drv n1=4 n2=24
+Xdrv_b1 b1_in b1 vdd vss code_drv n1=4 n2=24
+Xdrv_b2 b2_in b2 vdd vss code_drv n1=4 n2=24
+Xdrv_f1_0 f1_0_in f1_0 vdd vss code_drv n1=2 n2=12
+Xdrv_f1_1 f1_1_in f1_1 vdd vss code_drv n1=2 n2=12
+Xdrv_f1_2 f1_2_in f1_2 vdd vss code_drv n1=2 n2=12
+Xdrv_f1_3 f1_3_in f1_3 vdd vss code_drv n1=2 n2=12
+Xdrv_f2_0 f2_0_in f2_0 vdd vss code_drv n1=2 n2=12
+Xdrv_f2_1 f2_1_in f2_1 vdd vss code_drv n1=2 n2=12
+Xdrv_f2_2 f2_2_in f2_2 vdd vss code_drv n1=2 n2=12
+Xdrv_f2_3 f2_3_in f2_3 vdd vss code_drv n1=2 n2=12
 * the codes for the fine lines' second loaded nodes (fb0 .. fb3), each bit
 * from the same source through a driver of its own, as fine_land drives
 * each node's codes from its own stage in the dll
-Nf1b_0_1p f1b_0_m f1_0_in vdd vdd pmos_lvt l=20n nfin=2
-Nf1b_0_1n f1b_0_m f1_0_in vss vss nmos_lvt l=20n nfin=2
-Nf1b_0_2p f1b_0 f1b_0_m vdd vdd pmos_lvt l=20n nfin=12
-Nf1b_0_2n f1b_0 f1b_0_m vss vss nmos_lvt l=20n nfin=12
-Cw_f1b_0_m f1b_0_m vss {0.15f*wire_scale*cscale}
-Cw_f1b_0 f1b_0 vss {0.15f*wire_scale*cscale}
-Nf1b_1_1p f1b_1_m f1_1_in vdd vdd pmos_lvt l=20n nfin=2
-Nf1b_1_1n f1b_1_m f1_1_in vss vss nmos_lvt l=20n nfin=2
-Nf1b_1_2p f1b_1 f1b_1_m vdd vdd pmos_lvt l=20n nfin=12
-Nf1b_1_2n f1b_1 f1b_1_m vss vss nmos_lvt l=20n nfin=12
-Cw_f1b_1_m f1b_1_m vss {0.15f*wire_scale*cscale}
-Cw_f1b_1 f1b_1 vss {0.15f*wire_scale*cscale}
-Nf1b_2_1p f1b_2_m f1_2_in vdd vdd pmos_lvt l=20n nfin=2
-Nf1b_2_1n f1b_2_m f1_2_in vss vss nmos_lvt l=20n nfin=2
-Nf1b_2_2p f1b_2 f1b_2_m vdd vdd pmos_lvt l=20n nfin=12
-Nf1b_2_2n f1b_2 f1b_2_m vss vss nmos_lvt l=20n nfin=12
-Cw_f1b_2_m f1b_2_m vss {0.15f*wire_scale*cscale}
-Cw_f1b_2 f1b_2 vss {0.15f*wire_scale*cscale}
-Nf1b_3_1p f1b_3_m f1_3_in vdd vdd pmos_lvt l=20n nfin=2
-Nf1b_3_1n f1b_3_m f1_3_in vss vss nmos_lvt l=20n nfin=2
-Nf1b_3_2p f1b_3 f1b_3_m vdd vdd pmos_lvt l=20n nfin=12
-Nf1b_3_2n f1b_3 f1b_3_m vss vss nmos_lvt l=20n nfin=12
-Cw_f1b_3_m f1b_3_m vss {0.15f*wire_scale*cscale}
-Cw_f1b_3 f1b_3 vss {0.15f*wire_scale*cscale}
-Nf2b_0_1p f2b_0_m f2_0_in vdd vdd pmos_lvt l=20n nfin=2
-Nf2b_0_1n f2b_0_m f2_0_in vss vss nmos_lvt l=20n nfin=2
-Nf2b_0_2p f2b_0 f2b_0_m vdd vdd pmos_lvt l=20n nfin=12
-Nf2b_0_2n f2b_0 f2b_0_m vss vss nmos_lvt l=20n nfin=12
-Cw_f2b_0_m f2b_0_m vss {0.15f*wire_scale*cscale}
-Cw_f2b_0 f2b_0 vss {0.15f*wire_scale*cscale}
-Nf2b_1_1p f2b_1_m f2_1_in vdd vdd pmos_lvt l=20n nfin=2
-Nf2b_1_1n f2b_1_m f2_1_in vss vss nmos_lvt l=20n nfin=2
-Nf2b_1_2p f2b_1 f2b_1_m vdd vdd pmos_lvt l=20n nfin=12
-Nf2b_1_2n f2b_1 f2b_1_m vss vss nmos_lvt l=20n nfin=12
-Cw_f2b_1_m f2b_1_m vss {0.15f*wire_scale*cscale}
-Cw_f2b_1 f2b_1 vss {0.15f*wire_scale*cscale}
-Nf2b_2_1p f2b_2_m f2_2_in vdd vdd pmos_lvt l=20n nfin=2
-Nf2b_2_1n f2b_2_m f2_2_in vss vss nmos_lvt l=20n nfin=2
-Nf2b_2_2p f2b_2 f2b_2_m vdd vdd pmos_lvt l=20n nfin=12
-Nf2b_2_2n f2b_2 f2b_2_m vss vss nmos_lvt l=20n nfin=12
-Cw_f2b_2_m f2b_2_m vss {0.15f*wire_scale*cscale}
-Cw_f2b_2 f2b_2 vss {0.15f*wire_scale*cscale}
-Nf2b_3_1p f2b_3_m f2_3_in vdd vdd pmos_lvt l=20n nfin=2
-Nf2b_3_1n f2b_3_m f2_3_in vss vss nmos_lvt l=20n nfin=2
-Nf2b_3_2p f2b_3 f2b_3_m vdd vdd pmos_lvt l=20n nfin=12
-Nf2b_3_2n f2b_3 f2b_3_m vss vss nmos_lvt l=20n nfin=12
-Cw_f2b_3_m f2b_3_m vss {0.15f*wire_scale*cscale}
-Cw_f2b_3 f2b_3 vss {0.15f*wire_scale*cscale}
+Xdrv_f1b_0 f1_0_in f1b_0 vdd vss code_drv n1=2 n2=12
+Xdrv_f1b_1 f1_1_in f1b_1 vdd vss code_drv n1=2 n2=12
+Xdrv_f1b_2 f1_2_in f1b_2 vdd vss code_drv n1=2 n2=12
+Xdrv_f1b_3 f1_3_in f1b_3 vdd vss code_drv n1=2 n2=12
+Xdrv_f2b_0 f2_0_in f2b_0 vdd vss code_drv n1=2 n2=12
+Xdrv_f2b_1 f2_1_in f2b_1 vdd vss code_drv n1=2 n2=12
+Xdrv_f2b_2 f2_2_in f2b_2 vdd vss code_drv n1=2 n2=12
+Xdrv_f2b_3 f2_3_in f2b_3 vdd vss code_drv n1=2 n2=12
 Xrx clk_pad clk_rx vdd_rx vss rx
 * device under test
 * the coarse line's cdc and its first 12 cells (every cell enabled; t12
@@ -494,10 +414,10 @@ Nld_ck2_n vss ck2 vss vss nmos_lvt l=20n nfin=10
 Nld_ck2_p vdd ck2 vdd vdd pmos_lvt l=20n nfin=5
 * both fine outputs carry what fo1 and fo2 carry in the dll: fine line 1
 * the set pulse generator and, through the reset inverter (2n/2p), the
-* reset pulse generator, which drive the SR latch, and the clock select's
-* input b; fine line 2 fo2_dummy (the set and reset edge circuits' load)
-* and the data select's input a (pd_sel, the same NAND input, 2n + 2p);
-* both selects at s = 0, as in tracking (the data select's b, the strobe's
+* reset pulse generator, which drive the SR latch's inputs, and the clock
+* select's input b; fine line 2 fo2_dummy (the set and reset edge
+* circuits' load) and the data select's input a (pd_sel, the same NAND
+* input, 2n + 2p); both selects at s = 0, as in tracking (the data select's b, the strobe's
 * feedback, at vss).  The selects' outputs carry the phase detector's pins:
 * its d pin as saff_dload, its clock pin (nmos 3 + pmos 3 fins) as MOS
 * capacitors.  Each fine line's loaded nodes n1 and n2 also drive the
@@ -526,9 +446,20 @@ Ninv_reset_p fo1_b fo1 vdd vdd pmos_lvt l=20n nfin=2
 Ninv_reset_n fo1_b fo1 vss vss nmos_lvt l=20n nfin=2
 Cw_fo1_b fo1_b vss {0.15f*wire_scale*cscale}
 Xpg_reset fo1_b reset_p vdd vss pulse_gen
-Xsr set_p reset_p vss strobe_q strobe_qb vdd vss sr_latch
+* the SR latch's input gates as MOS capacitors (no figure reads the strobe):
+* s, its s1 inverter (nmos 3 + pmos 3 fins); r, its NOR input (nmos 3 +
+* pmos 5); against the sr_latch itself every fine figure moved by 0.0003
+* ps or less (tt_0p70V_25C, -20 C, wire_scale 2, bare ngspice)
+Nld_s_n vss set_p vss vss nmos_lvt l=20n nfin=3
+Nld_s_p vdd set_p vdd vdd pmos_lvt l=20n nfin=3
+Nld_r_n vss reset_p vss vss nmos_lvt l=20n nfin=3
+Nld_r_p vdd reset_p vdd vdd pmos_lvt l=20n nfin=5
 * analysis
-.option method=trap klu reltol=3e-3
+* Newton's tolerances: reltol 3e-3, vntol 1e-4 V and abstol 1e-10 A (the
+* defaults 1e-6 and 1e-12 held every low node to a microvolt): 8.4% fewer
+* iterations at tt_0p70V_25C, -20 C, every range within 0.009 ps and tau
+* within 0.002 ps of the defaults (wire_scale 1 and 2; the measures below)
+.option method=trap klu reltol=3e-3 vntol=1e-4 abstol=1e-10
 .tran {tmax} {s8}
 * measures
 * The operating point comes from a pseudo-transient (optran in the control
@@ -613,6 +544,34 @@ Xsr set_p reset_p vss strobe_q strobe_qb vdd vss sr_latch
 * and 3 ps with the latch copy 181 / 354 s; with saff_dload 151 / 155 s;
 * with 12 cells 142 / 259 s.  The aim of 2 minutes a run is not met
 * (cell_bench_time in signoff/pending, docs/failures/cell_bench_time.md).
+* This deck (commit c40628e; 2 ps since commit e50abeb, so the 3 ps figures
+* above are history): code_drv per code bit, the SR latch as its input
+* gates, vntol 1e-4 and abstol 1e-10.  cover_ratio, -20 / 105 C,
+* wire_scale 1 and 2, `signoff sim signoff/loquart.toml fine --corner C
+* -j 1`, against the same command on the deck of commit ea54b37 (the flat
+* drivers' deck with code_drv, default tolerances, the SR latch), two runs
+* at a time on the shared machine at a 1-minute load of 4 to 8:
+*   tt_0p70V_25C    1.8655 / 1.8750, 1.5477 / 1.5553 (1.8656 / 1.8749,
+*                   1.5478 / 1.5554)
+*   ff_0p735V_m20C  2.0582 / 2.0528, 1.7735 / 1.7682 (2.0580 / 2.0527,
+*                   1.7734 / 1.7682)
+*   ss_0p665V_105C  1.6824 / 1.7019, 1.3523 / 1.3633 (1.6826 / 1.7019,
+*                   1.3524 / 1.3633)
+* band 7 and line 1 the least every time; at every point every band's
+* range within 0.0094 ps and tau within 0.0022 ps of that deck.  User
+* time for the four runs: tt 645 s (161 s a run; 812 s, 203 s a run,
+* before), ff 801 s (200 s; 770 s, 192 s), ss 886 s (221 s; 959 s, 240 s);
+* wall 648, 852 and 1023 s (838, 773 and 1103 s).  Newton iterations, the
+* tolerances alone, bare ngspice, tt -20 C: 18951 against 20698, 5686 time
+* points both.  This deck and the deck of ea54b37 side by side, started
+* together, bare ngspice with scripts/header.tcl's header (1-minute load
+* 5.5 to 7 at their start), iterations, user time and wall time:
+*   ss_0p665V_105C, -20 C, wire_scale 2  17308 / 152 / 153 s against
+*                                         19057 / 179 / 179 s
+*   ff_0p735V_m20C, -20 C                19701 / 248 / 258 s against
+*                                         21424 / 275 / 284 s
+* every range within 0.0078 and 0.0040 ps, tau within 0.0012 ps.
+* The aim of 2 minutes a run is still not met.
 * With the same load on both lines, lines 1 and 2 read the same cover to
 * about 1e-3 in every band: the second line's figure is the first's
 * measured again.
