@@ -138,7 +138,14 @@ Xfoa_dummy foa ck_tdc vdd vss fo1_dummy
 Xpd fob ck_tdc early early_b vdd vss saff
 Xfob_dummy fob vdd vss fo2_dummy
 * analysis
-.option method=trap klu
+* trap, with the Newton tolerances reltol 2e-3 and vntol 0.1 mV (defaults
+* 1e-3 and 1 uV), each tried alone at tt_0p70V_25C, -20 C: reltol 2e-3 cut
+* the Newton iterations by 2% at the same time points and moved every
+* printed figure by at most 0.005 ps (whole run); vntol 0.1 mV cut them by
+* 5% and moved every edge that the post script reads by at most 0.013 ps
+* (the first two bands).  The step stays at most 2 ps: 2.5 and 3 ps moved
+* rule margins by 0.29 and 0.62 ps (the failure note on the bench's run time)
+.option method=trap klu reltol=2e-3 vntol=1e-4
 .tran 2p 14000p
 * measures
 * In .control, one transient run, time step at most 2 ps, with stops: for band k,
@@ -167,11 +174,15 @@ Xfob_dummy fob vdd vss fo2_dummy
 * or a run that does not reach its end, writes neither file.
 .control
 shell rm -f mux_runs.txt mux_wave.txt mux_runs.tmp
-* where Newton, gmin and source stepping find no operating point (seen at
-* -20 C at every process corner, as in the loop bench's deck (model/decks/loop.sp): the flops at rest),
-* ngspice takes it from a pseudo-transient power-up: 2 ps steps, supplies
-* ramping over 200 ps, 400 ps in all
-optran 1 1 1 2p 400p 200p
+* the operating point from a pseudo-transient power-up alone: 2 ps steps,
+* supplies ramping over 200 ps, 400 ps in all.  Newton, gmin and source
+* stepping find no operating point at -20 C at every process corner (as in
+* the loop bench's deck, model/decks/loop.sp: the flops at rest), and
+* trying them first took 27 s of a run there before the same power-up gave
+* the same state (to 4 uV); at ss_0p665V_105C, 105 C source stepping found
+* one with the sense amplifier flops at mid-supply, which the power-up
+* resolves
+optran 0 0 0 2p 400p 200p
 let vh = 0.5*@vdd[dc]
 let vdv = 2*vh
 let ok = 1
