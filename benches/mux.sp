@@ -177,11 +177,12 @@ shell rm -f mux_runs.txt mux_wave.txt mux_runs.tmp
 * the operating point from a pseudo-transient power-up alone: 2 ps steps,
 * supplies ramping over 200 ps, 400 ps in all.  Newton, gmin and source
 * stepping find no operating point at -20 C at every process corner (as in
-* the loop bench's deck, model/decks/loop.sp: the flops at rest), and
-* trying them first took 27 s of a run there before the same power-up gave
-* the same state (to 4 uV); at ss_0p665V_105C, 105 C source stepping found
-* one with the sense amplifier flops at mid-supply, which the power-up
-* resolves
+* the loop bench's deck, model/decks/loop.sp: the flops at rest): trying
+* them first, the operating point took 45.6 s at tt_0p70V_25C and 67.1 s
+* at ff_0p735V_m20C, -20 C; the power-up alone took 12.6 to 14.6 s at tt and
+* gave the same state (to 4 uV); at 105 C source stepping found one
+* (at ss_0p665V_105C with the sense amplifier flops at mid-supply, which
+* the power-up resolves)
 optran 0 0 0 2p 400p 200p
 let vh = 0.5*@vdd[dc]
 let vdv = 2*vh
