@@ -666,6 +666,55 @@ aim of 2 minutes a run is not reached: the run is one transient of 8 bands
 of three pulses each (the clk_log case needs a pulse on which the landing
 enable is taken up), at most 2 ps a step.
 
+Run time with the bench's simulator settings of commit e3adad7 (the
+operating point from the supply power-up alone, in place of Newton, gmin
+and source stepping, which fail at -20 C first; Newton tolerances reltol
+2e-3 and vntol 0.1 mV; still at most 2 ps a step; commit f21530d changed
+its comments only), on the cells of commit 2959f75. The deck before is
+the bench of commit 2959f75, run in bare ngspice on one thread (`tclsh
+scripts/header.tcl CORNER DIR temp=T wire_scale=W`, the deck with `rusage
+all` added at its end; wall and CPU from `/usr/bin/time -v`). The deck as
+committed ran in `signoff sim signoff/loquart.toml mux --corner CORNER
+--at temp=T`, wire_scale 1 and 2 side by side (each run's wall time from
+its run folder, its deck written to its log's last line; each run's CPU
+read from /proc every 2 s, the last reading). The load is the 1-minute
+load at the start; wire_scale 1 / 2 in each cell:
+
+| corner | temp | before: wall s | before: CPU s | before: load | now: wall s | now: CPU s | now: load | rule_margin_ps before | rule_margin_ps now | largest margin move ps | runts (both) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0p70V_25C | -20 | 331 / 361 | 328 / 359 | 1.73 / 1.73 | 326 / 343 | 322 / 340 | 5.69 | 8.476 / 2.151 | 8.473 / 2.157 | 0.013 / 0.014 | 6 / 7 |
+| tt_0p70V_25C | 105 | 326 / 385 | 316 / 379 | 6.94 / 4.30 | 256 / 264 | 249 / 260 | 7.20 | 7.284 / -0.787 | 7.279 / -0.764 | 0.023 / 0.025 | 7 / 5 |
+| ss_0p665V_105C | -20 | 540 / 510 | 425 / 488 | 6.40 / 7.06 | 357 / 397 | 350 / 391 | 5.55 | -2.433 / -15.227 | -2.424 / -15.211 | 0.024 / 0.019 | 5 / 5 |
+| ss_0p665V_105C | 105 | 310 / 368 | 299 / 357 | 6.91 / 6.91 | 262 / 298 | 261 / 295 | 5.47 | -4.302 / -17.316 | -4.295 / -17.421 | 0.025 / 0.135 | 4 / 5 |
+| ff_0p735V_m20C | -20 | 376 / 547 | 370 / 425 | 4.30 / 6.40 | 376 / 387 | 314 / 320 | 5.54 | 9.419 / 8.765 | 9.423 / 8.765 | 0.015 / 0.012 | 0 / 4 |
+| ff_0p735V_m20C | 105 | 377 / 318 | 363 / 316 | 7.06 / 5.41 | 348 / 360 | 334 / 344 | 3.86 | 8.638 / 7.546 | 8.641 / 7.543 | 0.010 / 0.011 | 1 / 4 |
+
+The tt_0p70V_25C, -20 C row is from a second call on commit f21530d; the
+first, on commit e3adad7, took 295 / 318 s wall and 598 s CPU for the
+pair (`/usr/bin/time -v` of the call) and printed the same figures. The
+twelve runs took 3580 CPU seconds (60 CPU-minutes) against 4425 (74) for
+the deck before.
+
+Every margin that the post script prints (per band and step, both
+multiplexers) stays within 0.135 ps of the deck before, and every run has
+the same runts in every band and step. The largest move is band 0 at
+ss_0p665V_105C, 105 C with doubled wires (margin_out of its step up
+-0.135 ps, tau of band 0 -0.043 ps): there the deck before started from
+the operating point that source stepping found, with the flops' outputs
+at mid-supply, and the power-up starts it from resolved flops; the other
+bands of that run move by at most 0.030 ps. The two corners run both ways
+in bare ngspice have the same time points (every step at the 2 ps limit)
+and 8 and 9% fewer Newton iterations (12528 against 13595 at
+tt_0p70V_25C, -20 C, wire_scale 1; 14130 against 15559 at 105 C,
+wire_scale 2); the operating point took 41 to 86 s at -20 C and 12 to 20
+s at 105 C before, 13 to 15 s now. The shared machine ran the deck before
+at 18 to 34 ms a Newton iteration from run to run, so the times compare
+loosely and the counts exactly. The aim of 2 minutes a run is not reached:
+the levers tried and dropped (longer steps, a shorter wait after each band
+code change, cheaper loads on the taps that no figure reads) are in the
+failure note on the bench's run time (Mux bench: its run time against an
+aim of 2 minutes a run).
+
 With the former sections the step down across a section boundary shortened
 the output pulse: the new section's node rested at vdd and had not
 discharged when the new tap fell (docs/failures/mux_section_handover.md,
