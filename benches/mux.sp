@@ -144,7 +144,8 @@ Xfob_dummy fob vdd vss fo2_dummy
 * printed figure by at most 0.005 ps (whole run); vntol 0.1 mV cut them by
 * 5% and moved every edge that the post script reads by at most 0.013 ps
 * (the first two bands).  The step stays at most 2 ps: 2.5 and 3 ps moved
-* rule margins by 0.29 and 0.62 ps (the failure note on the bench's run time)
+* margins by up to 0.29 and 0.62 ps (the failure note on the bench's run
+* time)
 .option method=trap klu reltol=2e-3 vntol=1e-4
 .tran 2p 14000p
 * measures
