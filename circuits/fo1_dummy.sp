@@ -23,7 +23,7 @@
 * and fo2, as the dll.
 *
 * Topology: one saff; its outputs dq and dqb drive nothing but their own wire
-* load (the saff carries it).  Cost: 32 devices.
+* load (the saff carries it).  Cost: 33 devices.
 .subckt fo1_dummy in clk vdd vss
 Xpd_dummy in clk dq dqb vdd vss saff
 .ends fo1_dummy

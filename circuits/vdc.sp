@@ -3,9 +3,11 @@
 *
 * Ports (subcircuit order):
 *   in    input   clock from the receiver (clk_rx)
-*   out   output  sampling clock ck_tdc: the 16 saff of the tdc level, the
-*                 saff phase detector and fo1_dummy's saff (18 clock pins in
-*                 circuits/dll.sp)
+*   out   output  sampling clock ck_tdc: in circuits/dll.sp the 16 saff
+*                 clock pins of the tdc level and input a of the detector's
+*                 clock select (pd_sel); the output stage was sized when
+*                 the saff phase detector and fo1_dummy's saff also hung on
+*                 it (18 clock pins), and is kept (see the sizes)
 *   hb    input   half-cell bit: 1 adds half a coarse cell of the selected band
 *   b0    input   band bit 0 (the line's band code)
 *   b1    input   band bit 1
@@ -32,7 +34,8 @@
 *                    loads (nmos switch gated by b_i, MOS capacitor); pmos
 *                    keepers gated by hb and by b_i hold p and the capacitor
 *                    gates low while they are cut off, so no node floats
-*   inv1, inv2       output stage for the 18 saff clock pins on ck_tdc
+*   inv1, inv2       output stage for the saff clock pins on ck_tdc (sized
+*                    for 18; 16 and one pd_sel input since the selects)
 *   dummy            MOS capacitors nmos 3 + pmos 2 fins on out: the input of
 *                    the first coarse cell, which loads cdc and not vdc
 *
