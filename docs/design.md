@@ -598,8 +598,9 @@ to the run's end at 4.6 ns, the fine code 5 had landed at 3.6 ns, and frc
 was low from 3.641 / 3.655 / 3.633 ns on (137 / 131 / 118 s a run; with the
 former sections, not run again since). circuits/mux16.sp, a level of the
 landing circuits/mux16_land.sp (381 devices) and the data path
-circuits/mux16_path.sp (116), 497 devices in all (441 before the section
-enables); circuits/fine_land.sp, 72 devices; all hand-written, with the
+circuits/mux16_path.sp (60), 441 devices in all (497 with the section
+enables, since taken out); circuits/fine_land.sp, 124 devices (72 before
+its per-node outputs); all hand-written, with the
 leaf cells circuits/mux_sec.sp and circuits/land_lat.sp.
 
 Figures of the former sections (nodes at vdd when not selected, plain nand
