@@ -766,5 +766,38 @@ test stages-3 {period_stages: no landed select, or a missing signal, fails} -bod
          [catch {blk::period_stages [dict remove [stagewave] mo2] $stage_table {100e-12 350e-12} 0.5} e2] [string match {*no signal 'mo2'*} $e2]
 } -result {1 1 1 1}
 
+# ---------------------------------------------------------------- line deck's partial cells
+# subckt_lines: the element lines of subcircuit name in text (a deck or a
+# cell file), without comments
+proc subckt_lines {text name} {
+    set out {}; set in 0
+    foreach l [split $text "\n"] {
+        if {[regexp -nocase "^\\.subckt\\s+$name\\s" $l]} { set in 1; continue }
+        if {$in && [regexp -nocase {^\.ends} $l]} { break }
+        if {$in && ![string match {\**} $l] && [string trim $l] ne {}} { lappend out $l }
+    }
+    return $out
+}
+proc read_text {path} { set fh [open $path]; set t [read $fh]; close $fh; return $t }
+test deck-1 {line deck: saff_in and tspc_div8_in hold their cells' own devices and wires (sizes times nc), plus only saff_in's four MOS capacitors on s_b and r_b} -body {
+    set deck [read_text [file join $root model decks line.sp]]
+    set bad {}
+    foreach {sub cell extra} {saff_in saff {Nsb_n Nsb_p Nrb_n Nrb_p} tspc_div8_in tspc_div8 {}} {
+        set ref [dict create]
+        foreach l [subckt_lines [read_text [file join $root circuits $cell.sp]] $cell] { dict set ref [lindex $l 0] $l }
+        set n 0
+        foreach l [subckt_lines $deck $sub] {
+            set name [lindex $l 0]
+            if {$name in $extra} continue
+            regsub -all {nfin=\{([0-9]+)\*nc\}} $l {nfin=\1} l
+            regsub -all {\*nc\}} $l "\}" l
+            if {![dict exists $ref $name] || [dict get $ref $name] ne $l} { lappend bad "$sub: $l" }
+            incr n
+        }
+        lappend bad "$sub $n"
+    }
+    set bad
+} -result {{saff_in 25} {tspc_div8_in 51}}
+
 file delete -force $work
 cleanupTests

@@ -23,7 +23,13 @@
 * segment's code check caught). After band 7's fine line edges the flag
 * seq_done rises and the run stops there (stop when). So each band's run
 * length follows from its own tau and codes, and no band waits for the
-* slowest.
+* slowest. A band step when the line alone is low, with the codes on their
+* own counter as now, the next pulse 40 ps after it (so the fine lines of
+* one segment overlapping the line of the next), took 10% fewer time
+* points, and moved t_fine1_r at code 8 by +0.277 ps and t_fine2_r at code
+* 15 by -0.224 ps at ss_0p665V_105C (the fine lines' rising edges of the
+* segments after their largest code steps, 136 ps sooner after the step
+* there): not taken (docs/failures/model_bench_time.md).
 *
 * Only the blocks whose edges the figures read are built, each with what it
 * drives in the dll: the receiver, cdc and cells 1 to 10, vdc and the TDC,
@@ -160,7 +166,9 @@ Vgo go 0 pwl(0 0 90p 0 100p {vdd})
 * matched to cdc, so ck_tdc rises as the pulse enters cell 1 and falls as
 * its tail does, with the front at t7 to t9), and the taps' state does not
 * reach ck_tdc through a flop whose decision is made; the data devices of
-* the unselected taps sit under select devices that are off
+* the unselected taps sit under select devices that are off. The TDC's
+* flops, the detector's saff and the divider are loads, built as far as
+* their inputs reach (the loads section)
 Xrx clk_pad clk_rx vdd vss rx
 .include @ROOT@/circuits/tap_dummy.sp
 Xcdc clk_rx cdc_out vdd vss cdc
@@ -256,51 +264,122 @@ Xvdc_h1 clk_rx2 ckh1 vdd b0 b1 b2 vdd vss vdc
 * fo1's set and reset edge circuits (fo2_dummy); on fo1 those circuits
 * themselves (the set pulse generator, the inverter and the reset pulse
 * generator, their outputs into the SR latch's inputs, an nfin=2 gate pair
-* each: the strobe path beyond them is the strobe deck's); each TDC output
-* and the detector's output into a logic flop's input (an nfin=2 gate
-* pair); the divider on clk_rx, held in reset
-.include @ROOT@/circuits/tdc.sp
-Xtdc t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 vss vss vss vss vss vss ck_tdc
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vss tdc
+* each: the strobe path beyond them is the strobe deck's); the divider on
+* clk_rx, held in reset.
+* The TDC's flops and the detector's saff as saff_in: the saff's own
+* devices (circuits/saff.sp, the same names and sizes) from its d and clk
+* pins through the StrongARM latch, with what its output latch puts on s_b
+* and r_b (the gates of the s and r inverters, the q and qb drivers and the
+* keepers' s_b and r_b devices: nmos 2 + pmos 3 fins a node) as MOS
+* capacitors; no figure reads q, and the output latch is two stages from
+* the pins. The six flops of taps t11..t16 (d at vss: each the same
+* circuit on the same clock) as one saff_in of six times every fin and
+* wire (nc = 6). The divider as tspc_div8_in: its reset inverter and first
+* stage (circuits/tspc_div8.sp, the same names and sizes), all that clk_rx
+* reaches while rst_n is low (q1 and so q1_b held, stages 2 and 3 clocked
+* by q1_b do not move). Against the whole cells (commit 2959f75's deck,
+* tt_0p70V_25C, bare ngspice): every table entry the same to 0.001 ps,
+* with 1375 devices in place of 1782
+.subckt saff_in d clk vdd vss nc=1
+Ndb_p db d vdd vdd pmos_lvt l=20n nfin={1*nc}
+Ndb_n db d vss vss nmos_lvt l=20n nfin={1*nc}
+Ntg1_n d_m vdd d vss nmos_lvt l=20n nfin={1*nc}
+Ntg1_p d_m vss d vdd pmos_lvt l=20n nfin={1*nc}
+Ntg2_n d_l vdd d_m vss nmos_lvt l=20n nfin={1*nc}
+Ntg2_p d_l vss d_m vdd pmos_lvt l=20n nfin={1*nc}
+Ntail tail clk vss vss nmos_lvt l=20n nfin={3*nc}
+Nin_l x_l d_l tail vss nmos_lvt l=20n nfin={1*nc}
+Nin_r x_r db tail vss nmos_lvt l=20n nfin={1*nc}
+Nshort x_l vdd x_r vss nmos_lvt l=20n nfin={1*nc}
+Nxn_l s_b r_b x_l vss nmos_lvt l=20n nfin={2*nc}
+Nxn_r r_b s_b x_r vss nmos_lvt l=20n nfin={2*nc}
+Nxp_l s_b r_b vdd vdd pmos_lvt l=20n nfin={1*nc}
+Nxp_r r_b s_b vdd vdd pmos_lvt l=20n nfin={1*nc}
+Npre_l s_b clk vdd vdd pmos_lvt l=20n nfin={1*nc}
+Npre_r r_b clk vdd vdd pmos_lvt l=20n nfin={1*nc}
+Neq s_b clk r_b vdd pmos_lvt l=20n nfin={1*nc}
+Cw_db db vss {0.15f*wire_scale*cscale*nc}
+Cw_d_m d_m vss {0.15f*wire_scale*cscale*nc}
+Cw_d_l d_l vss {0.15f*wire_scale*cscale*nc}
+Cw_tail tail vss {0.15f*wire_scale*cscale*nc}
+Cw_x_l x_l vss {0.15f*wire_scale*cscale*nc}
+Cw_x_r x_r vss {0.15f*wire_scale*cscale*nc}
+Cw_s_b s_b vss {0.15f*wire_scale*cscale*nc}
+Cw_r_b r_b vss {0.15f*wire_scale*cscale*nc}
+Nsb_n vss s_b vss vss nmos_lvt l=20n nfin={2*nc}
+Nsb_p vdd s_b vdd vdd pmos_lvt l=20n nfin={3*nc}
+Nrb_n vss r_b vss vss nmos_lvt l=20n nfin={2*nc}
+Nrb_p vdd r_b vdd vdd pmos_lvt l=20n nfin={3*nc}
+.ends saff_in
+.subckt tspc_div8_in clk rst_n vdd vss
+Nrst_p rst rst_n vdd vdd pmos_lvt l=20n nfin=1
+Nrst_n rst rst_n vss vss nmos_lvt l=20n nfin=1
+Nxa1_pr xa1 rst vdd vdd pmos_lvt l=20n nfin=2
+Nxb1_pq xb1 q1 xa1 vdd pmos_lvt l=20n nfin=2
+Nx1_pc x1 clk xb1 vdd pmos_lvt l=20n nfin=2
+Nx1_nq x1 q1 vss vss nmos_lvt l=20n nfin=2
+Nx1_nr x1 rst vss vss nmos_lvt l=20n nfin=1
+Ny1_pc y1 clk vdd vdd pmos_lvt l=20n nfin=2
+Ny1_pr y1 rst_n vdd vdd pmos_lvt l=20n nfin=1
+Ny1_nx y1 x1 ym1 vss nmos_lvt l=20n nfin=2
+Nym1_nc ym1 clk vss vss nmos_lvt l=20n nfin=2
+Nq1_py q1 y1 vdd vdd pmos_lvt l=20n nfin=2
+Nq1_nc q1 clk qm1 vss nmos_lvt l=20n nfin=2
+Nqm1_ny qm1 y1 vss vss nmos_lvt l=20n nfin=2
+Nq1_nr q1 rst vss vss nmos_lvt l=20n nfin=1
+Nq1_b_p q1_b q1 vdd vdd pmos_lvt l=20n nfin=2
+Nq1_b_n q1_b q1 vss vss nmos_lvt l=20n nfin=2
+Nxk1_p xk1 x1 vdd vdd pmos_lvt l=20n nfin=1
+Nxk1_n xk1 x1 vss vss nmos_lvt l=20n nfin=1
+Nkx1_nk x1 xk1 kx1 vss nmos_lvt l=20n nfin=1
+Nkx1_nc kx1 clk vss vss nmos_lvt l=20n nfin=1
+Nyk1_p yk1 y1 vdd vdd pmos_lvt l=20n nfin=1
+Nyk1_n yk1 y1 vss vss nmos_lvt l=20n nfin=1
+Nky1_p1 y1 yk1 kyp1a vdd pmos_lvt l=20n nfin=1
+Nky1_p2 kyp1a yk1 kyp1b vdd pmos_lvt l=20n nfin=1
+Nky1_p3 kyp1b yk1 vdd vdd pmos_lvt l=20n nfin=1
+Nky1_nk y1 yk1 kyn1 vss nmos_lvt l=20n nfin=1
+Nky1_nc kyn1 clk vss vss nmos_lvt l=20n nfin=1
+Nkq1_pb q1 q1_b kqp1 vdd pmos_lvt l=20n nfin=1
+Nkq1_pc kqp1 clk vdd vdd pmos_lvt l=20n nfin=1
+Nkq1_n1 q1 q1_b kqn1a vss nmos_lvt l=20n nfin=1
+Nkq1_n2 kqn1a q1_b kqn1b vss nmos_lvt l=20n nfin=1
+Nkq1_n3 kqn1b q1_b vss vss nmos_lvt l=20n nfin=1
+Cw_rst rst vss {0.15f*wire_scale*cscale}
+Cw_xa1 xa1 vss {0.15f*wire_scale*cscale}
+Cw_xb1 xb1 vss {0.15f*wire_scale*cscale}
+Cw_x1 x1 vss {0.15f*wire_scale*cscale}
+Cw_y1 y1 vss {0.15f*wire_scale*cscale}
+Cw_ym1 ym1 vss {0.15f*wire_scale*cscale}
+Cw_q1 q1 vss {0.15f*wire_scale*cscale}
+Cw_qm1 qm1 vss {0.15f*wire_scale*cscale}
+Cw_q1_b q1_b vss {0.15f*wire_scale*cscale}
+Cw_xk1 xk1 vss {0.15f*wire_scale*cscale}
+Cw_kx1 kx1 vss {0.15f*wire_scale*cscale}
+Cw_yk1 yk1 vss {0.15f*wire_scale*cscale}
+Cw_kyp1a kyp1a vss {0.15f*wire_scale*cscale}
+Cw_kyp1b kyp1b vss {0.15f*wire_scale*cscale}
+Cw_kyn1 kyn1 vss {0.15f*wire_scale*cscale}
+Cw_kqp1 kqp1 vss {0.15f*wire_scale*cscale}
+Cw_kqn1a kqn1a vss {0.15f*wire_scale*cscale}
+Cw_kqn1b kqn1b vss {0.15f*wire_scale*cscale}
+.ends tspc_div8_in
+Xtdc0 t1 ck_tdc vdd vss saff_in
+Xtdc1 t2 ck_tdc vdd vss saff_in
+Xtdc2 t3 ck_tdc vdd vss saff_in
+Xtdc3 t4 ck_tdc vdd vss saff_in
+Xtdc4 t5 ck_tdc vdd vss saff_in
+Xtdc5 t6 ck_tdc vdd vss saff_in
+Xtdc6 t7 ck_tdc vdd vss saff_in
+Xtdc7 t8 ck_tdc vdd vss saff_in
+Xtdc8 t9 ck_tdc vdd vss saff_in
+Xtdc9 t10 ck_tdc vdd vss saff_in
+Xtdc10_15 vss ck_tdc vdd vss saff_in nc=6
 Xsel_d fo2 vss vss pd_d vss vdd vss pd_sel
 Xsel_c ck_tdc fo1 vss pd_c pd_c vdd vss pd_sel
-Xpd pd_d pd_c early early_b vdd vss saff
+Xpd pd_d pd_c vdd vss saff_in
 .include @ROOT@/circuits/fo2_dummy.sp
 Xfo2_dummy fo2 vdd vss fo2_dummy
-Nld_q0_n vss q0 vss vss nmos_lvt l=20n nfin=2
-Nld_q0_p vdd q0 vdd vdd pmos_lvt l=20n nfin=2
-Nld_q1_n vss q1 vss vss nmos_lvt l=20n nfin=2
-Nld_q1_p vdd q1 vdd vdd pmos_lvt l=20n nfin=2
-Nld_q2_n vss q2 vss vss nmos_lvt l=20n nfin=2
-Nld_q2_p vdd q2 vdd vdd pmos_lvt l=20n nfin=2
-Nld_q3_n vss q3 vss vss nmos_lvt l=20n nfin=2
-Nld_q3_p vdd q3 vdd vdd pmos_lvt l=20n nfin=2
-Nld_q4_n vss q4 vss vss nmos_lvt l=20n nfin=2
-Nld_q4_p vdd q4 vdd vdd pmos_lvt l=20n nfin=2
-Nld_q5_n vss q5 vss vss nmos_lvt l=20n nfin=2
-Nld_q5_p vdd q5 vdd vdd pmos_lvt l=20n nfin=2
-Nld_q6_n vss q6 vss vss nmos_lvt l=20n nfin=2
-Nld_q6_p vdd q6 vdd vdd pmos_lvt l=20n nfin=2
-Nld_q7_n vss q7 vss vss nmos_lvt l=20n nfin=2
-Nld_q7_p vdd q7 vdd vdd pmos_lvt l=20n nfin=2
-Nld_q8_n vss q8 vss vss nmos_lvt l=20n nfin=2
-Nld_q8_p vdd q8 vdd vdd pmos_lvt l=20n nfin=2
-Nld_q9_n vss q9 vss vss nmos_lvt l=20n nfin=2
-Nld_q9_p vdd q9 vdd vdd pmos_lvt l=20n nfin=2
-Nld_q10_n vss q10 vss vss nmos_lvt l=20n nfin=2
-Nld_q10_p vdd q10 vdd vdd pmos_lvt l=20n nfin=2
-Nld_q11_n vss q11 vss vss nmos_lvt l=20n nfin=2
-Nld_q11_p vdd q11 vdd vdd pmos_lvt l=20n nfin=2
-Nld_q12_n vss q12 vss vss nmos_lvt l=20n nfin=2
-Nld_q12_p vdd q12 vdd vdd pmos_lvt l=20n nfin=2
-Nld_q13_n vss q13 vss vss nmos_lvt l=20n nfin=2
-Nld_q13_p vdd q13 vdd vdd pmos_lvt l=20n nfin=2
-Nld_q14_n vss q14 vss vss nmos_lvt l=20n nfin=2
-Nld_q14_p vdd q14 vdd vdd pmos_lvt l=20n nfin=2
-Nld_q15_n vss q15 vss vss nmos_lvt l=20n nfin=2
-Nld_q15_p vdd q15 vdd vdd pmos_lvt l=20n nfin=2
-Nld_early_n vss early vss vss nmos_lvt l=20n nfin=2
-Nld_early_p vdd early vdd vdd pmos_lvt l=20n nfin=2
 Xpg_set fo1 set_p vdd vss pulse_gen
 Ninv_reset_p fo1_b fo1 vdd vdd pmos_lvt l=20n nfin=2
 Ninv_reset_n fo1_b fo1 vss vss nmos_lvt l=20n nfin=2
@@ -310,7 +389,7 @@ Nld_set_n vss set_p vss vss nmos_lvt l=20n nfin=2
 Nld_set_p vdd set_p vdd vdd pmos_lvt l=20n nfin=2
 Nld_reset_n vss reset_p vss vss nmos_lvt l=20n nfin=2
 Nld_reset_p vdd reset_p vdd vdd pmos_lvt l=20n nfin=2
-Xdiv clk_rx vss clk_log vdd vss tspc_div8
+Xdiv clk_rx vss vdd vss tspc_div8_in
 Nh0_n vss ckh0 vss vss nmos_lvt l=20n nfin=50
 Nh0_p vdd ckh0 vdd vdd pmos_lvt l=20n nfin=50
 Nh1_n vss ckh1 vss vss nmos_lvt l=20n nfin=50

@@ -912,15 +912,23 @@ figure from another's run or keeps one for another.
   only the blocks whose edges its figures read, each with what it drives in
   circuits/dll.sp: the receiver, cdc and cells 1 to 10 (t10 with
   tap_dummy, taps t11..t16 held at vss at the TDC's d pins and the
-  multiplexers' inputs), vdc and the 16-saff TDC, each q and early into a
-  logic flop's input, both multiplexers' data paths (mux16_path) with the
+  multiplexers' inputs), vdc and the 16-saff TDC, both multiplexers' data
+  paths (mux16_path) with the
   selected section's landing latches (transparent), the landing enable
   flop's clock input on out and the landing clock's aoi input on ck, their
   fine landing latches (transparent) and fine lines, the detector behind
   its two selects pd_sel, fo2_dummy on fo2, the set and reset edge circuits
   on fo1, the divider on clk_rx, the band bits through logic_drv_heavy and
-  the fine codes through logic_drv, every driver's input with its wire. A
-  sequencer of XSPICE gates (the
+  the fine codes through logic_drv, every driver's input with its wire.
+  The TDC's flops and the detector's saff are built from their d and clk
+  pins through the StrongARM latch (saff_in: the saff's own devices, the
+  output latch's gates on s_b and r_b as MOS capacitors; no figure reads q),
+  the six flops of taps t11..t16, one circuit on one clock with d at vss,
+  as one saff_in of six times the fins, and the divider, held in reset, as
+  its reset inverter and first stage (tspc_div8_in), all that clk_rx
+  reaches then: 1375 devices in place of 1782, every table entry the same
+  to 0.001 ps at tt (bare ngspice); tests/model.test checks that both hold
+  their cells' own devices. A sequencer of XSPICE gates (the
   bench's stimulus, not a part of the IP) times each segment by the
   circuit's own edges: the input pulse rises 40 ps after the band steps and
   falls when tap t6 has risen (a width of the receiver, cdc and six cells,
@@ -928,7 +936,10 @@ figure from another's run or keeps one for another.
   short at tt); the band steps when the line's measured nodes are low
   again, the fine codes when both fine lines' outputs are, while the next
   pulse is already in the line; after band 7 the run stops (stop when). So
-  each band's length follows from its own tau and codes. It gives the
+  each band's length follows from its own tau and codes (a band step when
+  the line alone is low, so that each segment's fine line edges overlap the
+  next one's line, moved fine line entries by up to 0.277 ps at ss: not
+  taken, docs/failures/model_bench_time.md). It gives the
   receiver, cdc, tau of the band (cells 1 to 8), vdc with hb = 0, what
   hb = 1 adds (a vdc pair on a second receiver, each into the 16 TDC clock
   pins and the clock select's input as MOS capacitors), both multiplexers
