@@ -420,6 +420,33 @@ proc blk::div_delays {w thr} {
     return $out
 }
 
+# pd_start: the pd deck's data offset xs (ps) of one detector copy, from the
+# line deck's t_fine2_r at the copy's fine code (f, ps) and t_vdc0_r in its
+# band (v, ps), for a vernier of step ps (0.5) a cycle. The placement of the
+# 32-cycle sweep put its cycle 0 about 6 ps before the clock at the select
+# inputs (the pd deck's receiver drives fine line 2 faster than mux16 does):
+#   x0 = -6 - 0.943 f + 1.31 + v
+# Its decision points lay y after that sweep's steady start (its late
+# cycles' x less 0.5 ps a cycle), read back at tt_0p70V_25C, ss_0p665V_105C
+# and ff_0p735V_m20C at codes 0 (band 0) and 15 (band 7): 7.70, 8.24, 8.24,
+# 10.24, 7.20 and 6.75 ps, whose least-squares fit is
+#   y = 3.740 + 0.01244 f + 0.1389 v        (residuals -0.63 .. +0.51 ps)
+# The sweep starts a whole number n of steps after x0, so that the decision
+# lies about 4 ps (8 cycles) into it, on the points that the former sweep
+# read:
+#   n = round((y - 4) / step),   xs = x0 + n step
+# Fails unless f, v and step are numbers and step > 0.
+proc blk::pd_start {f v step} {
+    foreach x [list $f $v $step] {
+        if {![string is double -strict $x]} { error "blk::pd_start: '$x' is not a number" }
+    }
+    if {$step <= 0} { error "blk::pd_start: step $step is not positive" }
+    set x0 [expr {-6.0 - 0.943 * $f + 1.31 + $v}]
+    set y [expr {3.740 + 0.01244 * $f + 0.1389 * $v}]
+    set n [expr {round(($y - 4.0) / $step)}]
+    return [format %.3f [expr {$x0 + $n * $step}]]
+}
+
 # mean: the mean of a list of numbers. Fails on an empty list.
 proc blk::mean {values} {
     if {![llength $values]} { error "blk::mean: empty list" }

@@ -255,22 +255,17 @@ foreach k {t_set t_reset t_setq t_resetq t_pgs t_pgr w_set w_reset t_fb_r t_fb_f
 lappend meas_notes "strobe path over fine line 1's codes 0, 8 and 15 (ps, least..greatest): [join $spread {, }]"
 
 # the pd deck: copy a at fine code 0 in band 0, copy b at code 15 in band 7;
-# each sweep starts about 4 ps before its clock at its select inputs, placed
-# from the line deck's delays: x = xs + 0.943 t_fine2_r(code) - 1.31 ps -
-# t_vdc0_r(band) (the pd deck's receiver drives fine line 2 faster than
-# mux16 does: at tt its code 0 and 15 came 3.2 and 7.1 ps faster than the
-# line deck's; the fit of those two placements, made with the former fine
-# line and selects); 32 cycles of 0.5 ps from 6 ps before span 16 ps, to
-# about 10 ps after the clock: with fine_line's landing clocks on its
-# loaded nodes and the selects' symmetric gate, 16 cycles from 4 ps before
-# left copy b 2 readings of the old level at tt_0p70V_25C (sign-off run of
-# commit f8c76d6) and 24 cycles from 6 ps before 2 at ss_0p665V_105C, where
-# the decision points had laid 0.5 to 3.4 ps before the clock (the deck's
-# header)
-set pdp [dict create fca 0 ba 0 fcb 15 bb 7 ncyc 32]
+# 16 cycles of 0.5 ps, each copy's sweep placed from the line deck's delays
+# so that its decision lies about 8 cycles into it (blk::pd_start: the
+# former 32-cycle sweep's placement, moved by whole steps by a fit of the
+# decision points seen at tt, ss and ff); blk::pd_figures fails the run
+# unless at least 3 cycles read each level, so a decision outside the sweep
+# is no figure
+set pd_step 0.5
+set pdp [dict create fca 0 ba 0 fcb 15 bb 7 ncyc 16 step ${pd_step}p]
 foreach c {a b} fc {0 15} bd {0 7} {
-    set xs [expr {-6.0 - 0.943 * [lindex [dict get $T t_fine2_r] $fc] + 1.31 + [dict get $lines $bd t_vdc0_r]}]
-    dict set pdp xs$c [format %.3fp $xs]
+    if {[catch {blk::pd_start [lindex [dict get $T t_fine2_r] $fc] [dict get $lines $bd t_vdc0_r] $pd_step} xs]} { fail "pd: $xs" }
+    dict set pdp xs$c ${xs}p
 }
 set d [run_deck meas/pd [deck pd $pdp] "pd deck end"]
 if {[catch {meas::read_wrdata [file join $d pd_wave.txt] {fo2a cka qa fo2b ckb qb d2 q2}} w]} { fail "pd: $w" }

@@ -138,6 +138,13 @@ test pd-4 {pd_figures: a reading that is not monotonic fails} -body {
     blk::pd_figures [wave 5000 [dict create clk $clk d $d q $q]] d clk q 0.5 rise
 } -returnCodes error -match glob -result {blk::pd_figures: the reading is not monotonic*}
 
+test pd-5 {pd_start: the former placement moved by whole 0.5 ps steps (7 and 12 at these delays); a number that is none, or no step, fails} -body {
+    # x0 = -6 - 0.943 * 32.564 + 1.31 + 23.905 = -11.493, y = 7.466: n = 7
+    # x0 = -6 - 0.943 * 131.299 + 1.31 + 31.982 = -96.523, y = 9.816: n = 12
+    list [blk::pd_start 32.564 23.905 0.5] [blk::pd_start 131.299 31.982 0.5] \
+         [catch {blk::pd_start abc 1 0.5}] [catch {blk::pd_start 30 20 0}]
+} -result {-7.993 -90.523 1 1}
+
 test tcq-1 {tcq: rise and fall delays kept apart} -body {
     # clock every 200 ps from 100 ps; q rises 20 ps after the even clocks and
     # falls 30 ps after the odd ones

@@ -16,19 +16,20 @@
 * parameters
 * tc: clock period (5 GHz). The data's period is tc + step, so its rising
 * edge moves later against the clock's by step a cycle over ncyc cycles,
-* from xsa (copy a) and xsb (copy b) at the sources; the bench sets them from
-* the line deck's delays so that each sweep runs from about 4 ps before to
-* 4 ps after its detector's clock at the select inputs. The decision points
-* lay 0.46 and 1.92 ps before it at tt_0p70V_25C, 1.25 and 3.41 ps at
-* ss_0p665V_105C (copies a and b; the bench's 24-cycle sweep from 6 ps
-* before, commit 62c340a, read back cycle by cycle): 16 cycles keep at
-* least 3 readings either side of every one of them (at ff the decisions
-* lay 0.36 and 0.80 ps before the clock), and the sweep's points lie within
-* 0.3 ps of where the 24-cycle sweep's cycles 4 to 19 lay (the clock's edge
-* moved that much without the doubled wire on vdc's output), so that the
-* offset, the middle of the two points either side of the decision, is
-* read from about the same points. The step (0.5 ps) is the offset's
-* resolution.
+* from xsa (copy a) and xsb (copy b) at the sources; the bench sets them
+* from the line deck's delays (blk::pd_start, model/blockmeas.tcl) so that
+* each detector's decision point lies about 8 cycles into its sweep. The
+* first one to three cycles after the operating point do not yet move by
+* step (fine line 2 at code 15 settles: its x came 1.6 ps early in cycle 1
+* at tt_0p70V_25C, 9.5 ps at ss_0p665V_105C, and cycle 0 gave no data edge
+* near the clock); they read the new level, far before the decision. In
+* the 32-cycle sweep from 6 ps before the clock (commit 2959f75) the
+* decision points lay 1.73 and 0.38 ps after the clock at tt_0p70V_25C,
+* 1.57 and -1.82 ps at ss_0p665V_105C, 1.77 and 0.98 ps at ff_0p735V_m20C
+* (copies a and b), 6.75 to 10.24 ps after that sweep's steady start; the
+* 16-cycle sweep starts a whole number of steps later, on the same points
+* (blk::pd_start), and blk::pd_figures needs at least 3 readings of each
+* level. The step (0.5 ps) is the offset's resolution.
 .param tc=200p
 .param step=0.5p
 .param ncyc=16

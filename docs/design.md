@@ -961,7 +961,12 @@ figure from another's run or keeps one for another.
   band 0 and at code 15 in band 7, two copies side by side, each behind
   both selects with the dll's loads; x is taken at the selects' inputs (fo2
   against ck_tdc), where the model puts the offset; the table takes the
-  mean of the two, both are notes. A second saff on the same clock gives
+  mean of the two, both are notes. Each sweep is placed from the line
+  deck's t_fine2_r and t_vdc0_r (blk::pd_start: the former 32-cycle
+  sweep's start, moved by whole steps by a fit of the decision points seen
+  at tt, ss and ff, so that the decision lies about 8 cycles in and the
+  same points are read); the run fails unless 3 cycles or more read each
+  level. A second saff on the same clock gives
   the TDC flop's clock-to-output.
 - The land deck: a mux16 whose sixteen inputs carry one receiver's edge,
   then a fine line with its fine_land, mux16's fen and frc into fine_land as
