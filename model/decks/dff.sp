@@ -38,6 +38,9 @@ Cw_qn qn vss {0.15f*wire_scale*cscale}
 .option method=trap klu
 .tran 1p {100p+ncyc*tper}
 * measures
+* only the vectors written below are kept (each time point stores no
+* other node; docs/failures/model_bench_time.md)
+.save v(clk) v(qn)
 .control
 run
 wrdata dff_wave.txt v(clk) v(qn)

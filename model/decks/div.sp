@@ -47,6 +47,9 @@ Nlog_p vdd clk_log vdd vdd pmos_lvt l=20n nfin=4
 .option method=trap klu
 .tran 2p {40p+ncyc*tper}
 * measures
+* only the vectors written below are kept (each time point stores no
+* other node; docs/failures/model_bench_time.md)
+.save v(clk_rx) v(clk_log)
 .control
 run
 wrdata div_wave.txt v(clk_rx) v(clk_log)

@@ -95,6 +95,9 @@ Xsaff_load sd tap sq sq_b vdd vss saff
 * line deck: at ss_0p665V_105C, without it, gmin and source stepping found
 * none (singular matrix reported at mux16's landing clock g and its enable
 * flop) and the transient stopped at its operating point.
+* only the vectors written below are kept (each time point stores no
+* other node; docs/failures/model_bench_time.md)
+.save v(mo) v(xmux.sel7) v(xmux.sel8) v(fo) v(fq3) v(fen)
 .control
 optran 1 1 1 1p 300p 200p
 run

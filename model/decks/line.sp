@@ -411,6 +411,9 @@ Nh1_p vdd ckh1 vdd vdd pmos_lvt l=20n nfin=50
 * found the point at tt_0p70V_25C, ss_0p665V_105C and ff_0p735V_m20C. The
 * run stops when seq_done rises (all eight segments done: 0.3 V, under half
 * of every corner's vdd); the bench fails a run that did not stop so.
+* only the vectors written below are kept (each time point stores no
+* other node; docs/failures/model_bench_time.md)
+.save v(clk_pad) v(clk_rx) v(cdc_out) v(t8) v(t9) v(ck_tdc) v(mo1) v(mo2) v(fo1) v(fo2) v(clk_rx2) v(ckh0) v(ckh1) v(b0) v(b1) v(b2) v(seq_done) v(f1_0) v(f1_1) v(f1_2) v(f1_3) v(f2_0) v(f2_1) v(f2_2) v(f2_3)
 .control
 optran 0 0 0 1p 300p 200p
 stop when v(seq_done) > 0.3

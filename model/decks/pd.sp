@@ -135,6 +135,9 @@ Nq2_p vdd q2 vdd vdd pmos_lvt l=20n nfin=2
 .option method=trap klu reltol=3e-3 vntol=1e-5
 .tran 1.5p {40p+ncyc*tc+60p}
 * measures
+* only the vectors written below are kept (each time point stores no
+* other node; docs/failures/model_bench_time.md)
+.save v(fo2a) v(cka) v(qa) v(fo2b) v(ckb) v(qb) v(d2) v(q2)
 .control
 run
 wrdata pd_wave.txt v(fo2a) v(cka) v(qa) v(fo2b) v(ckb) v(qb) v(d2) v(q2)

@@ -78,6 +78,9 @@ Cstrobe strobe 0 {10f*cscale}
 .option method=trap klu reltol=3e-3 vntol=1e-5
 .tran 1.5p {40p+4*tper+100p}
 * measures
+* only the vectors written below are kept (each time point stores no
+* other node; docs/failures/model_bench_time.md)
+.save v(fo1) v(set_p) v(reset_p) v(strobe_q) v(strobe) v(fb_out)
 .control
 * a transient operating point with a supply ramp, as model/decks/loop.sp (the
 * pulse generators' loads stopped Newton's operating point at -20 C in
