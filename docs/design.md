@@ -980,7 +980,13 @@ figure from another's run or keeps one for another.
   rise with fen high, which blk::land_delays checks (each the mean of both
   steps). Run in bare ngspice at the three corners (deck alone, about 23 s
   a run): t_land 10.20 / 13.41 / 7.78 ps, t_fland 35.25 / 47.67 / 27.51 ps
-  at tt_0p70V_25C / ss_0p665V_105C / ff_0p735V_m20C.
+  at tt_0p70V_25C / ss_0p665V_105C / ff_0p735V_m20C. At ss the first
+  landing after the operating point depends on how the point was found:
+  21.153 ps with source stepping (gmin stepping fails; the deck as run,
+  t_land 18.215 ps), 11.556 ps with the pseudo-transient alone (t_land
+  13.416 ps), the second landing 15.277 ps both ways; at tt and ff within
+  0.01 ps (bare ngspice, commit fde8073's deck; which one the dll's steady
+  landing follows is open, docs/failures/model_bench_time.md).
 - The div deck gives clk_rx to clk_log at 4 GHz.
 - The dff deck: the logic's clock-to-output, t_logic, from the kit's
   flip-flop DFFHQNx1_ASAP7_75t_R (the regular-threshold cell that the
@@ -1198,8 +1204,32 @@ commit 62c340a's):
 | whole bench, s | 475 | 534 | 309 | aim 300 |
 
 t_land at ss moved from 13.414 ps with the dll's load on the land deck's
-fine output (its first landing 21.160 against 11.552 ps), not explained
-(docs/failures/model_bench_time.md).
+fine output (its first landing 21.160 against 11.552 ps); the first
+landing depends on how the deck's operating point is found (the land deck
+above).
+
+With the TDC's flops and the detector's saff built from their pins through
+the StrongARM latch, the divider as its first stage, the pd sweep of 16
+cycles and every deck saving only the vectors it writes (commit fde8073,
+`signoff sim signoff/loquart.toml model --corner C -j 1`, tt and ff side by
+side from a 1-minute load of 6.0, ss after them from 5.9; the same runs on
+commit 2959f75 for the figures before, from loads of 2.0 (tt, ss) and 5.9
+(ff)): every table entry within 0.001 ps of commit 2959f75's but t_pd_r and
+t_pd_f (within 0.03 ps, medians over fewer edges), and the same rows.
+
+| figure | tt_0p70V_25C | ss_0p665V_105C | ff_0p735V_m20C | row |
+|---|---|---|---|---|
+| lock_cycles | 444 | 444 | 444 | at most 512 |
+| lor_flag_hk_cycles | 3 | 3 | 3 | at most 4 |
+| lor_parked_low | 1 | 1 | 1 | at least 1 |
+| relock_cycles | 72 | 72 | 72 | at most 128 |
+| min_pulse_pct | 48.77 | 48.89 | 48.95 | at least 45 |
+| edge_errors | 0 | 0 | 0 | at most 0 |
+| below_range_flag | 1 | 1 | 1 | at least 1 |
+| block measurements, s (of them the line deck, the pd deck), commit 2959f75 | 442 (260, 119) | 491 (308, 126) | 416 (208, 141) | |
+| block measurements, s (of them the line deck, the pd deck), commit fde8073 | 277 (165, 64) | 287 (193, 55) | 281 (155, 68) | aim 180 |
+| whole bench, s wall (s CPU), commit 2959f75 | 475 (473) | 526 (523) | 443 (437) | |
+| whole bench, s wall (s CPU), commit fde8073 | 303 (303) | 314 (315) | 308 (306) | aim 300 |
 
 The circuit fault tests/faults/out_drv_weak_pulldown.patch, applied to a
 copy of commit a97620c and run as `signoff sim signoff/loquart.toml model

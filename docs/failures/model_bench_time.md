@@ -98,3 +98,25 @@ The three entries over 0.15 ps that the speed-up alone moved are band 7's fallin
 - Table entries, now against commit 62c340a's (the same corner, largest difference over each list, now less before): every entry within 0.15 ps or 1% at tt and ff; at ss all but t_hb_r, -0.183 ps (1.07%) in band 4. Beyond that, moved by the loads made the dll's: t_fland -0.900 / -1.434 / -0.629 ps at tt / ss / ff (the land deck's fo now drives the data select and, behind it, the detector's saff, as fo2 in the dll, where a saff's d pin stood); t_div_r +1.827 / +2.309 / +1.533 and t_div_f +1.538 / +1.931 / +1.394 ps (clk_log into both multiplexers' clk_log pins, 4n + 4p fins, where 2 nmos fins stood); pd_offset -0.112 / -0.268 / -0.171 ps (the doubled wire on vdc's outputs left out, the clock's edge and with it the vernier's points move by up to 0.27 ps, and the offset is the middle of two points 0.5 ps apart: within the vernier's resolution; at ff copy b's reading moved by one point, -0.42 ps); t_hb_r at ss, the half-cell pair's load 100 fins and without its doubled wire, as ck_tdc's in the dll. Not explained: t_land at ss_0p665V_105C, 18.219 ps against 13.414 ps: the first landing (tap 8 to 9) reads 21.160 ps against 11.552 ps, the second 15.277 ps both times. The land deck of this run with only the old load on fo put back (a saff's d pin), in bare ngspice: 11.552 ps exactly; with the dll's load the multiplexer's output rise that the select lands on comes at 301.9 ps (308.1 ps with the old load) and the select at 323.0 ps (319.7 ps). At tt and ff t_land is the same to 0.001 ps.
 - The model's rows, now: lock_cycles 420, lor_flag_hk_cycles 4, lor_parked_low 1, relock_cycles 56, edge_errors 0, below_range_flag 1 at every corner (as before); min_pulse_pct 48.83 / 49.32 / 48.80 % at tt / ss / ff (the sign-off run of commit 453098b: 48.82 to 49.5 %).
 - Not tried, for the next step: the TDC's flops on the taps that are not built (t11..t16: 198 devices, 12% of the line deck) as clock-pin loads only, which would move t_vdc0 by what a MOS capacitor differs from a saff's clock pin; the lead of 40 ps (4% of the line deck's time at 20 ps); the agree deck's operating point (model/decks/agree_loop.sp, `optran 1 1 1 1p 1n 500p`: at tt_0p70V_25C the direct iteration, gmin and source stepping all failed before its 1 ns pseudo-transient of the whole dll, as in the line deck; `optran 0 0 0` would give the same point there and was not run at ss and ff).
+
+## The flops and the divider as far as their pins reach, a 16-cycle pd sweep, only the written vectors kept
+
+- Symptom: on commit 2959f75 `signoff sim signoff/loquart.toml model --corner C -j 1` took 442 / 491 / 416 s of block measurements at tt / ss / ff (line deck 260 / 308 / 208 s, pd deck 119 / 126 / 141 s, strobe 21 / 21 / 20, land 27 / 20 / 34, div 9 / 9 / 8, dff 4 / 4 / 2; the bench's note, wall time of each ngspice run) and 475 / 526 / 443 s for the whole bench (466 / 515 / 431 s of user CPU, `/usr/bin/time -v`); tt and ss side by side from a 1-minute load of 2.0, ff from 5.9. Aims: 180 s for the blocks, 300 s for the bench.
+- Causes found: (1) the line deck's device evaluations are nine tenths of its time (ngspice's rusage at tt: matrix load 171.5 of 189.6 s of analysis, truncation 5.3 s, factor and solve 7.0 s) and a quarter of its 1782 devices are parts of loads whose pins are two or more stages away: the TDC's output latches and the logic loads on q0..q15 and early (no figure reads q), the divider's stages 2 and 3 (held by q1_b while rst_n is low), six identical TDC flops on taps held at vss; (2) ngspice kept every node of every deck at every time point; (3) the pd deck's 32 vernier cycles, of which the decision's bracket uses two and blk::pd_figures three either side.
+- What was done (model/decks/line.sp, pd.sp, every deck's .save, model/model_bench.tcl, blk::pd_start in model/blockmeas.tcl): the line deck builds the TDC's flops and the detector's saff as saff_in (the saff's own devices from d and clk through the StrongARM latch, the output latch's gates on s_b and r_b as MOS capacitors), the six flops of taps t11..t16 as one saff_in of six times every fin and wire, the divider as its reset inverter and first stage (tspc_div8_in): 1375 devices in place of 1782 (counted with the deck's subcircuits expanded); tests/model.test checks that both subcircuits hold their cells' own devices and sizes. Every deck saves only what it writes. The pd sweep runs 16 cycles, each copy's start moved from the former placement by a whole number of 0.5 ps steps (so that the same points are read), from a fit of the decision points of the 32-cycle sweep at tt, ss and ff against t_fine2_r and t_vdc0_r: the decision lies 6.5 to 9.4 cycles into the 16 at the three corners (cycles 0 to 2 of copy b still settle, reading the new level far before the decision).
+- Tried and not taken: a band step when the line alone is low (busy on t4, t6, t9, t10 and the half-cell pair, the codes on their own counter at the fine lines' fall, the next pulse 40 ps after the band step, so that a segment's fine line edges overlap the next one's line; bare ngspice, commit 2959f75's header and cells): 3038 in place of 3398 time points at tt, 4007 in place of 4473 at ss, and every table entry within 0.15 ps at tt and ff, but t_fine1_r at code 8 +0.277 ps and t_fine2_r at code 15 -0.224 ps at ss. Those are the segments after the largest code steps (7 to 8, 13 to 15), whose fine line rising edges came 136 ps sooner after the code step (229 to 487 ps after it at ss, 338 to 559 ps before): the fine lines' delay still depends on the time since the last code step and fall at some hundreds of ps. reltol 5e-3 in place of 3e-3: 2% fewer iterations at tt, every entry within 0.008 ps; not worth the looser tolerance. The land deck's operating point by the pseudo-transient alone (`optran 0 0 0`, as the line deck): 17 in place of 25 s of CPU at tt, entries within 0.01 ps at tt and ff, but at ss_0p665V_105C the first landing read 11.556 ps in place of 21.153 ps (t_land 13.416 in place of 18.215 ps; the second landing 15.277 ps both ways): the first landing after the operating point depends on how the point was found (source stepping as run, where gmin stepping fails), which is the t_land at ss that the section above could not explain. Which of the two first landings the dll's steady landing follows is left open; the deck is as it was.
+- Result (commit fde8073, `signoff sim signoff/loquart.toml model --corner C -j 1`; tt and ff side by side from a 1-minute load of 6.0, ss after them from 5.9, other work on the machine beside them; wall of each ngspice run as the bench notes it, CPU of the whole bench from `/usr/bin/time -v`, user + system):
+
+| | tt_0p70V_25C | ss_0p665V_105C | ff_0p735V_m20C | aim |
+|---|---|---|---|---|
+| block measurements, s, commit 2959f75 | 442 | 491 | 416 | |
+| block measurements, s, commit fde8073 | 277 | 287 | 281 | 180 |
+| of them line / pd / strobe / land / div / dff, s, commit fde8073 | 165 / 64 / 18 / 19 / 6 / 2 | 193 / 55 / 14 / 16 / 7 / 2 | 155 / 68 / 20 / 26 / 7 / 2 | |
+| whole bench, s wall (CPU), commit 2959f75 | 475 (473) | 526 (523) | 443 (437) | |
+| whole bench, s wall (CPU), commit fde8073 | 303 (303) | 314 (315) | 308 (306) | 300 |
+| line deck transient iterations / time points (both commits) | 11181 / 3398 | 13769 / 4473 | 9677 / 2779 | |
+
+  On commit 9dde6a3 (the same decks, every node kept), tt and ss side by side from a load of 7.4: blocks 340 / 399 s (line 201 / 243, pd 69 / 89 s), bench 374 / 436 s wall. The line deck alone in bare ngspice at tt, run side by side with and without .save: 171.0 and 181.7 s of user CPU, the same wave to the last digit. The loads differ between the runs of the table (2.0 to 6.0), which makes the wall times of commit 2959f75 the lower bound of what they would have been beside the others.
+- Table entries (delays.tcl, commit fde8073 less commit 2959f75, the same corner, largest over each list): within 0.001 ps at tt, ss and ff but t_pd_r / t_pd_f +0.017 / +0.030 ps at tt and +0.001 / -0.010 ps at ff (medians over 8 in place of 16 clock-to-output edges); pd_offset the same to 0.001 ps (copy a / b at tt 1.739 / 0.370 ps against 1.732 / 0.375, at ss 1.572 / -1.823 against 1.568 / -1.821, at ff 1.771 / 0.980 against 1.771 / 0.979).
+- The model's rows, both commits, every corner: lock_cycles 444, lor_flag_hk_cycles 3, lor_parked_low 1, relock_cycles 72, edge_errors 0, below_range_flag 1; min_pulse_pct 48.77 / 48.89 / 48.95 % at tt / ss / ff.
+- What is left: the blocks take 277 to 287 s against 180, the bench 303 to 314 s against 300, on this machine as loaded. The line deck is the eight segments' edges at 1.5 ps and 1375 devices (coarse cells 260, saff_in 252, fine_land 248, mux16_path 120); its time points did not change. Not tried: a longer step (2 ps moved t_vdc0_r by 0.281 ps at ff, above); fo2_dummy and the fo1 edge circuits as their first stages (the pd deck's 76 of 637 devices; the decision reads fo2's edge through them); a shorter pd period (the fine line's memory of its last edge moves the data edge, and a reading near the decision may flip by a step).
