@@ -20,9 +20,10 @@
 * from the line deck's delays (blk::pd_start, model/blockmeas.tcl) so that
 * each detector's decision point lies about 8 cycles into its sweep. The
 * first one to three cycles after the operating point do not yet move by
-* step (fine line 2 at code 15 settles: its x came 1.6 ps early in cycle 1
-* at tt_0p70V_25C, 9.5 ps at ss_0p665V_105C, and cycle 0 gave no data edge
-* near the clock); they read the new level, far before the decision. In
+* step (fine line 2 at code 15 settles: its x in cycle 1 lay 1.6 ps before
+* cycle 2's at tt_0p70V_25C and 9.5 ps at ss_0p665V_105C, in place of 0.5
+* ps, and cycle 0 gave no data edge near the clock); they read the new
+* level, far before the decision. In
 * the 32-cycle sweep from 6 ps before the clock (commit 2959f75) the
 * decision points lay 1.73 and 0.38 ps after the clock at tt_0p70V_25C,
 * 1.57 and -1.82 ps at ss_0p665V_105C, 1.77 and 0.98 ps at ff_0p735V_m20C
