@@ -402,20 +402,26 @@ Nh1_p vdd ckh1 vdd vdd pmos_lvt l=20n nfin=50
 .tran 1.5p {tmax}
 * measures
 * The operating point: optran 0 0 0, the pseudo-transient alone, 300 ps at
-* 1 ps steps with a 200 ps supply ramp. With optran 1 1 1 the direct
+* 2 ps steps with a 200 ps supply ramp. With optran 1 1 1 the direct
 * iteration, gmin stepping and source stepping all failed at tt_0p70V_25C
 * before the pseudo-transient found the point (about 65 s of the deck's
 * 400 s on commit 62c340a); at ff_0p735V_m20C the pseudo-transient of 200
 * ps at 4 ps steps had failed with a singular matrix at fine line 2's
 * switched-load nodes (docs/failures/model_line_op_ff.md), at 1 ps steps it
-* found the point at tt_0p70V_25C, ss_0p665V_105C and ff_0p735V_m20C. The
-* run stops when seq_done rises (all eight segments done: 0.3 V, under half
-* of every corner's vdd); the bench fails a run that did not stop so.
+* found the point at tt_0p70V_25C, ss_0p665V_105C and ff_0p735V_m20C, and
+* at 2 ps steps the same point: every table entry of the line deck within
+* 0.001 ps of the 1 ps steps' at the three corners, the operating point
+* 10.2 / 10.6 s of CPU in place of 15.3 / 16.8 s at ff / ss (bare ngspice,
+* commit 9eba792's deck; segment 0 reads fine line 2 at code 8 on the
+* first edge after the point, which moved by 0.708 ps between two ways of
+* finding it: docs/failures/model_line_op_ff.md). The run stops when
+* seq_done rises (all eight segments done: 0.3 V, under half of every
+* corner's vdd); the bench fails a run that did not stop so.
 * only the vectors written below are kept (each time point stores no
 * other node; docs/failures/model_bench_time.md)
 .save v(clk_pad) v(clk_rx) v(cdc_out) v(t8) v(t9) v(ck_tdc) v(mo1) v(mo2) v(fo1) v(fo2) v(clk_rx2) v(ckh0) v(ckh1) v(b0) v(b1) v(b2) v(seq_done) v(f1_0) v(f1_1) v(f1_2) v(f1_3) v(f2_0) v(f2_1) v(f2_2) v(f2_3)
 .control
-optran 0 0 0 1p 300p 200p
+optran 0 0 0 2p 300p 200p
 stop when v(seq_done) > 0.3
 run
 wrdata line_wave.txt v(clk_pad) v(clk_rx) v(cdc_out) v(t8) v(t9) v(ck_tdc) v(mo1) v(mo2) v(fo1) v(fo2) v(clk_rx2) v(ckh0) v(ckh1) v(b0) v(b1) v(b2) v(seq_done) v(f1_0) v(f1_1) v(f1_2) v(f1_3) v(f2_0) v(f2_1) v(f2_2) v(f2_3)
