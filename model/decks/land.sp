@@ -90,16 +90,22 @@ Xsaff_load sd tap sq sq_b vdd vss saff
 .option method=trap klu reltol=3e-3 vntol=1e-5
 .tran 1.5p {40p+4*tper+tx+30p}
 * measures
-* The operating point: optran 1 1 1 (gmin and source stepping, then a
-* 300 ps pseudo-transient at 1 ps steps with a 200 ps supply ramp), as the
-* line deck: at ss_0p665V_105C, without it, gmin and source stepping found
-* none (singular matrix reported at mux16's landing clock g and its enable
-* flop) and the transient stopped at its operating point.
+* The operating point: optran 1 0 1 (source stepping, then, where it
+* fails, a 300 ps pseudo-transient at 1 ps steps with a 200 ps supply
+* ramp; no direct iteration and no gmin stepping). In the bench's runs of
+* commit 2959f75 dynamic and true gmin stepping failed at tt_0p70V_25C,
+* ss_0p665V_105C and ff_0p735V_m20C; source stepping then found the point
+* at tt and ss, the pseudo-transient at ff. Without the gmin stepping the
+* same methods find the same points: the wave the same to the last digit
+* at the three corners, 2 / 7 / 10 s less CPU at tt / ss / ff (bare
+* ngspice, commit 519ea5f's deck). At ss the first landing after the point
+* depends on how it is found: the pseudo-transient alone gave t_land
+* 13.416 ps in place of 18.215 ps (docs/failures/model_bench_time.md).
 * only the vectors written below are kept (each time point stores no
 * other node; docs/failures/model_bench_time.md)
 .save v(mo) v(xmux.sel7) v(xmux.sel8) v(fo) v(fq3) v(fen)
 .control
-optran 1 1 1 1p 300p 200p
+optran 1 0 1 1p 300p 200p
 run
 wrdata land_wave.txt v(mo) v(xmux.sel7) v(xmux.sel8) v(fo) v(fq3) v(fen)
 echo land deck end

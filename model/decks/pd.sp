@@ -136,10 +136,18 @@ Nq2_p vdd q2 vdd vdd pmos_lvt l=20n nfin=2
 .option method=trap klu reltol=3e-3 vntol=1e-5
 .tran 1.5p {40p+ncyc*tc+60p}
 * measures
+* The operating point: optran 1 0 1 (source stepping, then, where it
+* fails, a 300 ps pseudo-transient at 1 ps steps with a 200 ps supply
+* ramp). With ngspice's own sequence (commit 2959f75's deck) dynamic and
+* true gmin stepping failed at tt_0p70V_25C, ss_0p665V_105C and
+* ff_0p735V_m20C before source stepping found the point; without them the
+* wave is the same to the last digit at tt, ss and ff (bare ngspice, commit
+* 519ea5f's deck).
 * only the vectors written below are kept (each time point stores no
 * other node; docs/failures/model_bench_time.md)
 .save v(fo2a) v(cka) v(qa) v(fo2b) v(ckb) v(qb) v(d2) v(q2)
 .control
+optran 1 0 1 1p 300p 200p
 run
 wrdata pd_wave.txt v(fo2a) v(cka) v(qa) v(fo2b) v(ckb) v(qb) v(d2) v(q2)
 echo pd deck end
