@@ -35,8 +35,10 @@
 * drives in the dll: the receiver, cdc and cells 1 to 10, vdc and the TDC,
 * both multiplexers' data paths with the parts of their landing cells that
 * load the timed nodes, the fine landing latches and fine lines with their
-* loads, the half-cell pair. The landing cells' timing is the land deck's,
-* the strobe path the strobe deck's, the detector's decision the pd deck's.
+* loads, the half-cell pair; the TDC's flops, the detector's saff and the
+* divider as far as their pins reach (the loads section). The landing
+* cells' timing is the land deck's, the strobe path the strobe deck's, the
+* detector's decision the pd deck's.
 *
 * parameters
 * lead: from a band and code step to the segment's input rise (the band and
