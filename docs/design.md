@@ -1231,6 +1231,17 @@ t_pd_f (within 0.03 ps, medians over fewer edges), and the same rows.
 | whole bench, s wall (s CPU), commit 2959f75 | 475 (473) | 526 (523) | 443 (437) | |
 | whole bench, s wall (s CPU), commit fde8073 | 303 (303) | 314 (315) | 308 (306) | aim 300 |
 
+Then the line deck's operating point at 2 ps steps and the land and pd
+decks' without the direct iteration and the gmin stepping that failed at
+every corner (commits 519ea5f and 845c698: the same table, the waves of the
+land and pd decks the same to the last digit); on commit 845c698, run while
+the machine was busier (load 4.5 at the start, 6 to 7 during), tt and ff
+took 383 / 368 s of block measurements and 450 / 435 s for the whole bench,
+with the same rows. Side by side in bare ngspice at tt the decks take 0.70
+of the CPU of commit 2959f75's (line deck 0.76, pd deck 0.54;
+docs/failures/model_bench_time.md): the aims of 3 minutes for the blocks
+and 5 for the bench are not met on this machine.
+
 The circuit fault tests/faults/out_drv_weak_pulldown.patch, applied to a
 copy of commit a97620c and run as `signoff sim signoff/loquart.toml model
 --corner tt_0p70V_25C` there: min_pulse_pct 43.41 (row runts_model missed,

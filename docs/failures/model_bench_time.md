@@ -119,4 +119,7 @@ The three entries over 0.15 ps that the speed-up alone moved are band 7's fallin
   On commit 9dde6a3 (the same decks, every node kept), tt and ss side by side from a load of 7.4: blocks 340 / 399 s (line 201 / 243, pd 69 / 89 s), bench 374 / 436 s wall. The line deck alone in bare ngspice at tt, run side by side with and without .save: 171.0 and 181.7 s of user CPU, the same wave to the last digit. The loads differ between the runs of the table (2.0 to 6.0), which makes the wall times of commit 2959f75 the lower bound of what they would have been beside the others.
 - Table entries (delays.tcl, commit fde8073 less commit 2959f75, the same corner, largest over each list): within 0.001 ps at tt, ss and ff but t_pd_r / t_pd_f +0.017 / +0.030 ps at tt and +0.001 / -0.010 ps at ff (medians over 8 in place of 16 clock-to-output edges); pd_offset the same to 0.001 ps (copy a / b at tt 1.739 / 0.370 ps against 1.732 / 0.375, at ss 1.572 / -1.823 against 1.568 / -1.821, at ff 1.771 / 0.980 against 1.771 / 0.979).
 - The model's rows, both commits, every corner: lock_cycles 444, lor_flag_hk_cycles 3, lor_parked_low 1, relock_cycles 72, edge_errors 0, below_range_flag 1; min_pulse_pct 48.77 / 48.89 / 48.95 % at tt / ss / ff.
-- What is left: the blocks take 277 to 287 s against 180, the bench 303 to 314 s against 300, on this machine as loaded. The line deck is the eight segments' edges at 1.5 ps and 1375 devices (coarse cells 260, saff_in 252, fine_land 248, mux16_path 120); its time points did not change. Not tried: a longer step (2 ps moved t_vdc0_r by 0.281 ps at ff, above); fo2_dummy and the fo1 edge circuits as their first stages (the pd deck's 76 of 637 devices; the decision reads fo2's edge through them); a shorter pd period (the fine line's memory of its last edge moves the data edge, and a reading near the decision may flip by a step).
+- Then (commits 519ea5f and 845c698): the line deck's operating point by its pseudo-transient at 2 ps steps in place of 1 ps (the same table to 0.001 ps at tt, ss and ff; 10.2 / 10.6 s of CPU for the point in place of 15.3 / 16.8 s at ff / ss), and the land and pd decks' by source stepping without the direct iteration and the gmin stepping that failed at every corner (`optran 1 0 1`; the same methods then find the same points, the waves the same to the last digit at tt, ss and ff; the land deck 25.7 / 21.2 / 32.4 s of CPU in place of 27.9 / 28.5 / 42.8 s at tt / ss / ff, run side by side).
+- Side by side in bare ngspice at tt_0p70V_25C (the header and cells of the sign-off run of commit 2959f75, each deck of that commit against the new one at the same time, user CPU from `/usr/bin/time -v`, 1-minute load 4.9 to 7.3 at the starts): line deck 299.6 s against 227.5 s (commit 519ea5f, 0.76); pd deck, 32 cycles, 160.6 s against 86.7 s (16 cycles, commit 519ea5f, 0.54); land deck 32.9 against 21.0 s, strobe deck 21.3 against 19.4 s (commit 845c698); div deck 6.5, 10.0 and 12.9 s against 10.4, 12.7 and 12.1 s and dff deck 2.0, 3.4 and 3.2 s against 3.7, 3.2 and 3.8 s (three pairs each: within the spread of short runs on this machine, where the decks differ only by .save). Together (div and dff as the means of their pairs) 527 s against 370 s of CPU (0.70). The line deck with and without .save, one pair at tt: 171.0 and 181.7 s. The benches on commit 519ea5f, run while the machine was busier (1-minute load 6.8 at the start and 7 to 8 during, with other runs beside them), took 402 / 468 s of block measurements at tt / ss (line deck 249 / 306 s) and 450 / 542 s for the whole bench (397 / 472 s of CPU): on this machine a run's time moves by half with what runs beside it, so the runs to compare are the ones made side by side.
+- The benches on commit 845c698 (`signoff sim signoff/loquart.toml model --corner C -j 1`, tt and ff side by side from a 1-minute load of 4.5, 6 to 7 during): 383 / 368 s of block measurements at tt / ff (line 237 / 203, strobe 23 / 25, pd 83 / 86, land 23 / 36, div 11 / 11, dff 4 / 3 s), 450 / 435 s for the whole bench (414 / 400 s of CPU); every table entry as on commit fde8073 (within 0.001 ps of commit 2959f75's but t_pd_r, t_pd_f), the same rows.
+- What is left: the blocks take 277 to 287 s against 180, the bench 303 to 314 s against 300, on this machine at a load of 6 (commit fde8073), and 368 to 383 s and 435 to 450 s while it was busier (commit 845c698); about 0.7 of the CPU of commit 2959f75's decks side by side. The line deck is the eight segments' edges at 1.5 ps and 1375 devices (coarse cells 260, saff_in 252, fine_land 248, mux16_path 120); its time points did not change. Not tried: a longer step (2 ps moved t_vdc0_r by 0.281 ps at ff, above); fo2_dummy and the fo1 edge circuits as their first stages (the pd deck's 76 of 637 devices; the decision reads fo2's edge through them); a shorter pd period (the fine line's memory of its last edge moves the data edge, and a reading near the decision may flip by a step).
