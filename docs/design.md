@@ -1237,7 +1237,8 @@ every corner (commits 519ea5f and 845c698: the same table, the waves of the
 land and pd decks the same to the last digit); on commit 845c698, run while
 the machine was busier (load 4.5 at the start, 6 to 7 during), tt and ff
 took 383 / 368 s of block measurements and 450 / 435 s for the whole bench,
-with the same rows. Side by side in bare ngspice at tt the decks take 0.70
+and ss on commit cfaeefd (the same decks, from a load of 5.0) 390 and 463
+s, with the same rows. Side by side in bare ngspice at tt the decks take 0.70
 of the CPU of commit 2959f75's (line deck 0.76, pd deck 0.54;
 docs/failures/model_bench_time.md): the aims of 3 minutes for the blocks
 and 5 for the bench are not met on this machine.

@@ -102,7 +102,7 @@ The three entries over 0.15 ps that the speed-up alone moved are band 7's fallin
 ## The flops and the divider as far as their pins reach, a 16-cycle pd sweep, only the written vectors kept
 
 - Symptom: on commit 2959f75 `signoff sim signoff/loquart.toml model --corner C -j 1` took 442 / 491 / 416 s of block measurements at tt / ss / ff (line deck 260 / 308 / 208 s, pd deck 119 / 126 / 141 s, strobe 21 / 21 / 20, land 27 / 20 / 34, div 9 / 9 / 8, dff 4 / 4 / 2; the bench's note, wall time of each ngspice run) and 475 / 526 / 443 s for the whole bench (466 / 515 / 431 s of user CPU, `/usr/bin/time -v`); tt and ss side by side from a 1-minute load of 2.0, ff from 5.9. Aims: 180 s for the blocks, 300 s for the bench.
-- Causes found: (1) the line deck's device evaluations are nine tenths of its time (ngspice's rusage at tt: matrix load 171.5 of 189.6 s of analysis, truncation 5.3 s, factor and solve 7.0 s) and a quarter of its 1782 devices are parts of loads whose pins are two or more stages away: the TDC's output latches and the logic loads on q0..q15 and early (no figure reads q), the divider's stages 2 and 3 (held by q1_b while rst_n is low), six identical TDC flops on taps held at vss; (2) ngspice kept every node of every deck at every time point; (3) the pd deck's 32 vernier cycles, of which the decision's bracket uses two and blk::pd_figures three either side.
+- Causes found: (1) the line deck's device evaluations are nine tenths of its time (ngspice's rusage at tt, of the deck with the TDC and divider below: matrix load 171.5 of 189.6 s of analysis, truncation 5.3 s, factor and solve 7.0 s) and 407 of its 1782 devices were parts of loads whose pins are two or more stages away: the TDC's output latches and the logic loads on q0..q15 and early (no figure reads q), the divider's stages 2 and 3 (held by q1_b while rst_n is low), six identical TDC flops on taps held at vss; (2) ngspice kept every node of every deck at every time point; (3) the pd deck's 32 vernier cycles, of which the decision's bracket uses two and blk::pd_figures three either side.
 - What was done (model/decks/line.sp, pd.sp, every deck's .save, model/model_bench.tcl, blk::pd_start in model/blockmeas.tcl): the line deck builds the TDC's flops and the detector's saff as saff_in (the saff's own devices from d and clk through the StrongARM latch, the output latch's gates on s_b and r_b as MOS capacitors), the six flops of taps t11..t16 as one saff_in of six times every fin and wire, the divider as its reset inverter and first stage (tspc_div8_in): 1375 devices in place of 1782 (counted with the deck's subcircuits expanded); tests/model.test checks that both subcircuits hold their cells' own devices and sizes. Every deck saves only what it writes. The pd sweep runs 16 cycles, each copy's start moved from the former placement by a whole number of 0.5 ps steps (so that the same points are read), from a fit of the decision points of the 32-cycle sweep at tt, ss and ff against t_fine2_r and t_vdc0_r: the decision lies 6.5 to 9.4 cycles into the 16 at the three corners (cycles 0 to 2 of copy b still settle, reading the new level far before the decision).
 - Tried and not taken: a band step when the line alone is low (busy on t4, t6, t9, t10 and the half-cell pair, the codes on their own counter at the fine lines' fall, the next pulse 40 ps after the band step, so that a segment's fine line edges overlap the next one's line; bare ngspice, commit 2959f75's header and cells): 3038 in place of 3398 time points at tt, 4007 in place of 4473 at ss, and every table entry within 0.15 ps at tt and ff, but t_fine1_r at code 8 +0.277 ps and t_fine2_r at code 15 -0.224 ps at ss. Those are the segments after the largest code steps (7 to 8, 13 to 15), whose fine line rising edges came 136 ps sooner after the code step (229 to 487 ps after it at ss, 338 to 559 ps before): the fine lines' delay still depends on the time since the last code step and fall at some hundreds of ps. reltol 5e-3 in place of 3e-3: 2% fewer iterations at tt, every entry within 0.008 ps; not worth the looser tolerance. The land deck's operating point by the pseudo-transient alone (`optran 0 0 0`, as the line deck): 17 in place of 25 s of CPU at tt, entries within 0.01 ps at tt and ff, but at ss_0p665V_105C the first landing read 11.556 ps in place of 21.153 ps (t_land 13.416 in place of 18.215 ps; the second landing 15.277 ps both ways): the first landing after the operating point depends on how the point was found (source stepping as run, where gmin stepping fails), which is the t_land at ss that the section above could not explain. Which of the two first landings the dll's steady landing follows is left open; the deck is as it was.
 - Result (commit fde8073, `signoff sim signoff/loquart.toml model --corner C -j 1`; tt and ff side by side from a 1-minute load of 6.0, ss after them from 5.9, other work on the machine beside them; wall of each ngspice run as the bench notes it, CPU of the whole bench from `/usr/bin/time -v`, user + system):
@@ -121,5 +121,5 @@ The three entries over 0.15 ps that the speed-up alone moved are band 7's fallin
 - The model's rows, both commits, every corner: lock_cycles 444, lor_flag_hk_cycles 3, lor_parked_low 1, relock_cycles 72, edge_errors 0, below_range_flag 1; min_pulse_pct 48.77 / 48.89 / 48.95 % at tt / ss / ff.
 - Then (commits 519ea5f and 845c698): the line deck's operating point by its pseudo-transient at 2 ps steps in place of 1 ps (the same table to 0.001 ps at tt, ss and ff; 10.2 / 10.6 s of CPU for the point in place of 15.3 / 16.8 s at ff / ss), and the land and pd decks' by source stepping without the direct iteration and the gmin stepping that failed at every corner (`optran 1 0 1`; the same methods then find the same points, the waves the same to the last digit at tt, ss and ff; the land deck 25.7 / 21.2 / 32.4 s of CPU in place of 27.9 / 28.5 / 42.8 s at tt / ss / ff, run side by side).
 - Side by side in bare ngspice at tt_0p70V_25C (the header and cells of the sign-off run of commit 2959f75, each deck of that commit against the new one at the same time, user CPU from `/usr/bin/time -v`, 1-minute load 4.9 to 7.3 at the starts): line deck 299.6 s against 227.5 s (commit 519ea5f, 0.76); pd deck, 32 cycles, 160.6 s against 86.7 s (16 cycles, commit 519ea5f, 0.54); land deck 32.9 against 21.0 s, strobe deck 21.3 against 19.4 s (commit 845c698); div deck 6.5, 10.0 and 12.9 s against 10.4, 12.7 and 12.1 s and dff deck 2.0, 3.4 and 3.2 s against 3.7, 3.2 and 3.8 s (three pairs each: within the spread of short runs on this machine, where the decks differ only by .save). Together (div and dff as the means of their pairs) 527 s against 370 s of CPU (0.70). The line deck with and without .save, one pair at tt: 171.0 and 181.7 s. The benches on commit 519ea5f, run while the machine was busier (1-minute load 6.8 at the start and 7 to 8 during, with other runs beside them), took 402 / 468 s of block measurements at tt / ss (line deck 249 / 306 s) and 450 / 542 s for the whole bench (397 / 472 s of CPU): on this machine a run's time moves by half with what runs beside it, so the runs to compare are the ones made side by side.
-- The benches on commit 845c698 (`signoff sim signoff/loquart.toml model --corner C -j 1`, tt and ff side by side from a 1-minute load of 4.5, 6 to 7 during): 383 / 368 s of block measurements at tt / ff (line 237 / 203, strobe 23 / 25, pd 83 / 86, land 23 / 36, div 11 / 11, dff 4 / 3 s), 450 / 435 s for the whole bench (414 / 400 s of CPU); every table entry as on commit fde8073 (within 0.001 ps of commit 2959f75's but t_pd_r, t_pd_f), the same rows.
-- What is left: the blocks take 277 to 287 s against 180, the bench 303 to 314 s against 300, on this machine at a load of 6 (commit fde8073), and 368 to 383 s and 435 to 450 s while it was busier (commit 845c698); about 0.7 of the CPU of commit 2959f75's decks side by side. The line deck is the eight segments' edges at 1.5 ps and 1375 devices (coarse cells 260, saff_in 252, fine_land 248, mux16_path 120); its time points did not change. Not tried: a longer step (2 ps moved t_vdc0_r by 0.281 ps at ff, above); fo2_dummy and the fo1 edge circuits as their first stages (the pd deck's 76 of 637 devices; the decision reads fo2's edge through them); a shorter pd period (the fine line's memory of its last edge moves the data edge, and a reading near the decision may flip by a step).
+- The benches on commit 845c698 (`signoff sim signoff/loquart.toml model --corner C -j 1`, tt and ff side by side from a 1-minute load of 4.5, 6 to 7 during): 383 / 368 s of block measurements at tt / ff (line 237 / 203, strobe 23 / 25, pd 83 / 86, land 23 / 36, div 11 / 11, dff 4 / 3 s), 450 / 435 s for the whole bench (414 / 400 s of CPU); every table entry as on commit fde8073 (within 0.001 ps of commit 2959f75's but t_pd_r, t_pd_f), the same rows. At ss on commit cfaeefd (the same decks, from a load of 5.0, alone): 390 s of block measurements (line 250, strobe 21, pd 80, land 23, div 10, dff 3 s), 463 s for the whole bench (438 s of CPU), the same table and rows.
+- What is left: the blocks take 277 to 287 s against 180, the bench 303 to 314 s against 300, on this machine at a load of 6 (commit fde8073), and 368 to 390 s and 435 to 463 s while it was busier (commits 845c698 and cfaeefd); about 0.7 of the CPU of commit 2959f75's decks side by side. The line deck is the eight segments' edges at 1.5 ps and 1375 devices (coarse cells 260, saff_in 252, fine_land 248, mux16_path 120); its time points did not change. Not tried: a longer step (2 ps moved t_vdc0_r by 0.281 ps at ff, above); fo2_dummy and the fo1 edge circuits as their first stages (the pd deck's 76 of 637 devices; the decision reads fo2's edge through them); a shorter pd period (the fine line's memory of its last edge moves the data edge, and a reading near the decision may flip by a step).
