@@ -138,6 +138,13 @@ test pd-4 {pd_figures: a reading that is not monotonic fails} -body {
     blk::pd_figures [wave 5000 [dict create clk $clk d $d q $q]] d clk q 0.5 rise
 } -returnCodes error -match glob -result {blk::pd_figures: the reading is not monotonic*}
 
+test pd-5 {pd_start: the former placement moved by whole 0.5 ps steps (7 and 12 at these delays); a number that is none, or no step, fails} -body {
+    # x0 = -6 - 0.943 * 32.564 + 1.31 + 23.905 = -11.493, y = 7.466: n = 7
+    # x0 = -6 - 0.943 * 131.299 + 1.31 + 31.982 = -96.523, y = 9.816: n = 12
+    list [blk::pd_start 32.564 23.905 0.5] [blk::pd_start 131.299 31.982 0.5] \
+         [catch {blk::pd_start abc 1 0.5}] [catch {blk::pd_start 30 20 0}]
+} -result {-7.993 -90.523 1 1}
+
 test tcq-1 {tcq: rise and fall delays kept apart} -body {
     # clock every 200 ps from 100 ps; q rises 20 ps after the even clocks and
     # falls 30 ps after the odd ones
@@ -765,6 +772,39 @@ test stages-3 {period_stages: no landed select, or a missing signal, fails} -bod
     list [catch {blk::period_stages [stagewave none] $stage_table {100e-12 350e-12 600e-12} 0.5} e1] [string match {*no cycle gave the stage rx*} $e1] \
          [catch {blk::period_stages [dict remove [stagewave] mo2] $stage_table {100e-12 350e-12} 0.5} e2] [string match {*no signal 'mo2'*} $e2]
 } -result {1 1 1 1}
+
+# ---------------------------------------------------------------- line deck's partial cells
+# subckt_lines: the element lines of subcircuit name in text (a deck or a
+# cell file), without comments
+proc subckt_lines {text name} {
+    set out {}; set in 0
+    foreach l [split $text "\n"] {
+        if {[regexp -nocase "^\\.subckt\\s+$name\\s" $l]} { set in 1; continue }
+        if {$in && [regexp -nocase {^\.ends} $l]} { break }
+        if {$in && ![string match {\**} $l] && [string trim $l] ne {}} { lappend out $l }
+    }
+    return $out
+}
+proc read_text {path} { set fh [open $path]; set t [read $fh]; close $fh; return $t }
+test deck-1 {line deck: saff_in and tspc_div8_in hold their cells' own devices and wires (sizes times nc), plus only saff_in's four MOS capacitors on s_b and r_b} -body {
+    set deck [read_text [file join $root model decks line.sp]]
+    set bad {}
+    foreach {sub cell extra} {saff_in saff {Nsb_n Nsb_p Nrb_n Nrb_p} tspc_div8_in tspc_div8 {}} {
+        set ref [dict create]
+        foreach l [subckt_lines [read_text [file join $root circuits $cell.sp]] $cell] { dict set ref [lindex $l 0] $l }
+        set n 0
+        foreach l [subckt_lines $deck $sub] {
+            set name [lindex $l 0]
+            if {$name in $extra} continue
+            regsub -all {nfin=\{([0-9]+)\*nc\}} $l {nfin=\1} l
+            regsub -all {\*nc\}} $l "\}" l
+            if {![dict exists $ref $name] || [dict get $ref $name] ne $l} { lappend bad "$sub: $l" }
+            incr n
+        }
+        lappend bad "$sub $n"
+    }
+    set bad
+} -result {{saff_in 25} {tspc_div8_in 51}}
 
 file delete -force $work
 cleanupTests

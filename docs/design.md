@@ -965,15 +965,23 @@ figure from another's run or keeps one for another.
   only the blocks whose edges its figures read, each with what it drives in
   circuits/dll.sp: the receiver, cdc and cells 1 to 10 (t10 with
   tap_dummy, taps t11..t16 held at vss at the TDC's d pins and the
-  multiplexers' inputs), vdc and the 16-saff TDC, each q and early into a
-  logic flop's input, both multiplexers' data paths (mux16_path) with the
+  multiplexers' inputs), vdc and the 16-saff TDC, both multiplexers' data
+  paths (mux16_path) with the
   selected section's landing latches (transparent), the landing enable
   flop's clock input on out and the landing clock's aoi input on ck, their
   fine landing latches (transparent) and fine lines, the detector behind
   its two selects pd_sel, fo2_dummy on fo2, the set and reset edge circuits
   on fo1, the divider on clk_rx, the band bits through logic_drv_heavy and
-  the fine codes through logic_drv, every driver's input with its wire. A
-  sequencer of XSPICE gates (the
+  the fine codes through logic_drv, every driver's input with its wire.
+  The TDC's flops and the detector's saff are built from their d and clk
+  pins through the StrongARM latch (saff_in: the saff's own devices, the
+  output latch's gates on s_b and r_b as MOS capacitors; no figure reads q),
+  the six flops of taps t11..t16, one circuit on one clock with d at vss,
+  as one saff_in of six times the fins, and the divider, held in reset, as
+  its reset inverter and first stage (tspc_div8_in), all that clk_rx
+  reaches then: 1375 devices in place of 1782, every table entry the same
+  to 0.001 ps at tt (bare ngspice); tests/model.test checks that both hold
+  their cells' own devices. A sequencer of XSPICE gates (the
   bench's stimulus, not a part of the IP) times each segment by the
   circuit's own edges: the input pulse rises 40 ps after the band steps and
   falls when tap t6 has risen (a width of the receiver, cdc and six cells,
@@ -981,7 +989,10 @@ figure from another's run or keeps one for another.
   short at tt); the band steps when the line's measured nodes are low
   again, the fine codes when both fine lines' outputs are, while the next
   pulse is already in the line; after band 7 the run stops (stop when). So
-  each band's length follows from its own tau and codes. It gives the
+  each band's length follows from its own tau and codes (a band step when
+  the line alone is low, so that each segment's fine line edges overlap the
+  next one's line, moved fine line entries by up to 0.277 ps at ss: not
+  taken, docs/failures/model_bench_time.md). It gives the
   receiver, cdc, tau of the band (cells 1 to 8), vdc with hb = 0, what
   hb = 1 adds (a vdc pair on a second receiver, each into the 16 TDC clock
   pins and the clock select's input as MOS capacitors), both multiplexers
@@ -1003,7 +1014,12 @@ figure from another's run or keeps one for another.
   band 0 and at code 15 in band 7, two copies side by side, each behind
   both selects with the dll's loads; x is taken at the selects' inputs (fo2
   against ck_tdc), where the model puts the offset; the table takes the
-  mean of the two, both are notes. A second saff on the same clock gives
+  mean of the two, both are notes. Each sweep is placed from the line
+  deck's t_fine2_r and t_vdc0_r (blk::pd_start: the former 32-cycle
+  sweep's start, moved by whole steps by a fit of the decision points seen
+  at tt, ss and ff, so that the decision lies about 8 cycles in and the
+  same points are read); the run fails unless 3 cycles or more read each
+  level. A second saff on the same clock gives
   the TDC flop's clock-to-output.
 - The land deck: a mux16 whose sixteen inputs carry one receiver's edge,
   then a fine line with its fine_land, mux16's fen and frc into fine_land as
@@ -1017,7 +1033,13 @@ figure from another's run or keeps one for another.
   rise with fen high, which blk::land_delays checks (each the mean of both
   steps). Run in bare ngspice at the three corners (deck alone, about 23 s
   a run): t_land 10.20 / 13.41 / 7.78 ps, t_fland 35.25 / 47.67 / 27.51 ps
-  at tt_0p70V_25C / ss_0p665V_105C / ff_0p735V_m20C.
+  at tt_0p70V_25C / ss_0p665V_105C / ff_0p735V_m20C. At ss the first
+  landing after the operating point depends on how the point was found:
+  21.153 ps with source stepping (gmin stepping fails; the deck as run,
+  t_land 18.215 ps), 11.556 ps with the pseudo-transient alone (t_land
+  13.416 ps), the second landing 15.277 ps both ways; at tt and ff within
+  0.01 ps (bare ngspice, commit fde8073's deck; which one the dll's steady
+  landing follows is open, docs/failures/model_bench_time.md).
 - The div deck gives clk_rx to clk_log at 4 GHz.
 - The dff deck: the logic's clock-to-output, t_logic, from the kit's
   flip-flop DFFHQNx1_ASAP7_75t_R (the regular-threshold cell that the
@@ -1235,8 +1257,44 @@ commit 62c340a's):
 | whole bench, s | 475 | 534 | 309 | aim 300 |
 
 t_land at ss moved from 13.414 ps with the dll's load on the land deck's
-fine output (its first landing 21.160 against 11.552 ps), not explained
-(docs/failures/model_bench_time.md).
+fine output (its first landing 21.160 against 11.552 ps); the first
+landing depends on how the deck's operating point is found (the land deck
+above).
+
+With the TDC's flops and the detector's saff built from their pins through
+the StrongARM latch, the divider as its first stage, the pd sweep of 16
+cycles and every deck saving only the vectors it writes (commit fde8073,
+`signoff sim signoff/loquart.toml model --corner C -j 1`, tt and ff side by
+side from a 1-minute load of 6.0, ss after them from 5.9; the same runs on
+commit 2959f75 for the figures before, from loads of 2.0 (tt, ss) and 5.9
+(ff)): every table entry within 0.001 ps of commit 2959f75's but t_pd_r and
+t_pd_f (within 0.03 ps, medians over fewer edges), and the same rows.
+
+| figure | tt_0p70V_25C | ss_0p665V_105C | ff_0p735V_m20C | row |
+|---|---|---|---|---|
+| lock_cycles | 444 | 444 | 444 | at most 512 |
+| lor_flag_hk_cycles | 3 | 3 | 3 | at most 4 |
+| lor_parked_low | 1 | 1 | 1 | at least 1 |
+| relock_cycles | 72 | 72 | 72 | at most 128 |
+| min_pulse_pct | 48.77 | 48.89 | 48.95 | at least 45 |
+| edge_errors | 0 | 0 | 0 | at most 0 |
+| below_range_flag | 1 | 1 | 1 | at least 1 |
+| block measurements, s (of them the line deck, the pd deck), commit 2959f75 | 442 (260, 119) | 491 (308, 126) | 416 (208, 141) | |
+| block measurements, s (of them the line deck, the pd deck), commit fde8073 | 277 (165, 64) | 287 (193, 55) | 281 (155, 68) | aim 180 |
+| whole bench, s wall (s CPU), commit 2959f75 | 475 (473) | 526 (523) | 443 (437) | |
+| whole bench, s wall (s CPU), commit fde8073 | 303 (303) | 314 (315) | 308 (306) | aim 300 |
+
+Then the line deck's operating point at 2 ps steps and the land and pd
+decks' without the direct iteration and the gmin stepping that failed at
+every corner (commits 519ea5f and 845c698: the same table, the waves of the
+land and pd decks the same to the last digit); on commit 845c698, run while
+the machine was busier (load 4.5 at the start, 6 to 7 during), tt and ff
+took 383 / 368 s of block measurements and 450 / 435 s for the whole bench,
+and ss on commit cfaeefd (the same decks, from a load of 5.0) 390 and 463
+s, with the same rows. Side by side in bare ngspice at tt the decks take 0.70
+of the CPU of commit 2959f75's (line deck 0.76, pd deck 0.54;
+docs/failures/model_bench_time.md): the aims of 3 minutes for the blocks
+and 5 for the bench are not met on this machine.
 
 The circuit fault tests/faults/out_drv_weak_pulldown.patch, applied to a
 copy of commit a97620c and run as `signoff sim signoff/loquart.toml model
