@@ -70,16 +70,25 @@ Xdut clk_in clk_hk rst_n strobe locked lor cal_fail
 Cstrobe strobe 0 {10f*cscale}
 
 * analysis
-* 2 ps steps at most (the loop bench takes 1 ps)
+* 2 ps steps at most and ngspice's default tolerances, as the loop bench's
+* deck. uic: no operating point; the transient starts from every node at
+* 0 V with the supplies at {vdd} from its first time point, a power-up that
+* the reset (released at trst) and the input (from tclk0) follow. The
+* former operating point (gmin and source stepping, both failing, then a
+* 1 ns pseudo-transient) cost about 3700 Newton iterations, 120 s of one
+* thread, and left the transient to start from 0 V at every node all the
+* same (the failure note Loop and agree decks: an operating point that the
+* transient did not start from)
 .options method=trap klu
-.tran 2p {tstop} 0 2p
+.tran 2p {tstop} 0 2p uic
 
 * measures
 .control
-* the operating point from a pseudo-transient power-up, as the loop bench
-optran 1 1 1 1p 1n 500p
 echo "tstop = $&tstop" > agree_stop.txt
 run
+* the run's iterations, time points and CPU time (Total analysis time), for the
+* bench's note of its cost
+rusage all
 let tend_ns = time[length(time)-1]*1e9
 wrdata agree_wave.txt v(clk_in) v(strobe) v(xdut.m2_0) v(xdut.m2_1) v(xdut.m2_2) v(xdut.m2_3) v(xdut.f2_0) v(xdut.f2_1) v(xdut.f2_2) v(xdut.f2_3) v(xdut.m1_0) v(xdut.m1_1) v(xdut.m1_2) v(xdut.m1_3) v(xdut.f1_0) v(xdut.f1_1) v(xdut.f1_2) v(xdut.f1_3)
 wrdata agree_stages.txt v(clk_in) v(xdut.clk_rx) v(xdut.xline.cdc_out) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.t8) v(xdut.t9) v(xdut.t10) v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14) v(xdut.t15) v(xdut.t16) v(xdut.mo2) v(xdut.fo2) v(xdut.ck_tdc) v(xdut.f2l_n1_0) v(xdut.f2l_n1_1) v(xdut.f2l_n1_2) v(xdut.f2l_n1_3) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.hb) v(xdut.early) v(xdut.xmux2.sel0) v(xdut.xmux2.sel1) v(xdut.xmux2.sel2) v(xdut.xmux2.sel3) v(xdut.xmux2.sel4) v(xdut.xmux2.sel5) v(xdut.xmux2.sel6) v(xdut.xmux2.sel7) v(xdut.xmux2.sel8) v(xdut.xmux2.sel9) v(xdut.xmux2.sel10) v(xdut.xmux2.sel11) v(xdut.xmux2.sel12) v(xdut.xmux2.sel13) v(xdut.xmux2.sel14) v(xdut.xmux2.sel15)

@@ -88,20 +88,29 @@ Cstrobe strobe 0 {10f*cscale}
 * loop, the same tree) 1 ps steps took 1044 s and 2 ps steps 684 s, with
 * placement_err_ps 3.771 and 2.982, min_pulse_pct 43.22 and 43.19, lsb_ps 4.187
 * and 4.165, core_power_mw 0.3771 and 0.3777, the same lock and edges; the
-* 0.8 ps between the two placements is a fifth of a fine step
+* 0.8 ps between the two placements is a fifth of a fine step. Tolerances
+* at ngspice's defaults: the option study of docs/design.md (The loop and
+* agree benches: run lengths and simulator options) moved no edge and no
+* decision with reltol 2e-3 and gave 1.4% fewer iterations.
+* uic: no operating point. The transient starts from every node at 0 V with
+* the supplies at {vdd} from its first time point, a power-up that the
+* reset (released at trst) and the input (from tclk0) follow. The deck's
+* former operating point (gmin and source stepping, both failing, then a
+* 1 ns pseudo-transient, optran 1 1 1 1p 1n 500p) cost about 3700 Newton
+* iterations, 120 s of one thread, and the transient still started from
+* 0 V at every node (its Initial Transient Solution), the same start: with
+* uic every edge from the first input edge on came within 0.003 ps of that
+* run and every decision the same (docs/failures/loop_deck_optran_unused.md)
 .options method=trap klu
-.tran 2p {tstop} 0 2p
+.tran 2p {tstop} 0 2p uic
 
 * measures
 .control
-* where Newton, gmin and source stepping find no operating point (seen at
-* ff_0p735V_m20C and, with the retuned band loads, at tt_0p70V_25C: the 16
-* flops' output latches at rest), ngspice takes it from a 1 ns
-* pseudo-transient at 1 ps steps whose supplies ramp up over 500 ps, a
-* power-up; a 300 ps one without the ramp failed at tt
-optran 1 1 1 1p 1n 500p
 echo "tstop = $&tstop" > loop_stop.txt
 run
+* the run's iterations, time points and CPU time (Total analysis time), for the
+* bench's note of its cost
+rusage all
 let tend_ns = time[length(time)-1]*1e9
 wrdata loop_wave.txt v(clk_in) v(strobe) i(vdd) v(xdut.m1_0) v(xdut.m1_1) v(xdut.m1_2) v(xdut.m1_3) v(xdut.f1_0) v(xdut.f1_1) v(xdut.f1_2) v(xdut.f1_3) v(xdut.q0) v(xdut.q1) v(xdut.q2) v(xdut.q3) v(xdut.q4) v(xdut.q5) v(xdut.q6) v(xdut.q7) v(xdut.q8) v(xdut.q9) v(xdut.q10) v(xdut.q11) v(xdut.q12) v(xdut.q13) v(xdut.q14) v(xdut.q15)
 wrdata loop_codes.txt v(xdut.m2_0) v(xdut.m2_1) v(xdut.m2_2) v(xdut.m2_3) v(xdut.f2_0) v(xdut.f2_1) v(xdut.f2_2) v(xdut.f2_3) v(xdut.early) v(xdut.rule_wait) v(xdut.cs0) v(xdut.cs1) v(xdut.cs2) v(xdut.cs3)
