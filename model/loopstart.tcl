@@ -78,6 +78,21 @@
 #    step run must make a coarse step of the strobe's multiplexer, else the
 #    bench fails. Notes give each run's figures and where its shortest pulse
 #    and its coarse step lie.
+# What each run proves, and why neither is shorter: the insertion run gives
+# the placement, the power and a lock of the transistors' own X (d on the
+# transistors' strobe feedback, X from it, the unpark), read over 16 cycles
+# after its set path has settled (input cycle 44 at tt_0p70V_25C, the window
+# from 46); the step run gives the coarse step of the strobe's multiplexer
+# on a fine underflow in transistors at every corner, the pulses and edges
+# over it (rows runts_transistors and edges_transistors), and the lock
+# reached and held from preset codes one fine step short of it (rows
+# lock_tt and lock_corners), read over 16 cycles after it has settled
+# (input cycle 33, the window from 34). Both lengths are the logic's own
+# (step 4) with one or two cycles to spare. One run cannot hold both: the
+# insertion run's follower takes its first-lock sum 128 input cycles into
+# tracking, and the step run's X is the model's, not the transistors'.
+# Each run's cost (CPU time, iterations, time points, from the deck's
+# rusage) is a note.
 # Reads from model_bench.tcl: dir, root, here, vdd, thr, htext, ntext,
 # osdi, run_deck, deck, run_model, fail, note.
 

@@ -88,10 +88,14 @@ Cstrobe strobe 0 {10f*cscale}
 * loop, the same tree) 1 ps steps took 1044 s and 2 ps steps 684 s, with
 * placement_err_ps 3.771 and 2.982, min_pulse_pct 43.22 and 43.19, lsb_ps 4.187
 * and 4.165, core_power_mw 0.3771 and 0.3777, the same lock and edges; the
-* 0.8 ps between the two placements is a fifth of a fine step. Tolerances
-* at ngspice's defaults: the option study of docs/design.md (The loop and
-* agree benches: run lengths and simulator options) moved no edge and no
-* decision with reltol 2e-3 and gave 1.4% fewer iterations.
+* 0.8 ps between the two placements is a fifth of a fine step; a 2.5 ps
+* step moved the strobe's edges by up to 0.94 ps and changed the TDC word.
+* Tolerances at ngspice's defaults: looser ones (reltol 2e-3; reltol 3e-3
+* with vntol 1e-5; abstol 1e-10 with chgtol 1e-13) moved no edge by more
+* than 0.004 ps and no decision, and saved 0.8 to 3.3% of the iterations
+* (the design notes, The loop and agree benches: run lengths and simulator
+* options; the failure note Loop deck: looser tolerances and a longer time
+* step for the whole dll).
 * uic: no operating point. The transient starts from every node at 0 V with
 * the supplies at {vdd} from its first time point, a power-up that the
 * reset (released at trst) and the input (from tclk0) follow. The deck's
@@ -100,7 +104,8 @@ Cstrobe strobe 0 {10f*cscale}
 * iterations, 120 s of one thread, and the transient still started from
 * 0 V at every node (its Initial Transient Solution), the same start: with
 * uic every edge from the first input edge on came within 0.003 ps of that
-* run and every decision the same (docs/failures/loop_deck_optran_unused.md)
+* run and every decision was the same (the failure note Loop and agree
+* decks: an operating point that the transient did not start from)
 .options method=trap klu
 .tran 2p {tstop} 0 2p uic
 

@@ -1502,6 +1502,94 @@ and ff and not at ss, where the strobe stands 8.9 to 10.2 ps early,
 systematic (docs/failures/loop_insert_placement_ss.md). No coarse step of
 the strobe's multiplexer happens in these runs.
 
+### The loop and agree benches: run lengths and simulator options
+
+Both benches end in transistor runs of the whole dll (circuits/dll.sp with
+the logic through d_cosim, one thread each): the loop bench two, side by
+side, of 63 and 51 input cycles at 4 GHz, the agree bench one of 8 + 40.
+Their cost is the device evaluation: 7315 equations, about 3.8 Newton
+iterations a time point at 2 ps steps, 90% of the time in the matrix load
+(the kit's BSIM-CMG through OSDI), about 17 to 25 s of one thread a 4 GHz
+cycle on this machine at a 1-minute load of 6 to 8.
+
+Before (commit 2959f75's tree, `tclsh model/model_bench.tcl loop
+tt_0p70V_25C DIR`, 1-minute load 4.1 at its start and 5.4 to 7.8 during
+it): block measurements 431 s, the two transistor runs 1209 s of wall side
+by side, the bench 27.8 minutes of wall; placement_err_ps 2.920,
+min_pulse_pct 47.64, edge_errors 0, locked 1, X = (8, 4), settled at input
+cycle 44 (the step run at 33, its coarse step at 28.00), the figures of the
+tree's earlier run.
+
+The option study. A copy of the step run's deck as that bench built it,
+cut to 20 input cycles (`ncyc`), in bare ngspice, one thread, each run under
+`/usr/bin/time -v` with `rusage all` after `run`, two at a time; CPU is
+ngspice's Total analysis time (within 2% of the user time that time
+printed). Edges: every crossing of vdd/2 of the strobe, fo1 and fo2 (and
+clk_log, ck_tdc, pd_clk) from the first input edge on, against the
+reference by order; the bar 0.2 ps. Decisions: the detector's early and the
+TDC word q0..q15 at each of the 20 falls of pd_clk, early at both falls of
+clk_log (where the logic samples it); the bar: all the same.
+
+| options (deck: trap, klu, 2 ps) | iterations (the operating point's) | time points | CPU s | wall s | load at start | largest shift, strobe / fo1 / fo2, ps | decisions that differ | verdict |
+|---|---|---|---|---|---|---|---|---|
+| the deck's: defaults, optran 1 1 1 1p 1n 500p | 15159 (3739) | 2930 | 534.6 | 535.5 | 6.67 | reference | reference | |
+| uic, no operating point | 11418 (0) | 2934 | 388.6 | 389.5 | 6.83 | 0.000 / 0.003 / 0.003 | 0 of 22 | adopted |
+| uic, reltol 2e-3 | 11254 | 2933 | 414.0 | 414.9 | 7.76 | 0.001 / 0.002 / 0.002 | 0 of 22 | meets the bar; 1.4% fewer iterations: not adopted |
+| uic, reltol 3e-3, vntol 1e-5 | 11040 | 2932 | 388.5 | 389.3 | 7.86 | 0.004 / 0.004 / 0.004 | 0 of 22 | meets the bar; 3.3% fewer: not adopted |
+| uic, abstol 1e-10, chgtol 1e-13 | 11328 | 2930 | 366.5 | 367.1 | 6.63 | 0.002 / 0.003 / 0.003 | 0 of 22 | meets the bar; 0.8% fewer: not adopted |
+| uic, largest step 2.5 ps | 9598 | 2418 | 280.0 | 280.5 | 5.90 | 0.938 / 0.615 / 0.693 | 9 of 22 (q15 at 9 pd_clk falls) | rejected |
+
+Read: the operating point was a quarter of a 20-cycle run and gave nothing:
+its gmin and source stepping failed, its pseudo-transient finished, and the
+transient started from 0 V at every node all the same (the failure note
+Loop and agree decks: an operating point that the transient did not start
+from). With uic (commit 076a23c) the transient starts from that same state:
+no edge from the first input edge on moved by more than 0.003 ps, no
+decision changed. The tolerances change the iterations by 1 to 3%, no more
+than the spread of run times on this machine; the 2.5 ps step moves the
+strobe by up to 0.94 ps and changes the TDC word (the failure note Loop
+deck: looser tolerances and a longer time step for the whole dll). trtol
+was not tried: ngspice sets it to 1 for a deck with XSPICE devices ("Reducing
+trtol to 1 for xspice 'A' devices"), and 86% of the uic run's steps are the
+largest, 2 ps (2518 of 2931), so the truncation
+error seldom sets the step.
+
+Run lengths: unchanged. The insertion run's 63 cycles hold d's two bits,
+X, the unpark and 16 cycles after its set path settles (input cycle 44 at
+tt, the window from 46); the step run's 51 the rule's wait from reset, the
+registered step (its coarse step at input cycle 28), the strobe's lag and
+16 cycles after it settles (33, the window from 34). The step run is no
+shorter for its figures: besides the runts and edges over the coarse step
+it gives the lock of rows lock_tt and lock_corners, reached and held from
+preset codes one fine step short of a fine end, over the last 16 cycles.
+One run cannot hold both proofs: the insertion run's follower takes its
+first-lock sum 128 input cycles into tracking, and the step run's X is the
+model's. The agree bench's 8 + 40 cycles are the trajectory's turn (its
+section above); its deck takes uic as the loop deck does.
+
+The loop bench with uic (`signoff sim signoff/loquart.toml loop --corner
+tt_0p70V_25C --out DIR`, commit 076a23c's tree, the deck's comments as
+committed after it and no line that ngspice reads changed; 1-minute load
+6.3 at its start, 5.7 to 7.5 during it): the same figures to the last
+digit, placement_err_ps 2.920, min_pulse_pct 47.64 (the step run's low
+pulse from input cycle 11.77), edge_errors 0, locked 1, core_power_mw
+0.4211, X = (8, 4) after one trial of d, settled at input cycle 44; the
+step run's coarse step down from (9, 0) to (8, 3) at input cycle 28.00,
+settled at 33. Over the whole of both runs every strobe edge after the
+first input edge came within 0.0001 ps of the run before, and the set and
+period codes, the TDC word and early were the same at every input rise.
+Cost: the insertion run 1544 s of CPU, 34636 iterations, 8820 time points;
+the step run 1279 s, 28135 iterations, 7174 time points; both side by side
+1545 s of wall; block measurements 345 s; the bench 31.9 minutes of wall.
+The two operating points that uic takes out were 2 x 3739 iterations, 11%
+of the two runs' iterations. The run before took 1209 s of wall for the
+same two runs: an iteration took about 45 ms in this run against about 32
+ms in the run before (its iterations not printed, taken as this run's and
+3739 more in each) and 34 ms in the study, the machine's speed changing
+more than the bench. At 32 ms an iteration the two runs take some 33
+minutes of CPU (37 before), against an aim of 20 for the whole bench: not
+met, and no option studied here reaches it at equal figures.
+
 ### Before the insertion alignment ran on transistors (for the record)
 
 The loop bench before this one started from the model's locked state (X,
