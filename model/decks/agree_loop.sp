@@ -75,10 +75,11 @@ Cstrobe strobe 0 {10f*cscale}
 * 0 V with the supplies at {vdd} from its first time point, a power-up that
 * the reset (released at trst) and the input (from tclk0) follow. The
 * former operating point (gmin and source stepping, both failing, then a
-* 1 ns pseudo-transient) cost about 3700 Newton iterations, 120 s of one
-* thread, and left the transient to start from 0 V at every node all the
-* same (the failure note Loop and agree decks: an operating point that the
-* transient did not start from)
+* 1 ns pseudo-transient) cost 3815 Newton iterations, 149 s of one thread,
+* in a 10 ps copy of this deck as the agree bench built it at tt_0p70V_25C,
+* and left the transient to start from 0 V at every node all the same (the
+* failure note Loop and agree decks: an operating point that the transient
+* did not start from)
 .options method=trap klu
 .tran 2p {tstop} 0 2p uic
 
