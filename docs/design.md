@@ -1590,6 +1590,20 @@ more than the bench. At 32 ms an iteration the two runs take some 33
 minutes of CPU (37 before), against an aim of 20 for the whole bench: not
 met, and no option studied here reaches it at equal figures.
 
+The agree bench with uic (`signoff sim signoff/loquart.toml agree --corner
+tt_0p70V_25C --out DIR` on commit 076a23c, its agree deck and script as
+committed there, comments of other files edited since; 1-minute load 7.5
+at its start, 5.5 to 7.3 during it): trajectory_err_pct
+0.00 and placement_err_pct 4.74, the figures of commit 9cdf02b's run; the
+period path's codes the same in the model and the transistors at every
+input rise from the step (40 up to 44, one code a logic clock), the
+settled placement 57.53 ps in the model and 54.92 ps in the transistors.
+The transistor run: 994 s of CPU, 26902 iterations, 6843 time points, 48
+cycles (20.7 s a cycle); its former operating point, 3815 iterations and
+149 s in a 10 ps copy of the same deck, is 12% of what the run now takes.
+Block measurements 557 s, the bench 26.6 minutes of wall, against an aim of
+12 minutes: not met.
+
 ### Before the insertion alignment ran on transistors (for the record)
 
 The loop bench before this one started from the model's locked state (X,
