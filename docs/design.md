@@ -1593,7 +1593,7 @@ met, and no option studied here reaches it at equal figures.
 The agree bench with uic (`signoff sim signoff/loquart.toml agree --corner
 tt_0p70V_25C --out DIR` on commit 076a23c, its agree deck and script as
 committed there, comments of other files edited since; 1-minute load 7.5
-at its start, 5.5 to 7.3 during it): trajectory_err_pct
+at its start, 5.4 to 7.4 during it): trajectory_err_pct
 0.00 and placement_err_pct 4.74, the figures of commit 9cdf02b's run; the
 period path's codes the same in the model and the transistors at every
 input rise from the step (40 up to 44, one code a logic clock), the
