@@ -1518,12 +1518,12 @@ it): block measurements 431 s, the two transistor runs 1209 s of wall side
 by side, the bench 27.8 minutes of wall; placement_err_ps 2.920,
 min_pulse_pct 47.64, edge_errors 0, locked 1, X = (8, 4), settled at input
 cycle 44 (the step run at 33, its coarse step at 28.00), the figures of the
-tree's earlier run.
+run on commit 9cdf02b (above).
 
 The option study. A copy of the step run's deck as that bench built it,
 cut to 20 input cycles (`ncyc`), in bare ngspice, one thread, each run under
 `/usr/bin/time -v` with `rusage all` after `run`, two at a time; CPU is
-ngspice's Total analysis time (within 2% of the user time that time
+ngspice's Total analysis time (within 3% of the user time that time
 printed). Edges: every crossing of vdd/2 of the strobe, fo1 and fo2 (and
 clk_log, ck_tdc, pd_clk) from the first input edge on, against the
 reference by order; the bar 0.2 ps. Decisions: the detector's early and the
@@ -1539,27 +1539,28 @@ clk_log (where the logic samples it); the bar: all the same.
 | uic, abstol 1e-10, chgtol 1e-13 | 11328 | 2930 | 366.5 | 367.1 | 6.63 | 0.002 / 0.003 / 0.003 | 0 of 22 | meets the bar; 0.8% fewer: not adopted |
 | uic, largest step 2.5 ps | 9598 | 2418 | 280.0 | 280.5 | 5.90 | 0.938 / 0.615 / 0.693 | 9 of 22 (q15 at 9 pd_clk falls) | rejected |
 
-Read: the operating point was a quarter of a 20-cycle run and gave nothing:
+Read: the operating point was a quarter of a 20-cycle run's iterations and
+gave nothing:
 its gmin and source stepping failed, its pseudo-transient finished, and the
 transient started from 0 V at every node all the same (the failure note
 Loop and agree decks: an operating point that the transient did not start
 from). With uic (commit 076a23c) the transient starts from that same state:
 no edge from the first input edge on moved by more than 0.003 ps, no
-decision changed. The tolerances change the iterations by 1 to 3%, no more
-than the spread of run times on this machine; the 2.5 ps step moves the
+decision changed. The tolerances change the iterations by 0.8 to 3.3%, no
+more than the spread of run times on this machine; the 2.5 ps step moves the
 strobe by up to 0.94 ps and changes the TDC word (the failure note Loop
 deck: looser tolerances and a longer time step for the whole dll). trtol
 was not tried: ngspice sets it to 1 for a deck with XSPICE devices ("Reducing
 trtol to 1 for xspice 'A' devices"), and 86% of the uic run's steps are the
-largest, 2 ps (2518 of 2931), so the truncation
-error seldom sets the step.
+largest, 2 ps (2518 of 2931), so the truncation error seldom sets the
+step.
 
 Run lengths: unchanged. The insertion run's 63 cycles hold d's two bits,
 X, the unpark and 16 cycles after its set path settles (input cycle 44 at
 tt, the window from 46); the step run's 51 the rule's wait from reset, the
 registered step (its coarse step at input cycle 28), the strobe's lag and
-16 cycles after it settles (33, the window from 34). The step run is no
-shorter for its figures: besides the runts and edges over the coarse step
+16 cycles after it settles (33, the window from 34). The step run cannot
+be shorter for its figures: besides the runts and edges over the coarse step
 it gives the lock of rows lock_tt and lock_corners, reached and held from
 preset codes one fine step short of a fine end, over the last 16 cycles.
 One run cannot hold both proofs: the insertion run's follower takes its
