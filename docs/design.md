@@ -1591,6 +1591,21 @@ more than the bench. At 32 ms an iteration the two runs take some 33
 minutes of CPU (37 before), against an aim of 20 for the whole bench: not
 met, and no option studied here reaches it at equal figures.
 
+The same at ss_0p665V_105C (`signoff sim signoff/loquart.toml loop --corner
+ss_0p665V_105C --out DIR` on commit 37b317d's tree; 1-minute load 6.4 at
+its start, 2.4 to 6.4 during it): placement_err_ps 3.015, locked 1,
+edge_errors 0, core_power_mw 0.3686, X = (3, 2), settled at input cycle 45,
+as in the run on commit 9cdf02b; min_pulse_pct 47.40 (the step run's high
+pulse from input cycle 33.29, 118.5 ps) against 47.42 there, 0.05 ps; no
+run of the former deck at ss was made on this tree, so what moved that
+pulse is not known. The step run's coarse step down from (4, 0) to (3, 3)
+at input cycle 28.00, settled at 33, locked. Cost: the insertion run 1280 s
+of CPU, 33998 iterations, 8813 time points; the step run 1078 s, 27572
+iterations, 7172 time points; both side by side 1282 s of wall; block
+measurements 621 s; the bench 32.5 minutes of wall. ff_0p735V_m20C was not
+run with uic (a 6-cycle copy only: the failure note Loop and agree decks:
+an operating point that the transient did not start from).
+
 The agree bench with uic (`signoff sim signoff/loquart.toml agree --corner
 tt_0p70V_25C --out DIR` on commit 076a23c, its agree deck and script as
 committed there, comments of other files edited since; 1-minute load 7.5
