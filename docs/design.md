@@ -1592,7 +1592,7 @@ minutes of CPU (37 before), against an aim of 20 for the whole bench: not
 met, and no option studied here reaches it at equal figures.
 
 The same at ss_0p665V_105C (`signoff sim signoff/loquart.toml loop --corner
-ss_0p665V_105C --out DIR` on commit 37b317d's tree; 1-minute load 6.4 at
+ss_0p665V_105C --out DIR` on commit fe3e4d0's tree; 1-minute load 6.0 at
 its start, 2.4 to 6.4 during it): placement_err_ps 3.015, locked 1,
 edge_errors 0, core_power_mw 0.3686, X = (3, 2), settled at input cycle 45,
 as in the run on commit 9cdf02b; min_pulse_pct 47.40 (the step run's high
