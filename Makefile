@@ -67,7 +67,7 @@ model: model-rtl
 # The agree bench in bare ngspice (as signoff's bench agree runs it): the
 # model bench's block measurements and model at the corner, then the model
 # and the whole transistor deck after a +2% period step from the model's
-# locked state (model/agree.tcl), in build/agree/CORNER; about 17 minutes.
+# locked state (model/agree.tcl), in build/agree/CORNER; about 25 minutes.
 agree: model-rtl
 	tclsh model/model_bench.tcl agree $(CORNER) build/agree/$(CORNER) | tee build/agree_$(CORNER).txt
 

@@ -65,44 +65,44 @@ docs/failures/.
 ## Results
 
 <!-- results:begin -->
-Made by `make tables` (scripts/tables.tcl) from the run of `signoff run signoff/loquart.toml` at commit 453098b, table of 2026-12-20 01:03 UTC; verdict of that run: SIGNOFF FAIL. Every figure is from the schematic (transistors, no layout) or, where the row says so, the behavioural model; each row's bench is named, and its corner is the Where column.
+Made by `make tables` (scripts/tables.tcl) from the run of `signoff run signoff/loquart.toml` at commit cc1dc86, table of 2026-12-20 11:59 UTC; verdict of that run: SIGNOFF OPEN. Every figure is from the schematic (transistors, no layout) or, where the row says so, the behavioural model; each row's bench is named, and its corner is the Where column.
 
 | Row | Bench | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| range_low: Input range, low end: 1/(16 tau) of the slowest band, the lowest frequency whose period the 16 cells span in one pass (line bench, transistors) | line | at most 3 | 2.4129 | GHz | ff_0p735V_m20C temp=-20 | 1.3136 | 2.4129 | met on the schematic |
-| range_high: Input range, high end: 1/(8 tau) of the fastest band, the highest frequency whose period still spans half the line (line bench, transistors) | line | at least 5 | 5.7105 | GHz | ss_0p665V_105C temp=105 | 5.7105 | 10.221 | met on the schematic |
-| band_overlap: Band overlap: least, over adjacent bands, of the shared frequency span as a share of the slower band's window (line bench, transistors) | line | at least 10 | 75.748 | % | ss_0p665V_105C temp=105 | 75.748 | 79.378 | met on the schematic |
-| fine_covers_cell: Fine range (code 15 less code 0) over one coarse cell, least over bands and both fine lines, each behind its multiplexer (fine bench, transistors) | fine | at least 1 | 1.7475 |  | ss_0p665V_105C temp=-20 | 1.7475 | 2.1575 | met on the schematic |
+| range_low: Input range, low end: 1/(16 tau) of the slowest band, the lowest frequency whose period the 16 cells span in one pass (line bench, transistors) | line | at most 3 | 2.4012 | GHz | ff_0p735V_m20C temp=-20 | 1.311 | 2.4012 | met on the schematic |
+| range_high: Input range, high end: 1/(8 tau) of the fastest band, the highest frequency whose period still spans half the line (line bench, transistors) | line | at least 5 | 5.6965 | GHz | ss_0p665V_105C temp=105 | 5.6965 | 10.131 | met on the schematic |
+| band_overlap: Band overlap: least, over adjacent bands, of the shared frequency span as a share of the slower band's window (line bench, transistors) | line | at least 10 | 75.765 | % | ss_0p665V_105C temp=105 | 75.765 | 79.534 | met on the schematic |
+| fine_covers_cell: Fine range (code 15 less code 0) over one coarse cell, least over bands and both fine lines, each behind its multiplexer (fine bench, transistors) | fine | at least 1 | 1.6824 |  | ss_0p665V_105C temp=-20 | 1.6824 | 2.0582 | met on the schematic |
 | mux_rule: Multiplexer timing rule on a coarse step (the reference paper, Section II-D): the select change must land while the old and the new tap stand at the same level. Least, over bands, both step directions and the shortest input pulse (40% of the band's shortest period, max(8 tau, 200 ps)), of the time from the later of the two taps' edges into that level to the select change at the multiplexer, and from the select change to the earlier of their edges out of it (mux bench, transistors) | mux | at least 0 |  | ps |  |  |  | not measured |
-| lock_tt: The transistor loop, from preset codes one fine step short of an overflow and a phase error, reaches and holds lock at 4 GHz: 1 when the strobe phase stays within one fine step of its mean over the last 16 cycles | loop | at least 1 |  |  |  |  |  | not measured |
-| lock_corners: As lock_tt, at every corner | loop | at least 1 |  |  |  |  |  | not measured |
-| placement: Quarter-cycle placement error after calibration at 4 GHz: largest \|t(strobe rise) - t(input rise) - T/4\| modulo T over the last 16 cycles, pins of the IP (transistors) | loop | at most 6 |  | ps |  |  |  | not measured |
-| runts_transistors: Shortest output pulse, high or low, as a share of the period, over the whole run with its code steps and the coarse step on fine overflow (transistors) | loop | at least 45 |  | % |  |  |  | not measured |
-| edges_transistors: Extra or missing strobe edges against input edges over the whole run (transistors) | loop | at most 0 |  |  |  |  |  | not measured |
-| power: Power of the IP less its output driver, locked at 4 GHz, average over the last 16 cycles (transistors) | loop | at most 2 |  | mW |  |  |  | not measured |
-| power_stretch: Stretch: power as above at most 1.2 mW | loop | at most 1.2 |  | mW |  |  |  | not measured (stretch) |
+| lock_tt: The transistor loop, from preset codes one fine step short of an overflow and a phase error, reaches and holds lock at 4 GHz: 1 when the strobe phase stays within one fine step of its mean over the last 16 cycles | loop | at least 1 | 1 |  | tt_0p70V_25C | 1 | 1 | met on the schematic |
+| lock_corners: As lock_tt, at every corner | loop | at least 1 | 1 |  | tt_0p70V_25C | 1 | 1 | met on the schematic |
+| placement: Quarter-cycle placement error after calibration at 4 GHz: largest \|t(strobe rise) - t(input rise) - T/4\| modulo T over the last 16 cycles, pins of the IP (transistors) | loop | at most 6 | 3.015 | ps | ss_0p665V_105C | 1.733 | 3.015 | met on the schematic |
+| runts_transistors: Shortest output pulse, high or low, as a share of the period, over the whole run with its code steps and the coarse step on fine overflow (transistors) | loop | at least 45 | 47.11 | % | ff_0p735V_m20C | 47.11 | 47.64 | met on the schematic |
+| edges_transistors: Extra or missing strobe edges against input edges over the whole run (transistors) | loop | at most 0 | 0 |  | tt_0p70V_25C | 0 | 0 | met on the schematic |
+| power: Power of the IP less its output driver, locked at 4 GHz, average over the last 16 cycles (transistors) | loop | at most 2 | 0.4211 | mW | tt_0p70V_25C | 0.4211 | 0.4211 | met on the schematic |
+| power_stretch: Stretch: power as above at most 1.2 mW | loop | at most 1.2 | 0.4211 | mW | tt_0p70V_25C | 0.4211 | 0.4211 | met on the schematic (stretch) |
 | supply_jitter: Strobe jitter peak to peak with 10 mV peak-to-peak, 250 MHz ripple on vdd and vddo together, locked at 4 GHz, over at least two ripple periods (transistors) | ripple | at most 6 |  | ps |  |  |  | not measured |
 | duty_low: Output duty, least, for input duty 40 to 60% at 4 GHz after period calibration and without trim, worst of nominal and 20 fixed mismatch seeds (sigma 15 mV on every transistor): line with both multiplexer paths and the SR latch (duty bench, transistors) | duty | at least 47 |  | % |  |  |  | not measured |
 | duty_high: Output duty, greatest, as duty_low | duty | at most 53 |  | % |  |  |  | not measured |
 | duty_corners_low: Output duty, least, as duty_low without mismatch, at every corner | duty | at least 47 |  | % |  |  |  | not measured |
 | duty_corners_high: Output duty, greatest, as duty_high without mismatch, at every corner | duty | at most 53 |  | % |  |  |  | not measured |
-| fine_covers_cell_wire2x: As fine_covers_cell, with every wire load doubled | fine | at least 1 | 1.4099 |  | ss_0p665V_105C temp=-20 wire_scale=2 | 1.4099 | 1.8617 | met on the schematic |
+| fine_covers_cell_wire2x: As fine_covers_cell, with every wire load doubled | fine | at least 1 | 1.3523 |  | ss_0p665V_105C temp=-20 wire_scale=2 | 1.3523 | 1.7735 | met on the schematic |
 | mux_rule_wire2x: As mux_rule, with every wire load doubled | mux | at least 0 |  | ps |  |  |  | not measured |
 | duty_low_wire2x: As duty_low, with every wire load doubled | duty | at least 47 |  | % |  |  |  | not measured |
 | duty_high_wire2x: As duty_high, with every wire load doubled | duty | at most 53 |  | % |  |  |  | not measured |
 | divider: TSPC divide-by-8: output periods that are not eight input periods, driven by the receiver at 3.0 and 5.0 GHz (div bench, transistors) | div | at most 0 | 0 |  | tt_0p70V_25C | 0 | 0 | met on the schematic |
-| lock_time: Lock time from reference valid, in forwarded cycles, worst of 3.0, 4.0 and 5.0 GHz (model) | model | at most 512 | 420 |  | tt_0p70V_25C | 420 | 420 | met on the schematic |
-| lor_flag: Loss of reference flagged within this many 100 MHz housekeeping cycles after the last input edge (model) | model | at most 4 | 4 |  | tt_0p70V_25C | 4 | 4 | met on the schematic |
+| lock_time: Lock time from reference valid, in forwarded cycles, worst of 3.0, 4.0 and 5.0 GHz (model) | model | at most 512 | 444 |  | tt_0p70V_25C | 444 | 444 | met on the schematic |
+| lor_flag: Loss of reference flagged within this many 100 MHz housekeeping cycles after the last input edge (model) | model | at most 4 | 3 |  | tt_0p70V_25C | 3 | 3 | met on the schematic |
 | lor_parked: 1 when the strobe is parked low from the flag on, with no runt on the way (model) | model | at least 1 | 1 |  | tt_0p70V_25C | 1 | 1 | met on the schematic |
-| relock: Relock from kept codes after the reference returns, in forwarded cycles (model) | model | at most 128 | 56 |  | tt_0p70V_25C | 56 | 56 | met on the schematic |
-| runts_model: Shortest output pulse as a share of the period during start, band change and stop (model) | model | at least 45 | 48.82 | % | ff_0p735V_m20C | 48.82 | 49.5 | met on the schematic |
+| relock: Relock from kept codes after the reference returns, in forwarded cycles (model) | model | at most 128 | 72 |  | tt_0p70V_25C | 72 | 72 | met on the schematic |
+| runts_model: Shortest output pulse as a share of the period during start, band change and stop (model) | model | at least 45 | 48.77 | % | tt_0p70V_25C | 48.77 | 48.95 | met on the schematic |
 | edges_model: Extra or missing strobe edges during start, band change and stop (model) | model | at most 0 | 0 |  | tt_0p70V_25C | 0 | 0 | met on the schematic |
 | below_range: A 2.0 GHz input, below range, makes calibration fail and raises the flag, with the strobe parked low (model) | model | at least 1 | 1 |  | tt_0p70V_25C | 1 | 1 | met on the schematic |
-| agree_trajectory: Model against transistors after a 2% input period step at 4 GHz: largest difference of the fine-code trajectories, as a share of the transistor loop's code excursion | agree | at most 20 | 50 | % | tt_0p70V_25C | 50 | 50 | missed on the schematic |
-| agree_placement: Model against transistors after the same step: difference of the settled strobe placements, as a share of the transistor loop's | agree | at most 20 | 15.39 | % | ss_0p665V_105C | 4.79 | 15.39 | met on the schematic |
+| agree_trajectory: Model against transistors after a 2% input period step at 4 GHz: largest difference of the fine-code trajectories, as a share of the transistor loop's code excursion | agree | at most 20 | 0 | % | tt_0p70V_25C | 0 | 0 | met on the schematic |
+| agree_placement: Model against transistors after the same step: difference of the settled strobe placements, as a share of the transistor loop's | agree | at most 20 | 11.2 | % | ss_0p665V_105C | 3.03 | 11.2 | met on the schematic |
 | random_jitter: Stretch: estimated added random jitter, rms, from .noise on the line and multiplexer at the bias points of the cycle; an estimate, not a simulated jitter | noise | at most 0.4 |  | ps |  |  |  | not measured (stretch) |
 | logic_bench: Self-checking bench of the logic closing its loops around the model: failed checks | logic | at most 0 | 0 |  | tt_0p70V_25C | 0 | 0 | met |
-| logic_cases: Cases that the logic bench ran, among them lock at 3.0, 4.0 and 5.0 GHz, calibration that cannot succeed (input below range), loss of reference with relock, and a coarse step on fine overflow | logic | at least 6 | 23 |  | tt_0p70V_25C | 23 | 23 | met |
+| logic_cases: Cases that the logic bench ran, among them lock at 3.0, 4.0 and 5.0 GHz, calibration that cannot succeed (input below range), loss of reference with relock, and a coarse step on fine overflow | logic | at least 6 | 98 |  | tt_0p70V_25C | 98 | 98 | met |
 | logic_reset: Reset test in Icarus: outputs of the logic unknown after reset | reset | at most 0 | 0 |  | tt_0p70V_25C | 0 | 0 | met |
 | setup_slow: Setup slack after the kit's stock OpenROAD flow, slow corner, 5% derate, logic clock of a 5.0 GHz input divided by 8 and the 100 MHz housekeeping clock | flow | at least 0 |  | ns |  |  |  | not measured |
 | hold_slow: Hold slack, slow corner, as setup_slow | flow | at least 0 |  | ns |  |  |  | not measured |
@@ -112,23 +112,15 @@ Made by `make tables` (scripts/tables.tcl) from the run of `signoff run signoff/
 
 Rows not met in that run, each with its reason:
 
-- mux_rule (not measured): mux bench, sign-off run of commit 453098b (`.ci/run` on a clean clone): rule margins 8.630 / 7.277 ps at tt_0p70V_25C -20 / 105 C, -2.472 / -4.270 ps at ss_0p665V_105C -20 / 105 C, 9.435 / 8.670 ps at ff_0p735V_m20C -20 / 105 C; only ff -20 C has no runt, so it alone gives the row a value (met), every other run fails the bench's runt check (6, 7, 5, 5 and 1 runts: the steps down across a section boundary, docs/failures/mux_section_handover.md: the new section's node is not low when the new tap falls; a make-before-break by one stage is in the landing latch and does not remove it), and at ss the landing is past the step-down window in the short-period bands (docs/failures/mux_rule_landing_late.md); a multiplexer with tracking sections (branch mux-tracking, commit 5b4bb36, not on main) met the rule at tt and ff but moved the strobe's duty (docs/failures/mux_tracking_duty.md) (signoff/pending)
-- lock_tt (not measured): not on the pending list
-- lock_corners (not measured): see docs/failures/loop_follower_dither.md
-- placement (not measured): 11.221 ps at ss_0p665V_105C (5.400 ps at tt_0p70V_25C and 4.345 ps at ff_0p735V_m20C, met; the largest over the last 16 of 84 cycles, the strobe from X as the insertion alignment on the transistors found it: B = 3 at m1 4, 3 at m1 0, 6 at m1 5, the model's 2, 1 and 4); at ss the strobe stands about 9 to 11 ps early, steadily, cause not found yet (docs/failures/loop_insert_placement_ss.md); loop bench, `signoff sim signoff/loquart.toml loop --corner C` at each corner on commit 5b0bea4 (the insertion window centred on the model's B); the error budget at every corner is in docs/design.md (signoff/pending)
-- runts_transistors (not measured): see docs/failures/fine_land_cycle_early.md
-- edges_transistors (not measured): not on the pending list
-- power (not measured): see docs/failures/loop_start_state.md
-- power_stretch (not measured (stretch)): a stretch row, printed and gating nothing; its bench (loop) is on signoff/pending
+- mux_rule (not measured): mux bench, sign-off run of commit cc1dc86 (`.ci/run` on a clean clone, empty HOME): rule margins 8.473 / 7.279 ps at tt_0p70V_25C -20 / 105 C, -2.424 / -4.295 ps at ss_0p665V_105C, 9.423 / 8.641 ps at ff_0p735V_m20C (the run of commit 453098b: 8.630 / 7.277, -2.472 / -4.270, 9.435 / 8.670 ps); only ff -20 C has no runt (6, 7, 5, 4 and 1 runts in the others), every other run fails the bench's runt check on the steps down across a section boundary (docs/failures/mux_section_handover.md, three attempts recorded); the third, section enables (commit 7728cdb: no runt anywhere, margins 5.455 / 3.935, -6.352 / -8.321, 12.305 / 11.960 ps), was taken out because with it the land deck's select step never landed at tt (docs/failures/mux_section_enable_landing.md); at ss the landing is past the step-down window in the short-period bands (docs/failures/mux_rule_landing_late.md) (signoff/pending)
 - supply_jitter (not measured): the ripple bench (250 MHz, 10 mV ripple on vdd and vddo, locked loop) is not built yet (signoff/pending)
 - duty_low (not measured): the duty bench (line, both multiplexer paths, SR latch, 20 mismatch seeds) is not built yet (signoff/pending)
 - duty_high (not measured): the duty bench is not built yet (signoff/pending)
 - duty_corners_low (not measured): the duty bench is not built yet (signoff/pending)
 - duty_corners_high (not measured): the duty bench is not built yet (signoff/pending)
-- mux_rule_wire2x (not measured): as mux_rule, with doubled wire, sign-off run of commit 453098b (`.ci/run` on a clean clone): margins 2.237 / -0.767 ps at tt -20 / 105 C, -15.152 / -17.273 ps at ss, 8.757 / 7.558 ps at ff, and runts in every run (7, 5, 6, 5, 4, 4: steps down across the section boundary; at ss also band 0's step up); at ss 105 C no landing time the same in every band exists (docs/design.md) (signoff/pending)
+- mux_rule_wire2x (not measured): as mux_rule, with doubled wire, sign-off run of commit cc1dc86: margins 2.157 / -0.764 ps at tt -20 / 105 C, -15.211 / -17.421 ps at ss, 8.765 / 7.543 ps at ff, and runts in every run (7, 5, 5, 5, 4 and 4: steps down across the section boundary); with the section enables of commit 7728cdb, taken out again (docs/failures/mux_section_enable_landing.md), -1.016 / -4.036, -19.107 / -21.413, 11.290 / 8.074 ps and no runt (signoff/pending)
 - duty_low_wire2x (not measured): the duty bench is not built yet; its doubled-wire run with it (signoff/pending)
 - duty_high_wire2x (not measured): the duty bench is not built yet; its doubled-wire run with it (signoff/pending)
-- agree_trajectory (missed on the schematic): 50% at tt_0p70V_25C, ss_0p665V_105C and ff_0p735V_m20C (agree bench, sign-off run of commit 453098b (`.ci/run` on a clean clone); 66.67% at every corner before the model's blocks carried the dll's loads): at tt the trajectories are the same code for code for 36 cycles, then one update at the top is decided differently (the model turns at 35, the transistors at 36); every stage of the period path is within 1 ps of the transistors' but fine line 2 (-1.5 ps at its interpolated codes 3 and 4), and the same decisions need the model within about 0.2 ps of the detector's margin, which the table does not reach (docs/failures/agree_trajectory.md, five recorded attempts with the analysis) (signoff/pending)
 - random_jitter (not measured (stretch)): a stretch row, printed and gating nothing; its bench (noise) is on signoff/pending
 - setup_slow (not measured): the logic's flow script is not on main (bench_flow) (signoff/pending)
 - hold_slow (not measured): the logic's flow script is not on main (bench_flow) (signoff/pending)
@@ -137,16 +129,11 @@ Rows not met in that run, each with its reason:
 - routed (not measured): the logic's flow script is not on main (bench_flow) (signoff/pending)
 <!-- results:end -->
 
-The loop rows have no value in that run: at tt_0p70V_25C and
-ff_0p735V_m20C the insertion alignment did not end within the loop bench's
-84 cycles, because its window was centred for a model without the park gate
-(docs/failures/loop_insert_window.md). With the window centred on the
-model's B (commit 5b0bea4), the loop bench (`signoff sim
-signoff/loquart.toml loop --corner C`, each corner) gave placement 5.400 /
-11.221 / 4.345 ps, locked 1 / 1 / 1, shortest pulse 47.90 / 49.38 / 48.99%,
-edge errors 0 / 0 / 0 at tt / ss / ff, and core power 0.3850 mW at tt
-(docs/design.md, The loop bench); a sign-off run of the whole configuration
-on that commit was not made.
+That run was `.ci/run` on a clean clone of commit cc1dc86 with an empty
+HOME, on 8 cores: green (SIGNOFF OPEN), 57.8 minutes of wall and 283.0
+CPU-minutes, over CI's budget of 240 CPU-minutes; the loop and agree
+benches' transistor runs took 187 of them (signoff/pending, row
+ci_cpu_budget; docs/failures/ci_cpu_budget.md).
 
 ## Sign-off
 
@@ -166,13 +153,15 @@ then `signoff run` on each configuration in signoff/, and the pending list.
 It builds the logic from source on a fresh machine with the kit in
 $PDK_ROOT.
 
-    make loop     # the transistor loop at typical (4 GHz, 60 cycles, from the
-                  # model's locked state at the corner); prints its figures,
+    make loop     # the loop bench at typical: the model's calibration at the
+                  # corner, then the whole dll in transistors at 4 GHz (the
+                  # insertion alignment, X, the unpark and tracking, 63
+                  # cycles, and a coarse step run, 51); prints its figures,
                   # writes docs/plots/lock_tt.png
     make test     # the tests, as above
 
 Other targets: `make model` (the behavioural model bench at typical in bare
-ngspice), `make agree` (the agree bench at typical in bare ngspice, about 17
+ngspice), `make agree` (the agree bench at typical in bare ngspice, about 25
 minutes), `make model-plot` (its cold starts, docs/plots/model_lock_tt.png),
 `make fine CORNER=ss_0p665V_105C TEMP=105 WIRE=2` (one fine-bench run),
 `make park CORNER=...` (the park gate's cell bench), `make bare BENCH=line

@@ -12,3 +12,4 @@
 - What the same decisions need, against what the detector resolves. Each update compares x with the decision offset; with the fine step s (about 4.3 ps at tt, the table's t_fine2 per code) the loop turns between the two codes whose x lie either side of the offset, at distances phi s and (1 - phi) s, phi in 0..1 set by the period. The model makes the same decision at a code only when its error e in (x - offset) is smaller than that code's distance; for a phi that the period step places anywhere, the chance that one turn is decided the same is 1 - 2|e|/s, and the row's three-code excursion (two turns and the codes between) needs every one of them. With e of 1 ps (the run above: the x difference, and the detector's offset, which the model takes as the mean of -0.88 ps at code 0 band 0 and -1.91 ps at code 15 band 7 at tt, -1.76 and -4.61 ps at ss) that chance is about 0.5 a turn, as found; 0.9 a turn needs |e| under 0.2 ps. The detector itself resolves far less than that in a noiseless run (the vernier's 0.5 ps steps read one clean step at every code and band measured), so the limit is the model's accuracy, not the detector's: the fine line's codes between the measured ones (3 and 4 here are interpolated between 2 and 5: the measured codes 0, 2, 5, 7, 8, 10, 13, 15 never set bit 0 without bit 2, so the bit weights cannot be told apart, and the line's step across its middle code differs by 0.7 ps from the others), the fine line's load, which the deck holds with fine_land transparent where the dll's toggles, the offset's dependence on code and band, and the transistors' own cycle-to-cycle spread of x, about 0.8 ps, which no delay table carries.
 - What would close more of it, not done: measure each fine line at all 16 codes (or at codes that separate the four bits, with the line's delay taken as a sum of bit weights); the fine_land in the line deck running (rst_n high, clk_log low, the codes landing as in tracking); the detector's offset per band and code from more vernier copies. Each costs block-measurement time that this bench has not got (docs/failures/model_bench_time.md).
 - Seen since, with the blocks measured by the decks that build only what each figure reads (commit 1e84cdf at tt_0p70V_25C; `signoff sim signoff/loquart.toml agree --corner tt_0p70V_25C`, 8 + 48 cycles): trajectory_err_pct 50.00%, placement_err_pct 5.07% (settled placement model 53.50 ps, transistors 50.92 ps). The two trajectories are the same code for code for the first 36 cycles after the step (33, down to 32, then up a code a logic clock to 35); then the model turns down to 34 and the transistors go on to 36 for a logic clock and turn there. The stages, transistors less model over 47 cycles: receiver +0.56, cdc +0.15, line to the tap +0.48, mux 2 +0.21, vdc +0.15 ps, fine line 2 at its codes 3 and 4 -1.74 ps mean (-2.64 ps largest); the detector's x 0.6 to 1.5 ps under the model's at the same codes, as before. The agree bench's run is now 8 + 40 cycles, the shortest whose figures are the 56-cycle run's (model/agree.tcl). As committed (commit 7a68b56's tree, 8 + 40 cycles, at tt): 50.00% and 6.04% (model 51.23 ps, transistors 48.31 ps), from A = 43, the same codes for 36 cycles after the step, then the model turns at 45 and the transistors go to 46.
+- Met since: on commit 9cdf02b at tt_0p70V_25C (`signoff sim signoff/loquart.toml agree --corner tt_0p70V_25C`, 8 + 40 cycles) trajectory_err_pct 0.00% and placement_err_pct 4.74%, and in the sign-off run of commit cc1dc86 (`.ci/run` on a clean clone, empty HOME) 0.00% at tt_0p70V_25C, ss_0p665V_105C and ff_0p735V_m20C, placement_err_pct 4.74 / 11.20 / 3.03%. The same decisions are reached at every corner on that tree; the analysis above still holds (the same decisions need the model within about 0.2 ps of the detector's margin), so a later change of a block of the period path can move the row again. The row left signoff/pending with that run.

@@ -1,0 +1,13 @@
+# CI over its CPU budget: 283 CPU-minutes against 240
+
+- Symptom: `.ci/run` on a clean clone of commit cc1dc86 with an empty HOME (8 cores, every bench of signoff/loquart.toml run whole, both faults rerun) was green, SIGNOFF OPEN, 24 of 38 rows met, in 57.8 minutes of wall and 283.0 CPU-minutes (281.4 user, 1.6 system, the `times` line that `.ci/run` prints). The budget is at most 240 CPU-minutes in all, so that a machine of 2 cores still finishes inside CI's 120 minutes, and milestones 3 and 4 still add the ripple, duty, noise and flow benches.
+- Where it goes (the same run; ngspice's own "Total analysis time" of each transistor run, the other benches by difference):
+  - the loop bench's transistor runs, two a corner side by side (the insertion run, 63 input cycles, and the step run, 51): 1492.6 + 1280.7 s at tt_0p70V_25C, 1508.0 + 1306.6 s at ss_0p665V_105C, 1564.9 + 1335.1 s at ff_0p735V_m20C, 8488 s, 141.5 CPU-minutes;
+  - the agree bench's transistor run, 8 + 40 cycles: 957.4 / 879.5 / 918.2 s, 45.9 CPU-minutes;
+  - everything else, 95.6 CPU-minutes: the block measurements, made again by each of the model, loop and agree benches and by the model bench's three fault reruns (12 times, 269 to 490 s of wall each at a 1-minute load of up to 11), the mux bench (12 runs, 236 to 488 s of wall), the fine bench (12, 164 to 221 s), the line bench (6, 99 to 115 s), the div bench (3, 93 to 104 s), the Tcl tests, the logic's benches and lint.
+- Attempts, each recorded:
+  1. the cell benches cut to the blocks their figures read, with real loads (docs/failures/cell_bench_time.md);
+  2. the model, loop and agree benches: block decks that build only what each figure reads, run lengths from what each row needs (docs/failures/model_bench_time.md, docs/failures/loop_bench_time.md);
+  3. the tree of this run: simulator options studied deck by deck against the figures (docs/failures/loop_deck_sim_options.md, docs/failures/mux_bench_run_time.md, docs/failures/cell_bench_time.md, docs/failures/model_bench_time.md), the whole-dll decks started with uic in place of an operating point that the transient never started from (docs/failures/loop_deck_optran_unused.md), the line deck's flops built as far as their pins reach, the pd sweep of 16 cycles, the fine bench's latch as its input gates. CI went from 329.5 CPU-minutes (commit ac20e13) to 283.0 with every bench run whole (the run of commit f8c76d6, 270.7, had three benches stop early).
+- Cause: in every deck the time steps sit at the deck's largest step (2 ps for the loop, agree, mux and fine decks, 1.5 and 3 ps for the model's line deck and the line bench), so the error control never shortens them; Newton takes 3.6 to 4 iterations a point whatever the tolerance (looser tolerances took 1 to 9% of them away); 90% of the time is the kit's BSIM-CMG evaluation; a longer step moved edges by 0.3 to 0.9 ps and changed decisions. The cost is time points times devices, and the whole dll in transistors costs 15 to 25 s of one thread a 4 GHz cycle here: the 486 transistor-loop cycles of the loop and agree benches (3 x (63 + 51 + 48)) are two thirds of the run.
+- What is left open: fewer simulated transistor cycles. The step run's coarse step comes at input cycle 28, after the multiplexer rule's wait from reset (the period encoder's two synchroniser flops hold a word of zeros until two logic clocks have passed; docs/failures/loop_step_rule_wait.md); a track preset that starts those flops from the model's TDC word would bring its coarse step to the first update, about 16 cycles sooner (some 400 s of CPU a corner, 20 CPU-minutes of the run). Not built or run. The aims of a run per bench sum to about 190 CPU-minutes; with the loop's two runs they cannot be met here, and the row stays on signoff/pending (ci_cpu_budget) with this run's figure.
