@@ -116,7 +116,7 @@ if {[llength $rises_m] != $agree_ncyc0 + $agree_ncyc1} { fail "agree: the model 
 proc agree_bit_at {w thr name t} { return [expr {[meas::sample_at [dict get $w t] [dict get $w $name] $t] > $thr ? 1 : 0}] }
 set a_t [mfig::code_per_cycle [list agree_bit_at $w $thr] [lrange $rises_t $agree_ncyc0 end] $p_cpc]
 if {[catch {mfig::settled_placement $rises_t $srise_t $agree_nset} pl_t]} { fail "agree: transistors: $pl_t" }
-note "agree: transistor run [format %.0f $tran_s] s of ngspice for [expr {$agree_ncyc0 + $agree_ncyc1}] cycles ([run_cost $td])"
+note "agree: transistor run [format %.0f $tran_s] s of ngspice for [expr {$agree_ncyc0 + $agree_ncyc1}] cycles ([blk::run_cost $td])"
 note "agree: period path code (fine codes) from the step, model: $a_m"
 note "agree: period path code (fine codes) from the step, transistors: $a_t"
 note "agree: settled placement (strobe after input, last $agree_nset cycles): model [format %.2f [expr {$pl_m * 1e12}]] ps, transistors [format %.2f [expr {$pl_t * 1e12}]] ps (T/4 = [format %.2f [expr {$agree_T1 * 0.25e12}]] ps)"

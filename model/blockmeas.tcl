@@ -447,6 +447,22 @@ proc blk::pd_start {f v step} {
     return [format %.3f [expr {$x0 + $n * $step}]]
 }
 
+# run_cost: a run's cost from its log in folder d (the deck's rusage lines):
+# "N iterations, M time points", preceded by "S s of CPU, " where the log
+# gives ngspice's Total analysis time (the CPU time of the analysis, one
+# thread); "?" where the log or its iterations or time points are missing
+proc blk::run_cost {d} {
+    if {[catch {open [file join $d run.log]} fh]} { return ? }
+    set log [read $fh]; close $fh
+    if {![regexp {Transient iterations = ([0-9]+)} $log -> it] ||
+        ![regexp {Transient timepoints = ([0-9]+)} $log -> tp]} { return ? }
+    set cost "$it iterations, $tp time points"
+    if {[regexp {Total analysis time \(seconds\) = ([0-9.]+)} $log -> s]} {
+        set cost "[format %.0f $s] s of CPU, $cost"
+    }
+    return $cost
+}
+
 # mean: the mean of a list of numbers. Fails on an empty list.
 proc blk::mean {values} {
     if {![llength $values]} { error "blk::mean: empty list" }

@@ -43,23 +43,7 @@
 #       and circuits/dll.sp with its two include lines of the logic replaced
 #       by those files, written to SUBDIR/dll_logic.sp of the run folder.
 #       Returns that file's path.
-#   run_cost DIR
-#       a transistor run's CPU time, iterations and time points from its log.
 # Reads from model_bench.tcl: dir, root, vcd_nodes, run_model, fail, note.
-
-# run_cost: a transistor run's cost from its log (the deck's rusage all):
-# "S s of CPU, N iterations, M time points", S ngspice's Total analysis time
-# (the CPU time of the analysis, one thread), or "?" where a line is missing
-proc run_cost {d} {
-    if {[catch {open [file join $d run.log]} fh]} { return ? }
-    set log [read $fh]; close $fh
-    if {[regexp {Total analysis time \(seconds\) = ([0-9.]+)} $log -> s] &&
-        [regexp {Transient iterations = ([0-9]+)} $log -> it] &&
-        [regexp {Transient timepoints = ([0-9]+)} $log -> tp]} {
-        return "[format %.0f $s] s of CPU, $it iterations, $tp time points"
-    }
-    return ?
-}
 
 # the register bus's data bits, dumped by every model run from here on, and
 # the detector's selects and the set path's codes (insert_state)

@@ -213,7 +213,7 @@ if {[catch {lstate::table_fine_lsb [file join $dir delays.tcl]} lsb_t]} { fail "
 if {[catch {loop_read $td $lsb_t} figs]} { fail "loop: insertion run: $figs" }
 if {[catch {loop_read $tds $lsb_t} sfigs]} { fail "loop: step run: $sfigs" }
 note "loop: insertion run $ncyc cycles, [format %.0f $tran_s] s of ngspice, [format %.4f [expr {$ncyc / $tran_s}]] cycles/s (one thread), in $td; step run $ncyc_s cycles, side by side, both done after [format %.0f $tran_both] s, in $tds"
-note "loop: cost of the transistor runs: insertion run [run_cost $td]; step run [run_cost $tds]"
+note "loop: cost of the transistor runs: insertion run [blk::run_cost $td]; step run [blk::run_cost $tds]"
 set sd [dict create]
 foreach {name value} $sfigs { if {$name ne "note"} { dict set sd $name $value } }
 if {![dict exists $sd strobe_coarse_steps] || [dict get $sd strobe_coarse_steps] < 1} {

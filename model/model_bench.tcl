@@ -146,16 +146,6 @@ proc run_deck {sub text endline {with_kit 1} {stopped 0}} {
     return $d
 }
 
-# spice_iters: the transient iterations and time points that a run's log
-# reports (its rusage line), as "N iterations, M time points", or "?"
-proc spice_iters {d} {
-    set fh [open [file join $d run.log]]; set log [read $fh]; close $fh
-    if {[regexp {Transient iterations = ([0-9]+)} $log -> it] && [regexp {Transient timepoints = ([0-9]+)} $log -> tp]} {
-        return "$it iterations, $tp time points"
-    }
-    return ?
-}
-
 # dff_deck: the dff deck with the kit's flop cell in place
 proc dff_deck {} {
     global env
@@ -216,7 +206,7 @@ foreach s $segs {
     incr k
 }
 set t_line [expr {([clock milliseconds] - $t_meas0) / 1000.0}]
-set iters_line [spice_iters $d]
+set iters_line [blk::run_cost $d]
 proc per_band {key} {
     global lines
     set out {}

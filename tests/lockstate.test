@@ -180,16 +180,5 @@ test seq-param-3 {the top's N_VOTE, its line with several spaces} -body {
     list [lstate::seq_param $t N_VOTE] [lstate::seq_param "  parameter int     N_VOTE   = 3," N_VOTE]
 } -result {1 3}
 
-test run-cost-1 {a run's CPU time, iterations and time points from its rusage lines; a log without them gives ?} -body {
-    set d [file join $work cost]
-    file mkdir $d
-    set fh [open [file join $d run.log] w]
-    puts $fh "Transient iterations = 11418\nTransient timepoints = 2934\nTotal analysis time (seconds) = 388.572"
-    close $fh
-    set a [run_cost $d]
-    set fh [open [file join $d run.log] w]; puts $fh "Transient iterations = 11418"; close $fh
-    list $a [run_cost $d] [run_cost [file join $work none]]
-} -result {{389 s of CPU, 11418 iterations, 2934 time points} ? ?}
-
 file delete -force $work
 cleanupTests

@@ -773,6 +773,19 @@ test stages-3 {period_stages: no landed select, or a missing signal, fails} -bod
          [catch {blk::period_stages [dict remove [stagewave] mo2] $stage_table {100e-12 350e-12} 0.5} e2] [string match {*no signal 'mo2'*} $e2]
 } -result {1 1 1 1}
 
+test run-cost-1 {a run's CPU time, iterations and time points from its rusage lines; without the CPU time the other two; a log without them, or no log, gives ?} -body {
+    set d [file join $work cost]
+    file mkdir $d
+    set fh [open [file join $d run.log] w]
+    puts $fh "Transient iterations = 11418\nTransient timepoints = 2934\nTotal analysis time (seconds) = 388.572"
+    close $fh
+    set a [blk::run_cost $d]
+    set fh [open [file join $d run.log] w]; puts $fh "Transient iterations = 11181\nTransient timepoints = 3398"; close $fh
+    set b [blk::run_cost $d]
+    set fh [open [file join $d run.log] w]; puts $fh "Transient iterations = 11418"; close $fh
+    list $a $b [blk::run_cost $d] [blk::run_cost [file join $work none]]
+} -result {{389 s of CPU, 11418 iterations, 2934 time points} {11181 iterations, 3398 time points} ? ?}
+
 # ---------------------------------------------------------------- line deck's partial cells
 # subckt_lines: the element lines of subcircuit name in text (a deck or a
 # cell file), without comments
