@@ -138,6 +138,15 @@ test pd-4 {pd_figures: a reading that is not monotonic fails} -body {
     blk::pd_figures [wave 5000 [dict create clk $clk d $d q $q]] d clk q 0.5 rise
 } -returnCodes error -match glob -result {blk::pd_figures: the reading is not monotonic*}
 
+test pd-6 {pd_figures on the model bench's 16-cycle sweep: a decision 4 ps in gives its offset; two readings of a level, at either end, fail} -body {
+    # x(k) = -5 + 0.5 k ps, k = 0 .. 15: with dp = 1.75 cycles 14 and 15 read
+    # the old level (2 of them), with dp = -4.25 cycles 0 and 1 the new one
+    set r [blk::pd_figures [vernier -1.0 16] d clk q 0.5 rise]
+    list [dict get $r offset_ps] \
+         [catch {blk::pd_figures [vernier 1.75 16] d clk q 0.5 rise} e1] [string match {*14 cycles read the new level and 2 the old*} $e1] \
+         [catch {blk::pd_figures [vernier -4.25 16] d clk q 0.5 rise} e2] [string match {*2 cycles read the new level and 14 the old*} $e2]
+} -result {-1.250 1 1 1 1}
+
 test pd-5 {pd_start: the former placement moved by whole 0.5 ps steps (7 and 12 at these delays); a number that is none, or no step, fails} -body {
     # x0 = -6 - 0.943 * 32.564 + 1.31 + 23.905 = -11.493, y = 7.466: n = 7
     # x0 = -6 - 0.943 * 131.299 + 1.31 + 31.982 = -96.523, y = 9.816: n = 12
