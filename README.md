@@ -65,7 +65,7 @@ docs/failures/.
 ## Results
 
 <!-- results:begin -->
-Made by `make tables` (scripts/tables.tcl) from the run of `signoff run signoff/loquart.toml` at commit cc1dc86, table of 2026-12-20 11:59 UTC; verdict of that run: SIGNOFF OPEN. Every figure is from the schematic (transistors, no layout) or, where the row says so, the behavioural model; each row's bench is named, and its corner is the Where column.
+Made by `make tables` (scripts/tables.tcl) from the run of `signoff run signoff/loquart.toml` at commit 03d98cb, table of 2026-12-20 13:23 UTC; verdict of that run: SIGNOFF OPEN. Every figure is from the schematic (transistors, no layout) or, where the row says so, the behavioural model; each row's bench is named, and its corner is the Where column.
 
 | Row | Bench | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -129,9 +129,10 @@ Rows not met in that run, each with its reason:
 - routed (not measured): the logic's flow script is not on main (bench_flow) (signoff/pending)
 <!-- results:end -->
 
-That run was `.ci/run` on a clean clone of commit cc1dc86 with an empty
-HOME, on 8 cores: green (SIGNOFF OPEN), 57.8 minutes of wall and 283.0
-CPU-minutes, over CI's budget of 240 CPU-minutes; the loop and agree
+That run was `.ci/run` on a clean clone of commit 03d98cb with an empty
+HOME, on 8 cores: green (SIGNOFF OPEN), 72.4 minutes of wall and 327.3
+CPU-minutes (the same benches on commit cc1dc86: 57.8 minutes and 283.0),
+over CI's budget of 240 CPU-minutes; the loop and agree
 benches' transistor runs took 187 of them (signoff/pending, row
 ci_cpu_budget; docs/failures/ci_cpu_budget.md).
 
