@@ -42,7 +42,7 @@ include mk/rtl.mk
 # The loop bench is a command bench (model/model_bench.tcl loop): its
 # transistor run lies in the corner's run folder under loop/tran.
 LOOP_TRAN = build/signoff/loquart.sim.loop/spec/loop/$(CORNER)/loop/tran
-loop: setup plot-setup
+loop: setup plot-setup model-rtl
 	mkdir -p build docs/plots
 	signoff sim signoff/loquart.toml loop --corner $(CORNER) | tee build/loop_$(CORNER).txt
 	tclsh scripts/plot_lock.tcl $(LOOP_TRAN)/loop_wave.txt \
@@ -53,7 +53,10 @@ tcltest:
 	tclsh tests/all.tcl
 
 # The tests, in the order the README gives: they stop at the first failure.
-test: setup tcltest lint rtl-test rtl $(LOGIC_TBVVP) $(RESET_TBVVP)
+# Every logic image that a bench of signoff run reads is built here, before
+# it (the cold start that the model, loop and agree benches read, the logic
+# and reset benches' own): no bench builds a file that another one reads.
+test: setup tcltest lint rtl-test rtl $(MODEL_VVP) $(LOGIC_TBVVP) $(RESET_TBVVP)
 	@set -e; for c in $(CONFIGS); do signoff run $$c; done
 	@echo "signoff/pending:"; cat signoff/pending
 
@@ -70,15 +73,6 @@ model: model-rtl
 # locked state (model/agree.tcl), in build/agree/CORNER; about 25 minutes.
 agree: model-rtl
 	tclsh model/model_bench.tcl agree $(CORNER) build/agree/$(CORNER) | tee build/agree_$(CORNER).txt
-
-# The logic as shipped (the cold start: no -P, the module's own defaults),
-# which the model bench runs, from the same sources as make rtl's build with
-# the loop bench's preset start.
-MODEL_VVP := $(RTL_BUILD)/loquart_ctrl_cold.vvp
-$(MODEL_VVP): $(RTL_SRC)
-	@mkdir -p $(RTL_BUILD)
-	$(IVERILOG) -g2012 -Wall -s loquart_ctrl -o $@ $(RTL_SRC)
-model-rtl: $(MODEL_VVP)
 
 # The model's cold starts at 3.0, 4.0 and 5.0 GHz as a small PNG, from the
 # run of make model at the corner.

@@ -5,6 +5,8 @@
 #                     transistor loop bench's preset start, and generate its SPICE
 #                     subcircuit build/rtl/loquart_logic.sp and instance line
 #                     build/rtl/loquart_logic_inst.sp
+#   make model-rtl    compile build/rtl/loquart_ctrl_cold.vvp, the logic as shipped
+#                     (the cold start), which the model, loop and agree benches read
 #   make rtl-test     compile and run tests/cases/ctrl_tb.sv, ctrl_preset_tb.sv
 #                     (the preset start: tracking, the multiplexer timing rule, clamps)
 #                     track_preset_tb.sv (the agree bench's track preset),
@@ -129,7 +131,18 @@ insert-rtl: $(RTL_SRC)
 	@mkdir -p $(dir $(INSERT_VVP))
 	$(IVERILOG) -g2012 -Wall -s loquart_ctrl $(foreach p,$(INSERT_PARAMS),-Ploquart_ctrl.$(p)) -o $(INSERT_VVP) $(RTL_SRC)
 
-.PHONY: rtl rtl-test lint logic-bench logic-mutations reset-bench track-rtl insert-rtl sta
+# The logic as shipped (the cold start: no -P, the module's own defaults),
+# which the model, loop and agree benches read (model/model_bench.tcl fails
+# when it is missing; none of them builds it), from the same sources as make
+# rtl's build with the loop bench's preset start; make test builds it
+# before signoff run, make model, make agree and make loop before their run.
+MODEL_VVP := $(RTL_BUILD)/loquart_ctrl_cold.vvp
+$(MODEL_VVP): $(RTL_SRC)
+	@mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -Wall -s loquart_ctrl -o $@ $(RTL_SRC)
+model-rtl: $(MODEL_VVP)
+
+.PHONY: rtl rtl-test lint logic-bench logic-mutations reset-bench track-rtl insert-rtl sta model-rtl
 
 # The parameters are part of the recipe: a stamp file rebuilds the vvp when
 # one of them changes.

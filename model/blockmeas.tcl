@@ -447,20 +447,47 @@ proc blk::pd_start {f v step} {
     return [format %.3f [expr {$x0 + $n * $step}]]
 }
 
-# run_cost: a run's cost from its log in folder d (the deck's rusage lines):
-# "N iterations, M time points", preceded by "S s of CPU, " where the log
-# gives ngspice's Total analysis time (the CPU time of the analysis, one
-# thread); "?" where the log or its iterations or time points are missing
+# run_cpu: the CPU time of the ngspice process of the run in folder d, from
+# cpu.txt, which the run's shell writes with its builtin times right after
+# it has waited for ngspice (its second line: the user and system time of
+# the shell's waited-for children, ngspice alone, as "XmY.YYYs XmY.YYYs"):
+#   user = 60 X + Y (first field),  system = 60 X + Y (second field)
+# Returns {user system} in s. Fails when the file is missing or its second
+# line is not two such times.
+proc blk::run_cpu {d} {
+    set p [file join $d cpu.txt]
+    if {[catch {open $p} fh]} { error "blk::run_cpu: no $p" }
+    set lines [split [string trim [read $fh]] "\n"]; close $fh
+    set re {^\s*([0-9]+)m([0-9]+(?:\.[0-9]+)?)s\s+([0-9]+)m([0-9]+(?:\.[0-9]+)?)s\s*$}
+    if {[llength $lines] != 2 || ![regexp $re [lindex $lines 1] -> um us sm ss]} {
+        error "blk::run_cpu: $p does not hold the shell's two lines of times"
+    }
+    return [list [expr {60 * $um + $us}] [expr {60 * $sm + $ss}]]
+}
+
+# run_cost: a run's cost from its folder d, for a note: "C s of CPU (user U,
+# system S)" from the ngspice process (blk::run_cpu: C = U + S), "W s of
+# analysis (wall)" where the log gives ngspice's Total analysis time, which
+# is wall-clock time, not CPU, then "N iterations, M time points" from the
+# deck's rusage lines. "CPU not read" where cpu.txt is missing or garbled;
+# "?" where the log or its iterations or time points are missing.
 proc blk::run_cost {d} {
     if {[catch {open [file join $d run.log]} fh]} { return ? }
     set log [read $fh]; close $fh
     if {![regexp {Transient iterations = ([0-9]+)} $log -> it] ||
         ![regexp {Transient timepoints = ([0-9]+)} $log -> tp]} { return ? }
-    set cost "$it iterations, $tp time points"
-    if {[regexp {Total analysis time \(seconds\) = ([0-9.]+)} $log -> s]} {
-        set cost "[format %.0f $s] s of CPU, $cost"
+    set cost {}
+    if {[catch {run_cpu $d} us]} {
+        lappend cost "CPU not read"
+    } else {
+        lassign $us u s
+        lappend cost "[format %.0f [expr {$u + $s}]] s of CPU (user [format %.1f $u], system [format %.1f $s])"
     }
-    return $cost
+    if {[regexp {Total analysis time \(seconds\) = ([0-9.]+)} $log -> w]} {
+        lappend cost "[format %.0f $w] s of analysis (wall)"
+    }
+    lappend cost "$it iterations, $tp time points"
+    return [join $cost ", "]
 }
 
 # mean: the mean of a list of numbers. Fails on an empty list.

@@ -406,6 +406,26 @@ proc lstate::loop_cycles {c0 dbits nvote nstep sync pipe} {
     return [list $nins $nstp]
 }
 
+# placement_lines: the loop bench's placement figures from its two runs'
+# figure lists (name value pairs of meas::loop_figures_unpark, notes
+# among them): the insertion run's worst placement error over its last 16
+# cycles as placement_err_ps (row placement), and beside it the step run's
+# over its own last 16 cycles as step_placement_err_ps, a printed figure
+# that no row reads (the step run's lock is judged by its stability alone;
+# its X is the model's). Returns the two "name = number" lines. Fails when
+# either list has no placement_err_ps or it is not a number.
+proc lstate::placement_lines {ins step} {
+    set out {}
+    foreach {run figs name} [list insertion $ins placement_err_ps step $step step_placement_err_ps] {
+        set v {}
+        foreach {n x} $figs { if {$n eq "placement_err_ps"} { set v $x } }
+        if {$v eq {}} { error "lstate::placement_lines: the $run run gives no placement_err_ps" }
+        if {![string is double -strict $v]} { error "lstate::placement_lines: the $run run's placement_err_ps '$v' is not a number" }
+        lappend out "$name = $v"
+    }
+    return $out
+}
+
 proc insert_state {ls} {
     global root
     set fh [open [file join $root rtl sequencer.sv]]; set stext [read $fh]; close $fh

@@ -72,7 +72,10 @@
 #    run, which must all follow the first strobe rise after which the set
 #    path's codes stay put to the run's end (the set path settled), else the
 #    run fails. Printed: placement_err_ps, core_power_mw, the codes and d's
-#    trials of the insertion run; min_pulse_pct the least of both runs,
+#    trials of the insertion run; beside its placement_err_ps the step
+#    run's over its own last 16 cycles, step_placement_err_ps, a printed
+#    figure that no row reads (lstate::placement_lines); min_pulse_pct the
+#    least of both runs,
 #    edge_errors their sum, locked 1 when both runs lock (the lock's
 #    tolerance fine line 1's step of the block table, lsb_table_ps); the
 #    step run must make a coarse step of the strobe's multiplexer, else the
@@ -91,8 +94,9 @@
 # (step 4) with one or two cycles to spare. One run cannot hold both: the
 # insertion run's follower takes its first-lock sum 128 input cycles into
 # tracking, and the step run's X is the model's, not the transistors'.
-# Each run's cost (CPU time, iterations, time points, from the deck's
-# rusage) is a note.
+# Each run's cost (the CPU time of its ngspice process, user and system,
+# blk::run_cpu; ngspice's own analysis time, which is wall time; the
+# iterations and time points of the deck's rusage) is a note.
 # Reads from model_bench.tcl: dir, root, here, vdd, thr, htext, ntext,
 # osdi, run_deck, deck, run_model, fail, note.
 
@@ -131,7 +135,11 @@ proc loop_spawn {sub text} {
     puts $fh $ntext
     puts $fh [join [lrange $lines 1 end] "\n"]
     close $fh
-    exec sh -c "cd '$d' && { ngspice -b run.sp > run.log 2>&1 & echo \$! > pid.txt; wait \$!; echo \$? > rc.tmp; mv rc.tmp rc.txt; }" &
+    # the shell's builtin times, after its wait for ngspice and before mv
+    # runs, gives ngspice's CPU time (user and system) into cpu.txt
+    # (blk::run_cpu)
+    file delete -force [file join $d cpu.txt]
+    exec sh -c "cd '$d' && { ngspice -b run.sp > run.log 2>&1 & echo \$! > pid.txt; wait \$!; echo \$? > rc.tmp; times > cpu.txt; mv rc.tmp rc.txt; }" &
     lappend ::loop_spawned $d
     return $d
 }
@@ -212,8 +220,11 @@ set tran_both [expr {([clock milliseconds] - $t0) / 1000.0}]
 if {[catch {lstate::table_fine_lsb [file join $dir delays.tcl]} lsb_t]} { fail "loop: $lsb_t" }
 if {[catch {loop_read $td $lsb_t} figs]} { fail "loop: insertion run: $figs" }
 if {[catch {loop_read $tds $lsb_t} sfigs]} { fail "loop: step run: $sfigs" }
-note "loop: insertion run $ncyc cycles, [format %.0f $tran_s] s of ngspice, [format %.4f [expr {$ncyc / $tran_s}]] cycles/s (one thread), in $td; step run $ncyc_s cycles, side by side, both done after [format %.0f $tran_both] s, in $tds"
+note "loop: insertion run $ncyc cycles, [format %.0f $tran_s] s of wall, [format %.4f [expr {$ncyc / $tran_s}]] cycles/s of wall (one thread), in $td; step run $ncyc_s cycles, side by side, both done after [format %.0f $tran_both] s of wall, in $tds"
 note "loop: cost of the transistor runs: insertion run [blk::run_cost $td]; step run [blk::run_cost $tds]"
+foreach {n d c} [list insertion $td $ncyc step $tds $ncyc_s] {
+    if {![catch {blk::run_cpu $d} us]} { note "loop: $n run: [format %.1f [expr {([lindex $us 0] + [lindex $us 1]) / $c}]] s of CPU a 4 GHz cycle" }
+}
 set sd [dict create]
 foreach {name value} $sfigs { if {$name ne "note"} { dict set sd $name $value } }
 if {![dict exists $sd strobe_coarse_steps] || [dict get $sd strobe_coarse_steps] < 1} {
@@ -230,9 +241,11 @@ foreach {name value} $figs { if {$name ne "note"} { dict set id $name $value } }
 foreach k {min_pulse_pct edge_errors locked} {
     foreach {n v} [list insertion $id step $sd] { if {![dict exists $v $k]} { fail "loop: the $n run gives no $k" } }
 }
+if {[catch {lstate::placement_lines $figs $sfigs} plines]} { fail "loop: $plines" }
 foreach {name value} $figs {
     switch -- $name {
         note { note "loop: insertion run: $value" }
+        placement_err_ps { foreach line $plines { puts $line } }
         min_pulse_pct { puts "min_pulse_pct = [format %.2f [expr {min($value, [dict get $sd min_pulse_pct])}]]" }
         edge_errors { puts "edge_errors = [expr {$value + [dict get $sd edge_errors]}]" }
         locked { puts "locked = [expr {$value && [dict get $sd locked] ? 1 : 0}]" }

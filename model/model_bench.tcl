@@ -79,9 +79,10 @@ if {$netlist ne {}} { set fh [open $netlist]; set ntext [read $fh]; close $fh }
 if {![info exists env(PDK_ROOT)]} { fail "PDK_ROOT is not set" }
 set osdi [file join $env(PDK_ROOT) asap7 models osdi bsimcmg.osdi]
 if {![file readable $osdi]} { fail "missing kit file $osdi" }
-# the logic as shipped (cold start), make model-rtl
+# the logic as shipped (cold start), built by make test (make model-rtl), read
+# here and by the loop and agree benches, built by none of them
 set vvp [file join $root build rtl loquart_ctrl_cold.vvp]
-if {![file readable $vvp]} { fail "no compiled logic at $vvp (make model-rtl)" }
+if {![file readable $vvp]} { fail "no compiled logic at $vvp: make test builds it before signoff run, make model-rtl alone; this bench does not build it" }
 if {[auto_execok ngspice] eq ""} { fail "ngspice is not installed" }
 
 # run_deck: one ngspice run in folder sub of the run folder: the header, the
@@ -91,7 +92,9 @@ if {[auto_execok ngspice] eq ""} { fail "ngspice is not installed" }
 # the condition was met, and the pause that ngspice reports for it is the
 # only interruption allowed.
 set ::spice_s 0.0
-# deck_s: each run's folder and its wall time (s), in the order run
+set ::spice_cpu 0.0
+# deck_s: each run's folder, its wall time and its CPU time (s; ? where the
+# CPU time was not read), in the order run
 set ::deck_s {}
 proc run_deck {sub text endline {with_kit 1} {stopped 0}} {
     global dir header htext ntext osdi root
@@ -115,11 +118,21 @@ proc run_deck {sub text endline {with_kit 1} {stopped 0}} {
         puts $fh $text
     }
     close $fh
+    # the shell's builtin times, once it has waited for ngspice, gives the
+    # CPU time (user and system) of its children, ngspice alone, into
+    # cpu.txt (blk::run_cpu); the clock here gives the wall time
+    file delete -force [file join $d cpu.txt]
     set t0 [clock milliseconds]
-    set rc [catch {exec sh -c "cd '$d' && ngspice -b run.sp > run.log 2>&1"} err]
+    set rc [catch {exec sh -c "cd '$d' && { ngspice -b run.sp > run.log 2>&1; rc=\$?; times > cpu.txt; exit \$rc; }"} err]
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
     set ::spice_s [expr {$::spice_s + $secs}]
-    lappend ::deck_s $sub [format %.0f $secs]
+    set cpu ?
+    if {![catch {blk::run_cpu $d} us]} {
+        set cpu [expr {[lindex $us 0] + [lindex $us 1]}]
+        set ::spice_cpu [expr {$::spice_cpu + $cpu}]
+        set cpu [format %.0f $cpu]
+    }
+    lappend ::deck_s $sub [format %.0f $secs] $cpu
     set fh [open [file join $d run.log]]; set log [read $fh]; close $fh
     if {$rc} { fail "ngspice failed in $sub (see $d/run.log)" }
     if {[string first $endline $log] < 0} { fail "the run in $sub did not reach its end (see $d/run.log)" }
@@ -301,10 +314,10 @@ puts $fh "# t_logic: the kit's flop DFFHQNx1_ASAP7_75t_R simulated at"
 puts $fh "# the corner, CLK to QN, the mean of rise and fall."
 dict for {k v} $T { puts $fh "$k {$v}" }
 close $fh
-lappend meas_notes "block measurements: [format %.0f $t_meas] s ([format %.0f $t_line] s of them the line deck, $iters_line; $process process, vdd $vdd); table in [file join $dir delays.tcl]"
+lappend meas_notes "block measurements: [format %.0f $t_meas] s of wall ([format %.0f $t_line] s of them the line deck: $iters_line; $process process, vdd $vdd), [format %.0f $::spice_cpu] s of CPU in their ngspice runs; table in [file join $dir delays.tcl]"
 set per_deck {}
-foreach {sub secs} $::deck_s { if {[string match meas/* $sub]} { lappend per_deck "[string range $sub 5 end] $secs s" } }
-lappend meas_notes "block measurements, each deck's ngspice run (wall): [join $per_deck {, }]"
+foreach {sub secs cpu} $::deck_s { if {[string match meas/* $sub]} { lappend per_deck "[string range $sub 5 end] $secs / $cpu s" } }
+lappend meas_notes "block measurements, each deck's ngspice run (wall / CPU of the ngspice process): [join $per_deck {, }]"
 lappend meas_notes "line deck segments, input rise to the next (ps, bands 0..7): [per_band seg_ps]"
 lappend meas_notes "tau (ps, bands 0..7, rise/fall mean): [lmap r [dict get $T tau_r] f [dict get $T tau_f] {format %.2f [expr {($r + $f) / 2.0}]}]"
 lappend meas_notes "landing: mux16's select [dict get $T t_land] ps after its output's rise, fine_land's code [dict get $T t_fland] ps after the fine line's input's rise"
@@ -605,7 +618,7 @@ set flag [expr {[llength $cf] > 0 && ([llength $cff] == 0 || [lindex $cff end] <
 note "below range, 2.0 GHz: cal_fail rises [llength $cf] time(s), the strobe rises [llength $sr] time(s)"
 dict set figs below_range_flag $flag
 
-note "model speed: $cycles_run forwarded cycles in [format %.1f $model_s] s of ngspice, [format %.0f [expr {$cycles_run / $model_s}]] cycles/s (one thread)"
+note "model speed: $cycles_run forwarded cycles in [format %.1f $model_s] s of ngspice (wall), [format %.0f [expr {$cycles_run / $model_s}]] cycles/s (one thread)"
 foreach k {lock_cycles lor_flag_hk_cycles lor_parked_low relock_cycles min_pulse_pct edge_errors below_range_flag} {
     if {[dict exists $figs $k]} { puts "$k = [dict get $figs $k]" }
 }

@@ -1,7 +1,8 @@
 # lockstate.test: tests of the pure procs of model/lockstate.tcl (lstate::):
 # the set position X as rtl/sequencer.sv computes it, the state before the
 # insertion alignment from a cold start's codes, a parameter of the
-# sequencer, the delay table's fine step, and a run's cost from its log.
+# sequencer, the delay table's fine step, a run's cost from its log and the
+# loop bench's placement lines of its two runs.
 #
 #   tclsh tests/lockstate.test        (or tclsh tests/all.tcl)
 #
@@ -179,6 +180,17 @@ test seq-param-3 {the top's N_VOTE, its line with several spaces} -body {
     set fh [open [file join $root rtl loquart_ctrl.sv]]; set t [read $fh]; close $fh
     list [lstate::seq_param $t N_VOTE] [lstate::seq_param "  parameter int     N_VOTE   = 3," N_VOTE]
 } -result {1 3}
+
+test placement-lines-1 {the insertion run's placement as placement_err_ps and the step run's beside it as step_placement_err_ps, each from its own list, notes passed over} -body {
+    lstate::placement_lines {note a settle_cycle 44.00 placement_err_ps 3.092 locked 1} {placement_err_ps 5.890 note b locked 1}
+} -result {{placement_err_ps = 3.092} {step_placement_err_ps = 5.890}}
+test placement-lines-2 {the two runs in the other order of size: each keeps its own figure} -body {
+    lstate::placement_lines {placement_err_ps 5.890} {placement_err_ps 3.092}
+} -result {{placement_err_ps = 5.890} {step_placement_err_ps = 3.092}}
+test placement-lines-3 {a run without a placement, or with one that is not a number, fails} -body {
+    list [catch {lstate::placement_lines {placement_err_ps 3.0} {note x locked 1}} e1] $e1 \
+         [catch {lstate::placement_lines {placement_err_ps ?} {placement_err_ps 3.0}} e2] $e2
+} -result {1 {lstate::placement_lines: the step run gives no placement_err_ps} 1 {lstate::placement_lines: the insertion run's placement_err_ps '?' is not a number}}
 
 file delete -force $work
 cleanupTests

@@ -87,8 +87,9 @@ Cstrobe strobe 0 {10f*cscale}
 .control
 echo "tstop = $&tstop" > agree_stop.txt
 run
-* the run's iterations, time points and CPU time (Total analysis time), for the
-* bench's note of its cost
+* the run's iterations, time points and analysis time (ngspice's Total
+* analysis time, which is wall time), for the bench's note of its cost; the
+* CPU time comes from the ngspice process (blk::run_cpu)
 rusage all
 let tend_ns = time[length(time)-1]*1e9
 wrdata agree_wave.txt v(clk_in) v(strobe) v(xdut.m2_0) v(xdut.m2_1) v(xdut.m2_2) v(xdut.m2_3) v(xdut.f2_0) v(xdut.f2_1) v(xdut.f2_2) v(xdut.f2_3) v(xdut.m1_0) v(xdut.m1_1) v(xdut.m1_2) v(xdut.m1_3) v(xdut.f1_0) v(xdut.f1_1) v(xdut.f1_2) v(xdut.f1_3)

@@ -113,8 +113,9 @@ Cstrobe strobe 0 {10f*cscale}
 .control
 echo "tstop = $&tstop" > loop_stop.txt
 run
-* the run's iterations, time points and CPU time (Total analysis time), for the
-* bench's note of its cost
+* the run's iterations, time points and analysis time (ngspice's Total
+* analysis time, which is wall time), for the bench's note of its cost; the
+* CPU time comes from the ngspice process (blk::run_cpu)
 rusage all
 let tend_ns = time[length(time)-1]*1e9
 wrdata loop_wave.txt v(clk_in) v(strobe) i(vdd) v(xdut.m1_0) v(xdut.m1_1) v(xdut.m1_2) v(xdut.m1_3) v(xdut.f1_0) v(xdut.f1_1) v(xdut.f1_2) v(xdut.f1_3) v(xdut.q0) v(xdut.q1) v(xdut.q2) v(xdut.q3) v(xdut.q4) v(xdut.q5) v(xdut.q6) v(xdut.q7) v(xdut.q8) v(xdut.q9) v(xdut.q10) v(xdut.q11) v(xdut.q12) v(xdut.q13) v(xdut.q14) v(xdut.q15)
