@@ -11,23 +11,37 @@
 #    loquart_ctrl with START_PRESET = 2, RST_STAGES = 0, as the transistor
 #    loop's divider shares rst_n), one build for both runs that follow.
 # 3. The model with that logic, from reset: ncyc0 = 8 cycles (one logic
-#    clock) of T0 = 250 ps, then ncyc1 = 40 (five logic clocks) of
-#    T1 = 1.02 T0 (the +2% period step). The run's length is what the two
-#    figures read: the step's response up to the first turn of the period
-#    path at its new level and the logic clock after it, where the model and
-#    the transistors first part (at tt_0p70V_25C, commit 1e84cdf's blocks,
-#    48 cycles after the step: both codes the same for the first 36 cycles
-#    up to 35, then the model turns down to 34, the transistors go on to
-#    36), and a placement over the last 16 cycles that is settled (the
-#    strobe's placement was the same to 0.01 ps over the last 16 of 32, 40
-#    and 48 cycles). The first 8 + 40 cycles of that 56-cycle run give the
-#    56-cycle run's figures (50.00 and 5.07%); 8 + 32 would end before the
-#    turn and read 0.00%.
+#    clock) of T0 = 250 ps, then nmodel = 320 of T1 = 1.02 T0 (the +2%
+#    period step). The run's length is what the trajectory figure reads: the
+#    period path's response to the step up to its turn at the new level and
+#    one limit cycle there. After the step the period path's code moves one
+#    code a logic clock along the leg of its limit cycle (at tt_0p70V_25C,
+#    commit 509acca's blocks, 40 up to 46, the top at cycle 60 after the
+#    step, down to 41, the bottom at 100, up to 46, the next top at 140: a
+#    limit cycle of 80 cycles), so a window that ends before the top reads
+#    one leg of a ramp (the 8 + 40 cycles of that commit read 0.00%, and 64
+#    cycles after the step 28.57%). mfig::limit_cycle finds, in the model's
+#    codes from the step, the turn of the step's sense (a top, for a longer
+#    period) and the next two turns (a bottom, then a top: the limit cycle
+#    closed at cycle k_end); the bench fails when the model's window holds
+#    no such turn or cycle. The transistor run's window after the step is
+#      ncyc1 = k_end + 1 + margin,   margin = 8 cycles (one logic clock),
+#    the model's own figures are read over the same ncyc0 + ncyc1 cycles
+#    (the model's run is causal, so its first cycles are those of a run of
+#    that length), and the transistors' own codes must show a turn of the
+#    step's sense inside their window (mfig::first_turn), else the bench
+#    fails. The 8 cycles before the step stay: the transistor deck starts
+#    from 0 V (uic), and they put its start-up and the first logic clock's
+#    update (input cycle 4) before the step, as the model, which has no
+#    start-up, has them. The placement is read over the window's last 16
+#    cycles (the strobe's placement was the same to 0.01 ps over the last 16
+#    of 32, 40 and 48 cycles).
 # 4. The corner's whole transistor deck (model/decks/agree_loop.sp: circuits/
 #    dll.sp with the same logic build), the same input from the same reset.
 # 5. Figures (model/modelfig.tcl):
 #    trajectory_err_pct = 100 max_k |A_m(k) - A_t(k)| / (max A_t - min A_t)
-#      over the input cycles k from the step to the end, A(k) the period
+#      over the input cycles k from the step to the end of the window (ncyc1
+#      cycles), A(k) the period
 #      path's code in fine codes (m2 CPC + f2) at input rise k;
 #    placement_err_pct = 100 |P_m - P_t| / P_t, P the strobe's delay after
 #      the input rise, its mean over the last 16 cycles of each run.
@@ -40,7 +54,13 @@ set agree_T0 [expr {1.0 / $agree_f0}]
 set agree_T1 [expr {1.02 * $agree_T0}]
 set agree_ncold 700
 set agree_ncyc0 8
-set agree_ncyc1 40
+# the model's window after the step (cycles): four limit cycles of the tt
+# form, in which its turn and one limit cycle are found
+set agree_nmodel 320
+# cycles of the transistor run's window past the model's closed limit cycle
+set agree_margin 8
+# the step's sense: +1 when the period grows (the code in fine codes rises)
+set agree_dir [expr {$agree_T1 > $agree_T0 ? 1 : -1}]
 set agree_tclk0 350e-12
 set agree_nset 16
 
@@ -74,11 +94,20 @@ set tbeh [file join $adir dll_beh_track.sp]
 if {[catch {exec tclsh [file join $here gen_beh.tcl] [file join $dir delays.tcl] $tbeh $tvvp} err]} { fail "agree: gen_beh: $err" }
 set beh_shipped $beh
 set beh $tbeh
-set tend_step [expr {$agree_tclk0 + $agree_ncyc0 * $agree_T0 + $agree_ncyc1 * $agree_T1}]
-lassign [run_model agree_step $agree_tclk0 [list [list $agree_T0 $agree_ncyc0] [list $agree_T1 $agree_ncyc1]] \
+set tend_step [expr {$agree_tclk0 + $agree_ncyc0 * $agree_T0 + $agree_nmodel * $agree_T1}]
+lassign [run_model agree_step $agree_tclk0 [list [list $agree_T0 $agree_ncyc0] [list $agree_T1 $agree_nmodel]] \
              [expr {$tend_step + 1e-12}]] vm rises_m secs
 set beh $beh_shipped
-set a_m [mfig::code_per_cycle [list mfig::value_at $vm] [lrange $rises_m $agree_ncyc0 end] $p_cpc]
+if {[llength $rises_m] != $agree_ncyc0 + $agree_nmodel} { fail "agree: the model run has [llength $rises_m] input rises, not [expr {$agree_ncyc0 + $agree_nmodel}]" }
+set a_m_all [mfig::code_per_cycle [list mfig::value_at $vm] [lrange $rises_m $agree_ncyc0 end] $p_cpc]
+# the turn at the new level and one limit cycle there, in the model
+if {[catch {mfig::limit_cycle $a_m_all $agree_dir} lc]} { fail "agree: model: $lc" }
+lassign $lc k_turn_m k_end_m
+set agree_ncyc1 [expr {$k_end_m + 1 + $agree_margin}]
+if {$agree_ncyc1 > $agree_nmodel} { fail "agree: the window of $agree_ncyc1 cycles after the step is longer than the model's run of $agree_nmodel" }
+set a_m [lrange $a_m_all 0 [expr {$agree_ncyc1 - 1}]]
+set rises_m [lrange $rises_m 0 [expr {$agree_ncyc0 + $agree_ncyc1 - 1}]]
+note "agree: the model's period path from the step turns at cycle $k_turn_m (code [lindex $a_m_all [expr {$k_turn_m - 1}]] to [lindex $a_m_all $k_turn_m]) and closes one limit cycle at cycle $k_end_m (codes [tcl::mathfunc::min {*}[lrange $a_m_all $k_turn_m $k_end_m]] to [tcl::mathfunc::max {*}[lrange $a_m_all $k_turn_m $k_end_m]]): the window is $agree_ncyc1 cycles after the step ($k_end_m + 1 + $agree_margin), $agree_ncyc0 before it"
 if {[catch {mfig::settled_placement $rises_m [mfig::edges $vm strobe rise] $agree_nset} pl_m]} { fail "agree: model: $pl_m" }
 
 # ---- 4. the transistor deck
@@ -115,8 +144,17 @@ if {[llength $rises_t] != $agree_ncyc0 + $agree_ncyc1} { fail "agree: the transi
 if {[llength $rises_m] != $agree_ncyc0 + $agree_ncyc1} { fail "agree: the model run has [llength $rises_m] input rises, not [expr {$agree_ncyc0 + $agree_ncyc1}]" }
 proc agree_bit_at {w thr name t} { return [expr {[meas::sample_at [dict get $w t] [dict get $w $name] $t] > $thr ? 1 : 0}] }
 set a_t [mfig::code_per_cycle [list agree_bit_at $w $thr] [lrange $rises_t $agree_ncyc0 end] $p_cpc]
+# the transistors' own turn at the new level must lie in the window
+if {[catch {mfig::first_turn $a_t $agree_dir} k_turn_t]} { fail "agree: transistors: $k_turn_t" }
+if {[catch {mfig::limit_cycle $a_t $agree_dir} lc_t]} {
+    note "agree: the transistors' period path turns at cycle $k_turn_t after the step; its limit cycle does not close in the window ($lc_t)"
+} else {
+    note "agree: the transistors' period path turns at cycle $k_turn_t after the step and closes one limit cycle at cycle [lindex $lc_t 1]"
+}
 if {[catch {mfig::settled_placement $rises_t $srise_t $agree_nset} pl_t]} { fail "agree: transistors: $pl_t" }
-note "agree: transistor run [format %.0f $tran_s] s of ngspice for [expr {$agree_ncyc0 + $agree_ncyc1}] cycles ([blk::run_cost $td])"
+set ncyc_t [expr {$agree_ncyc0 + $agree_ncyc1}]
+note "agree: transistor run $ncyc_t cycles ($agree_ncyc0 + $agree_ncyc1), [format %.0f $tran_s] s of wall ([blk::run_cost $td])"
+if {![catch {blk::run_cpu $td} us]} { note "agree: transistor run [format %.1f [expr {([lindex $us 0] + [lindex $us 1]) / $ncyc_t}]] s of CPU a 4 GHz cycle" }
 note "agree: period path code (fine codes) from the step, model: $a_m"
 note "agree: period path code (fine codes) from the step, transistors: $a_t"
 note "agree: settled placement (strobe after input, last $agree_nset cycles): model [format %.2f [expr {$pl_m * 1e12}]] ps, transistors [format %.2f [expr {$pl_t * 1e12}]] ps (T/4 = [format %.2f [expr {$agree_T1 * 0.25e12}]] ps)"

@@ -474,6 +474,61 @@ proc mfig::code_per_cycle {value_of in_rises cpc} {
     return $out
 }
 
+# turns: the turns of a code trajectory a (one code an input cycle, cycle
+# 0 first). A run of equal codes is a level; the change into a level is
+# up (+1) or down (-1); a turn is the first cycle of a level whose change
+# has the other sign than the change into the level before it:
+#   sense +1, a top:    a(k) < a(k - 1) after a rise into the level a(k - 1)
+#   sense -1, a bottom: a(k) > a(k - 1) after a fall into the level a(k - 1)
+# A level that the trajectory starts on has no change into it, so no turn
+# lies at its end. Returns a list of {k sense}, k the first cycle after the
+# extreme. Fails on an empty list or a value that is not an integer.
+proc mfig::turns {a} {
+    if {![llength $a]} { error "mfig::turns: no codes" }
+    foreach x $a { if {![string is integer -strict $x]} { error "mfig::turns: '$x' is not an integer code" } }
+    set out {}
+    set last 0
+    for {set k 1} {$k < [llength $a]} {incr k} {
+        set d [expr {[lindex $a $k] - [lindex $a [expr {$k - 1}]]}]
+        if {$d == 0} continue
+        set sg [expr {$d > 0 ? 1 : -1}]
+        if {$last != 0 && $sg != $last} { lappend out [list $k $last] }
+        set last $sg
+    }
+    return $out
+}
+
+# first_turn: the first turn of sense dir (+1: a top, -1: a bottom) in
+# trajectory a (mfig::turns), its cycle k. Fails when dir is not +1 or -1,
+# when a has no such turn ("no turn in the window"), or on a's own faults.
+proc mfig::first_turn {a dir} {
+    if {$dir ni {1 -1}} { error "mfig::first_turn: direction '$dir' is not +1 or -1" }
+    set ts [turns $a]
+    set i [lsearch -index 1 -exact $ts $dir]
+    if {$i < 0} { error "mfig::first_turn: no turn of sense $dir in the window of [llength $a] cycles" }
+    return [lindex $ts $i 0]
+}
+
+# limit_cycle: in the period path's trajectory a from a period step whose
+# response moves the code in direction dir (+1 for a longer period: the
+# code in fine codes rises), the turn at the new level and one limit cycle
+# there: the first turn of sense dir (k_turn: after a rise, the top), then
+# the next turn of the other sense, then the next of sense dir (k_end: the
+# limit cycle closed). Turns of the other sense before k_turn (the old
+# level's limit cycle, whose leg the step met) are passed over. Returns
+# {k_turn k_end}. Fails as mfig::first_turn does (no turn of sense dir in
+# the window, a wrong dir, a garbled trajectory), and when the limit cycle
+# after the turn does not close in a.
+proc mfig::limit_cycle {a dir} {
+    set k_turn [first_turn $a $dir]
+    set ts [turns $a]
+    set i [lsearch -index 0 -exact $ts $k_turn]
+    set rest [lrange $ts [expr {$i + 1}] end]
+    # turns alternate in sense, so the next two close the cycle
+    if {[llength $rest] < 2} { error "mfig::limit_cycle: the turn at cycle $k_turn has no whole limit cycle after it in the window of [llength $a] cycles" }
+    return [list $k_turn [lindex $rest 1 0]]
+}
+
 # trajectory_err_pct: the largest difference of two code trajectories taken
 # at the same input cycles, as a share of the second's excursion:
 #   err = 100 * max_k |a_model(k) - a_tran(k)| / (max_k a_tran(k) - min_k a_tran(k))
