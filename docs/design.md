@@ -1449,10 +1449,17 @@ the set path follower (D4) takes its first-lock sum 16 tracking updates
   the period path's coarse count unchanged over the window; the fine step
   is fine line 1's of the block table ((code 15 - code 0) / 15,
   lsb_table_ps). Printed: placement_err_ps, core_power_mw, the codes, d's
-  trials and X of the insertion run; min_pulse_pct the least of the two
-  runs, edge_errors their sum, locked 1 when both runs lock; cycles, the
-  two runs' input cycles together. A step run with no coarse step of the
-  strobe's multiplexer fails the bench. Notes give the step run's figures.
+  trials and X of the insertion run; beside placement_err_ps the step
+  run's over its own last 16 cycles, step_placement_err_ps, a figure that
+  no row reads and that gates nothing (the step run's lock is judged by
+  its stability alone, and its X is the model's: lstate::placement_lines);
+  min_pulse_pct the least of the two runs, edge_errors their sum, locked 1
+  when both runs lock; cycles, the two runs' input cycles together. A step
+  run with no coarse step of the strobe's multiplexer fails the bench.
+  Notes give the step run's figures and each run's cost: the CPU time of
+  its ngspice process (user and system, from the run shell's times,
+  blk::run_cpu), ngspice's Total analysis time as wall time, and its
+  iterations and time points.
 
 What the runs leave out: the band search, the half-cell pass and the
 alignments a, c and b (the model's, at the corner); the set path follower's
@@ -1620,8 +1627,10 @@ the logic through d_cosim, one thread each): the loop bench two, side by
 side, of 63 and 51 input cycles at 4 GHz, the agree bench one of 8 + 40.
 Their cost is the device evaluation: 7315 equations, about 3.8 Newton
 iterations a time point at 2 ps steps, 90% of the time in the matrix load
-(the kit's BSIM-CMG through OSDI), about 17 to 25 s of one thread a 4 GHz
-cycle on this machine at a 1-minute load of 6 to 8.
+(the kit's BSIM-CMG through OSDI), about 17 to 25 s of wall of one thread
+a 4 GHz cycle on this machine at a 1-minute load of 6 to 8 (ngspice's
+Total analysis time, a wall time; the CPU time of a run is read from its
+ngspice process, blk::run_cpu, since commit 2e37cbb).
 
 Before (commit 2959f75's tree, `tclsh model/model_bench.tcl loop
 tt_0p70V_25C DIR`, 1-minute load 4.1 at its start and 5.4 to 7.8 during
@@ -1633,9 +1642,9 @@ run on commit 9cdf02b (above).
 
 The option study. A copy of the step run's deck as that bench built it,
 cut to 20 input cycles (`ncyc`), in bare ngspice, one thread, each run under
-`/usr/bin/time -v` with `rusage all` after `run`, two at a time; CPU is
-ngspice's Total analysis time (within 3% of the user time that time
-printed). Edges: every crossing of vdd/2 of the strobe, fo1 and fo2 (and
+`/usr/bin/time -v` with `rusage all` after `run`, two at a time; the CPU
+column is ngspice's Total analysis time, a wall time, which in these runs
+came within 3% of the user time that /usr/bin/time printed. Edges: every crossing of vdd/2 of the strobe, fo1 and fo2 (and
 clk_log, ck_tdc, pd_clk) from the first input edge on, against the
 reference by order; the bar 0.2 ps. Decisions: the detector's early and the
 TDC word q0..q15 at each of the 20 falls of pd_clk, early at both falls of
@@ -1690,7 +1699,8 @@ step run's coarse step down from (9, 0) to (8, 3) at input cycle 28.00,
 settled at 33. Over the whole of both runs every strobe edge after the
 first input edge came within 0.0001 ps of the run before, and the set and
 period codes, the TDC word and early were the same at every input rise.
-Cost: the insertion run 1544 s of CPU, 34636 iterations, 8820 time points;
+Cost (ngspice's Total analysis time, a wall time, which the bench's note
+then gave as CPU): the insertion run 1544 s, 34636 iterations, 8820 time points;
 the step run 1279 s, 28135 iterations, 7174 time points; both side by side
 1545 s of wall; block measurements 345 s; the bench 31.9 minutes of wall.
 The two operating points that uic takes out were 2 x 3739 iterations, 11%
@@ -1699,8 +1709,9 @@ same two runs: an iteration took about 45 ms in this run against about 32
 ms in the run before (its iterations not printed, taken as this run's and
 3739 more in each) and 34 ms in the study, the machine's speed changing
 more than the bench. At 32 ms an iteration the two runs take some 33
-minutes of CPU (37 before), against an aim of 20 for the whole bench: not
-met, and no option studied here reaches it at equal figures.
+minutes of analysis time (37 before; wall, not CPU), against an aim of 20
+for the whole bench: not met, and no option studied here reaches it at
+equal figures.
 
 The same at ss_0p665V_105C (`signoff sim signoff/loquart.toml loop --corner
 ss_0p665V_105C --out DIR` on commit fe3e4d0's tree; 1-minute load 6.0 at
@@ -1710,8 +1721,8 @@ as in the run on commit 9cdf02b; min_pulse_pct 47.40 (the step run's high
 pulse from input cycle 33.29, 118.5 ps) against 47.42 there, 0.05 ps; no
 run of the former deck at ss was made on this tree, so what moved that
 pulse is not known. The step run's coarse step down from (4, 0) to (3, 3)
-at input cycle 28.00, settled at 33, locked. Cost: the insertion run 1280 s
-of CPU, 33998 iterations, 8813 time points; the step run 1078 s, 27572
+at input cycle 28.00, settled at 33, locked. Cost (analysis time, wall, as
+above): the insertion run 1280 s, 33998 iterations, 8813 time points; the step run 1078 s, 27572
 iterations, 7172 time points; both side by side 1282 s of wall; block
 measurements 621 s; the bench 32.5 minutes of wall. ff_0p735V_m20C was not
 run with uic (a 6-cycle copy only: the failure note Loop and agree decks:
@@ -1725,8 +1736,9 @@ at its start, 5.4 to 7.4 during it): trajectory_err_pct
 period path's codes the same in the model and the transistors at every
 input rise from the step (40 up to 44, one code a logic clock), the
 settled placement 57.53 ps in the model and 54.92 ps in the transistors.
-The transistor run: 994 s of CPU, 26902 iterations, 6843 time points, 48
-cycles (20.7 s a cycle); its former operating point, 3815 iterations and
+The transistor run: 994 s of analysis (ngspice's Total analysis time, a
+wall time, given as CPU by the bench's note then), 26902 iterations, 6843
+time points, 48 cycles (20.7 s a cycle); its former operating point, 3815 iterations and
 149 s in a 10 ps copy of the same deck, is 12% of what the run now takes.
 Block measurements 557 s, the bench 26.6 minutes of wall, against an aim of
 12 minutes: not met.
