@@ -222,8 +222,8 @@ if {[catch {loop_read $td $lsb_t} figs]} { fail "loop: insertion run: $figs" }
 if {[catch {loop_read $tds $lsb_t} sfigs]} { fail "loop: step run: $sfigs" }
 note "loop: insertion run $ncyc cycles, [format %.0f $tran_s] s of wall, [format %.4f [expr {$ncyc / $tran_s}]] cycles/s of wall (one thread), in $td; step run $ncyc_s cycles, side by side, both done after [format %.0f $tran_both] s of wall, in $tds"
 note "loop: cost of the transistor runs: insertion run [blk::run_cost $td]; step run [blk::run_cost $tds]"
-foreach {n d c} [list insertion $td $ncyc step $tds $ncyc_s] {
-    if {![catch {blk::run_cpu $d} us]} { note "loop: $n run: [format %.1f [expr {([lindex $us 0] + [lindex $us 1]) / $c}]] s of CPU a 4 GHz cycle" }
+foreach {run_name run_dir run_cyc} [list insertion $td $ncyc step $tds $ncyc_s] {
+    if {![catch {blk::run_cpu $run_dir} run_us]} { note "loop: $run_name run: [format %.1f [expr {([lindex $run_us 0] + [lindex $run_us 1]) / $run_cyc}]] s of CPU a 4 GHz cycle" }
 }
 set sd [dict create]
 foreach {name value} $sfigs { if {$name ne "note"} { dict set sd $name $value } }

@@ -1797,19 +1797,40 @@ with the transistors on the loop's response to a +2% input period step at
   the strobe enabled, so the decimated set path follows on from the state
   the cold start had reached. The same build drives both runs.
 - The runs. From the same reset (released at 300 ps) the input starts at
-  350 ps with 8 cycles of 250 ps (one logic clock), then 40 cycles of 255 ps
-  (the step, five logic clocks: the response up to the period path's first
-  turn at its new level and the logic clock after it, where the two runs
-  first part; model/agree.tcl has the run it was read from). The model runs it with the track preset logic; the
+  350 ps with 8 cycles of 250 ps (one logic clock), then cycles of 255 ps
+  (the step). After the step the period path's code moves one code a
+  logic clock along a leg of its limit cycle, a triangle of five codes
+  and ten logic clocks (80 input cycles) at every corner in the model (on
+  commit 509acca's blocks: at tt_0p70V_25C from 40 up to 46, down to 41, up
+  to 46; at ss_0p665V_105C from 22 up to 28, down to 23, up to 28; at
+  ff_0p735V_m20C from 45 up to 54, down to 49, up to 54); before the step
+  at tt register 10 reads 40 and 45, the same triangle a code lower. A
+  window that ends
+  before the path's top reads one leg of a ramp: the former 8 + 40 cycles
+  read 0.00% at every corner and held no turn. The window now holds the
+  turn at the new level and one limit cycle there. The model runs first,
+  320 cycles after the step; mfig::limit_cycle takes in its codes from the
+  step the first turn of the step's sense (a top, for a longer period;
+  a bottom before it, the old level's, is passed over), the next turn (a
+  bottom) and the next (a top: the limit cycle closed, at cycle k_end), and
+  the bench fails when there is none. The transistor run's window after
+  the step is k_end + 1 + 8 cycles (one logic clock of margin), 149 at tt
+  and ss and 173 at ff on commit 509acca's blocks; the model's figures are
+  read over the same cycles of its run, and the transistors' codes must
+  show a turn of the step's sense inside their window (mfig::first_turn),
+  else the bench fails. The 8 cycles before the step stay: the transistor
+  deck starts from 0 V with uic, and they put its start-up and the first
+  logic clock's update (input cycle 4) before the step, where the model has
+  no start-up. The model runs with the track preset logic; the
   transistor deck (model/decks/agree_loop.sp) is circuits/dll.sp whole, with
   the same logic build, 15 ps input edges through 50 ohm, at 2 ps time steps.
 - trajectory_err_pct: A(k), the period path's code in fine codes
   (m2 CPC + f2, m2 Gray-decoded), read at each input rise k from the step to
-  the end in each run; the figure is 100 max_k |A_model(k) - A_tran(k)|
+  the end of the window in each run; the figure is 100 max_k |A_model(k) - A_tran(k)|
   divided by the transistor trajectory's excursion, max A_tran - min A_tran.
   A transistor trajectory that does not move gives no figure.
 - placement_err_pct: P, the strobe's rise after its input rise, the mean over
-  the last 16 cycles of each run; the figure is 100 |P_model - P_tran| /
+  the last 16 cycles of the window in each run; the figure is 100 |P_model - P_tran| /
   P_tran. The placements themselves are printed as notes.
 
 Both the transistor dll and the model have the park gate, the detector's
