@@ -3,10 +3,13 @@
 * Ports (subcircuit order):
 *   s    input   set pulse (active high) from the set-path pulse_gen
 *   r    input   reset pulse (active high) from the reset-path pulse_gen
-*   rst  input   the IP's reset (active high, not rst_n): holds q low from
-*                power-up until the reset is released, so that the strobe's
-*                first edge after reset is a rise from the first input edge
-*                (a port more than the block table's, for the power-up state)
+*   rst  input   the IP's reset (active high, not rst_n): holds the latch
+*                reset (nq low) from power-up until the reset is released,
+*                so that q is low at the release and the strobe's first edge
+*                after reset is a rise from the first set pulse (a port more
+*                than the block table's, for the power-up state). It does
+*                not block s: a set pulse during reset drives q high for the
+*                pulse's width (see Reset below)
 *   q    output  strobe: rises on a pulse on s, falls on a pulse on r; drives
 *                out_drv
 *   qb   output  complement of q; no block of the dll reads it (only its wire)
@@ -33,6 +36,23 @@
 *   known.md's currents a fin). Its drain is one more nfin 3 on nq, the set
 *   path's rising node: the set/reset match figures below are from before
 *   it and not run again.
+*   A set pulse during reset still sets q: s_d pulls nqb low through its
+*   own nmos (nqb = nor(s_d, nq), Nnqb_ns), whatever nq is, so q rises;
+*   with nq held low, nqb rises again when the pulse ends and q falls. So
+*   while rst is high q follows s (pulses of the set pulse's width, 29 ps
+*   at tt, one a fo1 rise), and at the release q is low, or high only for
+*   a set pulse that is under way then, which is the set edge that the
+*   first edge after reset must be. This is no hazard for the strobe in
+*   the specified operation: every edge after the release is the latch's
+*   normal set and reset, and the runts row covers code steps, start,
+*   band change and stop, not a reset held while the input runs. In the
+*   dll those pulses do reach the pin while rst is high with the forwarded
+*   clock running: the park gate passes them, since the logic's strobe_en
+*   is 1 from reset (rtl/loquart_ctrl.sv); no bench runs the input during
+*   reset (the model and the loop decks release it before the first input
+*   edge). The circuit is left as it is: gating s with rst would put a
+*   series device in the set path, whose delay is matched to the reset
+*   path's.
 * Sizes:
 *   NOR nmos nfin 3, series pmos nfin 5: nq and nqb rise through two pmos in
 *     series; 5 fins keep the set time of the latch core (s_d rise to nq at

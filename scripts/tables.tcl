@@ -69,6 +69,13 @@ foreach line [split $table "\n"] {
     lassign [dict get $about2row $first] name figure stretch
     set bench [lindex [split $figure .] 0]
     set status [string trim [lindex $cells end]]
+    # a row whose figure is the behavioural model's (its about ends with
+    # "(model)", as the limits file marks it) is met in the model, not on
+    # the schematic, whatever signoff's table calls the figure's source
+    if {[regexp {\(model\)$} $first] && [string match "met on the schematic*" $status]} {
+        set status "met in the model[string range $status [string length {met on the schematic}] end]"
+        set cells [lreplace $cells end end " $status "]
+    }
     set esc [lmap c [lrange $cells 1 end] {string map [list "|" "\\|"] [string trim $c]}]
     lappend out "| $name: [string map [list "|" "\\|"] $first] | $bench | [join $esc { | }] |"
     if {![string match -nocase "met*" $status]} {

@@ -7,7 +7,7 @@
 * (blk::line_segments cuts the run into its eight segments, blk::line_delays
 * states each equation).
 *
-* One operating point, then eight segments, one a band, each timed by the
+* A power-up from 0 V, then eight segments, one a band, each timed by the
 * circuit's own edges (a sequencer of XSPICE gates in the sources section,
 * the bench's stimulus, not a part of the IP): a segment's input pulse rises
 * lead after the band steps and falls when tap t6 has risen (so its width is
@@ -46,6 +46,8 @@
 * every corner; a run that reaches it has not finished its segments and fails.
 .param lead=40p
 .param tmax=12n
+* tgo: the sequencer's start, after the power-up from 0 V (uic) has settled
+.param tgo=300p
 * sources
 * one supply
 Vdd vdd 0 {vdd}
@@ -80,8 +82,8 @@ aone d_one seq_one
 azero d_zero seq_zero
 aclk d_zero d_zero d_start d_t6 d_clk d_clkb seq_sr
 * started rises with the first input pulse, fstarted with the first rise of
-* fine line 1's output after it (the fine lines' outputs settle through a
-* short pulse in the first 80 ps after the operating point); the counters
+* fine line 1's output after it (so that no edge of the fine lines'
+* outputs in the power-up before tgo is counted); the counters
 * count the falls of busy and of fbusy from then on
 astarted d_zero d_zero d_clk d_zero d_started NULL seq_sr
 afo1s [d_fo1 d_started] d_fo1s seq_and
@@ -153,10 +155,9 @@ Cw_f2d_0 f2d_0 vss {0.15f*wire_scale*cscale}
 Cw_f2d_1 f2d_1 vss {0.15f*wire_scale*cscale}
 Cw_f2d_2 f2d_2 vss {0.15f*wire_scale*cscale}
 Cw_f2d_3 f2d_3 vss {0.15f*wire_scale*cscale}
-* go: the sequencer's start, 100 ps after the operating point (it holds the
-* sequencer still through the pseudo-transient operating point and the
-* settling after it)
-Vgo go 0 pwl(0 0 90p 0 100p {vdd})
+* go: the sequencer's start, tgo into the run (it holds the sequencer still
+* through the power-up, see the analysis section)
+Vgo go 0 pwl(0 0 {tgo-10p} 0 {tgo} {vdd})
 * device under test
 * receiver, the coarse line's cdc and its first ten cells (every cell
 * enabled: the figures read cdc_out, t8 and t9, and t9's load is cell 10,
@@ -399,31 +400,26 @@ Nh1_p vdd ckh1 vdd vdd pmos_lvt l=20n nfin=50
 * analysis
 * ngspice runs this deck at its largest step throughout, so the step sets both
 * the run time and the delays' error (docs/failures/bench_time_step.md); 1.5 ps
-* and reltol 3e-3, vntol 1e-5 (docs/failures/model_bench_time.md)
+* and reltol 3e-3, vntol 1e-5 (docs/failures/model_bench_time.md).
+* uic: no operating point. The transient starts from 0 V at every node
+* with the supply at vdd and powers the blocks up itself (as the loop and
+* agree decks do), and the sequencer starts at tgo, when every node has
+* come to its powered level (the input low). The pseudo-transient
+* operating point that this deck had before (optran 0 0 0 2p 300p 200p)
+* was not the transient's start: its Initial Transient Solution gave vdd
+* at half its value (0.35 V at tt_0p70V_25C, 0.3325 V at ss_0p665V_105C)
+* with the line's nodes within a few uV of 0, so the run powered up from
+* there in its first 100 ps (docs/failures/model_line_first_segment.md).
 .option method=trap klu reltol=3e-3 vntol=1e-5
-.tran 1.5p {tmax}
+.tran 1.5p {tmax} uic
 * measures
-* The operating point: optran 0 0 0, the pseudo-transient alone, 300 ps at
-* 2 ps steps with a 200 ps supply ramp. With optran 1 1 1 the direct
-* iteration, gmin stepping and source stepping all failed at tt_0p70V_25C
-* before the pseudo-transient found the point (about 65 s of the deck's
-* 400 s on commit 62c340a); at ff_0p735V_m20C the pseudo-transient of 200
-* ps at 4 ps steps had failed with a singular matrix at fine line 2's
-* switched-load nodes (docs/failures/model_line_op_ff.md), at 1 ps steps it
-* found the point at tt_0p70V_25C, ss_0p665V_105C and ff_0p735V_m20C, and
-* at 2 ps steps the same point: every table entry of the line deck within
-* 0.001 ps of the 1 ps steps' at the three corners, the operating point
-* 10.2 / 10.6 s of CPU in place of 15.3 / 16.8 s at ff / ss (bare ngspice,
-* commit 9eba792's deck; segment 0 reads fine line 2 at code 8 on the
-* first edge after the point, which moved by 0.708 ps between two ways of
-* finding it: docs/failures/model_line_op_ff.md). The run stops when
+* The run stops when
 * seq_done rises (all eight segments done: 0.3 V, under half of every
 * corner's vdd); the bench fails a run that did not stop so.
 * only the vectors written below are kept (each time point stores no
 * other node; docs/failures/model_bench_time.md)
 .save v(clk_pad) v(clk_rx) v(cdc_out) v(t8) v(t9) v(ck_tdc) v(mo1) v(mo2) v(fo1) v(fo2) v(clk_rx2) v(ckh0) v(ckh1) v(b0) v(b1) v(b2) v(seq_done) v(f1_0) v(f1_1) v(f1_2) v(f1_3) v(f2_0) v(f2_1) v(f2_2) v(f2_3)
 .control
-optran 0 0 0 2p 300p 200p
 stop when v(seq_done) > 0.3
 run
 wrdata line_wave.txt v(clk_pad) v(clk_rx) v(cdc_out) v(t8) v(t9) v(ck_tdc) v(mo1) v(mo2) v(fo1) v(fo2) v(clk_rx2) v(ckh0) v(ckh1) v(b0) v(b1) v(b2) v(seq_done) v(f1_0) v(f1_1) v(f1_2) v(f1_3) v(f2_0) v(f2_1) v(f2_2) v(f2_3)

@@ -190,10 +190,10 @@ run). Only the targets that draw a plot install gnuplot.
 ## Not built yet
 
 Everything open is on signoff/pending, which CI prints, each with its reason
-and best figure: lock and placement at the slow and fast corners (the set
-path follower carries the period path's limit cycle to the strobe; the
-insertion measurement's circuits are not in the dll); the multiplexer timing rule at the slow corner and
-with doubled wires; the agree bench's trajectory row (the model's and the
+and best figure (lock and placement are met at every corner, and the
+insertion measurement's circuits, the park gate, the detector's selects and
+the strobe feedback path, are in the dll): the multiplexer timing rule at
+the slow corner and with doubled wires; the agree bench's trajectory row (the model's and the
 transistors' bang-bang trajectories part by a code); the duty, ripple, noise
 and flow benches; the cell benches' run time against their aim; the
 planted faults of the later milestones. Milestone 4's third tap multiplexer
