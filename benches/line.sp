@@ -123,6 +123,7 @@ Xline clk_rx t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vdd vdd vdd 
 * mux 1 on tap 8 (sel7), mux 2 on tap 9 (sel8), the Gray selects 0100 and
 * 1100 of the deck before.
 .include circuits/tap_dummy.sp
+.include circuits/mux16_path.sp
 Xd1 t1 vdd vss saff_dload
 Xd2 t2 vdd vss saff_dload
 Xd3 t3 vdd vss saff_dload

@@ -53,6 +53,11 @@ Xd_clog clog_src clk_log vdd_drv vss bench_drv
 Xd_code code_src code_new vdd_drv vss bench_drv
 
 * device under test
+* mux16 is a level (mux16_land and mux16_path, with the leaf cells mux_sec and
+* land_lat from the header): included here
+.include circuits/mux16.sp
+.include circuits/mux16_land.sp
+.include circuits/mux16_path.sp
 Xmux code_lo tap1 code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
 + code_new code_lo code_lo code_lo clk_log rst_n mo fen frc vdd vss mux16
 Xfl code_new code_lo code_new code_lo fo_n1 fo_n2 fen frc fl0 fl1 fl2 fl3 flb0 flb1 flb2 flb3 vdd vss fine_land

@@ -115,6 +115,9 @@
 .include $ROOT/circuits/tap_dummy.sp
 .include $ROOT/circuits/strobe_fb.sp
 .include $ROOT/circuits/fo2_dummy.sp
+.include $ROOT/circuits/mux16.sp
+.include $ROOT/circuits/mux16_land.sp
+.include $ROOT/circuits/mux16_path.sp
 
 .subckt dll clk_in clk_hk rst_n strobe locked lor cal_fail
 + reg_we reg_addr0 reg_addr1 reg_addr2 reg_addr3

@@ -62,7 +62,13 @@
 *   output inverter 3n/4p: drives out_drv's first stage (5n/6p, 11 fins)
 *     with the edges of the latch's own q inverter (3n/4p), which drove it
 *     alone before.
-*   every net carries the estimated wire load.
+*   every net carries the estimated wire load, the stack middles of the
+*     NOR (nor_m) and of the NAND (nand_m) too. The table below was taken
+*     before those two (0.15 fF each); with them, `make park
+*     CORNER=tt_0p70V_25C` (bare ngspice, tt at 25 C) gives q->out
+*     10.77 / 9.53 ps against 10.87 / 9.54 ps, shortest high 40.26%
+*     against 40.22%, hold margin 17.70 ps as before, no cut pulse and
+*     22 / 19 passed / parked as before; the other rows were not run again.
 * Simulated: cell bench benches/park_gate.sp with scripts/park_post.tcl in
 * bare ngspice, every row behind `tclsh scripts/header.tcl C DIR temp=T
 * cells=park_gate,out_drv` (at the corner's own temperature the header that
@@ -131,5 +137,7 @@ Cw_s1 s1 vss {0.15f*wire_scale*cscale}
 Cw_s2 s2 vss {0.15f*wire_scale*cscale}
 Cw_en_r en_r vss {0.15f*wire_scale*cscale}
 Cw_out_b out_b vss {0.15f*wire_scale*cscale}
+Cw_nor_m nor_m vss {0.15f*wire_scale*cscale}
+Cw_nand_m nand_m vss {0.15f*wire_scale*cscale}
 Cw_out out vss {0.15f*wire_scale*cscale}
 .ends park_gate

@@ -67,7 +67,15 @@
 *     of its own, and the loop bench's transistor run at ff_0p735V_m20C
 *     stopped at 1.015 ns with "Timestep too small"
 *     (docs/failures/loop_ff_timestep_fb.md). The figures above were
-*     taken before these two loads (0.15 fF each), not again after.
+*     taken before these two loads (0.15 fF each), not again after. The
+*     input NANDs' stack middles na_m and nb_m carry the same wire since;
+*     benches/fb_sel.sp at tt_0p70V_25C (`make bare BENCH=fb_sel`, 25 C),
+*     data less clock from the select inputs to the detector's pins, the
+*     median over the run: -0.125 / -0.132 / -0.121 ps in alignments a / c
+*     / d against -0.136 / -0.145 / -0.129 ps without them (the tree
+*     before, the same bench), and each detector's decision flips at the
+*     same step (data 1.81 ps after the clock at the select inputs, the
+*     mean of the last early and the first late step) both times.
 * Simulated: benches/fb_sel.sp in bare ngspice behind `tclsh
 * scripts/header.tcl C DIR` (three copies of the detector behind its two
 * selects, each in one alignment, each select input from a two-inverter stand-in
@@ -105,6 +113,8 @@ Ndum_p vdd dum vdd vdd pmos_lvt l=20n nfin=1
 Cw_s_b s_b vss {0.15f*wire_scale*cscale}
 Cw_na na vss {0.15f*wire_scale*cscale}
 Cw_nb nb vss {0.15f*wire_scale*cscale}
+Cw_na_m na_m vss {0.15f*wire_scale*cscale}
+Cw_nb_m nb_m vss {0.15f*wire_scale*cscale}
 Cw_out out vss {0.15f*wire_scale*cscale}
 Cw_out_m1 out_m1 vss {0.15f*wire_scale*cscale}
 Cw_out_m2 out_m2 vss {0.15f*wire_scale*cscale}

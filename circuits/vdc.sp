@@ -99,14 +99,16 @@
 *     joins p to a falling h2 only once h2 has come down to p's level:
 *     with h2 high p rests a threshold below it (0.49 V against 0.69 V,
 *     scratch run at tt, band 0), so the load is seen on less of the fall
-*   inv1 3n/3p, inv2 10n/12p: fanout about 4 and 5 into the 108 fins of
-*     clock-pin gate in the dll (18 saff, nmos 3 + pmos 3 fins each); in
+*   inv1 3n/3p, inv2 10n/12p: fanout about 3.7 and 4.5 into the 100 fins
+*     of gate that ck_tdc carries in the dll (circuits/dll.sp: the clock
+*     pins of the 16 TDC saff, nmos 3 + pmos 3 fins each, and the input a
+*     of the detector's clock select, pd_sel, nmos 2 + pmos 2); in
 *     to out with hb = 0 into the TDC 23.993 ps rising, 25.218 ps falling
 *     at tt, against cdc into the first coarse cell 24.202 and 25.401 ps
 *     (model bench, tt_0p70V_25C, as above, whose stand-ins are 102 fins
 *     and whose cdc carried a dummy of 102 fins too): vdc 0.21 and 0.18 ps
-*     ahead of cdc.  cdc's dummy is now 108 fins, as the dll's load; the
-*     model bench's stand-ins were not changed with it (not run again)
+*     ahead of cdc.  cdc's dummy is now nmos 50 + pmos 50 fins, the dll's
+*     load on ck_tdc; these figures were not run again with it
 *
 * Devices: 26.
 .subckt vdc in out hb b0 b1 b2 vdd vss

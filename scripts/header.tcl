@@ -70,10 +70,10 @@ set proc_upper [string toupper [dict get $c process]]
 set models [file join $::env(PDK_ROOT) asap7 models ngspice 7nm_${proc_upper}.pm]
 set osdi   [file join $::env(PDK_ROOT) asap7 models osdi bsimcmg.osdi]
 foreach f [list $models $osdi] { if {![file readable $f]} { fail "missing kit file $f" } }
-# Leaf cells only: the levels (coarse_line, tdc, dll, strobe_fb and the
-# dummy loads) are .included by the
+# Leaf cells only: the levels (coarse_line, tdc, dll, strobe_fb, mux16 with
+# mux16_land and mux16_path, and the dummy loads) are .included by the
 # decks themselves, as in a sign-off run.
-set levels {coarse_line tdc dll strobe_fb tap_dummy fo1_dummy fo2_dummy}
+set levels {coarse_line tdc dll strobe_fb mux16 mux16_land mux16_path tap_dummy fo1_dummy fo2_dummy}
 set cells {}
 foreach f [lsort [glob -nocomplain [file join $root circuits *.sp]]] {
     if {[file rootname [file tail $f]] ni $levels} { lappend cells $f }

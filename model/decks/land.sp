@@ -81,6 +81,9 @@ Xfl mo fo fq0 fq1 fq2 fq3 fqb0 fqb1 fqb2 fqb3 fo_n1 fo_n2 vdd vss fine_line
 * circuits (fo2_dummy) and the detector's data select (input a, s = 0, b at
 * rest low), whose output drives a saff's d pin on the receiver's clock
 .include @ROOT@/circuits/fo2_dummy.sp
+.include @ROOT@/circuits/mux16.sp
+.include @ROOT@/circuits/mux16_land.sp
+.include @ROOT@/circuits/mux16_path.sp
 Xfo_load fo vdd vss fo2_dummy
 Xsel_d fo vss vss sd vss vdd vss pd_sel
 Xsaff_load sd tap sq sq_b vdd vss saff

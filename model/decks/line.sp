@@ -174,6 +174,7 @@ Vgo go 0 pwl(0 0 {tgo-10p} 0 {tgo} {vdd})
 * their inputs reach (the loads section)
 Xrx clk_pad clk_rx vdd vss rx
 .include @ROOT@/circuits/tap_dummy.sp
+.include @ROOT@/circuits/mux16_path.sp
 Xcdc clk_rx cdc_out vdd vss cdc
 Xcell1 cdc_out t1 vdd b0 b1 b2 vdd vss coarse_cell
 Xcell2 t1 t2 vdd b0 b1 b2 vdd vss coarse_cell

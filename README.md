@@ -177,7 +177,7 @@ run). Only the targets that draw a plot install gnuplot.
 
 | folder | what |
 |---|---|
-| circuits/ | one leaf block a file (rx, cdc, vdc, coarse_cell, saff (and saff_dload, the load of its d pin for benches that read no flop), mux16 with its data path (mux16_path, with the sections mux_sec) and its landing (mux16_land, with the landing latches land_lat), fine_land, fine_line, pulse_gen, sr_latch, out_drv, tspc_div8, park_gate, pd_sel, logic_drv, logic_drv_heavy) and the levels coarse_line, tdc, strobe_fb, the dummy loads and dll |
+| circuits/ | one block a file: the leaf blocks (rx, cdc, vdc, coarse_cell, saff (and saff_dload, the load of its d pin for benches that read no flop), the multiplexer's sections mux_sec and landing latches land_lat, fine_land, fine_line, pulse_gen, sr_latch, out_drv, tspc_div8, park_gate, pd_sel, logic_drv, logic_drv_heavy) and the levels mux16 with its data path mux16_path and its landing mux16_land, coarse_line, tdc, strobe_fb, the dummy loads and dll |
 | rtl/ | the logic in SystemVerilog, one module a file, its d_cosim bit map and its README with the register map |
 | benches/ | ngspice decks: line, fine, mux, div (in the sign-off configuration), park_gate (make park), logic_drv (make bare BENCH=logic_drv) and mux_guard (mux16's guard of a stopped output: make bare BENCH=mux_guard CORNER=...) |
 | model/ | the behavioural model bench and, in its agree and loop modes (model/agree.tcl, model/loopstart.tcl, with model/lockstate.tcl), the agree and loop benches: block decks, the two transistor loop decks, their arithmetic, the model's generator and its figures |
