@@ -401,6 +401,35 @@ At 4 GHz, typical corner, the band search's rule (most cells, at most 16)
 would take band 0 (250 / 15.75 = 15.9 cells), which leaves the set path no
 room on the 16-cell line; the preset is band 1, 13 cells a period.
 
+## Both ends of the temperature range
+
+Each process corner runs at -20 and 105 C wherever a row asks for both ends
+(the line, fine and mux rows), and every block deck of the model, loop and
+agree benches converges at both ends of every corner (the model bench run
+whole at tt_0p70V_25C -20 and 105 C, ss_0p665V_105C -20 C and
+ff_0p735V_m20C 105 C besides the corners' own ends; the dff deck needed a
+power-up start for it: docs/failures/model_dff_cold_op.md). The hot end
+is the slower at every process corner, in every band: tau of the line
+bench (`signoff sim signoff/loquart.toml line -j 1`, every corner at both
+ends, the tree of commit 565e3bc, wire_scale 1), ps, bands 0 to 7:
+
+| corner, temperature | b0 | b1 | b2 | b3 | b4 | b5 | b6 | b7 |
+|---|---|---|---|---|---|---|---|---|
+| tt_0p70V_25C, -20 C | 15.253 | 18.494 | 19.736 | 23.060 | 23.684 | 27.058 | 28.242 | 31.637 |
+| tt_0p70V_25C, 105 C | 17.033 | 21.035 | 22.552 | 26.692 | 27.581 | 31.805 | 33.258 | 37.466 |
+| ss_0p665V_105C, -20 C | 19.702 | 24.019 | 25.453 | 29.870 | 29.842 | 34.313 | 35.686 | 40.114 |
+| ss_0p665V_105C, 105 C | 21.943 | 27.261 | 29.079 | 34.579 | 34.763 | 40.365 | 42.116 | 47.675 |
+| ff_0p735V_m20C, -20 C | 12.338 | 14.864 | 15.970 | 18.569 | 19.639 | 22.276 | 23.360 | 26.028 |
+| ff_0p735V_m20C, 105 C | 13.763 | 16.852 | 18.179 | 21.384 | 22.749 | 26.031 | 27.302 | 30.573 |
+
+tau at 105 C is 1.12 to 1.18 times tau at -20 C at tt, 1.11 to 1.19 at ss
+and 1.12 to 1.18 at ff (band 0 the least, band 7 the most), so at 0.665 V the slow
+corner has no temperature inversion in these cells: ss_0p665V_105C at 105 C
+is the slowest point and ff_0p735V_m20C at -20 C the fastest, as the
+corners take them. The kit's regular-threshold flop of the logic is slower
+hot too (clock to QN 60.16 / 58.41 ps at ss -20 C against 62.98 / 63.46 ps
+at 105 C: the failure note above).
+
 ## Fine line: LSB and coverage
 
 Four binary-weighted switched loads on two inverter nodes that switch in
@@ -961,7 +990,9 @@ agree, loop) measures its own blocks at its corner, and no bench takes a
 figure from another's run or keeps one for another.
 
 - The line deck (model/decks/line.sp): the eight bands in one transient
-  after one operating point (the pseudo-transient alone). It builds
+  after a power-up from 0 V (uic, the sequencer started at 300 ps; the
+  pseudo-transient operating point of before was not the transient's
+  start: docs/failures/model_line_first_segment.md). It builds
   only the blocks whose edges its figures read, each with what it drives in
   circuits/dll.sp: the receiver, cdc and cells 1 to 10 (t10 with
   tap_dummy, taps t11..t16 held at vss at the TDC's d pins and the
@@ -1046,7 +1077,9 @@ figure from another's run or keeps one for another.
   logic is synthesised to; its extracted netlist in the kit's
   asap7sc7p5t_28_R.sp, taken in by blk::kit_cell) simulated at the corner's
   supply, process and temperature, clock and data through logic_drv, QN
-  into a logic_drv: the mean of CLK to QN rise and fall.
+  into a logic_drv: the mean of CLK to QN rise and fall. It starts from a
+  supply power-up with no operating point (uic), which the cell has not in
+  ngspice at -20 C at tt and ss (docs/failures/model_dff_cold_op.md).
 
 The equations are in model/blockmeas.tcl, with known-answer tests in
 tests/model.test. The table is the run folder's delays.tcl; model/gen_beh.tcl
