@@ -61,7 +61,12 @@
 *                   52.37 and 52.33 ps
 * errors 0 at every corner, both decks: about a fifth less CPU time, over
 * the aim of 1 minute a run at that load (cell_bench_time in
-* signoff/pending).
+* signoff/pending). Those runs loaded clk_log with 16 fins, twice the
+* dll's; with the dll's 8 (commit dc7371c, `signoff sim
+* signoff/loquart.toml div --corner C`, one run at a time, 1-minute load
+* 5 to 6 on the 8 cores), delay_3g_ps and delay_5g_ps 66.28 / 65.92 ps at
+* tt, 90.92 / 90.84 at ss and 51.15 / 51.11 at ff, errors 0, 50, 45 and
+* 51 s of CPU.
 
 * parameters
 .param fin=3e9 duty=0.5 stop=0 tmax=3p

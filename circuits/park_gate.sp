@@ -65,7 +65,8 @@
 *   every net carries the estimated wire load, the stack middles of the
 *     NOR (nor_m) and of the NAND (nand_m) too. The table below was taken
 *     before those two (0.15 fF each); with them, `make park
-*     CORNER=tt_0p70V_25C` (bare ngspice, tt at 25 C) gives q->out
+*     CORNER=tt_0p70V_25C` (bare ngspice, tt at 25 C, commit 565e3bc
+*     against 509acca) gives q->out
 *     10.77 / 9.53 ps against 10.87 / 9.54 ps, shortest high 40.26%
 *     against 40.22%, hold margin 17.70 ps as before, no cut pulse and
 *     22 / 19 passed / parked as before; the other rows were not run again.

@@ -72,8 +72,8 @@
 *     benches/fb_sel.sp at tt_0p70V_25C (`make bare BENCH=fb_sel`, 25 C),
 *     data less clock from the select inputs to the detector's pins, the
 *     median over the run: -0.125 / -0.132 / -0.121 ps in alignments a / c
-*     / d against -0.136 / -0.145 / -0.129 ps without them (the tree
-*     before, the same bench), and each detector's decision flips at the
+*     / d against -0.136 / -0.145 / -0.129 ps without them (commit
+*     565e3bc against 509acca), and each detector's decision flips at the
 *     same step (data 1.81 ps after the clock at the select inputs, the
 *     mean of the last early and the first late step) both times.
 * Simulated: benches/fb_sel.sp in bare ngspice behind `tclsh

@@ -6,10 +6,11 @@
 *   rst_n  input   asynchronous reset, active low: while 0, every stage is
 *                  cleared and out is low
 *   out    output  clk_log = clk / 8, 50% duty (each stage toggles); drives the
-*                  clk_log pins of the four landing cells in the dll (mux16 and
-*                  fine_land of both paths: an inverter 1n/1p and a nor input
-*                  1n/1p each, 16 fins of gate) and the logic's clock, read
-*                  through an adc_bridge that loads nothing
+*                  clk_log pins of the two multiplexers in the dll (mux16's
+*                  landing cell mux16_land on each path: an inverter 1n/1p
+*                  and a nor input 1n/1p each, 8 fins of gate; fine_land has
+*                  no clk_log pin) and the logic's clock, read through an
+*                  adc_bridge that loads nothing
 *   vdd    supply
 *   vss    supply
 *
@@ -69,15 +70,19 @@
 *     of drive, from the saturation currents per fin at ss (29.8 n, 24.9 p
 *     uA), taking a series stack of k as 1/k: 29.8 / 8.3 = 3.6 and
 *     49.8 / 9.9 = 5.0
-*   output inverter 2n/2p into the four landing cells' clk_log pins, 16 fins
-*     of gate (fanout 4)
-*   Delay, clk_rx to clk_log, at the dll's load of 16 fins (div bench,
+*   output inverter 2n/2p into the two multiplexers' clk_log pins, 8 fins
+*     of gate (fanout 2): sized when the load was taken as 16 fins, and
+*     kept (the logic's clock, whose delay the model takes from the div
+*     deck at the corner)
+*   Delay, clk_rx to clk_log, at the dll's load of 8 fins (div bench,
 *     delay_3g_ps and delay_5g_ps: each clk_log rise from the clk_rx rise
 *     before it, the median over the run; `signoff sim signoff/loquart.toml
-*     div --corner C`):
-*       tt_0p70V_25C    67.84 ps at 3.0 GHz, 67.74 ps at 5.0 GHz
-*       ss_0p665V_105C  93.22 ps, 93.12 ps
-*       ff_0p735V_m20C  52.37 ps, 52.33 ps
+*     div --corner C`, commit dc7371c, errors 0 at each):
+*       tt_0p70V_25C    66.28 ps at 3.0 GHz, 65.92 ps at 5.0 GHz
+*       ss_0p665V_105C  90.92 ps, 90.84 ps
+*       ff_0p735V_m20C  51.15 ps, 51.11 ps
+*     (at the 16 fins that the div bench loaded before, commit 62c340a's
+*     deck: 67.84 / 67.74, 93.22 / 93.12 and 52.37 / 52.33 ps)
 *     read at the step of those runs (2 ps at most)
 *     The former figures, at 4 GHz into a kit flop's clock (4 fins of
 *     gate, a load that clk_log does not carry in the dll): 64.9 ps at
