@@ -70,6 +70,11 @@
 *     10.77 / 9.53 ps against 10.87 / 9.54 ps, shortest high 40.26%
 *     against 40.22%, hold margin 17.70 ps as before, no cut pulse and
 *     22 / 19 passed / parked as before; the other rows were not run again.
+*     In the model bench at tt_0p70V_25C (`signoff sim signoff/loquart.toml
+*     model`, commit fd8c4d6 against d98b6b6, with pd_sel's new wire too)
+*     the strobe deck's t_set moved by -0.060 ps and t_fb_r (through this
+*     gate's replica in strobe_fb) by -0.075 ps, the rest of the strobe
+*     path by at most 0.024 ps.
 * Simulated: cell bench benches/park_gate.sp with scripts/park_post.tcl in
 * bare ngspice, every row behind `tclsh scripts/header.tcl C DIR temp=T
 * cells=park_gate,out_drv` (at the corner's own temperature the header that

@@ -75,7 +75,11 @@
 *     / d against -0.136 / -0.145 / -0.129 ps without them (commit
 *     565e3bc against 509acca), and each detector's decision flips at the
 *     same step (data 1.81 ps after the clock at the select inputs, the
-*     mean of the last early and the first late step) both times.
+*     mean of the last early and the first late step) both times. In the
+*     model bench at tt_0p70V_25C (commit fd8c4d6 against d98b6b6, with
+*     park_gate's new wire too) the pd deck's decision offset stayed
+*     1.052 ps and fine line 1's code 15 (whose output drives the clock
+*     select's b) moved by +0.088 / +0.085 ps rising / falling.
 * Simulated: benches/fb_sel.sp in bare ngspice behind `tclsh
 * scripts/header.tcl C DIR` (three copies of the detector behind its two
 * selects, each in one alignment, each select input from a two-inverter stand-in

@@ -405,10 +405,14 @@ room on the 16-cell line; the preset is band 1, 13 cells a period.
 
 Each process corner runs at -20 and 105 C wherever a row asks for both ends
 (the line, fine and mux rows), and every block deck of the model, loop and
-agree benches converges at both ends of every corner (the model bench run
-whole at tt_0p70V_25C -20 and 105 C, ss_0p665V_105C -20 C and
-ff_0p735V_m20C 105 C besides the corners' own ends; the dff deck needed a
-power-up start for it: docs/failures/model_dff_cold_op.md). The hot end
+agree benches converges at both ends of every corner: `signoff sim
+signoff/loquart.toml model --corner C --at temp=T` ran whole, every deck
+to its end and every row of the model met, at tt_0p70V_25C -20 and 105 C
+(commit dc7371c), ss_0p665V_105C -20 C and ff_0p735V_m20C 105 C (commit
+fd8c4d6), and at the corners' own ends (fd8c4d6 at tt and ss, dc7371c at
+ff); the dff deck needed a power-up start for it
+(docs/failures/model_dff_cold_op.md), and the line deck starts from one
+too (docs/failures/model_line_first_segment.md). The hot end
 is the slower at every process corner, in every band: tau of the line
 bench (`signoff sim signoff/loquart.toml line -j 1`, every corner at both
 ends, the tree of commit 565e3bc, wire_scale 1), ps, bands 0 to 7:
