@@ -93,18 +93,23 @@ RTL_PFLAGS := $(foreach p,$(RTL_PARAMS),-Ploquart_ctrl.$(p))
 # with START_PRESET = 2 into TRACK_VVP, from the state given by BAND,
 # M1_PRESET, F1_PRESET, M2_PRESET, F_PRESET, CPC, NT_PRESET, ACAL_PRESET, ACAL8_PRESET
 # and XOFF_PRESET (all given on
-# the command line by the bench); RST_STAGES = 0 as in make rtl.
+# the command line by the bench); RST_STAGES = 0 as in make rtl. Q_PRESET and
+# QCODE_PRESET (decimal): the TDC word and its period code that the loop
+# bench's step run starts the synchroniser and the rule's copy of the word
+# from (0 and 0, the agree bench's: cleared from reset).
 M1_PRESET ?= 0
 F1_PRESET ?= 0
 NT_PRESET ?= 0
 ACAL_PRESET ?= -1
 ACAL8_PRESET ?= -1
 XOFF_PRESET ?= 0
+Q_PRESET ?= 0
+QCODE_PRESET ?= 0
 TRACK_VVP ?= $(RTL_BUILD)/loquart_ctrl_track.vvp
 TRACK_PARAMS := START_PRESET=2 BAND=$(BAND) M1_PRESET=$(M1_PRESET) F1_PRESET=$(F1_PRESET) \
                 M2_PRESET=$(M2_PRESET) F_PRESET=$(F_PRESET) CPC=$(CPC) NT_PRESET=$(NT_PRESET) \
                 ACAL_PRESET=$(ACAL_PRESET) ACAL8_PRESET=$(ACAL8_PRESET) XOFF_PRESET=$(XOFF_PRESET) \
-                RST_STAGES=0
+                Q_PRESET=$(Q_PRESET) QCODE_PRESET=$(QCODE_PRESET) RST_STAGES=0
 track-rtl: $(RTL_SRC)
 	@mkdir -p $(dir $(TRACK_VVP))
 	$(IVERILOG) -g2012 -Wall -s loquart_ctrl $(foreach p,$(TRACK_PARAMS),-Ploquart_ctrl.$(p)) -o $(TRACK_VVP) $(RTL_SRC)

@@ -33,9 +33,14 @@
 #       The loop bench's step run start from lock_state's STATE (below).
 #   lstate::loop_cycles C0 DBITS NVOTE NSTEP SYNC PIPE
 #       The loop bench's two run lengths (below).
+#   lstate::tdc_code WORD, lstate::model_word V, lstate::rule_bits,
+#   lstate::word_check
+#       The step run's TDC word: its period code, the model's word, the
+#       rule's bits and the transistors' words against it (below).
 #   track_build TAG STATE
 #       make track-rtl with STATE's codes (the track preset, START_PRESET 2,
-#       RST_STAGES 0), into build/rtl/TAG_<run folder, lower case>: ngspice
+#       RST_STAGES 0; STATE's qword and qcode, when it has them, as
+#       Q_PRESET and QCODE_PRESET), into build/rtl/TAG_<run folder, lower case>: ngspice
 #       reads d_cosim's sim_args in lower case
 #       (docs/failures/cosim_path_case.md). Returns the vvp's path.
 #   dll_with_logic VVP SUBDIR
@@ -373,6 +378,82 @@ proc lstate::step_start {s} {
     return $s
 }
 
+# tdc_code: the period code that rtl/period_encode.sv gives for a TDC word
+# (an integer, bit k the level of tap t(k+1)): the bubble filter
+#   w[k] = maj(q[k-1], q[k], q[k+1]), w[0] = q[0] q[1], w[15] = q[14] q[15]
+# then code = k + 1 for the lowest k with w[k] = 1 and (k = 15 or w[k+1] =
+# 0), 0 when w holds no 1. Fails on a word outside 0..65535.
+proc lstate::tdc_code {word} {
+    if {![string is integer -strict $word] || $word < 0 || $word > 65535} { error "lstate::tdc_code: word '$word' is not an integer in 0..65535" }
+    for {set k 0} {$k < 16} {incr k} { set q($k) [expr {($word >> $k) & 1}] }
+    set w(0) [expr {$q(0) & $q(1)}]
+    set w(15) [expr {$q(14) & $q(15)}]
+    for {set k 1} {$k < 15} {incr k} {
+        set w($k) [expr {($q([expr {$k-1}]) & $q($k)) | ($q($k) & $q([expr {$k+1}])) | ($q([expr {$k-1}]) & $q([expr {$k+1}]))}]
+    }
+    for {set k 0} {$k < 16} {incr k} {
+        if {$w($k) && ($k == 15 || !$w([expr {$k+1}]))} { return [expr {$k + 1}] }
+    }
+    return 0
+}
+
+# model_word: the TDC word that the model's logic read at the last n rises
+# of clk_log in dump v (q0..q15, each the level just before the rise, 1 ps
+# earlier). Returns {word words}: the last rise's word and the n words,
+# oldest first. Fails with fewer than n rises or an unknown bit.
+proc lstate::model_word {v {n 8}} {
+    set r [mfig::edges $v clk_log rise]
+    if {[llength $r] < $n} { error "lstate::model_word: [llength $r] rises of clk_log in the dump, fewer than $n" }
+    set words {}
+    foreach t [lrange $r end-[expr {$n - 1}] end] {
+        set x 0
+        for {set k 0} {$k < 16} {incr k} {
+            set b [mfig::value_at $v q$k [expr {$t - 1e-12}]]
+            if {$b ni {0 1}} { error "lstate::model_word: q$k is '$b' before the clk_log rise at [format %.3f [expr {$t * 1e9}]] ns" }
+            incr x [expr {$b << $k}]
+        }
+        lappend words $x
+    }
+    return [list [lindex $words end] $words]
+}
+
+# rule_bits: the two bits of the TDC word that the multiplexer rule
+# (rtl/mux_rule.sv, OWN_EDGE 1) reads for a step of dm coarse codes with
+# the word's period code P (tdc_code) and LAND_CELLS land:
+#   k_old = P - 1 - land, k_new = k_old + dm
+# Returns {k_old k_new}. Fails when either lies outside 0..15 (the rule
+# then holds the step) or P is 0.
+proc lstate::rule_bits {word land dm} {
+    set p [tdc_code $word]
+    if {$p == 0} { error "lstate::rule_bits: the word [format 0x%04x $word] gives no period code" }
+    set ko [expr {$p - 1 - $land}]
+    set kn [expr {$ko + $dm}]
+    if {$ko < 0 || $ko > 15 || $kn < 0 || $kn > 15} { error "lstate::rule_bits: the rule's bits $ko and $kn of the word [format 0x%04x $word] (period code $p) lie outside 0..15" }
+    return [list $ko $kn]
+}
+
+# word_check: the step run's preset word pword against the words twords
+# that the transistors' TDC showed at the logic clocks that the preset
+# stands for: at the rule's two bits (rule_bits of pword, land, dm) each
+# word of twords must read what pword reads, since the rule judged the
+# step on pword. Returns a list of messages, one a word that differs there
+# (empty: all agree).
+proc lstate::word_check {pword land dm twords} {
+    lassign [rule_bits $pword $land $dm] ko kn
+    set out {}
+    set i 0
+    foreach tw $twords {
+        if {![string is integer -strict $tw] || $tw < 0 || $tw > 65535} { error "lstate::word_check: word '$tw' is not an integer in 0..65535" }
+        foreach k [list $ko $kn] {
+            if {(($tw >> $k) & 1) != (($pword >> $k) & 1)} {
+                lappend out "word $i [format 0x%04x $tw] reads [expr {($tw >> $k) & 1}] at bit $k where the preset [format 0x%04x $pword] reads [expr {($pword >> $k) & 1}]"
+            }
+        }
+        incr i
+    }
+    return $out
+}
+
 # loop_cycles: the input cycles of the loop bench's two transistor runs
 # (model/loopstart.tcl, step 4) from the logic's parameters: the first logic
 # clock at input cycle c0, a logic clock of 8 input cycles, d's dbits bits
@@ -381,8 +462,10 @@ proc lstate::step_start {s} {
 # of sync logic clocks from reset (the rule reads the TDC word q_s, which
 # rtl/period_encode.sv shows two clk edges after its sample and holds at 0
 # from reset: a select change waits, rule_wait, until q_s holds a sample
-# taken after reset; once it does, no step of one cell waits: LAND_CELLS 2
-# with 8 to 15 cells a period, rtl/mux_rule.sv); a code reaches the strobe
+# taken after reset, sync 2; once it does, no step of one cell waits:
+# LAND_CELLS 2 with 8 to 15 cells a period, rtl/mux_rule.sv; sync 0 when
+# the track preset starts the synchroniser, the rule's copy of the word and
+# the follower's first stage filled, loquart_ctrl's Q_PRESET); a code reaches the strobe
 # lag = 5 input rises late (meas::unpark_settle); pipe logic clocks from a
 # decision to its code (the logic's registered stage: X is taken one edge
 # after d ends, rtl/calc_x.sv, and a tracking step one edge after the update
@@ -465,10 +548,12 @@ proc track_build {tag s} {
                     M1_PRESET=[dict get $s m1] F1_PRESET=[dict get $s f1] \
                     M2_PRESET=[dict get $s m2] F_PRESET=[dict get $s f2] CPC=[dict get $s cpc] \
                     NT_PRESET=[dict get $s nt] ACAL_PRESET=[dict get $s acal] \
-                    ACAL8_PRESET=[dict get $s acal8] XOFF_PRESET=[dict get $s xoff] 2>@1} err]} {
+                    ACAL8_PRESET=[dict get $s acal8] XOFF_PRESET=[dict get $s xoff] \
+                    Q_PRESET=[expr {[dict exists $s qword] ? [dict get $s qword] : 0}] \
+                    QCODE_PRESET=[expr {[dict exists $s qcode] ? [dict get $s qcode] : 0}] 2>@1} err]} {
         fail "track preset build: $err"
     }
-    note "track preset ($tag): band [dict get $s b], set path m1 [dict get $s m1] f1 [dict get $s f1], period path m2 [dict get $s m2] f2 [dict get $s f2], CPC [dict get $s cpc], nt [dict get $s nt], A [dict get $s acal], follower 8 A_cal [dict get $s acal8] and e [dict get $s xoff]"
+    note "track preset ($tag): band [dict get $s b], set path m1 [dict get $s m1] f1 [dict get $s f1], period path m2 [dict get $s m2] f2 [dict get $s f2], CPC [dict get $s cpc], nt [dict get $s nt], A [dict get $s acal], follower 8 A_cal [dict get $s acal8] and e [dict get $s xoff][expr {[dict exists $s qword] ? [format {, TDC word 0x%04x (period code %d) filling the synchroniser} [dict get $s qword] [dict get $s qcode]] : {}}]"
     return $tvvp
 }
 

@@ -107,7 +107,11 @@ set loop_dbits 2
 set loop_dshift -1
 set loop_c0 4
 set loop_nstep 1
-set loop_sync 2
+# the multiplexer rule's wait from reset in the step run: none, since its
+# track preset starts period_encode's synchroniser, the rule's copy of the
+# TDC word and the follower's first stage filled with the model's word
+# (loquart_ctrl's Q_PRESET, step 3); 2 logic clocks with them cleared
+set loop_sync 0
 # logic clocks from a decision to its code: X one edge after d ends
 # (rtl/calc_x.sv), a tracking step one edge after its update (rtl/step_cand.sv)
 set loop_pipe 1
@@ -183,8 +187,39 @@ proc loop_read {td lsb} {
     return [meas::loop_figures_unpark $w $codes $park $tstop $vdd $lsb]
 }
 
+# loop_words: the TDC words q0..q15 that the transistors' logic read in
+# run folder td at its first n logic clocks: the first clock is the one
+# whose flop raises strobe_en (its first rise through vdd/2 after the first
+# input rise), the others 8 input periods apart; each word is the levels a
+# quarter input period before that clock's rise (the time of strobe_en's
+# rise less its driver's delay, well within the quarter). Returns the words.
+proc loop_words {td n} {
+    global vdd
+    set names {clk_in strobe i_core m1_0 m1_1 m1_2 m1_3 f1_0 f1_1 f1_2 f1_3}
+    for {set k 0} {$k < 16} {incr k} { lappend names q_$k }
+    set w [meas::read_wrdata [file join $td loop_wave.txt] $names]
+    set park [meas::read_wrdata [file join $td loop_park.txt] {strobe_en pd_dsel}]
+    set thr [expr {$vdd / 2.0}]
+    set in_r [meas::crossings [dict get $w t] [dict get $w clk_in] $thr rise]
+    set T [meas::period $in_r]
+    set en_r [lmap x [meas::crossings [dict get $park t] [dict get $park strobe_en] $thr rise] {expr {$x >= [lindex $in_r 0] ? $x : [continue]}}]
+    if {[llength $en_r] == 0} { error "strobe_en does not rise after the first input rise" }
+    set words {}
+    for {set i 0} {$i < $n} {incr i} {
+        set tx [expr {[lindex $en_r 0] - $T / 4.0 + 8 * $i * $T}]
+        set x 0
+        for {set k 0} {$k < 16} {incr k} {
+            if {[meas::sample_at [dict get $w t] [dict get $w q_$k] $tx] > $thr} { incr x [expr {1 << $k}] }
+        }
+        lappend words $x
+    }
+    return $words
+}
+
 # ---- 1. the model's state at this corner before its insertion alignment
 source [file join $here lockstate.tcl]
+# the model's TDC word (the logic's inputs q0..q15), for the step run's preset
+for {set k 0} {$k < 16} {incr k} { lappend vcd_nodes d_q$k }
 set ls [lock_state $loop_ncold $loop_T0]
 set st [insert_state $ls]
 # the expected crossing; within 2 codes of a fine end, one cell over
@@ -197,12 +232,22 @@ dict set st m1 $m1_s
 set tvvp [insert_build loop $st $loop_dbits $centre]
 set dll_loop [dll_with_logic $tvvp loop]
 if {[catch {lstate::step_start $ls} ss]} { fail "loop: step start: $ss" }
+# the step run's TDC word: the model's at its last clk_log rise, which the
+# track preset fills the synchroniser and the rule's copy with (Q_PRESET);
+# the rule's two bits for the step down must lie in the word (rule_bits)
+set fh [open [file join $root rtl loquart_ctrl.sv]]; set ctext [read $fh]; close $fh
+if {[catch {lstate::seq_param $ctext LAND_CELLS} land]} { fail "loop: $land" }
+if {[catch {lstate::model_word $::lock_wave} mw]} { fail "loop: $mw" }
+lassign $mw qword qwords
+if {[catch {lstate::rule_bits $qword $land [expr {[dict get $ss m_end] - [dict get $ss m1]}]} qbits]} { fail "loop: step run's TDC word: $qbits" }
+dict set ss qword $qword
+dict set ss qcode [lstate::tdc_code $qword]
+note "loop: the model's TDC word at its last 8 logic clocks: [join [lmap x $qwords {format 0x%04x $x}] {, }]; the step run starts from [format 0x%04x $qword] (period code [dict get $ss qcode]), the rule's bits [join $qbits { and }] for the step down"
 set svvp [track_build loopstep $ss]
 set dll_step [dll_with_logic $svvp loopstep]
 note "loop: step run from the set path at ([dict get $ss m1], [dict get $ss f1]) with the follower's e = [dict get $ss xoff] and 8 A_cal = [dict get $ss acal8] against A = [dict get $ss acal]: its first update steps down to ([dict get $ss m_end], [dict get $ss f_end]) (the model's X ([dict get $ls m1], [dict get $ls f1]))"
 
 # ---- 4. the two transistor runs, side by side
-set fh [open [file join $root rtl loquart_ctrl.sv]]; set ctext [read $fh]; close $fh
 if {[catch {lstate::seq_param $ctext N_VOTE} nvote]} { fail "loop: $nvote" }
 if {[catch {lstate::loop_cycles $loop_c0 $loop_dbits $nvote $loop_nstep $loop_sync $loop_pipe} ncs]} { fail "loop: $ncs" }
 lassign $ncs ncyc ncyc_s
@@ -253,4 +298,12 @@ foreach {name value} $figs {
     }
 }
 puts "cycles = [expr {$ncyc + $ncyc_s}]"
+# the step run's rule judged the step on the preset word: the transistors'
+# TDC must show the same at the rule's two bits at the first two logic
+# clocks (the samples that the preset stands in for), else the bench fails
+# (after its figures, which then are no pass)
+if {[catch {loop_words $tds 2} twords]} { fail "loop: step run's TDC words: $twords" }
+if {[catch {lstate::word_check $qword $land [expr {[dict get $ss m_end] - [dict get $ss m1]}] $twords} wmis]} { fail "loop: step run's TDC words: $wmis" }
+note "loop: step run: the transistors' TDC words at the first two logic clocks: [join [lmap x $twords {format 0x%04x $x}] {, }] against the preset [format 0x%04x $qword]"
+if {[llength $wmis]} { fail "loop: step run: the preset TDC word is not the transistors' at the rule's bits: [join $wmis {; }]" }
 exit 0

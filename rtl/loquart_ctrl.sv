@@ -72,6 +72,15 @@
 //                  (the A history; -1: from M2_PRESET, F_PRESET and CPC)
 //   ACAL8_PRESET, XOFF_PRESET  the set path follower's first-lock sum (-1:
 //                  8 ACAL_PRESET) and its steps since (registers 6, 7, 15)
+//   Q_PRESET, QCODE_PRESET  the track preset's TDC word and its period code
+//                  (START_PRESET = 2 only): a word other than 0 starts
+//                  period_encode's synchroniser and the rule's copy of the
+//                  word filled with it (period_encode, FILL_RST) and the set
+//                  path follower's first stage from the preset's history
+//                  (set_follower, TP_FILL), so that the multiplexer rule
+//                  does not wait from reset and a step asked at the first
+//                  update is made at the second logic clock (the loop
+//                  bench's step run); 0: cleared from reset, as shipped
 //   MC_PRESET, FC_PRESET, PH_PRESET, DPER_PRESET, DBITS  the insertion
 //                  preset's c result, period in half cells, d's edge and the
 //                  bits that d searches (START_PRESET = 3 only; M1_PRESET is
@@ -123,6 +132,8 @@ module loquart_ctrl #(
     parameter int          ACAL_PRESET  = -1,
     parameter int          ACAL8_PRESET = -1,
     parameter int          XOFF_PRESET  = 0,
+    parameter logic [15:0] Q_PRESET     = 16'd0,
+    parameter int          QCODE_PRESET = 0,
     parameter int          MC_PRESET    = 0,
     parameter int          FC_PRESET    = 8,
     parameter int          PH_PRESET    = 0,
@@ -143,6 +154,9 @@ module loquart_ctrl #(
         end
         if (BAND < 0 || BAND > 7 || HB < 0 || HB > 1) begin : g_bad_band
             $error("loquart_ctrl: BAND must lie in 0..7 and HB in 0..1, got %0d, %0d", BAND, HB);
+        end
+        if ((START_PRESET != 2 && (Q_PRESET != 16'd0 || QCODE_PRESET != 0)) || QCODE_PRESET < 0 || QCODE_PRESET > 16) begin : g_bad_q
+            $error("loquart_ctrl: Q_PRESET and QCODE_PRESET are the track preset's (START_PRESET 2), QCODE_PRESET in 0..16, got %0d, %0d", Q_PRESET, QCODE_PRESET);
         end
     endgenerate
 
@@ -179,7 +193,12 @@ module loquart_ctrl #(
     logic        q_valid;
     logic [4:0]  code_now, period_code;
 
-    period_encode u_period_encode (
+    localparam logic QFILL = (START_PRESET == 2) && (Q_PRESET != 16'd0);
+    period_encode #(
+        .FILL_RST (QFILL ? 1 : 0),
+        .Q_RST    (QFILL ? Q_PRESET : 16'd0),
+        .CODE_RST (QFILL ? QCODE_PRESET : 0)
+    ) u_period_encode (
         .clk      (clk_log),
         .rst_n    (rst_v[3]),
         .q_raw    (q),
@@ -378,6 +397,8 @@ module loquart_ctrl #(
                 .TP_ACAL    (START_PRESET == 2 ? ACAL_PRESET : -1),
                 .TP_ACAL8   (START_PRESET == 2 ? ACAL8_PRESET : -1),
                 .TP_XOFF    (START_PRESET == 2 ? XOFF_PRESET : 0),
+                .TP_Q       (QFILL ? Q_PRESET : 16'd0),
+                .TP_QCODE   (QFILL ? QCODE_PRESET : 0),
                 .TP_MC      (START_PRESET == 3 ? MC_PRESET : 0),
                 .TP_FC      (START_PRESET == 3 ? FC_PRESET : 8),
                 .TP_PH      (START_PRESET == 3 ? PH_PRESET : 0),

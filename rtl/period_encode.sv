@@ -33,6 +33,16 @@
 //   q_s (combinational, for the sequencer: a band or hb change made at edge e
 //   is read at edge e+3); code follows q_s by one more edge (a flop, for the
 //   pins and the registers). q_valid rises after the second edge after reset.
+//   With FILL_RST = 1 (a track preset of the loop bench, loquart_ctrl's
+//   Q_PRESET; never the shipped logic) reset leaves both synchroniser flops
+//   at Q_RST, the word that the locked state's TDC showed, code at CODE_RST
+//   (its period code) and q_valid at 1, as though the synchroniser had been
+//   filled long before: the first edge after reset then shows Q_RST, and q_s
+//   holds a sample taken after reset from the second edge on.
+//
+// Parameters
+//   FILL_RST     0 (shipped): reset clears the flops; 1: the filled start above
+//   Q_RST, CODE_RST  that start's word and period code (FILL_RST = 1 only)
 //
 // Ports
 //   clk          input   logic clock (clk_log, the input clock divided by 8)
@@ -42,7 +52,11 @@
 //   q_valid      output  1 once q_s holds a sample taken after reset
 //   code_now[4:0] output period code of q_s (combinational)
 //   code[4:0]    output  period code, registered
-module period_encode (
+module period_encode #(
+    parameter int          FILL_RST = 0,
+    parameter logic [15:0] Q_RST    = 16'd0,
+    parameter int          CODE_RST = 0
+) (
     input  wire         clk,
     input  wire         rst_n,
     input  wire  [15:0] q_raw,
@@ -75,11 +89,11 @@ module period_encode (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            q_meta  <= 16'd0;
-            q_s     <= 16'd0;
-            fill    <= 2'd0;
-            q_valid <= 1'b0;
-            code    <= 5'd0;
+            q_meta  <= Q_RST;
+            q_s     <= Q_RST;
+            fill    <= (FILL_RST != 0) ? 2'd2 : 2'd0;
+            q_valid <= (FILL_RST != 0);
+            code    <= 5'(CODE_RST);
         end else begin
             q_meta  <= q_raw;
             q_s     <= q_meta;

@@ -226,7 +226,10 @@
 //               TP_M2 * TP_CPC + TP_F2), the follower's first-lock sum at
 //               2 TP_ACAL8 (TP_ACAL8 is 8 A_cal as registers 15 and 6 read
 //               it, half the sum of 16 A; -1: 8 TP_A) and its steps since at
-//               TP_XOFF (register 7), so that the set path follows from there: the start of
+//               TP_XOFF (register 7), and with TP_Q other than 0 the rule's
+//               copy of the TDC word (q_r, code_r) at TP_Q and TP_QCODE and
+//               the follower's first stage filled (set_follower, TP_FILL;
+//               0 and 0: cleared as shipped; loquart_ctrl's Q_PRESET), so that the set path follows from there: the start of
 //               the agree bench, whose model and transistor runs both begin in
 //               the state a cold start of the model reached. Not a start of
 //               the product: the calibration's codes are those of another run.
@@ -304,6 +307,8 @@ module sequencer #(
     parameter int TP_ACAL    = -1,
     parameter int TP_ACAL8   = -1,
     parameter int TP_XOFF    = 0,
+    parameter logic [15:0] TP_Q = 16'd0,
+    parameter int TP_QCODE   = 0,
     parameter int TP_MC      = 0,
     parameter int TP_FC      = 8,
     parameter int TP_PH      = 0,
@@ -482,8 +487,8 @@ module sequencer #(
     logic [4:0]  code_r;
     always_ff @(posedge clk or negedge rst_b_n) begin
         if (!rst_b_n) begin
-            q_r    <= 16'd0;
-            code_r <= 5'd0;
+            q_r    <= TP_Q;
+            code_r <= 5'(TP_QCODE);
         end else begin
             q_r    <= q_s;
             code_r <= code_now;
@@ -530,7 +535,8 @@ module sequencer #(
         .TRACK_PRESET (TRACK_PRESET),
         .TP_A         (TP_A),
         .TP_ACAL8     (TP_A8),
-        .TP_XOFF      (TP_XOFF)
+        .TP_XOFF      (TP_XOFF),
+        .TP_FILL      ((TP_Q != 16'd0) ? 1 : 0)
     ) u_follower (
         .clk      (clk),
         .rst_n    (rst_u_n),

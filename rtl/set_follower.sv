@@ -61,6 +61,15 @@
 //                 preset (sequencer.sv, TRACK_PRESET): history at TP_A, the
 //                 first-lock sum taken, 8 A_cal = TP_ACAL8, e = TP_XOFF
 //   TP_A, TP_ACAL8, TP_XOFF  that state (0..255, 0..2047, -128..127)
+//   TP_FILL       1 (TRACK_PRESET 1 only; the loop bench's step run): the
+//                 pipeline's first stage starts filled from that state,
+//                 dsum_r = W TP_A - S_cal (what the first edge writes there
+//                 anyway) and ok_d = 01, prod_r cleared: the first edge
+//                 forms prod_r from that dsum_r and only then does ok_d[1]
+//                 let a step be asked, so that a step that the state asks
+//                 is asked at the first edge and made at the second;
+//                 0 (shipped): dsum_r and ok_d cleared, the first ask two
+//                 edges later
 //
 // Ports
 //   clk, rst_n   input   clk_log and its synchronised reset
@@ -83,7 +92,8 @@ module set_follower #(
     parameter int TRACK_PRESET = 0,
     parameter int TP_A         = 0,
     parameter int TP_ACAL8     = 0,
-    parameter int TP_XOFF      = 0
+    parameter int TP_XOFF      = 0,
+    parameter int TP_FILL      = 0
 ) (
     input  wire        clk,
     input  wire        rst_n,
@@ -191,13 +201,14 @@ module set_follower #(
         if (!rst_n) begin
             s_cal    <= (TRACK_PRESET == 1) ? SW'(TP_ACAL8 << (WIN_LOG2 - 3)) : '0;
             a_cal_ok <= (TRACK_PRESET == 1);
-            ok_d     <= 2'b00;
+            ok_d     <= (TRACK_PRESET == 1 && TP_FILL != 0) ? 2'b01 : 2'b00;
             trk_n    <= (TRACK_PRESET == 1) ? 6'(W) : 6'd0;
             x_off    <= (TRACK_PRESET == 1) ? 8'(TP_XOFF) : 8'sd0;
             thr_hi   <= t_of((TRACK_PRESET == 1) ? 8'(TP_XOFF) : 8'sd0, DW'(TH));
             thr_mid  <= t_of((TRACK_PRESET == 1) ? 8'(TP_XOFF) : 8'sd0, '0);
             thr_lo   <= t_of((TRACK_PRESET == 1) ? 8'(TP_XOFF) : 8'sd0, -DW'(TH));
-            dsum_r   <= '0;
+            dsum_r   <= (TRACK_PRESET == 1 && TP_FILL != 0)
+                        ? DW'(W * TP_A) - DW'(TP_ACAL8 << (WIN_LOG2 - 3)) : '0;
             prod_r   <= '0;
         end else begin
             x_off   <= x_next;
