@@ -38,21 +38,31 @@
 #    path's codes and nt as the registers read them) with the set path at
 #    (m_s, 0), one fine step short of an underflow, and the follower's steps
 #    since its first lock at e = 1 against a first-lock sum that its
-#    present sum matches to 2 (8 A_cal = 8 A + 1): from its first update
-#    (the first logic clock, when strobe_en rises) it asks a step down,
-#    which the multiplexer rule holds for SYNC updates (below) and which
-#    carries into m1: (m_s - 1, CPC - 1), within CPC / 2 codes of the
-#    model's X.
+#    present sum matches to 2 (8 A_cal = 8 A + 1), and the TDC word that
+#    the model's logic read at its last clk_log rise (lstate::model_word)
+#    in period_encode's two synchroniser flops and the rule's copy of the
+#    word, with the follower's first stage filled (Q_PRESET, QCODE_PRESET:
+#    loquart_ctrl's track preset; the agree bench builds it with 0, cleared
+#    as shipped): at its first update (the first logic clock, when
+#    strobe_en rises) it asks a step down, which the multiplexer rule,
+#    reading the preset word, lets through at the next logic clock and
+#    which carries into m1: (m_s - 1, CPC - 1), within CPC / 2 codes of
+#    the model's X. The rule's two bits for that step must lie in the word
+#    (lstate::rule_bits), and after the runs the transistors' TDC must read
+#    the same at them at the first two logic clocks (lstate::word_check),
+#    the samples that the preset stands in for, else the bench fails.
 # 4. The corner's whole transistor deck (model/decks/loop.sp) with each
 #    logic, 4 GHz from reset, for a length that follows the logic
 #    (lstate::loop_cycles, model/lockstate.tcl): the first logic clock at
 #    input cycle C0 = 4 (the divider's first rise after reset), a logic
 #    clock of 8 input cycles, a
 #    search step of 1 + N_VOTE logic clocks (rtl/loquart_ctrl.sv's
-#    N_VOTE), the multiplexer rule's wait from reset (SYNC = 2 logic
-#    clocks: the rule reads the TDC word through period_encode's two
-#    synchroniser flops, 0 from reset; after that no step of one cell
-#    waits: rtl/mux_rule.sv, LAND_CELLS 2 with 8 to 15 cells a period), the
+#    N_VOTE), the multiplexer rule's wait from reset (SYNC = 0 logic
+#    clocks: the step run's preset fills the synchroniser and the rule's
+#    copy of the word, step 3; cleared from reset it would be 2, since the
+#    rule reads the TDC word through period_encode's two synchroniser
+#    flops; after that no step of one cell waits: rtl/mux_rule.sv,
+#    LAND_CELLS 2 with 8 to 15 cells a period), the
 #    strobe's lag of 5 input rises behind a code (meas::unpark_settle),
 #    PIPE = 1 logic clock from a decision to its code (X one edge after d
 #    ends, rtl/calc_x.sv; a tracking step one edge after its update,
@@ -63,10 +73,10 @@
 #        the settled rise came 0.5 to 1.3 cycles after the unpark) + 16 + 1
 #        = 63;
 #      step run: C0 + 8 (SYNC + NSTEP - 1 + PIPE) (the last step's update,
-#        NSTEP = 1; the first try at the first update held by the rule) + 5
-#        + 16 + 2 = 51 (with the logic's registered stage the run of this
-#        form at tt_0p70V_25C settled at input cycle 33, on the first cycle
-#        of the window that 51 cycles leave).
+#        NSTEP = 1, made one logic clock after it) + 5 + 16 + 2 = 35 (51
+#        with the synchroniser cleared: the run of that form at
+#        tt_0p70V_25C made its step at input cycle 28 and settled at 33, on
+#        the first cycle of the window that 51 cycles leave).
 # 5. Figures: meas::loop_figures_unpark (scripts/meas.tcl) for each run:
 #    counted from the unpark; the window is the last 16 input cycles of the
 #    run, which must all follow the first strobe rise after which the set
@@ -90,7 +100,7 @@
 # over it (rows runts_transistors and edges_transistors), and the lock
 # reached and held from preset codes one fine step short of it (rows
 # lock_tt and lock_corners), read over 16 cycles after it has settled
-# (input cycle 33, the window from 34). Both lengths are the logic's own
+# (its step at input cycle 12 by loop_cycles' count). Both lengths are the logic's own
 # (step 4) with one or two cycles to spare. One run cannot hold both: the
 # insertion run's follower takes its first-lock sum 128 input cycles into
 # tracking, and the step run's X is the model's, not the transistors'.

@@ -1,8 +1,10 @@
 # lockstate.test: tests of the pure procs of model/lockstate.tcl (lstate::):
 # the set position X as rtl/sequencer.sv computes it, the state before the
 # insertion alignment from a cold start's codes, a parameter of the
-# sequencer, the delay table's fine step, a run's cost from its log and the
-# loop bench's placement lines of its two runs.
+# sequencer, the delay table's fine step, a run's cost from its log, the
+# loop bench's placement lines of its two runs and its step run's TDC word
+# (its period code, the model's word, the rule's bits and the check of the
+# transistors' words).
 #
 #   tclsh tests/lockstate.test        (or tclsh tests/all.tcl)
 #
@@ -176,6 +178,54 @@ test loop-cycles-2 {DBITS 3 adds 16, N_VOTE 3 doubles the search's clocks, two s
 test loop-cycles-3 {a count that is not a positive integer fails} -body {
     list [catch {lstate::loop_cycles 4 0 1 1 2 1}] [catch {lstate::loop_cycles 4 2 x 1 2 1}] [catch {lstate::loop_cycles -1 2 1 1 2 1}] [catch {lstate::loop_cycles 4 2 1 1 -1 1}] [catch {lstate::loop_cycles 4 2 1 1 2 -1}] [catch {lstate::loop_cycles 4 2 1 1 2}]
 } -result {1 1 1 1 1 1}
+test loop-cycles-4 {the step run with its track preset filled from the model's TDC word: no rule's wait, 4 + 8 + 5 + 18 = 35, 16 cycles fewer than with the wait of 2; the insertion run unchanged} -body {
+    list [lstate::loop_cycles 4 2 1 1 0 1] [expr {[lindex [lstate::loop_cycles 4 2 1 1 2 1] 1] - [lindex [lstate::loop_cycles 4 2 1 1 0 1] 1]}]
+} -result {{63 35} 16}
+
+test tdc-code-1 {period_encode's code: the run of ones 5..11 gives 12, 0..10 gives 11; a lone 0 inside the run and a lone 1 below it are filtered; the first run wins over a second; none gives 0, all ones 16} -body {
+    list [lstate::tdc_code 0x0fe0] [lstate::tdc_code 0x07ff] [lstate::tdc_code 0x0ee0] [lstate::tdc_code 0x0fe4] \
+         [lstate::tdc_code [expr {0x0fe0 | 0xc000}]] [lstate::tdc_code 0x00e0] [lstate::tdc_code 0] [lstate::tdc_code 0xffff]
+} -result {12 11 12 12 12 8 0 16}
+test tdc-code-2 {a word outside 0..65535 or not a number fails} -body {
+    list [catch {lstate::tdc_code 65536}] [catch {lstate::tdc_code -1}] [catch {lstate::tdc_code abc}]
+} -result {1 1 1}
+test rule-bits-1 {the rule's bits for P 12, LAND_CELLS 2: 9 and 8 for a step down, 9 and 10 for a step up; P 11 gives 8 and 7} -body {
+    list [lstate::rule_bits 0x0fe0 2 -1] [lstate::rule_bits 0x0fe0 2 1] [lstate::rule_bits 0x07ff 2 -1]
+} -result {{9 8} {9 10} {8 7}}
+test rule-bits-2 {a word of no period code, or bits outside the word, fails} -body {
+    list [catch {lstate::rule_bits 0 2 -1} e1] $e1 [catch {lstate::rule_bits 0x0003 2 -1} e2] $e2
+} -result {1 {lstate::rule_bits: the word 0x0000 gives no period code} 1 {lstate::rule_bits: the rule's bits -1 and -2 of the word 0x0003 (period code 2) lie outside 0..15}}
+test word-check-1 {the transistors' words against the preset at the rule's bits 9 and 8: the same word and one that differs only at bit 4 agree; one with bit 8 low differs, in either place of the list} -body {
+    list [lstate::word_check 0x0fe0 2 -1 {0x0fe0 0x0ff0}] \
+         [lstate::word_check 0x0fe0 2 -1 {0x0fe0 0x0ee0}] \
+         [lstate::word_check 0x0fe0 2 -1 {0x0ee0 0x0fe0}]
+} -result {{} {{word 1 0x0ee0 reads 0 at bit 8 where the preset 0x0fe0 reads 1}} {{word 0 0x0ee0 reads 0 at bit 8 where the preset 0x0fe0 reads 1}}}
+test word-check-2 {a garbled word fails} -body {
+    list [catch {lstate::word_check 0x0fe0 2 -1 {0x0fe0 x}}] [catch {lstate::word_check 0x0fe0 2 -1 {70000}}]
+} -result {1 1}
+
+# a dump of clk_log rising at 1, 3, 5 ... ns and the word q0..q15
+# changing from 0x0fe0 to 0x07e0 exactly at the rise at 5 ns (the level
+# before that rise is the old word)
+proc word_dump {nrise} {
+    set v [dict create tend 20e-9]
+    set c {0 0}
+    for {set i 0} {$i < $nrise} {incr i} { lappend c [expr {(1 + 2 * $i) * 1e-9}] 1 [expr {(2 + 2 * $i) * 1e-9}] 0 }
+    dict set v clk_log $c
+    for {set k 0} {$k < 16} {incr k} {
+        dict set v q$k [list 0 [expr {(0x0fe0 >> $k) & 1}] 5e-9 [expr {(0x07e0 >> $k) & 1}]]
+    }
+    return $v
+}
+test model-word-1 {the last rise's word and the last n, oldest first; a change at a rise counts after it} -body {
+    lstate::model_word [word_dump 4] 3
+} -result {2016 {4064 4064 2016}}
+test model-word-2 {fewer rises than n, or an unknown bit, fails} -body {
+    set v [word_dump 4]
+    dict set v q3 {0 x}
+    list [catch {lstate::model_word [word_dump 2] 3} e1] $e1 [catch {lstate::model_word $v 3} e2] [string range $e2 0 41]
+} -result {1 {lstate::model_word: 2 rises of clk_log in the dump, fewer than 3} 1 {lstate::model_word: q3 is 'x' before the c}}
+
 test seq-param-3 {the top's N_VOTE, its line with several spaces} -body {
     set fh [open [file join $root rtl loquart_ctrl.sv]]; set t [read $fh]; close $fh
     list [lstate::seq_param $t N_VOTE] [lstate::seq_param "  parameter int     N_VOTE   = 3," N_VOTE]

@@ -13,8 +13,9 @@
 * alignment (D3, step 4) on the transistors' own strobe feedback with the
 * strobe parked, computes X and unparks (strobe_en rises); the step build
 * unparks at its first logic clock, and its tracking steps the set path
-* down through a fine underflow at its third update (a coarse step of the
-* strobe's multiplexer).
+* down through a fine underflow at its second logic clock (a coarse step
+* of the strobe's multiplexer; its synchroniser starts filled with the
+* model's TDC word, model/loopstart.tcl).
 * (A deck that stopped itself at strobe_en's rise with ngspice's stop when
 * made ngspice report "Too many iterations without convergence" at its first
 * pause: docs/failures/loop_deck_stop_breakpoint.md.) The figures (rows that name loop.) are computed by

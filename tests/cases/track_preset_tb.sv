@@ -11,7 +11,16 @@
 // back the preset's first-lock sum and steps (early alternating, so that the
 // period path dithers by one code around the preset's A and the follower
 // does not step); registers 11 and 12 giving back CPC and nt; and the cold
-// start's register 15 with no sum taken and its state not TRACK.
+// start's register 15 with no sum taken and its state not TRACK. The loop
+// bench's step run (Q_PRESET, the synchroniser and the follower's first
+// stage filled): three more instances from the set path at (9, 0), CPC 5,
+// e = 1 and 8 A_cal = 8 A + 1, on a TDC word of 0x0fe0 (period code 12,
+// the rule's bits 9 and 8 both 1): filled with that word, the step down to
+// (8, 4) at the second logic clock, no rule_wait, the period code 12 from
+// the first; filled with 0x0e00 (bit 9 1, bit 8 0: a word that shows a
+// transition there), the step held (rule_wait) until the TDC's own word
+// reaches the rule, at the fourth clock; cleared (Q_PRESET 0, the agree
+// bench's build), the step at the fourth clock after the rule's wait.
 // Prints "track_preset_tb: N passed, M failed" as its last line and returns
 // exit code 1 when a check failed.
 module track_preset_tb;
@@ -46,6 +55,29 @@ module track_preset_tb;
     loquart_ctrl dcold (.in_vec({clk_log, rst_n, early, clk_hk, q}), .reg_vec({1'b0, addr, 8'd0}),
                         .out_vec(out_c), .en_vec(en_c), .stat_vec(st_c), .rd_vec(rd_c));
 
+    // the step run's preset (above): filled, filled with a word that holds
+    // the step, and cleared
+    logic [15:0] q_step = 16'h0fe0;
+    wire [19:0] out_f, out_h, out_z;
+    wire [15:0] st_f, st_h, st_z, en_f, en_h, en_z;
+    wire [7:0]  rd_f, rd_h, rd_z;
+    loquart_ctrl #(.START_PRESET(2), .RST_STAGES(0), .BAND(1), .M1_PRESET(9), .F1_PRESET(0),
+                   .M2_PRESET(6), .F_PRESET(3), .CPC(5), .NT_PRESET(1), .ACAL_PRESET(33),
+                   .ACAL8_PRESET(265), .XOFF_PRESET(1), .Q_PRESET(16'h0fe0), .QCODE_PRESET(12))
+        dfill (.in_vec({clk_log, rst_n, early, clk_hk, q_step}), .reg_vec(13'd0),
+               .out_vec(out_f), .en_vec(en_f), .stat_vec(st_f), .rd_vec(rd_f));
+    loquart_ctrl #(.START_PRESET(2), .RST_STAGES(0), .BAND(1), .M1_PRESET(9), .F1_PRESET(0),
+                   .M2_PRESET(6), .F_PRESET(3), .CPC(5), .NT_PRESET(1), .ACAL_PRESET(33),
+                   .ACAL8_PRESET(265), .XOFF_PRESET(1), .Q_PRESET(16'h0e00), .QCODE_PRESET(12))
+        dhold (.in_vec({clk_log, rst_n, early, clk_hk, q_step}), .reg_vec(13'd0),
+               .out_vec(out_h), .en_vec(en_h), .stat_vec(st_h), .rd_vec(rd_h));
+    loquart_ctrl #(.START_PRESET(2), .RST_STAGES(0), .BAND(1), .M1_PRESET(9), .F1_PRESET(0),
+                   .M2_PRESET(6), .F_PRESET(3), .CPC(5), .NT_PRESET(1), .ACAL_PRESET(33),
+                   .ACAL8_PRESET(265), .XOFF_PRESET(1))
+        dclr (.in_vec({clk_log, rst_n, early, clk_hk, q_step}), .reg_vec(13'd0),
+              .out_vec(out_z), .en_vec(en_z), .stat_vec(st_z), .rd_vec(rd_z));
+    wire unused_step = &{1'b0, en_f, en_h, en_z, rd_f, rd_h, rd_z};
+
     `include "bin_of_gray.svh"
 
     `include "tb_chk.svh"
@@ -69,6 +101,27 @@ module track_preset_tb;
         v  = rd_v;
         vc = rd_c;
     endtask
+
+    // the step run's preset: m1 (binary) after each of the first four logic
+    // clocks, and rule_wait after the fourth
+    initial begin
+        @(posedge rst_n);
+        for (int e = 1; e <= 4; e++) begin
+            @(posedge clk_log);
+            #100;
+            chk($sformatf("filled m1 after clock %0d", e), bin_of_gray(out_f[15:12]), e >= 2 ? 8 : 9);
+            chk($sformatf("held m1 after clock %0d", e), bin_of_gray(out_h[15:12]), e >= 4 ? 8 : 9);
+            chk($sformatf("cleared m1 after clock %0d", e), bin_of_gray(out_z[15:12]), e >= 4 ? 8 : 9);
+            if (e == 1) begin
+                chk("filled period code after clock 1", st_f[8:4], 12);
+                chk("cleared period code after clock 1", st_z[8:4], 0);
+            end
+            if (e == 2) chk("filled f1 after the step", out_f[11:8], 4);
+        end
+        chk("filled rule_wait", st_f[9], 0);
+        chk("held rule_wait", st_h[9], 1);
+        chk("cleared rule_wait", st_z[9], 1);
+    end
 
     int v, vc;
     initial begin
