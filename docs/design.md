@@ -1440,21 +1440,37 @@ the set path follower (D4) takes its first-lock sum 16 tracking updates
   update, a step down, which at f1 = 0 carries into m1: (m_s - 1, CPC - 1),
   within CPC / 2 codes of X; after it (e = 0) -(8 n + 2) holds inside the
   band of a whole code until the period path's sum moves by more than 64 /
-  (4 n + 1) - 2 codes from the preset. The strobe unparks at the first
-  logic clock; the step, asked from the first update, waits two updates for
-  the multiplexer rule (below) and lands on the multiplexer's own edge after
-  clk_log's fall (D1). The step's direction is down, the harder one (the runt of
+  (4 n + 1) - 2 codes from the preset. The TDC word is the model's too:
+  the word that the model's logic read at its last clk_log rise
+  (lstate::model_word) fills period_encode's two synchroniser flops and
+  the rule's copy of the word (q_r, code_r), and the follower's first
+  stage (S - S_cal) is filled from the preset's history (Q_PRESET and
+  QCODE_PRESET of rtl/loquart_ctrl.sv, a parameter of the track preset
+  build only; with 0 and 0, the agree bench's build and the module's
+  defaults, they are cleared from reset as shipped). The strobe unparks at
+  the first logic clock; the step, asked at the first update, passes the
+  multiplexer rule on the preset word and is made at the second logic
+  clock, landing on the multiplexer's own edge after clk_log's fall (D1);
+  with the flops cleared from reset the rule held it two updates more
+  (rule_wait: a word of zeros). The rule's two bits for that step must lie
+  in the word (lstate::rule_bits), and the transistors' TDC must read the
+  same at them at the first two logic clocks, the samples the preset
+  stands in for (lstate::word_check, after the runs), else the bench
+  fails; a preset word that shows a transition there holds the step
+  (tests/cases/track_preset_tb.sv). The step's direction is down, the harder one (the runt of
   docs/failures/loop_coarse_step_runt.md, and the mux bench's steps down).
 - The runs. circuits/dll.sp with each logic build (the d_cosim delay the
   table's t_logic), 4.0 GHz from reset at 2 ps steps (model/decks/loop.sp),
   for lengths that follow the logic's parameters (lstate::loop_cycles): the
   first logic clock at input cycle 4, a logic clock of 8 input cycles, a
   search bit of 1 + N_VOTE logic clocks (N_VOTE of rtl/loquart_ctrl.sv),
-  the multiplexer rule's wait from reset, two logic clocks (the rule reads
-  the TDC word through rtl/period_encode.sv's two synchroniser flops, 0
-  from reset, so a select change waits, rule_wait, until the word holds a
-  sample taken after reset; after that no step of one cell waits:
-  rtl/mux_rule.sv, LAND_CELLS 2 with 8 to 15 cells a period), the strobe 5
+  the multiplexer rule's wait from reset (none in the step run, whose
+  preset fills the synchroniser; cleared from reset it is two logic clocks:
+  the rule reads the TDC word through rtl/period_encode.sv's two
+  synchroniser flops, 0 from reset, so a select change waits, rule_wait,
+  until the word holds a sample taken after reset; after that no step of
+  one cell waits: rtl/mux_rule.sv, LAND_CELLS 2 with 8 to 15 cells a
+  period), the strobe 5
   input rises behind a code (meas::unpark_settle), one logic clock from a
   decision to its code in the pipelined logic (PIPE 1: X one edge after d
   ends, rtl/calc_x.sv; a tracking step one edge after its update,
@@ -1462,9 +1478,9 @@ the set path follower (D4) takes its first-lock sum 16 tracking updates
   insertion run: 4 + 8 DBITS (1 + N_VOTE) + 8 to the unpark, 2 to the
   first strobe rise after it (X lands while parked; on commit 5b0bea4 the
   settled rise came 0.5 to 1.3 cycles after the unpark), 16 + 1: 63
-  cycles. The step run: 4 to its first update, 16 for the rule's wait (its
-  first try, at the first update, is held), 8 for the registered step, 5 +
-  16 + 2: 51 cycles. Before the pipelined logic the runs were 55 and 42
+  cycles. The step run: 4 to its first update, 8 for the registered step,
+  5 + 16 + 2: 35 cycles (51 with the synchroniser cleared from reset, 16
+  for the rule's wait). Before the pipelined logic the runs were 55 and 42
   cycles (a first step run of 34 cycles, with one update of wait counted,
   settled at input cycle 25, inside its last 16 cycles, and gave no
   figure); on the pipelined logic those lengths left both runs unsettled
@@ -1712,7 +1728,8 @@ trtol to 1 for xspice 'A' devices"), and 86% of the uic run's steps are the
 largest, 2 ps (2518 of 2931), so the truncation error seldom sets the
 step.
 
-Run lengths: unchanged. The insertion run's 63 cycles hold d's two bits,
+Run lengths (as this study left them; the step run has since lost the
+rule's wait, below). The insertion run's 63 cycles hold d's two bits,
 X, the unpark and 16 cycles after its set path settles (input cycle 44 at
 tt, the window from 46); the step run's 51 the rule's wait from reset, the
 registered step (its coarse step at input cycle 28), the strobe's lag and
@@ -1779,6 +1796,44 @@ time points, 48 cycles (20.7 s a cycle); its former operating point, 3815 iterat
 149 s in a 10 ps copy of the same deck, is 12% of what the run now takes.
 Block measurements 557 s, the bench 26.6 minutes of wall, against an aim of
 12 minutes: not met.
+
+The step run without the rule's wait from reset (commit 474cbe8: the
+track preset fills the synchroniser, the rule's copy of the word and the
+follower's first stage with the model's TDC word, above; the run of 35
+cycles; `signoff sim signoff/loquart.toml loop --corner tt_0p70V_25C --out
+DIR`, the one loop bench run made on this tree, 1-minute load 4.4 to 6.0
+on the 8 cores, other work beside it; commit c4c2a73 changes comments
+only): the model's word 0x1fc0 (taps 7 to 13 high, period code 13) at
+each of its last 8 logic clocks, and the transistors' at the step run's
+first two, the rule's bits 10 and 9 for the step down; the coarse step
+down from (7, 0) to (6, 4), the model's X, at input cycle 12.00 (28.00
+with the wait), settled at 17.00, locked 1, min_pulse_pct 48.78 (its low
+pulse of 121.9 ps from input cycle 17.75), edge_errors 0, step_placement_err_ps 4.727, core power 0.4283
+mW; the step run 347 s of CPU (346.1 user, 0.7 system, blk::run_cpu),
+19576 iterations, 4988 time points, 9.9 s a cycle. The insertion run,
+whose logic the change leaves as it was (Q_PRESET is the track preset's
+only), beside it: 644 s of CPU (642.5 user, 1.1 system), 34787
+iterations, 8820 time points, 10.2 s a cycle; placement_err_ps 0.716,
+locked 1, min_pulse_pct 48.78 (a low pulse from input cycle 51.75),
+edge_errors 0, core_power_mw 0.4384, X = (6, 5) after one trial of d,
+unparked at 43.55 and settled at 44. The bench: min_pulse_pct 48.78,
+edge_errors 0, locked 1, cycles 98 (63 + 35 against 63 + 51), 14.2
+minutes of wall. Main's tree (commit db16208) was not run here: its step
+run of 51 cycles at this run's 9.9 s a cycle is some 505 s of CPU, so the
+change saves about 158 s a corner, some 8 CPU-minutes over the three.
+Other cycles looked at, and why they stay: the step run's coarse step
+cannot come at the first logic clock, where strobe_en rises, since the
+figures count the strobe multiplexer's steps from the first strobe rise
+after the unpark (a step made there would not be seen, and the bench
+fails without one); its two cycles after the strobe's lag leave the
+window one cycle after the settled rise (17.00 against the window from
+18.00); the insertion run's two spare cycles cover the settle's spread
+over the corners (44 at tt, 45 at ss_0p665V_105C on commit 9cdf02b); d's
+two bits are the least window whose two middle results hold the
+transistors' B (one bit leaves both results at the window's ends, a
+restart); the 350 ps before the first input edge hold the reset and the
+logic's preset outputs; N_VOTE and the logic clock are the shipped
+logic's.
 
 ### Before the insertion alignment ran on transistors (for the record)
 

@@ -9,3 +9,9 @@
 - Symptom: the loop bench at tt_0p70V_25C on the tree with the pipelined logic (X taken one edge after d ends, rtl/calc_x.sv; the tracking steps precomputed and registered, rtl/step_cand.sv), the strobe feedback of docs/failures/loop_insert_placement_ss.md and the 55 + 42 cycle runs (`signoff sim signoff/loquart.toml loop --corner tt_0p70V_25C --out build/signoff/loop_tt`, 29.3 minutes): the bench exited 1, the insertion run's set path settled at input cycle 44.00 with the window from 38.00; the step run's waves, read with meas::loop_figures_unpark after the run, settled at 33.00 with the window from 25.00.
 - Cause: lstate::loop_cycles counted no clock between a decision and its code; the pipelined logic has one in both runs (8 input cycles).
 - Fix: a PIPE term of one logic clock in both lengths, and a second spare cycle in the step run, whose settled rise then falls on the window's first cycle: 63 and 51 cycles (model/lockstate.tcl, tests/lockstate.test).
+
+## The wait taken out of the step run
+
+- Symptom: the step run's 51 cycles were 16 more than its proof needs: its coarse step, asked at the first update, came at input cycle 28.00, held by the multiplexer rule until the TDC word of zeros from reset had left the synchroniser.
+- Cause: the track preset started the model's locked state in every register but the TDC word's synchroniser (period_encode's q_meta and q_s), the rule's copy of the word (q_r, code_r) and the follower's first stage, all cleared from reset.
+- Fix (commit 474cbe8): the track preset fills them with the model's TDC word at its last logic clock (Q_PRESET, QCODE_PRESET of rtl/loquart_ctrl.sv; the follower's S - S_cal from the preset's history), a parameter of the preset build only; lstate::loop_cycles takes no rule's wait: 35 cycles. The transistors' TDC must read the preset at the rule's two bits at the first two logic clocks (lstate::word_check), else the bench fails. `signoff sim signoff/loquart.toml loop --corner tt_0p70V_25C`: the coarse step down (7, 0) to (6, 4) at input cycle 12.00, settled at 17.00, locked 1, min_pulse_pct 48.78, edge_errors 0, the transistors' words 0x1fc0 as the model's; 347 s of CPU for the run.
