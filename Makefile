@@ -2,7 +2,8 @@
 #
 #   make loop     the main job: the transistor loop at typical (from the
 #                 model's locked state at the corner), its figures and the
-#                 lock-transient plot docs/plots/lock_tt.png
+#                 lock-transient plot docs/plots/lock_tt.png (make lock-plots:
+#                 every corner's, from a whole sign-off run)
 #   make test     the tests: Tcl measurement tests, the logic's lint and own benches, then
 #                 signoff run, whole, on every configuration in signoff/, and
 #                 the pending list
@@ -22,7 +23,7 @@ BENCH ?= line
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup plot-setup loop test tcltest model model-rtl model-plot agree bare fine line-mux3 park tables clean
+.PHONY: all setup plot-setup loop test tcltest model model-rtl model-plot lock-plots agree bare fine line-mux3 park tables clean
 
 all: rtl
 
@@ -47,7 +48,25 @@ loop: setup plot-setup model-rtl
 	signoff sim signoff/loquart.toml loop --corner $(CORNER) | tee build/loop_$(CORNER).txt
 	tclsh scripts/plot_lock.tcl $(LOOP_TRAN)/loop_wave.txt \
 	    $$(awk '/^\.param vdd=/{sub(/.*=/,"");print;exit}' $(LOOP_TRAN)/run.sp) \
-	    docs/plots/lock_tt.png "loop bench, $(CORNER), make loop"
+	    docs/plots/lock_$(firstword $(subst _, ,$(CORNER))).png "loop bench, $(CORNER), make loop"
+
+# The lock transient of every corner (fine code f1, coarse code m1 and the
+# placement error against input cycle) from the loop bench's insertion runs
+# of a whole sign-off run (`signoff run signoff/loquart.toml`, whose folder
+# is RUN_DIR), as docs/plots/lock_tt.png, lock_ss.png and lock_ff.png, each
+# labelled with RUN_LABEL (the run's commit). Fails where a corner's run is
+# missing.
+RUN_DIR ?= build/signoff/loquart
+RUN_LABEL ?= sign-off run of commit $(shell git rev-parse --short HEAD)
+LOCK_CORNERS := tt_0p70V_25C ss_0p665V_105C ff_0p735V_m20C
+lock-plots: setup plot-setup
+	@set -e; for c in $(LOCK_CORNERS); do \
+	    d=$(RUN_DIR)/spec/loop/$$c/loop/tran; \
+	    [ -f $$d/loop_wave.txt ] || { echo "lock-plots: no loop run at $$c in $(RUN_DIR)"; exit 1; }; \
+	    tclsh scripts/plot_lock.tcl $$d/loop_wave.txt \
+	        $$(awk '/^\.param vdd=/{sub(/.*=/,"");print;exit}' $$d/run.sp) \
+	        docs/plots/lock_$${c%%_*}.png "loop bench, $$c, $(RUN_LABEL)"; \
+	done
 
 tcltest:
 	tclsh tests/all.tcl
