@@ -1,61 +1,99 @@
-* mux bench: multiplexer timing rule on a coarse step, select and fine code landing on one edge of the multiplexer's own output, per band
+* mux bench: multiplexer timing rule on a coarse step across each section boundary, select and fine code landing on one edge of the multiplexer's own output, per band, at 40% and 60% input duty
 * parameters
-* The band code, the input's pulses, the logic clock and the codes are set
-* band by band in the .control section, in one transient run (one operating
-* point): for each band the input's period is max(8 tau, 200 ps) and its
-* high pulse 40% of it (the row's shortest pulse), tau measured in the run.
-* wire_scale and every corner parameter come from the header.
+* The band code, the input's pulses, the logic clock, the landing phase and
+* the codes are set band by band in the .control section, in one transient
+* run (one operating point): for each band the input's period is max(8 tau,
+* 200 ps) and its high pulse 40% or 60% of it (the row's shortest phase is
+* the high one or the low one), tau measured in the run.  wire_scale and
+* every corner parameter come from the header.
+* Bands, boundaries and duties: band k steps across the section boundary
+* between codes c and c+1, c = 11, 11, 7, 7, 3, 3, 3, 3 for k = 0 .. 7
+* (sections 2|3, 1|2 and 0|1 each at both duties; the far boundaries in the
+* fast bands, where the wait for a pulse to leave tap t13 is shortest, and
+* 3 to 4 in the slow ones, where the step up binds), with a 40% input in the
+* even bands and 60% in the odd ones; in the even bands multiplexer A steps
+* up (c to c+1) and B down, in the odd ones the other way.  The landing
+* phase lph is the input's longer phase: high (the select lands on the
+* multiplexer output's fall, in the low phase) at 40%, low (on its rise,
+* in the high phase) at 60%, as the logic sets it from the TDC word
+* (docs/design.md, Multiplexer timing rule: landing on the longer phase).
 * sources
 * Supplies: vdd for the IP's blocks, vdd_rx for the receiver, vdd_drv for
 * the drivers of the logic's codes (as in benches/line.sp the receiver has
-* its own).  Band code b2 b1 b0: static levels that the .control section
-* steps (10 ps edges) between bands while the taps are at rest, band 0 first.
+* its own).  Band code b2 b1 b0: the logic's outputs, as sources with 10 ps
+* edges on the nodes b0_l .. b2_l, each through logic_drv_heavy (the band
+* bits' driver in the dll, its output wire with it) to its net; the
+* .control section steps them between bands while the taps are at rest,
+* band 0 first.
 Vdd vdd 0 {vdd}
 Vdd_rx vdd_rx 0 {vdd}
 Vdd_drv vdd_drv 0 {vdd}
 Vss vss 0 0
-Vb0 b0 0 pulse(0 0 1 10p 10p 1 2)
-Vb1 b1 0 pulse(0 0 1 10p 10p 1 2)
-Vb2 b2 0 pulse(0 0 1 10p 10p 1 2)
+Vb0 b0_l 0 pulse(0 0 1 10p 10p 1 2)
+Vb1 b1_l 0 pulse(0 0 1 10p 10p 1 2)
+Vb2 b2_l 0 pulse(0 0 1 10p 10p 1 2)
+Xd_b0 b0_l b0 vdd_drv vss logic_drv_heavy
+Xd_b1 b1_l b1 vdd_drv vss logic_drv_heavy
+Xd_b2 b2_l b2 vdd_drv vss logic_drv_heavy
+Cw_b0_l b0_l vss {0.15f*wire_scale*cscale}
+Cw_b1_l b1_l vss {0.15f*wire_scale*cscale}
+Cw_b2_l b2_l vss {0.15f*wire_scale*cscale}
 * Input clock: three pulse sources in series behind 100 ohm (rscale) into
 * the receiver, 12 ps edges, idle (delay 1 s) until the .control section
 * places them.  In each band Vp1 gives a first pulse, whose rising edges at
 * taps t1 and t5 give tau and on whose fall the logic clock falls (below);
-* Vp2 a second pulse one period later, with the row's width, on which the
-* landing enable is taken up; Vp3 the measuring pulse one period after
-* that: both codes land on its rising edge.
+* Vp2 a second pulse one period later, with the band's duty; Vp3 a third
+* one period after that.  The landing enables are taken up in the phase
+* after the logic clock's fall, and both codes land on the next edge of the
+* landing phase: at 40% (lph high) on the second pulse's fall, so that the
+* third pulse's rise is the first edge of the new tap; at 60% (lph low) on
+* the third pulse's rise (the measuring pulse), whose fall is the new tap's.
 Vp1 clk_p1 0 pulse(0 {vdd} 1 12p 12p 68p 2)
 Vp2 clk_p2 clk_p1 pulse(0 {vdd} 1 12p 12p 68p 2)
 Vp3 clk_src clk_p2 pulse(0 {vdd} 1 12p 12p 68p 2)
 Rclk clk_src clk_pad {100*rscale}
-* The logic's outputs, each from a source with 10 ps edges through a driver
-* (an inverter pair, nfin 1 then 2, like a kit buffer) to its pin:
+* The logic's other outputs, each from a source with 10 ps edges through a
+* driver (an inverter pair, nfin 1 then 2, like a kit buffer) to its pin:
 * rst_n: low at the operating point (the landing latches are transparent and
-*   take the start codes), high from 5 ps on;
+*   take the start codes), high from 5 ps on; in bands 1 .. 7 low again for
+*   50 ps from 30 ps after the band's start, with the taps at rest and the
+*   logic clock low, so that the landing latches take that band's start
+*   codes (a band's boundary is not one step from the last band's codes):
+*   a placement of the bench, not a step that is measured;
 * clk_log: high at the start; in each band it rises 130 ps after the band's
-*   start (after the last band's codes have landed), the codes change from
-*   65 ps after that rise (past the logic's clock-to-output at the slow
-*   corner, so that the landing enables have fallen), and its source starts
-*   to fall so that it crosses vdd/2 some 5 to 15 ps after the first pulse's
-*   fall at the multiplexer output that follows tap t5 (the later of the two
-*   multiplexers' outputs), between the multiplexers' falls and the fine
-*   lines' falls of that pulse: the case where an enable flop on each output would take the
+*   start, the codes and lph change from 65 ps after that rise (past the
+*   logic's clock-to-output at the slow corner, so that the landing enables
+*   have fallen), and its source starts to fall so that it crosses vdd/2
+*   some 5 to 15 ps after the first pulse's fall at the multiplexer output
+*   that follows the band's later tap (the later of the two multiplexers'
+*   outputs), between the multiplexers' falls and the fine lines' falls of
+*   that pulse: the case where an enable flop on each output would take the
 *   logic clock on different input cycles (the post script checks that the
-*   fall lies there).  The multiplexers' enable flops take it up in the
-*   second pulse and both codes land on the measuring pulse's rising edge
-*   (the logic clock's phase to the input is the divider's, an input edge
-*   plus a delay; its period is not simulated: one landing a band);
-* codes: at the start multiplexer A is at tap code 3 (Gray 0010) with fine
-*   code 8, multiplexer B at tap code 4 (Gray 0110) with fine code 2.  In
-*   bands 0, 2, 4, 6 A steps up (to 4 with fine code 2: a coarse step with
-*   CPC = 6 fine codes back) and B steps down (to 3 with fine code 8); in
-*   bands 1, 3, 5, 7 back.  Bit i of a code changes 25 ps after bit i-1, the
-*   skew between the logic's flops: only s2 of the selects changes (Gray),
-*   f1 and f3 of the fine codes.
+*   fall lies there; it is the hazard of the rise landing, at 60%).  The
+*   multiplexers' enable flops take it up in the second pulse and both
+*   codes land as above (the logic clock's phase to the input is the
+*   divider's, an input edge plus a delay; its period is not simulated: one
+*   landing a band);
+* lph: the landing phase, one net to both multiplexers and both fine
+*   landings (high in band 0);
+* codes: at the start multiplexer A is at tap code 11 (Gray 1110) with fine
+*   code 8, multiplexer B at tap code 12 (Gray 1010) with fine code 2; in each
+*   band the one that steps up goes to fine code 2 (a coarse step with CPC =
+*   6 fine codes back) and the one that steps down to fine code 8.  A select
+*   bit changes 90 ps after clk_log's rise (a step of one tap changes one
+*   Gray bit); of the fine codes f1 at 65 ps and f3 at 115 ps, the skew
+*   between the logic's flops.
 Vrst rst_src 0 pulse(0 {vdd} 5p 10p 10p 1 2)
 Vclog clog_src 0 pulse({vdd} {vdd} 1 10p 10p 1 2)
-Vsa_s2 sa2_src 0 pulse(0 0 1 10p 10p 1 2)
-Vsb_s2 sb2_src 0 pulse({vdd} {vdd} 1 10p 10p 1 2)
+Vlph lph_src 0 pulse({vdd} {vdd} 1 10p 10p 1 2)
+Vsa0 sa0_src 0 pulse(0 0 1 10p 10p 1 2)
+Vsa1 sa1_src 0 pulse({vdd} {vdd} 1 10p 10p 1 2)
+Vsa2 sa2_src 0 pulse({vdd} {vdd} 1 10p 10p 1 2)
+Vsa3 sa3_src 0 pulse({vdd} {vdd} 1 10p 10p 1 2)
+Vsb0 sb0_src 0 pulse(0 0 1 10p 10p 1 2)
+Vsb1 sb1_src 0 pulse({vdd} {vdd} 1 10p 10p 1 2)
+Vsb2 sb2_src 0 pulse(0 0 1 10p 10p 1 2)
+Vsb3 sb3_src 0 pulse({vdd} {vdd} 1 10p 10p 1 2)
 Vfa_f1 fa1_src 0 pulse(0 0 1 10p 10p 1 2)
 Vfa_f3 fa3_src 0 pulse({vdd} {vdd} 1 10p 10p 1 2)
 Vfb_f1 fb1_src 0 pulse({vdd} {vdd} 1 10p 10p 1 2)
@@ -70,11 +108,17 @@ Cw_out out vss {0.15f*wire_scale*cscale}
 .ends bench_drv
 Xd_rst rst_src rst_n vdd_drv vss bench_drv
 Xd_clog clog_src clk_log vdd_drv vss bench_drv
-* static code bits also through drivers: s0 = 0, s1 = 1, s3 = 0; f0 = 0, f2 = 0
+Xd_lph lph_src lph vdd_drv vss bench_drv
+* static code bits also through a driver: f0 = 0, f2 = 0
 Xd_lo vss code_lo vdd_drv vss bench_drv
-Xd_hi vdd_drv code_hi vdd_drv vss bench_drv
+Xd_sa0 sa0_src sa0 vdd_drv vss bench_drv
+Xd_sa1 sa1_src sa1 vdd_drv vss bench_drv
 Xd_sa2 sa2_src sa2 vdd_drv vss bench_drv
+Xd_sa3 sa3_src sa3 vdd_drv vss bench_drv
+Xd_sb0 sb0_src sb0 vdd_drv vss bench_drv
+Xd_sb1 sb1_src sb1 vdd_drv vss bench_drv
 Xd_sb2 sb2_src sb2 vdd_drv vss bench_drv
+Xd_sb3 sb3_src sb3 vdd_drv vss bench_drv
 Xd_fa1 fa1_src fa1 vdd_drv vss bench_drv
 Xd_fa3 fa3_src fa3 vdd_drv vss bench_drv
 Xd_fb1 fb1_src fb1 vdd_drv vss bench_drv
@@ -82,17 +126,18 @@ Xd_fb3 fb3_src fb3 vdd_drv vss bench_drv
 * the receiver, on its own supply
 Xrx clk_pad clk_rx vdd_rx vss rx
 * device under test
-* The front of the coarse line, the part that the figures read: cdc and
-* cells 1 to 6 (taps t1 to t6, every cell enabled; the rule reads t4 and t5,
-* tau reads t1 and t5), as in circuits/coarse_line.sp; t6 carries the next
-* cell's load (tap_dummy).  Multiplexer A with its fine landing and fine
-* line 1 (the set path), multiplexer B with its fine landing and fine line 2
-* (the period path), inputs in0 .. in5 on t1 .. t6 and in6 .. in15 at vss;
-* each fine landing takes its landing clocks from its fine line's loaded
-* nodes n1 and n2 and drives the switch gates of each node's loads
-* (fla_n1_*, fla_n2_* for A, flb_n1_*, flb_n2_* for B);
-* taps t7 .. t16 and their cells drive none of the nets that the figures
-* read (each tap loads only the cell after it).
+* The front of the coarse line up to the last boundary the figures read:
+* cdc and cells 1 to 13 (taps t1 to t13, every cell enabled; the rule reads
+* t4 and t5, t8 and t9, t12 and t13, tau reads t1 and t5), as in
+* circuits/coarse_line.sp; t13 carries the next cell's load (tap_dummy).
+* Multiplexer A with its fine landing and fine line 1 (the set path),
+* multiplexer B with its fine landing and fine line 2 (the period path),
+* inputs in0 .. in12 on t1 .. t13 as in the dll and in13 .. in15 at vss; each
+* fine landing takes its landing clocks from its fine line's loaded nodes n1
+* and n2 and drives the switch gates of each node's loads (fla_n1_*,
+* fla_n2_* for A, flb_n1_*, flb_n2_* for B); taps t14 .. t16 and their
+* cells drive none of the nets that the figures read (each tap loads only
+* the cell after it).
 Xcdc clk_rx cdc_out vdd vss cdc
 Xcell1 cdc_out t1 vdd b0 b1 b2 vdd vss coarse_cell
 Xcell2 t1 t2 vdd b0 b1 b2 vdd vss coarse_cell
@@ -100,43 +145,77 @@ Xcell3 t2 t3 vdd b0 b1 b2 vdd vss coarse_cell
 Xcell4 t3 t4 vdd b0 b1 b2 vdd vss coarse_cell
 Xcell5 t4 t5 vdd b0 b1 b2 vdd vss coarse_cell
 Xcell6 t5 t6 vdd b0 b1 b2 vdd vss coarse_cell
-Xmuxa t1 t2 t3 t4 t5 t6 vss vss vss vss vss vss vss vss vss vss code_lo code_hi sa2 code_lo clk_log rst_n moa fena frca vdd vss mux16
-Xfla code_lo fa1 code_lo fa3 foa_n1 foa_n2 fena frca fla_n1_0 fla_n1_1 fla_n1_2 fla_n1_3
+Xcell7 t6 t7 vdd b0 b1 b2 vdd vss coarse_cell
+Xcell8 t7 t8 vdd b0 b1 b2 vdd vss coarse_cell
+Xcell9 t8 t9 vdd b0 b1 b2 vdd vss coarse_cell
+Xcell10 t9 t10 vdd b0 b1 b2 vdd vss coarse_cell
+Xcell11 t10 t11 vdd b0 b1 b2 vdd vss coarse_cell
+Xcell12 t11 t12 vdd b0 b1 b2 vdd vss coarse_cell
+Xcell13 t12 t13 vdd b0 b1 b2 vdd vss coarse_cell
+Xmuxa t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 vss vss vss sa0 sa1 sa2 sa3 clk_log lph rst_n moa fena frca vdd vss mux16
+Xfla code_lo fa1 code_lo fa3 foa_n1 foa_n2 fena frca lph fla_n1_0 fla_n1_1 fla_n1_2 fla_n1_3
 + fla_n2_0 fla_n2_1 fla_n2_2 fla_n2_3 vdd vss fine_land
 Xfa moa foa fla_n1_0 fla_n1_1 fla_n1_2 fla_n1_3 fla_n2_0 fla_n2_1 fla_n2_2 fla_n2_3
 + foa_n1 foa_n2 vdd vss fine_line
-Xmuxb t1 t2 t3 t4 t5 t6 vss vss vss vss vss vss vss vss vss vss code_lo code_hi sb2 code_lo clk_log rst_n mob fenb frcb vdd vss mux16
-Xflb code_lo fb1 code_lo fb3 fob_n1 fob_n2 fenb frcb flb_n1_0 flb_n1_1 flb_n1_2 flb_n1_3
+Xmuxb t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 vss vss vss sb0 sb1 sb2 sb3 clk_log lph rst_n mob fenb frcb vdd vss mux16
+Xflb code_lo fb1 code_lo fb3 fob_n1 fob_n2 fenb frcb lph flb_n1_0 flb_n1_1 flb_n1_2 flb_n1_3
 + flb_n2_0 flb_n2_1 flb_n2_2 flb_n2_3 vdd vss fine_land
 Xfb mob fob flb_n1_0 flb_n1_1 flb_n1_2 flb_n1_3 flb_n2_0 flb_n2_1 flb_n2_2 flb_n2_3
 + fob_n1 fob_n2 vdd vss fine_line
 * loads
-* The taps' other real loads, as in benches/line.sp: the TDC's saff on each
-* of t1 .. t6, clocked by vdc from clk_rx, and on t6 the next cell's load
-* (tap_dummy).  Fine line 1 drives the set pulse generator and the inverter
-* and reset pulse generator behind it, and the phase detector's replica
-* (fo1_dummy); fine line 2 drives the phase detector saff and the set and
-* reset replica (fo2_dummy): the loads of the dll with its dummies.
+* As in the dll (circuits/dll.sp).  Taps: the d pin of a TDC flop on each of
+* t1 .. t13 as saff_dload (the devices of a saff that its d pin reaches, 8
+* in place of 33: no figure reads a TDC flop), and on t13 the next cell
+* (tap_dummy).  vdc (the TDC's clock from clk_rx) loads clk_rx as in the
+* dll, and its output ck_tdc drives the 16 flops' clock pins (nmos 3 + pmos
+* 3 fins each) as MOS capacitors of nmos 48 + pmos 48 fins, and the clock
+* select's input a.  The band nets carry, besides the 13 cells, tap_dummy
+* and vdc, the gates of the dll's cells 14 .. 16 (per cell nmos 1 + 2, 2 +
+* 4 and 4 + 8 fins, pmos 1 + 1 on b0, b1, b2) as MOS capacitors.  Fine line
+* 1 (foa) drives the set pulse generator and, through the reset inverter
+* (2n/2p), the reset pulse generator, and the clock select's input b
+* (pd_sel, a NAND input); fine line 2 (fob) drives fo2_dummy (the set and
+* reset edge circuits' load) and the data select's input a; both selects at
+* s = 0 (the data select's b, the strobe's feedback, at vss), as in
+* tracking.  The selects' outputs carry the phase detector's pins: its d pin
+* as saff_dload, its clock pin (nmos 3 + pmos 3 fins) as MOS capacitors.
 .include circuits/tap_dummy.sp
-.include circuits/fo1_dummy.sp
 .include circuits/fo2_dummy.sp
 Xvdc clk_rx ck_tdc vss b0 b1 b2 vdd vss vdc
-Xff0 t1 ck_tdc q0 qb0 vdd vss saff
-Xff1 t2 ck_tdc q1 qb1 vdd vss saff
-Xff2 t3 ck_tdc q2 qb2 vdd vss saff
-Xff3 t4 ck_tdc q3 qb3 vdd vss saff
-Xff4 t5 ck_tdc q4 qb4 vdd vss saff
-Xff5 t6 ck_tdc q5 qb5 vdd vss saff
-Xt7 t6 vdd b0 b1 b2 vdd vss tap_dummy
+Nck_tdc_n vss ck_tdc vss vss nmos_lvt l=20n nfin=48
+Nck_tdc_p vdd ck_tdc vdd vdd pmos_lvt l=20n nfin=48
+Xt1 t1 vdd vss saff_dload
+Xt2 t2 vdd vss saff_dload
+Xt3 t3 vdd vss saff_dload
+Xt4 t4 vdd vss saff_dload
+Xt5 t5 vdd vss saff_dload
+Xt6 t6 vdd vss saff_dload
+Xt7 t7 vdd vss saff_dload
+Xt8 t8 vdd vss saff_dload
+Xt9 t9 vdd vss saff_dload
+Xt10 t10 vdd vss saff_dload
+Xt11 t11 vdd vss saff_dload
+Xt12 t12 vdd vss saff_dload
+Xt13 t13 vdd vss saff_dload
+Xt14 t13 vdd b0 b1 b2 vdd vss tap_dummy
+Nbl_b0_n vss b0 vss vss nmos_lvt l=20n nfin=9
+Nbl_b0_p vdd b0 vdd vdd pmos_lvt l=20n nfin=6
+Nbl_b1_n vss b1 vss vss nmos_lvt l=20n nfin=18
+Nbl_b1_p vdd b1 vdd vdd pmos_lvt l=20n nfin=6
+Nbl_b2_n vss b2 vss vss nmos_lvt l=20n nfin=36
+Nbl_b2_p vdd b2 vdd vdd pmos_lvt l=20n nfin=6
 Cw_cdc_out cdc_out vss {0.15f*wire_scale*cscale}
 Xpg_set foa set_p vdd vss pulse_gen
 Ninv_reset_p foa_b foa vdd vdd pmos_lvt l=20n nfin=2
 Ninv_reset_n foa_b foa vss vss nmos_lvt l=20n nfin=2
 Cw_foa_b foa_b vss {0.15f*wire_scale*cscale}
 Xpg_reset foa_b reset_p vdd vss pulse_gen
-Xfoa_dummy foa ck_tdc vdd vss fo1_dummy
-Xpd fob ck_tdc early early_b vdd vss saff
+Xpdsel_c ck_tdc foa code_lo pd_clk pd_clk vdd vss pd_sel
 Xfob_dummy fob vdd vss fo2_dummy
+Xpdsel_d fob vss code_lo pd_d vss vdd vss pd_sel
+Xpd_d pd_d vdd vss saff_dload
+Npd_clk_n vss pd_clk vss vss nmos_lvt l=20n nfin=3
+Npd_clk_p vdd pd_clk vdd vdd pmos_lvt l=20n nfin=3
 * analysis
 * trap, with the Newton tolerances reltol 2e-3 and vntol 0.1 mV (defaults
 * 1e-3 and 1 uV), each tried alone at tt_0p70V_25C, -20 C: reltol 2e-3 cut
@@ -147,32 +226,40 @@ Xfob_dummy fob vdd vss fo2_dummy
 * margins by up to 0.29 and 0.62 ps (the failure note on the bench's run
 * time)
 .option method=trap klu reltol=2e-3 vntol=1e-4
-.tran 2p 14000p
+.tran 2p 20000p
 * measures
-* In .control, one transient run, time step at most 2 ps, with stops: for band k,
-* from its start T (taps at rest): band code, clk_log up, codes change; the
-* first pulse enters at T + 150 ps; at its rise at t5 the run stops and
-* tau = (t(t5) - t(t1))/4 of that rising edge (cells 2 to 5), period =
-* max(8 tau, 200 ps), pulse = 0.4 period, and the second and the measuring
-* pulse are placed one and two periods after the first; the run stops at
-* the first pulse's rise at the multiplexer output on t5 and at its fall at
-* t5, and sets clk_log's fall from there; it stops again at the second and the measuring
-* pulse's edges at t5, the last of them, the measuring pulse's fall, starts
-* band k + 1.  After band 7 it runs 210 ps on, so that the fine outputs'
-* last edges are in.  mux_runs.txt gets a line `band tau_ps pulse_ps
-* period_ps t_band_ps t_pulse_ps t_end_ps` per band (band start, measuring
-* pulse's input edge, end of its checks: 200 ps after the next band's start,
-* before that band's first pulse reaches a multiplexer); mux_wave.txt the
-* waveforms (wrdata) of vdd t4 t5, and of each multiplexer its select lines
-* sel3 and sel4, its output and its fine line's output, clk_log, the
-* landed fine-code bits 1 and 3 of each fine line at the switch gates of its
-* node n1's loads, the same at its node n2's, and each fine line's nodes n0
-* (inside the cell), n1 and n2 (its ports).  The .control section's
-* own vectors carry names that no node has (c_...): a vector named as a
-* node is read from the run's plot, so a code held as fa1 took the node
-* fa1's waveform once the run had begun.  scripts/mux_post.tcl (the bench's
-* post script) computes the margins and runts.  A band whose stop is lost,
-* or a run that does not reach its end, writes neither file.
+* In .control, one transient run, time step at most 2 ps, with stops: for
+* band k, from its start T (taps at rest): band code, lph and start codes
+* (with the reset pulse of bands 1 .. 7), a stop at T + 120 ps that sets the
+* step's codes, clk_log up; the first pulse enters at T + 150 ps; at its
+* rise at t5 the run stops and tau = (t(t5) - t(t1))/4 of that rising edge
+* (cells 2 to 5), period = max(8 tau, 200 ps), pulse = 0.4 or 0.6 period,
+* and the second and third pulses are placed one and two periods after the
+* first; the run stops at the first pulse's rise at the multiplexer output
+* on the band's later tap tl (t5, t9 or t13) and at its fall at tl, and
+* sets clk_log's fall from there; it stops again at the second and third
+* pulses' edges at tl and then at the third pulse's fall at the later of
+* this band's and the next band's later taps (so that every tap either
+* band selects is at rest when the next band starts there).  After band 7
+* it runs 210 ps on, so that the fine outputs' last edges are in.
+* mux_runs.txt gets a line `band tau_ps pulse_ps period_ps t_band_ps
+* t_pulse_ps t_end_ps t_sel_ps code duty` per band (t_band: the start of
+* the band's checks, after the start codes are in; t_pulse: the input edge
+* of the landing pulse, the second at 40% and the third at 60%; t_end: the
+* end of its edge checks, 200 ps after the next band's start, before that
+* band's first pulse reaches a multiplexer; t_sel: the end of its select
+* checks, before the next band's reset pulse; code: c; duty: 40 or 60);
+* mux_wave.txt the waveforms (wrdata) of vdd, the taps t4 t5 t8 t9 t12 t13,
+* of each multiplexer its select lines sel3 sel4 sel7 sel8 sel11 sel12, its
+* output and its fine line's output, clk_log, the landed fine-code bits 1
+* and 3 of each fine line at the switch gates of its node n1's loads, the
+* same at its node n2's, and each fine line's nodes n0 (inside the cell),
+* n1 and n2 (its ports).  The .control section's own vectors carry names
+* that no node has (c_..., g_...): a vector named as a node is read from
+* the run's plot, so a code held as fa1 took the node fa1's waveform once
+* the run had begun.  scripts/mux_post.tcl (the bench's post script)
+* computes the margins and runts.  A band whose stop is lost, or a run that
+* does not reach its end, writes neither file.
 .control
 shell rm -f mux_runs.txt mux_wave.txt mux_runs.tmp
 * the operating point from a pseudo-transient power-up alone: 2 ps steps,
@@ -194,15 +281,38 @@ let k = 0
 let b0o = 0
 let b1o = 0
 let b2o = 0
-let c_sa = 0
+compose c_tab values 11 11 7 7 3 3 3 3 3
+let c_la = 11
+let c_lb = 12
+let c_sa = 11
+let c_sb = 12
+let c_lph = vdv
 let c_fa1 = 0
 let c_fa3 = vdv
-let c_sb = vdv
 let c_fb1 = vdv
 let c_fb3 = 0
 delete all
 while k < 8
-* band code, clk_log, codes
+* the band's boundary c, its later tap tl, the tap ts at which the band
+* ends (the later of tl and the next band's later tap), duty and lph
+  let c = c_tab[k]
+  let cn = c_tab[k + 1]
+  let kodd = k - 2*floor(k/2)
+  let ctl = c + 2
+  let cts = c + 2
+  if cn > c
+    let cts = cn + 2
+  end
+  set tl = "t$&ctl"
+  set tstop = "t$&cts"
+  let duty = 0.4 + 0.2*kodd
+  let c_lphn = vdv*(1 - kodd)
+* start and target codes: A up (c to c+1) in the even bands, down in the odd
+  let c_sa = c + kodd
+  let c_ta = c + 1 - kodd
+  let c_sb = c + 1 - kodd
+  let c_tb = c + kodd
+* band code
   let b0n = vdv*(k - 2*floor(k/2))
   let b1n = vdv*(floor(k/2) - 2*floor(k/4))
   let b2n = vdv*floor(k/4)
@@ -213,45 +323,144 @@ while k < 8
   let b0o = b0n
   let b1o = b1n
   let b2o = b2n
-  let tp1 = tb + 150e-12
-  let tcr = tb + 130e-12
+  let tp1 = tb + 200e-12
+  let tcr = tb + 180e-12
+  let trs = tb + 20e-12
   if k > 0
     alter @vclog[pulse] = [ 0 $&vdv $&tcr 10p 10p 1 2 ]
+    alter @vrst[pulse] = [ $&vdv 0 $&trs 10p 10p 120p 1 ]
+  let g_lax0 = c_la - 2*floor(c_la/2)
+  let g_lax1 = floor(c_la/2) - 2*floor(c_la/4)
+  let g_lax2 = floor(c_la/4) - 2*floor(c_la/8)
+  let g_lax3 = floor(c_la/8) - 2*floor(c_la/16)
+  let g_lax4 = floor(c_la/16)
+  let g_la0 = vdv*(g_lax0 + g_lax1 - 2*g_lax0*g_lax1)
+  let g_la1 = vdv*(g_lax1 + g_lax2 - 2*g_lax1*g_lax2)
+  let g_la2 = vdv*(g_lax2 + g_lax3 - 2*g_lax2*g_lax3)
+  let g_la3 = vdv*(g_lax3 + g_lax4 - 2*g_lax3*g_lax4)
+  let g_sax0 = c_sa - 2*floor(c_sa/2)
+  let g_sax1 = floor(c_sa/2) - 2*floor(c_sa/4)
+  let g_sax2 = floor(c_sa/4) - 2*floor(c_sa/8)
+  let g_sax3 = floor(c_sa/8) - 2*floor(c_sa/16)
+  let g_sax4 = floor(c_sa/16)
+  let g_sa0 = vdv*(g_sax0 + g_sax1 - 2*g_sax0*g_sax1)
+  let g_sa1 = vdv*(g_sax1 + g_sax2 - 2*g_sax1*g_sax2)
+  let g_sa2 = vdv*(g_sax2 + g_sax3 - 2*g_sax2*g_sax3)
+  let g_sa3 = vdv*(g_sax3 + g_sax4 - 2*g_sax3*g_sax4)
+  alter @vsa0[pulse] = [ $&g_la0 $&g_sa0 $&tbb 10p 10p 1 2 ]
+  alter @vsa1[pulse] = [ $&g_la1 $&g_sa1 $&tbb 10p 10p 1 2 ]
+  alter @vsa2[pulse] = [ $&g_la2 $&g_sa2 $&tbb 10p 10p 1 2 ]
+  alter @vsa3[pulse] = [ $&g_la3 $&g_sa3 $&tbb 10p 10p 1 2 ]
+  let g_lbx0 = c_lb - 2*floor(c_lb/2)
+  let g_lbx1 = floor(c_lb/2) - 2*floor(c_lb/4)
+  let g_lbx2 = floor(c_lb/4) - 2*floor(c_lb/8)
+  let g_lbx3 = floor(c_lb/8) - 2*floor(c_lb/16)
+  let g_lbx4 = floor(c_lb/16)
+  let g_lb0 = vdv*(g_lbx0 + g_lbx1 - 2*g_lbx0*g_lbx1)
+  let g_lb1 = vdv*(g_lbx1 + g_lbx2 - 2*g_lbx1*g_lbx2)
+  let g_lb2 = vdv*(g_lbx2 + g_lbx3 - 2*g_lbx2*g_lbx3)
+  let g_lb3 = vdv*(g_lbx3 + g_lbx4 - 2*g_lbx3*g_lbx4)
+  let g_sbx0 = c_sb - 2*floor(c_sb/2)
+  let g_sbx1 = floor(c_sb/2) - 2*floor(c_sb/4)
+  let g_sbx2 = floor(c_sb/4) - 2*floor(c_sb/8)
+  let g_sbx3 = floor(c_sb/8) - 2*floor(c_sb/16)
+  let g_sbx4 = floor(c_sb/16)
+  let g_sb0 = vdv*(g_sbx0 + g_sbx1 - 2*g_sbx0*g_sbx1)
+  let g_sb1 = vdv*(g_sbx1 + g_sbx2 - 2*g_sbx1*g_sbx2)
+  let g_sb2 = vdv*(g_sbx2 + g_sbx3 - 2*g_sbx2*g_sbx3)
+  let g_sb3 = vdv*(g_sbx3 + g_sbx4 - 2*g_sbx3*g_sbx4)
+  alter @vsb0[pulse] = [ $&g_lb0 $&g_sb0 $&tbb 10p 10p 1 2 ]
+  alter @vsb1[pulse] = [ $&g_lb1 $&g_sb1 $&tbb 10p 10p 1 2 ]
+  alter @vsb2[pulse] = [ $&g_lb2 $&g_sb2 $&tbb 10p 10p 1 2 ]
+  alter @vsb3[pulse] = [ $&g_lb3 $&g_sb3 $&tbb 10p 10p 1 2 ]
   end
   let t1c = tcr + 65e-12
   let t2c = tcr + 90e-12
   let t3c = tcr + 115e-12
-  let c_san = vdv - c_sa
-  let c_sbn = vdv - c_sb
+  alter @vlph[pulse] = [ $&c_lph $&c_lphn $&t1c 10p 10p 1 2 ]
+  let c_lph = c_lphn
   let c_fa1n = vdv - c_fa1
   let c_fa3n = vdv - c_fa3
   let c_fb1n = vdv - c_fb1
   let c_fb3n = vdv - c_fb3
-  alter @vsa_s2[pulse] = [ $&c_sa $&c_san $&t2c 10p 10p 1 2 ]
-  alter @vsb_s2[pulse] = [ $&c_sb $&c_sbn $&t2c 10p 10p 1 2 ]
   alter @vfa_f1[pulse] = [ $&c_fa1 $&c_fa1n $&t1c 10p 10p 1 2 ]
   alter @vfa_f3[pulse] = [ $&c_fa3 $&c_fa3n $&t3c 10p 10p 1 2 ]
   alter @vfb_f1[pulse] = [ $&c_fb1 $&c_fb1n $&t1c 10p 10p 1 2 ]
   alter @vfb_f3[pulse] = [ $&c_fb3 $&c_fb3n $&t3c 10p 10p 1 2 ]
-  let c_sa = c_san
-  let c_sb = c_sbn
   let c_fa1 = c_fa1n
   let c_fa3 = c_fa3n
   let c_fb1 = c_fb1n
   let c_fb3 = c_fb3n
-* first pulse, width 40% of max(8 tau, 200 ps) with the guess tg
+* first pulse, width duty x max(8 tau, 200 ps) with the guess tg
   let pg = 8*tg
   if pg < 200e-12
     let pg = 200e-12
   end
-  let w1 = 0.4*pg - 12e-12
+  let w1 = duty*pg - 12e-12
   alter @vp1[pulse] = [ 0 $&vdv $&tp1 12p 12p $&w1 2 ]
-  stop when v(t5) > $&vh
+* the stop that sets the step's codes, after the start codes are in
+  let tmid = tb + 40e-12
+  stop when time > $&tmid
   if k = 0
-    tran 2p 14000p
+    tran 2p 20000p
   else
     resume
   end
+  delete all
+  let tnow = -1
+  let tnow = time[length(time)-1]
+  if tnow < tmid - 4e-12 or tnow > tcr
+    let ok = 0
+    break
+  end
+  let g_sax0 = c_sa - 2*floor(c_sa/2)
+  let g_sax1 = floor(c_sa/2) - 2*floor(c_sa/4)
+  let g_sax2 = floor(c_sa/4) - 2*floor(c_sa/8)
+  let g_sax3 = floor(c_sa/8) - 2*floor(c_sa/16)
+  let g_sax4 = floor(c_sa/16)
+  let g_sa0 = vdv*(g_sax0 + g_sax1 - 2*g_sax0*g_sax1)
+  let g_sa1 = vdv*(g_sax1 + g_sax2 - 2*g_sax1*g_sax2)
+  let g_sa2 = vdv*(g_sax2 + g_sax3 - 2*g_sax2*g_sax3)
+  let g_sa3 = vdv*(g_sax3 + g_sax4 - 2*g_sax3*g_sax4)
+  let g_tax0 = c_ta - 2*floor(c_ta/2)
+  let g_tax1 = floor(c_ta/2) - 2*floor(c_ta/4)
+  let g_tax2 = floor(c_ta/4) - 2*floor(c_ta/8)
+  let g_tax3 = floor(c_ta/8) - 2*floor(c_ta/16)
+  let g_tax4 = floor(c_ta/16)
+  let g_ta0 = vdv*(g_tax0 + g_tax1 - 2*g_tax0*g_tax1)
+  let g_ta1 = vdv*(g_tax1 + g_tax2 - 2*g_tax1*g_tax2)
+  let g_ta2 = vdv*(g_tax2 + g_tax3 - 2*g_tax2*g_tax3)
+  let g_ta3 = vdv*(g_tax3 + g_tax4 - 2*g_tax3*g_tax4)
+  alter @vsa0[pulse] = [ $&g_sa0 $&g_ta0 $&t2c 10p 10p 1 2 ]
+  alter @vsa1[pulse] = [ $&g_sa1 $&g_ta1 $&t2c 10p 10p 1 2 ]
+  alter @vsa2[pulse] = [ $&g_sa2 $&g_ta2 $&t2c 10p 10p 1 2 ]
+  alter @vsa3[pulse] = [ $&g_sa3 $&g_ta3 $&t2c 10p 10p 1 2 ]
+  let g_sbx0 = c_sb - 2*floor(c_sb/2)
+  let g_sbx1 = floor(c_sb/2) - 2*floor(c_sb/4)
+  let g_sbx2 = floor(c_sb/4) - 2*floor(c_sb/8)
+  let g_sbx3 = floor(c_sb/8) - 2*floor(c_sb/16)
+  let g_sbx4 = floor(c_sb/16)
+  let g_sb0 = vdv*(g_sbx0 + g_sbx1 - 2*g_sbx0*g_sbx1)
+  let g_sb1 = vdv*(g_sbx1 + g_sbx2 - 2*g_sbx1*g_sbx2)
+  let g_sb2 = vdv*(g_sbx2 + g_sbx3 - 2*g_sbx2*g_sbx3)
+  let g_sb3 = vdv*(g_sbx3 + g_sbx4 - 2*g_sbx3*g_sbx4)
+  let g_tbx0 = c_tb - 2*floor(c_tb/2)
+  let g_tbx1 = floor(c_tb/2) - 2*floor(c_tb/4)
+  let g_tbx2 = floor(c_tb/4) - 2*floor(c_tb/8)
+  let g_tbx3 = floor(c_tb/8) - 2*floor(c_tb/16)
+  let g_tbx4 = floor(c_tb/16)
+  let g_tb0 = vdv*(g_tbx0 + g_tbx1 - 2*g_tbx0*g_tbx1)
+  let g_tb1 = vdv*(g_tbx1 + g_tbx2 - 2*g_tbx1*g_tbx2)
+  let g_tb2 = vdv*(g_tbx2 + g_tbx3 - 2*g_tbx2*g_tbx3)
+  let g_tb3 = vdv*(g_tbx3 + g_tbx4 - 2*g_tbx3*g_tbx4)
+  alter @vsb0[pulse] = [ $&g_sb0 $&g_tb0 $&t2c 10p 10p 1 2 ]
+  alter @vsb1[pulse] = [ $&g_sb1 $&g_tb1 $&t2c 10p 10p 1 2 ]
+  alter @vsb2[pulse] = [ $&g_sb2 $&g_tb2 $&t2c 10p 10p 1 2 ]
+  alter @vsb3[pulse] = [ $&g_sb3 $&g_tb3 $&t2c 10p 10p 1 2 ]
+  let c_la = c_ta
+  let c_lb = c_tb
+  stop when v(t5) > $&vh
+  resume
   delete all
   let nr = 3*k + 1
   let r1 = -1
@@ -260,7 +469,7 @@ while k < 8
   meas tran r1 when v(t1)=$&vh rise=$&nr
   meas tran r5 when v(t5)=$&vh rise=$&nr
   let tnow = time[length(time)-1]
-  if tnow < 0 or r1 < tb or r5 < tb or r5 < r1 or tnow > 13.5e-9
+  if tnow < 0 or r1 < tb or r5 < tb or r5 < r1 or tnow > 19.5e-9
     let ok = 0
     break
   end
@@ -269,35 +478,37 @@ while k < 8
   if per < 200e-12
     let per = 200e-12
   end
-  let pw = 0.4*per
+  let pw = duty*per
   let tp2 = tp1 + per
   let tp3 = tp2 + per
   let w2 = pw - 12e-12
   alter @vp2[pulse] = [ 0 $&vdv $&tp2 12p 12p $&w2 2 ]
   alter @vp3[pulse] = [ 0 $&vdv $&tp3 12p 12p $&w2 2 ]
-* the first pulse at the multiplexer output on t5 (B in even bands, A in
-* odd ones): its rise gives that output's rise delay d_r from t5; then the
-* first pulse's fall at t5, where clk_log's source is set to start its fall
+* the first pulse at the multiplexer output on tl (B in even bands, A in
+* odd ones): its rise gives that output's rise delay d_r from tl; then the
+* first pulse's fall at tl, where clk_log's source is set to start its fall
 * d_r - 14 ps later: its driver's output then crosses vdd/2 some 5 to 15 ps
-* after that multiplexer output's fall (whose delay from t5 is about d_r),
+* after that multiplexer output's fall (whose delay from tl is about d_r),
 * early in the gap before the fine outputs fall
-  if k - 2*floor(k/2) = 0
+  if kodd = 0
     stop when v(mob) > $&vh
   else
     stop when v(moa) > $&vh
   end
   resume
   delete all
+  let rl = -1
   let tnow = -1
+  meas tran rl when v($tl)=$&vh rise=$&nr
   let tnow = time[length(time)-1]
-  let d_r = tnow - r5
-  stop when v(t5) < $&vh
+  let d_r = tnow - rl
+  stop when v($tl) < $&vh
   resume
   delete all
   let tnow = -1
   let tnow = time[length(time)-1]
-  let tlim = tp2 + r5 - tp1
-  if tnow < r5 or tnow > tlim or d_r <= 0 or d_r > pw
+  let tlim = tp2 + rl - tp1
+  if rl < tb or tnow < rl or tnow > tlim or d_r <= 0 or d_r > pw
     let ok = 0
     break
   end
@@ -308,21 +519,27 @@ while k < 8
   else
     alter @vclog[pulse] = [ 0 $&vdv $&tcr 10p 10p $&hcl 2 ]
   end
-* four more stops: the second and the measuring pulse rise and fall at t5
+* four more stops: the second and third pulses rise and fall at tl, and one
+* at the third pulse's fall at tstop
   let s = 0
   while s < 4
     if s = 0 or s = 2
-      stop when v(t5) > $&vh
+      stop when v($tl) > $&vh
     else
-      stop when v(t5) < $&vh
+      stop when v($tl) < $&vh
     end
     resume
     delete all
     let s = s + 1
   end
+  if cts > ctl
+    stop when v($tstop) < $&vh
+    resume
+    delete all
+  end
   let tnow = -1
   let tnow = time[length(time)-1]
-  if tnow < tp3 + pw or tnow > 13.5e-9
+  if tnow < tp3 + pw or tnow > 19.5e-9
     let ok = 0
     break
   end
@@ -334,14 +551,23 @@ while k < 8
   let tb = tnow + 5e-12
   let tg = 1.15*tau
   let te = tb + 200e-12
+  let tsl = tb + 25e-12
+  if k = 7
+    let tsl = te
+  end
   let taup = tau*1e12
   let pwp = pw*1e12
   let perp = per*1e12
-  let tbp = (tp1 - 150e-12)*1e12
+  let tbp = (tp1 - 30e-12)*1e12
   let tpp = tp3*1e12
+  if kodd = 0
+    let tpp = tp2*1e12
+  end
   let tep = te*1e12
+  let tslp = tsl*1e12
+  let dutyp = 100*duty
   set kk = "$&k"
-  echo "$&k $&taup $&pwp $&perp $&tbp $&tpp $&tep" >> mux_runs.tmp
+  echo "$&k $&taup $&pwp $&perp $&tbp $&tpp $&tep $&tslp $&c $&dutyp" >> mux_runs.tmp
   echo tau_b{$kk}_ps = $&taup
   echo tau_fall_b{$kk}_ps = $&tauf
   echo pulse_b{$kk}_ps = $&pwp
@@ -363,7 +589,7 @@ if ok = 0
   shell rm -f mux_runs.tmp
 else
   shell mv mux_runs.tmp mux_runs.txt
-  wrdata mux_wave.txt v(vdd) v(t4) v(t5) v(xmuxa.sel3) v(xmuxa.sel4) v(moa) v(foa) v(xmuxb.sel3) v(xmuxb.sel4) v(mob) v(fob) v(clk_log) v(fla_n1_1) v(fla_n1_3) v(flb_n1_1) v(flb_n1_3) v(fla_n2_1) v(fla_n2_3) v(flb_n2_1) v(flb_n2_3) v(xfa.n0) v(foa_n1) v(foa_n2) v(xfb.n0) v(fob_n1) v(fob_n2)
+  wrdata mux_wave.txt v(vdd) v(t4) v(t5) v(t8) v(t9) v(t12) v(t13) v(xmuxa.sel3) v(xmuxa.sel4) v(xmuxa.sel7) v(xmuxa.sel8) v(xmuxa.sel11) v(xmuxa.sel12) v(moa) v(foa) v(xmuxb.sel3) v(xmuxb.sel4) v(xmuxb.sel7) v(xmuxb.sel8) v(xmuxb.sel11) v(xmuxb.sel12) v(mob) v(fob) v(clk_log) v(fla_n1_1) v(fla_n1_3) v(flb_n1_1) v(flb_n1_3) v(fla_n2_1) v(fla_n2_3) v(flb_n2_1) v(flb_n2_3) v(xfa.n0) v(foa_n1) v(foa_n2) v(xfb.n0) v(fob_n1) v(fob_n2)
 end
 echo mux bench end
 .endc

@@ -54,8 +54,8 @@ Xd_code code_src code_new vdd_drv vss bench_drv
 
 * device under test
 Xmux code_lo tap1 code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo code_lo
-+ code_new code_lo code_lo code_lo clk_log rst_n mo fen frc vdd vss mux16
-Xfl code_new code_lo code_new code_lo fo_n1 fo_n2 fen frc fl0 fl1 fl2 fl3 flb0 flb1 flb2 flb3 vdd vss fine_land
++ code_new code_lo code_lo code_lo clk_log vss rst_n mo fen frc vdd vss mux16
+Xfl code_new code_lo code_new code_lo fo_n1 fo_n2 fen frc vss fl0 fl1 fl2 fl3 flb0 flb1 flb2 flb3 vdd vss fine_land
 Xfine mo fo fl0 fl1 fl2 fl3 flb0 flb1 flb2 flb3 fo_n1 fo_n2 vdd vss fine_line
 
 * loads

@@ -139,15 +139,15 @@ xtap_dummy t16 en15 b0 b1 b2 vdd vss tap_dummy
 * line 1's node n1 lands on n1's rise, that for the loads on n2 on n2's fall
 * (docs/design.md, D1 and D2)
 xmux1 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
-+ m1_0 m1_1 m1_2 m1_3 clk_log rst_n mo1 fen1 frc1 vdd vss mux16
-xland1 f1_0 f1_1 f1_2 f1_3 fo1_n1 fo1_n2 fen1 frc1 f1l_n1_0 f1l_n1_1 f1l_n1_2 f1l_n1_3
++ m1_0 m1_1 m1_2 m1_3 clk_log vss rst_n mo1 fen1 frc1 vdd vss mux16
+xland1 f1_0 f1_1 f1_2 f1_3 fo1_n1 fo1_n2 fen1 frc1 vss f1l_n1_0 f1l_n1_1 f1l_n1_2 f1l_n1_3
 + f1l_n2_0 f1l_n2_1 f1l_n2_2 f1l_n2_3 vdd vss fine_land
 xfine1 mo1 fo1 f1l_n1_0 f1l_n1_1 f1l_n1_2 f1l_n1_3 f1l_n2_0 f1l_n2_1 f1l_n2_2 f1l_n2_3
 + fo1_n1 fo1_n2 vdd vss fine_line
 * period path: mux 2 and fine line 2, into the phase detector
 xmux2 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
-+ m2_0 m2_1 m2_2 m2_3 clk_log rst_n mo2 fen2 frc2 vdd vss mux16
-xland2 f2_0 f2_1 f2_2 f2_3 fo2_n1 fo2_n2 fen2 frc2 f2l_n1_0 f2l_n1_1 f2l_n1_2 f2l_n1_3
++ m2_0 m2_1 m2_2 m2_3 clk_log vss rst_n mo2 fen2 frc2 vdd vss mux16
+xland2 f2_0 f2_1 f2_2 f2_3 fo2_n1 fo2_n2 fen2 frc2 vss f2l_n1_0 f2l_n1_1 f2l_n1_2 f2l_n1_3
 + f2l_n2_0 f2l_n2_1 f2l_n2_2 f2l_n2_3 vdd vss fine_land
 xfine2 mo2 fo2 f2l_n1_0 f2l_n1_1 f2l_n1_2 f2l_n1_3 f2l_n2_0 f2l_n2_1 f2l_n2_2 f2l_n2_3
 + fo2_n1 fo2_n2 vdd vss fine_line

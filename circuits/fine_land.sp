@@ -17,13 +17,24 @@
 *                      on until clk_log rises
 *   frc        input   forced landing from the same mux16 (its frc pin): high
 *                      in reset and when that multiplexer's output has stopped
+*   lph        input   landing phase, the net of the same mux16's lph: low,
+*                      the codes land for the input's fall (as below); high,
+*                      for its rise: both nodes' loads land while n2 is high
+*                      (after the input's fall has crossed n2), in the input's
+*                      low phase in which mux16 lands its select
 *   qa0 .. qa3 output  the landed code for n1's loads, to the line's fa0 .. fa3
 *   qb0 .. qb3 output  the landed code for n2's loads, to the line's fb0 .. fb3
 *   vdd vss    supply
 *
-* Function: qa = f, loaded while n1 and fen are high (or while frc is high);
-* qb = f, loaded while n2 is low and fen is high (or while frc is high); held
-* otherwise.  The decision of the landing cycle is mux16's alone: its fen
+* Function: with lph low, qa = f, loaded while n1 and fen are high (or while
+* frc is high); qb = f, loaded while n2 is low and fen is high (or while frc
+* is high); held otherwise.  With lph high both are loaded while n2 and fen
+* are high (or while frc is high): mux16 then lands its select on its
+* output's fall, the fall has crossed n1 and then n2, and the next edge (the
+* rise, which the new select forms) meets both nodes' loads landed; n1's
+* loads land one loaded stage after n1's own fall, with the whole low phase
+* (the input's longer one) before the rise reaches n1's driver.  The text
+* below is of lph low.  The decision of the landing cycle is mux16's alone: its fen
 * rises with the rising edge of the multiplexer's output on which the select
 * lands and stays high until clk_log rises, so the first high phase of n1
 * and low phase of n2 with fen high belong to that same input edge, and every
@@ -90,30 +101,60 @@
 * wire_scale 2.  Figures at the other corners: docs/design.md (Fine landing
 * on each loaded node).
 *
-* Device count: enable complements 4, clock of n1's loads 8, of n2's 8, per
-* bit 6 + 2 x 10 = 26, 124 in all.
-.subckt fine_land f0 f1 f2 f3 n1 n2 fen frc qa0 qa1 qa2 qa3 qb0 qb1 qb2 qb3 vdd vss
+* Landing phase (lph): lph_b and n2_b = not n2 (nfin 2: 4 fins more on n2,
+* 16 in all) and n2_bb = not n2_b (nfin 4, into the clock of n1's loads);
+* each clock has one branch a phase, the lph devices at the rails' ends,
+* nfin 24 (n1's clock, in series with its nfin 16 data devices) and 16 (n2's
+* pull-up, with nfin 10), so that the lph-low path keeps its delay.
+*
+* Device count: enable complements 4, landing phase 6, clock of n1's loads
+* 14, of n2's 14, per bit 6 + 2 x 10 = 26, 142 in all.
+.subckt fine_land f0 f1 f2 f3 n1 n2 fen frc lph qa0 qa1 qa2 qa3 qb0 qb1 qb2 qb3 vdd vss
 * enable complements for the n2 clock
-Nfenb_p fen_b fen vdd vdd pmos_lvt l=20n nfin=1
-Nfenb_n fen_b fen vss vss nmos_lvt l=20n nfin=1
+Nfenb_p fen_b fen vdd vdd pmos_lvt l=20n nfin=2
+Nfenb_n fen_b fen vss vss nmos_lvt l=20n nfin=2
 Nfrcb_p frc_b frc vdd vdd pmos_lvt l=20n nfin=1
 Nfrcb_n frc_b frc vss vss nmos_lvt l=20n nfin=1
-* clock of n1's loads: ga_b = not((n1 and fen) or frc), ga = not ga_b
-Nga_na ga_m n1 vss vss nmos_lvt l=20n nfin=16
+* the landing phase: lph low, each node's loads land in the phase that the
+* input's rise opens at it (n1 high, n2 low); lph high, in the phase that
+* the input's fall opens (both nodes' loads while n2 is high, after the fall
+* has crossed n2): lph_b, n2_b = not n2 and n2_bb = not n2_b
+Nlphb_p lph_b lph vdd vdd pmos_lvt l=20n nfin=1
+Nlphb_n lph_b lph vss vss nmos_lvt l=20n nfin=1
+Nn2b_p n2_b n2 vdd vdd pmos_lvt l=20n nfin=2
+Nn2b_n n2_b n2 vss vss nmos_lvt l=20n nfin=2
+Nn2bb_p n2_bb n2_b vdd vdd pmos_lvt l=20n nfin=4
+Nn2bb_n n2_bb n2_b vss vss nmos_lvt l=20n nfin=4
+* clock of n1's loads: ga_b = not((fen and ((n1 and lph_b) or (n2_bb and
+* lph))) or frc), ga = not ga_b
+Nga_na ga_m n1 ga_l vss nmos_lvt l=20n nfin=16
+Nga_nl ga_l lph_b vss vss nmos_lvt l=20n nfin=24
+Nga_nf ga_m n2_bb ga_fl vss nmos_lvt l=20n nfin=16
+Nga_nh ga_fl lph vss vss nmos_lvt l=20n nfin=24
 Nga_nb ga_b fen ga_m vss nmos_lvt l=20n nfin=12
 Nga_nc ga_b frc vss vss nmos_lvt l=20n nfin=1
-Nga_pa ga_p n1 vdd vdd pmos_lvt l=20n nfin=3
-Nga_pb ga_p fen vdd vdd pmos_lvt l=20n nfin=1
-Nga_pc ga_b frc ga_p vdd pmos_lvt l=20n nfin=3
+Nga_pl ga_r lph vdd vdd pmos_lvt l=20n nfin=3
+Nga_pa ga_p n1 ga_r vdd pmos_lvt l=20n nfin=3
+Nga_pm ga_s lph_b vdd vdd pmos_lvt l=20n nfin=3
+Nga_pf ga_p n2_bb ga_s vdd pmos_lvt l=20n nfin=3
+Nga_pb ga_p fen vdd vdd pmos_lvt l=20n nfin=4
+Nga_pc ga_b frc ga_p vdd pmos_lvt l=20n nfin=8
 Nga_ip ga ga_b vdd vdd pmos_lvt l=20n nfin=20
 Nga_in ga ga_b vss vss nmos_lvt l=20n nfin=20
-* clock of n2's loads: gb = not((n2 or fen_b) and frc_b), gb_b = not gb
-Ngb_pa gb_p n2 vdd vdd pmos_lvt l=20n nfin=10
+* clock of n2's loads: gb = (fen and ((not n2 and lph_b) or (not n2_b and
+* lph))) or frc, gb_b = not gb
+Ngb_pl gb_r lph vdd vdd pmos_lvt l=20n nfin=16
+Ngb_pa gb_p n2 gb_r vdd pmos_lvt l=20n nfin=10
+Ngb_pm gb_s lph_b vdd vdd pmos_lvt l=20n nfin=16
+Ngb_pf gb_p n2_b gb_s vdd pmos_lvt l=20n nfin=10
 Ngb_pb gb fen_b gb_p vdd pmos_lvt l=20n nfin=10
 Ngb_pc gb frc_b vdd vdd pmos_lvt l=20n nfin=1
-Ngb_na gb n2 gb_m vss nmos_lvt l=20n nfin=2
-Ngb_nb gb fen_b gb_m vss nmos_lvt l=20n nfin=2
-Ngb_nc gb_m frc_b vss vss nmos_lvt l=20n nfin=2
+Ngb_na gb_t n2 gb_m vss nmos_lvt l=20n nfin=2
+Ngb_nl gb_t lph gb_m vss nmos_lvt l=20n nfin=2
+Ngb_nf gb n2_b gb_t vss nmos_lvt l=20n nfin=2
+Ngb_ng gb lph_b gb_t vss nmos_lvt l=20n nfin=2
+Ngb_nb gb fen_b gb_m vss nmos_lvt l=20n nfin=6
+Ngb_nc gb_m frc_b vss vss nmos_lvt l=20n nfin=6
 Ngb_ip gb_b gb vdd vdd pmos_lvt l=20n nfin=20
 Ngb_in gb_b gb vss vss nmos_lvt l=20n nfin=20
 * bit 0: d0 = not f0 (three inverters), then for each node a clocked
@@ -299,4 +340,14 @@ Cw_kb3 kb3 vss {0.15f*wire_scale*cscale}
 Cw_hb3_p hb3_p vss {0.15f*wire_scale*cscale}
 Cw_hb3_n hb3_n vss {0.15f*wire_scale*cscale}
 Cw_qb3 qb3 vss {0.15f*wire_scale*cscale}
+Cw_lph_b lph_b vss {0.15f*wire_scale*cscale}
+Cw_n2_b n2_b vss {0.15f*wire_scale*cscale}
+Cw_n2_bb n2_bb vss {0.15f*wire_scale*cscale}
+Cw_ga_l ga_l vss {0.15f*wire_scale*cscale}
+Cw_ga_fl ga_fl vss {0.15f*wire_scale*cscale}
+Cw_ga_r ga_r vss {0.15f*wire_scale*cscale}
+Cw_ga_s ga_s vss {0.15f*wire_scale*cscale}
+Cw_gb_r gb_r vss {0.15f*wire_scale*cscale}
+Cw_gb_s gb_s vss {0.15f*wire_scale*cscale}
+Cw_gb_t gb_t vss {0.15f*wire_scale*cscale}
 .ends fine_land

@@ -8,9 +8,10 @@
 * inverter (nfin 2/2) in front of the reset pulse generator; this level hangs
 * the same three on fo2, so that the period path's fine line sees the set
 * path's load. The rest of the two fine lines' loads match in the dll
-* without a dummy: each drives its fine_land's edge input and one input of a
-* detector select (fo1 the clock select's b, fo2 the data select's a, the
-* same NAND input of pd_sel, 2n + 2p). The outputs of the two pulse
+* without a dummy: each drives one input of a detector select (fo1 the clock
+* select's b, fo2 the data select's a, the same NAND input of pd_sel, 2n +
+* 2p); fine_land takes its landing clocks from each line's loaded nodes n1
+* and n2, not from its output. The outputs of the two pulse
 * generators drive nothing but their wire loads (each pulse_gen carries its
 * own).
 *

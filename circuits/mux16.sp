@@ -8,13 +8,19 @@
 *                        levels; the logic changes them only after clk_log rises)
 *   clk_log      input   the logic clock: a select change lands only while it
 *                        is low (see landing)
+*   lph          input   landing phase, from the logic: low, a select change
+*                        lands on a rising edge of out, in its high phase;
+*                        high, on a falling edge, in its low phase (the
+*                        input's longer phase: high when the input's duty is
+*                        under 50%); changed only while clk_log is high
 *   rst_n        input   active-low reset: while low the landing latches are
 *                        transparent, so that the selects are defined from the
 *                        operating point on; static benches tie it low
 *   out          output  out = in[s], same polarity (drives a fine_line input)
 *   fen          output  the fine code's landing enable, to fine_land's fen:
-*                        high from the first rising edge of out on which the
-*                        select lands until clk_log rises
+*                        high from the first edge of out on which the select
+*                        lands (a rise, or with lph high a fall) until
+*                        clk_log rises
 *   frc          output  forced landing, to fine_land's frc: high during reset
 *                        and during a low phase of clk_log that follows one in
 *                        which out did not rise (the guard)
@@ -42,20 +48,34 @@
 *   high, kept while g is low), each driving the select device of tap k in
 *   its section directly: the one-hot select is registered after the decoder,
 *   so from the landing clock to a select device is one latch.
-* - Landing clock: g = (ck and en_all) or frc, where ck = nand(y0..y3) is a
-*   second combiner, a copy of out that drives only the landing clock (out
-*   drives the fine line alone): the latches open on the rising edge of this
-*   multiplexer's own output, in the high level of the selected tap, and close
-*   at its fall.  en_all = not clk_log and en_h, where en_h is a master-slave
+* - Landing clock: g = (ck and en_gr) or (ckn and en_gf) or frc, where ck =
+*   nand(y0..y3) is a second combiner, a copy of out that drives the
+*   landing clock (out drives the fine line's input, 6 fins, and in
+*   mux16_land the rise flop's clocks and their inverter, 3n + 3p: 12 fins),
+*   and ckn = not ck (ck and ckn also clock the fall flop): with lph low the
+*   latches open on the rising edge of this multiplexer's own output, in the
+*   high level of the selected tap, and close at its fall; with lph high
+*   they open on its falling edge, in the low level, and close at its rise
+*   (landing on the longer phase: the fourth attempt at the section
+*   handover, docs/failures/mux_section_handover.md).  en_gr and en_gf are
+*   the enables of the two phases, each from a flop of its own on out, so
+*   that the enable of a landing edge is taken in the phase before it.
+*   en_gr = not clk_log and en_h and not lph, where en_h is a master-slave
 *   flop on out (master transparent while out is high, slave while it is
-*   low), both latches cleared while clk_log is high.  So the enable falls at
-*   once when clk_log rises (the landed code already equals the logic's, whose
-*   codes change only after that rise) and rises only in a low phase of out
-*   after a high phase of out with clk_log low: the first rising edge of out
-*   after that lands the code, never in the middle of a high phase.  The flop
-*   takes clk_log at out's fall; a clk_log fall near that edge moves this
-*   multiplexer's landing by one input cycle (the flop resolves in a half
-*   cycle), and fen below moves the fine code's landing with it.
+*   low), both latches cleared while clk_log is high.  So the enable falls
+*   at once when clk_log rises (the landed code already equals the logic's,
+*   whose codes change only after that rise) and rises only in a low phase
+*   of out after a high phase of out with clk_log low: the first rising edge
+*   of out after that lands the code, never in the middle of a high phase.
+*   en_gf = not clk_log and en_hf and lph, en_hf the same flop with its
+*   phases swapped (clocked by ck and ckn, so that out carries no more than
+*   before and its enable comes in time): it rises only in a high phase of out after a low
+*   phase with clk_log low, and the first falling edge of out after that
+*   lands the code.  en_all = en_gr or en_gf (for fen).  A flop takes
+*   clk_log at the edge before its landing phase; a clk_log fall near that
+*   edge moves this multiplexer's landing by one input cycle (the flop
+*   resolves in a half cycle), and fen below moves the fine code's landing
+*   with it.
 * - One decision for both codes: a land_lat on the landing clock g
 *   (transparent while g is high) takes en_all, and fen = en_all and that
 *   latch's level: fen rises on the first landing pulse, the rising edge of
@@ -134,14 +154,16 @@
 * boundary shortens the output pulse; see docs/design.md (Multiplexer timing
 * rule), docs/failures/mux_rule_landing_late.md and mux_section_handover.md.
 *
-* Device count: mux16_land 381 (decoder 104, landing enable 32, fen 16,
-* guard 61 with the reset inverter, landing clock 8, landing latches 16 x 10)
-* and mux16_path 60 (sections 4 x 10, combiner 12, clock combiner 8) = 441.
-.subckt mux16 in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 s0 s1 s2 s3 clk_log rst_n out fen frc vdd vss
+* Device count: mux16_land 430 (decoder 104, landing enables 72 with the
+* fall flop and the two phases' enables, fen 15, guard 61 with the reset
+* inverter, landing clock 14 with ckn, lph inverter 2, landing latches 16 x
+* 10; 381 before the landing phase) and mux16_path 60 (sections 4 x 10,
+* combiner 12, clock combiner 8) = 490.
+.subckt mux16 in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 s0 s1 s2 s3 clk_log lph rst_n out fen frc vdd vss
 * the landing: decoder, enable, guard, landing clock and latches; sel<k> and
 * ck are the nets between the two cells, each loaded in the cell that
 * drives it
-Xland s0 s1 s2 s3 clk_log rst_n out ck sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 fen frc vdd vss mux16_land
+Xland s0 s1 s2 s3 clk_log lph rst_n out ck sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 fen frc vdd vss mux16_land
 * the data path: sections, combiner and the landing clock's combiner
 Xpath in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 out ck vdd vss mux16_path
 .ends mux16

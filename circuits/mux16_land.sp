@@ -7,6 +7,8 @@
 *                         mux16's): tap k when {s3,s2,s1,s0} = k ^ (k >> 1)
 *   clk_log       input   the logic clock: a select change lands only while it
 *                         is low
+*   lph           input   landing phase (as mux16's): low, the select lands on
+*                         out's rise; high, on its fall
 *   rst_n         input   active-low reset: while low the landing latches are
 *                         transparent
 *   out           input   the multiplexer's output (mux16_path's out): the
@@ -20,9 +22,9 @@
 *   vss           supply
 *
 * Function and topology: as in mux16's header (decoder, landing latches,
-* landing clock g = (ck and en_all) or frc, landing enable flop on out,
-* fen, guard), of which this cell is the landing part; the data path is
-* mux16_path.
+* landing clock g = (ck and en_gr) or (ckn and en_gf) or frc, a landing
+* enable flop on out for each landing phase, fen, guard), of which this cell
+* is the landing part; the data path is mux16_path.
 *
 * Sizes and their reasons (mux16's header gives the cell bench's figures):
 * - Landing clock aoi nmos 10, pmos 5 and inverter 10: with the land_lat
@@ -38,9 +40,31 @@
 * Wire loads: on every net the cell drives, the selects, fen and frc among
 * them (land_lat's q is loaded here, where it is a local net).
 *
-* Device count: decoder 104, landing enable 32, fen 16, guard 61 (with the
-* reset inverter), landing clock 8, landing latches 16 x 10 = 381.
-.subckt mux16_land s0 s1 s2 s3 clk_log rst_n out ck sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 fen frc vdd vss
+* - Landing phase: ckn = not ck, nfin 3 (10n + 5p fins on ck before); the aoi has one branch a phase (ck with en_gr, ckn with
+*   en_gf, nmos 10 each); each enable a nand3 of clk_log_b, its flop's
+*   output and the phase (nfin 2 stack) and an inverter nfin 6 into the aoi:
+*   with the one enable nor of nfin 1 (en_all) on both branches and the fen
+*   latch, 35 fins, en_all rose too late in the 80 ps high phase before a
+*   fall landing at ss_0p665V_105C (the select landed 108 ps after the old
+*   tap's fall, at the next rise) and fell too late after clk_log's rise,
+*   so that a fine code changed 65 ps after that rise still landed (the
+*   mux bench, a first run of this cell).  The flops' slaves drive their
+*   outputs through keeper inverters of nfin 2; clk_log_b's inverter nfin 2.
+*   The fall flop is clocked by ck and ckn (ck carries 16n + 10p fins in
+*   all): clocked by out_b and its inverse its enable came 64 ps after out's
+*   rise, too late for the 80 ps high phase; out keeps its 3n + 3p fins of
+*   the rise flop and its inverter.  Closing at clk_log's rise: with lph high
+*   g stays high through a resting low phase, so g must fall before a code
+*   moves (65 ps after clk_log's rise in the mux bench): the aoi's pmos on
+*   the enables and frc nfin 10, fen's nor nmos nfin 3 (g fell 59 ps and fen
+*   45 ps after clk_log's rise at ss_0p665V_105C, 105 C, against 77 and 53 ps
+*   with nfin 5 and 1; a two-band copy of the mux bench in bare ngspice).
+*
+* Device count: decoder 104, landing enable 32 + 24 (the fall flop) + 16
+* (the two enables) + 4 (en_all, ckn), fen 16 - 2, guard 61 (with the reset
+* inverter), landing clock 12, lph inverter 2, fen latch set 1, landing
+* latches 16 x 10 = 430.
+.subckt mux16_land s0 s1 s2 s3 clk_log lph rst_n out ck sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 fen frc vdd vss
 * select complements
 Ninv_s0_p s0_b s0 vdd vdd pmos_lvt l=20n nfin=1
 Ninv_s0_n s0_b s0 vss vss nmos_lvt l=20n nfin=1
@@ -154,10 +178,12 @@ Nnand_d15_nb nand_d15_m pos0 vss vss nmos_lvt l=20n nfin=1
 * high, slave while it is low, both cleared while clk_log is high, so
 * that the enable rises only in a low phase of out, after a high phase
 * with clk_log low; en_all = nor(clk_log, en_h_b) falls at clk_log's rise
-Ninv_cl_p clk_log_b clk_log vdd vdd pmos_lvt l=20n nfin=1
-Ninv_cl_n clk_log_b clk_log vss vss nmos_lvt l=20n nfin=1
+Ninv_cl_p clk_log_b clk_log vdd vdd pmos_lvt l=20n nfin=3
+Ninv_cl_n clk_log_b clk_log vss vss nmos_lvt l=20n nfin=3
 Ninv_ck_p out_b out vdd vdd pmos_lvt l=20n nfin=1
 Ninv_ck_n out_b out vss vss nmos_lvt l=20n nfin=1
+Ninv_lph_p lph_b lph vdd vdd pmos_lvt l=20n nfin=1
+Ninv_lph_n lph_b lph vss vss nmos_lvt l=20n nfin=1
 Nms_pc ms_pm out_b vdd vdd pmos_lvt l=20n nfin=1
 Nms_pd ms_b clk_log_b ms_pm vdd pmos_lvt l=20n nfin=1
 Nms_nd ms_b clk_log_b ms_nm vss nmos_lvt l=20n nfin=1
@@ -171,33 +197,85 @@ Nms_fnc ms_fnm out_b mclr_m vss nmos_lvt l=20n nfin=1
 Nms_clrn mclr_m clk_log_b vss vss nmos_lvt l=20n nfin=1
 Nms_clrp ms_b clk_log_b vdd vdd pmos_lvt l=20n nfin=1
 Nsl_pc sl_pm out vdd vdd pmos_lvt l=20n nfin=1
-Nsl_pd en_h_b ms sl_pm vdd pmos_lvt l=20n nfin=1
-Nsl_nd en_h_b ms sl_nm vss nmos_lvt l=20n nfin=1
+Nsl_pd en_h_b ms sl_pm vdd pmos_lvt l=20n nfin=2
+Nsl_nd en_h_b ms sl_nm vss nmos_lvt l=20n nfin=2
 Nsl_nc sl_nm out_b clr_m vss nmos_lvt l=20n nfin=1
-Nsl_kp en_h en_h_b vdd vdd pmos_lvt l=20n nfin=1
-Nsl_kn en_h en_h_b vss vss nmos_lvt l=20n nfin=1
+Nsl_kp en_h en_h_b vdd vdd pmos_lvt l=20n nfin=2
+Nsl_kn en_h en_h_b vss vss nmos_lvt l=20n nfin=2
 Nsl_fpc sl_fpm out_b vdd vdd pmos_lvt l=20n nfin=1
 Nsl_fpd en_h_b en_h sl_fpm vdd pmos_lvt l=20n nfin=1
 Nsl_fnd en_h_b en_h sl_fnm vss nmos_lvt l=20n nfin=1
 Nsl_fnc sl_fnm out clr_m vss nmos_lvt l=20n nfin=1
-Nsl_clrn clr_m clk_log_b vss vss nmos_lvt l=20n nfin=1
+Nsl_clrn clr_m clk_log_b vss vss nmos_lvt l=20n nfin=2
 Nsl_clrp en_h_b clk_log_b vdd vdd pmos_lvt l=20n nfin=1
-Nnor_en_pa nor_en_m clk_log vdd vdd pmos_lvt l=20n nfin=1
-Nnor_en_pb en_all en_h_b nor_en_m vdd pmos_lvt l=20n nfin=1
-Nnor_en_na en_all clk_log vss vss nmos_lvt l=20n nfin=1
-Nnor_en_nb en_all en_h_b vss vss nmos_lvt l=20n nfin=1
+* the landing enable of the fall landing (lph high): the same flop with
+* its clock phases swapped, master transparent while out is low, slave
+* while it is high, so that en_hf rises in a high phase of out after a low
+* phase with clk_log low and the next fall of out lands the code
+Nmf_pc mf_pm ck vdd vdd pmos_lvt l=20n nfin=1
+Nmf_pd mf_b clk_log_b mf_pm vdd pmos_lvt l=20n nfin=1
+Nmf_nd mf_b clk_log_b mf_nm vss nmos_lvt l=20n nfin=1
+Nmf_nc mf_nm ckn mfclr_m vss nmos_lvt l=20n nfin=1
+Nmf_kp mf mf_b vdd vdd pmos_lvt l=20n nfin=1
+Nmf_kn mf mf_b vss vss nmos_lvt l=20n nfin=1
+Nmf_fpc mf_fpm ckn vdd vdd pmos_lvt l=20n nfin=1
+Nmf_fpd mf_b mf mf_fpm vdd pmos_lvt l=20n nfin=1
+Nmf_fnd mf_b mf mf_fnm vss nmos_lvt l=20n nfin=1
+Nmf_fnc mf_fnm ck mfclr_m vss nmos_lvt l=20n nfin=1
+Nmf_clrn mfclr_m clk_log_b vss vss nmos_lvt l=20n nfin=1
+Nmf_clrp mf_b clk_log_b vdd vdd pmos_lvt l=20n nfin=1
+Nsf_pc sf_pm ckn vdd vdd pmos_lvt l=20n nfin=2
+Nsf_pd en_hf_b mf sf_pm vdd pmos_lvt l=20n nfin=2
+Nsf_nd en_hf_b mf sf_nm vss nmos_lvt l=20n nfin=2
+Nsf_nc sf_nm ck sfclr_m vss nmos_lvt l=20n nfin=2
+Nsf_kp en_hf en_hf_b vdd vdd pmos_lvt l=20n nfin=2
+Nsf_kn en_hf en_hf_b vss vss nmos_lvt l=20n nfin=2
+Nsf_fpc sf_fpm ck vdd vdd pmos_lvt l=20n nfin=1
+Nsf_fpd en_hf_b en_hf sf_fpm vdd pmos_lvt l=20n nfin=1
+Nsf_fnd en_hf_b en_hf sf_fnm vss nmos_lvt l=20n nfin=1
+Nsf_fnc sf_fnm ckn sfclr_m vss nmos_lvt l=20n nfin=1
+Nsf_clrn sfclr_m clk_log_b vss vss nmos_lvt l=20n nfin=2
+Nsf_clrp en_hf_b clk_log_b vdd vdd pmos_lvt l=20n nfin=1
+* the landing clock's enables, one a landing phase: en_gr = clk_log_b and
+* en_h and lph_b, en_gf = clk_log_b and en_hf and lph (nand3, then an
+* inverter nfin 6 into the clock aoi)
+Nnr_na en_gr_b clk_log_b nr_m1 vss nmos_lvt l=20n nfin=2
+Nnr_nb nr_m1 en_h nr_m2 vss nmos_lvt l=20n nfin=2
+Nnr_nc nr_m2 lph_b vss vss nmos_lvt l=20n nfin=2
+Nnr_pa en_gr_b clk_log_b vdd vdd pmos_lvt l=20n nfin=3
+Nnr_pb en_gr_b en_h vdd vdd pmos_lvt l=20n nfin=3
+Nnr_pc en_gr_b lph_b vdd vdd pmos_lvt l=20n nfin=3
+Ninv_gr_p en_gr en_gr_b vdd vdd pmos_lvt l=20n nfin=6
+Ninv_gr_n en_gr en_gr_b vss vss nmos_lvt l=20n nfin=6
+Nnf_na en_gf_b clk_log_b nf_m1 vss nmos_lvt l=20n nfin=2
+Nnf_nb nf_m1 en_hf nf_m2 vss nmos_lvt l=20n nfin=2
+Nnf_nc nf_m2 lph vss vss nmos_lvt l=20n nfin=2
+Nnf_pa en_gf_b clk_log_b vdd vdd pmos_lvt l=20n nfin=3
+Nnf_pb en_gf_b en_hf vdd vdd pmos_lvt l=20n nfin=3
+Nnf_pc en_gf_b lph vdd vdd pmos_lvt l=20n nfin=3
+Ninv_gf_p en_gf en_gf_b vdd vdd pmos_lvt l=20n nfin=6
+Ninv_gf_n en_gf en_gf_b vss vss nmos_lvt l=20n nfin=6
+Nnor_en_pa nor_en_m en_gr vdd vdd pmos_lvt l=20n nfin=2
+Nnor_en_pb en_all_b en_gf nor_en_m vdd pmos_lvt l=20n nfin=2
+Nnor_en_na en_all_b en_gr vss vss nmos_lvt l=20n nfin=1
+Nnor_en_nb en_all_b en_gf vss vss nmos_lvt l=20n nfin=1
+Ninv_en_p en_all en_all_b vdd vdd pmos_lvt l=20n nfin=1
+Ninv_en_n en_all en_all_b vss vss nmos_lvt l=20n nfin=1
 * second stage of the landing enable (the decision for the fine code):
 * h2_b = not en_all, taken while the landing clock g is high (a land_lat on
 * g); fen = en_all and not h2_b, so fen rises at the first landing pulse,
 * the one that lands the select, and falls at once with en_all when clk_log
 * rises
 Xlh2 en_all g g_b h2_b vdd vss land_lat
-Ninv_ea_p en_all_b en_all vdd vdd pmos_lvt l=20n nfin=1
-Ninv_ea_n en_all_b en_all vss vss nmos_lvt l=20n nfin=1
+* h2_b set high while clk_log is high (pmos nfin 1 over the latch's weak
+* keeper), so that fen rises on the landing edge itself, not with en_all:
+* with a fall landing en_all rises in the high phase before it, while the
+* fine line's n2 may still be high from the low phase before
+Nh2_set h2_b clk_log_b vdd vdd pmos_lvt l=20n nfin=1
 Nnor_fen_pa nor_fen_m en_all_b vdd vdd pmos_lvt l=20n nfin=2
 Nnor_fen_pb fen h2_b nor_fen_m vdd pmos_lvt l=20n nfin=2
-Nnor_fen_na fen en_all_b vss vss nmos_lvt l=20n nfin=1
-Nnor_fen_nb fen h2_b vss vss nmos_lvt l=20n nfin=1
+Nnor_fen_na fen en_all_b vss vss nmos_lvt l=20n nfin=3
+Nnor_fen_nb fen h2_b vss vss nmos_lvt l=20n nfin=3
 * guard of a stopped output: sn is set high while clk_log is high (through
 * clk_log_b delayed by four inverters, cl_db, so that the master below has
 * closed first) and pulled low by the landing clock g while clk_log is low; held by a weak
@@ -254,13 +332,21 @@ Naof_pb aof_p clk_log_b vdd vdd pmos_lvt l=20n nfin=2
 Naof_pc frc_b rst aof_p vdd pmos_lvt l=20n nfin=2
 Ninv_frc_p frc frc_b vdd vdd pmos_lvt l=20n nfin=2
 Ninv_frc_n frc frc_b vss vss nmos_lvt l=20n nfin=2
-* landing clock: g_b = not((ck and en_all) or frc); g = not g_b
+* landing clock: g_b = not((ck and en_gr) or (ckn and en_gf) or frc), ckn =
+* not ck; g = not g_b: the latches open on out's rise while lph is low and
+* on its fall while lph is high
+Ninv_ckn_p ckn ck vdd vdd pmos_lvt l=20n nfin=3
+Ninv_ckn_n ckn ck vss vss nmos_lvt l=20n nfin=3
 Naoi_na g_b ck aoi_m vss nmos_lvt l=20n nfin=10
-Naoi_nb aoi_m en_all vss vss nmos_lvt l=20n nfin=10
+Naoi_nb aoi_m en_gr vss vss nmos_lvt l=20n nfin=10
+Naoi_nf g_b ckn aoi_fm vss nmos_lvt l=20n nfin=10
+Naoi_ng aoi_fm en_gf vss vss nmos_lvt l=20n nfin=10
 Naoi_nc g_b frc vss vss nmos_lvt l=20n nfin=1
-Naoi_pa aoi_p ck vdd vdd pmos_lvt l=20n nfin=5
-Naoi_pb aoi_p en_all vdd vdd pmos_lvt l=20n nfin=5
-Naoi_pc g_b frc aoi_p vdd pmos_lvt l=20n nfin=5
+Naoi_pa aoi_q ck vdd vdd pmos_lvt l=20n nfin=5
+Naoi_pb aoi_q en_gr vdd vdd pmos_lvt l=20n nfin=10
+Naoi_pf aoi_p ckn aoi_q vdd pmos_lvt l=20n nfin=5
+Naoi_pg aoi_p en_gf aoi_q vdd pmos_lvt l=20n nfin=10
+Naoi_pc g_b frc aoi_p vdd pmos_lvt l=20n nfin=10
 Ninv_g_p g g_b vdd vdd pmos_lvt l=20n nfin=10
 Ninv_g_n g g_b vss vss nmos_lvt l=20n nfin=10
 * landing latches, transparent while g is high: sel<k> = not decb<k>
@@ -335,6 +421,7 @@ Cw_decb15 decb15 vss {0.15f*wire_scale*cscale}
 Cw_nand_d15_m nand_d15_m vss {0.15f*wire_scale*cscale}
 Cw_clk_log_b clk_log_b vss {0.15f*wire_scale*cscale}
 Cw_out_b out_b vss {0.15f*wire_scale*cscale}
+Cw_lph_b lph_b vss {0.15f*wire_scale*cscale}
 Cw_ms_pm ms_pm vss {0.15f*wire_scale*cscale}
 Cw_ms_b ms_b vss {0.15f*wire_scale*cscale}
 Cw_ms_nm ms_nm vss {0.15f*wire_scale*cscale}
@@ -381,6 +468,31 @@ Cw_frc frc vss {0.15f*wire_scale*cscale}
 Cw_g_b g_b vss {0.15f*wire_scale*cscale}
 Cw_aoi_m aoi_m vss {0.15f*wire_scale*cscale}
 Cw_aoi_p aoi_p vss {0.15f*wire_scale*cscale}
+Cw_ckn ckn vss {0.15f*wire_scale*cscale}
+Cw_aoi_q aoi_q vss {0.15f*wire_scale*cscale}
+Cw_mf_pm mf_pm vss {0.15f*wire_scale*cscale}
+Cw_mf_b mf_b vss {0.15f*wire_scale*cscale}
+Cw_mf_nm mf_nm vss {0.15f*wire_scale*cscale}
+Cw_mf mf vss {0.15f*wire_scale*cscale}
+Cw_mf_fpm mf_fpm vss {0.15f*wire_scale*cscale}
+Cw_mf_fnm mf_fnm vss {0.15f*wire_scale*cscale}
+Cw_mfclr_m mfclr_m vss {0.15f*wire_scale*cscale}
+Cw_sf_pm sf_pm vss {0.15f*wire_scale*cscale}
+Cw_en_hf_b en_hf_b vss {0.15f*wire_scale*cscale}
+Cw_sf_nm sf_nm vss {0.15f*wire_scale*cscale}
+Cw_en_hf en_hf vss {0.15f*wire_scale*cscale}
+Cw_sf_fpm sf_fpm vss {0.15f*wire_scale*cscale}
+Cw_sf_fnm sf_fnm vss {0.15f*wire_scale*cscale}
+Cw_sfclr_m sfclr_m vss {0.15f*wire_scale*cscale}
+Cw_en_gr_b en_gr_b vss {0.15f*wire_scale*cscale}
+Cw_nr_m1 nr_m1 vss {0.15f*wire_scale*cscale}
+Cw_nr_m2 nr_m2 vss {0.15f*wire_scale*cscale}
+Cw_en_gr en_gr vss {0.15f*wire_scale*cscale}
+Cw_en_gf_b en_gf_b vss {0.15f*wire_scale*cscale}
+Cw_nf_m1 nf_m1 vss {0.15f*wire_scale*cscale}
+Cw_nf_m2 nf_m2 vss {0.15f*wire_scale*cscale}
+Cw_en_gf en_gf vss {0.15f*wire_scale*cscale}
+Cw_aoi_fm aoi_fm vss {0.15f*wire_scale*cscale}
 Cw_g g vss {0.15f*wire_scale*cscale}
 Cw_sel0 sel0 vss {0.15f*wire_scale*cscale}
 Cw_sel1 sel1 vss {0.15f*wire_scale*cscale}

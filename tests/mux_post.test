@@ -57,8 +57,21 @@ proc level {t v0 edges} {
 
 # make: writes DIR/mux_runs.txt and DIR/mux_wave.txt. opts (dict) may set
 #   up.<b> {tnew told}    select changes of band b's step up (new rises, old
-#                         falls), ps from the band's slot start; default 235 240
-#   down.<b> {tnew told}  as for the step down; default 245 247
+#                         falls), ps from the band's slot start; default 235
+#                         240 (320 325 with fall.<b>)
+#   down.<b> {tnew told}  as for the step down; default 245 247 (330 332
+#                         with fall.<b>)
+#   code.<b> c            the band's boundary: c to c+1 (3 by default, 7 or
+#                         11), its taps t(c+1) and t(c+2) and select lines
+#                         sel<c>, sel<c+1>; at 2 ps into each slot the
+#                         select lines move to the band's start codes (the
+#                         bench's reset pulse)
+#   fall.<b>              duty 40 (landing on the outputs' fall): a third
+#                         pulse on the taps (t4 395 .. 475, t5 415 .. 495
+#                         ramp starts), the codes land in the low level
+#                         after the second pulse, between t5's fall (300)
+#                         and t4's next rise (400); the outputs' third pulse
+#                         is the new tap's
 #   glitch.<b>            a 20 ps low glitch on the stepping-up multiplexer's
 #                         output at 260 ps
 #   short.<b>             the stepping-up multiplexer's output falls at 250
@@ -66,6 +79,9 @@ proc level {t v0 edges} {
 #                         later after its tap than it falls, on both pulses
 #   earlyfall.<b>         the stepping-down multiplexer's output falls 12 ps
 #                         sooner on the measuring pulse only
+#   earlyrise.<b>         with fall.<b>: the stepping-up multiplexer's
+#                         output rises 20 ps early on the third pulse (a
+#                         shortened low pulse)
 #   fearly.<b>            the landed fine bits at n1's loads change at 150
 #                         ps, before the measuring pulse's edge at n1
 #   fbeforen2.<b>         the landed fine bits at n2's loads change 2 ps
@@ -93,10 +109,11 @@ proc level {t v0 edges} {
 # Each fine line's nodes follow its multiplexer's output: n0 inverted 4 ps
 # later, n1 8 ps later, n2 inverted 16 ps later, the fine output 30 ps later.
 # The bits at n1's loads change 12 ps (bit 1) and 17 ps (bit 3) after n1's
-# ramp on the measuring pulse, those at n2's 14 and 19 ps after n2's:
+# ramp on the landing edge, those at n2's 14 and 19 ps after n2's:
 # fine_land_a = 17, fine_land_b = 19, fine_slack_a = P - 21 and fine_slack_b
-# = P - 27 with P the output's pulse on the measuring pulse (100 ps on a step
-# up, 60 on a step down), fine_slack_entry = P - 35.
+# = P - 27 with P the time from the output's landing edge to its next edge
+# (100 ps on a step up, 60 on a step down, with fall.<b> 140 and 100),
+# fine_slack_entry = P - 35.
 # (ramp starts; the crossings are 5 ps later)
 proc make {dir {opts {}}} {
     global vdd
@@ -104,66 +121,116 @@ proc make {dir {opts {}}} {
     set fh [open [file join $dir mux_runs.txt] w]
     for {set b 0} {$b < 8} {incr b} {
         set B [expr {1000 * $b}]
-        puts $fh "$b 20 80 200 [expr {$B + 10}] [expr {$B + 100}] [expr {$B + 900}]"
+        set c [expr {[dict exists $opts code.$b] ? [dict get $opts code.$b] : 3}]
+        set duty [expr {[dict exists $opts fall.$b] ? 40 : 60}]
+        puts $fh "$b 20 80 200 [expr {$B + 10}] [expr {$B + 100}] [expr {$B + 900}] [expr {$B + 900}] $c $duty"
     }
     close $fh
     # edges per waveform (ramp starts), built band by band
-    set names {t4 t5 a_sel3 a_sel4 a_mo a_fo b_sel3 b_sel4 b_mo b_fo clk_log a_fl1 a_fl3 b_fl1 b_fl3
-        a_flb1 a_flb3 b_flb1 b_flb3 a_n0 a_n1 a_n2 b_n0 b_n1 b_n2}
-    foreach n $names { set e($n) {} }
+    set names {t4 t5 t8 t9 t12 t13}
+    foreach m {a b} {
+        foreach k {3 4 7 8 11 12} { lappend names ${m}_sel$k }
+        lappend names ${m}_mo ${m}_fo
+    }
+    lappend names clk_log a_fl1 a_fl3 b_fl1 b_fl3 a_flb1 a_flb3 b_flb1 b_flb3 a_n0 a_n1 a_n2 b_n0 b_n1 b_n2
+    foreach n $names { set e($n) {}; dict set v0 $n 0 }
     # A starts at tap code 3 (sel3 high), B at 4 (sel4 high)
-    set v0 [dict create t4 0 t5 0 a_sel3 1 a_sel4 0 a_mo 0 a_fo 0 b_sel3 0 b_sel4 1 b_mo 0 b_fo 0 clk_log 1 \
-        a_fl1 0 a_fl3 1 b_fl1 1 b_fl3 0 a_flb1 0 a_flb3 1 b_flb1 1 b_flb3 0 \
-        a_n0 1 a_n1 0 a_n2 1 b_n0 1 b_n1 0 b_n2 1]
+    foreach {n v} {a_sel3 1 b_sel4 1 clk_log 1 a_fl3 1 b_fl1 1 a_flb3 1 b_flb1 1 a_n0 1 a_n2 1 b_n0 1 b_n2 1} {
+        dict set v0 $n $v
+    }
+    set cur [dict filter $v0 key *_sel*]
     for {set b 0} {$b < 8} {incr b} {
         set B [expr {1000 * $b}]
-        lappend e(t4) [expr {$B + 25}] [expr {$B + 105}] [expr {$B + 195}] [expr {$B + 275}]
-        lappend e(t5) [expr {$B + 45}] [expr {$B + 125}] [expr {$B + 215}] [expr {$B + 295}]
+        set c [expr {[dict exists $opts code.$b] ? [dict get $opts code.$b] : 3}]
+        set fall [dict exists $opts fall.$b]
+        set lo t[expr {$c + 1}]
+        set hi t[expr {$c + 2}]
+        set sl sel$c
+        set sh sel[expr {$c + 1}]
+        lappend e($lo) [expr {$B + 25}] [expr {$B + 105}] [expr {$B + 195}] [expr {$B + 275}]
+        lappend e($hi) [expr {$B + 45}] [expr {$B + 125}] [expr {$B + 215}] [expr {$B + 295}]
+        if {$fall} {
+            lappend e($lo) [expr {$B + 395}] [expr {$B + 475}]
+            lappend e($hi) [expr {$B + 415}] [expr {$B + 495}]
+        }
         set cl 140
         if {[dict exists $opts clog.$b]} { set cl [dict get $opts clog.$b] }
         lappend e(clk_log) [expr {$B + $cl}] [expr {$B + 700}]
-        set up {235 240}
-        set dn {245 247}
+        set up [expr {$fall ? {320 325} : {235 240}}]
+        set dn [expr {$fall ? {330 332} : {245 247}}]
         if {[dict exists $opts up.$b]} { set up [dict get $opts up.$b] }
         if {[dict exists $opts down.$b]} { set dn [dict get $opts down.$b] }
-        # even bands: A up (sel4 rises, sel3 falls), B down (sel3 rises, sel4
-        # falls); odd bands: B up, A down
+        # even bands: A up (sel<c+1> rises, sel<c> falls), B down (sel<c>
+        # rises, sel<c+1> falls); odd bands: B up, A down
         if {$b % 2 == 0} { lassign {a b} mu md } else { lassign {b a} mu md }
-        lappend e(${mu}_sel4) [expr {$B + [lindex $up 0]}]
-        lappend e(${mu}_sel3) [expr {$B + [lindex $up 1]}]
-        lappend e(${md}_sel3) [expr {$B + [lindex $dn 0]}]
-        lappend e(${md}_sel4) [expr {$B + [lindex $dn 1]}]
-        # outputs: first pulse from the old taps, then the measuring pulse:
-        # up rises with t4 and falls with t5, down rises with t5, falls with t4
-        set upfall [expr {$B + 320}]
-        if {[dict exists $opts short.$b]} { set upfall [expr {$B + 245}] }
-        set upe [list [expr {$B + 45}] [expr {$B + 125}] [expr {$B + 220}]]
-        if {[dict exists $opts glitch.$b]} { lappend upe [expr {$B + 255}] [expr {$B + 265}] }
-        lappend upe $upfall
-        set rr1 50
-        set rr2 240
-        set ff2 300
-        if {[dict exists $opts slowrise.$b]} { set rr1 62; set rr2 252 }
-        if {[dict exists $opts earlyfall.$b]} { set ff2 288 }
-        set dne [list [expr {$B + $rr1}] [expr {$B + 130}] [expr {$B + $rr2}] [expr {$B + $ff2}]]
+        # the band's start codes (the bench's reset pulse): at 2 ps into the
+        # slot every select line that is not at the band's start moves
+        foreach m {a b} {
+            foreach k {3 4 7 8 11 12} {
+                set want [expr {($m eq $mu && "sel$k" eq $sl) || ($m eq $md && "sel$k" eq $sh) ? 1 : 0}]
+                if {[dict get $cur ${m}_sel$k] != $want} {
+                    lappend e(${m}_sel$k) [expr {$B + 2}]
+                    dict set cur ${m}_sel$k $want
+                }
+            }
+        }
+        dict set cur ${mu}_$sl 0
+        dict set cur ${mu}_$sh 1
+        dict set cur ${md}_$sl 1
+        dict set cur ${md}_$sh 0
+        lappend e(${mu}_$sh) [expr {$B + [lindex $up 0]}]
+        lappend e(${mu}_$sl) [expr {$B + [lindex $up 1]}]
+        lappend e(${md}_$sl) [expr {$B + [lindex $dn 0]}]
+        lappend e(${md}_$sh) [expr {$B + [lindex $dn 1]}]
+        if {!$fall} {
+            # outputs: first pulse from the old taps, then the measuring
+            # pulse: up rises with lo and falls with hi, down rises with hi,
+            # falls with lo
+            set upfall [expr {$B + 320}]
+            if {[dict exists $opts short.$b]} { set upfall [expr {$B + 245}] }
+            set upe [list [expr {$B + 45}] [expr {$B + 125}] [expr {$B + 220}]]
+            if {[dict exists $opts glitch.$b]} { lappend upe [expr {$B + 255}] [expr {$B + 265}] }
+            lappend upe $upfall
+            set rr1 50
+            set rr2 240
+            set ff2 300
+            if {[dict exists $opts slowrise.$b]} { set rr1 62; set rr2 252 }
+            if {[dict exists $opts earlyfall.$b]} { set ff2 288 }
+            set dne [list [expr {$B + $rr1}] [expr {$B + 130}] [expr {$B + $rr2}] [expr {$B + $ff2}]]
+            # the landing edge (rise) of each output
+            set land_up [lindex $upe 2]
+            set land_dn [lindex $dne 2]
+            set e1 0
+        } else {
+            # three pulses: the second from the old taps (up: lo, 20 ps
+            # later; down: hi, 5 ps later), the third from the new ones
+            set r3 [expr {[dict exists $opts earlyrise.$b] ? 415 : 435}]
+            set upe [list [expr {$B + 45}] [expr {$B + 125}] [expr {$B + 215}] [expr {$B + 295}] \
+                [expr {$B + $r3}] [expr {$B + 515}]]
+            set dne [list [expr {$B + 50}] [expr {$B + 130}] [expr {$B + 220}] [expr {$B + 300}] \
+                [expr {$B + 400}] [expr {$B + 480}]]
+            # the landing edge (fall of the second pulse)
+            set land_up [lindex $upe 3]
+            set land_dn [lindex $dne 3]
+        }
         lappend e(${mu}_mo) {*}$upe
         lappend e(${md}_mo) {*}$dne
         if {[dict exists $opts lastfo.$b]} { lappend e(b_fo) [expr {$B + 12}] [expr {$B + 18}] }
         set fd [expr {[dict exists $opts slowfine.$b] ? 80 : 30}]
         # the loaded nodes and the landing move with a slow fine line
-        set sh [expr {$fd - 30}]
+        set sh_ [expr {$fd - 30}]
         foreach m [list $mu $md] me [list $upe $dne] {
             lappend e(${m}_fo) {*}[lmap x $me { expr {$x + $fd} }]
-            lappend e(${m}_n0) {*}[lmap x $me { expr {$x + $sh + 4} }]
-            lappend e(${m}_n1) {*}[lmap x $me { expr {$x + $sh + 8} }]
-            lappend e(${m}_n2) {*}[lmap x $me { expr {$x + $sh + 16} }]
+            lappend e(${m}_n0) {*}[lmap x $me { expr {$x + $sh_ + 4} }]
+            lappend e(${m}_n1) {*}[lmap x $me { expr {$x + $sh_ + 8} }]
+            lappend e(${m}_n2) {*}[lmap x $me { expr {$x + $sh_ + 16} }]
         }
         if {[dict exists $opts foglitch.$b]} { lappend e(${mu}_fo) [expr {$B + 245}] [expr {$B + 255}] }
-        # landed fine bits: 12 ps after n1's ramp on the measuring pulse at
+        # landed fine bits: 12 ps after n1's ramp on the landing edge at
         # n1's loads, 14 ps after n2's at n2's (bit 3 5 ps after bit 1)
-        foreach m [list $mu $md] r [list [lindex $upe 2] [lindex $dne 2]] {
-            set f1 [expr {$r + $sh + 8 + 12}]
-            set f2 [expr {$r + $sh + 16 + 14}]
+        foreach m [list $mu $md] r [list $land_up $land_dn] {
+            set f1 [expr {$r + $sh_ + 8 + 12}]
+            set f2 [expr {$r + $sh_ + 16 + 14}]
             if {[dict exists $opts fearly.$b]} { set f1 [expr {$B + 150}] }
             if {[dict exists $opts fbeforen2.$b]} { set f2 [expr {$r + 8 + 2}] }
             if {[dict exists $opts flate_a.$b]} { set f1 [expr {$f1 + [dict get $opts flate_a.$b]}] }
@@ -251,7 +318,7 @@ test mux-fine-wrong-node {bits at n2's loads that change after n1's edge but bef
 
 test mux-fine-first {fine bits that land on the band's first pulse fail, printing no figure} -body {
     lassign [post [make [file join $work f1] {ffirst.3 1}]] rc out
-    list $rc [fig $out rule_margin_ps] [regexp {changes on the first or second pulse} $out]
+    list $rc [fig $out rule_margin_ps] [regexp {changes before the landing pulse} $out]
 } -result {1 {} 1}
 
 test mux-clog-case {clk_log's fall 10 ps after the later multiplexer output's fall and 15 ps before the earlier fine output's, in both orders of the two multiplexers} -body {
@@ -327,18 +394,18 @@ test mux-slow-fine-glitch {with that fall, an extra pulse at the fine output bef
 
 test mux-early-landing {a select change before the measuring pulse fails, printing no figure} -body {
     lassign [post [make [file join $work early] {up.3 {60 240}}]] rc out
-    list $rc [fig $out rule_margin_ps] [regexp {before the measuring pulse} $out]
+    list $rc [fig $out rule_margin_ps] [regexp {before the landing pulse starts} $out]
 } -result {1 {} 1}
 
 test mux-no-landing {a select line that does not change fails, printing no figure} -body {
     set d [make [file join $work none]]
-    # rewrite band 7's slot of a_sel3 (column 8) as constant: the step down of
+    # rewrite band 7's slot of a_sel3 (column 16) as constant: the step down of
     # band 7 (multiplexer A) then never changes its old line
     set fh [open [file join $d mux_wave.txt]]; set rows [split [string trim [read $fh]] "\n"]; close $fh
     set fh [open [file join $d mux_wave.txt] w]
     foreach r $rows {
         set f [regexp -all -inline {\S+} $r]
-        if {[lindex $f 0] > 7.0e-9} { lset f 7 0.700000 }
+        if {[lindex $f 0] > 7.0e-9} { lset f 15 0.700000 }
         puts $fh [join $f " "]
     }
     close $fh
@@ -356,7 +423,7 @@ test mux-missing-band {a missing band in mux_runs.txt fails, printing no figure}
 
 test mux-garbled-runs {a garbled line in mux_runs.txt fails} -body {
     set d [make [file join $work garb]]
-    set fh [open [file join $d mux_runs.txt] a]; puts $fh "3 20 eighty 200 10 100 900"; close $fh
+    set fh [open [file join $d mux_runs.txt] a]; puts $fh "3 20 eighty 200 10 100 900 900 3 60"; close $fh
     lassign [post $d] rc out
     list $rc [fig $out rule_margin_ps]
 } -result {1 {}}
@@ -372,7 +439,7 @@ test mux-no-node-columns {a waveform file without the fine lines' node columns (
     set d [make [file join $work nocol]]
     set fh [open [file join $d mux_wave.txt]]; set rows [split [string trim [read $fh]] "\n"]; close $fh
     set fh [open [file join $d mux_wave.txt] w]
-    foreach r $rows { puts $fh [join [lrange [regexp -all -inline {\S+} $r] 0 31] " "] }
+    foreach r $rows { puts $fh [join [lrange [regexp -all -inline {\S+} $r] 0 63] " "] }
     close $fh
     lassign [post $d] rc out
     list $rc [fig $out rule_margin_ps] [fig $out fine_slack_ps]
@@ -385,6 +452,65 @@ test mux-short-wave {a waveform file that ends before the last band's end fails}
     lassign [post $d] rc out
     list $rc [fig $out rule_margin_ps] [regexp {before band 7's end} $out]
 } -result {1 {} 1}
+
+test mux-fall-known-answer {a 40% band lands in the low level after the second pulse: window from t5's fall to t4's next rise, margins 25 / 70 (up) and 35 / 63 (down)} -body {
+    lassign [post [make [file join $work fka] {fall.2 1}]] rc out
+    list $rc [fig $out margin_in_b2_up_ps] [fig $out margin_out_b2_up_ps] \
+        [fig $out margin_in_b2_down_ps] [fig $out margin_out_b2_down_ps] \
+        [fig $out t_land_b2_up_ps] [fig $out win_lo_b2_up_ps] [fig $out win_hi_b2_up_ps] \
+        [fig $out win_lo_b2_down_ps] [fig $out win_hi_b2_down_ps] \
+        [fig $out mux_low_b2_up_ps] [fig $out mux_low_b2_down_ps] [fig $out runts] \
+        [regexp {note: band 2, step up: boundary 3 to 4, 40% duty, landing on the output's fall} $out]
+} -result {0 25.000 70.000 35.000 63.000 45.000 20.000 120.000 0.000 100.000 140.000 100.000 0 1}
+
+test mux-fall-fine {in a 40% band the fine bits land after n1's fall and n2's rise, and the slack runs to the output's next rise} -body {
+    lassign [post [make [file join $work ffi] {fall.4 1}]] rc out
+    list $rc [fig $out fine_land_a_b4_up_ps] [fig $out fine_land_b_b4_up_ps] \
+        [fig $out fine_slack_a_b4_up_ps] [fig $out fine_slack_b_b4_up_ps] \
+        [fig $out fine_slack_a_b4_down_ps] [fig $out fine_slack_entry_b4_down_ps]
+} -result {0 17.000 19.000 119.000 113.000 79.000 65.000}
+
+test mux-fall-early-select {in a 40% band a select change in the second pulse's high level (before t5 falls) gives a negative margin in} -body {
+    lassign [post [make [file join $work fes] {fall.6 1 up.6 {290 292}}]] rc out
+    list $rc [fig $out rule_margin_ps] [regexp {note: worst case band 6, step up} $out]
+} -result {0 -5.000 1}
+
+test mux-fall-runt {in a 40% band an output that rises 20 ps early on the third pulse (a short low pulse) is a runt} -body {
+    lassign [post [make [file join $work frn] {fall.0 1 earlyrise.0 1}]] rc out
+    list $rc [fig $out runts] [fig $out runts_b0_up] [fig $out runts_b0_down] [fig $out mux_low_b0_up_ps]
+} -result {1 1 1 0 120.000}
+
+test mux-boundaries {bands at the boundaries 7 to 8 and 11 to 12 read taps t8, t9 and t12, t13 and select lines sel7, sel8 and sel11, sel12} -body {
+    lassign [post [make [file join $work bnd] {code.1 7 code.4 11 down.1 {245 262} up.4 {221 240}}]] rc out
+    list $rc [fig $out margin_out_b1_down_ps] [fig $out margin_in_b4_up_ps] [fig $out rule_margin_ps] \
+        [regexp {note: band 1, step down: boundary 7 to 8} $out] [regexp {note: band 4, step up: boundary 11 to 12} $out]
+} -result {0 13.000 6.000 6.000 1 1}
+
+test mux-boundary-wrong-lines {a band at boundary 7 to 8 whose sel7 and sel8 do not move (the change is on sel3 and sel4) fails} -body {
+    set d [make [file join $work bwl]]
+    set fh [open [file join $d mux_runs.txt]]; set rows [split [string trim [read $fh]] "\n"]; close $fh
+    lset rows 5 [lreplace [lindex $rows 5] 8 8 7]
+    set fh [open [file join $d mux_runs.txt] w]; puts $fh [join $rows "\n"]; close $fh
+    lassign [post $d] rc out
+    list $rc [fig $out rule_margin_ps] [regexp {note: band 5 not measured: band 5: t8 has no first pulse} $out] \
+        [fig $out margin_in_b0_up_ps]
+} -result {1 {} 1 20.000}
+
+test mux-margins-printed-on-failure {a step that cannot be measured fails the run, and every other step's margins are still printed} -body {
+    lassign [post [make [file join $work mpf] {up.3 {60 240} down.1 {245 262}}]] rc out
+    list $rc [fig $out rule_margin_ps] [fig $out margin_out_b1_down_ps] [fig $out margin_in_b3_down_ps] \
+        [regexp {note: band 3, step up not measured: select lines} $out] \
+        [regexp {note: least margin of the steps measured 13.000 ps \(band 1, step down\)} $out]
+} -result {1 {} 13.000 30.000 1 1}
+
+test mux-bad-duty {a duty other than 40 or 60 in mux_runs.txt fails, printing no figure} -body {
+    set d [make [file join $work bdu]]
+    set fh [open [file join $d mux_runs.txt]]; set rows [split [string trim [read $fh]] "\n"]; close $fh
+    lset rows 2 [lreplace [lindex $rows 2] 9 9 50]
+    set fh [open [file join $d mux_runs.txt] w]; puts $fh [join $rows "\n"]; close $fh
+    lassign [post $d] rc out
+    list $rc [fig $out rule_margin_ps] [fig $out margin_in_b0_up_ps] [regexp {duty '50'} $out]
+} -result {1 {} {} 1}
 
 file delete -force $work
 cleanupTests

@@ -73,8 +73,8 @@ Cw_sel_src sel_src vss {0.15f*wire_scale*cscale}
 Cw_fn_src fn_src vss {0.15f*wire_scale*cscale}
 * device under test
 Xrx clk_pad tap vdd vss rx
-Xmux tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap vss vss vdd s3 vss rst_n mo fen frc vdd vss mux16
-Xland vss vss vss f3 fo_n1 fo_n2 fen frc fq0 fq1 fq2 fq3 fqb0 fqb1 fqb2 fqb3 vdd vss fine_land
+Xmux tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap vss vss vdd s3 vss vss rst_n mo fen frc vdd vss mux16
+Xland vss vss vss f3 fo_n1 fo_n2 fen frc vss fq0 fq1 fq2 fq3 fqb0 fqb1 fqb2 fqb3 vdd vss fine_land
 Xfl mo fo fq0 fq1 fq2 fq3 fqb0 fqb1 fqb2 fqb3 fo_n1 fo_n2 vdd vss fine_line
 * loads
 * the fine line's output as in the dll (fo2): the set and reset edge

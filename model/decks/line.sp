@@ -246,9 +246,9 @@ Nck1_n vss ck1 vss vss nmos_lvt l=20n nfin=10
 Nck1_p vdd ck1 vdd vdd pmos_lvt l=20n nfin=5
 Nck2_n vss ck2 vss vss nmos_lvt l=20n nfin=10
 Nck2_p vdd ck2 vdd vdd pmos_lvt l=20n nfin=5
-Xland1 f1_0 f1_1 f1_2 f1_3 fo1_n1 fo1_n2 vdd vdd f1l_0 f1l_1 f1l_2 f1l_3 f1lb_0 f1lb_1 f1lb_2 f1lb_3 vdd vss fine_land
+Xland1 f1_0 f1_1 f1_2 f1_3 fo1_n1 fo1_n2 vdd vdd vss f1l_0 f1l_1 f1l_2 f1l_3 f1lb_0 f1lb_1 f1lb_2 f1lb_3 vdd vss fine_land
 Xfl1 mo1 fo1 f1l_0 f1l_1 f1l_2 f1l_3 f1lb_0 f1lb_1 f1lb_2 f1lb_3 fo1_n1 fo1_n2 vdd vss fine_line
-Xland2 f2_0 f2_1 f2_2 f2_3 fo2_n1 fo2_n2 vdd vdd f2l_0 f2l_1 f2l_2 f2l_3 f2lb_0 f2lb_1 f2lb_2 f2lb_3 vdd vss fine_land
+Xland2 f2_0 f2_1 f2_2 f2_3 fo2_n1 fo2_n2 vdd vdd vss f2l_0 f2l_1 f2l_2 f2l_3 f2lb_0 f2lb_1 f2lb_2 f2lb_3 vdd vss fine_land
 Xfl2 mo2 fo2 f2l_0 f2l_1 f2l_2 f2l_3 f2lb_0 f2lb_1 f2lb_2 f2lb_3 fo2_n1 fo2_n2 vdd vss fine_line
 * the half-cell pair: vdc with hb = 0 and vdc with hb = 1 on the second
 * receiver, each into what ck_tdc drives in the dll, the clock pins of the

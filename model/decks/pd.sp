@@ -95,7 +95,7 @@ Vbb2 bb_2 0 {bb2}
 Xrx_ca clk_pada cka_rx vdd vss rx
 Xvdc_a cka_rx cka vss ba_0 ba_1 ba_2 vdd vss vdc
 Xrx_da da_pad moa vdd vss rx
-Xland_a fa_0 fa_1 fa_2 fa_3 fo2a_n1 fo2a_n2 vss vdd fla_0 fla_1 fla_2 fla_3 flab_0 flab_1 flab_2 flab_3 vdd vss fine_land
+Xland_a fa_0 fa_1 fa_2 fa_3 fo2a_n1 fo2a_n2 vss vdd vss fla_0 fla_1 fla_2 fla_3 flab_0 flab_1 flab_2 flab_3 vdd vss fine_land
 Xfl_a moa fo2a fla_0 fla_1 fla_2 fla_3 flab_0 flab_1 flab_2 flab_3 fo2a_n1 fo2a_n2 vdd vss fine_line
 Xsel_da fo2a vss vss pdda vss vdd vss pd_sel
 Xsel_ca cka vss vss pdca pdca vdd vss pd_sel
@@ -103,7 +103,7 @@ Xpd_a pdda pdca qa qa_b vdd vss saff
 Xrx_cb clk_padb ckb_rx vdd vss rx
 Xvdc_b ckb_rx ckb vss bb_0 bb_1 bb_2 vdd vss vdc
 Xrx_db db_pad mob vdd vss rx
-Xland_b fb_0 fb_1 fb_2 fb_3 fo2b_n1 fo2b_n2 vss vdd flb_0 flb_1 flb_2 flb_3 flbb_0 flbb_1 flbb_2 flbb_3 vdd vss fine_land
+Xland_b fb_0 fb_1 fb_2 fb_3 fo2b_n1 fo2b_n2 vss vdd vss flb_0 flb_1 flb_2 flb_3 flbb_0 flbb_1 flbb_2 flbb_3 vdd vss fine_land
 Xfl_b mob fo2b flb_0 flb_1 flb_2 flb_3 flbb_0 flbb_1 flbb_2 flbb_3 fo2b_n1 fo2b_n2 vdd vss fine_line
 Xsel_db fo2b vss vss pddb vss vdd vss pd_sel
 Xsel_cb ckb vss vss pdcb pdcb vdd vss pd_sel

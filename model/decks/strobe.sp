@@ -42,7 +42,7 @@ Xdrv_lor vss lor vdd vss logic_drv
 Vrst rst_n 0 pwl(0 0 30p 0 40p {vdd})
 Xrx clk_pad mo1 vdd vss rx
 Xrx2 clk_pad2 ck vdd vss rx
-Xland1 f0 f0 f0 f3 fo1_n1 fo1_n2 vss vdd f1l_0 f1l_1 f1l_2 f1l_3 f1lb_0 f1lb_1 f1lb_2 f1lb_3 vdd vss fine_land
+Xland1 f0 f0 f0 f3 fo1_n1 fo1_n2 vss vdd vss f1l_0 f1l_1 f1l_2 f1l_3 f1lb_0 f1lb_1 f1lb_2 f1lb_3 vdd vss fine_land
 Xfl1 mo1 fo1 f1l_0 f1l_1 f1l_2 f1l_3 f1lb_0 f1lb_1 f1lb_2 f1lb_3 fo1_n1 fo1_n2 vdd vss fine_line
 * device under test
 * as in the dll: set pulse from fo1's rising edge, reset pulse from its
