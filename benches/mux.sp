@@ -56,11 +56,13 @@ Rclk clk_src clk_pad {100*rscale}
 * driver (an inverter pair, nfin 1 then 2, like a kit buffer) to its pin:
 * rst_n: low at the operating point (the landing latches are transparent and
 *   take the start codes), high from 5 ps on; in bands 1 .. 7 low again for
-*   50 ps from 30 ps after the band's start, with the taps at rest and the
+*   120 ps from 20 ps after the band's start, with the taps at rest and the
 *   logic clock low, so that the landing latches take that band's start
 *   codes (a band's boundary is not one step from the last band's codes):
-*   a placement of the bench, not a step that is measured;
-* clk_log: high at the start; in each band it rises 130 ps after the band's
+*   a placement of the bench, not a step that is measured (with 50 ps the
+*   landing clock, pulled up only by frc's nfin 1 device, did not open in
+*   time at ss_0p665V_105C);
+* clk_log: high at the start; in each band it rises 180 ps after the band's
 *   start, the codes and lph change from 65 ps after that rise (past the
 *   logic's clock-to-output at the slow corner, so that the landing enables
 *   have fallen), and its source starts to fall so that it crosses vdd/2
@@ -229,9 +231,9 @@ Npd_clk_p vdd pd_clk vdd vdd pmos_lvt l=20n nfin=3
 .tran 2p 20000p
 * measures
 * In .control, one transient run, time step at most 2 ps, with stops: for
-* band k, from its start T (taps at rest): band code, lph and start codes
-* (with the reset pulse of bands 1 .. 7), a stop at T + 120 ps that sets the
-* step's codes, clk_log up; the first pulse enters at T + 150 ps; at its
+* band k, from its start T (taps at rest): band code and start codes (with
+* the reset pulse of bands 1 .. 7), a stop at T + 40 ps that sets the step's
+* codes and lph, clk_log up; the first pulse enters at T + 200 ps; at its
 * rise at t5 the run stops and tau = (t(t5) - t(t1))/4 of that rising edge
 * (cells 2 to 5), period = max(8 tau, 200 ps), pulse = 0.4 or 0.6 period,
 * and the second and third pulses are placed one and two periods after the
@@ -244,10 +246,11 @@ Npd_clk_p vdd pd_clk vdd vdd pmos_lvt l=20n nfin=3
 * it runs 210 ps on, so that the fine outputs' last edges are in.
 * mux_runs.txt gets a line `band tau_ps pulse_ps period_ps t_band_ps
 * t_pulse_ps t_end_ps t_sel_ps code duty` per band (t_band: the start of
-* the band's checks, after the start codes are in; t_pulse: the input edge
-* of the landing pulse, the second at 40% and the third at 60%; t_end: the
-* end of its edge checks, 200 ps after the next band's start, before that
-* band's first pulse reaches a multiplexer; t_sel: the end of its select
+* the band's checks, T + 170 ps, after the start codes are in; t_pulse: the
+* input edge of the landing pulse, the second at 40% and the third at 60%;
+* t_end: the end of its edge checks, 200 ps after the next band's start,
+* before that band's first pulse reaches a multiplexer; t_sel: the end of
+* its select
 * checks, before the next band's reset pulse; code: c; duty: 40 or 60);
 * mux_wave.txt the waveforms (wrdata) of vdd, the taps t4 t5 t8 t9 t12 t13,
 * of each multiplexer its select lines sel3 sel4 sel7 sel8 sel11 sel12, its

@@ -566,7 +566,9 @@ Options weighed:
   wrong way: only a tracking load that is nil in band 0 helps (not built);
 - landing on the edge of the longer phase: it widens the step-down window to
   at least p_long - tau (78 ps at ss in band 0 for a 50% duty), but needs the
-  duty from the logic (the TDC word) and a polarity input; not built;
+  duty from the logic (the TDC word) and a polarity input; built in the
+  cells (lph), not yet driven by the logic: Landing on the longer phase,
+  below;
 - a faster decoder: still decoder plus latch.
 
 Built: mux16 has 16 landing latches (land_lat cells, sel<k> = not decb<k>)
@@ -723,6 +725,60 @@ With the former sections the step down across a section boundary shortened
 the output pulse: the new section's node rested at vdd and had not
 discharged when the new tap fell (docs/failures/mux_section_handover.md,
 first two attempts).
+
+### Landing on the longer phase (fourth attempt at the section handover)
+
+The landing phase lph (mux16's and fine_land's input, one net from the
+logic) picks the edge that a code lands on: lph low, the rise of the
+multiplexer's output, in the high level (as before); lph high, its fall, in
+the low level after it. With the input's duty between 40 and 60%, the
+longer phase is at least half the period, so a step lands in a level of at
+least 100 ps at 5 GHz, against 80 ps in the high level at 40%: lph = 1 when
+the high pulse is the shorter phase. The TDC word holds the pulse width in
+cells as well as the period, so the logic can set lph from it (not built:
+the logic has no lph output yet, and circuits/dll.sp ties lph low).
+
+Built (circuits/mux16_land.sp, circuits/fine_land.sp, their headers): the
+landing clock g = (ck and en_gr) or (ckn and en_gf) or frc, ckn = not ck;
+en_gr from the enable flop on out as before, en_gf from a second flop with
+its phases swapped, clocked by ck and ckn, so that each landing edge's
+enable is taken in the phase before it; each enable a nand3 of clk_log_b,
+its flop and the phase into an inverter nfin 6; the fen latch set while
+clk_log is high, so that fen rises on the landing edge itself. fine_land
+lands both nodes' loads while n2 is high when lph is high. With lph high g
+stays high through a resting low phase, so the enables must close g before
+a code moves after clk_log's rise (g fell 59 ps and fen 45 ps after it at
+ss_0p665V_105C, 105 C). mux16 490 devices (441 before), fine_land 142
+(124).
+
+The mux bench (benches/mux.sp) steps across the section boundaries 11|12
+(bands 0 and 1), 7|8 (2 and 3) and 3|4 (4 to 7), at 40% duty (lph high, the
+fall landing) in the even bands and 60% (lph low) in the odd ones, each
+band placing its start codes under a reset pulse; its band bits come
+through logic_drv_heavy and its fine outputs carry pd_sel as in the dll.
+Figures: the runs below (`signoff sim signoff/loquart.toml mux --corner
+CORNER --at temp=T`, which runs wire_scale 1 and 2 side by side, on the tree
+of commit 45943bb).
+
+| corner | temp | rule_margin_ps | worst | runts | landing ps, rise / fall | fine_slack ps | wire_scale 2 | worst | runts | landing ps, rise / fall | fine_slack ps | CPU s, both runs |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0p70V_25C | -20 | 16.001 | band 7, up | 0 | 46.8 .. 49.2 / 64.6 .. 65.3 | 29.084 | 15.395 | band 7, up | 0 | 54.7 .. 57.9 / 75.0 .. 77.0 | 18.789 | 500 (load 5.54 at the start) |
+| tt_0p70V_25C | 105 | 15.222 | band 7, up | 0 | 51.5 .. 54.2 / 76.0 .. 77.0 | 17.205 | 6.131 | band 0, down | 0 | 60.5 .. 64.5 / 89.4 .. 90.1 | 5.429 | 503 (load 5.86 at the start) |
+| ss_0p665V_105C | -20 | 7.933 | band 0, down | 0 | 59.6 .. 62.6 / 83.2 .. 84.8 | 4.733 | -9.135 | band 0, down | 0 | 72.2 .. 77.7 / 100.5 .. 103.8 | 1.540 | 498 (load 5.85 at the start) |
+| ss_0p665V_105C | 105 | -0.145 | band 0, down | 0 | 65.9 .. 69.6 / 97.3 .. 98.6 | -7.874 | 1.709 | band 0, down | 2 (b0 up, b0 down) | 80.4 .. 85.5 / 116.9 .. 120.8 | 6.966 | 635 (load 4.98 at the start) |
+| ff_0p735V_m20C | -20 | 13.424 | band 7, up | 0 | 38.5 .. 40.2 / 52.2 .. 52.8 | 41.818 | 13.023 | band 7, up | 0 | 43.1 .. 45.5 / 58.7 .. 59.6 | 35.652 | 470 (load 5.21 at the start) |
+| ff_0p735V_m20C | 105 | 12.900 | band 7, up | 0 | 41.8 .. 44.0 / 61.2 .. 62.6 | 29.049 | 12.153 | band 7, up | 0 | 47.3 .. 50.0 / 69.4 .. 70.3 | 23.338 | 408 (load 5.91 at the start) |
+
+Landing: the first select change after the old tap's edge into the level, least and greatest over the bands of that phase (rise: 60%, lph low; fall: 40%, lph high). CPU: user and system of the `signoff sim` call (both runs), the 1-minute load at its start.
+
+A fall landing waits for the selected section's node to rise through its
+weak pull-up and for ck's nand stack and ckn: at ss_0p665V_105C, 105 C it
+came 97 to 99 ps after the old tap's fall, where a rise landing came 66 to
+70 ps after the old tap's rise, so in band 0 at 40% (a low level of 120 ps
+less tau) the step down lands at the window's end. The rule is not met at
+the slow corner with it either; the runts left are the fine lines' lost
+pulses at the far taps (docs/failures/mux_section_handover.md, fourth
+attempt).
 
 ### Section enables (third attempt at the section handover, taken out)
 

@@ -12,3 +12,11 @@
 - Runs (the mux bench, `signoff sim signoff/loquart.toml mux --corner CORNER --at temp=T`, on the cells of commit 7728cdb; the runs at ss_0p665V_105C 105 C with the former post script, whose band 0 step-up runt was the fine output's slow fall of the pulse before, and their figures from the post script of 7728cdb on the same waves, see below): no runt at the multiplexer outputs in any run; the figures are in docs/design.md (Multiplexer timing rule, Section enables).
 - Bench: in band 0 at the slow corner the multiplexer and fine line together outlast the input's low phase, so the fine output is still high at the measuring pulse's old tap edge and its fall came after it; the post script counted that as a second falling edge (runts = 1 in band 0's step up at ss 105 C, both wire scales, with these cells and with the former ones). scripts/mux_post.tcl now expects that fall first when the fine output is high at r(o), as a fix on the branch mux-tracking did (docs there: mux_bench_fine_output_window), with two tests (a fine output 80 ps behind its multiplexer, no runt; the same with an extra pulse before its rise, a runt).
 - Still open: a landing after the new tap's fall (the slow corner's short-period bands, docs/failures/mux_rule_landing_late.md) makes the step down's fall late, not early (the new node, held low, rises only after the make): at ss_0p665V_105C 105 C, band 0, 93.8 ps against the 54.7 ps that the taps and the output's delays predict. The rule's margin there is negative (docs/design.md).
+
+## Fourth attempt: landing on the input's longer phase (lph)
+
+- What: mux16 (mux16_land) and fine_land take a landing phase lph, one net from the logic: low, the codes land as before on the multiplexer output's rise, in its high level; high, on its fall, in the low level after it, so that a step lands in the input's longer phase (lph high for a duty under 50%). The landing clock is g = (ck and en_gr) or (ckn and en_gf) or frc with ckn = not ck; en_gf comes from a second enable flop with swapped phases, clocked by ck and ckn, so that the enable of a fall landing is taken in the high phase before it; fine_land lands both nodes' loads while n2 is high when lph is high (the fall has crossed both nodes; the next edge, the rise, meets them landed). The mux bench now steps across the boundaries 11|12, 7|8 and 3|4 (bands 0-1, 2-3, 4-7) at 40% and 60% duty (lph high and low), the band bits through logic_drv_heavy, the fine outputs loaded with pd_sel as in the dll, and prints every step's margins when one fails.
+- Built on the way, each from a run of the bench at ss_0p665V_105C, 105 C: the enable flop clocked through an aoi22 polarity select and one enable nor on both aoi branches (35 fins) let en_all rise too late in the 80 ps high phase (a fall landing 108 ps after the old tap's fall, at the next rise) and fall 76 ps after clk_log's rise, so that a fine code changed 65 ps after that rise still landed; the fall flop on out_b and its inverse gave its enable 64 ps after out's rise; with the fen latch not reset while clk_log is high, fen rose with en_all in the high phase before a fall landing, while the fine line's n2 was still high, and the fine code of n1's loads landed before n1's fall (bands 4 and 6). The cells as committed carry the fixes (mux16_land's header).
+- Cause of what is left: a fall landing waits for the selected section's node to rise through its weak pull-up, then for ck's nand stack, ckn and the aoi: 97 to 99 ps after the old tap's fall at ss_0p665V_105C, 105 C (a rise landing 66 to 70 ps after the old tap's rise), against a low-level window of 99.0 ps in band 0 at 40% (120 ps low phase less tau).
+- Runs: the table in docs/design.md (Multiplexer timing rule: landing on the longer phase). Not met: the step down of band 0 at 40% is at the window's end at the slow corner.
+- Not done: the logic's lph output (from the TDC word), its driver and the dll's net (circuits/dll.sp ties lph low, so the dll still lands on the rise), the model's decks and behavioural landing; signoff/pending row mux_landing_phase.
