@@ -40,7 +40,7 @@
 * Wire loads: on every net the cell drives, the selects, fen and frc among
 * them (land_lat's q is loaded here, where it is a local net).
 *
-* - Landing phase: ckn = not ck, nfin 3 (10n + 5p fins on ck before); the aoi has one branch a phase (ck with en_gr, ckn with
+* - Landing phase: ckn = not ck, nfin 6 (mux16_path's header: ck's fall); the aoi has one branch a phase (ck with en_gr, ckn with
 *   en_gf, nmos 10 each); each enable a nand3 of clk_log_b, its flop's
 *   output and the phase (nfin 2 stack) and an inverter nfin 6 into the aoi:
 *   with the one enable nor of nfin 1 (en_all) on both branches and the fen
@@ -50,8 +50,8 @@
 *   so that a fine code changed 65 ps after that rise still landed (the
 *   mux bench, a first run of this cell).  The flops' slaves drive their
 *   outputs through keeper inverters of nfin 2; clk_log_b's inverter nfin 2.
-*   The fall flop is clocked by ck and ckn (ck carries 16n + 10p fins in
-*   all): clocked by out_b and its inverse its enable came 64 ps after out's
+*   The fall flop is clocked by ck and ckn (ck carries 19n + 13p fins in
+*   all, 10n + 5p before the landing phase): clocked by out_b and its inverse its enable came 64 ps after out's
 *   rise, too late for the 80 ps high phase; out keeps its 3n + 3p fins of
 *   the rise flop and its inverter.  Closing at clk_log's rise: with lph high
 *   g stays high through a resting low phase, so g must fall before a code
@@ -335,8 +335,8 @@ Ninv_frc_n frc frc_b vss vss nmos_lvt l=20n nfin=2
 * landing clock: g_b = not((ck and en_gr) or (ckn and en_gf) or frc), ckn =
 * not ck; g = not g_b: the latches open on out's rise while lph is low and
 * on its fall while lph is high
-Ninv_ckn_p ckn ck vdd vdd pmos_lvt l=20n nfin=3
-Ninv_ckn_n ckn ck vss vss nmos_lvt l=20n nfin=3
+Ninv_ckn_p ckn ck vdd vdd pmos_lvt l=20n nfin=6
+Ninv_ckn_n ckn ck vss vss nmos_lvt l=20n nfin=6
 Naoi_na g_b ck aoi_m vss nmos_lvt l=20n nfin=10
 Naoi_nb aoi_m en_gr vss vss nmos_lvt l=20n nfin=10
 Naoi_nf g_b ckn aoi_fm vss nmos_lvt l=20n nfin=10

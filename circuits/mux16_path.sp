@@ -26,7 +26,7 @@
 *   nmos stacks in parallel in opposite order (nfin 3), so that each input
 *   sits once near out and once near vss.
 * - Clock combiner: ck = nand(y0, y1, y2, y3), pmos nfin 4 per input and one
-*   nmos stack nfin 4: a copy of out for the landing clock, so that the
+*   nmos stack nfin 8: a copy of out for the landing clock, so that the
 *   landing's clock gate and latches do not load out.
 *
 * Sizes and their reasons:
@@ -36,9 +36,18 @@
 * - Clock combiner nfin 4 a device: it drives the landing clock's aoi
 *   (nmos 10, pmos 5 on its input) in mux16_land; with pmos nfin 4 on out
 *   itself instead, out's rise came 7 ps faster than its fall (mux16's
-*   header, the landing's cell bench).  It loads each section node with
-*   nfin 4 + 4: out's delay from a tap grew, the loop cancels it (both paths
-*   carry it; mux16's header gives the figures).
+*   header, the landing's cell bench).  The nmos stack nfin 8 (4 before):
+*   a landing on out's fall (mux16's lph high) waits for ck's fall, which
+*   the series stack gives only late in the section node's slow rise
+*   through its pull-up; in a two-band copy of the mux bench at
+*   ss_0p665V_105C, -20 C with doubled wires (bare ngspice) the fall landing
+*   came 88.5 ps after the old tap's fall against 103.0 ps (ck 30.4 ps after
+*   the node's vdd/2 before, with ckn's inverter nfin 6 in place of 3), the
+*   rise landing 7 to 8 ps later (83.2 and 85.9 ps) and out's fall 3.7 ps
+*   later; with the pmos nfin 3 the fall landing gained 2.1 ps more and the
+*   rise landing lost 6 to 7 ps.  It loads each section node with nfin 4 +
+*   8: out's delay from a tap grew, the loop cancels it (both paths carry
+*   it; mux16's header gives the figures).
 *
 * Wire loads: on every net the cell drives, its outputs out and ck and the
 * section nodes y0 .. y3 among them (the selects are loaded in mux16_land,
@@ -71,10 +80,10 @@ Nckc_p0 ck y0 vdd vdd pmos_lvt l=20n nfin=4
 Nckc_p1 ck y1 vdd vdd pmos_lvt l=20n nfin=4
 Nckc_p2 ck y2 vdd vdd pmos_lvt l=20n nfin=4
 Nckc_p3 ck y3 vdd vdd pmos_lvt l=20n nfin=4
-Nckc_n0 ck y0 ckm0 vss nmos_lvt l=20n nfin=4
-Nckc_n1 ckm0 y1 ckm1 vss nmos_lvt l=20n nfin=4
-Nckc_n2 ckm1 y2 ckm2 vss nmos_lvt l=20n nfin=4
-Nckc_n3 ckm2 y3 vss vss nmos_lvt l=20n nfin=4
+Nckc_n0 ck y0 ckm0 vss nmos_lvt l=20n nfin=8
+Nckc_n1 ckm0 y1 ckm1 vss nmos_lvt l=20n nfin=8
+Nckc_n2 ckm1 y2 ckm2 vss nmos_lvt l=20n nfin=8
+Nckc_n3 ckm2 y3 vss vss nmos_lvt l=20n nfin=8
 * estimated wire loads on every driven net
 Cw_out out vss {0.15f*wire_scale*cscale}
 Cw_am0 am0 vss {0.15f*wire_scale*cscale}
