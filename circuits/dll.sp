@@ -137,7 +137,9 @@ xtap_dummy t16 en15 b0 b1 b2 vdd vss tap_dummy
 * edge by the same decision (mux 1's fen; its frc holds both open in reset
 * or while mux 1's output stands still): the code for the loads on fine
 * line 1's node n1 lands on n1's rise, that for the loads on n2 on n2's fall
-* (docs/design.md, D1 and D2)
+* (docs/design.md, D1 and D2); both multiplexers' and fine landings'
+* landing phase lph is tied low (the rise landing): the logic does not put
+* out the longer phase yet (docs/design.md, Landing on the longer phase)
 xmux1 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 + m1_0 m1_1 m1_2 m1_3 clk_log vss rst_n mo1 fen1 frc1 vdd vss mux16
 xland1 f1_0 f1_1 f1_2 f1_3 fo1_n1 fo1_n2 fen1 frc1 vss f1l_n1_0 f1l_n1_1 f1l_n1_2 f1l_n1_3

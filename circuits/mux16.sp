@@ -49,32 +49,32 @@
 *   its section directly: the one-hot select is registered after the decoder,
 *   so from the landing clock to a select device is one latch.
 * - Landing clock: g = (ck and en_gr) or (ckn and en_gf) or frc, where ck =
-*   nand(y0..y3) is a second combiner, a copy of out that drives the
-*   landing clock (out drives the fine line's input, 6 fins, and in
-*   mux16_land the rise flop's clocks and their inverter, 3n + 3p: 12 fins),
-*   and ckn = not ck (ck and ckn also clock the fall flop): with lph low the
-*   latches open on the rising edge of this multiplexer's own output, in the
-*   high level of the selected tap, and close at its fall; with lph high
-*   they open on its falling edge, in the low level, and close at its rise
-*   (landing on the longer phase: the fourth attempt at the section
-*   handover, docs/failures/mux_section_handover.md).  en_gr and en_gf are
-*   the enables of the two phases, each from a flop of its own on out, so
-*   that the enable of a landing edge is taken in the phase before it.
-*   en_gr = not clk_log and en_h and not lph, where en_h is a master-slave
-*   flop on out (master transparent while out is high, slave while it is
-*   low), both latches cleared while clk_log is high.  So the enable falls
-*   at once when clk_log rises (the landed code already equals the logic's,
-*   whose codes change only after that rise) and rises only in a low phase
-*   of out after a high phase of out with clk_log low: the first rising edge
-*   of out after that lands the code, never in the middle of a high phase.
-*   en_gf = not clk_log and en_hf and lph, en_hf the same flop with its
-*   phases swapped (clocked by ck and ckn, so that out carries no more than
-*   before and its enable comes in time): it rises only in a high phase of out after a low
-*   phase with clk_log low, and the first falling edge of out after that
-*   lands the code.  en_all = en_gr or en_gf (for fen).  A flop takes
-*   clk_log at the edge before its landing phase; a clk_log fall near that
-*   edge moves this multiplexer's landing by one input cycle (the flop
-*   resolves in a half cycle), and fen below moves the fine code's landing
+*   nand(y0..y3) is a second combiner, a copy of out that drives the landing
+*   clock (out drives the fine line's input, 6 fins, and in mux16_land the rise
+*   flop's clocks and their inverter, 3n + 3p: 12 fins), and ckn = not ck (ck
+*   and ckn also clock the fall flop): with lph low the latches open on the
+*   rising edge of this multiplexer's own output, in the high level of the
+*   selected tap, and close at its fall; with lph high they open on its falling
+*   edge, in the low level, and close at its rise (landing on the longer phase:
+*   the fourth attempt at the section handover,
+*   docs/failures/mux_section_handover.md).  en_gr and en_gf are the enables of
+*   the two phases, each from a flop of its own (on out, and on ck and ckn), so
+*   that the enable of a
+*   landing edge is taken in the phase before it. en_gr = not clk_log and en_h
+*   and not lph, where en_h is a master-slave flop on out (master transparent
+*   while out is high, slave while it is low), both latches cleared while
+*   clk_log is high.  So the enable falls at once when clk_log rises (the landed
+*   code already equals the logic's, whose codes change only after that rise)
+*   and rises only in a low phase of out after a high phase of out with clk_log
+*   low: the first rising edge of out after that lands the code, never in the
+*   middle of a high phase. en_gf = not clk_log and en_hf and lph, en_hf the
+*   same flop with its phases swapped (clocked by ck and ckn, so that out
+*   carries no more than before and its enable comes in time): it rises only in
+*   a high phase of out after a low phase with clk_log low, and the first
+*   falling edge of out after that lands the code.  en_all = en_gr or en_gf (for
+*   fen).  A flop takes clk_log at the edge before its landing phase; a clk_log
+*   fall near that edge moves this multiplexer's landing by one input cycle (the
+*   flop resolves in a half cycle), and fen below moves the fine code's landing
 *   with it.
 * - One decision for both codes: a land_lat on the landing clock g
 *   (transparent while g is high) takes en_all, and fen = en_all and that
@@ -127,14 +127,16 @@
 *   keeper): 41.1 / 52.8 ps.  Larger aoi (12/6), combiner (6/6) or latch
 *   (4/5) gained under 1 ps or lost.  The aoi's third input (frc) nmos 1:
 *   off the edge's path.
-* - The clock combiner loads each section node with nfin 4 + 4: out's delay
-*   from a tap grew (mux bench, band 0's first pulse, rise / fall): 34.8 ..
-*   35.3 / 30.5 .. 31.4 ps at tt_0p70V_25C, 47.0 .. 47.6 / 42.9 .. 44.4 ps at
+* - The clock combiner loads each section node with nfin 4 + 4 (4 + 8 since
+*   the landing phase, mux16_path's header): out's delay from a tap grew
+*   (mux bench, band 0's first pulse, rise / fall): 34.8 .. 35.3 / 30.5 ..
+*   31.4 ps at tt_0p70V_25C, 47.0 .. 47.6 / 42.9 .. 44.4 ps at
 *   ss_0p665V_105C (105 C), 26.3 .. 26.6 / 22.7 .. 23.3 ps at ff_0p735V_m20C
 *   (-20 C), against 23.7 .. 24.7 / 23.3 .. 23.6 ps at tt before the
 *   landing latches (taps from pulse sources then).  The loop cancels it
 *   (both paths carry it, docs/design.md).  The fen latch and the guard hang
-*   on g, not on ck, so that ck drives the aoi alone: with them on ck (an
+*   on g, not on ck, so that ck drives the aoi (and, since the landing phase,
+*   ckn and the fall flop): with them on ck (an
 *   inverter nfin 1, the latch's clock and a nfin 2 device, 9 fins) the
 *   rule's least margin at tt_0p70V_25C (bare ngspice, 25 C) was 3.6 ps.
 * - Enable flop, fen, guard and decoder at or near the least size: off the
@@ -143,16 +145,22 @@
 *
 * Landing time and the timing rule: the select change must land while the
 * old and the new tap stand at the same level (row mux_rule).  Measured on
-* the mux bench (benches/mux.sp) as the time from the old tap's rising edge
-* to the first select line's change (the last comes about 2 ps later): it is
-* the multiplexer's data delay plus the landing clock and the latch: 40.6 to
-* 44.7 ps at tt_0p70V_25C (-20 C), 58.1 to 63.8 ps at ss_0p665V_105C
-* (105 C), 33.1 to 36.4 ps at ff_0p735V_m20C (-20 C), over bands and steps
-* with a single wire load (`signoff sim signoff/loquart.toml mux --corner
-* CORNER --at temp=T`, the bench as committed, at most 2 ps a step).  At the slow corner that is past the window's end
-* of a step down at the 200 ps clamp, and a step down across a section
-* boundary shortens the output pulse; see docs/design.md (Multiplexer timing
-* rule), docs/failures/mux_rule_landing_late.md and mux_section_handover.md.
+* the mux bench (benches/mux.sp) as the time from the old tap's edge into
+* the level to the first select line's change (the last comes about 2 ps
+* later): the multiplexer's data delay plus the landing clock and the latch.
+* With lph low (a rise landing, the 60% bands): 51.7 to 55.5 ps at
+* tt_0p70V_25C (-20 C), 72.5 to 77.3 ps at ss_0p665V_105C (105 C), 42.9 to
+* 46.0 ps at ff_0p735V_m20C (-20 C); with lph high (a fall landing, the 40%
+* bands): 56.7 to 57.6, 84.2 to 86.2 and 45.9 to 46.5 ps,
+* over bands and steps with a single wire load (`signoff sim
+* signoff/loquart.toml mux --corner CORNER --at temp=T` on commit a7f0386,
+* at most 2 ps a step).  Each lands in the input's longer phase; the
+* margins at every corner are in docs/design.md (Multiplexer timing rule,
+* Landing on the longer phase).  With the rise landing alone at 40% the
+* slow corner landed past the window's end of a step down at the 200 ps
+* clamp, and a step down across a section boundary shortened the output
+* pulse (docs/failures/mux_rule_landing_late.md and
+* mux_section_handover.md).
 *
 * Device count: mux16_land 430 (decoder 104, landing enables 72 with the
 * fall flop and the two phases' enables, fen 15, guard 61 with the reset

@@ -36,29 +36,31 @@
 * - Enable flop, fen, guard and decoder at or near the least size: off the
 *   landing path.  The guard's sn set and pull-down nfin 2 against its
 *   keeper (two series nfin 1 a side), so that either overrides it.
+* - Landing phase: ckn = not ck, nfin 6 (mux16_path's header: ck's fall); the
+*   aoi has one branch a phase (ck with en_gr, ckn with en_gf, nmos 10 each);
+*   each enable a nand3 of clk_log_b, its flop's output and the phase (nfin 2
+*   stack) and an inverter nfin 6 into the aoi: with the one enable nor of nfin
+*   1 (en_all) on both branches and the fen latch, 35 fins, en_all rose too late
+*   in the 80 ps high phase before a fall landing at ss_0p665V_105C (the select
+*   landed 108 ps after the old tap's fall, at the next rise) and fell too late
+*   after clk_log's rise, so that a fine code changed 65 ps after that rise
+*   still landed (the mux bench, a first run of this cell).  The flops' slaves
+*   drive their outputs through keeper inverters of nfin 2 (the slaves' data and
+*   clear devices nfin 2); clk_log_b's inverter nfin 3, the nand3s' pmos
+*   nfin 3, so that the enables fall soon after clk_log's rise.  The fall
+*   flop is clocked by ck and ckn (ck carries 19n + 13p fins in all, 10n +
+*   5p before the landing phase): clocked by out_b and its inverse
+*   its enable came 64 ps after out's rise, too late for the 80 ps high phase;
+*   out keeps its 3n + 3p fins of the rise flop and its inverter.  Closing at
+*   clk_log's rise: with lph high g stays high through a resting low phase, so g
+*   must fall before a code moves (65 ps after clk_log's rise in the mux bench):
+*   the aoi's pmos on the enables and frc nfin 10, fen's nor nmos nfin 3 (g fell
+*   59 ps and fen 45 ps after clk_log's rise at ss_0p665V_105C, 105 C, against
+*   77 and 53 ps with nfin 5 and 1; a two-band copy of the mux bench in bare
+*   ngspice).
 *
 * Wire loads: on every net the cell drives, the selects, fen and frc among
 * them (land_lat's q is loaded here, where it is a local net).
-*
-* - Landing phase: ckn = not ck, nfin 6 (mux16_path's header: ck's fall); the aoi has one branch a phase (ck with en_gr, ckn with
-*   en_gf, nmos 10 each); each enable a nand3 of clk_log_b, its flop's
-*   output and the phase (nfin 2 stack) and an inverter nfin 6 into the aoi:
-*   with the one enable nor of nfin 1 (en_all) on both branches and the fen
-*   latch, 35 fins, en_all rose too late in the 80 ps high phase before a
-*   fall landing at ss_0p665V_105C (the select landed 108 ps after the old
-*   tap's fall, at the next rise) and fell too late after clk_log's rise,
-*   so that a fine code changed 65 ps after that rise still landed (the
-*   mux bench, a first run of this cell).  The flops' slaves drive their
-*   outputs through keeper inverters of nfin 2; clk_log_b's inverter nfin 2.
-*   The fall flop is clocked by ck and ckn (ck carries 19n + 13p fins in
-*   all, 10n + 5p before the landing phase): clocked by out_b and its inverse its enable came 64 ps after out's
-*   rise, too late for the 80 ps high phase; out keeps its 3n + 3p fins of
-*   the rise flop and its inverter.  Closing at clk_log's rise: with lph high
-*   g stays high through a resting low phase, so g must fall before a code
-*   moves (65 ps after clk_log's rise in the mux bench): the aoi's pmos on
-*   the enables and frc nfin 10, fen's nor nmos nfin 3 (g fell 59 ps and fen
-*   45 ps after clk_log's rise at ss_0p665V_105C, 105 C, against 77 and 53 ps
-*   with nfin 5 and 1; a two-band copy of the mux bench in bare ngspice).
 *
 * Device count: decoder 104, landing enable 32 + 24 (the fall flop) + 16
 * (the two enables) + 4 (en_all, ckn), fen 16 - 2, guard 61 (with the reset

@@ -35,7 +35,10 @@ divider is wrong for a large share of steps (about 29% landing under an edge,
   the edge has just opened, every cycle, at every band and corner, and no
   step is ever held;
 - one decision sets the landing cycle of both codes: mux16's enable flop
-  takes clk_log at its output's fall, and the fine code's landing enable is
+  takes clk_log at its output's fall (with the landing phase lph high, the
+  codes land on the output's fall and a second flop takes clk_log at its
+  rise: Landing on the longer phase, in the section Multiplexer timing
+  rule), and the fine code's landing enable is
   mux16's (its output fen, high from the edge the select lands on), so the
   fine code lands on the fine line's edges of that same input cycle
   (docs/failures/fine_land_cycle_early.md: with an enable flop of its own on
@@ -758,27 +761,48 @@ band placing its start codes under a reset pulse; its band bits come
 through logic_drv_heavy and its fine outputs carry pd_sel as in the dll.
 Figures: the runs below (`signoff sim signoff/loquart.toml mux --corner
 CORNER --at temp=T`, which runs wire_scale 1 and 2 side by side, on the tree
-of commit 45943bb).
+of commit a7f0386).
 
 | corner | temp | rule_margin_ps | worst | runts | landing ps, rise / fall | fine_slack ps | wire_scale 2 | worst | runts | landing ps, rise / fall | fine_slack ps | CPU s, both runs |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_0p70V_25C | -20 | 16.001 | band 7, up | 0 | 46.8 .. 49.2 / 64.6 .. 65.3 | 29.084 | 15.395 | band 7, up | 0 | 54.7 .. 57.9 / 75.0 .. 77.0 | 18.789 | 500 (load 5.54 at the start) |
-| tt_0p70V_25C | 105 | 15.222 | band 7, up | 0 | 51.5 .. 54.2 / 76.0 .. 77.0 | 17.205 | 6.131 | band 0, down | 0 | 60.5 .. 64.5 / 89.4 .. 90.1 | 5.429 | 503 (load 5.86 at the start) |
-| ss_0p665V_105C | -20 | 7.933 | band 0, down | 0 | 59.6 .. 62.6 / 83.2 .. 84.8 | 4.733 | -9.135 | band 0, down | 0 | 72.2 .. 77.7 / 100.5 .. 103.8 | 1.540 | 498 (load 5.85 at the start) |
-| ss_0p665V_105C | 105 | -0.145 | band 0, down | 0 | 65.9 .. 69.6 / 97.3 .. 98.6 | -7.874 | 1.709 | band 0, down | 2 (b0 up, b0 down) | 80.4 .. 85.5 / 116.9 .. 120.8 | 6.966 | 635 (load 4.98 at the start) |
-| ff_0p735V_m20C | -20 | 13.424 | band 7, up | 0 | 38.5 .. 40.2 / 52.2 .. 52.8 | 41.818 | 13.023 | band 7, up | 0 | 43.1 .. 45.5 / 58.7 .. 59.6 | 35.652 | 470 (load 5.21 at the start) |
-| ff_0p735V_m20C | 105 | 12.900 | band 7, up | 0 | 41.8 .. 44.0 / 61.2 .. 62.6 | 29.049 | 12.153 | band 7, up | 0 | 47.3 .. 50.0 / 69.4 .. 70.3 | 23.338 | 408 (load 5.91 at the start) |
+| tt_0p70V_25C | -20 | 21.076 | band 7, up | 0 | 51.7 .. 55.5 / 56.7 .. 57.6 | 36.369 | 20.538 | band 7, up | 0 | 59.7 .. 64.4 / 65.6 .. 67.1 | 28.120 | 413 (load 5.78 at the start) |
+| tt_0p70V_25C | 105 | 21.126 | band 7, up | 0 | 57.1 .. 60.8 / 66.3 .. 66.8 | 26.319 | 18.973 | band 0, down | 0 | 66.3 .. 71.4 / 76.6 .. 77.8 | 19.040 | 459 (load 3.29 at the start) |
+| ss_0p665V_105C | -20 | 18.152 | band 0, down | 0 | 65.3 .. 69.7 / 73.4 .. 74.6 | 17.903 | 5.243 | band 0, down | 0 | 78.1 .. 85.9 / 88.3 .. 90.3 | 12.089 | 496 (load 6.57 at the start) |
+| ss_0p665V_105C | 105 | 12.880 | band 0, down | 0 | 72.5 .. 77.3 / 84.2 .. 86.2 | 10.274 | 20.094 | band 0, down | 2 (b0 up, b0 down) | 87.2 .. 94.5 / 98.5 .. 104.2 | 25.915 | 415 (load 5.47 at the start) |
+| ff_0p735V_m20C | -20 | 17.907 | band 7, up | 0 | 42.9 .. 46.0 / 45.9 .. 46.5 | 47.859 | 17.604 | band 7, up | 0 | 47.5 .. 51.4 / 51.2 .. 52.1 | 42.719 | 441 (load 5.51 at the start) |
+| ff_0p735V_m20C | 105 | 18.176 | band 7, up | 0 | 46.7 .. 49.9 / 53.3 .. 54.0 | 38.372 | 17.641 | band 7, up | 0 | 52.5 .. 56.2 / 59.8 .. 60.4 | 32.796 | 448 (load 4.34 at the start) |
 
-Landing: the first select change after the old tap's edge into the level, least and greatest over the bands of that phase (rise: 60%, lph low; fall: 40%, lph high). CPU: user and system of the `signoff sim` call (both runs), the 1-minute load at its start.
+Landing: the first select change after the old tap's edge into the level,
+least and greatest over the bands of that phase (rise: 60%, lph low; fall:
+40%, lph high). CPU: user and system of the `signoff sim` call (both runs),
+the 1-minute load at its start: 2671 s for the twelve runs, against 3580 s
+for the bench of commit e3adad7 (3|4 and 40% only, loads 3.9 to 7.2); the
+pair at ss_0p665V_105C, 105 C of the bench of commit 509acca took 400.7 s
+from a load of 0.25 on this machine. The far taps, 7 more cells, the reset
+pulse of each band and the second enable flop are paid for by the TDC taps'
+flops as saff_dload and the phase detector's pins as in the fine bench (no
+clocked saff left in the bench).
 
 A fall landing waits for the selected section's node to rise through its
-weak pull-up and for ck's nand stack and ckn: at ss_0p665V_105C, 105 C it
-came 97 to 99 ps after the old tap's fall, where a rise landing came 66 to
-70 ps after the old tap's rise, so in band 0 at 40% (a low level of 120 ps
-less tau) the step down lands at the window's end. The rule is not met at
-the slow corner with it either; the runts left are the fine lines' lost
-pulses at the far taps (docs/failures/mux_section_handover.md, fourth
-attempt).
+weak pull-up and for ck's nand stack and ckn, so it comes up to 12 ps later
+after the old tap's fall than a rise landing after the old tap's rise
+(84.2 to 86.2 against 72.5 to 77.3 ps at ss_0p665V_105C, 105 C); the low
+level it lands in is the longer phase at 40%, so the step down at the 200 ps clamp, the binding case before,
+keeps a margin at every corner. The rule is met in every run with a single
+wire load (least 12.880 ps, ss_0p665V_105C at 105 C, band 0's step down at
+40%), and with doubled wires the least margin is 5.243 ps (ss_0p665V_105C
+at -20 C), but that run at 105 C has two runts, so row mux_rule_wire2x
+takes no value from it. The runts left are at the
+fine outputs, not the multiplexers': at ss_0p665V_105C, 105 C with doubled
+wires the 90 ps input pulse of band 0 is 61.5 ps high at t12 and 37.5 ps at
+multiplexer A's output (its rise 64 ps and fall 40 ps after the tap), and
+both fine lines lose that first pulse (docs/failures/mux_section_handover.md, fourth
+attempt). With the clock combiner's nmos stack of nfin 4 (commit 45943bb)
+the fall landing came 97.3 to 98.6 ps after the old tap's fall at
+ss_0p665V_105C, 105 C and the least margins were -0.145 / 1.709 ps there,
+7.933 / -9.135 ps at ss -20 C (wire_scale 1 / 2), 15.222 to 16.001 ps at tt
+and 12.153 to 13.424 ps at ff; with nfin 8 (mux16_path's header) ck falls
+earlier in the section node's rise: the table above.
 
 ### Section enables (third attempt at the section handover, taken out)
 

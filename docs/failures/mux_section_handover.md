@@ -17,6 +17,6 @@
 
 - What: mux16 (mux16_land) and fine_land take a landing phase lph, one net from the logic: low, the codes land as before on the multiplexer output's rise, in its high level; high, on its fall, in the low level after it, so that a step lands in the input's longer phase (lph high for a duty under 50%). The landing clock is g = (ck and en_gr) or (ckn and en_gf) or frc with ckn = not ck; en_gf comes from a second enable flop with swapped phases, clocked by ck and ckn, so that the enable of a fall landing is taken in the high phase before it; fine_land lands both nodes' loads while n2 is high when lph is high (the fall has crossed both nodes; the next edge, the rise, meets them landed). The mux bench now steps across the boundaries 11|12, 7|8 and 3|4 (bands 0-1, 2-3, 4-7) at 40% and 60% duty (lph high and low), the band bits through logic_drv_heavy, the fine outputs loaded with pd_sel as in the dll, and prints every step's margins when one fails.
 - Built on the way, each from a run of the bench at ss_0p665V_105C, 105 C: the enable flop clocked through an aoi22 polarity select and one enable nor on both aoi branches (35 fins) let en_all rise too late in the 80 ps high phase (a fall landing 108 ps after the old tap's fall, at the next rise) and fall 76 ps after clk_log's rise, so that a fine code changed 65 ps after that rise still landed; the fall flop on out_b and its inverse gave its enable 64 ps after out's rise; with the fen latch not reset while clk_log is high, fen rose with en_all in the high phase before a fall landing, while the fine line's n2 was still high, and the fine code of n1's loads landed before n1's fall (bands 4 and 6). The cells as committed carry the fixes (mux16_land's header).
-- Cause of what is left: a fall landing waits for the selected section's node to rise through its weak pull-up, then for ck's nand stack, ckn and the aoi: 97 to 99 ps after the old tap's fall at ss_0p665V_105C, 105 C (a rise landing 66 to 70 ps after the old tap's rise), against a low-level window of 99.0 ps in band 0 at 40% (120 ps low phase less tau).
-- Runs: the table in docs/design.md (Multiplexer timing rule: landing on the longer phase). Not met: the step down of band 0 at 40% is at the window's end at the slow corner.
+- Sizing: a fall landing waits for the selected section's node to rise through its weak pull-up and for ck's nand stack: with that stack at nfin 4 (commit 45943bb) ck fell 30 ps after the node's vdd/2 and the fall landing came 97.3 to 98.6 ps after the old tap's fall at ss_0p665V_105C, 105 C, against a low-level window of 99.0 ps in band 0 (margins -0.145 / 1.709 ps there, 7.933 / -9.135 ps at ss -20 C, wire_scale 1 / 2); with nfin 8 and ckn nfin 6 (commit a7f0386) ck falls earlier in that rise.
+- Runs (the mux bench at every corner, temperature end and wire scale, commit a7f0386): docs/design.md (Multiplexer timing rule, Landing on the longer phase). Met with a single wire load in every run (least 12.880 ps, ss_0p665V_105C 105 C, band 0's step down at 40%; 18.152 ps at ss -20 C, 21.076 / 21.126 ps at tt, 17.907 / 18.176 ps at ff, -20 / 105 C), no runt; with doubled wires 20.538 / 18.973, 5.243 / 20.094 and 17.604 / 17.641 ps, and two runts at ss 105 C in band 0 at the fine outputs, not the multiplexers': the 90 ps input pulse is 61.5 ps high at t12 and 37.5 ps at multiplexer A's output, and both fine lines lose it. The dll does not use it yet: the logic does not drive lph (signoff/pending, mux_landing_phase).
 - Not done: the logic's lph output (from the TDC word), its driver and the dll's net (circuits/dll.sp ties lph low, so the dll still lands on the rise), the model's decks and behavioural landing; signoff/pending row mux_landing_phase.
