@@ -35,7 +35,10 @@ divider is wrong for a large share of steps (about 29% landing under an edge,
   the edge has just opened, every cycle, at every band and corner, and no
   step is ever held;
 - one decision sets the landing cycle of both codes: mux16's enable flop
-  takes clk_log at its output's fall, and the fine code's landing enable is
+  takes clk_log at its output's fall (with the landing phase lph high, the
+  codes land on the output's fall and a second flop takes clk_log at its
+  rise: Landing on the longer phase, in the section Multiplexer timing
+  rule), and the fine code's landing enable is
   mux16's (its output fen, high from the edge the select lands on), so the
   fine code lands on the fine line's edges of that same input cycle
   (docs/failures/fine_land_cycle_early.md: with an enable flop of its own on
@@ -599,7 +602,9 @@ Options weighed:
   wrong way: only a tracking load that is nil in band 0 helps (not built);
 - landing on the edge of the longer phase: it widens the step-down window to
   at least p_long - tau (78 ps at ss in band 0 for a 50% duty), but needs the
-  duty from the logic (the TDC word) and a polarity input; not built;
+  duty from the logic (the TDC word) and a polarity input; built in the
+  cells (lph), not yet driven by the logic: Landing on the longer phase,
+  below;
 - a faster decoder: still decoder plus latch.
 
 Built: mux16 has 16 landing latches (land_lat cells, sel<k> = not decb<k>)
@@ -756,6 +761,81 @@ With the former sections the step down across a section boundary shortened
 the output pulse: the new section's node rested at vdd and had not
 discharged when the new tap fell (docs/failures/mux_section_handover.md,
 first two attempts).
+
+### Landing on the longer phase (fourth attempt at the section handover)
+
+The landing phase lph (mux16's and fine_land's input, one net from the
+logic) picks the edge that a code lands on: lph low, the rise of the
+multiplexer's output, in the high level (as before); lph high, its fall, in
+the low level after it. With the input's duty between 40 and 60%, the
+longer phase is at least half the period, so a step lands in a level of at
+least 100 ps at 5 GHz, against 80 ps in the high level at 40%: lph = 1 when
+the high pulse is the shorter phase. The TDC word holds the pulse width in
+cells as well as the period, so the logic can set lph from it (not built:
+the logic has no lph output yet, and circuits/dll.sp ties lph low).
+
+Built (circuits/mux16_land.sp, circuits/fine_land.sp, their headers): the
+landing clock g = (ck and en_gr) or (ckn and en_gf) or frc, ckn = not ck;
+en_gr from the enable flop on out as before, en_gf from a second flop with
+its phases swapped, clocked by ck and ckn, so that each landing edge's
+enable is taken in the phase before it; each enable a nand3 of clk_log_b,
+its flop and the phase into an inverter nfin 6; the fen latch set while
+clk_log is high, so that fen rises on the landing edge itself. fine_land
+lands both nodes' loads while n2 is high when lph is high. With lph high g
+stays high through a resting low phase, so the enables must close g before
+a code moves after clk_log's rise (g fell 59 ps and fen 45 ps after it at
+ss_0p665V_105C, 105 C). mux16 490 devices (441 before), fine_land 142
+(124).
+
+The mux bench (benches/mux.sp) steps across the section boundaries 11|12
+(bands 0 and 1), 7|8 (2 and 3) and 3|4 (4 to 7), at 40% duty (lph high, the
+fall landing) in the even bands and 60% (lph low) in the odd ones, each
+band placing its start codes under a reset pulse; its band bits come
+through logic_drv_heavy and its fine outputs carry pd_sel as in the dll.
+Figures: the runs below (`signoff sim signoff/loquart.toml mux --corner
+CORNER --at temp=T`, which runs wire_scale 1 and 2 side by side, on the tree
+of commit a7f0386).
+
+| corner | temp | rule_margin_ps | worst | runts | landing ps, rise / fall | fine_slack ps | wire_scale 2 | worst | runts | landing ps, rise / fall | fine_slack ps | CPU s, both runs |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0p70V_25C | -20 | 21.076 | band 7, up | 0 | 51.7 .. 55.5 / 56.7 .. 57.6 | 36.369 | 20.538 | band 7, up | 0 | 59.7 .. 64.4 / 65.6 .. 67.1 | 28.120 | 413 (load 5.78 at the start) |
+| tt_0p70V_25C | 105 | 21.126 | band 7, up | 0 | 57.1 .. 60.8 / 66.3 .. 66.8 | 26.319 | 18.973 | band 0, down | 0 | 66.3 .. 71.4 / 76.6 .. 77.8 | 19.040 | 459 (load 3.29 at the start) |
+| ss_0p665V_105C | -20 | 18.152 | band 0, down | 0 | 65.3 .. 69.7 / 73.4 .. 74.6 | 17.903 | 5.243 | band 0, down | 0 | 78.1 .. 85.9 / 88.3 .. 90.3 | 12.089 | 496 (load 6.57 at the start) |
+| ss_0p665V_105C | 105 | 12.880 | band 0, down | 0 | 72.5 .. 77.3 / 84.2 .. 86.2 | 10.274 | 20.094 | band 0, down | 2 (b0 up, b0 down) | 87.2 .. 94.5 / 98.5 .. 104.2 | 25.915 | 415 (load 5.47 at the start) |
+| ff_0p735V_m20C | -20 | 17.907 | band 7, up | 0 | 42.9 .. 46.0 / 45.9 .. 46.5 | 47.859 | 17.604 | band 7, up | 0 | 47.5 .. 51.4 / 51.2 .. 52.1 | 42.719 | 441 (load 5.51 at the start) |
+| ff_0p735V_m20C | 105 | 18.176 | band 7, up | 0 | 46.7 .. 49.9 / 53.3 .. 54.0 | 38.372 | 17.641 | band 7, up | 0 | 52.5 .. 56.2 / 59.8 .. 60.4 | 32.796 | 448 (load 4.34 at the start) |
+
+Landing: the first select change after the old tap's edge into the level,
+least and greatest over the bands of that phase (rise: 60%, lph low; fall:
+40%, lph high). CPU: user and system of the `signoff sim` call (both runs),
+the 1-minute load at its start: 2671 s for the twelve runs, against 3580 s
+for the bench of commit e3adad7 (3|4 and 40% only, loads 3.9 to 7.2); the
+pair at ss_0p665V_105C, 105 C of the bench of commit 509acca took 400.7 s
+from a load of 0.25 on this machine. The far taps, 7 more cells, the reset
+pulse of each band and the second enable flop are paid for by the TDC taps'
+flops as saff_dload and the phase detector's pins as in the fine bench (no
+clocked saff left in the bench).
+
+A fall landing waits for the selected section's node to rise through its
+weak pull-up and for ck's nand stack and ckn, so it comes up to 12 ps later
+after the old tap's fall than a rise landing after the old tap's rise
+(84.2 to 86.2 against 72.5 to 77.3 ps at ss_0p665V_105C, 105 C); the low
+level it lands in is the longer phase at 40%, so the step down at the 200 ps clamp, the binding case before,
+keeps a margin at every corner. The rule is met in every run with a single
+wire load (least 12.880 ps, ss_0p665V_105C at 105 C, band 0's step down at
+40%), and with doubled wires the least margin is 5.243 ps (ss_0p665V_105C
+at -20 C), but that run at 105 C has two runts, so row mux_rule_wire2x
+takes no value from it. The runts left are at the
+fine outputs, not the multiplexers': at ss_0p665V_105C, 105 C with doubled
+wires the 90 ps input pulse of band 0 is 61.5 ps high at t12 and 37.5 ps at
+multiplexer A's output (its rise 64 ps and fall 40 ps after the tap), and
+both fine lines lose that first pulse (docs/failures/mux_section_handover.md, fourth
+attempt). With the clock combiner's nmos stack of nfin 4 (commit 45943bb)
+the fall landing came 97.3 to 98.6 ps after the old tap's fall at
+ss_0p665V_105C, 105 C and the least margins were -0.145 / 1.709 ps there,
+7.933 / -9.135 ps at ss -20 C (wire_scale 1 / 2), 15.222 to 16.001 ps at tt
+and 12.153 to 13.424 ps at ff; with nfin 8 (mux16_path's header) ck falls
+earlier in the section node's rise: the table above.
 
 ### Section enables (third attempt at the section handover, taken out)
 
