@@ -183,6 +183,9 @@ Xfb mob fob flb_n1_0 flb_n1_1 flb_n1_2 flb_n1_3 flb_n2_0 flb_n2_1 flb_n2_2 flb_n
 * as saff_dload, its clock pin (nmos 3 + pmos 3 fins) as MOS capacitors.
 .include circuits/tap_dummy.sp
 .include circuits/fo2_dummy.sp
+.include circuits/mux16.sp
+.include circuits/mux16_land.sp
+.include circuits/mux16_path.sp
 Xvdc clk_rx ck_tdc vss b0 b1 b2 vdd vss vdc
 Nck_tdc_n vss ck_tdc vss vss nmos_lvt l=20n nfin=48
 Nck_tdc_p vdd ck_tdc vdd vdd pmos_lvt l=20n nfin=48
