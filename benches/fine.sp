@@ -1,5 +1,29 @@
-* fine bench: range of both fine lines, each behind its tap multiplexer, over one coarse cell, per band
+* fine bench: range of both fine lines, each behind its tap multiplexer, over one coarse cell, per band, and their delay at the shortest pulses
 * parameters
+* Short-pulse window (0 to s0, band 0): both fine lines behind their
+* multiplexers at codes pc0, pc1, pc2 (0, 8 and 15; pc2 is fc_hi, the code
+* that window 0 starts with), one block of sp_blk a code.  The code changes
+* at the block's start; its four input periods of tp (200 ps: 5 GHz, the
+* shortest period of the range, which band 0 serves at ss and the fast bands
+* elsewhere; a slow band's shortest period, 8 tau, is longer and so are its
+* pulses) start sp_lead later, with highs of 0.5, 0.4, 0.6 and 0.6 tp:
+* rise r0 (warm-up after the code change), r1 (50% duty: after a 0.5 tp low
+* and a 0.5 tp high), the 0.4 tp high r1 .. f1 (the shortest high pulse),
+* r2 (40% duty: after a 0.4 tp high and a 0.6 tp low), the 0.4 tp low
+* f2 .. r3 (the shortest low pulse), r3 (60% duty: after a 0.6 tp high and
+* that low).  The post script (fine_pulses in scripts/fine_post.tcl) fails
+* the run on a lost pulse (fewer edges at a fine output than at its
+* multiplexer's) and where r2 or r3 is more than a quarter of the line's LSB
+* (from r1 at codes 0 and 15) from r1, the delays read mo to fo: the model's
+* tables are measured at 50% duty.  sp_blk: the block's last fall, launched
+* sp_lead + 3.6 tp after its start, leaves the fine lines about 350 ps
+* later at ss_0p665V_105C, 105 C, wire_scale 2, code 15 (tap 2 about 130
+* ps, the multiplexer about 45, the fine line about 175), before the next
+* block's code change; the last block's edges have left t10 and the fine
+* outputs before s0 (79 and 81 ps before it at ss 105 C, wire_scale 2; 109
+* ps or more in the other runs at ss and tt), which the deck writes into
+* fine_split.txt for the post script (an edge after it fails the post's
+* edge counts).
 * One transient runs the eight bands one after another, in Gray order
 * (0 1 3 2 6 7 5 4: one band bit changes at each window start s1 .. s7).
 * fc_lo, fc_hi: the two fine codes whose delay difference is the fine range
@@ -26,7 +50,8 @@
 * middle cells' tau was 1.3% above the 16-cell mean, band 7, ss 105 C, in
 * a deck of 16 cells with nothing on t16).
 * tsw: e2 (launched at s_k + 460 ps) leaves the fine lines at most about
-* 365 ps after its launch (ss 105 C, wire_scale 2, band 7, code 15), before
+* 403 ps after its launch (ss 105 C, wire_scale 2, band 7, code 15; 365
+* ps with the fine line of two loaded nodes, when tsw was 850 ps), before
 * s_k + tsw; the codes have settled before e4 (launched at s_k + 860 ps)
 * reaches the multiplexers' outputs, at least about 90 ps after its launch
 * (ff_0p735V_m20C, -20 C, band 0).  The post script checks
@@ -60,9 +85,16 @@
 .param tlead=60p
 .param thalf=200p
 .param tedge=12p
-.param tsw=850p
+.param tsw=870p
 .param tmax=2p
-.param s0=0
+.param tp=200p
+.param sp_lead=20p
+.param sp_blk=1150p
+.param pc0=0
+.param pc1=8
+.param pc2={fc_hi}
+.param s0={3*sp_blk}
+.csparam s0v={s0}
 .param s1={s0+1290p}
 .param s2={s1+1300p}
 .param s3={s2+1320p}
@@ -78,7 +110,19 @@
 Vdd vdd 0 {vdd}
 Vdd_rx vdd_rx 0 {vdd}
 Vss vss 0 0
-Vclk clk_src 0 pwl(0 0 {s0+tlead+0*thalf} {0} {s0+tlead+0*thalf+tedge} {vdd}
+Vclk clk_src 0 pwl(0 0 {0*sp_blk+sp_lead+0*tp} {0} {0*sp_blk+sp_lead+0*tp+tedge} {vdd} {0*sp_blk+sp_lead+0*tp+0.5*tp} {vdd} {0*sp_blk+sp_lead+0*tp+0.5*tp+tedge} {0}
++ {0*sp_blk+sp_lead+1*tp} {0} {0*sp_blk+sp_lead+1*tp+tedge} {vdd} {0*sp_blk+sp_lead+1*tp+0.4*tp} {vdd} {0*sp_blk+sp_lead+1*tp+0.4*tp+tedge} {0}
++ {0*sp_blk+sp_lead+2*tp} {0} {0*sp_blk+sp_lead+2*tp+tedge} {vdd} {0*sp_blk+sp_lead+2*tp+0.6*tp} {vdd} {0*sp_blk+sp_lead+2*tp+0.6*tp+tedge} {0}
++ {0*sp_blk+sp_lead+3*tp} {0} {0*sp_blk+sp_lead+3*tp+tedge} {vdd} {0*sp_blk+sp_lead+3*tp+0.6*tp} {vdd} {0*sp_blk+sp_lead+3*tp+0.6*tp+tedge} {0}
++ {1*sp_blk+sp_lead+0*tp} {0} {1*sp_blk+sp_lead+0*tp+tedge} {vdd} {1*sp_blk+sp_lead+0*tp+0.5*tp} {vdd} {1*sp_blk+sp_lead+0*tp+0.5*tp+tedge} {0}
++ {1*sp_blk+sp_lead+1*tp} {0} {1*sp_blk+sp_lead+1*tp+tedge} {vdd} {1*sp_blk+sp_lead+1*tp+0.4*tp} {vdd} {1*sp_blk+sp_lead+1*tp+0.4*tp+tedge} {0}
++ {1*sp_blk+sp_lead+2*tp} {0} {1*sp_blk+sp_lead+2*tp+tedge} {vdd} {1*sp_blk+sp_lead+2*tp+0.6*tp} {vdd} {1*sp_blk+sp_lead+2*tp+0.6*tp+tedge} {0}
++ {1*sp_blk+sp_lead+3*tp} {0} {1*sp_blk+sp_lead+3*tp+tedge} {vdd} {1*sp_blk+sp_lead+3*tp+0.6*tp} {vdd} {1*sp_blk+sp_lead+3*tp+0.6*tp+tedge} {0}
++ {2*sp_blk+sp_lead+0*tp} {0} {2*sp_blk+sp_lead+0*tp+tedge} {vdd} {2*sp_blk+sp_lead+0*tp+0.5*tp} {vdd} {2*sp_blk+sp_lead+0*tp+0.5*tp+tedge} {0}
++ {2*sp_blk+sp_lead+1*tp} {0} {2*sp_blk+sp_lead+1*tp+tedge} {vdd} {2*sp_blk+sp_lead+1*tp+0.4*tp} {vdd} {2*sp_blk+sp_lead+1*tp+0.4*tp+tedge} {0}
++ {2*sp_blk+sp_lead+2*tp} {0} {2*sp_blk+sp_lead+2*tp+tedge} {vdd} {2*sp_blk+sp_lead+2*tp+0.6*tp} {vdd} {2*sp_blk+sp_lead+2*tp+0.6*tp+tedge} {0}
++ {2*sp_blk+sp_lead+3*tp} {0} {2*sp_blk+sp_lead+3*tp+tedge} {vdd} {2*sp_blk+sp_lead+3*tp+0.6*tp} {vdd} {2*sp_blk+sp_lead+3*tp+0.6*tp+tedge} {0}
++ {s0+tlead+0*thalf} {0} {s0+tlead+0*thalf+tedge} {vdd}
 + {s0+tlead+1*thalf} {vdd} {s0+tlead+1*thalf+tedge} {0} {s0+tlead+2*thalf} {0}
 + {s0+tlead+2*thalf+tedge} {vdd} {s0+tlead+3*thalf} {vdd} {s0+tlead+3*thalf+tedge} {0}
 + {s0+tlead+4*thalf} {0} {s0+tlead+4*thalf+tedge} {vdd} {s0+tlead+5*thalf} {vdd}
@@ -121,7 +165,9 @@ Vb0 b0_in 0 pwl(0 {0} {s1} {0} {s1+tedge} {vdd} {s3} {vdd} {s3+tedge} {0} {s5} {
 + {s7} {vdd} {s7+tedge} {0})
 Vb1 b1_in 0 pwl(0 {0} {s2} {0} {s2+tedge} {vdd} {s6} {vdd} {s6+tedge} {0})
 Vb2 b2_in 0 pwl(0 {0} {s4} {0} {s4+tedge} {vdd})
-Vf1_0 f1_0_in 0 pwl(0 {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
+Vf1_0 f1_0_in 0 pwl(0 {vdd*(floor(pc0/1)-2*floor(pc0/2))} {sp_blk} {vdd*(floor(pc0/1)-2*floor(pc0/2))}
++ {sp_blk+tedge} {vdd*(floor(pc1/1)-2*floor(pc1/2))} {2*sp_blk} {vdd*(floor(pc1/1)-2*floor(pc1/2))}
++ {2*sp_blk+tedge} {vdd*(floor(pc2/1)-2*floor(pc2/2))} {s0} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
 + {s0+tsw} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
 + {s0+tsw+tedge} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))}
 + {s1} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))} {s1+tedge} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
@@ -145,7 +191,9 @@ Vf1_0 f1_0_in 0 pwl(0 {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
 + {s7} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))} {s7+tedge} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
 + {s7+tsw} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
 + {s7+tsw+tedge} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))})
-Vf1_1 f1_1_in 0 pwl(0 {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
+Vf1_1 f1_1_in 0 pwl(0 {vdd*(floor(pc0/2)-2*floor(pc0/4))} {sp_blk} {vdd*(floor(pc0/2)-2*floor(pc0/4))}
++ {sp_blk+tedge} {vdd*(floor(pc1/2)-2*floor(pc1/4))} {2*sp_blk} {vdd*(floor(pc1/2)-2*floor(pc1/4))}
++ {2*sp_blk+tedge} {vdd*(floor(pc2/2)-2*floor(pc2/4))} {s0} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
 + {s0+tsw} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
 + {s0+tsw+tedge} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))}
 + {s1} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))} {s1+tedge} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
@@ -169,7 +217,9 @@ Vf1_1 f1_1_in 0 pwl(0 {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
 + {s7} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))} {s7+tedge} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
 + {s7+tsw} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
 + {s7+tsw+tedge} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))})
-Vf1_2 f1_2_in 0 pwl(0 {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
+Vf1_2 f1_2_in 0 pwl(0 {vdd*(floor(pc0/4)-2*floor(pc0/8))} {sp_blk} {vdd*(floor(pc0/4)-2*floor(pc0/8))}
++ {sp_blk+tedge} {vdd*(floor(pc1/4)-2*floor(pc1/8))} {2*sp_blk} {vdd*(floor(pc1/4)-2*floor(pc1/8))}
++ {2*sp_blk+tedge} {vdd*(floor(pc2/4)-2*floor(pc2/8))} {s0} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
 + {s0+tsw} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
 + {s0+tsw+tedge} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))}
 + {s1} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))} {s1+tedge} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
@@ -193,7 +243,9 @@ Vf1_2 f1_2_in 0 pwl(0 {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
 + {s7} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))} {s7+tedge} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
 + {s7+tsw} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
 + {s7+tsw+tedge} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))})
-Vf1_3 f1_3_in 0 pwl(0 {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
+Vf1_3 f1_3_in 0 pwl(0 {vdd*(floor(pc0/8)-2*floor(pc0/16))} {sp_blk} {vdd*(floor(pc0/8)-2*floor(pc0/16))}
++ {sp_blk+tedge} {vdd*(floor(pc1/8)-2*floor(pc1/16))} {2*sp_blk} {vdd*(floor(pc1/8)-2*floor(pc1/16))}
++ {2*sp_blk+tedge} {vdd*(floor(pc2/8)-2*floor(pc2/16))} {s0} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
 + {s0+tsw} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
 + {s0+tsw+tedge} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))}
 + {s1} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))} {s1+tedge} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
@@ -217,7 +269,9 @@ Vf1_3 f1_3_in 0 pwl(0 {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
 + {s7} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))} {s7+tedge} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
 + {s7+tsw} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
 + {s7+tsw+tedge} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))})
-Vf2_0 f2_0_in 0 pwl(0 {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
+Vf2_0 f2_0_in 0 pwl(0 {vdd*(floor(pc0/1)-2*floor(pc0/2))} {sp_blk} {vdd*(floor(pc0/1)-2*floor(pc0/2))}
++ {sp_blk+tedge} {vdd*(floor(pc1/1)-2*floor(pc1/2))} {2*sp_blk} {vdd*(floor(pc1/1)-2*floor(pc1/2))}
++ {2*sp_blk+tedge} {vdd*(floor(pc2/1)-2*floor(pc2/2))} {s0} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
 + {s0+tsw} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
 + {s0+tsw+tedge} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))}
 + {s1} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))} {s1+tedge} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
@@ -241,7 +295,9 @@ Vf2_0 f2_0_in 0 pwl(0 {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
 + {s7} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))} {s7+tedge} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
 + {s7+tsw} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
 + {s7+tsw+tedge} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))})
-Vf2_1 f2_1_in 0 pwl(0 {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
+Vf2_1 f2_1_in 0 pwl(0 {vdd*(floor(pc0/2)-2*floor(pc0/4))} {sp_blk} {vdd*(floor(pc0/2)-2*floor(pc0/4))}
++ {sp_blk+tedge} {vdd*(floor(pc1/2)-2*floor(pc1/4))} {2*sp_blk} {vdd*(floor(pc1/2)-2*floor(pc1/4))}
++ {2*sp_blk+tedge} {vdd*(floor(pc2/2)-2*floor(pc2/4))} {s0} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
 + {s0+tsw} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
 + {s0+tsw+tedge} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))}
 + {s1} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))} {s1+tedge} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
@@ -265,7 +321,9 @@ Vf2_1 f2_1_in 0 pwl(0 {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
 + {s7} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))} {s7+tedge} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
 + {s7+tsw} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
 + {s7+tsw+tedge} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))})
-Vf2_2 f2_2_in 0 pwl(0 {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
+Vf2_2 f2_2_in 0 pwl(0 {vdd*(floor(pc0/4)-2*floor(pc0/8))} {sp_blk} {vdd*(floor(pc0/4)-2*floor(pc0/8))}
++ {sp_blk+tedge} {vdd*(floor(pc1/4)-2*floor(pc1/8))} {2*sp_blk} {vdd*(floor(pc1/4)-2*floor(pc1/8))}
++ {2*sp_blk+tedge} {vdd*(floor(pc2/4)-2*floor(pc2/8))} {s0} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
 + {s0+tsw} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
 + {s0+tsw+tedge} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))}
 + {s1} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))} {s1+tedge} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
@@ -289,7 +347,9 @@ Vf2_2 f2_2_in 0 pwl(0 {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
 + {s7} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))} {s7+tedge} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
 + {s7+tsw} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
 + {s7+tsw+tedge} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))})
-Vf2_3 f2_3_in 0 pwl(0 {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
+Vf2_3 f2_3_in 0 pwl(0 {vdd*(floor(pc0/8)-2*floor(pc0/16))} {sp_blk} {vdd*(floor(pc0/8)-2*floor(pc0/16))}
++ {sp_blk+tedge} {vdd*(floor(pc1/8)-2*floor(pc1/16))} {2*sp_blk} {vdd*(floor(pc1/8)-2*floor(pc1/16))}
++ {2*sp_blk+tedge} {vdd*(floor(pc2/8)-2*floor(pc2/16))} {s0} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
 + {s0+tsw} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
 + {s0+tsw+tedge} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))}
 + {s1} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))} {s1+tedge} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
@@ -576,7 +636,7 @@ Nld_r_p vdd reset_p vdd vdd pmos_lvt l=20n nfin=5
 * about 1e-3 in every band: the second line's figure is the first's
 * measured again.
 .control
-shell rm -f fine_wave.txt
+shell rm -f fine_wave.txt fine_split.txt
 * operating point by a pseudo-transient: no Newton, gmin or source stepping
 * from the start; supplies ramped up over 100 ps, 300 ps at 2 ps steps
 optran 0 0 0 2p 300p 100p
@@ -586,6 +646,7 @@ if tend < $&tstop_s - 0.5e-12
   echo fine bench: the transient stopped at $&tend s, before its end
 else
   wrdata fine_wave.txt v(t2) v(t10) v(fo1) v(fo2) v(b0) v(b1) v(b2) v(f1_0) v(f1_1) v(f1_2) v(f1_3) v(f2_0) v(f2_1) v(f2_2) v(f2_3) v(vdd) v(mo1) v(mo2)
+  echo "fine_split = $&s0v" > fine_split.txt
 end
 echo fine bench end
 .endc

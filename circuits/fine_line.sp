@@ -1,110 +1,170 @@
-* fine_line: 4-bit binary-weighted switched-load fine delay line
+* fine_line: 4-bit binary-weighted switched-load fine delay line, its loads
+* spread over six inverter nodes in two groups of three
 *
 * Ports (subcircuit order):
 *   in    input   clock edge from the tap multiplexer (mux16 out)
 *   out   output  delayed clock, same polarity as in
-*   fa0   input   fine code bit 0 (LSB, weight 1) for the loads on node n1,
-*                 digital level, 1 = load on
-*   fa1   input   fine code bit 1 (weight 2) for n1's loads
-*   fa2   input   fine code bit 2 (weight 4) for n1's loads
-*   fa3   input   fine code bit 3 (MSB, weight 8) for n1's loads
-*   fb0 .. fb3  input  the same four bits for the loads on node n2
-*   n1    output  the first loaded node (in delayed by two inverters, same
+*   fa0   input   fine code bit 0 (LSB, weight 1) for group A's loads (nodes
+*                 a0, a1 and n1), digital level, 1 = load on
+*   fa1   input   fine code bit 1 (weight 2) for group A's loads
+*   fa2   input   fine code bit 2 (weight 4) for group A's loads
+*   fa3   input   fine code bit 3 (MSB, weight 8) for group A's loads
+*   fb0 .. fb3  input  the same four bits for group B's loads (b1, b2, n2)
+*   n1    output  group A's last node (in delayed by four inverters, same
 *                 polarity as in), brought out for fine_land's landing clock
-*   n2    output  the second loaded node (not in), likewise
+*                 of group A's code
+*   n2    output  group B's last node (in delayed by seven inverters, not in),
+*                 likewise for group B's code
 *   vdd   supply
 *   vss   supply
 *
 * Function: out = in delayed by d0 + code * lsb, code = 8*f3 + 4*f2 + 2*f1 + f0
-* with fa = fb = f.  The two nodes' codes are separate pins so that fine_land
-* can land each node's code on that node's own edge (the edge has passed n1
-* before it reaches n2, and the next edge reaches n1 before n2); in steady
-* state both carry the same code.
+* with fa = fb = f.  The two groups' codes are separate pins so that
+* fine_land can land each group's code on that group's last node's edge:
+* an edge has crossed all of group A (a0, a1, n1) when n1 has switched, and
+* the next edge reaches group A's first driver (its input n0) a pulse later;
+* group B (b1, b2, n2) likewise from n1 to n2.  In steady state both groups
+* carry the same code.
 * Topology (All-Digital Delay-Locked Loop/Pulsewidth-Control Loop With
-* Adjustable Duty Cycles, Section II-C): four inverters in > n0 > n1 > n2 > out
-* (even count: non-inverting). The internal nodes n1 and n2 carry switched MOS
-* capacitor loads: for bit i, an nmos switch gated by f_i in series with a pmos
-* capacitor (gate on the load node c<i>_a/b, source/drain/bulk on vdd), weights
-* 1, 2, 4, 8; the switches and park devices on n1 are gated by fa<i>, those on
-* n2 by fb<i>.
+* Adjustable Duty Cycles, Section II-C): eight inverters
+* in > n0 > a0 > a1 > n1 > b1 > b2 > n2 > out (even count: non-inverting).
+* The six nodes a0 .. n2 carry switched MOS capacitor loads: an nmos switch
+* gated by a code bit in series with a pmos capacitor (gate on the load node
+* c*, source/drain/bulk on vdd).  Each group carries one whole code, cut in
+* three loads of weight 5: bit 3 in two halves (weight 4 each), bit 1 in two
+* halves (weight 1 each), bit 0 and bit 2:
+*   group A: a0 bit 3 half + bit 0, a1 bit 3 half + bit 1 half, n1 bit 2 +
+*            bit 1 half (gates fa*)
+*   group B: b1, b2, n2 the same (gates fb*)
+* Rising on the input's rise: a0, n1, b2; falling: a1, b1, n2.  Each load
+* sits on a rising node in one group and on a falling node in the other, so
+* every edge meets each bit's load once rising and once falling at every
+* code.
 *
-* Simulated (cell run, bare ngspice: a stand-in driver of two inverters,
-* 2n/2p then 4n/4p, behind 100*rscale ohm, 12 ps source edges, 2.5 GHz;
-* out into fine line 1's load as the fine bench then had it, the set pulse
-* generator and the reset inverter with the reset pulse generator, 10 fins
-* of gate, lighter than the dll's 22 (below); operating point by a 300 ps
-* pseudo-transient; delay at vdd/2, the 16 codes side by side in one
-* transient), range is delay(15) - delay(0), rising / falling edge, steps
-* in lsb = range/15 of the mean of both edges:
-*   tt 0.70 V 25 C:   d0 23.5 / 22.9 ps, range 64.2 / 63.8 ps, lsb 4.27 ps,
-*                     steps 0.90 .. 1.20 (rising 0.91 .. 1.17, falling
-*                     0.88 .. 1.22)
-*   ss 0.665 V 105 C: d0 32.1 / 31.2 ps, range 84.5 / 80.2 ps, lsb 5.49 ps,
-*                     steps 0.95 .. 1.06
-*   ff 0.735 V -20 C: d0 18.0 / 17.5 ps, range 53.7 / 54.5 ps, lsb 3.61 ps,
-*                     steps 0.86 .. 1.36
-*   ss 105 C, wire_scale 2: range 90.7 / 86.3 ps, lsb 5.90 ps, steps
-*                     0.50 .. 1.15 (the 7 to 8 step the least)
-*   rise - fall of one code at most 1.07 ps (tt), 5.11 ps (ss), 0.72 ps (ff).
-*   Before the widening (capacitors and switches about 1/1.45 of these) the
-*   same run gave at tt range 45.6 ps, lsb 3.04 ps, steps 0.90 .. 1.20, and
-*   at ss 105 C with wire_scale 2 range 65.4 ps, least step 0.29 lsb.
-* At the dll's load (22 fins on each output, as the fine bench now loads
-* both lines: fine bench, fine_line_d0_* and fine_line_d15_* figures, mo to
-* fo, the mean over the eight bands, rise / fall, fine line 1):
-*   ss 0.665 V 105 C: d0 43.19 / 40.29 ps, code 15 131.54 / 122.94 ps,
-*                     range 88.35 / 82.65 ps (`signoff sim
-*                     signoff/loquart.toml fine --corner ss_0p665V_105C`,
-*                     105 C, wire_scale 1); fine line 2 the same to 0.001 ps;
-*                     at -20 C d0 38.45 / 36.20 ps, code 15 109.80 / 106.65
-*   tt 0.70 V:        d0 29.88 / 28.43 ps at -20 C, 33.57 / 31.78 ps at
-*                     105 C; code 15 92.00 / 90.23 and 109.33 / 103.74 ps
-*                     (`signoff sim signoff/loquart.toml fine --corner
-*                     tt_0p70V_25C`, wire_scale 1)
-*   ff 0.735 V:       d0 23.97 / 23.08 ps at -20 C, 26.91 / 25.82 ps at
-*                     105 C; code 15 80.20 / 79.29 and 94.06 / 90.39 ps
-*                     (`signoff sim signoff/loquart.toml fine --corner
-*                     ff_0p735V_m20C`, wire_scale 1)
-*   so d0 is 10 to 11 ps longer at ss 105 C than at the lighter load above
-*   (43.2 against 32.1 ps rising): the output stage's share
+* Simulated (cell run, bare ngspice with scripts/header.tcl's header, not
+* kept: a stand-in driver of two inverters, 2n/2p then 4n/4p, behind
+* 100*rscale ohm, 12 ps source edges, 6 fins of gate on in; out into 14
+* fins of gate, n1 into 19 (nmos 16 + pmos 3) and n2 into 12 (pmos 10 +
+* nmos 2), as MOS capacitors; operating point by a 300 ps pseudo-transient;
+* one run a code, three 4 GHz cycles at 50% duty, then three 5 GHz cycles
+* each at 50%, 40% and 60% duty; delay at vdd/2 of the last 5 GHz 50% edge;
+* range = delay(15) - delay(0), rise / fall; steps in lsb = range/15 of the
+* rising edge; dev = the rising edge at 40% or 60% duty less that at 50%,
+* in lsb; every run passed all 12 pulses at every code):
+*   ss 0.665 V 105 C:  d0 52.5 / 52.8 ps, range 86.9 / 87.9 ps, lsb 5.79 ps,
+*                      steps 0.86 .. 1.24, dev 0.24 (60%, code 15)
+*   ss 105 C, wire_scale 2: d0 61.6 / 61.8, range 95.0 / 96.0, lsb 6.33,
+*                      steps 0.64 .. 1.16 (the 3 to 4 step the least),
+*                      dev 0.37
+*   ss -20 C:          range 71.4 / 73.2, lsb 4.76, steps 0.88 .. 1.21,
+*                      dev 0.11 (wire_scale 2: steps 0.67 .. 1.14, dev 0.16)
+*   tt 0.70 V 25 C:    d0 38.8 / 39.4, range 67.0 / 68.4, lsb 4.46, steps
+*                      0.82 .. 1.40, dev 0.09
+*   ff 0.735 V -20 C:  d0 30.2 / 31.1, range 56.2 / 57.8, lsb 3.75, steps
+*                      0.78 .. 1.55 (the 7 to 8 step the most), dev 0.05
+*   rise - fall of one code at most 1.40 ps (ss 105 C), 2.36 ps (ff).
+*   Loaded nodes' 10-90% transitions at code 15, ss 105 C: 26.7 .. 40.5 ps
+*   (wire_scale 1), 30.1 .. 44.6 ps (wire_scale 2, n1 the longest, with the
+*   landing clock's 19 fins), 20.7 .. 30.7 ps at -20 C; the former line's
+*   n1 91 / 82 ps in the same run.  Group spans (input rise, n0 to n1 / n1
+*   to n2) at ss 105 C: code 0 19.1 / 19.0 ps, code 8 40.4 / 42.7, code 15
+*   62.6 / 57.0 (wire_scale 2: 22.3 / 22.0, 44.9 / 47.1, 69.7 / 63.5).
+* Behind the multiplexer (fine bench, both lines, mo to fo):
+*   `signoff sim signoff/loquart.toml fine --corner C`, each corner at -20
+*   and 105 C with wire_scale 1 and 2; fine line 1, rise / fall, ps; line 2
+*   within 0.5 ps of it; cover the least over bands (band 7 each time);
+*   dev the largest rising-edge shift at 40% or 60% duty from 50% (5 GHz,
+*   codes 0, 8 and 15), in LSB, with the code-15 shift at 60% in ps:
+*   corner, temp   wire  d0            d15             cover   dev
+*   ss 105 C       1     56.52 / 55.50  144.88 / 144.78  1.8529  0.282 (-1.62)
+*   ss 105 C       2     67.07 / 65.68  164.20 / 163.73  1.5268  0.591 (-3.73)
+*   ss -20 C       1     50.72 / 49.77  122.78 / 123.57  1.7979  0.118 (-0.56)
+*   ss -20 C       2     60.25 / 59.07  139.46 / 139.96  1.4795  0.149 (-0.78)
+*   tt 105 C       1     44.35 / 44.00  120.09 / 120.44  2.0215  0.141 (-0.70)
+*   tt 105 C       2     50.71 / 50.18  132.10 / 132.30  1.7073  0.192 (-1.02)
+*   tt -20 C       1     39.76 / 39.38  102.13 / 103.31  1.9817  0.070 (-0.29)
+*   tt -20 C       2     45.51 / 45.00  112.51 / 113.55  1.6713  0.077 (-0.34)
+FFROWS
+*   No pulse was lost in any run; the 80 ps high pulse leaves the line as
+*   74.7 to 79.6 ps and the 80 ps low pulse as 68.6 to 79.6 ps at code 15
+*   (ss 105 C wire_scale 2 the shortest; the multiplexer's output already
+*   narrows the low pulse there: 74.3 ps at the line's output at code 0).
+*   The former line, the same bench before its short-pulse window (its
+*   header's runs): d0 43.19 / 40.29, d15 131.54 / 122.94 at ss 105 C; cover
+*   1.7019, 1.6824 (ss 105 / -20 C), 1.3633, 1.3523 with wire_scale 2.
+*   The rising edge after an 80 ps low phase comes early at ss 105 C: the
+*   nodes have not settled from the falling edge 80 ps before (a
+*   transmission gate in place of the nmos switch did not change it, a
+*   smaller range or more nodes do), so the run fails the bench's quarter-LSB
+*   check there (signoff/pending, fine_pulse_delay).
 * Why the choices:
+* - Six loaded nodes in place of two (docs/failures/fine_line_lost_pulse.md):
+*   the former line carried about 151 fins of switched capacitor on n1 and
+*   74 on n2, each behind a driver of nfin 4; at code 15 n1's transition was
+*   longer than an 80 ps pulse (5 GHz at 40% duty) at ss_0p665V_105C and the
+*   pulse was lost.  A node's 50% delay is about half its transition, so the
+*   range must be spread over nodes whose loaded transition stays well
+*   inside the pulse: six nodes of weight 5 each (the heaviest node carries a
+*   third of a group's range) keep every loaded node's 10-90% transition
+*   at code 15 under 45 ps at ss_0p665V_105C, 105 C, wire_scale 2 (figures
+*   above).
+* - Two groups of three, each group's code landing on its last node: fine_land
+*   has two landing clocks (n1 high, n2 low), and a group's code must change
+*   after the edge has crossed the group's last node and before the next
+*   edge reaches the group's first driver.  Three nodes a group is the odd
+*   count that keeps n1 rising and n2 falling on the input's rise with no
+*   unloaded stage; n0 (the input inverter's output) is group A's driver
+*   input and n1 group B's, as before.  A group's span, n0 to n1 (or n1 to
+*   n2), is 3 stages and half the range: at code 8 about the former n0 to n1
+*   (bit 3's halves on the group's first two nodes), at code 15 longer
+*   (figures above).  Five nodes a group (weights 3, 3, 3, 4, 2; twelve
+*   inverters) halved the early rising edge after an 80 ps low phase in the
+*   cell run above (0.13 against 0.24 LSB at ss 105 C, 0.19 against 0.37
+*   with wire_scale 2) but made the group's span 72 ps at code 15 and about
+*   50 ps at code 8 (against 62 and 40), which the landing of each group's
+*   code must clear within the pulse, and d0 69 ps against 52: not taken.
+* - Weight 5 a node (bit 3 and bit 1 each in two halves): the heaviest node
+*   sets the longest transition.  Two nodes a group (bit 3 on one, bits 0..2
+*   on the other, and an unloaded stage for the polarity) gave n1 a 46.5 ps
+*   transition at a 73.7 ps range; three a group with weights 5, 6 and 4
+*   (bit 1 whole) 39.7 ps at a 94.8 ps range, and the rising edge after an
+*   80 ps low phase 1.9 ps (0.30 LSB) early (cell runs as above, ss 105 C,
+*   wire_scale 1, code 15).
+* - Each bit's load sits on a rising node in one group and on a falling node
+*   in the other (a0, n1, b2 rise on the input's rise): rise and fall see the
+*   same load at every code; the rise - fall difference of one code is at
+*   most 2.4 ps in the cell runs above (the former 2:1 split of n1 to n2 gave
+*   up to 5.11 ps at ss).
 * - pmos capacitor behind an nmos switch: the pmos capacitor is in inversion
 *   (large) while c is low, where the nmos switch conducts well, and small near
 *   vdd - vt, where the switch barely conducts, so little charge lags behind an
-*   edge.
-* - Loads on two nodes of opposite polarity (n1, n2): every input edge meets one
-*   rising and one falling loaded node, which cancels most of the rise/fall
-*   difference of the switched loads. Capacitor split about 2:1 (n1:n2): with
-*   equal halves the falling edge was 4 ps slower than the rising one at code
-*   15 (tt 25 C); with 2:1 it stayed under 0.5 ps (tt 25 C, a lighter
-*   stand-in load) and is at most 1.07 ps with the real load (cell run above).
+*   edge.  A transmission gate (a pmos switch of a third of the nmos beside
+*   it, complementary gates from ideal sources in a cell run) left the early
+*   rising edge after a short low phase the same in LSB (0.25), so what lags
+*   is the nodes' settling, not the switch's tail.
 * - Weights are not exact powers of two in nfin: every load node c carries its
-*   own 0.15 fF wire and a park junction, the same for every bit, which made
-*   the low bits too heavy (with exact 1:2:4:8 nfin and nfin 2 drivers the
-*   7 to 8 step was 0.17 ps rising, -0.09 ps falling at tt 25 C). Bit sizes
-*   were trimmed on simulation so that the steps stay within 0.88 .. 1.22 lsb
-*   at tt 25 C (cell run above).
-* - Range: capacitors and switches 1.45 times the former sizes (bits 0, 1
-*   and 3 then retrimmed: capacitors 8/3, 20/10, 82/41 in place of 7/3,
-*   19/9, 84/42 on n1/n2), so that the range covers at least 1.3 coarse
-*   cells of the slowest band at ss 105 C with every wire load doubled (row
-*   fine_covers_cell_wire2x, whose limit is 1): the former sizes covered
-*   1.01 cells there and 0.99 at ss -20 C, with no room for the coarse
-*   step; the widened line covers 1.36 and 1.34 (band 7, fine line 1; fine
-*   bench, `signoff sim signoff/loquart.toml fine`, every corner, -20 and
-*   105 C, wire_scale 1 and 2: least 1.67 with wire_scale 1, at ss -20 C).
-*   With the dll's 22 fins on each output (the fine bench as it now runs,
-*   the same twelve runs): least 1.7475 at ss -20 C, 1.4099 with
-*   wire_scale 2 at ss -20 C, band 7 each time.
-*   The switches grow with their capacitors so that a switch's resistance
-*   times its capacitor stays as it was.
-* - n1/n2 drivers nfin 4 with capacitors sized for them: at nfin 2 the wire
-*   share of each bit was twice as large, and with every wire load doubled the
-*   7 to 8 step went negative (non-monotonic) at ss 105 C; the larger
-*   capacitors of the widening shrink the wire's share again: the least step
-*   at ss 105 C with wire_scale 2 went from 0.29 to 0.50 lsb.
-* - Input inverter nfin 3/3 to drive the nfin 4/4 n1 driver (fanout about
-*   2.7); its input, 6 fins of gate, is the multiplexer's load.
+*   own 0.15 fF wire and a park junction, the same for every load, which makes
+*   the small loads heavy, more so with doubled wire.  Sizes trimmed on the
+*   cell runs above so that the steps stay within about 0.6 .. 1.6 LSB at
+*   every corner and with doubled wire: bit 0's capacitor 8 fins and bit
+*   2's 42, where 7 and 39 gave a 0.74 LSB 0 to 1 step and a 1.34 LSB 3 to 4
+*   step at ff, and 7 and 43 a 0.73 LSB 3 to 4 step with doubled wire.
+* - Range: capacitors sized so that the range behind the multiplexer stays
+*   about the former line's (88.35 ps rising at ss 105 C, wire_scale 1, in
+*   the fine bench; now 88.36), which covers at least 1.3 coarse cells of
+*   the slowest band with every wire load doubled (row
+*   fine_covers_cell_wire2x, limit 1; now 1.4795 at least, ss -20 C, band 7)
+*   and keeps the LSB where the placement budget has it (docs/design.md,
+*   Error budget against the 6 ps placement row at every corner).  A smaller
+*   range shortens the nodes (range 73.5 ps: the early rising edge after an
+*   80 ps low phase 0.18 LSB) but covers too little: the coverage and the
+*   short-pulse delay trade against each other here.
+* - Switches about half their capacitor's nfin: a larger switch (1.5 times)
+*   raised the range by 19% and the early rising edge after a short low
+*   phase from 0.25 to 0.46 LSB (ss 105 C, wire_scale 1).
+* - Load-node drivers nfin 4: with the capacitors sized for them, as before.
+* - Input inverter nfin 3/3 (6 fins of gate, the multiplexer's load, as
+*   before) drives a0's driver (8 fins).
 * - Park pmos (nfin 1, gate f_i) on every load node c: holds c at vdd while its
 *   switch is off, so no node floats. Without it the operating point failed at
 *   ff 0.735 V -20 C (floating capacitor gates).
@@ -117,67 +177,92 @@
 *   the two paths' delays equal.
 * - n1 and n2 are ports for fine_land's landing clocks (its n1 and n2 pins):
 *   n1 carries 19 fins of gate (an aoi input, nmos 16 + pmos 3), n2 12 (an
-*   oai input, pmos 10 + nmos 2), on both lines; before, that landing clock
-*   hung on out (nmos 5 + pmos 2).  The delay figures above were measured
-*   with the landing clock on out (the fine bench's stand-in for it); the
-*   mux bench, with fine_land on n1 and n2, measures the line from its input
-*   to out at codes 2 and 8 (docs/design.md, Fine landing on each loaded
-*   node).
-* - The codes of n1's and n2's loads are separate pins (fa, fb) so that each
-*   node's code lands on that node's own edge (fine_land's header); the
-*   devices and sizes are those of one code f.
+*   oai input, pmos 10 + nmos 2), on both lines.
+* - The codes of the two groups are separate pins (fa, fb) so that each
+*   group's code lands on its last node's edge (fine_land's header); the
+*   devices and sizes are those of one code f.  Switch gates a group: bit 0
+*   4 fins, bit 1 8 (two halves), bit 2 22, bit 3 40 (two halves), nmos,
+*   plus a park pmos of nfin 1 for each load (the former n1: 6, 13, 30, 64).
 *
-* Device count: 8 inverter devices, 8 switches, 8 capacitors, 8 park devices = 32.
+* Device count: 16 inverter devices, 12 switches, 12 capacitors, 12 park
+* devices = 52.
 
 .subckt fine_line in out fa0 fa1 fa2 fa3 fb0 fb1 fb2 fb3 n1 n2 vdd vss
-* inverter chain
+* inverter chain: input, group A's drivers, group B's drivers, output
 Nin_p n0 in vdd vdd pmos_lvt l=20n nfin=3
 Nin_n n0 in vss vss nmos_lvt l=20n nfin=3
-Nd1_p n1 n0 vdd vdd pmos_lvt l=20n nfin=4
-Nd1_n n1 n0 vss vss nmos_lvt l=20n nfin=4
-Nd2_p n2 n1 vdd vdd pmos_lvt l=20n nfin=4
-Nd2_n n2 n1 vss vss nmos_lvt l=20n nfin=4
+Nda0_p a0 n0 vdd vdd pmos_lvt l=20n nfin=4
+Nda0_n a0 n0 vss vss nmos_lvt l=20n nfin=4
+Nda1_p a1 a0 vdd vdd pmos_lvt l=20n nfin=4
+Nda1_n a1 a0 vss vss nmos_lvt l=20n nfin=4
+Nd1_p n1 a1 vdd vdd pmos_lvt l=20n nfin=4
+Nd1_n n1 a1 vss vss nmos_lvt l=20n nfin=4
+Ndb1_p b1 n1 vdd vdd pmos_lvt l=20n nfin=4
+Ndb1_n b1 n1 vss vss nmos_lvt l=20n nfin=4
+Ndb2_p b2 b1 vdd vdd pmos_lvt l=20n nfin=4
+Ndb2_n b2 b1 vss vss nmos_lvt l=20n nfin=4
+Nd2_p n2 b2 vdd vdd pmos_lvt l=20n nfin=4
+Nd2_n n2 b2 vss vss nmos_lvt l=20n nfin=4
 Nout_p out n2 vdd vdd pmos_lvt l=20n nfin=2
 Nout_n out n2 vss vss nmos_lvt l=20n nfin=2
-* bit 0 (weight 1)
-Nsw0_a n1 fa0 c0_a vss nmos_lvt l=20n nfin=6
+* group A (gates fa*): a0 bit 3 half + bit 0, a1 bit 3 half + bit 1 half,
+* n1 bit 2 + bit 1 half
+Nsw3p_a a0 fa3 c3p_a vss nmos_lvt l=20n nfin=20
+Ncap3p_a vdd c3p_a vdd vdd pmos_lvt l=20n nfin=39
+Npark3p_a c3p_a fa3 vdd vdd pmos_lvt l=20n nfin=1
+Nsw0_a a0 fa0 c0_a vss nmos_lvt l=20n nfin=4
 Ncap0_a vdd c0_a vdd vdd pmos_lvt l=20n nfin=8
 Npark0_a c0_a fa0 vdd vdd pmos_lvt l=20n nfin=1
-Nsw0_b n2 fb0 c0_b vss nmos_lvt l=20n nfin=6
-Ncap0_b vdd c0_b vdd vdd pmos_lvt l=20n nfin=3
-Npark0_b c0_b fb0 vdd vdd pmos_lvt l=20n nfin=1
-* bit 1 (weight 2)
-Nsw1_a n1 fa1 c1_a vss nmos_lvt l=20n nfin=13
-Ncap1_a vdd c1_a vdd vdd pmos_lvt l=20n nfin=20
-Npark1_a c1_a fa1 vdd vdd pmos_lvt l=20n nfin=1
-Nsw1_b n2 fb1 c1_b vss nmos_lvt l=20n nfin=13
-Ncap1_b vdd c1_b vdd vdd pmos_lvt l=20n nfin=10
-Npark1_b c1_b fb1 vdd vdd pmos_lvt l=20n nfin=1
-* bit 2 (weight 4)
-Nsw2_a n1 fa2 c2_a vss nmos_lvt l=20n nfin=30
-Ncap2_a vdd c2_a vdd vdd pmos_lvt l=20n nfin=41
+Nsw3q_a a1 fa3 c3q_a vss nmos_lvt l=20n nfin=20
+Ncap3q_a vdd c3q_a vdd vdd pmos_lvt l=20n nfin=39
+Npark3q_a c3q_a fa3 vdd vdd pmos_lvt l=20n nfin=1
+Nsw1p_a a1 fa1 c1p_a vss nmos_lvt l=20n nfin=4
+Ncap1p_a vdd c1p_a vdd vdd pmos_lvt l=20n nfin=8
+Npark1p_a c1p_a fa1 vdd vdd pmos_lvt l=20n nfin=1
+Nsw2_a n1 fa2 c2_a vss nmos_lvt l=20n nfin=22
+Ncap2_a vdd c2_a vdd vdd pmos_lvt l=20n nfin=42
 Npark2_a c2_a fa2 vdd vdd pmos_lvt l=20n nfin=1
-Nsw2_b n2 fb2 c2_b vss nmos_lvt l=20n nfin=30
-Ncap2_b vdd c2_b vdd vdd pmos_lvt l=20n nfin=20
+Nsw1q_a n1 fa1 c1q_a vss nmos_lvt l=20n nfin=4
+Ncap1q_a vdd c1q_a vdd vdd pmos_lvt l=20n nfin=8
+Npark1q_a c1q_a fa1 vdd vdd pmos_lvt l=20n nfin=1
+* group B (gates fb*): b1, b2 and n2 as a0, a1 and n1
+Nsw3p_b b1 fb3 c3p_b vss nmos_lvt l=20n nfin=20
+Ncap3p_b vdd c3p_b vdd vdd pmos_lvt l=20n nfin=39
+Npark3p_b c3p_b fb3 vdd vdd pmos_lvt l=20n nfin=1
+Nsw0_b b1 fb0 c0_b vss nmos_lvt l=20n nfin=4
+Ncap0_b vdd c0_b vdd vdd pmos_lvt l=20n nfin=8
+Npark0_b c0_b fb0 vdd vdd pmos_lvt l=20n nfin=1
+Nsw3q_b b2 fb3 c3q_b vss nmos_lvt l=20n nfin=20
+Ncap3q_b vdd c3q_b vdd vdd pmos_lvt l=20n nfin=39
+Npark3q_b c3q_b fb3 vdd vdd pmos_lvt l=20n nfin=1
+Nsw1p_b b2 fb1 c1p_b vss nmos_lvt l=20n nfin=4
+Ncap1p_b vdd c1p_b vdd vdd pmos_lvt l=20n nfin=8
+Npark1p_b c1p_b fb1 vdd vdd pmos_lvt l=20n nfin=1
+Nsw2_b n2 fb2 c2_b vss nmos_lvt l=20n nfin=22
+Ncap2_b vdd c2_b vdd vdd pmos_lvt l=20n nfin=42
 Npark2_b c2_b fb2 vdd vdd pmos_lvt l=20n nfin=1
-* bit 3 (weight 8)
-Nsw3_a n1 fa3 c3_a vss nmos_lvt l=20n nfin=64
-Ncap3_a vdd c3_a vdd vdd pmos_lvt l=20n nfin=82
-Npark3_a c3_a fa3 vdd vdd pmos_lvt l=20n nfin=1
-Nsw3_b n2 fb3 c3_b vss nmos_lvt l=20n nfin=64
-Ncap3_b vdd c3_b vdd vdd pmos_lvt l=20n nfin=41
-Npark3_b c3_b fb3 vdd vdd pmos_lvt l=20n nfin=1
+Nsw1q_b n2 fb1 c1q_b vss nmos_lvt l=20n nfin=4
+Ncap1q_b vdd c1q_b vdd vdd pmos_lvt l=20n nfin=8
+Npark1q_b c1q_b fb1 vdd vdd pmos_lvt l=20n nfin=1
 * estimated wire loads on every driven net
 Cw_n0 n0 vss {0.15f*wire_scale*cscale}
+Cw_a0 a0 vss {0.15f*wire_scale*cscale}
+Cw_a1 a1 vss {0.15f*wire_scale*cscale}
 Cw_n1 n1 vss {0.15f*wire_scale*cscale}
+Cw_b1 b1 vss {0.15f*wire_scale*cscale}
+Cw_b2 b2 vss {0.15f*wire_scale*cscale}
 Cw_n2 n2 vss {0.15f*wire_scale*cscale}
 Cw_out out vss {0.15f*wire_scale*cscale}
+Cw_c3p_a c3p_a vss {0.15f*wire_scale*cscale}
 Cw_c0_a c0_a vss {0.15f*wire_scale*cscale}
-Cw_c0_b c0_b vss {0.15f*wire_scale*cscale}
-Cw_c1_a c1_a vss {0.15f*wire_scale*cscale}
-Cw_c1_b c1_b vss {0.15f*wire_scale*cscale}
+Cw_c3q_a c3q_a vss {0.15f*wire_scale*cscale}
+Cw_c1p_a c1p_a vss {0.15f*wire_scale*cscale}
 Cw_c2_a c2_a vss {0.15f*wire_scale*cscale}
+Cw_c1q_a c1q_a vss {0.15f*wire_scale*cscale}
+Cw_c3p_b c3p_b vss {0.15f*wire_scale*cscale}
+Cw_c0_b c0_b vss {0.15f*wire_scale*cscale}
+Cw_c3q_b c3q_b vss {0.15f*wire_scale*cscale}
+Cw_c1p_b c1p_b vss {0.15f*wire_scale*cscale}
 Cw_c2_b c2_b vss {0.15f*wire_scale*cscale}
-Cw_c3_a c3_a vss {0.15f*wire_scale*cscale}
-Cw_c3_b c3_b vss {0.15f*wire_scale*cscale}
+Cw_c1q_b c1q_b vss {0.15f*wire_scale*cscale}
 .ends fine_line

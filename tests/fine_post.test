@@ -14,8 +14,13 @@
 # cover is set low at one band and line and found in both window orders and
 # on either line. Missing, garbled or misplaced input (a late code switch, a
 # band bit inside a window, a lost edge, a delay longer than two phases,
-# a mispaired edge) must fail and print no figure. The files are written into
-# a temporary folder, removed at the end.
+# a mispaired edge) must fail and print no figure. The post tests put the
+# short-pulse window before the band windows (pulse_edges): known delays at
+# codes 0, 8 and 15, a late or early rising edge at 40% or 60% duty read in
+# ps and in LSB, the worst over codes, duties and lines in both orders, a
+# run over a quarter LSB failing after its figures, and a lost pulse, a
+# wrong code and a missing or garbled split failing with none. The files
+# are written into a temporary folder, removed at the end.
 
 package require tcltest 2
 namespace import ::tcltest::*
@@ -61,14 +66,17 @@ proc spec8 {{over {}}} {
 # e4 and e5), bitglitch (a window whose b1 toggles at 1400 k + 600).
 proc fine_sigs {order spec args} {
     global vdd
-    set o [dict merge {tswitch 700.0 drop {} bitglitch {} mo {}} $args]
+    set o [dict merge {tswitch 700.0 drop {} bitglitch {} mo {} pulse {}} $args]
+    # with a short-pulse window (option pulse, see pulse_sigs) the band
+    # windows start after it
+    set off [expr {[dict get $o pulse] eq {} ? 0.0 : $::pulse_len}]
     set e2 {}; set e10 {}; set f1 {}; set f2 {}
     set bits {b0 {} b1 {} b2 {}}
     set codech {}
     set k 0
     foreach band $order {
         lassign [dict get $spec $band] tau c0 lo1 hi1 lo2 hi2
-        set s [expr {1400.0 * $k}]
+        set s [expr {$off + 1400.0 * $k}]
         for {set j 0} {$j < 6} {incr j} {
             set tc [expr {$s + 100 + 200 * $j}]
             lappend e2 $tc
@@ -87,8 +95,14 @@ proc fine_sigs {order spec args} {
         incr k
     }
     set sg [dict create]
+    set pu [dict get $o pulse]
+    if {$pu ne {}} { set pw [pulse_edges $pu] }
     dict set sg t2 [pulse_train $vdd $e2]
     dict set sg t10 [pulse_train $vdd $e10]
+    if {$pu ne {}} {
+        set f1 [concat [dict get $pw fo1] $f1]
+        set f2 [concat [dict get $pw fo2] $f2]
+    }
     dict set sg fo1 [pulse_train $vdd $f1]
     dict set sg fo2 [pulse_train $vdd $f2]
     foreach b {0 1 2} {
@@ -98,7 +112,7 @@ proc fine_sigs {order spec args} {
             if {[lindex $c 1] != $level} { lappend ch $c; set level [lindex $c 1] }
         }
         if {$b == 1 && [dict get $o bitglitch] ne {}} {
-            set g [expr {1400.0 * [dict get $o bitglitch] + 600}]
+            set g [expr {$off + 1400.0 * [dict get $o bitglitch] + 600}]
             set lv [lindex [pwl_eval [edges_pwl [lindex [dict get $bits b1] 0 1] $ch] [list $g]] 0]
             lappend ch [list $g [expr {$lv > 0 ? 0.0 : $vdd}]] [list [expr {$g + 20}] $lv]
             set ch [lsort -real -index 0 $ch]
@@ -106,7 +120,14 @@ proc fine_sigs {order spec args} {
         dict set sg b$b [edges_pwl [lindex [dict get $bits b$b] 0 1] $ch]
     }
     foreach l {1 2} {
-        for {set b 0} {$b < 4} {incr b} { dict set sg f${l}_$b [edges_pwl $vdd $codech] }
+        for {set b 0} {$b < 4} {incr b} {
+            if {$pu eq {}} {
+                dict set sg f${l}_$b [edges_pwl $vdd $codech]
+            } else {
+                set ch [dict get $pw bits$l $b]
+                dict set sg f${l}_$b [edges_pwl [lindex $ch 0 1] [concat [lrange $ch 1 end] $codech]]
+            }
+        }
     }
     dict set sg vdd [list 0.0 $vdd]
     # the multiplexer outputs: 30 ps after t2 (line 1), 35 ps (line 2), the
@@ -123,9 +144,80 @@ proc fine_sigs {order spec args} {
             lappend m [expr {$x + $dt}]
             incr i
         }
+        if {$pu ne {}} { set m [concat [dict get $pw mo$l] $m] }
         dict set sg mo$l [pulse_train $vdd $m]
     }
     return $sg
+}
+
+# The short-pulse window of the post tests: blocks of 1200 ps at codes 0,
+# 8 and 15 (pulse_len 3600 ps, the band windows after it); in each block mo
+# rises at 100, 300, 500 and 700 ps with highs of 100, 80, 120 and 120 ps
+# (r0 f0 r1 f1 r2 f2 r3 f3: 50%, 40% and 60% duty of a 200 ps period);
+# line 1's fo rises 62 + 6 c ps and falls 60 + 6 c ps after mo at code c,
+# line 2's 57 + 5 c and 55 + 5 c (LSB 6 and 5 ps), mo2 5 ps after mo1.
+set pulse_len 3600.0
+set pulse_codes {0 8 15}
+
+# pulse_edges: the window's edge times (ps) and code bits for option pulse,
+# a dict with keys (each optional): dev, a list of {line code r2|r3 ps}
+# added to that rising edge's fo delay; drop, a {line block} whose r1 and
+# f1 are missing at fo (a lost pulse); codes, the codes written into the
+# code bits (default pulse_codes).  Returns a dict mo1 mo2 fo1 fo2 (edge
+# times) and bits1, bits2 (per bit, a list of {t level}: the first the
+# initial level, then one change at each block start).
+proc pulse_edges {pu} {
+    global vdd pulse_codes
+    set pu [dict merge [dict create dev {} drop {} codes $pulse_codes on 1] $pu]
+    set out [dict create]
+    foreach l {1 2} {
+        set mo {}; set fo {}
+        set j 0
+        foreach c $pulse_codes {
+            set b0 [expr {1200.0 * $j + 100 + ($l == 2 ? 5.0 : 0.0)}]
+            set dr [expr {$l == 1 ? 62.0 + 6 * $c : 57.0 + 5 * $c}]
+            set df [expr {$dr - 2.0}]
+            set k 0
+            foreach {r h} {0 100 200 80 400 120 600 120} {
+                set tr [expr {$b0 + $r}]; set tf [expr {$tr + $h}]
+                set dev 0.0
+                foreach d [dict get $pu dev] {
+                    lassign $d dl dc de dv
+                    if {$dl == $l && $dc == $c && $de eq "r$k"} { set dev $dv }
+                }
+                lappend mo $tr $tf
+                if {[list $l $j] ne [dict get $pu drop] || $k != 1} {
+                    lappend fo [expr {$tr + $dr + $dev}] [expr {$tf + $df}]
+                }
+                incr k
+            }
+            incr j
+        }
+        dict set out mo$l $mo
+        dict set out fo$l $fo
+        for {set b 0} {$b < 4} {incr b} {
+            set ch {}
+            set j 0
+            foreach c [dict get $pu codes] {
+                lappend ch [list [expr {$j == 0 ? 0.0 : 1200.0 * $j}] [expr {(($c >> $b) & 1) * $vdd}]]
+                incr j
+            }
+            dict set out bits$l $b $ch
+        }
+    }
+    return $out
+}
+
+# post_dir: fine_dir with the short-pulse window (option pulse, default
+# {on 1}) and fine_split.txt at its end, as the bench writes them
+proc post_dir {name order spec args} {
+    global work names pulse_len
+    set o [dict merge {pulse {on 1}} $args]
+    set dir [file join $work $name]
+    file mkdir $dir
+    write_waves [file join $dir fine_wave.txt] $names [fine_sigs $order $spec {*}$o] [expr {11200.0 + $pulse_len}]
+    write_file [file join $dir fine_split.txt] "fine_split = [format %.6e [expr {$pulse_len * 1e-12}]]\n"
+    return $dir
 }
 
 proc fine_dir {name order spec args} {
@@ -193,26 +285,26 @@ test fw-8 {a missing signal fails} -body {
 set low52 [spec8 {5 {15 15.1 92 152 92 122}}]
 
 test post-1 {least cover and where it sits: band 5, line 2} -body {
-    set r [run_in [fine_dir p1 $gray $low52] $script]
+    set r [run_in [post_dir p1 $gray $low52] $script]
     set f [figures [dict get $r out]]
     list [dict get $r rc] [dict get $f cover_ratio] [dict get $f cover_worst_band] [dict get $f cover_worst_line] \
         [dict get $f fine_range_b5_l2_ps] [dict get $f tau_b5_ps] [dict get $f cover_b0_l1]
 } -result {0 2.0667 5 2 31.000 15.000 6.1000}
 
 test post-2 {the same bands in the reverse window order give the same answer} -body {
-    set r [run_in [fine_dir p2 [lreverse $gray] $low52] $script]
+    set r [run_in [post_dir p2 [lreverse $gray] $low52] $script]
     set f [figures [dict get $r out]]
     list [dict get $r rc] [dict get $f cover_ratio] [dict get $f cover_worst_band] [dict get $f cover_worst_line]
 } -result {0 2.0667 5 2}
 
 test post-3 {the least on line 1 (band 0, a short range) is found there} -body {
-    set r [run_in [fine_dir p3 $gray [spec8 {0 {10 10.1 92 112 92 142}}]] $script]
+    set r [run_in [post_dir p3 $gray [spec8 {0 {10 10.1 92 112 92 142}}]] $script]
     set f [figures [dict get $r out]]
     list [dict get $r rc] [dict get $f cover_ratio] [dict get $f cover_worst_band] [dict get $f cover_worst_line]
 } -result {0 2.1000 0 1}
 
 test post-4 {a negative range is a figure: line 2 slower at code 0 in band 7} -body {
-    set r [run_in [fine_dir p4 $gray [spec8 {7 {17 17.1 92 152 150 142}}]] $script]
+    set r [run_in [post_dir p4 $gray [spec8 {7 {17 17.1 92 152 150 142}}]] $script]
     set f [figures [dict get $r out]]
     list [dict get $r rc] [dict get $f fine_range_b7_l2_ps] [dict get $f cover_ratio] [dict get $f cover_worst_line]
 } -result {0 -7.000 -0.4118 2}
@@ -221,7 +313,7 @@ test post-4 {a negative range is a figure: line 2 slower at code 0 in band 7} -b
 # falls 88 - 30 = 58, at code 15 rises 152 - 30 = 122 and falls 150 - 30 =
 # 120; line 2 (mo 35 ps after t2) 57, 53, 107, 105
 test post-own-1 {the fine lines' own delays at both codes, rise and fall} -body {
-    set r [run_in [fine_dir po1 $gray [spec8]] $script]
+    set r [run_in [post_dir po1 $gray [spec8]] $script]
     set f [figures [dict get $r out]]
     set out [dict get $r rc]
     foreach l {1 2} { foreach k {d0_rise d0_fall d15_rise d15_fall} { lappend out [dict get $f fine_line_${k}_l${l}_ps] } }
@@ -230,18 +322,18 @@ test post-own-1 {the fine lines' own delays at both codes, rise and fall} -body 
 
 test post-own-2 {one edge of mo1 8 ps later moves the mean over eight windows by 1 ps} -body {
     # window 3, e4 (the rising edge at code 0): 62 - 8 / 8 = 61
-    set r [run_in [fine_dir po2 $gray [spec8] mo {3 1 4 8.0}] $script]
+    set r [run_in [post_dir po2 $gray [spec8] mo {3 1 4 8.0}] $script]
     list [dict get $r rc] [dict get [figures [dict get $r out]] fine_line_d0_rise_l1_ps] \
         [dict get [figures [dict get $r out]] fine_line_d0_fall_l1_ps]
 } -result {0 61.000 58.000}
 
 test post-own-3 {a multiplexer output edge after its fine output fails with no figure} -body {
-    set r [run_in [fine_dir po3 $gray [spec8] mo {2 2 5 60.0}] $script]
+    set r [run_in [post_dir po3 $gray [spec8] mo {2 2 5 60.0}] $script]
     list [dict get $r rc] [dict get $r out] [string match {*window 2 line 2 edge e5: fine line delay * is not between 0*} [dict get $r err]]
 } -result {1 {} 1}
 
 test post-5 {SIGNOFF_DIR names the folder to read} -body {
-    set dir [fine_dir p5 $gray $low52]
+    set dir [post_dir p5 $gray $low52]
     set env(SIGNOFF_DIR) $dir
     set r [run_in $work $script]
     unset env(SIGNOFF_DIR)
@@ -256,7 +348,7 @@ test post-bad-missing {no file fails with no figure} -body {
 } -result {1 {} 1}
 
 test post-bad-garbled {a garbled file fails with no figure} -body {
-    set dir [fine_dir pb2 $gray [spec8]]
+    set dir [post_dir pb2 $gray [spec8]]
     set fh [open [file join $dir fine_wave.txt] a]
     puts $fh [join [lrepeat 15 "2e-08 0"] " "]
     close $fh
@@ -265,9 +357,81 @@ test post-bad-garbled {a garbled file fails with no figure} -body {
 } -result {1 {} 1}
 
 test post-bad-check {a window that fails its checks leaves no figure at all} -body {
-    set r [run_in [fine_dir pb3 $gray [spec8] tswitch 400.0] $script]
+    set r [run_in [post_dir pb3 $gray [spec8] tswitch 400.0] $script]
     list [dict get $r rc] [dict get $r out] [string match {*not part A's code 15*} [dict get $r err]]
 } -result {1 {} 1}
+
+# ---------------------------------------------------------------- the short pulses
+
+proc pulse_figs {dir} {
+    global script
+    set r [run_in $dir $script]
+    return [list [dict get $r rc] [figures [dict get $r out]] [dict get $r err]]
+}
+
+test pulse-1 {known answer: line 1 r2 at code 8 1.2 ps late (0.2 LSB of 6 ps), line 2 r3 at code 15 1.0 ps early (0.2 LSB of 5 ps); widths at the output} -body {
+    lassign [pulse_figs [post_dir q1 $gray [spec8] pulse {dev {{1 8 r2 1.2} {2 15 r3 -1.0}}}]] rc f
+    set out $rc
+    foreach k {pulse_d50_c0_l1_ps pulse_d50_c15_l1_ps pulse_lsb_l1_ps pulse_dev40_c8_l1_ps pulse_d50_c8_l1_ps
+               pulse_hi_out_c8_l1_ps pulse_lo_out_c8_l1_ps pulse_dev_l1_lsb pulse_lsb_l2_ps pulse_dev60_c15_l2_ps
+               pulse_lo_out_c15_l2_ps pulse_dev_l2_lsb pulse_dev_worst_lsb cover_ratio} { lappend out [dict get $f $k] }
+    set out
+} -result {0 62.000 152.000 6.000 1.200 110.000 78.000 82.000 0.2000 5.000 -1.000 81.000 0.2000 0.2000 3.0000}
+
+test pulse-2 {over a quarter LSB fails the run but prints every figure: line 2 r3 at code 15 1.6 ps early (0.32 LSB)} -body {
+    lassign [pulse_figs [post_dir q2 $gray [spec8] pulse {dev {{2 15 r3 -1.6}}}]] rc f err
+    list $rc [dict get $f pulse_dev_l2_lsb] [dict get $f pulse_dev_worst_lsb] [dict get $f cover_ratio] \
+        [string match {*line 2: rising edge at code 15 (dev60) 0.3200 LSB*over 0.25*} $err]
+} -result {1 0.3200 0.3200 3.0000 1}
+
+test pulse-3 {the worst of both kinds and codes, in both orders: line 1 r2 at code 0 +0.6 / r3 at code 15 -1.2 ps, then +1.2 / -0.6} -body {
+    set out {}
+    foreach {a b} {0.6 -1.2 1.2 -0.6} {
+        lassign [pulse_figs [post_dir q3_$a $gray [spec8] pulse [list dev [list [list 1 0 r2 $a] [list 1 15 r3 $b]]]]] rc f
+        lappend out $rc [dict get $f pulse_dev_l1_lsb] [dict get $f pulse_dev_worst_code_l1] [dict get $f pulse_dev_worst_duty_l1]
+    }
+    set out
+} -result {0 0.2000 15 60 0 0.2000 0 40}
+
+test pulse-4 {the worst over both lines, in both orders} -body {
+    set out {}
+    foreach {a b} {1.2 -0.5 0.3 -1.1} {
+        lassign [pulse_figs [post_dir q4_$a $gray [spec8] pulse [list dev [list [list 1 8 r3 $a] [list 2 8 r3 $b]]]]] rc f
+        lappend out $rc [dict get $f pulse_dev_worst_lsb]
+    }
+    set out
+} -result {0 0.2000 0 0.2200}
+
+test pulse-5 {a lost pulse at fo1 (code 8's r1 and f1) fails with no figure} -body {
+    lassign [pulse_figs [post_dir q5 $gray [spec8] pulse {drop {1 1}}]] rc f err
+    list $rc [dict size $f] [string match {*lost pulse: fo1 has 22 edges where mo1 has 24*} $err]
+} -result {1 0 1}
+
+test pulse-6 {a code that is not the block's (9 for 8) fails with no figure} -body {
+    lassign [pulse_figs [post_dir q6 $gray [spec8] pulse {codes {0 9 15}}]] rc f err
+    list $rc [dict size $f] [string match {*code bit f1_0 is *not code 8's*} $err]
+} -result {1 0 1}
+
+test pulse-7 {no fine_split.txt fails with no figure} -body {
+    set dir [post_dir q7 $gray [spec8]]
+    file delete [file join $dir fine_split.txt]
+    lassign [pulse_figs $dir] rc f err
+    list $rc [dict size $f] [string match {*no fine_split.txt*} $err]
+} -result {1 0 1}
+
+test pulse-8 {a garbled fine_split.txt fails with no figure} -body {
+    set dir [post_dir q8 $gray [spec8]]
+    write_file [file join $dir fine_split.txt] "fine_split = soon\n"
+    lassign [pulse_figs $dir] rc f err
+    list $rc [dict size $f] [string match {*no positive fine_split*} $err]
+} -result {1 0 1}
+
+test pulse-9 {a wave with no short-pulse window (the split past no edge of mo) fails} -body {
+    set dir [fine_dir q9 $gray [spec8]]
+    write_file [file join $dir fine_split.txt] "fine_split = 5e-11\n"
+    lassign [pulse_figs $dir] rc f err
+    list $rc [dict size $f] [string match {*mo1 has 0 edges in the short-pulse window, expected 24*} $err]
+} -result {1 0 1}
 
 file delete -force $work
 cleanupTests
