@@ -422,29 +422,34 @@ proc blk::div_delays {w thr} {
 
 # pd_start: the pd deck's data offset xs (ps) of one detector copy, from the
 # line deck's t_fine2_r at the copy's fine code (f, ps) and t_vdc0_r in its
-# band (v, ps), for a vernier of step ps (0.5) a cycle. The placement of the
-# 32-cycle sweep put its cycle 0 about 6 ps before the clock at the select
-# inputs (the pd deck's receiver drives fine line 2 faster than mux16 does):
-#   x0 = -6 - 0.943 f + 1.31 + v
-# Its decision points lay y after that sweep's steady start (its late
-# cycles' x less 0.5 ps a cycle), read back at tt_0p70V_25C, ss_0p665V_105C
-# and ff_0p735V_m20C at codes 0 (band 0) and 15 (band 7): 7.70, 8.24, 8.24,
-# 10.24, 7.20 and 6.75 ps, whose least-squares fit is
-#   y = 3.740 + 0.01244 f + 0.1389 v        (residuals -0.63 .. +0.51 ps)
-# The sweep starts a whole number n of steps after x0, so that the decision
-# lies about 4 ps (8 cycles) into it, on the points that the former sweep
-# read:
-#   n = round((y - 4) / step),   xs = x0 + n step
+# band (v, ps), for a vernier of step ps (0.5) a cycle, so that the
+# detector's decision lies 8 steps into the 16-cycle sweep. The data's
+# offset against the clock at the select inputs in cycle k is
+# xs + D + k step, where D is the pd deck's data path (its receiver and fine
+# line 2) less its clock path (receiver and vdc); the pd deck's receiver
+# drives fine line 2 faster than mux16 does in the line deck. Fitted on the
+# fine line of six loaded nodes at tt_0p70V_25C, ss_0p665V_105C and
+# ff_0p735V_m20C, codes 0 (band 0) and 15 (band 7), from the model bench's
+# runs (`signoff sim signoff/loquart.toml model --corner C`) and their pd
+# deck run again with 40 cycles from 8 and 10 ps earlier (bare ngspice):
+#   D     = 0.9513 f - 0.770 - v       (residuals -1.00 .. +1.51 ps)
+#   x_dec = 2.239 - 0.01104 f          (the decision point at the select
+#                                       inputs, 0.545 .. 1.757 ps; residuals
+#                                       -0.17 .. +0.29 ps)
+#   xs    = x_dec - 8 step - D
+# which puts the six decisions 2.78 .. 5.12 ps into the sweep (at least 3
+# readings of each level are needed: 1.5 .. 6.5 ps). The former fit (on the
+# fine line of two loaded nodes, whose code-15 decision lay 6 ps off its
+# D) put the code-15 decision before the sweep's start at all three corners.
 # Fails unless f, v and step are numbers and step > 0.
 proc blk::pd_start {f v step} {
     foreach x [list $f $v $step] {
         if {![string is double -strict $x]} { error "blk::pd_start: '$x' is not a number" }
     }
     if {$step <= 0} { error "blk::pd_start: step $step is not positive" }
-    set x0 [expr {-6.0 - 0.943 * $f + 1.31 + $v}]
-    set y [expr {3.740 + 0.01244 * $f + 0.1389 * $v}]
-    set n [expr {round(($y - 4.0) / $step)}]
-    return [format %.3f [expr {$x0 + $n * $step}]]
+    set D [expr {0.9513 * $f - 0.770 - $v}]
+    set xdec [expr {2.239 - 0.01104 * $f}]
+    return [format %.3f [expr {$xdec - 8.0 * $step - $D}]]
 }
 
 # run_cost: a run's cost from its log in folder d (the deck's rusage lines):

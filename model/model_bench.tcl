@@ -246,9 +246,9 @@ lappend meas_notes "strobe path over fine line 1's codes 0, 8 and 15 (ps, least.
 
 # the pd deck: copy a at fine code 0 in band 0, copy b at code 15 in band 7;
 # 16 cycles of 0.5 ps, each copy's sweep placed from the line deck's delays
-# so that its decision lies about 8 cycles into it (blk::pd_start: the
-# former 32-cycle sweep's placement, moved by whole steps by a fit of the
-# decision points seen at tt, ss and ff); blk::pd_figures fails the run
+# so that its decision lies about 8 cycles into it (blk::pd_start: a fit of
+# the pd deck's data path and decision points seen at tt, ss and ff);
+# blk::pd_figures fails the run
 # unless at least 3 cycles read each level, so a decision outside the sweep
 # is no figure
 set pd_step 0.5

@@ -147,12 +147,12 @@ test pd-6 {pd_figures on the model bench's 16-cycle sweep: a decision 4 ps in gi
          [catch {blk::pd_figures [vernier -4.25 16] d clk q 0.5 rise} e2] [string match {*2 cycles read the new level and 14 the old*} $e2]
 } -result {-1.250 1 1 1 1}
 
-test pd-5 {pd_start: the former placement moved by whole 0.5 ps steps (7 and 12 at these delays); a number that is none, or no step, fails} -body {
-    # x0 = -6 - 0.943 * 32.564 + 1.31 + 23.905 = -11.493, y = 7.466: n = 7
-    # x0 = -6 - 0.943 * 131.299 + 1.31 + 31.982 = -96.523, y = 9.816: n = 12
-    list [blk::pd_start 32.564 23.905 0.5] [blk::pd_start 131.299 31.982 0.5] \
+test pd-5 {pd_start: the decision 8 steps into the sweep, from the fitted data path and decision point; half the step moves it by 4 steps less; a number that is none, or no step, fails} -body {
+    # D = 0.9513 * 32.564 - 0.770 - 23.905 = 6.303, x_dec = 2.239 - 0.01104 * 32.564 = 1.880: 1.880 - 4 - 6.303
+    # D = 0.9513 * 147.489 - 0.770 - 31.983 = 107.553, x_dec = 0.611: 0.611 - 4 - 107.553, and - 2 with step 0.25
+    list [blk::pd_start 32.564 23.905 0.5] [blk::pd_start 147.489 31.983 0.5] [blk::pd_start 147.489 31.983 0.25] \
          [catch {blk::pd_start abc 1 0.5}] [catch {blk::pd_start 30 20 0}]
-} -result {-7.993 -90.523 1 1}
+} -result {-8.424 -110.943 -108.943 1 1}
 
 test tcq-1 {tcq: rise and fall delays kept apart} -body {
     # clock every 200 ps from 100 ps; q rises 20 ps after the even clocks and

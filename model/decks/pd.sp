@@ -27,10 +27,14 @@
 * the 32-cycle sweep from 6 ps before the clock (commit 2959f75) the
 * decision points lay 1.73 and 0.38 ps after the clock at tt_0p70V_25C,
 * 1.57 and -1.82 ps at ss_0p665V_105C, 1.77 and 0.98 ps at ff_0p735V_m20C
-* (copies a and b), 6.75 to 10.24 ps after that sweep's steady start; the
-* 16-cycle sweep starts a whole number of steps later, on the same points
-* (blk::pd_start), and blk::pd_figures needs at least 3 readings of each
-* level. The step (0.5 ps) is the offset's resolution.
+* (copies a and b), 6.75 to 10.24 ps after that sweep's steady start. With
+* the fine line of six loaded nodes (40 cycles from 8 and 10 ps before the
+* 16-cycle sweep's start, bare ngspice in the model bench's run folders)
+* they lie 1.757 and 0.867 ps after the clock at tt_0p70V_25C, 1.736 and
+* 0.545 ps at ss_0p665V_105C, 1.713 and 1.547 ps at ff_0p735V_m20C;
+* blk::pd_start places the 16-cycle sweep from a fit of them, and
+* blk::pd_figures needs at least 3 readings of each level. The step (0.5
+* ps) is the offset's resolution.
 .param tc=200p
 .param step=0.5p
 .param ncyc=16
