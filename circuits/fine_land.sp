@@ -5,19 +5,22 @@
 * Ports (subcircuit order):
 *   f0 .. f3   input   fine code from the logic (f0 the LSB); the logic changes
 *                      it only after clk_log rises
-*   n1         input   the fine line's first loaded node (its n1 pin: the
-*                      line's input delayed by two inverters, rising on the
-*                      input's rise): the code for n1's loads lands while it
-*                      is high
-*   n2         input   the fine line's second loaded node (its n2 pin, one
-*                      inverter after n1, falling on the input's rise): the
-*                      code for n2's loads lands while it is low
+*   n1         input   the last node of the fine line's first group of
+*                      loaded nodes (its n1 pin: the line's input delayed by
+*                      four inverters, rising on the input's rise): the code
+*                      for that group's loads (a0, a1, n1) lands while it is
+*                      high
+*   n2         input   the last node of its second group (its n2 pin, three
+*                      inverters after n1, falling on the input's rise): the
+*                      code for that group's loads (b1, b2, n2) lands while
+*                      it is low
 *   fen        input   landing enable from the mux16 in front of that fine
 *                      line (its fen pin): high from the edge the select lands
 *                      on until clk_log rises
 *   frc        input   forced landing from the same mux16 (its frc pin): high
 *                      in reset and when that multiplexer's output has stopped
-*   qa0 .. qa3 output  the landed code for n1's loads, to the line's fa0 .. fa3
+*   qa0 .. qa3 output  the landed code for n1's loads (below, n1's and n2's
+*                      loads are those of their groups), to the line's fa0 .. fa3
 *   qb0 .. qb3 output  the landed code for n2's loads, to the line's fb0 .. fb3
 *   vdd vss    supply
 *
@@ -49,9 +52,12 @@
 *
 * Sizes and their reasons:
 * - Landing inverters nfin 2, 4, 8, 16 for bits 0..3 (each of the four
-*   devices, per node): one node's switch gates are nmos 6, 13, 30 and 64
-*   fins plus a park pmos of nfin 1, so each sees a fanout of about 8 at its
-*   stacked drive; the clocked stage drives the switch gates directly, so the
+*   devices, per node): sized when one node's switch gates were nmos 6, 13,
+*   30 and 64 fins plus a park pmos of nfin 1, a fanout of about 8 at the
+*   stacked drive; the fine line's group of three nodes now carries 4, 8,
+*   22 and 40 fins (bits 1 and 3 in two halves, a park pmos of nfin 1 on
+*   each load: circuits/fine_line.sp), a fanout of about 5 to 6, not
+*   resized; the clocked stage drives the switch gates directly, so the
 *   path from a node's edge to its switch gates is the clock gate and this
 *   stage (two stages for one polarity, three for the other), against five
 *   (clock aoi, inverter, land_lat, two inverters) in the former cell.

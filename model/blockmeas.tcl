@@ -489,11 +489,11 @@ proc blk::mean {values} {
 #   t_fland_a = t(fq rise) - t(latest mo rise before it)
 #   t_fland_b = t(fq fall, after that rise) - t(latest mo rise before it)
 #   t_fland   = (t_fland_a + t_fland_b) / 2    the code's landing after mo
-# fq is the landed code for the loads of the fine line's first loaded node
-# n1, which fine_land lands while n1 is high, and n1 follows the fine line's
-# input mo by two inverters: the landing is timed from mo, the edge that the
-# select lands on.  Each must lie in 0 .. 200 ps; sel_old must fall (the
-# first step lets the old tap go) and rise again, fq rise and fall again,
+# fq is the landed code for the loads of the fine line's first group of
+# loaded nodes (a0, a1, n1), which fine_land lands while n1 is high, and n1
+# follows the fine line's input mo by four inverters: the landing is timed
+# from mo, the edge that the select lands on.  Each must lie in 0 .. 200
+# ps; sel_old must fall (the first step lets the old tap go) and rise again, fq rise and fall again,
 # and fen must stand above thr at each fine landing (fine_land loads only
 # while fen is high: a code that changed with fen low is not its landing),
 # or the proc fails.

@@ -403,12 +403,35 @@ room on the 16-cell line; the preset is band 1, 13 cells a period.
 
 ## Fine line: LSB and coverage
 
-Four binary-weighted switched loads on two inverter nodes that switch in
-opposite directions, so each edge sees one rising and one falling loaded
-node. Fine line alone into fine line 1's real load (cell run, figures in
-circuits/fine_line.sp's header): range (code 15 less code 0) 64.0 ps at tt,
-LSB 4.27 ps, steps 0.90 to 1.20 LSB; at ss 105 C with the wire load doubled
-the least step is 0.50 LSB. The range must exceed one coarse cell in every
+Four binary-weighted switched loads, spread over six inverter nodes in two
+groups of three (a0, a1, n1 and b1, b2, n2), each node of weight 5 (bit 3
+and bit 1 in halves) with its own driver, so that no node's transition
+nears the shortest pulse; each bit's load sits on a rising node in one
+group and a falling node in the other, so every edge meets each load once
+rising and once falling. The former line carried the loads on two nodes
+(n1 about 151 fins of switched capacitor behind a driver of nfin 4) and
+lost 80 ps pulses at code 15 at the slow corner
+(docs/failures/fine_line_lost_pulse.md). Figures of the new line
+(circuits/fine_line.sp's header; fine bench, `signoff sim
+signoff/loquart.toml fine --corner C` at tt_0p70V_25C, ss_0p665V_105C and
+ff_0p735V_m20C, -20 and 105 C, wire_scale 1 and 2, the tree of commit
+40c793f): range behind the multiplexer 88.36 ps rising at ss 105 C (the
+former line 88.35), LSB at 5 GHz 5.76 ps there (6.31 ps with doubled wire,
+4.11 to 4.97 ps at tt); cover_ratio at least 1.7979 (ss -20 C) and, with
+doubled wire, 1.4795 (ss -20 C), band 7 each time, against 1.6824 and
+1.3523 before; loaded nodes' 10-90% transitions at code 15 at most 44.6 ps
+at ss 105 C with doubled wire (cell run), where the former n1 took 91 ps.
+No pulse is lost at codes 0, 8 and 15 at 40% or 60% duty of 5 GHz. The
+rising edge after the 80 ps low phase of 60% duty comes early, most at code
+15 and at ss 105 C: 0.282 LSB (1.62 ps) and 0.591 LSB (3.73 ps) with
+doubled wire, against the fine bench's quarter LSB (0.070 to 0.192 LSB at
+tt, 0.118 and 0.149 at ss -20 C): the nodes have not settled from the
+falling edge before it. A smaller range or more loaded nodes a group
+shorten that settling; the first costs coverage, the second the landing
+(below, Fine landing on each loaded node), so the miss stands on
+signoff/pending (fine_pulse_delay). The model's tables stay measured at 50%
+duty.
+The text below, to the table, is the former line's. The range must exceed one coarse cell in every
 band, behind its multiplexer, at every corner (rows fine_covers_cell and
 fine_covers_cell_wire2x), with room for the coarse step: the former line
 (range 45.6 ps, LSB 3.04 ps) covered 1.01 cells at ss 105 C with the wire
@@ -805,7 +828,27 @@ section enables); no shorter form was run in this attempt
 
 ## Fine landing on each loaded node
 
-The fine line carries its switched loads on two nodes: n1 (its input
+The fine line now carries its switched loads on six nodes in two groups
+(circuits/fine_line.sp): group A, a0, a1 and n1 (n1 the input delayed by
+four inverters), and group B, b1, b2 and n2 (three more). Each group's code
+lands on its last node, n1 or n2, as each node's code landed before: the
+edge has crossed the whole group when that node switches, and the next edge
+reaches the group's first driver (n0 for group A, n1 for group B, the nodes
+the mux bench reads) a pulse after the same edge did. The gap is the pulse
+less the group's span, three loaded stages: in a cell run at ss 105 C
+(circuits/fine_line.sp's header) n0 to n1 and n1 to n2 take 19.1 and 19.0
+ps at code 0, 40.4 and 42.7 ps at code 8 (about the former n0 to n1 at code
+8) and 62.6 and 57.0 ps at code 15 (69.7 and 63.5 with doubled wire). With
+the landing's own 25 to 35 ps at ss (the table below), a code that lands
+while the old code is 15 on an 80 ps pulse reaches the group's first node
+after the next edge has: a partly landed code for that one edge, its delay
+between the old code's and the new one's. The mux bench judges the landing
+at codes 2 and 8 only; the landing at code 15 on the shortest pulse is not
+judged by any bench (signoff/pending, fine_pulse_delay). The text below
+describes
+the former line of two loaded nodes.
+
+The former fine line carried its switched loads on two nodes: n1 (its input
 delayed by two inverters) and n2 (one inverter more). An edge that enters
 the line meets n1's loads, then n2's; the next edge meets them in the same
 order. A fine code that lands for the next edge must therefore change each
