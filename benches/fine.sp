@@ -632,6 +632,18 @@ Nld_r_p vdd reset_p vdd vdd pmos_lvt l=20n nfin=5
 *                                         21424 / 275 / 284 s
 * every range within 0.0078 and 0.0040 ps, tau within 0.0012 ps.
 * The aim of 2 minutes a run is still not met.
+* With the short-pulse window (3 blocks of 1150 ps before s0, 25% of the
+* simulated time) and the fine line of six loaded nodes (52 devices a line
+* in place of 32): this deck (commit 40c793f's with its header text after)
+* and the deck of commit 509acca side by side, started together, bare
+* ngspice (`make fine CORNER=ss_0p665V_105C TEMP=-20 WIRE=2` in each tree,
+* 1-minute load 4.5 to 5.3 on the 8 cores): 122.5 s of user CPU against
+* 86.9 s, 41% more, which this deck does not pay back (the aim of no more
+* CPU a run than before is not met: signoff/pending, cell_bench_time).
+* `signoff sim signoff/loquart.toml fine --corner C`, user CPU of its four
+* runs a run: tt_0p70V_25C 163 s (-j 1), ss_0p665V_105C 168 s and 119 s
+* (-j 2, two batches), ff_0p735V_m20C 111 s (-j 2), at 1-minute loads of 5
+* to 9 with other work on the machine.
 * With the same load on both lines, lines 1 and 2 read the same cover to
 * about 1e-3 in every band: the second line's figure is the first's
 * measured again.

@@ -71,8 +71,8 @@
 *   62.6 / 57.0 (wire_scale 2: 22.3 / 22.0, 44.9 / 47.1, 69.7 / 63.5).
 * Behind the multiplexer (fine bench, both lines, mo to fo):
 *   `signoff sim signoff/loquart.toml fine --corner C`, each corner at -20
-*   and 105 C with wire_scale 1 and 2; fine line 1, rise / fall, ps; line 2
-*   within 0.5 ps of it; cover the least over bands (band 7 each time);
+*   and 105 C with wire_scale 1 and 2 (the tree of commit 40c793f); fine
+*   line 1, rise / fall, ps; line 2 within 0.6 ps of it; cover the least over bands (band 7 each time);
 *   dev the largest rising-edge shift at 40% or 60% duty from 50% (5 GHz,
 *   codes 0, 8 and 15), in LSB, with the code-15 shift at 60% in ps:
 *   corner, temp   wire  d0            d15             cover   dev
@@ -84,9 +84,12 @@
 *   tt 105 C       2     50.71 / 50.18  132.10 / 132.30  1.7073  0.192 (-1.02)
 *   tt -20 C       1     39.76 / 39.38  102.13 / 103.31  1.9817  0.070 (-0.29)
 *   tt -20 C       2     45.51 / 45.00  112.51 / 113.55  1.6713  0.077 (-0.34)
-FFROWS
+*   ff 105 C       1     36.16 / 36.23  103.30 / 104.03  2.1970  0.102 (-0.45)
+*   ff 105 C       2     39.88 / 39.84  110.52 / 111.18  1.9184  0.115 (-0.53)
+*   ff -20 C       1     32.42 / 32.42   88.61 /  90.04  2.1750  0.058 (-0.22)
+*   ff -20 C       2     35.77 / 35.73   94.83 /  96.23  1.8972  0.069 (-0.27)
 *   No pulse was lost in any run; the 80 ps high pulse leaves the line as
-*   74.7 to 79.6 ps and the 80 ps low pulse as 68.6 to 79.6 ps at code 15
+*   74.7 to 79.5 ps and the 80 ps low pulse as 68.6 to 79.9 ps at code 15
 *   (ss 105 C wire_scale 2 the shortest; the multiplexer's output already
 *   narrows the low pulse there: 74.3 ps at the line's output at code 0).
 *   The former line, the same bench before its short-pulse window (its
