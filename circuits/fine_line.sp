@@ -66,7 +66,8 @@
 *   Loaded nodes' 10-90% transitions at code 15, ss 105 C: 26.7 .. 40.5 ps
 *   (wire_scale 1), 30.1 .. 44.6 ps (wire_scale 2, n1 the longest, with the
 *   landing clock's 19 fins), 20.7 .. 30.7 ps at -20 C; the former line's
-*   n1 91 / 82 ps in the same run.  Group spans (input rise, n0 to n1 / n1
+*   n1 91 / 82 ps in the same run, where at code 8 its rising edge after
+*   an 80 ps low phase came 2.21 ps early (this line's 0.39 ps).  Group spans (input rise, n0 to n1 / n1
 *   to n2) at ss 105 C: code 0 19.1 / 19.0 ps, code 8 40.4 / 42.7, code 15
 *   62.6 / 57.0 (wire_scale 2: 22.3 / 22.0, 44.9 / 47.1, 69.7 / 63.5).
 * Behind the multiplexer (fine bench, both lines, mo to fo):
@@ -118,9 +119,12 @@
 *   count that keeps n1 rising and n2 falling on the input's rise with no
 *   unloaded stage; n0 (the input inverter's output) is group A's driver
 *   input and n1 group B's, as before.  A group's span, n0 to n1 (or n1 to
-*   n2), is 3 stages and half the range: at code 8 about the former n0 to n1
-*   (bit 3's halves on the group's first two nodes), at code 15 longer
-*   (figures above).  Five nodes a group (weights 3, 3, 3, 4, 2; twelve
+*   n2), is 3 stages and half the range: at code 8 40.4 / 42.7 ps against
+*   the former n0 to n1 and n1 to n2 of 36.4 / 26.9 ps (the cell run above,
+*   ss 105 C; bit 3's halves on the group's first two nodes), at code 15
+*   longer (figures above).  The mux bench (codes 2 and 8) reads a least
+*   fine_slack of 2.185 / 3.004 ps at ss -20 / 105 C (docs/design.md, Fine
+*   landing on each loaded node).  Five nodes a group (weights 3, 3, 3, 4, 2; twelve
 *   inverters) halved the early rising edge after an 80 ps low phase in the
 *   cell run above (0.13 against 0.24 LSB at ss 105 C, 0.19 against 0.37
 *   with wire_scale 2) but made the group's span 72 ps at code 15 and about

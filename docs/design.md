@@ -431,8 +431,8 @@ shorten that settling; the first costs coverage, the second the landing
 (below, Fine landing on each loaded node), so the miss stands on
 signoff/pending (fine_pulse_delay). The model's tables stay measured at 50%
 duty.
-The text below, to the table, is the former line's. The range must exceed one coarse cell in every
-band, behind its multiplexer, at every corner (rows fine_covers_cell and
+The text below, to the table, is the former line's. The range must exceed
+one coarse cell in every band, behind its multiplexer, at every corner (rows fine_covers_cell and
 fine_covers_cell_wire2x), with room for the coarse step: the former line
 (range 45.6 ps, LSB 3.04 ps) covered 1.01 cells at ss 105 C with the wire
 doubled and 0.99 at ss -20 C, so its capacitors and switches were widened
@@ -837,16 +837,23 @@ reaches the group's first driver (n0 for group A, n1 for group B, the nodes
 the mux bench reads) a pulse after the same edge did. The gap is the pulse
 less the group's span, three loaded stages: in a cell run at ss 105 C
 (circuits/fine_line.sp's header) n0 to n1 and n1 to n2 take 19.1 and 19.0
-ps at code 0, 40.4 and 42.7 ps at code 8 (about the former n0 to n1 at code
-8) and 62.6 and 57.0 ps at code 15 (69.7 and 63.5 with doubled wire). With
+ps at code 0, 40.4 and 42.7 ps at code 8 (the former line's n0 to n1 and n1
+to n2 36.4 and 26.9 ps in the same run) and 62.6 and 57.0 ps at code 15
+(69.7 and 63.5 with doubled wire). The mux bench on the new line (`signoff
+sim signoff/loquart.toml mux --corner ss_0p665V_105C`, tree of commit
+843c95b, codes 2 and 8) reads a least fine_slack of 2.185 and 3.004 ps at
+-20 and 105 C (band 4 and band 2, steps down, n1's group), 2.496 and 3.118
+ps with doubled wire, against 1.096, 4.493, 1.266 and 7.505 ps on the
+former line (the table below); its rule margins (-2.432, -4.294, -15.210,
+-17.421 ps) and runts (5, 4, 5, 5) are those of the former line's runs on
+signoff/pending (mux_rule), so its runs still fail on the runts. With
 the landing's own 25 to 35 ps at ss (the table below), a code that lands
 while the old code is 15 on an 80 ps pulse reaches the group's first node
 after the next edge has: a partly landed code for that one edge, its delay
 between the old code's and the new one's. The mux bench judges the landing
 at codes 2 and 8 only; the landing at code 15 on the shortest pulse is not
 judged by any bench (signoff/pending, fine_pulse_delay). The text below
-describes
-the former line of two loaded nodes.
+describes the former line of two loaded nodes.
 
 The former fine line carried its switched loads on two nodes: n1 (its input
 delayed by two inverters) and n2 (one inverter more). An edge that enters
