@@ -841,7 +841,7 @@ ps at code 0, 40.4 and 42.7 ps at code 8 (the former line's n0 to n1 and n1
 to n2 36.4 and 26.9 ps in the same run) and 62.6 and 57.0 ps at code 15
 (69.7 and 63.5 with doubled wire). The mux bench on the new line (`signoff
 sim signoff/loquart.toml mux --corner ss_0p665V_105C`, tree of commit
-843c95b, codes 2 and 8) reads a least fine_slack of 2.185 and 3.004 ps at
+d1b7f41 (later commits change headers and docs only), codes 2 and 8) reads a least fine_slack of 2.185 and 3.004 ps at
 -20 and 105 C (band 4 and band 2, steps down, n1's group), 2.496 and 3.118
 ps with doubled wire, against 1.096, 4.493, 1.266 and 7.505 ps on the
 former line (the table below); its rule margins (-2.432, -4.294, -15.210,
