@@ -1,5 +1,29 @@
-* fine bench: range of both fine lines, each behind its tap multiplexer, over one coarse cell, per band
+* fine bench: range of both fine lines, each behind its tap multiplexer, over one coarse cell, per band, and their delay at the shortest pulses
 * parameters
+* Short-pulse window (0 to s0, band 0): both fine lines behind their
+* multiplexers at codes pc0, pc1, pc2 (0, 8 and 15; pc2 is fc_hi, the code
+* that window 0 starts with), one block of sp_blk a code.  The code changes
+* at the block's start; its four input periods of tp (200 ps: 5 GHz, the
+* shortest period of the range, which band 0 serves at ss and the fast bands
+* elsewhere; a slow band's shortest period, 8 tau, is longer and so are its
+* pulses) start sp_lead later, with highs of 0.5, 0.4, 0.6 and 0.6 tp:
+* rise r0 (warm-up after the code change), r1 (50% duty: after a 0.5 tp low
+* and a 0.5 tp high), the 0.4 tp high r1 .. f1 (the shortest high pulse),
+* r2 (40% duty: after a 0.4 tp high and a 0.6 tp low), the 0.4 tp low
+* f2 .. r3 (the shortest low pulse), r3 (60% duty: after a 0.6 tp high and
+* that low).  The post script (fine_pulses in scripts/fine_post.tcl) fails
+* the run on a lost pulse (fewer edges at a fine output than at its
+* multiplexer's) and where r2 or r3 is more than a quarter of the line's LSB
+* (from r1 at codes 0 and 15) from r1, the delays read mo to fo: the model's
+* tables are measured at 50% duty.  sp_blk: the block's last fall, launched
+* sp_lead + 3.6 tp after its start, leaves the fine lines about 350 ps
+* later at ss_0p665V_105C, 105 C, wire_scale 2, code 15 (tap 2 about 130
+* ps, the multiplexer about 45, the fine line about 175), before the next
+* block's code change; the last block's edges have left t10 and the fine
+* outputs before s0 (79 and 81 ps before it at ss 105 C, wire_scale 2; 109
+* ps or more in the other runs at ss and tt), which the deck writes into
+* fine_split.txt for the post script (an edge after it fails the post's
+* edge counts).
 * One transient runs the eight bands one after another, in Gray order
 * (0 1 3 2 6 7 5 4: one band bit changes at each window start s1 .. s7).
 * fc_lo, fc_hi: the two fine codes whose delay difference is the fine range
@@ -26,7 +50,8 @@
 * middle cells' tau was 1.3% above the 16-cell mean, band 7, ss 105 C, in
 * a deck of 16 cells with nothing on t16).
 * tsw: e2 (launched at s_k + 460 ps) leaves the fine lines at most about
-* 365 ps after its launch (ss 105 C, wire_scale 2, band 7, code 15), before
+* 403 ps after its launch (ss 105 C, wire_scale 2, band 7, code 15; 365
+* ps with the fine line of two loaded nodes, when tsw was 850 ps), before
 * s_k + tsw; the codes have settled before e4 (launched at s_k + 860 ps)
 * reaches the multiplexers' outputs, at least about 90 ps after its launch
 * (ff_0p735V_m20C, -20 C, band 0).  The post script checks
@@ -60,9 +85,16 @@
 .param tlead=60p
 .param thalf=200p
 .param tedge=12p
-.param tsw=850p
+.param tsw=870p
 .param tmax=2p
-.param s0=0
+.param tp=200p
+.param sp_lead=20p
+.param sp_blk=1150p
+.param pc0=0
+.param pc1=8
+.param pc2={fc_hi}
+.param s0={3*sp_blk}
+.csparam s0v={s0}
 .param s1={s0+1290p}
 .param s2={s1+1300p}
 .param s3={s2+1320p}
@@ -78,7 +110,19 @@
 Vdd vdd 0 {vdd}
 Vdd_rx vdd_rx 0 {vdd}
 Vss vss 0 0
-Vclk clk_src 0 pwl(0 0 {s0+tlead+0*thalf} {0} {s0+tlead+0*thalf+tedge} {vdd}
+Vclk clk_src 0 pwl(0 0 {0*sp_blk+sp_lead+0*tp} {0} {0*sp_blk+sp_lead+0*tp+tedge} {vdd} {0*sp_blk+sp_lead+0*tp+0.5*tp} {vdd} {0*sp_blk+sp_lead+0*tp+0.5*tp+tedge} {0}
++ {0*sp_blk+sp_lead+1*tp} {0} {0*sp_blk+sp_lead+1*tp+tedge} {vdd} {0*sp_blk+sp_lead+1*tp+0.4*tp} {vdd} {0*sp_blk+sp_lead+1*tp+0.4*tp+tedge} {0}
++ {0*sp_blk+sp_lead+2*tp} {0} {0*sp_blk+sp_lead+2*tp+tedge} {vdd} {0*sp_blk+sp_lead+2*tp+0.6*tp} {vdd} {0*sp_blk+sp_lead+2*tp+0.6*tp+tedge} {0}
++ {0*sp_blk+sp_lead+3*tp} {0} {0*sp_blk+sp_lead+3*tp+tedge} {vdd} {0*sp_blk+sp_lead+3*tp+0.6*tp} {vdd} {0*sp_blk+sp_lead+3*tp+0.6*tp+tedge} {0}
++ {1*sp_blk+sp_lead+0*tp} {0} {1*sp_blk+sp_lead+0*tp+tedge} {vdd} {1*sp_blk+sp_lead+0*tp+0.5*tp} {vdd} {1*sp_blk+sp_lead+0*tp+0.5*tp+tedge} {0}
++ {1*sp_blk+sp_lead+1*tp} {0} {1*sp_blk+sp_lead+1*tp+tedge} {vdd} {1*sp_blk+sp_lead+1*tp+0.4*tp} {vdd} {1*sp_blk+sp_lead+1*tp+0.4*tp+tedge} {0}
++ {1*sp_blk+sp_lead+2*tp} {0} {1*sp_blk+sp_lead+2*tp+tedge} {vdd} {1*sp_blk+sp_lead+2*tp+0.6*tp} {vdd} {1*sp_blk+sp_lead+2*tp+0.6*tp+tedge} {0}
++ {1*sp_blk+sp_lead+3*tp} {0} {1*sp_blk+sp_lead+3*tp+tedge} {vdd} {1*sp_blk+sp_lead+3*tp+0.6*tp} {vdd} {1*sp_blk+sp_lead+3*tp+0.6*tp+tedge} {0}
++ {2*sp_blk+sp_lead+0*tp} {0} {2*sp_blk+sp_lead+0*tp+tedge} {vdd} {2*sp_blk+sp_lead+0*tp+0.5*tp} {vdd} {2*sp_blk+sp_lead+0*tp+0.5*tp+tedge} {0}
++ {2*sp_blk+sp_lead+1*tp} {0} {2*sp_blk+sp_lead+1*tp+tedge} {vdd} {2*sp_blk+sp_lead+1*tp+0.4*tp} {vdd} {2*sp_blk+sp_lead+1*tp+0.4*tp+tedge} {0}
++ {2*sp_blk+sp_lead+2*tp} {0} {2*sp_blk+sp_lead+2*tp+tedge} {vdd} {2*sp_blk+sp_lead+2*tp+0.6*tp} {vdd} {2*sp_blk+sp_lead+2*tp+0.6*tp+tedge} {0}
++ {2*sp_blk+sp_lead+3*tp} {0} {2*sp_blk+sp_lead+3*tp+tedge} {vdd} {2*sp_blk+sp_lead+3*tp+0.6*tp} {vdd} {2*sp_blk+sp_lead+3*tp+0.6*tp+tedge} {0}
++ {s0+tlead+0*thalf} {0} {s0+tlead+0*thalf+tedge} {vdd}
 + {s0+tlead+1*thalf} {vdd} {s0+tlead+1*thalf+tedge} {0} {s0+tlead+2*thalf} {0}
 + {s0+tlead+2*thalf+tedge} {vdd} {s0+tlead+3*thalf} {vdd} {s0+tlead+3*thalf+tedge} {0}
 + {s0+tlead+4*thalf} {0} {s0+tlead+4*thalf+tedge} {vdd} {s0+tlead+5*thalf} {vdd}
@@ -121,7 +165,9 @@ Vb0 b0_in 0 pwl(0 {0} {s1} {0} {s1+tedge} {vdd} {s3} {vdd} {s3+tedge} {0} {s5} {
 + {s7} {vdd} {s7+tedge} {0})
 Vb1 b1_in 0 pwl(0 {0} {s2} {0} {s2+tedge} {vdd} {s6} {vdd} {s6+tedge} {0})
 Vb2 b2_in 0 pwl(0 {0} {s4} {0} {s4+tedge} {vdd})
-Vf1_0 f1_0_in 0 pwl(0 {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
+Vf1_0 f1_0_in 0 pwl(0 {vdd*(floor(pc0/1)-2*floor(pc0/2))} {sp_blk} {vdd*(floor(pc0/1)-2*floor(pc0/2))}
++ {sp_blk+tedge} {vdd*(floor(pc1/1)-2*floor(pc1/2))} {2*sp_blk} {vdd*(floor(pc1/1)-2*floor(pc1/2))}
++ {2*sp_blk+tedge} {vdd*(floor(pc2/1)-2*floor(pc2/2))} {s0} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
 + {s0+tsw} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
 + {s0+tsw+tedge} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))}
 + {s1} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))} {s1+tedge} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
@@ -145,7 +191,9 @@ Vf1_0 f1_0_in 0 pwl(0 {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
 + {s7} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))} {s7+tedge} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
 + {s7+tsw} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
 + {s7+tsw+tedge} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))})
-Vf1_1 f1_1_in 0 pwl(0 {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
+Vf1_1 f1_1_in 0 pwl(0 {vdd*(floor(pc0/2)-2*floor(pc0/4))} {sp_blk} {vdd*(floor(pc0/2)-2*floor(pc0/4))}
++ {sp_blk+tedge} {vdd*(floor(pc1/2)-2*floor(pc1/4))} {2*sp_blk} {vdd*(floor(pc1/2)-2*floor(pc1/4))}
++ {2*sp_blk+tedge} {vdd*(floor(pc2/2)-2*floor(pc2/4))} {s0} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
 + {s0+tsw} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
 + {s0+tsw+tedge} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))}
 + {s1} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))} {s1+tedge} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
@@ -169,7 +217,9 @@ Vf1_1 f1_1_in 0 pwl(0 {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
 + {s7} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))} {s7+tedge} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
 + {s7+tsw} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
 + {s7+tsw+tedge} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))})
-Vf1_2 f1_2_in 0 pwl(0 {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
+Vf1_2 f1_2_in 0 pwl(0 {vdd*(floor(pc0/4)-2*floor(pc0/8))} {sp_blk} {vdd*(floor(pc0/4)-2*floor(pc0/8))}
++ {sp_blk+tedge} {vdd*(floor(pc1/4)-2*floor(pc1/8))} {2*sp_blk} {vdd*(floor(pc1/4)-2*floor(pc1/8))}
++ {2*sp_blk+tedge} {vdd*(floor(pc2/4)-2*floor(pc2/8))} {s0} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
 + {s0+tsw} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
 + {s0+tsw+tedge} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))}
 + {s1} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))} {s1+tedge} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
@@ -193,7 +243,9 @@ Vf1_2 f1_2_in 0 pwl(0 {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
 + {s7} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))} {s7+tedge} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
 + {s7+tsw} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
 + {s7+tsw+tedge} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))})
-Vf1_3 f1_3_in 0 pwl(0 {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
+Vf1_3 f1_3_in 0 pwl(0 {vdd*(floor(pc0/8)-2*floor(pc0/16))} {sp_blk} {vdd*(floor(pc0/8)-2*floor(pc0/16))}
++ {sp_blk+tedge} {vdd*(floor(pc1/8)-2*floor(pc1/16))} {2*sp_blk} {vdd*(floor(pc1/8)-2*floor(pc1/16))}
++ {2*sp_blk+tedge} {vdd*(floor(pc2/8)-2*floor(pc2/16))} {s0} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
 + {s0+tsw} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
 + {s0+tsw+tedge} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))}
 + {s1} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))} {s1+tedge} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
@@ -217,7 +269,9 @@ Vf1_3 f1_3_in 0 pwl(0 {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
 + {s7} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))} {s7+tedge} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
 + {s7+tsw} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
 + {s7+tsw+tedge} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))})
-Vf2_0 f2_0_in 0 pwl(0 {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
+Vf2_0 f2_0_in 0 pwl(0 {vdd*(floor(pc0/1)-2*floor(pc0/2))} {sp_blk} {vdd*(floor(pc0/1)-2*floor(pc0/2))}
++ {sp_blk+tedge} {vdd*(floor(pc1/1)-2*floor(pc1/2))} {2*sp_blk} {vdd*(floor(pc1/1)-2*floor(pc1/2))}
++ {2*sp_blk+tedge} {vdd*(floor(pc2/1)-2*floor(pc2/2))} {s0} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
 + {s0+tsw} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
 + {s0+tsw+tedge} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))}
 + {s1} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))} {s1+tedge} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
@@ -241,7 +295,9 @@ Vf2_0 f2_0_in 0 pwl(0 {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
 + {s7} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))} {s7+tedge} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
 + {s7+tsw} {vdd*(floor(fc_hi/1)-2*floor(fc_hi/2))}
 + {s7+tsw+tedge} {vdd*(floor(fc_lo/1)-2*floor(fc_lo/2))})
-Vf2_1 f2_1_in 0 pwl(0 {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
+Vf2_1 f2_1_in 0 pwl(0 {vdd*(floor(pc0/2)-2*floor(pc0/4))} {sp_blk} {vdd*(floor(pc0/2)-2*floor(pc0/4))}
++ {sp_blk+tedge} {vdd*(floor(pc1/2)-2*floor(pc1/4))} {2*sp_blk} {vdd*(floor(pc1/2)-2*floor(pc1/4))}
++ {2*sp_blk+tedge} {vdd*(floor(pc2/2)-2*floor(pc2/4))} {s0} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
 + {s0+tsw} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
 + {s0+tsw+tedge} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))}
 + {s1} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))} {s1+tedge} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
@@ -265,7 +321,9 @@ Vf2_1 f2_1_in 0 pwl(0 {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
 + {s7} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))} {s7+tedge} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
 + {s7+tsw} {vdd*(floor(fc_hi/2)-2*floor(fc_hi/4))}
 + {s7+tsw+tedge} {vdd*(floor(fc_lo/2)-2*floor(fc_lo/4))})
-Vf2_2 f2_2_in 0 pwl(0 {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
+Vf2_2 f2_2_in 0 pwl(0 {vdd*(floor(pc0/4)-2*floor(pc0/8))} {sp_blk} {vdd*(floor(pc0/4)-2*floor(pc0/8))}
++ {sp_blk+tedge} {vdd*(floor(pc1/4)-2*floor(pc1/8))} {2*sp_blk} {vdd*(floor(pc1/4)-2*floor(pc1/8))}
++ {2*sp_blk+tedge} {vdd*(floor(pc2/4)-2*floor(pc2/8))} {s0} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
 + {s0+tsw} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
 + {s0+tsw+tedge} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))}
 + {s1} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))} {s1+tedge} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
@@ -289,7 +347,9 @@ Vf2_2 f2_2_in 0 pwl(0 {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
 + {s7} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))} {s7+tedge} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
 + {s7+tsw} {vdd*(floor(fc_hi/4)-2*floor(fc_hi/8))}
 + {s7+tsw+tedge} {vdd*(floor(fc_lo/4)-2*floor(fc_lo/8))})
-Vf2_3 f2_3_in 0 pwl(0 {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
+Vf2_3 f2_3_in 0 pwl(0 {vdd*(floor(pc0/8)-2*floor(pc0/16))} {sp_blk} {vdd*(floor(pc0/8)-2*floor(pc0/16))}
++ {sp_blk+tedge} {vdd*(floor(pc1/8)-2*floor(pc1/16))} {2*sp_blk} {vdd*(floor(pc1/8)-2*floor(pc1/16))}
++ {2*sp_blk+tedge} {vdd*(floor(pc2/8)-2*floor(pc2/16))} {s0} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
 + {s0+tsw} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
 + {s0+tsw+tedge} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))}
 + {s1} {vdd*(floor(fc_lo/8)-2*floor(fc_lo/16))} {s1+tedge} {vdd*(floor(fc_hi/8)-2*floor(fc_hi/16))}
@@ -357,6 +417,7 @@ Xrx clk_pad clk_rx vdd_rx vss rx
 * devices in place of mux16's 441), with a static one-hot select on in1
 * (sel1, tap 2: the Gray select 0001 of the deck before)
 .include circuits/tap_dummy.sp
+.include circuits/mux16_path.sp
 Xcdc clk_rx cdc_out vdd vss cdc
 Xcell1 cdc_out t1 vdd b0 b1 b2 vdd vss coarse_cell
 Xcell2 t1 t2 vdd b0 b1 b2 vdd vss coarse_cell
@@ -402,16 +463,16 @@ Xvdc clk_rx ck_tdc vss b0 b1 b2 vdd vss vdc
 Nck_tdc_n vss ck_tdc vss vss nmos_lvt l=20n nfin=48
 Nck_tdc_p vdd ck_tdc vdd vdd pmos_lvt l=20n nfin=48
 * each multiplexer's out drives, besides its fine line, the landing's gates
-* on out (mux16_land: nmos 3 + pmos 3 fins), and its ck the landing clock's
-* aoi (nmos 10 + pmos 5), as MOS capacitors
+* on out (mux16_land: nmos 3 + pmos 3 fins), and its ck the landing clocks
+* of both phases (mux16_land's header: nmos 19 + pmos 13), as MOS capacitors
 Nld_mo1_n vss mo1 vss vss nmos_lvt l=20n nfin=3
 Nld_mo1_p vdd mo1 vdd vdd pmos_lvt l=20n nfin=3
-Nld_ck1_n vss ck1 vss vss nmos_lvt l=20n nfin=10
-Nld_ck1_p vdd ck1 vdd vdd pmos_lvt l=20n nfin=5
+Nld_ck1_n vss ck1 vss vss nmos_lvt l=20n nfin=19
+Nld_ck1_p vdd ck1 vdd vdd pmos_lvt l=20n nfin=13
 Nld_mo2_n vss mo2 vss vss nmos_lvt l=20n nfin=3
 Nld_mo2_p vdd mo2 vdd vdd pmos_lvt l=20n nfin=3
-Nld_ck2_n vss ck2 vss vss nmos_lvt l=20n nfin=10
-Nld_ck2_p vdd ck2 vdd vdd pmos_lvt l=20n nfin=5
+Nld_ck2_n vss ck2 vss vss nmos_lvt l=20n nfin=19
+Nld_ck2_p vdd ck2 vdd vdd pmos_lvt l=20n nfin=13
 * both fine outputs carry what fo1 and fo2 carry in the dll: fine line 1
 * the set pulse generator and, through the reset inverter (2n/2p), the
 * reset pulse generator, which drive the SR latch's inputs, and the clock
@@ -422,7 +483,8 @@ Nld_ck2_p vdd ck2 vdd vdd pmos_lvt l=20n nfin=5
 * its d pin as saff_dload, its clock pin (nmos 3 + pmos 3 fins) as MOS
 * capacitors.  Each fine line's loaded nodes n1 and n2 also drive the
 * landing clocks of its fine_land cell (its n1 pin: nmos 16 + pmos 3 fins
-* of gate; its n2 pin: pmos 10 + nmos 2), as MOS capacitors here: the
+* of gate; its n2 pin: pmos 10 + nmos 2 and the landing phase's inverter
+* n2_b, nmos 2 + pmos 2), as MOS capacitors here: the
 * bench drives the fine codes from their own drivers, as static levels, the
 * same code to the loads of both nodes (fa and fb, each from its own
 * driver), and fine_land puts
@@ -435,12 +497,12 @@ Npd_clk_p vdd pd_clk vdd vdd pmos_lvt l=20n nfin=3
 Xfo2_dummy fo2 vdd vss fo2_dummy
 Nld1_n1_n vss fo1_n1 vss vss nmos_lvt l=20n nfin=16
 Nld1_n1_p vdd fo1_n1 vdd vdd pmos_lvt l=20n nfin=3
-Nld1_n2_p vdd fo1_n2 vdd vdd pmos_lvt l=20n nfin=10
-Nld1_n2_n vss fo1_n2 vss vss nmos_lvt l=20n nfin=2
+Nld1_n2_p vdd fo1_n2 vdd vdd pmos_lvt l=20n nfin=12
+Nld1_n2_n vss fo1_n2 vss vss nmos_lvt l=20n nfin=4
 Nld2_n1_n vss fo2_n1 vss vss nmos_lvt l=20n nfin=16
 Nld2_n1_p vdd fo2_n1 vdd vdd pmos_lvt l=20n nfin=3
-Nld2_n2_p vdd fo2_n2 vdd vdd pmos_lvt l=20n nfin=10
-Nld2_n2_n vss fo2_n2 vss vss nmos_lvt l=20n nfin=2
+Nld2_n2_p vdd fo2_n2 vdd vdd pmos_lvt l=20n nfin=12
+Nld2_n2_n vss fo2_n2 vss vss nmos_lvt l=20n nfin=4
 Xpg_set fo1 set_p vdd vss pulse_gen
 Ninv_reset_p fo1_b fo1 vdd vdd pmos_lvt l=20n nfin=2
 Ninv_reset_n fo1_b fo1 vss vss nmos_lvt l=20n nfin=2
@@ -572,11 +634,23 @@ Nld_r_p vdd reset_p vdd vdd pmos_lvt l=20n nfin=5
 *                                         21424 / 275 / 284 s
 * every range within 0.0078 and 0.0040 ps, tau within 0.0012 ps.
 * The aim of 2 minutes a run is still not met.
+* With the short-pulse window (3 blocks of 1150 ps before s0, 25% of the
+* simulated time) and the fine line of six loaded nodes (52 devices a line
+* in place of 32): this deck (commit 40c793f's with its header text after)
+* and the deck of commit 509acca side by side, started together, bare
+* ngspice (`make fine CORNER=ss_0p665V_105C TEMP=-20 WIRE=2` in each tree,
+* 1-minute load 4.5 to 5.3 on the 8 cores): 122.5 s of user CPU against
+* 86.9 s, 41% more, which this deck does not pay back (the aim of no more
+* CPU a run than before is not met: signoff/pending, cell_bench_time).
+* `signoff sim signoff/loquart.toml fine --corner C`, user CPU of its four
+* runs a run: tt_0p70V_25C 163 s (-j 1), ss_0p665V_105C 168 s and 119 s
+* (-j 2, two batches), ff_0p735V_m20C 111 s (-j 2), at 1-minute loads of 5
+* to 9 with other work on the machine.
 * With the same load on both lines, lines 1 and 2 read the same cover to
 * about 1e-3 in every band: the second line's figure is the first's
 * measured again.
 .control
-shell rm -f fine_wave.txt
+shell rm -f fine_wave.txt fine_split.txt
 * operating point by a pseudo-transient: no Newton, gmin or source stepping
 * from the start; supplies ramped up over 100 ps, 300 ps at 2 ps steps
 optran 0 0 0 2p 300p 100p
@@ -586,6 +660,7 @@ if tend < $&tstop_s - 0.5e-12
   echo fine bench: the transient stopped at $&tend s, before its end
 else
   wrdata fine_wave.txt v(t2) v(t10) v(fo1) v(fo2) v(b0) v(b1) v(b2) v(f1_0) v(f1_1) v(f1_2) v(f1_3) v(f2_0) v(f2_1) v(f2_2) v(f2_3) v(vdd) v(mo1) v(mo2)
+  echo "fine_split = $&s0v" > fine_split.txt
 end
 echo fine bench end
 .endc
