@@ -61,7 +61,16 @@ set agree_nmodel 320
 set agree_margin 8
 # the step's sense: +1 when the period grows (the code in fine codes rises)
 set agree_dir [expr {$agree_T1 > $agree_T0 ? 1 : -1}]
-set agree_tclk0 350e-12
+# the first input edge, 350.37 ps: 0.37 ps past a whole picosecond, so that
+# no corner of the input's PWL lies on a whole picosecond, the time grid of
+# the logic's co-simulation (1 ps, rtl/'s timescale). With the first edge at
+# 350 ps every corner of the PWL lay on a whole picosecond, and the
+# transistor run stopped at the end of input rise 121, 31.180 ns, at
+# tt_0p70V_25C and ss_0p665V_105C alike ("Timestep too small", timestep
+# 2.5e-24 s, at a dac_bridge output of the logic), where the circuits at the
+# two corners have nothing in time in common but the sources
+# (docs/failures/agree_window_timestep.md)
+set agree_tclk0 350.37e-12
 set agree_nset 16
 
 source [file join $here stages.tcl]
