@@ -509,24 +509,36 @@ proc mfig::first_turn {a dir} {
     return [lindex $ts $i 0]
 }
 
-# limit_cycle: in the period path's trajectory a from a period step whose
+# turn_window: in the period path's trajectory a from a period step whose
 # response moves the code in direction dir (+1 for a longer period: the
-# code in fine codes rises), the turn at the new level and one limit cycle
-# there: the first turn of sense dir (k_turn: after a rise, the top), then
-# the next turn of the other sense, then the next of sense dir (k_end: the
-# limit cycle closed). Turns of the other sense before k_turn (the old
-# level's limit cycle, whose leg the step met) are passed over. Returns
-# {k_turn k_end}. Fails as mfig::first_turn does (no turn of sense dir in
-# the window, a wrong dir, a garbled trajectory), and when the limit cycle
-# after the turn does not close in a.
-proc mfig::limit_cycle {a dir} {
+# code in fine codes rises), the turn at the new level (the first turn of
+# sense dir, k_turn: after a rise, the top; turns of the other sense before
+# it, the old level's limit cycle whose leg the step met, are passed over)
+# and the n-th turn after it (k_end; n = 0: k_end = k_turn; n = 2: a bottom
+# and the next top, one whole limit cycle closed). Returns {k_turn k_end}.
+# Fails as mfig::first_turn does (no turn of sense dir in the window, a
+# wrong dir, a garbled trajectory), when n is not an integer of at least
+# 0, and when the n turns after the turn do not lie in a.
+proc mfig::turn_window {a dir n} {
+    if {![string is integer -strict $n] || $n < 0} { error "mfig::turn_window: '$n' turns is not an integer of at least 0" }
     set k_turn [first_turn $a $dir]
     set ts [turns $a]
     set i [lsearch -index 0 -exact $ts $k_turn]
     set rest [lrange $ts [expr {$i + 1}] end]
-    # turns alternate in sense, so the next two close the cycle
-    if {[llength $rest] < 2} { error "mfig::limit_cycle: the turn at cycle $k_turn has no whole limit cycle after it in the window of [llength $a] cycles" }
-    return [list $k_turn [lindex $rest 1 0]]
+    if {$n == 0} { return [list $k_turn $k_turn] }
+    # turns alternate in sense
+    if {[llength $rest] < $n} { error "mfig::turn_window: the turn at cycle $k_turn has [llength $rest] of $n turns after it in the window of [llength $a] cycles" }
+    return [list $k_turn [lindex $rest [expr {$n - 1}] 0]]
+}
+
+# limit_cycle: the turn at the new level and one whole limit cycle after it
+# (mfig::turn_window with n = 2). Fails as turn_window does.
+proc mfig::limit_cycle {a dir} {
+    if {[catch {turn_window $a $dir 2} r]} {
+        if {[string match {*turns after it*} $r]} { error "mfig::limit_cycle: no whole limit cycle after the turn: $r" }
+        error $r
+    }
+    return $r
 }
 
 # trajectory_err_pct: the largest difference of two code trajectories taken

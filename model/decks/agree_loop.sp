@@ -23,7 +23,7 @@
 .param ncyc1=40
 .param rsrc={50*rscale}
 .param trst=300p
-.param tclk0=350.37p
+.param tclk0=350p
 .param tstop={ncyc0*tper0+ncyc1*tper1+tclk0}
 .csparam tstop={tstop}
 
