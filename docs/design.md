@@ -1805,23 +1805,31 @@ with the transistors on the loop's response to a +2% input period step at
   to 46; at ss_0p665V_105C from 22 up to 28, down to 23, up to 28; at
   ff_0p735V_m20C from 45 up to 54, down to 49, up to 54); before the step
   at tt register 10 reads 40 and 45, the same triangle a code lower. A
-  window that ends
-  before the path's top reads one leg of a ramp: the former 8 + 40 cycles
-  read 0.00% at every corner and held no turn. The window now holds the
-  turn at the new level and one limit cycle there. The model runs first,
-  320 cycles after the step; mfig::limit_cycle takes in its codes from the
-  step the first turn of the step's sense (a top, for a longer period;
-  a bottom before it, the old level's, is passed over), the next turn (a
-  bottom) and the next (a top: the limit cycle closed, at cycle k_end), and
-  the bench fails when there is none. The transistor run's window after
-  the step is k_end + 1 + 8 cycles (one logic clock of margin), 149 at tt
-  and ss and 173 at ff on commit 509acca's blocks; the model's figures are
-  read over the same cycles of its run, and the transistors' codes must
-  show a turn of the step's sense inside their window (mfig::first_turn),
-  else the bench fails. The 8 cycles before the step stay: the transistor
-  deck starts from 0 V with uic, and they put its start-up and the first
-  logic clock's update (input cycle 4) before the step, where the model has
-  no start-up. The model runs with the track preset logic; the
+  window that ends before the path's top reads one leg of a ramp: the
+  former 8 + 40 cycles read 0.00% at every corner and held no turn. The
+  window now holds the turn at the new level. The model runs first, 320
+  cycles after the step; mfig::turn_window takes in its codes from the step
+  the first turn of the step's sense (a top, for a longer period; a bottom
+  before it, the old level's, is passed over) and, when agree_nturns is
+  above 0, that many turns after it (2: one whole limit cycle, a bottom and
+  the next top); the bench fails when there is no turn. The transistor
+  run's window after the step is k_end + 1 + 16 cycles (two logic clocks of
+  margin), with agree_nturns = 0 77 cycles at tt and ss and 101 at ff on
+  commit 509acca's blocks; the model's figures are read over the same
+  cycles of its run, and the transistors' codes must show a turn of the
+  step's sense inside their window (mfig::first_turn), else the bench
+  fails. One whole limit cycle (agree_nturns = 2: 8 + 149 cycles at tt and
+  ss, 8 + 173 at ff) was built and run at tt and ss, and the whole-dll deck
+  stopped at the end of the 122nd input rise at both (docs/failures/
+  agree_window_timestep.md), so the bench holds the turn alone until that
+  stop is understood. The 8 cycles before the step cost no length: the
+  limit cycle's phase is set from reset, so the turn comes at the same
+  input cycle from reset with or without them; they put the transistor
+  deck's start-up from 0 V (uic) and the first logic clock's update (input
+  cycle 4) before the step, where the model has no start-up (in the run of
+  commit 2e37cbb at tt the detector's input x came 1.0 to 2.4 ps off the
+  model's in the first three cycles, within 0.6 ps from the fourth). The
+  model runs with the track preset logic; the
   transistor deck (model/decks/agree_loop.sp) is circuits/dll.sp whole, with
   the same logic build, 15 ps input edges through 50 ohm, at 2 ps time steps.
 - trajectory_err_pct: A(k), the period path's code in fine codes

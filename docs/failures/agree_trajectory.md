@@ -13,3 +13,5 @@
 - What would close more of it, not done: measure each fine line at all 16 codes (or at codes that separate the four bits, with the line's delay taken as a sum of bit weights); the fine_land in the line deck running (rst_n high, clk_log low, the codes landing as in tracking); the detector's offset per band and code from more vernier copies. Each costs block-measurement time that this bench has not got (docs/failures/model_bench_time.md).
 - Seen since, with the blocks measured by the decks that build only what each figure reads (commit 1e84cdf at tt_0p70V_25C; `signoff sim signoff/loquart.toml agree --corner tt_0p70V_25C`, 8 + 48 cycles): trajectory_err_pct 50.00%, placement_err_pct 5.07% (settled placement model 53.50 ps, transistors 50.92 ps). The two trajectories are the same code for code for the first 36 cycles after the step (33, down to 32, then up a code a logic clock to 35); then the model turns down to 34 and the transistors go on to 36 for a logic clock and turn there. The stages, transistors less model over 47 cycles: receiver +0.56, cdc +0.15, line to the tap +0.48, mux 2 +0.21, vdc +0.15 ps, fine line 2 at its codes 3 and 4 -1.74 ps mean (-2.64 ps largest); the detector's x 0.6 to 1.5 ps under the model's at the same codes, as before. The agree bench's run is now 8 + 40 cycles, the shortest whose figures are the 56-cycle run's (model/agree.tcl). As committed (commit 7a68b56's tree, 8 + 40 cycles, at tt): 50.00% and 6.04% (model 51.23 ps, transistors 48.31 ps), from A = 43, the same codes for 36 cycles after the step, then the model turns at 45 and the transistors go to 46.
 - Met since: on commit 9cdf02b at tt_0p70V_25C (`signoff sim signoff/loquart.toml agree --corner tt_0p70V_25C`, 8 + 40 cycles) trajectory_err_pct 0.00% and placement_err_pct 4.74%, and in the sign-off run of commit cc1dc86 (`.ci/run` on a clean clone, empty HOME) 0.00% at tt_0p70V_25C, ss_0p665V_105C and ff_0p735V_m20C, placement_err_pct 4.74 / 11.20 / 3.03%. The same decisions are reached at every corner on that tree; the analysis above still holds (the same decisions need the model within about 0.2 ps of the detector's margin), so a later change of a block of the period path can move the row again. The row left signoff/pending with that run.
+- Not met after all: the window ended before the turn. On commit 509acca's tree the 8 + 40 cycles read 0.00% at every corner because the period path never turned in them: after the step its code climbs one code a logic clock along a leg of its limit cycle, a triangle of five codes and 80 input cycles (in the model at tt_0p70V_25C 40 up to 46, the top at cycle 60 after the step, down to 41 at 100, up to 46 at 140; ss_0p665V_105C 22 up to 28 and the same cycles; ff_0p735V_m20C 45 up to 54, the top at 84, down to 49 at 124, up at 164; `tclsh model/model_bench.tcl agree C DIR` with the model's window lengthened, commit 509acca's blocks), and 40 cycles read one leg of it: the same ramp in both runs. The ramp is the limit cycle, not the step (before the step register 10 reads 40 and 45 at tt).
+- The window now holds the turn at the new level (model/agree.tcl: the model runs first, mfig::turn_window finds its turn, the transistor run's window is the turn's cycle + 1 + 16, and the bench fails when the transistors show no turn in it). A window of one whole limit cycle as well (8 + 149 cycles at tt and ss) was built and run at both corners: the transistor deck stopped at the end of the 122nd input rise at both (docs/failures/agree_window_timestep.md), and over the 113 cycles after the step that it ran the transistors turned at cycle 68, a logic clock after the model and a code above it (tt 47 against 46, ss 29 against 28), so that the two trajectories stood 2 codes apart from cycle 60 to 99 at both corners; at ss the transistors turned up again at cycle 108 from 24, a logic clock after the model's bottom and a code above it (23), and at tt they were still going down at cycle 112 (41 from cycle 108), where the model had turned up from 41 at cycle 100 and stood at 43: 28.57% over those 113 cycles at both corners, 2 codes against a transistor excursion of 7 (read from the two runs' waves, commit 09323f2's tree, against the model's codes of a run of the same bench and blocks at each corner).

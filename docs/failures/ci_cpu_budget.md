@@ -1,10 +1,10 @@
 # CI's CPU budget: runs on a loaded machine, and a sum of wall seconds
 
-- Correction (read first): the runs of 283.0 CPU-minutes (commit cc1dc86) and 327.3 (commit 03d98cb) below were made with other work on the machine; CPU a Newton iteration rose by about 35% at a 1-minute load of 14, so they are not the budget's figure. `.ci/run` of commit 509acca on a clean clone with an empty HOME and nothing else running took 188.1 CPU-minutes (186.6 user, 1.5 system, the `times` line) and 47.2 minutes of wall on 8 cores, green (SIGNOFF OPEN), within the 240. The budget is judged on such a quiet run of the final tree.
-- Correction: "187 of them" below is a sum of wall seconds, not of CPU. The 8488 s and 2755 s are ngspice's Total analysis time of each transistor run, which is wall time (a small run pinned beside a busy loop logged 35.69 s of it against 17.87 s of user and system CPU), here of runs side by side on a loaded machine; their CPU time was not read. The bench notes now read the CPU of each ngspice process (blk::run_cpu, model/blockmeas.tcl: the user and system time of the run shell's children, from its builtin times) and give the analysis time as wall (blk::run_cost).
-- Since then the agree bench's window holds the period path's turn and one limit cycle (docs/failures/agree_trajectory.md): its transistor run grew from 8 + 40 cycles a corner to 8 + 149 at tt_0p70V_25C and ss_0p665V_105C and 8 + 173 at ff_0p735V_m20C (the model's turns on commit 509acca's blocks), 351 cycles more over the three corners; its CPU figures are in the row ci_cpu_budget.
+- Correction (read first): the runs of 283.0 CPU-minutes (commit cc1dc86) and 327.3 (commit 03d98cb) below were made with other work on the machine; CPU a Newton iteration rises by about a third at a 1-minute load of 14 (Known on this machine, Run times and cost), so they are not the budget's figure. `.ci/run` of commit 509acca on a clean clone with an empty HOME and nothing else running took 188.1 CPU-minutes (186.6 user, 1.5 system, the `times` line) and 47.2 minutes of wall on 8 cores, green (SIGNOFF OPEN), within the 240. The budget is judged on such a quiet run of the final tree.
+- Correction: "187 of them" below is a sum of wall seconds, not of CPU. The 8488 s and 2755 s are ngspice's Total analysis time of each transistor run, which is wall time (Known on this machine, Run times and cost: a small run pinned beside a busy loop logged 35.69 s of it against 17.87 s of user and system CPU; on a core of its own the two come close, 539 s of it against 531 s of CPU in the agree bench's transistor run of commit 2e37cbb at tt_0p70V_25C), here of runs side by side on a loaded machine; their CPU time was not read. The bench notes now read the CPU of each ngspice process (blk::run_cpu, model/blockmeas.tcl: the user and system time of the run shell's children, from its builtin times) and give the analysis time as wall (blk::run_cost).
+- Since then the agree bench's window holds the period path's turn at its new level (docs/failures/agree_trajectory.md): its transistor run grew from 8 + 40 cycles a corner to 8 + 77 at tt_0p70V_25C and ss_0p665V_105C and 8 + 101 at ff_0p735V_m20C (the model's turns on commit 509acca's blocks), 135 cycles more over the three corners; at 9 to 14 s of CPU a cycle, 20 to 32 CPU-minutes more. A window of one whole limit cycle (8 + 149 and 8 + 173 cycles, 351 more, 53 to 82 CPU-minutes) was built, and its runs stop (docs/failures/agree_window_timestep.md). The CPU of each run is in the row ci_cpu_budget.
 
-The note as first written, for the record (its CPU figures are those of loaded runs, its "187 of them" wall seconds):
+The note as first written, for the record: its whole-run CPU-minutes are those of loaded runs, and its figures of the transistor runs (141.5 and 45.9 "CPU-minutes", the "187 of them" and the 95.6 left "by difference") are ngspice's analysis times, wall, not CPU:
 
 
 - Symptom: `.ci/run` on a clean clone of commit cc1dc86 with an empty HOME (8 cores, every bench of signoff/loquart.toml run whole, both faults rerun) was green, SIGNOFF OPEN, 24 of 38 rows met, in 57.8 minutes of wall and 283.0 CPU-minutes (281.4 user, 1.6 system, the `times` line that `.ci/run` prints). The budget is at most 240 CPU-minutes in all, so that a machine of 2 cores still finishes inside CI's 120 minutes, and milestones 3 and 4 still add the ripple, duty, noise and flow benches.
