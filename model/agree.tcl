@@ -37,9 +37,10 @@
 #    deck stops at the end of the 122nd input rise at tt and ss alike
 #    (docs/failures/agree_window_timestep.md), and the turn alone ends by
 #    rise 110 at every corner (8 + 77 at tt and ss, 8 + 101 at ff). The 8
-#    cycles before the step cost no length: the limit cycle's phase is set
-#    from reset, so the turn comes at the same input cycle from reset with
-#    them or without them; they put the transistor deck's start-up from 0 V
+#    cycles before the step cost little length: the limit cycle's phase is
+#    set from reset (its leg starts at the preset code, and the first
+#    cycles' detector input lies some 10 ps early of its offset at tt), so without them the turn would come at
+#    about the same input cycle from reset (not run); they put the transistor deck's start-up from 0 V
 #    (uic: the detector's input x 1.0 to 2.4 ps off the model's in the
 #    first three cycles at tt, within 0.6 ps from the fourth) and the first
 #    logic clock's update (input cycle 4) before the step, as the model,

@@ -1822,9 +1822,12 @@ with the transistors on the loop's response to a +2% input period step at
   ss, 8 + 173 at ff) was built and run at tt and ss, and the whole-dll deck
   stopped at the end of the 122nd input rise at both (docs/failures/
   agree_window_timestep.md), so the bench holds the turn alone until that
-  stop is understood. The 8 cycles before the step cost no length: the
-  limit cycle's phase is set from reset, so the turn comes at the same
-  input cycle from reset with or without them; they put the transistor
+  stop is understood. The 8 cycles before the step cost little length:
+  the limit cycle's phase is set from reset (its leg starts at the preset
+  code, and the first cycles' detector input lies some 10 ps early of its
+  offset at tt), so without them the
+  turn would come at about the same input cycle from reset (not run); they
+  put the transistor
   deck's start-up from 0 V (uic) and the first logic clock's update (input
   cycle 4) before the step, where the model has no start-up (in the run of
   commit 2e37cbb at tt the detector's input x came 1.0 to 2.4 ps off the
