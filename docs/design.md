@@ -1624,7 +1624,8 @@ the strobe's multiplexer happens in these runs.
 
 Both benches end in transistor runs of the whole dll (circuits/dll.sp with
 the logic through d_cosim, one thread each): the loop bench two, side by
-side, of 63 and 51 input cycles at 4 GHz, the agree bench one of 8 + 40.
+side, of 63 and 51 input cycles at 4 GHz, the agree bench one of 8 + 40
+(8 + 77 at tt and ss and 8 + 101 at ff since its window holds the turn).
 Their cost is the device evaluation: 7315 equations, about 3.8 Newton
 iterations a time point at 2 ps steps, 90% of the time in the matrix load
 (the kit's BSIM-CMG through OSDI), about 17 to 25 s of wall of one thread
