@@ -1915,22 +1915,25 @@ With the window that holds the turn at the new level (`tclsh
 model/model_bench.tcl agree C DIR` on commit 2ab46b9's tree, 8 + 77 cycles,
 1-minute load 1 to 7 on the 8 cores with other runs beside them):
 
-| figure | tt_0p70V_25C | ss_0p665V_105C | row |
-|---|---|---|---|
-| trajectory_err_pct | 28.57 | 28.57 | at most 20 |
-| placement_err_pct | 4.75 | 11.21 | at most 20 |
-| settled placement, model / transistors, ps (T/4 = 63.75) | 57.53 / 54.92 | 55.61 / 50.00 | |
-| the period path's top and its cycle after the step, model / transistors | 46 at 60 / 47 at 68 | 28 at 60 / 29 at 68 | |
-| transistor run: cycles, CPU s (a cycle) | 85, 1069 (12.6) | 85, 1019 (12.0) | |
-| whole bench: CPU s, wall s | 1206, 1211 | 1188, 1193 | |
+| figure | tt_0p70V_25C | ss_0p665V_105C | ff_0p735V_m20C | row |
+|---|---|---|---|---|
+| trajectory_err_pct | 28.57 | 28.57 | 20.00 | at most 20 |
+| placement_err_pct | 4.75 | 11.21 | 3.23 | at most 20 |
+| settled placement, model / transistors, ps (T/4 = 63.75) | 57.53 / 54.92 | 55.61 / 50.00 | 53.39 / 51.72 | |
+| the period path's top and its cycle after the step, model / transistors | 46 at 60 / 47 at 68 | 28 at 60 / 29 at 68 | 54 at 84 / 55 at 92 | |
+| transistor run: cycles, CPU s (a cycle) | 85, 1069 (12.6) | 85, 1019 (12.0) | 109, 1260 (11.6) | |
+| whole bench: CPU s, wall s | 1206, 1211 | 1188, 1193 | 1499, 1501 | |
+
+At tt `signoff sim signoff/loquart.toml agree --corner tt_0p70V_25C` on
+the same tree gave the same 28.57 and 4.75% (the bench 1172 s of CPU, the
+transistor run 936 s, 11.0 s a cycle, at a lower load).
 
 The trajectories are the same code for code for 60 cycles after the step;
 then the model turns at its top and the transistors go a code higher and
 turn a logic clock later: 2 codes apart against the transistors' excursion
-of 7. Before, at tt on commit 2e37cbb (8 + 40 cycles, no turn in the
-window): 0.00 and 4.74%, the transistor run 531 s of CPU (11.1 s a cycle),
-the whole bench 688 s of CPU and 698 s of wall. ff_0p735V_m20C was not run
-on this window.
+of 7 (10 at ff). Before, at tt on commit 2e37cbb (8 + 40 cycles, no turn
+in the window): 0.00 and 4.74%, the transistor run 531 s of CPU (11.1 s a
+cycle), the whole bench 688 s of CPU and 698 s of wall.
 
 ## Logic timing estimate
 

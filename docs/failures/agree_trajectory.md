@@ -15,3 +15,4 @@
 - Met since: on commit 9cdf02b at tt_0p70V_25C (`signoff sim signoff/loquart.toml agree --corner tt_0p70V_25C`, 8 + 40 cycles) trajectory_err_pct 0.00% and placement_err_pct 4.74%, and in the sign-off run of commit cc1dc86 (`.ci/run` on a clean clone, empty HOME) 0.00% at tt_0p70V_25C, ss_0p665V_105C and ff_0p735V_m20C, placement_err_pct 4.74 / 11.20 / 3.03%. The same decisions are reached at every corner on that tree; the analysis above still holds (the same decisions need the model within about 0.2 ps of the detector's margin), so a later change of a block of the period path can move the row again. The row left signoff/pending with that run.
 - Not met after all: the window ended before the turn. On commit 509acca's tree the 8 + 40 cycles read 0.00% at every corner because the period path never turned in them: after the step its code climbs one code a logic clock along a leg of its limit cycle, a triangle of five codes and 80 input cycles (in the model at tt_0p70V_25C 40 up to 46, the top at cycle 60 after the step, down to 41 at 100, up to 46 at 140; ss_0p665V_105C 22 up to 28 and the same cycles; ff_0p735V_m20C 45 up to 54, the top at 84, down to 49 at 124, up at 164; `tclsh model/model_bench.tcl agree C DIR` with the model's window lengthened, commit 509acca's blocks), and 40 cycles read one leg of it: the same ramp in both runs. The ramp is the limit cycle, not the step (before the step register 10 reads 40 and 45 at tt).
 - The window now holds the turn at the new level (model/agree.tcl: the model runs first, mfig::turn_window finds its turn, the transistor run's window is the turn's cycle + 1 + 16, and the bench fails when the transistors show no turn in it). A window of one whole limit cycle as well (8 + 149 cycles at tt and ss) was built and run at both corners: the transistor deck stopped at the end of the 122nd input rise at both (docs/failures/agree_window_timestep.md), and over the 113 cycles after the step that it ran the transistors turned at cycle 68, a logic clock after the model and a code above it (tt 47 against 46, ss 29 against 28), so that the two trajectories stood 2 codes apart from cycle 60 to 99 at both corners; at ss the transistors turned up again at cycle 108 from 24, a logic clock after the model's bottom and a code above it (23), and at tt they were still going down at cycle 112 (41 from cycle 108), where the model had turned up from 41 at cycle 100 and stood at 43: 28.57% over those 113 cycles at both corners, 2 codes against a transistor excursion of 7 (read from the two runs' waves, commit 09323f2's tree, against the model's codes of a run of the same bench and blocks at each corner).
+- On the turn's window (8 + 77 cycles at tt and ss, 8 + 101 at ff; `tclsh model/model_bench.tcl agree C DIR` on commit 2ab46b9's tree, and `signoff sim signoff/loquart.toml agree --corner tt_0p70V_25C` at tt with the same figures): trajectory_err_pct 28.57% at tt and ss, 20.00% at ff, placement_err_pct 4.75 / 11.21 / 3.23%. At every corner the two trajectories are the same up to the model's top (cycle 60, 60 and 84 after the step); the transistors then go a code higher and turn a logic clock later (47, 29 and 55 at cycle 68, 68 and 92): one update decided differently at the top, as in attempts 1 to 5, 2 codes against transistor excursions of 7, 7 and 10. The row is back on signoff/pending with these figures; the analysis above (the same decisions need the model's detector input within about 0.2 ps, against a cycle-to-cycle spread of about 0.8 ps in the transistors' own) stands.
