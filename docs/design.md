@@ -1808,7 +1808,8 @@ the strobe's multiplexer happens in these runs.
 Both benches end in transistor runs of the whole dll (circuits/dll.sp with
 the logic through d_cosim, one thread each): the loop bench two, side by
 side, of 63 and 35 input cycles at 4 GHz (51 before the step run's preset
-filled the synchroniser, below), the agree bench one of 8 + 40.
+filled the synchroniser, below), the agree bench one of 8 + 40 (8 + 77 at
+tt and ss and 8 + 101 at ff since its window holds the turn).
 Their cost is the device evaluation: 7315 equations, about 3.8 Newton
 iterations a time point at 2 ps steps, 90% of the time in the matrix load
 (the kit's BSIM-CMG through OSDI), about 17 to 25 s of wall of one thread
@@ -2028,23 +2029,34 @@ with the transistors on the loop's response to a +2% input period step at
   to 46; at ss_0p665V_105C from 22 up to 28, down to 23, up to 28; at
   ff_0p735V_m20C from 45 up to 54, down to 49, up to 54); before the step
   at tt register 10 reads 40 and 45, the same triangle a code lower. A
-  window that ends
-  before the path's top reads one leg of a ramp: the former 8 + 40 cycles
-  read 0.00% at every corner and held no turn. The window now holds the
-  turn at the new level and one limit cycle there. The model runs first,
-  320 cycles after the step; mfig::limit_cycle takes in its codes from the
-  step the first turn of the step's sense (a top, for a longer period;
-  a bottom before it, the old level's, is passed over), the next turn (a
-  bottom) and the next (a top: the limit cycle closed, at cycle k_end), and
-  the bench fails when there is none. The transistor run's window after
-  the step is k_end + 1 + 8 cycles (one logic clock of margin), 149 at tt
-  and ss and 173 at ff on commit 509acca's blocks; the model's figures are
-  read over the same cycles of its run, and the transistors' codes must
-  show a turn of the step's sense inside their window (mfig::first_turn),
-  else the bench fails. The 8 cycles before the step stay: the transistor
-  deck starts from 0 V with uic, and they put its start-up and the first
-  logic clock's update (input cycle 4) before the step, where the model has
-  no start-up. The model runs with the track preset logic; the
+  window that ends before the path's top reads one leg of a ramp: the
+  former 8 + 40 cycles read 0.00% at every corner and held no turn. The
+  window now holds the turn at the new level. The model runs first, 320
+  cycles after the step; mfig::turn_window takes in its codes from the step
+  the first turn of the step's sense (a top, for a longer period; a bottom
+  before it, the old level's, is passed over) and, when agree_nturns is
+  above 0, that many turns after it (2: one whole limit cycle, a bottom and
+  the next top); the bench fails when there is no turn. The transistor
+  run's window after the step is k_end + 1 + 16 cycles (two logic clocks of
+  margin), with agree_nturns = 0 77 cycles at tt and ss and 101 at ff on
+  commit 509acca's blocks; the model's figures are read over the same
+  cycles of its run, and the transistors' codes must show a turn of the
+  step's sense inside their window (mfig::first_turn), else the bench
+  fails. One whole limit cycle (agree_nturns = 2: 8 + 149 cycles at tt and
+  ss, 8 + 173 at ff) was built and run at tt and ss, and the whole-dll deck
+  stopped at the end of the 122nd input rise at both (docs/failures/
+  agree_window_timestep.md), so the bench holds the turn alone until that
+  stop is understood. The 8 cycles before the step cost little length:
+  the limit cycle's phase is set from reset (its leg starts at the preset
+  code, and the first cycles' detector input lies some 10 ps early of its
+  offset at tt), so without them the
+  turn would come at about the same input cycle from reset (not run); they
+  put the transistor
+  deck's start-up from 0 V (uic) and the first logic clock's update (input
+  cycle 4) before the step, where the model has no start-up (in the run of
+  commit 2e37cbb at tt the detector's input x came 1.0 to 2.4 ps off the
+  model's in the first three cycles, within 0.6 ps from the fourth). The
+  model runs with the track preset logic; the
   transistor deck (model/decks/agree_loop.sp) is circuits/dll.sp whole, with
   the same logic build, 15 ps input edges through 50 ohm, at 2 ps time steps.
 - trajectory_err_pct: A(k), the period path's code in fine codes
@@ -2121,6 +2133,30 @@ differently, one to two codes (docs/failures/agree_trajectory.md, with what
 model accuracy the same decisions need). The
 transistors place the strobe 1 to 2 ps after T/4 from the model's codes,
 the model 3 to 7 ps before it: the model's strobe path is 5 to 7 ps short.
+
+With the window that holds the turn at the new level (`tclsh
+model/model_bench.tcl agree C DIR` on commit 2ab46b9's tree, 8 + 77 cycles,
+1-minute load 1 to 7 on the 8 cores with other runs beside them):
+
+| figure | tt_0p70V_25C | ss_0p665V_105C | ff_0p735V_m20C | row |
+|---|---|---|---|---|
+| trajectory_err_pct | 28.57 | 28.57 | 20.00 | at most 20 |
+| placement_err_pct | 4.75 | 11.21 | 3.23 | at most 20 |
+| settled placement, model / transistors, ps (T/4 = 63.75) | 57.53 / 54.92 | 55.61 / 50.00 | 53.39 / 51.72 | |
+| the period path's top and its cycle after the step, model / transistors | 46 at 60 / 47 at 68 | 28 at 60 / 29 at 68 | 54 at 84 / 55 at 92 | |
+| transistor run: cycles, CPU s (a cycle) | 85, 1069 (12.6) | 85, 1019 (12.0) | 109, 1260 (11.6) | |
+| whole bench: CPU s, wall s | 1206, 1211 | 1188, 1193 | 1499, 1501 | |
+
+At tt `signoff sim signoff/loquart.toml agree --corner tt_0p70V_25C` on
+the same tree gave the same 28.57 and 4.75% (the bench 1172 s of CPU, the
+transistor run 936 s, 11.0 s a cycle, at a lower load).
+
+The trajectories are the same code for code for 60 cycles after the step;
+then the model turns at its top and the transistors go a code higher and
+turn a logic clock later: 2 codes apart against the transistors' excursion
+of 7 (10 at ff). Before, at tt on commit 2e37cbb (8 + 40 cycles, no turn
+in the window): 0.00 and 4.74%, the transistor run 531 s of CPU (11.1 s a
+cycle), the whole bench 688 s of CPU and 698 s of wall.
 
 ## Logic timing estimate
 
