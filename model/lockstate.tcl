@@ -317,21 +317,25 @@ proc lstate::table_fine_lsb {path} {
 }
 
 # d_start: the coarse code and the window's centre of the insertion
-# preset's search from the model's d (coarse code m1, result bm), CPC c and
+# preset's search from the model's d (coarse code m1, result bm), CPC c,
 # the expected shortfall of the model's B against the transistors' (shift
-# codes): the expected result e = bm - shift; where it lies within 2 codes
-# of an end of the fine range, the same crossing is taken one cell over,
-#   e < 2 and m1 > 0:   m1 - 1, e + c
-#   e > 13 and m1 < 15: m1 + 1, e - c
+# codes) and the bits that the search takes (dbits, 1..4: a window of
+# 2^dbits results, h = 2^(dbits - 1) of them on either side of the
+# crossing): the expected result e = bm - shift; where it lies within h
+# codes of an end of the fine range, the same crossing is taken one cell
+# over, so that the window does not reach a fine end (a coarse retry),
+#   e < h and m1 > 0:        m1 - 1, e + c
+#   e > 15 - h and m1 < 15:  m1 + 1, e - c
 # (at most twice), then e is kept in 0..15. Returns {m1 centre}.
-proc lstate::d_start {m1 bm c shift} {
-    foreach {n v lo hi} [list m1 $m1 0 15 bm $bm 0 15 c $c 2 15] {
+proc lstate::d_start {m1 bm c shift {dbits 2}} {
+    foreach {n v lo hi} [list m1 $m1 0 15 bm $bm 0 15 c $c 2 15 dbits $dbits 1 4] {
         if {![string is integer -strict $v] || $v < $lo || $v > $hi} { error "lstate::d_start: $n '$v' is not an integer in $lo..$hi" }
     }
+    set h [expr {1 << ($dbits - 1)}]
     set e [expr {$bm - $shift}]
     for {set k 0} {$k < 2} {incr k} {
-        if {$e < 2 && $m1 > 0} { incr m1 -1; incr e $c }
-        if {$e > 13 && $m1 < 15} { incr m1; incr e -$c }
+        if {$e < $h && $m1 > 0} { incr m1 -1; incr e $c }
+        if {$e > 15 - $h && $m1 < 15} { incr m1; incr e -$c }
     }
     return [list $m1 [expr {max(0, min(15, $e))}]]
 }

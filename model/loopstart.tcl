@@ -113,8 +113,8 @@
 set loop_f0 4.0e9
 set loop_T0 [expr {1.0 / $loop_f0}]
 set loop_ncold 700
-set loop_dbits 2
-set loop_dshift -1
+set loop_dbits 3
+set loop_dshift 0
 set loop_c0 4
 set loop_nstep 1
 # the multiplexer rule's wait from reset in the step run: none, since its
@@ -232,9 +232,9 @@ source [file join $here lockstate.tcl]
 for {set k 0} {$k < 16} {incr k} { lappend vcd_nodes d_q$k }
 set ls [lock_state $loop_ncold $loop_T0]
 set st [insert_state $ls]
-# the expected crossing; within 2 codes of a fine end, one cell over
-# (lstate::d_start), so that the window does not start at a coarse retry
-lassign [lstate::d_start [dict get $st m1] [dict get $st bm] [dict get $st cpc] $loop_dshift] m1_s centre
+# the expected crossing; within half the window of a fine end, one cell
+# over (lstate::d_start), so that the window does not start at a coarse retry
+lassign [lstate::d_start [dict get $st m1] [dict get $st bm] [dict get $st cpc] $loop_dshift $loop_dbits] m1_s centre
 if {$m1_s != [dict get $st m1]} { note "loop: d starts at m1 $m1_s, a cell from the model's [dict get $st m1], where the expected result [expr {[dict get $st bm] - $loop_dshift}] is [expr {$centre}] codes" }
 dict set st m1 $m1_s
 

@@ -136,6 +136,14 @@ test d-start-6 {DSHIFT -1 (the window one code above the model's B): 12 + 1 = 13
     list [lstate::d_start 4 12 5 -1] [lstate::d_start 4 13 5 -1]
 } -result {{4 13} {5 9}}
 
+test d-start-7 {DBITS 3 (a window of 8, 4 codes on either side): 3 at m1 5, CPC 5, a cell down to 8; 4 kept; 11 kept, 12 a cell up to 7; at DBITS 2 the 3 is kept} -body {
+    list [lstate::d_start 5 3 5 0 3] [lstate::d_start 5 4 5 0 3] [lstate::d_start 5 11 5 0 3] \
+         [lstate::d_start 5 12 5 0 3] [lstate::d_start 5 3 5 0 2]
+} -result {{4 8} {5 4} {5 11} {6 7} {5 3}}
+test d-start-8 {DBITS outside 1..4 fails} -body {
+    lstate::d_start 5 3 5 0 5
+} -returnCodes error -match glob -result {*dbits '5'*}
+
 # ---- the loop bench's step run and its lengths
 proc step_of {args} {
     set s [dict create m1 8 f1 3 m2 10 f2 4 b 0 cpc 3 nt 1 acal 35 acal8 281 xoff -2]
