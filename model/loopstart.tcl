@@ -20,17 +20,20 @@
 #    checked against the model's.
 # 2. The insertion run's logic (make insert-rtl): from reset it runs d on
 #    the transistors' strobe feedback with the strobe parked, searching the
-#    last DBITS = 2 bits of the fine code, a window of four results centred
-#    on the crossing at the model's B less DSHIFT = -1 codes (one code
-#    above it): the loop bench on commit 5b0bea4 found the transistors' B
-#    one code above the model's at tt_0p70V_25C and two above at
-#    ss_0p665V_105C and ff_0p735V_m20C (docs/failures/loop_insert_window.md),
-#    and of a window's four results the two inside it (B - DSHIFT and one
-#    above) are taken at once; a result at an end of the window that is not
-#    0 or 15 starts the whole search (sequencer.sv, TRACK_PRESET 2), eight
-#    logic clocks (64 input cycles) more than the run holds: that run does
-#    not unpark in time and fails, with a note. An expected result within 2
-#    codes of a fine end moves a cell over (lstate::d_start). Then X, the
+#    last DBITS = 3 bits of the fine code, a window of eight results
+#    centred on the crossing at the model's own B (DSHIFT = 0), of which
+#    the six inside it (B - 2 .. B + 3) are taken at once; a result at an
+#    end of the window that is not 0 or 15 starts the whole search
+#    (sequencer.sv, TRACK_PRESET 2), eight logic clocks (64 input cycles)
+#    more than the run holds: that run does not unpark in time and fails,
+#    with a note. Two bits with the window one code above the model's B
+#    (DSHIFT = -1, from the offsets of commit 5b0bea4: the transistors' B
+#    one code above the model's at tt_0p70V_25C, two at ss_0p665V_105C and
+#    ff_0p735V_m20C) took four results, and on the fine line of six loaded
+#    nodes the transistors' result at ff fell to the window's end and the
+#    run ended before the unpark (docs/failures/loop_insert_window.md).
+#    An expected result within half the window (4) of a fine end moves a
+#    cell over (lstate::d_start). Then X, the
 #    unpark in a low phase and TRACK; the follower makes no step in the
 #    run.
 # 3. The step run's logic (make track-rtl, the agree bench's track preset,
@@ -71,7 +74,7 @@
 #        input cycle 35.4 to 35.7 before the logic's registered stage) + 2
 #        (the first strobe rise after it, X's codes landed while parked;
 #        the settled rise came 0.5 to 1.3 cycles after the unpark) + 16 + 1
-#        = 63;
+#        = 79 (63 with DBITS 2);
 #      step run: C0 + 8 (SYNC + NSTEP - 1 + PIPE) (the last step's update,
 #        NSTEP = 1, made one logic clock after it) + 5 + 16 + 2 = 35 (51
 #        with the synchroniser cleared: the run of that form at

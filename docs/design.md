@@ -1543,18 +1543,21 @@ the set path follower (D4) takes its first-lock sum 16 tracking updates
 - The insertion run's logic (make insert-rtl: START_PRESET 3, the
   sequencer's TRACK_PRESET 2): from reset it is in ALIGN at d, the strobe
   parked (strobe_en 0), the detector's data on the strobe feedback
-  (pd_dsel 1), the period path at a's result. d searches only the last two
-  bits of the fine code (DBITS 2 in model/loopstart.tcl), in a window of
-  four results centred on the crossing at the model's B plus one code
-  (DSHIFT = -1): on commit 5b0bea4 the transistors' B lay one code above
-  the model's at tt and two above at ss and ff (the table below), and of
-  the window's four results the two inside it, the model's B + 1 and + 2,
-  are taken at once. A result at an end of the window that is not 0 or 15
-  restarts the whole search at the same coarse code (a retry, 8 logic
-  clocks more than the run holds): a wrong window costs time, never a
-  wrong result, and that run fails with a note (docs/failures/
-  loop_insert_window.md). With DBITS 3 (eight results, six inside) the
-  run was 16 input cycles longer. The frequency check counts as answered
+  (pd_dsel 1), the period path at a's result. d searches only the last three
+  bits of the fine code (DBITS 3 in model/loopstart.tcl), in a window of
+  eight results centred on the crossing at the model's own B (DSHIFT 0),
+  of which the six inside it, B - 2 to B + 3, are taken at once. A result
+  at an end of the window that is not 0 or 15 restarts the whole search
+  at the same coarse code (a retry, 8 logic clocks more than the run
+  holds): a wrong window costs time, never a wrong result, and that run
+  fails with a note (docs/failures/loop_insert_window.md). Two bits in a
+  window one code above the model's B (DSHIFT = -1, from commit 5b0bea4,
+  where the transistors' B lay one code above the model's at tt and two
+  above at ss and ff) held 16 input cycles less; on the fine line of six
+  loaded nodes and the landing cells of the longer phase the transistors'
+  result at ff_0p735V_m20C fell to that window's end and the run ended
+  before the unpark, and at tt_0p70V_25C it lay two codes above the
+  model's (7 against 5). The frequency check counts as answered
   (the model's cold start passed it; the check needs two housekeeping
   cycles, 80 input cycles). Then X from the transistors' B, TRACK,
   strobe_en at the next logic clock and the park gate's opening in a low
@@ -1607,8 +1610,8 @@ the set path follower (D4) takes its first-lock sum 16 tracking updates
   rtl/step_cand.sv), then the 16 cycles of the figures and one more. The
   insertion run: 4 + 8 DBITS (1 + N_VOTE) + 8 to the unpark, 2 to the
   first strobe rise after it (X lands while parked; on commit 5b0bea4 the
-  settled rise came 0.5 to 1.3 cycles after the unpark), 16 + 1: 63
-  cycles. The step run: 4 to its first update, 8 for the registered step,
+  settled rise came 0.5 to 1.3 cycles after the unpark), 16 + 1: 79
+  cycles with DBITS 3 (63 with DBITS 2). The step run: 4 to its first update, 8 for the registered step,
   5 + 16 + 2: 35 cycles (51 with the synchroniser cleared from reset, 16
   for the rule's wait). Before the pipelined logic the runs were 55 and 42
   cycles (a first step run of 34 cycles, with one update of wait counted,
@@ -1807,7 +1810,7 @@ the strobe's multiplexer happens in these runs.
 
 Both benches end in transistor runs of the whole dll (circuits/dll.sp with
 the logic through d_cosim, one thread each): the loop bench two, side by
-side, of 63 and 35 input cycles at 4 GHz (51 before the step run's preset
+side, of 79 and 35 input cycles at 4 GHz (63 with d's two bits, and 51 before the step run's preset
 filled the synchroniser, below), the agree bench one of 8 + 40 (8 + 77 at
 tt and ss and 8 + 101 at ff since its window holds the turn).
 Their cost is the device evaluation: 7315 equations, about 3.8 Newton
