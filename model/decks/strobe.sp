@@ -76,7 +76,12 @@ Cstrobe strobe 0 {10f*cscale}
 * 1.5 ps steps and reltol 3e-3, vntol 1e-5 as the line deck
 * (docs/failures/model_bench_time.md)
 .option method=trap klu reltol=3e-3 vntol=1e-5
-.tran 1.5p {40p+4*tper+100p}
+* the stop: 200 ps after the fourth cycle, so that the last cycle's fall at
+* code 15 reaches fb_out at the slow corner with room (with 100 ps the
+* fault out_drv_weak_pulldown's slower fall left fb_out without a fall
+* crossing at ss_0p665V_105C on the fine line of six loaded nodes:
+* strobe_q fell at 1.644 ns against a stop at 1.74 ns)
+.tran 1.5p {40p+4*tper+200p}
 * measures
 * only the vectors written below are kept (each time point stores no
 * other node; docs/failures/model_bench_time.md)
