@@ -65,41 +65,41 @@ docs/failures/.
 ## Results
 
 <!-- results:begin -->
-Made by `make tables` (scripts/tables.tcl) from the run of `signoff run signoff/loquart.toml` at commit 03d98cb, table of 2026-12-20 13:23 UTC; verdict of that run: SIGNOFF OPEN. Every figure is from the schematic (transistors, no layout) or, where the row says so, the behavioural model; each row's bench is named, and its corner is the Where column.
+Made by `make tables` (scripts/tables.tcl) from the run of `signoff run signoff/loquart.toml` at commit a99add7, table of 2026-12-20 20:01 UTC; verdict of that run: SIGNOFF FAIL. Every figure is from the schematic (transistors, no layout) or, where the row says so, the behavioural model; each row's bench is named, and its corner is the Where column.
 
 | Row | Bench | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| range_low: Input range, low end: 1/(16 tau) of the slowest band, the lowest frequency whose period the 16 cells span in one pass (line bench, transistors) | line | at most 3 | 2.4012 | GHz | ff_0p735V_m20C temp=-20 | 1.311 | 2.4012 | met on the schematic |
-| range_high: Input range, high end: 1/(8 tau) of the fastest band, the highest frequency whose period still spans half the line (line bench, transistors) | line | at least 5 | 5.6965 | GHz | ss_0p665V_105C temp=105 | 5.6965 | 10.131 | met on the schematic |
-| band_overlap: Band overlap: least, over adjacent bands, of the shared frequency span as a share of the slower band's window (line bench, transistors) | line | at least 10 | 75.765 | % | ss_0p665V_105C temp=105 | 75.765 | 79.534 | met on the schematic |
-| fine_covers_cell: Fine range (code 15 less code 0) over one coarse cell, least over bands and both fine lines, each behind its multiplexer (fine bench, transistors) | fine | at least 1 | 1.6824 |  | ss_0p665V_105C temp=-20 | 1.6824 | 2.0582 | met on the schematic |
-| mux_rule: Multiplexer timing rule on a coarse step (the reference paper, Section II-D): the select change must land while the old and the new tap stand at the same level. Least, over bands, both step directions and the shortest input pulse (40% of the band's shortest period, max(8 tau, 200 ps)), of the time from the later of the two taps' edges into that level to the select change at the multiplexer, and from the select change to the earlier of their edges out of it (mux bench, transistors) | mux | at least 0 |  | ps |  |  |  | not measured |
+| range_low: Input range, low end: 1/(16 tau) of the slowest band, the lowest frequency whose period the 16 cells span in one pass (line bench, transistors) | line | at most 3 | 2.4013 | GHz | ff_0p735V_m20C temp=-20 | 1.311 | 2.4013 | met on the schematic |
+| range_high: Input range, high end: 1/(8 tau) of the fastest band, the highest frequency whose period still spans half the line (line bench, transistors) | line | at least 5 | 5.6966 | GHz | ss_0p665V_105C temp=105 | 5.6966 | 10.131 | met on the schematic |
+| band_overlap: Band overlap: least, over adjacent bands, of the shared frequency span as a share of the slower band's window (line bench, transistors) | line | at least 10 | 75.765 | % | ss_0p665V_105C temp=105 | 75.765 | 79.538 | met on the schematic |
+| fine_covers_cell: Fine range (code 15 less code 0) over one coarse cell, least over bands and both fine lines, each behind its multiplexer (fine bench, transistors) | fine | at least 1 |  |  |  |  |  | not measured |
+| mux_rule: Multiplexer timing rule on a coarse step (the reference paper, Section II-D): the select change must land while the old and the new tap stand at the same level. Least, over bands, both step directions and the shortest input pulse (40% of the band's shortest period, max(8 tau, 200 ps)), of the time from the later of the two taps' edges into that level to the select change at the multiplexer, and from the select change to the earlier of their edges out of it (mux bench, transistors) | mux | at least 0 | 12.89 | ps | ss_0p665V_105C temp=105 | 12.89 | 21.126 | met on the schematic |
 | lock_tt: The transistor loop, from preset codes one fine step short of an overflow and a phase error, reaches and holds lock at 4 GHz: 1 when the strobe phase stays within one fine step of its mean over the last 16 cycles | loop | at least 1 | 1 |  | tt_0p70V_25C | 1 | 1 | met on the schematic |
 | lock_corners: As lock_tt, at every corner | loop | at least 1 | 1 |  | tt_0p70V_25C | 1 | 1 | met on the schematic |
-| placement: Quarter-cycle placement error after calibration at 4 GHz: largest \|t(strobe rise) - t(input rise) - T/4\| modulo T over the last 16 cycles, pins of the IP (transistors) | loop | at most 6 | 3.015 | ps | ss_0p665V_105C | 1.733 | 3.015 | met on the schematic |
-| runts_transistors: Shortest output pulse, high or low, as a share of the period, over the whole run with its code steps and the coarse step on fine overflow (transistors) | loop | at least 45 | 47.11 | % | ff_0p735V_m20C | 47.11 | 47.64 | met on the schematic |
+| placement: Quarter-cycle placement error after calibration at 4 GHz: largest \|t(strobe rise) - t(input rise) - T/4\| modulo T over the last 16 cycles, pins of the IP (transistors) | loop | at most 6 | 1.08 | ps | ss_0p665V_105C | 0.326 | 1.08 | met on the schematic |
+| runts_transistors: Shortest output pulse, high or low, as a share of the period, over the whole run with its code steps and the coarse step on fine overflow (transistors) | loop | at least 45 | 47.9 | % | ss_0p665V_105C | 47.9 | 48.41 | met on the schematic |
 | edges_transistors: Extra or missing strobe edges against input edges over the whole run (transistors) | loop | at most 0 | 0 |  | tt_0p70V_25C | 0 | 0 | met on the schematic |
-| power: Power of the IP less its output driver, locked at 4 GHz, average over the last 16 cycles (transistors) | loop | at most 2 | 0.4211 | mW | tt_0p70V_25C | 0.4211 | 0.4211 | met on the schematic |
-| power_stretch: Stretch: power as above at most 1.2 mW | loop | at most 1.2 | 0.4211 | mW | tt_0p70V_25C | 0.4211 | 0.4211 | met on the schematic (stretch) |
+| power: Power of the IP less its output driver, locked at 4 GHz, average over the last 16 cycles (transistors) | loop | at most 2 | 0.4815 | mW | tt_0p70V_25C | 0.4815 | 0.4815 | met on the schematic |
+| power_stretch: Stretch: power as above at most 1.2 mW | loop | at most 1.2 | 0.4815 | mW | tt_0p70V_25C | 0.4815 | 0.4815 | met on the schematic (stretch) |
 | supply_jitter: Strobe jitter peak to peak with 10 mV peak-to-peak, 250 MHz ripple on vdd and vddo together, locked at 4 GHz, over at least two ripple periods (transistors) | ripple | at most 6 |  | ps |  |  |  | not measured |
 | duty_low: Output duty, least, for input duty 40 to 60% at 4 GHz after period calibration and without trim, worst of nominal and 20 fixed mismatch seeds (sigma 15 mV on every transistor): line with both multiplexer paths and the SR latch (duty bench, transistors) | duty | at least 47 |  | % |  |  |  | not measured |
 | duty_high: Output duty, greatest, as duty_low | duty | at most 53 |  | % |  |  |  | not measured |
 | duty_corners_low: Output duty, least, as duty_low without mismatch, at every corner | duty | at least 47 |  | % |  |  |  | not measured |
 | duty_corners_high: Output duty, greatest, as duty_high without mismatch, at every corner | duty | at most 53 |  | % |  |  |  | not measured |
-| fine_covers_cell_wire2x: As fine_covers_cell, with every wire load doubled | fine | at least 1 | 1.3523 |  | ss_0p665V_105C temp=-20 wire_scale=2 | 1.3523 | 1.7735 | met on the schematic |
+| fine_covers_cell_wire2x: As fine_covers_cell, with every wire load doubled | fine | at least 1 |  |  |  |  |  | not measured |
 | mux_rule_wire2x: As mux_rule, with every wire load doubled | mux | at least 0 |  | ps |  |  |  | not measured |
 | duty_low_wire2x: As duty_low, with every wire load doubled | duty | at least 47 |  | % |  |  |  | not measured |
 | duty_high_wire2x: As duty_high, with every wire load doubled | duty | at most 53 |  | % |  |  |  | not measured |
 | divider: TSPC divide-by-8: output periods that are not eight input periods, driven by the receiver at 3.0 and 5.0 GHz (div bench, transistors) | div | at most 0 | 0 |  | tt_0p70V_25C | 0 | 0 | met on the schematic |
-| lock_time: Lock time from reference valid, in forwarded cycles, worst of 3.0, 4.0 and 5.0 GHz (model) | model | at most 512 | 444 |  | tt_0p70V_25C | 444 | 444 | met on the schematic |
-| lor_flag: Loss of reference flagged within this many 100 MHz housekeeping cycles after the last input edge (model) | model | at most 4 | 3 |  | tt_0p70V_25C | 3 | 3 | met on the schematic |
-| lor_parked: 1 when the strobe is parked low from the flag on, with no runt on the way (model) | model | at least 1 | 1 |  | tt_0p70V_25C | 1 | 1 | met on the schematic |
-| relock: Relock from kept codes after the reference returns, in forwarded cycles (model) | model | at most 128 | 72 |  | tt_0p70V_25C | 72 | 72 | met on the schematic |
-| runts_model: Shortest output pulse as a share of the period during start, band change and stop (model) | model | at least 45 | 48.77 | % | tt_0p70V_25C | 48.77 | 48.95 | met on the schematic |
-| edges_model: Extra or missing strobe edges during start, band change and stop (model) | model | at most 0 | 0 |  | tt_0p70V_25C | 0 | 0 | met on the schematic |
-| below_range: A 2.0 GHz input, below range, makes calibration fail and raises the flag, with the strobe parked low (model) | model | at least 1 | 1 |  | tt_0p70V_25C | 1 | 1 | met on the schematic |
-| agree_trajectory: Model against transistors after a 2% input period step at 4 GHz: largest difference of the fine-code trajectories, as a share of the transistor loop's code excursion | agree | at most 20 | 0 | % | tt_0p70V_25C | 0 | 0 | met on the schematic |
-| agree_placement: Model against transistors after the same step: difference of the settled strobe placements, as a share of the transistor loop's | agree | at most 20 | 11.2 | % | ss_0p665V_105C | 3.03 | 11.2 | met on the schematic |
+| lock_time: Lock time from reference valid, in forwarded cycles, worst of 3.0, 4.0 and 5.0 GHz (model) | model | at most 512 | 500 |  | tt_0p70V_25C | 444 | 500 | met in the model |
+| lor_flag: Loss of reference flagged within this many 100 MHz housekeeping cycles after the last input edge (model) | model | at most 4 | 3 |  | tt_0p70V_25C | 3 | 3 | met in the model |
+| lor_parked: 1 when the strobe is parked low from the flag on, with no runt on the way (model) | model | at least 1 | 1 |  | tt_0p70V_25C | 1 | 1 | met in the model |
+| relock: Relock from kept codes after the reference returns, in forwarded cycles (model) | model | at most 128 | 72 |  | tt_0p70V_25C | 72 | 72 | met in the model |
+| runts_model: Shortest output pulse as a share of the period during start, band change and stop (model) | model | at least 45 | 47.38 | % | ss_0p665V_105C | 47.38 | 48.85 | met in the model |
+| edges_model: Extra or missing strobe edges during start, band change and stop (model) | model | at most 0 | 0 |  | tt_0p70V_25C | 0 | 0 | met in the model |
+| below_range: A 2.0 GHz input, below range, makes calibration fail and raises the flag, with the strobe parked low (model) | model | at least 1 | 1 |  | tt_0p70V_25C | 1 | 1 | met in the model |
+| agree_trajectory: Model against transistors after a 2% input period step at 4 GHz: largest difference of the fine-code trajectories, as a share of the transistor loop's code excursion | agree | at most 20 | 28.57 | % | tt_0p70V_25C | 0 | 28.57 | missed on the schematic |
+| agree_placement: Model against transistors after the same step: difference of the settled strobe placements, as a share of the transistor loop's | agree | at most 20 | 9.53 | % | ss_0p665V_105C | 4.85 | 9.53 | met on the schematic |
 | random_jitter: Stretch: estimated added random jitter, rms, from .noise on the line and multiplexer at the bias points of the cycle; an estimate, not a simulated jitter | noise | at most 0.4 |  | ps |  |  |  | not measured (stretch) |
 | logic_bench: Self-checking bench of the logic closing its loops around the model: failed checks | logic | at most 0 | 0 |  | tt_0p70V_25C | 0 | 0 | met |
 | logic_cases: Cases that the logic bench ran, among them lock at 3.0, 4.0 and 5.0 GHz, calibration that cannot succeed (input below range), loss of reference with relock, and a coarse step on fine overflow | logic | at least 6 | 98 |  | tt_0p70V_25C | 98 | 98 | met |
@@ -112,15 +112,17 @@ Made by `make tables` (scripts/tables.tcl) from the run of `signoff run signoff/
 
 Rows not met in that run, each with its reason:
 
-- mux_rule (not measured): mux bench, sign-off run of commit cc1dc86 (`.ci/run` on a clean clone, empty HOME): rule margins 8.473 / 7.279 ps at tt_0p70V_25C -20 / 105 C, -2.424 / -4.295 ps at ss_0p665V_105C, 9.423 / 8.641 ps at ff_0p735V_m20C (the run of commit 453098b: 8.630 / 7.277, -2.472 / -4.270, 9.435 / 8.670 ps); only ff -20 C has no runt (6, 7, 5, 4 and 1 runts in the others), every other run fails the bench's runt check on the steps down across a section boundary (docs/failures/mux_section_handover.md, three attempts recorded); the third, section enables (commit 7728cdb: no runt anywhere, margins 5.455 / 3.935, -6.352 / -8.321, 12.305 / 11.960 ps), was taken out because with it the land deck's select step never landed at tt (docs/failures/mux_section_enable_landing.md); at ss the landing is past the step-down window in the short-period bands (docs/failures/mux_rule_landing_late.md) (signoff/pending)
+- fine_covers_cell (not measured): fine bench on the fine line of six loaded nodes, sign-off run of commit a99add7 (`.ci/run` on a clean clone, empty HOME): cover met in every run, least 1.7967 (ss_0p665V_105C -20 C, band 7; 1.8520 at ss 105 C, 1.9813 / 2.0195 at tt -20 / 105 C, 2.1747 / 2.1982 at ff), but the run at ss_0p665V_105C, 105 C fails the bench's short-pulse check (row fine_pulse_delay), so the row has no value there (signoff/pending)
 - supply_jitter (not measured): the ripple bench (250 MHz, 10 mV ripple on vdd and vddo, locked loop) is not built yet (signoff/pending)
 - duty_low (not measured): the duty bench (line, both multiplexer paths, SR latch, 20 mismatch seeds) is not built yet (signoff/pending)
 - duty_high (not measured): the duty bench is not built yet (signoff/pending)
 - duty_corners_low (not measured): the duty bench is not built yet (signoff/pending)
 - duty_corners_high (not measured): the duty bench is not built yet (signoff/pending)
-- mux_rule_wire2x (not measured): as mux_rule, with doubled wire, sign-off run of commit cc1dc86: margins 2.157 / -0.764 ps at tt -20 / 105 C, -15.211 / -17.421 ps at ss, 8.765 / 7.543 ps at ff, and runts in every run (7, 5, 5, 5, 4 and 4: steps down across the section boundary); with the section enables of commit 7728cdb, taken out again (docs/failures/mux_section_enable_landing.md), -1.016 / -4.036, -19.107 / -21.413, 11.290 / 8.074 ps and no runt (signoff/pending)
+- fine_covers_cell_wire2x (not measured): as fine_covers_cell with doubled wire, the same run: cover least 1.4790 (ss -20 C, band 7; 1.5261 at ss 105 C, 1.6706 / 1.7064 at tt, 1.8962 / 1.9178 at ff), but the run at ss_0p665V_105C, 105 C fails the short-pulse check (fine_pulse_delay) (signoff/pending)
+- mux_rule_wire2x (not measured): mux bench with doubled wire and the fourth attempt, landing on the input's longer phase (lph; boundaries 11|12, 7|8 and 3|4, 40% and 60% duty, band bits through logic_drv_heavy, fine outputs on pd_sel; `signoff sim signoff/loquart.toml mux --corner C --at temp=T` on commit a7f0386): tt_0p70V_25C -20 C 20.538 ps (band 7, up); tt_0p70V_25C 105 C 18.973 ps (band 0, down); ss_0p665V_105C -20 C 5.243 ps (band 0, down); ss_0p665V_105C 105 C 20.094 ps (band 0, down), 2 runts; ff_0p735V_m20C -20 C 17.604 ps (band 7, up); ff_0p735V_m20C 105 C 17.641 ps (band 7, up); before it (commit cc1dc86): 2.157 / -0.764 ps at tt -20 / 105 C, -15.211 / -17.421 ps at ss, 8.765 / 7.543 ps at ff, runts in every run; with nfin 4 (commit 45943bb) 1.709 ps at ss 105 C and -9.135 ps at ss -20 C; the runts are at the fine outputs, not the multiplexers': in band 0 at ss_0p665V_105C 105 C the 90 ps input pulse is 61.5 ps high at t12 and 37.5 ps at multiplexer A's output, and both fine lines lose it (the fine line's short-pulse loss), so signoff takes no value from that run; the logic does not drive lph yet (row mux_landing_phase), so the dll still lands on the rise (signoff/pending)
 - duty_low_wire2x (not measured): the duty bench is not built yet; its doubled-wire run with it (signoff/pending)
 - duty_high_wire2x (not measured): the duty bench is not built yet; its doubled-wire run with it (signoff/pending)
+- agree_trajectory (missed on the schematic): agree bench with the window that holds the period path's turn at its new level (model/agree.tcl, 8 + 77 cycles), sign-off run of commit a99add7 (`.ci/run` on a clean clone, empty HOME): trajectory_err_pct 28.57% at tt_0p70V_25C and ff_0p735V_m20C, 0.00% at ss_0p665V_105C, placement_err_pct 4.85, 9.53 and 5.20%; `tclsh model/model_bench.tcl agree C DIR` on commit 2ab46b9's tree (before the fine line of six loaded nodes and the landing cells of the longer phase): trajectory_err_pct 28.57% at tt_0p70V_25C and ss_0p665V_105C, 20.00% at ff_0p735V_m20C (8 + 101 cycles; placement_err_pct 4.75, 11.21 and 3.23%; at tt `signoff sim signoff/loquart.toml agree --corner tt_0p70V_25C` on the same tree gave the same 28.57 and 4.75%); the two trajectories are the same code for code up to the model's top (cycle 60 after the step at tt and ss, 84 at ff), then the model turns (46 at tt, 28 at ss, 54 at ff) and the transistors go a code higher and turn a logic clock later, 2 codes apart against a transistor excursion of 7 (tt, ss) and 10 (ff); the 8 + 40 cycles that read 0.00% held no turn; a window of one whole limit cycle (8 + 149 cycles) stops at the 122nd input rise at tt and ss (docs/failures/agree_window_timestep.md); the same decisions need the model's detector input within about 0.2 ps, against a cycle-to-cycle spread of about 0.8 ps in the transistors' own (docs/failures/agree_trajectory.md) (signoff/pending)
 - random_jitter (not measured (stretch)): a stretch row, printed and gating nothing; its bench (noise) is on signoff/pending
 - setup_slow (not measured): the logic's flow script is not on main (bench_flow) (signoff/pending)
 - hold_slow (not measured): the logic's flow script is not on main (bench_flow) (signoff/pending)
@@ -129,12 +131,15 @@ Rows not met in that run, each with its reason:
 - routed (not measured): the logic's flow script is not on main (bench_flow) (signoff/pending)
 <!-- results:end -->
 
-That run was `.ci/run` on a clean clone of commit 03d98cb with an empty
-HOME, on 8 cores: green (SIGNOFF OPEN), 72.4 minutes of wall and 327.3
-CPU-minutes (the same benches on commit cc1dc86: 57.8 minutes and 283.0),
-over CI's budget of 240 CPU-minutes; the loop and agree
-benches' transistor runs took 187 of them (signoff/pending, row
-ci_cpu_budget; docs/failures/ci_cpu_budget.md).
+That run was `.ci/run` on a clean clone of commit a99add7 with an empty
+HOME, on 8 cores with nothing else on the machine: 62 minutes of wall, every
+bench whole, the spec check OPEN (22 of 38 rows met, every miss on
+signoff/pending), and SIGNOFF FAIL at the faults check, where the fault
+out_drv_weak_pulldown left the model bench's strobe deck without fb_out's
+fall at ss_0p665V_105C; the deck's stop was moved 100 ps later after it
+(model/decks/strobe.sp) and that fault's run checked again, not the whole
+configuration. The run's CPU is over CI's budget of 240 CPU-minutes, about
+280 (signoff/pending, row ci_cpu_budget; docs/failures/ci_cpu_budget.md).
 
 ## Sign-off
 
@@ -156,9 +161,13 @@ $PDK_ROOT.
 
     make loop     # the loop bench at typical: the model's calibration at the
                   # corner, then the whole dll in transistors at 4 GHz (the
-                  # insertion alignment, X, the unpark and tracking, 63
-                  # cycles, and a coarse step run, 51); prints its figures,
+                  # insertion alignment, X, the unpark and tracking, 79
+                  # cycles, and a coarse step run, 35); prints its figures,
                   # writes docs/plots/lock_tt.png
+    make lock-plots RUN_DIR=... RUN_LABEL=...
+                  # the lock transient of every corner (docs/plots/lock_tt,
+                  # lock_ss and lock_ff.png, drawn from the sign-off run of
+                  # commit a99add7) from a whole sign-off run's loop bench
     make test     # the tests, as above
 
 Other targets: `make model` (the behavioural model bench at typical in bare
@@ -192,9 +201,15 @@ run). Only the targets that draw a plot install gnuplot.
 Everything open is on signoff/pending, which CI prints, each with its reason
 and best figure (lock and placement are met at every corner, and the
 insertion measurement's circuits, the park gate, the detector's selects and
-the strobe feedback path, are in the dll): the multiplexer timing rule at
-the slow corner and with doubled wires; the agree bench's trajectory row (the model's and the
-transistors' bang-bang trajectories part by a code); the duty, ripple, noise
-and flow benches; the cell benches' run time against their aim; the
-planted faults of the later milestones. Milestone 4's third tap multiplexer
+the strobe feedback path, are in the dll): the multiplexer timing rule with
+doubled wires (runts at the fine outputs at the slow corner, 105 C); the
+landing on the input's longer phase, built in the multiplexer and the fine
+landing and run in the mux bench, which the logic does not drive yet (the
+dll ties it to the rise landing); the fine line's rising edge at the
+shortest pulses at the slow corner, 105 C, a third of an LSB from its 50%
+delay, and so the fine coverage rows there; the agree bench's trajectory
+row (the model's and the transistors' bang-bang trajectories part by a code
+after the turn); the duty, ripple, noise and flow benches; the CPU budget;
+the cell benches' run time against their aim; the planted faults of the
+later milestones. Milestone 4's third tap multiplexer
 for the detector (decision D4, docs/design.md) is decided and not built.
