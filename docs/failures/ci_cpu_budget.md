@@ -18,5 +18,5 @@ The note as first written, for the record: its whole-run CPU-minutes are those o
   3. the tree of this run: simulator options studied deck by deck against the figures (docs/failures/loop_deck_sim_options.md, docs/failures/mux_bench_run_time.md, docs/failures/cell_bench_time.md, docs/failures/model_bench_time.md), the whole-dll decks started with uic in place of an operating point that the transient never started from (docs/failures/loop_deck_optran_unused.md), the line deck's flops built as far as their pins reach, the pd sweep of 16 cycles, the fine bench's latch as its input gates. CI went from 329.5 CPU-minutes (commit ac20e13) to 283.0 with every bench run whole (the run of commit f8c76d6, 270.7, had three benches stop early).
 - Cause: in every deck the time steps sit at the deck's largest step (2 ps for the loop, agree, mux and fine decks, 1.5 and 3 ps for the model's line deck and the line bench), so the error control never shortens them; Newton takes 3.6 to 4 iterations a point whatever the tolerance (looser tolerances took 1 to 9% of them away); 90% of the time is the kit's BSIM-CMG evaluation; a longer step moved edges by 0.3 to 0.9 ps and changed decisions. The cost is time points times devices, and the whole dll in transistors costs 15 to 25 s of one thread a 4 GHz cycle here: the 486 transistor-loop cycles of the loop and agree benches (3 x (63 + 51 + 48)) are two thirds of the run.
 - What is left open: fewer simulated transistor cycles. The step run's coarse step comes at input cycle 28, after the multiplexer rule's wait from reset (the period encoder's two synchroniser flops hold a word of zeros until two logic clocks have passed; docs/failures/loop_step_rule_wait.md); a track preset that starts those flops from the model's TDC word would bring its coarse step to the first update, about 16 cycles sooner (some 400 s of CPU a corner, 20 CPU-minutes of the run). Not built or run.
-- 2026-12-20, built (commits 474cbe8, c4c2a73): the step run's track preset fills period_encode's two synchroniser flops and the rule's copy of the word with the model's TDC word and the set path follower's first stage from the preset's history (Q_PRESET of loquart_ctrl, a parameter of the track preset build only; the module's defaults and the agree bench's build clear them as shipped), so its coarse step comes at input cycle 12.00 in place of 28.00 and the run is 35 cycles in place of 51 (lstate::loop_cycles with no rule's wait); the transistors' TDC must read the preset's word at the rule's two bits at the first two logic clocks, else the bench fails. `signoff sim signoff/loquart.toml loop --corner tt_0p70V_25C` (1-minute load 4.4 to 6.0): placement_err_ps 0.716, min_pulse_pct 48.78, edge_errors 0, locked 1, step_placement_err_ps 4.727; the step run 347 s of CPU (9.9 s a cycle), the insertion run 644 s (10.2 s a cycle); main's 51-cycle step run, not run here, is some 505 s at that rate: about 158 s a corner, some 8 CPU-minutes of a CI run, saved (the 400 s above took 25 s a cycle, a loaded machine's rate). Not run at ss_0p665V_105C or ff_0p735V_m20C. What no figure needs in the two runs was looked at and stays (the design notes, The loop and agree benches: run lengths and simulator options). The aims of a run per bench sum to about 190 CPU-minutes; with the loop's two runs they cannot be met here, and the row stays on signoff/pending (ci_cpu_budget) with this run's figure.
+- 2026-12-20, built (commits 474cbe8, c4c2a73): the step run's track preset fills period_encode's two synchroniser flops and the rule's copy of the word with the model's TDC word and the set path follower's first stage from the preset's history (Q_PRESET of loquart_ctrl, a parameter of the track preset build only; the module's defaults and the agree bench's build clear them as shipped), so its coarse step comes at input cycle 12.00 in place of 28.00 and the run is 35 cycles in place of 51 (lstate::loop_cycles with no rule's wait); the transistors' TDC must read the preset's word at the rule's two bits at the first two logic clocks, else the bench fails. `signoff sim signoff/loquart.toml loop --corner tt_0p70V_25C` (1-minute load 4.4 to 6.0): placement_err_ps 0.716, min_pulse_pct 48.78, edge_errors 0, locked 1, step_placement_err_ps 4.727; the step run 347 s of CPU (9.9 s a cycle), the insertion run 644 s (10.2 s a cycle); the 51-cycle step run of the tree before, not run again, is some 505 s at that rate: about 158 s a corner, some 8 CPU-minutes of a CI run, saved (the 400 s above took 25 s a cycle, a loaded machine's rate). Not run at ss_0p665V_105C or ff_0p735V_m20C. What no figure needs in the two runs was looked at and stays (the design notes, The loop and agree benches: run lengths and simulator options). The aims of a run per bench sum to about 190 CPU-minutes; with the loop's two runs they cannot be met here, and the row stays on signoff/pending (ci_cpu_budget) with this run's figure.
 - The sign-off run of commit a99add7 (`.ci/run` on a clean clone, empty HOME, nothing else on the machine; signoff's own runs brought the 1-minute load to 11 on the 8 cores): 62 minutes wall, SIGNOFF FAIL at the faults check (the model bench's strobe deck stopped before fb_out's fall with the fault out_drv_weak_pulldown at ss_0p665V_105C; mended after it), so .ci/run's `times` line was not reached. The ngspice processes of the model, loop and agree benches and the fault's reruns took 196.5 CPU-minutes by their own records (the transistor runs 14.5 to 15.6 s a cycle there); the 33 deck runs of fine, mux, line and div were not timed, about 80 CPU-minutes by their runs one by one: about 280 in all, over the 240. The transistor cycles are 621 against 486 (the agree window that holds the turn 135 more, d's three bits 48 more, the step run without the rule's wait 48 fewer). What is left is the same: fewer transistor cycles, now chiefly the agree window, which shrinks with the period path's limit cycle.
