@@ -301,24 +301,6 @@ proc blk::delay1 {w a da b db thr ta} {
     return [expr {$tb - $ta}]
 }
 
-# window: the part of waveform dict w (key t and signals) with t0 <= t <= t1.
-# Fails when fewer than 2 samples fall in it.
-proc blk::window {w t0 t1} {
-    set ts [dict get $w t]
-    set i0 -1
-    set i1 -1
-    set i 0
-    foreach x $ts {
-        if {$x >= $t0 && $i0 < 0} { set i0 $i }
-        if {$x <= $t1} { set i1 $i }
-        incr i
-    }
-    if {$i0 < 0 || $i1 - $i0 < 1} { error "blk::window: fewer than 2 samples in $t0 .. $t1" }
-    set out {}
-    dict for {k v} $w { dict set out $k [lrange $v $i0 $i1] }
-    return $out
-}
-
 # line_segments: the line deck's segments (one transient, one segment a
 # band), after nskip leading input pulses that are not measured (a
 # conditioning pulse; the line deck as it stands has none, nskip = 0). With rs the rises of clk_pad and r(k) = rs(nskip + k),

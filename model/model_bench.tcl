@@ -207,7 +207,7 @@ foreach s $segs {
     # the segment's own length: from its input rise to the next (the last:
     # to the run's end)
     set tn [expr {$k + 1 < 8 ? [lindex $rs [expr {$k + 1}]] : [lindex [dict get $w t] end]}]
-    if {[catch {blk::window $w $t0 $t1} ws]} { fail "line, band $k: $ws" }
+    if {[catch {meas::window $w $t0 $t1} ws]} { fail "line, band $k: $ws" }
     if {[catch {blk::line_delays $ws $thr} r]} { fail "line, band $k: $r" }
     # each fine line ran at its booked code while the segment's edges were in it
     if {[catch {blk::segment_code $ws f1 mo1 fo1 $thr [lindex $C $k]} e]} { fail "line, band $k, fine line 1: $e" }

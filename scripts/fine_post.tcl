@@ -87,22 +87,6 @@ proc fine_line_delays {w nwin thalf} {
     return $out
 }
 
-# wave_slice: the samples of the waves w (dict of read_wrdata, key t first)
-# with ta <= t < tb, every key cut alike.
-proc wave_slice {w ta tb} {
-    set t [dict get $w t]
-    set i0 -1; set i1 -1
-    for {set i 0} {$i < [llength $t]} {incr i} {
-        set x [lindex $t $i]
-        if {$x >= $ta && $i0 < 0} { set i0 $i }
-        if {$x < $tb} { set i1 $i }
-    }
-    if {$i0 < 0 || $i1 < $i0} { error "no samples between $ta and $tb" }
-    set out [dict create]
-    dict for {k v} $w { dict set out $k [lrange $v $i0 $i1] }
-    return $out
-}
-
 # read_split: the time that ends the short-pulse window, from the line
 # "fine_split = <s>" that the deck writes into fine_split.txt.
 proc read_split {path} {
@@ -225,8 +209,8 @@ proc fine_post_main {} {
     set wall [meas::read_wrdata $path {t2 t10 fo1 fo2 b0 b1 b2 f1_0 f1_1 f1_2 f1_3 f2_0 f2_1 f2_2 f2_3 vdd mo1 mo2}]
     # the short-pulse window before the split, the band windows after it
     set split [read_split fine_split.txt]
-    set w [wave_slice $wall $split inf]
-    set pulses [fine_pulses [wave_slice $wall -inf $split] {0 8 15} 200e-12]
+    set w [meas::window $wall $split inf]
+    set pulses [fine_pulses [meas::window $wall -inf $split] {0 8 15} 200e-12]
     set bands [meas::fine_windows $w 8 8 2e-12 200e-12 15 0]
     set own [fine_line_delays $w 8 200e-12]
     set out {}

@@ -785,6 +785,25 @@ proc meas::last_cycles {rises n} {
     return [list [lindex $rises end-$n] [lindex $rises end]]
 }
 
+# window: the part of waveform dict w (key t and signals) with t0 <= t <= t1.
+# Fails when fewer than 2 samples fall in it.
+proc meas::window {w t0 t1} {
+    set ts [dict get $w t]
+    set i0 -1
+    set i1 -1
+    set i 0
+    foreach x $ts {
+        if {$x >= $t0 && $i0 < 0} { set i0 $i }
+        if {$x <= $t1} { set i1 $i }
+        incr i
+    }
+    if {$i0 < 0 || $i1 - $i0 < 1} { error "meas::window: fewer than 2 samples in $t0 .. $t1" }
+    set out {}
+    dict for {k v} $w { dict set out $k [lrange $v $i0 $i1] }
+    return $out
+}
+
+
 # read_values: the numbers of a small file of `NAME = NUMBER` lines (values
 # that a deck writes for its post script, e.g. its stop time), one line for
 # each of names, in any order; blank lines are skipped. Returns a dict name
