@@ -1556,8 +1556,8 @@ the set path follower (D4) takes its first-lock sum 16 tracking updates
   above at ss and ff) held 16 input cycles less; on the fine line of six
   loaded nodes and the landing cells of the longer phase the transistors'
   result at ff_0p735V_m20C fell to that window's end and the run ended
-  before the unpark, and at tt_0p70V_25C it lay two codes above the
-  model's (7 against 5). The frequency check counts as answered
+  before the unpark; at tt_0p70V_25C it lay one code above the model's
+  (6 against 5; its last trial was 7). The frequency check counts as answered
   (the model's cold start passed it; the check needs two housekeeping
   cycles, 80 input cycles). Then X from the transistors' B, TRACK,
   strobe_en at the next logic clock and the park gate's opening in a low
