@@ -20,19 +20,25 @@
 #    checked against the model's.
 # 2. The insertion run's logic (make insert-rtl): from reset it runs d on
 #    the transistors' strobe feedback with the strobe parked, searching the
-#    last DBITS = 3 bits of the fine code, a window of eight results
-#    centred on the crossing at the model's own B (DSHIFT = 0), of which
-#    the six inside it (B - 2 .. B + 3) are taken at once; a result at an
+#    last DBITS = 2 bits of the fine code, a window of four results
+#    centred on the crossing at the model's own B (DSHIFT = 0): B - 1 ..
+#    B + 2, of which the inner two, B and B + 1, are taken at once. The
+#    model's crossing lies 0.5 to 0.9 of a code below the transistors' at
+#    every corner (the stage-by-stage comparison of
+#    docs/failures/loop_insert_window.md: the strobe feedback path itself
+#    matches within 0.1 ps; fine line 1's table, multiplexer 1 outside the
+#    section that the line deck measures and the selects make the rest),
+#    so the transistors' result is B or B + 1; it stays so while the
+#    model's crossing lies 0 to 1 code below theirs. A result at an
 #    end of the window that is not 0 or 15 starts the whole search
 #    (sequencer.sv, TRACK_PRESET 2), eight logic clocks (64 input cycles)
 #    more than the run holds: that run does not unpark in time and fails,
 #    with a note. Two bits with the window one code above the model's B
-#    (DSHIFT = -1, from the offsets of commit 5b0bea4: the transistors' B
-#    one code above the model's at tt_0p70V_25C, two at ss_0p665V_105C and
-#    ff_0p735V_m20C) took four results, and on the fine line of six loaded
-#    nodes the transistors' result at ff fell to the window's end and the
-#    run ended before the unpark (docs/failures/loop_insert_window.md).
-#    An expected result within half the window (4) of a fine end moves a
+#    (DSHIFT = -1) put the transistors' result at ff at the window's
+#    lower end; three bits centred on B (DSHIFT 0, 16 input cycles more)
+#    were taken for an offset of two codes at tt that was the last trial,
+#    7, read as the result, 6 (docs/failures/loop_insert_window.md).
+#    An expected result within half the window (2) of a fine end moves a
 #    cell over (lstate::d_start). Then X, the
 #    unpark in a low phase and TRACK; the follower makes no step in the
 #    run.
@@ -74,7 +80,7 @@
 #        input cycle 35.4 to 35.7 before the logic's registered stage) + 2
 #        (the first strobe rise after it, X's codes landed while parked;
 #        the settled rise came 0.5 to 1.3 cycles after the unpark) + 16 + 1
-#        = 79 (63 with DBITS 2);
+#        = 63 (79 with DBITS 3);
 #      step run: C0 + 8 (SYNC + NSTEP - 1 + PIPE) (the last step's update,
 #        NSTEP = 1, made one logic clock after it) + 5 + 16 + 2 = 35 (51
 #        with the synchroniser cleared: the run of that form at
@@ -116,7 +122,7 @@
 set loop_f0 4.0e9
 set loop_T0 [expr {1.0 / $loop_f0}]
 set loop_ncold 700
-set loop_dbits 3
+set loop_dbits 2
 set loop_dshift 0
 set loop_c0 4
 set loop_nstep 1

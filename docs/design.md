@@ -1543,22 +1543,30 @@ the set path follower (D4) takes its first-lock sum 16 tracking updates
 - The insertion run's logic (make insert-rtl: START_PRESET 3, the
   sequencer's TRACK_PRESET 2): from reset it is in ALIGN at d, the strobe
   parked (strobe_en 0), the detector's data on the strobe feedback
-  (pd_dsel 1), the period path at a's result. d searches only the last three
-  bits of the fine code (DBITS 3 in model/loopstart.tcl), in a window of
-  eight results centred on the crossing at the model's own B (DSHIFT 0),
-  of which the six inside it, B - 2 to B + 3, are taken at once. A result
-  at an end of the window that is not 0 or 15 restarts the whole search
-  at the same coarse code (a retry, 8 logic clocks more than the run
-  holds): a wrong window costs time, never a wrong result, and that run
-  fails with a note (docs/failures/loop_insert_window.md). Two bits in a
-  window one code above the model's B (DSHIFT = -1, from commit 5b0bea4,
-  where the transistors' B lay one code above the model's at tt and two
-  above at ss and ff) held 16 input cycles less; on the fine line of six
-  loaded nodes and the landing cells of the longer phase the transistors'
-  result at ff_0p735V_m20C fell to that window's end and the run ended
-  before the unpark; at tt_0p70V_25C it lay one code above the model's
-  (6 against 5; its last trial was 7). The frequency check counts as answered
-  (the model's cold start passed it; the check needs two housekeeping
+  (pd_dsel 1), the period path at a's result. d searches only the last two
+  bits of the fine code (DBITS 2 in model/loopstart.tcl), in a window of
+  four results centred on the crossing at the model's own B (DSHIFT 0),
+  B - 1 to B + 2, of which the inner two, B and B + 1, are taken at once.
+  A result at an end of the window that is not 0 or 15 restarts the whole
+  search at the same coarse code (a retry, 8 logic clocks more than the
+  run holds): a wrong window costs time, never a wrong result, and that
+  run fails with a note (docs/failures/loop_insert_window.md). Two bits
+  hold because the model's crossing lies 0.5 to 0.9 of a code below the
+  transistors' at every corner, so that their result is B or B + 1: read
+  stage by stage against the dll, the strobe feedback path from the
+  latch's q to fb_out matches within 0.1 ps, and the rest comes ahead of
+  the latch (fine line 1's rising delays, the line deck's first rise
+  after a bit turns on, model_line_first_segment; multiplexer 1 outside
+  the section that the line deck measures) and from the selects (in d
+  the data select passes b, 0.25 to 0.58 ps faster than the clock
+  select, under one decision offset for every alignment). A model
+  crossing above the transistors', or a code or more below it, can end
+  at a window end. Before: two bits one code above the model's B
+  (DSHIFT = -1) put the transistors' result at ff_0p735V_m20C at that
+  window's lower end, and three bits centred on B (16 input cycles more)
+  were taken for an offset at tt_0p70V_25C that was one code, 6 against
+  5, with the last trial, 7, read as the result. The frequency check
+  counts as answered (the model's cold start passed it; the check needs two housekeeping
   cycles, 80 input cycles). Then X from the transistors' B, TRACK,
   strobe_en at the next logic clock and the park gate's opening in a low
   phase (D7), as in the cold start.
@@ -1610,8 +1618,8 @@ the set path follower (D4) takes its first-lock sum 16 tracking updates
   rtl/step_cand.sv), then the 16 cycles of the figures and one more. The
   insertion run: 4 + 8 DBITS (1 + N_VOTE) + 8 to the unpark, 2 to the
   first strobe rise after it (X lands while parked; on commit 5b0bea4 the
-  settled rise came 0.5 to 1.3 cycles after the unpark), 16 + 1: 79
-  cycles with DBITS 3 (63 with DBITS 2). The step run: 4 to its first update, 8 for the registered step,
+  settled rise came 0.5 to 1.3 cycles after the unpark), 16 + 1: 63
+  cycles with DBITS 2 (79 with DBITS 3). The step run: 4 to its first update, 8 for the registered step,
   5 + 16 + 2: 35 cycles (51 with the synchroniser cleared from reset, 16
   for the rule's wait). Before the pipelined logic the runs were 55 and 42
   cycles (a first step run of 34 cycles, with one update of wait counted,
@@ -1656,6 +1664,19 @@ bench's runts are on steps down across a boundary,
 docs/failures/mux_section_handover.md); the period path tracks from a's
 result (insertion run) or the model's locked codes (step run) on the
 transistors' detector.
+
+Runs on commit 4b096cd with DBITS 2 (`signoff sim signoff/loquart.toml
+loop --corner C --out build/signoff/loop_C`, tt and ff side by side, then
+ss; 1-minute load 8 to 11): d's window, trials and result at tt 4..7 at
+m1 2, 6 and 7, 6 (B + 1); at ss 4..7 at m1 10, 6 and 7, 6 (B + 1); at ff
+2..5 at m1 5, 4 and 3, 3 (B); X (5, 7), (2, 4) and (8, 5), the three-bit
+runs' X (the sign-off run of commit a99add7), and their figures:
+placement_err_ps 0.326 / 1.080 / 1.022, locked 1, min_pulse_pct
+48.41 / 47.90 / 48.29, edge_errors 0, core_power_mw 0.4814 / 0.3974 /
+0.6041 at tt / ss / ff; the unpark at input cycle 43.4 to 43.7, the
+insertion run 63 cycles, 34110 to 36654 iterations and about 8815 time
+points against 42592 to 45690 and about 11000 with three bits
+(docs/failures/loop_insert_window.md, with the CPU times).
 
 Runs on commit 53bff9d (`signoff sim signoff/loquart.toml loop --corner C
 --out build/signoff/loop_C`, one corner at a time, each bench's two

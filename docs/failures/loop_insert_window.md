@@ -23,3 +23,5 @@
 | pd_d less pd_clk at the detector's pins, and its reading | code 6 -0.81 (-1.28 .. -0.45) early, code 8 +9.82 late | code 6 +1.40 (+0.80 .. +1.82) early, code 8 +14.33 late | code 9 +3.73 late, code 7 -5.68 early |
 
 - Read: the strobe feedback path itself, strobe_q to fb_out, is the model's within 0.1 ps at every corner. The model's d path is longer than the dll's by about 2.5 ps (tt), 3.5 ps (ss) and 0.9 to 2.5 ps (ff) before the selects, and the selects add 0.25 to 0.58 ps more (the data select through b is that much faster than the clock select in d, which one decision offset for every alignment cannot carry), about 0.5 to 0.9 of a fine code in all (the fine step there is 4.9 to 6.9 ps): the model's crossing lies under a code below the transistors' at every corner. Most of it comes ahead of the latch, outside the strobe deck: fine line 1's rising delays (1.7 to 2.4 ps long at code 6, 3.7 to 4.2 ps at code 8, 0.7 and 1.9 ps at ff's 7 and 9: the line deck's first rise after a bit turns on, docs/failures/model_line_first_segment.md, on signoff/pending) and multiplexer 1 outside the section that the line deck measures (0.5 ps long at in2, 2.2 ps at in10, none at in4); the cells differ by -0.3 to +0.8 ps. The strobe deck's one fo1-to-q figure for every code is 0.6 to 0.8 ps short at code 6 (within 0.14 ps at code 8), the other sign. Nothing in the strobe deck or the model's feedback path was changed: mending only that part moves the model's crossing the wrong way.
+- Fix: two bits again (DBITS 2), the window of four results centred on the model's own B (DSHIFT 0, no hand-set shift): B - 1 .. B + 2, its inner two B and B + 1, which hold a transistors' crossing 0 to 1 code above the model's wherever the model's lies within its code. `signoff sim signoff/loquart.toml loop --corner C --out build/signoff/loop_C` on commit 4b096cd with DBITS 2 (tt and ff side by side, then ss; 1-minute load 8 to 11): tt_0p70V_25C window 4..7 at m1 2, trials 6 (early) and 7 (late), result 6 (B + 1), X (5, 7); ss_0p665V_105C window 4..7 at m1 10, trials 6 and 7, result 6 (B + 1), X (2, 4); ff_0p735V_m20C window 2..5 at m1 5 (no cell move: the model's 3 lies 2 codes from the fine end), trials 4 (late) and 3 (early), result 3 (B), X (8, 5). The same X as with three bits at each corner, and the same figures: placement_err_ps 0.326 / 1.080 / 1.022, locked 1, min_pulse_pct 48.41 / 47.90 / 48.29, edge_errors 0, core_power_mw 0.4814 / 0.3974 / 0.6041 (tt / ss / ff); the unpark at input cycle 43.55 / 43.74 / 43.43, 16 cycles sooner. The insertion run is 63 cycles: 34918 / 34110 / 36654 iterations and 8820 / 8813 / 8814 time points against 43609 / 42592 / 45690 and 11000 / 10992 / 10993 with three bits (the sign-off run of commit a99add7), 723 / 864 / 749 s of ngspice CPU against 1194 / 1180 / 1235 s at other loads (the step runs, the same 35 cycles in both, took 416 / 466 / 416 s against 511 / 528 / 546 s: scaled by them the saving is about 250, 280 and 190 s a corner).
+- Not mended in the model: fine line 1's first-rise error (the line deck), multiplexer 1's delay at sections other than the measured one (the line deck) and one decision offset for the selects in every alignment (the pd deck and the model's detector). Mending them moves the model's crossing up by about 2 ps (ff), 3 ps (tt) and 4.5 to 6 ps (ss, where the saff's own decision point at the pins is only bounded, above 1.82 ps), to within a few tenths of a code of the transistors', on either side; a model crossing above theirs ends at the window's lower end where the model's lies low in its code. So the window's centre is to be read again (the stage table above) when the fine line is rebuilt or those tables change.
