@@ -1831,7 +1831,7 @@ the strobe's multiplexer happens in these runs.
 
 Both benches end in transistor runs of the whole dll (circuits/dll.sp with
 the logic through d_cosim, one thread each): the loop bench two, side by
-side, of 79 and 35 input cycles at 4 GHz (63 with d's two bits, and 51 before the step run's preset
+side, of 63 and 35 input cycles at 4 GHz (79 with d's three bits, and 51 before the step run's preset
 filled the synchroniser, below), the agree bench one of 8 + 40 (8 + 77 at
 tt and ss and 8 + 101 at ff since its window holds the turn).
 Their cost is the device evaluation: 7315 equations, about 3.8 Newton
