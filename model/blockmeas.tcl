@@ -155,9 +155,13 @@ proc blk::interp_codes {pairs} {
 # monotonic in x fails). Clock to output: from tc(k) to q's first crossing
 # after it, for the first cycle whose q differs from the cycle before:
 #   t_q_rise = t(q rise) - tc  (q 0 to 1),  t_q_fall = t(q fall) - tc  (1 to 0)
-# Returns a dict offset_ps, step_ps (the largest gap between adjacent x,
-# the offset's resolution) and t_q_rise and/or t_q_fall (ps), whichever
-# change occurred. Fails unless both readings occur, at least 3 cycles each.
+# Returns a dict offset_ps, step_ps (the bracket's width,
+#   step = min{x : r = 0} - max{x : r = 1},
+# the offset's resolution: the decision lies within +-step/2 of offset; a
+# sweep that moves its data by whole steps part way, as the pd deck's does,
+# leaves wider gaps elsewhere, which do not count) and t_q_rise and/or
+# t_q_fall (ps), whichever change occurred. Fails unless both readings
+# occur, at least 3 cycles each.
 proc blk::pd_figures {w dname cname qname thr ddir} {
     if {$ddir ni {rise fall}} { error "blk::pd_figures: data edge '$ddir' is not rise or fall" }
     set t [dict get $w t]
@@ -204,10 +208,7 @@ proc blk::pd_figures {w dname cname qname thr ddir} {
     if {$hi1 >= $lo0} {
         error "blk::pd_figures: the reading is not monotonic in the data's delay (new level read at [ps $hi1] ps, old at [ps $lo0] ps)"
     }
-    set s [lsort -real $xs]
-    set gap 0.0
-    foreach a [lrange $s 0 end-1] b [lrange $s 1 end] { if {$b - $a > $gap} { set gap [expr {$b - $a}] } }
-    set res [dict create offset_ps [ps [expr {($hi1 + $lo0) / 2.0}]] step_ps [ps $gap]]
+    set res [dict create offset_ps [ps [expr {($hi1 + $lo0) / 2.0}]] step_ps [ps [expr {$lo0 - $hi1}]]]
     foreach k {t_q_rise t_q_fall} {
         if {[dict exists $out $k]} {
             check_delay blk::pd_figures $k [dict get $out $k] 200e-12
@@ -404,8 +405,12 @@ proc blk::div_delays {w thr} {
 
 # pd_start: the pd deck's data offset xs (ps) of one detector copy, from the
 # line deck's t_fine2_r at the copy's fine code (f, ps) and t_vdc0_r in its
-# band (v, ps), for a vernier of step ps (0.5) a cycle, so that the
-# detector's decision lies 8 steps into the 16-cycle sweep. The data's
+# band (v, ps), for a vernier of step ps (0.5) a cycle: the start of the
+# sweep, which the pd deck then moves itself by whole steps (from cycle 3,
+# on its own measure of cycle 1's x, so that the decision lies about 7
+# cycles in; the fit need only put cycle 1's x within about -30 .. +44 ps)
+# and whose grid of points it sets. Aimed at a decision 8 steps into the
+# 16-cycle sweep, by a fit made on the fine line of six loaded nodes. The data's
 # offset against the clock at the select inputs in cycle k is
 # xs + D + k step, where D is the pd deck's data path (its receiver and fine
 # line 2) less its clock path (receiver and vdc); the pd deck's receiver
@@ -419,10 +424,12 @@ proc blk::div_delays {w thr} {
 #                                       inputs, 0.545 .. 1.757 ps; residuals
 #                                       -0.17 .. +0.29 ps)
 #   xs    = x_dec - 8 step - D
-# which puts the six decisions 2.78 .. 5.12 ps into the sweep (at least 3
-# readings of each level are needed: 1.5 .. 6.5 ps). The former fit (on the
-# fine line of two loaded nodes, whose code-15 decision lay 6 ps off its
-# D) put the code-15 decision before the sweep's start at all three corners.
+# which put the six decisions 2.78 .. 5.12 ps into the sweep before the
+# deck placed itself (in the sign-off run of commit a99add7: cycles 4.5 to
+# 9.5 of 16). The former fit (on the fine line of two loaded nodes, whose
+# code-15 decision lay 6 ps off its D) put the code-15 decision before the
+# sweep's start at all three corners: a fit goes stale with the fine line,
+# hence the deck's own placement.
 # Fails unless f, v and step are numbers and step > 0.
 proc blk::pd_start {f v step} {
     foreach x [list $f $v $step] {

@@ -17,24 +17,27 @@
 * tc: clock period (5 GHz). The data's period is tc + step, so its rising
 * edge moves later against the clock's by step a cycle over ncyc cycles,
 * from xsa (copy a) and xsb (copy b) at the sources; the bench sets them
-* from the line deck's delays (blk::pd_start, model/blockmeas.tcl) so that
-* each detector's decision point lies about 8 cycles into its sweep. The
-* first one to three cycles after the operating point do not yet move by
-* step (fine line 2 at code 15 settles: its x in cycle 1 lay 1.6 ps before
-* cycle 2's at tt_0p70V_25C and 9.5 ps at ss_0p665V_105C, in place of 0.5
-* ps, and cycle 0 gave no data edge near the clock); they read the new
-* level, far before the decision. In
-* the 32-cycle sweep from 6 ps before the clock (commit 2959f75) the
-* decision points lay 1.73 and 0.38 ps after the clock at tt_0p70V_25C,
-* 1.57 and -1.82 ps at ss_0p665V_105C, 1.77 and 0.98 ps at ff_0p735V_m20C
-* (copies a and b), 6.75 to 10.24 ps after that sweep's steady start. With
-* the fine line of six loaded nodes (40 cycles from 8 and 10 ps before the
-* 16-cycle sweep's start, bare ngspice in the model bench's run folders)
-* they lie 1.757 and 0.867 ps after the clock at tt_0p70V_25C, 1.736 and
-* 0.545 ps at ss_0p665V_105C, 1.713 and 1.547 ps at ff_0p735V_m20C;
-* blk::pd_start places the 16-cycle sweep from a fit of them, and
-* blk::pd_figures needs at least 3 readings of each level. The step (0.5
-* ps) is the offset's resolution.
+* from the line deck's delays (blk::pd_start, model/blockmeas.tcl), a
+* start that the deck corrects itself: in cycle 1 it measures each copy's
+* x(1), the data's rise less the clock's at the selects' inputs (the
+* integrators of the sources section), and from cycle kshift on it moves
+* that copy's data by the whole number of steps that brings x(kdec) to
+* xdec0, a nominal decision offset, so that the decision lies about kdec
+* cycles in whatever error xsa and xsb carry (x(1) within -30 .. +44 ps,
+* the move within +-30 ps). A whole number of steps keeps the grid of
+* points (x(k) = xs + D + k step, D the copy's data path less its clock
+* path), so that the points read are those of the sweep without the move.
+* Cycles 0 to 2 are at the start's place (cycle 0 of copy b has no data
+* edge near the clock); they read the level of that place. The decision
+* offsets seen (bare ngspice, the model bench's decks of the sign-off run
+* of commit a99add7): 1.938 and 1.258 ps at tt_0p70V_25C, 1.623 and 0.465
+* ps at ss_0p665V_105C, 1.552 and 1.475 ps at ff_0p735V_m20C (copies a and
+* b), at cycles 8.5, 6.5, 7.5, 5.5, 7.5 and 7.5 with kdec = 7 and xdec0 =
+* 1.2 ps; blk::pd_start's fit alone had put them at cycles 8.5 to 9.5 and
+* 4.5 to 6.5. blk::pd_figures needs at least 3 readings of each level, so
+* 13 cycles would hold every one of them (the decisions and offsets of a
+* 13-cycle run are those of the 16-cycle run at tt, ss and ff). The step
+* (0.5 ps) is the offset's resolution.
 .param tc=200p
 .param step=0.5p
 .param ncyc=16
@@ -44,6 +47,9 @@
 .param ba=0
 .param fcb=15
 .param bb=7
+.param kdec=7
+.param xdec0=1.2p
+.param kshift=3
 .param fa0={vdd*(fca-2*floor(fca/2))}
 .param fa1={vdd*(floor(fca/2)-2*floor(fca/4))}
 .param fa2={vdd*(floor(fca/4)-2*floor(fca/8))}
@@ -62,18 +68,50 @@
 * one supply; the clock and the data with 12 ps edges behind 100 ohm
 * (rscale) each into its receiver; a data toggling every cycle, half a clock
 * period from the clock's edges, for the second saff; fine codes and bands as
-* static levels (the logic holds them)
+* static levels (the logic holds them).
+* The four timed sources are B sources of the waveform that ngspice's
+* pulse(0 vdd td 12p 12p pw per) gives, trapezoid(time - td, pw, per) times
+* vdd: 0 up to td, then each period a 12 ps rise, pw at vdd and a 12 ps
+* fall. A pulse source makes each of its corners a breakpoint, after which
+* ngspice restarts at a tenth of the step and doubles it back (0.15, 0.3,
+* 0.6, 1.2 ps): the 14 corners a cycle of pulse sources took 2818 time
+* points and 9432 iterations at tt_0p70V_25C, the B sources 2208 and 7800
+* (bare ngspice, the deck of the sign-off run of commit a99add7, 16 cycles)
+.func trapezoid(tau, pw, per) {max(0, min(min(1, (tau-per*floor(tau/per))/12p), (24p+pw-(tau-per*floor(tau/per)))/12p))*(tau > 0 ? 1 : 0)}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vclk clk_src 0 pulse(0 {vdd} 40p 12p 12p {tc/2-12p} {tc})
+Bclk clk_src 0 V = ({vdd})*trapezoid(time-(40p), ({tc/2-12p}), ({tc}))
 Rclka clk_src clk_pada {100*rscale}
 Rclkb clk_src clk_padb {100*rscale}
-Vda da_src 0 pulse(0 {vdd} {40p+xsa} 12p 12p {(tc+step)/2-12p} {tc+step})
+Bda da_src 0 V = ({vdd})*trapezoid(time-({40p+xsa})-(time > ({xsa+kshift*(tc+step)}) ? v(sha)*1e-9 : 0), ({(tc+step)/2-12p}), ({tc+step}))
 Rda da_src da_pad {100*rscale}
-Vdb db_src 0 pulse(0 {vdd} {40p+xsb} 12p 12p {(tc+step)/2-12p} {tc+step})
+Bdb db_src 0 V = ({vdd})*trapezoid(time-({40p+xsb})-(time > ({xsb+kshift*(tc+step)}) ? v(shb)*1e-9 : 0), ({(tc+step)/2-12p}), ({tc+step}))
 Rdb db_src db_pad {100*rscale}
-Vd2 d2_src 0 pulse(0 {vdd} {40p+tc/2} 12p 12p {tc-12p} {2*tc})
+Bd2 d2_src 0 V = ({vdd})*trapezoid(time-({40p+tc/2}), ({tc-12p}), ({2*tc}))
 Rd2 d2_src d2 {100*rscale}
+* the placement: for each copy c an integrator (node acc_c, 1 fF, 1 uA
+* full scale: 1 mV a ps) of s(ck_c) - s(fo2c) over cycle 1's window, from
+* 20 ps before the clock source's rise to 100 ps after it (the clock's
+* rise at the select input, 25 to 50 ps after the source's, and the data's
+* inside; both falls after it), s(v) = (1 + tanh((v - vdd/2) / 40 mV)) / 2,
+* a step about 4 ps wide on these edges (so that the 1.5 ps time points
+* integrate it without a quantisation of a step):
+*   v(acc_c) = 1e9 x(1)   (x in s, v in V: 1 mV a ps)
+* then the move of the data from cycle kshift on (node sh_c, 1 V a ns),
+*   sh_c = step round((xdec0 + (1 - kdec) step - x(1)) / step), within +-30 ps
+* applied 40 ps before the copy's data source rises for cycle kshift (in its
+* low phase, so that no edge is cut). These sources read node voltages and
+* load nothing; they are the bench's stimulus, not a part of the IP.
+.func smooth_high(v) {0.5*(1+tanh((v-({vdd/2}))/40m))}
+.func win1(t) {(t > ({40p+tc-20p}) && t < ({40p+tc+100p})) ? 1 : 0}
+Bacc_a 0 acc_a I = 1u*win1(time)*(smooth_high(v(cka))-smooth_high(v(fo2a)))
+Cacc_a acc_a 0 1f
+Racc_a acc_a 0 1e12
+Bacc_b 0 acc_b I = 1u*win1(time)*(smooth_high(v(ckb))-smooth_high(v(fo2b)))
+Cacc_b acc_b 0 1f
+Racc_b acc_b 0 1e12
+Bsha sha 0 V = max(-30m, min(30m, ({step*1e9})*floor((({(xdec0+(1-kdec)*step)*1e9})-v(acc_a))/({step*1e9})+0.5)))
+Bshb shb 0 V = max(-30m, min(30m, ({step*1e9})*floor((({(xdec0+(1-kdec)*step)*1e9})-v(acc_b))/({step*1e9})+0.5)))
 Vfa0 fa_0 0 {fa0}
 Vfa1 fa_1 0 {fa1}
 Vfa2 fa_2 0 {fa2}
@@ -154,6 +192,7 @@ Nq2_p vdd q2 vdd vdd pmos_lvt l=20n nfin=2
 optran 1 0 1 1p 300p 200p
 run
 wrdata pd_wave.txt v(fo2a) v(cka) v(qa) v(fo2b) v(ckb) v(qb) v(d2) v(q2)
+rusage traniter tranpoints
 echo pd deck end
 .endc
 .end
