@@ -1179,12 +1179,18 @@ figure from another's run or keeps one for another.
   band 0 and at code 15 in band 7, two copies side by side, each behind
   both selects with the dll's loads; x is taken at the selects' inputs (fo2
   against ck_tdc), where the model puts the offset; the table takes the
-  mean of the two, both are notes. Each sweep is placed from the line
-  deck's t_fine2_r and t_vdc0_r (blk::pd_start: the former 32-cycle
-  sweep's start, moved by whole steps by a fit of the decision points seen
-  at tt, ss and ff, so that the decision lies about 8 cycles in and the
-  same points are read); the run fails unless 3 cycles or more read each
-  level. A second saff on the same clock gives
+  mean of the two, both are notes. Each sweep starts where the line deck's
+  t_fine2_r and t_vdc0_r put it (blk::pd_start, a fit made on the fine line
+  of six loaded nodes) and then places itself: the deck integrates each
+  copy's x in cycle 1 (a stimulus integrator on the selects' inputs, which
+  loads nothing) and from cycle 3 moves that copy's data by the whole
+  number of steps that brings a decision offset of 1.2 ps to cycle 7, so
+  that a start off by up to about 30 ps (a fit gone stale with a new fine
+  line) keeps the decision inside the sweep, and whole steps keep the
+  grid of points that the start gives. Its timed sources are B sources of
+  the pulse waveform, without the breakpoints of pulse sources (2208 in
+  place of 2818 time points at tt). The run fails unless 3 cycles or more
+  read each level. A second saff on the same clock gives
   the TDC flop's clock-to-output.
 - The land deck: a mux16 whose sixteen inputs carry one receiver's edge,
   then a fine line with its fine_land, mux16's fen and frc into fine_land as
@@ -1462,6 +1468,38 @@ s, with the same rows. Side by side in bare ngspice at tt the decks take 0.70
 of the CPU of commit 2959f75's (line deck 0.76, pd deck 0.54;
 docs/failures/model_bench_time.md): the aims of 3 minutes for the blocks
 and 5 for the bench are not met on this machine.
+
+The block decks' CPU, read as CPU (cpu.txt of each run: user and system
+time of the ngspice process). In the sign-off run of commit a99add7 (the
+machine loaded) the line deck took 90 to 213 s a run (model bench 161 to
+213, agree 112 to 188, loop 90 to 129), the pd deck 35 to 67 s, land about
+9 to 22, strobe 7 to 18, div 4 to 7 and dff 1 to 3 s: 44.0 CPU-minutes
+over the 68 block-deck runs of the model, agree and loop benches and the
+model bench's fault reruns, of them the line deck 28.2 (12 runs) and the
+pd deck 9.3 (11 runs). The line deck's CPU is its device evaluations
+(92% of its analysis time at tt: 1375 devices, 3.3 Newton iterations a time
+point, the 1.5 ps step throughout; 11938 / 14594 / 10394 iterations and
+3623 / 4738 / 2976 time points at tt / ss / ff; the power-up to the first
+pulse 668 iterations). Its segments are the circuit's own edges: a fine
+line's delay depends on the time from its last fall and code step to its
+next rise, which the line's latency sets, and the half-cell pair's on the
+time since the band step. So the deck is left as it is: tried at
+tt_0p70V_25C (bare ngspice, the decks and header of that run), the
+power-up 150 ps shorter took 1.7% fewer iterations and moved t_fine2_r at
+code 8 (segment 0) by -0.140 ps, a lead of 20 ps in place of 40 took 2.8%
+fewer and moved t_hb_r of band 4 by -0.493 ps (a lead of 80 ps: +0.093
+ps), against the 0.05 ps that every table entry is held to. The pd deck
+with B sources and its own placement (commit 44f62ff and after): 7800 /
+6974 / 8106 iterations in place of 9432 / 8766 / 9953 at tt / ss / ff,
+38.5 / 42.4 / 38.5 s of CPU against 44.1 / 46.0 / 44.8 s for the deck
+before, run side by side in bare ngspice (1-minute load 7.8 to 8.3);
+pd_offset -0.020 / +0.035 / +0.035 ps, t_pd_r and t_pd_f within 0.038 ps,
+every other entry and every figure of the model bench the same (`signoff
+sim signoff/loquart.toml model --corner C -j 1`, both trees). Its 16 cycles
+are the model bench's ncyc: 13 would hold every decision seen with three
+readings of each level (the same table to 0.001 ps at tt, ss and ff in bare
+ngspice; at tt 6381 iterations and 28.0 s against 42.3 s for the deck
+before, side by side).
 
 The circuit fault tests/faults/out_drv_weak_pulldown.patch, applied to a
 copy of commit a97620c and run as `signoff sim signoff/loquart.toml model
