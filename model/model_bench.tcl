@@ -258,14 +258,16 @@ foreach k {t_set t_reset t_setq t_resetq t_pgs t_pgr w_set w_reset t_fb_r t_fb_f
 lappend meas_notes "strobe path over fine line 1's codes 0, 8 and 15 (ps, least..greatest): [join $spread {, }]"
 
 # the pd deck: copy a at fine code 0 in band 0, copy b at code 15 in band 7;
-# 16 cycles of 0.5 ps, each copy's sweep placed from the line deck's delays
-# so that its decision lies about 8 cycles into it (blk::pd_start: a fit of
-# the pd deck's data path and decision points seen at tt, ss and ff);
-# blk::pd_figures fails the run
-# unless at least 3 cycles read each level, so a decision outside the sweep
-# is no figure
+# 13 cycles of 0.5 ps, each copy's start set from the line deck's delays
+# (blk::pd_start) and its sweep placed by the deck itself from the offset
+# it reads in cycle 1, so that the decision falls near cycle 7 (5.5 to 8.5
+# at tt, ss and ff; 13 cycles gave the same table to 0.001 ps as 16 there,
+# with 28.0 against 42.3 s of CPU at tt, bare ngspice, the decks of the
+# sign-off run of commit a99add7); blk::pd_figures fails the run unless at
+# least 3 cycles read each level, so a decision outside the sweep is no
+# figure
 set pd_step 0.5
-set pdp [dict create fca 0 ba 0 fcb 15 bb 7 ncyc 16 step ${pd_step}p]
+set pdp [dict create fca 0 ba 0 fcb 15 bb 7 ncyc 13 step ${pd_step}p]
 foreach c {a b} fc {0 15} bd {0 7} {
     if {[catch {blk::pd_start [lindex [dict get $T t_fine2_r] $fc] [dict get $lines $bd t_vdc0_r] $pd_step} xs]} { fail "pd: $xs" }
     dict set pdp xs$c ${xs}p

@@ -1175,7 +1175,7 @@ figure from another's run or keeps one for another.
   table takes the mean of the three codes; the spread (at tt 1.1 ps of
   t_set from code 0 to 15) is a note.
 - The pd deck: the detector's decision point by a vernier (the data edge
-  moves 0.5 ps a cycle against the clock over 16 cycles) at fine code 0 in
+  moves 0.5 ps a cycle against the clock over 13 cycles) at fine code 0 in
   band 0 and at code 15 in band 7, two copies side by side, each behind
   both selects with the dll's loads; x is taken at the selects' inputs (fo2
   against ck_tdc), where the model puts the offset; the table takes the
@@ -1495,11 +1495,11 @@ with B sources and its own placement (commit 44f62ff and after): 7800 /
 before, run side by side in bare ngspice (1-minute load 7.8 to 8.3);
 pd_offset -0.020 / +0.035 / +0.035 ps, t_pd_r and t_pd_f within 0.038 ps,
 every other entry and every figure of the model bench the same (`signoff
-sim signoff/loquart.toml model --corner C -j 1`, both trees). Its 16 cycles
-are the model bench's ncyc: 13 would hold every decision seen with three
-readings of each level (the same table to 0.001 ps at tt, ss and ff in bare
-ngspice; at tt 6381 iterations and 28.0 s against 42.3 s for the deck
-before, side by side).
+sim signoff/loquart.toml model --corner C -j 1`, both trees, 16 cycles).
+The model bench runs it for 13 cycles (its ncyc), which hold every decision
+seen with three readings of each level: the same table to 0.001 ps at tt,
+ss and ff as 16 cycles in bare ngspice; at tt 6381 iterations and 28.0 s
+against 42.3 s for the deck before, side by side.
 
 The circuit fault tests/faults/out_drv_weak_pulldown.patch, applied to a
 copy of commit a97620c and run as `signoff sim signoff/loquart.toml model
