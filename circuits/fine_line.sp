@@ -54,8 +54,8 @@
 * pseudo-transient; delays mo to fo at vdd/2; d0 at code 0 and range =
 * delay(15) - delay(0), rise / fall, on the 50% period; lsb = rising
 * range / 15; steps of the 16 codes in lsb, rising (falling); dev = the
-* largest rising-edge shift at 40% or 60% duty from 50%, in lsb, at code 15
-* each time; no pulse lost at any code):
+* largest rising-edge shift at 40% or 60% duty from 50% over the 16 codes,
+* in lsb; no pulse lost at any code):
 *   ss 0.665 V 105 C:  d0 54.5 / 53.4 ps, range 72.6 / 73.0 ps, lsb 4.84 ps,
 *                      steps 0.87 .. 1.31 (0.75 .. 1.34), dev 0.192 (60%)
 *   ss 105 C, wire_scale 2: d0 62.9 / 62.5, range 78.4 / 78.5, lsb 5.23,
@@ -131,10 +131,10 @@
 *   above vss when its driver's input crossed vdd/2 for the next rise,
 *   against 7.9 mV after the 100 ps low phase of 50% duty (b2 16.3 against
 *   10.9 mV; the cell run above, ss 105 C, the line before), and n1's stage
-*   gave 0.62 of the 1.90 ps.  The settling
-*   follows the load a node carries at code 15 against its driver, and the
-*   capacitor's charge through the switch's resistance settles slower than
-*   the node: with the capacitors' gates on their nodes (no switch, every
+*   gave 0.62 of the 1.90 ps.  The settling follows the load a node carries
+*   at code 15 against its driver, and the capacitor's charge through the
+*   switch's resistance settles slower than the node: with the capacitors'
+*   gates on their nodes (no switch, every
 *   load on) the shift was 0.13 ps at a delay of 129 ps, against 1.90 ps at
 *   144 ps through the switches.  Cell runs as above, ss 105 C, code 15,
 *   dev in lsb at wire_scale 1 / 2: drivers nfin 6 with switches as before
@@ -142,18 +142,23 @@
 *   1.5 times, capacitors 1.2 times (lsb 4.88): 0.195 / 0.381 (this line
 *   with bit 2's switch at 33 fins); capacitors 1.3 times (lsb 5.09): 0.216
 *   / 0.425; 1.5 times (lsb 5.55): 0.267 / 0.532; drivers 8, capacitors 1.5
-*   times (lsb 4.09): 0.149 / 0.249; drivers 4, switches 1.5 times,
+*   times (lsb 4.09): 0.149 / 0.249; drivers 8, capacitors 1.4 times (lsb
+*   4.43): 0.169 / 0.305, about as drivers 6 with capacitors 1.1 times (lsb
+*   4.59): 0.172 / 0.329; drivers 4, switches 1.5 times,
 *   capacitors 0.75 times (lsb 5.71): 0.293 / 0.686.  So the shift follows
-*   the range a node carries, and a larger switch against its capacitor
-*   gives less of it at the same range; the range is the trade against
+*   the range a node carries, a larger switch against its capacitor gives
+*   less of it at the same range, and the driver's size hardly moves it at
+*   a given range (nfin 6 for the larger switches' channel and the
+*   capacitors sized with it); the range is the trade against
 *   coverage: 72.6 ps keeps cover_ratio at 1.2235 or more with doubled wire
 *   (limit 1; fine bench above) and meets the quarter LSB at wire_scale 1
 *   everywhere, where the lsb of 4.09 ps that meets it with doubled wire in
 *   the cell run would leave a cover of about 1.03 (1.2235 scaled by the
-*   lsb with doubled wire, 4.38 against 5.23 ps).  Switch gates a group: bit 0 6
-*   fins, bit 1 12 (two halves), bit 2 30, bit 3 60 (two halves), nmos, plus
-*   a park pmos of nfin 1 for each load: within the 6, 13, 30 and 64 fins
-*   that fine_land's landing inverters were sized for (its header).
+*   lsb with doubled wire, 4.38 against 5.23 ps).  Switch gates a group:
+*   bit 0 6 fins, bit 1 12 (two halves), bit 2 30, bit 3 60 (two halves),
+*   nmos, plus a park pmos of nfin 1 for each load: within the 6, 13, 30
+*   and 64 fins that fine_land's landing inverters were sized for (its
+*   header).
 *   Not taken: a transmission gate (a pmos switch of a third or all of the
 *   nmos beside it, the complement from an inverter): the pmos channel adds
 *   load, lsb 7.10 and 8.32 ps, dev 0.376 and 0.968; the capacitor as an
@@ -174,6 +179,13 @@
 *   n2), is 3 stages and half the range: at code 8 36.4 / 36.9 ps, at code
 *   15 54.8 / 47.8 ps (the cell run above, ss 105 C; the line before 41.1 /
 *   43.2 and 63.2 / 56.6); bit 3's halves on the group's first two nodes.
+*   The switch gates, 1.5 times the line before's, slow the landing's own
+*   stage; the shorter spans gain more: the mux bench (codes 2 and 8,
+*   `signoff sim signoff/loquart.toml mux --corner ss_0p665V_105C --at
+*   temp=T`, the tree of commit 4b096cd with each line) reads a least
+*   fine_slack of 15.784 / 8.548 ps at -20 / 105 C and 8.843 / 21.978 ps
+*   with doubled wire, against 11.934 / 3.972 and 2.349 / 15.162 ps with the
+*   line before (its rule margins and runts the same).
 *   With the landing's own 25 to 35 ps at ss (docs/design.md, Fine landing on
 *   each loaded node), a code that lands while the old code is 15 on an 80
 *   ps pulse still reaches a group's first node after the next edge has; no

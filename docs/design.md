@@ -969,8 +969,15 @@ fall; 59.9 and 52.2 ps on the rise with doubled wire), where the first line
 of six nodes took 20.2 and 19.6, 41.1 and 43.2, and 63.2 and 56.6 ps in the
 same deck; its switch gates are 1.5 times the first line's (bit 3 60 fins
 a group, as fine_land's landing inverters were first sized for), so the
-landing's own delay is longer by the larger fanout. The figures that follow
-are the first line of six nodes. The mux bench on that line (`signoff
+landing's own delay is longer by the larger fanout. The shorter spans gain
+more than that costs: the mux bench (`signoff sim signoff/loquart.toml mux
+--corner ss_0p665V_105C --at temp=T`, the tree of commit 4b096cd with each
+line) reads a least fine_slack of 15.784 and 8.548 ps at -20 and 105 C,
+8.843 and 21.978 ps with doubled wire (band 0, step down, n1's loads each
+time), against 11.934, 3.972, 2.349 and 15.162 ps with the first line of
+six nodes, the rule margins within 0.02 ps of its and the same two runts
+(ss 105 C with doubled wire, band 0, signoff/pending mux_rule_wire2x). The
+figures that follow are the first line of six nodes. The mux bench on that line (`signoff
 sim signoff/loquart.toml mux --corner ss_0p665V_105C`, tree of commit
 d1b7f41 (later commits change headers and docs only), codes 2 and 8) reads a least fine_slack of 2.185 and 3.004 ps at
 -20 and 105 C (band 4 and band 2, steps down, n1's group), 2.496 and 3.118
