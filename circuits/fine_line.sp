@@ -159,7 +159,10 @@
 *   nmos, plus a park pmos of nfin 1 for each load: within the 6, 13, 30
 *   and 64 fins that fine_land's landing inverters were sized for (its
 *   header).
-*   Not taken: a transmission gate (a pmos switch of a third or all of the
+*   Not taken: switches twice the line before's (about their capacitors'
+*   nfin, capacitors as before; lsb 4.93): 0.189 / 0.377, no better than
+*   this line at about the same lsb, d0 3 ps higher, and past fine_land's
+*   sizes; a transmission gate (a pmos switch of a third or all of the
 *   nmos beside it, the complement from an inverter): the pmos channel adds
 *   load, lsb 7.10 and 8.32 ps, dev 0.376 and 0.968; the capacitor as an
 *   nmos whose source and drain go to vss through the switch (gate on the
@@ -187,9 +190,11 @@
 *   with doubled wire, against 11.934 / 3.972 and 2.349 / 15.162 ps with the
 *   line before (its rule margins and runts the same).
 *   With the landing's own 25 to 35 ps at ss (docs/design.md, Fine landing on
-*   each loaded node), a code that lands while the old code is 15 on an 80
-*   ps pulse still reaches a group's first node after the next edge has; no
-*   bench judges the landing at code 15 on the shortest pulse.
+*   each loaded node) after group spans of 45 to 61 ps at code 15 (ss 105
+*   C, rise and fall), a code that lands while the old code is 15 on an 80
+*   ps pulse reaches a group's first node about when the next edge does or
+*   after it (an estimate from those figures); no bench judges the landing
+*   at code 15 on the shortest pulse.
 * - Weight 5 a node (bit 3 and bit 1 each in two halves): the heaviest node
 *   sets the longest transition.  Two nodes a group (bit 3 on one, bits 0..2
 *   on the other, and an unloaded stage for the polarity) gave n1 a 46.5 ps
