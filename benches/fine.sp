@@ -32,6 +32,13 @@
 * input edges thalf apart start tlead after the window start: rise e0 (warm-
 * up), fall e1 and rise e2 (part A, measured), fall e3 (history: it sets the
 * phase before e4, not measured), rise e4 and fall e5 (part B, measured).
+* tlead 0: e0 leaves the source with the band and code switch.  The band
+* bits cross vdd/2 about 22 ps after the window start (ss 105 C, wire_scale
+* 2), e0 reaches t2 55 ps (ff_0p735V_m20C, -20 C) to 180 ps after it, and
+* e1, the first measured edge, follows e0 by thalf; against tlead 60 ps
+* (each window 60 ps longer) every cover moved by 0.0008 or less and no
+* short-pulse figure moved (bare ngspice, ss_0p665V_105C, 105 C, wire_scale
+* 2, the fine line of commit 4b096cd).
 * The warm-up edge is needed because the operating point, a band switch and
 * a fine code that switches loads on leave capacitors at levels that the
 * periodic state never has (the first fine line edge after loads were
@@ -49,20 +56,21 @@
 * the last cell of a line without its next cell's load is faster (the
 * middle cells' tau was 1.3% above the 16-cell mean, band 7, ss 105 C, in
 * a deck of 16 cells with nothing on t16).
-* tsw: e2 (launched at s_k + 460 ps) leaves the fine lines at most about
-* 403 ps after its launch (ss 105 C, wire_scale 2, band 7, code 15; 365
+* tsw: e2 (launched at s_k + 400 ps) leaves the fine lines at most about
+* 408 ps after its launch (ss 105 C, wire_scale 2, band 7, code 15; 365
 * ps with the fine line of two loaded nodes, when tsw was 850 ps), before
-* s_k + tsw; the codes have settled before e4 (launched at s_k + 860 ps)
+* s_k + tsw; the codes have settled before e4 (launched at s_k + 800 ps)
 * reaches the multiplexers' outputs, at least about 90 ps after its launch
 * (ff_0p735V_m20C, -20 C, band 0).  The post script checks
 * both at every measured edge.
 * Window lengths: the later of e2 at t10 and e5 at the fine outputs, for
 * the band's tau at ss 105 C with wire_scale 2 (taken as 1.35 times the line
 * bench's tau at ss 105 C, with 10% margin), + 30 ps.
-* tmax: the time step (ngspice keeps it at tmax throughout here); see the
-* run time and accuracy below. 3 ps: with mux16 and its landing latches
-* the run at ff_0p735V_m20C, -20 C stopped at a band switch at 3 ps
-* (timestep too small at node b1) and the deck before ran at 2 ps; with the
+* tmax: the time step (ngspice keeps it at tmax but for the few steps after
+* each breakpoint, below); see the run time and accuracy below.  3 ps: with
+* mux16 and its landing latches the run at ff_0p735V_m20C, -20 C stopped at
+* a band switch at 3 ps (timestep too small at node b1) and the deck before
+* ran at 2 ps; with the
 * multiplexers' data paths alone every run of the rows runs at 3 ps (the
 * measures below), and against 2 ps the step moved tau by +0.04 to +0.05
 * ps and the ranges by -0.04 to -0.09 ps (bands 0 and 7, ss_0p665V_105C,
@@ -82,10 +90,10 @@
 * higher, for 9% and 18% fewer time points.
 .param fc_lo=0
 .param fc_hi=15
-.param tlead=60p
+.param tlead=0
 .param thalf=200p
 .param tedge=12p
-.param tsw=870p
+.param tsw=810p
 .param tmax=2p
 .param tp=200p
 .param sp_lead=20p
@@ -95,66 +103,94 @@
 .param pc2={fc_hi}
 .param s0={3*sp_blk}
 .csparam s0v={s0}
-.param s1={s0+1290p}
-.param s2={s1+1300p}
-.param s3={s2+1320p}
-.param s4={s3+1310p}
-.param s5={s4+1350p}
-.param s6={s5+1360p}
-.param s7={s6+1340p}
-.param s8={s7+1330p}
+.param s1={s0+1230p}
+.param s2={s1+1240p}
+.param s3={s2+1260p}
+.param s4={s3+1250p}
+.param s5={s4+1290p}
+.param s6={s5+1300p}
+.param s7={s6+1280p}
+.param s8={s7+1270p}
 .csparam tstop_s={s8}
 * sources
 * supplies (the receiver on its own); the input through 100 ohm (scaled by
 * rscale) with 12 ps edges into the receiver
+* The input is two sources in series: Vclk_sp, a PWL source, gives the
+* short-pulse window's edges, and Bclk_win, a B source with pwl(time, ...),
+* adds the band windows' (0 V before s0).  A PWL source sets a breakpoint
+* at each corner, after which ngspice cuts the step to a tenth and the
+* order to one (7570 time points at ss 105 C, wire_scale 2, with one PWL
+* input, where 2 ps steps alone are 7025); pwl() in a B source is the same
+* wave without the breakpoints.  In the band windows each input corner lies
+* an even number of ps after the last code or band breakpoint and the steps
+* run at 2 ps from 3 ps after it, so each corner falls midway between two
+* time points, the same for every edge: against the deck of commit 4b096cd
+* (one PWL input, tlead 60 ps) every cover moved by 0.0017 or less in the
+* twelve runs (run-time notes below).  The short-pulse window keeps its
+* breakpoints: with every source a B source its shifts moved by up to 0.020
+* LSB (ff_0p735V_m20C, -20 C, wire_scale 1; code 0's rising edge at 40%
+* duty), with them by none.  pwl() goes on with its last segment's slope after its last point, so Bclk_win
+* ends with a flat point at s8 + 1 ns.
 Vdd vdd 0 {vdd}
 Vdd_rx vdd_rx 0 {vdd}
 Vss vss 0 0
-Vclk clk_src 0 pwl(0 0 {0*sp_blk+sp_lead+0*tp} {0} {0*sp_blk+sp_lead+0*tp+tedge} {vdd} {0*sp_blk+sp_lead+0*tp+0.5*tp} {vdd} {0*sp_blk+sp_lead+0*tp+0.5*tp+tedge} {0}
-+ {0*sp_blk+sp_lead+1*tp} {0} {0*sp_blk+sp_lead+1*tp+tedge} {vdd} {0*sp_blk+sp_lead+1*tp+0.4*tp} {vdd} {0*sp_blk+sp_lead+1*tp+0.4*tp+tedge} {0}
-+ {0*sp_blk+sp_lead+2*tp} {0} {0*sp_blk+sp_lead+2*tp+tedge} {vdd} {0*sp_blk+sp_lead+2*tp+0.6*tp} {vdd} {0*sp_blk+sp_lead+2*tp+0.6*tp+tedge} {0}
-+ {0*sp_blk+sp_lead+3*tp} {0} {0*sp_blk+sp_lead+3*tp+tedge} {vdd} {0*sp_blk+sp_lead+3*tp+0.6*tp} {vdd} {0*sp_blk+sp_lead+3*tp+0.6*tp+tedge} {0}
-+ {1*sp_blk+sp_lead+0*tp} {0} {1*sp_blk+sp_lead+0*tp+tedge} {vdd} {1*sp_blk+sp_lead+0*tp+0.5*tp} {vdd} {1*sp_blk+sp_lead+0*tp+0.5*tp+tedge} {0}
-+ {1*sp_blk+sp_lead+1*tp} {0} {1*sp_blk+sp_lead+1*tp+tedge} {vdd} {1*sp_blk+sp_lead+1*tp+0.4*tp} {vdd} {1*sp_blk+sp_lead+1*tp+0.4*tp+tedge} {0}
-+ {1*sp_blk+sp_lead+2*tp} {0} {1*sp_blk+sp_lead+2*tp+tedge} {vdd} {1*sp_blk+sp_lead+2*tp+0.6*tp} {vdd} {1*sp_blk+sp_lead+2*tp+0.6*tp+tedge} {0}
-+ {1*sp_blk+sp_lead+3*tp} {0} {1*sp_blk+sp_lead+3*tp+tedge} {vdd} {1*sp_blk+sp_lead+3*tp+0.6*tp} {vdd} {1*sp_blk+sp_lead+3*tp+0.6*tp+tedge} {0}
-+ {2*sp_blk+sp_lead+0*tp} {0} {2*sp_blk+sp_lead+0*tp+tedge} {vdd} {2*sp_blk+sp_lead+0*tp+0.5*tp} {vdd} {2*sp_blk+sp_lead+0*tp+0.5*tp+tedge} {0}
-+ {2*sp_blk+sp_lead+1*tp} {0} {2*sp_blk+sp_lead+1*tp+tedge} {vdd} {2*sp_blk+sp_lead+1*tp+0.4*tp} {vdd} {2*sp_blk+sp_lead+1*tp+0.4*tp+tedge} {0}
-+ {2*sp_blk+sp_lead+2*tp} {0} {2*sp_blk+sp_lead+2*tp+tedge} {vdd} {2*sp_blk+sp_lead+2*tp+0.6*tp} {vdd} {2*sp_blk+sp_lead+2*tp+0.6*tp+tedge} {0}
-+ {2*sp_blk+sp_lead+3*tp} {0} {2*sp_blk+sp_lead+3*tp+tedge} {vdd} {2*sp_blk+sp_lead+3*tp+0.6*tp} {vdd} {2*sp_blk+sp_lead+3*tp+0.6*tp+tedge} {0}
-+ {s0+tlead+0*thalf} {0} {s0+tlead+0*thalf+tedge} {vdd}
-+ {s0+tlead+1*thalf} {vdd} {s0+tlead+1*thalf+tedge} {0} {s0+tlead+2*thalf} {0}
-+ {s0+tlead+2*thalf+tedge} {vdd} {s0+tlead+3*thalf} {vdd} {s0+tlead+3*thalf+tedge} {0}
-+ {s0+tlead+4*thalf} {0} {s0+tlead+4*thalf+tedge} {vdd} {s0+tlead+5*thalf} {vdd}
-+ {s0+tlead+5*thalf+tedge} {0} {s1+tlead+0*thalf} {0} {s1+tlead+0*thalf+tedge} {vdd}
-+ {s1+tlead+1*thalf} {vdd} {s1+tlead+1*thalf+tedge} {0} {s1+tlead+2*thalf} {0}
-+ {s1+tlead+2*thalf+tedge} {vdd} {s1+tlead+3*thalf} {vdd} {s1+tlead+3*thalf+tedge} {0}
-+ {s1+tlead+4*thalf} {0} {s1+tlead+4*thalf+tedge} {vdd} {s1+tlead+5*thalf} {vdd}
-+ {s1+tlead+5*thalf+tedge} {0} {s2+tlead+0*thalf} {0} {s2+tlead+0*thalf+tedge} {vdd}
-+ {s2+tlead+1*thalf} {vdd} {s2+tlead+1*thalf+tedge} {0} {s2+tlead+2*thalf} {0}
-+ {s2+tlead+2*thalf+tedge} {vdd} {s2+tlead+3*thalf} {vdd} {s2+tlead+3*thalf+tedge} {0}
-+ {s2+tlead+4*thalf} {0} {s2+tlead+4*thalf+tedge} {vdd} {s2+tlead+5*thalf} {vdd}
-+ {s2+tlead+5*thalf+tedge} {0} {s3+tlead+0*thalf} {0} {s3+tlead+0*thalf+tedge} {vdd}
-+ {s3+tlead+1*thalf} {vdd} {s3+tlead+1*thalf+tedge} {0} {s3+tlead+2*thalf} {0}
-+ {s3+tlead+2*thalf+tedge} {vdd} {s3+tlead+3*thalf} {vdd} {s3+tlead+3*thalf+tedge} {0}
-+ {s3+tlead+4*thalf} {0} {s3+tlead+4*thalf+tedge} {vdd} {s3+tlead+5*thalf} {vdd}
-+ {s3+tlead+5*thalf+tedge} {0} {s4+tlead+0*thalf} {0} {s4+tlead+0*thalf+tedge} {vdd}
-+ {s4+tlead+1*thalf} {vdd} {s4+tlead+1*thalf+tedge} {0} {s4+tlead+2*thalf} {0}
-+ {s4+tlead+2*thalf+tedge} {vdd} {s4+tlead+3*thalf} {vdd} {s4+tlead+3*thalf+tedge} {0}
-+ {s4+tlead+4*thalf} {0} {s4+tlead+4*thalf+tedge} {vdd} {s4+tlead+5*thalf} {vdd}
-+ {s4+tlead+5*thalf+tedge} {0} {s5+tlead+0*thalf} {0} {s5+tlead+0*thalf+tedge} {vdd}
-+ {s5+tlead+1*thalf} {vdd} {s5+tlead+1*thalf+tedge} {0} {s5+tlead+2*thalf} {0}
-+ {s5+tlead+2*thalf+tedge} {vdd} {s5+tlead+3*thalf} {vdd} {s5+tlead+3*thalf+tedge} {0}
-+ {s5+tlead+4*thalf} {0} {s5+tlead+4*thalf+tedge} {vdd} {s5+tlead+5*thalf} {vdd}
-+ {s5+tlead+5*thalf+tedge} {0} {s6+tlead+0*thalf} {0} {s6+tlead+0*thalf+tedge} {vdd}
-+ {s6+tlead+1*thalf} {vdd} {s6+tlead+1*thalf+tedge} {0} {s6+tlead+2*thalf} {0}
-+ {s6+tlead+2*thalf+tedge} {vdd} {s6+tlead+3*thalf} {vdd} {s6+tlead+3*thalf+tedge} {0}
-+ {s6+tlead+4*thalf} {0} {s6+tlead+4*thalf+tedge} {vdd} {s6+tlead+5*thalf} {vdd}
-+ {s6+tlead+5*thalf+tedge} {0} {s7+tlead+0*thalf} {0} {s7+tlead+0*thalf+tedge} {vdd}
-+ {s7+tlead+1*thalf} {vdd} {s7+tlead+1*thalf+tedge} {0} {s7+tlead+2*thalf} {0}
-+ {s7+tlead+2*thalf+tedge} {vdd} {s7+tlead+3*thalf} {vdd} {s7+tlead+3*thalf+tedge} {0}
-+ {s7+tlead+4*thalf} {0} {s7+tlead+4*thalf+tedge} {vdd} {s7+tlead+5*thalf} {vdd}
-+ {s7+tlead+5*thalf+tedge} {0})
+Vclk_sp clk_sp 0 pwl(0 0 {0*sp_blk+sp_lead+0*tp} {0} {0*sp_blk+sp_lead+0*tp+tedge} {vdd}
++ {0*sp_blk+sp_lead+0*tp+0.5*tp} {vdd} {0*sp_blk+sp_lead+0*tp+0.5*tp+tedge} {0}
++ {0*sp_blk+sp_lead+1*tp} {0} {0*sp_blk+sp_lead+1*tp+tedge} {vdd}
++ {0*sp_blk+sp_lead+1*tp+0.4*tp} {vdd} {0*sp_blk+sp_lead+1*tp+0.4*tp+tedge} {0}
++ {0*sp_blk+sp_lead+2*tp} {0} {0*sp_blk+sp_lead+2*tp+tedge} {vdd}
++ {0*sp_blk+sp_lead+2*tp+0.6*tp} {vdd} {0*sp_blk+sp_lead+2*tp+0.6*tp+tedge} {0}
++ {0*sp_blk+sp_lead+3*tp} {0} {0*sp_blk+sp_lead+3*tp+tedge} {vdd}
++ {0*sp_blk+sp_lead+3*tp+0.6*tp} {vdd} {0*sp_blk+sp_lead+3*tp+0.6*tp+tedge} {0}
++ {1*sp_blk+sp_lead+0*tp} {0} {1*sp_blk+sp_lead+0*tp+tedge} {vdd}
++ {1*sp_blk+sp_lead+0*tp+0.5*tp} {vdd} {1*sp_blk+sp_lead+0*tp+0.5*tp+tedge} {0}
++ {1*sp_blk+sp_lead+1*tp} {0} {1*sp_blk+sp_lead+1*tp+tedge} {vdd}
++ {1*sp_blk+sp_lead+1*tp+0.4*tp} {vdd} {1*sp_blk+sp_lead+1*tp+0.4*tp+tedge} {0}
++ {1*sp_blk+sp_lead+2*tp} {0} {1*sp_blk+sp_lead+2*tp+tedge} {vdd}
++ {1*sp_blk+sp_lead+2*tp+0.6*tp} {vdd} {1*sp_blk+sp_lead+2*tp+0.6*tp+tedge} {0}
++ {1*sp_blk+sp_lead+3*tp} {0} {1*sp_blk+sp_lead+3*tp+tedge} {vdd}
++ {1*sp_blk+sp_lead+3*tp+0.6*tp} {vdd} {1*sp_blk+sp_lead+3*tp+0.6*tp+tedge} {0}
++ {2*sp_blk+sp_lead+0*tp} {0} {2*sp_blk+sp_lead+0*tp+tedge} {vdd}
++ {2*sp_blk+sp_lead+0*tp+0.5*tp} {vdd} {2*sp_blk+sp_lead+0*tp+0.5*tp+tedge} {0}
++ {2*sp_blk+sp_lead+1*tp} {0} {2*sp_blk+sp_lead+1*tp+tedge} {vdd}
++ {2*sp_blk+sp_lead+1*tp+0.4*tp} {vdd} {2*sp_blk+sp_lead+1*tp+0.4*tp+tedge} {0}
++ {2*sp_blk+sp_lead+2*tp} {0} {2*sp_blk+sp_lead+2*tp+tedge} {vdd}
++ {2*sp_blk+sp_lead+2*tp+0.6*tp} {vdd} {2*sp_blk+sp_lead+2*tp+0.6*tp+tedge} {0}
++ {2*sp_blk+sp_lead+3*tp} {0} {2*sp_blk+sp_lead+3*tp+tedge} {vdd}
++ {2*sp_blk+sp_lead+3*tp+0.6*tp} {vdd} {2*sp_blk+sp_lead+3*tp+0.6*tp+tedge} {0})
+Bclk_win clk_src clk_sp V = pwl(time, 0, 0, {s0+tlead+0*thalf}, {0},
++ {s0+tlead+0*thalf+tedge}, {vdd}, {s0+tlead+1*thalf}, {vdd}, {s0+tlead+1*thalf+tedge}, {0},
++ {s0+tlead+2*thalf}, {0}, {s0+tlead+2*thalf+tedge}, {vdd}, {s0+tlead+3*thalf}, {vdd},
++ {s0+tlead+3*thalf+tedge}, {0}, {s0+tlead+4*thalf}, {0}, {s0+tlead+4*thalf+tedge}, {vdd},
++ {s0+tlead+5*thalf}, {vdd}, {s0+tlead+5*thalf+tedge}, {0}, {s1+tlead+0*thalf}, {0},
++ {s1+tlead+0*thalf+tedge}, {vdd}, {s1+tlead+1*thalf}, {vdd}, {s1+tlead+1*thalf+tedge}, {0},
++ {s1+tlead+2*thalf}, {0}, {s1+tlead+2*thalf+tedge}, {vdd}, {s1+tlead+3*thalf}, {vdd},
++ {s1+tlead+3*thalf+tedge}, {0}, {s1+tlead+4*thalf}, {0}, {s1+tlead+4*thalf+tedge}, {vdd},
++ {s1+tlead+5*thalf}, {vdd}, {s1+tlead+5*thalf+tedge}, {0}, {s2+tlead+0*thalf}, {0},
++ {s2+tlead+0*thalf+tedge}, {vdd}, {s2+tlead+1*thalf}, {vdd}, {s2+tlead+1*thalf+tedge}, {0},
++ {s2+tlead+2*thalf}, {0}, {s2+tlead+2*thalf+tedge}, {vdd}, {s2+tlead+3*thalf}, {vdd},
++ {s2+tlead+3*thalf+tedge}, {0}, {s2+tlead+4*thalf}, {0}, {s2+tlead+4*thalf+tedge}, {vdd},
++ {s2+tlead+5*thalf}, {vdd}, {s2+tlead+5*thalf+tedge}, {0}, {s3+tlead+0*thalf}, {0},
++ {s3+tlead+0*thalf+tedge}, {vdd}, {s3+tlead+1*thalf}, {vdd}, {s3+tlead+1*thalf+tedge}, {0},
++ {s3+tlead+2*thalf}, {0}, {s3+tlead+2*thalf+tedge}, {vdd}, {s3+tlead+3*thalf}, {vdd},
++ {s3+tlead+3*thalf+tedge}, {0}, {s3+tlead+4*thalf}, {0}, {s3+tlead+4*thalf+tedge}, {vdd},
++ {s3+tlead+5*thalf}, {vdd}, {s3+tlead+5*thalf+tedge}, {0}, {s4+tlead+0*thalf}, {0},
++ {s4+tlead+0*thalf+tedge}, {vdd}, {s4+tlead+1*thalf}, {vdd}, {s4+tlead+1*thalf+tedge}, {0},
++ {s4+tlead+2*thalf}, {0}, {s4+tlead+2*thalf+tedge}, {vdd}, {s4+tlead+3*thalf}, {vdd},
++ {s4+tlead+3*thalf+tedge}, {0}, {s4+tlead+4*thalf}, {0}, {s4+tlead+4*thalf+tedge}, {vdd},
++ {s4+tlead+5*thalf}, {vdd}, {s4+tlead+5*thalf+tedge}, {0}, {s5+tlead+0*thalf}, {0},
++ {s5+tlead+0*thalf+tedge}, {vdd}, {s5+tlead+1*thalf}, {vdd}, {s5+tlead+1*thalf+tedge}, {0},
++ {s5+tlead+2*thalf}, {0}, {s5+tlead+2*thalf+tedge}, {vdd}, {s5+tlead+3*thalf}, {vdd},
++ {s5+tlead+3*thalf+tedge}, {0}, {s5+tlead+4*thalf}, {0}, {s5+tlead+4*thalf+tedge}, {vdd},
++ {s5+tlead+5*thalf}, {vdd}, {s5+tlead+5*thalf+tedge}, {0}, {s6+tlead+0*thalf}, {0},
++ {s6+tlead+0*thalf+tedge}, {vdd}, {s6+tlead+1*thalf}, {vdd}, {s6+tlead+1*thalf+tedge}, {0},
++ {s6+tlead+2*thalf}, {0}, {s6+tlead+2*thalf+tedge}, {vdd}, {s6+tlead+3*thalf}, {vdd},
++ {s6+tlead+3*thalf+tedge}, {0}, {s6+tlead+4*thalf}, {0}, {s6+tlead+4*thalf+tedge}, {vdd},
++ {s6+tlead+5*thalf}, {vdd}, {s6+tlead+5*thalf+tedge}, {0}, {s7+tlead+0*thalf}, {0},
++ {s7+tlead+0*thalf+tedge}, {vdd}, {s7+tlead+1*thalf}, {vdd}, {s7+tlead+1*thalf+tedge}, {0},
++ {s7+tlead+2*thalf}, {0}, {s7+tlead+2*thalf+tedge}, {vdd}, {s7+tlead+3*thalf}, {vdd},
++ {s7+tlead+3*thalf+tedge}, {0}, {s7+tlead+4*thalf}, {0}, {s7+tlead+4*thalf+tedge}, {vdd},
++ {s7+tlead+5*thalf}, {vdd}, {s7+tlead+5*thalf+tedge}, {0}, {s8+1n}, 0)
 Rclk clk_src clk_pad {100*rscale}
 * the band code and the fine codes, as the logic puts them out, reach the
 * circuits through a driver of two inverters per bit, one instance of
@@ -646,15 +682,52 @@ Nld_r_p vdd reset_p vdd vdd pmos_lvt l=20n nfin=5
 * runs a run: tt_0p70V_25C 163 s (-j 1), ss_0p665V_105C 168 s and 119 s
 * (-j 2, two batches), ff_0p735V_m20C 111 s (-j 2), at 1-minute loads of 5
 * to 9 with other work on the machine.
+* Where a run's time goes (bare ngspice with scripts/header.tcl's header,
+* ss_0p665V_105C, 105 C, wire_scale 2, the deck of commit 4b096cd, rusage
+* read at each block's and window's end): 7570 time points and 22901 Newton
+* iterations in the transient, 441 in the operating point; 629 to 632 time
+* points a short-pulse block, 690 to 728 a band window, 3.0 iterations a
+* point in each of them; device evaluation 159.6 s of the transient's
+* 173.6.  Every step is 2 ps but for 545 steps after breakpoints, and there
+* is no idle stretch to cut: the band bits switch 11 to 30 ps after the
+* last measured edge leaves the fine outputs, and a short-pulse block's
+* code 76 ps (code 15) to 174 ps (code 0) after its last fall does (block
+* lengths by code would save 370 ps, 2.6%, and leave no room for a fine
+* line slower at codes 0 and 8); so a run costs its simulated time at 2 ps
+* steps.  Tried and left out (the same run, each against that deck): vntol
+* 1e-3, 0.2% fewer iterations; reltol 1e-2, 0.8%; abstol 1e-8 and vntol
+* 1e-3, 4.6%, covers moved by up to 0.0054 and short-pulse shifts by 0.013
+* LSB; tmax 5 ps and trtol 1, 3395 time points, covers moved by up to
+* 0.047; tmax 6 ps and trtol 0.2, 2896 points, 0.062; every source a B
+* source, shifts moved by 0.020 LSB at ff_0p735V_m20C, -20 C, wire_scale 1.
+* This deck (tlead 0, Bclk_win, the save) against the deck of commit
+* 4b096cd, both with that commit's fine line, bare ngspice with
+* scripts/header.tcl's header, every corner at -20 and 105 C and wire_scale
+* 1 and 2: 7042 time points a run against 7570, 21691 to 25190 Newton
+* iterations a run, 6.4 to 7.3% fewer; every cover within 0.0017 of the
+* deck before and every short-pulse figure the same to its printed digit,
+* and the same verdicts (ss_0p665V_105C, 105 C fails the short-pulse check
+* at 0.3354 and 0.7857 LSB, wire_scale 1 and 2, in both).  CPU, user and
+* system (/usr/bin/time -v), ten of the twelve runs each started together
+* with the deck before (1-minute load 4.2 to 8.2 at their start): 1579 s
+* against 1705 s, 7.4% less (2.4 to 11.5% a run), 129 to 189 s a run
+* against 143 to 210.  The aim of 30% less CPU a run is not met
+* (signoff/pending, cell_bench_time).
 * With the same load on both lines, lines 1 and 2 read the same cover to
 * about 1e-3 in every band: the second line's figure is the first's
 * measured again.
 .control
 shell rm -f fine_wave.txt fine_split.txt
 * operating point by a pseudo-transient: no Newton, gmin or source stepping
-* from the start; supplies ramped up over 100 ps, 300 ps at 2 ps steps
+* from the start; supplies ramped up over 100 ps, 300 ps at 2 ps steps (441
+* Newton iterations, 2% of the run; at 5 ps steps the pseudo-transient
+* failed at ff_0p735V_m20C, -20 C, wire_scale 1, bare ngspice)
+* only the vectors that the post script reads are kept in memory (save)
+save v(t2) v(t10) v(fo1) v(fo2) v(b0) v(b1) v(b2) v(f1_0) v(f1_1) v(f1_2) v(f1_3) v(f2_0) v(f2_1) v(f2_2) v(f2_3) v(vdd) v(mo1) v(mo2)
 optran 0 0 0 2p 300p 100p
 run
+* Newton iterations and time points, the load-free measure of the run's cost
+rusage all
 let tend = time[length(time)-1]
 if tend < $&tstop_s - 0.5e-12
   echo fine bench: the transient stopped at $&tend s, before its end

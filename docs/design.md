@@ -467,6 +467,20 @@ shorten that settling; the first costs coverage, the second the landing
 (below, Fine landing on each loaded node), so the miss stands on
 signoff/pending (fine_pulse_delay). The model's tables stay measured at 50%
 duty.
+The fine bench's cost is its simulated time at 2 ps steps: about 3 Newton
+iterations a time point in every short-pulse block and band window, and no
+idle stretch to cut at ss_0p665V_105C, 105 C with doubled wire (the band
+bits switch 11 to 30 ps after the last measured edge leaves the fine
+outputs). Its windows' edges start with the band switch (tlead 0), and the
+band windows' input is a B source's pwl(), without the breakpoints after
+which ngspice cuts the step: 7042 time points a run where the deck of
+commit 4b096cd took 7570, 6.8% fewer Newton iterations and 7.4% less CPU
+(bare ngspice, the twelve runs of both decks, ten of them side by side at a
+load of 4 to 8), every cover within 0.0017 and every short-pulse figure as
+before. Looser Newton tolerances, a longer step and breakpoint-free
+short pulses were tried and moved covers or shifts beyond 0.005 and 0.01
+LSB (benches/fine.sp's run-time notes); the aim of 30% less CPU a run is
+not met (signoff/pending, cell_bench_time).
 The text below, to the table, is the former line's. The range must exceed
 one coarse cell in every band, behind its multiplexer, at every corner (rows fine_covers_cell and
 fine_covers_cell_wire2x), with room for the coarse step: the former line
