@@ -143,11 +143,15 @@ foreach piece [list [list $agree_T0 $agree_ncyc0] [list $agree_T1 $agree_ncyc1]]
         set t [expr {$t + $Tp}]
     }
 }
+# the deck's B source reads the points as pwl(time, t0, v0, t1, v1, ...),
+# comma-separated, and goes on with the last segment's slope after the last
+# point: one more point 1 ns after the last fall holds the input at 0
+lappend pts [format %.6e [expr {$t + 1e-9}]] 0
 set clk_lines {}
-for {set i 0} {$i < [llength $pts]} {incr i 8} { lappend clk_lines "+ [join [lrange $pts $i [expr {$i + 7}]] { }]" }
+for {set i 0} {$i < [llength $pts]} {incr i 8} { lappend clk_lines "+ [join [lrange $pts $i [expr {$i + 7}]] {, }]" }
 set dtext [deck agree_loop [dict create tper0 [format %.6e $agree_T0] tper1 [format %.6e $agree_T1] \
                                ncyc0 $agree_ncyc0 ncyc1 $agree_ncyc1 tclk0 [format %.6e $agree_tclk0]]]
-set dtext [string map [list @DLL@ $dll_agree "pwl(@CLOCK@)" "pwl(\n[join $clk_lines \n]\n+ )"] $dtext]
+set dtext [string map [list @DLL@ $dll_agree "pwl(time, @CLOCK@)" "pwl(time,\n[join $clk_lines ,\n]\n+ )"] $dtext]
 set env(ROOT) $root
 set t0 [clock milliseconds]
 set td [run_deck agree/tran $dtext "agree deck end"]

@@ -32,8 +32,16 @@
 Vdd vdd 0 {vdd}
 Vddo vddo 0 {vdd}
 * forwarded clock: 15 ps edges behind a 50 ohm source impedance; the step
-* from tper0 to tper1 after ncyc0 cycles
-Vclk clk_src 0 pwl(@CLOCK@)
+* from tper0 to tper1 after ncyc0 cycles. A B source of time with pwl(),
+* whose points set no breakpoints (a pwl source makes each point one, after
+* which ngspice restarts at a tenth of the step): at tt_0p70V_25C the deck of
+* the sign-off run of commit a99add7 took 11980 time points and 47400
+* Newton iterations with the pwl source, 11085 and 44783 with the B source
+* (6% fewer), every code the same at every strobe rise and the strobe's
+* rises 0.13 ps later on the mean, 0.20 ps at most (bare ngspice, both
+* decks). pwl() goes on with its last segment's slope after its last
+* point, so the list ends on a flat segment at 0 (model/agree.tcl)
+Bclk clk_src 0 V = pwl(time, @CLOCK@)
 Rsrc clk_src clk_in {rsrc}
 * housekeeping clock, 100 MHz, through its own source impedance
 Vhk hk_src 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)

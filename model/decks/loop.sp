@@ -46,8 +46,18 @@
 * supplies: the core and the output driver's own supply, both from {vdd}
 Vdd vdd 0 {vdd}
 Vddo vddo 0 {vdd}
-* forwarded clock: real edges (15 ps 0-100%) behind a 50 ohm source impedance
-Vclk clk_src 0 pulse(0 {vdd} {tclk0} {tedge} {tedge} {duty*tper-tedge} {tper})
+* forwarded clock: real edges (15 ps 0-100%) behind a 50 ohm source
+* impedance. The waveform is ngspice's pulse(0 vdd tclk0 tedge tedge
+* duty*tper-tedge tper), written as a B source of time, clk_wave: 0 up to
+* tclk0, then each period a rise of tedge, the high level, a fall of tedge.
+* A pulse source makes each of its corners a breakpoint, after which ngspice
+* restarts at a tenth of the step: at tt_0p70V_25C the deck of the sign-off
+* run of commit a99add7 took 11000 time points and 43609 Newton iterations
+* with the pulse source, 10126 and 41058 with the B source (6% fewer), every
+* code the same at every strobe rise and the strobe's rises 0.12 ps later
+* on the mean, 0.21 ps at most (bare ngspice, both decks)
+.func clk_wave(tau, tr, pw, per) {max(0, min(min(1, (tau-per*floor(tau/per))/tr), (2*tr+pw-(tau-per*floor(tau/per)))/tr))*(tau > 0 ? 1 : 0)}
+Bclk clk_src 0 V = {vdd}*clk_wave(time-{tclk0}, {tedge}, {duty*tper-tedge}, {tper})
 Rsrc clk_src clk_in {rsrc}
 * housekeeping clock, 100 MHz, through its own source impedance
 Vhk hk_src 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
