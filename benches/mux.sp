@@ -222,15 +222,26 @@ Xpd_d pd_d vdd vss saff_dload
 Npd_clk_n vss pd_clk vss vss nmos_lvt l=20n nfin=3
 Npd_clk_p vdd pd_clk vdd vdd pmos_lvt l=20n nfin=3
 * analysis
-* trap, with the Newton tolerances reltol 2e-3 and vntol 0.1 mV (defaults
-* 1e-3 and 1 uV), each tried alone at tt_0p70V_25C, -20 C: reltol 2e-3 cut
-* the Newton iterations by 2% at the same time points and moved every
-* printed figure by at most 0.005 ps (whole run); vntol 0.1 mV cut them by
-* 5% and moved every edge that the post script reads by at most 0.013 ps
-* (the first two bands).  The step stays at most 2 ps: 2.5 and 3 ps moved
-* margins by up to 0.29 and 0.62 ps (the failure note on the bench's run
-* time)
-.option method=trap klu reltol=2e-3 vntol=1e-4
+* trap, at most 2 ps a step, with the Newton tolerances reltol 2e-3, vntol
+* 1 mV and abstol 1 nA (defaults 1e-3, 1 uV and 1 pA).  abstol is the
+* current tolerance of Newton's test, here on the branch currents of the
+* sources, which at rest carry 10 to 40 nA (the drivers' gate leakage);
+* vntol 1 mV gives the nodes near vss the tolerance that reltol gives those
+* near vdd (1.4 mV).  Against reltol 2e-3 and vntol 0.1 mV (the bench of
+* commit 4b096cd, bare ngspice, whole runs): 13737 Newton iterations
+* against 15427 at tt_0p70V_25C, -20 C, wire_scale 1 (-11.0%) and 18921
+* against 19731 at ss_0p665V_105C, 105 C, wire_scale 2 (-4.1%), at the same
+* time points (3960 against 3964, 6285 against 6285), every printed margin
+* within 0.031 ps and the same runts; abstol alone gave -3.2% at ss, 105 C.
+* A floor of about 3 iterations a point is left: reltol 2e-2 and vntol 5
+* mV still took 2.95 a point (bands 0 and 1, tt, -20 C) and moved edges by
+* 0.63 ps.  reltol 5e-3 on top cut 4.5 to 14.6% in all and moved margins
+* by up to 0.106 ps; at most 2.2 ps a step cut 8.9 to 12% more but moved a
+* margin by 0.195 ps at ff_0p735V_m20C, -20 C, wire_scale 2; 2.5 and 3 ps
+* moved margins by up to 0.29 and 0.62 ps; 4 ps with trtol 1 stopped
+* ("timestep too small"): the step stays at most 2 ps (the failure note on
+* the bench's run time)
+.option method=trap klu reltol=2e-3 vntol=1e-3 abstol=1e-9
 .tran 2p 20000p
 * measures
 * In .control, one transient run, time step at most 2 ps, with stops: for
