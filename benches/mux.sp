@@ -225,22 +225,28 @@ Npd_clk_p vdd pd_clk vdd vdd pmos_lvt l=20n nfin=3
 * trap, at most 2 ps a step, with the Newton tolerances reltol 2e-3, vntol
 * 1 mV and abstol 1 nA (defaults 1e-3, 1 uV and 1 pA).  abstol is the
 * current tolerance of Newton's test, here on the branch currents of the
-* sources, which at rest carry 10 to 40 nA (the drivers' gate leakage);
-* vntol 1 mV gives the nodes near vss the tolerance that reltol gives those
-* near vdd (1.4 mV).  Against reltol 2e-3 and vntol 0.1 mV (the bench of
-* commit 4b096cd, bare ngspice, whole runs): 13737 Newton iterations
-* against 15427 at tt_0p70V_25C, -20 C, wire_scale 1 (-11.0%) and 18921
-* against 19731 at ss_0p665V_105C, 105 C, wire_scale 2 (-4.1%), at the same
-* time points (3960 against 3964, 6285 against 6285), every printed margin
-* within 0.031 ps and the same runts; abstol alone gave -3.2% at ss, 105 C.
-* A floor of about 3 iterations a point is left: reltol 2e-2 and vntol 5
-* mV still took 2.95 a point (bands 0 and 1, tt, -20 C) and moved edges by
-* 0.63 ps.  reltol 5e-3 on top cut 4.5 to 14.6% in all and moved margins
-* by up to 0.106 ps; at most 2.2 ps a step cut 8.9 to 12% more but moved a
-* margin by 0.195 ps at ff_0p735V_m20C, -20 C, wire_scale 2; 2.5 and 3 ps
-* moved margins by up to 0.29 and 0.62 ps; 4 ps with trtol 1 stopped
-* ("timestep too small"): the step stays at most 2 ps (the failure note on
-* the bench's run time)
+* sources, which at the operating point carry from 0.3 pA (the clock's,
+* into the receiver) to 0.8 uA (the drivers' gate leakage: 8 to 40 nA for
+* the code bits, 0.6 to 0.8 uA for the band bits into logic_drv_heavy);
+* the supplies' currents (uA and more) are held by reltol.  vntol 1 mV
+* gives the nodes near vss the tolerance that reltol gives those near vdd
+* (1.4 mV).  Against vntol 0.1 mV and abstol 1 pA (the bench of commit
+* 4b096cd, bare ngspice, whole runs): 13737 Newton iterations against
+* 15427 at tt_0p70V_25C, -20 C, wire_scale 1 (-11.0%), 13891 against 15681
+* at tt, 105 C (-11.4%; 243.3 against 261.6 s of CPU side by side) and
+* 18921 against 19731 at ss_0p665V_105C, 105 C, wire_scale 2 (-4.1%), at
+* the same time points (3960 against 3964, 4280, 6285); in the six runs
+* compared (wire_scale 1 at tt, -20 and 105 C; both wire scales at ss,
+* 105 C and at ff_0p735V_m20C, -20 C) every printed margin within 0.052 ps
+* and the same runts; abstol alone gave -3.2% at ss, 105 C.  A floor of
+* about 3 iterations a point is left: reltol 2e-2 and vntol 5 mV still took
+* 2.95 a point (bands 0 and 1, tt, -20 C) and moved edges by 0.63 ps.
+* reltol 5e-3 on top gave 4.5 to 14.6% fewer iterations than the bench
+* before and moved margins by up to 0.106 ps; at most 2.2 ps a step took
+* 8.9% fewer time points but moved a margin by 0.195 ps at ff, -20 C,
+* wire_scale 2; 2.5 and 3 ps moved margins by up to 0.29 and 0.62 ps; 4 ps
+* with trtol 1 stopped ("timestep too small"): the step stays at most 2 ps
+* (the failure note on the bench's run time)
 .option method=trap klu reltol=2e-3 vntol=1e-3 abstol=1e-9
 .tran 2p 20000p
 * measures

@@ -817,27 +817,42 @@ band placing its start codes under a reset pulse; its band bits come
 through logic_drv_heavy and its fine outputs carry pd_sel as in the dll.
 Figures: the runs below (`signoff sim signoff/loquart.toml mux --corner
 CORNER --at temp=T`, which runs wire_scale 1 and 2 side by side, on the tree
-of commit a7f0386).
+of commit cc086d3: the bench with the Newton tolerances vntol 1 mV and
+abstol 1 nA; every rule margin within 0.02 ps of the same runs on the tree
+of commit a7f0386, whose fine_slack figures differ by more since the fine
+cells changed; against the bench before the tolerances, on the same cells
+(commit 4b096cd), every printed margin within 0.052 ps and fine_slack
+within 0.066 ps in the six runs compared: wire_scale 1 at tt_0p70V_25C,
+-20 and 105 C, both wire scales at ss_0p665V_105C, 105 C and at
+ff_0p735V_m20C, -20 C).
 
 | corner | temp | rule_margin_ps | worst | runts | landing ps, rise / fall | fine_slack ps | wire_scale 2 | worst | runts | landing ps, rise / fall | fine_slack ps | CPU s, both runs |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_0p70V_25C | -20 | 21.076 | band 7, up | 0 | 51.7 .. 55.5 / 56.7 .. 57.6 | 36.369 | 20.538 | band 7, up | 0 | 59.7 .. 64.4 / 65.6 .. 67.1 | 28.120 | 413 (load 5.78 at the start) |
-| tt_0p70V_25C | 105 | 21.126 | band 7, up | 0 | 57.1 .. 60.8 / 66.3 .. 66.8 | 26.319 | 18.973 | band 0, down | 0 | 66.3 .. 71.4 / 76.6 .. 77.8 | 19.040 | 459 (load 3.29 at the start) |
-| ss_0p665V_105C | -20 | 18.152 | band 0, down | 0 | 65.3 .. 69.7 / 73.4 .. 74.6 | 17.903 | 5.243 | band 0, down | 0 | 78.1 .. 85.9 / 88.3 .. 90.3 | 12.089 | 496 (load 6.57 at the start) |
-| ss_0p665V_105C | 105 | 12.880 | band 0, down | 0 | 72.5 .. 77.3 / 84.2 .. 86.2 | 10.274 | 20.094 | band 0, down | 2 (b0 up, b0 down) | 87.2 .. 94.5 / 98.5 .. 104.2 | 25.915 | 415 (load 5.47 at the start) |
-| ff_0p735V_m20C | -20 | 17.907 | band 7, up | 0 | 42.9 .. 46.0 / 45.9 .. 46.5 | 47.859 | 17.604 | band 7, up | 0 | 47.5 .. 51.4 / 51.2 .. 52.1 | 42.719 | 441 (load 5.51 at the start) |
-| ff_0p735V_m20C | 105 | 18.176 | band 7, up | 0 | 46.7 .. 49.9 / 53.3 .. 54.0 | 38.372 | 17.641 | band 7, up | 0 | 52.5 .. 56.2 / 59.8 .. 60.4 | 32.796 | 448 (load 4.34 at the start) |
+| tt_0p70V_25C | -20 | 21.080 | band 7, up | 0 | 51.7 .. 55.5 / 56.7 .. 57.6 | 32.115 | 20.529 | band 7, up | 0 | 59.7 .. 64.4 / 65.6 .. 67.1 | 21.510 | 558 (load 7.35 at the start) |
+| tt_0p70V_25C | 105 | 21.122 | band 7, up | 0 | 57.1 .. 60.8 / 66.3 .. 66.8 | 21.742 | 18.998 | band 0, down | 0 | 66.3 .. 71.4 / 76.6 .. 77.8 | 11.977 | 543 (load 6.10 at the start) |
+| ss_0p665V_105C | -20 | 18.132 | band 0, down | 0 | 65.3 .. 69.7 / 73.4 .. 74.6 | 11.925 | 5.236 | band 0, down | 0 | 78.1 .. 85.9 / 88.3 .. 90.3 | 2.330 | 615 (load 7.40 at the start) |
+| ss_0p665V_105C | 105 | 12.892 | band 0, down | 0 | 72.5 .. 77.3 / 84.2 .. 86.2 | 3.975 | 20.095 | band 0, down | 2 (b0 up, b0 down) | 87.2 .. 94.5 / 98.5 .. 104.2 | 15.173 | 583 (load 6.54 at the start) |
+| ff_0p735V_m20C | -20 | 17.908 | band 7, up | 0 | 42.9 .. 46.0 / 45.9 .. 46.5 | 44.779 | 17.609 | band 7, up | 0 | 47.5 .. 51.4 / 51.2 .. 52.2 | 38.477 | 502 (load 3.26 at the start) |
+| ff_0p735V_m20C | 105 | 18.181 | band 7, up | 0 | 46.7 .. 49.9 / 53.3 .. 54.0 | 35.589 | 17.636 | band 7, up | 0 | 52.5 .. 56.2 / 59.8 .. 60.4 | 28.421 | 454 (load 3.70 at the start) |
 
 Landing: the first select change after the old tap's edge into the level,
 least and greatest over the bands of that phase (rise: 60%, lph low; fall:
 40%, lph high). CPU: user and system of the `signoff sim` call (both runs),
-the 1-minute load at its start: 2671 s for the twelve runs, against 3580 s
-for the bench of commit e3adad7 (3|4 and 40% only, loads 3.9 to 7.2); the
-pair at ss_0p665V_105C, 105 C of the bench of commit 509acca took 400.7 s
-from a load of 0.25 on this machine. The far taps, 7 more cells, the reset
-pulse of each band and the second enable flop are paid for by the TDC taps'
-flops as saff_dload and the phase detector's pins as in the fine bench (no
-clocked saff left in the bench).
+the 1-minute load at its start: 3255 s for the twelve runs, at loads of
+3.3 to 7.4 with other work on the machine. The tolerances cut the work, not
+the span: side by side with the bench before them (commit 4b096cd, vntol
+0.1 mV, abstol 1 pA) in bare ngspice at tt_0p70V_25C, 105 C, wire_scale 1,
+243.3 against 261.6 s (-7.0%) and 13891 against 15681 Newton iterations
+(-11.4%) at the same 4280 time points; 13737 against 15427 iterations at
+tt, -20 C, wire_scale 1 and 18921 against 19731 at ss_0p665V_105C, 105 C,
+wire_scale 2 (docs/failures/mux_bench_run_time.md, where the time goes).
+The bench of commit a7f0386 took 2671 s for the twelve at loads of 3.3 to
+6.6, the bench of commit e3adad7 (3|4 and 40% only) 3580 s at 3.9 to 7.2,
+and the pair at ss_0p665V_105C, 105 C of the bench of commit 509acca 400.7
+s from a load of 0.25. The far taps, 7 more cells, the reset pulse of each
+band and the second enable flop are paid for by the TDC taps' flops as
+saff_dload and the phase detector's pins as in the fine bench (no clocked
+saff left in the bench).
 
 A fall landing waits for the selected section's node to rise through its
 weak pull-up and for ck's nand stack and ckn, so it comes up to 12 ps later
@@ -845,8 +860,8 @@ after the old tap's fall than a rise landing after the old tap's rise
 (84.2 to 86.2 against 72.5 to 77.3 ps at ss_0p665V_105C, 105 C); the low
 level it lands in is the longer phase at 40%, so the step down at the 200 ps clamp, the binding case before,
 keeps a margin at every corner. The rule is met in every run with a single
-wire load (least 12.880 ps, ss_0p665V_105C at 105 C, band 0's step down at
-40%), and with doubled wires the least margin is 5.243 ps (ss_0p665V_105C
+wire load (least 12.892 ps, ss_0p665V_105C at 105 C, band 0's step down at
+40%), and with doubled wires the least margin is 5.236 ps (ss_0p665V_105C
 at -20 C), but that run at 105 C has two runts, so row mux_rule_wire2x
 takes no value from it. The runts left are at the
 fine outputs, not the multiplexers': at ss_0p665V_105C, 105 C with doubled
