@@ -18,10 +18,10 @@
 - Result (commit e3adad7: the power-up alone, reltol 2e-3, vntol 0.1 mV): in bare ngspice at tt_0p70V_25C, -20 C, wire_scale 1 the same 3423 time points, 12528 Newton iterations against 13595, the operating point 14.6 s against 45.6 s, 275.3 s of analysis against 328.4 s and 276.1 s user against 327.5 s (both at 20.8 ms a Newton iteration; 1-minute load 5.5 against 1.7 at the start), every margin within 0.013 ps and the same runts. At 105 C the operating point had taken 12 to 20 s before (source stepping found one at every process corner) against about 13 s now, so the gain there is mostly the iterations (14130 against 15559 at tt_0p70V_25C, 105 C, doubled wire, the same 4299 points). The confirming runs at every corner and temperature are in Loquart: design decisions, section Multiplexer timing rule.
 - Left open: with the levers taken the run keeps its 2 ps steps over the same span and the same 1812 devices, and the aim of 2 minutes a run is not reached. A run of 2 minutes needs about 2.5 times less work: steps longer than 2 ps move the margins by more than 0.2 ps, the span is the eight bands' three pulses at their periods plus the wait after each band code change that the first pulse's tau needs, and two thirds of the devices are the circuits under test (both mux16, both fine landings and fine lines).
 - Third look, at the bench of commit 4b096cd (13 cells, boundaries 11|12, 7|8 and 3|4, 40% and 60% duty, the landing phase, a reset pulse a band; 12 runs a sign-off run), in bare ngspice on one thread (`tclsh scripts/header.tcl`, the deck with `rusage all` at its end, and a copy with `rusage` at every stop):
-  - Where the time goes, tt_0p70V_25C, -20 C, wire_scale 1 (1-minute load 0.24 at the start): 274.1 s user and 0.65 s system; 271.5 s of analysis, of which the power-up 9.6 s (554 of 15981 iterations, 3.5%) and the transient 261.9 s, device evaluation 240.4 s of it; 3964 time points over 7.79 ns, all but 110 steps at the 2 ps limit, one rejected; 15427 Newton iterations, 3.9 a point, and 3.6 to 4.0 a point in every stretch between two stops, the waits between bands included. The nodes the post script reads move by more than 1 mV/ps in 91% of the span; the longest still stretches are 213 ps before band 0's first pulse and 52 to 66 ps in bands 1 to 4. A band is the wait from the band code's change to its first pulse (200 ps at the input; that pulse's tau reads the switched loads' nodes while they still creep, and a shorter wait moved tau and with it the periods and pulses, above), two periods and a pulse (max(8 tau, 200 ps) and 40 or 60% of it, the row's definition), and the line's delay to the band's later tap for the third pulse's fall.
+  - Where the time goes, tt_0p70V_25C, -20 C, wire_scale 1 (1-minute load 0.24 at the start): 274.1 s user and 0.65 s system; 271.5 s of analysis, of which the power-up 9.6 s (554 of 15981 iterations, 3.5%) and the transient 261.9 s, device evaluation 240.4 s of it; 3964 time points over 7.79 ns, all but 110 steps within 0.1 ps of the 2 ps limit, one rejected; 15427 Newton iterations, 3.9 a point, and 3.6 to 4.0 a point in every stretch between two stops, the waits between bands included. The nodes the post script reads move by more than 1 mV/ps in 91% of the span; the longest still stretches are 213 ps before band 0's first pulse and 52 to 66 ps in bands 1 to 4. A band is the wait from the band code's change to its first pulse (200 ps at the input; that pulse's tau reads the switched loads' nodes while they still creep, and a shorter wait moved tau and with it the periods and pulses, above), two periods and a pulse (max(8 tau, 200 ps) and 40 or 60% of it, the row's definition), and the line's delay to the band's later tap for the third pulse's fall.
   - wire_scale 2 against 1, same corner and temperature: 6285 against 5060 points and 19731 against 17361 iterations at ss_0p665V_105C, 105 C (1.24 and 1.14 times: the longer tau, so longer periods of 8 tau and a longer line delay; no rejected point, 3.1 iterations a point against 3.4), 3910 against 3707 points and 14996 against 14937 iterations at ff_0p735V_m20C, -20 C (the periods at the 200 ps clamp). So a wire_scale 2 run does 1.0 to 1.24 times the work of its wire_scale 1 run; a wall time near twice is not the runs' work.
   - Taken: vntol 1 mV (from 0.1 mV) and abstol 1 nA (from 1 pA), reltol 2e-3 and the 2 ps step kept. In a copy with bands 0 and 1 at tt, -20 C, abstol alone cut the iterations from 4426 to 3962 (-10.5%; abstol 10 nA: 3939) with the points the same but 4 at the start and every edge within 0.014 ps, and vntol 1 mV on top to 3733, edges within 0.073 ps. Whole runs: 13737 against 15427 iterations at tt, -20 C, wire_scale 1 (-11.0%); 13891 against 15681 at tt, 105 C, wire_scale 1 (-11.4%), side by side from a 1-minute load of 4.75, 243.3 against 261.6 s of CPU (-7.0%); 18921 against 19731 at ss, 105 C, wire_scale 2 (-4.1%; abstol alone 19093, -3.2%); the time points the same (but 4 at the start). In the six runs compared with the bench before (wire_scale 1 at tt, -20 and 105 C; both wire scales at ss, 105 C and at ff_0p735V_m20C, -20 C; the runs of the new bench through `signoff sim` on commit cc086d3 give the same figures as in bare ngspice) every printed margin is within 0.052 ps, fine_slack within 0.066 ps, and the runts are the same (two at ss, 105 C, wire_scale 2, band 0).
   - reltol 5e-3 on top: -14.6% at tt, -20 C (margins within 0.061 ps, clk_log's place within 0.138 ps), -11.5% at ff, -20 C, wire_scale 1 (0.061 ps) and -4.5% at ss, 105 C, wire_scale 2 (0.106 ps, and the first pulse's fall at fine output b in band 0, the pulse the fine lines nearly lose, 2.3 ps later). 0.4% over vntol at ss for 0.1 ps: dropped. The floor: reltol 2e-2 with vntol 5 mV still took 2.95 iterations a point (two bands, tt) and moved edges by 0.63 ps.
   - At most 2.2 ps a step (with these tolerances): 8.9% fewer points and 12.2% fewer iterations at ss, 105 C, wire_scale 2 (margins within 0.140 ps, the same runts), but margin_out of band 0's step up moved by -0.195 ps at ff_0p735V_m20C, -20 C, wire_scale 2 (57.151 to 56.956), at the bound, and clk_log's place by up to 2.3 ps (its stop lands on the step grid). Dropped.
-  - At most 4 ps a step with trtol 1 (two bands, tt, -20 C): the truncation error let steps of up to 4 ps through the edges (520 points over 1.8 ns, band 0's tau 15.032 against 14.949 ps), then "timestep too small" at 1.814 ns after singular-matrix warnings at a device's internal node; the next resume restarted the transient from 0 and the bench lost band 1. Dropped.
+  - At most 4 ps a step with trtol 1 and abstol 1 nA (two bands, tt, -20 C): the truncation error's control let the steps grow to 3.5 ps on average (520 points over 1.81 ns; band 0's tau 15.032 against 14.949 ps), then "timestep too small" at 1.814 ns after singular-matrix warnings at a device's internal node; the next resume restarted the transient from 0 and the bench lost band 1. Dropped.
   - Left open: with the tolerances the bench's work falls by 4 to 11% a run, far from the aim of 40% and from 2 minutes a run. The rest is the span (the bands' own waits, periods and line delays), about 3 Newton iterations a point at 2 ps over some 1810 devices, device evaluation being 92% of the time.
