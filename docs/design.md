@@ -447,38 +447,25 @@ group and a falling node in the other, so every edge meets each load once
 rising and once falling. The former line carried the loads on two nodes
 (n1 about 151 fins of switched capacitor behind a driver of nfin 4) and
 lost 80 ps pulses at code 15 at the slow corner
-(docs/failures/fine_line_lost_pulse.md). The first line of six nodes
-(drivers nfin 4, switches about half their capacitors, range 88.4 ps
-behind the multiplexer at ss 105 C) passed every pulse, but its rising
-edge after the 80 ps low phase of 60% duty came 0.335 LSB early at code 15
-at ss 105 C (0.786 with doubled wire), over the fine bench's quarter LSB:
-the loaded nodes had not settled from the fall 80 ps before, the
-capacitors' charge lagging through their switches. The line now has
-switches of about 0.64 of their capacitors (30 / 6 / 6 / 30 fins for bit 3
-half, bit 0, bit 1 half and bit 2; within the switch gates fine_land was
-sized for), capacitors 47 / 10 / 10 / 50 fins and drivers nfin 6, and a
-smaller range: at the same LSB the larger switch leaves less of the early
-edge, and the rest is the range each node carries, the trade against
-coverage. Figures (circuits/fine_line.sp's header; fine bench, `signoff sim
-signoff/loquart.toml fine --corner C --at temp=T` at tt_0p70V_25C,
-ss_0p665V_105C and ff_0p735V_m20C, -20 and 105 C, wire_scale 1 and 2, the
-line of commit fe7e4f8): range behind the multiplexer 73.9 ps rising at ss
-105 C, LSB at 5 GHz 4.84 ps there (5.23 ps with doubled wire, 3.48 to 4.18
-ps at tt, 3.16 to 3.74 ps at ff; 5.76 and 6.30 ps at ss 105 C before);
-cover_ratio at least 1.5100 and, with doubled wire, 1.2235 (ss -20 C, band
-7 each time, limit 1), against 1.7967 and 1.4790 before; loaded nodes'
-10-90% transitions at code 15 at most 36.4 ps at ss 105 C with doubled
-wire (cell run; 45.0 ps before, 91 ps on the former n1). No pulse is lost
-at codes 0, 8 and 15 at 40% or 60% duty of 5 GHz. The rising edge after the
-80 ps low phase comes within 0.192 LSB of its 50% delay at ss 105 C (0.133
-LSB or less in the other runs, tt 105 C with doubled wire the most) and
-0.392 LSB (2.04 ps) early at ss 105 C with doubled wire, which stays on
-signoff/pending (fine_pulse_delay): in cell runs a range small enough to meet it there
-(LSB 4.09 ps) leaves a cover of about 1.03 with doubled wire, and more
-loaded nodes a group lengthen the spans that each group's landing must
-clear (below, Fine landing on each loaded node). The larger devices draw
-1.27 to 1.29 times the line's former supply current, about 0.01 to 0.03 mW
-for the two lines at 4 GHz at tt. The model's tables stay measured at 50%
+(docs/failures/fine_line_lost_pulse.md). Figures of the new line
+(circuits/fine_line.sp's header; fine bench, `signoff sim
+signoff/loquart.toml fine --corner C` at tt_0p70V_25C, ss_0p665V_105C and
+ff_0p735V_m20C, -20 and 105 C, wire_scale 1 and 2, the tree of commit
+40c793f): range behind the multiplexer 88.36 ps rising at ss 105 C (the
+former line 88.35), LSB at 5 GHz 5.76 ps there (6.31 ps with doubled wire,
+4.11 to 4.97 ps at tt); cover_ratio at least 1.7979 (ss -20 C) and, with
+doubled wire, 1.4795 (ss -20 C), band 7 each time, against 1.6824 and
+1.3523 before; loaded nodes' 10-90% transitions at code 15 at most 44.6 ps
+at ss 105 C with doubled wire (cell run), where the former n1 took 91 ps.
+No pulse is lost at codes 0, 8 and 15 at 40% or 60% duty of 5 GHz. The
+rising edge after the 80 ps low phase of 60% duty comes early, most at code
+15 and at ss 105 C: 0.282 LSB (1.62 ps) and 0.591 LSB (3.73 ps) with
+doubled wire, against the fine bench's quarter LSB (0.070 to 0.192 LSB at
+tt, 0.118 and 0.149 at ss -20 C): the nodes have not settled from the
+falling edge before it. A smaller range or more loaded nodes a group
+shorten that settling; the first costs coverage, the second the landing
+(below, Fine landing on each loaded node), so the miss stands on
+signoff/pending (fine_pulse_delay). The model's tables stay measured at 50%
 duty.
 The fine bench's cost is its simulated time at 2 ps steps: about 3 Newton
 iterations a time point in every short-pulse block and band window, and no
@@ -991,22 +978,10 @@ edge has crossed the whole group when that node switches, and the next edge
 reaches the group's first driver (n0 for group A, n1 for group B, the nodes
 the mux bench reads) a pulse after the same edge did. The gap is the pulse
 less the group's span, three loaded stages: in a cell run at ss 105 C
-(circuits/fine_line.sp's header, the line of commit fe7e4f8) n0 to n1 and
-n1 to n2 take 18.7 and 17.1 ps at code 0, 36.4 and 36.9 ps at code 8 and
-54.8 and 47.8 ps at code 15 on the input's rise (44.9 and 61.3 ps on its
-fall; 59.9 and 52.2 ps on the rise with doubled wire), where the first line
-of six nodes took 20.2 and 19.6, 41.1 and 43.2, and 63.2 and 56.6 ps in the
-same deck; its switch gates are 1.5 times the first line's (bit 3 60 fins
-a group, as fine_land's landing inverters were first sized for), so the
-landing's own delay is longer by the larger fanout. The shorter spans gain
-more than that costs: the mux bench (`signoff sim signoff/loquart.toml mux
---corner ss_0p665V_105C --at temp=T`, the tree of commit 4b096cd with each
-line) reads a least fine_slack of 15.784 and 8.548 ps at -20 and 105 C,
-8.843 and 21.978 ps with doubled wire (band 0, step down, n1's loads each
-time), against 11.934, 3.972, 2.349 and 15.162 ps with the first line of
-six nodes, the rule margins within 0.02 ps of its and the same two runts
-(ss 105 C with doubled wire, band 0, signoff/pending mux_rule_wire2x). The
-figures that follow are the first line of six nodes. The mux bench on that line (`signoff
+(circuits/fine_line.sp's header) n0 to n1 and n1 to n2 take 19.1 and 19.0
+ps at code 0, 40.4 and 42.7 ps at code 8 (the former line's n0 to n1 and n1
+to n2 36.4 and 26.9 ps in the same run) and 62.6 and 57.0 ps at code 15
+(69.7 and 63.5 with doubled wire). The mux bench on the new line (`signoff
 sim signoff/loquart.toml mux --corner ss_0p665V_105C`, tree of commit
 d1b7f41 (later commits change headers and docs only), codes 2 and 8) reads a least fine_slack of 2.185 and 3.004 ps at
 -20 and 105 C (band 4 and band 2, steps down, n1's group), 2.496 and 3.118

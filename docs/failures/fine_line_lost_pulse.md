@@ -5,5 +5,3 @@
 - Fix: the same loads spread over six inverter nodes, two groups of three (a0, a1, n1 and b1, b2, n2), each node of weight 5 (bit 3 and bit 1 in halves), every node with its own nfin 4 driver; each group's code lands on its last node (n1, n2), so fine_line's and fine_land's ports stay (circuits/fine_line.sp). The fine bench now drives both lines behind their multiplexers at 5 GHz at 50%, 40% and 60% duty at codes 0, 8 and 15 and fails a run on a lost pulse or on a rising edge more than a quarter of the LSB from its 50% delay (benches/fine.sp, scripts/fine_post.tcl).
 - Runs: the fine bench, `signoff sim signoff/loquart.toml fine --corner C` at tt_0p70V_25C, ss_0p665V_105C and ff_0p735V_m20C (each at -20 and 105 C, wire_scale 1 and 2; tree of commit 40c793f): no pulse lost in any run; cover_ratio at least 1.7979 and 1.4795 with doubled wire (ss -20 C, band 7; 1.6824 and 1.3523 before); the cell runs of the header: every loaded node's 10-90% transition at code 15 at most 44.6 ps at ss 105 C with doubled wire, against the former n1's 91 ps. With the new line and the pd deck's sweep placed anew (blk::pd_start; the former fit put the code-15 decision before the sweep, and the model bench stopped in its pd deck at every corner), on the tree of commit d1b7f41 (the commits after it change headers and docs only): `signoff sim signoff/loquart.toml model --corner C` runs whole at tt, ss and ff (lock 500, 444 and 500 cycles, runts_model 48.74, 47.99 and 48.14%); `... loop --corner ss_0p665V_105C`: placement 2.738 ps, runts_transistors 48.61%, locked; `... agree --corner ss_0p665V_105C`: trajectory 0%, placement 7.87%; `... mux --corner ss_0p665V_105C`: least fine_slack 2.185 / 3.004 ps at -20 / 105 C (2.496 / 3.118 with doubled wire), rule margins and runts as on signoff/pending (mux_rule).
 - Left open: the rising edge after the 80 ps low phase of 60% duty comes early at code 15 at ss 105 C, 0.282 LSB (1.62 ps) and 0.591 LSB (3.73 ps) with doubled wire, over the bench's quarter LSB, so those two runs fail (signoff/pending, fine_pulse_delay): the nodes have not settled from the falling edge 80 ps before. A transmission gate did not change it; a range of 73.5 ps in place of 87 (0.18 against 0.24 LSB in the cell run) costs coverage, five nodes a group (0.13 against 0.24) costs a group span of 72 ps at code 15 and 50 ps at code 8, which a group's landing must clear within the pulse. The landing at code 15 on the shortest pulse (group span 57 to 70 ps at ss plus the landing's 25 to 35 ps) is past the next edge's arrival at the group's first node already with three nodes a group; no bench judges it.
-- Second attempt, the early rising edge after the shortest low phase (circuits/fine_line.sp, its header gives every figure): cell runs of the line behind its multiplexer (the fine bench's short-pulse window cut down to one line, bare ngspice, ss_0p665V_105C, 105 C, code 15) read that edge 1.90 ps (0.328 LSB) early, as the fine bench did (1.93 ps); n1's stage gave 0.62 ps of it, n1 still 16.9 mV above vss at the next rise against 7.9 mV after a 100 ps low phase. With the capacitors' gates on their nodes (no switch, every load on) the shift was 0.13 ps at a delay of 129 ps, so the charge that lags is the capacitor's, through the switch's resistance, and the shift follows the range each node carries: at the same LSB of 4.9 ps, switches 1.5 times their former nfin gave 0.195 LSB where the former switches with larger capacitors gave 0.234. Taken: switches 30 / 6 / 6 / 30 fins (bit 3 half, bit 0, bit 1 half, bit 2; about 0.64 of their capacitors, within the switch gates that fine_land was sized for), capacitors 47 / 10 / 10 / 50 fins, load-node drivers nfin 6, range 72.6 ps at ss 105 C in the cell run (86.4 before). Not taken: a transmission gate (its pmos channel adds load: 0.376 and 0.968 LSB), the capacitor as an nmos channel to vss behind the switch (rise range 50 against fall 74 ps, no gain), weights 6 / 5 / 4 a group (the same 0.189), a range small enough for doubled wire (LSB 4.09 ps, 0.249 LSB, cover about 1.03).
-- Runs of the second attempt: `signoff sim signoff/loquart.toml fine --corner C --at temp=T` at the three corners and both temperature ends (tree of commit 4b096cd with the new line, wire_scale 1 and 2): no pulse lost; the short-pulse check met in 11 of 12 runs, at ss 105 C 0.1869 / 0.1916 LSB (lines 1 / 2) against 0.3354 / 0.3338 before (the same command on the tree of commit 4b096cd), missed with doubled wire there, 0.3898 / 0.3922 LSB (2.04 ps early) against 0.7833 / 0.7857; cover_ratio at least 1.5100 and 1.2235 with doubled wire (ss -20 C, band 7; 1.7967 and 1.4790 before), LSB 4.84 ps at ss 105 C (5.76 before). The mux bench (`signoff sim signoff/loquart.toml mux --corner ss_0p665V_105C --at temp=T`, each line on the tree of commit 4b096cd): least fine_slack 15.784 / 8.548 ps at -20 / 105 C, 8.843 / 21.978 ps with doubled wire, against 11.934 / 3.972 and 2.349 / 15.162 ps with the line before (shorter group spans, though the larger switch gates slow the landing's stage), rule margins within 0.02 ps and the same two runts (ss 105 C, doubled wire, band 0). The model bench (`signoff sim signoff/loquart.toml model --corner ss_0p665V_105C`) builds and runs whole with the new line: lock_time 500 cycles (444 with the line before; the 4 GHz cold start 64 cycles longer, 3 and 5 GHz the same), lor_flag 3, lor_parked 1, relock 72, runts_model 47.55% (47.38%), edges_model 0, below_range 1. Bare fine bench at ss_0p665V_105C, -20 C, wire_scale 2, the two trees side by side twice: 23484 Newton iterations against 23331 (+0.66%), 7570 time points both, 147.8 / 177.6 s of CPU against 138.2 / 175.2 s (1-minute load 7.6 and 3.2 at the starts). Still open: the doubled-wire run at ss 105 C (signoff/pending, fine_pulse_delay); more loaded nodes a group or a smaller range are what is left, and cost the group landing and coverage.
