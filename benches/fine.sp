@@ -196,7 +196,7 @@ Rclk clk_src clk_pad {100*rscale}
 * circuits through a driver of two inverters per bit, one instance of
 * code_drv per bit: 4n/4p then 24n/24p for the band bits (b2: 233 fins of
 * switch and keeper gate), 2n/2p then 12n/12p for the fine code bits (f3:
-* 62 fins, bit 3's two switches of 30 and their park pmos of 1 in one group
+* 42 fins, bit 3's two switches of 20 and their park pmos of 1 in one group
 * of circuits/fine_line.sp); the sources stand for the logic's flops, with 12 ps edges
 Vb0 b0_in 0 pwl(0 {0} {s1} {0} {s1+tedge} {vdd} {s3} {vdd} {s3+tedge} {0} {s5} {0} {s5+tedge} {vdd}
 + {s7} {vdd} {s7+tedge} {0})

@@ -66,11 +66,10 @@
 * - Landing inverters nfin 2, 4, 8, 16 for bits 0..3 (each of the four
 *   devices, per node): sized when one node's switch gates were nmos 6, 13,
 *   30 and 64 fins plus a park pmos of nfin 1, a fanout of about 8 at the
-*   stacked drive; the fine line's group of three nodes carries 6, 12, 30
-*   and 60 fins (bits 1 and 3 in two halves, a park pmos of nfin 1 on
-*   each load: circuits/fine_line.sp, its switches 1.5 times those of the
-*   line before, which carried 4, 8, 22 and 40), a fanout of about 8 again,
-*   within the sizing; the clocked stage drives the switch gates directly, so the
+*   stacked drive; the fine line's group of three nodes now carries 4, 8,
+*   22 and 40 fins (bits 1 and 3 in two halves, a park pmos of nfin 1 on
+*   each load: circuits/fine_line.sp), a fanout of about 5 to 6, not
+*   resized; the clocked stage drives the switch gates directly, so the
 *   path from a node's edge to its switch gates is the clock gate and this
 *   stage (two stages for one polarity, three for the other), against five
 *   (clock aoi, inverter, land_lat, two inverters) in the former cell.
