@@ -65,7 +65,7 @@ docs/failures/.
 ## Results
 
 <!-- results:begin -->
-Made by `make tables` (scripts/tables.tcl) from the run of `signoff run signoff/loquart.toml` at commit a99add7, table of 2026-12-20 20:01 UTC; verdict of that run: SIGNOFF FAIL. Every figure is from the schematic (transistors, no layout) or, where the row says so, the behavioural model; each row's bench is named, and its corner is the Where column.
+Made by `make tables` (scripts/tables.tcl) from the run of `signoff run signoff/loquart.toml` at commit 36a715e, table of 2026-12-21 00:41 UTC; verdict of that run: SIGNOFF OPEN. Every figure is from the schematic (transistors, no layout) or, where the row says so, the behavioural model; each row's bench is named, and its corner is the Where column.
 
 | Row | Bench | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -73,11 +73,11 @@ Made by `make tables` (scripts/tables.tcl) from the run of `signoff run signoff/
 | range_high: Input range, high end: 1/(8 tau) of the fastest band, the highest frequency whose period still spans half the line (line bench, transistors) | line | at least 5 | 5.6966 | GHz | ss_0p665V_105C temp=105 | 5.6966 | 10.131 | met on the schematic |
 | band_overlap: Band overlap: least, over adjacent bands, of the shared frequency span as a share of the slower band's window (line bench, transistors) | line | at least 10 | 75.765 | % | ss_0p665V_105C temp=105 | 75.765 | 79.538 | met on the schematic |
 | fine_covers_cell: Fine range (code 15 less code 0) over one coarse cell, least over bands and both fine lines, each behind its multiplexer (fine bench, transistors) | fine | at least 1 |  |  |  |  |  | not measured |
-| mux_rule: Multiplexer timing rule on a coarse step (the reference paper, Section II-D): the select change must land while the old and the new tap stand at the same level. Least, over bands, both step directions and the shortest input pulse (40% of the band's shortest period, max(8 tau, 200 ps)), of the time from the later of the two taps' edges into that level to the select change at the multiplexer, and from the select change to the earlier of their edges out of it (mux bench, transistors) | mux | at least 0 | 12.89 | ps | ss_0p665V_105C temp=105 | 12.89 | 21.126 | met on the schematic |
+| mux_rule: Multiplexer timing rule on a coarse step (the reference paper, Section II-D): the select change must land while the old and the new tap stand at the same level. Least, over bands, both step directions and the shortest input pulse (40% of the band's shortest period, max(8 tau, 200 ps)), of the time from the later of the two taps' edges into that level to the select change at the multiplexer, and from the select change to the earlier of their edges out of it (mux bench, transistors) | mux | at least 0 | 12.892 | ps | ss_0p665V_105C temp=105 | 12.892 | 21.122 | met on the schematic |
 | lock_tt: The transistor loop, from preset codes one fine step short of an overflow and a phase error, reaches and holds lock at 4 GHz: 1 when the strobe phase stays within one fine step of its mean over the last 16 cycles | loop | at least 1 | 1 |  | tt_0p70V_25C | 1 | 1 | met on the schematic |
 | lock_corners: As lock_tt, at every corner | loop | at least 1 | 1 |  | tt_0p70V_25C | 1 | 1 | met on the schematic |
-| placement: Quarter-cycle placement error after calibration at 4 GHz: largest \|t(strobe rise) - t(input rise) - T/4\| modulo T over the last 16 cycles, pins of the IP (transistors) | loop | at most 6 | 1.08 | ps | ss_0p665V_105C | 0.326 | 1.08 | met on the schematic |
-| runts_transistors: Shortest output pulse, high or low, as a share of the period, over the whole run with its code steps and the coarse step on fine overflow (transistors) | loop | at least 45 | 47.9 | % | ss_0p665V_105C | 47.9 | 48.41 | met on the schematic |
+| placement: Quarter-cycle placement error after calibration at 4 GHz: largest \|t(strobe rise) - t(input rise) - T/4\| modulo T over the last 16 cycles, pins of the IP (transistors) | loop | at most 6 | 1.2 | ps | ss_0p665V_105C | 0.343 | 1.2 | met on the schematic |
+| runts_transistors: Shortest output pulse, high or low, as a share of the period, over the whole run with its code steps and the coarse step on fine overflow (transistors) | loop | at least 45 | 47.91 | % | ss_0p665V_105C | 47.91 | 48.4 | met on the schematic |
 | edges_transistors: Extra or missing strobe edges against input edges over the whole run (transistors) | loop | at most 0 | 0 |  | tt_0p70V_25C | 0 | 0 | met on the schematic |
 | power: Power of the IP less its output driver, locked at 4 GHz, average over the last 16 cycles (transistors) | loop | at most 2 | 0.4815 | mW | tt_0p70V_25C | 0.4815 | 0.4815 | met on the schematic |
 | power_stretch: Stretch: power as above at most 1.2 mW | loop | at most 1.2 | 0.4815 | mW | tt_0p70V_25C | 0.4815 | 0.4815 | met on the schematic (stretch) |
@@ -99,7 +99,7 @@ Made by `make tables` (scripts/tables.tcl) from the run of `signoff run signoff/
 | edges_model: Extra or missing strobe edges during start, band change and stop (model) | model | at most 0 | 0 |  | tt_0p70V_25C | 0 | 0 | met in the model |
 | below_range: A 2.0 GHz input, below range, makes calibration fail and raises the flag, with the strobe parked low (model) | model | at least 1 | 1 |  | tt_0p70V_25C | 1 | 1 | met in the model |
 | agree_trajectory: Model against transistors after a 2% input period step at 4 GHz: largest difference of the fine-code trajectories, as a share of the transistor loop's code excursion | agree | at most 20 | 28.57 | % | tt_0p70V_25C | 0 | 28.57 | missed on the schematic |
-| agree_placement: Model against transistors after the same step: difference of the settled strobe placements, as a share of the transistor loop's | agree | at most 20 | 9.53 | % | ss_0p665V_105C | 4.85 | 9.53 | met on the schematic |
+| agree_placement: Model against transistors after the same step: difference of the settled strobe placements, as a share of the transistor loop's | agree | at most 20 | 9.39 | % | ss_0p665V_105C | 4.59 | 9.39 | met on the schematic |
 | random_jitter: Stretch: estimated added random jitter, rms, from .noise on the line and multiplexer at the bias points of the cycle; an estimate, not a simulated jitter | noise | at most 0.4 |  | ps |  |  |  | not measured (stretch) |
 | logic_bench: Self-checking bench of the logic closing its loops around the model: failed checks | logic | at most 0 | 0 |  | tt_0p70V_25C | 0 | 0 | met |
 | logic_cases: Cases that the logic bench ran, among them lock at 3.0, 4.0 and 5.0 GHz, calibration that cannot succeed (input below range), loss of reference with relock, and a coarse step on fine overflow | logic | at least 6 | 98 |  | tt_0p70V_25C | 98 | 98 | met |
@@ -119,7 +119,7 @@ Rows not met in that run, each with its reason:
 - duty_corners_low (not measured): the duty bench is not built yet (signoff/pending)
 - duty_corners_high (not measured): the duty bench is not built yet (signoff/pending)
 - fine_covers_cell_wire2x (not measured): as fine_covers_cell with doubled wire, the same run: cover least 1.4790 (ss -20 C, band 7; 1.5261 at ss 105 C, 1.6706 / 1.7064 at tt, 1.8962 / 1.9178 at ff), but the run at ss_0p665V_105C, 105 C fails the short-pulse check (fine_pulse_delay) (signoff/pending)
-- mux_rule_wire2x (not measured): mux bench with doubled wire and the fourth attempt, landing on the input's longer phase (lph; boundaries 11|12, 7|8 and 3|4, 40% and 60% duty, band bits through logic_drv_heavy, fine outputs on pd_sel; `signoff sim signoff/loquart.toml mux --corner C --at temp=T` on commit a7f0386): tt_0p70V_25C -20 C 20.538 ps (band 7, up); tt_0p70V_25C 105 C 18.973 ps (band 0, down); ss_0p665V_105C -20 C 5.243 ps (band 0, down); ss_0p665V_105C 105 C 20.094 ps (band 0, down), 2 runts; ff_0p735V_m20C -20 C 17.604 ps (band 7, up); ff_0p735V_m20C 105 C 17.641 ps (band 7, up); before it (commit cc1dc86): 2.157 / -0.764 ps at tt -20 / 105 C, -15.211 / -17.421 ps at ss, 8.765 / 7.543 ps at ff, runts in every run; with nfin 4 (commit 45943bb) 1.709 ps at ss 105 C and -9.135 ps at ss -20 C; the runts are at the fine outputs, not the multiplexers': in band 0 at ss_0p665V_105C 105 C the 90 ps input pulse is 61.5 ps high at t12 and 37.5 ps at multiplexer A's output, and both fine lines lose it (the fine line's short-pulse loss), so signoff takes no value from that run; the logic does not drive lph yet (row mux_landing_phase), so the dll still lands on the rise (signoff/pending)
+- mux_rule_wire2x (not measured): mux bench with doubled wire and the fourth attempt, landing on the input's longer phase (lph; boundaries 11|12, 7|8 and 3|4, 40% and 60% duty, band bits through logic_drv_heavy, fine outputs on pd_sel; `signoff sim signoff/loquart.toml mux --corner C --at temp=T` on commit cc086d3, the bench with the Newton tolerances vntol 1 mV and abstol 1 nA): tt_0p70V_25C -20 C 20.529 ps (band 7, up); tt_0p70V_25C 105 C 18.998 ps (band 0, down); ss_0p665V_105C -20 C 5.236 ps (band 0, down); ss_0p665V_105C 105 C 20.095 ps (band 0, down), 2 runts; ff_0p735V_m20C -20 C 17.609 ps (band 7, up); ff_0p735V_m20C 105 C 17.636 ps (band 7, up) (on commit a7f0386: 20.538, 18.973, 5.243, 20.094 with the same 2 runts, 17.604 and 17.641 ps); before it (commit cc1dc86): 2.157 / -0.764 ps at tt -20 / 105 C, -15.211 / -17.421 ps at ss, 8.765 / 7.543 ps at ff, runts in every run; with nfin 4 (commit 45943bb) 1.709 ps at ss 105 C and -9.135 ps at ss -20 C; the runts are at the fine outputs, not the multiplexers': in band 0 at ss_0p665V_105C 105 C the 90 ps input pulse is 61.5 ps high at t12 and 37.5 ps at multiplexer A's output, and both fine lines lose it (the fine line's short-pulse loss), so signoff takes no value from that run; the logic does not drive lph yet (row mux_landing_phase), so the dll still lands on the rise (signoff/pending)
 - duty_low_wire2x (not measured): the duty bench is not built yet; its doubled-wire run with it (signoff/pending)
 - duty_high_wire2x (not measured): the duty bench is not built yet; its doubled-wire run with it (signoff/pending)
 - agree_trajectory (missed on the schematic): agree bench with the window that holds the period path's turn at its new level (model/agree.tcl, 8 + 77 cycles), sign-off run of commit a99add7 (`.ci/run` on a clean clone, empty HOME): trajectory_err_pct 28.57% at tt_0p70V_25C and ff_0p735V_m20C, 0.00% at ss_0p665V_105C, placement_err_pct 4.85, 9.53 and 5.20%; `tclsh model/model_bench.tcl agree C DIR` on commit 2ab46b9's tree (before the fine line of six loaded nodes and the landing cells of the longer phase): trajectory_err_pct 28.57% at tt_0p70V_25C and ss_0p665V_105C, 20.00% at ff_0p735V_m20C (8 + 101 cycles; placement_err_pct 4.75, 11.21 and 3.23%; at tt `signoff sim signoff/loquart.toml agree --corner tt_0p70V_25C` on the same tree gave the same 28.57 and 4.75%); the two trajectories are the same code for code up to the model's top (cycle 60 after the step at tt and ss, 84 at ff), then the model turns (46 at tt, 28 at ss, 54 at ff) and the transistors go a code higher and turn a logic clock later, 2 codes apart against a transistor excursion of 7 (tt, ss) and 10 (ff); the 8 + 40 cycles that read 0.00% held no turn; a window of one whole limit cycle (8 + 149 cycles) stops at the 122nd input rise at tt and ss (docs/failures/agree_window_timestep.md); the same decisions need the model's detector input within about 0.2 ps, against a cycle-to-cycle spread of about 0.8 ps in the transistors' own (docs/failures/agree_trajectory.md) (signoff/pending)
