@@ -112,17 +112,17 @@ Made by `make tables` (scripts/tables.tcl) from the run of `signoff run signoff/
 
 Rows not met in that run, each with its reason:
 
-- fine_covers_cell (not measured): fine bench on the fine line of six loaded nodes, sign-off run of commit a99add7 (`.ci/run` on a clean clone, empty HOME): cover met in every run, least 1.7967 (ss_0p665V_105C -20 C, band 7; 1.8520 at ss 105 C, 1.9813 / 2.0195 at tt -20 / 105 C, 2.1747 / 2.1982 at ff), but the run at ss_0p665V_105C, 105 C fails the bench's short-pulse check (row fine_pulse_delay), so the row has no value there (signoff/pending)
+- fine_covers_cell (not measured): fine bench on the fine line of six loaded nodes, sign-off run of commit 36a715e (`.ci/run` on a clean clone, empty HOME, nothing else running): cover met in every run, least 1.7967 (ss_0p665V_105C -20 C, band 7; 1.8516 at ss 105 C, 1.9812 / 2.0193 at tt -20 / 105 C, 2.1748 / 2.1975 at ff), but the run at ss_0p665V_105C, 105 C fails the bench's short-pulse check (row fine_pulse_delay), so the row has no value there (signoff/pending)
 - supply_jitter (not measured): the ripple bench (250 MHz, 10 mV ripple on vdd and vddo, locked loop) is not built yet (signoff/pending)
 - duty_low (not measured): the duty bench (line, both multiplexer paths, SR latch, 20 mismatch seeds) is not built yet (signoff/pending)
 - duty_high (not measured): the duty bench is not built yet (signoff/pending)
 - duty_corners_low (not measured): the duty bench is not built yet (signoff/pending)
 - duty_corners_high (not measured): the duty bench is not built yet (signoff/pending)
-- fine_covers_cell_wire2x (not measured): as fine_covers_cell with doubled wire, the same run: cover least 1.4790 (ss -20 C, band 7; 1.5261 at ss 105 C, 1.6706 / 1.7064 at tt, 1.8962 / 1.9178 at ff), but the run at ss_0p665V_105C, 105 C fails the short-pulse check (fine_pulse_delay) (signoff/pending)
+- fine_covers_cell_wire2x (not measured): as fine_covers_cell with doubled wire, the same run: cover least 1.4781 (ss -20 C, band 7; 1.5258 at ss 105 C, 1.6707 / 1.7060 at tt, 1.8965 / 1.9173 at ff), but the run at ss_0p665V_105C, 105 C fails the short-pulse check (fine_pulse_delay) (signoff/pending)
 - mux_rule_wire2x (not measured): mux bench with doubled wire and the fourth attempt, landing on the input's longer phase (lph; boundaries 11|12, 7|8 and 3|4, 40% and 60% duty, band bits through logic_drv_heavy, fine outputs on pd_sel; `signoff sim signoff/loquart.toml mux --corner C --at temp=T` on commit cc086d3, the bench with the Newton tolerances vntol 1 mV and abstol 1 nA): tt_0p70V_25C -20 C 20.529 ps (band 7, up); tt_0p70V_25C 105 C 18.998 ps (band 0, down); ss_0p665V_105C -20 C 5.236 ps (band 0, down); ss_0p665V_105C 105 C 20.095 ps (band 0, down), 2 runts; ff_0p735V_m20C -20 C 17.609 ps (band 7, up); ff_0p735V_m20C 105 C 17.636 ps (band 7, up) (on commit a7f0386: 20.538, 18.973, 5.243, 20.094 with the same 2 runts, 17.604 and 17.641 ps); before it (commit cc1dc86): 2.157 / -0.764 ps at tt -20 / 105 C, -15.211 / -17.421 ps at ss, 8.765 / 7.543 ps at ff, runts in every run; with nfin 4 (commit 45943bb) 1.709 ps at ss 105 C and -9.135 ps at ss -20 C; the runts are at the fine outputs, not the multiplexers': in band 0 at ss_0p665V_105C 105 C the 90 ps input pulse is 61.5 ps high at t12 and 37.5 ps at multiplexer A's output, and both fine lines lose it (the fine line's short-pulse loss), so signoff takes no value from that run; the logic does not drive lph yet (row mux_landing_phase), so the dll still lands on the rise (signoff/pending)
 - duty_low_wire2x (not measured): the duty bench is not built yet; its doubled-wire run with it (signoff/pending)
 - duty_high_wire2x (not measured): the duty bench is not built yet; its doubled-wire run with it (signoff/pending)
-- agree_trajectory (missed on the schematic): agree bench with the window that holds the period path's turn at its new level (model/agree.tcl, 8 + 77 cycles), sign-off run of commit a99add7 (`.ci/run` on a clean clone, empty HOME): trajectory_err_pct 28.57% at tt_0p70V_25C and ff_0p735V_m20C, 0.00% at ss_0p665V_105C, placement_err_pct 4.85, 9.53 and 5.20%; `tclsh model/model_bench.tcl agree C DIR` on commit 2ab46b9's tree (before the fine line of six loaded nodes and the landing cells of the longer phase): trajectory_err_pct 28.57% at tt_0p70V_25C and ss_0p665V_105C, 20.00% at ff_0p735V_m20C (8 + 101 cycles; placement_err_pct 4.75, 11.21 and 3.23%; at tt `signoff sim signoff/loquart.toml agree --corner tt_0p70V_25C` on the same tree gave the same 28.57 and 4.75%); the two trajectories are the same code for code up to the model's top (cycle 60 after the step at tt and ss, 84 at ff), then the model turns (46 at tt, 28 at ss, 54 at ff) and the transistors go a code higher and turn a logic clock later, 2 codes apart against a transistor excursion of 7 (tt, ss) and 10 (ff); the 8 + 40 cycles that read 0.00% held no turn; a window of one whole limit cycle (8 + 149 cycles) stops at the 122nd input rise at tt and ss (docs/failures/agree_window_timestep.md); the same decisions need the model's detector input within about 0.2 ps, against a cycle-to-cycle spread of about 0.8 ps in the transistors' own (docs/failures/agree_trajectory.md) (signoff/pending)
+- agree_trajectory (missed on the schematic): agree bench with the window that holds the period path's turn at its new level (model/agree.tcl, 8 + 77 cycles at tt and ss, 8 + 101 at ff), sign-off run of commit 36a715e (`.ci/run` on a clean clone, empty HOME, nothing else running; the input as a B source since commit 3d3dba0): trajectory_err_pct 28.57% at tt_0p70V_25C and ff_0p735V_m20C, 0.00% at ss_0p665V_105C, placement_err_pct 4.59, 9.39 and 4.98% (the run of commit a99add7: 28.57 / 0.00 / 28.57%, 4.85, 9.53 and 5.20%); `tclsh model/model_bench.tcl agree C DIR` on commit 2ab46b9's tree (before the fine line of six loaded nodes and the landing cells of the longer phase): trajectory_err_pct 28.57% at tt_0p70V_25C and ss_0p665V_105C, 20.00% at ff_0p735V_m20C (8 + 101 cycles; placement_err_pct 4.75, 11.21 and 3.23%; at tt `signoff sim signoff/loquart.toml agree --corner tt_0p70V_25C` on the same tree gave the same 28.57 and 4.75%); the two trajectories are the same code for code up to the model's top (cycle 60 after the step at tt and ss, 84 at ff), then the model turns (46 at tt, 28 at ss, 54 at ff) and the transistors go a code higher and turn a logic clock later, 2 codes apart against a transistor excursion of 7 (tt, ss) and 10 (ff); the 8 + 40 cycles that read 0.00% held no turn; a window of one whole limit cycle (8 + 149 cycles) stops at the 122nd input rise at tt and ss (docs/failures/agree_window_timestep.md); the same decisions need the model's detector input within about 0.2 ps, against a cycle-to-cycle spread of about 0.8 ps in the transistors' own (docs/failures/agree_trajectory.md) (signoff/pending)
 - random_jitter (not measured (stretch)): a stretch row, printed and gating nothing; its bench (noise) is on signoff/pending
 - setup_slow (not measured): the logic's flow script is not on main (bench_flow) (signoff/pending)
 - hold_slow (not measured): the logic's flow script is not on main (bench_flow) (signoff/pending)
@@ -131,15 +131,13 @@ Rows not met in that run, each with its reason:
 - routed (not measured): the logic's flow script is not on main (bench_flow) (signoff/pending)
 <!-- results:end -->
 
-That run was `.ci/run` on a clean clone of commit a99add7 with an empty
-HOME, on 8 cores with nothing else on the machine: 62 minutes of wall, every
-bench whole, the spec check OPEN (22 of 38 rows met, every miss on
-signoff/pending), and SIGNOFF FAIL at the faults check, where the fault
-out_drv_weak_pulldown left the model bench's strobe deck without fb_out's
-fall at ss_0p665V_105C; the deck's stop was moved 100 ps later after it
-(model/decks/strobe.sp) and that fault's run checked again, not the whole
-configuration. The run's CPU is over CI's budget of 240 CPU-minutes, about
-280 (signoff/pending, row ci_cpu_budget; docs/failures/ci_cpu_budget.md).
+That run was `.ci/run` on a clean clone of commit 36a715e with an empty
+HOME, on 8 cores with nothing else on the machine: 50.2 minutes of wall
+(3009 s), every bench whole, the spec check OPEN (22 of 38 rows met, every
+miss on signoff/pending), the faults check PASS (2 of 2 caught), SIGNOFF
+OPEN. Its CPU, 241.6 CPU-minutes (240.2 user, 1.4 system), is 1.6 over CI's
+budget of 240 (signoff/pending, row ci_cpu_budget;
+docs/failures/ci_cpu_budget.md).
 
 ## Sign-off
 
