@@ -39,20 +39,30 @@ if {[info exists env(SIGNOFF_DIR)]} { unset env(SIGNOFF_DIR) }
 
 set vdd 0.7
 
-# level: value at time t (ps) of a waveform that starts at level v0 (0 or
-# 1) and toggles at each time of the sorted list edges (ramp starts, ps)
-proc level {t v0 edges} {
+# levels: the values at t = 0, 1, .. tend (ps) of a waveform that starts at
+# level v0 (0 or 1) and toggles at each time of the sorted list edges (ramp
+# starts, ps; 10 ps ramps), formatted %.6f, in one pass over the edges: an
+# edge is passed (its toggle taken) once t reaches its ramp's end, in order;
+# before the next edge's start the level is v, within its ramp the ramp
+proc levels {tend v0 edges} {
     global vdd
+    # the values as the wave file writes them (%.6f), the two rails formatted
+    # once
+    set rail [list [format %.6f 0.0] [format %.6f $vdd]]
+    set out {}
     set v $v0
-    foreach e $edges {
-        if {$t <= $e} { break }
-        if {$t < $e + 10} {
-            set f [expr {($t - $e) / 10.0}]
-            return [expr {$vdd * ($v ? 1 - $f : $f)}]
+    set i 0
+    set n [llength $edges]
+    for {set t 0} {$t <= $tend} {incr t} {
+        while {$i < $n && $t >= [lindex $edges $i] + 10} { set v [expr {1 - $v}]; incr i }
+        if {$i < $n && $t > [lindex $edges $i]} {
+            set f [expr {($t - [lindex $edges $i]) / 10.0}]
+            lappend out [format %.6f [expr {$vdd * ($v ? 1 - $f : $f)}]]
+        } else {
+            lappend out [lindex $rail $v]
         }
-        set v [expr {1 - $v}]
     }
-    return [expr {$vdd * $v}]
+    return $out
 }
 
 # make: writes DIR/mux_runs.txt and DIR/mux_wave.txt. opts (dict) may set
@@ -244,11 +254,13 @@ proc make {dir {opts {}}} {
     }
     set fh [open [file join $dir mux_wave.txt] w]
     foreach n $names { set e($n) [lsort -real $e($n)] }
+    # each column as level gives it, t = 0 .. 8000 ps (levels, one pass)
+    foreach n $names { set col($n) [levels 8000 [dict get $v0 $n] $e($n)] }
     for {set t 0} {$t <= 8000} {incr t 1} {
         set ts [format %.6e [expr {$t * 1e-12}]]
         set row "$ts $vdd"
         foreach n $names {
-            append row " $ts " [format %.6f [level $t [dict get $v0 $n] $e($n)]]
+            append row " $ts " [lindex $col($n) $t]
         }
         puts $fh $row
     }
