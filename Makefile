@@ -23,7 +23,7 @@ BENCH ?= line
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup plot-setup loop test tcltest model model-rtl model-plot lock-plots agree bare fine line-mux3 park tables clean
+.PHONY: all setup plot-setup loop test tcltest model model-rtl model-plot lock-plots agree bare fine line-mux3 park tables clean flow
 
 all: rtl
 
@@ -151,3 +151,15 @@ tables:
 
 clean:
 	rm -rf build
+
+# The logic through the kit's stock OpenROAD flow ($FLOW_HOME, asap7;
+# flow/config.mk) in build/flow, then its figures (flow/figures.tcl: route
+# violations, and setup and hold slack at the slow and fast corners, each
+# corner in its own OpenROAD session with the flow's SPEF and a 5% derate).
+# The flow's make lvs fails as installed and is not used. FLOW_CORES: the
+# cores the flow's tools take.
+FLOW_CORES ?= $(shell nproc)
+flow:
+	rm -rf build/flow && mkdir -p build/flow
+	$(MAKE) -C build/flow -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk LOQUART_ROOT=$(CURDIR) NUM_CORES=$(FLOW_CORES)
+	tclsh flow/figures.tcl build/flow

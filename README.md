@@ -124,11 +124,11 @@ Rows not met in that run, each with its reason:
 - duty_high_wire2x (not measured): the duty bench is not built yet; its doubled-wire run with it (signoff/pending)
 - agree_trajectory (missed on the schematic): agree bench with the window that holds the period path's turn at its new level (model/agree.tcl, 8 + 77 cycles at tt and ss, 8 + 101 at ff), sign-off run of commit 36a715e (`.ci/run` on a clean clone, empty HOME, nothing else running; the input as a B source since commit 3d3dba0): trajectory_err_pct 28.57% at tt_0p70V_25C and ff_0p735V_m20C, 0.00% at ss_0p665V_105C, placement_err_pct 4.59, 9.39 and 4.98% (the run of commit a99add7: 28.57 / 0.00 / 28.57%, 4.85, 9.53 and 5.20%); `tclsh model/model_bench.tcl agree C DIR` on commit 2ab46b9's tree (before the fine line of six loaded nodes and the landing cells of the longer phase): trajectory_err_pct 28.57% at tt_0p70V_25C and ss_0p665V_105C, 20.00% at ff_0p735V_m20C (8 + 101 cycles; placement_err_pct 4.75, 11.21 and 3.23%; at tt `signoff sim signoff/loquart.toml agree --corner tt_0p70V_25C` on the same tree gave the same 28.57 and 4.75%); the two trajectories are the same code for code up to the model's top (cycle 60 after the step at tt and ss, 84 at ff), then the model turns (46 at tt, 28 at ss, 54 at ff) and the transistors go a code higher and turn a logic clock later, 2 codes apart against a transistor excursion of 7 (tt, ss) and 10 (ff); the 8 + 40 cycles that read 0.00% held no turn; a window of one whole limit cycle (8 + 149 cycles) stops at the 122nd input rise at tt and ss (docs/failures/agree_window_timestep.md); the same decisions need the model's detector input within about 0.2 ps, against a cycle-to-cycle spread of about 0.8 ps in the transistors' own (docs/failures/agree_trajectory.md) (signoff/pending)
 - random_jitter (not measured (stretch)): a stretch row, printed and gating nothing; its bench (noise) is on signoff/pending
-- setup_slow (not measured): the logic's flow script is not on main (bench_flow) (signoff/pending)
-- hold_slow (not measured): the logic's flow script is not on main (bench_flow) (signoff/pending)
-- setup_fast (not measured): the logic's flow script is not on main (bench_flow) (signoff/pending)
-- hold_fast (not measured): the logic's flow script is not on main (bench_flow) (signoff/pending)
-- routed (not measured): the logic's flow script is not on main (bench_flow) (signoff/pending)
+- setup_slow (not measured): the flow bench is not in signoff/loquart.toml yet; `make flow` (flow/config.mk, flow/timing.tcl, flow/figures.tcl) on the logic of commit a6bc8a3, 654 s of wall at NUM_CORES 8: setup_slack_slow_ns -0.3034 (calc_x's three-cycle multicycle path into the set path's codes, which the flow's repair cannot see through; the multicycle into cpc matches no cell after the flow's synthesis, STA-0349), to be met by calc_x's pipeline (bench_flow) (signoff/pending)
+- hold_slow (not measured): the flow bench is not in signoff/loquart.toml yet; `make flow` (flow/config.mk, flow/timing.tcl, flow/figures.tcl) on the logic of commit a6bc8a3, 654 s of wall at NUM_CORES 8: hold_slack_slow_ns +0.0515 (bench_flow) (signoff/pending)
+- setup_fast (not measured): the flow bench is not in signoff/loquart.toml yet; `make flow` (flow/config.mk, flow/timing.tcl, flow/figures.tcl) on the logic of commit a6bc8a3, 654 s of wall at NUM_CORES 8: setup_slack_fast_ns +0.4836 (bench_flow) (signoff/pending)
+- hold_fast (not measured): the flow bench is not in signoff/loquart.toml yet; `make flow` (flow/config.mk, flow/timing.tcl, flow/figures.tcl) on the logic of commit a6bc8a3, 654 s of wall at NUM_CORES 8: hold_slack_fast_ns +0.0174 (bench_flow) (signoff/pending)
+- routed (not measured): the flow bench is not in signoff/loquart.toml yet; `make flow` (flow/config.mk, flow/timing.tcl, flow/figures.tcl) on the logic of commit a6bc8a3, 654 s of wall at NUM_CORES 8: route_violations 0 (bench_flow) (signoff/pending)
 <!-- results:end -->
 
 That run was `.ci/run` on a clean clone of commit 36a715e with an empty
