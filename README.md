@@ -159,13 +159,13 @@ $PDK_ROOT.
 
     make loop     # the loop bench at typical: the model's calibration at the
                   # corner, then the whole dll in transistors at 4 GHz (the
-                  # insertion alignment, X, the unpark and tracking, 79
+                  # insertion alignment, X, the unpark and tracking, 63
                   # cycles, and a coarse step run, 35); prints its figures,
                   # writes docs/plots/lock_tt.png
     make lock-plots RUN_DIR=... RUN_LABEL=...
                   # the lock transient of every corner (docs/plots/lock_tt,
                   # lock_ss and lock_ff.png, drawn from the sign-off run of
-                  # commit a99add7) from a whole sign-off run's loop bench
+                  # commit 36a715e) from a whole sign-off run's loop bench
     make test     # the tests, as above
 
 Other targets: `make model` (the behavioural model bench at typical in bare
@@ -176,7 +176,11 @@ minutes), `make model-plot` (its cold starts, docs/plots/model_lock_tt.png),
 CORNER=tt_0p70V_25C` (a deck in bare ngspice with the header of
 scripts/header.tcl), `make logic-bench`, `make reset-bench`, `make lint`,
 `make sta` (the logic's pre-placement timing estimate at SS and FF, yosys
-and OpenSTA, about 2 minutes; not part of make test),
+and OpenSTA, about 2 minutes; not part of make test), `make flow` (the
+logic through the kit's stock OpenROAD flow in build/flow, then its route
+violations and its setup and hold slack at the slow and fast corners, each
+corner timed in its own session with the flow's SPEF and a 5% derate; about
+11 minutes of wall on 8 cores; not part of make test yet),
 `make tables` (the tables above and docs/datasheet.md from the last sign-off
 run). Only the targets that draw a plot install gnuplot.
 
@@ -189,7 +193,8 @@ run). Only the targets that draw a plot install gnuplot.
 | benches/ | ngspice decks: line, fine, mux, div (in the sign-off configuration), park_gate (make park), logic_drv (make bare BENCH=logic_drv) and mux_guard (mux16's guard of a stopped output: make bare BENCH=mux_guard CORNER=...) |
 | model/ | the behavioural model bench and, in its agree and loop modes (model/agree.tcl, model/loopstart.tcl, with model/lockstate.tcl), the agree and loop benches: block decks, the two transistor loop decks, their arithmetic, the model's generator and its figures |
 | scripts/ | Tcl: the measurement library meas.tcl, post scripts, header, generators, tables, plots, the timing estimate's driver sta.tcl |
-| sta/ | the logic's timing estimate: its SDC (loquart.sdc) and OpenSTA script (report.tcl) |
+| sta/ | the logic's timing estimate: its SDC (loquart.sdc, which the flow reads too) and OpenSTA script (report.tcl) |
+| flow/ | the logic through the kit's stock OpenROAD flow (make flow): its config.mk, the corner timing (timing.tcl) and the figures (figures.tcl) |
 | tests/ | Tcl tests (tcltest), tests/cases for inputs and benches the project writes (the logic bench, reset test, analog model and delay tables), tests/faults for planted bugs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | docs/ | design.md, failures/, the plots and the datasheet |
@@ -207,7 +212,10 @@ dll ties it to the rise landing); the fine line's rising edge at the
 shortest pulses at the slow corner, 105 C, a third of an LSB from its 50%
 delay, and so the fine coverage rows there; the agree bench's trajectory
 row (the model's and the transistors' bang-bang trajectories part by a code
-after the turn); the duty, ripple, noise and flow benches; the CPU budget;
+after the turn); the duty, ripple and noise benches, and the flow bench
+(make flow runs the flow; its setup slack at the slow corner is -0.30 ns,
+and it is not in the sign-off configuration yet); the CPU budget (1.6
+CPU-minutes over);
 the cell benches' run time against their aim; the planted faults of the
 later milestones. Milestone 4's third tap multiplexer
 for the detector (decision D4, docs/design.md) is decided and not built.
