@@ -33,9 +33,10 @@
 //   select   no select change judged by the model's taps at its landing, and
 //            none held back by the logic (rule_wait = 0)
 //   lockdef  at every logic clock of tracking, locked = 1 exactly when the
-//            period path's last three updates had no coarse change and turned
-//            back among them (lock_detect's window, LOCK_WIN = 3); locked
-//            never rises with strobe_en = 0
+//            period path's last five updates had no coarse change and turned
+//            back among them (lock_detect's window, LOCK_WIN = 5, the default
+//            of loquart_ctrl; lock_detect's own default is 3); locked never
+//            rises with strobe_en = 0
 //   flags    lor = 0 and cal_fail = 0 (lock cases), locked stays 1
 // Cases: lock at 3.0, 3.2, 4.0, 4.8 and 5.0 GHz at tt; 4.0 GHz at ss and ff;
 // 3.0 and 5.0 GHz at ss and ff (4.0 GHz at tt: 15.9 cells in band 0, the
