@@ -176,7 +176,10 @@ minutes), `make model-plot` (its cold starts, docs/plots/model_lock_tt.png),
 CORNER=tt_0p70V_25C` (a deck in bare ngspice with the header of
 scripts/header.tcl), `make logic-bench`, `make reset-bench`, `make lint`,
 `make sta` (the logic's pre-placement timing estimate at SS and FF, yosys
-and OpenSTA, about 2 minutes; not part of make test), `make flow` (the
+and OpenSTA, about 2 minutes; not part of make test; optimistic against the
+flow: its synthesis lets abc optimise the adders that the flow maps to FA
+and HA cells, it has no wires, clock tree or derate, and it read +26.7 ps
+of setup slack at SS where make flow reads -303.4 ps), `make flow` (the
 logic through the kit's stock OpenROAD flow in build/flow, then its route
 violations and its setup and hold slack at the slow and fast corners, each
 corner timed in its own session with the flow's SPEF and a 5% derate; about
