@@ -179,7 +179,8 @@ scripts/header.tcl), `make logic-bench`, `make reset-bench`, `make lint`,
 and OpenSTA, about 2 minutes; not part of make test; optimistic against the
 flow: its synthesis lets abc optimise the adders that the flow maps to FA
 and HA cells, it has no wires, clock tree or derate, and it read +26.7 ps
-of setup slack at SS where make flow reads -303.4 ps), `make flow` (the
+of setup slack at SS where make flow reads -303.4 ps, both on the logic of
+commit 41f543b), `make flow` (the
 logic through the kit's stock OpenROAD flow in build/flow, then its route
 violations and its setup and hold slack at the slow and fast corners, each
 corner timed in its own session with the flow's SPEF and a 5% derate; about
