@@ -183,8 +183,8 @@ of setup slack at SS where make flow reads -303.4 ps, both on the logic of
 commit 41f543b), `make flow` (the
 logic through the kit's stock OpenROAD flow in build/flow, then its route
 violations and its setup and hold slack at the slow and fast corners, each
-corner timed in its own session with the flow's SPEF and a 5% derate; about
-11 minutes of wall on 8 cores; not part of make test yet),
+corner timed in its own session with the flow's SPEF and a 5% derate; 12
+minutes of wall and 51 CPU-minutes on 8 cores; not part of make test yet),
 `make tables` (the tables above and docs/datasheet.md from the last sign-off
 run). Only the targets that draw a plot install gnuplot.
 
