@@ -409,8 +409,10 @@ proc blk::div_delays {w thr} {
 # sweep, which the pd deck then moves itself by whole steps (from cycle 3,
 # on its own measure of cycle 1's x, so that the decision lies about 7
 # cycles in; the fit need only put cycle 1's x within about -30 .. +44 ps)
-# and whose grid of points it sets. Aimed at a decision 8 steps into the
-# 16-cycle sweep, by a fit made on the fine line of six loaded nodes. The data's
+# and whose grid of points it sets. The fit (made on the fine line of six
+# loaded nodes) aims at a decision 8 steps into a sweep that no deck moves;
+# with the deck's own move and the model bench's 13 cycles, it sets only
+# where cycle 1 lies. The data's
 # offset against the clock at the select inputs in cycle k is
 # xs + D + k step, where D is the pd deck's data path (its receiver and fine
 # line 2) less its clock path (receiver and vdc); the pd deck's receiver

@@ -30,3 +30,4 @@
   - CPU time a run moved by more than the iterations did, both ways (ff's four fine runs took 4% more user time than the deck before's four, tt's 21% less): on this shared machine a run's CPU time varies by more than the 8% that the iterations save, so the iteration counts are the measure of the change.
 - Still open (signoff/pending, cell_bench_time): the fine bench stays over its aim of 2 minutes: 161 to 221 s of CPU a run at tt, ff and ss in `signoff sim` and 152 to 248 s in the bare pairs above, where the deck before took 192 to 240 s and 179 to 275 s; the line bench 117 to 124 s (127 to 131 s before), at its aim at tt and ss and 3% over it at ff, with run-to-run spread of CPU time larger than that. Left for fine: a tau read over fewer cells (t2 to t6 with cells 7 and 8 after it: about 136 devices, 15%, but meas::fine_windows takes the far tap as t10 by name, and the figure would read other cells); a self-timed stimulus for the line bench's tt and ff runs. Left for div: its two 30 ns stops at 4 ps are 15,000 of its 24,000 steps; a longer step in the stops alone needs a transient whose largest step can change, which ngspice does not give, or a stop run of its own from a saved state (not tried).
 - Not changed here, and now out of step with these benches: circuits/vdc.sp's header still gives its load as 18 clock pins. (The Makefile's line-mux3 target has since made its third multiplexer as mux16_path after the Xmux2 line, commit 56bf13f; not run here.)
+- 2026-12-21, the fine bench again (bare ngspice, the deck of commit 4b096cd against the new one side by side in ten of its twelve runs, 1-minute load 4.2 to 8.2): band windows that start with the band switch (60 ps shorter) and their input as a B source with pwl() (no breakpoints) took 7042 time points a run against 7570 and 6.4 to 7.3% fewer Newton iterations, 1579 s of CPU against 1705 (-7.4%), every cover within 0.0017 and every short-pulse figure the same to the printed digit (taken, commit c1559a0). Not taken: vntol 1e-3 (0.2% fewer iterations), reltol 1e-2 (0.8%), abstol 1e-8 with vntol 1e-3 (4.6%, cover off 0.0054 and shift off 0.013 LSB), a 5 or 6 ps step (cover off 0.047 to 0.062), every source a B source (shift off 0.020 LSB at ff -20 C), a power-up at 5 ps steps (it failed at ff -20 C). The aim of 2 minutes a run is not met (signoff/pending, cell_bench_time).

@@ -123,3 +123,4 @@ The three entries over 0.15 ps that the speed-up alone moved are band 7's fallin
 - Side by side in bare ngspice at tt_0p70V_25C (the header and cells of the sign-off run of commit 2959f75, each deck of that commit against the new one at the same time, user CPU from `/usr/bin/time -v`, 1-minute load 4.9 to 7.3 at the starts): line deck 299.6 s against 227.5 s (commit 519ea5f, 0.76); pd deck, 32 cycles, 160.6 s against 86.7 s (16 cycles, commit 519ea5f, 0.54); land deck 32.9 against 21.0 s, strobe deck 21.3 against 19.4 s (commit 845c698); div deck 6.5, 10.0 and 12.9 s against 10.4, 12.7 and 12.1 s and dff deck 2.0, 3.4 and 3.2 s against 3.7, 3.2 and 3.8 s (three pairs each: within the spread of short runs on this machine, where the decks differ only by .save). Together (div and dff as the means of their pairs) 527 s against 370 s of CPU (0.70). The line deck with and without .save, one pair at tt: 171.0 and 181.7 s. The benches on commit 519ea5f, run while the machine was busier (1-minute load 6.8 at the start and 7 to 8 during, with other runs beside them), took 402 / 468 s of block measurements at tt / ss (line deck 249 / 306 s) and 450 / 542 s for the whole bench (397 / 472 s of CPU): on this machine a run's time moves by half with what runs beside it, so the runs to compare are the ones made side by side.
 - The benches on commit 845c698 (`signoff sim signoff/loquart.toml model --corner C -j 1`, tt and ff side by side from a 1-minute load of 4.5, 6 to 7 during): 383 / 368 s of block measurements at tt / ff (line 237 / 203, strobe 23 / 25, pd 83 / 86, land 23 / 36, div 11 / 11, dff 4 / 3 s), 450 / 435 s for the whole bench (414 / 400 s of CPU); every table entry as on commit fde8073 (within 0.001 ps of commit 2959f75's but t_pd_r, t_pd_f), the same rows. At ss on commit cfaeefd (the same decks, from a load of 5.0, alone): 390 s of block measurements (line 250, strobe 21, pd 80, land 23, div 10, dff 3 s), 463 s for the whole bench (438 s of CPU), the same table and rows.
 - What is left: the blocks take 277 to 287 s against 180, the bench 303 to 314 s against 300, on this machine at a load of 6 (commit fde8073), and 368 to 390 s and 435 to 463 s while it was busier (commits 845c698 and cfaeefd); about 0.7 of the CPU of commit 2959f75's decks side by side. The line deck is the eight segments' edges at 1.5 ps and 1375 devices (coarse cells 260, saff_in 252, fine_land 248, mux16_path 120); its time points did not change. Not tried: a longer step (2 ps moved t_vdc0_r by 0.281 ps at ff, above); fo2_dummy and the fo1 edge circuits as their first stages (the pd deck's 76 of 637 devices; the decision reads fo2's edge through them); a shorter pd period (the fine line's memory of its last edge moves the data edge, and a reading near the decision may flip by a step).
+- 2026-12-21, the pd and line decks again (the model bench's decks of the sign-off run of commit a99add7, bare ngspice, side by side, 1-minute load 6 to 10): the pd deck's four pulse sources as B sources of the same waveform (no breakpoints at their corners) and a sweep that places itself from its own cycle 1 took 38.5 / 42.4 / 38.5 s of CPU at tt / ss / ff against 44.1 / 46.0 / 44.8 (2208 against 2818 to 2871 time points), 28.0 s at tt with 13 cycles, the table within 0.038 ps and every figure of the model bench the same (taken, commit 44f62ff and 13 cycles in model/model_bench.tcl). The line deck was not changed: its power-up 150 ps shorter moved t_fine2_r at code 8 by -0.140 ps for 1.7% fewer iterations, a lead of 20 ps in place of 40 moved t_hb_r in band 4 by -0.493 ps for 2.8%, bypass=1 changed nothing; 92% of its time is device evaluation at the 1.5 ps step. The blocks stay over their aim (signoff/pending, model_bench_time).
