@@ -2,7 +2,7 @@
 # Included by the top Makefile, which runs from the project root.
 #
 #   make rtl          compile build/rtl/loquart_ctrl.vvp for d_cosim (Icarus) with the
-#                     transistor loop bench's preset start, and generate its SPICE
+#                     preset start below (START_PRESET = 1), and generate its SPICE
 #                     subcircuit build/rtl/loquart_logic.sp and instance line
 #                     build/rtl/loquart_logic_inst.sp
 #   make model-rtl    compile build/rtl/loquart_ctrl_cold.vvp, the logic as shipped
@@ -29,18 +29,22 @@
 #   make lint         verilator --lint-only -Wall and yosys read_slang + proc, both of
 #                     the whole top at the shipped parameters (the cold start)
 #
-# Preset parameters of loquart_ctrl for the loop bench's build (START_PRESET = 1),
+# Preset parameters of loquart_ctrl for make rtl's build (START_PRESET = 1),
 # passed with iverilog -P; override on the command line, e.g.
 # make rtl M2_PRESET=8 F_PRESET=3. RST_STAGES = 0: the TSPC divider that makes
 # clk_log shares rst_n, so the loop's first update comes at the first clk_log
 # edge, as the loop bench of milestone 1 ran. Nothing here depends on a corner.
-# The presets are the typical corner's, from loop bench runs at tt with the
-# widened fine line (4.25 ps a code) and the landing circuits: the period
-# path settles near m2 6, f 13 to 14, so m2 5 with f 15 is one fine step
-# short of an overflow below the lock point (the tracking crosses the
-# overflow); CPC 5 is band 1's cell in fine codes (4.64, fine bench, tt);
-# DF -2 (two codes, 8.5 ps) gave the least placement error of DF -1 and -2
-# (docs/failures/loop_presets_wide_fine.md).
+# This build is no longer the loop bench's: the loop and agree benches build
+# their own presets from the model's state at their corner (make insert-rtl,
+# make track-rtl, below). The values are the typical corner's from loop bench
+# runs at tt on an earlier fine line (4.25 ps a code; the fine line of six
+# loaded nodes reads 4.602 ps a code, the loop bench's lsb_table_ps at tt in
+# the .ci/run of commit ae0d2b6) with the landing circuits, kept as those runs
+# chose them: the period path settled near m2 6, f 13 to 14, so m2 5 with f 15
+# is one fine step short of an overflow below the lock point (the tracking
+# crosses the overflow); CPC 5 is band 1's cell in fine codes (4.64, fine
+# bench, tt); DF -2 (two codes, 8.5 ps) gave the least placement error of DF
+# -1 and -2 (docs/failures/loop_presets_wide_fine.md).
 
 START_PRESET ?= 1
 M2_PRESET    ?= 5
