@@ -56,7 +56,7 @@ Vddo vddo 0 {vdd}
 * with the pulse source, 10126 and 41058 with the B source (6% fewer), every
 * code the same at every strobe rise and the strobe's rises 0.12 ps later
 * on the mean, 0.21 ps at most (bare ngspice, both decks)
-.func clk_wave(tau, tr, pw, per) {max(0, min(min(1, (tau-per*floor(tau/per))/tr), (2*tr+pw-(tau-per*floor(tau/per)))/tr))*(tau > 0 ? 1 : 0)}
+.include @ROOT@/model/decks/clk_wave.inc
 Bclk clk_src 0 V = {vdd}*clk_wave(time-{tclk0}, {tedge}, {duty*tper-tedge}, {tper})
 Rsrc clk_src clk_in {rsrc}
 * housekeeping clock, 100 MHz, through its own source impedance

@@ -70,24 +70,25 @@
 * period from the clock's edges, for the second saff; fine codes and bands as
 * static levels (the logic holds them).
 * The four timed sources are B sources of the waveform that ngspice's
-* pulse(0 vdd td 12p 12p pw per) gives, trapezoid(time - td, pw, per) times
-* vdd: 0 up to td, then each period a 12 ps rise, pw at vdd and a 12 ps
-* fall. A pulse source makes each of its corners a breakpoint, after which
-* ngspice restarts at a tenth of the step and doubles it back (0.15, 0.3,
-* 0.6, 1.2 ps): the 14 corners a cycle of pulse sources took 2818 time
-* points and 9432 iterations at tt_0p70V_25C, the B sources 2208 and 7800
-* (bare ngspice, the deck of the sign-off run of commit a99add7, 16 cycles)
-.func trapezoid(tau, pw, per) {max(0, min(min(1, (tau-per*floor(tau/per))/12p), (24p+pw-(tau-per*floor(tau/per)))/12p))*(tau > 0 ? 1 : 0)}
+* pulse(0 vdd td 12p 12p pw per) gives, clk_wave(time - td, 12p, pw, per)
+* times vdd (model/decks/clk_wave.inc): 0 up to td, then each period a
+* 12 ps rise, pw at vdd and a 12 ps fall. A pulse source makes each of its
+* corners a breakpoint, after which ngspice restarts at a tenth of the step
+* and doubles it back (0.15, 0.3, 0.6, 1.2 ps): the 14 corners a cycle of
+* pulse sources took 2818 time points and 9432 iterations at tt_0p70V_25C,
+* the B sources 2208 and 7800 (bare ngspice, the deck of the sign-off run of
+* commit a99add7, 16 cycles)
+.include @ROOT@/model/decks/clk_wave.inc
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Bclk clk_src 0 V = ({vdd})*trapezoid(time-(40p), ({tc/2-12p}), ({tc}))
+Bclk clk_src 0 V = ({vdd})*clk_wave(time-(40p), 12p, ({tc/2-12p}), ({tc}))
 Rclka clk_src clk_pada {100*rscale}
 Rclkb clk_src clk_padb {100*rscale}
-Bda da_src 0 V = ({vdd})*trapezoid(time-({40p+xsa})-(time > ({xsa+kshift*(tc+step)}) ? v(sha)*1e-9 : 0), ({(tc+step)/2-12p}), ({tc+step}))
+Bda da_src 0 V = ({vdd})*clk_wave(time-({40p+xsa})-(time > ({xsa+kshift*(tc+step)}) ? v(sha)*1e-9 : 0), 12p, ({(tc+step)/2-12p}), ({tc+step}))
 Rda da_src da_pad {100*rscale}
-Bdb db_src 0 V = ({vdd})*trapezoid(time-({40p+xsb})-(time > ({xsb+kshift*(tc+step)}) ? v(shb)*1e-9 : 0), ({(tc+step)/2-12p}), ({tc+step}))
+Bdb db_src 0 V = ({vdd})*clk_wave(time-({40p+xsb})-(time > ({xsb+kshift*(tc+step)}) ? v(shb)*1e-9 : 0), 12p, ({(tc+step)/2-12p}), ({tc+step}))
 Rdb db_src db_pad {100*rscale}
-Bd2 d2_src 0 V = ({vdd})*trapezoid(time-({40p+tc/2}), ({tc-12p}), ({2*tc}))
+Bd2 d2_src 0 V = ({vdd})*clk_wave(time-({40p+tc/2}), 12p, ({tc-12p}), ({2*tc}))
 Rd2 d2_src d2 {100*rscale}
 * the placement: for each copy c an integrator (node acc_c, 1 fF, 1 uA
 * full scale: 1 mV a ps) of s(ck_c) - s(fo2c) over cycle 1's window, from
