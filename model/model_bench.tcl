@@ -21,6 +21,13 @@
 #                                               then the corner's whole
 #                                               transistor loop from it with a
 #                                               phase error (model/loopstart.tcl)
+#   tclsh model/model_bench.tcl tables CORNER OUTDIR
+#                                               the block measurements alone,
+#                                               bare ngspice: stops once
+#                                               OUTDIR/delays.tcl is written
+#                                               (no logic, no model run; the
+#                                               logic bench's tables,
+#                                               scripts/logic_tables.tcl)
 #
 # Each bench measures its own blocks at its corner in its own run folder; no
 # figure comes from another bench's run and none is kept for one. One
@@ -49,10 +56,12 @@ proc fail {msg} { puts stderr "model_bench.tcl: $msg"; puts "note: model bench f
 proc note {msg} { puts "note: $msg"; flush stdout }
 
 # ---------------------------------------------------------------- set-up
-# the mode: model (the model bench), agree (the agree bench, model/agree.tcl)
-# or loop (the loop bench, model/loopstart.tcl)
+# the mode: model (the model bench), agree (the agree bench, model/agree.tcl),
+# loop (the loop bench, model/loopstart.tcl) or tables (the block
+# measurements alone, bare ngspice only)
 set mode model
-if {[lindex $argv 0] in {agree loop}} { set mode [lindex $argv 0]; set argv [lrange $argv 1 end] }
+if {[lindex $argv 0] in {agree loop tables}} { set mode [lindex $argv 0]; set argv [lrange $argv 1 end] }
+if {$mode eq "tables" && [llength $argv] != 2} { fail "usage: model_bench.tcl tables CORNER OUTDIR" }
 if {[info exists env(SIGNOFF_DIR)] && [llength $argv] == 0} {
     foreach v {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists env($v)] || ![file readable $env($v)]} { fail "$v is not set or not readable" }
@@ -82,7 +91,7 @@ if {![file readable $osdi]} { fail "missing kit file $osdi" }
 # the logic as shipped (cold start), built by make test (make model-rtl), read
 # here and by the loop and agree benches, built by none of them
 set vvp [file join $root build rtl loquart_ctrl_cold.vvp]
-if {![file readable $vvp]} { fail "no compiled logic at $vvp: make test builds it before signoff run, make model-rtl alone; this bench does not build it" }
+if {$mode ne "tables" && ![file readable $vvp]} { fail "no compiled logic at $vvp: make test builds it before signoff run, make model-rtl alone; this bench does not build it" }
 if {[auto_execok ngspice] eq ""} { fail "ngspice is not installed" }
 
 # run_deck: one ngspice run in folder sub of the run folder: the header, the
@@ -324,6 +333,7 @@ lappend meas_notes "line deck segments, input rise to the next (ps, bands 0..7):
 lappend meas_notes "tau (ps, bands 0..7, rise/fall mean): [lmap r [dict get $T tau_r] f [dict get $T tau_f] {format %.2f [expr {($r + $f) / 2.0}]}]"
 lappend meas_notes "landing: mux16's select [dict get $T t_land] ps after its output's rise, fine_land's code [dict get $T t_fland] ps after the fine line's input's rise"
 foreach n $meas_notes { note $n }
+if {$mode eq "tables"} { note "tables mode: stopped after [file join $dir delays.tcl]"; exit 0 }
 
 set beh [file join $dir dll_beh.sp]
 if {[catch {exec tclsh [file join $here gen_beh.tcl] [file join $dir delays.tcl] $beh $vvp} err]} { fail "gen_beh: $err" }
