@@ -14,6 +14,8 @@
 #                 transistors after a 2% period step)
 #   make bare BENCH=line CORNER=tt_0p70V_25C   a deck in bare ngspice with the header
 #   make tables   README and datasheet tables from signoff's spec/table.md
+#   make -j2 logic-tables   the logic bench's delay tables tests/cases/delays_*.txt
+#                 from the model bench's block decks at tt, ss and ff (mk/rtl.mk)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 ROOT := $(CURDIR)

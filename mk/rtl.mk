@@ -204,6 +204,32 @@ $(LOGIC_TBVVP): $(RTL_SRC) $(LOGIC_TB) tests/cases/logic_harness_inst.svh
 logic-bench: $(LOGIC_TBVVP) $(LOGIC_TABLES)
 	$(VVP) -n $(LOGIC_TBVVP)
 
+# The logic bench's delay tables, made again from the circuits: at each
+# corner the model bench's block decks alone (`tclsh model/model_bench.tcl
+# tables CORNER DIR`, bare ngspice, about 4 CPU-minutes a corner), then
+# scripts/logic_tables.tcl into tests/cases/delays_CORNER.txt (generated
+# files, committed with their generator). DIR is build/logic_tables/CORNER,
+# made afresh; its tree.txt records, before the decks run, the corner, the
+# commit (git rev-parse --short HEAD) and whether the tree was clean (git
+# status --porcelain empty, the tables themselves left out), which the
+# table then names. make logic-tables-tt (ss, ff) makes one; make -j2
+# logic-tables two at a time. Never a prerequisite of a bench: the logic
+# bench reads the committed tables.
+LOGIC_TABLE_DIR := build/logic_tables
+LOGIC_TABLE_CORNERS := tt_0p70V_25C ss_0p665V_105C ff_0p735V_m20C
+.PHONY: logic-tables logic-tables-tt logic-tables-ss logic-tables-ff
+logic-tables: logic-tables-tt logic-tables-ss logic-tables-ff
+logic-tables-tt logic-tables-ss logic-tables-ff: logic-tables-%:
+	@set -e; c=$(filter $*_%,$(LOGIC_TABLE_CORNERS)); d=$(LOGIC_TABLE_DIR)/$$c; \
+	rm -rf $$d; mkdir -p $$d; \
+	h=$$(git rev-parse --short HEAD); st=$$(git status --porcelain -- . ':(exclude)tests/cases/delays_*.txt'); \
+	{ echo "corner $$c"; echo "commit $$h"; \
+	  if [ -z "$$st" ]; then echo "tree clean"; else echo "tree modified"; fi; } > $$d/tree.txt; \
+	echo "logic-tables: $$c, $$(sed -n 2p $$d/tree.txt), $$(sed -n 3p $$d/tree.txt); decks in $$d"; \
+	tclsh model/model_bench.tcl tables $$c $$d > $$d/bench.txt 2>&1 || { cat $$d/bench.txt; exit 1; }; \
+	grep '^note: block measurements' $$d/bench.txt; \
+	tclsh scripts/logic_tables.tcl $$c $$d tests/cases/delays_$*.txt
+
 # The logic bench's mutation run (tests/logic_mutations.sh): every
 # tests/faults/logic_*.patch applied to a scratch copy, the bench run on it,
 # each mutant reported caught or survived; exits non-zero on a survivor that
