@@ -2450,6 +2450,65 @@ each corner's delays from tests/cases/delays_tt.txt, delays_ss.txt and
 delays_ff.txt), on the tree of the commit that carries this section, unless
 a run is named.
 
+### The logic bench's delay tables: where they come from
+
+tests/cases/delays_tt.txt, delays_ss.txt and delays_ff.txt are generated
+files, committed with their generator: `make -j2 logic-tables` (mk/rtl.mk)
+runs at each corner the model bench's block decks alone (`tclsh
+model/model_bench.tcl tables CORNER build/logic_tables/CORNER`, bare
+ngspice: the line, strobe, pd, land, div and dff decks into the run
+folder's delays.tcl, equations in model/blockmeas.tcl; the same
+measurements that the model, agree and loop benches make for the
+behavioural model), then scripts/logic_tables.tcl turns that table into
+the analog model's 38 figures. The converter's header gives each figure's
+equation; tests/logic_tables.test checks a known answer and that a missing
+or garbled input fails. Each file names its generator, its corner and the
+commit whose tree the decks ran on, and whether that tree was clean (git
+status empty, the tables themselves left out), recorded before the decks
+began. Nothing in the tables is typed in: every figure is a measurement or
+a sum or ratio of measurements, rising input edges throughout (the format
+holds one figure a block for both edges; the file's comments give what the
+format does not hold: fall against rise, vdc at hb = 0 against cdc, fine
+line 1's code 0 against line 2's, the fine lines' departure from a straight
+line, the multiplexers' spread over the bands).
+
+Where the format asks for a figure that no deck measures, the file says so
+(signoff/pending, logic_tables_format): t_park and t_rx_rep are 0 and
+t_drv and t_cdc_rep hold the measured sums (latch to pin; the feedback
+path's whole less latch to pin), which is all the model takes of them;
+d_sel0..d_sel2 take d_sel3's figure (the land deck steps select bit 3
+alone); d_fine is the land deck's landing, which it times from the fine
+line's input, less fine line 2's code-0 delay, so the model lands a code
+t_fine(c) - t_fine0 later at code c than the circuit does.
+
+Run: `make -j2 logic-tables` on the tree of commit 8bf7bb3 (clean), two
+corners at a time on the shared machine (1-minute load about 9): the block
+decks' ngspice runs took 173 / 197 / 153 s of CPU at tt / ss / ff (the line
+deck 118 / 148 / 85 s of them); the whole tables mode, tclsh and ngspice,
+took 207 and 234 s of user CPU at tt and ss (`/usr/bin/time -v`, side by
+side, on commit 4e67d6c: the same circuits and decks, the same tt table to
+the last digit). Against the tables they replace (commit fb06a23's
+circuits, some figures estimates): t_fine0 +15.8 / +20.7 / +12.9 ps at
+tt / ss / ff (the fine line of six loaded nodes), the select landing
+19.2 / 25.7 / 15.2 ps for every bit (6.6 to 16.8 ps before, split over the
+bits by estimate), hb_err -0.04 to +0.03 (-0.22 to -0.13, the tt figures
+at every corner), t_logic 45.3 / 63.2 / 33.3 ps (the dff deck's mean of
+rise and fall; 51 / 71 / 38 before, the Liberty's larger edge rounded up),
+d_fine 6.0 / 4.4 / 6.5 ps (12.0 / 16.6 / 9.2, estimates), t_mux +2.2 to
++2.9 ps and fine_range +2.9 to +3.3 ps; latch to pin (t_park + t_drv)
+moved by +0.3 to +0.5 ps and the feedback path by -1.2 to +1.1 ps.
+
+The logic bench on them (`make -s logic-bench` on the tree of the commit
+that carries them, 22 s): failures = 13 in 5 of 98 cases, listed with their
+causes in signoff/pending (loquart:spec:logic_bench); the bias check passes
+(-0.050 codes, bound 0.327). 58 of the cases lock at 501 input cycles, one
+coarse retry, where 87 locked at 437 on the old tables: with the old t_fine0
+alone 3 do, so the retries come from the fine line's code-0 delay against
+the logic's start estimates (A_OFF_Q, D_OFF_Q: ratios of block delays to
+the cell, set from the old tables); lock_time stays within its 512 cycles,
+by 11. The reset test (3670 checks, 0 unknown outputs), make
+rtl-test and tclsh tests/all.tcl pass on them.
+
 ### Band search: every band in the choice
 
 The sweep reads band k's period code at cnt = k + 1 and stores it one edge
