@@ -2502,11 +2502,11 @@ The logic bench on them (`make -s logic-bench` on the tree of the commit
 that carries them, 22 s): failures = 13 in 5 of 98 cases, listed with their
 causes in signoff/pending (loquart:spec:logic_bench); the bias check passes
 (-0.050 codes, bound 0.327). 58 of the cases lock at 501 input cycles, one
-coarse retry, where 87 locked at 437 on the old tables: with the old t_fine0
-alone 3 do, so the retries come from the fine line's code-0 delay against
-the logic's start estimates (A_OFF_Q, D_OFF_Q: ratios of block delays to
-the cell, set from the old tables); lock_time stays within its 512 cycles,
-by 11. The reset test (3670 checks, 0 unknown outputs), make
+coarse retry, where 87 locked at 437 on the old tables: every retry is
+alignment a's, and with the old t_fine0 alone 3 cases retry, so the retries
+come from the fine line's code-0 delay against a's start estimate (A_OFF_Q,
+a ratio of block delays to the cell, set from the old tables); lock_time
+stays within its 512 cycles, by 11 (docs/failures/logic_tables_regenerated.md). The reset test (3670 checks, 0 unknown outputs), make
 rtl-test and tclsh tests/all.tcl pass on them.
 
 ### Band search: every band in the choice
