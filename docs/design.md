@@ -2465,8 +2465,9 @@ equation; tests/logic_tables.test checks a known answer and that a missing
 or garbled input fails. Each file names its generator, its corner and the
 commit whose tree the decks ran on, and whether that tree was clean (git
 status empty, the tables themselves left out), recorded before the decks
-began. Nothing in the tables is typed in: every figure is a measurement or
-a sum or ratio of measurements, rising input edges throughout (the format
+began. Nothing in the tables is typed in: every figure but the two zeros
+below is a measurement or a sum, difference or ratio of measurements,
+rising input edges throughout (the format
 holds one figure a block for both edges; the file's comments give what the
 format does not hold: fall against rise, vdc at hb = 0 against cdc, fine
 line 1's code 0 against line 2's, the fine lines' departure from a straight
