@@ -2497,7 +2497,14 @@ at every corner), t_logic 45.3 / 63.2 / 33.3 ps (the dff deck's mean of
 rise and fall; 51 / 71 / 38 before, the Liberty's larger edge rounded up),
 d_fine 6.0 / 4.4 / 6.5 ps (12.0 / 16.6 / 9.2, estimates), t_mux +2.2 to
 +2.9 ps and fine_range +2.9 to +3.3 ps; latch to pin (t_park + t_drv)
-moved by +0.3 to +0.5 ps and the feedback path by -1.2 to +1.1 ps.
+moved by +0.3 to +0.5 ps and the feedback path by -1.2 to +1.1 ps. As
+these decks measure it, the strobe feedback path less latch to pin (the
+replicas of rx and vdc, t_cdc_rep) is +0.39 / +1.99 / -0.49 ps off t_rx +
+t_vdc0_r at tt / ss / ff: the insertion alignment's error term of
+circuits/strobe_fb.sp (+0.6 ps at every corner in the old tables, an
+estimate). In the model it does not move the ss 5.0 GHz miss below: with
+t_cdc_rep set to t_rx + t_cdc there (scratch run) the placement error is
+the same -10.65 ps.
 
 The logic bench on them (`make -s logic-bench` on the tree of the commit
 that carries them, 22 s): failures = 13 in 5 of 98 cases, listed with their
