@@ -49,7 +49,7 @@
 //   tl0, tl1     output  T_lsb for each
 //   ds0, ds1     output  d's start {coarse code, nxt} for each
 module d_start #(
-    parameter logic [63:0] D_OFF_Q = 64'h090A_0B0C_0D0F_1014
+    parameter logic [63:0] D_OFF_Q = 64'h0B0C_0D0E_0F12_1317
 ) (
     input  wire        clk,
     input  wire        rst_n,

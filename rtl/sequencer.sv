@@ -188,11 +188,12 @@
 //               (t_rx + t_cdc + t_set (fine line 1 to the pin) + t_mux1 -
 //               t_mux2 + t_fine1(0) - t_fine2(0)) / tau, 0..63
 //               Both are ratios of delays to the band's cell, and the model
-//               bench's block measurements (make model at the typical, slow
-//               and fast corners of signoff/loquart.limits.toml, bare
-//               ngspice, the run folders' delays.tcl, rising edges) give
-//               them within 1.3 quarter cells of each other: A 19.6..20.2 in
-//               band 0 to 11.4..11.8 in band 7, D 19.4..20.5 to 8.8..9.5. The
+//               bench's block measurements (its delays.tcl at the typical,
+//               slow and fast corners of signoff/loquart.limits.toml in the
+//               .ci/run of commit ae0d2b6, the fine line of six loaded nodes,
+//               rising edges) give them within 1.7 quarter cells of each
+//               other: A 23.7..25.2 in band 0 to 13.3..14.2 in band 7, D
+//               22.4..23.6 to 10.2..10.9. The
 //               defaults are the mean of the three, rounded (start estimates
 //               only: one set serves every corner, and the logic reads no
 //               corner). The park gate (11 ps at tt,
@@ -286,8 +287,8 @@
 //   upd, upd_up, upd_coarse, lock_clr  output  to lock_detect
 module sequencer #(
     parameter int N_VOTE     = 1,
-    parameter logic [63:0] A_OFF_Q = 64'h0C0D_0D0E_0E10_1114,
-    parameter logic [63:0] D_OFF_Q = 64'h090A_0B0C_0D0F_1014,
+    parameter logic [63:0] A_OFF_Q = 64'h0E0F_0F11_1114_1518,
+    parameter logic [63:0] D_OFF_Q = 64'h0B0C_0D0E_0F12_1317,
     parameter int OUT_CODES  = 0,
     parameter int PD_OFF_8   = 3,
     parameter int CPC_MIN    = 3,

@@ -1570,6 +1570,16 @@ and d starts at the coarse code that puts its estimate nearest fine code
 7.5, so that over a cell of error costs no retry; a sweep of the logic
 bench's lock case over 3.0 to 5.0 GHz in 0.1 GHz steps at its three tables
 locked in all 63 cases without a retry (scratch run, not committed).
+The fine line of six loaded nodes made t_fine0 15.8 / 20.7 / 12.9 ps longer
+at tt / ss / ff, so a's crossing came a cell above the estimate in band 0
+and the model bench's cold starts took a retry again (lock_cycles 500 / 444
+/ 500 at tt / ss / ff in the .ci/run of commit 36a715e). The estimates are
+now the same ratios on the model bench's tables of that fine line (its
+delays.tcl at the three corners in the .ci/run of commit ae0d2b6): A_OFF_Q
+24.5 quarter cells in band 0 to 13.8 in band 7 (the corners within 1.7),
+D_OFF_Q 23.0 to 10.6 (within 1.5); with them the model bench locks after
+444 input cycles at tt, ss and ff (`signoff sim signoff/loquart.toml model
+--corner C` on the tree of commit 2695336 with the new estimates).
 
 The lock transient of the three cold starts at tt is
 docs/plots/model_lock_tt.png (`make model-plot`: the bench in bare ngspice at
