@@ -45,12 +45,19 @@
 //   cells into the sequencer's b, +549.0 ps (docs/design.md, Logic timing
 //   estimate).
 //
+// Reset
+//   rb_band and rb_code have none: clear forgets them, and the sequencer
+//   gives clear (bs_clear, reset to 1) at the first edge after reset and at
+//   the start of every sweep, before any write; best_band, best_code and
+//   found are read only at the sweep's last edge. rst_n is kept as a port
+//   (the reset tree's branch) but drives no flop here.
+//
 // Parameters
 //   MIN_CELLS   fewest cells a period that a band may hold, 4..15 (default 8:
 //               a band serves 1/(16 tau) to 1/(8 tau), docs/design.md)
 //
 // Ports
-//   clk, rst_n        input   clk_log and its reset
+//   clk, rst_n        input   clk_log and its reset (rst_n unused, Reset above)
 //   clear             input   forget the running best (start of a search)
 //   wr                input   take wr_code for band wr_band at this edge
 //   wr_band[2:0]      input   band of the code
@@ -102,11 +109,11 @@ module band_search #(
     assign best_code = cand_wins ? cand_code : w_code;
     assign found     = (best_code != 5'd0);
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            rb_band <= 3'd0;
-            rb_code <= 5'd0;
-        end else if (clear) begin
+    wire unused_rst = rst_n;
+
+    // the running best (no reset: see Reset above)
+    always_ff @(posedge clk) begin
+        if (clear) begin
             rb_band <= 3'd0;
             rb_code <= 5'd0;
         end else if (wr_wins) begin

@@ -88,6 +88,16 @@
 //   window, that 3.0 GHz always does, and that 5.0 GHz stays within
 //   FREQ_MAX over FREQ_HI_WIN.
 //
+// Resets
+//   Every flop of state keeps its asynchronous reset. Thirteen clk_log data
+//   flops have none, since none is read before it is written: the toggle's
+//   synchroniser t_meta, t_sync, t_prev (hk_edge reads them only once t_fill,
+//   reset, has counted three edges: t_prev holds a sample), and the count
+//   f_cnt and n_hk (set to 0 where the check starts, read only while
+//   started, which is reset, and passed to clk_hk only with the verdict).
+//   The Gray chains, lor's flops and the clk_hk copies of the verdict keep
+//   theirs: they are read from reset (lor's arming, the registers 4 and 5).
+//
 // Parameters
 //   LOCK_WIN   updates in the lock window, 2..15 (default 3)
 //   LOR_K      still comparisons of one chain that raise lor, 1..2 (default 1)
@@ -293,43 +303,43 @@ module lock_detect #(
     assign k_next     = hk_edge ? n_hk + 4'd1 : n_hk;
     assign freq_done  = freq_ok_l || freq_bad_l;
 
+    // the toggle's synchroniser and the count (no reset: Resets above)
+    always_ff @(posedge clk) begin
+        t_meta <= tog;
+        t_sync <= t_meta;
+        t_prev <= t_sync;
+        if (lor_sync || (!started && hk_edge)) begin
+            n_hk  <= 4'd0;
+            f_cnt <= 6'd0;
+        end else if (started && !freq_done) begin
+            f_cnt <= f_cnt_next;
+            n_hk  <= k_next;
+        end
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            t_meta     <= 1'b0;
-            t_sync     <= 1'b0;
-            t_prev     <= 1'b0;
             t_fill     <= 2'd0;
             lor_meta   <= 1'b0;
             lor_sync   <= 1'b0;
             started    <= 1'b0;
-            n_hk       <= 4'd0;
-            f_cnt      <= 6'd0;
             freq_ok_l  <= 1'b0;
             freq_bad_l <= 1'b0;
         end else begin
-            t_meta   <= tog;
-            t_sync   <= t_meta;
-            t_prev   <= t_sync;
             if (t_fill != 2'd3) t_fill <= t_fill + 2'd1;
             lor_meta <= lor;
             lor_sync <= lor_meta;
             if (lor_sync) begin
                 // a loss of reference: start again when it ends
                 started    <= 1'b0;
-                n_hk       <= 4'd0;
-                f_cnt      <= 6'd0;
                 freq_ok_l  <= 1'b0;
                 freq_bad_l <= 1'b0;
             end else if (!started) begin
-                if (hk_edge) begin
-                    started <= 1'b1;
-                    n_hk    <= 4'd0;
-                    f_cnt   <= 6'd0;
-                end
+                // (n_hk and f_cnt are set to 0 here, in the block above)
+                if (hk_edge) started <= 1'b1;
             end else if (!freq_done) begin
-                // this edge counts; k_next: the hk_edges seen, this one included
-                f_cnt <= f_cnt_next;
-                n_hk  <= k_next;
+                // this edge counts (f_cnt and n_hk, above); k_next: the
+                // hk_edges seen, this one included
                 if (hk_edge && k_next == 4'(FREQ_HI_WIN) && f_cnt_next > 6'(FREQ_MAX)) begin
                     // the upper check: over FREQ_MAX in FREQ_HI_WIN cycles
                     freq_bad_l <= 1'b1;

@@ -180,7 +180,8 @@ module loquart_ctrl #(
     //   rst_v[5]  gray_counter and the lor flops    rst_v[6]  regs (clk_log side)
     //   rst_v[7]  strobe_en's clear (strobe_clr_n)
     //   rst_v[8]  the sequencer's units calc_x and d_start
-    //   rst_v[9]  band_search and the rule's copy of the TDC word (q_r, code_r)
+    //   rst_v[9]  the rule's copy of the TDC word (q_r, code_r; band_search,
+//             whose running best has no reset, takes the branch unused)
     localparam int R_N = 10;
     logic [R_N-1:0] rst_v;
     logic rst_log_n, rst_hk_n;   // rst_log_n: the preset start's fine_ctrl
@@ -197,7 +198,8 @@ module loquart_ctrl #(
     period_encode #(
         .FILL_RST (QFILL ? 1 : 0),
         .Q_RST    (QFILL ? Q_PRESET : 16'd0),
-        .CODE_RST (QFILL ? QCODE_PRESET : 0)
+        .CODE_RST (QFILL ? QCODE_PRESET : 0),
+        .SYNC_RST ((START_PRESET != 0) ? 1 : 0)
     ) u_period_encode (
         .clk      (clk_log),
         .rst_n    (rst_v[3]),

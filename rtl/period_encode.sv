@@ -40,9 +40,24 @@
 //   filled long before: the first edge after reset then shows Q_RST, and q_s
 //   holds a sample taken after reset from the second edge on.
 //
+// Resets
+//   The synchroniser's 32 flops (q_meta, q_s) are data: in the shipped logic
+//   (SYNC_RST = 0) they have no reset, and q_s is unknown until the second
+//   edge after reset. Its readers wait: code takes code_now only once fill
+//   (reset) has counted two edges, from the edge at which q_valid reads 1 (0
+//   before, as it read when q_s was reset to 0); the cold start's sequencer reads code_now
+//   first in the band sweep, three edges after reset, and q_s only through
+//   its rule's copy (q_r), which only its TRACK and OVR states read, never
+//   within three edges of reset. The preset builds (SYNC_RST = 1, set by
+//   loquart_ctrl for START_PRESET other than 0) keep the synchroniser's
+//   reset, since they start in states that read the word from reset
+//   (FILL_RST = 1 needs it for Q_RST).
+//
 // Parameters
 //   FILL_RST     0 (shipped): reset clears the flops; 1: the filled start above
 //   Q_RST, CODE_RST  that start's word and period code (FILL_RST = 1 only)
+//   SYNC_RST     0 (shipped): the synchroniser flops have no reset; 1: reset
+//                to Q_RST (the preset builds; FILL_RST = 1 needs it)
 //
 // Ports
 //   clk          input   logic clock (clk_log, the input clock divided by 8)
@@ -55,7 +70,8 @@
 module period_encode #(
     parameter int          FILL_RST = 0,
     parameter logic [15:0] Q_RST    = 16'd0,
-    parameter int          CODE_RST = 0
+    parameter int          CODE_RST = 0,
+    parameter int          SYNC_RST = 0
 ) (
     input  wire         clk,
     input  wire         rst_n,
@@ -69,6 +85,12 @@ module period_encode #(
     logic [15:0] q_meta;      // first synchroniser flop (may be metastable)
     logic [1:0]  fill;        // counts the synchroniser fill after reset
     logic [15:0] w;           // bubble-filtered word
+
+    generate
+        if ((FILL_RST != 0 && SYNC_RST == 0) || SYNC_RST < 0 || SYNC_RST > 1) begin : g_bad_rst
+            $error("period_encode: SYNC_RST must be 0 or 1, and 1 with FILL_RST, got %0d, %0d", SYNC_RST, FILL_RST);
+        end
+    endgenerate
 
     always_comb begin
         w[0]  = q_s[0] & q_s[1];
@@ -89,19 +111,35 @@ module period_encode #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            q_meta  <= Q_RST;
-            q_s     <= Q_RST;
             fill    <= (FILL_RST != 0) ? 2'd2 : 2'd0;
             q_valid <= (FILL_RST != 0);
             code    <= 5'(CODE_RST);
         end else begin
-            q_meta  <= q_raw;
-            q_s     <= q_meta;
             if (fill != 2'd2) fill <= fill + 2'd1;
             q_valid <= (fill == 2'd1) || (fill == 2'd2);
-            code    <= code_now;
+            code    <= (fill == 2'd2) ? code_now : 5'd0;
         end
     end
+
+    // the synchroniser (Resets above)
+    generate
+        if (SYNC_RST != 0) begin : g_sync_rst
+            always_ff @(posedge clk or negedge rst_n) begin
+                if (!rst_n) begin
+                    q_meta <= Q_RST;
+                    q_s    <= Q_RST;
+                end else begin
+                    q_meta <= q_raw;
+                    q_s    <= q_meta;
+                end
+            end
+        end else begin : g_sync
+            always_ff @(posedge clk) begin
+                q_meta <= q_raw;
+                q_s    <= q_meta;
+            end
+        end
+    endgenerate
 
 endmodule
 

@@ -47,6 +47,29 @@
 // clk_log outputs keep their last values, and the snapshot registers their
 // last snapshot.
 //
+// Resets. The flops that hold state or a value that is read from reset keep
+// the asynchronous reset: the registers 0..3 (read back and decoded), the
+// crossing's toggles and their synchronisers, the clk_log copies soft_rst,
+// force_park and ovr_en (read by the sequencer at every edge), reg_rdata (a
+// pin), and two flags of the clk_hk side: snap_ok (a toggle has gone out
+// since reset, so the next acknowledge carries a snapshot) and snap_valid
+// (the registers 6, 7 and 8..15 hold a snapshot). The data flops have none,
+// since none is read before it is written:
+//   snap_l (clk_log's snapshot, 76 flops): written at every acknowledge,
+//     taken by clk_hk at the edge where that acknowledge has come back; the
+//     first such edge after reset (ack_sync = req = 0) comes before any
+//     acknowledge and takes whatever snap_l holds, so snap_valid is set
+//     only at the second, once snap_ok shows a toggle has gone out;
+//   r_snap (registers 6, 7 and 8..15, 76 flops): written at every such
+//     edge, read on the bus only once snap_valid is set (they read 0 until
+//     then, as they did when both were reset);
+//   bundle_hk (23 flops): written at every toggle of req, read by clk_log
+//     only after it has seen that toggle;
+//   ovr_m1, ovr_f1, ovr_m2, ovr_f2, ovr_b, ovr_hb (clk_log, 20 flops):
+//     written with ovr_en at every transfer, read only in the sequencer's
+//     OVR state, which is entered only with ovr_en = 1, so after a transfer.
+// Register reads are the same as with every flop reset.
+//
 // Ports
 //   clk_hk, rst_hk_n      input   housekeeping clock and its reset
 //   reg_we, reg_addr, reg_wdata  input  register bus (clk_hk)
@@ -88,7 +111,11 @@ module regs (
     logic [7:0] r_ctrl, r_ovr_set, r_ovr_per, r_ovr_band;
     logic [7:0] r_snap [10];
     logic       req, ack_meta, ack_sync;
+    logic       snap_ok;      // a toggle has gone out: the next acknowledge carries a snapshot
+    logic       snap_valid;   // r_snap holds a snapshot
     logic [22:0] bundle_hk;
+    logic       take;         // this edge sees the last toggle acknowledged
+    assign take = (ack_sync == req);
 
     always_ff @(posedge clk_hk or negedge rst_hk_n) begin
         if (!rst_hk_n) begin
@@ -96,11 +123,11 @@ module regs (
             r_ovr_set  <= 8'd0;
             r_ovr_per  <= 8'd0;
             r_ovr_band <= 8'd0;
-            for (int i = 0; i < 10; i++) r_snap[i] <= 8'd0;
             req        <= 1'b0;
             ack_meta   <= 1'b0;
             ack_sync   <= 1'b0;
-            bundle_hk  <= 23'd0;
+            snap_ok    <= 1'b0;
+            snap_valid <= 1'b0;
             reg_rdata  <= 8'd0;
         end else begin
             ack_meta <= ack;
@@ -114,10 +141,10 @@ module regs (
                     default: ;
                 endcase
             end
-            if (ack_sync == req) begin
-                for (int i = 0; i < 10; i++) r_snap[i] <= snap_l[8*i +: 8];
-                bundle_hk <= {r_ovr_band[3:0], r_ovr_per, r_ovr_set, r_ctrl[2:0]};
-                req       <= ~req;
+            if (take) begin
+                req     <= ~req;
+                snap_ok <= 1'b1;
+                if (snap_ok) snap_valid <= 1'b1;
             end
             case (reg_addr)
                 4'd0:  reg_rdata <= r_ctrl;
@@ -126,46 +153,57 @@ module regs (
                 4'd3:  reg_rdata <= r_ovr_band;
                 4'd4:  reg_rdata <= {5'd0, freq_valid, freq_ok, lor};
                 4'd5:  reg_rdata <= {2'd0, freq_cnt};
-                4'd6:  reg_rdata <= r_snap[8];
-                4'd7:  reg_rdata <= r_snap[9];
-                4'd8:  reg_rdata <= r_snap[0];
-                4'd9:  reg_rdata <= r_snap[1];
-                4'd10: reg_rdata <= r_snap[2];
-                4'd11: reg_rdata <= r_snap[3];
-                4'd12: reg_rdata <= r_snap[4];
-                4'd13: reg_rdata <= r_snap[5];
-                4'd14: reg_rdata <= r_snap[6];
-                4'd15: reg_rdata <= r_snap[7];
+                4'd6:  reg_rdata <= snap_valid ? r_snap[8] : 8'd0;
+                4'd7:  reg_rdata <= snap_valid ? r_snap[9] : 8'd0;
+                4'd8:  reg_rdata <= snap_valid ? r_snap[0] : 8'd0;
+                4'd9:  reg_rdata <= snap_valid ? r_snap[1] : 8'd0;
+                4'd10: reg_rdata <= snap_valid ? r_snap[2] : 8'd0;
+                4'd11: reg_rdata <= snap_valid ? r_snap[3] : 8'd0;
+                4'd12: reg_rdata <= snap_valid ? r_snap[4] : 8'd0;
+                4'd13: reg_rdata <= snap_valid ? r_snap[5] : 8'd0;
+                4'd14: reg_rdata <= snap_valid ? r_snap[6] : 8'd0;
+                4'd15: reg_rdata <= snap_valid ? r_snap[7] : 8'd0;
                 default: reg_rdata <= 8'd0;
             endcase
         end
     end
 
+    // the clk_hk data flops (no reset: see Resets above)
+    always_ff @(posedge clk_hk) begin
+        if (take) begin
+            for (int i = 0; i < 10; i++) r_snap[i] <= snap_l[8*i +: 8];
+            bundle_hk <= {r_ovr_band[3:0], r_ovr_per, r_ovr_set, r_ctrl[2:0]};
+        end
+    end
+
     // ---- clk_log side
+
+    logic give;               // clk_log sees a toggle it has not acknowledged
+    assign give = (req_sync != ack);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             req_meta     <= 1'b0;
             req_sync     <= 1'b0;
             ack          <= 1'b0;
-            snap_l       <= 80'd0;
             soft_rst     <= 1'b0;
             force_park   <= 1'b0;
             ovr_en       <= 1'b0;
-            ovr_m1       <= 4'd0;
-            ovr_f1       <= 4'd0;
-            ovr_m2       <= 4'd0;
-            ovr_f2       <= 4'd0;
-            ovr_b        <= 3'd0;
-            ovr_hb       <= 1'b0;
         end else begin
             req_meta <= req;
             req_sync <= req_meta;
-            if (req_sync != ack) begin
-                ack    <= req_sync;
-                snap_l <= snap;
-                {ovr_hb, ovr_b, ovr_m2, ovr_f2, ovr_m1, ovr_f1, ovr_en, force_park, soft_rst} <= bundle_hk;
+            if (give) begin
+                ack <= req_sync;
+                {ovr_en, force_park, soft_rst} <= bundle_hk[2:0];
             end
+        end
+    end
+
+    // the clk_log data flops (no reset: see Resets above)
+    always_ff @(posedge clk) begin
+        if (give) begin
+            snap_l <= snap;
+            {ovr_hb, ovr_b, ovr_m2, ovr_f2, ovr_m1, ovr_f1} <= bundle_hk[22:3];
         end
     end
 

@@ -2653,3 +2653,77 @@ edge left out of the last compare), `make logic-mutations` took 9 minutes
 57 s wall under a 1-minute load of 9 to 12: unmutated copy failures = 0,
 cases = 98; every mutant caught with the failing cases above (band6_lost
 by below_ff_2p8 alone) but rule_skip_down, the listed miss; exit 0.
+
+### Data flops without reset
+
+Every flop of the logic had an asynchronous reset, and the kit's one flop
+with one (DFFASRHQNx1) has a set pin as well, tied by a cell of its own.
+A flop keeps its reset where it holds state or where its value is read
+before it is first written after reset; the others are data and have none
+(each module's header gives its list and the reason for each):
+
+| Flops | Count | Why no reset |
+|---|---|---|
+| regs: snap_l (clk_log's snapshot) | 76 | written at every acknowledge; clk_hk's take at the first edge after reset (before any acknowledge) is not marked valid |
+| regs: r_snap (registers 6, 7, 8..15) | 76 | read on the bus only once snap_valid (reset) is set, at the second take: they read 0 until then, as before |
+| regs: bundle_hk | 23 | written at every toggle of req, read by clk_log only after it has seen that toggle |
+| regs: ovr_m1, ovr_f1, ovr_m2, ovr_f2, ovr_b, ovr_hb | 20 | written with ovr_en (reset) at every transfer, read only in OVR, entered only with ovr_en = 1 |
+| period_encode: q_meta, q_s (shipped cold start only) | 32 | code takes code_now once fill (reset) has counted two edges; the sequencer reads code_now from the band sweep on and q_s through q_r only in TRACK and OVR |
+| band_search: rb_band, rb_code | 8 | cleared by the sequencer's bs_clear, reset to 1, at the first edge and at every sweep's start; read at the sweep's end |
+| lock_detect: t_meta, t_sync, t_prev | 3 | hk_edge reads them only once t_fill (reset) has counted three edges |
+| lock_detect: f_cnt, n_hk | 10 | set to 0 where the frequency check starts, read only while started (reset) |
+
+Kept: the state machine, the follower, calc_x and d_start (not changed
+here), the crossing's toggles and every synchroniser of a control, the
+registers 0..3, the outputs (code, reg_rdata, the Gray count, lor), the
+Gray chains (read from reset by lor's arming) and lor's flops. Added: snap_ok
+and snap_valid (regs) and fill (period_encode, kept now that code reads
+it). The preset builds (START_PRESET 1 to 3) keep the TDC synchroniser's
+reset (period_encode SYNC_RST = 1): they start in states that read the
+word at once. Register reads, the pins and every bench figure are the same.
+
+Check: Icarus holds a flop without reset unknown, and an unknown read by an
+if or a loop's condition is taken as 0, so the reset test alone cannot show
+an early reader (with code's gate taken out, q_s unknown gives code_now 0,
+and reset_tb still counts no unknown output). tests/cases/noreset_tb.sv
+(make rtl-test) runs two copies of the logic on the same inputs, each
+copy's flops without reset filled at every reset from its own seeded random
+values, and requires the same 62 outputs (clk_log and the strobe pin
+included) and no unknown at every edge, through a calibration, a loss of
+reference, the override and its release, a soft reset and a reset with both
+clocks running, with every register read in turn. Of five gates taken out
+of a scratch copy it caught the two that the shipped logic needs
+(snap_valid on the read, 44 differing checks; f_cnt's clear at the start,
+1998); the other three (code's gate, a snapshot take before snap_ok, hk_edge
+without t_fill) change nothing in the shipped logic, whose reset tree
+releases two clk_log edges after the synchronisers without reset have
+filled.
+
+Runs, on the tree of this change against its parent 7b4e15b: `make
+logic-bench` 98 cases, failures 0, its output the same line by line
+before and after; the same bench with those flops filled at random at every
+reset (two seeds, a second top not in the tree) the same line by line;
+`make reset-bench` 3670 checks, unknown_outputs 0; `make rtl-test` every
+bench 0 failed (noreset_tb 29170 passed); `make lint` clean; `tclsh
+tests/all.tcl` 399 passed. Flop counts and area from yosys as `make sta`
+synthesises at SS (read_slang, synth -flatten, dfflibmap and abc to the
+kit's RVT cells with the flow's dont-use list), with one tie cell a pin as
+the flow places them (hilomap without -singleton):
+
+| | 7b4e15b | this change |
+|---|---|---|
+| flops with asynchronous reset or set | 852 | 608 |
+| flops without | 0 | 248 |
+| DFFASRHQNx1 / DFFHQx4 (dfflibmap) | 852 / 0 | 608 / 248 |
+| tie cells | 870 | 626 |
+| flops' area (um2) | 322.98 | 320.88 |
+| tie cells' area (um2) | 38.05 | 27.38 |
+| cells | 8,594 | 8,330 |
+| area (um2) | 1075.03 | 1059.56 |
+
+dfflibmap maps a flop without reset to DFFHQx4 (0.3645 um2, the kit's flop
+with a true Q output), not DFFHQNx1 (0.2916), so the flops' area moves little;
+the saving is the tie cells (244) and 244 reset pins off the reset tree's
+branches. abc's mapping of the logic moves by some 5 um2 from run to run
+of a changed source, so the area's change beyond flops and ties
+(about -3 um2) is within that.
