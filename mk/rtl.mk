@@ -13,7 +13,9 @@
 #                     insert_preset_tb.sv (the loop bench's insertion preset) and
 #                     freq_tmo_tb.sv (the FREQ state's time-out with clk_hk absent),
 #                     noreset_tb.sv (two copies of the logic, their flops without
-#                     reset filled differently, must give the same outputs)
+#                     reset filled differently, must give the same outputs) and
+#                     strobe_clr_tb.sv (the park's clear when the reference stops
+#                     again within a few clk_log edges of lor falling)
 #   make logic-bench  the logic bench (tests/cases/logic_tb.sv around the analog model
 #                     tests/cases/analog_model.sv), shipped parameters; prints
 #                     failures = N and cases = N
@@ -82,6 +84,8 @@ RTL_TB5    := tests/cases/freq_tmo_tb.sv tests/cases/logic_harness.sv tests/case
 RTL_TB5VVP := $(RTL_BUILD)/freq_tmo_tb.vvp
 RTL_TB6    := tests/cases/noreset_tb.sv tests/cases/logic_harness.sv tests/cases/analog_model.sv
 RTL_TB6VVP := $(RTL_BUILD)/noreset_tb.vvp
+RTL_TB7    := tests/cases/strobe_clr_tb.sv tests/cases/logic_harness.sv tests/cases/analog_model.sv
+RTL_TB7VVP := $(RTL_BUILD)/strobe_clr_tb.vvp
 LOGIC_TB     := tests/cases/logic_tb.sv tests/cases/logic_harness.sv tests/cases/analog_model.sv
 LOGIC_TBVVP  := $(RTL_BUILD)/logic_tb.vvp
 LOGIC_TABLES := tests/cases/delays_tt.txt tests/cases/delays_ss.txt tests/cases/delays_ff.txt
@@ -192,10 +196,14 @@ $(RTL_TB6VVP): $(RTL_SRC) $(RTL_TB6)
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -I tests/cases -s noreset_tb -o $@ $(RTL_TB6) $(RTL_SRC)
 
+$(RTL_TB7VVP): $(RTL_SRC) $(RTL_TB7) tests/cases/tb_chk.svh tests/cases/logic_harness_inst.svh
+	@mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -Wall -I tests/cases -s strobe_clr_tb -o $@ $(RTL_TB7) $(RTL_SRC)
+
 # Runs each bench of its prerequisites (build/rtl/NAME.vvp, in their order)
 # into build/rtl/NAME.log and prints the log; stops at the first bench that
 # returns non-zero or whose last line is not "NAME: N passed, 0 failed".
-rtl-test: $(RTL_TBVVP) $(RTL_TB2VVP) $(RTL_TB3VVP) $(RTL_TB4VVP) $(RTL_TB5VVP) $(RTL_TB6VVP) tests/cases/delays_tt.txt
+rtl-test: $(RTL_TBVVP) $(RTL_TB2VVP) $(RTL_TB3VVP) $(RTL_TB4VVP) $(RTL_TB5VVP) $(RTL_TB6VVP) $(RTL_TB7VVP) tests/cases/delays_tt.txt
 	@for t in $(patsubst $(RTL_BUILD)/%.vvp,%,$(filter %.vvp,$^)); do \
 	    echo "$(VVP) -n $(RTL_BUILD)/$$t.vvp > $(RTL_BUILD)/$$t.log"; \
 	    $(VVP) -n $(RTL_BUILD)/$$t.vvp > $(RTL_BUILD)/$$t.log; rc=$$?; cat $(RTL_BUILD)/$$t.log; \

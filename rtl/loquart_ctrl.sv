@@ -251,14 +251,34 @@ module loquart_ctrl #(
     // crosses inside lock_detect: one synchronised flag and bundled data.)
     // strobe_clr_n is the one asynchronous path from clk_hk into clk_log:
     // it asserts only while clk_log is stopped (lor rises only after the
-    // count has stood still for a housekeeping cycle, and restarted is 0
-    // then), so no clk_log edge exists to synchronise it to, and it releases
-    // on restarted, a clk_log flop, so the release is synchronous to clk_log;
-    // lor falling while restarted = 1 and restarted falling while lor = 0
-    // leave it high. It is a reset-like path: not timed, as rst_n.
-    logic lor_meta, lor_l, restarted;
-    always_ff @(posedge clk_log or negedge rst_v[5]) begin
-        if (!rst_v[5]) begin
+    // count has stood still for a housekeeping cycle), so no clk_log edge
+    // exists to synchronise it to, and it releases on restarted, a clk_log
+    // flop, so the release is synchronous to clk_log. It is a reset-like
+    // path: not timed, as rst_n.
+    // restarted must be 0 whenever lor rises. lor's three flops into clk_log
+    // cannot follow lor's fall while clk_log is stopped: a reference that
+    // stops again within three clk_log edges of lor falling left restarted
+    // at 1 (and lor_l too), so lor's next rise cleared nothing and the
+    // sequencer saw no new loss (docs/failures/logic_strobe_clr_restop.md).
+    // So the three are reset while lor_hd, lor one housekeeping cycle later,
+    // is 0: from one cycle after lor falls to one cycle after it rises. lor
+    // is low for at least one cycle (a clk_hk flop), so lor_hd falls no
+    // later than lor's next rise and restarted is 0 when lor is 1 again.
+    // While clk_log runs the reset finds the three at 0 already (lor's fall
+    // passes them in three clk_log edges, under 8 ns at 3.0 GHz, within the
+    // 10 ns), and restarted, the last, is read only with lor = 1. The
+    // release comes one cycle after lor rises, with clk_log stopped or
+    // asynchronous to it: lor_l and restarted then load 0, their reset
+    // value, and lor_meta, the first synchroniser flop, may resolve either
+    // way, as it may at any edge.
+    logic lor_hd, lor_meta, lor_l, restarted;
+    always_ff @(posedge clk_hk or negedge rst_hk_n) begin
+        if (!rst_hk_n) lor_hd <= 1'b0;
+        else           lor_hd <= lor;
+    end
+    wire lor_sync_n = rst_v[5] & lor_hd;
+    always_ff @(posedge clk_log or negedge lor_sync_n) begin
+        if (!lor_sync_n) begin
             lor_meta   <= 1'b0;
             lor_l      <= 1'b0;
             restarted  <= 1'b0;

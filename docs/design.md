@@ -2540,7 +2540,9 @@ after the input's next falling edge, and judges each stop against both the
 specification's 40 ns and the design's 35 ns: lor came 24.12 to 34.62 ns
 after the last input edge (printed as lor_latency_ns = 34.62), relock within
 73 input cycles of each restart. The park's asynchronous clear
-(strobe_clr_n = rst_log_n & ~(lor & ~restarted), rtl/loquart_ctrl.sv) is the
+(strobe_clr_n = rst_log_n & ~(lor & ~restarted), rtl/loquart_ctrl.sv; lor's
+flops into clk_log reset one housekeeping cycle after lor falls, The
+strobe clear after a short restart below) is the
 one path from clk_hk into clk_log that is not synchronised: it asserts only
 while clk_log is stopped and releases on restarted, a clk_log flop; its
 reason is written at the signal, for the flow's constraints to carry (the
@@ -2675,8 +2677,8 @@ before it is first written after reset; the others are data and have none
 
 Kept: the state machine, the follower, calc_x and d_start (not changed
 here), the crossing's toggles and every synchroniser of a control, the
-registers 0..3, the outputs (code, reg_rdata, the Gray count, lor), the
-Gray chains (read from reset by lor's arming) and lor's flops. Added: snap_ok
+registers 0..3, the outputs (code, reg_rdata, lor), the Gray counter and
+its chains into clk_hk (read from reset by lor's arming) and lor's flops. Added: snap_ok
 and snap_valid (regs) and fill (period_encode, kept now that code reads
 it). The preset builds (START_PRESET 1 to 3) keep the TDC synchroniser's
 reset (period_encode SYNC_RST = 1): they start in states that read the
@@ -2710,20 +2712,67 @@ synthesises at SS (read_slang, synth -flatten, dfflibmap and abc to the
 kit's RVT cells with the flow's dont-use list), with one tie cell a pin as
 the flow places them (hilomap without -singleton):
 
-| | 7b4e15b | this change |
-|---|---|---|
-| flops with asynchronous reset or set | 852 | 608 |
-| flops without | 0 | 248 |
-| DFFASRHQNx1 / DFFHQx4 (dfflibmap) | 852 / 0 | 608 / 248 |
-| tie cells | 870 | 626 |
-| flops' area (um2) | 322.98 | 320.88 |
-| tie cells' area (um2) | 38.05 | 27.38 |
-| cells | 8,594 | 8,330 |
-| area (um2) | 1075.03 | 1059.56 |
+| | 7b4e15b | this change | with the strobe clear's repair (below) |
+|---|---|---|---|
+| flops with asynchronous reset or set | 852 | 608 | 609 |
+| flops without | 0 | 248 | 248 |
+| DFFASRHQNx1 / DFFHQx4 (dfflibmap) | 852 / 0 | 608 / 248 | 609 / 248 |
+| tie cells | 870 | 626 | 627 |
+| flops' and ties' area (um2) | 322.98 + 38.05 | 320.88 + 27.38 | 321.26 + 27.43 |
+| cells | 8,594 | 8,330 | 8,232 |
+| area (um2) | 1075.03 | 1059.56 | 1047.40 |
 
 dfflibmap maps a flop without reset to DFFHQx4 (0.3645 um2, the kit's flop
-with a true Q output), not DFFHQNx1 (0.2916), so the flops' area moves little;
-the saving is the tie cells (244) and 244 reset pins off the reset tree's
-branches. abc's mapping of the logic moves by some 5 um2 from run to run
-of a changed source, so the area's change beyond flops and ties
-(about -3 um2) is within that.
+with a true Q output), not DFFHQNx1 (0.2916), so the flops' area moves
+little; the saving is 244 tie cells (-10.7 um2) and 244 reset pins off the
+reset tree's branches. abc's mapping of the rest moved by 12 um2 between
+the last two columns, whose sources differ by one flop and an AND, so the
+total's change beyond flops and ties is within abc's scatter; the flops and
+ties together go from 361.03 to 348.69 um2 (-12.3).
+
+### The strobe clear after a short restart
+
+strobe_clr_n = rst_v[7] & ~(lor & ~restarted) clears strobe_en at once when
+lor rises with clk_log stopped, and releases it on restarted, lor through
+three clk_log flops (lor_meta, lor_l, restarted), once clk_log runs again.
+Those flops follow lor's fall only at clk_log edges: when the reference
+stopped again within three clk_log edges of lor falling, restarted (and
+lor_l) stood at 1, and lor's next rise cleared nothing: strobe_en stayed 1
+through the stop, and with lor_l still 1 the sequencer saw no new loss (the
+lock flag was not cleared; for a stop at lor's fall it never fell at the
+restart). The park gate's own clear (lor, circuits/dll.sp) still held the
+strobe pin low in that stop; the logic's park and its loss state did not
+follow.
+
+Repair: the three flops are reset while lor_hd, lor one housekeeping cycle
+later (a clk_hk flop), is 0 (reset = rst_v[5] & lor_hd). lor is a clk_hk
+flop, so it is low for a whole cycle at least and lor_hd falls no later
+than lor's next rise: restarted is 0 whenever lor rises. While clk_log runs
+the reset finds the three at 0 (lor's fall passes them in three clk_log
+edges, under 8 ns at 3.0 GHz, within the 10 ns; below that only restarted
+can still be 1, and it is read only with lor = 1). The release, one cycle
+after lor rises, leaves lor_l and restarted loading their reset value; only
+lor_meta, the synchroniser's first flop, sees lor change there. The clear is
+still released at a clk_log edge, and only by restarted; what it guards is
+unchanged. A restart shorter than the time lor takes to fall (lor stays 1)
+keeps the design's early release: strobe_en returns three edges into it
+and stays 1 through the next stop, with lor holding the park gate's clear
+and the sequencer seeing one loss, as before. The new reset path from clk_hk
+into clk_log (lor_hd to the three flops' reset pins) is between
+asynchronous clocks (sta/loquart.sdc's clock groups): not timed, as
+strobe_clr_n.
+
+Case tests/cases/strobe_clr_tb.sv (make rtl-test; tt, 4.0 GHz): after lock,
+for N = 0, 1, 2, 3, 4 and 8 clk_log edges between lor's fall and a second
+stop, and for 25 bursts of 8 to 200 input cycles of reference between two
+stops (24 of them let lor fall, one for only 10 ns), strobe_en must be 0
+100 ps after each rise of lor and stay 0 over 100 ns of the stop, and each
+restart must clear the lock flag and relock with strobe_en within 128
+input cycles without a new calibration. On 7b4e15b's loquart_ctrl: 148
+passed, 23 failed (N = 0, 1, 2: strobe_en 1 after lor's rise and through
+the stop, and for N = 0 no lock flag cleared; bursts of 24 to 136 input
+cycles: strobe_en 1 after lor rose again). With the repair: 171 passed,
+0 failed; relock 70 to 72 input cycles after each restart. `make
+logic-bench` gives the same output line by line (98 cases, failures 0:
+lor_tt_4p0's restarts come 65 ns after lor, past lor_hd's rise), `make
+reset-bench` 3670 checks and unknown_outputs 0.

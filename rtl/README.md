@@ -69,7 +69,11 @@ rules, with the Gray counter's count bound, in the header of lock_detect.sv.
   the one unsynchronised path from clk_hk into clk_log. It asserts only
   while clk_log is stopped (no edge to synchronise to) and releases on
   restarted, a clk_log flop; a reset-like path, not timed (sta/loquart.sdc's
-  crossing list does not name it yet).
+  crossing list does not name it yet). lor's three flops into clk_log
+  (lor_meta, lor_l, restarted) are reset while lor_hd, lor one clk_hk cycle
+  later, is 0, so that restarted is 0 at every rise of lor even when the
+  reference stopped again before they saw lor fall (a second reset path
+  from clk_hk, not timed either).
 
 ## Register map (8-bit registers on clk_hk)
 
