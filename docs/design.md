@@ -2768,7 +2768,7 @@ stop, and for 25 bursts of 8 to 200 input cycles of reference between two
 stops (24 of them let lor fall, one for only 10 ns), strobe_en must be 0
 100 ps after each rise of lor and stay 0 over 100 ns of the stop, and each
 restart must clear the lock flag and relock with strobe_en within 128
-input cycles without a new calibration. On 7b4e15b's loquart_ctrl: 148
+input cycles without a new calibration. On the tree before the repair (ab1a464): 148
 passed, 23 failed (N = 0, 1, 2: strobe_en 1 after lor's rise and through
 the stop, and for N = 0 no lock flag cleared; bursts of 24 to 136 input
 cycles: strobe_en 1 after lor rose again). With the repair: 171 passed,
