@@ -192,11 +192,11 @@ $(RTL_TB5VVP): $(RTL_SRC) $(RTL_TB5) tests/cases/tb_chk.svh tests/cases/logic_ha
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -I tests/cases -s freq_tmo_tb -o $@ $(RTL_TB5) $(RTL_SRC)
 
-$(RTL_TB6VVP): $(RTL_SRC) $(RTL_TB6)
+$(RTL_TB6VVP): $(RTL_SRC) $(RTL_TB6) tests/cases/tb_clocks.svh
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -I tests/cases -s noreset_tb -o $@ $(RTL_TB6) $(RTL_SRC)
 
-$(RTL_TB7VVP): $(RTL_SRC) $(RTL_TB7) tests/cases/tb_chk.svh tests/cases/logic_harness_inst.svh
+$(RTL_TB7VVP): $(RTL_SRC) $(RTL_TB7) tests/cases/tb_chk.svh tests/cases/logic_harness_inst.svh tests/cases/tb_clocks.svh
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -I tests/cases -s strobe_clr_tb -o $@ $(RTL_TB7) $(RTL_SRC)
 
@@ -227,7 +227,7 @@ logic-bench: $(LOGIC_TBVVP) $(LOGIC_TABLES)
 logic-mutations:
 	bash tests/logic_mutations.sh
 
-$(RESET_TBVVP): $(RTL_SRC) $(RESET_TB) tests/cases/logic_harness_inst.svh
+$(RESET_TBVVP): $(RTL_SRC) $(RESET_TB) tests/cases/logic_harness_inst.svh tests/cases/tb_clocks.svh
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -I tests/cases -s reset_tb -o $@ $(RESET_TB) $(RTL_SRC)
 

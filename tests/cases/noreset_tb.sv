@@ -34,29 +34,8 @@
 // and returns exit code 1 when a check failed.
 module noreset_tb;
 
-    logic clk_in = 1'b0;
-    logic clk_hk = 1'b0;
-    logic rst_n;
-    real  tper = 250.0;
-    bit   running = 0;
-
-    always #5000 clk_hk = ~clk_hk;
-
-    initial begin
-        forever begin
-            wait (running);
-            while (running) begin
-                clk_in = 1'b1;
-                #(tper / 2.0);
-                clk_in = 1'b0;
-                #(tper / 2.0);
-            end
-        end
-    end
-
-    logic       reg_we = 1'b0, judge = 1'b0;
-    logic [3:0] reg_addr = 4'd0;
-    logic [7:0] reg_wdata = 8'd0;
+    // the clocks, rst_n and the register bus (idle but for the writes below)
+    `include "tb_clocks.svh"
     bit         reading = 1;
 
     // the two copies
@@ -150,12 +129,7 @@ module noreset_tb;
         #37000;
         rst_n = 1'b1;
         #20000;
-        running = 1;                 // reference valid
-        #1500000;
-        running = 0;                 // reference stopped
-        #200000;
-        running = 1;                 // reference back
-        #1000000;
+        ref_lost_and_back();         // 1.5 us valid, 200 ns stopped, 1 us back
         reg_write(1, 8'h63);         // override: m1 6, f1 3
         reg_write(2, 8'h5a);         // m2 5, f2 10
         reg_write(3, 8'h02);         // band 2, hb 0

@@ -26,31 +26,10 @@
 // test that checked only a stopped clock would prove nothing).
 module reset_tb;
 
-    logic clk_in = 1'b0;
-    logic clk_hk = 1'b0;
-    logic rst_n;                 // unknown until 3 ns
-    real  tper = 250.0;
-    bit   running = 0;
+    // the clocks, rst_n (unknown until 3 ns) and the register bus, idle
+    `include "tb_clocks.svh"
 
-    always #5000 clk_hk = ~clk_hk;
-
-    initial begin
-        forever begin
-            wait (running);
-            while (running) begin
-                clk_in = 1'b1;
-                #(tper / 2.0);
-                clk_in = 1'b0;
-                #(tper / 2.0);
-            end
-        end
-    end
-
-    // the logic around the analog model; the register bus idle, no select judged
-    logic       reg_we = 1'b0, judge = 1'b0;
-    logic [3:0] reg_addr = 4'd0;
-    logic [7:0] reg_wdata = 8'd0;
-
+    // the logic around the analog model; no select judged
     `include "logic_harness_inst.svh"
 
     // ---- checks
@@ -95,12 +74,7 @@ module reset_tb;
         #36999;
         rst_n = 1'b1;
         #20000;
-        running = 1;                 // reference valid
-        #1500000;
-        running = 0;                 // reference stopped
-        #200000;
-        running = 1;                 // reference back
-        #1000000;
+        ref_lost_and_back();         // 1.5 us valid, 200 ns stopped, 1 us back
         rst_n = 1'b0;                // reset with both clocks running
         #20000;
         rst_n = 1'b1;

@@ -28,30 +28,11 @@
 // exit code 1 when a check failed.
 module strobe_clr_tb;
 
-    localparam real TPER = 250.0;   // input period, ps (4.0 GHz)
-
-    logic clk_in = 1'b0;
-    logic clk_hk = 1'b0;
-    logic rst_n;
-    bit   running = 0;
-    logic       reg_we = 1'b0, judge = 1'b0;
-    logic [3:0] reg_addr = 4'd0;
-    logic [7:0] reg_wdata = 8'd0;
+    // the clocks (tper 250 ps), rst_n and the register bus, idle
+    `include "tb_clocks.svh"
 
     `include "logic_harness_inst.svh"
     `include "tb_chk.svh"
-
-    always #5000 clk_hk = ~clk_hk;
-    // the input: a whole cycle at a time, so that it stops after a falling edge
-    initial begin
-        forever begin
-            wait (running);
-            while (running) begin
-                clk_in = 1'b1; #(TPER / 2.0);
-                clk_in = 1'b0; #(TPER / 2.0);
-            end
-        end
-    end
 
     wire       strobe_en = stat_vec[15];
     wire       locked    = stat_vec[14];
@@ -63,15 +44,21 @@ module strobe_clr_tb;
     always @(posedge clk_log) n_log++;
     always @(strobe) n_strobe++;
 
+    // wait for lor = want, at most t_max ps; came: it came
+    task automatic wait_lor(input logic want, input real t_max, output bit came);
+        came = 0;
+        fork : w
+            begin wait (lor === want); came = 1; end
+            begin #(t_max); end
+        join_any
+        disable w;
+    endtask
+
     // a stop held: lor, the park at once, then 100 ns parked
     task automatic stopped(input string what);
         bit came;
         int s0;
-        fork : wl
-            begin wait (lor === 1'b1); end
-            begin #(60000); end
-        join_any
-        disable wl;
+        wait_lor(1'b1, 60000.0, came);
         chk({what, ": lor rose within 60 ns"}, int'(lor), 1);
         #100;
         chk({what, ": strobe_en 0 100 ps after lor rose"}, int'(strobe_en), 0);
@@ -112,6 +99,7 @@ module strobe_clr_tb;
         repeat (200) @(posedge clk_in);
         foreach (ns_list[j]) begin
             int nn;
+            bit fell;
             string tag;
             nn = ns_list[j];
             tag = $sformatf("N = %0d", nn);
@@ -121,18 +109,14 @@ module strobe_clr_tb;
             stopped({tag, ", first stop"});
             // restart; stop again N clk_log edges after lor falls
             running = 1;
-            fork : wf
-                begin wait (lor === 1'b0); end
-                begin #(200000); end
-            join_any
-            disable wf;
+            wait_lor(1'b0, 200000.0, fell);
             chk({tag, ": lor fell within 200 ns of the restart"}, int'(lor), 0);
             chk({tag, ": strobe_en back at 1 when lor fell"}, int'(strobe_en), 1);
             n0 = n_log;
             repeat (nn) @(posedge clk_log);
             @(negedge clk_in);
             running = 0;
-            #(TPER);
+            #(tper);
             n_after = n_log - n0;
             $display("strobe_clr_tb: N = %0d: %0d clk_log rising edges from lor's fall to the second stop", nn, n_after);
             stopped({tag, ", second stop"});
@@ -170,21 +154,11 @@ module strobe_clr_tb;
             repeat (bb) @(posedge clk_in);
             @(negedge clk_in);
             running = 0;
-            fell = 0;
-            fork : wb
-                begin wait (lor === 1'b0); fell = 1; end
-                begin #(100000); end
-            join_any
-            disable wb;
+            wait_lor(1'b0, 100000.0, fell);
             if (fell) begin
                 n_burst_fell++;
                 t_fall = $realtime;
-                rose = 0;
-                fork : wr
-                    begin wait (lor === 1'b1); rose = 1; end
-                    begin #(100000); end
-                join_any
-                disable wr;
+                wait_lor(1'b1, 100000.0, rose);
                 chk({tag, ": lor rose again within 100 ns of its fall"}, int'(rose), 1);
                 if (($realtime - t_fall) < least_low) least_low = $realtime - t_fall;
                 #100;
