@@ -2730,6 +2730,17 @@ the last two columns, whose sources differ by one flop and an AND, so the
 total's change beyond flops and ties is within abc's scatter; the flops and
 ties together go from 361.03 to 348.69 um2 (-12.3).
 
+`make sta` on cdfc9df (both changes) against 7b4e15b, one after the other
+at a 1-minute load of about 12: setup WNS +64.9 ps at SS and +451.7 ps at
+FF against +26.7 and +410.1, the same worst paths (early_n into
+the sequencer's m1g, m2g, m1), whose logic neither change touches, so the
+gain is abc's mapping, not a design margin; reset recovery WNS +180.1 and
++764.6 ps, hold WNS +10.6 and +2.9 ps, unchanged; 7,619 cells and 857 flops
+against 7,725 and 852 (sta.tcl's own count, one tie cell for all).
+`make logic-mutations` on cdfc9df: unmutated copy failures 0 of 98 cases,
+12 of 13 mutants caught with the failing cases of 37d7cba, rule_skip_down
+the listed miss; 6 minutes 16 s wall.
+
 ### The strobe clear after a short restart
 
 strobe_clr_n = rst_v[7] & ~(lor & ~restarted) clears strobe_en at once when
