@@ -2,7 +2,9 @@
 
 The logic of the DLL in synthesisable SystemVerilog: one module a file,
 `default_nettype none`, `timescale 1ps/1ps`, asynchronous active-low reset
-with a synchroniser per clock domain, no delays and no initial blocks. It runs
+with a synchroniser per clock domain on every flop of state (the data flops
+that are never read before they are written have none: docs/design.md, Data
+flops without reset), no delays and no initial blocks. It runs
 inside ngspice through the XSPICE d_cosim code model with Icarus Verilog
 (simulation = "ivlng"), and in Icarus around the analog model of
 tests/cases/analog_model.sv (the logic bench).
@@ -175,7 +177,7 @@ in make rtl-test: FREQ at logic clock 49 of a 4.0 GHz start at tt, cal_fail
 ## Build and test (from the project root)
 
     make rtl          # build/rtl/loquart_ctrl.vvp (preset start), loquart_logic.sp, loquart_logic_inst.sp
-    make rtl-test     # tests/cases/ctrl_tb.sv, ctrl_preset_tb.sv (preset start), track_preset_tb.sv, insert_preset_tb.sv, freq_tmo_tb.sv; last lines "NAME: N passed, M failed"
+    make rtl-test     # tests/cases/ctrl_tb.sv, ctrl_preset_tb.sv (preset start), track_preset_tb.sv, insert_preset_tb.sv, freq_tmo_tb.sv, noreset_tb.sv (the flops without reset), strobe_clr_tb.sv (the park after a short restart); last lines "NAME: N passed, M failed"
     make logic-bench  # the logic bench, shipped parameters: failures = N, cases = N
     make reset-bench  # the reset test, shipped parameters: unknown_outputs = N
     make logic-mutations  # the logic bench on each mutant tests/faults/logic_*.patch: caught or survived
