@@ -2696,10 +2696,11 @@ reference, the override and its release, a soft reset and a reset with both
 clocks running, with every register read in turn. Of five gates taken out
 of a scratch copy it caught the two that the shipped logic needs
 (snap_valid on the read, 44 differing checks; f_cnt's clear at the start,
-1998); the other three (code's gate, a snapshot take before snap_ok, hk_edge
-without t_fill) change nothing in the shipped logic, whose reset tree
-releases two clk_log edges after the synchronisers without reset have
-filled.
+1998). Of the other three, code's gate and t_fill's in hk_edge change
+nothing in the shipped logic, whose reset tree releases two clk_log edges
+after the synchronisers without reset have begun to fill (they stay for
+a logic without that tree), and the third, snap_ok on r_snap's first take,
+was taken out of the design for it (snap_valid alone guards the read).
 
 Runs, on the tree of this change against its parent 7b4e15b: `make
 logic-bench` 98 cases, failures 0, its output the same line by line
