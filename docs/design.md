@@ -2617,7 +2617,9 @@ after the input's next falling edge, and judges each stop against both the
 specification's 40 ns and the design's 35 ns: lor came 24.12 to 34.62 ns
 after the last input edge (printed as lor_latency_ns = 34.62), relock within
 73 input cycles of each restart. The park's asynchronous clear
-(strobe_clr_n = rst_log_n & ~(lor & ~restarted), rtl/loquart_ctrl.sv) is the
+(strobe_clr_n = rst_log_n & ~(lor & ~restarted), rtl/loquart_ctrl.sv; lor's
+flops into clk_log reset one housekeeping cycle after lor falls, The
+strobe clear after a short restart below) is the
 one path from clk_hk into clk_log that is not synchronised: it asserts only
 while clk_log is stopped and releases on restarted, a clk_log flop; its
 reason is written at the signal, for the flow's constraints to carry (the
@@ -2730,3 +2732,136 @@ edge left out of the last compare), `make logic-mutations` took 9 minutes
 57 s wall under a 1-minute load of 9 to 12: unmutated copy failures = 0,
 cases = 98; every mutant caught with the failing cases above (band6_lost
 by below_ff_2p8 alone) but rule_skip_down, the listed miss; exit 0.
+
+### Data flops without reset
+
+Every flop of the logic had an asynchronous reset, and the kit's one flop
+with one (DFFASRHQNx1) has a set pin as well, tied by a cell of its own.
+A flop keeps its reset where it holds state or where its value is read
+before it is first written after reset; the others are data and have none
+(each module's header gives its list and the reason for each):
+
+| Flops | Count | Why no reset |
+|---|---|---|
+| regs: snap_l (clk_log's snapshot) | 76 | written at every acknowledge; clk_hk's take at the first edge after reset (before any acknowledge) is not marked valid |
+| regs: r_snap (registers 6, 7, 8..15) | 76 | read on the bus only once snap_valid (reset) is set, at the second take: they read 0 until then, as before |
+| regs: bundle_hk | 23 | written at every toggle of req, read by clk_log only after it has seen that toggle |
+| regs: ovr_m1, ovr_f1, ovr_m2, ovr_f2, ovr_b, ovr_hb | 20 | written with ovr_en (reset) at every transfer, read only in OVR, entered only with ovr_en = 1 |
+| period_encode: q_meta, q_s (shipped cold start only) | 32 | code takes code_now once fill (reset) has counted two edges; the sequencer reads code_now from the band sweep on and q_s through q_r only in TRACK and OVR |
+| band_search: rb_band, rb_code | 8 | cleared by the sequencer's bs_clear, reset to 1, at the first edge and at every sweep's start; read at the sweep's end |
+| lock_detect: t_meta, t_sync, t_prev | 3 | hk_edge reads them only once t_fill (reset) has counted three edges |
+| lock_detect: f_cnt, n_hk | 10 | set to 0 where the frequency check starts, read only while started (reset) |
+
+Kept: the state machine, the follower, calc_x and d_start (not changed
+here), the crossing's toggles and every synchroniser of a control, the
+registers 0..3, the outputs (code, reg_rdata, lor), the Gray counter and
+its chains into clk_hk (read from reset by lor's arming) and lor's flops. Added: snap_ok
+and snap_valid (regs) and fill (period_encode, kept now that code reads
+it). The preset builds (START_PRESET 1 to 3) keep the TDC synchroniser's
+reset (period_encode SYNC_RST = 1): they start in states that read the
+word at once. Register reads, the pins and every bench figure are the same.
+
+Check: Icarus holds a flop without reset unknown, and an unknown read by an
+if or a loop's condition is taken as 0, so the reset test alone cannot show
+an early reader (with code's gate taken out, q_s unknown gives code_now 0,
+and reset_tb still counts no unknown output). tests/cases/noreset_tb.sv
+(make rtl-test) runs two copies of the logic on the same inputs, each
+copy's flops without reset filled at every reset from its own seeded random
+values, and requires the same 62 outputs (clk_log and the strobe pin
+included) and no unknown at every edge, through a calibration, a loss of
+reference, the override and its release, a soft reset and a reset with both
+clocks running, with every register read in turn. Of five gates taken out
+of a scratch copy it caught the two that the shipped logic needs
+(snap_valid on the read, 44 differing checks; f_cnt's clear at the start,
+1998). Of the other three, code's gate and t_fill's in hk_edge change
+nothing in the shipped logic, whose reset tree releases two clk_log edges
+after the synchronisers without reset have begun to fill (they stay for
+a logic without that tree), and the third, snap_ok on r_snap's first take,
+was taken out of the design for it (snap_valid alone guards the read).
+
+Runs, on the tree of this change against its parent 7b4e15b: `make
+logic-bench` 98 cases, failures 0, its output the same line by line
+before and after; the same bench with those flops filled at random at every
+reset (two seeds, a second top not in the tree) the same line by line;
+`make reset-bench` 3670 checks, unknown_outputs 0; `make rtl-test` every
+bench 0 failed (noreset_tb 29170 passed); `make lint` clean; `tclsh
+tests/all.tcl` 399 passed. Flop counts and area from yosys as `make sta`
+synthesises at SS (read_slang, synth -flatten, dfflibmap and abc to the
+kit's RVT cells with the flow's dont-use list), with one tie cell a pin as
+the flow places them (hilomap without -singleton):
+
+| | 7b4e15b | this change | with the strobe clear's repair (below) |
+|---|---|---|---|
+| flops with asynchronous reset or set | 852 | 608 | 609 |
+| flops without | 0 | 248 | 248 |
+| DFFASRHQNx1 / DFFHQx4 (dfflibmap) | 852 / 0 | 608 / 248 | 609 / 248 |
+| tie cells | 870 | 626 | 627 |
+| flops' and ties' area (um2) | 322.98 + 38.05 | 320.88 + 27.38 | 321.26 + 27.43 |
+| cells | 8,594 | 8,330 | 8,232 |
+| area (um2) | 1075.03 | 1059.56 | 1047.40 |
+
+dfflibmap maps a flop without reset to DFFHQx4 (0.3645 um2, the kit's flop
+with a true Q output), not DFFHQNx1 (0.2916), so the flops' area moves
+little; the saving is 244 tie cells (-10.7 um2) and 244 reset pins off the
+reset tree's branches. abc's mapping of the rest moved by 12 um2 between
+the last two columns, whose sources differ by one flop and an AND, so the
+total's change beyond flops and ties is within abc's scatter; the flops and
+ties together go from 361.03 to 348.69 um2 (-12.3).
+
+`make sta` on cdfc9df (both changes) against 7b4e15b, one after the other
+at a 1-minute load of about 12: setup WNS +64.9 ps at SS and +451.7 ps at
+FF against +26.7 and +410.1, the same worst paths (early_n into
+the sequencer's m1g, m2g, m1), whose logic neither change touches, so the
+gain is abc's mapping, not a design margin; reset recovery WNS +180.1 and
++764.6 ps, hold WNS +10.6 and +2.9 ps, unchanged; 7,619 cells and 857 flops
+against 7,725 and 852 (sta.tcl's own count, one tie cell for all).
+`make logic-mutations` on cdfc9df: unmutated copy failures 0 of 98 cases,
+12 of 13 mutants caught with the failing cases of 37d7cba, rule_skip_down
+the listed miss; 6 minutes 16 s wall.
+
+### The strobe clear after a short restart
+
+strobe_clr_n = rst_v[7] & ~(lor & ~restarted) clears strobe_en at once when
+lor rises with clk_log stopped, and releases it on restarted, lor through
+three clk_log flops (lor_meta, lor_l, restarted), once clk_log runs again.
+Those flops follow lor's fall only at clk_log edges: when the reference
+stopped again within three clk_log edges of lor falling, restarted (and
+lor_l) stood at 1, and lor's next rise cleared nothing: strobe_en stayed 1
+through the stop, and with lor_l still 1 the sequencer saw no new loss (the
+lock flag was not cleared; for a stop at lor's fall it never fell at the
+restart). The park gate's own clear (lor, circuits/dll.sp) still held the
+strobe pin low in that stop; the logic's park and its loss state did not
+follow.
+
+Repair: the three flops are reset while lor_hd, lor one housekeeping cycle
+later (a clk_hk flop), is 0 (reset = rst_v[5] & lor_hd). lor is a clk_hk
+flop, so it is low for a whole cycle at least and lor_hd falls no later
+than lor's next rise: restarted is 0 whenever lor rises. While clk_log runs
+the reset finds the three at 0 (lor's fall passes them in three clk_log
+edges, under 8 ns at 3.0 GHz, within the 10 ns; below that only restarted
+can still be 1, and it is read only with lor = 1). The release, one cycle
+after lor rises, leaves lor_l and restarted loading their reset value; only
+lor_meta, the synchroniser's first flop, sees lor change there. The clear is
+still released at a clk_log edge, and only by restarted; what it guards is
+unchanged. A restart shorter than the time lor takes to fall (lor stays 1)
+keeps the design's early release: strobe_en returns three edges into it
+and stays 1 through the next stop, with lor holding the park gate's clear
+and the sequencer seeing one loss, as before. The new reset path from clk_hk
+into clk_log (lor_hd to the three flops' reset pins) is between
+asynchronous clocks (sta/loquart.sdc's clock groups): not timed, as
+strobe_clr_n.
+
+Case tests/cases/strobe_clr_tb.sv (make rtl-test; tt, 4.0 GHz): after lock,
+for N = 0, 1, 2, 3, 4 and 8 clk_log edges between lor's fall and a second
+stop, and for 25 bursts of 8 to 200 input cycles of reference between two
+stops (24 of them let lor fall, one for only 10 ns), strobe_en must be 0
+100 ps after each rise of lor and stay 0 over 100 ns of the stop, and each
+restart must clear the lock flag and relock with strobe_en within 128
+input cycles without a new calibration. On the tree before the repair (ab1a464): 148
+passed, 23 failed (N = 0, 1, 2: strobe_en 1 after lor's rise and through
+the stop, and for N = 0 no lock flag cleared; bursts of 24 to 136 input
+cycles: strobe_en 1 after lor rose again). With the repair: 171 passed,
+0 failed; relock 70 to 72 input cycles after each restart. `make
+logic-bench` gives the same output line by line (98 cases, failures 0:
+lor_tt_4p0's restarts come 65 ns after lor, past lor_hd's rise), `make
+reset-bench` 3670 checks and unknown_outputs 0.
