@@ -34,7 +34,8 @@
 //                came no later than pd_off after the clock's (the saff's
 //                decision point, positive for a data edge after the clock's,
 //                as the model bench's pd deck measures it); the logic gets
-//                it pd_lag decisions late (a bench setting, 0 by default).
+//                it pd_lag decisions late (a bench setting, 0 by default),
+//                or held at pd_stuck (a bench setting, -1: off).
 //   pulse generators and latch  latch rises t_set after fo1 rises and falls
 //                t_reset after fo1 falls (milestone 1: both edges from the
 //                same tap, the strobe follows the input duty).
@@ -272,11 +273,16 @@ module analog_model (
     // more). Counted in decisions, not in time, so that a period step does
     // not move the decision the logic samples.
     int pd_lag = 0;
+    // pd_stuck: a bench setting, not a table figure (-1 unless the bench
+    // sets it): 0 or 1 holds the detector's decision at that level whatever
+    // the data and clock do (a stuck detector; the logic bench's case of
+    // running out of retries), -1 lets it decide
+    int pd_stuck = -1;
     logic [63:0] pd_hist = '0;
     initial early = 1'b0;
     always @(posedge pd_clk_d) begin
         pd_hist = {pd_hist[62:0], pd_data_d};
-        early <= #(pd_off > 0.0 ? t_pd - pd_off : t_pd) pd_hist[pd_lag];
+        early <= #(pd_off > 0.0 ? t_pd - pd_off : t_pd) ((pd_stuck >= 0) ? (pd_stuck != 0) : pd_hist[pd_lag]);
     end
 
     // reset of the model's own state between cases (the bench calls it with
@@ -286,6 +292,7 @@ module analog_model (
         fen1 = 1'b0; fen2 = 1'b0;
         violations = 0;
         pd_lag = 0;
+        pd_stuck = -1;
     endtask
 
 endmodule

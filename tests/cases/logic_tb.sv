@@ -30,6 +30,18 @@
 //   steps    every change of the tracked codes after lock is one fine step,
 //            or a coarse step with the fine code at 16 - CPC (up) or CPC - 1
 //            (down), CPC read back from the register block
+//   cpc      CPC (the sequencer's at X, and register 11's at each read)
+//            against the model: within 1 of its cell in fine codes (tau /
+//            lsb), and equal to the CPC that the model's own crossings give
+//            for the alignments the logic ran (c's fine code, b's neighbour)
+//            wherever no crossing lies within 0.03 of a whole code; c's fine
+//            code against the model's crossing alike. The budget's CPC terms
+//            take the model's CPC error, not the logic's
+//   start    alignments a and c start at the coarse codes that the
+//            sequencer's start rule gives for the model's own half cells
+//            (P0 + P1 from the model's cells, as in band below), so that what
+//            the half-cell pass sets is judged where it acts, not only in
+//            register 12
 //   select   no select change judged by the model's taps at its landing, and
 //            none held back by the logic (rule_wait = 0)
 //   lockdef  at every logic clock of tracking, locked = 1 exactly when the
@@ -85,7 +97,8 @@ module logic_tb;
     realtime last_in_rise = 0, last_in_edge = 0;
     longint  in_cycles = 0;
 
-    always #5000 clk_hk = ~clk_hk;   // 100 MHz
+    bit   hk_run = 1;          // 0: clk_hk stops where it stands (the frequency counter's case)
+    always #5000 if (hk_run) clk_hk = ~clk_hk;   // 100 MHz
 
     initial begin
         forever begin
@@ -175,6 +188,7 @@ module logic_tb;
     int      band_half = -1;     // the band at the half-cell pass
     bit      in_ovr = 0;         // the register override is on (no tracking)
     int      n_retry = 0;        // retries of the alignments
+    int      max_retry = 0;      // the most retries of one alignment so far
     int      coarse_up = 0, coarse_dn = 0, set_changes = 0, set_carries = 0;
     realtime s_rise = 0, s_fall = 0;
     bit      s_seen_rise = 0, s_seen_fall = 0;
@@ -211,6 +225,121 @@ module logic_tb;
             cap_valid = 1;
         end
     end
+    // ---- the calibration against the model's own cells (start checks)
+    // CPC: the logic measures it as the difference of two search results,
+    // alignment c at (mc, fc) and b on the neighbour (sequencer.sv, ALIGN
+    // b), each the last fine code whose path still read early. In the
+    // model, c's data edge (fo2, edge n) and clock edge (fo1 at (0, 0), edge
+    // n + 1) leave the same tap 0 and pass the same multiplexer and fine
+    // line offsets, so early holds at fine code f exactly when
+    //     mc tau + f lsb <= T + pd_off,  y_c = (T + pd_off - mc tau) / lsb,
+    // fc = floor(y_c); b's neighbour at mc + 1 has y_b = y_c - k (k = tau /
+    // lsb), at mc - 1 y_b = y_c + k, and b's moved target (fine line 1 at s,
+    // gain g) y_b = y_c - k + s g; CPC = fc - floor(y_b), floor(y_b) - fc,
+    // or fc + s - floor(y_b). cpc_exp is that CPC where no y lies within
+    // 0.03 of a whole code (else -1: then only |CPC - k| < 1 + s |1 - g| is
+    // judged, which every integer CPC of a right measurement meets). The
+    // budget's qC and qS take q_ct = |cpc_exp - k| (or, where cpc_exp is not
+    // sure, the larger of k - floor(k) and ceil(k) - k): the model's own
+    // figure, so that a CPC off by one cannot widen its own allowance.
+    int  cap_b2 = 0, cap_nbup = 0, cap_s = 0;   // b's form as the logic ran it
+    int  cpc_exp = -1, fc_exp = -1;
+    real cpc_k = 0.0, cpc_slack = 0.0;
+    real q_ct = 0.0;
+    bit  cpc_valid = 0;
+    task automatic model_cpc(input int mc, input int fc);
+        real tl, yc, yb, g, lo, hi;
+        bit  sure;
+        cpc_k = h.model.tau[p_b] / h.model.lsb;
+        tl    = t_cal / h.model.lsb;
+        g     = h.model.fine1_gain;
+        yc    = (t_cal + h.model.pd_off - real'(mc) * h.model.tau[p_b]) / h.model.lsb;
+        while (yc < 0.0) yc = yc + tl;
+        while (yc >= tl) yc = yc - tl;
+        sure  = yc > 0.03 && yc < 14.97 && !near_int(yc);
+        cpc_slack = 0.0;
+        if (!cap_b2) begin
+            yb = cap_nbup ? yc - cpc_k : yc + cpc_k;
+            cpc_exp = cap_nbup ? int'($floor(yc)) - int'($floor(yb)) : int'($floor(yb)) - int'($floor(yc));
+        end else begin
+            yb = yc - cpc_k + real'(cap_s) * g;
+            cpc_exp = int'($floor(yc)) + cap_s - int'($floor(yb));
+            cpc_slack = real'(cap_s) * ((g < 1.0) ? 1.0 - g : g - 1.0);
+        end
+        sure = sure && yb > 0.03 && yb < 14.97 && !near_int(yb);
+        fc_exp = sure ? int'($floor(yc)) : -1;
+        if (!sure) cpc_exp = -1;
+        if (cpc_exp >= 0) begin
+            q_ct = real'(cpc_exp) - cpc_k;
+            if (q_ct < 0) q_ct = -q_ct;
+        end else begin
+            lo = cpc_k - $floor(cpc_k);
+            hi = $ceil(cpc_k) - cpc_k;
+            q_ct = (lo > hi ? lo : hi) + cpc_slack;
+        end
+        cpc_valid = 1;
+        if (fc_exp >= 0 && fc != fc_exp)
+            fail($sformatf("alignment c ended at fine code %0d (coarse %0d), the model's crossing is at %0.2f codes", fc, mc, yc));
+    endtask
+    // the CPC a register read or the sequencer gives, against the model
+    task automatic check_cpc(input string where, input int c);
+        real d;
+        if (!cpc_valid) begin
+            fail($sformatf("CPC %0d (%s) with no calibration of this case to judge it by", c, where));
+            return;
+        end
+        d = real'(c) - cpc_k;
+        if (d < 0) d = -d;
+        if (d >= 1.0 + cpc_slack)
+            fail($sformatf("CPC %0d (%s), the model's cell is %0.2f fine codes", c, where, cpc_k));
+        else if (cpc_exp >= 0 && c != cpc_exp)
+            fail($sformatf("CPC %0d (%s), the model's alignments give %0d (a cell of %0.2f fine codes)", c, where, cpc_exp, cpc_k));
+    endtask
+
+    // the sequencer's start rule (sequencer.sv, start_code: the coarse code
+    // half a cell below an estimate of q quarter cells), here applied to the
+    // model's own half cells: alignment a starts at start(2 H + 1 - A_OFF_Q)
+    // and c at start(2 H + 1), H = P0 + P1 the period in half cells that the
+    // model's cells give (want_half). Both starts are what the half-cell
+    // pass sets (a from its read directly, c through period_h), so a slip
+    // there shows as a wrong start, not only in register 12.
+    function automatic int start_code_of(input int q);
+        int m;
+        m = (q - 2) >>> 2;
+        return (m < 0) ? 0 : ((m > 15) ? 15 : m);
+    endfunction
+    int n_start_checks = 0;
+    logic [2:0] prev_al = 3'd0;
+    logic [3:0] prev_st = 4'd0;
+    always @(posedge clk_log) begin
+        int hh, want, aoff;
+        bit sure;
+        #1;
+        if (running && h.dut.g_cold.u_sequencer.state == 4'd3) begin
+            if (h.dut.g_cold.u_sequencer.al_id == 3'd2 || h.dut.g_cold.u_sequencer.al_id == 3'd3) begin
+                cap_b2   = (h.dut.g_cold.u_sequencer.al_id == 3'd3);
+                cap_nbup = h.dut.g_cold.u_sequencer.nb_up;
+                if (cap_b2) cap_s = int'(h.dut.g_cold.u_sequencer.f1);
+            end
+            if ((prev_st == 4'd2 && h.dut.g_cold.u_sequencer.al_id == 3'd0)
+                || (prev_st == 4'd3 && prev_al == 3'd0 && h.dut.g_cold.u_sequencer.al_id == 3'd1)) begin
+                want_half(int'(p_b), hh, sure);
+                aoff = int'((h.dut.g_cold.u_sequencer.A_OFF_Q >> (8 * int'(p_b))) & 64'hff);
+                want = (h.dut.g_cold.u_sequencer.al_id == 3'd0) ? start_code_of(2 * hh + 1 - aoff)
+                                                                  : start_code_of(2 * hh + 1);
+                if (sure) begin
+                    n_start_checks++;
+                    if (int'(h.dut.g_cold.u_sequencer.m2) != want)
+                        fail($sformatf("alignment %s started at coarse code %0d, the model's %0d half cells ask %0d",
+                                       (h.dut.g_cold.u_sequencer.al_id == 3'd0) ? "a" : "c",
+                                       h.dut.g_cold.u_sequencer.m2, hh, want));
+                end
+            end
+        end
+        prev_al = h.dut.g_cold.u_sequencer.al_id;
+        prev_st = h.dut.g_cold.u_sequencer.state;
+    end
+
     // at the edge that takes X (x_ready rising, one logic clock after the
     // edge that ends d: rtl/calc_x.sv) the logic's X is in (m1, f1): the
     // budget's terms
@@ -232,8 +361,11 @@ module logic_tb;
             q_moves = int'(h.dut.g_cold.u_sequencer.m1) - xc0;
             if (q_moves < 0) q_moves = -q_moves;
             q_xf    = int'(h.dut.g_cold.u_sequencer.f1);
-            ct      = real'(q_cpc) - h.model.tau[p_b] / h.model.lsb;
-            if (ct < 0) ct = -ct;
+            // the CPC error that the budget takes is the model's, not the
+            // logic's (a wrong CPC must not widen its own allowance)
+            model_cpc(mc, int'(h.dut.g_cold.u_sequencer.fc));
+            check_cpc("the sequencer's, at X", q_cpc);
+            ct      = q_ct;
             pdr     = h.model.pd_off / h.model.lsb - real'(h.dut.g_cold.u_sequencer.PD_OFF_8) / 8.0;
             if (pdr < 0) pdr = -pdr;
             lsb1    = 1.0 - h.model.fine1_gain;
@@ -254,8 +386,7 @@ module logic_tb;
         real q, ct, g, nf, dt;
         q = q_static;
         if (in_ramp || set_changes != 0) begin
-            ct = real'(q_cpc) - h.model.tau[p_b] / h.model.lsb;
-            if (ct < 0) ct = -ct;
+            ct = q_ct;
             g = 1.0 - h.model.fine1_gain;
             if (g < 0) g = -g;
             nf = real'(q_n) + 0.25;
@@ -455,7 +586,8 @@ module logic_tb;
         worst_place = 0.0; worst_drift = 0.0; worst_tol = 0.0; worst_unsettled = 0.0; in_ramp = 0; ramp_rate = 0.0;
         n_place = 0; n_judged = 0; n_static = 0; sum_static = 0.0; min_pulse_pct = 100.0;
         settle_until = 0; last_set_chg = 0; cap_valid = 0; q_static = 0.0; q_sigma2 = 0.0; q_sys = 0.0;
-        t_cal = 1000.0 / f_ghz; band_half = -1; n_retry = 0;
+        t_cal = 1000.0 / f_ghz; band_half = -1; n_retry = 0; cpc_valid = 0; cpc_exp = -1; fc_exp = -1;
+        cap_b2 = 0; cap_nbup = 0; cap_s = 0; max_retry = 0;
         place_fails = 0; runt_fails = 0; spacing_fails = 0; step_fails = 0; unlock_fails = 0;
         lockdef_fails = 0;
         coarse_up = 0; coarse_dn = 0; set_changes = 0; set_carries = 0;
@@ -484,7 +616,7 @@ module logic_tb;
         int v;
         reg_read_fresh(11, v);
         cpc_rb = (v >> 4) & 15;
-        if (cpc_rb < 2) fail($sformatf("CPC read back as %0d", cpc_rb));
+        check_cpc("register 11", cpc_rb);
         o_m1 = p_m1; o_f1 = p_f1; o_m2 = p_m2; o_f2 = p_f2;
         check_steps = 1;
         check_place = 1;
@@ -498,7 +630,10 @@ module logic_tb;
     // sure = 0 when some T / tau lies within 0.03 of a whole number (the
     // TDC's edge there is not the model's arithmetic to judge)
     always @(posedge p_hb) begin #1; band_half = int'(p_b); end
-    always @(h.dut.g_cold.u_sequencer.al_retry) if (h.dut.g_cold.u_sequencer.al_retry != 4'd0) n_retry++;
+    always @(h.dut.g_cold.u_sequencer.al_retry) begin
+        if (h.dut.g_cold.u_sequencer.al_retry != 4'd0) n_retry++;
+        if (int'(h.dut.g_cold.u_sequencer.al_retry) > max_retry) max_retry = int'(h.dut.g_cold.u_sequencer.al_retry);
+    end
     function automatic bit near_int(input real x);
         return (x - $floor(x) < 0.03) || (x - $floor(x) > 0.97);
     endfunction
@@ -552,8 +687,9 @@ module logic_tb;
         end
         check_place = 0; check_steps = 0; check_locked = 0; judge = 1'b0;
         if (case_fail == 0)
-            $display("case %s: pass (worst placement %0.2f ps against a budget of %0.2f ps over %0d judged of %0d edges, min pulse %0.1f%%, band %0d, CPC %0d, coarse steps up %0d down %0d)",
-                     case_name, worst_place, q_static * h.model.lsb, n_judged, n_place, min_pulse_pct, band_half, cpc_rb, coarse_up, coarse_dn);
+            $display("case %s: pass (worst placement %0.2f ps against a budget of %0.2f ps over %0d judged of %0d edges, min pulse %0.1f%%, band %0d, CPC %0d (the model's %0d, a cell of %0.2f fine codes), coarse steps up %0d down %0d)",
+                     case_name, worst_place, q_static * h.model.lsb, n_judged, n_place, min_pulse_pct, band_half, cpc_rb,
+                     cpc_exp, cpc_k, coarse_up, coarse_dn);
         else
             $display("case %s: FAIL (%0d checks)", case_name, case_fail);
     endtask
@@ -1104,6 +1240,7 @@ module logic_tb;
             bias_check();
         end
         running = 0;
+        $display("  start checks: %0d alignment starts judged against the model's half cells", n_start_checks);
         $display("failures = %0d", n_fail);
         $display("cases = %0d", n_cases);
         $finish(0);
