@@ -14,7 +14,9 @@
 #                     freq_tmo_tb.sv (the FREQ state's time-out with clk_hk absent)
 #   make logic-bench  the logic bench (tests/cases/logic_tb.sv around the analog model
 #                     tests/cases/analog_model.sv), shipped parameters; prints
-#                     failures = N and cases = N
+#                     lock_cycles = N (the worst lock time over every case that
+#                     locks from a cold start, retries included), failures = N
+#                     and cases = N
 #   make reset-bench  the reset test (tests/cases/reset_tb.sv), shipped parameters;
 #                     prints unknown_outputs = N
 #   make logic-mutations  the logic bench on each mutant of tests/faults/logic_*.patch

@@ -50,6 +50,8 @@
 //            of loquart_ctrl; lock_detect's own default is 3); locked never
 //            rises with strobe_en = 0
 //   flags    lor = 0 and cal_fail = 0 (lock cases), locked stays 1
+//   x_code   at every logic clock of tracking with X in the set path,
+//            x_code (register 14) = m1 CPC + f1, through steps and clamps
 // Cases: lock at 3.0, 3.2, 4.0, 4.8 and 5.0 GHz at tt; 4.0 GHz at ss and ff;
 // 3.0 and 5.0 GHz at ss and ff (4.0 GHz at tt: 15.9 cells in band 0, the
 // nearest to 16); 5.6 GHz at ss (8.2 cells a period in band 0, within half a
@@ -79,13 +81,39 @@
 // over 200 updates, and step cases at tt 4.0 GHz (+2%) and ff 4.0 GHz (-2%)
 // with one logic clock of lag, where the set path must move, the right way,
 // within 512 input cycles and by the first-order rule's codes within the
-// follower's hysteresis; the placement sweep and its bias check.
+// follower's hysteresis; the saturations: a tracking clamp of the set path
+// at its low coarse end (ss 5.0 GHz, the period ramped down until the set
+// path stands at (0, 0) and its next step is clamped: the clamp flag, no
+// wrap, x_code at 0, the follower's steps not counting the clamped ones,
+// the return to the calibrated period), the period path's coarse_steps
+// counter at its end (tt 4.0 GHz, ramps back and forth over 18 coarse
+// steps: it counts to 15 and holds), X at the line's start in the cold
+// start (ss 5.36 to 5.60 GHz by 0.02, where X reaches (0, 0) and wraps by
+// a period: no clamp flag but at a coarse end, placement within the
+// static budget), the frequency counter at its ends (above range at tt 7.0
+// GHz: the upper window's count over FREQ_MAX, cal_fail; below range in
+// the below cases: the lower window's count; clk_hk stopped for 140 ns
+// while the check counts: the count saturates at 63, cal_fail), and
+// running out of retries (tt 4.0 GHz with the detector's decision held at
+// 0: alignment a makes MAX_RETRY coarse retries, then cal_fail, the strobe
+// parked throughout); the placement sweep and its bias check.
+// Not reachable by any case: x_code's end 255 (X and the set path are at
+// most 15 CPC + 15 = 240 codes), x_off's ends -127 and 127 (the set path
+// walks at most 15 CPC + 15 codes, 105 at the model's largest CPC of 6),
+// and calc_x's coarse-end clamp of the cold start: X = B - 3 T / 4 + nt T
+// is kept at or above 0 by its normalisation, the decision point's
+// correction takes at most 4 eighths, which rounds to 0, and X < T, under
+// 15 cells and 15 codes (the sweep above shows X at (0, 0) without it).
 //
 // Prints one line a case ("case NAME: pass" or "case NAME: FAIL ..."), then
-// "failures = N" (failed checks) and "cases = N" (cases run), and exits with
-// code 0; it stops with a non-zero code (and prints neither figure) when it
-// cannot run (a table missing or unreadable). +only=NAME runs one case (or
-// +only=sweep the sweep); +probe_corner=C +probe_f=F one lock case at C and F.
+// "lock_cycles = N" (the worst lock time over every case that locks from
+// a cold start, retries included; 513 for a case without lock), "failures
+// = N" (failed checks) and "cases = N" (cases run), and exits with code 0;
+// it stops with a non-zero code (and prints no figure) when it cannot run
+// (a table missing or unreadable). +only=NAME runs one case (or
+// +only=sweep the sweep, +only=xend the X sweep, with +xend_corner=C
+// +xend_lo=N +xend_hi=N +xend_step=N in hundredths of a GHz another);
+// +probe_corner=C +probe_f=F one lock case at C and F.
 module logic_tb;
 
     // ---- clocks
@@ -185,6 +213,8 @@ module logic_tb;
     // path's last change (its code lands and the strobe follows) and, after
     // a period step, 512 input cycles (the lock-time row's count) after it.
     bit      check_place = 0;    // placement and edge spacing
+    bit      check_space = 0;    // edge spacing (also while placement is not judged)
+    real     worst_clamped = 0.0; // worst placement while the set path is clamped (printed)
     int      band_half = -1;     // the band at the half-cell pass
     bit      in_ovr = 0;         // the register override is on (no tracking)
     int      n_retry = 0;        // retries of the alignments
@@ -410,12 +440,18 @@ module logic_tb;
         if (s_seen_fall && running) begin
             if (100.0 * (now - s_fall) / tper < min_pulse_pct) min_pulse_pct = 100.0 * (now - s_fall) / tper;
         end
-        if (check_place) begin
-            ph  = now - last_in_rise;
-            err = ph - tper / 4.0;
-            if (err > tper / 2.0) err = err - tper;
-            n_place++;
-            if (!(in_cycles - last_set_chg >= 16 && in_cycles >= settle_until)) begin
+        ph  = now - last_in_rise;
+        err = ph - tper / 4.0;
+        if (err > tper / 2.0) err = err - tper;
+        if (check_space && !check_place) begin
+            // not judged (a clamped set path): printed by the clamp case
+            if ((err < 0 ? -err : err) > (worst_clamped < 0 ? -worst_clamped : worst_clamped)) worst_clamped = err;
+        end
+        if (check_place || check_space) begin
+            if (check_place) n_place++;
+            if (!check_place) begin
+                // spacing only
+            end else if (!(in_cycles - last_set_chg >= 16 && in_cycles >= settle_until)) begin
                 // not settled: printed by the step cases, not judged
                 if ((err < 0 ? -err : err) > (worst_unsettled < 0 ? -worst_unsettled : worst_unsettled)) worst_unsettled = err;
             end else begin
@@ -461,6 +497,9 @@ module logic_tb;
     bit       check_steps = 0;
     int       cpc_rb = 0;
     int       step_fails = 0;
+    int       xcode_fails = 0, cs_fails = 0;
+    bit       watch_cs = 0;      // judge coarse_steps against the steps counted
+    int       cs_base = 0;       // coarse_steps before the count began
     logic [3:0] o_m1, o_f1, o_m2, o_f2;
 
     // 0: not a step the logic may make; 1: a fine step (or none); 2: a
@@ -494,6 +533,25 @@ module logic_tb;
             end
             if (o_m1 != p_m1 || o_f1 != p_f1) set_changes++;
             if (o_m1 != p_m1) set_carries++;
+            // x_code (register 14) is X in fine codes: once X is in the set
+            // path it is m1 CPC + f1, and stays so through every step and
+            // clamp (it saturates at 0 and 255, which the line's codes,
+            // 0 .. 15 CPC + 15, never pass)
+            if (h.dut.g_cold.u_sequencer.x_ready && h.dut.g_cold.u_sequencer.state == 4'd6
+                && int'(h.dut.g_cold.u_sequencer.x_code) != int'(p_m1) * int'(h.dut.g_cold.u_sequencer.cpc) + int'(p_f1)) begin
+                if (xcode_fails < 3)
+                    fail($sformatf("x_code %0d with the set path at (%0d, %0d), CPC %0d", h.dut.g_cold.u_sequencer.x_code,
+                                   p_m1, p_f1, h.dut.g_cold.u_sequencer.cpc));
+                xcode_fails++;
+            end
+            // coarse_steps (stat_vec[3:0]): the period path's applied coarse
+            // steps, saturating at 15
+            if (watch_cs && int'(stat_vec[3:0]) != ((cs_base + coarse_up + coarse_dn > 15) ? 15 : cs_base + coarse_up + coarse_dn)) begin
+                if (cs_fails < 3)
+                    fail($sformatf("coarse_steps %0d after %0d coarse steps (saturating at 15)", stat_vec[3:0],
+                                   cs_base + coarse_up + coarse_dn));
+                cs_fails++;
+            end
         end
         o_m1 = p_m1; o_f1 = p_f1; o_m2 = p_m2; o_f2 = p_f2;
     end
@@ -589,6 +647,8 @@ module logic_tb;
         t_cal = 1000.0 / f_ghz; band_half = -1; n_retry = 0; cpc_valid = 0; cpc_exp = -1; fc_exp = -1;
         cap_b2 = 0; cap_nbup = 0; cap_s = 0; max_retry = 0;
         place_fails = 0; runt_fails = 0; spacing_fails = 0; step_fails = 0; unlock_fails = 0;
+        xcode_fails = 0; cs_fails = 0; watch_cs = 0; cs_base = 0; check_space = 0; worst_clamped = 0.0;
+        hk_run = 1;
         lockdef_fails = 0;
         coarse_up = 0; coarse_dn = 0; set_changes = 0; set_carries = 0;
         n_strobe_edges = 0;
@@ -685,7 +745,7 @@ module logic_tb;
             if (stat_vec[9]) fail("rule_wait = 1: a coarse step was held back");
             if (n_place == 0) fail("no strobe edge was checked");
         end
-        check_place = 0; check_steps = 0; check_locked = 0; judge = 1'b0;
+        check_place = 0; check_steps = 0; check_locked = 0; judge = 1'b0; check_space = 0; watch_cs = 0;
         if (case_fail == 0)
             $display("case %s: pass (worst placement %0.2f ps against a budget of %0.2f ps over %0d judged of %0d edges, min pulse %0.1f%%, band %0d, CPC %0d (the model's %0d, a cell of %0.2f fine codes), coarse steps up %0d down %0d)",
                      case_name, worst_place, q_static * h.model.lsb, n_judged, n_place, min_pulse_pct, band_half, cpc_rb,
@@ -707,11 +767,27 @@ module logic_tb;
 
     // start a case and wait for lock; cycles = -1 (after the failure is
     // counted and the case ended) when none came within 512 input cycles
+    // the lock time: the worst over every case that locks from a cold start
+    // (lock, retry, loss of reference, ramp, register, override, dither,
+    // step, clamp and sweep cases), printed as lock_cycles; a case without
+    // lock within 512 input cycles counts as 513 (and fails)
+    int    worst_lock = -1;
+    string worst_lock_case = "";
+    task automatic note_lock(input int cycles);
+        int c;
+        c = (cycles < 0) ? 513 : cycles;
+        if (c > worst_lock) begin
+            worst_lock = c;
+            worst_lock_case = case_name;
+        end
+    endtask
+
     task automatic start_locked(input string name, input string corner, input real f_ghz,
                                 output int cycles);
         int v;
         start_case(name, corner, f_ghz);
         wait_lock(512, cycles);
+        note_lock(cycles);
         if (cycles < 0) begin
             reg_read(8, v);
             fail($sformatf("no lock within 512 input cycles (status register 0x%02x)", v));
@@ -733,7 +809,8 @@ module logic_tb;
     endtask
 
     task automatic fail_case(input string name, input string corner, input real f_ghz);
-        int eb;
+        int eb, v4, v5, wcyc;
+        real fcount;
         bit sure;
         start_case(name, corner, f_ghz);
         repeat (1024) begin
@@ -743,9 +820,21 @@ module logic_tb;
         if (!p_cal_fail) fail("cal_fail is 0 after 1024 input cycles");
         if (n_strobe_edges != 0) fail($sformatf("%0d strobe edges while parked", n_strobe_edges));
         if (strobe) fail("strobe is high");
+        // the frequency check's verdict and count at the counter's ends:
+        // below the range the lower window (FREQ_WIN housekeeping cycles)
+        // ends under FREQ_MIN, above it the upper window (FREQ_HI_WIN)
+        // over FREQ_MAX; the count (register 5) lies within 1 of f W / 8
+        // (lock_detect), the verdict (register 4) not in range
+        reg_read_fresh(4, v4);
+        reg_read(5, v5);
+        wcyc = (f_ghz < 3.0) ? h.dut.u_lock_detect.FREQ_WIN : h.dut.u_lock_detect.FREQ_HI_WIN;
+        fcount = f_ghz * 10.0 * real'(wcyc) / 8.0;
+        if ((v4 & 6) != 4) fail($sformatf("hk status 0x%02x, want freq_valid and not freq_ok", v4));
+        if (real'(v5 & 63) - fcount > 1.0 || fcount - real'(v5 & 63) > 1.0)
+            fail($sformatf("frequency register %0d, the window of %0d housekeeping cycles holds %0.2f counts", v5 & 63, wcyc, fcount));
         want_band(eb, sure);
-        $display("  %s: cal_fail %0d, band %0d at the half-cell pass (the model's cells ask %0d), status state %0d",
-                 name, p_cal_fail, band_half, eb, h.dut.g_cold.u_sequencer.state);
+        $display("  %s: cal_fail %0d, band %0d at the half-cell pass (the model's cells ask %0d), status state %0d, frequency count %0d (%0.2f in %0d housekeeping cycles)",
+                 name, p_cal_fail, band_half, eb, h.dut.g_cold.u_sequencer.state, v5 & 63, fcount, wcyc);
         end_case(1);
     endtask
 
@@ -1025,6 +1114,7 @@ module logic_tb;
         while (!p_strobe_en && in_cycles < 1024) @(posedge clk_in);
         h.model.pd_lag = 8 * lag;
         wait_lock(512, cyc);
+        note_lock(cyc);
         if (cyc < 0) begin
             reg_read(8, v);
             fail($sformatf("no lock within 512 input cycles (status register 0x%02x)", v));
@@ -1132,6 +1222,248 @@ module logic_tb;
         end_case(0);
     endtask
 
+    // ---- saturations
+
+    // clamp: the set path at its low coarse end in tracking. After lock (X
+    // near the low end of the line: ss 4.0 GHz, X at (0, 4) in this model),
+    // the period falls at RAMP_CLAMP_PS a cycle until the follower walks the
+    // set path to (0, 0) and its next step down is clamped: the clamp flag
+    // rises with the set path at (0, 0), never elsewhere (no wrap). Then
+    // 400 more cycles of the ramp: the codes stay at (0, 0), x_code at 0,
+    // and the follower's steps (x_off, register 7) do not count the steps
+    // that the clamp did not make. Then the period goes back to the
+    // calibrated one and holds for 800 cycles: the set path must be back
+    // within the step case's bound (1 + (n + 1/4) codes, n from register 12)
+    // of where it was, the clamp flag of register 8 must still stand
+    // (sticky), and the placement is judged again over 300 cycles with the
+    // budget's drift terms. From the first clamp until the return the
+    // strobe cannot go earlier than the line's end, so its placement is
+    // printed, not judged; edge spacing, runts, steps and x_code are judged
+    // throughout.
+    localparam real RAMP_CLAMP_PS = 0.05;
+    task automatic clamp_case(input string name, input string corner, input real f_ghz);
+        int cyc, n, v, x0, x1, nn, e_clamp;
+        real t_start, t_low;
+        bit reached, left;
+        start_locked(name, corner, f_ghz, cyc);
+        if (cyc < 0) return;
+        track_checks(100);
+        reg_read_fresh(12, v);
+        nn = (v >> 6) & 3;
+        x0 = set_pos();
+        t_start = tper;
+        in_ramp = 1;
+        ramp_rate = RAMP_CLAMP_PS;
+        check_space = 1;
+        n = 0; reached = 0;
+        while (n < 20000 && tper > 0.7 * t_start) begin
+            @(posedge clk_in); tper = tper - RAMP_CLAMP_PS; n++;
+            if (h.dut.g_cold.u_sequencer.clamp) begin reached = 1; break; end
+        end
+        if (!reached) begin
+            fail($sformatf("no clamp of the set path with the period down to %0.1f ps (set path at (%0d, %0d))", tper, p_m1, p_f1));
+            end_case(0);
+            return;
+        end
+        check_place = 0;
+        #2;
+        if (p_m1 != 4'd0 || p_f1 != 4'd0)
+            fail($sformatf("the clamp flag rose with the set path at (%0d, %0d), not at its low end (0, 0)", p_m1, p_f1));
+        e_clamp = int'(h.dut.g_cold.u_sequencer.u_follower.x_off);
+        $display("  %s: clamp flag after %0d cycles of ramp, period %0.1f ps, set path at (%0d, %0d), x_code %0d, x_off %0d",
+                 name, n, tper, p_m1, p_f1, h.dut.g_cold.u_sequencer.x_code, e_clamp);
+        left = 0;
+        repeat (100) begin
+            @(posedge clk_in); tper = tper - RAMP_CLAMP_PS;
+            if (p_m1 != 4'd0 || p_f1 != 4'd0) left = 1;
+        end
+        t_low = tper;
+        if (left) fail("the set path left (0, 0) while the period kept falling");
+        if (h.dut.g_cold.u_sequencer.x_code != 8'd0)
+            fail($sformatf("x_code %0d with the set path clamped at (0, 0)", h.dut.g_cold.u_sequencer.x_code));
+        if (int'(h.dut.g_cold.u_sequencer.u_follower.x_off) != e_clamp)
+            fail($sformatf("the follower's steps went from %0d to %0d while every step was clamped",
+                           e_clamp, h.dut.g_cold.u_sequencer.u_follower.x_off));
+        while (tper < t_start) begin
+            @(posedge clk_in); tper = tper + RAMP_CLAMP_PS;
+        end
+        tper = t_start;
+        ramp_rate = 0.0;
+        repeat (800) @(posedge clk_in);
+        x1 = set_pos();
+        if (x1 - x0 > 1.25 + real'(nn) || x0 - x1 > 1.25 + real'(nn))
+            fail($sformatf("the set path came back to %0d fine codes from %0d (bound %0.2f)", x1, x0, 1.25 + real'(nn)));
+        reg_read_fresh(8, v);
+        if (((v >> 1) & 1) != 1) fail($sformatf("status register 0x%02x: the clamp flag did not stay", v));
+        check_place = 1;
+        repeat (300) @(posedge clk_in);
+        $display("  %s: period %0.1f -> %0.1f -> %0.1f ps; set path %0d -> (0, 0) -> %0d fine codes (n = %0d); worst placement while clamped %0.2f ps (printed); after the return %0.2f ps (judged, the budget there %0.2f ps)",
+                 name, t_start, t_low, tper, x0, x1, nn, worst_clamped, worst_drift, worst_tol);
+        end_case(0);
+    endtask
+
+    // coarse steps: after lock the period ramps at RAMP_CS_PS a cycle one
+    // way until the period path makes a coarse step, 100 cycles on, then the
+    // other way, leg after leg, until 18 coarse steps are made; then back
+    // to the calibrated period, and hold. coarse_steps (stat_vec[3:0], the
+    // applied coarse steps of the period path) must equal the steps counted
+    // up to 15 and hold at 15 after it (no wrap); placement (with the
+    // budget's drift terms) and every other check as in the ramp cases
+    localparam real RAMP_CS_PS = 0.1;
+    task automatic csteps_case(input string name, input string corner, input real f_ghz);
+        int cyc, n, dir, k0, legs;
+        real t_start;
+        start_locked(name, corner, f_ghz, cyc);
+        if (cyc < 0) return;
+        track_checks(100);
+        cs_base = int'(stat_vec[3:0]) - (coarse_up + coarse_dn);
+        watch_cs = 1;
+        t_start = tper;
+        in_ramp = 1;
+        ramp_rate = RAMP_CS_PS;
+        dir = (p_f2 >= 4'd8) ? 1 : -1;
+        legs = 0;
+        while (legs < 40 && coarse_up + coarse_dn < 18) begin
+            k0 = (dir > 0) ? coarse_up : coarse_dn;
+            n = 0;
+            while (((dir > 0) ? coarse_up : coarse_dn) == k0 && n < 5000) begin
+                @(posedge clk_in); tper = tper + dir * RAMP_CS_PS; n++;
+            end
+            repeat (100) begin @(posedge clk_in); tper = tper + dir * RAMP_CS_PS; end
+            dir = -dir;
+            legs++;
+        end
+        while ((dir > 0) ? tper < t_start : tper > t_start) begin
+            @(posedge clk_in); tper = tper + dir * RAMP_CS_PS;
+        end
+        tper = t_start;
+        ramp_rate = 0.0;
+        repeat (400) @(posedge clk_in);
+        if (cs_base + coarse_up + coarse_dn < 16)
+            fail($sformatf("only %0d coarse steps: coarse_steps never reached its end", cs_base + coarse_up + coarse_dn));
+        if (stat_vec[3:0] != 4'd15) fail($sformatf("coarse_steps %0d at the end, want 15 (saturated)", stat_vec[3:0]));
+        $display("  %s: %0d legs, coarse steps up %0d down %0d (from %0d), coarse_steps %0d; worst placement from the first leg on %0.2f ps (judged, the budget there %0.2f ps)",
+                 name, legs, coarse_up, coarse_dn, cs_base, stat_vec[3:0], worst_drift, worst_tol);
+        end_case(0);
+    endtask
+
+    // X at the low coarse end of the line in the cold start: lock cases
+    // across the input frequencies where the set position X reaches the
+    // line's start (at ss, between 4.0 GHz, X at (0, 4), and 4.5 GHz, X
+    // wrapped by a period to (9, 4): X = B - 3 T / 4 + nt T, calc_x), each
+    // judged as a lock case (placement within the static budget, CPC,
+    // starts, band); the clamp flag of the cold start (calc_x's coarse-end
+    // clamp) may rise only with X at (0, 0) or (15, 15). The sweep must
+    // reach X within two fine codes of the line's start (else it proves
+    // nothing: case xend), and prints the least X.
+    int xend_least = 999, xend_wraps = 0, xend_clamps = 0;
+    // the sweep (GHz times 100; +xend_corner, +xend_lo, +xend_hi, +xend_step
+    // run another, a debugging aid)
+    localparam string XEND_CORNER = "ss";
+    localparam int XEND_LO = 536, XEND_HI = 560, XEND_STEP = 2;
+    string xend_corner;
+    int xend_lo, xend_hi, xend_step;
+    task automatic xend_case(input string corner, input real f_ghz);
+        int cyc, xc, nt0;
+        start_locked($sformatf("xend_%s_%0d", corner, int'(f_ghz * 100.0)), corner, f_ghz, cyc);
+        if (cyc < 0) return;
+        xc = int'(h.dut.g_cold.u_sequencer.x_code);
+        nt0 = int'(h.dut.g_cold.u_sequencer.x_nt);
+        if (xc < xend_least) xend_least = xc;
+        if (nt0 > 1) xend_wraps++;
+        if (h.dut.g_cold.u_sequencer.clamp) begin
+            xend_clamps++;
+            if (!((p_m1 == 4'd0 && p_f1 == 4'd0) || (p_m1 == 4'd15 && p_f1 == 4'd15)))
+                fail($sformatf("the cold start's clamp flag with X at (%0d, %0d)", p_m1, p_f1));
+        end
+        $display("  %s: X at (%0d, %0d), x_code %0d, n = %0d, clamp %0d", case_name, p_m1, p_f1, xc, nt0,
+                 h.dut.g_cold.u_sequencer.clamp);
+        track_checks(100);
+        end_case(0);
+    endtask
+    task automatic xend_summary();
+        case_name = "xend";
+        case_fail = 0;
+        n_cases++;
+        if (xend_least > 2) fail($sformatf("the sweep's least X is %0d fine codes: it never reached the line's start", xend_least));
+        if (xend_wraps == 0) fail("no start of the sweep had X wrapped by a further period");
+        $display("  xend: least X %0d fine codes, %0d starts with X wrapped by a further period, %0d with the clamp flag",
+                 xend_least, xend_wraps, xend_clamps);
+        if (case_fail == 0) $display("case xend: pass");
+        else $display("case xend: FAIL (%0d checks)", case_fail);
+    endtask
+
+    // the frequency counter at its end: clk_hk stops (where it stands) just
+    // after the frequency check has started (lock_detect: its first
+    // housekeeping edge), for 140 ns, 70 clk_log cycles at 4.0 GHz, and
+    // then runs again. The count saturates at 63 (no wrap: a wrapped count
+    // would read about 8 and pass the upper check); (a stop whose samples
+    // lie a multiple of 16 clk_log counts apart, 160 ns here, would alias
+    // in lor's chains and raise lor, which restarts the check: the stop is
+    // 140 ns, 150 ns between the samples, 75 counts) at the next housekeeping edge
+    // the upper check sees 63 > FREQ_MAX, so the calibration fails (or the
+    // FREQ state times out): cal_fail, the strobe parked throughout, and
+    // register 5 reads the count 63, register 4 a verdict (freq_valid) that
+    // is not in range (freq_ok = 0)
+    task automatic freq_sat_case(input string name, input string corner, input real f_ghz);
+        int v4, v5, cnt;
+        start_case(name, corner, f_ghz);
+        while (!h.dut.u_lock_detect.started && in_cycles < 1024) @(posedge clk_in);
+        if (!h.dut.u_lock_detect.started) begin
+            fail("the frequency check never started");
+            end_case(1);
+            return;
+        end
+        hk_run = 0;
+        #(140000);
+        cnt = int'(h.dut.u_lock_detect.f_cnt);
+        if (cnt != 63) fail($sformatf("the frequency count is %0d after 140 ns without clk_hk, want 63 (saturated)", cnt));
+        hk_run = 1;
+        repeat (1024) begin
+            @(posedge clk_in);
+            if (p_strobe_en) begin fail("strobe_en rose"); break; end
+        end
+        if (!p_cal_fail) fail("cal_fail is 0 after 1024 input cycles");
+        if (n_strobe_edges != 0) fail($sformatf("%0d strobe edges while parked", n_strobe_edges));
+        if (strobe) fail("strobe is high");
+        reg_read_fresh(4, v4);
+        reg_read(5, v5);
+        if ((v4 & 6) != 4) fail($sformatf("hk status 0x%02x, want freq_valid and not freq_ok", v4));
+        if ((v5 & 63) != 63) fail($sformatf("frequency register %0d, want the saturated count 63", v5 & 63));
+        $display("  %s: count %0d while clk_hk stood, register 5 %0d, hk status 0x%02x, cal_fail %0d, status state %0d",
+                 name, cnt, v5 & 63, v4, p_cal_fail, h.dut.g_cold.u_sequencer.state);
+        end_case(1);
+    endtask
+
+    // running out of retries: the detector's decision is held at 0 (the
+    // model's pd_stuck: the path always reads late), so every search of
+    // alignment a ends at fine code 0 and steps the coarse code down: after
+    // MAX_RETRY retries (8) the next saturation must end the calibration in
+    // cal_fail, with the coarse code still above 0 (the retry count, not the
+    // line's end, ended it), and the strobe parked throughout
+    task automatic retry_out_case(input string name, input string corner, input real f_ghz);
+        int mr;
+        start_case(name, corner, f_ghz);
+        h.model.pd_stuck = 0;
+        mr = h.dut.g_cold.u_sequencer.MAX_RETRY;
+        repeat (1024) begin
+            @(posedge clk_in);
+            if (p_strobe_en) begin fail("strobe_en rose"); break; end
+        end
+        if (!p_cal_fail) fail("cal_fail is 0 after 1024 input cycles");
+        if (max_retry != mr) fail($sformatf("%0d retries of one alignment, MAX_RETRY is %0d", max_retry, mr));
+        if (h.dut.g_cold.u_sequencer.state != 4'd7) fail($sformatf("state %0d, want 7 (FAIL)", h.dut.g_cold.u_sequencer.state));
+        if (h.dut.g_cold.u_sequencer.al_id != 3'd0 || h.dut.g_cold.u_sequencer.m2 == 4'd0)
+            fail($sformatf("the calibration ended in alignment %0d at coarse code %0d, not by the retry count of a",
+                           h.dut.g_cold.u_sequencer.al_id, h.dut.g_cold.u_sequencer.m2));
+        if (n_strobe_edges != 0) fail($sformatf("%0d strobe edges while parked", n_strobe_edges));
+        if (strobe) fail("strobe is high");
+        $display("  %s: %0d retries (MAX_RETRY %0d), cal_fail %0d in alignment %0d at coarse code %0d, status state %0d",
+                 name, max_retry, mr, p_cal_fail, h.dut.g_cold.u_sequencer.al_id, h.dut.g_cold.u_sequencer.m2,
+                 h.dut.g_cold.u_sequencer.state);
+        end_case(1);
+    endtask
+
     // +trace: the sequencer's state and codes at each clk_log edge (debugging aid)
     bit trace = 0;
     initial trace = $test$plusargs("trace");
@@ -1234,6 +1566,19 @@ module logic_tb;
         if (want("dither_ss_5p0")) dither_case("dither_ss_5p0", "ss", 5.0, 2);
         if (want("step_tt_4p0")) step_case("step_tt_4p0", "tt", 4.0, 2.0, 1);
         if (want("step_ff_4p0")) step_case("step_ff_4p0", "ff", 4.0, -2.0, 1);
+        if (want("clamp_ss_5p0")) clamp_case("clamp_ss_5p0", "ss", 5.0);
+        if (want("csteps_tt_4p0")) csteps_case("csteps_tt_4p0", "tt", 4.0);
+        if (want("above_tt_7p0")) fail_case("above_tt_7p0", "tt", 7.0);
+        if (want("freq_sat_tt_4p0")) freq_sat_case("freq_sat_tt_4p0", "tt", 4.0);
+        if (want("retry_out_tt_4p0")) retry_out_case("retry_out_tt_4p0", "tt", 4.0);
+        if (want("xend")) begin
+            if (!$value$plusargs("xend_corner=%s", xend_corner)) xend_corner = XEND_CORNER;
+            if (!$value$plusargs("xend_lo=%d", xend_lo)) xend_lo = XEND_LO;
+            if (!$value$plusargs("xend_hi=%d", xend_hi)) xend_hi = XEND_HI;
+            if (!$value$plusargs("xend_step=%d", xend_step)) xend_step = XEND_STEP;
+            for (int k = xend_lo; k <= xend_hi; k += xend_step) xend_case(xend_corner, real'(k) / 100.0);
+            xend_summary();
+        end
         if (want("sweep")) begin
             foreach (SWEEP_CORNERS[c])
                 for (int k = 30; k <= 50; k++) sweep_case(SWEEP_CORNERS[c], real'(k) / 10.0);
@@ -1241,6 +1586,10 @@ module logic_tb;
         end
         running = 0;
         $display("  start checks: %0d alignment starts judged against the model's half cells", n_start_checks);
+        if (worst_lock >= 0) begin
+            $display("  lock time: worst %0d input cycles of 512 (case %s)", worst_lock, worst_lock_case);
+            $display("lock_cycles = %0d", worst_lock);
+        end
         $display("failures = %0d", n_fail);
         $display("cases = %0d", n_cases);
         $finish(0);
