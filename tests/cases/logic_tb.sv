@@ -1305,7 +1305,8 @@ module logic_tb;
     // coarse steps: after lock the period ramps at RAMP_CS_PS a cycle one
     // way until the period path makes a coarse step, 100 cycles on, then the
     // other way, leg after leg, until 18 coarse steps are made; then back
-    // to the calibrated period, and hold. coarse_steps (stat_vec[3:0], the
+    // to the calibrated period, and hold (a leg that makes no coarse step
+    // ends 25% off the calibrated period). coarse_steps (stat_vec[3:0], the
     // applied coarse steps of the period path) must equal the steps counted
     // up to 15 and hold at 15 after it (no wrap); placement (with the
     // budget's drift terms) and every other check as in the ramp cases
@@ -1326,7 +1327,10 @@ module logic_tb;
         while (legs < 40 && coarse_up + coarse_dn < 18) begin
             k0 = (dir > 0) ? coarse_up : coarse_dn;
             n = 0;
-            while (((dir > 0) ? coarse_up : coarse_dn) == k0 && n < 5000) begin
+            // (a leg without its step ends 25% off the calibrated period,
+            // and the case fails below)
+            while (((dir > 0) ? coarse_up : coarse_dn) == k0 && n < 5000
+                   && tper > 0.75 * t_start && tper < 1.25 * t_start) begin
                 @(posedge clk_in); tper = tper + dir * RAMP_CS_PS; n++;
             end
             repeat (100) begin @(posedge clk_in); tper = tper + dir * RAMP_CS_PS; end
