@@ -14,13 +14,18 @@
 # it), applied with patch -p1 to a fresh copy. tests/faults/logic_rule_step_down.patch,
 # the sign-off configuration's [[fault]] of the logic, is one of them.
 #
-# First the unmutated copy runs the bench, which must print "failures = 0"
-# and "cases = N": a copy that fails on its own would make every mutant look
-# caught, so the script then stops (exit 2) with no verdict. Then each mutant
-# runs the bench and is reported as
+# First the unmutated copy runs the bench, which must print "failures = N"
+# and "cases = N" with no failing case but the bench's listed misses
+# (LISTED_CASES below: cases that fail on the unmutated logic, each with its
+# row of signoff/pending): a copy that fails elsewhere on its own would make
+# every mutant look caught, so the script then stops (exit 2) with no
+# verdict; a listed case that passes there is reported (its pending row is no
+# longer true; exit 1). Then each mutant runs the bench and is reported, by
+# its failing cases other than the listed ones, as
 #   NAME: caught (failures = N; failing cases: CASES)
-#   NAME: survived (failures = 0)
+#   NAME: survived (failures = N)
 #   NAME: survived, a listed miss (signoff/pending ROW)
+# (so a mutant that only makes a listed case fail more is counted survived).
 # A patch that does not apply, or a run that prints no "failures =" and
 # "cases =" lines (a crash, a compile error), stops the script (exit 2): a run
 # that gives no verdict is no verdict. Exits 1 when a mutant that is not a
@@ -41,6 +46,11 @@
 #
 # Listed misses (mutant: the row of signoff/pending that says why it survives)
 LISTED="rule_skip_down:logic_bench_rule_skip"
+# The bench's listed misses (case, a shell pattern: the row of
+# signoff/pending that says why it fails on the unmutated logic);
+# LOGIC_MUTATIONS_LISTED_CASES, when set, stands in for the list (the
+# script's tests, tests/logic_mutations.test)
+LISTED_CASES=${LOGIC_MUTATIONS_LISTED_CASES-"dither_ss_5p52:logic_follower_n2 xend_ss_*:logic_follower_n2"}
 set -u
 src=$(cd "$(dirname "$0")/.." && pwd)
 scratch=${TMPDIR:-/tmp}/loquart_logic_mutations_$$
@@ -77,6 +87,29 @@ listed_row() {
     done
 }
 
+# failing DIR: the failing cases of DIR/bench.log, one a line
+failing() {
+    sed -n 's/^case \([^:]*\): FAIL.*/\1/p' "$1/bench.log"
+}
+
+# listed_case CASE: the pending row of a listed case of the bench, or nothing
+listed_case() {
+    local e
+    for e in $LISTED_CASES; do
+        # shellcheck disable=SC2254
+        case "$1" in ${e%%:*}) echo "${e#*:}"; return ;; esac
+    done
+}
+
+# unlisted DIR: the failing cases of DIR that are not listed, on one line
+unlisted() {
+    local c out=""
+    for c in $(failing "$1"); do
+        [ -n "$(listed_case "$c")" ] || out="$out $c"
+    done
+    echo "${out# }"
+}
+
 if [ $# -gt 0 ]; then
     names="$*"
 else
@@ -87,13 +120,32 @@ fi
 base="$scratch/base"
 copy_tree "$base" || { echo "cannot copy the tree"; exit 2; }
 run_bench "unmutated copy" "$base"
-if [ "$fails" != "0" ]; then
-    echo "unmutated copy: failures = $fails (cases = $cases): no verdict"
+other=$(unlisted "$base")
+# failures with no failing case named cannot be told listed
+[ "$fails" != "0" ] && [ -z "$(failing "$base")" ] && other="(none named)"
+if [ -n "$other" ]; then
+    echo "unmutated copy: failures = $fails (cases = $cases; failing cases not listed: $other): no verdict"
     exit 2
 fi
-echo "unmutated copy: failures = 0, cases = $cases"
-
 status=0
+base_listed=$(failing "$base" | tr '\n' ' ' | sed 's/ $//')
+if [ -n "$base_listed" ]; then
+    echo "unmutated copy: failures = $fails, cases = $cases (listed misses failing: $base_listed)"
+else
+    echo "unmutated copy: failures = $fails, cases = $cases"
+fi
+for e in $LISTED_CASES; do
+    hit=0
+    for c in $(failing "$base"); do
+        # shellcheck disable=SC2254
+        case "$c" in ${e%%:*}) hit=1 ;; esac
+    done
+    if [ $hit -eq 0 ]; then
+        echo "  (listed case ${e%%:*} passed: signoff/pending ${e#*:} is no longer true)"
+        status=1
+    fi
+done
+
 for n in $names; do
     p="$src/tests/faults/logic_$n.patch"
     [ -f "$p" ] || { echo "$n: no patch $p"; exit 2; }
@@ -106,9 +158,9 @@ for n in $names; do
     fi
     run_bench "$n" "$d"
     row=$(listed_row "$n")
-    if [ "$fails" != "0" ]; then
-        failing=$(sed -n 's/^case \([^:]*\): FAIL.*/\1/p' "$d/bench.log" | tr '\n' ' ' | sed 's/ $//')
-        echo "$n: caught (failures = $fails; failing cases: $failing)"
+    caught=$(unlisted "$d")
+    if [ -n "$caught" ]; then
+        echo "$n: caught (failures = $fails; failing cases: $caught)"
         if [ -n "$row" ]; then
             echo "  (listed miss caught: signoff/pending $row is no longer true)"
             status=1
@@ -116,7 +168,7 @@ for n in $names; do
     elif [ -n "$row" ]; then
         echo "$n: survived, a listed miss (signoff/pending $row)"
     else
-        echo "$n: survived (failures = 0)"
+        echo "$n: survived (failures = $fails)"
         status=1
     fi
     rm -rf "$d"

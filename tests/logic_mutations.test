@@ -66,11 +66,14 @@ proc tree {name base mutants} {
     return $t
 }
 
-# run TREE NAMES: the script's exit code and output
+# run TREE NAMES: the script's exit code and output, with the bench's
+# listed cases ::listed (none unless a test sets it)
+set listed ""
 proc run {t args} {
     set tmp [file join $::work tmp]
     file mkdir $tmp
-    set rc [catch {exec env -u MAKELEVEL -u MAKEFLAGS -u MFLAGS TMPDIR=$tmp bash [file join $t tests logic_mutations.sh] {*}$args 2>@1} out opts]
+    set rc [catch {exec env -u MAKELEVEL -u MAKEFLAGS -u MFLAGS TMPDIR=$tmp LOGIC_MUTATIONS_LISTED_CASES=$::listed \
+                       bash [file join $t tests logic_mutations.sh] {*}$args 2>@1} out opts]
     set status 0
     if {$rc} {
         set code [dict get $opts -errorcode]
@@ -116,7 +119,13 @@ test lm-5 {an unmutated copy that fails on its own: no verdict, exit 2} -body {
     set bad [bench_out 1 3 {c1}]
     set t [tree t5 $bad [dict create caught [mutant $bad [bench_out 2 3]]]]
     run $t
-} -result {2 {unmutated copy: failures = 1 (cases = 3): no verdict}}
+} -result {2 {unmutated copy: failures = 1 (cases = 3; failing cases not listed: c1): no verdict}}
+
+test lm-5b {an unmutated copy with failures but no failing case named: no verdict, exit 2} -body {
+    set bad "failures = 1\ncases = 3\n"
+    set t [tree t5b $bad [dict create caught [mutant $bad [bench_out 2 3]]]]
+    run $t
+} -result {2 {unmutated copy: failures = 1 (cases = 3; failing cases not listed: (none named)): no verdict}}
 
 test lm-6 {a mutant whose bench prints one figure only and exits non-zero: no verdict, exit 2} -body {
     set t [tree t6 $ok [dict create \
@@ -136,6 +145,38 @@ test lm-7 {a patch that does not apply, a mutant with no patch: no verdict, exit
     list [lindex $r1 0] [lindex [split [lindex $r1 1] "\n"] 1] \
          [lindex $r2 0] [regsub -all {/\S*/} [lindex [split [lindex $r2 1] "\n"] 1] {.../}]
 } -result {2 {stale: the patch does not apply: no verdict} 2 {absent: no patch .../logic_absent.patch}}
+
+test lm-8 {the bench's listed cases: failing in the unmutated copy, left out of each verdict} -body {
+    set ::listed "known_*:row_k"
+    set base [bench_out 2 4 {known_a}]
+    set t [tree t8 $base [dict create \
+        caught [mutant $base [bench_out 3 4 {known_a c2}]] \
+        more   [mutant $base [bench_out 5 4 {known_a known_b}]]]]
+    set r [run $t]
+    set ::listed ""
+    set r
+} -result {1 {unmutated copy: failures = 2, cases = 4 (listed misses failing: known_a)
+caught: caught (failures = 3; failing cases: c2)
+more: survived (failures = 5)}}
+
+test lm-9 {a listed case that passes in the unmutated copy: its pending row no longer true, exit 1} -body {
+    set ::listed "known_*:row_k"
+    set t [tree t9 $ok [dict create caught [mutant $ok [bench_out 1 3 {c1}]]]]
+    set r [run $t]
+    set ::listed ""
+    set r
+} -result {1 {unmutated copy: failures = 0, cases = 3
+  (listed case known_* passed: signoff/pending row_k is no longer true)
+caught: caught (failures = 1; failing cases: c1)}}
+
+test lm-10 {an unmutated copy that fails a case that is not listed beside a listed one: no verdict, exit 2} -body {
+    set ::listed "known_*:row_k"
+    set bad [bench_out 2 3 {known_a c1}]
+    set t [tree t10 $bad [dict create caught [mutant $bad [bench_out 3 3 {known_a c1 c2}]]]]
+    set r [run $t]
+    set ::listed ""
+    set r
+} -result {2 {unmutated copy: failures = 2 (cases = 3; failing cases not listed: c1): no verdict}}
 
 file delete -force $work
 cleanupTests

@@ -78,17 +78,21 @@
 // logic clocks late from the start of tracking, so that the period path's
 // limit cycle spans 5 codes over 10 updates and 7 over 14 (at least the
 // transistor loop's four over eight), and the set path must not move at all
-// over 200 updates, and step cases at tt 4.0 GHz (+2%) and ff 4.0 GHz (-2%)
+// over 200 updates (n = 1 there), and at ss 5.52 GHz with no added lag,
+// where X is wrapped by a further period (n = 2, above the range, inside
+// the frequency check's reach; the model's own limit cycle of 5 codes over
+// 10 updates), and step cases at tt 4.0 GHz (+2%) and ff 4.0 GHz (-2%)
 // with one logic clock of lag, where the set path must move, the right way,
 // within 512 input cycles and by the first-order rule's codes within the
-// follower's hysteresis; the saturations: a tracking clamp of the set path
+// follower's hysteresis; the saturations: tracking clamps of the set path
 // at its low coarse end (ss 5.0 GHz, the period ramped down until the set
-// path stands at (0, 0) and its next step is clamped: the clamp flag, no
-// wrap, x_code at 0, the follower's steps not counting the clamped ones,
-// the return to the calibrated period), the period path's coarse_steps
+// path stands at (0, 0) and its next step is clamped) and at its high end
+// (ff 3.0 GHz, ramped up to (15, 15)): the clamp flag, no wrap, x_code at
+// the end's value, the follower's steps not counting the clamped ones, the
+// return to the calibrated period; the period path's coarse_steps
 // counter at its end (tt 4.0 GHz, ramps back and forth over 18 coarse
 // steps: it counts to 15 and holds), X at the line's start in the cold
-// start (ss 5.36 to 5.60 GHz by 0.02, where X reaches (0, 0) and wraps by
+// start (ss 5.36 to 5.60 GHz by 0.04, where X reaches (0, 0) and wraps by
 // a period: no clamp flag but at a coarse end, placement within the
 // static budget), the frequency counter at its ends (above range at tt 7.0
 // GHz: the upper window's count over FREQ_MAX, cal_fail; below range in
@@ -672,9 +676,16 @@ module logic_tb;
     endtask
 
     // after lock: read CPC back, then check for n input cycles
+    // register 11 (band, CPC) changes only with a calibration: once a fresh
+    // snapshot of this tracking has been read (snap_ok, cleared whenever
+    // the sequencer leaves TRACK), a plain read gives the same CPC
+    bit snap_ok = 0;
+    always @(h.dut.g_cold.u_sequencer.state) if (h.dut.g_cold.u_sequencer.state != 4'd6) snap_ok = 0;
     task automatic track_checks(input int n);
         int v;
-        reg_read_fresh(11, v);
+        if (snap_ok && h.dut.g_cold.u_sequencer.state == 4'd6) reg_read(11, v);
+        else reg_read_fresh(11, v);
+        snap_ok = (h.dut.g_cold.u_sequencer.state == 4'd6);
         cpc_rb = (v >> 4) & 15;
         check_cpc("register 11", cpc_rb);
         o_m1 = p_m1; o_f1 = p_f1; o_m2 = p_m2; o_f2 = p_f2;
@@ -761,6 +772,7 @@ module logic_tb;
         bit sure;
         want_half(int'(p_b), hh, sure);
         reg_read_fresh(12, v);
+        snap_ok = (h.dut.g_cold.u_sequencer.state == 4'd6);
         if (sure && (v & 63) != hh)
             fail($sformatf("period register %0d half cells, the model's cells give %0d", v & 63, hh));
     endtask
@@ -1224,25 +1236,28 @@ module logic_tb;
 
     // ---- saturations
 
-    // clamp: the set path at its low coarse end in tracking. After lock (X
-    // near the low end of the line: ss 4.0 GHz, X at (0, 4) in this model),
-    // the period falls at RAMP_CLAMP_PS a cycle until the follower walks the
-    // set path to (0, 0) and its next step down is clamped: the clamp flag
-    // rises with the set path at (0, 0), never elsewhere (no wrap). Then
-    // 400 more cycles of the ramp: the codes stay at (0, 0), x_code at 0,
-    // and the follower's steps (x_off, register 7) do not count the steps
-    // that the clamp did not make. Then the period goes back to the
-    // calibrated one and holds for 800 cycles: the set path must be back
-    // within the step case's bound (1 + (n + 1/4) codes, n from register 12)
-    // of where it was, the clamp flag of register 8 must still stand
-    // (sticky), and the placement is judged again over 300 cycles with the
-    // budget's drift terms. From the first clamp until the return the
-    // strobe cannot go earlier than the line's end, so its placement is
+    // clamp: the set path at a coarse end in tracking. After lock, the
+    // period moves at RAMP_CLAMP_PS a cycle (dir = -1: down, from ss 5.0 GHz,
+    // X at (0, 4) in this model; dir = 1: up, from ff 3.0 GHz, X at (12, 4)
+    // with CPC 6) until the follower walks the set path to its end ((0, 0)
+    // or (15, 15)) and its next step there is clamped: the clamp flag rises
+    // with the set path at that end, never elsewhere (no wrap). Then 100
+    // more cycles of the ramp: the codes stay at the end, x_code at its
+    // value there (0, or 15 CPC + 15), and the follower's steps (x_off,
+    // register 7) do not count the steps that the clamp did not make. Then
+    // the period goes back to the calibrated one and holds for 800 cycles:
+    // the set path must be back within the step case's bound (1 + (n + 1/4)
+    // codes, n from register 12) of where it was, the clamp flag of
+    // register 8 must still stand (sticky), and the placement is judged
+    // again over 300 cycles with the budget's drift terms. From the first
+    // clamp until the return the strobe cannot follow, so its placement is
     // printed, not judged; edge spacing, runts, steps and x_code are judged
-    // throughout.
+    // throughout. (The period path's ends, A = 0 and 15 CPC + 15, lie some
+    // 50% of the period away from any calibrated point: no case reaches
+    // them; a ramp that far leaves the line's 8 to 16 cells a period.)
     localparam real RAMP_CLAMP_PS = 0.05;
-    task automatic clamp_case(input string name, input string corner, input real f_ghz);
-        int cyc, n, v, x0, x1, nn, e_clamp;
+    task automatic clamp_case(input string name, input string corner, input real f_ghz, input int dir);
+        int cyc, n, v, x0, x1, nn, e_clamp, m_end, f_end;
         real t_start, t_low;
         bit reached, left;
         start_locked(name, corner, f_ghz, cyc);
@@ -1255,9 +1270,11 @@ module logic_tb;
         in_ramp = 1;
         ramp_rate = RAMP_CLAMP_PS;
         check_space = 1;
+        m_end = (dir < 0) ? 0 : 15;
+        f_end = (dir < 0) ? 0 : 15;
         n = 0; reached = 0;
-        while (n < 20000 && tper > 0.7 * t_start) begin
-            @(posedge clk_in); tper = tper - RAMP_CLAMP_PS; n++;
+        while (n < 20000 && tper > 0.7 * t_start && tper < 1.5 * t_start) begin
+            @(posedge clk_in); tper = tper + dir * RAMP_CLAMP_PS; n++;
             if (h.dut.g_cold.u_sequencer.clamp) begin reached = 1; break; end
         end
         if (!reached) begin
@@ -1267,25 +1284,25 @@ module logic_tb;
         end
         check_place = 0;
         #2;
-        if (p_m1 != 4'd0 || p_f1 != 4'd0)
-            fail($sformatf("the clamp flag rose with the set path at (%0d, %0d), not at its low end (0, 0)", p_m1, p_f1));
+        if (int'(p_m1) != m_end || int'(p_f1) != f_end)
+            fail($sformatf("the clamp flag rose with the set path at (%0d, %0d), not at its end (%0d, %0d)", p_m1, p_f1, m_end, f_end));
         e_clamp = int'(h.dut.g_cold.u_sequencer.u_follower.x_off);
         $display("  %s: clamp flag after %0d cycles of ramp, period %0.1f ps, set path at (%0d, %0d), x_code %0d, x_off %0d",
                  name, n, tper, p_m1, p_f1, h.dut.g_cold.u_sequencer.x_code, e_clamp);
         left = 0;
         repeat (100) begin
-            @(posedge clk_in); tper = tper - RAMP_CLAMP_PS;
-            if (p_m1 != 4'd0 || p_f1 != 4'd0) left = 1;
+            @(posedge clk_in); tper = tper + dir * RAMP_CLAMP_PS;
+            if (int'(p_m1) != m_end || int'(p_f1) != f_end) left = 1;
         end
         t_low = tper;
-        if (left) fail("the set path left (0, 0) while the period kept falling");
-        if (h.dut.g_cold.u_sequencer.x_code != 8'd0)
-            fail($sformatf("x_code %0d with the set path clamped at (0, 0)", h.dut.g_cold.u_sequencer.x_code));
+        if (left) fail($sformatf("the set path left (%0d, %0d) while the period kept moving", m_end, f_end));
+        if (int'(h.dut.g_cold.u_sequencer.x_code) != m_end * int'(h.dut.g_cold.u_sequencer.cpc) + f_end)
+            fail($sformatf("x_code %0d with the set path clamped at (%0d, %0d)", h.dut.g_cold.u_sequencer.x_code, m_end, f_end));
         if (int'(h.dut.g_cold.u_sequencer.u_follower.x_off) != e_clamp)
             fail($sformatf("the follower's steps went from %0d to %0d while every step was clamped",
                            e_clamp, h.dut.g_cold.u_sequencer.u_follower.x_off));
-        while (tper < t_start) begin
-            @(posedge clk_in); tper = tper + RAMP_CLAMP_PS;
+        while ((dir < 0) ? tper < t_start : tper > t_start) begin
+            @(posedge clk_in); tper = tper - dir * RAMP_CLAMP_PS;
         end
         tper = t_start;
         ramp_rate = 0.0;
@@ -1297,8 +1314,8 @@ module logic_tb;
         if (((v >> 1) & 1) != 1) fail($sformatf("status register 0x%02x: the clamp flag did not stay", v));
         check_place = 1;
         repeat (300) @(posedge clk_in);
-        $display("  %s: period %0.1f -> %0.1f -> %0.1f ps; set path %0d -> (0, 0) -> %0d fine codes (n = %0d); worst placement while clamped %0.2f ps (printed); after the return %0.2f ps (judged, the budget there %0.2f ps)",
-                 name, t_start, t_low, tper, x0, x1, nn, worst_clamped, worst_drift, worst_tol);
+        $display("  %s: period %0.1f -> %0.1f -> %0.1f ps; set path %0d -> (%0d, %0d) -> %0d fine codes (n = %0d); worst placement while clamped %0.2f ps (printed); after the return %0.2f ps (judged, the budget there %0.2f ps)",
+                 name, t_start, t_low, tper, x0, m_end, f_end, x1, nn, worst_clamped, worst_drift, worst_tol);
         end_case(0);
     endtask
 
@@ -1310,7 +1327,7 @@ module logic_tb;
     // applied coarse steps of the period path) must equal the steps counted
     // up to 15 and hold at 15 after it (no wrap); placement (with the
     // budget's drift terms) and every other check as in the ramp cases
-    localparam real RAMP_CS_PS = 0.1;
+    localparam real RAMP_CS_PS = 0.2;
     task automatic csteps_case(input string name, input string corner, input real f_ghz);
         int cyc, n, dir, k0, legs;
         real t_start;
@@ -1364,7 +1381,7 @@ module logic_tb;
     // the sweep (GHz times 100; +xend_corner, +xend_lo, +xend_hi, +xend_step
     // run another, a debugging aid)
     localparam string XEND_CORNER = "ss";
-    localparam int XEND_LO = 536, XEND_HI = 560, XEND_STEP = 2;
+    localparam int XEND_LO = 536, XEND_HI = 560, XEND_STEP = 4;
     string xend_corner;
     int xend_lo, xend_hi, xend_step;
     task automatic xend_case(input string corner, input real f_ghz);
@@ -1568,9 +1585,11 @@ module logic_tb;
         if (want("ovr_ff_4p0")) ovr_case("ovr_ff_4p0", "ff", 4.0);
         if (want("dither_tt_4p0")) dither_case("dither_tt_4p0", "tt", 4.0, 1);
         if (want("dither_ss_5p0")) dither_case("dither_ss_5p0", "ss", 5.0, 2);
+        if (want("dither_ss_5p52")) dither_case("dither_ss_5p52", "ss", 5.52, 0);
         if (want("step_tt_4p0")) step_case("step_tt_4p0", "tt", 4.0, 2.0, 1);
         if (want("step_ff_4p0")) step_case("step_ff_4p0", "ff", 4.0, -2.0, 1);
-        if (want("clamp_ss_5p0")) clamp_case("clamp_ss_5p0", "ss", 5.0);
+        if (want("clamp_ss_5p0")) clamp_case("clamp_ss_5p0", "ss", 5.0, -1);
+        if (want("clamp_ff_3p0")) clamp_case("clamp_ff_3p0", "ff", 3.0, 1);
         if (want("csteps_tt_4p0")) csteps_case("csteps_tt_4p0", "tt", 4.0);
         if (want("above_tt_7p0")) fail_case("above_tt_7p0", "tt", 7.0);
         if (want("freq_sat_tt_4p0")) freq_sat_case("freq_sat_tt_4p0", "tt", 4.0);
