@@ -273,15 +273,16 @@ module logic_tb;
     // or fc + s - floor(y_b). cpc_exp is that CPC where no y lies within
     // 0.03 of a whole code (else -1: then only |CPC - k| < 1 + s |1 - g| is
     // judged, which every integer CPC of a right measurement meets). The
-    // budget's qC and qS take q_ct = |cpc_exp - k| (or, where cpc_exp is not
-    // sure, the larger of k - floor(k) and ceil(k) - k): the model's own
-    // figure, so that a CPC off by one cannot widen its own allowance.
+    // budget's qC and qS take q_ct = |cpc_exp - k|: the model's own figure,
+    // so that a CPC off by one cannot widen its own allowance; where cpc_exp
+    // is not sure, either neighbour of k is right, and q_ct is the logic's
+    // |CPC - k| where its CPC is one of them (else the larger of the two).
     int  cap_b2 = 0, cap_nbup = 0, cap_s = 0;   // b's form as the logic ran it
     int  cpc_exp = -1, fc_exp = -1;
     real cpc_k = 0.0, cpc_slack = 0.0;
     real q_ct = 0.0;
     bit  cpc_valid = 0;
-    task automatic model_cpc(input int mc, input int fc);
+    task automatic model_cpc(input int mc, input int fc, input int c_logic);
         real tl, yc, yb, g, lo, hi;
         bit  sure;
         cpc_k = h.model.tau[p_b] / h.model.lsb;
@@ -307,9 +308,14 @@ module logic_tb;
             q_ct = real'(cpc_exp) - cpc_k;
             if (q_ct < 0) q_ct = -q_ct;
         end else begin
+            // not sure: either neighbour of k is a right measurement, so the
+            // logic's own error is taken where its CPC is one of them (the
+            // check below), else the larger of the two
             lo = cpc_k - $floor(cpc_k);
             hi = $ceil(cpc_k) - cpc_k;
-            q_ct = (lo > hi ? lo : hi) + cpc_slack;
+            q_ct = real'(c_logic) - cpc_k;
+            if (q_ct < 0) q_ct = -q_ct;
+            if (q_ct >= 1.0 + cpc_slack) q_ct = (lo > hi ? lo : hi) + cpc_slack;
         end
         cpc_valid = 1;
         if (fc_exp >= 0 && fc != fc_exp)
@@ -397,7 +403,7 @@ module logic_tb;
             q_xf    = int'(h.dut.g_cold.u_sequencer.f1);
             // the CPC error that the budget takes is the model's, not the
             // logic's (a wrong CPC must not widen its own allowance)
-            model_cpc(mc, int'(h.dut.g_cold.u_sequencer.fc));
+            model_cpc(mc, int'(h.dut.g_cold.u_sequencer.fc), q_cpc);
             check_cpc("the sequencer's, at X", q_cpc);
             ct      = q_ct;
             pdr     = h.model.pd_off / h.model.lsb - real'(h.dut.g_cold.u_sequencer.PD_OFF_8) / 8.0;
