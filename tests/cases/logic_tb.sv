@@ -826,11 +826,9 @@ module logic_tb;
         end_case(0);
     endtask
 
-    task automatic fail_case(input string name, input string corner, input real f_ghz);
-        int eb, v4, v5, wcyc;
-        real fcount;
-        bit sure;
-        start_case(name, corner, f_ghz);
+    // a calibration that must fail: over 1024 input cycles strobe_en never
+    // rises, then cal_fail = 1, no strobe edge was seen and the strobe is low
+    task automatic parked_fail();
         repeat (1024) begin
             @(posedge clk_in);
             if (p_strobe_en) begin fail("strobe_en rose"); break; end
@@ -838,6 +836,14 @@ module logic_tb;
         if (!p_cal_fail) fail("cal_fail is 0 after 1024 input cycles");
         if (n_strobe_edges != 0) fail($sformatf("%0d strobe edges while parked", n_strobe_edges));
         if (strobe) fail("strobe is high");
+    endtask
+
+    task automatic fail_case(input string name, input string corner, input real f_ghz);
+        int eb, v4, v5, wcyc;
+        real fcount;
+        bit sure;
+        start_case(name, corner, f_ghz);
+        parked_fail();
         // the frequency check's verdict and count at the counter's ends:
         // below the range the lower window (FREQ_WIN housekeeping cycles)
         // ends under FREQ_MIN, above it the upper window (FREQ_HI_WIN)
@@ -964,6 +970,17 @@ module logic_tb;
         collect_bias = 0;
     endtask
 
+    // back to the calibrated period t_start at rate ps a cycle, moving the
+    // way dir, then hold it (ramp_rate 0) for hold input cycles
+    task automatic ramp_back(input real t_start, input int dir, input real rate, input int hold);
+        while ((dir > 0) ? tper < t_start : tper > t_start) begin
+            @(posedge clk_in); tper = tper + dir * rate;
+        end
+        tper = t_start;
+        ramp_rate = 0.0;
+        repeat (hold) @(posedge clk_in);
+    endtask
+
     // period change a cycle in the ramp case: 0.01 ps, 0.8 ps (about a quarter
     // fine code) a logic clock, so the bang-bang's own lag stays under a code
     localparam real RAMP_PS = 0.01;
@@ -1002,12 +1019,7 @@ module logic_tb;
             dir = -dir;
         end
         // back to the calibrated period, and hold
-        while ((dir > 0) ? tper < t_start : tper > t_start) begin
-            @(posedge clk_in); tper = tper + dir * RAMP_PS;
-        end
-        tper = t_start;
-        ramp_rate = 0.0;
-        repeat (400) @(posedge clk_in);
+        ramp_back(t_start, dir, RAMP_PS, 400);
         if (want_carry && set_carries == 0) fail("the set path made no carry during the ramp");
         if (coarse_up == 0) fail("no coarse step up during the ramp");
         if (coarse_dn == 0) fail("no coarse step down during the ramp");
@@ -1307,12 +1319,7 @@ module logic_tb;
         if (int'(h.dut.g_cold.u_sequencer.u_follower.x_off) != e_clamp)
             fail($sformatf("the follower's steps went from %0d to %0d while every step was clamped",
                            e_clamp, h.dut.g_cold.u_sequencer.u_follower.x_off));
-        while ((dir < 0) ? tper < t_start : tper > t_start) begin
-            @(posedge clk_in); tper = tper - dir * RAMP_CLAMP_PS;
-        end
-        tper = t_start;
-        ramp_rate = 0.0;
-        repeat (800) @(posedge clk_in);
+        ramp_back(t_start, -dir, RAMP_CLAMP_PS, 800);
         x1 = set_pos();
         if (x1 - x0 > 1.25 + real'(nn) || x0 - x1 > 1.25 + real'(nn))
             fail($sformatf("the set path came back to %0d fine codes from %0d (bound %0.2f)", x1, x0, 1.25 + real'(nn)));
@@ -1360,12 +1367,7 @@ module logic_tb;
             dir = -dir;
             legs++;
         end
-        while ((dir > 0) ? tper < t_start : tper > t_start) begin
-            @(posedge clk_in); tper = tper + dir * RAMP_CS_PS;
-        end
-        tper = t_start;
-        ramp_rate = 0.0;
-        repeat (400) @(posedge clk_in);
+        ramp_back(t_start, dir, RAMP_CS_PS, 400);
         if (cs_base + coarse_up + coarse_dn < 16)
             fail($sformatf("only %0d coarse steps: coarse_steps never reached its end", cs_base + coarse_up + coarse_dn));
         if (stat_vec[3:0] != 4'd15) fail($sformatf("coarse_steps %0d at the end, want 15 (saturated)", stat_vec[3:0]));
@@ -1446,13 +1448,7 @@ module logic_tb;
         cnt = int'(h.dut.u_lock_detect.f_cnt);
         if (cnt != 63) fail($sformatf("the frequency count is %0d after 140 ns without clk_hk, want 63 (saturated)", cnt));
         hk_run = 1;
-        repeat (1024) begin
-            @(posedge clk_in);
-            if (p_strobe_en) begin fail("strobe_en rose"); break; end
-        end
-        if (!p_cal_fail) fail("cal_fail is 0 after 1024 input cycles");
-        if (n_strobe_edges != 0) fail($sformatf("%0d strobe edges while parked", n_strobe_edges));
-        if (strobe) fail("strobe is high");
+        parked_fail();
         reg_read_fresh(4, v4);
         reg_read(5, v5);
         if ((v4 & 6) != 4) fail($sformatf("hk status 0x%02x, want freq_valid and not freq_ok", v4));
@@ -1473,18 +1469,12 @@ module logic_tb;
         start_case(name, corner, f_ghz);
         h.model.pd_stuck = 0;
         mr = h.dut.g_cold.u_sequencer.MAX_RETRY;
-        repeat (1024) begin
-            @(posedge clk_in);
-            if (p_strobe_en) begin fail("strobe_en rose"); break; end
-        end
-        if (!p_cal_fail) fail("cal_fail is 0 after 1024 input cycles");
+        parked_fail();
         if (max_retry != mr) fail($sformatf("%0d retries of one alignment, MAX_RETRY is %0d", max_retry, mr));
         if (h.dut.g_cold.u_sequencer.state != 4'd7) fail($sformatf("state %0d, want 7 (FAIL)", h.dut.g_cold.u_sequencer.state));
         if (h.dut.g_cold.u_sequencer.al_id != 3'd0 || h.dut.g_cold.u_sequencer.m2 == 4'd0)
             fail($sformatf("the calibration ended in alignment %0d at coarse code %0d, not by the retry count of a",
                            h.dut.g_cold.u_sequencer.al_id, h.dut.g_cold.u_sequencer.m2));
-        if (n_strobe_edges != 0) fail($sformatf("%0d strobe edges while parked", n_strobe_edges));
-        if (strobe) fail("strobe is high");
         $display("  %s: %0d retries (MAX_RETRY %0d), cal_fail %0d in alignment %0d at coarse code %0d, status state %0d",
                  name, max_retry, mr, p_cal_fail, h.dut.g_cold.u_sequencer.al_id, h.dut.g_cold.u_sequencer.m2,
                  h.dut.g_cold.u_sequencer.state);
