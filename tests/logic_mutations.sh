@@ -41,16 +41,16 @@
 # cases as on the tree of 2959f75, 9 minutes 57 s wall and 594 s CPU (user,
 # /usr/bin/time -v), one thread.
 #
-# On the tree of commit f940dfa (the bench's saturation, CPC and start
+# On the tree of commit cdbe039 (the bench's saturation, CPC and start
 # checks, two listed cases): unmutated copy failures = 7, cases = 113, all
 # in the listed cases dither_ss_5p52 and xend_ss_552; 15 mutants, every one
 # caught but rule_skip_down, the listed miss; cpc_high (CPC one too high in
 # d_start) by the CPC check against the model in every lock case and the
 # placement of place_ss_33 and place_ff_38, half_cell_start (the half-cell
 # read dropped from a's and c's starts, register 12 kept) and
-# half_cell_drop by the start checks of a and c; exit 0; 6 minutes 37 s
-# wall and 390 s CPU (user, /usr/bin/time -v), one bench at a time, under
-# a 1-minute load of 12 to 18. (A mutant's "failures =" counts the listed
+# half_cell_drop by the start checks of a and c; exit 0; 6 minutes 14 s
+# wall and 369 s CPU (user, /usr/bin/time -v), one bench at a time, under
+# a 1-minute load of 7 to 12. (A mutant's "failures =" counts the listed
 # cases' failures too.)
 #
 # tests/logic_mutations.test checks the verdict lines and exit codes on
