@@ -208,8 +208,10 @@ logic-bench: $(LOGIC_TBVVP) $(LOGIC_TABLES)
 
 # The logic bench's mutation run (tests/logic_mutations.sh): every
 # tests/faults/logic_*.patch applied to a scratch copy, the bench run on it,
-# each mutant reported caught or survived; exits non-zero on a survivor that
-# is not a listed miss. About 40 s a mutant on one thread.
+# each mutant reported caught or survived by its failing cases other than
+# the bench's listed ones; exits non-zero on a survivor that is not a listed
+# miss. About 25 s a mutant on one thread (6 minutes 14 s for 15 mutants and
+# the unmutated copy on commit cdbe039).
 logic-mutations:
 	bash tests/logic_mutations.sh
 
