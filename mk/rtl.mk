@@ -18,7 +18,9 @@
 #                     again within a few clk_log edges of lor falling)
 #   make logic-bench  the logic bench (tests/cases/logic_tb.sv around the analog model
 #                     tests/cases/analog_model.sv), shipped parameters; prints
-#                     failures = N and cases = N
+#                     lock_cycles = N (the worst lock time over every case that
+#                     locks from a cold start, retries included), failures = N
+#                     and cases = N
 #   make reset-bench  the reset test (tests/cases/reset_tb.sv), shipped parameters;
 #                     prints unknown_outputs = N
 #   make logic-mutations  the logic bench on each mutant of tests/faults/logic_*.patch
@@ -252,8 +254,10 @@ logic-tables-tt logic-tables-ss logic-tables-ff: logic-tables-%:
 
 # The logic bench's mutation run (tests/logic_mutations.sh): every
 # tests/faults/logic_*.patch applied to a scratch copy, the bench run on it,
-# each mutant reported caught or survived; exits non-zero on a survivor that
-# is not a listed miss. About 40 s a mutant on one thread.
+# each mutant reported caught or survived by its failing cases other than
+# the bench's listed ones; exits non-zero on a survivor that is not a listed
+# miss. About 25 s a mutant on one thread (6 minutes 14 s for 15 mutants and
+# the unmutated copy on commit cdbe039).
 logic-mutations:
 	bash tests/logic_mutations.sh
 
