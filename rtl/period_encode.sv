@@ -92,12 +92,12 @@ module period_encode #(
         end
     endgenerate
 
-    always_comb begin
-        w[0]  = q_s[0] & q_s[1];
-        w[15] = q_s[14] & q_s[15];
-        for (int k = 1; k < 15; k++) begin
-            w[k] = (q_s[k-1] & q_s[k]) | (q_s[k] & q_s[k+1]) | (q_s[k-1] & q_s[k+1]);
-        end
+    // continuous assigns (not an always_comb with constant bit selects,
+    // which Icarus makes sensitive to the whole word, with a warning)
+    assign w[0]  = q_s[0] & q_s[1];
+    assign w[15] = q_s[14] & q_s[15];
+    for (genvar k = 1; k < 15; k++) begin : g_w
+        assign w[k] = (q_s[k-1] & q_s[k]) | (q_s[k] & q_s[k+1]) | (q_s[k-1] & q_s[k+1]);
     end
 
     // End of the first run of ones: the first k with w[k] = 1 and w[k+1] = 0
