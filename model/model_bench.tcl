@@ -37,7 +37,9 @@
 #
 # Prints "name = number" for lock_cycles, lor_flag_hk_cycles, lor_parked_low,
 # relock_cycles, min_pulse_pct, edge_errors, below_range_flag, and note lines
-# (among them the model's simulated cycles per second). A figure that cannot
+# (among them the model's simulated cycles per second, and the period path's
+# limit cycle peak to peak in fine codes in each cold start's last cycles in
+# lock: lc_note, mfig::limit_cycle_p2p). A figure that cannot
 # be made is not printed; a note says why. Exits 1 when any simulation fails
 # or does not reach its end, or the table cannot be made.
 set here [file dirname [file normalize [info script]]]
@@ -507,6 +509,37 @@ proc lock_dat {name v rises {c0 0} {c1 0}} {
     close $fh
     return $es
 }
+# lc_note: the period path's limit cycle in lock, as a note: over the cold
+# start's input cycles [c0, c1), c0 the later of c1 - nlc and the first
+# cycle from which the lock flag stands at 1 up to c1, at least nlc_min of
+# them (mfig::limit_cycle_p2p: peak to peak in fine codes, CPC from the
+# window's own carries; m2 Gray-decoded and f2 at each input rise, as
+# lock_dat reads them). A shorter window in lock or an unknown code gives a
+# note that says why instead.
+set nlc 128
+set nlc_min 48
+proc lc_note {label v rises c1} {
+    global nlc nlc_min
+    set c0 $c1
+    while {$c0 > $c1 - $nlc && [mfig::value_at $v locked [lindex $rises [expr {$c0 - 1}]]] eq "1"} { incr c0 -1 }
+    if {$c1 - $c0 < $nlc_min} { note "$label: period path limit cycle not made: [expr {$c1 - $c0}] input cycles in lock before cycle $c1, under $nlc_min"; return }
+    set m2s {}; set f2s {}
+    for {set k $c0} {$k < $c1} {incr k} {
+        set tin [lindex $rises $k]
+        lappend m2s [gray2bin4 $v {m2_0 m2_1 m2_2 m2_3} $tin]
+        set f2 0
+        foreach nn {f2_0 f2_1 f2_2 f2_3} kk {0 1 2 3} {
+            set x [mfig::value_at $v $nn $tin]
+            if {$x eq "x"} { set f2 ?; break }
+            incr f2 [expr {$x << $kk}]
+        }
+        lappend f2s $f2
+    }
+    if {[catch {mfig::limit_cycle_p2p $m2s $f2s} r]} { note "$label: period path limit cycle not made: $r"; return }
+    lassign $r p2p nt
+    set per [expr {$nt > 0 ? [format "about %.1f updates a cycle" [expr {2.0 * ($c1 - $c0) / 8.0 / $nt}]] : "no turn"}]
+    note "$label: period path limit cycle $p2p fine codes peak to peak over input cycles $c0 to [expr {$c1 - 1}] in lock ($nt turns, $per)"
+}
 proc scenario_edges {label v rises} {
     global errs pulses errs_ok pulses_ok
     set sr [mfig::edges $v strobe rise]
@@ -563,6 +596,7 @@ foreach {name f plan} [list \
     } else {
         note "cold start at [format %.1f [expr {$f/1e9}]] GHz: no strobe rise in its last 64 cycles"
     }
+    lc_note "cold start at [format %.1f [expr {$f/1e9}]] GHz" $v $rises $clast
     # lock from reference valid (the first input edge, at tref), within the
     # cold start (up to the soft reset in run 5p0)
     set lr {}; foreach x [mfig::edges $v locked rise] { if {$x < $cold_end} { lappend lr $x } }

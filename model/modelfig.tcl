@@ -541,6 +541,46 @@ proc mfig::limit_cycle {a dir} {
     return $r
 }
 
+# limit_cycle_p2p: the period path's limit cycle in lock, peak to peak in
+# fine codes, from its codes at each input rise of a window (m2s: m2,
+# binary; f2s: f2), with CPC read from the window's own coarse steps (a
+# tracking step moves the delay by one fine code, so a change of m2 between
+# rises k-1 and k is a carry):
+#   m2 up by 1:    CPC = 1 + f2(k-1) - f2(k)   (f2 15 to 16 - CPC)
+#   m2 down by 1:  CPC = 1 + f2(k) - f2(k-1)   (f2 0 to CPC - 1)
+#   A(k) = m2(k) CPC + f2(k)   (m2 constant over the window: A = f2 + const)
+#   p2p  = max_k A(k) - min_k A(k)
+# Returns {p2p turns}: turns the direction changes of A in the window
+# (mfig::turns), so that a limit cycle spans about 2 n / turns of the
+# window's n codes. Fails on lists of unequal length or under 2 cycles, a
+# code that is not an integer 0..15 (an unknown '?' among them), a change of
+# m2 by more than one, a carry that gives no CPC in 1..16, and carries that
+# disagree on CPC.
+proc mfig::limit_cycle_p2p {m2s f2s} {
+    if {[llength $m2s] != [llength $f2s]} { error "mfig::limit_cycle_p2p: [llength $m2s] m2 codes against [llength $f2s] f2 codes" }
+    if {[llength $m2s] < 2} { error "mfig::limit_cycle_p2p: a window of [llength $m2s] cycles" }
+    foreach x [concat $m2s $f2s] {
+        if {![string is integer -strict $x] || $x < 0 || $x > 15} { error "mfig::limit_cycle_p2p: '$x' is not a code 0..15" }
+    }
+    set cpc {}
+    for {set k 1} {$k < [llength $m2s]} {incr k} {
+        set dm [expr {[lindex $m2s $k] - [lindex $m2s [expr {$k - 1}]]}]
+        if {$dm == 0} continue
+        set f0 [lindex $f2s [expr {$k - 1}]]
+        set f1 [lindex $f2s $k]
+        if {$dm == 1} { set c [expr {1 + $f0 - $f1}]
+        } elseif {$dm == -1} { set c [expr {1 + $f1 - $f0}]
+        } else { error "mfig::limit_cycle_p2p: m2 moves by $dm at cycle $k" }
+        if {$c < 1 || $c > 16} { error "mfig::limit_cycle_p2p: the carry at cycle $k (f2 $f0 to $f1) gives CPC $c" }
+        if {$cpc ne {} && $c != $cpc} { error "mfig::limit_cycle_p2p: the carries give CPC $cpc and $c" }
+        set cpc $c
+    }
+    if {$cpc eq {}} { set cpc 0 }
+    set a [lmap m $m2s f $f2s {expr {$m * $cpc + $f}}]
+    set p2p [expr {[tcl::mathfunc::max {*}$a] - [tcl::mathfunc::min {*}$a]}]
+    return [list $p2p [llength [turns $a]]]
+}
+
 # trajectory_err_pct: the largest difference of two code trajectories taken
 # at the same input cycles, as a share of the second's excursion:
 #   err = 100 * max_k |a_model(k) - a_tran(k)| / (max_k a_tran(k) - min_k a_tran(k))
