@@ -207,6 +207,16 @@ that also gives up the half clock of settling behind a clock-to-output of
 up to 77 ps at SS. With two updates the limit cycle was three codes over
 six updates in the logic bench's model and about four over eight or more on
 the transistors; with the second flop it is four over eight in the model.
+A first sample at clk_log's rise e + 1 instead (four input cycles after the
+fall, two or three after the detector's first decision on the new code,
+racing only the decision of its own input cycle, made on the new code too),
+with the second flop at the fall e + 3/2, cuts the loop delay to two updates
+without a race between flops: the model bench's limit cycle three codes over
+about six updates at tt_0p70V_25C and ss_0p665V_105C, against five over ten.
+Tried and not kept: the agree bench's trajectory figure at tt rose from
+28.57% to 40.00%, the same one update decided otherwise at the top against a
+smaller excursion (docs/failures/tracking_early_rise_sample.md, with the
+stage timing).
 
 Milestone 4 moves the reset edge to mux 2 at 3T/4, and then no path of a
 whole period is left among the two strobe multiplexers: both carry strobe
