@@ -186,14 +186,44 @@ module set_follower #(
 
     assign a_cal8 = 11'(s_cal >> (WIN_LOG2 - 3));
 
+    // The history a_h is data and has no reset (the shipped build): the
+    // running sum drops the oldest value only once the history holds W - 1
+    // values shifted in since the reset (a_fill, W - 1 edges), so that
+    // s_kept is the sum of those values and never weighs a flop's value
+    // from power-up; the first-lock sum waits for W updates of tracking
+    // (trk_n), so it never takes a sum still filling. 120 flops (15 of 8
+    // bits) without reset; a_fill (4) and s_kept keep theirs. The logic
+    // bench sees a sum that weighs unknown history (a scratch build with the
+    // oldest value dropped from reset: 9 failures), the reset test does not
+    // (its checks end before tracking). The track preset (a bench's build)
+    // starts with the history full at TP_A, from reset.
+    logic [WIN_LOG2-1:0] a_fill;   // values shifted in since the reset, saturating at W - 1
+    logic                a_full;
+    assign a_full = (a_fill == WIN_LOG2'(W - 1));
+    generate
+        if (TRACK_PRESET == 1) begin : g_hist_preset
+            always_ff @(posedge clk or negedge rst_n) begin
+                if (!rst_n) begin
+                    for (int k = 0; k < W - 1; k++) a_h[k] <= 8'(TP_A);
+                end else begin
+                    a_h[0] <= a_now;
+                    for (int k = 1; k < W - 1; k++) a_h[k] <= a_h[k-1];
+                end
+            end
+        end else begin : g_hist
+            always_ff @(posedge clk) begin
+                a_h[0] <= a_now;
+                for (int k = 1; k < W - 1; k++) a_h[k] <= a_h[k-1];
+            end
+        end
+    endgenerate
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            for (int k = 0; k < W - 1; k++) a_h[k] <= (TRACK_PRESET == 1) ? 8'(TP_A) : 8'd0;
+            a_fill <= (TRACK_PRESET == 1) ? WIN_LOG2'(W - 1) : '0;
             s_kept <= (TRACK_PRESET == 1) ? SW'((W - 1) * TP_A) : '0;
         end else begin
-            a_h[0] <= a_now;
-            for (int k = 1; k < W - 1; k++) a_h[k] <= a_h[k-1];
-            s_kept <= s_now - SW'(a_h[W-2]);
+            if (!a_full) a_fill <= a_fill + 1'b1;
+            s_kept <= a_full ? s_now - SW'(a_h[W-2]) : s_now;
         end
     end
 
