@@ -195,7 +195,8 @@ module set_follower #(
     // bits) without reset; a_fill (4) and s_kept keep theirs. The logic
     // bench sees a sum that weighs unknown history (a scratch build with the
     // oldest value dropped from reset: 9 failures), the reset test does not
-    // (its checks end before tracking). The track preset (a bench's build)
+    // (an unknown want takes the sequencer's if as false, so no output goes
+    // unknown; the set path only stops following). The track preset (a bench's build)
     // starts with the history full at TP_A, from reset.
     logic [WIN_LOG2-1:0] a_fill;   // values shifted in since the reset, saturating at W - 1
     logic                a_full;
