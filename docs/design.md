@@ -2371,7 +2371,9 @@ What the logic does for it (rtl/sequencer.sv and its units):
   of the codes, S - S_cal and (4 n + 1) (S - S_cal) each a flop, compared
   with thresholds in flops that follow e at each step; e saturates at
   -127..127 and d_rel cannot overflow (its bounds in the header). Its
-  decisions weigh A three updates old. The logic bench's 98 cases gave the
+  decisions weigh A three updates old. Its history of the last 15 A (120
+  flops) has no reset: the running sum drops the oldest value only once 15
+  values have been shifted in since the reset. The logic bench's 98 cases gave the
   same output, line for line, before and after the thresholds.
 - The code outputs come straight from flops: m1 and m2 Gray-coded before
   flops of their own (m1g, m2g) instead of an XOR after the flops.
