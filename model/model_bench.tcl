@@ -469,6 +469,18 @@ proc gray2bin4 {v names t} {
     }
     return [meas::gray_to_bin $g]
 }
+# per_codes: the period path's codes {m2 f2} at time t in dump v, m2
+# Gray-decoded, each x (m2) or ? (f2) where a bit is unknown
+proc per_codes {v t} {
+    set m2 [gray2bin4 $v {m2_0 m2_1 m2_2 m2_3} $t]
+    set f2 0
+    foreach nn {f2_0 f2_1 f2_2 f2_3} kk {0 1 2 3} {
+        set x [mfig::value_at $v $nn $t]
+        if {$x eq "x"} { set f2 ?; break }
+        incr f2 [expr {$x << $kk}]
+    }
+    return [list $m2 $f2]
+}
 # lock_dat: the run's lock transient into lock_NAME.dat (the lock plot's
 # data), one row per input cycle k (input rise tin): k, the placement error
 # e = wrap(ts - tin - T/4, T) of the strobe's first rise ts in
@@ -494,13 +506,7 @@ proc lock_dat {name v rises {c0 0} {c1 0}} {
                 set e [format %.3f [expr {1e12 * [meas::wrap [expr {$ts - $tin - $T / 4.0}] $T]}]]
                 if {$k >= $c0 && $k < $c1} { lappend es $e }
             }
-            set m2 [gray2bin4 $v {m2_0 m2_1 m2_2 m2_3} $tin]
-            set f2 0
-            foreach nn {f2_0 f2_1 f2_2 f2_3} kk {0 1 2 3} {
-                set x [mfig::value_at $v $nn $tin]
-                if {$x eq "x"} { set f2 ?; break }
-                incr f2 [expr {$x << $kk}]
-            }
+            lassign [per_codes $v $tin] m2 f2
             set en [mfig::value_at $v strobe_en $tin]
             set lk [mfig::value_at $v locked $tin]
             puts $fh [join [lmap x [list $k $e $m2 $f2 $en $lk] {expr {$x eq "x" ? "?" : $x}}] " "]
@@ -513,8 +519,8 @@ proc lock_dat {name v rises {c0 0} {c1 0}} {
 # start's input cycles [c0, c1), c0 the later of c1 - nlc and the first
 # cycle from which the lock flag stands at 1 up to c1, at least nlc_min of
 # them (mfig::limit_cycle_p2p: peak to peak in fine codes, CPC from the
-# window's own carries; m2 Gray-decoded and f2 at each input rise, as
-# lock_dat reads them). A shorter window in lock or an unknown code gives a
+# window's own carries; per_codes at each input rise, as lock_dat reads
+# them). A shorter window in lock or an unknown code gives a
 # note that says why instead.
 set nlc 128
 set nlc_min 48
@@ -525,14 +531,8 @@ proc lc_note {label v rises c1} {
     if {$c1 - $c0 < $nlc_min} { note "$label: period path limit cycle not made: [expr {$c1 - $c0}] input cycles in lock before cycle $c1, under $nlc_min"; return }
     set m2s {}; set f2s {}
     for {set k $c0} {$k < $c1} {incr k} {
-        set tin [lindex $rises $k]
-        lappend m2s [gray2bin4 $v {m2_0 m2_1 m2_2 m2_3} $tin]
-        set f2 0
-        foreach nn {f2_0 f2_1 f2_2 f2_3} kk {0 1 2 3} {
-            set x [mfig::value_at $v $nn $tin]
-            if {$x eq "x"} { set f2 ?; break }
-            incr f2 [expr {$x << $kk}]
-        }
+        lassign [per_codes $v [lindex $rises $k]] m2 f2
+        lappend m2s $m2
         lappend f2s $f2
     }
     if {[catch {mfig::limit_cycle_p2p $m2s $f2s} r]} { note "$label: period path limit cycle not made: $r"; return }
