@@ -23,10 +23,11 @@
     set path moved two codes 71 cycles after the step (one code at 135 before; the rule asks 1.72).
   - Model bench (`signoff sim signoff/loquart.toml model --corner C`), the period path's limit cycle
     over each cold start's last cycles in lock (the note of mfig::limit_cycle_p2p): 3 fine codes peak to
-    peak at 3.0, 4.0 and 5.0 GHz at tt_0p70V_25C and ss_0p665V_105C, about 6.4 to 6.8 updates a cycle,
-    against 5 codes (about 10 updates) on commit 7b4e15b at both (5.0 GHz at tt: 4 codes over the 52
-    cycles in lock); every row's figure the same as on 7b4e15b (tt: lock_cycles 500, relock 72,
-    min_pulse_pct 48.85; ss: 444, 72, 47.38; lor 3, parked 1, edge errors 0, below range 1 at both).
+    peak at 3.0, 4.0 and 5.0 GHz at tt_0p70V_25C, ss_0p665V_105C and ff_0p735V_m20C, about 6.4 to 6.8
+    updates a cycle, against 5 codes (about 10 updates) on commit 7b4e15b at each (5.0 GHz at tt and
+    ff: 4 codes over the 53 cycles in lock there); every row's figure the same as on 7b4e15b (lock_cycles
+    500 / 444 / 500, relock 72, min_pulse_pct 48.85 / 47.38 / 48.69 at tt / ss / ff; lor 3, parked 1,
+    edge errors 0, below range 1 at each).
   - Loop bench at tt_0p70V_25C (`signoff sim signoff/loquart.toml loop --corner tt_0p70V_25C`): the
     same figures as the sign-off run of commit 36a715e: placement_err_ps 0.343, min_pulse_pct 48.4,
     edge_errors 0, locked 1, core_power_mw 0.4815, step_placement_err_ps 2.208.
@@ -40,6 +41,17 @@
   transistors go on to 36 and turn a logic clock later: 2 codes apart, as before, but against a
   transistor excursion of 5 codes (31 .. 36) instead of 7, because the limit cycle is smaller. The
   detector's x came out 0.6 to 1.3 ps under the model's (fine line 2 -1.30 ps mean), as before.
+- Margin of the rise sample, from the logic bench's delay tables (tests/cases/delays_*.txt): the first
+  decision on a new code falls in the third input cycle after the fall, or earlier, while the path after
+  the multiplexer plus the divider's lead over the detector's clock (R + t_div - t_cdc) stays under a
+  period; past it, in the fourth, the one the rise races. The period path (R = fine line 2, 0 to 15
+  codes): 40 to 131 ps at tt, 56 to 180 ps at ss, 30 to 104 ps at ff, under 200 ps at 5.0 GHz, with 20 ps
+  to spare at ss and code 15; a decision that comes late only makes that update's loop delay three, as
+  before. The alignments were left on early_n: d's strobe path (fine line 1, the set pulse generator,
+  park gate, driver and the feedback's replicas) gives 155 to 220 ps at tt and 214 to 301 ps at ss, so at
+  5.0 GHz its first decision can fall in the raced cycle, and a search that reads the old code's decision
+  takes a wrong bit; a second flop there adds an edge to every search step (17 logic clocks, 136 input
+  cycles, past the lock time).
 - Not kept: the agree bench at tt is worse by its figure. The change is whole in commit 266dda5 (its
   comments in rtl/sequencer.sv give the stage timing); with it the limit cycle is 3 codes where it is 5,
   and the agree bench's window 24 cycles shorter at tt.
