@@ -43,13 +43,13 @@
   detector's x came out 0.6 to 1.3 ps under the model's (fine line 2 -1.30 ps mean), as before.
 - Margin of the rise sample, from the logic bench's delay tables (tests/cases/delays_*.txt): the first
   decision on a new code falls in the third input cycle after the fall, or earlier, while the path after
-  the multiplexer plus the divider's lead over the detector's clock (R + t_div - t_cdc) stays under a
+  the multiplexer plus clk_log's lag behind the detector's clock (R + t_div - t_cdc) stays under a
   period; past it, in the fourth, the one the rise races. The period path (R = fine line 2, 0 to 15
-  codes): 40 to 131 ps at tt, 56 to 180 ps at ss, 30 to 104 ps at ff, under 200 ps at 5.0 GHz, with 20 ps
+  codes): 66 to 132 ps at tt, 93 to 181 ps at ss, 50 to 104 ps at ff, under 200 ps at 5.0 GHz, with 19 ps
   to spare at ss and code 15; a decision that comes late only makes that update's loop delay three, as
   before. The alignments were left on early_n: d's strobe path (fine line 1, the set pulse generator,
-  park gate, driver and the feedback's replicas) gives 155 to 220 ps at tt and 214 to 301 ps at ss, so at
-  5.0 GHz its first decision can fall in the raced cycle, and a search that reads the old code's decision
+  park gate, driver and the feedback's replicas) gives 155 to 220 ps at tt, 214 to 300 ps at ss and 118 to
+  173 ps at ff, so at 5.0 GHz its first decision can fall in the raced cycle, and a search that reads the old code's decision
   takes a wrong bit; a second flop there adds an edge to every search step (17 logic clocks, 136 input
   cycles, past the lock time).
 - Not kept: the agree bench at tt is worse by its figure. The change is whole in commit 266dda5 (its
