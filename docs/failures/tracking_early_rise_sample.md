@@ -52,6 +52,12 @@
   173 ps at ff, so at 5.0 GHz its first decision can fall in the raced cycle, and a search that reads the old code's decision
   takes a wrong bit; a second flop there adds an edge to every search step (17 logic clocks, 136 input
   cycles, past the lock time).
+- The follower's hysteresis of half a code (rtl/set_follower.sv HYST_Q = 3, scratch builds, not
+  committed; `make logic-bench`): with the rise sample 98 cases, 0 failures, the dither cases' set path
+  still unmoved, the ramps' worst placement +7.54 / -7.24 / -11.29 / +12.79 ps (tt 3.2, tt 4.4, ss 4.0,
+  ss 5.0 GHz); with the kept sample (three updates) 20 failures: dither_ss_5p0 moved the set path 22
+  times, place_tt_41, place_ss_32, place_ss_33, place_ff_32, place_ff_33, place_ff_45 over their budgets
+  and the bias case failed. Half a code waits for the shorter limit cycle.
 - Not kept: the agree bench at tt is worse by its figure. The change is whole in commit 266dda5 (its
   comments in rtl/sequencer.sv give the stage timing); with it the limit cycle is 3 codes where it is 5,
   and the agree bench's window 24 cycles shorter at tt.
