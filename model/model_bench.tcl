@@ -538,7 +538,7 @@ proc lc_note {label v rises c1} {
     if {[catch {mfig::limit_cycle_p2p $m2s $f2s} r]} { note "$label: period path limit cycle not made: $r"; return }
     lassign $r p2p nt
     set per [expr {$nt > 0 ? [format "about %.1f updates a cycle" [expr {2.0 * ($c1 - $c0) / 8.0 / $nt}]] : "no turn"}]
-    note "$label: period path limit cycle $p2p fine codes peak to peak over input cycles $c0 to [expr {$c1 - 1}] in lock ($nt turns, $per)"
+    note "$label: period path limit cycle $p2p fine codes peak to peak over input cycles $c0 to [expr {$c1 - 1}] in lock ($nt turn[expr {$nt == 1 ? {} : {s}}], $per)"
 }
 proc scenario_edges {label v rises} {
     global errs pulses errs_ok pulses_ok
