@@ -1587,6 +1587,17 @@ tt_0p70V_25C, then scripts/plot_model.tcl): the period path's fine code
 through the calibration's searches, the placement error once the strobe is
 enabled, and strobe_en and the lock flag.
 
+The period path's limit cycle. The bench notes, for each cold start, the
+period path's codes A = m2 CPC + f2 peak to peak over its last 128 input
+cycles in lock (from the lock flag's rise where that is later, at least 48
+cycles; CPC from the window's own carries: model/modelfig.tcl,
+mfig::limit_cycle_p2p). On commit 7b4e15b's logic
+(`signoff sim signoff/loquart.toml model --corner C`): 5 fine codes, about
+10 updates a cycle, at 3.0 and 4.0 GHz at tt_0p70V_25C, ss_0p665V_105C and
+ff_0p735V_m20C, and at 5.0 GHz at ss (4 codes over the 53 cycles in lock at
+5.0 GHz at tt and ff, where the lock comes at 500 input cycles): a
+bang-bang of one code an update with three updates of loop delay (D4).
+
 ## The loop bench: the insertion alignment, the unpark and a coarse step on transistors
 
 The specification's closed loop on transistors starts from preset codes
