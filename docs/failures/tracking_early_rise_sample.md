@@ -34,7 +34,12 @@
   - Agree bench at tt_0p70V_25C (`signoff sim signoff/loquart.toml agree --corner tt_0p70V_25C`): the
     model's turn at cycle 36 after the step (was 60), so the transistor window 8 + 53 cycles (8 + 77),
     704 s of CPU in the transistor run (11.5 s a cycle; 32286 Newton iterations, 8003 time points);
-    placement_err_pct 4.58% (4.59%); trajectory_err_pct **40.00%** (28.57%).
+    placement_err_pct 4.58% (4.59%); trajectory_err_pct **40.00%** (28.57%). The same bench on the
+    kept logic (commit b98c4bd): 8 + 77 cycles, 1265 s of CPU (44781 Newton iterations, 11085 time
+    points), 28.57% and 4.59%. The window at ss_0p665V_105C and ff_0p735V_m20C, from the model part of
+    `tclsh model/model_bench.tcl agree C DIR` (stopped before the transistor run): 8 + 53 at both (the
+    model's turn at cycle 36, limit cycles 22 .. 25 and 47 .. 50), against 8 + 77 and 8 + 101: 183
+    transistor cycles over the three corners in place of 279.
 - Cause of the rise: the same one update decided otherwise at the top as in every run of
   docs/failures/agree_trajectory.md. The two trajectories are the same code for code for 36 cycles
   after the step (31 up a code a logic clock to 35); the model then turns down to 34 and the
