@@ -207,6 +207,16 @@ that also gives up the half clock of settling behind a clock-to-output of
 up to 77 ps at SS. With two updates the limit cycle was three codes over
 six updates in the logic bench's model and about four over eight or more on
 the transistors; with the second flop it is four over eight in the model.
+A first sample at clk_log's rise e + 1 instead (four input cycles after the
+fall, two or three after the detector's first decision on the new code,
+racing only the decision of its own input cycle, made on the new code too),
+with the second flop at the fall e + 3/2, cuts the loop delay to two updates
+without a race between flops: the model bench's limit cycle three codes over
+about six updates at tt_0p70V_25C and ss_0p665V_105C, against five over ten.
+Tried and not kept: the agree bench's trajectory figure at tt rose from
+28.57% to 40.00%, the same one update decided otherwise at the top against a
+smaller excursion (docs/failures/tracking_early_rise_sample.md, with the
+stage timing).
 
 Milestone 4 moves the reset edge to mux 2 at 3T/4, and then no path of a
 whole period is left among the two strobe multiplexers: both carry strobe
@@ -1587,6 +1597,17 @@ tt_0p70V_25C, then scripts/plot_model.tcl): the period path's fine code
 through the calibration's searches, the placement error once the strobe is
 enabled, and strobe_en and the lock flag.
 
+The period path's limit cycle. The bench notes, for each cold start, the
+period path's codes A = m2 CPC + f2 peak to peak over its last 128 input
+cycles in lock (from the lock flag's rise where that is later, at least 48
+cycles; CPC from the window's own carries: model/modelfig.tcl,
+mfig::limit_cycle_p2p). On commit 7b4e15b's logic
+(`signoff sim signoff/loquart.toml model --corner C`): 5 fine codes, about
+10 updates a cycle, at 3.0 and 4.0 GHz at tt_0p70V_25C, ss_0p665V_105C and
+ff_0p735V_m20C, and at 5.0 GHz at ss (4 codes over the 53 cycles in lock at
+5.0 GHz at tt and ff, where the lock comes at 500 input cycles): a
+bang-bang of one code an update with three updates of loop delay (D4).
+
 ## The loop bench: the insertion alignment, the unpark and a coarse step on transistors
 
 The specification's closed loop on transistors starts from preset codes
@@ -2371,7 +2392,9 @@ What the logic does for it (rtl/sequencer.sv and its units):
   of the codes, S - S_cal and (4 n + 1) (S - S_cal) each a flop, compared
   with thresholds in flops that follow e at each step; e saturates at
   -127..127 and d_rel cannot overflow (its bounds in the header). Its
-  decisions weigh A three updates old. The logic bench's 98 cases gave the
+  decisions weigh A three updates old. Its history of the last 15 A (120
+  flops) has no reset: the running sum drops the oldest value only once 15
+  values have been shifted in since the reset. The logic bench's 98 cases gave the
   same output, line for line, before and after the thresholds.
 - The code outputs come straight from flops: m1 and m2 Gray-coded before
   flops of their own (m1g, m2g) instead of an XOR after the flops.
