@@ -41,9 +41,9 @@
 //   Every code and flag leaves from a flop of clk_log that changes at its
 //   rising edge (decision D1), except strobe_en's asynchronous park (lor while
 //   clk_log is stopped) and the clk_hk flops lor and the register read data.
-//   early is sampled at clk_log's falling edge (decision D5) and again at
-//   the next falling edge for tracking (sequencer.sv), the TDC word through
-//   two flops. m1 and m2 leave Gray-coded from flops of their own.
+//   early is sampled at clk_log's falling edge for the alignments (decision
+//   D5) and, for tracking, at its rising edge and again at the next falling
+//   edge (sequencer.sv), the TDC word through two flops. m1 and m2 leave Gray-coded from flops of their own.
 //
 // Ports (for d_cosim: only vectors, none wider than 32 bits, because the
 // Icarus shim of d_cosim carries one 32-bit word per port; the ports map to
@@ -93,9 +93,9 @@
 //   N_VOTE, A_OFF_Q, D_OFF_Q, OUT_CODES, PD_OFF_8, CPC_MIN, CPC_MAX, MAX_RETRY: see sequencer
 //   MIN_CELLS      see band_search
 //   LOCK_WIN, LOR_K, FREQ_WIN, FREQ_MIN, FREQ_MAX: see lock_detect (LOCK_WIN
-//                  5 here: tracking's loop delay of three updates makes runs
-//                  of four updates in one direction in the logic bench's model,
-//                  and more on the transistors)
+//                  5 here: tracking's loop delay of two updates makes runs
+//                  of three updates in one direction in the logic bench's
+//                  model, and more on the transistors and in its dither cases)
 //   FREQ_TMO       see sequencer
 module loquart_ctrl #(
     parameter int          START_PRESET = 0,
@@ -175,7 +175,7 @@ module loquart_ctrl #(
     // pin of the domain:
     //   rst_v[0]  the sequencer's state machine     rst_v[1]  its follower
     //                                                         (set_follower)
-    //   rst_v[2]  the detector's falling-edge flops (early_n, early_s)
+    //   rst_v[2]  the detector's sample flops (early_n, early_p, early_s)
     //   rst_v[3]  period_encode                     rst_v[4]  lock_detect
     //   rst_v[5]  gray_counter and the lor flops    rst_v[6]  regs (clk_log side)
     //   rst_v[7]  strobe_en's clear (strobe_clr_n)

@@ -102,7 +102,8 @@
 //              cannot run): cal_fail.
 //   [6] TRACK  strobe_en = 1 once X is in the set path; pd_dsel = 0,
 //              pd_csel = 0. One bang-bang update of the period path a clk
-//              edge: early (through early_n and early_s, the last two falls)
+//              edge: early (through early_p and early_s: the last rise and
+//              the fall after it)
 //              = 1: A + 1, else A - 1, on the fine code; at f2 = 15 going up
 //              a coarse step (m2 + 1, f2 = 16 - CPC), at f2 = 0 going down
 //              (m2 - 1, f2 = CPC - 1), so the delay moves by one fine code;
@@ -112,11 +113,11 @@
 //              wrap. Both candidates and their rules are worked out from
 //              the flops (step_cand, with the TDC word one edge old), and
 //              early_s selects. The update at edge e uses early_s, taken at
-//              fall e - 0.5 from early_n of fall e - 1.5, which saw the code
-//              set at e - 3: a loop delay of three updates (two before the
-//              second flop on early; docs/design.md, The crossing of early),
-//              a limit cycle over four codes in eight updates in the logic
-//              bench's model.
+//              fall e - 0.5 from early_p of rise e - 1, which saw the code
+//              set at e - 2: a loop delay of two updates (three with
+//              early_n and a second falling-edge flop, before; docs/design.md,
+//              The crossing of early), a limit cycle over three codes in six
+//              updates in the logic bench's model.
 //              The set path follows decimated. X = B - 3 T / 4 + nt T with
 //              B = (1 + d_per) T - (insertion) (d_per = 1 where d aligned
 //              with edge n+2) moves by (n + 1/4) dT, n = nt + d_per; A moves
@@ -139,11 +140,16 @@
 //              cut below the two updates of landing and sampling: the code set
 //              at edge e lands only after clk_log's fall e + 0.5 (decision
 //              D1: a code has been stable for half a logic clock when it
-//              lands), and the first decision on it that can be sampled
-//              without a race is at the next fall, e + 1.5 (decision D5: at
-//              clk_log's rise the detector's output moves a few ps after the
-//              edge, so sampling there races it, and flops that took it
-//              directly could disagree); landing in the high phase would
+//              lands: on the multiplexer's first rising edge after a fall
+//              of its output taken with clk_log low, the new code on the edge
+//              after that), so its first decision comes one to three input
+//              cycles after that fall (the period path is a period long),
+//              and the next edge that can sample it is the rise e + 1. That
+//              rise races the detector's output (decision D5: it moves a few
+//              ps from the edge), but both decisions it may take, the one of
+//              the input cycle before the rise and the one of the rise's
+//              own, were made on the new code, and only early_p takes it, so
+//              no two flops can disagree. Landing in the high phase would
 //              need the landing circuits' enable changed and gives up the
 //              half clock of settling (the logic's clock-to-output is up to
 //              77 ps at SS).
@@ -262,11 +268,11 @@
 //   clk, rst_n      input   clk_log and its synchronised reset (the state
 //                           machine's branch of the reset tree)
 //   rst_u_n, rst_e_n, rst_c_n, rst_b_n  input  the same reset on branches of
-//                           their own: the follower; early_n and early_s;
+//                           their own: the follower; early_n, early_p and early_s;
 //                           calc_x and d_start; band_search, q_r and code_r
 //   clear           input   soft reset (synchronous)
 //   q_s, code_now   input   period_encode
-//   early           input   phase detector output (sampled at clk's fall)
+//   early           input   phase detector output (sampled at clk's fall and rise)
 //   lor_l           input   lor through two clk flops
 //   locked          input   lock flag (lock_detect): the first lock takes A_cal
 //   strobe_clr_n    input   asynchronous clear of strobe_en (lor, see top)
@@ -431,26 +437,36 @@ module sequencer #(
     localparam logic [2:0] AL_A = 3'd0, AL_C = 3'd1, AL_B1 = 3'd2, AL_B2 = 3'd3,
                            AL_D = 3'd4;
 
-    // ---- the detector's output into clk_log: two flops on the falling
-    // edge (decision D5 and docs/design.md, The crossing of early). early_n
-    // takes early at clk's fall; early_s takes early_n a whole logic clock
-    // later, so that a metastable early_n has a full clk period to resolve
-    // before any flop but early_s sees it. Tracking steps on early_s; the
-    // alignments' searches take early_n at the next rise, where it only
-    // selects between next states worked out ahead (below), so that it has
-    // half a period less a select to resolve. Their reset (rst_e_n) is a
-    // branch of its own of the reset tree (loquart_ctrl), so that the
-    // release at a rising edge reaches these falling-edge flops through a
-    // short net.
-    logic early_n, early_s;
+    // ---- the detector's output into clk_log (decision D5 and docs/design.md,
+    // The crossing of early). Tracking: early_p takes early at clk's rise,
+    // early_s takes early_p at the next fall, half a logic clock later with
+    // nothing between them, and only early_s reaches the update's select at
+    // the rise after it: two flops for every tracking use, and a loop delay
+    // of two updates (a code set at rise e lands after the fall e + 0.5; its
+    // first decision is at the latest the one three input cycles after that
+    // fall, so early_p at rise e + 1, four input cycles after it, holds a
+    // decision on that code, and the update at rise e + 2 uses it). The
+    // alignments' searches take early_n, early at clk's fall, at the next
+    // rise, where it only selects between next states worked out ahead
+    // (below), so that it has half a period less a select to resolve: d's
+    // strobe path can put its first decision on a new code four input
+    // cycles after the fall at 5.0 GHz, which a sample at the rise would
+    // race. Their reset (rst_e_n) is a branch of its own of the reset tree
+    // (loquart_ctrl), so that the release at a rising edge reaches these
+    // flops through a short net.
+    logic early_n, early_p, early_s;
     always_ff @(negedge clk or negedge rst_e_n) begin
         if (!rst_e_n) begin
             early_n <= 1'b0;
             early_s <= 1'b0;
         end else begin
             early_n <= early;
-            early_s <= early_n;
+            early_s <= early_p;
         end
+    end
+    always_ff @(posedge clk or negedge rst_e_n) begin
+        if (!rst_e_n) early_p <= 1'b0;
+        else          early_p <= early;
     end
 
     // ---- band search
@@ -1111,7 +1127,8 @@ module sequencer #(
         end
     end
 
-    // the sample that selects: early_n in the alignments, early_s otherwise.
+    // the sample that selects: early_n in the alignments, early_s (early_p
+    // through a falling-edge flop) otherwise.
     // The select is written as and-or, not as a multiplexer, so that
     // synthesis does not share the two next states' arithmetic behind a
     // multiplexer on its inputs (resource sharing would put the sample in

@@ -194,9 +194,9 @@ placement during the ramps, printed and not judged, moved from -6.15,
 -7.89, -12.55 and -12.93 ps to +7.32, -8.09, -14.13 and -13.13 ps (tt 3.2,
 tt 4.4, ss 4.0, ss 5.0 GHz).
 
-The period path's loop delay is three updates: two for the landing and the
-sample, and one for the second falling-edge flop on the sample (Logic
-timing estimate, The crossing of early). A code set at clk_log's
+The period path's loop delay is two updates (it was three, with a first
+sample at clk_log's fall and a second falling-edge flop; the rise sample
+below cut one): the landing and the sample. A code set at clk_log's
 rise e lands only after its fall e + 1/2 (D1: the code has been stable for
 half a logic clock when it lands), and the first decision on it that can be
 sampled without a race is at the next fall, e + 3/2 (D5: at clk_log's rise
@@ -213,10 +213,18 @@ racing only the decision of its own input cycle, made on the new code too),
 with the second flop at the fall e + 3/2, cuts the loop delay to two updates
 without a race between flops: the model bench's limit cycle three codes over
 about six updates at tt_0p70V_25C and ss_0p665V_105C, against five over ten.
-Tried and not kept: the agree bench's trajectory figure at tt rose from
-28.57% to 40.00%, the same one update decided otherwise at the top against a
-smaller excursion (docs/failures/tracking_early_rise_sample.md, with the
-stage timing).
+This is the tracking's sample now (early_p, then early_s; the alignments
+keep early_n, whose first decision in d can fall in the input cycle that a
+rise sample races). Its price is one row's figure: the agree bench's
+trajectory figure at tt rose from 28.57% to 40.00%, the same one update
+decided otherwise at the top (2 codes apart, as before) against an
+excursion of 5 codes instead of 7; the gains are a limit cycle of 3 codes
+where it was 5 (about 8 ps less dither in the period that the set path's
+arithmetic reads), an agree window of 8 + 53 cycles at every corner in
+place of 8 + 77 and 8 + 101 (183 transistor cycles over the three corners
+in place of 279, some 20 CPU-minutes of CI), and the room that the
+follower's half-code hysteresis needs (docs/failures/tracking_early_rise_sample.md,
+with the stage timing and the runs).
 
 Milestone 4 moves the reset edge to mux 2 at 3T/4, and then no path of a
 whole period is left among the two strobe multiplexers: both carry strobe
@@ -1606,7 +1614,9 @@ mfig::limit_cycle_p2p). On commit 7b4e15b's logic
 10 updates a cycle, at 3.0 and 4.0 GHz at tt_0p70V_25C, ss_0p665V_105C and
 ff_0p735V_m20C, and at 5.0 GHz at ss (4 codes over the 53 cycles in lock at
 5.0 GHz at tt and ff, where the lock comes at 500 input cycles): a
-bang-bang of one code an update with three updates of loop delay (D4).
+bang-bang of one code an update with three updates of loop delay (D4). With
+the rise sample (two updates) it is 3 codes over about 6.4 to 6.8 updates at
+each corner and frequency (the same bench on commit 266dda5's logic).
 
 ## The loop bench: the insertion alignment, the unpark and a coarse step on transistors
 

@@ -1,6 +1,6 @@
 # Tracking: early sampled at clk_log's rise cut the loop delay, and the agree bench's trajectory figure rose
 
-- Attempt (commit 266dda5, taken back by the commit that adds this note): tracking took the detector's
+- Attempt (commit 266dda5; taken back by commit 33ec41f, then taken again, below): tracking took the detector's
   output at clk_log's rising edge (early_p) and again at the next falling edge (early_s), and the update
   at the rise after that selected with early_s: two flops for every tracking use, and a loop delay of
   two updates instead of three (early_n at the fall e + 3/2, early_s at the fall e + 5/2, the update at
@@ -63,6 +63,13 @@
   ss 5.0 GHz); with the kept sample (three updates) 20 failures: dither_ss_5p0 moved the set path 22
   times, place_tt_41, place_ss_32, place_ss_33, place_ff_32, place_ff_33, place_ff_45 over their budgets
   and the bias case failed. Half a code waits for the shorter limit cycle.
-- Not kept: the agree bench at tt is worse by its figure. The change is whole in commit 266dda5 (its
-  comments in rtl/sequencer.sv give the stage timing); with it the limit cycle is 3 codes where it is 5,
-  and the agree bench's window 24 cycles shorter at tt.
+- First not kept (commit 33ec41f took it back): the agree bench at tt is worse by its figure. Then
+  taken again (rtl/sequencer.sv and rtl/loquart_ctrl.sv as in commit 266dda5): the trajectory figure's
+  rise is the same 2-code disagreement against a smaller excursion, row agree_trajectory was already
+  missed (28.57%) and stays on signoff/pending with both figures, and the change halves nothing that a
+  row judges while it gives a limit cycle of 3 codes where it was 5, an agree window of 8 + 53 cycles at
+  every corner (183 transistor cycles in place of 279 over the three corners) and the room for the
+  follower's half-code hysteresis. On the merged tree (the logic bench's regenerated tables, the new
+  start estimates, the saturation cases): `make logic-bench` failures = 13 in 7 of 113 cases against 49
+  in 15 with the falling-edge pair (the runts above the range at ss and the n = 2 placements went with
+  the smaller limit cycle).
