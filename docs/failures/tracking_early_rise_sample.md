@@ -66,8 +66,8 @@
 - First not kept (commit 33ec41f took it back): the agree bench at tt is worse by its figure. Then
   taken again (rtl/sequencer.sv and rtl/loquart_ctrl.sv as in commit 266dda5): the trajectory figure's
   rise is the same 2-code disagreement against a smaller excursion, row agree_trajectory was already
-  missed (28.57%) and stays on signoff/pending with both figures, and the change halves nothing that a
-  row judges while it gives a limit cycle of 3 codes where it was 5, an agree window of 8 + 53 cycles at
+  missed (28.57%) and stays on signoff/pending with both figures, no other row's figure moved (the model bench at
+  the three corners, the loop bench at tt), and the change gives a limit cycle of 3 codes where it was 5, an agree window of 8 + 53 cycles at
   every corner (183 transistor cycles in place of 279 over the three corners) and the room for the
   follower's half-code hysteresis. On the merged tree (the logic bench's regenerated tables, the new
   start estimates, the saturation cases): `make logic-bench` failures = 13 in 7 of 113 cases against 49
