@@ -62,7 +62,7 @@ LISTED="rule_skip_down:logic_bench_rule_skip"
 # signoff/pending that says why it fails on the unmutated logic);
 # LOGIC_MUTATIONS_LISTED_CASES, when set, stands in for the list (the
 # script's tests, tests/logic_mutations.test)
-LISTED_CASES=${LOGIC_MUTATIONS_LISTED_CASES-"dither_ss_5p52:logic_follower_n2 xend_ss_*:logic_follower_n2"}
+LISTED_CASES=${LOGIC_MUTATIONS_LISTED_CASES-"lock_ss_5p6:logic_follower_n2 dither_ss_5p52:logic_follower_n2 xend_ss_496:logic_follower_n2 xend_ss_536:logic_follower_n2 xend_ss_540:logic_follower_n2 xend_ss_544:logic_follower_n2 xend_ss_548:logic_follower_n2 xend_ss_552:logic_follower_n2 xend_ss_556:logic_follower_n2 xend_ss_560:logic_follower_n2 ramp_ss_5p0:loquart:spec:logic_bench place_ss_48:loquart:spec:logic_bench xend_ss_476:loquart:spec:logic_bench xend_ss_480:loquart:spec:logic_bench"}
 set -u
 src=$(cd "$(dirname "$0")/.." && pwd)
 scratch=${TMPDIR:-/tmp}/loquart_logic_mutations_$$

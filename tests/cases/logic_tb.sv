@@ -56,20 +56,25 @@
 // 3.0 and 5.0 GHz at ss and ff (4.0 GHz at tt: 15.9 cells in band 0, the
 // nearest to 16); 5.6 GHz at ss (8.2 cells a period in band 0, within half a
 // cell of 8; above the range, which the frequency check lets through up to
-// 5.6 GHz); a retry (ss 4.35 GHz: the insertion alignment's start is off by
-// more than its fine range, one coarse retry, lock within 512 input
-// cycles); below range at 2.0, 2.6 and 2.8 GHz at every corner, which must
+// 5.6 GHz); a retry (ff 3.556 GHz: alignment a's start is off by more than
+// its fine range, one coarse retry, 11 to 10, lock within 512 input cycles;
+// on the measured tables only ff 3.548 to 3.565 and 3.795 to 3.812 GHz
+// retry, and the input chosen on the tables before them, ss 4.35 GHz, no
+// longer does); below range at 2.0, 2.6 and 2.8 GHz at every corner, which must
 // end in cal_fail with the strobe parked throughout (2.8 GHz at ff: band 6
 // is the band the cells ask); loss of reference at tt 4.0 GHz over 24 stop
 // phases across 10.5 ns of clk_hk (each: lor within 4 housekeeping cycles of
 // the last input edge, and within lock_detect's own 35 ns; strobe low and
 // still, codes kept, relock within 128 input cycles of the restart without a
 // band search; the worst latency printed as lor_latency_ns); period ramps at
-// tt 3.2 and 4.4 GHz and ss 4.0 and 5.0 GHz that make the period path's fine
+// tt 3.2 and 4.48 GHz and ss 4.0 and 5.0 GHz that make the period path's fine
 // code overflow and underflow (coarse steps up and down during tracking) and
 // the set path carry (ss 5.0 GHz: the insertion alignment takes the crossing
 // with input edge n+2, so the set path follows the period 1 + 1/4 times as
-// fast), judged against the budget throughout; a register case (status read
+// fast), judged against the budget throughout; the two tt ramps must make
+// a set-path carry (4.48 GHz: X at (5, 2), the first leg down; tt 4.4 GHz,
+// chosen on the tables before, makes none on the measured ones, nor does
+// 4.34 to 4.45 or 4.50); a register case (status read
 // back, force park and release); register override cases at tt and ff 4.0
 // GHz (the codes walk two cells to the override's in legal steps without a
 // select violation; its release parks the strobe and calibrates again); the
@@ -92,22 +97,28 @@
 // return to the calibrated period; the period path's coarse_steps
 // counter at its end (tt 4.0 GHz, ramps back and forth over 18 coarse
 // steps: it counts to 15 and holds), X at the line's start in the cold
-// start (ss 5.36 to 5.60 GHz by 0.04, where X reaches (0, 0) and wraps by
-// a period: no clamp flag but at a coarse end, placement within the
-// static budget), the frequency counter at its ends (above range at tt 7.0
+// start (ss 4.72 to 5.00 GHz by 0.04, where X reaches (0, 0), 4.76 to 5.01
+// GHz, and wraps by a period, 4.95 to 4.98 GHz, on the measured tables; and
+// ss 5.36 to 5.60 GHz by 0.04, where the tables before put X at (0, 0) and
+// the measured ones wrap it by a period: no clamp flag but at a coarse
+// end, placement within the static budget), the frequency counter at its ends (above range at tt 7.0
 // GHz: the upper window's count over FREQ_MAX, cal_fail; below range in
 // the below cases: the lower window's count; clk_hk stopped for 140 ns
 // while the check counts: the count saturates at 63, cal_fail), and
-// running out of retries (tt 4.0 GHz with the detector's decision held at
-// 0: alignment a makes MAX_RETRY coarse retries, then cal_fail, the strobe
-// parked throughout); the placement sweep and its bias check.
+// running out of retries (ff 3.0 GHz with the detector's decision held at
+// 0: alignment a starts at coarse code 11 and makes MAX_RETRY coarse
+// retries, then cal_fail, the strobe parked throughout; at tt 4.0 GHz,
+// chosen on the start estimates before, a starts at 7 and reaches the
+// line's start after 7); the placement sweep and its bias check.
 // Not reachable by any case: x_code's end 255 (X and the set path are at
 // most 15 CPC + 15 = 240 codes), x_off's ends -127 and 127 (the set path
-// walks at most 15 CPC + 15 codes, 105 at the model's largest CPC of 6),
-// and calc_x's coarse-end clamp of the cold start: X = B - 3 T / 4 + nt T
-// is kept at or above 0 by its normalisation, the decision point's
-// correction takes at most 4 eighths, which rounds to 0, and X < T, under
-// 15 cells and 15 codes (the sweep above shows X at (0, 0) without it).
+// walks at most 15 CPC + 15 codes, 105 at the model's largest CPC of 6).
+// calc_x's coarse-end clamp of the cold start is reached: at ss 4.76 to
+// 4.86 GHz X is 1 code, but calc_x leaves it as a cell of -1 and a fine
+// code of 4 (CPC 3), clamps that to (0, 0) and raises the flag, with
+// x_code 1, so the x_code check fails there (place_ss_48, xend_ss_476 to
+// xend_ss_484): its normalisation takes no whole cell out of a fine code
+// of CPC or more while the cell is negative.
 //
 // Prints one line a case ("case NAME: pass" or "case NAME: FAIL ..."), then
 // "lock_cycles = N" (the worst lock time over every case that locks from
@@ -349,6 +360,7 @@ module logic_tb;
         return (m < 0) ? 0 : ((m > 15) ? 15 : m);
     endfunction
     int n_start_checks = 0;
+    int a_start0 = -1;           // alignment a's first start in this case (retry_out)
     logic [2:0] prev_al = 3'd0;
     logic [3:0] prev_st = 4'd0;
     always @(posedge clk_log) begin
@@ -356,6 +368,8 @@ module logic_tb;
         bit sure;
         #1;
         if (running && h.dut.g_cold.u_sequencer.state == 4'd3) begin
+            if (prev_st == 4'd2 && h.dut.g_cold.u_sequencer.al_id == 3'd0 && a_start0 < 0)
+                a_start0 = int'(h.dut.g_cold.u_sequencer.m2);
             if (h.dut.g_cold.u_sequencer.al_id == 3'd2 || h.dut.g_cold.u_sequencer.al_id == 3'd3) begin
                 cap_b2   = (h.dut.g_cold.u_sequencer.al_id == 3'd3);
                 cap_nbup = h.dut.g_cold.u_sequencer.nb_up;
@@ -655,7 +669,7 @@ module logic_tb;
         n_place = 0; n_judged = 0; n_static = 0; sum_static = 0.0; min_pulse_pct = 100.0;
         settle_until = 0; last_set_chg = 0; cap_valid = 0; q_static = 0.0; q_sigma2 = 0.0; q_sys = 0.0;
         t_cal = 1000.0 / f_ghz; band_half = -1; n_retry = 0; cpc_valid = 0; cpc_exp = -1; fc_exp = -1;
-        cap_b2 = 0; cap_nbup = 0; cap_s = 0; max_retry = 0;
+        cap_b2 = 0; cap_nbup = 0; cap_s = 0; max_retry = 0; a_start0 = -1;
         place_fails = 0; runt_fails = 0; spacing_fails = 0; step_fails = 0; unlock_fails = 0;
         xcode_fails = 0; cs_fails = 0; watch_cs = 0; cs_base = 0; check_space = 0; worst_clamped = 0.0;
         hk_run = 1;
@@ -942,9 +956,9 @@ module logic_tb;
         end_case(0);
     endtask
 
-    // a lock case whose calibration makes a coarse retry (the insertion
-    // alignment's start estimate off by more than its fine range): the lock
-    // must still come within 512 input cycles
+    // a lock case whose calibration makes a coarse retry (an alignment's
+    // start estimate off by more than its fine range): the lock must still
+    // come within 512 input cycles
     task automatic retry_case(input string name, input string corner, input real f_ghz);
         int cyc;
         start_locked(name, corner, f_ghz, cyc);
@@ -1378,8 +1392,11 @@ module logic_tb;
 
     // X at the low coarse end of the line in the cold start: lock cases
     // across the input frequencies where the set position X reaches the
-    // line's start (at ss, between 4.0 GHz, X at (0, 4), and 4.5 GHz, X
-    // wrapped by a period to (9, 4): X = B - 3 T / 4 + nt T, calc_x), each
+    // line's start (on the measured tables at ss X is at (0, 0) from 4.76 to
+    // 5.01 GHz and wrapped by a period to (7, 7) from 4.95 to 4.98 GHz: X =
+    // B - 3 T / 4 + nt T, calc_x; the second range, 5.36 to 5.60 GHz, is
+    // where the tables before put X at the line's start, kept for what it
+    // catches there: X wrapped, n = 2, logic_follower_n2), each
     // judged as a lock case (placement within the static budget, CPC,
     // starts, band); the clamp flag of the cold start (calc_x's coarse-end
     // clamp) may rise only with X at (0, 0) or (15, 15). The sweep must
@@ -1389,7 +1406,7 @@ module logic_tb;
     // the sweep (GHz times 100; +xend_corner, +xend_lo, +xend_hi, +xend_step
     // run another, a debugging aid)
     localparam string XEND_CORNER = "ss";
-    localparam int XEND_LO = 536, XEND_HI = 560, XEND_STEP = 4;
+    localparam int XEND_LO = 472, XEND_HI = 500, XEND_LO2 = 536, XEND_HI2 = 560, XEND_STEP = 4;
     string xend_corner;
     int xend_lo, xend_hi, xend_step;
     task automatic xend_case(input string corner, input real f_ghz);
@@ -1463,20 +1480,25 @@ module logic_tb;
     // alignment a ends at fine code 0 and steps the coarse code down: after
     // MAX_RETRY retries (8) the next saturation must end the calibration in
     // cal_fail, with the coarse code still above 0 (the retry count, not the
-    // line's end, ended it), and the strobe parked throughout
+    // line's end, ended it), and the strobe parked throughout. a must start
+    // above coarse code MAX_RETRY (else the line's start ends the retries
+    // first and the case proves nothing: it fails so)
     task automatic retry_out_case(input string name, input string corner, input real f_ghz);
         int mr;
         start_case(name, corner, f_ghz);
         h.model.pd_stuck = 0;
         mr = h.dut.g_cold.u_sequencer.MAX_RETRY;
         parked_fail();
+        if (a_start0 <= mr)
+            fail($sformatf("alignment a started at coarse code %0d, not above MAX_RETRY %0d: its retries reach the line's start first, so the case proves nothing",
+                           a_start0, mr));
         if (max_retry != mr) fail($sformatf("%0d retries of one alignment, MAX_RETRY is %0d", max_retry, mr));
         if (h.dut.g_cold.u_sequencer.state != 4'd7) fail($sformatf("state %0d, want 7 (FAIL)", h.dut.g_cold.u_sequencer.state));
         if (h.dut.g_cold.u_sequencer.al_id != 3'd0 || h.dut.g_cold.u_sequencer.m2 == 4'd0)
             fail($sformatf("the calibration ended in alignment %0d at coarse code %0d, not by the retry count of a",
                            h.dut.g_cold.u_sequencer.al_id, h.dut.g_cold.u_sequencer.m2));
-        $display("  %s: %0d retries (MAX_RETRY %0d), cal_fail %0d in alignment %0d at coarse code %0d, status state %0d",
-                 name, max_retry, mr, p_cal_fail, h.dut.g_cold.u_sequencer.al_id, h.dut.g_cold.u_sequencer.m2,
+        $display("  %s: alignment a from coarse code %0d, %0d retries (MAX_RETRY %0d), cal_fail %0d in alignment %0d at coarse code %0d, status state %0d",
+                 name, a_start0, max_retry, mr, p_cal_fail, h.dut.g_cold.u_sequencer.al_id, h.dut.g_cold.u_sequencer.m2,
                  h.dut.g_cold.u_sequencer.state);
         end_case(1);
     endtask
@@ -1561,7 +1583,7 @@ module logic_tb;
         if (want("lock_ff_3p0")) lock_case("lock_ff_3p0", "ff", 3.0);
         if (want("lock_ff_5p0")) lock_case("lock_ff_5p0", "ff", 5.0);
         if (want("lock_ss_5p6")) lock_case("lock_ss_5p6", "ss", 5.6);
-        if (want("retry_ss_4p35")) retry_case("retry_ss_4p35", "ss", 4.35);
+        if (want("retry_ff_3p556")) retry_case("retry_ff_3p556", "ff", 3.556);
         if (want("below_tt_2p0")) fail_case("below_tt_2p0", "tt", 2.0);
         if (want("below_ss_2p0")) fail_case("below_ss_2p0", "ss", 2.0);
         if (want("below_ff_2p0")) fail_case("below_ff_2p0", "ff", 2.0);
@@ -1573,7 +1595,7 @@ module logic_tb;
         if (want("below_ff_2p8")) fail_case("below_ff_2p8", "ff", 2.8);
         if (want("lor_tt_4p0")) lor_case("lor_tt_4p0", "tt", 4.0);
         if (want("ramp_tt_3p2")) ramp_case("ramp_tt_3p2", "tt", 3.2, 1);
-        if (want("ramp_tt_4p4")) ramp_case("ramp_tt_4p4", "tt", 4.4, 1);
+        if (want("ramp_tt_4p48")) ramp_case("ramp_tt_4p48", "tt", 4.48, 1);
         if (want("ramp_ss_4p0")) ramp_case("ramp_ss_4p0", "ss", 4.0, 0);
         if (want("ramp_ss_5p0")) ramp_case("ramp_ss_5p0", "ss", 5.0, 0);
         if (want("regs_tt_4p0")) reg_case("regs_tt_4p0", "tt", 4.0);
@@ -1589,13 +1611,16 @@ module logic_tb;
         if (want("csteps_tt_4p0")) csteps_case("csteps_tt_4p0", "tt", 4.0);
         if (want("above_tt_7p0")) fail_case("above_tt_7p0", "tt", 7.0);
         if (want("freq_sat_tt_4p0")) freq_sat_case("freq_sat_tt_4p0", "tt", 4.0);
-        if (want("retry_out_tt_4p0")) retry_out_case("retry_out_tt_4p0", "tt", 4.0);
+        if (want("retry_out_ff_3p0")) retry_out_case("retry_out_ff_3p0", "ff", 3.0);
         if (want("xend")) begin
             if (!$value$plusargs("xend_corner=%s", xend_corner)) xend_corner = XEND_CORNER;
             if (!$value$plusargs("xend_lo=%d", xend_lo)) xend_lo = XEND_LO;
             if (!$value$plusargs("xend_hi=%d", xend_hi)) xend_hi = XEND_HI;
             if (!$value$plusargs("xend_step=%d", xend_step)) xend_step = XEND_STEP;
             for (int k = xend_lo; k <= xend_hi; k += xend_step) xend_case(xend_corner, real'(k) / 100.0);
+            // the second range, unless another sweep was asked
+            if (!$test$plusargs("xend_lo") && !$test$plusargs("xend_hi"))
+                for (int k = XEND_LO2; k <= XEND_HI2; k += xend_step) xend_case(xend_corner, real'(k) / 100.0);
             xend_summary();
         end
         if (want("sweep")) begin
