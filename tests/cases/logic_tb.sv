@@ -60,9 +60,14 @@
 // its fine range, one coarse retry, 11 to 10, lock within 512 input cycles;
 // on the measured tables only ff 3.548 to 3.565 and 3.795 to 3.812 GHz
 // retry, and the input chosen on the tables before them, ss 4.35 GHz, no
-// longer does); below range at 2.0, 2.6 and 2.8 GHz at every corner, which must
-// end in cal_fail with the strobe parked throughout (2.8 GHz at ff: band 6
-// is the band the cells ask); loss of reference at tt 4.0 GHz over 24 stop
+// longer does); below range at 2.0, 2.6 and 2.8 GHz at every corner and at
+// ff 2.83 GHz, which must end in cal_fail with the strobe parked throughout
+// (ff 2.83 GHz: band 6 is the band the cells ask, 15.5 cells, on the
+// measured tables between 2.743 and 2.883 GHz, and every band's T / tau
+// lies 0.11 or more from a whole number, so that the band check judges it:
+// the case fails where it cannot; ff 2.8 GHz, chosen for it on the tables
+// before, has T / tau7 = 13.99 on the measured ones and the band check
+// does not judge there); loss of reference at tt 4.0 GHz over 24 stop
 // phases across 10.5 ns of clk_hk (each: lor within 4 housekeeping cycles of
 // the last input edge, and within lock_detect's own 35 ns; strobe low and
 // still, codes kept, relock within 128 input cycles of the restart without a
@@ -782,7 +787,8 @@ module logic_tb;
                      case_name, worst_place, q_static * h.model.lsb, n_judged, n_place, min_pulse_pct, band_half, cpc_rb,
                      cpc_exp, cpc_k, coarse_up, coarse_dn);
         else
-            $display("case %s: FAIL (%0d checks)", case_name, case_fail);
+            $display("case %s: FAIL (%0d checks; worst static placement %0.2f ps, worst once the set path moved %0.2f ps, min pulse %0.1f%%, set path changes %0d)",
+                     case_name, case_fail, worst_place, worst_drift, min_pulse_pct, set_changes);
     endtask
 
     // register 12's period in half cells against the model's (the half-cell
@@ -852,7 +858,10 @@ module logic_tb;
         if (strobe) fail("strobe is high");
     endtask
 
-    task automatic fail_case(input string name, input string corner, input real f_ghz);
+    // band_judged = 1: the case is there for its band, so a band the
+    // check cannot judge (some T / tau within 0.03 of a whole number) fails
+    task automatic fail_case(input string name, input string corner, input real f_ghz,
+                             input bit band_judged = 0);
         int eb, v4, v5, wcyc;
         real fcount;
         bit sure;
@@ -871,6 +880,8 @@ module logic_tb;
         if (real'(v5 & 63) - fcount > 1.0 || fcount - real'(v5 & 63) > 1.0)
             fail($sformatf("frequency register %0d, the window of %0d housekeeping cycles holds %0.2f counts", v5 & 63, wcyc, fcount));
         want_band(eb, sure);
+        if (band_judged && !sure)
+            fail("some band's T / tau lies within 0.03 of a whole number: the band check cannot judge this case's band");
         $display("  %s: cal_fail %0d, band %0d at the half-cell pass (the model's cells ask %0d), status state %0d, frequency count %0d (%0.2f in %0d housekeeping cycles)",
                  name, p_cal_fail, band_half, eb, h.dut.g_cold.u_sequencer.state, v5 & 63, fcount, wcyc);
         end_case(1);
@@ -1593,6 +1604,7 @@ module logic_tb;
         if (want("below_tt_2p8")) fail_case("below_tt_2p8", "tt", 2.8);
         if (want("below_ss_2p8")) fail_case("below_ss_2p8", "ss", 2.8);
         if (want("below_ff_2p8")) fail_case("below_ff_2p8", "ff", 2.8);
+        if (want("below_ff_2p83")) fail_case("below_ff_2p83", "ff", 2.83, 1);
         if (want("lor_tt_4p0")) lor_case("lor_tt_4p0", "tt", 4.0);
         if (want("ramp_tt_3p2")) ramp_case("ramp_tt_3p2", "tt", 3.2, 1);
         if (want("ramp_tt_4p48")) ramp_case("ramp_tt_4p48", "tt", 4.48, 1);
