@@ -53,8 +53,9 @@
 //   x_code   at every logic clock of tracking with X in the set path,
 //            x_code (register 14) = m1 CPC + f1, through steps and clamps
 // Cases: lock at 3.0, 3.2, 4.0, 4.8 and 5.0 GHz at tt; 4.0 GHz at ss and ff;
-// 3.0 and 5.0 GHz at ss and ff (4.0 GHz at tt: 15.9 cells in band 0, the
-// nearest to 16); 5.6 GHz at ss (8.2 cells a period in band 0, within half a
+// 3.0 and 5.0 GHz at ss and ff (4.0 GHz at tt: 13.1 cells in band 1 on the
+// measured tables, where the tables before gave 15.9 in band 0; the
+// sweep's place_tt_33 and place_ff_44 hold 15.9, the nearest to 16); 5.6 GHz at ss (8.2 cells a period in band 0, within half a
 // cell of 8; above the range, which the frequency check lets through up to
 // 5.6 GHz); a retry (ff 3.556 GHz: alignment a's start is off by more than
 // its fine range, one coarse retry, 11 to 10, lock within 512 input cycles;
@@ -95,8 +96,10 @@
 // with one logic clock of lag, where the set path must move, the right way,
 // within 512 input cycles and by the first-order rule's codes within the
 // follower's hysteresis; the saturations: tracking clamps of the set path
-// at its low coarse end (ss 5.0 GHz, the period ramped down until the set
-// path stands at (0, 0) and its next step is clamped) and at its high end
+// at its low coarse end (ss 4.6 GHz, X at (0, 3), the period ramped down
+// until the set path stands at (0, 0) and its next step is clamped; at ss
+// 5.0 GHz, chosen on the tables before, the measured ones put X at (0, 0)
+// with the cold start's clamp flag already up) and at its high end
 // (ff 3.0 GHz, ramped up to (15, 15)): the clamp flag, no wrap, x_code at
 // the end's value, the follower's steps not counting the clamped ones, the
 // return to the calibrated period; the period path's coarse_steps
@@ -1280,11 +1283,12 @@ module logic_tb;
     // ---- saturations
 
     // clamp: the set path at a coarse end in tracking. After lock, the
-    // period moves at RAMP_CLAMP_PS a cycle (dir = -1: down, from ss 5.0 GHz,
-    // X at (0, 4) in this model; dir = 1: up, from ff 3.0 GHz, X at (12, 4)
-    // with CPC 6) until the follower walks the set path to its end ((0, 0)
-    // or (15, 15)) and its next step there is clamped: the clamp flag rises
-    // with the set path at that end, never elsewhere (no wrap). Then 100
+    // period moves at RAMP_CLAMP_PS a cycle (dir = -1: down, from ss 4.6 GHz,
+    // X at (0, 3) on the measured tables; dir = 1: up, from ff 3.0 GHz, X at
+    // (11, 6) with CPC 6) until the follower walks the set path to its end
+    // ((0, 0) or (15, 15)) and its next step there is clamped: the clamp
+    // flag, 0 when the ramp starts (else the case proves nothing and fails),
+    // rises with the set path at that end, never elsewhere (no wrap). Then 100
     // more cycles of the ramp: the codes stay at the end, x_code at its
     // value there (0, or 15 CPC + 15), and the follower's steps (x_off,
     // register 7) do not count the steps that the clamp did not make. Then
@@ -1315,6 +1319,8 @@ module logic_tb;
         check_space = 1;
         m_end = (dir < 0) ? 0 : 15;
         f_end = (dir < 0) ? 0 : 15;
+        if (h.dut.g_cold.u_sequencer.clamp)
+            fail($sformatf("the clamp flag stood before the ramp (set path at (%0d, %0d)): the case proves nothing", p_m1, p_f1));
         n = 0; reached = 0;
         while (n < 20000 && tper > 0.7 * t_start && tper < 1.5 * t_start) begin
             @(posedge clk_in); tper = tper + dir * RAMP_CLAMP_PS; n++;
@@ -1618,7 +1624,7 @@ module logic_tb;
         if (want("dither_ss_5p52")) dither_case("dither_ss_5p52", "ss", 5.52, 0);
         if (want("step_tt_4p0")) step_case("step_tt_4p0", "tt", 4.0, 2.0, 1);
         if (want("step_ff_4p0")) step_case("step_ff_4p0", "ff", 4.0, -2.0, 1);
-        if (want("clamp_ss_5p0")) clamp_case("clamp_ss_5p0", "ss", 5.0, -1);
+        if (want("clamp_ss_4p6")) clamp_case("clamp_ss_4p6", "ss", 4.6, -1);
         if (want("clamp_ff_3p0")) clamp_case("clamp_ff_3p0", "ff", 3.0, 1);
         if (want("csteps_tt_4p0")) csteps_case("csteps_tt_4p0", "tt", 4.0);
         if (want("above_tt_7p0")) fail_case("above_tt_7p0", "tt", 7.0);
