@@ -256,8 +256,9 @@ logic-tables-tt logic-tables-ss logic-tables-ff: logic-tables-%:
 # tests/faults/logic_*.patch applied to a scratch copy, the bench run on it,
 # each mutant reported caught or survived by its failing cases other than
 # the bench's listed ones; exits non-zero on a survivor that is not a listed
-# miss. About 25 s a mutant on one thread (6 minutes 14 s for 15 mutants and
-# the unmutated copy on commit cdbe039).
+# miss. About 27 s a mutant on one thread (7 minutes 6 s, 424 s CPU, for 15
+# mutants and the unmutated copy on commit a96d1ab, exit 0; 6 minutes 14 s
+# on commit cdbe039).
 logic-mutations:
 	bash tests/logic_mutations.sh
 

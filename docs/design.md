@@ -2536,12 +2536,15 @@ saw codes[6] = 0, and the old instance also moved the write port to band 7's
 candidate at that edge, so band 6 was never stored either. band_search now
 takes into the choice the code being written at the choosing edge and band
 7's code as a candidate of its own port (cand_code). Band 6 is the right
-band where band 5 holds more than 15 cells and band 6 at most 15: 2.70 to
-2.83 GHz at ff (tau 22.07 and 23.15 ps), below the range; case below_ff_2p8
-checks that the half-cell pass runs in band 6 (every case checks the band
-against the one the model's cells ask, floor(T / tau) in 8..15 with the
-most cells, where no T / tau lies within 0.03 of a whole number), and
-mutant band6_lost (below) shows that only that case sees it.
+band where band 5 holds more than 15 cells and band 6 at most 15: 2.743 to
+2.883 GHz at ff on the measured tables (tau 21.676 and 22.790 ps; 2.70 to
+2.83 GHz on the tables before, tau 22.07 and 23.15 ps), below the range;
+case below_ff_2p83 checks that the half-cell pass runs in band 6 (every
+case checks the band against the one the model's cells ask, floor(T / tau)
+in 8..15 with the most cells, where no T / tau lies within 0.03 of a whole
+number; this case fails where that leaves its band unjudged: at ff 2.8 GHz,
+the input chosen before, T / tau7 is 13.99), and mutant band6_lost (below)
+shows that only that case sees it.
 
 Since commit 37d7cba band_search keeps no code a band: a running best of
 the written codes (band and code) is updated at each write, the larger
@@ -2627,6 +2630,12 @@ crossing list of sta/loquart.sdc does not name it yet).
 
 ### Retries and lock time
 
+On the measured tables (below) the retry case is retry_ff_3p556: only ff
+3.548 to 3.565 and 3.795 to 3.812 GHz retry (alignment a, one coarse
+retry, 501 input cycles), no input from 3.0 to 5.0 GHz by 0.01 at tt or
+ss does, and ss 4.35 GHz locks at 437. What follows is the history on the
+tables before them.
+
 Every lock case locked at the same input cycle (421, now 437 with the lock
 window of five updates): none made a retry. A
 sweep of the cold start from 2.95 to 5.0 GHz by 0.1 GHz at each corner found
@@ -2654,6 +2663,36 @@ release (488 input cycles after the release's write at tt and ff). At ss 5.0 GHz
 up from fine code 15 gives a 38.6% low pulse in the model
 (docs/failures/logic_set_carry_runt.md, signoff/pending
 logic_set_carry_runt): that case is not in the bench.
+
+### The bench's cases on the measured tables
+
+The saturation, X-sweep, retry-out and dither cases were chosen on the
+tables of commit fb06a23's circuits. On the measured tables five of them no
+longer reached their condition and were chosen again, each keeping its
+checks (docs/failures/logic_tables_regenerated.md gives the old input, the
+new one and why):
+
+| case | before | now | condition |
+|---|---|---|---|
+| retry | retry_ss_4p35 | retry_ff_3p556 | a coarse retry (a starts at 11, one off) |
+| ramp with a carry | ramp_tt_4p4 | ramp_tt_4p48 | a set-path carry in the ramp (X at (5, 2)) |
+| running out of retries | retry_out_tt_4p0 | retry_out_ff_3p0 | a starts above MAX_RETRY (11; 7 at tt 4.0 GHz) |
+| X sweep | ss 5.36 to 5.60 GHz | ss 4.72 to 5.00 and 5.36 to 5.60 GHz | X at (0, 0) (4.76 to 5.01 GHz) and wrapped by a period (4.95 to 4.98) |
+| band 6 | below_ff_2p8 | below_ff_2p83 (below_ff_2p8 kept) | band 6 judged (T / tau7 = 13.99 at 2.8 GHz) |
+| clamp at the low end | clamp_ss_5p0 | clamp_ss_4p6 | a tracking clamp (X at (0, 3); at 5.0 GHz X at (0, 0) with the cold start's flag up) |
+
+retry_out, below_ff_2p83 and the clamp cases now fail when their
+condition is not reached. What the measured tables show of the logic stays in as listed
+misses (signoff/pending loquart:spec:logic_bench, logic_follower_n2):
+calc_x's clamp of X = 1 or 2 codes to (0, 0) at ss 4.76 to 4.86 GHz (x_code
+check: place_ss_48, xend_ss_476, xend_ss_480), the follower at n = 2 at ss
+4.95 to 4.98 GHz (xend_ss_496, inside the range) and 5.02 to 5.60 GHz
+(lock_ss_5p6, dither_ss_5p52, xend_ss_536 to xend_ss_560), whose fine steps
+down give low pulses of 43.4 to 44.1% of T through the model's code
+landing (d_fine from the fine line's output), and a select violation of a
+period-path step down at ss 5.53 GHz (ramp_ss_5p0: the landing 3.5 cells
+after the tap's edge, the rule's LAND_CELLS 2). Run: `make -s logic-bench`
+on commit a96d1ab gives failures = 56 in 14 of 122 cases, every one listed.
 
 ### The logic bench's placement budget
 
@@ -2732,6 +2771,21 @@ edge left out of the last compare), `make logic-mutations` took 9 minutes
 57 s wall under a 1-minute load of 9 to 12: unmutated copy failures = 0,
 cases = 98; every mutant caught with the failing cases above (band6_lost
 by below_ff_2p8 alone) but rule_skip_down, the listed miss; exit 0.
+
+On the measured tables (commit a96d1ab, after the cases above were chosen
+again on them): `bash tests/logic_mutations.sh`, 7 minutes 6 s wall and
+424 s CPU under a 1-minute load of 6.6 to 9.5; the unmutated copy gives
+failures = 56, cases = 122, all in the 14 listed cases (LISTED_CASES,
+signoff/pending loquart:spec:logic_bench and logic_follower_n2), which
+each verdict leaves out; every mutant caught but rule_skip_down, the
+listed miss: band6_lost by below_ff_2p83 alone (it survived while the band
+case was below_ff_2p8, whose band the check cannot judge on these tables),
+rule_step_down by ramp_tt_3p2, ramp_tt_4p48, ramp_ss_4p0, both override
+walks, step_ff_4p0, both clamp cases and csteps_tt_4p0, cpc_high by the CPC
+checks of every lock case and the sweep; exit 0. Since the bench fails on
+the unmutated logic, the sign-off fault logic_rule_step_down (fails =
+"spec:logic_bench") cannot show its catch there: this verdict stands in
+(signoff/pending loquart:faults:logic_rule_step_down).
 
 ### Data flops without reset
 
