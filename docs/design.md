@@ -2600,7 +2600,8 @@ through two clk_log flops:
   them disagree for a cycle.
 
 Cases (each ends in cal_fail with the strobe parked and no strobe edge over
-1024 input cycles): 2.0, 2.6 and 2.8 GHz at tt, ss and ff; 3.0 GHz locks at
+1024 input cycles): 2.0, 2.6 and 2.8 GHz at tt, ss and ff, and 2.83 GHz at
+ff (band 6); 3.0 GHz locks at
 each corner (lock_tt_3p0, lock_ss_3p0, lock_ff_3p0 and the sweep's place_C_30).
 
 ### Loss of reference: both housekeeping edges
