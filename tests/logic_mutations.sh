@@ -57,7 +57,7 @@
 # the tables before chosen again on them; 14 listed cases): unmutated copy
 # failures = 56, cases = 122, all in the listed cases; 15 mutants, every
 # one caught but rule_skip_down, the listed miss; band6_lost by
-# below_ff_2p83 alone, rule_step_down by the ramps ramp_tt_3p2,
+# below_ff_2p83 alone, rule_step_down by the ramps ramp_tt_3p2 (ramp_tt_3p32 since),
 # ramp_tt_4p48 and ramp_ss_4p0, both override walks, step_ff_4p0, both
 # clamp cases and csteps_tt_4p0; exit 0; 7 minutes 6 s wall and 424 s CPU
 # (422.5 user, 1.3 system, /usr/bin/time -v), one bench at a time, under a

@@ -73,14 +73,18 @@
 // the last input edge, and within lock_detect's own 35 ns; strobe low and
 // still, codes kept, relock within 128 input cycles of the restart without a
 // band search; the worst latency printed as lor_latency_ns); period ramps at
-// tt 3.2 and 4.48 GHz and ss 4.0 and 5.0 GHz that make the period path's fine
+// tt 3.32 and 4.48 GHz and ss 4.0 and 5.0 GHz that make the period path's fine
 // code overflow and underflow (coarse steps up and down during tracking) and
 // the set path carry (ss 5.0 GHz: the insertion alignment takes the crossing
 // with input edge n+2, so the set path follows the period 1 + 1/4 times as
 // fast), judged against the budget throughout; the two tt ramps must make
 // a set-path carry (4.48 GHz: X at (5, 2), the first leg down; tt 4.4 GHz,
 // chosen on the tables before, makes none on the measured ones, nor does
-// 4.34 to 4.45 or 4.50); a register case (status read
+// 4.34 to 4.45 or 4.50; 3.32 GHz: tt 3.2 GHz carried on the measured tables
+// with tracking's falling-edge pair, but with its rise sample (a loop delay
+// of two updates) makes none, nor does 3.00 to 3.12, 3.20, 3.24 or 3.40,
+// while 3.16, 3.28 to 3.36, 3.44 and 3.48 carry, in a scan by 0.04 GHz of
+// a scratch copy of this bench); a register case (status read
 // back, force park and release); register override cases at tt and ff 4.0
 // GHz (the codes walk two cells to the override's in legal steps without a
 // select violation; its release parks the strobe and calibrates again); the
@@ -1612,7 +1616,7 @@ module logic_tb;
         if (want("below_ff_2p8")) fail_case("below_ff_2p8", "ff", 2.8);
         if (want("below_ff_2p83")) fail_case("below_ff_2p83", "ff", 2.83, 1);
         if (want("lor_tt_4p0")) lor_case("lor_tt_4p0", "tt", 4.0);
-        if (want("ramp_tt_3p2")) ramp_case("ramp_tt_3p2", "tt", 3.2, 1);
+        if (want("ramp_tt_3p32")) ramp_case("ramp_tt_3p32", "tt", 3.32, 1);
         if (want("ramp_tt_4p48")) ramp_case("ramp_tt_4p48", "tt", 4.48, 1);
         if (want("ramp_ss_4p0")) ramp_case("ramp_ss_4p0", "ss", 4.0, 0);
         if (want("ramp_ss_5p0")) ramp_case("ramp_ss_5p0", "ss", 5.0, 0);

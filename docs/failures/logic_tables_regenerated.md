@@ -21,3 +21,4 @@
   - xend_ss_496 (inside the range) and lock_ss_5p6, dither_ss_5p52, xend_ss_536 to xend_ss_560 (above it, within the frequency check's reach): n = nt + d_per = 2 at ss 4.95 to 4.98 and 5.02 to 5.60 GHz (none at tt or ff from 3.00 to 5.00 GHz). The set-path follower moves with the period path's limit cycle (10 and up to 40 changes), with placement up to -12.69 ps against static budgets of 8.74 to 9.65 ps. Each of its steps down gives a low pulse of T/2 - (t_reset - t_set) - lsb: at ss 5.6 GHz that is 89.29 - 5.75 - 6.06 = 77.5 ps, 43.4% of T, and 89.0 ps, 44.1%, at 4.96 GHz. The pulses are on the set path, fine line 1 to the latch, and come from the model's code landing. The model lands a code d_fine = 4.377 ps after fine line 1's rising output, which is t_fine0 + c lsb + d_fine = 61.8 + 6.06 c ps after the line's input. From c = 5 on (X at (5, 6..9)) that is after the falling edge has entered (T/2 = 89.3 ps), so the fall keeps the old code and the next rise takes the new one. The land deck's t_fland = 61.826 ps from the line's input lands before the fall at every code (signoff/pending logic_tables_format). With the model landing at t_fine0 + d_fine after the line's input (scratch copy) the low pulses go, in lock_ss_5p6 (6 -> 3 failures) and dither_ss_5p52 (4 -> 1), and the follower's moves and placement stay.
   - ramp_ss_5p0: 1 select violation, mux 2 from 2 to 1, a step down of the period path, in the first leg, which goes down to 180.8 ps (5.53 GHz, 8.3 cells a period). The landing comes t_mux + d_sel = 76.8 ps (3.5 cells) after the old tap's rise. For a step down the new tap has then fallen wherever T/2 < t_mux + d_sel + tau = 98.7 ps (above 5.07 GHz at ss; 1.3 ps to spare at 5.0 GHz). The rule (mux_rule, OWN_EDGE 1, LAND_CELLS 2) judges the landing 2 cells after the edge and lets the step through. In scratch copies, LAND_CELLS 3 holds the step (rule_wait), so the period path cannot follow (11 checks fail). LAND_CELLS 4 reads two low taps and lets the violation through. The measured landing is 3.52 / 3.65 / 3.81 cells at ss / tt / ff.
 - Run: `make -s logic-bench` on commit a96d1ab (31 s): failures = 56 in 14 of 122 cases, all listed. `make reset-bench` gives 3670 checks, 0 unknown outputs; `make rtl-test`, `tclsh tests/all.tcl` (422 passed) and `make lint` pass.
+- With tracking's rise sample on the same tables (docs/failures/tracking_early_rise_sample.md) ramp_tt_3p2 made no set-path carry again (24 changes, 0 carries): a scan of the ramp case by 0.04 GHz at tt from 3.00 to 3.48 GHz (a scratch copy of the bench with the ramp's input from a plusarg) carries at 3.16, 3.28 to 3.36, 3.44 and 3.48, none at 3.00 to 3.12, 3.20, 3.24 and 3.40; the case is ramp_tt_3p32 (1 carry in the bench), its purpose and checks the same. The n = 2 cases inside and above the range (lock_ss_5p6, dither_ss_5p52, xend_ss_496 and xend_ss_536 to 560) pass with the rise sample's smaller limit cycle: `make -s logic-bench` on the merged tree gives failures = 14 in 5 cases before this change (ramp_tt_3p2, ramp_ss_5p0, place_ss_48, xend_ss_476, xend_ss_480).
