@@ -72,7 +72,11 @@
 // phases across 10.5 ns of clk_hk (each: lor within 4 housekeeping cycles of
 // the last input edge, and within lock_detect's own 35 ns; strobe low and
 // still, codes kept, relock within 128 input cycles of the restart without a
-// band search; the worst latency printed as lor_latency_ns); period ramps at
+// band search; the worst latency printed as lor_latency_ns); the reference
+// stopping again 0 to 3 clk_log rises after lor fell (restop_tt_4p0: each
+// second stop parks the strobe 100 ps after lor and holds it 60 ns, codes
+// kept, relock within 128 input cycles; on the logic before the park's
+// clear was mended, commit ab1a464's, it fails at 0, 1 and 2 rises); period ramps at
 // tt 3.32 and 4.48 GHz and ss 4.0 and 5.0 GHz that make the period path's fine
 // code overflow and underflow (coarse steps up and down during tracking) and
 // the set path carry (ss 5.0 GHz: the insertion alignment takes the crossing
@@ -974,6 +978,93 @@ module logic_tb;
         end_case(0);
     endtask
 
+    // the reference stopping again soon after it came back (the park's
+    // asynchronous clear, strobe_clr_n: rtl/loquart_ctrl.sv): lock, then for
+    // n = 0, 1, 2 and 3 clk_log rises after lor's fall, stop the input at its
+    // next falling edge; each stop must raise lor within 60 ns, park the
+    // strobe (strobe_en 0 and the pin low 100 ps after lor rose, no strobe
+    // edge over the 60 ns that follow) and keep the codes; each restart after
+    // the second stop relocks within 128 input cycles without a calibration
+    // (the same bounds as the loss-of-reference case); the first stop's lor
+    // must fall within 60 ns of its restart, as there
+    task automatic restop_case(input string name, input string corner, input real f_ghz);
+        int cyc, edges0, n_seen;
+        logic [2:0] b0;
+        logic [3:0] m1_0, f1_0, m2_0, f2_0;
+        bit relock_bad;
+        start_locked(name, corner, f_ghz, cyc);
+        if (cyc < 0) return;
+        track_checks(100);
+        for (int n = 0; n < 4; n++) begin
+            check_place = 0; check_steps = 0; judge = 1'b0;
+            // the first stop, held 100 ns, and its restart
+            @(negedge clk_in);
+            running = 0;
+            fork : w_lor1
+                begin wait (p_lor); end
+                begin #(60000); end
+            join_any
+            disable w_lor1;
+            if (!p_lor) begin fail($sformatf("lor not raised within 60 ns of the first stop (n = %0d)", n)); return; end
+            #(100000);
+            in_cycles = 0;
+            running = 1;
+            fork : w_clr
+                begin wait (!p_lor); end
+                begin #(60000); end
+            join_any
+            disable w_clr;
+            if (p_lor) begin fail($sformatf("lor still 1 60 ns after the restart (n = %0d)", n)); return; end
+            // n clk_log rises after lor's fall, then the second stop at the
+            // next falling input edge
+            for (int k = 0; k < n; k++) @(posedge clk_log);
+            @(negedge clk_in);
+            running = 0;
+            b0 = p_b; m1_0 = p_m1; f1_0 = p_f1; m2_0 = p_m2; f2_0 = p_f2;
+            fork : w_lor2
+                begin wait (p_lor); end
+                begin #(60000); end
+            join_any
+            disable w_lor2;
+            if (!p_lor) begin fail($sformatf("lor not raised within 60 ns of the second stop (n = %0d)", n)); return; end
+            #(100);
+            if (p_strobe_en) fail($sformatf("strobe_en 1 100 ps after lor rose at the second stop (n = %0d)", n));
+            if (strobe) fail($sformatf("strobe not parked low 100 ps after lor rose at the second stop (n = %0d)", n));
+            edges0 = n_strobe_edges;
+            n_seen = 0;
+            fork : w_hold
+                begin forever begin @(posedge p_strobe_en); n_seen++; end end
+                begin #(60000); end
+            join_any
+            disable w_hold;
+            if (n_seen != 0) fail($sformatf("strobe_en rose %0d times during the second stop (n = %0d)", n_seen, n));
+            if (n_strobe_edges != edges0) fail($sformatf("strobe edges during the second stop (n = %0d)", n));
+            if (p_b != b0 || p_m1 != m1_0 || p_f1 != f1_0 || p_m2 != m2_0 || p_f2 != f2_0)
+                fail($sformatf("codes not kept during the second stop (n = %0d)", n));
+            #(40000);
+            relock_bad = 0;
+            in_cycles = 0;
+            running = 1;
+            cyc = -1;
+            while (in_cycles < 128) begin
+                @(posedge clk_in);
+                if (p_b != b0 || p_hb || p_dsel || p_csel) relock_bad = 1;
+                if (cyc < 0 && p_locked && p_strobe_en && !p_cal_fail) cyc = int'(in_cycles);
+            end
+            if (relock_bad) fail($sformatf("calibration ran again after the second restart (n = %0d)", n));
+            if (cyc < 0) fail($sformatf("no relock within 128 input cycles of the second restart (n = %0d)", n));
+            fork : w_clr2
+                begin wait (!p_lor); end
+                begin #(60000); end
+            join_any
+            disable w_clr2;
+            if (p_lor) fail($sformatf("lor still 1 60 ns after the second restart (n = %0d)", n));
+            $display("  %s: second stop %0d clk_log rise(s) after lor fell: parked; relock after %0d input cycles", name, n, cyc);
+            track_checks(100);
+        end
+        end_case(0);
+    endtask
+
     // a lock case whose calibration makes a coarse retry (an alignment's
     // start estimate off by more than its fine range): the lock must still
     // come within 512 input cycles
@@ -1616,6 +1707,7 @@ module logic_tb;
         if (want("below_ff_2p8")) fail_case("below_ff_2p8", "ff", 2.8);
         if (want("below_ff_2p83")) fail_case("below_ff_2p83", "ff", 2.83, 1);
         if (want("lor_tt_4p0")) lor_case("lor_tt_4p0", "tt", 4.0);
+        if (want("restop_tt_4p0")) restop_case("restop_tt_4p0", "tt", 4.0);
         if (want("ramp_tt_3p32")) ramp_case("ramp_tt_3p32", "tt", 3.32, 1);
         if (want("ramp_tt_4p48")) ramp_case("ramp_tt_4p48", "tt", 4.48, 1);
         if (want("ramp_ss_4p0")) ramp_case("ramp_ss_4p0", "ss", 4.0, 0);
