@@ -3,9 +3,9 @@
 
 // d_start: CPC, T_lsb and the start code of the insertion alignment d for
 // both possible results of the CPC alignment b (sequencer.sv, ALIGN b and
-// d), worked out from frozen inputs over the last step of b's search.
+// d), in a pipeline of registered stages over the last step of b's search.
 //
-// Equation. b's result r_b decides CPC:
+// Equation. b's result r_b decides CPC (4-bit codes, modulo 16):
 //     b1 (the neighbour, nb_up: m2c + 1, else m2c - 1):
 //         c = nb_up ? fc - r_b : r_b - fc
 //     b2 (the target moved by s = s_shift on fine line 1):
@@ -20,17 +20,32 @@
 //   codes). The start is the coarse code that puts P nearest fine code 7.5:
 //     m = floor((p8 - 60 + 4 c) / (8 c))  when p8 - 60 + 4 c > 0, else 0,
 //   at most 15.
+//   The arithmetic is affine in c: with K1 = 8 ma - 2 D and K0 = 8 fa + 4,
+//     p8 = c K1 + K0,  nxt: c (K1 - 8) + K0 < 0 (p8 < 8 c),
+//     num = c (K1 + 4) + K0 - 60, and after the period
+//     num = c (K1 + 8 mc + 4) + K0 + 8 fc - 56,
+//   then y = floor(num / 8) (0 where num <= 0 or c = 0) and
+//   m = min(15, floor(y / c)) = the count of the multiples j c, j = 1..15,
+//   at most y (floor(num / (8 c)) = floor(floor(num / 8) / c) for num > 0).
 //
-// Timing (a multicycle path by design). The last bit of b's search decides
-// between two results: r_b = r or r + 1, with r the result after its
-// second-last bit. load copies r and the other inputs into the in_* flops
-// at the edge that decides that second-last bit; the sequencer takes one of
-// the two answers at the edge that decides the last bit, 1 + N_VOTE >= 2
-// edges later, choosing by that decision. Nothing else writes the in_*
-// flops, so every path from them to the flops that take the answers (cpc,
-// t_lsb, m1, m1g, d_per) has two logic clocks: sta/loquart.sdc states it
-// (set_multicycle_path from the in_* flops of this block). The division is
-// the long part.
+// Widths, from the codes' ranges (no 32-bit int): the coefficients
+// (K1 - 8, K0, K1 + 4, K0 - 60, K1 + 8 mc + 4, K0 + 8 fc - 56) lie in
+// -126..244 (10 bits signed), every product and sum c K + K' within 14 bits
+// signed (-1890..3728), y <= 481 (9 bits), T_lsb <= 240 (8).
+//
+// Timing: a pipeline of registered stages, each one logic clock. b's last
+// bit decides between two results: r_b = r or r + 1, with r = r_base or
+// r_base + 2 (r_up, the second-last bit's decision), r_base the result
+// before it. Stage k (free-running) takes the six coefficients from codes
+// that stood still since a and c; load copies, at the edge that decides the
+// second-last bit, c, nxt and y for the two results that the decision r_up
+// leaves (worked out beside it for all four, r_base + 0..3, since r_base
+// has stood still since the bit before); stage 1 (free-running) divides
+// and works out T_lsb; the sequencer takes one of the two answers at the
+// edge that decides the last bit, 1 + N_VOTE >= 2 edges after the copy,
+// choosing by that decision, as it took the multicycle answer before.
+// Depth at SS (stock flow, 1600 ps a logic clock at 5.0 GHz / 8): see
+// docs/design.md, The set position X.
 //
 // Parameters
 //   D_OFF_Q   per band (8 bits each, band 0 lowest), quarter cells between
@@ -38,8 +53,9 @@
 //
 // Ports
 //   clk, rst_n   input   clk_log and its synchronised reset
-//   load         input   copy the inputs at this edge
-//   r            input   b's result after its second-last bit
+//   load         input   copy the answers at this edge
+//   r_base       input   b's result before its second-last bit
+//   r_up         input   the second-last bit's decision (r = r_base + 2)
 //   b2, nb_up    input   b's form (b2: the moved target; nb_up: the neighbour above)
 //   s            input   b2's shift of fine line 1 (s_shift)
 //   band         input   the chosen band
@@ -54,7 +70,8 @@ module d_start #(
     input  wire        clk,
     input  wire        rst_n,
     input  wire        load,
-    input  wire  [3:0] r,
+    input  wire  [3:0] r_base,
+    input  wire        r_up,
     input  wire        b2,
     input  wire        nb_up,
     input  wire  [3:0] s,
@@ -79,109 +96,93 @@ module d_start #(
         end
     endgenerate
 
-    // The arithmetic is affine in c: with K1 = 8 ma - 2 D and K0 = 8 fa + 4,
-    //   p8 = c K1 + K0,  nxt: c (K1 - 8) + K0 < 0 (p8 < 8 c),
-    //   num = c (K1 + 4) + K0 - 60, and after the period
-    //   num = c (K1 + 8 mc + 4) + K0 + 8 fc - 56,
-    // so the load takes the coefficients (in_kc, in_k0, in_ka, in_kb, in_kna,
-    // in_knb), worked out from flops that stood still since a and c, and the
-    // two-clock path holds one product of c per term. Ranges: K1 in
-    // -126..120, every coefficient in -126..244, every product within 14 bits
-    // signed.
     localparam int KW = 10;
-    logic [3:0] in_r, in_s, in_mc, in_fc;
-    logic       in_b2, in_up;
-    logic signed [KW-1:0] in_kc, in_k0, in_ka, in_kb, in_kna, in_knb;
+
+    // ---- stage k: the coefficients, from codes that stood still since a
+    // and c (data flops, no reset)
+    typedef struct packed {
+        logic signed [KW-1:0] kc, k0, ka, kb, kna, knb;
+    } k_t;
+    k_t                   k_r;
+    logic [7:0]           d_off;
     logic signed [KW-1:0] k1, k0;
-    assign k1 = KW'(8 * int'(ma)) - KW'(2 * int'(D_OFF_Q[8*band +: 8]));
-    assign k0 = KW'(8 * int'(fa) + 4);
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            in_r   <= 4'd0;
-            in_s   <= 4'd0;
-            in_mc  <= 4'd0;
-            in_fc  <= 4'd0;
-            in_b2  <= 1'b0;
-            in_up  <= 1'b0;
-            in_kc  <= '0;
-            in_k0  <= '0;
-            in_ka  <= '0;
-            in_kb  <= '0;
-            in_kna <= '0;
-            in_knb <= '0;
-        end else if (load) begin
-            in_r   <= r;
-            in_s   <= s;
-            in_mc  <= mc;
-            in_fc  <= fc;
-            in_b2  <= b2;
-            in_up  <= nb_up;
-            in_kc  <= k1 - KW'(8);
-            in_k0  <= k0;
-            in_ka  <= k1 + KW'(4);
-            in_kb  <= k0 - KW'(60);
-            in_kna <= k1 + KW'(8 * int'(mc) + 4);
-            in_knb <= k0 + KW'(8 * int'(fc) - 56);
-        end
+    assign d_off = D_OFF_Q[8*band +: 8];
+    assign k1    = $signed({3'b000, ma, 3'b000}) - $signed({1'b0, d_off, 1'b0});
+    assign k0    = $signed({3'b000, fa, 3'b100});
+    always_ff @(posedge clk) begin
+        k_r.kc  <= k1 - KW'(8);
+        k_r.k0  <= k0;
+        k_r.ka  <= k1 + KW'(4);
+        k_r.kb  <= k0 - KW'(60);
+        k_r.kna <= k1 + $signed({2'b00, mc, 3'b100});
+        k_r.knb <= k0 + $signed({2'b00, fc, 3'b000}) - KW'(56);
     end
 
-    // For each result: CPC, T_lsb, nxt and y = floor(num / 8) (0 where num
-    // <= 0), then m = min(15, floor(y / c)) by a four-step restoring
-    // division, in bit widths that hold every value (not the 32 bits of
-    // an int): floor(num / (8 c)) = floor(floor(num / 8) / c) for num > 0.
-    // Every input is an argument, so that a continuous assignment follows
-    // each of them. Widths: p8 lies in -1890..1924 and after the period
-    // (at most 1924 + 1804) in 14 bits signed; y <= 481.
     function automatic logic [3:0] cpc_of(input logic [3:0] rb, input logic b2i, input logic upi,
                                           input logic [3:0] fci, input logic [3:0] si);
         if (!b2i) return upi ? fci - rb : rb - fci;
         return fci + si - rb;
     endfunction
 
-    // {nxt, y[8:0]}
-    function automatic logic [9:0] stage1_of(input logic [3:0] c,
-                                             input logic signed [KW-1:0] kc, input logic signed [KW-1:0] kz,
-                                             input logic signed [KW-1:0] ka, input logic signed [KW-1:0] kb,
-                                             input logic signed [KW-1:0] kna, input logic signed [KW-1:0] knb);
+    // {c, nxt, y[8:0]} for one result r_b
+    function automatic logic [13:0] answer_of(input logic [3:0] c, input k_t k);
         logic signed [13:0] cs, t_nxt, num, num_n;
         logic               nxt;
         logic [8:0]         y;
         cs    = $signed({10'd0, c});
-        t_nxt = cs * 14'(kc) + 14'(kz);
-        num   = cs * 14'(ka) + 14'(kb);
-        num_n = cs * 14'(kna) + 14'(knb);
+        t_nxt = cs * 14'(k.kc) + 14'(k.k0);
+        num   = cs * 14'(k.ka) + 14'(k.kb);
+        num_n = cs * 14'(k.kna) + 14'(k.knb);
         nxt   = (t_nxt < 14'sd0);
         if (nxt) num = num_n;
         y = (c == 4'd0 || num <= 14'sd0) ? 9'd0 : 9'(num >>> 3);
-        return {nxt, y};
+        return {c, nxt, y};
     endfunction
 
-    // min(15, floor(y / c)), 0 for c = 0
+    // ---- the copy: all four results r_base + 0..3 worked out, the two that
+    // r_up leaves copied
+    logic [13:0] ans [4];
+    for (genvar g = 0; g < 4; g++) begin : g_ans
+        assign ans[g] = answer_of(cpc_of(r_base + 4'(g), b2, nb_up, fc, s), k_r);
+    end
+    logic [13:0] in_a0, in_a1;    // {c, nxt, y} for r and r + 1
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            in_a0 <= '0;
+            in_a1 <= '0;
+        end else if (load) begin
+            in_a0 <= r_up ? ans[2] : ans[0];
+            in_a1 <= r_up ? ans[3] : ans[1];
+        end
+    end
+
+    // ---- stage 1: min(15, floor(y / c)), 0 for c = 0, and T_lsb (data
+    // flops, no reset)
     function automatic logic [3:0] div_of(input logic [8:0] y, input logic [3:0] c);
-        logic [8:0] rem;
         logic [3:0] m;
-        if (c == 4'd0) return 4'd0;
-        if ({1'b0, y} >= {2'b00, c, 4'd0}) return 4'd15;
-        rem = y;
-        m   = 4'd0;
-        for (int k = 3; k >= 0; k--) begin
-            if ({1'b0, rem} >= (10'(c) << k)) begin
-                rem  = 9'({1'b0, rem} - (10'(c) << k));
-                m[k] = 1'b1;
+        m = 4'd0;
+        if (c != 4'd0) begin
+            for (int j = 1; j < 16; j++) begin
+                if ({5'd0, c} * 9'(j) <= y) m = 4'(j);
             end
         end
         return m;
     endfunction
+    logic [3:0] m_r0, m_r1;
+    logic [7:0] tl_r0, tl_r1;
+    always_ff @(posedge clk) begin
+        m_r0  <= div_of(in_a0[8:0], in_a0[13:10]);
+        m_r1  <= div_of(in_a1[8:0], in_a1[13:10]);
+        tl_r0 <= {4'd0, mc} * {4'd0, in_a0[13:10]} + {4'd0, fc};
+        tl_r1 <= {4'd0, mc} * {4'd0, in_a1[13:10]} + {4'd0, fc};
+    end
 
-    assign cm0 = cpc_of(in_r, in_b2, in_up, in_fc, in_s);
-    assign cm1 = cpc_of(in_r + 4'd1, in_b2, in_up, in_fc, in_s);
-    assign tl0 = {4'd0, in_mc} * {4'd0, cm0} + {4'd0, in_fc};
-    assign tl1 = {4'd0, in_mc} * {4'd0, cm1} + {4'd0, in_fc};
-    logic [9:0] s1_0, s1_1;
-    assign s1_0 = stage1_of(cm0, in_kc, in_k0, in_ka, in_kb, in_kna, in_knb);
-    assign s1_1 = stage1_of(cm1, in_kc, in_k0, in_ka, in_kb, in_kna, in_knb);
-    assign ds0  = {div_of(s1_0[8:0], cm0), s1_0[9]};
-    assign ds1  = {div_of(s1_1[8:0], cm1), s1_1[9]};
+    assign cm0 = in_a0[13:10];
+    assign cm1 = in_a1[13:10];
+    assign tl0 = tl_r0;
+    assign tl1 = tl_r1;
+    assign ds0 = {m_r0, in_a0[9]};
+    assign ds1 = {m_r1, in_a1[9]};
 
 endmodule
 

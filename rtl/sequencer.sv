@@ -16,9 +16,10 @@
 // Timing structure (docs/design.md, Logic timing estimate). The detector's
 // sample only selects: the next state is worked out twice from the present
 // flops, for a sample of 0 and of 1 (g_nx), and the sample picks one with
-// an and-or at the flops' inputs. The long arithmetic runs from frozen
-// inputs over several logic clocks (calc_x: 3, d_start: 2, multicycle paths
-// of sta/loquart.sdc); the follower is a pipeline.
+// an and-or at the flops' inputs. The long arithmetic runs in pipelines of
+// registered stages, one logic clock each, whose answers are taken where
+// they were taken from the multicycle copies before (calc_x: three edges
+// after the copy, d_start: two); the follower is a pipeline.
 //
 // Order (state codes in brackets, as the status register shows them; 4 is
 // not used)
@@ -78,9 +79,9 @@
 //        that puts the estimated crossing nearest fine code 7.5. A wrong
 //        estimate costs a coarse retry (8 logic clocks, 64 input cycles),
 //        never a wrong result.
-//        e) one edge after the edge that ends d (calc_x.sv, once for each
-//           result of d's last bit, from copies taken where that bit's
-//           trial is set: a multicycle path of three logic clocks), the
+//        e) one edge after the edge that ends d (calc_x.sv, for both
+//           results of d's last bit, from a copy taken where that bit's
+//           trial is set: a pipeline, three logic clocks after it), the
 //           strobe enabled with X; tracking of the period path starts at
 //           the edge that ends d: X = B - round(3 T / 4) - OUT_CODES, plus
 //           T while negative (nt times), worked out in cells and fine codes
@@ -418,7 +419,7 @@ module sequencer #(
     localparam int IP_TOP  = IP_BASE + 2 * IP_HALF - 1;
     localparam logic IP    = (TRACK_PRESET == 2);
     // logic clocks from the edge that ends d to the edge that takes X
-    // (calc_x: the multicycle path of sta/loquart.sdc)
+    // (calc_x: its pipeline's last stage)
     localparam int X_CYCLES = 1;
     // the frequency check: answered at reset in the insertion preset
     logic freq_ok_s;
@@ -607,8 +608,10 @@ module sequencer #(
     assign dec_edge = (state == S_ALIGN) && !clear && !ovr_en && !(lor_l && !was_lor)
                       && (al_w == 4'(N_VOTE)) && !al_probe;
 
-    // d's start for both results of b (d_start.sv: a multicycle path of two
-    // logic clocks, its inputs copied where b decides its second-last bit)
+    // d's start for both results of b (d_start.sv: a pipeline of registered
+    // stages, its answers copied where b decides its second-last bit, for
+    // r = al_r or al_r + 2 by that decision, and taken where it decides the
+    // last)
     logic [3:0] ds_cm0, ds_cm1;
     logic [7:0] ds_tl0, ds_tl1;
     logic [4:0] ds_st0, ds_st1;
@@ -616,7 +619,8 @@ module sequencer #(
         .clk   (clk),
         .rst_n (rst_c_n),
         .load  (dec_edge && (al_id == AL_B1 || al_id == AL_B2) && al_bit == 2'd1),
-        .r     (al_dec ? al_r + 4'd2 : al_r),
+        .r_base(al_r),
+        .r_up  (al_dec),
         .b2    (al_id == AL_B2),
         .nb_up (nb_up),
         .s     (s_shift),
@@ -633,17 +637,13 @@ module sequencer #(
         .ds1   (ds_st1)
     );
 
-    // the set position X (calc_x.sv: a multicycle path of three logic
-    // clocks) for both results of d's last bit, r and r + 1 (u_calc_x[0],
-    // u_calc_x[1]): their inputs are copied at the edge that sets the last
-    // bit's trial (B = (m1, r or r + 1)), two edges (1 + N_VOTE) before the
-    // decision, and the codes take the chosen X one edge after it (x_sel,
-    // the decision), three edges after the copy. The insertion preset's
-    // window of one bit has its trial from reset: the copies' reset values.
-    logic [3:0] x_mk [2], x_fk [2];
-    logic       x_clampk [2];
-    logic [1:0] x_ntck [2];
-    logic [7:0] x_estk [2];
+    // the set position X (calc_x.sv: a pipeline of registered stages) for
+    // both results of d's last bit, r and r + 1: r is copied at the edge
+    // that sets the last bit's trial (B = (m1, r or r + 1)), two edges
+    // (1 + N_VOTE) before the decision, and the codes take the X that the
+    // decision chose (x_sel) one edge after it, three edges after the copy.
+    // The insertion preset's window of one bit has its trial from reset:
+    // the inputs' reset values.
     logic       x_load;
     logic [3:0] d_final;      // d's result as its last bit is decided (the bench's trace)
     assign d_final = al_dec ? al_r + 4'd1 : al_r;
@@ -1124,37 +1124,30 @@ module sequencer #(
     logic [3:0] r1;
     assign x_load = dec_edge && (al_id == AL_D) && (al_bit == 2'd1);
     assign r1     = al_dec ? al_r + 4'd2 : al_r;
-    for (genvar k = 0; k < 2; k++) begin : g_calc
-        calc_x #(
-            .OUT_CODES (OUT_CODES),
-            .PD_OFF_8  (PD_OFF_8),
-            .R_M1      (IP ? TP_M1 : 0),
-            .F1_ADD    (k),
-            .R_F1      (IP ? IP_BASE : 0),
-            .R_C       (IP ? TP_CPC : 0),
-            .R_MC      (IP ? TP_MC : 0),
-            .R_FC      (IP ? TP_FC : 0)
-        ) u_calc_x (
-            .clk     (clk),
-            .rst_n   (rst_c_n),
-            .load    (x_load),
-            .m1_b    (m1),
-            .f1_b    (r1),
-            .cpc     (cpc),
-            .mc      (mc),
-            .fc      (fc),
-            .x_m     (x_mk[k]),
-            .x_f     (x_fk[k]),
-            .x_clamp (x_clampk[k]),
-            .x_ntc   (x_ntck[k]),
-            .x_est   (x_estk[k])
-        );
-    end
-    assign x_m     = x_sel ? x_mk[1] : x_mk[0];
-    assign x_f     = x_sel ? x_fk[1] : x_fk[0];
-    assign x_clamp = x_sel ? x_clampk[1] : x_clampk[0];
-    assign x_ntc   = x_sel ? x_ntck[1] : x_ntck[0];
-    assign x_est   = x_sel ? x_estk[1] : x_estk[0];
+    calc_x #(
+        .OUT_CODES (OUT_CODES),
+        .PD_OFF_8  (PD_OFF_8),
+        .R_M1      (IP ? TP_M1 : 0),
+        .R_F1      (IP ? IP_BASE : 0),
+        .R_C       (IP ? TP_CPC : 0),
+        .R_MC      (IP ? TP_MC : 0),
+        .R_FC      (IP ? TP_FC : 0)
+    ) u_calc_x (
+        .clk     (clk),
+        .rst_n   (rst_c_n),
+        .load    (x_load),
+        .m1_b    (m1),
+        .f1_b    (r1),
+        .cpc     (cpc),
+        .mc      (mc),
+        .fc      (fc),
+        .sel     (x_sel),
+        .x_m     (x_m),
+        .x_f     (x_f),
+        .x_clamp (x_clamp),
+        .x_ntc   (x_ntc),
+        .x_est   (x_est)
+    );
 
     function automatic logic [3:0] gray4(input logic [3:0] v);
         return v ^ (v >> 1);

@@ -52,24 +52,3 @@ set_output_delay 0 -clock clk_hk [get_ports {rd_vec[*]}]
 # Loads: each output drives a flop's input or a kit-sized inverter pair;
 # a round 1 fF is taken; inputs are driven by an ideal edge (no driving cell).
 set_load 1.0 [all_outputs]
-
-# Multicycle paths by design (rtl/calc_x.sv and rtl/d_start.sv, their Timing
-# sections). Each unit copies its inputs into flops of its own (in_*) at one
-# edge, nothing else writes them, and the sequencer takes the answer N edges
-# later into the flops named here, so the paths from in_* to those flops have
-# N logic clocks (setup N; hold N - 1 keeps the hold check at the launching
-# edge). The copies' own recirculation (in_* to in_*) stays a one-clock path.
-#   calc_x: the set position X, N = 3 (two instances, one for each result of
-#     d's last bit, the inputs copied where that bit's trial is set, X taken
-#     one edge after the decision: 1 + N_VOTE + 1 >= 3 edges), into the set
-#     path's codes (m1, its Gray flops m1g, f1), x_code, clamp and x_nt;
-#   d_start: CPC, T_lsb and d's start for both results of b, N = 2 (the
-#     inputs copied where b decides its second-last bit, the answer taken
-#     where it decides the last, 1 + N_VOTE >= 2 edges later), into cpc,
-#     t_lsb, m1, m1g and d_per.
-set mcp_x_to [get_cells {*u_sequencer.m1* *u_sequencer.f1* *u_sequencer.x_code* *u_sequencer.clamp* *u_sequencer.x_nt*}]
-set_multicycle_path -setup 3 -from [get_cells {*u_calc_x.in_*}] -to $mcp_x_to
-set_multicycle_path -hold 2  -from [get_cells {*u_calc_x.in_*}] -to $mcp_x_to
-set mcp_d_to [get_cells {*u_sequencer.cpc* *u_sequencer.t_lsb* *u_sequencer.m1* *u_sequencer.d_per*}]
-set_multicycle_path -setup 2 -from [get_cells {*u_d_start.in_*}] -to $mcp_d_to
-set_multicycle_path -hold 1  -from [get_cells {*u_d_start.in_*}] -to $mcp_d_to

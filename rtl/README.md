@@ -11,8 +11,8 @@ tests/cases/analog_model.sv (the logic bench).
 |---|---|---|
 | loquart_ctrl.sv | loquart_ctrl | Top: vector ports for d_cosim; cold start (START_PRESET = 0, shipped) or preset start (START_PRESET = 1, the transistor loop bench's build) |
 | sequencer.sv | sequencer | Cold start: band sweep, half-cell pass, detector alignments a, c, b, d, set position, tracking with the set path following decimated, loss-of-reference relock, overrides |
-| calc_x.sv | calc_x | The set position X from d's result, c's result and CPC (two instances, for both results of d's last bit), from input copies frozen where that bit's trial is set and taken one edge after d ends, three logic clocks after the copy (a multicycle path of sta/loquart.sdc; its equation in its header) |
-| d_start.sv | d_start | CPC, T_lsb and d's start code for both results of b's last bit, from input copies frozen two logic clocks before it (a multicycle path; its equation in its header) |
+| calc_x.sv | calc_x | The set position X from d's result, c's result and CPC, for both results of d's last bit, in a pipeline of registered stages (one logic clock each) from a copy of the result before that bit, taken where that bit's trial is set; the sequencer takes X one edge after d ends, three logic clocks after the copy (its equation, widths and stages in its header) |
+| d_start.sv | d_start | CPC, T_lsb and d's start code for both results of b's last bit, in a pipeline of registered stages (one logic clock each) whose copy is taken where b decides its second-last bit, two logic clocks before the last (its equation, widths and stages in its header) |
 | step_cand.sv | step_cand | Both candidates of a tracking step of a path (one fine code up or down with the coarse carry) and their multiplexer rules, worked out before the detector's sample selects |
 | rst_tree.sv | rst_tree | clk_log's reset synchroniser (two flops), its release fanned out over N parallel flops, one a group of flops |
 | set_follower.sv | set_follower | The set path follower of tracking: a running sum of the last 16 period-path codes against the same sum at the first lock, scaled by nt + d_per + 1/4, stepping the set path by one code with a hysteresis of a whole code; a pipeline, deciding from codes three updates old (its equation in its header) |
