@@ -11,7 +11,9 @@
 #                     (the preset start: tracking, the multiplexer timing rule, clamps)
 #                     track_preset_tb.sv (the agree bench's track preset),
 #                     insert_preset_tb.sv (the loop bench's insertion preset) and
-#                     freq_tmo_tb.sv (the FREQ state's time-out with clk_hk absent)
+#                     freq_tmo_tb.sv (the FREQ state's time-out with clk_hk absent),
+#                     calc_x_tb.sv and d_start_tb.sv (the two pipelines against
+#                     their equations)
 #   make logic-bench  the logic bench (tests/cases/logic_tb.sv around the analog model
 #                     tests/cases/analog_model.sv), shipped parameters; prints
 #                     failures = N and cases = N
@@ -78,6 +80,13 @@ RTL_TB4    := tests/cases/insert_preset_tb.sv
 RTL_TB4VVP := $(RTL_BUILD)/insert_preset_tb.vvp
 RTL_TB5    := tests/cases/freq_tmo_tb.sv tests/cases/logic_harness.sv tests/cases/analog_model.sv
 RTL_TB5VVP := $(RTL_BUILD)/freq_tmo_tb.vvp
+# calc_x's and d_start's pipelines against their equations (every 97th of
+# calc_x's 2^20 inputs, every 4099th of d_start's first sweep and all of its
+# second: about 7 s each; STRIDE=1 takes every input)
+RTL_TB6    := tests/cases/calc_x_tb.sv rtl/calc_x.sv
+RTL_TB6VVP := $(RTL_BUILD)/calc_x_tb.vvp
+RTL_TB7    := tests/cases/d_start_tb.sv rtl/d_start.sv
+RTL_TB7VVP := $(RTL_BUILD)/d_start_tb.vvp
 LOGIC_TB     := tests/cases/logic_tb.sv tests/cases/logic_harness.sv tests/cases/analog_model.sv
 LOGIC_TBVVP  := $(RTL_BUILD)/logic_tb.vvp
 LOGIC_TABLES := tests/cases/delays_tt.txt tests/cases/delays_ss.txt tests/cases/delays_ff.txt
@@ -184,10 +193,18 @@ $(RTL_TB5VVP): $(RTL_SRC) $(RTL_TB5) tests/cases/tb_chk.svh tests/cases/logic_ha
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -I tests/cases -s freq_tmo_tb -o $@ $(RTL_TB5) $(RTL_SRC)
 
+$(RTL_TB6VVP): $(RTL_TB6) tests/cases/tb_chk.svh
+	@mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -Wall -I tests/cases -s calc_x_tb -Pcalc_x_tb.STRIDE=97 -o $@ $(RTL_TB6)
+
+$(RTL_TB7VVP): $(RTL_TB7) tests/cases/tb_chk.svh
+	@mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -Wall -I tests/cases -s d_start_tb -Pd_start_tb.STRIDE=4099 -o $@ $(RTL_TB7)
+
 # Runs each bench of its prerequisites (build/rtl/NAME.vvp, in their order)
 # into build/rtl/NAME.log and prints the log; stops at the first bench that
 # returns non-zero or whose last line is not "NAME: N passed, 0 failed".
-rtl-test: $(RTL_TBVVP) $(RTL_TB2VVP) $(RTL_TB3VVP) $(RTL_TB4VVP) $(RTL_TB5VVP) tests/cases/delays_tt.txt
+rtl-test: $(RTL_TBVVP) $(RTL_TB2VVP) $(RTL_TB3VVP) $(RTL_TB4VVP) $(RTL_TB5VVP) $(RTL_TB6VVP) $(RTL_TB7VVP) tests/cases/delays_tt.txt
 	@for t in $(patsubst $(RTL_BUILD)/%.vvp,%,$(filter %.vvp,$^)); do \
 	    echo "$(VVP) -n $(RTL_BUILD)/$$t.vvp > $(RTL_BUILD)/$$t.log"; \
 	    $(VVP) -n $(RTL_BUILD)/$$t.vvp > $(RTL_BUILD)/$$t.log; rc=$$?; cat $(RTL_BUILD)/$$t.log; \

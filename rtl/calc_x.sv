@@ -60,24 +60,25 @@
 // Timing: a pipeline of registered stages, each one logic clock. The
 // stable codes m1_b, cpc, mc and fc (d's coarse code, set where d's search
 // starts or retries, and the results of b and c) feed two free-running
-// stages (p: xc0, P0, Q, K; a: EB, EBD, the three xr terms and x_est
-// terms); load copies f (the second-last bit's result, f1_b) into in_f at
-// the edge that sets the trial of d's last bit, two edges (1 + N_VOTE) or
-// more before d's decision and four or more edges after the search started
-// (m1_b then unchanged for two edges before it); stage 1 adds f and f + 1
-// (the periods nt, the coarse code, the rounded fine code, x_est for each
-// result of the last bit), stage 2 normalises each, and the outputs
-// (combinational from stage 2 and sel, d's last decision, a flop of the
-// sequencer set at the decision) move a cell inwards and clamp. The
-// sequencer takes them one edge after the decision, three or more edges
-// after the copy, as it took the multicycle answer before: every stage is
-// settled by then and holds still until the next copy, since its inputs
-// do. Reset sets p and a to the stages' values of the copies' reset
-// values (the insertion preset's window of one bit, whose trial is set
-// from reset and whose X is taken at the third edge); stages 1 and 2 are
-// data flops without reset, settled by the second edge. Depth at SS
-// (stock flow, 1600 ps a logic clock at 5.0 GHz / 8): see docs/design.md,
-// The set position X.
+// stages (p: xc0, P0, Q, K, and a copy of CPC for stages 2 and 3; a: EB,
+// EBD, the three xr terms and the three x_est terms); load copies f (the
+// result before the last bit, f1_b) into in_f at the edge that sets the
+// trial of d's last bit, two edges (1 + N_VOTE) or more before d's decision
+// and four or more edges after the search started (m1_b then unchanged for
+// two edges before it); stage 1 adds f and f + 1 (for each result of the
+// last bit: the periods nt, the coarse code, the rounded fine code, its
+// distance outside 0..15, x_est), stage 2 normalises each (the multiples of
+// CPC against the distance), and the outputs (combinational from stage 2
+// and sel, d's last decision, a flop of the sequencer set at the decision)
+// move a cell inwards and clamp. The sequencer takes them one edge after
+// the decision, three or more edges after the copy, as it took the
+// multicycle answer before: every stage is settled by then and holds still
+// until the next copy, since its inputs do. Reset sets p, a and the copies
+// to the stages' values of the inputs' reset values (the insertion preset's
+// window of one bit, whose trial is set from reset and whose X is taken at
+// the third edge); stages 1 and 2 are data flops without reset, settled by
+// the second edge. Depth and slack at SS: docs/design.md, The set position
+// X and d's start: pipelines.
 //
 // Parameters
 //   OUT_CODES, PD_OFF_8  see sequencer.sv (0..31, -16..16)
@@ -203,6 +204,9 @@ module calc_x #(
         logic signed [6:0] xc;    // coarse code after them, -11..45
         logic signed [6:0] xr;    // rounded fine code, -58..52
         logic        [7:0] est;   // x_est
+        logic              neg;   // xr < 0
+        logic              pos;   // xr > 15
+        logic        [5:0] d;     // the distance outside 0..15, 1..58 (neg or pos)
     } s1_t;
     function automatic s1_t stage_1(input a_t a, input logic signed [4:0] xc0,
                                     input logic [3:0] mci, input logic [3:0] f,
@@ -222,6 +226,9 @@ module calc_x #(
         endcase
         e     = e + 10'(fp);
         o.est = (e < 10'sd0) ? 8'd0 : ((e > 10'sd255) ? 8'd255 : 8'(e));
+        o.neg = o.xr < 7'sd0;
+        o.pos = o.xr > 7'sd15;
+        o.d   = o.neg ? 6'(-o.xr) : 6'(o.xr - 7'sd15);
         return o;
     endfunction
 
@@ -231,16 +238,12 @@ module calc_x #(
         logic signed [6:0] xe;    // -58..52
     } s2_t;
     function automatic s2_t stage_2(input logic signed [6:0] xc, input logic signed [6:0] xr,
+                                    input logic neg, input logic pos, input logic [5:0] d,
                                     input logic [3:0] ci);
-        s2_t        o;
-        logic       neg, pos;
-        logic [5:0] d;            // the distance outside 0..15, 1..58
+        s2_t         o;
         logic [16:0] t;           // t[j]: j c < d (t[0] = 1, t[16] = 0)
-        logic [4:0] k;
-        logic [6:0] kc;           // k c, modulo 128 (the sums below fit)
-        neg = xr < 7'sd0;
-        pos = xr > 7'sd15;
-        d   = neg ? 6'(-xr) : 6'(xr - 7'sd15);
+        logic [4:0]  k;
+        logic [6:0]  kc;          // k c, modulo 128 (the sums below fit)
         t   = 17'd0;
         for (int j = 0; j < 16; j++) t[j] = ({4'd0, ci} * 8'(j)) < {2'b00, d};
         k  = 5'd0;
@@ -289,14 +292,17 @@ module calc_x #(
 
     p_t         p_r;
     a_t         a_r;
+    logic [3:0] c_r;          // CPC, a copy of stage p beside stages 2 and 3
     logic [3:0] in_f;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             p_r  <= P_RST;
             a_r  <= A_RST;
+            c_r  <= 4'(R_C);
             in_f <= 4'(R_F1);
         end else begin
             p_r <= stage_p(m1_b, cpc, mc, fc);
+            c_r <= cpc;
             a_r <= stage_a(p_r[26:0], fc);
             if (load) in_f <= f1_b;
         end
@@ -309,13 +315,13 @@ module calc_x #(
     always_ff @(posedge clk) begin
         s1_r0 <= stage_1(a_r, p_r.xc0, mc, in_f, 1'b0);
         s1_r1 <= stage_1(a_r, p_r.xc0, mc, in_f, 1'b1);
-        s2_r0 <= stage_2(s1_r0.xc, s1_r0.xr, cpc);
-        s2_r1 <= stage_2(s1_r1.xc, s1_r1.xr, cpc);
+        s2_r0 <= stage_2(s1_r0.xc, s1_r0.xr, s1_r0.neg, s1_r0.pos, s1_r0.d, c_r);
+        s2_r1 <= stage_2(s1_r1.xc, s1_r1.xr, s1_r1.neg, s1_r1.pos, s1_r1.d, c_r);
     end
 
     s2_t s2_sel;
     assign s2_sel = sel ? s2_r1 : s2_r0;
-    assign {x_m, x_f, x_clamp} = stage_3(s2_sel, cpc);
+    assign {x_m, x_f, x_clamp} = stage_3(s2_sel, c_r);
     assign x_ntc = sel ? s1_r1.nt : s1_r0.nt;
     assign x_est = sel ? s1_r1.est : s1_r0.est;
 

@@ -30,22 +30,26 @@
 //
 // Widths, from the codes' ranges (no 32-bit int): the coefficients
 // (K1 - 8, K0, K1 + 4, K0 - 60, K1 + 8 mc + 4, K0 + 8 fc - 56) lie in
-// -126..244 (10 bits signed), every product and sum c K + K' within 14 bits
-// signed (-1890..3728), y <= 481 (9 bits), T_lsb <= 240 (8).
+// -134..244 (10 bits signed), every product and sum c K + K' in -2006..3848
+// (14 bits signed), its floor(/ 8) in -251..481 (10 bits signed), y in
+// 0..481 (9 bits), T_lsb <= 240 (8); the ranges over every code and every
+// D_OFF_Q entry 0..63.
 //
 // Timing: a pipeline of registered stages, each one logic clock. b's last
 // bit decides between two results: r_b = r or r + 1, with r = r_base or
 // r_base + 2 (r_up, the second-last bit's decision), r_base the result
-// before it. Stage k (free-running) takes the six coefficients from codes
-// that stood still since a and c; load copies, at the edge that decides the
-// second-last bit, c, nxt and y for the two results that the decision r_up
-// leaves (worked out beside it for all four, r_base + 0..3, since r_base
-// has stood still since the bit before); stage 1 (free-running) divides
-// and works out T_lsb; the sequencer takes one of the two answers at the
-// edge that decides the last bit, 1 + N_VOTE >= 2 edges after the copy,
+// before it, which has stood still since the bit before (1 + N_VOTE >= 2
+// edges). Two free-running stages: k takes the six coefficients from codes
+// that stood still since a and c, c takes CPC for all four results
+// r_base + 0..3. load copies, at the edge that decides the second-last bit,
+// CPC, nxt and both numerators (the products) of the two results that r_up
+// leaves; stage 1 (free-running) picks the numerator by nxt, divides and
+// works out T_lsb; the sequencer takes one of the two answers at the edge
+// that decides the last bit, 1 + N_VOTE >= 2 edges after the copy,
 // choosing by that decision, as it took the multicycle answer before.
-// Depth at SS (stock flow, 1600 ps a logic clock at 5.0 GHz / 8): see
-// docs/design.md, The set position X.
+// Stages k, c and 1 are data flops without reset (the copy is loaded long
+// after reset). Depth and slack at SS: docs/design.md, The set position X
+// and d's start: pipelines.
 //
 // Parameters
 //   D_OFF_Q   per band (8 bits each, band 0 lowest), quarter cells between
@@ -124,28 +128,31 @@ module d_start #(
         return fci + si - rb;
     endfunction
 
-    // {c, nxt, y[8:0]} for one result r_b
-    function automatic logic [13:0] answer_of(input logic [3:0] c, input k_t k);
+    // ---- stage c: CPC for all four results r_base + 0..3 (data flops, no
+    // reset: r_base stood still since the bit before)
+    logic [3:0] c_r [4];
+    for (genvar g = 0; g < 4; g++) begin : g_c
+        always_ff @(posedge clk) c_r[g] <= cpc_of(r_base + 4'(g), b2, nb_up, fc, s);
+    end
+
+    // {c, nxt, floor(num / 8), floor(num_n / 8)} for one result r_b: nxt
+    // and the two numerators before the period and after it (nxt picks one
+    // in stage 1)
+    function automatic logic [24:0] answer_of(input logic [3:0] c, input k_t k);
         logic signed [13:0] cs, t_nxt, num, num_n;
-        logic               nxt;
-        logic [8:0]         y;
         cs    = $signed({10'd0, c});
         t_nxt = cs * 14'(k.kc) + 14'(k.k0);
         num   = cs * 14'(k.ka) + 14'(k.kb);
         num_n = cs * 14'(k.kna) + 14'(k.knb);
-        nxt   = (t_nxt < 14'sd0);
-        if (nxt) num = num_n;
-        y = (c == 4'd0 || num <= 14'sd0) ? 9'd0 : 9'(num >>> 3);
-        return {c, nxt, y};
+        return {c, t_nxt < 14'sd0, 10'(num >>> 3), 10'(num_n >>> 3)};
     endfunction
 
-    // ---- the copy: all four results r_base + 0..3 worked out, the two that
-    // r_up leaves copied
-    logic [13:0] ans [4];
+    // ---- the copy: the two results that r_up leaves
+    logic [24:0] ans [4];
     for (genvar g = 0; g < 4; g++) begin : g_ans
-        assign ans[g] = answer_of(cpc_of(r_base + 4'(g), b2, nb_up, fc, s), k_r);
+        assign ans[g] = answer_of(c_r[g], k_r);
     end
-    logic [13:0] in_a0, in_a1;    // {c, nxt, y} for r and r + 1
+    logic [24:0] in_a0, in_a1;    // for r and r + 1
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             in_a0 <= '0;
@@ -156,11 +163,17 @@ module d_start #(
         end
     end
 
-    // ---- stage 1: min(15, floor(y / c)), 0 for c = 0, and T_lsb (data
-    // flops, no reset)
-    function automatic logic [3:0] div_of(input logic [8:0] y, input logic [3:0] c);
-        logic [3:0] m;
-        m = 4'd0;
+    // ---- stage 1: y = floor(num / 8) of the numerator that nxt picks (0
+    // where it is not positive, or c = 0), then min(15, floor(y / c)), and
+    // T_lsb (data flops, no reset)
+    function automatic logic [3:0] start_of(input logic [24:0] a);
+        logic [3:0]        c, m;
+        logic signed [9:0] nh;
+        logic [8:0]        y;
+        c  = a[24:21];
+        nh = a[20] ? $signed(a[9:0]) : $signed(a[19:10]);
+        y  = (c == 4'd0 || nh < 10'sd0) ? 9'd0 : 9'(nh);
+        m  = 4'd0;
         if (c != 4'd0) begin
             for (int j = 1; j < 16; j++) begin
                 if ({5'd0, c} * 9'(j) <= y) m = 4'(j);
@@ -171,18 +184,18 @@ module d_start #(
     logic [3:0] m_r0, m_r1;
     logic [7:0] tl_r0, tl_r1;
     always_ff @(posedge clk) begin
-        m_r0  <= div_of(in_a0[8:0], in_a0[13:10]);
-        m_r1  <= div_of(in_a1[8:0], in_a1[13:10]);
-        tl_r0 <= {4'd0, mc} * {4'd0, in_a0[13:10]} + {4'd0, fc};
-        tl_r1 <= {4'd0, mc} * {4'd0, in_a1[13:10]} + {4'd0, fc};
+        m_r0  <= start_of(in_a0);
+        m_r1  <= start_of(in_a1);
+        tl_r0 <= {4'd0, mc} * {4'd0, in_a0[24:21]} + {4'd0, fc};
+        tl_r1 <= {4'd0, mc} * {4'd0, in_a1[24:21]} + {4'd0, fc};
     end
 
-    assign cm0 = in_a0[13:10];
-    assign cm1 = in_a1[13:10];
+    assign cm0 = in_a0[24:21];
+    assign cm1 = in_a1[24:21];
     assign tl0 = tl_r0;
     assign tl1 = tl_r1;
-    assign ds0 = {m_r0, in_a0[9]};
-    assign ds1 = {m_r1, in_a1[9]};
+    assign ds0 = {m_r0, in_a0[20]};
+    assign ds1 = {m_r1, in_a1[20]};
 
 endmodule
 

@@ -9,7 +9,9 @@
 // stable codes change two edges before the copy of f1_b, the outputs are
 // read before the third edge after the copy (where the sequencer takes them)
 // for sel = 0 and 1. Checks x_m, x_f, x_clamp, x_ntc and x_est (five checks
-// a result); prints "calc_x_tb: N passed, M failed". STRIDE > 1 takes every
+// a result); and, first, X from the inputs' reset values alone (R_M1 9,
+// R_F1 6, R_C 5, R_MC 11, R_FC 7, no copy: the insertion preset's window of
+// one bit), read before the third edge after reset (two checks); prints "calc_x_tb: N passed, M failed". STRIDE > 1 takes every
 // STRIDE-th input only (1: all 2^20).
 module calc_x_tb;
     parameter int OUT_CODES = 0;
@@ -68,6 +70,19 @@ module calc_x_tb;
         .mc(mc), .fc(fc), .sel(sel), .x_m(x_m), .x_f(x_f), .x_clamp(x_clamp),
         .x_ntc(x_ntc), .x_est(x_est));
 
+    // the insertion preset's window of one bit: no copy, the inputs at their
+    // reset values from reset on, X read before the third edge after reset
+    localparam int RM1 = 9, RF1 = 6, RC = 5, RMC = 11, RFC = 7;
+    logic [3:0] r_m, r_f;
+    logic       r_clamp;
+    logic [1:0] r_ntc;
+    logic [7:0] r_est;
+    calc_x #(.OUT_CODES(OUT_CODES), .PD_OFF_8(PD_OFF_8), .R_M1(RM1), .R_F1(RF1), .R_C(RC),
+             .R_MC(RMC), .R_FC(RFC)) dut_r (
+        .clk(clk), .rst_n(rst_n), .load(1'b0), .m1_b(4'(RM1)), .f1_b(4'(RF1)), .cpc(4'(RC)),
+        .mc(4'(RMC)), .fc(4'(RFC)), .sel(sel), .x_m(r_m), .x_f(r_f), .x_clamp(r_clamp),
+        .x_ntc(r_ntc), .x_est(r_est));
+
     task automatic edge1;
         #500 clk = 1'b1;
         #500 clk = 1'b0;
@@ -77,6 +92,14 @@ module calc_x_tb;
     initial begin
         edge1;
         rst_n = 1'b1;
+        edge1;
+        edge1;
+        for (int s = 0; s < 2; s++) begin
+            sel = 1'(s);
+            #1;
+            want = ref_x(RM1, RF1 + s, RC, RMC, RFC);
+            chk($sformatf("reset values +%0d", s), int'({r_m, r_f, r_clamp, r_ntc, r_est}), int'(want));
+        end
         for (int v = 0; v < (1 << 20); v += STRIDE) begin
             // the stable codes change after an edge, two edges before the copy
             {m1_b, f1_b, cpc, mc, fc} = 20'(v);
@@ -100,7 +123,8 @@ module calc_x_tb;
             end
         end
         $display("calc_x_tb: %0d passed, %0d failed", n_pass, n_fail);
-        $finish;
+        if (n_fail != 0) $finish_and_return(1);
+        $finish(0);
     end
 endmodule
 

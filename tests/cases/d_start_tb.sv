@@ -102,7 +102,8 @@ module d_start_tb;
             run1;
         end
         $display("d_start_tb: %0d passed, %0d failed", n_pass, n_fail);
-        $finish;
+        if (n_fail != 0) $finish_and_return(1);
+        $finish(0);
     end
 endmodule
 
