@@ -21,31 +21,33 @@
 //     m = floor((p8 - 60 + 4 c) / (8 c))  when p8 - 60 + 4 c > 0, else 0,
 //   at most 15.
 //   The arithmetic is affine in c: with K1 = 8 ma - 2 D and K0 = 8 fa + 4,
-//     p8 = c K1 + K0,  nxt: c (K1 - 8) + K0 < 0 (p8 < 8 c),
-//     num = c (K1 + 4) + K0 - 60, and after the period
-//     num = c (K1 + 8 mc + 4) + K0 + 8 fc - 56,
-//   then y = floor(num / 8) (0 where num <= 0 or c = 0) and
+//     p8 = c K1 + K0, num = c (K1 + 4) + K0 - 60 = p8 + 4 c - 60, so
+//     nxt: p8 < 8 c, that is num < 12 c - 60, and after the period
+//     num' = num + 8 (mc c + fc) + 4 = num + 8 T_lsb + 4,
+//   then y = floor(num / 8), or floor((num + 4) / 8) + T_lsb after the
+//   period (0 where the numerator is not positive or c = 0), and
 //   m = min(15, floor(y / c)) = the count of the multiples j c, j = 1..15,
-//   at most y (floor(num / (8 c)) = floor(floor(num / 8) / c) for num > 0).
+//   at most y (floor(num / (8 c)) = floor(floor(num / 8) / c) for num > 0):
+//   one product with a coefficient (c (K1 + 4)) and T_lsb's (mc c) for
+//   each result.
 //
-// Widths, from the codes' ranges (no 32-bit int): the coefficients
-// (K1 - 8, K0, K1 + 4, K0 - 60, K1 + 8 mc + 4, K0 + 8 fc - 56) lie in
-// -134..244 (10 bits signed), every product and sum c K + K' in -2006..3848
-// (14 bits signed), its floor(/ 8) in -251..481 (10 bits signed), y in
-// 0..481 (9 bits), T_lsb <= 240 (8); the ranges over every code and every
-// D_OFF_Q entry 0..63.
+// Widths, from the codes' ranges (no 32-bit int), over every code and every
+// D_OFF_Q entry 0..63: K1 + 4 in -122..124 and K0 - 60 in -56..64 (10 bits
+// signed), num in -1886..1924 (12 bits signed), the floor(/ 8) terms and y
+// in -236..481 (10 bits signed; y 0..481, 9 bits), 12 c - 60 in -60..120,
+// T_lsb <= 240 (8 bits).
 //
 // Timing: a pipeline of registered stages, each one logic clock. b's last
 // bit decides between two results: r_b = r or r + 1, with r = r_base or
 // r_base + 2 (r_up, the second-last bit's decision), r_base the result
 // before it, which has stood still since the bit before (1 + N_VOTE >= 2
-// edges). Two free-running stages: k takes the six coefficients from codes
-// that stood still since a and c, c takes CPC for all four results
-// r_base + 0..3. load copies, at the edge that decides the second-last bit,
-// CPC, nxt and both numerators (the products) of the two results that r_up
-// leaves; stage 1 (free-running) picks the numerator by nxt, divides and
-// works out T_lsb; the sequencer takes one of the two answers at the edge
-// that decides the last bit, 1 + N_VOTE >= 2 edges after the copy,
+// edges). Two free-running stages: k takes the coefficients K1 + 4 and
+// K0 - 60 from codes that stood still since a, c takes CPC for all four
+// results r_base + 0..3. load copies, at the edge that decides the
+// second-last bit, CPC, num and T_lsb (the products) of the two results
+// that r_up leaves; stage 1 (free-running) works out nxt, picks the
+// numerator and divides; the sequencer takes one of the two answers at the
+// edge that decides the last bit, 1 + N_VOTE >= 2 edges after the copy,
 // choosing by that decision, as it took the multicycle answer before.
 // Stages k, c and 1 are data flops without reset (the copy is loaded long
 // after reset). Depth and slack at SS: docs/design.md, The set position X
@@ -102,24 +104,16 @@ module d_start #(
 
     localparam int KW = 10;
 
-    // ---- stage k: the coefficients, from codes that stood still since a
-    // and c (data flops, no reset)
-    typedef struct packed {
-        logic signed [KW-1:0] kc, k0, ka, kb, kna, knb;
-    } k_t;
-    k_t                   k_r;
+    // ---- stage k: the coefficients K1 + 4 and K0 - 60, from codes that
+    // stood still since a (data flops, no reset)
     logic [7:0]           d_off;
-    logic signed [KW-1:0] k1, k0;
+    logic signed [KW-1:0] k1, k0, ka_r, kb_r;
     assign d_off = D_OFF_Q[8*band +: 8];
     assign k1    = $signed({3'b000, ma, 3'b000}) - $signed({1'b0, d_off, 1'b0});
     assign k0    = $signed({3'b000, fa, 3'b100});
     always_ff @(posedge clk) begin
-        k_r.kc  <= k1 - KW'(8);
-        k_r.k0  <= k0;
-        k_r.ka  <= k1 + KW'(4);
-        k_r.kb  <= k0 - KW'(60);
-        k_r.kna <= k1 + $signed({2'b00, mc, 3'b100});
-        k_r.knb <= k0 + $signed({2'b00, fc, 3'b000}) - KW'(56);
+        ka_r <= k1 + KW'(4);
+        kb_r <= k0 - KW'(60);
     end
 
     function automatic logic [3:0] cpc_of(input logic [3:0] rb, input logic b2i, input logic upi,
@@ -135,24 +129,25 @@ module d_start #(
         always_ff @(posedge clk) c_r[g] <= cpc_of(r_base + 4'(g), b2, nb_up, fc, s);
     end
 
-    // {c, nxt, floor(num / 8), floor(num_n / 8)} for one result r_b: nxt
-    // and the two numerators before the period and after it (nxt picks one
-    // in stage 1)
-    function automatic logic [24:0] answer_of(input logic [3:0] c, input k_t k);
-        logic signed [13:0] cs, t_nxt, num, num_n;
-        cs    = $signed({10'd0, c});
-        t_nxt = cs * 14'(k.kc) + 14'(k.k0);
-        num   = cs * 14'(k.ka) + 14'(k.kb);
-        num_n = cs * 14'(k.kna) + 14'(k.knb);
-        return {c, t_nxt < 14'sd0, 10'(num >>> 3), 10'(num_n >>> 3)};
+    // {c, num, T_lsb} for one result r_b: num = c (K1 + 4) + K0 - 60 and
+    // T_lsb = mc c + fc, the products; nxt and the numerator after the
+    // period follow from them in stage 1
+    function automatic logic [23:0] answer_of(input logic [3:0] c, input logic signed [KW-1:0] ka,
+                                              input logic signed [KW-1:0] kb, input logic [3:0] mci,
+                                              input logic [3:0] fci);
+        logic signed [11:0] num;
+        logic        [7:0]  tl;
+        num = $signed({8'd0, c}) * 12'(ka) + 12'(kb);
+        tl  = {4'd0, mci} * {4'd0, c} + {4'd0, fci};
+        return {c, num, tl};
     endfunction
 
     // ---- the copy: the two results that r_up leaves
-    logic [24:0] ans [4];
+    logic [23:0] ans [4];
     for (genvar g = 0; g < 4; g++) begin : g_ans
-        assign ans[g] = answer_of(c_r[g], k_r);
+        assign ans[g] = answer_of(c_r[g], ka_r, kb_r, mc, fc);
     end
-    logic [24:0] in_a0, in_a1;    // for r and r + 1
+    logic [23:0] in_a0, in_a1;    // for r and r + 1
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             in_a0 <= '0;
@@ -163,39 +158,41 @@ module d_start #(
         end
     end
 
-    // ---- stage 1: y = floor(num / 8) of the numerator that nxt picks (0
-    // where it is not positive, or c = 0), then min(15, floor(y / c)), and
-    // T_lsb (data flops, no reset)
-    function automatic logic [3:0] start_of(input logic [24:0] a);
-        logic [3:0]        c, m;
-        logic signed [9:0] nh;
-        logic [8:0]        y;
-        c  = a[24:21];
-        nh = a[20] ? $signed(a[9:0]) : $signed(a[19:10]);
-        y  = (c == 4'd0 || nh < 10'sd0) ? 9'd0 : 9'(nh);
-        m  = 4'd0;
+    // ---- stage 1: nxt = (p8 < 8 c) = (num < 12 c - 60); y = floor(num / 8)
+    // or, after the period, floor((num + 4) / 8) + T_lsb (0 where not
+    // positive, or c = 0); then min(15, floor(y / c)) (data flops, no reset)
+    function automatic logic [4:0] start_of(input logic [23:0] a);
+        logic [3:0]         c, m;
+        logic signed [11:0] num, lim;
+        logic signed [9:0]  nh;
+        logic               nxt;
+        logic [8:0]         y;
+        c   = a[23:20];
+        num = $signed(a[19:8]);
+        lim = $signed({5'd0, c, 3'b000}) + $signed({6'd0, c, 2'b00}) - 12'sd60;
+        nxt = num < lim;
+        nh  = nxt ? 10'((num + 12'sd4) >>> 3) + $signed({2'b00, a[7:0]}) : 10'(num >>> 3);
+        y   = (c == 4'd0 || nh < 10'sd0) ? 9'd0 : 9'(nh);
+        m   = 4'd0;
         if (c != 4'd0) begin
             for (int j = 1; j < 16; j++) begin
                 if ({5'd0, c} * 9'(j) <= y) m = 4'(j);
             end
         end
-        return m;
+        return {m, nxt};
     endfunction
-    logic [3:0] m_r0, m_r1;
-    logic [7:0] tl_r0, tl_r1;
+    logic [4:0] ds_r0, ds_r1;
     always_ff @(posedge clk) begin
-        m_r0  <= start_of(in_a0);
-        m_r1  <= start_of(in_a1);
-        tl_r0 <= {4'd0, mc} * {4'd0, in_a0[24:21]} + {4'd0, fc};
-        tl_r1 <= {4'd0, mc} * {4'd0, in_a1[24:21]} + {4'd0, fc};
+        ds_r0 <= start_of(in_a0);
+        ds_r1 <= start_of(in_a1);
     end
 
-    assign cm0 = in_a0[24:21];
-    assign cm1 = in_a1[24:21];
-    assign tl0 = tl_r0;
-    assign tl1 = tl_r1;
-    assign ds0 = {m_r0, in_a0[20]};
-    assign ds1 = {m_r1, in_a1[20]};
+    assign cm0 = in_a0[23:20];
+    assign cm1 = in_a1[23:20];
+    assign tl0 = in_a0[7:0];
+    assign tl1 = in_a1[7:0];
+    assign ds0 = ds_r0;
+    assign ds1 = ds_r1;
 
 endmodule
 
