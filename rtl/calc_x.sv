@@ -45,17 +45,21 @@
 //   or xr - 15 above 15: k counts the multiples j c, j = 0..15, under d, and
 //   k c is the multiple that the count selects.
 // The rearrangement was checked against the loop form above for every input
-// (all codes 0..15, both results of the last bit) at OUT_CODES 0, 5, 31
-// and PD_OFF_8 -16, -7, 3, 16: tests/cases/calc_x_tb.sv keeps the loop
-// form as its reference and compares every input at the shipped parameters.
+// (all codes 0..15, both results of the last bit) at (OUT_CODES, PD_OFF_8) =
+// (0, 3), (0, 16), (0, -16), (31, 16), (31, -16) and (5, -7);
+// tests/cases/calc_x_tb.sv keeps the loop form as its reference (make
+// rtl-test: every 97th input at the shipped parameters; STRIDE=1: every
+// input).
 //
 // Widths, from the codes' ranges (4 bits each; OUT_CODES 0..31, PD_OFF_8
-// -16..16): xc0 -11..15 (5 bits signed), P0 -165..225 (9), Q 0..240 (8
-// unsigned), K -427..1 (10), KN -58..6, the rounded fine code xr -58..52
-// and the coarse code after the periods -11..45 (7), after the
-// normalisation's moves -27..61 (7); EB and EBD are kept as -17..0 and the
-// x_est terms as -17..255 (f' adds at most 16, so a value beyond either end
-// gives the same tests and the same saturated x_est).
+// -16..16), as bounds of the terms: xc0 -11..15 (5 bits signed), P0
+// -165..225 (9), Q 0..240 (8 unsigned), K -427..1 (10), KN -58..6, the
+// rounded fine code xr within -58..52 and the coarse code after the periods
+// within -11..45 (7), after the normalisation's moves within -27..61 (7; the
+// runs over every input above reached xr -54..23 and the coarse codes
+// -11..34 and -16..34); EB and EBD are kept as -17..0 and the x_est terms as
+// -17..255 (f' adds at most 16, so a value beyond either end gives the same
+// tests and the same saturated x_est).
 //
 // Timing: a pipeline of registered stages, each one logic clock. The
 // stable codes m1_b, cpc, mc and fc (d's coarse code, set where d's search

@@ -2335,25 +2335,18 @@ What the logic does for it (rtl/sequencer.sv and its units):
   synthesis does not share the two copies' arithmetic behind a multiplexer
   in front of it (docs/failures/logic_sample_shared_arithmetic.md): early_n
   reaches every flop through 7 to 11 cells.
-- The set position X (rtl/calc_x.sv) is some 60 cells: two calc_x, one for
-  each result of d's last bit (r and r + 1), take copies of their inputs at
-  the edge that sets that bit's trial, and the codes take the chosen X one
-  edge after d's decision, three logic clocks after the copy: a multicycle
-  path by design written in sta/loquart.sdc (setup 3, hold 2, from calc_x's
-  copies to m1, m1g, f1, x_code, clamp, x_nt; +600.2 ps at SS). Tracking of
-  the period path starts at the edge that ends d; the strobe is enabled with
-  X, one logic clock later than before the restructuring and before the
-  first lock, so the lock time does not grow by it. In the loop bench's
-  insertion preset (make insert-rtl) the unpark comes one logic clock later
-  too, about input cycle 60 of its 84 (model/loopstart.tcl's count leaves
-  24 input cycles after the unpark); the loop bench was not run here.
-- CPC, T_lsb and d's start (rtl/d_start.sv, the division by 8 CPC) are
-  worked out for both results of b's last bit from inputs copied where b
-  decides its second-last bit, two logic clocks before the last: a
-  multicycle path of two (62 cells at SS, +57.9 ps on df5f875), the start written as
-  products of CPC with coefficients taken at the load. Checked against the
-  former arithmetic on 200,000 random inputs (a scratch bench, not
-  committed): no difference.
+- The set position X (rtl/calc_x.sv, one unit for both results of d's last
+  bit) and CPC, T_lsb and d's start (rtl/d_start.sv) are pipelines of
+  registered stages, one logic clock each (below, The set position X and
+  d's start: pipelines), whose answers the sequencer takes at the edges
+  where it took the multicycle answers before: X one edge after d's
+  decision, three logic clocks after the copy of the result before d's last
+  bit; d's start where b decides its last bit, two after the copy. The
+  strobe is enabled with X, one logic clock later than before the
+  restructuring and before the first lock, so the lock time does not grow
+  by it. In the loop bench's insertion preset (make insert-rtl) the unpark
+  comes one logic clock later too, about input cycle 60 of its 84
+  (model/loopstart.tcl's count leaves 24 input cycles after the unpark).
 - Tracking: both steps of each path and their multiplexer rules are worked
   out from the flops (rtl/step_cand.sv), the rule from the TDC word and its
   period code one edge old (flops q_r, code_r), and the sample selects.
@@ -2374,6 +2367,130 @@ What the logic does for it (rtl/sequencer.sv and its units):
 Not in the estimate: wire, clock skew and the flow's repair (no net is
 buffered: above, the select of early_n on 55 to 59 pins from one cell),
 hold at the ports beyond the SDC's input and output delays.
+
+### The set position X and d's start: pipelines
+
+The stock flow (make flow) on the logic of 509acca read -301.3 ps of setup
+at SS, every failing endpoint on calc_x's three-cycle multicycle path (135
+cells deep, 36 of them adder cells after the flow's extract_fa), which
+repair_timing cannot see through; d_start's multicycle named flops that the
+flow's synthesis renames (STA-0349), so it was timed as one logic clock
+anyway. Both are now pipelines of registered stages of one logic clock each,
+and sta/loquart.sdc has no multicycle path.
+
+The latency stays in logic edges. calc_x copies the result before d's last
+bit (f1_b) at the edge that sets that bit's trial, and the sequencer takes X
+one edge after d's decision, three or more edges after the copy; d_start
+copies its answers where b decides its second-last bit, and the sequencer
+takes one where b decides its last, two or more edges after. Each stage
+holds still once settled, since its inputs do: the codes it reads (d's
+coarse code, set where d's search starts or retries; CPC; the results of a
+and c; b's result before its second-last bit) have stood still for two
+edges or more before the copy and do not change until the take, and
+nothing but the copy writes the copy flops. The stages before the copy
+run free from those codes, so the copy itself is light where the
+detector's late decision (al_dec from early_n) enters.
+
+calc_x (rtl/calc_x.sv, its header gives the equation, the widths and the
+stages): one unit for both results of d's last bit instead of two. The
+equation is rearranged so that the last bit enters only as f + 1: the
+loop's two tests become EB + f' < 0 and EBD + f' < 0, and the rounded fine
+code and x_est become a term of each period count plus f' (exact, since 8 f'
+is a multiple of 8); the normalisation's sixteen one-cell moves become a
+count of the multiples of CPC under the distance outside 0..15, capped at
+16, and the multiple it selects. Stages: p (xc0, P0, Q, K, a copy of CPC) and
+a (the tests' and terms' values for nt = 0, 1, 2), free-running; the copy of
+f; stage 1 (nt, the coarse code, the rounded fine code, its distance outside
+0..15 and x_est, for f and f + 1); stage 2 (the normalisation, for each);
+the outputs (sel picks, then the inward move and the clamps). Widths from
+the codes' ranges: 5 to 10 bits, no 32-bit int. The reset values of p, a
+and the copies are those of the inputs' reset values, worked out by the
+stages' own functions as constants, for the insertion preset's window of
+one bit (no copy, X at the third edge).
+
+d_start (rtl/d_start.sv): the four results r_base + 0..3 that b's last two
+bits can give. Stages k (K1 + 4, K0 - 60) and c (CPC of each of the four),
+free-running; the copy of the two that the second-last decision leaves
+(CPC, num = c (K1 + 4) + K0 - 60 and T_lsb = mc c + fc, the only products);
+stage 1 (nxt as num < 12 c - 60, the numerator after the period as num +
+8 T_lsb + 4, y and the division as a count of the multiples of CPC up to
+y). A first form, with three products a result in the copy stage, read
+-284.2 ps there at SS (docs/failures/logic_d_start_copy_depth.md).
+
+Checks. calc_x_tb and d_start_tb (make rtl-test) hold the equations in
+their former form as the reference (calc_x's loop with its sixteen moves,
+d_start's restoring division) and run each input through the pipeline's
+shortest timing: every 97th of calc_x's 2^20 inputs with both results of the
+last bit, and X from the inputs' reset values alone; every 4099th of
+d_start's 2^24 inputs of its first sweep and all 24,576 of its second
+(about 7 s each in Icarus). Every input, run once with Verilator (a scratch
+copy of the benches, not committed): calc_x 10,485,762 checks, 0 failures,
+at each of OUT_CODES / PD_OFF_8 = 0 / 3, 31 / 16, 31 / -16, 5 / -7, 0 / -16
+(commit 20298c6, the calc_x of 4bb686f); d_start 134,414,336 checks, 0
+failures, against the ref and against the former rtl/d_start.sv instanced
+beside it (commit 4bb686f). The logic bench (make logic-bench, 98 cases, 0
+failures) prints the same lines as on 7b4e15b, character for character, on
+a6c0a64, 20298c6 and 4bb686f; make reset-bench: 3670 checks, 0 unknown
+outputs; the model bench at tt (`signoff sim signoff/loquart.toml model
+--corner tt_0p70V_25C`, 7b4e15b against 20298c6 and 4bb686f) prints the
+same figures (lock_cycles 500, lor_flag_hk_cycles 3, lor_parked_low 1,
+relock_cycles 72, min_pulse_pct 48.85, edge_errors 0, below_range_flag 1)
+and writes the same lock_4p0.dat, 1100 cycles of placement error, codes,
+strobe_en and lock, but for its header's run folder.
+
+Depth and slack at SS, 1600 ps a logic clock (5.0 GHz / 8), worst path into
+each stage's flops (cells between the launching flop and the capturing
+pin, on the routed design). Before placement: OpenSTA on the stock flow's
+own synthesis (1_synth.odb of its make synth, FA and HA mapping; SS
+Liberty, sta/loquart.sdc, ideal clocks, no wire, no derate). Routed:
+flow/timing.tcl's setting (6_final.odb with its SPEF, propagated clocks, 5%
+derate) at the slow corner, on the flow runs below; on 20298c6 d_start
+still had three products a result and nxt's pick in the copy stage:
+
+| stage | cells, routed | before placement | routed | routed, 20298c6 |
+|---|---|---|---|---|
+| calc_x p | 27 | +285.5 | +246.9 | +372.4 |
+| calc_x a | 27 | +452.0 | +268.4 | +199.1 |
+| calc_x copy of f (from early_n) | 6 | +402.9 | +280.1 | +312.0 |
+| calc_x 1 | 26 | +445.8 | +231.5 | +104.1 |
+| calc_x 2 | 23 | +307.7 | +119.4 | +94.4 |
+| calc_x outputs into the sequencer | 22 | +507.2 | +340.0 | +451.0 |
+| d_start k | 10 | +1150.8 | +953.0 | |
+| d_start c | 11 | +929.9 | +861.4 | +720.7 |
+| d_start copy (from early_n) | 7 | +394.4 | +167.4 | +223.6 |
+| d_start 1 | 30 | +212.5 | +80.9 | +424.4 (every path from the copy) |
+| d_start's start code from stage 1 into the sequencer | 10 | +1121.4 | +1089.5 | |
+
+(ps; "before placement" and "routed" on 4bb686f. CPC and T_lsb reach the
+sequencer from the copy flops.) The stock flow (`make flow
+FLOW_CORES=2`, flow/config.mk as it stands, its figures from
+flow/figures.tcl, each corner in its own session):
+
+| figure | 4bb686f | 20298c6 |
+|---|---|---|
+| setup slack, slow (ns) | +0.0014 | -0.0165 |
+| hold slack, slow (ns) | +0.0523 | +0.0462 |
+| setup slack, fast (ns) | +0.4545 | +0.4514 |
+| hold slack, fast (ns) | +0.0224 | +0.0210 |
+| route violations | 0 | 0 |
+| CPU (user + system of make flow) | 3124 s (52.1 min) | 3020 s (50.3 min) |
+| wall | 30.1 min, of it 21.1 detailed routing | 39.9 min, of it 27.8 |
+
+(load 4 to 12 on the 8 cores while they ran.) On both the worst setup
+path at slow is not in calc_x or d_start: the set path's codes through the
+set path's step and rule (set_stepped) into the follower's thresholds,
+f1[0] to u_follower.thr_hi[12], 26 cells, +1.4 ps on 4bb686f; m1[1] to
+u_follower.thr_lo[11], 25 cells, -16.5 ps on 20298c6, where m1g and f1
+from m1 had +2.0 and +2.4 ps. The pipelines' own worst is d_start's stage 1
+(+80.9 ps).
+
+Area (the stock flow's synthesis at SS, its make synth): 1196.6 square um
+and 9,320 cells on 4bb686f, against 1091.5 square um and 8,719 cells on
+7b4e15b, before the pipelines, and 1287.4 square um on 20298c6. The
+pipelines' flops are the cost: 1,044 flops against 852 (918 with reset
+and 126 data flops without). By module (yosys with the flow's adder
+mapping and abc to the SS Liberty, each unit alone): calc_x 239.8 square um
+against 2 x 87.3 for the two former instances; d_start 215.9 against 199.6.
 
 ### The crossing of early
 

@@ -18,7 +18,7 @@ choice of the numerator and y: 1849 ps against 1600.
 Fix (commit 20298c6): CPC of the four results is a free-running stage of
 its own (stage c: r_base has stood still since the bit before), and the
 choice by nxt moved into stage 1, beside the division, which had 793 ps to
-spare. Then (the commit after 20298c6) one product a result instead of
+spare. Then (commit 4bb686f) one product a result instead of
 three: num = c (K1 + 4) + K0 - 60 gives nxt as num < 12 c - 60 and the
 numerator after the period as num + 8 T_lsb + 4, T_lsb's product worked out
 in the copy stage. The logic bench prints the same lines as before each
