@@ -2770,3 +2770,19 @@ edge left out of the last compare), `make logic-mutations` took 9 minutes
 57 s wall under a 1-minute load of 9 to 12: unmutated copy failures = 0,
 cases = 98; every mutant caught with the failing cases above (band6_lost
 by below_ff_2p8 alone) but rule_skip_down, the listed miss; exit 0.
+
+With calc_x and d_start pipelined (docs/design.md, The set position X and
+d's start: pipelines), the four mutants on their lines are regenerated on
+the lines they now hit, each the same slip: cpc_sign (d_start's CPC of b1
+with the wrong sign), pd_off_sign (the detector's correction added in
+calc_x's KN constants instead of taken off), rem3_dropped (K without the
+quarter cells 2 (3 mc mod 4) c), x_round_trunc (the rounded fine code's
+term floor((K + 4 n - PDC[n]) / 8), truncated, while x_est keeps its
+rounding, as before). `bash tests/logic_mutations.sh cpc_sign pd_off_sign
+rem3_dropped x_round_trunc` on the tree of commit bc2781d with them, 2
+minutes 17 s wall, one thread: unmutated copy failures = 0, cases = 98;
+each caught with the same failing cases as above (x_round_trunc: place_ss_33,
+place_ff_44, place_ff_47, bias; pd_off_sign: ramp_tt_4p4, five sweep cases,
+bias; cpc_sign: lock_ss_5p6, retry_ss_4p35, three ramps, step_ff_4p0;
+rem3_dropped: 143 failures). The other nine do not touch those files and
+were not rerun.
