@@ -2482,7 +2482,11 @@ set path's step and rule (set_stepped) into the follower's thresholds,
 f1[0] to u_follower.thr_hi[12], 26 cells, +1.4 ps on 4bb686f; m1[1] to
 u_follower.thr_lo[11], 25 cells, -16.5 ps on 20298c6, where m1g and f1
 from m1 had +2.0 and +2.4 ps. The pipelines' own worst is d_start's stage 1
-(+80.9 ps).
+(+80.9 ps). `make sta` (the abc estimate above, no multicycle path now) on
+1fde95e, 40 s: -59.8 ps at SS (18 endpoints) and +371.2 ps at FF, 8,259
+cells and 1,044 flops, every worst path from early_n through the state
+machine's select (al_id, m2g, al_retry, frq_n, f2), none in the pipelines:
+the select whose mapping by abc moves between runs (above).
 
 Area (the stock flow's synthesis at SS, its make synth): 1196.6 square um
 and 9,320 cells on 4bb686f, against 1091.5 square um and 8,719 cells on
@@ -2771,7 +2775,7 @@ edge left out of the last compare), `make logic-mutations` took 9 minutes
 cases = 98; every mutant caught with the failing cases above (band6_lost
 by below_ff_2p8 alone) but rule_skip_down, the listed miss; exit 0.
 
-With calc_x and d_start pipelined (docs/design.md, The set position X and
+With calc_x and d_start pipelined (Logic timing estimate, The set position X and
 d's start: pipelines), the four mutants on their lines are regenerated on
 the lines they now hit, each the same slip: cpc_sign (d_start's CPC of b1
 with the wrong sign), pd_off_sign (the detector's correction added in
