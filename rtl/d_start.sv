@@ -3,9 +3,9 @@
 
 // d_start: CPC, T_lsb and the start code of the insertion alignment d for
 // both possible results of the CPC alignment b (sequencer.sv, ALIGN b and
-// d), worked out from frozen inputs over the last step of b's search.
+// d), in a pipeline of registered stages over the last step of b's search.
 //
-// Equation. b's result r_b decides CPC:
+// Equation. b's result r_b decides CPC (4-bit codes, modulo 16):
 //     b1 (the neighbour, nb_up: m2c + 1, else m2c - 1):
 //         c = nb_up ? fc - r_b : r_b - fc
 //     b2 (the target moved by s = s_shift on fine line 1):
@@ -20,17 +20,38 @@
 //   codes). The start is the coarse code that puts P nearest fine code 7.5:
 //     m = floor((p8 - 60 + 4 c) / (8 c))  when p8 - 60 + 4 c > 0, else 0,
 //   at most 15.
+//   The arithmetic is affine in c: with K1 = 8 ma - 2 D and K0 = 8 fa + 4,
+//     p8 = c K1 + K0, num = c (K1 + 4) + K0 - 60 = p8 + 4 c - 60, so
+//     nxt: p8 < 8 c, that is num < 12 c - 60, and after the period
+//     num' = num + 8 (mc c + fc) + 4 = num + 8 T_lsb + 4,
+//   then y = floor(num / 8), or floor((num + 4) / 8) + T_lsb after the
+//   period (0 where the numerator is not positive or c = 0), and
+//   m = min(15, floor(y / c)) = the count of the multiples j c, j = 1..15,
+//   at most y (floor(num / (8 c)) = floor(floor(num / 8) / c) for num > 0):
+//   one product with a coefficient (c (K1 + 4)) and T_lsb's (mc c) for
+//   each result.
 //
-// Timing (a multicycle path by design). The last bit of b's search decides
-// between two results: r_b = r or r + 1, with r the result after its
-// second-last bit. load copies r and the other inputs into the in_* flops
-// at the edge that decides that second-last bit; the sequencer takes one of
-// the two answers at the edge that decides the last bit, 1 + N_VOTE >= 2
-// edges later, choosing by that decision. Nothing else writes the in_*
-// flops, so every path from them to the flops that take the answers (cpc,
-// t_lsb, m1, m1g, d_per) has two logic clocks: sta/loquart.sdc states it
-// (set_multicycle_path from the in_* flops of this block). The division is
-// the long part.
+// Widths, from the codes' ranges (no 32-bit int), over every code and every
+// D_OFF_Q entry 0..63: K1 + 4 in -122..124 and K0 - 60 in -56..64 (10 bits
+// signed), num in -1886..1924 (12 bits signed), the floor(/ 8) terms and y
+// in -236..481 (10 bits signed; y 0..481, 9 bits), 12 c - 60 in -60..120,
+// T_lsb <= 240 (8 bits).
+//
+// Timing: a pipeline of registered stages, each one logic clock. b's last
+// bit decides between two results: r_b = r or r + 1, with r = r_base or
+// r_base + 2 (r_up, the second-last bit's decision), r_base the result
+// before it, which has stood still since the bit before (1 + N_VOTE >= 2
+// edges). Two free-running stages: k takes the coefficients K1 + 4 and
+// K0 - 60 from codes that stood still since a, c takes CPC for all four
+// results r_base + 0..3. load copies, at the edge that decides the
+// second-last bit, CPC, num and T_lsb (the products) of the two results
+// that r_up leaves; stage 1 (free-running) works out nxt, picks the
+// numerator and divides; the sequencer takes one of the two answers at the
+// edge that decides the last bit, 1 + N_VOTE >= 2 edges after the copy,
+// choosing by that decision, as it took the multicycle answer before.
+// Stages k, c and 1 are data flops without reset (the copy is loaded long
+// after reset). Depth and slack at SS: docs/design.md, The set position X
+// and d's start: pipelines.
 //
 // Parameters
 //   D_OFF_Q   per band (8 bits each, band 0 lowest), quarter cells between
@@ -38,8 +59,9 @@
 //
 // Ports
 //   clk, rst_n   input   clk_log and its synchronised reset
-//   load         input   copy the inputs at this edge
-//   r            input   b's result after its second-last bit
+//   load         input   copy the answers at this edge
+//   r_base       input   b's result before its second-last bit
+//   r_up         input   the second-last bit's decision (r = r_base + 2)
 //   b2, nb_up    input   b's form (b2: the moved target; nb_up: the neighbour above)
 //   s            input   b2's shift of fine line 1 (s_shift)
 //   band         input   the chosen band
@@ -54,7 +76,8 @@ module d_start #(
     input  wire        clk,
     input  wire        rst_n,
     input  wire        load,
-    input  wire  [3:0] r,
+    input  wire  [3:0] r_base,
+    input  wire        r_up,
     input  wire        b2,
     input  wire        nb_up,
     input  wire  [3:0] s,
@@ -79,109 +102,97 @@ module d_start #(
         end
     endgenerate
 
-    // The arithmetic is affine in c: with K1 = 8 ma - 2 D and K0 = 8 fa + 4,
-    //   p8 = c K1 + K0,  nxt: c (K1 - 8) + K0 < 0 (p8 < 8 c),
-    //   num = c (K1 + 4) + K0 - 60, and after the period
-    //   num = c (K1 + 8 mc + 4) + K0 + 8 fc - 56,
-    // so the load takes the coefficients (in_kc, in_k0, in_ka, in_kb, in_kna,
-    // in_knb), worked out from flops that stood still since a and c, and the
-    // two-clock path holds one product of c per term. Ranges: K1 in
-    // -126..120, every coefficient in -126..244, every product within 14 bits
-    // signed.
     localparam int KW = 10;
-    logic [3:0] in_r, in_s, in_mc, in_fc;
-    logic       in_b2, in_up;
-    logic signed [KW-1:0] in_kc, in_k0, in_ka, in_kb, in_kna, in_knb;
-    logic signed [KW-1:0] k1, k0;
-    assign k1 = KW'(8 * int'(ma)) - KW'(2 * int'(D_OFF_Q[8*band +: 8]));
-    assign k0 = KW'(8 * int'(fa) + 4);
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            in_r   <= 4'd0;
-            in_s   <= 4'd0;
-            in_mc  <= 4'd0;
-            in_fc  <= 4'd0;
-            in_b2  <= 1'b0;
-            in_up  <= 1'b0;
-            in_kc  <= '0;
-            in_k0  <= '0;
-            in_ka  <= '0;
-            in_kb  <= '0;
-            in_kna <= '0;
-            in_knb <= '0;
-        end else if (load) begin
-            in_r   <= r;
-            in_s   <= s;
-            in_mc  <= mc;
-            in_fc  <= fc;
-            in_b2  <= b2;
-            in_up  <= nb_up;
-            in_kc  <= k1 - KW'(8);
-            in_k0  <= k0;
-            in_ka  <= k1 + KW'(4);
-            in_kb  <= k0 - KW'(60);
-            in_kna <= k1 + KW'(8 * int'(mc) + 4);
-            in_knb <= k0 + KW'(8 * int'(fc) - 56);
-        end
+
+    // ---- stage k: the coefficients K1 + 4 and K0 - 60, from codes that
+    // stood still since a (data flops, no reset)
+    logic [7:0]           d_off;
+    logic signed [KW-1:0] k1, k0, ka_r, kb_r;
+    assign d_off = D_OFF_Q[8*band +: 8];
+    assign k1    = $signed({3'b000, ma, 3'b000}) - $signed({1'b0, d_off, 1'b0});
+    assign k0    = $signed({3'b000, fa, 3'b100});
+    always_ff @(posedge clk) begin
+        ka_r <= k1 + KW'(4);
+        kb_r <= k0 - KW'(60);
     end
 
-    // For each result: CPC, T_lsb, nxt and y = floor(num / 8) (0 where num
-    // <= 0), then m = min(15, floor(y / c)) by a four-step restoring
-    // division, in bit widths that hold every value (not the 32 bits of
-    // an int): floor(num / (8 c)) = floor(floor(num / 8) / c) for num > 0.
-    // Every input is an argument, so that a continuous assignment follows
-    // each of them. Widths: p8 lies in -1890..1924 and after the period
-    // (at most 1924 + 1804) in 14 bits signed; y <= 481.
     function automatic logic [3:0] cpc_of(input logic [3:0] rb, input logic b2i, input logic upi,
                                           input logic [3:0] fci, input logic [3:0] si);
         if (!b2i) return upi ? fci - rb : rb - fci;
         return fci + si - rb;
     endfunction
 
-    // {nxt, y[8:0]}
-    function automatic logic [9:0] stage1_of(input logic [3:0] c,
-                                             input logic signed [KW-1:0] kc, input logic signed [KW-1:0] kz,
-                                             input logic signed [KW-1:0] ka, input logic signed [KW-1:0] kb,
-                                             input logic signed [KW-1:0] kna, input logic signed [KW-1:0] knb);
-        logic signed [13:0] cs, t_nxt, num, num_n;
+    // ---- stage c: CPC for all four results r_base + 0..3 (data flops, no
+    // reset: r_base stood still since the bit before)
+    logic [3:0] c_r [4];
+    for (genvar g = 0; g < 4; g++) begin : g_c
+        always_ff @(posedge clk) c_r[g] <= cpc_of(r_base + 4'(g), b2, nb_up, fc, s);
+    end
+
+    // {c, num, T_lsb} for one result r_b: num = c (K1 + 4) + K0 - 60 and
+    // T_lsb = mc c + fc, the products; nxt and the numerator after the
+    // period follow from them in stage 1
+    function automatic logic [23:0] answer_of(input logic [3:0] c, input logic signed [KW-1:0] ka,
+                                              input logic signed [KW-1:0] kb, input logic [3:0] mci,
+                                              input logic [3:0] fci);
+        logic signed [11:0] num;
+        logic        [7:0]  tl;
+        num = $signed({8'd0, c}) * 12'(ka) + 12'(kb);
+        tl  = {4'd0, mci} * {4'd0, c} + {4'd0, fci};
+        return {c, num, tl};
+    endfunction
+
+    // ---- the copy: the two results that r_up leaves
+    logic [23:0] ans [4];
+    for (genvar g = 0; g < 4; g++) begin : g_ans
+        assign ans[g] = answer_of(c_r[g], ka_r, kb_r, mc, fc);
+    end
+    logic [23:0] in_a0, in_a1;    // for r and r + 1
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            in_a0 <= '0;
+            in_a1 <= '0;
+        end else if (load) begin
+            in_a0 <= r_up ? ans[2] : ans[0];
+            in_a1 <= r_up ? ans[3] : ans[1];
+        end
+    end
+
+    // ---- stage 1: nxt = (p8 < 8 c) = (num < 12 c - 60); y = floor(num / 8)
+    // or, after the period, floor((num + 4) / 8) + T_lsb (0 where not
+    // positive, or c = 0); then min(15, floor(y / c)) (data flops, no reset)
+    function automatic logic [4:0] start_of(input logic [23:0] a);
+        logic [3:0]         c, m;
+        logic signed [11:0] num, lim;
+        logic signed [9:0]  nh;
         logic               nxt;
         logic [8:0]         y;
-        cs    = $signed({10'd0, c});
-        t_nxt = cs * 14'(kc) + 14'(kz);
-        num   = cs * 14'(ka) + 14'(kb);
-        num_n = cs * 14'(kna) + 14'(knb);
-        nxt   = (t_nxt < 14'sd0);
-        if (nxt) num = num_n;
-        y = (c == 4'd0 || num <= 14'sd0) ? 9'd0 : 9'(num >>> 3);
-        return {nxt, y};
-    endfunction
-
-    // min(15, floor(y / c)), 0 for c = 0
-    function automatic logic [3:0] div_of(input logic [8:0] y, input logic [3:0] c);
-        logic [8:0] rem;
-        logic [3:0] m;
-        if (c == 4'd0) return 4'd0;
-        if ({1'b0, y} >= {2'b00, c, 4'd0}) return 4'd15;
-        rem = y;
+        c   = a[23:20];
+        num = $signed(a[19:8]);
+        lim = $signed({5'd0, c, 3'b000}) + $signed({6'd0, c, 2'b00}) - 12'sd60;
+        nxt = num < lim;
+        nh  = nxt ? 10'((num + 12'sd4) >>> 3) + $signed({2'b00, a[7:0]}) : 10'(num >>> 3);
+        y   = (c == 4'd0 || nh < 10'sd0) ? 9'd0 : 9'(nh);
         m   = 4'd0;
-        for (int k = 3; k >= 0; k--) begin
-            if ({1'b0, rem} >= (10'(c) << k)) begin
-                rem  = 9'({1'b0, rem} - (10'(c) << k));
-                m[k] = 1'b1;
+        if (c != 4'd0) begin
+            for (int j = 1; j < 16; j++) begin
+                if ({5'd0, c} * 9'(j) <= y) m = 4'(j);
             end
         end
-        return m;
+        return {m, nxt};
     endfunction
+    logic [4:0] ds_r0, ds_r1;
+    always_ff @(posedge clk) begin
+        ds_r0 <= start_of(in_a0);
+        ds_r1 <= start_of(in_a1);
+    end
 
-    assign cm0 = cpc_of(in_r, in_b2, in_up, in_fc, in_s);
-    assign cm1 = cpc_of(in_r + 4'd1, in_b2, in_up, in_fc, in_s);
-    assign tl0 = {4'd0, in_mc} * {4'd0, cm0} + {4'd0, in_fc};
-    assign tl1 = {4'd0, in_mc} * {4'd0, cm1} + {4'd0, in_fc};
-    logic [9:0] s1_0, s1_1;
-    assign s1_0 = stage1_of(cm0, in_kc, in_k0, in_ka, in_kb, in_kna, in_knb);
-    assign s1_1 = stage1_of(cm1, in_kc, in_k0, in_ka, in_kb, in_kna, in_knb);
-    assign ds0  = {div_of(s1_0[8:0], cm0), s1_0[9]};
-    assign ds1  = {div_of(s1_1[8:0], cm1), s1_1[9]};
+    assign cm0 = in_a0[23:20];
+    assign cm1 = in_a1[23:20];
+    assign tl0 = in_a0[7:0];
+    assign tl1 = in_a1[7:0];
+    assign ds0 = ds_r0;
+    assign ds1 = ds_r1;
 
 endmodule
 
