@@ -26,7 +26,10 @@
 //     codes)
 //   Then xe is rounded to whole codes, floor((xe + 4) / 8), and kept inside
 //   0..15 by moving whole cells (xe += c, xc -= 1 while xe < 0; xe -= c,
-//   xc += 1 while xe > 15; sixteen moves at most), moved a cell inwards when
+//   xc += 1 while xe > 15; sixteen moves at most), then while xc < 0 and
+//   xe >= c, xc += 1 and xe -= c (twice at most: a negative cell with a
+//   fine code of a cell or more is the same X inside the line, which the
+//   clamp below would otherwise put at (0, 0)), moved a cell inwards when
 //   within 2 of an end (when that keeps it inside 0..15: a drift of a few
 //   codes then needs no carry of the set path), and clamped at the coarse
 //   ends (x_clamp), never wrapped.
@@ -267,21 +270,33 @@ module calc_x #(
 
     // ---- the outputs: a cell inwards near an end, then the coarse clamps
     function automatic logic [8:0] stage_3(input s2_t s, input logic [3:0] ci);
-        logic signed [6:0] xe_p, xe_m, xc, xe;
+        logic signed [6:0] xe_p, xe_m, xc, xe, xc0, xe0;
         logic              in1, in2;
         logic              clamp;
-        xe_p = s.xe + $signed({3'd0, ci});
-        xe_m = s.xe - $signed({3'd0, ci});
-        xc   = s.xc;
-        xe   = s.xe;
-        in1  = (s.xe < 7'sd2) && (xe_p <= 7'sd15) && (s.xc > 7'sd0);
+        // a negative cell with a fine code of a cell or more is the same X
+        // with whole cells taken out of the fine code (twice at most: xc is
+        // -2 or more here): (-1, 4) at CPC 3 is X = 1 code, (0, 1), not a
+        // clamp to (0, 0)
+        xc0 = s.xc;
+        xe0 = s.xe;
+        for (int j = 0; j < 2; j++) begin
+            if (xc0 < 7'sd0 && ci != 4'd0 && xe0 >= $signed({3'd0, ci})) begin
+                xc0 = xc0 + 7'sd1;
+                xe0 = xe0 - $signed({3'd0, ci});
+            end
+        end
+        xe_p = xe0 + $signed({3'd0, ci});
+        xe_m = xe0 - $signed({3'd0, ci});
+        xc   = xc0;
+        xe   = xe0;
+        in1  = (xe0 < 7'sd2) && (xe_p <= 7'sd15) && (xc0 > 7'sd0);
         if (in1) begin
             // moved down a cell; moved back when that lands above 13
-            in2 = (xe_p > 7'sd13) && (s.xe >= 7'sd0) && (s.xc < 7'sd16);
-            if (!in2) begin xc = s.xc - 7'sd1; xe = xe_p; end
+            in2 = (xe_p > 7'sd13) && (xe0 >= 7'sd0) && (xc0 < 7'sd16);
+            if (!in2) begin xc = xc0 - 7'sd1; xe = xe_p; end
         end else begin
-            in2 = (s.xe > 7'sd13) && (xe_m >= 7'sd0) && (s.xc < 7'sd15);
-            if (in2) begin xc = s.xc + 7'sd1; xe = xe_m; end
+            in2 = (xe0 > 7'sd13) && (xe_m >= 7'sd0) && (xc0 < 7'sd15);
+            if (in2) begin xc = xc0 + 7'sd1; xe = xe_m; end
         end
         clamp = 1'b0;
         if (xc < 7'sd0)       begin xc = 7'sd0;  xe = 7'sd0;  clamp = 1'b1; end

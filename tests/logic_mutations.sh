@@ -73,7 +73,7 @@ LISTED="rule_skip_down:logic_bench_rule_skip"
 # signoff/pending that says why it fails on the unmutated logic);
 # LOGIC_MUTATIONS_LISTED_CASES, when set, stands in for the list (the
 # script's tests, tests/logic_mutations.test)
-LISTED_CASES=${LOGIC_MUTATIONS_LISTED_CASES-"ramp_ss_5p0:loquart:spec:logic_bench place_ss_48:loquart:spec:logic_bench xend_ss_476:loquart:spec:logic_bench xend_ss_480:loquart:spec:logic_bench"}
+LISTED_CASES=${LOGIC_MUTATIONS_LISTED_CASES-"ramp_ss_5p0:loquart:spec:logic_bench"}
 set -u
 src=$(cd "$(dirname "$0")/.." && pwd)
 scratch=${TMPDIR:-/tmp}/loquart_logic_mutations_$$

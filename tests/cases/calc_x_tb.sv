@@ -45,6 +45,8 @@ module calc_x_tb;
             if (xe < 0 && c > 0)  begin xc = xc - 1; xe = xe + c; end
             if (xe > 15 && c > 0) begin xc = xc + 1; xe = xe - c; end
         end
+        for (int k = 0; k < 2; k++)
+            if (xc < 0 && c > 0 && xe >= c) begin xc = xc + 1; xe = xe - c; end
         if (xe < 2 && xe + c <= 15 && xc > 0)  begin xc = xc - 1; xe = xe + c; end
         if (xe > 13 && xe - c >= 0 && xc < 15) begin xc = xc + 1; xe = xe - c; end
         ref_x[10] = 1'b0;
