@@ -1508,7 +1508,7 @@ module logic_tb;
     // 5.01 GHz and wrapped by a period to (7, 7) from 4.95 to 4.98 GHz: X =
     // B - 3 T / 4 + nt T, calc_x; the second range, 5.36 to 5.60 GHz, is
     // where the tables before put X at the line's start, kept for what it
-    // catches there: X wrapped, n = 2, logic_follower_n2), each
+    // catches there: X wrapped, n = 2), each
     // judged as a lock case (placement within the static budget, CPC,
     // starts, band); the clamp flag of the cold start (calc_x's coarse-end
     // clamp) may rise only with X at (0, 0) or (15, 15). The sweep must

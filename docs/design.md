@@ -2837,17 +2837,20 @@ new one and why):
 | clamp at the low end | clamp_ss_5p0 | clamp_ss_4p6 | a tracking clamp (X at (0, 3); at 5.0 GHz X at (0, 0) with the cold start's flag up) |
 
 retry_out, below_ff_2p83 and the clamp cases now fail when their
-condition is not reached. What the measured tables show of the logic stays in as listed
-misses (signoff/pending loquart:spec:logic_bench, logic_follower_n2):
-calc_x's clamp of X = 1 or 2 codes to (0, 0) at ss 4.76 to 4.86 GHz (x_code
-check: place_ss_48, xend_ss_476, xend_ss_480), the follower at n = 2 at ss
+condition is not reached. What the measured tables showed of the logic
+stood in as listed misses, on commit a96d1ab (`make -s logic-bench`:
+failures = 56 in 14 of 122 cases): calc_x's clamp of X = 1 or 2 codes to
+(0, 0) at ss 4.76 to 4.86 GHz (x_code check: place_ss_48, xend_ss_476,
+xend_ss_480), mended since in calc_x's stage 3; the follower at n = 2 at ss
 4.95 to 4.98 GHz (xend_ss_496, inside the range) and 5.02 to 5.60 GHz
 (lock_ss_5p6, dither_ss_5p52, xend_ss_536 to xend_ss_560), whose fine steps
-down give low pulses of 43.4 to 44.1% of T through the model's code
-landing (d_fine from the fine line's output), and a select violation of a
-period-path step down at ss 5.53 GHz (ramp_ss_5p0: the landing 3.5 cells
-after the tap's edge, the rule's LAND_CELLS 2). Run: `make -s logic-bench`
-on commit a96d1ab gives failures = 56 in 14 of 122 cases, every one listed.
+down gave low pulses of 43.4 to 44.1% of T through the model's code landing
+(d_fine from the fine line's output), which pass with tracking's rise
+sample (a limit cycle of 3 codes, D4); and a select violation of a
+period-path step down above the range at ss (ramp_ss_5p0: the landing 3.5
+cells after the tap's edge, the rule's LAND_CELLS 2), which stays: on
+commit 3d975fe the bench gives failures = 4 in 1 of 123 cases, ramp_ss_5p0
+alone (its first leg to 5.72 GHz; signoff/pending loquart:spec:logic_bench).
 
 ### The logic bench's placement budget
 
@@ -2930,9 +2933,9 @@ by below_ff_2p8 alone) but rule_skip_down, the listed miss; exit 0.
 On the measured tables (commit a96d1ab, after the cases above were chosen
 again on them): `bash tests/logic_mutations.sh`, 7 minutes 6 s wall and
 424 s CPU under a 1-minute load of 6.6 to 9.5; the unmutated copy gives
-failures = 56, cases = 122, all in the 14 listed cases (LISTED_CASES,
-signoff/pending loquart:spec:logic_bench and logic_follower_n2), which
-each verdict leaves out; every mutant caught but rule_skip_down, the
+failures = 56, cases = 122, all in the 14 listed cases of then
+(LISTED_CASES, signoff/pending loquart:spec:logic_bench), which each
+verdict leaves out; every mutant caught but rule_skip_down, the
 listed miss: band6_lost by below_ff_2p83 alone (it survived while the band
 case was below_ff_2p8, whose band the check cannot judge on these tables),
 rule_step_down by ramp_tt_3p2, ramp_tt_4p48, ramp_ss_4p0, both override

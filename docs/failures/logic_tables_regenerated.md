@@ -16,9 +16,10 @@
   - xend (ss 5.36 to 5.60 GHz) -> ss 4.72 to 5.00 and 5.36 to 5.60 GHz by 0.04. The measured tables wrap X by a period at 5.02 GHz and up (X at (5, 6) to (6, 9), least x_code 21), so the old range never reached the line's start. X is at (0, 0) from 4.76 to 5.01 GHz and wrapped to (7, 7) from 4.95 to 4.98. The old range stays for what it catches (n = 2, below).
   - clamp_ss_5p0 -> clamp_ss_4p6. At ss 5.0 GHz X is at (0, 0) after calibration and calc_x's clamp flag is already up (below), so the flag check passed one cycle into the ramp without a tracking clamp. At ss 4.6 GHz X lies at (0, 3): the follower walks three steps down and the clamp flag rises after 462 cycles of ramp. Both clamp cases now fail when the flag stands before the ramp.
   - below_ff_2p8 (found by the mutation run: band6_lost survived). At ff 2.8 GHz T / tau7 = 13.99, so the band check does not judge there. Band 6 is now the band the cells ask from 2.743 to 2.883 GHz. below_ff_2p83 (every T / tau 0.11 or more from a whole number) judges it, and fails when it cannot. below_ff_2p8 stays as a below-range case.
-- Real misses (kept, signoff/pending loquart:spec:logic_bench and logic_follower_n2):
+- Real misses (kept then, signoff/pending loquart:spec:logic_bench and a row of the follower at n = 2, both since mended but ramp_ss_5p0: below):
   - place_ss_48, xend_ss_476, xend_ss_480: x_code 1, 2, 1 with the set path at (0, 0), CPC 3. This is inside the range, at ss 4.76 to 4.80 and 4.85 to 4.86 GHz. calc_x (place_ss_48: B = (5, 8), T = (9, 2), CPC 3) ends its normalisation with xc = -1 and a fine code of 4. It takes no whole cell out of a fine code of CPC or more while the cell is negative, so it clamps to (0, 0) and raises the clamp flag, where X = 1 code fits at (0, 1). x_est keeps the true 1. With X exactly 0 (xc = -1, fine code = CPC: ss 4.84 to 5.01 GHz) it raises the cold start's clamp flag at (0, 0) as well. In a scratch copy, one step after the fine-code loop (while xc < 0 and the fine code is at least CPC: one cell up) clears all of it and nothing else moves: failures 56 -> 47, no cold-start clamp flag in the X sweep.
   - xend_ss_496 (inside the range) and lock_ss_5p6, dither_ss_5p52, xend_ss_536 to xend_ss_560 (above it, within the frequency check's reach): n = nt + d_per = 2 at ss 4.95 to 4.98 and 5.02 to 5.60 GHz (none at tt or ff from 3.00 to 5.00 GHz). The set-path follower moves with the period path's limit cycle (10 and up to 40 changes), with placement up to -12.69 ps against static budgets of 8.74 to 9.65 ps. Each of its steps down gives a low pulse of T/2 - (t_reset - t_set) - lsb: at ss 5.6 GHz that is 89.29 - 5.75 - 6.06 = 77.5 ps, 43.4% of T, and 89.0 ps, 44.1%, at 4.96 GHz. The pulses are on the set path, fine line 1 to the latch, and come from the model's code landing. The model lands a code d_fine = 4.377 ps after fine line 1's rising output, which is t_fine0 + c lsb + d_fine = 61.8 + 6.06 c ps after the line's input. From c = 5 on (X at (5, 6..9)) that is after the falling edge has entered (T/2 = 89.3 ps), so the fall keeps the old code and the next rise takes the new one. The land deck's t_fland = 61.826 ps from the line's input lands before the fall at every code (signoff/pending logic_tables_format). With the model landing at t_fine0 + d_fine after the line's input (scratch copy) the low pulses go, in lock_ss_5p6 (6 -> 3 failures) and dither_ss_5p52 (4 -> 1), and the follower's moves and placement stay.
   - ramp_ss_5p0: 1 select violation, mux 2 from 2 to 1, a step down of the period path, in the first leg, which goes down to 180.8 ps (5.53 GHz, 8.3 cells a period). The landing comes t_mux + d_sel = 76.8 ps (3.5 cells) after the old tap's rise. For a step down the new tap has then fallen wherever T/2 < t_mux + d_sel + tau = 98.7 ps (above 5.07 GHz at ss; 1.3 ps to spare at 5.0 GHz). The rule (mux_rule, OWN_EDGE 1, LAND_CELLS 2) judges the landing 2 cells after the edge and lets the step through. In scratch copies, LAND_CELLS 3 holds the step (rule_wait), so the period path cannot follow (11 checks fail). LAND_CELLS 4 reads two low taps and lets the violation through. The measured landing is 3.52 / 3.65 / 3.81 cells at ss / tt / ff.
 - Run: `make -s logic-bench` on commit a96d1ab (31 s): failures = 56 in 14 of 122 cases, all listed. `make reset-bench` gives 3670 checks, 0 unknown outputs; `make rtl-test`, `tclsh tests/all.tcl` (422 passed) and `make lint` pass.
 - With tracking's rise sample on the same tables (docs/failures/tracking_early_rise_sample.md) ramp_tt_3p2 made no set-path carry again (24 changes, 0 carries): a scan of the ramp case by 0.04 GHz at tt from 3.00 to 3.48 GHz (a scratch copy of the bench with the ramp's input from a plusarg) carries at 3.16, 3.28 to 3.36, 3.44 and 3.48, none at 3.00 to 3.12, 3.20, 3.24 and 3.40; the case is ramp_tt_3p32 (1 carry in the bench), its purpose and checks the same. The n = 2 cases inside and above the range (lock_ss_5p6, dither_ss_5p52, xend_ss_496 and xend_ss_536 to 560) pass with the rise sample's smaller limit cycle: `make -s logic-bench` on the merged tree gives failures = 14 in 5 cases before this change (ramp_tt_3p2, ramp_ss_5p0, place_ss_48, xend_ss_476, xend_ss_480).
+- calc_x mended (rtl/calc_x.sv, stage 3: while the cell is negative and the fine code is a cell or more, a whole cell back, twice at most; tests/cases/calc_x_tb.sv's reference the same, 108112 checks at its stride in make rtl-test): place_ss_48, xend_ss_476 and xend_ss_480 pass, with X at (0, 1), (0, 2) and (0, 1) and no clamp flag, and the X sweep raises no cold-start clamp flag. `make -s logic-bench` on the tree of commit 3d975fe: failures = 4 in 1 of 123 cases, ramp_ss_5p0 (its first leg to 174.9 ps, 5.72 GHz: placement 27.50 to 27.53 ps against 27.49, and the select violation above), the one listed case.
