@@ -11,7 +11,14 @@
 // Units (one a file, each with its equation in its header): step_cand (both
 // candidates of a tracking step and their rules), calc_x (the set position
 // X), d_start (CPC, T_lsb and d's start), set_follower, band_search,
-// mux_rule (inside step_cand).
+// mux_rule (inside step_cand). The next state of each concern in a unit of
+// its own, combinational, built in both copies of g_nx: seq_band (START,
+// BAND and HALF: the band search), seq_align (ALIGN: the alignments a, c, b
+// and d and their retries), seq_track (TRACK: the period path's update, its
+// coarse steps and the set path's take of the follower); seq_pkg holds the
+// state codes and st_t. This module keeps the state machine: the flops, the
+// clear, override and loss-of-reference branches, X's take, FREQ, FAIL and
+// OVR.
 //
 // Timing structure (docs/design.md, Logic timing estimate). The detector's
 // sample only selects: the next state is worked out twice from the present
@@ -24,61 +31,13 @@
 // Order (state codes in brackets, as the status register shows them; 4 is
 // not used)
 //   [0] START  one edge after reset (band 0 is out from reset).
-//   [1] BAND   period encode of every band, hb = 0: band k comes out at the
-//              edge where cnt = k - 2 and its code (period_encode.code_now:
-//              two synchroniser flops after the line has settled) is read
-//              three edges later; band_search picks the band with the most
-//              cells a period (8..15), band 7's code joining the choice as it
-//              is read. None: cal_fail.
-//   [2] HALF   the chosen band once more with hb = 1 (the variable delay cell
-//              adds half a cell to the TDC clock): P1; the period in half
-//              cells H = P0 + P1 (= floor(2 T / tau)).
-//   [3] ALIGN  phase-detector alignments, each a fine binary search on the
-//              path's fine code: trial 8, then +-4, +-2, +-1 from the
-//              detector's decisions (SAR), N_VOTE decisions a step (majority).
-//              A code set at edge e lands after the fall of clk_log (D1); the
-//              detector's output is sampled at each falling edge (D5), so
-//              the first sample that sees the code is the one at fall
-//              e + 1.5 and a step takes 1 + N_VOTE edges (the search takes
-//              early_n at the next rise, where it only selects between the
-//              two next states). A result of 15
-//              (the path is short even at the top) steps the coarse code up,
-//              a result of 0 steps it down, and the search runs again
-//              (at most MAX_RETRY times, then cal_fail). Each result r means
-//              that the crossing lies between codes r and r + 1; the
-//              arithmetic below takes r + 1/2.
-//        a) period path: pd_dsel = 0 (detector data = fine line 2),
-//           pd_csel = 0 (detector clock = vdc of clk_rx, hb = 0): (m2, f2)
-//           so that the period path equals one period. A = m2 * CPC + f2.
-//        c) pd_dsel = 0, pd_csel = 1 (detector clock = fine line 1's output
-//           from the next input edge, m1 = 0, f1 = 0): (m2, f2) so that fo2
-//           of edge n meets fo1 of edge n+1. The multiplexer and fine-line
-//           offsets of the two identical paths cancel: T = (m2c cells, f2c
-//           codes) is the period, T_lsb = m2c * CPC + f2c in fine codes.
-//        b) CPC, fine codes per coarse cell of the chosen band: the
-//           alignment c repeated on the adjacent coarse code (m2c + 1 when
-//           f2c is 8 or more, else m2c - 1); CPC = the difference of the two
-//           fine codes. The neighbour is probed first at fine code 0 (or 15):
-//           when it would saturate (a fine range under two cells leaves no
-//           neighbour with both codes inside 0..15 for every target), the
-//           target is moved instead: fine line 1 (the detector's clock path)
-//           goes to s = 13 - f2c and the data path is aligned at m2c + 1;
-//           CPC = f2c + s - f2. A saturated result: cal_fail; CPC outside
-//           CPC_MIN..CPC_MAX: cal_fail.
-//        d) insertion: pd_dsel = 1 (detector data = the strobe path fed back
-//           from the latch through replicas of the park gate, enabled, and
-//           the driver, then of the receiver and the constant delay cell:
-//           circuits/strobe_fb.sp, decision D7), pd_csel = 0: the set path
-//           (m1, f1) so that the strobe path from edge n meets edge n+1, or
-//           edge n+2 where that crossing would lie under one cell (below),
-//           B. A result of 0 at m1 = 0 moves to m1 = m2c - 1 (the crossing
-//           with the next edge), of 15 at m1 = 15 to 15 - m2c, as a retry.
-//        Start codes: a and c from H and a's per-band offset estimate
-//        (A_OFF_Q, quarter cells), half a cell below the estimated crossing;
-//        d from a's and c's results, CPC and D_OFF_Q, at the coarse code
-//        that puts the estimated crossing nearest fine code 7.5. A wrong
-//        estimate costs a coarse retry (8 logic clocks, 64 input cycles),
-//        never a wrong result.
+//   [1] BAND   period encode of every band (hb = 0) and band_search's
+//              choice; none: cal_fail (seq_band.sv, its header)
+//   [2] HALF   the chosen band once more with hb = 1: the period in half
+//              cells H = P0 + P1 (seq_band.sv)
+//   [3] ALIGN  phase-detector alignments a, c, b and d, each a fine binary
+//              search, their start codes and their retries (seq_align.sv,
+//              its header)
 //        e) one edge after the edge that ends d (calc_x.sv, for both
 //           results of d's last bit, from a copy taken where that bit's
 //           trial is set: a pipeline, three logic clocks after it), the
@@ -101,59 +60,11 @@
 //              answered at the end of d: out of range: cal_fail; no answer
 //              within FREQ_TMO logic clocks (clk_hk absent: the check
 //              cannot run): cal_fail.
-//   [6] TRACK  strobe_en = 1 once X is in the set path; pd_dsel = 0,
-//              pd_csel = 0. One bang-bang update of the period path a clk
-//              edge: early (through early_p and early_s: the last rise and
-//              the fall after it)
-//              = 1: A + 1, else A - 1, on the fine code; at f2 = 15 going up
-//              a coarse step (m2 + 1, f2 = 16 - CPC), at f2 = 0 going down
-//              (m2 - 1, f2 = CPC - 1), so the delay moves by one fine code;
-//              a select change only when the multiplexer timing rule allows
-//              (mux_rule in its landing-on-own-edge form), else it waits
-//              (rule_wait). Coarse codes clamp at 0 and 15 (clamp flag), never
-//              wrap. Both candidates and their rules are worked out from
-//              the flops (step_cand, with the TDC word one edge old), and
-//              early_s selects. The update at edge e uses early_s, taken at
-//              fall e - 0.5 from early_p of rise e - 1, which saw the code
-//              set at e - 2: a loop delay of two updates (three with
-//              early_n and a second falling-edge flop, before; docs/design.md,
-//              The crossing of early), a limit cycle over three codes in six
-//              updates in the logic bench's model.
-//              The set path follows decimated. X = B - 3 T / 4 + nt T with
-//              B = (1 + d_per) T - (insertion) (d_per = 1 where d aligned
-//              with edge n+2) moves by (n + 1/4) dT, n = nt + d_per; A moves
-//              by dT / lsb. A uniform drift of every delay by (1 + k) moves A
-//              by -k T / lsb and X by -(n + 1/4) k T / lsb (the offsets are in
-//              fine codes and scale with the lsb): in both cases
-//              dX = (n + 1/4) dA, the first-order rule. The set path
-//              follower (set_follower.sv, u_follower; its equation, window
-//              and hysteresis in its header) keeps the running sum S of the
-//              last 16 A and the same sum S_cal taken at the first lock
-//              (after 16 updates of tracking, locked), and e = X_now - X_cal;
-//              it asks for a step of X_now by one code when
-//              (4 n + 1) (S - S_cal) / 64 - e leaves the band -1 .. 1, a
-//              hysteresis of a whole code: the sum spans two limit cycles of
-//              eight updates, so the dither does not reach the strobe. The
-//              set path's fine code carries into m1 like the period path's
-//              (16 - CPC up, CPC - 1 down), under the rule, clamped at the
-//              ends. The follower decides from A three updates old (its
-//              pipeline) and x_code and e saturate. The loop delay is not
-//              cut below the two updates of landing and sampling: the code set
-//              at edge e lands only after clk_log's fall e + 0.5 (decision
-//              D1: a code has been stable for half a logic clock when it
-//              lands: on the multiplexer's first rising edge after a fall
-//              of its output taken with clk_log low, the new code on the edge
-//              after that), so its first decision comes one to three input
-//              cycles after that fall (the period path is a period long),
-//              and the next edge that can sample it is the rise e + 1. That
-//              rise races the detector's output (decision D5: it moves a few
-//              ps from the edge), but both decisions it may take, the one of
-//              the input cycle before the rise and the one of the rise's
-//              own, were made on the new code, and only early_p takes it, so
-//              no two flops can disagree. Landing in the high phase would
-//              need the landing circuits' enable changed and gives up the
-//              half clock of settling (the logic's clock-to-output is up to
-//              77 ps at SS).
+//   [6] TRACK  strobe_en = 1 once X is in the set path; one bang-bang
+//              update of the period path a clk edge, its coarse steps under
+//              the multiplexer timing rule, and the set path following
+//              decimated (set_follower) (seq_track.sv, its header: the loop
+//              delay and the follower's rule).
 //   [7] FAIL   cal_fail = 1, strobe parked; left only by reset or soft reset.
 //   [8] OVR    the register overrides drive the codes; no tracking. Each
 //              path walks from its present code to the override's one step
@@ -375,6 +286,7 @@ module sequencer #(
     output logic       upd_coarse,
     output logic       lock_clr
 );
+    import seq_pkg::*;
 
     generate
         if (N_VOTE != 1 && N_VOTE != 3 && N_VOTE != 5 && N_VOTE != 7) begin : g_bad_vote
@@ -431,12 +343,7 @@ module sequencer #(
     // the frequency check: answered at reset in the insertion preset
     logic freq_ok_s;
     assign freq_ok_s = freq_ok_l || IP;
-    localparam logic [3:0] S_START = 4'd0, S_BAND = 4'd1, S_HALF = 4'd2, S_ALIGN = 4'd3,
-                           S_FREQ = 4'd5, S_TRACK = 4'd6, S_FAIL = 4'd7,
-                           S_OVR = 4'd8;
-    // alignments
-    localparam logic [2:0] AL_A = 3'd0, AL_C = 3'd1, AL_B1 = 3'd2, AL_B2 = 3'd3,
-                           AL_D = 3'd4;
+    // the state codes (S_*) and alignments (AL_*): seq_pkg
 
     // ---- the detector's output into clk_log (decision D5 and docs/design.md,
     // The crossing of early). Tracking: early_p takes early at clk's rise,
@@ -544,9 +451,22 @@ module sequencer #(
     assign ov_up_p   = (m2 < ovr_m2) || (m2 == ovr_m2 && f2 < ovr_f2);
     assign ov_up_s   = (m1 < ovr_m1) || (m1 == ovr_m1 && f1 < ovr_f1);
     assign ov_set    = ov_up_s ? set_up_c : set_dn_c;
-    // (a walk to a code inside 0..15 never clamps)
-    wire unused_ov = &{1'b0, ov_set[0]};
     assign ov_set_ok = ov_up_s ? set_ok_up : set_ok_dn;
+    // each walk's step, its codes and whether the rule holds it (sliced here,
+    // outside the next state's process)
+    logic [9:0] ov_per;
+    logic       ov_per_ok, ov_per_held, ov_set_held;
+    logic [3:0] ov_per_m, ov_per_f, ov_set_m, ov_set_f;
+    assign ov_per      = ov_up_p ? per_up : per_dn;
+    assign ov_per_ok   = ov_up_p ? per_ok_up : per_ok_dn;
+    assign ov_per_held = ov_per[1] && !ov_per_ok;
+    assign ov_per_m    = ov_per[9:6];
+    assign ov_per_f    = ov_per[5:2];
+    assign ov_set_held = ov_set[1] && !ov_set_ok;
+    assign ov_set_m    = ov_set[9:6];
+    assign ov_set_f    = ov_set[5:2];
+    // (a walk to a code inside 0..15 never clamps)
+    wire unused_ov = &{1'b0, ov_set[0], ov_per[0]};
     // the asked step is made unless clamped or held by the rule (TRACK below)
     assign set_stepped = trk_upd && set_want && x_ready && !st_set[0] && !(st_set[1] && !rule_set_ok);
     set_follower #(
@@ -672,41 +592,9 @@ module sequencer #(
     logic       x_sel;        // d's last decision (which X), a flop
 
     // ---- next state. Every register the state machine writes is a field of
-    // st_t. The next state is worked out twice from the present flops, once
-    // for a detector sample of 0 and once for 1 (g_nx[0], g_nx[1]), and the
-    // sample selects (smp: early_n in the alignments, early_s in tracking):
-    // the only logic after the sample is that select, whatever the state
-    // machine does with it (D5: the sample crosses from the detector).
-    typedef struct packed {
-        logic [3:0] state;
-        logic [3:0] cnt;
-        logic [2:0] b;
-        logic       hb;
-        logic [3:0] m1, f1, m2, f2;
-        logic       pd_dsel, pd_csel, strobe_en_d, cal_fail, clamp, rule_wait;
-        logic [3:0] cpc;
-        logic [5:0] period_h;
-        logic [7:0] t_lsb, x_code;
-        logic [3:0] coarse_steps;
-        logic [4:0] p0;
-        logic [2:0] al_id;
-        logic [1:0] al_bit;
-        logic [3:0] al_r, al_lo, al_hi, al_w;
-        logic [2:0] al_votes;
-        logic [3:0] al_retry;
-        logic [3:0] ma, fa, mc, fc;
-        logic       al_probe, nb_up;
-        logic [1:0] d_per, x_nt;
-        logic       was_lor, bs_clear, bs_wr;
-        logic [2:0] bs_band;
-        logic [4:0] bs_code;
-        logic       upd, upd_up, upd_coarse, lock_clr;
-        logic [1:0] x_cnt;
-        logic       x_sel;
-        logic       x_ready;
-        logic [7:0] frq_n;
-    } st_t;
-
+    // st_t (seq_pkg, its comment): the next state is worked out twice from
+    // the present flops, for a detector sample of 0 and of 1 (g_nx[0],
+    // g_nx[1]), and the sample selects.
     st_t cur, nx;
     assign cur = {state, cnt, b, hb, m1, f1, m2, f2,
                   pd_dsel, pd_csel, strobe_en_d, cal_fail, clamp, rule_wait,
@@ -716,46 +604,111 @@ module sequencer #(
                   upd, upd_up, upd_coarse, lock_clr, x_cnt, x_sel, x_ready, frq_n};
 
     for (genvar k = 0; k < 2; k++) begin : g_nx
-        st_t n;
-        always_comb begin : next
-            logic       smp, dec;
-            logic [3:0] r_new, trial;
-            logic       done, sat_up, sat_dn, win_end;
-            logic [3:0] m_path;
-            logic [9:0] st_p;
-            logic       ok_p, crs_p, clp_p, held_p;
-            smp = (k == 1);
-            dec = smp ? al_dec1 : al_dec0;
-            r_new = 4'd0; trial = 4'd0;
-            done = 1'b0; sat_up = 1'b0; sat_dn = 1'b0; win_end = 1'b0;
-            m_path = 4'd0; st_p = 10'd0; ok_p = 1'b0; crs_p = 1'b0; clp_p = 1'b0; held_p = 1'b0;
-            n = cur;
+        st_t n_pre;                          // the defaults and X's take
+        st_t n_band, n_align, n_track, n;
+        always_comb begin : pre
+            n_pre = cur;
             // defaults of the one-edge strobes
-            n.bs_clear   = 1'b0;
-            n.bs_wr      = 1'b0;
-            n.upd        = 1'b0;
-            n.upd_coarse = 1'b0;
-            n.lock_clr   = 1'b0;
-            n.was_lor    = lor_l;
+            n_pre.bs_clear   = 1'b0;
+            n_pre.bs_wr      = 1'b0;
+            n_pre.upd        = 1'b0;
+            n_pre.upd_coarse = 1'b0;
+            n_pre.lock_clr   = 1'b0;
+            n_pre.was_lor    = lor_l;
 
             // X taken X_CYCLES edges after d ended (calc_x, the result of
             // its last decision x_sel), in whatever state followed d (FREQ
             // or TRACK); the strobe is released then
             if (x_cnt != 2'd0) begin
-                n.x_cnt = x_cnt - 2'd1;
+                n_pre.x_cnt = x_cnt - 2'd1;
                 if (x_cnt == 2'd1) begin
-                    n.x_code  = x_est;
-                    n.m1      = x_m;
-                    n.f1      = x_f;
-                    if (x_clamp) n.clamp = 1'b1;
+                    n_pre.x_code  = x_est;
+                    n_pre.m1      = x_m;
+                    n_pre.f1      = x_f;
+                    if (x_clamp) n_pre.clamp = 1'b1;
                     // X = B - 3 T / 4 + nt T with B = (1 + d_per) T less the
                     // insertion: its drift factor is nt + d_per + 1/4
                     // (saturating at 3 + 1/4)
-                    n.x_nt    = (3'(x_ntc) + 3'(d_per) > 3'd3) ? 2'd3 : 2'(x_ntc + d_per);
-                    n.x_ready = 1'b1;
+                    n_pre.x_nt    = (3'(x_ntc) + 3'(d_per) > 3'd3) ? 2'd3 : 2'(x_ntc + d_per);
+                    n_pre.x_ready = 1'b1;
                 end
             end
+        end
 
+        seq_band u_band (
+            .state     (state),
+            .cnt       (cnt),
+            .p0        (p0),
+            .code_now  (code_now),
+            .bs_found  (bs_found),
+            .best_band (best_band),
+            .best_code (best_code),
+            .a_start_h (a_start_h),
+            .n_in      (n_pre),
+            .n         (n_band)
+        );
+        seq_align #(
+            .N_VOTE    (N_VOTE),
+            .CPC_MIN   (CPC_MIN),
+            .CPC_MAX   (CPC_MAX),
+            .MAX_RETRY (MAX_RETRY),
+            .X_CYCLES  (X_CYCLES)
+        ) u_align (
+            .smp        (k == 1),
+            .al_dec0    (al_dec0),
+            .al_dec1    (al_dec1),
+            .al_w       (al_w),
+            .al_votes   (al_votes),
+            .al_id      (al_id),
+            .al_bit     (al_bit),
+            .al_r       (al_r),
+            .al_lo      (al_lo),
+            .al_hi      (al_hi),
+            .al_retry   (al_retry),
+            .al_probe   (al_probe),
+            .nb_up      (nb_up),
+            .m1         (m1),
+            .m2         (m2),
+            .ma         (ma),
+            .fa         (fa),
+            .mc         (mc),
+            .d_per      (d_per),
+            .cpc        (cpc),
+            .t_lsb      (t_lsb),
+            .s_shift    (s_shift),
+            .c_start    (c_start),
+            .ds_cm0     (ds_cm0),
+            .ds_cm1     (ds_cm1),
+            .ds_tl0     (ds_tl0),
+            .ds_tl1     (ds_tl1),
+            .ds_st0     (ds_st0),
+            .ds_st1     (ds_st1),
+            .freq_ok_s  (freq_ok_s),
+            .freq_bad_l (freq_bad_l),
+            .n_in       (n_pre),
+            .n          (n_align)
+        );
+        seq_track u_track (
+            .smp          (k == 1),
+            .lor_l        (lor_l),
+            .was_lor      (was_lor),
+            .per_up       (per_up),
+            .per_dn       (per_dn),
+            .per_ok_up    (per_ok_up),
+            .per_ok_dn    (per_ok_dn),
+            .coarse_steps (coarse_steps),
+            .set_want     (set_want),
+            .set_up       (set_up),
+            .x_ready      (x_ready),
+            .st_set       (st_set),
+            .rule_set_ok  (rule_set_ok),
+            .x_code       (x_code),
+            .n_in         (n_pre),
+            .n            (n_track)
+        );
+
+        always_comb begin : next
+            n = n_pre;
             if (clear) begin
                 n.state       = S_START;
                 n.b           = 3'd0;
@@ -787,249 +740,9 @@ module sequencer #(
                 n.x_ready     = 1'b0;
             end else begin
                 case (state)
-                    S_START: begin
-                        // band 0 is out from reset; the sweep starts at once
-                        // (the TDC runs whatever the logic does; the first
-                        // read comes three edges later, when q_s is valid)
-                        n.strobe_en_d = 1'b0;
-                        n.pd_dsel     = 1'b0;
-                        n.pd_csel     = 1'b0;
-                        n.hb          = 1'b0;
-                        n.state       = S_BAND;
-                        n.cnt         = 4'd0;
-                        n.b           = 3'd1;
-                        n.x_ready     = 1'b0;
-                    end
+                    S_START, S_BAND, S_HALF: n = n_band;
 
-                    S_BAND: begin
-                        // band k comes out at the edge where cnt = k - 2 (band 0
-                        // before START's edge, band 1 at START's edge) and is
-                        // read three edges later, at cnt = k + 1; bands 0..6
-                        // are stored, band 7's code joins the choice as it is
-                        // read (bs_cand), at cnt = 8
-                        n.cnt = cnt + 4'd1;
-                        if (cnt < 4'd6) n.b = 3'(cnt + 4'd2);
-                        if (cnt >= 4'd1 && cnt <= 4'd7) begin
-                            n.bs_wr   = 1'b1;
-                            n.bs_band = 3'(cnt - 4'd1);
-                            n.bs_code = code_now;
-                        end
-                        if (cnt == 4'd8) begin
-                            if (!bs_found) begin
-                                n.state    = S_FAIL;
-                                n.cal_fail = 1'b1;
-                            end else begin
-                                n.state = S_HALF;
-                                n.cnt   = 4'd0;
-                                n.b     = best_band;
-                                n.p0    = best_code;
-                                n.hb    = 1'b1;
-                            end
-                        end
-                    end
-
-                    S_HALF: begin
-                        n.cnt = cnt + 4'd1;
-                        if (cnt == 4'd2) begin
-                            // edge s+3 after the change: code_now reads hb = 1
-                            n.period_h = 6'(p0) + 6'(code_now);
-                            n.hb       = 1'b0;
-                            n.state    = S_ALIGN;
-                            n.al_id    = AL_A;
-                            n.pd_dsel  = 1'b0;
-                            n.pd_csel  = 1'b0;
-                            n.m2       = a_start_h;
-                            n.f2       = 4'd8;
-                            n.al_bit   = 2'd3;
-                            n.al_r     = 4'd0;
-                            n.al_w     = 4'd0;
-                            n.al_lo    = 4'd0;
-                            n.al_hi    = 4'd15;
-                            n.al_votes = 3'd0;
-                            n.al_retry = 4'd0;
-                        end
-                    end
-
-                    S_ALIGN: begin
-                        n.al_w = al_w + 4'd1;
-                        m_path = (al_id == AL_D) ? m1 : m2;
-                        if (al_w >= 4'd1 && al_w < 4'(N_VOTE)) begin
-                            // a vote that is not the last one
-                            n.al_votes = al_votes + 3'(smp);
-                        end else if (al_w == 4'(N_VOTE) && al_probe) begin
-                            // b's probe: the neighbour at fine code 0 (m2c + 1)
-                            // or 15 (m2c - 1) tells at once whether its search
-                            // would saturate
-                            n.al_votes = 3'd0;
-                            n.al_w     = 4'd0;
-                            n.al_probe = 1'b0;
-                            if (nb_up ? !dec : dec) begin
-                                if (mc == 4'd15) begin
-                                    n.state = S_FAIL; n.cal_fail = 1'b1;
-                                end else begin
-                                    n.al_id = AL_B2;
-                                    n.m2    = mc + 4'd1;
-                                    n.f1    = s_shift;
-                                    n.f2    = 4'd8;
-                                end
-                            end else begin
-                                n.f2 = 4'd8;
-                            end
-                        end else if (al_w == 4'(N_VOTE)) begin
-                            // the last vote: decide this bit
-                            // (a sum, not an OR: a window's base may have
-                            // low bits; from base 0 the two are the same)
-                            r_new = dec ? (al_r + (4'd1 << al_bit)) : al_r;
-                            done  = (al_bit == 2'd0);
-                            n.al_votes = 3'd0;
-                            n.al_w     = 4'd0;
-                            if (!done) begin
-                                trial = r_new + (4'd1 << (al_bit - 2'd1));
-                                n.al_r   = r_new;
-                                n.al_bit = al_bit - 2'd1;
-                                if (al_id == AL_D) n.f1 = trial;
-                                else               n.f2 = trial;
-                            end else begin
-                                sat_up = (r_new == 4'd15);
-                                sat_dn = (r_new == 4'd0);
-                                // a window's end that is not a code's end
-                                win_end = (r_new == al_hi && al_hi != 4'd15)
-                                       || (r_new == al_lo && al_lo != 4'd0);
-                                if (al_id == AL_D) n.f1 = r_new;
-                                else               n.f2 = r_new;
-                                n.al_r   = 4'd0;
-                                n.al_bit = 2'd3;
-                                n.al_lo  = 4'd0;
-                                n.al_hi  = 4'd15;
-                                if (win_end) begin
-                                    // the crossing may lie outside the window:
-                                    // the whole search at the same coarse code
-                                    if (al_retry == 4'(MAX_RETRY)) begin
-                                        n.state    = S_FAIL;
-                                        n.cal_fail = 1'b1;
-                                    end else begin
-                                        n.al_retry = al_retry + 4'd1;
-                                        if (al_id == AL_D) n.f1 = 4'd8;
-                                        else               n.f2 = 4'd8;
-                                    end
-                                end else if ((sat_up || sat_dn) && (al_id == AL_A || al_id == AL_C || al_id == AL_D)) begin
-                                    // coarse retry; d at a coarse end moves by a
-                                    // period (mc cells) to the crossing with the
-                                    // next or the previous input edge
-                                    if (al_retry == 4'(MAX_RETRY)
-                                        || (al_id != AL_D && sat_up && m_path == 4'd15)
-                                        || (al_id != AL_D && sat_dn && m_path == 4'd0)
-                                        || (al_id == AL_D && sat_up && m1 == 4'd15 && d_per == 2'd0)
-                                        || (al_id == AL_D && sat_dn && m1 == 4'd0 && d_per == 2'd3)) begin
-                                        n.state    = S_FAIL;
-                                        n.cal_fail = 1'b1;
-                                    end else begin
-                                        n.al_retry = al_retry + 4'd1;
-                                        if (al_id == AL_D) begin
-                                            if (sat_up && m1 == 4'd15) begin
-                                                n.m1 = 4'd15 - mc; n.d_per = d_per - 2'd1;
-                                            end else if (sat_dn && m1 == 4'd0) begin
-                                                n.m1 = mc - 4'd1;  n.d_per = d_per + 2'd1;
-                                            end else begin
-                                                n.m1 = sat_up ? m1 + 4'd1 : m1 - 4'd1;
-                                            end
-                                            n.f1 = 4'd8;
-                                        end else begin
-                                            n.m2 = sat_up ? m2 + 4'd1 : m2 - 4'd1;
-                                            n.f2 = 4'd8;
-                                        end
-                                    end
-                                end else begin
-                                    n.al_retry = 4'd0;
-                                    case (al_id)
-                                        AL_A: begin
-                                            n.ma = m2; n.fa = r_new;
-                                            // next: c
-                                            n.al_id   = AL_C;
-                                            n.pd_csel = 1'b1;
-                                            n.m1      = 4'd0;
-                                            n.f1      = 4'd0;
-                                            n.m2      = c_start;
-                                            n.f2      = 4'd8;
-                                        end
-                                        AL_C: begin
-                                            n.mc = m2; n.fc = r_new;
-                                            if (r_new >= 4'd8 && m2 != 4'd15) begin
-                                                n.al_id = AL_B1; n.m2 = m2 + 4'd1; n.f2 = 4'd0;
-                                                n.nb_up = 1'b1; n.al_probe = 1'b1;
-                                            end else if (r_new < 4'd8 && m2 != 4'd0) begin
-                                                n.al_id = AL_B1; n.m2 = m2 - 4'd1; n.f2 = 4'd15;
-                                                n.nb_up = 1'b0; n.al_probe = 1'b1;
-                                            end else if (m2 != 4'd15) begin
-                                                n.al_id = AL_B2; n.m2 = m2 + 4'd1; n.f2 = 4'd8;
-                                                n.f1    = (r_new < 4'd13) ? 4'd13 - r_new : 4'd0;
-                                            end else begin
-                                                n.state = S_FAIL; n.cal_fail = 1'b1;
-                                            end
-                                        end
-                                        AL_B1, AL_B2: begin
-                                            // (b's neighbour was probed: its 0 or 15 is a result)
-                                            if (al_id == AL_B2 && (r_new == 4'd15 || r_new == 4'd0)) begin
-                                                n.state = S_FAIL; n.cal_fail = 1'b1;
-                                            end else begin
-                                                // CPC, T_lsb and d's start from
-                                                // d_start, for this result
-                                                n.cpc      = dec ? ds_cm1 : ds_cm0;
-                                                n.t_lsb    = dec ? ds_tl1 : ds_tl0;
-                                                // next: d, from the measured CPC
-                                                n.al_id    = AL_D;
-                                                n.pd_dsel  = 1'b1;
-                                                n.pd_csel  = 1'b0;
-                                                n.m2       = ma;
-                                                n.f2       = fa;
-                                                n.m1       = dec ? ds_st1[4:1] : ds_st0[4:1];
-                                                n.d_per[0] = dec ? ds_st1[0] : ds_st0[0];
-                                                n.d_per[1] = 1'b0;
-                                                n.f1       = 4'd8;
-                                            end
-                                        end
-                                        default: begin
-                                            // AL_D: B found, f1 holds its fine
-                                            // code; X (calc_x, for this
-                                            // decision: x_sel) follows
-                                            // X_CYCLES edges on
-                                            n.pd_dsel = 1'b0;
-                                            n.pd_csel = 1'b0;
-                                            if (cpc < 4'(CPC_MIN) || (CPC_MAX < 15 && cpc > 4'(CPC_MAX)) || t_lsb == 8'd0) begin
-                                                n.state    = S_FAIL;
-                                                n.cal_fail = 1'b1;
-                                            end else begin
-                                                n.x_cnt   = 2'(X_CYCLES);
-                                                n.x_sel   = dec;
-                                                n.x_ready = 1'b0;
-                                                n.m2      = ma;
-                                                n.f2      = fa;
-                                                // the period path starts from a; a fine code
-                                                // within 2 of an end moves a cell inwards, so
-                                                // that a drift of a few codes needs no coarse
-                                                // step (tracking settles on the moved codes)
-                                                if (fa < 4'd2 && ma != 4'd0 && 5'(fa) + 5'(cpc) <= 5'd15) begin
-                                                    n.m2 = ma - 4'd1; n.f2 = fa + cpc;
-                                                end else if (fa > 4'd13 && ma != 4'd15 && fa >= cpc) begin
-                                                    n.m2 = ma + 4'd1; n.f2 = fa - cpc;
-                                                end
-                                                n.frq_n = 8'd0;
-                                                if (freq_ok_s) begin
-                                                    n.state    = S_TRACK;
-                                                    n.lock_clr = 1'b1;
-                                                end else if (freq_bad_l) begin
-                                                    n.state    = S_FAIL;
-                                                    n.cal_fail = 1'b1;
-                                                end else begin
-                                                    n.state = S_FREQ;
-                                                end
-                                            end
-                                        end
-                                    endcase
-                                end
-                            end
-                        end
-                    end
+                    S_ALIGN: n = n_align;
 
                     S_FREQ: begin
                         // waiting for the frequency check; with no answer in
@@ -1045,55 +758,19 @@ module sequencer #(
                         end
                     end
 
-                    S_TRACK: begin
-                        // the strobe is released once X is in the set path
-                        n.strobe_en_d = n.x_ready;
-                        if (lor_l && !was_lor) n.lock_clr = 1'b1;
-                        // period path: the sample (early_s) selects the step
-                        st_p   = smp ? per_up : per_dn;
-                        ok_p   = smp ? per_ok_up : per_ok_dn;
-                        crs_p  = st_p[1];
-                        clp_p  = st_p[0];
-                        held_p = crs_p && !ok_p;
-                        if (!held_p) begin
-                            n.m2 = st_p[9:6];
-                            n.f2 = st_p[5:2];
-                            if (crs_p && coarse_steps != 4'd15) n.coarse_steps = coarse_steps + 4'd1;
-                        end
-                        if (held_p) n.rule_wait = 1'b1;
-                        if (clp_p)  n.clamp     = 1'b1;
-                        n.upd        = 1'b1;
-                        n.upd_up     = smp;
-                        n.upd_coarse = crs_p || clp_p || held_p;
-                        // set path: the follower's step (u_follower counts
-                        // it in x_off through set_stepped); x_code saturates
-                        if (set_want && x_ready) begin
-                            if (st_set[0]) begin
-                                n.clamp = 1'b1;
-                            end else if (st_set[1] && !rule_set_ok) begin
-                                n.rule_wait = 1'b1;
-                            end else begin
-                                n.m1 = st_set[9:6];
-                                n.f1 = st_set[5:2];
-                                if (set_up && x_code != 8'd255) n.x_code = x_code + 8'd1;
-                                if (!set_up && x_code != 8'd0)  n.x_code = x_code - 8'd1;
-                            end
-                        end
-                    end
+                    S_TRACK: n = n_track;
 
                     S_OVR: begin
                         // the override's walk: one step of each path towards
                         // its override code an edge, under the multiplexer
                         // rule (step_cand's candidates)
                         if (ovr_en && (m2 != ovr_m2 || f2 != ovr_f2)) begin
-                            st_p = ov_up_p ? per_up : per_dn;
-                            ok_p = ov_up_p ? per_ok_up : per_ok_dn;
-                            if (st_p[1] && !ok_p) n.rule_wait = 1'b1;
-                            else begin n.m2 = st_p[9:6]; n.f2 = st_p[5:2]; end
+                            if (ov_per_held) n.rule_wait = 1'b1;
+                            else begin n.m2 = ov_per_m; n.f2 = ov_per_f; end
                         end
                         if (ovr_en && (m1 != ovr_m1 || f1 != ovr_f1)) begin
-                            if (ov_set[1] && !ov_set_ok) n.rule_wait = 1'b1;
-                            else begin n.m1 = ov_set[9:6]; n.f1 = ov_set[5:2]; end
+                            if (ov_set_held) n.rule_wait = 1'b1;
+                            else begin n.m1 = ov_set_m; n.f1 = ov_set_f; end
                         end
                         n.b           = ovr_b;
                         n.hb          = ovr_hb;

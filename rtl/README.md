@@ -12,7 +12,11 @@ tests/cases/analog_model.sv (the logic bench).
 | File | Module | Function |
 |---|---|---|
 | loquart_ctrl.sv | loquart_ctrl | Top: vector ports for d_cosim; cold start (START_PRESET = 0, shipped) or preset start (START_PRESET = 1, the transistor loop bench's build) |
-| sequencer.sv | sequencer | Cold start: band sweep, half-cell pass, detector alignments a, c, b, d, set position, tracking with the set path following decimated, loss-of-reference relock, overrides |
+| sequencer.sv | sequencer | Cold start: band sweep, half-cell pass, detector alignments a, c, b, d, set position, tracking with the set path following decimated, loss-of-reference relock, overrides: the state machine (its flops, the clear, override and loss-of-reference branches, X's take, FREQ, FAIL and the override's walk); each concern's next state in a unit below, built twice (g_nx, for a detector sample of 0 and of 1) |
+| seq_pkg.sv | seq_pkg (package) | The sequencer's state codes, alignments and st_t, the struct of every register its state machine writes |
+| seq_band.sv | seq_band | The sequencer's next state in START, BAND and HALF: the band sweep and the half-cell pass (combinational) |
+| seq_align.sv | seq_align | The sequencer's next state in ALIGN: the SAR searches of alignments a, c, b (with its saturation probe) and d, their coarse and window retries, CPC, T_lsb and d's start taken from d_start, the end of d (combinational) |
+| seq_track.sv | seq_track | The sequencer's next state in TRACK: the period path's bang-bang update with its coarse steps under the rule, the set path's take of the follower's step (combinational) |
 | calc_x.sv | calc_x | The set position X from d's result, c's result and CPC, for both results of d's last bit, in a pipeline of registered stages (one logic clock each) from a copy of the result before that bit, taken where that bit's trial is set; the sequencer takes X one edge after d ends, three logic clocks after the copy (its equation, widths and stages in its header) |
 | d_start.sv | d_start | CPC, T_lsb and d's start code for both results of b's last bit, in a pipeline of registered stages (one logic clock each) whose copy is taken where b decides its second-last bit, two logic clocks before the last (its equation, widths and stages in its header) |
 | step_cand.sv | step_cand | Both candidates of a tracking step of a path (one fine code up or down with the coarse carry) and their multiplexer rules, worked out before the detector's sample selects |
@@ -30,8 +34,10 @@ tests/cases/analog_model.sv (the logic bench).
 
 The order of the cold start, the rules (band choice, below range, set
 position, first-order following of the set path, loss of reference) and every
-parameter are in the header of sequencer.sv (the follower's equation, window
-and hysteresis in the header of set_follower.sv); the lock and loss-of-reference
+parameter are in the header of sequencer.sv (the band sweep's, the
+alignments' and tracking's detail in the headers of seq_band.sv, seq_align.sv
+and seq_track.sv; the follower's equation, window and hysteresis in the header
+of set_follower.sv); the lock and loss-of-reference
 rules, with the Gray counter's count bound, in the header of lock_detect.sv.
 
 ## Clocks, resets, crossings
@@ -95,7 +101,7 @@ stopped they keep the last snapshot.
 | 5 | freq | RO | [5:0] clk_log cycles the verdict counted (FREQ_MIN at a pass, the window's count at a fail) |
 | 6 | trk_acal_lo | RO | bits 7..0 of 8 A_cal, half the set path follower's first-lock sum of 16 A, rounded down (register 15) |
 | 7 | trk_xoff | RO | e = X_now - X_cal, the follower's steps since the first lock (two's complement) |
-| 8 | status | RO | [0] locked, [1] clamp, [2] cal_fail, [3] strobe_en, [7:4] state (sequencer.sv: 0 START, 1 BAND, 2 HALF, 3 ALIGN, 5 FREQ, 6 TRACK, 7 FAIL, 8 OVR) |
+| 8 | status | RO | [0] locked, [1] clamp, [2] cal_fail, [3] strobe_en, [7:4] state (seq_pkg.sv: 0 START, 1 BAND, 2 HALF, 3 ALIGN, 5 FREQ, 6 TRACK, 7 FAIL, 8 OVR) |
 | 9 | set_code | RO | [7:4] m1, [3:0] f1 (binary) |
 | 10 | per_code | RO | [7:4] m2, [3:0] f2 (binary) |
 | 11 | band | RO | [2:0] b, [3] hb, [7:4] CPC |
