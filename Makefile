@@ -152,14 +152,24 @@ tables:
 clean:
 	rm -rf build
 
-# The logic through the kit's stock OpenROAD flow ($FLOW_HOME, asap7;
-# flow/config.mk) in build/flow, then its figures (flow/figures.tcl: route
-# violations, and setup and hold slack at the slow and fast corners, each
-# corner in its own OpenROAD session with the flow's SPEF and a 5% derate).
-# The flow's make lvs fails as installed and is not used. FLOW_CORES: the
-# cores the flow's tools take.
-FLOW_CORES ?= $(shell nproc)
+# The flow bench (signoff/loquart.toml, bench flow): the logic through the
+# kit's stock OpenROAD flow ($FLOW_HOME, asap7; flow/config.mk) up to its
+# final report (6_final.odb and its extraction 6_final.spef; the GDS merge,
+# which sign-off does not read, is not run), in FLOW_DIR, emptied first (no
+# result of an earlier run is used), the flow's own output in
+# FLOW_DIR/flow.log; then its figures (flow/figures.tcl: every stage's log
+# and time, route violations, setup and hold slack at the slow and fast
+# corners, each in its own OpenROAD session with the flow's SPEF and a 5%
+# derate, and the logic's power and clock-tree input load at the typical
+# corner). FLOW_DIR is $SIGNOFF_DIR/flow under signoff (the bench's own run
+# folder) and build/flow from the shell. The flow's make lvs fails as
+# installed and is not used. FLOW_CORES: the cores the flow's tools take, 2
+# (flow/config.mk, Cores).
+FLOW_CORES ?= 2
+FLOW_DIR ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR)/flow,build/flow)
+FLOW_BASE = logs/asap7/loquart/base
 flow:
-	rm -rf build/flow && mkdir -p build/flow
-	$(MAKE) -C build/flow -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk LOQUART_ROOT=$(CURDIR) NUM_CORES=$(FLOW_CORES)
-	tclsh flow/figures.tcl build/flow
+	@command -v openroad >/dev/null 2>&1 && command -v yosys >/dev/null 2>&1 && test -f "$(FLOW_HOME)/Makefile" || { echo "flow: openroad, yosys or FLOW_HOME's Makefile missing"; exit 1; }
+	rm -rf $(FLOW_DIR) && mkdir -p $(FLOW_DIR)
+	$(MAKE) -C $(FLOW_DIR) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk LOQUART_ROOT=$(CURDIR) NUM_CORES=$(FLOW_CORES) $(FLOW_BASE)/6_report.log > $(FLOW_DIR)/flow.log 2>&1 || { tail -n 40 $(FLOW_DIR)/flow.log; echo "flow: the stock flow failed (log $(FLOW_DIR)/flow.log)"; exit 1; }
+	tclsh flow/figures.tcl $(FLOW_DIR)

@@ -1,6 +1,8 @@
 # flow/config.mk: the logic (rtl/, top loquart_ctrl) through the kit's stock
-# OpenROAD flow ($FLOW_HOME, platform asap7), run by `make flow` from the
-# project's root, which sets LOQUART_ROOT and runs the flow in build/flow.
+# OpenROAD flow ($FLOW_HOME, platform asap7), run by `make flow` (the flow
+# bench) from the project's root, which sets LOQUART_ROOT and NUM_CORES and
+# runs the flow up to its final report, 6_report (6_final.odb and its
+# extraction 6_final.spef), in the bench's own run folder.
 #
 # Settings and their reasons:
 #   SYNTH_HDL_FRONTEND slang   the sources are SystemVerilog (read_slang is
@@ -11,12 +13,39 @@
 #                              corners, with the platform's WC and BC NLDM lists
 #   HOLD_SLACK_MARGIN 5        ps (asap7's SDC and Liberty are in ps): hold is
 #                              repaired to 5 ps above 0, so that the corner
-#                              runs of flow/timing.tcl with the 5% derate keep
-#                              a margin
-#   CORE_UTILIZATION 50        routed with 0 violations (make flow on the
-#   PLACE_DENSITY 0.6          logic of commit a6bc8a3: 654 s of wall on 8
-#                              cores, 283 s of it detailed routing); higher
-#                              utilisation not tried yet
+#                              sessions of flow/timing.tcl with the 5% derate
+#                              keep a margin
+#   CORE_UTILIZATION 70        the core 1543 um^2 where 50% and a density of
+#   PLACE_DENSITY 0.78         0.6 gave 2167 um^2: global routing's usage
+#                              20.2% (15.8% at 50%, 17.7% at 60% with a
+#                              density of 0.70), no overflow (make flow on
+#                              the logic of commit 7b4e15b)
+# Cost (the bench's aim: at most 20 CPU-minutes), by what sign-off does not
+# read, nothing of the design's closure or its checks left out:
+#   SKIP_REPORT_METRICS 1      the stages' metric reports (timing, power and
+#                              area reports into the logs and JSON), which no
+#                              bench reads: the figures come from the corner
+#                              sessions of flow/timing.tcl
+#   FILL_CELLS (empty)         no filler and decap cells after routing: they
+#                              carry no signal, are placed after detailed
+#                              routing and change no route or timing figure
+#   PWR_NETS_VOLTAGES,         no static IR drop analysis of VDD and VSS in
+#   GND_NETS_VOLTAGES (empty)  the final report (not read by sign-off)
+#   DETAILED_ROUTE_ARGS        the stock arguments (64 iterations at most,
+#                              the DRC report every 5) with -no_pin_access:
+#                              detailed routing takes the pin access points
+#                              that global routing's pin_access has just
+#                              computed and stored in the database, in place
+#                              of computing them again (4 min 16 s of CPU at
+#                              2 cores); the violations left are counted as
+#                              before (route_violations)
+# Not run: the GDS merge of the finish stage (make flow's target is the final
+# report), the flow's make lvs (fails as installed) and drc.
+# Cores: NUM_CORES is the Makefile's FLOW_CORES, 2: the bench runs beside the
+# ngspice benches in CI on 8 cores, and a machine of 2 runs it as well; the
+# flow's multithreaded steps (detailed routing) spend more CPU on more
+# threads (detailed routing 32.7 CPU-minutes at 8 threads on the logic at
+# 50%).
 # The SDC is sta/loquart.sdc, the logic's own constraints (ps, fF).
 export PLATFORM            = asap7
 export DESIGN_NAME         = loquart_ctrl
@@ -32,5 +61,10 @@ export CORNERS             = slow fast
 export SLOW_LIB_FILES      = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES      = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN   = 5
-export CORE_UTILIZATION    = 50
-export PLACE_DENSITY       = 0.6
+export CORE_UTILIZATION    = 70
+export PLACE_DENSITY       = 0.78
+export SKIP_REPORT_METRICS = 1
+export FILL_CELLS          =
+export PWR_NETS_VOLTAGES   =
+export GND_NETS_VOLTAGES   =
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access

@@ -21,11 +21,6 @@
 #                     (tests/logic_mutations.sh): caught or survived, one line each
 #   make track-rtl    the agree bench's build of the logic (track preset, below)
 #   make insert-rtl   the loop bench's build of the logic (insertion preset, below)
-#   make sta          the logic's pre-placement timing estimate (scripts/sta.tcl):
-#                     yosys to the kit's RVT cells at SS and at FF, OpenSTA with
-#                     sta/loquart.sdc (ideal clocks); prints sta_setup_wns_ps_ss = N
-#                     and the others, exits non-zero on a tool failure or a missing
-#                     figure; not part of make test (about 2 minutes, one thread)
 #   make lint         verilator --lint-only -Wall and yosys read_slang + proc, both of
 #                     the whole top at the shipped parameters (the cold start)
 #
@@ -147,7 +142,7 @@ $(MODEL_VVP): $(RTL_SRC)
 	$(IVERILOG) -g2012 -Wall -s loquart_ctrl -o $@ $(RTL_SRC)
 model-rtl: $(MODEL_VVP)
 
-.PHONY: rtl rtl-test lint logic-bench logic-mutations reset-bench track-rtl insert-rtl sta model-rtl
+.PHONY: rtl rtl-test lint logic-bench logic-mutations reset-bench track-rtl insert-rtl model-rtl
 
 # The parameters are part of the recipe: a stamp file rebuilds the vvp when
 # one of them changes.
@@ -217,11 +212,6 @@ $(RESET_TBVVP): $(RTL_SRC) $(RESET_TB) tests/cases/logic_harness_inst.svh
 
 reset-bench: $(RESET_TBVVP) tests/cases/delays_tt.txt
 	$(VVP) -n $(RESET_TBVVP)
-
-# The pre-placement timing estimate: the sources as listed above, the netlists
-# and logs in build/sta/.
-sta: $(RTL_SRC) scripts/sta.tcl sta/report.tcl sta/loquart.sdc
-	tclsh scripts/sta.tcl build/sta $(RTL_SRC)
 
 lint:
 	$(VERILATOR) --lint-only -Wall --top-module loquart_ctrl $(RTL_SRC)

@@ -1,7 +1,9 @@
 # flow_figures.test: the flow bench's readers (flow/figures.tcl): the route
-# violations from detailed routing's log and the slack lines of a corner's
-# timing session, with known answers; missing, doubled and garbled input
-# must fail. The flow itself and its timing sessions are not run here.
+# violations from detailed routing's log, a stage log's time line, the
+# SPEF's escaped names, the slack and figure lines of a corner's timing
+# session and the lines that report a pattern matching nothing, with known
+# answers; missing, doubled and garbled input must fail. The flow itself
+# and its timing sessions are not run here.
 package require tcltest 2
 namespace import ::tcltest::*
 
@@ -45,5 +47,41 @@ test flow-slacks-garbled {a figure that is no number fails} -body {
 test flow-slacks-no-end {a session that did not end fails} -body {
     flowfig::slacks "setup_slack_slow_ns = -0.3034\nhold_slack_slow_ns = 0.0515\n" slow
 } -returnCodes error -match glob -result "*did not end"
+
+test flow-figure-known {a figure of the typical session is read} -body {
+    flowfig::figure "power_logic_mw = 1.1370\nclk_log_load_ff = 6.642\nflow timing end\n" clk_log_load_ff
+} -result 6.642
+
+test flow-figure-missing {a missing figure fails} -body {
+    flowfig::figure "power_logic_mw = 1.1370\nflow timing end\n" clk_log_load_ff
+} -returnCodes error -match glob -result "0 clk_log_load_ff lines*"
+
+test flow-stage-time {wall in min:sec and CPU of the last time line} -body {
+    flowfig::stage_time "Elapsed time: 0:01.00\[h:\]min:sec. CPU time: user 1.00 sys 0.10 (101%).\nElapsed time: 6:02.96\[h:\]min:sec. CPU time: user 2163.72 sys 91.15 (621%). Peak memory: 5649928KB.\n"
+} -result {362.96 2163.72 91.15}
+
+test flow-stage-time-hours {h:min:sec is read as hours} -body {
+    lindex [flowfig::stage_time "Elapsed time: 1:00:02.50\[h:\]min:sec. CPU time: user 3.00 sys 0.50 (1%).\n"] 0
+} -result 3602.5
+
+test flow-stage-time-missing {a stage log without its time line (the stage did not end) fails} -body {
+    flowfig::stage_time "Running detail_route.tcl, stage 5_2_route\n\[INFO DRT-0195\] Start 0th optimization iteration.\n"
+} -returnCodes error -match glob -result "no elapsed and CPU time line"
+
+test flow-spef-names {escaped brackets made plain, other text kept} -body {
+    flowfig::spef_names "*21684 clkbuf_leaf_12_in_vec\\\[19\\\]\n*BUS_DELIMITER \[\]\n*D_NET in_vec\[19\] 0.0043\n"
+} -result "*21684 clkbuf_leaf_12_in_vec\[19\]\n*BUS_DELIMITER \[\]\n*D_NET in_vec\[19\] 0.0043\n"
+
+test flow-unmatched-exception {an exception that matches nothing (STA-0349) is reported} -body {
+    flowfig::unmatched "read_sdc\n\[WARNING STA-0349\] instance '*u_sequencer.cpc*' not found.\nsetup_slack_slow_ns = -0.3049\n"
+} -result {{[WARNING STA-0349] instance '*u_sequencer.cpc*' not found.}}
+
+test flow-unmatched-spef {a SPEF name missing in the design and an error are reported, in order} -body {
+    llength [flowfig::unmatched "\[WARNING STA-1650\] 6_final.spef line 4, net clknet_leaf_1 not found.\n\[WARNING STA-1212\] x.lib line 13178, timing group from output port.\n\[ERROR STA-0100\] unsupported object type Port.\n"]
+} -result 2
+
+test flow-unmatched-clean {a clean session reports nothing} -body {
+    flowfig::unmatched "\[WARNING STA-1212\] x.lib line 13178, timing group from output port.\nsetup_slack_slow_ns = -0.3049\nflow timing end\n"
+} -result {}
 
 cleanupTests
