@@ -182,6 +182,13 @@ xdrv strobe_g strobe vddo vss out_drv
 xfb strobe_q fb_out vdd vss strobe_fb
 * logic clock
 xdiv clk_rx rst_n clk_log vdd vss tspc_div8
+* the logic's clock-tree input on clk_log (the logic's adc_bridge loads
+* nothing): the root buffer's input pin, 2.342 fF, and the tree's input net,
+* 4.300 fF of extracted wire (6.642 fF in all, the larger of rise and fall
+* at the TT Liberty): the flow bench's clk_log_pin_ff and clk_log_wire_ff,
+* `make flow` (flow/config.mk) on commit 7b4e15b's logic; the wire part
+* scales as the other wires do
+Cld_clk_log clk_log vss {2.342f + 4.300f*wire_scale*cscale}
 * inputs that only the logic reads: each carries a flop's input load (an
 * nfin=2 gate pair, the D input of a kit DFF) and the wire load of a local net
 * (the logic's adc_bridge loads nothing); q0..q15 and early have their wire

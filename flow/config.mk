@@ -15,11 +15,19 @@
 #                              repaired to 5 ps above 0, so that the corner
 #                              sessions of flow/timing.tcl with the 5% derate
 #                              keep a margin
-#   CORE_UTILIZATION 70        the core 1543 um^2 where 50% and a density of
-#   PLACE_DENSITY 0.78         0.6 gave 2167 um^2: global routing's usage
-#                              20.2% (15.8% at 50%, 17.7% at 60% with a
-#                              density of 0.70), no overflow (make flow on
-#                              the logic of commit 7b4e15b)
+#   CORE_UTILIZATION 50        routed with 0 violations, global routing's
+#   PLACE_DENSITY 0.6          usage 15.8%. Tried (make flow's recipe on the
+#                              logic of commit 7b4e15b, 2 cores, these cost
+#                              settings): 70 and 0.78 routed with 0
+#                              violations at a usage of 20.2%, but detailed
+#                              routing took 2100 s of CPU against 2063 s here
+#                              and the slacks were worse (setup -0.3378 ns at
+#                              slow, hold +0.0044 ns at fast); a padding of
+#                              one site each side (CELL_PAD_IN_SITES_GLOBAL_
+#                              and _DETAIL_PLACEMENT 1) cut global routing's
+#                              pin access from 116 to 14 s but read -0.3510
+#                              ns of setup at slow and +0.0069 ns of hold at
+#                              fast (docs/failures/flow_bench_cost.md)
 # Cost (the bench's aim: at most 20 CPU-minutes), by what sign-off does not
 # read, nothing of the design's closure or its checks left out:
 #   SKIP_REPORT_METRICS 1      the stages' metric reports (timing, power and
@@ -37,15 +45,16 @@
 #                              that global routing's pin_access has just
 #                              computed and stored in the database, in place
 #                              of computing them again (4 min 16 s of CPU at
-#                              2 cores); the violations left are counted as
-#                              before (route_violations)
+#                              2 cores); the same violations at every step of
+#                              detailed routing, and the same figures, as the
+#                              stock flow's run (make flow on commit e3df661)
 # Not run: the GDS merge of the finish stage (make flow's target is the final
 # report), the flow's make lvs (fails as installed) and drc.
 # Cores: NUM_CORES is the Makefile's FLOW_CORES, 2: the bench runs beside the
-# ngspice benches in CI on 8 cores, and a machine of 2 runs it as well; the
-# flow's multithreaded steps (detailed routing) spend more CPU on more
-# threads (detailed routing 32.7 CPU-minutes at 8 threads on the logic at
-# 50%).
+# ngspice benches in CI on 8 cores and leaves them 6, and a machine of 2 runs
+# it as well. More threads buy wall time, not CPU: detailed routing took 32.7
+# CPU-minutes at 8 threads (commit e3df661, 6 minutes of wall) and 34.4 at 2
+# (commit 7b4e15b's logic, 21.6 minutes of wall, at a 1-minute load of 8 to 9).
 # The SDC is sta/loquart.sdc, the logic's own constraints (ps, fF).
 export PLATFORM            = asap7
 export DESIGN_NAME         = loquart_ctrl
@@ -61,8 +70,8 @@ export CORNERS             = slow fast
 export SLOW_LIB_FILES      = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES      = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN   = 5
-export CORE_UTILIZATION    = 70
-export PLACE_DENSITY       = 0.78
+export CORE_UTILIZATION    = 50
+export PLACE_DENSITY       = 0.60
 export SKIP_REPORT_METRICS = 1
 export FILL_CELLS          =
 export PWR_NETS_VOLTAGES   =

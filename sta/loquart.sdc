@@ -1,7 +1,9 @@
-# sta/loquart.sdc: constraints of the logic's pre-placement timing estimate
-# (make sta, scripts/sta.tcl). Units: ps (the ASAP7 Liberty's time unit).
+# sta/loquart.sdc: the logic's constraints, read by the stock flow and by
+# the flow bench's corner sessions (flow/config.mk, flow/timing.tcl, which
+# propagate the clocks through the built tree and add the 5% derate).
+# Units: ps (the ASAP7 Liberty's time unit).
 #
-# Clocks, ideal (no latency, no uncertainty, no wire, no derate):
+# Clocks (no uncertainty):
 #   clk_log  in_vec[19]  1600 ps: the 5.0 GHz input divided by 8, the fastest
 #                        logic clock of the 3.0 to 5.0 GHz range
 #   clk_hk   in_vec[16]  10 ns: the 100 MHz housekeeping clock
@@ -31,7 +33,7 @@ set_clock_groups -asynchronous -group {clk_log} -group {clk_hk}
 # blocks and are sampled at clk_log (q through two flops in period_encode,
 # early at clk_log's falling edge, decision D5): arrival at the clock edge
 # (delay 0) leaves the first flop's whole budget to the analog side, which
-# the estimate does not judge. rst_n is asynchronous (rst_sync). reg_vec
+# the logic's timing does not judge. rst_n is asynchronous (rst_sync). reg_vec
 # comes from a clk_hk register interface: arrival at the clk_hk edge.
 set_input_delay 0 -clock clk_log [get_ports {in_vec[18] in_vec[17] in_vec[15] in_vec[14] in_vec[13] in_vec[12] in_vec[11] in_vec[10] in_vec[9] in_vec[8] in_vec[7] in_vec[6] in_vec[5] in_vec[4] in_vec[3] in_vec[2] in_vec[1] in_vec[0]}]
 set_input_delay 0 -clock clk_hk [get_ports {reg_vec[*]}]

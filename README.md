@@ -27,11 +27,12 @@ D3, step 4), the set path's computation, the unpark and the tracking on the
 transistors; a second transistor run from the model's locked state makes a
 coarse step down of the strobe's multiplexer on a fine underflow early in
 its tracking. The figures of the last sign-off run are in Results below;
-everything open is on signoff/pending, which CI prints. A pre-placement
-timing estimate of the logic (`make sta`) shows setup met at SS and FF at
-the logic clock of a 5.0 GHz input, with +26.7 ps at SS on the detector
-sample's select, a margin that moves with abc's mapping (docs/design.md,
-Logic timing estimate).
+everything open is on signoff/pending, which CI prints. The logic's timing
+is judged after the kit's stock OpenROAD flow by the flow bench (`make
+flow`; docs/design.md, The flow bench): the logic routes with 0 violations
+and meets hold at both corners and setup at the fast one, and misses setup
+at the slow corner by 0.305 ns on calc_x's multicycle path, which the flow's
+repair cannot see through.
 
 ## Block diagram
 
@@ -131,6 +132,13 @@ Rows not met in that run, each with its reason:
 - routed (not measured): the flow bench is not in signoff/loquart.toml yet; `make flow` (flow/config.mk, flow/timing.tcl, flow/figures.tcl) on the logic of commit a6bc8a3, 654 s of wall at NUM_CORES 8: route_violations 0 (bench_flow) (signoff/pending)
 <!-- results:end -->
 
+Power of the logic, beside the power row (whose transistor run leaves the
+logic out: the logic runs in d_cosim there and draws nothing): 1.137 mW at
+500 MHz (clk_log of a 4.0 GHz input), the routed logic with its extracted
+wires at the kit's TT Liberty, vectorless (OpenSTA's default activity on the
+inputs, propagated through the logic); the flow bench's power_logic_mw,
+`make flow` (flow/config.mk at 50%) on the logic of commit 7b4e15b.
+
 That run was `.ci/run` on a clean clone of commit 36a715e with an empty
 HOME, on 8 cores with nothing else on the machine: 50.2 minutes of wall
 (3009 s), every bench whole, the spec check OPEN (22 of 38 rows met, every
@@ -175,16 +183,14 @@ minutes), `make model-plot` (its cold starts, docs/plots/model_lock_tt.png),
 `make park CORNER=...` (the park gate's cell bench), `make bare BENCH=line
 CORNER=tt_0p70V_25C` (a deck in bare ngspice with the header of
 scripts/header.tcl), `make logic-bench`, `make reset-bench`, `make lint`,
-`make sta` (the logic's pre-placement timing estimate at SS and FF, yosys
-and OpenSTA, about 2 minutes; not part of make test; optimistic against the
-flow: its synthesis lets abc optimise the adders that the flow maps to FA
-and HA cells, it has no wires, clock tree or derate, and it read +26.7 ps
-of setup slack at SS where make flow reads -303.4 ps, both on the logic of
-commit 41f543b), `make flow` (the
-logic through the kit's stock OpenROAD flow in build/flow, then its route
-violations and its setup and hold slack at the slow and fast corners, each
-corner timed in its own session with the flow's SPEF and a 5% derate; 12
-minutes of wall and 51 CPU-minutes on 8 cores; not part of make test yet),
+`make flow` (the flow bench from the shell: the logic through the kit's
+stock OpenROAD flow in build/flow at 2 cores (FLOW_CORES), then its route
+violations, its setup and hold slack at the slow and fast corners, each
+corner timed in its own session with the flow's SPEF and a 5% derate, and
+the logic's power and clock-tree input load at the typical corner; 31
+minutes of wall and 47 CPU-minutes at 2 cores; not part of make test; the
+pre-placement estimate `make sta` is retired: it read +26.7 ps of setup at
+SS where the flow reads -305 ps),
 `make tables` (the tables above and docs/datasheet.md from the last sign-off
 run). Only the targets that draw a plot install gnuplot.
 
@@ -196,9 +202,9 @@ run). Only the targets that draw a plot install gnuplot.
 | rtl/ | the logic in SystemVerilog, one module a file, its d_cosim bit map and its README with the register map |
 | benches/ | ngspice decks: line, fine, mux, div (in the sign-off configuration), park_gate (make park), logic_drv (make bare BENCH=logic_drv) and mux_guard (mux16's guard of a stopped output: make bare BENCH=mux_guard CORNER=...) |
 | model/ | the behavioural model bench and, in its agree and loop modes (model/agree.tcl, model/loopstart.tcl, with model/lockstate.tcl), the agree and loop benches: block decks, the two transistor loop decks, their arithmetic, the model's generator and its figures |
-| scripts/ | Tcl: the measurement library meas.tcl, post scripts, header, generators, tables, plots, the timing estimate's driver sta.tcl |
-| sta/ | the logic's timing estimate: its SDC (loquart.sdc, which the flow reads too) and OpenSTA script (report.tcl) |
-| flow/ | the logic through the kit's stock OpenROAD flow (make flow): its config.mk, the corner timing (timing.tcl) and the figures (figures.tcl) |
+| scripts/ | Tcl: the measurement library meas.tcl, post scripts, header, generators, tables, plots |
+| sta/ | the logic's SDC (loquart.sdc), which the flow and the flow bench's timing sessions read |
+| flow/ | the flow bench (make flow): the stock flow's config.mk, the corner timing (timing.tcl) and the figures (figures.tcl) |
 | tests/ | Tcl tests (tcltest), tests/cases for inputs and benches the project writes (the logic bench, reset test, analog model and delay tables), tests/faults for planted bugs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | docs/ | design.md, failures/, the plots and the datasheet |
@@ -216,9 +222,10 @@ dll ties it to the rise landing); the fine line's rising edge at the
 shortest pulses at the slow corner, 105 C, a third of an LSB from its 50%
 delay, and so the fine coverage rows there; the agree bench's trajectory
 row (the model's and the transistors' bang-bang trajectories part by a code
-after the turn); the duty, ripple and noise benches, and the flow bench
-(make flow runs the flow; its setup slack at the slow corner is -0.30 ns,
-and it is not in the sign-off configuration yet); the CPU budget (1.6
+after the turn); the duty, ripple and noise benches; the flow bench's setup slack at the
+slow corner (-0.305 ns), its failure on the SDC's exception into cpc
+that matches no cell after the flow's synthesis (STA-0349), and its cost
+(47 CPU-minutes against an aim of 20); the CPU budget (1.6
 CPU-minutes over);
 the cell benches' run time against their aim; the planted faults of the
 later milestones. Milestone 4's third tap multiplexer

@@ -2249,7 +2249,82 @@ of 7 (10 at ff). Before, at tt on commit 2e37cbb (8 + 40 cycles, no turn
 in the window): 0.00 and 4.74%, the transistor run 531 s of CPU (11.1 s a
 cycle), the whole bench 688 s of CPU and 698 s of wall.
 
-## Logic timing estimate
+## The flow bench
+
+The logic's timing is judged only after the kit's stock OpenROAD flow:
+the flow bench (signoff/loquart.toml, bench flow; `make flow`, Makefile,
+flow/config.mk, flow/figures.tcl, flow/timing.tcl) runs the flow in
+$FLOW_HOME on asap7 in its own run folder ($SIGNOFF_DIR/flow under signoff,
+build/flow from the shell; emptied first, nothing of another run read) up
+to the final report (6_final.odb and its RCX extraction 6_final.spef; the
+GDS merge, which nothing reads, is not run), then times each corner in its
+own OpenROAD session on 6_final.odb with its SPEF and a 5% derate (slow:
+the platform's WC NLDM Liberty; fast: its BC list; both in one session give
+28 STA-1111 arc mismatches, the FF SIMPLE Liberty being a link to another
+version), and a third session at the TT Liberty gives the logic's power at
+500 MHz and the clock tree's input load. It prints route_violations,
+setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns and
+hold_slack_fast_ns (rows routed, setup_slow, hold_slow, setup_fast,
+hold_fast), power_logic_mw and clk_log_load_ff, and each stage's wall and
+CPU time. It fails on a missing stage log, database, SPEF or figure, and on
+any line of a timing session that reports a pattern or name matching
+nothing (an SDC exception that finds no cell, STA-0349; a SPEF name not in
+the design, STA-1648 and STA-1650) or an error. The flow's make lvs fails as
+installed: the bench does not run it.
+
+The SPEF's names: the clock tree builder names its buffers and nets after
+the clock's port (clknet_leaf_12_in_vec[19]); the flow's SPEF writer
+escapes the brackets and its reader then finds 394 names not in the design
+and drops their parasitics with a warning, so every clock tree net but the
+root was timed without its wire (the flow's own final report too). The
+bench times a copy with the escapes taken out, which reads with no warning
+(docs/failures/flow_spef_escaped_names.md).
+
+Settings and cost (flow/config.mk has each reason): CORE_UTILIZATION 50
+and PLACE_DENSITY 0.6 (global routing's usage 15.8%; 70% routed too, with
+worse slacks and no less CPU), the stages' metric reports off
+(SKIP_REPORT_METRICS), no filler cells after routing, no IR drop analysis,
+and detailed routing reusing the pin access that global routing has just
+computed (-no_pin_access), at 2 cores (FLOW_CORES). With them the flow
+reads the same violations at every iteration of detailed routing and the
+same figures to the last digit as the stock run before them.
+
+Run: the flow bench's recipe (make flow's flow with flow/config.mk, then
+tclsh flow/figures.tcl) on the logic of commit 7b4e15b, 2 cores, a
+1-minute load of 4 to 15 on the 8 cores with other work beside it:
+
+| Figure | Value |
+|---|---|
+| route_violations | 0 |
+| setup_slack_slow_ns | -0.3049 |
+| hold_slack_slow_ns | +0.0484 |
+| setup_slack_fast_ns | +0.4777 |
+| hold_slack_fast_ns | +0.0142 |
+| power_logic_mw (TT, 500 MHz, vectorless) | 1.1370 |
+| clk_log_load_ff (pin 2.342, wire 4.300) | 6.642 |
+
+The bench fails on that logic all the same: sta/loquart.sdc's multicycle
+into `*u_sequencer.cpc*` matches no cell after the flow's synthesis
+(STA-0349), which the bench takes for a failure. Its cost, 2817 s of CPU
+(47 CPU-minutes: the flow 2792 s, the three sessions 25 s) and 31 minutes
+of wall, is over the aim of 20 CPU-minutes; detailed routing is 2063 s of
+it (docs/failures/flow_bench_cost.md, stage by stage). In signoff
+(`signoff sim signoff/loquart.toml flow --corner tt_0p70V_25C` on commit
+b403760, at 70% utilisation) the bench ran in its own run folder, printed
+its figures and failed on the same STA-0349.
+
+make sta, the pre-placement estimate below, is retired (the target, its
+driver scripts/sta.tcl, sta/report.tcl and tests/sta.test are removed): it
+read +26.7 ps of setup slack at SS where the flow reads -305 ps on the same
+logic, because its synthesis let abc optimise the arithmetic that the
+flow's maps to FA and HA cells, it had no wires, clock tree or derate, and
+its name-based exceptions matched cells that the flow's synthesis renames.
+A second estimate of the same timing would have to be the flow's own
+synthesis, Liberty and derate to agree with it; the flow bench gives those
+figures after placement and routing, and the records below stand as the
+estimate's history, not as sign-off figures.
+
+## Logic timing estimate (retired; records)
 
 A pre-placement estimate of the logic's setup and hold, `make sta`
 (scripts/sta.tcl, sta/loquart.sdc, sta/report.tcl): yosys (read_slang of the
