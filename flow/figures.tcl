@@ -22,7 +22,9 @@
 #    hold_slack_CORNER_ns (5% derate); and one at the typical Liberty
 #    (TC_NLDM_LIB_FILES): power_logic_mw at 500 MHz and the clock tree's
 #    input load clk_log_load_ff (with its pin and wire parts).
-# Prints each figure as "name = value" and "flow figures end". A missing
+# Prints each figure as "name = value", a line saying what is not run (the
+# GDS merge and the flow's make lvs, which fails as installed) and "flow
+# figures end". A missing
 # stage log, file, log line or figure is an error (exit 1), never a zero;
 # so is any line of a timing session that reports a pattern or a name
 # matching nothing (STA-0349 and every other "not found") or an error:
@@ -130,6 +132,7 @@ foreach st $flowfig::stages {
 }
 lassign $sum w u s
 puts [format "stages: %.1f s wall, %.1f s CPU (%.1f user, %.1f system)" $w [expr {$u + $s}] $u $s]
+puts "not run: the GDS merge (not read here) and the flow's make lvs (fails as installed)"
 
 # 2. detailed routing's violations
 set log [file join $logs 5_2_route.log]
