@@ -24,9 +24,8 @@
 #    input load clk_log_load_ff (with its pin and wire parts).
 # Prints each figure as "name = value", a line saying what is not run (the
 # GDS merge and the flow's make lvs, which fails as installed) and "flow
-# figures end". A missing
-# stage log, file, log line or figure is an error (exit 1), never a zero;
-# so is any line of a timing session that reports a pattern or a name
+# figures end". A missing stage log, file, log line or figure is an error
+# (exit 1), never a zero; so is any line of a timing session that reports a pattern or a name
 # matching nothing (STA-0349 and every other "not found") or an error:
 # those lines are printed, after the figures.
 namespace eval flowfig {}
