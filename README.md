@@ -187,8 +187,8 @@ scripts/header.tcl), `make logic-bench`, `make reset-bench`, `make lint`,
 stock OpenROAD flow in build/flow at 2 cores (FLOW_CORES), then its route
 violations, its setup and hold slack at the slow and fast corners, each
 corner timed in its own session with the flow's SPEF and a 5% derate, and
-the logic's power and clock-tree input load at the typical corner; 31
-minutes of wall and 47 CPU-minutes at 2 cores; not part of make test; the
+the logic's power and clock-tree input load at the typical corner; 27 to 31
+minutes of wall and 47 to 49 CPU-minutes at 2 cores; not part of make test; the
 pre-placement estimate `make sta` is retired: it read +26.7 ps of setup at
 SS where the flow reads -305 ps),
 `make tables` (the tables above and docs/datasheet.md from the last sign-off
@@ -225,7 +225,7 @@ row (the model's and the transistors' bang-bang trajectories part by a code
 after the turn); the duty, ripple and noise benches; the flow bench's setup slack at the
 slow corner (-0.305 ns), its failure on the SDC's exception into cpc
 that matches no cell after the flow's synthesis (STA-0349), and its cost
-(47 CPU-minutes against an aim of 20); the CPU budget (1.6
+(48.5 CPU-minutes against an aim of 20); the CPU budget (1.6
 CPU-minutes over);
 the cell benches' run time against their aim; the planted faults of the
 later milestones. Milestone 4's third tap multiplexer

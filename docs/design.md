@@ -2310,8 +2310,11 @@ into `*u_sequencer.cpc*` matches no cell after the flow's synthesis
 of wall, is over the aim of 20 CPU-minutes; detailed routing is 2063 s of
 it (docs/failures/flow_bench_cost.md, stage by stage). In signoff
 (`signoff sim signoff/loquart.toml flow --corner tt_0p70V_25C` on commit
-b403760, at 70% utilisation) the bench ran in its own run folder, printed
-its figures and failed on the same STA-0349.
+b44b798's settings, flow/figures.tcl of commit 5435d2a) the bench ran in its
+own run folder, printed the same figures to the last digit and failed on
+the same STA-0349: 2910 s of CPU (48.5 CPU-minutes, user + system of the
+whole bench under `/usr/bin/time -v`) and 27 minutes of wall at a 1-minute
+load of 3.4 to 7.6; detailed routing 2130 s, global routing 379 s.
 
 make sta, the pre-placement estimate below, is retired (the target, its
 driver scripts/sta.tcl, sta/report.tcl and tests/sta.test are removed): it

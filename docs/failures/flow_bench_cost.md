@@ -5,7 +5,10 @@
   the flow's make under `/usr/bin/time -v`, 25 s of the three timing
   sessions) and 31 minutes of wall on the logic of commit 7b4e15b, at a
   1-minute load of 4 to 15 on the 8 cores (other work beside it), against
-  an aim of 20 CPU-minutes. Stages: synthesis 69 s, floorplan 72 s,
+  an aim of 20 CPU-minutes; in signoff (`signoff sim signoff/loquart.toml
+  flow --corner tt_0p70V_25C`, commit b44b798's settings) the whole bench
+  took 2910 s of CPU and 27 minutes of wall at a load of 3.4 to 7.6, the
+  same figures. Stages: synthesis 69 s, floorplan 72 s,
   placement 110 s, clock tree 85 s, global routing 346 s (116 s of wall
   of it pin access), detailed routing 2063 s, final report 18 s of CPU.
 - Cause: detailed routing on asap7, 73% of the whole: its first iteration
