@@ -29,10 +29,12 @@ coarse step down of the strobe's multiplexer on a fine underflow early in
 its tracking. The figures of the last sign-off run are in Results below;
 everything open is on signoff/pending, which CI prints. The logic's timing
 is judged after the kit's stock OpenROAD flow by the flow bench (`make
-flow`; docs/design.md, The flow bench): the logic routes with 0 violations
+flow`; docs/design.md, The flow bench), which is not in the sign-off
+configuration for its cost (50.8 CPU-minutes, over its aim of 20 and CI's
+budget): on the tree of commit c1f698a the logic routes with 0 violations
 and meets hold at both corners and setup at the fast one, and misses setup
-at the slow corner by 0.305 ns on calc_x's multicycle path, which the flow's
-repair cannot see through.
+at the slow corner by 0.171 ns on the set path's take of X from calc_x's
+last stage (signoff/pending).
 
 ## Block diagram
 
@@ -133,11 +135,12 @@ Rows not met in that run, each with its reason:
 <!-- results:end -->
 
 Power of the logic, beside the power row (whose transistor run leaves the
-logic out: the logic runs in d_cosim there and draws nothing): 1.137 mW at
+logic out: the logic runs in d_cosim there and draws nothing): 1.884 mW at
 500 MHz (clk_log of a 4.0 GHz input), the routed logic with its extracted
 wires at the kit's TT Liberty, vectorless (OpenSTA's default activity on the
 inputs, propagated through the logic); the flow bench's power_logic_mw,
-`make flow` (flow/config.mk at 50%) on the logic of commit 7b4e15b.
+`make flow FLOW_CORES=6` (flow/config.mk at 50%) on the tree of commit
+c1f698a (1.137 mW on the logic of commit 7b4e15b, before calc_x's pipeline).
 
 That run was `.ci/run` on a clean clone of commit 36a715e with an empty
 HOME, on 8 cores with nothing else on the machine: 50.2 minutes of wall
@@ -188,7 +191,9 @@ stock OpenROAD flow in build/flow at 2 cores (FLOW_CORES), then its route
 violations, its setup and hold slack at the slow and fast corners, each
 corner timed in its own session with the flow's SPEF and a 5% derate, and
 the logic's power and clock-tree input load at the typical corner; 27 to 31
-minutes of wall and 47 to 49 CPU-minutes at 2 cores; not part of make test; the
+minutes of wall and 47 to 49 CPU-minutes at 2 cores, 13.4 minutes and 50.8
+CPU-minutes at 6 on the tree of commit c1f698a; not part of make test, and
+not in the sign-off configuration for its cost; the
 pre-placement estimate `make sta` is retired: it read +26.7 ps of setup at
 SS where the flow reads -305 ps),
 `make tables` (the tables above and docs/datasheet.md from the last sign-off
@@ -223,10 +228,9 @@ shortest pulses at the slow corner, 105 C, a third of an LSB from its 50%
 delay, and so the fine coverage rows there; the agree bench's trajectory
 row (the model's and the transistors' bang-bang trajectories part by a code
 after the turn); the duty, ripple and noise benches; the flow bench's setup slack at the
-slow corner (-0.305 ns), its failure on the SDC's exception into cpc
-that matches no cell after the flow's synthesis (STA-0349), and its cost
-(48.5 CPU-minutes against an aim of 20); the CPU budget (1.6
-CPU-minutes over);
+slow corner (-0.171 ns) and its cost (50.8 CPU-minutes against an aim of
+20), for which it is not in the sign-off configuration; the logic bench's
+one listed case (a ramp above the range at the slow corner);
 the cell benches' run time against their aim; the planted faults of the
 later milestones. Milestone 4's third tap multiplexer
 for the detector (decision D4, docs/design.md) is decided and not built.
