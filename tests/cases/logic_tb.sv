@@ -907,6 +907,22 @@ module logic_tb;
     // search, relock within 128 input cycles, lor clear, then the placement
     // judged again over 100 input cycles. The worst latency is printed.
     localparam int N_PHASE = 24;
+    // the input restarted after a stop: 128 input cycles, in which bad is
+    // set when a band search runs (b, hb or a detector select moves) and cyc
+    // is the first input cycle with the lock flag and the strobe enabled and
+    // no cal_fail (-1: none)
+    task automatic restart_relock(input logic [2:0] b0, output bit bad, output int cyc);
+        bad = 0;
+        in_cycles = 0;
+        running = 1;
+        cyc = -1;
+        while (in_cycles < 128) begin
+            @(posedge clk_in);
+            if (p_b != b0 || p_hb || p_dsel || p_csel) bad = 1;
+            if (cyc < 0 && p_locked && p_strobe_en && !p_cal_fail) cyc = int'(in_cycles);
+        end
+    endtask
+
     task automatic lor_case(input string name, input string corner, input real f_ghz);
         int cyc, edges0;
         logic [2:0] b0;
@@ -951,15 +967,7 @@ module logic_tb;
             if (p_b != b0 || p_m1 != m1_0 || p_f1 != f1_0 || p_m2 != m2_0 || p_f2 != f2_0)
                 fail("codes not kept during the stop");
             // restart: no band search (b, hb, pd selects hold), relock within 128 cycles
-            relock_bad = 0;
-            in_cycles = 0;
-            running = 1;
-            cyc = -1;
-            while (in_cycles < 128) begin
-                @(posedge clk_in);
-                if (p_b != b0 || p_hb || p_dsel || p_csel) relock_bad = 1;
-                if (cyc < 0 && p_locked && p_strobe_en && !p_cal_fail) cyc = int'(in_cycles);
-            end
+            restart_relock(b0, relock_bad, cyc);
             if (relock_bad) fail("calibration ran again after the restart");
             if (cyc < 0) fail($sformatf("no relock within 128 input cycles of the restart (stop phase %0d)", k));
             else if (cyc > worst_relock) worst_relock = cyc;
@@ -1042,15 +1050,7 @@ module logic_tb;
             if (p_b != b0 || p_m1 != m1_0 || p_f1 != f1_0 || p_m2 != m2_0 || p_f2 != f2_0)
                 fail($sformatf("codes not kept during the second stop (n = %0d)", n));
             #(40000);
-            relock_bad = 0;
-            in_cycles = 0;
-            running = 1;
-            cyc = -1;
-            while (in_cycles < 128) begin
-                @(posedge clk_in);
-                if (p_b != b0 || p_hb || p_dsel || p_csel) relock_bad = 1;
-                if (cyc < 0 && p_locked && p_strobe_en && !p_cal_fail) cyc = int'(in_cycles);
-            end
+            restart_relock(b0, relock_bad, cyc);
             if (relock_bad) fail($sformatf("calibration ran again after the second restart (n = %0d)", n));
             if (cyc < 0) fail($sformatf("no relock within 128 input cycles of the second restart (n = %0d)", n));
             fork : w_clr2
