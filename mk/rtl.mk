@@ -271,7 +271,8 @@ logic-tables-tt logic-tables-ss logic-tables-ff: logic-tables-%:
 # the bench's listed ones; exits non-zero on a survivor that is not a listed
 # miss. About 27 s a mutant on one thread (7 minutes 6 s, 424 s CPU, for 15
 # mutants and the unmutated copy on commit a96d1ab, exit 0; 6 minutes 14 s
-# on commit cdbe039).
+# on commit cdbe039; 9 minutes 49 s, 582 s CPU, beside other runs, on
+# commit 3d975fe).
 logic-mutations:
 	bash tests/logic_mutations.sh
 

@@ -63,6 +63,14 @@
 # (422.5 user, 1.3 system, /usr/bin/time -v), one bench at a time, under a
 # 1-minute load of 6.6 to 9.5. (On the same tree before below_ff_2p83,
 # band6_lost survived: ff 2.8 GHz leaves its band unjudged.)
+# On the tree of commit 3d975fe (calc_x's normalisation mended, tracking's
+# rise sample; one listed case, ramp_ss_5p0): unmutated copy failures = 4,
+# cases = 123; 15 mutants, every one caught but rule_skip_down, the listed
+# miss (cpc_high by the CPC checks of every lock case, half_cell_start by
+# the start checks, rule_step_down by ramp_tt_3p32, ramp_tt_4p48,
+# ramp_ss_4p0, both override walks, step_ff_4p0, both clamp cases and
+# csteps_tt_4p0); exit 0; 9 minutes 49 s wall and 582 s CPU (580.6 user,
+# 1.6 system, /usr/bin/time), one bench at a time, beside other runs.
 #
 # tests/logic_mutations.test checks the verdict lines and exit codes on
 # stand-in trees (no simulation).

@@ -68,7 +68,7 @@ docs/failures/.
 ## Results
 
 <!-- results:begin -->
-Made by `make tables` (scripts/tables.tcl) from the run of `signoff run signoff/loquart.toml` at commit 36a715e, table of 2026-12-21 00:41 UTC; verdict of that run: SIGNOFF OPEN. Every figure is from the schematic (transistors, no layout) or, where the row says so, the behavioural model; each row's bench is named, and its corner is the Where column.
+Made by `make tables` (scripts/tables.tcl) from the run of `signoff run signoff/loquart.toml` at commit 996b9ea, table of 2026-12-21 06:53 UTC; verdict of that run: SIGNOFF OPEN. Every figure is from the schematic (transistors, no layout) or, where the row says so, the behavioural model; each row's bench is named, and its corner is the Where column.
 
 | Row | Bench | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -79,11 +79,11 @@ Made by `make tables` (scripts/tables.tcl) from the run of `signoff run signoff/
 | mux_rule: Multiplexer timing rule on a coarse step (the reference paper, Section II-D): the select change must land while the old and the new tap stand at the same level. Least, over bands, both step directions and the shortest input pulse (40% of the band's shortest period, max(8 tau, 200 ps)), of the time from the later of the two taps' edges into that level to the select change at the multiplexer, and from the select change to the earlier of their edges out of it (mux bench, transistors) | mux | at least 0 | 12.892 | ps | ss_0p665V_105C temp=105 | 12.892 | 21.122 | met on the schematic |
 | lock_tt: The transistor loop, from preset codes one fine step short of an overflow and a phase error, reaches and holds lock at 4 GHz: 1 when the strobe phase stays within one fine step of its mean over the last 16 cycles | loop | at least 1 | 1 |  | tt_0p70V_25C | 1 | 1 | met on the schematic |
 | lock_corners: As lock_tt, at every corner | loop | at least 1 | 1 |  | tt_0p70V_25C | 1 | 1 | met on the schematic |
-| placement: Quarter-cycle placement error after calibration at 4 GHz: largest \|t(strobe rise) - t(input rise) - T/4\| modulo T over the last 16 cycles, pins of the IP (transistors) | loop | at most 6 | 1.2 | ps | ss_0p665V_105C | 0.343 | 1.2 | met on the schematic |
-| runts_transistors: Shortest output pulse, high or low, as a share of the period, over the whole run with its code steps and the coarse step on fine overflow (transistors) | loop | at least 45 | 47.91 | % | ss_0p665V_105C | 47.91 | 48.4 | met on the schematic |
+| placement: Quarter-cycle placement error after calibration at 4 GHz: largest \|t(strobe rise) - t(input rise) - T/4\| modulo T over the last 16 cycles, pins of the IP (transistors) | loop | at most 6 | 5.339 | ps | ss_0p665V_105C | 0.341 | 5.339 | met on the schematic |
+| runts_transistors: Shortest output pulse, high or low, as a share of the period, over the whole run with its code steps and the coarse step on fine overflow (transistors) | loop | at least 45 | 47.91 | % | ss_0p665V_105C | 47.91 | 48.33 | met on the schematic |
 | edges_transistors: Extra or missing strobe edges against input edges over the whole run (transistors) | loop | at most 0 | 0 |  | tt_0p70V_25C | 0 | 0 | met on the schematic |
-| power: Power of the IP less its output driver, locked at 4 GHz, average over the last 16 cycles (transistors) | loop | at most 2 | 0.4815 | mW | tt_0p70V_25C | 0.4815 | 0.4815 | met on the schematic |
-| power_stretch: Stretch: power as above at most 1.2 mW | loop | at most 1.2 | 0.4815 | mW | tt_0p70V_25C | 0.4815 | 0.4815 | met on the schematic (stretch) |
+| power: Power of the IP less its output driver, locked at 4 GHz, average over the last 16 cycles (transistors) | loop | at most 2 | 0.4755 | mW | tt_0p70V_25C | 0.4755 | 0.4755 | met on the schematic |
+| power_stretch: Stretch: power as above at most 1.2 mW | loop | at most 1.2 | 0.4755 | mW | tt_0p70V_25C | 0.4755 | 0.4755 | met on the schematic (stretch) |
 | supply_jitter: Strobe jitter peak to peak with 10 mV peak-to-peak, 250 MHz ripple on vdd and vddo together, locked at 4 GHz, over at least two ripple periods (transistors) | ripple | at most 6 |  | ps |  |  |  | not measured |
 | duty_low: Output duty, least, for input duty 40 to 60% at 4 GHz after period calibration and without trim, worst of nominal and 20 fixed mismatch seeds (sigma 15 mV on every transistor): line with both multiplexer paths and the SR latch (duty bench, transistors) | duty | at least 47 |  | % |  |  |  | not measured |
 | duty_high: Output duty, greatest, as duty_low | duty | at most 53 |  | % |  |  |  | not measured |
@@ -94,18 +94,18 @@ Made by `make tables` (scripts/tables.tcl) from the run of `signoff run signoff/
 | duty_low_wire2x: As duty_low, with every wire load doubled | duty | at least 47 |  | % |  |  |  | not measured |
 | duty_high_wire2x: As duty_high, with every wire load doubled | duty | at most 53 |  | % |  |  |  | not measured |
 | divider: TSPC divide-by-8: output periods that are not eight input periods, driven by the receiver at 3.0 and 5.0 GHz (div bench, transistors) | div | at most 0 | 0 |  | tt_0p70V_25C | 0 | 0 | met on the schematic |
-| lock_time: Lock time from reference valid, in forwarded cycles, worst of 3.0, 4.0 and 5.0 GHz (model) | model | at most 512 | 500 |  | tt_0p70V_25C | 444 | 500 | met in the model |
+| lock_time: Lock time from reference valid, in forwarded cycles, worst of 3.0, 4.0 and 5.0 GHz (model) | model | at most 512 | 444 |  | tt_0p70V_25C | 444 | 444 | met in the model |
 | lor_flag: Loss of reference flagged within this many 100 MHz housekeeping cycles after the last input edge (model) | model | at most 4 | 3 |  | tt_0p70V_25C | 3 | 3 | met in the model |
 | lor_parked: 1 when the strobe is parked low from the flag on, with no runt on the way (model) | model | at least 1 | 1 |  | tt_0p70V_25C | 1 | 1 | met in the model |
 | relock: Relock from kept codes after the reference returns, in forwarded cycles (model) | model | at most 128 | 72 |  | tt_0p70V_25C | 72 | 72 | met in the model |
-| runts_model: Shortest output pulse as a share of the period during start, band change and stop (model) | model | at least 45 | 47.38 | % | ss_0p665V_105C | 47.38 | 48.85 | met in the model |
+| runts_model: Shortest output pulse as a share of the period during start, band change and stop (model) | model | at least 45 | 48.35 | % | ss_0p665V_105C | 48.35 | 48.85 | met in the model |
 | edges_model: Extra or missing strobe edges during start, band change and stop (model) | model | at most 0 | 0 |  | tt_0p70V_25C | 0 | 0 | met in the model |
 | below_range: A 2.0 GHz input, below range, makes calibration fail and raises the flag, with the strobe parked low (model) | model | at least 1 | 1 |  | tt_0p70V_25C | 1 | 1 | met in the model |
-| agree_trajectory: Model against transistors after a 2% input period step at 4 GHz: largest difference of the fine-code trajectories, as a share of the transistor loop's code excursion | agree | at most 20 | 28.57 | % | tt_0p70V_25C | 0 | 28.57 | missed on the schematic |
-| agree_placement: Model against transistors after the same step: difference of the settled strobe placements, as a share of the transistor loop's | agree | at most 20 | 9.39 | % | ss_0p665V_105C | 4.59 | 9.39 | met on the schematic |
+| agree_trajectory: Model against transistors after a 2% input period step at 4 GHz: largest difference of the fine-code trajectories, as a share of the transistor loop's code excursion | agree | at most 20 | 50 | % | tt_0p70V_25C | 0 | 50 | missed on the schematic |
+| agree_placement: Model against transistors after the same step: difference of the settled strobe placements, as a share of the transistor loop's | agree | at most 20 | 9.87 | % | ss_0p665V_105C | 3.82 | 9.87 | met on the schematic |
 | random_jitter: Stretch: estimated added random jitter, rms, from .noise on the line and multiplexer at the bias points of the cycle; an estimate, not a simulated jitter | noise | at most 0.4 |  | ps |  |  |  | not measured (stretch) |
-| logic_bench: Self-checking bench of the logic closing its loops around the model: failed checks | logic | at most 0 | 0 |  | tt_0p70V_25C | 0 | 0 | met |
-| logic_cases: Cases that the logic bench ran, among them lock at 3.0, 4.0 and 5.0 GHz, calibration that cannot succeed (input below range), loss of reference with relock, and a coarse step on fine overflow | logic | at least 6 | 98 |  | tt_0p70V_25C | 98 | 98 | met |
+| logic_bench: Self-checking bench of the logic closing its loops around the model: failed checks | logic | at most 0 | 4 |  | tt_0p70V_25C | 4 | 4 | missed |
+| logic_cases: Cases that the logic bench ran, among them lock at 3.0, 4.0 and 5.0 GHz, calibration that cannot succeed (input below range), loss of reference with relock, and a coarse step on fine overflow | logic | at least 6 | 123 |  | tt_0p70V_25C | 123 | 123 | met |
 | logic_reset: Reset test in Icarus: outputs of the logic unknown after reset | reset | at most 0 | 0 |  | tt_0p70V_25C | 0 | 0 | met |
 | setup_slow: Setup slack after the kit's stock OpenROAD flow, slow corner, 5% derate, logic clock of a 5.0 GHz input divided by 8 and the 100 MHz housekeeping clock | flow | at least 0 |  | ns |  |  |  | not measured |
 | hold_slow: Hold slack, slow corner, as setup_slow | flow | at least 0 |  | ns |  |  |  | not measured |
@@ -125,13 +125,14 @@ Rows not met in that run, each with its reason:
 - mux_rule_wire2x (not measured): mux bench with doubled wire and the fourth attempt, landing on the input's longer phase (lph; boundaries 11|12, 7|8 and 3|4, 40% and 60% duty, band bits through logic_drv_heavy, fine outputs on pd_sel; `signoff sim signoff/loquart.toml mux --corner C --at temp=T` on commit cc086d3, the bench with the Newton tolerances vntol 1 mV and abstol 1 nA): tt_0p70V_25C -20 C 20.529 ps (band 7, up); tt_0p70V_25C 105 C 18.998 ps (band 0, down); ss_0p665V_105C -20 C 5.236 ps (band 0, down); ss_0p665V_105C 105 C 20.095 ps (band 0, down), 2 runts; ff_0p735V_m20C -20 C 17.609 ps (band 7, up); ff_0p735V_m20C 105 C 17.636 ps (band 7, up) (on commit a7f0386: 20.538, 18.973, 5.243, 20.094 with the same 2 runts, 17.604 and 17.641 ps); before it (commit cc1dc86): 2.157 / -0.764 ps at tt -20 / 105 C, -15.211 / -17.421 ps at ss, 8.765 / 7.543 ps at ff, runts in every run; with nfin 4 (commit 45943bb) 1.709 ps at ss 105 C and -9.135 ps at ss -20 C; the runts are at the fine outputs, not the multiplexers': in band 0 at ss_0p665V_105C 105 C the 90 ps input pulse is 61.5 ps high at t12 and 37.5 ps at multiplexer A's output, and both fine lines lose it (the fine line's short-pulse loss), so signoff takes no value from that run; the logic does not drive lph yet (row mux_landing_phase), so the dll still lands on the rise (signoff/pending)
 - duty_low_wire2x (not measured): the duty bench is not built yet; its doubled-wire run with it (signoff/pending)
 - duty_high_wire2x (not measured): the duty bench is not built yet; its doubled-wire run with it (signoff/pending)
-- agree_trajectory (missed on the schematic): agree bench with the window that holds the period path's turn at its new level (model/agree.tcl, 8 + 77 cycles at tt and ss, 8 + 101 at ff), sign-off run of commit 36a715e (`.ci/run` on a clean clone, empty HOME, nothing else running; the input as a B source since commit 3d3dba0): trajectory_err_pct 28.57% at tt_0p70V_25C and ff_0p735V_m20C, 0.00% at ss_0p665V_105C, placement_err_pct 4.59, 9.39 and 4.98% (the run of commit a99add7: 28.57 / 0.00 / 28.57%, 4.85, 9.53 and 5.20%); `tclsh model/model_bench.tcl agree C DIR` on commit 2ab46b9's tree (before the fine line of six loaded nodes and the landing cells of the longer phase): trajectory_err_pct 28.57% at tt_0p70V_25C and ss_0p665V_105C, 20.00% at ff_0p735V_m20C (8 + 101 cycles; placement_err_pct 4.75, 11.21 and 3.23%; at tt `signoff sim signoff/loquart.toml agree --corner tt_0p70V_25C` on the same tree gave the same 28.57 and 4.75%); the two trajectories are the same code for code up to the model's top (cycle 60 after the step at tt and ss, 84 at ff), then the model turns (46 at tt, 28 at ss, 54 at ff) and the transistors go a code higher and turn a logic clock later, 2 codes apart against a transistor excursion of 7 (tt, ss) and 10 (ff); the 8 + 40 cycles that read 0.00% held no turn; a window of one whole limit cycle (8 + 149 cycles) stops at the 122nd input rise at tt and ss (docs/failures/agree_window_timestep.md); the same decisions need the model's detector input within about 0.2 ps, against a cycle-to-cycle spread of about 0.8 ps in the transistors' own (docs/failures/agree_trajectory.md) (signoff/pending)
+- agree_trajectory (missed on the schematic): with tracking's rise sample (a loop delay of two updates, the limit cycle 3 codes where it was 5): the window 8 + 53 cycles at every corner, `signoff sim signoff/loquart.toml agree --corner tt_0p70V_25C` on commit 266dda5's logic: trajectory_err_pct 40.00% at tt_0p70V_25C (the same one update decided otherwise at the top, 2 codes apart, against a transistor excursion of 5 codes), placement_err_pct 4.58%; ss and ff not run on it before the sign-off run (docs/failures/tracking_early_rise_sample.md); before it, agree bench with the window that holds the period path's turn at its new level (model/agree.tcl, 8 + 77 cycles at tt and ss, 8 + 101 at ff), sign-off run of commit 36a715e (`.ci/run` on a clean clone, empty HOME, nothing else running; the input as a B source since commit 3d3dba0): trajectory_err_pct 28.57% at tt_0p70V_25C and ff_0p735V_m20C, 0.00% at ss_0p665V_105C, placement_err_pct 4.59, 9.39 and 4.98% (the run of commit a99add7: 28.57 / 0.00 / 28.57%, 4.85, 9.53 and 5.20%); `tclsh model/model_bench.tcl agree C DIR` on commit 2ab46b9's tree (before the fine line of six loaded nodes and the landing cells of the longer phase): trajectory_err_pct 28.57% at tt_0p70V_25C and ss_0p665V_105C, 20.00% at ff_0p735V_m20C (8 + 101 cycles; placement_err_pct 4.75, 11.21 and 3.23%; at tt `signoff sim signoff/loquart.toml agree --corner tt_0p70V_25C` on the same tree gave the same 28.57 and 4.75%); the two trajectories are the same code for code up to the model's top (cycle 60 after the step at tt and ss, 84 at ff), then the model turns (46 at tt, 28 at ss, 54 at ff) and the transistors go a code higher and turn a logic clock later, 2 codes apart against a transistor excursion of 7 (tt, ss) and 10 (ff); the 8 + 40 cycles that read 0.00% held no turn; a window of one whole limit cycle (8 + 149 cycles) stops at the 122nd input rise at tt and ss (docs/failures/agree_window_timestep.md); the same decisions need the model's detector input within about 0.2 ps, against a cycle-to-cycle spread of about 0.8 ps in the transistors' own (docs/failures/agree_trajectory.md) (signoff/pending)
 - random_jitter (not measured (stretch)): a stretch row, printed and gating nothing; its bench (noise) is on signoff/pending
-- setup_slow (not measured): the flow bench is not in signoff/loquart.toml yet; `make flow` (flow/config.mk, flow/timing.tcl, flow/figures.tcl) on the logic of commit a6bc8a3, 654 s of wall at NUM_CORES 8: setup_slack_slow_ns -0.3034 (calc_x's three-cycle multicycle path into the set path's codes, which the flow's repair cannot see through; the multicycle into cpc matches no cell after the flow's synthesis, STA-0349), to be met by calc_x's pipeline (bench_flow) (signoff/pending)
-- hold_slow (not measured): the flow bench is not in signoff/loquart.toml yet; `make flow` (flow/config.mk, flow/timing.tcl, flow/figures.tcl) on the logic of commit a6bc8a3, 654 s of wall at NUM_CORES 8: hold_slack_slow_ns +0.0515 (bench_flow) (signoff/pending)
-- setup_fast (not measured): the flow bench is not in signoff/loquart.toml yet; `make flow` (flow/config.mk, flow/timing.tcl, flow/figures.tcl) on the logic of commit a6bc8a3, 654 s of wall at NUM_CORES 8: setup_slack_fast_ns +0.4836 (bench_flow) (signoff/pending)
-- hold_fast (not measured): the flow bench is not in signoff/loquart.toml yet; `make flow` (flow/config.mk, flow/timing.tcl, flow/figures.tcl) on the logic of commit a6bc8a3, 654 s of wall at NUM_CORES 8: hold_slack_fast_ns +0.0174 (bench_flow) (signoff/pending)
-- routed (not measured): the flow bench is not in signoff/loquart.toml yet; `make flow` (flow/config.mk, flow/timing.tcl, flow/figures.tcl) on the logic of commit a6bc8a3, 654 s of wall at NUM_CORES 8: route_violations 0 (bench_flow) (signoff/pending)
+- logic_bench (missed): listed miss of the logic bench on the measured tables (`make -s logic-bench` on the merged tree of this commit's parent with calc_x's normalisation mended, tracking's rise sample and the start estimates of the measured tables): failures = 4 in 1 of 123 cases, ramp_ss_5p0 (a listed case of the mutation run, tests/logic_mutations.sh LISTED_CASES): its first leg goes down from 200.0 ps to 174.9 ps (5.72 GHz, above the range's 5.0 GHz and the frequency check's 5.6), where the placement reaches 27.50 to 27.53 ps against the budget's 27.49 ps (3 checks) and a period-path step down lands against the multiplexer rule (1 select violation): for a step down the new tap has already fallen wherever T/2 is under the landing's 3.5 cells at ss (above 5.07 GHz), and the rule's LAND_CELLS = 2 (rtl/loquart_ctrl.sv) lets the step through (the landing measures 3.52 / 3.65 / 3.81 cells at ss / tt / ff; LAND_CELLS 3 holds tracking's steps and fails 11 checks, 4 still lets the violation through, in scratch builds); before the mends on the same tables: failures = 56 in 14 of 122 cases (commit a96d1ab: calc_x's clamp of X = 1 or 2 codes to (0, 0) at ss 4.76 to 4.86 GHz, place_ss_48, xend_ss_476, xend_ss_480, mended in rtl/calc_x.sv's stage 3; the set path follower at n = 2, lock_ss_5p6, dither_ss_5p52, xend_ss_496 and xend_ss_536 to 560, which pass with the rise sample's limit cycle of 3 codes, whose mean ripple of about 0.25 codes times n + 1/4 = 2.25 stays inside the follower's whole code of hysteresis), 13 in 5 of 98 on the tables alone (commit 8db9623), 0 on the tables of commit fb06a23's circuits, which these replace; the fault logic_rule_step_down's row fails without its patch while this row stands (row loquart:faults:logic_rule_step_down) (docs/failures/logic_tables_regenerated.md) (signoff/pending)
+- setup_slow (not measured): the flow bench (make flow) is not in signoff/loquart.toml: its cost, 50.8 CPU-minutes, is over its aim of 20 and, with the rest of CI at about 220, over CI's budget of 240 (row bench_flow); `make flow FLOW_CORES=6` on commit c1f698a's tree (the flow bench's recipe: flow/config.mk at 50%, then each corner in its own OpenROAD session on 6_final.odb with its SPEF, names unescaped, and a 5% derate): setup_slack_slow_ns -0.1709, 12 endpoints or more, the worst x_sel -> m1g[2] (45 cells: the sequencer's take of X through calc_x's fine-code adders, where d's last bit now enters as f + 1 in its one instance, and the Gray code of m1), then f1[1], f1[0] (-0.166, -0.165); on the tree of commit 4bb686f (the calc_x and d_start pipelines alone, `make flow FLOW_CORES=2`) +0.0014, and -0.3049 on the logic of commit 7b4e15b (calc_x's three-cycle multicycle path); what is left: the set path's take of X one register deeper or d's bit out of the adders (both r and r + 1 through stage 3) (signoff/pending)
+- hold_slow (not measured): the flow bench (make flow) is not in signoff/loquart.toml: its cost, 50.8 CPU-minutes, is over its aim of 20 and, with the rest of CI at about 220, over CI's budget of 240 (row bench_flow); `make flow FLOW_CORES=6` on commit c1f698a's tree (the flow bench's recipe: flow/config.mk at 50%, then each corner in its own OpenROAD session on 6_final.odb with its SPEF, names unescaped, and a 5% derate): hold_slack_slow_ns +0.0508, met (+0.0484 on the logic of commit 7b4e15b) (signoff/pending)
+- setup_fast (not measured): the flow bench (make flow) is not in signoff/loquart.toml: its cost, 50.8 CPU-minutes, is over its aim of 20 and, with the rest of CI at about 220, over CI's budget of 240 (row bench_flow); `make flow FLOW_CORES=6` on commit c1f698a's tree (the flow bench's recipe: flow/config.mk at 50%, then each corner in its own OpenROAD session on 6_final.odb with its SPEF, names unescaped, and a 5% derate): setup_slack_fast_ns +0.4485, met (+0.4777 on the logic of commit 7b4e15b) (signoff/pending)
+- hold_fast (not measured): the flow bench (make flow) is not in signoff/loquart.toml: its cost, 50.8 CPU-minutes, is over its aim of 20 and, with the rest of CI at about 220, over CI's budget of 240 (row bench_flow); `make flow FLOW_CORES=6` on commit c1f698a's tree (the flow bench's recipe: flow/config.mk at 50%, then each corner in its own OpenROAD session on 6_final.odb with its SPEF, names unescaped, and a 5% derate): hold_slack_fast_ns +0.0162, met (+0.0142 on the logic of commit 7b4e15b) (signoff/pending)
+- routed (not measured): the flow bench (make flow) is not in signoff/loquart.toml: its cost, 50.8 CPU-minutes, is over its aim of 20 and, with the rest of CI at about 220, over CI's budget of 240 (row bench_flow); `make flow FLOW_CORES=6` on commit c1f698a's tree (the flow bench's recipe: flow/config.mk at 50%, then each corner in its own OpenROAD session on 6_final.odb with its SPEF, names unescaped, and a 5% derate): route_violations 0, met (signoff/pending)
 <!-- results:end -->
 
 Power of the logic, beside the power row (whose transistor run leaves the
@@ -142,13 +143,14 @@ inputs, propagated through the logic); the flow bench's power_logic_mw,
 `make flow FLOW_CORES=6` (flow/config.mk at 50%) on the tree of commit
 c1f698a (1.137 mW on the logic of commit 7b4e15b, before calc_x's pipeline).
 
-That run was `.ci/run` on a clean clone of commit 36a715e with an empty
-HOME, on 8 cores with nothing else on the machine: 50.2 minutes of wall
-(3009 s), every bench whole, the spec check OPEN (22 of 38 rows met, every
-miss on signoff/pending), the faults check PASS (2 of 2 caught), SIGNOFF
-OPEN. Its CPU, 241.6 CPU-minutes (240.2 user, 1.4 system), is 1.6 over CI's
-budget of 240 (signoff/pending, row ci_cpu_budget;
-docs/failures/ci_cpu_budget.md).
+That run was `.ci/run` on a clean clone of commit 996b9ea with an empty
+HOME, on 8 cores with nothing else on the machine: 52.5 minutes of wall
+(3152 s), every bench whole, the spec check OPEN (21 of 38 rows met, every
+miss on signoff/pending), the faults check OPEN (1 of 2: the logic fault's
+row fails without its patch while the logic bench has its listed case;
+signoff/pending), SIGNOFF OPEN. Its CPU, 257.4 CPU-minutes (255.7 user, 1.6
+system), is 17.4 over CI's budget of 240 (signoff/pending, row
+ci_cpu_budget; docs/failures/ci_cpu_budget.md).
 
 ## Sign-off
 
@@ -230,7 +232,8 @@ row (the model's and the transistors' bang-bang trajectories part by a code
 after the turn); the duty, ripple and noise benches; the flow bench's setup slack at the
 slow corner (-0.171 ns) and its cost (50.8 CPU-minutes against an aim of
 20), for which it is not in the sign-off configuration; the logic bench's
-one listed case (a ramp above the range at the slow corner);
+one listed case (a ramp above the range at the slow corner); CI's CPU
+budget (257.4 CPU-minutes in the last run, 17.4 over);
 the cell benches' run time against their aim; the planted faults of the
 later milestones. Milestone 4's third tap multiplexer
 for the detector (decision D4, docs/design.md) is decided and not built.

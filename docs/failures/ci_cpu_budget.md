@@ -21,3 +21,4 @@ The note as first written, for the record: its whole-run CPU-minutes are those o
 - 2026-12-20, built (commits 474cbe8, c4c2a73): the step run's track preset fills period_encode's two synchroniser flops and the rule's copy of the word with the model's TDC word and the set path follower's first stage from the preset's history (Q_PRESET of loquart_ctrl, a parameter of the track preset build only; the module's defaults and the agree bench's build clear them as shipped), so its coarse step comes at input cycle 12.00 in place of 28.00 and the run is 35 cycles in place of 51 (lstate::loop_cycles with no rule's wait); the transistors' TDC must read the preset's word at the rule's two bits at the first two logic clocks, else the bench fails. `signoff sim signoff/loquart.toml loop --corner tt_0p70V_25C` (1-minute load 4.4 to 6.0): placement_err_ps 0.716, min_pulse_pct 48.78, edge_errors 0, locked 1, step_placement_err_ps 4.727; the step run 347 s of CPU (9.9 s a cycle), the insertion run 644 s (10.2 s a cycle); the 51-cycle step run of the tree before, not run again, is some 505 s at that rate: about 158 s a corner, some 8 CPU-minutes of a CI run, saved (the 400 s above took 25 s a cycle, a loaded machine's rate). Not run at ss_0p665V_105C or ff_0p735V_m20C. What no figure needs in the two runs was looked at and stays (the design notes, The loop and agree benches: run lengths and simulator options). The aims of a run per bench sum to about 190 CPU-minutes; with the loop's two runs they cannot be met here, and the row stays on signoff/pending (ci_cpu_budget) with this run's figure.
 - The sign-off run of commit a99add7 (`.ci/run` on a clean clone, empty HOME, nothing else on the machine; signoff's own runs brought the 1-minute load to 11 on the 8 cores): 62 minutes wall, SIGNOFF FAIL at the faults check (the model bench's strobe deck stopped before fb_out's fall with the fault out_drv_weak_pulldown at ss_0p665V_105C; mended after it), so .ci/run's `times` line was not reached. The ngspice processes of the model, loop and agree benches and the fault's reruns took 196.5 CPU-minutes by their own records (the transistor runs 14.5 to 15.6 s a cycle there); the 33 deck runs of fine, mux, line and div were not timed, about 80 CPU-minutes by their runs one by one: about 280 in all, over the 240. The transistor cycles are 621 against 486 (the agree window that holds the turn 135 more, d's three bits 48 more, the step run without the rule's wait 48 fewer). What is left is the same: fewer transistor cycles, now chiefly the agree window, which shrinks with the period path's limit cycle.
 - The sign-off run of commit 36a715e (`.ci/run` on a clean clone, empty HOME, nothing else running on the 8 cores): green, SIGNOFF OPEN (22 of 38 rows, faults 2 of 2), 50.2 minutes wall (3009 s) and 241.6 CPU-minutes (240.2 user, 1.4 system, the `times` line): 1.6 over the 240. Saved since the run of commit a99add7, each measured against the figures it touches: d's insertion window of two bits centred on the model's own B (63 cycles in place of 79 a corner; the transistors' result one code inside the window at every corner, docs/failures/loop_insert_window.md), the forwarded clock of the loop and agree decks as a B source without breakpoints (6% fewer iterations; every code the same at every strobe rise, the strobe 0.12 ps later on the mean), the model's pd sweep of 13 cycles placed by the deck itself, the mux deck's Newton tolerances (4 to 11% fewer iterations, margins within 0.052 ps) and the fine deck's band input without breakpoints (6 to 7% fewer). By the run's own records the ngspice processes of the loop, agree and model benches and the fault's reruns took 161.4 CPU-minutes (196.5 before), of them the transistor runs 118.4; the deck runs of fine, mux, line and div took 38.7, 63.3, 7.1 and 2.5 minutes of wall. Not taken: a looser reltol in the mux deck (margins moved up to 0.106 ps, and more iterations at ss), the line deck's shorter segments (table entries moved by up to 0.49 ps), larger time steps anywhere (edges moved by up to 1 ps). What is left is the same: fewer transistor cycles (the agree window, which waits on the period path's limit cycle) and device evaluation, 90% of every deck's time.
+- The sign-off run of commit 996b9ea (`.ci/run` on a clean clone, empty HOME, nothing else running on the 8 cores; tracking's rise sample, the agree window 8 + 53 cycles at every corner, the logic's new benches; the flow bench out of the configuration for its own cost, 50.8 CPU-minutes): green, SIGNOFF OPEN (21 of 38 rows, faults 1 of 2), 52.5 minutes wall (3152 s) and 257.4 CPU-minutes (255.7 user, 1.6 system, the `times` line): 17.4 over. By the runs' own records (cpu.txt): the loop bench 84.9 CPU-minutes (insertion runs 916 / 947 / 906 s at tt / ss / ff for 63 cycles, 14.4 to 15.0 s a cycle; step runs 495 / 523 / 482 s), the agree bench 59.2 (its transistor runs 888 / 932 / 932 s for 8 + 53 cycles, 14.6 to 15.3 s a cycle, against 12.0 to 11.6 in the run of commit 36a715e and 11.5 in a bench run at tt at a 1-minute load of about 10), the model bench 14.2, the model fault's reruns 12.9 (three whole reruns, 7.0 in the run of 36a715e); the decks' wall 40.5 (fine), 68.3 (mux), 7.2 (line) and 3.5 (div) minutes, 5 to 8% over the run of 36a715e. The agree window's 96 fewer transistor cycles saved about 22 CPU-minutes at that run's cost a cycle, and a cycle cost 20 to 25% more in this run, on the same decks: the machine's own speed moves a run's CPU by more than the margin that is left, so the budget is not met by this run, and the row stays. Left: the loop bench's two runs (63 + 35 cycles a corner), the mux bench (12 runs) and the block decks that each of the model, loop and agree benches makes again (about 11 CPU-minutes each).
