@@ -125,14 +125,14 @@ Rows not met in that run, each with its reason:
 - mux_rule_wire2x (not measured): mux bench with doubled wire and the fourth attempt, landing on the input's longer phase (lph; boundaries 11|12, 7|8 and 3|4, 40% and 60% duty, band bits through logic_drv_heavy, fine outputs on pd_sel; `signoff sim signoff/loquart.toml mux --corner C --at temp=T` on commit cc086d3, the bench with the Newton tolerances vntol 1 mV and abstol 1 nA): tt_0p70V_25C -20 C 20.529 ps (band 7, up); tt_0p70V_25C 105 C 18.998 ps (band 0, down); ss_0p665V_105C -20 C 5.236 ps (band 0, down); ss_0p665V_105C 105 C 20.095 ps (band 0, down), 2 runts; ff_0p735V_m20C -20 C 17.609 ps (band 7, up); ff_0p735V_m20C 105 C 17.636 ps (band 7, up) (on commit a7f0386: 20.538, 18.973, 5.243, 20.094 with the same 2 runts, 17.604 and 17.641 ps); before it (commit cc1dc86): 2.157 / -0.764 ps at tt -20 / 105 C, -15.211 / -17.421 ps at ss, 8.765 / 7.543 ps at ff, runts in every run; with nfin 4 (commit 45943bb) 1.709 ps at ss 105 C and -9.135 ps at ss -20 C; the runts are at the fine outputs, not the multiplexers': in band 0 at ss_0p665V_105C 105 C the 90 ps input pulse is 61.5 ps high at t12 and 37.5 ps at multiplexer A's output, and both fine lines lose it (the fine line's short-pulse loss), so signoff takes no value from that run; the logic does not drive lph yet (row mux_landing_phase), so the dll still lands on the rise (signoff/pending)
 - duty_low_wire2x (not measured): the duty bench is not built yet; its doubled-wire run with it (signoff/pending)
 - duty_high_wire2x (not measured): the duty bench is not built yet; its doubled-wire run with it (signoff/pending)
-- agree_trajectory (missed on the schematic): with tracking's rise sample (a loop delay of two updates, the limit cycle 3 codes where it was 5): the window 8 + 53 cycles at every corner, `signoff sim signoff/loquart.toml agree --corner tt_0p70V_25C` on commit 266dda5's logic: trajectory_err_pct 40.00% at tt_0p70V_25C (the same one update decided otherwise at the top, 2 codes apart, against a transistor excursion of 5 codes), placement_err_pct 4.58%; ss and ff not run on it before the sign-off run (docs/failures/tracking_early_rise_sample.md); before it, agree bench with the window that holds the period path's turn at its new level (model/agree.tcl, 8 + 77 cycles at tt and ss, 8 + 101 at ff), sign-off run of commit 36a715e (`.ci/run` on a clean clone, empty HOME, nothing else running; the input as a B source since commit 3d3dba0): trajectory_err_pct 28.57% at tt_0p70V_25C and ff_0p735V_m20C, 0.00% at ss_0p665V_105C, placement_err_pct 4.59, 9.39 and 4.98% (the run of commit a99add7: 28.57 / 0.00 / 28.57%, 4.85, 9.53 and 5.20%); `tclsh model/model_bench.tcl agree C DIR` on commit 2ab46b9's tree (before the fine line of six loaded nodes and the landing cells of the longer phase): trajectory_err_pct 28.57% at tt_0p70V_25C and ss_0p665V_105C, 20.00% at ff_0p735V_m20C (8 + 101 cycles; placement_err_pct 4.75, 11.21 and 3.23%; at tt `signoff sim signoff/loquart.toml agree --corner tt_0p70V_25C` on the same tree gave the same 28.57 and 4.75%); the two trajectories are the same code for code up to the model's top (cycle 60 after the step at tt and ss, 84 at ff), then the model turns (46 at tt, 28 at ss, 54 at ff) and the transistors go a code higher and turn a logic clock later, 2 codes apart against a transistor excursion of 7 (tt, ss) and 10 (ff); the 8 + 40 cycles that read 0.00% held no turn; a window of one whole limit cycle (8 + 149 cycles) stops at the 122nd input rise at tt and ss (docs/failures/agree_window_timestep.md); the same decisions need the model's detector input within about 0.2 ps, against a cycle-to-cycle spread of about 0.8 ps in the transistors' own (docs/failures/agree_trajectory.md) (signoff/pending)
+- agree_trajectory (missed on the schematic): agree bench with tracking's rise sample (a loop delay of two updates, the period path's limit cycle 3 codes where it was 5) and its window of 8 + 53 cycles at every corner, sign-off run of commit 996b9ea (`.ci/run` on a clean clone, empty HOME, nothing else running): trajectory_err_pct 50% at tt_0p70V_25C, 0.00% at ss_0p665V_105C and ff_0p735V_m20C, placement_err_pct 4.57, 9.87 and 3.82%; `signoff sim signoff/loquart.toml agree --corner C` on commit 266dda5's logic 40.00% at tt (placement 4.58%) and on commit 4e913a5's tree 50% at ff (3.86%): the same one update decided otherwise at the top, 2 codes apart, against a transistor excursion of 4 to 5 codes, so which corner misses moves from run to run; before the rise sample (8 + 77 and 8 + 101 cycles, sign-off run of commit 36a715e): 28.57% at tt and ff, 0.00% at ss, placement 4.59, 9.39 and 4.98%; the two trajectories are the same code for code up to the model's turn, then the transistors go a code higher and turn a logic clock later (docs/failures/tracking_early_rise_sample.md, docs/failures/agree_trajectory.md); a window of one whole limit cycle stops with a time step too small at the 122nd input rise (docs/failures/agree_window_timestep.md); the same decisions need the model's detector input within about 0.2 ps, against a cycle-to-cycle spread of about 0.8 ps in the transistors' own (signoff/pending)
 - random_jitter (not measured (stretch)): a stretch row, printed and gating nothing; its bench (noise) is on signoff/pending
-- logic_bench (missed): listed miss of the logic bench on the measured tables (`make -s logic-bench` on the merged tree of this commit's parent with calc_x's normalisation mended, tracking's rise sample and the start estimates of the measured tables): failures = 4 in 1 of 123 cases, ramp_ss_5p0 (a listed case of the mutation run, tests/logic_mutations.sh LISTED_CASES): its first leg goes down from 200.0 ps to 174.9 ps (5.72 GHz, above the range's 5.0 GHz and the frequency check's 5.6), where the placement reaches 27.50 to 27.53 ps against the budget's 27.49 ps (3 checks) and a period-path step down lands against the multiplexer rule (1 select violation): for a step down the new tap has already fallen wherever T/2 is under the landing's 3.5 cells at ss (above 5.07 GHz), and the rule's LAND_CELLS = 2 (rtl/loquart_ctrl.sv) lets the step through (the landing measures 3.52 / 3.65 / 3.81 cells at ss / tt / ff; LAND_CELLS 3 holds tracking's steps and fails 11 checks, 4 still lets the violation through, in scratch builds); before the mends on the same tables: failures = 56 in 14 of 122 cases (commit a96d1ab: calc_x's clamp of X = 1 or 2 codes to (0, 0) at ss 4.76 to 4.86 GHz, place_ss_48, xend_ss_476, xend_ss_480, mended in rtl/calc_x.sv's stage 3; the set path follower at n = 2, lock_ss_5p6, dither_ss_5p52, xend_ss_496 and xend_ss_536 to 560, which pass with the rise sample's limit cycle of 3 codes, whose mean ripple of about 0.25 codes times n + 1/4 = 2.25 stays inside the follower's whole code of hysteresis), 13 in 5 of 98 on the tables alone (commit 8db9623), 0 on the tables of commit fb06a23's circuits, which these replace; the fault logic_rule_step_down's row fails without its patch while this row stands (row loquart:faults:logic_rule_step_down) (docs/failures/logic_tables_regenerated.md) (signoff/pending)
-- setup_slow (not measured): the flow bench (make flow) is not in signoff/loquart.toml: its cost, 50.8 CPU-minutes, is over its aim of 20 and, with the rest of CI at about 220, over CI's budget of 240 (row bench_flow); `make flow FLOW_CORES=6` on commit c1f698a's tree (the flow bench's recipe: flow/config.mk at 50%, then each corner in its own OpenROAD session on 6_final.odb with its SPEF, names unescaped, and a 5% derate): setup_slack_slow_ns -0.1709, 12 endpoints or more, the worst x_sel -> m1g[2] (45 cells: the sequencer's take of X through calc_x's fine-code adders, where d's last bit now enters as f + 1 in its one instance, and the Gray code of m1), then f1[1], f1[0] (-0.166, -0.165); on the tree of commit 4bb686f (the calc_x and d_start pipelines alone, `make flow FLOW_CORES=2`) +0.0014, and -0.3049 on the logic of commit 7b4e15b (calc_x's three-cycle multicycle path); what is left: the set path's take of X one register deeper or d's bit out of the adders (both r and r + 1 through stage 3) (signoff/pending)
-- hold_slow (not measured): the flow bench (make flow) is not in signoff/loquart.toml: its cost, 50.8 CPU-minutes, is over its aim of 20 and, with the rest of CI at about 220, over CI's budget of 240 (row bench_flow); `make flow FLOW_CORES=6` on commit c1f698a's tree (the flow bench's recipe: flow/config.mk at 50%, then each corner in its own OpenROAD session on 6_final.odb with its SPEF, names unescaped, and a 5% derate): hold_slack_slow_ns +0.0508, met (+0.0484 on the logic of commit 7b4e15b) (signoff/pending)
-- setup_fast (not measured): the flow bench (make flow) is not in signoff/loquart.toml: its cost, 50.8 CPU-minutes, is over its aim of 20 and, with the rest of CI at about 220, over CI's budget of 240 (row bench_flow); `make flow FLOW_CORES=6` on commit c1f698a's tree (the flow bench's recipe: flow/config.mk at 50%, then each corner in its own OpenROAD session on 6_final.odb with its SPEF, names unescaped, and a 5% derate): setup_slack_fast_ns +0.4485, met (+0.4777 on the logic of commit 7b4e15b) (signoff/pending)
-- hold_fast (not measured): the flow bench (make flow) is not in signoff/loquart.toml: its cost, 50.8 CPU-minutes, is over its aim of 20 and, with the rest of CI at about 220, over CI's budget of 240 (row bench_flow); `make flow FLOW_CORES=6` on commit c1f698a's tree (the flow bench's recipe: flow/config.mk at 50%, then each corner in its own OpenROAD session on 6_final.odb with its SPEF, names unescaped, and a 5% derate): hold_slack_fast_ns +0.0162, met (+0.0142 on the logic of commit 7b4e15b) (signoff/pending)
-- routed (not measured): the flow bench (make flow) is not in signoff/loquart.toml: its cost, 50.8 CPU-minutes, is over its aim of 20 and, with the rest of CI at about 220, over CI's budget of 240 (row bench_flow); `make flow FLOW_CORES=6` on commit c1f698a's tree (the flow bench's recipe: flow/config.mk at 50%, then each corner in its own OpenROAD session on 6_final.odb with its SPEF, names unescaped, and a 5% derate): route_violations 0, met (signoff/pending)
+- logic_bench (missed): listed miss of the logic bench on the measured tables (`make -s logic-bench` on commit 3d975fe, with calc_x's normalisation mended, tracking's rise sample and the start estimates of the measured tables; the sign-off run of commit 996b9ea the same): failures = 4 in 1 of 123 cases, ramp_ss_5p0 (a listed case of the mutation run, tests/logic_mutations.sh LISTED_CASES): its first leg goes down from 200.0 ps to 174.9 ps (5.72 GHz, above the range's 5.0 GHz and the frequency check's 5.6), where the placement reaches 27.50 to 27.53 ps against the budget's 27.49 ps (3 checks) and a period-path step down lands against the multiplexer rule (1 select violation): for a step down the new tap has already fallen wherever T/2 is under the landing's 3.5 cells at ss (above 5.07 GHz), and the rule's LAND_CELLS = 2 (rtl/loquart_ctrl.sv) lets the step through (the landing measures 3.52 / 3.65 / 3.81 cells at ss / tt / ff; LAND_CELLS 3 holds tracking's steps and fails 11 checks, 4 still lets the violation through, in scratch builds); before the mends on the same tables: failures = 56 in 14 of 122 cases (commit a96d1ab: calc_x's clamp of X = 1 or 2 codes to (0, 0) at ss 4.76 to 4.86 GHz, place_ss_48, xend_ss_476, xend_ss_480, mended in rtl/calc_x.sv's stage 3; the set path follower at n = 2, lock_ss_5p6, dither_ss_5p52, xend_ss_496 and xend_ss_536 to 560, which pass with the rise sample's limit cycle of 3 codes, whose mean ripple of about 0.25 codes times n + 1/4 = 2.25 stays inside the follower's whole code of hysteresis), 13 in 5 of 98 on the tables alone (commit 8db9623), 0 on the tables of commit fb06a23's circuits, which these replace; the fault logic_rule_step_down's row fails without its patch while this row stands (row loquart:faults:logic_rule_step_down) (docs/failures/logic_tables_regenerated.md) (signoff/pending)
+- setup_slow (not measured): the flow bench (make flow) is not in signoff/loquart.toml: its cost, 50.8 CPU-minutes, is over its aim of 20, and CI without it already exceeds its budget of 240 (257.4 CPU-minutes in the .ci/run of commit 996b9ea; rows bench_flow, ci_cpu_budget); `make flow FLOW_CORES=6` on commit c1f698a's tree (the flow bench's recipe: flow/config.mk at 50%, then each corner in its own OpenROAD session on 6_final.odb with its SPEF, names unescaped, and a 5% derate): setup_slack_slow_ns -0.1709, 12 endpoints or more, the worst x_sel -> m1g[2] (45 cells: the sequencer's take of X through calc_x's fine-code adders, where d's last bit now enters as f + 1 in its one instance, and the Gray code of m1), then f1[1], f1[0] (-0.166, -0.165); on the tree of commit 4bb686f (the calc_x and d_start pipelines alone, `make flow FLOW_CORES=2`) +0.0014, and -0.3049 on the logic of commit 7b4e15b (calc_x's three-cycle multicycle path); what is left: the set path's take of X one register deeper or d's bit out of the adders (both r and r + 1 through stage 3) (signoff/pending)
+- hold_slow (not measured): the flow bench (make flow) is not in signoff/loquart.toml: its cost, 50.8 CPU-minutes, is over its aim of 20, and CI without it already exceeds its budget of 240 (257.4 CPU-minutes in the .ci/run of commit 996b9ea; rows bench_flow, ci_cpu_budget); `make flow FLOW_CORES=6` on commit c1f698a's tree (the flow bench's recipe: flow/config.mk at 50%, then each corner in its own OpenROAD session on 6_final.odb with its SPEF, names unescaped, and a 5% derate): hold_slack_slow_ns +0.0508, met (+0.0484 on the logic of commit 7b4e15b) (signoff/pending)
+- setup_fast (not measured): the flow bench (make flow) is not in signoff/loquart.toml: its cost, 50.8 CPU-minutes, is over its aim of 20, and CI without it already exceeds its budget of 240 (257.4 CPU-minutes in the .ci/run of commit 996b9ea; rows bench_flow, ci_cpu_budget); `make flow FLOW_CORES=6` on commit c1f698a's tree (the flow bench's recipe: flow/config.mk at 50%, then each corner in its own OpenROAD session on 6_final.odb with its SPEF, names unescaped, and a 5% derate): setup_slack_fast_ns +0.4485, met (+0.4777 on the logic of commit 7b4e15b) (signoff/pending)
+- hold_fast (not measured): the flow bench (make flow) is not in signoff/loquart.toml: its cost, 50.8 CPU-minutes, is over its aim of 20, and CI without it already exceeds its budget of 240 (257.4 CPU-minutes in the .ci/run of commit 996b9ea; rows bench_flow, ci_cpu_budget); `make flow FLOW_CORES=6` on commit c1f698a's tree (the flow bench's recipe: flow/config.mk at 50%, then each corner in its own OpenROAD session on 6_final.odb with its SPEF, names unescaped, and a 5% derate): hold_slack_fast_ns +0.0162, met (+0.0142 on the logic of commit 7b4e15b) (signoff/pending)
+- routed (not measured): the flow bench (make flow) is not in signoff/loquart.toml: its cost, 50.8 CPU-minutes, is over its aim of 20, and CI without it already exceeds its budget of 240 (257.4 CPU-minutes in the .ci/run of commit 996b9ea; rows bench_flow, ci_cpu_budget); `make flow FLOW_CORES=6` on commit c1f698a's tree (the flow bench's recipe: flow/config.mk at 50%, then each corner in its own OpenROAD session on 6_final.odb with its SPEF, names unescaped, and a 5% derate): route_violations 0, met (signoff/pending)
 <!-- results:end -->
 
 Power of the logic, beside the power row (whose transistor run leaves the
