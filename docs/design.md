@@ -2293,8 +2293,9 @@ cycle), the whole bench 688 s of CPU and 698 s of wall.
 ## The flow bench
 
 The logic's timing is judged only after the kit's stock OpenROAD flow:
-the flow bench (signoff/loquart.toml, bench flow; `make flow`, Makefile,
-flow/config.mk, flow/figures.tcl, flow/timing.tcl) runs the flow in
+the flow bench (`make flow`, Makefile, flow/config.mk, flow/figures.tcl,
+flow/timing.tcl; a command bench of signoff/loquart.toml while it was run
+there, and out of that configuration since, for its cost, below) runs the flow in
 $FLOW_HOME on asap7 in its own run folder ($SIGNOFF_DIR/flow under signoff,
 build/flow from the shell; emptied first, nothing of another run read) up
 to the final report (6_final.odb and its RCX extraction 6_final.spef; the
@@ -2356,6 +2357,21 @@ own run folder, printed the same figures to the last digit and failed on
 the same STA-0349: 2910 s of CPU (48.5 CPU-minutes, user + system of the
 whole bench under `/usr/bin/time -v`) and 27 minutes of wall at a 1-minute
 load of 3.4 to 7.6; detailed routing 2130 s, global routing 379 s.
+
+On the final logic (calc_x and d_start as pipelines, no multicycle path
+left in sta/loquart.sdc, data flops without reset, tracking's rise sample,
+the sequencer split; `make flow FLOW_CORES=6` on the tree of commit
+c1f698a): route_violations 0, setup_slack_slow_ns -0.1709 (the worst path
+x_sel -> m1g[2], 45 cells: the sequencer's take of X through calc_x's
+fine-code adders, where d's last bit enters as f + 1, and m1's Gray code;
++0.0014 on commit 4bb686f's tree with the pipelines alone),
+hold_slack_slow_ns +0.0508, setup_slack_fast_ns +0.4485,
+hold_slack_fast_ns +0.0162, power_logic_mw 1.8839, clk_log_load_ff 7.501
+(pin 2.342, wire 5.159; circuits/dll.sp carries the 6.642 of commit
+7b4e15b's logic); 3047 s of CPU (50.8 CPU-minutes) and 804 s of wall. With
+the rest of CI at 257.4 CPU-minutes in the .ci/run of commit 996b9ea, over
+its budget of 240 without it, the bench is out of signoff/loquart.toml and
+its five rows are on signoff/pending with these figures.
 
 make sta, the pre-placement estimate below, is retired (the target, its
 driver scripts/sta.tcl, sta/report.tcl and tests/sta.test are removed): it
