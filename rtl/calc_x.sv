@@ -338,9 +338,16 @@ module calc_x #(
         s2_r1 <= stage_2(s1_r1.xc, s1_r1.xr, s1_r1.neg, s1_r1.pos, s1_r1.d, c_r);
     end
 
-    s2_t s2_sel;
-    assign s2_sel = sel ? s2_r1 : s2_r0;
-    assign {x_m, x_f, x_clamp} = stage_3(s2_sel, c_r);
+    // stage 3 for each result too, and the last bit's select after it: the
+    // select (sel, the sequencer's x_sel, set at d's decision) then meets a
+    // multiplexer alone on its way to the set path's flops, not stage 3's
+    // adders and compares (with stage 3 behind the select the flow read
+    // -0.171 ns of setup at the slow corner on x_sel -> m1g, `make flow
+    // FLOW_CORES=6` on commit c1f698a's tree)
+    logic [8:0] s3_r0, s3_r1;
+    assign s3_r0 = stage_3(s2_r0, c_r);
+    assign s3_r1 = stage_3(s2_r1, c_r);
+    assign {x_m, x_f, x_clamp} = sel ? s3_r1 : s3_r0;
     assign x_ntc = sel ? s1_r1.nt : s1_r0.nt;
     assign x_est = sel ? s1_r1.est : s1_r0.est;
 
