@@ -27,9 +27,9 @@
 //   Then xe is rounded to whole codes, floor((xe + 4) / 8), and kept inside
 //   0..15 by moving whole cells (xe += c, xc -= 1 while xe < 0; xe -= c,
 //   xc += 1 while xe > 15; sixteen moves at most), then while xc < 0 and
-//   xe >= c, xc += 1 and xe -= c (twice at most: a negative cell with a
-//   fine code of a cell or more is the same X inside the line, which the
-//   clamp below would otherwise put at (0, 0)), moved a cell inwards when
+//   xe >= c, xc += 1 and xe -= c (twice at most, in stage 2: a negative
+//   cell with a fine code of a cell or more is the same X inside the line,
+//   which the clamp below would otherwise put at (0, 0)), moved a cell inwards when
 //   within 2 of an end (when that keeps it inside 0..15: a drift of a few
 //   codes then needs no carry of the set path), and clamped at the coarse
 //   ends (x_clamp), never wrapped.
@@ -239,7 +239,8 @@ module calc_x #(
         return o;
     endfunction
 
-    // ---- stage 2: the fine code into 0..15 by whole cells (k of them)
+    // ---- stage 2: the fine code into 0..15 by whole cells (k of them), then
+    // whole cells out of a fine code of a cell or more under a negative cell
     typedef struct packed {
         logic signed [6:0] xc;    // -27..61
         logic signed [6:0] xe;    // -58..52
@@ -251,6 +252,7 @@ module calc_x #(
         logic [16:0] t;           // t[j]: j c < d (t[0] = 1, t[16] = 0)
         logic [4:0]  k;
         logic [6:0]  kc;          // k c, modulo 128 (the sums below fit)
+        logic signed [6:0] xm, em, e1, e2;
         t   = 17'd0;
         for (int j = 0; j < 16; j++) t[j] = ({4'd0, ci} * 8'(j)) < {2'b00, d};
         k  = 5'd0;
@@ -263,8 +265,24 @@ module calc_x #(
                 end
             end
         end
-        o.xc = neg ? xc - $signed({2'b00, k}) : xc + $signed({2'b00, k});
-        o.xe = neg ? xr + $signed(kc) : xr - $signed(kc);
+        xm = neg ? xc - $signed({2'b00, k}) : xc + $signed({2'b00, k});
+        em = neg ? xr + $signed(kc) : xr - $signed(kc);
+        // a negative cell with a fine code of a cell or more is the same X
+        // with whole cells taken out of the fine code (twice at most: xm is
+        // -2 or more here): (-1, 4) at CPC 3 is X = 1 code, (0, 1), which
+        // stage 3's clamp would put at (0, 0). The loop's two steps (while
+        // xm < 0 and em >= c: xm += 1, em -= c) in parallel, both
+        // differences at once: two when xm <= -2 and em >= 2 c, else one
+        // when xm < 0 and em >= c
+        e1 = em - $signed({3'd0, ci});
+        e2 = em - $signed({2'd0, ci, 1'b0});
+        if (ci != 4'd0 && xm <= -7'sd2 && e2 >= 7'sd0) begin
+            o.xc = xm + 7'sd2; o.xe = e2;
+        end else if (ci != 4'd0 && xm < 7'sd0 && e1 >= 7'sd0) begin
+            o.xc = xm + 7'sd1; o.xe = e1;
+        end else begin
+            o.xc = xm;         o.xe = em;
+        end
         return o;
     endfunction
 
@@ -273,18 +291,8 @@ module calc_x #(
         logic signed [6:0] xe_p, xe_m, xc, xe, xc0, xe0;
         logic              in1, in2;
         logic              clamp;
-        // a negative cell with a fine code of a cell or more is the same X
-        // with whole cells taken out of the fine code (twice at most: xc is
-        // -2 or more here): (-1, 4) at CPC 3 is X = 1 code, (0, 1), not a
-        // clamp to (0, 0)
         xc0 = s.xc;
         xe0 = s.xe;
-        for (int j = 0; j < 2; j++) begin
-            if (xc0 < 7'sd0 && ci != 4'd0 && xe0 >= $signed({3'd0, ci})) begin
-                xc0 = xc0 + 7'sd1;
-                xe0 = xe0 - $signed({3'd0, ci});
-            end
-        end
         xe_p = xe0 + $signed({3'd0, ci});
         xe_m = xe0 - $signed({3'd0, ci});
         xc   = xc0;
