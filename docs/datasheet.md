@@ -62,8 +62,8 @@ Rows not met in that run, each with its reason:
 - agree_trajectory (missed on the schematic): agree bench with tracking's rise sample (a loop delay of two updates, the period path's limit cycle 3 codes where it was 5) and its window of 8 + 53 cycles at every corner, sign-off run of commit 996b9ea (`.ci/run` on a clean clone, empty HOME, nothing else running): trajectory_err_pct 50% at tt_0p70V_25C, 0.00% at ss_0p665V_105C and ff_0p735V_m20C, placement_err_pct 4.57, 9.87 and 3.82%; `signoff sim signoff/loquart.toml agree --corner C` on commit 266dda5's logic 40.00% at tt (placement 4.58%) and on commit 4e913a5's tree 50% at ff (3.86%): the same one update decided otherwise at the top, 2 codes apart, against a transistor excursion of 4 to 5 codes, so which corner misses moves from run to run; before the rise sample (8 + 77 and 8 + 101 cycles, sign-off run of commit 36a715e): 28.57% at tt and ff, 0.00% at ss, placement 4.59, 9.39 and 4.98%; the two trajectories are the same code for code up to the model's turn, then the transistors go a code higher and turn a logic clock later (docs/failures/tracking_early_rise_sample.md, docs/failures/agree_trajectory.md); a window of one whole limit cycle stops with a time step too small at the 122nd input rise (docs/failures/agree_window_timestep.md); the same decisions need the model's detector input within about 0.2 ps, against a cycle-to-cycle spread of about 0.8 ps in the transistors' own (signoff/pending)
 - random_jitter (not measured (stretch)): a stretch row, printed and gating nothing; its bench (noise) is on signoff/pending
 - logic_bench (missed): listed miss of the logic bench on the measured tables (`make -s logic-bench` on commit 3d975fe, with calc_x's normalisation mended, tracking's rise sample and the start estimates of the measured tables; the sign-off run of commit 996b9ea the same): failures = 4 in 1 of 123 cases, ramp_ss_5p0 (a listed case of the mutation run, tests/logic_mutations.sh LISTED_CASES): its first leg goes down from 200.0 ps to 174.9 ps (5.72 GHz, above the range's 5.0 GHz and the frequency check's 5.6), where the placement reaches 27.50 to 27.53 ps against the budget's 27.49 ps (3 checks) and a period-path step down lands against the multiplexer rule (1 select violation): for a step down the new tap has already fallen wherever T/2 is under the landing's 3.5 cells at ss (above 5.07 GHz), and the rule's LAND_CELLS = 2 (rtl/loquart_ctrl.sv) lets the step through (the landing measures 3.52 / 3.65 / 3.81 cells at ss / tt / ff; LAND_CELLS 3 holds tracking's steps and fails 11 checks, 4 still lets the violation through, in scratch builds); before the mends on the same tables: failures = 56 in 14 of 122 cases (commit a96d1ab: calc_x's clamp of X = 1 or 2 codes to (0, 0) at ss 4.76 to 4.86 GHz, place_ss_48, xend_ss_476, xend_ss_480, mended in rtl/calc_x.sv's stage 3; the set path follower at n = 2, lock_ss_5p6, dither_ss_5p52, xend_ss_496 and xend_ss_536 to 560, which pass with the rise sample's limit cycle of 3 codes, whose mean ripple of about 0.25 codes times n + 1/4 = 2.25 stays inside the follower's whole code of hysteresis), 13 in 5 of 98 on the tables alone (commit 8db9623), 0 on the tables of commit fb06a23's circuits, which these replace; the fault logic_rule_step_down's row fails without its patch while this row stands (row loquart:faults:logic_rule_step_down) (docs/failures/logic_tables_regenerated.md) (signoff/pending)
-- setup_slow (not measured): the flow bench (make flow) is not in signoff/loquart.toml: its cost, 50.8 CPU-minutes, is over its aim of 20, and CI without it already exceeds its budget of 240 (257.4 CPU-minutes in the .ci/run of commit 996b9ea; rows bench_flow, ci_cpu_budget); `make flow FLOW_CORES=6` on commit c1f698a's tree (the flow bench's recipe: flow/config.mk at 50%, then each corner in its own OpenROAD session on 6_final.odb with its SPEF, names unescaped, and a 5% derate): setup_slack_slow_ns -0.1709, 12 endpoints or more, the worst x_sel -> m1g[2] (45 cells: the sequencer's take of X through calc_x's fine-code adders, where d's last bit now enters as f + 1 in its one instance, and the Gray code of m1), then f1[1], f1[0] (-0.166, -0.165); on the tree of commit 4bb686f (the calc_x and d_start pipelines alone, `make flow FLOW_CORES=2`) +0.0014, and -0.3049 on the logic of commit 7b4e15b (calc_x's three-cycle multicycle path); what is left: the set path's take of X one register deeper or d's bit out of the adders (both r and r + 1 through stage 3) (signoff/pending)
-- hold_slow (not measured): the flow bench (make flow) is not in signoff/loquart.toml: its cost, 50.8 CPU-minutes, is over its aim of 20, and CI without it already exceeds its budget of 240 (257.4 CPU-minutes in the .ci/run of commit 996b9ea; rows bench_flow, ci_cpu_budget); `make flow FLOW_CORES=6` on commit c1f698a's tree (the flow bench's recipe: flow/config.mk at 50%, then each corner in its own OpenROAD session on 6_final.odb with its SPEF, names unescaped, and a 5% derate): hold_slack_slow_ns +0.0508, met (+0.0484 on the logic of commit 7b4e15b) (signoff/pending)
-- setup_fast (not measured): the flow bench (make flow) is not in signoff/loquart.toml: its cost, 50.8 CPU-minutes, is over its aim of 20, and CI without it already exceeds its budget of 240 (257.4 CPU-minutes in the .ci/run of commit 996b9ea; rows bench_flow, ci_cpu_budget); `make flow FLOW_CORES=6` on commit c1f698a's tree (the flow bench's recipe: flow/config.mk at 50%, then each corner in its own OpenROAD session on 6_final.odb with its SPEF, names unescaped, and a 5% derate): setup_slack_fast_ns +0.4485, met (+0.4777 on the logic of commit 7b4e15b) (signoff/pending)
-- hold_fast (not measured): the flow bench (make flow) is not in signoff/loquart.toml: its cost, 50.8 CPU-minutes, is over its aim of 20, and CI without it already exceeds its budget of 240 (257.4 CPU-minutes in the .ci/run of commit 996b9ea; rows bench_flow, ci_cpu_budget); `make flow FLOW_CORES=6` on commit c1f698a's tree (the flow bench's recipe: flow/config.mk at 50%, then each corner in its own OpenROAD session on 6_final.odb with its SPEF, names unescaped, and a 5% derate): hold_slack_fast_ns +0.0162, met (+0.0142 on the logic of commit 7b4e15b) (signoff/pending)
-- routed (not measured): the flow bench (make flow) is not in signoff/loquart.toml: its cost, 50.8 CPU-minutes, is over its aim of 20, and CI without it already exceeds its budget of 240 (257.4 CPU-minutes in the .ci/run of commit 996b9ea; rows bench_flow, ci_cpu_budget); `make flow FLOW_CORES=6` on commit c1f698a's tree (the flow bench's recipe: flow/config.mk at 50%, then each corner in its own OpenROAD session on 6_final.odb with its SPEF, names unescaped, and a 5% derate): route_violations 0, met (signoff/pending)
+- setup_slow (not measured): the flow bench (make flow) is not in signoff/loquart.toml: its cost, 53.3 CPU-minutes in this run, is over its aim of 20, and CI without it already exceeds its budget of 240 (257.4 CPU-minutes in the .ci/run of commit 996b9ea; rows bench_flow, ci_cpu_budget); `make flow FLOW_CORES=8` on commit a8f9a3c (the flow bench's recipe: flow/config.mk at 50%, then each corner in its own OpenROAD session on 6_final.odb with its SPEF, names unescaped, and a 5% derate): setup_slack_slow_ns -0.0207, the worst endpoints calc_x's stage 2 (s2_r0[9] -20.7 ps, s2_r1[3] -18.2, s2_r0[8] -17.2: CPC's copy c_r through the cell count k's sixteen products and compares, the move of k cells and the whole cells out of a fine code of a cell or more under a negative cell, which stage 2 took on from stage 3 in that commit) and the set path follower's threshold thr_hi[12] (-14.8 ps); the same recipe on commit 6aa3b07 (those cells in stage 3, behind the select) -0.2150 (CPC's copy -> stage 3 -> f1), on commit c1f698a (stage 3 behind d's last bit's select) -0.1709 (x_sel -> m1g), on commit 4bb686f (the pipelines alone) +0.0014 at 2 cores, on the logic of commit 7b4e15b (calc_x's three-cycle multicycle path) -0.3049; left: CPC's multiples registered ahead of stage 2 (k from compares alone), and the follower's threshold path (signoff/pending)
+- hold_slow (not measured): the flow bench (make flow) is not in signoff/loquart.toml: its cost, 53.3 CPU-minutes in this run, is over its aim of 20, and CI without it already exceeds its budget of 240 (257.4 CPU-minutes in the .ci/run of commit 996b9ea; rows bench_flow, ci_cpu_budget); `make flow FLOW_CORES=8` on commit a8f9a3c (the flow bench's recipe: flow/config.mk at 50%, then each corner in its own OpenROAD session on 6_final.odb with its SPEF, names unescaped, and a 5% derate): hold_slack_slow_ns +0.0440, met (+0.0508 on commit c1f698a, +0.0484 on the logic of commit 7b4e15b) (signoff/pending)
+- setup_fast (not measured): the flow bench (make flow) is not in signoff/loquart.toml: its cost, 53.3 CPU-minutes in this run, is over its aim of 20, and CI without it already exceeds its budget of 240 (257.4 CPU-minutes in the .ci/run of commit 996b9ea; rows bench_flow, ci_cpu_budget); `make flow FLOW_CORES=8` on commit a8f9a3c (the flow bench's recipe: flow/config.mk at 50%, then each corner in its own OpenROAD session on 6_final.odb with its SPEF, names unescaped, and a 5% derate): setup_slack_fast_ns +0.4592, met (+0.4485 on commit c1f698a) (signoff/pending)
+- hold_fast (not measured): the flow bench (make flow) is not in signoff/loquart.toml: its cost, 53.3 CPU-minutes in this run, is over its aim of 20, and CI without it already exceeds its budget of 240 (257.4 CPU-minutes in the .ci/run of commit 996b9ea; rows bench_flow, ci_cpu_budget); `make flow FLOW_CORES=8` on commit a8f9a3c (the flow bench's recipe: flow/config.mk at 50%, then each corner in its own OpenROAD session on 6_final.odb with its SPEF, names unescaped, and a 5% derate): hold_slack_fast_ns +0.0076, met (+0.0162 on commit c1f698a, +0.0142 on the logic of commit 7b4e15b) (signoff/pending)
+- routed (not measured): the flow bench (make flow) is not in signoff/loquart.toml: its cost, 53.3 CPU-minutes in this run, is over its aim of 20, and CI without it already exceeds its budget of 240 (257.4 CPU-minutes in the .ci/run of commit 996b9ea; rows bench_flow, ci_cpu_budget); `make flow FLOW_CORES=8` on commit a8f9a3c (the flow bench's recipe: flow/config.mk at 50%, then each corner in its own OpenROAD session on 6_final.odb with its SPEF, names unescaped, and a 5% derate): route_violations 0, met (signoff/pending)

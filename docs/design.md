@@ -2373,6 +2373,19 @@ the rest of CI at 257.4 CPU-minutes in the .ci/run of commit 996b9ea, over
 its budget of 240 without it, the bench is out of signoff/loquart.toml and
 its five rows are on signoff/pending with these figures.
 
+calc_x's last stages against that path, the same recipe at 8 cores: with
+stage 3 worked out for each result of d's last bit and the select after it
+(commit 6aa3b07) the worst path became CPC's copy -> stage 3 (with the
+whole cells out of a fine code under a negative cell, two steps one after
+the other) -> f1, -0.2150 ns; with those two steps at once at the end of
+stage 2 (commit a8f9a3c) -0.0207 ns, the worst endpoints stage 2's own flops
+(-20.7 to -15.2 ps: CPC's copy through the sixteen products and compares of
+the cell count k) and the follower's threshold thr_hi[12] (-14.8 ps); hold
++0.0440 / +0.0076 ns, setup at fast +0.4592 ns, 0 violations, 3197 s of CPU
+and 746 s of wall; calc_x_tb at every input (STRIDE=1, 10485762 checks, 0
+failed) on that commit. Left: CPC's multiples registered ahead of stage 2, so
+that k comes from compares alone, and the follower's threshold path.
+
 make sta, the pre-placement estimate below, is retired (the target, its
 driver scripts/sta.tcl, sta/report.tcl and tests/sta.test are removed): it
 read +26.7 ps of setup slack at SS where the flow reads -305 ps on the same
