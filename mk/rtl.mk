@@ -251,11 +251,15 @@ logic-bench: $(LOGIC_TBVVP) $(LOGIC_TABLES)
 # logic-tables two at a time. Never a prerequisite of a bench: the logic
 # bench reads the committed tables.
 LOGIC_TABLE_DIR := build/logic_tables
-LOGIC_TABLE_CORNERS := tt_0p70V_25C ss_0p665V_105C ff_0p735V_m20C
+# the corners of the locked limits (signoff/loquart.limits.toml, each
+# [[corner]]'s name), one a process; none is typed here
+LOGIC_TABLE_CORNERS := $(shell awk -F'"' '/^\[\[corner\]\]/{c=1;next} c && /^name *=/{print $$2; c=0}' signoff/loquart.limits.toml)
 .PHONY: logic-tables logic-tables-tt logic-tables-ss logic-tables-ff
 logic-tables: logic-tables-tt logic-tables-ss logic-tables-ff
 logic-tables-tt logic-tables-ss logic-tables-ff: logic-tables-%:
-	@set -e; c=$(filter $*_%,$(LOGIC_TABLE_CORNERS)); d=$(LOGIC_TABLE_DIR)/$$c; \
+	@set -e; c="$(filter $*_%,$(LOGIC_TABLE_CORNERS))"; \
+	[ -n "$$c" ] && [ "$${c#* }" = "$$c" ] || { echo "logic-tables: not one corner of process $* in signoff/loquart.limits.toml: '$$c'"; exit 1; }; \
+	d=$(LOGIC_TABLE_DIR)/$$c; \
 	rm -rf $$d; mkdir -p $$d; \
 	h=$$(git rev-parse --short HEAD); st=$$(git status --porcelain -- . ':(exclude)tests/cases/delays_*.txt'); \
 	{ echo "corner $$c"; echo "commit $$h"; \
