@@ -60,7 +60,9 @@ loop: setup plot-setup model-rtl
 # missing.
 RUN_DIR ?= build/signoff/loquart
 RUN_LABEL ?= sign-off run of commit $(shell git rev-parse --short HEAD)
-LOCK_CORNERS := tt_0p70V_25C ss_0p665V_105C ff_0p735V_m20C
+# the corners of the locked limits (each [[corner]]'s name in
+# signoff/loquart.limits.toml)
+LOCK_CORNERS := $(shell awk -F'"' '/^\[\[corner\]\]/{c=1;next} c && /^name *=/{print $$2; c=0}' signoff/loquart.limits.toml)
 lock-plots: setup plot-setup
 	@set -e; for c in $(LOCK_CORNERS); do \
 	    d=$(RUN_DIR)/spec/loop/$$c/loop/tran; \
