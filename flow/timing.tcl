@@ -14,7 +14,9 @@
 # SIMPLE Liberty, a link to another version of it, gives arc mismatches
 # (STA-1111). Clocks propagated through the built tree.
 #
-# slow and fast: a 5% derate early and late on cells and nets,
+# slow and fast: a 5% derate early and late on cells and nets (the SDC
+# carries the same, so that the flow repaired against it; set here again so
+# that sign-off's figure does not rest on the SDC's copy),
 #   late delays  x 1.05 (setup's launch and data, hold's capture)
 #   early delays x 0.95
 # and prints, in ns (the SDC's and Liberty's ps divided by 1000):
@@ -65,6 +67,8 @@ if {$c ne "typical"} {
         puts [format "%s_slack_%s_ns = %.4f" $chk $c [expr {$s / 1000.0}]]
     }
 } else {
+    # no derate at typical (the SDC's is taken off: power and load only)
+    reset_timing_derate
     # the clock of the SDC's line, at 2000 ps
     create_clock -name clk_log -period 2000 [get_ports {in_vec[19]}]
     set_propagated_clock [all_clocks]

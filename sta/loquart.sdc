@@ -1,6 +1,7 @@
 # sta/loquart.sdc: the logic's constraints, read by the stock flow and by
 # the flow bench's corner sessions (flow/config.mk, flow/timing.tcl, which
-# propagate the clocks through the built tree and add the 5% derate).
+# propagate the clocks through the built tree). It carries the 5% derate
+# that sign-off judges with (Derate, below).
 # Units: ps (the ASAP7 Liberty's time unit).
 #
 # Clocks (no uncertainty):
@@ -50,6 +51,15 @@ set_false_path -from [get_ports {in_vec[15] in_vec[14] in_vec[13] in_vec[12] in_
 # edge (delay 0).
 set_output_delay 800 -clock clk_log [get_ports {out_vec[*] en_vec[*] stat_vec[*]}]
 set_output_delay 0 -clock clk_hk [get_ports {rd_vec[*]}]
+
+# Derate: 5% on every cell and net delay, late x 1.05 and early x 0.95, the
+# same as the flow bench's corner sessions (flow/timing.tcl) judge with. It
+# stands here, in the SDC that the stock flow reads, so that the flow's
+# repair_timing repairs against what sign-off reads: a derate applied only in
+# a later session is unseen by the repair (the logic of commit a8f9a3c met
+# the flow's own setup at slow and missed sign-off's by 20.7 ps that way).
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
 
 # Loads: each output drives a flop's input or a kit-sized inverter pair;
 # a round 1 fF is taken; inputs are driven by an ideal edge (no driving cell).
