@@ -1,22 +1,38 @@
-* mux bench: multiplexer timing rule on a coarse step across each section boundary, select and fine code landing on one edge of the multiplexer's own output, per band, at 40% and 60% input duty
+* mux bench: multiplexer timing rule on a coarse step across each section boundary, select and fine code landing on one edge of the multiplexer's own output, per band, at 50% input duty, at the duties of the landing phase's hysteresis edges and at 40% and 60%
 * parameters
 * The band code, the input's pulses, the logic clock, the landing phase and
 * the codes are set band by band in the .control section, in one transient
-* run (one operating point): for each band the input's period is max(8 tau,
-* 200 ps) and its high pulse 40% or 60% of it (the row's shortest phase is
-* the high one or the low one), tau measured in the run.  wire_scale and
-* every corner parameter come from the header.
+* run (one operating point): for each band the input's period is T =
+* max(8 tau, 200 ps) and its high pulse a duty of it, tau measured in the
+* run.  wire_scale and every corner parameter come from the header.
 * Bands, boundaries and duties: band k steps across the section boundary
-* between codes c and c+1, c = 11, 11, 7, 7, 3, 3, 3, 3 for k = 0 .. 7
-* (sections 2|3, 1|2 and 0|1 each at both duties; the far boundaries in the
-* fast bands, where the wait for a pulse to leave tap t13 is shortest, and
-* 3 to 4 in the slow ones, where the step up binds), with a 40% input in the
-* even bands and 60% in the odd ones; in the even bands multiplexer A steps
-* up (c to c+1) and B down, in the odd ones the other way.  The landing
-* phase lph is the input's longer phase: high (the select lands on the
-* multiplexer output's fall, in the low phase) at 40%, low (on its rise,
-* in the high phase) at 60%, as the logic sets it from the TDC word
-* (docs/design.md, Multiplexer timing rule: landing on the longer phase).
+* between codes c and c+1, c = 11, 11, 7, 7, 3, 3, 3, 3 for k = 0 .. 7 (the
+* far boundaries in the fast bands, where the wait for a pulse to leave tap
+* t13 is shortest, and 3 to 4 in the slow ones, where the step up binds);
+* in the even bands multiplexer A steps up (c to c+1) and B down, in the odd
+* ones the other way.  The landing phase lph (high: the select lands on the
+* multiplexer output's fall, in the low phase; low: on its rise, in the
+* high phase) is set as the logic sets it from the TDC word: high when the
+* word's low run is at least one cell longer than its high run, low when
+* the high run is, held otherwise; read to a whole cell, so that within
+* x = tau/(2T) of 50% the landing may stay in the shorter phase (the
+* hysteresis's edge).  Duty and lph by band (h: the landing phase's
+* length, the high phase with lph low and the low phase with lph high):
+*   band 0  50% - x, lph low   (the shorter phase, at the 200 ps clamp)
+*   band 1  50% + x, lph high  (the shorter phase, at the clamp)
+*   band 2  40%,     lph high  (the longer phase; the enable of a fall
+*                               landing is taken in the 40% high phase)
+*   band 3  60%,     lph low   (the longer phase; the enable of a rise
+*                               landing in the 40% low phase)
+*   band 4  50%,     lph low   (at 50% lph holds: either phase)
+*   band 5  50%,     lph high
+*   band 6  50% - x, lph low   (the shorter phase, a slow band: the step
+*                               up's lower bound, the new tap's edge)
+*   band 7  50% + x, lph high
+* The fast bands (0 to 4 at tt, 0 and 1 at ss, 0 to 6 at ff) sit at the
+* 200 ps clamp, where the landing phase is shortest against tau; the slow
+* ones bind at the step up, whose window opens a cell after the old tap's
+* edge whatever the duty (docs/design.md, Multiplexer timing rule).
 * sources
 * Supplies: vdd for the IP's blocks, vdd_rx for the receiver, vdd_drv for
 * the drivers of the logic's codes (as in benches/line.sp the receiver has
@@ -45,9 +61,9 @@ Cw_b2_l b2_l vss {0.15f*wire_scale*cscale}
 * Vp2 a second pulse one period later, with the band's duty; Vp3 a third
 * one period after that.  The landing enables are taken up in the phase
 * after the logic clock's fall, and both codes land on the next edge of the
-* landing phase: at 40% (lph high) on the second pulse's fall, so that the
-* third pulse's rise is the first edge of the new tap; at 60% (lph low) on
-* the third pulse's rise (the measuring pulse), whose fall is the new tap's.
+* landing phase: with lph high on the second pulse's fall, so that the
+* third pulse's rise is the first edge of the new tap; with lph low on the
+* third pulse's rise (the measuring pulse), whose fall is the new tap's.
 Vp1 clk_p1 0 pulse(0 {vdd} 1 12p 12p 68p 2)
 Vp2 clk_p2 clk_p1 pulse(0 {vdd} 1 12p 12p 68p 2)
 Vp3 clk_src clk_p2 pulse(0 {vdd} 1 12p 12p 68p 2)
@@ -71,13 +87,14 @@ Rclk clk_src clk_pad {100*rscale}
 *   outputs), between the multiplexers' falls and the fine lines' falls of
 *   that pulse: the case where an enable flop on each output would take the
 *   logic clock on different input cycles (the post script checks that the
-*   fall lies there; it is the hazard of the rise landing, at 60%).  The
+*   fall lies there; it is the hazard of the rise landing, lph low).  The
 *   multiplexers' enable flops take it up in the second pulse and both
 *   codes land as above (the logic clock's phase to the input is the
 *   divider's, an input edge plus a delay; its period is not simulated: one
 *   landing a band);
 * lph: the landing phase, one net to both multiplexers and both fine
-*   landings (high in band 0);
+*   landings (high at the start, as the band table above from band 0's
+*   code change on);
 * codes: at the start multiplexer A is at tap code 11 (Gray 1110) with fine
 *   code 8, multiplexer B at tap code 12 (Gray 1010) with fine code 2; in each
 *   band the one that steps up goes to fine code 2 (a coarse step with CPC =
@@ -255,7 +272,8 @@ Npd_clk_p vdd pd_clk vdd vdd pmos_lvt l=20n nfin=3
 * the reset pulse of bands 1 .. 7), a stop at T + 40 ps that sets the step's
 * codes and lph, clk_log up; the first pulse enters at T + 200 ps; at its
 * rise at t5 the run stops and tau = (t(t5) - t(t1))/4 of that rising edge
-* (cells 2 to 5), period = max(8 tau, 200 ps), pulse = 0.4 or 0.6 period,
+* (cells 2 to 5), period = max(8 tau, 200 ps), pulse = the band's duty of
+* it (x = tau / (2 period) for the hysteresis's edges),
 * and the second and third pulses are placed one and two periods after the
 * first; the run stops at the first pulse's rise at the multiplexer output
 * on the band's later tap tl (t5, t9 or t13) and at its fall at tl, and
@@ -265,13 +283,15 @@ Npd_clk_p vdd pd_clk vdd vdd pmos_lvt l=20n nfin=3
 * band selects is at rest when the next band starts there).  After band 7
 * it runs 210 ps on, so that the fine outputs' last edges are in.
 * mux_runs.txt gets a line `band tau_ps pulse_ps period_ps t_band_ps
-* t_pulse_ps t_end_ps t_sel_ps code duty` per band (t_band: the start of
+* t_pulse_ps t_end_ps t_sel_ps code duty lph` per band (t_band: the start of
 * the band's checks, T + 170 ps, after the start codes are in; t_pulse: the
-* input edge of the landing pulse, the second at 40% and the third at 60%;
+* input edge of the landing pulse, the second with lph high and the third
+* with lph low;
 * t_end: the end of its edge checks, 200 ps after the next band's start,
 * before that band's first pulse reaches a multiplexer; t_sel: the end of
 * its select
-* checks, before the next band's reset pulse; code: c; duty: 40 or 60);
+* checks, before the next band's reset pulse; code: c; duty: the input's
+* duty in %, from the band's table and tau; lph: 1 high, 0 low);
 * mux_wave.txt the waveforms (wrdata) of vdd, the taps t4 t5 t8 t9 t12 t13,
 * of each multiplexer its select lines sel3 sel4 sel7 sel8 sel11 sel12, its
 * output and its fine line's output, clk_log, the landed fine-code bits 1
@@ -305,6 +325,12 @@ let b0o = 0
 let b1o = 0
 let b2o = 0
 compose c_tab values 11 11 7 7 3 3 3 3 3
+* the band table (header): base duty, the sign of x in it plus one (a
+* compose list reads '0 -1' as one difference, so it holds no negative
+* number), and lph
+compose c_dfx values 0.5 0.5 0.4 0.6 0.5 0.5 0.5 0.5
+compose c_hsx values 0 2 1 1 1 1 0 2
+compose c_phx values 0 1 1 0 0 1 0 1
 let c_la = 11
 let c_lb = 12
 let c_sa = 11
@@ -328,8 +354,8 @@ while k < 8
   end
   set tl = "t$&ctl"
   set tstop = "t$&cts"
-  let duty = 0.4 + 0.2*kodd
-  let c_lphn = vdv*(1 - kodd)
+  let kph = c_phx[k]
+  let c_lphn = vdv*kph
 * start and target codes: A up (c to c+1) in the even bands, down in the odd
   let c_sa = c + kodd
   let c_ta = c + 1 - kodd
@@ -419,6 +445,7 @@ while k < 8
   if pg < 200e-12
     let pg = 200e-12
   end
+  let duty = c_dfx[k] + (c_hsx[k] - 1)*tg/(2*pg)
   let w1 = duty*pg - 12e-12
   alter @vp1[pulse] = [ 0 $&vdv $&tp1 12p 12p $&w1 2 ]
 * the stop that sets the step's codes, after the start codes are in
@@ -501,6 +528,7 @@ while k < 8
   if per < 200e-12
     let per = 200e-12
   end
+  let duty = c_dfx[k] + (c_hsx[k] - 1)*tau/(2*per)
   let pw = duty*per
   let tp2 = tp1 + per
   let tp3 = tp2 + per
@@ -583,14 +611,14 @@ while k < 8
   let perp = per*1e12
   let tbp = (tp1 - 30e-12)*1e12
   let tpp = tp3*1e12
-  if kodd = 0
+  if kph = 1
     let tpp = tp2*1e12
   end
   let tep = te*1e12
   let tslp = tsl*1e12
   let dutyp = 100*duty
   set kk = "$&k"
-  echo "$&k $&taup $&pwp $&perp $&tbp $&tpp $&tep $&tslp $&c $&dutyp" >> mux_runs.tmp
+  echo "$&k $&taup $&pwp $&perp $&tbp $&tpp $&tep $&tslp $&c $&dutyp $&kph" >> mux_runs.tmp
   echo tau_b{$kk}_ps = $&taup
   echo tau_fall_b{$kk}_ps = $&tauf
   echo pulse_b{$kk}_ps = $&pwp

@@ -171,7 +171,7 @@
 * the landing: decoder, enable, guard, landing clock and latches; sel<k> and
 * ck are the nets between the two cells, each loaded in the cell that
 * drives it
-Xland s0 s1 s2 s3 clk_log lph rst_n out ck sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 fen frc vdd vss mux16_land
+Xland s0 s1 s2 s3 clk_log lph rst_n out ck ckx sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 nsel0 nsel1 nsel2 nsel3 nsel4 nsel5 nsel6 nsel7 nsel8 nsel9 nsel10 nsel11 nsel12 nsel13 nsel14 nsel15 fen frc vdd vss mux16_land
 * the data path: sections, combiner and the landing clock's combiner
-Xpath in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 out ck vdd vss mux16_path
+Xpath in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 nsel0 nsel1 nsel2 nsel3 nsel4 nsel5 nsel6 nsel7 nsel8 nsel9 nsel10 nsel11 nsel12 nsel13 nsel14 nsel15 out ck ckx vdd vss mux16_path_ck
 .ends mux16

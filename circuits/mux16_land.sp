@@ -66,7 +66,7 @@
 * (the two enables) + 4 (en_all, ckn), fen 16 - 2, guard 61 (with the reset
 * inverter), landing clock 12, lph inverter 2, fen latch set 1, landing
 * latches 16 x 10 = 430.
-.subckt mux16_land s0 s1 s2 s3 clk_log lph rst_n out ck sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 fen frc vdd vss
+.subckt mux16_land s0 s1 s2 s3 clk_log lph rst_n out ck ckx sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 nsel0 nsel1 nsel2 nsel3 nsel4 nsel5 nsel6 nsel7 nsel8 nsel9 nsel10 nsel11 nsel12 nsel13 nsel14 nsel15 fen frc vdd vss
 * select complements
 Ninv_s0_p s0_b s0 vdd vdd pmos_lvt l=20n nfin=1
 Ninv_s0_n s0_b s0 vss vss nmos_lvt l=20n nfin=1
@@ -176,6 +176,40 @@ Nnand_d15_pa decb15 sec3 vdd vdd pmos_lvt l=20n nfin=1
 Nnand_d15_pb decb15 pos0 vdd vdd pmos_lvt l=20n nfin=1
 Nnand_d15_na decb15 sec3 nand_d15_m vss nmos_lvt l=20n nfin=1
 Nnand_d15_nb nand_d15_m pos0 vss vss nmos_lvt l=20n nfin=1
+* the next code's one-hot selects, unlanded: nsel<k> = not decb<k>, to the
+* clock stacks of tap k (mux16_path_ck's ckx)
+Ninv_ns0_p nsel0 decb0 vdd vdd pmos_lvt l=20n nfin=2
+Ninv_ns0_n nsel0 decb0 vss vss nmos_lvt l=20n nfin=2
+Ninv_ns1_p nsel1 decb1 vdd vdd pmos_lvt l=20n nfin=2
+Ninv_ns1_n nsel1 decb1 vss vss nmos_lvt l=20n nfin=2
+Ninv_ns2_p nsel2 decb2 vdd vdd pmos_lvt l=20n nfin=2
+Ninv_ns2_n nsel2 decb2 vss vss nmos_lvt l=20n nfin=2
+Ninv_ns3_p nsel3 decb3 vdd vdd pmos_lvt l=20n nfin=2
+Ninv_ns3_n nsel3 decb3 vss vss nmos_lvt l=20n nfin=2
+Ninv_ns4_p nsel4 decb4 vdd vdd pmos_lvt l=20n nfin=2
+Ninv_ns4_n nsel4 decb4 vss vss nmos_lvt l=20n nfin=2
+Ninv_ns5_p nsel5 decb5 vdd vdd pmos_lvt l=20n nfin=2
+Ninv_ns5_n nsel5 decb5 vss vss nmos_lvt l=20n nfin=2
+Ninv_ns6_p nsel6 decb6 vdd vdd pmos_lvt l=20n nfin=2
+Ninv_ns6_n nsel6 decb6 vss vss nmos_lvt l=20n nfin=2
+Ninv_ns7_p nsel7 decb7 vdd vdd pmos_lvt l=20n nfin=2
+Ninv_ns7_n nsel7 decb7 vss vss nmos_lvt l=20n nfin=2
+Ninv_ns8_p nsel8 decb8 vdd vdd pmos_lvt l=20n nfin=2
+Ninv_ns8_n nsel8 decb8 vss vss nmos_lvt l=20n nfin=2
+Ninv_ns9_p nsel9 decb9 vdd vdd pmos_lvt l=20n nfin=2
+Ninv_ns9_n nsel9 decb9 vss vss nmos_lvt l=20n nfin=2
+Ninv_ns10_p nsel10 decb10 vdd vdd pmos_lvt l=20n nfin=2
+Ninv_ns10_n nsel10 decb10 vss vss nmos_lvt l=20n nfin=2
+Ninv_ns11_p nsel11 decb11 vdd vdd pmos_lvt l=20n nfin=2
+Ninv_ns11_n nsel11 decb11 vss vss nmos_lvt l=20n nfin=2
+Ninv_ns12_p nsel12 decb12 vdd vdd pmos_lvt l=20n nfin=2
+Ninv_ns12_n nsel12 decb12 vss vss nmos_lvt l=20n nfin=2
+Ninv_ns13_p nsel13 decb13 vdd vdd pmos_lvt l=20n nfin=2
+Ninv_ns13_n nsel13 decb13 vss vss nmos_lvt l=20n nfin=2
+Ninv_ns14_p nsel14 decb14 vdd vdd pmos_lvt l=20n nfin=2
+Ninv_ns14_n nsel14 decb14 vss vss nmos_lvt l=20n nfin=2
+Ninv_ns15_p nsel15 decb15 vdd vdd pmos_lvt l=20n nfin=2
+Ninv_ns15_n nsel15 decb15 vss vss nmos_lvt l=20n nfin=2
 * landing enable: a master-slave flop, master transparent while out is
 * high, slave while it is low, both cleared while clk_log is high, so
 * that the enable rises only in a low phase of out, after a high phase
@@ -334,40 +368,71 @@ Naof_pb aof_p clk_log_b vdd vdd pmos_lvt l=20n nfin=2
 Naof_pc frc_b rst aof_p vdd pmos_lvt l=20n nfin=2
 Ninv_frc_p frc frc_b vdd vdd pmos_lvt l=20n nfin=2
 Ninv_frc_n frc frc_b vss vss nmos_lvt l=20n nfin=2
-* landing clock: g_b = not((ck and en_gr) or (ckn and en_gf) or frc), ckn =
-* not ck; g = not g_b: the latches open on out's rise while lph is low and
-* on its fall while lph is high
-Ninv_ckn_p ckn ck vdd vdd pmos_lvt l=20n nfin=6
-Ninv_ckn_n ckn ck vss vss nmos_lvt l=20n nfin=6
-Naoi_na g_b ck aoi_m vss nmos_lvt l=20n nfin=10
+* landing clock: g_b = not((en_gr and (ck or ckx)) or (en_gf and (ckn or
+* ckxn)) or frc), ckn = not ck, ckxn = not ckx; g = not g_b: the latches
+* open on the earlier rise of the landed and the next tap while lph is low
+* and on the earlier fall while lph is high
+Ninv_ckn_p ckn ck vdd vdd pmos_lvt l=20n nfin=8
+Ninv_ckn_n ckn ck vss vss nmos_lvt l=20n nfin=8
+Ninv_ckxn_p ckxn ckx vdd vdd pmos_lvt l=20n nfin=8
+Ninv_ckxn_n ckxn ckx vss vss nmos_lvt l=20n nfin=8
+Naoi_na g_b ck aoi_m vss nmos_lvt l=20n nfin=12
+Naoi_nx g_b ckx aoi_m vss nmos_lvt l=20n nfin=12
 Naoi_nb aoi_m en_gr vss vss nmos_lvt l=20n nfin=10
-Naoi_nf g_b ckn aoi_fm vss nmos_lvt l=20n nfin=10
+Naoi_nf g_b ckn aoi_fm vss nmos_lvt l=20n nfin=12
+Naoi_ny g_b ckxn aoi_fm vss nmos_lvt l=20n nfin=12
 Naoi_ng aoi_fm en_gf vss vss nmos_lvt l=20n nfin=10
 Naoi_nc g_b frc vss vss nmos_lvt l=20n nfin=1
-Naoi_pa aoi_q ck vdd vdd pmos_lvt l=20n nfin=5
+Naoi_pa aoi_r ck vdd vdd pmos_lvt l=20n nfin=6
+Naoi_px aoi_q ckx aoi_r vdd pmos_lvt l=20n nfin=6
 Naoi_pb aoi_q en_gr vdd vdd pmos_lvt l=20n nfin=10
-Naoi_pf aoi_p ckn aoi_q vdd pmos_lvt l=20n nfin=5
+Naoi_pf aoi_s ckn aoi_q vdd pmos_lvt l=20n nfin=6
+Naoi_py aoi_p ckxn aoi_s vdd pmos_lvt l=20n nfin=6
 Naoi_pg aoi_p en_gf aoi_q vdd pmos_lvt l=20n nfin=10
 Naoi_pc g_b frc aoi_p vdd pmos_lvt l=20n nfin=10
-Ninv_g_p g g_b vdd vdd pmos_lvt l=20n nfin=10
-Ninv_g_n g g_b vss vss nmos_lvt l=20n nfin=10
+Ninv_g_p g g_b vdd vdd pmos_lvt l=20n nfin=3
+Ninv_g_n g g_b vss vss nmos_lvt l=20n nfin=3
+* break clock of the select latches (their nmos side, the select that
+* falls): gk_b = not((en_gr and (ck or ckxd)) or (en_gf and (ckn or ckxn))
+* or frc), ckxd = not ckxn (ckx two stages later), gk = not gk_b: with lph
+* low, on a step down (the next tap the earlier) the old select falls two
+* stages after the new one has risen (make before break), on a step up with
+* it; with lph high with it
+Ninv_ckxd_p ckxd ckxn vdd vdd pmos_lvt l=20n nfin=2
+Ninv_ckxd_n ckxd ckxn vss vss nmos_lvt l=20n nfin=2
+Nbk_na gk_b ck bk_m vss nmos_lvt l=20n nfin=8
+Nbk_nx gk_b ckxd bk_m vss nmos_lvt l=20n nfin=8
+Nbk_nb bk_m en_gr vss vss nmos_lvt l=20n nfin=8
+Nbk_nf gk_b ckn bk_fm vss nmos_lvt l=20n nfin=8
+Nbk_ny gk_b ckxn bk_fm vss nmos_lvt l=20n nfin=8
+Nbk_ng bk_fm en_gf vss vss nmos_lvt l=20n nfin=8
+Nbk_nc gk_b frc vss vss nmos_lvt l=20n nfin=1
+Nbk_pa bk_r ck vdd vdd pmos_lvt l=20n nfin=8
+Nbk_px bk_q ckxd bk_r vdd pmos_lvt l=20n nfin=8
+Nbk_pb bk_q en_gr vdd vdd pmos_lvt l=20n nfin=8
+Nbk_pf bk_s ckn bk_q vdd pmos_lvt l=20n nfin=8
+Nbk_py bk_p ckxn bk_s vdd pmos_lvt l=20n nfin=8
+Nbk_pg bk_p en_gf bk_q vdd pmos_lvt l=20n nfin=8
+Nbk_pc gk_b frc bk_p vdd pmos_lvt l=20n nfin=8
+Ninv_gk_p gk gk_b vdd vdd pmos_lvt l=20n nfin=10
+Ninv_gk_n gk gk_b vss vss nmos_lvt l=20n nfin=10
 * landing latches, transparent while g is high: sel<k> = not decb<k>
-Xls0 decb0 g g_b sel0 vdd vss land_lat
-Xls1 decb1 g g_b sel1 vdd vss land_lat
-Xls2 decb2 g g_b sel2 vdd vss land_lat
-Xls3 decb3 g g_b sel3 vdd vss land_lat
-Xls4 decb4 g g_b sel4 vdd vss land_lat
-Xls5 decb5 g g_b sel5 vdd vss land_lat
-Xls6 decb6 g g_b sel6 vdd vss land_lat
-Xls7 decb7 g g_b sel7 vdd vss land_lat
-Xls8 decb8 g g_b sel8 vdd vss land_lat
-Xls9 decb9 g g_b sel9 vdd vss land_lat
-Xls10 decb10 g g_b sel10 vdd vss land_lat
-Xls11 decb11 g g_b sel11 vdd vss land_lat
-Xls12 decb12 g g_b sel12 vdd vss land_lat
-Xls13 decb13 g g_b sel13 vdd vss land_lat
-Xls14 decb14 g g_b sel14 vdd vss land_lat
-Xls15 decb15 g g_b sel15 vdd vss land_lat
+Xls0 decb0 gk g_b sel0 vdd vss land_lat
+Xls1 decb1 gk g_b sel1 vdd vss land_lat
+Xls2 decb2 gk g_b sel2 vdd vss land_lat
+Xls3 decb3 gk g_b sel3 vdd vss land_lat
+Xls4 decb4 gk g_b sel4 vdd vss land_lat
+Xls5 decb5 gk g_b sel5 vdd vss land_lat
+Xls6 decb6 gk g_b sel6 vdd vss land_lat
+Xls7 decb7 gk g_b sel7 vdd vss land_lat
+Xls8 decb8 gk g_b sel8 vdd vss land_lat
+Xls9 decb9 gk g_b sel9 vdd vss land_lat
+Xls10 decb10 gk g_b sel10 vdd vss land_lat
+Xls11 decb11 gk g_b sel11 vdd vss land_lat
+Xls12 decb12 gk g_b sel12 vdd vss land_lat
+Xls13 decb13 gk g_b sel13 vdd vss land_lat
+Xls14 decb14 gk g_b sel14 vdd vss land_lat
+Xls15 decb15 gk g_b sel15 vdd vss land_lat
 * estimated wire loads on every driven net
 Cw_s0_b s0_b vss {0.15f*wire_scale*cscale}
 Cw_s1_b s1_b vss {0.15f*wire_scale*cscale}
@@ -472,6 +537,9 @@ Cw_aoi_m aoi_m vss {0.15f*wire_scale*cscale}
 Cw_aoi_p aoi_p vss {0.15f*wire_scale*cscale}
 Cw_ckn ckn vss {0.15f*wire_scale*cscale}
 Cw_aoi_q aoi_q vss {0.15f*wire_scale*cscale}
+Cw_aoi_r aoi_r vss {0.15f*wire_scale*cscale}
+Cw_aoi_s aoi_s vss {0.15f*wire_scale*cscale}
+Cw_ckxn ckxn vss {0.15f*wire_scale*cscale}
 Cw_mf_pm mf_pm vss {0.15f*wire_scale*cscale}
 Cw_mf_b mf_b vss {0.15f*wire_scale*cscale}
 Cw_mf_nm mf_nm vss {0.15f*wire_scale*cscale}
@@ -496,6 +564,15 @@ Cw_nf_m2 nf_m2 vss {0.15f*wire_scale*cscale}
 Cw_en_gf en_gf vss {0.15f*wire_scale*cscale}
 Cw_aoi_fm aoi_fm vss {0.15f*wire_scale*cscale}
 Cw_g g vss {0.15f*wire_scale*cscale}
+Cw_ckxd ckxd vss {0.15f*wire_scale*cscale}
+Cw_gk_b gk_b vss {0.15f*wire_scale*cscale}
+Cw_gk gk vss {0.15f*wire_scale*cscale}
+Cw_bk_m bk_m vss {0.15f*wire_scale*cscale}
+Cw_bk_fm bk_fm vss {0.15f*wire_scale*cscale}
+Cw_bk_r bk_r vss {0.15f*wire_scale*cscale}
+Cw_bk_q bk_q vss {0.15f*wire_scale*cscale}
+Cw_bk_s bk_s vss {0.15f*wire_scale*cscale}
+Cw_bk_p bk_p vss {0.15f*wire_scale*cscale}
 Cw_sel0 sel0 vss {0.15f*wire_scale*cscale}
 Cw_sel1 sel1 vss {0.15f*wire_scale*cscale}
 Cw_sel2 sel2 vss {0.15f*wire_scale*cscale}
@@ -512,4 +589,20 @@ Cw_sel12 sel12 vss {0.15f*wire_scale*cscale}
 Cw_sel13 sel13 vss {0.15f*wire_scale*cscale}
 Cw_sel14 sel14 vss {0.15f*wire_scale*cscale}
 Cw_sel15 sel15 vss {0.15f*wire_scale*cscale}
+Cw_nsel0 nsel0 vss {0.15f*wire_scale*cscale}
+Cw_nsel1 nsel1 vss {0.15f*wire_scale*cscale}
+Cw_nsel2 nsel2 vss {0.15f*wire_scale*cscale}
+Cw_nsel3 nsel3 vss {0.15f*wire_scale*cscale}
+Cw_nsel4 nsel4 vss {0.15f*wire_scale*cscale}
+Cw_nsel5 nsel5 vss {0.15f*wire_scale*cscale}
+Cw_nsel6 nsel6 vss {0.15f*wire_scale*cscale}
+Cw_nsel7 nsel7 vss {0.15f*wire_scale*cscale}
+Cw_nsel8 nsel8 vss {0.15f*wire_scale*cscale}
+Cw_nsel9 nsel9 vss {0.15f*wire_scale*cscale}
+Cw_nsel10 nsel10 vss {0.15f*wire_scale*cscale}
+Cw_nsel11 nsel11 vss {0.15f*wire_scale*cscale}
+Cw_nsel12 nsel12 vss {0.15f*wire_scale*cscale}
+Cw_nsel13 nsel13 vss {0.15f*wire_scale*cscale}
+Cw_nsel14 nsel14 vss {0.15f*wire_scale*cscale}
+Cw_nsel15 nsel15 vss {0.15f*wire_scale*cscale}
 .ends mux16_land

@@ -54,12 +54,14 @@
 * which drives them).
 *
 * Device count: sections 4 x 10, combiner 12, clock combiner 8 = 60.
-.subckt mux16_path in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 out ck vdd vss
-* sections: y<j> = not in[s] while tap s is in section j, else held high
-Xsec0 in0 in1 in2 in3 sel0 sel1 sel2 sel3 y0 vdd vss mux_sec
-Xsec1 in4 in5 in6 in7 sel4 sel5 sel6 sel7 y1 vdd vss mux_sec
-Xsec2 in8 in9 in10 in11 sel8 sel9 sel10 sel11 y2 vdd vss mux_sec
-Xsec3 in12 in13 in14 in15 sel12 sel13 sel14 sel15 y3 vdd vss mux_sec
+.subckt mux16_path_ck in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 nsel0 nsel1 nsel2 nsel3 nsel4 nsel5 nsel6 nsel7 nsel8 nsel9 nsel10 nsel11 nsel12 nsel13 nsel14 nsel15 out ck ckx vdd vss
+* sections: y<j> = not in[s] while tap s is in section j, else held high;
+* yo<j> the same on the clock stacks (landed selects), yn<j> for the tap
+* that nsel picks (the next code)
+Xsec0 in0 in1 in2 in3 sel0 sel1 sel2 sel3 nsel0 nsel1 nsel2 nsel3 y0 yo0 yn0 vdd vss mux_sec
+Xsec1 in4 in5 in6 in7 sel4 sel5 sel6 sel7 nsel4 nsel5 nsel6 nsel7 y1 yo1 yn1 vdd vss mux_sec
+Xsec2 in8 in9 in10 in11 sel8 sel9 sel10 sel11 nsel8 nsel9 nsel10 nsel11 y2 yo2 yn2 vdd vss mux_sec
+Xsec3 in12 in13 in14 in15 sel12 sel13 sel14 sel15 nsel12 nsel13 nsel14 nsel15 y3 yo3 yn3 vdd vss mux_sec
 * combiner: out = nand(y0, y1, y2, y3) = in[s]; two pull-down stacks in
 * opposite order, so that every input sits once near out and once near vss
 Ncmb_p0 out y0 vdd vdd pmos_lvt l=20n nfin=2
@@ -74,16 +76,24 @@ Ncmb_b0 out y3 bm0 vss nmos_lvt l=20n nfin=3
 Ncmb_b1 bm0 y2 bm1 vss nmos_lvt l=20n nfin=3
 Ncmb_b2 bm1 y1 bm2 vss nmos_lvt l=20n nfin=3
 Ncmb_b3 bm2 y0 vss vss nmos_lvt l=20n nfin=3
-* clock combiner: ck = nand(y0, y1, y2, y3), a copy of out for the landing
-* clock, so that the latch clocks do not load out
-Nckc_p0 ck y0 vdd vdd pmos_lvt l=20n nfin=4
-Nckc_p1 ck y1 vdd vdd pmos_lvt l=20n nfin=4
-Nckc_p2 ck y2 vdd vdd pmos_lvt l=20n nfin=4
-Nckc_p3 ck y3 vdd vdd pmos_lvt l=20n nfin=4
-Nckc_n0 ck y0 ckm0 vss nmos_lvt l=20n nfin=8
-Nckc_n1 ckm0 y1 ckm1 vss nmos_lvt l=20n nfin=8
-Nckc_n2 ckm1 y2 ckm2 vss nmos_lvt l=20n nfin=8
-Nckc_n3 ckm2 y3 vss vss nmos_lvt l=20n nfin=8
+* clock combiners: ck = nand(yo0 .. yo3), the landed tap, and ckx =
+* nand(yn0 .. yn3), the next code's tap, for the landing clock only
+Nckc_p0 ck yo0 vdd vdd pmos_lvt l=20n nfin=12
+Nckc_p1 ck yo1 vdd vdd pmos_lvt l=20n nfin=12
+Nckc_p2 ck yo2 vdd vdd pmos_lvt l=20n nfin=12
+Nckc_p3 ck yo3 vdd vdd pmos_lvt l=20n nfin=12
+Nckc_n0 ck yo0 ckm0 vss nmos_lvt l=20n nfin=12
+Nckc_n1 ckm0 yo1 ckm1 vss nmos_lvt l=20n nfin=12
+Nckc_n2 ckm1 yo2 ckm2 vss nmos_lvt l=20n nfin=12
+Nckc_n3 ckm2 yo3 vss vss nmos_lvt l=20n nfin=12
+Nckx_p0 ckx yn0 vdd vdd pmos_lvt l=20n nfin=12
+Nckx_p1 ckx yn1 vdd vdd pmos_lvt l=20n nfin=12
+Nckx_p2 ckx yn2 vdd vdd pmos_lvt l=20n nfin=12
+Nckx_p3 ckx yn3 vdd vdd pmos_lvt l=20n nfin=12
+Nckx_n0 ckx yn0 ckxm0 vss nmos_lvt l=20n nfin=12
+Nckx_n1 ckxm0 yn1 ckxm1 vss nmos_lvt l=20n nfin=12
+Nckx_n2 ckxm1 yn2 ckxm2 vss nmos_lvt l=20n nfin=12
+Nckx_n3 ckxm2 yn3 vss vss nmos_lvt l=20n nfin=12
 * estimated wire loads on every driven net
 Cw_out out vss {0.15f*wire_scale*cscale}
 Cw_am0 am0 vss {0.15f*wire_scale*cscale}
@@ -93,11 +103,28 @@ Cw_bm0 bm0 vss {0.15f*wire_scale*cscale}
 Cw_bm1 bm1 vss {0.15f*wire_scale*cscale}
 Cw_bm2 bm2 vss {0.15f*wire_scale*cscale}
 Cw_ck ck vss {0.15f*wire_scale*cscale}
+Cw_ckx ckx vss {0.15f*wire_scale*cscale}
 Cw_y0 y0 vss {0.15f*wire_scale*cscale}
 Cw_y1 y1 vss {0.15f*wire_scale*cscale}
 Cw_y2 y2 vss {0.15f*wire_scale*cscale}
 Cw_y3 y3 vss {0.15f*wire_scale*cscale}
+Cw_yo0 yo0 vss {0.15f*wire_scale*cscale}
+Cw_yo1 yo1 vss {0.15f*wire_scale*cscale}
+Cw_yo2 yo2 vss {0.15f*wire_scale*cscale}
+Cw_yo3 yo3 vss {0.15f*wire_scale*cscale}
+Cw_yn0 yn0 vss {0.15f*wire_scale*cscale}
+Cw_yn1 yn1 vss {0.15f*wire_scale*cscale}
+Cw_yn2 yn2 vss {0.15f*wire_scale*cscale}
+Cw_yn3 yn3 vss {0.15f*wire_scale*cscale}
 Cw_ckm0 ckm0 vss {0.15f*wire_scale*cscale}
 Cw_ckm1 ckm1 vss {0.15f*wire_scale*cscale}
 Cw_ckm2 ckm2 vss {0.15f*wire_scale*cscale}
+Cw_ckxm0 ckxm0 vss {0.15f*wire_scale*cscale}
+Cw_ckxm1 ckxm1 vss {0.15f*wire_scale*cscale}
+Cw_ckxm2 ckxm2 vss {0.15f*wire_scale*cscale}
+.ends mux16_path_ck
+* mux16_path: the same data path with the clock stacks' next-code selects
+* on the landed ones (its header above)
+.subckt mux16_path in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 out ck vdd vss
+Xdp in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 out ck ckx vdd vss mux16_path_ck
 .ends mux16_path

@@ -7,13 +7,16 @@
 #
 # Reads, in the current folder (in a sign-off run, $SIGNOFF_DIR):
 #   mux_runs.txt  8 lines `band tau_ps pulse_ps period_ps t_band_ps t_pulse_ps
-#                 t_end_ps t_sel_ps code duty` (band 0..7 once each; t_band
+#                 t_end_ps t_sel_ps code duty lph` (band 0..7 once each; t_band
 #                 the start of the band's checks, t_pulse the landing pulse's
 #                 edge at the input, t_end the end of the band's edge checks,
 #                 t_sel the end of its select checks (before the next band's
 #                 start codes move the select lines), code the boundary c
 #                 (3, 7 or 11: a step between codes c and c+1, inputs in<c> =
-#                 t(c+1) and in<c+1> = t(c+2)), duty 40 or 60 (%))
+#                 t(c+1) and in<c+1> = t(c+2)), duty the input's duty in %
+#                 (30 to 70: 50, the landing phase's hysteresis edges, 40
+#                 and 60), lph the landing phase (0 low, the rise; 1 high,
+#                 the fall))
 #   mux_wave.txt  the run's waveforms (ngspice wrdata) of
 #                 vdd t4 t5 t8 t9 t12 t13, for multiplexer a and then b
 #                 sel3 sel4 sel7 sel8 sel11 sel12 mo fo, then clk_log
@@ -25,9 +28,9 @@
 #                 n0 = not in, the loaded nodes n1 = in and n2 = not in)
 # In the even bands multiplexer A steps up from code c (old tap t(c+1)) to
 # c+1 (new tap t(c+2)) and B steps down; in the odd bands the other way
-# round.  The codes land in the input's longer phase (the landing phase):
-# with duty 60 (phase rise) on the landing pulse's rise, in its high level;
-# with duty 40 (phase fall) on its fall, in the low level after it.  The
+# round.  The codes land in the phase that lph picks, whatever the duty:
+# with lph 0 (phase rise) on the landing pulse's rise, in its high level;
+# with lph 1 (phase fall) on its fall, in the low level after it.  The
 # landing pulse at a tap is the band's last pulse there (phase rise) or the
 # one before it (phase fall), counted from the band's end, since a tap far
 # down the line may carry the first pulse after the landing pulse has
@@ -355,19 +358,20 @@ proc muxpost::main {} {
     global env
     if {[info exists env(SIGNOFF_DIR)]} { cd $env(SIGNOFF_DIR) }
     set runs [dict create]
-    foreach row [meas::read_rows mux_runs.txt 10 "band tau_ps pulse_ps period_ps t_band_ps t_pulse_ps t_end_ps t_sel_ps code duty"] {
+    foreach row [meas::read_rows mux_runs.txt 11 "band tau_ps pulse_ps period_ps t_band_ps t_pulse_ps t_end_ps t_sel_ps code duty lph"] {
         lassign $row lineno fields
-        lassign $fields band tau pulse period tband tpulse tend tsel code duty
+        lassign $fields band tau pulse period tband tpulse tend tsel code duty lph
+        if {$lph ni {0 1}} { error "mux_runs.txt line $lineno: lph '$lph' is not 0 or 1" }
         if {![regexp {^[0-7]$} $band]} {
             error "mux_runs.txt line $lineno: band '$band' is not one of 0..7"
         }
-        foreach x [lrange $fields 1 end] {
+        foreach x [lrange $fields 1 end-1] {
             if {![meas::is_number $x] || $x <= 0} {
                 error "mux_runs.txt line $lineno: '$x' is not a positive number"
             }
         }
         if {$code ni {3 7 11}} { error "mux_runs.txt line $lineno: code '$code' is not 3, 7 or 11" }
-        if {$duty != 40 && $duty != 60} { error "mux_runs.txt line $lineno: duty '$duty' is not 40 or 60" }
+        if {$duty < 30 || $duty > 70} { error "mux_runs.txt line $lineno: duty '$duty' is not in 30 .. 70 %" }
         if {!($tband < $tpulse && $tpulse < $tsel && $tsel <= $tend)} {
             error "mux_runs.txt line $lineno: times not in the order t_band < t_pulse < t_sel <= t_end"
         }
@@ -389,7 +393,7 @@ proc muxpost::main {} {
     set failed {}
     for {set b 0} {$b < 8} {incr b} {
         if {![dict exists $runs $b]} { error "mux_runs.txt: band $b is missing" }
-        lassign [dict get $runs $b] tau pulse period tband tpulse tend tsel code duty
+        lassign [dict get $runs $b] tau pulse period tband tpulse tend tsel code duty lph
         if {$tl < $tend * 1e-12} { error "mux_wave.txt ends at $tl s, before band $b's end" }
         set tb [expr {$tband * 1e-12}]
         set ts [expr {$tpulse * 1e-12}]
@@ -397,8 +401,8 @@ proc muxpost::main {} {
         set tse [expr {$tsel * 1e-12}]
         set pw [expr {$pulse * 1e-12}]
         set per [expr {$period * 1e-12}]
-        # the landing phase: the input's longer one (lph)
-        set phase [expr {$duty < 50 ? "fall" : "rise"}]
+        # the landing phase, as the bench set lph
+        set phase [expr {$lph ? "fall" : "rise"}]
         # the boundary's taps and select lines: codes c and c+1 are inputs
         # in<c> = t(c+1) and in<c+1> = t(c+2)
         set lo t[expr {$code + 1}]
@@ -463,7 +467,7 @@ foreach r $results {
     foreach k {fine_slack_a fine_slack_b fine_slack fine_slack_entry} {
         puts [format "%s_b%d_%s_ps = %.3f" $k $b $dir [expr {[dict get $d $k] * 1e12}]]
     }
-    puts [format "note: band %d, step %s: boundary %d to %d, %d%% duty, landing on the output's %s" \
+    puts [format "note: band %d, step %s: boundary %d to %d, %.2f%% duty, landing on the output's %s" \
         $b $dir [dict get $d code] [expr {[dict get $d code] + 1}] [dict get $d duty] [dict get $d phase]]
 }
 foreach {b c_mo c_fo} $clog {

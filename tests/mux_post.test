@@ -76,12 +76,15 @@ proc levels {tend v0 edges} {
 #                         sel<c>, sel<c+1>; at 2 ps into each slot the
 #                         select lines move to the band's start codes (the
 #                         bench's reset pulse)
-#   fall.<b>              duty 40 (landing on the outputs' fall): a third
+#   fall.<b>              lph 1, duty 40 (landing on the outputs' fall): a third
 #                         pulse on the taps (t4 395 .. 475, t5 415 .. 495
 #                         ramp starts), the codes land in the low level
 #                         after the second pulse, between t5's fall (300)
 #                         and t4's next rise (400); the outputs' third pulse
 #                         is the new tap's
+#   duty.<b> d            the duty written for band b (default 40 with
+#                         fall.<b>, 60 without; the edges stay as above:
+#                         the landing phase is lph's, not the duty's)
 #   glitch.<b>            a 20 ps low glitch on the stepping-up multiplexer's
 #                         output at 260 ps
 #   short.<b>             the stepping-up multiplexer's output falls at 250
@@ -132,8 +135,10 @@ proc make {dir {opts {}}} {
     for {set b 0} {$b < 8} {incr b} {
         set B [expr {1000 * $b}]
         set c [expr {[dict exists $opts code.$b] ? [dict get $opts code.$b] : 3}]
-        set duty [expr {[dict exists $opts fall.$b] ? 40 : 60}]
-        puts $fh "$b 20 80 200 [expr {$B + 10}] [expr {$B + 100}] [expr {$B + 900}] [expr {$B + 900}] $c $duty"
+        set lph [expr {[dict exists $opts fall.$b] ? 1 : 0}]
+        set duty [expr {$lph ? 40 : 60}]
+        if {[dict exists $opts duty.$b]} { set duty [dict get $opts duty.$b] }
+        puts $fh "$b 20 80 200 [expr {$B + 10}] [expr {$B + 100}] [expr {$B + 900}] [expr {$B + 900}] $c $duty $lph"
     }
     close $fh
     # edges per waveform (ramp starts), built band by band
@@ -435,7 +440,7 @@ test mux-missing-band {a missing band in mux_runs.txt fails, printing no figure}
 
 test mux-garbled-runs {a garbled line in mux_runs.txt fails} -body {
     set d [make [file join $work garb]]
-    set fh [open [file join $d mux_runs.txt] a]; puts $fh "3 20 eighty 200 10 100 900 900 3 60"; close $fh
+    set fh [open [file join $d mux_runs.txt] a]; puts $fh "3 20 eighty 200 10 100 900 900 3 60 0"; close $fh
     lassign [post $d] rc out
     list $rc [fig $out rule_margin_ps]
 } -result {1 {}}
@@ -472,7 +477,7 @@ test mux-fall-known-answer {a 40% band lands in the low level after the second p
         [fig $out t_land_b2_up_ps] [fig $out win_lo_b2_up_ps] [fig $out win_hi_b2_up_ps] \
         [fig $out win_lo_b2_down_ps] [fig $out win_hi_b2_down_ps] \
         [fig $out mux_low_b2_up_ps] [fig $out mux_low_b2_down_ps] [fig $out runts] \
-        [regexp {note: band 2, step up: boundary 3 to 4, 40% duty, landing on the output's fall} $out]
+        [regexp {note: band 2, step up: boundary 3 to 4, 40.00% duty, landing on the output's fall} $out]
 } -result {0 25.000 70.000 35.000 63.000 45.000 20.000 120.000 0.000 100.000 140.000 100.000 0 1}
 
 test mux-fall-fine {in a 40% band the fine bits land after n1's fall and n2's rise, and the slack runs to the output's next rise} -body {
@@ -515,14 +520,31 @@ test mux-margins-printed-on-failure {a step that cannot be measured fails the ru
         [regexp {note: least margin of the steps measured 13.000 ps \(band 1, step down\)} $out]
 } -result {1 {} 13.000 30.000 1 1}
 
-test mux-bad-duty {a duty other than 40 or 60 in mux_runs.txt fails, printing no figure} -body {
+test mux-bad-duty {a duty outside 30 .. 70% in mux_runs.txt fails, printing no figure} -body {
     set d [make [file join $work bdu]]
     set fh [open [file join $d mux_runs.txt]]; set rows [split [string trim [read $fh]] "\n"]; close $fh
-    lset rows 2 [lreplace [lindex $rows 2] 9 9 50]
+    lset rows 2 [lreplace [lindex $rows 2] 9 9 80]
     set fh [open [file join $d mux_runs.txt] w]; puts $fh [join $rows "\n"]; close $fh
     lassign [post $d] rc out
-    list $rc [fig $out rule_margin_ps] [fig $out margin_in_b0_up_ps] [regexp {duty '50'} $out]
+    list $rc [fig $out rule_margin_ps] [fig $out margin_in_b0_up_ps] [regexp {duty '80'} $out]
 } -result {1 {} {} 1}
+
+test mux-bad-lph {an lph other than 0 or 1 in mux_runs.txt fails, printing no figure} -body {
+    set d [make [file join $work blp]]
+    set fh [open [file join $d mux_runs.txt]]; set rows [split [string trim [read $fh]] "\n"]; close $fh
+    lset rows 4 [lreplace [lindex $rows 4] 10 10 2]
+    set fh [open [file join $d mux_runs.txt] w]; puts $fh [join $rows "\n"]; close $fh
+    lassign [post $d] rc out
+    list $rc [fig $out rule_margin_ps] [regexp {lph '2'} $out]
+} -result {1 {} 1}
+
+test mux-phase-from-lph {the landing phase is lph's, not the duty's: a 50% band with lph 1 and a 44.5% band with lph 0 are judged in the low and the high level} -body {
+    lassign [post [make [file join $work pfl] {fall.2 1 duty.2 50 duty.3 44.5}]] rc out
+    list $rc [fig $out margin_in_b2_up_ps] [fig $out margin_out_b2_up_ps] \
+        [fig $out margin_in_b3_up_ps] [fig $out margin_out_b3_up_ps] \
+        [regexp {note: band 2, step up: boundary 3 to 4, 50.00% duty, landing on the output's fall} $out] \
+        [regexp {note: band 3, step up: boundary 3 to 4, 44.50% duty, landing on the output's rise} $out]
+} -result {0 25.000 70.000 20.000 35.000 1 1}
 
 file delete -force $work
 cleanupTests
