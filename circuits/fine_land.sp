@@ -36,9 +36,13 @@
 * are high (or while frc is high): mux16 then lands its select on its
 * output's fall, the fall has crossed n1 and then n2, and the next edge (the
 * rise, which the new select forms) meets both nodes' loads landed; n1's
-* loads land one loaded stage after n1's own fall, with the whole low phase
-* (the input's longer one) before the rise reaches n1's driver.  The text
-* below is of lph low.  The decision of the landing cycle is mux16's alone: its fen
+* loads land after n2's rise, the three loaded stages of n2's group (b1, b2,
+* n2) after n1's own fall, and must be in before the rise reaches n1's
+* driver (the line's n0): the low phase less that span and the landing.
+* With the logic's lph rule the low phase is the longer one below 50% duty
+* less half a cell, and the shorter one from there to 50% plus half a cell
+* (the hysteresis's edge, docs/design.md, Multiplexer timing rule), where
+* this binds (fine_slack below).  The text below is of lph low.  The decision of the landing cycle is mux16's alone: its fen
 * rises with the rising edge of the multiplexer's output on which the select
 * lands and stays high until clk_log rises, so the first high phase of n1
 * and low phase of n2 with fen high belong to that same input edge, and every
@@ -99,14 +103,20 @@
 * The frc inputs (nfin 1, through frc_b on the n2 side) are off the edge's
 * path.
 * Landing time and slack (mux bench, `signoff sim signoff/loquart.toml mux
-* --corner ss_0p665V_105C --at temp=105`, the later of bits 1 and 3 after
-* the measuring pulse's edge at the node, and fine_slack, the least time
-* from that change to the next edge's arrival at the node's driver):
-* n1's loads 24.6 .. 30.7 ps after n1's rise, n2's 31.0 .. 35.7 ps after
-* n2's fall; least fine_slack 4.493 ps (band 0, step down, n1's loads; the
-* first landing after reset, where fen rises after n1), 7.505 ps with
-* wire_scale 2.  Figures at the other corners: docs/design.md (Fine landing
-* on each loaded node).
+* --corner ss_0p665V_105C --at temp=105` on commit d556970, the later of
+* bits 1 and 3 after the landing edge at the node, and fine_slack, the
+* least time from that change to the next edge's arrival at the node's
+* driver): with lph low n1's loads 27.9 .. 37.4 ps after n1's rise and n2's
+* 32.8 .. 34.6 ps after n2's fall; with lph high (both landing while n2 is
+* high, after fen) n1's 68.1 .. 85.5 ps after n1's fall and n2's 40.9 ..
+* 43.2 ps after n2's rise (30.3 .. 39.5, 35.0 .. 38.0, 78.3 .. 95.7 and
+* 45.1 .. 48.1 ps with wire_scale 2).  The least fine_slack, -29.565 ps
+* (-17.386 ps with wire_scale 2), is band 1's step down at 56.25% duty
+* with lph high, n1's loads: the landing phase is the shorter one there and
+* the select lands late in it, so n1's loads change after the next rise has
+* reached n0 (a partly landed code for that one edge; docs/design.md,
+* Multiplexer timing rule, the fifth attempt at the landing).  The former
+* line's figures are in docs/design.md (Fine landing on each loaded node).
 *
 * Landing phase (lph): lph_b and n2_b = not n2 (nfin 2: 4 fins more on n2,
 * 16 in all) and n2_bb = not n2_b (nfin 4, into the clock of n1's loads);

@@ -126,13 +126,13 @@
 *   bottom), and the clock nodes yo<j> (landed selects) and yn<j> (next
 *   code's selects) on a second data nmos per tap.
 * - Combiner: out = nand(y0, y1, y2, y3), one pmos nfin 2 per input and two
-*   nmos stacks in parallel in opposite order (nfin 3), so that each input sits
+*   nmos stacks in parallel in opposite order (nfin 2), so that each input sits
 *   once near out and once near vss.
 *
 * Sizes and their reasons:
 * - Data and select devices, pull-up: in mux_sec (its header).
-* - Combiner pmos nfin 2 against nmos stacks nfin 3: rise against fall of
-*   in->out.
+* - Combiner pmos nfin 2 against nmos stacks nfin 2: rise against fall of
+*   in->out (mux16_path's header).
 * - Landing path sizes, chosen on a cell bench (taps t4 and t5 from pulse
 *   sources behind 100 ohm with 12 ps edges, 80 ps pulses 16 ps apart, a
 *   fine line with its fine landing and an inverter 4/4 as load; time from

@@ -44,16 +44,24 @@
 * - Break clock aoi nmos and pmos 8 each and its inverter gk nfin 10 (the
 *   latches' nmos clocks, 48 fins): with 4 the old select fell 6 to 7 ps
 *   after the new one had risen on a fall landing, with 8 1 to 2 ps.  ckxd
-*   = not ckxn, nfin 2: on a step down with lph low the old select falls 13
-*   to 14 ps after the new one has risen; with nfin 4 (9 ps) the band 0
+*   = not ckxn, nfin 3: on a step down with lph low the old select falls
+*   about 13 ps after the new one has risen; with nfin 4 after an inverter
+*   ckxn of nfin 8 a side (9 ps) the band 0
 *   step down's output pulse was a runt (53.7 ps): the new section's node,
 *   at vdd before the landing, had not fallen far before its tap fell, and
 *   the old node, released, rose; with the break on the make clock (2 ps)
 *   the step down in band 4 landed before the output had risen from the old
 *   tap and the new node, from vdd, set that rise 22 ps late (a 84.8 ps
 *   pulse against about 108).
-* - ckn and ckxn nfin 8: each drives both aoi and a delay inverter (ckn the
-*   fall flop too).
+* - ckn and ckxn pmos 12, nmos 4: each drives both aoi and a delay inverter
+*   (ckn the fall flop too), and its rise (pmos) is the fall landing's edge;
+*   against nfin 8 a side the fall landing's least margin at
+*   ss_0p665V_105C, -20 C (band 1's step up) went from 4.774 to 7.869 ps,
+*   and the rise landing's at 105 C (band 0's step down) from 8.954 to
+*   5.037 ps, since ckxd, after ckxn's slower fall, came later; with ckxd
+*   nfin 3 (2 before) 7.820 and 7.409 ps (two-band copies of the mux bench,
+*   bare ngspice, not kept; the 8.954 and 4.774 ps from the sign-off runs
+*   of commit d556970).
 * - nsel inverters nfin 2: each drives its clock select (nfin 3); the next
 *   code settles while the enables are low.
 * - Enable flop, fen, guard and decoder at or near the least size: off the
@@ -393,10 +401,10 @@ Ninv_frc_n frc frc_b vss vss nmos_lvt l=20n nfin=4
 * ckxn)) or frc), ckn = not ck, ckxn = not ckx; g = not g_b: the latches
 * open on the earlier rise of the landed and the next tap while lph is low
 * and on the earlier fall while lph is high
-Ninv_ckn_p ckn ck vdd vdd pmos_lvt l=20n nfin=8
-Ninv_ckn_n ckn ck vss vss nmos_lvt l=20n nfin=8
-Ninv_ckxn_p ckxn ckx vdd vdd pmos_lvt l=20n nfin=8
-Ninv_ckxn_n ckxn ckx vss vss nmos_lvt l=20n nfin=8
+Ninv_ckn_p ckn ck vdd vdd pmos_lvt l=20n nfin=12
+Ninv_ckn_n ckn ck vss vss nmos_lvt l=20n nfin=4
+Ninv_ckxn_p ckxn ckx vdd vdd pmos_lvt l=20n nfin=12
+Ninv_ckxn_n ckxn ckx vss vss nmos_lvt l=20n nfin=4
 Naoi_na g_b ck aoi_m vss nmos_lvt l=20n nfin=12
 Naoi_nx g_b ckx aoi_m vss nmos_lvt l=20n nfin=12
 Naoi_nb aoi_m en_gr vss vss nmos_lvt l=20n nfin=10
@@ -419,8 +427,8 @@ Ninv_g_n g g_b vss vss nmos_lvt l=20n nfin=3
 * low, on a step down (the next tap the earlier) the old select falls two
 * stages after the new one has risen (make before break), on a step up with
 * it; with lph high with it
-Ninv_ckxd_p ckxd ckxn vdd vdd pmos_lvt l=20n nfin=2
-Ninv_ckxd_n ckxd ckxn vss vss nmos_lvt l=20n nfin=2
+Ninv_ckxd_p ckxd ckxn vdd vdd pmos_lvt l=20n nfin=3
+Ninv_ckxd_n ckxd ckxn vss vss nmos_lvt l=20n nfin=3
 Nbk_na gk_b ck bk_m vss nmos_lvt l=20n nfin=8
 Nbk_nx gk_b ckxd bk_m vss nmos_lvt l=20n nfin=8
 Nbk_nb bk_m en_gr vss vss nmos_lvt l=20n nfin=8

@@ -35,7 +35,7 @@
 *   the clock nodes yo<j> (sel<k>) and yn<j> (nsel<k>) on stacks of their
 *   own (mux_sec's header).
 * - Combiner: out = nand(y0, y1, y2, y3), one pmos nfin 2 per input and two
-*   nmos stacks in parallel in opposite order (nfin 3), so that each input
+*   nmos stacks in parallel in opposite order (nfin 2), so that each input
 *   sits once near out and once near vss.
 * - Clock combiners: ck = nand(yo0 .. yo3) and ckx = nand(yn0 .. yn3), pmos
 *   nfin 12 per input and one nmos stack nfin 12, so that the landing's
@@ -45,8 +45,15 @@
 *
 * Sizes and their reasons:
 * - Data and select devices, pull-ups: in mux_sec (its header).
-* - Combiner pmos nfin 2 against nmos stacks nfin 3: rise against fall of
-*   in->out.
+* - Combiner pmos nfin 2 against nmos stacks nfin 2: rise against fall of
+*   in->out, which the strobe's duty takes.  With the clock combiner off y
+*   and the stacks at nfin 3 out's fall came 5.0 to 5.6 ps before its rise
+*   (rise 40.4 .. 41.7, fall 35.4 .. 36.1 ps after the tap on band 0's first
+*   pulse at ss_0p665V_105C, 105 C, the mux bench of commit 0e2cf4e), against
+*   0.2 to 1.6 ps after it with the former cells (47.7 .. 49.2 / 49.0 ..
+*   49.3 ps, the same bench on the cells of commit 2d86c61, bare ngspice);
+*   with nfin 2, 1.3 to 1.8 ps after (36.4 .. 37.8 / 38.2 .. 39.1 ps, a
+*   two-band copy of the bench, bare ngspice, not kept).
 * - Clock combiners pmos nfin 12, nmos stack nfin 12: each drives the make
 *   and break clocks' gates in mux16_land (nmos 12 and 8, pmos 6 and 8 on
 *   its input, its inverter nfin 8, the fall flop's clocks on ck); on the
