@@ -29,8 +29,10 @@
 *   band 6  50% - x, lph low   (the shorter phase, a slow band: the step
 *                               up's lower bound, the new tap's edge)
 *   band 7  50% + x, lph high
-* The fast bands (0 to 4 at tt, 0 and 1 at ss, 0 to 6 at ff) sit at the
-* 200 ps clamp, where the landing phase is shortest against tau; the slow
+* The fast bands (band 0 at ss_0p665V_105C, 0 to 2 at tt_0p70V_25C, 105 C,
+* 0 to 4 at tt, -20 C and at ff_0p735V_m20C, 105 C, 0 to 6 at ff, -20 C,
+* in the runs of commit 13b4ecf) sit at the 200 ps clamp, where the
+* landing phase is shortest against tau; the slow
 * ones bind at the step up, whose window opens a cell after the old tap's
 * edge whatever the duty (docs/design.md, Multiplexer timing rule).
 * sources

@@ -103,15 +103,15 @@
 * The frc inputs (nfin 1, through frc_b on the n2 side) are off the edge's
 * path.
 * Landing time and slack (mux bench, `signoff sim signoff/loquart.toml mux
-* --corner ss_0p665V_105C --at temp=105` on commit d556970, the later of
+* --corner ss_0p665V_105C --at temp=105` on commit 13b4ecf, the later of
 * bits 1 and 3 after the landing edge at the node, and fine_slack, the
 * least time from that change to the next edge's arrival at the node's
-* driver): with lph low n1's loads 27.9 .. 37.4 ps after n1's rise and n2's
+* driver): with lph low n1's loads 27.9 .. 37.6 ps after n1's rise and n2's
 * 32.8 .. 34.6 ps after n2's fall; with lph high (both landing while n2 is
-* high, after fen) n1's 68.1 .. 85.5 ps after n1's fall and n2's 40.9 ..
-* 43.2 ps after n2's rise (30.3 .. 39.5, 35.0 .. 38.0, 78.3 .. 95.7 and
-* 45.1 .. 48.1 ps with wire_scale 2).  The least fine_slack, -29.565 ps
-* (-17.386 ps with wire_scale 2), is band 1's step down at 56.25% duty
+* high, after fen) n1's 68.0 .. 84.9 ps after n1's fall and n2's 41.0 ..
+* 43.4 ps after n2's rise (30.3 .. 39.5, 35.0 .. 38.0, 78.2 .. 95.0 and
+* 45.3 .. 48.4 ps with wire_scale 2).  The least fine_slack, -29.058 ps
+* (-16.718 ps with wire_scale 2), is band 1's step down at 56.25% duty
 * with lph high, n1's loads: the landing phase is the shorter one there and
 * the select lands late in it, so n1's loads change after the next rise has
 * reached n0 (a partly landed code for that one edge; docs/design.md,

@@ -66,8 +66,9 @@
 *   (the latches' pmos side, g_b); the old one falls on the break clock gk
 *   = (en_gr and (ck or ckxd)) or (en_gf and (ckn or ckxn)) or frc, ckxd =
 *   ckx two stages later (the latches' nmos side): with lph low, on a step
-*   down, the old select falls about 13 ps after the new one has risen, so
-*   that the old section's node forms the output's rise from the old tap
+*   down, the old select falls 14 to 15 ps after the new one has risen (at
+*   ss_0p665V_105C, the mux bench of commit 13b4ecf), so that the old
+*   section's node forms the output's rise from the old tap
 *   and the new section's node, at vdd before, falls before its tap falls
 *   (make before break); on a step up, and with lph high, both change
 *   together.  With lph low the latches open on the rising edge, in the

@@ -38,14 +38,17 @@
 * - Make clock aoi: nmos 12 on ck, ckx, ckn and ckxn, 10 on the enables,
 *   pmos 6 on the clocks and 10 on the enables and frc; g_b drives the
 *   latches' pmos clocks (48 fins) and g's inverter, nfin 3 (g clocks only
-*   the fen latch and the guard's pull-down).  With nmos 14 the rise landing
-*   gained under 1 ps and the fall landing lost 1 to 2 ps.  The aoi's frc
-*   nmos 1: off the edge's path.
+*   the fen latch and the guard's pull-down).  The aoi's frc nmos 2 (the
+*   break clock's too) and frc's inverter nfin 4: with 1 and 2, and the
+*   break clock's aoi on frc as well, the make clock opened late under a
+*   120 ps reset pulse at ss_0p665V_105C, 105 C with doubled wire (a start
+*   code's select rose after band 4's checks had begun).
 * - Break clock aoi nmos and pmos 8 each and its inverter gk nfin 10 (the
 *   latches' nmos clocks, 48 fins): with 4 the old select fell 6 to 7 ps
 *   after the new one had risen on a fall landing, with 8 1 to 2 ps.  ckxd
 *   = not ckxn, nfin 3: on a step down with lph low the old select falls
-*   about 13 ps after the new one has risen; with nfin 4 after an inverter
+*   14 to 15 ps after the new one has risen (ss_0p665V_105C, both
+*   temperatures, the mux bench of commit 13b4ecf); with nfin 4 after an inverter
 *   ckxn of nfin 8 a side (9 ps) the band 0
 *   step down's output pulse was a runt (53.7 ps): the new section's node,
 *   at vdd before the landing, had not fallen far before its tap fell, and

@@ -35,8 +35,8 @@
 * apart from y, and the output combiner's node y carries no clock gate.
 * The clock stacks have their own data device: on y's (a first build,
 * the clock selects on y's node st<i>) the landed tap's clock node is tied
-* to y through the two select devices and fell with it, 62 ps after the
-* tap at ss_0p665V_105C against 41 ps for the next code's node (a two-band
+* to y through the two select devices and fell with it: ck rose 62 ps
+* after its tap at ss_0p665V_105C against 41 ps for ckx (a two-band
 * copy of the mux bench in bare ngspice, not kept).
 *
 * Sizes and their reasons:
@@ -57,11 +57,15 @@
 *   ss_0p665V_105C, 105 C).
 * - Clock pull-ups nfin 1 and 2 in series (stronger than y's): a clock node
 *   rises through it when its tap falls, which a landing on the falling
-*   edge (lph high) waits for; against two nfin 1 it lands 10 to 14 ps
-*   sooner after the earlier tap's fall and 6 ps later after its rise (the
-*   clock node's fall, against the pull-up); two nfin 2 gave 64 / 80 ps
+*   edge (lph high) waits for; against two nfin 1 it landed 12.7 to 13.8
+*   ps sooner after the earlier tap's fall and 6.5 to 6.8 ps later after
+*   its rise (the clock node's fall, against the pull-up; two pairs of
+*   five-band copies of the mux bench at ss_0p665V_105C, 105 C, bare
+*   ngspice, not kept); two nfin 2 gave 64 / 80 ps
 *   (fall / rise landing) and a rise too late for the step down
-*   (docs/design.md, the fifth attempt at the landing).
+*   (docs/design.md, the fifth attempt at the landing).  The clock nodes'
+*   low level is not measured by a bench: ck and ckx switch on every edge
+*   in the mux bench's runs.
 *
 * Device count: 6 pull-up, 4 x 5 stack devices = 26.
 .subckt mux_sec in0 in1 in2 in3 sel0 sel1 sel2 sel3 nsel0 nsel1 nsel2 nsel3 y yo yn vdd vss

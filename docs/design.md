@@ -662,7 +662,9 @@ Options weighed:
   below;
 - a faster decoder: still decoder plus latch.
 
-Built: mux16 has 16 landing latches (land_lat cells, sel<k> = not decb<k>)
+Built (as first built; the clock combiners and the landing clocks as they
+stand are the fifth attempt's, in Landing on the earlier tap below): mux16
+has 16 landing latches (land_lat cells, sel<k> = not decb<k>)
 between a static decoder and the four sections (mux_sec cells), a second
 combiner ck = nand(y0..y3) that drives the landing clock only, a landing
 clock g = (ck and en_all) or frc, and an enable flop on out (cleared while
@@ -819,6 +821,11 @@ first two attempts).
 
 ### Landing on the longer phase (fourth attempt at the section handover)
 
+(The landing phase stands; its landing clock, timed from the landed tap
+alone, and the bench's 40% / 60% duties were replaced by the fifth attempt
+at the landing, the next subsection, whose runs give the figures as they
+stand.)
+
 The landing phase lph (mux16's and fine_land's input, one net from the
 logic) picks the edge that a code lands on: lph low, the rise of the
 multiplexer's output, in the high level (as before); lph high, its fall, in
@@ -906,6 +913,145 @@ ss_0p665V_105C, 105 C and the least margins were -0.145 / 1.709 ps there,
 7.933 / -9.135 ps at ss -20 C (wire_scale 1 / 2), 15.222 to 16.001 ps at tt
 and 12.153 to 13.424 ps at ff; with nfin 8 (mux16_path's header) ck falls
 earlier in the section node's rise: the table above.
+
+### Landing on the earlier tap (fifth attempt at the landing)
+
+The logic sets lph from the synchronised TDC word (h and l, the word's
+first whole runs of ones and zeros, in cells): lph <= 1 when l - h >= 1,
+lph <= 0 when h - l >= 1, each after 4 agreeing clk_log words, held
+otherwise. Read to a whole cell, the landing may stay in the shorter phase
+while |duty - 50%| < x = tau/(2T): at 50% in either phase, and at the
+hysteresis's edges (50% - x with lph low, 50% + x with lph high) in the
+shorter one, 88.2 ps at ss_0p665V_105C in band 0 (T = 200 ps, tau = 23.5
+ps). The mux bench now judges those duties (benches/mux.sp, band table):
+band 0 50% - x (lph low) and band 1 50% + x (lph high) at the fast end,
+bands 2 and 3 40% (lph high) and 60% (lph low), where a landing's enable
+is taken in the 40% phase before it, bands 4 and 5 50% with lph low and
+high, bands 6 and 7 50% - x and 50% + x again in the slow bands, where the
+step up's lower bound binds. Eight landings, one a band, as before.
+
+On the cells of commit 2d86c61 (the landing of the fourth attempt) this
+bench read, at ss_0p665V_105C, 105 C, -17.147 ps (band 1, step down: the
+fall landing 86.6 ps after the old tap's fall in a window ending at 71.1
+ps) and -32.913 ps with doubled wire (band 0, step down), one runt in each
+(band 4's step down, 50%) (the bench of this change in bare ngspice,
+`tclsh scripts/header.tcl ss_0p665V_105C DIR temp=105 wire_scale=W`, 291
+and 331 s of CPU; its bands 5 and 6 then had the wrong duties, 43.75 and
+56.25%, from a parsing slip since fixed in the band table; the figures
+quoted are of bands 0, 1 and 4).
+
+The window, from the old tap's edge into the level, is tau .. p on a step
+up and 0 .. p - tau on a step down (p the landing phase's length); a
+landing timed from the old tap must lie in tau(band 7) .. p - tau(band 0),
+50.7 .. 64.7 ps at ss_0p665V_105C, 105 C, against 72.5 .. 86.2 ps that the
+landing took. Timed from the earlier of the two taps' edges (on a step
+down the new tap, a cell ahead), both directions' window is tau .. p from
+that edge: 23.5 .. 88.2 ps in band 0, and the step up keeps its lower
+bound, the later tap's edge, 50.7 ps after the earlier in band 7. Options
+weighed:
+- a faster clock from the old tap alone (clock nodes of their own, off the
+  output combiner): in the sizings tried (copies of the bench, bare
+  ngspice, not kept) the step up's landing, timed from the old tap, came
+  to 66 .. 80 ps on the rise and 64 .. 94 ps on the fall, never both under
+  64.7 ps, and a faster node rise (a stronger pull-up) slows the node's
+  fall and so the rise landing;
+- a clock gate driven by the section nodes directly (ahead of the
+  combiner; not built): a gate that drives the latches' clocks (48 fins)
+  loads the node that sets the output, whose rise through its weak pull-up
+  is most of a fall landing's delay (an estimate from the node's load and
+  pull-up, not a run);
+- the earlier of the landed and the next tap (built), on clock stacks of
+  their own.
+
+Built (circuits/mux_sec.sp, circuits/mux16_path.sp, circuits/mux16_land.sp,
+their headers): each section has two clock nodes, yo on the landed selects
+and yn on the next code's (the decoder's one-hot outputs before the
+latches), on a second data nmos per tap, nfin 2; ck = nand(yo) and ckx =
+nand(yn) (pmos and nmos 12). The make clock g = (en_gr and (ck or ckx)) or
+(en_gf and (ckn or ckxn)) or frc opens the latches' pmos side (the new
+select rises) on the earlier rise, or with lph high the earlier fall (ckn
+and ckxn skewed, pmos 12 and nmos 4, for that fall); the break clock gk =
+(en_gr and (ck or ckxd)) or (en_gf and (ckn or ckxn)) or frc, ckxd two
+stages after ckx, their nmos side (the old select falls). So on a rise
+landing's step down the old select falls 14 to 15 ps after the new one
+has risen at ss_0p665V_105C: with both on one clock the step down in band 4 (tau 36.9
+ps) landed on the new tap's rise before the output had risen from the old
+tap, and the new section's node, at vdd before, set that rise 22 ps late
+(a runt, 84.8 ps against about 108); with a delay of 9 ps band 0's step
+down was a runt (53.7 ps): the new node had not fallen far when its tap
+fell. A fall landing needs no such order: the new section's node rests
+high and its tap is low. The clock combiner is off the section nodes y,
+which carry out's combiner alone, so out is faster (below); its nmos
+stacks went from nfin 3 to 2, so that out's fall less its rise stays
+as it was (1.3 to 1.8 ps at ss_0p665V_105C, 105 C, against 0.2 to 1.6).
+The fine code's decision is unchanged: fen's latch takes en_all on the
+make clock, the edge that lands the new select. The guard, reset and the
+two enable flops are as before; frc drives both clocks (its inverter
+nfin 4, its devices in each aoi nfin 2: with the break clock's aoi on frc
+as well, at nfin 2 and 1, the reset pulse of band 4 at ss_0p665V_105C,
+105 C with doubled wire opened the make clock late and the start code's
+select rose after the band's checks had begun). mux16 618 devices (490
+before): mux16_land 486, mux16_path_ck 132.
+
+What it costs: every tap carries the clock data devices, 2 fins of gate a
+multiplexer more (4 a tap in the dll): tau of band 0 in the mux bench
+23.54 ps against 22.06 at ss_0p665V_105C, 105 C (+6.7%). out's delay from
+its tap is 10 to 11 ps shorter at ss_0p665V_105C, 105 C (below).
+mux16's ports are unchanged; mux16_path keeps its ports (the decks that
+hang the data path alone on the taps, benches/line.sp, benches/fine.sp and
+the model's line deck, carry the clock stacks with it).
+
+Figures (mux bench, `signoff sim signoff/loquart.toml mux --corner CORNER
+--at temp=T`, which runs wire_scale 1 and 2 side by side, on commit
+13b4ecf, at most 2 ps a step; rule_margin_ps and the worst band and step
+from the post script, "none" where a run was not measured in full, with
+the least of what was; landing: the first select change after the earlier
+tap's edge into the level, least and greatest over the bands of each
+landing phase (rise: lph low, bands 0, 3, 4, 6; fall: lph high, bands 1,
+2, 5, 7), for a step down the post's t_land plus the band's tau (rising
+edges) or tau_fall (falling edges); fine_slack the least over bands and
+steps; CPU: user and system of the `signoff sim` call (both runs), its wall
+time and the 1-minute load at its start):
+
+| corner | temp | rule_margin_ps | worst | runts | landing ps, rise / fall | fine_slack ps | wire_scale 2 | worst | runts | landing ps, rise / fall | fine_slack ps | CPU s, both runs |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_0p665V_105C | 105 | 7.409 | band 0, down | 0 | 70.5 .. 77.0 / 76.7 .. 81.6 | -29.058 | -1.632 | band 0, down | 0 | 84.8 .. 91.1 / 90.7 .. 97.4 | -16.718 | 889 (482 wall, load 3.84) |
+| ss_0p665V_105C | -20 | 7.82 | band 1, up | 0 | 64.0 .. 70.1 / 65.9 .. 69.6 | -32.407 | 5.092 (no value: a runt) | band 0, down | 1 (b0 down) | 76.5 .. 83.6 / 77.7 .. 83.1 | -23.38 | 741 (393 wall, load 3.42) |
+| tt_0p70V_25C | -20 | 17.369 | band 7, down | 0 | 50.7 .. 55.8 / 50.7 .. 53.9 | -8.713 | 11.792 | band 1, up | 0 | 58.6 .. 63.8 / 57.8 .. 62.2 | -26.754 | 639 (321 wall, load 3.46) |
+| tt_0p70V_25C | 105 | 14.167 | band 1, up | 0 | 55.7 .. 61.1 / 60.3 .. 63.6 | -22.416 | 13.649 | band 1, up | 0 | 64.8 .. 70.1 / 69.4 .. 73.2 | -30.605 | 595 (311 wall, load 3.84) |
+| ff_0p735V_m20C | -20 | 13.235 | band 7, down | 0 | 42.0 .. 46.3 / 40.9 .. 43.6 | 5.003 | 12.248 | band 7, down | 0 | 46.8 .. 51.1 / 45.3 .. 48.5 | -4.608 | 562 (282 wall, load 1.92) |
+| ff_0p735V_m20C | 105 | 16.48 | band 7, down | 0 | 46.0 .. 50.6 / 48.9 .. 51.2 | -6.57 | 15.665 | band 7, down | 0 | 51.4 .. 58.5 / 54.5 .. 57.0 | -19.103 | 627 (323 wall, load 4.32) |
+
+With a single wire load the rule is met in every run with no runt: least
+7.409 ps, at ss_0p665V_105C, 105 C (band 0's step
+down at 44.1%, lph low: the old select's fall, 14.8 ps after the new one's
+rise, 7.4 ps before the new tap falls), and 7.820 ps at -20 C (band 1's step
+up at 56.25%, lph high: the earlier fall's landing in a low level of the
+taps 79.4 ps long, 9 ps shorter than the input's, since the line's fall
+and rise delays differ). With doubled wire: met at tt_0p70V_25C and ff_0p735V_m20C (least 11.792 ps, tt at -20 C), missed at ss_0p665V_105C: -1.632 ps at 105 C (band 0's step down, the rise landing 84.8 .. 91.1 ps after the earlier tap and the old select 16.2 ps after the new one) and at -20 C a runt in band 0's step down (a 59.7 ps output pulse; margin 5.092 ps), so row mux_rule_wire2x takes no value at ss -20 C. The window's lower bound
+(the later tap's edge, a cell after the earlier) binds in the slow bands
+at tt_0p70V_25C, -20 C and at ff_0p735V_m20C (band 7's step down, 13.235
+ps at ff, -20 C); at ss_0p665V_105C its least is 23.9 ps.
+
+out's delay from its tap on band 0's first pulse (rise / fall, both
+multiplexers, read from these runs' waves): 36.4 .. 37.8 / 38.2 .. 39.1
+ps at ss_0p665V_105C, 105 C (47.7 .. 49.2 / 49.0 .. 49.3 ps with the cells
+of commit 2d86c61 on the same bench), 33.3 .. 34.5 / 32.6 .. 33.5 ps at
+-20 C, 25.3 .. 26.2 / 24.4 .. 24.9 ps at tt_0p70V_25C, -20 C, 27.6 .. 28.6 / 28.8 .. 29.3 ps at 105 C, 20.1 .. 20.7 / 19.0 .. 19.3 ps at ff_0p735V_m20C, -20 C and 21.9 .. 22.6 / 22.4 .. 22.7 ps at 105 C; with doubled wire at ss_0p665V_105C, 105 C 48.5 .. 51.1 / 50.1 .. 52.3 ps.
+
+What is left: with doubled wire the slow corner misses (above); and the
+fine code of n1's loads lands after the next edge has reached n0 when the
+select lands in the shorter low phase: fine_slack -29.058 ps at ss_0p665V_105C,
+105 C (band 1's step down at 56.25%, lph high; -12.829 ps on the cells of
+commit 2d86c61, whose select landed after the new tap's next rise and so
+gave the fine code a longer low pulse, 79.2 against 65.3 ps). With lph high
+fine_land lands both nodes' loads after fen and n2's rise, 68 to 85 ps after
+n1's fall there (circuits/fine_land.sp): a partly landed fine code for that
+one edge, not judged by a row (the bench prints fine_slack, not gating).
+The twelve runs took 4054 s of CPU (67.6 CPU-minutes) against 3255 s for
+the bench and cells of commit cc086d3: 618 devices a multiplexer against
+490, and the shared machine's load (the pair at ss_0p665V_105C, 105 C of
+commit d556970, two sizes before, 761 s).
 
 ### Section enables (third attempt at the section handover, taken out)
 
