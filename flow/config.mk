@@ -63,7 +63,7 @@ export VERILOG_FILES       = $(addprefix $(LOQUART_ROOT)/rtl/, seq_pkg.sv loquar
                              seq_band.sv seq_align.sv seq_track.sv set_follower.sv \
                              band_search.sv period_encode.sv fine_ctrl.sv mux_rule.sv \
                              lock_detect.sv gray_counter.sv regs.sv rst_sync.sv rst_tree.sv \
-                             step_cand.sv calc_x.sv d_start.sv)
+                             step_cand.sv calc_x.sv d_start.sv lph_ctrl.sv)
 export SDC_FILE            = $(LOQUART_ROOT)/sta/loquart.sdc
 export SYNTH_HDL_FRONTEND  = slang
 export CORNER              = WC

@@ -72,7 +72,8 @@ YOSYS     ?= yosys
 RTL_SRC   := rtl/seq_pkg.sv rtl/loquart_ctrl.sv rtl/sequencer.sv rtl/seq_band.sv rtl/seq_align.sv \
              rtl/seq_track.sv rtl/set_follower.sv rtl/band_search.sv rtl/period_encode.sv \
              rtl/fine_ctrl.sv rtl/mux_rule.sv rtl/lock_detect.sv rtl/gray_counter.sv \
-             rtl/regs.sv rtl/rst_sync.sv rtl/rst_tree.sv rtl/step_cand.sv rtl/calc_x.sv rtl/d_start.sv
+             rtl/regs.sv rtl/rst_sync.sv rtl/rst_tree.sv rtl/step_cand.sv rtl/calc_x.sv rtl/d_start.sv \
+             rtl/lph_ctrl.sv
 RTL_BUILD := build/rtl
 RTL_VVP   := $(RTL_BUILD)/loquart_ctrl.vvp
 RTL_TB    := tests/cases/ctrl_tb.sv

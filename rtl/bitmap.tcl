@@ -6,7 +6,7 @@
 #
 #   in_bits   in_vec[19:0]  {clk_log, rst_n, early, clk_hk, q[15:0]}
 #             reg_vec[12:0] {reg_we, reg_addr[3:0], reg_wdata[7:0]}
-#   out_bits  out_vec[19:0] {b[2:0], hb, m1[3:0], f1[3:0], m2[3:0], f2[3:0]}
+#   out_bits  out_vec[20:0] {lph, b[2:0], hb, m1[3:0], f1[3:0], m2[3:0], f2[3:0]}
 #             en_vec[15:0]  en[15:0]
 #             stat_vec[15:0] {strobe_en, locked, lor, cal_fail, pd_dsel, pd_csel,
 #                             rule_wait, period_code[4:0], coarse_steps[3:0]}
@@ -16,13 +16,13 @@ for {set k 15} {$k >= 0} {incr k -1} { lappend in_bits q$k }
 lappend in_bits reg_we
 for {set k 3} {$k >= 0} {incr k -1} { lappend in_bits reg_addr$k }
 for {set k 7} {$k >= 0} {incr k -1} { lappend in_bits reg_wdata$k }
-set out_bits {b2 b1 b0 hb}
+set out_bits {lph b2 b1 b0 hb}
 foreach v {m1 f1 m2 f2} {
     for {set k 3} {$k >= 0} {incr k -1} { lappend out_bits ${v}_$k }
 }
 for {set k 15} {$k >= 0} {incr k -1} { lappend out_bits en$k }
 lappend out_bits strobe_en locked lor cal_fail pd_dsel pd_csel rule_wait pc4 pc3 pc2 pc1 pc0 cs3 cs2 cs1 cs0
 for {set k 7} {$k >= 0} {incr k -1} { lappend out_bits reg_rdata$k }
-if {[llength $in_bits] != 33 || [llength $out_bits] != 60} {
-    error "bitmap.tcl: [llength $in_bits] inputs and [llength $out_bits] outputs, not 33 and 60"
+if {[llength $in_bits] != 33 || [llength $out_bits] != 61} {
+    error "bitmap.tcl: [llength $in_bits] inputs and [llength $out_bits] outputs, not 33 and 61"
 }

@@ -73,6 +73,8 @@
 //   rule_wait      output  sticky: a coarse step was held back by the rule
 //   locked         output  lock flag (see above)
 //   coarse_steps[3:0] output  applied coarse steps since reset, saturating at 15
+//   codes_still    output  1: no code (m1, f1, m2, f) changes at this edge
+//                          (combinational, for lph_ctrl)
 module fine_ctrl #(
     parameter int M2_PRESET    = 9,
     parameter int F_PRESET     = 14,
@@ -95,7 +97,8 @@ module fine_ctrl #(
     output logic [3:0] m2g,
     output logic       rule_wait,
     output logic       locked,
-    output logic [3:0] coarse_steps
+    output logic [3:0] coarse_steps,
+    output logic       codes_still
 );
 
     generate
@@ -226,8 +229,8 @@ module fine_ctrl #(
 
     // The multiplexer timing rule (mux_rule) for both multiplexers' changes
     logic rule2_ok, rule1_ok;
-    mux_rule #(.RULE_SHIFT(RULE_SHIFT)) u_rule2 (.q_s(q_s), .c_old(m2), .c_new(m2_c), .p(5'd0), .ok(rule2_ok));
-    mux_rule #(.RULE_SHIFT(RULE_SHIFT)) u_rule1 (.q_s(q_s), .c_old(m1), .c_new(m1_c), .p(5'd0), .ok(rule1_ok));
+    mux_rule #(.RULE_SHIFT(RULE_SHIFT)) u_rule2 (.q_s(q_s), .c_old(m2), .c_new(m2_c), .p(5'd0), .s(4'd0), .lph(1'b0), .ok(rule2_ok));
+    mux_rule #(.RULE_SHIFT(RULE_SHIFT)) u_rule1 (.q_s(q_s), .c_old(m1), .c_new(m1_c), .p(5'd0), .s(4'd0), .lph(1'b0), .ok(rule1_ok));
 
     always_comb begin
         coarse_busy = coarse_busy_a;
@@ -261,6 +264,8 @@ module fine_ctrl #(
 
     assign quiet_next = coarse_busy ? 3'd0 : ((quiet == 3'd4) ? 3'd4 : quiet + 3'd1);
     assign f_span     = (f_next >= f_hist2) ? (f_next - f_hist2) : (f_hist2 - f_next);
+
+    assign codes_still = !upd_en || (m2_next == m2 && m1_next == m1 && f_next == f && f1_next == f1);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -49,8 +49,8 @@
 //   tog, a clk_hk flop, toggles at every housekeeping rising edge; two
 //   clk_log flops bring it over, and each change seen is a housekeeping
 //   edge (hk_edge). The check counts clk_log edges from the first hk_edge
-//   after the start (reset, or the end of a loss of reference: lor through
-//   two clk_log flops holds it at the start) up to the FREQ_WIN-th
+//   after the start (reset, or the end of a loss of reference: lor_l, lor
+//   through the top's two clk_log flops, holds it at the start) up to the FREQ_WIN-th
 //   hk_edge after it, saturating at 63: over W = FREQ_WIN * 10 ns the count
 //   is n = f W / 8 (clk_log = f / 8; 3.75 FREQ_WIN at 3.0 GHz), and since
 //   each end of the window is a housekeeping edge seen at a clk_log edge
@@ -114,6 +114,12 @@
 //   clk_hk, rst_hk_n     input   housekeeping clock and its synchronised reset
 //   gray[GRAY_W-1:0]     input   Gray count of clk_log (clk_log flops)
 //   lor                  output  loss of reference (clk_hk rising-edge flop)
+//   lor_l                input   lor through two clk flops: the top's one
+//                                synchroniser of lor into clk_log (lor_meta,
+//                                lor_l in loquart_ctrl), which the sequencer
+//                                reads too, so that the frequency check's
+//                                restart and the sequencer's loss state see
+//                                lor at the same clk edge
 //   freq_cnt[5:0]        output  clk_log cycles counted by the verdict
 //                                (FREQ_MIN at a pass, the window's count at a
 //                                fail; clk_hk flop)
@@ -141,6 +147,7 @@ module lock_detect #(
     input  wire              rst_hk_n,
     input  wire [GRAY_W-1:0] gray,
     output logic             lor,
+    input  wire              lor_l,
     output logic [5:0]       freq_cnt,
     output logic             freq_valid,
     output logic             freq_good,
@@ -293,7 +300,6 @@ module lock_detect #(
 
     logic       t_meta, t_sync, t_prev, hk_edge;
     logic [1:0] t_fill;     // clk_log edges since reset, up to 3: t_prev holds a sample
-    logic       lor_meta, lor_sync;
     logic       started;
     logic [3:0] n_hk, k_next;   // hk_edges since the start
     logic [5:0] f_cnt, f_cnt_next;
@@ -308,7 +314,7 @@ module lock_detect #(
         t_meta <= tog;
         t_sync <= t_meta;
         t_prev <= t_sync;
-        if (lor_sync || (!started && hk_edge)) begin
+        if (lor_l || (!started && hk_edge)) begin
             n_hk  <= 4'd0;
             f_cnt <= 6'd0;
         end else if (started && !freq_done) begin
@@ -320,16 +326,12 @@ module lock_detect #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             t_fill     <= 2'd0;
-            lor_meta   <= 1'b0;
-            lor_sync   <= 1'b0;
             started    <= 1'b0;
             freq_ok_l  <= 1'b0;
             freq_bad_l <= 1'b0;
         end else begin
             if (t_fill != 2'd3) t_fill <= t_fill + 2'd1;
-            lor_meta <= lor;
-            lor_sync <= lor_meta;
-            if (lor_sync) begin
+            if (lor_l) begin
                 // a loss of reference: start again when it ends
                 started    <= 1'b0;
                 freq_ok_l  <= 1'b0;

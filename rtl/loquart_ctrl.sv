@@ -51,9 +51,11 @@
 // rtl/bitmap.tcl lists them and rtl/README.md tables them)
 //   in_vec[19:0]   input   {clk_log, rst_n, early, clk_hk, q[15:0]}
 //   reg_vec[12:0]  input   {reg_we, reg_addr[3:0], reg_wdata[7:0]} (clk_hk)
-//   out_vec[19:0]  output  {b[2:0], hb, m1[3:0], f1[3:0], m2[3:0], f2[3:0]},
+//   out_vec[20:0]  output  {lph, b[2:0], hb, m1[3:0], f1[3:0], m2[3:0], f2[3:0]},
 //                          m1 and m2 Gray-ordered (g = m ^ (m >> 1)), since
-//                          mux16 decodes Gray (decision D2)
+//                          mux16 decodes Gray (decision D2); lph the landing
+//                          phase of both multiplexers and fine landings
+//                          (lph_ctrl: 0 the rise, 1 the fall)
 //   en_vec[15:0]   output  en[15:0] (coarse line cell enables)
 //   stat_vec[15:0] output  {strobe_en, locked, lor, cal_fail, pd_dsel, pd_csel,
 //                           rule_wait, period_code[4:0], coarse_steps[3:0]}
@@ -142,7 +144,7 @@ module loquart_ctrl #(
 ) (
     input  wire  [19:0] in_vec,
     input  wire  [12:0] reg_vec,
-    output wire  [19:0] out_vec,
+    output wire  [20:0] out_vec,
     output wire  [15:0] en_vec,
     output wire  [15:0] stat_vec,
     output wire  [7:0]  rd_vec
@@ -176,7 +178,7 @@ module loquart_ctrl #(
     //   rst_v[0]  the sequencer's state machine     rst_v[1]  its follower
     //                                                         (set_follower)
     //   rst_v[2]  the detector's sample flops (early_n, early_p, early_s)
-    //   rst_v[3]  period_encode                     rst_v[4]  lock_detect
+    //   rst_v[3]  period_encode, lph_ctrl           rst_v[4]  lock_detect
     //   rst_v[5]  gray_counter and the lor flops    rst_v[6]  regs (clk_log side)
     //   rst_v[7]  strobe_en's clear (strobe_clr_n)
     //   rst_v[8]  the sequencer's units calc_x and d_start
@@ -193,13 +195,16 @@ module loquart_ctrl #(
     logic [15:0] q_s;
     logic        q_valid;
     logic [4:0]  code_now, period_code;
+    logic [3:0]  start_now;
+    logic [15:0] q_w;
 
     localparam logic QFILL = (START_PRESET == 2) && (Q_PRESET != 16'd0);
     period_encode #(
         .FILL_RST (QFILL ? 1 : 0),
         .Q_RST    (QFILL ? Q_PRESET : 16'd0),
         .CODE_RST (QFILL ? QCODE_PRESET : 0),
-        .SYNC_RST ((START_PRESET != 0) ? 1 : 0)
+        .SYNC_RST ((START_PRESET != 0) ? 1 : 0),
+        .DUTY_CHK ((START_PRESET == 1) ? 0 : 1)
     ) u_period_encode (
         .clk      (clk_log),
         .rst_n    (rst_v[3]),
@@ -207,6 +212,8 @@ module loquart_ctrl #(
         .q_s      (q_s),
         .q_valid  (q_valid),
         .code_now (code_now),
+        .start_now (start_now),
+        .w        (q_w),
         .code     (period_code)
     );
 
@@ -217,6 +224,7 @@ module loquart_ctrl #(
     logic       upd, upd_up, upd_coarse, lock_clr, locked_c;
 
     gray_counter #(.WIDTH(4)) u_gray (.clk(clk_log), .rst_n(rst_v[5]), .gray(gray));
+    logic       lor_hd, lor_meta, lor_l, restarted;   // lor into clk_log (below)
 
     lock_detect #(
         .LOCK_WIN (LOCK_WIN),
@@ -237,6 +245,7 @@ module loquart_ctrl #(
         .rst_hk_n   (rst_hk_n),
         .gray       (gray),
         .lor        (lor),
+        .lor_l      (lor_l),
         .freq_cnt   (freq_cnt),
         .freq_valid (freq_valid),
         .freq_good  (freq_good),
@@ -249,6 +258,15 @@ module loquart_ctrl #(
     // through the two flops) the park is released although lor stands on
     // until clk_hk has seen the count move. (The frequency check's verdict
     // crosses inside lock_detect: one synchronised flag and bundled data.)
+    // One synchroniser (lor_meta, lor_l) brings lor into clk_log for every
+    // reader: the sequencer's loss state and lock_detect's restart of the
+    // frequency check both read lor_l. Two synchronisers of the same bit
+    // (lock_detect had its own pair, reset by rst_v[4] only) can resolve a
+    // change near a clk_log edge differently and so disagree for a cycle:
+    // the check restarting an edge before or after the sequencer saw the
+    // loss. lor_l's reset while lor_hd = 0 (below) finds it at 0 already
+    // while clk_log runs (lor's fall has passed it), so lock_detect sees
+    // the same flop as before apart from that.
     // strobe_clr_n is the one asynchronous path from clk_hk into clk_log:
     // it asserts only while clk_log is stopped (lor rises only after the
     // count has stood still for a housekeeping cycle), so no clk_log edge
@@ -271,7 +289,6 @@ module loquart_ctrl #(
     // asynchronous to it: lor_l and restarted then load 0, their reset
     // value, and lor_meta, the first synchroniser flop, may resolve either
     // way, as it may at any edge.
-    logic lor_hd, lor_meta, lor_l, restarted;
     always_ff @(posedge clk_hk or negedge rst_hk_n) begin
         if (!rst_hk_n) lor_hd <= 1'b0;
         else           lor_hd <= lor;
@@ -332,6 +349,7 @@ module loquart_ctrl #(
     logic [10:0] a_cal8;
     logic       a_cal_ok;
     logic signed [7:0] x_off;
+    logic       lph, codes_still;
 
     generate
         if (START_PRESET == 1) begin : g_preset
@@ -357,7 +375,8 @@ module loquart_ctrl #(
                 .m2g          (m2g),
                 .rule_wait    (rule_wait),
                 .locked       (locked),
-                .coarse_steps (coarse_steps)
+                .coarse_steps (coarse_steps),
+                .codes_still  (codes_still)
             );
             always_ff @(posedge clk_log or negedge rst_log_n) begin
                 if (!rst_log_n) begin
@@ -393,7 +412,7 @@ module loquart_ctrl #(
             assign upd_coarse = 1'b0;
             assign lock_clr   = 1'b0;
             // unused in the preset start
-            wire unused_preset = &{1'b0, code_now, locked_c, soft_rst, ovr_en, ovr_m1, ovr_f1,
+            wire unused_preset = &{1'b0, code_now, start_now, locked_c, soft_rst, ovr_en, ovr_m1, ovr_f1,
                                    ovr_m2, ovr_f2, ovr_b, ovr_hb, freq_ok_l, freq_bad_l};
         end else begin : g_cold
             sequencer #(
@@ -436,6 +455,8 @@ module loquart_ctrl #(
                 .clear        (soft_rst),
                 .q_s          (q_s),
                 .code_now     (code_now),
+                .start_now    (start_now),
+                .lph          (lph),
                 .early        (early),
                 .lor_l        (lor_l),
                 .locked       (locked_c),
@@ -477,14 +498,29 @@ module loquart_ctrl #(
                 .upd          (upd),
                 .upd_up       (upd_up),
                 .upd_coarse   (upd_coarse),
-                .lock_clr     (lock_clr)
+                .lock_clr     (lock_clr),
+                .codes_still  (codes_still)
             );
             assign locked = locked_c;
             // the sweep reads its first band three edges after reset, when
             // q_s is valid anyway
-            wire unused_cold = &{1'b0, q_valid, rst_log_n};
+            wire unused_cold = &{1'b0, rst_log_n};
         end
     endgenerate
+
+    // The landing phase (lph_ctrl: the longer of the input's two phases from
+    // the TDC word, taken at an edge without a code change), for the
+    // multiplexers and fine landings and for the sequencer's rule. Its
+    // flops are state (reset): on rst_v[3], period_encode's branch, which
+    // gives it its word.
+    lph_ctrl #(.N_AGREE(4)) u_lph (
+        .clk         (clk_log),
+        .rst_n       (rst_v[3]),
+        .w           (q_w),
+        .q_valid     (q_valid),
+        .codes_still (codes_still),
+        .lph         (lph)
+    );
 
     // status snapshot for the registers (clk_log flops above)
     assign snap = {x_off, a_cal8[7:0], 4'd0, a_cal_ok, a_cal8[10:8], x_code, t_lsb, x_nt, period_h, cpc_o, hb, b, m2, f2, m1, f1,
@@ -492,7 +528,7 @@ module loquart_ctrl #(
 
     // Output packing. The multiplexer selects leave Gray-ordered, from flops
     // of their own (m1g, m2g: coded before the flop).
-    assign out_vec  = {b, hb, m1g, f1, m2g, f2};
+    assign out_vec  = {lph, b, hb, m1g, f1, m2g, f2};
     assign en_vec   = EN_MASK;
     assign stat_vec = {strobe_en, locked, lor, cal_fail, pd_dsel, pd_csel, rule_wait,
                        period_code, coarse_steps};

@@ -24,6 +24,26 @@
 //   spans no more than one period). The highest set bit, read before, gives
 //   16 as soon as the line holds 1.5 periods (the second run of ones), which
 //   happens in any band under about 10.7 cells a period.
+//   start_now is the index of the first 1 of that same run (0 when w holds
+//   no 1): the word's image of the input's falling edge, whose low phase
+//   fills w[0 .. start_now - 1], as code_now - 1 is the image of the rising
+//   edge (mux_rule's landing on the fall, lph = 1). w itself goes out for
+//   lph_ctrl (the run lengths of the landing phase).
+//   Duty: the input's duty lies in 40..60% (the specification), so the low
+//   phase before the first run of ones, z = start_now cells of the word, is
+//   at least 0.4 T less a cell: z >= 0.4 P - 1 for a true period code P
+//   (z counts the taps k >= 1 with k tau under the low phase L, at least
+//   L / tau - 1 >= 0.4 T / tau - 1; the TDC clock half a cell later with hb
+//   = 1 only adds to it). Where a band's cell is over half the low phase,
+//   the low phase covers a single tap, which the median filter removes as a
+//   bubble: the runs of ones merge and the "first run" ends periods later
+//   (at ss 5 GHz and 60% duty band 7, 4.15 cells a period, read 12 and won
+//   the band search; docs/failures/logic_band_duty_bubble.md). So code_now
+//   is 0 (no period read) where 5 z + 5 < 2 P (DUTY_CHK = 1, every build
+//   whose sequencer searches or tracks by the code; the preset start,
+//   START_PRESET = 1, whose code only goes to the pins, has DUTY_CHK = 0,
+//   so that its bench's words in milestone 1's convention, ones from tap 1,
+//   read as before).
 //   With hb = 1 the TDC clock comes half a cell later and the code is
 //   floor(T / tau + 1/2); the sum of the two reads is floor(2 T / tau), the
 //   period in half cells (the sequencer forms it).
@@ -58,6 +78,8 @@
 //   Q_RST, CODE_RST  that start's word and period code (FILL_RST = 1 only)
 //   SYNC_RST     0 (shipped): the synchroniser flops have no reset; 1: reset
 //                to Q_RST (the preset builds; FILL_RST = 1 needs it)
+//   DUTY_CHK     1 (shipped): no period read where the low phase before the
+//                run is too short for a 40..60% duty (Duty above); 0: off
 //
 // Ports
 //   clk          input   logic clock (clk_log, the input clock divided by 8)
@@ -66,12 +88,15 @@
 //   q_s[15:0]    output  synchronised TDC word (second flop)
 //   q_valid      output  1 once q_s holds a sample taken after reset
 //   code_now[4:0] output period code of q_s (combinational)
+//   start_now[3:0] output index of the first 1 of that run (combinational)
+//   w[15:0]      output  bubble-filtered q_s (combinational)
 //   code[4:0]    output  period code, registered
 module period_encode #(
     parameter int          FILL_RST = 0,
     parameter logic [15:0] Q_RST    = 16'd0,
     parameter int          CODE_RST = 0,
-    parameter int          SYNC_RST = 0
+    parameter int          SYNC_RST = 0,
+    parameter int          DUTY_CHK = 1
 ) (
     input  wire         clk,
     input  wire         rst_n,
@@ -79,12 +104,13 @@ module period_encode #(
     output logic [15:0] q_s,
     output logic        q_valid,
     output logic [4:0]  code_now,
+    output logic [3:0]  start_now,
+    output logic [15:0] w,
     output logic [4:0]  code
 );
 
     logic [15:0] q_meta;      // first synchroniser flop (may be metastable)
     logic [1:0]  fill;        // counts the synchroniser fill after reset
-    logic [15:0] w;           // bubble-filtered word
 
     generate
         if ((FILL_RST != 0 && SYNC_RST == 0) || SYNC_RST < 0 || SYNC_RST > 1) begin : g_bad_rst
@@ -101,11 +127,25 @@ module period_encode #(
     end
 
     // End of the first run of ones: the first k with w[k] = 1 and w[k+1] = 0
-    // (or k = 15), scanning from the top down so that the lowest such k wins.
+    // (or k = 15), scanning from the top down so that the lowest such k wins;
+    // 0 where the low phase before it is too short for the input's duty
+    // (code_ok, Duty above).
+    logic [4:0] code_run;
+    logic       code_ok;
     always_comb begin
-        code_now = 5'd0;
+        code_run = 5'd0;
         for (int k = 15; k >= 0; k--) begin
-            if (w[k] && (k == 15 || !w[(k == 15) ? 15 : k + 1])) code_now = 5'(k + 1);
+            if (w[k] && (k == 15 || !w[(k == 15) ? 15 : k + 1])) code_run = 5'(k + 1);
+        end
+    end
+    assign code_ok  = (DUTY_CHK == 0) || (({3'd0, start_now} * 7'd5 + 7'd5) >= ({2'd0, code_run} * 7'd2));
+    assign code_now = code_ok ? code_run : 5'd0;
+    // Start of that run: the first k with w[k] = 1, scanning from the top
+    // down as above.
+    always_comb begin
+        start_now = 4'd0;
+        for (int k = 15; k >= 0; k--) begin
+            if (w[k]) start_now = 4'(k);
         end
     end
 

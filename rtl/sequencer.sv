@@ -146,7 +146,9 @@
 //               2 TP_ACAL8 (TP_ACAL8 is 8 A_cal as registers 15 and 6 read
 //               it, half the sum of 16 A; -1: 8 TP_A) and its steps since at
 //               TP_XOFF (register 7), and with TP_Q other than 0 the rule's
-//               copy of the TDC word (q_r, code_r) at TP_Q and TP_QCODE and
+//               copy of the TDC word (q_r, code_r, start_r) at TP_Q, TP_QCODE and
+//               the index of TP_Q's lowest 1 (the start of its first run of
+//               ones, for a word without bubbles) and
 //               the follower's first stage filled (set_follower, TP_FILL;
 //               0 and 0: cleared as shipped; loquart_ctrl's Q_PRESET), so that the set path follows from there: the start of
 //               the agree bench, whose model and transistor runs both begin in
@@ -183,7 +185,9 @@
 //                           their own: the follower; early_n, early_p and early_s;
 //                           calc_x and d_start; band_search, q_r and code_r
 //   clear           input   soft reset (synchronous)
-//   q_s, code_now   input   period_encode
+//   q_s, code_now, start_now  input  period_encode
+//   lph             input   the landing phase in force (lph_ctrl), for the
+//                           multiplexer rule of each step
 //   early           input   phase detector output (sampled at clk's fall and rise)
 //   lor_l           input   lor through two clk flops
 //   locked          input   lock flag (lock_detect): the first lock takes A_cal
@@ -203,6 +207,9 @@
 //                        since), for the registers
 //   coarse_steps[3:0]    output  applied coarse steps of the period path, saturating
 //   upd, upd_up, upd_coarse, lock_clr  output  to lock_detect
+//   codes_still          output  1: no code m1, f1, m2, f2 changes at this edge
+//                        (combinational: each next state's compare, selected
+//                        by the detector's sample as the next state is)
 module sequencer #(
     parameter int N_VOTE     = 1,
     parameter logic [63:0] A_OFF_Q = 64'h0E0F_0F11_1114_1518,
@@ -243,6 +250,8 @@ module sequencer #(
     input  wire        clear,
     input  wire [15:0] q_s,
     input  wire  [4:0] code_now,
+    input  wire  [3:0] start_now,
+    input  wire        lph,
     input  wire        early,
     input  wire        lor_l,
     input  wire        locked,
@@ -284,7 +293,8 @@ module sequencer #(
     output logic       upd,
     output logic       upd_up,
     output logic       upd_coarse,
-    output logic       lock_clr
+    output logic       lock_clr,
+    output logic       codes_still
 );
     import seq_pkg::*;
 
@@ -408,25 +418,38 @@ module sequencer #(
     // run search of period_encode; the word is quasi-static (it moves only
     // with the period or the band), so one logic clock of age changes
     // nothing it shows.
+    // start_r, the start of the word's first run of ones, is the image of
+    // the falling edge that a landing on the fall (lph = 1) counts from;
+    // a track preset starts it at TP_Q's lowest 1.
+    function automatic logic [3:0] first_one(input logic [15:0] v);
+        logic [3:0] r;
+        r = 4'd0;
+        for (int k = 15; k >= 0; k--) if (v[k]) r = 4'(k);
+        return r;
+    endfunction
+    localparam logic [3:0] TP_QSTART = first_one(TP_Q);
     logic [15:0] q_r;
     logic [4:0]  code_r;
+    logic [3:0]  start_r;
     always_ff @(posedge clk or negedge rst_b_n) begin
         if (!rst_b_n) begin
-            q_r    <= TP_Q;
-            code_r <= 5'(TP_QCODE);
+            q_r     <= TP_Q;
+            code_r  <= 5'(TP_QCODE);
+            start_r <= TP_QSTART;
         end else begin
-            q_r    <= q_s;
-            code_r <= code_now;
+            q_r     <= q_s;
+            code_r  <= code_now;
+            start_r <= start_now;
         end
     end
     logic [9:0] per_up, per_dn, set_up_c, set_dn_c, st_set;
     logic       per_ok_up, per_ok_dn, set_ok_up, set_ok_dn, rule_set_ok;
     step_cand #(.LAND_CELLS(LAND_CELLS)) u_per_cand (
-        .m (m2), .f (f2), .c (cpc), .q_s (q_r), .p (code_r),
+        .m (m2), .f (f2), .c (cpc), .q_s (q_r), .p (code_r), .s (start_r), .lph (lph),
         .st_up (per_up), .st_dn (per_dn), .ok_up (per_ok_up), .ok_dn (per_ok_dn)
     );
     step_cand #(.LAND_CELLS(LAND_CELLS)) u_set_cand (
-        .m (m1), .f (f1), .c (cpc), .q_s (q_r), .p (code_r),
+        .m (m1), .f (f1), .c (cpc), .q_s (q_r), .p (code_r), .s (start_r), .lph (lph),
         .st_up (set_up_c), .st_dn (set_dn_c), .ok_up (set_ok_up), .ok_dn (set_ok_dn)
     );
 
@@ -606,6 +629,8 @@ module sequencer #(
     for (genvar k = 0; k < 2; k++) begin : g_nx
         st_t n_pre;                          // the defaults and X's take
         st_t n_band, n_align, n_track, n;
+        logic still;                         // no code changes with this next state
+        assign still = (n.m1 == m1) && (n.f1 == f1) && (n.m2 == m2) && (n.f2 == f2);
         always_comb begin : pre
             n_pre = cur;
             // defaults of the one-edge strobes
@@ -813,6 +838,7 @@ module sequencer #(
     logic smp_sel;
     assign smp_sel = (state == S_ALIGN) ? early_n : early_s;
     assign nx = ({$bits(st_t){smp_sel}} & g_nx[1].n) | ({$bits(st_t){~smp_sel}} & g_nx[0].n);
+    assign codes_still = (smp_sel & g_nx[1].still) | (~smp_sel & g_nx[0].still);
     // the edge that sets the trial of d's last bit (calc_x's copies): the
     // decision of its second-last bit, r1 its result (m1 does not change
     // there)

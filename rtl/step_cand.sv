@@ -14,7 +14,8 @@
 //   With A = m c + f the delay moves by one fine code either way:
 //   (m + 1) c + 16 - c = m c + 16 = A + 1 from f = 15.
 //   ok_up, ok_dn: mux_rule (OWN_EDGE = 1, the landing on the path's own
-//   edge) for the change from m to each candidate's coarse code.
+//   edge of the landing phase lph) for the change from m to each
+//   candidate's coarse code.
 //
 // Combinational, from flops only (the codes, CPC, the synchronised TDC word
 // and its period code): a full logic clock from the edge that set the codes.
@@ -24,7 +25,9 @@
 //
 // Ports
 //   m, f, c      input   coarse code, fine code, fine codes per cell (CPC)
-//   q_s, p       input   synchronised TDC word and its period code (mux_rule)
+//   q_s, p, s    input   synchronised TDC word, its period code and the start
+//                        of its first run of ones (mux_rule)
+//   lph          input   landing phase in force (mux_rule)
 //   st_up, st_dn output  {m, f, coarse (a select change), clamped} of each step
 //   ok_up, ok_dn output  1: that step keeps the multiplexer timing rule
 module step_cand #(
@@ -35,6 +38,8 @@ module step_cand #(
     input  wire  [3:0]  c,
     input  wire  [15:0] q_s,
     input  wire  [4:0]  p,
+    input  wire  [3:0]  s,
+    input  wire         lph,
     output logic [9:0]  st_up,
     output logic [9:0]  st_dn,
     output logic        ok_up,
@@ -63,10 +68,10 @@ module step_cand #(
     assign st_dn = step_code(m, f, 1'b0, c);
 
     mux_rule #(.OWN_EDGE(1), .LAND_CELLS(LAND_CELLS)) u_rule_up (
-        .q_s (q_s), .c_old (m), .c_new (st_up[9:6]), .p (p), .ok (ok_up)
+        .q_s (q_s), .c_old (m), .c_new (st_up[9:6]), .p (p), .s (s), .lph (lph), .ok (ok_up)
     );
     mux_rule #(.OWN_EDGE(1), .LAND_CELLS(LAND_CELLS)) u_rule_dn (
-        .q_s (q_s), .c_old (m), .c_new (st_dn[9:6]), .p (p), .ok (ok_dn)
+        .q_s (q_s), .c_old (m), .c_new (st_dn[9:6]), .p (p), .s (s), .lph (lph), .ok (ok_dn)
     );
 
 endmodule

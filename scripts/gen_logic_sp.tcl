@@ -25,7 +25,7 @@
 # on the net of its own name and every output on a node NAME_l, then a
 # transistor driver for each logic output, from NAME_l to the net NAME, of the class
 # that drv_class below gives the net (logic_drv, the kit's BUFx2 sizes, for
-# the light nets; logic_drv_heavy for the band bits, each header with the
+# the light nets; logic_drv_heavy for the band bits and lph, each header with the
 # loads and edges): no bridge drives an analog net, each drives only the
 # input of its driver (and the wire of its node).
 # Every bridge node carries the estimated wire load of a local net (the
@@ -64,10 +64,12 @@ set ports_out [lsort -dictionary $ports_out]
 
 # drv_class: the driver of each logic output's net, by its load (gate fins of
 # the dll, circuits/logic_drv.sp and circuits/logic_drv_heavy.sp): the band
-# bits drive 88 to 247 fins of the line's and vdc's switch gates; every other
-# output at most 10 fins (a cell enable, hb, a landing flop's input, a select,
-# the park gate, a pin)
-set heavy_nets {b0 b1 b2}
+# bits drive 88 to 247 fins of the line's and vdc's switch gates, the landing
+# phase lph 108 (7 in each mux16_land: its inverter and the fall enable's
+# nand; 47 in each fine_land: its inverter and the landing gates' phase
+# devices, nfin 24, 3, 16 and 2); every other output at most 10 fins (a cell
+# enable, hb, a landing flop's input, a select, the park gate, a pin)
+set heavy_nets {b0 b1 b2 lph}
 proc drv_class {net} {
     global heavy_nets
     if {$net in $heavy_nets} { return logic_drv_heavy }

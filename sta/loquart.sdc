@@ -20,8 +20,9 @@ create_clock -name clk_hk  -period 10000 [get_ports {in_vec[16]}]
 #     and the verdict bundled data (still since freq_done rose); the register
 #     snapshot of regs, loaded by clk_hk only on a returned acknowledge (held
 #     still since the request);
-#   clk_hk to clk_log: lor, a clk_hk flop, through two clk_log flops (in the
-#     top, and again in lock_detect); the housekeeping toggle, one bit through
+#   clk_hk to clk_log: lor, a clk_hk flop, through one synchroniser of two
+#     clk_log flops in the top (lor_meta, lor_l), which both the sequencer and
+#     lock_detect read; the housekeeping toggle, one bit through
 #     two flops; the register controls through the request/acknowledge
 #     toggle pair of regs, each toggle through two flops, the bundled data
 #     held still from the request to the acknowledge; strobe_en's
@@ -44,9 +45,11 @@ set_false_path -from [get_ports {in_vec[18]}]
 set_false_path -from [get_ports {in_vec[15] in_vec[14] in_vec[13] in_vec[12] in_vec[11] in_vec[10] in_vec[9] in_vec[8] in_vec[7] in_vec[6] in_vec[5] in_vec[4] in_vec[3] in_vec[2] in_vec[1] in_vec[0]}]
 
 # Outputs. Codes, enables and flags leave from clk_log flops at its rising
-# edge (decision D1; the Gray coding of m1 and m2 is an XOR after the flops)
-# and land only while clk_log is low: each must be settled by the falling
-# edge, half a period after the launch, so an output delay of 800 ps.
+# edge (decision D1; m1 and m2 leave Gray-coded from flops of their own,
+# coded before the flop, decision D2, so no gate follows those flops; the
+# landing phase lph, out_vec[20], is a flop of lph_ctrl) and land only while
+# clk_log is low: each must be settled by the falling edge, half a period
+# after the launch, so an output delay of 800 ps.
 # The register read data rd_vec is a clk_hk flop: arrival at the next clk_hk
 # edge (delay 0).
 set_output_delay 800 -clock clk_log [get_ports {out_vec[*] en_vec[*] stat_vec[*]}]

@@ -36,26 +36,26 @@ proc xlogic_nodes {inst} {
     error "no xlogic line"
 }
 
-test gen-1 {every logic output has one driver from NAME_l to NAME; the band bits the heavy one, the others logic_drv} -body {
+test gen-1 {every logic output has one driver from NAME_l to NAME; the band bits and lph the heavy one, the others logic_drv} -body {
     lassign [gen tcq=50] sub inst
     set bad {}
     foreach b $out_bits {
         set hits [regexp -all -line -inline "^xdrv_$b (\\S+) (\\S+) vdd vss (\\S+)\$" $inst]
         if {[llength $hits] != 4} { lappend bad "$b: [expr {[llength $hits] / 4}] drivers"; continue }
         lassign $hits - in out cls
-        set want [expr {$b in {b0 b1 b2} ? "logic_drv_heavy" : "logic_drv"}]
+        set want [expr {$b in {b0 b1 b2 lph} ? "logic_drv_heavy" : "logic_drv"}]
         if {$in ne "${b}_l" || $out ne $b || $cls ne $want} { lappend bad "$b: $in $out $cls" }
     }
     list [llength [regexp -all -line -inline {^xdrv_} $inst]] $bad
-} -result {60 {}}
+} -result {61 {}}
 
-test gen-2 {the logic instance puts no output on its net: outputs on NAME_l, inputs on their own names, 33 + 60 nodes and vss} -body {
+test gen-2 {the logic instance puts no output on its net: outputs on NAME_l, inputs on their own names, 33 + 61 nodes and vss} -body {
     lassign [gen tcq=50] sub inst
     set nodes [xlogic_nodes $inst]
     set outs_on_net [lmap b $out_bits {expr {$b in $nodes ? $b : [continue]}}]
     set l_nodes [lmap b $out_bits {expr {"${b}_l" in $nodes ? 1 : [continue]}}]
     list $outs_on_net [llength $l_nodes] [expr {"q0" in $nodes && "early" in $nodes && "clk_log" in $nodes}] [llength $nodes]
-} -result {{} 60 1 94}
+} -result {{} 61 1 95}
 
 test gen-3 {the instance's nodes match the subcircuit's ports one for one (same count, inputs first)} -body {
     lassign [gen tcq=50] sub inst

@@ -8,23 +8,34 @@
 // both edges of a clock travel.
 //
 // Blocks (docs/design.md, Architecture; shared blocks, Signal flow)
-//   rx           clk_rx = clk_in delayed t_rx
+//   rx           clk_rx = clk_in delayed t_rx; with an input duty other than
+//                50% (duty, a bench setting, 0.5 unless the bench sets it:
+//                the input's high phase over its period, which every tap's
+//                high phase then is, since every block below passes both
+//                edges with one delay), clk_rx falls duty times the last
+//                input period after it rises (the period from clk_in's last
+//                two rises; the first pulse after a stop or a reset, with no
+//                period, keeps clk_in's own fall)
 //   cdc, line    c0 = clk_rx delayed t_cdc; tap k = tap k-1 delayed tau(b),
 //                k = 1..16 (the band in force when the edge enters the cell)
 //   vdc          ck_tdc = clk_rx delayed t_cdc + hb * tau(b) / 2 * (1 + hb_err(b))
 //   tdc          q[k] = tap k+1 sampled at ck_tdc's rising edge, out t_tdc later
 //   mux16 x2     out = tap (decode of the landed Gray select) delayed t_mux.
 //                Each select bit lands d_sel(i) after the multiplexer's own
-//                rising output edge, and only while clk_log is low (decision
+//                output edge of the landing phase lph (the logic's: 0 its
+//                rising edge, in the high level; 1 its falling edge, in the
+//                low level; one d_sel for both, the table holding the rise
+//                landing's only), and only while clk_log is low (decision
 //                D1). Each landing is judged by the taps' levels at that
 //                instant: old and new tap at different levels is a violation
 //                (counted while judge = 1) and passes on as the glitch it is.
 //   fine line x2 out = mux out delayed t_fine0 + code * lsb (line 1 with the
 //                gain fine1_gain); the code lands d_fine after the line's own
-//                rising output edge, on the input edge on which its
+//                output edge of the landing phase (rising with lph = 0,
+//                falling with lph = 1), on the input edge on which its
 //                multiplexer lands the select (fine_land's enable fen from
-//                mux16: from the multiplexer output's first rising edge while
-//                clk_log is low until clk_log rises).
+//                mux16: from the multiplexer output's first edge of the
+//                landing phase while clk_log is low until clk_log rises).
 //   phase detector  data = fo2 (pd_dsel = 0) or the strobe path fed back
 //                through replicas of the park gate (enabled) and the driver,
 //                then of rx and cdc (pd_dsel = 1; circuits/strobe_fb.sp,
@@ -48,8 +59,9 @@
 //
 // Ports
 //   clk_in, rst_n        input   forwarded clock (bench), reset
-//   b, hb, m1g, f1, m2g, f2, pd_dsel, pd_csel, strobe_en  input  the logic's
-//                        codes, already delayed by its clock-to-output (bench)
+//   b, hb, m1g, f1, m2g, f2, pd_dsel, pd_csel, strobe_en, lph  input  the
+//                        logic's codes, already delayed by its clock-to-output
+//                        (bench)
 //   clk_log, early, q    output  to the logic
 //   strobe               output  the strobe pin
 //   judge                input   1: count select violations
@@ -66,6 +78,7 @@ module analog_model (
     input  wire        pd_dsel,
     input  wire        pd_csel,
     input  wire        strobe_en,
+    input  wire        lph,
     input  wire        judge,
     output logic       clk_log,
     output logic       early,
@@ -144,7 +157,17 @@ module analog_model (
     logic [16:0] tap = '0;   // tap[0] = cdc output, tap[k] = t_k
     logic ck_tdc = 1'b0;
 
-    always @(clk_in) clk_rx <= #(t_rx) clk_in;
+    // duty: a bench setting (0.5 unless the bench sets it, clear_state
+    // returns it there), the input's high phase over its period
+    real duty = 0.5;
+    realtime in_rise = 0, in_per = 0;
+    always @(posedge clk_in) begin
+        in_per  = (in_rise > 0 && $realtime - in_rise < STOP_PS) ? $realtime - in_rise : 0;
+        in_rise = $realtime;
+        clk_rx <= #(t_rx) 1'b1;
+        if (duty != 0.5 && in_per > 0) clk_rx <= #(t_rx + duty * in_per) 1'b0;
+    end
+    always @(negedge clk_in) if (duty == 0.5 || in_per == 0) clk_rx <= #(t_rx) 1'b0;
     always @(clk_rx) tap[0] <= #(t_cdc) clk_rx;
     genvar gk;
     generate
@@ -184,15 +207,15 @@ module analog_model (
     initial violations = 0;
 
     // Landing: each select bit is loaded d_sel(i) after the multiplexer's own
-    // rising output edge (only while clk_log is low) into sel_new; sel takes
-    // it at once, and each change is judged by the taps' levels at that
-    // instant.
+    // output edge of the landing phase (rising with lph = 0, falling with
+    // lph = 1; only while clk_log is low) into sel_new; sel takes it at
+    // once, and each change is judged by the taps' levels at that instant.
     logic [3:0] sel1_new = 4'd0, sel2_new = 4'd0;
     genvar gi;
     generate
         for (gi = 0; gi < 4; gi++) begin : g_land
-            always @(posedge mo1) if (!clk_log) sel1_new[gi] <= #(d_sel[gi]) m1g[gi];
-            always @(posedge mo2) if (!clk_log) sel2_new[gi] <= #(d_sel[gi]) m2g[gi];
+            always @(mo1) if (!clk_log && mo1 == !lph) sel1_new[gi] <= #(d_sel[gi]) m1g[gi];
+            always @(mo2) if (!clk_log && mo2 == !lph) sel2_new[gi] <= #(d_sel[gi]) m2g[gi];
         end
     endgenerate
     // judge_landing: multiplexer mux's select landing from the Gray select
@@ -220,16 +243,17 @@ module analog_model (
     always @(mo1) fo1 <= #(t_fine0 + real'(fc1) * lsb * fine1_gain) mo1;
     always @(mo2) fo2 <= #(t_fine0 + real'(fc2) * lsb) mo2;
     // fine_land: the landing enable fen rises at the multiplexer output's
-    // rising edge on which the select lands (the first one while clk_log is
-    // low) and stays high until clk_log rises; the code lands at each rising
-    // edge of the fine output while fen is high, so the select and the fine
-    // code land on one input edge whenever clk_log falls (circuits/fine_land.sp)
+    // edge of the landing phase on which the select lands (the first one
+    // while clk_log is low) and stays high until clk_log rises; the code
+    // lands at each edge of the fine output of that phase while fen is
+    // high, so the select and the fine code land on one input edge whenever
+    // clk_log falls (circuits/fine_land.sp)
     logic fen1 = 1'b0, fen2 = 1'b0;
-    always @(posedge mo1) if (!clk_log) fen1 = 1'b1;
-    always @(posedge mo2) if (!clk_log) fen2 = 1'b1;
+    always @(mo1) if (!clk_log && mo1 == !lph) fen1 = 1'b1;
+    always @(mo2) if (!clk_log && mo2 == !lph) fen2 = 1'b1;
     always @(posedge clk_log) begin fen1 = 1'b0; fen2 = 1'b0; end
-    always @(posedge fo1) if (fen1) fc1 <= #(d_fine) f1;
-    always @(posedge fo2) if (fen2) fc2 <= #(d_fine) f2;
+    always @(fo1) if (fen1 && fo1 == !lph) fc1 <= #(d_fine) f1;
+    always @(fo2) if (fen2 && fo2 == !lph) fc2 <= #(d_fine) f2;
 
     // ---- pulse generators, latch, feedback, park gate, driver
     logic latch = 1'b0, fb_rx = 1'b0, fb = 1'b0;
@@ -293,6 +317,8 @@ module analog_model (
         violations = 0;
         pd_lag = 0;
         pd_stuck = -1;
+        duty = 0.5;
+        in_rise = 0; in_per = 0;
     endtask
 
 endmodule

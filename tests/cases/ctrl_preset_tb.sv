@@ -26,7 +26,7 @@ module ctrl_preset_tb;
     logic [15:0] q       = 16'h07ff;  // taps t1..t11 high
     logic [12:0] reg_vec = 13'd0;
 
-    wire [19:0] out_v;
+    wire [20:0] out_v;
     wire [15:0] en_v;
     wire [15:0] st_v;
     wire [7:0]  rd_v;
@@ -44,7 +44,7 @@ module ctrl_preset_tb;
     // against q[0]: the rule allows it when q[0] = 1
     logic [15:0] q2 = 16'h0003;
     logic        early2 = 1'b1;
-    wire [19:0] out_2;
+    wire [20:0] out_2;
     wire [15:0] en_2, st_2;
     wire [7:0]  rd_2;
     loquart_ctrl #(.START_PRESET(1), .RST_STAGES(0),

@@ -32,7 +32,7 @@ module ctrl_tb;
     logic early_l = 1'b0;  // lower clamp: presets 3/1, DK -3 (m1 = 0)
     logic early_2 = 1'b0;  // EARLY_STAGES = 2
 
-    wire [19:0] out_a, out_h, out_l, out_2;
+    wire [20:0] out_a, out_h, out_l, out_2;
     wire [15:0] en_a, en_h, en_l, en_2;
     wire [15:0] st_a, st_h, st_l, st_2;
     wire [7:0]  rd_a, rd_h, rd_l, rd_2;

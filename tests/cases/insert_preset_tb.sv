@@ -38,7 +38,7 @@ module insert_preset_tb;
     logic [15:0] q       = 16'h07ff;
     logic [3:0]  addr    = 4'd0;
 
-    wire [19:0] o_win, o_out, o_full, o_top;
+    wire [20:0] o_win, o_out, o_full, o_top;
     wire [15:0] e_win, e_out, e_full, e_top, s_win, s_out, s_full, s_top;
     wire [7:0]  r_win, r_out, r_full, r_top;
     wire        y_win  = (o_win[11:8]  <= 4'd8);

@@ -28,7 +28,7 @@ module logic_harness (
     input  wire  [3:0]  reg_addr,
     input  wire  [7:0]  reg_wdata,
     input  wire         judge,
-    output wire  [19:0] out_vec,
+    output wire  [20:0] out_vec,
     output wire  [15:0] en_vec,
     output wire  [15:0] stat_vec,
     output wire  [7:0]  rd_vec,
@@ -49,7 +49,7 @@ module logic_harness (
     );
 
     // the logic's clock-to-output: every output reaches the model t_logic later
-    logic [19:0] out_d = '0;
+    logic [20:0] out_d = '0;
     logic [15:0] stat_d = '0;
     always @(out_vec)  out_d  <= #(model.t_logic) out_vec;
     always @(stat_vec) stat_d <= #(model.t_logic) stat_vec;
@@ -66,6 +66,7 @@ module logic_harness (
         .pd_dsel   (stat_d[11]),
         .pd_csel   (stat_d[10]),
         .strobe_en (stat_d[15]),
+        .lph       (out_d[20]),
         .judge     (judge),
         .clk_log   (clk_log),
         .early     (early),

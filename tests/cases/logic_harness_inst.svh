@@ -8,11 +8,11 @@
 //   reg_we, reg_addr [3:0], reg_wdata [7:0]  the register bus
 //   judge                        the model counts select violations
 // This file declares the harness's outputs under their port names:
-//   out_vec [19:0], en_vec [15:0], stat_vec [15:0], rd_vec [7:0]  the logic's
+//   out_vec [20:0], en_vec [15:0], stat_vec [15:0], rd_vec [7:0]  the logic's
 //   clk_log, early, q [15:0]     the model's outputs to the logic
 //   strobe, violations           the model's strobe pin and its count of
 //                                select violations
-wire  [19:0] out_vec;
+wire  [20:0] out_vec;
 wire  [15:0] en_vec;
 wire  [15:0] stat_vec;
 wire  [7:0]  rd_vec;

@@ -24,7 +24,10 @@
 //            cells ask (the most cells a period in 8..15), and register 12's
 //            period in half cells is P0 + P1 of the model's cells
 //   runt     every strobe pulse, high and low, at least 45% of T, from reset
-//            to the end of the case (start, code steps, stop)
+//            to the end of the case (start, code steps, stop); at an input
+//            duty d other than 50% (the duty cases; milestone 1's strobe
+//            follows the input duty) the high pulse at least (d - 5%) T and
+//            the low one (95% - d) T
 //   edges    after lock, one strobe rising edge each input cycle (rising
 //            edges 0.75 T to 1.25 T apart): no extra and no missing edge
 //   steps    every change of the tracked codes after lock is one fine step,
@@ -52,8 +55,21 @@
 //   flags    lor = 0 and cal_fail = 0 (lock cases), locked stays 1
 //   x_code   at every logic clock of tracking with X in the set path,
 //            x_code (register 14) = m1 CPC + f1, through steps and clamps
+//   lph      the landing phase (rtl/lph_ctrl.sv): it changes only at a
+//            clk_log rise at which no code changes (every case), never with
+//            the input steady after lock, and ends each lock case in the
+//            input's longer phase where the duty lies outside the hysteresis
+//            band of the case's cells a period and the word shows both whole
+//            runs (lph_want; printed with the band in the duty cases)
 // Cases: lock at 3.0, 3.2, 4.0, 4.8 and 5.0 GHz at tt; 4.0 GHz at ss and ff;
-// 3.0 and 5.0 GHz at ss and ff (4.0 GHz at tt: 13.1 cells in band 1 on the
+// 3.0 and 5.0 GHz at ss and ff; input duties of 40, 45, 55 and 60% at ss
+// 5.0 GHz (9.15 cells a period in band 0, the one place of the range where
+// the word shows both whole runs in the band chosen: 40 and 60% lie outside
+// the hysteresis band of 6.25% there and are judged, 45 and 55% inside it,
+// where only the edge and hold checks judge lph), and 40 and 60% at ss 4.0,
+// tt 5.0 and tt 4.0 GHz (11.4 to 13.1 cells: no whole second low phase in the
+// word, so lph keeps what the band sweep gave it), each a lock case (the
+// model's taps take the duty); (4.0 GHz at tt: 13.1 cells in band 1 on the
 // measured tables, where the tables before gave 15.9 in band 0; the
 // sweep's place_tt_33 and place_ff_44 hold 15.9, the nearest to 16); 5.6 GHz at ss (8.2 cells a period in band 0, within half a
 // cell of 8; above the range, which the frequency check lets through up to
@@ -129,12 +145,15 @@
 // Not reachable by any case: x_code's end 255 (X and the set path are at
 // most 15 CPC + 15 = 240 codes), x_off's ends -127 and 127 (the set path
 // walks at most 15 CPC + 15 codes, 105 at the model's largest CPC of 6).
-// calc_x's coarse-end clamp of the cold start is reached: at ss 4.76 to
-// 4.86 GHz X is 1 code, but calc_x leaves it as a cell of -1 and a fine
-// code of 4 (CPC 3), clamps that to (0, 0) and raises the flag, with
-// x_code 1, so the x_code check fails there (place_ss_48, xend_ss_476 to
-// xend_ss_484): its normalisation takes no whole cell out of a fine code
-// of CPC or more while the cell is negative.
+// calc_x's coarse-end clamp of the cold start: at ss 4.76 to 4.86 GHz X is
+// 1 or 2 codes, which calc_x's arithmetic reaches as a cell of -1 and a
+// fine code of a cell or more (CPC 3); its stage 3 gives those whole cells
+// back before the clamp (rtl/calc_x.sv, since commit 3d975fe), so X stands
+// at (0, 2), (0, 1) and (0, 0) at 4.76, 4.80 and 4.84 GHz without the
+// clamp flag and x_code agrees (place_ss_48, xend_ss_476 to xend_ss_484
+// pass; before that mend the x_code check failed there, X clamped to
+// (0, 0) with the flag). No case raises the cold start's clamp flag (the X
+// sweep's count of starts with it is 0).
 //
 // Prints one line a case ("case NAME: pass" or "case NAME: FAIL ..."), then
 // "lock_cycles = N" (the worst lock time over every case that locks from
@@ -200,6 +219,7 @@ module logic_tb;
     wire       p_cal_fail = stat_vec[12];
     wire       p_dsel    = stat_vec[11];
     wire       p_csel    = stat_vec[10];
+    wire       p_lph     = out_vec[20];
 
     // ---- checks
     int n_fail = 0;
@@ -473,8 +493,9 @@ module logic_tb;
         real ph, err, tol;
         now = $realtime;
         n_strobe_edges++;
-        if (s_seen_fall && running && (now - s_fall) < 0.45 * tper) begin
-            if (runt_fails < 3) fail($sformatf("low pulse %0.1f ps, under 45%% of %0.1f", now - s_fall, tper));
+        if (s_seen_fall && running && (now - s_fall) < (0.95 - h.model.duty) * tper) begin
+            if (runt_fails < 3) fail($sformatf("low pulse %0.1f ps, under %0.0f%% of %0.1f", now - s_fall,
+                                               100.0 * (0.95 - h.model.duty), tper));
             runt_fails++;
         end
         if (s_seen_fall && running) begin
@@ -522,8 +543,9 @@ module logic_tb;
         realtime now;
         now = $realtime;
         n_strobe_edges++;
-        if (s_seen_rise && (now - s_rise) < 0.45 * tper) begin
-            if (runt_fails < 3) fail($sformatf("high pulse %0.1f ps, under 45%% of %0.1f", now - s_rise, tper));
+        if (s_seen_rise && (now - s_rise) < (h.model.duty - 0.05) * tper) begin
+            if (runt_fails < 3) fail($sformatf("high pulse %0.1f ps, under %0.0f%% of %0.1f", now - s_rise,
+                                               100.0 * (h.model.duty - 0.05), tper));
             runt_fails++;
         end
         if (s_seen_rise && running) begin
@@ -649,6 +671,85 @@ module logic_tb;
         unlock_fails++;
     end
 
+    // ---- the landing phase lph (rtl/lph_ctrl.sv). case_duty: the input's
+    // duty of the case (the model's duty, set at each start; 0.5 but in the
+    // duty cases).
+    //   edge    lph changes only at a clk_log rise at which no code (m1, f1,
+    //           m2, f2) changes (every case, from the first clk_log rise
+    //           after its reset on; the reset itself sets both at once)
+    //   hold    with the input steady after lock (check_locked), lph does
+    //           not change
+    //   phase   at the end of a lock case, lph is the input's longer phase
+    //           (1 where the low phase is longer) where the case's duty lies
+    //           outside the hysteresis band of its cells a period and the
+    //           word shows both whole runs (lph_want)
+    real case_duty = 0.5;
+    int  lph_fails = 0, lph_changes = 0;
+    logic       o_lph = 1'b0;
+    logic [3:0] l_m1 = 4'd0, l_f1 = 4'd0, l_m2 = 4'd0, l_f2 = 4'd0;
+    bit lph_rst = 1;              // a reset since the last sample: lph and the codes went to their reset values
+    always @(negedge rst_n) lph_rst = 1;
+    always @(posedge clk_log) begin
+        #1;
+        if (running && !lph_rst && p_lph !== o_lph) begin
+            lph_changes++;
+            if (p_m1 != l_m1 || p_f1 != l_f1 || p_m2 != l_m2 || p_f2 != l_f2) begin
+                if (lph_fails < 3)
+                    fail($sformatf("lph %0d -> %0d at a clk_log rise that changed the codes (%0d, %0d, %0d, %0d) -> (%0d, %0d, %0d, %0d)",
+                                   o_lph, p_lph, l_m1, l_f1, l_m2, l_f2, p_m1, p_f1, p_m2, p_f2));
+                lph_fails++;
+            end
+            if (check_locked) begin
+                if (lph_fails < 3) fail($sformatf("lph %0d -> %0d with the input steady after lock", o_lph, p_lph));
+                lph_fails++;
+            end
+        end
+        o_lph = p_lph; l_m1 = p_m1; l_f1 = p_f1; l_m2 = p_m2; l_f2 = p_f2;
+        lph_rst = 0;
+    end
+    // lph_want: the landing phase that the case must end in, from the
+    // model's cells: x = T / tau cells a period in the band, the high phase
+    // H = duty x and the low L = x - H. The word holds the low phase cut at
+    // the sampling instant, the high phase (L .. x) and the next low phase
+    // (x .. x + L), both whole only while x + L stays under 15 cells (the
+    // filter's end w[15] = q14 & q15), judged below 14.8; each run is read
+    // as the count of taps it covers, ceil(a + R) - ceil(a) for a run R
+    // whose start lies a fraction a past a tap. The hysteresis band of this
+    // x: the duties at which some a gives l - h of the wrong sign or 0 (a
+    // scan of a over 1000 points). Outside it the longer phase is wanted
+    // (1: the low phase); inside, or where the word cannot show both runs,
+    // -1 (only the edge and hold checks judge lph; at 50% duty always);
+    // lph_band_pct is set to the band's half width in % of the period (|duty - 50%| below it can
+    // leave lph in the shorter phase), 0 where the scan found none.
+    real lph_band_pct = 0.0;
+    function automatic int lph_want(input real x, input real d);
+        real hc, lc, a, dd;
+        int  hh, ll, want;
+        bit  bad;
+        hc = d * x;
+        lc = x - hc;
+        lph_band_pct = 0.0;
+        if (d == 0.5) return -1;
+        // the band of this x: the largest |duty - 50%| (steps of 0.05%)
+        // at which some a leaves l - h at 0 or against L - H
+        for (int i = 1; i < 400; i++) begin
+            dd = 0.5 - real'(i) * 0.0005;
+            bad = 0;
+            for (int j = 0; j < 1000 && !bad; j++) begin
+                a  = (real'(j) + 0.5) / 1000.0;
+                hh = int'($ceil(a + dd * x)) - int'($ceil(a));
+                ll = int'($ceil(a + x)) - int'($ceil(a + dd * x));
+                if (ll - hh <= 0) bad = 1;
+            end
+            if (bad) lph_band_pct = 100.0 * (0.5 - dd);
+        end
+        if (x + lc >= 14.8) return -1;
+        want = (lc > hc) ? 1 : 0;
+        dd = (d < 0.5) ? 0.5 - d : d - 0.5;
+        if (100.0 * dd <= lph_band_pct) return -1;
+        return want;
+    endfunction
+
     // register access on clk_hk
     task automatic reg_write(input int addr, input int data);
         @(negedge clk_hk);
@@ -679,6 +780,7 @@ module logic_tb;
         check_place = 0; check_steps = 0; check_locked = 0; judge = 1'b0;
         h.model.load({"tests/cases/delays_", corner, ".txt"});
         h.model.clear_state();
+        h.model.duty = case_duty;
         tper = 1000.0 / f_ghz;
         s_seen_rise = 0; s_seen_fall = 0;
         worst_place = 0.0; worst_drift = 0.0; worst_tol = 0.0; worst_unsettled = 0.0; in_ramp = 0; ramp_rate = 0.0;
@@ -690,6 +792,7 @@ module logic_tb;
         xcode_fails = 0; cs_fails = 0; watch_cs = 0; cs_base = 0; check_space = 0; worst_clamped = 0.0;
         hk_run = 1;
         lockdef_fails = 0;
+        lph_fails = 0; lph_changes = 0;
         coarse_up = 0; coarse_dn = 0; set_changes = 0; set_carries = 0;
         n_strobe_edges = 0;
         #(20000);
@@ -772,7 +875,7 @@ module logic_tb;
     int  bias_n = 0;
 
     task automatic end_case(input bit want_fail);
-        int eb;
+        int eb, lw;
         bit sure;
         want_band(eb, sure);
         if (band_half >= 0 && sure && band_half != eb)
@@ -791,6 +894,16 @@ module logic_tb;
             // hold (rule_wait) would be the rule blocking a safe step
             if (stat_vec[9]) fail("rule_wait = 1: a coarse step was held back");
             if (n_place == 0) fail("no strobe edge was checked");
+            if (band_half >= 0) begin
+                lw = lph_want(t_cal / h.model.tau[p_b], h.model.duty);
+                if (lw >= 0 && p_lph != lw)
+                    fail($sformatf("lph %0d at %0.0f%% duty, %0.2f cells a period (hysteresis band %0.2f%%): the longer phase is %0d",
+                                   p_lph, 100.0 * h.model.duty, t_cal / h.model.tau[p_b], lph_band_pct, lw));
+                if (h.model.duty != 0.5)
+                    $display("  %s: lph %0d at %0.0f%% duty, %0.2f cells a period, hysteresis band %0.2f%% (%0s), %0d lph changes",
+                             case_name, p_lph, 100.0 * h.model.duty, t_cal / h.model.tau[p_b], lph_band_pct,
+                             (lw < 0) ? "not judged" : "judged", lph_changes);
+            end
         end
         check_place = 0; check_steps = 0; check_locked = 0; judge = 1'b0; check_space = 0; watch_cs = 0;
         if (case_fail == 0)
@@ -855,6 +968,15 @@ module logic_tb;
         check_locked = 1;
         track_checks(400);
         end_case(0);
+    endtask
+
+    // a lock case at an input duty other than 50% (the model's duty: the
+    // taps' high phase), judged as a lock case, with lph's phase check
+    // (end_case) where the duty lies outside the hysteresis band
+    task automatic duty_case(input string name, input string corner, input real f_ghz, input real d);
+        case_duty = d;
+        lock_case(name, corner, f_ghz);
+        case_duty = 0.5;
     endtask
 
     // a calibration that must fail: over 1024 input cycles strobe_en never
@@ -1696,6 +1818,16 @@ module logic_tb;
         if (want("lock_ff_5p0")) lock_case("lock_ff_5p0", "ff", 5.0);
         if (want("lock_ss_5p6")) lock_case("lock_ss_5p6", "ss", 5.6);
         if (want("retry_ff_3p556")) retry_case("retry_ff_3p556", "ff", 3.556);
+        if (want("duty_ss_5p0_40")) duty_case("duty_ss_5p0_40", "ss", 5.0, 0.40);
+        if (want("duty_ss_5p0_45")) duty_case("duty_ss_5p0_45", "ss", 5.0, 0.45);
+        if (want("duty_ss_5p0_55")) duty_case("duty_ss_5p0_55", "ss", 5.0, 0.55);
+        if (want("duty_ss_5p0_60")) duty_case("duty_ss_5p0_60", "ss", 5.0, 0.60);
+        if (want("duty_ss_4p0_40")) duty_case("duty_ss_4p0_40", "ss", 4.0, 0.40);
+        if (want("duty_ss_4p0_60")) duty_case("duty_ss_4p0_60", "ss", 4.0, 0.60);
+        if (want("duty_tt_5p0_40")) duty_case("duty_tt_5p0_40", "tt", 5.0, 0.40);
+        if (want("duty_tt_5p0_60")) duty_case("duty_tt_5p0_60", "tt", 5.0, 0.60);
+        if (want("duty_tt_4p0_40")) duty_case("duty_tt_4p0_40", "tt", 4.0, 0.40);
+        if (want("duty_tt_4p0_60")) duty_case("duty_tt_4p0_60", "tt", 4.0, 0.60);
         if (want("below_tt_2p0")) fail_case("below_tt_2p0", "tt", 2.0);
         if (want("below_ss_2p0")) fail_case("below_ss_2p0", "ss", 2.0);
         if (want("below_ff_2p0")) fail_case("below_ff_2p0", "ff", 2.0);

@@ -13,10 +13,17 @@
 // as 0, so the reset test (reset_tb) alone cannot show an early reader;
 // two fills that differ can.
 //
-// The flops filled are every flop of the logic without reset (the headers
-// of rtl/regs.sv, rtl/period_encode.sv, rtl/band_search.sv and
-// rtl/lock_detect.sv give why each needs none); a flop that loses its reset
-// is added to fill below.
+// The flops filled are every flop of the logic without reset, each module's
+// header giving why it needs none: rtl/regs.sv (snap_l, r_snap, bundle_hk,
+// the override codes), rtl/period_encode.sv (q_meta, q_s), rtl/band_search.sv
+// (rb_band, rb_code), rtl/lock_detect.sv (t_meta, t_sync, t_prev, n_hk,
+// f_cnt), rtl/calc_x.sv (stages 1 and 2 of both results, s1_r0, s1_r1,
+// s2_r0, s2_r1), rtl/d_start.sv (stage k's ka_r, kb_r, stage c's c_r[0..3],
+// stage 1's ds_r0, ds_r1) and rtl/set_follower.sv (the history a_h[0..14]);
+// the bench prints their count in bits (the widths from the modules
+// themselves) and a flop that loses its reset is added to fill below.
+// (A grep of rtl/ for flops without a reset, always_ff @(posedge clk) or
+// @(posedge clk_hk) with no reset in the list, gives these and no other.)
 //
 // Sequence: rst_n unknown, 0 at 3 ns with the forwarded clock stopped, 1 at
 // 40 ns; 4.0 GHz from 60 ns for 1.5 us (calibration, lock); stopped 200 ns
@@ -27,7 +34,7 @@
 // steps through 0..15 at every falling edge of clk_hk, so that each
 // register is read about every 160 ns.
 // Checks, at every rising and falling edge of either copy's clk_log and of
-// clk_hk from rst_n = 0 on, 1 ps after it: the 60 output bits of h0 hold no
+// clk_hk from rst_n = 0 on, 1 ps after it: the 61 output bits of h0 hold no
 // unknown, and h1's equal h0's (===), clk_log and the strobe pin included.
 // A run with fewer than 1000 clk_log edges fails.
 // Prints "noreset_tb: N passed, M failed" as its last line (N, M: checks)
@@ -39,7 +46,7 @@ module noreset_tb;
     bit         reading = 1;
 
     // the two copies
-    wire  [19:0] out0, out1;
+    wire  [20:0] out0, out1;
     wire  [15:0] en0, en1, stat0, stat1;
     wire  [7:0]  rd0, rd1;
     logic        clk_log0, clk_log1, early0, early1, strobe0, strobe1;
@@ -72,7 +79,17 @@ module noreset_tb;
         H.dut.g_cold.u_sequencer.u_band_search.rb_band = 3'($random(S)); \
         H.dut.g_cold.u_sequencer.u_band_search.rb_code = 5'($random(S)); \
         {H.dut.u_lock_detect.t_meta, H.dut.u_lock_detect.t_sync, H.dut.u_lock_detect.t_prev, \
-         H.dut.u_lock_detect.n_hk, H.dut.u_lock_detect.f_cnt} = 13'($random(S));
+         H.dut.u_lock_detect.n_hk, H.dut.u_lock_detect.f_cnt} = 13'($random(S)); \
+        H.dut.g_cold.u_sequencer.u_calc_x.s1_r0 = {$random(S), $random(S), $random(S), $random(S)}; \
+        H.dut.g_cold.u_sequencer.u_calc_x.s1_r1 = {$random(S), $random(S), $random(S), $random(S)}; \
+        H.dut.g_cold.u_sequencer.u_calc_x.s2_r0 = {$random(S), $random(S), $random(S), $random(S)}; \
+        H.dut.g_cold.u_sequencer.u_calc_x.s2_r1 = {$random(S), $random(S), $random(S), $random(S)}; \
+        H.dut.g_cold.u_sequencer.u_d_start.ka_r = 10'($random(S)); \
+        H.dut.g_cold.u_sequencer.u_d_start.kb_r = 10'($random(S)); \
+        for (int i = 0; i < 4; i++) H.dut.g_cold.u_sequencer.u_d_start.c_r[i] = 4'($random(S)); \
+        H.dut.g_cold.u_sequencer.u_d_start.ds_r0 = 5'($random(S)); \
+        H.dut.g_cold.u_sequencer.u_d_start.ds_r1 = 5'($random(S)); \
+        for (int i = 0; i < 15; i++) H.dut.g_cold.u_sequencer.u_follower.a_h[i] = 8'($random(S));
     always @(negedge rst_n) begin
         `NORESET_FILL(h0, seed0)
         `NORESET_FILL(h1, seed1)
@@ -84,10 +101,10 @@ module noreset_tb;
     int n_pass = 0, n_fail = 0, n_unknown = 0, n_differ = 0, n_log_edges = 0;
 
     task automatic check(input string where);
-        logic [61:0] a0, a1;
+        logic [62:0] a0, a1;
         a0 = {out0, en0, stat0, rd0, clk_log0, strobe0};
         a1 = {out1, en1, stat1, rd1, clk_log1, strobe1};
-        if ($isunknown(a0[61:2])) begin
+        if ($isunknown(a0[62:2])) begin
             n_fail++; n_unknown++;
             if (n_unknown <= 10)
                 $display("FAIL unknown output bits at %s, t = %0.3f ns: out %b en %b stat %b rd %b",
@@ -117,6 +134,19 @@ module noreset_tb;
         reg_we = 1'b0;
         reading = 1;
     endtask
+
+    // the bits filled at each reset, from the modules' own widths
+    initial begin
+        int nb;
+        nb = $bits(h0.dut.u_regs.snap_l) + 10 * $bits(h0.dut.u_regs.r_snap[0]) + $bits(h0.dut.u_regs.bundle_hk)
+           + 20 + $bits(h0.dut.u_period_encode.q_meta) + $bits(h0.dut.u_period_encode.q_s)
+           + $bits(h0.dut.g_cold.u_sequencer.u_band_search.rb_band) + $bits(h0.dut.g_cold.u_sequencer.u_band_search.rb_code)
+           + 13 + 2 * $bits(h0.dut.g_cold.u_sequencer.u_calc_x.s1_r0) + 2 * $bits(h0.dut.g_cold.u_sequencer.u_calc_x.s2_r0)
+           + $bits(h0.dut.g_cold.u_sequencer.u_d_start.ka_r) + $bits(h0.dut.g_cold.u_sequencer.u_d_start.kb_r)
+           + 4 * $bits(h0.dut.g_cold.u_sequencer.u_d_start.c_r[0]) + $bits(h0.dut.g_cold.u_sequencer.u_d_start.ds_r0)
+           + $bits(h0.dut.g_cold.u_sequencer.u_d_start.ds_r1) + 15 * $bits(h0.dut.g_cold.u_sequencer.u_follower.a_h[0]);
+        $display("noreset_tb: %0d flops without reset filled at each reset", nb);
+    end
 
     initial begin
         h0.model.load("tests/cases/delays_tt.txt");

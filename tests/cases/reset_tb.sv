@@ -16,7 +16,7 @@
 //   rises again; the clock stops at the end.
 // Check
 //   From rst_n = 0 on, every output bit of the logic (out_vec, en_vec,
-//   stat_vec, rd_vec: 60 bits) is checked with $isunknown at every rising
+//   stat_vec, rd_vec: 61 bits) is checked with $isunknown at every rising
 //   and falling edge of clk_log and of clk_hk (and at each change of rst_n),
 //   sampled 1 ps after the edge. unknown_outputs counts the bits found
 //   unknown, summed over every check.
@@ -39,11 +39,11 @@ module reset_tb;
     int n_log_edges = 0;
 
     task automatic check(input string where);
-        logic [59:0] all;
+        logic [60:0] all;
         int n;
         all = {out_vec, en_vec, stat_vec, rd_vec};
         n = 0;
-        for (int k = 0; k < 60; k++) if ($isunknown(all[k])) n++;
+        for (int k = 0; k < 61; k++) if ($isunknown(all[k])) n++;
         n_checks++;
         if (n != 0) begin
             if (n_unknown < 20)

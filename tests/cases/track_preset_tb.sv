@@ -35,7 +35,7 @@ module track_preset_tb;
     logic [15:0] q       = 16'h07ff;
     logic [3:0]  addr    = 4'd0;
 
-    wire [19:0] out_v, out_c;
+    wire [20:0] out_v, out_c;
     wire [15:0] en_v, st_v, en_c, st_c;
     wire [7:0]  rd_v, rd_c;
 
@@ -58,7 +58,7 @@ module track_preset_tb;
     // the step run's preset (above): filled, filled with a word that holds
     // the step, and cleared
     logic [15:0] q_step = 16'h0fe0;
-    wire [19:0] out_f, out_h, out_z;
+    wire [20:0] out_f, out_h, out_z;
     wire [15:0] st_f, st_h, st_z, en_f, en_h, en_z;
     wire [7:0]  rd_f, rd_h, rd_z;
     loquart_ctrl #(.START_PRESET(2), .RST_STAGES(0), .BAND(1), .M1_PRESET(9), .F1_PRESET(0),

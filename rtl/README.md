@@ -23,9 +23,10 @@ tests/cases/analog_model.sv (the logic bench).
 | rst_tree.sv | rst_tree | clk_log's reset synchroniser (two flops), its release fanned out over N parallel flops, one a group of flops |
 | set_follower.sv | set_follower | The set path follower of tracking: a running sum of the last 16 period-path codes against the same sum at the first lock, scaled by nt + d_per + 1/4, stepping the set path by one code with a hysteresis of a whole code; a pipeline, deciding from codes three updates old (its equation in its header) |
 | band_search.sv | band_search | The band whose 16 cells span the period with the most cells (8..15), by measured codes: a running best updated at each band's write, so the sweep's last edge compares only the best, the code written there and band 7's |
-| period_encode.sv | period_encode | Two-flop synchroniser of the TDC word; period code = end of the first run of ones after a median bubble filter |
+| period_encode.sv | period_encode | Two-flop synchroniser of the TDC word; period code = end of the first run of ones after a median bubble filter (0 where the low phase before it is too short for a 40..60% duty), the start of that run, and the filtered word for lph_ctrl |
 | fine_ctrl.sv | fine_ctrl | Preset start: bang-bang tracking from presets, coarse steps under the rule (milestone 1's logic) |
-| mux_rule.sv | mux_rule | The multiplexer timing rule for one select change, landing at a fixed time after the TDC's sampling (preset start) or on the path's own edge (cold start, decision D1) |
+| mux_rule.sv | mux_rule | The multiplexer timing rule for one select change, landing at a fixed time after the TDC's sampling (preset start) or on the path's own edge of the landing phase lph, LAND_CELLS cells after the selected tap's rise (lph = 0) or fall (lph = 1) (cold start, decision D1) |
+| lph_ctrl.sv | lph_ctrl | The landing phase lph: the input's longer phase from the TDC word's first whole runs of ones and zeros (h, l), taken after 4 consecutive words agree and only at a clk_log rise without a code change; reset 0 (the rise landing); its hysteresis in its header |
 | lock_detect.sv | lock_detect | Lock flag (clk_log); loss of reference from a Gray counter of clk_log sampled on both edges of clk_hk; the frequency check, clk_log cycles counted between housekeeping edges (a clk_hk toggle), its verdict in clk_log |
 | gray_counter.sv | gray_counter | 4-bit Gray counter of clk_log |
 | regs.sv | regs | Register block on clk_hk with a request/acknowledge crossing to clk_log |
@@ -47,13 +48,13 @@ rules, with the Gray counter's count bound, in the header of lock_detect.sv.
   own edge (2 flops): rst_sync for clk_hk, rst_tree for clk_log, whose
   second flop is ten flops in parallel, one for each group of flops (the
   state machine, the follower, the falling-edge flops on early, calc_x and
-  d_start, band_search and the rule's copy of the TDC word, period_encode,
-  lock_detect, the Gray counter and lor flops, regs, strobe_en's clear), so
+  d_start, band_search and the rule's copy of the TDC word, period_encode
+  and lph_ctrl, lock_detect, the Gray counter and lor flops, regs, strobe_en's clear), so
   that no one net drives every reset pin (RST_STAGES = 0 on clk_log for the
   loop bench's preset build: the divider shares rst_n, so clk_log has no edge
   until after the release).
 - Codes and flags leave from clk_log flops that change at its rising edge
-  (decision D1); m1 and m2 leave Gray-coded (g = m ^ (m >> 1), decision D2)
+  (decision D1; lph only at an edge at which no code changes); m1 and m2 leave Gray-coded (g = m ^ (m >> 1), decision D2)
   from flops of their own, coded before the flop. The phase detector's output
   is sampled at clk_log's falling edge (decision D5, early_n) and, for
   tracking, again at the next falling edge (early_s), so that a metastable
@@ -66,8 +67,10 @@ rules, with the Gray counter's count bound, in the header of lock_detect.sv.
   freq_done through two clk_hk flops, with the count and the verdict as
   bundled data (still since freq_done rose), for registers 4 and 5; the
   register snapshot of regs.
-- clk_hk to clk_log: lor, a clk_hk flop, through two flops (in the top, and
-  again in lock_detect, where it restarts the frequency check); the
+- clk_hk to clk_log: lor, a clk_hk flop, through one synchroniser of two
+  flops in the top (lor_meta, lor_l), read by the sequencer and by
+  lock_detect, where it restarts the frequency check (one synchroniser, so
+  that the two never see lor change at different clk_log edges); the
   housekeeping toggle, one bit through two flops, whose changes time the
   frequency check; the register controls through the request/acknowledge
   crossing of regs (bundled data, held still from the request until the
@@ -117,33 +120,35 @@ register shows state 6.
 
 The Icarus shim of d_cosim carries one 32-bit word per port (a port wider than
 32 bits gives wrong bits, docs/failures/cosim_port_width.md), so loquart_ctrl
-has two input and four output vectors, none wider than 32 bits. The shim takes
+has two input and four output vectors, none wider than 32 bits (out_vec 21). The shim takes
 the ports in declaration order, each vector MSB first. rtl/bitmap.tcl lists the
 node names in that order; scripts/gen_logic_sp.tcl writes from it both the
 subcircuit build/rtl/loquart_logic.sp and the instance line
 build/rtl/loquart_logic_inst.sp that circuits/dll.sp includes: every input
 port on the net of its own name, every output bridge on a node NAME_l, and
 from each NAME_l a transistor driver of the net's class (logic_drv, or
-logic_drv_heavy for the band bits) to the net NAME.
+logic_drv_heavy for the band bits and lph) to the net NAME.
 
 Inputs (33 positions): in_vec[19:0] = {clk_log, rst_n, early, clk_hk, q[15:0]}
 (positions 0..19: clk_log, rst_n, early, clk_hk, q15 .. q0), then
 reg_vec[12:0] = {reg_we, reg_addr[3:0], reg_wdata[7:0]} (positions 20..32:
 reg_we, reg_addr3 .. reg_addr0, reg_wdata7 .. reg_wdata0).
 
-Outputs (60 positions):
+Outputs (61 positions):
 
 | Vector | Positions | Nodes, MSB first |
 |---|---|---|
-| out_vec[19:0] | 0..19 | b2 b1 b0 hb m1_3 m1_2 m1_1 m1_0 f1_3 f1_2 f1_1 f1_0 m2_3 m2_2 m2_1 m2_0 f2_3 f2_2 f2_1 f2_0 (m1, m2 Gray) |
-| en_vec[15:0] | 20..35 | en15 .. en0 |
-| stat_vec[15:0] | 36..51 | strobe_en locked lor cal_fail pd_dsel pd_csel rule_wait pc4 pc3 pc2 pc1 pc0 cs3 cs2 cs1 cs0 |
-| rd_vec[7:0] | 52..59 | reg_rdata7 .. reg_rdata0 |
+| out_vec[20:0] | 0..20 | lph b2 b1 b0 hb m1_3 m1_2 m1_1 m1_0 f1_3 f1_2 f1_1 f1_0 m2_3 m2_2 m2_1 m2_0 f2_3 f2_2 f2_1 f2_0 (m1, m2 Gray) |
+| en_vec[15:0] | 21..36 | en15 .. en0 |
+| stat_vec[15:0] | 37..52 | strobe_en locked lor cal_fail pd_dsel pd_csel rule_wait pc4 pc3 pc2 pc1 pc0 cs3 cs2 cs1 cs0 |
+| rd_vec[7:0] | 53..60 | reg_rdata7 .. reg_rdata0 |
 
 pc is the period code (period_encode), cs the count of applied coarse steps of
 the period path (saturating at 15). The dll subcircuit has the flags locked,
 lor, cal_fail and the register bus (reg_we, reg_addr0..3, reg_wdata0..7,
-reg_rdata0..7) as pins. pd_dsel and pd_csel drive the detector's data and
+reg_rdata0..7) as pins. lph is the landing phase of both multiplexers
+(mux16) and both fine landings (fine_land): 0 the rise of the multiplexer's
+output, 1 its fall. pd_dsel and pd_csel drive the detector's data and
 clock selects (circuits/pd_sel.sp in circuits/dll.sp), strobe_en the park
 gate, and lor also the park gate's clr.
 
