@@ -25,7 +25,7 @@ BENCH ?= line
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup plot-setup loop test tcltest model model-rtl model-plot lock-plots agree bare fine line-mux3 park tables clean flow
+.PHONY: all setup plot-setup loop loop-at test tcltest model model-rtl model-plot lock-plots agree bare fine line-mux3 park tables clean flow
 
 all: rtl
 
@@ -51,6 +51,17 @@ loop: setup plot-setup model-rtl
 	tclsh scripts/plot_lock.tcl $(LOOP_TRAN)/loop_wave.txt \
 	    $$(awk '/^\.param vdd=/{sub(/.*=/,"");print;exit}' $(LOOP_TRAN)/run.sp) \
 	    docs/plots/lock_$(firstword $(subst _, ,$(CORNER))).png "loop bench, $(CORNER), make loop"
+
+# The loop bench at one of the range's corners outside sign-off: the input
+# at FIN (Hz) and DUTY (its high time over the period) in place of the
+# rows' 4.0 GHz and 50% (model/loopstart.tcl, LOOP_FIN and LOOP_DUTY), for
+# example make loop-at CORNER=ss_0p665V_105C FIN=5.0e9 DUTY=0.4; prints the
+# bench's figures into build/loop_at_CORNER_FIN_DUTY.txt. Not part of make test.
+FIN ?= 5.0e9
+DUTY ?= 0.4
+loop-at: setup model-rtl
+	mkdir -p build
+	LOOP_FIN=$(FIN) LOOP_DUTY=$(DUTY) signoff sim signoff/loquart.toml loop --corner $(CORNER) | tee build/loop_at_$(CORNER)_$(FIN)_$(DUTY).txt
 
 # The lock transient of every corner (fine code f1, coarse code m1 and the
 # placement error against input cycle) from the loop bench's insertion runs

@@ -119,7 +119,26 @@
 # Reads from model_bench.tcl: dir, root, here, vdd, thr, htext, ntext,
 # osdi, run_deck, deck, run_model, fail, note.
 
+# The input: 4.0 GHz and 50% duty, as rows placement, power, lock_tt and
+# lock_corners ask. Outside sign-off (make loop-at) LOOP_FIN, in Hz, and
+# LOOP_DUTY, the input's high time over its period, in the environment set
+# the transistor runs' input (model/decks/loop.sp's fin and duty) and the
+# model's cold start's period, so that the range's corners (5.0 GHz, 40 and
+# 60% duty) run on the same bench; the model's input keeps its 50% duty
+# (model_bench.tcl, pwl_clock), which the state it hands over (band, CPC,
+# the period path's codes, d's start) does not depend on. Neither is set in
+# signoff/loquart.toml.
 set loop_f0 4.0e9
+set loop_duty 0.5
+if {[info exists env(LOOP_FIN)] && $env(LOOP_FIN) ne ""} {
+    if {![string is double -strict $env(LOOP_FIN)] || $env(LOOP_FIN) < 2.0e9 || $env(LOOP_FIN) > 6.0e9} { fail "loop: LOOP_FIN '$env(LOOP_FIN)' is not a frequency in Hz from 2.0e9 to 6.0e9" }
+    set loop_f0 $env(LOOP_FIN)
+}
+if {[info exists env(LOOP_DUTY)] && $env(LOOP_DUTY) ne ""} {
+    if {![string is double -strict $env(LOOP_DUTY)] || $env(LOOP_DUTY) < 0.3 || $env(LOOP_DUTY) > 0.7} { fail "loop: LOOP_DUTY '$env(LOOP_DUTY)' is not a duty from 0.3 to 0.7" }
+    set loop_duty $env(LOOP_DUTY)
+}
+if {$loop_f0 != 4.0e9 || $loop_duty != 0.5} { note "loop: input at [format %.3f [expr {$loop_f0 / 1e9}]] GHz and [format %.1f [expr {100.0 * $loop_duty}]]% duty (LOOP_FIN, LOOP_DUTY), not the rows' 4.0 GHz and 50%: no sign-off figure" }
 set loop_T0 [expr {1.0 / $loop_f0}]
 set loop_ncold 700
 set loop_dbits 2
@@ -272,8 +291,9 @@ if {[catch {lstate::loop_cycles $loop_c0 $loop_dbits $nvote $loop_nstep $loop_sy
 lassign $ncs ncyc ncyc_s
 set env(ROOT) $root
 set t0 [clock milliseconds]
-set tds [loop_spawn loopstep/tran [string map [list @DLL@ $dll_step] [deck loop [dict create ncyc $ncyc_s]]]]
-set td [run_deck loop/tran [string map [list @DLL@ $dll_loop] [deck loop [dict create ncyc $ncyc]]] "loop_end_ns"]
+set lp [dict create fin $loop_f0 duty $loop_duty]
+set tds [loop_spawn loopstep/tran [string map [list @DLL@ $dll_step] [deck loop [dict merge $lp [dict create ncyc $ncyc_s]]]]]
+set td [run_deck loop/tran [string map [list @DLL@ $dll_loop] [deck loop [dict merge $lp [dict create ncyc $ncyc]]]] "loop_end_ns"]
 set tran_s [expr {([clock milliseconds] - $t0) / 1000.0}]
 loop_join $tds "loop_end_ns"
 set tran_both [expr {([clock milliseconds] - $t0) / 1000.0}]
@@ -287,7 +307,7 @@ if {[catch {loop_read $tds $lsb_t} sfigs]} { fail "loop: step run: $sfigs" }
 note "loop: insertion run $ncyc cycles, [format %.0f $tran_s] s of wall, [format %.4f [expr {$ncyc / $tran_s}]] cycles/s of wall (one thread), in $td; step run $ncyc_s cycles, side by side, both done after [format %.0f $tran_both] s of wall, in $tds"
 note "loop: cost of the transistor runs: insertion run [blk::run_cost $td]; step run [blk::run_cost $tds]"
 foreach {run_name run_dir run_cyc} [list insertion $td $ncyc step $tds $ncyc_s] {
-    if {![catch {blk::run_cpu $run_dir} run_us]} { note "loop: $run_name run: [format %.1f [expr {([lindex $run_us 0] + [lindex $run_us 1]) / $run_cyc}]] s of CPU a 4 GHz cycle" }
+    if {![catch {blk::run_cpu $run_dir} run_us]} { note "loop: $run_name run: [format %.1f [expr {([lindex $run_us 0] + [lindex $run_us 1]) / $run_cyc}]] s of CPU an input cycle" }
 }
 set sd [dict create]
 foreach {name value} $sfigs { if {$name ne "note"} { dict set sd $name $value } }

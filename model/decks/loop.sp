@@ -29,7 +29,12 @@
 * run reached its end).
 
 * parameters
-.param fin=4e9 tper={1/fin} duty=0.5
+* fin and duty: the input's frequency and its high time over the period
+* (4 GHz and 50% for the rows; model/loopstart.tcl sets them, each on a
+* line of its own, from LOOP_FIN and LOOP_DUTY outside sign-off)
+.param fin=4e9
+.param duty=0.5
+.param tper={1/fin}
 * ncyc: the run's input cycles, from the logic (model/loopstart.tcl)
 .param ncyc=55
 .param tedge=15p rsrc={50*rscale}
