@@ -515,9 +515,15 @@ proc blk::mean {values} {
 # and fen must stand above thr at each fine landing (fine_land loads only
 # while fen is high: a code that changed with fen low is not its landing),
 # or the proc fails.
+# edge is the landing phase's edge of mo: rise (lph low, as above) or fall
+# (lph high: the select lands on mo's fall, the fine code in the fine
+# line's low phase), and every "mo rise" above reads "mo edge" of that
+# direction:
+#   t_land_X  = t(select change) - t(latest mo edge before it), and so on.
 # Returns a dict of t_land, t_fland and the four parts (ps).
-proc blk::land_delays {w thr} {
-    set mr [edges $w mo $thr rise]
+proc blk::land_delays {w thr {edge rise}} {
+    if {$edge ni {rise fall}} { error "blk::land_delays: edge '$edge' is not rise or fall" }
+    set mr [edges $w mo $thr $edge]
     if {![dict exists $w fen]} { error "blk::land_delays: no fen in the wave" }
     set tn [lindex [edges $w sel_new $thr rise] 0]
     if {$tn eq {}} { error "blk::land_delays: sel_new never rises" }
@@ -532,7 +538,7 @@ proc blk::land_delays {w thr} {
     set out {}
     foreach {name tx list} [list t_land_a $tn $mr t_land_b $tor $mr t_fland_a $tqr $mr t_fland_b $tqf $mr] {
         set tc [meas::latest_before $list $tx]
-        if {$tc eq {}} { error "blk::land_delays: no clock rise before $name's landing at $tx" }
+        if {$tc eq {}} { error "blk::land_delays: no clock $edge before $name's landing at $tx" }
         if {[string match t_fland* $name] && [meas::sample_at [dict get $w t] [dict get $w fen] $tx] <= $thr} {
             error "blk::land_delays: fen is low at $name's landing at $tx"
         }

@@ -59,14 +59,18 @@
 # fine line is 16 copies of the edge and a pick, and a pick that changed
 # while a slower copy had not yet risen would cut the edge in two. The selects leave the logic in Gray (D2); the landing flops hold
 # the Gray code and the multiplexer decodes it (mux16gray), so that a step of
-# one tap changes one select bit and passes no third tap.
+# one tap changes one select bit and passes no third tap. The landing phase
+# lph (the logic's output, decision D1 with the landing on the longer
+# phase) swaps the edges: with lph high the enable flop takes clk_log at
+# the output's rise, the select lands t_land_f after its fall and the fine
+# code t_fland_f after the fine line's input's fall.
 #
 # The logic's ports are read from rtl/bitmap.tcl (in_bits, out_bits, MSB
 # first per vector): inputs that the model makes (clk_log, rst_n, early,
 # clk_hk, q0..q15) are connected by name, every other input (the register
 # bus) is a port of the model; outputs are connected by name. A control that the logic does not put out
 # takes a fixed value, listed in the generated file's header: b0..b2, hb,
-# pd_dsel, pd_csel and lor 0, en0..en15 and strobe_en 1.
+# pd_dsel, pd_csel, lor and lph 0, en0..en15 and strobe_en 1.
 #
 # Table (ps; lists of 8 are per band 0..7, lists of 16 per fine code 0..15):
 #   t_rx_r t_rx_f t_cdc_r t_cdc_f t_vdc0_r t_vdc0_f      scalars
@@ -75,7 +79,7 @@
 #   t_set t_reset t_setq t_resetq t_pgs t_pgr w_set w_reset   strobe path
 #   pd_offset t_pd_r t_pd_f                                phase detector, TDC flops
 #   t_fb_r t_fb_f                                          strobe feedback path
-#   t_div_r t_div_f t_land t_fland t_logic                 divider, landing, logic
+#   t_div_r t_div_f t_land t_fland t_land_f t_fland_f t_logic   divider, landing (rise, fall), logic
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here ..]]
 
@@ -105,7 +109,7 @@ proc need {key n} {
     return $v
 }
 foreach k {t_rx_r t_rx_f t_cdc_r t_cdc_f t_vdc0_r t_vdc0_f t_set t_reset t_setq t_resetq t_pgs t_pgr
-           w_set w_reset pd_offset t_pd_r t_pd_f t_div_r t_div_f t_land t_fland t_logic t_fb_r t_fb_f} {
+           w_set w_reset pd_offset t_pd_r t_pd_f t_div_r t_div_f t_land t_fland t_land_f t_fland_f t_logic t_fb_r t_fb_f} {
     set D($k) [need $k 1]
     if {$k ne "pd_offset" && $D($k) <= 0} { fail "$k must be positive" }
 }
@@ -116,6 +120,10 @@ foreach k {tau_r tau_f t_hb_r t_hb_f t_mux1_r t_mux1_f t_mux2_r t_mux2_f} {
 foreach k {t_fine1_r t_fine1_f t_fine2_r t_fine2_f} {
     set D($k) [need $k 16]
     foreach x $D($k) { if {$x <= 0} { fail "$k must be positive" } }
+}
+# every landing delay carries the luts in front of its flops (above)
+foreach {k n} {t_land 1 t_land_f 2 t_fland 2 t_fland_f 2} {
+    if {$D($k) <= $n * 1.0} { fail "$k must exceed $n ps (the luts on its path)" }
 }
 foreach {a b} {t_set t_setq t_reset t_resetq t_setq t_pgs t_resetq t_pgr t_pd_r pd_offset t_pd_f pd_offset} {
     if {$D($a) - $D($b) <= 0} { fail "$a must exceed $b" }
@@ -225,6 +233,9 @@ proc mux16gray {name ins sel outn} {
 # and2, andn: [a b] -> a AND b, a AND NOT b; latch: [s r q] -> s OR (q AND NOT r)
 proc and2 {i} { return [expr {($i & 1) & (($i >> 1) & 1)}] }
 proc andn {i} { return [expr {($i & 1) & !(($i >> 1) & 1)}] }
+proc nor2 {i} { return [expr {!($i & 1) & !(($i >> 1) & 1)}] }
+# enphase: [en_h en_hf clk_log lph] -> (lph ? en_hf : en_h) and not clk_log
+proc enphase {i} { return [expr {((($i >> 3) & 1) ? (($i >> 1) & 1) : ($i & 1)) & !(($i >> 2) & 1)}] }
 proc nanda {i} { return [expr {!($i & 1) & (($i >> 1) & 1)}] }
 proc latch {i} { return [expr {($i & 1) | ((($i >> 2) & 1) & !(($i >> 1) & 1))}] }
 
@@ -234,7 +245,7 @@ for {set k 0} {$k < 16} {incr k} { lappend known_in q$k }
 set defaults {}
 set ctl_one {strobe_en}
 for {set k 0} {$k < 16} {incr k} { lappend ctl_one en$k }
-set ctl_zero {b0 b1 b2 hb pd_dsel pd_csel lor}
+set ctl_zero {b0 b1 b2 hb pd_dsel pd_csel lor lph}
 foreach v {m1 f1 m2 f2} { for {set k 0} {$k < 4} {incr k} { lappend ctl_zero ${v}_$k } }
 # the logic's other inputs (the register bus) are ports of the model, in
 # the bit map's order, read at vdd/2 like clk_in
@@ -302,13 +313,26 @@ foreach p {1 2} {
     # en_all is high. fen, the fine code's landing enable, is set on the
     # rising edge that lands the select (en_all high) and cleared while
     # clk_log is high
+    # With lph high (the landing phase, from the logic) the same on the
+    # other edge: en_hf takes clk_log at the output's rise, the select lands
+    # t_land_f after its fall, and that fall sets fen. Two banks of landing
+    # flops, one on each edge (t_land less the pick's lut, t_land_f less the
+    # inverter's and the pick's), each loading the code while the phase's
+    # enable stands and the landed (picked) code otherwise, so that both
+    # hold the landed code whenever lph changes (the logic changes it only
+    # at a clk_log rise with no code in flight); lph picks the landed code
     lut mo${p}inv [list d_mo$p] d_mo${p}b inv
     emit "a_m${p}enh d_one d_mo${p}b NULL d_clk_log d_m${p}enh NULL m_fland"
-    lut m${p}enall [list d_m${p}enh d_clk_log] d_m${p}ea andn
-    emit "a_m${p}fen d_m${p}ea d_mo$p NULL d_clk_log d_fen$p NULL m_fland"
+    emit "a_m${p}enhf d_one d_mo$p NULL d_clk_log d_m${p}enhf NULL m_fland"
+    # ea = (lph ? en_hf : en_h) and not clk_log, [en_h en_hf clk_log lph]
+    lut m${p}enall [list d_m${p}enh d_m${p}enhf d_clk_log d_lph] d_m${p}ea enphase
+    lut m${p}edge [list d_mo$p d_mo${p}b d_lph] d_m${p}edge pick2
+    emit "a_m${p}fen d_m${p}ea d_m${p}edge NULL d_clk_log d_fen$p NULL m_fland"
     for {set i 0} {$i < 4} {incr i} {
         lut m${p}hold$i [list d_m${p}L$i d_m${p}_$i d_m${p}ea] d_m${p}h$i load
-        emit "a_m${p}land$i d_m${p}h$i d_mo$p NULL NULL d_m${p}L$i NULL m_land"
+        emit "a_m${p}land$i d_m${p}h$i d_mo$p NULL NULL d_m${p}R$i NULL m_land"
+        emit "a_m${p}landf$i d_m${p}h$i d_mo${p}b NULL NULL d_m${p}F$i NULL m_land_f"
+        lut m${p}pick$i [list d_m${p}R$i d_m${p}F$i d_lph] d_m${p}L$i pick2
     }
     # the multiplexer, decoding Gray: its delay per band (8 copies behind the
     # pick), less the two lut levels of the decode in front of them
@@ -320,11 +344,14 @@ foreach p {1 2} {
         buf fine${p}_$c d_mo$p d_fo${p}_$c [lindex $D(t_fine${p}_r) $c] [lindex $D(t_fine${p}_f) $c] 2
         lappend copies d_fo${p}_$c
     }
-    # the slowest code's copy: the edge has left every code's output
-    set slow_r 0; set slow_c 0
+    # the slowest code's copy: the edge has left every code's output (rise,
+    # and for the fall landing, fall)
+    set slow_r 0; set slow_c 0; set slow_f 0; set slow_cf 0
     for {set c 0} {$c < 16} {incr c} {
         set v [expr {[lindex $D(t_fine${p}_r) $c]}]
         if {$v > $slow_r} { set slow_r $v; set slow_c $c }
+        set v [expr {[lindex $D(t_fine${p}_f) $c]}]
+        if {$v > $slow_f} { set slow_f $v; set slow_cf $c }
     }
     # the landing clock: t_fland after the fine line's input edge (fine_land
     # lands the code of each loaded node's loads in that node's own phase,
@@ -333,8 +360,15 @@ foreach p {1 2} {
     # rises at the later one): the model's fine line is one pick of 16
     # copies, so it lands the whole code once the edge has left them all,
     # later than the cell's nodes do where the code's delay is long
-    buf fland$p d_mo$p d_fo${p}_fl $D(t_fland) $D(t_fland) 1
-    lut fclk$p [list d_fo${p}_fl d_fo${p}_$slow_c] d_f${p}clk and2
+    # later than the cell's nodes do where the code's delay is long. With
+    # lph high: t_fland_f after the input's fall and not before the slowest
+    # copy's fall (the nor of the two, high once both have fallen); lph
+    # picks the clock (the pick's lut comes off both buffers)
+    buf fland$p d_mo$p d_fo${p}_fl $D(t_fland) $D(t_fland) 2
+    lut fclkr$p [list d_fo${p}_fl d_fo${p}_$slow_c] d_f${p}clkr and2
+    buf flandf$p d_mo$p d_fo${p}_flf $D(t_fland_f) $D(t_fland_f) 2
+    lut fclkf$p [list d_fo${p}_flf d_fo${p}_$slow_cf] d_f${p}clkf nor2
+    lut fclk$p [list d_f${p}clkr d_f${p}clkf d_lph] d_f${p}clk pick2
     # the fine code loads on that clock while mux16's fen is high: the
     # select and the fine code land on one input edge (fine_land's header)
     for {set i 0} {$i < 4} {incr i} {
@@ -343,7 +377,8 @@ foreach p {1 2} {
     }
     mux16 fsel$p $copies [list d_f${p}L0 d_f${p}L1 d_f${p}L2 d_f${p}L3] d_fo$p
 }
-emit ".model m_land d_dff clk_delay=[ps $D(t_land)] set_delay=1e-15 reset_delay=1e-15 rise_delay=1e-15 fall_delay=1e-15"
+emit ".model m_land d_dff clk_delay=[ps [expr {$D(t_land) - $LUT_PS}]] set_delay=1e-15 reset_delay=1e-15 rise_delay=1e-15 fall_delay=1e-15"
+emit ".model m_land_f d_dff clk_delay=[ps [expr {$D(t_land_f) - 2 * $LUT_PS}]] set_delay=1e-15 reset_delay=1e-15 rise_delay=1e-15 fall_delay=1e-15"
 emit ".model m_fland d_dff clk_delay=1e-15 set_delay=1e-15 reset_delay=1e-15 rise_delay=1e-15 fall_delay=1e-15"
 
 # ---------------------------------------------------------------- phase detector

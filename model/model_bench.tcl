@@ -293,12 +293,16 @@ dict set T t_pd_r [dict get $pdq t_q_rise]
 dict set T t_pd_f [dict get $pdq t_q_fall]
 lappend meas_notes "pd decision offset at the selects' inputs: [dict get $pda offset_ps] ps at fine code 0 in band 0, [dict get $pdb offset_ps] ps at code 15 in band 7 (vernier steps [dict get $pda step_ps] and [dict get $pdb step_ps] ps); the table takes their mean"
 
-# the land deck: mux16's select landing and fine_land's code landing
-set d [run_deck meas/land [deck land {}] "land deck end"]
-if {[catch {meas::read_wrdata [file join $d land_wave.txt] {mo sel_old sel_new fo fq fen}} w]} { fail "land: $w" }
-if {[catch {blk::land_delays $w $thr} ld]} { fail "land: $ld" }
-dict set T t_land [dict get $ld t_land]
-dict set T t_fland [dict get $ld t_fland]
+# the land deck: mux16's select landing and fine_land's code landing, once
+# in each landing phase: lph 0 (on mo's rise: t_land, t_fland) and lph 1
+# (on mo's fall: t_land_f, t_fland_f)
+foreach {lph edge sfx} {0 rise {} 1 fall _f} {
+    set d [run_deck meas/land$sfx [deck land [dict create lph $lph]] "land deck end"]
+    if {[catch {meas::read_wrdata [file join $d land_wave.txt] {mo sel_old sel_new fo fq fen}} w]} { fail "land, lph $lph: $w" }
+    if {[catch {blk::land_delays $w $thr $edge} ld]} { fail "land, lph $lph: $ld" }
+    dict set T t_land$sfx [dict get $ld t_land]
+    dict set T t_fland$sfx [dict get $ld t_fland]
+}
 
 # the div deck: clk_rx to clk_log
 set d [run_deck meas/div [deck div {}] "div deck end"]
@@ -322,7 +326,9 @@ puts $fh "# model/blockmeas.tcl). Lists of 8 are per band 0..7, of 16 per fine c
 puts $fh "# 0..15 (codes [join $C {, }] measured, the others interpolated); rise (_r)"
 puts $fh "# and fall (_f) of the input edge. t_land: mux16's select landing after its"
 puts $fh "# output's rise; t_fland: fine_land's code (for the loads of the fine"
-puts $fh "# line's first loaded node) landing after the fine line's input's rise."
+puts $fh "# line's first loaded node) landing after the fine line's input's rise;"
+puts $fh "# t_land_f and t_fland_f: the same in the other landing phase (lph high),"
+puts $fh "# after the output's and the fine line's input's fall."
 puts $fh "# t_logic: the kit's flop DFFHQNx1_ASAP7_75t_R simulated at"
 puts $fh "# the corner, CLK to QN, the mean of rise and fall."
 dict for {k v} $T { puts $fh "$k {$v}" }
@@ -333,7 +339,7 @@ foreach {sub secs cpu} $::deck_s { if {[string match meas/* $sub]} { lappend per
 lappend meas_notes "block measurements, each deck's ngspice run (wall / CPU of the ngspice process): [join $per_deck {, }]"
 lappend meas_notes "line deck segments, input rise to the next (ps, bands 0..7): [per_band seg_ps]"
 lappend meas_notes "tau (ps, bands 0..7, rise/fall mean): [lmap r [dict get $T tau_r] f [dict get $T tau_f] {format %.2f [expr {($r + $f) / 2.0}]}]"
-lappend meas_notes "landing: mux16's select [dict get $T t_land] ps after its output's rise, fine_land's code [dict get $T t_fland] ps after the fine line's input's rise"
+lappend meas_notes "landing: mux16's select [dict get $T t_land] ps after its output's rise, fine_land's code [dict get $T t_fland] ps after the fine line's input's rise (lph low); [dict get $T t_land_f] and [dict get $T t_fland_f] ps after their falls (lph high)"
 foreach n $meas_notes { note $n }
 if {$mode eq "tables"} { note "tables mode: stopped after [file join $dir delays.tcl]"; exit 0 }
 

@@ -46,9 +46,17 @@
 * 500 to 550 ps), and back tper + tx later (the fine line's output at code 8
 * falls about 640 to 695 ps and rises again 835 to 850 ps into the run); tx:
 * the third low phase's added length
+* lph: the landing phase (0: the select lands on mo's rise and the
+* fine code in the fine line's high phase, as above; 1: on mo's fall, and
+* both nodes' codes while n2 is high, mux16's and fine_land's headers):
+* model/model_bench.tcl runs the deck once with each. With lph = 1 every
+* change comes half a period later, in the phase before its landing edge:
+* the select in mo's high phase (which lands it at the fall), the code in
+* the fine line's high phase
+.param lph=0
 .param tper=200p
-.param ton=215p
-.param tfn=455p
+.param ton={215p+lph*tper/2}
+.param tfn={455p+lph*tper/2}
 .param tx=100p
 * sources
 * the clock with 12 ps edges behind 100 ohm (rscale), five periods; the
@@ -67,14 +75,17 @@ Vrst rst_src 0 pwl(0 0 100p 0 110p {vdd})
 Rrst rst_src rst_n {100*rscale}
 Vsel sel_src 0 pwl(0 0 {ton} 0 {ton+10p} {vdd} {ton+2*tper} {vdd} {ton+2*tper+10p} 0)
 Vfn fn_src 0 pwl(0 0 {tfn} 0 {tfn+10p} {vdd} {tfn+tper+tx} {vdd} {tfn+tper+tx+10p} 0)
+Vlph lph_src 0 {lph*vdd}
+Xdrv_lph lph_src lph vdd vss logic_drv
 Xdrv_s3 sel_src s3 vdd vss logic_drv
 Xdrv_f3 fn_src f3 vdd vss logic_drv
 Cw_sel_src sel_src vss {0.15f*wire_scale*cscale}
 Cw_fn_src fn_src vss {0.15f*wire_scale*cscale}
+Cw_lph_src lph_src vss {0.15f*wire_scale*cscale}
 * device under test
 Xrx clk_pad tap vdd vss rx
-Xmux tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap vss vss vdd s3 vss vss rst_n mo fen frc vdd vss mux16
-Xland vss vss vss f3 fo_n1 fo_n2 fen frc vss fq0 fq1 fq2 fq3 fqb0 fqb1 fqb2 fqb3 vdd vss fine_land
+Xmux tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap vss vss vdd s3 vss lph rst_n mo fen frc vdd vss mux16
+Xland vss vss vss f3 fo_n1 fo_n2 fen frc lph fq0 fq1 fq2 fq3 fqb0 fqb1 fqb2 fqb3 vdd vss fine_land
 Xfl mo fo fq0 fq1 fq2 fq3 fqb0 fqb1 fqb2 fqb3 fo_n1 fo_n2 vdd vss fine_line
 * loads
 * the fine line's output as in the dll (fo2): the set and reset edge
