@@ -1,33 +1,9 @@
 # Cell benches: line, fine and div over their time aims
 
-- Symptom: in CI's run at ac20e13 the cell benches took two thirds of the 240 CPU-minutes that the whole run may take: fine 463 to 593 s a run (12 runs), line 417 to 445 s (6), div 193 to 210 s (3), against aims of 2 minutes a run for line and fine and 1 minute for div. In the sign-off run of 453098b: line 298 to 320 s, fine 387 to 514 s, div 88 to 103 s a run.
-- Cause: the time is ngspice's device evaluation, the same cost at every time point for a device that moves and for one that rests, and the kit's compiled model gives no truncation-error step control, so every run goes at its largest step throughout (docs/failures/bench_time_step.md). A line-bench run was about 1850 devices over 9.9 ns at 2.2 ps: its first two windows took 85 s for 1005 time points, about 46 us a device and time point, on this machine beside other runs. Of its devices, the two mux16 (their decoder and landing latches at rest) were about 40%, the TDC's 16 saff about 28%, the line about 24%; all are what hangs on the taps in the dll, but no figure of the line or fine bench reads a flop's output or a multiplexer's landing. In the div bench, most time points are the 60 ns of the reference's two stops at the largest step.
-- First attempts (kept): div: four runs in place of five (the stop run covers the 5.0 GHz 50% case), 28 input cycles where no stop is run, cdc and vdc replaced by their input gates on rx, clk_log loaded by the four landing cells' pins: 104 to 133 s a run against 297 to about 350 s, errors 0 at every corner both times. fine: the TDC's flops on the five taps that no figure reads left out, the dll's loads on fo1 and fo2 added. line: the fine lines and phase detector behind the multiplexers replaced by the fine line's input gate, t16's missing next-cell load added. Neither of the last two was faster. Tried and not taken then: a 4 ps step in the line bench (27% less time, tau 0.6% high in band 0 at ss), abstol 1e-9 with vntol 1e-4 (6% less time), coarser steps in the div bench (timestep too small at ff_0p735V_m20C: 4 ps in the runs without stops, 5 ps in the run with them).
-- Done (this round; the decks' headers give every figure and command):
-  - Where no figure reads a multiplexer's landing, the benches instance its data path alone: mux16_path (sections, combiner and clock combiner, 60 devices in place of mux16's 441) with a static one-hot select, so each tap still carries the data gates of both multiplexers; the landing's gates on out and on ck are MOS capacitors there.
-  - Where no figure reads a TDC flop, its tap carries saff_dload (circuits/saff_dload.sp): the saff's devices that the d pin reaches, with their sizes and wire loads, 8 devices in place of 33, and the flops' clock pins on ck_tdc are MOS capacitors. Against the 16 saff (line bench, tt_0p70V_25C, -20 C) it reads tau 0.015 to 0.080 ps higher (its input pair is on at every clock phase); a copy of the saff's input side with its clocked StrongARM latch read the saffs' tau to 0.001 ps but cost a third more time, and is not used.
-  - The loads are the dll's (circuits/dll.sp): ck_tdc drives the 16 TDC flops and the clock select's input a, and cdc's dummy is that load (nmos 50 + pmos 50 fins, in place of 18 clock pins); in the fine bench fo1 drives the clock select's input b and fo2 the data select's input a (pd_sel, both at s = 0) in place of fo1_dummy and the detector's d pin. That load change, not the step, moved the fine figures most: both fine lines' ranges 1.6 to 1.7 ps lower at ss_0p665V_105C, -20 C, wire_scale 2 (74.61 against 76.33 ps in band 7, line 1, at 2 ps both), their own delay mo to fo 2.5 ps (code 0) and 5.0 ps (code 15) lower (rising, line 2), tau the same to 0.01 ps: a saff's d pin (whose latch kicks back into it) loaded the fine outputs more than a NAND input does.
-  - The fine bench carries cdc and cells 1 to 12 of the line with a next cell's dummy on t12 (cells 13 to 16 reach t10 only through two cells or more; tau within 0.004 ps and the ranges within 0.012 ps of the 16-cell deck at ss, -20 C, wire_scale 2), as the mux bench carries the front of the line.
-  - Steps: line 3 ps (was 2.2 ps), fine 3 ps (was 2 ps: the 3 ps failure at ff -20 C came with mux16's landing latches, and every run of the rows now runs at 3 ps), div 3 ps in runs 1 to 3 and 4 ps in the run with the stops (were 2 and 3 ps). The step's error reads delays high: with saff_dload's share, the line's tau 0.03 to 0.13 ps high against the deck before (band 0 at ff the step's most), the fine bench's tau +0.04 to +0.05 ps and its ranges -0.04 to -0.09 ps from the step alone, the divider's delay +0.21 to +0.51 ps, all under a quarter of the least fine step (0.9 ps).
-  - Kept: the warm-up edge of each line window (after a band switch the first edge's delay a cell was 0.01 to 0.22 ps above the measured edge of its polarity in windows that start rising, 0.19 to 1.30 ps in windows that start falling: the deck before at tt_0p70V_25C, -20 and 105 C), thalf, the window lengths, and the divider's two 30 ns stops (a stop shorter than the about 20 ns that the dynamic nodes took to leak at ss before the keepers would not test the keepers). A larger step only in the stops is not to be had: ngspice keeps one largest step for a transient, and at 30 ps a run of the stop case ended at the reset release with no error message (ff_0p735V_m20C and ss_0p665V_105C, bare ngspice).
-- Run times, `signoff sim signoff/loquart.toml BENCH --corner C` on the tree of this change (two runs at a time, the machine shared with other sessions' runs at a 1-minute load of 11 to 14 on its 8 cores, so that a run's wall time is 1.5 to 1.8 times its CPU time), CPU time a run:
-  - line (both temperatures): 94 s (ff), 107 s (ss), 114 s (tt); wall 168, 156 and 193 s for each pair; the deck before, the same command at tt at a load of 3 to 10: 325 s a run, 370 s wall for the pair.
-  - fine (four runs a corner): 153 s (ff), 138 s (ss), 145 s (tt); wall 468, 427 and 437 s for each four; the deck before, one run at ss, -20 C, wire_scale 2 (bare ngspice, load 11 to 14): 460 s CPU, 753 s wall.
-  - div (its four runs in one deck), side by side with the deck before at the same time: 77 s (tt), 78 s (ss), 81 s (ff) against 98, 103 and 102 s; wall 117, 113 and 134 s against 138, 138 and 160 s.
-  - Figures against the deck before, at each corner run (every row's figure, each run side by side or against the runs of the former headers; the decks' headers list them): line every tau 0.03 to 0.13 ps higher (f_high at ss 105 C 5.6962 against 5.7105 GHz, f_low at ff -20 C 2.4013 against 2.4129 GHz, band_overlap at ss 105 C 75.768 against 75.748%); fine cover_ratio 1.8 to 3.0% lower at every corner, tau 0.06 to 0.09 ps higher (ss, -20 C, wire_scale 2), the least 1.7152 (ss -20 C) against 1.7475 and with the wire doubled 1.3751 (ss -20 C) against 1.4099; div errors 0 everywhere, its delay 0.21 to 0.51 ps longer (delay_3g_ps at ff 52.88 against 52.37 ps).
-- Third round, fine and line (commits ea54b37 to c40628e; the decks' headers give the figures and commands):
-  - Where the time goes, one run each at tt_0p70V_25C, -20 C, wire_scale 1, bare ngspice on the tree of ea54b37 (ngspice's own counts, `rusage all`; user time from /usr/bin/time): fine 5686 time points for its 10.6 ns at 2 ps (5300 at the largest step, the rest after the sources' breakpoints), none rejected, 20698 Newton iterations (3.6 a point), device loading 210 s of 231 s, 229 s user; line 3488 points at 3 ps, 11879 iterations (3.4 a point), loading 111 s of 122 s, 120 s user, at a 1-minute load of 2 to 7. After its last edge a fine window rests 15 to 147 ps at tt -20 C (its windows are sized at ss 105 C with the wire doubled); a line window 173 to 365 ps, 21% of the run.
-  - Levers, each against the deck before it (fine: every band's range per line within 0.02 ps and tau within 0.05 ps; line: tau within 0.05 ps; first two fine windows unless said):
-    - vntol 1e-4 V and abstol 1e-10 A (defaults 1e-6 and 1e-12): fine 8.4% fewer iterations over the whole run, ranges within 0.0053 ps (tt -20 C) and 0.0084 ps (wire_scale 2); line 7.3% fewer, tau within 0.0022 ps. Taken in both decks. vntol 1e-4 alone: 2.7% fewer; abstol 1e-9 with vntol 1e-4: 9.2% fewer, ranges 0.020 ps off (not taken); vntol 1e-3 with abstol 1e-10: 12% fewer, ranges within 0.007 ps (not taken: tried at one corner only).
-    - The step: 2.2 ps 9% and 2.5 ps 18% fewer time points, ranges up to 0.034 and 0.086 ps off, tau +0.018 and +0.038 ps (iterations a point rose from 3.6 to 3.8 at 2.5 ps): not taken; the fine bench stays at 2 ps.
-    - Devices no figure reads: the SR latch on the fine outputs' pulse generators as its input gates (nmos 3 + pmos 3 on s, nmos 3 + pmos 5 on r), 13 devices fewer, every figure within 0.0003 ps over the whole run at tt -20 C, wire_scale 2: taken. vdc as its input stage with its band gates as MOS capacitors and the clock select's a at vss, 18 fewer, within 0.0016 ps over two windows: not taken (2% for a change to the band bits' load, not run over the whole transient). Cell 12 and t12 (t11 carrying the dummy), 26 fewer: band 6's code-0 delays 0.048 ps off over the whole run at wire_scale 2, not taken (failure note: Fine bench with 11 cells of the line: band 6's code-0 delays moved).
-    - The code drivers: one code_drv subcircuit instanced per bit in place of the flat device lines (the same devices and loads): the same iterations and figures to the printed digit. Fewer drivers would change the code nets' bounce, which the fine figures read (a held code bit swings by up to 0.09 V: Loquart: design decisions, Fine landing on each loaded node), so their count stayed.
-    - Idle spans: the fine bench's are short (above); the line bench's are at tt and ff only, and a window that follows the corner's tau needs a self-timed stimulus, whose edges fall between the breakpoints of the present sources and so move the figures by the step's error: not tried.
-  - Figures and run times, `signoff sim signoff/loquart.toml BENCH --corner C -j 1` (four fine runs or two line runs one after another), on the tree of commit c40628e, against the same command on the tree of commit ea54b37, at most two of these runs at a time, beside other work on the machine (1-minute load 4 to 8 on the 8 cores; user time of the whole command from /usr/bin/time; the deck before in brackets):
-    - fine, cover_ratio at -20 / 105 C, wire_scale 1 and 2, this deck (the deck before): tt 1.8655 / 1.8750, 1.5477 / 1.5553 (1.8656 / 1.8749, 1.5478 / 1.5554); ff 2.0582 / 2.0528, 1.7735 / 1.7682 (2.0580 / 2.0527, 1.7734 / 1.7682); ss 1.6824 / 1.7019, 1.3523 / 1.3633 (1.6826 / 1.7019, 1.3524 / 1.3633); at every point every band's range within 0.0094 ps and tau within 0.0022 ps. User time for the four runs: tt 645 s, 161 s a run (812 s, 203 s); ff 801 s, 200 s (770 s, 192 s); ss 886 s, 221 s (959 s, 240 s); wall 648, 852 and 1023 s (838, 773 and 1103 s).
-    - line, f_low_ghz, f_high_ghz, overlap_pct at -20 / 105 C: tt 1.9755 / 1.6682, 8.1954 / 7.3386, 78.748 / 76.503 (1.9755 / 1.6680, 8.1942 / 7.3383, 78.766 / 76.516); ff 2.4012 / 2.0443, 10.1309 / 9.0825, 79.534 / 77.555 (2.4013 / 2.0442, 10.1303 / 9.0807, 79.527 / 77.569); ss 1.5581 / 1.3110, 6.3446 / 5.6965, 78.087 / 75.765 (1.5581 / 1.3109, 6.3441 / 5.6962, 78.101 / 75.768); every band's tau within 0.0043 ps. User time for the two runs: tt 233 s, 117 s a run (255 s, 127 s, not beside it); ff 248 s, 124 s (262 s, 131 s); ss 237 s, 118 s (260 s, 130 s); wall 243, 261 and 240 s (283, 276 and 262 s).
-  - Side by side, started together, bare ngspice with scripts/header.tcl's header (1-minute load 4.5 to 7 at their start), this deck against the deck before, iterations, user and wall time: fine at ss_0p665V_105C, -20 C, wire_scale 2 17308 / 152 / 153 s against 19057 / 179 / 179 s; fine at ff_0p735V_m20C, -20 C 19701 / 248 / 258 s against 21424 / 275 / 284 s; line at ss_0p665V_105C, 105 C 10614 / 123 / 127 s against 12024 / 139 / 143 s; figures within 0.0078 ps (ranges) and 0.0024 ps (tau).
-  - CPU time a run moved by more than the iterations did, both ways (ff's four fine runs took 4% more user time than the deck before's four, tt's 21% less): on this shared machine a run's CPU time varies by more than the 8% that the iterations save, so the iteration counts are the measure of the change.
-- Still open (signoff/pending, cell_bench_time): the fine bench stays over its aim of 2 minutes: 161 to 221 s of CPU a run at tt, ff and ss in `signoff sim` and 152 to 248 s in the bare pairs above, where the deck before took 192 to 240 s and 179 to 275 s; the line bench 117 to 124 s (127 to 131 s before), at its aim at tt and ss and 3% over it at ff, with run-to-run spread of CPU time larger than that. Left for fine: a tau read over fewer cells (t2 to t6 with cells 7 and 8 after it: about 136 devices, 15%, but meas::fine_windows takes the far tap as t10 by name, and the figure would read other cells); a self-timed stimulus for the line bench's tt and ff runs. Left for div: its two 30 ns stops at 4 ps are 15,000 of its 24,000 steps; a longer step in the stops alone needs a transient whose largest step can change, which ngspice does not give, or a stop run of its own from a saved state (not tried).
-- Not changed here, and now out of step with these benches: circuits/vdc.sp's header still gives its load as 18 clock pins. (The Makefile's line-mux3 target has since made its third multiplexer as mux16_path after the Xmux2 line, commit 56bf13f; not run here.)
-- 2026-12-21, the fine bench again (bare ngspice, the deck of commit 4b096cd against the new one side by side in ten of its twelve runs, 1-minute load 4.2 to 8.2): band windows that start with the band switch (60 ps shorter) and their input as a B source with pwl() (no breakpoints) took 7042 time points a run against 7570 and 6.4 to 7.3% fewer Newton iterations, 1579 s of CPU against 1705 (-7.4%), every cover within 0.0017 and every short-pulse figure the same to the printed digit (taken, commit c1559a0). Not taken: vntol 1e-3 (0.2% fewer iterations), reltol 1e-2 (0.8%), abstol 1e-8 with vntol 1e-3 (4.6%, cover off 0.0054 and shift off 0.013 LSB), a 5 or 6 ps step (cover off 0.047 to 0.062), every source a B source (shift off 0.020 LSB at ff -20 C), a power-up at 5 ps steps (it failed at ff -20 C). The aim of 2 minutes a run is not met (signoff/pending, cell_bench_time).
+- Symptom: in CI's run at ac20e13 the cell benches took two thirds of the run's 240 CPU-minutes: fine 463 to 593 s a run, line 417 to 445 s, div 193 to 210 s, against aims of 2 minutes a run (line, fine) and 1 minute (div).
+- Cause: device evaluation, the same at every time point for a device at rest, at the largest step throughout (docs/failures/bench_time_step.md); two thirds of the line bench's devices feed no figure; most div time points are the reference's two stops.
+- Attempt 1: div in four runs with input gates for cdc and vdc: 104 to 133 s a run, errors 0.
+- Attempt 2: mux16_path and saff_dload where no figure reads them, the dll's loads, 3 ps steps. `signoff sim signoff/loquart.toml BENCH --corner C`, CPU a run: line 94 to 114 s, fine 138 to 153 s, div 77 to 81 s; fine cover_ratio 1.8 to 3.0% lower (least 1.7152).
+- Attempt 3 (commits ea54b37 to c40628e): vntol 1e-4 V, abstol 1e-10 A, the SR latch as its input gates, fine back at 2 ps. `signoff sim signoff/loquart.toml BENCH --corner C -j 1`: fine 161 to 221 s of user time a run, line 117 to 124 s; ranges within 0.0094 ps, tau within 0.0043 ps.
+- Attempt 4 (commit c1559a0), fine windows from the band switch, a B-source input: 7.4% less CPU (bare ngspice against commit 4b096cd's deck), cover within 0.0017.
+- Open (signoff/pending, cell_bench_time): fine over 2 minutes a run; line at its aim at tt and ss, 3% over at ff; div's 30 ns stops are 15,000 of its 24,000 steps. circuits/vdc.sp's header still gives its load as 18 clock pins.
