@@ -1,13 +1,13 @@
 # CI's CPU budget: runs on a loaded machine, and a sum of wall seconds
 
-- Symptom: `.ci/run` on a clean clone of commit cc1dc86 (empty HOME, 8 cores) was green in 283.0 CPU-minutes (the `times` line), over the budget of 240.
-- Correction: that run had other work on the machine, and its per-bench figures were ngspice's Total analysis time, which is wall; the bench notes now read each process's CPU (blk::run_cpu). A quiet `.ci/run` of commit 509acca took 188.1 CPU-minutes, 47.2 minutes of wall. The budget is judged on a quiet run of the final tree.
-- Cause: every deck runs at its largest step, Newton takes 3.6 to 4 iterations a point, 90% of the time is device evaluation, and a longer step moves edges; the transistor-loop cycles of the loop and agree benches are about two thirds of a run.
+- Symptom: `.ci/run` on a clean clone of commit cc1dc86 was green in 283.0 CPU-minutes (the `times` line), over the budget of 240.
+- Correction: that run had other work on the machine, and its per-bench figures were ngspice's Total analysis time, which is wall; the bench notes now read each process's CPU. A quiet `.ci/run` of commit 509acca took 188.1 CPU-minutes; the budget is judged on a quiet run.
+- Cause: every deck runs at its largest step, 90% of the time is device evaluation, and a longer step moves edges; the transistor-loop cycles of the loop and agree benches are about two thirds of a run.
 - Attempt 1, the cell benches cut (docs/failures/cell_bench_time.md).
-- Attempt 2, the model, loop and agree decks and run lengths (docs/failures/model_bench_time.md, docs/failures/loop_bench_time.md).
+- Attempt 2, the model and loop decks and run lengths (docs/failures/model_bench_time.md, docs/failures/loop_bench_time.md).
 - Attempt 3, simulator options, uic: 329.5 CPU-minutes (commit ac20e13) down to 283.0 (commit cc1dc86).
 - Attempt 4 (commit 474cbe8), the step run without the rule's wait, 35 cycles in place of 51: about 8 CPU-minutes saved (`signoff sim signoff/loquart.toml loop --corner tt_0p70V_25C`).
 - Attempt 5, the sign-off run of commit a99add7: failed before the `times` line; about 280 CPU-minutes by the processes' records.
 - Attempt 6, the sign-off run of commit 36a715e (quiet): green, 241.6 CPU-minutes, 1.6 over.
-- Attempt 7, the sign-off run of commit 996b9ea (quiet): green, 257.4 CPU-minutes, 17.4 over; a cycle cost 20 to 25% more than in 36a715e's run on the same decks, more than the margin left.
+- Attempt 7, the sign-off run of commit 996b9ea (quiet): green, 257.4 CPU-minutes, 17.4 over; a cycle cost 20 to 25% more than in 36a715e's run on the same decks.
 - Open: the row stays on signoff/pending (ci_cpu_budget); left are the loop bench's two runs (63 + 35 cycles a corner), the mux bench's 12 runs and the block decks each of the model, loop and agree benches makes again (about 11 CPU-minutes each).
