@@ -1130,34 +1130,47 @@ With the alignments of D3 the strobe stands at
 
 where off is the phase detector's decision offset (it enters the set
 alignment whole and T_lsb with a weight of 3/4, so a quarter of it stays) and
-the replicas are assumed to match their originals. Terms, as estimates from
-the block figures named (nothing of D3 runs in transistors yet; the figure of
-record is the loop bench's placement row once it does):
+the replicas are assumed to match their originals. The terms are estimates
+from the block figures named; the figure of record is the loop bench's
+placement row, which runs the last two bits of D3's insertion alignment d,
+X and tracking on the transistors (the earlier alignments in the model):
+0.341 to 5.339 ps over the three corners, the worst at
+ss_0p665V_105C, in the sign-off run of commit 996b9ea (README's results
+table). The fine LSBs are those of circuits/fine_line.sp's header: range / 15
+of the rising edge in its cell run of the line of six loaded nodes (commit
+40c793f; bare ngspice behind scripts/header.tcl's header, wire_scale 1, each
+corner at its own temperature; the run was not kept).
 
 | term | tt_0p70V_25C | ss_0p665V_105C | ff_0p735V_m20C | bound and source |
 |---|---|---|---|---|
-| fine LSB (fine line alone, circuits/fine_line.sp header: range / 15) | 2.96 ps | 3.90 ps | 2.47 ps | widened fine lines raise it by their range ratio |
+| fine LSB (fine line alone, circuits/fine_line.sp header: range / 15) | 4.46 ps | 5.79 ps | 3.75 ps | the header's cell run (commit 40c793f's line) |
 | B, the set alignment, its code averaged over 16 tracking updates | +-0.25 LSB | +-0.25 LSB | +-0.25 LSB | the bang-bang dither's mean |
 | T_lsb, averaged likewise, weight 3/4 | +-0.19 LSB | +-0.19 LSB | +-0.19 LSB | |
 | rounding of X to a code | +-0.5 LSB | +-0.5 LSB | +-0.5 LSB | |
 | CPC rounding over the residual coarse count (at most one cell, because X - B and T_lsb are counted in the same coarse units, which cancel) | +-0.5 LSB | +-0.5 LSB | +-0.5 LSB | D3 step 2 |
-| fine-line integral nonlinearity between the codes of X, B and T_lsb | +-1 LSB | +-1 LSB | +-1 LSB | steps 2.63 to 3.64 ps at tt (header): INL taken as 0.5 LSB, twice |
+| fine-line integral nonlinearity between the codes of X, B and T_lsb | +-1 LSB | +-1 LSB | +-1 LSB | steps 0.82 to 1.40 LSB at tt, 0.86 to 1.24 at ss, 0.78 to 1.55 at ff (header): INL taken as 0.5 LSB, twice |
 | off/4 (saff decision offset, rising d) | 0.45 ps | 0.70 ps | 0.33 ps | circuits/saff.sp header |
 | replicas (receiver, vdc, park gate, driver) and the selects against what they stand for: the strobe pin less the input pin at the null of alignment d, less the decision point that PD_OFF_8 takes | +0.9 ps | -0.4 ps | +1.6 ps | benches/fb_path.sp (no mismatch; within half its 1 ps step); -3.1 / -6.4 / -1.4 ps with the first cut's copy of rx, cdc and selects (docs/failures/loop_insert_placement_ss.md); mismatch: the duty bench's run will give it |
-| worst case, linear sum | 8.6 ps | 10.6 ps | 8.0 ps | (8.7 / 11.2 / 7.4 ps with the replicas at +-1 ps) |
-| root of the sum of squares | 3.9 ps | 5.0 ps | 3.5 ps | (3.9 / 5.1 / 3.3 ps) |
+| worst case, linear sum | 12.2 ps | 15.2 ps | 11.1 ps | (12.3 / 15.8 / 10.5 ps with the replicas at +-1 ps) |
+| root of the sum of squares | 5.7 ps | 7.4 ps | 5.0 ps | (5.7 / 7.4 / 4.9 ps) |
 
-Read: the scheme meets 6 ps by the root-sum-square at every corner and not
-by the linear worst case, and the fine line's nonlinearity is the largest
-term. The design answer, for the next step: a per-code table of the fine
-line measured in calibration (each fine code against the coarse cell with
-the same detector), which removes the INL term and brings the linear sum to
-about 5.6, 6.7 and 5.5 ps: still over 6 ps at ss by the linear sum, where the
-rounding of X (half an LSB of 3.9 ps) is next; a finer LSB at ss costs fine
-range, which the coverage rows need. (Arithmetic: 2.44 LSB of quantisation
-and conversion terms in the linear sum, 1.26 LSB in the root-sum-square,
-1.44 LSB without the INL term.) The milestone-1 table above stays for the
-record of the preset loop.
+Arithmetic: 2.44 LSB of quantisation and conversion terms in the linear sum
+(10.88 / 14.13 / 9.15 ps), 1.26 LSB in the root-sum-square, 1.44 LSB without
+the INL term; the ps terms are added to the linear sum as magnitudes and
+squared into the root-sum-square.
+
+Read: on the header's LSBs the estimate meets 6 ps by the root-sum-square
+at tt and ff and not at ss (7.4 ps), and by the linear worst case at no
+corner; the fine line's nonlinearity is the largest term. A per-code table
+of the fine line measured in calibration (each fine code against the coarse
+cell with the same detector) removes the INL term and brings the linear sum
+to about 7.8, 9.4 and 7.3 ps and the root-sum-square to 3.6, 4.6 and 3.3 ps:
+still over 6 ps by the linear sum at every corner, where the rounding of X
+(half an LSB, 2.9 ps at ss) is next; a finer LSB costs fine range, which the
+coverage rows need. The estimate bounds the error; it does not give it: the
+loop bench's placement row, the figure of record above, is within 6 ps at
+every corner. The milestone-1 table above stays for the record of the preset
+loop.
 
 ## The model bench: scenarios and counts
 
@@ -1940,8 +1953,10 @@ the strobe's multiplexer happens in these runs.
 Both benches end in transistor runs of the whole dll (circuits/dll.sp with
 the logic through d_cosim, one thread each): the loop bench two, side by
 side, of 63 and 35 input cycles at 4 GHz (79 with d's three bits, and 51 before the step run's preset
-filled the synchroniser, below), the agree bench one of 8 + 40 (8 + 77 at
-tt and ss and 8 + 101 at ff since its window holds the turn).
+filled the synchroniser, below), the agree bench one of 8 + 53 at every corner
+since tracking samples early on clk_log's rise (8 + 40 before its window
+held the turn, then 8 + 77 at tt and ss and 8 + 101 at ff until the rise
+sample).
 Their cost is the device evaluation: 7315 equations, about 3.8 Newton
 iterations a time point at 2 ps steps, 90% of the time in the matrix load
 (the kit's BSIM-CMG through OSDI), about 17 to 25 s of wall of one thread
@@ -2003,8 +2018,8 @@ it gives the lock of rows lock_tt and lock_corners, reached and held from
 preset codes one fine step short of a fine end, over the last 16 cycles.
 One run cannot hold both proofs: the insertion run's follower takes its
 first-lock sum 128 input cycles into tracking, and the step run's X is the
-model's. The agree bench's 8 + 40 cycles are the trajectory's turn (its
-section above); its deck takes uic as the loop deck does.
+model's. The agree bench's 8 + 53 cycles hold the trajectory's turn (The
+agree bench, below); its deck takes uic as the loop deck does.
 
 The loop bench with uic (`signoff sim signoff/loquart.toml loop --corner
 tt_0p70V_25C --out DIR`, commit 076a23c's tree, the deck's comments as
@@ -2155,30 +2170,36 @@ with the transistors on the loop's response to a +2% input period step at
 - The runs. From the same reset (released at 300 ps) the input starts at
   350 ps with 8 cycles of 250 ps (one logic clock), then cycles of 255 ps
   (the step). After the step the period path's code moves one code a
-  logic clock along a leg of its limit cycle, a triangle of five codes
-  and ten logic clocks (80 input cycles) at every corner in the model (on
-  commit 509acca's blocks: at tt_0p70V_25C from 40 up to 46, down to 41, up
-  to 46; at ss_0p665V_105C from 22 up to 28, down to 23, up to 28; at
-  ff_0p735V_m20C from 45 up to 54, down to 49, up to 54); before the step
-  at tt register 10 reads 40 and 45, the same triangle a code lower. A
-  window that ends before the path's top reads one leg of a ramp: the
-  former 8 + 40 cycles read 0.00% at every corner and held no turn. The
-  window now holds the turn at the new level. The model runs first, 320
-  cycles after the step; mfig::turn_window takes in its codes from the step
-  the first turn of the step's sense (a top, for a longer period; a bottom
-  before it, the old level's, is passed over) and, when agree_nturns is
-  above 0, that many turns after it (2: one whole limit cycle, a bottom and
-  the next top); the bench fails when there is no turn. The transistor
-  run's window after the step is k_end + 1 + 16 cycles (two logic clocks of
-  margin), with agree_nturns = 0 77 cycles at tt and ss and 101 at ff on
-  commit 509acca's blocks; the model's figures are read over the same
-  cycles of its run, and the transistors' codes must show a turn of the
-  step's sense inside their window (mfig::first_turn), else the bench
-  fails. One whole limit cycle (agree_nturns = 2: 8 + 149 cycles at tt and
-  ss, 8 + 173 at ff) was built and run at tt and ss, and the whole-dll deck
+  logic clock along a leg of its limit cycle. Since tracking samples early
+  on clk_log's rise (D4; docs/failures/tracking_early_rise_sample.md) that
+  limit cycle spans 3 codes over about 6.4 to 6.8 updates at every corner
+  (`signoff sim signoff/loquart.toml model --corner C` on commit 266dda5's
+  logic), where it spanned five codes over ten logic clocks (80
+  input cycles) before. A window that ends before the path's top reads one
+  leg of a ramp (the former 8 + 40 cycles read 0.00% at every corner and
+  held no turn), so the window holds the turn at the new level. The model
+  runs first, 320 cycles after the step; mfig::turn_window takes in its
+  codes from the step the first turn of the step's sense (a top, for a
+  longer period; a bottom before it, the old level's, is passed over) and,
+  when agree_nturns is above 0, that many turns after it (2: one whole
+  limit cycle, a bottom and the next top); the bench fails when there is no
+  turn. The transistor run's window after the step is k_end + 1 + 16
+  cycles (two logic clocks of margin; model/agree.tcl, agree_nturns = 0):
+  with the rise sample the model turns at cycle 36 after the step at every
+  corner, so the window is 8 + 53 cycles at tt_0p70V_25C, ss_0p665V_105C and
+  ff_0p735V_m20C (`signoff sim signoff/loquart.toml agree --corner
+  tt_0p70V_25C` on commit 266dda5's logic; at ss and ff the model part of
+  `tclsh model/model_bench.tcl agree C DIR`, stopped before the transistor
+  run), where it was 8 + 77 at tt and ss and 8 + 101 at ff before the rise
+  sample (commit 509acca's blocks). The model's
+  figures are read over the same cycles of its run, and the transistors'
+  codes must show a turn of the step's sense inside their window
+  (mfig::first_turn), else the bench fails. One whole limit cycle
+  (agree_nturns = 2: 8 + 149 cycles at tt and ss, 8 + 173 at ff, before
+  the rise sample) was built and run at tt and ss, and the whole-dll deck
   stopped at the end of the 122nd input rise at both (docs/failures/
-  agree_window_timestep.md), so the bench holds the turn alone until that
-  stop is understood. The 8 cycles before the step cost little length:
+  agree_window_timestep.md), so the bench holds the turn alone. The 8
+  cycles before the step cost little length:
   the limit cycle's phase is set from reset (its leg starts at the preset
   code, and the first cycles' detector input lies some 10 ps early of its
   offset at tt), so without them the
@@ -2289,6 +2310,31 @@ turn a logic clock later: 2 codes apart against the transistors' excursion
 of 7 (10 at ff). Before, at tt on commit 2e37cbb (8 + 40 cycles, no turn
 in the window): 0.00 and 4.74%, the transistor run 531 s of CPU (11.1 s a
 cycle), the whole bench 688 s of CPU and 698 s of wall.
+
+With tracking's rise sample (the limit cycle 3 codes, the window 8 + 53
+cycles at every corner): `signoff sim signoff/loquart.toml agree --corner
+tt_0p70V_25C` on commit 266dda5's logic gave trajectory_err_pct 40.00% and
+placement_err_pct 4.58%, the transistor run 704 s of CPU (11.5 s a cycle)
+against 1265 s for 8 + 77 cycles on the logic before. The same one update is
+decided otherwise at the top, 2 codes apart, against a transistor excursion
+of 5 codes instead of 7, so which corner misses moves from run to run.
+
+| figure, sign-off run (`.ci/run` on a clean clone) | tt_0p70V_25C | ss_0p665V_105C | ff_0p735V_m20C | row |
+|---|---|---|---|---|
+| trajectory_err_pct, commit 36a715e (8 + 77, 8 + 77, 8 + 101 cycles) | 28.57 | 0.00 | 28.57 | at most 20 |
+| placement_err_pct, commit 36a715e | 4.59 | 9.39 | 4.98 | at most 20 |
+| trajectory_err_pct, commit 996b9ea (8 + 53 cycles, the rise sample) | 50 | 0.00 | 0.00 | at most 20 |
+| placement_err_pct, commit 996b9ea | 4.57 | 9.87 | 3.82 | at most 20 |
+
+The row agree_trajectory is locked as out of reach (signoff/loquart.limits.toml,
+its out_of_reach list), with its best figures of 28.57 / 0.00 / 28.57% at
+tt / ss / ff in the sign-off run of commit 36a715e and 50 / 0.00 / 0.00% in
+that of commit 996b9ea: the figure counts matching bang-bang decisions, and
+the same decisions need the model's detector input within about 0.2 ps of
+the transistors', against their own cycle-to-cycle spread of about 0.8 ps
+(docs/failures/agree_trajectory.md). No further attempt is made on it; the
+bench still measures it (an out-of-reach row stays measured and pending),
+and agree_placement stays a judged row.
 
 ## The flow bench
 
