@@ -15,11 +15,11 @@
 #    period step). The run's length is what the trajectory figure reads: the
 #    period path's response to the step up to its turn at the new level.
 #    After the step the period path's code moves one code a logic clock
-#    along the leg of its limit cycle (at tt_0p70V_25C, commit 509acca's
-#    blocks, 40 up to 46, the top at cycle 60 after the step, down to 41,
-#    the bottom at 100, up to 46, the next top at 140: a limit cycle of 80
-#    cycles), so a window that ends before the top reads one leg of a ramp
-#    (the 8 + 40 cycles of that commit read 0.00%). mfig::turn_window
+#    along a leg of its limit cycle (3 codes peak to peak since tracking
+#    samples early on clk_log's rise, docs/failures/
+#    tracking_early_rise_sample.md), so a window that ends before the turn
+#    at the new level reads one leg of a ramp (the 8 + 40 cycles of commit
+#    509acca read 0.00%). mfig::turn_window
 #    finds, in the model's codes from the step, the turn of the step's
 #    sense (a top, for a longer period) and the agree_nturns-th turn after
 #    it (k_end; 2 would close one whole limit cycle); the bench fails when
@@ -32,11 +32,12 @@
 #    step's sense inside their window (mfig::first_turn), else the bench
 #    fails; the margin holds a transistor turn up to two logic clocks after
 #    the model's (one, at tt and ss on commit 09323f2's tree). agree_nturns
-#    is 0, the turn alone: the whole limit cycle (agree_nturns = 2, 8 + 149
-#    cycles at tt and ss, 8 + 173 at ff) cannot be run, since the whole-dll
-#    deck stops at the end of the 122nd input rise at tt and ss alike
+#    is 0, the turn alone: a whole limit cycle cannot be run, since the
+#    whole-dll deck stopped at the 122nd input rise at tt and ss alike
 #    (docs/failures/agree_window_timestep.md), and the turn alone ends by
-#    rise 110 at every corner (8 + 77 at tt and ss, 8 + 101 at ff). The 8
+#    input cycle 8 + 53 at every corner (the model's turn at cycle 36 after
+#    the step, sign-off run of commit 996b9ea; 8 + 77 and 8 + 101 before
+#    the rise sample). The 8
 #    cycles before the step cost little length: the limit cycle's phase is
 #    set from reset (its leg starts at the preset code, and the first
 #    cycles' detector input lies some 10 ps early of its offset at tt), so without them the turn would come at
