@@ -41,11 +41,15 @@
 * every edge meets each bit's load once rising and once falling at every
 * code.
 *
-* Simulated (cell run, bare ngspice with scripts/header.tcl's header, not
+* Simulated (cell run of this netlist, commit 40c793f's line, bare ngspice
+* with scripts/header.tcl's header, not
 * kept: a stand-in driver of two inverters, 2n/2p then 4n/4p, behind
 * 100*rscale ohm, 12 ps source edges, 6 fins of gate on in; out into 14
 * fins of gate, n1 into 19 (nmos 16 + pmos 3) and n2 into 12 (pmos 10 +
-* nmos 2), as MOS capacitors; operating point by a 300 ps pseudo-transient;
+* nmos 2), as MOS capacitors: fine_land's landing clocks as they were then;
+* fine_land now puts 16 fins on n2, its landing-phase inverter n2_b's 2n +
+* 2p more, which this run did not carry; operating point by a 300 ps
+* pseudo-transient;
 * one run a code, three 4 GHz cycles at 50% duty, then three 5 GHz cycles
 * each at 50%, 40% and 60% duty; delay at vdd/2 of the last 5 GHz 50% edge;
 * range = delay(15) - delay(0), rise / fall; steps in lsb = range/15 of the
@@ -72,8 +76,11 @@
 *   62.6 / 57.0 (wire_scale 2: 22.3 / 22.0, 44.9 / 47.1, 69.7 / 63.5).
 * Behind the multiplexer (fine bench, both lines, mo to fo):
 *   `signoff sim signoff/loquart.toml fine --corner C`, each corner at -20
-*   and 105 C with wire_scale 1 and 2 (the tree of commit 40c793f); fine
-*   line 1, rise / fall, ps; line 2 within 0.6 ps of it; cover the least over bands (band 7 each time);
+*   and 105 C with wire_scale 1 and 2 (the tree of commit 40c793f, whose
+*   bench loaded n2 with the 12 fins above: before its stand-in loads
+*   followed the landing cells of the longer phase, and before the sign-off
+*   runs below); fine line 1, rise / fall, ps; line 2 within 0.6 ps of it;
+*   cover the least over bands (band 7 each time);
 *   dev the largest rising-edge shift at 40% or 60% duty from 50% (5 GHz,
 *   codes 0, 8 and 15), in LSB, with the code-15 shift at 60% in ps:
 *   corner, temp   wire  d0            d15             cover   dev
@@ -96,11 +103,38 @@
 *   The former line, the same bench before its short-pulse window (its
 *   header's runs): d0 43.19 / 40.29, d15 131.54 / 122.94 at ss 105 C; cover
 *   1.7019, 1.6824 (ss 105 / -20 C), 1.3633, 1.3523 with wire_scale 2.
-*   The rising edge after an 80 ps low phase comes early at ss 105 C: the
-*   nodes have not settled from the falling edge 80 ps before (a
-*   transmission gate in place of the nmos switch did not change it, a
-*   smaller range or more nodes do), so the run fails the bench's quarter-LSB
-*   check there (signoff/pending, fine_pulse_delay).
+*   The same bench on this netlist with its stand-in loads of the landing
+*   cells of the longer phase (n1 19 fins, n2 pmos 12 + nmos 4 = 16), the
+*   sign-off runs of commits a99add7 and 36a715e (`.ci/run` on a clean
+*   clone, empty HOME; the same figures in both; signoff/pending rows
+*   fine_covers_cell, fine_covers_cell_wire2x and fine_pulse_delay); cover
+*   and dev as above, dev of both lines where they differ:
+*   corner, temp   wire  cover   dev
+*   ss 105 C       1     1.8516  0.3354 / 0.3338 (lines 1 / 2)
+*   ss 105 C       2     1.5258  0.7833 / 0.7857
+*   ss -20 C       1     1.7967  0.1185
+*   ss -20 C       2     1.4781  0.1704
+*   tt 105 C       1     2.0193  0.1554
+*   tt 105 C       2     1.7060  0.2151
+*   tt -20 C       1     1.9812  0.0648
+*   tt -20 C       2     1.6707  0.0851
+*   ff 105 C       1     2.1975  0.1071
+*   ff 105 C       2     1.9173  0.1171
+*   ff -20 C       1     2.1748  0.0483
+*   ff -20 C       2     1.8965  0.0697
+*   The rising edge after the 80 ps low phase of 60% duty comes early at
+*   code 15 at ss 105 C, 0.3354 LSB in those runs (0.282 on the tree of
+*   commit 40c793f, in the table before), over the bench's quarter LSB, so
+*   both ss 105 C runs fail (signoff/pending, fine_pulse_delay; their covers
+*   above are printed, and signoff takes no value from a failed run).  The
+*   cause is the capacitors' charge lagging through the switches: cell runs
+*   of the line behind its multiplexer (ss_0p665V_105C, 105 C, code 15,
+*   bare ngspice, not kept; docs/failures/fine_line_lost_pulse.md, second
+*   attempt) put 1.90 ps of the 1.93 ps early edge on the charge lagging
+*   through the switches' resistance, and read 0.13 ps with the capacitors'
+*   gates on their nodes and no switch.  A transmission gate in place of
+*   the nmos switch (below) left the shift the same in LSB; larger switches
+*   with a smaller range met the check but not the loop bench (below).
 * Why the choices:
 * - Six loaded nodes in place of two (docs/failures/fine_line_lost_pulse.md):
 *   the former line carried about 151 fins of switched capacitor on n1 and
@@ -122,9 +156,11 @@
 *   n2), is 3 stages and half the range: at code 8 40.4 / 42.7 ps against
 *   the former n0 to n1 and n1 to n2 of 36.4 / 26.9 ps (the cell run above,
 *   ss 105 C; bit 3's halves on the group's first two nodes), at code 15
-*   longer (figures above).  The mux bench (codes 2 and 8) reads a least
-*   fine_slack of 2.185 / 3.004 ps at ss -20 / 105 C (docs/design.md, Fine
-*   landing on each loaded node).  Five nodes a group (weights 3, 3, 3, 4, 2; twelve
+*   longer (figures above).  The mux bench (codes 2 and 8; `signoff sim
+*   signoff/loquart.toml mux --corner ss_0p665V_105C` on the tree of commit
+*   d1b7f41, before fine_land's landing phase) reads a least fine_slack of
+*   2.185 / 3.004 ps at ss -20 / 105 C (docs/design.md, Fine landing on
+*   each loaded node).  Five nodes a group (weights 3, 3, 3, 4, 2; twelve
 *   inverters) halved the early rising edge after an 80 ps low phase in the
 *   cell run above (0.13 against 0.24 LSB at ss 105 C, 0.19 against 0.37
 *   with wire_scale 2) but made the group's span 72 ps at code 15 and about
@@ -147,8 +183,11 @@
 *   vdd - vt, where the switch barely conducts, so little charge lags behind an
 *   edge.  A transmission gate (a pmos switch of a third of the nmos beside
 *   it, complementary gates from ideal sources in a cell run) left the early
-*   rising edge after a short low phase the same in LSB (0.25), so what lags
-*   is the nodes' settling, not the switch's tail.
+*   rising edge after a short low phase the same in LSB (0.25).  That does
+*   not clear the switch: the cell runs of the second attempt (above and
+*   docs/failures/fine_line_lost_pulse.md) put 1.90 of the 1.93 ps early
+*   edge on the capacitors' charge lagging through the nmos switches'
+*   resistance, 0.13 ps with no switch.
 * - Weights are not exact powers of two in nfin: every load node c carries its
 *   own 0.15 fF wire and a park junction, the same for every load, which makes
 *   the small loads heavy, more so with doubled wire.  Sizes trimmed on the
@@ -158,9 +197,10 @@
 *   step at ff, and 7 and 43 a 0.73 LSB 3 to 4 step with doubled wire.
 * - Range: capacitors sized so that the range behind the multiplexer stays
 *   about the former line's (88.35 ps rising at ss 105 C, wire_scale 1, in
-*   the fine bench; now 88.36), which covers at least 1.3 coarse cells of
-*   the slowest band with every wire load doubled (row
-*   fine_covers_cell_wire2x, limit 1; now 1.4795 at least, ss -20 C, band 7)
+*   the fine bench; 88.36 on the tree of commit 40c793f), which covers at
+*   least 1.3 coarse cells of the slowest band with every wire load doubled
+*   (row fine_covers_cell_wire2x, limit 1; 1.4781 at least, ss -20 C, band
+*   7, in the sign-off runs above; 1.4795 on the tree of commit 40c793f)
 *   and keeps the LSB where the placement budget has it (docs/design.md,
 *   Error budget against the 6 ps placement row at every corner).  A smaller
 *   range shortens the nodes (range 73.5 ps: the early rising edge after an
@@ -168,11 +208,39 @@
 *   short-pulse delay trade against each other here.
 * - Switches about half their capacitor's nfin: a larger switch (1.5 times)
 *   raised the range by 19% and the early rising edge after a short low
-*   phase from 0.25 to 0.46 LSB (ss 105 C, wire_scale 1).
-* - Load-node drivers nfin 4: with the capacitors sized for them, as before.
-* - Input inverter nfin 3/3 (6 fins of gate, the multiplexer's load, as
-*   before) drives a0's driver (8 fins).
-* - Park pmos (nfin 1, gate f_i) on every load node c: holds c at vdd while its
+*   phase from 0.25 to 0.46 LSB (ss 105 C, wire_scale 1).  The second
+*   attempt (switches 1.5 times together with capacitors 1.2 times,
+*   load-node drivers nfin 6 and a range of 72.6 ps; fine bench at every
+*   corner and temperature end, commit fe7e4f8's line on the tree of commit
+*   4b096cd) met the short-pulse check at ss 105 C (0.1916 against 0.3354
+*   LSB, 0.3922 against 0.7857 with doubled wire), but the loop bench with
+*   that line (`signoff sim signoff/loquart.toml loop --corner C`, tree of
+*   commit 3d3dba0) missed placement at every corner, 5.219 / 7.126 / 7.530
+*   ps at tt / ss / ff against 6 ps (0.326 / 1.080 / 1.022 with this line),
+*   and runts_transistors at ss (42.83% against 45), so this line stays
+*   (docs/failures/fine_line_lost_pulse.md).
+* - Load-node drivers nfin 4 (all six, n and p alike): the size of the
+*   former line's n1 and n2 drivers, kept for the six nodes; not swept on
+*   this line alone.  On the former line nfin 2 made every bit's wire share
+*   twice as large and the 7 to 8 step went negative with doubled wire at
+*   ss 105 C; nfin 4 with the capacitors about doubled kept it monotonic,
+*   0.28 LSB the least (docs/failures/fine_line_wire_dnl.md; the first
+*   cut's header).  The capacitors here are sized for nfin 4: the cell runs
+*   above give steps of 0.64 .. 1.55 LSB over the corners and wire scales
+*   run, against the 0.6 .. 1.6 aim (0.64 at ss 105 C with doubled wire,
+*   1.55 at ff), and loaded nodes' 10-90% transitions at code 15 of at most
+*   44.6 ps against the 80 ps pulse (ss 105 C, wire_scale 2).  The one other
+*   driver size run on this line, nfin 6, came only with the second
+*   attempt's larger switches, capacitors and smaller range (above): its
+*   own share of that result was not separated.
+* - Input inverter nfin 3/3: not swept (no run varied it, so it carries no
+*   margin of its own).  Matched to the two sides it sits between: its gate
+*   is the load that mux16's output is sized for (6 fins; mux16's header,
+*   landing clock), and it drives a0's driver, nfin 4/4 (8 fins of gate,
+*   a fanout of 1.3), as it drove the former line's n1 driver of the same
+*   size (the first cut's header: 3/3 to drive the nfin 4/4 n1 driver).
+* - Park pmos (nfin 1, gate fa_i or fb_i, the load's own code bit) on every
+*   load node c: holds c at vdd while its
 *   switch is off, so no node floats. Without it the operating point failed at
 *   ff 0.735 V -20 C (floating capacitor gates).
 * - Output inverter nfin 2/2 (4 fins of gate): in the dll (circuits/dll.sp)
@@ -183,8 +251,11 @@
 *   (6 + 4) and the data select's input a (4).  The same load on both keeps
 *   the two paths' delays equal.
 * - n1 and n2 are ports for fine_land's landing clocks (its n1 and n2 pins):
-*   n1 carries 19 fins of gate (an aoi input, nmos 16 + pmos 3), n2 12 (an
-*   oai input, pmos 10 + nmos 2), on both lines.
+*   n1 carries 19 fins of gate (the aoi input of n1's clock, nmos 16 + pmos
+*   3), n2 16 (the oai input of n2's clock, pmos 10 + nmos 2, and the
+*   landing-phase inverter n2_b, nmos 2 + pmos 2: pmos 12 + nmos 4), on both
+*   lines (circuits/fine_land.sp, devices Nga_na, Nga_pa, Ngb_pa, Ngb_na,
+*   Nn2b_p, Nn2b_n).
 * - The codes of the two groups are separate pins (fa, fb) so that each
 *   group's code lands on its last node's edge (fine_land's header); the
 *   devices and sizes are those of one code f.  Switch gates a group: bit 0
