@@ -13,7 +13,9 @@
 #   make agree    the agree bench at typical in bare ngspice (model against
 #                 transistors after a 2% period step)
 #   make bare BENCH=line CORNER=tt_0p70V_25C   a deck in bare ngspice with the header
-#   make tables   README and datasheet tables from signoff's spec/table.md
+#   make tables   README's short and the datasheet's long results table from a
+#                 sign-off run's spec/table.md and report.json (RUN_DIR, default
+#                 build/signoff/loquart)
 #   make -j2 logic-tables   the logic bench's delay tables tests/cases/delays_*.txt
 #                 from the model bench's block decks at tt, ss and ff (mk/rtl.mk)
 SHELL := /bin/bash
@@ -151,7 +153,7 @@ park:
 	cd build/bare/park_gate/$(CORNER) && tclsh $(ROOT)/scripts/park_post.tcl $$(awk '/^\.param vdd=/{sub(/.*=/,"");print;exit}' header.sp)
 
 tables:
-	tclsh scripts/tables.tcl
+	tclsh scripts/tables.tcl $(RUN_DIR)
 
 clean:
 	rm -rf build

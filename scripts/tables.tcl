@@ -1,19 +1,56 @@
 #!/usr/bin/env tclsh
 # tables.tcl: the results tables of README.md and docs/datasheet.md, made
-# from the last sign-off run's spec/table.md and spec/values.csv.
+# from a sign-off run's folder: its spec/table.md (the rows) and its
+# report.json (the verdict).
 #
-#   tclsh scripts/tables.tcl [RUNDIR]
+#   tclsh scripts/tables.tcl [RUNDIR] [-readme FILE] [-datasheet FILE]
+#                            [-limits FILE] [-pending FILE]
 #
 # RUNDIR defaults to build/signoff/loquart (the folder `signoff run
-# signoff/loquart.toml` leaves), and may be another checkout's (a CI clone).
-# Each row gets the bench that made its figure (from the figure's BENCH.NAME
-# in signoff/loquart.limits.toml), and the table is stamped with the run: the
-# commit of the checkout that made it, the date of the run's table, the
-# command. Rows not met are listed after the table with their reason from
-# signoff/pending, or from docs/failures/ where a note names the row. The
-# README's table is written between the lines <!-- results:begin --> and
-# <!-- results:end -->; docs/datasheet.md is written whole (a generated
-# file). Fails when the run's table is missing or a row cannot be mapped.
+# signoff/loquart.toml` leaves; `make tables RUN_DIR=...`), and may be
+# another checkout's (a CI clone). The options name other files in place of
+# README.md, docs/datasheet.md, signoff/loquart.limits.toml and
+# signoff/pending (for the tests, tests/tables.test); paths are taken from
+# the project's root.
+#
+# Both outputs are stamped with the run: the commit of the checkout that
+# holds RUNDIR (with a mark when its circuits, benches, rtl, scripts, model,
+# signoff, mk or Makefile have uncommitted changes), the time of the run's
+# table (its file's modification time, UTC) and the verdict in report.json.
+# Each row's name and definition come from the limits file, whose about text
+# is the first cell of the run's table; its bench is the figure's BENCH in
+# BENCH.NAME.
+#
+# README.md, between the lines <!-- results:begin --> and
+# <!-- results:end --> (the rest of the file is kept as it is): the short
+# form, read at a glance, one line a row:
+#   | Row | Limit | Worst | Where | Status |
+#   Limit and Worst carry the row's unit; a row whose about text ends in
+#   "(model)" reads "met in the model" where signoff says "met on the
+#   schematic" (its figure is the behavioural model's). Then the rows not
+#   met, one line each: name, status and the best figure, which is
+#     - the run's worst figure, where the run has one;
+#     - else the first "FIGURE NUMBER" or "FIGURE = NUMBER" in the row's
+#       reason on the pending list (FIGURE the NAME of the row's
+#       BENCH.NAME), marked as the pending list's;
+#     - else none, with "its bench is not built" when the reason says "not
+#       built yet";
+#   and a row not met that is neither on the pending list nor a stretch
+#   row is marked "not on signoff/pending".
+#   The reasons themselves stay on signoff/pending, which CI prints.
+# docs/datasheet.md, written whole (a generated file): the long form, each
+# row with its definition (the about text), bench, limit, worst, unit,
+# where, least, greatest and status, then the rows not met with their whole
+# reason from the pending list (or the failure note in docs/failures/ that
+# names the row, for a row not on it).
+#
+# Fails (exit 1) and writes nothing when an input is missing or garbled: no
+# table or report in RUNDIR, RUNDIR in no git checkout, a report without a
+# verdict, a table without its header row or a column of Row, Limit, Worst,
+# Unit, Where, Least, Greatest and Status, a row with another count of cells
+# than the header, a table without rows, a row that the limits file does not
+# hold, a spec block without name, figure or about, or a README without its
+# results markers.
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 proc fail {msg} { puts stderr "tables.tcl: $msg"; exit 1 }
@@ -22,21 +59,40 @@ proc slurp {path} {
     set s [read $fh]; close $fh; return $s
 }
 
-set rundir [expr {[llength $argv] ? [lindex $argv 0] : "build/signoff/loquart"}]
-set table [slurp [file join $rundir spec table.md]]
-set stamp_file [file join $rundir spec table.md]
-set when [clock format [file mtime $stamp_file] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+# ---------------------------------------------------------------- arguments
+set rundir build/signoff/loquart
+set opt [dict create readme README.md datasheet docs/datasheet.md \
+    limits signoff/loquart.limits.toml pending signoff/pending]
+set positional 0
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    set a [lindex $argv $i]
+    if {[string match -* $a]} {
+        set k [string range $a 1 end]
+        if {![dict exists $opt $k]} { fail "unknown option $a" }
+        if {$i + 1 >= [llength $argv]} { fail "option $a needs a value" }
+        dict set opt $k [lindex $argv [incr i]]
+    } elseif {$positional} {
+        fail "more than one run folder: $a"
+    } else {
+        set rundir $a
+        set positional 1
+    }
+}
+
+# ---------------------------------------------------------------- the run
+set table_file [file join $rundir spec table.md]
+set table [slurp $table_file]
+set when [clock format [file mtime $table_file] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+set report [slurp [file join $rundir report.json]]
+if {![regexp {"verdict"\s*:\s*"([A-Z]+)"} $report -> verdict]} { fail "[file join $rundir report.json] holds no verdict" }
 # the commit of the tree that made the run (the run folder's own checkout)
 if {[catch {exec git -C $rundir rev-parse --short HEAD} commit]} { fail "the run folder $rundir is in no git checkout" }
 set top [exec git -C $rundir rev-parse --show-toplevel]
 set dirty [expr {[catch {exec git -C $top status --porcelain -- circuits benches rtl scripts model signoff mk Makefile} st] ? "" : ($st eq "" ? "" : " (with uncommitted changes)")}]
-set verdict "unknown"
-if {[file readable [file join $rundir report.json]]} {
-    regexp {"verdict"\s*:\s*"([A-Z]+)"} [slurp [file join $rundir report.json]] -> verdict
-}
 
-# about text -> {name figure}, from the locked limits
-set limits [slurp signoff/loquart.limits.toml]
+# ---------------------------------------------------------------- limits, pending
+# about text -> {name figure stretch}, from the limits file's [[spec]] blocks
+set limits [slurp [dict get $opt limits]]
 set about2row [dict create]
 foreach block [lrange [split [string map {"\[\[spec\]\]" "\x01"} $limits] "\x01"] 1 end] {
     if {![regexp {\nname\s*=\s*"([^"]+)"} "\n$block" -> name]} { fail "a spec block without name" }
@@ -45,71 +101,132 @@ foreach block [lrange [split [string map {"\[\[spec\]\]" "\x01"} $limits] "\x01"
     set stretch [regexp {\nstretch\s*=\s*true} "\n$block"]
     dict set about2row $about [list $name $figure $stretch]
 }
-
 # pending reasons by row name
 set pending [dict create]
-foreach line [split [slurp signoff/pending] "\n"] {
+foreach line [split [slurp [dict get $opt pending]] "\n"] {
     if {[regexp {^loquart:spec:(\S+)\s+(.*)$} $line -> row why]} { dict set pending $row $why }
 }
 
-set out {}
-set misses {}
+# ---------------------------------------------------------------- the table
+# cells: a table line's cells, trimmed; a cell's own | is written \| in the
+# table and kept through the split
+proc cells {line} {
+    set cs [lrange [split [string map [list "\\|" "\x02"] $line] |] 1 end-1]
+    return [lmap c $cs {string trim [string map [list "\x02" "|"] $c]}]
+}
+proc esc {s} { string map [list "|" "\\|"] $s }
+# with_unit: a value and its unit, or nothing for no value
+proc with_unit {v unit} {
+    if {$v eq ""} { return "" }
+    return [string trim "$v $unit"]
+}
+set cols {}
+set rows {}
 foreach line [split $table "\n"] {
     if {![string match "|*" $line]} continue
-    # a cell's own | is written \| in the table: keep it through the split
-    set cells [lmap c [lrange [split [string map [list "\\|" "\x02"] $line] |] 1 end-1] {string map [list "\x02" "|"] $c}]
-    set first [string trim [lindex $cells 0]]
+    set cs [cells $line]
+    set first [lindex $cs 0]
     if {$first eq "Row"} {
-        lappend out "| Row | Bench | [join [lrange [lmap c $cells {string trim $c}] 1 end] { | }] |"
-        lappend out "|[string repeat ---| [expr {[llength $cells] + 1}]]"
+        if {$cols ne {}} { fail "$table_file has two header rows" }
+        set cols $cs
+        foreach c {Limit Worst Unit Where Least Greatest Status} {
+            set k [lsearch -exact $cols $c]
+            if {$k < 1} { fail "$table_file has no $c column" }
+            set col($c) $k
+        }
         continue
     }
     if {[string match "---*" $first]} continue
+    if {$cols eq {}} { fail "$table_file has a row before its header row: $first" }
+    if {[llength $cs] != [llength $cols]} { fail "$table_file row has [llength $cs] cells, its header [llength $cols]: $first" }
     if {![dict exists $about2row $first]} { fail "table row not in the limits: $first" }
-    lassign [dict get $about2row $first] name figure stretch
+    lappend rows $cs
+}
+if {$cols eq {}} { fail "$table_file has no header row (| Row | ...)" }
+if {$rows eq {}} { fail "$table_file has no rows" }
+
+set long {}
+lappend long "| Row | Bench | [join [lmap c [lrange $cols 1 end] {esc $c}] { | }] |"
+lappend long "|[string repeat ---| [expr {[llength $cols] + 1}]]"
+set short {}
+lappend short "| Row | Limit | Worst | Where | Status |"
+lappend short "|---|---|---|---|---|"
+set long_misses {}
+set short_misses {}
+foreach cs $rows {
+    set about [lindex $cs 0]
+    lassign [dict get $about2row $about] name figure stretch
     set bench [lindex [split $figure .] 0]
-    set status [string trim [lindex $cells end]]
+    set fig [lindex [split $figure .] end]
+    set status [lindex $cs $col(Status)]
     # a row whose figure is the behavioural model's (its about ends with
     # "(model)", as the limits file marks it) is met in the model, not on
     # the schematic, whatever signoff's table calls the figure's source
-    if {[regexp {\(model\)$} $first] && [string match "met on the schematic*" $status]} {
+    if {[regexp {\(model\)$} $about] && [string match "met on the schematic*" $status]} {
         set status "met in the model[string range $status [string length {met on the schematic}] end]"
-        set cells [lreplace $cells end end " $status "]
+        lset cs $col(Status) $status
     }
-    set esc [lmap c [lrange $cells 1 end] {string map [list "|" "\\|"] [string trim $c]}]
-    lappend out "| $name: [string map [list "|" "\\|"] $first] | $bench | [join $esc { | }] |"
-    if {![string match -nocase "met*" $status]} {
-        if {[dict exists $pending $name]} {
-            set why "[dict get $pending $name] (signoff/pending)"
-        } elseif {$stretch} {
-            set why "a stretch row, printed and gating nothing; its bench ($bench) is on signoff/pending"
-        } else {
-            set notes [glob -nocomplain docs/failures/*.md]
-            set why "not on the pending list"
-            foreach n $notes { if {[string match "*$name*" [slurp $n]]} { set why "see $n"; break } }
+    set unit [lindex $cs $col(Unit)]
+    set worst [lindex $cs $col(Worst)]
+    set where [lindex $cs $col(Where)]
+    lappend long "| $name: [esc $about] | $bench | [join [lmap c [lrange $cs 1 end] {esc $c}] { | }] |"
+    lappend short "| $name | [esc [with_unit [lindex $cs $col(Limit)] $unit]] | [esc [with_unit $worst $unit]] | [esc $where] | [esc $status] |"
+    if {[string match -nocase "met*" $status]} continue
+    # the long form: the whole reason
+    if {[dict exists $pending $name]} {
+        set why "[dict get $pending $name] (signoff/pending)"
+    } elseif {$stretch} {
+        set why "a stretch row, printed and gating nothing; its bench ($bench) is on signoff/pending"
+    } else {
+        set why "not on the pending list"
+        foreach n [lsort [glob -nocomplain docs/failures/*.md]] {
+            if {[string match "*$name*" [slurp $n]]} { set why "see $n"; break }
         }
-        lappend misses "- $name ($status): $why"
     }
+    lappend long_misses "- $name ($status): $why"
+    # the short form: the best figure
+    if {$worst ne ""} {
+        set best "worst [with_unit $worst $unit][expr {$where ne "" ? " at $where" : ""}] in this run"
+    } elseif {[dict exists $pending $name]} {
+        set reason [dict get $pending $name]
+        # the figure's name, alone (not inside a longer name), then a number
+        # that ends there (not the start of a commit or a word)
+        set re {(?:^|[^A-Za-z0-9_])}
+        append re $fig
+        append re {\s*=?\s*([-+]?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?)(?![0-9A-Za-z_]|\.[0-9])}
+        if {[regexp $re $reason -> v]} {
+            set best "best figure on signoff/pending: $fig $v"
+        } elseif {[string match "*not built yet*" $reason]} {
+            set best "no figure: its bench is not built"
+        } else {
+            set best "no figure in this run (signoff/pending)"
+        }
+    } elseif {$stretch} {
+        set best "no figure (a stretch row, gating nothing)"
+    } else {
+        set best "no figure"
+    }
+    if {![dict exists $pending $name] && !$stretch} { append best "; not on signoff/pending" }
+    lappend short_misses "- $name: $status; $best"
 }
 
-set head "Made by `make tables` (scripts/tables.tcl) from the run of `signoff run signoff/loquart.toml` at commit $commit$dirty, table of $when; verdict of that run: SIGNOFF $verdict. Every figure is from the schematic (transistors, no layout) or, where the row says so, the behavioural model; each row's bench is named, and its corner is the Where column."
-set body [join [concat [list $head ""] $out [list "" "Rows not met in that run, each with its reason:" ""] $misses] "\n"]
+set stamp "Made by `make tables` (scripts/tables.tcl) from the run of `signoff run signoff/loquart.toml` at commit $commit$dirty, table of $when; verdict of that run: SIGNOFF $verdict."
+set long_head "$stamp Every figure is from the schematic (transistors, no layout) or, where the row says so, the behavioural model; each row's bench is named, and its corner is the Where column."
+set short_head "$stamp Figures from the schematic (transistors, no layout), or the behavioural model where the status says so; each row's definition, bench, least and greatest figure: docs/datasheet.md."
+set long_body [join [concat [list $long_head ""] $long [list "" "Rows not met in that run, each with its reason:" ""] $long_misses] "\n"]
+set short_body [join [concat [list $short_head ""] $short [list "" "Rows not met in that run (their reasons: signoff/pending, which CI prints):" ""] $short_misses] "\n"]
 
-# README: between the markers
-set readme [slurp README.md]
+# ---------------------------------------------------------------- writing
+set readme_file [dict get $opt readme]
+set readme [slurp $readme_file]
 set b "<!-- results:begin -->"
 set e "<!-- results:end -->"
 set i [string first $b $readme]
 set j [string first $e $readme]
-if {$i < 0 || $j < $i} { fail "README.md has no $b ... $e block" }
-set readme "[string range $readme 0 [expr {$i + [string length $b] - 1}]]\n$body\n[string range $readme $j end]"
-set fh [open README.md w]; puts -nonewline $fh $readme; close $fh
-
-set fh [open docs/datasheet.md w]
-puts $fh "# Loquart datasheet (milestone 1, milestone 2 in part: see README)"
-puts $fh ""
-puts $fh "Generated by scripts/tables.tcl (`make tables`); do not edit."
-puts $fh ""
-puts $fh $body
-close $fh
-puts "tables.tcl: README.md and docs/datasheet.md written from $rundir"
+if {$i < 0 || $j < $i} { fail "$readme_file has no $b ... $e block" }
+if {[string first $b $readme [expr {$i + 1}]] >= 0 || [string first $e $readme [expr {$j + 1}]] >= 0} { fail "$readme_file has more than one results block" }
+set readme "[string range $readme 0 [expr {$i + [string length $b] - 1}]]\n$short_body\n[string range $readme $j end]"
+set ds "# Loquart datasheet (milestone 1, milestone 2 in part: see README)\n\nGenerated by scripts/tables.tcl (`make tables`); do not edit.\n\n$long_body\n"
+set fh [open $readme_file w]; puts -nonewline $fh $readme; close $fh
+set fh [open [dict get $opt datasheet] w]; puts -nonewline $fh $ds; close $fh
+puts "tables.tcl: $readme_file and [dict get $opt datasheet] written from $rundir"
