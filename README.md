@@ -1,40 +1,15 @@
 # Loquart
 
-Loquart is a receive-side clock DLL for a die-to-die link, designed on ASAP7
-low-threshold FinFETs (0.7 V +-5%, -20 to 105 C), as product IP. It takes
-the forwarded clock of 3.0 to 5.0 GHz and delivers a strobe a quarter cycle
+Loquart is a receive-side clock DLL for a die-to-die link, product IP on
+ASAP7 low-threshold FinFETs (0.7 V +-5%, -20 to 105 C). It takes the
+forwarded clock of 3.0 to 5.0 GHz and delivers a strobe a quarter cycle
 late, by the flash time-to-digital technique: a 16-cell NAND coarse line with
 switched-MOS load bands that a TDC of 16 sense-amplifier flops reads in one
 pass, two pseudo-NMOS tap multiplexers each with a 4-bit fine line, a
 sense-amplifier bang-bang phase detector, pulse generators and an SR latch.
 Circuits are hand-written SPICE, the logic is SystemVerilog run inside
-ngspice through d_cosim, and the measurement scripts are Tcl. It is
-pre-layout, on the kit's predictive models.
-
-State: milestone 1 (the whole DLL in transistors at the typical corner) is
-built; of milestone 2, the whole logic with its cold start, its
-self-checking bench and reset test, the behavioural model bench (each bench
-measures its own blocks at its corner with the dll's loads), the agree bench
-(the model against the whole transistor deck after a 2% period step), the
-multiplexers' select and fine-code landing on one decision of the
-multiplexer's own edge, and the line, fine, mux and div benches in the
-sign-off configuration are built. The dll instantiates the park gate, the
-detector's data and clock selects, the strobe's feedback through replicas
-and a transistor driver on every logic output. The transistor loop (loop
-bench) starts at each corner from the state that the model's calibration
-has just before the insertion alignment, and runs that alignment (decision
-D3, step 4), the set path's computation, the unpark and the tracking on the
-transistors; a second transistor run from the model's locked state makes a
-coarse step down of the strobe's multiplexer on a fine underflow early in
-its tracking. The figures of the last sign-off run are in Results below;
-everything open is on signoff/pending, which CI prints. The logic's timing
-is judged after the kit's stock OpenROAD flow by the flow bench (`make
-flow`; docs/design.md, The flow bench), which is not in the sign-off
-configuration for its cost (53.3 CPU-minutes, over its aim of 20 and CI's
-budget): on commit a8f9a3c the logic routes with 0 violations and meets
-hold at both corners and setup at the fast one, and misses setup at the
-slow corner by 0.021 ns in calc_x's second stage and the set path
-follower's threshold (signoff/pending).
+ngspice through d_cosim, the measurement scripts are Tcl; pre-layout, on the
+kit's predictive models.
 
 ## Block diagram
 
@@ -52,18 +27,6 @@ clk_in -> rx -> clk_rx -+-> cdc -> coarse line (16 NAND cells, bands b2..b0) -> 
                         +-> tspc_div8 -> clk_log --> logic (loquart_ctrl, d_cosim): b, en, hb, m1, f1, m2, f2, flags, registers on clk_hk
 clk_hk (100 MHz) -> logic: loss of reference, frequency check, register block
 ```
-
-In the dll and in the model (docs/design.md, D3 and D7): park_gate (between
-latch and driver), pd_sel (the phase detector's data and clock selects),
-strobe_fb (the strobe's feedback through replicas), and a transistor driver
-between every logic output and its net (logic_drv, and logic_drv_heavy for
-the band bits).
-
-The design's decisions (bands, fine LSB, the milestone-2 decisions D1 to D7
-with their numbers, the model bench's scenarios, the multiplexer timing
-rule, the placement error budget at every corner) are in docs/design.md;
-design failures met on the way, each with its cause and fix, in
-docs/failures/.
 
 ## Results
 
@@ -135,24 +98,59 @@ Rows not met in that run, each with its reason:
 - routed (not measured): the flow bench (make flow) is not in signoff/loquart.toml: its cost, 53.3 CPU-minutes in this run, is over its aim of 20, and CI without it already exceeds its budget of 240 (257.4 CPU-minutes in the .ci/run of commit 996b9ea; rows bench_flow, ci_cpu_budget); `make flow FLOW_CORES=8` on commit a8f9a3c (the flow bench's recipe: flow/config.mk at 50%, then each corner in its own OpenROAD session on 6_final.odb with its SPEF, names unescaped, and a 5% derate): route_violations 0, met (signoff/pending)
 <!-- results:end -->
 
-Power of the logic, beside the power row (whose transistor run leaves the
-logic out: the logic runs in d_cosim there and draws nothing): 1.731 mW at
-500 MHz (clk_log of a 4.0 GHz input), the routed logic with its extracted
-wires at the kit's TT Liberty, vectorless (OpenSTA's default activity on the
-inputs, propagated through the logic); the flow bench's power_logic_mw,
-`make flow FLOW_CORES=8` (flow/config.mk at 50%) on commit a8f9a3c (1.884
-and 2.491 mW on commits c1f698a and 6aa3b07, whose logic differs only in
-calc_x's last two stages, so the vectorless figure moves by a third with the
-netlist; 1.137 mW on the logic of commit 7b4e15b, before calc_x's pipeline).
+Each row's definition, its bench and its least and greatest figures are in
+docs/datasheet.md, made by the same `make tables`.
 
 That run was `.ci/run` on a clean clone of commit 996b9ea with an empty
 HOME, on 8 cores with nothing else on the machine: 52.5 minutes of wall
 (3152 s), every bench whole, the spec check OPEN (21 of 38 rows met, every
-miss on signoff/pending), the faults check OPEN (1 of 2: the logic fault's
-row fails without its patch while the logic bench has its listed case;
-signoff/pending), SIGNOFF OPEN. Its CPU, 257.4 CPU-minutes (255.7 user, 1.6
-system), is 17.4 over CI's budget of 240 (signoff/pending, row
-ci_cpu_budget; docs/failures/ci_cpu_budget.md).
+miss on signoff/pending), the faults check OPEN (1 of 2, on signoff/pending),
+SIGNOFF OPEN, and 257.4 CPU-minutes (255.7 user, 1.6 system) against CI's
+budget of 240 (signoff/pending, row ci_cpu_budget).
+
+Power of the logic, beside the power row (whose transistor run leaves the
+logic out: it runs in d_cosim there and draws nothing): 1.731 mW at 500 MHz
+(clk_log of a 4.0 GHz input), the routed logic with its extracted wires at
+the kit's TT Liberty, vectorless (OpenSTA's default activity on the inputs);
+the flow bench's power_logic_mw, `make flow FLOW_CORES=8` (flow/config.mk at
+50%) on commit a8f9a3c (1.884 and 2.491 mW on commits c1f698a and 6aa3b07,
+whose logic differs only in calc_x's last two stages: the vectorless figure
+moves by a third with the netlist).
+
+## State
+
+Milestone 1 (the whole DLL in transistors at the typical corner) is built.
+Of milestone 2, built: the whole logic with its cold start, its
+self-checking bench and reset test; the behavioural model bench (each bench
+measures its own blocks at its corner with the dll's loads); the agree bench
+(the model against the whole transistor deck after a 2% period step); the
+multiplexers' select and fine-code landing on one decision of the
+multiplexer's own edge; the line, fine, mux and div benches in the sign-off
+configuration. The dll and the model carry park_gate (between latch and
+driver), pd_sel (the phase detector's data and clock selects), strobe_fb
+(the strobe's feedback through replicas) and a transistor driver between
+every logic output and its net (logic_drv, and logic_drv_heavy for the band
+bits; docs/design.md, D3 and D7). The transistor loop (loop bench) starts at
+each corner from the state that the model's calibration has just before the
+insertion alignment, and runs that alignment (decision D3, step 4), the set
+path's computation, the unpark and the tracking on the transistors; a second
+transistor run from the model's locked state makes a coarse step down of the
+strobe's multiplexer on a fine underflow early in its tracking. The logic's
+timing is judged after the kit's stock OpenROAD flow by the flow bench
+(`make flow`; docs/design.md, The flow bench), which is out of the sign-off
+configuration for its cost.
+
+Everything open is on signoff/pending, which CI prints, each row with its
+reason and best figure; the list under Results names the open rows of the
+last run. Not on it, as it is no row yet: milestone 4's third tap
+multiplexer for the detector (decision D4, docs/design.md) is decided and
+not built.
+
+The design's decisions (bands, fine LSB, the milestone-2 decisions D1 to D7
+with their numbers, the model bench's scenarios, the multiplexer timing
+rule, the placement error budget at every corner) are in docs/design.md;
+design failures met on the way, each with its cause and fix, in
+docs/failures/.
 
 ## Sign-off
 
@@ -200,8 +198,9 @@ CPU-minutes at 8 on commit a8f9a3c; not part of make test, and
 not in the sign-off configuration for its cost; the
 pre-placement estimate `make sta` is retired: it read +26.7 ps of setup at
 SS where the flow reads -305 ps),
-`make tables` (the tables above and docs/datasheet.md from the last sign-off
-run). Only the targets that draw a plot install gnuplot.
+`make tables RUN_DIR=...` (the table above and docs/datasheet.md from a
+sign-off run's folder, build/signoff/loquart by default). Only the targets
+that draw a plot install gnuplot.
 
 ## Layout of the repository
 
@@ -217,25 +216,3 @@ run). Only the targets that draw a plot install gnuplot.
 | tests/ | Tcl tests (tcltest), tests/cases for inputs and benches the project writes (the logic bench, reset test, analog model and delay tables), tests/faults for planted bugs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | docs/ | design.md, failures/, the plots and the datasheet |
-
-## Not built yet
-
-Everything open is on signoff/pending, which CI prints, each with its reason
-and best figure (lock and placement are met at every corner, and the
-insertion measurement's circuits, the park gate, the detector's selects and
-the strobe feedback path, are in the dll): the multiplexer timing rule with
-doubled wires (runts at the fine outputs at the slow corner, 105 C); the
-landing on the input's longer phase, built in the multiplexer and the fine
-landing and run in the mux bench, which the logic does not drive yet (the
-dll ties it to the rise landing); the fine line's rising edge at the
-shortest pulses at the slow corner, 105 C, a third of an LSB from its 50%
-delay, and so the fine coverage rows there; the agree bench's trajectory
-row (the model's and the transistors' bang-bang trajectories part by a code
-after the turn); the duty, ripple and noise benches; the flow bench's setup slack at the
-slow corner (-0.021 ns) and its cost (53.3 CPU-minutes against an aim of
-20), for which it is not in the sign-off configuration; the logic bench's
-one listed case (a ramp above the range at the slow corner); CI's CPU
-budget (257.4 CPU-minutes in the last run, 17.4 over);
-the cell benches' run time against their aim; the planted faults of the
-later milestones. Milestone 4's third tap multiplexer
-for the detector (decision D4, docs/design.md) is decided and not built.
