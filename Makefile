@@ -13,7 +13,9 @@
 #   make agree    the agree bench at typical in bare ngspice (model against
 #                 transistors after a 2% period step)
 #   make bare BENCH=line CORNER=tt_0p70V_25C   a deck in bare ngspice with the header
-#   make tables   README and datasheet tables from signoff's spec/table.md
+#   make tables   README's short and the datasheet's long results table from a
+#                 sign-off run's spec/table.md and report.json (RUN_DIR, default
+#                 build/signoff/loquart)
 #   make -j2 logic-tables   the logic bench's delay tables tests/cases/delays_*.txt
 #                 from the model bench's block decks at tt, ss and ff (mk/rtl.mk)
 SHELL := /bin/bash
@@ -25,7 +27,7 @@ BENCH ?= line
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup plot-setup loop test tcltest model model-rtl model-plot lock-plots agree bare fine line-mux3 park tables clean flow
+.PHONY: all setup plot-setup loop loop-at test tcltest model model-rtl model-plot lock-plots agree bare fine line-mux3 park tables clean flow
 
 all: rtl
 
@@ -51,6 +53,17 @@ loop: setup plot-setup model-rtl
 	tclsh scripts/plot_lock.tcl $(LOOP_TRAN)/loop_wave.txt \
 	    $$(awk '/^\.param vdd=/{sub(/.*=/,"");print;exit}' $(LOOP_TRAN)/run.sp) \
 	    docs/plots/lock_$(firstword $(subst _, ,$(CORNER))).png "loop bench, $(CORNER), make loop"
+
+# The loop bench at one of the range's corners outside sign-off: the input
+# at FIN (Hz) and DUTY (its high time over the period) in place of the
+# rows' 4.0 GHz and 50% (model/loopstart.tcl, LOOP_FIN and LOOP_DUTY), for
+# example make loop-at CORNER=ss_0p665V_105C FIN=5.0e9 DUTY=0.4; prints the
+# bench's figures into build/loop_at_CORNER_FIN_DUTY.txt. Not part of make test.
+FIN ?= 5.0e9
+DUTY ?= 0.4
+loop-at: setup model-rtl
+	mkdir -p build
+	LOOP_FIN=$(FIN) LOOP_DUTY=$(DUTY) signoff sim signoff/loquart.toml loop --corner $(CORNER) | tee build/loop_at_$(CORNER)_$(FIN)_$(DUTY).txt
 
 # The lock transient of every corner (fine code f1, coarse code m1 and the
 # placement error against input cycle) from the loop bench's insertion runs
@@ -151,7 +164,7 @@ park:
 	cd build/bare/park_gate/$(CORNER) && tclsh $(ROOT)/scripts/park_post.tcl $$(awk '/^\.param vdd=/{sub(/.*=/,"");print;exit}' header.sp)
 
 tables:
-	tclsh scripts/tables.tcl
+	tclsh scripts/tables.tcl $(RUN_DIR)
 
 clean:
 	rm -rf build
