@@ -277,7 +277,8 @@ logic-tables-tt logic-tables-ss logic-tables-ff: logic-tables-%:
 # miss. About 27 s a mutant on one thread (7 minutes 6 s, 424 s CPU, for 15
 # mutants and the unmutated copy on commit a96d1ab, exit 0; 6 minutes 14 s
 # on commit cdbe039; 9 minutes 49 s, 582 s CPU, beside other runs, on
-# commit 3d975fe).
+# commit 3d975fe; 11 minutes 39 s, 699 s CPU, for 15 mutants and the
+# unmutated copy of 133 cases, beside one other run, on commit c8d05f5).
 logic-mutations:
 	bash tests/logic_mutations.sh
 

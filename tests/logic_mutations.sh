@@ -72,6 +72,11 @@
 # csteps_tt_4p0); exit 0; 9 minutes 49 s wall and 582 s CPU (580.6 user,
 # 1.6 system, /usr/bin/time), one bench at a time, beside other runs.
 #
+# On the tree of commit c8d05f5 (the landing phase lph, ten duty cases):
+# unmutated copy failures = 4, cases = 133, ramp_ss_5p0 alone; 15 mutants,
+# every one caught but rule_skip_down, the listed miss; exit 0; 11 minutes
+# 39 s wall and 699 s CPU (/usr/bin/time -v), beside one other run.
+#
 # tests/logic_mutations.test checks the verdict lines and exit codes on
 # stand-in trees (no simulation).
 #

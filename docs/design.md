@@ -826,8 +826,9 @@ the low level after it. With the input's duty between 40 and 60%, the
 longer phase is at least half the period, so a step lands in a level of at
 least 100 ps at 5 GHz, against 80 ps in the high level at 40%: lph = 1 when
 the high pulse is the shorter phase. The TDC word holds the pulse width in
-cells as well as the period, so the logic can set lph from it (not built:
-the logic has no lph output yet, and circuits/dll.sp ties lph low).
+cells as well as the period, so the logic sets lph from it (rtl/lph_ctrl.sv,
+below: The landing phase from the TDC word; circuits/dll.sp still ties the
+cells' lph low, the logic's output lph is generated on a net of its own).
 
 Built (circuits/mux16_land.sp, circuits/fine_land.sp, their headers): the
 landing clock g = (ck and en_gr) or (ckn and en_gf) or frc, ckn = not ck;
@@ -906,6 +907,84 @@ ss_0p665V_105C, 105 C and the least margins were -0.145 / 1.709 ps there,
 7.933 / -9.135 ps at ss -20 C (wire_scale 1 / 2), 15.222 to 16.001 ps at tt
 and 12.153 to 13.424 ps at ff; with nfin 8 (mux16_path's header) ck falls
 earlier in the section node's rise: the table above.
+
+### The landing phase from the TDC word
+
+lph is an output of the logic (out_vec[20], rtl/bitmap.tcl's first output,
+on logic_drv_heavy: 108 fins of gate in the two mux16 and two fine_land),
+made by rtl/lph_ctrl.sv from the synchronised, bubble-filtered TDC word at
+each clk_log edge. h is the length in cells of the word's first whole run of
+ones (the high phase), l that of its first whole run of zeros (the low
+phase): a run is whole where the word shows both its ends, so the first and
+last runs never are, and the two runs between the first three transitions
+are the two wanted. A word gives the verdict lph = 1 when l - h >= 1, lph = 0
+when h - l >= 1, and none when l = h, when it holds fewer than three
+transitions, or before the synchroniser is filled after reset. lph takes a
+verdict only after 4 consecutive words gave it, and only at a clk_log rise
+at which no code m1, f1, m2, f2 changes (the sequencer's next state,
+compared in both of its copies and selected by the detector's sample as the
+next state is; fine_ctrl's in the preset start): a code set at an edge lands
+in the low phase of clk_log after it, with the lph that mux_rule judged it
+by. Reset value 0, the rise landing.
+
+mux_rule follows the phase: with lph = 1 the change lands LAND_CELLS cells
+after the selected tap's fall, whose image in the word is the last 0 before
+the first run of ones (index s - 1, s = period_encode's start_now, as P - 1
+is the rise's image), so k0 = s - 1 - LAND_CELLS; with lph picking the
+longer phase, at least T / 2 >= 4 cells, a one-cell step is always allowed,
+as with the rise at 50% before.
+
+Hysteresis. Each run is read to a whole cell: the three transitions are each
+placed to a cell and the middle one enters twice (l - h = p3 - 2 p2 + p1), so
+l - h lies within 2 cells of L - H. lph can be held in the shorter phase
+while |L - H| < 2 cells, |duty - 50%| < tau / T, and set there while |L - H| <
+1 cell, |duty - 50%| < tau / (2 T), half a cell over the period. Which part of
+that band a period leaves depends on T / tau's fraction (a scan over the
+edges' place between the taps): at the range's top, 5 GHz at the slow corner
+in band 0 (tau about 22 ps, T = 200 ps, T / tau = 9.09), lph can be held in
+the shorter phase while |duty - 50%| < 5.99% (44.0% / 56.0%) and set there
+while it is under 5.0%, between the half-cell bound tau / (2 T) = 5.5% (44.5% /
+55.5%) and the whole-cell one tau / T = 11.0% (39.0% / 61.0%, reached where T
+/ tau is whole); the logic bench's scan at its 9.15 cells gives 6.25%.
+
+Two limits of this rule, as built. The word holds the two whole runs only
+where the line spans a period and the next low phase, about (2 - duty) T:
+above about 10.7 cells a period no word gives a verdict, and the band search
+takes the band with the most cells (8..15), so in the range only the slow
+corner's top (ss 5.0 GHz, 9.15 cells) decides in the band chosen; elsewhere
+lph keeps what the band sweep gave it (the sweep's bands of few cells, for
+four agreeing words at edges without a code change: in the logic bench it
+reached the longer phase at 40 and 60% at ss 4.0, tt 5.0 and tt 4.0 GHz).
+And in tracking the period path steps a fine code at every edge, so lph
+moves there only at an edge whose step was held or clamped: lph is in
+practice the calibration's.
+
+The duty check of period_encode. At 60% duty band 7 at ss 5.0 GHz has a low
+phase of one tap, which the median filter removed as a bubble, so band 7 read
+12 cells and won the band search (docs/failures/logic_band_duty_bubble.md).
+With the specification's 40 to 60% duty a true period code P follows a low
+phase of at least 0.4 P - 1 taps, so period_encode reads no period where
+5 z + 5 < 2 P (z the first run's start).
+
+The logic bench gives the analog model an input duty (its taps' high phase;
+clk_rx falls duty times the last period after it rises) and the landing of
+the phase that lph picks (the select and the fine code after the output's
+fall with lph = 1, the table's one d_sel for both), and ten duty cases: ss
+5.0 GHz at 40, 45, 55 and 60% (40 and 60% outside the band and judged: lph
+ends in the longer phase; 45 and 55% inside: lph 1 and 0, held), and 40 and
+60% at ss 4.0, tt 5.0 and tt 4.0 GHz, with every lock case's checks; in
+every case lph changes only at an edge without a code change and never with
+the input steady after lock. Run: `make -s logic-bench` on commit c8d05f5:
+failures = 4 in 1 of 133 cases, ramp_ss_5p0 (the listed miss,
+signoff/pending loquart:spec:logic_bench), lock_cycles = 501; every case at
+50% gives the same output line by line as on commit 2d86c61; 47 s wall. `make reset-bench` 3670 checks, 0 unknown
+outputs; `make rtl-test` every bench 0 failed (noreset_tb 29170 passed);
+`make lint` clean, on the same commit.
+
+What the rest of the project has not yet taken (not in the logic's files):
+circuits/dll.sp ties the cells' lph low, the behavioural model
+(model/gen_beh.tcl) and the model's decks land only on the rise, and the
+model, loop and agree benches have not run with lph.
 
 ### Section enables (third attempt at the section handover, taken out)
 
@@ -3098,6 +3177,35 @@ the unmutated logic, the sign-off fault logic_rule_step_down (fails =
 "spec:logic_bench") cannot show its catch there: this verdict stands in
 (signoff/pending loquart:faults:logic_rule_step_down).
 
+With the landing phase and the duty cases (commit c8d05f5: lph_ctrl, the
+analog model's input duty and fall landing, ten duty cases; 133 cases):
+`make logic-mutations`, 11 minutes 39 s wall and 699 s CPU (697.5 user, 1.4
+system, /usr/bin/time -v), one bench at a time beside one other run; the
+unmutated copy gives failures = 4, cases = 133, in ramp_ss_5p0 alone (the
+listed case); every mutant caught but rule_skip_down, the listed miss, with
+the failing cases of before and the duty cases among them where they
+judge what the mutant breaks (cpc_high and cpc_sign in every duty case,
+half_cell_drop and half_cell_start in duty_tt_5p0_40 and _60,
+x_round_trunc in duty_ss_4p0 and duty_tt_5p0 at 40 and 60%); exit 0.
+
+rule_skip_down survives the duty cases too, and the duty shows why. The
+rule of a one-cell step blocks only where the level landed in covers 3 taps
+or fewer of the word (e - 4, e the image of the landing phase's edge, lies
+outside its run). The word's two whole runs sum to its period, 8 cells or
+more in the band chosen, and lph takes the verdict of the longer one, so in
+a steady word the level landed in covers at least 4 taps whatever the duty,
+and no step is held (nor, in word terms, let through wrongly). Where the
+band holds more than 10.7 cells the word gives no verdict, but each phase of
+a 40 to 60% duty is then 4.3 cells or more. A hold needs a word that moved
+after lph stood still: in tracking, where the period path's step at every
+edge leaves lph no edge to change at, a period ramp that shortens the level
+landed in under 4 cells, which in the range comes only where the period
+nears 8 cells at ss 5.0 GHz, the ramp that the listed miss ramp_ss_5p0
+already fails by the landing's 3.5 cells against LAND_CELLS 2. A case that
+catches rule_skip_down needs a hold that the bench accepts, where the check
+rule_wait = 0 fails the logic itself; the mutant stays a listed miss
+(signoff/pending logic_bench_rule_skip).
+
 ### Data flops without reset
 
 Every flop of the logic had an asynchronous reset, and the kit's one flop
@@ -3132,8 +3240,11 @@ an early reader (with code's gate taken out, q_s unknown gives code_now 0,
 and reset_tb still counts no unknown output). tests/cases/noreset_tb.sv
 (make rtl-test) runs two copies of the logic on the same inputs, each
 copy's flops without reset filled at every reset from its own seeded random
-values, and requires the same 62 outputs (clk_log and the strobe pin
-included) and no unknown at every edge, through a calibration, a loss of
+values (every one: the 248 of the table above and the 266 that calc_x's and
+d_start's pipelines and the follower's history added since, calc_x's stages
+1 and 2, d_start's stages k, c and 1, set_follower's a_h; 514 bits, which the
+bench prints from the modules' widths), and requires the same 63 outputs
+(clk_log and the strobe pin included) and no unknown at every edge, through a calibration, a loss of
 reference, the override and its release, a soft reset and a reset with both
 clocks running, with every register read in turn. Of five gates taken out
 of a scratch copy it caught the two that the shipped logic needs
