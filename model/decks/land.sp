@@ -49,14 +49,17 @@
 * lph: the landing phase (0: the select lands on mo's rise and the
 * fine code in the fine line's high phase, as above; 1: on mo's fall, and
 * both nodes' codes while n2 is high, mux16's and fine_land's headers):
-* model/model_bench.tcl runs the deck once with each. With lph = 1 every
-* change comes half a period later, in the phase before its landing edge:
-* the select in mo's high phase (which lands it at the fall), the code in
-* the fine line's high phase
+* model/model_bench.tcl runs the deck once with each. With lph = 1 the
+* clock is the same wave inverted (clk_lo and clk_hi swapped), so that
+* every change comes at the same time in the phase before its landing
+* edge, now a fall: each landing is timed from mo's fall as the rise
+* landing from its rise, and the long phase (tx) is a high phase
 .param lph=0
+.param clk_lo={lph*vdd}
+.param clk_hi={(1-lph)*vdd}
 .param tper=200p
-.param ton={215p+lph*tper/2}
-.param tfn={455p+lph*tper/2}
+.param ton=215p
+.param tfn=455p
 .param tx=100p
 * sources
 * the clock with 12 ps edges behind 100 ohm (rscale), five periods; the
@@ -65,11 +68,11 @@
 * dll's bridge node NAME_l) with the wire of a local net; rst_n behind 100 ohm
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vclk clk_src 0 pwl(0 0 40p 0 52p {vdd} {40p+tper/2} {vdd} {52p+tper/2} 0
-+ {40p+tper} 0 {52p+tper} {vdd} {40p+1.5*tper} {vdd} {52p+1.5*tper} 0
-+ {40p+2*tper} 0 {52p+2*tper} {vdd} {40p+2.5*tper} {vdd} {52p+2.5*tper} 0
-+ {40p+3*tper+tx} 0 {52p+3*tper+tx} {vdd} {40p+3.5*tper+tx} {vdd} {52p+3.5*tper+tx} 0
-+ {40p+4*tper+tx} 0 {52p+4*tper+tx} {vdd} {40p+4.5*tper+tx} {vdd} {52p+4.5*tper+tx} 0)
+Vclk clk_src 0 pwl(0 {clk_lo} 40p {clk_lo} 52p {clk_hi} {40p+tper/2} {clk_hi} {52p+tper/2} {clk_lo}
++ {40p+tper} {clk_lo} {52p+tper} {clk_hi} {40p+1.5*tper} {clk_hi} {52p+1.5*tper} {clk_lo}
++ {40p+2*tper} {clk_lo} {52p+2*tper} {clk_hi} {40p+2.5*tper} {clk_hi} {52p+2.5*tper} {clk_lo}
++ {40p+3*tper+tx} {clk_lo} {52p+3*tper+tx} {clk_hi} {40p+3.5*tper+tx} {clk_hi} {52p+3.5*tper+tx} {clk_lo}
++ {40p+4*tper+tx} {clk_lo} {52p+4*tper+tx} {clk_hi} {40p+4.5*tper+tx} {clk_hi} {52p+4.5*tper+tx} {clk_lo})
 Rclk clk_src clk_pad {100*rscale}
 Vrst rst_src 0 pwl(0 0 100p 0 110p {vdd})
 Rrst rst_src rst_n {100*rscale}
