@@ -67,8 +67,9 @@ if {$c ne "typical"} {
         puts [format "%s_slack_%s_ns = %.4f" $chk $c [expr {$s / 1000.0}]]
     }
 } else {
-    # no derate at typical (the SDC's is taken off: power and load only)
-    reset_timing_derate
+    # no derate at typical (the SDC's is set back to 1: power and load only)
+    set_timing_derate -early 1.0
+    set_timing_derate -late 1.0
     # the clock of the SDC's line, at 2000 ps
     create_clock -name clk_log -period 2000 [get_ports {in_vec[19]}]
     set_propagated_clock [all_clocks]
