@@ -31,10 +31,12 @@
 * figure reads the divider alone, and what cdc and vdc drive is no load of
 * rx (the former deck ran both cells with their own loads).
 * clk_log carries what it drives in the dll: the clk_log pins of the two
-* multiplexers' landing cells (mux16_land of each path: an inverter 1n/1p
-* and a nor input 1n/1p each, nmos 4 + pmos 4 fins in all; fine_land has no
-* clk_log pin), as MOS capacitors; the logic reads clk_log through its
-* adc_bridge, which loads nothing. rst_n enters through 100*rscale ohm with a 15 ps edge and is
+* multiplexers' landing cells (mux16_land of each path: the clk_log_b
+* inverter, 3n/3p each, nmos 6 + pmos 6 fins in all; fine_land has no
+* clk_log pin), as MOS capacitors, and the logic's clock-tree input as
+* circuits/dll.sp carries it (the root buffer's pin and the tree's input
+* net, the flow bench's clk_log_pin_ff and clk_log_wire_ff); the logic
+* reads clk_log through its adc_bridge, which loads nothing. rst_n enters through 100*rscale ohm with a 15 ps edge and is
 * released in the low phase of the fourth input cycle.
 * Each run k writes div_wave_k.txt (wrdata v(clk_in) v(rst_n) v(clk_log)
 * v(clk_rx)) and div_run_k.txt (its stop time, cycle count, frequency, duty
@@ -107,9 +109,11 @@ Xdiv clk_rx rst_n clk_log vdd 0 tspc_div8
 Nld_rx_n 0 clk_rx 0 0 nmos_lvt l=20n nfin=6
 Nld_rx_p vdd clk_rx vdd vdd pmos_lvt l=20n nfin=4
 * the clk_log pins of the two multiplexers' landing cells (mux16_land:
-* inverter 1n/1p and nor input 1n/1p each), as MOS capacitors
-Nld_log_n 0 clk_log 0 0 nmos_lvt l=20n nfin=4
-Nld_log_p vdd clk_log vdd vdd pmos_lvt l=20n nfin=4
+* the clk_log_b inverter, 3n/3p each), as MOS capacitors, and the logic's
+* clock-tree input (circuits/dll.sp's Cld_clk_log)
+Nld_log_n 0 clk_log 0 0 nmos_lvt l=20n nfin=6
+Nld_log_p vdd clk_log vdd vdd pmos_lvt l=20n nfin=6
+Cld_clk_log clk_log 0 {2.342f + 5.383f*wire_scale*cscale}
 
 * analysis
 * the largest step is 3 ps in runs 1 to 3 and 4 ps in the run with the

@@ -32,17 +32,21 @@ Xdiv clk_rx rst_n clk_log vdd vss tspc_div8
 * the dll: the clock pins of the 16 TDC saff, 3n + 3p fins each, and the
 * clock select's input a, a NAND input of 2n + 2p: nmos 50 + pmos 50 fins);
 * clk_log into what it drives in the dll, the clk_log pins of both
-* multiplexers (mux16: an inverter 1n/1p and a nor input 1n/1p each, nmos 4
-* + pmos 4 fins; the logic's clock is read through an adc_bridge that loads
-* nothing); each block carries the wire of the nets it drives, as in the dll
+* multiplexers (mux16_land: the clk_log_b inverter, 3n/3p each, nmos 6 +
+* pmos 6 fins in all) and the logic's clock-tree input as circuits/dll.sp
+* carries it (Cld_clk_log: the root buffer's pin and the tree's input net,
+* the flow bench's clk_log_pin_ff and clk_log_wire_ff; the logic's
+* adc_bridge loads nothing); each block carries the wire of the nets it
+* drives, as in the dll
 Xcdc clk_rx cdc_out vdd vss cdc
 Xvdc clk_rx ck_tdc vss vss vss vss vdd vss vdc
 Nck_n vss ck_tdc vss vss nmos_lvt l=20n nfin=50
 Nck_p vdd ck_tdc vdd vdd pmos_lvt l=20n nfin=50
 Nc1_n vss cdc_out vss vss nmos_lvt l=20n nfin=3
 Nc1_p vdd cdc_out vdd vdd pmos_lvt l=20n nfin=2
-Nlog_n vss clk_log vss vss nmos_lvt l=20n nfin=4
-Nlog_p vdd clk_log vdd vdd pmos_lvt l=20n nfin=4
+Nlog_n vss clk_log vss vss nmos_lvt l=20n nfin=6
+Nlog_p vdd clk_log vdd vdd pmos_lvt l=20n nfin=6
+Cld_clk_log clk_log vss {2.342f + 5.383f*wire_scale*cscale}
 * analysis
 .option method=trap klu
 .tran 2p {40p+ncyc*tper}
