@@ -478,10 +478,14 @@ at ss 105 C with doubled wire (cell run), where the former n1 took 91 ps.
 No pulse is lost at codes 0, 8 and 15 at 40% or 60% duty of 5 GHz. The
 rising edge after the 80 ps low phase of 60% duty comes early, most at code
 15 and at ss 105 C: 0.282 LSB (1.62 ps) and 0.591 LSB (3.73 ps) with
-doubled wire, against the fine bench's quarter LSB (0.070 to 0.192 LSB at
-tt, 0.118 and 0.149 at ss -20 C): the nodes have not settled from the
-falling edge before it. A smaller range or more loaded nodes a group
-shorten that settling; the first costs coverage, the second the landing
+doubled wire on the tree of commit 40c793f (n2 then loaded with 12 fins),
+0.3354 and 0.7833 LSB in the sign-off runs of commits a99add7 and 36a715e
+with fine_land's 16 fins on n2, against the fine bench's quarter LSB
+(0.070 to 0.192 LSB at tt, 0.118 and 0.149 at ss -20 C). The second
+attempt's cell runs (docs/failures/fine_line_lost_pulse.md) put 1.90 ps of
+a 1.93 ps early edge on the capacitors' charge lagging through their
+switches, 0.13 ps with no switch. A smaller range or more loaded nodes a
+group shorten it; the first costs coverage, the second the landing
 (below, Fine landing on each loaded node), so the miss stands on
 signoff/pending (fine_pulse_delay). The model's tables stay measured at 50%
 duty.
@@ -1037,7 +1041,8 @@ keeper that lets go as it takes over, so that a node's edge reaches its
 switch gates in two stages for one polarity and three for the other (the
 former cell took five). The decision stays mux16's (fen), so the select and
 both halves of the fine code land for the same input edge. The landing
-clocks load n1 with 19 fins and n2 with 12 fins of gate on both lines; the
+clocks load n1 with 19 fins and n2 with 16 fins of gate on both lines
+(12 before the landing phase's inverter on n2); the
 fine output no longer carries the landing clock.
 
 What the mux bench judges (scripts/mux_post.tcl): each landed bit at each
