@@ -82,11 +82,12 @@
 *   The latch's q (strobe_q) drives the park gate and strobe_fb's replica of
 *   it, 8 fins each (16, against out_drv's 11 before the park gate).
 *
-* Logic outputs: every one of the logic's 60 outputs leaves its d_cosim
+* Logic outputs: every one of the logic's 61 outputs leaves its d_cosim
 * bridge on a node NAME_l, which carries only the wire load and a driver's
 * input, and reaches its net NAME through a transistor driver: logic_drv
 * (the kit's BUFx2 sizes, 12 fins out) for the light nets, logic_drv_heavy
-* (24n/24p out) for the band bits b0 b1 b2 (88, 141 and 247 fins of gate).
+* (24n/24p out) for the band bits b0 b1 b2 (88, 141 and 247 fins of gate)
+* and the landing phase lph (both mux16 and both fine_land).
 * Loads and edges of each class are in the two drivers' headers; the
 * drivers' instances are generated with the logic's instance (below).
 *
@@ -140,19 +141,21 @@ xtap_dummy t16 en15 b0 b1 b2 vdd vss tap_dummy
 * edge by the same decision (mux 1's fen; its frc holds both open in reset
 * or while mux 1's output stands still): the code for the loads on fine
 * line 1's node n1 lands on n1's rise, that for the loads on n2 on n2's fall
-* (docs/design.md, D1 and D2); both multiplexers' and fine landings'
-* landing phase lph is tied low (the rise landing): the logic does not put
-* out the longer phase yet (docs/design.md, Landing on the longer phase)
+* (docs/design.md, D1 and D2); both multiplexers and both fine landings
+* take the logic's landing phase lph (through its logic_drv_heavy): low,
+* the codes land on the rise, high on the fall, so that a code lands in the
+* input's longer phase (docs/design.md, Landing on the longer phase, and
+* The landing phase from the TDC word)
 xmux1 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
-+ m1_0 m1_1 m1_2 m1_3 clk_log vss rst_n mo1 fen1 frc1 vdd vss mux16
-xland1 f1_0 f1_1 f1_2 f1_3 fo1_n1 fo1_n2 fen1 frc1 vss f1l_n1_0 f1l_n1_1 f1l_n1_2 f1l_n1_3
++ m1_0 m1_1 m1_2 m1_3 clk_log lph rst_n mo1 fen1 frc1 vdd vss mux16
+xland1 f1_0 f1_1 f1_2 f1_3 fo1_n1 fo1_n2 fen1 frc1 lph f1l_n1_0 f1l_n1_1 f1l_n1_2 f1l_n1_3
 + f1l_n2_0 f1l_n2_1 f1l_n2_2 f1l_n2_3 vdd vss fine_land
 xfine1 mo1 fo1 f1l_n1_0 f1l_n1_1 f1l_n1_2 f1l_n1_3 f1l_n2_0 f1l_n2_1 f1l_n2_2 f1l_n2_3
 + fo1_n1 fo1_n2 vdd vss fine_line
 * period path: mux 2 and fine line 2, into the phase detector
 xmux2 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
-+ m2_0 m2_1 m2_2 m2_3 clk_log vss rst_n mo2 fen2 frc2 vdd vss mux16
-xland2 f2_0 f2_1 f2_2 f2_3 fo2_n1 fo2_n2 fen2 frc2 vss f2l_n1_0 f2l_n1_1 f2l_n1_2 f2l_n1_3
++ m2_0 m2_1 m2_2 m2_3 clk_log lph rst_n mo2 fen2 frc2 vdd vss mux16
+xland2 f2_0 f2_1 f2_2 f2_3 fo2_n1 fo2_n2 fen2 frc2 lph f2l_n1_0 f2l_n1_1 f2l_n1_2 f2l_n1_3
 + f2l_n2_0 f2l_n2_1 f2l_n2_2 f2l_n2_3 vdd vss fine_land
 xfine2 mo2 fo2 f2l_n1_0 f2l_n1_1 f2l_n1_2 f2l_n1_3 f2l_n2_0 f2l_n2_1 f2l_n2_2 f2l_n2_3
 + fo2_n1 fo2_n2 vdd vss fine_line
