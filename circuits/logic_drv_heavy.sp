@@ -1,18 +1,26 @@
 * logic_drv_heavy: the driver between a logic output and a heavy analog net
-* (the band bits)
+* (the band bits and the landing phase)
 *
 * Ports (subcircuit order):
 *   in     input   a logic output (the d_cosim bridge's node NAME_l, which
 *                  carries only its wire and this driver's input)
-*   out    output  the analog net: a band bit b0, b1 or b2
+*   out    output  the analog net: a band bit b0, b1 or b2, or the landing
+*                  phase lph
 *   vdd    supply
 *   vss    supply
 *
 * Function: out = in, two inverters, as logic_drv with four times its output
 * stage (the kit's BUFx2 has 6 fins a side; this has 24), for the band bits,
 * which drive the switch gates of the 16 coarse cells, the last tap's dummy
-* cell and vdc: 88 (b0), 141 (b1) and 247 (b2) fins of gate, against at most
-* 10 fins on every other logic output.
+* cell and vdc: 88 (b0), 141 (b1) and 247 (b2) fins of gate, and for the
+* landing phase lph, which drives 108 fins (7 in each mux16_land: its
+* inverter and the fall enable's nand; 47 in each fine_land: its inverter
+* and the landing gates' phase devices; scripts/gen_logic_sp.tcl, drv_class),
+* against at most 10 fins on every other logic output. lph moves only at a
+* clk_log rise at which no code changes, and its edge must have settled
+* before the next landing, in clk_log's low phase at least 800 ps on: a
+* load between b0's and b1's is served by the same stage with room to spare
+* (not run on lph's own net).
 *
 * Sizes and their reasons:
 *   output stage 24n/24p: with logic_drv's 6n/6p, b2's 10-90% edges are
