@@ -58,12 +58,14 @@ loop: setup plot-setup model-rtl
 # at FIN (Hz) and DUTY (its high time over the period) in place of the
 # rows' 4.0 GHz and 50% (model/loopstart.tcl, LOOP_FIN and LOOP_DUTY), for
 # example make loop-at CORNER=ss_0p665V_105C FIN=5.0e9 DUTY=0.4; prints the
-# bench's figures into build/loop_at_CORNER_FIN_DUTY.txt. Not part of make test.
+# bench's figures into build/loop_at_CORNER_FIN_DUTY.txt, its runs in
+# build/signoff/loop_at_CORNER_FIN_DUTY (so that it runs beside make loop).
+# Not part of make test.
 FIN ?= 5.0e9
 DUTY ?= 0.4
 loop-at: setup model-rtl
 	mkdir -p build
-	LOOP_FIN=$(FIN) LOOP_DUTY=$(DUTY) signoff sim signoff/loquart.toml loop --corner $(CORNER) | tee build/loop_at_$(CORNER)_$(FIN)_$(DUTY).txt
+	LOOP_FIN=$(FIN) LOOP_DUTY=$(DUTY) signoff sim signoff/loquart.toml loop --corner $(CORNER) --out build/signoff/loop_at_$(CORNER)_$(FIN)_$(DUTY) | tee build/loop_at_$(CORNER)_$(FIN)_$(DUTY).txt
 
 # The lock transient of every corner (fine code f1, coarse code m1 and the
 # placement error against input cycle) from the loop bench's insertion runs
