@@ -519,7 +519,11 @@ proc blk::mean {values} {
 # (lph high: the select lands on mo's fall, the fine code in the fine
 # line's low phase), and every "mo rise" above reads "mo edge" of that
 # direction:
-#   t_land_X  = t(select change) - t(latest mo edge before it), and so on.
+#   t_land_X  = t(select change) - t(latest mo edge before it), and so on,
+# but for the fall the code's landing is the step back's alone,
+#   t_fland   = t_fland_b
+# since the first step's code flows through the landing clock where it
+# closes late (model/decks/land.sp's header).
 # Returns a dict of t_land, t_fland and the four parts (ps).
 proc blk::land_delays {w thr {edge rise}} {
     if {$edge ni {rise fall}} { error "blk::land_delays: edge '$edge' is not rise or fall" }
@@ -547,7 +551,11 @@ proc blk::land_delays {w thr {edge rise}} {
         dict set out $name [ps $v($name)]
     }
     dict set out t_land [ps [expr {($v(t_land_a) + $v(t_land_b)) / 2.0}]]
-    dict set out t_fland [ps [expr {($v(t_fland_a) + $v(t_fland_b)) / 2.0}]]
+    if {$edge eq "rise"} {
+        dict set out t_fland [ps [expr {($v(t_fland_a) + $v(t_fland_b)) / 2.0}]]
+    } else {
+        dict set out t_fland [ps $v(t_fland_b)]
+    }
     return $out
 }
 

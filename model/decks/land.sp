@@ -53,7 +53,15 @@
 * clock is the same wave inverted (clk_lo and clk_hi swapped), so that
 * every change comes at the same time in the phase before its landing
 * edge, now a fall: each landing is timed from mo's fall as the rise
-* landing from its rise, and the long phase (tx) is a high phase
+* landing from its rise, and the long phase (tx) is a high phase. The fine
+* code's own landing clock of that phase (fine_land's ga, open while n2 and
+* fen are high) closes late at the slow corner, 86 ps after n2's fall at
+* ss_0p665V_105C (72 ps in the first period), so the first fine step flows
+* through it there and only the step back, 30 ps later than with lph = 0
+* and in the long phase, lands on an edge at every corner: its code reaches
+* the latch 34 ps after ga closes at ss and 45 ps before it opens at ff
+* (the deck in bare ngspice with fine_land's ga and n2 written, tree of
+* commit e4bcdb1); blk::land_delays takes t_fland_f from that step alone
 .param lph=0
 .param clk_lo={lph*vdd}
 .param clk_hi={(1-lph)*vdd}
@@ -77,7 +85,7 @@ Rclk clk_src clk_pad {100*rscale}
 Vrst rst_src 0 pwl(0 0 100p 0 110p {vdd})
 Rrst rst_src rst_n {100*rscale}
 Vsel sel_src 0 pwl(0 0 {ton} 0 {ton+10p} {vdd} {ton+2*tper} {vdd} {ton+2*tper+10p} 0)
-Vfn fn_src 0 pwl(0 0 {tfn} 0 {tfn+10p} {vdd} {tfn+tper+tx} {vdd} {tfn+tper+tx+10p} 0)
+Vfn fn_src 0 pwl(0 0 {tfn} 0 {tfn+10p} {vdd} {tfn+tper+tx+lph*30p} {vdd} {tfn+tper+tx+lph*30p+10p} 0)
 Vlph lph_src 0 {lph*vdd}
 Xdrv_lph lph_src lph vdd vss logic_drv
 Xdrv_s3 sel_src s3 vdd vss logic_drv
