@@ -210,11 +210,46 @@ foreach cs $rows {
     lappend short_misses "- $name: $status; $best"
 }
 
+# ---------------------------------------------------------------- the IP's power with its logic
+# The power row's transistor run leaves the logic out (the logic runs in
+# d_cosim there and draws nothing); the flow bench gives the routed logic's
+# power from its own switching at 500 MHz (the TT Liberty), in tracking and
+# in calibration (power_logic_track_mw, power_logic_cal_mw in its log,
+# RUNDIR/spec/flow/*/command.log). Where the run's table has the power row
+# with a figure, the sums are written beside the tables:
+#   p_track = power + power_logic_track_mw
+#   p_cal   = power + power_logic_cal_mw
+# (mW), against the power row's limit; the flow bench's log must then hold
+# both figures, else the tables fail.
+set power_line ""
+foreach cs $rows {
+    lassign [dict get $about2row [lindex $cs 0]] name
+    if {$name ne "power" || [lindex $cs $col(Worst)] eq ""} continue
+    set p_row [lindex $cs $col(Worst)]
+    set p_lim [lindex $cs $col(Limit)]
+    if {![string is double -strict $p_row]} { fail "the power row's figure '$p_row' is no number" }
+    set logs [glob -nocomplain [file join $rundir spec flow * command.log]]
+    if {[llength $logs] != 1} { fail "the run has the power row but [llength $logs] flow bench logs (spec/flow/*/command.log), not 1" }
+    set flog [slurp [lindex $logs 0]]
+    foreach k {power_logic_track_mw power_logic_cal_mw} {
+        set v {}
+        foreach {- x} [regexp -all -line -inline "^$k = (\\S+)\\s*$" $flog] { set v $x }
+        if {$v eq "" || ![string is double -strict $v]} { fail "the flow bench's log [lindex $logs 0] holds no figure $k" }
+        set pl($k) $v
+    }
+    # p = the power row's figure + the logic's own, mW
+    set p_track [expr {$p_row + $pl(power_logic_track_mw)}]
+    set p_cal [expr {$p_row + $pl(power_logic_cal_mw)}]
+    set verdict_p [expr {[regexp {[0-9.]+} $p_lim lim] && max($p_track, $p_cal) > $lim ? "over" : "within"}]
+    set power_line "The IP's power with its logic, beside row power (whose transistor run leaves the logic out): [format %.4f $p_track] mW in tracking and [format %.4f $p_cal] mW in calibration, the row's [format %.4f $p_row] mW plus the routed logic's own switching at 500 MHz from the flow bench of the same run (power_logic_track_mw [format %.4f $pl(power_logic_track_mw)], power_logic_cal_mw [format %.4f $pl(power_logic_cal_mw)]), $verdict_p the row's limit ($p_lim mW)."
+}
+
 set stamp "Made by `make tables` (scripts/tables.tcl) from the run of `signoff run signoff/loquart.toml` at commit $commit$dirty, table of $when; verdict of that run: SIGNOFF $verdict."
 set long_head "$stamp Every figure is from the schematic (transistors, no layout) or, where the row says so, the behavioural model; each row's bench is named, and its corner is the Where column."
 set short_head "$stamp Figures from the schematic (transistors, no layout), or the behavioural model where the status says so; each row's definition, bench, least and greatest figure: docs/datasheet.md."
-set long_body [join [concat [list $long_head ""] $long [list "" "Rows not met in that run, each with its reason:" ""] $long_misses] "\n"]
-set short_body [join [concat [list $short_head ""] $short [list "" "Rows not met in that run (their reasons: signoff/pending, which CI prints):" ""] $short_misses] "\n"]
+set pl_lines [expr {$power_line eq "" ? {} : [list "" $power_line]}]
+set long_body [join [concat [list $long_head ""] $long $pl_lines [list "" "Rows not met in that run, each with its reason:" ""] $long_misses] "\n"]
+set short_body [join [concat [list $short_head ""] $short $pl_lines [list "" "Rows not met in that run (their reasons: signoff/pending, which CI prints):" ""] $short_misses] "\n"]
 
 # ---------------------------------------------------------------- writing
 set readme_file [dict get $opt readme]

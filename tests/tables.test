@@ -264,6 +264,43 @@ test tables-22 {an unknown option: fails, writes nothing} -body {
 } -result {1 1 0 1}
 
 # ---------------------------------------------------------------- the project's own files
+# ---------------------------------------------------------------- the power with its logic
+# power_case: the case with row power in its limits and table (0.4755 mW, at
+# most 2) and, where flow is not empty, the flow bench's log with it
+proc power_case {name flow} {
+    return [make_case $name [list apply {{flow} {
+        set fh [open ../limits.toml a]
+        puts $fh "\n\[\[spec\]\]\nname = \"power\"\nfigure = \"loop.power_mw\"\nmax = 2\nunit = \"mW\"\nabout = \"Power of the IP less its output driver (transistors)\""
+        close $fh
+        set fh [open spec/table.md a]
+        puts $fh "| Power of the IP less its output driver (transistors) | at most 2 | 0.4755 | mW | tt_0p70V_25C | 0.4755 | 0.4755 | met on the schematic |"
+        close $fh
+        if {$flow ne ""} {
+            file mkdir spec/flow/tt_0p70V_25C
+            write_file spec/flow/tt_0p70V_25C/command.log $flow
+        }
+    }} $flow]]
+}
+test tables-23 {the power row with the flow bench's logic power: the sums beside both tables, each term named} -body {
+    # 0.4755 + 1.2058 = 1.6813 in tracking, 0.4755 + 1.2465 = 1.7220 in
+    # calibration: within 2 mW; the last of two figures of a name is taken
+    set d [power_case power_ok "power_logic_mw = 1.7324\npower_logic_track_mw = 9.9\npower_logic_track_mw = 1.2058\npower_logic_cal_mw = 1.2465\n"]
+    set r [run_case $d]
+    set want "1.6813 mW in tracking and 1.7220 mW in calibration, the row's 0.4755 mW plus the routed logic's own switching at 500 MHz from the flow bench of the same run (power_logic_track_mw 1.2058, power_logic_cal_mw 1.2465), within the row's limit (at most 2 mW)."
+    list [dict get $r rc] [expr {[string first $want [read_file [file join $d readme.md]]] > 0}] \
+         [expr {[string first $want [read_file [file join $d datasheet.md]]] > 0}]
+} -result {0 1 1}
+test tables-24 {the power row with a logic power over the limit says so} -body {
+    set d [power_case power_over "power_logic_track_mw = 1.6\npower_logic_cal_mw = 1.4\n"]
+    set r [run_case $d]
+    list [dict get $r rc] [regexp {2.0755 mW in tracking and 1.8755 mW in calibration.*over the row's limit} [read_file [file join $d readme.md]]]
+} -result {0 1}
+test tables-25 {the power row without the flow bench's log, or with a figure missing: fails, writes nothing} -body {
+    set d1 [power_case power_nolog ""]
+    set d2 [power_case power_nocal "power_logic_track_mw = 1.2058\npower_logic_cal_mw = n/a\n"]
+    concat [failed $d1 [run_case $d1] {0 flow bench logs}] [failed $d2 [run_case $d2] {holds no figure power_logic_cal_mw}]
+} -result {1 1 0 1 1 1 0 1}
+
 test tables-30 {the project's README holds one results block, in order} -body {
     set t [read_file [file join $root README.md]]
     list [regexp -all {<!-- results:begin -->} $t] [regexp -all {<!-- results:end -->} $t] \
