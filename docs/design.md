@@ -2032,6 +2032,52 @@ and ff and not at ss, where the strobe stands 8.9 to 10.2 ps early,
 systematic (docs/failures/loop_insert_placement_ss.md). No coarse step of
 the strobe's multiplexer happens in these runs.
 
+### At the range's top: ss_0p665V_105C, 5.0 GHz, 40% duty (outside CI)
+
+`make loop-at CORNER=ss_0p665V_105C FIN=5.0e9 DUTY=0.4` (the loop bench
+with LOOP_FIN and LOOP_DUTY, model/loopstart.tcl; the model's cold start at
+5.0 GHz, then both transistor runs at 5.0 GHz and 40% duty) on commit
+e6f1add's tree (the logic driving lph, the multiplexer of commit 2d86c61,
+the model's land deck before commit a6691ed, whose t_fland_f read 165 ps at
+this corner where the first fine step flowed through fine_land's late
+clock):
+the model's state before d was band 0, CPC 4, c's period (mc, fc) = (8, 4)
+(T_lsb 36 codes, one period), a's result (2, 5); the two runs took 662 and
+348 s of CPU (10.5 and 9.9 s an input cycle), side by side in 668 s of wall.
+
+| run | X (m1, f1) | strobe error over the last 16 cycles, ps | placement_err_ps | shortest pulse | edges | locked |
+|---|---|---|---|---|---|---|
+| insertion (the transistors' own d and X) | (0, 0) | -2.21 .. -3.32, mean -2.7 | 3.319 | high 82.3 ps (41.15%), cycle 47.24 | 0 | 1 |
+| step (the model's locked state, a coarse step down at cycle 13) | (8, 3) after the step from (9, 0) | -9.68 .. -12.73, mean -10.2 | 12.729 | high 83.0 ps (41.49%), cycle 10.23 | 0 | 0 |
+
+The shortest pulses are the strobe's steady high phase, which follows the
+input's 80 ps (milestone 4's reset edge at 3T/4 is not built): neither
+run's code steps shortened a pulse (the step run's coarse step came at
+cycle 13, its shortest pulse before it). The coarse step landed without an
+extra or missing edge. A copy of this run on the tree of commit 509acca
+made a 66.7 ps high pulse (33.3% of T) on its coarse step down.
+
+How X sits at the range's top. calc_x takes X = B - 3T/4 - OUT_CODES and
+adds the period (mc cells, fc codes) while X is negative, then clamps at
+the coarse ends and never wraps (rtl/calc_x.sv). At ss 5.0 GHz the set
+position falls at the wrap of the period: the transistors' X is (0, 0), the
+model's (7, 7) = 35 codes, one period (36 codes) less one code, the same
+phase but for a fraction of a code on either side of zero. The two
+aliases are not the same strobe: (8, 3) put it 7.5 ps earlier than (0, 0)
+(mean -10.2 against -2.7 ps), against one code (6.07 ps, the table's LSB
+there) that (8, 3) stands below a period, so the period in codes, (8, 4),
+is 1.4 ps (0.23 LSB) short of T at this corner: the period's error in codes
+at the range's top. The integer CPC (4 codes a cell, against 21.77 / 6.07
+= 3.59 measured) does not enter it, since X and T are worked in cells and
+codes. X is not kept inside the period with a margin there: at (0, 0) the
+set path has no coarse room below it, so a drift that needs the strobe
+earlier meets the clamp at the line's start (the follower cannot step
+below m1 = 0), while the alias a period up, (8, 4), has room both ways in a
+line of 16 cells (9.1 cells a period at ss 5.0 GHz). The mend, not built: in
+calc_x, add the period while X is under a margin of one cell (not while it
+is negative), where X plus the period stays a cell inside the line's end;
+signoff/pending, row x_wrap_margin.
+
 ### The loop and agree benches: run lengths and simulator options
 
 Both benches end in transistor runs of the whole dll (circuits/dll.sp with
