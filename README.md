@@ -108,14 +108,11 @@ miss on signoff/pending), the faults check OPEN (1 of 2, on signoff/pending),
 SIGNOFF OPEN, and 257.4 CPU-minutes (255.7 user, 1.6 system) against CI's
 budget of 240 (signoff/pending, row ci_cpu_budget).
 
-Power of the logic, beside the power row (whose transistor run leaves the
-logic out: it runs in d_cosim there and draws nothing): 1.731 mW at 500 MHz
-(clk_log of a 4.0 GHz input), the routed logic with its extracted wires at
-the kit's TT Liberty, vectorless (OpenSTA's default activity on the inputs);
-the flow bench's power_logic_mw, `make flow FLOW_CORES=8` (flow/config.mk at
-50%) on commit a8f9a3c (1.884 and 2.491 mW on commits c1f698a and 6aa3b07,
-whose logic differs only in calc_x's last two stages: the vectorless figure
-moves by a third with the netlist).
+The IP's power with its logic is the line under the table: the power row's
+transistor run leaves the logic out (it runs in d_cosim there and draws
+nothing), and the flow bench of the same run gives the routed logic's power
+from its own switching at 500 MHz (clk_log of a 4.0 GHz input), in tracking
+and in calibration (docs/design.md, The flow bench).
 
 ## State
 
@@ -130,15 +127,18 @@ configuration. The dll and the model carry park_gate (between latch and
 driver), pd_sel (the phase detector's data and clock selects), strobe_fb
 (the strobe's feedback through replicas) and a transistor driver between
 every logic output and its net (logic_drv, and logic_drv_heavy for the band
-bits; docs/design.md, D3 and D7). The transistor loop (loop bench) starts at
+bits and the landing phase; docs/design.md, D3 and D7). The logic sets the
+landing phase lph from the TDC word, so that both multiplexers and both
+fine landings land a code in the input's longer phase (docs/design.md, The
+landing phase from the TDC word). The transistor loop (loop bench) starts at
 each corner from the state that the model's calibration has just before the
 insertion alignment, and runs that alignment (decision D3, step 4), the set
 path's computation, the unpark and the tracking on the transistors; a second
 transistor run from the model's locked state makes a coarse step down of the
 strobe's multiplexer on a fine underflow early in its tracking. The logic's
 timing is judged after the kit's stock OpenROAD flow by the flow bench
-(`make flow`; docs/design.md, The flow bench), which is out of the sign-off
-configuration for its cost.
+(`make flow`; docs/design.md, The flow bench), in the sign-off
+configuration, its cost over its aim (signoff/pending, bench_flow).
 
 Everything open is on signoff/pending, which CI prints, each row with its
 reason and best figure; the list under Results names the open rows of the
@@ -192,12 +192,13 @@ scripts/header.tcl), `make logic-bench`, `make reset-bench`, `make lint`,
 stock OpenROAD flow in build/flow at 2 cores (FLOW_CORES), then its route
 violations, its setup and hold slack at the slow and fast corners, each
 corner timed in its own session with the flow's SPEF and a 5% derate, and
-the logic's power and clock-tree input load at the typical corner; 27 to 31
-minutes of wall and 47 to 49 CPU-minutes at 2 cores, 12.4 minutes and 53.3
-CPU-minutes at 8 on commit a8f9a3c; not part of make test, and
-not in the sign-off configuration for its cost; the
-pre-placement estimate `make sta` is retired: it read +26.7 ps of setup at
-SS where the flow reads -305 ps),
+the logic's power and clock-tree input load at the typical corner; 23.4
+minutes of wall and 42.4 CPU-minutes at 2 cores on commit 2d86c61, 12.4
+minutes and 53.3 CPU-minutes at 8 on commit a8f9a3c; signoff runs it as
+the bench flow; the pre-placement estimate `make sta` is retired: it read
++26.7 ps of setup at SS where the flow reads -305 ps), `make loop-at
+CORNER=C FIN=F DUTY=D` (the loop bench at another input frequency and duty,
+outside sign-off),
 `make tables RUN_DIR=...` (the table above and docs/datasheet.md from a
 sign-off run's folder, build/signoff/loquart by default). Only the targets
 that draw a plot install gnuplot.
