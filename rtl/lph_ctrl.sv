@@ -66,6 +66,20 @@
 //   lph is the one taken during the calibration (band sweep, half-cell
 //   pass, the alignments' edges without a code change, FREQ).
 //
+// Timing: two registered stages before the verdict, one logic clock each:
+//   stage 1 takes the word (w_r, with q_valid as wv_r), stage 2 its first
+//   three transitions and the first whole run's level (p1_r, p2_r, p3_r,
+//   n3_r, ones_r, and the valid flag as pv_r), and the verdict, the run of
+//   verdicts and lph follow from stage 2 at the next edge. A verdict so
+//   reads the word of two edges before, which is as good as the present
+//   one: the word moves only with the band, the half-cell bit or the
+//   period, and lph takes a verdict only after N_AGREE words gave it. In
+//   one logic clock the bubble filter, the three priority searches, the
+//   runs' difference and the run counter took 1.84 ns at the slow corner
+//   against clk_log's 1.6 (the flow bench, `make flow` on commit 25eebb2:
+//   setup -0.1374 ns at u_lph.run_n). codes_still is of the present edge,
+//   not delayed: it says whether this edge moves a code.
+//
 // Parameters
 //   N_AGREE   consecutive words with the same verdict before lph takes it, 2..7 (4)
 //
@@ -92,13 +106,26 @@ module lph_ctrl #(
         end
     endgenerate
 
-    // the first three transitions of w and the two whole runs between them
+    // stage 1: the word and its valid flag
+    logic [15:0] w_r;
+    logic        wv_r;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            w_r  <= 16'd0;
+            wv_r <= 1'b0;
+        end else begin
+            w_r  <= w;
+            wv_r <= q_valid;
+        end
+    end
+
+    // the first three transitions of w_r and the two whole runs between them
     logic [3:0] p1, p2, p3;
     logic [1:0] n_tr;
     always_comb begin
         p1 = 4'd0; p2 = 4'd0; p3 = 4'd0; n_tr = 2'd0;
         for (int k = 1; k < 16; k++) begin
-            if (w[k] != w[k-1] && n_tr != 2'd3) begin
+            if (w_r[k] != w_r[k-1] && n_tr != 2'd3) begin
                 if (n_tr == 2'd0)      p1 = 4'(k);
                 else if (n_tr == 2'd1) p2 = 4'(k);
                 else                   p3 = 4'(k);
@@ -106,17 +133,37 @@ module lph_ctrl #(
             end
         end
     end
-    logic [3:0] run_a, run_b, h, l;
-    logic       ones_a;               // the run [p1, p2) is of ones
-    assign run_a  = p2 - p1;
-    assign run_b  = p3 - p2;
-    assign ones_a = w[p1];
-    assign h      = ones_a ? run_a : run_b;
-    assign l      = ones_a ? run_b : run_a;
 
-    // the verdict of this word: v_any = 1 with a verdict, v_dir its phase
+    // stage 2: the transitions, the level of the run [p1, p2), and whether
+    // there were three of them with a valid word
+    logic [3:0] p1_r, p2_r, p3_r;
+    logic       ones_r, pv_r;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            p1_r   <= 4'd0;
+            p2_r   <= 4'd0;
+            p3_r   <= 4'd0;
+            ones_r <= 1'b0;
+            pv_r   <= 1'b0;
+        end else begin
+            p1_r   <= p1;
+            p2_r   <= p2;
+            p3_r   <= p3;
+            ones_r <= w_r[p1];
+            pv_r   <= wv_r && (n_tr == 2'd3);
+        end
+    end
+
+    logic [3:0] run_a, run_b, h, l;
+    assign run_a  = p2_r - p1_r;
+    assign run_b  = p3_r - p2_r;
+    assign h      = ones_r ? run_a : run_b;
+    assign l      = ones_r ? run_b : run_a;
+
+    // the verdict of the word of two edges before: v_any = 1 with a
+    // verdict, v_dir its phase
     logic v_any, v_dir;
-    assign v_any = q_valid && (n_tr == 2'd3) && (l != h);
+    assign v_any = pv_r && (l != h);
     assign v_dir = (l > h);
 
     // run_n: consecutive words with verdict run_dir, saturating at N_AGREE
