@@ -162,18 +162,25 @@ clean:
 # which sign-off does not read, is not run), in FLOW_DIR, emptied first (no
 # result of an earlier run is used), the flow's own output in
 # FLOW_DIR/flow.log; then its figures (flow/figures.tcl: every stage's log
-# and time, route violations, setup and hold slack at the slow and fast
-# corners, each in its own OpenROAD session with the flow's SPEF and a 5%
-# derate, and the logic's power and clock-tree input load at the typical
-# corner). FLOW_DIR is $SIGNOFF_DIR/flow under signoff (the bench's own run
-# folder) and build/flow from the shell. The flow's make lvs fails as
-# installed and is not used. FLOW_CORES: the cores the flow's tools take, 2
-# (flow/config.mk, Cores).
+# and time, route violations; the flow's final netlist 6_final.v over the
+# kit's Verilog cell models in Icarus, with no delays, driven by
+# tests/cases/power_tb.sv with the logic bench's case lock_tt_4p0 (4.0 GHz),
+# a VCD of 48 clk_log cycles of calibration and one of 96 of tracking, the
+# same bench on the RTL giving the same outputs; setup and hold slack at
+# the slow and fast corners, each in its own OpenROAD session with the
+# flow's SPEF and a 5% derate; and at the typical corner, clk_log at 500
+# MHz, the logic's power vectorless (power_logic_mw) and from each VCD's
+# activity (power_logic_cal_mw, power_logic_track_mw, each VCD annotating
+# 99% of the pins or more) and the clock-tree input load). FLOW_DIR is
+# $SIGNOFF_DIR/flow under signoff (the bench's own run folder) and
+# build/flow from the shell. The flow's make lvs fails as installed and is
+# not used. FLOW_CORES: the cores the flow's tools take, 2 (flow/config.mk,
+# Cores); the power simulation and the sessions run on one.
 FLOW_CORES ?= 2
 FLOW_DIR ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR)/flow,build/flow)
 FLOW_BASE = logs/asap7/loquart/base
 flow:
-	@command -v openroad >/dev/null 2>&1 && command -v yosys >/dev/null 2>&1 && test -f "$(FLOW_HOME)/Makefile" || { echo "flow: openroad, yosys or FLOW_HOME's Makefile missing"; exit 1; }
+	@command -v openroad >/dev/null 2>&1 && command -v yosys >/dev/null 2>&1 && command -v iverilog >/dev/null 2>&1 && command -v vvp >/dev/null 2>&1 && test -f "$(FLOW_HOME)/Makefile" || { echo "flow: openroad, yosys, iverilog, vvp or FLOW_HOME's Makefile missing"; exit 1; }
 	rm -rf $(FLOW_DIR) && mkdir -p $(FLOW_DIR)
 	$(MAKE) -C $(FLOW_DIR) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk LOQUART_ROOT=$(CURDIR) NUM_CORES=$(FLOW_CORES) $(FLOW_BASE)/6_report.log > $(FLOW_DIR)/flow.log 2>&1 || { tail -n 40 $(FLOW_DIR)/flow.log; echo "flow: the stock flow failed (log $(FLOW_DIR)/flow.log)"; exit 1; }
 	tclsh flow/figures.tcl $(FLOW_DIR)
