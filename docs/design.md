@@ -2304,15 +2304,90 @@ own OpenROAD session on 6_final.odb with its SPEF and a 5% derate (slow:
 the platform's WC NLDM Liberty; fast: its BC list; both in one session give
 28 STA-1111 arc mismatches, the FF SIMPLE Liberty being a link to another
 version), and a third session at the TT Liberty gives the logic's power at
-500 MHz and the clock tree's input load. It prints route_violations,
-setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns and
-hold_slack_fast_ns (rows routed, setup_slow, hold_slow, setup_fast,
-hold_fast), power_logic_mw and clk_log_load_ff, and each stage's wall and
-CPU time. It fails on a missing stage log, database, SPEF or figure, and on
-any line of a timing session that reports a pattern or name matching
-nothing (an SDC exception that finds no cell, STA-0349; a SPEF name not in
-the design, STA-1648 and STA-1650) or an error. The flow's make lvs fails as
+500 MHz and the clock tree's input load. Before that session the flow's
+final netlist (6_final.v) is simulated in Icarus over the kit's Verilog cell
+models in the loop's two states (below, The logic's power from its own
+switching), and the session reads each state's VCD for its power. It prints
+route_violations, setup_slack_slow_ns, hold_slack_slow_ns,
+setup_slack_fast_ns and hold_slack_fast_ns (rows routed, setup_slow,
+hold_slow, setup_fast, hold_fast), power_logic_mw (vectorless),
+power_logic_cal_mw and power_logic_track_mw (from the simulation's
+activity) with vcd_annotated_cal_pct and vcd_annotated_track_pct, and
+clk_log_load_ff, and each stage's wall and CPU time. It fails on a missing
+stage log, database, SPEF, netlist, cell model, VCD or figure, on a power
+simulation that stops or whose outputs differ from the RTL's, on a VCD
+read that annotates under 99% of the design's pins or warns, and on any
+line of a timing session that reports a pattern or name matching nothing
+(an SDC exception that finds no cell, STA-0349; a SPEF name not in the
+design, STA-1648 and STA-1650) or an error. The flow's make lvs fails as
 installed: the bench does not run it.
+
+### The logic's power from its own switching
+
+The vectorless figure (OpenSTA's default activity on the inputs,
+propagated through the logic) says nothing of what the logic does in the
+loop and moves by a third with the netlist (1.137 mW on the logic of
+commit 7b4e15b, 2.491 on 6aa3b07, 1.884 on c1f698a, 1.731 on a8f9a3c).
+The bench therefore gives the power at the logic's own activity in the
+loop's two states, from the logic bench's stimulus:
+
+- What is simulated: 6_final.v (the flow writes it without the
+  physical-only cells) with the platform's Verilog cell models
+  ($FLOW_HOME/platforms/asap7/verilog/stdcell, the file of each Liberty
+  file of TC_NLDM_LIB_FILES), in Icarus with no delays: the models'
+  specify blocks are not compiled, so every cell switches in zero time and
+  the activity is each clock edge's settled changes, without the glitches
+  of real delays. An SDF-annotated run (OpenSTA's write_sdf at TT, Icarus
+  with -gspecify) was tried once on the clock-tree stage's netlist: Icarus
+  takes none of the models' edge-sensitive ifnone paths, and its SDF
+  reader found 17,459 interconnect nets and a share of the cells' paths
+  not, in 38 s a window; not taken further.
+- The stimulus: tests/cases/power_tb.sv, the logic bench's harness and
+  analog model with its case lock_tt_4p0 (delays_tt.txt, reset with the
+  input stopped, the input at 4.0 GHz, the lock, the register reads of
+  lock_case and its 400 judged input cycles). Calibration: the 48 clk_log
+  cycles from the first falling edge of clk_log after t0 (strobe_en rises
+  at the 51st); tracking: the 96 cycles from the first falling edge after
+  the lock (437 input cycles), inside the case's stimulus. One run a
+  window, each dumping the logic's ports and every cell's pins.
+- The check that it is the case's run: the same bench on the RTL that the
+  flow read must give the same outputs (out_vec, en_vec, stat_vec, rd_vec)
+  at every clk_log falling edge from t0 (a hash of them, out_signature).
+- The power: the typical session (clk_log at 2000 ps, no derate, the
+  routed SPEF) reads each VCD with read_vcd at scope power_tb/h/dut, every
+  leaf pin's activity unset before each read; a read must annotate at least
+  99% of the design's pins (leaf pins and port bits) and give no warning
+  (STA-1452: a clock's VCD period 10% off the SDC's); then the design power.
+  The clock network's power came out the same vectorless and from each VCD
+  (below): the simulation's clocks run at the session's periods (clk_log
+  2000 ps, clk_hk 10 ns).
+
+Run: `tclsh flow/figures.tcl` on a copy of the stock flow's run of the
+logic and SDC of commit 2d86c61 (`make flow`'s flow, 2 cores; rtl/ and
+sta/ unchanged to commit d722bd4), with flow/figures.tcl and
+flow/timing.tcl of commit ce3964f:
+
+| Figure | Value |
+|---|---|
+| power_logic_mw (TT, 500 MHz, vectorless) | 1.7324 |
+| power_logic_cal_mw (calibration, 48 clk_log cycles) | 1.2465 |
+| power_logic_track_mw (tracking, 96 clk_log cycles) | 1.2058 |
+| vcd_annotated_cal_pct, vcd_annotated_track_pct | 100.00, 100.00 (34943 pins) |
+| route_violations | 0 |
+| setup_slack_slow_ns, hold_slack_slow_ns | +0.0629, +0.0435 |
+| setup_slack_fast_ns, hold_slack_fast_ns | +0.4594, +0.0162 |
+| clk_log_load_ff (pin 2.342, wire 5.383) | 7.724 |
+
+Of the 1.2058 mW of tracking, the clock network carries 0.5111 (as at
+every activity), the flops 0.6120 (their internal power, nearly all of it
+from the clock pin: 0.5982 vectorless), the other cells 0.0828 (0.1430 in
+calibration, 0.6232 vectorless); leakage 0.0015. The netlist's outputs
+equalled the RTL's at every falling edge (signatures 84b9424a and
+5eda8f1f). Cost of the step: the simulation 7.6 s of wall (two builds,
+four runs of 1 to 3 s, one core), the two VCD reads 3.4 s more in the
+typical session (14.7 s against 11.3 s); the whole figures step 42.4 s of
+wall and 42.5 s of CPU on one core, against the flow's own 2492.8 s of CPU
+and 1353.0 s of wall at 2 cores in that run.
 
 The SPEF's names: the clock tree builder names its buffers and nets after
 the clock's port (clknet_leaf_12_in_vec[19]); the flow's SPEF writer
