@@ -28,7 +28,7 @@
 #   setup_slack_CORNER_ns = worst setup slack (worst_slack -max)
 #   hold_slack_CORNER_ns  = worst hold slack  (worst_slack -min)
 #
-# typical (the platform's TT Liberty, no derate: the SDC's is unset):
+# typical (the platform's TT Liberty, no derate: the SDC's set back to 1):
 # clk_log's period set to 2000 ps (a 4.0 GHz input divided by 8, the
 # locked point of the power row) in place of the SDC's 1600 ps, then
 #   power_logic_mw  = the logic's total power (internal + switching +
@@ -91,8 +91,9 @@ if {$c ne "typical"} {
         puts [format "%s_slack_%s_ns = %.4f" $chk $c [expr {$s / 1000.0}]]
     }
 } else {
-    # no derate at typical (the SDC's is taken off: power and load only)
-    unset_timing_derate
+    # no derate at typical (the SDC's is set back to 1: power and load only)
+    set_timing_derate -early 1.0
+    set_timing_derate -late 1.0
     # the clock of the SDC's line, at 2000 ps
     create_clock -name clk_log -period 2000 [get_ports {in_vec[19]}]
     set_propagated_clock [all_clocks]

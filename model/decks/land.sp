@@ -46,6 +46,17 @@
 * 500 to 550 ps), and back tper + tx later (the fine line's output at code 8
 * falls about 640 to 695 ps and rises again 835 to 850 ps into the run); tx:
 * the third low phase's added length
+* lph: the landing phase (0: the select lands on mo's rise and the
+* fine code in the fine line's high phase, as above; 1: on mo's fall, and
+* both nodes' codes while n2 is high, mux16's and fine_land's headers):
+* model/model_bench.tcl runs the deck once with each. With lph = 1 the
+* clock is the same wave inverted (clk_lo and clk_hi swapped), so that
+* every change comes at the same time in the phase before its landing
+* edge, now a fall: each landing is timed from mo's fall as the rise
+* landing from its rise, and the long phase (tx) is a high phase
+.param lph=0
+.param clk_lo={lph*vdd}
+.param clk_hi={(1-lph)*vdd}
 .param tper=200p
 .param ton=215p
 .param tfn=455p
@@ -57,24 +68,27 @@
 * dll's bridge node NAME_l) with the wire of a local net; rst_n behind 100 ohm
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vclk clk_src 0 pwl(0 0 40p 0 52p {vdd} {40p+tper/2} {vdd} {52p+tper/2} 0
-+ {40p+tper} 0 {52p+tper} {vdd} {40p+1.5*tper} {vdd} {52p+1.5*tper} 0
-+ {40p+2*tper} 0 {52p+2*tper} {vdd} {40p+2.5*tper} {vdd} {52p+2.5*tper} 0
-+ {40p+3*tper+tx} 0 {52p+3*tper+tx} {vdd} {40p+3.5*tper+tx} {vdd} {52p+3.5*tper+tx} 0
-+ {40p+4*tper+tx} 0 {52p+4*tper+tx} {vdd} {40p+4.5*tper+tx} {vdd} {52p+4.5*tper+tx} 0)
+Vclk clk_src 0 pwl(0 {clk_lo} 40p {clk_lo} 52p {clk_hi} {40p+tper/2} {clk_hi} {52p+tper/2} {clk_lo}
++ {40p+tper} {clk_lo} {52p+tper} {clk_hi} {40p+1.5*tper} {clk_hi} {52p+1.5*tper} {clk_lo}
++ {40p+2*tper} {clk_lo} {52p+2*tper} {clk_hi} {40p+2.5*tper} {clk_hi} {52p+2.5*tper} {clk_lo}
++ {40p+3*tper+tx} {clk_lo} {52p+3*tper+tx} {clk_hi} {40p+3.5*tper+tx} {clk_hi} {52p+3.5*tper+tx} {clk_lo}
++ {40p+4*tper+tx} {clk_lo} {52p+4*tper+tx} {clk_hi} {40p+4.5*tper+tx} {clk_hi} {52p+4.5*tper+tx} {clk_lo})
 Rclk clk_src clk_pad {100*rscale}
 Vrst rst_src 0 pwl(0 0 100p 0 110p {vdd})
 Rrst rst_src rst_n {100*rscale}
 Vsel sel_src 0 pwl(0 0 {ton} 0 {ton+10p} {vdd} {ton+2*tper} {vdd} {ton+2*tper+10p} 0)
 Vfn fn_src 0 pwl(0 0 {tfn} 0 {tfn+10p} {vdd} {tfn+tper+tx} {vdd} {tfn+tper+tx+10p} 0)
+Vlph lph_src 0 {lph*vdd}
+Xdrv_lph lph_src lph vdd vss logic_drv
 Xdrv_s3 sel_src s3 vdd vss logic_drv
 Xdrv_f3 fn_src f3 vdd vss logic_drv
 Cw_sel_src sel_src vss {0.15f*wire_scale*cscale}
 Cw_fn_src fn_src vss {0.15f*wire_scale*cscale}
+Cw_lph_src lph_src vss {0.15f*wire_scale*cscale}
 * device under test
 Xrx clk_pad tap vdd vss rx
-Xmux tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap vss vss vdd s3 vss vss rst_n mo fen frc vdd vss mux16
-Xland vss vss vss f3 fo_n1 fo_n2 fen frc vss fq0 fq1 fq2 fq3 fqb0 fqb1 fqb2 fqb3 vdd vss fine_land
+Xmux tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap vss vss vdd s3 vss lph rst_n mo fen frc vdd vss mux16
+Xland vss vss vss f3 fo_n1 fo_n2 fen frc lph fq0 fq1 fq2 fq3 fqb0 fqb1 fqb2 fqb3 vdd vss fine_land
 Xfl mo fo fq0 fq1 fq2 fq3 fqb0 fqb1 fqb2 fqb3 fo_n1 fo_n2 vdd vss fine_line
 * loads
 * the fine line's output as in the dll (fo2): the set and reset edge
