@@ -30,7 +30,8 @@
 #    the lock, each a VCD in DIR/timing/power. The same bench on the RTL the
 #    flow read (its VERILOG_FILES) must give the same outputs at every
 #    clk_log falling edge (the runs' out_signature): else the netlist's run
-#    is not the case's, and the bench fails.
+#    is not the case's, and the bench fails; so does a build whose ports
+#    Icarus connects at another width (flowfig::port_widths).
 # 5. For each corner, slow (the platform's WC_NLDM_LIB_FILES) and fast
 #    (BC_NLDM_LIB_FILES), one OpenROAD session of flow/timing.tcl on
 #    6_final.odb with that SPEF and the SDC: setup_slack_CORNER_ns and
@@ -176,6 +177,15 @@ proc flowfig::power_run {out window} {
     return $r
 }
 
+# flowfig::port_widths: the lines of an Icarus build's log that connect a
+# port with another width than it has ("Port N (name) of module M expects
+# W bit(s), given V."): a netlist of another logic than the bench's
+# harness, whose ports Icarus pads or cuts with a warning only; an empty
+# list when none.
+proc flowfig::port_widths {log} {
+    return [regexp -all -inline -line {^.*Port \d+ \(\S+\) of module \S+ expects \d+ bit\(s\), given \d+\..*$} $log]
+}
+
 # flowfig::cell_models: the Verilog cell model for each Liberty file of a
 # list, in folder vdir: asap7sc7p5t_GROUP_VT_CORNER_*.v for
 # asap7sc7p5t_GROUP_VT_CORNER_nldm_*.lib[.gz]; an error when a Liberty name
@@ -257,9 +267,12 @@ if {[catch {flowfig::cell_models [flowvar TC_NLDM_LIB_FILES] [file join $::env(F
 }
 foreach build {rtl gates} srcs [list [flowvar VERILOG_FILES] [list [file join $res 6_final.v] {*}$models]] {
     set vvp [file join $pdir power_$build.vvp]
-    if {[catch {exec iverilog -g2012 -I tests/cases -s power_tb -o $vvp {*}$tb {*}$srcs > $pdir/compile_$build.log 2>@1} e]} {
-        fail "power bench: the $build build did not compile: $e (log $pdir/compile_$build.log)"
+    set clog [file join $pdir compile_$build.log]
+    if {[catch {exec iverilog -g2012 -I tests/cases -s power_tb -o $vvp {*}$tb {*}$srcs > $clog 2>@1} e]} {
+        fail "power bench: the $build build did not compile: $e (log $clog)"
     }
+    set fh [open $clog]; set pw [flowfig::port_widths [read $fh]]; close $fh
+    if {[llength $pw]} { fail "power bench: the $build build's ports are not the harness's: [lindex $pw 0] (log $clog)" }
 }
 set sim {}
 foreach w {cal track} {

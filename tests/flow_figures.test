@@ -150,6 +150,15 @@ test flow-vcd-annotated-garbled {a count that is no number is no count} -body {
     flowfig::vcd_annotated "Annotated 34,891 pin activities.\n" 34891
 } -returnCodes error -match glob -result "0 annotation counts*"
 
+# Icarus's build log
+test flow-port-widths-known {a port connected at another width is reported} -body {
+    flowfig::port_widths "x.v:96: sorry: ifnone with an edge-sensitive path is not supported.\ntests/cases/logic_harness.sv:42: warning: Port 3 (out_vec) of module loquart_ctrl expects 20 bit(s), given 21.\ntests/cases/logic_harness.sv:42:        : Padding 1 high bits of the expression.\n"
+} -result {{tests/cases/logic_harness.sv:42: warning: Port 3 (out_vec) of module loquart_ctrl expects 20 bit(s), given 21.}}
+
+test flow-port-widths-clean {a build whose ports fit reports nothing} -body {
+    flowfig::port_widths "x.v:96: sorry: ifnone with an edge-sensitive path is not supported.\n"
+} -result {}
+
 # the cell models for a Liberty list, in a scratch folder of made-up files
 set mdir [makeDirectory flow_models]
 foreach f {asap7sc7p5t_AO_RVT_TT_201020.v asap7sc7p5t_SEQ_RVT_TT_220101.v asap7sc7p5t_OA_RVT_TT_201020.v asap7sc7p5t_OA_RVT_TT_211120.v} {

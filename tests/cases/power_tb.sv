@@ -107,14 +107,16 @@ module power_tb;
     bit          t0_passed = 0;
     bit [31:0]   sig = 32'h811c9dc5;
     int          n_sig = 0, n_fall = 0, en_rise = -1;
-    logic [59:0] outs;
+    localparam int NOUT = $bits(out_vec) + $bits(en_vec) + $bits(stat_vec) + $bits(rd_vec);
+    logic [NOUT-1:0] outs;
     always @(negedge clk_log) if (t0_passed) begin
         n_fall++;
         outs = {out_vec, en_vec, stat_vec, rd_vec};
         if ($isunknown(outs)) begin
             if (n_fall > 1) stop($sformatf("an output unknown at clk_log falling edge %0d: %h", n_fall, outs));
         end else begin
-            for (int k = 0; k < 60; k += 4) sig = (sig ^ 32'(outs[k +: 4])) * 32'h01000193;
+            // FNV-1a over the outputs, a bit at a time
+            for (int k = 0; k < NOUT; k++) sig = (sig ^ 32'(outs[k])) * 32'h01000193;
             n_sig++;
         end
         if (p_strobe_en === 1'b1 && en_rise < 0) en_rise = n_fall;
