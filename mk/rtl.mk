@@ -233,7 +233,7 @@ rtl-test: $(RTL_TBVVP) $(RTL_TB2VVP) $(RTL_TB3VVP) $(RTL_TB4VVP) $(RTL_TB5VVP) $
 
 # The logic bench and the reset test: shipped parameters (no -P). Each prints
 # its figures itself; a bench that stops early exits non-zero and prints none.
-$(LOGIC_TBVVP): $(RTL_SRC) $(LOGIC_TB) tests/cases/logic_harness_inst.svh
+$(LOGIC_TBVVP): $(RTL_SRC) $(LOGIC_TB) tests/cases/logic_harness_inst.svh tests/cases/tb_regs.svh
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -I tests/cases -s logic_tb -o $@ $(LOGIC_TB) $(RTL_SRC)
 

@@ -750,24 +750,8 @@ module logic_tb;
         return want;
     endfunction
 
-    // register access on clk_hk
-    task automatic reg_write(input int addr, input int data);
-        @(negedge clk_hk);
-        reg_addr = 4'(addr); reg_wdata = 8'(data); reg_we = 1'b1;
-        @(negedge clk_hk);
-        reg_we = 1'b0;
-    endtask
-    task automatic reg_read(input int addr, output int data);
-        @(negedge clk_hk);
-        reg_addr = 4'(addr);
-        @(negedge clk_hk);
-        data = int'(rd_vec);
-    endtask
-    // registers 8..14 hold a snapshot that a crossing renews every few cycles
-    task automatic reg_read_fresh(input int addr, output int data);
-        repeat (8) @(negedge clk_hk);
-        reg_read(addr, data);
-    endtask
+    // register access on clk_hk (reg_write, reg_read, reg_read_fresh)
+    `include "tb_regs.svh"
 
     // ---- case machinery
     task automatic start_case(input string name, input string corner, input real f_ghz);

@@ -51,33 +51,9 @@ module power_tb;
     localparam int NCAL = 48;
     localparam int NTRK = 96;
 
-    // ---- clocks (as logic_tb)
-    logic clk_in = 1'b0;
-    logic clk_hk = 1'b0;
-    logic rst_n;
-    real  tper = 250.0;       // input period, ps
-    bit   running = 0;
-    longint in_cycles = 0;
-
-    always #5000 clk_hk = ~clk_hk;   // 100 MHz
-
-    initial begin
-        forever begin
-            wait (running);
-            while (running) begin
-                clk_in = 1'b1;
-                in_cycles++;
-                #(tper / 2.0);
-                clk_in = 1'b0;
-                #(tper / 2.0);
-            end
-        end
-    end
-
-    logic        reg_we = 1'b0;
-    logic [3:0]  reg_addr = 4'd0;
-    logic [7:0]  reg_wdata = 8'd0;
-    logic        judge = 1'b0;
+    // ---- clocks (clk_in at tper while running, clk_hk at 100 MHz), rst_n,
+    // the register bus and judge
+    `include "tb_clocks.svh"
 
     `include "logic_harness_inst.svh"
 
@@ -92,16 +68,7 @@ module power_tb;
     endtask
 
     // register access on clk_hk (as logic_tb)
-    task automatic reg_read(input int addr, output int data);
-        @(negedge clk_hk);
-        reg_addr = 4'(addr);
-        @(negedge clk_hk);
-        data = int'(rd_vec);
-    endtask
-    task automatic reg_read_fresh(input int addr, output int data);
-        repeat (8) @(negedge clk_hk);
-        reg_read(addr, data);
-    endtask
+    `include "tb_regs.svh"
 
     // ---- the outputs' hash at every clk_log falling edge after t0
     bit          t0_passed = 0;
@@ -170,18 +137,19 @@ module power_tb;
         #(20000);
         rst_n = 1'b1;
         #(30000);
-        in_cycles = 0;
         running = 1;
         t0_passed = 1;
         if (window == "cal") begin
             open_window();
             close_window(NCAL);
         end
+        // input cycles from t0, the first rising edge the first (logic_tb's
+        // in_cycles)
         cyc = -1;
-        while (in_cycles < 512) begin
+        for (int n = 1; n <= 512; n++) begin
             @(posedge clk_in);
             if (p_locked && p_strobe_en && !p_lor && !p_cal_fail) begin
-                cyc = int'(in_cycles);
+                cyc = n;
                 break;
             end
         end

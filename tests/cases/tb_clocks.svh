@@ -1,6 +1,6 @@
 // tb_clocks.svh: included inside the module of a bench that runs the logic
 // around the analog model with both clocks (reset_tb, noreset_tb,
-// strobe_clr_tb): the forwarded clock clk_in, whole cycles of period tper
+// strobe_clr_tb, power_tb): the forwarded clock clk_in, whole cycles of period tper
 // (ps, 4.0 GHz unless the bench sets it) while running = 1, so that it
 // stops after a falling edge; clk_hk at 100 MHz; rst_n, driven by the bench
 // (unknown until it does); the register bus idle (reg_we, reg_addr,
