@@ -2378,7 +2378,8 @@ installed: the bench does not run it.
 The vectorless figure (OpenSTA's default activity on the inputs,
 propagated through the logic) says nothing of what the logic does in the
 loop and moves by a third with the netlist (1.137 mW on the logic of
-commit 7b4e15b, 2.491 on 6aa3b07, 1.884 on c1f698a, 1.731 on a8f9a3c).
+commit 7b4e15b, 2.491 on 6aa3b07, 1.884 on c1f698a, 1.731 on a8f9a3c,
+1.732 on 2d86c61, 2.231 on 25eebb2).
 The bench therefore gives the power at the logic's own activity in the
 loop's two states, from the logic bench's stimulus:
 
@@ -2413,32 +2414,46 @@ loop's two states, from the logic bench's stimulus:
   (below): the simulation's clocks run at the session's periods (clk_log
   2000 ps, clk_hk 10 ns).
 
-Run: `tclsh flow/figures.tcl` on a copy of the stock flow's run of the
-logic and SDC of commit 2d86c61 (`make flow`'s flow, 2 cores; rtl/ and
-sta/ unchanged to commit d722bd4), with flow/figures.tcl and
-flow/timing.tcl of commit ce3964f:
+Run of record: `make flow FLOW_CORES=1` on commit 25eebb2 (the logic with
+the landing phase, lph_ctrl; rc 0), with one core and other work on the
+machine; `tclsh flow/figures.tcl build/flow` on commit ca659e8 (the
+benches' register tasks shared, tb_regs.svh) read the same figures from
+that run:
 
 | Figure | Value |
 |---|---|
-| power_logic_mw (TT, 500 MHz, vectorless) | 1.7324 |
-| power_logic_cal_mw (calibration, 48 clk_log cycles) | 1.2465 |
-| power_logic_track_mw (tracking, 96 clk_log cycles) | 1.2058 |
-| vcd_annotated_cal_pct, vcd_annotated_track_pct | 100.00, 100.00 (34943 pins) |
+| power_logic_mw (TT, 500 MHz, vectorless) | 2.2310 |
+| power_logic_cal_mw (calibration, 48 clk_log cycles) | 1.3002 |
+| power_logic_track_mw (tracking, 96 clk_log cycles) | 1.2371 |
+| vcd_annotated_cal_pct, vcd_annotated_track_pct | 100.00, 100.00 (37635 pins) |
 | route_violations | 0 |
-| setup_slack_slow_ns, hold_slack_slow_ns | +0.0629, +0.0435 |
-| setup_slack_fast_ns, hold_slack_fast_ns | +0.4594, +0.0162 |
-| clk_log_load_ff (pin 2.342, wire 5.383) | 7.724 |
+| setup_slack_slow_ns, hold_slack_slow_ns | -0.1374, +0.0417 |
+| setup_slack_fast_ns, hold_slack_fast_ns | +0.4602, +0.0106 |
+| clk_log_load_ff (pin 2.342, wire 4.772) | 7.114 |
 
-Of the 1.2058 mW of tracking, the clock network carries 0.5111 (as at
-every activity), the flops 0.6120 (their internal power, nearly all of it
-from the clock pin: 0.5982 vectorless), the other cells 0.0828 (0.1430 in
-calibration, 0.6232 vectorless); leakage 0.0015. The netlist's outputs
-equalled the RTL's at every falling edge (signatures 84b9424a and
-5eda8f1f). Cost of the step: the simulation 7.6 s of wall (two builds,
-four runs of 1 to 3 s, one core), the two VCD reads 3.4 s more in the
-typical session (14.7 s against 11.3 s); the whole figures step 42.4 s of
-wall and 42.5 s of CPU on one core, against the flow's own 2492.8 s of CPU
-and 1353.0 s of wall at 2 cores in that run.
+Of the 1.2371 mW of tracking, the clock network carries 0.5320 (the same
+at every activity), the flops 0.6168 (nearly all their internal power,
+from the clock pin: 0.6252 vectorless), the other cells 0.0883 (0.1709 in
+calibration, 1.0738 vectorless); leakage 0.0016. The netlist's outputs
+equalled the RTL's at every falling edge (signatures 0ebccade and
+0c28e0ff; lock at 437 input cycles, as the logic bench's lock_tt_4p0).
+Cost: the whole bench 2503 s of CPU (41.7 minutes: 2407 user, 96 system
+under `time`) and 41.9 minutes of wall at 1 core, the flow's stages 2439.0
+s of CPU; the figures step 38.8 s of wall and of CPU on one core, of which
+the power simulation 7.7 s of wall (two builds, four runs of 1 to 3 s)
+and the two VCD reads about 3.4 s of the typical session (14.7 s against
+11.3 s without them, on the run below).
+
+The same step on the stock flow's run of the logic and SDC of commit
+2d86c61 (before the landing phase; out_vec of 20 bits), a copy read with
+flow/figures.tcl and flow/timing.tcl of commit ce3964f: power_logic_mw
+1.7324, power_logic_cal_mw 1.2465, power_logic_track_mw 1.2058 (34943
+pins, all annotated), setup_slack_slow_ns +0.0629, hold_slack_slow_ns
++0.0435, setup_slack_fast_ns +0.4594, hold_slack_fast_ns +0.0162,
+clk_log_load_ff 7.724 (pin 2.342, wire 5.383), route_violations 0;
+signatures 84b9424a and 5eda8f1f. From commit 25eebb2 the bench fails on
+that run: its netlist's out_vec is narrower than the harness's
+(flowfig::port_widths).
 
 The SPEF's names: the clock tree builder names its buffers and nets after
 the clock's port (clknet_leaf_12_in_vec[19]); the flow's SPEF writer
