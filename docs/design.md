@@ -2480,15 +2480,105 @@ own OpenROAD session on 6_final.odb with its SPEF and a 5% derate (slow:
 the platform's WC NLDM Liberty; fast: its BC list; both in one session give
 28 STA-1111 arc mismatches, the FF SIMPLE Liberty being a link to another
 version), and a third session at the TT Liberty gives the logic's power at
-500 MHz and the clock tree's input load. It prints route_violations,
-setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns and
-hold_slack_fast_ns (rows routed, setup_slow, hold_slow, setup_fast,
-hold_fast), power_logic_mw and clk_log_load_ff, and each stage's wall and
-CPU time. It fails on a missing stage log, database, SPEF or figure, and on
-any line of a timing session that reports a pattern or name matching
-nothing (an SDC exception that finds no cell, STA-0349; a SPEF name not in
-the design, STA-1648 and STA-1650) or an error. The flow's make lvs fails as
+500 MHz and the clock tree's input load. Before that session the flow's
+final netlist (6_final.v) is simulated in Icarus over the kit's Verilog cell
+models in the loop's two states (below, The logic's power from its own
+switching), and the session reads each state's VCD for its power. It prints
+route_violations, setup_slack_slow_ns, hold_slack_slow_ns,
+setup_slack_fast_ns and hold_slack_fast_ns (rows routed, setup_slow,
+hold_slow, setup_fast, hold_fast), power_logic_mw (vectorless),
+power_logic_cal_mw and power_logic_track_mw (from the simulation's
+activity) with vcd_annotated_cal_pct and vcd_annotated_track_pct, and
+clk_log_load_ff, and each stage's wall and CPU time. It fails on a missing
+stage log, database, SPEF, netlist, cell model, VCD or figure, on a power
+simulation that stops or whose outputs differ from the RTL's, on a VCD
+read that annotates under 99% of the design's pins or warns, and on any
+line of a timing session that reports a pattern or name matching nothing
+(an SDC exception that finds no cell, STA-0349; a SPEF name not in the
+design, STA-1648 and STA-1650) or an error. The flow's make lvs fails as
 installed: the bench does not run it.
+
+### The logic's power from its own switching
+
+The vectorless figure (OpenSTA's default activity on the inputs,
+propagated through the logic) says nothing of what the logic does in the
+loop and moves by a third with the netlist (1.137 mW on the logic of
+commit 7b4e15b, 2.491 on 6aa3b07, 1.884 on c1f698a, 1.731 on a8f9a3c,
+1.732 on 2d86c61, 2.231 on 25eebb2).
+The bench therefore gives the power at the logic's own activity in the
+loop's two states, from the logic bench's stimulus:
+
+- What is simulated: 6_final.v (the flow writes it without the
+  physical-only cells) with the platform's Verilog cell models
+  ($FLOW_HOME/platforms/asap7/verilog/stdcell, the file of each Liberty
+  file of TC_NLDM_LIB_FILES), in Icarus with no delays: the models'
+  specify blocks are not compiled, so every cell switches in zero time and
+  the activity is each clock edge's settled changes, without the glitches
+  of real delays. An SDF-annotated run (OpenSTA's write_sdf at TT, Icarus
+  with -gspecify) was tried once on the clock-tree stage's netlist: Icarus
+  takes none of the models' edge-sensitive ifnone paths, and its SDF
+  reader found 17,459 interconnect nets and a share of the cells' paths
+  not, in 38 s a window; not taken further.
+- The stimulus: tests/cases/power_tb.sv, the logic bench's harness and
+  analog model with its case lock_tt_4p0 (delays_tt.txt, reset with the
+  input stopped, the input at 4.0 GHz, the lock, the register reads of
+  lock_case and its 400 judged input cycles). Calibration: the 48 clk_log
+  cycles from the first falling edge of clk_log after t0 (strobe_en rises
+  at the 51st); tracking: the 96 cycles from the first falling edge after
+  the lock (437 input cycles), inside the case's stimulus. One run a
+  window, each dumping the logic's ports and every cell's pins.
+- The check that it is the case's run: the same bench on the RTL that the
+  flow read must give the same outputs (out_vec, en_vec, stat_vec, rd_vec)
+  at every clk_log falling edge from t0 (a hash of them, out_signature).
+- The power: the typical session (clk_log at 2000 ps, no derate, the
+  routed SPEF) reads each VCD with read_vcd at scope power_tb/h/dut, every
+  leaf pin's activity unset before each read; a read must annotate at least
+  99% of the design's pins (leaf pins and port bits) and give no warning
+  (STA-1452: a clock's VCD period 10% off the SDC's); then the design power.
+  The clock network's power came out the same vectorless and from each VCD
+  (below): the simulation's clocks run at the session's periods (clk_log
+  2000 ps, clk_hk 10 ns).
+
+Run of record: `make flow FLOW_CORES=1` on commit 25eebb2 (the logic with
+the landing phase, lph_ctrl; rc 0), with one core and other work on the
+machine; `tclsh flow/figures.tcl build/flow` on commit ca659e8 (the
+benches' register tasks shared, tb_regs.svh) read the same figures from
+that run:
+
+| Figure | Value |
+|---|---|
+| power_logic_mw (TT, 500 MHz, vectorless) | 2.2310 |
+| power_logic_cal_mw (calibration, 48 clk_log cycles) | 1.3002 |
+| power_logic_track_mw (tracking, 96 clk_log cycles) | 1.2371 |
+| vcd_annotated_cal_pct, vcd_annotated_track_pct | 100.00, 100.00 (37635 pins) |
+| route_violations | 0 |
+| setup_slack_slow_ns, hold_slack_slow_ns | -0.1374, +0.0417 |
+| setup_slack_fast_ns, hold_slack_fast_ns | +0.4602, +0.0106 |
+| clk_log_load_ff (pin 2.342, wire 4.772) | 7.114 |
+
+Of the 1.2371 mW of tracking, the clock network carries 0.5320 (the same
+at every activity), the flops 0.6168 (nearly all their internal power,
+from the clock pin: 0.6252 vectorless), the other cells 0.0883 (0.1709 in
+calibration, 1.0738 vectorless); leakage 0.0016. The netlist's outputs
+equalled the RTL's at every falling edge (signatures 0ebccade and
+0c28e0ff; lock at 437 input cycles, as the logic bench's lock_tt_4p0).
+Cost: the whole bench 2503 s of CPU (41.7 minutes: 2407 user, 96 system
+under `time`) and 41.9 minutes of wall at 1 core, the flow's stages 2439.0
+s of CPU; the figures step 38.8 s of wall and of CPU on one core, of which
+the power simulation 7.7 s of wall (two builds, four runs of 1 to 3 s)
+and the two VCD reads about 3.4 s of the typical session (14.7 s against
+11.3 s without them, on the run below).
+
+The same step on the stock flow's run of the logic and SDC of commit
+2d86c61 (before the landing phase; out_vec of 20 bits), a copy read with
+flow/figures.tcl and flow/timing.tcl of commit ce3964f: power_logic_mw
+1.7324, power_logic_cal_mw 1.2465, power_logic_track_mw 1.2058 (34943
+pins, all annotated), setup_slack_slow_ns +0.0629, hold_slack_slow_ns
++0.0435, setup_slack_fast_ns +0.4594, hold_slack_fast_ns +0.0162,
+clk_log_load_ff 7.724 (pin 2.342, wire 5.383), route_violations 0;
+signatures 84b9424a and 5eda8f1f. From commit 25eebb2 the bench fails on
+that run: its netlist's out_vec is narrower than the harness's
+(flowfig::port_widths).
 
 The SPEF's names: the clock tree builder names its buffers and nets after
 the clock's port (clknet_leaf_12_in_vec[19]); the flow's SPEF writer
