@@ -2470,13 +2470,15 @@ and agree_placement stays a judged row.
 
 The logic's timing is judged only after the kit's stock OpenROAD flow:
 the flow bench (`make flow`, Makefile, flow/config.mk, flow/figures.tcl,
-flow/timing.tcl; a command bench of signoff/loquart.toml while it was run
-there, and out of that configuration since, for its cost, below) runs the flow in
+flow/timing.tcl; a command bench of signoff/loquart.toml, its cost over
+its aim, below) runs the flow in
 $FLOW_HOME on asap7 in its own run folder ($SIGNOFF_DIR/flow under signoff,
 build/flow from the shell; emptied first, nothing of another run read) up
 to the final report (6_final.odb and its RCX extraction 6_final.spef; the
 GDS merge, which nothing reads, is not run), then times each corner in its
-own OpenROAD session on 6_final.odb with its SPEF and a 5% derate (slow:
+own OpenROAD session on 6_final.odb with its SPEF and a 5% derate (the
+same derate stands in sta/loquart.sdc, so that the flow's repair_timing
+repairs against it; slow:
 the platform's WC NLDM Liberty; fast: its BC list; both in one session give
 28 STA-1111 arc mismatches, the FF SIMPLE Liberty being a link to another
 version), and a third session at the TT Liberty gives the logic's power at
