@@ -73,8 +73,6 @@
 //   rule_wait      output  sticky: a coarse step was held back by the rule
 //   locked         output  lock flag (see above)
 //   coarse_steps[3:0] output  applied coarse steps since reset, saturating at 15
-//   codes_still    output  1: no code (m1, f1, m2, f) changes at this edge
-//                          (combinational, for lph_ctrl)
 module fine_ctrl #(
     parameter int M2_PRESET    = 9,
     parameter int F_PRESET     = 14,
@@ -97,8 +95,7 @@ module fine_ctrl #(
     output logic [3:0] m2g,
     output logic       rule_wait,
     output logic       locked,
-    output logic [3:0] coarse_steps,
-    output logic       codes_still
+    output logic [3:0] coarse_steps
 );
 
     generate
@@ -264,8 +261,6 @@ module fine_ctrl #(
 
     assign quiet_next = coarse_busy ? 3'd0 : ((quiet == 3'd4) ? 3'd4 : quiet + 3'd1);
     assign f_span     = (f_next >= f_hist2) ? (f_next - f_hist2) : (f_hist2 - f_next);
-
-    assign codes_still = !upd_en || (m2_next == m2 && m1_next == m1 && f_next == f && f1_next == f1);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -349,7 +349,7 @@ module loquart_ctrl #(
     logic [10:0] a_cal8;
     logic       a_cal_ok;
     logic signed [7:0] x_off;
-    logic       lph, codes_still;
+    logic       lph, lph_pend;
 
     generate
         if (START_PRESET == 1) begin : g_preset
@@ -375,8 +375,7 @@ module loquart_ctrl #(
                 .m2g          (m2g),
                 .rule_wait    (rule_wait),
                 .locked       (locked),
-                .coarse_steps (coarse_steps),
-                .codes_still  (codes_still)
+                .coarse_steps (coarse_steps)
             );
             always_ff @(posedge clk_log or negedge rst_log_n) begin
                 if (!rst_log_n) begin
@@ -457,6 +456,7 @@ module loquart_ctrl #(
                 .code_now     (code_now),
                 .start_now    (start_now),
                 .lph          (lph),
+                .lph_pend     (lph_pend),
                 .early        (early),
                 .lor_l        (lor_l),
                 .locked       (locked_c),
@@ -498,8 +498,7 @@ module loquart_ctrl #(
                 .upd          (upd),
                 .upd_up       (upd_up),
                 .upd_coarse   (upd_coarse),
-                .lock_clr     (lock_clr),
-                .codes_still  (codes_still)
+                .lock_clr     (lock_clr)
             );
             assign locked = locked_c;
             // the sweep reads its first band three edges after reset, when
@@ -509,8 +508,9 @@ module loquart_ctrl #(
     endgenerate
 
     // The landing phase (lph_ctrl: the longer of the input's two phases from
-    // the TDC word, taken at an edge without a code change), for the
-    // multiplexers and fine landings and for the sequencer's rule. Its
+    // the TDC word), for the multiplexers and fine landings and for the
+    // sequencer's rule; lph_pend, from its flops, says that lph changes at
+    // this edge, so that the rule asks a step of both phases then. Its
     // flops are state (reset): on rst_v[3], period_encode's branch, which
     // gives it its word.
     lph_ctrl #(.N_AGREE(4)) u_lph (
@@ -518,8 +518,8 @@ module loquart_ctrl #(
         .rst_n       (rst_v[3]),
         .w           (q_w),
         .q_valid     (q_valid),
-        .codes_still (codes_still),
-        .lph         (lph)
+        .lph         (lph),
+        .lph_pend    (lph_pend)
     );
 
     // status snapshot for the registers (clk_log flops above)

@@ -27,15 +27,20 @@
 //   q_valid = 0 (the synchroniser not yet filled after reset: the shipped
 //   synchroniser has no reset, period_encode). lph takes a verdict only
 //   after N_AGREE (4) consecutive words gave it (a run of verdicts counted
-//   in run_n, restarted by a verdict that differs and cleared by none),
-//   and only at an edge at which no multiplexer or fine code (m1, f1, m2,
-//   f2) changes (codes_still, from the sequencer's or fine_ctrl's next
-//   state), so that no code lands with a phase other than the one in force
-//   when the multiplexer rule judged it (mux_rule reads lph): a code set
-//   at edge e lands in clk_log's low phase after e, with the lph of edge
-//   e, and an lph set at an edge without a code change is in force before
-//   the next code is set. Otherwise lph holds. Reset value 0: the rise
-//   landing, as the cells had before lph was driven.
+//   in run_n, restarted by a verdict that differs and cleared by none).
+//   Otherwise lph holds. Reset value 0: the rise landing, as the cells had
+//   before lph was driven. A code set at edge e lands in clk_log's low
+//   phase after e, in the phase that lph takes at e: lph_pend (1 when lph
+//   takes the other phase at this edge, from the flops alone) tells the
+//   sequencer's multiplexer rule (step_cand) to ask a step of both phases
+//   at that edge, so that no code lands in a phase the rule did not judge
+//   (a step that keeps the rule in one phase only waits an edge). The
+//   cells take lph while clk_log is high, before any landing of the low
+//   phase (circuits/mux16.sp). A first form held lph at every edge that
+//   moved a code (the next state's codes against the present, through the
+//   whole next-state logic): setup -0.1222 ns at slow at u_lph.lph (the
+//   flow bench, `make flow FLOW_CORES=2` on commit 1058280), and the
+//   compare's load moved the sequencer's m2g to -37.8 ps.
 //
 // Hysteresis
 //   Each run is read to a whole cell: a phase of X cells covers floor(X) or
@@ -77,8 +82,7 @@
 //   one logic clock the bubble filter, the three priority searches, the
 //   runs' difference and the run counter took 1.84 ns at the slow corner
 //   against clk_log's 1.6 (the flow bench, `make flow` on commit 25eebb2:
-//   setup -0.1374 ns at u_lph.run_n). codes_still is of the present edge,
-//   not delayed: it says whether this edge moves a code.
+//   setup -0.1374 ns at u_lph.run_n).
 //
 // Parameters
 //   N_AGREE   consecutive words with the same verdict before lph takes it, 2..7 (4)
@@ -87,8 +91,9 @@
 //   clk, rst_n     input   clk_log and its synchronised reset
 //   w[15:0]        input   bubble-filtered synchronised TDC word (period_encode)
 //   q_valid        input   1 once the synchroniser holds a word taken after reset
-//   codes_still    input   1: no code m1, f1, m2, f2 changes at this edge
 //   lph            output  landing phase (clk flop): 0 rise, 1 fall
+//   lph_pend       output  1: lph takes the other phase at this edge (from
+//                          the flops of stage 2 and the run counter)
 module lph_ctrl #(
     parameter int N_AGREE = 4
 ) (
@@ -96,8 +101,8 @@ module lph_ctrl #(
     input  wire         rst_n,
     input  wire  [15:0] w,
     input  wire         q_valid,
-    input  wire         codes_still,
-    output logic        lph
+    output logic        lph,
+    output logic        lph_pend
 );
 
     generate
@@ -166,9 +171,15 @@ module lph_ctrl #(
     assign v_any = pv_r && (l != h);
     assign v_dir = (l > h);
 
-    // run_n: consecutive words with verdict run_dir, saturating at N_AGREE
+    // take: this word agrees with the N_AGREE - 1 before it, and lph takes
+    // its verdict at this edge; lph_pend: that verdict is the other phase
     logic [2:0] run_n;
     logic       run_dir;
+    logic take;
+    assign take     = v_any && v_dir == run_dir && run_n >= 3'(N_AGREE - 1);
+    assign lph_pend = take && (v_dir != lph);
+
+    // run_n: consecutive words with verdict run_dir, saturating at N_AGREE
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             run_n   <= 3'd0;
@@ -184,8 +195,7 @@ module lph_ctrl #(
                 run_n <= run_n + 3'd1;
             end
             // this word agrees with the N_AGREE - 1 before it
-            if (v_any && v_dir == run_dir && run_n >= 3'(N_AGREE - 1) && codes_still)
-                lph <= v_dir;
+            if (take) lph <= v_dir;
         end
     end
 

@@ -188,6 +188,9 @@
 //   q_s, code_now, start_now  input  period_encode
 //   lph             input   the landing phase in force (lph_ctrl), for the
 //                           multiplexer rule of each step
+//   lph_pend        input   1: lph takes the other phase at this edge
+//                           (lph_ctrl, from flops): each step must then keep
+//                           the rule in both phases (step_cand)
 //   early           input   phase detector output (sampled at clk's fall and rise)
 //   lor_l           input   lor through two clk flops
 //   locked          input   lock flag (lock_detect): the first lock takes A_cal
@@ -207,9 +210,6 @@
 //                        since), for the registers
 //   coarse_steps[3:0]    output  applied coarse steps of the period path, saturating
 //   upd, upd_up, upd_coarse, lock_clr  output  to lock_detect
-//   codes_still          output  1: no code m1, f1, m2, f2 changes at this edge
-//                        (combinational: each next state's compare, selected
-//                        by the detector's sample as the next state is)
 module sequencer #(
     parameter int N_VOTE     = 1,
     parameter logic [63:0] A_OFF_Q = 64'h0E0F_0F11_1114_1518,
@@ -252,6 +252,7 @@ module sequencer #(
     input  wire  [4:0] code_now,
     input  wire  [3:0] start_now,
     input  wire        lph,
+    input  wire        lph_pend,
     input  wire        early,
     input  wire        lor_l,
     input  wire        locked,
@@ -293,8 +294,7 @@ module sequencer #(
     output logic       upd,
     output logic       upd_up,
     output logic       upd_coarse,
-    output logic       lock_clr,
-    output logic       codes_still
+    output logic       lock_clr
 );
     import seq_pkg::*;
 
@@ -445,11 +445,11 @@ module sequencer #(
     logic [9:0] per_up, per_dn, set_up_c, set_dn_c, st_set;
     logic       per_ok_up, per_ok_dn, set_ok_up, set_ok_dn, rule_set_ok;
     step_cand #(.LAND_CELLS(LAND_CELLS)) u_per_cand (
-        .m (m2), .f (f2), .c (cpc), .q_s (q_r), .p (code_r), .s (start_r), .lph (lph),
+        .m (m2), .f (f2), .c (cpc), .q_s (q_r), .p (code_r), .s (start_r), .lph (lph), .lph_pend (lph_pend),
         .st_up (per_up), .st_dn (per_dn), .ok_up (per_ok_up), .ok_dn (per_ok_dn)
     );
     step_cand #(.LAND_CELLS(LAND_CELLS)) u_set_cand (
-        .m (m1), .f (f1), .c (cpc), .q_s (q_r), .p (code_r), .s (start_r), .lph (lph),
+        .m (m1), .f (f1), .c (cpc), .q_s (q_r), .p (code_r), .s (start_r), .lph (lph), .lph_pend (lph_pend),
         .st_up (set_up_c), .st_dn (set_dn_c), .ok_up (set_ok_up), .ok_dn (set_ok_dn)
     );
 
@@ -629,8 +629,6 @@ module sequencer #(
     for (genvar k = 0; k < 2; k++) begin : g_nx
         st_t n_pre;                          // the defaults and X's take
         st_t n_band, n_align, n_track, n;
-        logic still;                         // no code changes with this next state
-        assign still = (n.m1 == m1) && (n.f1 == f1) && (n.m2 == m2) && (n.f2 == f2);
         always_comb begin : pre
             n_pre = cur;
             // defaults of the one-edge strobes
@@ -838,7 +836,6 @@ module sequencer #(
     logic smp_sel;
     assign smp_sel = (state == S_ALIGN) ? early_n : early_s;
     assign nx = ({$bits(st_t){smp_sel}} & g_nx[1].n) | ({$bits(st_t){~smp_sel}} & g_nx[0].n);
-    assign codes_still = (smp_sel & g_nx[1].still) | (~smp_sel & g_nx[0].still);
     // the edge that sets the trial of d's last bit (calc_x's copies): the
     // decision of its second-last bit, r1 its result (m1 does not change
     // there)

@@ -28,6 +28,10 @@
 //   q_s, p, s    input   synchronised TDC word, its period code and the start
 //                        of its first run of ones (mux_rule)
 //   lph          input   landing phase in force (mux_rule)
+//   lph_pend     input   1: lph takes the other phase at this edge, so that
+//                        the step lands in either: ok_up and ok_dn then ask
+//                        the rule of both phases (a step that keeps it in
+//                        one phase only waits an edge, for the new phase)
 //   st_up, st_dn output  {m, f, coarse (a select change), clamped} of each step
 //   ok_up, ok_dn output  1: that step keeps the multiplexer timing rule
 module step_cand #(
@@ -40,6 +44,7 @@ module step_cand #(
     input  wire  [4:0]  p,
     input  wire  [3:0]  s,
     input  wire         lph,
+    input  wire         lph_pend,
     output logic [9:0]  st_up,
     output logic [9:0]  st_dn,
     output logic        ok_up,
@@ -67,12 +72,22 @@ module step_cand #(
     assign st_up = step_code(m, f, 1'b1, c);
     assign st_dn = step_code(m, f, 1'b0, c);
 
+    // the rule in the phase in force and in the other one (lph_pend)
+    logic ok_up_a, ok_dn_a, ok_up_b, ok_dn_b;
     mux_rule #(.OWN_EDGE(1), .LAND_CELLS(LAND_CELLS)) u_rule_up (
-        .q_s (q_s), .c_old (m), .c_new (st_up[9:6]), .p (p), .s (s), .lph (lph), .ok (ok_up)
+        .q_s (q_s), .c_old (m), .c_new (st_up[9:6]), .p (p), .s (s), .lph (lph), .ok (ok_up_a)
     );
     mux_rule #(.OWN_EDGE(1), .LAND_CELLS(LAND_CELLS)) u_rule_dn (
-        .q_s (q_s), .c_old (m), .c_new (st_dn[9:6]), .p (p), .s (s), .lph (lph), .ok (ok_dn)
+        .q_s (q_s), .c_old (m), .c_new (st_dn[9:6]), .p (p), .s (s), .lph (lph), .ok (ok_dn_a)
     );
+    mux_rule #(.OWN_EDGE(1), .LAND_CELLS(LAND_CELLS)) u_rule_up_o (
+        .q_s (q_s), .c_old (m), .c_new (st_up[9:6]), .p (p), .s (s), .lph (~lph), .ok (ok_up_b)
+    );
+    mux_rule #(.OWN_EDGE(1), .LAND_CELLS(LAND_CELLS)) u_rule_dn_o (
+        .q_s (q_s), .c_old (m), .c_new (st_dn[9:6]), .p (p), .s (s), .lph (~lph), .ok (ok_dn_b)
+    );
+    assign ok_up = ok_up_a && (!lph_pend || ok_up_b);
+    assign ok_dn = ok_dn_a && (!lph_pend || ok_dn_b);
 
 endmodule
 

@@ -55,8 +55,7 @@
 //   flags    lor = 0 and cal_fail = 0 (lock cases), locked stays 1
 //   x_code   at every logic clock of tracking with X in the set path,
 //            x_code (register 14) = m1 CPC + f1, through steps and clamps
-//   lph      the landing phase (rtl/lph_ctrl.sv): it changes only at a
-//            clk_log rise at which no code changes (every case), never with
+//   lph      the landing phase (rtl/lph_ctrl.sv): it never changes with
 //            the input steady after lock, and ends each lock case in the
 //            input's longer phase where the duty lies outside the hysteresis
 //            band of the case's cells a period and the word shows both whole
@@ -66,7 +65,7 @@
 // 5.0 GHz (9.15 cells a period in band 0, the one place of the range where
 // the word shows both whole runs in the band chosen: 40 and 60% lie outside
 // the hysteresis band of 6.25% there and are judged, 45 and 55% inside it,
-// where only the edge and hold checks judge lph), and 40 and 60% at ss 4.0,
+// where only the hold check judges lph), and 40 and 60% at ss 4.0,
 // tt 5.0 and tt 4.0 GHz (11.4 to 13.1 cells: no whole second low phase in the
 // word, so lph keeps what the band sweep gave it), each a lock case (the
 // model's taps take the duty); (4.0 GHz at tt: 13.1 cells in band 1 on the
@@ -674,9 +673,10 @@ module logic_tb;
     // ---- the landing phase lph (rtl/lph_ctrl.sv). case_duty: the input's
     // duty of the case (the model's duty, set at each start; 0.5 but in the
     // duty cases).
-    //   edge    lph changes only at a clk_log rise at which no code (m1, f1,
-    //           m2, f2) changes (every case, from the first clk_log rise
-    //           after its reset on; the reset itself sets both at once)
+    //   (a code may change at the edge at which lph changes: the logic's
+    //   rule then asks the step of both phases, rtl/step_cand.sv, and the
+    //   analog model lands every select in the phase that lph gives it and
+    //   judges it there, the select check)
     //   hold    with the input steady after lock (check_locked), lph does
     //           not change
     //   phase   at the end of a lock case, lph is the input's longer phase
@@ -686,25 +686,18 @@ module logic_tb;
     real case_duty = 0.5;
     int  lph_fails = 0, lph_changes = 0;
     logic       o_lph = 1'b0;
-    logic [3:0] l_m1 = 4'd0, l_f1 = 4'd0, l_m2 = 4'd0, l_f2 = 4'd0;
     bit lph_rst = 1;              // a reset since the last sample: lph and the codes went to their reset values
     always @(negedge rst_n) lph_rst = 1;
     always @(posedge clk_log) begin
         #1;
         if (running && !lph_rst && p_lph !== o_lph) begin
             lph_changes++;
-            if (p_m1 != l_m1 || p_f1 != l_f1 || p_m2 != l_m2 || p_f2 != l_f2) begin
-                if (lph_fails < 3)
-                    fail($sformatf("lph %0d -> %0d at a clk_log rise that changed the codes (%0d, %0d, %0d, %0d) -> (%0d, %0d, %0d, %0d)",
-                                   o_lph, p_lph, l_m1, l_f1, l_m2, l_f2, p_m1, p_f1, p_m2, p_f2));
-                lph_fails++;
-            end
             if (check_locked) begin
                 if (lph_fails < 3) fail($sformatf("lph %0d -> %0d with the input steady after lock", o_lph, p_lph));
                 lph_fails++;
             end
         end
-        o_lph = p_lph; l_m1 = p_m1; l_f1 = p_f1; l_m2 = p_m2; l_f2 = p_f2;
+        o_lph = p_lph;
         lph_rst = 0;
     end
     // lph_want: the landing phase that the case must end in, from the
@@ -718,7 +711,7 @@ module logic_tb;
     // x: the duties at which some a gives l - h of the wrong sign or 0 (a
     // scan of a over 1000 points). Outside it the longer phase is wanted
     // (1: the low phase); inside, or where the word cannot show both runs,
-    // -1 (only the edge and hold checks judge lph; at 50% duty always);
+    // -1 (only the hold check judges lph; at 50% duty always);
     // lph_band_pct is set to the band's half width in % of the period (|duty - 50%| below it can
     // leave lph in the shorter phase), 0 where the scan found none.
     real lph_band_pct = 0.0;

@@ -957,11 +957,18 @@ above about 10.7 cells a period no word gives a verdict, and the band search
 takes the band with the most cells (8..15), so in the range only the slow
 corner's top (ss 5.0 GHz, 9.15 cells) decides in the band chosen; elsewhere
 lph keeps what the band sweep gave it (the sweep's bands of few cells, for
-four agreeing words at edges without a code change: in the logic bench it
+four agreeing words: in the logic bench it
 reached the longer phase at 40 and 60% at ss 4.0, tt 5.0 and tt 4.0 GHz).
-And in tracking the period path steps a fine code at every edge, so lph
-moves there only at an edge whose step was held or clamped: lph is in
-practice the calibration's.
+lph may change at an edge that also moves a code: lph_ctrl's lph_pend,
+from its flops, tells the sequencer's rule (step_cand) that lph takes the
+other phase at this edge, and a step must then keep the multiplexer rule in
+both phases, or it waits an edge; the cells take lph while clk_log is high,
+before the low phase's landings. A first form held lph at every edge that
+moved a code, from the next state's codes against the present: the compare
+ran through the whole next-state logic and read setup -0.1222 ns at slow
+at lph's flop (`make flow FLOW_CORES=2` on commit 1058280, m2g -37.8 ps
+with the compare's load), and lph barely moved in tracking, where the
+period path steps a code at almost every edge.
 
 The duty check of period_encode. At 60% duty band 7 at ss 5.0 GHz has a low
 phase of one tap, which the median filter removed as a bubble, so band 7 read
@@ -977,8 +984,9 @@ fall with lph = 1, the table's one d_sel for both), and ten duty cases: ss
 5.0 GHz at 40, 45, 55 and 60% (40 and 60% outside the band and judged: lph
 ends in the longer phase; 45 and 55% inside: lph 1 and 0, held), and 40 and
 60% at ss 4.0, tt 5.0 and tt 4.0 GHz, with every lock case's checks; in
-every case lph changes only at an edge without a code change and never with
-the input steady after lock. Run: `make -s logic-bench` on commit c8d05f5:
+every case lph never changes with the input steady after lock (with the
+first form, also only at an edge without a code change). Run: `make -s
+logic-bench` on commit c8d05f5:
 failures = 4 in 1 of 133 cases, ramp_ss_5p0 (the listed miss,
 signoff/pending loquart:spec:logic_bench), lock_cycles = 501; every case at
 50% gives the same output line by line as on commit 2d86c61; 47 s wall. `make reset-bench` 3670 checks, 0 unknown
