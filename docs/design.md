@@ -536,6 +536,62 @@ detector's decision point PD_OFF_8 = 3 eighths of a code is 0.37 to 0.41
 codes at tt, ss and ff (the model bench's pd deck and line decks; header of
 rtl/sequencer.sv, docs/failures/logic_constants.md).
 
+### A fine line whose loads follow the band (weighed, not built)
+
+The fine line's range is one for all bands, while the cell it must cover
+grows about twofold from band 0 to band 7 (tau 15.81 to 33.47 ps at tt, 21.77
+to 47.56 at ss, 12.14 to 25.56 at ff: the model bench's line deck in the runs
+of commit e6f1add at tt and ss and of commit 2d86c61 at ff); so the least
+cover is band 7's and every faster band's LSB is coarser than its cell needs.
+The range behind the multiplexer (the same runs' delay tables, t_fine1_r at
+code 15 less code 0) is 57.3 / 69.0 / 91.0 ps at ff / tt / ss, an LSB of
+3.82 / 4.60 / 6.07 ps. Loads that follow the band bits, as the coarse cell's
+do, would hold the LSB at a fixed share of the band's own cell: with the
+range set to 1.15 cells (the cover margin that the fine line's sizing aims
+at) the LSB is 1.15 tau / 15. At 4.0 GHz, in the band the search takes:
+
+| corner | band, cells a period | tau ps | LSB now ps | LSB following the band ps | quantisation and conversion terms of the placement budget, linear (2.44 LSB) ps, now / following |
+|---|---|---|---|---|---|
+| tt_0p70V_25C | 1, 13.0 | 19.19 | 4.60 | 1.47 | 11.2 / 3.6 |
+| ss_0p665V_105C | 0, 11.5 | 21.77 | 6.07 | 1.67 | 14.8 / 4.1 |
+| ff_0p735V_m20C | 3, 13.7 | 18.20 | 3.82 | 1.40 | 9.3 / 3.4 |
+
+(tt's band and cells from the loop bench's insertion state on commit e6f1add,
+band 1 with c's result 12 cells and 5 codes; ss from the logic bench's
+duty_ss_4p0 cases, 11.44 cells in band 0; ff's band is the one of at most 15
+cells a period with the most cells among the taus above, not read from a
+run.) The linear sum of the budget's LSB terms falls by about 3 (the
+decision offset's quarter and the replicas stay), so the linear budget
+would meet 6 ps at every corner where today only the root-sum-square and
+the loop bench's measured placement (0.342 / 5.339 / 1.067 ps) do.
+
+What it costs, as far as it was weighed:
+- Devices: each of the fine line's switched loads becomes three band-weighted
+  parts (binary over b0..b2, as coarse_cell's bands), each behind a switch
+  in series with its fine bit's, about three times the fine line's switch
+  and capacitor devices on both lines, and the band bits' drivers take the
+  gates of both lines' band switches on top of the coarse line's 88 to 247
+  fins (logic_drv_heavy's edge budget, under one cell at ss, would be
+  checked again).
+- The landing: none new. Band bits move only in the band search with the
+  strobe parked; fine_land lands the fine code as now; the series band
+  switch adds its resistance to each load's path, so the loaded nodes'
+  settling (the short-pulse shift, row fine_pulse_delay) would be measured
+  again, with slower bands having the longer periods to settle in.
+- The model's tables: a fine line's delay per code and per band (16 x 8
+  entries each line, where the line deck now measures eight codes, one a
+  band segment): the line deck would hold each segment at more codes, or
+  the table would scale each band's codes from one measured profile, with
+  the error of that scaling in the model's budget; the logic bench's tables
+  with them.
+- The logic: CPC becomes about 15 / 1.15 = 13 codes a cell in every band,
+  so the integer CPC's half-code error is a 26th of a cell instead of up
+  to an eighth (CPC 4 in band 0 at ss: 3.59 measured), which also shrinks
+  the drift that coarse steps add up (row logic_drift_placement); calc_x's
+  and d_start's widths hold (CPC stays within 4 bits).
+Not run: no netlist of such a line exists; the figures above are the
+present runs' taus and LSBs and the budget's own arithmetic.
+
 ## Which edges the phase detector compares, and why
 
 Only a path whose delay is a whole number of periods can be compared with an
