@@ -540,8 +540,9 @@ rtl/sequencer.sv, docs/failures/logic_constants.md).
 
 The fine line's range is one for all bands, while the cell it must cover
 grows about twofold from band 0 to band 7 (tau 15.81 to 33.47 ps at tt, 21.77
-to 47.56 at ss, 12.14 to 25.56 at ff: the model bench's line deck in the runs
-of commit e6f1add at tt and ss and of commit 2d86c61 at ff); so the least
+to 47.56 at ss, 12.14 to 25.56 at ff: the model bench's line deck, in the
+loop bench's runs on the trees of commits 8650a7b (tt) and e6f1add (ss, make
+loop-at) and the model bench's on that of d722bd4 (ff)); so the least
 cover is band 7's and every faster band's LSB is coarser than its cell needs.
 The range behind the multiplexer (the same runs' delay tables, t_fine1_r at
 code 15 less code 0) is 57.3 / 69.0 / 91.0 ps at ff / tt / ss, an LSB of
@@ -556,7 +557,7 @@ at) the LSB is 1.15 tau / 15. At 4.0 GHz, in the band the search takes:
 | ss_0p665V_105C | 0, 11.5 | 21.77 | 6.07 | 1.67 | 14.8 / 4.1 |
 | ff_0p735V_m20C | 3, 13.7 | 18.20 | 3.82 | 1.40 | 9.3 / 3.4 |
 
-(tt's band and cells from the loop bench's insertion state on commit e6f1add,
+(tt's band and cells from the loop bench's insertion state on commit 8650a7b,
 band 1 with c's result 12 cells and 5 codes; ss from the logic bench's
 duty_ss_4p0 cases, 11.44 cells in band 0; ff's band is the one of at most 15
 cells a period with the most cells among the taus above, not read from a
