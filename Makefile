@@ -13,7 +13,9 @@
 #   make agree    the agree bench at typical in bare ngspice (model against
 #                 transistors after a 2% period step)
 #   make bare BENCH=line CORNER=tt_0p70V_25C   a deck in bare ngspice with the header
-#   make tables   README and datasheet tables from signoff's spec/table.md
+#   make tables   README's short and the datasheet's long results table from a
+#                 sign-off run's spec/table.md and report.json (RUN_DIR, default
+#                 build/signoff/loquart)
 #   make -j2 logic-tables   the logic bench's delay tables tests/cases/delays_*.txt
 #                 from the model bench's block decks at tt, ss and ff (mk/rtl.mk)
 SHELL := /bin/bash
@@ -25,7 +27,7 @@ BENCH ?= line
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup plot-setup loop test tcltest model model-rtl model-plot lock-plots agree bare fine line-mux3 park tables clean flow
+.PHONY: all setup plot-setup loop loop-at test tcltest model model-rtl model-plot lock-plots agree bare fine line-mux3 park tables clean flow
 
 all: rtl
 
@@ -51,6 +53,19 @@ loop: setup plot-setup model-rtl
 	tclsh scripts/plot_lock.tcl $(LOOP_TRAN)/loop_wave.txt \
 	    $$(awk '/^\.param vdd=/{sub(/.*=/,"");print;exit}' $(LOOP_TRAN)/run.sp) \
 	    docs/plots/lock_$(firstword $(subst _, ,$(CORNER))).png "loop bench, $(CORNER), make loop"
+
+# The loop bench at one of the range's corners outside sign-off: the input
+# at FIN (Hz) and DUTY (its high time over the period) in place of the
+# rows' 4.0 GHz and 50% (model/loopstart.tcl, LOOP_FIN and LOOP_DUTY), for
+# example make loop-at CORNER=ss_0p665V_105C FIN=5.0e9 DUTY=0.4; prints the
+# bench's figures into build/loop_at_CORNER_FIN_DUTY.txt, its runs in
+# build/signoff/loop_at_CORNER_FIN_DUTY (so that it runs beside make loop).
+# Not part of make test.
+FIN ?= 5.0e9
+DUTY ?= 0.4
+loop-at: setup model-rtl
+	mkdir -p build
+	LOOP_FIN=$(FIN) LOOP_DUTY=$(DUTY) signoff sim signoff/loquart.toml loop --corner $(CORNER) --out build/signoff/loop_at_$(CORNER)_$(FIN)_$(DUTY) | tee build/loop_at_$(CORNER)_$(FIN)_$(DUTY).txt
 
 # The lock transient of every corner (fine code f1, coarse code m1 and the
 # placement error against input cycle) from the loop bench's insertion runs
@@ -151,7 +166,7 @@ park:
 	cd build/bare/park_gate/$(CORNER) && tclsh $(ROOT)/scripts/park_post.tcl $$(awk '/^\.param vdd=/{sub(/.*=/,"");print;exit}' header.sp)
 
 tables:
-	tclsh scripts/tables.tcl
+	tclsh scripts/tables.tcl $(RUN_DIR)
 
 clean:
 	rm -rf build
@@ -162,18 +177,25 @@ clean:
 # which sign-off does not read, is not run), in FLOW_DIR, emptied first (no
 # result of an earlier run is used), the flow's own output in
 # FLOW_DIR/flow.log; then its figures (flow/figures.tcl: every stage's log
-# and time, route violations, setup and hold slack at the slow and fast
-# corners, each in its own OpenROAD session with the flow's SPEF and a 5%
-# derate, and the logic's power and clock-tree input load at the typical
-# corner). FLOW_DIR is $SIGNOFF_DIR/flow under signoff (the bench's own run
-# folder) and build/flow from the shell. The flow's make lvs fails as
-# installed and is not used. FLOW_CORES: the cores the flow's tools take, 2
-# (flow/config.mk, Cores).
+# and time, route violations; the flow's final netlist 6_final.v over the
+# kit's Verilog cell models in Icarus, with no delays, driven by
+# tests/cases/power_tb.sv with the logic bench's case lock_tt_4p0 (4.0 GHz),
+# a VCD of 48 clk_log cycles of calibration and one of 96 of tracking, the
+# same bench on the RTL giving the same outputs; setup and hold slack at
+# the slow and fast corners, each in its own OpenROAD session with the
+# flow's SPEF and a 5% derate; and at the typical corner, clk_log at 500
+# MHz, the logic's power vectorless (power_logic_mw) and from each VCD's
+# activity (power_logic_cal_mw, power_logic_track_mw, each VCD annotating
+# 99% of the pins or more) and the clock-tree input load). FLOW_DIR is
+# $SIGNOFF_DIR/flow under signoff (the bench's own run folder) and
+# build/flow from the shell. The flow's make lvs fails as installed and is
+# not used. FLOW_CORES: the cores the flow's tools take, 2 (flow/config.mk,
+# Cores); the power simulation and the sessions run on one.
 FLOW_CORES ?= 2
 FLOW_DIR ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR)/flow,build/flow)
 FLOW_BASE = logs/asap7/loquart/base
 flow:
-	@command -v openroad >/dev/null 2>&1 && command -v yosys >/dev/null 2>&1 && test -f "$(FLOW_HOME)/Makefile" || { echo "flow: openroad, yosys or FLOW_HOME's Makefile missing"; exit 1; }
+	@command -v openroad >/dev/null 2>&1 && command -v yosys >/dev/null 2>&1 && command -v iverilog >/dev/null 2>&1 && command -v vvp >/dev/null 2>&1 && test -f "$(FLOW_HOME)/Makefile" || { echo "flow: openroad, yosys, iverilog, vvp or FLOW_HOME's Makefile missing"; exit 1; }
 	rm -rf $(FLOW_DIR) && mkdir -p $(FLOW_DIR)
 	$(MAKE) -C $(FLOW_DIR) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk LOQUART_ROOT=$(CURDIR) NUM_CORES=$(FLOW_CORES) $(FLOW_BASE)/6_report.log > $(FLOW_DIR)/flow.log 2>&1 || { tail -n 40 $(FLOW_DIR)/flow.log; echo "flow: the stock flow failed (log $(FLOW_DIR)/flow.log)"; exit 1; }
 	tclsh flow/figures.tcl $(FLOW_DIR)

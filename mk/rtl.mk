@@ -72,7 +72,8 @@ YOSYS     ?= yosys
 RTL_SRC   := rtl/seq_pkg.sv rtl/loquart_ctrl.sv rtl/sequencer.sv rtl/seq_band.sv rtl/seq_align.sv \
              rtl/seq_track.sv rtl/set_follower.sv rtl/band_search.sv rtl/period_encode.sv \
              rtl/fine_ctrl.sv rtl/mux_rule.sv rtl/lock_detect.sv rtl/gray_counter.sv \
-             rtl/regs.sv rtl/rst_sync.sv rtl/rst_tree.sv rtl/step_cand.sv rtl/calc_x.sv rtl/d_start.sv
+             rtl/regs.sv rtl/rst_sync.sv rtl/rst_tree.sv rtl/step_cand.sv rtl/calc_x.sv rtl/d_start.sv \
+             rtl/lph_ctrl.sv
 RTL_BUILD := build/rtl
 RTL_VVP   := $(RTL_BUILD)/loquart_ctrl.vvp
 RTL_TB    := tests/cases/ctrl_tb.sv
@@ -232,7 +233,7 @@ rtl-test: $(RTL_TBVVP) $(RTL_TB2VVP) $(RTL_TB3VVP) $(RTL_TB4VVP) $(RTL_TB5VVP) $
 
 # The logic bench and the reset test: shipped parameters (no -P). Each prints
 # its figures itself; a bench that stops early exits non-zero and prints none.
-$(LOGIC_TBVVP): $(RTL_SRC) $(LOGIC_TB) tests/cases/logic_harness_inst.svh
+$(LOGIC_TBVVP): $(RTL_SRC) $(LOGIC_TB) tests/cases/logic_harness_inst.svh tests/cases/tb_regs.svh
 	@mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -I tests/cases -s logic_tb -o $@ $(LOGIC_TB) $(RTL_SRC)
 
@@ -276,7 +277,8 @@ logic-tables-tt logic-tables-ss logic-tables-ff: logic-tables-%:
 # miss. About 27 s a mutant on one thread (7 minutes 6 s, 424 s CPU, for 15
 # mutants and the unmutated copy on commit a96d1ab, exit 0; 6 minutes 14 s
 # on commit cdbe039; 9 minutes 49 s, 582 s CPU, beside other runs, on
-# commit 3d975fe).
+# commit 3d975fe; 11 minutes 39 s, 699 s CPU, for 15 mutants and the
+# unmutated copy of 133 cases, beside one other run, on commit c8d05f5).
 logic-mutations:
 	bash tests/logic_mutations.sh
 

@@ -226,8 +226,8 @@ module fine_ctrl #(
 
     // The multiplexer timing rule (mux_rule) for both multiplexers' changes
     logic rule2_ok, rule1_ok;
-    mux_rule #(.RULE_SHIFT(RULE_SHIFT)) u_rule2 (.q_s(q_s), .c_old(m2), .c_new(m2_c), .p(5'd0), .ok(rule2_ok));
-    mux_rule #(.RULE_SHIFT(RULE_SHIFT)) u_rule1 (.q_s(q_s), .c_old(m1), .c_new(m1_c), .p(5'd0), .ok(rule1_ok));
+    mux_rule #(.RULE_SHIFT(RULE_SHIFT)) u_rule2 (.q_s(q_s), .c_old(m2), .c_new(m2_c), .p(5'd0), .s(4'd0), .lph(1'b0), .ok(rule2_ok));
+    mux_rule #(.RULE_SHIFT(RULE_SHIFT)) u_rule1 (.q_s(q_s), .c_old(m1), .c_new(m1_c), .p(5'd0), .s(4'd0), .lph(1'b0), .ok(rule1_ok));
 
     always_comb begin
         coarse_busy = coarse_busy_a;

@@ -478,10 +478,14 @@ at ss 105 C with doubled wire (cell run), where the former n1 took 91 ps.
 No pulse is lost at codes 0, 8 and 15 at 40% or 60% duty of 5 GHz. The
 rising edge after the 80 ps low phase of 60% duty comes early, most at code
 15 and at ss 105 C: 0.282 LSB (1.62 ps) and 0.591 LSB (3.73 ps) with
-doubled wire, against the fine bench's quarter LSB (0.070 to 0.192 LSB at
-tt, 0.118 and 0.149 at ss -20 C): the nodes have not settled from the
-falling edge before it. A smaller range or more loaded nodes a group
-shorten that settling; the first costs coverage, the second the landing
+doubled wire on the tree of commit 40c793f (n2 then loaded with 12 fins),
+0.3354 and 0.7833 LSB in the sign-off runs of commits a99add7 and 36a715e
+with fine_land's 16 fins on n2, against the fine bench's quarter LSB
+(0.070 to 0.192 LSB at tt, 0.118 and 0.149 at ss -20 C). The second
+attempt's cell runs (docs/failures/fine_line_lost_pulse.md) put 1.90 ps of
+a 1.93 ps early edge on the capacitors' charge lagging through their
+switches, 0.13 ps with no switch. A smaller range or more loaded nodes a
+group shorten it; the first costs coverage, the second the landing
 (below, Fine landing on each loaded node), so the miss stands on
 signoff/pending (fine_pulse_delay). The model's tables stay measured at 50%
 duty.
@@ -531,6 +535,63 @@ replicas of the park gate and the driver, circuits/strobe_fb.sp), and the
 detector's decision point PD_OFF_8 = 3 eighths of a code is 0.37 to 0.41
 codes at tt, ss and ff (the model bench's pd deck and line decks; header of
 rtl/sequencer.sv, docs/failures/logic_constants.md).
+
+### A fine line whose loads follow the band (weighed, not built)
+
+The fine line's range is one for all bands, while the cell it must cover
+grows about twofold from band 0 to band 7 (tau 15.81 to 33.47 ps at tt, 21.77
+to 47.56 at ss, 12.14 to 25.56 at ff: the model bench's line deck, in the
+loop bench's runs on the trees of commits 8650a7b (tt) and e6f1add (ss, make
+loop-at) and the model bench's on that of d722bd4 (ff)); so the least
+cover is band 7's and every faster band's LSB is coarser than its cell needs.
+The range behind the multiplexer (the same runs' delay tables, t_fine1_r at
+code 15 less code 0) is 57.3 / 69.0 / 91.0 ps at ff / tt / ss, an LSB of
+3.82 / 4.60 / 6.07 ps. Loads that follow the band bits, as the coarse cell's
+do, would hold the LSB at a fixed share of the band's own cell: with the
+range set to 1.15 cells (the cover margin that the fine line's sizing aims
+at) the LSB is 1.15 tau / 15. At 4.0 GHz, in the band the search takes:
+
+| corner | band, cells a period | tau ps | LSB now ps | LSB following the band ps | quantisation and conversion terms of the placement budget, linear (2.44 LSB) ps, now / following |
+|---|---|---|---|---|---|
+| tt_0p70V_25C | 1, 13.0 | 19.19 | 4.60 | 1.47 | 11.2 / 3.6 |
+| ss_0p665V_105C | 0, 11.5 | 21.77 | 6.07 | 1.67 | 14.8 / 4.1 |
+| ff_0p735V_m20C | 3, 13.7 | 18.20 | 3.82 | 1.40 | 9.3 / 3.4 |
+
+(tt's band and cells from the loop bench's insertion state on commit 8650a7b,
+band 1 with c's result 12 cells and 5 codes; ss from the logic bench's
+duty_ss_4p0 cases, 11.44 cells in band 0; ff's band is the one of at most 15
+cells a period with the most cells among the taus above, not read from a
+run.) The linear sum of the budget's LSB terms falls by about 3 (the
+decision offset's quarter and the replicas stay), so the linear budget
+would meet 6 ps at every corner where today only the root-sum-square and
+the loop bench's measured placement (0.342 / 5.339 / 1.067 ps) do.
+
+What it costs, as far as it was weighed:
+- Devices: each of the fine line's switched loads becomes three band-weighted
+  parts (binary over b0..b2, as coarse_cell's bands), each behind a switch
+  in series with its fine bit's, about three times the fine line's switch
+  and capacitor devices on both lines, and the band bits' drivers take the
+  gates of both lines' band switches on top of the coarse line's 88 to 247
+  fins (logic_drv_heavy's edge budget, under one cell at ss, would be
+  checked again).
+- The landing: none new. Band bits move only in the band search with the
+  strobe parked; fine_land lands the fine code as now; the series band
+  switch adds its resistance to each load's path, so the loaded nodes'
+  settling (the short-pulse shift, row fine_pulse_delay) would be measured
+  again, with slower bands having the longer periods to settle in.
+- The model's tables: a fine line's delay per code and per band (16 x 8
+  entries each line, where the line deck now measures eight codes, one a
+  band segment): the line deck would hold each segment at more codes, or
+  the table would scale each band's codes from one measured profile, with
+  the error of that scaling in the model's budget; the logic bench's tables
+  with them.
+- The logic: CPC becomes about 15 / 1.15 = 13 codes a cell in every band,
+  so the integer CPC's half-code error is a 26th of a cell instead of up
+  to an eighth (CPC 4 in band 0 at ss: 3.59 measured), which also shrinks
+  the drift that coarse steps add up (row logic_drift_placement); calc_x's
+  and d_start's widths hold (CPC stays within 4 bits).
+Not run: no netlist of such a line exists; the figures above are the
+present runs' taus and LSBs and the budget's own arithmetic.
 
 ## Which edges the phase detector compares, and why
 
@@ -833,8 +894,9 @@ the low level after it. With the input's duty between 40 and 60%, the
 longer phase is at least half the period, so a step lands in a level of at
 least 100 ps at 5 GHz, against 80 ps in the high level at 40%: lph = 1 when
 the high pulse is the shorter phase. The TDC word holds the pulse width in
-cells as well as the period, so the logic can set lph from it (not built:
-the logic has no lph output yet, and circuits/dll.sp ties lph low).
+cells as well as the period, so the logic sets lph from it (rtl/lph_ctrl.sv,
+below: The landing phase from the TDC word; circuits/dll.sp still ties the
+cells' lph low, the logic's output lph is generated on a net of its own).
 
 Built (circuits/mux16_land.sp, circuits/fine_land.sp, their headers): the
 landing clock g = (ck and en_gr) or (ckn and en_gf) or frc, ckn = not ck;
@@ -1053,6 +1115,92 @@ the bench and cells of commit cc086d3: 618 devices a multiplexer against
 490, and the shared machine's load (the pair at ss_0p665V_105C, 105 C of
 commit d556970, two sizes before, 761 s).
 
+### The landing phase from the TDC word
+
+lph is an output of the logic (out_vec[20], rtl/bitmap.tcl's first output,
+on logic_drv_heavy: 108 fins of gate in the two mux16 and two fine_land),
+made by rtl/lph_ctrl.sv from the synchronised, bubble-filtered TDC word at
+each clk_log edge. h is the length in cells of the word's first whole run of
+ones (the high phase), l that of its first whole run of zeros (the low
+phase): a run is whole where the word shows both its ends, so the first and
+last runs never are, and the two runs between the first three transitions
+are the two wanted. A word gives the verdict lph = 1 when l - h >= 1, lph = 0
+when h - l >= 1, and none when l = h, when it holds fewer than three
+transitions, or before the synchroniser is filled after reset. lph takes a
+verdict only after 4 consecutive words gave it, and only at a clk_log rise
+at which no code m1, f1, m2, f2 changes (the sequencer's next state,
+compared in both of its copies and selected by the detector's sample as the
+next state is; fine_ctrl's in the preset start): a code set at an edge lands
+in the low phase of clk_log after it, with the lph that mux_rule judged it
+by. Reset value 0, the rise landing.
+
+mux_rule follows the phase: with lph = 1 the change lands LAND_CELLS cells
+after the selected tap's fall, whose image in the word is the last 0 before
+the first run of ones (index s - 1, s = period_encode's start_now, as P - 1
+is the rise's image), so k0 = s - 1 - LAND_CELLS; with lph picking the
+longer phase, at least T / 2 >= 4 cells, a one-cell step is always allowed,
+as with the rise at 50% before.
+
+Hysteresis. Each run is read to a whole cell: the three transitions are each
+placed to a cell and the middle one enters twice (l - h = p3 - 2 p2 + p1), so
+l - h lies within 2 cells of L - H. lph can be held in the shorter phase
+while |L - H| < 2 cells, |duty - 50%| < tau / T, and set there while |L - H| <
+1 cell, |duty - 50%| < tau / (2 T), half a cell over the period. Which part of
+that band a period leaves depends on T / tau's fraction (a scan over the
+edges' place between the taps): at the range's top, 5 GHz at the slow corner
+in band 0 (tau about 22 ps, T = 200 ps, T / tau = 9.09), lph can be held in
+the shorter phase while |duty - 50%| < 5.99% (44.0% / 56.0%) and set there
+while it is under 5.0%, between the half-cell bound tau / (2 T) = 5.5% (44.5% /
+55.5%) and the whole-cell one tau / T = 11.0% (39.0% / 61.0%, reached where T
+/ tau is whole); the logic bench's scan at its 9.15 cells gives 6.25%.
+
+Two limits of this rule, as built. The word holds the two whole runs only
+where the line spans a period and the next low phase, about (2 - duty) T:
+above about 10.7 cells a period no word gives a verdict, and the band search
+takes the band with the most cells (8..15), so in the range only the slow
+corner's top (ss 5.0 GHz, 9.15 cells) decides in the band chosen; elsewhere
+lph keeps what the band sweep gave it (the sweep's bands of few cells, for
+four agreeing words: in the logic bench it
+reached the longer phase at 40 and 60% at ss 4.0, tt 5.0 and tt 4.0 GHz).
+lph may change at an edge that also moves a code: lph_ctrl's lph_pend,
+from its flops, tells the sequencer's rule (step_cand) that lph takes the
+other phase at this edge, and a step must then keep the multiplexer rule in
+both phases, or it waits an edge; the cells take lph while clk_log is high,
+before the low phase's landings. A first form held lph at every edge that
+moved a code, from the next state's codes against the present: the compare
+ran through the whole next-state logic and read setup -0.1222 ns at slow
+at lph's flop (`make flow FLOW_CORES=2` on commit 1058280, m2g -37.8 ps
+with the compare's load), and lph barely moved in tracking, where the
+period path steps a code at almost every edge.
+
+The duty check of period_encode. At 60% duty band 7 at ss 5.0 GHz has a low
+phase of one tap, which the median filter removed as a bubble, so band 7 read
+12 cells and won the band search (docs/failures/logic_band_duty_bubble.md).
+With the specification's 40 to 60% duty a true period code P follows a low
+phase of at least 0.4 P - 1 taps, so period_encode reads no period where
+5 z + 5 < 2 P (z the first run's start).
+
+The logic bench gives the analog model an input duty (its taps' high phase;
+clk_rx falls duty times the last period after it rises) and the landing of
+the phase that lph picks (the select and the fine code after the output's
+fall with lph = 1, the table's one d_sel for both), and ten duty cases: ss
+5.0 GHz at 40, 45, 55 and 60% (40 and 60% outside the band and judged: lph
+ends in the longer phase; 45 and 55% inside: lph 1 and 0, held), and 40 and
+60% at ss 4.0, tt 5.0 and tt 4.0 GHz, with every lock case's checks; in
+every case lph never changes with the input steady after lock (with the
+first form, also only at an edge without a code change). Run: `make -s
+logic-bench` on commit c8d05f5:
+failures = 4 in 1 of 133 cases, ramp_ss_5p0 (the listed miss,
+signoff/pending loquart:spec:logic_bench), lock_cycles = 501; every case at
+50% gives the same output line by line as on commit 2d86c61; 47 s wall. `make reset-bench` 3670 checks, 0 unknown
+outputs; `make rtl-test` every bench 0 failed (noreset_tb 29170 passed);
+`make lint` clean, on the same commit.
+
+What the rest of the project has not yet taken (not in the logic's files):
+circuits/dll.sp ties the cells' lph low, the behavioural model
+(model/gen_beh.tcl) and the model's decks land only on the rise, and the
+model, loop and agree benches have not run with lph.
+
 ### Section enables (third attempt at the section handover, taken out)
 
 Not in the netlist: built on commit 7728cdb and taken out again, because
@@ -1183,7 +1331,8 @@ keeper that lets go as it takes over, so that a node's edge reaches its
 switch gates in two stages for one polarity and three for the other (the
 former cell took five). The decision stays mux16's (fen), so the select and
 both halves of the fine code land for the same input edge. The landing
-clocks load n1 with 19 fins and n2 with 12 fins of gate on both lines; the
+clocks load n1 with 19 fins and n2 with 16 fins of gate on both lines
+(12 before the landing phase's inverter on n2); the
 fine output no longer carries the landing clock.
 
 What the mux bench judges (scripts/mux_post.tcl): each landed bit at each
@@ -1276,34 +1425,47 @@ With the alignments of D3 the strobe stands at
 
 where off is the phase detector's decision offset (it enters the set
 alignment whole and T_lsb with a weight of 3/4, so a quarter of it stays) and
-the replicas are assumed to match their originals. Terms, as estimates from
-the block figures named (nothing of D3 runs in transistors yet; the figure of
-record is the loop bench's placement row once it does):
+the replicas are assumed to match their originals. The terms are estimates
+from the block figures named; the figure of record is the loop bench's
+placement row, which runs the last two bits of D3's insertion alignment d,
+X and tracking on the transistors (the earlier alignments in the model):
+0.341 to 5.339 ps over the three corners, the worst at
+ss_0p665V_105C, in the sign-off run of commit 996b9ea (README's results
+table). The fine LSBs are those of circuits/fine_line.sp's header: range / 15
+of the rising edge in its cell run of the line of six loaded nodes (commit
+40c793f; bare ngspice behind scripts/header.tcl's header, wire_scale 1, each
+corner at its own temperature; the run was not kept).
 
 | term | tt_0p70V_25C | ss_0p665V_105C | ff_0p735V_m20C | bound and source |
 |---|---|---|---|---|
-| fine LSB (fine line alone, circuits/fine_line.sp header: range / 15) | 2.96 ps | 3.90 ps | 2.47 ps | widened fine lines raise it by their range ratio |
+| fine LSB (fine line alone, circuits/fine_line.sp header: range / 15) | 4.46 ps | 5.79 ps | 3.75 ps | the header's cell run (commit 40c793f's line) |
 | B, the set alignment, its code averaged over 16 tracking updates | +-0.25 LSB | +-0.25 LSB | +-0.25 LSB | the bang-bang dither's mean |
 | T_lsb, averaged likewise, weight 3/4 | +-0.19 LSB | +-0.19 LSB | +-0.19 LSB | |
 | rounding of X to a code | +-0.5 LSB | +-0.5 LSB | +-0.5 LSB | |
 | CPC rounding over the residual coarse count (at most one cell, because X - B and T_lsb are counted in the same coarse units, which cancel) | +-0.5 LSB | +-0.5 LSB | +-0.5 LSB | D3 step 2 |
-| fine-line integral nonlinearity between the codes of X, B and T_lsb | +-1 LSB | +-1 LSB | +-1 LSB | steps 2.63 to 3.64 ps at tt (header): INL taken as 0.5 LSB, twice |
+| fine-line integral nonlinearity between the codes of X, B and T_lsb | +-1 LSB | +-1 LSB | +-1 LSB | steps 0.82 to 1.40 LSB at tt, 0.86 to 1.24 at ss, 0.78 to 1.55 at ff (header): INL taken as 0.5 LSB, twice |
 | off/4 (saff decision offset, rising d) | 0.45 ps | 0.70 ps | 0.33 ps | circuits/saff.sp header |
 | replicas (receiver, vdc, park gate, driver) and the selects against what they stand for: the strobe pin less the input pin at the null of alignment d, less the decision point that PD_OFF_8 takes | +0.9 ps | -0.4 ps | +1.6 ps | benches/fb_path.sp (no mismatch; within half its 1 ps step); -3.1 / -6.4 / -1.4 ps with the first cut's copy of rx, cdc and selects (docs/failures/loop_insert_placement_ss.md); mismatch: the duty bench's run will give it |
-| worst case, linear sum | 8.6 ps | 10.6 ps | 8.0 ps | (8.7 / 11.2 / 7.4 ps with the replicas at +-1 ps) |
-| root of the sum of squares | 3.9 ps | 5.0 ps | 3.5 ps | (3.9 / 5.1 / 3.3 ps) |
+| worst case, linear sum | 12.2 ps | 15.2 ps | 11.1 ps | (12.3 / 15.8 / 10.5 ps with the replicas at +-1 ps) |
+| root of the sum of squares | 5.7 ps | 7.4 ps | 5.0 ps | (5.7 / 7.4 / 4.9 ps) |
 
-Read: the scheme meets 6 ps by the root-sum-square at every corner and not
-by the linear worst case, and the fine line's nonlinearity is the largest
-term. The design answer, for the next step: a per-code table of the fine
-line measured in calibration (each fine code against the coarse cell with
-the same detector), which removes the INL term and brings the linear sum to
-about 5.6, 6.7 and 5.5 ps: still over 6 ps at ss by the linear sum, where the
-rounding of X (half an LSB of 3.9 ps) is next; a finer LSB at ss costs fine
-range, which the coverage rows need. (Arithmetic: 2.44 LSB of quantisation
-and conversion terms in the linear sum, 1.26 LSB in the root-sum-square,
-1.44 LSB without the INL term.) The milestone-1 table above stays for the
-record of the preset loop.
+Arithmetic: 2.44 LSB of quantisation and conversion terms in the linear sum
+(10.88 / 14.13 / 9.15 ps), 1.26 LSB in the root-sum-square, 1.44 LSB without
+the INL term; the ps terms are added to the linear sum as magnitudes and
+squared into the root-sum-square.
+
+Read: on the header's LSBs the estimate meets 6 ps by the root-sum-square
+at tt and ff and not at ss (7.4 ps), and by the linear worst case at no
+corner; the fine line's nonlinearity is the largest term. A per-code table
+of the fine line measured in calibration (each fine code against the coarse
+cell with the same detector) removes the INL term and brings the linear sum
+to about 7.8, 9.4 and 7.3 ps and the root-sum-square to 3.6, 4.6 and 3.3 ps:
+still over 6 ps by the linear sum at every corner, where the rounding of X
+(half an LSB, 2.9 ps at ss) is next; a finer LSB costs fine range, which the
+coverage rows need. The estimate bounds the error; it does not give it: the
+loop bench's placement row, the figure of record above, is within 6 ps at
+every corner. The milestone-1 table above stays for the record of the preset
+loop.
 
 ## The model bench: scenarios and counts
 
@@ -2081,13 +2243,61 @@ and ff and not at ss, where the strobe stands 8.9 to 10.2 ps early,
 systematic (docs/failures/loop_insert_placement_ss.md). No coarse step of
 the strobe's multiplexer happens in these runs.
 
+### At the range's top: ss_0p665V_105C, 5.0 GHz, 40% duty (outside CI)
+
+`make loop-at CORNER=ss_0p665V_105C FIN=5.0e9 DUTY=0.4` (the loop bench
+with LOOP_FIN and LOOP_DUTY, model/loopstart.tcl; the model's cold start at
+5.0 GHz, then both transistor runs at 5.0 GHz and 40% duty) on commit
+e6f1add's tree (the logic driving lph, the multiplexer of commit 2d86c61,
+the model's land deck before commit a6691ed, whose t_fland_f read 165 ps at
+this corner where the first fine step flowed through fine_land's late
+clock):
+the model's state before d was band 0, CPC 4, c's period (mc, fc) = (8, 4)
+(T_lsb 36 codes, one period), a's result (2, 5); the two runs took 662 and
+348 s of CPU (10.5 and 9.9 s an input cycle), side by side in 668 s of wall.
+
+| run | X (m1, f1) | strobe error over the last 16 cycles, ps | placement_err_ps | shortest pulse | edges | locked |
+|---|---|---|---|---|---|---|
+| insertion (the transistors' own d and X) | (0, 0) | -2.21 .. -3.32, mean -2.7 | 3.319 | high 82.3 ps (41.15%), cycle 47.24 | 0 | 1 |
+| step (the model's locked state, a coarse step down at cycle 13) | (8, 3) after the step from (9, 0) | -9.68 .. -12.73, mean -10.2 | 12.729 | high 83.0 ps (41.49%), cycle 10.23 | 0 | 0 |
+
+The shortest pulses are the strobe's steady high phase, which follows the
+input's 80 ps (milestone 4's reset edge at 3T/4 is not built): neither
+run's code steps shortened a pulse (the step run's coarse step came at
+cycle 13, its shortest pulse before it). The coarse step landed without an
+extra or missing edge. A copy of this run on the tree of commit 509acca
+made a 66.7 ps high pulse (33.3% of T) on its coarse step down.
+
+How X sits at the range's top. calc_x takes X = B - 3T/4 - OUT_CODES and
+adds the period (mc cells, fc codes) while X is negative, then clamps at
+the coarse ends and never wraps (rtl/calc_x.sv). At ss 5.0 GHz the set
+position falls at the wrap of the period: the transistors' X is (0, 0), the
+model's (7, 7) = 35 codes, one period (36 codes) less one code, the same
+phase but for a fraction of a code on either side of zero. The two
+aliases are not the same strobe: (8, 3) put it 7.5 ps earlier than (0, 0)
+(mean -10.2 against -2.7 ps), against one code (6.07 ps, the table's LSB
+there) that (8, 3) stands below a period, so the period in codes, (8, 4),
+is 1.4 ps (0.23 LSB) short of T at this corner: the period's error in codes
+at the range's top. The integer CPC (4 codes a cell, against 21.77 / 6.07
+= 3.59 measured) does not enter it, since X and T are worked in cells and
+codes. X is not kept inside the period with a margin there: at (0, 0) the
+set path has no coarse room below it, so a drift that needs the strobe
+earlier meets the clamp at the line's start (the follower cannot step
+below m1 = 0), while the alias a period up, (8, 4), has room both ways in a
+line of 16 cells (9.1 cells a period at ss 5.0 GHz). The mend, not built: in
+calc_x, add the period while X is under a margin of one cell (not while it
+is negative), where X plus the period stays a cell inside the line's end;
+signoff/pending, row x_wrap_margin.
+
 ### The loop and agree benches: run lengths and simulator options
 
 Both benches end in transistor runs of the whole dll (circuits/dll.sp with
 the logic through d_cosim, one thread each): the loop bench two, side by
 side, of 63 and 35 input cycles at 4 GHz (79 with d's three bits, and 51 before the step run's preset
-filled the synchroniser, below), the agree bench one of 8 + 40 (8 + 77 at
-tt and ss and 8 + 101 at ff since its window holds the turn).
+filled the synchroniser, below), the agree bench one of 8 + 53 at every corner
+since tracking samples early on clk_log's rise (8 + 40 before its window
+held the turn, then 8 + 77 at tt and ss and 8 + 101 at ff until the rise
+sample).
 Their cost is the device evaluation: 7315 equations, about 3.8 Newton
 iterations a time point at 2 ps steps, 90% of the time in the matrix load
 (the kit's BSIM-CMG through OSDI), about 17 to 25 s of wall of one thread
@@ -2149,8 +2359,8 @@ it gives the lock of rows lock_tt and lock_corners, reached and held from
 preset codes one fine step short of a fine end, over the last 16 cycles.
 One run cannot hold both proofs: the insertion run's follower takes its
 first-lock sum 128 input cycles into tracking, and the step run's X is the
-model's. The agree bench's 8 + 40 cycles are the trajectory's turn (its
-section above); its deck takes uic as the loop deck does.
+model's. The agree bench's 8 + 53 cycles hold the trajectory's turn (The
+agree bench, below); its deck takes uic as the loop deck does.
 
 The loop bench with uic (`signoff sim signoff/loquart.toml loop --corner
 tt_0p70V_25C --out DIR`, commit 076a23c's tree, the deck's comments as
@@ -2301,30 +2511,36 @@ with the transistors on the loop's response to a +2% input period step at
 - The runs. From the same reset (released at 300 ps) the input starts at
   350 ps with 8 cycles of 250 ps (one logic clock), then cycles of 255 ps
   (the step). After the step the period path's code moves one code a
-  logic clock along a leg of its limit cycle, a triangle of five codes
-  and ten logic clocks (80 input cycles) at every corner in the model (on
-  commit 509acca's blocks: at tt_0p70V_25C from 40 up to 46, down to 41, up
-  to 46; at ss_0p665V_105C from 22 up to 28, down to 23, up to 28; at
-  ff_0p735V_m20C from 45 up to 54, down to 49, up to 54); before the step
-  at tt register 10 reads 40 and 45, the same triangle a code lower. A
-  window that ends before the path's top reads one leg of a ramp: the
-  former 8 + 40 cycles read 0.00% at every corner and held no turn. The
-  window now holds the turn at the new level. The model runs first, 320
-  cycles after the step; mfig::turn_window takes in its codes from the step
-  the first turn of the step's sense (a top, for a longer period; a bottom
-  before it, the old level's, is passed over) and, when agree_nturns is
-  above 0, that many turns after it (2: one whole limit cycle, a bottom and
-  the next top); the bench fails when there is no turn. The transistor
-  run's window after the step is k_end + 1 + 16 cycles (two logic clocks of
-  margin), with agree_nturns = 0 77 cycles at tt and ss and 101 at ff on
-  commit 509acca's blocks; the model's figures are read over the same
-  cycles of its run, and the transistors' codes must show a turn of the
-  step's sense inside their window (mfig::first_turn), else the bench
-  fails. One whole limit cycle (agree_nturns = 2: 8 + 149 cycles at tt and
-  ss, 8 + 173 at ff) was built and run at tt and ss, and the whole-dll deck
+  logic clock along a leg of its limit cycle. Since tracking samples early
+  on clk_log's rise (D4; docs/failures/tracking_early_rise_sample.md) that
+  limit cycle spans 3 codes over about 6.4 to 6.8 updates at every corner
+  (`signoff sim signoff/loquart.toml model --corner C` on commit 266dda5's
+  logic), where it spanned five codes over ten logic clocks (80
+  input cycles) before. A window that ends before the path's top reads one
+  leg of a ramp (the former 8 + 40 cycles read 0.00% at every corner and
+  held no turn), so the window holds the turn at the new level. The model
+  runs first, 320 cycles after the step; mfig::turn_window takes in its
+  codes from the step the first turn of the step's sense (a top, for a
+  longer period; a bottom before it, the old level's, is passed over) and,
+  when agree_nturns is above 0, that many turns after it (2: one whole
+  limit cycle, a bottom and the next top); the bench fails when there is no
+  turn. The transistor run's window after the step is k_end + 1 + 16
+  cycles (two logic clocks of margin; model/agree.tcl, agree_nturns = 0):
+  with the rise sample the model turns at cycle 36 after the step at every
+  corner, so the window is 8 + 53 cycles at tt_0p70V_25C, ss_0p665V_105C and
+  ff_0p735V_m20C (`signoff sim signoff/loquart.toml agree --corner
+  tt_0p70V_25C` on commit 266dda5's logic; at ss and ff the model part of
+  `tclsh model/model_bench.tcl agree C DIR`, stopped before the transistor
+  run), where it was 8 + 77 at tt and ss and 8 + 101 at ff before the rise
+  sample (commit 509acca's blocks). The model's
+  figures are read over the same cycles of its run, and the transistors'
+  codes must show a turn of the step's sense inside their window
+  (mfig::first_turn), else the bench fails. One whole limit cycle
+  (agree_nturns = 2: 8 + 149 cycles at tt and ss, 8 + 173 at ff, before
+  the rise sample) was built and run at tt and ss, and the whole-dll deck
   stopped at the end of the 122nd input rise at both (docs/failures/
-  agree_window_timestep.md), so the bench holds the turn alone until that
-  stop is understood. The 8 cycles before the step cost little length:
+  agree_window_timestep.md), so the bench holds the turn alone. The 8
+  cycles before the step cost little length:
   the limit cycle's phase is set from reset (its leg starts at the preset
   code, and the first cycles' detector input lies some 10 ps early of its
   offset at tt), so without them the
@@ -2436,29 +2652,146 @@ of 7 (10 at ff). Before, at tt on commit 2e37cbb (8 + 40 cycles, no turn
 in the window): 0.00 and 4.74%, the transistor run 531 s of CPU (11.1 s a
 cycle), the whole bench 688 s of CPU and 698 s of wall.
 
+With tracking's rise sample (the limit cycle 3 codes, the window 8 + 53
+cycles at every corner): `signoff sim signoff/loquart.toml agree --corner
+tt_0p70V_25C` on commit 266dda5's logic gave trajectory_err_pct 40.00% and
+placement_err_pct 4.58%, the transistor run 704 s of CPU (11.5 s a cycle)
+against 1265 s for 8 + 77 cycles on the logic before. The same one update is
+decided otherwise at the top, 2 codes apart, against a transistor excursion
+of 5 codes instead of 7, so which corner misses moves from run to run.
+
+| figure, sign-off run (`.ci/run` on a clean clone) | tt_0p70V_25C | ss_0p665V_105C | ff_0p735V_m20C | row |
+|---|---|---|---|---|
+| trajectory_err_pct, commit 36a715e (8 + 77, 8 + 77, 8 + 101 cycles) | 28.57 | 0.00 | 28.57 | at most 20 |
+| placement_err_pct, commit 36a715e | 4.59 | 9.39 | 4.98 | at most 20 |
+| trajectory_err_pct, commit 996b9ea (8 + 53 cycles, the rise sample) | 50 | 0.00 | 0.00 | at most 20 |
+| placement_err_pct, commit 996b9ea | 4.57 | 9.87 | 3.82 | at most 20 |
+
+The row agree_trajectory is locked as out of reach (signoff/loquart.limits.toml,
+its out_of_reach list), with its best figures of 28.57 / 0.00 / 28.57% at
+tt / ss / ff in the sign-off run of commit 36a715e and 50 / 0.00 / 0.00% in
+that of commit 996b9ea: the figure counts matching bang-bang decisions, and
+the same decisions need the model's detector input within about 0.2 ps of
+the transistors', against their own cycle-to-cycle spread of about 0.8 ps
+(docs/failures/agree_trajectory.md). No further attempt is made on it; the
+bench still measures it (an out-of-reach row stays measured and pending),
+and agree_placement stays a judged row.
+
 ## The flow bench
 
 The logic's timing is judged only after the kit's stock OpenROAD flow:
 the flow bench (`make flow`, Makefile, flow/config.mk, flow/figures.tcl,
-flow/timing.tcl; a command bench of signoff/loquart.toml while it was run
-there, and out of that configuration since, for its cost, below) runs the flow in
+flow/timing.tcl; a command bench of signoff/loquart.toml, its cost over
+its aim, below) runs the flow in
 $FLOW_HOME on asap7 in its own run folder ($SIGNOFF_DIR/flow under signoff,
 build/flow from the shell; emptied first, nothing of another run read) up
 to the final report (6_final.odb and its RCX extraction 6_final.spef; the
 GDS merge, which nothing reads, is not run), then times each corner in its
-own OpenROAD session on 6_final.odb with its SPEF and a 5% derate (slow:
+own OpenROAD session on 6_final.odb with its SPEF and a 5% derate (the
+same derate stands in sta/loquart.sdc, so that the flow's repair_timing
+repairs against it; slow:
 the platform's WC NLDM Liberty; fast: its BC list; both in one session give
 28 STA-1111 arc mismatches, the FF SIMPLE Liberty being a link to another
 version), and a third session at the TT Liberty gives the logic's power at
-500 MHz and the clock tree's input load. It prints route_violations,
-setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns and
-hold_slack_fast_ns (rows routed, setup_slow, hold_slow, setup_fast,
-hold_fast), power_logic_mw and clk_log_load_ff, and each stage's wall and
-CPU time. It fails on a missing stage log, database, SPEF or figure, and on
-any line of a timing session that reports a pattern or name matching
-nothing (an SDC exception that finds no cell, STA-0349; a SPEF name not in
-the design, STA-1648 and STA-1650) or an error. The flow's make lvs fails as
+500 MHz and the clock tree's input load. Before that session the flow's
+final netlist (6_final.v) is simulated in Icarus over the kit's Verilog cell
+models in the loop's two states (below, The logic's power from its own
+switching), and the session reads each state's VCD for its power. It prints
+route_violations, setup_slack_slow_ns, hold_slack_slow_ns,
+setup_slack_fast_ns and hold_slack_fast_ns (rows routed, setup_slow,
+hold_slow, setup_fast, hold_fast), power_logic_mw (vectorless),
+power_logic_cal_mw and power_logic_track_mw (from the simulation's
+activity) with vcd_annotated_cal_pct and vcd_annotated_track_pct, and
+clk_log_load_ff, and each stage's wall and CPU time. It fails on a missing
+stage log, database, SPEF, netlist, cell model, VCD or figure, on a power
+simulation that stops or whose outputs differ from the RTL's, on a VCD
+read that annotates under 99% of the design's pins or warns, and on any
+line of a timing session that reports a pattern or name matching nothing
+(an SDC exception that finds no cell, STA-0349; a SPEF name not in the
+design, STA-1648 and STA-1650) or an error. The flow's make lvs fails as
 installed: the bench does not run it.
+
+### The logic's power from its own switching
+
+The vectorless figure (OpenSTA's default activity on the inputs,
+propagated through the logic) says nothing of what the logic does in the
+loop and moves by a third with the netlist (1.137 mW on the logic of
+commit 7b4e15b, 2.491 on 6aa3b07, 1.884 on c1f698a, 1.731 on a8f9a3c,
+1.732 on 2d86c61, 2.231 on 25eebb2).
+The bench therefore gives the power at the logic's own activity in the
+loop's two states, from the logic bench's stimulus:
+
+- What is simulated: 6_final.v (the flow writes it without the
+  physical-only cells) with the platform's Verilog cell models
+  ($FLOW_HOME/platforms/asap7/verilog/stdcell, the file of each Liberty
+  file of TC_NLDM_LIB_FILES), in Icarus with no delays: the models'
+  specify blocks are not compiled, so every cell switches in zero time and
+  the activity is each clock edge's settled changes, without the glitches
+  of real delays. An SDF-annotated run (OpenSTA's write_sdf at TT, Icarus
+  with -gspecify) was tried once on the clock-tree stage's netlist: Icarus
+  takes none of the models' edge-sensitive ifnone paths, and its SDF
+  reader found 17,459 interconnect nets and a share of the cells' paths
+  not, in 38 s a window; not taken further.
+- The stimulus: tests/cases/power_tb.sv, the logic bench's harness and
+  analog model with its case lock_tt_4p0 (delays_tt.txt, reset with the
+  input stopped, the input at 4.0 GHz, the lock, the register reads of
+  lock_case and its 400 judged input cycles). Calibration: the 48 clk_log
+  cycles from the first falling edge of clk_log after t0 (strobe_en rises
+  at the 51st); tracking: the 96 cycles from the first falling edge after
+  the lock (437 input cycles), inside the case's stimulus. One run a
+  window, each dumping the logic's ports and every cell's pins.
+- The check that it is the case's run: the same bench on the RTL that the
+  flow read must give the same outputs (out_vec, en_vec, stat_vec, rd_vec)
+  at every clk_log falling edge from t0 (a hash of them, out_signature).
+- The power: the typical session (clk_log at 2000 ps, no derate, the
+  routed SPEF) reads each VCD with read_vcd at scope power_tb/h/dut, every
+  leaf pin's activity unset before each read; a read must annotate at least
+  99% of the design's pins (leaf pins and port bits) and give no warning
+  (STA-1452: a clock's VCD period 10% off the SDC's); then the design power.
+  The clock network's power came out the same vectorless and from each VCD
+  (below): the simulation's clocks run at the session's periods (clk_log
+  2000 ps, clk_hk 10 ns).
+
+Run of record: `make flow FLOW_CORES=1` on commit 25eebb2 (the logic with
+the landing phase, lph_ctrl; rc 0), with one core and other work on the
+machine; `tclsh flow/figures.tcl build/flow` on commit ca659e8 (the
+benches' register tasks shared, tb_regs.svh) read the same figures from
+that run:
+
+| Figure | Value |
+|---|---|
+| power_logic_mw (TT, 500 MHz, vectorless) | 2.2310 |
+| power_logic_cal_mw (calibration, 48 clk_log cycles) | 1.3002 |
+| power_logic_track_mw (tracking, 96 clk_log cycles) | 1.2371 |
+| vcd_annotated_cal_pct, vcd_annotated_track_pct | 100.00, 100.00 (37635 pins) |
+| route_violations | 0 |
+| setup_slack_slow_ns, hold_slack_slow_ns | -0.1374, +0.0417 |
+| setup_slack_fast_ns, hold_slack_fast_ns | +0.4602, +0.0106 |
+| clk_log_load_ff (pin 2.342, wire 4.772) | 7.114 |
+
+Of the 1.2371 mW of tracking, the clock network carries 0.5320 (the same
+at every activity), the flops 0.6168 (nearly all their internal power,
+from the clock pin: 0.6252 vectorless), the other cells 0.0883 (0.1709 in
+calibration, 1.0738 vectorless); leakage 0.0016. The netlist's outputs
+equalled the RTL's at every falling edge (signatures 0ebccade and
+0c28e0ff; lock at 437 input cycles, as the logic bench's lock_tt_4p0).
+Cost: the whole bench 2503 s of CPU (41.7 minutes: 2407 user, 96 system
+under `time`) and 41.9 minutes of wall at 1 core, the flow's stages 2439.0
+s of CPU; the figures step 38.8 s of wall and of CPU on one core, of which
+the power simulation 7.7 s of wall (two builds, four runs of 1 to 3 s)
+and the two VCD reads about 3.4 s of the typical session (14.7 s against
+11.3 s without them, on the run below).
+
+The same step on the stock flow's run of the logic and SDC of commit
+2d86c61 (before the landing phase; out_vec of 20 bits), a copy read with
+flow/figures.tcl and flow/timing.tcl of commit ce3964f: power_logic_mw
+1.7324, power_logic_cal_mw 1.2465, power_logic_track_mw 1.2058 (34943
+pins, all annotated), setup_slack_slow_ns +0.0629, hold_slack_slow_ns
++0.0435, setup_slack_fast_ns +0.4594, hold_slack_fast_ns +0.0162,
+clk_log_load_ff 7.724 (pin 2.342, wire 5.383), route_violations 0;
+signatures 84b9424a and 5eda8f1f. From commit 25eebb2 the bench fails on
+that run: its netlist's out_vec is narrower than the harness's
+(flowfig::port_widths).
 
 The SPEF's names: the clock tree builder names its buffers and nets after
 the clock's port (clknet_leaf_12_in_vec[19]); the flow's SPEF writer
@@ -3198,6 +3531,35 @@ the unmutated logic, the sign-off fault logic_rule_step_down (fails =
 "spec:logic_bench") cannot show its catch there: this verdict stands in
 (signoff/pending loquart:faults:logic_rule_step_down).
 
+With the landing phase and the duty cases (commit c8d05f5: lph_ctrl, the
+analog model's input duty and fall landing, ten duty cases; 133 cases):
+`make logic-mutations`, 11 minutes 39 s wall and 699 s CPU (697.5 user, 1.4
+system, /usr/bin/time -v), one bench at a time beside one other run; the
+unmutated copy gives failures = 4, cases = 133, in ramp_ss_5p0 alone (the
+listed case); every mutant caught but rule_skip_down, the listed miss, with
+the failing cases of before and the duty cases among them where they
+judge what the mutant breaks (cpc_high and cpc_sign in every duty case,
+half_cell_drop and half_cell_start in duty_tt_5p0_40 and _60,
+x_round_trunc in duty_ss_4p0 and duty_tt_5p0 at 40 and 60%); exit 0.
+
+rule_skip_down survives the duty cases too, and the duty shows why. The
+rule of a one-cell step blocks only where the level landed in covers 3 taps
+or fewer of the word (e - 4, e the image of the landing phase's edge, lies
+outside its run). The word's two whole runs sum to its period, 8 cells or
+more in the band chosen, and lph takes the verdict of the longer one, so in
+a steady word the level landed in covers at least 4 taps whatever the duty,
+and no step is held (nor, in word terms, let through wrongly). Where the
+band holds more than 10.7 cells the word gives no verdict, but each phase of
+a 40 to 60% duty is then 4.3 cells or more. A hold needs a word that moved
+after lph stood still: in tracking, where the period path's step at every
+edge leaves lph no edge to change at, a period ramp that shortens the level
+landed in under 4 cells, which in the range comes only where the period
+nears 8 cells at ss 5.0 GHz, the ramp that the listed miss ramp_ss_5p0
+already fails by the landing's 3.5 cells against LAND_CELLS 2. A case that
+catches rule_skip_down needs a hold that the bench accepts, where the check
+rule_wait = 0 fails the logic itself; the mutant stays a listed miss
+(signoff/pending logic_bench_rule_skip).
+
 ### Data flops without reset
 
 Every flop of the logic had an asynchronous reset, and the kit's one flop
@@ -3232,8 +3594,11 @@ an early reader (with code's gate taken out, q_s unknown gives code_now 0,
 and reset_tb still counts no unknown output). tests/cases/noreset_tb.sv
 (make rtl-test) runs two copies of the logic on the same inputs, each
 copy's flops without reset filled at every reset from its own seeded random
-values, and requires the same 62 outputs (clk_log and the strobe pin
-included) and no unknown at every edge, through a calibration, a loss of
+values (every one: the 248 of the table above and the 266 that calc_x's and
+d_start's pipelines and the follower's history added since, calc_x's stages
+1 and 2, d_start's stages k, c and 1, set_follower's a_h; 514 bits, which the
+bench prints from the modules' widths), and requires the same 63 outputs
+(clk_log and the strobe pin included) and no unknown at every edge, through a calibration, a loss of
 reference, the override and its release, a soft reset and a reset with both
 clocks running, with every register read in turn. Of five gates taken out
 of a scratch copy it caught the two that the shipped logic needs
