@@ -1196,10 +1196,14 @@ signoff/pending loquart:spec:logic_bench), lock_cycles = 501; every case at
 outputs; `make rtl-test` every bench 0 failed (noreset_tb 29170 passed);
 `make lint` clean, on the same commit.
 
-What the rest of the project has not yet taken (not in the logic's files):
-circuits/dll.sp ties the cells' lph low, the behavioural model
-(model/gen_beh.tcl) and the model's decks land only on the rise, and the
-model, loop and agree benches have not run with lph.
+The rest of the project takes lph: circuits/dll.sp puts both multiplexers
+and both fine landings on it (through logic_drv_heavy), the behavioural
+model (model/gen_beh.tcl) lands in both phases with the land deck's
+t_land_f and t_fland_f (model/decks/land.sp run with lph 0 and 1), and the
+model, loop and agree benches run with it (`signoff sim
+signoff/loquart.toml model`, `loop` and `agree --corner tt_0p70V_25C` on
+commits e4bcdb1 and 8650a7b: lock_time 444, placement 0.342 ps, runts
+48.33%, power 0.4759 mW, agree_placement 4.57%, as before lph).
 
 ### Section enables (third attempt at the section handover, taken out)
 
