@@ -1202,8 +1202,8 @@ model (model/gen_beh.tcl) lands in both phases with the land deck's
 t_land_f and t_fland_f (model/decks/land.sp run with lph 0 and 1), and the
 model, loop and agree benches run with it (`signoff sim
 signoff/loquart.toml model`, `loop` and `agree --corner tt_0p70V_25C` on
-commits e4bcdb1 and 8650a7b: lock_time 444, placement 0.342 ps, runts
-48.33%, power 0.4759 mW, agree_placement 4.57%, as before lph).
+commits e4bcdb1, 8650a7b and 061a3d4: lock_time 444, placement 0.342 ps,
+runts 48.33%, power 0.4759 mW, agree_placement 4.57%, as before lph).
 
 ### Section enables (third attempt at the section handover, taken out)
 
