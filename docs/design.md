@@ -3494,6 +3494,12 @@ tests/cases/), runs the bench there after the unmutated copy has given
 failures = 0, and reports each mutant caught (with its failing cases) or
 survived; a listed miss (a row of signoff/pending) is reported as such.
 
+Latest run: `make logic-mutations` on commit 2a8d666 (the landing phase
+with lph_pend and the rule in both phases), 12 min 50 s of wall on one
+core, exit 0: the 16 mutants all caught but rule_skip_down, the listed
+miss (why it survives: The landing phase from the TDC word); the earlier
+runs follow.
+
 Run: `make logic-mutations` on the tree of commit cd0b8a9 (the restructured
 logic with this section's work merged), 9 minutes 1 s wall for the
 unmutated copy and 13 mutants, one bench at a time, under a 1-minute load of
