@@ -3496,7 +3496,7 @@ survived; a listed miss (a row of signoff/pending) is reported as such.
 
 Latest run: `make logic-mutations` on commit 2a8d666 (the landing phase
 with lph_pend and the rule in both phases), 12 min 50 s of wall on one
-core, exit 0: the 16 mutants all caught but rule_skip_down, the listed
+core, exit 0: the 15 mutants all caught but rule_skip_down, the listed
 miss (why it survives: The landing phase from the TDC word); the earlier
 runs follow.
 
