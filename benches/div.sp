@@ -113,7 +113,7 @@ Nld_rx_p vdd clk_rx vdd vdd pmos_lvt l=20n nfin=4
 * clock-tree input (circuits/dll.sp's Cld_clk_log)
 Nld_log_n 0 clk_log 0 0 nmos_lvt l=20n nfin=6
 Nld_log_p vdd clk_log vdd vdd pmos_lvt l=20n nfin=6
-Cld_clk_log clk_log 0 {2.342f + 5.383f*wire_scale*cscale}
+Cld_clk_log clk_log 0 {2.342f + 4.894f*wire_scale*cscale}
 
 * analysis
 * the largest step is 3 ps in runs 1 to 3 and 4 ps in the run with the

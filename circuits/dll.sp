@@ -187,13 +187,13 @@ xfb strobe_q fb_out vdd vss strobe_fb
 xdiv clk_rx rst_n clk_log vdd vss tspc_div8
 * the logic's clock-tree input on clk_log (the logic's adc_bridge loads
 * nothing): the root buffer's input pin, 2.342 fF, and the tree's input net,
-* 5.383 fF of extracted wire (7.724 fF in all, the larger of rise and fall
+* 4.894 fF of extracted wire (7.236 fF in all, the larger of rise and fall
 * at the TT Liberty): the flow bench's clk_log_pin_ff and clk_log_wire_ff,
 * `make flow FLOW_CORES=2` (flow/config.mk, the SDC with its derate) on
-* commit 2d86c61's logic (6.642 and 7.041 fF on the logic of commits
-* 7b4e15b and a8f9a3c); the wire part scales as the other wires do; the
+* commit 2a8d666's logic (7.724, 6.642 and 7.041 fF on the logic of commits
+* 2d86c61, 7b4e15b and a8f9a3c); the wire part scales as the other wires do; the
 * divider's benches (benches/div.sp, model/decks/div.sp) carry the same
-Cld_clk_log clk_log vss {2.342f + 5.383f*wire_scale*cscale}
+Cld_clk_log clk_log vss {2.342f + 4.894f*wire_scale*cscale}
 * inputs that only the logic reads: each carries a flop's input load (an
 * nfin=2 gate pair, the D input of a kit DFF) and the wire load of a local net
 * (the logic's adc_bridge loads nothing); q0..q15 and early have their wire

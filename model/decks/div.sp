@@ -46,7 +46,7 @@ Nc1_n vss cdc_out vss vss nmos_lvt l=20n nfin=3
 Nc1_p vdd cdc_out vdd vdd pmos_lvt l=20n nfin=2
 Nlog_n vss clk_log vss vss nmos_lvt l=20n nfin=6
 Nlog_p vdd clk_log vdd vdd pmos_lvt l=20n nfin=6
-Cld_clk_log clk_log vss {2.342f + 5.383f*wire_scale*cscale}
+Cld_clk_log clk_log vss {2.342f + 4.894f*wire_scale*cscale}
 * analysis
 .option method=trap klu
 .tran 2p {40p+ncyc*tper}
