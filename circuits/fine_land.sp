@@ -86,18 +86,29 @@
 *   0.61 .. 0.72 V (bit 3) of 0.665 V at ss_0p665V_105C (mux bench, 105 C,
 *   wire_scale 1), about twice the former always-on driver's swing (its nfin
 *   16 inverter held bit 3 at 0.675 .. 0.724 V at tt_0p70V_25C, -20 C).
-* - Clock of n1's loads: aoi nmos n1 16 (next to vss) and fen 12 (next to
+* - Clock of n1's loads: aoi nmos n1 16 (next to vss, with its phase device
+*   lph_b 24; n2_bb 16 with lph 24 for the other phase) and fen 12 (next to
 *   ga_b: fen is the later input on the first landing after reset), pmos n1
-*   3, fen 1, frc 3; inverter nfin 20: ga_b and ga each drive the landing
-*   inverters' (30 fins) and keepers' (23 fins) clock devices.  The load on
-*   the fine line's n1 is 16 + 3 = 19 fins.
-* - Clock of n2's loads: oai pmos n2 10 and fen_b 10 in series, frc_b 1;
-*   nmos 2 each; inverter nfin 20.  The load on n2 is 10 + 2 = 12 fins.
+*   3 and n2_bb 3 each behind a phase device of 3, fen 4, frc 8; inverter
+*   nfin 20: ga_b and ga each drive the landing inverters' (30 fins) and
+*   keepers' (23 fins) clock devices.  The load on the fine line's n1 is
+*   16 + 3 = 19 fins.  With lph high ga closes slowly, its pull-up through
+*   n2_bb's pmos of 3 behind its phase device: 72 to 86 ps after n2_bb falls
+*   at ss_0p665V_105C (the model's land deck in bare ngspice with ga written,
+*   tree of commit e4bcdb1); the code is stable while fen stands, so only a
+*   code that changes inside that window (the land deck's first fine step)
+*   meets it, not the dll's, whose codes move after clk_log's rise.
+* - Clock of n2's loads: oai pmos n2 10 (n2_b 10 for the other phase, each
+*   behind a phase device of 16) and fen_b 10 in series, frc_b 1; nmos n2
+*   and n2_b 2 each with their phase devices 2, fen_b and frc_b 6;
+*   inverter nfin 20.  The load on n2 is the oai's 10 + 2 fins and the
+*   landing phase's inverter n2_b, 2 + 2: 16 fins.
 *   n2's loads have the longer gap (the next edge reaches n2's driver one
 *   loaded stage after n1's), so this clock is the lighter one; they bind
 *   only at ss_0p665V_105C, -20 C (the least fine_slack there, 1.1 ps, is
 *   at n2's loads).
-* - fen's load: the aoi's 12 + 1 fins and the fen_b inverter (nfin 1).
+* - fen's load: the aoi's nmos 12 and pmos 4 and the fen_b inverter (nfin
+*   2 a side): 20 fins.
 * - Input inverters of each bit nfin 1, then a quarter and a half of the
 *   landing inverter's size: the code is stable long before it lands.
 * The frc inputs (nfin 1, through frc_b on the n2 side) are off the edge's
