@@ -1115,6 +1115,21 @@ the bench and cells of commit cc086d3: 618 devices a multiplexer against
 490, and the shared machine's load (the pair at ss_0p665V_105C, 105 C of
 commit d556970, two sizes before, 761 s).
 
+What the fifth attempt moved in the loop (`signoff sim signoff/loquart.toml
+loop --corner ss_0p665V_105C` and `model --corner ss_0p665V_105C` on commit
+93d38e0, against the sign-off run of commit 996b9ea): placement 3.256 ps
+(5.339 before), but the strobe's steady low phase at 4 GHz shortened to
+113.7 ps, so runts_transistors reads 45.20% (47.91 before) and the model's
+runts_model 45.63% (48.35 to 48.85 before), both still over the row's 45%.
+The model's tables show why: the multiplexer's output now falls 3.2 ps
+later than it rises (t_mux1_f less t_mux1_r, band 0, 40.318 against 37.119
+ps; +0.23 ps before), and each coarse cell falls 0.22 ps later than it
+rises (-0.18 ps before, the taps' two more fins of gate a multiplexer), so
+the high phase that the strobe copies from the input gains about 7 ps.
+Milestone 4's reset edge at 3T/4 takes the strobe's duty off the input's
+and off these asymmetries; until then the margin of those two rows at the
+slow corner is 0.2 and 0.6 points.
+
 ### The landing phase from the TDC word
 
 lph is an output of the logic (out_vec[20], rtl/bitmap.tcl's first output,
