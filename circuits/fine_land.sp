@@ -39,10 +39,10 @@
 * loads land after n2's rise, the three loaded stages of n2's group (b1, b2,
 * n2) after n1's own fall, and must be in before the rise reaches n1's
 * driver (the line's n0): the low phase less that span and the landing.
-* With the logic's lph rule the low phase is the longer one below 50% duty
-* less half a cell, and the shorter one from there to 50% plus half a cell
-* (the hysteresis's edge, docs/design.md, Multiplexer timing rule), where
-* this binds (fine_slack below).  The text below is of lph low.  The decision of the landing cycle is mux16's alone: its fen
+* With the logic's lph rule the low phase is the longer one outside the
+* hysteresis band of half a cell about 50% and may be the shorter one
+* inside it (docs/design.md, The landing phase from the TDC word), where
+* this binds.  The text below is of lph low.  The decision of the landing cycle is mux16's alone: its fen
 * rises with the rising edge of the multiplexer's output on which the select
 * lands and stays high until clk_log rises, so the first high phase of n1
 * and low phase of n2 with fen high belong to that same input edge, and every
@@ -114,20 +114,15 @@
 * The frc inputs (nfin 1, through frc_b on the n2 side) are off the edge's
 * path.
 * Landing time and slack (mux bench, `signoff sim signoff/loquart.toml mux
-* --corner ss_0p665V_105C --at temp=105` on commit 13b4ecf, the later of
-* bits 1 and 3 after the landing edge at the node, and fine_slack, the
-* least time from that change to the next edge's arrival at the node's
-* driver): with lph low n1's loads 27.9 .. 37.6 ps after n1's rise and n2's
-* 32.8 .. 34.6 ps after n2's fall; with lph high (both landing while n2 is
-* high, after fen) n1's 68.0 .. 84.9 ps after n1's fall and n2's 41.0 ..
-* 43.4 ps after n2's rise (30.3 .. 39.5, 35.0 .. 38.0, 78.2 .. 95.0 and
-* 45.3 .. 48.4 ps with wire_scale 2).  The least fine_slack, -29.058 ps
-* (-16.718 ps with wire_scale 2), is band 1's step down at 56.25% duty
-* with lph high, n1's loads: the landing phase is the shorter one there and
-* the select lands late in it, so n1's loads change after the next rise has
-* reached n0 (a partly landed code for that one edge; docs/design.md,
-* Multiplexer timing rule, the fifth attempt at the landing).  The former
-* line's figures are in docs/design.md (Fine landing on each loaded node).
+* --corner C --at temp=T` on commit cc086d3, 40% and 60% duty, landing in
+* the longer phase; fine_slack the least time from a landed bit's change to
+* the next edge's arrival at the node's driver): least fine_slack 3.975 ps
+* at ss_0p665V_105C, 105 C (15.173 ps with wire_scale 2), 2.330 ps with
+* doubled wire at ss -20 C (docs/design.md, Landing on the longer phase).
+* With lph high in the shorter low phase (the landing phase's hysteresis
+* edge) n1's loads land after the next edge has entered the line: -12.829
+* ps at ss 105 C, band 1, step down (the bench of commit 0e2cf4e on these
+* cells, bare ngspice; signoff/pending, mux_fine_slack_short_low).
 *
 * Landing phase (lph): lph_b and n2_b = not n2 (nfin 2: 4 fins more on n2,
 * 16 in all) and n2_bb = not n2_b (nfin 4, into the clock of n1's loads);

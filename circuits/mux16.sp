@@ -28,15 +28,12 @@
 *   vss          supply
 *
 * Structure: a level of two hand-written cells, the landing mux16_land
-* (decoder, landing enable, fen, guard, landing clocks and the sixteen
-* landing latches; circuits/mux16_land.sp) and the data path mux16_path_ck
-* (the four mux_sec sections with their clock stacks, the combiner and the
-* two clock combiners; what the taps and the output see;
-* circuits/mux16_path.sp), joined by the one-hot selects sel0 .. sel15, the
-* next code's selects nsel0 .. nsel15 and the clock combiners' outputs ck
-* (the landed tap) and ckx (the next code's tap).  A deck that needs a fixed
-* tap and no landing instances mux16_path (the same file: mux16_path_ck
-* with nsel tied to sel) alone with static selects.
+* (decoder, landing enable, fen, guard, landing clock and the sixteen landing
+* latches; circuits/mux16_land.sp) and the data path mux16_path (the four
+* mux_sec sections, the combiner and the clock combiner; what the taps and
+* the output see; circuits/mux16_path.sp), joined by the one-hot selects
+* sel0 .. sel15 and the clock combiner's output ck.  A deck that needs a
+* fixed tap and no landing instances mux16_path alone with static selects.
 *
 * Function and topology (All-Digital Delay-Locked Loop/Pulsewidth-Control Loop
 * With Adjustable Duty Cycles, Section II-D: pseudo-NMOS sections and a
@@ -51,53 +48,38 @@
 *   high, kept while g is low), each driving the select device of tap k in
 *   its section directly: the one-hot select is registered after the decoder,
 *   so from the landing clock to a select device is one latch.
-* - Landing clocks (the fifth attempt at the landing, docs/design.md,
-*   Multiplexer timing rule): the clock stacks give two copies of the taps,
-*   ck of the landed tap and ckx of the next code's (the decoder's output
-*   before the latches, the new tap from the logic's code change on, the
-*   same tap in steady state); ckn = not ck, ckxn = not ckx.  The make clock
-*   g = (en_gr and (ck or ckx)) or (en_gf and (ckn or ckxn)) or frc opens on
-*   the earlier rise of the two taps (lph low) or their earlier fall (lph
-*   high), so that a select change is timed from the earlier tap's edge: on
-*   a step down the new tap is a cell ahead, and the window from the
-*   earlier edge is the level less nothing, tau .. p (from the old tap it
-*   was 0 .. p - tau); the step up keeps its lower bound, the later tap's
-*   edge, a cell after the earlier.  The new select rises on the make clock
-*   (the latches' pmos side, g_b); the old one falls on the break clock gk
-*   = (en_gr and (ck or ckxd)) or (en_gf and (ckn or ckxn)) or frc, ckxd =
-*   ckx two stages later (the latches' nmos side): with lph low, on a step
-*   down, the old select falls 14 to 15 ps after the new one has risen (at
-*   ss_0p665V_105C, the mux bench of commit 13b4ecf), so that the old
-*   section's node forms the output's rise from the old tap
-*   and the new section's node, at vdd before, falls before its tap falls
-*   (make before break); on a step up, and with lph high, both change
-*   together.  With lph low the latches open on the rising edge, in the
-*   high level of both taps, and close at the later fall; with lph high
-*   they open on the earlier falling edge, in the low level, and close at
-*   the later rise (landing on the longer phase: the fourth attempt at the
-*   section handover, docs/failures/mux_section_handover.md).  en_gr and
-*   en_gf are the enables of the two phases, each from a flop of its own
-*   (on out, and on ck and ckn), so that the enable of a landing edge is
-*   taken in the phase before it.  en_gr = not clk_log and en_h and not lph,
-*   where en_h is a master-slave flop on out (master transparent while out
-*   is high, slave while it is low), both latches cleared while clk_log is
-*   high.  So the enable falls at once when clk_log rises (the landed code
-*   already equals the logic's, whose codes change only after that rise)
-*   and rises only in a low phase of out after a high phase of out with
-*   clk_log low: the first rising edge after that lands the code, never in
-*   the middle of a high phase. en_gf = not clk_log and en_hf and lph, en_hf
-*   the same flop with its phases swapped (clocked by ck and ckn, so that
-*   out carries no more than before and its enable comes in time): it rises
-*   only in a high phase of out after a low phase with clk_log low, and the
-*   first falling edge after that lands the code.  en_all = en_gr or en_gf
-*   (for fen).  A flop takes clk_log at the edge before its landing phase;
-*   a clk_log fall near that edge moves this multiplexer's landing by one
-*   input cycle (the flop resolves in a half cycle), and fen below moves
-*   the fine code's landing with it.
+* - Landing clock: g = (ck and en_gr) or (ckn and en_gf) or frc, where ck =
+*   nand(y0..y3) is a second combiner, a copy of out that drives the landing
+*   clock (out drives the fine line's input, 6 fins, and in mux16_land the rise
+*   flop's clocks and their inverter, 3n + 3p: 12 fins), and ckn = not ck (ck
+*   and ckn also clock the fall flop): with lph low the latches open on the
+*   rising edge of this multiplexer's own output, in the high level of the
+*   selected tap, and close at its fall; with lph high they open on its falling
+*   edge, in the low level, and close at its rise (landing on the longer phase:
+*   the fourth attempt at the section handover,
+*   docs/failures/mux_section_handover.md).  en_gr and en_gf are the enables of
+*   the two phases, each from a flop of its own (on out, and on ck and ckn), so
+*   that the enable of a
+*   landing edge is taken in the phase before it. en_gr = not clk_log and en_h
+*   and not lph, where en_h is a master-slave flop on out (master transparent
+*   while out is high, slave while it is low), both latches cleared while
+*   clk_log is high.  So the enable falls at once when clk_log rises (the landed
+*   code already equals the logic's, whose codes change only after that rise)
+*   and rises only in a low phase of out after a high phase of out with clk_log
+*   low: the first rising edge of out after that lands the code, never in the
+*   middle of a high phase. en_gf = not clk_log and en_hf and lph, en_hf the
+*   same flop with its phases swapped (clocked by ck and ckn, so that out
+*   carries no more than before and its enable comes in time): it rises only in
+*   a high phase of out after a low phase with clk_log low, and the first
+*   falling edge of out after that lands the code.  en_all = en_gr or en_gf (for
+*   fen).  A flop takes clk_log at the edge before its landing phase; a clk_log
+*   fall near that edge moves this multiplexer's landing by one input cycle (the
+*   flop resolves in a half cycle), and fen below moves the fine code's landing
+*   with it.
 * - One decision for both codes: a land_lat on the landing clock g
-*   (transparent while the make clock g is high) takes en_all, and fen =
-*   en_all and that latch's level: fen rises on the first landing pulse,
-*   the edge that the select lands on, and falls with en_all.  fine_land lands the fine code
+*   (transparent while g is high) takes en_all, and fen = en_all and that
+*   latch's level: fen rises on the first landing pulse, the rising edge of
+*   out that the select lands on, and falls with en_all.  fine_land lands the fine code
 *   while fen is high, for each of the fine line's two loaded nodes in that
 *   node's own phase of the same input edge as the select (circuits/fine_land.sp),
 *   whenever clk_log falls.  Before, fine_land had an enable
@@ -123,17 +105,15 @@
 *   sn flowed through both latches and forced a landing on every second
 *   pulse of the mux bench).
 * - Sections: four mux_sec cells, node y<j> pulled up weakly and pulled down
-*   by the selected tap's stack (select nmos on top, data nmos at the
-*   bottom), and the clock nodes yo<j> (landed selects) and yn<j> (next
-*   code's selects) on a second data nmos per tap.
+*   by the selected tap's stack (select nmos on top, data nmos at the bottom).
 * - Combiner: out = nand(y0, y1, y2, y3), one pmos nfin 2 per input and two
-*   nmos stacks in parallel in opposite order (nfin 2), so that each input sits
+*   nmos stacks in parallel in opposite order (nfin 3), so that each input sits
 *   once near out and once near vss.
 *
 * Sizes and their reasons:
 * - Data and select devices, pull-up: in mux_sec (its header).
-* - Combiner pmos nfin 2 against nmos stacks nfin 2: rise against fall of
-*   in->out (mux16_path's header).
+* - Combiner pmos nfin 2 against nmos stacks nfin 3: rise against fall of
+*   in->out.
 * - Landing path sizes, chosen on a cell bench (taps t4 and t5 from pulse
 *   sources behind 100 ohm with 12 ps edges, 80 ps pulses 16 ps apart, a
 *   fine line with its fine landing and an inverter 4/4 as load; time from
@@ -147,18 +127,18 @@
 *   keeper): 41.1 / 52.8 ps.  Larger aoi (12/6), combiner (6/6) or latch
 *   (4/5) gained under 1 ps or lost.  The aoi's third input (frc) nmos 1:
 *   off the edge's path.
-* - The clock combiners hang on the clock nodes, not on y (before, ck
-*   loaded each y with nfin 4 + 8 beside out's combiner, 8): out's delay
-*   from a tap is in docs/design.md (the fifth attempt at the landing,
-*   against the figures of mux16_path's former clock combiner: 34.8 .. 35.3
-*   / 30.5 .. 31.4 ps rise / fall at tt_0p70V_25C, 47.0 .. 47.6 / 42.9 ..
-*   44.4 ps at ss_0p665V_105C, 105 C, on band 0's first pulse).  The loop
-*   cancels it (both paths carry it, docs/design.md).  The clock data
-*   devices add 2 fins of gate to every tap (mux_sec's header).  The fen
-*   latch and the guard hang on g, not on ck, so that ck drives the clock
-*   gates: with them on ck (an inverter nfin 1, the latch's clock and a
-*   nfin 2 device, 9 fins) the rule's least margin at tt_0p70V_25C (bare
-*   ngspice, 25 C, the first landing) was 3.6 ps.
+* - The clock combiner loads each section node with nfin 4 + 4 (4 + 8 since
+*   the landing phase, mux16_path's header): out's delay from a tap grew
+*   (mux bench, band 0's first pulse, rise / fall): 34.8 .. 35.3 / 30.5 ..
+*   31.4 ps at tt_0p70V_25C, 47.0 .. 47.6 / 42.9 .. 44.4 ps at
+*   ss_0p665V_105C (105 C), 26.3 .. 26.6 / 22.7 .. 23.3 ps at ff_0p735V_m20C
+*   (-20 C), against 23.7 .. 24.7 / 23.3 .. 23.6 ps at tt before the
+*   landing latches (taps from pulse sources then).  The loop cancels it
+*   (both paths carry it, docs/design.md).  The fen latch and the guard hang
+*   on g, not on ck, so that ck drives the aoi (and, since the landing phase,
+*   ckn and the fall flop): with them on ck (an
+*   inverter nfin 1, the latch's clock and a nfin 2 device, 9 fins) the
+*   rule's least margin at tt_0p70V_25C (bare ngspice, 25 C) was 3.6 ps.
 * - Enable flop, fen, guard and decoder at or near the least size: off the
 *   landing path.  The guard's sn set and pull-down nfin 2 against its keeper
 *   (two series nfin 1 a side), so that either overrides it.
@@ -166,28 +146,32 @@
 * Landing time and the timing rule: the select change must land while the
 * old and the new tap stand at the same level (row mux_rule).  Measured on
 * the mux bench (benches/mux.sp) as the time from the old tap's edge into
-* the level to the first select line's change: the clock stacks' delay, the
-* clock combiner, the make clock and the latch, from the earlier of the two
-* taps' edges (on a step down the new tap's, a cell before the old one's).
-* The figures at every corner, with the bench's duties (50%, the landing
-* phase's hysteresis edges, 40% and 60%), are in docs/design.md (Multiplexer
-* timing rule, the fifth attempt at the landing).  From the old tap alone the
-* slow corner landed past a step down's window at the 200 ps clamp, and a
-* step down across a section boundary shortened the output pulse
-* (docs/failures/mux_rule_landing_late.md and mux_section_handover.md).
+* the level to the first select line's change (the last comes about 2 ps
+* later): the multiplexer's data delay plus the landing clock and the latch.
+* With lph low (a rise landing, the 60% bands): 51.7 to 55.5 ps at
+* tt_0p70V_25C (-20 C), 72.5 to 77.3 ps at ss_0p665V_105C (105 C), 42.9 to
+* 46.0 ps at ff_0p735V_m20C (-20 C); with lph high (a fall landing, the 40%
+* bands): 56.7 to 57.6, 84.2 to 86.2 and 45.9 to 46.5 ps,
+* over bands and steps with a single wire load (`signoff sim
+* signoff/loquart.toml mux --corner CORNER --at temp=T` on commit a7f0386,
+* at most 2 ps a step).  Each lands in the input's longer phase; the
+* margins at every corner are in docs/design.md (Multiplexer timing rule,
+* Landing on the longer phase).  With the rise landing alone at 40% the
+* slow corner landed past the window's end of a step down at the 200 ps
+* clamp, and a step down across a section boundary shortened the output
+* pulse (docs/failures/mux_rule_landing_late.md and
+* mux_section_handover.md).
 *
-* Device count: mux16_land 486 (decoder 104, next code's selects 32,
-* landing enables 76 with the fall flop, the two phases' enables, en_all
-* and ckn, fen 15 with its set device, guard 61 with the reset inverter,
-* make clock 18 with ckxn, break clock 18 with ckxd and gk, lph inverter 2,
-* landing latches 16 x 10) and
-* mux16_path_ck 132 (sections 4 x 26 with the clock stacks, combiner 12,
-* clock combiners 16) = 618 (490 before the clocks of the earlier tap).
+* Device count: mux16_land 430 (decoder 104, landing enables 72 with the
+* fall flop and the two phases' enables, fen 15, guard 61 with the reset
+* inverter, landing clock 14 with ckn, lph inverter 2, landing latches 16 x
+* 10; 381 before the landing phase) and mux16_path 60 (sections 4 x 10,
+* combiner 12, clock combiner 8) = 490.
 .subckt mux16 in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 s0 s1 s2 s3 clk_log lph rst_n out fen frc vdd vss
 * the landing: decoder, enable, guard, landing clock and latches; sel<k> and
 * ck are the nets between the two cells, each loaded in the cell that
 * drives it
-Xland s0 s1 s2 s3 clk_log lph rst_n out ck ckx sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 nsel0 nsel1 nsel2 nsel3 nsel4 nsel5 nsel6 nsel7 nsel8 nsel9 nsel10 nsel11 nsel12 nsel13 nsel14 nsel15 fen frc vdd vss mux16_land
+Xland s0 s1 s2 s3 clk_log lph rst_n out ck sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 fen frc vdd vss mux16_land
 * the data path: sections, combiner and the landing clock's combiner
-Xpath in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 nsel0 nsel1 nsel2 nsel3 nsel4 nsel5 nsel6 nsel7 nsel8 nsel9 nsel10 nsel11 nsel12 nsel13 nsel14 nsel15 out ck ckx vdd vss mux16_path_ck
+Xpath in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 out ck vdd vss mux16_path
 .ends mux16

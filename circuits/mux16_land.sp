@@ -1,103 +1,72 @@
 * mux16_land: the select landing of the 16:1 tap multiplexer: decoder,
 * landing enable, the fine code's landing enable, guard of a stopped output,
-* the make and break landing clocks and the sixteen landing latches
+* landing clock and the sixteen landing latches
 *
 * Ports (subcircuit order):
-*   s0 .. s3        input   Gray-ordered select from the logic, s0 the LSB (as
-*                           mux16's): tap k when {s3,s2,s1,s0} = k ^ (k >> 1)
-*   clk_log         input   the logic clock: a select change lands only while
-*                           it is low
-*   lph             input   landing phase (as mux16's): low, the select lands
-*                           on the rise; high, on the fall
-*   rst_n           input   active-low reset: while low the landing latches
-*                           are transparent
-*   out             input   the multiplexer's output (mux16_path_ck's out): the
-*                           rise landing's enable flop's clock
-*   ck              input   the landed tap's clock copy (mux16_path_ck's ck):
-*                           the landing clocks and the fall landing's flop
-*   ckx             input   the next code's tap (mux16_path_ck's ckx): the
-*                           landing clocks
-*   sel0 .. sel15   output  one-hot selects, active high, to mux16_path_ck's
-*                           select devices: sel<k> = not decb<k>, landed
-*   nsel0 .. nsel15 output  the next code's one-hot selects, unlanded: nsel<k>
-*                           = not decb<k>, to the clock stacks of ckx
-*   fen             output  the fine code's landing enable, to fine_land's fen
-*   frc             output  forced landing, to fine_land's frc
-*   vdd             supply
-*   vss             supply
+*   s0 .. s3      input   Gray-ordered select from the logic, s0 the LSB (as
+*                         mux16's): tap k when {s3,s2,s1,s0} = k ^ (k >> 1)
+*   clk_log       input   the logic clock: a select change lands only while it
+*                         is low
+*   lph           input   landing phase (as mux16's): low, the select lands on
+*                         out's rise; high, on its fall
+*   rst_n         input   active-low reset: while low the landing latches are
+*                         transparent
+*   out           input   the multiplexer's output (mux16_path's out): the
+*                         landing enable flop's clock
+*   ck            input   its copy (mux16_path's ck): the landing clock's data
+*   sel0 .. sel15 output  one-hot selects, active high, to mux16_path's
+*                         select devices: sel<k> = not decb<k>, landed
+*   fen           output  the fine code's landing enable, to fine_land's fen
+*   frc           output  forced landing, to fine_land's frc
+*   vdd           supply
+*   vss           supply
 *
 * Function and topology: as in mux16's header (decoder, landing latches,
-* the make clock g = (en_gr and (ck or ckx)) or (en_gf and (ckn or ckxn)) or
-* frc and the break clock gk = (en_gr and (ck or ckxd)) or (en_gf and (ckn or
-* ckxn)) or frc, a landing enable flop for each landing phase, fen, guard),
-* of which this cell is the landing part; the data path is mux16_path_ck.
+* landing clock g = (ck and en_gr) or (ckn and en_gf) or frc, a landing
+* enable flop on out for each landing phase, fen, guard), of which this cell
+* is the landing part; the data path is mux16_path.
 *
-* Sizes and their reasons (the cell bench of the first landing is in
-* mux16's header; every later figure from copies of the mux bench at
-* ss_0p665V_105C, 105 C, wire_scale 1, in bare ngspice, not kept):
-* - Make clock aoi: nmos 12 on ck, ckx, ckn and ckxn, 10 on the enables,
-*   pmos 6 on the clocks and 10 on the enables and frc; g_b drives the
-*   latches' pmos clocks (48 fins) and g's inverter, nfin 3 (g clocks only
-*   the fen latch and the guard's pull-down).  The aoi's frc nmos 2 (the
-*   break clock's too) and frc's inverter nfin 4: with 1 and 2, and the
-*   break clock's aoi on frc as well, the make clock opened late under a
-*   120 ps reset pulse at ss_0p665V_105C, 105 C with doubled wire (a start
-*   code's select rose after band 4's checks had begun).
-* - Break clock aoi nmos and pmos 8 each and its inverter gk nfin 10 (the
-*   latches' nmos clocks, 48 fins): with 4 the old select fell 6 to 7 ps
-*   after the new one had risen on a fall landing, with 8 1 to 2 ps.  ckxd
-*   = not ckxn, nfin 3: on a step down with lph low the old select falls
-*   14 to 15 ps after the new one has risen (ss_0p665V_105C, both
-*   temperatures, the mux bench of commit 13b4ecf); with nfin 4 after an inverter
-*   ckxn of nfin 8 a side (9 ps) the band 0
-*   step down's output pulse was a runt (53.7 ps): the new section's node,
-*   at vdd before the landing, had not fallen far before its tap fell, and
-*   the old node, released, rose; with the break on the make clock (2 ps)
-*   the step down in band 4 landed before the output had risen from the old
-*   tap and the new node, from vdd, set that rise 22 ps late (a 84.8 ps
-*   pulse against about 108).
-* - ckn and ckxn pmos 12, nmos 4: each drives both aoi and a delay inverter
-*   (ckn the fall flop too), and its rise (pmos) is the fall landing's edge;
-*   against nfin 8 a side the fall landing's least margin at
-*   ss_0p665V_105C, -20 C (band 1's step up) went from 4.774 to 7.869 ps,
-*   and the rise landing's at 105 C (band 0's step down) from 8.954 to
-*   5.037 ps, since ckxd, after ckxn's slower fall, came later; with ckxd
-*   nfin 3 (2 before) 7.820 and 7.409 ps (two-band copies of the mux bench,
-*   bare ngspice, not kept; the 8.954 and 4.774 ps from the sign-off runs
-*   of commit d556970).
-* - nsel inverters nfin 2: each drives its clock select (nfin 3); the next
-*   code settles while the enables are low.
+* Sizes and their reasons (mux16's header gives the cell bench's figures):
+* - Landing clock aoi nmos 10, pmos 5 and inverter 10: with the land_lat
+*   latches (clock nfin 3, data 4, weak keeper) the last select changed
+*   41.1 ps (tt 25 C) and 52.8 ps (ss 105 C) after the old tap's edge, against
+*   60.0 / 79.2 ps with the first clock and latches; larger aoi (12/6)
+*   gained under 1 ps or lost.  The aoi's third input (frc) nmos 1: off the
+*   edge's path.
 * - Enable flop, fen, guard and decoder at or near the least size: off the
 *   landing path.  The guard's sn set and pull-down nfin 2 against its
 *   keeper (two series nfin 1 a side), so that either overrides it.
-* - Landing phase: each enable a nand3 of clk_log_b, its flop's output and
-*   the phase (nfin 2 stack) and an inverter nfin 6 into the aoi: with the
-*   one enable nor of nfin 1 (en_all) on both branches and the fen latch,
-*   35 fins, en_all rose too late in the 80 ps high phase before a fall
-*   landing at ss_0p665V_105C (the select landed 108 ps after the old tap's
-*   fall, at the next rise) and fell too late after clk_log's rise, so that
-*   a fine code changed 65 ps after that rise still landed.  The flops'
-*   slaves drive their outputs through keeper inverters of nfin 2 (the
-*   slaves' data and clear devices nfin 2); clk_log_b's inverter nfin 3, the
-*   nand3s' pmos nfin 3, so that the enables fall soon after clk_log's rise.
-*   The fall flop is clocked by ck and ckn: clocked by out_b and its inverse
-*   its enable came 64 ps after out's rise, too late for the 80 ps high
-*   phase; out keeps its 3n + 3p fins of the rise flop and its inverter.
-*   Closing at clk_log's rise: with lph high the clocks stay high through a
-*   resting low phase, so they must fall before a code moves (65 ps after
-*   clk_log's rise in the mux bench): the aoi's pmos on the enables and frc
-*   nfin 10, fen's nor nmos nfin 3.
+* - Landing phase: ckn = not ck, nfin 6 (mux16_path's header: ck's fall); the
+*   aoi has one branch a phase (ck with en_gr, ckn with en_gf, nmos 10 each);
+*   each enable a nand3 of clk_log_b, its flop's output and the phase (nfin 2
+*   stack) and an inverter nfin 6 into the aoi: with the one enable nor of nfin
+*   1 (en_all) on both branches and the fen latch, 35 fins, en_all rose too late
+*   in the 80 ps high phase before a fall landing at ss_0p665V_105C (the select
+*   landed 108 ps after the old tap's fall, at the next rise) and fell too late
+*   after clk_log's rise, so that a fine code changed 65 ps after that rise
+*   still landed (the mux bench, a first run of this cell).  The flops' slaves
+*   drive their outputs through keeper inverters of nfin 2 (the slaves' data and
+*   clear devices nfin 2); clk_log_b's inverter nfin 3, the nand3s' pmos
+*   nfin 3, so that the enables fall soon after clk_log's rise.  The fall
+*   flop is clocked by ck and ckn (ck carries 19n + 13p fins in all, 10n +
+*   5p before the landing phase): clocked by out_b and its inverse
+*   its enable came 64 ps after out's rise, too late for the 80 ps high phase;
+*   out keeps its 3n + 3p fins of the rise flop and its inverter.  Closing at
+*   clk_log's rise: with lph high g stays high through a resting low phase, so g
+*   must fall before a code moves (65 ps after clk_log's rise in the mux bench):
+*   the aoi's pmos on the enables and frc nfin 10, fen's nor nmos nfin 3 (g fell
+*   59 ps and fen 45 ps after clk_log's rise at ss_0p665V_105C, 105 C, against
+*   77 and 53 ps with nfin 5 and 1; a two-band copy of the mux bench in bare
+*   ngspice).
 *
-* Wire loads: on every net the cell drives, the selects, the next code's
-* selects, fen and frc among them (land_lat's q is loaded here, where it is
-* a local net).
+* Wire loads: on every net the cell drives, the selects, fen and frc among
+* them (land_lat's q is loaded here, where it is a local net).
 *
-* Device count: decoder 104, next code's selects 32, landing enable 32 + 24
-* (the fall flop) + 16 (the two enables) + 4 (en_all, ckn), fen 16 - 2,
-* guard 61 (with the reset inverter), make clock 18 with ckxn, break clock
-* 18 with ckxd and gk, lph inverter 2, fen latch set 1, landing latches 16
-* x 10 = 486 (430 before the clocks of the earlier tap).
-.subckt mux16_land s0 s1 s2 s3 clk_log lph rst_n out ck ckx sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 nsel0 nsel1 nsel2 nsel3 nsel4 nsel5 nsel6 nsel7 nsel8 nsel9 nsel10 nsel11 nsel12 nsel13 nsel14 nsel15 fen frc vdd vss
+* Device count: decoder 104, landing enable 32 + 24 (the fall flop) + 16
+* (the two enables) + 4 (en_all, ckn), fen 16 - 2, guard 61 (with the reset
+* inverter), landing clock 12, lph inverter 2, fen latch set 1, landing
+* latches 16 x 10 = 430.
+.subckt mux16_land s0 s1 s2 s3 clk_log lph rst_n out ck sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 fen frc vdd vss
 * select complements
 Ninv_s0_p s0_b s0 vdd vdd pmos_lvt l=20n nfin=1
 Ninv_s0_n s0_b s0 vss vss nmos_lvt l=20n nfin=1
@@ -207,45 +176,10 @@ Nnand_d15_pa decb15 sec3 vdd vdd pmos_lvt l=20n nfin=1
 Nnand_d15_pb decb15 pos0 vdd vdd pmos_lvt l=20n nfin=1
 Nnand_d15_na decb15 sec3 nand_d15_m vss nmos_lvt l=20n nfin=1
 Nnand_d15_nb nand_d15_m pos0 vss vss nmos_lvt l=20n nfin=1
-* the next code's one-hot selects, unlanded: nsel<k> = not decb<k>, to the
-* clock stacks of tap k (mux16_path_ck's ckx)
-Ninv_ns0_p nsel0 decb0 vdd vdd pmos_lvt l=20n nfin=2
-Ninv_ns0_n nsel0 decb0 vss vss nmos_lvt l=20n nfin=2
-Ninv_ns1_p nsel1 decb1 vdd vdd pmos_lvt l=20n nfin=2
-Ninv_ns1_n nsel1 decb1 vss vss nmos_lvt l=20n nfin=2
-Ninv_ns2_p nsel2 decb2 vdd vdd pmos_lvt l=20n nfin=2
-Ninv_ns2_n nsel2 decb2 vss vss nmos_lvt l=20n nfin=2
-Ninv_ns3_p nsel3 decb3 vdd vdd pmos_lvt l=20n nfin=2
-Ninv_ns3_n nsel3 decb3 vss vss nmos_lvt l=20n nfin=2
-Ninv_ns4_p nsel4 decb4 vdd vdd pmos_lvt l=20n nfin=2
-Ninv_ns4_n nsel4 decb4 vss vss nmos_lvt l=20n nfin=2
-Ninv_ns5_p nsel5 decb5 vdd vdd pmos_lvt l=20n nfin=2
-Ninv_ns5_n nsel5 decb5 vss vss nmos_lvt l=20n nfin=2
-Ninv_ns6_p nsel6 decb6 vdd vdd pmos_lvt l=20n nfin=2
-Ninv_ns6_n nsel6 decb6 vss vss nmos_lvt l=20n nfin=2
-Ninv_ns7_p nsel7 decb7 vdd vdd pmos_lvt l=20n nfin=2
-Ninv_ns7_n nsel7 decb7 vss vss nmos_lvt l=20n nfin=2
-Ninv_ns8_p nsel8 decb8 vdd vdd pmos_lvt l=20n nfin=2
-Ninv_ns8_n nsel8 decb8 vss vss nmos_lvt l=20n nfin=2
-Ninv_ns9_p nsel9 decb9 vdd vdd pmos_lvt l=20n nfin=2
-Ninv_ns9_n nsel9 decb9 vss vss nmos_lvt l=20n nfin=2
-Ninv_ns10_p nsel10 decb10 vdd vdd pmos_lvt l=20n nfin=2
-Ninv_ns10_n nsel10 decb10 vss vss nmos_lvt l=20n nfin=2
-Ninv_ns11_p nsel11 decb11 vdd vdd pmos_lvt l=20n nfin=2
-Ninv_ns11_n nsel11 decb11 vss vss nmos_lvt l=20n nfin=2
-Ninv_ns12_p nsel12 decb12 vdd vdd pmos_lvt l=20n nfin=2
-Ninv_ns12_n nsel12 decb12 vss vss nmos_lvt l=20n nfin=2
-Ninv_ns13_p nsel13 decb13 vdd vdd pmos_lvt l=20n nfin=2
-Ninv_ns13_n nsel13 decb13 vss vss nmos_lvt l=20n nfin=2
-Ninv_ns14_p nsel14 decb14 vdd vdd pmos_lvt l=20n nfin=2
-Ninv_ns14_n nsel14 decb14 vss vss nmos_lvt l=20n nfin=2
-Ninv_ns15_p nsel15 decb15 vdd vdd pmos_lvt l=20n nfin=2
-Ninv_ns15_n nsel15 decb15 vss vss nmos_lvt l=20n nfin=2
-* landing enable of the rise landing (lph low): a master-slave flop,
-* master transparent while out is high, slave while it is low, both
-* cleared while clk_log is high, so that en_h rises only in a low phase of
-* out, after a high phase with clk_log low (en_gr below); en_all, for fen,
-* is en_gr or en_gf and falls at clk_log's rise
+* landing enable: a master-slave flop, master transparent while out is
+* high, slave while it is low, both cleared while clk_log is high, so
+* that the enable rises only in a low phase of out, after a high phase
+* with clk_log low; en_all = nor(clk_log, en_h_b) falls at clk_log's rise
 Ninv_cl_p clk_log_b clk_log vdd vdd pmos_lvt l=20n nfin=3
 Ninv_cl_n clk_log_b clk_log vss vss nmos_lvt l=20n nfin=3
 Ninv_ck_p out_b out vdd vdd pmos_lvt l=20n nfin=1
@@ -394,79 +328,46 @@ Xlst_s stm gs gs_b stuck vdd vss land_lat
 * force: frc = rst or (stuck and not clk_log); frc_b = aoi21, frc = inv
 Naof_na frc_b stuck aof_m vss nmos_lvt l=20n nfin=1
 Naof_nb aof_m clk_log_b vss vss nmos_lvt l=20n nfin=1
-Naof_nc frc_b rst vss vss nmos_lvt l=20n nfin=2
+Naof_nc frc_b rst vss vss nmos_lvt l=20n nfin=1
 Naof_pa aof_p stuck vdd vdd pmos_lvt l=20n nfin=2
 Naof_pb aof_p clk_log_b vdd vdd pmos_lvt l=20n nfin=2
 Naof_pc frc_b rst aof_p vdd pmos_lvt l=20n nfin=2
-Ninv_frc_p frc frc_b vdd vdd pmos_lvt l=20n nfin=4
-Ninv_frc_n frc frc_b vss vss nmos_lvt l=20n nfin=4
-* landing clock: g_b = not((en_gr and (ck or ckx)) or (en_gf and (ckn or
-* ckxn)) or frc), ckn = not ck, ckxn = not ckx; g = not g_b: the latches
-* open on the earlier rise of the landed and the next tap while lph is low
-* and on the earlier fall while lph is high
-Ninv_ckn_p ckn ck vdd vdd pmos_lvt l=20n nfin=12
-Ninv_ckn_n ckn ck vss vss nmos_lvt l=20n nfin=4
-Ninv_ckxn_p ckxn ckx vdd vdd pmos_lvt l=20n nfin=12
-Ninv_ckxn_n ckxn ckx vss vss nmos_lvt l=20n nfin=4
-Naoi_na g_b ck aoi_m vss nmos_lvt l=20n nfin=12
-Naoi_nx g_b ckx aoi_m vss nmos_lvt l=20n nfin=12
+Ninv_frc_p frc frc_b vdd vdd pmos_lvt l=20n nfin=2
+Ninv_frc_n frc frc_b vss vss nmos_lvt l=20n nfin=2
+* landing clock: g_b = not((ck and en_gr) or (ckn and en_gf) or frc), ckn =
+* not ck; g = not g_b: the latches open on out's rise while lph is low and
+* on its fall while lph is high
+Ninv_ckn_p ckn ck vdd vdd pmos_lvt l=20n nfin=6
+Ninv_ckn_n ckn ck vss vss nmos_lvt l=20n nfin=6
+Naoi_na g_b ck aoi_m vss nmos_lvt l=20n nfin=10
 Naoi_nb aoi_m en_gr vss vss nmos_lvt l=20n nfin=10
-Naoi_nf g_b ckn aoi_fm vss nmos_lvt l=20n nfin=12
-Naoi_ny g_b ckxn aoi_fm vss nmos_lvt l=20n nfin=12
+Naoi_nf g_b ckn aoi_fm vss nmos_lvt l=20n nfin=10
 Naoi_ng aoi_fm en_gf vss vss nmos_lvt l=20n nfin=10
-Naoi_nc g_b frc vss vss nmos_lvt l=20n nfin=2
-Naoi_pa aoi_r ck vdd vdd pmos_lvt l=20n nfin=6
-Naoi_px aoi_q ckx aoi_r vdd pmos_lvt l=20n nfin=6
+Naoi_nc g_b frc vss vss nmos_lvt l=20n nfin=1
+Naoi_pa aoi_q ck vdd vdd pmos_lvt l=20n nfin=5
 Naoi_pb aoi_q en_gr vdd vdd pmos_lvt l=20n nfin=10
-Naoi_pf aoi_s ckn aoi_q vdd pmos_lvt l=20n nfin=6
-Naoi_py aoi_p ckxn aoi_s vdd pmos_lvt l=20n nfin=6
+Naoi_pf aoi_p ckn aoi_q vdd pmos_lvt l=20n nfin=5
 Naoi_pg aoi_p en_gf aoi_q vdd pmos_lvt l=20n nfin=10
 Naoi_pc g_b frc aoi_p vdd pmos_lvt l=20n nfin=10
-Ninv_g_p g g_b vdd vdd pmos_lvt l=20n nfin=3
-Ninv_g_n g g_b vss vss nmos_lvt l=20n nfin=3
-* break clock of the select latches (their nmos side, the select that
-* falls): gk_b = not((en_gr and (ck or ckxd)) or (en_gf and (ckn or ckxn))
-* or frc), ckxd = not ckxn (ckx two stages later), gk = not gk_b: with lph
-* low, on a step down (the next tap the earlier) the old select falls two
-* stages after the new one has risen (make before break), on a step up with
-* it; with lph high with it
-Ninv_ckxd_p ckxd ckxn vdd vdd pmos_lvt l=20n nfin=3
-Ninv_ckxd_n ckxd ckxn vss vss nmos_lvt l=20n nfin=3
-Nbk_na gk_b ck bk_m vss nmos_lvt l=20n nfin=8
-Nbk_nx gk_b ckxd bk_m vss nmos_lvt l=20n nfin=8
-Nbk_nb bk_m en_gr vss vss nmos_lvt l=20n nfin=8
-Nbk_nf gk_b ckn bk_fm vss nmos_lvt l=20n nfin=8
-Nbk_ny gk_b ckxn bk_fm vss nmos_lvt l=20n nfin=8
-Nbk_ng bk_fm en_gf vss vss nmos_lvt l=20n nfin=8
-Nbk_nc gk_b frc vss vss nmos_lvt l=20n nfin=2
-Nbk_pa bk_r ck vdd vdd pmos_lvt l=20n nfin=8
-Nbk_px bk_q ckxd bk_r vdd pmos_lvt l=20n nfin=8
-Nbk_pb bk_q en_gr vdd vdd pmos_lvt l=20n nfin=8
-Nbk_pf bk_s ckn bk_q vdd pmos_lvt l=20n nfin=8
-Nbk_py bk_p ckxn bk_s vdd pmos_lvt l=20n nfin=8
-Nbk_pg bk_p en_gf bk_q vdd pmos_lvt l=20n nfin=8
-Nbk_pc gk_b frc bk_p vdd pmos_lvt l=20n nfin=8
-Ninv_gk_p gk gk_b vdd vdd pmos_lvt l=20n nfin=10
-Ninv_gk_n gk gk_b vss vss nmos_lvt l=20n nfin=10
-* landing latches: sel<k> = not decb<k>, rising while g_b is low (the make
-* clock, the latch's pmos side) and falling while gk is high (the break
-* clock, its nmos side)
-Xls0 decb0 gk g_b sel0 vdd vss land_lat
-Xls1 decb1 gk g_b sel1 vdd vss land_lat
-Xls2 decb2 gk g_b sel2 vdd vss land_lat
-Xls3 decb3 gk g_b sel3 vdd vss land_lat
-Xls4 decb4 gk g_b sel4 vdd vss land_lat
-Xls5 decb5 gk g_b sel5 vdd vss land_lat
-Xls6 decb6 gk g_b sel6 vdd vss land_lat
-Xls7 decb7 gk g_b sel7 vdd vss land_lat
-Xls8 decb8 gk g_b sel8 vdd vss land_lat
-Xls9 decb9 gk g_b sel9 vdd vss land_lat
-Xls10 decb10 gk g_b sel10 vdd vss land_lat
-Xls11 decb11 gk g_b sel11 vdd vss land_lat
-Xls12 decb12 gk g_b sel12 vdd vss land_lat
-Xls13 decb13 gk g_b sel13 vdd vss land_lat
-Xls14 decb14 gk g_b sel14 vdd vss land_lat
-Xls15 decb15 gk g_b sel15 vdd vss land_lat
+Ninv_g_p g g_b vdd vdd pmos_lvt l=20n nfin=10
+Ninv_g_n g g_b vss vss nmos_lvt l=20n nfin=10
+* landing latches, transparent while g is high: sel<k> = not decb<k>
+Xls0 decb0 g g_b sel0 vdd vss land_lat
+Xls1 decb1 g g_b sel1 vdd vss land_lat
+Xls2 decb2 g g_b sel2 vdd vss land_lat
+Xls3 decb3 g g_b sel3 vdd vss land_lat
+Xls4 decb4 g g_b sel4 vdd vss land_lat
+Xls5 decb5 g g_b sel5 vdd vss land_lat
+Xls6 decb6 g g_b sel6 vdd vss land_lat
+Xls7 decb7 g g_b sel7 vdd vss land_lat
+Xls8 decb8 g g_b sel8 vdd vss land_lat
+Xls9 decb9 g g_b sel9 vdd vss land_lat
+Xls10 decb10 g g_b sel10 vdd vss land_lat
+Xls11 decb11 g g_b sel11 vdd vss land_lat
+Xls12 decb12 g g_b sel12 vdd vss land_lat
+Xls13 decb13 g g_b sel13 vdd vss land_lat
+Xls14 decb14 g g_b sel14 vdd vss land_lat
+Xls15 decb15 g g_b sel15 vdd vss land_lat
 * estimated wire loads on every driven net
 Cw_s0_b s0_b vss {0.15f*wire_scale*cscale}
 Cw_s1_b s1_b vss {0.15f*wire_scale*cscale}
@@ -571,9 +472,6 @@ Cw_aoi_m aoi_m vss {0.15f*wire_scale*cscale}
 Cw_aoi_p aoi_p vss {0.15f*wire_scale*cscale}
 Cw_ckn ckn vss {0.15f*wire_scale*cscale}
 Cw_aoi_q aoi_q vss {0.15f*wire_scale*cscale}
-Cw_aoi_r aoi_r vss {0.15f*wire_scale*cscale}
-Cw_aoi_s aoi_s vss {0.15f*wire_scale*cscale}
-Cw_ckxn ckxn vss {0.15f*wire_scale*cscale}
 Cw_mf_pm mf_pm vss {0.15f*wire_scale*cscale}
 Cw_mf_b mf_b vss {0.15f*wire_scale*cscale}
 Cw_mf_nm mf_nm vss {0.15f*wire_scale*cscale}
@@ -598,15 +496,6 @@ Cw_nf_m2 nf_m2 vss {0.15f*wire_scale*cscale}
 Cw_en_gf en_gf vss {0.15f*wire_scale*cscale}
 Cw_aoi_fm aoi_fm vss {0.15f*wire_scale*cscale}
 Cw_g g vss {0.15f*wire_scale*cscale}
-Cw_ckxd ckxd vss {0.15f*wire_scale*cscale}
-Cw_gk_b gk_b vss {0.15f*wire_scale*cscale}
-Cw_gk gk vss {0.15f*wire_scale*cscale}
-Cw_bk_m bk_m vss {0.15f*wire_scale*cscale}
-Cw_bk_fm bk_fm vss {0.15f*wire_scale*cscale}
-Cw_bk_r bk_r vss {0.15f*wire_scale*cscale}
-Cw_bk_q bk_q vss {0.15f*wire_scale*cscale}
-Cw_bk_s bk_s vss {0.15f*wire_scale*cscale}
-Cw_bk_p bk_p vss {0.15f*wire_scale*cscale}
 Cw_sel0 sel0 vss {0.15f*wire_scale*cscale}
 Cw_sel1 sel1 vss {0.15f*wire_scale*cscale}
 Cw_sel2 sel2 vss {0.15f*wire_scale*cscale}
@@ -623,20 +512,4 @@ Cw_sel12 sel12 vss {0.15f*wire_scale*cscale}
 Cw_sel13 sel13 vss {0.15f*wire_scale*cscale}
 Cw_sel14 sel14 vss {0.15f*wire_scale*cscale}
 Cw_sel15 sel15 vss {0.15f*wire_scale*cscale}
-Cw_nsel0 nsel0 vss {0.15f*wire_scale*cscale}
-Cw_nsel1 nsel1 vss {0.15f*wire_scale*cscale}
-Cw_nsel2 nsel2 vss {0.15f*wire_scale*cscale}
-Cw_nsel3 nsel3 vss {0.15f*wire_scale*cscale}
-Cw_nsel4 nsel4 vss {0.15f*wire_scale*cscale}
-Cw_nsel5 nsel5 vss {0.15f*wire_scale*cscale}
-Cw_nsel6 nsel6 vss {0.15f*wire_scale*cscale}
-Cw_nsel7 nsel7 vss {0.15f*wire_scale*cscale}
-Cw_nsel8 nsel8 vss {0.15f*wire_scale*cscale}
-Cw_nsel9 nsel9 vss {0.15f*wire_scale*cscale}
-Cw_nsel10 nsel10 vss {0.15f*wire_scale*cscale}
-Cw_nsel11 nsel11 vss {0.15f*wire_scale*cscale}
-Cw_nsel12 nsel12 vss {0.15f*wire_scale*cscale}
-Cw_nsel13 nsel13 vss {0.15f*wire_scale*cscale}
-Cw_nsel14 nsel14 vss {0.15f*wire_scale*cscale}
-Cw_nsel15 nsel15 vss {0.15f*wire_scale*cscale}
 .ends mux16_land

@@ -882,10 +882,10 @@ first two attempts).
 
 ### Landing on the longer phase (fourth attempt at the section handover)
 
-(The landing phase stands; its landing clock, timed from the landed tap
-alone, and the bench's 40% / 60% duties were replaced by the fifth attempt
-at the landing, the next subsection, whose runs give the figures as they
-stand.)
+(The landing phase and its landing clock, timed from the landed tap alone,
+are the product's; the bench's 40% / 60% duties were replaced by those of
+the fifth attempt at the landing, the next subsection, whose cells were
+not kept.)
 
 The landing phase lph (mux16's and fine_land's input, one net from the
 logic) picks the edge that a code lands on: lph low, the rise of the
@@ -976,7 +976,20 @@ ss_0p665V_105C, 105 C and the least margins were -0.145 / 1.709 ps there,
 and 12.153 to 13.424 ps at ff; with nfin 8 (mux16_path's header) ck falls
 earlier in the section node's rise: the table above.
 
-### Landing on the earlier tap (fifth attempt at the landing)
+### Landing on the earlier tap (fifth attempt at the landing; built, measured, not kept)
+
+Status: the cells of this attempt were built and run (commit 13b4ecf) and
+are not in the product: in the loop bench they moved three rows that the
+fourth attempt's cells meet (runts_transistors 44.11 / 43.52% at tt / ff
+and 45.20% at ss, against 48.33, 48.33 and 47.91%; placement 6.468 ps at
+tt; power 0.5765 mW at tt against 0.476; `signoff sim signoff/loquart.toml
+loop --corner C` on commit 93d38e0), through the multiplexer's and the
+cells' falls coming later than their rises (below) and the two clock
+stacks' switching. The cells are the fourth attempt's again (commit
+cf07374's mux16, mux16_land, mux16_path and mux_sec); the mux bench keeps
+this attempt's duties, so rows mux_rule and mux_rule_wire2x are judged at
+50% and the hysteresis's edges on those cells (signoff/pending). What
+follows is the attempt as run.
 
 The logic sets lph from the synchronised TDC word (h and l, the word's
 first whole runs of ones and zeros, in cells): lph <= 1 when l - h >= 1,
@@ -1116,19 +1129,21 @@ the bench and cells of commit cc086d3: 618 devices a multiplexer against
 commit d556970, two sizes before, 761 s).
 
 What the fifth attempt moved in the loop (`signoff sim signoff/loquart.toml
-loop --corner ss_0p665V_105C` and `model --corner ss_0p665V_105C` on commit
-93d38e0, against the sign-off run of commit 996b9ea): placement 3.256 ps
+loop --corner C` and `model --corner ss_0p665V_105C` on commit 93d38e0,
+against the sign-off run of commit 996b9ea): at ss placement 3.256 ps
 (5.339 before), but the strobe's steady low phase at 4 GHz shortened to
-113.7 ps, so runts_transistors reads 45.20% (47.91 before) and the model's
-runts_model 45.63% (48.35 to 48.85 before), both still over the row's 45%.
+113.7 ps, so runts_transistors read 45.20% (47.91 before) and the model's
+runts_model 45.63% (48.35 to 48.85 before); at tt and ff the low phase was
+110.3 to 112.8 ps, runts_transistors 44.11 and 43.52% (missed), placement
+6.468 ps at tt (missed; 3.983 ps at ff), power 0.5765 mW at tt and 0.7362
+at ff.
 The model's tables show why: the multiplexer's output now falls 3.2 ps
 later than it rises (t_mux1_f less t_mux1_r, band 0, 40.318 against 37.119
 ps; +0.23 ps before), and each coarse cell falls 0.22 ps later than it
 rises (-0.18 ps before, the taps' two more fins of gate a multiplexer), so
 the high phase that the strobe copies from the input gains about 7 ps.
-Milestone 4's reset edge at 3T/4 takes the strobe's duty off the input's
-and off these asymmetries; until then the margin of those two rows at the
-slow corner is 0.2 and 0.6 points.
+Milestone 4's reset edge at 3T/4 would take the strobe's duty off the
+input's and off these asymmetries; without it the attempt cannot stand.
 
 ### The landing phase from the TDC word
 
