@@ -10,5 +10,5 @@
 - Attempt 5, the sign-off run of commit a99add7: failed before the `times` line; about 280 CPU-minutes by the processes' records.
 - Attempt 6, the sign-off run of commit 36a715e (quiet): green, 241.6 CPU-minutes, 1.6 over.
 - Attempt 7, the sign-off run of commit 996b9ea (quiet): green, 257.4 CPU-minutes, 17.4 over.
-- Run of commit 19fd8df, the flow bench back in (no cost attempt): 284.3 CPU-minutes, 57.1 minutes of wall.
+- Run of commit 19fd8df, the flow bench back in: 284.3 CPU-minutes, 57.1 minutes of wall.
 - Open: the row stays on signoff/pending (ci_cpu_budget); left are the loop bench's two runs (63 + 35 cycles a corner), the mux bench's 12 runs and the block decks each of the model, loop and agree benches makes again (about 11 CPU-minutes each).
