@@ -176,10 +176,11 @@ Nnand_d15_pa decb15 sec3 vdd vdd pmos_lvt l=20n nfin=1
 Nnand_d15_pb decb15 pos0 vdd vdd pmos_lvt l=20n nfin=1
 Nnand_d15_na decb15 sec3 nand_d15_m vss nmos_lvt l=20n nfin=1
 Nnand_d15_nb nand_d15_m pos0 vss vss nmos_lvt l=20n nfin=1
-* landing enable: a master-slave flop, master transparent while out is
-* high, slave while it is low, both cleared while clk_log is high, so
-* that the enable rises only in a low phase of out, after a high phase
-* with clk_log low; en_all = nor(clk_log, en_h_b) falls at clk_log's rise
+* landing enable of the rise landing (lph low): a master-slave flop,
+* master transparent while out is high, slave while it is low, both
+* cleared while clk_log is high, so that en_h rises only in a low phase of
+* out, after a high phase with clk_log low (en_gr below); en_all, for fen,
+* is en_gr or en_gf and falls at clk_log's rise
 Ninv_cl_p clk_log_b clk_log vdd vdd pmos_lvt l=20n nfin=3
 Ninv_cl_n clk_log_b clk_log vss vss nmos_lvt l=20n nfin=3
 Ninv_ck_p out_b out vdd vdd pmos_lvt l=20n nfin=1
