@@ -15,7 +15,7 @@
 #   make bare BENCH=line CORNER=tt_0p70V_25C   a deck in bare ngspice with the header
 #   make tables   README's short and the datasheet's long results table from a
 #                 sign-off run's spec/table.md and report.json (RUN_DIR, default
-#                 build/signoff/loquart)
+#                 build/signoff/loquart), with docs/row_notes
 #   make -j2 logic-tables   the logic bench's delay tables tests/cases/delays_*.txt
 #                 from the model bench's block decks at tt, ss and ff (mk/rtl.mk)
 SHELL := /bin/bash

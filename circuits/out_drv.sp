@@ -2,7 +2,14 @@
 *
 * Ports (subcircuit order):
 *   in    input   strobe from sr_latch q
-*   out   output  strobe to the lane's samplers (10 fF of distribution)
+*   out   output  strobe to the lane's samplers: 10 fF that follows the
+*                 corner's capacitor spread (10 fF x cscale, as the feedback
+*                 replica's pin in strobe_fb: 12 fF at ss_0p665V_105C, 8 fF
+*                 at ff_0p735V_m20C), the load at which the placement holds;
+*                 calibration sees the replica, not this pin, so another
+*                 load moves the strobe by this driver's change in delay
+*                 (as a forwarded clock's edge other than 15 ps 0-100%
+*                 behind 50 ohm does, through the receiver)
 *   vddo  supply  driver supply, same voltage as vdd, kept apart so that the
 *                 core's power can be measured without the driver
 *   vss   supply

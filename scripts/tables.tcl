@@ -4,14 +4,14 @@
 # report.json (the verdict).
 #
 #   tclsh scripts/tables.tcl [RUNDIR] [-readme FILE] [-datasheet FILE]
-#                            [-limits FILE] [-pending FILE]
+#                            [-limits FILE] [-pending FILE] [-notes FILE]
 #
 # RUNDIR defaults to build/signoff/loquart (the folder `signoff run
 # signoff/loquart.toml` leaves; `make tables RUN_DIR=...`), and may be
 # another checkout's (a CI clone). The options name other files in place of
-# README.md, docs/datasheet.md, signoff/loquart.limits.toml and
-# signoff/pending (for the tests, tests/tables.test); paths are taken from
-# the project's root.
+# README.md, docs/datasheet.md, signoff/loquart.limits.toml, signoff/pending
+# and docs/row_notes (for the tests, tests/tables.test); paths are taken
+# from the project's root.
 #
 # Both outputs are stamped with the run: the commit of the checkout that
 # holds RUNDIR (with a mark when its circuits, benches, rtl, scripts, model,
@@ -38,6 +38,24 @@
 #   and a row not met that is neither on the pending list nor a stretch
 #   row is marked "not on signoff/pending".
 #   The reasons themselves stay on signoff/pending, which CI prints.
+# Statuses the project narrows. signoff's status judges the run's figure
+# alone; where the project knows more (a condition the figure holds under,
+# or a miss that the run does not show), the notes file docs/row_notes
+# says it, and its words take the place of signoff's in both tables:
+#   status ROW: RUN_STATUS => STATUS
+#     ROW's status is STATUS, provided that the run's status is RUN_STATUS
+#     (else the note is stale, and the tables fail); a STATUS that does not
+#     start with "met" puts the row among the rows not met;
+#   note: TEXT
+#     a line under both tables, after the power line;
+# blank lines and lines that start with # are skipped; any other line, a
+# row that the limits do not hold or the run's table lacks, or a row with
+# two status lines fails the tables.
+# power_stretch, the stretch row on the same transistor figure as power,
+# takes its status from the power with the logic (below), where the run
+# has it: "missed with the logic: ..." when a sum is over the row's limit,
+# else "met with the logic: ..."; it then names the pending list's own row
+# power_stretch_logic, or says that the list has none.
 # docs/datasheet.md, written whole (a generated file): the long form, each
 # row with its definition (the about text), bench, limit, worst, unit,
 # where, least, greatest and status, then the rows not met with their whole
@@ -62,7 +80,8 @@ proc slurp {path} {
 # ---------------------------------------------------------------- arguments
 set rundir build/signoff/loquart
 set opt [dict create readme README.md datasheet docs/datasheet.md \
-    limits signoff/loquart.limits.toml pending signoff/pending]
+    limits signoff/loquart.limits.toml pending signoff/pending \
+    notes docs/row_notes]
 set positional 0
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
@@ -101,10 +120,33 @@ foreach block [lrange [split [string map {"\[\[spec\]\]" "\x01"} $limits] "\x01"
     set stretch [regexp {\nstretch\s*=\s*true} "\n$block"]
     dict set about2row $about [list $name $figure $stretch]
 }
-# pending reasons by row name
+# pending reasons by row name; own: the project's own rows (keys with no
+# colon) by key
 set pending [dict create]
+set own [dict create]
 foreach line [split [slurp [dict get $opt pending]] "\n"] {
     if {[regexp {^loquart:spec:(\S+)\s+(.*)$} $line -> row why]} { dict set pending $row $why }
+    if {[regexp {^([^\s:]+)\s+(.*)$} $line -> key why]} { dict set own $key $why }
+}
+# the notes: narrowed statuses by row name ({RUN_STATUS STATUS}), and the
+# lines under the tables
+set notes_file [dict get $opt notes]
+set narrow [dict create]
+set note_lines {}
+set rownames [lmap v [dict values $about2row] {lindex $v 0}]
+set n 0
+foreach line [split [slurp $notes_file] "\n"] {
+    incr n
+    if {[string trim $line] eq "" || [string match "#*" $line]} continue
+    if {[regexp {^status\s+([A-Za-z0-9_]+):\s+(.*?)\s+=>\s+(\S.*)$} $line -> row was now]} {
+        if {[lsearch -exact $rownames $row] < 0} { fail "$notes_file line $n: row $row is not in the limits" }
+        if {[dict exists $narrow $row]} { fail "$notes_file line $n: a second status for row $row" }
+        dict set narrow $row [list [string trim $was] [string trim $now]]
+    } elseif {[regexp {^note:\s+(\S.*)$} $line -> text]} {
+        lappend note_lines [string trim $text]
+    } else {
+        fail "$notes_file line $n is neither a status nor a note: $line"
+    }
 }
 
 # ---------------------------------------------------------------- the table
@@ -145,6 +187,72 @@ foreach line [split $table "\n"] {
 if {$cols eq {}} { fail "$table_file has no header row (| Row | ...)" }
 if {$rows eq {}} { fail "$table_file has no rows" }
 
+# every row the notes narrow is in the run's table
+foreach row [dict keys $narrow] {
+    set found 0
+    foreach cs $rows {
+        if {[lindex [dict get $about2row [lindex $cs 0]] 0] eq $row} { set found 1 }
+    }
+    if {!$found} { fail "$notes_file narrows row $row, which the run's table does not hold" }
+}
+
+# ---------------------------------------------------------------- the IP's power with its logic
+# The power row's transistor run leaves the logic out (the logic runs in
+# d_cosim there and draws nothing); the flow bench gives the routed logic's
+# power from its own switching at 500 MHz (the TT Liberty), in tracking and
+# in calibration (power_logic_track_mw, power_logic_cal_mw in its log,
+# RUNDIR/spec/flow/*/command.log). Where the run's table has the power row
+# or the power_stretch row with a figure, that row's sums are
+#   p_track = the row's figure + power_logic_track_mw
+#   p_cal   = the row's figure + power_logic_cal_mw
+# (mW), against the row's limit; the flow bench's log must then hold both
+# figures, else the tables fail. The power row's sums are written beside
+# the tables; the power_stretch row's give its status.
+set logic_power {}
+proc logic_power {} {
+    global logic_power rundir
+    if {$logic_power ne {}} { return $logic_power }
+    set logs [glob -nocomplain [file join $rundir spec flow * command.log]]
+    if {[llength $logs] != 1} { fail "the run has a power row but [llength $logs] flow bench logs (spec/flow/*/command.log), not 1" }
+    set flog [slurp [lindex $logs 0]]
+    foreach k {power_logic_track_mw power_logic_cal_mw} {
+        set v {}
+        foreach {- x} [regexp -all -line -inline "^$k = (\\S+)\\s*$" $flog] { set v $x }
+        if {$v eq "" || ![string is double -strict $v]} { fail "the flow bench's log [lindex $logs 0] holds no figure $k" }
+        dict set logic_power $k $v
+    }
+    return $logic_power
+}
+set power_line ""
+set stretch_status ""
+foreach cs $rows {
+    lassign [dict get $about2row [lindex $cs 0]] name
+    if {$name ni {power power_stretch} || [lindex $cs $col(Worst)] eq ""} continue
+    set p_row [lindex $cs $col(Worst)]
+    set p_lim [lindex $cs $col(Limit)]
+    if {![string is double -strict $p_row]} { fail "the $name row's figure '$p_row' is no number" }
+    if {![regexp {[0-9.]+} $p_lim lim]} { fail "the $name row's limit '$p_lim' holds no number" }
+    set lp [logic_power]
+    set l_track [dict get $lp power_logic_track_mw]
+    set l_cal [dict get $lp power_logic_cal_mw]
+    # p = the row's figure + the logic's own, mW
+    set p_track [expr {$p_row + $l_track}]
+    set p_cal [expr {$p_row + $l_cal}]
+    set f_track "[format %.4f $p_track] mW in tracking ([format %.4f $p_row] mW of transistors plus the routed logic's [format %.4f $l_track] mW, flow bench, same run)"
+    set f_cal "[format %.4f $p_cal] mW in calibration ([format %.4f $p_row] mW of transistors plus the routed logic's [format %.4f $l_cal] mW, flow bench, same run)"
+    if {$name eq "power"} {
+        set verdict_p [expr {max($p_track, $p_cal) > $lim ? "over" : "within"}]
+        set power_line "The IP's power with its logic, beside row power (whose transistor run leaves the logic out): [format %.4f $p_track] mW in tracking and [format %.4f $p_cal] mW in calibration, the row's [format %.4f $p_row] mW plus the routed logic's own switching at 500 MHz from the flow bench of the same run (power_logic_track_mw [format %.4f $l_track], power_logic_cal_mw [format %.4f $l_cal]), $verdict_p the row's limit ($p_lim mW)."
+    } elseif {$p_track > $lim} {
+        set stretch_status "missed with the logic: $f_track"
+    } elseif {$p_cal > $lim} {
+        set stretch_status "missed with the logic: $f_cal"
+    } else {
+        set stretch_status "met with the logic: [format %.4f $p_track] mW in tracking and [format %.4f $p_cal] mW in calibration ([format %.4f $p_row] mW of transistors plus the routed logic's, flow bench, same run)"
+    }
+}
+
+# ---------------------------------------------------------------- the rows
 set long {}
 lappend long "| Row | Bench | [join [lmap c [lrange $cols 1 end] {esc $c}] { | }] |"
 lappend long "|[string repeat ---| [expr {[llength $cols] + 1}]]"
@@ -159,20 +267,40 @@ foreach cs $rows {
     set bench [lindex [split $figure .] 0]
     set fig [lindex [split $figure .] end]
     set status [lindex $cs $col(Status)]
-    # a row whose figure is the behavioural model's (its about ends with
-    # "(model)", as the limits file marks it) is met in the model, not on
-    # the schematic, whatever signoff's table calls the figure's source
-    if {[regexp {\(model\)$} $about] && [string match "met on the schematic*" $status]} {
+    # a status that the notes narrow, from the status that the run gives
+    # it; else a row whose figure is the behavioural model's (its about ends
+    # with "(model)", as the limits file marks it) is met in the model, not
+    # on the schematic, whatever signoff's table calls the figure's source
+    set narrowed 0
+    if {[dict exists $narrow $name]} {
+        lassign [dict get $narrow $name] was now
+        if {$status ne $was} { fail "$notes_file narrows row $name from the status '$was', but the run's status is '$status'" }
+        set status $now
+        set narrowed 1
+    } elseif {[regexp {\(model\)$} $about] && [string match "met on the schematic*" $status]} {
         set status "met in the model[string range $status [string length {met on the schematic}] end]"
-        lset cs $col(Status) $status
     }
+    set powered [expr {$name eq "power_stretch" && $stretch_status ne ""}]
+    if {$powered} {
+        if {$narrowed} { fail "$notes_file narrows row power_stretch, whose status the power with the logic gives" }
+        set status $stretch_status
+    }
+    lset cs $col(Status) $status
     set unit [lindex $cs $col(Unit)]
     set worst [lindex $cs $col(Worst)]
     set where [lindex $cs $col(Where)]
     lappend long "| $name: [esc $about] | $bench | [join [lmap c [lrange $cs 1 end] {esc $c}] { | }] |"
     lappend short "| $name | [esc [with_unit [lindex $cs $col(Limit)] $unit]] | [esc [with_unit $worst $unit]] | [esc $where] | [esc $status] |"
     if {[string match -nocase "met*" $status]} continue
-    # the long form: the whole reason
+    # the power_stretch row missed with the logic: its row on the pending list
+    if {$powered} {
+        set own_row [expr {[dict exists $own power_stretch_logic] ? "signoff/pending, power_stretch_logic" : "not on signoff/pending"}]
+        lappend long_misses "- $name ($status): a stretch row, gating nothing; its run's figure leaves the logic out, and the figure with the logic is over the row's limit ($own_row)"
+        lappend short_misses "- $name: $status; a stretch row, gating nothing ($own_row)"
+        continue
+    }
+    # the long form: the whole reason (without the status again where the
+    # reason starts with it)
     if {[dict exists $pending $name]} {
         set why "[dict get $pending $name] (signoff/pending)"
     } elseif {$stretch} {
@@ -183,7 +311,11 @@ foreach cs $rows {
             if {[string match "*$name*" [slurp $n]]} { set why "see $n"; break }
         }
     }
-    lappend long_misses "- $name ($status): $why"
+    if {[string first $status $why] == 0} {
+        lappend long_misses "- $name: $why"
+    } else {
+        lappend long_misses "- $name ($status): $why"
+    }
     # the short form: the best figure
     if {$worst ne ""} {
         set best "worst [with_unit $worst $unit][expr {$where ne "" ? " at $where" : ""}] in this run"
@@ -210,44 +342,18 @@ foreach cs $rows {
     lappend short_misses "- $name: $status; $best"
 }
 
-# ---------------------------------------------------------------- the IP's power with its logic
-# The power row's transistor run leaves the logic out (the logic runs in
-# d_cosim there and draws nothing); the flow bench gives the routed logic's
-# power from its own switching at 500 MHz (the TT Liberty), in tracking and
-# in calibration (power_logic_track_mw, power_logic_cal_mw in its log,
-# RUNDIR/spec/flow/*/command.log). Where the run's table has the power row
-# with a figure, the sums are written beside the tables:
-#   p_track = power + power_logic_track_mw
-#   p_cal   = power + power_logic_cal_mw
-# (mW), against the power row's limit; the flow bench's log must then hold
-# both figures, else the tables fail.
-set power_line ""
-foreach cs $rows {
-    lassign [dict get $about2row [lindex $cs 0]] name
-    if {$name ne "power" || [lindex $cs $col(Worst)] eq ""} continue
-    set p_row [lindex $cs $col(Worst)]
-    set p_lim [lindex $cs $col(Limit)]
-    if {![string is double -strict $p_row]} { fail "the power row's figure '$p_row' is no number" }
-    set logs [glob -nocomplain [file join $rundir spec flow * command.log]]
-    if {[llength $logs] != 1} { fail "the run has the power row but [llength $logs] flow bench logs (spec/flow/*/command.log), not 1" }
-    set flog [slurp [lindex $logs 0]]
-    foreach k {power_logic_track_mw power_logic_cal_mw} {
-        set v {}
-        foreach {- x} [regexp -all -line -inline "^$k = (\\S+)\\s*$" $flog] { set v $x }
-        if {$v eq "" || ![string is double -strict $v]} { fail "the flow bench's log [lindex $logs 0] holds no figure $k" }
-        set pl($k) $v
-    }
-    # p = the power row's figure + the logic's own, mW
-    set p_track [expr {$p_row + $pl(power_logic_track_mw)}]
-    set p_cal [expr {$p_row + $pl(power_logic_cal_mw)}]
-    set verdict_p [expr {[regexp {[0-9.]+} $p_lim lim] && max($p_track, $p_cal) > $lim ? "over" : "within"}]
-    set power_line "The IP's power with its logic, beside row power (whose transistor run leaves the logic out): [format %.4f $p_track] mW in tracking and [format %.4f $p_cal] mW in calibration, the row's [format %.4f $p_row] mW plus the routed logic's own switching at 500 MHz from the flow bench of the same run (power_logic_track_mw [format %.4f $pl(power_logic_track_mw)], power_logic_cal_mw [format %.4f $pl(power_logic_cal_mw)]), $verdict_p the row's limit ($p_lim mW)."
-}
-
 set stamp "Made by `make tables` (scripts/tables.tcl) from the run of `signoff run signoff/loquart.toml` at commit $commit$dirty, table of $when; verdict of that run: SIGNOFF $verdict."
-set long_head "$stamp Every figure is from the schematic (transistors, no layout) or, where the row says so, the behavioural model; each row's bench is named, and its corner is the Where column."
-set short_head "$stamp Figures from the schematic (transistors, no layout), or the behavioural model where the status says so; each row's definition, bench, least and greatest figure: docs/datasheet.md."
+# the rows whose statuses are the project's words, named in both heads
+set own_rows [dict keys $narrow]
+if {$stretch_status ne ""} { lappend own_rows power_stretch }
+set own_words ""
+if {$own_rows ne {}} {
+    set own_words " The statuses of [join $own_rows {, }] narrow signoff's, which judge the run's figure alone (docs/row_notes[expr {$stretch_status ne "" ? "; power_stretch's from the power with the logic" : ""}])."
+}
+set long_head "$stamp Every figure is from the schematic (transistors, no layout) or, where the row says so, the behavioural model; each row's bench is named, and its corner is the Where column.$own_words"
+set short_head "$stamp Figures from the schematic (transistors, no layout), or the behavioural model where the status says so; each row's definition, bench, least and greatest figure: docs/datasheet.md.$own_words"
 set pl_lines [expr {$power_line eq "" ? {} : [list "" $power_line]}]
+foreach t $note_lines { lappend pl_lines "" $t }
 set long_body [join [concat [list $long_head ""] $long $pl_lines [list "" "Rows not met in that run, each with its reason:" ""] $long_misses] "\n"]
 set short_body [join [concat [list $short_head ""] $short $pl_lines [list "" "Rows not met in that run (their reasons: signoff/pending, which CI prints):" ""] $short_misses] "\n"]
 

@@ -199,7 +199,9 @@ the bench flow; the pre-placement estimate `make sta` is retired: it read
 CORNER=C FIN=F DUTY=D` (the loop bench at another input frequency and duty,
 outside sign-off),
 `make tables RUN_DIR=...` (the table above and docs/datasheet.md from a
-sign-off run's folder, build/signoff/loquart by default). Only the targets
+sign-off run's folder, build/signoff/loquart by default, with the
+statuses that docs/row_notes narrows and the conditions it writes under
+the tables). Only the targets
 that draw a plot install gnuplot.
 
 ## Layout of the repository
@@ -215,4 +217,4 @@ that draw a plot install gnuplot.
 | flow/ | the flow bench (make flow): the stock flow's config.mk, the corner timing (timing.tcl) and the figures (figures.tcl) |
 | tests/ | Tcl tests (tcltest), tests/cases for inputs and benches the project writes (the logic bench, reset test, analog model and delay tables), tests/faults for planted bugs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| docs/ | design.md, failures/, the plots and the datasheet |
+| docs/ | design.md, failures/, the plots, the datasheet and row_notes (the project's words on rows of the results tables) |

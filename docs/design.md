@@ -1463,8 +1463,8 @@ the replicas are assumed to match their originals. The terms are estimates
 from the block figures named; the figure of record is the loop bench's
 placement row, which runs the last two bits of D3's insertion alignment d,
 X and tracking on the transistors (the earlier alignments in the model):
-0.341 to 5.339 ps over the three corners, the worst at
-ss_0p665V_105C, in the sign-off run of commit 996b9ea (README's results
+0.341 to 5.363 ps over the three corners, the worst at
+ss_0p665V_105C, in the sign-off run of commit 19fd8df (README's results
 table). The fine LSBs are those of circuits/fine_line.sp's header: range / 15
 of the rising edge in its cell run of the line of six loaded nodes (commit
 40c793f; bare ngspice behind scripts/header.tcl's header, wire_scale 1, each
@@ -1498,8 +1498,8 @@ still over 6 ps by the linear sum at every corner, where the rounding of X
 (half an LSB, 2.9 ps at ss) is next; a finer LSB costs fine range, which the
 coverage rows need. The estimate bounds the error; it does not give it: the
 loop bench's placement row, the figure of record above, is within 6 ps at
-every corner. The milestone-1 table above stays for the record of the preset
-loop.
+tt and ff; at ss it is within the loop bench's time-step error of 6 ps.
+The milestone-1 table above stays for the record of the preset loop.
 
 ## The model bench: scenarios and counts
 
@@ -1661,12 +1661,17 @@ soft_rst = 1 (register 0, bit 0, over the register bus on clk_hk) at the
 last clk_hk edge 60 ns or more before it changes the input from 5.0 to
 3.0 GHz, which parks the strobe and holds the logic in reset, and writes
 soft_rst = 0 at the fifth clk_hk edge after the step; the logic then
-calibrates at 3.0 GHz with the strobe parked. 3.0 GHz needs 16 cells of at
-least 20.8 ps, which the bands taken at 5.0 GHz do not have at tt (band 0,
-15.8 ps) and ff, so the calibration picks a slower band; at ss band 0
-(21.7 ps) serves both. The bench prints the band before and after. (With
-20 ns between the write and the step the register crossing, 39 ns at tt,
-parked the strobe only after the step, and it ran 9 ns at 3.0 GHz on
+calibrates at 3.0 GHz with the strobe parked. The host holds soft_rst at 1
+for at least five clk_hk cycles: the register crossing (rtl/regs.sv) takes
+the control bundle only at its next request toggle, after the previous
+transfer has come back (39 ns at tt, below), so a 1 cleared at the next
+write, one clk_hk cycle later, can be lost, and the logic then neither
+resets nor calibrates again, with nothing to show it. 3.0 GHz needs 16
+cells of at least 20.8 ps, which the bands taken at 5.0 GHz do not have at
+tt (band 0, 15.8 ps) and ff, so the calibration picks a slower band; at ss
+band 0 (21.7 ps) serves both. The bench prints the band before and after.
+(With 20 ns between the write and the step the register crossing, 39 ns at
+tt, parked the strobe only after the step, and it ran 9 ns at 3.0 GHz on
 5.0 GHz codes.) A stop with the input held high is not run (the strobe
 would be high when its reset pulses stop: the park gate stops set pulses
 only). A frequency step without the host's soft reset is tracked by the

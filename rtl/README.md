@@ -96,7 +96,7 @@ stopped they keep the last snapshot.
 
 | Address | Name | Access | Bits |
 |---|---|---|---|
-| 0 | ctrl | RW | [0] soft_rst (holds the clk_log logic in reset; clearing it starts a new calibration), [1] force_park (strobe parked low), [2] ovr_en (codes from registers 1..3, each path walked there in tracking's steps under the multiplexer rule; no tracking; clearing it parks the strobe and starts a new calibration) |
+| 0 | ctrl | RW | [0] soft_rst (holds the clk_log logic in reset; clearing it starts a new calibration; hold it at 1 for at least five clk_hk cycles; a shorter pulse can be lost and then starts no calibration), [1] force_park (strobe parked low), [2] ovr_en (codes from registers 1..3, each path walked there in tracking's steps under the multiplexer rule; no tracking; clearing it parks the strobe and starts a new calibration) |
 | 1 | ovr_set | RW | [7:4] m1, [3:0] f1 (binary) |
 | 2 | ovr_per | RW | [7:4] m2, [3:0] f2 (binary) |
 | 3 | ovr_band | RW | [2:0] b, [3] hb |
