@@ -164,6 +164,7 @@ proc with_unit {v unit} {
 }
 set cols {}
 set rows {}
+set table_names {}
 foreach line [split $table "\n"] {
     if {![string match "|*" $line]} continue
     set cs [cells $line]
@@ -183,17 +184,14 @@ foreach line [split $table "\n"] {
     if {[llength $cs] != [llength $cols]} { fail "$table_file row has [llength $cs] cells, its header [llength $cols]: $first" }
     if {![dict exists $about2row $first]} { fail "table row not in the limits: $first" }
     lappend rows $cs
+    lappend table_names [lindex [dict get $about2row $first] 0]
 }
 if {$cols eq {}} { fail "$table_file has no header row (| Row | ...)" }
 if {$rows eq {}} { fail "$table_file has no rows" }
 
 # every row the notes narrow is in the run's table
 foreach row [dict keys $narrow] {
-    set found 0
-    foreach cs $rows {
-        if {[lindex [dict get $about2row [lindex $cs 0]] 0] eq $row} { set found 1 }
-    }
-    if {!$found} { fail "$notes_file narrows row $row, which the run's table does not hold" }
+    if {$row ni $table_names} { fail "$notes_file narrows row $row, which the run's table does not hold" }
 }
 
 # ---------------------------------------------------------------- the IP's power with its logic
@@ -208,10 +206,12 @@ foreach row [dict keys $narrow] {
 # (mW), against the row's limit; the flow bench's log must then hold both
 # figures, else the tables fail. The power row's sums are written beside
 # the tables; the power_stretch row's give its status.
-set logic_power {}
-proc logic_power {} {
-    global logic_power rundir
-    if {$logic_power ne {}} { return $logic_power }
+set p_rows {}
+foreach cs $rows {
+    set name [lindex [dict get $about2row [lindex $cs 0]] 0]
+    if {$name in {power power_stretch} && [lindex $cs $col(Worst)] ne ""} { lappend p_rows $cs }
+}
+if {$p_rows ne {}} {
     set logs [glob -nocomplain [file join $rundir spec flow * command.log]]
     if {[llength $logs] != 1} { fail "the run has a power row but [llength $logs] flow bench logs (spec/flow/*/command.log), not 1" }
     set flog [slurp [lindex $logs 0]]
@@ -219,22 +219,19 @@ proc logic_power {} {
         set v {}
         foreach {- x} [regexp -all -line -inline "^$k = (\\S+)\\s*$" $flog] { set v $x }
         if {$v eq "" || ![string is double -strict $v]} { fail "the flow bench's log [lindex $logs 0] holds no figure $k" }
-        dict set logic_power $k $v
+        set pl($k) $v
     }
-    return $logic_power
 }
 set power_line ""
 set stretch_status ""
-foreach cs $rows {
+foreach cs $p_rows {
     lassign [dict get $about2row [lindex $cs 0]] name
-    if {$name ni {power power_stretch} || [lindex $cs $col(Worst)] eq ""} continue
     set p_row [lindex $cs $col(Worst)]
     set p_lim [lindex $cs $col(Limit)]
     if {![string is double -strict $p_row]} { fail "the $name row's figure '$p_row' is no number" }
     if {![regexp {[0-9.]+} $p_lim lim]} { fail "the $name row's limit '$p_lim' holds no number" }
-    set lp [logic_power]
-    set l_track [dict get $lp power_logic_track_mw]
-    set l_cal [dict get $lp power_logic_cal_mw]
+    set l_track $pl(power_logic_track_mw)
+    set l_cal $pl(power_logic_cal_mw)
     # p = the row's figure + the logic's own, mW
     set p_track [expr {$p_row + $l_track}]
     set p_cal [expr {$p_row + $l_cal}]

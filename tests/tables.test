@@ -272,10 +272,12 @@ test tables-22 {an unknown option: fails, writes nothing} -body {
 # ---------------------------------------------------------------- the power with its logic
 # power_case: the case with row power in its limits and table (0.4755 mW, at
 # most 2) and, where flow is not empty, the flow bench's log with it
+set POWER_SPEC "\n\[\[spec\]\]\nname = \"power\"\nfigure = \"loop.power_mw\"\nmax = 2\nunit = \"mW\"\nabout = \"Power of the IP less its output driver (transistors)\""
 proc power_case {name flow} {
-    return [make_case $name [list apply {{flow} {
+    global POWER_SPEC
+    return [make_case $name [list apply {{flow spec} {
         set fh [open ../limits.toml a]
-        puts $fh "\n\[\[spec\]\]\nname = \"power\"\nfigure = \"loop.power_mw\"\nmax = 2\nunit = \"mW\"\nabout = \"Power of the IP less its output driver (transistors)\""
+        puts $fh $spec
         close $fh
         set fh [open spec/table.md a]
         puts $fh "| Power of the IP less its output driver (transistors) | at most 2 | 0.4755 | mW | tt_0p70V_25C | 0.4755 | 0.4755 | met on the schematic |"
@@ -284,7 +286,7 @@ proc power_case {name flow} {
             file mkdir spec/flow/tt_0p70V_25C
             write_file spec/flow/tt_0p70V_25C/command.log $flow
         }
-    }} $flow]]
+    }} $flow $POWER_SPEC]]
 }
 test tables-23 {the power row with the flow bench's logic power: the sums beside both tables, each term named} -body {
     # 0.4755 + 1.2058 = 1.6813 in tracking, 0.4755 + 1.2465 = 1.7220 in
@@ -370,7 +372,7 @@ test tables-29 {notes with a row not in the limits, one the table lacks, a row t
     # power is in the limits of a power case, not in its table without the row
     set d [make_case notes_notable]
     set fh [open [file join $d limits.toml] a]
-    puts $fh "\n\[\[spec\]\]\nname = \"power\"\nfigure = \"loop.power_mw\"\nmax = 2\nunit = \"mW\"\nabout = \"Power of the IP less its output driver (transistors)\""
+    puts $fh $POWER_SPEC
     close $fh
     write_file [file join $d notes] "status power: met on the schematic => met\n"
     lappend out {*}[failed $d [run_case $d] {narrows row power, which the run's table does not hold}]
