@@ -31,7 +31,7 @@ clk_hk (100 MHz) -> logic: loss of reference, frequency check, register block
 ## Results
 
 <!-- results:begin -->
-Made by `make tables` (scripts/tables.tcl) from the run of `signoff run signoff/loquart.toml` at commit fbf1002, table of 2026-12-22 03:23 UTC; verdict of that run: SIGNOFF OPEN. Figures from the schematic (transistors, no layout), or the behavioural model where the status says so; each row's definition, bench, least and greatest figure: docs/datasheet.md. The statuses of placement, runts_transistors, duty_low, duty_high, duty_corners_low, duty_corners_high, duty_low_wire2x, duty_high_wire2x, power_stretch narrow signoff's, which judge the run's figure alone (docs/row_notes; power_stretch's from the power with the logic).
+Made by `make tables` (scripts/tables.tcl) from the run of `signoff run signoff/loquart.toml` at commit d302288, table of 2026-12-22 04:13 UTC; verdict of that run: SIGNOFF OPEN. Figures from the schematic (transistors, no layout), or the behavioural model where the status says so; each row's definition, bench, least and greatest figure: docs/datasheet.md. The statuses of placement, runts_transistors, duty_low, duty_high, duty_corners_low, duty_corners_high, duty_low_wire2x, duty_high_wire2x, power_stretch narrow signoff's, which judge the run's figure alone (docs/row_notes; power_stretch's from the power with the logic).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -42,7 +42,7 @@ Made by `make tables` (scripts/tables.tcl) from the run of `signoff run signoff/
 | mux_rule | at least 0 ps |  |  | not measured |
 | lock_tt | at least 1 | 1 | tt_0p70V_25C | met on the schematic |
 | lock_corners | at least 1 | 1 | tt_0p70V_25C | met on the schematic |
-| placement | at most 6 ps | 5.363 ps | ss_0p665V_105C | met on the schematic; at ss_0p665V_105C on the limit: the loop bench's 2 ps step reads placement about 0.8 ps low (3.771 against 2.982 ps at 1 and 2 ps steps, tt) |
+| placement | at most 6 ps | 5.363 ps | ss_0p665V_105C | met on the schematic; at ss_0p665V_105C on the limit: the loop bench's 2 ps step reads placement about 0.8 ps low (3.771 against 2.982 ps at 1 and 2 ps steps, tt, the loop bench on commit e0c9fce) |
 | runts_transistors | at least 45 % | 47.91 % | ss_0p665V_105C | met at 50% input duty for a coarse step that lands in the high phase; fails for a coarse step down that lands in the low phase at ss_0p665V_105C (signoff/pending: mux_rule, mux_fine_slack_short_low); at other input duties the strobe's steady pulses follow the input (41.15% high at 40%, ss 5.0 GHz, make loop-at on commit e6f1add) |
 | edges_transistors | at most 0 | 0 | tt_0p70V_25C | met on the schematic |
 | power | at most 2 mW | 0.4757 mW | tt_0p70V_25C | met on the schematic |
@@ -78,7 +78,7 @@ Made by `make tables` (scripts/tables.tcl) from the run of `signoff run signoff/
 
 The IP's power with its logic, beside row power (whose transistor run leaves the logic out): 1.7353 mW in tracking and 1.8015 mW in calibration, the row's 0.4757 mW plus the routed logic's own switching at 500 MHz from the flow bench of the same run (power_logic_track_mw 1.2596, power_logic_cal_mw 1.3258), within the row's limit (at most 2 mW).
 
-Placement holds with the strobe loaded by 10 fF that follows the corner's capacitor spread (10 fF x cscale, as the feedback replica's pin in strobe_fb: 12 fF at ss_0p665V_105C, 8 fF at ff_0p735V_m20C) and with the forwarded clock behind 50 ohm with 15 ps 0-100% edges (12.0 ps 10-90%). Another load or edge moves the strobe by the change in the output driver's or the receiver's delay, which calibration does not correct (a receiver's delay grows by about a fifth of a change in its input edge).
+Placement holds with the strobe loaded by 10 fF that follows the corner's capacitor spread (10 fF x cscale, as the feedback replica's pin in strobe_fb: 12 fF at ss_0p665V_105C, 8 fF at ff_0p735V_m20C) and with the forwarded clock behind 50 ohm with 15 ps 0-100% edges (12.0 ps 10-90%). Another load or edge moves the strobe by the change in the output driver's or the receiver's delay, which calibration does not correct (a receiver's delay grows by about a fifth of a change in its input edge: strobe_fb's header, benches/fb_rx.sp on commit 4190f5c).
 
 Rows not met in that run (their reasons: signoff/pending, which CI prints):
 
@@ -102,13 +102,14 @@ Rows not met in that run (their reasons: signoff/pending, which CI prints):
 Each row's definition, its bench and its least and greatest figures are in
 docs/datasheet.md, made by the same `make tables`.
 
-That run was `.ci/run` on a clean clone of commit fbf1002 with an empty
-HOME, on 8 cores with nothing else on the machine: 52.0 minutes of wall
-(3118 s), every bench whole, the flow bench among them; the spec check OPEN
+That run was `.ci/run` on a clean clone of commit d302288 with an empty
+HOME, on 8 cores with nothing else on the machine: 43.9 minutes of wall
+(2633 s), every bench whole, the flow bench among them; the spec check OPEN
 (25 of 38 items met, every miss on signoff/pending), the faults check OPEN
-(1 of 2, on signoff/pending), SIGNOFF OPEN, and 265.2 CPU-minutes (261.5
-user, 3.7 system) against CI's budget of 240 (signoff/pending, row
-ci_cpu_budget).
+(1 of 2, on signoff/pending), SIGNOFF OPEN, and 218.8 CPU-minutes (215.3
+user, 3.5 system) against CI's budget of 240, which the same benches took
+265.2 and 284.3 CPU-minutes in the runs of commits fbf1002 and 19fd8df
+(signoff/pending, row ci_cpu_budget).
 
 The IP's power with its logic is the line under the table: the power row's
 transistor run leaves the logic out (it runs in d_cosim there and draws

@@ -11,4 +11,5 @@
 - Attempt 6, the sign-off run of commit 36a715e (quiet): green, 241.6 CPU-minutes, 1.6 over.
 - Attempt 7, the sign-off run of commit 996b9ea (quiet): green, 257.4 CPU-minutes, 17.4 over.
 - Run of commit 19fd8df, the flow bench back in: 284.3 CPU-minutes, 57.1 minutes of wall.
+- Runs of commits fbf1002 and d302288, the same benches: 265.2 and 218.8 CPU-minutes, 52.0 and 43.9 minutes of wall; the spread between runs is larger than the margin.
 - Open: the row stays on signoff/pending (ci_cpu_budget); left are the loop bench's two runs (63 + 35 cycles a corner), the mux bench's 12 runs and the block decks each of the model, loop and agree benches makes again (about 11 CPU-minutes each).
