@@ -7,9 +7,8 @@
 - Attempt 2, the model and loop decks and run lengths (docs/failures/model_bench_time.md, docs/failures/loop_bench_time.md).
 - Attempt 3, simulator options, uic: 329.5 CPU-minutes (commit ac20e13) down to 283.0 (commit cc1dc86).
 - Attempt 4 (commit 474cbe8), the step run without the rule's wait, 35 cycles in place of 51: about 8 CPU-minutes saved (`signoff sim signoff/loquart.toml loop --corner tt_0p70V_25C`).
-- Attempt 5, the sign-off run of commit a99add7: failed before the `times` line; about 280 CPU-minutes by the processes' records.
+- Attempt 5, the sign-off run of commit a99add7: failed before the `times` line; about 280 CPU-minutes by process records.
 - Attempt 6, the sign-off run of commit 36a715e (quiet): green, 241.6 CPU-minutes, 1.6 over.
 - Attempt 7, the sign-off run of commit 996b9ea (quiet): green, 257.4 CPU-minutes, 17.4 over.
-- Run of commit 19fd8df, the flow bench back in: 284.3 CPU-minutes, 57.1 minutes of wall.
-- Runs of commits fbf1002 and d302288, the same benches: 265.2 and 218.8 CPU-minutes, 52.0 and 43.9 minutes of wall; the spread between runs is larger than the margin.
-- Open: the row stays on signoff/pending (ci_cpu_budget); left are the loop bench's two runs (63 + 35 cycles a corner), the mux bench's 12 runs and the block decks each of the model, loop and agree benches makes again (about 11 CPU-minutes each).
+- With the flow bench back in: 284.3, 265.2, 218.8 CPU-minutes (commits 19fd8df, fbf1002, d302288), a spread beyond the margin.
+- Open: the row stays on signoff/pending (ci_cpu_budget); left: the loop bench's two runs (63 + 35 cycles a corner), the mux bench's 12 runs and the block decks each of the model, loop and agree benches makes again (about 11 CPU-minutes each).
